@@ -7,25 +7,25 @@ C1a m1 vss 5f
 B1a m1b vss V = v(m1,vss)
 S1b m1b s1 clk vss swhigh
 C1b s1 vss 5f
-B1 f1 vss V = v(vdd,vss)*(v(s1,vss)>v(vdd,vss)/2)
+B1 f1 vss V = v(vdd,vss)*0.5*(1+tanh(25*(v(s1,vss)-v(vdd,vss)/2)))
 S2a f1 m2 vss clk swlow
 C2a m2 vss 5f
 B2a m2b vss V = v(m2,vss)
 S2b m2b s2 clk vss swhigh
 C2b s2 vss 5f
-B2 f2 vss V = v(vdd,vss)*(v(s2,vss)>v(vdd,vss)/2)
+B2 f2 vss V = v(vdd,vss)*0.5*(1+tanh(25*(v(s2,vss)-v(vdd,vss)/2)))
 S3a f2 m3 vss clk swlow
 C3a m3 vss 5f
 B3a m3b vss V = v(m3,vss)
 S3b m3b s3 clk vss swhigh
 C3b s3 vss 5f
-B3 f3 vss V = v(vdd,vss)*(v(s3,vss)>v(vdd,vss)/2)
+B3 f3 vss V = v(vdd,vss)*0.5*(1+tanh(25*(v(s3,vss)-v(vdd,vss)/2)))
 S4a f3 m4 vss clk swlow
 C4a m4 vss 5f
 B4a m4b vss V = v(m4,vss)
 S4b m4b s4 clk vss swhigh
 C4b s4 vss 5f
-B4 f4 vss V = v(vdd,vss)*(v(s4,vss)>v(vdd,vss)/2)
+B4 f4 vss V = v(vdd,vss)*0.5*(1+tanh(25*(v(s4,vss)-v(vdd,vss)/2)))
 * output register on clk150
 Xo0 f1 clk150 q0 vdd vss dmx_ff
 Xo1 f2 clk150 q1 vdd vss dmx_ff
@@ -37,7 +37,7 @@ Ca m vss 5f
 Ba mb vss V = v(m,vss)
 Sb mb s ck vss swhigh
 Cb s vss 5f
-Bq qi vss V = v(vdd,vss)*(v(s,vss)>v(vdd,vss)/2)
+Bq qi vss V = v(vdd,vss)*0.5*(1+tanh(25*(v(s,vss)-v(vdd,vss)/2)))
 Rq qi q 1k
 Cq q vss 20f
 .model swlow sw vt=-0.9 vh=0.01 ron=100 roff=1e12

@@ -5,22 +5,22 @@
 * dm2: own decision, held through the evaluation
 S2 q l2 vss clk swlow
 C2 l2 vss 10f
-B2 dm2 vss V = v(vdd,vss)*(v(l2,vss)>v(vdd,vss)/2)
+B2 dm2 vss V = v(vdd,vss)*0.5*(1+tanh(25*(v(l2,vss)-v(vdd,vss)/2)))
 * dm3: the other phase's earlier decision
 S3 dm1 m3 clk vss swhigh
 C3 m3 vss 10f
 B3 m3b vss V = v(m3,vss)
 S4 m3b l3 vss clk swlow
 C4 l3 vss 10f
-B4 dm3 vss V = v(vdd,vss)*(v(l3,vss)>v(vdd,vss)/2)
+B4 dm3 vss V = v(vdd,vss)*0.5*(1+tanh(25*(v(l3,vss)-v(vdd,vss)/2)))
 * the tree: h = 4 d[n-1] + 2 d[n-2] + d[n-3]
-Bw0 w0 vss V = (v(dm3,vss)>v(vdd,vss)/2) ? v(y1,vss) : v(y0,vss)
-Bw1 w1 vss V = (v(dm3,vss)>v(vdd,vss)/2) ? v(y3,vss) : v(y2,vss)
-Bw2 w2 vss V = (v(dm3,vss)>v(vdd,vss)/2) ? v(y5,vss) : v(y4,vss)
-Bw3 w3 vss V = (v(dm3,vss)>v(vdd,vss)/2) ? v(y7,vss) : v(y6,vss)
-Bu0 u0 vss V = (v(dm2,vss)>v(vdd,vss)/2) ? v(w1,vss) : v(w0,vss)
-Bu1 u1 vss V = (v(dm2,vss)>v(vdd,vss)/2) ? v(w3,vss) : v(w2,vss)
-Bo o vss V = (v(dm1,vss)>v(vdd,vss)/2) ? v(u1,vss) : v(u0,vss)
+Bw0 w0 vss V = 0.5*(1+tanh(25*(v(dm3,vss)-v(vdd,vss)/2)))*v(y1,vss) + 0.5*(1-tanh(25*(v(dm3,vss)-v(vdd,vss)/2)))*v(y0,vss)
+Bw1 w1 vss V = 0.5*(1+tanh(25*(v(dm3,vss)-v(vdd,vss)/2)))*v(y3,vss) + 0.5*(1-tanh(25*(v(dm3,vss)-v(vdd,vss)/2)))*v(y2,vss)
+Bw2 w2 vss V = 0.5*(1+tanh(25*(v(dm3,vss)-v(vdd,vss)/2)))*v(y5,vss) + 0.5*(1-tanh(25*(v(dm3,vss)-v(vdd,vss)/2)))*v(y4,vss)
+Bw3 w3 vss V = 0.5*(1+tanh(25*(v(dm3,vss)-v(vdd,vss)/2)))*v(y7,vss) + 0.5*(1-tanh(25*(v(dm3,vss)-v(vdd,vss)/2)))*v(y6,vss)
+Bu0 u0 vss V = 0.5*(1+tanh(25*(v(dm2,vss)-v(vdd,vss)/2)))*v(w1,vss) + 0.5*(1-tanh(25*(v(dm2,vss)-v(vdd,vss)/2)))*v(w0,vss)
+Bu1 u1 vss V = 0.5*(1+tanh(25*(v(dm2,vss)-v(vdd,vss)/2)))*v(w3,vss) + 0.5*(1-tanh(25*(v(dm2,vss)-v(vdd,vss)/2)))*v(w2,vss)
+Bo o vss V = 0.5*(1+tanh(25*(v(dm1,vss)-v(vdd,vss)/2)))*v(u1,vss) + 0.5*(1-tanh(25*(v(dm1,vss)-v(vdd,vss)/2)))*v(u0,vss)
 Ro o o2 1k
 Co o2 vss 100f
 * decision latch

@@ -4,5 +4,5 @@ Cpad pad vss 250f
 Rw pad core 0.01
 D1 vss pad desd
 D2 pad vddq desd
-.model desd d is=1e-16 cjo=0
+.model desd d is=1e-16 rs=1
 .ends pad_esd

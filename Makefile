@@ -1,0 +1,61 @@
+# Chosel read receiver: build, tests, benches and sign-off.
+#
+#   make            build the C++ model and tools (build/bin/chosel)
+#   make test       unit tests: the placement program and measurements, the channel against its S21
+#   make lane       the whole transistor lane at the typical corner, then its figures as a table
+#   make signoff    signoff run, whole, on each configuration in signoff/; then the pending list
+#   make ci         what CI runs: build, test, signoff
+#   make plots      the committed PNGs (needs matplotlib; not part of CI)
+#   make block B=strongarm CORNER=ss    one design bench at one corner
+#
+# signoff is the project's sign-off command (see its `signoff help`); only SIGNOFF PASS is
+# signed off, and SIGNOFF OPEN means that all that failed stands on signoff/pending.
+
+SHELL   := /bin/bash
+PYTHON  ?= python3
+CORNER  ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all model test test-model test-channel lane signoff ci plots block clean
+
+all: model
+
+model:
+	$(MAKE) -C model
+
+test: test-model test-channel
+
+test-model:
+	$(MAKE) -C model test
+
+test-channel:
+	$(PYTHON) tests/channel/test_pulse_fft.py
+
+lane: model
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+	@cat build/signoff/lane.sim.lane/spec/table.md
+
+# Each configuration is run whole; a SIGNOFF FAIL or ERROR (exit 1 or 2) fails the target, after
+# the pending list is printed. The runs' reports stay in build/signoff/NAME/.
+signoff: model
+	@status=0; \
+	for c in $(CONFIGS); do \
+	    echo "== signoff run $$c"; \
+	    signoff run $$c || status=1; \
+	done; \
+	echo "== signoff/pending: what is not met or not built yet"; \
+	grep -vE '^\s*(#|$$)' signoff/pending; \
+	exit $$status
+
+ci: model test signoff
+
+plots:
+	$(PYTHON) benches/channel/plot_channel.py
+	$(PYTHON) benches/plot_eye.py
+
+block:
+	@test -n "$(B)" || { echo "usage: make block B=BENCH [CORNER=tt]"; exit 2; }
+	signoff sim signoff/lane.toml $(B) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,392 @@
+#!/usr/bin/env bash
+# benches/lane.sh RATE_GBPS -- the command benches `lane` (1.2) and `lane133` (1.333).
+#
+# Runs in $SIGNOFF_DIR at the corner that signoff sets, with the kit's models from
+# $SIGNOFF_HEADER and the leaf cells from $SIGNOFF_NETLIST (the levels above, cells/slicer.spice
+# and cells/rx_lane.spice, and the bench's channel are included from the project).
+#   1. characterise at the corner, each an ngspice run of the transistor blocks:
+#      tables  -- vref over its 64 codes and one slicer's DAC over its 64 codes (op points)
+#      delays  -- the DQS path (pads, ODT, receiver, delay line, clock generator) over its 128 codes
+#      pulse   -- the whole lane with one DQ bit, then one bit on each aggressor: the pulse and
+#                 crosstalk responses at din; its clock edges place the delay table absolutely
+#   2. codes   -- the placement program: vref code, DQS delay code, DAC codes and assignment
+#   3. lane    -- the whole transistor lane with those codes, a PRBS7 through pads and channel,
+#                 aggressors with their own PRBS15 on the same clock, DQS edge-aligned
+#   4. figures -- eye (C++), bits (C++), energy (ngspice measures)
+# Prints only figures: eye_height_mv, eye_width_ui, bit_errors, bits_compared, energy_pj,
+# height_error_pct, width_error_pct (and the model's eye). Any failed simulation, missing file
+# or missing measure ends the script non-zero; a figure is never made up.
+set -euo pipefail
+
+rate=${1:?usage: lane.sh RATE_GBPS}
+root=$PWD
+: "${SIGNOFF_DIR:?run through signoff}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
+: "${SIGNOFF_VDD:?}" "${SIGNOFF_VDDQ:?}"
+chosel=$root/build/bin/chosel
+[ -x "$chosel" ] || { echo "error: $chosel is missing: run make first" >&2; exit 1; }
+for f in cells/slicer.spice cells/rx_lane.spice benches/channel/channel.spice benches/channel/driver.spice; do
+    [ -s "$root/$f" ] || { echo "error: $root/$f is missing" >&2; exit 1; }
+done
+cd "$SIGNOFF_DIR"
+log=$SIGNOFF_DIR/bench.log
+: > "$log"
+say() { echo "$*" >> "$log"; }
+
+vdd=$SIGNOFF_VDD
+ui_ps=$(awk -v r="$rate" 'BEGIN { printf "%.6f", 1000 / r }')
+t0_ps=$(awk -v u="$ui_ps" 'BEGIN { printf "%.3f", 24 * u }')   # first DQ bit; DQS runs 16 UI before
+say "rate $rate Gb/s, UI $ui_ps ps, corner $SIGNOFF_CORNER, vdd $vdd, vddq $SIGNOFF_VDDQ"
+
+# Runs one ngspice deck; fails on an error in its log or a missing output.
+spice() {
+    local name=$1; shift
+    if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
+        echo "error: ngspice failed on $name (see $SIGNOFF_DIR/$name.log)" >&2; exit 1
+    fi
+    if grep -Eiq '^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|could not find|unknown subckt|is not a valid' "$name.log"; then
+        echo "error: ngspice reported a failure in $name:" >&2
+        grep -Ei '^\s*(error|fatal)\b|aborted|timestep too small|singular|could not find|unknown subckt|is not a valid' "$name.log" | head -5 >&2
+        exit 1
+    fi
+    for out in "$@"; do
+        [ -s "$out" ] || { echo "error: $name wrote no $out (see $SIGNOFF_DIR/$name.log)" >&2; exit 1; }
+    done
+}
+
+# The models, the corner, the leaf cells, the levels above and the bench's channel and driver.
+cat > common.inc <<EOF
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.include "$root/cells/slicer.spice"
+.include "$root/cells/rx_lane.spice"
+.include "$root/benches/channel/channel.spice"
+.include "$root/benches/channel/driver.spice"
+EOF
+
+# ---------------------------------------------------------------------------------------------
+# The bench around rx_lane: supplies (the ODTs on their own), the DRAM drivers and the channel,
+# the control nets. Stimulus (stim.spice) and codes (codes.spice) are included by each deck.
+cat > bench.inc <<'EOF'
+Vvdd vdd_n 0 {vdd}
+Vvddq vddq_n 0 {vddq}
+Vodt vddq_odt 0 {vddq}
+* DRAM side: DQ and its two neighbours, DQS pair; each 34 ohm with 250 fF, through the board
+xdrv_a u_aga dqa_pin dram_drv
+xdrv_q u_dq dq_pin dram_drv
+xdrv_b u_agb dqb_pin dram_drv
+xdrv_t u_dqst dqst_pin dram_drv
+xdrv_c u_dqsc dqsc_pin dram_drv
+xch_dq dqa_pin dq_pin dqb_pin dqa_rx dq dqb_rx chan_dq
+xch_dqs dqst_pin dqsc_pin dqs_t dqs_c chan_dqs
+* the neighbours end in receivers of their own: 48 ohm to VDDQ and 250 fF
+Rta dqa_rx vddq_odt 48
+Cta dqa_rx 0 250f
+Rtb dqb_rx vddq_odt 48
+Ctb dqb_rx 0 250f
+* control: no calibration, ODT on, receiver and delay line on, clock generator reset at first
+Vcal cal 0 0
+Vcalb cal_b 0 {vdd}
+Vodten odt_en_b 0 0
+Vdqsen dqs_en 0 {vdd}
+Vdlyen dly_en 0 {vdd}
+Vrst rst_b 0 PWL(0 0 {trst} 0 {trst+50p} {vdd})
+xlane dq dqs_t dqs_c
++ vr5 vr4 vr3 vr2 vr1 vr0 dl6 dl5 dl4 dl3 dl2 dl1 dl0
++ p0s0_c5 p0s0_c4 p0s0_c3 p0s0_c2 p0s0_c1 p0s0_c0 p0s1_c5 p0s1_c4 p0s1_c3 p0s1_c2 p0s1_c1 p0s1_c0
++ p0s2_c5 p0s2_c4 p0s2_c3 p0s2_c2 p0s2_c1 p0s2_c0 p0s3_c5 p0s3_c4 p0s3_c3 p0s3_c2 p0s3_c1 p0s3_c0
++ p1s0_c5 p1s0_c4 p1s0_c3 p1s0_c2 p1s0_c1 p1s0_c0 p1s1_c5 p1s1_c4 p1s1_c3 p1s1_c2 p1s1_c1 p1s1_c0
++ p1s2_c5 p1s2_c4 p1s2_c3 p1s2_c2 p1s2_c1 p1s2_c0 p1s3_c5 p1s3_c4 p1s3_c3 p1s3_c2 p1s3_c1 p1s3_c0
++ p0a15 p0a14 p0a13 p0a12 p0a11 p0a10 p0a9 p0a8 p0a7 p0a6 p0a5 p0a4 p0a3 p0a2 p0a1 p0a0
++ p1a15 p1a14 p1a13 p1a12 p1a11 p1a10 p1a9 p1a8 p1a7 p1a6 p1a5 p1a4 p1a3 p1a2 p1a1 p1a0
++ cal cal_b odt_en_b dqs_en dly_en rst_b
++ q0_3 q0_2 q0_1 q0_0 q1_3 q1_2 q1_1 q1_0 clk150
++ vdd_n vddq_n vddq_odt 0 rx_lane
+* the logic's inputs on the words (about 10 fF each)
+Cl03 q0_3 0 10f
+Cl02 q0_2 0 10f
+Cl01 q0_1 0 10f
+Cl00 q0_0 0 10f
+Cl13 q1_3 0 10f
+Cl12 q1_2 0 10f
+Cl11 q1_1 0 10f
+Cl10 q1_0 0 10f
+Cl150 clk150 0 10f
+EOF
+
+# Codes for the characterisation runs: vref at its reset level (code 34, 0.7075 VDDQ), every DAC
+# at mid-scale, the crossbar sending every history to slicer 0, the delay line at code 64.
+codes_default() {
+    local v=$1 d=$2 n b
+    lvl() { [ $(( ($1 >> $2) & 1 )) = 1 ] && echo "{vdd}" || echo 0; }
+    for b in 5 4 3 2 1 0; do echo "Vvr$b vr$b 0 $(lvl "$v" $b)"; done
+    for b in 6 5 4 3 2 1 0; do echo "Vdl$b dl$b 0 $(lvl "$d" $b)"; done
+    for n in p0s0 p0s1 p0s2 p0s3 p1s0 p1s1 p1s2 p1s3; do
+        for b in 5 4 3 2 1 0; do echo "V${n}_c$b ${n}_c$b 0 $(lvl 32 $b)"; done
+    done
+    for n in p0a p1a; do for b in $(seq 15 -1 0); do echo "V$n$b $n$b 0 0"; done; done
+}
+codes_default 34 64 > codes_default.spice
+
+# ---------------------------------------------------------------------------------------------
+# 1a. tables: vref's 64 levels, and one slicer's DAC over its 64 codes (vref at code 34).
+# Each op point's result starts as a sentinel, and a code left without a result fails, named (R12).
+bits6() {   # ngspice control lines that set six code sources, named $1 5..0, from the counter k
+    echo "  let bits = k"
+    local b w
+    for b in 5 4 3 2 1; do
+        w=$((1 << b))
+        echo "  let b$b = floor(bits / $w)"
+        echo "  let bits = bits - $w * b$b"
+    done
+    echo "  let b0 = bits"
+    for b in 5 4 3 2 1 0; do
+        echo "  let v$b = b$b * $vdd"
+        echo "  alter $1$b dc = \$&v$b"
+    done
+}
+cat > tables.sp <<EOF
+* lane: vref and DAC tables at the corner
+.include common.inc
+Vvdd vdd_n 0 {vdd}
+Vvddq vddq_n 0 {vddq}
+xbgr vdd_n 0 vbg ibias_dac ibias_dqs bgr
+* ibias_dqs feeds the DQS receiver in the lane; here a diode-connected device sinks it
+XMd ibias_dqs ibias_dqs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xvref vddq_n vr5 vr4 vr3 vr2 vr1 vr0 0 vref vref
+xdacref vbg ibias_dac vref vhi vlo vdd_n 0 dacref
+xdac c5 c4 c3 c2 c1 c0 vhi vlo th vdd_n 0 rdac6
+Vvr5 vr5 0 {vdd}
+Vvr4 vr4 0 0
+Vvr3 vr3 0 0
+Vvr2 vr2 0 0
+Vvr1 vr1 0 {vdd}
+Vvr0 vr0 0 0
+Vc5 c5 0 {vdd}
+Vc4 c4 0 0
+Vc3 c3 0 0
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
+.control
+set noaskquit
+let k = 0
+while k < 64
+$(bits6 vvr)
+  let vr_k = -999
+  op
+  let vr_k = v(vref)
+  echo VREFTAB \$&k \$&vr_k
+  let k = k + 1
+end
+* vref back to code 34 for the DAC table
+alter vvr5 dc = $vdd
+alter vvr4 dc = 0
+alter vvr3 dc = 0
+alter vvr2 dc = 0
+alter vvr1 dc = $vdd
+alter vvr0 dc = 0
+let k = 0
+while k < 64
+$(bits6 vc)
+  let dac_k = -999
+  op
+  let dac_k = 1000 * (v(th) - v(vref))
+  echo DACTAB \$&k \$&dac_k
+  let k = k + 1
+end
+.endc
+.end
+EOF
+spice tables
+table() {   # tag count header file: a code missing or left at its sentinel fails, named
+    local tag=$1 count=$2 header=$3 file=$4
+    echo "$header" > "$file"
+    awk -v tag="$tag" '$1 == tag { print $2, $3 }' tables.log >> "$file"
+    awk -v n="$count" -v f="$file" 'NR > 1 { seen[$1] = 1; if ($2 == -999 || $2 != $2 + 0) { print "error: " f ": code " $1 " has no result"; bad = 1 } }
+        END { for (k = 0; k < n; k++) if (!(k in seen)) { print "error: " f ": code " k " is missing"; bad = 1 }; exit bad }' "$file" >&2
+}
+table VREFTAB 64 "code v" vref.txt
+table DACTAB 64 "code mv" dac.txt
+
+# ---------------------------------------------------------------------------------------------
+# 1b. delays: the DQS path over its 128 codes, a window of 6 UI a code. The code changes at the
+# window's start; the first clk0 and clk1 rising edges after 4 UI are measured (DQS edges leave
+# the driver at T0 + m UI, rising for even m). Each edge starts as a sentinel (R12).
+win_ui=6
+ncodes=128
+half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
+tdel_end_ps=$(awk -v u="$ui_ps" -v t="$t0_ps" -v w="$win_ui" -v n="$ncodes" 'BEGIN { printf "%.3f", t + (n * w + 2) * u }')
+nbits_del=$((ncodes * win_ui + 4))
+"$chosel" stim --ui-ps "$ui_ps" --t0-ps "$t0_ps" --bits "$nbits_del" --edge-ps 100 \
+    --dq zero --aga zero --agb zero --dqs clock --out stim_delays.spice --sent sent_delays.txt
+awk -v u="$ui_ps" -v t="$t0_ps" -v w="$win_ui" -v n="$ncodes" -v vdd="$vdd" 'BEGIN {
+    for (b = 6; b >= 0; b--) {
+        printf "Vdl%d dl%d 0 PWL(0 0", b, b
+        for (c = 1; c < n; c++) {
+            old = int((c - 1) / 2^b) % 2; new = int(c / 2^b) % 2
+            if (old == new) continue
+            ts = (t + c * w * u) * 1e-12
+            printf "\n+ %.6e %g %.6e %g", ts, old * vdd, ts + 20e-12, new * vdd
+        }
+        printf ")\n"
+    } }' > dl_steps.spice
+trst_s=$(awk -v t="$t0_ps" -v u="$ui_ps" 'BEGIN { printf "%.6e", (t - 8 * u) * 1e-12 }')
+{
+cat <<EOF
+* lane: DQS delay table at the corner
+.include common.inc
+.param trst = $trst_s
+Vvdd vdd_n 0 {vdd}
+Vvddq vddq_n 0 {vddq}
+Vodt vddq_odt 0 {vddq}
+xdrv_t u_dqst dqst_pin dram_drv
+xdrv_c u_dqsc dqsc_pin dram_drv
+xch_dqs dqst_pin dqsc_pin dqs_t dqs_c chan_dqs
+xpad_t dqs_t dqst_c vddq_n 0 pad_esd
+xodt_t dqst_c odt_en_b vddq_odt 0 odt
+xpad_c dqs_c dqsc_c vddq_n 0 pad_esd
+xodt_c dqsc_c odt_en_b vddq_odt 0 odt
+xbgr vdd_n 0 vbg ibias_dac ibias_dqs bgr
+XMd ibias_dac ibias_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xdqsrx dqst_c dqsc_c dqs_en dqs vdd_n 0 ibias_dqs dqs_rx
+xdly dqs dly_en dqsd dl6 dl5 dl4 dl3 dl2 dl1 dl0 vdd_n 0 dly_line
+xclk dqsd rst_b clk0 clk1 clk150 vdd_n 0 clkgen
+* the lane's loads on the clocks (slicers, trees, demultiplexers, wire), lumped; the whole
+* lane's pulse run then places this table absolutely
+Cw_dqs dqs 0 10f
+Cw_dqsd dqsd 0 10f
+Cl_clk0 clk0 0 120f
+Cl_clk1 clk1 0 100f
+Cl_clk150 clk150 0 40f
+Vodten odt_en_b 0 0
+Vdqsen dqs_en 0 {vdd}
+Vdlyen dly_en 0 {vdd}
+Vrst rst_b 0 PWL(0 0 {trst} 0 {trst+50p} {vdd})
+.include stim_delays.spice
+.include dl_steps.spice
+.tran 2p ${tdel_end_ps}p
+.control
+set noaskquit
+run
+let c = 0
+while c < $ncodes
+  let ts = ($t0_ps + c * $win_ui * $ui_ps + 4 * $ui_ps) * 1e-12
+  let te = ts + 2 * $ui_ps * 1e-12
+  let t_c0 = -1
+  let t_c1 = -1
+  meas tran t_c0 when v(clk0)=$half rise=1 from=\$&ts to=\$&te
+  meas tran t_c1 when v(clk1)=$half rise=1 from=\$&ts to=\$&te
+  echo DELTAB \$&c \$&t_c0 \$&t_c1
+  let c = c + 1
+end
+.endc
+.end
+EOF
+} > delays.sp
+spice delays
+# d0: clk0's edge against the rising DQS launches (even m); d1: clk1's against the falling ones
+# (odd m); both reduced into [0, 2 UI), since only the phase matters. A code whose edge was not
+# found (left at the sentinel -1) fails, named (R12).
+echo "code d0_ps d1_ps" > delays_raw.txt
+awk -v t0="$t0_ps" -v u="$ui_ps" -v n="$ncodes" '$1 == "DELTAB" {
+        c = $2; seen[c] = 1
+        if ($3 <= 0 || $4 <= 0) { print "error: delays: no clock edge found at code " c > "/dev/stderr"; bad = 1; next }
+        d0 = $3 * 1e12 - t0; d0 -= 2 * u * int(d0 / (2 * u)); d1 = $4 * 1e12 - (t0 + u); d1 -= 2 * u * int(d1 / (2 * u))
+        printf "%d %.3f %.3f\n", c, d0, d1 }
+    END { for (k = 0; k < n; k++) if (!(k in seen)) { print "error: delays: code " k " is missing" > "/dev/stderr"; bad = 1 }; exit bad }' \
+    delays.log >> delays_raw.txt
+
+# ---------------------------------------------------------------------------------------------
+# 1c. pulse: the whole lane; DQ sends one 1 bit at bit 8, aggressor A one 24 ns later, B one 48 ns
+# later (each response has died out by the next). Codes at their defaults (delay code 64).
+kp=8
+gap=$(awk -v u="$ui_ps" 'BEGIN { printf "%d", 24000 / u + 0.5 }')
+ka=$((kp + gap)); kb=$((kp + 2 * gap)); nbits_p=$((kb + gap))
+at_bit() { awk -v t="$t0_ps" -v u="$ui_ps" -v k="$1" 'BEGIN { printf "%.3f", t + k * u }'; }
+tp_ps=$(at_bit $kp); ta_ps=$(at_bit $ka); tb_ps=$(at_bit $kb); tpend_ps=$(at_bit $nbits_p)
+"$chosel" stim --ui-ps "$ui_ps" --t0-ps "$t0_ps" --bits "$nbits_p" --edge-ps 100 \
+    --dq "pulse:$kp" --aga "pulse:$ka" --agb "pulse:$kb" --dqs clock --out stim_pulse.spice --sent sent_pulse.txt
+ts_clk=$(awk -v t="$t0_ps" -v u="$ui_ps" 'BEGIN { printf "%.6e", (t + 4 * u) * 1e-12 }')
+te_clk=$(awk -v t="$t0_ps" -v u="$ui_ps" 'BEGIN { printf "%.6e", (t + 6 * u) * 1e-12 }')
+cat > pulse.sp <<EOF
+* lane: pulse and crosstalk responses at din, the whole lane at the corner
+.include common.inc
+.param trst = $trst_s
+.include bench.inc
+.include stim_pulse.spice
+.include codes_default.spice
+.tran 2p ${tpend_ps}p
+.control
+set noaskquit
+run
+let t_c0 = -1
+meas tran t_c0 when v(xlane.clk0)=$half rise=1 from=$ts_clk to=$te_clk
+echo PULSECLK \$&t_c0
+set wr_singlescale
+set wr_vecnames
+wrdata pulse.txt v(xlane.din)
+.endc
+.end
+EOF
+spice pulse pulse.txt
+# The delay table was made with lumped clock loads; the whole lane's clk0 at code 64 places it.
+shift_ps=$(awk -v t0="$t0_ps" -v u="$ui_ps" '
+    FILENAME == "pulse.log" && $1 == "PULSECLK" { if ($2 <= 0) exit 1; d = $2 * 1e12 - t0; d -= 2 * u * int(d / (2 * u)); lane = d; have = 1 }
+    FILENAME == "delays_raw.txt" && $1 == "64" { tab = $2; havet = 1 }
+    END { if (!have || !havet) exit 1; s = lane - tab; if (s > u) s -= 2 * u; if (s < -u) s += 2 * u; printf "%.3f", s }' pulse.log delays_raw.txt) \
+    || { echo "error: pulse: no clk0 edge to place the delay table" >&2; exit 1; }
+say "clock placement: the whole lane's clk0 lies $shift_ps ps from the delay table's at code 64"
+awk -v s="$shift_ps" 'NR == 1 { print; next } { printf "%d %.3f %.3f\n", $1, $2 + s, $3 + s }' delays_raw.txt > delays.txt
+
+# ---------------------------------------------------------------------------------------------
+# 2. codes
+"$chosel" codes --ui-ps "$ui_ps" --pulse pulse.txt --pulse-launch-ps "$tp_ps" \
+    --aga-launch-ps "$ta_ps" --agb-launch-ps "$tb_ps" --delays delays.txt --dac dac.txt --vref vref.txt \
+    --out codes.spice --report codes.txt 2>> "$log"
+
+# ---------------------------------------------------------------------------------------------
+# 3. the lane: two PRBS7 periods and more after the words are aligned; energy over whole bits
+# from bit 16 to the last, the ODTs' own source left out
+nbits=$((127 * 2 + 48))
+tend_ps=$(at_bit $((nbits + 10)))
+te0_ps=$(at_bit 16); te1_ps=$(at_bit $nbits)
+ebits=$((nbits - 16))
+"$chosel" stim --ui-ps "$ui_ps" --t0-ps "$t0_ps" --bits "$nbits" --edge-ps 100 \
+    --dq prbs7:0x7F --aga prbs15:0x1234 --agb prbs15:0x4321 --dqs clock \
+    --out stim_lane.spice --sent sent.txt --sent-aga sent_aga.txt --sent-agb sent_agb.txt
+cat > lane.sp <<EOF
+* lane: PRBS7 through pads and channel into the whole transistor lane, with the codes found
+.include common.inc
+.param trst = $trst_s
+.include bench.inc
+.include stim_lane.spice
+.include codes.spice
+.tran 2p ${tend_ps}p
+.control
+set noaskquit
+run
+let e_vdd = 1
+let e_vddq = 1
+meas tran e_vdd integ i(vvdd) from=${te0_ps}p to=${te1_ps}p
+meas tran e_vddq integ i(vvddq) from=${te0_ps}p to=${te1_ps}p
+let e_pj = -1e12 * (e_vdd * $vdd + e_vddq * $SIGNOFF_VDDQ) / $ebits
+echo ENERGY \$&e_vdd \$&e_vddq \$&e_pj
+set wr_singlescale
+set wr_vecnames
+wrdata lane.txt v(xlane.din) v(xlane.clk0) v(xlane.clk1) v(xlane.xs0.th) v(xlane.xs1.th) v(xlane.xs2.th) v(xlane.xs3.th) v(xlane.xs4.th) v(xlane.xs5.th) v(xlane.xs6.th) v(xlane.xs7.th) v(xlane.vref)
+wrdata words.txt v(clk150) v(q0_3) v(q0_2) v(q0_1) v(q0_0) v(q1_3) v(q1_2) v(q1_1) v(q1_0)
+.endc
+.end
+EOF
+spice lane lane.txt words.txt
+
+# ---------------------------------------------------------------------------------------------
+# 4. figures. The supply currents flow out of the sources' + ends, so both integrals are
+# negative; a positive one is the sentinel left by a measure that found nothing (R12).
+energy=$(awk '$1 == "ENERGY" { if ($2 >= 0 || $3 >= 0) exit 1; print $4; found = 1 } END { if (!found) exit 1 }' lane.log) \
+    || { echo "error: the energy measure found nothing (see $SIGNOFF_DIR/lane.log)" >&2; exit 1; }
+"$chosel" bits --wave words.txt --sent sent.txt --vdd "$vdd" 2>> "$log"
+"$chosel" eye --wave lane.txt --codes codes.txt --sent sent.txt --vdd "$vdd" --skip-bits 3 \
+    --pulse pulse.txt --pulse-launch-ps "$tp_ps" --aga-launch-ps "$ta_ps" --agb-launch-ps "$tb_ps" \
+    --sent-aga sent_aga.txt --sent-agb sent_agb.txt --dump eye.csv 2>> "$log"
+echo "energy_pj = $energy"
