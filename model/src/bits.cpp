@@ -1,0 +1,92 @@
+#include "bits.h"
+
+#include <cstdio>
+#include <iostream>
+
+#include "stim.h"
+#include "util.h"
+#include "wave.h"
+
+namespace chosel {
+
+std::vector<int> word_bits(const std::array<std::array<int, 4>, 2>& q, int order) {
+    std::vector<int> out;
+    int a = order ? 1 : 0, b = 1 - a;
+    for (int k = 0; k < 4; ++k) {          // q3 (oldest) first
+        out.push_back(q[static_cast<size_t>(a)][static_cast<size_t>(k)]);
+        out.push_back(q[static_cast<size_t>(b)][static_cast<size_t>(k)]);
+    }
+    return out;
+}
+
+BitsResult align_and_count(const std::vector<std::vector<int>>& rx_by_order,
+                           const std::vector<int>& sent, long min_bits) {
+    const long S = static_cast<long>(sent.size());
+    bool any = false, good = false;
+    BitsResult best;
+    double best_frac = 2;
+    for (int order = 0; order < static_cast<int>(rx_by_order.size()); ++order) {
+        const std::vector<int>& r = rx_by_order[static_cast<size_t>(order)];
+        const long R = static_cast<long>(r.size());
+        for (long o = -(R - 1); o <= S - 1; ++o) {
+            long i0 = std::max(0L, -o), i1 = std::min(R, S - o);   // r[i] against s[i + o]
+            long n = i1 - i0;
+            if (n < min_bits || n <= 0) continue;
+            long e = 0;
+            for (long i = i0; i < i1; ++i) e += r[static_cast<size_t>(i)] != sent[static_cast<size_t>(i + o)];
+            double frac = static_cast<double>(e) / static_cast<double>(n);
+            BitsResult c{e, n, order, o};
+            if (frac < 0.2) {
+                if (!good || n > best.compared || (n == best.compared && e < best.errors)) best = c;
+                good = true;
+            } else if (!good && frac < best_frac) {
+                best = c;
+                best_frac = frac;
+            }
+            any = true;
+        }
+    }
+    if (!any)
+        throw Error("no alignment compares " + std::to_string(min_bits) + " bits (" + std::to_string(S) +
+                    " sent, " + std::to_string(rx_by_order.empty() ? 0 : rx_by_order[0].size()) + " received)");
+    return best;
+}
+
+BitsResult compute_bits(const BitsOptions& o) {
+    if (!(o.vdd > 0) || !finite(o.vdd)) throw Error("--vdd must be a positive number");
+    if (o.skip_words < 0) throw Error("--skip-words must not be negative");
+    Sent sent = read_sent(o.sent);
+    Table tb = Table::read(o.wave);
+    Signal clk = tb.signal("v(clk150)");
+    std::array<std::array<Signal, 4>, 2> q;
+    for (int p = 0; p < 2; ++p)
+        for (int k = 0; k < 4; ++k)
+            q[static_cast<size_t>(p)][static_cast<size_t>(k)] = tb.signal("v(q" + std::to_string(p) + "_" + std::to_string(3 - k) + ")");
+    std::vector<double> xs = falling_crossings(clk, o.vdd / 2, 0.1 * o.vdd);
+    if (xs.empty()) throw Error("no falling crossing of clk150 at vdd/2 in " + o.wave);
+    if (static_cast<long>(xs.size()) <= o.skip_words)
+        throw Error("only " + std::to_string(xs.size()) + " words, all skipped");
+    std::vector<std::vector<int>> rx(2);
+    for (size_t w = static_cast<size_t>(o.skip_words); w < xs.size(); ++w) {
+        std::array<std::array<int, 4>, 2> word{};
+        for (size_t p = 0; p < 2; ++p)
+            for (size_t k = 0; k < 4; ++k) word[p][k] = q[p][k].at(xs[w]) > o.vdd / 2;
+        for (int order = 0; order < 2; ++order) {
+            std::vector<int> b = word_bits(word, order);
+            rx[static_cast<size_t>(order)].insert(rx[static_cast<size_t>(order)].end(), b.begin(), b.end());
+        }
+    }
+    BitsResult r = align_and_count(rx, sent.bits, o.min_bits);
+    std::cerr << "chosel bits: " << xs.size() << " words, " << o.skip_words << " skipped; order "
+              << (r.order ? "phase 1 first" : "phase 0 first") << ", received bit i is sent bit i + " << r.offset << '\n';
+    return r;
+}
+
+int run_bits(const BitsOptions& o) {
+    BitsResult r = compute_bits(o);
+    std::printf("bit_errors = %ld\n", r.errors);
+    std::printf("bits_compared = %ld\n", r.compared);
+    return 0;
+}
+
+}  // namespace chosel

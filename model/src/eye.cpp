@@ -1,0 +1,205 @@
+#include "eye.h"
+
+#include <array>
+#include <cmath>
+#include <cstdio>
+#include <iostream>
+#include <map>
+
+#include "codes.h"
+#include "isi.h"
+#include "stim.h"
+#include "util.h"
+#include "wave.h"
+
+namespace chosel {
+
+static double worst_margin(const std::vector<Instant>& in, const std::function<double(double)>& v,
+                           double delta, const std::vector<double>& vth) {
+    double w = 0;
+    for (size_t i = 0; i < in.size(); ++i) {
+        double s = in[i].d ? 1.0 : -1.0;
+        double m = s * (v(in[i].t + delta) - vth[i]);
+        if (i == 0 || m < w) w = m;
+    }
+    return w;
+}
+
+// Open end of the eye on one side: step 1 ps from 0 until the worst margin is no longer above
+// 0, then interpolate between the last two steps. Capped at 1 UI.
+static double scan_side(const std::vector<Instant>& in, const std::function<double(double)>& v,
+                        const std::vector<double>& vth, double dir, double ui, bool* capped) {
+    double prev = worst_margin(in, v, 0, vth);
+    int cap = static_cast<int>(std::floor(ui));
+    for (int k = 1; k <= cap; ++k) {
+        double w = worst_margin(in, v, dir * k, vth);
+        if (w <= 0) return (k - 1) + prev / (prev - w);
+        prev = w;
+    }
+    *capped = true;
+    return cap;
+}
+
+EyeFigure measure_eye(const std::vector<Instant>& in, const std::function<double(double)>& v, double ui) {
+    if (in.size() < 2) throw Error("fewer than two sampled bits");
+    std::vector<double> vth;
+    bool one = false, zero = false;
+    double min1 = 0, min0 = 0;
+    for (const Instant& s : in) {
+        vth.push_back(s.vth);
+        double m = v(s.t) - s.vth;
+        if (s.d) { min1 = one ? std::min(min1, m) : m; one = true; }
+        else { min0 = zero ? std::min(min0, -m) : -m; zero = true; }
+    }
+    if (!one || !zero) throw Error("the sampled bits hold no " + std::string(one ? "0" : "1"));
+    EyeFigure f;
+    f.height_mv = (min1 + min0) * 1e3;
+    if (worst_margin(in, v, 0, vth) <= 0) return f;   // a bit on the wrong side: width 0
+    f.right_ps = scan_side(in, v, vth, +1, ui, &f.capped);
+    f.left_ps = -scan_side(in, v, vth, -1, ui, &f.capped);
+    f.width_ui = (f.right_ps - f.left_ps) / ui;
+    return f;
+}
+
+// The model's waveform: v_lo + sum of the responses of the bits of each line sent.
+struct ModelLine {
+    Pulse resp;
+    Sent sent;
+};
+
+static double model_v(const std::vector<ModelLine>& lines, double v_lo, double t) {
+    double v = v_lo;
+    for (const ModelLine& L : lines) {
+        // bits j with t - T_j inside the response's window
+        long j0 = static_cast<long>(std::ceil((t - L.resp.t_end - L.sent.t0) / L.sent.ui));
+        long j1 = static_cast<long>(std::floor((t - L.resp.t_begin - L.sent.t0) / L.sent.ui));
+        if (j0 < 0) j0 = 0;
+        if (j1 >= static_cast<long>(L.sent.bits.size())) j1 = static_cast<long>(L.sent.bits.size()) - 1;
+        for (long j = j0; j <= j1; ++j)
+            if (L.sent.bits[static_cast<size_t>(j)]) v += L.resp.at(t - L.sent.launch(j));
+    }
+    return v;
+}
+
+EyeResult compute_eye(const EyeOptions& o) {
+    if (!(o.vdd > 0) || !finite(o.vdd)) throw Error("--vdd must be a positive number");
+    if (o.skip < 0) throw Error("--skip-bits must not be negative");
+    CodesReport codes = CodesReport::read(o.codes);
+    Sent sent = read_sent(o.sent);
+    double ui = sent.ui;
+    if (std::fabs(codes.ui() - ui) > 0.01)
+        throw Error("the codes report's UI " + fmt("%.4f", codes.ui()) + " ps differs from the bits sent, " + fmt("%.4f", ui) + " ps");
+    Table tb = Table::read(o.wave);
+    Signal din = tb.signal("v(xlane.din)");
+    Signal clk[2] = {tb.signal("v(xlane.clk0)"), tb.signal("v(xlane.clk1)")};
+    std::vector<Signal> th;
+    for (int k = 0; k < 8; ++k) th.push_back(tb.signal("v(xlane.xs" + std::to_string(k) + ".th)"));
+    Signal vref = tb.signal("v(xlane.vref)");
+    (void)vref;   // the column is required: the run must record the trained vref
+
+    // instants and the bits they sample
+    std::vector<Instant> in;
+    std::map<long, int> phase_of_bit;
+    long outside = 0;
+    for (int ph = 0; ph < 2; ++ph) {
+        std::vector<double> xs = rising_crossings(clk[ph], o.vdd / 2, 0.1 * o.vdd);
+        if (xs.empty()) throw Error("no rising crossing of clk" + std::to_string(ph) + " at vdd/2 in " + o.wave);
+        std::array<int, 8> slicer_of_h = codes.slicer_of_h(ph);
+        double tau = codes.tau(ph);
+        for (double t : xs) {
+            double x = (t - tau - sent.t0) / ui;
+            long m = std::lround(x);
+            if (m < o.skip || m >= static_cast<long>(sent.bits.size())) continue;
+            if (!din.covers(t - ui) || !din.covers(t + ui)) { ++outside; continue; }
+            if (std::fabs(x - static_cast<double>(m)) > 0.25)
+                std::cerr << "chosel eye: note: clk" << ph << " at " << fmt("%.1f", t) << " ps is "
+                          << fmt("%.2f", x - static_cast<double>(m)) << " UI from bit " << m << "'s phase\n";
+            if (phase_of_bit.count(m))
+                throw Error("bit " + std::to_string(m) + " is sampled twice (phases " + std::to_string(phase_of_bit[m]) +
+                            " and " + std::to_string(ph) + ")");
+            phase_of_bit[m] = ph;
+            Instant s;
+            s.t = t;
+            s.bit = m;
+            s.phase = ph;
+            int h = 4 * sent.bit(m - 1) + 2 * sent.bit(m - 2) + sent.bit(m - 3);
+            s.slicer = slicer_of_h[static_cast<size_t>(h)];
+            s.d = sent.bit(m);
+            s.vth = th[static_cast<size_t>(4 * ph + s.slicer)].at(t);
+            in.push_back(s);
+        }
+    }
+    if (in.empty()) throw Error("no instant samples a sent bit after the first " + std::to_string(o.skip));
+    // every bit from the first sampled to the last must have its instant (R12)
+    long first = phase_of_bit.begin()->first, last = phase_of_bit.rbegin()->first;
+    for (long m = first; m <= last; ++m)
+        if (!phase_of_bit.count(m)) throw Error("no clock crossing samples bit " + std::to_string(m));
+    for (long m = first + 1; m <= last; ++m)
+        if (phase_of_bit[m] == phase_of_bit[m - 1])
+            throw Error("bits " + std::to_string(m - 1) + " and " + std::to_string(m) + " are both sampled by phase " +
+                        std::to_string(phase_of_bit[m]) + ": the phases do not alternate");
+    if (static_cast<long>(in.size()) < o.min_bits)
+        throw Error("only " + std::to_string(in.size()) + " bits sampled, fewer than " + std::to_string(o.min_bits));
+    std::cerr << "chosel eye: " << in.size() << " bits " << first << ".." << last << " sampled";
+    if (outside) std::cerr << ", " << outside << " instants too near the record's ends left out";
+    std::cerr << '\n';
+
+    EyeResult r;
+    r.bits = static_cast<long>(in.size());
+    r.lane = measure_eye(in, [&](double t) { return din.at(t); }, ui);
+
+    if (!o.dump.empty()) {
+        std::FILE* f = std::fopen(o.dump.c_str(), "w");
+        if (!f) throw Error("cannot write " + o.dump);
+        std::fprintf(f, "offset_ps,v_minus_vth_mv,bit,phase\n");
+        for (const Instant& s : in)
+            for (double d = -ui; d <= ui; d += 5.0)
+                std::fprintf(f, "%.1f,%.4f,%d,%d\n", d, (din.at(s.t + d) - s.vth) * 1e3, s.d, s.phase);
+        std::fclose(f);
+    }
+
+    if (o.pulse.empty()) return r;
+    if (o.tp < 0) throw Error("--pulse needs --pulse-launch-ps");
+    if (o.tb >= 0 && o.ta < 0) throw Error("--agb-launch-ps needs --aga-launch-ps");
+    if (!o.sent_aga.empty() && o.ta < 0) throw Error("--sent-aga needs --aga-launch-ps");
+    if (!o.sent_agb.empty() && o.tb < 0) throw Error("--sent-agb needs --agb-launch-ps");
+    Table pt = Table::read(o.pulse);
+    Signal pdin = pt.signal("v(xlane.din)");
+    std::vector<ModelLine> lines;
+    ModelLine dq{cut_pulse(pdin, o.tp, o.ta >= 0 ? o.ta : pdin.end(), ui), sent};
+    double v_lo = dq.resp.v_lo;
+    lines.push_back(dq);
+    if (!o.sent_aga.empty())
+        lines.push_back({cut_pulse(pdin, o.ta, o.tb >= 0 ? o.tb : pdin.end(), ui), read_sent(o.sent_aga)});
+    if (!o.sent_agb.empty())
+        lines.push_back({cut_pulse(pdin, o.tb, pdin.end(), ui), read_sent(o.sent_agb)});
+    if (o.ta >= 0 && o.sent_aga.empty()) std::cerr << "chosel eye: note: no --sent-aga, the model leaves aggressor A out\n";
+    if (o.tb >= 0 && o.sent_agb.empty()) std::cerr << "chosel eye: note: no --sent-agb, the model leaves aggressor B out\n";
+    double vr = codes.vref_v();
+    std::array<double, kSlicers> dac[2] = {codes.dac_mv(0), codes.dac_mv(1)};
+    std::vector<Instant> mi = in;
+    for (Instant& s : mi) s.vth = vr + dac[s.phase][static_cast<size_t>(s.slicer)] * 1e-3;
+    r.model = measure_eye(mi, [&](double t) { return model_v(lines, v_lo, t); }, ui);
+    r.with_model = true;
+    return r;
+}
+
+int run_eye(const EyeOptions& o) {
+    EyeResult r = compute_eye(o);
+    std::printf("eye_height_mv = %.3f\n", r.lane.height_mv);
+    std::printf("eye_width_ui = %.4f\n", r.lane.width_ui);
+    if (r.lane.capped) std::cerr << "chosel eye: note: the lane's eye reached the 1 UI scan limit on a side\n";
+    if (!r.with_model) return 0;
+    std::printf("model_height_mv = %.3f\n", r.model.height_mv);
+    std::printf("model_width_ui = %.4f\n", r.model.width_ui);
+    int status = 0;
+    if (r.lane.height_mv != 0)
+        std::printf("height_error_pct = %.3f\n", std::fabs(r.model.height_mv - r.lane.height_mv) / std::fabs(r.lane.height_mv) * 100);
+    else { std::cerr << "chosel eye: height_error_pct is undefined: the lane's eye height is 0\n"; status = 1; }
+    if (r.lane.width_ui != 0)
+        std::printf("width_error_pct = %.3f\n", std::fabs(r.model.width_ui - r.lane.width_ui) / std::fabs(r.lane.width_ui) * 100);
+    else { std::cerr << "chosel eye: width_error_pct is undefined: the lane's eye is closed (width 0)\n"; status = 1; }
+    return status;
+}
+
+}  // namespace chosel

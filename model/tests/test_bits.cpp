@@ -1,0 +1,101 @@
+// The bits subcommand on synthetic demultiplexer words written here.
+#include "bits.h"
+#include "prbs.h"
+#include "stim.h"
+#include "synth.h"
+#include "test.h"
+#include "util.h"
+
+using namespace chosel;
+
+namespace {
+
+const double kUi = 800, kWord = 8 * kUi, kVdd = 1.8;
+
+// Words of the received stream rx (8 bits a word, zeros after its end) in the given order, with
+// clk150 falling in the middle of each word's window.
+void write_words(const std::string& path, const std::vector<int>& rx, int order, bool clock = true) {
+    size_t words = (rx.size() + 7) / 8;
+    auto bit = [&](size_t i) { return i < rx.size() ? rx[i] : 0; };
+    t::Synth s;
+    s.grid(0, static_cast<double>(words) * kWord, 25.0);
+    s.add("v(clk150)", [&](double x) {
+        if (!clock) return kVdd;
+        double f = std::fmod(x, kWord);
+        return f < kWord / 2 ? kVdd : 0.0;
+    });
+    // position within a word of output q{p}_{k}: order 0 puts phase 0 first
+    for (int p = 0; p < 2; ++p)
+        for (int k = 3; k >= 0; --k) {
+            int first = order == 0 ? (p == 0) : (p == 1);
+            size_t pos = static_cast<size_t>(2 * (3 - k) + (first ? 0 : 1));
+            s.add("v(q" + std::to_string(p) + "_" + std::to_string(k) + ")", [&, pos](double x) {
+                size_t w = static_cast<size_t>(x / kWord);
+                return bit(8 * w + pos) ? kVdd : 0.0;
+            });
+        }
+    s.write(path);
+}
+
+}  // namespace
+
+// 300 PRBS7 bits sent; received: 13 zeros, then the bits sent with bit 100 flipped. After 4
+// words (32 bits) skipped, received bit i is sent bit i + 19, and the bits sent end after
+// 300 - 19 = 281 of them: by hand 1 error in 281 bits compared.
+TEST(bits_one_flipped_bit_counted_once) {
+    std::vector<int> sent = pattern_bits("prbs7:0x7F", 300);
+    write_sent(t::tmp("bits_sent.txt"), "dq", "prbs7:0x7F", sent, 5000, kUi);
+    std::vector<int> rx(13, 0);
+    rx.insert(rx.end(), sent.begin(), sent.end());
+    rx[13 + 100] ^= 1;
+    write_words(t::tmp("bits_words.txt"), rx, 0);
+    BitsOptions o;
+    o.wave = t::tmp("bits_words.txt");
+    o.sent = t::tmp("bits_sent.txt");
+    o.vdd = kVdd;
+    BitsResult r = compute_bits(o);
+    CHECK_EQ(r.errors, 1L);
+    CHECK_EQ(r.compared, 281L);
+    CHECK_EQ(r.offset, 19L);
+    CHECK_EQ(r.order, 0);
+    std::string out, err;
+    CHECK_EQ(t::run_chosel("bits --wave " + o.wave + " --sent " + o.sent + " --vdd 1.8", &out, &err), 0);
+    CHECK_EQ(out, std::string("bit_errors = 1\nbits_compared = 281\n"));
+}
+
+// The other interleaving (phase 1 first) and another shift: 5 zeros first, bits 40 and 200
+// flipped. By hand: received bit i is sent bit i + 27, 273 bits compared, 2 errors.
+TEST(bits_shifted_alignment_and_other_order_found) {
+    std::vector<int> sent = pattern_bits("prbs7:0x7F", 300);
+    write_sent(t::tmp("bits_sent.txt"), "dq", "prbs7:0x7F", sent, 5000, kUi);
+    std::vector<int> rx(5, 0);
+    rx.insert(rx.end(), sent.begin(), sent.end());
+    rx[5 + 40] ^= 1;
+    rx[5 + 200] ^= 1;
+    write_words(t::tmp("bits_words2.txt"), rx, 1);
+    BitsOptions o;
+    o.wave = t::tmp("bits_words2.txt");
+    o.sent = t::tmp("bits_sent.txt");
+    o.vdd = kVdd;
+    BitsResult r = compute_bits(o);
+    CHECK_EQ(r.order, 1);
+    CHECK_EQ(r.offset, 27L);
+    CHECK_EQ(r.errors, 2L);
+    CHECK_EQ(r.compared, 273L);
+}
+
+TEST(bits_too_few_bits_or_no_crossing_fail) {
+    std::vector<int> sent = pattern_bits("prbs7:0x7F", 100);
+    write_sent(t::tmp("bits_sent_short.txt"), "dq", "prbs7:0x7F", sent, 5000, kUi);
+    write_words(t::tmp("bits_words3.txt"), sent, 0);
+    std::string out, err;
+    CHECK_EQ(t::run_chosel("bits --wave " + t::tmp("bits_words3.txt") + " --sent " + t::tmp("bits_sent_short.txt") +
+                           " --vdd 1.8", &out, &err), 1);
+    CHECK(err.find("no alignment compares 254 bits") != std::string::npos);
+    CHECK(out.empty());
+    write_words(t::tmp("bits_words4.txt"), sent, 0, false);
+    CHECK_EQ(t::run_chosel("bits --wave " + t::tmp("bits_words4.txt") + " --sent " + t::tmp("bits_sent_short.txt") +
+                           " --vdd 1.8 --min-bits 20", &out, &err), 1);
+    CHECK(err.find("no falling crossing of clk150") != std::string::npos);
+    CHECK(out.empty());
+}
