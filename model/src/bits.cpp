@@ -1,5 +1,7 @@
 #include "bits.h"
 
+#include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <iostream>
 
@@ -52,6 +54,21 @@ BitsResult align_and_count(const std::vector<std::vector<int>>& rx_by_order,
     return best;
 }
 
+// One crossing a word: a gap between crossings more than 25% off the median is a missing or
+// extra edge, which would shift every later word (R12: named, never counted as errors).
+static void check_word_clock(const std::vector<double>& xs) {
+    if (xs.size() < 3) return;
+    std::vector<double> gaps;
+    for (size_t i = 1; i < xs.size(); ++i) gaps.push_back(xs[i] - xs[i - 1]);
+    std::vector<double> sorted = gaps;
+    std::nth_element(sorted.begin(), sorted.begin() + static_cast<long>(sorted.size() / 2), sorted.end());
+    double median = sorted[sorted.size() / 2];
+    for (size_t i = 0; i < gaps.size(); ++i)
+        if (std::fabs(gaps[i] - median) > 0.25 * median)
+            throw Error("clk150 falls " + fmt("%.1f", gaps[i]) + " ps after the crossing before word " +
+                        std::to_string(i + 1) + " (words are " + fmt("%.1f", median) + " ps apart): a missing or extra edge");
+}
+
 BitsResult compute_bits(const BitsOptions& o) {
     if (!(o.vdd > 0) || !finite(o.vdd)) throw Error("--vdd must be a positive number");
     if (o.skip_words < 0) throw Error("--skip-words must not be negative");
@@ -64,6 +81,7 @@ BitsResult compute_bits(const BitsOptions& o) {
             q[static_cast<size_t>(p)][static_cast<size_t>(k)] = tb.signal("v(q" + std::to_string(p) + "_" + std::to_string(3 - k) + ")");
     std::vector<double> xs = falling_crossings(clk, o.vdd / 2, 0.1 * o.vdd);
     if (xs.empty()) throw Error("no falling crossing of clk150 at vdd/2 in " + o.wave);
+    check_word_clock(xs);
     if (static_cast<long>(xs.size()) <= o.skip_words)
         throw Error("only " + std::to_string(xs.size()) + " words, all skipped");
     std::vector<std::vector<int>> rx(2);

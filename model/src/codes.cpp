@@ -69,14 +69,23 @@ static PhaseCodes evaluate_phase(const Pulse& p, double tau, double ui, double v
     return pc;
 }
 
-// DAC code of each group; place_fail for a threshold beyond code 0 or 63.
+// DAC code of each group: the nearest in the table; a threshold beyond code 0 or 63 is
+// place_fail, naming the phase, the group and its levels.
 static void map_to_dac(PhaseCodes& pc, int phase, const std::vector<double>& dac_mv) {
     for (int g = 0; g < kSlicers; ++g) {
         double thr = pc.pl.threshold[static_cast<size_t>(g)] * 1e3;
-        if (thr < dac_mv.front() || thr > dac_mv.back())
+        if (thr < dac_mv.front() || thr > dac_mv.back()) {
+            std::string levels;
+            for (int i = pc.pl.first[static_cast<size_t>(g)]; i <= pc.pl.last[static_cast<size_t>(g)]; ++i) {
+                int h = pc.pl.order[static_cast<size_t>(i)];
+                levels += (levels.empty() ? "" : ", ") + std::string("h") + std::to_string(h) + " " +
+                          fmt("%.2f", pc.level[static_cast<size_t>(h)] * 1e3) + " mV";
+            }
             throw Error("place_fail: phase " + std::to_string(phase) + " group " + std::to_string(g) +
-                        " threshold " + fmt("%.2f", thr) + " mV is beyond the DAC's reach (code 0 at " +
-                        fmt("%.2f", dac_mv.front()) + " mV, code 63 at " + fmt("%.2f", dac_mv.back()) + " mV)");
+                        " threshold " + fmt("%.2f", thr) + " mV (levels " + levels +
+                        ") is beyond the DAC's reach (code 0 at " + fmt("%.2f", dac_mv.front()) +
+                        " mV, code 63 at " + fmt("%.2f", dac_mv.back()) + " mV)");
+        }
         int best = 0;
         for (int c = 1; c < kDacCodes; ++c)
             if (std::fabs(dac_mv[static_cast<size_t>(c)] - thr) < std::fabs(dac_mv[static_cast<size_t>(best)] - thr)) best = c;
@@ -86,7 +95,8 @@ static void map_to_dac(PhaseCodes& pc, int phase, const std::vector<double>& dac
     for (int h = 0; h < 8; ++h) pc.slicer_of_h[static_cast<size_t>(h)] = pc.pl.group_of[static_cast<size_t>(h)];
 }
 
-// Middle of the longest run of codes whose value is within tol of the largest.
+// Middle of the longest run of codes whose value is within tol of the largest (the first
+// such run if two are as long).
 static int middle_of_best(const std::vector<double>& s, double tol) {
     double best = s[0];
     for (double x : s) best = std::max(best, x);
@@ -102,11 +112,56 @@ static int middle_of_best(const std::vector<double>& s, double tol) {
     return run_a + (run_len - 1) / 2;
 }
 
-CodesResult compute_codes(const CodesOptions& o) {
+// Largest |x(t)| of a crosstalk response over its window, in mV (1 ps steps).
+static double peak_mv(const Pulse& x) {
+    double pk = 0;
+    for (double t = x.t_begin; t <= x.t_end; t += 1.0) pk = std::max(pk, std::fabs(x.at(t)));
+    return pk * 1e3;
+}
+
+static void check_launches(const CodesOptions& o) {
     if (!(o.ui > 0) || !finite(o.ui)) throw Error("--ui-ps must be a positive number");
     if (o.tb >= 0 && o.ta < 0) throw Error("--agb-launch-ps needs --aga-launch-ps");
     if (o.ta >= 0 && o.ta <= o.tp) throw Error("aggressor A must be launched after the DQ pulse");
     if (o.tb >= 0 && o.tb <= o.ta) throw Error("aggressor B must be launched after aggressor A");
+}
+
+// The vref code whose table value is nearest v_mid.
+static int nearest_vref(const std::vector<std::vector<double>>& vref, double v_mid) {
+    int best = 0;
+    for (int c = 1; c < kVrefCodes; ++c)
+        if (std::fabs(vref[static_cast<size_t>(c)][0] - v_mid) < std::fabs(vref[static_cast<size_t>(best)][0] - v_mid)) best = c;
+    return best;
+}
+
+// Predicted eye of both phases at every delay code, and the worse phase's mean over c-2..c+2.
+static std::vector<ScanRow> scan_delays(const Pulse& p, const std::vector<std::vector<double>>& delays,
+                                        double ui, double vref_v) {
+    std::vector<ScanRow> scan;
+    for (int c = 0; c < kDelayCodes; ++c) {
+        double tau[2], eye[2];
+        for (int ph = 0; ph < 2; ++ph) {
+            tau[ph] = tau_in_window(delays[static_cast<size_t>(c)][static_cast<size_t>(ph)], ui, p.t_peak);
+            try {
+                eye[ph] = evaluate_phase(p, tau[ph], ui, vref_v).eye;
+            } catch (const Error& e) {
+                throw Error("delay code " + std::to_string(c) + " phase " + std::to_string(ph) + ": " + e.what());
+            }
+        }
+        scan.push_back({tau[0], tau[1], eye[0], eye[1], 0.0});
+    }
+    for (int c = 0; c < kDelayCodes; ++c) {
+        double s = 0;
+        int n = 0;
+        for (int j = std::max(0, c - 2); j <= std::min(kDelayCodes - 1, c + 2); ++j, ++n)
+            s += std::min(scan[static_cast<size_t>(j)].eye0, scan[static_cast<size_t>(j)].eye1);
+        scan[static_cast<size_t>(c)].smooth = s / n;
+    }
+    return scan;
+}
+
+CodesResult compute_codes(const CodesOptions& o) {
+    check_launches(o);
     std::vector<std::vector<double>> delays = read_code_table(o.delays, kDelayCodes, 2, "delay");
     std::vector<std::vector<double>> dac_rows = read_code_table(o.dac, kDacCodes, 1, "DAC");
     std::vector<std::vector<double>> vref_rows = read_code_table(o.vref, kVrefCodes, 1, "vref");
@@ -114,69 +169,30 @@ CodesResult compute_codes(const CodesOptions& o) {
     for (const auto& r : dac_rows) dac_mv.push_back(r[0]);
     if (!(dac_mv.back() > dac_mv.front())) throw Error(o.dac + ": DAC code 63 is not above code 0");
 
-    Table tb = Table::read(o.pulse);
-    Signal din = tb.signal(kDin);
+    Signal din = Table::read(o.pulse).signal(kDin);
+    Pulse p = cut_pulse(din, o.tp, o.ta >= 0 ? o.ta : din.end(), o.ui);
     CodesResult r;
     r.ui = o.ui;
     r.tp = o.tp;
-    Pulse p = cut_pulse(din, o.tp, o.ta >= 0 ? o.ta : din.end(), o.ui);
     r.v_lo = p.v_lo;
     r.t_peak = p.t_peak;
-    if (o.ta >= 0) {
-        Pulse xa = cut_pulse(din, o.ta, o.tb >= 0 ? o.tb : din.end(), o.ui);
-        double pk = 0;
-        for (double t = 0; t <= xa.t_end; t += 1.0) pk = std::max(pk, std::fabs(xa.at(t)));
-        r.xtalk_peak_mv[0] = pk * 1e3;
-    }
-    if (o.tb >= 0) {
-        Pulse xb = cut_pulse(din, o.tb, din.end(), o.ui);
-        double pk = 0;
-        for (double t = 0; t <= xb.t_end; t += 1.0) pk = std::max(pk, std::fabs(xb.at(t)));
-        r.xtalk_peak_mv[1] = pk * 1e3;
-    }
+    if (o.ta >= 0) r.xtalk_peak_mv[0] = peak_mv(cut_pulse(din, o.ta, o.tb >= 0 ? o.tb : din.end(), o.ui));
+    if (o.tb >= 0) r.xtalk_peak_mv[1] = peak_mv(cut_pulse(din, o.tb, din.end(), o.ui));
 
-    // v_mid and the vref code nearest to it
-    Cursors at_peak = sample_cursors(p, p.t_peak, o.ui);
-    r.v_mid = p.v_lo + at_peak.sum() / 2;
-    for (int c = 1; c < kVrefCodes; ++c)
-        if (std::fabs(vref_rows[static_cast<size_t>(c)][0] - r.v_mid) < std::fabs(vref_rows[static_cast<size_t>(r.vref_code)][0] - r.v_mid))
-            r.vref_code = c;
+    // v_mid = v_lo + (sum of all cursors)/2, the same at any phase; taken at the peak
+    r.v_mid = p.v_lo + sample_cursors(p, p.t_peak, o.ui).sum() / 2;
+    r.vref_code = nearest_vref(vref_rows, r.v_mid);
     r.vref_v = vref_rows[static_cast<size_t>(r.vref_code)][0];
 
-    // predicted eye of both phases at every delay code
-    std::vector<double> worse;
-    for (int c = 0; c < kDelayCodes; ++c) {
-        ScanRow row{};
-        double eye[2];
-        for (int ph = 0; ph < 2; ++ph) {
-            double tau = tau_in_window(delays[static_cast<size_t>(c)][static_cast<size_t>(ph)], o.ui, p.t_peak);
-            try {
-                eye[ph] = evaluate_phase(p, tau, o.ui, r.vref_v).eye;
-            } catch (const Error& e) {
-                throw Error("delay code " + std::to_string(c) + " phase " + std::to_string(ph) + ": " + e.what());
-            }
-            (ph ? row.tau1 : row.tau0) = tau;
-        }
-        row.eye0 = eye[0];
-        row.eye1 = eye[1];
-        worse.push_back(std::min(eye[0], eye[1]));
-        r.scan.push_back(row);
-    }
+    r.scan = scan_delays(p, delays, o.ui, r.vref_v);
     std::vector<double> smooth;
-    for (int c = 0; c < kDelayCodes; ++c) {
-        double s = 0;
-        int n = 0;
-        for (int j = c - 2; j <= c + 2; ++j)
-            if (j >= 0 && j < kDelayCodes) { s += worse[static_cast<size_t>(j)]; ++n; }
-        smooth.push_back(s / n);
-        r.scan[static_cast<size_t>(c)].smooth = s / n;
-    }
+    for (const ScanRow& s : r.scan) smooth.push_back(s.smooth);
     r.delay_code = middle_of_best(smooth, 1e-6);
     r.d0 = delays[static_cast<size_t>(r.delay_code)][0];
     r.d1 = delays[static_cast<size_t>(r.delay_code)][1];
 
+    const ScanRow& row = r.scan[static_cast<size_t>(r.delay_code)];
     for (int ph = 0; ph < 2; ++ph) {
-        const ScanRow& row = r.scan[static_cast<size_t>(r.delay_code)];
         r.ph[ph] = evaluate_phase(p, ph ? row.tau1 : row.tau0, o.ui, r.vref_v);
         map_to_dac(r.ph[ph], ph, dac_mv);
     }

@@ -81,36 +81,37 @@ static double model_v(const std::vector<ModelLine>& lines, double v_lo, double t
     return v;
 }
 
-EyeResult compute_eye(const EyeOptions& o) {
-    if (!(o.vdd > 0) || !finite(o.vdd)) throw Error("--vdd must be a positive number");
-    if (o.skip < 0) throw Error("--skip-bits must not be negative");
-    CodesReport codes = CodesReport::read(o.codes);
-    Sent sent = read_sent(o.sent);
-    double ui = sent.ui;
-    if (std::fabs(codes.ui() - ui) > 0.01)
-        throw Error("the codes report's UI " + fmt("%.4f", codes.ui()) + " ps differs from the bits sent, " + fmt("%.4f", ui) + " ps");
-    Table tb = Table::read(o.wave);
-    Signal din = tb.signal("v(xlane.din)");
-    Signal clk[2] = {tb.signal("v(xlane.clk0)"), tb.signal("v(xlane.clk1)")};
-    std::vector<Signal> th;
-    for (int k = 0; k < 8; ++k) th.push_back(tb.signal("v(xlane.xs" + std::to_string(k) + ".th)"));
-    Signal vref = tb.signal("v(xlane.vref)");
-    (void)vref;   // the column is required: the run must record the trained vref
+// The lane record's columns that the eye reads.
+struct LaneRecord {
+    Signal din;
+    Signal clk[2];
+    std::vector<Signal> th;   // xs0..xs7: phase 0's slicers 0..3, then phase 1's
+    explicit LaneRecord(const Table& tb)
+        : din(tb.signal("v(xlane.din)")), clk{tb.signal("v(xlane.clk0)"), tb.signal("v(xlane.clk1)")} {
+        for (int k = 0; k < 8; ++k) th.push_back(tb.signal("v(xlane.xs" + std::to_string(k) + ".th)"));
+        tb.signal("v(xlane.vref)");   // required: the run must record the trained vref
+    }
+};
 
-    // instants and the bits they sample
+// Instants of both phases, each with its bit, the slicer its history is assigned to and that
+// slicer's threshold in the run. Every bit from the first sampled to the last must have one
+// instant, of alternating phases (R12: a missing crossing names the bit).
+static std::vector<Instant> sample_instants(const LaneRecord& lane, const CodesReport& codes, const Sent& sent,
+                                            const EyeOptions& o) {
+    const double ui = sent.ui;
     std::vector<Instant> in;
     std::map<long, int> phase_of_bit;
     long outside = 0;
     for (int ph = 0; ph < 2; ++ph) {
-        std::vector<double> xs = rising_crossings(clk[ph], o.vdd / 2, 0.1 * o.vdd);
+        std::vector<double> xs = rising_crossings(lane.clk[ph], o.vdd / 2, 0.1 * o.vdd);
         if (xs.empty()) throw Error("no rising crossing of clk" + std::to_string(ph) + " at vdd/2 in " + o.wave);
         std::array<int, 8> slicer_of_h = codes.slicer_of_h(ph);
         double tau = codes.tau(ph);
         for (double t : xs) {
             double x = (t - tau - sent.t0) / ui;
-            long m = std::lround(x);
+            long m = std::lround(x);                       // m = round((t_s - tau_p - T0) / UI)
             if (m < o.skip || m >= static_cast<long>(sent.bits.size())) continue;
-            if (!din.covers(t - ui) || !din.covers(t + ui)) { ++outside; continue; }
+            if (!lane.din.covers(t - ui) || !lane.din.covers(t + ui)) { ++outside; continue; }
             if (std::fabs(x - static_cast<double>(m)) > 0.25)
                 std::cerr << "chosel eye: note: clk" << ph << " at " << fmt("%.1f", t) << " ps is "
                           << fmt("%.2f", x - static_cast<double>(m)) << " UI from bit " << m << "'s phase\n";
@@ -125,12 +126,11 @@ EyeResult compute_eye(const EyeOptions& o) {
             int h = 4 * sent.bit(m - 1) + 2 * sent.bit(m - 2) + sent.bit(m - 3);
             s.slicer = slicer_of_h[static_cast<size_t>(h)];
             s.d = sent.bit(m);
-            s.vth = th[static_cast<size_t>(4 * ph + s.slicer)].at(t);
+            s.vth = lane.th[static_cast<size_t>(4 * ph + s.slicer)].at(t);
             in.push_back(s);
         }
     }
     if (in.empty()) throw Error("no instant samples a sent bit after the first " + std::to_string(o.skip));
-    // every bit from the first sampled to the last must have its instant (R12)
     long first = phase_of_bit.begin()->first, last = phase_of_bit.rbegin()->first;
     for (long m = first; m <= last; ++m)
         if (!phase_of_bit.count(m)) throw Error("no clock crossing samples bit " + std::to_string(m));
@@ -143,43 +143,59 @@ EyeResult compute_eye(const EyeOptions& o) {
     std::cerr << "chosel eye: " << in.size() << " bits " << first << ".." << last << " sampled";
     if (outside) std::cerr << ", " << outside << " instants too near the record's ends left out";
     std::cerr << '\n';
+    return in;
+}
 
-    EyeResult r;
-    r.bits = static_cast<long>(in.size());
-    r.lane = measure_eye(in, [&](double t) { return din.at(t); }, ui);
+static void write_dump(const std::string& path, const std::vector<Instant>& in, const Signal& din, double ui) {
+    std::FILE* f = std::fopen(path.c_str(), "w");
+    if (!f) throw Error("cannot write " + path);
+    std::fprintf(f, "offset_ps,v_minus_vth_mv,bit,phase\n");
+    for (const Instant& s : in)
+        for (double d = -ui; d <= ui; d += 5.0)
+            std::fprintf(f, "%.1f,%.4f,%d,%d\n", d, (din.at(s.t + d) - s.vth) * 1e3, s.d, s.phase);
+    if (std::fclose(f) != 0) throw Error("failed writing " + path);
+}
 
-    if (!o.dump.empty()) {
-        std::FILE* f = std::fopen(o.dump.c_str(), "w");
-        if (!f) throw Error("cannot write " + o.dump);
-        std::fprintf(f, "offset_ps,v_minus_vth_mv,bit,phase\n");
-        for (const Instant& s : in)
-            for (double d = -ui; d <= ui; d += 5.0)
-                std::fprintf(f, "%.1f,%.4f,%d,%d\n", d, (din.at(s.t + d) - s.vth) * 1e3, s.d, s.phase);
-        std::fclose(f);
-    }
-
-    if (o.pulse.empty()) return r;
+// The model's noiseless eye at the same instants: v_model(t) from the pulse record's
+// responses and the bits sent, thresholds vref + DAC value of each assigned slicer.
+static EyeFigure model_eye(std::vector<Instant> in, const CodesReport& codes, const Sent& sent, const EyeOptions& o) {
     if (o.tp < 0) throw Error("--pulse needs --pulse-launch-ps");
     if (o.tb >= 0 && o.ta < 0) throw Error("--agb-launch-ps needs --aga-launch-ps");
     if (!o.sent_aga.empty() && o.ta < 0) throw Error("--sent-aga needs --aga-launch-ps");
     if (!o.sent_agb.empty() && o.tb < 0) throw Error("--sent-agb needs --agb-launch-ps");
-    Table pt = Table::read(o.pulse);
-    Signal pdin = pt.signal("v(xlane.din)");
+    const double ui = sent.ui;
+    Signal pdin = Table::read(o.pulse).signal("v(xlane.din)");
     std::vector<ModelLine> lines;
-    ModelLine dq{cut_pulse(pdin, o.tp, o.ta >= 0 ? o.ta : pdin.end(), ui), sent};
-    double v_lo = dq.resp.v_lo;
-    lines.push_back(dq);
+    lines.push_back({cut_pulse(pdin, o.tp, o.ta >= 0 ? o.ta : pdin.end(), ui), sent});
+    double v_lo = lines[0].resp.v_lo;
     if (!o.sent_aga.empty())
         lines.push_back({cut_pulse(pdin, o.ta, o.tb >= 0 ? o.tb : pdin.end(), ui), read_sent(o.sent_aga)});
     if (!o.sent_agb.empty())
         lines.push_back({cut_pulse(pdin, o.tb, pdin.end(), ui), read_sent(o.sent_agb)});
     if (o.ta >= 0 && o.sent_aga.empty()) std::cerr << "chosel eye: note: no --sent-aga, the model leaves aggressor A out\n";
     if (o.tb >= 0 && o.sent_agb.empty()) std::cerr << "chosel eye: note: no --sent-agb, the model leaves aggressor B out\n";
-    double vr = codes.vref_v();
+    double vref = codes.vref_v();
     std::array<double, kSlicers> dac[2] = {codes.dac_mv(0), codes.dac_mv(1)};
-    std::vector<Instant> mi = in;
-    for (Instant& s : mi) s.vth = vr + dac[s.phase][static_cast<size_t>(s.slicer)] * 1e-3;
-    r.model = measure_eye(mi, [&](double t) { return model_v(lines, v_lo, t); }, ui);
+    for (Instant& s : in) s.vth = vref + dac[s.phase][static_cast<size_t>(s.slicer)] * 1e-3;
+    return measure_eye(in, [&](double t) { return model_v(lines, v_lo, t); }, ui);
+}
+
+EyeResult compute_eye(const EyeOptions& o) {
+    if (!(o.vdd > 0) || !finite(o.vdd)) throw Error("--vdd must be a positive number");
+    if (o.skip < 0) throw Error("--skip-bits must not be negative");
+    CodesReport codes = CodesReport::read(o.codes);
+    Sent sent = read_sent(o.sent);
+    if (std::fabs(codes.ui() - sent.ui) > 0.01)
+        throw Error("the codes report's UI " + fmt("%.4f", codes.ui()) + " ps differs from the bits sent, " +
+                    fmt("%.4f", sent.ui) + " ps");
+    LaneRecord lane(Table::read(o.wave));
+    std::vector<Instant> in = sample_instants(lane, codes, sent, o);
+    EyeResult r;
+    r.bits = static_cast<long>(in.size());
+    r.lane = measure_eye(in, [&](double t) { return lane.din.at(t); }, sent.ui);
+    if (!o.dump.empty()) write_dump(o.dump, in, lane.din, sent.ui);
+    if (o.pulse.empty()) return r;
+    r.model = model_eye(in, codes, sent, o);
     r.with_model = true;
     return r;
 }

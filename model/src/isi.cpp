@@ -9,7 +9,11 @@ namespace chosel {
 
 double Pulse::at(double t) const {
     if (t < t_begin || t > t_end) return 0.0;
-    return rec.at(launch + t) - v_lo;
+    double x = (t - t_begin) / kPulseStep;
+    size_t i = static_cast<size_t>(x);
+    if (i + 1 >= s.size()) return s.back();
+    double f = x - static_cast<double>(i);
+    return s[i] + (s[i + 1] - s[i]) * f;
 }
 
 Pulse cut_pulse(const Signal& din, double launch, double window_end, double ui) {
@@ -21,10 +25,13 @@ Pulse cut_pulse(const Signal& din, double launch, double window_end, double ui) 
     if (!(window_end > launch + ui)) throw Error("no room after the launch at " + fmt("%.1f", launch) + " ps");
     Pulse p;
     p.launch = launch;
-    p.rec = din;
     p.v_lo = din.mean(launch - ui, launch);
     p.t_begin = std::max(-4.0 * ui, din.begin() - launch);
     p.t_end = window_end - launch;
+    size_t n = static_cast<size_t>(std::floor((p.t_end - p.t_begin) / kPulseStep)) + 1;
+    p.t_end = p.t_begin + static_cast<double>(n - 1) * kPulseStep;
+    p.s.reserve(n);
+    for (size_t i = 0; i < n; ++i) p.s.push_back(din.at(launch + p.t_begin + static_cast<double>(i) * kPulseStep) - p.v_lo);
     // peak of p on the record's own points inside the window
     bool seen = false;
     double best = 0;

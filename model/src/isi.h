@@ -19,13 +19,16 @@ constexpr int kMaxPost = 40;    // last cursor kept
 constexpr int kTaps = 3;        // h_1..h_3 are cancelled by the loop-unrolled DFE
 
 // A pulse (or crosstalk pulse) response cut from a record: p(t) on [t_begin, t_end], t in ps
-// from the launch, zero outside.
+// from the launch, zero outside. Held resampled on a uniform grid of kPulseStep ps (the
+// record interpolated linearly), so that the model's sums over many bits look it up directly.
+constexpr double kPulseStep = 0.25;
+
 struct Pulse {
     double launch = 0;          // T_p in the record (ps)
     double v_lo = 0;            // all-0 level (V)
     double t_begin = 0, t_end = 0;
     double t_peak = 0;          // time of the largest p (ps from launch)
-    Signal rec;                 // the record it was cut from
+    std::vector<double> s;      // p(t_begin + i kPulseStep)
     double at(double t) const;  // p(t), 0 outside [t_begin, t_end]
 };
 

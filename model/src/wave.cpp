@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <sstream>
 
@@ -69,19 +70,30 @@ Table Table::read(const std::string& path) {
         if (lower(tb.names_[i]) == "time") { it = static_cast<int>(i); break; }
     if (it < 0) throw Error(path + ": no column named time (write it with set wr_vecnames)");
     tb.cols_.assign(tb.names_.size(), {});
+    std::vector<double> row;
     while (std::getline(in, line)) {
         ++lineno;
-        std::vector<std::string> w = split_ws(line);
-        if (w.empty()) continue;
-        if (w.size() != tb.names_.size())
-            throw Error(path + " line " + std::to_string(lineno) + ": " + std::to_string(w.size()) +
+        // numbers read in place (strtod), the width and every value checked
+        row.clear();
+        const char* p = line.c_str();
+        for (;;) {
+            while (*p == ' ' || *p == '\t' || *p == '\r') ++p;
+            if (!*p) break;
+            char* end = nullptr;
+            double x = std::strtod(p, &end);
+            if (end == p || (*end && *end != ' ' && *end != '\t' && *end != '\r'))
+                throw Error(path + " line " + std::to_string(lineno) + ": '" + trim(line) + "' holds a non-number");
+            row.push_back(x);
+            p = end;
+        }
+        if (row.empty()) continue;
+        if (row.size() != tb.names_.size())
+            throw Error(path + " line " + std::to_string(lineno) + ": " + std::to_string(row.size()) +
                         " numbers for " + std::to_string(tb.names_.size()) + " columns");
-        for (size_t i = 0; i < w.size(); ++i) {
-            double x = parse_double(w[i], path + " line " + std::to_string(lineno));
-            if (!finite(x))
-                throw Error(path + " line " + std::to_string(lineno) + ": " + tb.names_[i] +
-                            " is not finite");
-            tb.cols_[i].push_back(x);
+        for (size_t i = 0; i < row.size(); ++i) {
+            if (!finite(row[i]))
+                throw Error(path + " line " + std::to_string(lineno) + ": " + tb.names_[i] + " is not finite");
+            tb.cols_[i].push_back(row[i]);
         }
     }
     const std::vector<double>& ts = tb.cols_[static_cast<size_t>(it)];

@@ -14,13 +14,14 @@ const double kUi = 800, kWord = 8 * kUi, kVdd = 1.8;
 
 // Words of the received stream rx (8 bits a word, zeros after its end) in the given order, with
 // clk150 falling in the middle of each word's window.
-void write_words(const std::string& path, const std::vector<int>& rx, int order, bool clock = true) {
+void write_words(const std::string& path, const std::vector<int>& rx, int order, bool clock = true,
+                 long no_edge_word = -1) {
     size_t words = (rx.size() + 7) / 8;
     auto bit = [&](size_t i) { return i < rx.size() ? rx[i] : 0; };
     t::Synth s;
     s.grid(0, static_cast<double>(words) * kWord, 25.0);
     s.add("v(clk150)", [&](double x) {
-        if (!clock) return kVdd;
+        if (!clock || static_cast<long>(x / kWord) == no_edge_word) return kVdd;
         double f = std::fmod(x, kWord);
         return f < kWord / 2 ? kVdd : 0.0;
     });
@@ -97,5 +98,13 @@ TEST(bits_too_few_bits_or_no_crossing_fail) {
     CHECK_EQ(t::run_chosel("bits --wave " + t::tmp("bits_words4.txt") + " --sent " + t::tmp("bits_sent_short.txt") +
                            " --vdd 1.8 --min-bits 20", &out, &err), 1);
     CHECK(err.find("no falling crossing of clk150") != std::string::npos);
+    CHECK(out.empty());
+    // a word whose clk150 edge is missing: named, not counted as bit errors
+    std::vector<int> longer = pattern_bits("prbs7:0x7F", 300);
+    write_sent(t::tmp("bits_sent.txt"), "dq", "prbs7:0x7F", longer, 5000, kUi);
+    write_words(t::tmp("bits_words5.txt"), longer, 0, true, 20);
+    CHECK_EQ(t::run_chosel("bits --wave " + t::tmp("bits_words5.txt") + " --sent " + t::tmp("bits_sent.txt") +
+                           " --vdd 1.8", &out, &err), 1);
+    CHECK(err.find("before word 20") != std::string::npos);
     CHECK(out.empty());
 }

@@ -41,14 +41,21 @@ static void check_case(const DpCase& c) {
     }
 }
 
+// Every case is checked; the failures of all of them are reported together.
 TEST(dp_hand_worked_groupings) {
     int expected = 0;
+    std::string failures;
     for (const std::string& f : dp_cases()) {
         DpCase c = read_dp_case(f);
         if (!c.expect_error.empty()) continue;
-        check_case(c);
+        try {
+            check_case(c);
+        } catch (const t::Failure& e) {
+            failures += std::string(failures.empty() ? "" : "\n     ") + e.what();
+        }
         ++expected;
     }
+    if (!failures.empty()) throw t::Failure(failures);
     CHECK(expected >= 5);
 }
 

@@ -30,11 +30,17 @@ double centre(int m) { return kT0 + m * kUi + kTau; }
 // A lane record: din(t), both clocks rising at the bit centres (clk0 on even bits), eight
 // threshold columns, vref.
 void write_lane(const std::string& path, const std::function<double(double)>& din,
-                const std::vector<double>& th, bool with_clk0 = true, bool drop_th3 = false) {
+                const std::vector<double>& th, bool with_clk0 = true, bool drop_th3 = false,
+                double clk0_gap_at = -1) {
     t::Synth s;
     s.grid(0, kT0 + (kBits + 4) * kUi, 1.0);
     s.add("v(xlane.din)", din);
-    if (with_clk0) s.add("v(xlane.clk0)", [](double x) { return t::half_rate_clock(x, centre(0), kUi, kVdd); });
+    // clk0_gap_at: one clk0 pulse left out (its rising edge at that time)
+    auto c0 = [clk0_gap_at](double x) {
+        if (clk0_gap_at > 0 && x > clk0_gap_at - 50 && x < clk0_gap_at + kUi + 50) return 0.0;
+        return t::half_rate_clock(x, centre(0), kUi, kVdd);
+    };
+    if (with_clk0) s.add("v(xlane.clk0)", c0);
     else s.add("v(xlane.clk0)", [](double) { return 0.0; });
     s.add("v(xlane.clk1)", [](double x) { return t::half_rate_clock(x, centre(1), kUi, kVdd); });
     for (int k = 0; k < 8; ++k) {
@@ -140,6 +146,10 @@ TEST(eye_missing_column_and_no_crossing_fail) {
     write_lane(t::tmp("eye3_lane.txt"), din, std::vector<double>(8, 0.6), false);
     CHECK_EQ(t::run_chosel(args, &out, &err), 1);
     CHECK(err.find("no rising crossing of clk0") != std::string::npos);
+    CHECK(out.empty());
+    write_lane(t::tmp("eye3_lane.txt"), din, std::vector<double>(8, 0.6), true, false, centre(20));
+    CHECK_EQ(t::run_chosel(args, &out, &err), 1);
+    CHECK(err.find("no clock crossing samples bit 20") != std::string::npos);
     CHECK(out.empty());
 }
 
