@@ -3,6 +3,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <iostream>
 #include <sstream>
 
 #include "util.h"
@@ -183,6 +184,13 @@ CodesResult compute_codes(const CodesOptions& o) {
     r.v_mid = p.v_lo + sample_cursors(p, p.t_peak, o.ui).sum() / 2;
     r.vref_code = nearest_vref(vref_rows, r.v_mid);
     r.vref_v = vref_rows[static_cast<size_t>(r.vref_code)][0];
+    double vmin = vref_rows[0][0], vmax = vref_rows[0][0];
+    for (const auto& row : vref_rows) { vmin = std::min(vmin, row[0]); vmax = std::max(vmax, row[0]); }
+    r.v_mid_in_reach = r.v_mid >= vmin && r.v_mid <= vmax;
+    if (!r.v_mid_in_reach)
+        std::cerr << "chosel codes: note: v_mid " << fmt("%.4f", r.v_mid) << " V is outside the vref table ("
+                  << fmt("%.4f", vmin) << " to " << fmt("%.4f", vmax) << " V); vref code " << r.vref_code
+                  << " is the nearest, and the levels carry the rest\n";
 
     r.scan = scan_delays(p, delays, o.ui, r.vref_v);
     std::vector<double> smooth;
@@ -241,6 +249,7 @@ void write_codes_report(const std::string& path, const CodesResult& r, const Cod
     kv("v_mid_v", fmt("%.6f", r.v_mid));
     kv("vref_code", std::to_string(r.vref_code));
     kv("vref_v", fmt("%.6f", r.vref_v));
+    kv("v_mid_in_vref_range", r.v_mid_in_reach ? "yes" : "no");
     kv("delay_code", std::to_string(r.delay_code));
     kv("d0_ps", fmt("%.3f", r.d0));
     kv("d1_ps", fmt("%.3f", r.d1));

@@ -55,6 +55,7 @@ struct CodesResult {
     double ui = 0, tp = 0, v_lo = 0, t_peak = 0, v_mid = 0;
     int vref_code = 0;
     double vref_v = 0;
+    bool v_mid_in_reach = true;             // v_mid within the vref table's range
     int delay_code = 0;
     double d0 = 0, d1 = 0;
     std::vector<ScanRow> scan;

@@ -18,14 +18,14 @@ double Pulse::at(double t) const {
 
 Pulse cut_pulse(const Signal& din, double launch, double window_end, double ui) {
     if (!(ui > 0)) throw Error("UI must be positive");
-    if (launch - ui < din.begin())
-        throw Error("launch at " + fmt("%.1f", launch) + " ps leaves no UI before it in " + din.name +
+    if (launch - 2 * ui < din.begin())
+        throw Error("launch at " + fmt("%.1f", launch) + " ps leaves less than 2 UI before it in " + din.name +
                     " to measure the all-0 level");
     if (window_end > din.end()) window_end = din.end();
     if (!(window_end > launch + ui)) throw Error("no room after the launch at " + fmt("%.1f", launch) + " ps");
     Pulse p;
     p.launch = launch;
-    p.v_lo = din.mean(launch - ui, launch);
+    p.v_lo = din.mean(launch - 2 * ui, launch - ui);   // before the edge can start (T_r <= 1 UI)
     p.t_begin = std::max(-4.0 * ui, din.begin() - launch);
     p.t_end = window_end - launch;
     size_t n = static_cast<size_t>(std::floor((p.t_end - p.t_begin) / kPulseStep)) + 1;

@@ -32,7 +32,9 @@ struct Pulse {
     double at(double t) const;  // p(t), 0 outside [t_begin, t_end]
 };
 
-// Cuts a response from `din`: v_lo is the mean over the UI before the launch; the window
+// Cuts a response from `din`: v_lo is the mean over the second UI before the launch (the
+// driver's edge starts at most half a UI before it, and a channel of no delay would show it
+// at once, so the UI just before is not all-0); the window
 // opens 4 UI before the launch (or at the record's start) and closes at `window_end` (ps in
 // the record: the next launch in the same record, or the record's end).
 Pulse cut_pulse(const Signal& din, double launch, double window_end, double ui);
