@@ -177,6 +177,10 @@ CodesResult compute_codes(const CodesOptions& o) {
     r.tp = o.tp;
     r.v_lo = p.v_lo;
     r.t_peak = p.t_peak;
+    r.tail_mv = p.tail() * 1e3;
+    if (p.tail() > 0.01 * sample_cursors(p, p.t_peak, o.ui).at(0))
+        std::cerr << "chosel codes: note: the pulse response has not decayed: " << fmt("%.2f", r.tail_mv)
+                  << " mV in the window's last ns\n";
     if (o.ta >= 0) r.xtalk_peak_mv[0] = peak_mv(cut_pulse(din, o.ta, o.tb >= 0 ? o.tb : din.end(), o.ui));
     if (o.tb >= 0) r.xtalk_peak_mv[1] = peak_mv(cut_pulse(din, o.tb, din.end(), o.ui));
 
@@ -246,6 +250,7 @@ void write_codes_report(const std::string& path, const CodesResult& r, const Cod
     kv("pulse_launch_ps", fmt("%.6f", r.tp));
     kv("v_lo_v", fmt("%.6f", r.v_lo));
     kv("t_peak_ps", fmt("%.3f", r.t_peak));
+    kv("pulse_tail_mv", fmt("%.4f", r.tail_mv));
     kv("v_mid_v", fmt("%.6f", r.v_mid));
     kv("vref_code", std::to_string(r.vref_code));
     kv("vref_v", fmt("%.6f", r.vref_v));

@@ -53,6 +53,7 @@ struct ScanRow { double tau0, tau1, eye0, eye1, smooth; };
 
 struct CodesResult {
     double ui = 0, tp = 0, v_lo = 0, t_peak = 0, v_mid = 0;
+    double tail_mv = 0;                      // largest |p| in the window's last ns
     int vref_code = 0;
     double vref_v = 0;
     bool v_mid_in_reach = true;             // v_mid within the vref table's range

@@ -16,6 +16,18 @@ double Pulse::at(double t) const {
     return s[i] + (s[i + 1] - s[i]) * f;
 }
 
+// Time of the largest v - v_lo among the record's own points in [a, b] (ps in the record).
+static double peak_time(const Signal& din, double v_lo, double a, double b) {
+    bool seen = false;
+    double best = 0, at = 0;
+    for (size_t i = 0; i < din.t.size(); ++i) {
+        if (din.t[i] < a || din.t[i] > b) continue;
+        if (!seen || din.v[i] - v_lo > best) { best = din.v[i] - v_lo; at = din.t[i]; seen = true; }
+    }
+    if (!seen) throw Error("no points of " + din.name + " after the launch at " + fmt("%.1f", a) + " ps");
+    return at;
+}
+
 Pulse cut_pulse(const Signal& din, double launch, double window_end, double ui) {
     if (!(ui > 0)) throw Error("UI must be positive");
     if (launch - 2 * ui < din.begin())
@@ -26,23 +38,21 @@ Pulse cut_pulse(const Signal& din, double launch, double window_end, double ui) 
     Pulse p;
     p.launch = launch;
     p.v_lo = din.mean(launch - 2 * ui, launch - ui);   // before the edge can start (T_r <= 1 UI)
+    p.t_peak = peak_time(din, p.v_lo, launch, window_end) - launch;
+    // the response is kept to one UI past the last cursor that can be taken, h_40
+    window_end = std::min(window_end, launch + p.t_peak + (kMaxPost + 1.5) * ui);
     p.t_begin = std::max(-4.0 * ui, din.begin() - launch);
-    p.t_end = window_end - launch;
-    size_t n = static_cast<size_t>(std::floor((p.t_end - p.t_begin) / kPulseStep)) + 1;
+    size_t n = static_cast<size_t>(std::floor((window_end - launch - p.t_begin) / kPulseStep)) + 1;
     p.t_end = p.t_begin + static_cast<double>(n - 1) * kPulseStep;
     p.s.reserve(n);
     for (size_t i = 0; i < n; ++i) p.s.push_back(din.at(launch + p.t_begin + static_cast<double>(i) * kPulseStep) - p.v_lo);
-    // peak of p on the record's own points inside the window
-    bool seen = false;
-    double best = 0;
-    for (size_t i = 0; i < din.t.size(); ++i) {
-        double t = din.t[i] - launch;
-        if (t < 0 || t > p.t_end) continue;
-        double a = din.v[i] - p.v_lo;
-        if (!seen || a > best) { best = a; p.t_peak = t; seen = true; }
-    }
-    if (!seen) throw Error("no points of " + din.name + " after the launch");
     return p;
+}
+
+double Pulse::tail() const {
+    double m = 0;
+    for (double t = std::max(t_begin, t_end - 1000.0); t <= t_end; t += kPulseStep) m = std::max(m, std::fabs(at(t)));
+    return m;
 }
 
 double Cursors::sum() const {

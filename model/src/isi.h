@@ -30,13 +30,15 @@ struct Pulse {
     double t_peak = 0;          // time of the largest p (ps from launch)
     std::vector<double> s;      // p(t_begin + i kPulseStep)
     double at(double t) const;  // p(t), 0 outside [t_begin, t_end]
+    double tail() const;        // largest |p| over the window's last ns (V): has it decayed?
 };
 
 // Cuts a response from `din`: v_lo is the mean over the second UI before the launch (the
 // driver's edge starts at most half a UI before it, and a channel of no delay would show it
-// at once, so the UI just before is not all-0); the window
-// opens 4 UI before the launch (or at the record's start) and closes at `window_end` (ps in
-// the record: the next launch in the same record, or the record's end).
+// at once, so the UI just before is not all-0). The window opens 4 UI before the launch (or
+// at the record's start) and closes at `window_end` (ps in the record: the next launch in the
+// same record, or the record's end) or 41.5 UI after the peak, whichever comes first: the
+// model uses p as far as its last cursor, h_40, and a little beyond.
 Pulse cut_pulse(const Signal& din, double launch, double window_end, double ui);
 
 struct Cursors {

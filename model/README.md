@@ -31,8 +31,10 @@ C++17, the standard library only); `make -C model test` builds and runs `build/b
   edge's own 20-80% time is `--edge-ps`; an edge longer than 1 UI (0-100%) is refused.
 - Pulse response: v_lo is the mean of v(din) over the second UI before the launch (the driver's
   edge starts up to half a UI before T_p); p(t) is cut from 4 UI before the launch to the next
-  launch in the record (aggressor A's) or the record's end, and held on a 0.25 ps grid.
-  Cursors k = -2 .. K, K = min(40, the last whole UI in that window).
+  launch in the record (aggressor A's), the record's end or 41.5 UI after its peak, whichever
+  comes first, and held on a 0.25 ps grid. Cursors k = -2 .. K, K = min(40, the last whole UI
+  in that window). `pulse_tail_mv` in codes.txt is the largest |p| in the window's last ns (a
+  note on stderr when it exceeds 1% of h_0).
 - Delay codes: tau = d modulo UI into the UI centred on the peak of p. Phase 0 may so decide
   odd bits as well as even ones; `eye` maps each instant to its bit by rounding, and `bits`
   tries both interleavings.
@@ -43,7 +45,7 @@ C++17, the standard library only); `make -C model test` builds and runs `build/b
 
 ## codes.txt
 
-`key = value` lines: `ui_ps`, `rate_gbps`, `pulse_launch_ps`, `v_lo_v`, `t_peak_ps`, `v_mid_v`,
+`key = value` lines: `ui_ps`, `rate_gbps`, `pulse_launch_ps`, `v_lo_v`, `t_peak_ps`, `pulse_tail_mv`, `v_mid_v`,
 `vref_code`, `vref_v`, `v_mid_in_vref_range`, `delay_code`, `d0_ps`, `d1_ps`, `eye_pred_mv`,
 `eye_pred_smoothed_mv`, `xtalk_a_peak_mv` and `xtalk_b_peak_mv` (when the aggressors' launches
 are given), then per phase P: `pP.tau_ps`, `pP.cursor_kmin`, `pP.cursor_kmax`, `pP.cursors_mv`
