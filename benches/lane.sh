@@ -67,8 +67,8 @@ EOF
 # The bench around rx_lane: supplies (the ODTs on their own), the DRAM drivers and the channel,
 # the control nets. Stimulus (stim.spice) and codes (codes.spice) are included by each deck.
 cat > bench.inc <<'EOF'
-Vvdd vdd_n 0 {vdd}
-Vvddq vddq_n 0 {vddq}
+Vvdd vdd 0 {vdd}
+Vvddq vddq 0 {vddq}
 Vodt vddq_odt 0 {vddq}
 * DRAM side: DQ and its two neighbours, DQS pair; each 34 ohm with 250 fF, through the board
 xdrv_a u_aga dqa_pin dram_drv
@@ -90,7 +90,7 @@ Vodten odt_en_b 0 0
 Vdqsen dqs_en 0 {vdd}
 Vdlyen dly_en 0 {vdd}
 Vrst rst_b 0 PWL(0 0 {trst} 0 {trst+50p} {vdd})
-xlane dq dqs_t dqs_c
+xlane vdd vddq vddq_odt 0 dq dqs_t dqs_c
 + vr5 vr4 vr3 vr2 vr1 vr0 dl6 dl5 dl4 dl3 dl2 dl1 dl0
 + p0s0_c5 p0s0_c4 p0s0_c3 p0s0_c2 p0s0_c1 p0s0_c0 p0s1_c5 p0s1_c4 p0s1_c3 p0s1_c2 p0s1_c1 p0s1_c0
 + p0s2_c5 p0s2_c4 p0s2_c3 p0s2_c2 p0s2_c1 p0s2_c0 p0s3_c5 p0s3_c4 p0s3_c3 p0s3_c2 p0s3_c1 p0s3_c0
@@ -99,8 +99,7 @@ xlane dq dqs_t dqs_c
 + p0a15 p0a14 p0a13 p0a12 p0a11 p0a10 p0a9 p0a8 p0a7 p0a6 p0a5 p0a4 p0a3 p0a2 p0a1 p0a0
 + p1a15 p1a14 p1a13 p1a12 p1a11 p1a10 p1a9 p1a8 p1a7 p1a6 p1a5 p1a4 p1a3 p1a2 p1a1 p1a0
 + cal cal_b odt_en_b dqs_en dly_en rst_b
-+ q0_3 q0_2 q0_1 q0_0 q1_3 q1_2 q1_1 q1_0 clk150
-+ vdd_n vddq_n vddq_odt 0 rx_lane
++ q0_3 q0_2 q0_1 q0_0 q1_3 q1_2 q1_1 q1_0 clk150 rx_lane
 * the logic's inputs on the words (about 10 fF each)
 Cl03 q0_3 0 10f
 Cl02 q0_2 0 10f
@@ -147,14 +146,14 @@ bits6() {   # ngspice control lines that set six code sources, named $1 5..0, fr
 cat > tables.sp <<EOF
 * lane: vref and DAC tables at the corner
 .include common.inc
-Vvdd vdd_n 0 {vdd}
-Vvddq vddq_n 0 {vddq}
-xbgr vdd_n 0 vbg ibias_dac ibias_dqs bgr
+Vvdd vdd 0 {vdd}
+Vvddq vddq 0 {vddq}
+xbgr vdd 0 vbg ibias_dac ibias_dqs bgr
 * ibias_dqs feeds the DQS receiver in the lane; here a diode-connected device sinks it
 XMd ibias_dqs ibias_dqs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xvref vddq_n vr5 vr4 vr3 vr2 vr1 vr0 0 vref vref
-xdacref vbg ibias_dac vref vhi vlo vdd_n 0 dacref
-xdac c5 c4 c3 c2 c1 c0 vhi vlo th vdd_n 0 rdac6
+xvref vddq vr5 vr4 vr3 vr2 vr1 vr0 0 vref vref
+xdacref vbg ibias_dac vref vhi vlo vdd 0 dacref
+xdac c5 c4 c3 c2 c1 c0 vhi vlo th vdd 0 rdac6
 Vvr5 vr5 0 {vdd}
 Vvr4 vr4 0 0
 Vvr3 vr3 0 0
@@ -236,21 +235,21 @@ cat <<EOF
 * lane: DQS delay table at the corner
 .include common.inc
 .param trst = $trst_s
-Vvdd vdd_n 0 {vdd}
-Vvddq vddq_n 0 {vddq}
+Vvdd vdd 0 {vdd}
+Vvddq vddq 0 {vddq}
 Vodt vddq_odt 0 {vddq}
 xdrv_t u_dqst dqst_pin dram_drv
 xdrv_c u_dqsc dqsc_pin dram_drv
 xch_dqs dqst_pin dqsc_pin dqs_t dqs_c chan_dqs
-xpad_t dqs_t dqst_c vddq_n 0 pad_esd
+xpad_t dqs_t dqst_c vddq 0 pad_esd
 xodt_t dqst_c odt_en_b vddq_odt 0 odt
-xpad_c dqs_c dqsc_c vddq_n 0 pad_esd
+xpad_c dqs_c dqsc_c vddq 0 pad_esd
 xodt_c dqsc_c odt_en_b vddq_odt 0 odt
-xbgr vdd_n 0 vbg ibias_dac ibias_dqs bgr
+xbgr vdd 0 vbg ibias_dac ibias_dqs bgr
 XMd ibias_dac ibias_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xdqsrx dqst_c dqsc_c dqs_en dqs vdd_n 0 ibias_dqs dqs_rx
-xdly dqs dly_en dqsd dl6 dl5 dl4 dl3 dl2 dl1 dl0 vdd_n 0 dly_line
-xclk dqsd rst_b clk0 clk1 clk150 vdd_n 0 clkgen
+xdqsrx dqst_c dqsc_c dqs_en dqs vdd 0 ibias_dqs dqs_rx
+xdly dqs dly_en dqsd dl6 dl5 dl4 dl3 dl2 dl1 dl0 vdd 0 dly_line
+xclk dqsd rst_b clk0 clk1 clk150 vdd 0 clkgen
 * the lane's loads on the clocks (slicers, trees, demultiplexers, wire), lumped; the whole
 * lane's pulse run then places this table absolutely
 Cw_dqs dqs 0 10f
@@ -264,7 +263,7 @@ Vdlyen dly_en 0 {vdd}
 Vrst rst_b 0 PWL(0 0 {trst} 0 {trst+50p} {vdd})
 .include stim_delays.spice
 .include dl_steps.spice
-.tran 2p ${tdel_end_ps}p
+.tran 5p ${tdel_end_ps}p
 .control
 set noaskquit
 run
@@ -315,7 +314,7 @@ cat > pulse.sp <<EOF
 .include bench.inc
 .include stim_pulse.spice
 .include codes_default.spice
-.tran 2p ${tpend_ps}p
+.tran 5p ${tpend_ps}p
 .control
 set noaskquit
 run
@@ -347,12 +346,12 @@ awk -v s="$shift_ps" 'NR == 1 { print; next } { printf "%d %.3f %.3f\n", $1, $2 
 # ---------------------------------------------------------------------------------------------
 # 3. the lane: two PRBS7 periods and more after the words are aligned; energy over whole bits
 # from bit 16 to the last, the ODTs' own source left out
-nbits=$((127 * 2 + 48))
+nbits=$((127 * 2 + 48 + 32))
 tend_ps=$(at_bit $((nbits + 10)))
 te0_ps=$(at_bit 16); te1_ps=$(at_bit $nbits)
 ebits=$((nbits - 16))
 "$chosel" stim --ui-ps "$ui_ps" --t0-ps "$t0_ps" --bits "$nbits" --edge-ps 100 \
-    --dq prbs7:0x7F --aga prbs15:0x1234 --agb prbs15:0x4321 --dqs clock \
+    --dq prbs7:0x7F+alt:32 --aga prbs15:0x1234 --agb prbs15:0x4321 --dqs clock \
     --out stim_lane.spice --sent sent.txt --sent-aga sent_aga.txt --sent-agb sent_agb.txt
 cat > lane.sp <<EOF
 * lane: PRBS7 through pads and channel into the whole transistor lane, with the codes found
@@ -361,7 +360,7 @@ cat > lane.sp <<EOF
 .include bench.inc
 .include stim_lane.spice
 .include codes.spice
-.tran 2p ${tend_ps}p
+.tran 5p ${tend_ps}p
 .control
 set noaskquit
 run

@@ -9,9 +9,11 @@
 * Both demultiplexers shift on clk0: phase 0 takes its decision of the cycle before, phase 1 the
 * one its latch has just closed on, so both registers change together, half a clk150 cycle away
 * from the clk150 edge that loads the words (q3 oldest).
+* Supplies come first: ngspice-45 rewrites a port past the 99th whose name is also a parameter's
+* (vdd, vddq) as {vdd}, so they must stay among the first ports.
 * The ODTs have their own supply, vddq_odt, so that the bench can leave their DC current out.
 * Wire loads until drawn: 0.2 fF/um on the estimated lengths given beside each capacitor.
-.subckt rx_lane dq dqs_t dqs_c
+.subckt rx_lane vdd vddq vddq_odt vss dq dqs_t dqs_c
 + vr5 vr4 vr3 vr2 vr1 vr0 dl6 dl5 dl4 dl3 dl2 dl1 dl0
 + p0s0_c5 p0s0_c4 p0s0_c3 p0s0_c2 p0s0_c1 p0s0_c0 p0s1_c5 p0s1_c4 p0s1_c3 p0s1_c2 p0s1_c1 p0s1_c0
 + p0s2_c5 p0s2_c4 p0s2_c3 p0s2_c2 p0s2_c1 p0s2_c0 p0s3_c5 p0s3_c4 p0s3_c3 p0s3_c2 p0s3_c1 p0s3_c0
@@ -21,7 +23,6 @@
 + p1a15 p1a14 p1a13 p1a12 p1a11 p1a10 p1a9 p1a8 p1a7 p1a6 p1a5 p1a4 p1a3 p1a2 p1a1 p1a0
 + cal cal_b odt_en_b dqs_en dly_en rst_b
 + q0_3 q0_2 q0_1 q0_0 q1_3 q1_2 q1_1 q1_0 clk150
-+ vdd vddq vddq_odt vss
 
 * ---- DQ front end
 xpad_dq dq dq_c vddq vss pad_esd

@@ -24,13 +24,25 @@ int Prbs::next() {
 
 std::vector<int> pattern_bits(const std::string& pat, int n) {
     if (n < 0) throw Error("negative bit count");
+    // PAT+alt:K: the pattern, then its last K bits replaced by 1, 0, 1, 0, ... (an alternating
+    // run, whose candidates are split in both phases: the decision latch's case, R5)
+    size_t plus = pat.find('+');
+    if (plus != std::string::npos) {
+        std::string tail = lower(trim(pat.substr(plus + 1)));
+        if (tail.rfind("alt:", 0) != 0) throw Error("pattern '" + pat + "': only +alt:K may follow a pattern");
+        long k = parse_long(tail.substr(4), "pattern " + pat);
+        if (k < 1 || k > n) throw Error("pattern " + pat + ": an alternating run of " + std::to_string(k) + " bits does not fit in " + std::to_string(n));
+        std::vector<int> bits = pattern_bits(pat.substr(0, plus), n);
+        for (long i = 0; i < k; ++i) bits[static_cast<size_t>(n - k + i)] = (i % 2 == 0);
+        return bits;
+    }
     std::vector<int> bits(static_cast<size_t>(n), 0);
     std::string p = lower(trim(pat));
     size_t colon = p.find(':');
     std::string kind = p.substr(0, colon);
     std::string arg = colon == std::string::npos ? "" : p.substr(colon + 1);
     if (kind == "zero" && colon == std::string::npos) return bits;
-    if (colon == std::string::npos) throw Error("pattern '" + pat + "' is not prbs7:SEED, prbs15:SEED, pulse:K or zero");
+    if (colon == std::string::npos) throw Error("pattern '" + pat + "' is not prbs7:SEED, prbs15:SEED, pulse:K or zero (each may end in +alt:K)");
     if (kind == "pulse") {
         long k = parse_long(arg, "pattern " + pat);
         if (k < 0 || k >= n) throw Error("pattern " + pat + ": bit " + std::to_string(k) + " is outside 0.." + std::to_string(n - 1));

@@ -1,3 +1,4 @@
+#include <algorithm>
 // PRBS period and balance; the stimulus edges (20-80% time, 50% point at T_m), DQS and the
 // files of bits sent.
 #include "prbs.h"
@@ -45,6 +46,15 @@ TEST(patterns_and_bad_seeds) {
     std::vector<int> p = pattern_bits("pulse:3", 6);
     CHECK(p == std::vector<int>({0, 0, 0, 1, 0, 0}));
     CHECK(pattern_bits("zero", 4) == std::vector<int>({0, 0, 0, 0}));
+    {
+        // an alternating run in place of the last bits; the bits before it are the pattern's
+        std::vector<int> base = pattern_bits("prbs7:0x7F", 20);
+        std::vector<int> alt = pattern_bits("prbs7:0x7F+alt:6", 20);
+        CHECK(std::equal(base.begin(), base.begin() + 14, alt.begin()));
+        CHECK(std::vector<int>(alt.begin() + 14, alt.end()) == std::vector<int>({1, 0, 1, 0, 1, 0}));
+        CHECK_THROWS(pattern_bits("prbs7:0x7F+alt:21", 20), "does not fit");
+        CHECK_THROWS(pattern_bits("prbs7:0x7F+pulse:3", 20), "only +alt");
+    }
     CHECK_THROWS(pattern_bits("prbs7:0", 10), "nonzero");
     CHECK_THROWS(pattern_bits("prbs7:0x80", 10), "nonzero");
     CHECK_THROWS(pattern_bits("prbs9:1", 10), "not prbs7");
