@@ -1,0 +1,219 @@
+frontend: pad_esd and odt at the pad's levels (0.45 to 1.26 V), capacitance and termination
+* Each level has its own copy of the block, driven by its own source (dc level, ac 1 V), so one
+* op and one ac analysis give every figure: no code loop, no measure that can go stale.
+*   pad_esd: capacitance at the pad at 100 MHz (junctions and pad metal), ESD diode drop at the
+*            HBM 2 kV peak (1.33 A) each way.
+*   odt:     incremental resistance Re(1/Y) at 1 MHz and chord (vddq - v) / i, on (en_b = 0);
+*            capacitance at the pad, at 600 MHz on and off, at 0.85 V.
+* Figures (names in ohm, fF, V): esd_c_ff_085 esd_c_min_ff esd_c_max_ff, odt_r_085,
+* odt_r_min odt_r_max, odt_chord_045 odt_chord_085, odt_c_on_ff odt_c_off_ff, esd_up_v esd_dn_v.
+Vvdd vdd 0 {vdd}
+Vvddq vddq 0 {vddq}
+Vodt vddq_odt 0 {vddq}
+Ven_on en_on 0 0
+Ven_off en_off 0 {vdd}
+
+* level 0.45 V
+Vpe_0p45 pe_0p45 0 dc 0.45 ac 1
+Xpe_0p45 pe_0p45 ce_0p45 vddq 0 pad_esd
+Vpo_0p45 po_0p45 0 dc 0.45 ac 1
+Xpo_0p45 po_0p45 en_on vddq_odt 0 odt
+* level 0.55 V
+Vpe_0p55 pe_0p55 0 dc 0.55 ac 1
+Xpe_0p55 pe_0p55 ce_0p55 vddq 0 pad_esd
+Vpo_0p55 po_0p55 0 dc 0.55 ac 1
+Xpo_0p55 po_0p55 en_on vddq_odt 0 odt
+* level 0.65 V
+Vpe_0p65 pe_0p65 0 dc 0.65 ac 1
+Xpe_0p65 pe_0p65 ce_0p65 vddq 0 pad_esd
+Vpo_0p65 po_0p65 0 dc 0.65 ac 1
+Xpo_0p65 po_0p65 en_on vddq_odt 0 odt
+* level 0.75 V
+Vpe_0p75 pe_0p75 0 dc 0.75 ac 1
+Xpe_0p75 pe_0p75 ce_0p75 vddq 0 pad_esd
+Vpo_0p75 po_0p75 0 dc 0.75 ac 1
+Xpo_0p75 po_0p75 en_on vddq_odt 0 odt
+* level 0.85 V
+Vpe_0p85 pe_0p85 0 dc 0.85 ac 1
+Xpe_0p85 pe_0p85 ce_0p85 vddq 0 pad_esd
+Vpo_0p85 po_0p85 0 dc 0.85 ac 1
+Xpo_0p85 po_0p85 en_on vddq_odt 0 odt
+* level 0.95 V
+Vpe_0p95 pe_0p95 0 dc 0.95 ac 1
+Xpe_0p95 pe_0p95 ce_0p95 vddq 0 pad_esd
+Vpo_0p95 po_0p95 0 dc 0.95 ac 1
+Xpo_0p95 po_0p95 en_on vddq_odt 0 odt
+* level 1.05 V
+Vpe_1p05 pe_1p05 0 dc 1.05 ac 1
+Xpe_1p05 pe_1p05 ce_1p05 vddq 0 pad_esd
+Vpo_1p05 po_1p05 0 dc 1.05 ac 1
+Xpo_1p05 po_1p05 en_on vddq_odt 0 odt
+* level 1.15 V
+Vpe_1p15 pe_1p15 0 dc 1.15 ac 1
+Xpe_1p15 pe_1p15 ce_1p15 vddq 0 pad_esd
+Vpo_1p15 po_1p15 0 dc 1.15 ac 1
+Xpo_1p15 po_1p15 en_on vddq_odt 0 odt
+* level 1.26 V
+Vpe_1p26 pe_1p26 0 dc 1.26 ac 1
+Xpe_1p26 pe_1p26 ce_1p26 vddq 0 pad_esd
+Vpo_1p26 po_1p26 0 dc 1.26 ac 1
+Xpo_1p26 po_1p26 en_on vddq_odt 0 odt
+* odt off, at 0.85 V
+Vpf pf 0 dc 0.85 ac 1
+Xpf pf en_off vddq_odt 0 odt
+* ESD drop at the HBM 2 kV peak: 1.33 A into the pad (to vddq) and out of it (from vss)
+Iup 0 pu 1.33
+Xpu pu cu 0 0 pad_esd
+Idn pd 0 1.33
+Xpd pd cd 0 0 pad_esd
+.control
+op
+let esd_up_v = v(pu)
+let esd_dn_v = v(pd)
+let ochord_0p45 = (v(vddq_odt) - 0.45)/i(vpo_0p45)
+let ochord_0p55 = (v(vddq_odt) - 0.55)/i(vpo_0p55)
+let ochord_0p65 = (v(vddq_odt) - 0.65)/i(vpo_0p65)
+let ochord_0p75 = (v(vddq_odt) - 0.75)/i(vpo_0p75)
+let ochord_0p85 = (v(vddq_odt) - 0.85)/i(vpo_0p85)
+let ochord_0p95 = (v(vddq_odt) - 0.95)/i(vpo_0p95)
+let ochord_1p05 = (v(vddq_odt) - 1.05)/i(vpo_1p05)
+let ochord_1p15 = (v(vddq_odt) - 1.15)/i(vpo_1p15)
+let ochord_1p26 = (v(vddq_odt) - 1.26)/i(vpo_1p26)
+print esd_up_v esd_dn_v
+let odt_chord_045 = ochord_0p45
+let odt_chord_085 = ochord_0p85
+print odt_chord_045 odt_chord_085
+ac lin 1 1e6 1e6
+let or_0p45 = real(1/(-i(vpo_0p45)))
+let or_0p55 = real(1/(-i(vpo_0p55)))
+let or_0p65 = real(1/(-i(vpo_0p65)))
+let or_0p75 = real(1/(-i(vpo_0p75)))
+let or_0p85 = real(1/(-i(vpo_0p85)))
+let or_0p95 = real(1/(-i(vpo_0p95)))
+let or_1p05 = real(1/(-i(vpo_1p05)))
+let or_1p15 = real(1/(-i(vpo_1p15)))
+let or_1p26 = real(1/(-i(vpo_1p26)))
+ac lin 1 1e8 1e8
+let ec_0p45 = -imag(i(vpe_0p45))/(2*pi*1e8)*1e15
+let ec_0p55 = -imag(i(vpe_0p55))/(2*pi*1e8)*1e15
+let ec_0p65 = -imag(i(vpe_0p65))/(2*pi*1e8)*1e15
+let ec_0p75 = -imag(i(vpe_0p75))/(2*pi*1e8)*1e15
+let ec_0p85 = -imag(i(vpe_0p85))/(2*pi*1e8)*1e15
+let ec_0p95 = -imag(i(vpe_0p95))/(2*pi*1e8)*1e15
+let ec_1p05 = -imag(i(vpe_1p05))/(2*pi*1e8)*1e15
+let ec_1p15 = -imag(i(vpe_1p15))/(2*pi*1e8)*1e15
+let ec_1p26 = -imag(i(vpe_1p26))/(2*pi*1e8)*1e15
+let esd_c_ff_085 = ec_0p85
+let esd_c_min_ff = ec_0p45
+let esd_c_max_ff = ec_0p45
+if ec_0p55 < esd_c_min_ff
+  let esd_c_min_ff = ec_0p55
+end
+if ec_0p55 > esd_c_max_ff
+  let esd_c_max_ff = ec_0p55
+end
+if ec_0p65 < esd_c_min_ff
+  let esd_c_min_ff = ec_0p65
+end
+if ec_0p65 > esd_c_max_ff
+  let esd_c_max_ff = ec_0p65
+end
+if ec_0p75 < esd_c_min_ff
+  let esd_c_min_ff = ec_0p75
+end
+if ec_0p75 > esd_c_max_ff
+  let esd_c_max_ff = ec_0p75
+end
+if ec_0p85 < esd_c_min_ff
+  let esd_c_min_ff = ec_0p85
+end
+if ec_0p85 > esd_c_max_ff
+  let esd_c_max_ff = ec_0p85
+end
+if ec_0p95 < esd_c_min_ff
+  let esd_c_min_ff = ec_0p95
+end
+if ec_0p95 > esd_c_max_ff
+  let esd_c_max_ff = ec_0p95
+end
+if ec_1p05 < esd_c_min_ff
+  let esd_c_min_ff = ec_1p05
+end
+if ec_1p05 > esd_c_max_ff
+  let esd_c_max_ff = ec_1p05
+end
+if ec_1p15 < esd_c_min_ff
+  let esd_c_min_ff = ec_1p15
+end
+if ec_1p15 > esd_c_max_ff
+  let esd_c_max_ff = ec_1p15
+end
+if ec_1p26 < esd_c_min_ff
+  let esd_c_min_ff = ec_1p26
+end
+if ec_1p26 > esd_c_max_ff
+  let esd_c_max_ff = ec_1p26
+end
+print ec_0p45 ec_0p55 ec_0p65 ec_0p75 ec_0p85 ec_0p95 ec_1p05 ec_1p15 ec_1p26
+print esd_c_ff_085 esd_c_min_ff esd_c_max_ff
+setplot ac1
+let odt_r_085 = or_0p85
+let odt_r_min = or_0p45
+let odt_r_max = or_0p45
+if or_0p55 < odt_r_min
+  let odt_r_min = or_0p55
+end
+if or_0p55 > odt_r_max
+  let odt_r_max = or_0p55
+end
+if or_0p65 < odt_r_min
+  let odt_r_min = or_0p65
+end
+if or_0p65 > odt_r_max
+  let odt_r_max = or_0p65
+end
+if or_0p75 < odt_r_min
+  let odt_r_min = or_0p75
+end
+if or_0p75 > odt_r_max
+  let odt_r_max = or_0p75
+end
+if or_0p85 < odt_r_min
+  let odt_r_min = or_0p85
+end
+if or_0p85 > odt_r_max
+  let odt_r_max = or_0p85
+end
+if or_0p95 < odt_r_min
+  let odt_r_min = or_0p95
+end
+if or_0p95 > odt_r_max
+  let odt_r_max = or_0p95
+end
+if or_1p05 < odt_r_min
+  let odt_r_min = or_1p05
+end
+if or_1p05 > odt_r_max
+  let odt_r_max = or_1p05
+end
+if or_1p15 < odt_r_min
+  let odt_r_min = or_1p15
+end
+if or_1p15 > odt_r_max
+  let odt_r_max = or_1p15
+end
+if or_1p26 < odt_r_min
+  let odt_r_min = or_1p26
+end
+if or_1p26 > odt_r_max
+  let odt_r_max = or_1p26
+end
+print or_0p45 or_0p55 or_0p65 or_0p75 or_0p85 or_0p95 or_1p05 or_1p15 or_1p26
+print odt_r_085 odt_r_min odt_r_max
+ac lin 1 6e8 6e8
+let odt_c_on_ff = -imag(1/(1/(-i(vpo_0p85)) - real(1/(-i(vpo_0p85)))))/(2*pi*6e8)*1e15
+let odt_c_on_ff = imag(-i(vpo_0p85))/(2*pi*6e8)*1e15
+let odt_c_off_ff = imag(-i(vpf))/(2*pi*6e8)*1e15
+print odt_c_on_ff odt_c_off_ff
+.endc
+.end
