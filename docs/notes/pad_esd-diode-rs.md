@@ -13,9 +13,10 @@ A throw-away deck with only a 48 ohm source, 46 fF and one pd2nw diode reverse b
 1.2 V (anode stepped from 0.5 V to 0.7 V, 0.9 V or 1.19 V) failed the same way; the same deck
 passed with the plain ngspice diode, and passed with the kit's model card copied in, less its
 `rs`. The plain kit diodes pass `rs = rs_int` (600e-12 for pd2nw, 981e-12 for pw2nd) to a
-model whose series resistance is divided by the instance area: at these sizes a few picoohm.
-The node behind it has a time constant of about 1e-25 s, and the step control collapses on it.
-Small diodes (area 1) were not affected, which is why no unit test of the kit shows it.
+model whose series resistance is divided by the instance area (as SPICE diodes scale rs): at
+area 107 that is 5.6 pohm, and with some 80 fF of junction the node behind it has a time
+constant near 5e-25 s (worked out, not measured), on which the step control collapses.
+Small diodes (area 1, perim 4) in the same front-end deck did not stall.
 
 ## Fix
 The kit's own ESD diodes, sky130_fd_pr__diode_pw2nd_05v5_esd and _pd2nw_05v5_esd, call the same
