@@ -1,12 +1,18 @@
-frontend: pad_esd and odt at the pad's levels (0.45 to 1.26 V), capacitance and termination
+frontend: pad_esd, odt and calsw at the pad's levels (0.45 to 1.26 V): capacitance, resistance, leakage
 * Each level has its own copy of the block, driven by its own source (dc level, ac 1 V), so one
 * op and one ac analysis give every figure: no code loop, no measure that can go stale.
 *   pad_esd: capacitance at the pad at 100 MHz (junctions and pad metal), ESD diode drop at the
 *            HBM 2 kV peak (1.33 A) each way.
 *   odt:     incremental resistance Re(1/Y) at 1 MHz and chord (vddq - v) / i, on (en_b = 0);
 *            capacitance at the pad, at 600 MHz on and off, at 0.85 V.
+*   calsw:   series gate Re(1/Y) at 1 MHz with din held at the pad's level, its bandwidth into
+*            din's load, its capacitance at the pad, shunt resistance at 0.58 / 0.70 / 0.82
+*            VDDQ, and the leakage of each gate when off.
 * Figures (names in ohm, fF, V): esd_c_ff_085 esd_c_min_ff esd_c_max_ff, odt_r_085,
-* odt_r_min odt_r_max, odt_chord_045 odt_chord_085, odt_c_on_ff odt_c_off_ff, esd_up_v esd_dn_v.
+* odt_r_min odt_r_max, odt_chord_045 odt_chord_085, odt_c_on_ff odt_c_off_ff, esd_up_v esd_dn_v;
+* calsw: cal_ron_085 cal_ron_max (over the levels), cal_bw_min_ghz, cal_c_pad_ff (din held),
+* cal_c_off_ff, cal_c_loaded_ff (din loaded), shunt_r_lo/mid/hi, cal_series_off_leak_na,
+* cal_shunt_off_leak_na; the whole front end at 600 MHz: fe_c_total_ff, fe_r_total.
 Vvdd vdd 0 {vdd}
 Vvddq vddq 0 {vddq}
 Vodt vddq_odt 0 {vddq}
@@ -66,6 +72,15 @@ Iup 0 pu 1.33
 Xpu pu cu 0 0 pad_esd
 Idn pd 0 1.33
 Xpd pd cd 0 0 pad_esd
+* ---- the whole DQ front end as rx_lane wires it, at 0.85 V: pad_esd, odt on, calsw on with
+* din's load (8 x 15 fF, 30 fF), rx_lane's 20 fF of wire on the core side
+Vfe fe 0 dc 0.85 ac 1
+Xfe_pad fe fe_c vddq 0 pad_esd
+Xfe_odt fe_c en_on vddq_odt 0 odt
+Xfe_cal fe_c vr_dummy cal0 cal1 fe_din vdd 0 calsw
+Cfe_wc fe_c 0 20f
+Cfe_sl fe_din 0 120f
+Cfe_wd fe_din 0 30f
 * ---- calsw: series gate on (cal = 0), din held at the pad's level by its own source
 Vcal0 cal0 0 0
 Vcal1 cal1 0 {vdd}
@@ -356,6 +371,9 @@ let cal_c_pad_ff = imag(-i(vps_0p85))/(2*pi*6e8)*1e15
 let cal_c_off_ff = imag(-i(vpx))/(2*pi*6e8)*1e15
 let cal_c_loaded_ff = imag(-i(vbw_0p85))/(2*pi*6e8)*1e15
 print cal_c_pad_ff cal_c_off_ff cal_c_loaded_ff
+let fe_c_total_ff = imag(-i(vfe))/(2*pi*6e8)*1e15
+let fe_r_total = 1/real(-i(vfe))
+print fe_c_total_ff fe_r_total
 ac dec 40 1e8 1e12
 meas ac bw_0p45 when vdb(bd_0p45)=-3
 meas ac bw_0p55 when vdb(bd_0p55)=-3

@@ -35,7 +35,8 @@ with 53 fF of its own at the pad while on.
 The shunt gate (vref to din, gate on cal) was first the same native device at l 0.5, 8 um.
 Off in operation, with din at the pad's low level (0.45 V) and vref at 0.82 VDDQ, a 10 um
 native at l 0.5 leaks 52 nA at ss (about 40 nA for the 8 um first drawn): at 0.5 um the native's threshold is near -0.2 V at 105 C, and 0 V on the gate is
-only 0.45 V below its source. On vref's 28 kohm that is about 1 mV, moving with the data.
+only 0.45 V below its source. On vref's output resistance (56 kohm at ss at the reset code, vref
+bench) that is about 2 to 3 mV, moving with the data.
 At l 0.7 a 10 um native leaks 0.03 nA (switches bench at ss, leak_sh_l05_na 52 nA and
 leak_sh_l07_na 0.03 nA for 10 um; `cal_shunt_off_leak_na` in the frontend bench since). The shunt is now 10 um at l 0.7, 536 to 745 ohm at ss.
 The series gate keeps l 0.5: off only in calibration, its leak (340 nA at ss with the pad at
