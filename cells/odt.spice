@@ -1,9 +1,9 @@
 * odt: on-die termination of one receiver pin to vddq, 48 ohm at tt (legs, their poly heads
 * and the switch together), on while en_b is low. Untrimmed: it follows the res_high_po corners
-* (325 ohm/sq, -15% to +14%) and temperature, about 57 ohm at ss and 40 ohm at ff.
+* (325 ohm/sq, -15% to +14%) and temperature (the plan expects about 57 ohm at ss, 40 at ff).
 * The enable switch sits on the vddq side, so its source stays at vddq (|vgs| = vddq with en_b
 * at 0 V) and its drain capacitance is bypassed by its own channel while on. en_b is a core
-* logic level (0 / vdd): at vdd the switch is off with 0.5 V to spare over vddq.
+* logic level (0 / vdd): at vdd the switch is off, its gate about 0.6 V above vddq.
 * In the lane the vddq port is the ODT's own supply, so that its DC current can be left out.
 * Measured (benches/blocks/frontend.sp, signoff sim signoff/lane.toml frontend --corner C),
 * incremental resistance at 0.85 V (range over pad levels 0.45 to 1.26 V):
