@@ -7,8 +7,8 @@
 #   1. characterise at the corner, each an ngspice run of the transistor blocks:
 #      tables  -- vref over its 64 codes and one slicer's DAC over its 64 codes (op points)
 #      delays  -- the DQS path (pads, ODT, receiver, delay line, clock generator) over its 128 codes
-#      pulse   -- the whole lane with one DQ bit, then one bit on each aggressor: the pulse and
-#                 crosstalk responses at din; its clock edges place the delay table absolutely
+#      pulse   -- the DQ front end with the slicers' comparators, one DQ bit, then one bit on
+#                 each aggressor: the pulse and crosstalk responses at din
 #   2. codes   -- the placement program: vref code, DQS delay code, DAC codes and assignment
 #   3. lane    -- the whole transistor lane with those codes, a PRBS7 through pads and channel,
 #                 aggressors with their own PRBS15 on the same clock, DQS edge-aligned
@@ -66,7 +66,7 @@ EOF
 # ---------------------------------------------------------------------------------------------
 # The bench around rx_lane: supplies (the ODTs on their own), the DRAM drivers and the channel,
 # the control nets. Stimulus (stim.spice) and codes (codes.spice) are included by each deck.
-cat > bench.inc <<'EOF'
+cat > drive.inc <<'EOF'
 Vvdd vdd 0 {vdd}
 Vvddq vddq 0 {vddq}
 Vodt vddq_odt 0 {vddq}
@@ -83,6 +83,9 @@ Rta dqa_rx vddq_odt 48
 Cta dqa_rx 0 250f
 Rtb dqb_rx vddq_odt 48
 Ctb dqb_rx 0 250f
+EOF
+cat > bench.inc <<'EOF'
+.include drive.inc
 * control: no calibration, ODT on, receiver and delay line on, clock generator reset at first
 Vcal cal 0 0
 Vcalb cal_b 0 {vdd}
@@ -112,19 +115,6 @@ Cl10 q1_0 0 10f
 Cl150 clk150 0 10f
 EOF
 
-# Codes for the characterisation runs: vref at its reset level (code 34, 0.7075 VDDQ), every DAC
-# at mid-scale, the crossbar sending every history to slicer 0, the delay line at code 64.
-codes_default() {
-    local v=$1 d=$2 n b
-    lvl() { [ $(( ($1 >> $2) & 1 )) = 1 ] && echo "{vdd}" || echo 0; }
-    for b in 5 4 3 2 1 0; do echo "Vvr$b vr$b 0 $(lvl "$v" $b)"; done
-    for b in 6 5 4 3 2 1 0; do echo "Vdl$b dl$b 0 $(lvl "$d" $b)"; done
-    for n in p0s0 p0s1 p0s2 p0s3 p1s0 p1s1 p1s2 p1s3; do
-        for b in 5 4 3 2 1 0; do echo "V${n}_c$b ${n}_c$b 0 $(lvl 32 $b)"; done
-    done
-    for n in p0a p1a; do for b in $(seq 15 -1 0); do echo "V$n$b $n$b 0 0"; done; done
-}
-codes_default 34 64 > codes_default.spice
 
 # ---------------------------------------------------------------------------------------------
 # 1a. tables: vref's 64 levels, and one slicer's DAC over its 64 codes (vref at code 34).
@@ -250,8 +240,7 @@ XMd ibias_dac ibias_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xdqsrx dqst_c dqsc_c dqs_en dqs vdd 0 ibias_dqs dqs_rx
 xdly dqs dly_en dqsd dl6 dl5 dl4 dl3 dl2 dl1 dl0 vdd 0 dly_line
 xclk dqsd rst_b clk0 clk1 clk150 vdd 0 clkgen
-* the lane's loads on the clocks (slicers, trees, demultiplexers, wire), lumped; the whole
-* lane's pulse run then places this table absolutely
+* the lane's loads on the clocks (slicers, trees, demultiplexers, wire), lumped
 Cw_dqs dqs 0 10f
 Cw_dqsd dqsd 0 10f
 Cl_clk0 clk0 0 120f
@@ -286,41 +275,66 @@ spice delays
 # d0: clk0's edge against the rising DQS launches (even m); d1: clk1's against the falling ones
 # (odd m); both reduced into [0, 2 UI), since only the phase matters. A code whose edge was not
 # found (left at the sentinel -1) fails, named (R12).
-echo "code d0_ps d1_ps" > delays_raw.txt
+echo "code d0_ps d1_ps" > delays.txt
 awk -v t0="$t0_ps" -v u="$ui_ps" -v n="$ncodes" '$1 == "DELTAB" {
         c = $2; seen[c] = 1
         if ($3 <= 0 || $4 <= 0) { print "error: delays: no clock edge found at code " c > "/dev/stderr"; bad = 1; next }
         d0 = $3 * 1e12 - t0; d0 -= 2 * u * int(d0 / (2 * u)); d1 = $4 * 1e12 - (t0 + u); d1 -= 2 * u * int(d1 / (2 * u))
         printf "%d %.3f %.3f\n", c, d0, d1 }
     END { for (k = 0; k < n; k++) if (!(k in seen)) { print "error: delays: code " k " is missing" > "/dev/stderr"; bad = 1 }; exit bad }' \
-    delays.log >> delays_raw.txt
+    delays.log >> delays.txt
 
 # ---------------------------------------------------------------------------------------------
-# 1c. pulse: the whole lane; DQ sends one 1 bit at bit 8, aggressor A one 24 ns later, B one 48 ns
-# later (each response has died out by the next). Codes at their defaults (delay code 64).
+# 1c. pulse: DQ sends one 1 bit at bit 8, aggressor A one 24 ns later, B one 48 ns later (each
+# response has died out by the next). din carries what loads it in the lane: the DQ pad, its ODT
+# and series gate, and the eight slicers' comparators and latches, clocked by ideal complementary
+# 600 MHz clocks with their thresholds at vref's reset level. The rest of the lane does not load
+# din, and leaving it out keeps this run short.
 kp=8
 gap=$(awk -v u="$ui_ps" 'BEGIN { printf "%d", 24000 / u + 0.5 }')
 ka=$((kp + gap)); kb=$((kp + 2 * gap)); nbits_p=$((kb + gap))
 at_bit() { awk -v t="$t0_ps" -v u="$ui_ps" -v k="$1" 'BEGIN { printf "%.3f", t + k * u }'; }
 tp_ps=$(at_bit $kp); ta_ps=$(at_bit $ka); tb_ps=$(at_bit $kb); tpend_ps=$(at_bit $nbits_p)
 "$chosel" stim --ui-ps "$ui_ps" --t0-ps "$t0_ps" --bits "$nbits_p" --edge-ps 100 \
-    --dq "pulse:$kp" --aga "pulse:$ka" --agb "pulse:$kb" --dqs clock --out stim_pulse.spice --sent sent_pulse.txt
-ts_clk=$(awk -v t="$t0_ps" -v u="$ui_ps" 'BEGIN { printf "%.6e", (t + 4 * u) * 1e-12 }')
-te_clk=$(awk -v t="$t0_ps" -v u="$ui_ps" 'BEGIN { printf "%.6e", (t + 6 * u) * 1e-12 }')
+    --dq "pulse:$kp" --aga "pulse:$ka" --agb "pulse:$kb" --dqs low --out stim_pulse.spice --sent sent_pulse.txt
+per_s=$(awk -v u="$ui_ps" 'BEGIN { printf "%.6e", 2 * u * 1e-12 }')
+hi_s=$(awk -v u="$ui_ps" 'BEGIN { printf "%.6e", (u - 40) * 1e-12 }')
 cat > pulse.sp <<EOF
-* lane: pulse and crosstalk responses at din, the whole lane at the corner
+* lane: pulse and crosstalk responses at din, the DQ front end and the slicers' comparators
 .include common.inc
-.param trst = $trst_s
-.include bench.inc
+.include drive.inc
+.subckt dq_front dq clk0 clk1 thr vdd vddq vddq_odt vss
+xpad dq dq_c vddq vss pad_esd
+xodt dq_c vss vddq_odt vss odt
+xcal dq_c thr vss vdd din vdd vss calsw
+Cw_dqc dq_c vss 20f
+Cw_din din vss 30f
+xa0 clk0 din thr a0p a0n vdd vss strongarm
+xa1 clk0 din thr a1p a1n vdd vss strongarm
+xa2 clk0 din thr a2p a2n vdd vss strongarm
+xa3 clk0 din thr a3p a3n vdd vss strongarm
+xa4 clk1 din thr a4p a4n vdd vss strongarm
+xa5 clk1 din thr a5p a5n vdd vss strongarm
+xa6 clk1 din thr a6p a6n vdd vss strongarm
+xa7 clk1 din thr a7p a7n vdd vss strongarm
+xl0 a0n a0p q0 q0b vdd vss srlatch
+xl1 a1n a1p q1 q1b vdd vss srlatch
+xl2 a2n a2p q2 q2b vdd vss srlatch
+xl3 a3n a3p q3 q3b vdd vss srlatch
+xl4 a4n a4p q4 q4b vdd vss srlatch
+xl5 a5n a5p q5 q5b vdd vss srlatch
+xl6 a6n a6p q6 q6b vdd vss srlatch
+xl7 a7n a7p q7 q7b vdd vss srlatch
+.ends dq_front
+Vthr thr 0 {0.7075 * vddq}
+Vck0 clk0 0 PULSE(0 {vdd} 0 40p 40p $hi_s $per_s)
+Vck1 clk1 0 PULSE({vdd} 0 0 40p 40p $hi_s $per_s)
+xlane dq clk0 clk1 thr vdd vddq vddq_odt 0 dq_front
 .include stim_pulse.spice
-.include codes_default.spice
 .tran 5p ${tpend_ps}p
 .control
 set noaskquit
 run
-let t_c0 = -1
-meas tran t_c0 when v(xlane.clk0)=$half rise=1 from=$ts_clk to=$te_clk
-echo PULSECLK \$&t_c0
 set wr_singlescale
 set wr_vecnames
 wrdata pulse.txt v(xlane.din)
@@ -328,14 +342,6 @@ wrdata pulse.txt v(xlane.din)
 .end
 EOF
 spice pulse pulse.txt
-# The delay table was made with lumped clock loads; the whole lane's clk0 at code 64 places it.
-shift_ps=$(awk -v t0="$t0_ps" -v u="$ui_ps" '
-    FILENAME == "pulse.log" && $1 == "PULSECLK" { if ($2 <= 0) exit 1; d = $2 * 1e12 - t0; d -= 2 * u * int(d / (2 * u)); lane = d; have = 1 }
-    FILENAME == "delays_raw.txt" && $1 == "64" { tab = $2; havet = 1 }
-    END { if (!have || !havet) exit 1; s = lane - tab; if (s > u) s -= 2 * u; if (s < -u) s += 2 * u; printf "%.3f", s }' pulse.log delays_raw.txt) \
-    || { echo "error: pulse: no clk0 edge to place the delay table" >&2; exit 1; }
-say "clock placement: the whole lane's clk0 lies $shift_ps ps from the delay table's at code 64"
-awk -v s="$shift_ps" 'NR == 1 { print; next } { printf "%d %.3f %.3f\n", $1, $2 + s, $3 + s }' delays_raw.txt > delays.txt
 
 # ---------------------------------------------------------------------------------------------
 # 2. codes
