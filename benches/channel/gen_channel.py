@@ -37,11 +37,15 @@ C0 = 299792458.0
 # Board: microstrip on FR-4 (effective permittivity 3.4), 50 ohm, tan delta 0.02. The
 # specification asks 8 dB at 600 MHz over about 30 cm, more than a wide trace loses: the
 # trace is narrow (40 um x 18 um copper: Rdc 24 ohm/m) and its skin term Rs (ohm/m at 1 GHz)
-# is set for 8 dB over the whole channel.
+# is set for 8.0 dB over the whole channel, finely cut (--report prints it).
 # Packages: 40 ohm traces in a laminate (effective permittivity 3.9), narrower still.
-# Connector: pins and board pads, a short low-impedance piece (the pads' capacitance outweighs
-# the pin inductance). A pulse passing it leaves a part bouncing between it and the 34 ohm
-# driver, which arrives twice the DRAM-side delay late: the reflection in the post-cursors.
+# Connector: lumped, one pi: 4.0 pF of pads and via field on each side of 1.8 nH of pins
+# (15 ohm, 120 ps). A pulse passing it leaves a part bouncing between it and the 34 ohm
+# driver, which comes back twice the DRAM-side delay late (2 x 1.27 ns): a peak about 2.5 UI
+# after the main cursor, in the second and third post-cursors. It sits 18.6 cm from the DRAM
+# package for that delay. Its capacitance is large on purpose: with 2 or 3 pF the reflection
+# melts into the skin-loss tail and leaves no peak (docs/notes/channel-reflection.md).
+# Coupling: kL - kC sets the far-end crosstalk (-26 dB at 600 MHz from each neighbour).
 LINES = {
     "board": dict(z0=50.0, eeff=3.4, rdc=24.0, rs=191.0, tand=0.020),
     "pkg": dict(z0=40.0, eeff=3.9, rdc=60.0, rs=500.0, tand=0.020),
@@ -51,6 +55,9 @@ KL = 0.070   # inductive coupling between neighbours on the board (Lm / L)
 KC = 0.035   # capacitive coupling between neighbours on the board (Cm / C)
 
 # pieces of one conductor: name, line, length (m), sections, share of delay in T lines, coupled
+# Sections: the fewest that keep the victim's pulse within 1 % of its main cursor of the same
+# line cut 64 times finer (9 + 5 on the board: 0.9 %; 7 + 5: 1.0 %; 6 + 4: 1.3 %); 85 % of
+# each section's delay is a lossless T line, so that the lumped part adds little dispersion.
 PIECES = [
     ("pkg_dram", "pkg", 0.010, 1, 0.85, False),
     ("board_a", "board", 0.186, 9, 0.85, True),
@@ -61,10 +68,8 @@ PIECES = [
 
 FIT_BAND_HZ = (50e6, 5e9)   # where the skin and dielectric networks follow their targets
 F_REF_C = 1e9               # the capacitance is nominal here
-SKIN_CELLS = 3
-FORM = "pi"
-DEBYE_FIRST = 0.0   # share of a section's Debye branches at its near node
-DEBYE_BRANCHES = 2
+SKIN_CELLS = 3              # sqrt(f) within 3 % over the band (2 cells: 16 %)
+DEBYE_BRANCHES = 2          # constant tan delta within 17 % over the band
 
 UI = 1.0 / 1.2e9
 FMAX = 25e9      # the pulse's spectrum is taken as nothing above this
@@ -80,7 +85,7 @@ def fit_skin(rdc, rs):
     """Corners (Hz, geometric) and R_k (ohm/m) of the R-L cells, so that Re Z follows
     rdc + rs sqrt(f / 1 GHz) over the fit band (least worst relative error on a grid)."""
     if rs == 0.0:
-        return [], []
+        return [], [], 0.0
     f = _band()
     target = rs * np.sqrt(f / 1e9)
     best = None
@@ -97,14 +102,14 @@ def fit_skin(rdc, rs):
                 best = (err, list(fk), list(r))
     if best is None:
         sys.exit("gen_channel: no skin fit with positive resistances")
-    return best[1], best[2]
+    return best[1], best[2], best[0]
 
 
 def fit_debye(c, tand):
     """Corners (Hz) and C_k (F/m) of the Debye branches, so that G follows 2 pi f C tand over
     the fit band; C_inf (F/m) sets the capacitance to C at F_REF_C."""
     if tand == 0.0:
-        return [], [], c
+        return [], [], c, 0.0
     f = _band()
     w_ = 2 * np.pi * f
     target = w_ * c * tand
@@ -126,7 +131,7 @@ def fit_debye(c, tand):
     fk, ck = best[1], best[2]
     wr = 2 * np.pi * F_REF_C
     cinf = c - sum(x / (1 + (wr / (2 * np.pi * y)) ** 2) for x, y in zip(ck, fk))
-    return fk, ck, cinf
+    return fk, ck, cinf, best[0]
 
 
 _FITS = {}
@@ -141,8 +146,8 @@ def line(kind):
     p["td"] = 1.0 / v                 # s/m
     p["l"] = p["z0"] / v              # H/m
     p["c"] = 1.0 / (p["z0"] * v)      # F/m
-    p["skin_f"], p["skin_r"] = fit_skin(p["rdc"], p["rs"])
-    p["deb_f"], p["deb_c"], p["cinf"] = fit_debye(p["c"], p["tand"])
+    p["skin_f"], p["skin_r"], p["skin_err"] = fit_skin(p["rdc"], p["rs"])
+    p["deb_f"], p["deb_c"], p["cinf"], p["deb_err"] = fit_debye(p["c"], p["tand"])
     _FITS[kind] = p
     return p
 
@@ -172,8 +177,9 @@ def chain(pieces=None, scale=1):
         dz = length / nsec
         lump = 1.0 - tshare
         kl = KL / lump if coupled else 0.0
-        # the Debye branches of a section sit at its far node only (at full value): the
-        # dielectric loss is a small part of the whole, and this halves their count
+        # a section: T/2 - pi (C/2, series, C/2) - T/2; the T halves of neighbouring sections
+        # merge. The Debye branches of a section sit at its far node only, at full value: the
+        # dielectric loss is a small part of the whole, and this halves their count.
         half = lambda share: dict(cinf=(p["cinf"] - p["c"] * tshare) * dz / 2,
                                   deb_f=p["deb_f"], deb_c=[x * dz * share for x in p["deb_c"]],
                                   cm=(KC * p["c"] * dz / 2) if coupled else 0.0, piece=name)
@@ -181,22 +187,13 @@ def chain(pieces=None, scale=1):
                            skin_r=[x * dz for x in p["skin_r"]], kl=kl, piece=name)
         tl = lambda: dict(z0=p["z0"], td=p["td"] * dz * tshare / 2, piece=name)
         for s in range(nsec):
-            if FORM == "split":
-                add("shunt", half(0.5))
-                if tshare > 0:
-                    add("tline", tl())
-                add("series", ser())
-                if tshare > 0:
-                    add("tline", tl())
-                add("shunt", half(0.5))
-            else:
-                if tshare > 0:
-                    add("tline", tl())
-                add("shunt", half(DEBYE_FIRST))
-                add("series", ser())
-                add("shunt", half(1.0 - DEBYE_FIRST))
-                if tshare > 0:
-                    add("tline", tl())
+            if tshare > 0:
+                add("tline", tl())
+            add("shunt", half(0.0))
+            add("series", ser())
+            add("shunt", half(1.0))
+            if tshare > 0:
+                add("tline", tl())
     worst = max((1 - x[4]) for x in pieces if x[5]) if any(x[5] for x in pieces) else 1
     if KL / worst >= 1 or 2 * KC / worst >= 1:
         sys.exit("gen_channel: coupling too strong for the lumped share of the board")
@@ -312,21 +309,24 @@ def lane_response(t_abcd_fn, n, vddq=1.2, dt=2e-12, nfft=2 ** 14):
     return t, p
 
 
-def reflection_ui(t, p, ui=UI):
-    """Main cursor to the largest later peak: the main lobe ends at the first local minimum
-    after the main cursor; a later peak is a local maximum after that."""
+def reflection_ui(t, p, ui=UI, eps=1e-3):
+    """Main cursor to the largest later peak, as channel.sp computes it: the main lobe has
+    ended where the response, having fallen from the main cursor, first rises again by more
+    than eps x main cursor above its lowest value since; the largest later peak is the
+    largest value after that point (none if it is the record's last point)."""
     i0 = int(np.argmax(p))
-    i = i0
-    while i + 1 < len(p) and p[i + 1] <= p[i]:
-        i += 1
-    best = None
-    for j in range(i + 1, len(p) - 1):
-        if p[j] > p[j - 1] and p[j] >= p[j + 1]:
-            if best is None or p[j] > p[best]:
-                best = j
-    if best is None:
+    lo, jm = p[i0], None
+    for i in range(i0 + 1, len(p)):
+        lo = min(lo, p[i])
+        if p[i] > lo + eps * p[i0]:
+            jm = i
+            break
+    if jm is None:
         return None, i0, None
-    return (t[best] - t[i0]) / ui, i0, best
+    k = jm + int(np.argmax(p[jm:]))
+    if k == len(p) - 1:
+        return None, i0, None
+    return (t[k] - t[i0]) / ui, i0, k
 
 
 # ---- netlist -----------------------------------------------------------------------------
@@ -419,7 +419,7 @@ def write_subckt(items, n, name, ports_tx, ports_rx, prefixes, out):
     return count
 
 
-def netlist(argv):
+def netlist():
     items = chain()
     body = []
     n1 = write_subckt(items, 3, "chan_dq", ["dqa_tx", "dq_tx", "dqb_tx"],
@@ -449,6 +449,13 @@ def netlist(argv):
 
 
 def report():
+    for kind in ("board", "pkg"):
+        p = line(kind)
+        print("%s: skin cells at %s GHz, R within %.1f %% of Rdc + Rs sqrt(f); Debye branches "
+              "at %s GHz, G within %.1f %% of 2 pi f C tan d (%g to %g GHz)"
+              % (kind, ", ".join("%.3g" % (x / 1e9) for x in p["skin_f"]), 100 * p["skin_err"],
+                 ", ".join("%.3g" % (x / 1e9) for x in p["deb_f"]), 100 * p["deb_err"],
+                 FIT_BAND_HZ[0] / 1e9, FIT_BAND_HZ[1] / 1e9))
     n = 3
     items = chain()
     s = sparams(abcd(items, n, [600e6]), n, [600e6])
@@ -466,19 +473,28 @@ def report():
                                                      for k in range(-1, 7)))
     vf = pf[:, 1, 1]
     rf, _, _ = reflection_ui(t, vf)
+    sf = sparams(abcd_fine(n, [600e6]), n, [600e6])
+    print("fine:   loss_600MHz_dB %.3f fext_A %.3f" % (-20 * np.log10(abs(sf[0, 1, 1])),
+                                                      20 * np.log10(abs(sf[0, 1, 0]))))
     print("fine:   main cursor %.4f V, reflection_ui %s" % (vf.max(), "none" if rf is None
                                                            else "%.3f" % rf))
     print("ladder against fine: victim pulse max diff %.2f %% of main cursor; "
           "FEXT pulse max diff %.2f %% of main cursor (FEXT peak %.2f %%)"
-          % (100 * abs(v - vf).max() / vf.max(), 100 * abs(p[:, 1, 0] - pf[:, 1, 0]).max() / vf.max(),
+          % (100 * abs(v - vf).max() / vf.max(),
+             100 * abs(p[:, 1, 0] - pf[:, 1, 0]).max() / vf.max(),
              100 * abs(pf[:, 1, 0]).max() / vf.max()))
+    s2 = sparams(abcd(chain(), 2, [600e6]), 2, [600e6])[0]
+    print("DQS pair: single-ended loss %.3f dB, true-complement FEXT %.3f dB, differential "
+          "loss (SDD21) %.3f dB at 600 MHz" % (-20 * np.log10(abs(s2[0, 0])),
+                                              20 * np.log10(abs(s2[0, 1])),
+                                              -20 * np.log10(abs(s2[0, 0] - s2[0, 1]))))
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--report", action="store_true")
     args = ap.parse_args()
-    text, counts = netlist(sys.argv)
+    text, counts = netlist()
     with open(OUT, "w") as fh:
         fh.write(text)
     print("wrote %s (elements: chan_dq %d, chan_dqs %d)" % (OUT, *counts))
