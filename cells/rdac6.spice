@@ -1,6 +1,125 @@
-* rdac6: behavioural placeholder, out = vlo + (vhi - vlo) x code / 64.
+* rdac6: the slicer's 6-bit threshold DAC, a voltage-mode R-2R ladder between vhi and vlo.
+* out = vlo + (vhi - vlo) x code / 64, code = c5..c0 (c5 MSB), code bits at logic levels 0 / vdd.
+* vhi and vlo come from dacref: vref + 32.5 LSB and vref - 31.5 LSB (LSB 5.86 mV), vref about
+* 0.70 to 0.98 V, so vlo is at least 0.49 V and vhi at most 1.17 V.
+* Budget (architecture, R10): DNL at most 1% of an LSB without mismatch at every corner; switch
+* resistance matched between legs; decap at out against the comparator's kickback.
+*
+* Ladder: nodes n0 (LSB end) to n5 = out. Leg k is 2R from nk to a switch node sk that a pair of
+* equal transmission gates connects to vhi (ck = 1) or to vlo (ck = 0); the terminating leg (2R
+* from n0) goes to vlo through an always-on copy of the same pair. R between nk and nk+1.
+* Unit R, about 1 Mohm: a leg's gate resistance (0.12 to 1.0 kohm over levels and corners) must be
+* about 1e-4 of the 2 Mohm leg, both its mean (it unbalances 2R against R) and its difference
+* between the vhi and vlo ends (it changes with the code); at 100 kohm the ladder missed the
+* DNL budget by 20x (docs/notes/rdac6-switch-resistance.md).
+* Every unit is built from one base cell, res_high_po w = 0.35 l = 1000 (about 0.72 kohm head and
+* 997 kohm body, 350 um2, 0.11% mismatch sigma), so all units have the same head-to-body ratio and
+* the ratios hold over temperature. The units that set the large steps are n x n arrays of the base
+* cell (n strings of n in series: still R, sigma / n); the sensitivity of the largest step to a
+* resistor halves from the MSB leg down, and the array sizes follow it:
+*   MSB leg (c5) 4 x 4 per unit, c4 leg and the R from n4 to out 3 x 3, c3 leg and the R from n3
+*   to n4 2 x 2, the rest single cells: 82 base cells, 28,700 um2 of resistor. With it the largest
+*   step stays at or below 6.0 mV over 20 mismatch samples at tt (docs/notes/rdac6-mismatch-step.md).
+* The ladder draws at most 0.35 uA from vhi (2.8 uA for eight ladders on one dacref).
+* Output resistance R (1 Mohm) against a 2 pF MIM decap at out: 2 us time constant after a code
+* change.
 .subckt rdac6 c5 c4 c3 c2 c1 c0 vhi vlo out vdd vss
-B1 o vss V = v(vlo) + (v(vhi)-v(vlo))/64*(32*(v(c5,vss)>v(vdd,vss)/2) + 16*(v(c4,vss)>v(vdd,vss)/2) + 8*(v(c3,vss)>v(vdd,vss)/2) + 4*(v(c2,vss)>v(vdd,vss)/2) + 2*(v(c1,vss)>v(vdd,vss)/2) + (v(c0,vss)>v(vdd,vss)/2))
-R1 o out 10k
-C1 out vss 500f
+
+* ---- resistor cells (used only here)
+* base cell
+.subckt rdac6_u a b vss
+XR a b vss sky130_fd_pr__res_high_po w=0.35 l=1000
+.ends rdac6_u
+* n in series (inside the arrays)
+.subckt rdac6_s2 a b vss
+X1 a m1 vss rdac6_u
+X2 m1 b vss rdac6_u
+.ends rdac6_s2
+.subckt rdac6_s3 a b vss
+X1 a m1 vss rdac6_u
+X2 m1 m2 vss rdac6_u
+X3 m2 b vss rdac6_u
+.ends rdac6_s3
+.subckt rdac6_s4 a b vss
+X1 a m1 vss rdac6_u
+X2 m1 m2 vss rdac6_u
+X3 m2 m3 vss rdac6_u
+X4 m3 b vss rdac6_u
+.ends rdac6_s4
+* n x n arrays: one unit R, mismatch sigma / n
+.subckt rdac6_a2 a b vss
+X1 a b vss rdac6_s2
+X2 a b vss rdac6_s2
+.ends rdac6_a2
+.subckt rdac6_a3 a b vss
+X1 a b vss rdac6_s3
+X2 a b vss rdac6_s3
+X3 a b vss rdac6_s3
+.ends rdac6_a3
+.subckt rdac6_a4 a b vss
+X1 a b vss rdac6_s4
+X2 a b vss rdac6_s4
+X3 a b vss rdac6_s4
+X4 a b vss rdac6_s4
+.ends rdac6_a4
+
+* ---- leg switch: two equal transmission gates, sw to vhi when c = 1, to vlo when c = 0.
+* lvt devices, NMOS 6 um and PMOS 12 um (lvt PMOS needs l >= 0.35): 0.12 to 1.0 kohm from 0.49 to
+* 1.17 V over the corners (standard-Vt gates of this size reach 2 kohm near 0.9 V at ss)
+.subckt rdac6_sw sw c cb vhi vlo vdd vss
+XNh sw c vhi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XPh sw cb vhi vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XNl sw cb vlo vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XPl sw c vlo vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+.ends rdac6_sw
+
+* ---- code inverters for the gates' complements: static, minimum size
+XI5p c5b c5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI5n c5b c5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI4p c4b c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI4n c4b c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI3p c3b c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI3n c3b c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2p c2b c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI2n c2b c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI1p c1b c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI1n c1b c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI0p c0b c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI0n c0b c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- switches; the terminating leg's copy is always on, to vlo
+XS5 s5 c5 c5b vhi vlo vdd vss rdac6_sw
+XS4 s4 c4 c4b vhi vlo vdd vss rdac6_sw
+XS3 s3 c3 c3b vhi vlo vdd vss rdac6_sw
+XS2 s2 c2 c2b vhi vlo vdd vss rdac6_sw
+XS1 s1 c1 c1b vhi vlo vdd vss rdac6_sw
+XS0 s0 c0 c0b vhi vlo vdd vss rdac6_sw
+XST st vss vdd vhi vlo vdd vss rdac6_sw
+
+* ---- 2R legs, two units each
+XL5a out l5 vss rdac6_a4
+XL5b l5 s5 vss rdac6_a4
+XL4a n4 l4 vss rdac6_a3
+XL4b l4 s4 vss rdac6_a3
+XL3a n3 l3 vss rdac6_a2
+XL3b l3 s3 vss rdac6_a2
+XL2a n2 l2 vss rdac6_u
+XL2b l2 s2 vss rdac6_u
+XL1a n1 l1 vss rdac6_u
+XL1b l1 s1 vss rdac6_u
+XL0a n0 l0 vss rdac6_u
+XL0b l0 s0 vss rdac6_u
+XLTa n0 lt vss rdac6_u
+XLTb lt st vss rdac6_u
+
+* ---- series R
+XR4 n4 out vss rdac6_a3
+XR3 n3 n4 vss rdac6_a2
+XR2 n2 n3 vss rdac6_u
+XR1 n1 n2 vss rdac6_u
+XR0 n0 n1 vss rdac6_u
+
+* ---- decap at out: 2 pF MIM (31.6 um square, drawn over the ladder) against the comparator's
+* ---- kickback (charge displaced onto th and returned within each clock period)
+XCd out vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 .ends rdac6
