@@ -1,34 +1,145 @@
-* muxtree: behavioural placeholder. 8:4 by dm3, 4:2 by dm2, 2:1 by dm1 (the other phase's q),
-* then the decision latch, transparent while clk is high (R5). dm2 is q latched while clk is low;
-* dm3 is dm1 through a falling-edge flip-flop (master open while clk is high).
+* muxtree: one phase's 8:1 selection tree, its decision latch and the retiming of its selects.
+*
+*   y7..y0  the crossbar's outputs, y_h the verdict of the slicer assigned to history
+*           h = 4 d[n-1] + 2 d[n-2] + d[n-3]
+*   8:4 by dm3:  w_j = dm3 ? y[2j+1] : y[2j]
+*   4:2 by dm2:  u_i = dm2 ? w[2i+1] : w[2i]
+*   2:1 by dm1:  o   = dm1 ? u1 : u0          dm1 is the other phase's q (its port)
+*   decision latch (R5): q follows o while clk is high (this phase's slicers evaluate) and
+*           holds while clk is low (the other phase's slicers evaluate), so the two phases'
+*           2:1 stages never form a clockless latch.
+*   dm2 = q through a latch open while clk is low: this phase's previous decision, d[n-2],
+*           held through the evaluation.
+*   dm3 = dm1 through a falling-edge flip-flop (master open while clk is high, slave while clk
+*           is low): the other phase's earlier decision, d[n-3], held through the evaluation.
+*
+* Budget at ss: 8:4 60 ps, 4:2 60 ps, 2:1 70 ps, decision latch 60 ps, wire 30 ps, 280 ps from y
+* to q (with the slicer's 310 ps and the crossbar's 70 ps, 660 ps to 50 %, against 750).
+* q drives the other phase's dm1 (its select gates and its dm3 flip-flop), this phase's dm2
+* latch, a demux4 d input and about 20 fF of wire: about 35 fF.
+* Load on dm1: four NAND4 inputs and an inverter, about 6 fF. Load on each y: one transmission
+* gate (diffusion, and its channel while selected).
+*
+* Circuit. All three selects are still long before the data come: dm2 and dm3 are held from
+* before the clock edge, and dm1 (the other phase's decision, settled about 170 ps before this
+* phase's edge at ss) is held by the other phase's decision latch while this phase's clock is
+* high; the data come about 400 ps after the edge. So the three levels of the tree and the
+* decision latch are one level of transmission gates: for each history h, g_h = clk and
+* (4 dm1 + 2 dm2 + dm3 = h), made by a NAND4 and an inverter ahead of the data, joins y_h to xo
+* while clk is high. While clk is low every gate is off and a clocked keeper holds xo: that is
+* the decision latch, transparent while clk is high and opaque while it is low (R5). Two
+* inverters make q from xo. On the data path (s -> q, with the crossbar) there are then four
+* inverters and two levels of transmission gates, the least that the crossbar's and the tree's
+* ports allow: the crossbar must give y = s and isolate the slicer, the tree must drive q.
+* The data-path n devices are low-threshold (nfet_01v8_lvt), for the drive at ss.
+* Closing: g_h falls two gate delays after clk falls, before dm2 and dm3 (several gates behind
+* clk, through their latches) or dm1 (the other phase's latch opens on the same edge and its q
+* follows some 100 ps later at ff) can move.
+* Diffusions: end diffusions contacted, 0.29 um long; the inner node of a stack 0.21 um long,
+* shared by its two devices (half counted on each).
 .subckt muxtree y7 y6 y5 y4 y3 y2 y1 y0 dm1 clk q vdd vss
-* dm2: own decision, held through the evaluation
-S2 q l2 vss clk swlow
-C2 l2 vss 10f
-B2 dm2 vss V = v(vdd,vss)*(v(l2,vss)>v(vdd,vss)/2)
-* dm3: the other phase's earlier decision
-S3 dm1 m3 clk vss swhigh
-C3 m3 vss 10f
-B3 m3b vss V = v(m3,vss)
-S4 m3b l3 vss clk swlow
-C4 l3 vss 10f
-B4 dm3 vss V = v(vdd,vss)*(v(l3,vss)>v(vdd,vss)/2)
-* the tree: h = 4 d[n-1] + 2 d[n-2] + d[n-3]
-Bw0 w0 vss V = (v(dm3,vss)>v(vdd,vss)/2) ? v(y1,vss) : v(y0,vss)
-Bw1 w1 vss V = (v(dm3,vss)>v(vdd,vss)/2) ? v(y3,vss) : v(y2,vss)
-Bw2 w2 vss V = (v(dm3,vss)>v(vdd,vss)/2) ? v(y5,vss) : v(y4,vss)
-Bw3 w3 vss V = (v(dm3,vss)>v(vdd,vss)/2) ? v(y7,vss) : v(y6,vss)
-Bu0 u0 vss V = (v(dm2,vss)>v(vdd,vss)/2) ? v(w1,vss) : v(w0,vss)
-Bu1 u1 vss V = (v(dm2,vss)>v(vdd,vss)/2) ? v(w3,vss) : v(w2,vss)
-Bo o vss V = (v(dm1,vss)>v(vdd,vss)/2) ? v(u1,vss) : v(u0,vss)
-Ro o o2 1k
-Co o2 vss 100f
-* decision latch
-S5 o2 l5 clk vss swhigh
-C5 l5 vss 10f
-Bq qi vss V = v(vdd,vss)*0.5*(1+tanh(20*(v(l5,vss)-v(vdd,vss)/2)))
-Rq qi q 1k
-Cq q vss 30f
-.model swlow sw vt=-0.9 vh=0.01 ron=100 roff=1e12
-.model swhigh sw vt=0.9 vh=0.01 ron=100 roff=1e12
+
+* ---- helpers (used only here)
+* inverter
+.subckt mt_inv a y vdd vss wn=0.42 wp=0.84
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={wn+0.58} ps={wn+0.58}
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={wp+0.58} ps={wp+0.58}
+.ends mt_inv
+* tristate inverter: y = not a while en = 1 (enb = 0)
+.subckt mt_tinv a en enb y vdd vss wn=0.42 wp=0.84
+XMn1 y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.105*wn} pd={wn+0.58} ps=0.21
+XMn2 n1 en vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.105*wn} as={0.29*wn} pd=0.21 ps={wn+0.58}
+XMp1 y a p1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.105*wp} pd={wp+0.58} ps=0.21
+XMp2 p1 enb vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.105*wp} as={0.29*wp} pd=0.21 ps={wp+0.58}
+.ends mt_tinv
+* four-input NAND; a (the clock) next to the output
+.subckt mt_nand4 a b c d y vdd vss wn=0.42 wp=0.42
+XMn1 y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.105*wn} pd={wn+0.58} ps=0.21
+XMn2 n1 b n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.105*wn} as={0.105*wn} pd=0.21 ps=0.21
+XMn3 n2 c n3 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.105*wn} as={0.105*wn} pd=0.21 ps=0.21
+XMn4 n3 d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.105*wn} as={0.29*wn} pd=0.21 ps={wn+0.58}
+XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={wp+0.58} ps={wp+0.58}
+XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={wp+0.58} ps={wp+0.58}
+XMpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={wp+0.58} ps={wp+0.58}
+XMpd y d vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={wp+0.58} ps={wp+0.58}
+.ends mt_nand4
+* inverter with a low-threshold n device (on the data path: the n side of the drive)
+.subckt mt_invl a y vdd vss wn=0.42 wp=0.84
+XMn y a vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={wn+0.58} ps={wn+0.58}
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={wp+0.58} ps={wp+0.58}
+.ends mt_invl
+* transmission gate, a and b joined while en = 1 (enb = 0); low-threshold n device (on the
+* data path)
+.subckt mt_tgl a b en enb vdd vss wn=0.42 wp=0.42
+XMn a en b vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={wn+0.58} ps={wn+0.58}
+XMp a enb b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={wp+0.58} ps={wp+0.58}
+.ends mt_tgl
+
+* ---- the selection: one transmission gate per history into xo, enabled while clk is high by
+* g_h = clk and (h = 4 dm1 + 2 dm2 + dm3); all three selects are still before the data come
+* clkb drives the keepers and the dm2/dm3 stages (about 10 gates of 0.42): 0.65/1.3
+Xck clk clkb vdd vss mt_inv wn=0.65 wp=1.3
+* complements of the selects: each drives four NAND4 inputs and, for dm1b, the dm3 master;
+* dm1b small, so that dm1 (the other phase's q) stays light
+Xd1 dm1 dm1b vdd vss mt_inv wn=0.42 wp=0.84
+* g_hb = not (clk and the history's three bits); minimum: static while clk is high, and it turns
+* its gate off within two gate delays of the falling clock, before dm2 and dm3 (through their
+* latches) or dm1 (the other phase's decision, half a cycle later) can move
+Xh0n clk dm1b dm2b dm3b g0b vdd vss mt_nand4
+Xh1n clk dm1b dm2b dm3 g1b vdd vss mt_nand4
+Xh2n clk dm1b dm2 dm3b g2b vdd vss mt_nand4
+Xh3n clk dm1b dm2 dm3 g3b vdd vss mt_nand4
+Xh4n clk dm1 dm2b dm3b g4b vdd vss mt_nand4
+Xh5n clk dm1 dm2b dm3 g5b vdd vss mt_nand4
+Xh6n clk dm1 dm2 dm3b g6b vdd vss mt_nand4
+Xh7n clk dm1 dm2 dm3 g7b vdd vss mt_nand4
+* g_h drives one gate of 1 um
+Xh0 g0b g0 vdd vss mt_inv wn=0.42 wp=0.84
+Xh1 g1b g1 vdd vss mt_inv wn=0.42 wp=0.84
+Xh2 g2b g2 vdd vss mt_inv wn=0.42 wp=0.84
+Xh3 g3b g3 vdd vss mt_inv wn=0.42 wp=0.84
+Xh4 g4b g4 vdd vss mt_inv wn=0.42 wp=0.84
+Xh5 g5b g5 vdd vss mt_inv wn=0.42 wp=0.84
+Xh6 g6b g6 vdd vss mt_inv wn=0.42 wp=0.84
+Xh7 g7b g7 vdd vss mt_inv wn=0.42 wp=0.84
+
+* ---- 8:4 by dm3, 4:2 by dm2, 2:1 by dm1 and the decision latch, in one level:
+* xo = y_h while clk is high; kept while clk is low
+* 1.2 n / 1.5 p: in series with the xbar's output inverter into xo, which carries eight of
+* their diffusions and the inverter below (about 20 fF in all); a wider p slowed the fall
+* more than it sped the rise
+Xa0 y0 xo g0 g0b vdd vss mt_tgl wn=1.2 wp=1.5
+Xa1 y1 xo g1 g1b vdd vss mt_tgl wn=1.2 wp=1.5
+Xa2 y2 xo g2 g2b vdd vss mt_tgl wn=1.2 wp=1.5
+Xa3 y3 xo g3 g3b vdd vss mt_tgl wn=1.2 wp=1.5
+Xa4 y4 xo g4 g4b vdd vss mt_tgl wn=1.2 wp=1.5
+Xa5 y5 xo g5 g5b vdd vss mt_tgl wn=1.2 wp=1.5
+Xa6 y6 xo g6 g6b vdd vss mt_tgl wn=1.2 wp=1.5
+Xa7 y7 xo g7 g7b vdd vss mt_tgl wn=1.2 wp=1.5
+* keeper, on only while clk is low: minimum, it only holds xo
+Xkp xob clkb clk xo vdd vss mt_tinv wn=0.42 wp=0.42
+* xo -> xob -> q. xob drives q's inverter (about 15 fF) and the keeper; p 2.5 x n, the p
+* device being the weak one at ss
+Xx xo xob vdd vss mt_invl wn=1.5 wp=3.75
+* q: about 35 fF (20 fF of wire, the other phase's dm1 gates, this phase's dm2 latch, a demux4
+* input, the keeper)
+Xq xob q vdd vss mt_invl wn=3.5 wp=8.75
+
+* ---- dm2: q through a latch open while clk is low (own previous decision)
+* minimum sizes: off the critical path, and light on q
+Xl2 q clkb clk l2b vdd vss mt_tinv wn=0.42 wp=0.42
+Xl2k dm2 clk clkb l2b vdd vss mt_tinv wn=0.42 wp=0.42
+Xl2i l2b dm2 vdd vss mt_inv wn=0.42 wp=0.84
+Xl2b dm2 dm2b vdd vss mt_inv wn=0.42 wp=0.84
+
+* ---- dm3: dm1 through a falling-edge flip-flop (the other phase's earlier decision)
+* master, open while clk is high: m3 = dm1 (taken from dm1b, to keep dm1 light)
+Xm3 dm1b clk clkb m3 vdd vss mt_tinv wn=0.42 wp=0.42
+Xm3k m3b clkb clk m3 vdd vss mt_tinv wn=0.42 wp=0.42
+Xm3i m3 m3b vdd vss mt_inv wn=0.42 wp=0.84
+* slave, open while clk is low: s3 = not m3, dm3 = m3
+Xs3 m3 clkb clk s3 vdd vss mt_tinv wn=0.42 wp=0.42
+Xs3k dm3 clk clkb s3 vdd vss mt_tinv wn=0.42 wp=0.42
+Xs3i s3 dm3 vdd vss mt_inv wn=0.42 wp=0.84
+Xs3b dm3 dm3b vdd vss mt_inv wn=0.42 wp=0.84
 .ends muxtree
