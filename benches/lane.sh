@@ -186,16 +186,6 @@ end
 .endc
 .end
 EOF
-spice tables
-table() {   # tag count header file: a code missing or left at its sentinel fails, named
-    local tag=$1 count=$2 header=$3 file=$4
-    echo "$header" > "$file"
-    awk -v tag="$tag" '$1 == tag { print $2, $3 }' tables.log >> "$file"
-    awk -v n="$count" -v f="$file" 'NR > 1 { seen[$1] = 1; if ($2 == -999 || $2 != $2 + 0) { print "error: " f ": code " $1 " has no result"; bad = 1 } }
-        END { for (k = 0; k < n; k++) if (!(k in seen)) { print "error: " f ": code " k " is missing"; bad = 1 }; exit bad }' "$file" >&2
-}
-table VREFTAB 64 "code v" vref.txt
-table DACTAB 64 "code mv" dac.txt
 
 # ---------------------------------------------------------------------------------------------
 # 1b. delays: the DQS path over its 128 codes, a window of 6 UI a code. The code changes at the
@@ -271,18 +261,6 @@ end
 .end
 EOF
 } > delays.sp
-spice delays
-# d0: clk0's edge against the rising DQS launches (even m); d1: clk1's against the falling ones
-# (odd m); both reduced into [0, 2 UI), since only the phase matters. A code whose edge was not
-# found (left at the sentinel -1) fails, named (R12).
-echo "code d0_ps d1_ps" > delays.txt
-awk -v t0="$t0_ps" -v u="$ui_ps" -v n="$ncodes" '$1 == "DELTAB" {
-        c = $2; seen[c] = 1
-        if ($3 <= 0 || $4 <= 0) { print "error: delays: no clock edge found at code " c > "/dev/stderr"; bad = 1; next }
-        d0 = $3 * 1e12 - t0; d0 -= 2 * u * int(d0 / (2 * u)); d1 = $4 * 1e12 - (t0 + u); d1 -= 2 * u * int(d1 / (2 * u))
-        printf "%d %.3f %.3f\n", c, d0, d1 }
-    END { for (k = 0; k < n; k++) if (!(k in seen)) { print "error: delays: code " k " is missing" > "/dev/stderr"; bad = 1 }; exit bad }' \
-    delays.log >> delays.txt
 
 # ---------------------------------------------------------------------------------------------
 # 1c. pulse: DQ sends one 1 bit at bit 8, aggressor A one 24 ns later, B one 48 ns later (each
@@ -341,7 +319,34 @@ wrdata pulse.txt v(xlane.din)
 .endc
 .end
 EOF
-spice pulse pulse.txt
+# The three characterisation runs are independent: each is one ngspice of one thread, run side
+# by side; any that fails ends the bench.
+spice tables & pid_t=$!
+spice delays & pid_d=$!
+spice pulse pulse.txt & pid_p=$!
+wait $pid_t
+wait $pid_d
+wait $pid_p
+table() {   # tag count header file: a code missing or left at its sentinel fails, named
+    local tag=$1 count=$2 header=$3 file=$4
+    echo "$header" > "$file"
+    awk -v tag="$tag" '$1 == tag { print $2, $3 }' tables.log >> "$file"
+    awk -v n="$count" -v f="$file" 'NR > 1 { seen[$1] = 1; if ($2 == -999 || $2 != $2 + 0) { print "error: " f ": code " $1 " has no result"; bad = 1 } }
+        END { for (k = 0; k < n; k++) if (!(k in seen)) { print "error: " f ": code " k " is missing"; bad = 1 }; exit bad }' "$file" >&2
+}
+table VREFTAB 64 "code v" vref.txt
+table DACTAB 64 "code mv" dac.txt
+# d0: clk0's edge against the rising DQS launches (even m); d1: clk1's against the falling ones
+# (odd m); both reduced into [0, 2 UI), since only the phase matters. A code whose edge was not
+# found (left at the sentinel -1) fails, named (R12).
+echo "code d0_ps d1_ps" > delays.txt
+awk -v t0="$t0_ps" -v u="$ui_ps" -v n="$ncodes" '$1 == "DELTAB" {
+        c = $2; seen[c] = 1
+        if ($3 <= 0 || $4 <= 0) { print "error: delays: no clock edge found at code " c > "/dev/stderr"; bad = 1; next }
+        d0 = $3 * 1e12 - t0; d0 -= 2 * u * int(d0 / (2 * u)); d1 = $4 * 1e12 - (t0 + u); d1 -= 2 * u * int(d1 / (2 * u))
+        printf "%d %.3f %.3f\n", c, d0, d1 }
+    END { for (k = 0; k < n; k++) if (!(k in seen)) { print "error: delays: code " k " is missing" > "/dev/stderr"; bad = 1 }; exit bad }' \
+    delays.log >> delays.txt
 
 # ---------------------------------------------------------------------------------------------
 # 2. codes
