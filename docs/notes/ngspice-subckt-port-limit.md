@@ -11,10 +11,10 @@ a subcircuit `top` with N ports passing `vdd` to a child: `vdd` as port 99 of 10
 port 100 (of 100 or more) fails. `rx_lane` has 115 ports with `vdd` at 112. Long port names
 alone (50 ports of 15 characters) do not trigger it.
 
-**Fix:** not in this worktree's files (`cells/rx_lane.spice` is the lead's): put `vdd vddq
-vddq_odt vss` among the first 99 ports of `rx_lane` (for example first), or give no port past
-the 99th a parameter's name. The behavioural smoke run below stood in with the codes' `{vdd}`
-written as 1.8 and no `.param vdd`.
+**Fix:** `cells/rx_lane.spice` now takes its supplies first (`.subckt rx_lane vdd vddq
+vddq_odt vss dq ...`), and `benches/lane.sh` instantiates it so; its header comment says why.
+The lane's operating point then converged on the same cells (`signoff sim signoff/lane.toml
+lane --corner tt`, behavioural blocks at the time).
 
 **Run:** a throwaway deck in `build/smoke/` (not committed): `chosel stim` (180 PRBS7 bits,
 1.2 Gb/s), a 34 ohm driver and a five-section RC ladder, the behavioural `rx_lane`, then
