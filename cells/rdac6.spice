@@ -21,8 +21,11 @@
 *   to n4 2 x 2, the rest single cells: 82 base cells, 28,700 um2 of resistor. With it the largest
 *   step stays at or below 6.0 mV over 20 mismatch samples at tt (docs/notes/rdac6-mismatch-step.md).
 * The ladder draws at most 0.35 uA from vhi (2.8 uA for eight ladders on one dacref).
-* Output resistance R (1 Mohm) against a 2 pF MIM decap at out: 2 us time constant after a code
-* change.
+* Decap at out: 0.5 pF MIM. The comparator's kickback reaches both of its inputs: din through a
+* low impedance, th through this node; a larger decap holds th still while din moves and shifts
+* the trip point further (2 pF: up to 7.2 mV at code 62, tt; 0.5 pF: -2.3 to +3.1 mV; no decap:
+* beyond 10 mV; docs/notes/strongarm-kickback.md). With R (1 Mohm) it settles with a 0.5 us time
+* constant after a code change.
 .subckt rdac6 c5 c4 c3 c2 c1 c0 vhi vlo out vdd vss
 
 * ---- resistor cells (used only here)
@@ -119,7 +122,7 @@ XR2 n2 n3 vss rdac6_u
 XR1 n1 n2 vss rdac6_u
 XR0 n0 n1 vss rdac6_u
 
-* ---- decap at out: 2 pF MIM (31.6 um square, drawn over the ladder) against the comparator's
-* ---- kickback (charge displaced onto th and returned within each clock period)
-XCd out vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* ---- decap at out: 0.5 pF MIM (15.8 um square, drawn over the ladder); the ladder's own poly adds
+* ---- about 3 pF to substrate, spread along it
+XCd out vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .ends rdac6

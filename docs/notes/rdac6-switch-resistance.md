@@ -23,6 +23,7 @@ of vref = 0.70, 0.84, 0.98 V.
 Runs: `signoff sim signoff/lane.toml rdac6 --corner tt` (and `ss`, `ff`): dnl_pct 0.43884,
 0.56826, 0.33788.
 
-**Cost.** The output resistance is R = 1 Mohm: with the 2 pF decap the DAC settles with a 2 us
-time constant after a code change (about 10 us to 1% of a step), which the training sequence has
-to wait for. The ladder draws at most 0.35 uA from vhi (ff).
+**Cost.** The output resistance is R = 1 Mohm: with the 0.5 pF decap the DAC settles with a
+0.5 us time constant after a code change (about 2.5 us to 1% of a step, longer with the ladder's
+own poly capacitance), which the training sequence has to wait for. The ladder draws at most
+0.35 uA from vhi (ff).
