@@ -21,7 +21,7 @@
 * gate (diffusion, and its channel while selected).
 *
 * Circuit. All three selects are still long before the data come: dm2 and dm3 are held from
-* before the clock edge, and dm1 (the other phase's decision, settled about 170 ps before this
+* before the clock edge, and dm1 (the other phase's decision, settled some 160 ps before this
 * phase's edge at ss) is held by the other phase's decision latch while this phase's clock is
 * high; the data come about 400 ps after the edge. So the three levels of the tree and the
 * decision latch are one level of transmission gates: for each history h, g_h = clk and
@@ -32,9 +32,9 @@
 * inverters and two levels of transmission gates, the least that the crossbar's and the tree's
 * ports allow: the crossbar must give y = s and isolate the slicer, the tree must drive q.
 * The data-path n devices are low-threshold (nfet_01v8_lvt), for the drive at ss.
-* Closing: g_h falls two gate delays after clk falls, before dm2 and dm3 (several gates behind
-* clk, through their latches) or dm1 (the other phase's latch opens on the same edge and its q
-* follows some 100 ps later at ff) can move.
+* Closing: every g_h takes clk, so once clk is low no select can open a gate, whatever dm1,
+* dm2 and dm3 do next; the gate that is still closing (about 90 ps after the falling clock at ff)
+* passes no change, since the selected y moves only after this phase's next rising edge.
 * Diffusions: end diffusions contacted, 0.29 um long; the inner node of a stack 0.21 um long,
 * shared by its two devices (half counted on each).
 .subckt muxtree y7 y6 y5 y4 y3 y2 y1 y0 dm1 clk q vdd vss
@@ -82,9 +82,8 @@ Xck clk clkb vdd vss mt_inv wn=0.65 wp=1.3
 * complements of the selects: each drives four NAND4 inputs and, for dm1b, the dm3 master;
 * dm1b small, so that dm1 (the other phase's q) stays light
 Xd1 dm1 dm1b vdd vss mt_inv wn=0.42 wp=0.84
-* g_hb = not (clk and the history's three bits); minimum: static while clk is high, and it turns
-* its gate off within two gate delays of the falling clock, before dm2 and dm3 (through their
-* latches) or dm1 (the other phase's decision, half a cycle later) can move
+* g_hb = not (clk and the history's three bits): minimum, they have some 300 ps to open a
+* gate before the data come, and no race to close it (see Closing above)
 Xh0n clk dm1b dm2b dm3b g0b vdd vss mt_nand4
 Xh1n clk dm1b dm2b dm3 g1b vdd vss mt_nand4
 Xh2n clk dm1b dm2 dm3b g2b vdd vss mt_nand4

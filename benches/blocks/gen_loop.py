@@ -11,8 +11,9 @@ on every transition (2 h1 > 1: split candidates, R5). Each slicer output changes
 its clock's rising edge (the strongarm and SR latch budget at ss).
 
 Usage, from the project's root:
-    python3 benches/blocks/gen_loop.py [OUT [NPRBS]]
-OUT defaults to benches/blocks/loop.sp (the committed deck), NPRBS (bits of PRBS7) to 19.
+    python3 benches/blocks/gen_loop.py [OUT [NPRBS [SKEW_PS]]]
+OUT defaults to benches/blocks/loop.sp (the committed deck), NPRBS (bits of PRBS7) to 19,
+SKEW_PS (clk1 late by this much against the complement of clk0; negative: early) to 0.
 The deck is generated: edit this file, not the deck.
 """
 import os
@@ -71,6 +72,7 @@ def main():
     root = os.path.dirname(os.path.abspath(__file__))
     out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "loop.sp")
     nprbs = int(sys.argv[2]) if len(sys.argv) > 2 else 19
+    skew = float(sys.argv[3]) * 1e-12 if len(sys.argv) > 3 else 0.0
     bits = pattern(nprbs)
     N = len(bits)
     a_ph = {p: assignment(p) for p in (0, 1)}
@@ -120,7 +122,9 @@ def main():
     pw = T / 2 - TR
     w(f"Vck0 ck0u 0 pulse(0 1 {td:.6e} {TR:.3e} {TR:.3e} {pw:.6e} {T:.6e})")
     w("Eck0 clk0 0 ck0u 0 {vdd}")
-    w(f"Vck1 ck1u 0 pulse(1 0 {td:.6e} {TR:.3e} {TR:.3e} {pw:.6e} {T:.6e})")
+    if skew:
+        w(f"* clk1 skewed by {skew * 1e12:+.0f} ps")
+    w(f"Vck1 ck1u 0 pulse(1 0 {td + skew:.6e} {TR:.3e} {TR:.3e} {pw:.6e} {T:.6e})")
     w("Eck1 clk1 0 ck1u 0 {vdd}")
     w("")
     w("* slicer outputs (ideal), 310 ps after their phase's clock edge")
