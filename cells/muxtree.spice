@@ -117,9 +117,10 @@ Xa6 y6 xo g6 g6b vdd vss mt_tgl wn=1.2 wp=1.5
 Xa7 y7 xo g7 g7b vdd vss mt_tgl wn=1.2 wp=1.5
 * keeper, on only while clk is low: minimum, it only holds xo
 Xkp xob clkb clk xo vdd vss mt_tinv wn=0.42 wp=0.42
-* xo -> xob -> q. xob drives q's inverter (about 15 fF) and the keeper; p 2.5 x n, the p
-* device being the weak one at ss
-Xx xo xob vdd vss mt_invl wn=1.5 wp=3.75
+* xo -> xob -> q: 2/5 (about 10 fF on xo, which the transmission gates charge) drives q's
+* inverter (about 15 fF) and the keeper (1.5/3.75 gave a loop 6 ps longer at ss in loop_design);
+* p 2.5 x n, the p device being the weak one at ss
+Xx xo xob vdd vss mt_invl wn=2 wp=5
 * q: about 35 fF (20 fF of wire, the other phase's dm1 gates, this phase's dm2 latch, a demux4
 * input, the keeper)
 Xq xob q vdd vss mt_invl wn=3.5 wp=8.75
