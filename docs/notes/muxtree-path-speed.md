@@ -18,8 +18,9 @@ has 350 ps of the critical loop at ss. The first two versions missed it by far, 
 ## Cause
 
 In this kit a stacked stage costs more than logical effort suggests: on a characterisation
-deck run by hand with `signoff sim` (not kept), a tristate inverter (0.65/1.3 n/p, two devices
-in series) driving its like took 74 ps at ss, an inverter (1/2) driving its like 33 ps. The p
+deck run by hand with `signoff sim` (not kept), a tristate inverter (1/2 n/p, two devices in
+series, a second one's diffusion on its output) driving its like took 74 ps at ss, an inverter
+(1/2) driving its like 33 ps. The p
 device is the weak one. A transmission gate that is on adds its channel (about 1.25 fF a um of
 width) and its diffusion to the node it drives, so two gates in a row without gain between
 them, or eight diffusions on one node, cost about an inverter each. The first versions had six
