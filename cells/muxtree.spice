@@ -17,7 +17,7 @@
 * to q (with the slicer's 310 ps and the crossbar's 70 ps, 660 ps to 50 %, against 750).
 * q drives the other phase's dm1 (its select gates and its dm3 flip-flop), this phase's dm2
 * latch, a demux4 d input and about 20 fF of wire: about 35 fF.
-* Load on dm1: four NAND4 inputs and an inverter, about 6 fF. Load on each y: one transmission
+* Load on dm1: four NAND4 inputs and an inverter, about 6 fF (estimated). Load on each y: one transmission
 * gate (diffusion, and its channel while selected).
 *
 * Circuit. All three selects are still long before the data come: dm2 and dm3 are held from
@@ -33,8 +33,9 @@
 * ports allow: the crossbar must give y = s and isolate the slicer, the tree must drive q.
 * The data-path n devices are low-threshold (nfet_01v8_lvt), for the drive at ss.
 * Closing: every g_h takes clk, so once clk is low no select can open a gate, whatever dm1,
-* dm2 and dm3 do next; the gate that is still closing (about 90 ps after the falling clock at ff)
-* passes no change, since the selected y moves only after this phase's next rising edge.
+* dm2 and dm3 do next; the gate that is still closing (for about 90 ps after the falling clock
+* at ff, read from loop_design's waveforms) passes no change, since the selected y moves only
+* after this phase's next rising edge.
 * Diffusions: end diffusions contacted, 0.29 um long; the inner node of a stack 0.21 um long,
 * shared by its two devices (half counted on each).
 .subckt muxtree y7 y6 y5 y4 y3 y2 y1 y0 dm1 clk q vdd vss
