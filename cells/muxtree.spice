@@ -17,8 +17,8 @@
 * to q (with the slicer's 310 ps and the crossbar's 70 ps, 660 ps to 50 %, against 750).
 * q drives the other phase's dm1 (its select gates and its dm3 flip-flop), this phase's dm2
 * latch, a demux4 d input and about 20 fF of wire: about 35 fF.
-* Load on dm1: four NAND4 inputs and an inverter, about 6 fF (estimated). Load on each y: one transmission
-* gate (diffusion, and its channel while selected).
+* Load on dm1: four NAND4 inputs and an inverter, about 6 fF (estimated). Load on each y: one
+* transmission gate (diffusion, and its channel while selected).
 *
 * Circuit. All three selects are still long before the data come: dm2 and dm3 are held from
 * before the clock edge, and dm1 (the other phase's decision, settled some 160 ps before this
