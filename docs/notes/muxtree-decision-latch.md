@@ -13,19 +13,21 @@ joined by double bits (the candidates of each phase split on every transition: h
 window, which runs from the other phase's clock edge to this phase's next one: the other
 phase's dm3 master and this phase's dm2 latch close at its end.
 
-`signoff sim signoff/lane.toml loop_design --corner C`, with the latch removed:
+`signoff sim signoff/lane.toml loop_design --corner C`, with the latch removed (muxtree as
+committed in "muxtree: xo's inverter 2/5", less the latch):
 
 | corner | failures | bits that failed |
 |---|---|---|
 | ff | 8 | 4, 14, 22, 29, 36, 41, 43, 48 |
-| tt | 1 | 41 |
+| tt | 3 | 4, 14, 41 |
 | ss | 0 | none |
 
 Bits 14 and 22 are the last bits of the first two alternating runs, just before the double
 bits that join them to the next run; each was overturned to the wrong rail in its hold window
-(bit 14 went to -0.10 V, bit 22 to 1.94 V, at ff). The same bench with the committed muxtree
-(latch in) gives failures = 0 at ss, tt and ff, and also at ff with clk1 skewed by +10 and
--10 ps (generator's third argument).
+at ff (bit 14 to -0.09 V, bit 22 to 1.93 V); at tt bit 14 fell to 0.88 V, below vdd/2. The
+same bench with the committed muxtree (latch in) gives failures = 0 at ss, tt and ff, and also
+at ff with clk1 skewed by +10 and -10 ps and at ss with +10 ps (generator's third argument,
+decks in build/).
 
 ## Cause
 
@@ -39,8 +41,8 @@ been decided by phase 0: with 2 h1 > 1 that is the wrong sign, so q1 flips while
 being held for the other phase's dm3 flip-flop and its own dm2 latch. Whether the flip lands
 inside the hold window depends on the speed of the path (one pass through the phase's
 selection after the other phase's decision): inside it at ff, after its end at ss. So the fault shows at the fast corner and
-hides at the slow one, and a loop-delay figure does not see it (loop_ps was the same with and
-without the latch: 508 against 509 ps at ff).
+hides at the slow one, and a loop-delay figure does not see it (loop_ps 504 ps without the
+latch against 507 ps with it, at ff).
 
 ## Fix (the product)
 
