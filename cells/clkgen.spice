@@ -1,29 +1,91 @@
-* clkgen: behavioural placeholder. clk0 follows in, clk1 is its complement; clk150 is in / 4
-* from a two-stage Johnson counter that steps on the rising edge of clk1, held at 0 while rst_b is low.
+* clkgen: the slicer clocks and the demultiplexers' word clock from the delayed strobe.
+*
+* clk0 follows in, clk1 is its complement; each drives about 120 fF (four slicers' clock inputs,
+* the tree's latches, 40 fF of wire). Two matched paths of equal length: clk0's through four
+* inverters, clk1's through a transmission gate (always on, standing in for the first inverter)
+* and three inverters of the same sizes; cross-coupled inverter pairs tie the two paths together
+* at each level, so that a residual difference between the gate and the inverter is pulled out
+* before the drivers. The input is one small inverter and one gate (about 10 fF with the next
+* gates behind it). clk150 = in / 4: a two-flip-flop Johnson counter clocked on the
+* rising edge of clk1 (the falling edge of clk0), so it changes a divider delay after a clk0
+* falling edge, half a cycle away from the demultiplexers' shift on clk0's rising edge.
+* rst_b low holds both flip-flops reset (clk150 low); on release the count starts from 00, and
+* clk150 rises at the first rising edge of clk1 that comes 0.45 ns or more after the release
+* (design review, R6; the bench's margin at ss); a release closer to an edge may be taken by
+* the next one instead.
+* Budget (architecture, "Blocks" and "Budgets"): skew between clk0's rising and clk1's falling
+* edge (and the other pair) at most 10 ps at every corner; 20-80% edges at most 60 ps at ss;
+* duty-cycle error of clk0 and clk1 within 1% of the period; phase error (clk1's rising edge less
+* clk0's, less half a period) within 10 ps; power with the delay line about 3 mW.
 .subckt clkgen in rst_b clk0 clk1 clk150 vdd vss
-B0 a vss V = v(vdd,vss)*0.5*(1+tanh(30*(v(in,vss)-v(vdd,vss)/2)))
-B1 b vss V = v(vdd,vss)*0.5*(1-tanh(30*(v(in,vss)-v(vdd,vss)/2)))
-R0 a clk0 500
-C0 clk0 vss 60f
-R1 b clk1 500
-C1 clk1 vss 60f
-* Johnson counter: A <= !B, B <= A, both cleared while rst_b is low
-Bda da vss V = v(vdd,vss)*(v(qb,vss)<v(vdd,vss)/2)*(v(rst_b,vss)>v(vdd,vss)/2)
-Bdb db vss V = v(vdd,vss)*(v(qa,vss)>v(vdd,vss)/2)*(v(rst_b,vss)>v(vdd,vss)/2)
-Sa1 da ma vss clk1 swlow
-Ca1 ma vss 5f
-Ba1 mab vss V = v(ma,vss)
-Sa2 mab sa clk1 vss swhigh
-Ca2 sa vss 5f
-Bqa qa vss V = v(vdd,vss)*(v(sa,vss)>v(vdd,vss)/2)
-Sb1 db mb vss clk1 swlow
-Cb1 mb vss 5f
-Bb1 mbb vss V = v(mb,vss)
-Sb2 mbb sb clk1 vss swhigh
-Cb2 sb vss 5f
-Bqb qb vss V = v(vdd,vss)*(v(sb,vss)>v(vdd,vss)/2)
-R2 qa clk150 1k
-C2 clk150 vss 30f
-.model swlow sw vt=-0.9 vh=0.01 ron=100 roff=1e12
-.model swhigh sw vt=0.9 vh=0.01 ron=100 roff=1e12
+
+* ---- leaf cells used only here (sizes set at each instance, in um)
+.subckt cg_inv a y vdd vss wn=0.42 wp=1 l=0.15
+XN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends cg_inv
+* transmission gate, on while g is high (gb low)
+.subckt cg_tg a b g gb vdd vss wn=0.42 wp=0.84
+XN a g b vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XP a gb b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends cg_tg
+* positive-edge flip-flop on ck (ckb its complement), transmission-gate master and slave,
+* asynchronous reset while rb is low (r = not rb): q = 0, qb = 1. Minimum sizes: it runs at
+* 150 MHz and loads the clocks lightly, each clock one NMOS and one PMOS gate per gate pair.
+.subckt cg_dff d ck ckb rb r q qb vdd vss
+* master, transparent while ck is low
+XTM d m1 ckb ck vdd vss cg_tg wn=0.42 wp=0.42
+* m2 = not m1, forced high in reset (so the slave then passes a 0 to q)
+XMN1 m2 m1 mn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN2 mn rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP1 m2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMP2 m2 rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* master keeper, closed while ck is high
+XMF m2 m3 vdd vss cg_inv wn=0.42 wp=0.42
+XTMF m3 m1 ck ckb vdd vss cg_tg wn=0.42 wp=0.42
+* slave, transparent while ck is high: qb follows m2
+XTS m2 qb ck ckb vdd vss cg_tg wn=0.42 wp=0.42
+* q = not qb, forced low in reset
+XSP1 sp qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XSP2 q r sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XSN1 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XSN2 q r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* slave keeper, closed while ck is low
+XSF q s3 vdd vss cg_inv wn=0.42 wp=0.42
+XTSF s3 qb ckb ck vdd vss cg_tg wn=0.42 wp=0.42
+.ends cg_dff
+
+* ---- clk0 path: four inverters tapered by about three, the last sized for the 120 fF load
+* (20-80% edges of 54 ps at ss against 60)
+* XA1: its NMOS (0.66) against the gate XB1 sets the phase error (clk1's rise comes from in's
+* fall through XB1's NMOS, clk0's from in's rise through XA1's NMOS): about 0 at tt, within
+* 2.5 ps at ss and ff; 0.6 read -4 ps, 0.8 +15 ps
+XA1 in x1 vdd vss cg_inv wn=0.66 wp=1.5
+XA2 x1 x2 vdd vss cg_inv wn=1.0 wp=2.5
+XA3 x2 x3 vdd vss cg_inv wn=3.6 wp=9.0
+XA4 x3 clk0 vdd vss cg_inv wn=11 wp=27.5
+* ---- clk1 path: an always-on gate in place of the first inverter (minimum NMOS; PMOS 1.5 for a
+* rise like the fall), then the same three
+XB1 in y0 vdd vss vdd vss cg_tg wn=0.42 wp=1.5
+XB2 y0 y1 vdd vss cg_inv wn=1.0 wp=2.5
+XB3 y1 y2 vdd vss cg_inv wn=3.6 wp=9.0
+XB4 y2 clk1 vdd vss cg_inv wn=11 wp=27.5
+* ---- cross-coupled pairs between the paths' opposite nodes. At the first level weak (about a
+* fifth of XA1): as strong as XA1 the pair fought the input and the phase error read -67 ps at
+* ss; further on stronger (about half of the node's driver), pulling the skew in to 6 ps
+XK1A x1 y0 vdd vss cg_inv wn=0.42 wp=0.6
+XK1B y0 x1 vdd vss cg_inv wn=0.42 wp=0.6
+XK2A x2 y1 vdd vss cg_inv wn=0.5 wp=1.25
+XK2B y1 x2 vdd vss cg_inv wn=0.5 wp=1.25
+XK3A x3 y2 vdd vss cg_inv wn=1.5 wp=3.75
+XK3B y2 x3 vdd vss cg_inv wn=1.5 wp=3.75
+
+* ---- divide by 4: Johnson counter A <= not B, B <= A, on clk1's rising edge
+* reset polarity (minimum size, static)
+XR rst_b rst vdd vss cg_inv wn=0.42 wp=0.42
+XFA bqb clk1 clk0 rst_b rst aq aqb vdd vss cg_dff
+XFB aq clk1 clk0 rst_b rst bq bqb vdd vss cg_dff
+* output buffer: clk150 drives the two demultiplexers and 20 fF of wire
+XO1 aq aob vdd vss cg_inv wn=0.42 wp=1.0
+XO2 aob clk150 vdd vss cg_inv wn=1.0 wp=2.5
 .ends clkgen
