@@ -167,8 +167,10 @@ XFB2 fb k2 k2b vdd vss dl_fload wn=1.68 wp=1.68 wc=1.68 lc=0.15
 
 * ---- output buffer: XO1 as XF2 (so fb is loaded as fa), XO2 1.85 times larger, each at a
 * fan-out of about 2 (out drives the clock generator's input and its wire, about 18 fF), so
-* these two cancel too.
+* these two cancel too. XO2's PMOS (4.45 where 4.0 would match its NMOS as the other stages do)
+* quickens out's rise by about 2 ps: the residue of the whole path, -4 ps at the middle of the
+* corners, is centred on zero.
 * Inversions from a tap: four levels, XF1, XF2, XO1, XO2: non-inverting.
 XO1 fb ob vdd vss dl_inv wn=0.72 wp=2.15
-XO2 ob out vdd vss dl_inv wn=1.32 wp=4.0
+XO2 ob out vdd vss dl_inv wn=1.32 wp=4.45
 .ends dly_line

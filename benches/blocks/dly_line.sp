@@ -95,8 +95,9 @@ Bc5 c5 0 V = v(a5)*vdd
 Bc6 c6 0 V = v(a6)*vdd
 
 Xdut in en out c6 c5 c4 c3 c2 c1 c0 vdd vss dly_line
-* load: the clock generator's input (about 8 fF) and the wire to it (rx_lane: 10 fF)
-Cload out 0 18f
+* load: the clock generator's input (about 10 fF with the gates behind it) and the wire to it
+* (rx_lane: 10 fF)
+Cload out 0 20f
 
 .control
 set noaskquit

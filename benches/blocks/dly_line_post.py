@@ -23,7 +23,8 @@ def strobe_pulse(k):
 EVENTS = [(16 * j - 1, 16 * j) for j in range(1, 8)]
 # a stretch of steady pulses between two gated steps
 POWER_FROM, POWER_TO = 22 * T, 34 * T
-EDGE_GUARD = 50e-12
+# quiet windows start and end this far from the edges around them (an edge's tail at ss)
+EDGE_GUARD = 150e-12
 
 
 def crossings(t, v, level):
