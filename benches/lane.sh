@@ -37,6 +37,11 @@ ui_ps=$(awk -v r="$rate" 'BEGIN { printf "%.6f", 1000 / r }')
 t0_ps=$(awk -v u="$ui_ps" 'BEGIN { printf "%.3f", 24 * u }')   # first DQ bit; DQS runs 16 UI before
 say "rate $rate Gb/s, UI $ui_ps ps, corner $SIGNOFF_CORNER, vdd $vdd, vddq $SIGNOFF_VDDQ"
 
+# Transient options of every run: bypass (a device whose terminals did not move is not evaluated
+# again: the static code paths, references and ladders), the KLU solver for the lane's large
+# sparse matrix, and steps of at most 20 ps between the edges that set them (tran below).
+sim_opts=".option bypass=1 klu"
+
 # Runs one ngspice deck; fails on an error in its log or a missing output.
 spice() {
     local name=$1; shift
@@ -242,7 +247,8 @@ Vdlyen dly_en 0 {vdd}
 Vrst rst_b 0 PWL(0 0 {trst} 0 {trst+50p} {vdd})
 .include stim_delays.spice
 .include dl_steps.spice
-.tran 5p ${tdel_end_ps}p
+$sim_opts
+.tran 5p ${tdel_end_ps}p 0 20p
 .control
 set noaskquit
 run
@@ -309,7 +315,8 @@ Vck0 clk0 0 PULSE(0 {vdd} 0 40p 40p $hi_s $per_s)
 Vck1 clk1 0 PULSE({vdd} 0 0 40p 40p $hi_s $per_s)
 xlane dq clk0 clk1 thr vdd vddq vddq_odt 0 dq_front
 .include stim_pulse.spice
-.tran 5p ${tpend_ps}p
+$sim_opts
+.tran 5p ${tpend_ps}p 0 20p
 .control
 set noaskquit
 run
@@ -371,7 +378,8 @@ cat > lane.sp <<EOF
 .include bench.inc
 .include stim_lane.spice
 .include codes.spice
-.tran 5p ${tend_ps}p
+$sim_opts
+.tran 5p ${tend_ps}p 0 20p
 .control
 set noaskquit
 run
