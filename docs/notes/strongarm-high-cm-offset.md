@@ -25,7 +25,16 @@ and a wider latch (PMOS 12 um, supply switch 24 um) so that the release still co
 at 0.61 V; input pair 10 um (6.3 mV pair sigma, input 14.8 fF at ff). Result, 20 samples at tt
 (`signoff sim signoff/lane.toml strongarm --corner tt --samples 20`): offset sigma 7.22 mV at
 0.61 V, 6.52 mV at 0.84 V, 7.66 mV at 1.07 V; the offset's change from 0.61 to 1.07 V within a
-sample has a sigma of 1.36 mV.
+sample has a sigma of 1.36 mV. The same at the other corners
+(`signoff sim signoff/lane.toml strongarm --corner ss --samples 20`, and `ff`): ss 9.20, 6.90,
+7.62 mV; ff 6.30, 6.60, 8.72 mV (0.61, 0.84, 1.07 V; change from 0.61 to 1.07 V within a sample
+2.87 mV at ss, 3.30 mV at ff).
+
+**Not met.** The 8 mV budget holds at tt; at ss the 0.61 V offset (9.2 mV) and at ff the 1.07 V
+offset (8.7 mV) exceed it (a sigma from 20 samples is known to about 16%). The trade is with the
+decision time at 0.61 V at ss: a latch PMOS of 14.4/0.18 um with 3 um hold devices and a 28 um
+supply switch brought the estimated sigma (gate-source sensitivity study) to 7.5 mV at ss and
+7.1 mV at ff, but the decision time at 0.61 V at ss to 263 ps against 240.
 
 **Cost.** The hold current: energy per decision at tt is 713 fJ at 0.61 V and 459 fJ at 1.07 V
 (`signoff sim signoff/lane.toml strongarm --corner tt`: e_dec_fj = 712.8), against about 360 fJ
