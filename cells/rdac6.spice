@@ -24,8 +24,9 @@
 * Decap at out: 0.5 pF MIM. The comparator's kickback reaches both of its inputs: din through a
 * low impedance, th through this node; a larger decap holds th still while din moves and shifts
 * the trip point further (2 pF: up to 7.2 mV at code 62, tt; 0.5 pF: -2.3 to +3.1 mV; no decap:
-* beyond 10 mV; docs/notes/strongarm-kickback.md). With R (1 Mohm) it settles with a 0.5 us time
-* constant after a code change.
+* beyond 10 mV; docs/notes/strongarm-kickback.md). With R = 1 Mohm and the ladder's own poly
+* capacitance the output settles to 0.1 LSB in 4.0 us (tt; 5.6 us ss, 2.8 us ff) after the
+* code 31 to 32 change.
 .subckt rdac6 c5 c4 c3 c2 c1 c0 vhi vlo out vdd vss
 
 * ---- resistor cells (used only here)

@@ -7,19 +7,22 @@ rdac6: transfer of the threshold DAC over all 64 codes, with ideal vhi and vlo
 *   dnl_pct         largest |step / (full scale / 63) - 1| in % of an LSB (end-point LSB)
 *   fs_err_pct      (v(63) - v(0)) against 63 nominal LSB, worst, in %
 *   i_vhi_ua        largest current the ladder draws from vhi over the codes (i_vlo_ua: into vlo)
+*   settle_us       vref = 0.84 V, code 31 to 32 (every bit switches): time from the code change
+*                   until out stays within 0.1 LSB of its final value
 *   per vref: range_vrefNNN_mv, step_vrefNNN_mv, dnl_vrefNNN_pct
 * A measure that finds nothing (sentinel left) fails the figures (1e6, or -1e6 for range_mv) and a
 * line names the code and vref.
-.param vref=0.84 lsb=5.86e-3 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
+.param vref=0.84 lsb=5.86e-3 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0 step=0 tstep=0.1u
 Vdd vdd 0 {vdd}
 Vhi vhi 0 {vref + 32.5*lsb}
 Vlo vlo 0 {vref - 31.5*lsb}
-V5 c5 0 {b5*vdd}
-V4 c4 0 {b4*vdd}
-V3 c3 0 {b3*vdd}
-V2 c2 0 {b2*vdd}
-V1 c1 0 {b1*vdd}
-V0 c0 0 {b0*vdd}
+* code bits; with step = 1 the code goes from 31 to 32 at tstep (settling run), 1 ns edges
+B5 c5 0 V = vdd*(b5 + step*(min(max((time-tstep)/1n, 0), 1) - b5))
+B4 c4 0 V = vdd*(b4 - step*b4*min(max((time-tstep)/1n, 0), 1))
+B3 c3 0 V = vdd*(b3 - step*b3*min(max((time-tstep)/1n, 0), 1))
+B2 c2 0 V = vdd*(b2 - step*b2*min(max((time-tstep)/1n, 0), 1))
+B1 c1 0 V = vdd*(b1 - step*b1*min(max((time-tstep)/1n, 0), 1))
+B0 c0 0 V = vdd*(b0 - step*b0*min(max((time-tstep)/1n, 0), 1))
 Vsweep dummy 0 0
 Rdummy dummy 0 1k
 xdac c5 c4 c3 c2 c1 c0 vhi vlo out vdd 0 rdac6
@@ -120,6 +123,30 @@ foreach lab 070 084 098
   let x = max($fs_all, fse)
   set fs_all = $&x
 end
+* ---- settling of the 31-to-32 step
+alterparam vref = 0.84
+alterparam b5 = 0
+alterparam b4 = 1
+alterparam b3 = 1
+alterparam b2 = 1
+alterparam b1 = 1
+alterparam b0 = 1
+alterparam step = 1
+reset
+tran 2n 20u
+let vend = v(out)[length(v(out))-1]
+let err = abs(v(out) - vend)
+let tol = 0.1*5.86e-3
+let x_ts = -1
+meas tran x_ts when err=$&tol cross=last
+if x_ts = -1
+  echo "rdac6: settling measure found nothing"
+  set settle = 1e6
+else
+  let st = 1e6*(x_ts - 0.1e-6)
+  set settle = $&st
+end
+destroy all
 if $miss = 1
   set range_all = -1e6
   set step_all = 1e6
@@ -132,5 +159,6 @@ echo "dnl_pct = $dnl_all"
 echo "fs_err_pct = $fs_all"
 echo "i_vhi_ua = $ih_all"
 echo "i_vlo_ua = $il_all"
+echo "settle_us = $settle"
 .endc
 .end

@@ -23,7 +23,8 @@ of vref = 0.70, 0.84, 0.98 V.
 Runs: `signoff sim signoff/lane.toml rdac6 --corner tt` (and `ss`, `ff`): dnl_pct 0.43884,
 0.56826, 0.33788.
 
-**Cost.** The output resistance is R = 1 Mohm: with the 0.5 pF decap the DAC settles with a
-0.5 us time constant after a code change (about 2.5 us to 1% of a step, longer with the ladder's
-own poly capacitance), which the training sequence has to wait for. The ladder draws at most
-0.35 uA from vhi (ff).
+**Cost.** The output resistance is R = 1 Mohm: with the 0.5 pF decap and the ladder's own poly
+capacitance (about 3 pF to substrate, spread along it) the output settles to 0.1 LSB in 4.0 us
+at tt, 5.6 us at ss and 2.8 us at ff after the code 31 to 32 change
+(`signoff sim signoff/lane.toml rdac6 --corner tt`, settle_us = 4.0126), which the training
+sequence has to wait for after each code change. The ladder draws at most 0.35 uA from vhi (ff).
