@@ -16,10 +16,11 @@
 *   supply on, the side whose fn falls first is released first and rises, and the cross-coupled
 *   pair regenerates. For inp > inn: fn falls first, la rises, outn = not(la) falls.
 * - The latch's PMOS pull against the hold devices from the start of the evaluation; their mismatch
-*   biases the latch before the input is sensed, most at a high common mode, where fn and fp fall
-*   within 30 ps. The hold devices are strong (2.5 um) and the latch wide (12 um) so that this
-*   bias stays small against the input's effect: the price is a larger current while la and lb
-*   are held, about half of the energy per decision.
+*   biases the latch before the input is sensed (most at 1.07 V, where fn and fp fall within
+*   30 ps, and at 0.61 V at ss). The hold devices are strong (3.5 um) and the latch wide (16 um)
+*   so that this bias stays small against the input's effect: the price is the current while la
+*   and lb are held (909 fJ per decision at 0.61 V at tt, against 383 fJ with the first sizing:
+*   0.9 um hold devices, 5.2 um latch; docs/notes/strongarm-high-cm-offset.md).
 * - Output inverters give the precharged-high outputs and drive the srlatch.
 * Every device has its drain/source area and perimeter for a contacted diffusion 0.29 um wide
 * (nf = 2 or 4: shared drain stripes inside).
@@ -29,31 +30,32 @@
 XIc1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIc2 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56
 * ---- stage 1: integrator
-* tail, 1.9 um: at a 0.61 V common mode (60 uA) it drops a few mV, where the pair in weak inversion
+* tail, 2.2 um: at a 0.61 V common mode (60 uA) it drops a few mV, where the pair in weak inversion
 * loses a factor e per 46 mV of source rise; at 1.07 V it saturates and slows the collapse of fn/fp
-XMt cs clk vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMt cs clk vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 * input pair, lvt: W = 10 um at minimum length is the most that keeps the input under 15 fF in the
 * decided state (channel on, drain at 0); 1.5 um2 gives 4.5 mV Vt sigma each, 6.3 mV for the pair;
 * 5 um fingers (narrow fingers lose current at 0.6 V)
 XM1 fn inp cs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XM2 fp inn cs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* fn/fp precharge: 1 um recharges fn, fp (and cs through the pair) within the half period at ss
-XS1 fn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2 fp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fn/fp precharge: 0.6 um recharges fn, fp (and cs through the pair) within the half period at ss
+* (outputs within 2 mV of vdd before the next edge); smaller keeps fn/fp light
+XS1 fn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS2 fp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * ---- stage 2: latch
-* supply switch on clkb: 24 um keeps ts near vdd under the hold current
-XMt2 ts clkb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-* cross-coupled PMOS: the regenerating pull-up; 12 um, wide against its own Vt mismatch (its current
+* supply switch on clkb: 32 um keeps ts near vdd under the hold current
+XMt2 ts clkb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* cross-coupled PMOS: the regenerating pull-up; 16 um, wide against its own Vt mismatch (its current
 * imbalance is set against the hold devices' conductance)
-XMa la lb ts vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMb lb la ts vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMa la lb ts vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMb lb la ts vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 * cross-coupled NMOS: small, so la/lb carry little capacitance; completes the losing side's fall
 XMc la lb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMd lb la vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* hold/release devices, gates on fn/fp: 2.5 um holds la/lb low against the latch while fn/fp are
+* hold/release devices, gates on fn/fp: 3.5 um holds la/lb low against the latch while fn/fp are
 * high; weaker ones release earlier (faster at 0.61 V) but let the latch's mismatch through
-XMra la fn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMrb lb fp vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMra la fn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMrb lb fp vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 * ---- output inverters: NMOS 3.6 um pulls the srlatch input (about 17 fF with the wire) down fast;
 * ---- PMOS 2.2 um restores it within the precharge and keeps the losing output near vdd
 XOn1 outn la vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98

@@ -10,30 +10,30 @@ Common modes 0.61 / 0.84 / 1.07 V; 20 mV input; clk 600 MHz, 50 ps edges.
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| decision time, clk 50% to falling output 50% (ps) | 178.8 / 115.6 / 118.7 | 223.5 / 148.3 / 146.1 | 134.6 / 91.1 / 95.3 | 240 at ss |
-| clk to q through the srlatch, worst (ps) | 222.3 | 278.6 | 169.4 | (240 + 70 at ss) |
+| decision time, clk 50% to falling output 50% (ps) | 181.9 / 114.0 / 120.7 | 224.6 / 145.0 / 146.6 | 138.4 / 90.8 / 98.1 | 240 at ss |
+| clk to q through the srlatch, worst (ps) | 225.7 | 279.9 | 173.4 | (240 + 70 at ss) |
 | input capacitance, worst of clk low / high (fF) | 14.47 | 14.17 | 14.78 | 15 |
-| offset sigma, 20 samples (mV) | 7.22 / 6.52 / 7.66 | 9.20 / 6.90 / 7.62 | 6.30 / 6.60 / 8.72 | 8 |
-| hysteresis, nominal (mV) | <= 0.1 (resolution) | <= 0.1 | <= 0.1 | |
-| kickback charge per period, inn / inp (fC) | 10.4 / 10.1 | 10.1 / 9.9 | 10.8 / 10.6 | |
-| clock input, charge per rising edge / vdd (fF) | 13.5 | 13.3 | 13.7 | |
-| energy per decision from vdd (fJ) | 713 / 475 / 459 | 656 (worst) | 735 (worst) | |
-| lowest level of the output that stays high (V) | 1.733 | 1.650 | 1.791 | |
+| offset sigma, 20 samples (mV) | 6.63 / 6.17 / 7.45 | 7.83 / 6.33 / 7.19 | 6.08 / 6.10 / 7.92 | 8 |
+| hysteresis, nominal (mV) | <= 0.1 (resolution) | <= 0.3 | <= 0.1 | |
+| kickback charge per period, inn / inp (fC) | 10.4 / 10.1 | 10.1 / 9.8 | 10.8 / 10.5 | |
+| clock input, charge per rising edge / vdd (fF) | 13.0 | 12.7 | 13.2 | |
+| energy per decision from vdd (fJ) | 909 / 552 / 535 | 825 (worst) | 951 (worst) | |
+| lowest level of the output that stays high (V) | 1.704 | 1.633 | 1.693 | |
 
 The energy is for alternating decisions, the comparator alone (its clock input is charged by the
-clock generator). With 100 ps clock edges the ss decision time at 0.61 V is 232 ps (a scratch copy
-of the bench's timing section; not a committed bench).
+clock generator). With 100 ps clock edges the ss decision time at 0.61 V is 233.7 ps (a scratch
+copy of the bench's timing section with the edges changed; not a committed bench).
 
 ## srlatch (bench `srlatch`)
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| set: outn 50% to q 50% (ps), worst common mode | 38.8 | 45.6 | 32.6 | 70 at ss |
-| reset: outp 50% to q 50% (ps) | 39.6 | 48.9 | 31.3 | 70 at ss |
-| move of q in a repeated decision (mV) | 94 | 85 | 101 | |
+| set: outn 50% to q 50% (ps), worst common mode | 38.8 | 45.7 | 32.8 | 70 at ss |
+| reset: outp 50% to q 50% (ps) | 39.7 | 49.0 | 31.5 | 70 at ss |
+| move of q in a repeated decision (mV) | 93 | 83 | 101 | |
 | s_b against r_b load, largest difference (fF) | 0.049 | 0.070 | 0.0001 | equal |
 | input load each (fF, q = 1) | 9.94 | 9.71 | 10.33 | |
-| energy per decision, 25 fF on q (fJ) | 87.7 | 80.2 | 95.5 | |
+| energy per decision, 25 fF on q (fJ) | 87.8 | 80.4 | 95.5 | |
 
 ## rdac6 (bench `rdac6`; vref = 0.70, 0.84, 0.98 V, ideal vhi and vlo)
 
@@ -54,8 +54,8 @@ MIM. Eight ladders on one dacref draw at most 2.8 uA (ff).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| clk 50% to q 50%, 20 mV input (ps) | 201.3 / 159.0 / 165.1 | 256.4 / 204.1 / 199.7 | 152.1 / 127.9 / 137.1 |
-| trip shift din - th from kickback (mV) | -2.28 / +0.13 / +3.13 | -2.24 / -0.60 / +1.84 | -1.61 / +1.78 / +5.32 |
+| clk 50% to q 50%, 20 mV input (ps) | 202.7 / 157.5 / 165.8 | 255.8 / 200.8 / 199.0 | 154.5 / 126.9 / 138.8 |
+| trip shift din - th from kickback (mV) | -2.57 / -0.14 / +3.36 | -2.51 / -0.82 / +2.09 | -2.04 / +1.27 / +5.19 |
 | move of th within a period (mV) | 12.1 / 14.4 / 16.8 | 10.5 / 12.4 / 14.5 | 13.8 / 16.5 / 19.3 |
 
 din is driven through 100 ohm with 30 fF; the trip shift depends on that (strongarm-kickback.md).

@@ -15,6 +15,6 @@ outp carried more load than outn, so the comparator favoured repeating the last 
 both ends at 0 in either stored state), and the comparator's outputs driven by inverters, so the
 latch's load never reaches the deciding nodes. Result: s_b and r_b load differ by at most 0.07 fF
 over both stored states and the three corners, and the comparator's trip moves by at most
-0.1 mV with the previous decision (the bench's resolution)
+0.3 mV with the previous decision (bench resolution 0.1 mV)
 (`signoff sim signoff/lane.toml srlatch --corner ss`, load_diff_ff = 0.070;
-`signoff sim signoff/lane.toml strongarm --corner tt`, hyst_cm*_mv <= 0.098).
+`signoff sim signoff/lane.toml strongarm --corner ss`, hyst_cm107_mv = -0.293).

@@ -6,7 +6,7 @@ common mode came out wrong or late at ss, tt and ff (the deck's measure of the d
 nothing for the negative input). At a high common mode the pair collapses fn and fp from vdd to 0
 in about 30 ps, before the latch's supply was on; the latch then started from two equal nodes.
 Fix: clkb from an inverter skewed to fall early (NMOS 4.2 um against PMOS 2 um), a single tail of
-1.9 um on clk that saturates at a high common mode (slower collapse) while dropping only a few mV
+1.9 um (2.2 um in the end) on clk that saturates at a high common mode (slower collapse) while dropping only a few mV
 at 0.61 V, and a 24 um supply switch.
 
 **Second failure: offset at 1.07 V.** With the hold devices (gates on fn/fp) at 0.9 um and the
@@ -20,22 +20,28 @@ la and lb are held, the PMOS pull against the hold devices, and their mismatch b
 At 0.61 V the pair's slow, strongly unbalanced discharge outweighs that bias; at 1.07 V fn and fp
 collapse so fast that the latch resolves mostly on its own imbalance.
 
-**Fix.** Hold devices 2.5 um (the bias is the PMOS current imbalance over the hold conductance)
-and a wider latch (PMOS 12 um, supply switch 24 um) so that the release still comes early enough
-at 0.61 V; input pair 10 um (6.3 mV pair sigma, input 14.8 fF at ff). Result, 20 samples at tt
-(`signoff sim signoff/lane.toml strongarm --corner tt --samples 20`): offset sigma 7.22 mV at
-0.61 V, 6.52 mV at 0.84 V, 7.66 mV at 1.07 V; the offset's change from 0.61 to 1.07 V within a
-sample has a sigma of 1.36 mV. The same at the other corners
-(`signoff sim signoff/lane.toml strongarm --corner ss --samples 20`, and `ff`): ss 9.20, 6.90,
-7.62 mV; ff 6.30, 6.60, 8.72 mV (0.61, 0.84, 1.07 V; change from 0.61 to 1.07 V within a sample
-2.87 mV at ss, 3.30 mV at ff).
+**Fix.** Strong hold devices (the bias is the PMOS current imbalance over the hold conductance)
+and a wide latch, so that the release still comes early enough at 0.61 V: first 2.5 um hold
+devices, a 12 um latch PMOS and a 24 um supply switch (tail 1.9 um, fn/fp precharge 1 um). 20
+samples of that sizing (`signoff sim signoff/lane.toml strongarm --corner tt --samples 20`, and
+`ss`, `ff`; sigma at 0.61 / 0.84 / 1.07 V): tt 7.22 / 6.52 / 7.66 mV, ss 9.20 / 6.90 / 7.62 mV,
+ff 6.30 / 6.60 / 8.72 mV: over 8 mV at ss 0.61 V and ff 1.07 V. Scaling the hold devices, the
+latch and its supply further, with the speed at 0.61 V bought back by a lighter fn/fp (precharge
+0.6 um) and a 2.2 um tail, gave the committed sizing: hold 3.5 um, latch PMOS 16 um, supply
+switch 32 um; input pair 10 um (6.3 mV pair sigma, input 14.8 fF at ff).
 
-**Not met.** The 8 mV budget holds at tt; at ss the 0.61 V offset (9.2 mV) and at ff the 1.07 V
-offset (8.7 mV) exceed it (a sigma from 20 samples is known to about 16%). The trade is with the
-decision time at 0.61 V at ss: a latch PMOS of 14.4/0.18 um with 3 um hold devices and a 28 um
-supply switch brought the estimated sigma (gate-source sensitivity study) to 7.5 mV at ss and
-7.1 mV at ff, but the decision time at 0.61 V at ss to 263 ps against 240.
+**Result**, 20 samples (same commands; sigma at 0.61 / 0.84 / 1.07 V):
 
-**Cost.** The hold current: energy per decision at tt is 713 fJ at 0.61 V and 459 fJ at 1.07 V
-(`signoff sim signoff/lane.toml strongarm --corner tt`: e_dec_fj = 712.8), against about 360 fJ
-before.
+| corner | offset sigma | sigma of the change 0.61 to 1.07 V within a sample |
+|---|---|---|
+| tt | 6.63 / 6.17 / 7.45 mV | 1.52 mV |
+| ss | 7.83 / 6.33 / 7.19 mV | 1.92 mV |
+| ff | 6.08 / 6.10 / 7.92 mV | 2.67 mV |
+
+All within the 8 mV budget; a sigma from 20 samples is known to about 16%, so ff at 1.07 V
+(7.92 mV) and ss at 0.61 V (7.83 mV) have no margin. Decision time at 0.61 V at ss: 224.6 ps.
+
+**Cost.** The hold current: energy per decision at tt 909 fJ at 0.61 V, 552 fJ at 0.84 V and
+535 fJ at 1.07 V (`signoff sim signoff/lane.toml strongarm --corner tt`, e_dec_cm*_fj), against
+383 fJ at 0.61 V with the first sizing (0.9 um hold devices, 5.2 um latch) and 713 fJ with the
+intermediate one.

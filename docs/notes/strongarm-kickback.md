@@ -11,6 +11,9 @@ din - th at threshold codes 1, 32 and 62, tt, against the decap at the DAC outpu
 | 2 pF | 3.7 / 4.4 / 5.2 mV | +0.8 / +3.9 / +7.2 mV |
 | 10 pF | 0.8 / 0.9 / 1.1 mV | +1.9 / +5.2 / +8.6 mV |
 
+(This comparison was run with the intermediate comparator sizing: 2.5 um hold devices, 12 um latch.
+With the committed comparator and 0.5 pF: -2.57 / -0.14 / +3.36 mV at tt.)
+
 Runs: `signoff sim signoff/lane.toml slicer_decision --corner tt`, the deck being
 benches/blocks/slicer_decision.sp, with the
 decap at each value.
@@ -23,8 +26,9 @@ moves, a small one lets th follow din. The kick grows with the common mode (6 fC
 10 fC at 1.07 V per clock period at tt, kick_fc of benches/blocks/strongarm.sp), so the shift does
 too.
 
-**Choice.** 0.5 pF, the smallest largest shift of the four (3.1 mV at tt; -2.2 to +1.8 mV at ss,
--1.6 to +5.3 mV at ff; `signoff sim signoff/lane.toml slicer_decision --corner ss` and `ff`).
+**Choice.** 0.5 pF, the smallest largest shift of the four. With the committed cells: -2.57 to
++3.36 mV at tt, -2.51 to +2.09 mV at ss, -2.04 to +5.19 mV at ff
+(`signoff sim signoff/lane.toml slicer_decision --corner tt`, `ss`, `ff`).
 A cascode between the pair and fn/fp (gate at vdd) cut the shift at code 62 to 5.4 mV (4 um) and
 3.7 mV (10 um) with a 10 pF decap (from 8.6 mV), but slowed the decision at 0.61 V at ss to 285 and
 325 ps; not taken.

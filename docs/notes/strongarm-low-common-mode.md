@@ -20,6 +20,6 @@ degeneration: 46 mV of tail drop costs a factor e of current.
 **Fix.** A two-stage (double-tail) comparator under the same name, ports and behaviour: the pair
 only discharges its own drains (about 7 fF each) far enough to release a latch that has its own
 supply (switched by clkb) and is held at 0 through the precharge. Result with cells/strongarm.spice:
-223.5 ps at ss at 0.61 V, 148 ps at 0.84 V, 146 ps at 1.07 V
-(`signoff sim signoff/lane.toml strongarm --corner ss`: tdec_ps = 223.51).
+224.6 ps at ss at 0.61 V, 145.0 ps at 0.84 V, 146.6 ps at 1.07 V
+(`signoff sim signoff/lane.toml strongarm --corner ss`: tdec_ps = 224.584).
 The two-stage form brought its own failures, in strongarm-high-cm-offset.md.
