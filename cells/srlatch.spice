@@ -16,7 +16,7 @@
 * Each input sees the same devices (P, NAND NMOS, skewed inverter): equal loads on outp and outn.
 .subckt srlatch s_b r_b q qb vdd vss
 * ---- q side
-* set: 7 um pulls q (25 fF plus about 9 fF of its own) up in about 55 ps at ss
+* set: 7 um pulls q (25 fF plus about 9 fF of its own) up: 45.7 ps at ss from s_b at 50% (bench srlatch)
 XP1 q s_b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 * keeper: holds q high through precharge; minimum, since the reset assist overpowers it
 XP2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -25,7 +25,7 @@ XP2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 XN2 q qb n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN1 n1 s_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * reset assist: inverter rr = !r_b skewed high (5/0.6, trips about 0.4 V below vdd) so the pull-down
-* starts early in r_b's fall; its NMOS, 8 um, pulls q (34 fF) down in about one stage
+* starts early in r_b's fall; its NMOS, 8 um, pulls q (34 fF) down: 49.0 ps at ss from r_b at 50%
 XIr1 rr r_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 XIr2 rr r_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XNq q rr vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
