@@ -24,7 +24,7 @@ XP2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 * device at the bottom (state-independent gate load), small to keep the load on s_b low
 XN2 q qb n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN1 n1 s_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* reset assist: inverter rr = !r_b skewed high (5/0.6, trips about 0.4 V below vdd) so the pull-down
+* reset assist: inverter rr = !r_b skewed high (5/0.6, trips at 0.96 V at every corner) so the pull-down
 * starts early in r_b's fall; its NMOS, 8 um, pulls q (34 fF) down: 49.0 ps at ss from r_b at 50%
 XIr1 rr r_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 XIr2 rr r_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
