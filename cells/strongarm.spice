@@ -9,7 +9,7 @@
 * Topology: a two-stage (double-tail) dynamic comparator with an nfet_01v8_lvt input pair, the
 * block keeping the StrongARM's name, ports and behaviour. At a 0.61 V common mode at ss the lvt
 * pair carries about 3.5 uA/um; a single-stage StrongARM, whose input pair must also discharge its
-* latch and load, needed 390 to 530 ps there with a pair that keeps to 15 fF
+* latch and load, needed 410 to 530 ps there with a pair that keeps to 15 fF
 * (docs/notes/strongarm-low-common-mode.md). Here the pair only discharges its own drain nodes fn
 * and fp (stage 1, an integrator), and a latch with its own supply (stage 2, la and lb) regenerates.
 * - Stage 2: la and lb are held at 0 by Mra/Mrb while fn/fp are high; once clkb switches the latch's
@@ -56,7 +56,7 @@ XMd lb la vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 * high; weaker ones release earlier (faster at 0.61 V) but let the latch's mismatch through
 XMra la fn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XMrb lb fp vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-* ---- output inverters: NMOS 3.6 um pulls the srlatch input (about 17 fF with the wire) down fast;
+* ---- output inverters: NMOS 3.6 um pulls the srlatch input (10 fF, 2 fF of wire) down fast;
 * ---- PMOS 2.2 um restores it within the precharge and keeps the losing output near vdd
 XOn1 outn la vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XOn2 outn la vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36
