@@ -6,12 +6,14 @@
 # and cells/rx_lane.spice, and the bench's channel are included from the project).
 #   1. characterise at the corner, each an ngspice run of the transistor blocks:
 #      tables  -- vref over its 64 codes and one slicer's DAC over its 64 codes (op points)
-#      delays  -- the DQS path (pads, ODT, receiver, delay line, clock generator) over its 128 codes
+#      delays  -- the DQS path (pads, ODT, receiver, delay line, clock generator): its coarse
+#                 and fine codes, composed into the table of all 128
 #      pulse   -- the DQ front end with the slicers' comparators, one DQ bit, then one bit on
 #                 each aggressor: the pulse and crosstalk responses at din
 #   2. codes   -- the placement program: vref code, DQS delay code, DAC codes and assignment
 #   3. lane    -- the whole transistor lane with those codes, a PRBS7 through pads and channel,
-#                 aggressors with their own PRBS15 on the same clock, DQS edge-aligned
+#                 aggressors with their own PRBS15 on the same clock, DQS edge-aligned; the
+#                 stream is simulated as two windows side by side
 #   4. figures -- eye (C++), bits (C++), energy (ngspice measures)
 # Prints only figures: eye_height_mv, eye_width_ui, bit_errors, bits_compared, energy_pj,
 # height_error_pct, width_error_pct (and the model's eye). Any failed simulation, missing file
@@ -193,27 +195,42 @@ end
 EOF
 
 # ---------------------------------------------------------------------------------------------
-# 1b. delays: the DQS path over its 128 codes, a window of 6 UI a code. The code changes at the
-# window's start; the first clk0 and clk1 rising edges after 4 UI are measured (DQS edges leave
-# the driver at T0 + m UI, rising for even m). Each edge starts as a sentinel (R12).
+# 1b. delays: the DQS path, a window of 6 UI a measured code. The code changes at the window's
+# start; the first clk0 and clk1 rising edges after 4 UI are measured (DQS edges leave the driver at
+# T0 + m UI, rising for even m). Each edge starts as a sentinel (R12). The line is a coarse chain
+# and mux followed by a separate fine stage, so its delay is the sum of a coarse part and a fine
+# part: the 16 coarse codes (fine 0) and the 7 fine codes (coarse 0) are measured, and code 127
+# (coarse 15, fine 7) checks the sum; the table of all 128 codes is composed from them below.
 win_ui=6
-ncodes=128
+mcodes="0 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 1 2 3 4 5 6 7 127"
+nwin=$(echo $mcodes | wc -w)
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
-tdel_end_ps=$(awk -v u="$ui_ps" -v t="$t0_ps" -v w="$win_ui" -v n="$ncodes" 'BEGIN { printf "%.3f", t + (n * w + 2) * u }')
-nbits_del=$((ncodes * win_ui + 4))
+tdel_end_ps=$(awk -v u="$ui_ps" -v t="$t0_ps" -v w="$win_ui" -v n="$nwin" 'BEGIN { printf "%.3f", t + (n * w + 2) * u }')
+nbits_del=$((nwin * win_ui + 4))
 "$chosel" stim --ui-ps "$ui_ps" --t0-ps "$t0_ps" --bits "$nbits_del" --edge-ps 100 \
     --dq zero --aga zero --agb zero --dqs clock --out stim_delays.spice --sent sent_delays.txt
-awk -v u="$ui_ps" -v t="$t0_ps" -v w="$win_ui" -v n="$ncodes" -v vdd="$vdd" 'BEGIN {
+awk -v u="$ui_ps" -v t="$t0_ps" -v w="$win_ui" -v vdd="$vdd" -v list="$mcodes" 'BEGIN {
+    n = split(list, code, " ")
     for (b = 6; b >= 0; b--) {
-        printf "Vdl%d dl%d 0 PWL(0 0", b, b
-        for (c = 1; c < n; c++) {
-            old = int((c - 1) / 2^b) % 2; new = int(c / 2^b) % 2
+        printf "Vdl%d dl%d 0 PWL(0 %g", b, b, (int(code[1] / 2^b) % 2) * vdd
+        for (i = 2; i <= n; i++) {
+            old = int(code[i - 1] / 2^b) % 2; new = int(code[i] / 2^b) % 2
             if (old == new) continue
-            ts = (t + c * w * u) * 1e-12
+            ts = (t + (i - 1) * w * u) * 1e-12
             printf "\n+ %.6e %g %.6e %g", ts, old * vdd, ts + 20e-12, new * vdd
         }
         printf ")\n"
     } }' > dl_steps.spice
+meas_lines=$(i=0; for c in $mcodes; do
+    ts=$(awk -v t="$t0_ps" -v u="$ui_ps" -v i="$i" -v w="$win_ui" 'BEGIN { printf "%.6e", (t + (i * w + 4) * u) * 1e-12 }')
+    te=$(awk -v t="$t0_ps" -v u="$ui_ps" -v i="$i" -v w="$win_ui" 'BEGIN { printf "%.6e", (t + (i * w + 6) * u) * 1e-12 }')
+    echo "let t_c0 = -1"
+    echo "let t_c1 = -1"
+    echo "meas tran t_c0 when v(clk0)=$half rise=1 from=$ts to=$te"
+    echo "meas tran t_c1 when v(clk1)=$half rise=1 from=$ts to=$te"
+    echo "echo DELTAB $c \$&t_c0 \$&t_c1"
+    i=$((i + 1))
+done)
 trst_s=$(awk -v t="$t0_ps" -v u="$ui_ps" 'BEGIN { printf "%.6e", (t - 8 * u) * 1e-12 }')
 {
 cat <<EOF
@@ -252,17 +269,7 @@ $sim_opts
 .control
 set noaskquit
 run
-let c = 0
-while c < $ncodes
-  let ts = ($t0_ps + c * $win_ui * $ui_ps + 4 * $ui_ps) * 1e-12
-  let te = ts + 2 * $ui_ps * 1e-12
-  let t_c0 = -1
-  let t_c1 = -1
-  meas tran t_c0 when v(clk0)=$half rise=1 from=\$&ts to=\$&te
-  meas tran t_c1 when v(clk1)=$half rise=1 from=\$&ts to=\$&te
-  echo DELTAB \$&c \$&t_c0 \$&t_c1
-  let c = c + 1
-end
+$meas_lines
 .endc
 .end
 EOF
@@ -344,16 +351,30 @@ table() {   # tag count header file: a code missing or left at its sentinel fail
 table VREFTAB 64 "code v" vref.txt
 table DACTAB 64 "code mv" dac.txt
 # d0: clk0's edge against the rising DQS launches (even m); d1: clk1's against the falling ones
-# (odd m); both reduced into [0, 2 UI), since only the phase matters. A code whose edge was not
-# found (left at the sentinel -1) fails, named (R12).
-echo "code d0_ps d1_ps" > delays.txt
-awk -v t0="$t0_ps" -v u="$ui_ps" -v n="$ncodes" '$1 == "DELTAB" {
+# (odd m); both reduced into [0, 2 UI), since only the phase matters. A measured code whose edge
+# was not found (left at the sentinel -1) fails, named (R12). Then the table of all 128 codes:
+# d(8k + f) = d(8k) + d(f) - d(0), wrapped; the measured code 127 must agree with its sum within
+# 20 ps (less than a step at ss), or the table is not made. The sum only chooses the code: the lane
+# run then samples on its own clock edges, which the eye measures. (At tt the sum lay within
+# 8.5 ps of all 128 codes measured one by one.)
+awk -v t0="$t0_ps" -v u="$ui_ps" -v list="$mcodes" -v logf="$log" '
+    function wrap(d, m) { d -= m * int(d / m); if (d < 0) d += m; return d }
+    function near(d) { d = wrap(d, 2 * u); return d >= u ? d - 2 * u : d }
+    $1 == "DELTAB" {
         c = $2; seen[c] = 1
         if ($3 <= 0 || $4 <= 0) { print "error: delays: no clock edge found at code " c > "/dev/stderr"; bad = 1; next }
-        d0 = $3 * 1e12 - t0; d0 -= 2 * u * int(d0 / (2 * u)); d1 = $4 * 1e12 - (t0 + u); d1 -= 2 * u * int(d1 / (2 * u))
-        printf "%d %.3f %.3f\n", c, d0, d1 }
-    END { for (k = 0; k < n; k++) if (!(k in seen)) { print "error: delays: code " k " is missing" > "/dev/stderr"; bad = 1 }; exit bad }' \
-    delays.log >> delays.txt
+        d0[c] = wrap($3 * 1e12 - t0, 2 * u); d1[c] = wrap($4 * 1e12 - (t0 + u), 2 * u) }
+    END {
+        n = split(list, code, " ")
+        for (i = 1; i <= n; i++) if (!(code[i] in seen)) { print "error: delays: code " code[i] " is missing" > "/dev/stderr"; bad = 1 }
+        if (bad) exit 1
+        e0 = near(d0[120] + d0[7] - d0[0] - d0[127]); e1 = near(d1[120] + d1[7] - d1[0] - d1[127])
+        printf "delay table: code 127 measured against coarse 15 + fine 7: %.1f ps (clk0), %.1f ps (clk1)\n", e0, e1 >> logf
+        if (e0 > 20 || e0 < -20 || e1 > 20 || e1 < -20) { print "error: delays: the coarse and fine parts do not add within 20 ps" > "/dev/stderr"; exit 1 }
+        print "code d0_ps d1_ps"
+        for (k = 0; k < 16; k++) for (f = 0; f < 8; f++)
+            printf "%d %.3f %.3f\n", 8 * k + f, wrap(d0[8 * k] + near(d0[f] - d0[0]), 2 * u), wrap(d1[8 * k] + near(d1[f] - d1[0]), 2 * u) }' \
+    delays.log > delays.txt
 
 # ---------------------------------------------------------------------------------------------
 # 2. codes
@@ -362,21 +383,27 @@ awk -v t0="$t0_ps" -v u="$ui_ps" -v n="$ncodes" '$1 == "DELTAB" {
     --out codes.spice --report codes.txt 2>> "$log"
 
 # ---------------------------------------------------------------------------------------------
-# 3. the lane: two PRBS7 periods and more after the words are aligned; energy over whole bits
-# from bit 16 to the last, the ODTs' own source left out
-nbits=$((127 * 2 + 48 + 32))
-tend_ps=$(at_bit $((nbits + 10)))
-te0_ps=$(at_bit 16); te1_ps=$(at_bit $nbits)
-ebits=$((nbits - 16))
-"$chosel" stim --ui-ps "$ui_ps" --t0-ps "$t0_ps" --bits "$nbits" --edge-ps 100 \
-    --dq prbs7:0x7F+alt:32 --aga prbs15:0x1234 --agb prbs15:0x4321 --dqs clock \
-    --out stim_lane.spice --sent sent.txt --sent-aga sent_aga.txt --sent-agb sent_agb.txt
-cat > lane.sp <<EOF
-* lane: PRBS7 through pads and channel into the whole transistor lane, with the codes found
+# 3. the lane. The stream: two PRBS7 periods after the 16 bits that the words' alignment skips,
+# then 32 alternating bits (the decision latch's case, R5), and 10 bits for the pipeline:
+# 312 bits. It is simulated as two windows of that stream side by side, each from its own
+# operating point with the DQS preamble: window a carries bits 0 to 179, window b bits 144 to
+# 311, whose first 24 bits only warm the channel and the DFE history up. Each window compares at
+# least one whole PRBS7 period after its own alignment; together at least two (bits_compared).
+nbits=$((127 * 2 + 16 + 32 + 10))
+win_a=180
+skip_b=144
+warm_b=24
+win_b=$((nbits - skip_b))
+lane_deck() {   # window bits
+    local w=$1 n=$2 e0=$3
+    local tend_ps te0_ps te1_ps
+    tend_ps=$(at_bit $((n + 10))); te0_ps=$(at_bit "$e0"); te1_ps=$(at_bit "$n")
+    cat > lane_$w.sp <<EOF
+* lane: window $w of the PRBS7 stream through pads and channel into the whole transistor lane
 .include common.inc
 .param trst = $trst_s
 .include bench.inc
-.include stim_lane.spice
+.include stim_$w.spice
 .include codes.spice
 $sim_opts
 .tran 5p ${tend_ps}p 0 20p
@@ -387,24 +414,38 @@ let e_vdd = 1
 let e_vddq = 1
 meas tran e_vdd integ i(vvdd) from=${te0_ps}p to=${te1_ps}p
 meas tran e_vddq integ i(vvddq) from=${te0_ps}p to=${te1_ps}p
-let e_pj = -1e12 * (e_vdd * $vdd + e_vddq * $SIGNOFF_VDDQ) / $ebits
-echo ENERGY \$&e_vdd \$&e_vddq \$&e_pj
+echo ENERGY \$&e_vdd \$&e_vddq $((n - e0))
 set wr_singlescale
 set wr_vecnames
-wrdata lane.txt v(xlane.din) v(xlane.clk0) v(xlane.clk1) v(xlane.xs0.th) v(xlane.xs1.th) v(xlane.xs2.th) v(xlane.xs3.th) v(xlane.xs4.th) v(xlane.xs5.th) v(xlane.xs6.th) v(xlane.xs7.th) v(xlane.vref)
-wrdata words.txt v(clk150) v(q0_3) v(q0_2) v(q0_1) v(q0_0) v(q1_3) v(q1_2) v(q1_1) v(q1_0)
+wrdata lane_$w.txt v(xlane.din) v(xlane.clk0) v(xlane.clk1) v(xlane.xs0.th) v(xlane.xs1.th) v(xlane.xs2.th) v(xlane.xs3.th) v(xlane.xs4.th) v(xlane.xs5.th) v(xlane.xs6.th) v(xlane.xs7.th) v(xlane.vref)
+wrdata words_$w.txt v(clk150) v(q0_3) v(q0_2) v(q0_1) v(q0_0) v(q1_3) v(q1_2) v(q1_1) v(q1_0)
 .endc
 .end
 EOF
-spice lane lane.txt words.txt
+}
+for w in a b; do
+    if [ $w = a ]; then skip=0; n=$win_a; e0=16; else skip=$skip_b; n=$win_b; e0=$warm_b; fi
+    "$chosel" stim --ui-ps "$ui_ps" --t0-ps "$t0_ps" --bits "$n" --skip-bits "$skip" --stream-bits "$nbits" \
+        --edge-ps 100 --dq prbs7:0x7F+alt:32 --aga prbs15:0x1234 --agb prbs15:0x4321 --dqs clock \
+        --out stim_$w.spice --sent sent_$w.txt --sent-aga sent_aga_$w.txt --sent-agb sent_agb_$w.txt
+    lane_deck $w "$n" "$e0"
+done
+spice lane_a lane_a.txt words_a.txt & pid_a=$!
+spice lane_b lane_b.txt words_b.txt & pid_b=$!
+wait $pid_a
+wait $pid_b
 
 # ---------------------------------------------------------------------------------------------
-# 4. figures. The supply currents flow out of the sources' + ends, so both integrals are
-# negative; a positive one is the sentinel left by a measure that found nothing (R12).
-energy=$(awk '$1 == "ENERGY" { if ($2 >= 0 || $3 >= 0) exit 1; print $4; found = 1 } END { if (!found) exit 1 }' lane.log) \
-    || { echo "error: the energy measure found nothing (see $SIGNOFF_DIR/lane.log)" >&2; exit 1; }
-"$chosel" bits --wave words.txt --sent sent.txt --vdd "$vdd" 2>> "$log"
-"$chosel" eye --wave lane.txt --codes codes.txt --sent sent.txt --vdd "$vdd" --skip-bits 3 \
+# 4. figures. Energy from vdd and vddq over whole bits of each window after its start (the ODTs'
+# own source left out), per bit over both. The supply currents flow out of the sources' + ends,
+# so both integrals are negative; a positive one is the sentinel left by a measure that found
+# nothing (R12).
+energy=$(awk -v vdd="$vdd" -v vddq="$SIGNOFF_VDDQ" '$1 == "ENERGY" { if ($2 >= 0 || $3 >= 0) exit 1; e += -($2 * vdd + $3 * vddq); b += $4; n++ }
+    END { if (n != 2 || b <= 0) exit 1; printf "%.4f", e / b * 1e12 }' lane_a.log lane_b.log) \
+    || { echo "error: the energy measure found nothing (see $SIGNOFF_DIR/lane_a.log, lane_b.log)" >&2; exit 1; }
+"$chosel" bits --wave words_a.txt,words_b.txt --sent sent_a.txt,sent_b.txt --skip-words 2,3 --vdd "$vdd" 2>> "$log"
+"$chosel" eye --wave lane_a.txt,lane_b.txt --codes codes.txt --sent sent_a.txt,sent_b.txt --vdd "$vdd" \
+    --skip-bits 3,$warm_b --sent-aga sent_aga_a.txt,sent_aga_b.txt --sent-agb sent_agb_a.txt,sent_agb_b.txt \
     --pulse pulse.txt --pulse-launch-ps "$tp_ps" --aga-launch-ps "$ta_ps" --agb-launch-ps "$tb_ps" \
-    --sent-aga sent_aga.txt --sent-agb sent_agb.txt --dump eye.csv 2>> "$log"
+    --dump eye.csv 2>> "$log"
 echo "energy_pj = $energy"

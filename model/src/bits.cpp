@@ -69,35 +69,53 @@ static void check_word_clock(const std::vector<double>& xs) {
                         std::to_string(i + 1) + " (words are " + fmt("%.1f", median) + " ps apart): a missing or extra edge");
 }
 
-BitsResult compute_bits(const BitsOptions& o) {
-    if (!(o.vdd > 0) || !finite(o.vdd)) throw Error("--vdd must be a positive number");
-    if (o.skip_words < 0) throw Error("--skip-words must not be negative");
-    Sent sent = read_sent(o.sent);
-    Table tb = Table::read(o.wave);
+static BitsResult window_bits(const BitsWindow& w, double vdd, long min_bits) {
+    if (w.skip_words < 0) throw Error("--skip-words must not be negative");
+    Sent sent = read_sent(w.sent);
+    Table tb = Table::read(w.wave);
     Signal clk = tb.signal("v(clk150)");
     std::array<std::array<Signal, 4>, 2> q;
     for (int p = 0; p < 2; ++p)
         for (int k = 0; k < 4; ++k)
             q[static_cast<size_t>(p)][static_cast<size_t>(k)] = tb.signal("v(q" + std::to_string(p) + "_" + std::to_string(3 - k) + ")");
-    std::vector<double> xs = falling_crossings(clk, o.vdd / 2, 0.1 * o.vdd);
-    if (xs.empty()) throw Error("no falling crossing of clk150 at vdd/2 in " + o.wave);
+    std::vector<double> xs = falling_crossings(clk, vdd / 2, 0.1 * vdd);
+    if (xs.empty()) throw Error("no falling crossing of clk150 at vdd/2 in " + w.wave);
     check_word_clock(xs);
-    if (static_cast<long>(xs.size()) <= o.skip_words)
-        throw Error("only " + std::to_string(xs.size()) + " words, all skipped");
+    if (static_cast<long>(xs.size()) <= w.skip_words)
+        throw Error("only " + std::to_string(xs.size()) + " words in " + w.wave + ", all skipped");
     std::vector<std::vector<int>> rx(2);
-    for (size_t w = static_cast<size_t>(o.skip_words); w < xs.size(); ++w) {
+    for (size_t k = static_cast<size_t>(w.skip_words); k < xs.size(); ++k) {
         std::array<std::array<int, 4>, 2> word{};
         for (size_t p = 0; p < 2; ++p)
-            for (size_t k = 0; k < 4; ++k) word[p][k] = q[p][k].at(xs[w]) > o.vdd / 2;
+            for (size_t b = 0; b < 4; ++b) word[p][b] = q[p][b].at(xs[k]) > vdd / 2;
         for (int order = 0; order < 2; ++order) {
             std::vector<int> b = word_bits(word, order);
             rx[static_cast<size_t>(order)].insert(rx[static_cast<size_t>(order)].end(), b.begin(), b.end());
         }
     }
-    BitsResult r = align_and_count(rx, sent.bits, o.min_bits);
-    std::cerr << "chosel bits: " << xs.size() << " words, " << o.skip_words << " skipped; order "
-              << (r.order ? "phase 1 first" : "phase 0 first") << ", received bit i is sent bit i + " << r.offset << '\n';
+    BitsResult r = align_and_count(rx, sent.bits, min_bits);
+    std::cerr << "chosel bits: " << w.wave << ": " << xs.size() << " words, " << w.skip_words << " skipped; order "
+              << (r.order ? "phase 1 first" : "phase 0 first") << ", received bit i is sent bit i + " << r.offset
+              << "; " << r.errors << " errors in " << r.compared << " bits\n";
     return r;
+}
+
+BitsResult compute_bits(const BitsOptions& o) {
+    if (!(o.vdd > 0) || !finite(o.vdd)) throw Error("--vdd must be a positive number");
+    if (o.windows.empty()) throw Error("no window to check");
+    long n = static_cast<long>(o.windows.size());
+    long each = (o.min_bits + n - 1) / n;
+    BitsResult sum;
+    for (const BitsWindow& w : o.windows) {
+        BitsResult r = window_bits(w, o.vdd, each);
+        sum.errors += r.errors;
+        sum.compared += r.compared;
+        sum.order = r.order;
+        sum.offset = r.offset;
+    }
+    if (sum.compared < o.min_bits)
+        throw Error("only " + std::to_string(sum.compared) + " bits compared in all, fewer than " + std::to_string(o.min_bits));
+    return sum;
 }
 
 int run_bits(const BitsOptions& o) {

@@ -30,10 +30,18 @@ std::vector<int> word_bits(const std::array<std::array<int, 4>, 2>& q, int order
 BitsResult align_and_count(const std::vector<std::vector<int>>& rx_by_order,
                            const std::vector<int>& sent, long min_bits);
 
-struct BitsOptions {
+// A run may be made of several windows of one stream (simulated side by side): each window is
+// aligned on its own and must compare at least min_bits / windows bits; the errors and bits
+// compared are summed, and the sum must reach min_bits.
+struct BitsWindow {
     std::string wave, sent;
+    long skip_words = 4;
+};
+
+struct BitsOptions {
+    std::vector<BitsWindow> windows;
     double vdd = 0;
-    long skip_words = 4, min_bits = 254;
+    long min_bits = 254;
 };
 
 BitsResult compute_bits(const BitsOptions& o);

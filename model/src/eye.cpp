@@ -97,20 +97,20 @@ struct LaneRecord {
 // slicer's threshold in the run. Every bit from the first sampled to the last must have one
 // instant, of alternating phases (R12: a missing crossing names the bit).
 static std::vector<Instant> sample_instants(const LaneRecord& lane, const CodesReport& codes, const Sent& sent,
-                                            const EyeOptions& o) {
+                                            const EyeWindow& w, const EyeOptions& o) {
     const double ui = sent.ui;
     std::vector<Instant> in;
     std::map<long, int> phase_of_bit;
     long outside = 0;
     for (int ph = 0; ph < 2; ++ph) {
         std::vector<double> xs = rising_crossings(lane.clk[ph], o.vdd / 2, 0.1 * o.vdd);
-        if (xs.empty()) throw Error("no rising crossing of clk" + std::to_string(ph) + " at vdd/2 in " + o.wave);
+        if (xs.empty()) throw Error("no rising crossing of clk" + std::to_string(ph) + " at vdd/2 in " + w.wave);
         std::array<int, 8> slicer_of_h = codes.slicer_of_h(ph);
         double tau = codes.tau(ph);
         for (double t : xs) {
             double x = (t - tau - sent.t0) / ui;
             long m = std::lround(x);                       // m = round((t_s - tau_p - T0) / UI)
-            if (m < o.skip || m >= static_cast<long>(sent.bits.size())) continue;
+            if (m < w.skip || m >= static_cast<long>(sent.bits.size())) continue;
             if (!lane.din.covers(t - ui) || !lane.din.covers(t + ui)) { ++outside; continue; }
             if (std::fabs(x - static_cast<double>(m)) > 0.25)
                 std::cerr << "chosel eye: note: clk" << ph << " at " << fmt("%.1f", t) << " ps is "
@@ -130,7 +130,7 @@ static std::vector<Instant> sample_instants(const LaneRecord& lane, const CodesR
             in.push_back(s);
         }
     }
-    if (in.empty()) throw Error("no instant samples a sent bit after the first " + std::to_string(o.skip));
+    if (in.empty()) throw Error("no instant samples a sent bit after the first " + std::to_string(w.skip) + " in " + w.wave);
     long first = phase_of_bit.begin()->first, last = phase_of_bit.rbegin()->first;
     for (long m = first; m <= last; ++m)
         if (!phase_of_bit.count(m)) throw Error("no clock crossing samples bit " + std::to_string(m));
@@ -140,62 +140,112 @@ static std::vector<Instant> sample_instants(const LaneRecord& lane, const CodesR
                         std::to_string(phase_of_bit[m]) + ": the phases do not alternate");
     if (static_cast<long>(in.size()) < o.min_bits)
         throw Error("only " + std::to_string(in.size()) + " bits sampled, fewer than " + std::to_string(o.min_bits));
-    std::cerr << "chosel eye: " << in.size() << " bits " << first << ".." << last << " sampled";
+    std::cerr << "chosel eye: " << w.wave << ": " << in.size() << " bits " << first << ".." << last << " sampled";
     if (outside) std::cerr << ", " << outside << " instants too near the record's ends left out";
     std::cerr << '\n';
     return in;
 }
 
-static void write_dump(const std::string& path, const std::vector<Instant>& in, const Signal& din, double ui) {
+static void write_dump(const std::string& path, const std::vector<Instant>& in,
+                       const std::function<double(double)>& din, double ui) {
     std::FILE* f = std::fopen(path.c_str(), "w");
     if (!f) throw Error("cannot write " + path);
     std::fprintf(f, "offset_ps,v_minus_vth_mv,bit,phase\n");
     for (const Instant& s : in)
         for (double d = -ui; d <= ui; d += 5.0)
-            std::fprintf(f, "%.1f,%.4f,%d,%d\n", d, (din.at(s.t + d) - s.vth) * 1e3, s.d, s.phase);
+            std::fprintf(f, "%.1f,%.4f,%d,%d\n", d, (din(s.t + d) - s.vth) * 1e3, s.d, s.phase);
     if (std::fclose(f) != 0) throw Error("failed writing " + path);
 }
 
+// Windows share one time axis, each shifted by k x kWindowGap (every record is far shorter).
+static constexpr double kWindowGap = 1e7;   // ps
+static size_t window_of(double t, size_t n) {
+    long k = static_cast<long>(std::floor(t / kWindowGap));
+    if (k < 0 || k >= static_cast<long>(n)) throw Error("an instant lies outside every window");
+    return static_cast<size_t>(k);
+}
+
 // The model's noiseless eye at the same instants: v_model(t) from the pulse record's
-// responses and the bits sent, thresholds vref + DAC value of each assigned slicer.
-static EyeFigure model_eye(std::vector<Instant> in, const CodesReport& codes, const Sent& sent, const EyeOptions& o) {
+// responses and the bits sent in each window, thresholds vref + DAC value of each assigned slicer.
+static EyeFigure model_eye(std::vector<Instant> in, const CodesReport& codes, const std::vector<Sent>& sents,
+                           const EyeOptions& o) {
     if (o.tp < 0) throw Error("--pulse needs --pulse-launch-ps");
     if (o.tb >= 0 && o.ta < 0) throw Error("--agb-launch-ps needs --aga-launch-ps");
-    if (!o.sent_aga.empty() && o.ta < 0) throw Error("--sent-aga needs --aga-launch-ps");
-    if (!o.sent_agb.empty() && o.tb < 0) throw Error("--sent-agb needs --agb-launch-ps");
-    const double ui = sent.ui;
+    const double ui = sents[0].ui;
     Signal pdin = Table::read(o.pulse).signal("v(xlane.din)");
-    std::vector<ModelLine> lines;
-    lines.push_back({cut_pulse(pdin, o.tp, o.ta >= 0 ? o.ta : pdin.end(), ui), sent});
-    double v_lo = lines[0].resp.v_lo;
-    if (!o.sent_aga.empty())
-        lines.push_back({cut_pulse(pdin, o.ta, o.tb >= 0 ? o.tb : pdin.end(), ui), read_sent(o.sent_aga)});
-    if (!o.sent_agb.empty())
-        lines.push_back({cut_pulse(pdin, o.tb, pdin.end(), ui), read_sent(o.sent_agb)});
-    if (o.ta >= 0 && o.sent_aga.empty()) std::cerr << "chosel eye: note: no --sent-aga, the model leaves aggressor A out\n";
-    if (o.tb >= 0 && o.sent_agb.empty()) std::cerr << "chosel eye: note: no --sent-agb, the model leaves aggressor B out\n";
+    Pulse dq = cut_pulse(pdin, o.tp, o.ta >= 0 ? o.ta : pdin.end(), ui);
+    std::vector<std::vector<ModelLine>> lines(o.windows.size());
+    for (size_t k = 0; k < o.windows.size(); ++k) {
+        const EyeWindow& w = o.windows[k];
+        if (!w.sent_aga.empty() && o.ta < 0) throw Error("--sent-aga needs --aga-launch-ps");
+        if (!w.sent_agb.empty() && o.tb < 0) throw Error("--sent-agb needs --agb-launch-ps");
+        lines[k].push_back({dq, sents[k]});
+        if (!w.sent_aga.empty())
+            lines[k].push_back({cut_pulse(pdin, o.ta, o.tb >= 0 ? o.tb : pdin.end(), ui), read_sent(w.sent_aga)});
+        if (!w.sent_agb.empty()) lines[k].push_back({cut_pulse(pdin, o.tb, pdin.end(), ui), read_sent(w.sent_agb)});
+        if (o.ta >= 0 && w.sent_aga.empty()) std::cerr << "chosel eye: note: no --sent-aga, the model leaves aggressor A out\n";
+        if (o.tb >= 0 && w.sent_agb.empty()) std::cerr << "chosel eye: note: no --sent-agb, the model leaves aggressor B out\n";
+    }
+    double v_lo = dq.v_lo;
     double vref = codes.vref_v();
     std::array<double, kSlicers> dac[2] = {codes.dac_mv(0), codes.dac_mv(1)};
     for (Instant& s : in) s.vth = vref + dac[s.phase][static_cast<size_t>(s.slicer)] * 1e-3;
-    return measure_eye(in, [&](double t) { return model_v(lines, v_lo, t); }, ui);
+    return measure_eye(in, [&](double t) {
+        size_t k = window_of(t, lines.size());
+        return model_v(lines[k], v_lo, t - static_cast<double>(k) * kWindowGap);
+    }, ui);
+}
+
+// Splits a comma-separated option into one entry a window (an empty option gives none).
+std::vector<std::string> split_list(const std::string& s) {
+    std::vector<std::string> out;
+    if (s.empty()) return out;
+    size_t a = 0;
+    while (true) {
+        size_t b = s.find(',', a);
+        out.push_back(s.substr(a, b == std::string::npos ? std::string::npos : b - a));
+        if (b == std::string::npos) break;
+        a = b + 1;
+    }
+    for (const std::string& x : out)
+        if (x.empty()) throw Error("an empty entry in the list '" + s + "'");
+    return out;
 }
 
 EyeResult compute_eye(const EyeOptions& o) {
     if (!(o.vdd > 0) || !finite(o.vdd)) throw Error("--vdd must be a positive number");
-    if (o.skip < 0) throw Error("--skip-bits must not be negative");
+    if (o.windows.empty()) throw Error("no window to measure");
     CodesReport codes = CodesReport::read(o.codes);
-    Sent sent = read_sent(o.sent);
-    if (std::fabs(codes.ui() - sent.ui) > 0.01)
-        throw Error("the codes report's UI " + fmt("%.4f", codes.ui()) + " ps differs from the bits sent, " +
-                    fmt("%.4f", sent.ui) + " ps");
-    LaneRecord lane(Table::read(o.wave));
-    std::vector<Instant> in = sample_instants(lane, codes, sent, o);
+    std::vector<Sent> sents;
+    std::vector<LaneRecord> lanes;
+    std::vector<Instant> in;
+    for (size_t k = 0; k < o.windows.size(); ++k) {
+        const EyeWindow& w = o.windows[k];
+        if (w.skip < 0) throw Error("--skip-bits must not be negative");
+        sents.push_back(read_sent(w.sent));
+        const Sent& sent = sents.back();
+        if (std::fabs(codes.ui() - sent.ui) > 0.01)
+            throw Error("the codes report's UI " + fmt("%.4f", codes.ui()) + " ps differs from the bits sent in " + w.sent +
+                        ", " + fmt("%.4f", sent.ui) + " ps");
+        lanes.emplace_back(Table::read(w.wave));
+        EyeOptions one = o;
+        one.min_bits = 2;
+        std::vector<Instant> ink = sample_instants(lanes.back(), codes, sent, w, one);
+        for (Instant& s : ink) s.t += static_cast<double>(k) * kWindowGap;
+        in.insert(in.end(), ink.begin(), ink.end());
+    }
+    if (static_cast<long>(in.size()) < o.min_bits)
+        throw Error("only " + std::to_string(in.size()) + " bits sampled in all, fewer than " + std::to_string(o.min_bits));
+    auto din = [&](double t) {
+        size_t k = window_of(t, lanes.size());
+        return lanes[k].din.at(t - static_cast<double>(k) * kWindowGap);
+    };
     EyeResult r;
     r.bits = static_cast<long>(in.size());
-    r.lane = measure_eye(in, [&](double t) { return lane.din.at(t); }, sent.ui);
-    if (!o.dump.empty()) write_dump(o.dump, in, lane.din, sent.ui);
+    r.lane = measure_eye(in, din, sents[0].ui);
+    if (!o.dump.empty()) write_dump(o.dump, in, din, sents[0].ui);
     if (o.pulse.empty()) return r;
-    r.model = model_eye(in, codes, sent, o);
+    r.model = model_eye(in, codes, sents, o);
     r.with_model = true;
     return r;
 }

@@ -38,11 +38,20 @@ struct EyeFigure {
 // no 0 among them, is an Error.
 EyeFigure measure_eye(const std::vector<Instant>& in, const std::function<double(double)>& v, double ui);
 
+// A run may be made of several windows of one stream, each its own record (simulated side by
+// side); each window lists its record, its bits sent (and the aggressors') and how many of its
+// first bits are skipped. The eye is taken over the instants of all windows together.
+struct EyeWindow {
+    std::string wave, sent, sent_aga, sent_agb;
+    long skip = 3;
+};
+
 struct EyeOptions {
-    std::string wave, codes, sent, dump;
+    std::vector<EyeWindow> windows;
+    std::string codes, dump;
     double vdd = 0;
-    long skip = 3, min_bits = 16;
-    std::string pulse, sent_aga, sent_agb;
+    long min_bits = 16;     // over all windows
+    std::string pulse;
     double tp = -1, ta = -1, tb = -1;
 };
 
@@ -51,6 +60,9 @@ struct EyeResult {
     bool with_model = false;
     long bits = 0;
 };
+
+// Splits a comma-separated option into one entry a window (an empty option gives none).
+std::vector<std::string> split_list(const std::string& s);
 
 EyeResult compute_eye(const EyeOptions& o);
 // Prints the figures on stdout; returns the exit status (1 when an error ratio is undefined).

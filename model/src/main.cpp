@@ -20,16 +20,19 @@ static const char* kUsage =
     "usage: chosel SUBCOMMAND --option value ...\n"
     "  stim   --ui-ps UI --t0-ps T0 --bits N --edge-ps E --out stim.spice --sent sent.txt\n"
     "         [--dq PAT] [--aga PAT] [--agb PAT] [--dqs clock|low] [--dqs-lead-bits L]\n"
-    "         [--dqs-tail-bits T] [--sent-aga F] [--sent-agb F]\n"
+    "         [--dqs-tail-bits T] [--sent-aga F] [--sent-agb F] [--skip-bits F]\n"
+    "         [--stream-bits S]  (a window: bits F .. F+N-1 of a stream of S bits)\n"
     "         PAT: prbs7:SEED, prbs15:SEED, pulse:K or zero, each may end in +alt:K\n"
     "         (its last K bits 1, 0, 1, 0, ...)\n"
     "  codes  --ui-ps UI --pulse pulse.txt --pulse-launch-ps TP [--aga-launch-ps TA\n"
     "         [--agb-launch-ps TB]] --delays delays.txt --dac dac.txt --vref vref.txt\n"
     "         --out codes.spice --report codes.txt\n"
     "  eye    --wave lane.txt --codes codes.txt --sent sent.txt --vdd V [--skip-bits 3]\n"
+    "         (--wave, --sent, --sent-aga, --sent-agb, --skip-bits: a comma list, a window each)\n"
     "         [--min-bits 16] [--pulse pulse.txt --pulse-launch-ps TP [--aga-launch-ps TA\n"
     "         --agb-launch-ps TB --sent-aga F --sent-agb F]] [--dump eye.csv]\n"
     "  bits   --wave words.txt --sent sent.txt --vdd V [--skip-words 4] [--min-bits 254]\n"
+    "         (--wave, --sent, --skip-words: a comma list, a window each; min-bits over all)\n"
     "  place  [--m 4] (--levels-mv \"L0 .. L7\" | --case FILE)   levels relative to vref\n";
 
 static int cmd_stim(const Args& a) {
@@ -50,6 +53,8 @@ static int cmd_stim(const Args& a) {
     o.dqs_tail = static_cast<int>(a.integer("dqs-tail-bits", 32));
     o.sent_aga = a.str("sent-aga", "");
     o.sent_agb = a.str("sent-agb", "");
+    o.skip = static_cast<int>(a.integer("skip-bits", 0));
+    o.stream = static_cast<int>(a.integer("stream-bits", 0));
     run_stim(o);
     return 0;
 }
@@ -70,30 +75,49 @@ static int cmd_codes(const Args& a) {
     return 0;
 }
 
+// Windows: --wave, --sent, --sent-aga, --sent-agb and --skip-bits may each be a comma-separated
+// list, one entry a window of the run (a single --skip-bits serves every window).
 static int cmd_eye(const Args& a) {
     EyeOptions o;
-    o.wave = a.str("wave");
+    std::vector<std::string> waves = split_list(a.str("wave")), sents = split_list(a.str("sent"));
+    std::vector<std::string> agas = split_list(a.str("sent-aga", "")), agbs = split_list(a.str("sent-agb", ""));
+    std::vector<std::string> skips = split_list(a.str("skip-bits", "3"));
+    size_t n = waves.size();
+    if (sents.size() != n) throw Error("--sent lists " + std::to_string(sents.size()) + " files for " + std::to_string(n) + " windows");
+    if (!agas.empty() && agas.size() != n) throw Error("--sent-aga lists another number of files than --wave");
+    if (!agbs.empty() && agbs.size() != n) throw Error("--sent-agb lists another number of files than --wave");
+    if (skips.size() != 1 && skips.size() != n) throw Error("--skip-bits lists another number of entries than --wave");
+    for (size_t k = 0; k < n; ++k) {
+        EyeWindow w;
+        w.wave = waves[k];
+        w.sent = sents[k];
+        if (!agas.empty()) w.sent_aga = agas[k];
+        if (!agbs.empty()) w.sent_agb = agbs[k];
+        w.skip = parse_long(skips[skips.size() == 1 ? 0 : k], "--skip-bits");
+        o.windows.push_back(w);
+    }
     o.codes = a.str("codes");
-    o.sent = a.str("sent");
     o.vdd = a.num("vdd");
-    o.skip = a.integer("skip-bits", 3);
     o.min_bits = a.integer("min-bits", 16);
     o.pulse = a.str("pulse", "");
     o.tp = a.num("pulse-launch-ps", -1);
     o.ta = a.num("aga-launch-ps", -1);
     o.tb = a.num("agb-launch-ps", -1);
-    o.sent_aga = a.str("sent-aga", "");
-    o.sent_agb = a.str("sent-agb", "");
     o.dump = a.str("dump", "");
     return run_eye(o);
 }
 
+// Windows: --wave, --sent and --skip-words may each be a comma-separated list, one entry a
+// window (a single --skip-words serves every window).
 static int cmd_bits(const Args& a) {
     BitsOptions o;
-    o.wave = a.str("wave");
-    o.sent = a.str("sent");
+    std::vector<std::string> waves = split_list(a.str("wave")), sents = split_list(a.str("sent"));
+    std::vector<std::string> skips = split_list(a.str("skip-words", "4"));
+    if (sents.size() != waves.size()) throw Error("--sent lists another number of files than --wave");
+    if (skips.size() != 1 && skips.size() != waves.size()) throw Error("--skip-words lists another number of entries than --wave");
+    for (size_t k = 0; k < waves.size(); ++k)
+        o.windows.push_back({waves[k], sents[k], parse_long(skips[skips.size() == 1 ? 0 : k], "--skip-words")});
     o.vdd = a.num("vdd");
-    o.skip_words = a.integer("skip-words", 4);
     o.min_bits = a.integer("min-bits", 254);
     return run_bits(o);
 }
@@ -131,7 +155,7 @@ int main(int argc, char** argv) {
     try {
         if (sub == "stim")
             return cmd_stim(Args(rest, {"ui-ps", "t0-ps", "bits", "edge-ps", "out", "sent", "dq", "aga", "agb", "dqs",
-                                        "dqs-lead-bits", "dqs-tail-bits", "sent-aga", "sent-agb"}));
+                                        "dqs-lead-bits", "dqs-tail-bits", "sent-aga", "sent-agb", "skip-bits", "stream-bits"}));
         if (sub == "codes")
             return cmd_codes(Args(rest, {"ui-ps", "pulse", "pulse-launch-ps", "aga-launch-ps", "agb-launch-ps", "delays",
                                          "dac", "vref", "out", "report"}));

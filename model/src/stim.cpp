@@ -186,15 +186,27 @@ void run_stim(const StimOptions& o) {
     if (e.full > o.ui)
         throw Error("an edge of " + fmt("%.1f", o.edge) + " ps 20-80% lasts " + fmt("%.1f", e.full) +
                     " ps, longer than the UI");
-    std::vector<int> dq = pattern_bits(o.dq, o.bits);
-    std::vector<int> aga = pattern_bits(o.aga, o.bits);
-    std::vector<int> agb = pattern_bits(o.agb, o.bits);
+    if (o.skip < 0) throw Error("--skip-bits must not be negative");
+    int stream = o.stream ? o.stream : o.skip + o.bits;
+    if (stream < o.skip + o.bits)
+        throw Error("--stream-bits " + std::to_string(stream) + " is shorter than the window's end, bit " + std::to_string(o.skip + o.bits));
+    // A window of a longer stream: the patterns' bits skip .. skip + bits - 1 of a stream of
+    // `stream` bits (an alternating tail stays at the end of the whole stream), sent from bit 0
+    // of this record on.
+    auto window = [&](const std::string& pat) {
+        std::vector<int> all = pattern_bits(pat, stream);
+        return std::vector<int>(all.begin() + o.skip, all.begin() + o.skip + o.bits);
+    };
+    std::vector<int> dq = window(o.dq);
+    std::vector<int> aga = window(o.aga);
+    std::vector<int> agb = window(o.agb);
     int last = o.bits - 1 + o.dqs_tail;
     double t_end = o.t0 + (last + 2) * o.ui;
     std::ofstream out(o.out);
     if (!out) throw Error("cannot write " + o.out);
     out << "* Stimulus written by chosel stim: normalised 0..1 PWL sources, scaled by VDDQ in the driver.\n"
         << "* ui_ps " << fmt("%.6f", o.ui) << ", t0_ps " << fmt("%.6f", o.t0) << ", bits " << o.bits
+        << (o.skip || o.stream ? ", bits from " + std::to_string(o.skip) + " of a stream of " + std::to_string(stream) : std::string())
         << ", edge 20-80% " << fmt("%.3f", o.edge) << " ps (0-100% " << fmt("%.3f", e.full) << " ps)"
         << ", dq " << o.dq << ", aga " << o.aga << ", agb " << o.agb << ", dqs "
         << (o.dqs_clock ? "clock from " + std::to_string(o.dqs_lead) + " bits before bit 0" : std::string("low")) << "\n";

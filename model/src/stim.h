@@ -15,7 +15,11 @@
 
 namespace chosel {
 
-constexpr int kEdgeSegments = 10;
+// Four segments: every point of a PWL source is a breakpoint at which ngspice must place a
+// time point, and the channel's lines carry each one to the receiver; with four segments an
+// edge has five points, where ten segments gave eleven and a lane run about a quarter more time
+// points (docs/notes/lane-run-time.md).
+constexpr int kEdgeSegments = 4;
 
 struct EdgeShape {
     double t2080 = 0;   // 20-80% time (ps)
@@ -60,6 +64,8 @@ Sent read_sent(const std::string& path);
 struct StimOptions {
     double ui = 0, t0 = 0, edge = 100;
     int bits = 0;
+    int skip = 0;        // the patterns start at their bit `skip` (a later window of one stream)
+    int stream = 0;      // bits of the whole stream the window is cut from (0: skip + bits)
     std::string out, sent, sent_aga, sent_agb;
     std::string dq = "prbs7:0x7F", aga = "prbs15:0x1234", agb = "prbs15:0x4321";
     bool dqs_clock = true;

@@ -51,8 +51,7 @@ TEST(bits_one_flipped_bit_counted_once) {
     rx[13 + 100] ^= 1;
     write_words(t::tmp("bits_words.txt"), rx, 0);
     BitsOptions o;
-    o.wave = t::tmp("bits_words.txt");
-    o.sent = t::tmp("bits_sent.txt");
+    o.windows.push_back({t::tmp("bits_words.txt"), t::tmp("bits_sent.txt"), 4});
     o.vdd = kVdd;
     BitsResult r = compute_bits(o);
     CHECK_EQ(r.errors, 1L);
@@ -60,8 +59,13 @@ TEST(bits_one_flipped_bit_counted_once) {
     CHECK_EQ(r.offset, 19L);
     CHECK_EQ(r.order, 0);
     std::string out, err;
-    CHECK_EQ(t::run_chosel("bits --wave " + o.wave + " --sent " + o.sent + " --vdd 1.8", &out, &err), 0);
+    const std::string w = o.windows[0].wave, se = o.windows[0].sent;
+    CHECK_EQ(t::run_chosel("bits --wave " + w + " --sent " + se + " --vdd 1.8", &out, &err), 0);
     CHECK_EQ(out, std::string("bit_errors = 1\nbits_compared = 281\n"));
+    // two windows: each aligned on its own, errors and bits summed
+    CHECK_EQ(t::run_chosel("bits --wave " + w + "," + w + " --sent " + se + "," + se + " --vdd 1.8", &out, &err), 0);
+    CHECK_EQ(out, std::string("bit_errors = 2\nbits_compared = 562\n"));
+    CHECK(t::run_chosel("bits --wave " + w + "," + w + " --sent " + se + " --vdd 1.8", &out, &err) != 0);
 }
 
 // The other interleaving (phase 1 first) and another shift: 5 zeros first, bits 40 and 200
@@ -75,8 +79,7 @@ TEST(bits_shifted_alignment_and_other_order_found) {
     rx[5 + 200] ^= 1;
     write_words(t::tmp("bits_words2.txt"), rx, 1);
     BitsOptions o;
-    o.wave = t::tmp("bits_words2.txt");
-    o.sent = t::tmp("bits_sent.txt");
+    o.windows.push_back({t::tmp("bits_words2.txt"), t::tmp("bits_sent.txt"), 4});
     o.vdd = kVdd;
     BitsResult r = compute_bits(o);
     CHECK_EQ(r.order, 1);

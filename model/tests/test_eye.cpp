@@ -77,9 +77,10 @@ TEST(eye_open_eye_known_height_and_width) {
     write_lane(t::tmp("eye_lane.txt"), din, std::vector<double>(8, 0.62));
     write_codes(t::tmp("eye_codes.txt"), "0 1 2 3 0 1 2 3", "0 0 0 0", 0.6);
     EyeOptions o;
-    o.wave = t::tmp("eye_lane.txt");
+    o.windows.resize(1);
+    o.windows[0].wave = t::tmp("eye_lane.txt");
     o.codes = t::tmp("eye_codes.txt");
-    o.sent = t::tmp("eye_sent.txt");
+    o.windows[0].sent = t::tmp("eye_sent.txt");
     o.vdd = kVdd;
     o.dump = t::tmp("eye_dump.csv");
     EyeResult r = compute_eye(o);
@@ -89,12 +90,25 @@ TEST(eye_open_eye_known_height_and_width) {
     CHECK_EQ(r.bits, static_cast<long>(kBits - 3));   // every bit after the first 3
     // the command line prints exactly the two figures
     std::string out, err;
-    CHECK_EQ(t::run_chosel("eye --wave " + o.wave + " --codes " + o.codes + " --sent " + o.sent + " --vdd 1.8", &out, &err), 0);
+    CHECK_EQ(t::run_chosel("eye --wave " + o.windows[0].wave + " --codes " + o.codes + " --sent " + o.windows[0].sent + " --vdd 1.8", &out, &err), 0);
     CHECK_EQ(out, std::string("eye_height_mv = 200.000\neye_width_ui = 0.9500\n"));
     std::ifstream dump(o.dump);
     std::string head;
     std::getline(dump, head);
     CHECK_EQ(head, std::string("offset_ps,v_minus_vth_mv,bit,phase"));
+    // two windows of a run: the same record given twice gives the same eye over twice the bits
+    EyeOptions two = o;
+    two.dump.clear();
+    two.windows.push_back(o.windows[0]);
+    EyeResult r2 = compute_eye(two);
+    CHECK_NEAR(r2.lane.height_mv, r.lane.height_mv, 1e-9);
+    CHECK_NEAR(r2.lane.width_ui, r.lane.width_ui, 1e-9);
+    CHECK_EQ(r2.bits, 2 * r.bits);
+    CHECK_EQ(t::run_chosel("eye --wave " + o.windows[0].wave + "," + o.windows[0].wave + " --codes " + o.codes +
+                           " --sent " + o.windows[0].sent + "," + o.windows[0].sent + " --vdd 1.8", &out, &err), 0);
+    CHECK_EQ(out, std::string("eye_height_mv = 200.000\neye_width_ui = 0.9500\n"));
+    CHECK(t::run_chosel("eye --wave " + o.windows[0].wave + "," + o.windows[0].wave + " --codes " + o.codes +
+                        " --sent " + o.windows[0].sent + " --vdd 1.8", &out, &err) != 0);   // one sent for two windows
 }
 
 // History-dependent levels v_m = 0.6 + 0.1 (2 d_m - 1) + 0.04 (2 d_{m-1} - 1) V; slicer 0 at
@@ -119,9 +133,10 @@ TEST(eye_uses_the_assigned_slicer_of_each_history) {
     std::vector<double> th = {0.56, 0.50, 0.64, 0.70, 0.56, 0.50, 0.64, 0.70};
     write_lane(t::tmp("eye2_lane.txt"), din, th);
     EyeOptions o;
-    o.wave = t::tmp("eye2_lane.txt");
+    o.windows.resize(1);
+    o.windows[0].wave = t::tmp("eye2_lane.txt");
     o.codes = t::tmp("eye2_codes.txt");
-    o.sent = t::tmp("eye_sent.txt");
+    o.windows[0].sent = t::tmp("eye_sent.txt");
     o.vdd = kVdd;
     write_codes(o.codes, "0 0 0 0 2 2 2 2", "0 0 0 0", 0.6);
     EyeResult r = compute_eye(o);
@@ -196,22 +211,23 @@ TEST(eye_model_matches_a_record_of_its_own_pulses) {
     s.add("v(xlane.vref)", [](double) { return 0.85; });
     s.write(t::tmp("eye4_lane.txt"));
     EyeOptions o;
-    o.wave = t::tmp("eye4_lane.txt");
+    o.windows.resize(1);
+    o.windows[0].wave = t::tmp("eye4_lane.txt");
     o.codes = t::tmp("eye4_codes.txt");
-    o.sent = t::tmp("eye_sent.txt");
+    o.windows[0].sent = t::tmp("eye_sent.txt");
     o.vdd = kVdd;
     o.pulse = t::tmp("eye4_pulse.txt");
     o.tp = TP;
     o.ta = TA;
-    o.sent_aga = t::tmp("eye4_aga.txt");
+    o.windows[0].sent_aga = t::tmp("eye4_aga.txt");
     EyeResult r = compute_eye(o);
     CHECK(r.with_model);
     CHECK(r.lane.height_mv > 50);
     CHECK_NEAR(r.model.height_mv, r.lane.height_mv, 0.01);
     CHECK_NEAR(r.model.width_ui, r.lane.width_ui, 0.002);
     std::string out, err;
-    std::string args = "eye --wave " + o.wave + " --codes " + o.codes + " --sent " + o.sent + " --vdd 1.8 --pulse " +
-                       o.pulse + " --pulse-launch-ps 5000 --aga-launch-ps 30000 --sent-aga " + o.sent_aga;
+    std::string args = "eye --wave " + o.windows[0].wave + " --codes " + o.codes + " --sent " + o.windows[0].sent + " --vdd 1.8 --pulse " +
+                       o.pulse + " --pulse-launch-ps 5000 --aga-launch-ps 30000 --sent-aga " + o.windows[0].sent_aga;
     CHECK_EQ(t::run_chosel(args, &out, &err), 0);
     CHECK(out.find("model_height_mv = ") != std::string::npos);
     CHECK(out.find("height_error_pct = 0.0") != std::string::npos);
@@ -219,7 +235,7 @@ TEST(eye_model_matches_a_record_of_its_own_pulses) {
     std::vector<std::string> lines = split(trim(out), '\n');
     CHECK_EQ(lines.size(), static_cast<size_t>(6));
     // without the aggressor's bits the model misses the crosstalk
-    o.sent_aga.clear();
+    o.windows[0].sent_aga.clear();
     EyeResult r2 = compute_eye(o);
     CHECK(std::fabs(r2.model.height_mv - r.lane.height_mv) > 1.0);
 }

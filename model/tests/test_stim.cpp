@@ -92,11 +92,15 @@ TEST(stim_edges_and_sent_bits) {
     CHECK_NEAR(cross(dq, 0.2, -1, 0) - cross(dq, 0.8, -1, 0), 100.0, 0.01);
     CHECK_NEAR(pwl_at(dq, tm + o.ui / 2), 1.0, 1e-9);     // holds between edges
     CHECK_NEAR(pwl_at(dq, tm - o.ui / 2), 0.0, 1e-9);
-    // a handful of points an edge, none between edges: 1 + 2 edges x 11 + end
+    // a handful of points an edge, none between edges: 1 + 2 edges x (segments + 1) + end
     CHECK_EQ(dq.size(), static_cast<size_t>(1 + 2 * (kEdgeSegments + 1) + 1));
-    // the S-curve: smooth, at the 25% point of the edge's time its cosine value
+    // the S-curve: at each vertex of the written edge (a 1/kEdgeSegments step of its time) its
+    // cosine value
     EdgeShape e = edge_shape(100);
-    CHECK_NEAR(pwl_at(dq, tm - e.full / 2 + 0.2 * e.full), s_curve(0.2), 1e-6);
+    for (int k = 0; k <= kEdgeSegments; ++k) {
+        double x = static_cast<double>(k) / kEdgeSegments;
+        CHECK_NEAR(pwl_at(dq, tm - e.full / 2 + x * e.full), s_curve(x), 1e-6);
+    }
     // DQS: dqs_t rises at T_m for even m, falls for odd m, from 16 bits before bit 0
     Pwl st = read_pwl_source(o.out, "Vu_dqst"), sc = read_pwl_source(o.out, "Vu_dqsc");
     double first_rise = cross(st, 0.5, +1, 0);
@@ -121,6 +125,29 @@ TEST(stim_edges_and_sent_bits) {
     // the aggressor's PWL follows its bits: level at every bit's middle
     Pwl ag = read_pwl_source(o.out, "Vu_aga");
     for (int m = 0; m < 40; ++m) CHECK_NEAR(pwl_at(ag, o.t0 + (m + 0.5) * o.ui), want[static_cast<size_t>(m)], 1e-9);
+    // a later window of the stream: its bits are the patterns' bits from `skip` on, its
+    // alternating tail still the last bits of the whole stream
+    StimOptions w = o;
+    w.dq = "prbs7:0x7F+alt:6";
+    w.skip = 24;
+    w.bits = 16;
+    w.out = t::tmp("stim_w.spice");
+    w.sent = t::tmp("sent_w.txt");
+    w.sent_aga = t::tmp("sent_aga_w.txt");
+    run_stim(w);
+    std::vector<int> whole = pattern_bits("prbs7:0x7F+alt:6", 40), part = read_sent(w.sent).bits;
+    CHECK(part == std::vector<int>(whole.begin() + 24, whole.end()));
+    std::vector<int> whole_a = pattern_bits(o.aga, 40), part_a = read_sent(w.sent_aga).bits;
+    CHECK(part_a == std::vector<int>(whole_a.begin() + 24, whole_a.end()));
+    // the first window of the same stream ends before the tail: no alternating bits in it
+    w.skip = 0;
+    w.stream = 40;
+    run_stim(w);
+    part = read_sent(w.sent).bits;
+    CHECK(part == std::vector<int>(whole.begin(), whole.begin() + 16));
+    w.skip = 24;
+    w.stream = 30;
+    CHECK_THROWS(run_stim(w), "shorter than the window");
 }
 
 TEST(stim_parked_dqs_and_refusals) {
