@@ -280,7 +280,10 @@ EOF
 # response has died out by the next). din carries what loads it in the lane: the DQ pad, its ODT
 # and series gate, and the eight slicers' comparators and latches, clocked by ideal complementary
 # 600 MHz clocks with their thresholds at vref's reset level. The rest of the lane does not load
-# din, and leaving it out keeps this run short.
+# din, and leaving it out keeps this run short. The comparators kick din back at every clock
+# edge, in time with the clock and not with the bits; so the same deck runs a second time with
+# every line at 0, and the responses are the difference of the two, both on one 5 ps grid, on the
+# mean all-0 level (docs/notes/pulse-kickback.md).
 kp=8
 gap=$(awk -v u="$ui_ps" 'BEGIN { printf "%d", 24000 / u + 0.5 }')
 ka=$((kp + gap)); kb=$((kp + 2 * gap)); nbits_p=$((kb + gap))
@@ -288,10 +291,13 @@ at_bit() { awk -v t="$t0_ps" -v u="$ui_ps" -v k="$1" 'BEGIN { printf "%.3f", t +
 tp_ps=$(at_bit $kp); ta_ps=$(at_bit $ka); tb_ps=$(at_bit $kb); tpend_ps=$(at_bit $nbits_p)
 "$chosel" stim --ui-ps "$ui_ps" --t0-ps "$t0_ps" --bits "$nbits_p" --edge-ps 100 \
     --dq "pulse:$kp" --aga "pulse:$ka" --agb "pulse:$kb" --dqs low --out stim_pulse.spice --sent sent_pulse.txt
+"$chosel" stim --ui-ps "$ui_ps" --t0-ps "$t0_ps" --bits "$nbits_p" --edge-ps 100 \
+    --dq zero --aga zero --agb zero --dqs low --out stim_pulse0.spice --sent sent_pulse0.txt
 per_s=$(awk -v u="$ui_ps" 'BEGIN { printf "%.6e", 2 * u * 1e-12 }')
 hi_s=$(awk -v u="$ui_ps" 'BEGIN { printf "%.6e", (u - 40) * 1e-12 }')
-cat > pulse.sp <<EOF
-* lane: pulse and crosstalk responses at din, the DQ front end and the slicers' comparators
+pulse_deck() {   # deck stimulus
+    cat > $1.sp <<EOF
+* lane: $1, din of the DQ front end and the slicers' comparators
 .include common.inc
 .include drive.inc
 .subckt dq_front dq clk0 clk1 thr vdd vddq vddq_odt vss
@@ -321,26 +327,39 @@ Vthr thr 0 {0.7075 * vddq}
 Vck0 clk0 0 PULSE(0 {vdd} 0 40p 40p $hi_s $per_s)
 Vck1 clk1 0 PULSE({vdd} 0 0 40p 40p $hi_s $per_s)
 xlane dq clk0 clk1 thr vdd vddq vddq_odt 0 dq_front
-.include stim_pulse.spice
+.include $2
 $sim_opts
 .tran 5p ${tpend_ps}p 0 20p
 .control
 set noaskquit
 run
+linearize v(xlane.din)
 set wr_singlescale
 set wr_vecnames
-wrdata pulse.txt v(xlane.din)
+wrdata $1.txt v(xlane.din)
 .endc
 .end
 EOF
+}
+pulse_deck pulse1 stim_pulse.spice
+pulse_deck pulse0 stim_pulse0.spice
 # The three characterisation runs are independent: each is one ngspice of one thread, run side
 # by side; any that fails ends the bench.
 spice tables & pid_t=$!
 spice delays & pid_d=$!
-spice pulse pulse.txt & pid_p=$!
+spice pulse1 pulse1.txt & pid_p=$!
+spice pulse0 pulse0.txt & pid_z=$!
 wait $pid_t
 wait $pid_d
 wait $pid_p
+wait $pid_z
+# the responses: the pulse run less the all-0 run, point by point on their common grid, on the
+# all-0 run's mean level; grids that differ fail
+awk 'NR == FNR { if (FNR > 1) { z[FNR] = $2; zt[FNR] = $1; sum += $2; nz = FNR - 1 } next }
+     FNR == 1 { print; next }
+     { if (!(FNR in z) || ($1 - zt[FNR]) * ($1 - zt[FNR]) > 1e-30) { print "error: pulse: the two runs have other time grids" > "/dev/stderr"; exit 1 }
+       printf "%.9e %.9e\n", $1, $2 - z[FNR] + sum / nz; n++ }
+     END { if (n != nz) { print "error: pulse: the two runs have other lengths" > "/dev/stderr"; exit 1 } }' pulse0.txt pulse1.txt > pulse.txt
 table() {   # tag count header file: a code missing or left at its sentinel fails, named
     local tag=$1 count=$2 header=$3 file=$4
     echo "$header" > "$file"

@@ -51,4 +51,78 @@ odt: eight res_high_po legs of 5.73 x 4.35 um (325 ohm each, 59 of it the heads)
 (0.7075 VDDQ), 12.7 pF of MIM decap; with 3 fixed-seed mismatch samples at tt (`--samples 3`),
 steps within 8.3% of a step.
 
-The blocks still to be filled in below come from their own design benches.
+## Slicer: strongarm, srlatch, rdac6
+
+| block | figure | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| strongarm | decision time at 20 mV, clk 50% to output 50%, common mode 0.61 / 0.84 / 1.07 V (budget 240 ps at ss) | 181.9 / 114.0 / 120.7 ps | 224.6 / 145.0 / 146.6 ps | 138.4 / 90.8 / 98.1 ps | strongarm |
+| strongarm | offset sigma, 20 fixed-seed samples, bisected, at the three common modes (budget 8 mV) | 6.63 / 6.17 / 7.45 mV | 7.83 / 6.33 / 7.19 mV | 6.08 / 6.10 / 7.92 mV | strongarm `--samples 20` |
+| strongarm | input capacitance, worst state (budget 15 fF) | 14.47 fF | 14.17 fF | 14.78 fF | strongarm |
+| strongarm | clock load per slicer | 13.0 fF | 12.7 fF | 13.2 fF | strongarm |
+| strongarm | energy per decision, alternating, at the three common modes | 909 / 552 / 535 fJ | not measured | not measured | strongarm |
+| srlatch | set / reset, output 50% to q 50%, q into 25 fF (budget 70 ps at ss) | 38.8 / 39.7 ps | 45.7 / 49.0 ps | 32.8 / 31.5 ps | srlatch |
+| rdac6 | range about vref / largest step, ideal rails | 184.59 / 5.867 mV | 184.59 / 5.868 mV | 184.59 / 5.866 mV | rdac6 |
+| rdac6 | DNL (budget 1% of an LSB) | 0.44% | 0.57% | 0.34% | rdac6 |
+| rdac6 | largest step, 20 fixed-seed samples (second review S2) | 5.946 mV worst | not run | not run | rdac6 `--samples 20` |
+| slicer | clk to q at 20 mV, worst of codes 1, 32, 62 | 202.7 ps | 255.8 ps | 154.5 ps | slicer_decision |
+
+The comparator in `cells/strongarm.spice` is a two-stage (double-tail) latch on an nfet_01v8_lvt
+pair (10/0.15 um): a classic StrongARM with at most 15 fF of input took 528 ps at a 0.61 V
+common mode at ss, against 240 (docs/notes/strongarm-low-common-mode.md). The specification
+names StrongARM slicers; this departure stands on `signoff/pending` (`strongarm-topology`).
+Its energy, 0.5 to 0.9 pJ a decision at tt, is about three times the architecture's slicer share
+(the current that holds the latch is what keeps the offset within 8 mV). rdac6 is an R-2R ladder
+of about 1 Mohm units from one res_high_po cell (0.35 x 1000 um), the units that set the large
+steps as 4x4, 3x3 and 2x2 arrays of it: 82 cells, 28,700 um2 a ladder, at most 0.34 uA from vhi,
+4.0 / 5.6 / 2.8 us to settle within 0.1 LSB after the code 31 to 32 change (tt / ss / ff);
+uniform unit cells (6,650 um2) gave 6.34 mV over the same 20 samples
+(docs/notes/rdac6-mismatch-step.md).
+
+## Decision path: xbar, muxtree, demux4
+
+| bench | figure | tt | ss | ff |
+|---|---|---|---|---|
+| loop_design | decision failures (PRBS-like and alternating patterns, both phases) | 0 | 0 | 0 |
+| loop_design | loop, clock edge to d[n] within 10% at the other phase's 2:1 (row 750 ps at ss), ideal slicer outputs at 310 ps | 573 ps | 665 ps | 507 ps |
+| loop_design | s to q, crossbar and tree (budget 350 ps at ss) | 263 ps | 355 ps | 197 ps |
+| xbar_design | s to y at 50% (budget 70 ps at ss) | 97 ps | 125 ps | 73 ps |
+| demux4_design | decision failures | 0 | 0 | 0 |
+| demux4_design | clock to q | 289 ps | 390 ps | 227 ps |
+
+Two budgets are missed at ss: the crossbar alone (125 ps against 70) and the path from the
+slicer outputs to q (355 ps against 350); the loop as a whole, 665 ps, is within the row's 750.
+The muxtree merges the 8:4, 4:2 and 2:1 stages and the decision latch into one level of
+transmission gates, one a history, each opened while clk is high by a NAND4 of the three selects
+set up ahead of the data; a keeper holds the node while clk is low (the decision latch, R5).
+Without the latch (a local copy of the cell, not committed) the loop bench failed 8 decisions at
+ff and 3 at tt (docs/notes/muxtree-decision-latch.md). Power at tt: xbar 77 uW, muxtree 71 uW
+(loop_design), demux4 103 uW (demux4_design).
+
+## DQS path: dqs_rx, dly_line, clkgen
+
+| block | figure | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| dly_line | range, last code minus first (budget 1.40 ns at ff; row 520 ps at ff) | 2145.8 ps | 2872.9 ps | 1607.0 ps | dly_line |
+| dly_line | largest / smallest adjacent step (budget 30 ps at ss; row 35 ps at ss) | 17.6 / 15.1 ps | 24.1 / 20.8 ps | 14.0 / 8.8 ps | dly_line |
+| dly_line | worst duty-cycle error over the codes (budget 10 ps) | 2.3 ps | 2.9 ps | 4.3 ps | dly_line |
+| dly_line | power at 600 MHz | 1.10 mW | 1.03 mW | 1.18 mW | dly_line |
+| clkgen | skew clk0 rise / fall against clk1 (budget 10 ps) | -2.9 / 0.8 ps | -6.0 / 2.6 ps | 2.6 / -3.9 ps | clkgen |
+| clkgen | duty error clk0 / clk1 | 0.1 / -3.7 ps | 3.9 / -4.6 ps | -2.9 / 3.6 ps | clkgen |
+| clkgen | 20-80% edges (budget 60 ps at ss) | 45.1 ps | 53.9 ps | 37.8 ps | clkgen |
+| clkgen | clk150 after a clk0 falling edge | 297 ps | 399 ps | 230 ps | clkgen |
+| clkgen | power | 1.07 mW | 0.97 mW | 1.17 mW | clkgen |
+| dqs_rx | duty-cycle error at +-0.15 / +-0.7 V (budget 16.7 ps) | -1.9 / -2.0 ps | 3.5 / 2.7 ps | -3.4 / -3.6 ps | dqs_rx |
+| dqs_rx | hysteresis | 42.9 mV | 49.0 mV | 38.5 mV | dqs_rx |
+| dqs_rx | delay | 756 ps | 910 ps | 649 ps | dqs_rx |
+| dqs_rx | power (budget 2.5 mW) | 1.98 mW | 1.82 mW | 2.09 mW | dqs_rx |
+
+A parked pair (both pins at VDDQ, with 10 mV of differential ripple) reads steady at every
+corner (dqs_rx). dly_line: a clean input gate (en latched while the input is low), 16 coarse
+taps, a 16:1 tree of 2:1 muxes and a fine stage of binary-weighted switched MOS loads; a code
+change that moves two or more tree levels is made with en low and the chain drained. clkgen:
+matched clk0/clk1 paths with cross-coupled pairs and a Johnson divide-by-4 on clk1, held by
+rst_b. With the kit's mismatch at tt, the duty cycle spreads more than the phase-error budget
+(R9) allows at 3 sigma: dqs_rx 14.4 ps sigma (dqs_rx `--samples 12`), dly_line 15.7 / 22.5 /
+21.3 ps at codes 0 / 64 / 127 (dly_line_mm, 8 samples), clkgen 4.2 ps of phase error
+(`--samples 12`): about 27 ps sigma in all against 37 ps for the whole budget; this stands on
+`signoff/pending` (`phase-error-mismatch`).
