@@ -403,11 +403,12 @@ awk -v t0="$t0_ps" -v u="$ui_ps" -v list="$mcodes" -v logf="$log" '
 
 # ---------------------------------------------------------------------------------------------
 # 3. the lane. The stream: two PRBS7 periods after the 16 bits that the words' alignment skips,
-# then 32 alternating bits (the decision latch's case, R5), and 10 bits for the pipeline:
-# 312 bits. It is simulated as two windows of that stream side by side, each from its own
-# operating point with the DQS preamble: window a carries bits 0 to 179, window b bits 144 to
-# 311, whose first 24 bits only warm the channel and the DFE history up. Each window compares at
-# least one whole PRBS7 period after its own alignment; together at least two (bits_compared).
+# 10 bits more, and last 32 alternating bits (the decision latch's case, R5): 312 bits. It is
+# simulated as two windows of that stream side by side, each from its own operating point with
+# the DQS preamble: window a carries bits 0 to 179, window b bits 144 to 311, whose first 24 bits
+# only warm the channel and the DFE history up. Each record runs 24 UI past its last bit, so
+# that the words holding the last bits are read. Each window compares at least one whole PRBS7
+# period after its own alignment; together at least two (bits_compared).
 nbits=$((127 * 2 + 16 + 32 + 10))
 win_a=180
 skip_b=144
@@ -416,7 +417,7 @@ win_b=$((nbits - skip_b))
 lane_deck() {   # window bits
     local w=$1 n=$2 e0=$3
     local tend_ps te0_ps te1_ps
-    tend_ps=$(at_bit $((n + 10))); te0_ps=$(at_bit "$e0"); te1_ps=$(at_bit "$n")
+    tend_ps=$(at_bit $((n + 24))); te0_ps=$(at_bit "$e0"); te1_ps=$(at_bit "$n")
     cat > lane_$w.sp <<EOF
 * lane: window $w of the PRBS7 stream through pads and channel into the whole transistor lane
 .include common.inc
