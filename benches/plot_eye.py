@@ -37,10 +37,11 @@ def main():
             sys.exit(f"plot_eye: {log} has no line '{key} = ...'")
     ui = float(re.search(r"(?m)^ui_ps = (\S+)", (run / "codes.txt").read_text())[1])
 
-    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=80)
     starts = np.flatnonzero(np.r_[True, np.diff(d["offset_ps"]) < 0])
     ends = np.r_[starts[1:], len(d)]
-    for s, e in zip(starts, ends):
+    step = max(1, len(starts) // 120)   # at most about 120 traces keep the file small
+    for s, e in list(zip(starts, ends))[::step]:
         colour = "tab:blue" if d["bit"][s] > 0.5 else "tab:orange"
         ax.plot(d["offset_ps"][s:e] / ui, d["v_minus_vth_mv"][s:e], color=colour, lw=0.4, alpha=0.35)
     ax.axhline(0, color="k", lw=0.6)
@@ -50,7 +51,8 @@ def main():
     ax.set_ylabel("v(din) - assigned threshold (mV)")
     ax.set_title(f"composite eye at tt: {float(figs['eye_height_mv']):.0f} mV, "
                  f"{float(figs['eye_width_ui']):.2f} UI, {figs['bit_errors']} bit errors", fontsize=9)
-    fig.text(0.01, 0.01, f"lane bench at tt ({run}); made by benches/plot_eye.py", fontsize=6, color="0.4")
+    drawn = f"every bit drawn" if step == 1 else f"one bit in {step} drawn"
+    fig.text(0.01, 0.01, f"lane bench at tt ({run}), {drawn}; made by benches/plot_eye.py", fontsize=6, color="0.4")
     fig.tight_layout()
     fig.savefig(a.out)
     print(f"plot_eye: wrote {a.out}")
