@@ -5,67 +5,90 @@
 *   (newest). In the lane both demux4 take clk = clk0: phase 0's takes its decision of the cycle
 *   before (its decision latch opens on that edge, and q0 moves some 150 ps or more after it),
 *   phase 1's takes the decision that its latch has just closed on (settled some 160 ps before
-*   the edge at ss in loop_design). The shift register's flip-flops take d moving 10 ps after
-*   the edge at ff, and 80 ps (not 60) before it at ss (demux4_design and its probes): phase 1's
-*   decision must settle 80 ps before clk0 rises, a loop of at most about 750 ps at ss.
-*   clk150 rises a divider delay after a falling edge of clk0, half a cycle away from the
-*   shift, so the output register has half a cycle of setup and of hold.
+*   the edge at ss in loop_design). clk150 rises a divider delay (230 to 400 ps over corners)
+*   after a falling edge of clk0, half a cycle away from the shift, so the output register has
+*   half a cycle of setup and of hold. clk150 stays low for the first few ns (rst_b): no
+*   register needs a reset, the first word is right after the first rising edge of clk150.
 *   Outputs drive the logic (about 10 fF each).
+*   What demux4_design holds it to, at ss (105 C), tt and ff: d moving 40 ps after the rising
+*   edge of clk (hold) and 100 ps before it (setup); clk150 rising 230 or 400 ps after a falling
+*   edge of clk0; each word right 2 UI after its clk150 edge and held on its side of vdd/2 until
+*   50 ps before the next (6.7 ns).
 *
-* Circuit. Eight static master-slave flip-flops of tristate inverters (master open while its
-* clock is low, slave while it is high, each stage with a clocked keeper), and an inverter on
-* each flip-flop's output. One inverter makes the complement of each clock for its four
-* flip-flops. All timing here has a half cycle or more of slack, so every device is small.
-* Load on d: one tristate inverter, 0.65/1.5 (about 3 fF). Load on clk: four flip-flops,
-* about 10 fF with the inverter; on clk150 the same.
+* Circuit. The device count is kept low for the lane's simulation, 84 devices (the static
+* design before had 180; note "xbar and demux4: fewer devices for the lane's simulation").
+* Eight dynamic master-slave flip-flops of clocked inverters (C2MOS: master open while its
+* clock is low, slave while it is high), eight devices each. A C2MOS pair cannot race through
+* while a clock and its complement overlap: in the overlap after a rising edge both stages
+* have only their n sides on, so the master's node can only fall, and a falling node cannot
+* make the slave's output fall; after a falling edge the same holds with the p sides. The
+* output register's slaves drive q, and each q has a keeper (an inverter and a weak inverter
+* back), so that q is static through clk150's low half and through the reset, however long.
+* The dynamic nodes left hold at most 833 ps (the shift register's) or 3.3 ns (the output
+* register's masters, while clk150 is high); the clocked devices sit next to the held node, so
+* that a changing input does not share charge with it. demux4_design reports how far the
+* outputs move in their hold (hold_mv). One inverter makes the complement of each clock for
+* its four flip-flops.
+* Load on d: one clocked inverter, 0.65/1.5 (about 3.3 fF in demux4_design). Load on clk: four
+* flip-flops' clocked devices and the inverter; on clk150 the same.
 * Diffusions: end diffusions contacted, 0.29 um long; the inner node of a stack 0.21 um long,
 * shared by its two devices (half counted on each).
 .subckt demux4 d clk clk150 q3 q2 q1 q0 vdd vss
 
 * ---- helpers (used only here)
 * inverter
-.subckt dm_inv a y vdd vss wn=0.42 wp=0.84
-XMn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={wn+0.58} ps={wn+0.58}
-XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={wp+0.58} ps={wp+0.58}
+.subckt dm_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={wn+0.58} ps={wn+0.58}
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={wp+0.58} ps={wp+0.58}
 .ends dm_inv
-* tristate inverter: y = not a while en = 1 (enb = 0)
-.subckt dm_tinv a en enb y vdd vss wn=0.42 wp=0.84
-XMn1 y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.105*wn} pd={wn+0.58} ps=0.21
-XMn2 n1 en vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.105*wn} as={0.29*wn} pd=0.21 ps={wn+0.58}
-XMp1 y a p1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.105*wp} pd={wp+0.58} ps=0.21
-XMp2 p1 enb vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.105*wp} as={0.29*wp} pd=0.21 ps={wp+0.58}
-.ends dm_tinv
-* rising-edge flip-flop, q = d at the last rising edge of ck (ckb its complement)
-.subckt dm_ff d ck ckb q vdd vss wo=0.42
-* master, open while ck is low: m = not d. 0.65/1.5: d may settle only some 160 ps before the
-* edge (phase 1's decision at ss), and a falling d must raise m through two p devices in series
-Xm d ckb ck m vdd vss dm_tinv wn=0.65 wp=1.5
-Xmi m mb vdd vss dm_inv wn=0.42 wp=0.84
-* master keeper, on while ck is high: minimum, it only holds m
-Xmk mb ck ckb m vdd vss dm_tinv wn=0.42 wp=0.42
-* slave, open while ck is high: s = not m = d; as the master
-Xs m ck ckb s vdd vss dm_tinv wn=0.42 wp=0.84
-Xsi s sb vdd vss dm_inv
-* slave keeper, on while ck is low: minimum
-Xsk sb ckb ck s vdd vss dm_tinv wn=0.42 wp=0.42
-* output: q = not sb = d; wo sets its drive (wo n, 2 wo p)
-Xo sb q vdd vss dm_inv wn={wo} wp={2*wo}
+* clocked inverter (C2MOS): y = not a while ck = 1 (ckb = 0), y held while ck = 0; the clocked
+* devices next to y, the data devices at the rails
+.subckt dm_c2 a ck ckb y vdd vss wn=0.42 wp=0.84
+XMn1 y ck n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.105*wn} pd={wn+0.58} ps=0.21
+XMn2 n1 a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.105*wn} as={0.29*wn} pd=0.21 ps={wn+0.58}
+XMp1 y ckb p1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.105*wp} pd={wp+0.58} ps=0.21
+XMp2 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.105*wp} as={0.29*wp} pd=0.21 ps={wp+0.58}
+.ends dm_c2
+* rising-edge flip-flop, q = d at the last rising edge of ck (ckb its complement): master open
+* while ck is low (m = not d), slave while ck is high (q = not m); both nodes dynamic
+.subckt dm_ff d ck ckb q vdd vss wmn=0.42 wmp=0.84 wsn=0.42 wsp=0.84
+* master: minimum unless set, it drives the slave's two gates
+Xm d ckb ck m vdd vss dm_c2 wn={wmn} wp={wmp}
+* slave: minimum unless set, it drives two small gates (the next master and the output
+* register's)
+Xs m ck ckb q vdd vss dm_c2 wn={wsn} wp={wsp}
 .ends dm_ff
 
-* ---- clock complements: each drives four flip-flops' clocked devices (about 7 fF)
-Xck clk clkb vdd vss dm_inv wn=0.42 wp=0.84
-Xc15 clk150 clk150b vdd vss dm_inv wn=0.42 wp=0.84
+* ---- clock complements: each drives four flip-flops' clocked devices (about 8 fF with wire);
+* 0.65/1.3 for a sharp complement (the C2MOS pair's overlap)
+Xck clk clkb vdd vss dm_inv wn=0.65 wp=1.3
+Xc15 clk150 clk150b vdd vss dm_inv wn=0.65 wp=1.3
 
-* ---- shift register on clk: f0 newest. Outputs minimum: each drives the next flip-flop's
-* input and an output-register input (two small gates)
-Xf0 d clk clkb f0 vdd vss dm_ff wo=0.42
-Xf1 f0 clk clkb f1 vdd vss dm_ff wo=0.42
-Xf2 f1 clk clkb f2 vdd vss dm_ff wo=0.42
-Xf3 f2 clk clkb f3 vdd vss dm_ff wo=0.42
+* ---- shift register on clk: fK = d[n-K]
+* first master 0.65/1.5: phase 1's decision may settle only some 160 ps before the edge (ss),
+* and a falling d must raise the master's node through two p devices in series; about 3 fF on
+* the decision net
+Xf0 d clk clkb f0 vdd vss dm_ff wmn=0.65 wmp=1.5
+Xf1 f0 clk clkb f1 vdd vss dm_ff
+Xf2 f1 clk clkb f2 vdd vss dm_ff
+Xf3 f2 clk clkb f3 vdd vss dm_ff
 
-* ---- output register on clk150. Outputs 0.65/1.3: about 10 fF of logic each
-Xr0 f0 clk150 clk150b q0 vdd vss dm_ff wo=0.65
-Xr1 f1 clk150 clk150b q1 vdd vss dm_ff wo=0.65
-Xr2 f2 clk150 clk150b q2 vdd vss dm_ff wo=0.65
-Xr3 f3 clk150 clk150b q3 vdd vss dm_ff wo=0.65
+* ---- output register on clk150: qK = fK, driven by its slave while clk150 is high and held by
+* a keeper (an inverter and a weak inverter back) while it is low
+* slaves 0.65/1.5: about 10 fF of logic each, and the keeper to overwrite
+Xr0 f0 clk150 clk150b q0 vdd vss dm_ff wsn=0.65 wsp=1.5
+Xr1 f1 clk150 clk150b q1 vdd vss dm_ff wsn=0.65 wsp=1.5
+Xr2 f2 clk150 clk150b q2 vdd vss dm_ff wsn=0.65 wsp=1.5
+Xr3 f3 clk150 clk150b q3 vdd vss dm_ff wsn=0.65 wsp=1.5
+* keeper inverters: minimum, each drives one weak gate
+Xi0 q0 qb0 vdd vss dm_inv
+Xi1 q1 qb1 vdd vss dm_inv
+Xi2 q2 qb2 vdd vss dm_inv
+Xi3 q3 qb3 vdd vss dm_inv
+* weak inverters back onto q: 0.42/0.42, 2 um long, so that the slave overwrites q at ff
+* (-40 C, where the n device is strongest against the slave's p stack)
+Xk0 qb0 q0 vdd vss dm_inv wn=0.42 wp=0.42 l=2
+Xk1 qb1 q1 vdd vss dm_inv wn=0.42 wp=0.42 l=2
+Xk2 qb2 q2 vdd vss dm_inv wn=0.42 wp=0.42 l=2
+Xk3 qb3 q3 vdd vss dm_inv wn=0.42 wp=0.42 l=2
 .ends demux4

@@ -28,7 +28,7 @@ TSR = 40e-12                # slicer output edge, 0 to 100 %
 TMAX = 100e-12              # largest time step (the output is linearised to 1 ps)
 H = (0.6, 0.2, 0.1)         # post-cursors, main cursor 1
 NSKIP = 4                   # bits before the check (history not yet established)
-CDMX = "4f"                 # demux4 d input: its master tristate inverter (demux4_design: 3.7 fF)
+CDMX = "4f"                 # demux4 d input: its first clocked inverter (demux4_design: 3.3 fF)
 
 # slicer k of each phase -> threshold (the groups {h0,h1} {h2,h3} {h4,h5} {h6,h7}, centred)
 TH = {0: [0.4, -0.8, 0.8, -0.4],   # phase 0: slicers 0..3
