@@ -28,9 +28,10 @@
 * (4 dm1 + 2 dm2 + dm3 = h), made by a NAND4 and an inverter ahead of the data, joins y_h to xo
 * while clk is high. While clk is low every gate is off and a clocked keeper holds xo: that is
 * the decision latch, transparent while clk is high and opaque while it is low (R5). Two
-* inverters make q from xo. On the data path (s -> q, with the crossbar) there are then four
-* inverters and two levels of transmission gates, the least that the crossbar's and the tree's
-* ports allow: the crossbar must give y = s and isolate the slicer, the tree must drive q.
+* inverters make q from xo. On the data path (s -> q, with the crossbar: its shared input
+* inverter, a transmission gate on a[2h] and a tristate inverter onto y) there are then four
+* inverting stages and two levels of transmission gates: the crossbar must give y = s and
+* isolate the slicer, the tree must drive q.
 * The data-path n devices are low-threshold (nfet_01v8_lvt), for the drive at ss.
 * Closing: every g_h takes clk, so once clk is low no select can open a gate, whatever dm1,
 * dm2 and dm3 do next; the gate that is still closing (for about 90 ps after the falling clock

@@ -36,7 +36,9 @@ of gates with a one-hot decode of the static assignment. The path is now four in
 least that the ports allow: the crossbar gives y = s and isolates the SR latch, the tree drives
 q) and two levels of gates, with low-threshold n devices on it. `loop_design`: loop_ps 665 ss,
 573 tt, 507 ff (path 355, 263, 197 ps), still 5 ps over the path's 350 at ss, within the
-row's 750 with 85 ps to spare.
+row's 750 with 85 ps to spare. The crossbar was later rebuilt with about half the devices for
+the lane's simulation time, a tristate inverter onto y in place of the output inverter
+(docs/notes/xbar-demux4-device-count.md): loop_ps then 701 ss, 601 tt, 520 ff.
 
 ## What the bench learnt
 
