@@ -83,20 +83,21 @@ uniform unit cells (6,650 um2) gave 6.34 mV over the same 20 samples
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
 | loop_design | decision failures (PRBS-like and alternating patterns, both phases) | 0 | 0 | 0 |
-| loop_design | loop, clock edge to d[n] within 10% at the other phase's 2:1 (row 750 ps at ss), ideal slicer outputs at 310 ps | 573 ps | 665 ps | 507 ps |
-| loop_design | s to q, crossbar and tree (budget 350 ps at ss) | 263 ps | 355 ps | 197 ps |
-| xbar_design | s to y at 50% (budget 70 ps at ss) | 97 ps | 125 ps | 73 ps |
-| demux4_design | decision failures | 0 | 0 | 0 |
-| demux4_design | clock to q | 289 ps | 390 ps | 227 ps |
+| loop_design | loop, clock edge to d[n] within 10% at the other phase's 2:1 (row 750 ps at ss), ideal slicer outputs at 310 ps | 601 ps | 701 ps | 520 ps |
+| xbar_design | s to y at 50% (budget 70 ps at ss) | 125 ps | 158 ps | 91 ps |
+| demux4_design | decision failures, clk150 230 or 400 ps after clk0 falls | 0 | 0 | 0 |
+| demux4_design | clock to q | 196 ps | 231 ps | 179 ps |
 
-Two budgets are missed at ss: the crossbar alone (125 ps against 70) and the path from the
-slicer outputs to q (355 ps against 350); the loop as a whole, 665 ps, is within the row's 750.
-The muxtree merges the 8:4, 4:2 and 2:1 stages and the decision latch into one level of
-transmission gates, one a history, each opened while clk is high by a NAND4 of the three selects
-set up ahead of the data; a keeper holds the node while clk is low (the decision latch, R5).
-Without the latch (a local copy of the cell, not committed) the loop bench failed 8 decisions at
-ff and 3 at tt (docs/notes/muxtree-decision-latch.md). Power at tt: xbar 77 uW, muxtree 71 uW
-(loop_design), demux4 103 uW (demux4_design).
+The crossbar's budget is missed at ss (158 ps against 70); the loop as a whole, 701 ps, is within
+the row's 750. The muxtree merges the 8:4, 4:2 and 2:1 stages and the decision latch into one
+level of transmission gates, one a history, each opened while clk is high by a NAND4 of the
+three selects set up ahead of the data; a keeper holds the node while clk is low (the decision
+latch, R5). Without the latch (a local copy of the cell, not committed) the loop bench failed 8
+decisions at ff and 3 at tt (docs/notes/muxtree-decision-latch.md). The crossbar (168 MOS) and
+the demultiplexer (84 MOS, C2MOS flip-flops with static outputs) were rebuilt at about half
+their first devices for the lane's simulation time, at 36 ps of the loop at ss
+(docs/notes/xbar-demux4-device-count.md). Power at tt: xbar 118 uW, muxtree 71 uW
+(loop_design), demux4 61 uW (demux4_design).
 
 ## DQS path: dqs_rx, dly_line, clkgen
 
