@@ -39,10 +39,11 @@ ui_ps=$(awk -v r="$rate" 'BEGIN { printf "%.6f", 1000 / r }')
 t0_ps=$(awk -v u="$ui_ps" 'BEGIN { printf "%.3f", 24 * u }')   # first DQ bit; DQS runs 16 UI before
 say "rate $rate Gb/s, UI $ui_ps ps, corner $SIGNOFF_CORNER, vdd $vdd, vddq $SIGNOFF_VDDQ"
 
-# Transient options of every run: bypass (a device whose terminals did not move is not evaluated
-# again: the static code paths, references and ladders), the KLU solver for the lane's large
-# sparse matrix, and steps of at most 20 ps between the edges that set them (tran below).
-sim_opts=".option bypass=1 klu"
+# Transient options of every run: the KLU solver for the lane's large sparse matrix, and steps
+# of at most 20 ps between the edges that set them (tran below). (Bypass, which skips devices
+# whose terminals did not move, took more time points here, and with KLU its operating point
+# failed at ff: docs/notes/lane-run-time.md.)
+sim_opts=".option klu"
 
 # Runs one ngspice deck; fails on an error in its log or a missing output.
 spice() {
