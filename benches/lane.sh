@@ -39,10 +39,11 @@ ui_ps=$(awk -v r="$rate" 'BEGIN { printf "%.6f", 1000 / r }')
 t0_ps=$(awk -v u="$ui_ps" 'BEGIN { printf "%.3f", 24 * u }')   # first DQ bit; DQS runs 16 UI before
 say "rate $rate Gb/s, UI $ui_ps ps, corner $SIGNOFF_CORNER, vdd $vdd, vddq $SIGNOFF_VDDQ"
 
-# Transient options of every run: the KLU solver for the lane's large sparse matrix, and steps
-# of at most 20 ps between the edges that set them (tran below). (Bypass, which skips devices
-# whose terminals did not move, took more time points here, and with KLU its operating point
-# failed at ff: docs/notes/lane-run-time.md.)
+# Transient options of the pulse and lane runs: the KLU solver for their large sparse matrices,
+# and, for every run, steps of at most 20 ps between the edges that set them (tran below). (The
+# delay table's run, smaller, keeps the default solver: with KLU its steep code steps stopped it,
+# "Timestep too small". Bypass, which skips devices whose terminals did not move, took more time
+# points, and with KLU its operating point failed at ff: docs/notes/lane-run-time.md.)
 sim_opts=".option klu"
 
 # Runs one ngspice deck; fails on an error in its log or a missing output.
@@ -218,7 +219,7 @@ awk -v u="$ui_ps" -v t="$t0_ps" -v w="$win_ui" -v vdd="$vdd" -v list="$mcodes" '
             old = int(code[i - 1] / 2^b) % 2; new = int(code[i] / 2^b) % 2
             if (old == new) continue
             ts = (t + (i - 1) * w * u) * 1e-12
-            printf "\n+ %.6e %g %.6e %g", ts, old * vdd, ts + 20e-12, new * vdd
+            printf "\n+ %.6e %g %.6e %g", ts, old * vdd, ts + 100e-12, new * vdd
         }
         printf ")\n"
     } }' > dl_steps.spice
@@ -265,7 +266,6 @@ Vdlyen dly_en 0 {vdd}
 Vrst rst_b 0 PWL(0 0 {trst} 0 {trst+50p} {vdd})
 .include stim_delays.spice
 .include dl_steps.spice
-$sim_opts
 .tran 5p ${tdel_end_ps}p 0 20p
 .control
 set noaskquit

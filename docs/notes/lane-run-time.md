@@ -23,9 +23,11 @@ limit in the lane's transient; the delay table alone (128 codes, 640 ns of the D
 
 - `chosel stim` writes each edge as four straight segments (five points), not ten.
 - Every run limits the step to 20 ps between edges (`.tran 5p T 0 20p`), not 5 ps.
-- KLU (`.option klu`): a 30 ns run at tt took 3 min 10 s with KLU alone against 3 min 56 s with
-  KLU and bypass; bypass also made the lane's operating point fail at ff
-  ("Timestep too small; initial timepoint"), while KLU alone converged.
+- KLU (`.option klu`) for the pulse and lane runs: a 30 ns run at tt took 3 min 10 s with KLU
+  alone against 3 min 56 s with KLU and bypass; bypass also made the lane's operating point fail
+  at ff ("Timestep too small; initial timepoint"), while KLU alone converged. The delay table's
+  run stopped with KLU at its first code step ("Timestep too small" on a code source's branch,
+  then 20 ps steps): it keeps the default solver, and its code steps take 100 ps.
 - The crossbar and the demultiplexer were rebuilt with about half their devices
   (docs/notes/xbar-demux4-device-count.md).
 - The delay table measures the 16 coarse and 7 fine codes and composes the 128 (code 127 checks
