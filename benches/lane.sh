@@ -197,9 +197,11 @@ end
 EOF
 
 # ---------------------------------------------------------------------------------------------
-# 1b. delays: the DQS path, a window of 6 UI a measured code. The code changes at the window's
-# start; the first clk0 and clk1 rising edges after 4 UI are measured (DQS edges leave the driver at
-# T0 + m UI, rising for even m). Each edge starts as a sentinel (R12). The line is a coarse chain
+# 1b. delays: the DQS path, a window of 6 UI a measured code. The code changes half a UI after the
+# window's start; the first clk0 and clk1 rising edges after 4 UI are measured (DQS edges leave the
+# driver at T0 + m UI, rising for even m). Each edge starts as a sentinel (R12). Every step of a
+# control source (code, reset) lies half a UI from the stimulus's edge points: a step that met an
+# edge point within rounding stopped the run, "Timestep too small" (docs/notes/coincident-breakpoints.md). The line is a coarse chain
 # and mux followed by a separate fine stage, so its delay is the sum of a coarse part and a fine
 # part: the 16 coarse codes (fine 0) and the 7 fine codes (coarse 0) are measured, and code 127
 # (coarse 15, fine 7) checks the sum; the table of all 128 codes is composed from them below.
@@ -218,7 +220,7 @@ awk -v u="$ui_ps" -v t="$t0_ps" -v w="$win_ui" -v vdd="$vdd" -v list="$mcodes" '
         for (i = 2; i <= n; i++) {
             old = int(code[i - 1] / 2^b) % 2; new = int(code[i] / 2^b) % 2
             if (old == new) continue
-            ts = (t + (i - 1) * w * u) * 1e-12
+            ts = (t + ((i - 1) * w + 0.5) * u) * 1e-12
             printf "\n+ %.6e %g %.6e %g", ts, old * vdd, ts + 100e-12, new * vdd
         }
         printf ")\n"
@@ -233,7 +235,7 @@ meas_lines=$(i=0; for c in $mcodes; do
     echo "echo DELTAB $c \$&t_c0 \$&t_c1"
     i=$((i + 1))
 done)
-trst_s=$(awk -v t="$t0_ps" -v u="$ui_ps" 'BEGIN { printf "%.6e", (t - 8 * u) * 1e-12 }')
+trst_s=$(awk -v t="$t0_ps" -v u="$ui_ps" 'BEGIN { printf "%.6e", (t - 7.5 * u) * 1e-12 }')
 {
 cat <<EOF
 * lane: DQS delay table at the corner
@@ -296,6 +298,7 @@ tp_ps=$(at_bit $kp); ta_ps=$(at_bit $ka); tb_ps=$(at_bit $kb); tpend_ps=$(at_bit
     --dq zero --aga zero --agb zero --dqs low --out stim_pulse0.spice --sent sent_pulse0.txt
 per_s=$(awk -v u="$ui_ps" 'BEGIN { printf "%.6e", 2 * u * 1e-12 }')
 hi_s=$(awk -v u="$ui_ps" 'BEGIN { printf "%.6e", (u - 40) * 1e-12 }')
+half_ui_s=$(awk -v u="$ui_ps" 'BEGIN { printf "%.6e", u / 2 * 1e-12 }')   # clock edges between the stimulus's
 pulse_deck() {   # deck stimulus
     cat > $1.sp <<EOF
 * lane: $1, din of the DQ front end and the slicers' comparators
@@ -325,8 +328,8 @@ xl6 a6n a6p q6 q6b vdd vss srlatch
 xl7 a7n a7p q7 q7b vdd vss srlatch
 .ends dq_front
 Vthr thr 0 {0.7075 * vddq}
-Vck0 clk0 0 PULSE(0 {vdd} 0 40p 40p $hi_s $per_s)
-Vck1 clk1 0 PULSE({vdd} 0 0 40p 40p $hi_s $per_s)
+Vck0 clk0 0 PULSE(0 {vdd} $half_ui_s 40p 40p $hi_s $per_s)
+Vck1 clk1 0 PULSE({vdd} 0 $half_ui_s 40p 40p $hi_s $per_s)
 xlane dq clk0 clk1 thr vdd vddq vddq_odt 0 dq_front
 .include $2
 $sim_opts

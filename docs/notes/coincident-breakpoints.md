@@ -1,0 +1,18 @@
+# A control step on a stimulus edge point stopped the lane's runs
+
+**Seen:** the CI run of the lane stopped in two places with "Timestep too small", each at a
+breakpoint: the delay table's run at tt at 35.0 ns ("trouble with node vdl0#branch"), and window
+a of `lane133` at tt at 12.003 ns ("trouble with node xlane.xs0.xdac.c5b"). The first reproduced
+in 13 s on a 40 ns cut of the same deck.
+
+**Cause:** two breakpoints 1e-17 s apart. The stimulus (`chosel stim`) writes the midpoint of each
+DQS edge at T0 + m UI, for example 3.499999999e-08 s; the delay code's step (awk, `%.6e`) was at
+3.500000e-08 s, and the clock generator's reset release at T0 - 8 UI, which is also a DQS edge
+point (1.2e-08 s at 1.333 Gb/s). ngspice places a time point at each, cannot make the step
+between them and gives up. Whether the two round to the same number or not is luck, so the same
+deck passed at one rate and stopped at the other.
+
+**Fix:** every step of a control source lies half a UI from the stimulus's edge points: the delay
+code changes half a UI after its window starts, the reset is released at T0 - 7.5 UI, and the
+pulse runs' ideal clocks start half a UI late (`benches/lane.sh`). An edge spans 235 ps at the
+0-100% points, so half a UI keeps every control step at least 257 ps from the nearest edge point.
