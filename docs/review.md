@@ -3,7 +3,7 @@
 The plan's review (the design review of the architecture plan, R1 to R12) found twelve faults;
 each is fixed in the architecture and each needs a test or run that would fail if it came back.
 This table names that test or run in the project, its latest result, or "not built yet" with the
-part of the work that will cover it. A second review of the plan added three cases (S1 to S3,
+part of the work that will cover it. A second review of the plan added four cases (S1 to S4,
 below the table). Results name the run that made them; a result not yet run says so.
 
 | | fault | what covers it here | latest result |
@@ -21,9 +21,9 @@ below the table). Results name the run that made them; a result not yet run says
 | R11 | One bias counted by two blocks | `bgr` has two outputs, `ibias_dac` and `ibias_dqs`, each 10 uA, one to `dacref` and one to `dqs_rx` (ports in `cells/bgr.spice`, wiring in `cells/rx_lane.spice`); the bgr bench printing them comes with the bgr in transistors (part 2) | ports and wiring in place; bgr behavioural |
 | R12 | Stale measures hide the worst case | every code loop in `benches/lane.sh` (vref, DAC and delay tables) starts each result at a sentinel and fails naming the code; the placement program fails naming a code missing from a table or left at NaN (`model/tests`); each block's design bench that loops over codes does the same | model tests pass (`make test`); lane runs in README.md |
 
-## Second review (cases S1 to S3)
+## Second review (cases S1 to S4)
 
-Three cases came from a second reading of the plan and the specification, with nothing
+Four cases came from a second reading of the plan and the specification, with nothing
 simulated. Each is kept here in the project's words, with what was run and where it stands.
 
 **S1. The threshold scan cannot separate h0 from h1.** With a swing of about +-351 mV about vref
@@ -55,3 +55,20 @@ The rule for the link bench and the budget, when built: the timing budget carrie
 error of one step, and `link.margin_ui` is the worst result after training at several DQ-DQS
 arrival phases spread over one delay step (not one fixed phase a corner). Status: not built yet
 (the link bench is part 2); pending row `case-S3`.
+
+**S4. No settling time is agreed between the training logic and the references.** vref, the
+threshold DACs and calsw settle through high resistances into decoupling (vref's string about
+50 kohm into 12.7 pF, each ladder 1 Mohm into 0.5 pF and its own poly), yet nothing bounded the
+settling, and no bench stepped a code and then read a decision: a bisection step read a few
+words after the change would take the wrong branch without a flag. Run: the `settle` bench
+(`benches/blocks/settle.sp`, `signoff sim signoff/lane.toml settle --corner C`) steps each code
+and measures the time until the threshold stays within 1/4 LSB: threshold DAC (full scale and
+the first bisection steps) 7.2 / 9.9 / 5.0 us, a threshold through a full vref step (dacref and
+rdac6 riding on vref) 7.6 / 10.3 / 5.3 us, din and vref after calibration starts 0.47 / 0.51 /
+0.40 us (tt / ss / ff, dacref still behavioural). The rule for the logic and the model: after
+every change of a threshold code, the vref code or cal, the logic waits 16 us, counted on
+`ctl_clk`, before it counts words; the model holds the old threshold and moves it with the
+settling of these runs; the rows `settle_dac`, `settle_vref_dac` and `settle_cal` of
+`signoff/lane.toml` hold the circuits to the 16 us at every corner. Status: the circuits' part
+is run; the logic's wait and the model's settling are not built yet (part 2); pending row
+`case-S4`.
