@@ -26,7 +26,8 @@
 * the trip point further (2 pF: up to 7.2 mV at code 62, tt; 0.5 pF: -2.3 to +3.1 mV; no decap:
 * beyond 10 mV; docs/notes/strongarm-kickback.md). With R = 1 Mohm and the ladder's own poly
 * capacitance the output settles to 0.1 LSB in 4.0 us (tt; 5.6 us ss, 2.8 us ff) after the
-* code 31 to 32 change.
+* code 31 to 32 change (rdac6 bench), and to 1/4 LSB in 7.2 / 9.9 / 5.0 us (tt / ss / ff) after a
+* full-scale change (settle bench); the training logic waits 16 us after a code change.
 .subckt rdac6 c5 c4 c3 c2 c1 c0 vhi vlo out vdd vss
 
 * ---- resistor cells (used only here)
