@@ -201,7 +201,8 @@ EOF
 # window's start; the first clk0 and clk1 rising edges after 4 UI are measured (DQS edges leave the
 # driver at T0 + m UI, rising for even m). Each edge starts as a sentinel (R12). Every step of a
 # control source (code, reset) lies half a UI from the stimulus's edge points: a step that met an
-# edge point within rounding stopped the run, "Timestep too small" (docs/notes/coincident-breakpoints.md). The line is a coarse chain
+# edge point within rounding stopped the run, "Timestep too small"; so does every run's end time
+# (docs/notes/coincident-breakpoints.md). The line is a coarse chain
 # and mux followed by a separate fine stage, so its delay is the sum of a coarse part and a fine
 # part: the 16 coarse codes (fine 0) and the 7 fine codes (coarse 0) are measured, and code 127
 # (coarse 15, fine 7) checks the sum; the table of all 128 codes is composed from them below.
@@ -209,7 +210,7 @@ win_ui=6
 mcodes="0 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 1 2 3 4 5 6 7 127"
 nwin=$(echo $mcodes | wc -w)
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
-tdel_end_ps=$(awk -v u="$ui_ps" -v t="$t0_ps" -v w="$win_ui" -v n="$nwin" 'BEGIN { printf "%.3f", t + (n * w + 2) * u }')
+tdel_end_ps=$(awk -v u="$ui_ps" -v t="$t0_ps" -v w="$win_ui" -v n="$nwin" 'BEGIN { printf "%.3f", t + (n * w + 2.5) * u }')
 nbits_del=$((nwin * win_ui + 4))
 "$chosel" stim --ui-ps "$ui_ps" --t0-ps "$t0_ps" --bits "$nbits_del" --edge-ps 100 \
     --dq zero --aga zero --agb zero --dqs clock --out stim_delays.spice --sent sent_delays.txt
@@ -291,7 +292,7 @@ kp=8
 gap=$(awk -v u="$ui_ps" 'BEGIN { printf "%d", 24000 / u + 0.5 }')
 ka=$((kp + gap)); kb=$((kp + 2 * gap)); nbits_p=$((kb + gap))
 at_bit() { awk -v t="$t0_ps" -v u="$ui_ps" -v k="$1" 'BEGIN { printf "%.3f", t + k * u }'; }
-tp_ps=$(at_bit $kp); ta_ps=$(at_bit $ka); tb_ps=$(at_bit $kb); tpend_ps=$(at_bit $nbits_p)
+tp_ps=$(at_bit $kp); ta_ps=$(at_bit $ka); tb_ps=$(at_bit $kb); tpend_ps=$(at_bit ${nbits_p}.5)
 "$chosel" stim --ui-ps "$ui_ps" --t0-ps "$t0_ps" --bits "$nbits_p" --edge-ps 100 \
     --dq "pulse:$kp" --aga "pulse:$ka" --agb "pulse:$kb" --dqs low --out stim_pulse.spice --sent sent_pulse.txt
 "$chosel" stim --ui-ps "$ui_ps" --t0-ps "$t0_ps" --bits "$nbits_p" --edge-ps 100 \
@@ -421,7 +422,7 @@ win_b=$((nbits - skip_b))
 lane_deck() {   # window bits
     local w=$1 n=$2 e0=$3
     local tend_ps te0_ps te1_ps
-    tend_ps=$(at_bit $((n + 24))); te0_ps=$(at_bit "$e0"); te1_ps=$(at_bit "$n")
+    tend_ps=$(at_bit $((n + 24)).5); te0_ps=$(at_bit "$e0"); te1_ps=$(at_bit "$n")
     cat > lane_$w.sp <<EOF
 * lane: window $w of the PRBS7 stream through pads and channel into the whole transistor lane
 .include common.inc

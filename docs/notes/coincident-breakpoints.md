@@ -12,7 +12,12 @@ point (1.2e-08 s at 1.333 Gb/s). ngspice places a time point at each, cannot mak
 between them and gives up. Whether the two round to the same number or not is luck, so the same
 deck passed at one rate and stopped at the other.
 
-**Fix:** every step of a control source lies half a UI from the stimulus's edge points: the delay
-code changes half a UI after its window starts, the reset is released at T0 - 7.5 UI, and the
-pulse runs' ideal clocks start half a UI late (`benches/lane.sh`). An edge spans 235 ps at the
+The run after the first fix stopped the same way at its very end: both windows of `lane` at tt,
+at 190 ns and 180 ns, and window a of `lane133` at 171 ns, each the end time of its `.tran`,
+which was T0 + k UI and so again a DQS edge point.
+
+**Fix:** every step of a control source, and every run's end time, lies half a UI from the
+stimulus's edge points: the delay code changes half a UI after its window starts, the reset is
+released at T0 - 7.5 UI, the pulse runs' ideal clocks start half a UI late, and each run ends
+half a UI after a bit boundary (`benches/lane.sh`). An edge spans 235 ps at the
 0-100% points, so half a UI keeps every control step at least 257 ps from the nearest edge point.
