@@ -24,6 +24,8 @@ def main():
     ap.add_argument("--run", default="build/signoff/lane.sim.lane/spec/lane/tt",
                     help="the lane bench's run folder (holds eye.csv, codes.txt, command.log)")
     ap.add_argument("--out", default="docs/eye_tt.png")
+    ap.add_argument("--label", default=None,
+                    help="how the footer names the run (default: the run folder)")
     a = ap.parse_args()
     run = Path(a.run)
     dump, log = run / "eye.csv", run / "command.log"
@@ -52,7 +54,7 @@ def main():
     ax.set_title(f"composite eye at tt: {float(figs['eye_height_mv']):.0f} mV, "
                  f"{float(figs['eye_width_ui']):.2f} UI, {figs['bit_errors']} bit errors", fontsize=9)
     drawn = f"every bit drawn" if step == 1 else f"one bit in {step} drawn"
-    fig.text(0.01, 0.01, f"lane bench at tt ({run}), {drawn}; made by benches/plot_eye.py", fontsize=6, color="0.4")
+    fig.text(0.01, 0.01, f"lane bench at tt ({a.label or run}), {drawn}; made by benches/plot_eye.py", fontsize=6, color="0.4")
     fig.tight_layout()
     fig.savefig(a.out)
     print(f"plot_eye: wrote {a.out}")
