@@ -455,8 +455,23 @@ for w in a b; do
         --out stim_$w.spice --sent sent_$w.txt --sent-aga sent_aga_$w.txt --sent-agb sent_agb_$w.txt
     lane_deck $w "$n" "$e0"
 done
-spice lane_a lane_a.txt words_a.txt & pid_a=$!
-spice lane_b lane_b.txt words_b.txt & pid_b=$!
+# A window that stops with "Timestep too small" runs once more with Gear integration in place of
+# the trapezoidal rule, and the log says so; any other failure, or a second one, ends the bench.
+# (Window a at ss stopped so at 155.7 ns, a breakpoint where all five sources start an edge, with
+# no control step near; the same deck cut at 165 ns passed that point, with the trapezoidal rule
+# and with Gear: docs/notes/coincident-breakpoints.md.)
+lane_window() {   # window
+    local w=$1
+    if ( spice lane_$w lane_$w.txt words_$w.txt ) 2> lane_$w.err; then return 0; fi
+    if ! grep -qi 'timestep too small' lane_$w.log; then cat lane_$w.err >&2; return 1; fi
+    say "window $w: $(grep -ai -o 'timestep too small; time = [0-9.e+-]*' lane_$w.log | head -1); run again with Gear integration"
+    mv lane_$w.log lane_$w.trap.log
+    sed -i 's/^\.option klu$/.option klu method=gear/' lane_$w.sp
+    grep -q '^\.option klu method=gear$' lane_$w.sp || { echo "error: lane_$w.sp has no solver line to change" >&2; return 1; }
+    spice lane_$w lane_$w.txt words_$w.txt
+}
+lane_window a & pid_a=$!
+lane_window b & pid_b=$!
 wait $pid_a
 wait $pid_b
 

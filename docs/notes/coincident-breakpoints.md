@@ -21,3 +21,17 @@ stimulus's edge points: the delay code changes half a UI after its window starts
 released at T0 - 7.5 UI, the pulse runs' ideal clocks start half a UI late, and each run ends
 half a UI after a bit boundary (`benches/lane.sh`). An edge spans 235 ps at the
 0-100% points, so half a UI keeps every control step at least 257 ps from the nearest edge point.
+
+**Still seen:** with those fixes, window a of `lane` at ss stopped at 155.715 ns ("trouble with
+node xlane.xs0.xdac.c5b"), a breakpoint where all five stimulus sources start an edge at the same
+time (the same number in each), with no control step near it. Copies of that deck cut at 165 ns
+(folder kept in no file; each one ngspice run) passed 155.7 ns with KLU and the trapezoidal rule,
+KLU with Gear, KLU with `rshunt=1e12`, KLU with Gear and `rshunt`, and the default solver; each
+then stopped at its own end, 165 ns, which was again an edge point, whatever the solver. Gear with
+KLU ran about 25% slower than the trapezoidal rule, the default solver about 30% slower. The cause
+of the stop at 155.7 ns was not found: the run that stopped there differed from the one that
+passed only in its end time, which sets no step there.
+
+**Stands in:** a window that stops with "Timestep too small" runs once more with Gear
+integration, and `bench.log` names the window and the time it stopped; any other failure, or a
+second stop, ends the bench.
