@@ -41,8 +41,9 @@ say "rate $rate Gb/s, UI $ui_ps ps, corner $SIGNOFF_CORNER, vdd $vdd, vddq $SIGN
 
 # Transient options of the pulse and lane runs: the KLU solver for their large sparse matrices,
 # and, for every run, steps of at most 20 ps between the edges that set them (tran below). (The
-# delay table's run, smaller, keeps the default solver; its stops with KLU at a code step came
-# from steps that met a stimulus edge point, since moved: docs/notes/coincident-breakpoints.md.
+# delay table's run, smaller, keeps the default solver. It stopped at a code step with KLU and
+# again with the default solver; each such step lay on a stimulus edge point, and the steps have
+# since moved off them: docs/notes/coincident-breakpoints.md.
 # Bypass, which skips devices whose terminals did not move, took more time points, and with KLU
 # its operating point failed at ff: docs/notes/lane-run-time.md.)
 sim_opts=".option klu"
