@@ -47,6 +47,11 @@ say "rate $rate Gb/s, UI $ui_ps ps, corner $SIGNOFF_CORNER, vdd $vdd, vddq $SIGN
 # Bypass, which skips devices whose terminals did not move, took more time points, and with KLU
 # its operating point failed at ff: docs/notes/lane-run-time.md.)
 sim_opts=".option klu"
+# The lane's windows integrate with Gear (second order) in place of the trapezoidal rule: with the
+# trapezoidal rule window a at ss stopped at a breakpoint, "Timestep too small", and Gear ran it
+# through (docs/notes/coincident-breakpoints.md). A window that stops so runs once more with the
+# trapezoidal rule (below).
+lane_opts=".option klu method=gear"
 
 # Runs one ngspice deck; fails on an error in its log or a missing output.
 spice() {
@@ -432,7 +437,7 @@ lane_deck() {   # window bits
 .include bench.inc
 .include stim_$w.spice
 .include codes.spice
-$sim_opts
+$lane_opts
 .tran 5p ${tend_ps}p 0 20p
 .control
 set noaskquit
@@ -457,19 +462,18 @@ for w in a b; do
         --out stim_$w.spice --sent sent_$w.txt --sent-aga sent_aga_$w.txt --sent-agb sent_agb_$w.txt
     lane_deck $w "$n" "$e0"
 done
-# A window that stops with "Timestep too small" runs once more with Gear integration in place of
-# the trapezoidal rule, and the log says so; any other failure, or a second one, ends the bench.
-# (Window a at ss stopped so at 155.7 ns, a breakpoint where all five sources start an edge, with
-# no control step near; the same deck cut at 165 ns passed that point, with the trapezoidal rule
-# and with Gear: docs/notes/coincident-breakpoints.md.)
+# A window that stops with "Timestep too small" runs once more with the trapezoidal rule in place
+# of Gear, and the log says so; any other failure, or a second one, ends the bench. (With the
+# trapezoidal rule, window a at ss stopped so at 155.7 ns, a breakpoint where all five sources
+# start an edge, with no control step near: docs/notes/coincident-breakpoints.md.)
 lane_window() {   # window
     local w=$1
     if ( spice lane_$w lane_$w.txt words_$w.txt ) 2> lane_$w.err; then return 0; fi
     if ! grep -qi 'timestep too small' lane_$w.log; then cat lane_$w.err >&2; return 1; fi
-    say "window $w: $(grep -ai -o 'timestep too small; time = [0-9.e+-]*' lane_$w.log | head -1); run again with Gear integration"
-    mv lane_$w.log lane_$w.trap.log
-    sed -i 's/^\.option klu$/.option klu method=gear/' lane_$w.sp
-    grep -q '^\.option klu method=gear$' lane_$w.sp || { echo "error: lane_$w.sp has no solver line to change" >&2; return 1; }
+    say "window $w: $(grep -ai -o 'timestep too small; time = [0-9.e+-]*' lane_$w.log | head -1); run again with the trapezoidal rule"
+    mv lane_$w.log lane_$w.gear.log
+    sed -i 's/^\.option klu method=gear$/.option klu/' lane_$w.sp
+    grep -q '^\.option klu$' lane_$w.sp || { echo "error: lane_$w.sp has no solver line to change" >&2; return 1; }
     spice lane_$w lane_$w.txt words_$w.txt
 }
 lane_window a & pid_a=$!

@@ -32,9 +32,11 @@ KLU ran about 25% slower than the trapezoidal rule, the default solver about 30%
 of the stop at 155.7 ns was not found: the run that stopped there differed from the one that
 passed only in its end time, which sets no step there.
 
-**Stands in:** a window that stops with "Timestep too small" runs once more with Gear
-integration, and `bench.log` names the window and the time it stopped; any other failure, or a
-second stop, ends the bench.
+**Stands in:** a window that stops with "Timestep too small" runs once more with the other
+integration method, and `bench.log` names the window and the time it stopped; any other failure,
+or a second stop, ends the bench.
 In the CI run of commit 2639c55 the same window stopped at the same time, 155.715 ns, so the stop
 follows from the deck and is not chance; the window's run with Gear then completed with 0 bit
-errors, and the whole CI run took 25.7 minutes.
+errors, and the whole CI run took 25.7 minutes. With that run
+(after a stop) the CI run of commit e13a245 took 28.5 minutes, close to the 30 allowed: so the
+windows now integrate with Gear first and fall back to the trapezoidal rule.
