@@ -31,31 +31,29 @@ in `cells/`. The lane's top, `cells/rx_lane.spice`, and `cells/slicer.spice` are
 
 ## Results
 
-Figures of the CI run of commit 2639c55 (`bash .ci/run` on a fresh clone, 2026-12-20: SIGNOFF
-OPEN, 25.7 minutes), from `build/signoff/lane/report.json` and each bench's `command.log`. All
-blocks of the data path are transistors of the kit, from their schematics (nothing is drawn
-yet); bgr and dacref are still behavioural. Each lane run carries 312 bits (two PRBS7 periods
-after alignment, then 32 alternating bits) through the channel, with both aggressors running.
+Figures of the CI run of commit 4c9b6db (`bash .ci/run` on a fresh clone, 2026-12-20: SIGNOFF
+OPEN, 24.0 minutes), from `build/signoff/lane/report.json` and each bench's log in
+`build/signoff/lane/spec/BENCH/CORNER/` (the report keeps the worst corner's). All blocks of the
+data path are transistors of the kit, from their schematics (nothing is drawn yet); bgr and
+dacref are still behavioural. Each lane run carries 312 bits (two PRBS7 periods after alignment,
+then 32 alternating bits) through the channel, with both aggressors running.
 
 | row (limit) | tt | ss | ff | bench |
 |---|---|---|---|---|
 | `prbs_typical`, `bit_errors` (0) | 0 of 342 bits | 0 of 342 bits | 0 of 343 bits | `lane` |
-| `eye_height` (at least 90 mV) | 339.3 mV | 344.0 mV | 305.5 mV | `lane` |
-| `eye_width` (at least 0.5 UI) | 0.830 UI | 0.796 UI | 0.801 UI | `lane` |
-| `energy` (at most 12 pJ/bit, tt) | 6.30 pJ | 5.92 pJ | 6.75 pJ | `lane` |
-| `model_height_error` (at most 20%) | 3.3% | 4.5% | 7.8% | `lane` |
-| `model_width_error` (at most 20%) | 0.5% | 1.5% | 3.4% | `lane` |
-| `fast_rate_errors` at 1.333 Gb/s (0, stretch) | 0 of 343 bits (eye 306.1 mV, 0.765 UI) | | | `lane133` |
+| `eye_height` (at least 90 mV) | 338.7 mV | 344.0 mV | 308.1 mV | `lane` |
+| `eye_width` (at least 0.5 UI) | 0.825 UI | 0.796 UI | 0.800 UI | `lane` |
+| `energy` (at most 12 pJ/bit, tt) | 6.31 pJ | 5.92 pJ | 6.75 pJ | `lane` |
+| `model_height_error` (at most 20%) | 3.6% | 4.7% | 7.1% | `lane` |
+| `model_width_error` (at most 20%) | 0.6% | 1.5% | 3.4% | `lane` |
+| `fast_rate_errors` at 1.333 Gb/s (0, stretch) | 0 of 343 bits (eye 302.6 mV, 0.764 UI) | | | `lane133` |
 | `channel_loss` (7.6 to 8.4 dB), `channel_fext` (-27 to -25 dB), `channel_reflection` (1.5 to 3.5 UI) | 8.04 dB, -26.03 dB, 2.49 UI (no corners) | | | `channel` |
 | `settle_dac`, `settle_vref_dac`, `settle_cal` (at most 16 us; project rows) | 7.19, 7.56, 0.47 us | 9.89, 10.29, 0.51 us | 5.04, 5.33, 0.40 us | `settle` |
 
-At ss, window a of the lane stopped once with "Timestep too small" at 155.7 ns and ran again with
-Gear integration, as the bench does (`bench.log`; docs/notes/coincident-breakpoints.md). The
-per-corner figures are from each run's log in `build/signoff/lane/spec/BENCH/CORNER/` of that CI
-run (its report keeps the worst corner's). Every row not in this table is on
-`signoff/pending` with its reason: its bench comes in a later part. The composite eye at tt
-(`docs/eye_tt.png`, made by `benches/plot_eye.py`) is from `signoff sim signoff/lane.toml lane
---corner tt` at commit 2bd4e39, whose figures equal the CI run's at tt.
+The lane's windows integrate with Gear; no window of this run stopped (`bench.log`;
+docs/notes/coincident-breakpoints.md). Every row not in this table is on `signoff/pending` with
+its reason: its bench comes in a later part. The composite eye at tt (`docs/eye_tt.png`, made by
+`benches/plot_eye.py`) is from the same run.
 
 ![composite eye at tt](docs/eye_tt.png)
 

@@ -42,9 +42,9 @@ main cursor against a bound of 0.2%. Plot: `docs/channel.png`.
 | vref | largest step error | 0.0007% | 0.018% | 0.009% | vref |
 | vref | string current | 8.9 uA | 7.3 uA | 10.9 uA | vref |
 | vref | settling to 1/4 step, one step / full scale | 1.27 / 4.9 us | 1.70 / 6.7 us | 0.95 / 3.4 us | vref_settle |
-| rdac6 | settling to 1/4 LSB, worst of full scale and bisection steps (row max 16) | 7.2 us | 9.9 us | 5.0 us | settle (CI run of commit 2639c55) |
-| vref, dacref, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 7.6 us | 10.3 us | 5.3 us | settle (CI run of commit 2639c55) |
-| calsw, vref | din and vref after cal rises, to 1/4 LSB (row max 16) | 0.47 us | 0.51 us | 0.40 us | settle (CI run of commit 2639c55) |
+| rdac6 | settling to 1/4 LSB, worst of full scale and bisection steps (row max 16) | 7.2 us | 9.9 us | 5.0 us | settle (CI run of commit 4c9b6db) |
+| vref, dacref, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 7.6 us | 10.3 us | 5.3 us | settle (CI run of commit 4c9b6db) |
+| calsw, vref | din and vref after cal rises, to 1/4 LSB (row max 16) | 0.47 us | 0.51 us | 0.40 us | settle (CI run of commit 4c9b6db) |
 
 pad_esd: the kit's ESD diodes (area 70 um^2, perimeter 261.6 um each), sized for HBM 2 kV by
 the edge-current rule (the kit's models do not model failure), and 46 fF of estimated pad metal.

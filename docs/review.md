@@ -12,14 +12,14 @@ below the table). Results name the run that made them; a result not yet run says
 | R2 | No outcome after a time-out | not built yet: the logic bench's cases (offset beyond range, inverted PRBS, stuck-at-0), each ending in its flag (part 2) | not built yet |
 | R3 | Thresholds fitted at the wrong delay | not built yet: the model's training trace with the rescan after centring (part 2); `lane.eye_height_mv` at ss measures the placed eye today | see the results table in README.md |
 | R4 | The margin figure ignored the centring | not built yet: `link.margin_ui` and a model test with an off-centre point (part 2) | not built yet |
-| R5 | Clockless latch between the two 2:1 stages | the decision latch in `cells/muxtree.spice`; the lane's stimulus ends in 32 alternating bits after two PRBS7 periods (`benches/lane.sh`, pattern `prbs7:0x7F+alt:32`), through both phases at every corner, counted by `lane.bit_errors`; the two-phase design bench `loop_design` (`benches/blocks/loop.sp`) with an alternating pattern whose candidates are split, and its run without the latch (`docs/notes/muxtree-decision-latch.md`) | 0 bit errors at tt, ss and ff, the alternating end included (CI run of commit 2639c55; README.md) |
+| R5 | Clockless latch between the two 2:1 stages | the decision latch in `cells/muxtree.spice`; the lane's stimulus ends in 32 alternating bits after two PRBS7 periods (`benches/lane.sh`, pattern `prbs7:0x7F+alt:32`), through both phases at every corner, counted by `lane.bit_errors`; the two-phase design bench `loop_design` (`benches/blocks/loop.sp`) with an alternating pattern whose candidates are split, and its run without the latch (`docs/notes/muxtree-decision-latch.md`) | 0 bit errors at tt, ss and ff, the alternating end included (CI run of commit 4c9b6db; README.md) |
 | R6 | The logic ran on the strobe it trains | in part: `dly_line`'s en gates its input and `clkgen`'s rst_b re-aligns the divider (their design benches); `dqs_rx` hysteresis. Not built yet: `ctl_clk`, the async FIFO, `dqs_fail`, the no-strobe cases, the bgr supply ramp (part 2) | see the block figures in docs/blocks.md |
 | R7 | Thresholds beyond the DAC's reach | in part: the placement program refuses a threshold beyond code 0 or 63 (`place_fail`, a test in `model/tests`), and vref is trainable (`cells/vref.spice`). Not built yet: clipped clouds and overflowing mapped codes in the host tests, the lane at ff as a trained lane (part 2) | model tests pass (`make test`) |
 | R8 | Slicer timed at one common mode | the strongarm's design bench (`benches/blocks/strongarm.sp`) times a 20 mV input over the common modes 0.61, 0.84 and 1.07 V at ss, tt and ff. Not built yet: the loop bench at codes 1 and 62, `make sweep-pvt` (part 2) | see docs/blocks.md |
 | R9 | Phase error missing from the margin | in part: the lane places each phase on its own measured clock (the delay table's d0 and d1). Not built yet: the delay bench's phase error at every code, the model's margin with it (part 2) | not built yet |
 | R10 | DAC window spent by the bandgap | in part: rdac6's DNL and the mismatch run of S2 (`benches/blocks/rdac6.sp`). Not built yet: the dac bench printing full scale, centring and DNL at each corner, with bgr and dacref in transistors (part 2) | see S2 |
 | R11 | One bias counted by two blocks | `bgr` has two outputs, `ibias_dac` and `ibias_dqs`, each 10 uA, one to `dacref` and one to `dqs_rx` (ports in `cells/bgr.spice`, wiring in `cells/rx_lane.spice`); the bgr bench printing them comes with the bgr in transistors (part 2) | ports and wiring in place; bgr behavioural |
-| R12 | Stale measures hide the worst case | every code loop in `benches/lane.sh` (vref, DAC and delay tables) starts each result at a sentinel and fails naming the code; the placement program fails naming a code missing from a table or left at NaN (`model/tests`); each block's design bench that loops over codes does the same | model tests pass (`make test`); every table of the lane filled at tt, ss and ff (CI run of commit 2639c55) |
+| R12 | Stale measures hide the worst case | every code loop in `benches/lane.sh` (vref, DAC and delay tables) starts each result at a sentinel and fails naming the code; the placement program fails naming a code missing from a table or left at NaN (`model/tests`); each block's design bench that loops over codes does the same | model tests pass (`make test`); every table of the lane filled at tt, ss and ff (CI run of commit 4c9b6db) |
 
 ## Second review (cases S1 to S4)
 
@@ -65,7 +65,7 @@ words after the change would take the wrong branch without a flag. Run: the `set
 and measures the time until the threshold stays within 1/4 LSB: threshold DAC (full scale and
 the first bisection steps) 7.2 / 9.9 / 5.0 us, a threshold through a full vref step (dacref and
 rdac6 riding on vref) 7.6 / 10.3 / 5.3 us, din and vref after calibration starts 0.47 / 0.51 /
-0.40 us (tt / ss / ff, dacref still behavioural; CI run of commit 2639c55). The rule for the logic and the model: after
+0.40 us (tt / ss / ff, dacref still behavioural; CI run of commit 4c9b6db). The rule for the logic and the model: after
 every change of a threshold code, the vref code or cal, the logic waits 16 us, counted on
 `ctl_clk`, before it counts words; the model holds the old threshold and moves it with the
 settling of these runs; the rows `settle_dac`, `settle_vref_dac` and `settle_cal` of

@@ -40,3 +40,4 @@ follows from the deck and is not chance; the window's run with Gear then complet
 errors, and the whole CI run took 25.7 minutes. With that run
 (after a stop) the CI run of commit e13a245 took 28.5 minutes, close to the 30 allowed: so the
 windows now integrate with Gear first and fall back to the trapezoidal rule.
+The CI run of commit 4c9b6db, Gear first, took 24.0 minutes; no window stopped.
