@@ -1,0 +1,82 @@
+// chosel_pkg: the logic's constants: sizes, the register map, counts and time-outs.
+// The design is in docs/logic.md; ctl_clk is 100 MHz, so 100 cycles are 1 us.
+package chosel_pkg;
+
+  localparam int NB = 8;                 // DQ bits of the byte
+
+  // ---- register map (word addresses, docs/logic.md "Register map")
+  localparam logic [11:0] A_CTRL     = 12'h000;
+  localparam logic [11:0] A_STATUS   = 12'h001;
+  localparam logic [11:0] A_DLY      = 12'h002;
+  localparam logic [11:0] A_CFG      = 12'h003;
+  localparam logic [11:0] A_SCANLIM  = 12'h004;
+  localparam logic [11:0] A_CALSW    = 12'h005;
+  localparam logic [11:0] A_LANECTL  = 12'h006;
+  localparam logic [11:0] A_CENTRE0  = 12'h008;
+  localparam logic [11:0] A_CENTRE1  = 12'h009;
+  localparam logic [11:0] A_CENTRE2  = 12'h00A;
+  localparam logic [11:0] A_FAILMASK = 12'h00B;
+  localparam logic [11:0] A_VREF     = 12'h010;   // + i
+  localparam logic [11:0] A_VWIN     = 12'h018;   // + i
+  localparam logic [11:0] A_DAC      = 12'h040;   // + 8i + 4p + s
+  localparam logic [11:0] A_ASGN     = 12'h0C0;   // + 2i + p
+  localparam logic [11:0] A_CALRES   = 12'h0E0;   // + 8i + 4p + s
+  localparam logic [11:0] A_SCAN     = 12'h100;   // + 32i + 16p + c
+  localparam logic [11:0] A_ERR      = 12'h300;   // + i
+  localparam logic [11:0] A_NBITS    = 12'h308;
+
+  // ---- reset values
+  localparam logic [5:0]  VREF_RESET    = 6'd34;      // 0.7075 VDDQ (cells/vref.spice)
+  localparam logic [5:0]  DAC_RESET     = 6'd32;
+  localparam logic [15:0] ASGN_RESET    = 16'hE4E4;   // histories 0..3 to slicers 0..3, 4..7 again
+  localparam logic [5:0]  SCANLIM_LO    = 6'd22;
+  localparam logic [5:0]  SCANLIM_HI    = 6'd42;
+
+  // ---- steps (STATUS[15:12])
+  localparam logic [3:0] ST_IDLE    = 4'd0;
+  localparam logic [3:0] ST_CAL     = 4'd1;
+  localparam logic [3:0] ST_PRESET  = 4'd2;
+  localparam logic [3:0] ST_LOCK    = 4'd3;
+  localparam logic [3:0] ST_VREF    = 4'd4;
+  localparam logic [3:0] ST_CAL2    = 4'd5;
+  localparam logic [3:0] ST_PRESET2 = 4'd6;
+  localparam logic [3:0] ST_SCAN    = 4'd7;
+  localparam logic [3:0] ST_PLACE   = 4'd8;
+  localparam logic [3:0] ST_CENTRE  = 4'd9;
+  localparam logic [3:0] ST_SCAN2   = 4'd10;
+  localparam logic [3:0] ST_PLACE2  = 4'd11;
+  localparam logic [3:0] ST_CENTRE2 = 4'd12;
+  localparam logic [3:0] ST_DONE    = 4'd13;
+
+  // ---- host request kinds (STATUS[17:16]) and results (CTRL[5:4])
+  localparam logic [1:0] HK_PRESET = 2'd1;
+  localparam logic [1:0] HK_PLACE  = 2'd2;
+  localparam logic [1:0] HR_OK         = 2'd0;
+  localparam logic [1:0] HR_SCAN_FAIL  = 2'd1;
+  localparam logic [1:0] HR_PLACE_FAIL = 2'd2;
+
+  // ---- time (ctl_clk cycles at 100 MHz)
+  localparam int SETTLE_CYC    = 1600;       // 16 us after a VREF, DAC or CALSW write (S4)
+  localparam int ALIVE_CYC     = 2000;       // 20 us without a word: dqs_fail
+  localparam int TO_CAL        = 200_000;    // 2 ms
+  localparam int TO_HOST       = 100_000;    // 1 ms
+  localparam int TO_LOCK       = 400_000;    // 4 ms
+  localparam int TO_VREF       = 400_000;    // 4 ms
+  localparam int TO_SCAN       = 2_400_000;  // 24 ms
+  localparam int TO_CENTRE     = 400_000;    // 4 ms
+  localparam int SCAN_STEP_CYC = 6400;       // 64 us to reach a scan step's counts
+  localparam int DLY_GAP_CYC   = 8;          // dly_en low before and after the code, clk_rst_b low
+
+  // ---- counts
+  localparam int CAL_N         = 256;        // decisions a calibration step
+  localparam int LOCK_BITS     = 1024;       // bits a lock attempt
+  localparam int LOCK_MAX_ERR  = 10;         // at most this many errors in LOCK_BITS to lock
+  localparam int LOCK_TRIES    = 4;          // attempts a code in the coarse sweep
+  localparam int DISCARD_WORDS = 4;          // words dropped after a delay-code change
+  localparam int CENTRE_BITS   = 2048;       // bits counted a code in the centring sweep
+  localparam int VREF_BITS     = 1024;       // bits counted a vref code
+  localparam int SCAN_N        = 128;        // qualifying bits a scan step
+  localparam int MIN_CLOUDS    = 5;          // clouds in reach a phase (dc, h0..h3)
+  localparam int RECENTRE_MOVE = 2;          // centre again if the code moved more than this
+
+endpackage

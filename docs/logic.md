@@ -1,0 +1,231 @@
+# The logic: rx_byte, its training, the host and the model around it
+
+This is the design of Chosel's logic (`rtl/`), the host code that places the thresholds
+(`model/host/`) and the bit-by-bit link model that closes the loops around them (`model/`). The
+training order is the architecture's ("Logic, host and model"); the reasons for it are the
+plan's review (R1 to R3, R6, R7) and the second review's cases S1, S3 and S4 (`docs/review.md`).
+Every number here is a parameter of `rtl/chosel_pkg.sv` unless it says otherwise.
+
+## Clocks and rates
+
+| clock | rate | source | carries |
+|---|---|---|---|
+| `clk150` | 150 MHz (8 UI at 1.2 Gb/s) | the byte's `clkgen` | `deser16`, the FIFO's write side |
+| `ctl_clk` | 100 MHz, free-running | the controller | everything else; time-outs, the 16 us settling wait |
+
+Each DQ bit delivers two 4-bit words a `clk150` cycle, `q0[3:0]` from phase 0 and `q1[3:0]` from
+phase 1 (bit 3 oldest). `deser16` makes 16-bit words at 75 MHz (a write every other `clk150`
+cycle) and writes them, with their phase tags, into an asynchronous FIFO read on `ctl_clk`.
+`ctl_clk` must be faster than 75 MHz, so the FIFO never fills (a full FIFO drops the word and
+sets a sticky `ovf` bit in `STATUS`).
+
+## rx_byte's ports
+
+```
+rx_byte #(NB = 8)
+  rst_n                       asynchronous reset, active low, for both domains (released
+                              synchronously in each)
+  clk150, q0[4NB], q1[4NB]    strobe domain: bit i's words at [4i+3:4i], bit 4i+3 oldest
+  ctl_clk                     control domain
+  addr[12], wdata[32], we     register port (synchronous to ctl_clk)
+  rdata[32]                   the register at the addr of the previous cycle (registered)
+  vref_code[6NB]              bit i's vref code at [6i+5:6i]
+  dac_code[48NB]              bit i, phase p, slicer s at [48i + 24p + 6s +: 6]
+  asgn[32NB]                  bit i, phase p at [32i + 16p +: 16]; a[2h+1:2h] is the slicer of
+                              history h = 4 d[n-1] + 2 d[n-2] + d[n-3]
+  dly_code[7]                 the byte's DQS delay code
+  cal                         calsw: din on vref through the shunt (every bit)
+  odt_en_b, dqs_en, dly_en    the lane's enables (dly_en = 0 gates the delay line's input)
+  clk_rst_b                   clkgen's rst_b
+  status[32]                  the STATUS register (below)
+```
+
+Every output is a register of the control domain, reset to a known value: the Icarus reset test
+fails on any unknown output.
+
+## Register map (word addresses)
+
+R: read only for the port (the training writes it); RW: the port and the training write it.
+The port's writes are taken only while the training is idle, done or failed, except CTRL.
+
+| address | name | bits |
+|---|---|---|
+| 0x000 | CTRL (W) | [0] START (pulse: train from the start), [1] ABORT (back to idle), [2] HOST_ACK (pulse), [5:4] HOST_RESULT: 0 ok, 1 scan_fail, 2 place_fail |
+| 0x001 | STATUS (R) | [0] done, [1] busy, [2] host_req, [3] cal_fail, [4] lock_fail, [5] vref_fail, [6] scan_fail, [7] place_fail, [8] centre_fail, [9] dqs_fail, [10] timed_out (the failing step ended by its time-out), [11] ovf, [15:12] step, [17:16] host_req kind: 1 preset, 2 place |
+| 0x002 | DLY (RW) | [6:0] dly_code |
+| 0x003 | CFG (RW) | [0] odt_en_b (reset 0), [1] order (deser16's interleave, reset 0), [5:2] slip (deser16's bit-slip, reset 0) |
+| 0x004 | SCANLIM (RW) | [5:0] lowest, [13:8] highest vref code the scan may move to (S1); reset 22 and 42 |
+| 0x005 | CALSW (RW) | [0] cal |
+| 0x006 | LANECTL (RW) | [0] dqs_en (reset 1), [1] dly_en (reset 1), [2] clk_rst_b (reset 1) |
+| 0x008 | CENTRE0 (R) | coarse sweep: [6:0] chosen code, [14:8] first, [22:16] last code of the longest locking run |
+| 0x009 | CENTRE1 (R) | first centring: chosen, first, last as in CENTRE0 |
+| 0x00A | CENTRE2 (R) | second centring (if the code moved more than 2 codes): as CENTRE0; 0 if not run |
+| 0x00B | FAILMASK (R) | [7:0] cal_fail by bit, [15:8] vref_fail by bit, [23:16] scan_fail by bit (fewer than 5 clouds in reach in a phase) |
+| 0x010 + i | VREF[i] (RW) | [5:0] vref code of bit i (reset 34) |
+| 0x018 + i | VWIN[i] (R) | vref centring of bit i: [5:0] first, [13:8] last passing code |
+| 0x040 + 8i + 4p + s | DAC[i][p][s] (RW) | [5:0] DAC code (reset 32) |
+| 0x0C0 + 2i + p | ASGN[i][p] (RW) | [15:0] assignment (reset 0xE4E4: histories 0..3 to slicers 0..3, 4..7 again) |
+| 0x0E0 + 8i + 4p + s | CALRES[i][p][s] (R) | [5:0] the calibration's trip code, [8] outside 1..62 |
+| 0x100 + 32i + 16p + c | SCAN[i][p][c] (R) | cloud c = 2h + b: [5:0] centre code, [13:8] inner-edge code, [21:16] vref code of the measurement, [25:24] slicer, [28] in reach, [29] measured, [30] clipped low, [31] clipped high |
+| 0x300 + i | ERR[i] (R; a write to 0x300 clears all) | errors of bit i against the flywheel since the clear, while locked |
+| 0x308 | NBITS (R) | bits compared per DQ bit since the clear |
+
+A read of an address that holds nothing gives 0.
+
+## Training order and flags
+
+`seq` runs the steps in this order; each has its own time-out (`ctl_clk` cycles), and a step
+that fails or times out sets its flag, `timed_out` if by time-out, and stops (`busy` falls, no
+`done`). `done` rises only after the last step succeeds.
+
+| step | what | module | fails with | time-out |
+|---|---|---|---|---|
+| 1 | offset calibration at the reset vref | cal | cal_fail | 2 ms |
+| 2 | preset DFE: the host maps the typical thresholds through the offsets | host (host_req kind 1) | place_fail | 1 ms |
+| 3 | coarse sweep of all 128 delay codes; middle of the longest run of codes at which every bit locks | centre (lock mode) | lock_fail | 4 ms |
+| 4 | vref centring of each bit: middle of its longest run of vref codes with no error | vtrain | vref_fail | 4 ms |
+| 5 | offset calibration again at the trained vref | cal | cal_fail | 2 ms |
+| 6 | preset again through the new offsets | host (kind 1) | place_fail | 1 ms |
+| 7 | pattern-conditioned scan of every cloud, with the S1 rescan | scan | scan_fail | 24 ms |
+| 8 | placement | host (kind 2) | scan_fail or place_fail (HOST_RESULT) | 1 ms |
+| 9 | DQS centring with the DFE on | centre (error mode) | centre_fail | 4 ms |
+| 10 | scan again at the centred code | scan | scan_fail | 24 ms |
+| 11 | placement again | host (kind 2) | scan_fail or place_fail | 1 ms |
+| 12 | centring again, only if step 9 moved the code more than 2 codes from step 3's | centre (error mode) | centre_fail | 4 ms |
+| 13 | done | | | |
+
+`dqs_fail`: in every step, no word for 20 us (the strobe-alive counter, counted on `ctl_clk`)
+ends the training with `dqs_fail`, whatever the step. A delay-code change stops the words for
+well under 1 us.
+
+Settling (S4): any write to a VREF, DAC or CALSW register, by the port or the training, starts a
+16 us wait (1600 cycles); the training reads no decision until it is over (`settled`).
+Delay-code changes need no such wait: the delay line's code settles within its gated gap.
+
+### A delay-code change (centre)
+
+`dly_en` to 0; 8 cycles later the new `dly_code`; `clk_rst_b` to 0 for 8 cycles; `dly_en` to 1;
+the next 4 words are discarded; then every bit's `prbs_chk` is re-seeded. This is the only
+re-seed: a threshold or vref change leaves the flywheel running (a scan at a cloud's centre errs
+on purpose).
+
+### prbs_chk: the flywheel (R1)
+
+Per bit. After a re-seed it takes the 7 newest bits of the next word as the state of a PRBS7
+register (d[n] = d[n-6] xor d[n-7]) and from then on predicts every bit (it free-runs: its state
+moves on its own predictions, never on what is received). It then counts the errors over the
+next 1024 bits (64 words) and the ones and zeros received: it locks if the errors are at most 10
+(under 1 in 100) and both ones and zeros were received, else it seeds again from the next word.
+Once locked it stays locked until the next re-seed. For each word it hands on, one cycle later:
+the bits received, the bits sent (its prediction), each bit's phase, and each bit's history
+h = 4 d[n-1] + 2 d[n-2] + d[n-3] twice: from the bits sent (true) and from the bits received
+(decided, the one that steered the selection tree).
+
+### Calibration (cal)
+
+`cal` = 1 (din on vref through the shunt), then for each slicer s = 0..3 in turn, every bit and
+both phases at once: the phase's assignment sends every history to slicer s (0x0000, 0x5555,
+0xAAAA, 0xFFFF); a 6-step successive approximation from code 32: at each trial code, after the
+settling wait, the phase's next 256 decisions are counted; more than 128 ones keep the trial bit
+(the trip is above). The code found is written to CALRES and to the slicer's DAC register; a
+code outside 1..62 is a `cal_fail` of that slicer. Afterwards the assignments are put back and
+`cal` = 0 (with its settling wait).
+
+### Delay sweeps (centre)
+
+Lock mode (step 3): at each code 0..127, after the change, the code passes if every bit locks
+within 4 attempts. Error mode (steps 9, 12): the code passes if every bit locks and then counts
+no error over 2048 bits. The longest run of passing codes wins (the first, if two are as long);
+the code chosen is floor((first + last) / 2). No passing code: `lock_fail` or `centre_fail`.
+The chosen code is then set (with its re-seed) and lock is awaited.
+
+### vref centring (vtrain)
+
+At every vref code 0..63, written to every bit at once: after the settling wait, each bit counts
+its errors over 1024 bits. A bit passes a code with no error. Each bit takes the middle
+(floor) of its longest passing run (the first, if two are as long); a bit with none is a
+`vref_fail`.
+
+### The scan (S1)
+
+For each phase p and cloud c = 2h + b (h the history, b the bit), every bit at once: the slicer
+k that the assignment gives history h is moved, the others keep their codes. A qualifying bit is
+one of phase p whose true history and decided history are both h and whose bit sent is b; the
+decisions of qualifying bits are counted.
+
+- Centre: the largest code at which more than 64 of 128 qualifying bits decide 1 (successive
+  approximation; if even code 0 fails, the centre is 0 and the cloud is clipped low; code 63
+  passing clips it high).
+- Inner edge: for b = 1, the largest code at which all of 128 qualifying bits decide 1; for b = 0,
+  the smallest code at which none of 128 decides 1.
+- A cloud is in reach if its centre lies in 1..62 and it was measured (its counts were reached
+  before the step's limit of 64 us; else `measured` = 0).
+
+After all 16 clouds of both phases, the clouds clipped high are scanned again with that bit's
+vref moved to SCANLIM's highest code, those clipped low with it at the lowest (the limits keep
+the slicer's common mode inside the range that its bench tests; the host writes them), and the
+vref code of each measurement is kept in SCAN. vref is then put back. A bit with fewer than 5
+clouds in reach in a phase is a `scan_fail` (the host also refuses a fit that does not determine
+every tap).
+
+## The host (model/host)
+
+On `host_req` kind 1 (preset): reads CALRES, maps the typical thresholds (per phase, four, from
+the model's typical levels, `model/host/preset.txt`) through the offsets (below), writes DAC and
+ASGN, acknowledges. On kind 2 (place): reads SCAN, CALRES and VREF, converts each cloud in reach
+to a level in mV relative to the trained vref,
+
+    level = (vref(vref code of the measurement) - vref(trained code)) + dac(centre) - dac(cal code)
+
+fits dc, h0, h1, h2, h3 per phase by least squares,
+
+    level(h, b) = dc + (2b - 1) h0 + (2 d1 - 1) h1 + (2 d2 - 1) h2 + (2 d3 - 1) h3
+
+and refuses with scan_fail unless the fit has full rank (every tap determined, S1). The eight
+thresholds of the histories are their ISI levels, dc + sum over k of (2 dk - 1) hk; the
+min-max-span dynamic program groups them into four; the groups are mapped to slicers through
+their offsets: the correction of slicer s is dac(cal code of s) (mV), and the top group goes to
+the most negative correction; each threshold T becomes the code c nearest to T + dac(cal code);
+a T beyond half a step past code 0 or 63 is a place_fail (R7).
+
+## The model (model/)
+
+A bit-by-bit link simulator around the Verilated `rx_byte`: per DQ bit, the pulse and crosstalk
+responses from the link bench, slicers with the DAC and vref tables, offsets and input noise,
+sampling on the delay table's clock edges with RJ, DJ, per-bit DQ-DQS skew and the phase error,
+the references' settling, the words into `rx_byte` on `clk150`, `ctl_clk` free-running, and the
+host answering `host_req` through the register port.
+
+## Internal interfaces (control domain)
+
+One module a file in `rtl/`; `chosel_pkg` holds the constants. Every training module (`cal`,
+`centre`, `vtrain`, `scan`) has the same frame:
+
+```
+input  clk, rst_n                  ctl_clk; asynchronous reset
+input  start                       pulse from seq
+input  abort                       pulse from seq (time-out or ABORT): back to idle at once
+output busy                        high from start to done
+output done, fail                  done pulses once at the end; fail is valid with it
+output wr_en, wr_addr[12], wr_data[32]   writes into regs' registers (one a cycle), only while busy;
+                                   rx_byte ORs the four modules' ports
+input  cv                          a word of every bit is presented this cycle (from prbs_chk)
+input  [NB][16] crx, cex, cph      bits received, bits sent (flywheel), phase of each bit
+input  [NB][16][3] htrue, hdec     history from the bits sent / from the bits received
+input  [NB] locked
+input  settled                     no VREF, DAC or CALSW write for 16 us
+input  [NB][6] vref_q; [NB][2][4][6] dac_q; [NB][2][16] asgn_q; [7] dly_q; [6] scanlim_lo, scanlim_hi
+```
+
+Packed arrays are indexed [bit][phase][slicer][code bit]; word bit 15 is the oldest. Extra ports:
+`centre` has `mode` (0 lock, 1 error), `slot[2]` (which CENTRE register it writes: 0, 1, 2),
+`reseed` (pulse to every `prbs_chk`) and `chosen[7]` (the code it set); `cal`, `vtrain` and
+`scan` have `failmask[NB]` (held until the next start), which `regs` shows in FAILMASK.
+
+`seq` takes `start`, `abort`, `host_ack`, `host_result[2]` (decoded by `regs` from CTRL), `wv`
+(a word popped from the FIFO, for the strobe-alive counter), each module's `busy`, `done`,
+`fail`, and `centre`'s `chosen`; it gives each module its `start` and `abort`, `centre` its
+`mode` and `slot`, and `status[32]` (STATUS without bit 11, which `rx_byte` ORs in) with
+`busy`. `regs` takes the port, the ORed internal write port, `status`, the three fail masks,
+and the flywheel's words for ERR and NBITS; it gives the code views, CFG, LANECTL, CALSW,
+`settled`, and the CTRL pulses.
