@@ -9,9 +9,11 @@ CXX      := g++
 CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
 DEPFLAGS  = -MMD -MP
 
-LIB_SRC  := $(filter-out src/main.cpp,$(wildcard src/*.cpp))
+# src/ (the program's parts), src/link/ (the bit-by-bit link model), host/ (the host's fit,
+# placement and mapping)
+LIB_SRC  := $(filter-out src/main.cpp,$(wildcard src/*.cpp)) $(wildcard src/link/*.cpp) $(wildcard host/*.cpp)
 TEST_SRC := $(wildcard tests/*.cpp)
-LIB_OBJ  := $(patsubst src/%.cpp,$(OBJDIR)/src/%.o,$(LIB_SRC))
+LIB_OBJ  := $(patsubst %.cpp,$(OBJDIR)/%.o,$(LIB_SRC))
 MAIN_OBJ := $(OBJDIR)/src/main.o
 TEST_OBJ := $(patsubst tests/%.cpp,$(OBJDIR)/tests/%.o,$(TEST_SRC))
 
@@ -28,11 +30,15 @@ $(BINDIR)/chosel_tests: $(LIB_OBJ) $(TEST_OBJ)
 
 $(OBJDIR)/src/%.o: src/%.cpp
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -c -o $@ $<
+	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -Isrc -c -o $@ $<
+
+$(OBJDIR)/host/%.o: host/%.cpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -Isrc -Ihost -c -o $@ $<
 
 $(OBJDIR)/tests/%.o: tests/%.cpp
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -Isrc -c -o $@ $<
+	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -Isrc -Ihost -c -o $@ $<
 
 # The tests read the hand-written cases in tests/cases/, write their synthetic waveforms in
 # build/model/testtmp/, and run build/bin/chosel for the command-line refusals.
