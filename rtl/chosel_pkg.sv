@@ -20,7 +20,7 @@ package chosel_pkg;
   localparam logic [11:0] A_VWIN     = 12'h018;   // + i
   localparam logic [11:0] A_DAC      = 12'h040;   // + 8i + 4p + s
   localparam logic [11:0] A_ASGN     = 12'h0C0;   // + 2i + p
-  localparam logic [11:0] A_CALRES   = 12'h0E0;   // + 8i + 4p + s
+  localparam logic [11:0] A_CALRES   = 12'h080;   // + 8i + 4p + s
   localparam logic [11:0] A_SCAN     = 12'h100;   // + 32i + 16p + c
   localparam logic [11:0] A_ERR      = 12'h300;   // + i
   localparam logic [11:0] A_NBITS    = 12'h308;

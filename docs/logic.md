@@ -65,7 +65,7 @@ The port's writes are taken only while the training is idle, done or failed, exc
 | 0x018 + i | VWIN[i] (R) | vref centring of bit i: [5:0] first, [13:8] last passing code |
 | 0x040 + 8i + 4p + s | DAC[i][p][s] (RW) | [5:0] DAC code (reset 32) |
 | 0x0C0 + 2i + p | ASGN[i][p] (RW) | [15:0] assignment (reset 0xE4E4: histories 0..3 to slicers 0..3, 4..7 again) |
-| 0x0E0 + 8i + 4p + s | CALRES[i][p][s] (R) | [5:0] the calibration's trip code, [8] outside 1..62 |
+| 0x080 + 8i + 4p + s | CALRES[i][p][s] (R) | [5:0] the calibration's trip code, [8] outside 1..62 |
 | 0x100 + 32i + 16p + c | SCAN[i][p][c] (R) | cloud c = 2h + b: [5:0] centre code, [13:8] inner-edge code, [21:16] vref code of the measurement, [25:24] slicer, [28] in reach, [29] measured, [30] clipped low, [31] clipped high |
 | 0x300 + i | ERR[i] (R; a write to 0x300 clears all) | errors of bit i against the flywheel since the clear, while locked |
 | 0x308 | NBITS (R) | bits compared per DQ bit since the clear |
