@@ -50,3 +50,40 @@ clean:
 	rm -rf $(OBJDIR) $(BINDIR)/chosel $(BINDIR)/chosel_tests
 
 -include $(LIB_OBJ:.o=.d) $(MAIN_OBJ:.o=.d) $(TEST_OBJ:.o=.d)
+
+# ---- the logic closed around the model: the Verilated rx_byte (rtl/) with the trainer
+# (model/train/) and the logic bench (tb/logic_bench.cpp). Verilator's own library is built
+# with the model; no -march options (gcc 12 miscompiles under -march=native on some hosts).
+VERILATOR ?= verilator
+VROOT     := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
+VDIR      := $(BUILD)/verilated
+RTL_SRC   := $(ROOT)/rtl/chosel_pkg.sv $(filter-out $(ROOT)/rtl/chosel_pkg.sv,$(wildcard $(ROOT)/rtl/*.sv))
+VLIB      := $(VDIR)/Vrx_byte__ALL.a $(VDIR)/libverilated.a
+TRAIN_SRC := $(wildcard train/*.cpp)
+TRAIN_OBJ := $(patsubst train/%.cpp,$(OBJDIR)/train/%.o,$(TRAIN_SRC))
+VINC      := -I$(VDIR) -I$(VROOT)/include -I$(VROOT)/include/vltstd
+
+.PHONY: link
+link: $(BINDIR)/logic_bench
+
+$(VDIR)/Vrx_byte__ALL.a: $(RTL_SRC)
+	@test -n "$(VROOT)" || { echo "error: verilator is not installed" >&2; exit 1; }
+	@rm -rf $(VDIR)
+	$(VERILATOR) --cc --build -j 2 -O3 --x-assign fast --x-initial fast -CFLAGS -O2 \
+	    --top-module rx_byte -Mdir $(VDIR) $(RTL_SRC) > $(BUILD)/verilate.log 2>&1 \
+	    || { tail -30 $(BUILD)/verilate.log >&2; exit 1; }
+$(VDIR)/libverilated.a: $(VDIR)/Vrx_byte__ALL.a
+
+$(OBJDIR)/train/%.o: train/%.cpp $(VDIR)/Vrx_byte__ALL.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -Isrc -Ihost -Itrain $(VINC) -c -o $@ $<
+
+$(OBJDIR)/tb/logic_bench.o: $(ROOT)/tb/logic_bench.cpp $(VDIR)/Vrx_byte__ALL.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -Isrc -Ihost -Itrain $(VINC) -c -o $@ $<
+
+$(BINDIR)/logic_bench: $(OBJDIR)/tb/logic_bench.o $(TRAIN_OBJ) $(LIB_OBJ) $(VLIB)
+	@mkdir -p $(BINDIR)
+	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
+
+-include $(TRAIN_OBJ:.o=.d) $(OBJDIR)/tb/logic_bench.d

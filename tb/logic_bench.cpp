@@ -1,0 +1,165 @@
+// logic_bench: the logic's self-checking bench. The Verilated rx_byte trains 8 DQ bits closed
+// around the link model (model/src/link) and the host (model/host), on the channel of a folder
+// of model parameters (tests/cases/logic/tt). Each case must end in its own outcome within its
+// time-out; every check that fails is counted and named.
+//
+//   clean      PRBS7 on every bit: `done`, no flag; then 100 us of traffic with no error on any
+//              bit (ERR, NBITS); the trained codes inside the windows that the logic found
+//   cal        one slicer's offset (bit 3, phase 0, slicer 2) beyond the DAC's reach: cal_fail,
+//              that bit in FAILMASK, no done
+//   inverted   bit 2 sends an inverted PRBS7: lock_fail (a flywheel never locks on it)
+//   stuck0     bit 5 stuck at 0: lock_fail (lock needs ones and zeros)
+//   nostrobe   no DQS at all: dqs_fail
+//   stopstrobe the strobe stops 100 us into the coarse delay sweep: dqs_fail
+//
+// Every failing case must also leave done low and no other step's flag, and end before the
+// time-outs of the steps up to its own have run out (docs/logic.md, the table of steps).
+//
+// usage: logic_bench PARAMS_DIR PRESET_FILE [CASE ...]     prints one line a check, then
+//        "failures = N" (the figure of the logic bench) and "checks = N"; exit 0 when it ran.
+#include <cstdio>
+#include <algorithm>
+#include <cstring>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "host.h"
+#include "link/link.h"
+#include "link/params.h"
+#include "trainer.h"
+#include "util.h"
+
+using namespace chosel;
+using namespace chosel::train;
+
+namespace {
+
+int g_checks = 0, g_failures = 0;
+
+void check(const std::string& cs, bool ok, const std::string& what) {
+    ++g_checks;
+    if (!ok) ++g_failures;
+    std::printf("%s %s: %s\n", ok ? "ok  " : "FAIL", cs.c_str(), what.c_str());
+}
+
+std::string hex(uint32_t v) {
+    char b[16];
+    std::snprintf(b, sizeof b, "0x%05x", v);
+    return b;
+}
+
+// Cumulative time-outs of the steps up to and including `step` (ps), with 1 ms for the host's
+// part of each request and the strobe-alive time: the latest a failure of that step may come.
+double deadline_ps(int step) {
+    // time-outs by step (rtl/chosel_pkg.sv), in ms
+    const double to_ms[] = {0, 2, 1, 4, 4, 2, 1, 24, 1, 4, 24, 1, 4};
+    double t = 0;
+    for (int s = 1; s <= step && s <= 12; ++s) t += to_ms[s];
+    return (t + 0.02) * 1e9;
+}
+
+struct Case {
+    std::string name;
+    uint32_t expect_flag = 0;         // 0: done expected
+    int expect_step = 0;              // the step in which the flag must come
+};
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 3) {
+        std::fprintf(stderr, "usage: logic_bench PARAMS_DIR PRESET_FILE [CASE ...]\n");
+        return 2;
+    }
+    const std::string dir = argv[1];
+    std::vector<std::string> want;
+    for (int i = 3; i < argc; ++i) want.push_back(argv[i]);
+    try {
+        const link::Params base = link::read_params(dir);
+        const host::Tables tables = host::read_tables(dir + "/dac.txt", dir + "/vref.txt");
+        const auto preset = host::read_preset(argv[2]);
+
+        const std::vector<Case> cases = {
+            {"clean", 0, 0},
+            {"cal", st::cal_fail, 1},
+            {"inverted", st::lock_fail, 3},
+            {"stuck0", st::lock_fail, 3},
+            {"nostrobe", st::dqs_fail, 1},
+            {"stopstrobe", st::dqs_fail, 3},
+        };
+        for (const Case& c : cases) {
+            if (!want.empty() && std::find(want.begin(), want.end(), c.name) == want.end()) continue;
+            link::Params p = base;
+            link::Stimulus s = link::Stimulus::prbs7_all();
+            if (c.name == "cal") p.set_offset(3, 0, 2, 300.0);
+            if (c.name == "inverted") s.dq[2] = link::Pattern::inverted_prbs7(s.dq[2].seed);
+            if (c.name == "stuck0") s.dq[5] = link::Pattern::zeros();
+            if (c.name == "nostrobe") s.strobe = link::Strobe::absent();
+            Trainer tr(p, s, tables, preset);
+            if (c.name == "stopstrobe") {
+                double t_lock = -1;
+                tr.on_cycle = [&t_lock](Trainer& t) {
+                    if (t_lock < 0 && st::step(t.status()) == 3) t_lock = t.now();
+                    if (t_lock >= 0 && t.now() >= t_lock + 100e6) t.link().stop_strobe(t.now());
+                };
+            }
+            tr.reset();
+            const uint32_t s_end = tr.train(deadline_ps(12) + 5e9);
+            const double t_used = tr.now() - tr.t_start_ps;
+            char took[64];
+            std::snprintf(took, sizeof took, "%.3f ms", t_used * 1e-9);
+            std::printf("case %s: STATUS %s after %s, step %d\n", c.name.c_str(), hex(s_end).c_str(), took,
+                        st::step(s_end));
+            for (const HostLog& h : tr.host_log())
+                std::printf("  host at %.3f ms: kind %d result %d: %s\n", h.t_ps * 1e-9, h.kind, h.result, h.note.c_str());
+            check(c.name, !(s_end & st::busy), "training ended (busy low)");
+            if (c.expect_flag == 0) {
+                check(c.name, (s_end & st::done) != 0, "done");
+                check(c.name, (s_end & st::any_fail) == 0, "no failure flag");
+                check(c.name, t_used <= deadline_ps(12), std::string("within the sum of the time-outs (") + took + ")");
+                if (s_end & st::done) {
+                    // the trained link carries traffic with no error
+                    tr.write(0x300, 0);
+                    tr.run_for(100e6);
+                    const uint32_t nbits = tr.read(0x308);
+                    check(c.name, nbits >= 100000, "100 us of traffic counted (" + std::to_string(nbits) + " bits a DQ bit)");
+                    for (int i = 0; i < kBits; ++i) {
+                        const uint32_t e = tr.read(static_cast<uint16_t>(0x300 + i));
+                        check(c.name, e == 0, "bit " + std::to_string(i) + " errors after training: " + std::to_string(e));
+                    }
+                    // the codes lie inside the windows found
+                    const uint32_t c1 = tr.read(0x009);
+                    const int chosen = static_cast<int>(c1 & 127u), first = static_cast<int>((c1 >> 8) & 127u),
+                              last = static_cast<int>((c1 >> 16) & 127u);
+                    const int dly = tr.outputs().dly_code;
+                    const uint32_t c2 = tr.read(0x00A);
+                    const int final_code = c2 ? static_cast<int>(c2 & 127u) : chosen;
+                    check(c.name, dly == final_code, "delay code " + std::to_string(dly) + " is the centring's " + std::to_string(final_code));
+                    check(c.name, first <= chosen && chosen <= last && last - first >= 4,
+                          "centring window " + std::to_string(first) + ".." + std::to_string(last) + " holds its code " + std::to_string(chosen));
+                    for (int i = 0; i < kBits; ++i) {
+                        const uint32_t vw = tr.read(static_cast<uint16_t>(0x018 + i));
+                        const int lo = static_cast<int>(vw & 63u), hi = static_cast<int>((vw >> 8) & 63u);
+                        const int v = tr.outputs().vref[static_cast<size_t>(i)];
+                        check(c.name, lo <= v && v <= hi, "bit " + std::to_string(i) + " vref code " + std::to_string(v) +
+                                                              " in its window " + std::to_string(lo) + ".." + std::to_string(hi));
+                    }
+                }
+            } else {
+                check(c.name, (s_end & c.expect_flag) != 0, "its flag " + hex(c.expect_flag));
+                check(c.name, (s_end & st::any_fail & ~c.expect_flag) == 0, "no other step's flag");
+                check(c.name, (s_end & st::done) == 0, "no done");
+                check(c.name, st::step(s_end) == c.expect_step, "failed in step " + std::to_string(c.expect_step));
+                check(c.name, t_used <= deadline_ps(c.expect_step),
+                      std::string("within the time-outs of its steps (") + took + ")");
+                if (c.name == "cal") check(c.name, (tr.read(0x00B) & 0xFFu) == (1u << 3), "FAILMASK names bit 3 alone");
+            }
+        }
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "error: %s\n", e.what());
+        return 1;
+    }
+    std::printf("failures = %d\nchecks = %d\n", g_failures, g_checks);
+    return 0;
+}
