@@ -1,0 +1,94 @@
+// From four placed thresholds to DAC codes and an assignment, through the slicers' offsets
+// (the design review, R7: a threshold beyond the DAC's reach is refused, never wrapped).
+#include <algorithm>
+#include <cmath>
+#include <numeric>
+
+#include "host.h"
+
+namespace chosel {
+namespace host {
+
+Mapping map_groups(int phase, const Placement& pl, const CalCodes& cal, const Tables& t) {
+    if (phase < 0 || phase > 1) throw Error("phase " + std::to_string(phase) + " is not 0 or 1");
+    check_tables(t);
+    check_cal(phase, cal);
+    const std::string ph = "phase " + std::to_string(phase);
+    if (pl.M != kSlicers || pl.threshold.size() != static_cast<size_t>(kSlicers) ||
+        pl.group_of.size() != static_cast<size_t>(kHist))
+        throw Error(ph + ": a placement of " + std::to_string(pl.M) + " groups; the mapping needs 4 of 8 histories");
+    for (int h = 0; h < kHist; ++h)
+        if (pl.group_of[static_cast<size_t>(h)] < 0 || pl.group_of[static_cast<size_t>(h)] >= kSlicers)
+            throw Error(ph + ": history " + std::to_string(h) + " has no group");
+
+    // The correction of slicer s is dac(cal_s): its threshold at code c is dac(c) - dac(cal_s).
+    // Slicers in ascending correction (equal corrections by slicer number); group g (ascending
+    // thresholds) takes the (3 - g)-th, so the top group gets the most negative correction.
+    // Pairing ascending thresholds with descending corrections gives the least largest and the
+    // greatest smallest T + dac(cal_s) of any pairing, so no other pairing stays in reach when
+    // this one does not.
+    std::array<double, kSlicers> corr{};
+    for (int s = 0; s < kSlicers; ++s) corr[static_cast<size_t>(s)] = t.dac_mv[static_cast<size_t>(cal[static_cast<size_t>(s)])];
+    std::array<int, kSlicers> by_corr{};
+    std::iota(by_corr.begin(), by_corr.end(), 0);
+    std::stable_sort(by_corr.begin(), by_corr.end(),
+                     [&](int a, int b) { return corr[static_cast<size_t>(a)] < corr[static_cast<size_t>(b)]; });
+
+    // a code's reach ends half a step past code 0 and past code 63
+    const double lo = t.dac_mv[0] - (t.dac_mv[1] - t.dac_mv[0]) / 2;
+    const double hi = t.dac_mv[kCodes - 1] + (t.dac_mv[kCodes - 1] - t.dac_mv[kCodes - 2]) / 2;
+
+    Mapping m;
+    for (int g = 0; g < kSlicers; ++g) {
+        const int s = by_corr[static_cast<size_t>(kSlicers - 1 - g)];
+        const double c_s = corr[static_cast<size_t>(s)];
+        const double T = pl.threshold[static_cast<size_t>(g)] * 1e3;
+        if (!finite(T)) throw Error(ph + " group " + std::to_string(g) + ": threshold is not finite");
+        const double target = T + c_s;   // the DAC value that puts slicer s's trip at T
+        if (target < lo || target > hi)
+            throw PlaceFail(ph + " group " + std::to_string(g) + " threshold " + fmt("%.2f", T) +
+                            " mV is beyond the reach of slicer " + std::to_string(s) + " (calibration code " +
+                            std::to_string(cal[static_cast<size_t>(s)]) + ", correction " + fmt("%.2f", c_s) +
+                            " mV): " + fmt("%.2f", lo - c_s) + " to " + fmt("%.2f", hi - c_s) +
+                            " mV, half a step past codes 0 and 63");
+        int best = 0;   // nearest code; of two as near, the lower
+        for (int c = 1; c < kCodes; ++c)
+            if (std::fabs(t.dac_mv[static_cast<size_t>(c)] - target) < std::fabs(t.dac_mv[static_cast<size_t>(best)] - target))
+                best = c;
+        m.slicer_of_group[static_cast<size_t>(g)] = s;
+        m.threshold_mv[static_cast<size_t>(g)] = T;
+        m.dac_code[static_cast<size_t>(s)] = best;
+        m.placed_mv[static_cast<size_t>(s)] = t.dac_mv[static_cast<size_t>(best)] - c_s;
+    }
+    for (int h = 0; h < kHist; ++h) {
+        int s = m.slicer_of_group[static_cast<size_t>(pl.group_of[static_cast<size_t>(h)])];
+        m.slicer_of_h[static_cast<size_t>(h)] = s;
+        m.asgn = static_cast<uint16_t>(m.asgn | s << (2 * h));
+    }
+    return m;
+}
+
+static std::vector<double> volts(const std::array<double, kHist>& mv) {
+    std::vector<double> v;
+    for (double x : mv) v.push_back(x / 1e3);
+    return v;
+}
+
+Mapping preset(int phase, const std::array<double, kHist>& levels_mv, const CalCodes& cal, const Tables& t) {
+    return map_groups(phase, place_thresholds(volts(levels_mv), kSlicers), cal, t);
+}
+
+PhasePlace place_phase(int phase, const PhaseScan& scan, const CalCodes& cal, int vref_trained, const Tables& t) {
+    PhasePlace r;
+    r.fit = fit_taps(phase, scan, cal, vref_trained, t);
+    try {
+        r.pl = place_thresholds(volts(isi_levels_mv(r.fit)), kSlicers);
+    } catch (const Error& e) {
+        throw ScanFail("phase " + std::to_string(phase) + ": the fitted ISI levels are refused: " + e.what());
+    }
+    r.map = map_groups(phase, r.pl, cal, t);
+    return r;
+}
+
+}  // namespace host
+}  // namespace chosel
