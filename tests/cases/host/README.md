@@ -1,0 +1,22 @@
+# Host cases
+
+Hand-worked cases of the host code (`model/host/`), read by `model/tests/test_host.cpp`. Each
+`*.txt` here is one case: '#' lines hold the working, then `key = value` lines.
+
+- `kind = fit | map | scanlim`; `phase = 0 | 1`.
+- Tables: `dac_mv = linear A S` (code c at A + S c mV relative to vref) and
+  `vref_v = linear A S` (code c at A + S c V); `dac_mv_set = C V` replaces code C. The test
+  writes them in the bench's format (`code mv`, `code v`) and reads them back with
+  `read_tables`.
+- `cal = c0 c1 c2 c3`: the calibration codes by slicer.
+- fit: `vref_trained = T`; `cloud = C CENTRE VREF SLICER` (a cloud in reach, measured);
+  `clipped = C high|low VREF SLICER` (measured, out of reach, centre 63 or 0); a cloud not
+  listed was not measured. Every cloud goes through `encode_scan` and `decode_scan`.
+  Expected: `expect_taps_mv = dc h0 h1 h2 h3`, `expect_clouds = N`, `expect_rms_mv = R`.
+- map: `levels_mv = L0 .. L7` (by history); expected `expect_codes = s0 s1 s2 s3` (by slicer),
+  `expect_asgn = 0xHHHH`.
+- scanlim: `cm_lo`, `cm_hi` (V); expected `expect_lo`, `expect_hi`.
+- Any kind: `expect_error = TEXT`, a piece of the refusal's message, instead of the outcome.
+
+`preset/`: files in the format of the typical levels file; `# expect_error = TEXT` in a
+comment names the refusal (the reader skips comments), and `typical.txt` is read whole.
