@@ -462,6 +462,34 @@ TEST(link_margin_counts_the_smaller_side_twice) {
     CHECK_NEAR(r.at[0].margin_ui, 2 * r.at[0].right_ps / 800, 1e-12);
 }
 
+// Equation 2 by hand: the clean channel with 10 mV of noise, thresholds at A/2 = 100 mV above
+// v_lo, and aggressor A's crosstalk a single 40 mV cursor at the sampling instant, so that the
+// residual is 0 or 40 mV with equal odds. Over the clouds (b, r):
+//   b = 1: Q((200 + r - 100) / 10) = Q(10), Q(14);   b = 0: Q((100 - r) / 10) = Q(10), Q(6)
+//   BER = [Q(10) + Q(14) + Q(10) + Q(6)] / 4 = 2.47e-10
+// (the pulse's top at the instant is 200.2 mV, which the b = 1 terms carry: Q(10.02), Q(14.02))
+TEST(link_margin_ber_expression_with_noise_and_crosstalk) {
+    Folder F;
+    F.p = flat_pulse;
+    F.xa = [](double t) { return t > 1200 && t < 1600 ? 0.040 * (1 - std::fabs(t - 1400) / 200) : 0.0; };
+    F.model["noise_mv"] = "10";
+    Params P = Params::read(F.write("link_margin_eq2"));
+    BerCurve c(P, centred(), 5, 1, 0.5);
+    double want = (q_func(10.02) + q_func(14.02) + q_func(10) + q_func(6)) / 4;
+    CHECK_NEAR(c.voltage_ber(0) / want, 1.0, 1e-9);
+    CHECK_NEAR(c.ber(0) / want, 1.0, 1e-9);   // no jitter: the same
+    // a threshold 30 mV higher on slicer 0, which the reset assignment (0xE4E4) gives histories
+    // 0 and 4: their clouds see b = 1: Q(7), Q(11); b = 0: Q(13), Q(9); the other six as before
+    Controls k = centred();
+    k.bit[5].dac[1][0] = 37;   // +30 mV (5 codes of 6 mV)
+    BerCurve c2(P, k, 5, 1, 0.5);
+    double h0 = (q_func(7.02) + q_func(11.02) + q_func(13) + q_func(9)) / 4;
+    CHECK_NEAR(c2.voltage_ber(0) / ((2 * h0 + 6 * want) / 8), 1.0, 1e-9);
+    // phase 0 of the same bit keeps its thresholds
+    BerCurve c3(P, k, 5, 0, 0.5);
+    CHECK_NEAR(c3.voltage_ber(0) / want, 1.0, 1e-9);
+}
+
 // The noiseless composite eye of a trained bit on the clean channel: height A (each side A/2),
 // width 1 UI (the edges' midpoints 400 ps either side).
 TEST(link_trained_eye_of_the_clean_channel) {

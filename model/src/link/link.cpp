@@ -139,6 +139,8 @@ void Link::build(int code) {
     dmax_ = 8 * P_.rj_ps + P_.dj_pp_ps / 2;
     const double bound = kDropBoundMv * 1e-3;
     double i0 = P_.instant(code, 0), i1 = P_.instant(code, 1);
+    inst_[0] = i0;
+    inst_[1] = i1;
     if (!(i1 - i0 > 0 && i1 - i0 < 2 * ui))
         throw Error("delay code " + std::to_string(code) + ": phase 1's instant lies " + fmt("%.1f", i1 - i0 - ui) +
                     " ps from 1 UI after phase 0's; the phases would not alternate");
@@ -381,7 +383,7 @@ inline void Link::group_sum(int i, int p, int g, long k, double* s) {
 // Phase p of cycle k for every bit: first the responses' sums, then the draws, then the
 // decisions (three passes, so that the bits' independent loads and draws overlap).
 void Link::sample_phase(long k, int p) {
-    const double t_nom = P_.t0 + 2 * P_.ui * static_cast<double>(k) + P_.instant(ctl_.dly_code, p);
+    const double t_nom = P_.t0 + 2 * P_.ui * static_cast<double>(k) + inst_[p];
     const double rj = P_.rj_ps, dj2 = P_.dj_pp_ps / 2, sn = P_.noise_mv * 1e-3;
     const double w_cal = cal_w_.at(t_nom);
     double sum[kBits][3];
@@ -451,7 +453,7 @@ bool Link::next_word(double t_limit, Word* out) {
             stalled_ = true;   // the strobe is gone; the partial word is lost
             return false;
         }
-        double t = P_.t0 + 2 * ui * static_cast<double>(k_) + P_.instant(ctl_.dly_code, phase_);
+        double t = P_.t0 + 2 * ui * static_cast<double>(k_) + inst_[phase_];
         if (t > t_limit) return false;
         if (!prepared_ || k_prepared_ != k_) prepare_cycle(k_);
         sample_phase(k_, phase_);

@@ -178,6 +178,7 @@ private:
 
     double h_ = 5, dmax_ = 0;
     int built_code_ = -1;
+    double inst_[kPhases] = {0, 0};   // the built code's instants after the DQS launch
     Combo combo_[kBits][kPhases][3];
     Group group_[kBits][3];
     int ngroups_[kBits] = {};

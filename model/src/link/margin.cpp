@@ -14,6 +14,7 @@ namespace {
 constexpr double kOpenSigmas = 12;    // BER_v = 0 beyond this distance of every cloud
 constexpr double kRjCut = 9;          // RJ kept to +-9 rj
 constexpr double kGridPerSigma = 8;   // voltage steps a noise sigma
+constexpr double kTail = 1e-35;       // each end of the residual's distribution dropped below this
 
 int slicer_of(const BitControls& b, int p, int h) { return (b.asgn[static_cast<size_t>(p)] >> (2 * h)) & 3; }
 
@@ -86,17 +87,39 @@ double BerCurve::voltage_ber(double delta) const {
     }
     if (sn > 0 ? worst > kOpenSigmas * sn : worst > 0) return 0.0;
 
-    // the residual's distribution on the grid r = (j + lo) dv; a split value may land one step
-    // beyond its cursor, so the grid reaches one step a cursor past rmin and rmax
+    // the grid: sigma_n / 8, or 1/4096 of the residual's span without noise
     double dv = sn > 0 ? sn / kGridPerSigma : std::max((rmax - rmin) / 4096, 1e-7);
     if ((rmax - rmin) / dv > 200000) dv = (rmax - rmin) / 200000;
-    const long nres = static_cast<long>(res.size());
-    long lo = static_cast<long>(std::floor(rmin / dv)) - nres - 1;
-    long M = static_cast<long>(std::ceil(rmax / dv)) + nres + 2 - lo;
+    // cursors under a step enter by their mean and variance: the shift sum c/2, and sum c^2/4
+    // added to the noise's variance (their sum is near Gaussian); split onto the grid, each
+    // would add f(1 - f) dv^2 > c^2/4 of spread
+    double shift = 0, var = sn * sn;
+    std::vector<double> big;
+    for (double c : res) {
+        if (std::fabs(c) < dv) {
+            shift += c / 2;
+            var += c * c / 4;
+        } else {
+            big.push_back(c);
+        }
+    }
+    std::sort(big.begin(), big.end(), [](double x, double y) { return std::fabs(x) < std::fabs(y); });
+    const double se = std::sqrt(var);
+    double bmin = 0, bmax = 0;
+    for (double c : big) {
+        if (c < 0) bmin += c;
+        else bmax += c;
+    }
+    // the large cursors' distribution on r = shift + (j + lo) dv, smallest first so that the
+    // support grows late; a split value may land a step beyond its cursor, so the grid reaches
+    // one step a cursor past the extremes
+    const long nbig = static_cast<long>(big.size());
+    long lo = static_cast<long>(std::floor(bmin / dv)) - nbig - 1;
+    long M = static_cast<long>(std::ceil(bmax / dv)) + nbig + 2 - lo;
     std::vector<double> pr(static_cast<size_t>(M), 0.0), nx(static_cast<size_t>(M), 0.0);   // nx: all 0
     long a = -lo, z = -lo;   // support of pr
     pr[static_cast<size_t>(a)] = 1.0;
-    for (double c : res) {
+    for (double c : big) {
         double s = c / dv;
         long i0 = static_cast<long>(std::floor(s));
         double f = s - static_cast<double>(i0);
@@ -109,9 +132,13 @@ double BerCurve::voltage_ber(double delta) const {
             pr[static_cast<size_t>(j)] = 0;
         }
         std::swap(pr, nx);   // nx is all 0 again
-        long na = std::min(a, a + i0), nz = std::max(z, z + i0 + 1);
-        a = na;
-        z = nz;
+        a = std::min(a, a + i0);
+        z = std::max(z, z + i0 + 1);
+        // the ends below kTail in all are dropped: they cannot reach the targets
+        double cut = 0;
+        while (a < z && cut + pr[static_cast<size_t>(a)] < kTail) cut += pr[static_cast<size_t>(a)], pr[static_cast<size_t>(a++)] = 0;
+        cut = 0;
+        while (z > a && cut + pr[static_cast<size_t>(z)] < kTail) cut += pr[static_cast<size_t>(z)], pr[static_cast<size_t>(z--)] = 0;
     }
     // equation 2
     double sum = 0;
@@ -121,9 +148,9 @@ double BerCurve::voltage_ber(double delta) const {
         for (long j = a; j <= z; ++j) {
             double p = pr[static_cast<size_t>(j)];
             if (p == 0) continue;
-            double x = sg * (L[c] + static_cast<double>(j + lo) * dv);
-            if (sn > 0) {
-                double arg = x / sn;
+            double x = sg * (L[c] + shift + static_cast<double>(j + lo) * dv);
+            if (se > 0) {
+                double arg = x / se;
                 if (arg > 38) continue;   // Q < 3e-316
                 e += p * q_func(arg);
             } else {
