@@ -12,6 +12,7 @@
 #include "link/margin.h"
 #include "link/params.h"
 #include "link/stats.h"
+#include "codes.h"
 #include "prbs.h"
 #include "synth.h"
 #include "test.h"
@@ -535,9 +536,12 @@ TEST(link_garbled_params_fail_naming_the_key) {
     CHECK_THROWS(Params::read(F.write("link_garbled_missing")), "'tau_cal_us' is missing");
 }
 
-// Speed: 1 ms of link time, 8 bits (9.6 M samples), on a channel with a 40 UI tail and two
-// aggressors, RJ, DJ, noise and offsets. Prints the time taken; nothing gates on it.
-TEST(link_speed_one_ms) {
+namespace {
+
+// A ringing channel at 1.2 Gb/s: a 210 mV main lobe with 60 mV of post-cursor, a reflection
+// tail of 8 mV decaying over 9 UI, two aggressors with 12 mV crosstalk and tails of their own;
+// 1 mV of noise, offsets of 8 mV sigma, RJ 8 ps, DJ 40 ps, 40 ps of skew over the byte.
+Folder ringing() {
     Folder F;
     F.ui = 1000.0 / 1.2;
     F.tp = 4000;
@@ -548,12 +552,13 @@ TEST(link_speed_one_ms) {
         double tail = t > 2000 ? 0.008 * std::exp(-(t - 2000) / (9 * ui)) * std::sin((t - 2000) / (2.7 * ui)) : 0;
         return main + tail;
     };
-    F.xa = [ui](double t) {
+    auto xa = [ui](double t) {
         double d = (t - 1700) / 250;
         double tail = t > 2000 ? 0.002 * std::exp(-(t - 2000) / (8 * ui)) * std::sin((t - 2000) / (3.1 * ui)) : 0;
         return 0.012 * d * std::exp(-d * d) + tail;
     };
-    F.xb = [&](double t) { return 0.8 * F.xa(t - 40); };
+    F.xa = xa;
+    F.xb = [xa](double t) { return 0.8 * xa(t - 40); };
     char buf[64];
     std::snprintf(buf, sizeof buf, "%.6f", ui);
     F.model["ui_ps"] = buf;
@@ -566,13 +571,54 @@ TEST(link_speed_one_ms) {
     F.model["dj_pp_ps"] = "40";
     F.model["skew_pp_ps"] = "40";
     F.delay = [](int c) { return 300.0 + 10 * c; };
+    return F;
+}
+
+// The placement program's codes for the ringing channel (no offsets known to it), every bit alike.
+Controls placed(const std::string& dir, const Params& P) {
+    CodesOptions o;
+    o.ui = P.ui;
+    o.tp = P.pulse_launch;
+    o.ta = P.aga_launch;
+    o.tb = P.agb_launch;
+    o.pulse = dir + "/pulse.txt";
+    o.delays = dir + "/delays.txt";
+    o.dac = dir + "/dac.txt";
+    o.vref = dir + "/vref.txt";
+    CodesResult r = compute_codes(o);
+    Controls c = Controls::reset();
+    c.dly_code = r.delay_code;
+    for (auto& b : c.bit) {
+        b.vref_code = r.vref_code;
+        for (int p = 0; p < 2; ++p) {
+            uint16_t a = 0;
+            for (int h = 0; h < 8; ++h) a = static_cast<uint16_t>(a | r.ph[p].slicer_of_h[static_cast<size_t>(h)] << (2 * h));
+            b.asgn[static_cast<size_t>(p)] = a;
+            for (int s = 0; s < 4; ++s) b.dac[static_cast<size_t>(p)][static_cast<size_t>(s)] = r.ph[p].dac_code[static_cast<size_t>(s)];
+        }
+    }
+    return c;
+}
+
+double seconds_since(std::chrono::steady_clock::time_point t0) {
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+}
+
+}  // namespace
+
+// Speed: 1 ms of link time at one delay code, 8 bits (9.6 M samples), on the ringing channel;
+// then 0.2 ms with a new delay code every 5 us (gated as the logic's centring does), where the
+// kept sums start afresh at each code. Prints the times; nothing gates on them.
+TEST(link_speed_one_ms) {
+    Folder F = ringing();
     Params P = Params::read(F.write("link_speed"));
+    const double ui = P.ui;
     Link L(P, Stimulus::typical(), Controls::reset());
     int kept = 0;
     for (int l = 0; l < 3; ++l) kept += L.cursors_kept(0, 0, l);
     auto t0 = std::chrono::steady_clock::now();
     long words = run_to(L, 1e9 + 20000);
-    double s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    double s = seconds_since(t0);
     std::printf("     speed: %ld samples, %ld words in %.3f s (%.1f ns a sample); %d cursors kept (DQ, A, B of bit 0, "
                 "phase 0); expansion error %.3f mV at 3 rj + dj/2, %.3f mV at 8 rj + dj/2\n",
                 L.samples(), words, s, s / static_cast<double>(L.samples()) * 1e9, kept, L.taylor_error_mv(3 * 8 + 20),
@@ -581,4 +627,53 @@ TEST(link_speed_one_ms) {
     long want = 16 * static_cast<long>((1e9 + 20000) / (2 * ui));
     CHECK(L.samples() >= want - 32 && L.samples() <= want + 32);
     CHECK(words >= 149995);
+
+    Link S(P, Stimulus::typical(), Controls::reset());
+    Controls c = Controls::reset();
+    t0 = std::chrono::steady_clock::now();
+    long n = 0;
+    for (double t = 5e6; t <= 2e8; t += 5e6) {
+        n += run_to(S, t);
+        c.dly_en = false;
+        S.apply(t, c);
+        n += run_to(S, t + 80000);
+        c.dly_code = (c.dly_code + 1) % 128;
+        c.dly_en = true;
+        S.apply(t + 80000, c);
+    }
+    s = seconds_since(t0);
+    std::printf("     sweep: %ld samples, %ld words in %.3f s (%.1f ns a sample), a delay code every 5 us\n", S.samples(), n, s,
+                s / static_cast<double>(S.samples()) * 1e9);
+    CHECK(n > 29000);
+}
+
+// The margin and the trained eye on the ringing channel at the placement program's codes: both
+// sides open and inside half a UI, the 1e-15 sides inside the 1e-12 ones, the byte's sides the
+// least of the bits'. Prints the figures and times.
+TEST(link_margin_and_eye_on_a_ringing_channel) {
+    Folder F = ringing();
+    std::string dir = F.write("link_ringing");
+    Params P = Params::read(dir);
+    Controls c = placed(dir, P);
+    auto t0 = std::chrono::steady_clock::now();
+    MarginResult r = compute_margin(P, c);
+    double s = seconds_since(t0);
+    const MarginAt& a = r.at[0];
+    const MarginAt& b = r.at[1];
+    std::printf("     margin: code %d, 1e-12: left %.1f ps (bit %d phase %d), right %.1f ps (bit %d phase %d), window %.1f ps, "
+                "margin %.4f UI; 1e-15: %.1f / %.1f ps, margin %.4f UI (%.2f s)\n",
+                c.dly_code, a.left_ps, a.left_bit, a.left_phase, a.right_ps, a.right_bit, a.right_phase, a.window_ps,
+                a.margin_ui, b.left_ps, b.right_ps, b.margin_ui, s);
+    CHECK(!a.closed && !a.capped && !b.closed && !b.capped);
+    CHECK(a.left_ps > 50 && a.right_ps > 50 && a.left_ps < P.ui / 2 && a.right_ps < P.ui / 2);
+    CHECK(b.left_ps < a.left_ps && b.right_ps < a.right_ps);
+    CHECK_NEAR(a.window_ps, a.left_ps + a.right_ps, 1e-9);
+    CHECK_NEAR(a.margin_ui, 2 * std::min(a.left_ps, a.right_ps) / P.ui, 1e-12);
+    for (int i = 0; i < kBits; ++i)
+        for (int p = 0; p < 2; ++p) CHECK(a.left[i][p] >= a.left_ps && a.right[i][p] >= a.right_ps);
+    CHECK_EQ(a.left[a.left_bit][a.left_phase], a.left_ps);
+    t0 = std::chrono::steady_clock::now();
+    EyeFigure e = trained_eye(P, c, Stimulus::typical(), 0);
+    std::printf("     eye of bit 0: %.2f mV, %.4f UI (%.2f s)\n", e.height_mv, e.width_ui, seconds_since(t0));
+    CHECK(e.height_mv > 0 && e.width_ui > 0.3 && e.width_ui < 1.0);
 }

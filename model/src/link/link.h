@@ -20,10 +20,15 @@
 //   c_n = R(r + n UI),  c'_n = [R(r + n UI + h) - R(r + n UI - h)] / 2h,
 //   c''_n = [R(r + n UI + h) - 2 R(r + n UI) + R(r + n UI - h)] / 2h^2,   h = max(5 ps, rms jitter)
 //   R(nominal + delta) summed over the bits = sum_n bit_n (c_n + delta c'_n + delta^2 c''_n)
-// each sum a few look-ups in tables of every 8-bit pattern of 8 consecutive cursors. Cursors are
-// dropped from both ends of each response while the dropped ones' worst case, sum of |c_n| +
-// dmax |c'_n| + dmax^2 |c''_n| with dmax = 8 rj + dj_pp/2, stays within kDropBoundMv (0.05 mV a
-// response, 0.15 mV on din). taylor_error_mv() gives the second-order expansion's own error.
+// The three dot products with the bits take a look-up a chunk of 6 consecutive cursors, in
+// tables of every 6-bit pattern (float sums). Cursors are dropped from both ends of each response
+// while the dropped ones' worst case, sum of |c_n| + dmax |c'_n| + dmax^2 |c''_n| with
+// dmax = 8 rj + dj_pp/2, stays within kDropBoundMv (0.05 mV a response, 0.15 mV on din); at most
+// 64 cursors are kept (an Error beyond). taylor_error_mv() gives the expansion's own error.
+// The patterns repeat (PRBS7: 127 bits, PRBS15: 32767), so from bit 63 on, a bit's window of
+// its lines of one period depends only on (2k) mod that period: the three sums of those lines
+// are kept by that place once computed (until the next delay code), and a cycle then costs a
+// load a period group (the DQ line; both aggressors together), fetched ahead.
 //
 // Controls take effect from apply()'s time, which must not precede a sample already taken.
 // dly_en = 0, clk_rst_b = 0 or dqs_en = 0 stops the slicer clocks: the word in progress (and a
@@ -122,10 +127,7 @@ public:
     double step_h_ps() const { return h_; }
 
 private:
-#ifndef LINK_CHUNK
-#define LINK_CHUNK 6
-#endif
-    static constexpr int kChunk = LINK_CHUNK;          // cursors a table
+    static constexpr int kChunk = 6;                   // cursors a table
     static constexpr int kEntries = 1 << kChunk;
     struct Entry {
         float v, d1, d2;

@@ -7,8 +7,9 @@
 //   gauss()   N(0,1) through its inverse distribution function: the top 10 bits of a draw pick
 //             one of 1024 cells of equal probability, the low 53 bits the place inside it; the
 //             1022 inner cells interpolate linearly between their exact end points (the density
-//             inside a cell is flat, a change of under 3e-5 in the variance); the two outer cells
-//             (|x| > 3.1) are computed exactly, Q^-1 of the draw, so the tails are not cut
+//             inside a cell is flat: the variance comes out 2.5e-4 high, sigma 1.3e-4, summed over
+//             the cells' ends); the two outer cells (|x| > 3.1) are computed exactly, Q^-1 of the
+//             draw, so the tails are not cut
 //   gauss2()  two such draws and a fair bit from one 64-bit draw: each half gives a cell (10 bits)
 //             and its place (22 bits, 21 for the second, whose last bit is the fair one); a draw
 //             that falls in an outer cell takes its place there from one more 64-bit draw
