@@ -174,10 +174,20 @@ TEST(link_din_from_known_cursors) {
     CHECK(tr.size() > 1000);
     for (int i = 0; i < kBits; ++i)
         for (int p = 0; p < 2; ++p) CHECK_EQ(L.cursors_kept(i, p, 0), 8);
+    // the bits sent, from the PRBS7 register itself (prbs.h), not from the link's own store
+    std::vector<std::vector<int>> sent;
+    for (int i = 0; i < kBits; ++i) {
+        Prbs g(7, S.dq[static_cast<size_t>(i)].seed);
+        std::vector<int> b;
+        for (int m = 0; m < 400; ++m) b.push_back(g.next());
+        sent.push_back(b);
+        for (long m = -3; m < 400; ++m) CHECK_EQ(L.dq_bit(i, m), m < 0 ? 0 : b[static_cast<size_t>(m)]);
+    }
+    auto bit = [&](int i, long m) { return m < 0 ? 0 : sent[static_cast<size_t>(i)][static_cast<size_t>(m % 127)]; };
     for (const SampleRecord& r : tr) {
         CHECK_EQ(r.m, 2 * r.cycle - 2 + r.phase);
         double want = 0.70;
-        for (int k = -2; k <= 5; ++k) want += kH[k + 2] * 1e-3 * L.dq_bit(r.bit, r.m - k);
+        for (int k = -2; k <= 5; ++k) want += kH[k + 2] * 1e-3 * bit(r.bit, r.m - k);
         CHECK_NEAR(r.din, want, 2e-6);
         CHECK_EQ(r.decision, r.din > r.threshold ? 1 : 0);
     }
@@ -185,7 +195,7 @@ TEST(link_din_from_known_cursors) {
 
 // With RJ and DJ, din at the jittered instant against the exact sum of a smooth response over
 // the bits sent: within the expansion's own error at the largest |delta| seen, plus the dropped
-// cursors' bound.
+// cursors' bound. The run passes 32767 bits (26 us), so the aggressors' kept sums are read back.
 TEST(link_din_with_jitter_follows_the_response) {
     Folder F;
     F.p = [](double t) {
@@ -201,18 +211,24 @@ TEST(link_din_with_jitter_follows_the_response) {
     Link L(P, S, Controls::reset());
     std::vector<SampleRecord> tr;
     L.trace(&tr);
-    run_to(L, 100000);
+    run_to(L, 3.0e7);
     double dmax = 0;
     for (const SampleRecord& r : tr) dmax = std::max(dmax, std::fabs(r.t - r.t_nom));
     CHECK(dmax > 20 && dmax < 20 + 8 * 8);
+    CHECK(tr.back().m > 32767 + 100);
     double bound = L.taylor_error_mv(dmax) * 1e-3 + 3 * kDropBoundMv * 1e-3 + 1e-6;
     double worst = 0;
+    std::vector<std::vector<int>> d, a;
+    for (int i = 0; i < kBits; ++i) {
+        d.push_back(pattern_bits(S.dq[static_cast<size_t>(i)], 40000));
+        a.push_back(pattern_bits(S.agg[static_cast<size_t>(i)][0], 40000));
+    }
     for (const SampleRecord& r : tr) {
         double v = P.v_lo();
-        for (long j = r.m - 10; j <= r.m + 10; ++j) {
+        for (long j = std::max(0L, r.m - 10); j <= r.m + 10; ++j) {
             double Tj = P.t0 + static_cast<double>(j) * P.ui;
-            v += L.dq_bit(r.bit, j) * P.dq.at(r.t - Tj - P.skew_ps[r.bit]);
-            v += pattern_bit(S.agg[static_cast<size_t>(r.bit)][0], j) * P.xa.at(r.t - Tj);
+            v += d[static_cast<size_t>(r.bit)][static_cast<size_t>(j)] * P.dq.at(r.t - Tj - P.skew_ps[r.bit]);
+            v += a[static_cast<size_t>(r.bit)][static_cast<size_t>(j)] * P.xa.at(r.t - Tj);
         }
         worst = std::max(worst, std::fabs(r.din - v));
     }

@@ -56,10 +56,23 @@ Stimulus Stimulus::typical() {
     return s;
 }
 
+std::vector<int> pattern_bits(const LinePattern& p, long n) {
+    std::vector<int> b = period_bits(p), out(static_cast<size_t>(std::max(n, 0L)));
+    for (long m = 0; m < n; ++m) out[static_cast<size_t>(m)] = b[static_cast<size_t>(m % static_cast<long>(b.size()))];
+    return out;
+}
+
 int pattern_bit(const LinePattern& p, long m) {
     if (m < 0 || p.kind == LinePattern::Kind::Zero) return 0;
     std::vector<int> b = period_bits(p);
     return b[static_cast<size_t>(m % static_cast<long>(b.size()))];
+}
+
+int Link::dq_bit(int bit, long m) const {
+    if (m < 0) return 0;
+    const Packed& pk = line_[bit][0];
+    long y = mod(-m, pk.period);   // R[y] = bit((-y) mod P)
+    return static_cast<int>((pk.w[static_cast<size_t>(y >> 6)] >> (y & 63)) & 1u);
 }
 
 double Link::Settle::at(double t) const {
@@ -366,7 +379,7 @@ inline void Link::group_sum(int i, int p, int g, long k, double* s) {
     Entry* memo = memo_[i][p][g].data();
     int ja = jm + 12;   // the sums 6 cycles on, fetched ahead: a long period's do not stay in cache
     if (ja >= G.period) ja -= G.period;
-    if (ja < G.period) __builtin_prefetch(memo + ja, 1);
+    __builtin_prefetch(memo + ja, 1);
     Entry& m = memo[jm];
     if (m.stamp != gen_) {
         for (int n = 0; n < G.n; ++n) {

@@ -71,8 +71,10 @@ struct Stimulus {
     static Stimulus typical();
 };
 
-// Bit m of a line (0 before bit 0): the pattern's period repeated from bit 0.
+// Bit m of a line (0 before bit 0): the pattern's period repeated from bit 0. pattern_bit makes
+// the period afresh on each call; pattern_bits gives bits 0 .. n-1 at once.
 int pattern_bit(const LinePattern& p, long m);
+std::vector<int> pattern_bits(const LinePattern& p, long n);
 
 // rx_byte's outputs, as the link sees them.
 struct BitControls {
@@ -115,7 +117,7 @@ public:
     void trace(std::vector<SampleRecord>* sink) { trace_ = sink; }
     long samples() const { return samples_; }
     double time_simulated() const { return t_sim_; }
-    int dq_bit(int bit, long m) const { return pattern_bit(stim_.dq[static_cast<size_t>(bit)], m); }
+    int dq_bit(int bit, long m) const;   // the bit sent on DQ line `bit` (0 before bit 0)
     const Params& params() const { return P_; }
 
     // The worst, over bits and phases, of the second-order expansion's error on din at |delta|

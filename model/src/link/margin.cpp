@@ -239,12 +239,9 @@ EyeFigure trained_eye(const Params& P, const Controls& trained, const Stimulus& 
     const BitControls& bc = trained.bit[static_cast<size_t>(bit)];
     // the bits of the three lines, to nbits + 8 (the last decided bits' precursors)
     long nall = nbits + 8;
-    std::vector<int> d(static_cast<size_t>(nall)), a(static_cast<size_t>(nall)), b(static_cast<size_t>(nall));
-    for (long m = 0; m < nall; ++m) {
-        d[static_cast<size_t>(m)] = pattern_bit(s.dq[static_cast<size_t>(bit)], m);
-        a[static_cast<size_t>(m)] = pattern_bit(s.agg[static_cast<size_t>(bit)][0], m);
-        b[static_cast<size_t>(m)] = pattern_bit(s.agg[static_cast<size_t>(bit)][1], m);
-    }
+    std::vector<int> d = pattern_bits(s.dq[static_cast<size_t>(bit)], nall);
+    std::vector<int> a = pattern_bits(s.agg[static_cast<size_t>(bit)][0], nall);
+    std::vector<int> b = pattern_bits(s.agg[static_cast<size_t>(bit)][1], nall);
     const double skew = P.skew_ps[bit];
     auto line = [&](const Pulse& R, const std::vector<int>& bits, double t0, double t) {
         long j0 = static_cast<long>(std::ceil((t - R.t_end - t0) / ui));
