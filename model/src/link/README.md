@@ -83,7 +83,7 @@ test `link_margin_rj_only_matches_the_gaussian_closed_form` checks the model aga
 
 | where | approximation | bound |
 |---|---|---|
-| link | second-order expansion in delta | `taylor_error_mv(delta)`; on the tests' ringing channel 0.32 mV at 3 rj + dj/2 (44 ps), 2.4 mV at 8 rj + dj/2 (84 ps) |
+| link | second-order expansion in delta | `taylor_error_mv(delta)`; on the tests' ringing channel 0.32 mV at 3 rj + dj/2 (44 ps), 2.4 mV at 8 rj + dj/2 (84 ps) (`link_speed_one_ms`, the runs under Speed) |
 | link | cursors dropped at both ends of a response | worst case 0.05 mV a response (c, c' dmax, c'' dmax^2, dmax = 8 rj + dj/2) |
 | link | sums held in float | about 1e-7 of the sum |
 | link | references evaluated at the nominal instant; settled once within 0.1 uV (cal weight 1e-9) | the jitter's ps against tau of microseconds |
@@ -92,7 +92,7 @@ test `link_margin_rj_only_matches_the_gaussian_closed_form` checks the model aga
 | margin | residual on a grid of sigma_n / 8, values split linearly between neighbours | mean exact; no probability moved more than a step |
 | margin | cursors under a step enter by mean and variance (added to the noise's) | their sum near Gaussian; a split would spread more |
 | margin | distribution ends below 1e-35 dropped; BER_v = 0 where every cloud is 12 sigma clear (Q(12) = 1.8e-33) | far under 1e-15 |
-| margin | time grid 0.5 ps (dj_pp/2 a whole number of steps), BER_v constant over a step, RJ cut at 9 rj (Q(9) = 1.1e-19) | the RJ-only closed form met within 0.03 ps |
+| margin | time grid 0.5 ps (dj_pp/2 a whole number of steps), BER_v constant over a step, RJ cut at 9 rj (Q(9) = 1.1e-19) | the RJ-only closed form met within 0.03 ps (`link_margin_rj_only_matches_the_gaussian_closed_form`, the runs under Speed) |
 
 ## Speed
 
