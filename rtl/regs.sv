@@ -2,13 +2,13 @@
 //
 // Two write ports share the registers:
 // - the register port (addr, wdata, we): a CTRL write is taken at any time; a write to an RW
-//   register (and the clear of ERR and NBITS) is taken while the training is not busy, and while
-//   it waits for the host (STATUS host_req), which writes DAC and ASGN in answer to a request;
-//   a write to an R register is never taken;
+//   register (and the clear of ERR and NBITS) is taken while seq is not busy, and also while
+//   seq waits for the host (STATUS host_req): the host answers a request by writing DAC and
+//   ASGN while the training is busy. A write to an R register is never taken;
 // - the internal port (iwe, iaddr, idata) of the training modules (cal, centre, vtrain, scan,
 //   ORed in rx_byte): it may write every stored register, the read-only ones included. If both
-//   write in one cycle the internal write is taken and the port's is lost; the training writes
-//   only while busy, so that needs a port write during a host request that meets a module's.
+//   ports write in one cycle the internal write is taken and the port's is lost; that needs a
+//   module writing during a host request.
 // CTRL, STATUS, FAILMASK, ERR and NBITS are not stored from either port: CTRL is decoded into
 // pulses from the register port alone, STATUS and FAILMASK are assembled from their sources, and
 // a write to ERR[0]'s address clears every ERR and NBITS.

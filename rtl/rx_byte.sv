@@ -39,6 +39,11 @@ module rx_byte #(
 
   localparam int FW = 17;                // FIFO bits a DQ bit: {ph_first, word}
 
+  // the training modules take NB from chosel_pkg, so the byte's NB must be the package's
+  if (NB != chosel_pkg::NB) begin : g_nb_check
+    $error("rx_byte: NB differs from chosel_pkg::NB, for which the training modules are built");
+  end
+
   // ---- reset synchronisers: asynchronous assertion, release after two edges of each clock
   logic [1:0] rsync150, rsyncctl;
   always_ff @(posedge clk150 or negedge rst_n)
@@ -173,7 +178,7 @@ module rx_byte #(
     .busy          (seq_busy)
   );
 
-  cal #(.NB(NB)) u_cal (
+  cal u_cal (
     .clk (ctl_clk), .rst_n (rstctl_n), .start (cal_start), .abort (cal_abort),
     .busy (cal_busy), .done (cal_done), .fail (cal_fail),
     .wr_en (m_we[0]), .wr_addr (m_wa[0]), .wr_data (m_wd[0]),
@@ -184,7 +189,7 @@ module rx_byte #(
     .failmask (cal_fm)
   );
 
-  centre #(.NB(NB)) u_centre (
+  centre u_centre (
     .clk (ctl_clk), .rst_n (rstctl_n), .start (centre_start), .abort (centre_abort),
     .busy (centre_busy), .done (centre_done), .fail (centre_fail),
     .wr_en (m_we[1]), .wr_addr (m_wa[1]), .wr_data (m_wd[1]),
@@ -195,7 +200,7 @@ module rx_byte #(
     .mode (centre_mode), .slot (centre_slot), .reseed (reseed), .chosen (centre_chosen)
   );
 
-  vtrain #(.NB(NB)) u_vtrain (
+  vtrain u_vtrain (
     .clk (ctl_clk), .rst_n (rstctl_n), .start (vtrain_start), .abort (vtrain_abort),
     .busy (vtrain_busy), .done (vtrain_done), .fail (vtrain_fail),
     .wr_en (m_we[2]), .wr_addr (m_wa[2]), .wr_data (m_wd[2]),
@@ -206,7 +211,7 @@ module rx_byte #(
     .failmask (vref_fm)
   );
 
-  scan #(.NB(NB)) u_scan (
+  scan u_scan (
     .clk (ctl_clk), .rst_n (rstctl_n), .start (scan_start), .abort (scan_abort),
     .busy (scan_busy), .done (scan_done), .fail (scan_fail),
     .wr_en (m_we[3]), .wr_addr (m_wa[3]), .wr_data (m_wd[3]),
