@@ -1,7 +1,10 @@
 # Chosel read receiver: build, tests, benches and sign-off.
 #
-#   make            build the C++ model and tools (build/bin/chosel)
-#   make test       unit tests: the placement program and measurements, the channel against its S21
+#   make            build the C++ model and tools (build/bin/chosel), and the logic closed around
+#                   the model (build/bin/logic_bench: the Verilated rx_byte, the link model, the host)
+#   make test       unit tests: the program, the host and the link model (C++), the channel against
+#                   its S21, the RTL's lint (Verilator -Wall), synthesis (Yosys) and unit benches
+#   make logic      the logic bench (benches/logic.sh): training cases around the model, reset test
 #   make lane       the whole transistor lane at the typical corner, then its figures as a table
 #   make signoff    signoff run, whole, on each configuration in signoff/; then the pending list
 #   make ci         what CI runs: build, test, signoff
@@ -16,20 +19,31 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model test test-model test-channel lane signoff ci plots block clean
+.PHONY: all model test test-model test-channel test-rtl lane logic signoff ci plots block clean
 
 all: model
 
 model:
 	$(MAKE) -C model
+	$(MAKE) -C model link
 
-test: test-model test-channel
+test: test-model test-channel test-rtl
 
 test-model:
 	$(MAKE) -C model test
 
 test-channel:
 	$(PYTHON) tests/channel/test_pulse_fft.py
+
+# The RTL: lint and synthesis of rx_byte, the unit benches of its modules (tb/unit).
+test-rtl:
+	$(MAKE) -f rtl/Makefile lint
+	$(MAKE) -f rtl/Makefile synth
+	$(MAKE) -f tb/unit/data.mk
+	$(MAKE) -f tb/unit/train.mk
+
+logic: model
+	bash benches/logic.sh
 
 lane: model
 	signoff sim signoff/lane.toml lane --corner $(CORNER)

@@ -7,7 +7,7 @@
 #      strobe, a strobe that stops mid-sweep), each ending in its own flag within its time-out
 #   2. the reset test in Icarus (tb/reset_tb.sv): no unknown output after reset
 # Prints `failures` (failed checks of both) and `checks`. The programs are built by `make`
-# (`make -C model link`, `make -C rtl reset-test` builds its own); a missing one, a crash or an
+# (`make -C model link`; `make -f rtl/Makefile reset-test` builds its own); a missing one, a crash or an
 # unparsed report fails the bench, never a zero.
 set -euo pipefail
 root=$PWD
@@ -28,7 +28,7 @@ c1=$(awk -F' = ' '$1 == "checks" { print $2; n++ } END { if (n != 1) exit 1 }' "
 [ "$c1" -gt 0 ] || { echo "error: logic_bench made no check" >&2; exit 1; }
 
 # the reset test: PASS or FAIL is one check; anything else (it did not run) fails the bench
-make -s -C "$root/rtl" reset-test > "$SIGNOFF_DIR/reset_test.log" 2>&1 || true
+make -s -C "$root" -f rtl/Makefile reset-test > "$SIGNOFF_DIR/reset_test.log" 2>&1 || true
 if grep -q '^reset_test: PASS' "$SIGNOFF_DIR/reset_test.log"; then f2=0
 elif grep -q '^reset_test: FAIL' "$SIGNOFF_DIR/reset_test.log"; then f2=1
 else echo "error: the reset test did not run (see $SIGNOFF_DIR/reset_test.log)" >&2; exit 1

@@ -26,7 +26,6 @@
 
 #include "host.h"
 #include "link/link.h"
-#include "link/params.h"
 #include "trainer.h"
 #include "util.h"
 
@@ -76,7 +75,7 @@ int main(int argc, char** argv) {
     std::vector<std::string> want;
     for (int i = 3; i < argc; ++i) want.push_back(argv[i]);
     try {
-        const link::Params base = link::read_params(dir);
+        const link::Params base = link::Params::read(dir);
         const host::Tables tables = host::read_tables(dir + "/dac.txt", dir + "/vref.txt");
         const auto preset = host::read_preset(argv[2]);
 
@@ -91,19 +90,29 @@ int main(int argc, char** argv) {
         for (const Case& c : cases) {
             if (!want.empty() && std::find(want.begin(), want.end(), c.name) == want.end()) continue;
             link::Params p = base;
-            link::Stimulus s = link::Stimulus::prbs7_all();
-            if (c.name == "cal") p.set_offset(3, 0, 2, 300.0);
-            if (c.name == "inverted") s.dq[2] = link::Pattern::inverted_prbs7(s.dq[2].seed);
-            if (c.name == "stuck0") s.dq[5] = link::Pattern::zeros();
-            if (c.name == "nostrobe") s.strobe = link::Strobe::absent();
-            Trainer tr(p, s, tables, preset);
+            link::Stimulus s = link::Stimulus::typical();
+            if (c.name == "cal") p.offset_v[3][0][2] = 0.300;
+            if (c.name == "inverted") s.dq[2].kind = link::LinePattern::Kind::Prbs7Inverted;
+            if (c.name == "stuck0") s.dq[5].kind = link::LinePattern::Kind::Zero;
+            if (c.name == "nostrobe") s.strobe.kind = link::Strobe::Kind::Absent;
             if (c.name == "stopstrobe") {
+                // the strobe stops 100 us after the coarse sweep begins: the instant is found by
+                // a first run of the same (seeded) training up to that step
+                Trainer pre(p, s, tables, preset);
+                pre.reset();
                 double t_lock = -1;
-                tr.on_cycle = [&t_lock](Trainer& t) {
+                pre.on_cycle = [&t_lock](Trainer& t) {
                     if (t_lock < 0 && st::step(t.status()) == 3) t_lock = t.now();
-                    if (t_lock >= 0 && t.now() >= t_lock + 100e6) t.link().stop_strobe(t.now());
                 };
+                pre.start();
+                while (t_lock < 0 && pre.now() < deadline_ps(3) + 1e9 && (pre.status() & st::busy)) pre.run_for(1e6);
+                if (t_lock < 0) throw Error("stopstrobe: the clean training never reached the coarse sweep");
+                s.strobe.kind = link::Strobe::Kind::Stops;
+                s.strobe.t_stop_ps = t_lock + 100e6;
+                std::printf("case stopstrobe: the strobe stops at %.3f us (the sweep began at %.3f us)\n",
+                            s.strobe.t_stop_ps * 1e-6, t_lock * 1e-6);
             }
+            Trainer tr(p, s, tables, preset);
             tr.reset();
             const uint32_t s_end = tr.train(deadline_ps(12) + 5e9);
             const double t_used = tr.now() - tr.t_start_ps;

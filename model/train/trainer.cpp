@@ -13,7 +13,7 @@ constexpr uint16_t A_CTRL = 0x000, A_SCANLIM = 0x004;
 
 Trainer::Trainer(const link::Params& p, const link::Stimulus& s, const host::Tables& tables,
                  const std::array<std::array<double, 8>, 2>& preset_levels_mv)
-    : link_(p, s), tables_(tables), preset_(preset_levels_mv) {}
+    : link_(p, s, link::Controls::reset()), tables_(tables), preset_(preset_levels_mv) {}
 
 link::Controls Trainer::controls(const Outputs& o) const {
     link::Controls c;
@@ -21,14 +21,13 @@ link::Controls Trainer::controls(const Outputs& o) const {
     c.cal = o.cal;
     c.dqs_en = o.dqs_en;
     c.dly_en = o.dly_en;
-    c.clk_rst_b = o.clk_rst_b;
-    c.odt_en_b = o.odt_en_b;
+    c.clk_rst_b = o.clk_rst_b;   // odt_en_b: the model's channel has the ODT on
     for (int i = 0; i < kBits; ++i) {
-        auto& l = c.lane[static_cast<size_t>(i)];
+        auto& l = c.bit[static_cast<size_t>(i)];
         l.vref_code = o.vref[static_cast<size_t>(i)];
         for (int p = 0; p < 2; ++p) {
             for (int k = 0; k < 4; ++k)
-                l.dac_code[static_cast<size_t>(p)][static_cast<size_t>(k)] =
+                l.dac[static_cast<size_t>(p)][static_cast<size_t>(k)] =
                     o.dac[static_cast<size_t>(i)][static_cast<size_t>(p)][static_cast<size_t>(k)];
             l.asgn[static_cast<size_t>(p)] = o.asgn[static_cast<size_t>(i)][static_cast<size_t>(p)];
         }
@@ -38,7 +37,7 @@ link::Controls Trainer::controls(const Outputs& o) const {
 
 void Trainer::cycle() {
     link::Word w;
-    while (link_.next_word(t_ctl_, w)) {
+    while (link_.next_word(t_ctl_, &w)) {
         Words ws;
         for (int i = 0; i < kBits; ++i) {
             ws.q0[static_cast<size_t>(i)] = w.q0[static_cast<size_t>(i)];
@@ -50,11 +49,11 @@ void Trainer::cycle() {
     t_ctl_ += kCtlPs;
     byte_.ctl_edge();
     Outputs o = byte_.outputs();
-    if (first_ || o != last_) {
-        link_.apply(t_, controls(o));
+    const bool moved = first_ || o != last_;
+    if (moved) link_.apply(t_, controls(o));
+    if (moved || st::step(o.status) != st::step(last_.status) || (o.status & st::host_req) != (last_.status & st::host_req))
         trace_.push_back({t_, o});
-        first_ = false;
-    }
+    first_ = false;
     last_ = o;
     if (on_cycle) on_cycle(*this);
     if (!in_host_ && (o.status & st::host_req)) serve_host();
@@ -149,11 +148,15 @@ void Trainer::serve_host() {
     in_host_ = false;
 }
 
-uint32_t Trainer::train(double t_max_ps) {
+void Trainer::start() {
     host::ScanLimits lim = host::scan_limits(tables_);
     write(A_SCANLIM, host::encode_scanlim(lim));
     t_start_ps = t_;
     write(A_CTRL, 1u);
+}
+
+uint32_t Trainer::train(double t_max_ps) {
+    start();
     const double t_end = t_ + t_max_ps;
     bool seen_busy = false;
     while (t_ < t_end) {

@@ -55,6 +55,8 @@ public:
     // Writes SCANLIM from the tables, then START; runs until busy falls after the start, or
     // until t_max_ps. Returns the final STATUS.
     uint32_t train(double t_max_ps);
+    // Writes SCANLIM and START only (train() does this, then runs).
+    void start();
     // Runs for dt_ps more (the host still answering).
     void run_for(double dt_ps);
 

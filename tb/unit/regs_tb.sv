@@ -11,9 +11,7 @@
 //   cycles, a refused write or another register's does not;
 // - STATUS is seq's status with the overflow bit ORed in at bit 11; FAILMASK the three masks;
 // - ERR and NBITS count only while every bit is locked, and a write to ERR[0] clears them.
-// One check is reported as a MISS and does not fail the bench: that no address of the map
-// belongs to two ranges (CALRES and SCAN overlap with NB = 8, and the map is not changed
-// here). The round trip leaves those addresses out.
+// - no address of the map belongs to two ranges.
 // Prints `regs: PASS` (with any MISS lines) or `FAIL <case>: ...` lines and ends through $fatal.
 `timescale 1ns / 1ps
 module regs_tb;
@@ -88,10 +86,10 @@ module regs_tb;
       r_name = $sformatf("ASGN[%0d][%0d]", (a - 'hC0) / 2, (a - 'hC0) % 2);
       r_rw = 1; r_mask = 32'hFFFF; r_rst = 32'hE4E4; r_n++;
     end
-    if (a >= 'h0E0 && a < 'h0E0 + 8*NB) begin
+    if (a >= A_CALRES && a < A_CALRES + 8*NB) begin
       if (r_n == 0) begin
-        r_name = $sformatf("CALRES[%0d][%0d][%0d]", (a - 'hE0) / 8, (a - 'hE0) / 4 % 2,
-                           (a - 'hE0) % 4);
+        r_name = $sformatf("CALRES[%0d][%0d][%0d]", (a - A_CALRES) / 8, (a - A_CALRES) / 4 % 2,
+                           (a - A_CALRES) % 4);
         r_mask = 32'h13F;
       end
       r_n++;
@@ -134,7 +132,6 @@ module regs_tb;
     return x ^ (x >> 13);
   endfunction
 
-  int nmiss = 0;
   initial begin
     logic [31:0] d;
     int          n;
@@ -154,13 +151,13 @@ module regs_tb;
     for (int a = 0; a < 'h1000; a++) begin
       lookup(a);
       if (r_n > 1) begin
-        if (n == 0) $display("MISS map_disjoint: address 0x%03h is %s", 12'(a), r_name);
+        if (n == 0) $display("FAIL map_disjoint: address 0x%03h is %s and more", 12'(a), r_name);
         n++;
       end
     end
     if (n > 0) begin
-      $display("MISS map_disjoint: %0d addresses belong to two ranges (CALRES 0x0E0 + 8i + 4p + s, SCAN 0x100 + 32i + 16p + c)", n);
-      nmiss++;
+      $display("FAIL map_disjoint: %0d addresses belong to two ranges", n);
+      nfail++;
     end
 
     // ---- the port writes RW registers; R registers ignore it
@@ -317,7 +314,7 @@ module regs_tb;
       $display("regs: FAIL (%0d failed checks)", nfail);
       $fatal(1, "regs: failed");
     end
-    $display("regs: PASS (listed misses: %0d)", nmiss);
+    $display("regs: PASS");
     $finish;
   end
 

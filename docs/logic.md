@@ -46,7 +46,8 @@ fails on any unknown output.
 ## Register map (word addresses)
 
 R: read only for the port (the training writes it); RW: the port and the training write it.
-The port's writes are taken only while the training is idle, done or failed, except CTRL.
+The port's writes are taken only while the training is idle, done or failed, or while it waits
+for the host (`host_req`), except CTRL, which is always taken.
 
 | address | name | bits |
 |---|---|---|
