@@ -79,4 +79,27 @@ package chosel_pkg;
   localparam int MIN_CLOUDS    = 5;          // clouds in reach a phase (dc, h0..h3)
   localparam int RECENTRE_MOVE = 2;          // centre again if the code moved more than this
 
+  // ---- training modules' own counts (added with cal, centre, vtrain, scan and seq)
+  localparam int PH_BITS       = 8;          // decisions of each phase in a 16-bit word (deser16
+                                             // interleaves two clk150 cycles of q0[3:0], q1[3:0])
+  localparam int SETTLE_GUARD  = 4;          // cycles from a module's last VREF, DAC or CALSW write
+                                             // to its first look at settled (regs' latency)
+  localparam int LOCK_WORDS    = LOCK_TRIES * (LOCK_BITS / 16 + 1) + 2;
+                                             // words after a re-seed in which every bit must lock:
+                                             // each attempt a seed word and 64 counted, 2 to spare
+
+  // Every constant above is used by some module but not by each: Verilator -Wall flags a
+  // package constant that the module being linted leaves unused. This sum marks them all
+  // used (Verilator passes a name matching *unused*); it keeps no value of its own.
+  localparam int unused_pkg = $bits({
+    NB, A_CTRL, A_STATUS, A_DLY, A_CFG, A_SCANLIM, A_CALSW, A_LANECTL, A_CENTRE0, A_CENTRE1,
+    A_CENTRE2, A_FAILMASK, A_VREF, A_VWIN, A_DAC, A_ASGN, A_CALRES, A_SCAN, A_ERR, A_NBITS,
+    VREF_RESET, DAC_RESET, ASGN_RESET, SCANLIM_LO, SCANLIM_HI, ST_IDLE, ST_CAL, ST_PRESET,
+    ST_LOCK, ST_VREF, ST_CAL2, ST_PRESET2, ST_SCAN, ST_PLACE, ST_CENTRE, ST_SCAN2, ST_PLACE2,
+    ST_CENTRE2, ST_DONE, HK_PRESET, HK_PLACE, HR_OK, HR_SCAN_FAIL, HR_PLACE_FAIL, SETTLE_CYC,
+    ALIVE_CYC, TO_CAL, TO_HOST, TO_LOCK, TO_VREF, TO_SCAN, TO_CENTRE, SCAN_STEP_CYC,
+    DLY_GAP_CYC, CAL_N, LOCK_BITS, LOCK_MAX_ERR, LOCK_TRIES, DISCARD_WORDS, CENTRE_BITS,
+    VREF_BITS, SCAN_N, MIN_CLOUDS, RECENTRE_MOVE, PH_BITS, SETTLE_GUARD, LOCK_WORDS
+  });
+
 endpackage
