@@ -1,9 +1,10 @@
 // tb_cal: unit bench of cal (self-checking; prints TB_PASS or TB_FAIL lines).
 //
 // Behavioural slicers: with cal on (din on vref), slicer (i, p, s) decides 1 when its
-// effective DAC code is below its trip code T: at T - 1 it decides 0 one time in ten, at T it
-// decides 1 one time in ten (noisy decisions near the trip), elsewhere it is certain. The
-// calibration's code is then T - 1, the largest code with more than half ones. With cal off
+// effective DAC code is below its trip code T, with noisy decisions near it: ones 90% of the
+// time at T - 2, 65% at T - 1, 35% at T, 10% at T + 1, certain elsewhere. The calibration's
+// code is then T - 1, the largest code with more than half ones (65% of 256 is 5 sigma above
+// half, 35% 5 sigma below). With cal off
 // the slicers decide the data, so counting before CALSW or DAC has settled gives a wrong code.
 //
 // Cases: (1) trips spread over the range, none failing, non-reset assignments to put back;
@@ -48,9 +49,11 @@ module tb_cal;
     if (!u_regs.eff_cal) return b[0];
     x = int'(u_regs.eff_dac[i][p][k]);
     t = trip[i][p][k];
-    if (x < t - 1) return 1'b1;
-    if (x == t - 1) return (urand() % 10) != 0;
-    if (x == t) return (urand() % 10) == 0;
+    if (x <= t - 3) return 1'b1;
+    if (x == t - 2) return (urand() % 100) < 90;
+    if (x == t - 1) return (urand() % 100) < 65;
+    if (x == t)     return (urand() % 100) < 35;
+    if (x == t + 1) return (urand() % 100) < 10;
     return 1'b0;
   endfunction
 

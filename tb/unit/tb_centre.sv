@@ -2,7 +2,8 @@
 //
 // A behavioural window of delay codes and a behavioural flywheel. Per bit and code: outside
 // the bit's lock window the flywheel never locks; inside it locks after `att` attempts of a
-// seed word and 64 counted words each (att 1..3, and given codes that need exactly 4 or 5);
+// seed word and 64 counted words each (att 1..3, and given codes that need exactly 4 or 5: at
+// 5 it does lock, later than the sweep may wait);
 // inside the lock window but outside the bit's error-free window, one bit in 300 is received
 // wrong (locks, but fails the error count of 2048 bits). The code that the lane sees is the DLY
 // register; no words flow while LANECTL dly_en is 0.
@@ -76,7 +77,7 @@ module tb_centre;
     end else if (cv) begin
       for (int i = 0; i < NB; i++) begin
         fw_words[i] <= fw_words[i] + 1;
-        if (!never && att_tab[i][dly_q] != 0 && att_tab[i][dly_q] <= 4 &&
+        if (!never && att_tab[i][dly_q] != 0 &&
             fw_words[i] + 1 == 65 * att_tab[i][dly_q])
           locked[i] <= 1'b1;
       end

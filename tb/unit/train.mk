@@ -7,7 +7,8 @@
 #   make -f tb/unit/train.mk clean
 #
 # lint:   verilator --lint-only -Wall on each module alone with the package; any warning fails.
-# icarus: each module elaborated alone by iverilog -g2012 (rx_byte's reset test runs on Icarus).
+# icarus: each module elaborated alone by iverilog -g2012 (rx_byte's reset test runs on Icarus),
+#         and tb_reset: every output of the five known in and after reset, under Icarus.
 # sim:    each bench built by Verilator (--binary --timing) and run; a bench passes only if its
 #         log has its TB_PASS line and no TB_FAIL line. Benches end by a cycle count (watchdog),
 #         never by time; seeds are fixed in the benches.
@@ -27,7 +28,7 @@ all: lint icarus sim
 	@echo "train.mk: lint, Icarus elaboration and benches of $(MODS) passed"
 
 lint: $(MODS:%=$(BUILD)/lint/%.ok)
-icarus: $(MODS:%=$(BUILD)/icarus/%.ok)
+icarus: $(MODS:%=$(BUILD)/icarus/%.ok) $(BUILD)/icarus/tb_reset.ok
 sim: $(MODS:%=$(BUILD)/sim/tb_%.ok)
 synth: $(MODS:%=$(BUILD)/synth/%.stat)
 
@@ -45,13 +46,25 @@ $(BUILD)/icarus/%.ok: rtl/%.sv $(PKG)
 	   echo "icarus $*: elaborates"; touch $@; \
 	 else cat $(@D)/$*.log; echo "icarus $*: FAILED"; exit 1; fi
 
-TB_COMMON := $(TBDIR)/tb_regs.sv $(TBDIR)/tb_words.svh
+# every output of the five modules known in and after reset, under Icarus
+$(BUILD)/icarus/tb_reset.ok: $(TBDIR)/tb_reset.sv $(MODS:%=rtl/%.sv) $(PKG)
+	@mkdir -p $(@D)
+	@iverilog -g2012 -o $(@D)/tb_reset.vvp -s tb_reset $(PKG) $(MODS:%=rtl/%.sv) $< \
+	   > $(@D)/tb_reset.build.log 2>&1 && ! grep -q 'error' $(@D)/tb_reset.build.log \
+	   || { cat $(@D)/tb_reset.build.log; echo "icarus tb_reset: build FAILED"; exit 1; }
+	@vvp -n $(@D)/tb_reset.vvp > $(@D)/tb_reset.log 2>&1; rc=$$?; grep '^TB_' $(@D)/tb_reset.log; \
+	 if [ $$rc -eq 0 ] && grep -q '^TB_PASS tb_reset$$' $(@D)/tb_reset.log \
+	    && ! grep -q 'TB_FAIL' $(@D)/tb_reset.log; then \
+	   echo "icarus tb_reset: passed"; touch $@; \
+	 else echo "icarus tb_reset: FAILED (exit $$rc)"; exit 1; fi
+
+TB_COMMON := $(TBDIR)/tb_regs.sv $(TBDIR)/tb_stub.sv $(TBDIR)/tb_words.svh
 
 $(BUILD)/sim/tb_%.ok: $(TBDIR)/tb_%.sv rtl/%.sv $(PKG) $(TB_COMMON)
 	@mkdir -p $(@D)
 	@echo "sim tb_$*: building"
 	@verilator $(VFLAGS) -I$(TBDIR) --top-module tb_$* -Mdir $(BUILD)/obj_tb_$* -o tb_$* \
-	   $(PKG) rtl/$*.sv $(TBDIR)/tb_regs.sv $< > $(@D)/tb_$*.build.log 2>&1 \
+	   $(PKG) rtl/$*.sv $(TBDIR)/tb_regs.sv $(TBDIR)/tb_stub.sv $< > $(@D)/tb_$*.build.log 2>&1 \
 	   || { tail -40 $(@D)/tb_$*.build.log; echo "sim tb_$*: build FAILED"; exit 1; }
 	@$(BUILD)/obj_tb_$*/tb_$* > $(@D)/tb_$*.log 2>&1; rc=$$?; \
 	 grep -E '^(TB_|tb_)' $(@D)/tb_$*.log; \

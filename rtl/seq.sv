@@ -1,0 +1,249 @@
+// seq: the training order (docs/logic.md, "Training order and flags").
+//
+// Steps 1..12 in order, one module or host request at a time:
+//    1 cal, 2 host preset, 3 centre (lock, CENTRE0), 4 vtrain, 5 cal, 6 host preset,
+//    7 scan, 8 host place, 9 centre (error, CENTRE1), 10 scan, 11 host place,
+//   12 centre (error, CENTRE2) only if step 9's code is more than RECENTRE_MOVE codes from
+//      step 3's; then done (step 13).
+// Each step has its own time-out, counted from its start: a step that ends by it aborts its
+// module and sets its flag and timed_out. A module that ends with fail sets its step's flag. A
+// host request (host_req with its kind) ends with host_ack: HOST_RESULT 0 goes on, 1 sets
+// scan_fail, 2 (or 3) place_fail, whatever the step; a host step that times out sets
+// place_fail. In every step, no word (wv) for ALIVE_CYC cycles ends the training with
+// dqs_fail. Any end but the last sets no `done`: busy falls and `step` keeps the failing step.
+// START clears the flags, aborts every module, waits for them to be idle and begins at step 1;
+// ABORT aborts every module and goes back to idle (step 0), flags kept. ABORT wins over START.
+//
+// status is STATUS's layout with bit 11 (ovf) left 0 for rx_byte to OR in.
+module seq
+  import chosel_pkg::*;
+(
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  /* verilator lint_off SYMRSVDWORD */  // 'abort': the interface's name, also a C++ word
+  input  logic        abort,
+  /* verilator lint_on SYMRSVDWORD */
+  input  logic        host_ack,
+  input  logic [1:0]  host_result,
+  input  logic        wv,
+  input  logic        cal_busy,
+  input  logic        cal_done,
+  input  logic        cal_fail,
+  input  logic        centre_busy,
+  input  logic        centre_done,
+  input  logic        centre_fail,
+  input  logic        vtrain_busy,
+  input  logic        vtrain_done,
+  input  logic        vtrain_fail,
+  input  logic        scan_busy,
+  input  logic        scan_done,
+  input  logic        scan_fail,
+  input  logic [6:0]  centre_chosen,
+  output logic        cal_start,
+  output logic        cal_abort,
+  output logic        centre_start,
+  output logic        centre_abort,
+  output logic        centre_mode,
+  output logic [1:0]  centre_slot,
+  output logic        vtrain_start,
+  output logic        vtrain_abort,
+  output logic        scan_start,
+  output logic        scan_abort,
+  output logic [31:0] status,
+  output logic        busy
+);
+
+  localparam int TW = $clog2(TO_SCAN);          // the longest time-out: 22 bits
+  localparam int AW = $clog2(ALIVE_CYC);
+
+  typedef enum logic [1:0] {S_IDLE, S_CLEAR, S_LAUNCH, S_RUN} state_t;
+
+  state_t          state;
+  logic [3:0]      step;
+  logic [TW-1:0]   tmr;
+  logic [AW-1:0]   alive;
+  logic [6:0]      c3, c9;           // the codes chosen at steps 3 and 9
+  logic            f_done, f_req;
+  logic [1:0]      f_kind;
+  logic            f_cal, f_lock, f_vref, f_scan, f_place, f_centre, f_dqs, f_tout;
+  logic            mabort;           // abort pulse to every module
+
+  assign cal_abort    = mabort;
+  assign centre_abort = mabort;
+  assign vtrain_abort = mabort;
+  assign scan_abort   = mabort;
+
+  // ---- what each step is
+  logic is_cal, is_host, is_centre, is_vtrain, is_scan;
+  logic [1:0] kind;
+  always_comb begin
+    is_cal    = (step == ST_CAL) || (step == ST_CAL2);
+    is_host   = (step == ST_PRESET) || (step == ST_PRESET2) || (step == ST_PLACE) ||
+                (step == ST_PLACE2);
+    is_centre = (step == ST_LOCK) || (step == ST_CENTRE) || (step == ST_CENTRE2);
+    is_vtrain = (step == ST_VREF);
+    is_scan   = (step == ST_SCAN) || (step == ST_SCAN2);
+    kind      = ((step == ST_PRESET) || (step == ST_PRESET2)) ? HK_PRESET : HK_PLACE;
+  end
+
+  assign centre_mode = (step != ST_LOCK);
+  assign centre_slot = (step == ST_LOCK) ? 2'd0 : (step == ST_CENTRE) ? 2'd1 : 2'd2;
+
+  logic [TW-1:0] tlim;
+  always_comb begin
+    if (is_cal)         tlim = TW'(TO_CAL - 1);
+    else if (is_host)   tlim = TW'(TO_HOST - 1);
+    else if (is_vtrain) tlim = TW'(TO_VREF - 1);
+    else if (is_scan)   tlim = TW'(TO_SCAN - 1);
+    else if (step == ST_LOCK) tlim = TW'(TO_LOCK - 1);
+    else                tlim = TW'(TO_CENTRE - 1);
+  end
+
+  // the running step's module: its end and its failure
+  logic m_done, m_fail, any_busy;
+  always_comb begin
+    m_done = (is_cal && cal_done) || (is_centre && centre_done) || (is_vtrain && vtrain_done) ||
+             (is_scan && scan_done);
+    m_fail = (is_cal && cal_fail) || (is_centre && centre_fail) || (is_vtrain && vtrain_fail) ||
+             (is_scan && scan_fail);
+    any_busy = cal_busy || centre_busy || vtrain_busy || scan_busy;
+  end
+
+  // step 12 is run if step 9 moved the code more than RECENTRE_MOVE codes
+  logic [6:0] move;
+  assign move = (c9 > c3) ? (c9 - c3) : (c3 - c9);
+
+  assign busy   = (state != S_IDLE);
+  assign status = {14'd0, f_req ? f_kind : 2'd0, step, 1'b0, f_tout, f_dqs, f_centre, f_place,
+                   f_scan, f_vref, f_lock, f_cal, f_req, busy, f_done};
+
+  // sets the step's flag (by a module's fail or a time-out)
+  task automatic flag_step();
+    if (is_cal) f_cal <= 1'b1;
+    else if (is_host) f_place <= 1'b1;
+    else if (step == ST_LOCK) f_lock <= 1'b1;
+    else if (is_vtrain) f_vref <= 1'b1;
+    else if (is_scan) f_scan <= 1'b1;
+    else f_centre <= 1'b1;
+  endtask
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= S_IDLE;
+      step         <= ST_IDLE;
+      tmr          <= '0;
+      alive        <= '0;
+      c3           <= '0;
+      c9           <= '0;
+      f_done       <= 1'b0;
+      f_req        <= 1'b0;
+      f_kind       <= '0;
+      f_cal        <= 1'b0;
+      f_lock       <= 1'b0;
+      f_vref       <= 1'b0;
+      f_scan       <= 1'b0;
+      f_place      <= 1'b0;
+      f_centre     <= 1'b0;
+      f_dqs        <= 1'b0;
+      f_tout       <= 1'b0;
+      mabort       <= 1'b0;
+      cal_start    <= 1'b0;
+      centre_start <= 1'b0;
+      vtrain_start <= 1'b0;
+      scan_start   <= 1'b0;
+    end else begin
+      mabort       <= 1'b0;
+      cal_start    <= 1'b0;
+      centre_start <= 1'b0;
+      vtrain_start <= 1'b0;
+      scan_start   <= 1'b0;
+      if (abort) begin
+        state  <= S_IDLE;
+        step   <= ST_IDLE;
+        f_req  <= 1'b0;
+        mabort <= 1'b1;
+      end else if (start) begin
+        state    <= S_CLEAR;
+        step     <= ST_CAL;
+        alive    <= '0;
+        f_done   <= 1'b0;
+        f_req    <= 1'b0;
+        f_cal    <= 1'b0;
+        f_lock   <= 1'b0;
+        f_vref   <= 1'b0;
+        f_scan   <= 1'b0;
+        f_place  <= 1'b0;
+        f_centre <= 1'b0;
+        f_dqs    <= 1'b0;
+        f_tout   <= 1'b0;
+        mabort   <= 1'b1;
+      end else if (state != S_IDLE) begin
+        // the strobe-alive counter, in every step
+        if (wv) alive <= '0;
+        else alive <= alive + 1'b1;
+        if (!wv && alive == AW'(ALIVE_CYC - 1)) begin
+          state  <= S_IDLE;
+          f_dqs  <= 1'b1;
+          f_req  <= 1'b0;
+          mabort <= 1'b1;
+        end else begin
+          case (state)
+            S_CLEAR: begin
+              if (!any_busy && !mabort) state <= S_LAUNCH;
+            end
+            S_LAUNCH: begin
+              tmr   <= '0;
+              state <= S_RUN;
+              if (is_host) begin
+                f_req  <= 1'b1;
+                f_kind <= kind;
+              end
+              cal_start    <= is_cal;
+              centre_start <= is_centre;
+              vtrain_start <= is_vtrain;
+              scan_start   <= is_scan;
+            end
+            S_RUN: begin
+              tmr <= tmr + 1'b1;
+              if ((!is_host && m_done && m_fail) ||
+                  (is_host && host_ack && host_result != HR_OK)) begin
+                // the step failed: its flag (a host names it by its result)
+                state <= S_IDLE;
+                f_req <= 1'b0;
+                if (is_host) begin
+                  if (host_result == HR_SCAN_FAIL) f_scan <= 1'b1;
+                  else f_place <= 1'b1;
+                end else begin
+                  flag_step();
+                end
+              end else if ((!is_host && m_done) || (is_host && host_ack)) begin
+                // the step succeeded: the next, or done
+                f_req <= 1'b0;
+                if (step == ST_LOCK) c3 <= centre_chosen;
+                if (step == ST_CENTRE) c9 <= centre_chosen;
+                if (step == ST_CENTRE2 ||
+                    (step == ST_PLACE2 && move <= 7'(RECENTRE_MOVE))) begin
+                  state  <= S_IDLE;
+                  step   <= ST_DONE;
+                  f_done <= 1'b1;
+                end else begin
+                  step  <= step + 4'd1;
+                  state <= S_LAUNCH;
+                end
+              end else if (tmr == tlim) begin
+                state  <= S_IDLE;
+                f_req  <= 1'b0;
+                f_tout <= 1'b1;
+                mabort <= 1'b1;
+                flag_step();
+              end
+            end
+            default: ;
+          endcase
+        end
+      end
+    end
+  end
+
+endmodule
