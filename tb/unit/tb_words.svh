@@ -13,7 +13,8 @@
 // function
 //   function automatic logic decide(int i, int p, int h, int b, int hd, int k);
 // and gets cv, crx, cex, cph, htrue, hdec.
-// (Each lane is its own generate block: Icarus takes one variable index per select.)
+// (Each lane is its own generate block, so that no select has more than one variable index,
+// as Icarus requires; the benches run on Verilator.)
 
 localparam int WLAT = 3;
 
