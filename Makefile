@@ -8,7 +8,7 @@
 #   make lane       the whole transistor lane at the typical corner, then its figures as a table
 #   make signoff    signoff run, whole, on each configuration in signoff/; then the pending list
 #   make ci         what CI runs: build, test, signoff
-#   make plots      the committed PNGs (needs matplotlib; not part of CI)
+#   make plots      the committed PNGs: channel, eye, training trace (needs matplotlib; not CI)
 #   make block B=strongarm CORNER=ss    one design bench at one corner
 #
 # signoff is the project's sign-off command (see its `signoff help`); only SIGNOFF PASS is
@@ -63,9 +63,13 @@ signoff: model
 
 ci: model test signoff
 
-plots:
+plots: model
 	$(PYTHON) benches/channel/plot_channel.py
 	$(PYTHON) benches/plot_eye.py
+	@mkdir -p build/logic
+	build/bin/logic_bench --trace build/logic/trace_clean.csv tests/cases/logic/tt model/host/preset.txt clean \
+	    > build/logic/plot_run.log
+	$(PYTHON) benches/plot_training.py
 
 block:
 	@test -n "$(B)" || { echo "usage: make block B=BENCH [CORNER=tt]"; exit 2; }

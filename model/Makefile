@@ -61,7 +61,7 @@ RTL_SRC   := $(ROOT)/rtl/chosel_pkg.sv $(filter-out $(ROOT)/rtl/chosel_pkg.sv,$(
 VLIB      := $(VDIR)/Vrx_byte__ALL.a $(VDIR)/libverilated.a
 TRAIN_SRC := $(wildcard train/*.cpp)
 TRAIN_OBJ := $(patsubst train/%.cpp,$(OBJDIR)/train/%.o,$(TRAIN_SRC))
-VINC      := -I$(VDIR) -I$(VROOT)/include -I$(VROOT)/include/vltstd
+VINC      := -I$(VDIR) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd
 
 .PHONY: link
 link: $(BINDIR)/logic_bench

@@ -9,7 +9,8 @@
 # Outputs go under build/rtl/. TRAIN names the training modules' sources; a missing file fails
 # the target (make has no rule for it).
 #
-# The one lint waiver is in rtl/lint.vlt, with its reason.
+# Lint has no waiver: chosel_pkg's unused_pkg uses every constant of the package, so a module
+# linted alone raises no unused-parameter warning.
 
 SHELL    := /bin/bash
 OUT      := build/rtl
@@ -17,7 +18,6 @@ PKG      := rtl/chosel_pkg.sv
 DATA     := rtl/deser16.sv rtl/afifo.sv rtl/prbs_chk.sv rtl/regs.sv
 TRAIN    ?= rtl/seq.sv rtl/cal.sv rtl/centre.sv rtl/vtrain.sv rtl/scan.sv
 SRC      := $(PKG) $(DATA) $(TRAIN) rtl/rx_byte.sv
-VLT      := rtl/lint.vlt
 VERILATOR ?= verilator
 YOSYS    ?= yosys
 IVERILOG ?= iverilog
@@ -25,12 +25,12 @@ VVP      ?= vvp
 
 .PHONY: lint synth reset-test
 
-lint: $(SRC) $(VLT)
+lint: $(SRC)
 	@mkdir -p $(OUT)
-	$(VERILATOR) --lint-only -Wall $(VLT) $(SRC) --top-module rx_byte
+	$(VERILATOR) --lint-only -Wall $(SRC) --top-module rx_byte
 	@for m in deser16 afifo prbs_chk regs; do \
-	    echo "$(VERILATOR) --lint-only -Wall $(VLT) $(PKG) rtl/$$m.sv --top-module $$m"; \
-	    $(VERILATOR) --lint-only -Wall $(VLT) $(PKG) rtl/$$m.sv --top-module $$m || exit 1; \
+	    echo "$(VERILATOR) --lint-only -Wall $(PKG) rtl/$$m.sv --top-module $$m"; \
+	    $(VERILATOR) --lint-only -Wall $(PKG) rtl/$$m.sv --top-module $$m || exit 1; \
 	done
 	@echo "lint: clean"
 

@@ -15,8 +15,10 @@
 // Every failing case must also leave done low and no other step's flag, and end before the
 // time-outs of the steps up to its own have run out (docs/logic.md, the table of steps).
 //
-// usage: logic_bench PARAMS_DIR PRESET_FILE [CASE ...]     prints one line a check, then
-//        "failures = N" (the figure of the logic bench) and "checks = N"; exit 0 when it ran.
+// usage: logic_bench [--trace CSV] PARAMS_DIR PRESET_FILE [CASE ...]
+//        prints one line a check, then "failures = N" (the figure of the logic bench) and
+//        "checks = N"; exit 0 when it ran. --trace writes the clean case's training trace (DQ
+//        bit 0) for benches/plot_training.py.
 #include <cstdio>
 #include <algorithm>
 #include <cstring>
@@ -67,17 +69,24 @@ struct Case {
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc < 3) {
-        std::fprintf(stderr, "usage: logic_bench PARAMS_DIR PRESET_FILE [CASE ...]\n");
+    std::string trace_csv;
+    int a0 = 1;
+    if (argc > 2 && std::strcmp(argv[1], "--trace") == 0) {
+        trace_csv = argv[2];
+        a0 = 3;
+    }
+    if (argc < a0 + 2) {
+        std::fprintf(stderr, "usage: logic_bench [--trace CSV] PARAMS_DIR PRESET_FILE [CASE ...]\n");
         return 2;
     }
-    const std::string dir = argv[1];
+    const std::string dir = argv[a0];
+    const std::string preset_file = argv[a0 + 1];
     std::vector<std::string> want;
-    for (int i = 3; i < argc; ++i) want.push_back(argv[i]);
+    for (int i = a0 + 2; i < argc; ++i) want.push_back(argv[i]);
     try {
         const link::Params base = link::Params::read(dir);
         const host::Tables tables = host::read_tables(dir + "/dac.txt", dir + "/vref.txt");
-        const auto preset = host::read_preset(argv[2]);
+        const auto preset = host::read_preset(preset_file);
 
         const std::vector<Case> cases = {
             {"clean", 0, 0},
@@ -105,7 +114,8 @@ int main(int argc, char** argv) {
                     if (t_lock < 0 && st::step(t.status()) == 3) t_lock = t.now();
                 };
                 pre.start();
-                while (t_lock < 0 && pre.now() < deadline_ps(3) + 1e9 && (pre.status() & st::busy)) pre.run_for(1e6);
+                while (t_lock < 0 && pre.now() - pre.t_start_ps < deadline_ps(3) && !(pre.status() & (st::done | st::any_fail)))
+                    pre.run_for(1e6);
                 if (t_lock < 0) throw Error("stopstrobe: the clean training never reached the coarse sweep");
                 s.strobe.kind = link::Strobe::Kind::Stops;
                 s.strobe.t_stop_ps = t_lock + 100e6;
@@ -124,6 +134,7 @@ int main(int argc, char** argv) {
                 std::printf("  host at %.3f ms: kind %d result %d: %s\n", h.t_ps * 1e-9, h.kind, h.result, h.note.c_str());
             check(c.name, !(s_end & st::busy), "training ended (busy low)");
             if (c.expect_flag == 0) {
+                if (!trace_csv.empty()) tr.write_trace(trace_csv, 0);
                 check(c.name, (s_end & st::done) != 0, "done");
                 check(c.name, (s_end & st::any_fail) == 0, "no failure flag");
                 check(c.name, t_used <= deadline_ps(12), std::string("within the sum of the time-outs (") + took + ")");

@@ -156,6 +156,23 @@ struct PhasePlace {
 };
 PhasePlace place_phase(int phase, const PhaseScan& scan, const CalCodes& cal, int vref_trained,
                        const Tables& t);
+// The same with vref moved by shift_mv after the fit: each ISI level is taken relative to the
+// moved vref, T(h) - shift_mv, before it is placed and mapped.
+PhasePlace place_phase(int phase, const PhaseScan& scan, const CalCodes& cal, int vref_trained,
+                       const Tables& t, double vref_shift_mv);
+
+// ---------------------------------------------------------------- vref on the eye's middle
+// vref's centring (step 4) keeps the middle of the run of vref codes that pass with the preset
+// DFE; where that run reaches code 0 or 63 it is cut short, and its middle is not the eye's
+// (R7: the DAC's reach is then spent on the difference). The fit's dc is the eye's middle
+// measured from the trained vref, so at the placement each bit's vref moves to the code whose
+// vref is nearest vref(trained) + dc, dc the mean of the two phases' fitted dc (mV); `shift_mv`
+// is what that move makes, vref(code) - vref(trained), which place_phase takes off the levels.
+struct VrefMove {
+    int code = 0;
+    double shift_mv = 0;
+};
+VrefMove recentre_vref(double dc_mv, int vref_trained, const Tables& t);
 
 // ---------------------------------------------------------------- scan limits
 // SCANLIM: the lowest and highest vref codes with vref + dac(0) >= cm_lo and

@@ -79,15 +79,37 @@ Mapping preset(int phase, const std::array<double, kHist>& levels_mv, const CalC
 }
 
 PhasePlace place_phase(int phase, const PhaseScan& scan, const CalCodes& cal, int vref_trained, const Tables& t) {
+    return place_phase(phase, scan, cal, vref_trained, t, 0.0);
+}
+
+PhasePlace place_phase(int phase, const PhaseScan& scan, const CalCodes& cal, int vref_trained, const Tables& t,
+                       double vref_shift_mv) {
+    if (!finite(vref_shift_mv)) throw Error("phase " + std::to_string(phase) + ": vref shift is not finite");
     PhasePlace r;
     r.fit = fit_taps(phase, scan, cal, vref_trained, t);
+    std::array<double, kHist> L = isi_levels_mv(r.fit);
+    for (double& x : L) x -= vref_shift_mv;
     try {
-        r.pl = place_thresholds(volts(isi_levels_mv(r.fit)), kSlicers);
+        r.pl = place_thresholds(volts(L), kSlicers);
     } catch (const Error& e) {
         throw ScanFail("phase " + std::to_string(phase) + ": the fitted ISI levels are refused: " + e.what());
     }
     r.map = map_groups(phase, r.pl, cal, t);
     return r;
+}
+
+VrefMove recentre_vref(double dc_mv, int vref_trained, const Tables& t) {
+    if (!finite(dc_mv)) throw Error("recentre_vref: dc is not finite");
+    if (vref_trained < 0 || vref_trained >= kCodes)
+        throw Error("recentre_vref: vref code " + std::to_string(vref_trained) + " outside 0..63");
+    const double want = t.vref_v[static_cast<size_t>(vref_trained)] + dc_mv * 1e-3;
+    int best = 0;
+    for (int c = 1; c < kCodes; ++c)
+        if (std::fabs(t.vref_v[static_cast<size_t>(c)] - want) < std::fabs(t.vref_v[static_cast<size_t>(best)] - want)) best = c;
+    VrefMove m;
+    m.code = best;
+    m.shift_mv = (t.vref_v[static_cast<size_t>(best)] - t.vref_v[static_cast<size_t>(vref_trained)]) * 1e3;
+    return m;
 }
 
 }  // namespace host

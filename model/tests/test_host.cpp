@@ -534,3 +534,24 @@ TEST(host_fit_and_place_through_offsets_on_an_uneven_table) {
     CHECK_EQ(most_negative, 0);
     CHECK_EQ(r.map.slicer_of_group[3], most_negative);
 }
+
+// ---------------------------------------------------------------- vref on the eye's middle
+
+TEST(host_recentre_vref) {
+    // scanlim_ideal's vref table: 0.650 V + 6 mV a code (its header). From code 34 (0.854 V), a
+    // dc of +20 mV wants 0.874 V: code 37 (0.872 V) is 2 mV off, code 38 (0.878 V) 4 mV: code
+    // 37, a shift of 3 codes = 18 mV. A dc of -4 mV wants 0.850 V: code 33 (0.848 V, 2 off)
+    // rather than 34 (4 off), a shift of -6 mV. A dc past the table's end takes the end.
+    HostCase c = read_host_case(t::cases_dir + "/host/scanlim_ideal.txt");
+    Tables tb = case_tables(c);
+    VrefMove m = recentre_vref(20.0, 34, tb);
+    CHECK_EQ(m.code, 37);
+    CHECK(std::fabs(m.shift_mv - 18.0) < 1e-6);
+    m = recentre_vref(-4.0, 34, tb);
+    CHECK_EQ(m.code, 33);
+    CHECK(std::fabs(m.shift_mv + 6.0) < 1e-6);
+    m = recentre_vref(500.0, 34, tb);
+    CHECK_EQ(m.code, 63);
+    expect_refusal<Error>([&] { recentre_vref(std::nan(""), 34, tb); }, "not finite", "recentre_vref nan");
+    expect_refusal<Error>([&] { recentre_vref(0.0, 64, tb); }, "outside 0..63", "recentre_vref code 64");
+}

@@ -56,7 +56,12 @@ void Trainer::cycle() {
     first_ = false;
     last_ = o;
     if (on_cycle) on_cycle(*this);
-    if (!in_host_ && (o.status & st::host_req)) serve_host();
+    // the host answers each request once: on host_req's rise (it stays high for a few cycles
+    // after the acknowledgement, until seq takes it)
+    const bool req = (o.status & st::host_req) != 0;
+    const bool rose = req && !req_prev_;
+    req_prev_ = req;
+    if (!in_host_ && rose) serve_host();
 }
 
 uint32_t Trainer::read(uint16_t addr) {
@@ -102,31 +107,44 @@ void Trainer::serve_host() {
                 }
             log.note = "preset written";
         } else if (kind == 2) {
+            // per bit: both phases fitted, vref moved to the eye's middle (the mean of the two
+            // phases' dc, host::recentre_vref), then each phase placed and mapped about it
             std::string taps;
             for (int i = 0; i < kBits; ++i) {
                 const int vref_trained = host::decode_vref(read(static_cast<uint16_t>(host::addr_vref(i))));
+                host::CalCodes cal[2]{};
+                host::PhaseScan scan[2]{};
+                host::Fit fit[2];
                 for (int p = 0; p < 2; ++p) {
-                    host::CalCodes cal{};
-                    host::PhaseScan scan{};
                     for (int k = 0; k < 4; ++k)
-                        cal[static_cast<size_t>(k)] = host::decode_calres(read(static_cast<uint16_t>(host::addr_calres(i, p, k)))).code;
+                        cal[p][static_cast<size_t>(k)] = host::decode_calres(read(static_cast<uint16_t>(host::addr_calres(i, p, k)))).code;
                     for (int c = 0; c < 16; ++c)
-                        scan[static_cast<size_t>(c)] = host::decode_scan(read(static_cast<uint16_t>(host::addr_scan(i, p, c))));
-                    host::PhasePlace pp;
-                    try {
-                        pp = host::place_phase(p, scan, cal, vref_trained, tables_);
-                    } catch (const host::ScanFail& e) {
-                        throw host::ScanFail("bit " + std::to_string(i) + ": " + e.what());
-                    } catch (const host::PlaceFail& e) {
-                        throw host::PlaceFail("bit " + std::to_string(i) + ": " + e.what());
-                    }
+                        scan[p][static_cast<size_t>(c)] = host::decode_scan(read(static_cast<uint16_t>(host::addr_scan(i, p, c))));
+                }
+                host::PhasePlace pp[2];
+                try {
+                    for (int p = 0; p < 2; ++p) fit[p] = host::fit_taps(p, scan[p], cal[p], vref_trained, tables_);
+                    const host::VrefMove mv =
+                        host::recentre_vref(0.5 * (fit[0].taps_mv[0] + fit[1].taps_mv[0]), vref_trained, tables_);
+                    for (int p = 0; p < 2; ++p)
+                        pp[p] = host::place_phase(p, scan[p], cal[p], vref_trained, tables_, mv.shift_mv);
+                    if (mv.code != vref_trained) write(static_cast<uint16_t>(host::addr_vref(i)), host::encode_vref(mv.code));
+                    char buf[64];
+                    std::snprintf(buf, sizeof buf, " b%d: vref %d -> %d;", i, vref_trained, mv.code);
+                    taps += buf;
+                } catch (const host::ScanFail& e) {
+                    throw host::ScanFail("bit " + std::to_string(i) + ": " + e.what());
+                } catch (const host::PlaceFail& e) {
+                    throw host::PlaceFail("bit " + std::to_string(i) + ": " + e.what());
+                }
+                for (int p = 0; p < 2; ++p) {
                     for (int k = 0; k < 4; ++k)
-                        write(static_cast<uint16_t>(host::addr_dac(i, p, k)), host::encode_dac(pp.map.dac_code[static_cast<size_t>(k)]));
-                    write(static_cast<uint16_t>(host::addr_asgn(i, p)), host::encode_asgn(pp.map.asgn));
+                        write(static_cast<uint16_t>(host::addr_dac(i, p, k)), host::encode_dac(pp[p].map.dac_code[static_cast<size_t>(k)]));
+                    write(static_cast<uint16_t>(host::addr_asgn(i, p)), host::encode_asgn(pp[p].map.asgn));
                     char buf[160];
-                    std::snprintf(buf, sizeof buf, " b%dp%d:%.1f/%.1f/%.1f/%.1f/%.1f(%zu,%.1f)", i, p,
-                                  pp.fit.taps_mv[0], pp.fit.taps_mv[1], pp.fit.taps_mv[2], pp.fit.taps_mv[3],
-                                  pp.fit.taps_mv[4], pp.fit.clouds.size(), pp.fit.rms_mv);
+                    std::snprintf(buf, sizeof buf, " p%d %.1f/%.1f/%.1f/%.1f/%.1f (%zu, %.1f)", p,
+                                  pp[p].fit.taps_mv[0], pp[p].fit.taps_mv[1], pp[p].fit.taps_mv[2], pp[p].fit.taps_mv[3],
+                                  pp[p].fit.taps_mv[4], pp[p].fit.clouds.size(), pp[p].fit.rms_mv);
                     taps += buf;
                 }
             }

@@ -87,7 +87,7 @@ private:
     std::array<std::array<double, 8>, 2> preset_;
     double t_ = 0, t_ctl_ = 5000;
     Outputs last_;
-    bool first_ = true, in_host_ = false;
+    bool first_ = true, in_host_ = false, req_prev_ = false;
     std::vector<TraceRow> trace_;
     std::vector<HostLog> host_log_;
 };

@@ -88,7 +88,7 @@ that fails or times out sets its flag, `timed_out` if by time-out, and stops (`b
 | 5 | offset calibration again at the trained vref | cal | cal_fail | 2 ms |
 | 6 | preset again through the new offsets | host (kind 1) | place_fail | 1 ms |
 | 7 | pattern-conditioned scan of every cloud, with the S1 rescan | scan | scan_fail | 24 ms |
-| 8 | placement | host (kind 2) | scan_fail or place_fail (HOST_RESULT) | 1 ms |
+| 8 | placement; each bit's vref moved to the eye's middle | host (kind 2) | scan_fail or place_fail (HOST_RESULT) | 1 ms |
 | 9 | DQS centring with the DFE on | centre (error mode) | centre_fail | 4 ms |
 | 10 | scan again at the centred code | scan | scan_fail | 24 ms |
 | 11 | placement again | host (kind 2) | scan_fail or place_fail | 1 ms |
@@ -161,6 +161,10 @@ decisions of qualifying bits are counted.
   the smallest code at which none of 128 decides 1.
 - A cloud is in reach if its centre lies in 1..62 and it was measured (its counts were reached
   before the step's limit of 64 us; else `measured` = 0).
+- The clouds of a run, h = 0 with b = 0 and h = 7 with b = 1, are left unmeasured when they are
+  in reach: the bit before is decided by the same slicer, so while its threshold is on the far
+  side of the cloud few bits qualify (docs/notes/scan-run-clouds.md). In this channel they lie
+  beyond reach at about 286 mV from the middle, and 14 clouds remain for the fit elsewhere.
 
 After all 16 clouds of both phases, the clouds clipped high are scanned again with that bit's
 vref moved to SCANLIM's highest code, those clipped low with it at the lowest (the limits keep
@@ -182,8 +186,12 @@ fits dc, h0, h1, h2, h3 per phase by least squares,
 
     level(h, b) = dc + (2b - 1) h0 + (2 d1 - 1) h1 + (2 d2 - 1) h2 + (2 d3 - 1) h3
 
-and refuses with scan_fail unless the fit has full rank (every tap determined, S1). The eight
-thresholds of the histories are their ISI levels, dc + sum over k of (2 dk - 1) hk; the
+and refuses with scan_fail unless the fit has full rank (every tap determined, S1). dc is the
+eye's middle seen from the trained vref; vref's centring can miss it where its passing run is
+cut by the end of vref's range (docs/notes/vref-window-clipped.md), so the host then moves each
+bit's vref to the code nearest vref(trained) + dc (dc the mean of the two phases') and takes the
+move off the levels. The eight
+thresholds of the histories are their ISI levels, dc + sum over k of (2 dk - 1) hk, less that move; the
 min-max-span dynamic program groups them into four; the groups are mapped to slicers through
 their offsets: the correction of slicer s is dac(cal code of s) (mV), and the top group goes to
 the most negative correction; each threshold T becomes the code c nearest to T + dac(cal code);

@@ -8,13 +8,13 @@ below the table). Results name the run that made them; a result not yet run says
 
 | | fault | what covers it here | latest result |
 |---|---|---|---|
-| R1 | Training can't start (closed eye without DFE) | not built yet: the logic bench's closed-eye start on the model, with the PRBS flywheel (part 2: logic, model and corners) | not built yet |
-| R2 | No outcome after a time-out | not built yet: the logic bench's cases (offset beyond range, inverted PRBS, stuck-at-0), each ending in its flag (part 2) | not built yet |
-| R3 | Thresholds fitted at the wrong delay | not built yet: the model's training trace with the rescan after centring (part 2); `lane.eye_height_mv` at ss measures the placed eye today | see the results table in README.md |
-| R4 | The margin figure ignored the centring | not built yet: `link.margin_ui` and a model test with an off-centre point (part 2) | not built yet |
+| R1 | Training can't start (closed eye without DFE) | the host's preset DFE (kind 1 request, model/host/preset.txt) before the coarse sweep; `prbs_chk`'s flywheel, seeded from 7 bits and locked on an error fraction with ones and zeros seen, hands the bits sent and their history to the scan and the centring (rtl/prbs_chk.sv, its unit bench tb/unit/prbs_chk_tb.sv); the logic bench's clean case trains from that start on the model (tb/logic_bench.cpp, benches/logic.sh) | clean case: `done`, no error in 100 us on any of 8 bits after training (logic bench, run named in README.md) |
+| R2 | No outcome after a time-out | one flag a step and a time-out a step in `seq` (rtl/seq.sv, its unit bench tb/unit/tb_seq.sv); the logic bench's cases: offset beyond the DAC (cal_fail), an inverted PRBS (lock_fail), a stuck-at-0 bit (lock_fail), each in its own step, with no done and within its steps' time-outs; the planted fault `logic_lock_without_ones` | every case ends in its flag (logic bench, run named in README.md) |
+| R3 | Thresholds fitted at the wrong delay | in part: `seq` keeps the middle of the locking run, scans and places again after the centring, and centres again if the code moved more than 2 codes (rtl/seq.sv, tb_seq); the training trace of the logic bench's clean case shows the second scan and placement after the centring (docs/training_tt.png, `make plots`). Not built yet: `lane.eye_height_mv` at ss on trained codes (next landing of part 2) | trace in docs/training_tt.png |
+| R4 | The margin figure ignored the centring | in part: the model's margin, twice the smaller side of the trained point, the window and both sides returned (model/src/link/margin.cpp), and its test with an off-centre point (`link_margin_counts_the_smaller_side_twice`). Not built yet: `link.margin_ui`, the link bench (next landing of part 2) | model tests pass (`make test`) |
 | R5 | Clockless latch between the two 2:1 stages | the decision latch in `cells/muxtree.spice`; the lane's stimulus ends in 32 alternating bits after two PRBS7 periods (`benches/lane.sh`, pattern `prbs7:0x7F+alt:32`), through both phases at every corner, counted by `lane.bit_errors`; the two-phase design bench `loop_design` (`benches/blocks/loop.sp`) with an alternating pattern whose candidates are split, and its run without the latch (`docs/notes/muxtree-decision-latch.md`) | 0 bit errors at tt, ss and ff, the alternating end included (CI run of commit 4c9b6db; README.md) |
-| R6 | The logic ran on the strobe it trains | in part: `dly_line`'s en gates its input and `clkgen`'s rst_b re-aligns the divider (their design benches); `dqs_rx` hysteresis. Not built yet: `ctl_clk`, the async FIFO, `dqs_fail`, the no-strobe cases, the bgr supply ramp (part 2) | see the block figures in docs/blocks.md |
-| R7 | Thresholds beyond the DAC's reach | in part: the placement program refuses a threshold beyond code 0 or 63 (`place_fail`, a test in `model/tests`), and vref is trainable (`cells/vref.spice`). Not built yet: clipped clouds and overflowing mapped codes in the host tests, the lane at ff as a trained lane (part 2) | model tests pass (`make test`) |
+| R6 | The logic ran on the strobe it trains | `dly_line`'s en gates its input and `clkgen`'s rst_b re-aligns the divider (their design benches); `dqs_rx` hysteresis; the free-running `ctl_clk`, the async FIFO (rtl/afifo.sv), the strobe-alive counter and `dqs_fail` (rtl/seq.sv); the logic bench's cases with no strobe and with the strobe stopping in the coarse sweep. Not built yet: the bgr supply ramp (part 2) | both strobe cases end in dqs_fail (logic bench, run named in README.md) |
+| R7 | Thresholds beyond the DAC's reach | vref trainable (`cells/vref.spice`) and centred first, and moved to the fitted eye's middle at the placement (docs/notes/vref-window-clipped.md); the scan marks clouds at code 0 or 63 out of reach (rtl/scan.sv); the host fits to the clouds in reach, maps by offset, checks 0..63 and refuses with place_fail (model/host, its cases in tests/cases/host: clipped clouds, overflowing mapped codes). Not built yet: the lane at ff on trained codes (next landing of part 2) | host tests pass (`make test`) |
 | R8 | Slicer timed at one common mode | the strongarm's design bench (`benches/blocks/strongarm.sp`) times a 20 mV input over the common modes 0.61, 0.84 and 1.07 V at ss, tt and ff. Not built yet: the loop bench at codes 1 and 62, `make sweep-pvt` (part 2) | see docs/blocks.md |
 | R9 | Phase error missing from the margin | in part: the lane places each phase on its own measured clock (the delay table's d0 and d1). Not built yet: the delay bench's phase error at every code, the model's margin with it (part 2) | not built yet |
 | R10 | DAC window spent by the bandgap | in part: rdac6's DNL and the mismatch run of S2 (`benches/blocks/rdac6.sp`). Not built yet: the dac bench printing full scale, centring and DNL at each corner, with bgr and dacref in transistors (part 2) | see S2 |
@@ -35,7 +35,13 @@ tens of mV apart, and enough clouds stay in reach for a count of clouds not to r
 `scan_fail`. The rule for the scan and the host, when built: repeat the scan with vref moved
 towards each end of its range so that the clouds with d[n] = d[n-1] come into reach, correct
 their levels for the shift, and raise `scan_fail` unless the fit has full rank (h0..h3 each
-determined). Status: not built yet (the scan and host are part 2); pending row `case-S1`.
+determined). Status: built. The scan rescans the clouds clipped at code 63 or 0 with vref at
+SCANLIM's highest or lowest code (rtl/scan.sv, its unit bench tb_scan), the host corrects their
+levels for the shift and refuses a fit of less than full rank with scan_fail
+(`fit_s1_clipped` and `fit_s1_rescan` in tests/cases/host); SCANLIM comes from the tables and the
+slicer's tested common mode (`host::scan_limits`). In the logic bench's clean case every phase
+of every bit fitted h0..h3 from 9 to 11 clouds in reach, among them clouds with d[n] = d[n-1]
+brought in by the rescan at the lowest vref code.
 The lane's pulse response at tt gives this channel's own figures (codes.txt of the lane run).
 
 **S2. DAC range and step are judged without mismatch.** The locked rows `dac_range` and
@@ -69,6 +75,27 @@ rdac6 riding on vref) 7.6 / 10.3 / 5.3 us, din and vref after calibration starts
 every change of a threshold code, the vref code or cal, the logic waits 16 us, counted on
 `ctl_clk`, before it counts words; the model holds the old threshold and moves it with the
 settling of these runs; the rows `settle_dac`, `settle_vref_dac` and `settle_cal` of
-`signoff/lane.toml` hold the circuits to the 16 us at every corner. Status: the circuits' part
-is run; the logic's wait and the model's settling are not built yet (part 2); pending row
-`case-S4`.
+`signoff/lane.toml` hold the circuits to the 16 us at every corner. Status: built. `regs` holds
+`settled` low for 16 us (1600 cycles of `ctl_clk`) after any write of a VREF, DAC or CALSW
+register, and the training counts no decision until it is over (rtl/regs.sv, its unit bench
+tb/unit/regs_tb.sv); the link model moves each threshold with first-order settling from the
+value it had (model/src/link, `link_settling_follows_its_time_constants`), with the time
+constants of the settle bench at tt in the logic bench's channel.
+
+## Reviews of the first lane (L1 to L8) and of the changed plan (M1 to M5)
+
+| | fault | what covers it here | latest result |
+|---|---|---|---|
+| L1 | Codes from an oracle | in part: the logic trains on the model and the host places (the logic bench). Not built yet: the link bench and the lane on the codes that this logic found (next landing of part 2) | the lane still runs on the placement program's codes |
+| L2 | Ideal sources inside the IP | not built yet: bgr and dacref in transistors, the bgr ramp bench (part 2) | pending rows `bgr`, `dacref` |
+| L3 | The comparator is not a StrongARM | not built yet: two more StrongARM attempts at the 30 fF limit (part 2) | pending row `strongarm-topology` |
+| L4 | The selection tree is not the one named | not built yet: the tree as named or its third attempt (part 2) | not built yet |
+| L5 | Phase error under mismatch | in part: the link model displaces phase 1 by `phase_err_extra_ps` (model/src/link). Not built yet: the delay bench's spread with samples, the link bench using it (part 2) | pending row `phase-error-mismatch` |
+| L6 | Figures computed in awk | not built yet: the delay table, the pulse difference and the energy move into the C++ program (part 2) | not built yet |
+| L7 | Lane windows save every node | not built yet (part 2) | not built yet |
+| L8 | CI time | the README's table of each bench's CPU time from the last CI run; `.ci/run` timed on a fresh clone | README.md |
+| M1 | The phase error eats the half-rate deadline | in part: `deser16` interleaves the two phases' words in either order (CFG.order). Not built yet: each demux4 on its own phase's clock, the loop bench with clk1 displaced (part 2) | not built yet |
+| M2 | A 30 fF StrongARM may still miss the loop | not built yet (part 2, with L3) | not built yet |
+| M3 | CI does not fit | not built yet: the offset bench's eight slicers in one deck; the margin fault at tt (part 2) | not built yet |
+| M4 | The timing budget under-counts its new terms | in part: the model's margin counts RJ, DJ, skew, the phase error and the trained point's smaller side. Not built yet: `link.margin_ui` with the window and sides printed (part 2) | not built yet |
+| M5 | Calibration sees another din than operation | in part: the logic calibrates with din on vref through the shunt. Not built yet: calsw's stronger shunt, the offset bench measuring the residual through the pad (part 2) | not built yet |

@@ -15,6 +15,15 @@ C++17, the standard library only); `make -C model test` builds and runs `build/b
 | `src/eye.cpp` | the composite eye of the lane run and of the model |
 | `src/bits.cpp` | demultiplexer words against the bits sent |
 | `src/main.cpp` | the command line (`chosel help`) |
+| `src/link/` | the bit-by-bit link model of 8 DQ bits and its margin from the BER expression (its own README) |
+| `host/` | the host code: the fit of h0..h3, the placement and the mapping through the offsets (its own README) |
+| `train/` | the trainer: the Verilated `rx_byte` (rtl/) closed around the link model and the host |
+
+`make -C model link` builds the Verilated `rx_byte` from `rtl/` (build/verilated/) and
+`build/bin/logic_bench`, the logic's self-checking bench (tb/logic_bench.cpp, run by
+benches/logic.sh). The trainer runs `ctl_clk` at 100 MHz and clocks every word of the link
+model into `rx_byte` between its edges; the host answers `host_req` through the register port,
+one read or write a cycle (docs/logic.md).
 
 ## Conventions
 

@@ -12,7 +12,7 @@ library only.
 | `regs.cpp` | register addresses, encoders and decoders |
 | `tables.cpp` | the DAC and vref tables, `scan_limits`, the typical levels reader |
 | `fit.cpp` | `fit_taps`, `isi_levels_mv` |
-| `map.cpp` | `map_groups`, `preset`, `place_phase` |
+| `map.cpp` | `map_groups`, `preset`, `place_phase`, `recentre_vref` |
 
 ## Functions
 
@@ -42,8 +42,11 @@ library only.
 - `preset(phase, levels, cal, tables)`: `place_thresholds(levels, 4)` (the min-max-span
   dynamic program of "Equalizer Design and Performance Trade-Offs in ADC-Based Serial Links",
   Section III, equations 4 and 5) on a phase's typical levels, then `map_groups`.
-- `place_phase(phase, scan, cal, vref_trained, tables)`: the kind-2 answer for one phase: fit,
-  placement of the ISI levels, mapping.
+- `place_phase(phase, scan, cal, vref_trained, tables[, vref_shift_mv])`: the kind-2 answer for
+  one phase: fit, placement of the ISI levels (less vref's move, if given), mapping.
+- `recentre_vref(dc_mv, vref_trained, tables)`: the vref code nearest vref(trained) + dc and the
+  move it makes (mV); the trainer gives it the mean of a bit's two fitted dc and writes the code
+  with the placement (docs/notes/vref-window-clipped.md).
 - `scan_limits(tables, cm_lo = 0.61, cm_hi = 1.07)`: SCANLIM's lowest and highest vref codes
   with vref + dac(0) >= cm_lo and vref + dac(63) <= cm_hi, so the slicer's common mode stays
   in the range its bench tests (the second review, S1).
