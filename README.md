@@ -8,7 +8,8 @@ static crossbar gives each of the eight three-bit histories one of those four sl
 thresholds are placed by the min-max-span dynamic program of "Equalizer Design and Performance
 Trade-Offs in ADC-Based Serial Links" (IEEE Transactions on Circuits and Systems I, September
 2011), Section III. It is product IP: hand-written ngspice subcircuits on the kit's devices, a
-C++ model and measurement program, and (in later parts) SystemVerilog logic and a drawn slicer.
+C++ model and measurement program, SystemVerilog logic that trains the receiver with C++ host
+code, and (in a later part) a drawn slicer.
 
 ## Block diagram
 
@@ -28,6 +29,28 @@ C++ model and measurement program, and (in later parts) SystemVerilog logic and 
 
 The blocks, their ports and budgets are those of the architecture ("Blocks"); each is one file
 in `cells/`. The lane's top, `cells/rx_lane.spice`, and `cells/slicer.spice` are the levels above.
+
+## The logic and its training
+
+`rx_byte` (`rtl/`, SystemVerilog, one module a file) covers 8 DQ bits and the byte's DQS delay
+code: `deser16` and an asynchronous FIFO carry the words from the strobe's clk150 into a
+free-running 100 MHz `ctl_clk`, where `prbs_chk` (a PRBS7 flywheel), `seq`, `cal`, `centre`,
+`vtrain`, `scan` and `regs` train the receiver: slicer offset calibration, a preset DFE from the
+host, a coarse DQS sweep, vref centring, calibration again, a pattern-conditioned scan of every
+ISI cloud (with vref moved for the clouds beyond the DAC's reach), the host's fit of h0..h3 and
+placement, DQS centring with the DFE on, then the scan and placement again. Every step has its
+own flag and time-out, and `done` comes only on success. The host code (`model/host/`, C++) fits
+the taps, places the thresholds by the paper's dynamic program and maps them through the
+slicers' offsets. The design, the register map and the training order are in `docs/logic.md`.
+
+The link model (`model/src/link/`) simulates the 8 bits' analog side bit by bit from the lane's
+pulse and crosstalk responses, DAC, vref and delay tables, with slicer offsets and noise, RJ,
+DJ, per-bit skew, the phase error and the references' settling, and gives the timing margin
+from the paper's BER expression (Section II-B). The Verilated `rx_byte` trains around it
+(`model/train/`); the logic bench runs that loop in its cases. A training on the model, DQ bit 0
+(`make plots`, the logic bench's clean case on tests/cases/logic/tt):
+
+![training trace](docs/training_tt.png)
 
 ## Results
 
@@ -62,7 +85,10 @@ its reason: its bench comes in a later part. The composite eye at tt (`docs/eye_
 ## Commands
 
     make lane     # the whole transistor lane at the typical corner, then its figures as a table
-    make test     # the tests: the placement program and measurements (C++), the channel against its S21
+    make logic    # the logic bench: rx_byte trained around the model in its cases, the reset test
+    make test     # the tests: the program, host and link model (C++), the channel against its S21,
+                  # the RTL's lint (Verilator -Wall), synthesis (Yosys read_slang) and unit benches
+    make plots    # the committed PNGs (channel, eye, training trace; needs matplotlib)
 
 `make signoff` runs `signoff run` whole on each configuration in `signoff/` and prints
 `signoff/pending`; `.ci/run` installs what the project uses and runs `make model`, `make test`
@@ -83,7 +109,9 @@ prints it on every run.
 |---|---|
 | `cells/` | one block a file (`.subckt` in the architecture's port order); `slicer` and `rx_lane` are the levels above |
 | `benches/` | `lane.sh` (the `lane` and `lane133` benches), `channel/` (the board channel, its generator, the DRAM driver, the `channel` bench), `blocks/` (the blocks' design benches) |
-| `model/` | the C++ program `chosel`: stimulus, pulse-response cursors and ISI levels, the placement, codes, the eye and bit checks, with its tests |
+| `model/` | the C++ program `chosel`: stimulus, pulse-response cursors and ISI levels, the placement, codes, the eye and bit checks; `src/link/` the link model and its margin; `host/` the host code; `train/` the trainer around the Verilated `rx_byte`; with their tests |
+| `rtl/` | `rx_byte` and its modules (SystemVerilog), `chosel_pkg` (constants), `Makefile` (lint, synthesis, reset test) |
+| `tb/` | `logic_bench.cpp` (the logic bench's cases), `reset_tb.sv` (Icarus reset test), `unit/` (the modules' unit benches) |
 | `signoff/` | `lane.toml` (cells, benches, the project's own rows), the locked `lane.limits.toml`, `pending` |
-| `tests/` | `cases/` (test inputs written for the project), `channel/` (the channel's FFT test) |
-| `docs/` | `review.md` (R1 to R12 and the second review's cases), `blocks.md` (block figures), `notes/` (design failures, each with cause and fix), plots |
+| `tests/` | `cases/` (test inputs written for the project: placement, host and the logic bench's channel), `channel/` (the channel's FFT test), `faults/` (planted faults, each a patch) |
+| `docs/` | `logic.md` (the logic's design), `review.md` (R1 to R12, the second review's cases, L1 to L8, M1 to M5), `blocks.md` (block figures), `notes/` (design failures, each with cause and fix), plots |
