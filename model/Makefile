@@ -52,19 +52,20 @@ clean:
 -include $(LIB_OBJ:.o=.d) $(MAIN_OBJ:.o=.d) $(TEST_OBJ:.o=.d)
 
 # ---- the logic closed around the model: the Verilated rx_byte (rtl/) with the trainer
-# (model/train/) and the logic bench (tb/logic_bench.cpp). Verilator's own library is built
+# (model/train/), the logic bench (tb/logic_bench.cpp) and chosel_link (train/main.cpp: training
+# and margin for the link and lane benches). Verilator's own library is built
 # with the model; no -march options (gcc 12 miscompiles under -march=native on some hosts).
 VERILATOR ?= verilator
 VROOT     := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
 VDIR      := $(BUILD)/verilated
 RTL_SRC   := $(ROOT)/rtl/chosel_pkg.sv $(filter-out $(ROOT)/rtl/chosel_pkg.sv,$(wildcard $(ROOT)/rtl/*.sv))
 VLIB      := $(VDIR)/Vrx_byte__ALL.a $(VDIR)/libverilated.a
-TRAIN_SRC := $(wildcard train/*.cpp)
+TRAIN_SRC := $(filter-out train/main.cpp,$(wildcard train/*.cpp))
 TRAIN_OBJ := $(patsubst train/%.cpp,$(OBJDIR)/train/%.o,$(TRAIN_SRC))
 VINC      := -I$(VDIR) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd
 
 .PHONY: link
-link: $(BINDIR)/logic_bench
+link: $(BINDIR)/logic_bench $(BINDIR)/chosel_link
 
 $(VDIR)/Vrx_byte__ALL.a: $(RTL_SRC)
 	@test -n "$(VROOT)" || { echo "error: verilator is not installed" >&2; exit 1; }
@@ -86,4 +87,8 @@ $(BINDIR)/logic_bench: $(OBJDIR)/tb/logic_bench.o $(TRAIN_OBJ) $(LIB_OBJ) $(VLIB
 	@mkdir -p $(BINDIR)
 	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
 
--include $(TRAIN_OBJ:.o=.d) $(OBJDIR)/tb/logic_bench.d
+$(BINDIR)/chosel_link: $(OBJDIR)/train/main.o $(TRAIN_OBJ) $(LIB_OBJ) $(VLIB)
+	@mkdir -p $(BINDIR)
+	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
+
+-include $(TRAIN_OBJ:.o=.d) $(OBJDIR)/train/main.d $(OBJDIR)/tb/logic_bench.d

@@ -76,10 +76,12 @@ public:
     std::function<void(Trainer&)> on_cycle;
     double t_start_ps = 0;        // when START was written
 
+    // The link model's controls of a set of rx_byte's outputs (the trained state, for the margin).
+    link::Controls controls(const Outputs& o) const;
+
 private:
     void cycle();                 // to and through the next ctl_clk edge
     void serve_host();
-    link::Controls controls(const Outputs& o) const;
 
     link::Link link_;
     Byte byte_;

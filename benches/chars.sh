@@ -1,0 +1,410 @@
+#!/usr/bin/env bash
+# benches/chars.sh -- sourced by benches/link.sh and benches/lane.sh (`source benches/chars.sh`
+# with the bench's RATE_GBPS as $1): the characterisation at the corner that both benches run,
+# each in its own folder (benches share no results).
+#
+# Runs in $SIGNOFF_DIR at the corner that signoff sets, with the kit's models from
+# $SIGNOFF_HEADER and the leaf cells from $SIGNOFF_NETLIST (the levels above, cells/slicer.spice
+# and cells/rx_lane.spice, and the bench's channel are included from the project). Each is an
+# ngspice run of the transistor blocks:
+#   tables  -- vref over its 64 codes and one slicer's DAC over its 64 codes (op points):
+#              vref.txt, dac.txt
+#   delays  -- the DQS path (pads, ODT, receiver, delay line, clock generator): its coarse
+#              and fine codes, composed into the table of all 128: delays.txt
+#   pulse   -- the DQ front end with the slicers' comparators, one DQ bit, then one bit on
+#              each aggressor: the pulse and crosstalk responses at din: pulse.txt
+# It leaves the functions say, spice and at_bit, the files common.inc and drive.inc, and the
+# variables vdd, ui_ps, t0_ps, tp_ps, ta_ps, tb_ps, trst_s, sim_opts and lane_opts for the bench,
+# and write_model, which writes the link model's model.txt at the corner (model/src/link).
+# Any failed simulation, missing file or missing measure ends the bench non-zero.
+set -euo pipefail
+
+rate=${1:?usage: BENCH.sh RATE_GBPS}
+root=$PWD
+: "${SIGNOFF_DIR:?run through signoff}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
+: "${SIGNOFF_VDD:?}" "${SIGNOFF_VDDQ:?}"
+chosel=$root/build/bin/chosel
+[ -x "$chosel" ] || { echo "error: $chosel is missing: run make first" >&2; exit 1; }
+for f in cells/slicer.spice cells/rx_lane.spice benches/channel/channel.spice benches/channel/driver.spice; do
+    [ -s "$root/$f" ] || { echo "error: $root/$f is missing" >&2; exit 1; }
+done
+cd "$SIGNOFF_DIR"
+log=$SIGNOFF_DIR/bench.log
+: > "$log"
+say() { echo "$*" >> "$log"; }
+
+vdd=$SIGNOFF_VDD
+ui_ps=$(awk -v r="$rate" 'BEGIN { printf "%.6f", 1000 / r }')
+t0_ps=$(awk -v u="$ui_ps" 'BEGIN { printf "%.3f", 24 * u }')   # first DQ bit; DQS runs 16 UI before
+say "rate $rate Gb/s, UI $ui_ps ps, corner $SIGNOFF_CORNER, vdd $vdd, vddq $SIGNOFF_VDDQ"
+
+# Transient options of the pulse and lane runs: the KLU solver for their large sparse matrices,
+# and, for every run, steps of at most 20 ps between the edges that set them (tran below). (The
+# delay table's run, smaller, keeps the default solver. It stopped at a code step with KLU and
+# again with the default solver; each such step lay on a stimulus edge point, and the steps have
+# since moved off them: docs/notes/coincident-breakpoints.md.
+# Bypass, which skips devices whose terminals did not move, took more time points, and with KLU
+# its operating point failed at ff: docs/notes/lane-run-time.md.)
+sim_opts=".option klu"
+# The lane's windows integrate with Gear (second order) in place of the trapezoidal rule: with the
+# trapezoidal rule window a at ss stopped at a breakpoint, "Timestep too small", and Gear ran it
+# through (docs/notes/coincident-breakpoints.md). A window that stops so runs once more with the
+# trapezoidal rule (below).
+lane_opts=".option klu method=gear"
+
+# Runs one ngspice deck; fails on an error in its log or a missing output.
+spice() {
+    local name=$1; shift
+    if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
+        echo "error: ngspice failed on $name (see $SIGNOFF_DIR/$name.log)" >&2; exit 1
+    fi
+    if grep -Eiq '^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|could not find|unknown subckt|is not a valid' "$name.log"; then
+        echo "error: ngspice reported a failure in $name:" >&2
+        grep -Ei '^\s*(error|fatal)\b|aborted|timestep too small|singular|could not find|unknown subckt|is not a valid' "$name.log" | head -5 >&2
+        exit 1
+    fi
+    for out in "$@"; do
+        [ -s "$out" ] || { echo "error: $name wrote no $out (see $SIGNOFF_DIR/$name.log)" >&2; exit 1; }
+    done
+}
+
+# The models, the corner, the leaf cells, the levels above and the bench's channel and driver.
+cat > common.inc <<EOF
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.include "$root/cells/slicer.spice"
+.include "$root/cells/rx_lane.spice"
+.include "$root/benches/channel/channel.spice"
+.include "$root/benches/channel/driver.spice"
+EOF
+
+# ---------------------------------------------------------------------------------------------
+# The bench around rx_lane: supplies (the ODTs on their own), the DRAM drivers and the channel,
+# the control nets. Stimulus (stim.spice) and codes (codes.spice) are included by each deck.
+cat > drive.inc <<'EOF'
+Vvdd vdd 0 {vdd}
+Vvddq vddq 0 {vddq}
+Vodt vddq_odt 0 {vddq}
+* DRAM side: DQ and its two neighbours, DQS pair; each 34 ohm with 250 fF, through the board
+xdrv_a u_aga dqa_pin dram_drv
+xdrv_q u_dq dq_pin dram_drv
+xdrv_b u_agb dqb_pin dram_drv
+xdrv_t u_dqst dqst_pin dram_drv
+xdrv_c u_dqsc dqsc_pin dram_drv
+xch_dq dqa_pin dq_pin dqb_pin dqa_rx dq dqb_rx chan_dq
+xch_dqs dqst_pin dqsc_pin dqs_t dqs_c chan_dqs
+* the neighbours end in receivers of their own: 48 ohm to VDDQ and 250 fF
+Rta dqa_rx vddq_odt 48
+Cta dqa_rx 0 250f
+Rtb dqb_rx vddq_odt 48
+Ctb dqb_rx 0 250f
+EOF
+
+
+# ---------------------------------------------------------------------------------------------
+# 1a. tables: vref's 64 levels, and one slicer's DAC over its 64 codes (vref at code 34).
+# Each op point's result starts as a sentinel, and a code left without a result fails, named (R12).
+bits6() {   # ngspice control lines that set six code sources, named $1 5..0, from the counter k
+    echo "  let bits = k"
+    local b w
+    for b in 5 4 3 2 1; do
+        w=$((1 << b))
+        echo "  let b$b = floor(bits / $w)"
+        echo "  let bits = bits - $w * b$b"
+    done
+    echo "  let b0 = bits"
+    for b in 5 4 3 2 1 0; do
+        echo "  let v$b = b$b * $vdd"
+        echo "  alter $1$b dc = \$&v$b"
+    done
+}
+cat > tables.sp <<EOF
+* lane: vref and DAC tables at the corner
+.include common.inc
+Vvdd vdd 0 {vdd}
+Vvddq vddq 0 {vddq}
+xbgr vdd 0 vbg ibias_dac ibias_dqs bgr
+* ibias_dqs feeds the DQS receiver in the lane; here a diode-connected device sinks it
+XMd ibias_dqs ibias_dqs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xvref vddq vr5 vr4 vr3 vr2 vr1 vr0 0 vref vref
+xdacref vbg ibias_dac vref vhi vlo vdd 0 dacref
+xdac c5 c4 c3 c2 c1 c0 vhi vlo th vdd 0 rdac6
+Vvr5 vr5 0 {vdd}
+Vvr4 vr4 0 0
+Vvr3 vr3 0 0
+Vvr2 vr2 0 0
+Vvr1 vr1 0 {vdd}
+Vvr0 vr0 0 0
+Vc5 c5 0 {vdd}
+Vc4 c4 0 0
+Vc3 c3 0 0
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
+.control
+set noaskquit
+let k = 0
+while k < 64
+$(bits6 vvr)
+  let vr_k = -999
+  op
+  let vr_k = v(vref)
+  echo VREFTAB \$&k \$&vr_k
+  let k = k + 1
+end
+* vref back to code 34 for the DAC table
+alter vvr5 dc = $vdd
+alter vvr4 dc = 0
+alter vvr3 dc = 0
+alter vvr2 dc = 0
+alter vvr1 dc = $vdd
+alter vvr0 dc = 0
+let k = 0
+while k < 64
+$(bits6 vc)
+  let dac_k = -999
+  op
+  let dac_k = 1000 * (v(th) - v(vref))
+  echo DACTAB \$&k \$&dac_k
+  let k = k + 1
+end
+.endc
+.end
+EOF
+
+# ---------------------------------------------------------------------------------------------
+# 1b. delays: the DQS path, a window of 6 UI a measured code. The code changes half a UI after the
+# window's start; the first clk0 and clk1 rising edges after 4 UI are measured (DQS edges leave the
+# driver at T0 + m UI, rising for even m). Each edge starts as a sentinel (R12). Every step of a
+# control source (code, reset) lies half a UI from the stimulus's edge points: a step that met an
+# edge point within rounding stopped the run, "Timestep too small"; so does every run's end time
+# (docs/notes/coincident-breakpoints.md). The line is a coarse chain
+# and mux followed by a separate fine stage, so its delay is the sum of a coarse part and a fine
+# part: the 16 coarse codes (fine 0) and the 7 fine codes (coarse 0) are measured, and code 127
+# (coarse 15, fine 7) checks the sum; the table of all 128 codes is composed from them below.
+win_ui=6
+mcodes="0 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 1 2 3 4 5 6 7 127"
+nwin=$(echo $mcodes | wc -w)
+half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
+tdel_end_ps=$(awk -v u="$ui_ps" -v t="$t0_ps" -v w="$win_ui" -v n="$nwin" 'BEGIN { printf "%.3f", t + (n * w + 2.5) * u }')
+nbits_del=$((nwin * win_ui + 4))
+"$chosel" stim --ui-ps "$ui_ps" --t0-ps "$t0_ps" --bits "$nbits_del" --edge-ps 100 \
+    --dq zero --aga zero --agb zero --dqs clock --out stim_delays.spice --sent sent_delays.txt
+awk -v u="$ui_ps" -v t="$t0_ps" -v w="$win_ui" -v vdd="$vdd" -v list="$mcodes" 'BEGIN {
+    n = split(list, code, " ")
+    for (b = 6; b >= 0; b--) {
+        printf "Vdl%d dl%d 0 PWL(0 %g", b, b, (int(code[1] / 2^b) % 2) * vdd
+        for (i = 2; i <= n; i++) {
+            old = int(code[i - 1] / 2^b) % 2; new = int(code[i] / 2^b) % 2
+            if (old == new) continue
+            ts = (t + ((i - 1) * w + 0.5) * u) * 1e-12
+            printf "\n+ %.6e %g %.6e %g", ts, old * vdd, ts + 100e-12, new * vdd
+        }
+        printf ")\n"
+    } }' > dl_steps.spice
+meas_lines=$(i=0; for c in $mcodes; do
+    ts=$(awk -v t="$t0_ps" -v u="$ui_ps" -v i="$i" -v w="$win_ui" 'BEGIN { printf "%.6e", (t + (i * w + 4) * u) * 1e-12 }')
+    te=$(awk -v t="$t0_ps" -v u="$ui_ps" -v i="$i" -v w="$win_ui" 'BEGIN { printf "%.6e", (t + (i * w + 6) * u) * 1e-12 }')
+    echo "let t_c0 = -1"
+    echo "let t_c1 = -1"
+    echo "meas tran t_c0 when v(clk0)=$half rise=1 from=$ts to=$te"
+    echo "meas tran t_c1 when v(clk1)=$half rise=1 from=$ts to=$te"
+    echo "echo DELTAB $c \$&t_c0 \$&t_c1"
+    i=$((i + 1))
+done)
+trst_s=$(awk -v t="$t0_ps" -v u="$ui_ps" 'BEGIN { printf "%.6e", (t - 7.5 * u) * 1e-12 }')
+{
+cat <<EOF
+* lane: DQS delay table at the corner
+.include common.inc
+.param trst = $trst_s
+Vvdd vdd 0 {vdd}
+Vvddq vddq 0 {vddq}
+Vodt vddq_odt 0 {vddq}
+xdrv_t u_dqst dqst_pin dram_drv
+xdrv_c u_dqsc dqsc_pin dram_drv
+xch_dqs dqst_pin dqsc_pin dqs_t dqs_c chan_dqs
+xpad_t dqs_t dqst_c vddq 0 pad_esd
+xodt_t dqst_c odt_en_b vddq_odt 0 odt
+xpad_c dqs_c dqsc_c vddq 0 pad_esd
+xodt_c dqsc_c odt_en_b vddq_odt 0 odt
+xbgr vdd 0 vbg ibias_dac ibias_dqs bgr
+XMd ibias_dac ibias_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xdqsrx dqst_c dqsc_c dqs_en dqs vdd 0 ibias_dqs dqs_rx
+xdly dqs dly_en dqsd dl6 dl5 dl4 dl3 dl2 dl1 dl0 vdd 0 dly_line
+xclk dqsd rst_b clk0 clk1 clk150 vdd 0 clkgen
+* the lane's loads on the clocks (slicers, trees, demultiplexers, wire), lumped
+Cw_dqs dqs 0 10f
+Cw_dqsd dqsd 0 10f
+Cl_clk0 clk0 0 120f
+Cl_clk1 clk1 0 100f
+Cl_clk150 clk150 0 40f
+Vodten odt_en_b 0 0
+Vdqsen dqs_en 0 {vdd}
+Vdlyen dly_en 0 {vdd}
+Vrst rst_b 0 PWL(0 0 {trst} 0 {trst+50p} {vdd})
+.include stim_delays.spice
+.include dl_steps.spice
+.tran 5p ${tdel_end_ps}p 0 20p
+.control
+set noaskquit
+run
+$meas_lines
+.endc
+.end
+EOF
+} > delays.sp
+
+# ---------------------------------------------------------------------------------------------
+# 1c. pulse: DQ sends one 1 bit at bit 8, aggressor A one 24 ns later, B one 48 ns later (each
+# response has died out by the next). din carries what loads it in the lane: the DQ pad, its ODT
+# and series gate, and the eight slicers' comparators and latches, clocked by ideal complementary
+# 600 MHz clocks with their thresholds at vref's reset level. The rest of the lane does not load
+# din, and leaving it out keeps this run short. The comparators kick din back at every clock
+# edge, in time with the clock and not with the bits; so the same deck runs a second time with
+# every line at 0, and the responses are the difference of the two, both on one 5 ps grid, on the
+# mean all-0 level (docs/notes/pulse-kickback.md).
+kp=8
+gap=$(awk -v u="$ui_ps" 'BEGIN { printf "%d", 24000 / u + 0.5 }')
+ka=$((kp + gap)); kb=$((kp + 2 * gap)); nbits_p=$((kb + gap))
+at_bit() { awk -v t="$t0_ps" -v u="$ui_ps" -v k="$1" 'BEGIN { printf "%.3f", t + k * u }'; }
+tp_ps=$(at_bit $kp); ta_ps=$(at_bit $ka); tb_ps=$(at_bit $kb); tpend_ps=$(at_bit ${nbits_p}.5)
+"$chosel" stim --ui-ps "$ui_ps" --t0-ps "$t0_ps" --bits "$nbits_p" --edge-ps 100 \
+    --dq "pulse:$kp" --aga "pulse:$ka" --agb "pulse:$kb" --dqs low --out stim_pulse.spice --sent sent_pulse.txt
+"$chosel" stim --ui-ps "$ui_ps" --t0-ps "$t0_ps" --bits "$nbits_p" --edge-ps 100 \
+    --dq zero --aga zero --agb zero --dqs low --out stim_pulse0.spice --sent sent_pulse0.txt
+per_s=$(awk -v u="$ui_ps" 'BEGIN { printf "%.6e", 2 * u * 1e-12 }')
+hi_s=$(awk -v u="$ui_ps" 'BEGIN { printf "%.6e", (u - 40) * 1e-12 }')
+half_ui_s=$(awk -v u="$ui_ps" 'BEGIN { printf "%.6e", u / 2 * 1e-12 }')   # clock edges between the stimulus's
+pulse_deck() {   # deck stimulus
+    cat > $1.sp <<EOF
+* lane: $1, din of the DQ front end and the slicers' comparators
+.include common.inc
+.include drive.inc
+.subckt dq_front dq clk0 clk1 thr vdd vddq vddq_odt vss
+xpad dq dq_c vddq vss pad_esd
+xodt dq_c vss vddq_odt vss odt
+xcal dq_c thr vss vdd din vdd vss calsw
+Cw_dqc dq_c vss 20f
+Cw_din din vss 30f
+xa0 clk0 din thr a0p a0n vdd vss strongarm
+xa1 clk0 din thr a1p a1n vdd vss strongarm
+xa2 clk0 din thr a2p a2n vdd vss strongarm
+xa3 clk0 din thr a3p a3n vdd vss strongarm
+xa4 clk1 din thr a4p a4n vdd vss strongarm
+xa5 clk1 din thr a5p a5n vdd vss strongarm
+xa6 clk1 din thr a6p a6n vdd vss strongarm
+xa7 clk1 din thr a7p a7n vdd vss strongarm
+xl0 a0n a0p q0 q0b vdd vss srlatch
+xl1 a1n a1p q1 q1b vdd vss srlatch
+xl2 a2n a2p q2 q2b vdd vss srlatch
+xl3 a3n a3p q3 q3b vdd vss srlatch
+xl4 a4n a4p q4 q4b vdd vss srlatch
+xl5 a5n a5p q5 q5b vdd vss srlatch
+xl6 a6n a6p q6 q6b vdd vss srlatch
+xl7 a7n a7p q7 q7b vdd vss srlatch
+.ends dq_front
+Vthr thr 0 {0.7075 * vddq}
+Vck0 clk0 0 PULSE(0 {vdd} $half_ui_s 40p 40p $hi_s $per_s)
+Vck1 clk1 0 PULSE({vdd} 0 $half_ui_s 40p 40p $hi_s $per_s)
+xlane dq clk0 clk1 thr vdd vddq vddq_odt 0 dq_front
+.include $2
+$sim_opts
+.tran 5p ${tpend_ps}p 0 20p
+.control
+set noaskquit
+run
+linearize v(xlane.din)
+set wr_singlescale
+set wr_vecnames
+wrdata $1.txt v(xlane.din)
+.endc
+.end
+EOF
+}
+pulse_deck pulse1 stim_pulse.spice
+pulse_deck pulse0 stim_pulse0.spice
+# The three characterisation runs are independent: each is one ngspice of one thread, run side
+# by side; any that fails ends the bench.
+spice tables & pid_t=$!
+spice delays & pid_d=$!
+spice pulse1 pulse1.txt & pid_p=$!
+spice pulse0 pulse0.txt & pid_z=$!
+wait $pid_t
+wait $pid_d
+wait $pid_p
+wait $pid_z
+# the responses: the pulse run less the all-0 run, point by point on their common grid, on the
+# all-0 run's mean level; grids that differ fail
+awk 'NR == FNR { if (FNR > 1) { z[FNR] = $2; zt[FNR] = $1; sum += $2; nz = FNR - 1 } next }
+     FNR == 1 { print; next }
+     { if (!(FNR in z) || ($1 - zt[FNR]) * ($1 - zt[FNR]) > 1e-30) { print "error: pulse: the two runs have other time grids" > "/dev/stderr"; exit 1 }
+       printf "%.9e %.9e\n", $1, $2 - z[FNR] + sum / nz; n++ }
+     END { if (n != nz) { print "error: pulse: the two runs have other lengths" > "/dev/stderr"; exit 1 } }' pulse0.txt pulse1.txt > pulse.txt
+table() {   # tag count header file: a code missing or left at its sentinel fails, named
+    local tag=$1 count=$2 header=$3 file=$4
+    echo "$header" > "$file"
+    awk -v tag="$tag" '$1 == tag { print $2, $3 }' tables.log >> "$file"
+    awk -v n="$count" -v f="$file" 'NR > 1 { seen[$1] = 1; if ($2 == -999 || $2 != $2 + 0) { print "error: " f ": code " $1 " has no result"; bad = 1 } }
+        END { for (k = 0; k < n; k++) if (!(k in seen)) { print "error: " f ": code " k " is missing"; bad = 1 }; exit bad }' "$file" >&2
+}
+table VREFTAB 64 "code v" vref.txt
+table DACTAB 64 "code mv" dac.txt
+# d0: clk0's edge against the rising DQS launches (even m); d1: clk1's against the falling ones
+# (odd m); both reduced into [0, 2 UI), since only the phase matters. A measured code whose edge
+# was not found (left at the sentinel -1) fails, named (R12). Then the table of all 128 codes:
+# d(8k + f) = d(8k) + d(f) - d(0), wrapped; the measured code 127 must agree with its sum within
+# 20 ps (less than a step at ss), or the table is not made. The sum only chooses the code: the lane
+# run then samples on its own clock edges, which the eye measures. (At tt the sum lay within
+# 8.5 ps of all 128 codes measured one by one.)
+awk -v t0="$t0_ps" -v u="$ui_ps" -v list="$mcodes" -v logf="$log" '
+    function wrap(d, m) { d -= m * int(d / m); if (d < 0) d += m; return d }
+    function near(d) { d = wrap(d, 2 * u); return d >= u ? d - 2 * u : d }
+    $1 == "DELTAB" {
+        c = $2; seen[c] = 1
+        if ($3 <= 0 || $4 <= 0) { print "error: delays: no clock edge found at code " c > "/dev/stderr"; bad = 1; next }
+        d0[c] = wrap($3 * 1e12 - t0, 2 * u); d1[c] = wrap($4 * 1e12 - (t0 + u), 2 * u) }
+    END {
+        n = split(list, code, " ")
+        for (i = 1; i <= n; i++) if (!(code[i] in seen)) { print "error: delays: code " code[i] " is missing" > "/dev/stderr"; bad = 1 }
+        if (bad) exit 1
+        e0 = near(d0[120] + d0[7] - d0[0] - d0[127]); e1 = near(d1[120] + d1[7] - d1[0] - d1[127])
+        printf "delay table: code 127 measured against coarse 15 + fine 7: %.1f ps (clk0), %.1f ps (clk1)\n", e0, e1 >> logf
+        if (e0 > 20 || e0 < -20 || e1 > 20 || e1 < -20) { print "error: delays: the coarse and fine parts do not add within 20 ps" > "/dev/stderr"; exit 1 }
+        print "code d0_ps d1_ps"
+        for (k = 0; k < 16; k++) for (f = 0; f < 8; f++)
+            printf "%d %.3f %.3f\n", 8 * k + f, wrap(d0[8 * k] + near(d0[f] - d0[0]), 2 * u), wrap(d1[8 * k] + near(d1[f] - d1[0]), 2 * u) }' \
+    delays.log > delays.txt
+
+# ---------------------------------------------------------------------------------------------
+# The link model's parameters at the corner (model/src/link/params.h): the launches of the pulse
+# run above, the specification's jitter, and
+#   offset_sigma_mv  the slicer's offset budget, 8 mV (architecture, "Blocks": strongarm), which
+#                    the strongarm bench's 20 fixed-seed samples meet at tt, ss and ff (6.1 to
+#                    7.9 mV, docs/blocks.md); not simulated in this bench
+#   noise_mv         1 mV rms, assumed: no bench measures the comparator's input noise yet
+#   tau_*_us         the references' settling, first order, at the longest that the settle rows
+#                    allow at every corner: 1/4 LSB of a full-scale step in 16 us, 16 / ln(256)
+# write_model SKEW_PP_PS OFFSET_SIGMA_MV > model.txt
+write_model() {
+    local skew=$1 sigma=$2
+    cat <<EOF
+# The link model's parameters, written by benches/chars.sh (write_model) at corner $SIGNOFF_CORNER.
+ui_ps = $ui_ps
+t0_ps = $t0_ps
+pulse_launch_ps = $tp_ps
+aga_launch_ps = $ta_ps
+agb_launch_ps = $tb_ps
+offset_sigma_mv = $sigma
+noise_mv = 1.0
+seed = 1
+rj_ps = 8
+dj_pp_ps = 40
+skew_pp_ps = $skew
+dqs_arrival_ps = 0
+phase_err_extra_ps = 0
+tau_vref_us = 2.885
+tau_dac_us = 2.885
+tau_cal_us = 2.885
+EOF
+}
