@@ -245,6 +245,8 @@ Vdlyen dly_en 0 {vdd}
 Vrst rst_b 0 PWL(0 0 {trst} 0 {trst+50p} {vdd})
 .include stim_delays.spice
 .include dl_steps.spice
+* only the clocks are read (L7)
+.save v(clk0) v(clk1)
 .tran 5p ${tdel_end_ps}p 0 20p
 .control
 set noaskquit
@@ -310,6 +312,8 @@ Vck1 clk1 0 PULSE({vdd} 0 $half_ui_s 40p 40p $hi_s $per_s)
 xlane dq clk0 clk1 thr vdd vddq vddq_odt 0 dq_front
 .include $2
 $sim_opts
+* only din is read (L7)
+.save v(xlane.din)
 .tran 5p ${tpend_ps}p 0 20p
 .control
 set noaskquit

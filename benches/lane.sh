@@ -91,10 +91,16 @@ lane_deck() {   # window bits
 .include stim_$w.spice
 .include codes.spice
 $lane_opts
+* only the vectors that are read (L7): the words, din, the clocks, the thresholds, vref, supplies
+.save v(xlane.din) v(xlane.clk0) v(xlane.clk1) v(xlane.vref) v(clk150)
+.save v(xlane.xs0.th) v(xlane.xs1.th) v(xlane.xs2.th) v(xlane.xs3.th)
+.save v(xlane.xs4.th) v(xlane.xs5.th) v(xlane.xs6.th) v(xlane.xs7.th)
+.save v(q0_3) v(q0_2) v(q0_1) v(q0_0) v(q1_3) v(q1_2) v(q1_1) v(q1_0) i(vvdd) i(vvddq)
 .tran 5p ${tend_ps}p 0 20p
 .control
 set noaskquit
 run
+rusage all
 let e_vdd = 1
 let e_vddq = 1
 meas tran e_vdd integ i(vvdd) from=${te0_ps}p to=${te1_ps}p
@@ -133,6 +139,11 @@ lane_window a & pid_a=$!
 lane_window b & pid_b=$!
 wait $pid_a
 wait $pid_b
+# each window's peak memory and its simulation's time (one thread: CPU time), from ngspice's
+# rusage (L7)
+for w in a b; do
+    say "window $w: $(grep -m1 'Maximum ngspice program size' lane_$w.log | sed 's/ *=  */ /'); $(grep -m1 'Total analysis time' lane_$w.log)"
+done
 
 # ---------------------------------------------------------------------------------------------
 # 4. figures. Energy from vdd and vddq over whole bits of each window after its start (the ODTs'
