@@ -1,5 +1,5 @@
-// chosel: the Chosel model's command line. Subcommands stim, codes, eye, bits and place; each
-// error is a message on stderr naming what is wrong, and exit status 1.
+// chosel: the Chosel model's command line. Subcommands stim, codes, eye, bits, place, and the
+// characterisation's figures tables, deltab, pulsediff and energy; each error is a message on stderr naming what is wrong, and exit status 1.
 #include <cstdio>
 #include <iostream>
 #include <string>
@@ -11,6 +11,7 @@
 #include "dp.h"
 #include "dpcase.h"
 #include "eye.h"
+#include "measure.h"
 #include "stim.h"
 #include "util.h"
 
@@ -33,7 +34,15 @@ static const char* kUsage =
     "         --agb-launch-ps TB --sent-aga F --sent-agb F]] [--dump eye.csv]\n"
     "  bits   --wave words.txt --sent sent.txt --vdd V [--skip-words 4] [--min-bits 254]\n"
     "         (--wave, --sent, --skip-words: a comma list, a window each; min-bits over all)\n"
-    "  place  [--m 4] (--levels-mv \"L0 .. L7\" | --case FILE)   levels relative to vref\n";
+    "  place  [--m 4] (--levels-mv \"L0 .. L7\" | --case FILE)   levels relative to vref\n"
+    "  tables --log tables.log --vref vref.txt --dac dac.txt\n"
+    "         (the VREFTAB and DACTAB lines, codes 0..63, into the two tables)\n"
+    "  deltab --log delays.log --ui-ps UI --t0-ps T0 --codes \"0 8 .. 127\" --out delays.txt\n"
+    "         [--report-log FILE]  (the DELTAB lines of the measured codes into the table of\n"
+    "         all 128; the check of code 127 appended to FILE, else on stdout)\n"
+    "  pulsediff --pulse pulse1.txt --zero pulse0.txt --out pulse.txt\n"
+    "         (the pulse run less the all-0 run, on the all-0 run's mean)\n"
+    "  energy --log lane_a.log,lane_b.log --vdd V --vddq VQ   (energy_pj: per bit over all logs)\n";
 
 static int cmd_stim(const Args& a) {
     StimOptions o;
@@ -145,6 +154,34 @@ static int cmd_place(const Args& a) {
     return 0;
 }
 
+// --codes: the measured delay codes, each in 0..127 once.
+static std::vector<int> delay_code_list(const std::string& s) {
+    std::vector<int> codes;
+    std::vector<bool> seen(kDelayCodes, false);
+    for (const std::string& w : split_ws(s)) {
+        if (w.size() > 3 || w.find_first_not_of("0123456789") != std::string::npos || std::stol(w) >= kDelayCodes)
+            throw Error("--codes: '" + w + "' is not a delay code 0.." + std::to_string(kDelayCodes - 1));
+        long c = std::stol(w);   // decimal
+        if (seen[static_cast<size_t>(c)]) throw Error("--codes: code " + w + " is listed twice");
+        seen[static_cast<size_t>(c)] = true;
+        codes.push_back(static_cast<int>(c));
+    }
+    if (codes.empty()) throw Error("--codes lists no code");
+    return codes;
+}
+
+static int cmd_deltab(const Args& a) {
+    DeltabOptions o;
+    o.log = a.str("log");
+    o.ui = a.num("ui-ps");
+    o.t0 = a.num("t0-ps");
+    o.codes = delay_code_list(a.str("codes"));
+    o.out = a.str("out");
+    o.report_log = a.str("report-log", "");
+    run_deltab(o);
+    return 0;
+}
+
 int main(int argc, char** argv) {
     if (argc < 2 || std::string(argv[1]) == "help" || std::string(argv[1]) == "--help") {
         std::fputs(kUsage, argc < 2 ? stderr : stdout);
@@ -166,6 +203,23 @@ int main(int argc, char** argv) {
             return cmd_bits(Args(rest, {"wave", "sent", "vdd", "skip-words", "min-bits"}));
         if (sub == "place")
             return cmd_place(Args(rest, {"m", "levels-mv", "case"}));
+        if (sub == "tables") {
+            Args a(rest, {"log", "vref", "dac"});
+            run_tables(a.str("log"), a.str("vref"), a.str("dac"));
+            return 0;
+        }
+        if (sub == "deltab")
+            return cmd_deltab(Args(rest, {"log", "ui-ps", "t0-ps", "codes", "out", "report-log"}));
+        if (sub == "pulsediff") {
+            Args a(rest, {"pulse", "zero", "out"});
+            run_pulsediff(a.str("pulse"), a.str("zero"), a.str("out"));
+            return 0;
+        }
+        if (sub == "energy") {
+            Args a(rest, {"log", "vdd", "vddq"});
+            run_energy(split_list(a.str("log")), a.num("vdd"), a.num("vddq"));
+            return 0;
+        }
         std::cerr << "chosel: unknown subcommand '" << sub << "'\n" << kUsage;
         return 1;
     } catch (const std::exception& e) {

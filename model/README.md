@@ -14,6 +14,7 @@ C++17, the standard library only); `make -C model test` builds and runs `build/b
 | `src/codes.cpp` | vref code, delay code, DAC codes and assignment; codes.spice and codes.txt |
 | `src/eye.cpp` | the composite eye of the lane run and of the model |
 | `src/bits.cpp` | demultiplexer words against the bits sent |
+| `src/measure.cpp` | the characterisation's figures from the benches' ngspice logs and records: `tables` (vref and DAC), `deltab` (the delay table of all 128 codes and its code-127 check), `pulsediff` (pulse less the all-0 run), `energy` (energy per bit); each refuses a code missing, repeated, at its sentinel or not a number |
 | `src/main.cpp` | the command line (`chosel help`) |
 | `src/link/` | the bit-by-bit link model of 8 DQ bits and its margin from the BER expression (its own README) |
 | `host/` | the host code: the fit of h0..h3, the placement and the mapping through the offsets (its own README) |
@@ -80,4 +81,6 @@ different thresholds) is positive.
 `tests/cases/dp/`: hand-worked groupings (the working in each file's comments) and garbled
 lists. `model/tests/`: the dynamic program against those cases and an exhaustive search, the
 command line's refusals, PRBS period and balance, stimulus edges and DQS, `eye` and `bits` on
-synthetic waveforms written by the tests, `codes` on a pulse with known cursors.
+synthetic waveforms written by the tests, `codes` on a pulse with known cursors, and `tables`,
+`deltab`, `pulsediff` and `energy` on hand-worked logs (swapped clocks, launches, runs and
+supplies; garbled lines).
