@@ -335,46 +335,21 @@ wait $pid_d
 wait $pid_p
 wait $pid_z
 # the responses: the pulse run less the all-0 run, point by point on their common grid, on the
-# all-0 run's mean level; grids that differ fail
-awk 'NR == FNR { if (FNR > 1) { z[FNR] = $2; zt[FNR] = $1; sum += $2; nz = FNR - 1 } next }
-     FNR == 1 { print; next }
-     { if (!(FNR in z) || ($1 - zt[FNR]) * ($1 - zt[FNR]) > 1e-30) { print "error: pulse: the two runs have other time grids" > "/dev/stderr"; exit 1 }
-       printf "%.9e %.9e\n", $1, $2 - z[FNR] + sum / nz; n++ }
-     END { if (n != nz) { print "error: pulse: the two runs have other lengths" > "/dev/stderr"; exit 1 } }' pulse0.txt pulse1.txt > pulse.txt
-table() {   # tag count header file: a code missing or left at its sentinel fails, named
-    local tag=$1 count=$2 header=$3 file=$4
-    echo "$header" > "$file"
-    awk -v tag="$tag" '$1 == tag { print $2, $3 }' tables.log >> "$file"
-    awk -v n="$count" -v f="$file" 'NR > 1 { seen[$1] = 1; if ($2 == -999 || $2 != $2 + 0) { print "error: " f ": code " $1 " has no result"; bad = 1 } }
-        END { for (k = 0; k < n; k++) if (!(k in seen)) { print "error: " f ": code " k " is missing"; bad = 1 }; exit bad }' "$file" >&2
-}
-table VREFTAB 64 "code v" vref.txt
-table DACTAB 64 "code mv" dac.txt
+# all-0 run's mean level; grids or lengths that differ fail (chosel pulsediff)
+"$chosel" pulsediff --pulse pulse1.txt --zero pulse0.txt --out pulse.txt
+# the vref and DAC tables: a code missing, repeated, out of range, left at its sentinel or not a
+# number fails, named (chosel tables, R12)
+"$chosel" tables --log tables.log --vref vref.txt --dac dac.txt
 # d0: clk0's edge against the rising DQS launches (even m); d1: clk1's against the falling ones
-# (odd m); both reduced into [0, 2 UI), since only the phase matters. A measured code whose edge
-# was not found (left at the sentinel -1) fails, named (R12). Then the table of all 128 codes:
-# d(8k + f) = d(8k) + d(f) - d(0), wrapped; the measured code 127 must agree with its sum within
-# 20 ps (less than a step at ss), or the table is not made. The sum only chooses the code: the lane
-# run then samples on its own clock edges, which the eye measures. (At tt the sum lay within
-# 8.5 ps of all 128 codes measured one by one.)
-awk -v t0="$t0_ps" -v u="$ui_ps" -v list="$mcodes" -v logf="$log" '
-    function wrap(d, m) { d -= m * int(d / m); if (d < 0) d += m; return d }
-    function near(d) { d = wrap(d, 2 * u); return d >= u ? d - 2 * u : d }
-    $1 == "DELTAB" {
-        c = $2; seen[c] = 1
-        if ($3 <= 0 || $4 <= 0) { print "error: delays: no clock edge found at code " c > "/dev/stderr"; bad = 1; next }
-        d0[c] = wrap($3 * 1e12 - t0, 2 * u); d1[c] = wrap($4 * 1e12 - (t0 + u), 2 * u) }
-    END {
-        n = split(list, code, " ")
-        for (i = 1; i <= n; i++) if (!(code[i] in seen)) { print "error: delays: code " code[i] " is missing" > "/dev/stderr"; bad = 1 }
-        if (bad) exit 1
-        e0 = near(d0[120] + d0[7] - d0[0] - d0[127]); e1 = near(d1[120] + d1[7] - d1[0] - d1[127])
-        printf "delay table: code 127 measured against coarse 15 + fine 7: %.1f ps (clk0), %.1f ps (clk1)\n", e0, e1 >> logf
-        if (e0 > 20 || e0 < -20 || e1 > 20 || e1 < -20) { print "error: delays: the coarse and fine parts do not add within 20 ps" > "/dev/stderr"; exit 1 }
-        print "code d0_ps d1_ps"
-        for (k = 0; k < 16; k++) for (f = 0; f < 8; f++)
-            printf "%d %.3f %.3f\n", 8 * k + f, wrap(d0[8 * k] + near(d0[f] - d0[0]), 2 * u), wrap(d1[8 * k] + near(d1[f] - d1[0]), 2 * u) }' \
-    delays.log > delays.txt
+# (odd m); both reduced into [0, 2 UI), since only the phase matters. A measured code missing,
+# repeated or whose edge was not found (left at the sentinel -1) fails, named (R12). Then the table
+# of all 128 codes: d(8k + f) = d(8k) + d(f) - d(0), wrapped; the measured code 127 must agree with
+# its sum within 20 ps (less than a step at ss), or the table is not made; bench.log gets the two
+# differences (chosel deltab). The sum only chooses the code: the lane run then samples on its own
+# clock edges, which the eye measures. (At tt the sum lay within 8.5 ps of all 128 codes measured
+# one by one.)
+"$chosel" deltab --log delays.log --ui-ps "$ui_ps" --t0-ps "$t0_ps" --codes "$mcodes" --out delays.txt \
+    --report-log "$log"
 
 # ---------------------------------------------------------------------------------------------
 # The link model's parameters at the corner (model/src/link/params.h): the launches of the pulse

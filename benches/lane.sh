@@ -11,7 +11,7 @@
 #   3. lane    -- the whole transistor lane with those codes, a PRBS7 through pads and channel,
 #                 aggressors with their own PRBS15 on the same clock, DQS edge-aligned; the
 #                 stream is simulated as two windows side by side
-#   4. figures -- eye (C++), bits (C++), energy (ngspice measures)
+#   4. figures -- eye (C++), bits (C++), energy (ngspice measures, per bit in C++)
 # Prints only figures: eye_height_mv, eye_width_ui, bit_errors, bits_compared, energy_pj,
 # height_error_pct, width_error_pct (and the model's eye). Any failed simulation, missing file
 # or missing measure ends the script non-zero; a figure is never made up.
@@ -136,15 +136,13 @@ wait $pid_b
 
 # ---------------------------------------------------------------------------------------------
 # 4. figures. Energy from vdd and vddq over whole bits of each window after its start (the ODTs'
-# own source left out), per bit over both. The supply currents flow out of the sources' + ends,
-# so both integrals are negative; a positive one is the sentinel left by a measure that found
-# nothing (R12).
-energy=$(awk -v vdd="$vdd" -v vddq="$SIGNOFF_VDDQ" '$1 == "ENERGY" { if ($2 >= 0 || $3 >= 0) exit 1; e += -($2 * vdd + $3 * vddq); b += $4; n++ }
-    END { if (n != 2 || b <= 0) exit 1; printf "%.4f", e / b * 1e12 }' lane_a.log lane_b.log) \
-    || { echo "error: the energy measure found nothing (see $SIGNOFF_DIR/lane_a.log, lane_b.log)" >&2; exit 1; }
+# own source left out), per bit over both (chosel energy, its energy_pj line kept for the end).
+# The supply currents flow out of the sources' + ends, so both integrals are negative; a positive
+# one is the sentinel left by a measure that found nothing (R12), and fails.
+energy=$("$chosel" energy --log lane_a.log,lane_b.log --vdd "$vdd" --vddq "$SIGNOFF_VDDQ")
 "$chosel" bits --wave words_a.txt,words_b.txt --sent sent_a.txt,sent_b.txt --skip-words 2,3 --vdd "$vdd" 2>> "$log"
 "$chosel" eye --wave lane_a.txt,lane_b.txt --codes codes.txt --sent sent_a.txt,sent_b.txt --vdd "$vdd" \
     --skip-bits 3,$warm_b --sent-aga sent_aga_a.txt,sent_aga_b.txt --sent-agb sent_agb_a.txt,sent_agb_b.txt \
     --pulse pulse.txt --pulse-launch-ps "$tp_ps" --aga-launch-ps "$ta_ps" --agb-launch-ps "$tb_ps" \
     --dump eye.csv 2>> "$log"
-echo "energy_pj = $energy"
+echo "$energy"
