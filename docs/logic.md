@@ -238,3 +238,22 @@ Packed arrays are indexed [bit][phase][slicer][code bit]; word bit 15 is the old
 `busy`. `regs` takes the port, the ORed internal write port, `status`, the three fail masks,
 and the flywheel's words for ERR and NBITS; it gives the code views, CFG, LANECTL, CALSW,
 `settled`, and the CTRL pulses.
+
+## The benches that train on the model
+
+- `logic` (benches/logic.sh, no corners): `build/bin/logic_bench` runs the cases of
+  tb/logic_bench.cpp on the channel of tests/cases/logic/tt (a lane run's responses and tables
+  at tt): a clean channel trains to `done` and then carries 100 us of traffic with no error on
+  any bit; an offset beyond the DAC ends in `cal_fail`; an inverted PRBS and a stuck-at-0 bit in
+  `lock_fail`; no strobe, and a strobe that stops in the coarse sweep, in `dqs_fail`; each
+  within its steps' time-outs and with no other flag. With the Icarus reset test its figure is
+  `failures`.
+- `link` (benches/link.sh, every corner): the blocks at the corner (benches/chars.sh), the link
+  model of 8 bits on them with the specification's jitter and +-20 ps of DQ-DQS skew, and
+  `chosel_link margin`: six trainings, at three DQ-DQS arrival phases over one delay step (S3)
+  and with phase 1's clock displaced by +-3 sigma of its mismatch spread (L5); after each, the
+  margin at 1e-12 and 1e-15 from the BER expression. The worst is `margin_ui`, with its window
+  and both sides.
+- `lane`, `lane133` (benches/lane.sh): the same characterisation, one training with the lane's
+  own conditions (no skew, no mismatch; `chosel_link codes`), and the transistor lane on DQ bit
+  0's trained codes (L1); bench.log names them.
