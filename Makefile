@@ -19,7 +19,8 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model test test-model test-channel test-rtl lane logic signoff ci plots block clean
+.PHONY: all model test test-model test-channel test-rtl test-rtl-lint test-rtl-synth test-unit-data \
+        test-unit-train lane logic signoff ci plots block clean
 
 all: model
 
@@ -27,7 +28,10 @@ model:
 	$(MAKE) -C model
 	$(MAKE) -C model link
 
-test: test-model test-channel test-rtl
+# The tests are independent of each other: they run side by side (their logs interleave; each
+# ends in its own PASS or FAIL line, and any failure fails the target).
+test:
+	$(MAKE) -j4 test-model test-channel test-rtl-lint test-rtl-synth test-unit-data test-unit-train
 
 test-model:
 	$(MAKE) -C model test
@@ -36,10 +40,14 @@ test-channel:
 	$(PYTHON) tests/channel/test_pulse_fft.py
 
 # The RTL: lint and synthesis of rx_byte, the unit benches of its modules (tb/unit).
-test-rtl:
+test-rtl: test-rtl-lint test-rtl-synth test-unit-data test-unit-train
+test-rtl-lint:
 	$(MAKE) -f rtl/Makefile lint
+test-rtl-synth:
 	$(MAKE) -f rtl/Makefile synth
+test-unit-data:
 	$(MAKE) -f tb/unit/data.mk
+test-unit-train:
 	$(MAKE) -f tb/unit/train.mk
 
 logic: model

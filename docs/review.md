@@ -11,12 +11,12 @@ below the table). Results name the run that made them; a result not yet run says
 | R1 | Training can't start (closed eye without DFE) | the host's preset DFE (kind 1 request, model/host/preset.txt) before the coarse sweep; `prbs_chk`'s flywheel, seeded from 7 bits and locked on an error fraction with ones and zeros seen, hands the bits sent and their history to the scan and the centring (rtl/prbs_chk.sv, its unit bench tb/unit/prbs_chk_tb.sv); the logic bench's clean case trains from that start on the model (tb/logic_bench.cpp, benches/logic.sh) | clean case: `done`, no error in 100 us on any of 8 bits after training (logic bench, run named in README.md) |
 | R2 | No outcome after a time-out | one flag a step and a time-out a step in `seq` (rtl/seq.sv, its unit bench tb/unit/tb_seq.sv); the logic bench's cases: offset beyond the DAC (cal_fail), an inverted PRBS (lock_fail), a stuck-at-0 bit (lock_fail), each in its own step, with no done and within its steps' time-outs; the planted fault `logic_lock_without_ones` | every case ends in its flag (logic bench, run named in README.md) |
 | R3 | Thresholds fitted at the wrong delay | in part: `seq` keeps the middle of the locking run, scans and places again after the centring, and centres again if the code moved more than 2 codes (rtl/seq.sv, tb_seq); the training trace of the logic bench's clean case shows the second scan and placement after the centring (docs/training_tt.png, `make plots`). Not built yet: `lane.eye_height_mv` at ss on trained codes (next landing of part 2) | trace in docs/training_tt.png |
-| R4 | The margin figure ignored the centring | in part: the model's margin, twice the smaller side of the trained point, the window and both sides returned (model/src/link/margin.cpp), and its test with an off-centre point (`link_margin_counts_the_smaller_side_twice`). Not built yet: `link.margin_ui`, the link bench (next landing of part 2) | model tests pass (`make test`) |
+| R4 | The margin figure ignored the centring | `link.margin_ui`: twice the smaller side of the trained point, with the window and both sides printed (benches/link.sh, model/src/link/margin.cpp); the model's test with an off-centre point (`link_margin_counts_the_smaller_side_twice`) | `timing_margin` at tt, ss, ff: see README.md |
 | R5 | Clockless latch between the two 2:1 stages | the decision latch in `cells/muxtree.spice`; the lane's stimulus ends in 32 alternating bits after two PRBS7 periods (`benches/lane.sh`, pattern `prbs7:0x7F+alt:32`), through both phases at every corner, counted by `lane.bit_errors`; the two-phase design bench `loop_design` (`benches/blocks/loop.sp`) with an alternating pattern whose candidates are split, and its run without the latch (`docs/notes/muxtree-decision-latch.md`) | 0 bit errors at tt, ss and ff, the alternating end included (CI run of commit 4c9b6db; README.md) |
 | R6 | The logic ran on the strobe it trains | `dly_line`'s en gates its input and `clkgen`'s rst_b re-aligns the divider (their design benches); `dqs_rx` hysteresis; the free-running `ctl_clk`, the async FIFO (rtl/afifo.sv), the strobe-alive counter and `dqs_fail` (rtl/seq.sv); the logic bench's cases with no strobe and with the strobe stopping in the coarse sweep. Not built yet: the bgr supply ramp (part 2) | both strobe cases end in dqs_fail (logic bench, run named in README.md) |
 | R7 | Thresholds beyond the DAC's reach | vref trainable (`cells/vref.spice`) and centred first, and moved to the fitted eye's middle at the placement (docs/notes/vref-window-clipped.md); the scan marks clouds at code 0 or 63 out of reach (rtl/scan.sv); the host fits to the clouds in reach, maps by offset, checks 0..63 and refuses with place_fail (model/host, its cases in tests/cases/host: clipped clouds, overflowing mapped codes). Not built yet: the lane at ff on trained codes (next landing of part 2) | host tests pass (`make test`) |
 | R8 | Slicer timed at one common mode | the strongarm's design bench (`benches/blocks/strongarm.sp`) times a 20 mV input over the common modes 0.61, 0.84 and 1.07 V at ss, tt and ff. Not built yet: the loop bench at codes 1 and 62, `make sweep-pvt` (part 2) | see docs/blocks.md |
-| R9 | Phase error missing from the margin | in part: the lane places each phase on its own measured clock (the delay table's d0 and d1). Not built yet: the delay bench's phase error at every code, the model's margin with it (part 2) | not built yet |
+| R9 | Phase error missing from the margin | the link model samples phase 1 on its own measured clock (the delay table's d1) and displaces it by +-3 sigma of its mismatch spread in `link.margin_ui` (benches/link.sh); the lane places each phase on its own clock. Not built yet: the delay bench's phase error at every code (part 2) | `timing_margin`: see README.md |
 | R10 | DAC window spent by the bandgap | in part: rdac6's DNL and the mismatch run of S2 (`benches/blocks/rdac6.sp`). Not built yet: the dac bench printing full scale, centring and DNL at each corner, with bgr and dacref in transistors (part 2) | see S2 |
 | R11 | One bias counted by two blocks | `bgr` has two outputs, `ibias_dac` and `ibias_dqs`, each 10 uA, one to `dacref` and one to `dqs_rx` (ports in `cells/bgr.spice`, wiring in `cells/rx_lane.spice`); the bgr bench printing them comes with the bgr in transistors (part 2) | ports and wiring in place; bgr behavioural |
 | R12 | Stale measures hide the worst case | every code loop in `benches/lane.sh` (vref, DAC and delay tables) starts each result at a sentinel and fails naming the code; the placement program fails naming a code missing from a table or left at NaN (`model/tests`); each block's design bench that loops over codes does the same | model tests pass (`make test`); every table of the lane filled at tt, ss and ff (CI run of commit 4c9b6db) |
@@ -59,8 +59,11 @@ middle of an even run of passing codes up to a step off; the margin is twice the
 so the error costs double: from the budget's 0.50 UI eye, 188 ps less 30 is 0.19 UI, below 0.22.
 The rule for the link bench and the budget, when built: the timing budget carries a centring
 error of one step, and `link.margin_ui` is the worst result after training at several DQ-DQS
-arrival phases spread over one delay step (not one fixed phase a corner). Status: not built yet
-(the link bench is part 2); pending row `case-S3`.
+arrival phases spread over one delay step (not one fixed phase a corner). Status: built. The
+link bench trains at three arrival phases, 0, 1/3 and 2/3 of the delay table's median step,
+each with phase 1 displaced both ways (six trainings), and `link.margin_ui` is the worst
+(benches/link.sh, `chosel_link margin`); the centring takes the middle of the passing run, so
+its error of up to a step is in the margin, counted twice on the smaller side.
 
 **S4. No settling time is agreed between the training logic and the references.** vref, the
 threshold DACs and calsw settle through high resistances into decoupling (vref's string about
@@ -86,16 +89,16 @@ constants of the settle bench at tt in the logic bench's channel.
 
 | | fault | what covers it here | latest result |
 |---|---|---|---|
-| L1 | Codes from an oracle | in part: the logic trains on the model and the host places (the logic bench). Not built yet: the link bench and the lane on the codes that this logic found (next landing of part 2) | the lane still runs on the placement program's codes |
+| L1 | Codes from an oracle | the lane bench trains on the model of its own corner's characterisation (the Verilated rx_byte and the host, `chosel_link codes`) and runs the transistor lane on DQ bit 0's trained codes; bench.log names them (benches/lane.sh); the link bench trains the same way (benches/link.sh) | `lane` at tt, ss, ff on trained codes: see README.md |
 | L2 | Ideal sources inside the IP | not built yet: bgr and dacref in transistors, the bgr ramp bench (part 2) | pending rows `bgr`, `dacref` |
 | L3 | The comparator is not a StrongARM | not built yet: two more StrongARM attempts at the 30 fF limit (part 2) | pending row `strongarm-topology` |
 | L4 | The selection tree is not the one named | not built yet: the tree as named or its third attempt (part 2) | not built yet |
-| L5 | Phase error under mismatch | in part: the link model displaces phase 1 by `phase_err_extra_ps` (model/src/link). Not built yet: the delay bench's spread with samples, the link bench using it (part 2) | pending row `phase-error-mismatch` |
-| L6 | Figures computed in awk | not built yet: the delay table, the pulse difference and the energy move into the C++ program (part 2) | not built yet |
-| L7 | Lane windows save every node | not built yet (part 2) | not built yet |
+| L5 | Phase error under mismatch | in part: `link.margin_ui` is the worse of phase 1 displaced by +81 ps and by -81 ps (3 sigma of the 27 ps spread measured at tt) beyond the table's nominal (benches/link.sh). Not built yet: the delay bench's spread with samples at every corner (part 2) | pending row `phase-error-mismatch` |
+| L6 | Figures computed in awk | the tables, the delay table's composition, the pulse difference and the energy per bit are `chosel tables`, `deltab`, `pulsediff` and `energy` (model/src/measure.cpp), each with a known answer, a swapped edge or sign and garbled inputs in model/tests/test_measure.cpp; their output equals the awk's on a tt run's files | model tests pass (`make test`) |
+| L7 | Lane windows save every node | the lane, pulse and delay decks `.save` only the vectors that are read; bench.log gives each lane window's peak memory and analysis time (ngspice's rusage) | 1.6 GB and 1200 s for window b at tt (signoff sim lane at tt, before the CI run) |
 | L8 | CI time | the README's table of each bench's CPU time from the last CI run; `.ci/run` timed on a fresh clone | README.md |
 | M1 | The phase error eats the half-rate deadline | in part: `deser16` interleaves the two phases' words in either order (CFG.order). Not built yet: each demux4 on its own phase's clock, the loop bench with clk1 displaced (part 2) | not built yet |
 | M2 | A 30 fF StrongARM may still miss the loop | not built yet (part 2, with L3) | not built yet |
 | M3 | CI does not fit | not built yet: the offset bench's eight slicers in one deck; the margin fault at tt (part 2) | not built yet |
-| M4 | The timing budget under-counts its new terms | in part: the model's margin counts RJ, DJ, skew, the phase error and the trained point's smaller side. Not built yet: `link.margin_ui` with the window and sides printed (part 2) | not built yet |
+| M4 | The timing budget under-counts its new terms | `link.margin_ui` counts RJ, DJ, the skew spread, the phase error with 3 sigma of its spread and the trained point's smaller side, the worst of three arrival phases; the window and both sides are printed (benches/link.sh) | `timing_margin`: see README.md |
 | M5 | Calibration sees another din than operation | in part: the logic calibrates with din on vref through the shunt. Not built yet: calsw's stronger shunt, the offset bench measuring the residual through the pad (part 2) | not built yet |
