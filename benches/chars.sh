@@ -364,6 +364,17 @@ wait $pid_z
 #   noise_mv         1 mV rms, assumed: no bench measures the comparator's input noise yet
 #   tau_*_us         the references' settling, first order, at the longest that the settle rows
 #                    allow at every corner: 1/4 LSB of a full-scale step in 16 us, 16 / ln(256)
+# cpu_min: prints `cpu_min = N`, the CPU minutes of the bench so far, its shell and every process
+# it waited for (the ngspice runs, chosel, chosel_link), from bash's `times` (L8: the README's
+# table of CPU time).
+# `times` must run in the bench's own shell (a subshell or a pipe counts only itself), so its
+# lines go to a file first.
+cpu_min() {
+    times > times.txt
+    awk 'function s(x,  a) { split(x, a, /[ms]/); return a[1] * 60 + a[2] }
+        { t += s($1) + s($2); n++ } END { if (n != 2) exit 1; printf "cpu_min = %.2f\n", t / 60 }' times.txt
+}
+
 # write_model SKEW_PP_PS OFFSET_SIGMA_MV > model.txt
 write_model() {
     local skew=$1 sigma=$2

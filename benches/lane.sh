@@ -13,7 +13,8 @@
 #                 stream is simulated as two windows side by side
 #   4. figures -- eye (C++), bits (C++), energy (ngspice measures, per bit in C++)
 # Prints only figures: eye_height_mv, eye_width_ui, bit_errors, bits_compared, energy_pj,
-# height_error_pct, width_error_pct (and the model's eye). Any failed simulation, missing file
+# height_error_pct, width_error_pct (and the model's eye), and cpu_min (the bench's CPU minutes:
+# its shell and every process it waited for). Any failed simulation, missing file
 # or missing measure ends the script non-zero; a figure is never made up.
 set -euo pipefail
 root=$PWD
@@ -157,3 +158,4 @@ energy=$("$chosel" energy --log lane_a.log,lane_b.log --vdd "$vdd" --vddq "$SIGN
     --pulse pulse.txt --pulse-launch-ps "$tp_ps" --aga-launch-ps "$ta_ps" --agb-launch-ps "$tb_ps" \
     --dump eye.csv 2>> "$log"
 echo "$energy"
+cpu_min

@@ -12,7 +12,8 @@
 #      arrival phases spread over one delay step (S3) and with phase 1's clock displaced by +-3
 #      sigma of its mismatch spread (L5); the worst of these 6 trainings is the figure
 # Prints margin_ui (twice the smaller side of the trained point, R4), margin_1e15_ui, window_ui,
-# left_ui, right_ui, trainings_done and trainings; bench.log has each training's line.
+# left_ui, right_ui, trainings_done and trainings, and cpu_min (the bench's CPU minutes); bench.log
+# has each training's line.
 set -euo pipefail
 root=$PWD
 link_bin=$root/build/bin/chosel_link
@@ -28,5 +29,6 @@ source "$root/benches/chars.sh"
 perr_3sigma_ps=81
 write_model 40 8 > model.txt
 "$link_bin" margin . "$root/model/host/preset.txt" --arrivals 3 --phase-err-ps "$perr_3sigma_ps" --log "$log" > figures.txt
-cat figures.txt
 grep -q '^margin_ui = ' figures.txt || { echo "error: chosel_link printed no margin" >&2; exit 1; }
+cat figures.txt
+cpu_min

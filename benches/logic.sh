@@ -36,3 +36,8 @@ fi
 grep -E '^(FAIL|case)' "$SIGNOFF_DIR/logic_bench.log" > "$SIGNOFF_DIR/bench.log" || true
 echo "failures = $((f1 + f2))"
 echo "checks = $((c1 + 1))"
+# the bench's CPU minutes (its shell and the programs it waited for; L8)
+# (`times` in this shell, not in a pipe, whose subshell would count only itself)
+times > "$SIGNOFF_DIR/times.txt"
+awk 'function s(x,  a) { split(x, a, /[ms]/); return a[1] * 60 + a[2] }
+    { t += s($1) + s($2); n++ } END { if (n != 2) exit 1; printf "cpu_min = %.2f\n", t / 60 }' "$SIGNOFF_DIR/times.txt"

@@ -54,7 +54,7 @@ clean:
 # ---- the logic closed around the model: the Verilated rx_byte (rtl/) with the trainer
 # (model/train/), the logic bench (tb/logic_bench.cpp) and chosel_link (train/main.cpp: training
 # and margin for the link and lane benches). Verilator's own library is built
-# with the model; no -march options (gcc 12 miscompiles under -march=native on some hosts).
+# with the model; no -march option (gcc 12 miscompiles with the native one on some hosts).
 VERILATOR ?= verilator
 VROOT     := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
 VDIR      := $(BUILD)/verilated
