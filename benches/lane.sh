@@ -66,6 +66,15 @@ EOF
 write_model 0 0 > model.txt
 "$link_bin" codes . "$root/model/host/preset.txt" --spice codes.spice --report codes.txt --bit 0 --log "$log"
 say "lane codes: trained on the model (chosel_link codes, model.txt of this run): $(grep -E '^(vref_code|delay_code|p[01].dac_codes|p[01].asgn) =' codes.txt | tr '\n' ';')"
+# The delay code starts at 0 and steps to the trained code 2.5 UI into the run, before the strobe
+# starts (8 UI) and half a UI from the stimulus's edge points, as the logic changes the code while
+# no strobe edge goes through the line: at ff the lane's operating point with delay code 62 did
+# not converge; the delays run, too, starts at code 0 and steps its codes in the transient
+# (docs/notes/lane-op-delay-code.md).
+tsw_s=$(awk -v u="$ui_ps" 'BEGIN { printf "%.6e", 2.5 * u * 1e-12 }')
+tsw2_s=$(awk -v u="$ui_ps" 'BEGIN { printf "%.6e", (2.5 * u + 100) * 1e-12 }')
+sed -i -E "s/^(Vdl[0-6] dl[0-6] 0) \{vdd\}$/\1 PWL(0 0 $tsw_s 0 $tsw2_s {vdd})/" codes.spice
+grep -q '^Vdl6 dl6 0 ' codes.spice || { echo "error: codes.spice has no delay code source" >&2; exit 1; }
 
 # ---------------------------------------------------------------------------------------------
 # 3. the lane. The stream: two PRBS7 periods after the 16 bits that the words' alignment skips,
@@ -130,7 +139,7 @@ lane_window() {   # window
     local w=$1
     if ( spice lane_$w lane_$w.txt words_$w.txt ) 2> lane_$w.err; then return 0; fi
     if ! grep -qi 'timestep too small' lane_$w.log; then cat lane_$w.err >&2; return 1; fi
-    say "window $w: $(grep -ai -o 'timestep too small; time = [0-9.e+-]*' lane_$w.log | head -1); run again with the trapezoidal rule"
+    say "window $w: $(grep -ai -m1 'timestep too small' lane_$w.log); run again with the trapezoidal rule"
     mv lane_$w.log lane_$w.gear.log
     sed -i 's/^\.option klu method=gear$/.option klu/' lane_$w.sp
     grep -q '^\.option klu$' lane_$w.sp || { echo "error: lane_$w.sp has no solver line to change" >&2; return 1; }

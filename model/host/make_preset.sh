@@ -1,8 +1,11 @@
 #!/usr/bin/env bash
 # make_preset.sh CODES_TXT > model/host/preset.txt
 # Writes the host's typical levels (the preset DFE before the scan, R1) from a codes.txt that
-# `chosel codes` wrote in a lane run at tt: each phase's eight levels pP.levels_mv, taken about
-# their own mean (the middle of the eye, where vref is trained to), one line a phase.
+# `chosel codes` (the placement program) wrote on a run's pulse, delay, DAC and vref tables at tt:
+# each phase's eight levels pP.levels_mv, taken about their own mean (the middle of the eye, where
+# vref is trained to), one line a phase. (The lane bench ran `chosel codes` itself until its codes
+# came from the training; on a newer run, call `chosel codes` on its files with the launch times
+# of its model.txt.)
 set -euo pipefail
 codes=${1:?usage: make_preset.sh CODES_TXT}
 [ -s "$codes" ] || { echo "error: $codes is missing" >&2; exit 1; }
