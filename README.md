@@ -54,29 +54,54 @@ from the paper's BER expression (Section II-B). The Verilated `rx_byte` trains a
 
 ## Results
 
-Figures of the CI run of commit 4c9b6db (`bash .ci/run` on a fresh clone, 2026-12-20: SIGNOFF
-OPEN, 24.0 minutes), from `build/signoff/lane/report.json` and each bench's log in
-`build/signoff/lane/spec/BENCH/CORNER/` (the report keeps the worst corner's). All blocks of the
-data path are transistors of the kit, from their schematics (nothing is drawn yet); bgr and
-dacref are still behavioural. Each lane run carries 312 bits (two PRBS7 periods after alignment,
-then 32 alternating bits) through the channel, with both aggressors running.
+Figures of the CI run of commit 8c009fc (`bash .ci/run` on a fresh clone, 2026-12-20: SIGNOFF
+OPEN, 39.4 minutes on 8 cores, 246 CPU-minutes), from each bench's log in
+`build/signoff/lane/spec/BENCH/CORNER/` (`benches/results.py` prints them as tables; the report,
+`build/signoff/lane/report.json`, keeps the worst corner's). All blocks of the data path are
+transistors of the kit, from their schematics (nothing is drawn yet); bgr and dacref are still
+behavioural. The lane runs on the codes that the logic trained on the model of its own corner
+(L1); each lane run carries 312 bits (two PRBS7 periods after alignment, then 32 alternating
+bits) through the channel, with both aggressors running.
 
 | row (limit) | tt | ss | ff | bench |
 |---|---|---|---|---|
-| `prbs_typical`, `bit_errors` (0) | 0 of 342 bits | 0 of 342 bits | 0 of 343 bits | `lane` |
-| `eye_height` (at least 90 mV) | 338.7 mV | 344.0 mV | 308.1 mV | `lane` |
-| `eye_width` (at least 0.5 UI) | 0.825 UI | 0.796 UI | 0.800 UI | `lane` |
-| `energy` (at most 12 pJ/bit, tt) | 6.31 pJ | 5.92 pJ | 6.75 pJ | `lane` |
-| `model_height_error` (at most 20%) | 3.6% | 4.7% | 7.1% | `lane` |
-| `model_width_error` (at most 20%) | 0.6% | 1.5% | 3.4% | `lane` |
-| `fast_rate_errors` at 1.333 Gb/s (0, stretch) | 0 of 343 bits (eye 302.6 mV, 0.764 UI) | | | `lane133` |
+| `prbs_typical`, `bit_errors` (0) | 0 of 342 bits | 0 of 343 bits | 0 of 342 bits | `lane` |
+| `eye_height` (at least 90 mV at ss) | 304.2 mV | 316.9 mV | 288.4 mV | `lane` |
+| `eye_width` (at least 0.5 UI at ss) | 0.839 UI | 0.811 UI | 0.842 UI | `lane` |
+| `energy` (at most 12 pJ/bit, tt) | 6.33 pJ | 5.93 pJ | 6.77 pJ | `lane` |
+| `model_height_error` (at most 20%) | 6.5% | 5.2% | 7.1% | `lane` |
+| `model_width_error` (at most 20%) | 1.4% | 0.8% | 1.4% | `lane` |
+| `timing_margin` (at least 0.22 UI at 1e-12) | 0.451 UI | 0.434 UI | 0.448 UI | `link` |
+| window, left and right of that margin | 0.474, 0.226, 0.248 UI | 0.464, 0.217, 0.247 UI | 0.474, 0.224, 0.250 UI | `link` |
+| `timing_margin_1e15` (at least 0.22 UI, stretch) | 0.426 UI | 0.410 UI | 0.421 UI | `link` |
+| `logic_failures` (0) | 0 of 55 checks (no corners) | | | `logic` |
+| `fast_rate_errors` at 1.333 Gb/s (0, stretch) | 0 of 343 bits (eye 278.5 mV, 0.776 UI) | | | `lane133` |
 | `channel_loss` (7.6 to 8.4 dB), `channel_fext` (-27 to -25 dB), `channel_reflection` (1.5 to 3.5 UI) | 8.04 dB, -26.03 dB, 2.49 UI (no corners) | | | `channel` |
 | `settle_dac`, `settle_vref_dac`, `settle_cal` (at most 16 us; project rows) | 7.19, 7.56, 0.47 us | 9.89, 10.29, 0.51 us | 5.04, 5.33, 0.40 us | `settle` |
 
-The lane's windows integrate with Gear; no window of this run stopped (`bench.log`;
-docs/notes/coincident-breakpoints.md). Every row not in this table is on `signoff/pending` with
-its reason: its bench comes in a later part. The composite eye at tt (`docs/eye_tt.png`, made by
-`benches/plot_eye.py`) is from the same run.
+`timing_margin` is the worst of six trainings a corner (three DQ-DQS arrival phases over one
+delay step, phase 1 displaced by +-81 ps), each on the model of 8 bits with 8 ps rms RJ, 40 ps
+DJ and +-20 ps of DQ-DQS skew; all 18 trainings ended in `done`. The slicer offset sigma (the
+8 mV budget) and input noise (1 mV) in that model are not simulated at the corner
+(`link-slicer-params` on `signoff/pending`). The planted logic fault was caught (faults: 1 of
+1). Every row not in this table is on `signoff/pending` with its reason: its bench comes in a
+later part. The composite eye at tt (`docs/eye_tt.png`, made by `benches/plot_eye.py`) is from
+the same run; the training trace (`docs/training_tt.png`) is the logic bench's clean case.
+
+CPU time of each bench in that run (its shell and every process it waited for, the `cpu_min`
+that the command benches print; for the two decks, their wall time):
+
+| bench | tt | ss | ff | what takes it |
+|---|---|---|---|---|
+| `lane` | 49.9 min | 45.9 min | 57.3 min | two transistor windows of 19 to 25 min each (ngspice's analysis time, about 1.6 GB each, `bench.log`); the characterisation; one training |
+| `lane133` | 48.4 min | | | as `lane` |
+| `link` | 9.5 min | 9.4 min | 10.9 min | the characterisation; six trainings of about 40 s and their margins |
+| `logic` | 1.1 min | | | the six training cases; the reset test; its fault reruns it (142 s) |
+| `channel`, `settle` | 116 s wall | 29 s wall | 30 s wall (`settle` 65 s at tt) | small decks |
+
+Before `signoff run`, `make model` and `make test` (the C++ tests, the channel's FFT test, the
+RTL's lint, synthesis and unit benches, side by side) take about 4 minutes of the run; the
+sign-off's rows took 1974 s and its fault 142 s.
 
 ![composite eye at tt](docs/eye_tt.png)
 
@@ -89,6 +114,7 @@ its reason: its bench comes in a later part. The composite eye at tt (`docs/eye_
     make test     # the tests: the program, host and link model (C++), the channel against its S21,
                   # the RTL's lint (Verilator -Wall), synthesis (Yosys read_slang) and unit benches
     make plots    # the committed PNGs (channel, eye, training trace; needs matplotlib)
+    python3 benches/results.py   # the last signoff run's figures, by bench and corner
 
 `make signoff` runs `signoff run` whole on each configuration in `signoff/` and prints
 `signoff/pending`; `.ci/run` installs what the project uses and runs `make model`, `make test`

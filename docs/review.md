@@ -12,14 +12,14 @@ below the table). Results name the run that made them; a result not yet run says
 | R2 | No outcome after a time-out | one flag a step and a time-out a step in `seq` (rtl/seq.sv, its unit bench tb/unit/tb_seq.sv); the logic bench's cases: offset beyond the DAC (cal_fail), an inverted PRBS (lock_fail), a stuck-at-0 bit (lock_fail), each in its own step, with no done and within its steps' time-outs; the planted fault `logic_lock_without_ones` | every case ends in its flag (logic bench, run named in README.md) |
 | R3 | Thresholds fitted at the wrong delay | in part: `seq` keeps the middle of the locking run, scans and places again after the centring, and centres again if the code moved more than 2 codes (rtl/seq.sv, tb_seq); the training trace of the logic bench's clean case shows the second scan and placement after the centring (docs/training_tt.png, `make plots`). Not built yet: `lane.eye_height_mv` at ss on trained codes (next landing of part 2) | trace in docs/training_tt.png |
 | R4 | The margin figure ignored the centring | `link.margin_ui`: twice the smaller side of the trained point, with the window and both sides printed (benches/link.sh, model/src/link/margin.cpp); the model's test with an off-centre point (`link_margin_counts_the_smaller_side_twice`) | `timing_margin` at tt, ss, ff: see README.md |
-| R5 | Clockless latch between the two 2:1 stages | the decision latch in `cells/muxtree.spice`; the lane's stimulus ends in 32 alternating bits after two PRBS7 periods (`benches/lane.sh`, pattern `prbs7:0x7F+alt:32`), through both phases at every corner, counted by `lane.bit_errors`; the two-phase design bench `loop_design` (`benches/blocks/loop.sp`) with an alternating pattern whose candidates are split, and its run without the latch (`docs/notes/muxtree-decision-latch.md`) | 0 bit errors at tt, ss and ff, the alternating end included (CI run of commit 4c9b6db; README.md) |
+| R5 | Clockless latch between the two 2:1 stages | the decision latch in `cells/muxtree.spice`; the lane's stimulus ends in 32 alternating bits after two PRBS7 periods (`benches/lane.sh`, pattern `prbs7:0x7F+alt:32`), through both phases at every corner, counted by `lane.bit_errors`; the two-phase design bench `loop_design` (`benches/blocks/loop.sp`) with an alternating pattern whose candidates are split, and its run without the latch (`docs/notes/muxtree-decision-latch.md`) | 0 bit errors at tt, ss and ff on trained codes, the alternating end included (CI run of commit 8c009fc; README.md) |
 | R6 | The logic ran on the strobe it trains | `dly_line`'s en gates its input and `clkgen`'s rst_b re-aligns the divider (their design benches); `dqs_rx` hysteresis; the free-running `ctl_clk`, the async FIFO (rtl/afifo.sv), the strobe-alive counter and `dqs_fail` (rtl/seq.sv); the logic bench's cases with no strobe and with the strobe stopping in the coarse sweep. Not built yet: the bgr supply ramp (part 2) | both strobe cases end in dqs_fail (logic bench, run named in README.md) |
 | R7 | Thresholds beyond the DAC's reach | vref trainable (`cells/vref.spice`) and centred first, and moved to the fitted eye's middle at the placement (docs/notes/vref-window-clipped.md); the scan marks clouds at code 0 or 63 out of reach (rtl/scan.sv); the host fits to the clouds in reach, maps by offset, checks 0..63 and refuses with place_fail (model/host, its cases in tests/cases/host: clipped clouds, overflowing mapped codes). Not built yet: the lane at ff on trained codes (next landing of part 2) | host tests pass (`make test`) |
 | R8 | Slicer timed at one common mode | the strongarm's design bench (`benches/blocks/strongarm.sp`) times a 20 mV input over the common modes 0.61, 0.84 and 1.07 V at ss, tt and ff. Not built yet: the loop bench at codes 1 and 62, `make sweep-pvt` (part 2) | see docs/blocks.md |
 | R9 | Phase error missing from the margin | the link model samples phase 1 on its own measured clock (the delay table's d1) and displaces it by +-3 sigma of its mismatch spread in `link.margin_ui` (benches/link.sh); the lane places each phase on its own clock. Not built yet: the delay bench's phase error at every code (part 2) | `timing_margin`: see README.md |
 | R10 | DAC window spent by the bandgap | in part: rdac6's DNL and the mismatch run of S2 (`benches/blocks/rdac6.sp`). Not built yet: the dac bench printing full scale, centring and DNL at each corner, with bgr and dacref in transistors (part 2) | see S2 |
 | R11 | One bias counted by two blocks | `bgr` has two outputs, `ibias_dac` and `ibias_dqs`, each 10 uA, one to `dacref` and one to `dqs_rx` (ports in `cells/bgr.spice`, wiring in `cells/rx_lane.spice`); the bgr bench printing them comes with the bgr in transistors (part 2) | ports and wiring in place; bgr behavioural |
-| R12 | Stale measures hide the worst case | every code loop in `benches/lane.sh` (vref, DAC and delay tables) starts each result at a sentinel and fails naming the code; the placement program fails naming a code missing from a table or left at NaN (`model/tests`); each block's design bench that loops over codes does the same | model tests pass (`make test`); every table of the lane filled at tt, ss and ff (CI run of commit 4c9b6db) |
+| R12 | Stale measures hide the worst case | every code loop of the characterisation (`benches/chars.sh`: vref, DAC and delay tables) starts each result at a sentinel, and `chosel tables` and `deltab` fail naming a code left at it or missing; the placement program fails naming a code missing from a table or left at NaN (`model/tests`); each block's design bench that loops over codes does the same | model tests pass (`make test`); every table filled at tt, ss and ff in the lane and link benches (CI run of commit 8c009fc) |
 
 ## Second review (cases S1 to S4)
 

@@ -14,7 +14,8 @@ and the middle of a cut run is not the middle of the eye.
 
 **Fix.** The host moves vref at the placement (`host::recentre_vref`, model/host/map.cpp): each
 bit's vref goes to the code nearest vref(trained) + dc, dc the mean of the two phases' fitted
-dc, and the levels are placed relative to the moved vref. After the fix, in the same case, the
-first placement moved the bits' vref to codes 40 and 41, and the second scan's fit found dc
-within -3.4 to +2.7 mV (logic bench clean case, the run before commit of this note). The steps
-and their order are unchanged; the test is `host_recentre_vref` (model/tests/test_host.cpp).
+dc, and the levels are placed relative to the moved vref. After the fix, in the same case (the
+logic bench in the CI run of commit 8c009fc, its logic_bench.log), the first placement moved the
+bits' vref from codes 35 to 37 to codes 40 and 41 (fitted dc 16.0 to 27.6 mV), and the second
+scan's fit found dc within -3.4 to +2.9 mV. The steps and their order are unchanged; the test
+is `host_recentre_vref` (model/tests/test_host.cpp).
