@@ -1,7 +1,82 @@
-* bgr: behavioural (not built yet in transistors): 1.2 V reference and two 10 uA outputs,
-* each sourced from vdd into its consumer's diode-connected device (R11).
+* bgr: the bandgap reference, vbg = 1.2 V for dacref's amplifier input (a gate, no load), and two
+* 10 uA bias currents sourced from vdd into each consumer's diode-connected NMOS: ibias_dac into
+* dacref, ibias_dqs into dqs_rx (design review, R11: one output a consumer).
+*
+* Structure: a PTAT core (an amplifier holds the emitter of Q1 and the top of R1 over Q2, eight
+* times Q1's area, at one voltage, so R1 carries dVbe = (kT/q) ln 8 and every branch of the PMOS
+* mirror carries I = dVbe / R1, 5 uA at tt); an output branch Q3 + R3 fed by a copy of I, so
+* vbg = Vbe3 + (R3/R1) dVbe, a Vbe plus its PTAT complement (no divider: vbg is the node itself);
+* two outputs of two mirror units each (10 uA at tt); a start-up circuit.
+* What sets the figures:
+*   vbg: the ratio R3/R1 (one resistor type, so the sheet resistance and its temperature
+*     coefficient cancel) and the kit's pnp_05v5 model, whose Vbe plus PTAT sum is flat at about
+*     1.20 V; the device's saturation-current spread over the corners moves vbg by a few mV.
+*   ibias_dac, ibias_dqs: PTAT over a poly resistor, 2 dVbe / R1. The resistor's corner spread
+*     (high at ss, low at ff) runs the same way as the corners' temperatures (105 C at ss, -40 C
+*     at ff), which move the PTAT term the same way: at tt 10.0 uA, ss 10.8, ff 9.2 (bgr bench).
+*     At fixed process the currents follow temperature (PTAT over R): about 7 uA at ss, -40 C
+*     and 14 uA at ff, 105 C, which the consumers see.
+* Supply current about 43 uA at tt (20 uA of it the two outputs).
+* Benches: benches/blocks/bgr.sp (levels, currents, supply), benches/blocks/bgr_ramp.sp (start-up
+* on a supply ramp from 0 V, 10 us and 1 ms, design review R6).
 .subckt bgr vdd vss vbg ibias_dac ibias_dqs
-Vbg vbg vss 1.2
-I1 vdd ibias_dac 10u
-I2 vdd ibias_dqs 10u
+
+* ---- PMOS mirror on g, unit 5 uA. w=16 (2 fingers of 8), l=4: the overdrive stays near 0.3 V,
+* so the amplifier's tail (a unit) keeps saturation with its inputs at 0.87 V (ss, -40 C, vdd
+* 1.71 V); l=4 for output resistance, since vbg's branch sits at 1.2 V and the core's at 0.8 V
+XM1 a g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2
+XM2 b g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2
+XM3 vbg g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2
+* outputs: two units each (10 uA); drains at the consumer's NMOS diode, 0.6 to 0.9 V
+XM4 ibias_dac g vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4
+XM5 ibias_dqs g vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4
+
+* ---- bipolar devices (the kit's vertical PNP, 0.68 um emitter; collector and base on vss).
+* Q1 two devices at 2.5 uA each, under a tenth of the model's high-injection knee (ikf 33 uA),
+* so dVbe stays (kT/q) ln 8; Q2 sixteen (area ratio 8, common-centroid around Q1 in layout)
+XQ1 vss vss a sky130_fd_pr__pnp_05v5_W0p68L0p68 m=2 mult=2
+XQ2 vss vss e2 sky130_fd_pr__pnp_05v5_W0p68L0p68 m=16 mult=16
+* Q3 as Q1 (two devices at 2.5 uA), so Vbe3 tracks Vbe1
+XQ3 vss vss e3 sky130_fd_pr__pnp_05v5_W0p68L0p68 m=2 mult=2
+
+* ---- resistors: high-resistance poly (its temperature coefficient is modelled), 1 um wide for
+* matching. R1 11.6 kOhm: dVbe (55 mV at tt) / 5 uA. R3 87 kOhm, R3/R1 = 7.5: sets vbg to
+* 1.200 V at its flat point (tuned on the bgr bench at tt, ss, ff and -40/105 C)
+XR1 b e2 vss sky130_fd_pr__res_high_po w=1 l=34.5
+XR3 vbg e3 vss sky130_fd_pr__res_high_po w=1 l=266.5
+
+* ---- amplifier: holds a = b. A PMOS pair (inputs at Vbe, 0.6 to 0.87 V) on an NMOS mirror,
+* then an NMOS (XMCS) whose current into the PMOS diode XMD sets g. XMCS has the mirror's size
+* and current (2.5 uA), so its gate sits at the mirror's voltage at every corner and the stage
+* has no systematic offset (an offset at the inputs reaches vbg times 1 + R3/R1 = 8.5).
+* Feedback: b rising lowers o, XMCS's current and the mirror's current (negative through b,
+* whose node resistance, R1 plus Q2, exceeds a's).
+* tail: one unit (5 uA)
+XMT t g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2
+* pair: low-threshold PMOS, w=32 l=2 (4 fingers) in weak inversion (headroom under the tail at
+* ss, -40 C; gate area for offset)
+XMPa da a t vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4
+XMPb o b t vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4
+* NMOS mirror load, l=4 for gain and matching
+XMNa da da vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
+XMNb o da vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
+* second stage: same size and current as the load, into the half-unit diode at g
+XMCS g o vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
+XMD g g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
+* compensation: the dominant pole at o (about 2 pF MIM); a 5% supply step moves vbg by 5 mV
+* with one overshoot at every corner
+XCc o vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ---- start-up: senses the core's current, not a voltage. A quarter-unit copy (XMS4) into an
+* NMOS diode, mirrored by XMS2 against a weak pull-up (XMS1, 0.3 uA or so); while the core
+* carries less than about a quarter of its current, s is high and XMS3 pulls g down. (Sensing vbg
+* instead left the core off at ss, -40 C: a few nA already lift vbg to one cold Vbe, above an
+* NMOS threshold, with the amplifier's tail still off: docs/notes/bgr-startup-sense.md.)
+XMS4 sn g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4
+XMS5 sn sn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
+XMS2 s sn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
+* weak pull-up: l=20 keeps its current well under XMS2's in operation (s at 0.04 V)
+XMS1 s vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
+* kick: pulls g down (about tens of uA into the mirror) until the core runs
+XMS3 g s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
 .ends bgr
