@@ -2,21 +2,29 @@
 * 10 uA bias currents sourced from vdd into each consumer's diode-connected NMOS: ibias_dac into
 * dacref, ibias_dqs into dqs_rx (design review, R11: one output a consumer).
 *
-* Structure: a PTAT core (an amplifier holds the emitter of Q1 and the top of R1 over Q2, eight
-* times Q1's area, at one voltage, so R1 carries dVbe = (kT/q) ln 8 and every branch of the PMOS
+* Structure: a PTAT core (an amplifier holds the emitter of Q1 and the top of R1 over Q2, 24
+* times Q1's area, at one voltage, so R1 carries dVbe = (kT/q) ln 24 and every branch of the PMOS
 * mirror carries I = dVbe / R1, 5 uA at tt); an output branch Q3 + R3 fed by a copy of I, so
 * vbg = Vbe3 + (R3/R1) dVbe, a Vbe plus its PTAT complement (no divider: vbg is the node itself);
 * two outputs of two mirror units each (10 uA at tt); a start-up circuit.
 * What sets the figures:
 *   vbg: the ratio R3/R1 (one resistor type, so the sheet resistance and its temperature
 *     coefficient cancel) and the kit's pnp_05v5 model, whose Vbe plus PTAT sum is flat at about
-*     1.20 V; the device's saturation-current spread over the corners moves vbg by a few mV.
+*     1.20 V. The kit's combined library fixes this device's process factors (dkispp, dkbfpp)
+*     at their typical values inside its subcircuit, so the corners here move the MOS devices,
+*     the resistors and the temperature, not the PNP; the per-corner factors of the kit's other
+*     library (saturation current x0.76 at ss, x1.28 at ff against tt) would move Vbe by about
+*     +9 mV (ss, 105 C) and -5 mV (ff, -40 C), leaving vbg near +0.4% and -0.2%: estimated
+*     from the model equations, not simulated (docs/notes/bgr-pnp-corners.md).
 *   ibias_dac, ibias_dqs: PTAT over a poly resistor, 2 dVbe / R1. The resistor's corner spread
 *     (high at ss, low at ff) runs the same way as the corners' temperatures (105 C at ss, -40 C
 *     at ff), which move the PTAT term the same way: at tt 10.0 uA, ss 10.8, ff 9.2 (bgr bench).
 *     At fixed process the currents follow temperature (PTAT over R): about 7 uA at ss, -40 C
 *     and 14 uA at ff, 105 C, which the consumers see.
-* Supply current about 43 uA at tt (20 uA of it the two outputs).
+* Supply current 44.5 uA at tt (20 uA of it the two outputs), 80 uW.
+* Mismatch: the amplifier's input offset reaches vbg times 1 + R3/R1 = 6; with the kit's mismatch
+* models vbg spreads 13.5 mV sigma (1.1%) at tt over 20 fixed-seed samples (bgr bench,
+* --samples 20): untrimmed, it does not hold +-1% under mismatch (docs/notes/bgr-mismatch.md).
 * Benches: benches/blocks/bgr.sp (levels, currents, supply), benches/blocks/bgr_ramp.sp (start-up
 * on a supply ramp from 0 V, 10 us and 1 ms, design review R6).
 .subckt bgr vdd vss vbg ibias_dac ibias_dqs
@@ -33,50 +41,56 @@ XM5 ibias_dqs g vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4
 
 * ---- bipolar devices (the kit's vertical PNP, 0.68 um emitter; collector and base on vss).
 * Q1 two devices at 2.5 uA each, under a tenth of the model's high-injection knee (ikf 33 uA),
-* so dVbe stays (kT/q) ln 8; Q2 sixteen (area ratio 8, common-centroid around Q1 in layout)
+* so dVbe stays near (kT/q) ln 24; Q2 48 devices (area ratio 24, common-centroid around Q1 in
+* layout): ratio 24 rather than 8 gives dVbe 88 mV in place of 58 at tt, so the amplifier's
+* offset reaches vbg times 6 in place of 8.5
 XQ1 vss vss a sky130_fd_pr__pnp_05v5_W0p68L0p68 m=2 mult=2
-XQ2 vss vss e2 sky130_fd_pr__pnp_05v5_W0p68L0p68 m=16 mult=16
+XQ2 vss vss e2 sky130_fd_pr__pnp_05v5_W0p68L0p68 m=48 mult=48
 * Q3 as Q1 (two devices at 2.5 uA), so Vbe3 tracks Vbe1
 XQ3 vss vss e3 sky130_fd_pr__pnp_05v5_W0p68L0p68 m=2 mult=2
 
 * ---- resistors: high-resistance poly (its temperature coefficient is modelled), 1 um wide for
-* matching. R1 11.6 kOhm: dVbe (55 mV at tt) / 5 uA. R3 87 kOhm, R3/R1 = 7.5: sets vbg to
-* 1.200 V at its flat point (tuned on the bgr bench at tt, ss, ff and -40/105 C)
-XR1 b e2 vss sky130_fd_pr__res_high_po w=1 l=34.5
-XR3 vbg e3 vss sky130_fd_pr__res_high_po w=1 l=266.5
+* matching. R1 17.5 kOhm: dVbe (88 mV at tt) / 5 uA. R3 87 kOhm, R3/R1 = 5.0: sets vbg flat
+* over temperature near 1.20 V (tuned on the bgr bench at tt, ss, ff and at -40 and 105 C)
+XR1 b e2 vss sky130_fd_pr__res_high_po w=1 l=52.75
+XR3 vbg e3 vss sky130_fd_pr__res_high_po w=1 l=267.3
 
 * ---- amplifier: holds a = b. A PMOS pair (inputs at Vbe, 0.6 to 0.87 V) on an NMOS mirror,
 * then an NMOS (XMCS) whose current into the PMOS diode XMD sets g. XMCS has the mirror's size
 * and current (2.5 uA), so its gate sits at the mirror's voltage at every corner and the stage
-* has no systematic offset (an offset at the inputs reaches vbg times 1 + R3/R1 = 8.5).
+* has no systematic offset (an offset at the inputs reaches vbg times 1 + R3/R1 = 6).
 * Feedback: b rising lowers o, XMCS's current and the mirror's current (negative through b,
 * whose node resistance, R1 plus Q2, exceeds a's).
 * tail: one unit (5 uA)
 XMT t g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2
-* pair: low-threshold PMOS, w=32 l=2 (4 fingers) in weak inversion (headroom under the tail at
-* ss, -40 C; gate area for offset)
-XMPa da a t vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4
-XMPb o b t vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4
+* pair: low-threshold PMOS, w=64 l=4 (8 fingers) in weak inversion (headroom under the tail: at
+* ss, -40 C the tail keeps 0.12 V, the edge of saturation, and vbg moves 1.4 mV over vdd +-5%).
+* Gate area for offset (w=32 l=2 gave 24.7 mV sigma on vbg, with ratio 8); a larger pair (w=128
+* l=8) put about 8 pF on a and b and the loop rang
+XMPa da a t vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8
+XMPb o b t vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8
 * NMOS mirror load, l=4 for gain and matching
 XMNa da da vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
 XMNb o da vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
 * second stage: same size and current as the load, into the half-unit diode at g
 XMCS g o vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
 XMD g g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
-* compensation: the dominant pole at o (about 2 pF MIM); a 5% supply step moves vbg by 5 mV
-* with one overshoot at every corner
-XCc o vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* compensation: the dominant pole at o, 7.2 pF MIM (60 x 60 um; the pair's 2 pF of gate on a and
+* b needs it); a 5% supply step in 10 ns moves vbg by 4 to 8 mV with one overshoot (tt; ss and ff
+* at -40 and 105 C)
+XCc o vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
-* ---- start-up: senses the core's current, not a voltage. A quarter-unit copy (XMS4) into an
-* NMOS diode, mirrored by XMS2 against a weak pull-up (XMS1, 0.3 uA or so); while the core
-* carries less than about a quarter of its current, s is high and XMS3 pulls g down. (Sensing vbg
+* ---- start-up: senses the core's current, not a voltage. A quarter-unit copy (XMS4, 1.25 uA at
+* tt) into an NMOS diode, mirrored by XMS2 against a weak pull-up (XMS1, 0.37 to 0.80 uA over ss,
+* tt, ff at -40 and 105 C): while the copy is below the pull-up (the core under 30 to 70% of its
+* current), s is high and XMS3 pulls g down; running, s sits at 0.04 to 0.07 V. (Sensing vbg
 * instead left the core off at ss, -40 C: a few nA already lift vbg to one cold Vbe, above an
 * NMOS threshold, with the amplifier's tail still off: docs/notes/bgr-startup-sense.md.)
 XMS4 sn g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4
 XMS5 sn sn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 XMS2 s sn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
-* weak pull-up: l=20 keeps its current well under XMS2's in operation (s at 0.04 V)
+* weak pull-up: l=20 keeps its current under the running core's copy
 XMS1 s vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
-* kick: pulls g down (about tens of uA into the mirror) until the core runs
+* kick: pulls g down, so the mirror conducts, until the core runs
 XMS3 g s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
 .ends bgr
