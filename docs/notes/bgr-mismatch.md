@@ -1,0 +1,23 @@
+# bgr: vbg under the kit's mismatch exceeds +-1% without trim
+
+## What failed
+The first transistor bgr (amplifier pair pfet_01v8_lvt w=32 l=2, area ratio 8) held vbg within
++-0.3% at tt, ss and ff without mismatch, but with 20 fixed-seed mismatch samples at tt
+(`signoff sim signoff/lane.toml bgr --corner tt --samples 20`) vbg spread 24.7 mV sigma (2.1%),
+1.159 to 1.256 V.
+
+## Cause
+The amplifier's input offset reaches vbg multiplied by 1 + R3/R1 (8.5 with ratio 8). In six of
+the samples, read by hand from the run's decks, the offset between the amplifier's inputs was
+-4.6 to +2.3 mV and accounted for vbg's error; dVbe and Vbe3 moved by under 1.5 mV.
+
+## Fix, and what stands
+Area ratio 24 (dVbe 88 mV in place of 58 at tt, gain 6 in place of 8.5), a pair of w=64 l=4 and
+7.2 pF of compensation at the amplifier's output: 13.5 mV sigma (1.1%), 1.178 to 1.229 V over
+the same 20 samples. Tried on the way: a pair of w=128 l=8 with NMOS loads w=4 l=16 (11.1 mV
+sigma with ratio 8) put about 8 pF of gate on the core's nodes and the loop rang on a 5% supply
+step at every corner; NMOS loads at l=32 are outside the kit's model bins.
+Untrimmed, vbg does not hold +-1% under mismatch: the row bgr_vbg judges the corners without
+mismatch, as the architecture's bgr row states it. The project's rows dac_step_mismatch and
+dac_range_mismatch run bgr's mismatch into the DAC's full scale; a trim of R3 (or chopping the
+amplifier) is not built.
