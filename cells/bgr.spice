@@ -10,12 +10,10 @@
 * What sets the figures:
 *   vbg: the ratio R3/R1 (one resistor type, so the sheet resistance and its temperature
 *     coefficient cancel) and the kit's pnp_05v5 model, whose Vbe plus PTAT sum is flat at about
-*     1.20 V. The kit's combined library fixes this device's process factors (dkispp, dkbfpp)
-*     at their typical values inside its subcircuit, so the corners here move the MOS devices,
-*     the resistors and the temperature, not the PNP; the per-corner factors of the kit's other
-*     library (saturation current x0.76 at ss, x1.28 at ff against tt) would move Vbe by about
-*     +9 mV (ss, 105 C) and -5 mV (ff, -40 C), leaving vbg near +0.4% and -0.2%: estimated
-*     from the model equations, not simulated (docs/notes/bgr-pnp-corners.md).
+*     1.20 V. The kit's combined library moves the device's saturation current with the
+*     p-diffusion sheet (x0.86 at ss, x1.19 at ff), less than its per-corner files (x0.76,
+*     x1.28): those would add about +4 mV (ss) and -1.5 mV (ff) to vbg, estimated from the
+*     model's equations, not simulated (docs/notes/bgr-pnp-corners.md).
 *   ibias_dac, ibias_dqs: PTAT over a poly resistor, 2 dVbe / R1. The resistor's corner spread
 *     (high at ss, low at ff) runs the same way as the corners' temperatures (105 C at ss, -40 C
 *     at ff), which move the PTAT term the same way: at tt 10.0 uA, ss 10.8, ff 9.2 (bgr bench).

@@ -154,6 +154,6 @@ outputs follow temperature at fixed process (7.0 uA at ss -40 C, 14.2 uA at ff 1
 corner values hold +-10% because the resistor's spread and the corners' temperatures move them
 the same way (cells/bgr.spice). With the kit's mismatch at tt (`--samples 20`), vbg spreads
 13.5 mV sigma (1.1%), 1.178 to 1.229 V over the 20 samples, and each current 0.27 to 0.30 uA
-sigma: docs/notes/bgr-mismatch.md. The combined library holds the PNP's process factors at
-typical: docs/notes/bgr-pnp-corners.md. CPU time a run: bgr 1.4 to 2.3 s, bgr_ramp about 8 s for
+sigma: docs/notes/bgr-mismatch.md. How the kit's combined library moves the PNP over the
+corners: docs/notes/bgr-pnp-corners.md. CPU time a run: bgr 1.4 to 2.3 s, bgr_ramp about 8 s for
 each temperature (one 1.1 ms transient of two copies).

@@ -9,7 +9,8 @@ The first transistor bgr (amplifier pair pfet_01v8_lvt w=32 l=2, area ratio 8) h
 ## Cause
 The amplifier's input offset reaches vbg multiplied by 1 + R3/R1 (8.5 with ratio 8). In six of
 the samples, read by hand from the run's decks, the offset between the amplifier's inputs was
--4.6 to +2.3 mV and accounted for vbg's error; dVbe and Vbe3 moved by under 1.5 mV.
+-4.6 to +2.3 mV, and vbg fell as it rose (1.2226 V at -4.6 mV, 1.1667 V at +2.3 mV); over
+those samples Vbe3 stayed within 766.6 to 769.9 mV.
 
 ## Fix, and what stands
 Area ratio 24 (dVbe 88 mV in place of 58 at tt, gain 6 in place of 8.5), a pair of w=64 l=4 and
