@@ -21,7 +21,7 @@
 *     and 14 uA at ff, 105 C, which the consumers see.
 * Supply current 44.5 uA at tt (20 uA of it the two outputs), 80 uW.
 * Mismatch: the amplifier's input offset reaches vbg times 1 + R3/R1 = 6; with the kit's mismatch
-* models vbg spreads 13.5 mV sigma (1.1%) at tt over 20 fixed-seed samples (bgr bench,
+* models vbg spreads 10.8 mV sigma (0.9%) at tt over 20 fixed-seed samples (bgr bench,
 * --samples 20): untrimmed, it does not hold +-1% under mismatch (docs/notes/bgr-mismatch.md).
 * Benches: benches/blocks/bgr.sp (levels, currents, supply), benches/blocks/bgr_ramp.sp (start-up
 * on a supply ramp from 0 V, 10 us and 1 ms, design review R6).
@@ -67,11 +67,13 @@ XMT t g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2
 * l=8) put about 8 pF on a and b and the loop rang
 XMPa da a t vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8
 XMPb o b t vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8
-* NMOS mirror load, l=4 for gain and matching
-XMNa da da vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
-XMNb o da vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
+* NMOS mirror load, w=4 l=16: long and in strong inversion, so its own threshold mismatch reaches
+* the inputs divided by the pair's larger transconductance (w=2 l=4 here gave vbg 13.5 mV sigma
+* at tt, w=4 l=16 10.8 mV; bgr bench, --samples 20)
+XMNa da da vss vss sky130_fd_pr__nfet_01v8 w=4 l=16
+XMNb o da vss vss sky130_fd_pr__nfet_01v8 w=4 l=16
 * second stage: same size and current as the load, into the half-unit diode at g
-XMCS g o vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
+XMCS g o vss vss sky130_fd_pr__nfet_01v8 w=4 l=16
 XMD g g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
 * compensation: the dominant pole at o, 7.2 pF MIM (60 x 60 um; the pair's 2 pF of gate on a and
 * b needs it); a 5% supply step in 10 ns moves vbg by 4 to 8 mV with one overshoot (tt; ss and ff
