@@ -134,26 +134,28 @@ rst_b. With the kit's mismatch at tt, the duty cycle spreads more than the phase
 ## Bandgap: bgr (benches `bgr`, `bgr_ramp`)
 
 Measured with `signoff sim signoff/lane.toml bgr --corner C` and `... bgr_ramp --corner C` on the
-cell of commit f78972a (cells/bgr.spice); "-40 C" and "105 C" are the `--at temp=` runs (the
-bgr_ramp rows run there by their `at`).
+cell of commit 8d287df (cells/bgr.spice); "-40 C" and "105 C" are `--at temp=` runs of the bgr
+bench and the bgr_ramp rows' own `at` (signoff sim ran them at tt as well).
 
 | figure | tt | ss | ff | ss, -40 C | ff, 105 C | bench |
 |---|---|---|---|---|---|---|
-| vbg | 1.2037 V | 1.1963 V | 1.2022 V | 1.2020 V | 1.2019 V | bgr |
-| vbg error against 1.2 V (row bgr_vbg, +-1.0%) | +0.31% | -0.31% | +0.18% | +0.17% | +0.16% | bgr |
-| ibias_dac = ibias_dqs (rows 9 to 11 uA) | 10.02 uA | 10.79 uA | 9.18 uA | 7.01 uA | 14.22 uA | bgr |
+| vbg | 1.2037 V | 1.1962 V | 1.2022 V | 1.2020 V | 1.2018 V | bgr |
+| vbg error against 1.2 V (row bgr_vbg, +-1.0%) | +0.31% | -0.31% | +0.18% | +0.17% | +0.15% | bgr |
+| ibias_dac = ibias_dqs (rows 9 to 11 uA at the corners) | 10.02 uA | 10.79 uA | 9.18 uA | 7.01 uA | 14.22 uA | bgr |
 | supply current (outputs included) | 44.5 uA | 47.6 uA | 41.2 uA | 31.0 uA | 63.1 uA | bgr |
-| vbg over vdd +-5% (largest less smallest) | 0.58 mV | 1.42 mV | 0.28 mV | 1.44 mV | 0.80 mV | bgr |
-| start-up, 10 us ramp from 0 V (row max 50 us) | 16.5 / 13.5 us at -40 / 105 C | 15.6 us (105 C) | 14.2 us (-40 C) | 20.0 us | 11.8 us | bgr_ramp |
-| start-up, 1 ms ramp (row max 1050 us) | 749 / 801 us at -40 / 105 C | 835 us | 717 us | 834 us | 773 us | bgr_ramp |
+| power | 80 uW | 81 uW | 78 uW | 53 uW | 119 uW | bgr |
+| vbg over vdd +-5% (largest less smallest) | 0.58 mV | 1.42 mV | 0.27 mV | 1.53 mV | 0.88 mV | bgr |
+| start-up, 10 us ramp from 0 V (row max 50 us) | 17.0 / 14.1 us at -40 / 105 C | 16.3 us (105 C) | 14.6 us (-40 C) | 20.6 us | 12.4 us | bgr_ramp |
+| start-up, 1 ms ramp (row max 1050 us) | 756 / 803 us at -40 / 105 C | 835 us | 720 us | 838 us | 784 us | bgr_ramp |
 
 The start-up times run from the start of the ramp to the last exit of vbg from 1% and of each
 current from 10% of its end value. A PTAT core on the kit's PNP (pnp_05v5, 0.68 um emitter, area
 ratio 24), vbg = Vbe + (R3/R1) dVbe on high-resistance poly, two outputs of 2 dVbe / R1; the
-outputs follow temperature at fixed process (7.0 uA at ss -40 C, 14.2 uA at ff 105 C), and their
-corner values hold +-10% because the resistor's spread and the corners' temperatures move them
-the same way (cells/bgr.spice). With the kit's mismatch at tt (`--samples 20`), vbg spreads
-13.5 mV sigma (1.1%), 1.178 to 1.229 V over the 20 samples, and each current 0.27 to 0.30 uA
-sigma: docs/notes/bgr-mismatch.md. How the kit's combined library moves the PNP over the
-corners: docs/notes/bgr-pnp-corners.md. CPU time a run: bgr 1.4 to 2.3 s, bgr_ramp about 8 s for
-each temperature (one 1.1 ms transient of two copies).
+outputs follow temperature at fixed process (7.0 uA at ss -40 C, 14.2 uA at ff 105 C: the
+ibias rows, which hold at the three corners, miss there), and their corner values hold +-10%
+because the resistor's spread and the corners' temperatures move them the same way
+(cells/bgr.spice). With the kit's mismatch at tt (`--samples 20`), vbg spreads 10.8 mV sigma
+(0.9%), 1.181 to 1.224 V over the 20 samples, and each current about 0.22 uA sigma:
+docs/notes/bgr-mismatch.md. How the kit's combined library moves the PNP over the corners:
+docs/notes/bgr-pnp-corners.md. CPU time: bgr 1.9 to 2.0 s a corner, 20 mismatch samples 20 s;
+bgr_ramp 17 to 19 s a corner for its two temperatures (one 1.1 ms transient of two copies each).

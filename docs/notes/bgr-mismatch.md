@@ -15,7 +15,8 @@ those samples Vbe3 stayed within 766.6 to 769.9 mV.
 ## Fix, and what stands
 Area ratio 24 (dVbe 88 mV in place of 58 at tt, gain 6 in place of 8.5), a pair of w=64 l=4 and
 7.2 pF of compensation at the amplifier's output: 13.5 mV sigma (1.1%), 1.178 to 1.229 V over
-the same 20 samples. Tried on the way: a pair of w=128 l=8 with NMOS loads w=4 l=16 (11.1 mV
+the same 20 samples; then the NMOS loads (and the second-stage NMOS, which matches them) from
+w=2 l=4 to w=4 l=16: 10.8 mV sigma (0.9%), 1.181 to 1.224 V (commit 8d287df). Tried on the way: a pair of w=128 l=8 with NMOS loads w=4 l=16 (11.1 mV
 sigma with ratio 8) put about 8 pF of gate on the core's nodes and the loop rang on a 5% supply
 step at every corner; NMOS loads at l=32 are outside the kit's model bins.
 Untrimmed, vbg does not hold +-1% under mismatch: the row bgr_vbg judges the corners without
