@@ -62,7 +62,7 @@ XR3 vbg e3 vss sky130_fd_pr__res_high_po w=1 l=267.3
 * tail: one unit (5 uA)
 XMT t g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2
 * pair: low-threshold PMOS, w=64 l=4 (8 fingers) in weak inversion (headroom under the tail: at
-* ss, -40 C the tail keeps 0.12 V, the edge of saturation, and vbg moves 1.4 mV over vdd +-5%).
+* ss, -40 C the tail keeps 0.12 V, the edge of saturation, and vbg moves 1.5 mV over vdd +-5%).
 * Gate area for offset (w=32 l=2 gave 24.7 mV sigma on vbg, with ratio 8); a larger pair (w=128
 * l=8) put about 8 pF on a and b and the loop rang
 XMPa da a t vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8
@@ -76,8 +76,8 @@ XMNb o da vss vss sky130_fd_pr__nfet_01v8 w=4 l=16
 XMCS g o vss vss sky130_fd_pr__nfet_01v8 w=4 l=16
 XMD g g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
 * compensation: the dominant pole at o, 7.2 pF MIM (60 x 60 um; the pair's 2 pF of gate on a and
-* b needs it); a 5% supply step in 10 ns moves vbg by 4 to 8 mV with one overshoot (tt; ss and ff
-* at -40 and 105 C)
+* b needs it); a 5% supply step in 10 ns moves vbg by at most 7 mV, with at most one overshoot
+* (tt; ss and ff at -40 and 105 C; a scratch transient, not a committed bench)
 XCc o vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * ---- start-up: senses the core's current, not a voltage. A quarter-unit copy (XMS4, 1.25 uA at
