@@ -7,8 +7,8 @@ bgr: vbg, the two bias currents and the supply current at the corner
 *   ibias_dac_ua, ibias_dqs_ua each output's current; ibias_min_ua, ibias_max_ua the lower, higher
 *   idd_ua, power_uw          supply current (the two outputs included) and power
 *   vbg_line_mv               vbg's largest less smallest over vdd within +-5% of the corner's
-*   ibias_line_pct            the same for ibias_dqs, in % of its value at the corner's vdd (the sweep's
-*                             middle point)
+*   ibias_line_pct            the same for ibias_dqs, in % of its value at the corner's vdd
+*                             (the sweep's middle point)
 Vdd vdd 0 {vdd}
 Xbgr vdd 0 vbg idac idqs bgr
 Vmdac idac ldac 0

@@ -18,6 +18,8 @@ output low the loop could not pull the core up.
 The start-up senses current: a quarter-unit PMOS copy on g into an NMOS diode, mirrored against
 the weak pull-up, so s stays high until the core carries 30 to 70% of its current (the pull-up's
 0.37 to 0.80 uA against the copy's 1.25 uA at tt). The bgr_ramp bench's fast and slow ramps
-start at ss, tt and ff at -40 and 105 C (docs/blocks.md), and a copy of the cell with the kick
-device's gate tied to vss, run by hand in a scratch folder with the bench's deck at tt, stayed
-off (start_us 1000, started 0): the kick is what starts the core.
+start at ss, tt and ff at -40 and 105 C (docs/blocks.md). A copy of the cell of commit 8d287df
+with the kick device's gate tied to vss, run by hand in a scratch folder with the bench's own
+decks at ss -40 C, ff 105 C and tt 105 C, stayed off on both ramps (start_us 1000,
+start_slow_us 2000, started 0): the kick is what starts the core, and the bench fails by its
+figures, not by a crash, when it does not.
