@@ -18,7 +18,10 @@ Area ratio 24 (dVbe 88 mV in place of 58 at tt, gain 6 in place of 8.5), a pair 
 the same 20 samples; then the NMOS loads (and the second-stage NMOS, which matches them) from
 w=2 l=4 to w=4 l=16: 10.8 mV sigma (0.9%), 1.181 to 1.224 V (commit 8d287df). Tried on the way: a pair of w=128 l=8 with NMOS loads w=4 l=16 (11.1 mV
 sigma with ratio 8) put about 8 pF of gate on the core's nodes and the loop rang on a 5% supply
-step at every corner; NMOS loads at l=32 are outside the kit's model bins.
+step at every corner; NMOS loads at l=32 are outside the kit's model bins. After the fix, a pair
+of w=128 l=4 gave 9.55 mV sigma (20 samples) and a 15 mV dip on a 5% supply step: by those two
+runs the pair is about 7 mV of the 10.8, the rest (mirror, resistors, loads, PNPs) about 8 mV,
+so more pair area alone gains little; it was not kept.
 Untrimmed, vbg does not hold +-1% under mismatch: the row bgr_vbg judges the corners without
 mismatch, as the architecture's bgr row states it. The project's rows dac_step_mismatch and
 dac_range_mismatch run bgr's mismatch into the DAC's full scale; a trim of R3 (or chopping the
