@@ -19,7 +19,18 @@ ATTEMPTS = {
 }
 
 
+# strongarm.sp's line for a missing decision names vectors that do not exist (tdn for x_tdn, ...),
+# which is an ngspice error and voids the run of a sample that decides the wrong way; the variants
+# name the measures themselves.
+NO_DECISION_OLD = "(x_tdn $&tdn x_tdp $&tdp x_tqr $&tqr x_tqf $&tqf)"
+NO_DECISION_NEW = "(x_tdn $&x_tdn x_tdp $&x_tdp x_tqr $&x_tqr x_tqf $&x_tqf)"
+
+
 def variant(base, name, about):
+    if base.count(NO_DECISION_OLD) == 1:
+        base = base.replace(NO_DECISION_OLD, NO_DECISION_NEW)
+    elif base.count(NO_DECISION_NEW) != 1:
+        sys.exit("gen_strongarm_variants: the no-decision line of strongarm.sp has changed")
     lines = base.split("\n")
     title = lines[0]
     if not title.startswith("strongarm:"):
@@ -32,6 +43,7 @@ def variant(base, name, about):
            "* (python3 benches/blocks/gen_strongarm_variants.py): edit those.",
            "* The comparator is " + name + ", not the library's strongarm:",
            "* benches/blocks/strongarm_attempts/" + name + ".spice.",
+           "* One change besides: the no-decision message names the measures x_tdn ... x_tqf.",
            ".include $ROOT/benches/blocks/strongarm_attempts/" + name + ".spice"]
     for i, l in enumerate(lines[1:], start=1):
         if i == inst[0]:

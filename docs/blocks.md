@@ -60,9 +60,10 @@ steps within 8.3% of a step.
 |---|---|---|---|---|---|
 | strongarm | decision time at 20 mV, clk 50% to output 50%, common mode 0.61 / 0.84 / 1.07 V (budget 240 ps at ss) | 181.9 / 114.0 / 120.7 ps | 224.6 / 145.0 / 146.6 ps | 138.4 / 90.8 / 98.1 ps | strongarm |
 | strongarm | offset sigma, 20 fixed-seed samples, bisected, at the three common modes (budget 8 mV) | 6.63 / 6.17 / 7.45 mV | 7.83 / 6.33 / 7.19 mV | 6.08 / 6.10 / 7.92 mV | strongarm `--samples 20` |
-| strongarm | input capacitance, worst state (budget 15 fF) | 14.47 fF | 14.17 fF | 14.78 fF | strongarm |
+| strongarm | clk 50% to q 50% through the srlatch, 20 mV, common mode 0.61 / 0.84 / 1.07 V (critical-loop budget 270 ps at ss at 0.61 V; missed) | 225.7 / 156.0 / 166.6 ps | 279.9 / 197.9 / 202.7 ps | 173.4 / 125.1 / 136.5 ps | strongarm |
+| strongarm | input capacitance, worst state (budget 30 fF) | 14.47 fF | 14.17 fF | 14.78 fF | strongarm |
 | strongarm | clock load per slicer | 13.0 fF | 12.7 fF | 13.2 fF | strongarm |
-| strongarm | energy per decision, alternating, at the three common modes | 909 / 552 / 535 fJ | not measured | not measured | strongarm |
+| strongarm | energy per decision, alternating, at the three common modes | 909 / 552 / 535 fJ | 825 / 526 / 504 fJ | 951 / 583 / 575 fJ | strongarm |
 | srlatch | set / reset, output 50% to q 50%, q into 25 fF (budget 70 ps at ss) | 38.8 / 39.7 ps | 45.7 / 49.0 ps | 32.8 / 31.5 ps | srlatch |
 | rdac6 | range about vref / largest step, ideal rails | 184.59 / 5.867 mV | 184.59 / 5.868 mV | 184.59 / 5.866 mV | rdac6 |
 | rdac6 | DNL (budget 1% of an LSB) | 0.44% | 0.57% | 0.34% | rdac6 |
@@ -73,6 +74,10 @@ The comparator in `cells/strongarm.spice` is a two-stage (double-tail) latch on 
 pair (10/0.15 um): a classic StrongARM with at most 15 fF of input took 528 ps at a 0.61 V
 common mode at ss, against 240 (docs/notes/strongarm-low-common-mode.md). The specification
 names StrongARM slicers; this departure stands on `signoff/pending` (`strongarm-topology`).
+Two more StrongARM attempts at the 30 fF input limit (docs/notes/strongarm-attempts.md; benches
+strongarm_nwide and strongarm_pmos at ss) took 408.8 ps (lvt NMOS pair, 20 um) and 480.3 ps (lvt
+PMOS pair, 10/0.35 um) to q at their worst common mode, against 270 ps; the double-tail itself
+takes 279.9 ps there (strongarm at ss, tq_cm061_ps), 10 ps over.
 Its energy, 0.5 to 0.9 pJ a decision at tt, is about three times the architecture's slicer share
 (the current that holds the latch is what keeps the offset within 8 mV). rdac6 is an R-2R ladder
 of about 1 Mohm units from one res_high_po cell (0.35 x 1000 um), the units that set the large
