@@ -16,7 +16,7 @@ the reasons for its sizes beside the devices, measured by the strongarm bench's 
 `benches/blocks/gen_strongarm_variants.py`). Figures below are from
 `signoff sim signoff/lane.toml BENCH --corner C --out build/signoff/sim_BENCH_C` for BENCH
 strongarm_nwide, strongarm_pmos and strongarm (the double-tail, for reference) at C = ss, tt, ff,
-and the offsets from `--corner tt --samples 20 -j 1` on the same benches. The single-corner runs
+and the offsets from `--corner tt --samples 20` on the same benches (attempt 3 with `-j 1`). The single-corner runs
 and attempt 2's 20 samples were run on commit e177ef9, attempt 3's 20 samples on this note's
 commit; the two differ in the benches only in the message for a missing decision (below), which
 none of the earlier runs met.
