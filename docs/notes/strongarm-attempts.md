@@ -17,10 +17,11 @@ reasons for its sizes beside the devices, measured by the strongarm bench's own 
 BENCH --corner C --out build/signoff/sim_BENCH_C` for BENCH strongarm_nwide, strongarm_pmos and
 strongarm (the double-tail, for reference) at C = ss, tt, ff, and the offsets from `--corner tt
 --samples 20` on the same benches (attempt 3 with `-j 1`). The single-corner runs and attempt 2's
-20 samples were run on commit e177ef9, attempt 3's 20 samples on this note's commit; the two differ
-in the benches only in the message for a missing decision (below), which none of the earlier runs
-met. The sizes were chosen by a sweep on the bench's timing part at ss (scratch decks, not kept);
-the figures of that sweep quoted in the netlists' comments are marked 'sweep'.
+20 samples were run on commit e177ef9, attempt 3's 20 samples on commit 786ff64 (the double-tail's
+cell and bench are those of d17809d in both); the two differ in the benches only in the message for
+a missing decision (below), which none of the earlier runs met. The sizes were chosen by a sweep on
+the bench's timing part at ss (scratch decks, not kept); the figures of that sweep quoted in the
+netlists' comments are marked 'sweep'.
 
 | figure (ss / tt / ff) | attempt 2, strongarm_nwide | attempt 3, strongarm_pmos | double-tail (cells/strongarm.spice) |
 |---|---|---|---|
