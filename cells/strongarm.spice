@@ -2,9 +2,11 @@
 * clk low: both outputs precharged to vdd. clk high: for v(inp) > v(inn) outn falls to 0 and outp
 * stays at vdd, and the other way round; the outputs hold until clk falls. In the slicer inp = din
 * (the DQ input, shared by eight slicers) and inn = th (the threshold DAC's output).
-* Budget (architecture, R8): a 20 mV input resolves in at most 240 ps at ss, clk 50% rising to the
-* falling output at 50%, over an input common mode of 0.61 to 1.07 V; offset sigma at most 8 mV;
-* input capacitance at most 15 fF.
+* Budget (architecture, R8, L3, M2): over an input common mode of 0.61 to 1.07 V, a 20 mV input
+* resolves through the srlatch in at most 270 ps at ss (clk 50% rising to q at 50%); offset sigma at
+* most 8 mV; input capacitance at most 30 fF. Measured (strongarm bench at ss): 279.9 ps at 0.61 V,
+* 10 ps over (signoff/pending, slicer-tq); 14.2 fF of input. Two StrongARM attempts at 30 fF took
+* 408.8 and 386.8 ps there (docs/notes/strongarm-attempts.md).
 *
 * Topology: a two-stage (double-tail) dynamic comparator with an nfet_01v8_lvt input pair, the
 * block keeping the StrongARM's name, ports and behaviour. At a 0.61 V common mode at ss the lvt

@@ -80,7 +80,7 @@ foreach lab 061 084 107
   meas tran x_tqr trig v(clk) val=$&vh rise=3 targ v(q) val=$&vh rise=1 td=3.5n
   meas tran x_tqf trig v(clk) val=$&vh rise=4 targ v(q) val=$&vh fall=1 td=5.2n
   if x_tdn < 0 | x_tdp < 0 | x_tqr < 0 | x_tqf < 0
-    echo "strongarm: no decision found at cm $cm (x_tdn $&tdn x_tdp $&tdp x_tqr $&tqr x_tqf $&tqf)"
+    echo "strongarm: no decision found at cm $cm (x_tdn $&x_tdn x_tdp $&x_tdp x_tqr $&x_tqr x_tqf $&x_tqf)"
     let td = $big
     let tq = $big
   else
