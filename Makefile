@@ -10,6 +10,8 @@
 #   make ci         what CI runs: build, test, signoff
 #   make plots      the committed PNGs: channel, eye, training trace (needs matplotlib; not CI)
 #   make block B=strongarm CORNER=ss    one design bench at one corner
+#   make sweep-pvt  the link bench and the key block benches at 15 PVT points with cross pairs
+#                   (sweep/run.sh, about an hour on 8 cores; not CI); writes sweep/results.md
 #
 # signoff is the project's sign-off command (see its `signoff help`); only SIGNOFF PASS is
 # signed off, and SIGNOFF OPEN means that all that failed stands on signoff/pending.
@@ -20,7 +22,7 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all model test test-model test-channel test-rtl test-rtl-lint test-rtl-synth test-unit-data \
-        test-unit-train lane logic signoff ci plots block clean
+        test-unit-train lane logic signoff ci plots block sweep-pvt clean
 
 all: model
 
@@ -82,6 +84,10 @@ plots: model
 block:
 	@test -n "$(B)" || { echo "usage: make block B=BENCH [CORNER=tt]"; exit 2; }
 	signoff sim signoff/lane.toml $(B) --corner $(CORNER)
+
+# The PVT sweep (design review R8): its results, failures too, are committed in sweep/results.md.
+sweep-pvt: model
+	bash sweep/run.sh
 
 clean:
 	rm -rf build
