@@ -6,9 +6,10 @@
 *                                                          slicer 2 a[2h+1] + a[2h]
 *   history h = 4 d[n-1] + 2 d[n-2] + d[n-3]
 * Phase 0 decides on the rising DQS edge as delayed (clk0), phase 1 on the falling one (clk1).
-* Both demultiplexers shift on clk0: phase 0 takes its decision of the cycle before, phase 1 the
-* one its latch has just closed on, so both registers change together, half a clk150 cycle away
-* from the clk150 edge that loads the words (q3 oldest).
+* Each demultiplexer shifts on its own phase's clock and takes its phase's decision of the cycle
+* before (design review, M1), and loads its word on the falling edge of that clock after clk150
+* rises, half a cycle from its shift. Phase 1's word is one DQS cycle older than phase 0's: in
+* time order q1_3 q0_3 q1_2 q0_2 q1_1 q0_1 q1_0 q0_0 (demux4's header; deser16 in the logic's design).
 * Supplies come first: ngspice-45 rewrites a port past the 99th whose name is also a parameter's
 * (vdd, vddq) as {vdd}, so they must stay among the first ports.
 * The ODTs have their own supply, vddq_odt, so that the bench can leave their DC current out.
@@ -79,7 +80,7 @@ xs7 clk1 din p1s3_c5 p1s3_c4 p1s3_c3 p1s3_c2 p1s3_c1 p1s3_c0 vhi vlo s13 s13b vd
 xx1 s13 s12 s11 s10 p1a15 p1a14 p1a13 p1a12 p1a11 p1a10 p1a9 p1a8 p1a7 p1a6 p1a5 p1a4 p1a3 p1a2 p1a1 p1a0
 + y17 y16 y15 y14 y13 y12 y11 y10 vdd vss xbar
 xt1 y17 y16 y15 y14 y13 y12 y11 y10 d0 clk1 d1 vdd vss muxtree
-xd1 d1 clk0 clk150 q1_3 q1_2 q1_1 q1_0 vdd vss demux4
+xd1 d1 clk1 clk150 q1_3 q1_2 q1_1 q1_0 vdd vss demux4
 Cw_s10 s10 vss 8f
 Cw_s11 s11 vss 8f
 Cw_s12 s12 vss 8f

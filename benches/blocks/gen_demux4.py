@@ -1,18 +1,24 @@
 #!/usr/bin/env python3
 """Writes benches/blocks/demux4.sp, the design bench of demux4 (bench demux4_design).
 
-Four demux4 with clk = clk0 (600 MHz, ideal, 40 ps edges) and clk150 (clk0 / 4, rising a
-divider delay after a falling edge of clk0). Their d inputs carry the same bit pattern at two
-timings that bound the lane's:
-  hold:   d moves 40 ps after each rising edge of clk0 (phase 0's decision latch opens on that
-          edge and its q moves some 150 ps or more after it in loop_design);
-  setup:  d moves 100 ps before each rising edge (phase 1's decision settles some 160 ps
-          before it at ss in loop_design);
-each with clk150 at the two ends of the divider delay, 230 and 400 ps (the clkgen bench's
-c150_delay_ps: 230 at ff, 297 at tt, 399 at ss). clk150 stays low for the first 8 ns, as under rst_b; no register is reset.
-Each output drives 10 fF. The words read 2 UI after each clk150 edge are checked against the
-bits sent, and each must then hold on its side of vdd/2 until 50 ps before the next clk150
-edge: the output register's masters are dynamic through clk150's high half.
+Eight demux4 on one clock clk (600 MHz, ideal, 40 ps edges), each with its own clk150 (clk / 4).
+In the lane each demux4 runs on its own phase's clock, and what differs between the phases is
+where clk150 rises against that clock: clkgen makes clk150 a divider delay (230 ps at ff, 297 at
+tt, 399 at ss: the clkgen bench's c150_delay_ps) after a rising edge of clk1, so
+  phase 1 (clk = clk1):  clk150 rises 230 (1e) or 400 ps (1l) after a rising edge of clk;
+  phase 0 (clk = clk0):  clk150 rises 149 (0e) or 481 ps (0l) after a falling edge of clk: the
+                         divider delay's ends moved by the phase error's 3 sigma, 81 ps, each way
+                         (design review, M1).
+The d inputs carry the same bit pattern at two timings that bound the lane's:
+  hold:   d moves 40 ps after each rising edge of clk (the decision latch opens on that edge and
+          its q moves some 150 ps or more after it in loop_design);
+  setup:  d moves 100 ps before each rising edge (the decision has settled before its latch
+          closed, a whole UI before the edge; 100 ps is the margin the bench held before the
+          phases had their own clocks, kept).
+clk150 stays low for the first 7 ns, as under rst_b; no register is reset. Each output drives
+10 fF. demux4 loads its word on the first falling edge of clk after clk150 rises (ld): the
+bench finds that edge for each instance, reads the word 2 UI after it against the bits sent,
+and each output must then hold on its side of vdd/2 until 50 ps before the next load edge.
 
 Usage, from the project's root: python3 benches/blocks/gen_demux4.py [OUT]
 The deck is generated: edit this file, not the deck.
@@ -24,9 +30,10 @@ UI = 833.333e-12
 T = 2 * UI
 T0 = 2.0e-9                 # first rising edge of clk0 that shifts a bit of the pattern
 TR = 40e-12
-TDIV = {"e": 230e-12, "l": 400e-12}  # clk150 after a falling edge of clk0: early (ff), late (ss)
-TD = {"h": 40e-12, "s": -100e-12}   # d's move against the rising edge of clk0
-KEYS = [(d, c) for d in ("h", "s") for c in ("e", "l")]   # instances: d timing, clk150 timing
+# clk150's rise after a rising edge of clk, by instance: phase 0 early/late, phase 1 early/late
+TC150 = {"0e": UI + 149e-12, "0l": UI + 481e-12, "1e": 230e-12, "1l": 400e-12}
+TD = {"h": 40e-12, "s": -100e-12}   # d's move against the rising edge of clk
+KEYS = [(d, c) for d in ("h", "s") for c in TC150]   # instances: d timing, clk150 timing
 TEND = 50e-12               # each word must hold until this long before the next clk150 edge
 TMAX = 20e-12
 
@@ -40,34 +47,45 @@ def prbs7(n, seed=0x5A):
     return out
 
 
+def load_shift(c):
+    """For clk150 rising TC150[c] after rising edge i of clk: (time of the falling edge of clk
+    that loads the word, less T0 + i T; how many rising edges after i its last shift is)."""
+    o = TC150[c]
+    return (UI, 0) if o < UI else (T + UI, 1)
+
+
 def main():
     root = os.path.dirname(os.path.abspath(__file__))
     out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "demux4.sp")
     bits = prbs7(26)
     N = len(bits)
-    # words m = 1 .. while 4m + 3 < N, loaded on clk150 edge m (edge 0 is the first); the last
-    # word's hold window ends at the next edge
-    mlast = (N - 4) // 4
-    t_edge0 = {c: T0 + 3 * T + UI + TDIV[c] for c in TDIV}
-    tstop = max(T0 + (N + 1) * T, max(t_edge0.values()) + (mlast + 1) * 4 * T + 0.1e-9)
+    # words m = 1 .. while 4m + 4 < N: clk150 edge m rises after rising edge i = 4m + 3 of clk;
+    # the word is loaded at the next falling edge of clk and holds the bits shifted in up to
+    # rising edge i + r. The last word's hold window ends at the next load edge.
+    mlast = (N - 5) // 4
+    tstop = max(T0 + (N + 1) * T,
+                max(T0 + (4 * mlast + 3) * T + load_shift(c)[0] for c in TC150) + 4 * T + 0.1e-9)
     L = []
     w = L.append
     w("* demux4_design: the 1:4 demultiplexer alone (design bench).")
     w("* GENERATED by benches/blocks/gen_demux4.py (python3 benches/blocks/gen_demux4.py): edit that.")
-    w("* Four demux4 on clk0 (600 MHz) and clk150 (clk0 / 4, rising 230 ps (e) or 400 ps (l) after a")
-    w("* falling edge of clk0, the ends of clkgen's divider delay over the corners; low for the first 8 ns,")
-    w("* as under rst_b), ideal clocks with 40 ps edges. Their d carry the same bits, moving 40 ps")
-    w("* after each rising edge of clk0 (h, hold: the earliest move of phase 0's decision, which its")
-    w("* latch lets through on that edge, is some 150 ps later in loop_design) or 100 ps before it")
-    w("* (s, setup: phase 1's decision settles some 160 ps before it at ss). Outputs 10 fF each.")
+    w("* Eight demux4 on clk (600 MHz), each with its own clk150 (clk / 4): phase 1's case rises 230")
+    w("* (1e) or 400 ps (1l) after a rising edge of clk (clkgen's divider delay over the corners, from")
+    w("* clk1), phase 0's 149 (0e) or 481 ps (0l) after a falling edge (the same moved by the phase")
+    w("* error's 3 sigma, 81 ps, each way); low for the first 7 ns, as under rst_b. Ideal clocks with")
+    w("* 40 ps edges. Their d carry the same bits, moving 40 ps after each rising edge of clk (h, hold:")
+    w("* the decision latch opens on that edge and its q moves some 150 ps later in loop_design) or")
+    w("* 100 ps before it (s, setup). Outputs 10 fF each. Each word is loaded on the first falling")
+    w("* edge of clk after clk150 rises (ld).")
     w("* Figures:")
-    w("*   failures    output bits, read 2 UI after each clk150 edge, against the bits sent; and")
-    w("*               outputs that leave their side of vdd/2 before 50 ps ahead of the next edge")
+    w("*   failures    output bits, read 2 UI after each load edge, against the bits sent; and")
+    w("*               outputs that leave their side of vdd/2 before 50 ps ahead of the next")
     w("*   missed      words whose read found no samples (each is named)")
-    w("*   tcq_ps      worst clk150 50 % to an output at 50 %, over the edges where it moved")
-    w("*   hold_mv     largest distance of an output from its rail from 2 UI after its edge to 50 ps")
-    w("*               before the next (the word's hold)")
-    w("*   p_demux4_uw average power from vdd of one demux4 (mean of the four) over the pattern")
+    w("*   tcq_ps      worst load edge (clk falling, 50 %) to an output at 50 %, over the edges")
+    w("*               where it moved")
+    w("*   hold_mv     largest distance of an output from its rail from 2 UI after its load edge to")
+    w("*               50 ps before the next (the word's hold)")
+    w("*   p_demux4_uw average power from vdd of one demux4 (mean of the eight) over the pattern")
     w("*   cin_d_ff    charge that d draws from its source over its edges, over vdd")
     w("")
     w("Vdd vdd 0 {vdd}")
@@ -76,10 +94,10 @@ def main():
     td = (T0 % T) - TR / 2
     pw = T / 2 - TR
     w(f"Vck0 ck0u 0 pulse(0 1 {td:.6e} {TR:.3e} {TR:.3e} {pw:.6e} {T:.6e})")
-    w("Eck0 clk0 0 ck0u 0 {vdd}")
-    # clk150: rises TDIV after the falling edge that follows rising edge i = 4m + 3
-    for c in TDIV:
-        t150 = t_edge0[c] - TR / 2
+    w("Eck0 clk 0 ck0u 0 {vdd}")
+    # clk150 c: its first edge (edge 0) rises TC150[c] after rising edge 3 of the pattern
+    for c in TC150:
+        t150 = T0 + 3 * T + TC150[c] - TR / 2
         w(f"V150{c} c150u{c} 0 pulse(0 1 {t150:.6e} {TR:.3e} {TR:.3e} {2 * T - TR:.6e} {4 * T:.6e})")
         w(f"E150{c} clk150{c} 0 c150u{c} 0 {{vdd}}")
     for key in TD:
@@ -91,11 +109,12 @@ def main():
                 prev = b
         w(f"Vd{key} du{key} 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in pts) + ")")
         w(f"Ed{key} dx{key} 0 du{key} 0 {{vdd}}")
+    k0 = KEYS[0][0] + KEYS[0][1]
     for d, c in KEYS:
         k = d + c
         w(f"* d through a 0 V source, to read its charge")
         w(f"Vm{k} dx{d} d{k} 0")
-        w(f"xd{k} d{k} clk0 clk150{c} q{k}3 q{k}2 q{k}1 q{k}0 vdd{k} 0 demux4")
+        w(f"xd{k} d{k} clk clk150{c} q{k}3 q{k}2 q{k}1 q{k}0 vdd{k} 0 demux4")
         for j in range(4):
             w(f"Cl{k}{j} q{k}{j} 0 10f")
     w("")
@@ -103,10 +122,10 @@ def main():
     qs = " ".join(f"v(q{d}{c}{j})" for d, c in KEYS for j in (3, 2, 1, 0))
     sups = " ".join(f"vdd{d}{c}#branch" for d, c in KEYS)
     w(f"save v(vdd) {qs}")
-    w(f"+ {sups} vmhe#branch")
+    w(f"+ {sups} vm{k0}#branch")
     w(f"tran 1p {tstop:.6e} 0 {TMAX:.0e}")
     w(f"linearize v(vdd) {qs}")
-    w(f"+ {sups} vmhe#branch")
+    w(f"+ {sups} vm{k0}#branch")
     w("let vd = v(vdd)[0]")
     w("let dt = 1e-12")
     w(f"let i1 = floor({T0:.6e}/dt + 0.5)")
@@ -115,27 +134,29 @@ def main():
       + f")/{len(KEYS)}")
     nedge = sum(1 for i in range(1, N) if bits[i] != bits[i - 1]) + (1 if bits[0] else 0)
     w(f"* {nedge} edges of d over the pattern")
-    w(f"let cin_d_ff = 1e15*mean(abs(vmhe#branch[i1,i2]))*{N * T:.6e}/{nedge}/vd")
+    w(f"let cin_d_ff = 1e15*mean(abs(vm{k0}#branch[i1,i2]))*{N * T:.6e}/{nedge}/vd")
     w("compose bits values " + " ".join(str(b) for b in bits))
     w("let nfail = 0")
     w("let nmiss = 0")
     w("let worst = 0")
     w("let hold = 0")
     w("let m = 1")
-    w(f"while m*4 + 3 < {N}")
+    w(f"while m*4 + 4 < {N}")
     w("  let i = m*4 + 3")
     for d, c in KEYS:
         k = d + c
-        off = 1 if d == "h" else 0
-        w(f"* {k}: clk150 edge of word m, the read 2 UI later, the end of its hold window")
-        w(f"  let tc = {T0 + UI + TDIV[c]:.6e} + i*{T:.6e}")
+        tl, r = load_shift(c)
+        off = (1 if d == "h" else 0) - r
+        w(f"* {k}: the load edge of word m (clk falling), the read 2 UI later, the end of its hold")
+        w(f"  let tc = {T0 + tl:.6e} + i*{T:.6e}")
         w("  let ic = floor(tc/dt + 0.5)")
         w(f"  let ir = floor((tc + 2*{UI:.6e})/dt + 0.5)")
         w(f"  let ih = floor((tc + 4*{T:.6e} - {TEND:.3e})/dt + 0.5)")
         w("  let ip = floor((tc - 0.1e-9)/dt + 0.5)")
         for j in range(4):
-            w(f"* {k}: q{j} = bit i - {j + off}")
-            w(f"  let e = bits[i - {j + off}]")
+            ix = f"i - {j + off}" if j + off >= 0 else f"i + {-(j + off)}"
+            w(f"* {k}: q{j} = bit {ix}")
+            w(f"  let e = bits[{ix}]")
             w("  let g = -1")
             w(f"  let seg = v(q{k}{j})[ic,ir]")
             w(f"  let hw = v(q{k}{j})[ir,ih]")
