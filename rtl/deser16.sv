@@ -2,8 +2,12 @@
 //
 // Each rising clk150 takes the bit's two 4-bit words, q0 from phase 0 and q1 from phase 1 (bit 3
 // oldest), as 8 bits in time order:
-//   order 0: q0[3] q1[3] q0[2] q1[2] q0[1] q1[1] q0[0] q1[0]
-//   order 1: q1[3] q0[3] q1[2] q0[2] q1[1] q0[1] q1[0] q0[0]
+//   order 0: q1[3] q0[3] q1[2] q0[2] q1[1] q0[1] q1[0] q0[0]
+//   order 1: q0[3] q1[3] q0[2] q1[2] q0[1] q1[1] q0[0] q1[0]
+// Order 0 (the reset value) is the lane's: each demux4 runs on its own phase's clock, and phase
+// 1's word holds the decisions of the DQS cycles one before phase 0's (rx_lane), so its bit 3 is
+// the oldest of the 8 and phase 0's bit 0 the newest. Order 1 is for two words of the same four
+// DQS cycles, phase 0 first in each.
 // Every other cycle it writes a 16-bit word (bit 15 oldest) and ph_first, the phase of bit 15.
 // With slip = k the word's window is taken k bits further back in the stream (bit-slip), so
 // the 23 bits before this cycle's 8 are kept beside them (16 + 15 bits in all).
@@ -42,15 +46,15 @@ module deser16 (
   logic [7:0] s8;
   always_comb
     for (int j = 0; j < 4; j++) begin
-      s8[7 - 2*j] = order_s ? q1[3 - j] : q0[3 - j];
-      s8[6 - 2*j] = order_s ? q0[3 - j] : q1[3 - j];
+      s8[7 - 2*j] = order_s ? q0[3 - j] : q1[3 - j];
+      s8[6 - 2*j] = order_s ? q1[3 - j] : q0[3 - j];
     end
 
   // the newest 31 bits of the stream, newest at [0]: 16 for the word and up to 15 of slip
   logic [22:0] hist;
   wire  [30:0] win = {hist, s8};
 
-  // ph_first: win[0] (the last bit of the cycle) is phase 1 under order 0, phase 0 under
+  // ph_first: win[0] (the last bit of the cycle) is phase 0 under order 0, phase 1 under
   // order 1, and phases alternate along the stream; word bit 15 is win[15 + slip].
   logic half;                     // a word is written on the cycles where half is 1
   always_ff @(posedge clk or negedge rst_n)
@@ -66,7 +70,7 @@ module deser16 (
       wr   <= half;
       if (half) begin
         word     <= win[{1'b0, slip_s} +: 16];
-        ph_first <= order_s ^ slip_s[0];
+        ph_first <= ~order_s ^ slip_s[0];
       end
     end
 

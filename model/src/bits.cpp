@@ -11,24 +11,21 @@
 
 namespace chosel {
 
-std::vector<int> word_bits(const std::array<std::array<int, 4>, 2>& q, int order) {
+std::vector<int> word_bits(const std::array<std::array<int, 4>, 2>& q) {
     std::vector<int> out;
-    int a = order ? 1 : 0, b = 1 - a;
-    for (int k = 0; k < 4; ++k) {          // q3 (oldest) first
-        out.push_back(q[static_cast<size_t>(a)][static_cast<size_t>(k)]);
-        out.push_back(q[static_cast<size_t>(b)][static_cast<size_t>(k)]);
+    for (size_t k = 0; k < 4; ++k) {       // q3 (oldest) first; phase 1's bit is a DQS cycle older
+        out.push_back(q[1][k]);
+        out.push_back(q[0][k]);
     }
     return out;
 }
 
-BitsResult align_and_count(const std::vector<std::vector<int>>& rx_by_order,
-                           const std::vector<int>& sent, long min_bits) {
+BitsResult align_and_count(const std::vector<int>& r, const std::vector<int>& sent, long min_bits) {
     const long S = static_cast<long>(sent.size());
     bool any = false, good = false;
     BitsResult best;
     double best_frac = 2;
-    for (int order = 0; order < static_cast<int>(rx_by_order.size()); ++order) {
-        const std::vector<int>& r = rx_by_order[static_cast<size_t>(order)];
+    {
         const long R = static_cast<long>(r.size());
         for (long o = -(R - 1); o <= S - 1; ++o) {
             long i0 = std::max(0L, -o), i1 = std::min(R, S - o);   // r[i] against s[i + o]
@@ -37,7 +34,7 @@ BitsResult align_and_count(const std::vector<std::vector<int>>& rx_by_order,
             long e = 0;
             for (long i = i0; i < i1; ++i) e += r[static_cast<size_t>(i)] != sent[static_cast<size_t>(i + o)];
             double frac = static_cast<double>(e) / static_cast<double>(n);
-            BitsResult c{e, n, order, o};
+            BitsResult c{e, n, o};
             if (frac < 0.2) {
                 if (!good || n > best.compared || (n == best.compared && e < best.errors)) best = c;
                 good = true;
@@ -50,7 +47,7 @@ BitsResult align_and_count(const std::vector<std::vector<int>>& rx_by_order,
     }
     if (!any)
         throw Error("no alignment compares " + std::to_string(min_bits) + " bits (" + std::to_string(S) +
-                    " sent, " + std::to_string(rx_by_order.empty() ? 0 : rx_by_order[0].size()) + " received)");
+                    " sent, " + std::to_string(r.size()) + " received)");
     return best;
 }
 
@@ -83,20 +80,18 @@ static BitsResult window_bits(const BitsWindow& w, double vdd, long min_bits) {
     check_word_clock(xs);
     if (static_cast<long>(xs.size()) <= w.skip_words)
         throw Error("only " + std::to_string(xs.size()) + " words in " + w.wave + ", all skipped");
-    std::vector<std::vector<int>> rx(2);
+    std::vector<int> rx;
     for (size_t k = static_cast<size_t>(w.skip_words); k < xs.size(); ++k) {
         std::array<std::array<int, 4>, 2> word{};
         for (size_t p = 0; p < 2; ++p)
             for (size_t b = 0; b < 4; ++b) word[p][b] = q[p][b].at(xs[k]) > vdd / 2;
-        for (int order = 0; order < 2; ++order) {
-            std::vector<int> b = word_bits(word, order);
-            rx[static_cast<size_t>(order)].insert(rx[static_cast<size_t>(order)].end(), b.begin(), b.end());
-        }
+        std::vector<int> b = word_bits(word);
+        rx.insert(rx.end(), b.begin(), b.end());
     }
     BitsResult r = align_and_count(rx, sent.bits, min_bits);
-    std::cerr << "chosel bits: " << w.wave << ": " << xs.size() << " words, " << w.skip_words << " skipped; order "
-              << (r.order ? "phase 1 first" : "phase 0 first") << ", received bit i is sent bit i + " << r.offset
-              << "; " << r.errors << " errors in " << r.compared << " bits\n";
+    std::cerr << "chosel bits: " << w.wave << ": " << xs.size() << " words, " << w.skip_words
+              << " skipped; received bit i is sent bit i + " << r.offset << "; " << r.errors << " errors in "
+              << r.compared << " bits\n";
     return r;
 }
 
@@ -110,7 +105,6 @@ BitsResult compute_bits(const BitsOptions& o) {
         BitsResult r = window_bits(w, o.vdd, each);
         sum.errors += r.errors;
         sum.compared += r.compared;
-        sum.order = r.order;
         sum.offset = r.offset;
     }
     if (sum.compared < o.min_bits)

@@ -12,8 +12,9 @@ namespace {
 
 const double kUi = 800, kWord = 8 * kUi, kVdd = 1.8;
 
-// Words of the received stream rx (8 bits a word, zeros after its end) in the given order, with
-// clk150 falling in the middle of each word's window.
+// Words of the received stream rx (8 bits a word, zeros after its end), with clk150 falling in
+// the middle of each word's window. Interleave 0 is the lane's (q1_3 q0_3 .. q1_0 q0_0: phase 1's
+// bit first), 1 the other (phase 0's first).
 void write_words(const std::string& path, const std::vector<int>& rx, int order, bool clock = true,
                  long no_edge_word = -1) {
     size_t words = (rx.size() + 7) / 8;
@@ -25,10 +26,10 @@ void write_words(const std::string& path, const std::vector<int>& rx, int order,
         double f = std::fmod(x, kWord);
         return f < kWord / 2 ? kVdd : 0.0;
     });
-    // position within a word of output q{p}_{k}: order 0 puts phase 0 first
+    // position within a word of output q{p}_{k}
     for (int p = 0; p < 2; ++p)
         for (int k = 3; k >= 0; --k) {
-            int first = order == 0 ? (p == 0) : (p == 1);
+            int first = order == 0 ? (p == 1) : (p == 0);
             size_t pos = static_cast<size_t>(2 * (3 - k) + (first ? 0 : 1));
             s.add("v(q" + std::to_string(p) + "_" + std::to_string(k) + ")", [&, pos](double x) {
                 size_t w = static_cast<size_t>(x / kWord);
@@ -57,7 +58,6 @@ TEST(bits_one_flipped_bit_counted_once) {
     CHECK_EQ(r.errors, 1L);
     CHECK_EQ(r.compared, 281L);
     CHECK_EQ(r.offset, 19L);
-    CHECK_EQ(r.order, 0);
     std::string out, err;
     const std::string w = o.windows[0].wave, se = o.windows[0].sent;
     CHECK_EQ(t::run_chosel("bits --wave " + w + " --sent " + se + " --vdd 1.8", &out, &err), 0);
@@ -68,24 +68,29 @@ TEST(bits_one_flipped_bit_counted_once) {
     CHECK(t::run_chosel("bits --wave " + w + "," + w + " --sent " + se + " --vdd 1.8", &out, &err) != 0);
 }
 
-// The other interleaving (phase 1 first) and another shift: 5 zeros first, bits 40 and 200
-// flipped. By hand: received bit i is sent bit i + 27, 273 bits compared, 2 errors.
-TEST(bits_shifted_alignment_and_other_order_found) {
+// Another shift: 5 zeros first, bits 40 and 200 flipped. By hand: received bit i is sent bit
+// i + 27, 273 bits compared, 2 errors. The same stream in the other interleave (phase 0's bit
+// first in each pair) is not read as the stream: no offset gives fewer than 20% errors.
+TEST(bits_shifted_alignment_found_other_interleave_not_read) {
     std::vector<int> sent = pattern_bits("prbs7:0x7F", 300);
     write_sent(t::tmp("bits_sent.txt"), "dq", "prbs7:0x7F", sent, 5000, kUi);
     std::vector<int> rx(5, 0);
     rx.insert(rx.end(), sent.begin(), sent.end());
     rx[5 + 40] ^= 1;
     rx[5 + 200] ^= 1;
-    write_words(t::tmp("bits_words2.txt"), rx, 1);
+    write_words(t::tmp("bits_words2.txt"), rx, 0);
     BitsOptions o;
     o.windows.push_back({t::tmp("bits_words2.txt"), t::tmp("bits_sent.txt"), 4});
     o.vdd = kVdd;
     BitsResult r = compute_bits(o);
-    CHECK_EQ(r.order, 1);
     CHECK_EQ(r.offset, 27L);
     CHECK_EQ(r.errors, 2L);
     CHECK_EQ(r.compared, 273L);
+    write_words(t::tmp("bits_words2b.txt"), rx, 1);
+    o.windows[0].wave = t::tmp("bits_words2b.txt");
+    BitsResult x = compute_bits(o);
+    CHECK(x.compared > 0);
+    CHECK(static_cast<double>(x.errors) >= 0.2 * static_cast<double>(x.compared));
 }
 
 TEST(bits_too_few_bits_or_no_crossing_fail) {

@@ -41,11 +41,22 @@ void Byte::set_reset(bool asserted) {
     top_->eval();
 }
 
+Words lane_words(const Words& link, const std::array<uint8_t, kBits>& q1_prev) {
+    Words out;
+    for (size_t i = 0; i < static_cast<size_t>(kBits); ++i) {
+        out.q0[i] = static_cast<uint8_t>(link.q0[i] & 15u);
+        out.q1[i] = static_cast<uint8_t>(((q1_prev[i] & 1u) << 3) | ((link.q1[i] & 15u) >> 1));
+    }
+    return out;
+}
+
 void Byte::clk150_edge(const Words& w) {
+    const Words lw = lane_words(w, q1_prev_);
     uint32_t q0 = 0, q1 = 0;
     for (int i = 0; i < kBits; ++i) {
-        q0 |= static_cast<uint32_t>(w.q0[static_cast<size_t>(i)] & 15u) << (4 * i);
-        q1 |= static_cast<uint32_t>(w.q1[static_cast<size_t>(i)] & 15u) << (4 * i);
+        q0 |= static_cast<uint32_t>(lw.q0[static_cast<size_t>(i)]) << (4 * i);
+        q1 |= static_cast<uint32_t>(lw.q1[static_cast<size_t>(i)]) << (4 * i);
+        q1_prev_[static_cast<size_t>(i)] = static_cast<uint8_t>(w.q1[static_cast<size_t>(i)] & 1u);
     }
     top_->q0 = q0;
     top_->q1 = q1;

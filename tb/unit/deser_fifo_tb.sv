@@ -1,13 +1,19 @@
 // deser_fifo_tb: deser16 and afifo together, self-checking (Icarus Verilog, iverilog -g2012).
 //
-// A PRBS31 stream (long enough that a 16-bit window and its alignment name one place in it)
-// goes into deser16 at 8 bits a clk150 cycle, through afifo, and out on a read clock unrelated to
-// clk150. Every word read must be 16 consecutive bits of the stream (bit 15 oldest) whose newest
-// bit sits where the bit-slip puts it: at slip 0 the last bit of a clk150 cycle, at slip k that
-// place moved k bits back; consecutive words must be 16 bits apart (none lost, none repeated);
-// ph_first must be the phase of the word's oldest bit. Cases: order 0 and 1, several slips, read
-// clocks of 100 MHz and 77.5 MHz, and a 50 MHz read clock that must overflow the FIFO: the
-// overflow bit must rise and stay, and the words still read must be whole.
+// A PRBS31 stream (long enough that a 16-bit window and its alignment name one place in it) is
+// the DQ bit's decisions in time order: stream bit t is phase t % 2's decision of DQS cycle t / 2.
+// The bench makes the two words of each clk150 cycle as the lane's demux4 do (rx_lane): a cycle
+// that covers DQS cycles c .. c+3 gives q0 = phase 0's decisions of c .. c+3 and q1 = phase 1's of
+// c-1 .. c+2, one DQS cycle older (bit 3 oldest); deser16 reads them with CFG order 0. For order 1
+// it makes both words of the same DQS cycles c .. c+3. They go into deser16, through afifo, and
+// out on a read clock unrelated to clk150. Every word read must be 16 consecutive bits of the
+// stream (bit 15 oldest) whose newest bit sits where the bit-slip puts it: at slip 0 the newest
+// decision of a clk150 cycle (phase 0's of DQS cycle c+3 under order 0, phase 1's under order 1),
+// at slip k that place moved k bits back; consecutive words must be 16 bits apart (none lost,
+// none repeated); ph_first must be the phase of the word's oldest bit. Cases: order 0 and 1,
+// several slips, read clocks of 100 MHz and 77.5 MHz, and a 50 MHz read clock that must
+// overflow the FIFO: the overflow bit must rise and stay, and the words still read must be whole.
+// One case reads the lane's words with CFG order 1: its words must not be the stream.
 // Prints `deser_fifo: PASS` or `FAIL <case>: ...` lines and ends through $fatal.
 `timescale 1ns / 1ps
 module deser_fifo_tb;
@@ -24,7 +30,8 @@ module deser_fifo_tb;
   // ---- the stream
   bit        stream [NBITS];
   int        wpos = 0;                         // next stream bit to drive
-  logic      order = 1'b0;                     // the tb's mapping, and deser16's CFG field
+  logic      order = 1'b0;                     // deser16's CFG field
+  logic      framing = 1'b0;                   // the tb's words: 0 the lane's, 1 the same cycles
   logic [3:0] slip = '0;
   logic [3:0] q0 = '0, q1 = '0;
   initial begin : gen
@@ -35,16 +42,20 @@ module deser_fifo_tb;
       s = {s[29:0], stream[t]};
     end
   end
-  // phase of stream bit t: even bits are phase 0 under order 0, phase 1 under order 1
-  function automatic bit phase_of(input int t, input logic ord);
-    return bit'(t % 2) ^ ord;
+  // phase of stream bit t
+  function automatic bit phase_of(input int t);
+    return bit'(t % 2);
   endfunction
 
-  // drive the next cycle's 8 bits after each rising clk150
+  // drive the next cycle's words after each rising clk150: DQS cycles c .. c+3, c = wpos / 2;
+  // phase 1's decision of DQS cycle n is stream bit 2n + 1
   always @(posedge wclk) begin
-    for (int j = 0; j < 8; j++)
-      if ((j % 2 == 0) ^ order) q0[3 - j/2] <= #0.5 stream[wpos + j];
-      else                      q1[3 - j/2] <= #0.5 stream[wpos + j];
+    for (int k = 0; k < 4; k++) begin
+      q0[3 - k] <= #0.5 stream[wpos + 2*k];
+      if (framing)              q1[3 - k] <= #0.5 stream[wpos + 2*k + 1];
+      else if (wpos + 2*k >= 1) q1[3 - k] <= #0.5 stream[wpos + 2*k - 1];
+      else                      q1[3 - k] <= #0.5 1'b0;
+    end
     wpos <= wpos + 8;
   end
 
@@ -64,11 +75,14 @@ module deser_fifo_tb;
   bit    checking = 1'b0;                      // words are checked
   bit    have_prev = 1'b0;                     // the previous word's place is known
   int    prev_t = 0;                           // newest bit of the previous word
-  int    align = -1;                           // newest bit mod 16 at slip 0 (from the first case)
+  int    align = -1;                           // newest bit mod 16 at order 0, slip 0 (the first
+                                               // case); one later under order 1
+  int    nbad = 0;                             // words that fit no place (the case expects so)
   int    nwords = 0, nlost = 0;
   logic  exp_order = 1'b0;
   int    exp_slip = 0;
   bit    allow_loss = 1'b0;                    // the overflow case drops words
+  bit    expect_bad = 1'b0;                    // the case's words must not be the stream
 
   task automatic fail(input string msg);
     $display("FAIL %s: %s", cname, msg);
@@ -105,28 +119,30 @@ module deser_fifo_tb;
       lo = (wpos > 320) ? wpos - 320 : 15;
       if (have_prev && lo <= prev_t) lo = prev_t + 1;
       for (int t = lo; t < wpos; t++)
-        if (match_at(t, w) && (align < 0 || ((t + exp_slip - align) % 16 == 0))) begin
+        if (match_at(t, w) && (align < 0 || ((t + exp_slip - align - exp_order) % 16 == 0))) begin
           nfound++;
           found = t;
         end
     end
-    if (nfound != 1) begin
+    if (expect_bad) begin
+      if (nfound == 0) nbad++;
+      nwords++;
+    end else if (nfound != 1) begin
       fail($sformatf("word %h fits %0d places in the stream where a word may be", w, nfound));
       have_prev = 1'b0;
     end else begin
-      if (align < 0 && exp_slip == 0) begin
-        align = found % 16;
-        if (found % 8 != 7) fail("at slip 0 the newest bit is not a cycle's last bit");
-      end
+      if (align < 0 && exp_slip == 0 && exp_order == 1'b0) align = found % 16;
+      if (!have_prev && exp_slip == 0 && found % 8 != (exp_order ? 7 : 6))
+        fail($sformatf("at slip 0 the newest bit is stream bit 8c + %0d, not the cycle's newest",
+                       found % 8));
       if (have_prev && found != prev_t + 16) begin
         if (allow_loss && (found - prev_t) % 16 == 0)
           nlost += (found - prev_t) / 16 - 1;
         else
           fail($sformatf("word moved %0d bits from the previous one", found - prev_t));
       end
-      if (ph !== phase_of(found - 15, exp_order))
-        fail($sformatf("ph_first %b, the oldest bit's phase is %b", ph,
-                       phase_of(found - 15, exp_order)));
+      if (ph !== phase_of(found - 15))
+        fail($sformatf("ph_first %b, the oldest bit's phase is %b", ph, phase_of(found - 15)));
       have_prev = 1'b1;
       prev_t    = found;
       nwords++;
@@ -136,13 +152,14 @@ module deser_fifo_tb;
   // ---- a case: set order and slip, let them settle, check n words. The checker's flags change
   // on falling read-clock edges, away from the checker's rising ones.
   task automatic run_case(input string name, input logic ord, input int slp, input real period,
-                          input int n);
+                          input int n, input logic frm = 1'bx);
     @(negedge rclk);
     cname     = name;
     checking  = 1'b0;
     have_prev = 1'b0;
     @(posedge wclk);
-    order = ord;                               // the tb's mapping and the CFG field together
+    order   = ord;                             // the CFG field, and the tb's words to match
+    framing = (frm === 1'bx) ? ord : frm;      // unless the case sets them apart
     slip  = 4'(slp);
     tr    = period;
     repeat (40) @(negedge rclk);               // synchronisers and the FIFO's words in flight
@@ -181,6 +198,16 @@ module deser_fifo_tb;
     allow_loss = 1'b0;
     run_case("after_overflow",      1'b0, 0,  10.0,  200);
     if (ovf !== 1'b1) fail("the overflow bit did not stay");
+    // the lane's words read with CFG order 1 (phase 0 first in each pair): not the stream; a
+    // PRBS31 16-bit word may still fit one of the aligned places in 320 bits by chance (about
+    // 1 in 3000 a word), hence 190 of 200
+    expect_bad = 1'b1;
+    nbad = 0;
+    run_case("lane_words_as_order1", 1'b1, 0,  10.0,  200, 1'b0);
+    cname = "lane_words_as_order1";
+    $display("  lane_words_as_order1: %0d of 200 words fit no place in the stream", nbad);
+    if (nbad < 190) fail($sformatf("only %0d of 200 words fit no place in the stream", nbad));
+    expect_bad = 1'b0;
     if (nfail != 0) begin
       $display("deser_fifo: FAIL (%0d failed checks)", nfail);
       $fatal(1, "deser_fifo: failed");
