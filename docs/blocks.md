@@ -88,8 +88,8 @@ uniform unit cells (6,650 um2) gave 6.34 mV over the same 20 samples
 | loop_design | decision failures (PRBS-like and alternating patterns, both phases) | 0 | 0 | 0 |
 | loop_design | loop, clock edge to d[n] within 10% at the other phase's 2:1 (row 750 ps at ss), ideal slicer outputs at 310 ps | 601 ps | 701 ps | 520 ps |
 | xbar_design | s to y at 50% (budget 70 ps at ss) | 125 ps | 158 ps | 91 ps |
-| demux4_design | decision failures, clk150 230 or 400 ps after clk0 falls | 0 | 0 | 0 |
-| demux4_design | clock to q | 196 ps | 231 ps | 179 ps |
+| demux4_design | decision failures, both phases: clk150 149 or 481 ps after clk falls (phase 0, with the phase error) or 230 or 400 ps after it rises (phase 1); d 40 ps after or 100 ps before the shift | 0 | 0 | 0 |
+| demux4_design | load edge (clk falling) to q | 294 ps | 388 ps | 256 ps |
 
 The crossbar's budget is missed at ss (158 ps against 70); the loop as a whole, 701 ps, is within
 the row's 750. The muxtree merges the 8:4, 4:2 and 2:1 stages and the decision latch into one
@@ -97,10 +97,15 @@ level of transmission gates, one a history, each opened while clk is high by a N
 three selects set up ahead of the data; a keeper holds the node while clk is low (the decision
 latch, R5). Without the latch (a local copy of the cell, not committed) the loop bench failed 8
 decisions at ff and 3 at tt (docs/notes/muxtree-decision-latch.md). The crossbar (168 MOS) and
-the demultiplexer (84 MOS, C2MOS flip-flops with static outputs) were rebuilt at about half
+the demultiplexer (then 84 MOS, C2MOS flip-flops with static outputs) were rebuilt at about half
 their first devices for the lane's simulation time, at 36 ps of the loop at ss
-(docs/notes/xbar-demux4-device-count.md). Power at tt: xbar 118 uW, muxtree 71 uW
-(loop_design), demux4 61 uW (demux4_design).
+(docs/notes/xbar-demux4-device-count.md). Each demux4 now shifts on its own phase's clock and
+loads its word on clk150 retimed on that clock's falling edge, half a cycle from its shift,
+whatever the divider delay and the phase error (design review M1; 94 MOS;
+docs/notes/demux4-own-clock.md). Power at tt: xbar 118 uW, muxtree 71 uW (loop_design), demux4
+71 uW (demux4_design, mean of its eight instances; 61 uW before the retiming).
+The demux4_design figures are from `signoff sim signoff/lane.toml demux4_design --corner C` on
+commit be472a5 (schematic, each corner about 105 s of CPU).
 
 ## DQS path: dqs_rx, dly_line, clkgen
 

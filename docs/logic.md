@@ -14,8 +14,19 @@ Every number here is a parameter of `rtl/chosel_pkg.sv` unless it says otherwise
 | `ctl_clk` | 100 MHz, free-running | the controller | everything else; time-outs, the 16 us settling wait |
 
 Each DQ bit delivers two 4-bit words a `clk150` cycle, `q0[3:0]` from phase 0 and `q1[3:0]` from
-phase 1 (bit 3 oldest). `deser16` makes 16-bit words at 75 MHz (a write every other `clk150`
-cycle) and writes them, with their phase tags, into an asynchronous FIFO read on `ctl_clk`.
+phase 1 (bit 3 oldest). Each demux4 runs on its own phase's clock and loads its word half a
+cycle of that clock after its shift (the demux4 cell, design review M1), so phase 1's word
+holds the decisions of the DQS cycles one before phase 0's: of a `clk150` cycle whose phase-0
+word covers DQS cycles c to c+3, the phase-1 word covers c-1 to c+2. In time order the 8 bits are
+`q1[3] q0[3] q1[2] q0[2] q1[1] q0[1] q1[0] q0[0]`, which `deser16` takes under CFG `order` 0
+(the reset value; the training writes no CFG field); `order` 1 takes `q0[3] q1[3] .. q0[0]
+q1[0]`, for words of the same DQS cycles. Both words settle some 0.6 ns (q1) and 1.5 ns (q0)
+after `clk150` rises, at tt, and hold until as long after the next rise. The bit-slip (`slip`,
+0 to 15) takes the 16-bit window that many bits further back in the stream; `ph_first` is the
+phase of the word's oldest bit. `deser16` makes 16-bit words at 75 MHz (a write every other
+`clk150` cycle) and writes them, with their phase tags, into an asynchronous FIFO read on
+`ctl_clk`. The link model frames both phases' words on the same DQS cycles; the Verilated byte
+(`model/train/vbyte.cpp`) hands `rx_byte` phase 1's word one DQS cycle older, as the lane does.
 `ctl_clk` must be faster than 75 MHz, so the FIFO never fills (a full FIFO drops the word and
 sets a sticky `ovf` bit in `STATUS`).
 

@@ -23,3 +23,6 @@ timings (generator copies run by hand, not committed): 80 ps before the edge pas
 60 ps before fails; 10 ps after the edge passes at ff. So phase 1's decision must settle 80 ps
 before clk0 rises at ss: a loop of at most about 750 ps, the row's limit. The d input load grew
 to 3.7 fF, which `loop_design` carries.
+
+Later: phase 1's demux4 moved onto clk1, which leaves it a whole UI of setup (note "demux4:
+each phase on its own clock"); the master's size stays.
