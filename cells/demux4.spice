@@ -19,9 +19,9 @@
 *   decision, and q0 holds phase 0's decisions of cycles m-3 .. m. Phase 1's word is one DQS
 *   cycle older; in time order q1[3] q0[3] q1[2] q0[2] q1[1] q0[1] q1[0] q0[0] (deser16, the
 *   logic's design).
-*   Both words settle 0.4 to 1.6 ns after clk150 rises and hold until as long after the next
-*   rising edge (6.67 ns later), so the logic on clk150's rising edge has setup and hold of a
-*   few hundred ps or more. clk150 stays low for the first few ns (rst_b): no register needs a
+*   In the lane at tt q1 moved 0.83 ns and q0 1.66 ns after clk150 rose (lane, commit a20f8ac),
+*   holding until as long after the next rising edge (6.67 ns later): the logic on clk150's
+*   rising edge has 0.8 ns or more of hold and some 5 ns of setup. clk150 stays low for the first few ns (rst_b): no register needs a
 *   reset, the first word is right after the first ld.
 *   Outputs drive the logic (about 10 fF each).
 *   What demux4_design holds it to, at ss (105 C), tt and ff: d moving 40 ps after the rising

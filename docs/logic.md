@@ -20,8 +20,9 @@ holds the decisions of the DQS cycles one before phase 0's: of a `clk150` cycle 
 word covers DQS cycles c to c+3, the phase-1 word covers c-1 to c+2. In time order the 8 bits are
 `q1[3] q0[3] q1[2] q0[2] q1[1] q0[1] q1[0] q0[0]`, which `deser16` takes under CFG `order` 0
 (the reset value; the training writes no CFG field); `order` 1 takes `q0[3] q1[3] .. q0[0]
-q1[0]`, for words of the same DQS cycles. Both words settle some 0.6 ns (q1) and 1.5 ns (q0)
-after `clk150` rises, at tt, and hold until as long after the next rise. The bit-slip (`slip`,
+q1[0]`, for words of the same DQS cycles. In the lane at tt (`signoff sim signoff/lane.toml lane
+--corner tt` on commit a20f8ac, window a) q1 moved 0.82 to 0.83 ns and q0 1.65 to 1.67 ns after
+`clk150` rose, and each held until as long after the next rise. The bit-slip (`slip`,
 0 to 15) takes the 16-bit window that many bits further back in the stream; `ph_first` is the
 phase of the word's oldest bit. `deser16` makes 16-bit words at 75 MHz (a write every other
 `clk150` cycle) and writes them, with their phase tags, into an asynchronous FIFO read on

@@ -42,3 +42,12 @@ the phase error's 3 sigma each way) or 230 or 400 ps after a rising edge (phase 
 on commit be472a5: no failed bit at tt, ss or ff; load edge to q 294, 388 and 256 ps; hold
 within 5.4 mV of the rail; 71 uW a demux4 at tt (61 before); 3.1 fF on d. Each corner took about
 105 s of CPU (eight instances; the bench had four).
+
+The lane at tt (`signoff sim signoff/lane.toml lane --corner tt` on commit a20f8ac, 53.4 CPU
+minutes): bit_errors = 0 of 342 bits; eye 301.8 mV and 0.808 UI (model 318.9 mV, 0.824 UI);
+6.35 pJ a bit. The README's run of commit 8c009fc read 304.2 mV, 0.839 UI and 6.33 pJ, but on
+another trained delay code: the training on this run's model chose code 75, and the logic of
+commit d17809d, run by hand on the same model file, chose 26. Both centrings found two passing
+runs of 35 codes about one UI apart (58 to 92 and 9 to 43); the older logic's centring moved
+26, 75, 26 and this one's 26, 75, 75. The lane was not run at code 26 with this demux4, so the
+eye figures are not a like-for-like comparison.
