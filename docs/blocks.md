@@ -103,9 +103,10 @@ their first devices for the lane's simulation time, at 36 ps of the loop at ss
 loads its word on clk150 retimed on that clock's falling edge, half a cycle from its shift,
 whatever the divider delay and the phase error (design review M1; 94 MOS;
 docs/notes/demux4-own-clock.md). Power at tt: xbar 118 uW, muxtree 71 uW (loop_design), demux4
-71 uW (demux4_design, mean of its eight instances; 61 uW before the retiming).
+71 uW (demux4_design, mean of its four instances; 61 uW before the retiming).
 The demux4_design figures are from `signoff sim signoff/lane.toml demux4_design --corner C` on
-commit be472a5 (schematic, each corner about 105 s of CPU).
+commit a5eaf39 (schematic; 34, 31 and 26 s of CPU at tt, ss and ff; the bench before took 24 s at
+tt).
 
 ## DQS path: dqs_rx, dly_line, clkgen
 
