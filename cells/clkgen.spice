@@ -8,7 +8,8 @@
 * before the drivers. The input is one small inverter and one gate (about 10 fF with the next
 * gates behind it). clk150 = in / 4: a two-flip-flop Johnson counter clocked on the
 * rising edge of clk1 (the falling edge of clk0), so it changes a divider delay after a clk0
-* falling edge, half a cycle away from the demultiplexers' shift on clk0's rising edge.
+* falling edge. Each demux4 re-times clk150 on the falling edge of its own phase's clock and
+* loads its word there, half a cycle after its shift (M1; cells/demux4.spice).
 * rst_b low holds both flip-flops reset (clk150 low); on release the count starts from 00, and
 * clk150 rises at the first rising edge of clk1 that comes 0.45 ns or more after the release
 * (design review, R6; the bench's margin at ss); a release closer to an edge may be taken by

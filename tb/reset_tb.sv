@@ -44,8 +44,10 @@ module reset_tb;
       for (int t = 0; t < 8; t++) begin
         b = s[5] ^ s[6];
         s = {s[5:0], b};
-        if (t % 2 == 0) q0[4*i + 3 - t/2] <= #0.5 b;
-        else            q1[4*i + 3 - t/2] <= #0.5 b;
+        // the lane's interleave (deser16's order 0): phase 1's word is one DQS cycle older, so
+        // each cycle's 8 bits in time order are q1[3] q0[3] q1[2] q0[2] ... q1[0] q0[0]
+        if (t % 2 == 0) q1[4*i + 3 - t/2] <= #0.5 b;
+        else            q0[4*i + 3 - t/2] <= #0.5 b;
       end
       prbs[i] <= s;
     end
