@@ -149,7 +149,7 @@ $(bits6 vvr)
   let vr_k = -999
   op
   let vr_k = v(vref)
-  echo VREFTAB \$&k \$&vr_k
+  echo VREFTAB \$&k \$&vr_k >> tables.res
   let k = k + 1
 end
 * vref back to code 34 for the DAC table
@@ -165,7 +165,7 @@ $(bits6 vc)
   let dac_k = -999
   op
   let dac_k = 1000 * (v(th) - v(vref))
-  echo DACTAB \$&k \$&dac_k
+  echo DACTAB \$&k \$&dac_k >> tables.res
   let k = k + 1
 end
 .endc
@@ -209,7 +209,7 @@ meas_lines=$(i=0; for c in $mcodes; do
     echo "let t_c1 = -1"
     echo "meas tran t_c0 when v(clk0)=$half rise=1 from=$ts to=$te"
     echo "meas tran t_c1 when v(clk1)=$half rise=1 from=$ts to=$te"
-    echo "echo DELTAB $c \$&t_c0 \$&t_c1"
+    echo "echo DELTAB $c \$&t_c0 \$&t_c1 >> delays.res"
     i=$((i + 1))
 done)
 trst_s=$(awk -v t="$t0_ps" -v u="$ui_ps" 'BEGIN { printf "%.6e", (t - 7.5 * u) * 1e-12 }')
@@ -330,8 +330,11 @@ pulse_deck pulse1 stim_pulse.spice
 pulse_deck pulse0 stim_pulse0.spice
 # The three characterisation runs are independent: each is one ngspice of one thread, run side
 # by side; any that fails ends the bench.
-spice tables & pid_t=$!
-spice delays & pid_d=$!
+# results go to .res files by ngspice's echo redirection, apart from its notes in the .log
+# (a gmin-stepping note once split a DACTAB line at ss)
+rm -f tables.res delays.res
+spice tables tables.res & pid_t=$!
+spice delays delays.res & pid_d=$!
 spice pulse1 pulse1.txt & pid_p=$!
 spice pulse0 pulse0.txt & pid_z=$!
 wait $pid_t
@@ -343,7 +346,7 @@ wait $pid_z
 "$chosel" pulsediff --pulse pulse1.txt --zero pulse0.txt --out pulse.txt
 # the vref and DAC tables: a code missing, repeated, out of range, left at its sentinel or not a
 # number fails, named (chosel tables, R12)
-"$chosel" tables --log tables.log --vref vref.txt --dac dac.txt
+"$chosel" tables --log tables.res --vref vref.txt --dac dac.txt
 # d0: clk0's edge against the rising DQS launches (even m); d1: clk1's against the falling ones
 # (odd m); both reduced into [0, 2 UI), since only the phase matters. A measured code missing,
 # repeated or whose edge was not found (left at the sentinel -1) fails, named (R12). Then the table
@@ -352,7 +355,7 @@ wait $pid_z
 # differences (chosel deltab). The sum only chooses the code: the lane run then samples on its own
 # clock edges, which the eye measures. (At tt the sum lay within 8.5 ps of all 128 codes measured
 # one by one.)
-"$chosel" deltab --log delays.log --ui-ps "$ui_ps" --t0-ps "$t0_ps" --codes "$mcodes" --out delays.txt \
+"$chosel" deltab --log delays.res --ui-ps "$ui_ps" --t0-ps "$t0_ps" --codes "$mcodes" --out delays.txt \
     --report-log "$log"
 
 # ---------------------------------------------------------------------------------------------

@@ -115,7 +115,7 @@ let e_vdd = 1
 let e_vddq = 1
 meas tran e_vdd integ i(vvdd) from=${te0_ps}p to=${te1_ps}p
 meas tran e_vddq integ i(vvddq) from=${te0_ps}p to=${te1_ps}p
-echo ENERGY \$&e_vdd \$&e_vddq $((n - e0))
+echo ENERGY \$&e_vdd \$&e_vddq $((n - e0)) >> lane_$w.res
 set wr_singlescale
 set wr_vecnames
 wrdata lane_$w.txt v(xlane.din) v(xlane.clk0) v(xlane.clk1) v(xlane.xs0.th) v(xlane.xs1.th) v(xlane.xs2.th) v(xlane.xs3.th) v(xlane.xs4.th) v(xlane.xs5.th) v(xlane.xs6.th) v(xlane.xs7.th) v(xlane.vref)
@@ -137,13 +137,15 @@ done
 # start an edge, with no control step near: docs/notes/coincident-breakpoints.md.)
 lane_window() {   # window
     local w=$1
-    if ( spice lane_$w lane_$w.txt words_$w.txt ) 2> lane_$w.err; then return 0; fi
+    rm -f lane_$w.res
+    if ( spice lane_$w lane_$w.txt words_$w.txt lane_$w.res ) 2> lane_$w.err; then return 0; fi
     if ! grep -qi 'timestep too small' lane_$w.log; then cat lane_$w.err >&2; return 1; fi
     say "window $w: $(grep -ai -m1 'timestep too small' lane_$w.log); run again with the trapezoidal rule"
     mv lane_$w.log lane_$w.gear.log
     sed -i 's/^\.option klu method=gear$/.option klu/' lane_$w.sp
     grep -q '^\.option klu$' lane_$w.sp || { echo "error: lane_$w.sp has no solver line to change" >&2; return 1; }
-    spice lane_$w lane_$w.txt words_$w.txt
+    rm -f lane_$w.res
+    spice lane_$w lane_$w.txt words_$w.txt lane_$w.res
 }
 lane_window a & pid_a=$!
 lane_window b & pid_b=$!
@@ -160,7 +162,7 @@ done
 # own source left out), per bit over both (chosel energy, its energy_pj line kept for the end).
 # The supply currents flow out of the sources' + ends, so both integrals are negative; a positive
 # one is the sentinel left by a measure that found nothing (R12), and fails.
-energy=$("$chosel" energy --log lane_a.log,lane_b.log --vdd "$vdd" --vddq "$SIGNOFF_VDDQ")
+energy=$("$chosel" energy --log lane_a.res,lane_b.res --vdd "$vdd" --vddq "$SIGNOFF_VDDQ")
 "$chosel" bits --wave words_a.txt,words_b.txt --sent sent_a.txt,sent_b.txt --skip-words 2,3 --vdd "$vdd" 2>> "$log"
 "$chosel" eye --wave lane_a.txt,lane_b.txt --codes codes.txt --sent sent_a.txt,sent_b.txt --vdd "$vdd" \
     --skip-bits 3,$warm_b --sent-aga sent_aga_a.txt,sent_aga_b.txt --sent-agb sent_agb_a.txt,sent_agb_b.txt \
