@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Writes benches/blocks/loop.sp, the design bench of the critical loop (bench loop_design).
+"""Writes the critical loop's two decks: benches/blocks/loop.sp (bench loop_design, ideal slicer
+outputs) and, with the first argument `slicers`, benches/blocks/loop_slicers.sp (bench loop, real
+slicers and clocks; see slicers_deck below).
 
 Both phases' xbar and muxtree, wired as in cells/rx_lane.spice with its wire loads, with ideal
 complementary 600 MHz clocks and ideal slicer outputs. The slicer outputs are made here from a
@@ -12,6 +14,7 @@ its clock's rising edge (the strongarm and SR latch budget at ss).
 
 Usage, from the project's root:
     python3 benches/blocks/gen_loop.py [OUT [NPRBS [SKEW_PS]]]
+    python3 benches/blocks/gen_loop.py slicers [OUT [VREF_CODE]]
 OUT defaults to benches/blocks/loop.sp (the committed deck), NPRBS (bits of PRBS7) to 19,
 SKEW_PS (clk1 late by this much against the complement of clk0; negative: early) to 0.
 The deck is generated: edit this file, not the deck.
@@ -269,5 +272,473 @@ def main():
         f.write("\n".join(L) + "\n")
 
 
+
+# ---- the loop bench with real slicers and clocks (bench loop, row critical_loop) -----------
+LSB = 5.86e-3                # the DAC's nominal step (dacref: 5.86 mV x vbg / 1.2 V)
+SCODE = [1, 62, 21, 42]      # threshold codes of slicers 0..3, the same in both phases
+# history h -> slicer, per phase; see slicers_deck's docstring for why
+ASG = {0: [2, 0, 3, 1, 1, 3, 0, 2],
+       1: [3, 1, 2, 0, 0, 2, 1, 3]}
+# sections: (label, critical slicer, histories that phase 0 decides in it)
+SECTIONS = (("c1", 0, (1, 6)), ("c62", 1, (3, 4)))
+P4 = [0, 0, 1, 1]            # the alternating pattern through the decision latches
+NPRE = 4                     # preamble: din below every threshold, all decisions 0
+NSEC = 12                    # bits a section (8 in the steady pattern: 4 a phase)
+NTAIL = 3
+VOD = 0.020                  # the critical slicer's overdrive
+DPRE = -0.150                # preamble din, against code 1's threshold
+TS0 = 2.25 * T               # strobe edge (50 %) of bit 0: rising for even bits, falling for odd
+DCG = 300e-12                # strobe source to slicer clock, estimated (bench buffer and clkgen:
+                             # the clkgen bench reads in to clk0 315 ps at ss, 197 ps at ff)
+TDE = 100e-12                # din edges, 0 to 100 %
+DSH = 81e-12                 # 3 sigma of clk1's phase-error spread (model's figure at tt)
+CLK_DUMMY = "120f"           # load on the clkgen outputs that are not used (clkgen's design load)
+
+
+def hist(full, n):
+    return 4 * full[n + 2] + 2 * full[n + 1] + full[n]
+
+
+def build_pattern():
+    bits, sec = [0] * NPRE, [0] * NPRE
+    for si, (_, _, hset) in enumerate(SECTIONS):
+        n0 = len(bits)
+        for o in range(4):
+            cand = bits + [P4[(i + o) % 4] for i in range(NSEC)]
+            full = [0, 0, 0] + cand
+            hs = {hist(full, n) for n in range(n0 + 4, len(cand)) if n % 2 == 0}
+            if hs == set(hset):
+                break
+        else:
+            raise SystemExit(f"no offset of the pattern gives phase 0 histories {hset}")
+        bits, sec = cand, sec + [si] * NSEC
+    bits += [0] * NTAIL
+    sec += [len(SECTIONS) - 1] * NTAIL
+    return bits, sec
+
+
+def plan():
+    """din of each bit (above code 0's threshold, V) and what each decision exercises."""
+    bits, sec = build_pattern()
+    full = [0, 0, 0] + bits
+    th = [c * LSB for c in SCODE]
+    prev = {0: [0] * 4, 1: [0] * 4}        # each phase's slicer verdicts of its last bit
+    rows = []
+    for n, d in enumerate(bits):
+        p, h = n % 2, hist(full, n)
+        kc = SECTIONS[sec[n]][1]
+        sel, cnd = ASG[p][h], ASG[p][h ^ 4]
+        if n < NPRE:
+            x = th[0] + DPRE
+        elif sel == kc:
+            x = th[kc] + (VOD if d else -VOD)
+        else:
+            ts, tc = th[sel], th[cnd]
+            if d:
+                hi = tc if tc > ts else None
+                x = ts + 0.04 if hi is None else ((ts + hi) / 2 if hi - ts < 0.08 else ts + 0.04)
+            else:
+                lo = tc if tc < ts else None
+                x = ts - 0.04 if lo is None else ((lo + ts) / 2 if ts - lo < 0.08 else ts - 0.04)
+        v = [1 if x > t else 0 for t in th]
+        assert v[sel] == d, (n, sel, x)
+        toggled = v[sel] != prev[p][sel]
+        rows.append(dict(n=n, d=d, p=p, h=h, sel=sel, cnd=cnd, sec=sec[n], x=x,
+                         rel=x - th[kc], split=v[cnd] != d, crit=(sel == kc and toggled
+                                                                   and n >= NPRE)))
+        prev[p] = v
+    return rows
+
+
+def slicers_deck():
+    root = os.path.dirname(os.path.abspath(__file__))
+    out = sys.argv[2] if len(sys.argv) > 2 else os.path.join(root, "loop_slicers.sp")
+    vcode = int(sys.argv[3]) if len(sys.argv) > 3 else 34
+    rows = plan()
+    N = len(rows)
+    NC = N // 2 + 2
+    tstop = TS0 + NC * T + 2 * DSH
+    crit = [r for r in rows if r["crit"]]
+    ncs = [sum(1 for r in crit if r["sec"] == s) for s in range(len(SECTIONS))]
+    nsplit = [sum(1 for r in crit if r["sec"] == s and r["split"]) for s in range(len(SECTIONS))]
+    ysave = sorted({(r["p"], r["h"]) for r in crit})
+
+    L = []
+    w = L.append
+    w("* loop: the critical loop with real slicers and clocks, both phases (bench loop, row critical_loop).")
+    w("* GENERATED by benches/blocks/gen_loop.py (python3 benches/blocks/gen_loop.py slicers): edit that.")
+    w("*")
+    w("* Both phases as in rx_lane from the slicers on: eight slicers (strongarm, srlatch, rdac6) on one")
+    w("* din, their DACs on dacref's rails (bgr, vref, dacref as cells), the two crossbars, the two trees")
+    w("* with their decision latches and retiming, each decision into a demux4 (phase 1's on clk1, as the")
+    w("* architecture's half-rate deadline places it), and rx_lane's wire loads. din comes from an ideal")
+    w("* source through 25 ohm (the pin), the pad's cell and calsw's series gate (cal off); no ODT, whose")
+    w(f"* DC current would move din. vref code {vcode}.")
+    w("*")
+    w("* Clocks: an ideal 600 MHz strobe (40 ps edges) through a bench buffer (the delay line's last two")
+    w("* stages) into clkgen A, which gives clk0 and clk150. clk1 comes from a second clkgen, B, fed the")
+    w("* same strobe shifted by dsh through its own buffer: clk1's displacement is the phase error of the")
+    w("* clkgen paths (printed, pe_nom_*) plus dsh = +81 ps (run late) or -81 ps (run early), 3 sigma of")
+    w("* the phase error's spread (the model's figure at tt). The clkgen outputs not used carry 120 fF.")
+    w("*")
+    w(f"* Threshold codes (both phases): slicer 0 {SCODE[0]}, 1 {SCODE[1]}, 2 {SCODE[2]}, 3 {SCODE[3]}.")
+    w("* Pattern 0011 repeated (each phase's decisions alternate, through its decision latch, R5), in two")
+    w("* sections. Section c1: the decisions of both phases are served by slicer 0 (code 1), with din at")
+    w("* its threshold +-20 mV (so it toggles every cycle); the candidate of each rising decision (the")
+    w("* history with d[n-1] flipped) is a slicer at code 42 or 62 and decides 0 (split). A falling")
+    w("* decision there cannot be split (its candidate would need a threshold below code 1 - 20 mV).")
+    w("* Section c62: the same with slicer 1 (code 62), the falling decisions split (candidate at code 21")
+    w("* or 1), the rising ones not. din is set from the thresholds read at the operating point (v(xs00.th)")
+    w("* for c1, v(xs01.th) for c62) plus the offsets of the plan, so 20 mV is against the DAC as built.")
+    w(f"* {N} bits: {NPRE} of preamble (din 150 mV below code 1: all 0), {NSEC} in each section, {NTAIL} of tail;")
+    w(f"* critical decisions (the slicer at code 1 or 62 selected, its output toggling): c1 {ncs[0]}")
+    w(f"* ({nsplit[0]} split), c62 {ncs[1]} ({nsplit[1]} split); the bits at the junctions are decided by other")
+    w("* slicers with 40 mV or more.")
+    w("* Figures (each run: late, early; each section: c1, c62):")
+    w("*   loop_<sec>_<run>_ps  worst over the section's decisions: slicer clock 50 % to d[n] settled within")
+    w("*                   10 % of its rail at the other phase's dm1 (the decision net), judged until the")
+    w("*                   other phase's clock reaches 10 % (that phase uses it from its edge on)")
+    w("*   loop_c1_ps, loop_c62_ps, loop_late_ps, loop_early_ps  the worse of two; loop_ps the worst")
+    w("*   failures        decisions that leave the bit sent (vdd/2) in their hold window (the other")
+    w("*                   phase's clock at 90 % to this phase's next clock at 10 %), both runs")
+    w("*   loop_missed     bits or clock edges whose measure found nothing (each is named); the loop")
+    w("*                   figures are printed only when none is missed (R12)")
+    w("*   sq_ps, xbar_ps, tree_ps  the parts of the critical decisions, 50 % to 50 %: clock to the")
+    w("*                   selected slicer's q, q to the crossbar's y, y to d (tree and latch); each the")
+    w("*                   largest over the critical decisions of both runs (not one decision's split)")
+    w("*   pe_nom_<run>_ps clk1 rising less clk0 rising less half a period less dsh, mean of the run")
+    w("")
+    w(".include $ROOT/cells/slicer.spice")
+    w(f".param dsh={DSH:.3e}")
+    w("Vdd vdd 0 {vdd}")
+    w("Vddq vddq 0 {vddq}")
+    w("Vone one 0 {vdd}")
+    w("")
+    w("* ---- references: bgr, vref, dacref as in rx_lane")
+    w("xbgr vdd 0 vbg ibias_dac ibias_dqs bgr")
+    w("* ibias_dqs feeds dqs_rx in the lane, absent here")
+    w("Rbq ibias_dqs 0 60k")
+    vb = ["one" if (vcode >> i) & 1 else "0" for i in range(5, -1, -1)]
+    w(f"xvref vddq {' '.join(vb)} 0 vref vref")
+    w("xdacref vbg ibias_dac vref vhi vlo vdd 0 dacref")
+    w("Cw_vref vref 0 20f")
+    w("Cw_vhi vhi 0 40f")
+    w("Cw_vlo vlo 0 40f")
+    w("")
+    w("* ---- din: v(rl) and v(rh) are set to the thresholds of codes 1 and 62 after the operating")
+    w("* point; sec selects the section's reference, pat adds the plan's offsets")
+    w("Vrl rl 0 0.6")
+    w("Vrh rh 0 0.9")
+    secp, patp = [(0.0, 0.0)], [(0.0, rows[0]["rel"])]
+    for r in rows[1:]:
+        tb = TS0 + r["n"] * UI + DCG - UI / 2
+        a, b = rows[r["n"] - 1], r
+        if a["sec"] != b["sec"]:
+            secp += [(tb - TDE / 2, a["sec"]), (tb + TDE / 2, b["sec"])]
+        if abs(a["rel"] - b["rel"]) > 1e-9 or a["sec"] != b["sec"]:
+            patp += [(tb - TDE / 2, a["rel"]), (tb + TDE / 2, b["rel"])]
+    w("Vsec sec 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in secp) + ")")
+    body = " ".join(f"{t:.6e} {v:.6f}" for t, v in patp)
+    w(f"Vpat pat 0 pwl({body})")
+    w("Bdin dsrc 0 V = v(rl) + v(sec)*(v(rh) - v(rl)) + v(pat)")
+    w("Rpin dsrc dq 25")
+    w("xpad_dq dq dq_c vddq 0 pad_esd")
+    w("xcal dq_c vref 0 one din vdd 0 calsw")
+    w("Cw_dqc dq_c 0 20f")
+    w("Cw_din din 0 30f")
+    w("")
+    w("* ---- clocks: strobe A (clk0, clk150) and strobe B, shifted by dsh (clk1)")
+    td = (TS0 % T) - TR / 2
+    pw = T / 2 - TR
+    w(f"Vsa sa 0 pulse(0 {{vdd}} {td:.6e} {TR:.3e} {TR:.3e} {pw:.6e} {T:.6e})")
+    w(f"Vsb sb 0 pulse(0 {{vdd}} {{{td:.6e} + dsh}} {TR:.3e} {TR:.3e} {pw:.6e} {T:.6e})")
+    w("* bench buffers: the delay line's last two stages (0.72/2.15 then 1.32/4.0)")
+    for s in ("a", "b"):
+        w(f"XB{s}1n b{s}1 s{s} 0 0 sky130_fd_pr__nfet_01v8 w=0.72 l=0.15")
+        w(f"XB{s}1p b{s}1 s{s} vdd vdd sky130_fd_pr__pfet_01v8 w=2.15 l=0.15")
+        w(f"XB{s}2n in{s} b{s}1 0 0 sky130_fd_pr__nfet_01v8 w=1.32 l=0.15")
+        w(f"XB{s}2p in{s} b{s}1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15")
+        w(f"Cw_in{s} in{s} 0 10f")
+    trst = 1.6 * T
+    w(f"* rst_b released 0.35 T before a clk1 edge (clkgen's recovery)")
+    w(f"Vrst rst_b 0 pwl(0 0 {trst:.6e} 0 {trst + 50e-12:.6e} {{vdd}})")
+    w("xcga ina rst_b clk0 ck1a clk150 vdd 0 clkgen")
+    w("xcgb inb rst_b ck0b clk1 c150b vdd 0 clkgen")
+    w(f"Cd_ck1a ck1a 0 {CLK_DUMMY}")
+    w(f"Cd_ck0b ck0b 0 {CLK_DUMMY}")
+    w("Cd_c150b c150b 0 20f")
+    w("* wire loads as in rx_lane")
+    w("Cw_clk0 clk0 0 40f")
+    w("Cw_clk1 clk1 0 40f")
+    w("Cw_clk150 clk150 0 20f")
+    w("")
+    for p in (0, 1):
+        o = 1 - p
+        w(f"* ---- phase {p}: history h -> slicer " + ", ".join(f"{h}:{ASG[p][h]}" for h in range(8)))
+        for k in range(4):
+            cb = ["one" if (SCODE[k] >> i) & 1 else "0" for i in range(5, -1, -1)]
+            w(f"xs{p}{k} clk{p} din {' '.join(cb)} vhi vlo s{p}{k} s{p}{k}b vdd 0 slicer")
+        ab = []
+        for h in range(7, -1, -1):
+            ab += ["one" if (ASG[p][h] >> 1) & 1 else "0", "one" if ASG[p][h] & 1 else "0"]
+        w(f"xx{p} s{p}3 s{p}2 s{p}1 s{p}0 " + " ".join(ab))
+        w(f"+ y{p}7 y{p}6 y{p}5 y{p}4 y{p}3 y{p}2 y{p}1 y{p}0 vdd 0 xbar")
+        w(f"xt{p} y{p}7 y{p}6 y{p}5 y{p}4 y{p}3 y{p}2 y{p}1 y{p}0 d{o} clk{p} d{p} vdd 0 muxtree")
+        w(f"xd{p} d{p} clk{p} clk150 q{p}_3 q{p}_2 q{p}_1 q{p}_0 vdd 0 demux4")
+        for k in range(4):
+            w(f"Cw_s{p}{k} s{p}{k} 0 8f")
+        w(f"Cw_d{p} d{p} 0 20f")
+        w("* demux4 outputs: the logic's inputs, about 10 fF each")
+        for i in range(4):
+            w(f"Cq{p}_{i} q{p}_{i} 0 10f")
+        w("")
+
+    svec = [f"v(s{p}{k})" for p in (0, 1) for k in range(4)]
+    yvec = [f"v(y{p}{h})" for p, h in ysave]
+    vecs = "v(vdd) v(clk0) v(clk1) v(d0) v(d1) v(din) " + " ".join(svec + yvec)
+    w(".control")
+    w("set lmiss = 0")
+    w("set lfail = 0")
+    w("set pmiss = 0")
+    for run, dsh in (("late", DSH), ("early", -DSH)):
+        w(f"* ======== run {run}: dsh = {dsh * 1e12:+.0f} ps")
+        w(f"alterparam dsh = {dsh:.3e}")
+        w("reset")
+        w("op")
+        w("let thl = v(xs00.th)")
+        w("let thh = v(xs01.th)")
+        w("alter @vrl[dc] = $&thl")
+        w("alter @vrh[dc] = $&thh")
+        w("let thlmv = thl*1000")
+        w("let thhmv = thh*1000")
+        w(f"echo loop: run {run}: thresholds of code 1 $&thlmv mV, code 62 $&thhmv mV")
+        w(f"save {vecs}")
+        w(f"tran 1p {tstop:.6e} 0 20p")
+        w(f"linearize {vecs}")
+        w("let vd = v(vdd)[0]")
+        w("let dt = 1e-12")
+        w(f"let ui = {UI:.9e}")
+        w(f"let dsh = {dsh:.6e}")
+        w("let nmiss = 0")
+        w("* clock edges of cycle k (10, 50, 90 % rising, sample indices): clk0 after strobe A's rise,")
+        w("* clk1 after strobe B's fall, each within one UI")
+        for c in (0, 1):
+            for lv in (10, 50, 90):
+                w(f"let c{c}_{lv} = vector({NC})*0 - 1")
+        w("let k = 0")
+        w(f"while k < {NC}")
+        for c in (0, 1):
+            off = f"{TS0:.6e} + k*{T:.6e}" + ("" if c == 0 else f" + ui + dsh")
+            w(f"  let i1 = floor(({off})/dt + 0.5)")
+            w("  let i2 = i1 + floor(ui/dt)")
+            w(f"  let wc = v(clk{c})[i1,i2]")
+            w("  let idx = vector(length(wc))")
+            w("  if wc[0] lt 0.1*vd")
+            w("    if vecmax(wc) gt 0.9*vd")
+            for lv in (10, 50, 90):
+                w(f"      let c{c}_{lv}[k] = i1 + vecmax((wc lt {lv / 100}*vd)*idx) + 1")
+            w("    end")
+            w("  end")
+        w("  let k = k + 1")
+        w("end")
+        w(f"let pe = mean(c1_50[2,{NC - 2}] - c0_50[2,{NC - 2}])*dt - ui - dsh")
+        w("let pe_ps = pe*1e12")
+        w(f"echo pe_nom_{run}_ps = $&pe_ps")
+        w("compose bits values " + " ".join(str(r["d"]) for r in rows))
+        w("compose sect values " + " ".join(str(r["sec"]) for r in rows))
+        w("compose crit values " + " ".join("1" if r["crit"] else "0" for r in rows))
+        w("compose selk values " + " ".join(str(4 * r["p"] + r["sel"]) for r in rows))
+        w("compose ysel values " + " ".join(str(8 * r["p"] + r["h"]) for r in rows))
+        w("let nfail = 0")
+        w("let worst = vector(2)*0")
+        w("let sqm = 0")
+        w("let xbm = 0")
+        w("let trm = 0")
+        w("let npm = 0")
+        w(f"let n = {NPRE}")
+        w(f"while n < {N}")
+        w("  let k = floor(n/2)")
+        w("  let p = n - 2*k")
+        w("  if p eq 0")
+        w("    let ia = c0_50[k]")
+        w("    let ic = c1_10[k]")
+        w("    let ih1 = c1_90[k]")
+        w("    let ih2 = c0_10[k+1]")
+        w("  else")
+        w("    let ia = c1_50[k]")
+        w("    let ic = c0_10[k+1]")
+        w("    let ih1 = c0_90[k+1]")
+        w("    let ih2 = c1_10[k+1]")
+        w("  end")
+        w("* sentinels before the measures of this bit (R12)")
+        w("  let vq = -999")
+        w("  let tset = -1")
+        w("  if ia gt 0")
+        w("  if ic gt ia + 10")
+        w("  if ih1 gt 0")
+        w("  if ih2 gt ih1 + 10")
+        w("    if p eq 0")
+        w("      let seg = v(d0)[ia,ic]")
+        w("      let hold = v(d0)[ih1,ih2]")
+        w("    else")
+        w("      let seg = v(d1)[ia,ic]")
+        w("      let hold = v(d1)[ih1,ih2]")
+        w("    end")
+        w("    let e = bits[n]")
+        w("    if e eq 1")
+        w("      let vq = vecmin(hold)")
+        w("    else")
+        w("      let vq = vecmax(hold)")
+        w("    end")
+        w("    let dec = vq gt vd/2")
+        w("    let idx = vector(length(seg))")
+        w("    if e eq 1")
+        w("      let bad = seg lt 0.9*vd")
+        w("      let bad5 = seg lt 0.5*vd")
+        w("    else")
+        w("      let bad = seg gt 0.1*vd")
+        w("      let bad5 = seg gt 0.5*vd")
+        w("    end")
+        w("    let tset = vecmax(bad*idx)")
+        w("    let t50 = vecmax(bad5*idx)")
+        w("    if dec ne e")
+        w("      let nfail = nfail + 1")
+        w("      let vqmv = vq*1000")
+        w(f"      echo loop: run {run} bit $&n sent $&e, not held (worst $&vqmv mV in the hold window)")
+        w("    else")
+        w(f"      echo loop: run {run} bit $&n sent $&e settled $&tset ps, 50 % at $&t50 ps")
+        w("    end")
+        w("    if crit[n] eq 1")
+        w("* the parts: the selected slicer's q and the selected y, 50 % crossings after the clock")
+        w("      let ks = -1")
+        w("      let ky = -1")
+        for j in range(8):
+            w(f"      if selk[n] eq {j}")
+            w(f"        let ws = v(s{j // 4}{j % 4})[ia,ic]")
+            w("      end")
+        for p, h in ysave:
+            w(f"      if ysel[n] eq {8 * p + h}")
+            w(f"        let wy = v(y{p}{h})[ia,ic]")
+            w("      end")
+        w("      if e eq 1")
+        w("        if ws[0] lt vd/2")
+        w("          let ks = vecmax((ws lt vd/2)*idx)")
+        w("        end")
+        w("        if wy[0] lt vd/2")
+        w("          let ky = vecmax((wy lt vd/2)*idx)")
+        w("        end")
+        w("      else")
+        w("        if ws[0] gt vd/2")
+        w("          let ks = vecmax((ws gt vd/2)*idx)")
+        w("        end")
+        w("        if wy[0] gt vd/2")
+        w("          let ky = vecmax((wy gt vd/2)*idx)")
+        w("        end")
+        w("      end")
+        w("      if ks gt 0")
+        w("      if ky gt ks")
+        w("      if t50 gt ky")
+        w("        let psq = ks + 1")
+        w("        let pxb = ky - ks")
+        w("        let ptr = t50 - ky")
+        w("        let npm = npm + 1")
+        w(f"        echo loop: run {run} bit $&n parts: clock to q $&psq ps, crossbar $&pxb ps, tree and latch $&ptr ps")
+        w("        if psq gt sqm")
+        w("          let sqm = psq")
+        w("        end")
+        w("        if pxb gt xbm")
+        w("          let xbm = pxb")
+        w("        end")
+        w("        if ptr gt trm")
+        w("          let trm = ptr")
+        w("        end")
+        w("      end")
+        w("      end")
+        w("      end")
+        w("    end")
+        w("  end")
+        w("  end")
+        w("  end")
+        w("  end")
+        w("  if vq lt -900")
+        w("    let nmiss = nmiss + 1")
+        w(f"    echo loop: run {run} bit $&n no clock edge or no samples, measure missed")
+        w("  end")
+        w("  let s = sect[n]")
+        w("  if tset gt worst[s]")
+        w("    let worst[s] = tset")
+        w("  end")
+        w("  let n = n + 1")
+        w("end")
+        ncrit = len(crit)
+        w(f"if npm ne {ncrit}")
+        w(f"  echo loop: run {run}: parts found for $&npm of {ncrit} critical decisions")
+        w("  let pm = 1")
+        w("else")
+        w("  let pm = 0")
+        w("end")
+        w("let wc1 = worst[0]")
+        w("let wc62 = worst[1]")
+        w(f"set l_c1_{run} = \"$&wc1\"")
+        w(f"set l_c62_{run} = \"$&wc62\"")
+        w(f"set sq_{run} = \"$&sqm\"")
+        w(f"set xb_{run} = \"$&xbm\"")
+        w(f"set tr_{run} = \"$&trm\"")
+        w("let lm = $lmiss + nmiss")
+        w("set lmiss = \"$&lm\"")
+        w("let lf = $lfail + nfail")
+        w("set lfail = \"$&lf\"")
+        w("let pm2 = $pmiss + pm")
+        w("set pmiss = \"$&pm2\"")
+        w(f"echo loop: run {run}: $&nfail failures, $&nmiss missed")
+        w("")
+    w("* ======== figures")
+    w("echo failures = $lfail")
+    w("echo loop_missed = $lmiss")
+    w("if $lmiss eq 0")
+    w("  echo loop_c1_late_ps = $l_c1_late")
+    w("  echo loop_c1_early_ps = $l_c1_early")
+    w("  echo loop_c62_late_ps = $l_c62_late")
+    w("  echo loop_c62_early_ps = $l_c62_early")
+    w("  compose lc1 values $l_c1_late $l_c1_early")
+    w("  compose lc62 values $l_c62_late $l_c62_early")
+    w("  compose llate values $l_c1_late $l_c62_late")
+    w("  compose learly values $l_c1_early $l_c62_early")
+    w("  let a1 = vecmax(lc1)")
+    w("  let a2 = vecmax(lc62)")
+    w("  let a3 = vecmax(llate)")
+    w("  let a4 = vecmax(learly)")
+    w("  compose lall values $l_c1_late $l_c1_early $l_c62_late $l_c62_early")
+    w("  let a6 = vecmax(lall)")
+    w("  echo loop_c1_ps = $&a1")
+    w("  echo loop_c62_ps = $&a2")
+    w("  echo loop_late_ps = $&a3")
+    w("  echo loop_early_ps = $&a4")
+    w("  echo loop_ps = $&a6")
+    w("end")
+    w("if $pmiss eq 0")
+    w("  compose vsq values $sq_late $sq_early")
+    w("  compose vxb values $xb_late $xb_early")
+    w("  compose vtr values $tr_late $tr_early")
+    w("  let b1 = vecmax(vsq)")
+    w("  let b2 = vecmax(vxb)")
+    w("  let b3 = vecmax(vtr)")
+    w("  echo sq_ps = $&b1")
+    w("  echo xbar_ps = $&b2")
+    w("  echo tree_ps = $&b3")
+    w("end")
+    w(".endc")
+    w(".end")
+    with open(out, "w") as f:
+        f.write("\n".join(L) + "\n")
+    for r in rows:
+        print(f"bit {r['n']:2d} d {r['d']} p {r['p']} h {r['h']} sel {r['sel']} cand {r['cnd']} "
+              f"sec {r['sec']} din {r['x'] * 1000:7.1f} mV over code 0 (rel {r['rel'] * 1000:+6.1f})"
+              f"{' split' if r['split'] else ''}{' CRIT' if r['crit'] else ''}", file=sys.stderr)
+
+
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) > 1 and sys.argv[1] == "slicers":
+        slicers_deck()
+    else:
+        main()
