@@ -35,9 +35,19 @@ average (a behavioural buffer and RC in the bench), which follows the slow drift
 kick within a cycle. The training logic finds the trip points in operation the same way (the
 scan), so this is the input that a trained slicer sees.
 
-## What it leaves open
+## What it leaves open (not fixed)
 
-Whether the trained lane keeps 20 mV of margin at code 62 with clk1 at -3 sigma is not shown by
-this bench: the kickback of phase 0's precharge into phase 1's integration is real and moves
-the trip point of the early phase. The offset bench measures residuals at codes 1, 31 and 62,
-without the other phase's clock displaced.
+With the fix (deck of commit b7dfcb4, `signoff sim signoff/lane.toml loop --corner ss`) the same
+decision fails in both runs: bit 21, the first rising decision of phase 1's slicer at code 62
+after the code-1 section, is taken as a 0 (failures = 12: 6 a run, bit 21 and the decisions
+after it that the wrong history carries). The bench reads din - th of the selected slicer 20 ps
+before its clock's 50 % crossing: 16.6 mV (late run) and 8.1 mV (early run) on bit 21, against
+19.1 to 23.3 mV on the other critical decisions of the late run; the 3 ns reference drifted by
+-1.7 mV at code 62 over the run. Phase 0's decision on the same slicer code (bit 22) passes in
+both runs. So the failure is the phase-1 comparator's at code 62 (about 0.99 V of common mode
+at ss), with the other phase's precharge edge near its own sampling edge (complementary clocks:
+clk0 falls where clk1 rises, displaced here by 81 ps plus the 7 to 8 ps nominal phase error
+either way); which part (first-toggle memory, the kickback of phase 0's precharge, the DAC
+node's kick) has not been separated. The code-1 section passes at ss in both runs (loop_c1_ps
+658). At tt and ff (same deck) the same bit fails in both runs the same way (12 failures each;
+overdrive read on bit 21: 16.4 and 5.5 mV at tt, 15.2 and 2.3 mV at ff, late and early). The comparator is being reworked in another branch; the bench is the check for it.
