@@ -276,7 +276,7 @@ def main():
 # ---- the loop bench with real slicers and clocks (bench loop, row critical_loop) -----------
 LSB = 5.86e-3                # the DAC's nominal step (dacref: 5.86 mV x vbg / 1.2 V)
 SCODE = [1, 62, 21, 42]      # threshold codes of slicers 0..3, the same in both phases
-# history h -> slicer, per phase; see slicers_deck's docstring for why
+# history h -> slicer, per phase (why: the deck's header, written by slicers_deck)
 ASG = {0: [2, 0, 3, 1, 1, 3, 0, 2],
        1: [3, 1, 2, 0, 0, 2, 1, 3]}
 # sections: (label, critical slicer, histories that phase 0 decides in it)
