@@ -35,22 +35,26 @@ main cursor against a bound of 0.2%. Plot: `docs/channel.png`.
 | odt | resistance at 0.85 V (limit 48 at tt) | 48.0 ohm | 55.6 ohm | 41.0 ohm | frontend |
 | odt | over 0.45 to 1.26 V | 46.7-50.1 | 54.4-57.3 | 39.5-43.6 | frontend |
 | calsw | series resistance, worst pad level (limit 100 at ss) | 55 ohm | 84 ohm | 34 ohm | frontend |
-| calsw | bandwidth into 150 fF, worst level | 14.7 GHz | 9.6 GHz | 24 GHz | frontend |
+| calsw | bandwidth into 150 fF, worst level | 13.0 GHz | 8.4 GHz | 21 GHz | frontend |
+| calsw | shunt resistance at 0.58 / 0.70 / 0.82 VDDQ (about 100 at ss, M5) | 46 / 54 / 65 ohm | 67 / 77 / 92 ohm | 31 / 36 / 44 ohm | frontend |
+| calsw | shunt off: leakage out of vref at 0.82 VDDQ, din at 0.45 V | 0.004 nA | 0.27 nA | 0.001 nA | frontend |
 | front end | pad to din delay | 8.3 ps | 12.1 ps | 5.4 ps | frontend_tran |
-| front end | capacitance at the pin, 600 MHz | 586 fF | 619 fF | 550 fF | frontend |
+| front end | capacitance at the pin, 600 MHz | 612 fF | 647 fF | 576 fF | frontend |
 | vref | step (0.00375 VDDQ) | 4.500 mV | 4.275 mV | 4.725 mV | vref |
 | vref | largest step error | 0.0007% | 0.018% | 0.009% | vref |
 | vref | string current | 8.9 uA | 7.3 uA | 10.9 uA | vref |
 | vref | settling to 1/4 step, one step / full scale | 1.27 / 4.9 us | 1.70 / 6.7 us | 0.95 / 3.4 us | vref_settle |
 | rdac6 | settling to 1/4 LSB, worst of full scale and bisection steps (row max 16) | 7.2 us | 9.9 us | 5.0 us | settle (CI run of commit 4c9b6db) |
 | vref, dacref, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 7.6 us | 10.3 us | 5.3 us | settle (CI run of commit 4c9b6db) |
-| calsw, vref | din and vref after cal rises, to 1/4 LSB (row max 16) | 0.47 us | 0.51 us | 0.40 us | settle (CI run of commit 4c9b6db) |
+| calsw, vref | din and vref after cal rises, to 1/4 LSB (row max 16) | 1.50 us | 1.84 us | 1.19 us | settle (signoff sim, 80 um shunt) |
 
 pad_esd: the kit's ESD diodes (area 70 um^2, perimeter 261.6 um each), sized for HBM 2 kV by
 the edge-current rule (the kit's models do not model failure), and 46 fF of estimated pad metal.
 odt: eight res_high_po legs of 5.73 x 4.35 um (325 ohm each, 59 of it the heads) behind a
 1000 um PMOS enable. calsw: native NMOS gates (nfet_03v3_nvt), the series one 56/0.5 um, the shunt
-10/0.7 um. vref: 267 res_high_po units and a tap tree of 63 PMOS and 63 native NMOS, reset code 34
+80/0.7 um (10/0.7 um until M5: 536 to 745 ohm at ss). The calsw rows, the pin's capacitance and
+cal_us are from `signoff sim signoff/lane.toml frontend` and `settle` at each corner with the
+80 um shunt (not a CI run); the pad to din delay (frontend_tran) was not re-run with it. vref: 267 res_high_po units and a tap tree of 63 PMOS and 63 native NMOS, reset code 34
 (0.7075 VDDQ), 12.7 pF of MIM decap; with 3 fixed-seed mismatch samples at tt (`--samples 3`),
 steps within 8.3% of a step.
 
