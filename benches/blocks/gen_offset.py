@@ -23,12 +23,13 @@ script rewrites: a staircase, one level a clock cycle). One run is one mismatch 
    two staircases of the pad level, each level held one clock cycle and read by both phases:
    - coarse: 3 mV steps at din from 15 mV below the lowest prediction to 15 mV above the
      highest; each slicer's flip (the first q rising) brackets its trip within 3 mV;
-   - fine: 0.5 mV steps at din over the union of the eight brackets (each widened by 1 mV),
-     in ascending order, jumping over the gaps; the trip is the middle of the two din levels
-     around the flip (0.25 mV from the true trip at most).
+   - fine: 0.5 mV steps at din over the union of the eight brackets (each widened by 1 mV
+     below and 2.5 mV above), in ascending order, jumping over the gaps, the drive mapped to din
+     by the coarse transient's own readings; the trip is the middle of the two din levels
+     around the flip (about 0.25 mV from the true trip at most; fine_step_cC prints the step).
    A bisection of the pad would serve one slicer a transient; the staircases serve all eight
-   in two transients a common mode (about 11 to 15 and 8 to 30 cycles). din is read just before
-   each clock edge (the level that the slicer samples), not computed from the drive. A level
+   in two transients a common mode (one tt sample: 26 to 51 fine levels a code). din is read
+   just before each clock edge (the level that the slicer samples), not computed from the drive. A level
    changes 0.85 of a period after clk0's edge: phase 1 has had 583 ps to decide (near its trip
    too) and din 250 ps to settle before phase 0's next edge.
    The residual is |trip - prediction| in mV, worst of eight slicers and three codes.
@@ -37,9 +38,12 @@ script rewrites: a staircase, one level a clock cycle). One run is one mismatch 
    the calibration's common mode. Worst of eight.
 
 A slicer that never trips in the coarse staircase reports the staircase's end (its residual
-then exceeds 15 mV, above the 12 mV limit) with a line naming the slicer and code; each measure starts from a sentinel
-(-1). An inconsistent fine staircase (a flip outside its bracket) stops the run with an ngspice
-error naming the slicer and code.
+then exceeds 15 mV, above the 12 mV limit) with a line naming the slicer and code; each measure
+starts from a sentinel (-1). A slicer whose flip the fine staircase misses (its trip has moved
+out of the coarse bracket, widened by 1 mV below and 2.5 mV above) reports the end of its coarse
+bracket farther from the prediction, with a line naming it: the trips drift by a few mV over the
+first tens of ns of every transient (docs/notes/offset-bench-drift.md), so a slicer measured late
+in the fine staircase can trip higher than it did in the coarse one.
 
 Usage, from the project's root:
     python3 benches/blocks/gen_offset.py [OUT]
@@ -131,6 +135,9 @@ def slicers():
         for b in range(5, -1, -1):
             val = "{vdd}" if b == 5 else "0"
             out.append(f"Vk{s}_{b} k{s}_{b} 0 {val}")
+    out.append("* every transient starts from the same state: each SR latch, bistable at the operating")
+    out.append("* point, holds q = 0 there (the state that the staircases' first level leaves)")
+    out.append(".ic " + " ".join(f"v(q{s})=0" for s in range(NS)))
     return "\n".join(out) + "\n"
 
 
@@ -301,12 +308,12 @@ def operation():
                     "  let nok = nok + 1",
                     "end"]
         out += ["if nok > 0",
-                f"  let ng = ceil((fhi - flo)/{FINE:.6e}) + 5",
+                f"  let ng = ceil((fhi - flo)/{FINE:.6e}) + 8",
                 f"  let grid = flo - {2 * FINE:.6e} + {FINE:.6e}*vector(ng)",
                 "  let keep = 0*grid"]
         for s in range(NS):
             out += [f"  if $st{s} = 0",
-                    f"    let keep = keep + (grid >= $lo{s} - {2 * FINE + 1e-5:.6e})*(grid <= $hi{s} + {2 * FINE + 1e-5:.6e})",
+                    f"    let keep = keep + (grid >= $lo{s} - {2 * FINE + 1e-5:.6e})*(grid <= $hi{s} + {5 * FINE + 1e-5:.6e})",
                     "  end"]
         # the kept grid levels, ascending; each slicer's first step (first level at or above
         # its bracket's lower end less one fine step)
@@ -346,19 +353,24 @@ def operation():
                     "    let x_flip = -1",
                     f"    meas tran x_flip when v(q{s})=$vh rise=1 from=$&tq",
                     "    if (x_q > $vh) | (x_q < -0.5) | (x_flip < 0)",
-                    f"      echo \"offset: slicer {s} code $a{s} (threshold code {c}): the fine staircase does not bracket the coarse trip (q $&x_q at its start, flip at $&x_flip s)\"",
-                    f"      let fail = offset_fine_staircase_missed_slicer_{s}_code_{c}",
+                    f"      echo \"offset: slicer {s} code $a{s} (threshold code {c}): the fine staircase does not bracket the coarse trip (q $&x_q at its start, flip at $&x_flip s); reported at the end of its coarse bracket farther from the prediction\"",
+                    f"      if abs($lo{s} - $p{s}) > abs($hi{s} - $p{s})",
+                    f"        set trip{s} = $lo{s}",
+                    "      else",
+                    f"        set trip{s} = $hi{s}",
+                    "      end",
+                    "    else",
+                    f"      let k = floor((x_flip - {tedge(s, 0)})/{T:.6e})",
+                    f"      let te = {tedge(s, 0)} + k*{T:.6e} - {TDIN:.0e}",
+                    "      let x_d = -1", "      meas tran x_d find v(din) at=$&te",
+                    "      let dhi = x_d",
+                    f"      let te = te - {T:.6e}",
+                    "      let x_d = -1", "      meas tran x_d find v(din) at=$&te",
+                    "      let dlo = x_d",
+                    "      let fstep = max(fstep, dhi - dlo)",
+                    "      let x = (dhi + dlo)/2",
+                    f"      set trip{s} = \"$&x\"",
                     "    end",
-                    f"    let k = floor((x_flip - {tedge(s, 0)})/{T:.6e})",
-                    f"    let te = {tedge(s, 0)} + k*{T:.6e} - {TDIN:.0e}",
-                    "    let x_d = -1", "    meas tran x_d find v(din) at=$&te",
-                    "    let dhi = x_d",
-                    f"    let te = te - {T:.6e}",
-                    "    let x_d = -1", "    meas tran x_d find v(din) at=$&te",
-                    "    let dlo = x_d",
-                    "    let fstep = max(fstep, dhi - dlo)",
-                    "    let x = (dhi + dlo)/2",
-                    f"    set trip{s} = \"$&x\"",
                     "  end"]
         out += ["  let x = 1e3*fstep",
                 f"  echo \"fine_step_c{c} = $&x\"",
