@@ -29,8 +29,8 @@ script rewrites: a staircase, one level a clock cycle). One run is one mismatch 
      around the flip (about 0.25 mV from the true trip at most; fine_step_cC prints the step).
    A bisection of the pad would serve one slicer a transient; the staircases serve all eight
    in two transients a common mode (one tt sample: 26 to 51 fine levels a code). din is read
-   just before each clock edge (the level that the slicer samples), not computed from the drive. A level
-   changes 0.85 of a period after clk0's edge: phase 1 has had 583 ps to decide (near its trip
+   just before each clock edge (the level that the slicer samples), not computed from the
+   drive. A level changes 0.85 of a period after clk0's edge: phase 1 has had 583 ps to decide (near its trip
    too) and din 250 ps to settle before phase 0's next edge.
    The residual is |trip - prediction| in mV, worst of eight slicers and three codes.
 3. before_mv: the offset before trim, |trip - (vref + dac(a_s))|, each slicer at its code of
