@@ -1,10 +1,118 @@
-* dacref: behavioural (not built yet in transistors): the DAC rails riding on vref,
-* vlo = vref - 31.5 LSB and vhi = vref + 32.5 LSB, LSB = 5.86 mV x vbg / 1.2 V (full scale from
-* the bandgap, not from a supply); buffered (10 ohm) for the eight ladders.
+* dacref: the rails of the eight threshold DACs, riding on vref (design review, L2 and R10).
+*   vhi = vref + 32.5 LSB, vlo = vref - 31.5 LSB, LSB = 5.86 mV x vbg / 1.2 V
+* so the full scale (64 LSB, 375 mV at vbg = 1.2 V) comes from the bandgap and a resistor ratio,
+* not from a supply. Budget (architecture, "Threshold DAC"): full scale within +-1.0% over the
+* corners (bandgap and ratio), centred on vref within 1 mV; buffered for the eight rdac6 ladders.
+*
+* Structure: four two-stage Miller amplifiers on one bias.
+*   B1  unity buffer of vbg       (vbg_b): vbg is only a gate here, no current leaves the bandgap
+*   B2  unity buffer of vref      (vref_b): vref is a high-impedance string tap, only a gate here
+*   AH  difference amplifier: vhi = vref_b + (R2h / R1) (vbg_b - 0)
+*   AL  difference amplifier: vlo = vref_b + (R2l / R1) (0 - vbg_b)
+* A difference amplifier: vin_pos -R1- inp -R2- REF (vref_b) and vin_neg -R1- inn -R2- out gives
+* out = REF + (R2 / R1) (vin_pos - vin_neg). R2h / R1 = 32.5 x 5.86 / 1200 = 0.158708 and
+* R2l / R1 = 31.5 x 5.86 / 1200 = 0.153825, both ratios of one resistor type, width and
+* orientation, so they hold over res corners and temperature. An offset of B2 moves vhi and vlo
+* together (centring, not full scale); the offsets of AH and AL (gain 1.16) enter the full scale,
+* so their input pairs are the largest devices here.
+* Why two stages: one ladder's current from vhi changes by up to 0.35 uA over its codes (2.8 uA
+* for eight swept together). A one-stage amplifier's closed-loop output resistance is
+* 1 / (gm beta), tens of kohm here, which would bend the DAC by several mV; two stages give
+* 1 / (A1 gm2 beta), well under 1 kohm.
+* Input common modes: vref spans 0.66 to 1.03 V over the corners. B1 sits at 1.2 V, B2 at vref,
+* AH at vref + 0.137 (vbg - vref) (0.73 to 1.05 V): lvt NMOS pairs. AL's input sits at
+* 0.867 vref (0.57 to 0.89 V), too low for an NMOS pair with its tail at ss: an lvt PMOS pair.
+* Bias: ibias_dac (10 uA from the bandgap, sourced from vdd into this port, design review R11)
+* into a diode-connected NMOS, mirrored: 1 uA for each first stage, 10 uA for each output stage,
+* 10 uA through a PMOS diode for AL's PMOS devices. About 64 uA from vdd in all with the networks.
 .subckt dacref vbg ibias_dac vref vhi vlo vdd vss
-Rb ibias_dac vss 60k
-Bhi hi vss V = v(vref,vss) + 32.5*0.00586*v(vbg,vss)/1.2
-Blo lo vss V = v(vref,vss) - 31.5*0.00586*v(vbg,vss)/1.2
-Rhi hi vhi 10
-Rlo lo vlo 10
+
+* ---- amplifier cells (used only here). inp is the non-inverting input.
+* N-input: lvt NMOS pair 40/4 at 0.5 uA each (weak inversion, so the tail fits under a 0.66 V
+* input; offset sigma about 0.4 mV from the pair's area), PMOS mirror load 2/8 (strong-ish
+* inversion, so its mismatch is divided by gm_load / gm_pair, about 0.3), PMOS output stage 20/1
+* against a 10 uA NMOS sink. Miller capacitor 1.8 pF with a 10 kohm zero-nulling resistor: unity
+* gain near 1 MHz with 1 uA of tail, above the 8 ladders' switch capacitance pole.
+.subckt dacref_otan inp inn out nb vdd vss
+XM1 d1 inn t vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XM2 x inp t vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 x d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail 1 uA: 1/10 of the bias diode
+XM5 t nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output stage: PMOS common source, NMOS sink 10 uA (equal to the bias diode)
+XM6 out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=4 nf=2 ad=4.06 as=8.12 pd=29.16 ps=58.32
+XM7 out nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* compensation
+XRz x cz vss sky130_fd_pr__res_high_po w=0.69 l=20
+XCc cz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends dacref_otan
+
+* The same with a standard-Vt NMOS pair (its source sits lower under the same input, which keeps
+* the pair saturated under a 1.2 V input at ss): B1 and AH.
+.subckt dacref_otans inp inn out nb vdd vss
+XM1 d1 inn t vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XM2 x inp t vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 x d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail 1 uA: 1/10 of the bias diode
+XM5 t nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output stage: PMOS common source, NMOS sink 10 uA (equal to the bias diode)
+XM6 out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=4 nf=2 ad=4.06 as=8.12 pd=29.16 ps=58.32
+XM7 out nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* compensation
+XRz x cz vss sky130_fd_pr__res_high_po w=0.69 l=20
+XCc cz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends dacref_otans
+
+* P-input: lvt PMOS pair 40/4 at 0.5 uA each, NMOS mirror load 2/8, NMOS output stage 10/1
+* against a 10 uA PMOS source; the same compensation.
+.subckt dacref_otap inp inn out pb vdd vss
+XM1 d1 inn t t sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XM2 x inp t t sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 x d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail 1 uA: 1/10 of the PMOS bias diode
+XM5 t pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output stage: NMOS common source, PMOS source 10 uA
+XM6 out x vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 nf=2 ad=2.61 as=5.22 pd=19.16 ps=38.32
+XM7 out pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XRz x cz vss sky130_fd_pr__res_high_po w=0.69 l=20
+XCc cz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends dacref_otap
+
+* ---- ratio resistors: one type, w = 2 um, one orientation. R1 = 4 x 670 um (426 kohm), R2h
+* ---- 424.88 um (67.7 kohm), R2l 411.77 um (65.6 kohm): lengths solved with the kit's head
+* ---- resistance (one head a device) so that R2h / R1 = 0.158708 and R2l / R1 = 0.153825.
+* ---- Area sets the ratio's mismatch: R2 is 850 um2 (about 0.12% sigma), R1 5360 um2.
+.subckt dacref_r1 a b vss
+XR1 a m1 vss sky130_fd_pr__res_high_po w=2 l=670
+XR2 m1 m2 vss sky130_fd_pr__res_high_po w=2 l=670
+XR3 m2 m3 vss sky130_fd_pr__res_high_po w=2 l=670
+XR4 m3 b vss sky130_fd_pr__res_high_po w=2 l=670
+.ends dacref_r1
+
+* ---- bias: the bandgap's 10 uA into a diode, long channel for accurate mirrors
+XMB ibias_dac ibias_dac vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* PMOS bias for AL: 10 uA into a PMOS diode
+XMBN pb ibias_dac vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMBP pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* ---- buffers
+XB1 vbg vbg_b vbg_b ibias_dac vdd vss dacref_otans
+XB2 vref vref_b vref_b ibias_dac vdd vss dacref_otan
+
+* ---- AH: vhi = vref_b + (R2h / R1) vbg_b
+XRH1p vbg_b ph vss dacref_r1
+XRH2p ph vref_b vss sky130_fd_pr__res_high_po w=2 l=424.88
+XRH1n vss nh vss dacref_r1
+XRH2n nh vhi vss sky130_fd_pr__res_high_po w=2 l=424.88
+XAH ph nh vhi ibias_dac vdd vss dacref_otans
+
+* ---- AL: vlo = vref_b - (R2l / R1) vbg_b
+XRL1p vss pl vss dacref_r1
+XRL2p pl vref_b vss sky130_fd_pr__res_high_po w=2 l=411.77
+XRL1n vbg_b nl vss dacref_r1
+XRL2n nl vlo vss sky130_fd_pr__res_high_po w=2 l=411.77
+XAL pl nl vlo pb vdd vss dacref_otap
 .ends dacref
