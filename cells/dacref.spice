@@ -17,22 +17,31 @@
 * so their input pairs are the largest devices here.
 * Why two stages: one ladder's current from vhi changes by up to 0.35 uA over its codes (2.8 uA
 * for eight swept together). A one-stage amplifier's closed-loop output resistance is
-* 1 / (gm beta), tens of kohm here, which would bend the DAC by several mV; two stages give
-* 1 / (A1 gm2 beta), well under 1 kohm.
+* 1 / (gm beta), estimated at tens of kohm here, which would bend the DAC by several mV; two
+* stages give 1 / (A1 gm2 beta), estimated well under 1 kohm (the dac bench measures the result:
+* DNL with the eight ladders swept together).
 * Input common modes: vref spans 0.66 to 1.03 V over the corners. B1 sits at 1.2 V, B2 at vref,
-* AH at vref + 0.137 (vbg - vref) (0.73 to 1.05 V): lvt NMOS pairs. AL's input sits at
+* AH at vref + 0.137 (vbg - vref) (0.73 to 1.05 V): NMOS pairs, lvt for B2 and standard-Vt for
+* B1 and AH (dacref_otans, for headroom under the higher inputs). AL's input sits at
 * 0.867 vref (0.57 to 0.89 V), too low for an NMOS pair with its tail at ss: an lvt PMOS pair.
 * Bias: ibias_dac (10 uA from the bandgap, sourced from vdd into this port, design review R11)
 * into a diode-connected NMOS, mirrored: 1 uA for each first stage, 10 uA for each output stage,
-* 10 uA through a PMOS diode for AL's PMOS devices. About 64 uA from vdd in all with the networks.
+* 10 uA through a PMOS diode for AL's PMOS devices. Measured (dac bench): 61.1 / 59.7 / 63.0 uA
+* from vdd at tt / ss / ff (110 uW at tt), besides the bandgap's 10 uA into ibias_dac.
+* Measured (dac bench, no mismatch, eight ladders swept together): full scale -0.075 / -0.095 /
+* -0.066 % of 375.04 mV, centring within 0.19 mV, DNL 0.86 / 0.94 / 0.82 % at tt / ss / ff.
 .subckt dacref vbg ibias_dac vref vhi vlo vdd vss
 
 * ---- amplifier cells (used only here). inp is the non-inverting input.
 * N-input: lvt NMOS pair 40/4 at 0.5 uA each (weak inversion, so the tail fits under a 0.66 V
-* input; offset sigma about 0.4 mV from the pair's area), PMOS mirror load 2/8 (strong-ish
-* inversion, so its mismatch is divided by gm_load / gm_pair, about 0.3), PMOS output stage 20/1
-* against a 10 uA NMOS sink. Miller capacitor 1.8 pF with a 10 kohm zero-nulling resistor: unity
-* gain near 1 MHz with 1 uA of tail, above the 8 ladders' switch capacitance pole.
+* input; offset sigma estimated at about 0.4 mV from the pair's area, not simulated alone), lvt PMOS
+* mirror load 2/8 (about 0.75 V of Vsg at 0.5 uA; the standard-Vt PMOS needs about 1.2 V there,
+* which left B1 no headroom, docs/notes/dacref-buffer-headroom.md; at 2/8 the load is nearer strong
+* inversion than the pair, so its mismatch counts less), lvt PMOS output stage 28/4 against a
+* 10 uA NMOS sink: at 28 um its gate sits at the load diode's level at 10 uA, which nulls the
+* systematic offset (dacref_otans as a unity buffer at 0.7 and 1.2 V: -0.32 to -0.23 mV at 20 um,
+* -0.02 to +0.01 mV at 28 um over tt, ss, ff; the lvt-pair cell takes the same size, not run alone). Miller capacitor 1.8 pF (MIM 30 x 30 um) with about 10 kohm of poly in
+* series against the right-half-plane zero; the step response is judged by the settle bench.
 .subckt dacref_otan inp inn out nb vdd vss
 XM1 d1 inn t vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XM2 x inp t vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
@@ -65,8 +74,10 @@ XRz x cz vss sky130_fd_pr__res_high_po w=0.69 l=20
 XCc cz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends dacref_otans
 
-* P-input: lvt PMOS pair 40/4 at 0.5 uA each, NMOS mirror load 2/8, NMOS output stage 10/1
-* against a 10 uA PMOS source; the same compensation.
+* P-input: lvt PMOS pair 40/4 at 0.5 uA each (body on its source), NMOS mirror load 2/8, NMOS
+* output stage 18/4 against a 10 uA PMOS source: 18 um lies between 20 um (-0.10 to -0.06 mV of systematic
+* offset as a unity buffer at 0.57 and 0.89 V, tt, ss, ff) and 16 um (+0.01 to +0.09 mV); 18 um
+* itself was not run alone; the same compensation.
 .subckt dacref_otap inp inn out pb vdd vss
 XM1 d1 inn t t sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XM2 x inp t t sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32

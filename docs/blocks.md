@@ -44,6 +44,8 @@ main cursor against a bound of 0.2%. Plot: `docs/channel.png`.
 | vref | settling to 1/4 step, one step / full scale | 1.27 / 4.9 us | 1.70 / 6.7 us | 0.95 / 3.4 us | vref_settle |
 | rdac6 | settling to 1/4 LSB, worst of full scale and bisection steps (row max 16) | 7.2 us | 9.9 us | 5.0 us | settle (CI run of commit 4c9b6db) |
 | vref, dacref, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 7.6 us | 10.3 us | 5.3 us | settle (CI run of commit 4c9b6db) |
+| rdac6, dacref in transistors | settling to 1/4 LSB, worst of full scale and bisection steps (row max 16) | not run | 9.73 us | not run | settle `--corner ss`, dacref of this section below |
+| vref, dacref in transistors, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | not run | 12.50 us | not run | settle `--corner ss`, dacref of this section below |
 | calsw, vref | din and vref after cal rises, to 1/4 LSB (row max 16) | 0.47 us | 0.51 us | 0.40 us | settle (CI run of commit 4c9b6db) |
 
 pad_esd: the kit's ESD diodes (area 70 um^2, perimeter 261.6 um each), sized for HBM 2 kV by
@@ -80,6 +82,40 @@ steps as 4x4, 3x3 and 2x2 arrays of it: 82 cells, 28,700 um2 a ladder, at most 0
 4.0 / 5.6 / 2.8 us to settle within 0.1 LSB after the code 31 to 32 change (tt / ss / ff);
 uniform unit cells (6,650 um2) gave 6.34 mV over the same 20 samples
 (docs/notes/rdac6-mismatch-step.md).
+
+## Threshold DAC: dacref in transistors with the eight ladders (bench `dac`)
+
+dacref (cells/dacref.spice): buffers of vbg and vref and two difference amplifiers, vhi = vref +
+(R2h / R1) vbg and vlo = vref - (R2l / R1) vbg, with the ratios of one poly resistor type (w = 2
+um) set to 32.5 and 31.5 LSB of 5.86 mV per 1.2 V; four two-stage Miller amplifiers on the
+bandgap's ibias_dac. The bench (benches/blocks/dac.sp) runs bgr (still behavioural), vref,
+dacref and the eight rdac6 ladders as wired in rx_lane; all eight ladders swept together, each
+code an operating point. Runs: `signoff sim signoff/lane.toml dac --corner C --samples 0` on
+this branch (after the commit that sets the output devices at 28/4 and 18/4 um).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `range_mv`, min(vref - v0, v63 - vref), worst of vref codes 34, 0, 63 (row dac_range, min 180) | 184.28 | 184.27 | 184.27 |
+| `step_mv`, largest adjacent step, vref code 34 (row dac_step, max 6) | 5.907 | 5.910 | 5.904 |
+| `step_min_mv` | 5.818 | 5.815 | 5.819 |
+| `lsb_mv`, (v63 - v0) / 63 | 5.856 | 5.855 | 5.856 |
+| `full_scale_mv`, 64 end-point LSB (worst case) | 374.76 | 374.68 | 374.79 |
+| `fs_err_pct` against 375.04 mV (budget +-1.0% with the bandgap's) | -0.075 | -0.095 | -0.066 |
+| `centring_mv`, (v31 + v32) / 2 - vref (budget 1 mV) | -0.16 | -0.16 | -0.19 |
+| `dnl_pct`, % of an LSB (budget 1%) | 0.86 | 0.94 | 0.82 |
+| `i_dacref_ua`, dacref from vdd (the bandgap's 10 uA not in it) | 61.1 | 59.7 | 63.0 |
+| vref at codes 0 / 34 / 63 (V) | 0.696 / 0.849 / 0.980 | 0.661 / 0.807 / 0.931 | 0.731 / 0.891 / 1.028 |
+| CPU of the run (user time) | 126 s | 105 s | 159 s |
+
+Against the behavioural dacref of the main branch in the same bench at tt (13 CPU-seconds):
+range 184.58 mV (0.30 mV more), largest step 5.870 mV (0.037 mV less), full scale -0.004%, centring
+-0.013 mV, DNL 0.41% (0.45 points less). The DNL with the eight ladders swept together is the
+change: dacref's finite loop gain lets vhi and vlo move with the ladders' current; with ladders
+1 to 7 held at code 32 the first transistor dacref gave 0.38% at tt (docs/notes/dacref-dc-sweep.md).
+Power: 110 uW at tt from vdd, inside the 1.5 mW that the DACs, vref and the references share.
+Mismatch (rows dac_step_mismatch, dac_range_mismatch, 20 samples at tt): see the report of this
+branch; the bench takes about 2 CPU-minutes a sample. Notes: docs/notes/dacref-buffer-headroom.md,
+docs/notes/dacref-dc-sweep.md.
 
 ## Decision path: xbar, muxtree, demux4
 
