@@ -111,7 +111,7 @@ Against the behavioural dacref of the main branch in the same bench at tt (13 CP
 range 184.58 mV (0.30 mV more), largest step 5.870 mV (0.037 mV less), full scale -0.004%, centring
 -0.013 mV, DNL 0.41% (0.45 points less). The DNL with the eight ladders swept together is the
 change: dacref's finite loop gain lets vhi and vlo move with the ladders' current; with ladders
-1 to 7 held at code 32 the first transistor dacref gave 0.38% at tt (docs/notes/dacref-dc-sweep.md).
+1 to 7 held at code 32, dacref before its output devices were resized gave 0.38% at tt (docs/notes/dacref-dc-sweep.md).
 Power: 110 uW at tt from vdd, inside the 1.5 mW that the DACs, vref and the references share.
 Mismatch (rows dac_step_mismatch, dac_range_mismatch, 20 samples at tt): see the report of this
 branch; the bench takes about 2 CPU-minutes a sample. Notes: docs/notes/dacref-buffer-headroom.md,

@@ -23,8 +23,8 @@ Newton does not reach the transistor amplifiers' operating point from the previo
 cause was not found further.
 
 **What the bench does now.** The rows' figures come from one 64-code sweep at vref's reset code
-(34) with all eight ladders swept together, the worse load: with the first transistor dacref at
-tt, "all" gave a largest step of 5.899 mV and a DNL of 0.83% of an LSB, and ladders 1 to 7 at
+(34) with all eight ladders swept together, the worse load: with dacref before its output
+devices were resized (28/4 and 18/4 um), at tt, "all" gave a largest step of 5.899 mV and a DNL of 0.83% of an LSB, and ladders 1 to 7 at
 code 32 ("one") 5.857 mV and 0.38%. At vref's codes 0 and 63 the bench reads codes 0, 31, 32 and
 63 only (range, full scale, centring). CPU: about 126 s at tt, 105 s at ss and 159 s at ff, and
 about 2 minutes a mismatch sample: with 20 samples the two S2 rows cost about 40 CPU-minutes in
