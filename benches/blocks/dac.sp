@@ -4,7 +4,8 @@ dac: the threshold DAC over its 64 codes, on the lane's references (rows dac_ran
 * ladders 1 to 7 follow it (mode 1, "all"): the eight ladders' current from vhi then changes
 * together (up to 2.8 uA), the worse load for dacref. With mode 0 ("one") they sit at code 32;
 * at tt that gave a smaller largest step and DNL (5.857 mV, 0.38%, against 5.899 mV, 0.83% with
-* "all", dacref before its output devices were resized; docs/notes/dacref-dc-sweep.md), so the rows' run uses "all" alone.
+* "all", dacref before its output devices were resized; docs/notes/dacref-dc-sweep.md), so the
+* rows' run uses "all" alone.
 * vref at its reset code 34: all 64 codes, each an operating point: one dc sweep of a code
 * source 0..63, bench sources (B) turning it into the six code bits at 0 / vdd. vref at its lowest
 * and highest codes (0, 63): codes 0, 31, 32 and 63 only (two short dc sweeps), for the reach
