@@ -114,13 +114,13 @@ change: dacref's finite loop gain lets vhi and vlo move with the ladders' curren
 1 to 7 held at code 32, dacref before its output devices were resized gave 0.38% at tt (docs/notes/dacref-dc-sweep.md).
 Power: 110 uW at tt from vdd, inside the 1.5 mW that the DACs, vref and the references share.
 Mismatch (rows dac_step_mismatch, dac_range_mismatch; `signoff sim signoff/lane.toml dac --corner
-tt --samples 20 -j 1` on this branch, stopped after its first 11 samples for lack of time, so the
+tt --samples 20 -j 1` on this branch, stopped after its first 14 samples for lack of time, so the
 rows' 20 samples are not yet run): largest step 5.882 to 5.996 mV (worst sample 10, 4 uV under the
-row's 6 mV), range 181.11 to 185.02 mV, full scale -0.61 to +1.00% (spread about 0.5% sigma,
+row's 6 mV), range 181.11 to 185.96 mV, full scale -0.61 to +1.17% (spread about 0.5% sigma,
 larger than the 0.3% estimated from device areas), centring -3.25 to +2.70 mV, DNL 0.97 to 2.11%.
-The full scale alone spends the whole +-1.0% that the architecture gives the bandgap and the ratio
-together, and centring under mismatch is beyond 1 mV: dacref's offsets (B2 for centring, AH and
-AL for full scale) and ratios need more area or a trim. About 2 CPU-minutes a sample. Notes: docs/notes/dacref-buffer-headroom.md,
+The full scale alone exceeds the +-1.0% that the architecture gives the bandgap and the ratio
+together (sample 12), and centring under mismatch is beyond 1 mV: dacref's offsets (B2 for
+centring, AH and AL for full scale) and ratios need more area or a trim. About 2 CPU-minutes a sample. Notes: docs/notes/dacref-buffer-headroom.md,
 docs/notes/dacref-dc-sweep.md.
 
 ## Decision path: xbar, muxtree, demux4
