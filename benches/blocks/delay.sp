@@ -135,6 +135,7 @@ let kstep = 1
 let nmiss = 0
 let dfirst = 0
 let dprev = 0
+let dlast = 0
 let stepmax = -1e9
 let stepmin = 1e9
 let stepcode = -1
