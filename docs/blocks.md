@@ -130,3 +130,44 @@ rst_b. With the kit's mismatch at tt, the duty cycle spreads more than the phase
 21.3 ps at codes 0 / 64 / 127 (dly_line_mm, 8 samples), clkgen 4.2 ps of phase error
 (`--samples 12`): about 27 ps sigma in all against 37 ps for the whole budget; this stands on
 `signoff/pending` (`phase-error-mismatch`).
+
+## DQS path from the pins: delay and phase error (benches `delay` and `phase_mm`)
+
+The strobe path as in the lane: the pins (pad_esd and odt on each) carrying the strobe that the
+channel leaves there (a VDDQ-referenced 600 MHz sine, +-0.292 VDDQ differential), dqs_rx,
+dly_line, clkgen, the lane's wire loads and the clocked gates of the cells on clk0 and clk1.
+Every one of the 128 codes is measured, each in its own transient from a fresh operating point
+(`benches/blocks/delay.sp`; how it was made affordable, and its pitfalls:
+`docs/notes/delay-bench.md`). d0: the pins' rising differential crossing to clk0's rise; d1:
+the falling crossing to clk1's rise; phase error d1 - d0.
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| range, code 127 less code 0 | 2147.0 ps (from the run's table, see below) | 2873.8 ps | RANGE_FF | dqs_delay_range, at least 520 ps at ff |
+| largest adjacent step (at code) | 17.4 ps (code 10) | 24.2 ps (code 2) | STEP_FF | dqs_delay_step, at most 35 ps at ss |
+| smallest adjacent step | 14.1 ps | 19.1 ps | MIN_FF | |
+| d0 at code 0 | 1657.0 ps | 2126.0 ps | D0_FF | |
+| largest phase error magnitude over the codes (at code) | 6.9 ps (code 121) | 2.0 ps (code 8) | PE_FF | dqs_phase_error, at most 37 ps (R9) |
+| mean phase error over the codes | -5.4 ps | +1.1 ps | PEM_FF | |
+| CPU time of the run (one ngspice) | 14.0 min (14.1 min wall) | 18.8 min (19.0 min wall) | CPU_FF | |
+
+Runs: `signoff sim signoff/lane.toml delay --corner C --out build/signoff/sim_delay_C` on
+commit c24c1b0 at ss and ff; at tt on commit 2cbd624, whose deck measured every code and printed
+the table but lost the range (its last code's delay was not kept across runs; fixed in c24c1b0,
+docs/notes/delay-bench.md), so the tt range is code 127 less code 0 of that run's table
+(3803.95 - 1656.98 ps) and its row was not judged; the other tt figures are as it printed them.
+
+Under the kit's mismatch (`phase_mm`, codes 0, 64 and 127 of the same path, 20 fixed-seed
+samples a corner, `signoff sim signoff/lane.toml phase_mm --corner C --samples 20 -j 1`):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| sigma of the phase error at code 0 / 64 / 127 | 18.6 / 22.6 / 32.6 ps | SIG_SS | SIG_FF |
+| sigma of the sample's worst (signed, of the three codes): row phase_error_sigma, at most 27 ps | 36.5 ps (missed) | SW_SS | SW_FF |
+| mean of the phase error at code 0 / 64 / 127 | -1.5 / -3.1 / +6.0 ps | MEAN_SS | MEAN_FF |
+| CPU time of the 20 runs | M14.0 min (14.1 min wall) | M18.8 min (19.0 min wall) | MCPU_FF |
+
+Runs on commit c24c1b0 (phase_mm as in 2cbd624). The sigma of each code is computed from the 20
+runs' logs (`PHASETAB` lines); the row's is signoff's. At tt the spread is wider than the
+27 ps sigma that the link model's 81 ps assumes (3 x 27 ps, from the block benches at tt), most
+of all at code 127, the longest path.
