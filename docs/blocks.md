@@ -162,12 +162,12 @@ samples a corner, `signoff sim signoff/lane.toml phase_mm --corner C --samples 2
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| sigma of the phase error at code 0 / 64 / 127 | 18.6 / 22.6 / 32.6 ps | SIG_SS | SIG_FF |
-| sigma of the sample's worst (signed, of the three codes): row phase_error_sigma, at most 27 ps | 36.5 ps (missed) | SW_SS | SW_FF |
-| mean of the phase error at code 0 / 64 / 127 | -1.5 / -3.1 / +6.0 ps | MEAN_SS | MEAN_FF |
+| sigma of the phase error at code 0 / 64 / 127 | 18.6 / 22.6 / 32.6 ps | 25.0 / 29.6 / 45.9 ps | SIG_FF |
+| sigma of the sample's worst (signed, of the three codes): row phase_error_sigma, at most 27 ps | 36.5 ps (missed) | 49.8 ps (missed) | SW_FF |
+| mean of the phase error at code 0 / 64 / 127 | -1.5 / -3.1 / +6.0 ps | +5.2 / +4.4 / +15.1 ps | MEAN_FF |
 | CPU time of the 20 runs | M14.0 min (14.1 min wall) | M18.8 min (19.0 min wall) | MCPU_FF |
 
 Runs on commit c24c1b0 (phase_mm as in 2cbd624). The sigma of each code is computed from the 20
-runs' logs (`PHASETAB` lines); the row's is signoff's. At tt the spread is wider than the
+runs' logs (`PHASETAB` lines); the row's is signoff's. At tt and ss the spread is wider than the
 27 ps sigma that the link model's 81 ps assumes (3 x 27 ps, from the block benches at tt), most
 of all at code 127, the longest path.
