@@ -143,13 +143,13 @@ the falling crossing to clk1's rise; phase error d1 - d0.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| range, code 127 less code 0 | 2147.0 ps (from the run's table, see below) | 2873.8 ps | RANGE_FF | dqs_delay_range, at least 520 ps at ff |
-| largest adjacent step (at code) | 17.4 ps (code 10) | 24.2 ps (code 2) | STEP_FF | dqs_delay_step, at most 35 ps at ss |
-| smallest adjacent step | 14.1 ps | 19.1 ps | MIN_FF | |
-| d0 at code 0 | 1657.0 ps | 2126.0 ps | D0_FF | |
-| largest phase error magnitude over the codes (at code) | 6.9 ps (code 121) | 2.0 ps (code 8) | PE_FF | dqs_phase_error, at most 37 ps (R9) |
-| mean phase error over the codes | -5.4 ps | +1.1 ps | PEM_FF | |
-| CPU time of the run (one ngspice) | 14.0 min (14.1 min wall) | 18.8 min (19.0 min wall) | CPU_FF | |
+| range, code 127 less code 0 | 2147.0 ps (from the run's table, see below) | 2873.8 ps | 1607.6 ps | dqs_delay_range, at least 520 ps at ff |
+| largest adjacent step (at code) | 17.4 ps (code 10) | 24.2 ps (code 2) | 13.8 ps (code 65) | dqs_delay_step, at most 35 ps at ss |
+| smallest adjacent step | 14.1 ps | 19.1 ps | 8.1 ps | |
+| d0 at code 0 | 1657.0 ps | 2126.0 ps | 1308.1 ps | |
+| largest phase error magnitude over the codes (at code) | 6.9 ps (code 121) | 2.0 ps (code 8) | 4.0 ps (code 122) | dqs_phase_error, at most 37 ps (R9) |
+| mean phase error over the codes | -5.4 ps | +1.1 ps | -2.4 ps | |
+| CPU time of the run (one ngspice) | 14.0 min (14.1 min wall) | 18.8 min (19.0 min wall) | 23.6 min (23.8 min wall, machine shared with other runs) | |
 
 Runs: `signoff sim signoff/lane.toml delay --corner C --out build/signoff/sim_delay_C` on
 commit c24c1b0 at ss and ff; at tt on commit 2cbd624, whose deck measured every code and printed
@@ -162,12 +162,13 @@ samples a corner, `signoff sim signoff/lane.toml phase_mm --corner C --samples 2
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| sigma of the phase error at code 0 / 64 / 127 | 18.6 / 22.6 / 32.6 ps | 25.0 / 29.6 / 45.9 ps | SIG_FF |
-| sigma of the sample's worst (signed, of the three codes): row phase_error_sigma, at most 27 ps | 36.5 ps (missed) | 49.8 ps (missed) | SW_FF |
-| mean of the phase error at code 0 / 64 / 127 | -1.5 / -3.1 / +6.0 ps | +5.2 / +4.4 / +15.1 ps | MEAN_FF |
-| CPU time of the 20 runs | M14.0 min (14.1 min wall) | M18.8 min (19.0 min wall) | MCPU_FF |
+| sigma of the phase error at code 0 / 64 / 127 | 18.6 / 22.6 / 32.6 ps | 25.0 / 29.6 / 45.9 ps | not run |
+| sigma of the sample's worst (signed, of the three codes): row phase_error_sigma, at most 27 ps | 36.5 ps (missed) | 49.8 ps (missed) | not run |
+| mean of the phase error at code 0 / 64 / 127 | -1.5 / -3.1 / +6.0 ps | +5.2 / +4.4 / +15.1 ps | not run |
+| CPU time of the 20 runs | M14.0 min (14.1 min wall) | M18.8 min (19.0 min wall) | not run |
 
 Runs on commit c24c1b0 (phase_mm as in 2cbd624). The sigma of each code is computed from the 20
 runs' logs (`PHASETAB` lines); the row's is signoff's. At tt and ss the spread is wider than the
 27 ps sigma that the link model's 81 ps assumes (3 x 27 ps, from the block benches at tt), most
-of all at code 127, the longest path.
+of all at code 127, the longest path. At ff the 20 runs were not made (time); the row's
+corners name ff.
