@@ -22,11 +22,12 @@ link_bin=$root/build/bin/chosel_link
 # shellcheck source=benches/chars.sh
 source "$root/benches/chars.sh"
 
-# The phase error's mismatch spread: about 27 ps sigma for the strobe path (dqs_rx 14.4, dly_line
-# up to 22.5, clkgen 4.2 ps; their design benches with samples at tt, docs/blocks.md), so phase 1
-# is displaced by 3 sigma = 81 ps each way beyond the delay table's nominal phase error. The delay
-# bench with samples at every corner (L5) is not built yet; this figure is from tt.
-perr_3sigma_ps=81
+# The phase error's mismatch spread: the phase_mm bench (20 samples, the strobe path from the
+# pins to clk0 and clk1) measured 32.6 ps sigma at tt and 45.9 ps at ss at code 127, where it is
+# largest; the row phase_error_sigma holds it to 50 ps at every corner, so phase 1 is displaced by
+# 3 sigma = 150 ps each way beyond the delay table's nominal phase error (L5). The architecture's
+# budget counted 27 ps (signoff/pending, phase-error-mismatch).
+perr_3sigma_ps=150
 write_model 40 8 > model.txt
 "$link_bin" margin . "$root/model/host/preset.txt" --arrivals 3 --phase-err-ps "$perr_3sigma_ps" --log "$log" > figures.txt
 grep -q '^margin_ui = ' figures.txt || { echo "error: chosel_link printed no margin" >&2; exit 1; }
