@@ -30,3 +30,15 @@ code 32 ("one") 5.857 mV and 0.38%. At vref's codes 0 and 63 the bench reads cod
 about 2 minutes a mismatch sample: with 20 samples the two S2 rows cost about 40 CPU-minutes in
 CI. A faster sweep (a cause of the non-convergence, or a bench that reuses one operating point)
 remains to be found.
+
+## With the bandgap in transistors (after both were merged)
+With `cells/bgr.spice` in transistors as well, the dac bench at tt took more than 7 CPU-minutes
+(`signoff sim signoff/lane.toml dac --corner tt --samples 0`, stopped), against 198 s for the same
+deck with the behavioural bandgap of commit d17809d on a copy (72 gmin-stepping notes for its
+64 codes). With `.option itl1=1000 itl2=1000 gminsteps=0` on a copy, each code's point failed
+Newton and source stepping and was solved by ngspice's transient op; with `.option
+rshunt=1e12`, dynamic gmin stepping failed at every code and true gmin stepping solved it. The
+characterisation's DAC table (benches/chars.sh) solves its 128 points the same way (128
+gmin-stepping notes in the link bench's tables.log at ss), adding about 4 CPU-minutes to a link
+run. The cause was not found; the 20-sample rows of the second review's case S2 are run by hand
+until it is (signoff/pending, dac-speed).
