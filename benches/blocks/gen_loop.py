@@ -425,35 +425,46 @@ def slicers_deck():
     w("Cw_vhi vhi 0 40f")
     w("Cw_vlo vlo 0 40f")
     w("")
-    w("* ---- din: each section's reference is its two critical slicers' thresholds (phase 0 and 1),")
-    w("* averaged over 3 ns (the comparators' kickback moves the DAC node, 0.5 pF on the ladder's")
-    w("* megohms, by some mV over tens of ns: the 20 mV are against the threshold as it operates).")
-    w("* At the operating point and until 1 ns the reference is rl0 / rh0, set after a first operating")
-    w("* point to the thresholds there, then it moves over to the averages by 2 ns, in the preamble:")
-    w("* din may not follow th at DC, where calsw's shunt (off, but on for a din below 0 V) would")
-    w("* close a loop din -> vref -> dacref -> th -> din with a spurious solution.")
-    w("* sec selects the section's reference, pat adds the plan's offsets")
+    w("* ---- din: the 20 mV are against the deciding slicer's own threshold as it is at its clock edge.")
+    w("* Each bit is decided by one phase, and each section's critical code sits on two DAC nodes, one")
+    w("* a phase (xs00/xs10 at code 1, xs01/xs11 at code 62). The comparators' kickback moves each DAC")
+    w("* node (0.5 pF on the ladder's megohms) by its own decisions: at ss the two code-62 nodes stood")
+    w("* 24 mV apart at bit 21, so a reference common to both phases cannot give 20 mV to each")
+    w("* (docs/notes/loop-threshold-per-phase.md). Each node is followed by a track-and-hold on its own")
+    w("* slicer's clock: it tracks while that clock is below 15 % of vdd (the precharge) and holds from")
+    w("* there through the evaluation, so din follows the threshold up to the edge and then stands")
+    w("* still: the kick of the slicer's own evaluation on din and th is not followed. ref<p><s> is")
+    w("* phase p's node at section s's code; phs and sec select the bit's phase and section, pat adds")
+    w("* the plan's offsets. At the operating point and until 1 ns the reference is rl0 / rh0, set after")
+    w("* a first operating point to the thresholds there, then it moves over to the held nodes by 2 ns,")
+    w("* in the preamble: din may not follow th at DC, where calsw's shunt (off, but on for a din below")
+    w("* 0 V) would close a loop din -> vref -> dacref -> th -> din with a spurious solution.")
     w("Vrl0 rl0 0 0.6")
     w("Vrh0 rh0 0 0.9")
     w("Vwt wt 0 pwl(0 0 1n 0 2n 1)")
-    w("Brl rl 0 V = (v(xs00.th) + v(xs10.th))/2")
-    w("Rfl rl rlf 3k")
-    w("Cfl rlf 0 1p")
-    w("Brh rh 0 V = (v(xs01.th) + v(xs11.th))/2")
-    w("Rfh rh rhf 3k")
-    w("Cfh rhf 0 1p")
-    secp, patp = [(0.0, 0.0)], [(0.0, rows[0]["rel"])]
+    w(".model sw_th sw vt=0.85 vh=0.02 ron=100 roff=1e13")
+    for ph in (0, 1):
+        w(f"Btk{ph} tk{ph} 0 V = 1 - v(clk{ph})/v(vdd)")
+        for si, (_, kc, _) in enumerate(SECTIONS):
+            w(f"Bth{ph}{si} thb{ph}{si} 0 V = v(xs{ph}{kc}.th)")
+            w(f"Sth{ph}{si} thb{ph}{si} ref{ph}{si} tk{ph} 0 sw_th")
+            w(f"Cth{ph}{si} ref{ph}{si} 0 10f")
+    secp, patp, phsp = [(0.0, 0.0)], [(0.0, rows[0]["rel"])], [(0.0, 0.0)]
     for r in rows[1:]:
         tb = TS0 + r["n"] * UI + DCG - UI / 2
         a, b = rows[r["n"] - 1], r
         if a["sec"] != b["sec"]:
             secp += [(tb - TDE / 2, a["sec"]), (tb + TDE / 2, b["sec"])]
+        phsp += [(tb - TDE / 2, a["p"]), (tb + TDE / 2, b["p"])]
         if abs(a["rel"] - b["rel"]) > 1e-9 or a["sec"] != b["sec"]:
             patp += [(tb - TDE / 2, a["rel"]), (tb + TDE / 2, b["rel"])]
     w("Vsec sec 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in secp) + ")")
+    w("Vphs phs 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in phsp) + ")")
     body = " ".join(f"{t:.6e} {v:.6f}" for t, v in patp)
     w(f"Vpat pat 0 pwl({body})")
-    w("Bdin dsrc 0 V = (1 - v(wt))*(v(rl0) + v(sec)*(v(rh0) - v(rl0))) + v(wt)*(v(rlf) + v(sec)*(v(rhf) - v(rlf))) + v(pat)")
+    w("Bref ref 0 V = (1 - v(phs))*((1 - v(sec))*v(ref00) + v(sec)*v(ref01))"
+      " + v(phs)*((1 - v(sec))*v(ref10) + v(sec)*v(ref11))")
+    w("Bdin dsrc 0 V = (1 - v(wt))*(v(rl0) + v(sec)*(v(rh0) - v(rl0))) + v(wt)*v(ref) + v(pat)")
     w("Rpin dsrc dq 25")
     w("xpad_dq dq dq_c vddq 0 pad_esd")
     w("xcal dq_c vref 0 one din vdd 0 calsw")
@@ -508,7 +519,7 @@ def slicers_deck():
 
     svec = [f"v(s{p}{k})" for p in (0, 1) for k in range(4)]
     yvec = [f"v(y{p}{h})" for p, h in ysave]
-    vecs = ("v(vdd) v(clk0) v(clk1) v(d0) v(d1) v(din) v(rlf) v(rhf) "
+    vecs = ("v(vdd) v(clk0) v(clk1) v(d0) v(d1) v(din) "
             "v(xs00.th) v(xs10.th) v(xs01.th) v(xs11.th) ") + " ".join(svec + yvec)
     w(".control")
     w("set lmiss = 0")
@@ -532,10 +543,12 @@ def slicers_deck():
         w(f"tran 1p {tstop:.6e} 0 20p")
         w(f"linearize {vecs}")
         w("let vd = v(vdd)[0]")
-        w("let nl = length(v(rlf)) - 1")
-        w("let drl = (v(rlf)[nl] - $thl0)*1000")
-        w("let drh = (v(rhf)[nl] - $thh0)*1000")
-        w(f"echo loop: run {run}: threshold drift at the end, code 1 $&drl mV, code 62 $&drh mV")
+        w("let nl = length(v(xs00.th)) - 1")
+        for nd in ("xs00", "xs10", "xs01", "xs11"):
+            t0v = "$thl0" if nd[3] == "0" else "$thh0"
+            w(f"let dr{nd} = (v({nd}.th)[nl] - {t0v})*1000")
+        w(f"echo loop: run {run}: threshold drift at the end from the operating point, code 1 $&drxs00 mV"
+          " (phase 0), $&drxs10 mV (phase 1), code 62 $&drxs01 mV (phase 0), $&drxs11 mV (phase 1)")
         w("let dt = 1e-12")
         w(f"let ui = {UI:.9e}")
         w(f"let dsh = {dsh:.6e}")
