@@ -407,6 +407,8 @@ def slicers_deck():
     w("*                   selected slicer's q, q to the crossbar's y, y to d (tree and latch); each the")
     w("*                   largest over the critical decisions of both runs (not one decision's split)")
     w("*   pe_nom_<run>_ps clk1 rising less clk0 rising less half a period less dsh, mean of the run")
+    w("*   od_min_<run>_mv, od_src_min_<run>_mv  smallest overdrive of a critical decision, din - th and")
+    w("*                   source - th, 20 ps before the clock's 50 % crossing (each decision's is logged)")
     w("")
     w(".include $ROOT/cells/slicer.spice")
     w(f".param dsh={DSH:.3e}")
@@ -519,7 +521,7 @@ def slicers_deck():
 
     svec = [f"v(s{p}{k})" for p in (0, 1) for k in range(4)]
     yvec = [f"v(y{p}{h})" for p, h in ysave]
-    vecs = ("v(vdd) v(clk0) v(clk1) v(d0) v(d1) v(din) "
+    vecs = ("v(vdd) v(clk0) v(clk1) v(d0) v(d1) v(din) v(dsrc) "
             "v(xs00.th) v(xs10.th) v(xs01.th) v(xs11.th) ") + " ".join(svec + yvec)
     w(".control")
     w("set lmiss = 0")
@@ -589,6 +591,7 @@ def slicers_deck():
         w("let trm = 0")
         w("let npm = 0")
         w("let odmin = 1000")
+        w("let odsmin = 1000")
         w(f"let n = {NPRE}")
         w(f"while n < {N}")
         w("  let k = floor(n/2)")
@@ -644,16 +647,22 @@ def slicers_deck():
         w("    end")
         w("    if crit[n] eq 1")
         w("* the overdrive that the selected slicer saw, din - th 20 ps before its clock's 50 % crossing")
+        w("* (with the slicers' own kicks on din), and the same at the source (dsrc, ahead of the pin:")
+        w("* what the bench sets)")
         w("      let i0 = ia - 20")
         w("      let od = 1000")
         for j in range(8):
             if SCODE[j % 4] in (1, 62):
                 w(f"      if selk[n] eq {j}")
                 w(f"        let od = (v(din)[i0] - v(xs{j // 4}{j % 4}.th)[i0])*1000*(2*e - 1)")
+                w(f"        let ods = (v(dsrc)[i0] - v(xs{j // 4}{j % 4}.th)[i0])*1000*(2*e - 1)")
                 w("      end")
-        w(f"      echo loop: run {run} bit $&n overdrive $&od mV")
+        w(f"      echo loop: run {run} bit $&n overdrive $&od mV, at the source $&ods mV")
         w("      if od lt odmin")
         w("        let odmin = od")
+        w("      end")
+        w("      if ods lt odsmin")
+        w("        let odsmin = ods")
         w("      end")
         w("* the parts: the selected slicer's q and the selected y, 50 % crossings after the clock")
         w("      let ks = -1")
@@ -738,6 +747,7 @@ def slicers_deck():
         w("set pmiss = \"$&pm2\"")
         w(f"echo loop: run {run}: $&nfail failures, $&nmiss missed, smallest overdrive of a critical decision $&odmin mV")
         w(f"echo od_min_{run}_mv = $&odmin")
+        w(f"echo od_src_min_{run}_mv = $&odsmin")
         w("")
     w("* ======== figures")
     w("echo failures = $lfail")
