@@ -51,3 +51,9 @@ either way); which part (first-toggle memory, the kickback of phase 0's precharg
 node's kick) has not been separated. The code-1 section passes at ss in both runs (loop_c1_ps
 658). At tt and ff (same deck) the same bit fails in both runs the same way (12 failures each;
 overdrive read on bit 21: 16.4 and 5.5 mV at tt, 15.2 and 2.3 mV at ff, late and early). The comparator is being reworked in another branch; the bench is the check for it.
+
+## Resolved
+
+The open failure was the bench's: the reference common to both phases was 24 mV off phase 1's
+code-62 node at bit 21, so that slicer had about 8 mV. The reference is now each deciding
+slicer's own node, held at its clock edge (docs/notes/loop-threshold-per-phase.md).
