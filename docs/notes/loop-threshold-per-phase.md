@@ -60,6 +60,14 @@ decisions pass.
 
 ## Left open
 
+- At tt (deck of commit c8f3fa1) no decision fails, but the rising decisions at code 62 of the
+  phase whose evaluation meets the other phase's precharge 81 ps after its edge (bits 22 and 26
+  in the late run, 21 and 25 in the early run) take 427 to 507 ps from clock to q, against 155
+  to 172 ps for the other critical decisions, with 19.9 mV at the source; loop_ps is 787 at tt.
+  At ss the same decisions take 250 to 256 ps against 196 to 215. That is the comparator's (its
+  20 mV were there at the edge), at the high common mode of code 62 (1.03 V at tt); not
+  separated further here.
+
 - The DAC nodes move by up to about 25 mV with the decision history within a few ns (the
   slicers' kickback on 0.5 pF): a pattern-dependent threshold in the lane, which the training
   finds only as an average. Not separated further here.
