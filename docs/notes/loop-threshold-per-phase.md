@@ -60,6 +60,13 @@ decisions pass.
 
 ## Left open
 
+- At the source the overdrive reads 19.90 to 19.94 mV on the rising critical decisions and 20.05
+  to 20.09 mV on the falling ones at tt (20 ps before the edge): source - th sits about 0.07 mV
+  low on every decision, th moving up by that much near the edge against the held or lagging
+  reference (which of the two has not been separated). The rising decisions are therefore about
+  0.1 mV short of the 20 mV asked; not corrected in this deck (a guard of 0.1 mV on the offsets
+  would cover it, with a rerun at each corner).
+
 - At tt (deck of commit c8f3fa1) no decision fails, but the rising decisions at code 62 of the
   phase whose evaluation meets the other phase's precharge 81 ps after its edge (bits 22 and 26
   in the late run, 21 and 25 in the early run) take 427 to 507 ps from clock to q, against 155
