@@ -92,12 +92,12 @@ uniform unit cells (6,650 um2) gave 6.34 mV over the same 20 samples
 |---|---|---|---|---|
 | loop_design | decision failures (PRBS-like and alternating patterns, both phases) | 0 | 0 | 0 |
 | loop_design | loop, clock edge to d[n] within 10% at the other phase's 2:1 (row 750 ps at ss), ideal slicer outputs at 310 ps | 601 ps | 701 ps | 520 ps |
-| loop | failures (real slicers, 20 mV at codes 1 and 62 against each deciding slicer's own threshold, clk1 displaced +-81 ps; project row 0 at ss) | 0 | 0 | FF_FAIL |
-| loop | loop at code 1, late / early displacement (row 750 ps at ss) | 475 / 472 ps | 651 / 645 ps | FF_C1 |
-| loop | loop at code 62, late / early displacement (row 750 ps at ss) | 709 / 787 ps | 633 / 638 ps | FF_C62 |
-| loop | parts of the critical decisions, largest of each, 50% to 50%: clock to slicer q / crossbar / tree and latch | 507 / 123 / 139 ps | 289 / 170 / 201 ps | FF_PARTS |
-| loop | smallest overdrive of a critical decision 20 ps before its edge, on din (with the slicers' kicks) and at the source, late / early | 7.9 / 8.1 mV; 19.92 / 19.91 mV | 10.1 / 10.4 mV; not logged (deck of 15bbaf1) | FF_OD |
-| loop | nominal phase error of the two clkgen paths (clk1 less clk0 less T/2, less the shift), late / early | 2.7, 4.3 ps | 8.3, 7.2 ps | FF_PE |
+| loop | failures (real slicers, 20 mV at codes 1 and 62 against each deciding slicer's own threshold, clk1 displaced +-81 ps; project row 0 at ss) | 0 | 0 | 0 |
+| loop | loop at code 1, late / early displacement (row 750 ps at ss) | 475 / 472 ps | 651 / 645 ps | 348 / 344 ps |
+| loop | loop at code 62, late / early displacement (row 750 ps at ss) | 709 / 787 ps | 633 / 638 ps | 630 / 655 ps |
+| loop | parts of the critical decisions, largest of each, 50% to 50%: clock to slicer q / crossbar / tree and latch | 507 / 123 / 139 ps | 289 / 170 / 201 ps | 451 / 93 / 103 ps |
+| loop | smallest overdrive of a critical decision 20 ps before its edge, on din (with the slicers' kicks) and at the source, late / early | 7.9 / 8.1 mV; 19.92 / 19.91 mV | 10.1 / 10.4 mV; not logged (deck of 15bbaf1) | 6.2 / 6.2 mV; 19.87 / 19.88 mV |
+| loop | nominal phase error of the two clkgen paths (clk1 less clk0 less T/2, less the shift), late / early | 2.7, 4.3 ps | 8.3, 7.2 ps | 6.0, 7.2 ps |
 | xbar_design | s to y at 50% (budget 70 ps at ss) | 125 ps | 158 ps | 91 ps |
 | demux4_design | decision failures, both phases: clk150 149 or 481 ps after clk falls (phase 0, with the phase error) or 230 or 400 ps after it rises (phase 1); d 40 ps after or 100 ps before the shift | 0 | 0 | 0 |
 | demux4_design | load edge (clk falling) to q | 294 ps | 388 ps | 256 ps |
@@ -118,10 +118,10 @@ the two phases' nodes at the same code, which stood up to 24 mV apart, and phase
 rising decision at code 62 failed at every corner (docs/notes/loop-threshold-per-phase.md).
 At tt the rising decisions at code 62 of the phase whose evaluation meets the other phase's
 precharge 81 ps after its edge take 427 to 507 ps from clock to q, against 155 to 172 ps for the
-other critical decisions (at ss 250 to 256 against 196 to 215 ps), and the loop reaches 787 ps
-at tt (the row binds at ss, where it is 651 ps). CPU time of the
+other critical decisions (at ss 250 to 256 against 196 to 215 ps; at ff 425 to 451 against 121 to
+148 ps), and the loop reaches 787 ps at tt (the row binds at ss, where it is 651 ps). CPU time of the
 bench (two transient runs, `/usr/bin/time -v`, on a shared machine): 645 s at ss, 641 s at tt,
-FF_CPU s at ff; before the change 443, 455 and 744 s (not separated from the machine's load).
+1040 s at ff; before the change 443, 455 and 744 s (not separated from the machine's load).
 The tree as named
 (third attempt, not committed) is 731 ps on the code-1 half at ss (docs/notes/muxtree-named-tree.md).
 

@@ -61,7 +61,7 @@ decisions pass.
 ## Left open
 
 - At the source the overdrive reads 19.90 to 19.94 mV on the rising critical decisions and 20.05
-  to 20.09 mV on the falling ones at tt (20 ps before the edge): source - th sits about 0.07 mV
+  to 20.09 mV on the falling ones at tt (20 ps before the edge; smallest 19.87 mV at ff): source - th sits about 0.07 mV
   low on every decision, th moving up by that much near the edge against the held or lagging
   reference (which of the two has not been separated). The rising decisions are therefore about
   0.1 mV short of the 20 mV asked; not corrected in this deck (a guard of 0.1 mV on the offsets
@@ -71,7 +71,8 @@ decisions pass.
   phase whose evaluation meets the other phase's precharge 81 ps after its edge (bits 22 and 26
   in the late run, 21 and 25 in the early run) take 427 to 507 ps from clock to q, against 155
   to 172 ps for the other critical decisions, with 19.9 mV at the source; loop_ps is 787 at tt.
-  At ss the same decisions take 250 to 256 ps against 196 to 215. That is the comparator's (its
+  At ss the same decisions take 250 to 256 ps against 196 to 215, at ff 425 to 451 against
+  121 to 148 (loop_ps 655 at ff). That is the comparator's (its
   20 mV were there at the edge), at the high common mode of code 62 (1.03 V at tt); not
   separated further here.
 
