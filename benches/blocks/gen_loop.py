@@ -285,7 +285,8 @@ P4 = [0, 0, 1, 1]            # the alternating pattern through the decision latc
 NPRE = 4                     # preamble: din below every threshold, all decisions 0
 NSEC = 12                    # bits a section (8 in the steady pattern: 4 a phase)
 NTAIL = 3
-VOD = 0.020                  # the critical slicer's overdrive
+VOD = 0.0201                 # the critical slicer's overdrive: 20 mV and a 0.1 mV guard, since the
+                             # source read 19.87 to 19.94 mV against the node at the edge (tt, ff)
 DPRE = -0.150                # preamble din, against code 1's threshold
 TS0 = 2.25 * T               # strobe edge (50 %) of bit 0: rising for even bits, falling for odd
 DCG = 300e-12                # strobe source to slicer clock, estimated (bench buffer and clkgen:
