@@ -72,8 +72,10 @@ def main():
                     x = float(v)
                 except ValueError:
                     continue
+                # a design bench (BENCH_design) prints the figures of the rows' bench BENCH
+                rb = b[:-len("_design")] if b.endswith("_design") else b
                 for sp in specs:
-                    if sp["figure"] != f"{b}.{k}" or sp.get("stretch") or "statistic" in sp:
+                    if sp["figure"] != f"{rb}.{k}" or sp.get("stretch") or "statistic" in sp:
                         continue
                     bad = ("min" in sp and x < sp["min"]) or ("max" in sp and x > sp["max"])
                     if bad and not any(r[0] == sp["name"] and r[1] == "missed" for r in rows):

@@ -12,7 +12,7 @@ cd "$(dirname "$0")/.."
 export OMP_NUM_THREADS=1
 
 points=${POINTS:-"tt ss ff ss_cold ss_cold_vqhi ss_hot_vqhi ff_hot ff_hot_lowv ff_hot_lowv_vqhi ff_cold_vqlo tt_lowv_vqhi ss_rclow ff_rchigh sf_hot fs_cold"}
-benches=${BENCHES:-"link dac offset delay loop bgr bgr_ramp settle"}
+benches=${BENCHES:-"link dac_design offset_design delay_design loop bgr bgr_ramp settle"}
 jobs=${JOBS:-8}
 out=build/sweep
 rm -rf "$out"
@@ -29,7 +29,7 @@ for p in $points; do
 done > "$out/runs.txt"
 run_one() {
     local p=$1 b=$2 extra=()
-    [ "$b" = offset ] && extra=(--samples 5)
+    [ "$b" = offset_design ] && extra=(--samples 5)
     local t0=$SECONDS
     if signoff sim sweep/pvt.toml "$b" --corner "$p" "${extra[@]}" --out "build/sweep/$p.$b" \
         > "build/sweep/$p.$b.log" 2>&1; then rc=0; else rc=$?; fi
