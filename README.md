@@ -3,7 +3,9 @@
 Chosel is the read receiver of a memory controller: one DQ bit and its DQS strobe at
 1.2 Gb/s, in the style of a DDR read path, on SKY130 (1.8 V core, 1.2 V VDDQ). Its equaliser is a
 reduced-slicer partial-response DFE (RS-PRDFE): a loop-unrolled, three-tap DFE, half rate, in
-which each phase has four StrongARM slicers with their own 6-bit R-2R threshold DACs, and a
+which each phase has four threshold slicers with their own 6-bit R-2R threshold DACs (the
+specification names StrongARM comparators; the comparator is a two-stage double-tail after three
+StrongARM attempts missed its timing: `strongarm-topology` on `signoff/pending`), and a
 static crossbar gives each of the eight three-bit histories one of those four slicers. The
 thresholds are placed by the min-max-span dynamic program of "Equalizer Design and Performance
 Trade-Offs in ADC-Based Serial Links" (IEEE Transactions on Circuits and Systems I, September
@@ -54,54 +56,73 @@ from the paper's BER expression (Section II-B). The Verilated `rx_byte` trains a
 
 ## Results
 
-Figures of the CI run of commit 8c009fc (`bash .ci/run` on a fresh clone, 2026-12-20: SIGNOFF
-OPEN, 39.4 minutes on 8 cores, 246 CPU-minutes), from each bench's log in
-`build/signoff/lane/spec/BENCH/CORNER/` (`benches/results.py` prints them as tables; the report,
-`build/signoff/lane/report.json`, keeps the worst corner's). All blocks of the data path are
-transistors of the kit, from their schematics (nothing is drawn yet); bgr and dacref are still
-behavioural. The lane runs on the codes that the logic trained on the model of its own corner
-(L1); each lane run carries 312 bits (two PRBS7 periods after alignment, then 32 alternating
-bits) through the channel, with both aggressors running.
+Figures of the CI run of commit d8b51ca (`bash .ci/run` on a fresh clone, 2026-12-21: stopped after 56 minutes, when it could not end within 60; see below),
+from each bench's log in `build/signoff/lane/spec/BENCH/CORNER/` (`benches/results.py` prints
+them as tables; the report, `build/signoff/lane/report.json`, keeps the worst corner's). All
+blocks are transistors of the kit, from their schematics (nothing is drawn yet); bgr and dacref
+are in transistors since this run's landing. The lane runs on the codes that the logic trained
+on the model of its own corner (L1); each lane run carries 312 bits (two PRBS7 periods after
+alignment, then 32 alternating bits) through the channel, with both aggressors running.
 
 | row (limit) | tt | ss | ff | bench |
 |---|---|---|---|---|
-| `prbs_typical`, `bit_errors` (0) | 0 of 342 bits | 0 of 343 bits | 0 of 342 bits | `lane` |
-| `eye_height` (at least 90 mV at ss) | 304.2 mV | 316.9 mV | 288.4 mV | `lane` |
-| `eye_width` (at least 0.5 UI at ss) | 0.839 UI | 0.811 UI | 0.842 UI | `lane` |
-| `energy` (at most 12 pJ/bit, tt) | 6.33 pJ | 5.93 pJ | 6.77 pJ | `lane` |
-| `model_height_error` (at most 20%) | 6.5% | 5.2% | 7.1% | `lane` |
-| `model_width_error` (at most 20%) | 1.4% | 0.8% | 1.4% | `lane` |
-| `timing_margin` (at least 0.22 UI at 1e-12) | 0.451 UI | 0.434 UI | 0.448 UI | `link` |
-| window, left and right of that margin | 0.474, 0.226, 0.248 UI | 0.464, 0.217, 0.247 UI | 0.474, 0.224, 0.250 UI | `link` |
-| `timing_margin_1e15` (at least 0.22 UI, stretch) | 0.426 UI | 0.410 UI | 0.421 UI | `link` |
+| `prbs_typical`, `bit_errors` (0) | 0 of 341 bits | not finished | did not run (operating point) | `lane` |
+| `eye_height` (at least 90 mV at ss) | 303.4 mV | not finished | did not run | `lane` |
+| `eye_width` (at least 0.5 UI at ss) | 0.838 UI | not finished | did not run | `lane` |
+| `energy` (at most 12 pJ/bit, tt) | 6.48 pJ | not finished | did not run | `lane` |
+| `model_height_error` (at most 20%) | 6.3% | not finished | did not run | `lane` |
+| `model_width_error` (at most 20%) | 1.5% | not finished | did not run | `lane` |
+| `timing_margin` (at least 0.22 UI at 1e-12; `timing_margin_tt` the same at tt) | 0.385 UI | 0.355 UI | 0.381 UI | `link` |
+| window, left and right of that margin | 0.413, 0.192, 0.221 UI | 0.390, 0.213, 0.178 UI | 0.394, 0.191, 0.204 UI | `link` |
+| `timing_margin_1e15` (at least 0.22 UI, stretch) | 0.360 UI | 0.331 UI | 0.355 UI | `link` |
+| `critical_loop` (at most 750 ps at ss), `loop_failures` (0; project row) | | 651 ps (code 1; code 62 631 ps), 0 failed | | `loop` |
+| `phase_error_sigma` (at most 50 ps; project row, 20 samples, code 127) | 24.6 ps | 36.5 ps | 19.5 ps | `phase_mm` |
+| `bgr_vbg` (within +-1.0%), `bgr_ibias_min`/`max` (9 to 11 uA; project rows) | +0.31%, 10.02 uA | -0.31%, 10.79 uA | +0.18%, 9.18 uA | `bgr` |
+| `bgr_startup` (at most 50 us), `bgr_startup_slow` (at most 1050 us), at -40 / 105 C | | 20.6 / 16.3 us; 838 / 835 us | 14.6 / 12.4 us; 720 / 784 us | `bgr_ramp` |
 | `logic_failures` (0) | 0 of 55 checks (no corners) | | | `logic` |
-| `fast_rate_errors` at 1.333 Gb/s (0, stretch) | 0 of 343 bits (eye 278.5 mV, 0.776 UI) | | | `lane133` |
+| `fast_rate_errors` at 1.333 Gb/s (0, stretch) | did not run: the windows' operating point failed | | | `lane133` |
 | `channel_loss` (7.6 to 8.4 dB), `channel_fext` (-27 to -25 dB), `channel_reflection` (1.5 to 3.5 UI) | 8.04 dB, -26.03 dB, 2.49 UI (no corners) | | | `channel` |
-| `settle_dac`, `settle_vref_dac`, `settle_cal` (at most 16 us; project rows) | 7.19, 7.56, 0.47 us | 9.89, 10.29, 0.51 us | 5.04, 5.33, 0.40 us | `settle` |
+| `settle_dac`, `settle_vref_dac`, `settle_cal` (at most 16 us; project rows) | 7.08, 8.99, 1.53 us | 9.75, 12.28, 1.84 us | 4.94, 6.37, 1.23 us | `settle` |
 
 `timing_margin` is the worst of six trainings a corner (three DQ-DQS arrival phases over one
-delay step, phase 1 displaced by +-81 ps), each on the model of 8 bits with 8 ps rms RJ, 40 ps
-DJ and +-20 ps of DQ-DQS skew; all 18 trainings ended in `done`. The slicer offset sigma (the
-8 mV budget) and input noise (1 mV) in that model are not simulated at the corner
-(`link-slicer-params` on `signoff/pending`). The planted logic fault was caught (faults: 1 of
-1). Every row not in this table is on `signoff/pending` with its reason: its bench comes in a
-later part. The composite eye at tt (`docs/eye_tt.png`, made by `benches/plot_eye.py`) is from
-the same run; the training trace (`docs/training_tt.png`) is the logic bench's clean case.
+delay step, phase 1 displaced by +-150 ps, three times the 50 ps that `phase_error_sigma`
+holds), each on the model of 8 bits with 8 ps rms RJ, 40 ps DJ and +-20 ps of DQ-DQS skew; all
+18 trainings ended in `done`. The slicer offset sigma and input noise in that model are not
+simulated at the corner (`link-slicer-params` on `signoff/pending`). The planted faults:
+the faults did not run in this CI run (it was stopped first); the logic fault was caught in the CI run of commit 8c009fc; the ODT fault (timing_margin_tt: all six trainings end in scan_fail, 0 UI) and the bandgap start-up fault (start_us = 1000) were checked by hand on patched copies.
+
+Not in CI, with their rows on `signoff/pending` and the figures of the runs made: the dac
+bench (`dac_design`: range 184.86, 183.73 and 184.58 mV, step 5.925, 5.889 and 5.918 mV at tt,
+ss and ff, in the CI run of commit 9de2f93 that was stopped when it could not end within 60
+minutes), the delay bench (`delay_design`, by hand: range 1607.6 ps at ff, step 24.2 ps at ss)
+and the offset bench (`offset_design`, by hand: residual 12.05 and 13.18 mV in two samples at
+tt, against 12): each takes too long for CI as it stands (docs/notes/ci-time-block-benches.md).
+The composite eye at tt (`docs/eye_tt.png`) and the training trace (`docs/training_tt.png`)
+are from the CI run of commit 8c009fc and the logic bench's clean case.
 
 CPU time of each bench in that run (its shell and every process it waited for, the `cpu_min`
-that the command benches print; for the two decks, their wall time):
+that the command benches print; for the decks, their wall time):
 
 | bench | tt | ss | ff | what takes it |
 |---|---|---|---|---|
-| `lane` | 49.9 min | 45.9 min | 57.3 min | two transistor windows of 19 to 25 min each (ngspice's analysis time, about 1.6 GB each, `bench.log`); the characterisation; one training |
-| `lane133` | 48.4 min | | | as `lane` |
-| `link` | 9.5 min | 9.4 min | 10.9 min | the characterisation; six trainings of about 40 s and their margins |
-| `logic` | 1.1 min | | | the six training cases; the reset test; its fault reruns it (142 s) |
-| `channel`, `settle` | 116 s wall | 29 s wall | 30 s wall (`settle` 65 s at tt) | small decks |
+| `lane` | 64.0 min | not finished | failed | two transistor windows (ngspice's analysis time and memory in `bench.log`); the characterisation, whose DAC table now solves each of its operating points through ngspice's gmin stepping; one training |
+| `lane133` | failed (operating point) | | | as `lane` |
+| `link` | 19.1 min | 18.2 min | 21.2 min | the characterisation (as `lane`); six trainings and their margins |
+| `loop` | | about 22 min wall | | eight slicers, both crossbars and trees, two clock generators, two displacements |
+| `phase_mm` | 60 runs of about 45 s wall | | | 60 runs of the strobe path at code 127 |
+| `logic` | 1.4 min | | | the six training cases; the reset test |
+| `channel`, `settle`, `bgr`, `bgr_ramp` | small decks | | | |
 
-Before `signoff run`, `make model` and `make test` (the C++ tests, the channel's FFT test, the
-RTL's lint, synthesis and unit benches, side by side) take about 4 minutes of the run; the
-sign-off's rows took 1974 s and its fault 142 s.
+**This CI run did not pass.** The lane at ff and lane133 at tt failed: the transient
+operating point of both windows did not converge (gmin and source stepping and the transient op
+failed, with the gear and then the trapezoidal rule) since bgr and dacref are in transistors,
+whose operating points need ngspice's fallbacks even alone (docs/notes/dacref-dc-sweep.md). And
+the run was stopped after 56 minutes, when it could not end within CI's 60: the
+characterisation's DAC table took about 12 minutes of wall time in each link and lane run, and
+the lane at ss had been in its windows for 30 CPU-minutes. The rows are on `signoff/pending`
+(`lane:spec:bit_errors`, the model's agreement, `ci-time`, `dac-speed`). The last CI run that
+passed is that of commit 8c009fc: 0 bit errors at tt, ss and ff on trained codes, eye 316.9 mV
+and 0.811 UI at ss, 6.33 pJ at tt, 39.4 minutes.
 
 ![composite eye at tt](docs/eye_tt.png)
 
