@@ -49,3 +49,16 @@ started 15 to 20 minutes into the sign-off. Then:
 (`lane:spec:bit_errors`, `ci-time`). The common cause to find first is why Newton's method does
 not converge on bgr and dacref (dac-speed): it slows every characterisation and very likely
 breaks the lane's operating point at ff.
+
+**Which block breaks the lane's operating point** (after that run, by hand: window a's deck of
+the lane at ff from that run, its `.tran` replaced by `op`, ngspice 45 with ngbehavior=hsa as
+signoff runs it, the cells swapped on copies):
+- bgr and dacref behavioural (as in commit d17809d): converges by dynamic gmin stepping,
+  33 s of analysis;
+- bgr in transistors, dacref behavioural: dynamic and true gmin and source stepping fail, the
+  transient op converges, 116 s;
+- bgr behavioural, dacref in transistors: every fallback fails ("Transient op failed, timestep
+  too small"), as in the CI run.
+So dacref in transistors is what breaks the lane at ff; the bandgap only slows it. dacref's
+operating point (its four two-stage amplifiers with 900 um2 MIM compensation, and the
+difference amplifiers' resistor networks) is the place to look first.
