@@ -38,6 +38,21 @@ TH = {0: [0.4, -0.8, 0.8, -0.4],   # phase 0: slicers 0..3
       1: [-0.4, 0.8, -0.8, 0.4]}   # phase 1
 
 
+def settle_lines(w, ind, n, scale):
+    """ngspice lines, shared by both decks: the last samples of the decision's segment seg (n of
+    them) on the wrong side of 90 % and of 50 % of its rail, as tset and t50 (times scale)."""
+    w(f"{ind}let idx = vector({n})")
+    w(f"{ind}if e eq 1")
+    w(f"{ind}  let bad = seg lt 0.9*vd")
+    w(f"{ind}  let bad5 = seg lt 0.5*vd")
+    w(f"{ind}else")
+    w(f"{ind}  let bad = seg gt 0.1*vd")
+    w(f"{ind}  let bad5 = seg gt 0.5*vd")
+    w(f"{ind}end")
+    w(f"{ind}let tset = vecmax(bad*idx){scale}")
+    w(f"{ind}let t50 = vecmax(bad5*idx){scale}")
+
+
 def level(h):
     d1, d2, d3 = (h >> 2) & 1, (h >> 1) & 1, h & 1
     return H[0] * (2 * d1 - 1) + H[1] * (2 * d2 - 1) + H[2] * (2 * d3 - 1)
@@ -225,16 +240,7 @@ def main():
     w("      let vqmv = vq*1000")
     w("      echo loop: bit $&n sent $&e, not held (worst $&vqmv mV in the hold window)")
     w("    else")
-    w("      let idx = vector(ns)")
-    w("      if e eq 1")
-    w("        let bad = seg lt 0.9*vd")
-    w("        let bad5 = seg lt 0.5*vd")
-    w("      else")
-    w("        let bad = seg gt 0.1*vd")
-    w("        let bad5 = seg gt 0.5*vd")
-    w("      end")
-    w("      let tset = vecmax(bad*idx)*dt")
-    w("      let t50 = vecmax(bad5*idx)*dt")
+    settle_lines(w, "      ", "ns", "*dt")
     w("      let tps = tset*1e12")
     w("      let t5ps = t50*1e12")
     w("      echo loop: bit $&n sent $&e settled $&tps ps, 50 % at $&t5ps ps")
@@ -629,16 +635,7 @@ def slicers_deck():
         w("      let vq = vecmax(hold)")
         w("    end")
         w("    let dec = vq gt vd/2")
-        w("    let idx = vector(length(seg))")
-        w("    if e eq 1")
-        w("      let bad = seg lt 0.9*vd")
-        w("      let bad5 = seg lt 0.5*vd")
-        w("    else")
-        w("      let bad = seg gt 0.1*vd")
-        w("      let bad5 = seg gt 0.5*vd")
-        w("    end")
-        w("    let tset = vecmax(bad*idx)")
-        w("    let t50 = vecmax(bad5*idx)")
+        settle_lines(w, "    ", "length(seg)", "")
         w("    if dec ne e")
         w("      let nfail = nfail + 1")
         w("      let vqmv = vq*1000")
