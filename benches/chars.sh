@@ -18,6 +18,8 @@
 # and write_model, which writes the link model's model.txt at the corner (model/src/link).
 # Any failed simulation, missing file or missing measure ends the bench non-zero.
 set -euo pipefail
+# shellcheck source=benches/nodeset.sh
+source "$PWD/benches/nodeset.sh"
 
 rate=${1:?usage: BENCH.sh RATE_GBPS}
 root=$PWD
@@ -102,8 +104,15 @@ EOF
 
 
 # ---------------------------------------------------------------------------------------------
-# 1a. tables: vref's 64 levels, and one slicer's DAC over its 64 codes (vref at code 34).
-# Each op point's result starts as a sentinel, and a code left without a result fails, named (R12).
+# 1a. tables: vref's 64 levels, and one slicer's DAC over its 64 codes (vref at code 34), each an
+# operating point. Each result starts as a sentinel, and a code left without a result fails, named
+# (R12). ngspice solves every op from scratch here (signoff runs it in its HSPICE compatibility
+# mode), and from a cold start dacref's amplifiers make Newton's method cycle, so each op fell back
+# to gmin stepping, about 2 s a code (docs/notes/dacref-dc-sweep.md). So the two tables are two
+# decks: vref's, which needs neither bgr nor dacref (vref hangs from VDDQ and only gates load it),
+# and the DAC's, which starts from its own circuit's operating point: refs34 solves it once (code
+# 0) and its node voltages become .nodeset lines for the DAC deck (benches/nodeset.sh); the
+# ladder's code moves dacref's nodes by microvolts, and each op then converges directly.
 bits6() {   # ngspice control lines that set six code sources, named $1 5..0, from the counter k
     echo "  let bits = k"
     local b w
@@ -118,8 +127,34 @@ bits6() {   # ngspice control lines that set six code sources, named $1 5..0, fr
         echo "  alter $1$b dc = \$&v$b"
     done
 }
-cat > tables.sp <<EOF
-* lane: vref and DAC tables at the corner
+codesrc() {   # six code sources V$1$b on nets $1 5..0, at code $2 (a 1 at vdd)
+    local b
+    for b in 5 4 3 2 1 0; do
+        if (( ($2 >> b) & 1 )); then echo "V$1$b $1$b 0 {vdd}"; else echo "V$1$b $1$b 0 0"; fi
+    done
+}
+cat > tables_vref.sp <<EOF
+* lane: vref table at the corner
+.include common.inc
+Vvddq vddq 0 {vddq}
+xvref vddq vr5 vr4 vr3 vr2 vr1 vr0 0 vref vref
+$(codesrc vr 0)
+.control
+set noaskquit
+let k = 0
+while k < 64
+$(bits6 vvr)
+  let vr_k = -999
+  op
+  let vr_k = v(vref)
+  echo VREFTAB \$&k \$&vr_k >> tables_vref.res
+  let k = k + 1
+end
+.endc
+.end
+EOF
+cat > tables_dac.inc <<EOF
+* the DAC table's circuit: the references as in rx_lane, vref at code 34, one ladder
 .include common.inc
 Vvdd vdd 0 {vdd}
 Vvddq vddq 0 {vddq}
@@ -129,48 +164,44 @@ XMd ibias_dqs ibias_dqs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xvref vddq vr5 vr4 vr3 vr2 vr1 vr0 0 vref vref
 xdacref vbg ibias_dac vref vhi vlo vdd 0 dacref
 xdac c5 c4 c3 c2 c1 c0 vhi vlo th vdd 0 rdac6
-Vvr5 vr5 0 {vdd}
-Vvr4 vr4 0 0
-Vvr3 vr3 0 0
-Vvr2 vr2 0 0
-Vvr1 vr1 0 {vdd}
-Vvr0 vr0 0 0
-Vc5 c5 0 {vdd}
-Vc4 c4 0 0
-Vc3 c3 0 0
-Vc2 c2 0 0
-Vc1 c1 0 0
-Vc0 c0 0 0
+$(codesrc vr 34)
+$(codesrc c 0)
+EOF
+# refs34: no .save line, so that `print all` prints every node
+cat > refs34.sp <<'EOF'
+* lane: the DAC table's operating point at code 0, printed whole for the DAC deck's node sets
+.include tables_dac.inc
 .control
 set noaskquit
-let k = 0
-while k < 64
-$(bits6 vvr)
-  let vr_k = -999
-  op
-  let vr_k = v(vref)
-  echo VREFTAB \$&k \$&vr_k >> tables.res
-  let k = k + 1
-end
-* vref back to code 34 for the DAC table
-alter vvr5 dc = $vdd
-alter vvr4 dc = 0
-alter vvr3 dc = 0
-alter vvr2 dc = 0
-alter vvr1 dc = $vdd
-alter vvr0 dc = 0
+op
+print all > refs34.txt
+.endc
+.end
+EOF
+cat > tables_dac.sp <<EOF
+* lane: one slicer's DAC table at the corner, vref at code 34, from refs34's node sets
+.include tables_dac.inc
+.include refs34.inc
+.control
+set noaskquit
 let k = 0
 while k < 64
 $(bits6 vc)
   let dac_k = -999
   op
   let dac_k = 1000 * (v(th) - v(vref))
-  echo DACTAB \$&k \$&dac_k >> tables.res
+  echo DACTAB \$&k \$&dac_k >> tables_dac.res
   let k = k + 1
 end
 .endc
 .end
 EOF
+# the DAC table's chain: the first op, its node sets, the 64 codes
+dac_table() {
+    spice refs34 refs34.txt
+    nodesets refs34.txt '^(xbgr|xdacref)[.]|^(vbg|ibias_dac|vref|vhi|vlo)$' > refs34.inc
+    spice tables_dac tables_dac.res
+}
 
 # ---------------------------------------------------------------------------------------------
 # 1b. delays: the DQS path, a window of 6 UI a measured code. The code changes half a UI after the
@@ -332,11 +363,13 @@ pulse_deck pulse0 stim_pulse0.spice
 # by side; any that fails ends the bench.
 # results go to .res files by ngspice's echo redirection, apart from its notes in the .log
 # (a gmin-stepping note once split a DACTAB line at ss)
-rm -f tables.res delays.res
-spice tables tables.res & pid_t=$!
+rm -f tables_vref.res tables_dac.res delays.res
+spice tables_vref tables_vref.res & pid_v=$!
+dac_table & pid_t=$!
 spice delays delays.res & pid_d=$!
 spice pulse1 pulse1.txt & pid_p=$!
 spice pulse0 pulse0.txt & pid_z=$!
+wait $pid_v
 wait $pid_t
 wait $pid_d
 wait $pid_p
@@ -346,6 +379,7 @@ wait $pid_z
 "$chosel" pulsediff --pulse pulse1.txt --zero pulse0.txt --out pulse.txt
 # the vref and DAC tables: a code missing, repeated, out of range, left at its sentinel or not a
 # number fails, named (chosel tables, R12)
+cat tables_vref.res tables_dac.res > tables.res
 "$chosel" tables --log tables.res --vref vref.txt --dac dac.txt
 # d0: clk0's edge against the rising DQS launches (even m); d1: clk1's against the falling ones
 # (odd m); both reduced into [0, 2 UI), since only the phase matters. A measured code missing,

@@ -76,6 +76,51 @@ tsw2_s=$(awk -v u="$ui_ps" 'BEGIN { printf "%.6e", (2.5 * u + 100) * 1e-12 }')
 sed -i -E "s/^(Vdl[0-6] dl[0-6] 0) \{vdd\}$/\1 PWL(0 0 $tsw_s 0 $tsw2_s {vdd})/" codes.spice
 grep -q '^Vdl6 dl6 0 ' codes.spice || { echo "error: codes.spice has no delay code source" >&2; exit 1; }
 
+# The windows' operating point starts from the references' own: a small deck of bgr, vref, dacref
+# and the eight ladders at the trained codes (as in rx_lane, under an instance named xlane, so
+# that its node names are the lane's) solves it, and its node voltages become .ic lines in both
+# windows (benches/nodeset.sh): ngspice holds those nodes at their values through the windows'
+# operating point and releases them at time 0. From a cold start dacref's amplifiers make
+# Newton's method cycle, and at ff every fallback of ngspice failed on the whole lane (the CI run
+# of commit d8b51ca). With the references held, the rest of the lane converges by dynamic gmin
+# stepping, as it did with behavioural references: window a's deck of that run, 3 ns, by hand, at
+# tt, ss and ff (85 to 95 s of operating point); the thresholds of slicers 0 and 7 and vref then
+# stayed within 0.04 uV over the 3 ns at ff, so the held values are the references' solution in
+# the lane. As .nodeset lines (a guess that Newton leaves before the end) the operating point
+# went on to ngspice's transient op, which took over 12 CPU-minutes in a window's deck
+# (docs/notes/dacref-dc-sweep.md).
+code_ports=$(for p in 0 1; do for s in 0 1 2 3; do for b in 5 4 3 2 1 0; do echo -n "p${p}s${s}_c$b "; done; done; done)
+{
+    echo "* lane: the references' operating point at the trained codes, printed whole for the windows' initial conditions"
+    echo ".include common.inc"
+    echo "Vvdd vdd 0 {vdd}"
+    echo "Vvddq vddq 0 {vddq}"
+    echo ".subckt lane_refs vdd vddq vss vr5 vr4 vr3 vr2 vr1 vr0 $code_ports"
+    echo "xbgr vdd vss vbg ibias_dac ibias_dqs bgr"
+    echo "* ibias_dqs feeds the DQS receiver in the lane; here a diode-connected device sinks it"
+    echo "XMd ibias_dqs ibias_dqs vss vss sky130_fd_pr__nfet_01v8 w=2 l=1"
+    echo "xvref vddq vr5 vr4 vr3 vr2 vr1 vr0 vss vref vref"
+    echo "xdacref vbg ibias_dac vref vhi vlo vdd vss dacref"
+    k=0
+    for p in 0 1; do for s in 0 1 2 3; do
+        echo "xdac$k p${p}s${s}_c5 p${p}s${s}_c4 p${p}s${s}_c3 p${p}s${s}_c2 p${p}s${s}_c1 p${p}s${s}_c0 vhi vlo th$k vdd vss rdac6"
+        k=$((k + 1))
+    done; done
+    echo ".ends lane_refs"
+    echo "xlane vdd vddq 0 vr5 vr4 vr3 vr2 vr1 vr0 $code_ports lane_refs"
+    echo "* the trained codes (the lane's code sources; those of nets not here drive nothing)"
+    echo ".include codes.spice"
+    echo "* no .save line, so that print all prints every node"
+    echo ".control"
+    echo "set noaskquit"
+    echo "op"
+    echo "print all > lane_refs.txt"
+    echo ".endc"
+    echo ".end"
+} > lane_refs.sp
+spice lane_refs lane_refs.txt
+nodesets lane_refs.txt '^xlane[.](xbgr|xdacref)[.]|^xlane[.](vbg|ibias_dac|vref|vhi|vlo)$' ic > lane_refs.inc
+
 # ---------------------------------------------------------------------------------------------
 # 3. the lane. The stream: two PRBS7 periods after the 16 bits that the words' alignment skips,
 # 10 bits more, and last 32 alternating bits (the decision latch's case, R5): 312 bits. It is
@@ -100,6 +145,7 @@ lane_deck() {   # window bits
 .include bench.inc
 .include stim_$w.spice
 .include codes.spice
+.include lane_refs.inc
 $lane_opts
 * only the vectors that are read (L7): the words, din, the clocks, the thresholds, vref, supplies
 .save v(xlane.din) v(xlane.clk0) v(xlane.clk1) v(xlane.vref) v(clk150)

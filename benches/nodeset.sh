@@ -10,14 +10,18 @@
 # (docs/notes/dacref-dc-sweep.md). So a bench solves the references once, in a small deck, and the
 # decks that follow include the solution as .nodeset lines.
 #
-# nodesets OPFILE PATTERN: prints the .nodeset lines for the nodes whose names match the extended
-# regular expression PATTERN, read from OPFILE, the output of ngspice's `print all` after an `op`
-# in a deck with no .save lines (lines "name = value"). Device-internal nodes and branch currents
-# (names holding '#') are left out. A file with no matching node fails.
+# nodesets OPFILE PATTERN [ic]: prints the .nodeset lines (with `ic`, .ic lines) for the nodes whose
+# names match the extended regular expression PATTERN, read from OPFILE, the output of ngspice's
+# `print all` after an `op` in a deck with no .save lines (lines "name = value"). Device-internal
+# nodes and branch currents (names holding '#') are left out. A file with no matching node fails.
+# A .nodeset is a starting guess for Newton's method, released before the solution is accepted;
+# a .ic (without uic) holds its node at the value through a transient's operating point and
+# releases it at time 0 (benches/lane.sh says why the lane's windows use that).
 nodesets() {
-    local op=$1 pat=$2
+    local op=$1 pat=$2 card=.nodeset
+    [ "${3:-}" = ic ] && card=.ic
     [ -s "$op" ] || { echo "error: nodesets: $op is missing or empty" >&2; return 1; }
-    awk -v pat="$pat" '
-        $2 == "=" && NF == 3 && $1 !~ /#/ && $1 ~ pat { printf ".nodeset v(%s)=%s\n", $1, $3; n++ }
+    awk -v pat="$pat" -v card="$card" '
+        $2 == "=" && NF == 3 && $1 !~ /#/ && $1 ~ pat { printf "%s v(%s)=%s\n", card, $1, $3; n++ }
         END { if (!n) { print "error: nodesets: no node matches in " FILENAME > "/dev/stderr"; exit 1 } }' "$op"
 }

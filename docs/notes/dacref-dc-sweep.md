@@ -42,3 +42,35 @@ characterisation's DAC table (benches/chars.sh) solves its 128 points the same w
 gmin-stepping notes in the link bench's tables.log at ss), adding about 4 CPU-minutes to a link
 run. The cause was not found; the 20-sample rows of the second review's case S2 are run by hand
 until it is (signoff/pending, dac-speed).
+
+## Cause found, and the fix: node sets from the circuit's own operating point
+**Cause.** signoff runs ngspice in its HSPICE compatibility mode (`set ngbehavior=hsa` in its
+start-up file). In that mode a `.dc` sweep solves every point from scratch, as a fresh operating
+point, in place of starting Newton from the previous point (ngspice's DC transfer-curve routine);
+so does every `op` in a control loop. The same one-amplifier deck (dacref_otans as a unity buffer,
+ss) needed gmin stepping at every point of a five-point sweep in that mode, and only at the first
+point with no compatibility mode or with the ps, lt or ki modes. From a cold start, Newton's
+method cycles on these two-stage amplifiers: the buffer's operating point took 4854 iterations
+from scratch (`.option itl1=10000`), and 36 to 10386 for small changes of its output device's
+width, with no trend (a chaotic dependence, not a badly designed operating point); a level-1
+model of the same amplifier behaved the same way. Given `.nodeset` lines at the solution for the
+four amplifier outputs and their first stages, the whole of dacref converged in 14 iterations;
+with the outputs 5 mV off it cycled again. So the node sets must come from the circuit's own
+solution.
+
+**Fix.** A bench solves the references once in a small deck (`op`, then `print all` with no
+`.save` line), and `benches/nodeset.sh` turns the node voltages of bgr, dacref and their nets into
+`.nodeset` lines for the decks that follow:
+- the characterisation's DAC table (benches/chars.sh): 64 operating points in 18 s at tt against
+  2 minutes, the same values within 0.1 uV (a scratch copy of the CI run's deck, commit d8b51ca);
+  the vref table moves to a deck of its own, which needs neither bgr nor dacref;
+- the lane's windows (benches/lane.sh): window a's deck of the CI run of commit d8b51ca, run as
+  an operating point by hand with the node sets of the references at the trained codes,
+  converged at tt, ss and ff (110, 120 and about 120 s of analysis; dynamic and true gmin stepping
+  and source stepping still fail on the whole lane, and ngspice's transient op then succeeds),
+  where at ff it had failed without them. Tried on the same deck at ff and not kept: `.option
+  itl1=2000` (failed, 16 minutes), node sets for every node of the lane from an operating point
+  with behavioural references (converged by source stepping, 286 s), the sparse solver in place
+  of KLU (converged by source stepping, 113 s, but about 1.5 times slower a Newton iteration in
+  the transient), and `.ic` on every node with or without `uic` (held: converged but slow to
+  load; `uic`: the first step failed).
