@@ -50,7 +50,12 @@
 # Per case: range_vrNN_mv, fs_err_vrNN_pct, centring_vrNN_mv, vref_vrNN_v; at code 34 also
 # step_vr34_mv, dnl_vr34_pct, vref_var_vr34_uv (vref's spread over the 64 codes).
 #
-# Cost: see docs/blocks.md (threshold DAC) for the CPU time of the runs at tt, ss and ff.
+# Cost (user + system CPU on this 8-core machine, `/usr/bin/time` around `signoff sim
+# signoff/lane.toml dac --corner C`, the bench of commit 3a80b24): 60 s at tt, 52 s at ss, 84 s at
+# ff, against about 7 CPU-minutes at tt for the same sweeps solved from a cold start. Of a run at
+# tt, each first op takes about 10 s (gmin stepping), the 64-code sweep about 22 s and each short
+# sweep about 4 s. A mismatch sample at tt: 20 samples took 1269 CPU-seconds with the nominal
+# run (-j 1), about 1 CPU-minute a sample, so the S2 rows run at tt alone.
 set -euo pipefail
 
 root=$PWD

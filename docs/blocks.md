@@ -97,39 +97,51 @@ uniform unit cells (6,650 um2) gave 6.34 mV over the same 20 samples
 dacref (cells/dacref.spice): buffers of vbg and vref and two difference amplifiers, vhi = vref +
 (R2h / R1) vbg and vlo = vref - (R2l / R1) vbg, with the ratios of one poly resistor type (w = 2
 um) set to 32.5 and 31.5 LSB of 5.86 mV per 1.2 V; four two-stage Miller amplifiers on the
-bandgap's ibias_dac. The bench (benches/blocks/dac.sp) runs bgr (still behavioural), vref,
-dacref and the eight rdac6 ladders as wired in rx_lane; all eight ladders swept together, each
-code an operating point. Runs: `signoff sim signoff/lane.toml dac --corner C --samples 0` on
-this branch (after the commit that sets the output devices at 28/4 and 18/4 um).
+bandgap's ibias_dac. The bench (benches/dac.sh, a command bench) runs bgr, vref, dacref (all in transistors) and the
+eight rdac6 ladders as wired in rx_lane; all eight ladders swept together, each code an operating
+point started from the references' own solution at that vref code (node sets from a first op:
+docs/notes/dac-bench-nodesets.md). Runs: `signoff sim signoff/lane.toml dac --corner C` with the
+bench of commit 3a80b24, before the S2 rows read it (no mismatch samples).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| `range_mv`, min(vref - v0, v63 - vref), worst of vref codes 34, 0, 63 (row dac_range, min 180) | 184.28 | 184.27 | 184.27 |
-| `step_mv`, largest adjacent step, vref code 34 (row dac_step, max 6) | 5.907 | 5.910 | 5.904 |
-| `step_min_mv` | 5.818 | 5.815 | 5.819 |
-| `lsb_mv`, (v63 - v0) / 63 | 5.856 | 5.855 | 5.856 |
-| `full_scale_mv`, 64 end-point LSB (worst case) | 374.76 | 374.68 | 374.79 |
-| `fs_err_pct` against 375.04 mV (budget +-1.0% with the bandgap's) | -0.075 | -0.095 | -0.066 |
-| `centring_mv`, (v31 + v32) / 2 - vref (budget 1 mV) | -0.16 | -0.16 | -0.19 |
-| `dnl_pct`, % of an LSB (budget 1%) | 0.86 | 0.94 | 0.82 |
-| `i_dacref_ua`, dacref from vdd (the bandgap's 10 uA not in it) | 61.1 | 59.7 | 63.0 |
-| vref at codes 0 / 34 / 63 (V) | 0.696 / 0.849 / 0.980 | 0.661 / 0.807 / 0.931 | 0.731 / 0.891 / 1.028 |
-| CPU of the run (user time) | 126 s | 105 s | 159 s |
+| `range_mv`, min(vref - v0, v63 - vref), worst of vref codes 34, 0, 63 (row dac_range, min 180) | 184.861 | 183.725 | 184.580 |
+| `step_mv`, largest adjacent step, vref code 34 (row dac_step, max 6) | 5.9247 | 5.8894 | 5.9178 |
+| `step_min_mv` | 5.8360 | 5.7990 | 5.8275 |
+| `lsb_mv`, (v63 - v0) / 63 | 5.8740 | 5.8370 | 5.8668 |
+| `full_scale_mv`, 64 end-point LSB (worst case) | 375.945 | 373.531 | 375.477 |
+| `fs_err_pct` against 375.04 mV (budget +-1.0% with the bandgap's) | +0.241 | -0.402 | +0.116 |
+| `centring_mv`, (v31 + v32) / 2 - vref (budget 1 mV) | -0.164 | -0.132 | -0.205 |
+| `dnl_pct`, % of an LSB (budget 1%) | 0.863 | 0.897 | 0.870 |
+| `i_dacref_ua`, dacref from vdd (the bandgap's 10 uA not in it) | 61.2 | 63.9 | 58.6 |
+| `vbg_v` | 1.2037 | 1.1962 | 1.2022 |
+| vref at codes 0 / 34 / 63 (V) | 0.696 / 0.849 / 0.979 | 0.661 / 0.807 / 0.931 | 0.731 / 0.891 / 1.028 |
+| CPU of the run (user + system, `/usr/bin/time`) | 60.3 s | 51.9 s | 84.1 s |
 
-Against the behavioural dacref of the main branch in the same bench at tt (13 CPU-seconds):
-range 184.58 mV (0.30 mV more), largest step 5.870 mV (0.037 mV less), full scale -0.004%, centring
--0.013 mV, DNL 0.41% (0.45 points less). The DNL with the eight ladders swept together is the
+The range and step equal those of the deck that it replaces (dac_design, CI run of commit
+9de2f93: range 184.86 / 183.73 / 184.58 mV, step 5.925 / 5.889 / 5.918 mV) within 0.005 mV.
+
+Earlier, with the bandgap still behavioural (the deck benches/blocks/dac.sp of that time, at
+tt): dacref in transistors gave range 184.28 mV, largest step 5.907 mV, full scale -0.075%,
+centring -0.16 mV and DNL 0.86% (126 CPU-seconds); the behavioural dacref gave range 184.58 mV,
+largest step 5.870 mV, full scale -0.004%, centring -0.013 mV and DNL 0.41% (13 CPU-seconds). The DNL with the eight ladders swept together is the
 change: dacref's finite loop gain lets vhi and vlo move with the ladders' current; with ladders
 1 to 7 held at code 32, dacref before its output devices were resized gave 0.38% at tt (docs/notes/dacref-dc-sweep.md).
 Power: 110 uW at tt from vdd, inside the 1.5 mW that the DACs, vref and the references share.
-Mismatch (rows dac_step_mismatch, dac_range_mismatch; `signoff sim signoff/lane.toml dac --corner
-tt --samples 20 -j 1` on this branch, stopped after its first 14 samples for lack of time, so the
-rows' 20 samples are not yet run): largest step 5.882 to 5.996 mV (worst sample 10, 4 uV under the
-row's 6 mV), range 181.11 to 185.96 mV, full scale -0.61 to +1.17% (spread about 0.5% sigma,
-larger than the 0.3% estimated from device areas), centring -3.25 to +2.70 mV, DNL 0.97 to 2.11%.
-The full scale alone exceeds the +-1.0% that the architecture gives the bandgap and the ratio
-together (sample 12), and centring under mismatch is beyond 1 mV: dacref's offsets (B2 for
-centring, AH and AL for full scale) and ratios need more area or a trim. About 2 CPU-minutes a sample. Notes: docs/notes/dacref-buffer-headroom.md,
+Mismatch (rows dac_step_mismatch, dac_range_mismatch, 20 samples at tt; `signoff sim
+signoff/lane.toml dac --corner tt -j 1` with the bench of commit 3a80b24): both rows are missed.
+Largest step 5.853 to 6.046 mV, over the row's 6 mV in 5 of 20 samples (9, 12, 18, 19, 20: 6.001
+to 6.046 mV); range 177.45 to 187.86 mV, under 180 mV in sample 17 (177.45 mV, where the centring
+is -5.52 mV); full scale -1.41 to +2.14% (1.07% sigma), centring -5.52 to +1.94 mV, DNL 0.95 to
+2.30%, vbg 1.1806 to 1.2240 V. The four samples of largest full scale (+1.62 to +2.14%, vbg
+1.207 to 1.224 V) are over 6 mV, and sample 18 (+0.52%, DNL 2.03%): the step follows the
+bandgap's spread (signoff/pending, bgr-mismatch) with the ladder's DNL on top; the range miss is
+dacref's centring offset. The first 7 samples span the ranges that the replaced deck gave for its
+first 7 samples by hand at tt (step 5.87 to 5.997 mV, range 181.7 to 184.7 mV, full scale -1.30
+to +0.72%, centring -1.23 to +1.94 mV). The full scale exceeds the +-1.0% that the architecture gives the bandgap
+and the ratio together, and centring under mismatch is beyond 1 mV: dacref's offsets (B2 for
+centring, AH and AL for full scale), its ratios and the bandgap need more area or a trim.
+About 1 CPU-minute a sample (1269 CPU-seconds for the 20 samples and the nominal run). Notes: docs/notes/dacref-buffer-headroom.md,
 docs/notes/dacref-dc-sweep.md.
 
 ## Decision path: xbar, muxtree, demux4
