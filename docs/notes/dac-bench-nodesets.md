@@ -45,3 +45,11 @@ Full scale +0.24 / -0.40 / +0.12%, centring -0.16 / -0.13 / -0.21 mV and DNL 0.8
 0.87% at tt / ss / ff, as the old deck's run gave them (to its printed digits). Of a run's time,
 the three first ops take about 10 s each (gmin stepping), the 64-code sweep about 22 s and the
 two short cases about 4 s each (tt, from the files' times).
+
+**Back in CI with it.** The rows dac_range and dac_step at every corner; the second review's
+S2 rows at tt (20 samples, about 20 CPU-minutes: both rows missed, docs/blocks.md); the planted
+ladder slip (tests/faults/dac_msb_array_string.patch, entry dac_msb_array_string) makes dac_step
+20.65, 20.51 and 20.63 mV at tt, ss and ff on a patched copy of the tree (`signoff sim
+signoff/lane.toml dac --corner C --samples 0 -j 1`), against 5.925 mV at tt on the clean tree. A
+sweep deck with its code-34 sweep cut to codes 0 to 62 (a copy) stopped the bench with "dac: no
+operating point at vref code 34, code 63" and a non-zero exit (R12).
