@@ -26,8 +26,9 @@
 #      nodes by up to 0.2 V, so each vref code has its own op.
 # Both passes include the same header (models, corner, .option seed), so under --samples they draw
 # the same mismatch sample, and the node sets are that sample's own solution. A node set only
-# starts Newton's method: the points are solved to the usual tolerances, and the figures equal
-# those of the sweep solved from a cold start (docs/notes/dac-bench-nodesets.md).
+# starts Newton's method: the points are solved to the sweeps' tolerances (sweep_opts below), and
+# at tt, ss and ff the range and step equal, to the digits printed there, those of the deck that
+# solved each code from a cold start (docs/notes/dac-bench-nodesets.md).
 #
 # Before each code is read its value is a sentinel; a code that has no point, or whose point is not
 # that code, stops the run with an ngspice error naming the case and the code (design review, R12),
@@ -47,8 +48,9 @@
 #                   of ibias_dac is the bandgap's and not in it
 #   vbg_v           the bandgap voltage
 #   cpu_min         the bench's CPU minutes (ngspice's and the script's)
-# Per case: range_vrNN_mv, fs_err_vrNN_pct, centring_vrNN_mv, vref_vrNN_v; at code 34 also
-# step_vr34_mv, dnl_vr34_pct, vref_var_vr34_uv (vref's spread over the 64 codes).
+# Per case: range_vrNN_mv, full_scale_vrNN_mv, fs_err_vrNN_pct, centring_vrNN_mv,
+# i_dacref_vrNN_ua, vref_vrNN_v; at vref code 34 also step_vr34_mv, step_min_vr34_mv,
+# lsb_vr34_mv, dnl_vr34_pct, vbg_vr34_v and vref_var_vr34_uv (vref's spread over the 64 codes).
 #
 # Cost (user + system CPU on this 8-core machine, `/usr/bin/time` around `signoff sim
 # signoff/lane.toml dac --corner C`, the bench of commit 3a80b24): 60 s at tt, 52 s at ss, 84 s at
