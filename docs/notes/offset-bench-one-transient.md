@@ -32,12 +32,11 @@ committed one. Its figures did not agree with the first version's on the same sa
 | ff, no mismatch, calibration codes | (31 for all eight before bgr and dacref were in transistors) | 30 on phase 0, 27 on phase 1; residual 16.87, before 11.90 mV |
 
 Two copies of the decks, calibration only, at tt:
-- the first version with a largest step of 10 ps instead of 20 ps (offset_t2): sample 2 gave
-  32 31 32 32 32 32 31 31, the same codes as with 20 ps. (Sample 1 was started; see the report of
-  this branch's session.)
+- the first version with a largest step of 10 ps instead of 20 ps (offset_t2): the same codes as
+  with 20 ps on both samples (28 30 29 30 31 29 32 29 and 32 31 32 32 32 32 31 31).
 - the one-transient version with a time point at least every 20 ps in the trials' windows gave
   26 28 29 31 27 27 36 27 on sample 1; with four cycles a trial (the fourth decision read) it
-  gave 31 31 31 31 30 29 33 31 on sample 1.
+  gave 31 31 31 31 30 29 33 31 on sample 1 and 32 29 32 34 32 32 31 30 on sample 2.
 
 In the one-transient version the first decisions after the clocks start are wrong for several
 cycles: at ss without mismatch, threshold code 31, the four phase-1 slicers decided 1 in the
@@ -56,7 +55,7 @@ from the operating point and read the second decision, which was right there
 several cycles, by different amounts on the two phases, and a longer warm-up (four cycles) did
 not bring the codes back to the first version's. The calibration codes of the one-transient
 version also moved with the time step (tick or not), the first version's did not (10 ps against
-20 ps, sample 2). Which node carries it was not found.
+20 ps, both samples). Which node carries it was not found.
 
 **Fix taken.** The one-transient version was not kept: the offset bench is the first version
 again (commit 6e85a7b's generator and deck), run by hand as offset_design; its rows stay pending.
