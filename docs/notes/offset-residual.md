@@ -41,3 +41,17 @@ the host's prediction vref + dac(a) - dac(cal_s). Four parts, as far as these ru
 **Not done.** Separating parts 2 and 4 (a run with the creep removed); the other 18 samples at
 tt, and any at ss and ff with mismatch (each run takes many CPU-minutes:
 docs/notes/offset-bench-cpu.md).
+
+## With bgr and dacref in transistors
+
+The same bench (its deck unchanged, run as a copy with CPU prints, offset_prof:
+`signoff sim signoff/lane.toml offset_prof --corner tt --samples 2 -j 1`), after bgr and dacref
+were merged in transistors:
+
+| sample | calibration codes, slicers 0..7 | residual_mv (code) | worst at code 1 / 31 / 62 | before_mv |
+|---|---|---|---|---|
+| 1 | 28 30 29 30 31 29 32 29 | 11.47 (code 1) | 11.47 / 7.59 / 6.39 mV | 17.40 mV |
+| 2 | 32 31 32 32 32 32 31 31 | 12.69 (code 1) | 12.69 / 8.59 / 5.39 mV | 11.52 mV |
+
+Every trip was resolved by the fine staircase (fine steps 0.500 to 0.541 mV). Sample 2 still
+misses 12 mV at code 1; sample 1 meets it by 0.53 mV.
