@@ -15,7 +15,7 @@ slicers had flipped; each window began with one warm-up cycle whose decisions we
 | corner | first version (commit 6e85a7b deck) | one transient |
 |---|---|---|
 | tt, samples 1 and 2 | 2600 s for two runs (1300 s a run), a copy with CPU prints (offset_prof) | 670 s for two runs (335 s a run) |
-| ss, no mismatch | not run | 198 s |
+| ss, no mismatch | 920 s (offset_prof, `--samples 0`) | 198 s |
 | ff, no mismatch | not run | 266 s |
 
 The tt runs were of the version before the last change (each phase's drive offset learnt from
@@ -28,8 +28,8 @@ committed one. Its figures did not agree with the first version's on the same sa
 | tt sample 1, residual / before (mV) | 11.47 / 17.40 | 25.53 / 31.66 |
 | tt sample 2, calibration codes | 32 31 32 32 32 32 31 31 | 32 30 32 32 36 36 27 27 |
 | tt sample 2, residual / before (mV) | 12.69 / 11.52 | 38.41 / 40.57 |
-| ss, no mismatch, calibration codes | (31 for all eight before bgr and dacref were in transistors) | 31 for all eight; residual 12.70, before 9.77 mV |
-| ff, no mismatch, calibration codes | (31 for all eight before bgr and dacref were in transistors) | 30 on phase 0, 27 on phase 1; residual 16.87, before 11.90 mV |
+| ss, no mismatch, calibration codes | 31 for all eight; residual 8.64 (8.64 / 5.97 / 0.93 at codes 1 / 31 / 62), before 3.04 mV | 31 for all eight; residual 12.70 (9.98 / 12.70 / 10.87), before 9.77 mV |
+| ff, no mismatch, calibration codes | not run (31 for all eight before dacref was in transistors) | 30 on phase 0, 27 on phase 1; residual 16.87 (16.87 / 14.47 / 14.67), before 11.90 mV |
 
 Two copies of the decks, calibration only, at tt:
 - the first version with a largest step of 10 ps instead of 20 ps (offset_t2): the same codes as

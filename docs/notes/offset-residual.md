@@ -55,3 +55,7 @@ were merged in transistors:
 
 Every trip was resolved by the fine staircase (fine steps 0.500 to 0.541 mV). Sample 2 still
 misses 12 mV at code 1; sample 1 meets it by 0.53 mV.
+
+Without mismatch at ss (`signoff sim signoff/lane.toml offset_prof --corner ss --samples 0 -j 1`):
+calibration code 31 for all eight, residual 8.64 / 5.97 / 0.93 mV at codes 1 / 31 / 62, before_mv
+3.04 mV; 920 CPU-s for the run.
