@@ -3,7 +3,8 @@
 //
 // Bit m is launched at T_m = T0 + m UI, the 50% point of its edge. An edge is a raised-cosine
 // S-curve  v = a + (b - a) (1 - cos(pi x)) / 2,  x = (t - T_m)/T_r + 1/2 in [0, 1],  written as
-// kEdgeSegments straight segments; T_r is set so that the written (piecewise-linear) edge has
+// kEdgeSegments straight segments (one: a straight ramp between the curve's ends); T_r is set
+// so that the written (piecewise-linear) edge has
 // the 20-80% time asked for. Between edges the level holds and no point is written.
 // DQ and the aggressors are 0 before bit 0 and return to 0 at T_N after the last bit, so that
 // a model summing pulse responses over the bits sent sees the same waveform.
@@ -15,11 +16,14 @@
 
 namespace chosel {
 
-// Four segments: every point of a PWL source is a breakpoint at which ngspice must place a
-// time point, and the channel's lines carry each one to the receiver; with four segments an
-// edge has five points, where ten segments gave eleven and a lane run about a quarter more time
-// points (docs/notes/lane-run-time.md).
-constexpr int kEdgeSegments = 4;
+// One segment, a straight ramp: every point of a PWL source is a breakpoint at which ngspice
+// must place a time point and restart its integration at first order, and the channel's lines
+// carry each one to the receiver. Ten segments gave a lane run about a quarter more time points
+// than four (docs/notes/lane-run-time.md); against four, one took 16340 Newton iterations and
+// 503 s of transient where four took 37344 and 1075 s, on the first 45 ns of the lane's window a
+// at tt, both runs side by side (docs/notes/lane-edge-segments.md). The 20-80% time stays the
+// one asked for; the ramp's 0-100% time is then 5/3 of it.
+constexpr int kEdgeSegments = 1;
 
 struct EdgeShape {
     double t2080 = 0;   // 20-80% time (ps)

@@ -168,7 +168,7 @@ TEST(stim_parked_dqs_and_refusals) {
     b.dqs_lead = 16;   // 16 x 800 ps before 5 ns: before t = 0
     CHECK_THROWS(run_stim(b), "before t = 0");
     b = o;
-    b.edge = 400;      // 0-100% longer than the UI
+    b.edge = 500;      // 0-100% (5/3 of the 20-80% time, a straight ramp) longer than the UI
     CHECK_THROWS(run_stim(b), "longer than the UI");
     b = o;
     b.dqs_lead = 3;
