@@ -1,26 +1,40 @@
 Chosel DQS delay: pins to slicer clocks at every code, range, step and phase error
-* The bench `delay` (signoff/lane.toml). The strobe path as in cells/rx_lane.spice: the bench
-* DRAM driver and the board channel drive the DQS pins (pad_esd and odt on each), then dqs_rx,
-* dly_line and clkgen, with the lane's wire loads and, on clk0 and clk1, the cells that the
-* clocks drive in the lane: four strongarm comparators a phase, that phase's muxtree, and on
+* The bench `delay` (signoff/lane.toml). The strobe path as in cells/rx_lane.spice: the DQS
+* pins (pad_esd and odt on each) carrying the strobe that the channel leaves there, dqs_rx,
+* dly_line and clkgen, with the lane's wire loads and, on clk0 and clk1, the gates that the
+* lane's cells hang on them: four strongarm comparators a phase, that phase's muxtree, and on
 * clk0 the two demux4 (both shift on clk0); clkgen's divider drives both demux4 on clk150.
-* The strobe: DQS_t and DQS_c from 34 ohm drivers (0 to VDDQ open-circuit, 160 ps linear edges
-* at the driver) through the channel, with the 48 ohm ODT to VDDQ at the receiver: a
-* VDDQ-referenced differential strobe at 600 MHz, DQS_t low (preamble) before it toggles.
+* The strobe: a VDDQ-referenced differential 600 MHz sine from a source behind 40 ohm on each
+* pin, against the 48 ohm ODT to VDDQ (it stands in for the bench DRAM driver and the board
+* channel: docs/notes/delay-bench.md), DQS_t low (preamble) at the start.
 *
-* Every one of the 128 codes is measured, each in its own transient from a fresh operating
-* point, the code held on the pins: no code change happens inside a run, so the gating
-* sequence that the logic uses for a code change (en low, rst_b pulsed) is not needed here, and
-* no code depends on another's run (a run that goes wrong spoils its own code alone). The
-* gating itself is tested by the dly_line bench.
-* For each code, from the 4th rising and falling differential crossing of the pins (the strobe's
-* first edges carry the channel's start-up; by the 4th the pins repeat to well under 1 ps):
-*   d0 = clk0's 4th rising edge (vdd/2) less the 4th rising crossing of v(dqs_t) - v(dqs_c)
-*   d1 = clk1's 4th rising edge less the 4th falling crossing (clk1 rises from DQS falling)
+* Every one of the 128 codes is measured by simulation, in one transient that steps the code
+* while the strobe runs (no code's figure is composed from others'):
+*   code 0 is held from the operating point to t1 = 3.5 T and measured as a fresh start is: on
+*   the 2nd rising and falling crossings of the pins and the 2nd rising edges of clk0 and clk1
+*   (the strobe's first edge carries the receiver's start from its DC levels:
+*   docs/notes/delay-bench.md);
+*   code k (1..127) is held from t(k) = t1 + (k-1) S to t(k) + S, S = 1.5 T (3 UI), set by
+*   seven PULSE sources that count in binary, each step a 50 ps ramp centred on t(k); t(k) lies
+*   a quarter period (half a UI) from the pins' crossings (docs/notes/coincident-breakpoints.md).
+*   clk0 and clk1 are the delayed strobe and its complement (clkgen has no divider on them), so
+*   a glitch that a step may make in the tree (design review, R6: a step of two or more tree
+*   levels while pulses run) leaves no state behind on them. The chain before the tree does not
+*   change with the code, so the selected tap carries the strobe at once.
+*   Code k is read on the tree's output (xdly.m40): its first rising and first falling edge
+*   between t(k) + 0.4 ns (the step and any glitch it makes have passed the tree, and the fine
+*   stage's loads have switched) and t(k) + S - 0.2 ns (the edge has passed the fine stage
+*   before the next step), a span of 1.9 ns that always holds both; then clk0's first rising
+*   edge within half a period after m40's rise, and clk1's after m40's fall.
+*   The pins' crossing that made each edge is the one of the same polarity that lies within half
+*   a period of the previous code's delay (adjacent codes differ by tens of ps); a code whose
+*   delay moved by more than a quarter period from the code before is named as a miss.
+* For each code:
+*   d0 = clk0's rising edge (vdd/2) less the rising crossing of v(dqs_t) - v(dqs_c) that made it
+*   d1 = clk1's rising edge less the falling crossing that made it (clk1 rises from DQS falling)
 *   phase error = d1 - d0 = (clk1 - clk0) - 1 UI, as the pins' crossings are 1 UI apart
-* clk0 starts low and clk1 high, so the n-th clock edge comes from the n-th strobe edge.
-* Sentinels: every measure starts at -1 before its run; a measure left at -1 prints
-* "DELAY MISS code K ..." and the figures are not printed, so the rows fail (design review, R12).
+* Sentinels: every measure starts at -1; a measure left at -1 prints "DELAY MISS code K ..."
+* and the figures are not printed, so the rows fail (design review, R12).
 * Figures (ps):
 *   range_ps      d0 of code 127 less d0 of code 0
 *   step_ps       largest d0(k+1) - d0(k) over k; step_code: the k+1 where it occurs
@@ -29,7 +43,9 @@ Chosel DQS delay: pins to slicer clocks at every code, range, step and phase err
 *   phase_err_mean_ps   mean of d1 - d0 over the codes (the model's nominal phase error)
 *   delay0_ps     d0 at code 0
 * and the table "DELTAB code d0 d1 d1-d0" of every code in the log.
-* Time step at most 5 ps (the dly_line bench found 20 ps 18 ps off at code 120 at ff).
+* Time step at most 10 ps (10 against 5 ps moved the delays by 2 to 4 ps at codes 0 and 127,
+* tt; 20 ps by 11 to 21 ps: docs/notes/delay-bench.md). Only the pins, clk0, clk1 and vdd are
+* kept, and m40. Cost and the comparison with one fresh transient a code: docs/notes/delay-bench-time.md.
 
 .param T=1.6666667n
 
@@ -106,14 +122,16 @@ xl1 clk1 vdd 0 clkload
 xm0 clk0 vdd 0 demuxload
 xm1 clk0 vdd 0 demuxload
 
-* ---- the code, held on the pins for each run: a 0/1 source a bit, at vdd on the pin
-Vk6 k6 0 0
-Vk5 k5 0 0
-Vk4 k4 0 0
-Vk3 k3 0 0
-Vk2 k2 0 0
-Vk1 k1 0 0
-Vk0 k0 0 0
+* ---- the code: a binary counter of PULSE sources, one a bit (0/1, at vdd on the pin); bit b
+* first rises at t1 + (2^b - 1) S, stays for 2^b S and repeats every 2^(b+1) S
+.param S={1.5*T} t1={3.5*T} tr=50p
+Vk0 k0 0 PULSE(0 1 {t1 - tr/2} {tr} {tr} {S - tr} {2*S})
+Vk1 k1 0 PULSE(0 1 {t1 + S - tr/2} {tr} {tr} {2*S - tr} {4*S})
+Vk2 k2 0 PULSE(0 1 {t1 + 3*S - tr/2} {tr} {tr} {4*S - tr} {8*S})
+Vk3 k3 0 PULSE(0 1 {t1 + 7*S - tr/2} {tr} {tr} {8*S - tr} {16*S})
+Vk4 k4 0 PULSE(0 1 {t1 + 15*S - tr/2} {tr} {tr} {16*S - tr} {32*S})
+Vk5 k5 0 PULSE(0 1 {t1 + 31*S - tr/2} {tr} {tr} {32*S - tr} {64*S})
+Vk6 k6 0 PULSE(0 1 {t1 + 63*S - tr/2} {tr} {tr} {64*S - tr} {128*S})
 Edl6 dl6 0 k6 0 {vdd}
 Edl5 dl5 0 k5 0 {vdd}
 Edl4 dl4 0 k4 0 {vdd}
@@ -125,16 +143,20 @@ Edl0 dl0 0 k0 0 {vdd}
 .control
 set noaskquit
 option noinit
-* the 2nd crossings come at 1.25 T (rising) and 1.75 T (falling), 2.92 ns; the clock edges come
-* at most about 5 ns later (ss, code 127). The first run stops at 9 ns, each later one 0.3 ns
-* after the clk1 edge that the code before gave (adjacent codes differ by tens of ps)
-let nedge = 2
-let tstop_ns = 9
-let kc = 0
-let kstep = 1
+* the numbers of the netlist's T, t1 and S (the control language does not read .param)
+let per = 1.6666667e-9
+let t1 = 3.5 * per
+let slot = 1.5 * per
+* code 127's last tree edge comes by t1 + 127 S - 0.2 ns, its clock edge within half a period
+* after it; the counter wraps to code 0 at t1 + 127 S, after code 127's tree edges
+let tstop = t1 + 127 * slot + 0.7e-9
+save pin clk0 clk1 vdd xdly.m40
+tran 10p $&tstop 0 10p
+let vh = 0.5 * mean(v(vdd))
 let nmiss = 0
 let dfirst = 0
 let dprev = 0
+let dprev1 = 0
 let dlast = 0
 let stepmax = -1e9
 let stepmin = 1e9
@@ -142,70 +164,80 @@ let stepcode = -1
 let pemax = -1
 let pecode = -1
 let pesum = 0
-let vh = 0
+let kc = 0
 while kc < 128
-  let bits = kc
-  let b6 = floor(bits / 64)
-  let bits = bits - 64 * b6
-  let b5 = floor(bits / 32)
-  let bits = bits - 32 * b5
-  let b4 = floor(bits / 16)
-  let bits = bits - 16 * b4
-  let b3 = floor(bits / 8)
-  let bits = bits - 8 * b3
-  let b2 = floor(bits / 4)
-  let bits = bits - 4 * b2
-  let b1 = floor(bits / 2)
-  let b0 = bits - 2 * b1
-  alter vk6 dc = $&b6
-  alter vk5 dc = $&b5
-  alter vk4 dc = $&b4
-  alter vk3 dc = $&b3
-  alter vk2 dc = $&b2
-  alter vk1 dc = $&b1
-  alter vk0 dc = $&b0
   let tpr = -1
   let tpf = -1
   let tc0 = -1
   let tc1 = -1
-  let tstop = tstop_ns * 1e-9
-  tran 10p $&tstop 0 10p
-  let vh = 0.5 * mean(v(vdd))
-  meas tran tpr when v(pin)=0 rise=$&nedge
-  meas tran tpf when v(pin)=0 fall=$&nedge
-  meas tran tc0 when v(clk0)=$&vh rise=$&nedge
-  meas tran tc1 when v(clk1)=$&vh rise=$&nedge
+  let tmr = -1
+  let tmf = -1
+  let jump = 0
+  if kc = 0
+    meas tran tpr when v(pin)=0 rise=2
+    meas tran tpf when v(pin)=0 fall=2
+    meas tran tc0 when v(clk0)=$&vh rise=2
+    meas tran tc1 when v(clk1)=$&vh rise=2
+  else
+    let ws = t1 + (kc - 1) * slot + 0.4e-9
+    let we = t1 + kc * slot - 0.2e-9
+    meas tran tmr when v(xdly.m40)=$&vh rise=1 from=$&ws to=$&we
+    meas tran tmf when v(xdly.m40)=$&vh fall=1 from=$&ws to=$&we
+    if tmr > 0 & tmf > 0
+      let we = tmr + 0.5 * per
+      meas tran tc0 when v(clk0)=$&vh rise=1 from=$&tmr to=$&we
+      let we = tmf + 0.5 * per
+      meas tran tc1 when v(clk1)=$&vh rise=1 from=$&tmf to=$&we
+    end
+    if tc0 > 0 & tc1 > 0
+      let pa = tc0 - dprev * 1e-12 - 0.5 * per
+      let pb = pa + per
+      meas tran tpr when v(pin)=0 rise=1 from=$&pa to=$&pb
+      let pa = tc1 - dprev1 * 1e-12 - 0.5 * per
+      let pb = pa + per
+      meas tran tpf when v(pin)=0 fall=1 from=$&pa to=$&pb
+    end
+  end
   if tpr < 0 | tpf < 0 | tc0 < 0 | tc1 < 0
-    echo "DELAY MISS code $&kc: pins rise $&tpr fall $&tpf, clk0 $&tc0, clk1 $&tc1 (-1: not found)"
+    echo "DELAY MISS code $&kc: pins rise $&tpr fall $&tpf, m40 rise $&tmr fall $&tmf, clk0 $&tc0, clk1 $&tc1 (-1: not found)"
     let nmiss = nmiss + 1
   else
     let d0 = (tc0 - tpr) * 1e12
     let d1 = (tc1 - tpf) * 1e12
-    let pe = d1 - d0
-    echo "DELTAB $&kc $&d0 $&d1 $&pe"
-    let pesum = pesum + pe
-    if abs(pe) > pemax
-      let pemax = abs(pe)
-      let pecode = kc
+    if kc > 0
+      if abs(d0 - dprev) > 0.25 * per * 1e12 | abs(d1 - dprev1) > 0.25 * per * 1e12
+        let jump = 1
+      end
     end
-    if kc = 0
-      let dfirst = d0
+    if jump = 1
+      echo "DELAY MISS code $&kc: d0 $&d0 ps, d1 $&d1 ps, more than a quarter period from the code before ($&dprev, $&dprev1)"
+      let nmiss = nmiss + 1
     else
-      let st = d0 - dprev
-      if st > stepmax
-        let stepmax = st
-        let stepcode = kc
+      let pe = d1 - d0
+      echo "DELTAB $&kc $&d0 $&d1 $&pe"
+      let pesum = pesum + pe
+      if abs(pe) > pemax
+        let pemax = abs(pe)
+        let pecode = kc
       end
-      if st < stepmin
-        let stepmin = st
+      if kc = 0
+        let dfirst = d0
+      else
+        let st = d0 - dprev
+        if st > stepmax
+          let stepmax = st
+          let stepcode = kc
+        end
+        if st < stepmin
+          let stepmin = st
+        end
       end
+      let dprev = d0
+      let dprev1 = d1
+      let dlast = d0
     end
-    let dprev = d0
-    let dlast = d0
-    let tstop_ns = (tc1 * 1e9) + 0.3
   end
-  destroy all
-  let kc = kc + kstep
+  let kc = kc + 1
 end
 if nmiss > 0
   echo "DELAY MISS: $&nmiss codes without an edge; no figure is printed"
