@@ -14,18 +14,20 @@ Chosel DQS delay: pins to slicer clocks at every code, range, step and phase err
 *   the 2nd rising and falling crossings of the pins and the 2nd rising edges of clk0 and clk1
 *   (the strobe's first edge carries the receiver's start from its DC levels:
 *   docs/notes/delay-bench.md);
-*   code k (1..127) is held from t(k) = t1 + (k-1) S to t(k) + S, S = 1.5 T (3 UI), set by
-*   seven PULSE sources that count in binary, each step a 50 ps ramp centred on t(k); t(k) lies
-*   a quarter period (half a UI) from the pins' crossings (docs/notes/coincident-breakpoints.md).
+*   code k (1..127) is held from t(k) = t1 + (k-1) S to t(k) + S, S = 1.75 T (3.5 UI), set by
+*   seven PULSE sources that count in binary, each step a 50 ps ramp centred on t(k) (the pins'
+*   sine sets no breakpoint, so no step can meet one: docs/notes/coincident-breakpoints.md).
 *   clk0 and clk1 are the delayed strobe and its complement (clkgen has no divider on them), so
 *   a glitch that a step may make in the tree (design review, R6: a step of two or more tree
 *   levels while pulses run) leaves no state behind on them. The chain before the tree does not
 *   change with the code, so the selected tap carries the strobe at once.
 *   Code k is read on the tree's output (xdly.m40): its first rising and first falling edge
-*   between t(k) + 0.4 ns (the step and any glitch it makes have passed the tree, and the fine
-*   stage's loads have switched) and t(k) + S - 0.2 ns (the edge has passed the fine stage
-*   before the next step), a span of 1.9 ns that always holds both; then clk0's first rising
-*   edge within half a period after m40's rise, and clk1's after m40's fall.
+*   between t(k) + 0.7 ns and t(k) + S - 0.4 ns, a span of 1.82 ns that always holds both; then
+*   clk0's first rising edge within half a period after m40's rise, and clk1's after m40's fall.
+*   0.7 ns: the edge entered the tree after the step's select lines had settled (with 0.4 ns and
+*   S = 1.5 T, code 80 at ss, three tree levels stepped, read 17 ps early on an m40 edge 0.43 ns
+*   after its step: docs/notes/delay-bench-time.md); 0.4 ns: the edge has left the fine stage
+*   before the next step switches its loads.
 *   The pins' crossing that made each edge is the one of the same polarity that lies within half
 *   a period of the previous code's delay (adjacent codes differ by tens of ps); a code whose
 *   delay moved by more than a quarter period from the code before is named as a miss.
@@ -124,7 +126,7 @@ xm1 clk0 vdd 0 demuxload
 
 * ---- the code: a binary counter of PULSE sources, one a bit (0/1, at vdd on the pin); bit b
 * first rises at t1 + (2^b - 1) S, stays for 2^b S and repeats every 2^(b+1) S
-.param S={1.5*T} t1={3.5*T} tr=50p
+.param S={1.75*T} t1={3.5*T} tr=50p
 Vk0 k0 0 PULSE(0 1 {t1 - tr/2} {tr} {tr} {S - tr} {2*S})
 Vk1 k1 0 PULSE(0 1 {t1 + S - tr/2} {tr} {tr} {2*S - tr} {4*S})
 Vk2 k2 0 PULSE(0 1 {t1 + 3*S - tr/2} {tr} {tr} {4*S - tr} {8*S})
@@ -146,10 +148,10 @@ option noinit
 * the numbers of the netlist's T, t1 and S (the control language does not read .param)
 let per = 1.6666667e-9
 let t1 = 3.5 * per
-let slot = 1.5 * per
-* code 127's last tree edge comes by t1 + 127 S - 0.2 ns, its clock edge within half a period
+let slot = 1.75 * per
+* code 127's last tree edge comes by t1 + 127 S - 0.4 ns, its clock edge within half a period
 * after it; the counter wraps to code 0 at t1 + 127 S, after code 127's tree edges
-let tstop = t1 + 127 * slot + 0.7e-9
+let tstop = t1 + 127 * slot + 0.5e-9
 save pin clk0 clk1 vdd xdly.m40
 tran 10p $&tstop 0 10p
 let vh = 0.5 * mean(v(vdd))
@@ -179,8 +181,8 @@ while kc < 128
     meas tran tc0 when v(clk0)=$&vh rise=2
     meas tran tc1 when v(clk1)=$&vh rise=2
   else
-    let ws = t1 + (kc - 1) * slot + 0.4e-9
-    let we = t1 + kc * slot - 0.2e-9
+    let ws = t1 + (kc - 1) * slot + 0.7e-9
+    let we = t1 + kc * slot - 0.4e-9
     meas tran tmr when v(xdly.m40)=$&vh rise=1 from=$&ws to=$&we
     meas tran tmf when v(xdly.m40)=$&vh fall=1 from=$&ws to=$&we
     if tmr > 0 & tmf > 0
