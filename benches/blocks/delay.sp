@@ -46,8 +46,9 @@ Chosel DQS delay: pins to slicer clocks at every code, range, step and phase err
 *   delay0_ps     d0 at code 0
 * and the table "DELTAB code d0 d1 d1-d0" of every code in the log.
 * Time step at most 10 ps (10 against 5 ps moved the delays by 2 to 4 ps at codes 0 and 127,
-* tt; 20 ps by 11 to 21 ps: docs/notes/delay-bench.md). Only the pins, clk0, clk1 and vdd are
-* kept, and m40. Cost and the comparison with one fresh transient a code: docs/notes/delay-bench-time.md.
+* tt; 20 ps by 11 to 21 ps: docs/notes/delay-bench.md). Only the pins, clk0, clk1, vdd and the
+* tree's output are kept. Cost, and the comparison with one fresh transient a code:
+* docs/notes/delay-bench-time.md.
 
 .param T=1.6666667n
 

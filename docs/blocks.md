@@ -251,26 +251,30 @@ bgr_ramp 17 to 19 s a corner for its two temperatures (one 1.1 ms transient of t
 The strobe path as in the lane: the pins (pad_esd and odt on each) carrying the strobe that the
 channel leaves there (a VDDQ-referenced 600 MHz sine, +-0.292 VDDQ differential), dqs_rx,
 dly_line, clkgen, the lane's wire loads and the clocked gates of the cells on clk0 and clk1.
-Every one of the 128 codes is measured, each in its own transient from a fresh operating point
+Every one of the 128 codes is measured by simulation, in one transient that steps the code every
+1.75 strobe periods, each code read on the tree output's first edges from 0.7 ns after its step
 (`benches/blocks/delay.sp`; how it was made affordable, and its pitfalls:
-`docs/notes/delay-bench.md`). d0: the pins' rising differential crossing to clk0's rise; d1:
-the falling crossing to clk1's rise; phase error d1 - d0.
+`docs/notes/delay-bench.md`, `docs/notes/delay-bench-time.md`). d0: the pins' rising
+differential crossing to clk0's rise; d1: the falling crossing to clk1's rise; phase error
+d1 - d0.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| range, code 127 less code 0 | 2147.0 ps (from the run's table, see below) | 2873.8 ps | 1607.6 ps | dqs_delay_range, at least 520 ps at ff |
-| largest adjacent step (at code) | 17.4 ps (code 10) | 24.2 ps (code 2) | 13.8 ps (code 65) | dqs_delay_step, at most 35 ps at ss |
-| smallest adjacent step | 14.1 ps | 19.1 ps | 8.1 ps | |
-| d0 at code 0 | 1657.0 ps | 2126.0 ps | 1308.1 ps | |
-| largest phase error magnitude over the codes (at code) | 6.9 ps (code 121) | 2.0 ps (code 8) | 4.0 ps (code 122) | dqs_phase_error, at most 37 ps (R9) |
-| mean phase error over the codes | -5.4 ps | +1.1 ps | -2.4 ps | |
-| CPU time of the run (one ngspice) | 14.0 min (14.1 min wall) | 18.8 min (19.0 min wall) | 23.6 min (23.8 min wall, machine shared with other runs) | |
+| range, code 127 less code 0 | 2146.9 ps | 2879.7 ps | 1606.9 ps | dqs_delay_range, at least 520 ps at ff |
+| largest adjacent step (at code) | 17.7 ps (code 34) | 25.0 ps (code 2) | 14.0 ps (code 43) | dqs_delay_step, at most 35 ps at ss |
+| smallest adjacent step | 14.1 ps | 19.1 ps | 8.2 ps | |
+| d0 at code 0 | 1656.9 ps | 2110.8 ps | 1321.1 ps | |
+| largest phase error magnitude over the codes (at code) | 7.0 ps (code 114) | 2.5 ps (code 48) | 4.2 ps (code 113) | dqs_phase_error, at most 37 ps (R9) |
+| mean phase error over the codes | -5.2 ps | +0.8 ps | -2.1 ps | |
+| CPU time of the run (one ngspice, machine shared with other runs) | 9.0 min (9.0 min wall) | 10.2 min (10.4 min wall) | 11.4 min (11.4 min wall) | |
 
 Runs: `signoff sim signoff/lane.toml delay --corner C --out build/signoff/sim_delay_C` on
-commit c24c1b0 at ss and ff; at tt on commit 2cbd624, whose deck measured every code and printed
-the table but lost the range (its last code's delay was not kept across runs; fixed in c24c1b0,
-docs/notes/delay-bench.md), so the tt range is code 127 less code 0 of that run's table
-(3803.95 - 1656.98 ps) and its row was not judged; the other tt figures are as it printed them.
+commit 2aec235. Against the deck that ran each code from a fresh operating point (commit
+56661b2, run at tt on the same cells: 28.5 CPU-minutes there), every code's d0 agrees within
+0.36 ps, d1 within 0.30 ps and the phase error within 0.60 ps (docs/notes/delay-bench-time.md).
+The fresh-start deck's figures of commit c24c1b0 (older cells) were: range 2873.8 ps at ss and
+1607.6 ps at ff, largest step 24.2 ps at ss (code 2), phase error 6.9, 2.0 and 4.0 ps at tt, ss
+and ff.
 
 Under the kit's mismatch (`phase_mm`, codes 0, 64 and 127 of the same path, 20 fixed-seed
 samples a corner, `signoff sim signoff/lane.toml phase_mm --corner C --samples 20 -j 1`):
