@@ -205,7 +205,11 @@ dac_table() {
 
 # ---------------------------------------------------------------------------------------------
 # 1b. delays: the DQS path, a window of 6 UI a measured code. The code changes half a UI after the
-# window's start; the first clk0 and clk1 rising edges after 4 UI are measured (DQS edges leave the
+# window's start; the first clk0 and clk1 rising edges after 4 UI are measured, looked for until
+# 6.3 UI (a clock of 2 UI has one there even when an edge falls on 4 UI: with a search ending at
+# 6 UI, code 112's clk1 edges at tt fell on the search's two ends, 0.83 UI either side of clk0's,
+# once the stimulus's edges became straight ramps, and the run failed), before the next code's
+# step at 6.5 UI (DQS edges leave the
 # driver at T0 + m UI, rising for even m). Each edge starts as a sentinel (R12). Every step of a
 # control source (code, reset) lies half a UI from the stimulus's edge points: a step that met an
 # edge point within rounding stopped the run, "Timestep too small"; so does every run's end time
@@ -235,7 +239,7 @@ awk -v u="$ui_ps" -v t="$t0_ps" -v w="$win_ui" -v vdd="$vdd" -v list="$mcodes" '
     } }' > dl_steps.spice
 meas_lines=$(i=0; for c in $mcodes; do
     ts=$(awk -v t="$t0_ps" -v u="$ui_ps" -v i="$i" -v w="$win_ui" 'BEGIN { printf "%.6e", (t + (i * w + 4) * u) * 1e-12 }')
-    te=$(awk -v t="$t0_ps" -v u="$ui_ps" -v i="$i" -v w="$win_ui" 'BEGIN { printf "%.6e", (t + (i * w + 6) * u) * 1e-12 }')
+    te=$(awk -v t="$t0_ps" -v u="$ui_ps" -v i="$i" -v w="$win_ui" 'BEGIN { printf "%.6e", (t + (i * w + 6.3) * u) * 1e-12 }')
     echo "let t_c0 = -1"
     echo "let t_c1 = -1"
     echo "meas tran t_c0 when v(clk0)=$half rise=1 from=$ts to=$te"
