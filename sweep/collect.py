@@ -13,7 +13,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-FIG = re.compile(r"^(\S+) (\S+): (.*)$")
+FIG = re.compile(r"^(\S+) (\S+)(?: [^:]*)?: (.*)$")   # BENCH POINT [AT]: figures
 ROW = re.compile(r"^row (\S+), (met|missed)[^:]*: (.*)$")
 
 def config(cfg: Path):
@@ -81,10 +81,13 @@ def main():
                     if bad and not any(r[0] == sp["name"] and r[1] == "missed" for r in rows):
                         lim = " ".join(f"{a} {sp[a]}" for a in ("min", "max") if a in sp)
                         rows.append((sp["name"], "missed", f"{x:g} {sp.get('unit', '')} ({lim}) at {p}"))
-        if rc != "0" or not figs:
+        # signoff sim exits 1 when a row misses: a run with figures and a missed row is a miss;
+        # one with no figures, or failing with every row met, is a failed run
+        missed = sorted({r[0] for r in rows if r[1] == "missed"})
+        if not figs or (rc != "0" and not missed):
             status = f"run failed (status {rc})"
-        elif any(r[1] == "missed" for r in rows):
-            status = "missed: " + ", ".join(sorted({r[0] for r in rows if r[1] == "missed"}))
+        elif missed:
+            status = "missed: " + ", ".join(missed)
         else:
             status = "ok"
         res[(p, b)] = dict(status=status, figs=figs, rows=rows, secs=secs,
