@@ -19,10 +19,10 @@ namespace chosel {
 // One segment, a straight ramp: every point of a PWL source is a breakpoint at which ngspice
 // must place a time point and restart its integration at first order, and the channel's lines
 // carry each one to the receiver. Ten segments gave a lane run about a quarter more time points
-// than four (docs/notes/lane-run-time.md); against four, one took 16340 Newton iterations and
-// 503 s of transient where four took 37344 and 1075 s, on the first 45 ns of the lane's window a
-// at tt, both runs side by side (docs/notes/lane-edge-segments.md). The 20-80% time stays the
-// one asked for; the ramp's 0-100% time is then 5/3 of it.
+// than four (docs/notes/lane-run-time.md). Against four, one took half the Newton iterations on
+// the first 45 ns of the lane's window a at tt, but only 7% fewer over the whole window (82887
+// against 88745, in runs on differently loaded machines; docs/notes/lane-edge-segments.md). The
+// 20-80% time stays the one asked for; the ramp's 0-100% time is then 5/3 of it.
 constexpr int kEdgeSegments = 1;
 
 struct EdgeShape {

@@ -20,8 +20,20 @@ transient; with each edge's two end points only (a straight ramp), 16340 iterati
 649 time points, 503 s. (That ramp kept the S-curve's 0-100% time, so its 20-80% time was 141 ps;
 the bench's ramp keeps the 100 ps.)
 
-**Fix.** `kEdgeSegments = 1`: an edge is a straight ramp with the 20-80% time asked for
+**Change.** `kEdgeSegments = 1`: an edge is a straight ramp with the 20-80% time asked for
 (100 ps), 0-100% in 167 ps. The driver's pad capacitance and the channel round the corners
 before the receiver. The characterisation's pulse responses come from the same stimulus program,
 so the link model and the lane see the same edges. The stimulus test's case of an edge longer
 than the UI moved from 400 to 500 ps of 20-80% time (a ramp's 0-100% time is 5/3 of it).
+
+**Then, over a whole window.** The lane bench at tt with the straight ramps (`signoff sim
+signoff/lane.toml lane --corner tt`, by hand, commit 247914f, on a machine with other runs):
+window a took 82887 Newton iterations over 14788 accepted and 3846 rejected time points, 1319 s
+of analysis, against 88745 iterations, 16667 and 3637 time points and 1710 s in the CI run of
+commit d8b51ca (the S-curve, a more loaded machine). So over a whole window the ramps save about
+7% of the iterations, not half: the first 45 ns, with the strobe's preamble and few data edges,
+were not a fair sample of the window. The lane's figures there: 0 of 341 bits wrong, eye 303.2 mV
+and 0.841 UI, 6.48 pJ a bit, the model within 6.4% and 1.5% (against 303.4 mV, 0.838 UI,
+6.48 pJ, 6.3% and 1.5% with the S-curve in the CI run of commit d8b51ca). The ramps stay: they
+cost nothing in the eye and save a little time; the windows' time is otherwise the transistors'
+device evaluation.
