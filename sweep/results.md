@@ -6,20 +6,20 @@ offset bench with 5 mismatch samples); 'missed' names the rows of the specificat
 project that miss at that point (each row's bound applied to the figure printed there, whatever
 the corners that the row names in CI), 'run failed' a run that ended in error.
 
-| point | PVT | bgr | bgr_ramp | settle | dac |
-|---|---|---|---|---|---|
-| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | missed: bgr_ibias_min | ok | missed: settle_vref_dac | ok |
-| ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | missed: bgr_ibias_min | ok | ok | ok |
-| ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok |
-| ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok |
-| ff_hot_lowv | ff, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok |
-| ff_hot_lowv_vqhi | ff, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok |
-| ff_cold_vqlo | ff, VDD 1.89 V, VDDQ 1.14 V, -40 C, res/cap low | ok | ok | ok | ok |
-| tt_lowv_vqhi | tt, VDD 1.71 V, VDDQ 1.26 V, 27 C | ok | ok | ok | ok |
-| ss_rclow | ss, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok |
-| ff_rchigh | ff, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap high | missed: bgr_ibias_min | ok | ok | ok |
-| sf_hot | sf, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap high | ok | ok | ok | ok |
-| fs_cold | fs, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap low | ok | ok | ok | ok |
+| point | PVT | bgr | bgr_ramp | settle | dac | link |
+|---|---|---|---|---|---|---|
+| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | missed: bgr_ibias_min | ok | missed: settle_vref_dac | ok | missed: timing_margin, timing_margin_1e15, timing_margin_tt |
+| ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | missed: bgr_ibias_min | ok | ok | ok | ok |
+| ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | run failed (status 1) |
+| ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | ok |
+| ff_hot_lowv | ff, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | ok |
+| ff_hot_lowv_vqhi | ff, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | ok |
+| ff_cold_vqlo | ff, VDD 1.89 V, VDDQ 1.14 V, -40 C, res/cap low | ok | ok | ok | ok | ok |
+| tt_lowv_vqhi | tt, VDD 1.71 V, VDDQ 1.26 V, 27 C | ok | ok | ok | ok | ok |
+| ss_rclow | ss, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | ok |
+| ff_rchigh | ff, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap high | missed: bgr_ibias_min | ok | ok | ok | ok |
+| sf_hot | sf, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap high | ok | ok | ok | ok | ok |
+| fs_cold | fs, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap low | ok | ok | ok | ok | ok |
 
 ## ss_cold
 
@@ -42,6 +42,11 @@ the corners that the row names in CI), 'run failed' a run that ended in error.
   - vref_vr34_v=0.80655, vref_var_vr34_uv=4.2954e-07, range_vr34_mv=184.5, step_vr34_mv=5.9175, step_min_vr34_mv=5.82, lsb_vr34_mv=5.864, full_scale_vr34_mv=375.3, fs_err_vr34_pct=0.068733, centring_vr34_mv=-0.21381, dnl_vr34_pct=0.91255, i_dacref_vr34_ua=44.014, vbg_vr34_v=1.202, vref_vr00_v=0.6612, range_vr00_mv=184.56, full_scale_vr00_mv=375.29, fs_err_vr00_pct=0.065551, centring_vr00_mv=-0.148, i_dacref_vr00_ua=43.078, vref_vr63_v=0.93052, range_vr63_mv=184.45, full_scale_vr63_mv=375.29, fs_err_vr63_pct=0.065822, centring_vr63_mv=-0.247, i_dacref_vr63_ua=43.691, range_mv=184.45, step_mv=5.9175, step_min_mv=5.82, lsb_mv=5.864, full_scale_mv=375.3, fs_err_pct=0.068733 and 5 more
   - row dac_range met: 184.446 mV (at least 180) at ss_cold
   - row dac_step met: 5.91754 mV (at most 6) at ss_cold
+- **link** (missed: timing_margin, timing_margin_1e15, timing_margin_tt, 414 s):
+  - margin_ui=0, margin_1e15_ui=0, window_ui=0, left_ui=0, right_ui=0, trainings_done=0, trainings=6, cpu_min=8.34
+  - row timing_margin missed: 0 UI (at least 0.22) at ss_cold
+  - row timing_margin_1e15 missed: 0 UI (at least 0.22) at ss_cold
+  - row timing_margin_tt missed: 0 UI (at least 0.22) at ss_cold
 
 ## ss_cold_vqhi
 
@@ -64,6 +69,11 @@ the corners that the row names in CI), 'run failed' a run that ended in error.
   - vref_vr34_v=0.89145, vref_var_vr34_uv=8.7719e-07, range_vr34_mv=184.47, step_vr34_mv=5.9192, step_min_vr34_mv=5.8235, lsb_vr34_mv=5.864, full_scale_vr34_mv=375.3, fs_err_vr34_pct=0.06801, centring_vr34_mv=-0.23735, dnl_vr34_pct=0.94142, i_dacref_vr34_ua=44.201, vbg_vr34_v=1.202, vref_vr00_v=0.7308, range_vr00_mv=184.53, full_scale_vr00_mv=375.29, fs_err_vr00_pct=0.067447, centring_vr00_mv=-0.1905, i_dacref_vr00_ua=43.248, vref_vr63_v=1.0285, range_vr63_mv=184.4, full_scale_vr63_mv=375.24, fs_err_vr63_pct=0.05282, centring_vr63_mv=-0.25, i_dacref_vr63_ua=43.846, range_mv=184.4, step_mv=5.9192, step_min_mv=5.8235, lsb_mv=5.864, full_scale_mv=375.3, fs_err_pct=0.06801 and 5 more
   - row dac_range met: 184.4 mV (at least 180) at ss_cold_vqhi
   - row dac_step met: 5.91919 mV (at most 6) at ss_cold_vqhi
+- **link** (ok, 532 s):
+  - margin_ui=0.3673, margin_1e15_ui=0.3433, window_ui=0.4161, left_ui=0.1836, right_ui=0.2324, trainings_done=6, trainings=6, cpu_min=10.84
+  - row timing_margin met: 0.3673 UI (at least 0.22) at ss_cold_vqhi
+  - row timing_margin_1e15 met: 0.3433 UI (at least 0.22) at ss_cold_vqhi
+  - row timing_margin_tt met: 0.3673 UI (at least 0.22) at ss_cold_vqhi
 
 ## ss_hot_vqhi
 
@@ -86,6 +96,12 @@ the corners that the row names in CI), 'run failed' a run that ended in error.
   - vref_vr34_v=0.89145, vref_var_vr34_uv=4.1023e-07, range_vr34_mv=183.74, step_vr34_mv=5.8865, step_min_vr34_mv=5.7986, lsb_vr34_mv=5.8371, full_scale_vr34_mv=373.57, fs_err_vr34_pct=-0.39082, centring_vr34_mv=-0.11703, dnl_vr34_pct=0.84643, i_dacref_vr34_ua=64.061, vbg_vr34_v=1.1962, vref_vr00_v=0.7308, range_vr00_mv=183.8, full_scale_vr00_mv=373.56, fs_err_vr00_pct=-0.39493, centring_vr00_mv=-0.0415, i_dacref_vr00_ua=63.163, vref_vr63_v=1.0285, range_vr63_mv=183.68, full_scale_vr63_mv=373.56, fs_err_vr63_pct=-0.39439, centring_vr63_mv=-0.165, i_dacref_vr63_ua=63.787, range_mv=183.68, step_mv=5.8865, step_min_mv=5.7986, lsb_mv=5.8371, full_scale_mv=373.56, fs_err_pct=-0.39493 and 5 more
   - row dac_range met: 183.68 mV (at least 180) at ss_hot_vqhi
   - row dac_step met: 5.8865 mV (at most 6) at ss_hot_vqhi
+- **link** (run failed (status 1), 202 s):
+  - log: `link ss_hot_vqhi: the command of bench link exited with 1: chosel deltab: delays.res: the coarse and fine parts do not add within 20 ps: code 127 measured less coarse 15 + fine 7 is -0.7 ps (clk0), 20.0 ps (clk1); see build/sweep/ss_hot_vqhi.link/spec/link/ss_hot_vqhi/command.log`
+  - log: `row timing_margin, not measured: 1 of 1 runs gave no value: at ss_hot_vqhi, the command of bench link exited with 1: chosel deltab: delays.res: the coarse and fine parts do not add within 20 ps: code 127 measured less coarse 15 + fine 7 is -0.7 ps (clk0), 20.0 ps (clk1); see build/sweep/ss_hot_vqhi.link/spec/link/ss_hot_vqhi/command.log`
+  - log: `row timing_margin_1e15, not measured: 1 of 1 runs gave no value: at ss_hot_vqhi, the command of bench link exited with 1: chosel deltab: delays.res: the coarse and fine parts do not add within 20 ps: code 127 measured less coarse 15 + fine 7 is -0.7 ps (clk0), 20.0 ps (clk1); see build/sweep/ss_hot_vqhi.link/spec/link/ss_hot_vqhi/command.log`
+  - log: `row timing_margin_tt, not measured: 1 of 1 runs gave no value: at ss_hot_vqhi, the command of bench link exited with 1: chosel deltab: delays.res: the coarse and fine parts do not add within 20 ps: code 127 measured less coarse 15 + fine 7 is -0.7 ps (clk0), 20.0 ps (clk1); see build/sweep/ss_hot_vqhi.link/spec/link/ss_hot_vqhi/command.log`
+  - log: `Not a sign-off. Schematic of pad_esd, odt, calsw, vref, bgr and 10 more; runs in build/sweep/ss_hot_vqhi.link/spec`
 
 ## ff_hot
 
@@ -108,6 +124,11 @@ the corners that the row names in CI), 'run failed' a run that ended in error.
   - vref_vr34_v=0.89145, vref_var_vr34_uv=3.5716e-07, range_vr34_mv=184.73, step_vr34_mv=5.9304, step_min_vr34_mv=5.8217, lsb_vr34_mv=5.8675, full_scale_vr34_mv=375.52, fs_err_vr34_pct=0.12774, centring_vr34_mv=0.12377, dnl_vr34_pct=1.073, i_dacref_vr34_ua=85.318, vbg_vr34_v=1.2018, vref_vr00_v=0.7308, range_vr00_mv=184.56, full_scale_vr00_mv=375.41, fs_err_vr00_pct=0.09968, centring_vr00_mv=0.313, i_dacref_vr00_ua=84.153, vref_vr63_v=1.0285, range_vr63_mv=184.8, full_scale_vr63_mv=375.53, fs_err_vr63_pct=0.13002, centring_vr63_mv=0.045, i_dacref_vr63_ua=85.025, range_mv=184.56, step_mv=5.9304, step_min_mv=5.8217, lsb_mv=5.8675, full_scale_mv=375.53, fs_err_pct=0.13002 and 5 more
   - row dac_range met: 184.555 mV (at least 180) at ff_hot
   - row dac_step met: 5.93044 mV (at most 6) at ff_hot
+- **link** (ok, 497 s):
+  - margin_ui=0.3652, margin_1e15_ui=0.341, window_ui=0.3966, left_ui=0.1826, right_ui=0.214, trainings_done=6, trainings=6, cpu_min=9.99
+  - row timing_margin met: 0.3652 UI (at least 0.22) at ff_hot
+  - row timing_margin_1e15 met: 0.341 UI (at least 0.22) at ff_hot
+  - row timing_margin_tt met: 0.3652 UI (at least 0.22) at ff_hot
 
 ## ff_hot_lowv
 
@@ -130,6 +151,11 @@ the corners that the row names in CI), 'run failed' a run that ended in error.
   - vref_vr34_v=0.80655, vref_var_vr34_uv=1.194e-06, range_vr34_mv=184.47, step_vr34_mv=5.9496, step_min_vr34_mv=5.8001, lsb_vr34_mv=5.8607, full_scale_vr34_mv=375.08, fs_err_vr34_pct=0.011434, centring_vr34_mv=0.18345, dnl_vr34_pct=1.5175, i_dacref_vr34_ua=84.835, vbg_vr34_v=1.2006, vref_vr00_v=0.66122, range_vr00_mv=184.03, full_scale_vr00_mv=374.69, fs_err_vr00_pct=-0.092096, centring_vr00_mv=0.669, i_dacref_vr00_ua=83.691, vref_vr63_v=0.93053, range_vr63_mv=184.55, full_scale_vr63_mv=375.11, fs_err_vr63_pct=0.018419, centring_vr63_mv=0.089, i_dacref_vr63_ua=84.506, range_mv=184.03, step_mv=5.9496, step_min_mv=5.8001, lsb_mv=5.8607, full_scale_mv=374.69, fs_err_pct=-0.092096 and 5 more
   - row dac_range met: 184.027 mV (at least 180) at ff_hot_lowv
   - row dac_step met: 5.9496 mV (at most 6) at ff_hot_lowv
+- **link** (ok, 530 s):
+  - margin_ui=0.3779, margin_1e15_ui=0.3513, window_ui=0.4007, left_ui=0.2117, right_ui=0.189, trainings_done=6, trainings=6, cpu_min=9.72
+  - row timing_margin met: 0.3779 UI (at least 0.22) at ff_hot_lowv
+  - row timing_margin_1e15 met: 0.3513 UI (at least 0.22) at ff_hot_lowv
+  - row timing_margin_tt met: 0.3779 UI (at least 0.22) at ff_hot_lowv
 
 ## ff_hot_lowv_vqhi
 
@@ -152,6 +178,11 @@ the corners that the row names in CI), 'run failed' a run that ended in error.
   - vref_vr34_v=0.89145, vref_var_vr34_uv=6.9589e-07, range_vr34_mv=184.53, step_vr34_mv=5.9242, step_min_vr34_mv=5.8142, lsb_vr34_mv=5.861, full_scale_vr34_mv=375.11, fs_err_vr34_pct=0.017695, centring_vr34_mv=0.11338, dnl_vr34_pct=1.0781, i_dacref_vr34_ua=85.079, vbg_vr34_v=1.2006, vref_vr00_v=0.7308, range_vr00_mv=184.36, full_scale_vr00_mv=375, fs_err_vr00_pct=-0.0094805, centring_vr00_mv=0.3065, i_dacref_vr00_ua=83.924, vref_vr63_v=1.0285, range_vr63_mv=184.6, full_scale_vr63_mv=375.1, fs_err_vr63_pct=0.015981, centring_vr63_mv=0.04, i_dacref_vr63_ua=84.761, range_mv=184.36, step_mv=5.9242, step_min_mv=5.8142, lsb_mv=5.861, full_scale_mv=375.11, fs_err_pct=0.017695 and 5 more
   - row dac_range met: 184.356 mV (at least 180) at ff_hot_lowv_vqhi
   - row dac_step met: 5.92423 mV (at most 6) at ff_hot_lowv_vqhi
+- **link** (ok, 408 s):
+  - margin_ui=0.351, margin_1e15_ui=0.3268, window_ui=0.3923, left_ui=0.1755, right_ui=0.2168, trainings_done=6, trainings=6, cpu_min=9.58
+  - row timing_margin met: 0.351 UI (at least 0.22) at ff_hot_lowv_vqhi
+  - row timing_margin_1e15 met: 0.3268 UI (at least 0.22) at ff_hot_lowv_vqhi
+  - row timing_margin_tt met: 0.351 UI (at least 0.22) at ff_hot_lowv_vqhi
 
 ## ff_cold_vqlo
 
@@ -174,6 +205,11 @@ the corners that the row names in CI), 'run failed' a run that ended in error.
   - vref_vr34_v=0.80655, vref_var_vr34_uv=1.0466e-06, range_vr34_mv=184.69, step_vr34_mv=5.9185, step_min_vr34_mv=5.8271, lsb_vr34_mv=5.8667, full_scale_vr34_mv=375.47, fs_err_vr34_pct=0.11444, centring_vr34_mv=-0.09036, dnl_vr34_pct=0.8832, i_dacref_vr34_ua=58.34, vbg_vr34_v=1.2022, vref_vr00_v=0.6612, range_vr00_mv=184.75, full_scale_vr00_mv=375.45, fs_err_vr00_pct=0.10835, centring_vr00_mv=-0.015, i_dacref_vr00_ua=57.138, vref_vr63_v=0.93052, range_vr63_mv=184.63, full_scale_vr63_mv=375.47, fs_err_vr63_pct=0.11539, centring_vr63_mv=-0.161, i_dacref_vr63_ua=57.988, range_mv=184.63, step_mv=5.9185, step_min_mv=5.8271, lsb_mv=5.8667, full_scale_mv=375.47, fs_err_pct=0.11539 and 5 more
   - row dac_range met: 184.626 mV (at least 180) at ff_cold_vqlo
   - row dac_step met: 5.91852 mV (at most 6) at ff_cold_vqlo
+- **link** (ok, 500 s):
+  - margin_ui=0.3899, margin_1e15_ui=0.3656, window_ui=0.3932, left_ui=0.1982, right_ui=0.195, trainings_done=6, trainings=6, cpu_min=11.28
+  - row timing_margin met: 0.3899 UI (at least 0.22) at ff_cold_vqlo
+  - row timing_margin_1e15 met: 0.3656 UI (at least 0.22) at ff_cold_vqlo
+  - row timing_margin_tt met: 0.3899 UI (at least 0.22) at ff_cold_vqlo
 
 ## tt_lowv_vqhi
 
@@ -196,6 +232,11 @@ the corners that the row names in CI), 'run failed' a run that ended in error.
   - vref_vr34_v=0.89145, vref_var_vr34_uv=1.8611e-06, range_vr34_mv=184.83, step_vr34_mv=5.9228, step_min_vr34_mv=5.8335, lsb_vr34_mv=5.8722, full_scale_vr34_mv=375.82, fs_err_vr34_pct=0.20742, centring_vr34_mv=-0.12932, dnl_vr34_pct=0.86178, i_dacref_vr34_ua=61.251, vbg_vr34_v=1.2034, vref_vr00_v=0.7308, range_vr00_mv=184.9, full_scale_vr00_mv=375.81, fs_err_vr00_pct=0.20451, centring_vr00_mv=-0.0535, i_dacref_vr00_ua=60.207, vref_vr63_v=1.0285, range_vr63_mv=184.77, full_scale_vr63_mv=375.81, fs_err_vr63_pct=0.20451, centring_vr63_mv=-0.175, i_dacref_vr63_ua=60.939, range_mv=184.77, step_mv=5.9228, step_min_mv=5.8335, lsb_mv=5.8722, full_scale_mv=375.82, fs_err_pct=0.20742 and 5 more
   - row dac_range met: 184.77 mV (at least 180) at tt_lowv_vqhi
   - row dac_step met: 5.92276 mV (at most 6) at tt_lowv_vqhi
+- **link** (ok, 456 s):
+  - margin_ui=0.3943, margin_1e15_ui=0.37, window_ui=0.4372, left_ui=0.1971, right_ui=0.2401, trainings_done=6, trainings=6, cpu_min=9.69
+  - row timing_margin met: 0.3943 UI (at least 0.22) at tt_lowv_vqhi
+  - row timing_margin_1e15 met: 0.37 UI (at least 0.22) at tt_lowv_vqhi
+  - row timing_margin_tt met: 0.3943 UI (at least 0.22) at tt_lowv_vqhi
 
 ## ss_rclow
 
@@ -218,6 +259,11 @@ the corners that the row names in CI), 'run failed' a run that ended in error.
   - vref_vr34_v=0.80655, vref_var_vr34_uv=4.2189e-08, range_vr34_mv=184.96, step_vr34_mv=5.9316, step_min_vr34_mv=5.8267, lsb_vr34_mv=5.8729, full_scale_vr34_mv=375.87, fs_err_vr34_pct=0.22, centring_vr34_mv=-0.02546, dnl_vr34_pct=0.99957, i_dacref_vr34_ua=86.099, vbg_vr34_v=1.2035, vref_vr00_v=0.6612, range_vr00_mv=184.93, full_scale_vr00_mv=375.8, fs_err_vr00_pct=0.20207, centring_vr00_mv=0.0655, i_dacref_vr00_ua=84.907, vref_vr63_v=0.93053, range_vr63_mv=184.91, full_scale_vr63_mv=375.86, fs_err_vr63_pct=0.21968, centring_vr63_mv=-0.0765, i_dacref_vr63_ua=85.707, range_mv=184.91, step_mv=5.9316, step_min_mv=5.8267, lsb_mv=5.8729, full_scale_mv=375.87, fs_err_pct=0.22 and 5 more
   - row dac_range met: 184.905 mV (at least 180) at ss_rclow
   - row dac_step met: 5.9316 mV (at most 6) at ss_rclow
+- **link** (ok, 540 s):
+  - margin_ui=0.3598, margin_1e15_ui=0.3345, window_ui=0.3899, left_ui=0.1799, right_ui=0.21, trainings_done=6, trainings=6, cpu_min=9.79
+  - row timing_margin met: 0.3598 UI (at least 0.22) at ss_rclow
+  - row timing_margin_1e15 met: 0.3345 UI (at least 0.22) at ss_rclow
+  - row timing_margin_tt met: 0.3598 UI (at least 0.22) at ss_rclow
 
 ## ff_rchigh
 
@@ -240,6 +286,11 @@ the corners that the row names in CI), 'run failed' a run that ended in error.
   - vref_vr34_v=0.89145, vref_var_vr34_uv=9.7145e-08, range_vr34_mv=184.43, step_vr34_mv=5.9086, step_min_vr34_mv=5.8242, lsb_vr34_mv=5.8599, full_scale_vr34_mv=375.03, fs_err_vr34_pct=-0.0018804, centring_vr34_mv=-0.13889, dnl_vr34_pct=0.83174, i_dacref_vr34_ua=43.86, vbg_vr34_v=1.2008, vref_vr00_v=0.7308, range_vr00_mv=184.5, full_scale_vr00_mv=375.02, fs_err_vr00_pct=-0.0051465, centring_vr00_mv=-0.0575, i_dacref_vr00_ua=42.927, vref_vr63_v=1.0285, range_vr63_mv=184.37, full_scale_vr63_mv=375.04, fs_err_vr63_pct=-0.00027087, centring_vr63_mv=-0.205, i_dacref_vr63_ua=43.63, range_mv=184.37, step_mv=5.9086, step_min_mv=5.8242, lsb_mv=5.8599, full_scale_mv=375.02, fs_err_pct=-0.0051465 and 5 more
   - row dac_range met: 184.37 mV (at least 180) at ff_rchigh
   - row dac_step met: 5.90863 mV (at most 6) at ff_rchigh
+- **link** (ok, 519 s):
+  - margin_ui=0.3876, margin_1e15_ui=0.3639, window_ui=0.4139, left_ui=0.2201, right_ui=0.1938, trainings_done=6, trainings=6, cpu_min=10.98
+  - row timing_margin met: 0.3876 UI (at least 0.22) at ff_rchigh
+  - row timing_margin_1e15 met: 0.3639 UI (at least 0.22) at ff_rchigh
+  - row timing_margin_tt met: 0.3876 UI (at least 0.22) at ff_rchigh
 
 ## sf_hot
 
@@ -262,6 +313,11 @@ the corners that the row names in CI), 'run failed' a run that ended in error.
   - vref_vr34_v=0.80655, vref_var_vr34_uv=1.0014e-07, range_vr34_mv=183.2, step_vr34_mv=5.8671, step_min_vr34_mv=5.7831, lsb_vr34_mv=5.8202, full_scale_vr34_mv=372.49, fs_err_vr34_pct=-0.67937, centring_vr34_mv=0.14692, dnl_vr34_pct=0.80593, i_dacref_vr34_ua=63.505, vbg_vr34_v=1.1923, vref_vr00_v=0.66124, range_vr00_mv=183.13, full_scale_vr00_mv=372.47, fs_err_vr00_pct=-0.68584, centring_vr00_mv=0.2115, i_dacref_vr00_ua=62.649, vref_vr63_v=0.93053, range_vr63_mv=183.25, full_scale_vr63_mv=372.49, fs_err_vr63_pct=-0.6788, centring_vr63_mv=0.0975, i_dacref_vr63_ua=63.239, range_mv=183.13, step_mv=5.8671, step_min_mv=5.7831, lsb_mv=5.8202, full_scale_mv=372.47, fs_err_pct=-0.68584 and 5 more
   - row dac_range met: 183.133 mV (at least 180) at sf_hot
   - row dac_step met: 5.8671 mV (at most 6) at sf_hot
+- **link** (ok, 463 s):
+  - margin_ui=0.3782, margin_1e15_ui=0.3538, window_ui=0.4186, left_ui=0.2295, right_ui=0.1891, trainings_done=6, trainings=6, cpu_min=9.21
+  - row timing_margin met: 0.3782 UI (at least 0.22) at sf_hot
+  - row timing_margin_1e15 met: 0.3538 UI (at least 0.22) at sf_hot
+  - row timing_margin_tt met: 0.3782 UI (at least 0.22) at sf_hot
 
 ## fs_cold
 
@@ -284,4 +340,9 @@ the corners that the row names in CI), 'run failed' a run that ended in error.
   - vref_vr34_v=0.89145, vref_var_vr34_uv=6.1828e-07, range_vr34_mv=184.71, step_vr34_mv=5.93, step_min_vr34_mv=5.8345, lsb_vr34_mv=5.8761, full_scale_vr34_mv=376.07, fs_err_vr34_pct=0.27465, centring_vr34_mv=-0.37012, dnl_vr34_pct=0.91794, i_dacref_vr34_ua=58.834, vbg_vr34_v=1.2046, vref_vr00_v=0.7308, range_vr00_mv=184.79, full_scale_vr00_mv=376.06, fs_err_vr00_pct=0.27087, centring_vr00_mv=-0.2715, i_dacref_vr00_ua=57.567, vref_vr63_v=1.0285, range_vr63_mv=184.64, full_scale_vr63_mv=376.07, fs_err_vr63_pct=0.2752, centring_vr63_mv=-0.44, i_dacref_vr63_ua=58.491, range_mv=184.64, step_mv=5.93, step_min_mv=5.8345, lsb_mv=5.8761, full_scale_mv=376.07, fs_err_pct=0.2752 and 5 more
   - row dac_range met: 184.64 mV (at least 180) at fs_cold
   - row dac_step met: 5.93003 mV (at most 6) at fs_cold
+- **link** (ok, 473 s):
+  - margin_ui=0.3808, margin_1e15_ui=0.3557, window_ui=0.398, left_ui=0.1904, right_ui=0.2076, trainings_done=6, trainings=6, cpu_min=9.65
+  - row timing_margin met: 0.3808 UI (at least 0.22) at fs_cold
+  - row timing_margin_1e15 met: 0.3557 UI (at least 0.22) at fs_cold
+  - row timing_margin_tt met: 0.3808 UI (at least 0.22) at fs_cold
 
