@@ -56,73 +56,64 @@ from the paper's BER expression (Section II-B). The Verilated `rx_byte` trains a
 
 ## Results
 
-Figures of the CI run of commit d8b51ca (`bash .ci/run` on a fresh clone, 2026-12-21: stopped after 56 minutes, when it could not end within 60; see below),
-from each bench's log in `build/signoff/lane/spec/BENCH/CORNER/` (`benches/results.py` prints
-them as tables; the report, `build/signoff/lane/report.json`, keeps the worst corner's). All
-blocks are transistors of the kit, from their schematics (nothing is drawn yet); bgr and dacref
-are in transistors since this run's landing. The lane runs on the codes that the logic trained
-on the model of its own corner (L1); each lane run carries 312 bits (two PRBS7 periods after
-alignment, then 32 alternating bits) through the channel, with both aggressors running.
+Figures of the CI run of commit f810263 (`bash .ci/run` on a fresh clone, 2026-12-21: exit 0,
+SIGNOFF OPEN, 61.9 minutes, over CI's 60 by 2: see below), from each bench's log in
+`build/signoff/lane/spec/BENCH/CORNER/` (`benches/results.py` prints them as tables; the report,
+`build/signoff/lane/report.json`, keeps the worst corner's). All blocks are transistors of the
+kit, from their schematics (nothing is drawn yet), bgr and dacref included, in the lane too. The
+lane runs on the codes that the logic trained on the model of its own corner (L1); each lane run
+carries 312 bits (two PRBS7 periods after alignment, then 32 alternating bits) through the
+channel, with both aggressors running. Its windows hold the references' nodes at their own
+operating point through the lane's (benches/lane.sh, docs/notes/dacref-dc-sweep.md).
 
 | row (limit) | tt | ss | ff | bench |
 |---|---|---|---|---|
-| `prbs_typical`, `bit_errors` (0) | 0 of 341 bits | not finished | did not run (operating point) | `lane` |
-| `eye_height` (at least 90 mV at ss) | 303.4 mV | not finished | did not run | `lane` |
-| `eye_width` (at least 0.5 UI at ss) | 0.838 UI | not finished | did not run | `lane` |
-| `energy` (at most 12 pJ/bit, tt) | 6.48 pJ | not finished | did not run | `lane` |
-| `model_height_error` (at most 20%) | 6.3% | not finished | did not run | `lane` |
-| `model_width_error` (at most 20%) | 1.5% | not finished | did not run | `lane` |
-| `timing_margin` (at least 0.22 UI at 1e-12; `timing_margin_tt` the same at tt) | 0.385 UI | 0.355 UI | 0.381 UI | `link` |
-| window, left and right of that margin | 0.413, 0.192, 0.221 UI | 0.390, 0.213, 0.178 UI | 0.394, 0.191, 0.204 UI | `link` |
-| `timing_margin_1e15` (at least 0.22 UI, stretch) | 0.360 UI | 0.331 UI | 0.355 UI | `link` |
-| `critical_loop` (at most 750 ps at ss), `loop_failures` (0; project row) | | 651 ps (code 1; code 62 631 ps), 0 failed | | `loop` |
-| `phase_error_sigma` (at most 50 ps; project row, 20 samples, code 127) | 24.6 ps | 36.5 ps | 19.5 ps | `phase_mm` |
-| `bgr_vbg` (within +-1.0%), `bgr_ibias_min`/`max` (9 to 11 uA; project rows) | +0.31%, 10.02 uA | -0.31%, 10.79 uA | +0.18%, 9.18 uA | `bgr` |
+| `prbs_typical`, `bit_errors` (0) | 0 of 341 bits | 0 of 342 bits | 0 of 341 bits | `lane` |
+| `eye_height` (at least 90 mV at ss) | 303.2 mV | 301.8 mV | 282.4 mV | `lane` |
+| `eye_width` (at least 0.5 UI at ss) | 0.841 UI | 0.789 UI | 0.848 UI | `lane` |
+| `energy` (at most 12 pJ/bit, tt) | 6.48 pJ | 6.14 pJ | 6.79 pJ | `lane` |
+| `model_height_error` (at most 20%) | 6.4% | 6.5% | 7.3% | `lane` |
+| `model_width_error` (at most 20%) | 1.5% | 1.0% | 2.4% | `lane` |
+| `timing_margin` (at least 0.22 UI at 1e-12; `timing_margin_tt` the same at tt) | 0.388 UI | 0.363 UI | 0.372 UI | `link` |
+| window, left and right of that margin | 0.419, 0.194, 0.225 UI | 0.395, 0.182, 0.213 UI | 0.399, 0.186, 0.214 UI | `link` |
+| `timing_margin_1e15` (at least 0.22 UI, stretch) | 0.363 UI | 0.339 UI | 0.346 UI | `link` |
+| `dac_range` (at least 180 mV), `dac_step` (at most 6 mV) | 184.86, 5.925 mV | 183.73, 5.889 mV | 184.58, 5.918 mV | `dac` |
+| `dac_range_mismatch`, `dac_step_mismatch` (20 samples, tt; project rows, S2) | 177.45 to 187.86 mV, 5.853 to 6.046 mV: both missed | | | `dac` |
+| `dqs_delay_range` (at least 520 ps, ff), `dqs_delay_step` (at most 35 ps, ss) | | 25.0 ps | 1606.9 ps | `delay` |
+| `dqs_phase_error` (at most 37 ps; project row) | | 2.5 ps | 4.2 ps | `delay` |
+| `critical_loop` (at most 750 ps at ss), `loop_failures` (0; project row) | | 651 ps, 0 failed | | `loop` |
+| `phase_error_sigma` (at most 50 ps; project row, 20 samples, code 127) | 36.5 ps, the worst of the three corners (report.json) | | | `phase_mm` |
+| `bgr_vbg` (within +-1.0%), `bgr_ibias_min`/`max` (9 to 11 uA) | +0.31%, 10.02 uA | -0.31%, 10.79 uA | +0.18%, 9.18 uA | `bgr` |
 | `bgr_startup` (at most 50 us), `bgr_startup_slow` (at most 1050 us), at -40 / 105 C | | 20.6 / 16.3 us; 838 / 835 us | 14.6 / 12.4 us; 720 / 784 us | `bgr_ramp` |
-| `logic_failures` (0) | 0 of 55 checks (no corners) | | | `logic` |
-| `fast_rate_errors` at 1.333 Gb/s (0, stretch) | did not run: the windows' operating point failed | | | `lane133` |
-| `channel_loss` (7.6 to 8.4 dB), `channel_fext` (-27 to -25 dB), `channel_reflection` (1.5 to 3.5 UI) | 8.04 dB, -26.03 dB, 2.49 UI (no corners) | | | `channel` |
-| `settle_dac`, `settle_vref_dac`, `settle_cal` (at most 16 us; project rows) | 7.08, 8.99, 1.53 us | 9.75, 12.28, 1.84 us | 4.94, 6.37, 1.23 us | `settle` |
+| `settle_dac`, `settle_vref_dac`, `settle_cal` (at most 16 us; project rows) | | worst over the corners 9.75, 12.28, 1.84 us | | `settle` |
+| `logic_failures` (0) | 0 (no corners) | | | `logic` |
+| `channel_loss`, `channel_fext`, `channel_reflection` | 8.04 dB, -26.03 dB, 2.49 UI (no corners) | | | `channel` |
+| `offset_residual` (at most 12 mV, 20 samples) | not in CI: a run takes about 22 CPU-minutes (by hand: 11.47 and 12.69 mV in two samples) | | | `offset_design` |
+| `fast_rate_errors` at 1.333 Gb/s (stretch) | not in CI in this landing (by hand as `lane133_design`, not rerun) | | | |
 
-`timing_margin` is the worst of six trainings a corner (three DQ-DQS arrival phases over one
-delay step, phase 1 displaced by +-150 ps, three times the 50 ps that `phase_error_sigma`
-holds), each on the model of 8 bits with 8 ps rms RJ, 40 ps DJ and +-20 ps of DQ-DQS skew; all
-18 trainings ended in `done`. The slicer offset sigma and input noise in that model are not
-simulated at the corner (`link-slicer-params` on `signoff/pending`). The planted faults:
-the faults did not run in this CI run (it was stopped first); the logic fault was caught in the CI run of commit 8c009fc; the ODT fault (timing_margin_tt: all six trainings end in scan_fail, 0 UI) and the bandgap start-up fault (start_us = 1000) were checked by hand on patched copies.
+The planted faults (4 of 4 caught, 294 s): the ODT's half legs (`timing_margin_tt`), the logic's
+lock without ones (`logic_failures`), the bandgap without start-up (`bgr_startup`) and the DAC's
+ladder slip (`dac_step`). The crossed corners (`make sweep-pvt`, run in part outside CI:
+sweep/results.md) give the misses listed on `signoff/pending`: the bias currents at the cold and
+hot crossings, settle_vref_dac at ss_cold, the link's training at ss_cold (scan_fail) and its
+characterisation at ss_hot_vqhi.
 
-Not in CI, with their rows on `signoff/pending` and the figures of the runs made: the dac
-bench (`dac_design`: range 184.86, 183.73 and 184.58 mV, step 5.925, 5.889 and 5.918 mV at tt,
-ss and ff, in the CI run of commit 9de2f93 that was stopped when it could not end within 60
-minutes), the delay bench (`delay_design`, by hand: range 1607.6 ps at ff, step 24.2 ps at ss)
-and the offset bench (`offset_design`, by hand: residual 12.05 and 13.18 mV in two samples at
-tt, against 12): each takes too long for CI as it stands (docs/notes/ci-time-block-benches.md).
-The composite eye at tt (`docs/eye_tt.png`) and the training trace (`docs/training_tt.png`)
-are from the CI run of commit 8c009fc and the logic bench's clean case.
-
-CPU time of each bench in that run (its shell and every process it waited for, the `cpu_min`
-that the command benches print; for the decks, their wall time):
+CPU time of each bench in that run (the `cpu_min` that the command benches print, their shell
+and every process they waited for):
 
 | bench | tt | ss | ff | what takes it |
 |---|---|---|---|---|
-| `lane` | 64.0 min | not finished | failed | two transistor windows (ngspice's analysis time and memory in `bench.log`); the characterisation, whose DAC table now solves each of its operating points through ngspice's gmin stepping; one training |
-| `lane133` | failed (operating point) | | | as `lane` |
-| `link` | 19.1 min | 18.2 min | 21.2 min | the characterisation (as `lane`); six trainings and their margins |
-| `loop` | | about 22 min wall | | eight slicers, both crossbars and trees, two clock generators, two displacements |
-| `phase_mm` | 60 runs of about 45 s wall | | | 60 runs of the strobe path at code 127 |
-| `logic` | 1.4 min | | | the six training cases; the reset test |
-| `channel`, `settle`, `bgr`, `bgr_ramp` | small decks | | | |
+| `lane` | 53.1 min | 50.6 min | 68.5 min | two transistor windows (1650 to 1700 s of ngspice analysis each at tt), the characterisation, one training |
+| `link` | 11.3 min | 10.8 min | 12.9 min | the characterisation; six trainings and their margins |
+| `dac` | 1.1 min, 20 samples 0.8 to 1.1 min each | 1.0 min | 1.6 min | three vref codes, each one operating point and a sweep from its node sets |
+| `delay` | | | | one transient stepping all 128 codes; a deck prints no cpu_min (by hand: 10.2 min at ss, 11.4 at ff) |
+| `loop`, `phase_mm`, `channel`, `settle`, `bgr`, `bgr_ramp` | decks, which print no cpu_min: not timed in this run | | | |
+| `logic` | 1.1 min (no corners) | | | the training cases, the reset test |
 
-**This CI run did not pass.** The lane at ff and lane133 at tt failed: the transient
-operating point of both windows did not converge (gmin and source stepping and the transient op
-failed, with the gear and then the trapezoidal rule) since bgr and dacref are in transistors,
-whose operating points need ngspice's fallbacks even alone (docs/notes/dacref-dc-sweep.md). And
-the run was stopped after 56 minutes, when it could not end within CI's 60: the
-characterisation's DAC table took about 12 minutes of wall time in each link and lane run, and
-the lane at ss had been in its windows for 30 CPU-minutes. The rows are on `signoff/pending`
-(`lane:spec:bit_errors`, the model's agreement, `ci-time`, `dac-speed`). The last CI run that
-passed is that of commit 8c009fc: 0 bit errors at tt, ss and ff on trained codes, eye 316.9 mV
-and 0.811 UI at ss, 6.33 pJ at tt, 39.4 minutes.
+**Time.** The run took 61.9 minutes: the sign-off's rows took 3123 s and the faults 294 s after
+them. signoff starts the runs in the order of the rows that need them, eight at a time, so the
+lane at ff began its characterisation about 16 minutes in and was the last run to end; the
+margin fault then reruns the link bench at tt. `ci-time` on signoff/pending holds this.
 
 ![composite eye at tt](docs/eye_tt.png)
 
