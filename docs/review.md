@@ -17,7 +17,7 @@ below the table). Results name the run that made them; a result not yet run says
 | R7 | Thresholds beyond the DAC's reach | vref trainable (`cells/vref.spice`) and centred first, and moved to the fitted eye's middle at the placement (docs/notes/vref-window-clipped.md); the scan marks clouds at code 0 or 63 out of reach (rtl/scan.sv); the host fits to the clouds in reach, maps by offset, checks 0..63 and refuses with place_fail (model/host, its cases in tests/cases/host: clipped clouds, overflowing mapped codes). Not built yet: the lane at ff on trained codes (next landing of part 2) | host tests pass (`make test`) |
 | R8 | Slicer timed at one common mode | the strongarm bench times a 20 mV input at the common modes 0.61, 0.84 and 1.07 V; the `loop` bench at threshold codes 1 and 62; the offset bench's residual at codes 1, 31 and 62 (by hand, `offset_design`: too long for CI, signoff/pending); `make sweep-pvt` (sweep/run.sh, 15 points with cross pairs) | loop at ss: code 1 651 ps, code 62 631 ps (CI run of commit d8b51ca); at tt 787 ps at code 62 by hand (pending row `loop-code62-tt`); the sweep not run yet |
 | R9 | Phase error missing from the margin | the `delay` bench measures every one of the 128 codes from the DQS pins to clk0 and clk1 and prints the phase error at each (row `dqs_phase_error` at ss and ff, 37 ps); the link model samples phase 1 on its own measured clock and displaces it by 3 sigma of the measured spread in `link.margin_ui` | `delay` in CI (one transient stepping all 128 codes, each measured): step 25.0 ps at ss, range 1606.9 ps at ff, phase error at most 2.5 ps (ss) and 4.2 ps (ff); `timing_margin` 0.388, 0.363, 0.372 UI at tt, ss, ff (CI run of commit f810263) |
-| R10 | DAC window spent by the bandgap | the `dac` bench (`benches/blocks/dac.sp`): bgr, vref, dacref in transistors and the eight ladders, all 64 codes, printing range, step, full scale, centring and DNL at each corner; rows `dac_range`, `dac_step` and S2's two mismatch rows; the planted ladder slip `dac_msb_array_string` | `dac` in CI (benches/dac.sh, node sets from each vref code's own operating point): range 184.86/183.73/184.58 mV, step 5.925/5.889/5.918 mV at tt/ss/ff; 20 samples at tt miss both S2 rows (177.45 mV, 6.046 mV; signoff/pending); the ladder slip caught (CI run of commit f810263) |
+| R10 | DAC window spent by the bandgap | the `dac` bench (`benches/dac.sh`): bgr, vref, dacref in transistors and the eight ladders, all 64 codes, printing range, step, full scale, centring and DNL at each corner; rows `dac_range`, `dac_step` and S2's two mismatch rows; the planted ladder slip `dac_msb_array_string` | `dac` in CI (benches/dac.sh, node sets from each vref code's own operating point): range 184.86/183.73/184.58 mV, step 5.925/5.889/5.918 mV at tt/ss/ff; 20 samples at tt miss both S2 rows (177.45 mV, 6.046 mV; signoff/pending); the ladder slip caught (CI run of commit f810263) |
 | R11 | One bias counted by two blocks | `bgr` in transistors with two outputs, `ibias_dac` and `ibias_dqs`, each into its consumer's diode; the bgr bench prints both (rows `bgr_ibias_min`, `bgr_ibias_max`) | 10.02, 10.79 and 9.18 uA at tt, ss and ff, vbg within -0.31 to +0.31% (CI run of commit d8b51ca); 7.0 and 14.2 uA at ss -40 C and ff 105 C (pending row `bgr-ibias-crossings`) |
 | R12 | Stale measures hide the worst case | every code loop starts each result at a sentinel and fails naming the code: the characterisation's tables (`chosel tables`, `deltab`), the dac bench (each of the 64 codes), the delay bench (each of the 128 codes, `DELAY MISS`), phase_mm, the loop bench (named misses), the offset bench (a slicer that never trips is reported at the staircase's end); the characterisation's results now go to their own files, apart from ngspice's notes (a gmin-stepping note split a DACTAB line at ss) | every characterisation table filled in the link runs at tt, ss and ff of the CI run of commit d8b51ca (the lane at ff failed at its operating point before any measure); model tests pass (`make test`) |
 
