@@ -20,6 +20,9 @@
 set -euo pipefail
 # shellcheck source=benches/nodeset.sh
 source "$PWD/benches/nodeset.sh"
+# spice, cpu_min and refs_netlist:
+# shellcheck source=benches/lib.sh
+source "$PWD/benches/lib.sh"
 
 rate=${1:?usage: BENCH.sh RATE_GBPS}
 root=$PWD
@@ -53,22 +56,6 @@ sim_opts=".option klu"
 # through (docs/notes/coincident-breakpoints.md). A window that stops so runs once more with the
 # trapezoidal rule (below).
 lane_opts=".option klu method=gear"
-
-# Runs one ngspice deck; fails on an error in its log or a missing output.
-spice() {
-    local name=$1; shift
-    if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
-        echo "error: ngspice failed on $name (see $SIGNOFF_DIR/$name.log)" >&2; exit 1
-    fi
-    if grep -Eiq '^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|could not find|unknown subckt|is not a valid' "$name.log"; then
-        echo "error: ngspice reported a failure in $name:" >&2
-        grep -Ei '^\s*(error|fatal)\b|aborted|timestep too small|singular|could not find|unknown subckt|is not a valid' "$name.log" | head -5 >&2
-        exit 1
-    fi
-    for out in "$@"; do
-        [ -s "$out" ] || { echo "error: $name wrote no $out (see $SIGNOFF_DIR/$name.log)" >&2; exit 1; }
-    done
-}
 
 # The models, the corner, the leaf cells, the levels above and the bench's channel and driver.
 cat > common.inc <<EOF
@@ -158,11 +145,7 @@ cat > tables_dac.inc <<EOF
 .include common.inc
 Vvdd vdd 0 {vdd}
 Vvddq vddq 0 {vddq}
-xbgr vdd 0 vbg ibias_dac ibias_dqs bgr
-* ibias_dqs feeds the DQS receiver in the lane; here a diode-connected device sinks it
-XMd ibias_dqs ibias_dqs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xvref vddq vr5 vr4 vr3 vr2 vr1 vr0 0 vref vref
-xdacref vbg ibias_dac vref vhi vlo vdd 0 dacref
+$(refs_netlist 0 vdd)
 xdac c5 c4 c3 c2 c1 c0 vhi vlo th vdd 0 rdac6
 $(codesrc vr 34)
 $(codesrc c 0)
@@ -405,16 +388,8 @@ cat tables_vref.res tables_dac.res > tables.res
 #   noise_mv         1 mV rms, assumed: no bench measures the comparator's input noise yet
 #   tau_*_us         the references' settling, first order, at the longest that the settle rows
 #                    allow at every corner: 1/4 LSB of a full-scale step in 16 us, 16 / ln(256)
-# cpu_min: prints `cpu_min = N`, the CPU minutes of the bench so far, its shell and every process
-# it waited for (the ngspice runs, chosel, chosel_link), from bash's `times` (L8: the README's
-# table of CPU time).
-# `times` must run in the bench's own shell (a subshell or a pipe counts only itself), so its
-# lines go to a file first.
-cpu_min() {
-    times > times.txt
-    awk 'function s(x,  a) { split(x, a, /[ms]/); return a[1] * 60 + a[2] }
-        { t += s($1) + s($2); n++ } END { if (n != 2) exit 1; printf "cpu_min = %.2f\n", t / 60 }' times.txt
-}
+# cpu_min (benches/lib.sh) prints the CPU minutes of the bench, its shell and every process it
+# waited for (the ngspice runs, chosel, chosel_link; L8: the README's table of CPU time).
 
 # write_model SKEW_PP_PS OFFSET_SIGMA_MV > model.txt
 write_model() {

@@ -62,40 +62,15 @@ set -euo pipefail
 
 root=$PWD
 : "${SIGNOFF_DIR:?run through signoff}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
-for f in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/benches/nodeset.sh"; do
+for f in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/benches/nodeset.sh" "$root/benches/lib.sh"; do
     [ -s "$f" ] || { echo "error: $f is missing" >&2; exit 1; }
 done
 # shellcheck source=benches/nodeset.sh
 source "$root/benches/nodeset.sh"
+# spice, cpu_min and refs_netlist:
+# shellcheck source=benches/lib.sh
+source "$root/benches/lib.sh"
 cd "$SIGNOFF_DIR"
-
-# Runs one ngspice deck; fails on an error in its log (signoff's own list of error lines) or on a
-# missing output file.
-spice() {
-    local name=$1; shift
-    if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
-        echo "error: ngspice failed on $name (see $SIGNOFF_DIR/$name.log)" >&2
-        grep -Ei '^\s*(error|fatal)\b|error:' "$name.log" | head -5 >&2 || true
-        exit 1
-    fi
-    local bad='^\s*((error|fatal)\b|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file|could not find|unknown subckt|^too (few|many) parameters for subcircuit'
-    if grep -Eiq "$bad" "$name.log"; then
-        echo "error: ngspice reported a failure in $name:" >&2
-        grep -Ei "$bad" "$name.log" | head -5 >&2
-        exit 1
-    fi
-    for out in "$@"; do
-        [ -s "$out" ] || { echo "error: $name wrote no $out (see $SIGNOFF_DIR/$name.log)" >&2; exit 1; }
-    done
-}
-
-# The bench's CPU minutes: the shell's and its children's user and system time (`times` must run
-# in the bench's own shell, so its lines go to a file first).
-cpu_min() {
-    times > times.txt
-    awk 'function s(x,  a) { split(x, a, /[ms]/); return a[1] * 60 + a[2] }
-        { t += s($1) + s($2); n++ } END { if (n != 2) exit 1; printf "cpu_min = %.2f\n", t / 60 }' times.txt
-}
 
 # circuit VR: the bench's circuit with vref at code VR (0..63); ladder 0's code from the source
 # Vcode (at 32 until a deck sweeps it), ladders 1 to 7 on the same code.
@@ -108,11 +83,9 @@ Vvddq vddq 0 {vddq}
 Vvdd_r vdd_r 0 {vdd}
 
 * ---- references, as in rx_lane
-xbgr vdd 0 vbg ibias_dac ibias_dqs bgr
-* ibias_dqs feeds the DQS receiver in the lane; here a diode-connected device sinks it
-XMd ibias_dqs ibias_dqs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xvref vddq vr5 vr4 vr3 vr2 vr1 vr0 0 vref vref
-xdacref vbg ibias_dac vref vhi vlo vdd_r 0 dacref
+EOF
+    refs_netlist 0 vdd_r
+    cat <<'EOF'
 Cw_vref vref 0 20f
 Cw_vhi vhi 0 40f
 Cw_vlo vlo 0 40f
@@ -214,40 +187,35 @@ EOF
 }
 
 # The sweeps of vref code 00 or 63: codes 0, 31, 32 and 63.
+# dc_pair A B: a dc sweep of the code source over codes A and B alone, each code's level into the
+# variable vA or vB (two digits), left at its sentinel unless the point is that code's own.
+dc_pair() {
+    local a=$1 b=$2
+    printf 'dc vcode %d %d %d\n' "$a" "$b" $((b - a))
+    printf 'if length(v(th0)) = 2\n'
+    printf '  if abs(v(code)[0] - %d) < 0.01\n    let x = v(th0)[0]\n    set v%02d = $&x\n  end\n' "$a" "$a"
+    printf '  if abs(v(code)[1] - %d) < 0.01\n    let x = v(th0)[1]\n    set v%02d = $&x\n  end\n' "$b" "$b"
+    printf 'end\n'
+}
+
 sweep_ends() {
     local vr=$1
-    sed "s/@VR@/$vr/g" <<'EOF'
+    cat <<EOF
 * sentinels, replaced only by each code's own point (variables: each dc makes a new plot)
 set v00 = -1
 set v63 = -1
 set v31 = -1
 set v32 = -1
-dc vcode 0 63 63
-if length(v(th0)) = 2
-  if abs(v(code)[0]) < 0.01
-    let x = v(th0)[0]
-    set v00 = $&x
-  end
-  if abs(v(code)[1] - 63) < 0.01
-    let x = v(th0)[1]
-    set v63 = $&x
-  end
-end
+EOF
+    dc_pair 0 63
+    sed "s/@VR@/$vr/g" <<'EOF'
 let x = v(vref)[0]
 set vrv = $&x
 let x = -1e6*vecmin(i(vvdd_r))
 set i1 = $&x
-dc vcode 31 32 1
-if length(v(th0)) = 2
-  if abs(v(code)[0] - 31) < 0.01
-    let x = v(th0)[0]
-    set v31 = $&x
-  end
-  if abs(v(code)[1] - 32) < 0.01
-    let x = v(th0)[1]
-    set v32 = $&x
-  end
-end
+EOF
+    dc_pair 31 32
+    sed "s/@VR@/$vr/g" <<'EOF'
 if $v00 < 0 | $v63 < 0 | $v31 < 0 | $v32 < 0
   echo "dac: no operating point at vref code @VR@ for code 0, 31, 32 or 63"
   let fail = dac_no_point_vr@VR@

@@ -10,7 +10,7 @@
 #                 codes become the lane's code sources, and bench.log names them
 #   3. lane    -- the whole transistor lane with those codes, a PRBS7 through pads and channel,
 #                 aggressors with their own PRBS15 on the same clock, DQS edge-aligned; the
-#                 stream is simulated as two windows side by side
+#                 stream is simulated as three windows side by side
 #   4. figures -- eye (C++), bits (C++), energy (ngspice measures, per bit in C++)
 # Prints only figures: eye_height_mv, eye_width_ui, bit_errors, bits_compared, energy_pj,
 # height_error_pct, width_error_pct (and the model's eye), and cpu_min (the bench's CPU minutes:
@@ -96,11 +96,7 @@ code_ports=$(for p in 0 1; do for s in 0 1 2 3; do for b in 5 4 3 2 1 0; do echo
     echo "Vvdd vdd 0 {vdd}"
     echo "Vvddq vddq 0 {vddq}"
     echo ".subckt lane_refs vdd vddq vss vr5 vr4 vr3 vr2 vr1 vr0 $code_ports"
-    echo "xbgr vdd vss vbg ibias_dac ibias_dqs bgr"
-    echo "* ibias_dqs feeds the DQS receiver in the lane; here a diode-connected device sinks it"
-    echo "XMd ibias_dqs ibias_dqs vss vss sky130_fd_pr__nfet_01v8 w=2 l=1"
-    echo "xvref vddq vr5 vr4 vr3 vr2 vr1 vr0 vss vref vref"
-    echo "xdacref vbg ibias_dac vref vhi vlo vdd vss dacref"
+    refs_netlist vss vdd
     k=0
     for p in 0 1; do for s in 0 1 2 3; do
         echo "xdac$k p${p}s${s}_c5 p${p}s${s}_c4 p${p}s${s}_c3 p${p}s${s}_c2 p${p}s${s}_c1 p${p}s${s}_c0 vhi vlo th$k vdd vss rdac6"
@@ -124,16 +120,22 @@ nodesets lane_refs.txt '^xlane[.](xbgr|xdacref)[.]|^xlane[.](vbg|ibias_dac|vref|
 # ---------------------------------------------------------------------------------------------
 # 3. the lane. The stream: two PRBS7 periods after the 16 bits that the words' alignment skips,
 # 10 bits more, and last 32 alternating bits (the decision latch's case, R5): 312 bits. It is
-# simulated as two windows of that stream side by side, each from its own operating point with
-# the DQS preamble: window a carries bits 0 to 179, window b bits 144 to 311, whose first 24 bits
-# only warm the channel and the DFE history up. Each record runs 24 UI past its last bit, so
-# that the words holding the last bits are read. Each window compares at least one whole PRBS7
-# period after its own alignment; together at least two (bits_compared).
+# simulated as three windows of that stream side by side, each from its own operating point with
+# the DQS preamble: window a carries bits 0 to 119 and compares 16 to 119, window b bits 96 to 215
+# and compares 120 to 215, window c bits 192 to 311 and compares 216 to 311; the first 24 bits of
+# b and c (three words) only warm the channel and the DFE history up. Each record runs 24 UI past
+# its last bit, so that the words holding the last bits are read. Together the windows compare
+# bits 16 to 311 without a gap or an overlap: two whole PRBS7 periods and the alternating bits
+# (bits_compared). Three windows in place of two: each window's transient is about two thirds as
+# long, so the bench's wall time is shorter for about 10% more CPU (each window pays its own
+# parse and operating point; docs/notes/lane-three-windows.md).
 nbits=$((127 * 2 + 16 + 32 + 10))
-win_a=180
-skip_b=144
-warm_b=24
-win_b=$((nbits - skip_b))
+warm=24
+wins=(a b c)
+bounds=(16 120 216 "$nbits")   # window i compares bits bounds[i] to bounds[i+1] - 1
+win_skip() { local i=$1; if [ "$i" = 0 ]; then echo 0; else echo $((bounds[i] - warm)); fi; }
+win_bits() { local i=$1; echo $((bounds[i + 1] - $(win_skip "$i"))); }
+win_e0() { local i=$1; if [ "$i" = 0 ]; then echo "${bounds[0]}"; else echo "$warm"; fi; }
 lane_deck() {   # window bits
     local w=$1 n=$2 e0=$3
     local tend_ps te0_ps te1_ps
@@ -170,12 +172,12 @@ wrdata words_$w.txt v(clk150) v(q0_3) v(q0_2) v(q0_1) v(q0_0) v(q1_3) v(q1_2) v(
 .end
 EOF
 }
-for w in a b; do
-    if [ $w = a ]; then skip=0; n=$win_a; e0=16; else skip=$skip_b; n=$win_b; e0=$warm_b; fi
+for i in "${!wins[@]}"; do
+    w=${wins[$i]}; skip=$(win_skip "$i"); n=$(win_bits "$i"); e0=$(win_e0 "$i")
     "$chosel" stim --ui-ps "$ui_ps" --t0-ps "$t0_ps" --bits "$n" --skip-bits "$skip" --stream-bits "$nbits" \
         --edge-ps 100 --dq prbs7:0x7F+alt:32 --aga prbs15:0x1234 --agb prbs15:0x4321 --dqs clock \
         --out stim_$w.spice --sent sent_$w.txt --sent-aga sent_aga_$w.txt --sent-agb sent_agb_$w.txt
-    lane_deck $w "$n" "$e0"
+    lane_deck "$w" "$n" "$e0"
 done
 # A window that stops with "Timestep too small" runs once more with the trapezoidal rule in place
 # of Gear, and the log says so; any other failure, or a second one, ends the bench. (With the
@@ -193,25 +195,27 @@ lane_window() {   # window
     rm -f lane_$w.res
     spice lane_$w lane_$w.txt words_$w.txt lane_$w.res
 }
-lane_window a & pid_a=$!
-lane_window b & pid_b=$!
-wait $pid_a
-wait $pid_b
+pids=()
+for w in "${wins[@]}"; do lane_window "$w" & pids+=($!); done
+for pid in "${pids[@]}"; do wait "$pid"; done
 # each window's peak memory and its simulation's time (one thread: CPU time), from ngspice's
 # rusage (L7)
-for w in a b; do
+for w in "${wins[@]}"; do
     say "window $w: $(grep -m1 'Maximum ngspice program size' lane_$w.log | sed 's/ *=  */ /'); $(grep -m1 'Total analysis time' lane_$w.log)"
 done
 
 # ---------------------------------------------------------------------------------------------
 # 4. figures. Energy from vdd and vddq over whole bits of each window after its start (the ODTs'
-# own source left out), per bit over both (chosel energy, its energy_pj line kept for the end).
+# own source left out), per bit over all windows (chosel energy, its energy_pj line kept for the end).
 # The supply currents flow out of the sources' + ends, so both integrals are negative; a positive
 # one is the sentinel left by a measure that found nothing (R12), and fails.
-energy=$("$chosel" energy --log lane_a.res,lane_b.res --vdd "$vdd" --vddq "$SIGNOFF_VDDQ")
-"$chosel" bits --wave words_a.txt,words_b.txt --sent sent_a.txt,sent_b.txt --skip-words 2,3 --vdd "$vdd" 2>> "$log"
-"$chosel" eye --wave lane_a.txt,lane_b.txt --codes codes.txt --sent sent_a.txt,sent_b.txt --vdd "$vdd" \
-    --skip-bits 3,$warm_b --sent-aga sent_aga_a.txt,sent_aga_b.txt --sent-agb sent_agb_a.txt,sent_agb_b.txt \
+list() { local pre=$1 post=$2 out="" w; for w in "${wins[@]}"; do out+="${out:+,}$pre$w$post"; done; echo "$out"; }
+skipw=2; skipe=3
+for w in "${wins[@]:1}"; do skipw+=",$((warm / 8))"; skipe+=",$warm"; done
+energy=$("$chosel" energy --log "$(list lane_ .res)" --vdd "$vdd" --vddq "$SIGNOFF_VDDQ")
+"$chosel" bits --wave "$(list words_ .txt)" --sent "$(list sent_ .txt)" --skip-words "$skipw" --vdd "$vdd" 2>> "$log"
+"$chosel" eye --wave "$(list lane_ .txt)" --codes codes.txt --sent "$(list sent_ .txt)" --vdd "$vdd" \
+    --skip-bits "$skipe" --sent-aga "$(list sent_aga_ .txt)" --sent-agb "$(list sent_agb_ .txt)" \
     --pulse pulse.txt --pulse-launch-ps "$tp_ps" --aga-launch-ps "$ta_ps" --agb-launch-ps "$tb_ps" \
     --dump eye.csv 2>> "$log"
 echo "$energy"
