@@ -95,7 +95,7 @@ constants of the settle bench at tt in the logic bench's channel.
 | L4 | The selection tree is not the one named | a third attempt at the tree as named (docs/notes/muxtree-named-tree.md): 784 ps in loop_design at ss against the merged level's 701; the merged level stays | pending row `muxtree-structure` with the three attempts |
 | L5 | Phase error under mismatch | the `phase_mm` bench, 20 samples at tt, ss and ff, row `phase_error_sigma` (50 ps); `link.margin_ui` is the worse of phase 1 displaced by +150 and -150 ps beyond its table's nominal | phase_mm sigma 24.6, 36.5, 19.5 ps at tt, ss, ff (CI run of commit d8b51ca); `timing_margin` 0.385, 0.355, 0.381 UI |
 | L6 | Figures computed in awk | the tables, the delay table's composition, the pulse difference and the energy per bit are `chosel tables`, `deltab`, `pulsediff` and `energy` (model/src/measure.cpp), each with a known answer, a swapped edge or sign and garbled inputs in model/tests/test_measure.cpp; their output equals the awk's on a tt run's files | model tests pass (`make test`) |
-| L7 | Lane windows save every node | the lane, pulse and delay decks `.save` only the vectors that are read; bench.log gives each lane window's peak memory and analysis time (ngspice's rusage) | 1.6 GB and 1200 s for window b at tt (signoff sim lane at tt, before the CI run) |
+| L7 | Lane windows save every node | the lane, pulse and delay decks `.save` only the vectors that are read; bench.log gives each lane window's peak memory and analysis time (ngspice's rusage) | three windows at tt, 1,647 MB each at its peak and 1,820 to 1,852 s of analysis (wall time, load 9 to 11 on 8 cores; signoff sim lane at tt of commit 4e17e78's lane.sh, docs/notes/lane-three-windows.md) |
 | L8 | CI time | the README's table of each bench's CPU time from the last CI run; `.ci/run` timed on a fresh clone | README.md's CPU table from the CI run of commit f810263: 61.9 minutes, over 60 by 2 (pending row `ci-time`) |
 | M1 | The phase error eats the half-rate deadline | each demux4 re-times clk150 on the falling edge of its own phase's clock and shifts on that clock (phase 1 on clk1), held by `demux4_design` at both clk150 positions with the phase error displaced +-81 ps; `deser16`'s order 0 reads phase 1's word a DQS cycle older (its unit bench builds words as the demux4 do); the `loop` bench with clk1 displaced +-81 ps | demux4_design: 0 failures at tt, ss and ff (by hand); lane: 0 bit errors at tt (CI run of commit d8b51ca); the lane at ff did not run (its operating point failed) and at ss did not finish: `lane:spec:bit_errors` on signoff/pending; 0 at tt, ss and ff in the CI run of commit 8c009fc |
 | M2 | A 30 fF StrongARM may still miss the loop | the strongarm bench at ss judges each attempt first (L3); the double-tail takes 279.9 ps to q at 0.61 V at ss, against 270 | pending rows `strongarm-topology`, `slicer-tq` |
