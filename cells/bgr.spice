@@ -19,23 +19,29 @@
 *     at ff), which move the PTAT term the same way: at tt 10.0 uA, ss 10.8, ff 9.2 (bgr bench).
 *     At fixed process the currents follow temperature (PTAT over R): about 7 uA at ss, -40 C
 *     and 14 uA at ff, 105 C, which the consumers see.
-* Supply current 44.5 uA at tt (20 uA of it the two outputs), 80 uW.
-* Mismatch: the amplifier's input offset reaches vbg times 1 + R3/R1 = 6; with the kit's mismatch
-* models vbg spreads 10.8 mV sigma (0.9%) at tt over 20 fixed-seed samples (bgr bench,
-* --samples 20): untrimmed, it does not hold +-1% under mismatch (docs/notes/bgr-mismatch.md).
+* Supply current 44.2 uA at tt (20 uA of it the two outputs), 80 uW.
+* Mismatch: the amplifier's input offset reaches vbg times 1 + R3/R1 = 6, the mirror's current
+* ratios through the PTAT drop on R3; with the kit's mismatch models vbg spreads 6.8 mV sigma
+* (0.57%), -1.29 to +1.05%, at tt over 20 fixed-seed samples (bgr bench, --samples 20; 10.8 mV,
+* 0.9%, before the mirror and pair were enlarged for the second review's S2): untrimmed, it does
+* not hold +-1% in every sample (docs/notes/bgr-mismatch.md, docs/notes/dac-mismatch-attempts.md).
 * Benches: benches/blocks/bgr.sp (levels, currents, supply), benches/blocks/bgr_ramp.sp (start-up
 * on a supply ramp from 0 V, 10 us and 1 ms, design review R6).
 .subckt bgr vdd vss vbg ibias_dac ibias_dqs
 
-* ---- PMOS mirror on g, unit 5 uA. w=16 (2 fingers of 8), l=4: the overdrive stays near 0.3 V,
-* so the amplifier's tail (a unit) keeps saturation with its inputs at 0.87 V (ss, -40 C, vdd
-* 1.71 V); l=4 for output resistance, since vbg's branch sits at 1.2 V and the core's at 0.8 V
-XM1 a g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2
-XM2 b g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2
-XM3 vbg g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2
+* ---- PMOS mirror on g, unit 5 uA. w=32 (4 fingers of 8), l=8: W/L 4 keeps the overdrive near
+* 0.3 V, so the amplifier's tail (a unit) keeps saturation with its inputs at 0.87 V (ss, -40 C,
+* vdd 1.71 V); the length gives output resistance (vbg's branch sits at 1.2 V, the core's at
+* 0.8 V) and the area matching: M3's current against M2's carries the PTAT drop on R3 (about
+* 0.44 V) into vbg, M1's against M2's moves dVbe. At w=16 l=4 vbg spread 10.8 mV sigma over the
+* bgr bench's 20 samples at tt, at w=32 l=8 (every device on g) 8.1 mV (second review, S2;
+* docs/notes/dac-mismatch-attempts.md)
+XM1 a g vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4
+XM2 b g vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4
+XM3 vbg g vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4
 * outputs: two units each (10 uA); drains at the consumer's NMOS diode, 0.6 to 0.9 V
-XM4 ibias_dac g vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4
-XM5 ibias_dqs g vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4
+XM4 ibias_dac g vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=8 nf=8
+XM5 ibias_dqs g vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=8 nf=8
 
 * ---- bipolar devices (the kit's vertical PNP, 0.68 um emitter; collector and base on vss).
 * Q1 two devices at 2.5 uA each, under a tenth of the model's high-injection knee (ikf 33 uA),
@@ -60,13 +66,15 @@ XR3 vbg e3 vss sky130_fd_pr__res_high_po w=1 l=267.3
 * Feedback: b rising lowers o, XMCS's current and the mirror's current (negative through b,
 * whose node resistance, R1 plus Q2, exceeds a's).
 * tail: one unit (5 uA)
-XMT t g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2
-* pair: low-threshold PMOS, w=64 l=4 (8 fingers) in weak inversion (headroom under the tail: at
-* ss, -40 C the tail keeps 0.12 V, the edge of saturation, and vbg moves 1.5 mV over vdd +-5%).
-* Gate area for offset (w=32 l=2 gave 24.7 mV sigma on vbg, with ratio 8); a larger pair (w=128
-* l=8) put about 8 pF on a and b and the loop rang
-XMPa da a t vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8
-XMPb o b t vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8
+XMT t g vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4
+* pair: low-threshold PMOS, w=128 l=4 (16 fingers) in weak inversion (headroom under the tail:
+* at ss, -40 C the tail kept 0.12 V with w=64, the edge of saturation; the wider pair needs about
+* 20 mV less). Gate area for offset: its offset reaches vbg about 6 to 9 times (w=32 l=2 gave
+* 24.7 mV sigma on vbg with ratio 8; w=64 l=4 8.1 mV with the mirror above, w=128 l=4 6.6 mV,
+* 0.55%). The standard-Vt PMOS, with half the lvt's threshold mismatch, leaves the tail 36 mV at
+* tt; a pair of w=128 l=8 put about 8 pF on a and b and the loop rang
+XMPa da a t vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=16
+XMPb o b t vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=16
 * NMOS mirror load, w=4 l=16: long and in strong inversion, so its own threshold mismatch reaches
 * the inputs divided by the pair's larger transconductance (w=2 l=4 here gave vbg 13.5 mV sigma
 * at tt, w=4 l=16 10.8 mV; bgr bench, --samples 20)
@@ -74,10 +82,14 @@ XMNa da da vss vss sky130_fd_pr__nfet_01v8 w=4 l=16
 XMNb o da vss vss sky130_fd_pr__nfet_01v8 w=4 l=16
 * second stage: same size and current as the load, into the half-unit diode at g
 XMCS g o vss vss sky130_fd_pr__nfet_01v8 w=4 l=16
-XMD g g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
-* compensation: the dominant pole at o, 7.2 pF MIM (60 x 60 um; the pair's 2 pF of gate on a and
-* b needs it); a 5% supply step in 10 ns moves vbg by at most 7 mV, with at most one overshoot
-* (tt; ss and ff at -40 and 105 C; a scratch transient, not a committed bench)
+XMD g g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2
+* compensation: the dominant pole at o, 7.2 pF MIM (60 x 60 um; the pair's gate on a and b needs
+* it). A 5% supply step in 10 ns moves vbg by at most 11.0 mV (10.4 / 11.0 / 10.9 mV at tt / ss /
+* ff) and it rings about 5 us at tt; a 10% step down, 18.8 / 25.4 / 14.5 mV. With the smaller
+* mirror and pair of the second review's S2 (w=16 l=4, w=64 l=4) the same steps gave 6.4 / 6.3 /
+* 7.0 mV and 10.7 / 13.9 / 8.6 mV with one overshoot: the price of the matching (scratch
+* transients, not a committed bench; twice the capacitor took the 5% step at tt to 8.4 mV and
+* left ss and the 10% step as they were)
 XCc o vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * ---- start-up: senses the core's current, not a voltage. A quarter-unit copy (XMS4, 1.25 uA at
@@ -86,7 +98,7 @@ XCc o vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 * current), s is high and XMS3 pulls g down; running, s sits at 0.04 to 0.07 V. (Sensing vbg
 * instead left the core off at ss, -40 C: a few nA already lift vbg to one cold Vbe, above an
 * NMOS threshold, with the amplifier's tail still off: docs/notes/bgr-startup-sense.md.)
-XMS4 sn g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4
+XMS4 sn g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8
 XMS5 sn sn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 XMS2 s sn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 * weak pull-up: l=20 keeps its current under the running core's copy

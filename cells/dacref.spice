@@ -25,71 +25,81 @@
 * B1 and AH (dacref_otans, for headroom under the higher inputs). AL's input sits at
 * 0.867 vref (0.57 to 0.89 V), too low for an NMOS pair with its tail at ss: an lvt PMOS pair.
 * Bias: ibias_dac (10 uA from the bandgap, sourced from vdd into this port, design review R11)
-* into a diode-connected NMOS, mirrored: 1 uA for each first stage, 10 uA for each output stage,
-* 10 uA through a PMOS diode for AL's PMOS devices. Measured (dac bench): 61.1 / 59.7 / 63.0 uA
-* from vdd at tt / ss / ff (110 uW at tt), besides the bandgap's 10 uA into ibias_dac.
-* Measured (dac bench, no mismatch, eight ladders swept together): full scale -0.075 / -0.095 /
-* -0.066 % of 375.04 mV, centring within 0.19 mV, DNL 0.86 / 0.94 / 0.82 % at tt / ss / ff.
+* into a diode-connected NMOS, mirrored: 4 uA for each first stage, 10 uA for each output stage,
+* 10 uA through a PMOS diode for AL's PMOS devices. Measured (dac bench): 73.3 / 76.8 / 69.8 uA
+* from vdd at tt / ss / ff (132 uW at tt), besides the bandgap's 10 uA into ibias_dac.
+* Measured (dac bench, no mismatch, eight ladders swept together, the bandgap in transistors):
+* full scale -0.03 / -0.71 / -0.09 % of 375.04 mV (vbg +0.00 / -0.67 / -0.06 % of it), centring
+* +0.18 / +0.19 / +0.14 mV, DNL 0.60 / 0.58 / 0.65 % at tt / ss / ff. With the kit's mismatch (20
+* samples at tt): dacref's part of the full scale 0.19% sigma, centring -1.64 to +1.04 mV
+* (docs/notes/dac-mismatch-attempts.md).
 .subckt dacref vbg ibias_dac vref vhi vlo vdd vss
 
 * ---- amplifier cells (used only here). inp is the non-inverting input.
-* N-input: lvt NMOS pair 40/4 at 0.5 uA each (weak inversion, so the tail fits under a 0.66 V
-* input; offset sigma estimated at about 0.4 mV from the pair's area, not simulated alone), lvt PMOS
-* mirror load 2/8 (about 0.75 V of Vsg at 0.5 uA; the standard-Vt PMOS needs about 1.2 V there,
-* which left B1 no headroom, docs/notes/dacref-buffer-headroom.md; at 2/8 the load is nearer strong
-* inversion than the pair, so its mismatch counts less), lvt PMOS output stage 28/4 against a
-* 10 uA NMOS sink: at 28 um its gate sits at the load diode's level at 10 uA, which nulls the
-* systematic offset (dacref_otans as a unity buffer at 0.7 and 1.2 V: -0.32 to -0.23 mV at 20 um,
-* -0.02 to +0.01 mV at 28 um over tt, ss, ff; the lvt-pair cell takes the same size, not run alone). Miller capacitor 1.8 pF (MIM 30 x 30 um) with about 10 kohm of poly in
-* series against the right-half-plane zero; the step response is judged by the settle bench.
+* N-input: lvt NMOS pair 80/8 at 2 uA each (weak to moderate inversion, so the tail fits under a
+* 0.66 V input), lvt PMOS mirror load 16/16 (about 0.76 V of Vsg at 2 uA at tt; the standard-Vt PMOS
+* needs about 1.2 V there, which left B1 no headroom, docs/notes/dacref-buffer-headroom.md), lvt
+* PMOS output stage 24/4 against a 10 uA NMOS sink, sized so that its gate sits near the load
+* diode's level at 10 uA, which nulls the systematic offset (dac bench at tt, no mismatch: each
+* amplifier's inputs within 0.11 mV of each other).
+* Offset under the kit's mismatch (second review, S2): with a pair of 40/4 at 0.5 uA and loads of
+* 2/8 the four amplifiers' input offsets spread 1.0 to 1.5 mV sigma over the dac bench's 20
+* samples at tt, the loads' share the larger in the NMOS-input cells (the kit's lvt PMOS has
+* 10.9 mV um of threshold mismatch against 3.4 for the standard NMOS). A load's threshold
+* mismatch reaches the input times gm_load / gm_pair, which falls as the load's length and the
+* current grow: loads 16/16 at 2 uA, pairs 80/8, and four times the current give 0.28 to 0.53 mV
+* sigma (docs/notes/dac-mismatch-attempts.md). The larger devices' capacitance is met by four
+* times the Miller capacitor, which keeps the unity-gain frequency (gm_pair / Cc) where it was:
+* 7.2 pF (MIM 60 x 60 um) with about 10 kohm of poly in series against the right-half-plane zero;
+* the step response is judged by the settle bench.
 .subckt dacref_otan inp inn out nb vdd vss
-XM1 d1 inn t vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XM2 x inp t vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 x d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail 1 uA: 1/10 of the bias diode
-XM5 t nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1 d1 inn t vss sky130_fd_pr__nfet_01v8_lvt w=80 l=8 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+XM2 x inp t vss sky130_fd_pr__nfet_01v8_lvt w=80 l=8 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XM4 x d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+* tail 4 uA: 4/10 of the bias diode
+XM5 t nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * output stage: PMOS common source, NMOS sink 10 uA (equal to the bias diode)
-XM6 out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=4 nf=2 ad=4.06 as=8.12 pd=29.16 ps=58.32
+XM6 out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=2 ad=3.48 as=6.96 pd=25.16 ps=50.32
 XM7 out nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * compensation
 XRz x cz vss sky130_fd_pr__res_high_po w=0.69 l=20
-XCc cz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc cz out sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 .ends dacref_otan
 
 * The same with a standard-Vt NMOS pair (its source sits lower under the same input, which keeps
 * the pair saturated under a 1.2 V input at ss): B1 and AH.
 .subckt dacref_otans inp inn out nb vdd vss
-XM1 d1 inn t vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XM2 x inp t vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 x d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail 1 uA: 1/10 of the bias diode
-XM5 t nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1 d1 inn t vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+XM2 x inp t vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XM4 x d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+* tail 4 uA: 4/10 of the bias diode
+XM5 t nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * output stage: PMOS common source, NMOS sink 10 uA (equal to the bias diode)
-XM6 out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=4 nf=2 ad=4.06 as=8.12 pd=29.16 ps=58.32
+XM6 out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=2 ad=3.48 as=6.96 pd=25.16 ps=50.32
 XM7 out nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * compensation
 XRz x cz vss sky130_fd_pr__res_high_po w=0.69 l=20
-XCc cz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc cz out sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 .ends dacref_otans
 
-* P-input: lvt PMOS pair 40/4 at 0.5 uA each (body on its source), NMOS mirror load 2/8, NMOS
-* output stage 18/4 against a 10 uA PMOS source: 18 um lies between 20 um (-0.10 to -0.06 mV of systematic
-* offset as a unity buffer at 0.57 and 0.89 V, tt, ss, ff) and 16 um (+0.01 to +0.09 mV); 18 um
-* itself was not run alone; the same compensation.
+* P-input: lvt PMOS pair 120/8 at 2 uA each (body on its source; the standard-Vt PMOS, with half
+* the threshold mismatch, left the tail 0.11 V at tt, in triode), NMOS mirror load 16/16, NMOS
+* output stage 22/4 against a 10 uA PMOS source, sized as in the N-input cell; the same
+* compensation. Its offset, 0.53 mV sigma at tt over the 20 samples, is the pair's mostly.
 .subckt dacref_otap inp inn out pb vdd vss
-XM1 d1 inn t t sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XM2 x inp t t sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 x d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail 1 uA: 1/10 of the PMOS bias diode
-XM5 t pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1 d1 inn t t sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
+XM2 x inp t t sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
+XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XM4 x d1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+* tail 4 uA: 4/10 of the PMOS bias diode
+XM5 t pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * output stage: NMOS common source, PMOS source 10 uA
-XM6 out x vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 nf=2 ad=2.61 as=5.22 pd=19.16 ps=38.32
+XM6 out x vss vss sky130_fd_pr__nfet_01v8 w=22 l=4 nf=2 ad=3.19 as=6.38 pd=23.16 ps=46.32
 XM7 out pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XRz x cz vss sky130_fd_pr__res_high_po w=0.69 l=20
-XCc cz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc cz out sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 .ends dacref_otap
 
 * ---- ratio resistors: one type, w = 2 um, one orientation. R1 = 4 x 670 um (426 kohm), R2h
