@@ -47,8 +47,9 @@ main cursor against a bound of 0.2%. Plot: `docs/channel.png`.
 | rdac6, behavioural dacref | settling to 1/4 LSB, worst of full scale and bisection steps (row max 16) | 7.2 us | 9.9 us | 5.0 us | settle (CI run of commit 4c9b6db) |
 | vref, behavioural dacref, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 7.6 us | 10.3 us | 5.3 us | settle (CI run of commit 4c9b6db) |
 | calsw, vref | din and vref after cal rises, to 1/4 LSB (row max 16) | 1.50 us | 1.84 us | 1.19 us | settle (signoff sim, 80 um shunt) |
-| rdac6, dacref in transistors | settling to 1/4 LSB, worst of full scale and bisection steps (row max 16) | not run | 9.73 us | not run | settle `--corner ss`, dacref of this section below |
-| vref, dacref in transistors, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | not run | 12.50 us | not run | settle `--corner ss`, dacref of this section below |
+| rdac6, dacref in transistors | settling to 1/4 LSB, worst of full scale and bisection steps (row max 16) | 7.11 us | 9.75 us | 4.96 us | settle `--corner C --samples 0`, dacref and bgr of the S2 sizing (runs a2_settle_C, docs/notes/dac-mismatch-attempts.md); 9.73 us at ss before it |
+| vref, dacref in transistors, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 8.51 us | 11.59 us | 5.95 us | the same runs; 12.50 us at ss before the S2 sizing |
+| calsw, vref, S2 sizing | din and vref after cal rises, to 1/4 LSB (row max 16) | 1.53 us | 1.85 us | 1.21 us | the same runs |
 
 pad_esd: the kit's ESD diodes (area 70 um^2, perimeter 261.6 um each), sized for HBM 2 kV by
 the edge-current rule (the kit's models do not model failure), and 46 fF of estimated pad metal.
@@ -100,26 +101,33 @@ um) set to 32.5 and 31.5 LSB of 5.86 mV per 1.2 V; four two-stage Miller amplifi
 bandgap's ibias_dac. The bench (benches/dac.sh, a command bench) runs bgr, vref, dacref (all in transistors) and the
 eight rdac6 ladders as wired in rx_lane; all eight ladders swept together, each code an operating
 point started from the references' own solution at that vref code (node sets from a first op:
-docs/notes/dac-bench-nodesets.md). Runs: `signoff sim signoff/lane.toml dac --corner C` with the
-bench of commit 3a80b24, before the S2 rows read it (no mismatch samples).
+docs/notes/dac-bench-nodesets.md). dacref's amplifiers and the bandgap's mirror and pair were sized
+for the second review's S2 (docs/notes/dac-mismatch-attempts.md). Runs, on those cells: `signoff
+sim signoff/lane.toml dac --corner C --samples 0 -j 1` at ss and ff, and the nominal run of
+`signoff sim signoff/lane.toml dac --corner tt --samples 20 -j 2` at tt (out folders a2_dac_ss,
+a2_dac_ff and a2_dac of that note).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| `range_mv`, min(vref - v0, v63 - vref), worst of vref codes 34, 0, 63 (row dac_range, min 180) | 184.861 | 183.725 | 184.580 |
-| `step_mv`, largest adjacent step, vref code 34 (row dac_step, max 6) | 5.9247 | 5.8894 | 5.9178 |
-| `step_min_mv` | 5.8360 | 5.7990 | 5.8275 |
-| `lsb_mv`, (v63 - v0) / 63 | 5.8740 | 5.8370 | 5.8668 |
-| `full_scale_mv`, 64 end-point LSB (worst case) | 375.945 | 373.531 | 375.477 |
-| `fs_err_pct` against 375.04 mV (budget +-1.0% with the bandgap's) | +0.241 | -0.402 | +0.116 |
-| `centring_mv`, (v31 + v32) / 2 - vref (budget 1 mV) | -0.164 | -0.132 | -0.205 |
-| `dnl_pct`, % of an LSB (budget 1%) | 0.863 | 0.897 | 0.870 |
-| `i_dacref_ua`, dacref from vdd (the bandgap's 10 uA not in it) | 61.2 | 63.9 | 58.6 |
-| `vbg_v` | 1.2037 | 1.1962 | 1.2022 |
+| `range_mv`, min(vref - v0, v63 - vref), worst of vref codes 34, 0, 63 (row dac_range, min 180) | 184.369 | 183.104 | 184.285 |
+| `step_mv`, largest adjacent step, vref code 34 (row dac_step, max 6) | 5.8939 | 5.8532 | 5.8929 |
+| `step_min_mv` | 5.8263 | 5.7891 | 5.8188 |
+| `lsb_mv`, (v63 - v0) / 63 | 5.8586 | 5.8193 | 5.8547 |
+| `full_scale_mv`, 64 end-point LSB (worst case) | 374.929 | 372.394 | 374.689 |
+| `fs_err_pct` against 375.04 mV (budget +-1.0% with the bandgap's) | -0.030 | -0.706 | -0.094 |
+| `centring_mv`, (v31 + v32) / 2 - vref (budget 1 mV) | +0.176 | +0.190 | +0.144 |
+| `dnl_pct`, % of an LSB (budget 1%) | 0.604 | 0.582 | 0.653 |
+| `i_dacref_ua`, dacref from vdd (the bandgap's 10 uA not in it) | 73.3 | 76.8 | 69.8 |
+| `vbg_v` | 1.2000 | 1.1919 | 1.1993 |
 | vref at codes 0 / 34 / 63 (V) | 0.696 / 0.849 / 0.979 | 0.661 / 0.807 / 0.931 | 0.731 / 0.891 / 1.028 |
-| CPU of the run (user + system, `/usr/bin/time`) | 60.3 s | 51.9 s | 84.1 s |
+| CPU of the run (user, `/usr/bin/time -v`) | about 62 s (the bench's cpu_min, 1.04) | 54.8 s | 74.8 s |
 
-The range and step equal those of the deck that it replaces (dac_design, CI run of commit
-9de2f93: range 184.86 / 183.73 / 184.58 mV, step 5.925 / 5.889 / 5.918 mV) within 0.005 mV.
+Before the S2 sizing (the bench of commit 3a80b24 on the cells of commit 9d368b7): range 184.861 /
+183.725 / 184.580 mV, step 5.9247 / 5.8894 / 5.9178 mV, full scale +0.241 / -0.402 / +0.116%,
+centring -0.164 / -0.132 / -0.205 mV, DNL 0.863 / 0.897 / 0.870%, dacref 61.2 / 63.9 / 58.6 uA,
+vbg 1.2037 / 1.1962 / 1.2022 V at tt / ss / ff. The DNL fell with the amplifiers' higher first-stage
+gain, which holds vhi and vlo against the ladders' current; the full scale at ss follows the
+bandgap's vbg there (-0.67%, was -0.31%).
 
 Earlier, with the bandgap still behavioural (the deck benches/blocks/dac.sp of that time, at
 tt): dacref in transistors gave range 184.28 mV, largest step 5.907 mV, full scale -0.075%,
@@ -127,22 +135,21 @@ centring -0.16 mV and DNL 0.86% (126 CPU-seconds); the behavioural dacref gave r
 largest step 5.870 mV, full scale -0.004%, centring -0.013 mV and DNL 0.41% (13 CPU-seconds). The DNL with the eight ladders swept together is the
 change: dacref's finite loop gain lets vhi and vlo move with the ladders' current; with ladders
 1 to 7 held at code 32, dacref before its output devices were resized gave 0.38% at tt (docs/notes/dacref-dc-sweep.md).
-Power: 110 uW at tt from vdd, inside the 1.5 mW that the DACs, vref and the references share.
+Power: 132 uW at tt from vdd, inside the 1.5 mW that the DACs, vref and the references share.
 Mismatch (rows dac_step_mismatch, dac_range_mismatch, 20 samples at tt; `signoff sim
-signoff/lane.toml dac --corner tt -j 1` with the bench of commit 3a80b24): both rows are missed.
-Largest step 5.853 to 6.046 mV, over the row's 6 mV in 5 of 20 samples (9, 12, 18, 19, 20: 6.001
-to 6.046 mV); range 177.45 to 187.86 mV, under 180 mV in sample 17 (177.45 mV, where the centring
-is -5.52 mV); full scale -1.41 to +2.14% (1.07% sigma), centring -5.52 to +1.94 mV, DNL 0.95 to
-2.30%, vbg 1.1806 to 1.2240 V. The four samples of largest full scale (+1.62 to +2.14%, vbg
-1.207 to 1.224 V) are over 6 mV, and sample 18 (+0.52%, DNL 2.03%): the step follows the
-bandgap's spread (signoff/pending, bgr-mismatch) with the ladder's DNL on top; the range miss is
-dacref's centring offset. The first 7 samples span the ranges that the replaced deck gave for its
-first 7 samples by hand at tt (step 5.87 to 5.997 mV, range 181.7 to 184.7 mV, full scale -1.30
-to +0.72%, centring -1.23 to +1.94 mV). The full scale exceeds the +-1.0% that the architecture gives the bandgap
-and the ratio together, and centring under mismatch is beyond 1 mV: dacref's offsets (B2 for
-centring, AH and AL for full scale), its ratios and the bandgap need more area or a trim.
-About 1 CPU-minute a sample (1269 CPU-seconds for the 20 samples and the nominal run). Notes: docs/notes/dacref-buffer-headroom.md,
-docs/notes/dacref-dc-sweep.md.
+signoff/lane.toml dac --corner tt --samples 20 -j 2`, run a2_dac of
+docs/notes/dac-mismatch-attempts.md): both rows are met. Largest step 5.874 to 5.981 mV (sample 12:
+full scale +0.56%, DNL 1.50%); range 182.15 to 186.39 mV (sample 4: vbg -1.29%); full scale -1.21
+to +1.05% (0.60% sigma), centring -1.64 to +1.04 mV, DNL 0.89 to 2.11%, vbg 1.1845 to 1.2126 V.
+Before the S2 sizing the same 20 samples missed both rows: step 5.853 to 6.046 mV (5 samples over
+6 mV, from the bandgap's spread and AH's and AL's offsets), range 177.45 to 187.86 mV (sample 17:
+the centring -5.52 mV from B2's, AH's and AL's offsets); full scale -1.41 to +2.14%, centring
+-5.52 to +1.94 mV, DNL 0.95 to 2.30%, vbg 1.1806 to 1.2240 V. The architecture's split still does
+not hold in every sample: full scale beyond +-1.0% in 3 of the 20 (the bandgap's vbg alone spreads
+-1.29 to +1.05%), centring beyond 1 mV in 3, and the ladders' DNL (resistor mismatch at the MSB)
+beyond 1% in 18; no trim is built. About 1 CPU-minute a sample (1323 CPU-seconds of user time for
+the 20 samples and the nominal run). Notes: docs/notes/dac-mismatch-attempts.md,
+docs/notes/dacref-buffer-headroom.md, docs/notes/dacref-dc-sweep.md.
 
 ## Decision path: xbar, muxtree, demux4
 
@@ -231,20 +238,27 @@ rst_b. With the kit's mismatch at tt, the duty cycle spreads more than the phase
 
 ## Bandgap: bgr (benches `bgr`, `bgr_ramp`)
 
-Measured with `signoff sim signoff/lane.toml bgr --corner C` and `... bgr_ramp --corner C` on the
-cell of commit 8d287df (cells/bgr.spice); "-40 C" and "105 C" are `--at temp=` runs of the bgr
-bench and the bgr_ramp rows' own `at` (signoff sim ran them at tt as well).
+Measured with `signoff sim signoff/lane.toml bgr --corner C --samples 0` and `... bgr_ramp --corner C
+--samples 0` on the cell of the S2 sizing (mirror 32/8, lvt pair 128/4; runs a2_bgr_C, a2_ramp_C of
+docs/notes/dac-mismatch-attempts.md); "ss, -40 C" and "ff, 105 C" are `--at temp=` runs of the bgr
+bench and the bgr_ramp rows' own `at`; bgr_startup binds ss and ff, and the tt column is the same
+bench at tt.
 
 | figure | tt | ss | ff | ss, -40 C | ff, 105 C | bench |
 |---|---|---|---|---|---|---|
-| vbg | 1.2037 V | 1.1962 V | 1.2022 V | 1.2020 V | 1.2018 V | bgr |
-| vbg error against 1.2 V (row bgr_vbg, +-1.0%) | +0.31% | -0.31% | +0.18% | +0.17% | +0.15% | bgr |
-| ibias_dac = ibias_dqs (rows 9 to 11 uA at the corners) | 10.02 uA | 10.79 uA | 9.18 uA | 7.01 uA | 14.22 uA | bgr |
-| supply current (outputs included) | 44.5 uA | 47.6 uA | 41.2 uA | 31.0 uA | 63.1 uA | bgr |
-| power | 80 uW | 81 uW | 78 uW | 53 uW | 119 uW | bgr |
-| vbg over vdd +-5% (largest less smallest) | 0.58 mV | 1.42 mV | 0.27 mV | 1.53 mV | 0.88 mV | bgr |
-| start-up, 10 us ramp from 0 V (row max 50 us) | 17.0 / 14.1 us at -40 / 105 C | 16.3 us (105 C) | 14.6 us (-40 C) | 20.6 us | 12.4 us | bgr_ramp |
-| start-up, 1 ms ramp (row max 1050 us) | 756 / 803 us at -40 / 105 C | 835 us | 720 us | 838 us | 784 us | bgr_ramp |
+| vbg | 1.2000 V | 1.1919 V | 1.1993 V | 1.1990 V | 1.1976 V | bgr |
+| vbg error against 1.2 V (row bgr_vbg, +-1.0%) | +0.00% | -0.67% | -0.06% | -0.08% | -0.20% | bgr |
+| ibias_dac = ibias_dqs (rows 9 to 11 uA at the corners) | 10.01 uA | 10.76 uA | 9.21 uA | 7.03 uA | 14.19 uA | bgr |
+| supply current (outputs included) | 44.2 uA | 47.4 uA | 40.9 uA | 30.9 uA | 62.8 uA | bgr |
+| power | 80 uW | 81 uW | 77 uW | 53 uW | 119 uW | bgr |
+| vbg over vdd +-5% (largest less smallest) | 0.23 mV | 0.65 mV | 0.11 mV | 0.85 mV | 0.44 mV | bgr |
+| start-up, 10 us ramp from 0 V (row max 50 us) | 19.1 / 16.8 us at -40 / 105 C | 19.5 us (105 C) | 16.9 us (-40 C) | 22.4 us | 14.8 us | bgr_ramp |
+| start-up, 1 ms ramp (row max 1050 us) | 771 / 795 us at -40 / 105 C | 826 us | 706 us | 820 us | 783 us | bgr_ramp |
+
+Before the S2 sizing (the cell of commit 8d287df, mirror 16/4, pair 64/4): vbg 1.2037 / 1.1962 /
+1.2022 V at tt / ss / ff, 10.02 / 10.79 / 9.18 uA, start-up 16.3 us (ss) and 14.6 us (ff), vbg
+spread 10.8 mV sigma under mismatch; a 5% supply step in 10 ns moved vbg 6.4 / 6.3 / 7.0 mV at tt
+/ ss / ff, 10.4 / 11.0 / 10.9 mV with the S2 sizing (scratch transients, cells/bgr.spice).
 
 The start-up times run from the start of the ramp to the last exit of vbg from 1% and of each
 current from 10% of its end value. A PTAT core on the kit's PNP (pnp_05v5, 0.68 um emitter, area
@@ -252,11 +266,12 @@ ratio 24), vbg = Vbe + (R3/R1) dVbe on high-resistance poly, two outputs of 2 dV
 outputs follow temperature at fixed process (7.0 uA at ss -40 C, 14.2 uA at ff 105 C: the
 ibias rows, which hold at the three corners, miss there), and their corner values hold +-10%
 because the resistor's spread and the corners' temperatures move them the same way
-(cells/bgr.spice). With the kit's mismatch at tt (`--samples 20`), vbg spreads 10.8 mV sigma
-(0.9%), 1.181 to 1.224 V over the 20 samples, and each current about 0.22 uA sigma:
-docs/notes/bgr-mismatch.md. How the kit's combined library moves the PNP over the corners:
-docs/notes/bgr-pnp-corners.md. CPU time: bgr 1.9 to 2.0 s a corner, 20 mismatch samples 20 s;
-bgr_ramp 17 to 19 s a corner for its two temperatures (one 1.1 ms transient of two copies each).
+(cells/bgr.spice). With the kit's mismatch at tt (`--samples 20`, run a2_bgr_tt20), vbg spreads
+6.8 mV sigma (0.57%), 1.1845 to 1.2126 V over the 20 samples, and each current about 0.15 uA sigma:
+docs/notes/bgr-mismatch.md, docs/notes/dac-mismatch-attempts.md. How the kit's combined library moves the PNP over the corners:
+docs/notes/bgr-pnp-corners.md. CPU time (user, the S2 runs): bgr 1.8 to 2.0 s a corner, 20 mismatch
+samples 18.5 s; bgr_ramp 16 to 17 s a corner for its two temperatures (one 1.1 ms transient of two
+copies each).
 
 ## DQS path from the pins: delay and phase error (benches `delay` and `phase_mm`)
 

@@ -39,9 +39,9 @@ and dacref's difference amplifiers together (9, 12) and one from the ladder's DN
 (18). Over the 20 samples the bandgap's part of the full scale had 0.90% sigma, dacref's (B1, AH, AL
 and the ratios) 0.57%.
 
-Range: sample 17, 177.45 mV, with the DAC's middle 5.52 mV below vref: B2's offset -2.55 mV and
-AH's and AL's offsets (+2.71 and +2.24 mV at their inputs) -2.86 mV between them, the ladder
--0.01 mV; its full scale was -0.89% (vbg -0.62%). The four amplifiers' input offsets spread 1.09
+Range: sample 17, 177.45 mV, with the DAC's middle 5.52 mV below vref at vref code 63 (5.47 mV at
+code 34: B2's offset -2.55 mV, AH's and AL's offsets, +2.71 and +2.24 mV at their inputs, -2.86 mV
+between them, the ladder -0.01 mV); its full scale was -0.89% (vbg -0.62%). The four amplifiers' input offsets spread 1.09
 (B1), 1.02 (B2), 1.04 (AH) and 1.53 mV (AL) sigma. The kit's threshold mismatch is 10.9 mV um for the lvt PMOS
 against 3.4 for the standard NMOS and 5.5 for the lvt NMOS: the NMOS-input amplifiers' offsets came
 mostly from their lvt PMOS mirror loads (2/8 um), AL's from its lvt PMOS pair (40/4 um).
@@ -78,7 +78,7 @@ current against M2's carries the PTAT drop on R3, about 0.44 V, into vbg. Measur
 | before: mirror 16/4, lvt pair 64/4 | 10.8 mV (0.90%) | 6.4 / 6.3 / 7.0 mV, within 0.3 mV 1 us after the step at tt |
 | R1 and R3 twice as wide (w = 2 um) | 10.8 mV | not run |
 | mirror 32/8 (every device on g) | 8.1 mV | 8.4 / 11.0 / 6.6 mV |
-| mirror 32/8, lvt pair 128/4 (kept) | @BGRSIGMA@ | 10.4 / 11.0 / 10.9 mV, within 0.5 mV 5 us after the step at tt |
+| mirror 32/8, lvt pair 128/4 (kept) | 6.8 mV (0.57%), -1.29 to +1.05% | 10.4 / 11.0 / 10.9 mV, within 0.5 mV 5 us after the step at tt |
 | mirror 64/16, lvt pair 128/4 | about 5.6 mV (0.46%, the bench's 20 decks rerun by hand on this cell) | 16.9 / 23.9 mV (tt / ss) |
 
 The supply steps are scratch transients (not a committed bench): vdd steps 5% up in 10 ns, then 10%
@@ -88,17 +88,48 @@ body on vdd or on its source. The 64/16 mirror gave the least spread but doubled
 again, so the 32/8 mirror is kept.
 
 Runs: build/signoff/a2_dac (20 samples at tt): step 5.874 to 5.981 mV (the largest, 5.981, in
-sample 12: full scale +0.56%, DNL 1.50%), range 182.15 to 186.39 mV (sample 4: vbg -1.29%). The
-locked rows without mismatch at tt, ss and ff: @CORNERS@
+sample 12: full scale +0.56%, DNL 1.50%), range 182.15 to 186.39 mV (sample 4: vbg -1.29%).
+
+The locked rows without mismatch, on the kept cells (`signoff sim signoff/lane.toml BENCH --corner C
+--samples 0 -j 1 --out build/signoff/OUT`, OUT a2_dac_C, a2_bgr_C, a2_ramp_C and a2_settle_C; dac
+at tt from the nominal run of a2_dac; the bgr bench's 20 samples at tt in a2_bgr_tt20):
+
+| row | tt | ss | ff |
+|---|---|---|---|
+| dac_range (min 180 mV) | 184.37 | 183.10 | 184.29 |
+| dac_step (max 6 mV) | 5.894 | 5.853 | 5.893 |
+| bgr_vbg (+-1.0%) | +0.00% | -0.67% | -0.06% |
+| bgr_ibias_min / max (9 / 11 uA) | 10.01 | 10.76 | 9.21 |
+| bgr_startup (max 50 us), at -40 / 105 C | 19.1 / 16.8 | 22.4 / 19.5 | 16.9 / 14.8 |
+| bgr_startup_slow (max 1050 us), at -40 / 105 C | 771 / 795 | 820 / 826 | 706 / 783 |
+| settle_dac (max 16 us) | 7.11 | 9.75 | 4.96 |
+| settle_vref_dac (max 16 us) | 8.51 | 11.59 | 5.95 |
+| settle_cal (max 16 us) | 1.53 | 1.85 | 1.21 |
+
+bgr_startup binds ss and ff; the tt column is the same bench at tt. At ss the bandgap's vbg moved
+from -0.31% to -0.67% and the DAC's full scale with it (-0.71%, was -0.40%). Not among the locked
+rows but read on the way: at ss, -40 C (the sweep's ss_cold) settle_vref_dac takes 25.98 us with
+the kept cells (25.75 us in sweep/results.md with the old ones), so that pending case is neither
+mended nor made worse by dacref's new amplifiers; the bgr bench there gives vbg 1.1990 V and
+7.03 uA, at ff, 105 C 1.1976 V and 14.19 uA (the currents as before).
+
+CPU (user time, `/usr/bin/time -v`, load average 9 to 11 on 8 cores): dac 54.8 s at ss and 74.8 s
+at ff, settle 66.9 / 68.6 / 55.2 s at tt / ss / ff, bgr about 2 s a corner and 18.5 s for 20
+samples, bgr_ramp 16 to 17 s a corner.
+
+Attempt 1's run (a1_dac) had the first sizes of the loads' drain and source perimeters (pd 18.58,
+ps 37.16 um for the 16/16 loads, against 17.16 and 34.32 by the cell's own convention since); the
+perimeters set junction capacitance only, and attempt 2's run, on the committed cells, reads each
+amplifier's offset and the centring within 0.01 mV of attempt 1's in every sample.
 
 ## What stands
 
 - Both S2 rows are met over the 20 samples, with 19 uV of the step's 6 mV and 2.15 mV of the
   range's 180 mV to spare in the worst samples: a 21st sample may miss.
 - The architecture's split of the window (full scale +-1.0% from the bandgap and the ratio,
-  centring 1 mV, DNL 1%) still does not hold in every sample: full scale -1.21 to +1.05%, centring
-  -1.64 to +1.04 mV, DNL 0.89 to 2.11% (the ladders' resistor mismatch at the MSB; the nominal DNL
-  is 0.60%). vbg alone spreads -1.29 to +1.05%. A trim of the bandgap or of dacref is not built.
+  centring 1 mV, DNL 1%) still does not hold in every sample: full scale -1.21 to +1.05% (beyond
+  +-1.0% in 3 of the 20 samples), centring -1.64 to +1.04 mV (beyond 1 mV in 3), DNL 0.89 to 2.11%
+  (beyond 1% in 18: the ladders' resistor mismatch at the MSB; the nominal DNL is 0.60%). vbg alone spreads -1.29 to +1.05%. A trim of the bandgap or of dacref is not built.
 - The bandgap's larger mirror and pair cost supply rejection in fast steps (above); no row binds
   it.
 - Not run: a third attempt (the rows were met at the second); the ladders' arrays are unchanged.
