@@ -26,3 +26,12 @@ Untrimmed, vbg does not hold +-1% under mismatch: the row bgr_vbg judges the cor
 mismatch, as the architecture's bgr row states it. The project's rows dac_step_mismatch and
 dac_range_mismatch run bgr's mismatch into the DAC's full scale; a trim of R3 (or chopping the
 amplifier) is not built.
+
+## Since: the mirror and a wider pair (second review, S2)
+The PMOS mirror's matching was a large share of the rest: every device on g from w=16 l=4 to w=32
+l=8 (four times the area, the same overdrive) took vbg from 10.8 to 8.1 mV sigma over the same 20
+samples, and the pair of w=128 l=4 on top of it to 6.8 mV (0.57%), 1.1845 to 1.2126 V (bgr bench
+with --samples 20, run a2_bgr_tt20 of docs/notes/dac-mismatch-attempts.md); R1 and R3 twice as wide
+changed nothing (10.8 mV). The price is supply rejection in fast steps: a 5% supply step in 10 ns
+moves vbg by up to 11.0 mV in place of 7 (scratch transients, cells/bgr.spice). Still untrimmed,
+and -1.29% in one sample: the architecture's +-1.0% does not hold in every sample.
