@@ -85,9 +85,9 @@ XMCS g o vss vss sky130_fd_pr__nfet_01v8 w=4 l=16
 XMD g g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2
 * compensation: the dominant pole at o, 7.2 pF MIM (60 x 60 um; the pair's gate on a and b needs
 * it). A 5% supply step in 10 ns moves vbg by at most 11.0 mV (10.4 / 11.0 / 10.9 mV at tt / ss /
-* ff) and it rings about 5 us at tt; a 10% step down, 18.8 / 25.4 / 14.5 mV. With the smaller
-* mirror and pair of the second review's S2 (w=16 l=4, w=64 l=4) the same steps gave 6.4 / 6.3 /
-* 7.0 mV and 10.7 / 13.9 / 8.6 mV with one overshoot: the price of the matching (scratch
+* ff) and rings for about 5 us at tt; a 10% step down, 18.8 / 25.4 / 14.5 mV. Before the second
+* review's S2 sizing (mirror w=16 l=4, pair w=64 l=4) the same steps gave 6.4 / 6.3 / 7.0 mV and
+* 10.7 / 13.9 / 8.6 mV, settled within about 1 us at tt: the price of the matching (scratch
 * transients, not a committed bench; twice the capacitor took the 5% step at tt to 8.4 mV and
 * left ss and the 10% step as they were)
 XCc o vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60

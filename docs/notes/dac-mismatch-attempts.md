@@ -75,10 +75,10 @@ current against M2's carries the PTAT drop on R3, about 0.44 V, into vbg. Measur
 
 | bandgap | vbg sigma, 20 samples | 5% supply step in 10 ns, vbg's excursion (tt / ss / ff) |
 |---|---|---|
-| before: mirror 16/4, lvt pair 64/4 | 10.8 mV (0.90%) | 6.4 / 6.3 / 7.0 mV, within 0.3 mV 1 us after the step at tt |
+| before: mirror 16/4, lvt pair 64/4 | 10.8 mV (0.90%) | 6.4 / 6.3 / 7.0 mV, within 0.3 mV about 1 us after the step at tt |
 | R1 and R3 twice as wide (w = 2 um) | 10.8 mV | not run |
 | mirror 32/8 (every device on g) | 8.1 mV | 8.4 / 11.0 / 6.6 mV |
-| mirror 32/8, lvt pair 128/4 (kept) | 6.8 mV (0.57%), -1.29 to +1.05% | 10.4 / 11.0 / 10.9 mV, within 0.5 mV 5 us after the step at tt |
+| mirror 32/8, lvt pair 128/4 (kept) | 6.8 mV (0.57%), -1.29 to +1.05% | 10.4 / 11.0 / 10.9 mV, within 0.5 mV about 5 us after the step at tt |
 | mirror 64/16, lvt pair 128/4 | about 5.6 mV (0.46%, the bench's 20 decks rerun by hand on this cell) | 16.9 / 23.9 mV (tt / ss) |
 
 The supply steps are scratch transients (not a committed bench): vdd steps 5% up in 10 ns, then 10%
