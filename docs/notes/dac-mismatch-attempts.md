@@ -125,7 +125,12 @@ amplifier's offset and the centring within 0.01 mV of attempt 1's in every sampl
 ## What stands
 
 - Both S2 rows are met over the 20 samples, with 19 uV of the step's 6 mV and 2.15 mV of the
-  range's 180 mV to spare in the worst samples: a 21st sample may miss.
+  range's 180 mV to spare in the worst samples. Samples 21 to 40, held out (none was run or read
+  while the cells were sized), on the kept cells (`signoff sim signoff/lane.toml dac --corner tt
+  --samples 40 -j 2 --out build/signoff/a2_dac_40`, 2568 CPU-seconds, 23.6 minutes of wall time):
+  step 5.861 to 5.967 mV, range 182.60 to 186.02 mV, full scale -0.78 to +0.90%, centring -0.78
+  to +1.29 mV, DNL 0.66 to 2.25%, vbg 1.1898 to 1.2089 V; samples 1 to 20 of that run repeat
+  a2_dac's figures. The step's margin stays thin: another draw may miss it.
 - The architecture's split of the window (full scale +-1.0% from the bandgap and the ratio,
   centring 1 mV, DNL 1%) still does not hold in every sample: full scale -1.21 to +1.05% (beyond
   +-1.0% in 3 of the 20 samples), centring -1.64 to +1.04 mV (beyond 1 mV in 3), DNL 0.89 to 2.11%
