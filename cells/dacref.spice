@@ -47,9 +47,10 @@
 * samples at tt, the loads' share the larger in the NMOS-input cells (the kit's lvt PMOS has
 * 10.9 mV um of threshold mismatch against 3.4 for the standard NMOS). A load's threshold
 * mismatch reaches the input times gm_load / gm_pair, which falls as the load's length and the
-* current grow: loads 16/16 at 2 uA, pairs 80/8, and four times the current give 0.28 to 0.53 mV
-* sigma (docs/notes/dac-mismatch-attempts.md). The larger devices' capacitance is met by four
-* times the Miller capacitor, which keeps the unity-gain frequency (gm_pair / Cc) where it was:
+* current grow: loads 16/16 at 2 uA, pairs 80/8, and four times the current give 0.29 to 0.55 mV
+* sigma (AL's the largest; docs/notes/dac-mismatch-attempts.md). The larger devices' capacitance
+* is met by four times the Miller capacitor, which keeps the unity-gain frequency (gm_pair / Cc,
+* estimated from the currents, not simulated) near where it was:
 * 7.2 pF (MIM 60 x 60 um) with about 10 kohm of poly in series against the right-half-plane zero;
 * the step response is judged by the settle bench.
 .subckt dacref_otan inp inn out nb vdd vss
