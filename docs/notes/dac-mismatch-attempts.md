@@ -52,7 +52,7 @@ A load's threshold mismatch reaches the input times gm_load / gm_pair; in strong
 proportional to 1 / (L sqrt(I)), so longer loads at more current, with pairs of four times the
 area. In all four amplifiers: pairs 80/8 (NMOS) and 120/8 (AL's lvt PMOS), mirror loads 16/16,
 tails 4 uA in place of 1 uA, Miller capacitors 7.2 pF in place of 1.8 (the unity-gain frequency,
-gm_pair / Cc, stays near where it was), output devices resized against the new loads' level (24/4
+gm_pair / Cc, stays near where it was by an estimate from the currents, not simulated), output devices resized against the new loads' level (24/4
 PMOS in the NMOS-input cells, 22/4 NMOS in AL) so that each amplifier's systematic offset stays
 within 0.11 mV at tt. Input offsets then spread 0.31 (B1), 0.34 (B2), 0.29 (AH) and 0.55 mV (AL)
 sigma; dacref's share of the full scale 0.19%; the centring -1.65 to +1.04 mV; the nominal DNL fell from 0.86 to 0.60% (the higher
