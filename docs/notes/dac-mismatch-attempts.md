@@ -113,6 +113,12 @@ the kept cells (25.75 us in sweep/results.md with the old ones), so that pending
 mended nor made worse by dacref's new amplifiers; the bgr bench there gives vbg 1.1990 V and
 7.03 uA, at ff, 105 C 1.1976 V and 14.19 uA (the currents as before).
 
+The loop bench, whose eight slicers' DACs ride on bgr and dacref, at ss on the kept cells
+(`signoff sim signoff/lane.toml loop --corner ss --samples 0 -j 1 --out build/signoff/a2_loop_ss`,
+584.6 CPU-seconds): critical_loop 650 ps (at most 750; 651 ps in the README's table before),
+loop_failures 0. Not run on the kept cells: link and lane (their characterisation starts five
+ngspice runs at once, more than this work's share of the machine) and the offset bench.
+
 CPU (user time, `/usr/bin/time -v`, load average 9 to 11 on 8 cores): dac 54.8 s at ss and 74.8 s
 at ff, settle 66.9 / 68.6 / 55.2 s at tt / ss / ff, bgr about 2 s a corner and 18.5 s for 20
 samples, bgr_ramp 16 to 17 s a corner.
