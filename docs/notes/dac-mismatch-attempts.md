@@ -119,6 +119,12 @@ The loop bench, whose eight slicers' DACs ride on bgr and dacref, at ss on the k
 loop_failures 0. Not run on the kept cells: link and lane (their characterisation starts five
 ngspice runs at once, more than this work's share of the machine) and the offset bench.
 
+The planted start-up slip (tests/faults/bgr_no_startup.patch) still stops the kept bandgap: the
+bgr_ramp decks of a2_ramp_ss and a2_ramp_ff, rerun by hand with ngspice on a copy of their cells
+with XMS3's gate on vss, print start_us 1000 and start_slow_us 2000 at ss and ff, -40 and 105 C
+(row bgr_startup, at most 50 us; signoff's own fault run was not started). The patch applies to
+the changed cell (`git apply --check`, as every patch in tests/faults/).
+
 CPU (user time, `/usr/bin/time -v`, load average 9 to 11 on 8 cores): dac 54.8 s at ss and 74.8 s
 at ff, settle 66.9 / 68.6 / 55.2 s at tt / ss / ff, bgr about 2 s a corner and 18.5 s for 20
 samples, bgr_ramp 16 to 17 s a corner.
