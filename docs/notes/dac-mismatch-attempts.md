@@ -11,9 +11,9 @@ vref code 34; the rows' figures are the bench's, worst over vref codes 34, 0 and
 
 | run | change | step, 20 samples (max 6 mV) | range, 20 samples (min 180 mV) | full scale | centring | DNL | vbg | CPU |
 |---|---|---|---|---|---|---|---|---|
-| before (cells of commit 9d368b7) | none | 5.853 to **6.046**, 5 over (samples 9, 12, 18, 19, 20) | **177.45** to 187.86 (sample 17) | -1.41 to +2.14% | -5.52 to +1.94 mV | 0.95 to 2.30% | 1.1806 to 1.2240 V (10.8 mV sigma) | 1324 s |
-| attempt 1 | dacref's amplifiers | 5.862 to **6.022**, 4 over (samples 12, 18, 19, 20) | 181.55 to 188.13 | -1.53 to +2.00% | -1.65 to +1.04 mV | 0.89 to 2.11% | as before | 1312 s |
-| attempt 2 | attempt 1 and the bandgap's mirror and pair | 5.874 to 5.981 | 182.15 to 186.39 | -1.21 to +1.05% | -1.64 to +1.04 mV | 0.89 to 2.11% | 1.1845 to 1.2126 V (6.8 mV sigma) | 1323 s |
+| before, s2_base (cells of commit 9d368b7) | none | 5.853 to **6.046**, 5 over (samples 9, 12, 18, 19, 20) | **177.45** to 187.86 (sample 17) | -1.41 to +2.14% | -5.52 to +1.94 mV | 0.95 to 2.30% | 1.1806 to 1.2240 V (10.8 mV sigma) | 1324 s |
+| attempt 1, a1_dac | dacref's amplifiers | 5.862 to **6.022**, 4 over (samples 12, 18, 19, 20) | 181.55 to 188.13 | -1.53 to +2.00% | -1.65 to +1.04 mV | 0.89 to 2.11% | as before | 1312 s |
+| attempt 2, a2_dac | attempt 1 and the bandgap's mirror and pair | 5.874 to 5.981 | 182.15 to 186.39 | -1.21 to +1.05% | -1.64 to +1.04 mV | 0.89 to 2.11% | 1.1845 to 1.2126 V (6.8 mV sigma) | 1323 s |
 
 Full scale, centring and DNL are the bench's worst-case figures over the 20 samples; CPU is user
 time of the whole run (`/usr/bin/time -v`, 2 ngspice processes, the machine's load average 9 to 11
