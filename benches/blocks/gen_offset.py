@@ -1,424 +1,334 @@
 #!/usr/bin/env python3
-"""Writes benches/blocks/offset.sp, the offset bench (rows offset_residual, offset_before_trim).
+"""Writes the decks of the offset bench (rows offset_residual, offset_before_trim); benches/offset.sh
+runs them, one mismatch sample a run.
 
-The deck holds the DQ front end as cells/rx_lane.spice wires it (pad_esd, odt on, calsw, din's
-wire), vref at its reset code, bgr and dacref, and the eight slicers (cells/slicer.spice) on one
-din, four clocked by clk0 and four by clk1 (ideal complementary 600 MHz clocks). The pad is
-driven through the DRAM driver's 34 ohm from a static level (a PWL source that the control
-script rewrites: a staircase, one level a clock cycle). One run is one mismatch sample:
+The circuit. The references as cells/rx_lane.spice wires them (bgr, vref at its reset code 34,
+dacref), ideal complementary 600 MHz clocks (clk0, clk1), and eight slicers (cells/slicer.spice),
+0..3 on clk0 and 4..7 on clk1. Each slicer has its own copy of the DQ front end (pad_esd, odt on,
+calsw, the wires of dq_c and din) driven through the DRAM driver's 34 ohm from its own source,
+so that the eight slicers can be searched at once, each on its own din. Against the lane, where
+one din carries all eight inputs, this leaves out the other slicers' kickback on a slicer's din
+(the three others of its phase deciding at the same edge, the four of the other phase half a
+period away); the other seven inputs' capacitance is kept as a fixed 100 fF on each din (7 x the
+comparator's 14.2 fF, strongarm bench), so that a slicer's own kickback lands on about the load
+that it meets in the lane. The references come first in the deck, then the slicers with their
+front ends, in a fixed order: the kit draws each device's mismatch in the order of the netlist,
+so the operating-point deck and the run deck (the same circuit) draw the same sample.
 
-1. Calibration as the logic does it (docs/logic.md, "Calibration"): cal = 1, the pad parked at
-   VDDQ (driver off), every slicer's code found by a 6-step successive approximation from code
-   32, all eight together. A trial is one short transient from the operating point at the trial
-   codes (the DACs and vref settled): two clock cycles, the second decision of each slicer read
-   from its q; a '1' (din above the threshold) keeps the trial bit. The first decision after the
-   operating point is not used: phase 0's first decision came out wrong by more than 8.8 mV
-   (all slicers at code 30 without mismatch at tt, din 8.8 mV above th, q = 0), phase 1's and
-   every later one right.
-2. Operation (cal = 0), at threshold codes 1, 31 and 62 (three common modes): slicer s is set to
-   code c + (cal_s - 32), clipped to 0..63 (the nearest legal code), so that all eight aim at
-   the same threshold. The host's rule (the host code's mapping) puts slicer s at code a_s at
-   vref + dac(a_s) - dac(cal_s), dac(k) = (k - 31.5) x 5.86 mV, the DAC's ideal level about
-   vref; vref is read at the operating point. Each slicer's trip on the shared din is found by
-   two staircases of the pad level, each level held one clock cycle and read by both phases:
-   - coarse: 3 mV steps at din from 15 mV below the lowest prediction to 15 mV above the
-     highest; each slicer's flip (the first q rising) brackets its trip within 3 mV;
-   - fine: 0.5 mV steps at din over the union of the eight brackets (each widened by 1 mV
-     below and 2.5 mV above), in ascending order, jumping over the gaps, the drive mapped to din
-     by the coarse transient's own readings; the trip is the middle of the two din levels
-     around the flip (about 0.25 mV from the true trip at most; fine_step_cC prints the step).
-   A bisection of the pad would serve one slicer a transient; the staircases serve all eight
-   in two transients a common mode (one tt sample: 26 to 51 fine levels a code). din is read
-   just before each clock edge (the level that the slicer samples), not computed from the
-   drive. A level changes 0.85 of a period after clk0's edge: phase 1 has had 583 ps to decide (near its trip
-   too) and din 250 ps to settle before phase 0's next edge.
-   The residual is |trip - prediction| in mV, worst of eight slicers and three codes.
-3. before_mv: the offset before trim, |trip - (vref + dac(a_s))|, each slicer at its code of
-   the code-31 staircase (a_s = cal_s - 1): the trip there lies within about one LSB of vref,
-   the calibration's common mode. Worst of eight.
+Two decks (benches/offset.sh runs them):
+- offset_op.sp: the circuit at the calibration's start (cal = 1, codes 32, drivers parked at
+  VDDQ), one op solved from a cold start (gmin stepping), `print all` into offset_op.txt.
+- offset_run.sp: the same circuit, with the nodes of bgr and dacref and the nets vbg, ibias_dac,
+  vref, vhi and vlo held by .ic lines at that solution (offset_ic.inc, benches/nodeset.sh):
+  every transient's operating point holds them there and releases them at time 0, so that no
+  operating point goes through gmin stepping (docs/notes/dacref-dc-sweep.md). The codes and cal
+  move vhi, vlo and vref by microvolts only (the ladders' current; calsw's leakage).
 
-A slicer that never trips in the coarse staircase reports the staircase's end (its residual
-then exceeds 15 mV, above the 12 mV limit) with a line naming the slicer and code; each measure
-starts from a sentinel (-1). A slicer whose flip the fine staircase misses (its trip has moved
-out of the coarse bracket, widened by 1 mV below and 2.5 mV above) reports the end of its coarse
-bracket farther from the prediction, with a line naming it: the trips drift by a few mV over the
-first tens of ns of every transient (docs/notes/offset-bench-drift.md), so a slicer measured late
-in the fine staircase can trip higher than it did in the coarse one.
+The run (offset_run.sp's control script):
+1. Calibration as the logic does it (docs/logic.md, "Calibration"): cal = 1, each din on vref
+   through its calsw shunt, the drivers parked at VDDQ; every slicer's code found by a 6-step
+   successive approximation from code 32, all eight together. A trial is one transient from the
+   operating point at the trial codes (the ladders and references settled): two clock cycles,
+   the second decision of each slicer read from q; a '1' (din above the threshold) keeps the
+   trial bit. The first decision after an operating point is not used
+   (docs/notes/offset-first-decision.md).
+2. Operation (cal = 0), at threshold codes 1, 31 and 62 (three common modes, M5): slicer s is
+   set to code a_s = c + (cal_s - 32), clipped to 0..63, and its trip is predicted by the host's
+   rule at p_s = vref + dac(a_s) - dac(cal_s) = vref + (a_s - cal_s) x 5.86 mV (the DAC's ideal
+   step), vref read at the operating point. Each slicer's trip on its own din is found by a
+   6-step successive approximation of din within one transient from the operating point: one
+   warm-up cycle (its decision not used), then decisions 1 to 6, din at p_s, then moved by
+   -+8, 4, 2, 1 and 0.5 mV after decisions 1 to 5 (down after a 1). The bench moves din itself:
+   a sample-and-hold per slicer and decision (ideal: a B current source charging 10 fF from q for
+   150 ps, 0.4 T after that slicer's clock edge, when q has latched), and a B-source driver at
+   base + g x sum(+-step), the sign from each held decision (a hold at vdd/2 adds nothing until
+   it samples). base and g come from an operating point of the front end at the code (din
+   against the drive through the 34 ohm and the ODT). din changes 0.4 to 0.5 T after the slicer's
+   edge and settles long before its next one; it is read from the transient just before each of
+   the slicer's edges (the level that it samples), not computed from the drive. The trip is the
+   middle of the highest din decided 0 and the lowest decided 1 (resolution step_cC: their
+   distance, about 0.5 mV). A slicer decided the same way at all six reports the end of the
+   search (about 16 mV from p_s, above the 12 mV limit), with a line naming it; decisions that
+   are not monotonic in din (a 1 below a 0) report the end of the bracket farther from p_s, with
+   a line naming them.
+   The residual is |trip - p_s| in mV, worst of eight slicers and three codes.
+3. before_mv: the offset before trim, |trip - (vref + dac(a_s))|, dac(a) = (a - 31.5) x 5.86 mV,
+   each slicer at its code of threshold code 31 (a_s = cal_s - 1): the trip there lies within
+   about one LSB of vref, the calibration's common mode. Worst of eight.
 
-Usage, from the project's root:
-    python3 benches/blocks/gen_offset.py [OUT]
-OUT defaults to benches/blocks/offset.sp (the committed deck). The deck is generated: edit this
-file, not the deck.
+Every reading starts from a sentinel; a decision or level that the transient does not give stops
+the run with an error naming the slicer, code and step (an unknown vector), so that no figure is
+printed (review R12).
+
+Usage (benches/offset.sh calls it in the run folder):
+    python3 benches/blocks/gen_offset.py ROOT HEADER NETLIST VDD VDDQ [TMAX_PS]
+The decks are generated: edit this file, not the decks.
 """
 import sys
 
 T = 1.0 / 600e6          # slicer clock period (600 MHz, half rate of 1.2 Gb/s)
 T0 = 0.1e-9              # first rising edge of clk0 (start of its 50 ps edge); clk1 at T0 + T/2
 TEDGE = 50e-12           # clock edges, 0 to 100 %
-TREAD = 0.4 * T          # q read this long after its clock edge starts (decided and latched)
-TSTEP = 0.85 * T         # a new level this long after clk0's edge: 583 ps after phase 1's edge
-                         # (decided, also within a fraction of a step of its trip), 250 ps before
-                         # phase 0's next edge (din settles within about 25 ps)
-TRAMP = 20e-12           # level change, 0 to 100 %
+TREAD = 0.4 * T          # q read (and held) this long after its clock edge starts: decided, latched
+TSH = 150e-12            # sample-and-hold window (its control at 1 for this long)
+TSHR = 20e-12            # its control's edges
+GSH = 1e-3               # hold's conductance while sampling (into 10 fF: 10 ps)
 TDIN = 5e-12             # din read this long before a clock edge starts
 LSB = 5.86e-3            # the DAC's ideal step (dacref: 5.86 mV x vbg / 1.2 V, vbg 1.2 V)
-COARSE = 3e-3            # coarse staircase step at din
-SPAN = 15e-3             # coarse staircase reach beyond the predictions (above the 12 mV limit)
-FINE = 0.5e-3            # fine staircase step at din
-TMAX = 20e-12            # largest time step
+STEPS = (8e-3, 4e-3, 2e-3, 1e-3, 0.5e-3)   # din moves after decisions 1..5 (search +-16 mV)
+ND = len(STEPS) + 1      # decisions a search
 CODES = (1, 31, 62)
 NS = 8
+CIN_OTHERS = "100f"      # the other seven comparators' inputs on din (7 x 14.2 fF)
 
 
 def phase(s):
     return 0 if s < 4 else 1
 
 
-def header():
-    return f"""offset: slicer offsets before and after trim, the eight slicers on one din (one mismatch sample)
-* Generated by benches/blocks/gen_offset.py (edit that, not this deck); the method and the
-* figures are described there. Figures (mV):
-*   before_mv        worst of eight |trip - ideal threshold| before trim, each slicer at its code of
-*                    the code-31 staircase (cal_s - 1), trip within about one LSB of vref
-*   residual_mv      worst of eight slicers and codes 1, 31, 62 of |trip - host prediction| after trim
-*   cal_sS           slicer S's calibration code; before_sS its offset before trim
-*   res_cC_sS        slicer S's residual at threshold code C; res_cC the worst of eight
-*   vref_cC          vref at the operating point (V); fine_step_cC the largest din step between the
-*                    two levels around a flip in the fine staircase (the resolution, mV)
-* Slicers 0..3 on clk0 (phase 0), 4..7 on clk1 (phase 1); 600 MHz, ideal clocks.
-.include $ROOT/cells/slicer.spice
-Vvdd vdd 0 {{vdd}}
-Vvddq vddq 0 {{vddq}}
-Vodt vddq_odt 0 {{vddq}}
-Vodten odt_en_b 0 0
-
-* ---- DRAM driver: 34 ohm from a static level, rewritten by the control script (staircases)
-Vdrv drv 0 pwl(0 {{vddq}})
-Rdrv drv dq 34
-* ---- DQ front end as in cells/rx_lane.spice; cal = 1 at the start (calibration)
-Vcal cal 0 {{vdd}}
-Vcalb cal_b 0 0
-xpad_dq dq dq_c vddq 0 pad_esd
-xodt_dq dq_c odt_en_b vddq_odt 0 odt
-xcal dq_c vref cal cal_b din vdd 0 calsw
-Cw_dqc dq_c 0 20f
-Cw_din din 0 30f
-
-* ---- references as in cells/rx_lane.spice; vref at its reset code 34 (100010)
-xbgr vdd 0 vbg ibias_dac ibias_dqs bgr
-* ibias_dqs feeds dqs_rx in the lane: its diode load, as a resistor, so the output is not open
-Rbd ibias_dqs 0 60k
-Vr1 vr_one 0 {{vdd}}
-Vr0 vr_zero 0 0
-xvref vddq vr_one vr_zero vr_zero vr_zero vr_one vr_zero 0 vref vref
-xdacref vbg ibias_dac vref vhi vlo vdd 0 dacref
-Cw_vref vref 0 20f
-Cw_vhi vhi 0 40f
-Cw_vlo vlo 0 40f
-
-* ---- clocks: ideal, complementary, both low at the operating point (every slicer precharged);
-* each falls 5 ps before the other rises, so that no two breakpoints coincide (a "Timestep too
-* small" at coincident edge points: docs/notes/coincident-breakpoints.md)
-Vclk0 clk0 0 pulse(0 {{vdd}} {T0:.6e} {TEDGE:.0e} {TEDGE:.0e} {T/2 - TEDGE - 5e-12:.6e} {T:.6e})
-Vclk1 clk1 0 pulse(0 {{vdd}} {T0 + T/2:.6e} {TEDGE:.0e} {TEDGE:.0e} {T/2 - TEDGE - 5e-12:.6e} {T:.6e})
-"""
+def tedge(s, k):
+    """Start of slicer s's clock edge k (k = 0 is the first edge of a transient)."""
+    return T0 + phase(s) * T / 2 + k * T
 
 
-def slicers():
-    out = ["* ---- eight slicers on din: 0..3 on clk0, 4..7 on clk1; codes from their own sources",
-           "* (code 32 at the start); q carries the crossbar's inputs and wire, 25 fF"]
+def circuit(root, vdd):
+    o = [f".include {root}/cells/slicer.spice",
+         "Vvdd vdd 0 {vdd}",
+         "Vvddq vddq 0 {vddq}",
+         "* the ODTs on their own supply (as in rx_lane), on",
+         "Vodt vddq_odt 0 {vddq}",
+         "Vodten odt_en_b 0 0",
+         "* cal and cal_b: calibration at the start",
+         "Vcal cal 0 {vdd}",
+         "Vcalb cal_b 0 0",
+         "",
+         "* ---- references as in cells/rx_lane.spice; vref at its reset code 34 (100010)",
+         "xbgr vdd 0 vbg ibias_dac ibias_dqs bgr",
+         "* ibias_dqs feeds dqs_rx in the lane: its diode load, as a resistor, so the output is not open",
+         "Rbd ibias_dqs 0 60k",
+         "Vr1 vr_one 0 {vdd}",
+         "Vr0 vr_zero 0 0",
+         "xvref vddq vr_one vr_zero vr_zero vr_zero vr_one vr_zero 0 vref vref",
+         "xdacref vbg ibias_dac vref vhi vlo vdd 0 dacref",
+         "Cw_vref vref 0 20f",
+         "Cw_vhi vhi 0 40f",
+         "Cw_vlo vlo 0 40f",
+         "",
+         "* ---- clocks: ideal, complementary, both low at the operating point (every slicer",
+         "* precharged); each falls 5 ps before the other rises, so that no two breakpoints coincide",
+         "* (docs/notes/coincident-breakpoints.md)",
+         f"Vclk0 clk0 0 pulse(0 {{vdd}} {T0:.6e} {TEDGE:.0e} {TEDGE:.0e} {T / 2 - TEDGE - 5e-12:.6e} {T:.6e})",
+         f"Vclk1 clk1 0 pulse(0 {{vdd}} {T0 + T / 2:.6e} {TEDGE:.0e} {TEDGE:.0e} {T / 2 - TEDGE - 5e-12:.6e} {T:.6e})",
+         "",
+         "* ---- the search's hold controls: phase P's decision k held 0.4 T after its edge k",
+         "Vmid mid 0 {vdd/2}"]
+    for p in (0, 1):
+        for k in range(1, ND):
+            t1 = T0 + p * T / 2 + k * T + TREAD
+            o.append(f"Vsh{p}_{k} sh{p}_{k} 0 pwl(0 0 {t1:.6e} 0 {t1 + TSHR:.6e} 1 "
+                     f"{t1 + TSH:.6e} 1 {t1 + TSH + TSHR:.6e} 0)")
+    o.append("")
+    o.append("* ---- eight slicers, each with its own front end and driver; codes from their own")
+    o.append("* sources (32 at the start); q carries the crossbar's inputs and wire, 25 fF")
     for s in range(NS):
         clk = "clk0" if phase(s) == 0 else "clk1"
+        p = phase(s)
         bits = " ".join(f"k{s}_{b}" for b in range(5, -1, -1))
-        out.append(f"xs{s} {clk} din {bits} vhi vlo q{s} qb{s} vdd 0 slicer")
-        out.append(f"Cq{s} q{s} 0 25f")
+        terms = " + ".join(
+            f"{STEPS[k - 1] * 1e3:g}*(1 - 2*v(h{s}_{k})/{vdd})" for k in range(1, ND))
+        o += [f"* slicer {s} (phase {p})",
+              f"Vb{s} b{s} 0 {{vddq}}",
+              f"Vg{s} g{s} 0 0",
+              f"Bdrv{s} drv{s} 0 V = v(b{s}) + v(g{s})*({terms})",
+              f"Rdrv{s} drv{s} dq{s} 34",
+              f"xpad{s} dq{s} dqc{s} vddq 0 pad_esd",
+              f"xodt{s} dqc{s} odt_en_b vddq_odt 0 odt",
+              f"xcal{s} dqc{s} vref cal cal_b din{s} vdd 0 calsw",
+              f"Cw_dqc{s} dqc{s} 0 20f",
+              f"Cw_din{s} din{s} 0 30f",
+              f"Cn_din{s} din{s} 0 {CIN_OTHERS}",
+              f"xs{s} {clk} din{s} {bits} vhi vlo q{s} qb{s} vdd 0 slicer",
+              f"Cq{s} q{s} 0 25f"]
         for b in range(5, -1, -1):
-            val = "{vdd}" if b == 5 else "0"
-            out.append(f"Vk{s}_{b} k{s}_{b} 0 {val}")
-    out.append("* every transient starts from the same state: each SR latch, bistable at the operating")
-    out.append("* point, holds q = 0 there (the state that the staircases' first level leaves)")
-    out.append(".ic " + " ".join(f"v(q{s})=0" for s in range(NS)))
-    return "\n".join(out) + "\n"
+            o.append(f"Vk{s}_{b} k{s}_{b} 0 " + ("{vdd}" if b == 5 else "0"))
+        for k in range(1, ND):
+            o += [f"Bsh{s}_{k} 0 h{s}_{k} I = {GSH:g}*v(sh{p}_{k})*(v(q{s}) - v(h{s}_{k}))",
+                  f"Ch{s}_{k} h{s}_{k} 0 10f",
+                  f"Rh{s}_{k} h{s}_{k} mid 1e12"]
+    o.append("* every transient starts from the same state: each SR latch, bistable at the operating")
+    o.append("* point, holds q = 0 there")
+    o.append(".ic " + " ".join(f"v(q{s})=0" for s in range(NS)))
+    return "\n".join(o) + "\n"
 
 
-def set_codes(var):
+def set_codes(var, vdd):
     """Lines that set every slicer's code sources from the variables var0..var7."""
     out = []
     for s in range(NS):
         for b in range(6):
-            out.append(f"let x = $vddv*(floor(${var}{s}/{2**b}) - 2*floor(${var}{s}/{2**(b + 1)}))")
+            out.append(f"let x = {vdd}*(floor(${var}{s}/{2**b}) - 2*floor(${var}{s}/{2**(b + 1)}))")
             out.append(f"alter vk{s}_{b} = $&x")
     return out
 
 
-def tedge(s, k):
-    """Start of slicer s's clock edge at staircase step k (an expression)."""
-    return f"({T0:.6e} + {phase(s) * T / 2:.6e} + ({k})*{T:.6e})"
-
-
-def calibration():
-    out = ["* ==== 1. calibration: cal = 1, pad parked at VDDQ (driver off), SAR from code 32",
-           "alter vcal = $vddv", "alter vcalb = 0", "alter @vdrv[pwl] = [ 0 $vddqv ]"]
+def calibration(vdd, vddq, tmax):
+    out = ["* ==== 1. calibration: cal = 1, din on vref, drivers parked at VDDQ, SAR from code 32",
+           f"alter vcal = {vdd}", "alter vcalb = 0"]
     for s in range(NS):
-        out.append(f"set cal{s} = 0")
-    tstop = T0 + T + 0.95 * T
+        out += [f"alter vb{s} = {vddq}", f"alter vg{s} = 0", f"set cal{s} = 0"]
+    tstop = T0 + T + T / 2 + TREAD + 0.05 * T
     for m in (32, 16, 8, 4, 2, 1):
         out.append(f"* trial bit {m}")
         for s in range(NS):
             out.append(f"let x = $cal{s} + {m}")
             out.append(f"set try{s} = \"$&x\"")
-        out += set_codes("try")
-        out.append(f"tran 5p {tstop:.6e} 0 {TMAX:.0e}")
+        out += set_codes("try", vdd)
+        out.append(f"tran 5p {tstop:.6e} 0 {tmax:.0e}")
+        if m == 32:
+            out += ["let x = v(vref)[0]", "set vref_cal = \"$&x\"", "echo \"vref_cal = $vref_cal\""]
         for s in range(NS):
-            tr = f"{tedge(s, 1)} + {TREAD:.6e}"
-            out.append(f"let x_q{s} = -1")
-            out.append(f"let tq = {tr}")
-            out.append(f"meas tran x_q{s} find v(q{s}) at=$&tq")
-            out.append(f"if x_q{s} < -0.5")
-            out.append(f"  let fail = offset_no_decision_in_calibration_slicer_{s}")
-            out.append("end")
-            out.append(f"if x_q{s} > $vh")
-            out.append(f"  set cal{s} = $try{s}")
-            out.append("end")
+            out += [f"let x_q = -1",
+                    f"meas tran x_q find v(q{s}) at={tedge(s, 1) + TREAD:.9e}",
+                    "if x_q < -0.5",
+                    f"  echo \"offset: calibration, slicer {s}, trial bit {m}: no decision read\"",
+                    f"  let fail = offset_no_decision_calibration_s{s}_bit{m}",
+                    "end",
+                    f"if x_q > {vdd / 2}",
+                    f"  set cal{s} = $try{s}",
+                    "end"]
         out.append("destroy all")
     for s in range(NS):
-        out.append(f"let x = $cal{s}")
-        out.append(f"echo \"cal_s{s} = $&x\"")
-        out.append(f"if (x < 1) | (x > 62)")
-        out.append(f"  echo \"offset: slicer {s}: calibration code $&x is outside 1..62 (cal_fail in the logic)\"")
-        out.append("end")
+        out += [f"let x = $cal{s}", f"echo \"cal_s{s} = $&x\"",
+                "if (x < 1) | (x > 62)",
+                f"  echo \"offset: slicer {s}: calibration code $&x is outside 1..62 (cal_fail in the logic)\"",
+                "end"]
     return out
 
 
-def op_din(tag, vb):
-    """An operating point with the driver at level vb (a variable name): din and vref."""
-    return [f"alter @vdrv[pwl] = [ 0 ${vb} ]", "op",
-            "let x = v(din)", f"set din_{tag} = \"$&x\"",
-            "let x = v(vref)", f"set vref_{tag} = \"$&x\"",
-            "destroy all"]
-
-
-def build_pwl(nvar, levvar):
-    """Lines that build the driver's staircase from din targets lev0..lev(n-1) (vectors in the
-    current plot: levvar is a vector of din targets, nvar its length) through the local map
-    drive = vb1 + (din - din1) / g, into the variable pl."""
-    return [f"let vdr = $vb1 + ({levvar} - $din_a)/$gain",
-            "let x = vdr[0]",
-            "set pl = ( 0 $&x )",
-            "let k = 1",
-            f"while k < {nvar}",
-            f"  let ta = {T0:.6e} + k*{T:.6e} - {T - TSTEP:.6e}",
-            f"  let tb = ta + {TRAMP:.0e}",
-            "  let va = vdr[k - 1]",
-            "  let vb = vdr[k]",
-            "  set pl = ( $pl $&ta $&va $&tb $&vb )",
-            "  let k = k + 1",
-            "end",
-            f"let x = {T0:.6e} + ({nvar} - 1)*{T:.6e} + {0.95 * T:.6e}",
-            "set tstop = \"$&x\""]
-
-
-def operation():
+def operation(vdd, vddq, tmax):
+    tstop = tedge(NS - 1, ND) + TREAD + 0.05 * T
     out = ["* ==== 2. operation: cal = 0, din through the pad, ODT and series gate",
-           "alter vcal = 0", "alter vcalb = $vddv",
+           "alter vcal = 0", f"alter vcalb = {vdd}",
            "set before_all = 0", "set residual_all = 0"]
     for c in CODES:
         out.append(f"* ---- threshold code {c}")
-        # codes a_s and predictions (relative to vref: (a_s - cal_s) x LSB)
         for s in range(NS):
             out += [f"let x = $cal{s} + {c - 32}",
                     "if x < 0", "  let x = 0", "end",
                     "if x > 63", "  let x = 63", "end",
-                    f"set a{s} = \"$&x\"",
-                    f"let x = ($a{s} - $cal{s})*{LSB}",
-                    f"set dp{s} = \"$&x\""]
-        out += set_codes("a")
-        # the local map from drive to din, at the common mode: two operating points 20 mV apart
-        # (drive), guessed from the divider of 34 ohm and the ODT's 48 ohm
-        out += [f"let x = (($vref_cal + {(c - 32) * LSB:.6e})*82 - 34*$vddqv)/48 - 0.01",
-                "set vb1 = \"$&x\"", "let x = x + 0.02", "set vb2 = \"$&x\""]
-        out += op_din("a", "vb1") + op_din("b", "vb2")
-        out += ["let x = ($din_b - $din_a)/0.02", "set gain = \"$&x\"",
-                f"set vref_op = $vref_a",
+                    f"set a{s} = \"$&x\""]
+        out += set_codes("a", vdd)
+        # the front end's map from drive to din at this common mode: an operating point (a
+        # transient of one step, so that the references are held) with every driver at the level
+        # that the ODT's nominal 48 ohm would give din at vref + dac(c)
+        vguess = f"(($vref_cal + {(c - 31.5) * LSB:.6e})*82 - 34*{vddq})/48"
+        out += [f"let x = {vguess}", "set vd1 = \"$&x\""]
+        for s in range(NS):
+            out += [f"alter vb{s} = $vd1", f"alter vg{s} = 0"]
+        out += ["tran 5p 50p 0 20p", "let x = v(vref)[0]", "set vref_op = \"$&x\"",
                 f"echo \"vref_c{c} = $vref_op\""]
-        # predictions and the coarse staircase's range
-        out += ["let pmin = 1e3", "let pmax = -1e3"]
         for s in range(NS):
-            out += [f"let x = $vref_op + $dp{s}", f"set p{s} = \"$&x\"",
-                    "let pmin = min(pmin, x)", "let pmax = max(pmax, x)"]
-        out += [f"let nc = ceil((pmax - pmin + {2 * SPAN:.6e})/{COARSE:.6e}) + 1",
-                f"let lev = pmin - {SPAN:.6e} + {COARSE:.6e}*vector(nc)",
-                "set nc = \"$&nc\""]
-        out += build_pwl("nc", "lev")
-        out += ["let x = vdr[0]", "set vd_first = \"$&x\"",
-                "let x = vdr[nc - 1]", "set vd_last = \"$&x\""]
-        out += ["alter @vdrv[pwl] = [ $pl ]",
-                "tran 5p $tstop 0 " + f"{TMAX:.0e}",
-                "let nc = $nc"]
-        # coarse flips
+            # din = vddq - (vddq - drive) x k, k from this point
+            out += [f"let x = ({vddq} - v(din{s})[0])/({vddq} - $vd1)", f"set k{s} = \"$&x\"",
+                    f"let x = $vref_op + ($a{s} - $cal{s})*{LSB}", f"set p{s} = \"$&x\"",
+                    f"let x = {vddq} - ({vddq} - $p{s})/$k{s}", f"alter vb{s} = $&x",
+                    f"let x = 1e-3/$k{s}", f"alter vg{s} = $&x"]
+        out += ["destroy all", f"tran 5p {tstop:.6e} 0 {tmax:.0e}"]
         for s in range(NS):
-            te0 = tedge(s, 0)
-            out += [f"* slicer {s}",
-                    f"let tq = {te0} + {TREAD:.6e}",
-                    f"let x_q = -1", f"meas tran x_q find v(q{s}) at=$&tq",
-                    f"let te = {te0} - {TDIN:.0e}",
-                    "let x_d = -1", "meas tran x_d find v(din) at=$&te",
-                    "set lo_end = \"$&x_d\"",
-                    f"let te = {tedge(s, 'nc - 1')} - {TDIN:.0e}",
-                    "let x_d = -1", "meas tran x_d find v(din) at=$&te",
-                    "set hi_end = \"$&x_d\"",
-                    "if x_q > $vh",
-                    f"  set st{s} = -1",
-                    f"  set trip{s} = $lo_end",
-                    f"  echo \"offset: slicer {s} code $a{s} (threshold code {c}): no trip in the coarse staircase, decided 1 from its start at $lo_end V; reported at that end\"",
+            out += [f"* slicer {s}", "let lo = -1e3", "let hi = 1e3", "let nlev = 0"]
+            for k in range(1, ND + 1):
+                out += ["let x_q = -1", "let x_d = -1",
+                        f"meas tran x_q find v(q{s}) at={tedge(s, k) + TREAD:.9e}",
+                        f"meas tran x_d find v(din{s}) at={tedge(s, k) - TDIN:.9e}",
+                        "if (x_q < -0.5) | (x_d < 0)",
+                        f"  echo \"offset: code {c}, slicer {s}, decision {k}: not read\"",
+                        f"  let fail = offset_no_decision_c{c}_s{s}_d{k}",
+                        "end",
+                        f"if x_q > {vdd / 2}",
+                        "  let hi = min(hi, x_d)",
+                        "else",
+                        "  let lo = max(lo, x_d)",
+                        "end",
+                        f"echo \"offset: trace code {c} slicer {s} decision {k} din $&x_d q $&x_q\""]
+            out += [f"let pp = $p{s}",
+                    "if lo < -1e2",
+                    f"  echo \"offset: slicer {s} code $a{s} (threshold code {c}): decided 1 at every level, down to $&hi V; reported there\"",
+                    "  let trip = hi",
+                    "  let stp = 0",
                     "else",
-                    "  let x_flip = -1",
-                    f"  meas tran x_flip when v(q{s})=$vh rise=1 from=$&tq",
-                    "  if x_flip < 0",
-                    f"    set st{s} = 1",
-                    f"    set trip{s} = $hi_end",
-                    f"    echo \"offset: slicer {s} code $a{s} (threshold code {c}): no trip in the coarse staircase up to $hi_end V; reported at that end\"",
+                    "  if hi > 1e2",
+                    f"    echo \"offset: slicer {s} code $a{s} (threshold code {c}): decided 0 at every level, up to $&lo V; reported there\"",
+                    "    let trip = lo",
+                    "    let stp = 0",
                     "  else",
-                    f"    set st{s} = 0",
-                    f"    let k = floor((x_flip - {te0})/{T:.6e})",
-                    f"    let te = {te0} + k*{T:.6e} - {TDIN:.0e}",
-                    "    let x_d = -1", "    meas tran x_d find v(din) at=$&te",
-                    f"    set hi{s} = \"$&x_d\"",
-                    f"    let te = te - {T:.6e}",
-                    "    let x_d = -1", "    meas tran x_d find v(din) at=$&te",
-                    f"    set lo{s} = \"$&x_d\"",
-                    f"    echo \"offset: code {c} slicer {s} at code $a{s}: coarse bracket $lo{s} to $hi{s} V\"",
-                    "  end",
-                    "end"]
-        # the map from drive to din for the fine staircase, from din as the slicers sample it in
-        # the coarse transient (first and last level, at phase 0's edges): the operating
-        # points' din differs from it by about 1 mV (the clocked slicers' average load on din)
-        out += [f"let te = {tedge(0, 0)} - {TDIN:.0e}",
-                "let x_d = -1", "meas tran x_d find v(din) at=$&te", "set din_a = \"$&x_d\"",
-                f"let te = {tedge(0, 'nc - 1')} - {TDIN:.0e}",
-                "let x_e = -1", "meas tran x_e find v(din) at=$&te",
-                "let x = (x_e - x_d)/($vd_last - $vd_first)", "set gain = \"$&x\"",
-                "set vb1 = $vd_first"]
-        out.append("destroy all")
-        # fine staircase over the union of the brackets
-        out += ["let flo = 1e3", "let fhi = -1e3", "let nok = 0"]
-        for s in range(NS):
-            out += [f"if $st{s} = 0",
-                    f"  let flo = min(flo, $lo{s})", f"  let fhi = max(fhi, $hi{s})",
-                    "  let nok = nok + 1",
-                    "end"]
-        out += ["if nok > 0",
-                f"  let ng = ceil((fhi - flo)/{FINE:.6e}) + 8",
-                f"  let grid = flo - {2 * FINE:.6e} + {FINE:.6e}*vector(ng)",
-                "  let keep = 0*grid"]
-        for s in range(NS):
-            out += [f"  if $st{s} = 0",
-                    f"    let keep = keep + (grid >= $lo{s} - {2 * FINE + 1e-5:.6e})*(grid <= $hi{s} + {5 * FINE + 1e-5:.6e})",
-                    "  end"]
-        # the kept grid levels, ascending; each slicer's first step (first level at or above
-        # its bracket's lower end less one fine step)
-        out += ["  let nf = 0",
-                "  let j = 0",
-                "  let flev = 0*grid",
-                "  while j < ng",
-                "    if keep[j] > 0",
-                "      let flev[nf] = grid[j]",
-                "      let nf = nf + 1",
-                "    end",
-                "    let j = j + 1",
-                "  end",
-                "  set nf = \"$&nf\"",
-                "  let x0 = flev[0]", "  let x1 = flev[nf - 1]",
-                f"  echo \"offset: code {c}: fine staircase of $nf levels from $&x0 to $&x1 V\""]
-        for s in range(NS):
-            out += [f"  set kf{s} = -1",
-                    f"  if $st{s} = 0",
-                    "    let j = nf - 1",
-                    "    while j >= 0",
-                    f"      if flev[j] >= $lo{s} - {2 * FINE + 1e-5:.6e}",
-                    f"        set kf{s} = \"$&j\"",
-                    "      end",
-                    "      let j = j - 1",
-                    "    end",
-                    "  end"]
-        out += ["  let flev2 = flev[0,nf - 1]"]
-        out += ["  " + x for x in build_pwl("nf", "flev2")]
-        out += ["  alter @vdrv[pwl] = [ $pl ]",
-                "  tran 5p $tstop 0 " + f"{TMAX:.0e}",
-                "  let fstep = 0"]
-        for s in range(NS):
-            out += [f"  if $st{s} = 0",
-                    f"    let tq = {tedge(s, f'$kf{s}')} + {TREAD:.6e}",
-                    "    let x_q = -1", f"    meas tran x_q find v(q{s}) at=$&tq",
-                    "    let x_flip = -1",
-                    f"    meas tran x_flip when v(q{s})=$vh rise=1 from=$&tq",
-                    "    if (x_q > $vh) | (x_q < -0.5) | (x_flip < 0)",
-                    f"      echo \"offset: slicer {s} code $a{s} (threshold code {c}): the fine staircase does not bracket the coarse trip (q $&x_q at its start, flip at $&x_flip s); reported at the end of its coarse bracket farther from the prediction\"",
-                    f"      if abs($lo{s} - $p{s}) > abs($hi{s} - $p{s})",
-                    f"        set trip{s} = $lo{s}",
+                    "    if hi < lo",
+                    f"      echo \"offset: slicer {s} code $a{s} (threshold code {c}): decisions not monotonic in din (1 at $&hi V, 0 at $&lo V); reported at the one farther from the prediction\"",
+                    "      if abs(lo - pp) > abs(hi - pp)",
+                    "        let trip = lo",
                     "      else",
-                    f"        set trip{s} = $hi{s}",
+                    "        let trip = hi",
                     "      end",
+                    "      let stp = 0",
                     "    else",
-                    f"      let k = floor((x_flip - {tedge(s, 0)})/{T:.6e})",
-                    f"      let te = {tedge(s, 0)} + k*{T:.6e} - {TDIN:.0e}",
-                    "      let x_d = -1", "      meas tran x_d find v(din) at=$&te",
-                    "      let dhi = x_d",
-                    f"      let te = te - {T:.6e}",
-                    "      let x_d = -1", "      meas tran x_d find v(din) at=$&te",
-                    "      let dlo = x_d",
-                    "      let fstep = max(fstep, dhi - dlo)",
-                    "      let x = (dhi + dlo)/2",
-                    f"      set trip{s} = \"$&x\"",
+                    "      let trip = (lo + hi)/2",
+                    "      let stp = hi - lo",
                     "    end",
-                    "  end"]
-        out += ["  let x = 1e3*fstep",
-                f"  echo \"fine_step_c{c} = $&x\"",
-                "  destroy all",
-                "end"]
-        # residuals; the offset before trim from the code-31 staircase
-        out.append("let rc = 0")
+                    "  end",
+                    "end",
+                    f"set trip{s} = \"$&trip\"",
+                    "let x = 1e3*stp", f"set stp{s} = \"$&x\""]
+        out += ["destroy all", "let rc = 0", "let sc = 0"]
         for s in range(NS):
             out += [f"let x = 1e3*abs($trip{s} - $p{s})",
                     f"echo \"res_c{c}_s{s} = $&x\"",
-                    "let rc = max(rc, x)"]
+                    "let rc = max(rc, x)",
+                    f"let sc = max(sc, $stp{s})"]
             if c == 31:
                 out += [f"let x = 1e3*abs($trip{s} - $vref_op - ($a{s} - 31.5)*{LSB})",
                         f"echo \"before_s{s} = $&x\"",
                         "let x = max($before_all, x)", "set before_all = \"$&x\""]
         out += [f"echo \"res_c{c} = $&rc\"",
-                "let x = max($residual_all, rc)", "set residual_all = \"$&x\"",
-                "destroy all"]
+                f"echo \"step_c{c} = $&sc\"",
+                "let x = max($residual_all, rc)", "set residual_all = \"$&x\""]
     out += ["echo \"before_mv = $before_all\"",
             "echo \"residual_mv = $residual_all\""]
     return out
 
 
-def control():
-    out = [".control",
-           "save v(vdd) v(vddq) v(din) v(vref) " + " ".join(f"v(q{s})" for s in range(NS)),
-           "* supplies and the calibration's vref at the operating point (cal = 1, code 32 everywhere)",
-           "op",
-           "let x = v(vdd)", "set vddv = \"$&x\"",
-           "let x = v(vddq)", "set vddqv = \"$&x\"",
-           "let x = v(vdd)/2", "set vh = \"$&x\"",
-           "let x = v(vref)", "set vref_cal = \"$&x\"",
-           "echo \"vref_cal = $vref_cal\"",
-           "destroy all"]
-    out += calibration()
-    out += operation()
-    out += [".endc", ".end"]
-    return "\n".join(out) + "\n"
+def op_deck(header, netlist, root, vdd):
+    return (f"offset: operating point at the calibration's start, printed whole\n"
+            f"* Generated by benches/blocks/gen_offset.py (edit that, not this deck)\n"
+            f".include \"{header}\"\n.include \"{netlist}\"\n"
+            + circuit(root, vdd)
+            + ".option klu noinit\n.control\nset noaskquit\nop\nprint all > offset_op.txt\n.endc\n.end\n")
+
+
+def run_deck(header, netlist, root, vdd, vddq, tmax):
+    ctl = [".control", "set noaskquit",
+           "save v(vref) " + " ".join(f"v(din{s}) v(q{s})" for s in range(NS))]
+    ctl += calibration(vdd, vddq, tmax)
+    ctl += operation(vdd, vddq, tmax)
+    ctl += ["rusage all", ".endc", ".end"]
+    return (f"offset: slicer offsets before and after trim, each slicer on its own din (one mismatch sample)\n"
+            f"* Generated by benches/blocks/gen_offset.py (edit that, not this deck); the method and\n"
+            f"* the figures are described there.\n"
+            f".include \"{header}\"\n.include \"{netlist}\"\n"
+            + circuit(root, vdd)
+            + "* the references held at their solution through every operating point (offset_op.sp)\n"
+            + ".include offset_ic.inc\n.option klu noinit\n"
+            + "\n".join(ctl) + "\n")
 
 
 def main():
-    path = sys.argv[1] if len(sys.argv) > 1 else "benches/blocks/offset.sp"
-    with open(path, "w") as f:
-        f.write(header())
-        f.write("\n")
-        f.write(slicers())
-        f.write("\n")
-        f.write(control())
+    if len(sys.argv) not in (6, 7):
+        sys.exit(__doc__)
+    root, header, netlist, vdd, vddq = sys.argv[1:6]
+    tmax = float(sys.argv[6]) * 1e-12 if len(sys.argv) == 7 else 20e-12
+    vdd, vddq = float(vdd), float(vddq)
+    with open("offset_op.sp", "w") as f:
+        f.write(op_deck(header, netlist, root, vdd))
+    with open("offset_run.sp", "w") as f:
+        f.write(run_deck(header, netlist, root, vdd, vddq, tmax))
 
 
 if __name__ == "__main__":

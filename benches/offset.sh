@@ -1,0 +1,83 @@
+#!/usr/bin/env bash
+# benches/offset.sh -- the command bench `offset`: the eight slicers' offsets before and after trim
+# (rows offset_residual, offset_before_trim), one mismatch sample a run.
+#
+# The decks and the method are benches/blocks/gen_offset.py's (its docstring). Two passes:
+#   1. offset_op.sp: the whole circuit at the calibration's start, one op from a cold start
+#      (gmin stepping), `print all` into offset_op.txt;
+#   2. offset_run.sp: the same circuit with bgr's and dacref's nodes and the nets vbg, ibias_dac,
+#      vref, vhi and vlo held by .ic at that solution (benches/nodeset.sh), so that each of its
+#      transients' operating points converges in a few Newton iterations; the calibration and the
+#      three searches.
+# Both decks include the same header and the same circuit in the same order, so under --samples
+# they draw the same mismatch sample, and the held values are that sample's own solution.
+#
+# Any ngspice error, a missing file or a missing figure ends the bench non-zero.
+# Figures (mV unless named): before_mv, residual_mv; cal_sS (codes), before_sS, res_cC_sS, res_cC,
+# step_cC (the search's resolution: the largest distance between the two din levels around a
+# trip), vref_cal and vref_cC (V), cpu_min.
+set -euo pipefail
+
+root=$PWD
+: "${SIGNOFF_DIR:?run through signoff}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
+: "${SIGNOFF_VDD:?}" "${SIGNOFF_VDDQ:?}"
+for f in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/benches/nodeset.sh" "$root/benches/blocks/gen_offset.py"; do
+    [ -s "$f" ] || { echo "error: $f is missing" >&2; exit 1; }
+done
+# shellcheck source=benches/nodeset.sh
+source "$root/benches/nodeset.sh"
+cd "$SIGNOFF_DIR"
+
+# Runs one ngspice deck; fails on an error in its log or on a missing output file.
+spice() {
+    local name=$1; shift
+    if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
+        echo "error: ngspice failed on $name (see $SIGNOFF_DIR/$name.log)" >&2
+        grep -Ei '^\s*(error|fatal)\b|error:' "$name.log" | head -5 >&2 || true
+        exit 1
+    fi
+    local bad='^\s*((error|fatal)\b|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file|could not find|unknown subckt|^too (few|many) parameters for subcircuit|no such vector|is not available|: not read$'
+    if grep -Eiq "$bad" "$name.log"; then
+        echo "error: ngspice reported a failure in $name:" >&2
+        grep -Ei "$bad" "$name.log" | head -5 >&2
+        exit 1
+    fi
+    for out in "$@"; do
+        [ -s "$out" ] || { echo "error: $name wrote no $out (see $SIGNOFF_DIR/$name.log)" >&2; exit 1; }
+    done
+}
+
+# The bench's CPU minutes: the shell's and its children's user and system time.
+cpu_min() {
+    times > times.txt
+    awk 'function s(x,  a) { split(x, a, /[ms]/); return a[1] * 60 + a[2] }
+        { t += s($1) + s($2); n++ } END { if (n != 2) exit 1; printf "cpu_min = %.2f\n", t / 60 }' times.txt
+}
+
+python3 "$root/benches/blocks/gen_offset.py" "$root" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" \
+    "$SIGNOFF_VDD" "$SIGNOFF_VDDQ"
+spice offset_op offset_op.txt
+nodesets offset_op.txt '^(xbgr\.|xdacref\.|vbg$|ibias_dac$|vref$|vhi$|vlo$)' ic > offset_ic.inc
+spice offset_run
+
+# The figures: every one of them must be there, once, and numeric.
+awk '
+    BEGIN { split("1 31 62", cs, " ") }
+    $2 == "=" && NF == 3 && $1 ~ /^(cal_s[0-7]|before_s[0-7]|res_c[0-9]+(_s[0-7])?|step_c[0-9]+|vref_c(al|[0-9]+)|before_mv|residual_mv)$/ {
+        if ($3 !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) { print "error: offset: " $0 " is not a number" > "/dev/stderr"; bad = 1 }
+        if ($1 in f) { print "error: offset: " $1 " printed twice" > "/dev/stderr"; bad = 1 }
+        f[$1] = $3; print
+    }
+    END {
+        need["before_mv"]; need["residual_mv"]; need["vref_cal"]
+        for (s = 0; s < 8; s++) { need["cal_s" s]; need["before_s" s] }
+        for (i = 1; i <= 3; i++) {
+            need["res_c" cs[i]]; need["step_c" cs[i]]; need["vref_c" cs[i]]
+            for (s = 0; s < 8; s++) need["res_c" cs[i] "_s" s]
+        }
+        for (n in need) if (!(n in f)) { print "error: offset: no figure " n > "/dev/stderr"; bad = 1 }
+        if (bad) exit 1
+    }' offset_run.log
+# the lines that name a slicer reported at a search's end, or not monotonic, go to the run's log
+grep -E '^offset: slicer' offset_run.log || true
+cpu_min
