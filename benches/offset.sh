@@ -15,7 +15,8 @@
 # Any ngspice error, a missing file or a missing figure ends the bench non-zero.
 # Figures (mV unless named): before_mv, residual_mv; cal_sS (codes), before_sS, res_cC_sS, res_cC,
 # step_cC (the search's resolution: the largest distance between the two din levels around a
-# trip), vref_cal and vref_cC (V), cpu_min.
+# trip), vref_cal and vref_cC (V), cpu_min. Each slicer's threshold at the first operating point
+# of both decks is compared (the decks' mismatch draws; th_sS in offset_run.log).
 set -euo pipefail
 
 root=$PWD
@@ -59,6 +60,18 @@ python3 "$root/benches/blocks/gen_offset.py" "$root" "$SIGNOFF_HEADER" "$SIGNOFF
 spice offset_op offset_op.txt
 nodesets offset_op.txt '^(xbgr\.|xdacref\.|vbg$|ibias_dac$|vref$|vhi$|vlo$)' ic > offset_ic.inc
 spice offset_run
+
+# Both decks must have drawn the same mismatch sample: each slicer's threshold (not held) at the
+# run's first operating point, the same state as offset_op.sp's, within 10 uV of that deck's.
+awk '
+    FNR == NR { if ($2 == "=" && $1 ~ /^xs[0-7]\.th$/) { sub(/^xs/, "", $1); sub(/\.th$/, "", $1); op[$1] = $3 } next }
+    $1 ~ /^th_s[0-7]$/ && $2 == "=" {
+        s = substr($1, 5); n++
+        if (!(s in op)) { print "error: offset: no threshold of slicer " s " in offset_op.txt" > "/dev/stderr"; bad = 1; next }
+        d = $3 - op[s]; if (d < 0) d = -d
+        if (d > 1e-5) { printf "error: offset: slicer %s threshold %s V in the run, %s V in offset_op.sp: the decks drew different samples\n", s, $3, op[s] > "/dev/stderr"; bad = 1 }
+    }
+    END { if (n != 8) { print "error: offset: " n " thresholds of 8 to check" > "/dev/stderr"; bad = 1 } exit bad }' offset_op.txt offset_run.log
 
 # The figures: every one of them must be there, once, and numeric.
 awk '

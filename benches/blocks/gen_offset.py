@@ -2,63 +2,61 @@
 """Writes the decks of the offset bench (rows offset_residual, offset_before_trim); benches/offset.sh
 runs them, one mismatch sample a run.
 
-The circuit. The references as cells/rx_lane.spice wires them (bgr, vref at its reset code 34,
-dacref), ideal complementary 600 MHz clocks (clk0, clk1), and eight slicers (cells/slicer.spice),
-0..3 on clk0 and 4..7 on clk1. Each slicer has its own copy of the DQ front end (pad_esd, odt on,
-calsw, the wires of dq_c and din) driven through the DRAM driver's 34 ohm from its own source,
-so that the eight slicers can be searched at once, each on its own din. Against the lane, where
-one din carries all eight inputs, this leaves out the other slicers' kickback on a slicer's din
-(the three others of its phase deciding at the same edge, the four of the other phase half a
-period away); the other seven inputs' capacitance is kept as a fixed 100 fF on each din (7 x the
-comparator's 14.2 fF, strongarm bench), so that a slicer's own kickback lands on about the load
-that it meets in the lane. The references come first in the deck, then the slicers with their
-front ends, in a fixed order: the kit draws each device's mismatch in the order of the netlist,
-so the operating-point deck and the run deck (the same circuit) draw the same sample.
+The circuit, as cells/rx_lane.spice wires it: the references (bgr, vref at its reset code 34,
+dacref), the DQ front end (pad_esd, odt on, calsw, the wires of dq_c and din) driven through the
+DRAM driver's 34 ohm from a DC source, ideal complementary 600 MHz clocks, and the eight slicers
+(cells/slicer.spice) on the one din, 0..3 on clk0 and 4..7 on clk1: each slicer decides with its
+neighbours' kickback on din, in calibration and in operation (M5).
 
-Two decks (benches/offset.sh runs them):
-- offset_op.sp: the circuit at the calibration's start (cal = 1, codes 32, drivers parked at
-  VDDQ), one op solved from a cold start (gmin stepping), `print all` into offset_op.txt.
-- offset_run.sp: the same circuit, with the nodes of bgr and dacref and the nets vbg, ibias_dac,
-  vref, vhi and vlo held by .ic lines at that solution (offset_ic.inc, benches/nodeset.sh):
-  every transient's operating point holds them there and releases them at time 0, so that no
-  operating point goes through gmin stepping (docs/notes/dacref-dc-sweep.md). The codes and cal
-  move vhi, vlo and vref by microvolts only (the ladders' current; calsw's leakage).
+Two decks (benches/offset.sh runs them), the same circuit in the same order, so that under
+--samples both draw the same mismatch sample:
+- offset_op.sp: the circuit at the calibration's start (cal = 1, codes 32, driver parked at
+  VDDQ), one op from a cold start (gmin stepping), `print all` into offset_op.txt.
+- offset_run.sp: the same circuit with the nodes of bgr and dacref and the nets vbg, ibias_dac,
+  vref, vhi and vlo held by .ic lines at that solution (offset_ic.inc, benches/nodeset.sh): each
+  transient's operating point holds them there and releases them at time 0, so that no operating
+  point goes through gmin stepping (docs/notes/dacref-dc-sweep.md). The codes and cal move vhi,
+  vlo and vref by microvolts only (the ladders' current, calsw's leakage); th_sS (below) checks
+  that both decks drew the same sample.
 
 The run (offset_run.sp's control script):
-1. Calibration as the logic does it (docs/logic.md, "Calibration"): cal = 1, each din on vref
-   through its calsw shunt, the drivers parked at VDDQ; every slicer's code found by a 6-step
-   successive approximation from code 32, all eight together. A trial is one transient from the
-   operating point at the trial codes (the ladders and references settled): two clock cycles,
-   the second decision of each slicer read from q; a '1' (din above the threshold) keeps the
-   trial bit. The first decision after an operating point is not used
+1. Calibration as the logic does it (docs/logic.md, "Calibration"): cal = 1, din on vref through
+   the shunt, the driver parked at VDDQ (off); every slicer's code found by a 6-step successive
+   approximation from code 32, all eight together. A trial is one transient from the operating
+   point at the trial codes (the ladders and references settled): two clock cycles, the second
+   decision of each slicer read from q 0.4 T after its edge; a '1' (din above the threshold)
+   keeps the trial bit. The first decision after an operating point is not used
    (docs/notes/offset-first-decision.md).
 2. Operation (cal = 0), at threshold codes 1, 31 and 62 (three common modes, M5): slicer s is
-   set to code a_s = c + (cal_s - 32), clipped to 0..63, and its trip is predicted by the host's
-   rule at p_s = vref + dac(a_s) - dac(cal_s) = vref + (a_s - cal_s) x 5.86 mV (the DAC's ideal
-   step), vref read at the operating point. Each slicer's trip on its own din is found by a
-   6-step successive approximation of din within one transient from the operating point: one
-   warm-up cycle (its decision not used), then decisions 1 to 6, din at p_s, then moved by
-   -+8, 4, 2, 1 and 0.5 mV after decisions 1 to 5 (down after a 1). The bench moves din itself:
-   a sample-and-hold per slicer and decision (ideal: a B current source charging 10 fF from q for
-   150 ps, 0.4 T after that slicer's clock edge, when q has latched), and a B-source driver at
-   base + g x sum(+-step), the sign from each held decision (a hold at vdd/2 adds nothing until
-   it samples). base and g come from an operating point of the front end at the code (din
-   against the drive through the 34 ohm and the ODT). din changes 0.4 to 0.5 T after the slicer's
-   edge and settles long before its next one; it is read from the transient just before each of
-   the slicer's edges (the level that it samples), not computed from the drive. The trip is the
-   middle of the highest din decided 0 and the lowest decided 1 (resolution step_cC: their
-   distance, about 0.5 mV). A slicer decided the same way at all six reports the end of the
-   search (about 16 mV from p_s, above the 12 mV limit), with a line naming it; decisions that
-   are not monotonic in din (a 1 below a 0) report the end of the bracket farther from p_s, with
-   a line naming them.
+   set to code a_s = c + (cal_s - 32), clipped to 0..63, and the host's rule predicts its trip at
+   p_s = vref + dac(a_s) - dac(cal_s) = vref + (a_s - cal_s) x 5.86 mV (the DAC's ideal step),
+   vref read at the operating point. The trips are searched on the shared din within one
+   transient from the operating point, din moved twice a clock period: a level for phase 0's
+   edge and one for phase 1's, each set 0.35 T after the other phase's edge (that phase has
+   decided; din then settles for 250 ps before the edge that samples it). The control script
+   pauses the transient there (`stop when time > t`), reads the decisions of the phase to be
+   served (0.4 T after its last edge) and din just before that edge, and sets the driver for its
+   next level (`alter`), then resumes.
+   Each slicer keeps a bracket [lo, hi] of its trip, at first p_s -+ 16 mV (beyond the 12 mV
+   limit); a decision at din x moves hi down to x (a 1) or lo up to x (a 0), for every slicer of
+   the phase. A phase's next level is the middle of the widest bracket among its four slicers
+   (a shared bisection while their brackets overlap, then one slicer's after another), aimed
+   through the front end's map from drive to din (an operating point at the code) and corrected
+   by the last reading. A phase is done when all four brackets are at most 0.5 mV wide; the run
+   stops when both are, or after NMAX levels a phase (then each bracket is as far as it got:
+   step_cC prints the widest). The first decision of each phase (the warm-up level, the middle of
+   the brackets) is not used.
+   The trip is the middle of its bracket. A slicer never decided 1 (or 0) within the search
+   reports the search's end (16 mV from p_s, above the 12 mV limit) with a line naming it;
+   decisions not monotonic in din (a 1 below a 0) report the end farther from p_s, with a line.
    The residual is |trip - p_s| in mV, worst of eight slicers and three codes.
 3. before_mv: the offset before trim, |trip - (vref + dac(a_s))|, dac(a) = (a - 31.5) x 5.86 mV,
    each slicer at its code of threshold code 31 (a_s = cal_s - 1): the trip there lies within
    about one LSB of vref, the calibration's common mode. Worst of eight.
 
 Every reading starts from a sentinel; a decision or level that the transient does not give stops
-the run with an error naming the slicer, code and step (an unknown vector), so that no figure is
-printed (review R12).
+the run with an error naming the slicer, code and step (an unknown vector and a line that
+benches/offset.sh fails on), so that no figure is printed (review R12).
 
 Usage (benches/offset.sh calls it in the run folder):
     python3 benches/blocks/gen_offset.py ROOT HEADER NETLIST VDD VDDQ [TMAX_PS]
@@ -69,33 +67,32 @@ import sys
 T = 1.0 / 600e6          # slicer clock period (600 MHz, half rate of 1.2 Gb/s)
 T0 = 0.1e-9              # first rising edge of clk0 (start of its 50 ps edge); clk1 at T0 + T/2
 TEDGE = 50e-12           # clock edges, 0 to 100 %
-TREAD = 0.4 * T          # q read (and held) this long after its clock edge starts: decided, latched
-TSH = 150e-12            # sample-and-hold window (its control at 1 for this long)
-TSHR = 20e-12            # its control's edges
-GSH = 1e-3               # hold's conductance while sampling (into 10 fF: 10 ps)
+TREAD = 0.4 * T          # q read this long after its clock edge starts (decided, latched)
+TSET = 0.35 * T          # a level set this long after the other phase's edge
 TDIN = 5e-12             # din read this long before a clock edge starts
 LSB = 5.86e-3            # the DAC's ideal step (dacref: 5.86 mV x vbg / 1.2 V, vbg 1.2 V)
-STEPS = (8e-3, 4e-3, 2e-3, 1e-3, 0.5e-3)   # din moves after decisions 1..5 (search +-16 mV)
-ND = len(STEPS) + 1      # decisions a search
+SPAN = 16e-3             # search reach about each prediction (above the 12 mV limit)
+RES = 0.5e-3             # a bracket this wide is done
+NMAX = 20                # levels a phase at most, after its warm-up (a count, not a time)
 CODES = (1, 31, 62)
 NS = 8
-CIN_OTHERS = "100f"      # the other seven comparators' inputs on din (7 x 14.2 fF)
+TMAX_DEFAULT = 50e-12    # largest time step (20 ps gave the same codes and trips: docs/notes/offset-bench-search.md)
 
 
 def phase(s):
     return 0 if s < 4 else 1
 
 
-def tedge(s, k):
-    """Start of slicer s's clock edge k (k = 0 is the first edge of a transient)."""
-    return T0 + phase(s) * T / 2 + k * T
+def tedge(p, k):
+    """Start of phase p's clock edge k (k = 0 is the first edge of a transient)."""
+    return T0 + p * T / 2 + k * T
 
 
-def circuit(root, vdd):
+def circuit(root):
     o = [f".include {root}/cells/slicer.spice",
          "Vvdd vdd 0 {vdd}",
          "Vvddq vddq 0 {vddq}",
-         "* the ODTs on their own supply (as in rx_lane), on",
+         "* the ODT on its own supply (as in rx_lane), on",
          "Vodt vddq_odt 0 {vddq}",
          "Vodten odt_en_b 0 0",
          "* cal and cal_b: calibration at the start",
@@ -114,47 +111,31 @@ def circuit(root, vdd):
          "Cw_vhi vhi 0 40f",
          "Cw_vlo vlo 0 40f",
          "",
+         "* ---- DRAM driver: 34 ohm from a DC level that the control script sets",
+         "Vdrv drv 0 {vddq}",
+         "Rdrv drv dq 34",
+         "* ---- DQ front end as in cells/rx_lane.spice",
+         "xpad_dq dq dq_c vddq 0 pad_esd",
+         "xodt_dq dq_c odt_en_b vddq_odt 0 odt",
+         "xcal dq_c vref cal cal_b din vdd 0 calsw",
+         "Cw_dqc dq_c 0 20f",
+         "Cw_din din 0 30f",
+         "",
          "* ---- clocks: ideal, complementary, both low at the operating point (every slicer",
          "* precharged); each falls 5 ps before the other rises, so that no two breakpoints coincide",
          "* (docs/notes/coincident-breakpoints.md)",
          f"Vclk0 clk0 0 pulse(0 {{vdd}} {T0:.6e} {TEDGE:.0e} {TEDGE:.0e} {T / 2 - TEDGE - 5e-12:.6e} {T:.6e})",
          f"Vclk1 clk1 0 pulse(0 {{vdd}} {T0 + T / 2:.6e} {TEDGE:.0e} {TEDGE:.0e} {T / 2 - TEDGE - 5e-12:.6e} {T:.6e})",
          "",
-         "* ---- the search's hold controls: phase P's decision k held 0.4 T after its edge k",
-         "Vmid mid 0 {vdd/2}"]
-    for p in (0, 1):
-        for k in range(1, ND):
-            t1 = T0 + p * T / 2 + k * T + TREAD
-            o.append(f"Vsh{p}_{k} sh{p}_{k} 0 pwl(0 0 {t1:.6e} 0 {t1 + TSHR:.6e} 1 "
-                     f"{t1 + TSH:.6e} 1 {t1 + TSH + TSHR:.6e} 0)")
-    o.append("")
-    o.append("* ---- eight slicers, each with its own front end and driver; codes from their own")
-    o.append("* sources (32 at the start); q carries the crossbar's inputs and wire, 25 fF")
+         "* ---- eight slicers on din: 0..3 on clk0, 4..7 on clk1; codes from their own sources",
+         "* (code 32 at the start); q carries the crossbar's inputs and wire, 25 fF"]
     for s in range(NS):
         clk = "clk0" if phase(s) == 0 else "clk1"
-        p = phase(s)
         bits = " ".join(f"k{s}_{b}" for b in range(5, -1, -1))
-        terms = " + ".join(
-            f"{STEPS[k - 1] * 1e3:g}*(1 - 2*v(h{s}_{k})/{vdd})" for k in range(1, ND))
-        o += [f"* slicer {s} (phase {p})",
-              f"Vb{s} b{s} 0 {{vddq}}",
-              f"Vg{s} g{s} 0 0",
-              f"Bdrv{s} drv{s} 0 V = v(b{s}) + v(g{s})*({terms})",
-              f"Rdrv{s} drv{s} dq{s} 34",
-              f"xpad{s} dq{s} dqc{s} vddq 0 pad_esd",
-              f"xodt{s} dqc{s} odt_en_b vddq_odt 0 odt",
-              f"xcal{s} dqc{s} vref cal cal_b din{s} vdd 0 calsw",
-              f"Cw_dqc{s} dqc{s} 0 20f",
-              f"Cw_din{s} din{s} 0 30f",
-              f"Cn_din{s} din{s} 0 {CIN_OTHERS}",
-              f"xs{s} {clk} din{s} {bits} vhi vlo q{s} qb{s} vdd 0 slicer",
-              f"Cq{s} q{s} 0 25f"]
+        o.append(f"xs{s} {clk} din {bits} vhi vlo q{s} qb{s} vdd 0 slicer")
+        o.append(f"Cq{s} q{s} 0 25f")
         for b in range(5, -1, -1):
             o.append(f"Vk{s}_{b} k{s}_{b} 0 " + ("{vdd}" if b == 5 else "0"))
-        for k in range(1, ND):
-            o += [f"Bsh{s}_{k} 0 h{s}_{k} I = {GSH:g}*v(sh{p}_{k})*(v(q{s}) - v(h{s}_{k}))",
-                  f"Ch{s}_{k} h{s}_{k} 0 10f",
-                  f"Rh{s}_{k} h{s}_{k} mid 1e12"]
     o.append("* every transient starts from the same state: each SR latch, bistable at the operating")
     o.append("* point, holds q = 0 there")
     o.append(".ic " + " ".join(f"v(q{s})=0" for s in range(NS)))
@@ -172,11 +153,11 @@ def set_codes(var, vdd):
 
 
 def calibration(vdd, vddq, tmax):
-    out = ["* ==== 1. calibration: cal = 1, din on vref, drivers parked at VDDQ, SAR from code 32",
-           f"alter vcal = {vdd}", "alter vcalb = 0"]
+    out = ["* ==== 1. calibration: cal = 1, din on vref, driver parked at VDDQ, SAR from code 32",
+           f"alter vcal = {vdd}", "alter vcalb = 0", f"alter vdrv = {vddq}"]
     for s in range(NS):
-        out += [f"alter vb{s} = {vddq}", f"alter vg{s} = 0", f"set cal{s} = 0"]
-    tstop = T0 + T + T / 2 + TREAD + 0.05 * T
+        out.append(f"set cal{s} = 0")
+    tstop = tedge(1, 1) + TREAD + 0.05 * T
     for m in (32, 16, 8, 4, 2, 1):
         out.append(f"* trial bit {m}")
         for s in range(NS):
@@ -185,12 +166,15 @@ def calibration(vdd, vddq, tmax):
         out += set_codes("try", vdd)
         out.append(f"tran 5p {tstop:.6e} 0 {tmax:.0e}")
         if m == 32:
+            # the same state as offset_op.sp's op: vref there, and each threshold (the check
+            # that both decks drew the same mismatch sample)
             out += ["let x = v(vref)[0]", "set vref_cal = \"$&x\"", "echo \"vref_cal = $vref_cal\""]
+            out += [f"let x = v(xs{s}.th)[0]\necho \"th_s{s} = $&x\"" for s in range(NS)]
         for s in range(NS):
-            out += [f"let x_q = -1",
-                    f"meas tran x_q find v(q{s}) at={tedge(s, 1) + TREAD:.9e}",
+            out += ["let x_q = -1",
+                    f"meas tran x_q find v(q{s}) at={tedge(phase(s), 1) + TREAD:.9e}",
                     "if x_q < -0.5",
-                    f"  echo \"offset: calibration, slicer {s}, trial bit {m}: no decision read\"",
+                    f"  echo \"offset: calibration, slicer {s}, trial bit {m}: not read\"",
                     f"  let fail = offset_no_decision_calibration_s{s}_bit{m}",
                     "end",
                     f"if x_q > {vdd / 2}",
@@ -205,8 +189,55 @@ def calibration(vdd, vddq, tmax):
     return out
 
 
+def next_level(p, vddq):
+    """Lines (inside the search's transient) that set $lv{p} to the drive of phase p's next level:
+    the middle of its widest bracket, through the map and the last reading's correction."""
+    ss = [s for s in range(NS) if phase(s) == p]
+    out = [f"let wmax = -1", "let tgt = 0"]
+    for s in ss:
+        out += [f"if hi{s} - lo{s} > wmax",
+                f"  let wmax = hi{s} - lo{s}",
+                f"  let tgt = (hi{s} + lo{s})/2",
+                "end"]
+    out += [f"if wmax <= {RES + 1e-6:.6e}",
+            f"  let done{p} = 1",
+            "end",
+            f"let tgt{p} = tgt",
+            f"let x = {vddq} - ({vddq} - tgt)/kmap + corr{p}",
+            f"set lv{p} = \"$&x\""]
+    return out
+
+
+def read_phase(p, k, c, vdd, vddq):
+    """Lines that read phase p's decision at its edge k and update its slicers' brackets."""
+    ss = [s for s in range(NS) if phase(s) == p]
+    te = tedge(p, k)
+    out = ["let x_d = -1", f"meas tran x_d find v(din) at={te - TDIN:.9e}",
+           "if x_d < 0",
+           f"  echo \"offset: code {c}, phase {p}, level {k}: din not read\"",
+           f"  let fail = offset_no_din_c{c}_p{p}_k{k}",
+           "end",
+           # the drive's correction from this reading: aim at the target next time
+           f"let corr{p} = corr{p} + ({vddq} - x_d)/kmap - ({vddq} - tgt{p})/kmap"]
+    for s in ss:
+        out += ["let x_q = -1", f"meas tran x_q find v(q{s}) at={te + TREAD:.9e}",
+                "if x_q < -0.5",
+                f"  echo \"offset: code {c}, slicer {s}, level {k}: not read\"",
+                f"  let fail = offset_no_decision_c{c}_s{s}_k{k}",
+                "end",
+                f"if x_q > {vdd / 2}",
+                f"  let hi{s} = min(hi{s}, x_d)",
+                f"  let h1{s} = 1",
+                "else",
+                f"  let lo{s} = max(lo{s}, x_d)",
+                f"  let l0{s} = 1",
+                "end",
+                f"echo \"offset: trace code {c} slicer {s} level {k} din $&x_d q $&x_q\""]
+    return out
+
+
 def operation(vdd, vddq, tmax):
-    tstop = tedge(NS - 1, ND) + TREAD + 0.05 * T
+    tstop = tedge(1, NMAX + 1) + TREAD + 0.05 * T
     out = ["* ==== 2. operation: cal = 0, din through the pad, ODT and series gate",
            "alter vcal = 0", f"alter vcalb = {vdd}",
            "set before_all = 0", "set residual_all = 0"]
@@ -218,66 +249,88 @@ def operation(vdd, vddq, tmax):
                     "if x > 63", "  let x = 63", "end",
                     f"set a{s} = \"$&x\""]
         out += set_codes("a", vdd)
-        # the front end's map from drive to din at this common mode: an operating point (a
-        # transient of one step, so that the references are held) with every driver at the level
-        # that the ODT's nominal 48 ohm would give din at vref + dac(c)
-        vguess = f"(($vref_cal + {(c - 31.5) * LSB:.6e})*82 - 34*{vddq})/48"
-        out += [f"let x = {vguess}", "set vd1 = \"$&x\""]
+        # the front end's map from drive to din at this common mode: an operating point (a short
+        # transient, so that the references are held) with the driver where the ODT's nominal
+        # 48 ohm would put din at vref + dac(c)
+        out += [f"let x = (($vref_cal + {(c - 31.5) * LSB:.6e})*82 - 34*{vddq})/48",
+                "set vd1 = \"$&x\"", "alter vdrv = $vd1",
+                "tran 5p 50p 0 20p",
+                "let x = v(vref)[0]", "set vref_op = \"$&x\"", f"echo \"vref_c{c} = $vref_op\"",
+                f"let x = ({vddq} - v(din)[0])/({vddq} - $vd1)", "set kmap = \"$&x\""]
         for s in range(NS):
-            out += [f"alter vb{s} = $vd1", f"alter vg{s} = 0"]
-        out += ["tran 5p 50p 0 20p", "let x = v(vref)[0]", "set vref_op = \"$&x\"",
-                f"echo \"vref_c{c} = $vref_op\""]
+            out += [f"let x = $vref_op + ($a{s} - $cal{s})*{LSB}", f"set p{s} = \"$&x\""]
+        out += ["destroy all"]
+        # the warm-up level of phase 0: the middle of its brackets, before the transient
+        ss0 = [s for s in range(NS) if phase(s) == 0]
+        out += ["let x = (" + " + ".join(f"$p{s}" for s in ss0) + f")/{len(ss0)}",
+                f"let x = {vddq} - ({vddq} - x)/$kmap", "alter vdrv = $&x",
+                f"stop when time > {tedge(0, 0) + TSET:.9e}",
+                f"tran 5p {tstop:.6e} 0 {tmax:.0e}",
+                # the search's state, in the transient's plot
+                "let kmap = $kmap", "let corr0 = 0", "let corr1 = 0",
+                "let done0 = 0", "let done1 = 0", "let stopped = 0"]
         for s in range(NS):
-            # din = vddq - (vddq - drive) x k, k from this point
-            out += [f"let x = ({vddq} - v(din{s})[0])/({vddq} - $vd1)", f"set k{s} = \"$&x\"",
-                    f"let x = $vref_op + ($a{s} - $cal{s})*{LSB}", f"set p{s} = \"$&x\"",
-                    f"let x = {vddq} - ({vddq} - $p{s})/$k{s}", f"alter vb{s} = $&x",
-                    f"let x = 1e-3/$k{s}", f"alter vg{s} = $&x"]
-        out += ["destroy all", f"tran 5p {tstop:.6e} 0 {tmax:.0e}"]
+            out += [f"let lo{s} = $p{s} - {SPAN}", f"let hi{s} = $p{s} + {SPAN}",
+                    f"let l0{s} = 0", f"let h1{s} = 0"]
+        # phase 1's warm-up level (no decision of its own yet): the middle of its brackets
+        out += next_level(1, vddq)
+        out += ["let done1 = 0", "alter vdrv = $lv1", "delete all",
+                f"stop when time > {tedge(1, 0) + TSET:.9e}", "resume"]
+        # the pauses: after phase 1's edge k, serve phase 0 (its decision at edge k, k >= 1);
+        # after phase 0's edge k + 1, serve phase 1 (its decision at edge k)
+        for k in range(0, NMAX + 1):
+            for p in (0, 1):
+                # this pause follows the other phase's edge; it serves phase p for its edge k + 1
+                out.append(f"* pause: serve phase {p} for its edge {k + 1}")
+                out.append("if stopped = 0")
+                body = []
+                if k >= 1:
+                    body += read_phase(p, k, c, vdd, vddq)
+                body += next_level(p, vddq)
+                if k == 0:
+                    body.append(f"let done{p} = 0")
+                body += [f"alter vdrv = $lv{p}"]
+                nxt = tedge(p, k + 1) + TSET   # after phase p's edge k + 1: serve the other
+                last = (k == NMAX and p == 1)
+                if last:
+                    body.append("let stopped = 1")
+                else:
+                    body += ["if (done0 > 0) & (done1 > 0)",
+                             "  let stopped = 1",
+                             "else",
+                             "  delete all",
+                             f"  stop when time > {nxt:.9e}",
+                             "  resume",
+                             "end"]
+                out += ["  " + b for b in body]
+                out.append("end")
+        # the trips
         for s in range(NS):
-            out += [f"* slicer {s}", "let lo = -1e3", "let hi = 1e3", "let nlev = 0"]
-            for k in range(1, ND + 1):
-                out += ["let x_q = -1", "let x_d = -1",
-                        f"meas tran x_q find v(q{s}) at={tedge(s, k) + TREAD:.9e}",
-                        f"meas tran x_d find v(din{s}) at={tedge(s, k) - TDIN:.9e}",
-                        "if (x_q < -0.5) | (x_d < 0)",
-                        f"  echo \"offset: code {c}, slicer {s}, decision {k}: not read\"",
-                        f"  let fail = offset_no_decision_c{c}_s{s}_d{k}",
-                        "end",
-                        f"if x_q > {vdd / 2}",
-                        "  let hi = min(hi, x_d)",
-                        "else",
-                        "  let lo = max(lo, x_d)",
-                        "end",
-                        f"echo \"offset: trace code {c} slicer {s} decision {k} din $&x_d q $&x_q\""]
-            out += [f"let pp = $p{s}",
-                    "if lo < -1e2",
-                    f"  echo \"offset: slicer {s} code $a{s} (threshold code {c}): decided 1 at every level, down to $&hi V; reported there\"",
-                    "  let trip = hi",
-                    "  let stp = 0",
+            out += [f"* slicer {s}", f"let pp = $p{s}",
+                    f"if h1{s} = 0",
+                    f"  echo \"offset: slicer {s} code $a{s} (threshold code {c}): never decided 1, up to $&hi{s} V; reported there\"",
+                    f"  let trip = hi{s}",
                     "else",
-                    "  if hi > 1e2",
-                    f"    echo \"offset: slicer {s} code $a{s} (threshold code {c}): decided 0 at every level, up to $&lo V; reported there\"",
-                    "    let trip = lo",
-                    "    let stp = 0",
+                    f"  if l0{s} = 0",
+                    f"    echo \"offset: slicer {s} code $a{s} (threshold code {c}): never decided 0, down to $&lo{s} V; reported there\"",
+                    f"    let trip = lo{s}",
                     "  else",
-                    "    if hi < lo",
-                    f"      echo \"offset: slicer {s} code $a{s} (threshold code {c}): decisions not monotonic in din (1 at $&hi V, 0 at $&lo V); reported at the one farther from the prediction\"",
-                    "      if abs(lo - pp) > abs(hi - pp)",
-                    "        let trip = lo",
+                    f"    if hi{s} < lo{s}",
+                    f"      echo \"offset: slicer {s} code $a{s} (threshold code {c}): decisions not monotonic in din (1 at $&hi{s} V, 0 at $&lo{s} V); reported at the one farther from the prediction\"",
+                    f"      if abs(lo{s} - pp) > abs(hi{s} - pp)",
+                    f"        let trip = lo{s}",
                     "      else",
-                    "        let trip = hi",
+                    f"        let trip = hi{s}",
                     "      end",
-                    "      let stp = 0",
                     "    else",
-                    "      let trip = (lo + hi)/2",
-                    "      let stp = hi - lo",
+                    f"      let trip = (lo{s} + hi{s})/2",
                     "    end",
                     "  end",
                     "end",
                     f"set trip{s} = \"$&trip\"",
-                    "let x = 1e3*stp", f"set stp{s} = \"$&x\""]
-        out += ["destroy all", "let rc = 0", "let sc = 0"]
+                    f"let x = 1e3*abs(hi{s} - lo{s})", f"set stp{s} = \"$&x\""]
+        out += ["let x = time[length(time) - 1]", f"echo \"offset: code {c}: search ended at $&x s\"",
+                "delete all", "destroy all", "let rc = 0", "let sc = 0"]
         for s in range(NS):
             out += [f"let x = 1e3*abs($trip{s} - $p{s})",
                     f"echo \"res_c{c}_s{s} = $&x\"",
@@ -295,25 +348,26 @@ def operation(vdd, vddq, tmax):
     return out
 
 
-def op_deck(header, netlist, root, vdd):
+def op_deck(header, netlist, root):
     return (f"offset: operating point at the calibration's start, printed whole\n"
             f"* Generated by benches/blocks/gen_offset.py (edit that, not this deck)\n"
             f".include \"{header}\"\n.include \"{netlist}\"\n"
-            + circuit(root, vdd)
-            + ".option klu noinit\n.control\nset noaskquit\nop\nprint all > offset_op.txt\n.endc\n.end\n")
+            + circuit(root)
+            + ".option klu noinit\n.control\nset noaskquit\nop\nprint all > offset_op.txt\n"
+            + "rusage all\n.endc\n.end\n")
 
 
 def run_deck(header, netlist, root, vdd, vddq, tmax):
     ctl = [".control", "set noaskquit",
-           "save v(vref) " + " ".join(f"v(din{s}) v(q{s})" for s in range(NS))]
+           "save v(vref) v(din) " + " ".join(f"v(q{s}) v(xs{s}.th)" for s in range(NS))]
     ctl += calibration(vdd, vddq, tmax)
     ctl += operation(vdd, vddq, tmax)
     ctl += ["rusage all", ".endc", ".end"]
-    return (f"offset: slicer offsets before and after trim, each slicer on its own din (one mismatch sample)\n"
+    return (f"offset: slicer offsets before and after trim, the eight slicers on one din (one mismatch sample)\n"
             f"* Generated by benches/blocks/gen_offset.py (edit that, not this deck); the method and\n"
             f"* the figures are described there.\n"
             f".include \"{header}\"\n.include \"{netlist}\"\n"
-            + circuit(root, vdd)
+            + circuit(root)
             + "* the references held at their solution through every operating point (offset_op.sp)\n"
             + ".include offset_ic.inc\n.option klu noinit\n"
             + "\n".join(ctl) + "\n")
@@ -323,10 +377,10 @@ def main():
     if len(sys.argv) not in (6, 7):
         sys.exit(__doc__)
     root, header, netlist, vdd, vddq = sys.argv[1:6]
-    tmax = float(sys.argv[6]) * 1e-12 if len(sys.argv) == 7 else 20e-12
+    tmax = float(sys.argv[6]) * 1e-12 if len(sys.argv) == 7 else TMAX_DEFAULT
     vdd, vddq = float(vdd), float(vddq)
     with open("offset_op.sp", "w") as f:
-        f.write(op_deck(header, netlist, root, vdd))
+        f.write(op_deck(header, netlist, root))
     with open("offset_run.sp", "w") as f:
         f.write(run_deck(header, netlist, root, vdd, vddq, tmax))
 
