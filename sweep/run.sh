@@ -13,7 +13,7 @@ cd "$(dirname "$0")/.."
 export OMP_NUM_THREADS=1
 
 points=${POINTS:-"tt ss ff ss_cold ss_cold_vqhi ss_hot_vqhi ff_hot ff_hot_lowv ff_hot_lowv_vqhi ff_cold_vqlo tt_lowv_vqhi ss_rclow ff_rchigh sf_hot fs_cold"}
-benches=${BENCHES:-"link dac offset delay loop bgr bgr_ramp settle"}
+benches=${BENCHES:-"link dac offset_design delay loop bgr bgr_ramp settle"}
 jobs=${JOBS:-8}
 out=build/sweep
 [ "${KEEP:-0}" = 1 ] || rm -rf "$out"
@@ -31,7 +31,7 @@ for p in $points; do
 done > "$out/runs_now.txt"
 run_one() {
     local p=$1 b=$2 extra=(--samples 0)
-    [ "$b" = offset ] && extra=(--samples 5 -j 1)
+    [ "$b" = offset_design ] && extra=(--samples 5 -j 1)
     local t0=$SECONDS
     if signoff sim sweep/pvt.toml "$b" --corner "$p" "${extra[@]}" --out "build/sweep/$p.$b" \
         > "build/sweep/$p.$b.log" 2>&1; then rc=0; else rc=$?; fi

@@ -111,8 +111,13 @@ def circuit(root):
          "Cw_vhi vhi 0 40f",
          "Cw_vlo vlo 0 40f",
          "",
-         "* ---- DRAM driver: 34 ohm from a DC level that the control script sets",
-         "Vdrv drv 0 {vddq}",
+         "* ---- DRAM driver: 34 ohm from a DC level that the control script sets; each new level",
+         "* reaches the driver through 1 kohm and 20 fF (20 ps), so that ngspice steps through it",
+         "* smoothly in place of meeting a jump at the next time point",
+         "Vdrv drs 0 {vddq}",
+         "Rdf drs drf 1k",
+         "Cdf drf 0 20f",
+         "Edrv drv 0 drf 0 1",
          "Rdrv drv dq 34",
          "* ---- DQ front end as in cells/rx_lane.spice",
          "xpad_dq dq dq_c vddq 0 pad_esd",
@@ -189,22 +194,54 @@ def calibration(vdd, vddq, tmax):
     return out
 
 
-def next_level(p, vddq):
-    """Lines (inside the search's transient) that set $lv{p} to the drive of phase p's next level:
-    the middle of its widest bracket, through the map and the last reading's correction."""
+def next_level(p, c, vddq):
+    """Lines (inside the search's transient) that set $lv{p} to the drive of phase p's next level.
+    Only the figures' worst cases are resolved: a slicer's residual |trip - p_s| lies between
+    rmn (its bracket's nearest point to p_s) and rmx (its farthest); a slicer whose rmx does not
+    exceed the largest rmn of all eight cannot be the code's worst, and is left as it is. The next
+    level is the middle of the widest bracket (wider than RES) among phase p's slicers that can
+    still be the worst residual, or at code 31 the worst offset before trim (the same with
+    vref + dac(a_s) in place of p_s). None left: the phase is done, and keeps its level."""
     ss = [s for s in range(NS) if phase(s) == p]
-    out = [f"let wmax = -1", "let tgt = 0"]
+    out = metrics(c)
+    out += ["let wmax = -1", f"let tgt = tgt{p}"]
     for s in ss:
-        out += [f"if hi{s} - lo{s} > wmax",
-                f"  let wmax = hi{s} - lo{s}",
-                f"  let tgt = (hi{s} + lo{s})/2",
+        cand = f"(rmx{s} > lr)" + (f" | (bmx{s} > lb)" if c == 31 else "")
+        out += [f"if ({cand}) & (hi{s} - lo{s} > {RES + 1e-6:.6e})",
+                f"  if hi{s} - lo{s} > wmax",
+                f"    let wmax = hi{s} - lo{s}",
+                f"    let tgt = (hi{s} + lo{s})/2",
+                "  end",
                 "end"]
-    out += [f"if wmax <= {RES + 1e-6:.6e}",
+    out += ["if wmax < 0",
             f"  let done{p} = 1",
+            "else",
+            f"  let done{p} = 0",
             "end",
             f"let tgt{p} = tgt",
             f"let x = {vddq} - ({vddq} - tgt)/kmap + corr{p}",
             f"set lv{p} = \"$&x\""]
+    return out
+
+
+def metrics(c):
+    """Lines that set, for every slicer, rmn and rmx (and at code 31 bmn and bmx), and lr and lb,
+    the largest rmn and bmn of the eight."""
+    out = ["let lr = 0", "let lb = 0"]
+    for s in range(NS):
+        out += [f"let rmx{s} = max(abs(lo{s} - pc{s}), abs(hi{s} - pc{s}))",
+                f"let rmn{s} = max(0, max(lo{s} - pc{s}, pc{s} - hi{s}))",
+                f"if hi{s} < lo{s}",
+                f"  let rmn{s} = rmx{s}",
+                "end",
+                f"let lr = max(lr, rmn{s})"]
+        if c == 31:
+            out += [f"let bmx{s} = max(abs(lo{s} - qc{s}), abs(hi{s} - qc{s}))",
+                    f"let bmn{s} = max(0, max(lo{s} - qc{s}, qc{s} - hi{s}))",
+                    f"if hi{s} < lo{s}",
+                    f"  let bmn{s} = bmx{s}",
+                    "end",
+                    f"let lb = max(lb, bmn{s})"]
     return out
 
 
@@ -269,11 +306,13 @@ def operation(vdd, vddq, tmax):
                 # the search's state, in the transient's plot
                 "let kmap = $kmap", "let corr0 = 0", "let corr1 = 0",
                 "let done0 = 0", "let done1 = 0", "let stopped = 0"]
+        out += ["let tgt0 = 0", "let tgt1 = 0"]
         for s in range(NS):
             out += [f"let lo{s} = $p{s} - {SPAN}", f"let hi{s} = $p{s} + {SPAN}",
-                    f"let l0{s} = 0", f"let h1{s} = 0"]
+                    f"let l0{s} = 0", f"let h1{s} = 0", f"let pc{s} = $p{s}",
+                    f"let qc{s} = $vref_op + ($a{s} - 31.5)*{LSB}"]
         # phase 1's warm-up level (no decision of its own yet): the middle of its brackets
-        out += next_level(1, vddq)
+        out += next_level(1, c, vddq)
         out += ["let done1 = 0", "alter vdrv = $lv1", "delete all",
                 f"stop when time > {tedge(1, 0) + TSET:.9e}", "resume"]
         # the pauses: after phase 1's edge k, serve phase 0 (its decision at edge k, k >= 1);
@@ -286,7 +325,7 @@ def operation(vdd, vddq, tmax):
                 body = []
                 if k >= 1:
                     body += read_phase(p, k, c, vdd, vddq)
-                body += next_level(p, vddq)
+                body += next_level(p, c, vddq)
                 if k == 0:
                     body.append(f"let done{p} = 0")
                 body += [f"alter vdrv = $lv{p}"]
@@ -328,20 +367,27 @@ def operation(vdd, vddq, tmax):
                     "  end",
                     "end",
                     f"set trip{s} = \"$&trip\"",
-                    f"let x = 1e3*abs(hi{s} - lo{s})", f"set stp{s} = \"$&x\""]
+                    f"echo \"offset: code {c} slicer {s} bracket $&lo{s} $&hi{s} V\""]
+        # the resolution of the code's worst figures: the widest bracket of a slicer that can
+        # still be the worst (the others' figures are bounds, their brackets in the log)
+        out += metrics(c)
+        out += ["let sc = 0"]
+        for s in range(NS):
+            cand = f"(rmx{s} > lr + 1e-6)" + (f" | (bmx{s} > lb + 1e-6)" if c == 31 else "")
+            out += [f"if {cand}", f"  let sc = max(sc, 1e3*abs(hi{s} - lo{s}))", "end"]
+        out += ["set sc = \"$&sc\""]
         out += ["let x = time[length(time) - 1]", f"echo \"offset: code {c}: search ended at $&x s\"",
-                "delete all", "destroy all", "let rc = 0", "let sc = 0"]
+                "delete all", "destroy all", "let rc = 0"]
         for s in range(NS):
             out += [f"let x = 1e3*abs($trip{s} - $p{s})",
                     f"echo \"res_c{c}_s{s} = $&x\"",
-                    "let rc = max(rc, x)",
-                    f"let sc = max(sc, $stp{s})"]
+                    "let rc = max(rc, x)"]
             if c == 31:
                 out += [f"let x = 1e3*abs($trip{s} - $vref_op - ($a{s} - 31.5)*{LSB})",
                         f"echo \"before_s{s} = $&x\"",
                         "let x = max($before_all, x)", "set before_all = \"$&x\""]
         out += [f"echo \"res_c{c} = $&rc\"",
-                f"echo \"step_c{c} = $&sc\"",
+                f"echo \"step_c{c} = $sc\"",
                 "let x = max($residual_all, rc)", "set residual_all = \"$&x\""]
     out += ["echo \"before_mv = $before_all\"",
             "echo \"residual_mv = $residual_all\""]
