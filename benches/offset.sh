@@ -29,18 +29,21 @@ done
 source "$root/benches/nodeset.sh"
 cd "$SIGNOFF_DIR"
 
-# Runs one ngspice deck; fails on an error in its log or on a missing output file.
+# Runs one ngspice deck; fails on an error in its output or on a missing output file. ngspice's
+# own notes (each pause's "condition met", warnings, errors) go to stderr unbuffered while the
+# deck's echo lines are buffered, so the two go to their own files (.log, .err): in one file a
+# note could land inside a figure's line.
 spice() {
     local name=$1; shift
-    if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
-        echo "error: ngspice failed on $name (see $SIGNOFF_DIR/$name.log)" >&2
-        grep -Ei '^\s*(error|fatal)\b|error:' "$name.log" | head -5 >&2 || true
+    if ! ngspice -b "$name.sp" > "$name.log" 2> "$name.err"; then
+        echo "error: ngspice failed on $name (see $SIGNOFF_DIR/$name.log, $name.err)" >&2
+        grep -Ehi '^\s*(error|fatal)\b|error:' "$name.log" "$name.err" | head -5 >&2 || true
         exit 1
     fi
     local bad='^\s*((error|fatal)\b|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file|could not find|unknown subckt|^too (few|many) parameters for subcircuit|no such vector|is not available|: not read$'
-    if grep -Eiq "$bad" "$name.log"; then
+    if grep -Eiq "$bad" "$name.log" "$name.err"; then
         echo "error: ngspice reported a failure in $name:" >&2
-        grep -Ei "$bad" "$name.log" | head -5 >&2
+        grep -Ehi "$bad" "$name.log" "$name.err" | head -5 >&2
         exit 1
     fi
     for out in "$@"; do

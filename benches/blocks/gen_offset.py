@@ -16,8 +16,10 @@ Two decks (benches/offset.sh runs them), the same circuit in the same order, so 
   vref, vhi and vlo held by .ic lines at that solution (offset_ic.inc, benches/nodeset.sh): each
   transient's operating point holds them there and releases them at time 0, so that no operating
   point goes through gmin stepping (docs/notes/dacref-dc-sweep.md). The codes and cal move vhi,
-  vlo and vref by microvolts only (the ladders' current, calsw's leakage); th_sS (below) checks
-  that both decks drew the same sample.
+  vlo and vref by microvolts only, by the dac bench (the ladders' current) and the frontend bench
+  (calsw's leakage out of vref, 15 uV at ss). Each slicer's threshold at the run's first
+  operating point (th_sS, the state of offset_op.sp's op) must lie within 10 uV of
+  offset_op.sp's (benches/offset.sh): the check that both decks drew the same sample.
 
 The run (offset_run.sp's control script):
 1. Calibration as the logic does it (docs/logic.md, "Calibration"): cal = 1, din on vref through
@@ -39,16 +41,21 @@ The run (offset_run.sp's control script):
    next level (`alter`), then resumes.
    Each slicer keeps a bracket [lo, hi] of its trip, at first p_s -+ 16 mV (beyond the 12 mV
    limit); a decision at din x moves hi down to x (a 1) or lo up to x (a 0), for every slicer of
-   the phase. A phase's next level is the middle of the widest bracket among its four slicers
-   (a shared bisection while their brackets overlap, then one slicer's after another), aimed
-   through the front end's map from drive to din (an operating point at the code) and corrected
-   by the last reading. A phase is done when all four brackets are at most 0.5 mV wide; the run
-   stops when both are, or after NMAX levels a phase (then each bracket is as far as it got:
-   step_cC prints the widest). The first decision of each phase (the warm-up level, the middle of
-   the brackets) is not used.
-   The trip is the middle of its bracket. A slicer never decided 1 (or 0) within the search
-   reports the search's end (16 mV from p_s, above the 12 mV limit) with a line naming it;
-   decisions not monotonic in din (a 1 below a 0) report the end farther from p_s, with a line.
+   the phase. Only what the figures need is searched: a slicer's residual lies between its
+   bracket's nearest and farthest points from p_s, and a slicer whose farthest does not exceed
+   the largest nearest of the eight cannot be the code's worst (at code 31 the same for the
+   offset before trim, about vref + dac(a_s)). A phase's next level is the middle of the widest
+   bracket (wider than 0.5 mV) among its slicers that can still be the worst, aimed through the
+   front end's map from drive to din (an operating point at the code) and corrected by the last
+   reading. A phase with none left is done; the run stops when both are, or after NMAX levels a
+   phase. The first decision of each phase (the warm-up level) is not used. The driver's new
+   level reaches it through 1 kohm and 20 fF (20 ps).
+   The trip is the middle of its bracket: to 0.25 mV for the slicers that can be a code's worst
+   (step_cC prints their widest bracket), a bound for the others (their brackets are in the log).
+   A slicer never decided 1 (or 0) within the search reports the search's end (16 mV from p_s,
+   above the 12 mV limit) with a line naming it; decisions not monotonic in din (a 1 below a 0)
+   report the end farther from p_s, with a line. The trips follow the decisions before them by up
+   to about 1 mV at code 1 (docs/notes/offset-bench-search.md).
    The residual is |trip - p_s| in mV, worst of eight slicers and three codes.
 3. before_mv: the offset before trim, |trip - (vref + dac(a_s))|, dac(a) = (a - 31.5) x 5.86 mV,
    each slicer at its code of threshold code 31 (a_s = cal_s - 1): the trip there lies within

@@ -50,3 +50,8 @@ tt (sample 1) go to the 19 operating points' gmin stepping; node sets of the ref
 most of it. Then fewer of them (the two that map the drive to din can come from the coarse
 transient's own readings), and staircases set cycle by cycle within each transient (the pauses
 and readings above), keeping each window's start at its operating point.
+
+**Since.** The operating points' gmin stepping and the staircases are gone from the bench: the
+references are held at their own solution and the trips are searched by a bisection that the
+control script steers, 5 to 7 times faster but still about 3 to 4 CPU-minutes a mismatch run
+(docs/notes/offset-bench-search.md).
