@@ -40,7 +40,7 @@ spice() {
         grep -Ehi '^\s*(error|fatal)\b|error:' "$name.log" "$name.err" | head -5 >&2 || true
         exit 1
     fi
-    local bad='^\s*((error|fatal)\b|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file|could not find|unknown subckt|^too (few|many) parameters for subcircuit|no such vector|is not available|: not read$'
+    local bad='^\s*((error|fatal)\b|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|singular matrix|no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file|could not find|unknown subckt|^too (few|many) parameters for subcircuit|no such vector|is not available|: not read$'
     if grep -Eiq "$bad" "$name.log" "$name.err"; then
         echo "error: ngspice reported a failure in $name:" >&2
         grep -Ehi "$bad" "$name.log" "$name.err" | head -5 >&2

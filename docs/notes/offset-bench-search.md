@@ -118,6 +118,12 @@ The differences, up to about 1 mV, are of the size of the history effect below a
 version's creep (docs/notes/offset-bench-drift.md): that version measured each trip tens of
 cycles into a staircase, this one 2 to 20 levels into a search.
 
+**Largest time step.** 50 ps (20 ps in the first version). Version B's deck at tt without
+mismatch, run by hand with 20 ps (build/exp/tm20sd): the same calibration codes and levels, and
+9.171 / 5.099 / 1.83 mV, before 2.169 mV, against 9.171 / 5.104 / 1.83 mV and 2.174 mV with 50 ps;
+4777 time points against 3770. The one-front-end attempt's deck gave the same codes and trips
+within 1 uV with 20, 50 and 100 ps (docs/notes/offset-bench-own-front-ends.md).
+
 **The trip depends on the decisions before it, by up to about 1 mV at code 1.** Sample 2 at tt,
 the same deck run four ways, each with the same calibration codes (32 30 31 31 31 32 31 30):
 
@@ -140,4 +146,18 @@ the first version's ascending staircases measured each trip after a run of 0s. A
 every measured decision the same history (a fixed number of 0s before each level, for instance)
 would make it reproducible, at the price of cycles; not built.
 
-**Not done.** ss and ff with mismatch; a run on a quiet machine.
+**ss and ff with mismatch, a few samples** (version B with commit 54cdb0c's bench, `signoff sim
+signoff/lane.toml offset_design --corner ss --samples 4 -j 1` and `--corner ff --samples 2 -j 1`,
+run folders fin_ss4 and fin_ff2):
+
+| run | calibration codes | residual at code 1 / 31 / 62 (mV) | before_mv | cpu_min |
+|---|---|---|---|---|
+| ss, sample 1 | 28 30 29 31 31 29 33 29 | 14.314 / 8.150 / 5.900 | 15.263 | 3.44 |
+| ss, sample 2 | 32 31 32 31 31 32 31 30 | 11.793 / 8.044 / 4.105 | 8.906 | 2.68 |
+| ss, sample 3 | 30 30 32 31 30 31 33 29 | 13.010 / 8.044 / 4.608 | 12.864 | 3.40 |
+| ss, sample 4 | 29 31 30 33 29 30 30 33 | 9.808 / 8.164 / 5.489 | 14.790 | 2.70 |
+| ff, sample 1 | 28 30 29 30 31 29 32 29 | 14.139 / 8.307 / 9.910 | 16.126 | 5.78 |
+| ff, sample 2 | 32 30 31 31 31 32 30 30 | 9.487 / 6.840 / 5.430 | 5.324 | 6.15 |
+
+**Not done.** The other 16 samples at ss and 18 at ff (the rows ask for 20 at each corner); a run
+on a quiet machine; a search that gives each measured decision the same history.
