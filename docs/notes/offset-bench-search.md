@@ -146,18 +146,41 @@ the first version's ascending staircases measured each trip after a run of 0s. A
 every measured decision the same history (a fixed number of 0s before each level, for instance)
 would make it reproducible, at the price of cycles; not built.
 
-**ss and ff with mismatch, a few samples** (version B with commit 54cdb0c's bench, `signoff sim
-signoff/lane.toml offset_design --corner ss --samples 4 -j 1` and `--corner ff --samples 2 -j 1`,
-run folders fin_ss4 and fin_ff2):
+**20 samples at ss** (version B with commit 54cdb0c's bench, `signoff sim signoff/lane.toml
+offset_design --corner ss --samples 20 -j 3`, run folder fin_ss20; every run passed its checks;
+3744 CPU-s for the 20 by `/usr/bin/time`, load average about 6):
 
-| run | calibration codes | residual at code 1 / 31 / 62 (mV) | before_mv | cpu_min |
+| sample | calibration codes, slicers 0..7 | residual at code 1 / 31 / 62 (mV) | before_mv | cpu_min |
 |---|---|---|---|---|
-| ss, sample 1 | 28 30 29 31 31 29 33 29 | 14.314 / 8.150 / 5.900 | 15.263 | 3.44 |
-| ss, sample 2 | 32 31 32 31 31 32 31 30 | 11.793 / 8.044 / 4.105 | 8.906 | 2.68 |
-| ss, sample 3 | 30 30 32 31 30 31 33 29 | 13.010 / 8.044 / 4.608 | 12.864 | 3.40 |
-| ss, sample 4 | 29 31 30 33 29 30 30 33 | 9.808 / 8.164 / 5.489 | 14.790 | 2.70 |
-| ff, sample 1 | 28 30 29 30 31 29 32 29 | 14.139 / 8.307 / 9.910 | 16.126 | 5.78 |
-| ff, sample 2 | 32 30 31 31 31 32 30 30 | 9.487 / 6.840 / 5.430 | 5.324 | 6.15 |
+| 1 | 28 30 29 31 31 29 33 29 | 14.314 / 8.15 / 5.9 | 15.263 | 3.44 |
+| 2 | 32 31 32 31 31 32 31 30 | 11.793 / 8.044 / 4.105 | 8.906 | 3.23 |
+| 3 | 30 30 32 31 30 31 33 29 | 13.01 / 8.044 / 4.608 | 12.864 | 3.42 |
+| 4 | 29 31 30 33 29 30 30 33 | 9.808 / 8.164 / 5.489 | 14.79 | 2.34 |
+| 5 | 31 32 32 32 33 30 33 32 | 10.668 / 8.167 / 5.01 | 16.957 | 2.35 |
+| 6 | 30 32 33 31 32 30 30 28 | 8.901 / 8.049 / 3.216 | 17.333 | 2.76 |
+| 7 | 30 33 33 31 33 31 32 33 | 12.622 / 8.046 / 3.9 | 14.774 | 3.21 |
+| 8 | 31 31 31 31 31 32 32 31 | 9.93 / 7.281 / 2.458 | 9.957 | 2.91 |
+| 9 | 30 32 30 31 30 31 32 31 | 14.323 / 8.047 / 5.259 | 8.914 | 3.48 |
+| 10 | 30 31 31 32 31 28 30 30 | 15.306 / 8.05 / 3.426 | 12.46 | 3.06 |
+| 11 | 31 30 32 31 30 30 31 31 | 10.585 / 8.051 / 4.994 | 7.392 | 3.46 |
+| 12 | 32 33 30 31 31 33 31 32 | 14.643 / 8.299 / 3.415 | 14.788 | 3.00 |
+| 13 | 33 32 33 32 31 32 30 31 | 12.608 / 8.041 / 3.579 | 16.063 | 2.91 |
+| 14 | 32 31 32 30 32 32 33 32 | 9.589 / 8.046 / 2.059 | 12.872 | 3.68 |
+| 15 | 32 30 32 31 32 29 33 31 | 8.539 / 6.017 / 4.917 | 11.845 | 3.00 |
+| 16 | 30 31 30 28 30 31 30 29 | 10.947 / 8.04 / 4.898 | 17.549 | 3.08 |
+| 17 | 29 31 30 33 32 31 31 33 | 9.521 / 8.04 / 4.472 | 16.83 | 3.01 |
+| 18 | 33 33 31 30 33 32 29 30 | 13.631 / 8.291 / 3.982 | 16.946 | 3.45 |
+| 19 | 31 31 32 29 30 30 30 31 | 12.277 / 8.033 / 3.925 | 10.963 | 3.46 |
+| 20 | 33 31 32 31 30 32 33 32 | 16 / 8.158 / 7.005 | 15.017 | 3.72 |
 
-**Not done.** The other 16 samples at ss and 18 at ff (the rows ask for 20 at each corner); a run
-on a quiet machine; a search that gives each measured decision the same history.
+residual_mv 8.54 to 16 mV, mean 11.95 mV, 10 of the 20 over 12 mV, the code-1 figure in every
+sample; in sample 20 slicers 5 and 6 decided 1 down to 16 mV below their predictions (reported as
+16 mV). At code 31 6.02 to 8.30 mV, at code 62 2.06 to 7.01 mV; before_mv 7.39 to 17.55 mV.
+
+**Two samples at ff** (`--corner ff --samples 2 -j 1`, run folder fin_ff2): calibration codes
+28 30 29 30 31 29 32 29 and 32 30 31 31 31 32 30 30; residual at code 1 / 31 / 62 14.139 /
+8.307 / 9.910 and 9.487 / 6.840 / 5.430 mV; before_mv 16.126 and 5.324 mV; 5.78 and 6.15
+CPU-minutes a run.
+
+**Not done.** The other 18 samples at ff (the rows ask for 20 at each corner); a run on a quiet
+machine; a search that gives each measured decision the same history.
