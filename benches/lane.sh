@@ -186,10 +186,12 @@ done
 lane_window() {   # window
     local w=$1
     rm -f lane_$w.res
-    if ( spice lane_$w lane_$w.txt words_$w.txt lane_$w.res ) 2> lane_$w.err; then return 0; fi
-    if ! grep -qi 'timestep too small' lane_$w.log; then cat lane_$w.err >&2; return 1; fi
-    say "window $w: $(grep -ai -m1 'timestep too small' lane_$w.log); run again with the trapezoidal rule"
+    # the bench's own messages about the run into lane_$w.why; ngspice's into lane_$w.log and .err
+    if ( spice lane_$w lane_$w.txt words_$w.txt lane_$w.res ) 2> lane_$w.why; then return 0; fi
+    if ! grep -qi 'timestep too small' lane_$w.log lane_$w.err; then cat lane_$w.why >&2; return 1; fi
+    say "window $w: $(grep -ahi -m1 'timestep too small' lane_$w.log lane_$w.err | head -1); run again with the trapezoidal rule"
     mv lane_$w.log lane_$w.gear.log
+    mv lane_$w.err lane_$w.gear.err
     sed -i 's/^\.option klu method=gear$/.option klu/' lane_$w.sp
     grep -q '^\.option klu$' lane_$w.sp || { echo "error: lane_$w.sp has no solver line to change" >&2; return 1; }
     rm -f lane_$w.res

@@ -22,41 +22,15 @@ set -euo pipefail
 root=$PWD
 : "${SIGNOFF_DIR:?run through signoff}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 : "${SIGNOFF_VDD:?}" "${SIGNOFF_VDDQ:?}"
-for f in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/benches/nodeset.sh" "$root/benches/blocks/gen_offset.py"; do
+for f in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/benches/nodeset.sh" "$root/benches/lib.sh" "$root/benches/blocks/gen_offset.py"; do
     [ -s "$f" ] || { echo "error: $f is missing" >&2; exit 1; }
 done
 # shellcheck source=benches/nodeset.sh
 source "$root/benches/nodeset.sh"
+# spice (ngspice's notes into NAME.err, apart from the figures' lines) and cpu_min:
+# shellcheck source=benches/lib.sh
+source "$root/benches/lib.sh"
 cd "$SIGNOFF_DIR"
-
-# Runs one ngspice deck; fails on an error in its output or on a missing output file. ngspice's
-# own notes (each pause's "condition met", warnings, errors) go to stderr unbuffered while the
-# deck's echo lines are buffered, so the two go to their own files (.log, .err): in one file a
-# note could land inside a figure's line.
-spice() {
-    local name=$1; shift
-    if ! ngspice -b "$name.sp" > "$name.log" 2> "$name.err"; then
-        echo "error: ngspice failed on $name (see $SIGNOFF_DIR/$name.log, $name.err)" >&2
-        grep -Ehi '^\s*(error|fatal)\b|error:' "$name.log" "$name.err" | head -5 >&2 || true
-        exit 1
-    fi
-    local bad='^\s*((error|fatal)\b|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|singular matrix|no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file|could not find|unknown subckt|^too (few|many) parameters for subcircuit|no such vector|is not available|: not read$'
-    if grep -Eiq "$bad" "$name.log" "$name.err"; then
-        echo "error: ngspice reported a failure in $name:" >&2
-        grep -Ehi "$bad" "$name.log" "$name.err" | head -5 >&2
-        exit 1
-    fi
-    for out in "$@"; do
-        [ -s "$out" ] || { echo "error: $name wrote no $out (see $SIGNOFF_DIR/$name.log)" >&2; exit 1; }
-    done
-}
-
-# The bench's CPU minutes: the shell's and its children's user and system time.
-cpu_min() {
-    times > times.txt
-    awk 'function s(x,  a) { split(x, a, /[ms]/); return a[1] * 60 + a[2] }
-        { t += s($1) + s($2); n++ } END { if (n != 2) exit 1; printf "cpu_min = %.2f\n", t / 60 }' times.txt
-}
 
 python3 "$root/benches/blocks/gen_offset.py" "$root" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" \
     "$SIGNOFF_VDD" "$SIGNOFF_VDDQ"
