@@ -1,44 +1,102 @@
 #!/usr/bin/env bash
-# sweep/run.sh -- make sweep-pvt: the link bench and the key block benches at 15 PVT points
-# (design review R8; the issue "crossed corners"). Outside CI: it takes about an hour of the
-# machine's 8 cores. Each bench at each point is one `signoff sim sweep/pvt.toml BENCH --corner P`
-# in its own folder under build/sweep/ (one ngspice thread a run, JOBS runs at once); its output
-# and exit status are kept, and sweep/collect.py writes sweep/results.md from them, failures too.
-#   JOBS=8 (default)  runs at once
-#   POINTS="..."      the points (default: all 15)
-#   BENCHES="..."     the benches (default: link and the block benches named below)
-#   KEEP=1            keep the runs already in build/sweep (a sweep run in parts), and collect all
+# sweep/run.sh -- make sweep-pvt: the link bench and the key block benches at the PVT points of
+# sweep/pvt.toml (design review R8; the issue "crossed corners"). Outside CI: a whole sweep takes
+# hours of CPU. Each bench at each point is one `signoff sim sweep/pvt.toml BENCH --corner P` in
+# its own folder under build/sweep/ (one ngspice thread a run, JOBS runs at once; the folders,
+# with their decks and waveforms, stay out of git). For each run a small text record is kept in
+# sweep/runs/POINT.BENCH.log (committed): the commit that the run was made on and whether the
+# tree had uncommitted changes, the command, what `signoff sim` printed, its exit status, wall
+# seconds and CPU seconds (/usr/bin/time, children included) and the machine's load. Then
+# sweep/collect.py writes sweep/results.md from all the records in sweep/runs/.
+#   JOBS=3            runs at once (default 3)
+#   POINTS="..."      the points (default: the twelve crossed points; CI runs tt, ss and ff)
+#   BENCHES="..."     the benches (default: the block benches named below and link)
+#   KEEP=1            keep the records already in sweep/runs/ (a bench added later, or a sweep run
+#                     in parts); without it every record is removed first
+# A bench of NOT_RUN is not run: each point gets a record that says so, with the reason, until a
+# later run (KEEP=1 BENCHES=that_bench) replaces it.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 export OMP_NUM_THREADS=1
 
-points=${POINTS:-"tt ss ff ss_cold ss_cold_vqhi ss_hot_vqhi ff_hot ff_hot_lowv ff_hot_lowv_vqhi ff_cold_vqlo tt_lowv_vqhi ss_rclow ff_rchigh sf_hot fs_cold"}
-benches=${BENCHES:-"link dac offset_design delay loop bgr bgr_ramp settle"}
-jobs=${JOBS:-8}
+crossed="ss_cold ss_cold_vqhi ss_hot_vqhi ff_hot ff_hot_lowv ff_hot_lowv_vqhi ff_cold_vqlo tt_lowv_vqhi ss_rclow ff_rchigh sf_hot fs_cold"
+points=${POINTS:-$crossed}
+# the short benches first, so that a sweep cut short still holds them at every point
+benches=${BENCHES:-"bgr bgr_ramp settle dac delay loop link"}
+# bench|reason: benches of the sweep left out of this run, with the reason
+not_run=${NOT_RUN:-"offset_design|the offset bench is being replaced (its CPU time)"}
+jobs=${JOBS:-3}
 out=build/sweep
-[ "${KEEP:-0}" = 1 ] || rm -rf "$out"
-mkdir -p "$out"
-for tool in signoff ngspice python3; do
+rec=sweep/runs
+for tool in signoff ngspice python3 git /usr/bin/time; do
     command -v "$tool" >/dev/null || { echo "sweep: $tool is not installed" >&2; exit 1; }
 done
 [ -x build/bin/chosel_link ] || { echo "sweep: build/bin/chosel_link is missing: run make model" >&2; exit 1; }
 
-# one line a run: POINT BENCH; the offset bench takes 5 mismatch samples a point (20 in CI at
-# the three locked corners), one after the other, the others their nominal run alone (--samples 0:
-# a row with samples would otherwise draw its samples, side by side, at every point)
-for p in $points; do
-    for b in $benches; do echo "$p $b"; done
+if [ "${KEEP:-0}" != 1 ]; then
+    rm -rf "$out"
+    rm -f "$rec"/*.log
+fi
+mkdir -p "$out" "$rec"
+
+# the commit that the runs are made on, taken once when the sweep starts
+commit=$(git rev-parse HEAD)
+if [ -n "$(git status --porcelain --untracked-files=no)" ]; then
+    tree="uncommitted changes"
+else
+    tree="clean"
+fi
+started=$(date -u +%Y-%m-%dT%H:%M:%SZ)
+export commit tree started
+
+# the records of the benches left out
+IFS=';' read -r -a skips <<< "${not_run//$'\n'/;}"
+for s in "${skips[@]}"; do
+    [ -n "$s" ] || continue
+    b=${s%%|*}
+    why=${s#*|}
+    for p in $points; do
+        f="$rec/$p.$b.log"
+        # a record of a real run of this bench (KEEP=1) is kept
+        if [ -f "$f" ] && ! grep -q '^# not run:' "$f"; then continue; fi
+        { echo "# commit $commit ($tree)"
+          echo "# started $started"
+          echo "# not run: $why"; } > "$f"
+    done
+done
+
+# one line a run: POINT BENCH, bench by bench (the short ones first), point by point.
+# Each bench runs its nominal run alone (--samples 0: a row with samples would otherwise draw its
+# samples, side by side, at every point).
+for b in $benches; do
+    for p in $points; do echo "$p $b"; done
 done > "$out/runs_now.txt"
+
 run_one() {
-    local p=$1 b=$2 extra=(--samples 0)
-    [ "$b" = offset_design ] && extra=(--samples 5 -j 1)
-    local t0=$SECONDS
-    if signoff sim sweep/pvt.toml "$b" --corner "$p" "${extra[@]}" --out "build/sweep/$p.$b" \
-        > "build/sweep/$p.$b.log" 2>&1; then rc=0; else rc=$?; fi
-    echo "$rc $((SECONDS - t0))" > "build/sweep/$p.$b.rc"
+    local p=$1 b=$2
+    local f="sweep/runs/$p.$b.log" tmp="build/sweep/$p.$b.out" tf="build/sweep/$p.$b.time"
+    local cmd=(signoff sim sweep/pvt.toml "$b" --corner "$p" --samples 0 -j 1 --out "build/sweep/$p.$b")
+    local load0 t0 rc
+    load0=$(cut -d' ' -f1-3 /proc/loadavg)
+    t0=$SECONDS
+    if /usr/bin/time -f '%U %S %e' -o "$tf" "${cmd[@]}" > "$tmp" 2>&1; then rc=0; else rc=$?; fi
+    local secs=$((SECONDS - t0)) cpu="?"
+    # /usr/bin/time writes its line last (a note such as 'Command exited with non-zero status'
+    # comes before it)
+    if [ -s "$tf" ]; then cpu=$(tail -n 1 "$tf" | awk '{ printf "%.0f", $1 + $2 }'); fi
+    { echo "# commit $commit ($tree)"
+      echo "# started $started"
+      echo "# command: ${cmd[*]}"
+      echo "# load before: $load0"
+      echo "# ---- signoff sim printed:"
+      cat "$tmp"
+      echo "# ----"
+      echo "# exit $rc"
+      echo "# seconds $secs"
+      echo "# cpu_seconds $cpu"
+      echo "# load after: $(cut -d' ' -f1-3 /proc/loadavg)"; } > "$f"
 }
 export -f run_one
 xargs -P "$jobs" -L 1 bash -c 'run_one "$0" "$1"' < "$out/runs_now.txt"
-cat "$out/runs_now.txt" >> "$out/runs.txt"
-python3 sweep/collect.py "$out" sweep/pvt.toml > sweep/results.md
-echo "sweep: sweep/results.md written from $(wc -l < "$out/runs.txt") runs"
+python3 sweep/collect.py "$rec" sweep/pvt.toml > sweep/results.md
+echo "sweep: sweep/results.md written from $(ls "$rec"/*.log | wc -l) records in $rec"
