@@ -107,6 +107,8 @@ def judge(p, b, head, body, specs):
     missed = sorted({r[0] for r in rows if r[1] == "missed"})
     if rc is None:
         status = "run failed (cut short: no exit status)"
+    elif rc.isdigit() and int(rc) > 128:
+        status = f"run stopped (signal {int(rc) - 128}, status {rc})"
     elif not figs or (rc != "0" and not missed):
         status = f"run failed (status {rc})"
     elif missed:
@@ -146,19 +148,35 @@ def main():
     print("`signoff sim sweep/pvt.toml BENCH --corner POINT --samples 0 -j 1` (nominal, no mismatch);")
     print("'missed' names the rows of the specification or the project that miss at that point (each")
     print("row's bound applied to the figure printed there, whatever the corners that the row names in")
-    print("CI), 'run failed' a run that ended in error, 'not run' a bench left out, with its reason.")
+    print("CI), 'run failed' a run that ended in error, 'run stopped' one ended by a signal, 'not run' a")
+    print("bench left out, with its reason, and 'no record' a run that had not started or ended when the")
+    print("records were collected.")
     print()
     print("Runs made on:")
     for (c, started), runs in commits.items():
         print(f"- commit {c}, sweep started {started}: {len(runs)} records")
     print()
+    def cell(p, b):
+        r = res.get((p, b))
+        if r is None:
+            return "no record"
+        return "not run" if r["status"].startswith("not run") else r["status"]
     print("| point | PVT | " + " | ".join(benches) + " |")
     print("|---|---|" + "---|" * len(benches))
     for p in points:
         c = cs.get(p)
-        print(f"| {p} | {describe(c) if c else '?'} | " +
-              " | ".join(res[(p, b)]["status"] if (p, b) in res else "no record" for b in benches) + " |")
+        print(f"| {p} | {describe(c) if c else '?'} | " + " | ".join(cell(p, b) for b in benches) + " |")
     print()
+    # the reasons of the benches not run, once each
+    why = {}
+    for (p, b), r in res.items():
+        if r["status"].startswith("not run"):
+            why.setdefault((b, r["status"][len("not run: "):]), []).append(p)
+    for (b, reason), ps in sorted(why.items()):
+        at = "every point" if len(ps) == len(points) else ", ".join(ps)
+        print(f"Not run: {b} at {at}: {reason}.")
+    if why:
+        print()
     print("CPU seconds of each run (user and system, ngspice and the model included, from")
     print("/usr/bin/time), with the wall seconds in brackets; the runs shared the machine with other work:")
     print()
@@ -180,14 +198,13 @@ def main():
                 print(f"- **{b}**: no record")
                 continue
             if r["status"].startswith("not run"):
-                print(f"- **{b}**: {r['status']}")
                 continue
             print(f"- **{b}** ({r['status']}, {r['cpu']} CPU s, {r['secs']} s):")
             for f in r["figs"]:
                 print(f"  - {f}")
             for name, verdict, rest in r["rows"]:
                 print(f"  - row {name} {verdict}: {rest}")
-            if r["status"].startswith("run failed"):
+            if r["status"].startswith(("run failed", "run stopped")):
                 for l in r["tail"]:
                     print(f"  - log: `{l.strip()}`")
         print()
