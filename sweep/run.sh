@@ -22,9 +22,9 @@ export OMP_NUM_THREADS=1
 crossed="ss_cold ss_cold_vqhi ss_hot_vqhi ff_hot ff_hot_lowv ff_hot_lowv_vqhi ff_cold_vqlo tt_lowv_vqhi ss_rclow ff_rchigh sf_hot fs_cold"
 points=${POINTS:-$crossed}
 # the short benches first, so that a sweep cut short still holds them at every point
-benches=${BENCHES:-"bgr bgr_ramp settle dac delay loop link"}
-# bench|reason: benches of the sweep left out of this run, with the reason
-not_run=${NOT_RUN:-"offset_design|the offset bench is being replaced (its CPU time)"}
+benches=${BENCHES:-"bgr bgr_ramp settle dac delay loop offset_design link"}
+# bench|reason: benches of the sweep left out of this run, with the reason (none by default)
+not_run=${NOT_RUN:-""}
 jobs=${JOBS:-3}
 out=build/sweep
 rec=sweep/runs
