@@ -10,64 +10,65 @@ bench left out, with its reason, and 'no record' a run that had not started or e
 records were collected.
 
 Runs made on:
-- commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 96 records
+- commit 23263e29b61c0b9ef54416c1f0cb41c5511c3f95 (clean), sweep started 2026-12-21T12:42:13Z: 60 records
+- commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 36 records
 
 | point | PVT | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | missed: bgr_ibias_min | ok | missed: settle_vref_dac | ok | not run | ok | missed: critical_loop | missed: timing_margin, timing_margin_1e15, timing_margin_tt |
-| ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | missed: bgr_ibias_min | ok | ok | ok | not run | ok | missed: critical_loop | ok |
-| ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | not run | ok | missed: critical_loop, loop_failures | run failed (status 1) |
-| ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | not run | ok | missed: critical_loop, loop_failures | ok |
-| ff_hot_lowv | ff, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | not run | ok | missed: critical_loop | ok |
-| ff_hot_lowv_vqhi | ff, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | not run | ok | missed: critical_loop, loop_failures | ok |
-| ff_cold_vqlo | ff, VDD 1.89 V, VDDQ 1.14 V, -40 C, res/cap low | ok | ok | ok | ok | not run | ok | ok | ok |
-| tt_lowv_vqhi | tt, VDD 1.71 V, VDDQ 1.26 V, 27 C | ok | ok | ok | ok | not run | ok | missed: critical_loop, loop_failures | ok |
-| ss_rclow | ss, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | not run | ok | ok | ok |
-| ff_rchigh | ff, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap high | missed: bgr_ibias_min | ok | ok | ok | not run | ok | ok | ok |
-| sf_hot | sf, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap high | ok | ok | ok | ok | not run | ok | missed: critical_loop, loop_failures | ok |
-| fs_cold | fs, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap low | ok | ok | ok | ok | not run | ok | ok | ok |
-
-Not run: offset_design at every point: the offset bench is being replaced (its CPU time).
+| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | missed: bgr_ibias_min | ok | missed: settle_vref_dac | ok | ok | ok | missed: critical_loop | missed: timing_margin, timing_margin_1e15, timing_margin_tt |
+| ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | missed: bgr_ibias_min | ok | ok | ok | ok | ok | missed: critical_loop | ok |
+| ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | ok | ok | missed: critical_loop, loop_failures | run failed (status 1) |
+| ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | ok | ok | missed: critical_loop, loop_failures | ok |
+| ff_hot_lowv | ff, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | ok | ok | missed: critical_loop | ok |
+| ff_hot_lowv_vqhi | ff, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | ok | ok | missed: critical_loop, loop_failures | ok |
+| ff_cold_vqlo | ff, VDD 1.89 V, VDDQ 1.14 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok |
+| tt_lowv_vqhi | tt, VDD 1.71 V, VDDQ 1.26 V, 27 C | ok | ok | ok | ok | ok | ok | missed: critical_loop, loop_failures | ok |
+| ss_rclow | ss, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok |
+| ff_rchigh | ff, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap high | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok |
+| sf_hot | sf, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap high | missed: bgr_vbg | ok | ok | ok | ok | ok | missed: critical_loop, loop_failures | ok |
+| fs_cold | fs, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok |
 
 CPU seconds of each run (user and system, ngspice and the model included, from
 /usr/bin/time), with the wall seconds in brackets; the runs shared the machine with other work:
 
 | point | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 2 (1) | 17 (18) | 66 (88) | 84 (127) | - | 667 (845) | 839 (1180) | 416 (413) |
-| ss_cold_vqhi | 2 (2) | 16 (16) | 68 (90) | 106 (157) | - | 634 (796) | 784 (1193) | 590 (744) |
-| ss_hot_vqhi | 3 (2) | 16 (17) | 60 (81) | 74 (106) | - | 619 (792) | 758 (1142) | 304 (290) |
-| ff_hot | 2 (3) | 17 (17) | 57 (73) | 41 (58) | - | 616 (801) | 650 (659) | 658 (750) |
-| ff_hot_lowv | 2 (2) | 14 (14) | 53 (69) | 42 (63) | - | 600 (786) | 655 (657) | 697 (718) |
-| ff_hot_lowv_vqhi | 2 (3) | 17 (17) | 58 (71) | 43 (60) | - | 612 (797) | 595 (596) | 700 (639) |
-| ff_cold_vqlo | 2 (2) | 17 (17) | 65 (77) | 87 (128) | - | 710 (788) | 835 (874) | 790 (556) |
-| tt_lowv_vqhi | 2 (2) | 14 (14) | 74 (88) | 70 (105) | - | 629 (683) | 634 (639) | 588 (440) |
-| ss_rclow | 2 (2) | 16 (16) | 58 (70) | 75 (110) | - | 622 (677) | 599 (599) | 549 (417) |
-| ff_rchigh | 2 (2) | 18 (19) | 60 (83) | 85 (119) | - | 635 (852) | 663 (793) | 600 (439) |
-| sf_hot | 2 (3) | 17 (18) | 63 (92) | 86 (115) | - | 582 (788) | 557 (609) | 546 (427) |
-| fs_cold | 3 (2) | 14 (16) | 63 (90) | 73 (97) | - | 616 (901) | 730 (943) | 546 (418) |
+| ss_cold | 3 (3) | 17 (17) | 61 (61) | 73 (74) | 149 (149) | 667 (845) | 839 (1180) | 416 (413) |
+| ss_cold_vqhi | 2 (3) | 18 (17) | 61 (61) | 97 (97) | 154 (154) | 634 (796) | 784 (1193) | 590 (744) |
+| ss_hot_vqhi | 2 (3) | 15 (14) | 57 (57) | 68 (69) | 153 (153) | 619 (792) | 758 (1142) | 304 (290) |
+| ff_hot | 2 (3) | 14 (14) | 49 (49) | 46 (46) | 158 (158) | 616 (801) | 650 (659) | 658 (750) |
+| ff_hot_lowv | 2 (3) | 18 (19) | 42 (42) | 56 (56) | 155 (155) | 600 (786) | 655 (657) | 697 (718) |
+| ff_hot_lowv_vqhi | 2 (3) | 16 (16) | 64 (65) | 62 (62) | 156 (157) | 612 (797) | 595 (596) | 700 (639) |
+| ff_cold_vqlo | 2 (2) | 16 (16) | 66 (66) | 68 (68) | 239 (239) | 710 (788) | 835 (874) | 790 (556) |
+| tt_lowv_vqhi | 2 (2) | 18 (19) | 70 (70) | 54 (54) | 157 (157) | 629 (683) | 634 (639) | 588 (440) |
+| ss_rclow | 2 (2) | 16 (17) | 71 (71) | 54 (54) | 162 (162) | 622 (677) | 599 (599) | 549 (417) |
+| ff_rchigh | 2 (2) | 18 (18) | 55 (55) | 59 (59) | 251 (251) | 635 (852) | 663 (793) | 600 (439) |
+| sf_hot | 2 (2) | 21 (21) | 60 (60) | 61 (61) | 170 (170) | 582 (788) | 557 (609) | 546 (427) |
+| fs_cold | 2 (2) | 15 (14) | 64 (64) | 46 (46) | 169 (169) | 616 (901) | 730 (943) | 546 (418) |
 
 ## ss_cold
 
-- **bgr** (missed: bgr_ibias_min, 2 CPU s, 1 s):
-  - vbg_v=1.202, vbg_err_pct=0.16587, ibias_dac_ua=7.014, ibias_dqs_ua=7.014, ibias_min_ua=7.014, ibias_max_ua=7.014, idd_ua=30.955, power_uw=52.933, vbg_line_mv=1.5322, ibias_line_pct=0.30186
-  - row bgr_vbg met: 0.1658737 % (at least -1, at most 1) at ss_cold
-  - row bgr_ibias_min missed: 7.014002 uA (at least 9) at ss_cold
-  - row bgr_ibias_max met: 7.014002 uA (at most 11) at ss_cold
-- **bgr_ramp** (ok, 17 CPU s, 18 s):
-  - vbg_us=20.619, ibias_dac_us=20.419, ibias_dqs_us=20.419, start_us=20.619, started=1, vbg_end_v=1.202, ibias_end_ua=7.014, start_slow_us=838.32, started_slow=1
-  - vbg_us=16.321, ibias_dac_us=16.071, ibias_dqs_us=16.071, start_us=16.321, started=1, vbg_end_v=1.1962, ibias_end_ua=10.786, start_slow_us=834.82, started_slow=1
-  - row bgr_startup met: 20.61868 us (at most 50) at ss_cold temp=-40; 2 values from 16.321 to 20.619
-  - row bgr_startup_slow met: 838.3187 us (at most 1050) at ss_cold temp=-40; 2 values from 834.82 to 838.32
-- **settle** (missed: settle_vref_dac, 66 CPU s, 88 s):
-  - ta=9.8781e-06, tb=1.0013e-05, tc=7.6387e-06, td=6.9168e-06, te=2.6755e-05, tf=1.1438e-05, tg=3.2095e-06, tgv=3.1264e-06, dac_fs_up_us=8.8781, dac_fs_dn_us=9.0135, dac_32_16_us=6.6387, dac_16_24_us=5.9168, dac_us=9.0135, vref_dac_us=25.755, cal_us=2.2095
-  - row settle_dac met: 9.01348 us (at most 16) at ss_cold
-  - row settle_vref_dac missed: 25.75497 us (at most 16) at ss_cold
-  - row settle_cal met: 2.209467 us (at most 16) at ss_cold
-- **dac** (ok, 84 CPU s, 127 s):
-  - vref_vr34_v=0.80655, vref_var_vr34_uv=4.2954e-07, range_vr34_mv=184.5, step_vr34_mv=5.9175, step_min_vr34_mv=5.82, lsb_vr34_mv=5.864, full_scale_vr34_mv=375.3, fs_err_vr34_pct=0.068733, centring_vr34_mv=-0.21381, dnl_vr34_pct=0.91255, i_dacref_vr34_ua=44.014, vbg_vr34_v=1.202, vref_vr00_v=0.6612, range_vr00_mv=184.56, full_scale_vr00_mv=375.29, fs_err_vr00_pct=0.065551, centring_vr00_mv=-0.148, i_dacref_vr00_ua=43.078, vref_vr63_v=0.93052, range_vr63_mv=184.45, full_scale_vr63_mv=375.29, fs_err_vr63_pct=0.065822, centring_vr63_mv=-0.247, i_dacref_vr63_ua=43.691, range_mv=184.45, step_mv=5.9175, step_min_mv=5.82, lsb_mv=5.864, full_scale_mv=375.3, fs_err_pct=0.068733 and 5 more
-  - row dac_range met: 184.446 mV (at least 180) at ss_cold
-  - row dac_step met: 5.91754 mV (at most 6) at ss_cold
+- **bgr** (missed: bgr_ibias_min, 3 CPU s, 3 s):
+  - vbg_v=1.199, vbg_err_pct=-0.080338, ibias_dac_ua=7.025, ibias_dqs_ua=7.025, ibias_min_ua=7.025, ibias_max_ua=7.025, idd_ua=30.886, power_uw=52.815, vbg_line_mv=0.85203, ibias_line_pct=0.18922
+  - row bgr_vbg met: -0.08033822 % (at least -1, at most 1) at ss_cold
+  - row bgr_ibias_min missed: 7.024983 uA (at least 9) at ss_cold
+  - row bgr_ibias_max met: 7.024983 uA (at most 11) at ss_cold
+- **bgr_ramp** (ok, 17 CPU s, 17 s):
+  - vbg_us=22.374, ibias_dac_us=20.824, ibias_dqs_us=20.824, start_us=22.374, started=1, vbg_end_v=1.199, ibias_end_ua=7.025, start_slow_us=820.47, started_slow=1
+  - vbg_us=19.475, ibias_dac_us=16.825, ibias_dqs_us=16.825, start_us=19.475, started=1, vbg_end_v=1.1919, ibias_end_ua=10.757, start_slow_us=825.92, started_slow=1
+  - row bgr_startup met: 22.37395 us (at most 50) at ss_cold temp=-40; 2 values from 19.475 to 22.374
+  - row bgr_startup_slow met: 825.925 us (at most 1050) at ss_cold temp=105; 2 values from 820.47 to 825.92
+- **settle** (missed: settle_vref_dac, 61 CPU s, 61 s):
+  - ta=1.0045e-05, tb=1.0018e-05, tc=7.534e-06, td=7.1277e-06, te=2.6976e-05, tf=1.0394e-05, tg=3.2024e-06, tgv=3.1256e-06, dac_fs_up_us=9.0448, dac_fs_dn_us=9.018, dac_32_16_us=6.534, dac_16_24_us=6.1277, dac_us=9.0448, vref_dac_us=25.976, cal_us=2.2024
+  - row settle_dac met: 9.04478 us (at most 16) at ss_cold
+  - row settle_vref_dac missed: 25.97612 us (at most 16) at ss_cold
+  - row settle_cal met: 2.202447 us (at most 16) at ss_cold
+- **dac** (ok, 73 CPU s, 74 s):
+  - vref_vr34_v=0.80655, vref_var_vr34_uv=4.2954e-07, range_vr34_mv=184.27, step_vr34_mv=5.8894, step_min_vr34_mv=5.8204, lsb_vr34_mv=5.8525, full_scale_vr34_mv=374.56, fs_err_vr34_pct=-0.1282, centring_vr34_mv=0.06734, dnl_vr34_pct=0.63123, i_dacref_vr34_ua=52.535, vbg_vr34_v=1.199, vref_vr00_v=0.6612, range_vr00_mv=184.22, full_scale_vr00_mv=374.54, fs_err_vr00_pct=-0.13327, centring_vr00_mv=0.1085, i_dacref_vr00_ua=51.484, vref_vr63_v=0.93052, range_vr63_mv=184.3, full_scale_vr63_mv=374.54, fs_err_vr63_pct=-0.133, centring_vr63_mv=0.0495, i_dacref_vr63_ua=52.088, range_mv=184.22, step_mv=5.8894, step_min_mv=5.8204, lsb_mv=5.8525, full_scale_mv=374.54, fs_err_pct=-0.13327 and 5 more
+  - row dac_range met: 184.225 mV (at least 180) at ss_cold
+  - row dac_step met: 5.88943 mV (at most 6) at ss_cold
+- **offset_design** (ok, 149 CPU s, 149 s):
+  - vref_cal=0.80655, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.80655, res_c1_s0=5.975, res_c1_s1=5.975, res_c1_s2=5.975, res_c1_s3=5.975, res_c1_s4=6.029, res_c1_s5=6.029, res_c1_s6=6.029, res_c1_s7=6.029, res_c1=6.029, step_c1=0.4567, vref_c31=0.80655, res_c31_s0=4.585, before_s0=1.655, res_c31_s1=4.585, before_s1=1.655, res_c31_s2=4.585, before_s2=1.655, res_c31_s3=4.585, before_s3=1.655, res_c31_s4=4.593 and 23 more
 - **delay** (ok, 667 CPU s, 845 s):
   - tpr=2.0995e-09..3.7043e-07, tpf=2.9328e-09..3.7127e-07, tc0=4.1185e-09..3.7512e-07, tc1=4.935e-09..3.7594e-07, tmr=6.8972e-09..3.7442e-07, tmf=7.7173e-09..3.7524e-07, range_ps=2667.2, step_ps=26.6, step_code=120, min_step_ps=18.8, phase_err_ps=20.1, phase_err_code=112, phase_err_mean_ps=-15.471, delay0_ps=2019
   - row dqs_delay_range met: 2667.25 ps (at least 520) at ss_cold
@@ -85,25 +86,27 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## ss_cold_vqhi
 
-- **bgr** (missed: bgr_ibias_min, 2 CPU s, 2 s):
-  - vbg_v=1.202, vbg_err_pct=0.16587, ibias_dac_ua=7.014, ibias_dqs_ua=7.014, ibias_min_ua=7.014, ibias_max_ua=7.014, idd_ua=30.955, power_uw=52.933, vbg_line_mv=1.5322, ibias_line_pct=0.30186
-  - row bgr_vbg met: 0.1658737 % (at least -1, at most 1) at ss_cold_vqhi
-  - row bgr_ibias_min missed: 7.014002 uA (at least 9) at ss_cold_vqhi
-  - row bgr_ibias_max met: 7.014002 uA (at most 11) at ss_cold_vqhi
-- **bgr_ramp** (ok, 16 CPU s, 16 s):
-  - vbg_us=20.619, ibias_dac_us=20.419, ibias_dqs_us=20.419, start_us=20.619, started=1, vbg_end_v=1.202, ibias_end_ua=7.014, start_slow_us=838.32, started_slow=1
-  - vbg_us=16.321, ibias_dac_us=16.071, ibias_dqs_us=16.071, start_us=16.321, started=1, vbg_end_v=1.1962, ibias_end_ua=10.786, start_slow_us=834.82, started_slow=1
-  - row bgr_startup met: 20.61868 us (at most 50) at ss_cold_vqhi temp=-40; 2 values from 16.321 to 20.619
-  - row bgr_startup_slow met: 838.3187 us (at most 1050) at ss_cold_vqhi temp=-40; 2 values from 834.82 to 838.32
-- **settle** (ok, 68 CPU s, 90 s):
-  - ta=9.888e-06, tb=1.0006e-05, tc=7.6159e-06, td=6.9461e-06, te=1.6269e-05, tf=1.1651e-05, tg=2.6878e-06, tgv=2.6888e-06, dac_fs_up_us=8.888, dac_fs_dn_us=9.0065, dac_32_16_us=6.6159, dac_16_24_us=5.9461, dac_us=9.0065, vref_dac_us=15.269, cal_us=1.6888
-  - row settle_dac met: 9.00646 us (at most 16) at ss_cold_vqhi
-  - row settle_vref_dac met: 15.26922 us (at most 16) at ss_cold_vqhi
-  - row settle_cal met: 1.688774 us (at most 16) at ss_cold_vqhi
-- **dac** (ok, 106 CPU s, 157 s):
-  - vref_vr34_v=0.89145, vref_var_vr34_uv=8.7719e-07, range_vr34_mv=184.47, step_vr34_mv=5.9192, step_min_vr34_mv=5.8235, lsb_vr34_mv=5.864, full_scale_vr34_mv=375.3, fs_err_vr34_pct=0.06801, centring_vr34_mv=-0.23735, dnl_vr34_pct=0.94142, i_dacref_vr34_ua=44.201, vbg_vr34_v=1.202, vref_vr00_v=0.7308, range_vr00_mv=184.53, full_scale_vr00_mv=375.29, fs_err_vr00_pct=0.067447, centring_vr00_mv=-0.1905, i_dacref_vr00_ua=43.248, vref_vr63_v=1.0285, range_vr63_mv=184.4, full_scale_vr63_mv=375.24, fs_err_vr63_pct=0.05282, centring_vr63_mv=-0.25, i_dacref_vr63_ua=43.846, range_mv=184.4, step_mv=5.9192, step_min_mv=5.8235, lsb_mv=5.864, full_scale_mv=375.3, fs_err_pct=0.06801 and 5 more
-  - row dac_range met: 184.4 mV (at least 180) at ss_cold_vqhi
-  - row dac_step met: 5.91919 mV (at most 6) at ss_cold_vqhi
+- **bgr** (missed: bgr_ibias_min, 2 CPU s, 3 s):
+  - vbg_v=1.199, vbg_err_pct=-0.080338, ibias_dac_ua=7.025, ibias_dqs_ua=7.025, ibias_min_ua=7.025, ibias_max_ua=7.025, idd_ua=30.886, power_uw=52.815, vbg_line_mv=0.85203, ibias_line_pct=0.18922
+  - row bgr_vbg met: -0.08033822 % (at least -1, at most 1) at ss_cold_vqhi
+  - row bgr_ibias_min missed: 7.024983 uA (at least 9) at ss_cold_vqhi
+  - row bgr_ibias_max met: 7.024983 uA (at most 11) at ss_cold_vqhi
+- **bgr_ramp** (ok, 18 CPU s, 17 s):
+  - vbg_us=22.374, ibias_dac_us=20.824, ibias_dqs_us=20.824, start_us=22.374, started=1, vbg_end_v=1.199, ibias_end_ua=7.025, start_slow_us=820.47, started_slow=1
+  - vbg_us=19.475, ibias_dac_us=16.825, ibias_dqs_us=16.825, start_us=19.475, started=1, vbg_end_v=1.1919, ibias_end_ua=10.757, start_slow_us=825.92, started_slow=1
+  - row bgr_startup met: 22.37395 us (at most 50) at ss_cold_vqhi temp=-40; 2 values from 19.475 to 22.374
+  - row bgr_startup_slow met: 825.925 us (at most 1050) at ss_cold_vqhi temp=105; 2 values from 820.47 to 825.92
+- **settle** (ok, 61 CPU s, 61 s):
+  - ta=1.0046e-05, tb=1.001e-05, tc=7.5134e-06, td=7.1488e-06, te=1.5778e-05, tf=1.0608e-05, tg=2.6872e-06, tgv=2.6888e-06, dac_fs_up_us=9.0464, dac_fs_dn_us=9.0104, dac_32_16_us=6.5134, dac_16_24_us=6.1488, dac_us=9.0464, vref_dac_us=14.778, cal_us=1.6888
+  - row settle_dac met: 9.04637 us (at most 16) at ss_cold_vqhi
+  - row settle_vref_dac met: 14.77779 us (at most 16) at ss_cold_vqhi
+  - row settle_cal met: 1.688786 us (at most 16) at ss_cold_vqhi
+- **dac** (ok, 97 CPU s, 97 s):
+  - vref_vr34_v=0.89145, vref_var_vr34_uv=8.7719e-07, range_vr34_mv=184.3, step_vr34_mv=5.8879, step_min_vr34_mv=5.8209, lsb_vr34_mv=5.8524, full_scale_vr34_mv=374.55, fs_err_vr34_pct=-0.12968, centring_vr34_mv=0.053738, dnl_vr34_pct=0.60705, i_dacref_vr34_ua=52.664, vbg_vr34_v=1.199, vref_vr00_v=0.7308, range_vr00_mv=184.25, full_scale_vr00_mv=374.55, fs_err_vr00_pct=-0.12948, centring_vr00_mv=0.082, i_dacref_vr00_ua=51.755, vref_vr63_v=1.0285, range_vr63_mv=184.28, full_scale_vr63_mv=374.49, fs_err_vr63_pct=-0.14654, centring_vr63_mv=0.065, i_dacref_vr63_ua=51.903, range_mv=184.25, step_mv=5.8879, step_min_mv=5.8209, lsb_mv=5.8524, full_scale_mv=374.49, fs_err_pct=-0.14654 and 5 more
+  - row dac_range met: 184.247 mV (at least 180) at ss_cold_vqhi
+  - row dac_step met: 5.88793 mV (at most 6) at ss_cold_vqhi
+- **offset_design** (ok, 154 CPU s, 154 s):
+  - vref_cal=0.89145, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.89145, res_c1_s0=12.645, res_c1_s1=12.645, res_c1_s2=12.645, res_c1_s3=12.645, res_c1_s4=12.789, res_c1_s5=12.789, res_c1_s6=12.789, res_c1_s7=12.789, res_c1=12.789, step_c1=0.4805, vref_c31=0.89145, res_c31_s0=8.189, before_s0=0.601, res_c31_s1=8.189, before_s1=0.601, res_c31_s2=8.189, before_s2=0.601, res_c31_s3=8.189, before_s3=0.601, res_c31_s4=8.182 and 23 more
 - **delay** (ok, 634 CPU s, 796 s):
   - tpr=2.0946e-09..3.7043e-07, tpf=2.9279e-09..3.7126e-07, tc0=4.1162e-09..3.7512e-07, tc1=4.9327e-09..3.7594e-07, tmr=6.8953e-09..3.7442e-07, tmf=7.7157e-09..3.7524e-07, range_ps=2669.5, step_ps=26.6, step_code=120, min_step_ps=18.9, phase_err_ps=19.9, phase_err_code=112, phase_err_mean_ps=-15.316, delay0_ps=2021.7
   - row dqs_delay_range met: 2669.52 ps (at least 520) at ss_cold_vqhi
@@ -121,25 +124,27 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## ss_hot_vqhi
 
-- **bgr** (ok, 3 CPU s, 2 s):
-  - vbg_v=1.1962, vbg_err_pct=-0.31394, ibias_dac_ua=10.786, ibias_dqs_ua=10.786, ibias_min_ua=10.786, ibias_max_ua=10.786, idd_ua=47.632, power_uw=81.45, vbg_line_mv=1.4245, ibias_line_pct=0.032331
-  - row bgr_vbg met: -0.3139352 % (at least -1, at most 1) at ss_hot_vqhi
-  - row bgr_ibias_min met: 10.78591 uA (at least 9) at ss_hot_vqhi
-  - row bgr_ibias_max met: 10.78591 uA (at most 11) at ss_hot_vqhi
-- **bgr_ramp** (ok, 16 CPU s, 17 s):
-  - vbg_us=20.619, ibias_dac_us=20.419, ibias_dqs_us=20.419, start_us=20.619, started=1, vbg_end_v=1.202, ibias_end_ua=7.014, start_slow_us=838.32, started_slow=1
-  - vbg_us=16.321, ibias_dac_us=16.071, ibias_dqs_us=16.071, start_us=16.321, started=1, vbg_end_v=1.1962, ibias_end_ua=10.786, start_slow_us=834.82, started_slow=1
-  - row bgr_startup met: 20.61868 us (at most 50) at ss_hot_vqhi temp=-40; 2 values from 16.321 to 20.619
-  - row bgr_startup_slow met: 838.3187 us (at most 1050) at ss_hot_vqhi temp=-40; 2 values from 834.82 to 838.32
-- **settle** (ok, 60 CPU s, 81 s):
-  - ta=1.0584e-05, tb=1.0745e-05, tc=8.2017e-06, td=7.3117e-06, te=1.3078e-05, tf=1.1753e-05, tg=2.7067e-06, tgv=2.693e-06, dac_fs_up_us=9.5844, dac_fs_dn_us=9.7446, dac_32_16_us=7.2017, dac_16_24_us=6.3117, dac_us=9.7446, vref_dac_us=12.078, cal_us=1.7067
-  - row settle_dac met: 9.7446 us (at most 16) at ss_hot_vqhi
-  - row settle_vref_dac met: 12.07787 us (at most 16) at ss_hot_vqhi
-  - row settle_cal met: 1.706701 us (at most 16) at ss_hot_vqhi
-- **dac** (ok, 74 CPU s, 106 s):
-  - vref_vr34_v=0.89145, vref_var_vr34_uv=4.1023e-07, range_vr34_mv=183.74, step_vr34_mv=5.8865, step_min_vr34_mv=5.7986, lsb_vr34_mv=5.8371, full_scale_vr34_mv=373.57, fs_err_vr34_pct=-0.39082, centring_vr34_mv=-0.11703, dnl_vr34_pct=0.84643, i_dacref_vr34_ua=64.061, vbg_vr34_v=1.1962, vref_vr00_v=0.7308, range_vr00_mv=183.8, full_scale_vr00_mv=373.56, fs_err_vr00_pct=-0.39493, centring_vr00_mv=-0.0415, i_dacref_vr00_ua=63.163, vref_vr63_v=1.0285, range_vr63_mv=183.68, full_scale_vr63_mv=373.56, fs_err_vr63_pct=-0.39439, centring_vr63_mv=-0.165, i_dacref_vr63_ua=63.787, range_mv=183.68, step_mv=5.8865, step_min_mv=5.7986, lsb_mv=5.8371, full_scale_mv=373.56, fs_err_pct=-0.39493 and 5 more
-  - row dac_range met: 183.68 mV (at least 180) at ss_hot_vqhi
-  - row dac_step met: 5.8865 mV (at most 6) at ss_hot_vqhi
+- **bgr** (ok, 2 CPU s, 3 s):
+  - vbg_v=1.1919, vbg_err_pct=-0.67303, ibias_dac_ua=10.757, ibias_dqs_ua=10.757, ibias_min_ua=10.757, ibias_max_ua=10.757, idd_ua=47.371, power_uw=81.004, vbg_line_mv=0.64568, ibias_line_pct=0.019638
+  - row bgr_vbg met: -0.6730305 % (at least -1, at most 1) at ss_hot_vqhi
+  - row bgr_ibias_min met: 10.75662 uA (at least 9) at ss_hot_vqhi
+  - row bgr_ibias_max met: 10.75662 uA (at most 11) at ss_hot_vqhi
+- **bgr_ramp** (ok, 15 CPU s, 14 s):
+  - vbg_us=22.374, ibias_dac_us=20.824, ibias_dqs_us=20.824, start_us=22.374, started=1, vbg_end_v=1.199, ibias_end_ua=7.025, start_slow_us=820.47, started_slow=1
+  - vbg_us=19.475, ibias_dac_us=16.825, ibias_dqs_us=16.825, start_us=19.475, started=1, vbg_end_v=1.1919, ibias_end_ua=10.757, start_slow_us=825.92, started_slow=1
+  - row bgr_startup met: 22.37395 us (at most 50) at ss_hot_vqhi temp=-40; 2 values from 19.475 to 22.374
+  - row bgr_startup_slow met: 825.925 us (at most 1050) at ss_hot_vqhi temp=105; 2 values from 820.47 to 825.92
+- **settle** (ok, 57 CPU s, 57 s):
+  - ta=1.0751e-05, tb=1.075e-05, tc=8.1213e-06, td=7.5067e-06, te=1.2367e-05, tf=1.0942e-05, tg=2.7033e-06, tgv=2.6933e-06, dac_fs_up_us=9.7513, dac_fs_dn_us=9.75, dac_32_16_us=7.1213, dac_16_24_us=6.5067, dac_us=9.7513, vref_dac_us=11.367, cal_us=1.7033
+  - row settle_dac met: 9.75125 us (at most 16) at ss_hot_vqhi
+  - row settle_vref_dac met: 11.36666 us (at most 16) at ss_hot_vqhi
+  - row settle_cal met: 1.703345 us (at most 16) at ss_hot_vqhi
+- **dac** (ok, 68 CPU s, 69 s):
+  - vref_vr34_v=0.89145, vref_var_vr34_uv=4.1023e-07, range_vr34_mv=183.17, step_vr34_mv=5.8528, step_min_vr34_mv=5.7892, lsb_vr34_mv=5.8194, full_scale_vr34_mv=372.44, fs_err_vr34_pct=-0.69371, centring_vr34_mv=0.13956, dnl_vr34_pct=0.57459, i_dacref_vr34_ua=77.019, vbg_vr34_v=1.1919, vref_vr00_v=0.7308, range_vr00_mv=183.12, full_scale_vr00_mv=372.42, fs_err_vr00_pct=-0.69776, centring_vr00_mv=0.183, i_dacref_vr00_ua=76.049, vref_vr63_v=1.0285, range_vr63_mv=183.2, full_scale_vr63_mv=372.43, fs_err_vr63_pct=-0.69695, centring_vr63_mv=0.115, i_dacref_vr63_ua=76.628, range_mv=183.12, step_mv=5.8528, step_min_mv=5.7892, lsb_mv=5.8194, full_scale_mv=372.42, fs_err_pct=-0.69776 and 5 more
+  - row dac_range met: 183.12 mV (at least 180) at ss_hot_vqhi
+  - row dac_step met: 5.85279 mV (at most 6) at ss_hot_vqhi
+- **offset_design** (ok, 153 CPU s, 153 s):
+  - vref_cal=0.89145, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.89145, res_c1_s0=12.092, res_c1_s1=12.092, res_c1_s2=12.092, res_c1_s3=12.092, res_c1_s4=12.217, res_c1_s5=12.217, res_c1_s6=12.217, res_c1_s7=12.217, res_c1=12.217, step_c1=0.4999, vref_c31=0.89145, res_c31_s0=8.782, before_s0=0.008, res_c31_s1=8.782, before_s1=0.008, res_c31_s2=8.782, before_s2=0.008, res_c31_s3=8.782, before_s3=0.008, res_c31_s4=8.796 and 23 more
 - **delay** (ok, 619 CPU s, 792 s):
   - tpr=2.0951e-09..3.7043e-07, tpf=2.9284e-09..3.7126e-07, tc0=4.1794e-09..3.754e-07, tc1=5.0129e-09..3.7623e-07, tmr=6.9405e-09..3.7466e-07, tmf=7.77e-09..3.7549e-07, range_ps=2885.2, step_ps=25.871, step_code=2, min_step_ps=19.1, phase_err_ps=1.4, phase_err_code=115, phase_err_mean_ps=-0.22273, delay0_ps=2084.2
   - row dqs_delay_range met: 2885.15 ps (at least 520) at ss_hot_vqhi
@@ -159,24 +164,26 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## ff_hot
 
 - **bgr** (missed: bgr_ibias_max, 2 CPU s, 3 s):
-  - vbg_v=1.2018, vbg_err_pct=0.15253, ibias_dac_ua=14.217, ibias_dqs_ua=14.217, ibias_min_ua=14.217, ibias_max_ua=14.217, idd_ua=63.082, power_uw=119.22, vbg_line_mv=0.87649, ibias_line_pct=0.038404
-  - row bgr_vbg met: 0.1525272 % (at least -1, at most 1) at ff_hot
-  - row bgr_ibias_min met: 14.21661 uA (at least 9) at ff_hot
-  - row bgr_ibias_max missed: 14.21661 uA (at most 11) at ff_hot
-- **bgr_ramp** (ok, 17 CPU s, 17 s):
-  - vbg_us=14.599, ibias_dac_us=14.499, ibias_dqs_us=14.499, start_us=14.599, started=1, vbg_end_v=1.2022, ibias_end_ua=9.1841, start_slow_us=719.85, started_slow=1
-  - vbg_us=12.391, ibias_dac_us=11.791, ibias_dqs_us=11.791, start_us=12.391, started=1, vbg_end_v=1.2018, ibias_end_ua=14.217, start_slow_us=783.54, started_slow=1
-  - row bgr_startup met: 14.59926 us (at most 50) at ff_hot temp=-40; 2 values from 12.391 to 14.599
-  - row bgr_startup_slow met: 783.5415 us (at most 1050) at ff_hot temp=105; 2 values from 719.85 to 783.54
-- **settle** (ok, 57 CPU s, 73 s):
-  - ta=6.2745e-06, tb=6.3479e-06, tc=4.9548e-06, td=4.4704e-06, te=7.4219e-06, tf=6.7064e-06, tg=2.2363e-06, tgv=2.2068e-06, dac_fs_up_us=5.2745, dac_fs_dn_us=5.3479, dac_32_16_us=3.9548, dac_16_24_us=3.4704, dac_us=5.3479, vref_dac_us=6.4219, cal_us=1.2363
-  - row settle_dac met: 5.347896 us (at most 16) at ff_hot
-  - row settle_vref_dac met: 6.421909 us (at most 16) at ff_hot
-  - row settle_cal met: 1.236339 us (at most 16) at ff_hot
-- **dac** (ok, 41 CPU s, 58 s):
-  - vref_vr34_v=0.89145, vref_var_vr34_uv=3.5716e-07, range_vr34_mv=184.73, step_vr34_mv=5.9304, step_min_vr34_mv=5.8217, lsb_vr34_mv=5.8675, full_scale_vr34_mv=375.52, fs_err_vr34_pct=0.12774, centring_vr34_mv=0.12377, dnl_vr34_pct=1.073, i_dacref_vr34_ua=85.318, vbg_vr34_v=1.2018, vref_vr00_v=0.7308, range_vr00_mv=184.56, full_scale_vr00_mv=375.41, fs_err_vr00_pct=0.09968, centring_vr00_mv=0.313, i_dacref_vr00_ua=84.153, vref_vr63_v=1.0285, range_vr63_mv=184.8, full_scale_vr63_mv=375.53, fs_err_vr63_pct=0.13002, centring_vr63_mv=0.045, i_dacref_vr63_ua=85.025, range_mv=184.56, step_mv=5.9304, step_min_mv=5.8217, lsb_mv=5.8675, full_scale_mv=375.53, fs_err_pct=0.13002 and 5 more
-  - row dac_range met: 184.555 mV (at least 180) at ff_hot
-  - row dac_step met: 5.93044 mV (at most 6) at ff_hot
+  - vbg_v=1.1976, vbg_err_pct=-0.204, ibias_dac_ua=14.189, ibias_dqs_ua=14.189, ibias_min_ua=14.189, ibias_max_ua=14.189, idd_ua=62.754, power_uw=118.6, vbg_line_mv=0.4368, ibias_line_pct=0.043701
+  - row bgr_vbg met: -0.2040018 % (at least -1, at most 1) at ff_hot
+  - row bgr_ibias_min met: 14.18868 uA (at least 9) at ff_hot
+  - row bgr_ibias_max missed: 14.18868 uA (at most 11) at ff_hot
+- **bgr_ramp** (ok, 14 CPU s, 14 s):
+  - vbg_us=16.867, ibias_dac_us=15.617, ibias_dqs_us=15.617, start_us=16.867, started=1, vbg_end_v=1.1993, ibias_end_ua=9.2066, start_slow_us=705.72, started_slow=1
+  - vbg_us=14.805, ibias_dac_us=12.605, ibias_dqs_us=12.605, start_us=14.805, started=1, vbg_end_v=1.1976, ibias_end_ua=14.189, start_slow_us=782.8, started_slow=1
+  - row bgr_startup met: 16.86694 us (at most 50) at ff_hot temp=-40; 2 values from 14.805 to 16.867
+  - row bgr_startup_slow met: 782.8046 us (at most 1050) at ff_hot temp=105; 2 values from 705.72 to 782.8
+- **settle** (ok, 49 CPU s, 49 s):
+  - ta=6.1553e-06, tb=6.3374e-06, tc=4.7539e-06, td=4.8227e-06, te=6.7361e-06, tf=7.1797e-06, tg=2.2285e-06, tgv=2.2062e-06, dac_fs_up_us=5.1553, dac_fs_dn_us=5.3374, dac_32_16_us=3.7539, dac_16_24_us=3.8227, dac_us=5.3374, vref_dac_us=6.1797, cal_us=1.2285
+  - row settle_dac met: 5.33743 us (at most 16) at ff_hot
+  - row settle_vref_dac met: 6.179749 us (at most 16) at ff_hot
+  - row settle_cal met: 1.228547 us (at most 16) at ff_hot
+- **dac** (ok, 46 CPU s, 46 s):
+  - vref_vr34_v=0.89145, vref_var_vr34_uv=6.9145e-07, range_vr34_mv=184.01, step_vr34_mv=5.8855, step_min_vr34_mv=5.8122, lsb_vr34_mv=5.8478, full_scale_vr34_mv=374.26, fs_err_vr34_pct=-0.20812, centring_vr34_mv=0.20836, dnl_vr34_pct=0.64411, i_dacref_vr34_ua=102.22, vbg_vr34_v=1.1975, vref_vr00_v=0.7308, range_vr00_mv=183.92, full_scale_vr00_mv=374.21, fs_err_vr00_pct=-0.22103, centring_vr00_mv=0.2865, i_dacref_vr00_ua=100.89, vref_vr63_v=1.0285, range_vr63_mv=184.06, full_scale_vr63_mv=374.27, fs_err_vr63_pct=-0.20559, centring_vr63_mv=0.15, i_dacref_vr63_ua=101.96, range_mv=183.92, step_mv=5.8855, step_min_mv=5.8122, lsb_mv=5.8478, full_scale_mv=374.21, fs_err_pct=-0.22103 and 5 more
+  - row dac_range met: 183.919 mV (at least 180) at ff_hot
+  - row dac_step met: 5.88547 mV (at most 6) at ff_hot
+- **offset_design** (ok, 158 CPU s, 158 s):
+  - vref_cal=0.89145, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.89145, res_c1_s0=9.81, res_c1_s1=9.81, res_c1_s2=9.81, res_c1_s3=9.81, res_c1_s4=9.808, res_c1_s5=9.808, res_c1_s6=9.808, res_c1_s7=9.808, res_c1=9.81, step_c1=0.5008, vref_c31=0.89145, res_c31_s0=5.241, before_s0=2.311, res_c31_s1=5.241, before_s1=2.311, res_c31_s2=5.241, before_s2=2.311, res_c31_s3=5.241, before_s3=2.311, res_c31_s4=5.113 and 23 more
 - **delay** (ok, 616 CPU s, 801 s):
   - tpr=2.0928e-09..3.7209e-07, tpf=2.9261e-09..3.7293e-07, tc0=3.5244e-09..3.7532e-07, tc1=4.358e-09..3.7615e-07, tmr=8.1512e-09..3.7484e-07, tmf=7.317e-09..3.7567e-07, range_ps=1795, step_ps=16.449, step_code=1, min_step_ps=5.58, phase_err_ps=1.8, phase_err_code=108, phase_err_mean_ps=-0.7236, delay0_ps=1431.6
   - row dqs_delay_range met: 1795.03 ps (at least 520) at ff_hot
@@ -194,25 +201,27 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## ff_hot_lowv
 
-- **bgr** (missed: bgr_ibias_max, 2 CPU s, 2 s):
-  - vbg_v=1.2006, vbg_err_pct=0.047209, ibias_dac_ua=14.209, ibias_dqs_ua=14.209, ibias_min_ua=14.209, ibias_max_ua=14.209, idd_ua=62.827, power_uw=107.43, vbg_line_mv=2.0993, ibias_line_pct=0.092181
-  - row bgr_vbg met: 0.04720853 % (at least -1, at most 1) at ff_hot_lowv
-  - row bgr_ibias_min met: 14.20882 uA (at least 9) at ff_hot_lowv
-  - row bgr_ibias_max missed: 14.20882 uA (at most 11) at ff_hot_lowv
-- **bgr_ramp** (ok, 14 CPU s, 14 s):
-  - vbg_us=15.779, ibias_dac_us=15.679, ibias_dqs_us=15.679, start_us=15.779, started=1, vbg_end_v=1.2018, ibias_end_ua=9.1839, start_slow_us=778.58, started_slow=1
-  - vbg_us=13.45, ibias_dac_us=12.9, ibias_dqs_us=12.9, start_us=13.45, started=1, vbg_end_v=1.2006, ibias_end_ua=14.209, start_slow_us=861.9, started_slow=1
-  - row bgr_startup met: 15.77885 us (at most 50) at ff_hot_lowv temp=-40; 2 values from 13.45 to 15.779
-  - row bgr_startup_slow met: 861.8999 us (at most 1050) at ff_hot_lowv temp=105; 2 values from 778.58 to 861.9
-- **settle** (ok, 53 CPU s, 69 s):
-  - ta=6.2692e-06, tb=6.3475e-06, tc=4.9587e-06, td=4.4597e-06, te=7.4478e-06, tf=6.6153e-06, tg=2.2281e-06, tgv=2.2216e-06, dac_fs_up_us=5.2692, dac_fs_dn_us=5.3475, dac_32_16_us=3.9587, dac_16_24_us=3.4597, dac_us=5.3475, vref_dac_us=6.4478, cal_us=1.2281
-  - row settle_dac met: 5.347496 us (at most 16) at ff_hot_lowv
-  - row settle_vref_dac met: 6.447794 us (at most 16) at ff_hot_lowv
-  - row settle_cal met: 1.228148 us (at most 16) at ff_hot_lowv
-- **dac** (ok, 42 CPU s, 63 s):
-  - vref_vr34_v=0.80655, vref_var_vr34_uv=1.194e-06, range_vr34_mv=184.47, step_vr34_mv=5.9496, step_min_vr34_mv=5.8001, lsb_vr34_mv=5.8607, full_scale_vr34_mv=375.08, fs_err_vr34_pct=0.011434, centring_vr34_mv=0.18345, dnl_vr34_pct=1.5175, i_dacref_vr34_ua=84.835, vbg_vr34_v=1.2006, vref_vr00_v=0.66122, range_vr00_mv=184.03, full_scale_vr00_mv=374.69, fs_err_vr00_pct=-0.092096, centring_vr00_mv=0.669, i_dacref_vr00_ua=83.691, vref_vr63_v=0.93053, range_vr63_mv=184.55, full_scale_vr63_mv=375.11, fs_err_vr63_pct=0.018419, centring_vr63_mv=0.089, i_dacref_vr63_ua=84.506, range_mv=184.03, step_mv=5.9496, step_min_mv=5.8001, lsb_mv=5.8607, full_scale_mv=374.69, fs_err_pct=-0.092096 and 5 more
-  - row dac_range met: 184.027 mV (at least 180) at ff_hot_lowv
-  - row dac_step met: 5.9496 mV (at most 6) at ff_hot_lowv
+- **bgr** (missed: bgr_ibias_max, 2 CPU s, 3 s):
+  - vbg_v=1.1968, vbg_err_pct=-0.26448, ibias_dac_ua=14.179, ibias_dqs_ua=14.179, ibias_min_ua=14.179, ibias_max_ua=14.179, idd_ua=62.513, power_uw=106.9, vbg_line_mv=1.4469, ibias_line_pct=0.12418
+  - row bgr_vbg met: -0.2644786 % (at least -1, at most 1) at ff_hot_lowv
+  - row bgr_ibias_min met: 14.17915 uA (at least 9) at ff_hot_lowv
+  - row bgr_ibias_max missed: 14.17915 uA (at most 11) at ff_hot_lowv
+- **bgr_ramp** (ok, 18 CPU s, 19 s):
+  - vbg_us=17.222, ibias_dac_us=15.972, ibias_dqs_us=15.972, start_us=17.222, started=1, vbg_end_v=1.1992, ibias_end_ua=9.2056, start_slow_us=780.17, started_slow=1
+  - vbg_us=15.725, ibias_dac_us=13.625, ibias_dqs_us=13.625, start_us=15.725, started=1, vbg_end_v=1.1968, ibias_end_ua=14.179, start_slow_us=863.23, started_slow=1
+  - row bgr_startup met: 17.22188 us (at most 50) at ff_hot_lowv temp=-40; 2 values from 15.725 to 17.222
+  - row bgr_startup_slow met: 863.225 us (at most 1050) at ff_hot_lowv temp=105; 2 values from 780.17 to 863.23
+- **settle** (ok, 42 CPU s, 42 s):
+  - ta=6.1155e-06, tb=6.3396e-06, tc=4.7325e-06, td=4.842e-06, te=8.4773e-06, tf=7.2369e-06, tg=2.223e-06, tgv=2.2216e-06, dac_fs_up_us=5.1155, dac_fs_dn_us=5.3396, dac_32_16_us=3.7325, dac_16_24_us=3.842, dac_us=5.3396, vref_dac_us=7.4773, cal_us=1.2229
+  - row settle_dac met: 5.339625 us (at most 16) at ff_hot_lowv
+  - row settle_vref_dac met: 7.477275 us (at most 16) at ff_hot_lowv
+  - row settle_cal met: 1.22295 us (at most 16) at ff_hot_lowv
+- **dac** (ok, 56 CPU s, 56 s):
+  - vref_vr34_v=0.80655, vref_var_vr34_uv=1.194e-06, range_vr34_mv=183.85, step_vr34_mv=5.8836, step_min_vr34_mv=5.8083, lsb_vr34_mv=5.8439, full_scale_vr34_mv=374.01, fs_err_vr34_pct=-0.27508, centring_vr34_mv=0.23991, dnl_vr34_pct=0.67965, i_dacref_vr34_ua=101.61, vbg_vr34_v=1.1968, vref_vr00_v=0.66122, range_vr00_mv=183.73, full_scale_vr00_mv=373.88, fs_err_vr00_pct=-0.30933, centring_vr00_mv=0.3325, i_dacref_vr00_ua=100.1, vref_vr63_v=0.93053, range_vr63_mv=183.91, full_scale_vr63_mv=374.02, fs_err_vr63_pct=-0.27277, centring_vr63_mv=0.185, i_dacref_vr63_ua=101.32, range_mv=183.73, step_mv=5.8836, step_min_mv=5.8083, lsb_mv=5.8439, full_scale_mv=373.88, fs_err_pct=-0.30933 and 5 more
+  - row dac_range met: 183.731 mV (at least 180) at ff_hot_lowv
+  - row dac_step met: 5.8836 mV (at most 6) at ff_hot_lowv
+- **offset_design** (ok, 155 CPU s, 155 s):
+  - vref_cal=0.80657, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.80657, res_c1_s0=9.836, res_c1_s1=9.836, res_c1_s2=9.836, res_c1_s3=9.836, res_c1_s4=9.834, res_c1_s5=9.834, res_c1_s6=9.834, res_c1_s7=9.834, res_c1=9.836, step_c1=0.4989, vref_c31=0.80657, res_c31_s0=6.126, before_s0=3.196, res_c31_s1=6.126, before_s1=3.196, res_c31_s2=6.126, before_s2=3.196, res_c31_s3=6.126, before_s3=3.196, res_c31_s4=6.26 and 23 more
 - **delay** (ok, 600 CPU s, 786 s):
   - tpr=2.0932e-09..3.7209e-07, tpf=2.9265e-09..3.7126e-07, tc0=3.6637e-09..3.7572e-07, tc1=4.4944e-09..3.7488e-07, tmr=6.5728e-09..3.7518e-07, tmf=7.4046e-09..3.7434e-07, range_ps=2056.3, step_ps=17.874, step_code=1, min_step_ps=10.05, phase_err_ps=5.2, phase_err_code=108, phase_err_mean_ps=-3.733, delay0_ps=1570.5
   - row dqs_delay_range met: 2056.27 ps (at least 520) at ff_hot_lowv
@@ -231,24 +240,26 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## ff_hot_lowv_vqhi
 
 - **bgr** (missed: bgr_ibias_max, 2 CPU s, 3 s):
-  - vbg_v=1.2006, vbg_err_pct=0.047209, ibias_dac_ua=14.209, ibias_dqs_ua=14.209, ibias_min_ua=14.209, ibias_max_ua=14.209, idd_ua=62.827, power_uw=107.43, vbg_line_mv=2.0993, ibias_line_pct=0.092181
-  - row bgr_vbg met: 0.04720853 % (at least -1, at most 1) at ff_hot_lowv_vqhi
-  - row bgr_ibias_min met: 14.20882 uA (at least 9) at ff_hot_lowv_vqhi
-  - row bgr_ibias_max missed: 14.20882 uA (at most 11) at ff_hot_lowv_vqhi
-- **bgr_ramp** (ok, 17 CPU s, 17 s):
-  - vbg_us=15.779, ibias_dac_us=15.679, ibias_dqs_us=15.679, start_us=15.779, started=1, vbg_end_v=1.2018, ibias_end_ua=9.1839, start_slow_us=778.58, started_slow=1
-  - vbg_us=13.45, ibias_dac_us=12.9, ibias_dqs_us=12.9, start_us=13.45, started=1, vbg_end_v=1.2006, ibias_end_ua=14.209, start_slow_us=861.9, started_slow=1
-  - row bgr_startup met: 15.77885 us (at most 50) at ff_hot_lowv_vqhi temp=-40; 2 values from 13.45 to 15.779
-  - row bgr_startup_slow met: 861.8999 us (at most 1050) at ff_hot_lowv_vqhi temp=105; 2 values from 778.58 to 861.9
-- **settle** (ok, 58 CPU s, 71 s):
-  - ta=6.2729e-06, tb=6.3452e-06, tc=4.9516e-06, td=4.4701e-06, te=7.4403e-06, tf=6.7263e-06, tg=2.1523e-06, tgv=2.1492e-06, dac_fs_up_us=5.2729, dac_fs_dn_us=5.3452, dac_32_16_us=3.9516, dac_16_24_us=3.4701, dac_us=5.3452, vref_dac_us=6.4403, cal_us=1.1523
-  - row settle_dac met: 5.345186 us (at most 16) at ff_hot_lowv_vqhi
-  - row settle_vref_dac met: 6.4403 us (at most 16) at ff_hot_lowv_vqhi
-  - row settle_cal met: 1.152257 us (at most 16) at ff_hot_lowv_vqhi
-- **dac** (ok, 43 CPU s, 60 s):
-  - vref_vr34_v=0.89145, vref_var_vr34_uv=6.9589e-07, range_vr34_mv=184.53, step_vr34_mv=5.9242, step_min_vr34_mv=5.8142, lsb_vr34_mv=5.861, full_scale_vr34_mv=375.11, fs_err_vr34_pct=0.017695, centring_vr34_mv=0.11338, dnl_vr34_pct=1.0781, i_dacref_vr34_ua=85.079, vbg_vr34_v=1.2006, vref_vr00_v=0.7308, range_vr00_mv=184.36, full_scale_vr00_mv=375, fs_err_vr00_pct=-0.0094805, centring_vr00_mv=0.3065, i_dacref_vr00_ua=83.924, vref_vr63_v=1.0285, range_vr63_mv=184.6, full_scale_vr63_mv=375.1, fs_err_vr63_pct=0.015981, centring_vr63_mv=0.04, i_dacref_vr63_ua=84.761, range_mv=184.36, step_mv=5.9242, step_min_mv=5.8142, lsb_mv=5.861, full_scale_mv=375.11, fs_err_pct=0.017695 and 5 more
-  - row dac_range met: 184.356 mV (at least 180) at ff_hot_lowv_vqhi
-  - row dac_step met: 5.92423 mV (at most 6) at ff_hot_lowv_vqhi
+  - vbg_v=1.1968, vbg_err_pct=-0.26448, ibias_dac_ua=14.179, ibias_dqs_ua=14.179, ibias_min_ua=14.179, ibias_max_ua=14.179, idd_ua=62.513, power_uw=106.9, vbg_line_mv=1.4469, ibias_line_pct=0.12418
+  - row bgr_vbg met: -0.2644786 % (at least -1, at most 1) at ff_hot_lowv_vqhi
+  - row bgr_ibias_min met: 14.17915 uA (at least 9) at ff_hot_lowv_vqhi
+  - row bgr_ibias_max missed: 14.17915 uA (at most 11) at ff_hot_lowv_vqhi
+- **bgr_ramp** (ok, 16 CPU s, 16 s):
+  - vbg_us=17.222, ibias_dac_us=15.972, ibias_dqs_us=15.972, start_us=17.222, started=1, vbg_end_v=1.1992, ibias_end_ua=9.2056, start_slow_us=780.17, started_slow=1
+  - vbg_us=15.725, ibias_dac_us=13.625, ibias_dqs_us=13.625, start_us=15.725, started=1, vbg_end_v=1.1968, ibias_end_ua=14.179, start_slow_us=863.23, started_slow=1
+  - row bgr_startup met: 17.22188 us (at most 50) at ff_hot_lowv_vqhi temp=-40; 2 values from 15.725 to 17.222
+  - row bgr_startup_slow met: 863.225 us (at most 1050) at ff_hot_lowv_vqhi temp=105; 2 values from 780.17 to 863.23
+- **settle** (ok, 64 CPU s, 65 s):
+  - ta=6.1452e-06, tb=6.3364e-06, tc=4.7444e-06, td=4.8284e-06, te=8.5092e-06, tf=7.2065e-06, tg=2.1497e-06, tgv=2.1494e-06, dac_fs_up_us=5.1452, dac_fs_dn_us=5.3364, dac_32_16_us=3.7444, dac_16_24_us=3.8284, dac_us=5.3364, vref_dac_us=7.5092, cal_us=1.1497
+  - row settle_dac met: 5.336404 us (at most 16) at ff_hot_lowv_vqhi
+  - row settle_vref_dac met: 7.50921 us (at most 16) at ff_hot_lowv_vqhi
+  - row settle_cal met: 1.149699 us (at most 16) at ff_hot_lowv_vqhi
+- **dac** (ok, 62 CPU s, 62 s):
+  - vref_vr34_v=0.89145, vref_var_vr34_uv=6.9589e-07, range_vr34_mv=183.89, step_vr34_mv=5.8826, step_min_vr34_mv=5.8085, lsb_vr34_mv=5.8441, full_scale_vr34_mv=374.02, fs_err_vr34_pct=-0.27205, centring_vr34_mv=0.20098, dnl_vr34_pct=0.65987, i_dacref_vr34_ua=101.89, vbg_vr34_v=1.1968, vref_vr00_v=0.7308, range_vr00_mv=183.81, full_scale_vr00_mv=373.98, fs_err_vr00_pct=-0.28387, centring_vr00_mv=0.2805, i_dacref_vr00_ua=100.59, vref_vr63_v=1.0285, range_vr63_mv=183.94, full_scale_vr63_mv=374.01, fs_err_vr63_pct=-0.27385, centring_vr63_mv=0.155, i_dacref_vr63_ua=101.53, range_mv=183.81, step_mv=5.8826, step_min_mv=5.8085, lsb_mv=5.8441, full_scale_mv=373.98, fs_err_pct=-0.28387 and 5 more
+  - row dac_range met: 183.805 mV (at least 180) at ff_hot_lowv_vqhi
+  - row dac_step met: 5.88262 mV (at most 6) at ff_hot_lowv_vqhi
+- **offset_design** (ok, 156 CPU s, 157 s):
+  - vref_cal=0.89145, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.89145, res_c1_s0=14.283, res_c1_s1=14.283, res_c1_s2=14.283, res_c1_s3=14.283, res_c1_s4=14.278, res_c1_s5=14.278, res_c1_s6=14.278, res_c1_s7=14.278, res_c1=14.283, step_c1=0.4923, vref_c31=0.89145, res_c31_s0=9.63, before_s0=0.84, res_c31_s1=9.63, before_s1=0.84, res_c31_s2=9.63, before_s2=0.84, res_c31_s3=9.63, before_s3=0.84, res_c31_s4=9.748 and 23 more
 - **delay** (ok, 612 CPU s, 797 s):
   - tpr=2.093e-09..3.7209e-07, tpf=2.9263e-09..3.7126e-07, tc0=3.6472e-09..3.7571e-07, tc1=4.4776e-09..3.7487e-07, tmr=6.5568e-09..3.7516e-07, tmf=7.3881e-09..3.7433e-07, range_ps=2058.3, step_ps=18.245, step_code=1, min_step_ps=9.96, phase_err_ps=5.6, phase_err_code=110, phase_err_mean_ps=-4.2296, delay0_ps=1554.2
   - row dqs_delay_range met: 2058.28 ps (at least 520) at ff_hot_lowv_vqhi
@@ -267,24 +278,26 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## ff_cold_vqlo
 
 - **bgr** (ok, 2 CPU s, 2 s):
-  - vbg_v=1.2022, vbg_err_pct=0.18353, ibias_dac_ua=9.1841, ibias_dqs_ua=9.1841, ibias_min_ua=9.1841, ibias_max_ua=9.1841, idd_ua=41.159, power_uw=77.79, vbg_line_mv=0.26701, ibias_line_pct=0.00038853
-  - row bgr_vbg met: 0.1835255 % (at least -1, at most 1) at ff_cold_vqlo
-  - row bgr_ibias_min met: 9.184103 uA (at least 9) at ff_cold_vqlo
-  - row bgr_ibias_max met: 9.184103 uA (at most 11) at ff_cold_vqlo
-- **bgr_ramp** (ok, 17 CPU s, 17 s):
-  - vbg_us=14.599, ibias_dac_us=14.499, ibias_dqs_us=14.499, start_us=14.599, started=1, vbg_end_v=1.2022, ibias_end_ua=9.1841, start_slow_us=719.85, started_slow=1
-  - vbg_us=12.391, ibias_dac_us=11.791, ibias_dqs_us=11.791, start_us=12.391, started=1, vbg_end_v=1.2018, ibias_end_ua=14.217, start_slow_us=783.54, started_slow=1
-  - row bgr_startup met: 14.59926 us (at most 50) at ff_cold_vqlo temp=-40; 2 values from 12.391 to 14.599
-  - row bgr_startup_slow met: 783.5415 us (at most 1050) at ff_cold_vqlo temp=105; 2 values from 719.85 to 783.54
-- **settle** (ok, 65 CPU s, 77 s):
-  - ta=5.8828e-06, tb=5.947e-06, tc=4.6506e-06, td=4.2356e-06, te=7.5901e-06, tf=6.4503e-06, tg=2.2136e-06, tgv=2.2015e-06, dac_fs_up_us=4.8828, dac_fs_dn_us=4.947, dac_32_16_us=3.6506, dac_16_24_us=3.2356, dac_us=4.947, vref_dac_us=6.5901, cal_us=1.2136
-  - row settle_dac met: 4.946954 us (at most 16) at ff_cold_vqlo
-  - row settle_vref_dac met: 6.590127 us (at most 16) at ff_cold_vqlo
-  - row settle_cal met: 1.213585 us (at most 16) at ff_cold_vqlo
-- **dac** (ok, 87 CPU s, 128 s):
-  - vref_vr34_v=0.80655, vref_var_vr34_uv=1.0466e-06, range_vr34_mv=184.69, step_vr34_mv=5.9185, step_min_vr34_mv=5.8271, lsb_vr34_mv=5.8667, full_scale_vr34_mv=375.47, fs_err_vr34_pct=0.11444, centring_vr34_mv=-0.09036, dnl_vr34_pct=0.8832, i_dacref_vr34_ua=58.34, vbg_vr34_v=1.2022, vref_vr00_v=0.6612, range_vr00_mv=184.75, full_scale_vr00_mv=375.45, fs_err_vr00_pct=0.10835, centring_vr00_mv=-0.015, i_dacref_vr00_ua=57.138, vref_vr63_v=0.93052, range_vr63_mv=184.63, full_scale_vr63_mv=375.47, fs_err_vr63_pct=0.11539, centring_vr63_mv=-0.161, i_dacref_vr63_ua=57.988, range_mv=184.63, step_mv=5.9185, step_min_mv=5.8271, lsb_mv=5.8667, full_scale_mv=375.47, fs_err_pct=0.11539 and 5 more
-  - row dac_range met: 184.626 mV (at least 180) at ff_cold_vqlo
-  - row dac_step met: 5.91852 mV (at most 6) at ff_cold_vqlo
+  - vbg_v=1.1993, vbg_err_pct=-0.056111, ibias_dac_ua=9.2066, ibias_dqs_ua=9.2066, ibias_min_ua=9.2066, ibias_max_ua=9.2066, idd_ua=40.909, power_uw=77.318, vbg_line_mv=0.10839, ibias_line_pct=0.0092945
+  - row bgr_vbg met: -0.05611117 % (at least -1, at most 1) at ff_cold_vqlo
+  - row bgr_ibias_min met: 9.206555 uA (at least 9) at ff_cold_vqlo
+  - row bgr_ibias_max met: 9.206555 uA (at most 11) at ff_cold_vqlo
+- **bgr_ramp** (ok, 16 CPU s, 16 s):
+  - vbg_us=16.867, ibias_dac_us=15.617, ibias_dqs_us=15.617, start_us=16.867, started=1, vbg_end_v=1.1993, ibias_end_ua=9.2066, start_slow_us=705.72, started_slow=1
+  - vbg_us=14.805, ibias_dac_us=12.605, ibias_dqs_us=12.605, start_us=14.805, started=1, vbg_end_v=1.1976, ibias_end_ua=14.189, start_slow_us=782.8, started_slow=1
+  - row bgr_startup met: 16.86694 us (at most 50) at ff_cold_vqlo temp=-40; 2 values from 14.805 to 16.867
+  - row bgr_startup_slow met: 782.8046 us (at most 1050) at ff_cold_vqlo temp=105; 2 values from 705.72 to 782.8
+- **settle** (ok, 66 CPU s, 66 s):
+  - ta=5.8056e-06, tb=5.9637e-06, tc=4.4499e-06, td=4.578e-06, te=7.0295e-06, tf=6.4897e-06, tg=2.1997e-06, tgv=2.2016e-06, dac_fs_up_us=4.8056, dac_fs_dn_us=4.9637, dac_32_16_us=3.4499, dac_16_24_us=3.578, dac_us=4.9637, vref_dac_us=6.0295, cal_us=1.2016
+  - row settle_dac met: 4.963745 us (at most 16) at ff_cold_vqlo
+  - row settle_vref_dac met: 6.029489 us (at most 16) at ff_cold_vqlo
+  - row settle_cal met: 1.201595 us (at most 16) at ff_cold_vqlo
+- **dac** (ok, 68 CPU s, 68 s):
+  - vref_vr34_v=0.80655, vref_var_vr34_uv=1.0466e-06, range_vr34_mv=184.32, step_vr34_mv=5.8929, step_min_vr34_mv=5.8182, lsb_vr34_mv=5.8546, full_scale_vr34_mv=374.7, fs_err_vr34_pct=-0.091775, centring_vr34_mv=0.11026, dnl_vr34_pct=0.65344, i_dacref_vr34_ua=69.499, vbg_vr34_v=1.1993, vref_vr00_v=0.6612, range_vr00_mv=184.26, full_scale_vr00_mv=374.67, fs_err_vr00_pct=-0.098597, centring_vr00_mv=0.164, i_dacref_vr00_ua=68.125, vref_vr63_v=0.93052, range_vr63_mv=184.38, full_scale_vr63_mv=374.7, fs_err_vr63_pct=-0.090742, centring_vr63_mv=0.0495, i_dacref_vr63_ua=69.184, range_mv=184.26, step_mv=5.8929, step_min_mv=5.8182, lsb_mv=5.8546, full_scale_mv=374.67, fs_err_pct=-0.098597 and 5 more
+  - row dac_range met: 184.256 mV (at least 180) at ff_cold_vqlo
+  - row dac_step met: 5.89288 mV (at most 6) at ff_cold_vqlo
+- **offset_design** (ok, 239 CPU s, 239 s):
+  - vref_cal=0.80655, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.80655, res_c1_s0=8.939, res_c1_s1=8.939, res_c1_s2=8.939, res_c1_s3=8.939, res_c1_s4=8.948, res_c1_s5=8.948, res_c1_s6=8.948, res_c1_s7=8.948, res_c1=8.948, step_c1=0.4018, vref_c31=0.80655, res_c31_s0=5.66, before_s0=2.73, res_c31_s1=5.66, before_s1=2.73, res_c31_s2=5.66, before_s2=2.73, res_c31_s3=5.66, before_s3=2.73, res_c31_s4=5.661 and 23 more
 - **delay** (ok, 710 CPU s, 788 s):
   - tpr=2.0935e-09..3.7209e-07, tpf=2.9269e-09..3.7293e-07, tc0=3.4166e-09..3.7502e-07, tc1=4.2477e-09..3.7585e-07, tmr=8.0744e-09..3.7459e-07, tmf=7.2377e-09..3.7542e-07, range_ps=1605.3, step_ps=14, step_code=123, min_step_ps=8.5, phase_err_ps=3.5, phase_err_code=106, phase_err_mean_ps=-2.0613, delay0_ps=1323
   - row dqs_delay_range met: 1605.28 ps (at least 520) at ff_cold_vqlo
@@ -303,24 +316,26 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## tt_lowv_vqhi
 
 - **bgr** (ok, 2 CPU s, 2 s):
-  - vbg_v=1.2034, vbg_err_pct=0.28119, ibias_dac_ua=10.016, ibias_dqs_ua=10.016, ibias_min_ua=10.016, ibias_max_ua=10.016, idd_ua=44.371, power_uw=75.874, vbg_line_mv=0.87896, ibias_line_pct=0.014998
-  - row bgr_vbg met: 0.2811919 % (at least -1, at most 1) at tt_lowv_vqhi
-  - row bgr_ibias_min met: 10.01597 uA (at least 9) at tt_lowv_vqhi
-  - row bgr_ibias_max met: 10.01597 uA (at most 11) at tt_lowv_vqhi
-- **bgr_ramp** (ok, 14 CPU s, 14 s):
-  - vbg_us=17.983, ibias_dac_us=17.833, ibias_dqs_us=17.833, start_us=17.983, started=1, vbg_end_v=1.2018, ibias_end_ua=7.9052, start_slow_us=794.78, started_slow=1
-  - vbg_us=14.853, ibias_dac_us=14.303, ibias_dqs_us=14.303, start_us=14.853, started=1, vbg_end_v=1.1978, ibias_end_ua=12.187, start_slow_us=842.95, started_slow=1
-  - row bgr_startup met: 17.98255 us (at most 50) at tt_lowv_vqhi temp=-40; 2 values from 14.853 to 17.983
-  - row bgr_startup_slow met: 842.9532 us (at most 1050) at tt_lowv_vqhi temp=105; 2 values from 794.78 to 842.95
-- **settle** (ok, 74 CPU s, 88 s):
-  - ta=7.9749e-06, tb=8.0735e-06, tc=6.2187e-06, td=5.6152e-06, te=9.9153e-06, tf=8.8346e-06, tg=2.3539e-06, tgv=2.3382e-06, dac_fs_up_us=6.9749, dac_fs_dn_us=7.0735, dac_32_16_us=5.2187, dac_16_24_us=4.6152, dac_us=7.0735, vref_dac_us=8.9153, cal_us=1.3539
-  - row settle_dac met: 7.073547 us (at most 16) at tt_lowv_vqhi
-  - row settle_vref_dac met: 8.915327 us (at most 16) at tt_lowv_vqhi
-  - row settle_cal met: 1.353886 us (at most 16) at tt_lowv_vqhi
-- **dac** (ok, 70 CPU s, 105 s):
-  - vref_vr34_v=0.89145, vref_var_vr34_uv=1.8611e-06, range_vr34_mv=184.83, step_vr34_mv=5.9228, step_min_vr34_mv=5.8335, lsb_vr34_mv=5.8722, full_scale_vr34_mv=375.82, fs_err_vr34_pct=0.20742, centring_vr34_mv=-0.12932, dnl_vr34_pct=0.86178, i_dacref_vr34_ua=61.251, vbg_vr34_v=1.2034, vref_vr00_v=0.7308, range_vr00_mv=184.9, full_scale_vr00_mv=375.81, fs_err_vr00_pct=0.20451, centring_vr00_mv=-0.0535, i_dacref_vr00_ua=60.207, vref_vr63_v=1.0285, range_vr63_mv=184.77, full_scale_vr63_mv=375.81, fs_err_vr63_pct=0.20451, centring_vr63_mv=-0.175, i_dacref_vr63_ua=60.939, range_mv=184.77, step_mv=5.9228, step_min_mv=5.8335, lsb_mv=5.8722, full_scale_mv=375.82, fs_err_pct=0.20742 and 5 more
-  - row dac_range met: 184.77 mV (at least 180) at tt_lowv_vqhi
-  - row dac_step met: 5.92276 mV (at most 6) at tt_lowv_vqhi
+  - vbg_v=1.1999, vbg_err_pct=-0.008716, ibias_dac_ua=10.011, ibias_dqs_ua=10.011, ibias_min_ua=10.011, ibias_max_ua=10.011, idd_ua=44.13, power_uw=75.463, vbg_line_mv=0.44677, ibias_line_pct=0.013776
+  - row bgr_vbg met: -0.008715971 % (at least -1, at most 1) at tt_lowv_vqhi
+  - row bgr_ibias_min met: 10.01135 uA (at least 9) at tt_lowv_vqhi
+  - row bgr_ibias_max met: 10.01135 uA (at most 11) at tt_lowv_vqhi
+- **bgr_ramp** (ok, 18 CPU s, 19 s):
+  - vbg_us=19.557, ibias_dac_us=18.207, ibias_dqs_us=18.207, start_us=19.557, started=1, vbg_end_v=1.1989, ibias_end_ua=7.9205, start_slow_us=811.16, started_slow=1
+  - vbg_us=17.475, ibias_dac_us=15.025, ibias_dqs_us=15.025, start_us=17.475, started=1, vbg_end_v=1.1938, ibias_end_ua=12.16, start_slow_us=836.08, started_slow=1
+  - row bgr_startup met: 19.55748 us (at most 50) at tt_lowv_vqhi temp=-40; 2 values from 17.475 to 19.557
+  - row bgr_startup_slow met: 836.075 us (at most 1050) at tt_lowv_vqhi temp=105; 2 values from 811.16 to 836.08
+- **settle** (ok, 70 CPU s, 70 s):
+  - ta=8.1112e-06, tb=8.065e-06, tc=6.146e-06, td=5.8385e-06, te=9.3554e-06, tf=8.0549e-06, tg=2.3925e-06, tgv=2.3392e-06, dac_fs_up_us=7.1112, dac_fs_dn_us=7.065, dac_32_16_us=5.146, dac_16_24_us=4.8385, dac_us=7.1112, vref_dac_us=8.3554, cal_us=1.3925
+  - row settle_dac met: 7.111165 us (at most 16) at tt_lowv_vqhi
+  - row settle_vref_dac met: 8.355384 us (at most 16) at tt_lowv_vqhi
+  - row settle_cal met: 1.392485 us (at most 16) at tt_lowv_vqhi
+- **dac** (ok, 54 CPU s, 54 s):
+  - vref_vr34_v=0.89145, vref_var_vr34_uv=1.8611e-06, range_vr34_mv=184.42, step_vr34_mv=5.8933, step_min_vr34_mv=5.8256, lsb_vr34_mv=5.8578, full_scale_vr34_mv=374.9, fs_err_vr34_pct=-0.037948, centring_vr34_mv=0.10383, dnl_vr34_pct=0.60586, i_dacref_vr34_ua=73.316, vbg_vr34_v=1.1999, vref_vr00_v=0.7308, range_vr00_mv=184.36, full_scale_vr00_mv=374.89, fs_err_vr00_pct=-0.040631, centring_vr00_mv=0.1585, i_dacref_vr00_ua=72.224, vref_vr63_v=1.0285, range_vr63_mv=184.45, full_scale_vr63_mv=374.88, fs_err_vr63_pct=-0.043068, centring_vr63_mv=0.07, i_dacref_vr63_ua=72.869, range_mv=184.36, step_mv=5.8933, step_min_mv=5.8256, lsb_mv=5.8578, full_scale_mv=374.88, fs_err_pct=-0.043068 and 5 more
+  - row dac_range met: 184.358 mV (at least 180) at tt_lowv_vqhi
+  - row dac_step met: 5.89327 mV (at most 6) at tt_lowv_vqhi
+- **offset_design** (ok, 157 CPU s, 157 s):
+  - vref_cal=0.89145, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.89145, res_c1_s0=13.411, res_c1_s1=13.411, res_c1_s2=13.411, res_c1_s3=13.411, res_c1_s4=13.281, res_c1_s5=13.281, res_c1_s6=13.281, res_c1_s7=13.281, res_c1=13.411, step_c1=0.4995, vref_c31=0.89145, res_c31_s0=8.237, before_s0=0.553, res_c31_s1=8.237, before_s1=0.553, res_c31_s2=8.237, before_s2=0.553, res_c31_s3=8.237, before_s3=0.553, res_c31_s4=8.248 and 23 more
 - **delay** (ok, 629 CPU s, 683 s):
   - tpr=2.0934e-09..3.7209e-07, tpf=2.9267e-09..3.7126e-07, tc0=3.8676e-09..3.7622e-07, tc1=4.6934e-09..3.7538e-07, tmr=6.7212e-09..3.7561e-07, tmf=7.5492e-09..3.7477e-07, range_ps=2347.6, step_ps=19.21, step_code=8, min_step_ps=17.5, phase_err_ps=9.7, phase_err_code=121, phase_err_mean_ps=-7.471, delay0_ps=1774.2
   - row dqs_delay_range met: 2347.57 ps (at least 520) at tt_lowv_vqhi
@@ -339,24 +354,26 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## ss_rclow
 
 - **bgr** (missed: bgr_ibias_max, 2 CPU s, 2 s):
-  - vbg_v=1.2035, vbg_err_pct=0.29259, ibias_dac_ua=14.572, ibias_dqs_ua=14.572, ibias_min_ua=14.572, ibias_max_ua=14.572, idd_ua=64.199, power_uw=109.78, vbg_line_mv=1.9523, ibias_line_pct=0.063511
-  - row bgr_vbg met: 0.292592 % (at least -1, at most 1) at ss_rclow
-  - row bgr_ibias_min met: 14.57192 uA (at least 9) at ss_rclow
-  - row bgr_ibias_max missed: 14.57192 uA (at most 11) at ss_rclow
-- **bgr_ramp** (ok, 16 CPU s, 16 s):
-  - vbg_us=17.309, ibias_dac_us=17.209, ibias_dqs_us=17.209, start_us=17.309, started=1, vbg_end_v=1.2033, ibias_end_ua=9.4035, start_slow_us=835.51, started_slow=1
-  - vbg_us=14.869, ibias_dac_us=14.269, ibias_dqs_us=14.269, start_us=14.869, started=1, vbg_end_v=1.2035, ibias_end_ua=14.572, start_slow_us=857.82, started_slow=1
-  - row bgr_startup met: 17.30875 us (at most 50) at ss_rclow temp=-40; 2 values from 14.869 to 17.309
-  - row bgr_startup_slow met: 857.8194 us (at most 1050) at ss_rclow temp=105; 2 values from 835.51 to 857.82
-- **settle** (ok, 58 CPU s, 70 s):
-  - ta=6.0862e-06, tb=6.1963e-06, tc=4.8585e-06, td=4.344e-06, te=8.2289e-06, tf=6.7574e-06, tg=2.3912e-06, tgv=2.3838e-06, dac_fs_up_us=5.0862, dac_fs_dn_us=5.1963, dac_32_16_us=3.8585, dac_16_24_us=3.3439, dac_us=5.1963, vref_dac_us=7.2289, cal_us=1.3912
-  - row settle_dac met: 5.196314 us (at most 16) at ss_rclow
-  - row settle_vref_dac met: 7.228933 us (at most 16) at ss_rclow
-  - row settle_cal met: 1.391237 us (at most 16) at ss_rclow
-- **dac** (ok, 75 CPU s, 110 s):
-  - vref_vr34_v=0.80655, vref_var_vr34_uv=4.2189e-08, range_vr34_mv=184.96, step_vr34_mv=5.9316, step_min_vr34_mv=5.8267, lsb_vr34_mv=5.8729, full_scale_vr34_mv=375.87, fs_err_vr34_pct=0.22, centring_vr34_mv=-0.02546, dnl_vr34_pct=0.99957, i_dacref_vr34_ua=86.099, vbg_vr34_v=1.2035, vref_vr00_v=0.6612, range_vr00_mv=184.93, full_scale_vr00_mv=375.8, fs_err_vr00_pct=0.20207, centring_vr00_mv=0.0655, i_dacref_vr00_ua=84.907, vref_vr63_v=0.93053, range_vr63_mv=184.91, full_scale_vr63_mv=375.86, fs_err_vr63_pct=0.21968, centring_vr63_mv=-0.0765, i_dacref_vr63_ua=85.707, range_mv=184.91, step_mv=5.9316, step_min_mv=5.8267, lsb_mv=5.8729, full_scale_mv=375.87, fs_err_pct=0.22 and 5 more
-  - row dac_range met: 184.905 mV (at least 180) at ss_rclow
-  - row dac_step met: 5.9316 mV (at most 6) at ss_rclow
+  - vbg_v=1.2001, vbg_err_pct=0.0064824, ibias_dac_ua=14.531, ibias_dqs_ua=14.531, ibias_min_ua=14.531, ibias_max_ua=14.531, idd_ua=63.895, power_uw=109.26, vbg_line_mv=1.0567, ibias_line_pct=0.048422
+  - row bgr_vbg met: 0.00648244 % (at least -1, at most 1) at ss_rclow
+  - row bgr_ibias_min met: 14.53104 uA (at least 9) at ss_rclow
+  - row bgr_ibias_max missed: 14.53104 uA (at most 11) at ss_rclow
+- **bgr_ramp** (ok, 16 CPU s, 17 s):
+  - vbg_us=18.572, ibias_dac_us=17.272, ibias_dqs_us=17.272, start_us=18.572, started=1, vbg_end_v=1.2009, ibias_end_ua=9.4136, start_slow_us=820.47, started_slow=1
+  - vbg_us=17.225, ibias_dac_us=14.925, ibias_dqs_us=14.925, start_us=17.225, started=1, vbg_end_v=1.2001, ibias_end_ua=14.531, start_slow_us=852.42, started_slow=1
+  - row bgr_startup met: 18.57186 us (at most 50) at ss_rclow temp=-40; 2 values from 17.225 to 18.572
+  - row bgr_startup_slow met: 852.425 us (at most 1050) at ss_rclow temp=105; 2 values from 820.47 to 852.42
+- **settle** (ok, 71 CPU s, 71 s):
+  - ta=6.0688e-06, tb=6.2066e-06, tc=4.6704e-06, td=4.7102e-06, te=8.3077e-06, tf=6.3024e-06, tg=2.382e-06, tgv=2.3843e-06, dac_fs_up_us=5.0688, dac_fs_dn_us=5.2066, dac_32_16_us=3.6704, dac_16_24_us=3.7102, dac_us=5.2066, vref_dac_us=7.3077, cal_us=1.3843
+  - row settle_dac met: 5.206609 us (at most 16) at ss_rclow
+  - row settle_vref_dac met: 7.307729 us (at most 16) at ss_rclow
+  - row settle_cal met: 1.384275 us (at most 16) at ss_rclow
+- **dac** (ok, 54 CPU s, 54 s):
+  - vref_vr34_v=0.80655, vref_var_vr34_uv=4.2189e-08, range_vr34_mv=184.4, step_vr34_mv=5.8954, step_min_vr34_mv=5.8269, lsb_vr34_mv=5.8591, full_scale_vr34_mv=374.98, fs_err_vr34_pct=-0.015285, centring_vr34_mv=0.15941, dnl_vr34_pct=0.62019, i_dacref_vr34_ua=103.42, vbg_vr34_v=1.2001, vref_vr00_v=0.6612, range_vr00_mv=184.38, full_scale_vr00_mv=374.91, fs_err_vr00_pct=-0.035755, centring_vr00_mv=0.149, i_dacref_vr00_ua=101.61, vref_vr63_v=0.93053, range_vr63_mv=184.43, full_scale_vr63_mv=374.98, fs_err_vr63_pct=-0.01544, centring_vr63_mv=0.135, i_dacref_vr63_ua=102.99, range_mv=184.38, step_mv=5.8954, step_min_mv=5.8269, lsb_mv=5.8591, full_scale_mv=374.91, fs_err_pct=-0.035755 and 5 more
+  - row dac_range met: 184.38 mV (at least 180) at ss_rclow
+  - row dac_step met: 5.89544 mV (at most 6) at ss_rclow
+- **offset_design** (ok, 162 CPU s, 162 s):
+  - vref_cal=0.80655, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.80655, res_c1_s0=9.632, res_c1_s1=9.632, res_c1_s2=9.632, res_c1_s3=9.632, res_c1_s4=10.052, res_c1_s5=10.052, res_c1_s6=10.052, res_c1_s7=10.052, res_c1=10.052, step_c1=0, vref_c31=0.80655, res_c31_s0=6.64, before_s0=3.71, res_c31_s1=6.64, before_s1=3.71, res_c31_s2=6.64, before_s2=3.71, res_c31_s3=6.64, before_s3=3.71, res_c31_s4=6.64 and 23 more
 - **delay** (ok, 622 CPU s, 677 s):
   - tpr=2.0945e-09..3.7043e-07, tpf=2.9278e-09..3.7126e-07, tc0=4.1406e-09..3.7535e-07, tc1=4.9756e-09..3.7618e-07, tmr=6.9004e-09..3.7462e-07, tmf=7.7307e-09..3.7544e-07, range_ps=2875.6, step_ps=24.378, step_code=2, min_step_ps=19, phase_err_ps=2, phase_err_code=48, phase_err_mean_ps=0.69592, delay0_ps=2046.1
   - row dqs_delay_range met: 2875.6 ps (at least 520) at ss_rclow
@@ -375,24 +392,26 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## ff_rchigh
 
 - **bgr** (missed: bgr_ibias_min, 2 CPU s, 2 s):
-  - vbg_v=1.2008, vbg_err_pct=0.064932, ibias_dac_ua=6.8467, ibias_dqs_ua=6.8467, ibias_min_ua=6.8467, ibias_max_ua=6.8467, idd_ua=30.911, power_uw=58.422, vbg_line_mv=0.24605, ibias_line_pct=0.0030345
-  - row bgr_vbg met: 0.06493201 % (at least -1, at most 1) at ff_rchigh
-  - row bgr_ibias_min missed: 6.846686 uA (at least 9) at ff_rchigh
-  - row bgr_ibias_max met: 6.846686 uA (at most 11) at ff_rchigh
-- **bgr_ramp** (ok, 18 CPU s, 19 s):
-  - vbg_us=21.026, ibias_dac_us=20.826, ibias_dqs_us=20.826, start_us=21.026, started=1, vbg_end_v=1.2008, ibias_end_ua=6.8467, start_slow_us=710.98, started_slow=1
-  - vbg_us=13.635, ibias_dac_us=13.385, ibias_dqs_us=13.385, start_us=13.635, started=1, vbg_end_v=1.1948, ibias_end_ua=10.526, start_slow_us=756.74, started_slow=1
-  - row bgr_startup met: 21.02563 us (at most 50) at ff_rchigh temp=-40; 2 values from 13.635 to 21.026
-  - row bgr_startup_slow met: 756.7353 us (at most 1050) at ff_rchigh temp=105; 2 values from 710.98 to 756.74
-- **settle** (ok, 60 CPU s, 83 s):
-  - ta=1.0181e-05, tb=1.0266e-05, tc=7.8132e-06, td=7.0841e-06, te=1.218e-05, tf=1.1136e-05, tg=2.7147e-06, tgv=2.5209e-06, dac_fs_up_us=9.1805, dac_fs_dn_us=9.2655, dac_32_16_us=6.8132, dac_16_24_us=6.0841, dac_us=9.2655, vref_dac_us=11.18, cal_us=1.7147
-  - row settle_dac met: 9.26551 us (at most 16) at ff_rchigh
-  - row settle_vref_dac met: 11.17981 us (at most 16) at ff_rchigh
-  - row settle_cal met: 1.714715 us (at most 16) at ff_rchigh
-- **dac** (ok, 85 CPU s, 119 s):
-  - vref_vr34_v=0.89145, vref_var_vr34_uv=9.7145e-08, range_vr34_mv=184.43, step_vr34_mv=5.9086, step_min_vr34_mv=5.8242, lsb_vr34_mv=5.8599, full_scale_vr34_mv=375.03, fs_err_vr34_pct=-0.0018804, centring_vr34_mv=-0.13889, dnl_vr34_pct=0.83174, i_dacref_vr34_ua=43.86, vbg_vr34_v=1.2008, vref_vr00_v=0.7308, range_vr00_mv=184.5, full_scale_vr00_mv=375.02, fs_err_vr00_pct=-0.0051465, centring_vr00_mv=-0.0575, i_dacref_vr00_ua=42.927, vref_vr63_v=1.0285, range_vr63_mv=184.37, full_scale_vr63_mv=375.04, fs_err_vr63_pct=-0.00027087, centring_vr63_mv=-0.205, i_dacref_vr63_ua=43.63, range_mv=184.37, step_mv=5.9086, step_min_mv=5.8242, lsb_mv=5.8599, full_scale_mv=375.02, fs_err_pct=-0.0051465 and 5 more
-  - row dac_range met: 184.37 mV (at least 180) at ff_rchigh
-  - row dac_step met: 5.90863 mV (at most 6) at ff_rchigh
+  - vbg_v=1.1975, vbg_err_pct=-0.21235, ibias_dac_ua=6.8708, ibias_dqs_ua=6.8708, ibias_min_ua=6.8708, ibias_max_ua=6.8708, idd_ua=30.704, power_uw=58.031, vbg_line_mv=42.231, ibias_line_pct=12.071
+  - row bgr_vbg met: -0.2123454 % (at least -1, at most 1) at ff_rchigh
+  - row bgr_ibias_min missed: 6.870827 uA (at least 9) at ff_rchigh
+  - row bgr_ibias_max met: 6.870827 uA (at most 11) at ff_rchigh
+- **bgr_ramp** (ok, 18 CPU s, 18 s):
+  - vbg_us=37.727, ibias_dac_us=35.977, ibias_dqs_us=35.977, start_us=37.727, started=1, vbg_end_v=1.1975, ibias_end_ua=6.8708, start_slow_us=711.68, started_slow=1
+  - vbg_us=16.012, ibias_dac_us=14.312, ibias_dqs_us=14.312, start_us=16.012, started=1, vbg_end_v=1.1897, ibias_end_ua=10.509, start_slow_us=748.11, started_slow=1
+  - row bgr_startup met: 37.72721 us (at most 50) at ff_rchigh temp=-40; 2 values from 16.012 to 37.727
+  - row bgr_startup_slow met: 748.1121 us (at most 1050) at ff_rchigh temp=105; 2 values from 711.68 to 748.11
+- **settle** (ok, 55 CPU s, 55 s):
+  - ta=1.0253e-05, tb=1.025e-05, tc=7.7343e-06, td=7.2382e-06, te=1.1761e-05, tf=1.063e-05, tg=2.6995e-06, tgv=2.5198e-06, dac_fs_up_us=9.2527, dac_fs_dn_us=9.2496, dac_32_16_us=6.7343, dac_16_24_us=6.2382, dac_us=9.2527, vref_dac_us=10.761, cal_us=1.6995
+  - row settle_dac met: 9.25266 us (at most 16) at ff_rchigh
+  - row settle_vref_dac met: 10.76058 us (at most 16) at ff_rchigh
+  - row settle_cal met: 1.699523 us (at most 16) at ff_rchigh
+- **dac** (ok, 59 CPU s, 59 s):
+  - vref_vr34_v=0.89145, vref_var_vr34_uv=5.651e-07, range_vr34_mv=184.06, step_vr34_mv=5.881, step_min_vr34_mv=5.8118, lsb_vr34_mv=5.8455, full_scale_vr34_mv=374.11, fs_err_vr34_pct=-0.2478, centring_vr34_mv=0.081114, dnl_vr34_pct=0.60732, i_dacref_vr34_ua=52.251, vbg_vr34_v=1.1974, vref_vr00_v=0.7308, range_vr00_mv=183.99, full_scale_vr00_mv=374.1, fs_err_vr00_pct=-0.25028, centring_vr00_mv=0.1515, i_dacref_vr00_ua=51.27, vref_vr63_v=1.0285, range_vr63_mv=184.12, full_scale_vr63_mv=374.11, fs_err_vr63_pct=-0.2473, centring_vr63_mv=0.02, i_dacref_vr63_ua=52.039, range_mv=183.99, step_mv=5.881, step_min_mv=5.8118, lsb_mv=5.8455, full_scale_mv=374.1, fs_err_pct=-0.25028 and 5 more
+  - row dac_range met: 183.988 mV (at least 180) at ff_rchigh
+  - row dac_step met: 5.88098 mV (at most 6) at ff_rchigh
+- **offset_design** (ok, 251 CPU s, 251 s):
+  - vref_cal=0.89145, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.89145, res_c1_s0=6.599, res_c1_s1=6.599, res_c1_s2=6.599, res_c1_s3=6.599, res_c1_s4=6.605, res_c1_s5=6.605, res_c1_s6=6.605, res_c1_s7=6.605, res_c1=6.605, step_c1=0.259, vref_c31=0.89145, res_c31_s0=2.057, before_s0=0.873, res_c31_s1=2.057, before_s1=0.873, res_c31_s2=2.057, before_s2=0.873, res_c31_s3=2.057, before_s3=0.873, res_c31_s4=2.052 and 23 more
 - **delay** (ok, 635 CPU s, 852 s):
   - tpr=2.0927e-09..3.7209e-07, tpf=2.926e-09..3.7293e-07, tc0=3.5074e-09..3.7511e-07, tc1=4.3389e-09..3.7595e-07, tmr=8.165e-09..3.7468e-07, tmf=7.3289e-09..3.7551e-07, range_ps=1604.8, step_ps=14.5, step_code=57, min_step_ps=8.49, phase_err_ps=3.4, phase_err_code=89, phase_err_mean_ps=-1.6403, delay0_ps=1414.7
   - row dqs_delay_range met: 1604.83 ps (at least 520) at ff_rchigh
@@ -410,25 +429,27 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## sf_hot
 
-- **bgr** (ok, 2 CPU s, 3 s):
-  - vbg_v=1.1923, vbg_err_pct=-0.64268, ibias_dac_ua=10.654, ibias_dqs_ua=10.654, ibias_min_ua=10.654, ibias_max_ua=10.654, idd_ua=47.006, power_uw=80.38, vbg_line_mv=1.8391, ibias_line_pct=0.091067
-  - row bgr_vbg met: -0.6426841 % (at least -1, at most 1) at sf_hot
-  - row bgr_ibias_min met: 10.65355 uA (at least 9) at sf_hot
-  - row bgr_ibias_max met: 10.65355 uA (at most 11) at sf_hot
-- **bgr_ramp** (ok, 17 CPU s, 18 s):
-  - vbg_us=20.424, ibias_dac_us=20.224, ibias_dqs_us=20.224, start_us=20.424, started=1, vbg_end_v=1.198, ibias_end_ua=6.9299, start_slow_us=865.67, started_slow=1
-  - vbg_us=15.584, ibias_dac_us=15.384, ibias_dqs_us=15.384, start_us=15.584, started=1, vbg_end_v=1.1923, ibias_end_ua=10.654, start_slow_us=831.53, started_slow=1
-  - row bgr_startup met: 20.42419 us (at most 50) at sf_hot temp=-40; 2 values from 15.584 to 20.424
-  - row bgr_startup_slow met: 865.6742 us (at most 1050) at sf_hot temp=-40; 2 values from 831.53 to 865.67
-- **settle** (ok, 63 CPU s, 92 s):
-  - ta=1.0777e-05, tb=1.0862e-05, tc=8.2433e-06, td=7.4713e-06, te=1.327e-05, tf=1.1219e-05, tg=2.9755e-06, tgv=2.9366e-06, dac_fs_up_us=9.777, dac_fs_dn_us=9.862, dac_32_16_us=7.2433, dac_16_24_us=6.4713, dac_us=9.862, vref_dac_us=12.27, cal_us=1.9755
-  - row settle_dac met: 9.86203 us (at most 16) at sf_hot
-  - row settle_vref_dac met: 12.26954 us (at most 16) at sf_hot
-  - row settle_cal met: 1.975509 us (at most 16) at sf_hot
-- **dac** (ok, 86 CPU s, 115 s):
-  - vref_vr34_v=0.80655, vref_var_vr34_uv=1.0014e-07, range_vr34_mv=183.2, step_vr34_mv=5.8671, step_min_vr34_mv=5.7831, lsb_vr34_mv=5.8202, full_scale_vr34_mv=372.49, fs_err_vr34_pct=-0.67937, centring_vr34_mv=0.14692, dnl_vr34_pct=0.80593, i_dacref_vr34_ua=63.505, vbg_vr34_v=1.1923, vref_vr00_v=0.66124, range_vr00_mv=183.13, full_scale_vr00_mv=372.47, fs_err_vr00_pct=-0.68584, centring_vr00_mv=0.2115, i_dacref_vr00_ua=62.649, vref_vr63_v=0.93053, range_vr63_mv=183.25, full_scale_vr63_mv=372.49, fs_err_vr63_pct=-0.6788, centring_vr63_mv=0.0975, i_dacref_vr63_ua=63.239, range_mv=183.13, step_mv=5.8671, step_min_mv=5.7831, lsb_mv=5.8202, full_scale_mv=372.47, fs_err_pct=-0.68584 and 5 more
-  - row dac_range met: 183.133 mV (at least 180) at sf_hot
-  - row dac_step met: 5.8671 mV (at most 6) at sf_hot
+- **bgr** (missed: bgr_vbg, 2 CPU s, 2 s):
+  - vbg_v=1.1879, vbg_err_pct=-1.0056, ibias_dac_ua=10.625, ibias_dqs_ua=10.625, ibias_min_ua=10.625, ibias_max_ua=10.625, idd_ua=46.753, power_uw=79.948, vbg_line_mv=0.5974, ibias_line_pct=0.014432
+  - row bgr_vbg missed: -1.00562 % (at least -1, at most 1) at sf_hot
+  - row bgr_ibias_min met: 10.62455 uA (at least 9) at sf_hot
+  - row bgr_ibias_max met: 10.62455 uA (at most 11) at sf_hot
+- **bgr_ramp** (ok, 21 CPU s, 21 s):
+  - vbg_us=22.275, ibias_dac_us=20.725, ibias_dqs_us=20.725, start_us=22.275, started=1, vbg_end_v=1.1951, ibias_end_ua=6.9452, start_slow_us=847.02, started_slow=1
+  - vbg_us=18.766, ibias_dac_us=16.116, ibias_dqs_us=16.116, start_us=18.766, started=1, vbg_end_v=1.1879, ibias_end_ua=10.625, start_slow_us=822.27, started_slow=1
+  - row bgr_startup met: 22.275 us (at most 50) at sf_hot temp=-40; 2 values from 18.766 to 22.275
+  - row bgr_startup_slow met: 847.025 us (at most 1050) at sf_hot temp=-40; 2 values from 822.27 to 847.02
+- **settle** (ok, 60 CPU s, 60 s):
+  - ta=1.0861e-05, tb=1.0864e-05, tc=8.207e-06, td=7.5605e-06, te=1.2952e-05, tf=1.0814e-05, tg=2.971e-06, tgv=2.9364e-06, dac_fs_up_us=9.8614, dac_fs_dn_us=9.8641, dac_32_16_us=7.207, dac_16_24_us=6.5605, dac_us=9.8641, vref_dac_us=11.952, cal_us=1.971
+  - row settle_dac met: 9.86407 us (at most 16) at sf_hot
+  - row settle_vref_dac met: 11.95165 us (at most 16) at sf_hot
+  - row settle_cal met: 1.971027 us (at most 16) at sf_hot
+- **dac** (ok, 61 CPU s, 61 s):
+  - vref_vr34_v=0.80655, vref_var_vr34_uv=1.0014e-07, range_vr34_mv=182.52, step_vr34_mv=5.8322, step_min_vr34_mv=5.7709, lsb_vr34_mv=5.8002, full_scale_vr34_mv=371.21, fs_err_vr34_pct=-1.0208, centring_vr34_mv=0.18849, dnl_vr34_pct=0.55147, i_dacref_vr34_ua=76.142, vbg_vr34_v=1.1879, vref_vr00_v=0.66124, range_vr00_mv=182.48, full_scale_vr00_mv=371.19, fs_err_vr00_pct=-1.0258, centring_vr00_mv=0.2265, i_dacref_vr00_ua=75.173, vref_vr63_v=0.93053, range_vr63_mv=182.55, full_scale_vr63_mv=371.21, fs_err_vr63_pct=-1.022, centring_vr63_mv=0.1525, i_dacref_vr63_ua=75.828, range_mv=182.48, step_mv=5.8322, step_min_mv=5.7709, lsb_mv=5.8002, full_scale_mv=371.19, fs_err_pct=-1.0258 and 5 more
+  - row dac_range met: 182.478 mV (at least 180) at sf_hot
+  - row dac_step met: 5.83217 mV (at most 6) at sf_hot
+- **offset_design** (ok, 170 CPU s, 170 s):
+  - vref_cal=0.80658, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.80658, res_c1_s0=11.329, res_c1_s1=11.329, res_c1_s2=11.329, res_c1_s3=11.329, res_c1_s4=11.329, res_c1_s5=11.329, res_c1_s6=11.329, res_c1_s7=11.329, res_c1=11.329, step_c1=0.2634, vref_c31=0.80658, res_c31_s0=8.043, before_s0=0.747, res_c31_s1=8.043, before_s1=0.747, res_c31_s2=8.043, before_s2=0.747, res_c31_s3=8.043, before_s3=0.747, res_c31_s4=8.179 and 23 more
 - **delay** (ok, 582 CPU s, 788 s):
   - tpr=2.0946e-09..3.7043e-07, tpf=2.9279e-09..3.7126e-07, tc0=3.917e-09..3.7465e-07, tc1=4.7447e-09..3.7548e-07, tmr=6.7665e-09..3.7403e-07, tmf=7.5921e-09..3.7486e-07, range_ps=2402.3, step_ps=20.741, step_code=1, min_step_ps=17.3, phase_err_ps=8.3, phase_err_code=122, phase_err_mean_ps=-6.4988, delay0_ps=1822.4
   - row dqs_delay_range met: 2402.33 ps (at least 520) at sf_hot
@@ -446,25 +467,27 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## fs_cold
 
-- **bgr** (ok, 3 CPU s, 2 s):
-  - vbg_v=1.2045, vbg_err_pct=0.37882, ibias_dac_ua=9.2835, ibias_dqs_ua=9.2835, ibias_min_ua=9.2835, ibias_max_ua=9.2835, idd_ua=41.672, power_uw=78.761, vbg_line_mv=0.26642, ibias_line_pct=0.0037402
-  - row bgr_vbg met: 0.3788193 % (at least -1, at most 1) at fs_cold
-  - row bgr_ibias_min met: 9.283538 uA (at least 9) at fs_cold
-  - row bgr_ibias_max met: 9.283538 uA (at most 11) at fs_cold
-- **bgr_ramp** (ok, 14 CPU s, 16 s):
-  - vbg_us=14.811, ibias_dac_us=14.711, ibias_dqs_us=14.711, start_us=14.811, started=1, vbg_end_v=1.2045, ibias_end_ua=9.2835, start_slow_us=702.16, started_slow=1
-  - vbg_us=12.371, ibias_dac_us=12.221, ibias_dqs_us=12.221, start_us=12.371, started=1, vbg_end_v=1.204, ibias_end_ua=14.372, start_slow_us=819.62, started_slow=1
-  - row bgr_startup met: 14.81107 us (at most 50) at fs_cold temp=-40; 2 values from 12.371 to 14.811
-  - row bgr_startup_slow met: 819.6211 us (at most 1050) at fs_cold temp=105; 2 values from 702.16 to 819.62
-- **settle** (ok, 63 CPU s, 90 s):
-  - ta=5.7284e-06, tb=5.8734e-06, tc=4.6436e-06, td=4.1008e-06, te=7.6303e-06, tf=6.8941e-06, tg=2.1394e-06, tgv=2.0635e-06, dac_fs_up_us=4.7284, dac_fs_dn_us=4.8734, dac_32_16_us=3.6436, dac_16_24_us=3.1008, dac_us=4.8734, vref_dac_us=6.6303, cal_us=1.1394
-  - row settle_dac met: 4.873361 us (at most 16) at fs_cold
-  - row settle_vref_dac met: 6.630279 us (at most 16) at fs_cold
-  - row settle_cal met: 1.139366 us (at most 16) at fs_cold
-- **dac** (ok, 73 CPU s, 97 s):
-  - vref_vr34_v=0.89145, vref_var_vr34_uv=6.1828e-07, range_vr34_mv=184.71, step_vr34_mv=5.93, step_min_vr34_mv=5.8345, lsb_vr34_mv=5.8761, full_scale_vr34_mv=376.07, fs_err_vr34_pct=0.27465, centring_vr34_mv=-0.37012, dnl_vr34_pct=0.91794, i_dacref_vr34_ua=58.834, vbg_vr34_v=1.2046, vref_vr00_v=0.7308, range_vr00_mv=184.79, full_scale_vr00_mv=376.06, fs_err_vr00_pct=0.27087, centring_vr00_mv=-0.2715, i_dacref_vr00_ua=57.567, vref_vr63_v=1.0285, range_vr63_mv=184.64, full_scale_vr63_mv=376.07, fs_err_vr63_pct=0.2752, centring_vr63_mv=-0.44, i_dacref_vr63_ua=58.491, range_mv=184.64, step_mv=5.93, step_min_mv=5.8345, lsb_mv=5.8761, full_scale_mv=376.07, fs_err_pct=0.2752 and 5 more
-  - row dac_range met: 184.64 mV (at least 180) at fs_cold
-  - row dac_step met: 5.93003 mV (at most 6) at fs_cold
+- **bgr** (ok, 2 CPU s, 2 s):
+  - vbg_v=1.2017, vbg_err_pct=0.14257, ibias_dac_ua=9.3046, ibias_dqs_ua=9.3046, ibias_min_ua=9.3046, ibias_max_ua=9.3046, idd_ua=41.41, power_uw=78.264, vbg_line_mv=0.10849, ibias_line_pct=0.010123
+  - row bgr_vbg met: 0.1425688 % (at least -1, at most 1) at fs_cold
+  - row bgr_ibias_min met: 9.304579 uA (at least 9) at fs_cold
+  - row bgr_ibias_max met: 9.304579 uA (at most 11) at fs_cold
+- **bgr_ramp** (ok, 15 CPU s, 14 s):
+  - vbg_us=16.995, ibias_dac_us=15.745, ibias_dqs_us=15.745, start_us=16.995, started=1, vbg_end_v=1.2017, ibias_end_ua=9.3046, start_slow_us=704.99, started_slow=1
+  - vbg_us=13.474, ibias_dac_us=12.174, ibias_dqs_us=12.174, start_us=13.474, started=1, vbg_end_v=1.1993, ibias_end_ua=14.332, start_slow_us=840.57, started_slow=1
+  - row bgr_startup met: 16.99462 us (at most 50) at fs_cold temp=-40; 2 values from 13.474 to 16.995
+  - row bgr_startup_slow met: 840.5735 us (at most 1050) at fs_cold temp=105; 2 values from 704.99 to 840.57
+- **settle** (ok, 64 CPU s, 64 s):
+  - ta=5.7244e-06, tb=5.9062e-06, tc=4.3722e-06, td=4.5996e-06, te=7.0621e-06, tf=6.7038e-06, tg=2.1347e-06, tgv=2.0638e-06, dac_fs_up_us=4.7244, dac_fs_dn_us=4.9062, dac_32_16_us=3.3722, dac_16_24_us=3.5996, dac_us=4.9062, vref_dac_us=6.0621, cal_us=1.1347
+  - row settle_dac met: 4.906225 us (at most 16) at fs_cold
+  - row settle_vref_dac met: 6.062147 us (at most 16) at fs_cold
+  - row settle_cal met: 1.134679 us (at most 16) at fs_cold
+- **dac** (ok, 46 CPU s, 46 s):
+  - vref_vr34_v=0.89145, vref_var_vr34_uv=6.1828e-07, range_vr34_mv=184.74, step_vr34_mv=5.9071, step_min_vr34_mv=5.8279, lsb_vr34_mv=5.8659, full_scale_vr34_mv=375.41, fs_err_vr34_pct=0.099811, centring_vr34_mv=0.035389, dnl_vr34_pct=0.70328, i_dacref_vr34_ua=70.248, vbg_vr34_v=1.2017, vref_vr00_v=0.7308, range_vr00_mv=184.66, full_scale_vr00_mv=375.39, fs_err_vr00_pct=0.093992, centring_vr00_mv=0.1105, i_dacref_vr00_ua=68.849, vref_vr63_v=1.0285, range_vr63_mv=184.75, full_scale_vr63_mv=375.42, fs_err_vr63_pct=0.10131, centring_vr63_mv=-0.02, i_dacref_vr63_ua=69.934, range_mv=184.66, step_mv=5.9071, step_min_mv=5.8279, lsb_mv=5.8659, full_scale_mv=375.42, fs_err_pct=0.10131 and 5 more
+  - row dac_range met: 184.663 mV (at least 180) at fs_cold
+  - row dac_step met: 5.9071 mV (at most 6) at fs_cold
+- **offset_design** (ok, 169 CPU s, 169 s):
+  - vref_cal=0.89145, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.89145, res_c1_s0=9.617, res_c1_s1=9.617, res_c1_s2=9.617, res_c1_s3=9.617, res_c1_s4=9.447, res_c1_s5=9.447, res_c1_s6=9.447, res_c1_s7=9.447, res_c1=9.617, step_c1=0.4813, vref_c31=0.89145, res_c31_s0=6.396, before_s0=3.466, res_c31_s1=6.396, before_s1=3.466, res_c31_s2=6.396, before_s2=3.466, res_c31_s3=6.396, before_s3=3.466, res_c31_s4=6.404 and 23 more
 - **delay** (ok, 616 CPU s, 901 s):
   - tpr=2.0929e-09..3.7209e-07, tpf=2.9262e-09..3.7126e-07, tc0=3.5682e-09..3.7545e-07, tc1=4.3986e-09..3.7461e-07, tmr=8.1755e-09..3.7495e-07, tmf=7.3414e-09..3.7411e-07, range_ps=1879.2, step_ps=16, step_code=75, min_step_ps=9.14, phase_err_ps=4.2, phase_err_code=80, phase_err_mean_ps=-2.9253, delay0_ps=1475.3
   - row dqs_delay_range met: 1879.22 ps (at least 520) at fs_cold
