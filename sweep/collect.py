@@ -5,8 +5,10 @@ Usage: python3 sweep/collect.py sweep/runs sweep/pvt.toml
 
 Each record sweep/runs/POINT.BENCH.log holds, in lines that begin with '#', the commit that the
 run was made on and whether the tree was clean, the command, the exit status, wall and CPU
-seconds and the load, and between '# ---- signoff sim printed:' and '# ----' what `signoff sim`
-printed; or a '# not run:' line with the reason. A run whose status is not 0 with no row missed,
+seconds and the load, between '# ---- signoff sim printed:' and '# ----' what `signoff sim`
+printed, and between '# ---- the run printed:' and '# ----' every 'name = number' line of the
+run's own output (signoff sim cuts its figure line short); or a '# not run:' line with the
+reason. A run whose status is not 0 with no row missed,
 whose record has no figure line, or whose record is cut short (no exit status) is a failed run
 and is written as such; a row that `signoff sim` printed as missed is written as missed. Every
 record has its line; a header line that is not understood stops the collection (exit 1).
@@ -17,6 +19,7 @@ import tomllib
 from pathlib import Path
 
 FIG = re.compile(r"^(\S+) (\S+)(?: [^:]*)?: (.*)$")   # BENCH POINT [AT]: figures
+OWN = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")   # name = number, the run's own line
 ROW = re.compile(r"^row (\S+), (met|missed)[^:]*: (.*)$")
 HEAD = re.compile(r"^# (commit|started|command|load before|load after|not run|exit|seconds|cpu_seconds)(?::)? (.*)$")
 # the order of the benches in the tables (others follow, sorted)
@@ -48,16 +51,19 @@ def describe(c):
 
 
 def read_record(f: Path):
-    head, body, inside = {}, [], False
+    head, body, own, inside = {}, [], [], None
     for line in f.read_text(errors="replace").splitlines():
         if line == "# ---- signoff sim printed:":
-            inside = True
+            inside = body
             continue
-        if inside and line == "# ----":
-            inside = False
+        if line == "# ---- the run printed:":
+            inside = own
             continue
-        if inside:
-            body.append(line)
+        if inside is not None and line == "# ----":
+            inside = None
+            continue
+        if inside is not None:
+            inside.append(line)
             continue
         m = HEAD.match(line)
         if not m:
@@ -65,6 +71,16 @@ def read_record(f: Path):
         head[m.group(1)] = m.group(2)
     if "commit" not in head:
         sys.exit(f"collect: {f}: no commit line")
+    # the run's own figures (records since the section was added), as one figure line of the bench
+    kv = []
+    for line in own:
+        m = OWN.match(line)
+        if not m:
+            sys.exit(f"collect: {f}: a figure line not understood: {line!r}")
+        kv.append(f"{m.group(1)}={m.group(2)}")
+    if kv:
+        p, b = f.name[:-len(".log")].split(".", 1)
+        body.append(f"{b} {p}: " + ", ".join(kv))
     return head, body
 
 

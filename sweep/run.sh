@@ -72,6 +72,18 @@ for b in $benches; do
     for p in $points; do echo "$p $b"; done
 done > "$out/runs_now.txt"
 
+# figures_of DIR: the lines 'name = number' of the run's own output in DIR (command.log of a
+# command bench, run.log of a deck), each once, in order
+figures_of() {
+    local d=$1 f
+    for f in "$d/command.log" "$d/run.log"; do
+        [ -f "$f" ] || continue
+        grep -E '^[A-Za-z_][A-Za-z0-9_]* = [-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$' "$f" | awk '!seen[$1]++'
+        return 0
+    done
+}
+export -f figures_of
+
 run_one() {
     local p=$1 b=$2
     local f="sweep/runs/$p.$b.log" tmp="build/sweep/$p.$b.out" tf="build/sweep/$p.$b.time"
@@ -90,6 +102,11 @@ run_one() {
       echo "# load before: $load0"
       echo "# ---- signoff sim printed:"
       cat "$tmp"
+      echo "# ----"
+      # signoff sim prints a bench's first figures on one line and cuts it ('and 23 more'): every
+      # figure that the run itself printed, 'name = number', from its own log
+      echo "# ---- the run printed:"
+      figures_of "build/sweep/$p.$b/spec/$b/$p"
       echo "# ----"
       echo "# exit $rc"
       echo "# seconds $secs"
