@@ -88,15 +88,18 @@ operating point through the lane's (benches/lane.sh, docs/notes/dacref-dc-sweep.
 | `settle_dac`, `settle_vref_dac`, `settle_cal` (at most 16 us; project rows) | | worst over the corners 9.75, 12.28, 1.84 us | | `settle` |
 | `logic_failures` (0) | 0 (no corners) | | | `logic` |
 | `channel_loss`, `channel_fext`, `channel_reflection` | 8.04 dB, -26.03 dB, 2.49 UI (no corners) | | | `channel` |
-| `offset_residual` (at most 12 mV, 20 samples) | not in CI: a run takes about 22 CPU-minutes (by hand: 11.47 and 12.69 mV in two samples) | | | `offset_design` |
-| `fast_rate_errors` at 1.333 Gb/s (stretch) | not in CI in this landing (by hand as `lane133_design`, not rerun) | | | |
+| `offset_residual` (at most 12 mV, 20 samples) | not in CI: a run takes 3 to 4 CPU-minutes (about 220 for the 60 runs). By hand (`offset_design`, 20 samples): 8.84 to 16 mV, 12 of 20 over 12 mV | 8.54 to 16 mV, 10 of 20 over | 2 samples: 14.14, 9.49 mV | `offset_design` |
+| `fast_rate_errors` at 1.333 Gb/s (stretch) | not in CI. By hand (`lane133_design`, commit 4e17e78): 0 errors in 346 bits, eye 283.87 mV / 0.8157 UI | | | `lane133_design` |
 
 The planted faults (4 of 4 caught, 294 s): the ODT's half legs (`timing_margin_tt`), the logic's
 lock without ones (`logic_failures`), the bandgap without start-up (`bgr_startup`) and the DAC's
-ladder slip (`dac_step`). The crossed corners (`make sweep-pvt`, run in part outside CI:
-sweep/results.md) give the misses listed on `signoff/pending`: the bias currents at the cold and
-hot crossings, settle_vref_dac at ss_cold, the link's training at ss_cold (scan_fail) and its
-characterisation at ss_hot_vqhi.
+ladder slip (`dac_step`). The crossed corners (`make sweep-pvt`, outside CI: bgr, bgr_ramp, settle, dac, offset_design,
+delay, loop and link at the twelve crossed points, each run's record in sweep/runs/ and the table in
+sweep/results.md, which names the commit of each run) give the misses listed on `signoff/pending`:
+the bias currents at the cold and hot crossings, vbg at sf_hot, settle_vref_dac at ss_cold, the
+offset residual at the four points with VDDQ 1.26 V, the critical loop at eight points (code-62
+decisions when hot or at 1.07 V), the link's training at ss_cold (scan_fail; as read from its files, the ODT's enable
+switch at ss, -40 C, VDDQ 1.14 V) and its characterisation's delay table at ss_hot_vqhi.
 
 CPU time of each bench in that run (the `cpu_min` that the command benches print, their shell
 and every process they waited for):

@@ -15,11 +15,11 @@ below the table). Results name the run that made them; a result not yet run says
 | R5 | Clockless latch between the two 2:1 stages | the decision latch in `cells/muxtree.spice`; the lane's stimulus ends in 32 alternating bits after two PRBS7 periods (`benches/lane.sh`), counted by `lane.bit_errors` at every corner; the `loop` bench (`benches/blocks/loop_slicers.sp`): real slicers, an alternating pattern with split candidates through the decision latch, rows `critical_loop` and `loop_failures`; `loop_design` with ideal slicer outputs and its run without the latch (`docs/notes/muxtree-decision-latch.md`) | loop at ss: 0 failed decisions, 651 ps (critical_loop, at most 750; CI run of commit d8b51ca); lane: 0 bit errors at tt (CI run of commit d8b51ca); the lane at ff did not run (its operating point failed) and at ss did not finish: `lane:spec:bit_errors` on signoff/pending; 0 at tt, ss and ff in the CI run of commit 8c009fc |
 | R6 | The logic ran on the strobe it trains | `dly_line`'s en gates its input and `clkgen`'s rst_b re-aligns the divider (their design benches); `dqs_rx` hysteresis; the free-running `ctl_clk`, the async FIFO, the strobe-alive counter and `dqs_fail`; the logic bench's cases with no strobe and with the strobe stopping in the coarse sweep; the bandgap's start-up on a supply ramp from 0 V in 10 us and in 1 ms at ss and ff, each at -40 and 105 C (`benches/blocks/bgr_ramp.sp`, rows `bgr_startup`, `bgr_startup_slow`), with the planted fault `bgr_no_startup` | both strobe cases end in dqs_fail (logic bench); bandgap start-up start on a 10 us ramp in 12.4 to 20.6 us and on a 1 ms ramp in 720 to 838 us, at ss and ff, each at -40 and 105 C (CI run of commit d8b51ca) |
 | R7 | Thresholds beyond the DAC's reach | vref trainable (`cells/vref.spice`) and centred first, and moved to the fitted eye's middle at the placement (docs/notes/vref-window-clipped.md); the scan marks clouds at code 0 or 63 out of reach (rtl/scan.sv); the host fits to the clouds in reach, maps by offset, checks 0..63 and refuses with place_fail (model/host, its cases in tests/cases/host: clipped clouds, overflowing mapped codes). Not built yet: the lane at ff on trained codes (next landing of part 2) | host tests pass (`make test`) |
-| R8 | Slicer timed at one common mode | the strongarm bench times a 20 mV input at the common modes 0.61, 0.84 and 1.07 V; the `loop` bench at threshold codes 1 and 62; the offset bench's residual at codes 1, 31 and 62 (by hand, `offset_design`: too long for CI, signoff/pending); `make sweep-pvt` (sweep/run.sh, 15 points with cross pairs) | loop at ss: code 1 651 ps, code 62 631 ps (CI run of commit d8b51ca); at tt 787 ps at code 62 by hand (pending row `loop-code62-tt`); the sweep not run yet |
+| R8 | Slicer timed at one common mode | the strongarm bench times a 20 mV input at the common modes 0.61, 0.84 and 1.07 V; the `loop` bench at threshold codes 1 and 62; the offset bench's residual at codes 1, 31 and 62 (by hand, `offset_design`: too long for CI, signoff/pending); `make sweep-pvt` (sweep/run.sh: bgr, bgr_ramp, settle, dac, offset_design, delay, loop and link at the twelve crossed points; CI runs tt, ss and ff) | loop at ss: code 1 651 ps, code 62 631 ps (CI run of commit d8b51ca); at tt 787 ps at code 62 by hand (pending row `loop-code62-tt`); the sweep (sweep/results.md, runs on commits 3eb106e and 23263e2): the loop misses 750 ps at eight crossed points with code-62 decisions failing when hot or at 1.07 V (`loop-crossings`), the offset residual 12.22 to 14.28 mV without mismatch at the four points with VDDQ 1.26 V, the link's training at ss_cold (`link-ss-cold`) |
 | R9 | Phase error missing from the margin | the `delay` bench measures every one of the 128 codes from the DQS pins to clk0 and clk1 and prints the phase error at each (row `dqs_phase_error` at ss and ff, 37 ps); the link model samples phase 1 on its own measured clock and displaces it by 3 sigma of the measured spread in `link.margin_ui` | `delay` in CI (one transient stepping all 128 codes, each measured): step 25.0 ps at ss, range 1606.9 ps at ff, phase error at most 2.5 ps (ss) and 4.2 ps (ff); `timing_margin` 0.388, 0.363, 0.372 UI at tt, ss, ff (CI run of commit f810263) |
-| R10 | DAC window spent by the bandgap | the `dac` bench (`benches/dac.sh`): bgr, vref, dacref in transistors and the eight ladders, all 64 codes, printing range, step, full scale, centring and DNL at each corner; rows `dac_range`, `dac_step` and S2's two mismatch rows; the planted ladder slip `dac_msb_array_string` | `dac` in CI (benches/dac.sh, node sets from each vref code's own operating point): range 184.86/183.73/184.58 mV, step 5.925/5.889/5.918 mV at tt/ss/ff; 20 samples at tt miss both S2 rows (177.45 mV, 6.046 mV; signoff/pending); the ladder slip caught (CI run of commit f810263) |
+| R10 | DAC window spent by the bandgap | the `dac` bench (`benches/dac.sh`): bgr, vref, dacref in transistors and the eight ladders, all 64 codes, printing range, step, full scale, centring and DNL at each corner; rows `dac_range`, `dac_step` and S2's two mismatch rows; the planted ladder slip `dac_msb_array_string`; `benches/dac_split.py` splits each sample's miss into the bandgap's, dacref's and the ladder's parts | see README.md for the CI run; by hand, 20 samples at tt after dacref's amplifiers and the bandgap's mirror and pair were resized: step 5.874 to 5.981 mV, range 182.15 to 186.39 mV, both S2 rows met (docs/notes/dac-mismatch-attempts.md); full scale -1.21 to +1.05% and DNL up to 2.11% still outside the split (pending rows `dacref-mismatch`, `dac-dnl-mismatch`) |
 | R11 | One bias counted by two blocks | `bgr` in transistors with two outputs, `ibias_dac` and `ibias_dqs`, each into its consumer's diode; the bgr bench prints both (rows `bgr_ibias_min`, `bgr_ibias_max`) | 10.02, 10.79 and 9.18 uA at tt, ss and ff, vbg within -0.31 to +0.31% (CI run of commit d8b51ca); 7.0 and 14.2 uA at ss -40 C and ff 105 C (pending row `bgr-ibias-crossings`) |
-| R12 | Stale measures hide the worst case | every code loop starts each result at a sentinel and fails naming the code: the characterisation's tables (`chosel tables`, `deltab`), the dac bench (each of the 64 codes), the delay bench (each of the 128 codes, `DELAY MISS`), phase_mm, the loop bench (named misses), the offset bench (a slicer that never trips is reported at the staircase's end); the characterisation's results now go to their own files, apart from ngspice's notes (a gmin-stepping note split a DACTAB line at ss) | every characterisation table filled in the link runs at tt, ss and ff of the CI run of commit d8b51ca (the lane at ff failed at its operating point before any measure); model tests pass (`make test`) |
+| R12 | Stale measures hide the worst case | every code loop starts each result at a sentinel and fails naming the code: the characterisation's tables (`chosel tables`, `deltab`), the dac bench (each of the 64 codes), the delay bench (each of the 128 codes, `DELAY MISS`), phase_mm, the loop bench (named misses), the offset bench (a slicer whose trip lies beyond the search is reported at the search's end with a line naming it; an unread decision or a missing figure fails the run; benches/offset.sh); results go to their own files, apart from ngspice's notes, which every command bench keeps in NAME.err (benches/lib.sh: a gmin-stepping note split a DACTAB line at ss, and a pause's note landed in an offset figure's line) | every characterisation table filled in the link runs at tt, ss and ff of the CI run of commit d8b51ca (the lane at ff failed at its operating point before any measure); model tests pass (`make test`) |
 
 ## Second review (cases S1 to S4)
 
@@ -49,9 +49,13 @@ The lane's pulse response at tt gives this channel's own figures (codes.txt of t
 moves the code 31 to 32 step by about 0.064 LSB, from 5.86 to 6.23 mV, past 6 mV; a 3 mV buffer
 offset at the -1% full scale leaves 179.7 mV of reach. The project's own configuration holds
 the case as two rows with fixed-seed mismatch samples, `dac_step_mismatch` and
-`dac_range_mismatch` in `signoff/lane.toml`, which the dac bench will serve (part 2, with bgr and
-dacref in transistors). The shortest run that shows it, rdac6 alone at tt with 20 mismatch
-samples, is in docs/blocks.md.
+`dac_range_mismatch` in `signoff/lane.toml`, which the dac bench serves (benches/dac.sh, with bgr
+and dacref in transistors). Status: built. The first 20 samples missed both rows (step up to 6.046
+mV from the bandgap's vbg and dacref's difference amplifiers, range down to 177.45 mV from
+dacref's offsets); with dacref's amplifiers resized (pairs 80/8, mirrors 16/16, tails 4 uA) and the
+bandgap's mirror and pair enlarged (32/8, 128/4), the same 20 samples give step 5.874 to 5.981 mV
+and range 182.15 to 186.39 mV (by hand; docs/notes/dac-mismatch-attempts.md), and the CI run gives
+the rows' figures (README.md).
 
 **S3. The timing margin omits the delay step's centring error, and the bench tries one
 DQ-DQS phase.** At ss a 30 ps step leaves the nearest code up to 15 ps off centre, and the
@@ -99,6 +103,6 @@ constants of the settle bench at tt in the logic bench's channel.
 | L8 | CI time | the README's table of each bench's CPU time from the last CI run; `.ci/run` timed on a fresh clone | README.md's CPU table from the CI run of commit f810263: 61.9 minutes, over 60 by 2 (pending row `ci-time`) |
 | M1 | The phase error eats the half-rate deadline | each demux4 re-times clk150 on the falling edge of its own phase's clock and shifts on that clock (phase 1 on clk1), held by `demux4_design` at both clk150 positions with the phase error displaced +-81 ps; `deser16`'s order 0 reads phase 1's word a DQS cycle older (its unit bench builds words as the demux4 do); the `loop` bench with clk1 displaced +-81 ps | demux4_design: 0 failures at tt, ss and ff (by hand); lane: 0 bit errors at tt (CI run of commit d8b51ca); the lane at ff did not run (its operating point failed) and at ss did not finish: `lane:spec:bit_errors` on signoff/pending; 0 at tt, ss and ff in the CI run of commit 8c009fc |
 | M2 | A 30 fF StrongARM may still miss the loop | the strongarm bench at ss judges each attempt first (L3); the double-tail takes 279.9 ps to q at 0.61 V at ss, against 270 | pending rows `strongarm-topology`, `slicer-tq` |
-| M3 | CI does not fit | the offset bench's eight slicers in one deck with short transients, still 7 to 12 CPU-minutes a run (offset_design, by hand; signoff/pending); the margin fault aims at `timing_margin_tt`, a row of the link bench at tt alone; the README's CPU table | the CI run of commit f810263 took 61.9 minutes with dac, delay, loop and phase_mm in it; the offset bench (about 22 CPU-minutes a run) and lane133 run by hand (signoff/pending) |
+| M3 | CI does not fit | the offset bench: the references held at their own operating point (.ic) and a steered search of the trips on the shared din, 3 to 4 CPU-minutes a run at tt and ss (benches/offset.sh, docs/notes/offset-bench-search.md; the first version about 22), still about 220 CPU-minutes for the row's 60 runs, so it runs by hand as `offset_design` (signoff/pending); the lane's three windows side by side; the margin fault aims at `timing_margin_tt`, a row of the link bench at tt alone; the README's CPU table | see README.md (the last CI run's time and CPU table) |
 | M4 | The timing budget under-counts its new terms | `link.margin_ui` counts RJ, DJ, the skew spread, the phase error with 3 sigma of its spread and the trained point's smaller side, the worst of three arrival phases; the window and both sides are printed (benches/link.sh) | `timing_margin`: see README.md |
-| M5 | Calibration sees another din than operation | calsw's shunt is 80/0.7 um, 67 to 92 ohm at ss (frontend bench); the offset bench measures the residual as in operation, through the pad, ODT and series gate with cal off (by hand, `offset_design`) | residual 12.05 and 13.18 mV in two samples at tt (by hand; signoff/pending) |
+| M5 | Calibration sees another din than operation | calsw's shunt is 80/0.7 um, 67 to 92 ohm at ss (frontend bench); the offset bench measures the residual as in operation, through the pad, ODT and series gate with cal off, the eight slicers on one din (a front end for each slicer read 3 mV less at code 1 at tt without mismatch: docs/notes/offset-bench-own-front-ends.md) | residual over 20 samples, by hand (`offset_design`): 8.84 to 16 mV at tt (12 of 20 over 12 mV), 8.54 to 16 mV at ss (10 of 20 over); signoff/pending |
