@@ -56,42 +56,43 @@ from the paper's BER expression (Section II-B). The Verilated `rx_byte` trains a
 
 ## Results
 
-Figures of the CI run of commit f810263 (`bash .ci/run` on a fresh clone, 2026-12-21: exit 0,
-SIGNOFF OPEN, 61.9 minutes, over CI's 60 by 2: see below), from each bench's log in
+Figures of the CI run of commit 3e799e2 (`bash .ci/run` on a fresh clone, 2026-12-21: exit 0,
+SIGNOFF OPEN, 59.7 minutes), from each bench's log in
 `build/signoff/lane/spec/BENCH/CORNER/` (`benches/results.py` prints them as tables; the report,
 `build/signoff/lane/report.json`, keeps the worst corner's). All blocks are transistors of the
 kit, from their schematics (nothing is drawn yet), bgr and dacref included, in the lane too. The
 lane runs on the codes that the logic trained on the model of its own corner (L1); each lane run
 carries 312 bits (two PRBS7 periods after alignment, then 32 alternating bits) through the
-channel, with both aggressors running. Its windows hold the references' nodes at their own
-operating point through the lane's (benches/lane.sh, docs/notes/dacref-dc-sweep.md).
+channel, with both aggressors running, as three windows side by side. Its windows hold the
+references' nodes at their own operating point through the lane's (benches/lane.sh,
+docs/notes/dacref-dc-sweep.md). Figures by hand name their run.
 
 | row (limit) | tt | ss | ff | bench |
 |---|---|---|---|---|
-| `prbs_typical`, `bit_errors` (0) | 0 of 341 bits | 0 of 342 bits | 0 of 341 bits | `lane` |
-| `eye_height` (at least 90 mV at ss) | 303.2 mV | 301.8 mV | 282.4 mV | `lane` |
-| `eye_width` (at least 0.5 UI at ss) | 0.841 UI | 0.789 UI | 0.848 UI | `lane` |
-| `energy` (at most 12 pJ/bit, tt) | 6.48 pJ | 6.14 pJ | 6.79 pJ | `lane` |
-| `model_height_error` (at most 20%) | 6.4% | 6.5% | 7.3% | `lane` |
-| `model_width_error` (at most 20%) | 1.5% | 1.0% | 2.4% | `lane` |
-| `timing_margin` (at least 0.22 UI at 1e-12; `timing_margin_tt` the same at tt) | 0.388 UI | 0.363 UI | 0.372 UI | `link` |
-| window, left and right of that margin | 0.419, 0.194, 0.225 UI | 0.395, 0.182, 0.213 UI | 0.399, 0.186, 0.214 UI | `link` |
-| `timing_margin_1e15` (at least 0.22 UI, stretch) | 0.363 UI | 0.339 UI | 0.346 UI | `link` |
-| `dac_range` (at least 180 mV), `dac_step` (at most 6 mV) | 184.86, 5.925 mV | 183.73, 5.889 mV | 184.58, 5.918 mV | `dac` |
-| `dac_range_mismatch`, `dac_step_mismatch` (20 samples, tt; project rows, S2) | 177.45 to 187.86 mV, 5.853 to 6.046 mV: both missed | | | `dac` |
-| `dqs_delay_range` (at least 520 ps, ff), `dqs_delay_step` (at most 35 ps, ss) | | 25.0 ps | 1606.9 ps | `delay` |
-| `dqs_phase_error` (at most 37 ps; project row) | | 2.5 ps | 4.2 ps | `delay` |
-| `critical_loop` (at most 750 ps at ss), `loop_failures` (0; project row) | | 651 ps, 0 failed | | `loop` |
-| `phase_error_sigma` (at most 50 ps; project row, 20 samples, code 127) | 36.5 ps, the worst of the three corners (report.json) | | | `phase_mm` |
-| `bgr_vbg` (within +-1.0%), `bgr_ibias_min`/`max` (9 to 11 uA) | +0.31%, 10.02 uA | -0.31%, 10.79 uA | +0.18%, 9.18 uA | `bgr` |
-| `bgr_startup` (at most 50 us), `bgr_startup_slow` (at most 1050 us), at -40 / 105 C | | 20.6 / 16.3 us; 838 / 835 us | 14.6 / 12.4 us; 720 / 784 us | `bgr_ramp` |
-| `settle_dac`, `settle_vref_dac`, `settle_cal` (at most 16 us; project rows) | | worst over the corners 9.75, 12.28, 1.84 us | | `settle` |
+| `prbs_typical`, `bit_errors` (0) | 0 of 346 bits | 0 of 348 bits | 0 of 346 bits | `lane` |
+| `eye_height` (at least 90 mV at ss) | 297.8 mV | 310.2 mV | 288.7 mV | `lane` |
+| `eye_width` (at least 0.5 UI at ss) | 0.844 UI | 0.790 UI | 0.852 UI | `lane` |
+| `energy` (at most 12 pJ/bit, tt) | 6.49 pJ | 6.15 pJ | 6.80 pJ | `lane` |
+| `model_height_error` (at most 20%) | 7.8% | 3.1% | 6.9% | `lane` |
+| `model_width_error` (at most 20%) | 1.3% | 0.9% | 1.4% | `lane` |
+| `timing_margin` (at least 0.22 UI at 1e-12; `timing_margin_tt` the same at tt) | 0.383 UI | 0.366 UI | 0.383 UI | `link` |
+| window, left and right of that margin | 0.406, 0.191, 0.215 UI | 0.397, 0.183, 0.214 UI | 0.392, 0.201, 0.192 UI | `link` |
+| `timing_margin_1e15` (at least 0.22 UI, stretch) | 0.358 UI | 0.342 UI | 0.359 UI | `link` |
+| `dac_range` (at least 180 mV), `dac_step` (at most 6 mV) | 184.37, 5.894 mV | 183.10, 5.853 mV | 184.29, 5.893 mV | `dac` |
+| `dac_range_mismatch`, `dac_step_mismatch` (20 samples, tt; project rows, S2) | 182.15 to 186.39 mV, 5.874 to 5.981 mV: both met | | | `dac` |
+| `dqs_delay_range` (at least 520 ps, ff), `dqs_delay_step` (at most 35 ps, ss) | | 25.0 ps | 1607.0 ps | `delay` |
+| `dqs_phase_error` (at most 37 ps; project row) | | 2.5 ps | 4.0 ps | `delay` |
+| `critical_loop` (at most 750 ps at ss), `loop_failures` (0; project row) | | 650 ps, 0 failed | | `loop` |
+| `phase_error_sigma` (at most 50 ps; project row, 20 samples, code 127) | 19.5 to 36.5 ps over the three corners, 36.5 at ss (report.json) | | | `phase_mm` |
+| `bgr_vbg` (within +-1.0%), `bgr_ibias_min`/`max` (9 to 11 uA) | +0.00%, 10.01 uA | -0.67%, 10.76 uA | -0.06%, 9.21 uA | `bgr` |
+| `bgr_startup` (at most 50 us), `bgr_startup_slow` (at most 1050 us), at -40 / 105 C | | 22.4 / 19.5 us; 820 / 826 us | 16.9 / 14.8 us; 706 / 783 us | `bgr_ramp` |
+| `settle_dac`, `settle_vref_dac`, `settle_cal` (at most 16 us; project rows) | | worst over the corners 9.75, 11.59, 1.85 us | | `settle` |
 | `logic_failures` (0) | 0 (no corners) | | | `logic` |
 | `channel_loss`, `channel_fext`, `channel_reflection` | 8.04 dB, -26.03 dB, 2.49 UI (no corners) | | | `channel` |
 | `offset_residual` (at most 12 mV, 20 samples) | not in CI: a run takes 3 to 4 CPU-minutes (about 220 for the 60 runs). By hand (`offset_design`, 20 samples): 8.84 to 16 mV, 12 of 20 over 12 mV | 8.54 to 16 mV, 10 of 20 over | 2 samples: 14.14, 9.49 mV | `offset_design` |
 | `fast_rate_errors` at 1.333 Gb/s (stretch) | not in CI. By hand (`lane133_design`, commit 4e17e78): 0 errors in 346 bits, eye 283.87 mV / 0.8157 UI | | | `lane133_design` |
 
-The planted faults (4 of 4 caught, 294 s): the ODT's half legs (`timing_margin_tt`), the logic's
+The planted faults (4 of 4 caught, 362 s): the ODT's half legs (`timing_margin_tt`), the logic's
 lock without ones (`logic_failures`), the bandgap without start-up (`bgr_startup`) and the DAC's
 ladder slip (`dac_step`). The crossed corners (`make sweep-pvt`, outside CI: bgr, bgr_ramp, settle, dac, offset_design,
 delay, loop and link at the twelve crossed points, each run's record in sweep/runs/ and the table in
@@ -106,17 +107,21 @@ and every process they waited for):
 
 | bench | tt | ss | ff | what takes it |
 |---|---|---|---|---|
-| `lane` | 53.1 min | 50.6 min | 68.5 min | two transistor windows (1650 to 1700 s of ngspice analysis each at tt), the characterisation, one training |
-| `link` | 11.3 min | 10.8 min | 12.9 min | the characterisation; six trainings and their margins |
-| `dac` | 1.1 min, 20 samples 0.8 to 1.1 min each | 1.0 min | 1.6 min | three vref codes, each one operating point and a sweep from its node sets |
+| `lane` | 69.6 min | 56.6 min | 77.8 min | three transistor windows side by side (about 18 CPU-minutes each at tt), the characterisation, one training |
+| `link` | 11.6 min | 11.0 min | 12.8 min | the characterisation; six trainings and their margins |
+| `dac` | 1.2 min, 20 samples 1.0 to 1.4 min each | 1.0 min | 1.5 min | three vref codes, each one operating point and a sweep from its node sets |
 | `delay` | | | | one transient stepping all 128 codes; a deck prints no cpu_min (by hand: 10.2 min at ss, 11.4 at ff) |
-| `loop`, `phase_mm`, `channel`, `settle`, `bgr`, `bgr_ramp` | decks, which print no cpu_min: not timed in this run | | | |
-| `logic` | 1.1 min (no corners) | | | the training cases, the reset test |
+| `loop`, `phase_mm`, `channel`, `settle`, `bgr`, `bgr_ramp` | decks, which print no cpu_min: not timed in this run (by hand: loop at ss 11.6 min, phase_mm 0.6 min a sample, settle 1.1 min) | | | |
+| `logic` | 1.4 min (no corners) | | | the training cases, the reset test |
 
-**Time.** The run took 61.9 minutes: the sign-off's rows took 3123 s and the faults 294 s after
-them. signoff starts the runs in the order of the rows that need them, eight at a time, so the
-lane at ff began its characterisation about 16 minutes in and was the last run to end; the
-margin fault then reruns the link bench at tt. `ci-time` on signoff/pending holds this.
+By hand, outside CI: `offset_design` 3 to 4 CPU-minutes a mismatch run at tt and ss, about 6 at ff
+(docs/notes/offset-bench-search.md); `lane133_design` 73.9 at tt.
+
+**Time.** The run took 59.7 minutes (3581 s, 21,849 CPU-seconds of user time over the whole run):
+the sign-off's rows took 3015 s and the faults 362 s after them; building and the unit tests took
+the rest. signoff starts the runs in the order of the rows that need them, eight at a time, so the
+lane at ff began its characterisation about 13 minutes in, and its three windows ran alone for the
+last ten minutes of the rows. The margin is 19 seconds (`ci-time` on signoff/pending).
 
 ![composite eye at tt](docs/eye_tt.png)
 

@@ -16,9 +16,9 @@ below the table). Results name the run that made them; a result not yet run says
 | R6 | The logic ran on the strobe it trains | `dly_line`'s en gates its input and `clkgen`'s rst_b re-aligns the divider (their design benches); `dqs_rx` hysteresis; the free-running `ctl_clk`, the async FIFO, the strobe-alive counter and `dqs_fail`; the logic bench's cases with no strobe and with the strobe stopping in the coarse sweep; the bandgap's start-up on a supply ramp from 0 V in 10 us and in 1 ms at ss and ff, each at -40 and 105 C (`benches/blocks/bgr_ramp.sp`, rows `bgr_startup`, `bgr_startup_slow`), with the planted fault `bgr_no_startup` | both strobe cases end in dqs_fail (logic bench); bandgap start-up start on a 10 us ramp in 12.4 to 20.6 us and on a 1 ms ramp in 720 to 838 us, at ss and ff, each at -40 and 105 C (CI run of commit d8b51ca) |
 | R7 | Thresholds beyond the DAC's reach | vref trainable (`cells/vref.spice`) and centred first, and moved to the fitted eye's middle at the placement (docs/notes/vref-window-clipped.md); the scan marks clouds at code 0 or 63 out of reach (rtl/scan.sv); the host fits to the clouds in reach, maps by offset, checks 0..63 and refuses with place_fail (model/host, its cases in tests/cases/host: clipped clouds, overflowing mapped codes). Not built yet: the lane at ff on trained codes (next landing of part 2) | host tests pass (`make test`) |
 | R8 | Slicer timed at one common mode | the strongarm bench times a 20 mV input at the common modes 0.61, 0.84 and 1.07 V; the `loop` bench at threshold codes 1 and 62; the offset bench's residual at codes 1, 31 and 62 (by hand, `offset_design`: too long for CI, signoff/pending); `make sweep-pvt` (sweep/run.sh: bgr, bgr_ramp, settle, dac, offset_design, delay, loop and link at the twelve crossed points; CI runs tt, ss and ff) | loop at ss: code 1 651 ps, code 62 631 ps (CI run of commit d8b51ca); at tt 787 ps at code 62 by hand (pending row `loop-code62-tt`); the sweep (sweep/results.md, runs on commits 3eb106e and 23263e2): the loop misses 750 ps at eight crossed points with code-62 decisions failing when hot or at 1.07 V (`loop-crossings`), the offset residual 12.22 to 14.28 mV without mismatch at the four points with VDDQ 1.26 V, the link's training at ss_cold (`link-ss-cold`) |
-| R9 | Phase error missing from the margin | the `delay` bench measures every one of the 128 codes from the DQS pins to clk0 and clk1 and prints the phase error at each (row `dqs_phase_error` at ss and ff, 37 ps); the link model samples phase 1 on its own measured clock and displaces it by 3 sigma of the measured spread in `link.margin_ui` | `delay` in CI (one transient stepping all 128 codes, each measured): step 25.0 ps at ss, range 1606.9 ps at ff, phase error at most 2.5 ps (ss) and 4.2 ps (ff); `timing_margin` 0.388, 0.363, 0.372 UI at tt, ss, ff (CI run of commit f810263) |
+| R9 | Phase error missing from the margin | the `delay` bench measures every one of the 128 codes from the DQS pins to clk0 and clk1 and prints the phase error at each (row `dqs_phase_error` at ss and ff, 37 ps); the link model samples phase 1 on its own measured clock and displaces it by 3 sigma of the measured spread in `link.margin_ui` | `delay` in CI (one transient stepping all 128 codes, each measured): step 25.0 ps at ss, range 1607.0 ps at ff, phase error at most 2.5 ps (ss) and 4.0 ps (ff); `timing_margin` 0.383, 0.366, 0.383 UI at tt, ss, ff (CI run of commit 3e799e2) |
 | R10 | DAC window spent by the bandgap | the `dac` bench (`benches/dac.sh`): bgr, vref, dacref in transistors and the eight ladders, all 64 codes, printing range, step, full scale, centring and DNL at each corner; rows `dac_range`, `dac_step` and S2's two mismatch rows; the planted ladder slip `dac_msb_array_string`; `benches/dac_split.py` splits each sample's miss into the bandgap's, dacref's and the ladder's parts | see README.md for the CI run; by hand, 20 samples at tt after dacref's amplifiers and the bandgap's mirror and pair were resized: step 5.874 to 5.981 mV, range 182.15 to 186.39 mV, both S2 rows met (docs/notes/dac-mismatch-attempts.md); full scale -1.21 to +1.05% and DNL up to 2.11% still outside the split (pending rows `dacref-mismatch`, `dac-dnl-mismatch`) |
-| R11 | One bias counted by two blocks | `bgr` in transistors with two outputs, `ibias_dac` and `ibias_dqs`, each into its consumer's diode; the bgr bench prints both (rows `bgr_ibias_min`, `bgr_ibias_max`) | 10.02, 10.79 and 9.18 uA at tt, ss and ff, vbg within -0.31 to +0.31% (CI run of commit d8b51ca); 7.0 and 14.2 uA at ss -40 C and ff 105 C (pending row `bgr-ibias-crossings`) |
+| R11 | One bias counted by two blocks | `bgr` in transistors with two outputs, `ibias_dac` and `ibias_dqs`, each into its consumer's diode; the bgr bench prints both (rows `bgr_ibias_min`, `bgr_ibias_max`) | 10.01, 10.76 and 9.21 uA at tt, ss and ff, vbg within -0.67 to +0.00% (CI run of commit 3e799e2); 6.87 to 7.02 uA and 14.18 to 14.53 uA at the cold and hot crossed points (sweep/results.md, pending row `bgr-ibias-crossings`) |
 | R12 | Stale measures hide the worst case | every code loop starts each result at a sentinel and fails naming the code: the characterisation's tables (`chosel tables`, `deltab`), the dac bench (each of the 64 codes), the delay bench (each of the 128 codes, `DELAY MISS`), phase_mm, the loop bench (named misses), the offset bench (a slicer whose trip lies beyond the search is reported at the search's end with a line naming it; an unread decision or a missing figure fails the run; benches/offset.sh); results go to their own files, apart from ngspice's notes, which every command bench keeps in NAME.err (benches/lib.sh: a gmin-stepping note split a DACTAB line at ss, and a pause's note landed in an offset figure's line) | every characterisation table filled in the link runs at tt, ss and ff of the CI run of commit d8b51ca (the lane at ff failed at its operating point before any measure); model tests pass (`make test`) |
 
 ## Second review (cases S1 to S4)
@@ -94,13 +94,13 @@ constants of the settle bench at tt in the logic bench's channel.
 | | fault | what covers it here | latest result |
 |---|---|---|---|
 | L1 | Codes from an oracle | the lane bench trains on the model of its own corner's characterisation (the Verilated rx_byte and the host, `chosel_link codes`) and runs the transistor lane on DQ bit 0's trained codes; bench.log names them (benches/lane.sh); the link bench trains the same way (benches/link.sh) | `lane` at tt, ss, ff on trained codes: see README.md |
-| L2 | Ideal sources inside the IP | `cells/bgr.spice` (a bandgap on the kit's pnp_05v5, current-sensing start-up, two 10 uA outputs) and `cells/dacref.spice` (buffers of vbg and vref, two difference amplifiers) in transistors, in every bench and the lane; the bgr ramp bench | in every bench and the lane: the lane on them 0 bit errors at tt, ss and ff, eye 301.8 mV and 0.789 UI at ss, 6.48 pJ at tt (CI run of commit f810263), the windows holding the references at their own operating point (docs/notes/dacref-dc-sweep.md) |
+| L2 | Ideal sources inside the IP | `cells/bgr.spice` (a bandgap on the kit's pnp_05v5, current-sensing start-up, two 10 uA outputs) and `cells/dacref.spice` (buffers of vbg and vref, two difference amplifiers) in transistors, in every bench and the lane; the bgr ramp bench | in every bench and the lane: the lane on them 0 bit errors at tt, ss and ff, eye 310.2 mV and 0.790 UI at ss, 6.49 pJ at tt (CI run of commit 3e799e2), the windows holding the references at their own operating point (docs/notes/dacref-dc-sweep.md) |
 | L3 | The comparator is not a StrongARM | two more StrongARM attempts at the 30 fF limit (`benches/blocks/strongarm_attempts/`, their benches `strongarm_nwide`, `strongarm_pmos`; docs/notes/strongarm-attempts.md): 408.8 and 386.8 ps at ss against 270; the double-tail stays | pending row `strongarm-topology` with the three attempts |
 | L4 | The selection tree is not the one named | a third attempt at the tree as named (docs/notes/muxtree-named-tree.md): 784 ps in loop_design at ss against the merged level's 701; the merged level stays | pending row `muxtree-structure` with the three attempts |
 | L5 | Phase error under mismatch | the `phase_mm` bench, 20 samples at tt, ss and ff, row `phase_error_sigma` (50 ps); `link.margin_ui` is the worse of phase 1 displaced by +150 and -150 ps beyond its table's nominal | phase_mm sigma 24.6, 36.5, 19.5 ps at tt, ss, ff (CI run of commit d8b51ca); `timing_margin` 0.385, 0.355, 0.381 UI |
 | L6 | Figures computed in awk | the tables, the delay table's composition, the pulse difference and the energy per bit are `chosel tables`, `deltab`, `pulsediff` and `energy` (model/src/measure.cpp), each with a known answer, a swapped edge or sign and garbled inputs in model/tests/test_measure.cpp; their output equals the awk's on a tt run's files | model tests pass (`make test`) |
 | L7 | Lane windows save every node | the lane, pulse and delay decks `.save` only the vectors that are read; bench.log gives each lane window's peak memory and analysis time (ngspice's rusage) | three windows at tt, 1,647 MB each at its peak and 1,820 to 1,852 s of analysis (wall time, load 9 to 11 on 8 cores; signoff sim lane at tt of commit 4e17e78's lane.sh, docs/notes/lane-three-windows.md) |
-| L8 | CI time | the README's table of each bench's CPU time from the last CI run; `.ci/run` timed on a fresh clone | README.md's CPU table from the CI run of commit f810263: 61.9 minutes, over 60 by 2 (pending row `ci-time`) |
+| L8 | CI time | the README's table of each bench's CPU time from the last CI run; `.ci/run` timed on a fresh clone; the lane's three windows side by side; the offset bench and lane133 by hand | README.md's CPU table from the CI run of commit 3e799e2: 59.7 minutes, 19 s under 60 (pending row `ci-time`) |
 | M1 | The phase error eats the half-rate deadline | each demux4 re-times clk150 on the falling edge of its own phase's clock and shifts on that clock (phase 1 on clk1), held by `demux4_design` at both clk150 positions with the phase error displaced +-81 ps; `deser16`'s order 0 reads phase 1's word a DQS cycle older (its unit bench builds words as the demux4 do); the `loop` bench with clk1 displaced +-81 ps | demux4_design: 0 failures at tt, ss and ff (by hand); lane: 0 bit errors at tt (CI run of commit d8b51ca); the lane at ff did not run (its operating point failed) and at ss did not finish: `lane:spec:bit_errors` on signoff/pending; 0 at tt, ss and ff in the CI run of commit 8c009fc |
 | M2 | A 30 fF StrongARM may still miss the loop | the strongarm bench at ss judges each attempt first (L3); the double-tail takes 279.9 ps to q at 0.61 V at ss, against 270 | pending rows `strongarm-topology`, `slicer-tq` |
 | M3 | CI does not fit | the offset bench: the references held at their own operating point (.ic) and a steered search of the trips on the shared din, 3 to 4 CPU-minutes a run at tt and ss (benches/offset.sh, docs/notes/offset-bench-search.md; the first version about 22), still about 220 CPU-minutes for the row's 60 runs, so it runs by hand as `offset_design` (signoff/pending); the lane's three windows side by side; the margin fault aims at `timing_margin_tt`, a row of the link bench at tt alone; the README's CPU table | see README.md (the last CI run's time and CPU table) |

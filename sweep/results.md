@@ -10,19 +10,20 @@ bench left out, with its reason, and 'no record' a run that had not started or e
 records were collected.
 
 Runs made on:
-- commit 23263e29b61c0b9ef54416c1f0cb41c5511c3f95 (clean), sweep started 2026-12-21T12:42:13Z: 60 records
+- commit 23263e29b61c0b9ef54416c1f0cb41c5511c3f95 (clean), sweep started 2026-12-21T12:42:13Z: 48 records
 - commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 36 records
+- commit 51d6145888ca5068848ee104cb7525feb0d888ef (clean), sweep started 2026-12-21T14:00:44Z: 12 records
 
 | point | PVT | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|---|
 | ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | missed: bgr_ibias_min | ok | missed: settle_vref_dac | ok | ok | ok | missed: critical_loop | missed: timing_margin, timing_margin_1e15, timing_margin_tt |
-| ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | missed: bgr_ibias_min | ok | ok | ok | ok | ok | missed: critical_loop | ok |
-| ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | ok | ok | missed: critical_loop, loop_failures | run failed (status 1) |
+| ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | missed: bgr_ibias_min | ok | ok | ok | missed: offset_residual | ok | missed: critical_loop | ok |
+| ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | missed: offset_residual | ok | missed: critical_loop, loop_failures | run failed (status 1) |
 | ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | ok | ok | missed: critical_loop, loop_failures | ok |
 | ff_hot_lowv | ff, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | ok | ok | missed: critical_loop | ok |
-| ff_hot_lowv_vqhi | ff, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | ok | ok | missed: critical_loop, loop_failures | ok |
+| ff_hot_lowv_vqhi | ff, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | missed: offset_residual | ok | missed: critical_loop, loop_failures | ok |
 | ff_cold_vqlo | ff, VDD 1.89 V, VDDQ 1.14 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok |
-| tt_lowv_vqhi | tt, VDD 1.71 V, VDDQ 1.26 V, 27 C | ok | ok | ok | ok | ok | ok | missed: critical_loop, loop_failures | ok |
+| tt_lowv_vqhi | tt, VDD 1.71 V, VDDQ 1.26 V, 27 C | ok | ok | ok | ok | missed: offset_residual | ok | missed: critical_loop, loop_failures | ok |
 | ss_rclow | ss, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok |
 | ff_rchigh | ff, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap high | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok |
 | sf_hot | sf, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap high | missed: bgr_vbg | ok | ok | ok | ok | ok | missed: critical_loop, loop_failures | ok |
@@ -33,18 +34,18 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 | point | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 3 (3) | 17 (17) | 61 (61) | 73 (74) | 149 (149) | 667 (845) | 839 (1180) | 416 (413) |
-| ss_cold_vqhi | 2 (3) | 18 (17) | 61 (61) | 97 (97) | 154 (154) | 634 (796) | 784 (1193) | 590 (744) |
-| ss_hot_vqhi | 2 (3) | 15 (14) | 57 (57) | 68 (69) | 153 (153) | 619 (792) | 758 (1142) | 304 (290) |
-| ff_hot | 2 (3) | 14 (14) | 49 (49) | 46 (46) | 158 (158) | 616 (801) | 650 (659) | 658 (750) |
-| ff_hot_lowv | 2 (3) | 18 (19) | 42 (42) | 56 (56) | 155 (155) | 600 (786) | 655 (657) | 697 (718) |
-| ff_hot_lowv_vqhi | 2 (3) | 16 (16) | 64 (65) | 62 (62) | 156 (157) | 612 (797) | 595 (596) | 700 (639) |
-| ff_cold_vqlo | 2 (2) | 16 (16) | 66 (66) | 68 (68) | 239 (239) | 710 (788) | 835 (874) | 790 (556) |
-| tt_lowv_vqhi | 2 (2) | 18 (19) | 70 (70) | 54 (54) | 157 (157) | 629 (683) | 634 (639) | 588 (440) |
-| ss_rclow | 2 (2) | 16 (17) | 71 (71) | 54 (54) | 162 (162) | 622 (677) | 599 (599) | 549 (417) |
-| ff_rchigh | 2 (2) | 18 (18) | 55 (55) | 59 (59) | 251 (251) | 635 (852) | 663 (793) | 600 (439) |
-| sf_hot | 2 (2) | 21 (21) | 60 (60) | 61 (61) | 170 (170) | 582 (788) | 557 (609) | 546 (427) |
-| fs_cold | 2 (2) | 15 (14) | 64 (64) | 46 (46) | 169 (169) | 616 (901) | 730 (943) | 546 (418) |
+| ss_cold | 3 (3) | 17 (17) | 61 (61) | 73 (74) | 163 (164) | 667 (845) | 839 (1180) | 416 (413) |
+| ss_cold_vqhi | 2 (3) | 18 (17) | 61 (61) | 97 (97) | 162 (162) | 634 (796) | 784 (1193) | 590 (744) |
+| ss_hot_vqhi | 2 (3) | 15 (14) | 57 (57) | 68 (69) | 156 (157) | 619 (792) | 758 (1142) | 304 (290) |
+| ff_hot | 2 (3) | 14 (14) | 49 (49) | 46 (46) | 176 (177) | 616 (801) | 650 (659) | 658 (750) |
+| ff_hot_lowv | 2 (3) | 18 (19) | 42 (42) | 56 (56) | 163 (163) | 600 (786) | 655 (657) | 697 (718) |
+| ff_hot_lowv_vqhi | 2 (3) | 16 (16) | 64 (65) | 62 (62) | 157 (158) | 612 (797) | 595 (596) | 700 (639) |
+| ff_cold_vqlo | 2 (2) | 16 (16) | 66 (66) | 68 (68) | 237 (238) | 710 (788) | 835 (874) | 790 (556) |
+| tt_lowv_vqhi | 2 (2) | 18 (19) | 70 (70) | 54 (54) | 159 (160) | 629 (683) | 634 (639) | 588 (440) |
+| ss_rclow | 2 (2) | 16 (17) | 71 (71) | 54 (54) | 165 (165) | 622 (677) | 599 (599) | 549 (417) |
+| ff_rchigh | 2 (2) | 18 (18) | 55 (55) | 59 (59) | 254 (255) | 635 (852) | 663 (793) | 600 (439) |
+| sf_hot | 2 (2) | 21 (21) | 60 (60) | 61 (61) | 165 (166) | 582 (788) | 557 (609) | 546 (427) |
+| fs_cold | 2 (2) | 15 (14) | 64 (64) | 46 (46) | 171 (172) | 616 (901) | 730 (943) | 546 (418) |
 
 ## ss_cold
 
@@ -67,8 +68,9 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.80655, vref_var_vr34_uv=4.2954e-07, range_vr34_mv=184.27, step_vr34_mv=5.8894, step_min_vr34_mv=5.8204, lsb_vr34_mv=5.8525, full_scale_vr34_mv=374.56, fs_err_vr34_pct=-0.1282, centring_vr34_mv=0.06734, dnl_vr34_pct=0.63123, i_dacref_vr34_ua=52.535, vbg_vr34_v=1.199, vref_vr00_v=0.6612, range_vr00_mv=184.22, full_scale_vr00_mv=374.54, fs_err_vr00_pct=-0.13327, centring_vr00_mv=0.1085, i_dacref_vr00_ua=51.484, vref_vr63_v=0.93052, range_vr63_mv=184.3, full_scale_vr63_mv=374.54, fs_err_vr63_pct=-0.133, centring_vr63_mv=0.0495, i_dacref_vr63_ua=52.088, range_mv=184.22, step_mv=5.8894, step_min_mv=5.8204, lsb_mv=5.8525, full_scale_mv=374.54, fs_err_pct=-0.13327 and 5 more
   - row dac_range met: 184.225 mV (at least 180) at ss_cold
   - row dac_step met: 5.88943 mV (at most 6) at ss_cold
-- **offset_design** (ok, 149 CPU s, 149 s):
+- **offset_design** (ok, 163 CPU s, 164 s):
   - vref_cal=0.80655, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.80655, res_c1_s0=5.975, res_c1_s1=5.975, res_c1_s2=5.975, res_c1_s3=5.975, res_c1_s4=6.029, res_c1_s5=6.029, res_c1_s6=6.029, res_c1_s7=6.029, res_c1=6.029, step_c1=0.4567, vref_c31=0.80655, res_c31_s0=4.585, before_s0=1.655, res_c31_s1=4.585, before_s1=1.655, res_c31_s2=4.585, before_s2=1.655, res_c31_s3=4.585, before_s3=1.655, res_c31_s4=4.593 and 23 more
+  - vref_cal=0.806548, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806548, res_c1_s0=5.975, res_c1_s1=5.975, res_c1_s2=5.975, res_c1_s3=5.975, res_c1_s4=6.029, res_c1_s5=6.029, res_c1_s6=6.029, res_c1_s7=6.029, res_c1=6.029, step_c1=0.4567, vref_c31=0.806548, res_c31_s0=4.585, before_s0=1.655, res_c31_s1=4.585, before_s1=1.655, res_c31_s2=4.585, before_s2=1.655, res_c31_s3=4.585, before_s3=1.655, res_c31_s4=4.593, before_s4=1.663, res_c31_s5=4.593, before_s5=1.663, res_c31_s6=4.593, before_s6=1.663, res_c31_s7=4.593, before_s7=1.663, res_c31=4.593, step_c31=0.3011, vref_c62=0.806548, res_c62_s0=1.026, res_c62_s1=1.026, res_c62_s2=1.026, res_c62_s3=1.026, res_c62_s4=1.026, res_c62_s5=1.026, res_c62_s6=1.026, res_c62_s7=1.026, res_c62=1.026, step_c62=0.4874, before_mv=1.663, residual_mv=6.029, cpu_min=2.69
 - **delay** (ok, 667 CPU s, 845 s):
   - tpr=2.0995e-09..3.7043e-07, tpf=2.9328e-09..3.7127e-07, tc0=4.1185e-09..3.7512e-07, tc1=4.935e-09..3.7594e-07, tmr=6.8972e-09..3.7442e-07, tmf=7.7173e-09..3.7524e-07, range_ps=2667.2, step_ps=26.6, step_code=120, min_step_ps=18.8, phase_err_ps=20.1, phase_err_code=112, phase_err_mean_ps=-15.471, delay0_ps=2019
   - row dqs_delay_range met: 2667.25 ps (at least 520) at ss_cold
@@ -105,8 +107,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.89145, vref_var_vr34_uv=8.7719e-07, range_vr34_mv=184.3, step_vr34_mv=5.8879, step_min_vr34_mv=5.8209, lsb_vr34_mv=5.8524, full_scale_vr34_mv=374.55, fs_err_vr34_pct=-0.12968, centring_vr34_mv=0.053738, dnl_vr34_pct=0.60705, i_dacref_vr34_ua=52.664, vbg_vr34_v=1.199, vref_vr00_v=0.7308, range_vr00_mv=184.25, full_scale_vr00_mv=374.55, fs_err_vr00_pct=-0.12948, centring_vr00_mv=0.082, i_dacref_vr00_ua=51.755, vref_vr63_v=1.0285, range_vr63_mv=184.28, full_scale_vr63_mv=374.49, fs_err_vr63_pct=-0.14654, centring_vr63_mv=0.065, i_dacref_vr63_ua=51.903, range_mv=184.25, step_mv=5.8879, step_min_mv=5.8209, lsb_mv=5.8524, full_scale_mv=374.49, fs_err_pct=-0.14654 and 5 more
   - row dac_range met: 184.247 mV (at least 180) at ss_cold_vqhi
   - row dac_step met: 5.88793 mV (at most 6) at ss_cold_vqhi
-- **offset_design** (ok, 154 CPU s, 154 s):
+- **offset_design** (missed: offset_residual, 162 CPU s, 162 s):
   - vref_cal=0.89145, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.89145, res_c1_s0=12.645, res_c1_s1=12.645, res_c1_s2=12.645, res_c1_s3=12.645, res_c1_s4=12.789, res_c1_s5=12.789, res_c1_s6=12.789, res_c1_s7=12.789, res_c1=12.789, step_c1=0.4805, vref_c31=0.89145, res_c31_s0=8.189, before_s0=0.601, res_c31_s1=8.189, before_s1=0.601, res_c31_s2=8.189, before_s2=0.601, res_c31_s3=8.189, before_s3=0.601, res_c31_s4=8.182 and 23 more
+  - vref_cal=0.891448, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891448, res_c1_s0=12.645, res_c1_s1=12.645, res_c1_s2=12.645, res_c1_s3=12.645, res_c1_s4=12.789, res_c1_s5=12.789, res_c1_s6=12.789, res_c1_s7=12.789, res_c1=12.789, step_c1=0.4805, vref_c31=0.891448, res_c31_s0=8.189, before_s0=0.601, res_c31_s1=8.189, before_s1=0.601, res_c31_s2=8.189, before_s2=0.601, res_c31_s3=8.189, before_s3=0.601, res_c31_s4=8.182, before_s4=0.608, res_c31_s5=8.182, before_s5=0.608, res_c31_s6=8.182, before_s6=0.608, res_c31_s7=8.182, before_s7=0.608, res_c31=8.189, step_c31=0.4911, vref_c62=0.891448, res_c62_s0=0.68, res_c62_s1=0.68, res_c62_s2=0.68, res_c62_s3=0.68, res_c62_s4=0.71, res_c62_s5=0.71, res_c62_s6=0.71, res_c62_s7=0.71, res_c62=0.71, step_c62=0.265, before_mv=0.608, residual_mv=12.789, cpu_min=2.68
+  - row offset_residual missed: 12.789 mV (max 12) at ss_cold_vqhi, judged by collect.py
 - **delay** (ok, 634 CPU s, 796 s):
   - tpr=2.0946e-09..3.7043e-07, tpf=2.9279e-09..3.7126e-07, tc0=4.1162e-09..3.7512e-07, tc1=4.9327e-09..3.7594e-07, tmr=6.8953e-09..3.7442e-07, tmf=7.7157e-09..3.7524e-07, range_ps=2669.5, step_ps=26.6, step_code=120, min_step_ps=18.9, phase_err_ps=19.9, phase_err_code=112, phase_err_mean_ps=-15.316, delay0_ps=2021.7
   - row dqs_delay_range met: 2669.52 ps (at least 520) at ss_cold_vqhi
@@ -143,8 +147,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.89145, vref_var_vr34_uv=4.1023e-07, range_vr34_mv=183.17, step_vr34_mv=5.8528, step_min_vr34_mv=5.7892, lsb_vr34_mv=5.8194, full_scale_vr34_mv=372.44, fs_err_vr34_pct=-0.69371, centring_vr34_mv=0.13956, dnl_vr34_pct=0.57459, i_dacref_vr34_ua=77.019, vbg_vr34_v=1.1919, vref_vr00_v=0.7308, range_vr00_mv=183.12, full_scale_vr00_mv=372.42, fs_err_vr00_pct=-0.69776, centring_vr00_mv=0.183, i_dacref_vr00_ua=76.049, vref_vr63_v=1.0285, range_vr63_mv=183.2, full_scale_vr63_mv=372.43, fs_err_vr63_pct=-0.69695, centring_vr63_mv=0.115, i_dacref_vr63_ua=76.628, range_mv=183.12, step_mv=5.8528, step_min_mv=5.7892, lsb_mv=5.8194, full_scale_mv=372.42, fs_err_pct=-0.69776 and 5 more
   - row dac_range met: 183.12 mV (at least 180) at ss_hot_vqhi
   - row dac_step met: 5.85279 mV (at most 6) at ss_hot_vqhi
-- **offset_design** (ok, 153 CPU s, 153 s):
+- **offset_design** (missed: offset_residual, 156 CPU s, 157 s):
   - vref_cal=0.89145, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.89145, res_c1_s0=12.092, res_c1_s1=12.092, res_c1_s2=12.092, res_c1_s3=12.092, res_c1_s4=12.217, res_c1_s5=12.217, res_c1_s6=12.217, res_c1_s7=12.217, res_c1=12.217, step_c1=0.4999, vref_c31=0.89145, res_c31_s0=8.782, before_s0=0.008, res_c31_s1=8.782, before_s1=0.008, res_c31_s2=8.782, before_s2=0.008, res_c31_s3=8.782, before_s3=0.008, res_c31_s4=8.796 and 23 more
+  - vref_cal=0.891449, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891449, res_c1_s0=12.092, res_c1_s1=12.092, res_c1_s2=12.092, res_c1_s3=12.092, res_c1_s4=12.217, res_c1_s5=12.217, res_c1_s6=12.217, res_c1_s7=12.217, res_c1=12.217, step_c1=0.4999, vref_c31=0.891449, res_c31_s0=8.782, before_s0=0.008, res_c31_s1=8.782, before_s1=0.008, res_c31_s2=8.782, before_s2=0.008, res_c31_s3=8.782, before_s3=0.008, res_c31_s4=8.796, before_s4=0.006, res_c31_s5=8.796, before_s5=0.006, res_c31_s6=8.796, before_s6=0.006, res_c31_s7=8.796, before_s7=0.006, res_c31=8.796, step_c31=0.258, vref_c62=0.891449, res_c62_s0=2.68, res_c62_s1=2.68, res_c62_s2=2.68, res_c62_s3=2.68, res_c62_s4=2.67, res_c62_s5=2.67, res_c62_s6=2.67, res_c62_s7=2.67, res_c62=2.68, step_c62=0.258, before_mv=0.008, residual_mv=12.217, cpu_min=2.57
+  - row offset_residual missed: 12.217 mV (max 12) at ss_hot_vqhi, judged by collect.py
 - **delay** (ok, 619 CPU s, 792 s):
   - tpr=2.0951e-09..3.7043e-07, tpf=2.9284e-09..3.7126e-07, tc0=4.1794e-09..3.754e-07, tc1=5.0129e-09..3.7623e-07, tmr=6.9405e-09..3.7466e-07, tmf=7.77e-09..3.7549e-07, range_ps=2885.2, step_ps=25.871, step_code=2, min_step_ps=19.1, phase_err_ps=1.4, phase_err_code=115, phase_err_mean_ps=-0.22273, delay0_ps=2084.2
   - row dqs_delay_range met: 2885.15 ps (at least 520) at ss_hot_vqhi
@@ -182,8 +188,9 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.89145, vref_var_vr34_uv=6.9145e-07, range_vr34_mv=184.01, step_vr34_mv=5.8855, step_min_vr34_mv=5.8122, lsb_vr34_mv=5.8478, full_scale_vr34_mv=374.26, fs_err_vr34_pct=-0.20812, centring_vr34_mv=0.20836, dnl_vr34_pct=0.64411, i_dacref_vr34_ua=102.22, vbg_vr34_v=1.1975, vref_vr00_v=0.7308, range_vr00_mv=183.92, full_scale_vr00_mv=374.21, fs_err_vr00_pct=-0.22103, centring_vr00_mv=0.2865, i_dacref_vr00_ua=100.89, vref_vr63_v=1.0285, range_vr63_mv=184.06, full_scale_vr63_mv=374.27, fs_err_vr63_pct=-0.20559, centring_vr63_mv=0.15, i_dacref_vr63_ua=101.96, range_mv=183.92, step_mv=5.8855, step_min_mv=5.8122, lsb_mv=5.8478, full_scale_mv=374.21, fs_err_pct=-0.22103 and 5 more
   - row dac_range met: 183.919 mV (at least 180) at ff_hot
   - row dac_step met: 5.88547 mV (at most 6) at ff_hot
-- **offset_design** (ok, 158 CPU s, 158 s):
+- **offset_design** (ok, 176 CPU s, 177 s):
   - vref_cal=0.89145, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.89145, res_c1_s0=9.81, res_c1_s1=9.81, res_c1_s2=9.81, res_c1_s3=9.81, res_c1_s4=9.808, res_c1_s5=9.808, res_c1_s6=9.808, res_c1_s7=9.808, res_c1=9.81, step_c1=0.5008, vref_c31=0.89145, res_c31_s0=5.241, before_s0=2.311, res_c31_s1=5.241, before_s1=2.311, res_c31_s2=5.241, before_s2=2.311, res_c31_s3=5.241, before_s3=2.311, res_c31_s4=5.113 and 23 more
+  - vref_cal=0.891452, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.891452, res_c1_s0=9.81, res_c1_s1=9.81, res_c1_s2=9.81, res_c1_s3=9.81, res_c1_s4=9.808, res_c1_s5=9.808, res_c1_s6=9.808, res_c1_s7=9.808, res_c1=9.81, step_c1=0.5008, vref_c31=0.891452, res_c31_s0=5.241, before_s0=2.311, res_c31_s1=5.241, before_s1=2.311, res_c31_s2=5.241, before_s2=2.311, res_c31_s3=5.241, before_s3=2.311, res_c31_s4=5.113, before_s4=2.183, res_c31_s5=5.113, before_s5=2.183, res_c31_s6=5.113, before_s6=2.183, res_c31_s7=5.113, before_s7=2.183, res_c31=5.241, step_c31=0.5003, vref_c62=0.891452, res_c62_s0=0.15, res_c62_s1=0.15, res_c62_s2=0.15, res_c62_s3=0.15, res_c62_s4=0.15, res_c62_s5=0.15, res_c62_s6=0.15, res_c62_s7=0.15, res_c62=0.15, step_c62=0.5, before_mv=2.311, residual_mv=9.81, cpu_min=2.91
 - **delay** (ok, 616 CPU s, 801 s):
   - tpr=2.0928e-09..3.7209e-07, tpf=2.9261e-09..3.7293e-07, tc0=3.5244e-09..3.7532e-07, tc1=4.358e-09..3.7615e-07, tmr=8.1512e-09..3.7484e-07, tmf=7.317e-09..3.7567e-07, range_ps=1795, step_ps=16.449, step_code=1, min_step_ps=5.58, phase_err_ps=1.8, phase_err_code=108, phase_err_mean_ps=-0.7236, delay0_ps=1431.6
   - row dqs_delay_range met: 1795.03 ps (at least 520) at ff_hot
@@ -220,8 +227,9 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.80655, vref_var_vr34_uv=1.194e-06, range_vr34_mv=183.85, step_vr34_mv=5.8836, step_min_vr34_mv=5.8083, lsb_vr34_mv=5.8439, full_scale_vr34_mv=374.01, fs_err_vr34_pct=-0.27508, centring_vr34_mv=0.23991, dnl_vr34_pct=0.67965, i_dacref_vr34_ua=101.61, vbg_vr34_v=1.1968, vref_vr00_v=0.66122, range_vr00_mv=183.73, full_scale_vr00_mv=373.88, fs_err_vr00_pct=-0.30933, centring_vr00_mv=0.3325, i_dacref_vr00_ua=100.1, vref_vr63_v=0.93053, range_vr63_mv=183.91, full_scale_vr63_mv=374.02, fs_err_vr63_pct=-0.27277, centring_vr63_mv=0.185, i_dacref_vr63_ua=101.32, range_mv=183.73, step_mv=5.8836, step_min_mv=5.8083, lsb_mv=5.8439, full_scale_mv=373.88, fs_err_pct=-0.30933 and 5 more
   - row dac_range met: 183.731 mV (at least 180) at ff_hot_lowv
   - row dac_step met: 5.8836 mV (at most 6) at ff_hot_lowv
-- **offset_design** (ok, 155 CPU s, 155 s):
+- **offset_design** (ok, 163 CPU s, 163 s):
   - vref_cal=0.80657, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.80657, res_c1_s0=9.836, res_c1_s1=9.836, res_c1_s2=9.836, res_c1_s3=9.836, res_c1_s4=9.834, res_c1_s5=9.834, res_c1_s6=9.834, res_c1_s7=9.834, res_c1=9.836, step_c1=0.4989, vref_c31=0.80657, res_c31_s0=6.126, before_s0=3.196, res_c31_s1=6.126, before_s1=3.196, res_c31_s2=6.126, before_s2=3.196, res_c31_s3=6.126, before_s3=3.196, res_c31_s4=6.26 and 23 more
+  - vref_cal=0.806573, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806573, res_c1_s0=9.836, res_c1_s1=9.836, res_c1_s2=9.836, res_c1_s3=9.836, res_c1_s4=9.834, res_c1_s5=9.834, res_c1_s6=9.834, res_c1_s7=9.834, res_c1=9.836, step_c1=0.4989, vref_c31=0.806573, res_c31_s0=6.126, before_s0=3.196, res_c31_s1=6.126, before_s1=3.196, res_c31_s2=6.126, before_s2=3.196, res_c31_s3=6.126, before_s3=3.196, res_c31_s4=6.26, before_s4=3.33, res_c31_s5=6.26, before_s5=3.33, res_c31_s6=6.26, before_s6=3.33, res_c31_s7=6.26, before_s7=3.33, res_c31=6.26, step_c31=0.4998, vref_c62=0.806573, res_c62_s0=0.138, res_c62_s1=0.138, res_c62_s2=0.138, res_c62_s3=0.138, res_c62_s4=0.137, res_c62_s5=0.137, res_c62_s6=0.137, res_c62_s7=0.137, res_c62=0.138, step_c62=0.4957, before_mv=3.33, residual_mv=9.836, cpu_min=2.69
 - **delay** (ok, 600 CPU s, 786 s):
   - tpr=2.0932e-09..3.7209e-07, tpf=2.9265e-09..3.7126e-07, tc0=3.6637e-09..3.7572e-07, tc1=4.4944e-09..3.7488e-07, tmr=6.5728e-09..3.7518e-07, tmf=7.4046e-09..3.7434e-07, range_ps=2056.3, step_ps=17.874, step_code=1, min_step_ps=10.05, phase_err_ps=5.2, phase_err_code=108, phase_err_mean_ps=-3.733, delay0_ps=1570.5
   - row dqs_delay_range met: 2056.27 ps (at least 520) at ff_hot_lowv
@@ -258,8 +266,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.89145, vref_var_vr34_uv=6.9589e-07, range_vr34_mv=183.89, step_vr34_mv=5.8826, step_min_vr34_mv=5.8085, lsb_vr34_mv=5.8441, full_scale_vr34_mv=374.02, fs_err_vr34_pct=-0.27205, centring_vr34_mv=0.20098, dnl_vr34_pct=0.65987, i_dacref_vr34_ua=101.89, vbg_vr34_v=1.1968, vref_vr00_v=0.7308, range_vr00_mv=183.81, full_scale_vr00_mv=373.98, fs_err_vr00_pct=-0.28387, centring_vr00_mv=0.2805, i_dacref_vr00_ua=100.59, vref_vr63_v=1.0285, range_vr63_mv=183.94, full_scale_vr63_mv=374.01, fs_err_vr63_pct=-0.27385, centring_vr63_mv=0.155, i_dacref_vr63_ua=101.53, range_mv=183.81, step_mv=5.8826, step_min_mv=5.8085, lsb_mv=5.8441, full_scale_mv=373.98, fs_err_pct=-0.28387 and 5 more
   - row dac_range met: 183.805 mV (at least 180) at ff_hot_lowv_vqhi
   - row dac_step met: 5.88262 mV (at most 6) at ff_hot_lowv_vqhi
-- **offset_design** (ok, 156 CPU s, 157 s):
+- **offset_design** (missed: offset_residual, 157 CPU s, 158 s):
   - vref_cal=0.89145, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.89145, res_c1_s0=14.283, res_c1_s1=14.283, res_c1_s2=14.283, res_c1_s3=14.283, res_c1_s4=14.278, res_c1_s5=14.278, res_c1_s6=14.278, res_c1_s7=14.278, res_c1=14.283, step_c1=0.4923, vref_c31=0.89145, res_c31_s0=9.63, before_s0=0.84, res_c31_s1=9.63, before_s1=0.84, res_c31_s2=9.63, before_s2=0.84, res_c31_s3=9.63, before_s3=0.84, res_c31_s4=9.748 and 23 more
+  - vref_cal=0.891452, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891452, res_c1_s0=14.283, res_c1_s1=14.283, res_c1_s2=14.283, res_c1_s3=14.283, res_c1_s4=14.278, res_c1_s5=14.278, res_c1_s6=14.278, res_c1_s7=14.278, res_c1=14.283, step_c1=0.4923, vref_c31=0.891452, res_c31_s0=9.63, before_s0=0.84, res_c31_s1=9.63, before_s1=0.84, res_c31_s2=9.63, before_s2=0.84, res_c31_s3=9.63, before_s3=0.84, res_c31_s4=9.748, before_s4=0.958, res_c31_s5=9.748, before_s5=0.958, res_c31_s6=9.748, before_s6=0.958, res_c31_s7=9.748, before_s7=0.958, res_c31=9.748, step_c31=0.4968, vref_c62=0.891452, res_c62_s0=3.03, res_c62_s1=3.03, res_c62_s2=3.03, res_c62_s3=3.03, res_c62_s4=3.15, res_c62_s5=3.15, res_c62_s6=3.15, res_c62_s7=3.15, res_c62=3.15, step_c62=0.49, before_mv=0.958, residual_mv=14.283, cpu_min=2.60
+  - row offset_residual missed: 14.283 mV (max 12) at ff_hot_lowv_vqhi, judged by collect.py
 - **delay** (ok, 612 CPU s, 797 s):
   - tpr=2.093e-09..3.7209e-07, tpf=2.9263e-09..3.7126e-07, tc0=3.6472e-09..3.7571e-07, tc1=4.4776e-09..3.7487e-07, tmr=6.5568e-09..3.7516e-07, tmf=7.3881e-09..3.7433e-07, range_ps=2058.3, step_ps=18.245, step_code=1, min_step_ps=9.96, phase_err_ps=5.6, phase_err_code=110, phase_err_mean_ps=-4.2296, delay0_ps=1554.2
   - row dqs_delay_range met: 2058.28 ps (at least 520) at ff_hot_lowv_vqhi
@@ -296,8 +306,9 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.80655, vref_var_vr34_uv=1.0466e-06, range_vr34_mv=184.32, step_vr34_mv=5.8929, step_min_vr34_mv=5.8182, lsb_vr34_mv=5.8546, full_scale_vr34_mv=374.7, fs_err_vr34_pct=-0.091775, centring_vr34_mv=0.11026, dnl_vr34_pct=0.65344, i_dacref_vr34_ua=69.499, vbg_vr34_v=1.1993, vref_vr00_v=0.6612, range_vr00_mv=184.26, full_scale_vr00_mv=374.67, fs_err_vr00_pct=-0.098597, centring_vr00_mv=0.164, i_dacref_vr00_ua=68.125, vref_vr63_v=0.93052, range_vr63_mv=184.38, full_scale_vr63_mv=374.7, fs_err_vr63_pct=-0.090742, centring_vr63_mv=0.0495, i_dacref_vr63_ua=69.184, range_mv=184.26, step_mv=5.8929, step_min_mv=5.8182, lsb_mv=5.8546, full_scale_mv=374.67, fs_err_pct=-0.098597 and 5 more
   - row dac_range met: 184.256 mV (at least 180) at ff_cold_vqlo
   - row dac_step met: 5.89288 mV (at most 6) at ff_cold_vqlo
-- **offset_design** (ok, 239 CPU s, 239 s):
+- **offset_design** (ok, 237 CPU s, 238 s):
   - vref_cal=0.80655, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.80655, res_c1_s0=8.939, res_c1_s1=8.939, res_c1_s2=8.939, res_c1_s3=8.939, res_c1_s4=8.948, res_c1_s5=8.948, res_c1_s6=8.948, res_c1_s7=8.948, res_c1=8.948, step_c1=0.4018, vref_c31=0.80655, res_c31_s0=5.66, before_s0=2.73, res_c31_s1=5.66, before_s1=2.73, res_c31_s2=5.66, before_s2=2.73, res_c31_s3=5.66, before_s3=2.73, res_c31_s4=5.661 and 23 more
+  - vref_cal=0.806549, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806549, res_c1_s0=8.939, res_c1_s1=8.939, res_c1_s2=8.939, res_c1_s3=8.939, res_c1_s4=8.948, res_c1_s5=8.948, res_c1_s6=8.948, res_c1_s7=8.948, res_c1=8.948, step_c1=0.4018, vref_c31=0.806549, res_c31_s0=5.66, before_s0=2.73, res_c31_s1=5.66, before_s1=2.73, res_c31_s2=5.66, before_s2=2.73, res_c31_s3=5.66, before_s3=2.73, res_c31_s4=5.661, before_s4=2.731, res_c31_s5=5.661, before_s5=2.731, res_c31_s6=5.661, before_s6=2.731, res_c31_s7=5.661, before_s7=2.731, res_c31=5.661, step_c31=0.2856, vref_c62=0.806549, res_c62_s0=0.268, res_c62_s1=0.268, res_c62_s2=0.268, res_c62_s3=0.268, res_c62_s4=0.268, res_c62_s5=0.268, res_c62_s6=0.268, res_c62_s7=0.268, res_c62=0.268, step_c62=0.4855, before_mv=2.731, residual_mv=8.948, cpu_min=3.92
 - **delay** (ok, 710 CPU s, 788 s):
   - tpr=2.0935e-09..3.7209e-07, tpf=2.9269e-09..3.7293e-07, tc0=3.4166e-09..3.7502e-07, tc1=4.2477e-09..3.7585e-07, tmr=8.0744e-09..3.7459e-07, tmf=7.2377e-09..3.7542e-07, range_ps=1605.3, step_ps=14, step_code=123, min_step_ps=8.5, phase_err_ps=3.5, phase_err_code=106, phase_err_mean_ps=-2.0613, delay0_ps=1323
   - row dqs_delay_range met: 1605.28 ps (at least 520) at ff_cold_vqlo
@@ -334,8 +345,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.89145, vref_var_vr34_uv=1.8611e-06, range_vr34_mv=184.42, step_vr34_mv=5.8933, step_min_vr34_mv=5.8256, lsb_vr34_mv=5.8578, full_scale_vr34_mv=374.9, fs_err_vr34_pct=-0.037948, centring_vr34_mv=0.10383, dnl_vr34_pct=0.60586, i_dacref_vr34_ua=73.316, vbg_vr34_v=1.1999, vref_vr00_v=0.7308, range_vr00_mv=184.36, full_scale_vr00_mv=374.89, fs_err_vr00_pct=-0.040631, centring_vr00_mv=0.1585, i_dacref_vr00_ua=72.224, vref_vr63_v=1.0285, range_vr63_mv=184.45, full_scale_vr63_mv=374.88, fs_err_vr63_pct=-0.043068, centring_vr63_mv=0.07, i_dacref_vr63_ua=72.869, range_mv=184.36, step_mv=5.8933, step_min_mv=5.8256, lsb_mv=5.8578, full_scale_mv=374.88, fs_err_pct=-0.043068 and 5 more
   - row dac_range met: 184.358 mV (at least 180) at tt_lowv_vqhi
   - row dac_step met: 5.89327 mV (at most 6) at tt_lowv_vqhi
-- **offset_design** (ok, 157 CPU s, 157 s):
+- **offset_design** (missed: offset_residual, 159 CPU s, 160 s):
   - vref_cal=0.89145, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.89145, res_c1_s0=13.411, res_c1_s1=13.411, res_c1_s2=13.411, res_c1_s3=13.411, res_c1_s4=13.281, res_c1_s5=13.281, res_c1_s6=13.281, res_c1_s7=13.281, res_c1=13.411, step_c1=0.4995, vref_c31=0.89145, res_c31_s0=8.237, before_s0=0.553, res_c31_s1=8.237, before_s1=0.553, res_c31_s2=8.237, before_s2=0.553, res_c31_s3=8.237, before_s3=0.553, res_c31_s4=8.248 and 23 more
+  - vref_cal=0.891448, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891448, res_c1_s0=13.411, res_c1_s1=13.411, res_c1_s2=13.411, res_c1_s3=13.411, res_c1_s4=13.281, res_c1_s5=13.281, res_c1_s6=13.281, res_c1_s7=13.281, res_c1=13.411, step_c1=0.4995, vref_c31=0.891448, res_c31_s0=8.237, before_s0=0.553, res_c31_s1=8.237, before_s1=0.553, res_c31_s2=8.237, before_s2=0.553, res_c31_s3=8.237, before_s3=0.553, res_c31_s4=8.248, before_s4=0.542, res_c31_s5=8.248, before_s5=0.542, res_c31_s6=8.248, before_s6=0.542, res_c31_s7=8.248, before_s7=0.542, res_c31=8.248, step_c31=0.4927, vref_c62=0.891448, res_c62_s0=1.01, res_c62_s1=1.01, res_c62_s2=1.01, res_c62_s3=1.01, res_c62_s4=1.14, res_c62_s5=1.14, res_c62_s6=1.14, res_c62_s7=1.14, res_c62=1.14, step_c62=0.499, before_mv=0.553, residual_mv=13.411, cpu_min=2.62
+  - row offset_residual missed: 13.411 mV (max 12) at tt_lowv_vqhi, judged by collect.py
 - **delay** (ok, 629 CPU s, 683 s):
   - tpr=2.0934e-09..3.7209e-07, tpf=2.9267e-09..3.7126e-07, tc0=3.8676e-09..3.7622e-07, tc1=4.6934e-09..3.7538e-07, tmr=6.7212e-09..3.7561e-07, tmf=7.5492e-09..3.7477e-07, range_ps=2347.6, step_ps=19.21, step_code=8, min_step_ps=17.5, phase_err_ps=9.7, phase_err_code=121, phase_err_mean_ps=-7.471, delay0_ps=1774.2
   - row dqs_delay_range met: 2347.57 ps (at least 520) at tt_lowv_vqhi
@@ -372,8 +385,9 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.80655, vref_var_vr34_uv=4.2189e-08, range_vr34_mv=184.4, step_vr34_mv=5.8954, step_min_vr34_mv=5.8269, lsb_vr34_mv=5.8591, full_scale_vr34_mv=374.98, fs_err_vr34_pct=-0.015285, centring_vr34_mv=0.15941, dnl_vr34_pct=0.62019, i_dacref_vr34_ua=103.42, vbg_vr34_v=1.2001, vref_vr00_v=0.6612, range_vr00_mv=184.38, full_scale_vr00_mv=374.91, fs_err_vr00_pct=-0.035755, centring_vr00_mv=0.149, i_dacref_vr00_ua=101.61, vref_vr63_v=0.93053, range_vr63_mv=184.43, full_scale_vr63_mv=374.98, fs_err_vr63_pct=-0.01544, centring_vr63_mv=0.135, i_dacref_vr63_ua=102.99, range_mv=184.38, step_mv=5.8954, step_min_mv=5.8269, lsb_mv=5.8591, full_scale_mv=374.91, fs_err_pct=-0.035755 and 5 more
   - row dac_range met: 184.38 mV (at least 180) at ss_rclow
   - row dac_step met: 5.89544 mV (at most 6) at ss_rclow
-- **offset_design** (ok, 162 CPU s, 162 s):
+- **offset_design** (ok, 165 CPU s, 165 s):
   - vref_cal=0.80655, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.80655, res_c1_s0=9.632, res_c1_s1=9.632, res_c1_s2=9.632, res_c1_s3=9.632, res_c1_s4=10.052, res_c1_s5=10.052, res_c1_s6=10.052, res_c1_s7=10.052, res_c1=10.052, step_c1=0, vref_c31=0.80655, res_c31_s0=6.64, before_s0=3.71, res_c31_s1=6.64, before_s1=3.71, res_c31_s2=6.64, before_s2=3.71, res_c31_s3=6.64, before_s3=3.71, res_c31_s4=6.64 and 23 more
+  - vref_cal=0.806551, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806551, res_c1_s0=9.632, res_c1_s1=9.632, res_c1_s2=9.632, res_c1_s3=9.632, res_c1_s4=10.052, res_c1_s5=10.052, res_c1_s6=10.052, res_c1_s7=10.052, res_c1=10.052, step_c1=0, vref_c31=0.806551, res_c31_s0=6.64, before_s0=3.71, res_c31_s1=6.64, before_s1=3.71, res_c31_s2=6.64, before_s2=3.71, res_c31_s3=6.64, before_s3=3.71, res_c31_s4=6.64, before_s4=3.71, res_c31_s5=6.64, before_s5=3.71, res_c31_s6=6.64, before_s6=3.71, res_c31_s7=6.64, before_s7=3.71, res_c31=6.64, step_c31=0.2619, vref_c62=0.806551, res_c62_s0=0.07, res_c62_s1=0.07, res_c62_s2=0.07, res_c62_s3=0.07, res_c62_s4=0.073, res_c62_s5=0.073, res_c62_s6=0.073, res_c62_s7=0.073, res_c62=0.073, step_c62=0.4891, before_mv=3.71, residual_mv=10.052, cpu_min=2.72
 - **delay** (ok, 622 CPU s, 677 s):
   - tpr=2.0945e-09..3.7043e-07, tpf=2.9278e-09..3.7126e-07, tc0=4.1406e-09..3.7535e-07, tc1=4.9756e-09..3.7618e-07, tmr=6.9004e-09..3.7462e-07, tmf=7.7307e-09..3.7544e-07, range_ps=2875.6, step_ps=24.378, step_code=2, min_step_ps=19, phase_err_ps=2, phase_err_code=48, phase_err_mean_ps=0.69592, delay0_ps=2046.1
   - row dqs_delay_range met: 2875.6 ps (at least 520) at ss_rclow
@@ -410,8 +424,9 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.89145, vref_var_vr34_uv=5.651e-07, range_vr34_mv=184.06, step_vr34_mv=5.881, step_min_vr34_mv=5.8118, lsb_vr34_mv=5.8455, full_scale_vr34_mv=374.11, fs_err_vr34_pct=-0.2478, centring_vr34_mv=0.081114, dnl_vr34_pct=0.60732, i_dacref_vr34_ua=52.251, vbg_vr34_v=1.1974, vref_vr00_v=0.7308, range_vr00_mv=183.99, full_scale_vr00_mv=374.1, fs_err_vr00_pct=-0.25028, centring_vr00_mv=0.1515, i_dacref_vr00_ua=51.27, vref_vr63_v=1.0285, range_vr63_mv=184.12, full_scale_vr63_mv=374.11, fs_err_vr63_pct=-0.2473, centring_vr63_mv=0.02, i_dacref_vr63_ua=52.039, range_mv=183.99, step_mv=5.881, step_min_mv=5.8118, lsb_mv=5.8455, full_scale_mv=374.1, fs_err_pct=-0.25028 and 5 more
   - row dac_range met: 183.988 mV (at least 180) at ff_rchigh
   - row dac_step met: 5.88098 mV (at most 6) at ff_rchigh
-- **offset_design** (ok, 251 CPU s, 251 s):
+- **offset_design** (ok, 254 CPU s, 255 s):
   - vref_cal=0.89145, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.89145, res_c1_s0=6.599, res_c1_s1=6.599, res_c1_s2=6.599, res_c1_s3=6.599, res_c1_s4=6.605, res_c1_s5=6.605, res_c1_s6=6.605, res_c1_s7=6.605, res_c1=6.605, step_c1=0.259, vref_c31=0.89145, res_c31_s0=2.057, before_s0=0.873, res_c31_s1=2.057, before_s1=0.873, res_c31_s2=2.057, before_s2=0.873, res_c31_s3=2.057, before_s3=0.873, res_c31_s4=2.052 and 23 more
+  - vref_cal=0.891448, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.891448, res_c1_s0=6.599, res_c1_s1=6.599, res_c1_s2=6.599, res_c1_s3=6.599, res_c1_s4=6.605, res_c1_s5=6.605, res_c1_s6=6.605, res_c1_s7=6.605, res_c1=6.605, step_c1=0.259, vref_c31=0.891448, res_c31_s0=2.057, before_s0=0.873, res_c31_s1=2.057, before_s1=0.873, res_c31_s2=2.057, before_s2=0.873, res_c31_s3=2.057, before_s3=0.873, res_c31_s4=2.052, before_s4=0.878, res_c31_s5=2.052, before_s5=0.878, res_c31_s6=2.052, before_s6=0.878, res_c31_s7=2.052, before_s7=0.878, res_c31=2.057, step_c31=0.2515, vref_c62=0.891448, res_c62_s0=3.8, res_c62_s1=3.8, res_c62_s2=3.8, res_c62_s3=3.8, res_c62_s4=3.8, res_c62_s5=3.8, res_c62_s6=3.8, res_c62_s7=3.8, res_c62=3.8, step_c62=0.5, before_mv=0.878, residual_mv=6.605, cpu_min=4.21
 - **delay** (ok, 635 CPU s, 852 s):
   - tpr=2.0927e-09..3.7209e-07, tpf=2.926e-09..3.7293e-07, tc0=3.5074e-09..3.7511e-07, tc1=4.3389e-09..3.7595e-07, tmr=8.165e-09..3.7468e-07, tmf=7.3289e-09..3.7551e-07, range_ps=1604.8, step_ps=14.5, step_code=57, min_step_ps=8.49, phase_err_ps=3.4, phase_err_code=89, phase_err_mean_ps=-1.6403, delay0_ps=1414.7
   - row dqs_delay_range met: 1604.83 ps (at least 520) at ff_rchigh
@@ -448,8 +463,9 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.80655, vref_var_vr34_uv=1.0014e-07, range_vr34_mv=182.52, step_vr34_mv=5.8322, step_min_vr34_mv=5.7709, lsb_vr34_mv=5.8002, full_scale_vr34_mv=371.21, fs_err_vr34_pct=-1.0208, centring_vr34_mv=0.18849, dnl_vr34_pct=0.55147, i_dacref_vr34_ua=76.142, vbg_vr34_v=1.1879, vref_vr00_v=0.66124, range_vr00_mv=182.48, full_scale_vr00_mv=371.19, fs_err_vr00_pct=-1.0258, centring_vr00_mv=0.2265, i_dacref_vr00_ua=75.173, vref_vr63_v=0.93053, range_vr63_mv=182.55, full_scale_vr63_mv=371.21, fs_err_vr63_pct=-1.022, centring_vr63_mv=0.1525, i_dacref_vr63_ua=75.828, range_mv=182.48, step_mv=5.8322, step_min_mv=5.7709, lsb_mv=5.8002, full_scale_mv=371.19, fs_err_pct=-1.0258 and 5 more
   - row dac_range met: 182.478 mV (at least 180) at sf_hot
   - row dac_step met: 5.83217 mV (at most 6) at sf_hot
-- **offset_design** (ok, 170 CPU s, 170 s):
+- **offset_design** (ok, 165 CPU s, 166 s):
   - vref_cal=0.80658, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.80658, res_c1_s0=11.329, res_c1_s1=11.329, res_c1_s2=11.329, res_c1_s3=11.329, res_c1_s4=11.329, res_c1_s5=11.329, res_c1_s6=11.329, res_c1_s7=11.329, res_c1=11.329, step_c1=0.2634, vref_c31=0.80658, res_c31_s0=8.043, before_s0=0.747, res_c31_s1=8.043, before_s1=0.747, res_c31_s2=8.043, before_s2=0.747, res_c31_s3=8.043, before_s3=0.747, res_c31_s4=8.179 and 23 more
+  - vref_cal=0.806581, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.806581, res_c1_s0=11.329, res_c1_s1=11.329, res_c1_s2=11.329, res_c1_s3=11.329, res_c1_s4=11.329, res_c1_s5=11.329, res_c1_s6=11.329, res_c1_s7=11.329, res_c1=11.329, step_c1=0.2634, vref_c31=0.806581, res_c31_s0=8.043, before_s0=0.747, res_c31_s1=8.043, before_s1=0.747, res_c31_s2=8.043, before_s2=0.747, res_c31_s3=8.043, before_s3=0.747, res_c31_s4=8.179, before_s4=0.611, res_c31_s5=8.179, before_s5=0.611, res_c31_s6=8.179, before_s6=0.611, res_c31_s7=8.179, before_s7=0.611, res_c31=8.179, step_c31=0.4989, vref_c62=0.806581, res_c62_s0=2.476, res_c62_s1=2.476, res_c62_s2=2.476, res_c62_s3=2.476, res_c62_s4=2.6, res_c62_s5=2.6, res_c62_s6=2.6, res_c62_s7=2.6, res_c62=2.6, step_c62=0.4968, before_mv=0.747, residual_mv=11.329, cpu_min=2.73
 - **delay** (ok, 582 CPU s, 788 s):
   - tpr=2.0946e-09..3.7043e-07, tpf=2.9279e-09..3.7126e-07, tc0=3.917e-09..3.7465e-07, tc1=4.7447e-09..3.7548e-07, tmr=6.7665e-09..3.7403e-07, tmf=7.5921e-09..3.7486e-07, range_ps=2402.3, step_ps=20.741, step_code=1, min_step_ps=17.3, phase_err_ps=8.3, phase_err_code=122, phase_err_mean_ps=-6.4988, delay0_ps=1822.4
   - row dqs_delay_range met: 2402.33 ps (at least 520) at sf_hot
@@ -486,8 +502,9 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.89145, vref_var_vr34_uv=6.1828e-07, range_vr34_mv=184.74, step_vr34_mv=5.9071, step_min_vr34_mv=5.8279, lsb_vr34_mv=5.8659, full_scale_vr34_mv=375.41, fs_err_vr34_pct=0.099811, centring_vr34_mv=0.035389, dnl_vr34_pct=0.70328, i_dacref_vr34_ua=70.248, vbg_vr34_v=1.2017, vref_vr00_v=0.7308, range_vr00_mv=184.66, full_scale_vr00_mv=375.39, fs_err_vr00_pct=0.093992, centring_vr00_mv=0.1105, i_dacref_vr00_ua=68.849, vref_vr63_v=1.0285, range_vr63_mv=184.75, full_scale_vr63_mv=375.42, fs_err_vr63_pct=0.10131, centring_vr63_mv=-0.02, i_dacref_vr63_ua=69.934, range_mv=184.66, step_mv=5.9071, step_min_mv=5.8279, lsb_mv=5.8659, full_scale_mv=375.42, fs_err_pct=0.10131 and 5 more
   - row dac_range met: 184.663 mV (at least 180) at fs_cold
   - row dac_step met: 5.9071 mV (at most 6) at fs_cold
-- **offset_design** (ok, 169 CPU s, 169 s):
+- **offset_design** (ok, 171 CPU s, 172 s):
   - vref_cal=0.89145, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.89145, res_c1_s0=9.617, res_c1_s1=9.617, res_c1_s2=9.617, res_c1_s3=9.617, res_c1_s4=9.447, res_c1_s5=9.447, res_c1_s6=9.447, res_c1_s7=9.447, res_c1=9.617, step_c1=0.4813, vref_c31=0.89145, res_c31_s0=6.396, before_s0=3.466, res_c31_s1=6.396, before_s1=3.466, res_c31_s2=6.396, before_s2=3.466, res_c31_s3=6.396, before_s3=3.466, res_c31_s4=6.404 and 23 more
+  - vref_cal=0.891449, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.891449, res_c1_s0=9.617, res_c1_s1=9.617, res_c1_s2=9.617, res_c1_s3=9.617, res_c1_s4=9.447, res_c1_s5=9.447, res_c1_s6=9.447, res_c1_s7=9.447, res_c1=9.617, step_c1=0.4813, vref_c31=0.891449, res_c31_s0=6.396, before_s0=3.466, res_c31_s1=6.396, before_s1=3.466, res_c31_s2=6.396, before_s2=3.466, res_c31_s3=6.396, before_s3=3.466, res_c31_s4=6.404, before_s4=3.474, res_c31_s5=6.404, before_s5=3.474, res_c31_s6=6.404, before_s6=3.474, res_c31_s7=6.404, before_s7=3.474, res_c31=6.404, step_c31=0.5006, vref_c62=0.891449, res_c62_s0=0.61, res_c62_s1=0.61, res_c62_s2=0.61, res_c62_s3=0.61, res_c62_s4=0.74, res_c62_s5=0.74, res_c62_s6=0.74, res_c62_s7=0.74, res_c62=0.74, step_c62=0.497, before_mv=3.474, residual_mv=9.617, cpu_min=2.82
 - **delay** (ok, 616 CPU s, 901 s):
   - tpr=2.0929e-09..3.7209e-07, tpf=2.9262e-09..3.7126e-07, tc0=3.5682e-09..3.7545e-07, tc1=4.3986e-09..3.7461e-07, tmr=8.1755e-09..3.7495e-07, tmf=7.3414e-09..3.7411e-07, range_ps=1879.2, step_ps=16, step_code=75, min_step_ps=9.14, phase_err_ps=4.2, phase_err_code=80, phase_err_mean_ps=-2.9253, delay0_ps=1475.3
   - row dqs_delay_range met: 1879.22 ps (at least 520) at fs_cold

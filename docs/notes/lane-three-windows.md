@@ -30,3 +30,11 @@ estimate: the 68.5 CPU-minutes of that CI run less about 10 for the characterisa
 training); three should take about 21 each, so the lane at ff should end about 7 minutes sooner
 when each window has a core (an estimate, to be read off the next CI run). Fewer, cheaper devices
 would do more than any split; not tried here.
+
+**In CI** (the CI run of commit 3e799e2, 59.7 minutes against 61.9 for commit f810263 with two
+windows): the lanes took 69.6, 56.6 and 77.8 CPU-minutes at tt, ss and ff, against 53.1, 50.6 and
+68.5, about 32 CPU-minutes more in all; the lane at ff began about 13 minutes in and its three
+windows ran alone for the last ten minutes of the rows. The run is 2.2 minutes shorter, not the 7
+estimated above, since the machine was busy (load 12 to 14) for most of it: three windows help
+only where the lane at ff is the last run left. The two runs differ in more than the windows
+(the bandgap and dacref resized, `make -j8 model`), so the gain is not the windows' alone.
