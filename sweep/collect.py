@@ -79,7 +79,9 @@ def read_record(f: Path):
             sys.exit(f"collect: {f}: a figure line not understood: {line!r}")
         kv.append(f"{m.group(1)}={m.group(2)}")
     if kv:
+        # the run's own line, whole, in place of signoff sim's cut one
         p, b = f.name[:-len(".log")].split(".", 1)
+        body = [l for l in body if not ((m := FIG.match(l)) and m.group(1) == b and "=" in m.group(3))]
         body.append(f"{b} {p}: " + ", ".join(kv))
     return head, body
 

@@ -69,7 +69,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dac_range met: 184.225 mV (at least 180) at ss_cold
   - row dac_step met: 5.88943 mV (at most 6) at ss_cold
 - **offset_design** (ok, 163 CPU s, 164 s):
-  - vref_cal=0.80655, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.80655, res_c1_s0=5.975, res_c1_s1=5.975, res_c1_s2=5.975, res_c1_s3=5.975, res_c1_s4=6.029, res_c1_s5=6.029, res_c1_s6=6.029, res_c1_s7=6.029, res_c1=6.029, step_c1=0.4567, vref_c31=0.80655, res_c31_s0=4.585, before_s0=1.655, res_c31_s1=4.585, before_s1=1.655, res_c31_s2=4.585, before_s2=1.655, res_c31_s3=4.585, before_s3=1.655, res_c31_s4=4.593 and 23 more
   - vref_cal=0.806548, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806548, res_c1_s0=5.975, res_c1_s1=5.975, res_c1_s2=5.975, res_c1_s3=5.975, res_c1_s4=6.029, res_c1_s5=6.029, res_c1_s6=6.029, res_c1_s7=6.029, res_c1=6.029, step_c1=0.4567, vref_c31=0.806548, res_c31_s0=4.585, before_s0=1.655, res_c31_s1=4.585, before_s1=1.655, res_c31_s2=4.585, before_s2=1.655, res_c31_s3=4.585, before_s3=1.655, res_c31_s4=4.593, before_s4=1.663, res_c31_s5=4.593, before_s5=1.663, res_c31_s6=4.593, before_s6=1.663, res_c31_s7=4.593, before_s7=1.663, res_c31=4.593, step_c31=0.3011, vref_c62=0.806548, res_c62_s0=1.026, res_c62_s1=1.026, res_c62_s2=1.026, res_c62_s3=1.026, res_c62_s4=1.026, res_c62_s5=1.026, res_c62_s6=1.026, res_c62_s7=1.026, res_c62=1.026, step_c62=0.4874, before_mv=1.663, residual_mv=6.029, cpu_min=2.69
 - **delay** (ok, 667 CPU s, 845 s):
   - tpr=2.0995e-09..3.7043e-07, tpf=2.9328e-09..3.7127e-07, tc0=4.1185e-09..3.7512e-07, tc1=4.935e-09..3.7594e-07, tmr=6.8972e-09..3.7442e-07, tmf=7.7173e-09..3.7524e-07, range_ps=2667.2, step_ps=26.6, step_code=120, min_step_ps=18.8, phase_err_ps=20.1, phase_err_code=112, phase_err_mean_ps=-15.471, delay0_ps=2019
@@ -108,7 +107,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dac_range met: 184.247 mV (at least 180) at ss_cold_vqhi
   - row dac_step met: 5.88793 mV (at most 6) at ss_cold_vqhi
 - **offset_design** (missed: offset_residual, 162 CPU s, 162 s):
-  - vref_cal=0.89145, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.89145, res_c1_s0=12.645, res_c1_s1=12.645, res_c1_s2=12.645, res_c1_s3=12.645, res_c1_s4=12.789, res_c1_s5=12.789, res_c1_s6=12.789, res_c1_s7=12.789, res_c1=12.789, step_c1=0.4805, vref_c31=0.89145, res_c31_s0=8.189, before_s0=0.601, res_c31_s1=8.189, before_s1=0.601, res_c31_s2=8.189, before_s2=0.601, res_c31_s3=8.189, before_s3=0.601, res_c31_s4=8.182 and 23 more
   - vref_cal=0.891448, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891448, res_c1_s0=12.645, res_c1_s1=12.645, res_c1_s2=12.645, res_c1_s3=12.645, res_c1_s4=12.789, res_c1_s5=12.789, res_c1_s6=12.789, res_c1_s7=12.789, res_c1=12.789, step_c1=0.4805, vref_c31=0.891448, res_c31_s0=8.189, before_s0=0.601, res_c31_s1=8.189, before_s1=0.601, res_c31_s2=8.189, before_s2=0.601, res_c31_s3=8.189, before_s3=0.601, res_c31_s4=8.182, before_s4=0.608, res_c31_s5=8.182, before_s5=0.608, res_c31_s6=8.182, before_s6=0.608, res_c31_s7=8.182, before_s7=0.608, res_c31=8.189, step_c31=0.4911, vref_c62=0.891448, res_c62_s0=0.68, res_c62_s1=0.68, res_c62_s2=0.68, res_c62_s3=0.68, res_c62_s4=0.71, res_c62_s5=0.71, res_c62_s6=0.71, res_c62_s7=0.71, res_c62=0.71, step_c62=0.265, before_mv=0.608, residual_mv=12.789, cpu_min=2.68
   - row offset_residual missed: 12.789 mV (max 12) at ss_cold_vqhi, judged by collect.py
 - **delay** (ok, 634 CPU s, 796 s):
@@ -148,7 +146,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dac_range met: 183.12 mV (at least 180) at ss_hot_vqhi
   - row dac_step met: 5.85279 mV (at most 6) at ss_hot_vqhi
 - **offset_design** (missed: offset_residual, 156 CPU s, 157 s):
-  - vref_cal=0.89145, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.89145, res_c1_s0=12.092, res_c1_s1=12.092, res_c1_s2=12.092, res_c1_s3=12.092, res_c1_s4=12.217, res_c1_s5=12.217, res_c1_s6=12.217, res_c1_s7=12.217, res_c1=12.217, step_c1=0.4999, vref_c31=0.89145, res_c31_s0=8.782, before_s0=0.008, res_c31_s1=8.782, before_s1=0.008, res_c31_s2=8.782, before_s2=0.008, res_c31_s3=8.782, before_s3=0.008, res_c31_s4=8.796 and 23 more
   - vref_cal=0.891449, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891449, res_c1_s0=12.092, res_c1_s1=12.092, res_c1_s2=12.092, res_c1_s3=12.092, res_c1_s4=12.217, res_c1_s5=12.217, res_c1_s6=12.217, res_c1_s7=12.217, res_c1=12.217, step_c1=0.4999, vref_c31=0.891449, res_c31_s0=8.782, before_s0=0.008, res_c31_s1=8.782, before_s1=0.008, res_c31_s2=8.782, before_s2=0.008, res_c31_s3=8.782, before_s3=0.008, res_c31_s4=8.796, before_s4=0.006, res_c31_s5=8.796, before_s5=0.006, res_c31_s6=8.796, before_s6=0.006, res_c31_s7=8.796, before_s7=0.006, res_c31=8.796, step_c31=0.258, vref_c62=0.891449, res_c62_s0=2.68, res_c62_s1=2.68, res_c62_s2=2.68, res_c62_s3=2.68, res_c62_s4=2.67, res_c62_s5=2.67, res_c62_s6=2.67, res_c62_s7=2.67, res_c62=2.68, step_c62=0.258, before_mv=0.008, residual_mv=12.217, cpu_min=2.57
   - row offset_residual missed: 12.217 mV (max 12) at ss_hot_vqhi, judged by collect.py
 - **delay** (ok, 619 CPU s, 792 s):
@@ -189,7 +186,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dac_range met: 183.919 mV (at least 180) at ff_hot
   - row dac_step met: 5.88547 mV (at most 6) at ff_hot
 - **offset_design** (ok, 176 CPU s, 177 s):
-  - vref_cal=0.89145, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.89145, res_c1_s0=9.81, res_c1_s1=9.81, res_c1_s2=9.81, res_c1_s3=9.81, res_c1_s4=9.808, res_c1_s5=9.808, res_c1_s6=9.808, res_c1_s7=9.808, res_c1=9.81, step_c1=0.5008, vref_c31=0.89145, res_c31_s0=5.241, before_s0=2.311, res_c31_s1=5.241, before_s1=2.311, res_c31_s2=5.241, before_s2=2.311, res_c31_s3=5.241, before_s3=2.311, res_c31_s4=5.113 and 23 more
   - vref_cal=0.891452, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.891452, res_c1_s0=9.81, res_c1_s1=9.81, res_c1_s2=9.81, res_c1_s3=9.81, res_c1_s4=9.808, res_c1_s5=9.808, res_c1_s6=9.808, res_c1_s7=9.808, res_c1=9.81, step_c1=0.5008, vref_c31=0.891452, res_c31_s0=5.241, before_s0=2.311, res_c31_s1=5.241, before_s1=2.311, res_c31_s2=5.241, before_s2=2.311, res_c31_s3=5.241, before_s3=2.311, res_c31_s4=5.113, before_s4=2.183, res_c31_s5=5.113, before_s5=2.183, res_c31_s6=5.113, before_s6=2.183, res_c31_s7=5.113, before_s7=2.183, res_c31=5.241, step_c31=0.5003, vref_c62=0.891452, res_c62_s0=0.15, res_c62_s1=0.15, res_c62_s2=0.15, res_c62_s3=0.15, res_c62_s4=0.15, res_c62_s5=0.15, res_c62_s6=0.15, res_c62_s7=0.15, res_c62=0.15, step_c62=0.5, before_mv=2.311, residual_mv=9.81, cpu_min=2.91
 - **delay** (ok, 616 CPU s, 801 s):
   - tpr=2.0928e-09..3.7209e-07, tpf=2.9261e-09..3.7293e-07, tc0=3.5244e-09..3.7532e-07, tc1=4.358e-09..3.7615e-07, tmr=8.1512e-09..3.7484e-07, tmf=7.317e-09..3.7567e-07, range_ps=1795, step_ps=16.449, step_code=1, min_step_ps=5.58, phase_err_ps=1.8, phase_err_code=108, phase_err_mean_ps=-0.7236, delay0_ps=1431.6
@@ -228,7 +224,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dac_range met: 183.731 mV (at least 180) at ff_hot_lowv
   - row dac_step met: 5.8836 mV (at most 6) at ff_hot_lowv
 - **offset_design** (ok, 163 CPU s, 163 s):
-  - vref_cal=0.80657, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.80657, res_c1_s0=9.836, res_c1_s1=9.836, res_c1_s2=9.836, res_c1_s3=9.836, res_c1_s4=9.834, res_c1_s5=9.834, res_c1_s6=9.834, res_c1_s7=9.834, res_c1=9.836, step_c1=0.4989, vref_c31=0.80657, res_c31_s0=6.126, before_s0=3.196, res_c31_s1=6.126, before_s1=3.196, res_c31_s2=6.126, before_s2=3.196, res_c31_s3=6.126, before_s3=3.196, res_c31_s4=6.26 and 23 more
   - vref_cal=0.806573, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806573, res_c1_s0=9.836, res_c1_s1=9.836, res_c1_s2=9.836, res_c1_s3=9.836, res_c1_s4=9.834, res_c1_s5=9.834, res_c1_s6=9.834, res_c1_s7=9.834, res_c1=9.836, step_c1=0.4989, vref_c31=0.806573, res_c31_s0=6.126, before_s0=3.196, res_c31_s1=6.126, before_s1=3.196, res_c31_s2=6.126, before_s2=3.196, res_c31_s3=6.126, before_s3=3.196, res_c31_s4=6.26, before_s4=3.33, res_c31_s5=6.26, before_s5=3.33, res_c31_s6=6.26, before_s6=3.33, res_c31_s7=6.26, before_s7=3.33, res_c31=6.26, step_c31=0.4998, vref_c62=0.806573, res_c62_s0=0.138, res_c62_s1=0.138, res_c62_s2=0.138, res_c62_s3=0.138, res_c62_s4=0.137, res_c62_s5=0.137, res_c62_s6=0.137, res_c62_s7=0.137, res_c62=0.138, step_c62=0.4957, before_mv=3.33, residual_mv=9.836, cpu_min=2.69
 - **delay** (ok, 600 CPU s, 786 s):
   - tpr=2.0932e-09..3.7209e-07, tpf=2.9265e-09..3.7126e-07, tc0=3.6637e-09..3.7572e-07, tc1=4.4944e-09..3.7488e-07, tmr=6.5728e-09..3.7518e-07, tmf=7.4046e-09..3.7434e-07, range_ps=2056.3, step_ps=17.874, step_code=1, min_step_ps=10.05, phase_err_ps=5.2, phase_err_code=108, phase_err_mean_ps=-3.733, delay0_ps=1570.5
@@ -267,7 +262,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dac_range met: 183.805 mV (at least 180) at ff_hot_lowv_vqhi
   - row dac_step met: 5.88262 mV (at most 6) at ff_hot_lowv_vqhi
 - **offset_design** (missed: offset_residual, 157 CPU s, 158 s):
-  - vref_cal=0.89145, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.89145, res_c1_s0=14.283, res_c1_s1=14.283, res_c1_s2=14.283, res_c1_s3=14.283, res_c1_s4=14.278, res_c1_s5=14.278, res_c1_s6=14.278, res_c1_s7=14.278, res_c1=14.283, step_c1=0.4923, vref_c31=0.89145, res_c31_s0=9.63, before_s0=0.84, res_c31_s1=9.63, before_s1=0.84, res_c31_s2=9.63, before_s2=0.84, res_c31_s3=9.63, before_s3=0.84, res_c31_s4=9.748 and 23 more
   - vref_cal=0.891452, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891452, res_c1_s0=14.283, res_c1_s1=14.283, res_c1_s2=14.283, res_c1_s3=14.283, res_c1_s4=14.278, res_c1_s5=14.278, res_c1_s6=14.278, res_c1_s7=14.278, res_c1=14.283, step_c1=0.4923, vref_c31=0.891452, res_c31_s0=9.63, before_s0=0.84, res_c31_s1=9.63, before_s1=0.84, res_c31_s2=9.63, before_s2=0.84, res_c31_s3=9.63, before_s3=0.84, res_c31_s4=9.748, before_s4=0.958, res_c31_s5=9.748, before_s5=0.958, res_c31_s6=9.748, before_s6=0.958, res_c31_s7=9.748, before_s7=0.958, res_c31=9.748, step_c31=0.4968, vref_c62=0.891452, res_c62_s0=3.03, res_c62_s1=3.03, res_c62_s2=3.03, res_c62_s3=3.03, res_c62_s4=3.15, res_c62_s5=3.15, res_c62_s6=3.15, res_c62_s7=3.15, res_c62=3.15, step_c62=0.49, before_mv=0.958, residual_mv=14.283, cpu_min=2.60
   - row offset_residual missed: 14.283 mV (max 12) at ff_hot_lowv_vqhi, judged by collect.py
 - **delay** (ok, 612 CPU s, 797 s):
@@ -307,7 +301,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dac_range met: 184.256 mV (at least 180) at ff_cold_vqlo
   - row dac_step met: 5.89288 mV (at most 6) at ff_cold_vqlo
 - **offset_design** (ok, 237 CPU s, 238 s):
-  - vref_cal=0.80655, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.80655, res_c1_s0=8.939, res_c1_s1=8.939, res_c1_s2=8.939, res_c1_s3=8.939, res_c1_s4=8.948, res_c1_s5=8.948, res_c1_s6=8.948, res_c1_s7=8.948, res_c1=8.948, step_c1=0.4018, vref_c31=0.80655, res_c31_s0=5.66, before_s0=2.73, res_c31_s1=5.66, before_s1=2.73, res_c31_s2=5.66, before_s2=2.73, res_c31_s3=5.66, before_s3=2.73, res_c31_s4=5.661 and 23 more
   - vref_cal=0.806549, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806549, res_c1_s0=8.939, res_c1_s1=8.939, res_c1_s2=8.939, res_c1_s3=8.939, res_c1_s4=8.948, res_c1_s5=8.948, res_c1_s6=8.948, res_c1_s7=8.948, res_c1=8.948, step_c1=0.4018, vref_c31=0.806549, res_c31_s0=5.66, before_s0=2.73, res_c31_s1=5.66, before_s1=2.73, res_c31_s2=5.66, before_s2=2.73, res_c31_s3=5.66, before_s3=2.73, res_c31_s4=5.661, before_s4=2.731, res_c31_s5=5.661, before_s5=2.731, res_c31_s6=5.661, before_s6=2.731, res_c31_s7=5.661, before_s7=2.731, res_c31=5.661, step_c31=0.2856, vref_c62=0.806549, res_c62_s0=0.268, res_c62_s1=0.268, res_c62_s2=0.268, res_c62_s3=0.268, res_c62_s4=0.268, res_c62_s5=0.268, res_c62_s6=0.268, res_c62_s7=0.268, res_c62=0.268, step_c62=0.4855, before_mv=2.731, residual_mv=8.948, cpu_min=3.92
 - **delay** (ok, 710 CPU s, 788 s):
   - tpr=2.0935e-09..3.7209e-07, tpf=2.9269e-09..3.7293e-07, tc0=3.4166e-09..3.7502e-07, tc1=4.2477e-09..3.7585e-07, tmr=8.0744e-09..3.7459e-07, tmf=7.2377e-09..3.7542e-07, range_ps=1605.3, step_ps=14, step_code=123, min_step_ps=8.5, phase_err_ps=3.5, phase_err_code=106, phase_err_mean_ps=-2.0613, delay0_ps=1323
@@ -346,7 +339,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dac_range met: 184.358 mV (at least 180) at tt_lowv_vqhi
   - row dac_step met: 5.89327 mV (at most 6) at tt_lowv_vqhi
 - **offset_design** (missed: offset_residual, 159 CPU s, 160 s):
-  - vref_cal=0.89145, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.89145, res_c1_s0=13.411, res_c1_s1=13.411, res_c1_s2=13.411, res_c1_s3=13.411, res_c1_s4=13.281, res_c1_s5=13.281, res_c1_s6=13.281, res_c1_s7=13.281, res_c1=13.411, step_c1=0.4995, vref_c31=0.89145, res_c31_s0=8.237, before_s0=0.553, res_c31_s1=8.237, before_s1=0.553, res_c31_s2=8.237, before_s2=0.553, res_c31_s3=8.237, before_s3=0.553, res_c31_s4=8.248 and 23 more
   - vref_cal=0.891448, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891448, res_c1_s0=13.411, res_c1_s1=13.411, res_c1_s2=13.411, res_c1_s3=13.411, res_c1_s4=13.281, res_c1_s5=13.281, res_c1_s6=13.281, res_c1_s7=13.281, res_c1=13.411, step_c1=0.4995, vref_c31=0.891448, res_c31_s0=8.237, before_s0=0.553, res_c31_s1=8.237, before_s1=0.553, res_c31_s2=8.237, before_s2=0.553, res_c31_s3=8.237, before_s3=0.553, res_c31_s4=8.248, before_s4=0.542, res_c31_s5=8.248, before_s5=0.542, res_c31_s6=8.248, before_s6=0.542, res_c31_s7=8.248, before_s7=0.542, res_c31=8.248, step_c31=0.4927, vref_c62=0.891448, res_c62_s0=1.01, res_c62_s1=1.01, res_c62_s2=1.01, res_c62_s3=1.01, res_c62_s4=1.14, res_c62_s5=1.14, res_c62_s6=1.14, res_c62_s7=1.14, res_c62=1.14, step_c62=0.499, before_mv=0.553, residual_mv=13.411, cpu_min=2.62
   - row offset_residual missed: 13.411 mV (max 12) at tt_lowv_vqhi, judged by collect.py
 - **delay** (ok, 629 CPU s, 683 s):
@@ -386,7 +378,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dac_range met: 184.38 mV (at least 180) at ss_rclow
   - row dac_step met: 5.89544 mV (at most 6) at ss_rclow
 - **offset_design** (ok, 165 CPU s, 165 s):
-  - vref_cal=0.80655, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.80655, res_c1_s0=9.632, res_c1_s1=9.632, res_c1_s2=9.632, res_c1_s3=9.632, res_c1_s4=10.052, res_c1_s5=10.052, res_c1_s6=10.052, res_c1_s7=10.052, res_c1=10.052, step_c1=0, vref_c31=0.80655, res_c31_s0=6.64, before_s0=3.71, res_c31_s1=6.64, before_s1=3.71, res_c31_s2=6.64, before_s2=3.71, res_c31_s3=6.64, before_s3=3.71, res_c31_s4=6.64 and 23 more
   - vref_cal=0.806551, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806551, res_c1_s0=9.632, res_c1_s1=9.632, res_c1_s2=9.632, res_c1_s3=9.632, res_c1_s4=10.052, res_c1_s5=10.052, res_c1_s6=10.052, res_c1_s7=10.052, res_c1=10.052, step_c1=0, vref_c31=0.806551, res_c31_s0=6.64, before_s0=3.71, res_c31_s1=6.64, before_s1=3.71, res_c31_s2=6.64, before_s2=3.71, res_c31_s3=6.64, before_s3=3.71, res_c31_s4=6.64, before_s4=3.71, res_c31_s5=6.64, before_s5=3.71, res_c31_s6=6.64, before_s6=3.71, res_c31_s7=6.64, before_s7=3.71, res_c31=6.64, step_c31=0.2619, vref_c62=0.806551, res_c62_s0=0.07, res_c62_s1=0.07, res_c62_s2=0.07, res_c62_s3=0.07, res_c62_s4=0.073, res_c62_s5=0.073, res_c62_s6=0.073, res_c62_s7=0.073, res_c62=0.073, step_c62=0.4891, before_mv=3.71, residual_mv=10.052, cpu_min=2.72
 - **delay** (ok, 622 CPU s, 677 s):
   - tpr=2.0945e-09..3.7043e-07, tpf=2.9278e-09..3.7126e-07, tc0=4.1406e-09..3.7535e-07, tc1=4.9756e-09..3.7618e-07, tmr=6.9004e-09..3.7462e-07, tmf=7.7307e-09..3.7544e-07, range_ps=2875.6, step_ps=24.378, step_code=2, min_step_ps=19, phase_err_ps=2, phase_err_code=48, phase_err_mean_ps=0.69592, delay0_ps=2046.1
@@ -425,7 +416,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dac_range met: 183.988 mV (at least 180) at ff_rchigh
   - row dac_step met: 5.88098 mV (at most 6) at ff_rchigh
 - **offset_design** (ok, 254 CPU s, 255 s):
-  - vref_cal=0.89145, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.89145, res_c1_s0=6.599, res_c1_s1=6.599, res_c1_s2=6.599, res_c1_s3=6.599, res_c1_s4=6.605, res_c1_s5=6.605, res_c1_s6=6.605, res_c1_s7=6.605, res_c1=6.605, step_c1=0.259, vref_c31=0.89145, res_c31_s0=2.057, before_s0=0.873, res_c31_s1=2.057, before_s1=0.873, res_c31_s2=2.057, before_s2=0.873, res_c31_s3=2.057, before_s3=0.873, res_c31_s4=2.052 and 23 more
   - vref_cal=0.891448, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.891448, res_c1_s0=6.599, res_c1_s1=6.599, res_c1_s2=6.599, res_c1_s3=6.599, res_c1_s4=6.605, res_c1_s5=6.605, res_c1_s6=6.605, res_c1_s7=6.605, res_c1=6.605, step_c1=0.259, vref_c31=0.891448, res_c31_s0=2.057, before_s0=0.873, res_c31_s1=2.057, before_s1=0.873, res_c31_s2=2.057, before_s2=0.873, res_c31_s3=2.057, before_s3=0.873, res_c31_s4=2.052, before_s4=0.878, res_c31_s5=2.052, before_s5=0.878, res_c31_s6=2.052, before_s6=0.878, res_c31_s7=2.052, before_s7=0.878, res_c31=2.057, step_c31=0.2515, vref_c62=0.891448, res_c62_s0=3.8, res_c62_s1=3.8, res_c62_s2=3.8, res_c62_s3=3.8, res_c62_s4=3.8, res_c62_s5=3.8, res_c62_s6=3.8, res_c62_s7=3.8, res_c62=3.8, step_c62=0.5, before_mv=0.878, residual_mv=6.605, cpu_min=4.21
 - **delay** (ok, 635 CPU s, 852 s):
   - tpr=2.0927e-09..3.7209e-07, tpf=2.926e-09..3.7293e-07, tc0=3.5074e-09..3.7511e-07, tc1=4.3389e-09..3.7595e-07, tmr=8.165e-09..3.7468e-07, tmf=7.3289e-09..3.7551e-07, range_ps=1604.8, step_ps=14.5, step_code=57, min_step_ps=8.49, phase_err_ps=3.4, phase_err_code=89, phase_err_mean_ps=-1.6403, delay0_ps=1414.7
@@ -464,7 +454,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dac_range met: 182.478 mV (at least 180) at sf_hot
   - row dac_step met: 5.83217 mV (at most 6) at sf_hot
 - **offset_design** (ok, 165 CPU s, 166 s):
-  - vref_cal=0.80658, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.80658, res_c1_s0=11.329, res_c1_s1=11.329, res_c1_s2=11.329, res_c1_s3=11.329, res_c1_s4=11.329, res_c1_s5=11.329, res_c1_s6=11.329, res_c1_s7=11.329, res_c1=11.329, step_c1=0.2634, vref_c31=0.80658, res_c31_s0=8.043, before_s0=0.747, res_c31_s1=8.043, before_s1=0.747, res_c31_s2=8.043, before_s2=0.747, res_c31_s3=8.043, before_s3=0.747, res_c31_s4=8.179 and 23 more
   - vref_cal=0.806581, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.806581, res_c1_s0=11.329, res_c1_s1=11.329, res_c1_s2=11.329, res_c1_s3=11.329, res_c1_s4=11.329, res_c1_s5=11.329, res_c1_s6=11.329, res_c1_s7=11.329, res_c1=11.329, step_c1=0.2634, vref_c31=0.806581, res_c31_s0=8.043, before_s0=0.747, res_c31_s1=8.043, before_s1=0.747, res_c31_s2=8.043, before_s2=0.747, res_c31_s3=8.043, before_s3=0.747, res_c31_s4=8.179, before_s4=0.611, res_c31_s5=8.179, before_s5=0.611, res_c31_s6=8.179, before_s6=0.611, res_c31_s7=8.179, before_s7=0.611, res_c31=8.179, step_c31=0.4989, vref_c62=0.806581, res_c62_s0=2.476, res_c62_s1=2.476, res_c62_s2=2.476, res_c62_s3=2.476, res_c62_s4=2.6, res_c62_s5=2.6, res_c62_s6=2.6, res_c62_s7=2.6, res_c62=2.6, step_c62=0.4968, before_mv=0.747, residual_mv=11.329, cpu_min=2.73
 - **delay** (ok, 582 CPU s, 788 s):
   - tpr=2.0946e-09..3.7043e-07, tpf=2.9279e-09..3.7126e-07, tc0=3.917e-09..3.7465e-07, tc1=4.7447e-09..3.7548e-07, tmr=6.7665e-09..3.7403e-07, tmf=7.5921e-09..3.7486e-07, range_ps=2402.3, step_ps=20.741, step_code=1, min_step_ps=17.3, phase_err_ps=8.3, phase_err_code=122, phase_err_mean_ps=-6.4988, delay0_ps=1822.4
@@ -503,7 +492,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dac_range met: 184.663 mV (at least 180) at fs_cold
   - row dac_step met: 5.9071 mV (at most 6) at fs_cold
 - **offset_design** (ok, 171 CPU s, 172 s):
-  - vref_cal=0.89145, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.89145, res_c1_s0=9.617, res_c1_s1=9.617, res_c1_s2=9.617, res_c1_s3=9.617, res_c1_s4=9.447, res_c1_s5=9.447, res_c1_s6=9.447, res_c1_s7=9.447, res_c1=9.617, step_c1=0.4813, vref_c31=0.89145, res_c31_s0=6.396, before_s0=3.466, res_c31_s1=6.396, before_s1=3.466, res_c31_s2=6.396, before_s2=3.466, res_c31_s3=6.396, before_s3=3.466, res_c31_s4=6.404 and 23 more
   - vref_cal=0.891449, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.891449, res_c1_s0=9.617, res_c1_s1=9.617, res_c1_s2=9.617, res_c1_s3=9.617, res_c1_s4=9.447, res_c1_s5=9.447, res_c1_s6=9.447, res_c1_s7=9.447, res_c1=9.617, step_c1=0.4813, vref_c31=0.891449, res_c31_s0=6.396, before_s0=3.466, res_c31_s1=6.396, before_s1=3.466, res_c31_s2=6.396, before_s2=3.466, res_c31_s3=6.396, before_s3=3.466, res_c31_s4=6.404, before_s4=3.474, res_c31_s5=6.404, before_s5=3.474, res_c31_s6=6.404, before_s6=3.474, res_c31_s7=6.404, before_s7=3.474, res_c31=6.404, step_c31=0.5006, vref_c62=0.891449, res_c62_s0=0.61, res_c62_s1=0.61, res_c62_s2=0.61, res_c62_s3=0.61, res_c62_s4=0.74, res_c62_s5=0.74, res_c62_s6=0.74, res_c62_s7=0.74, res_c62=0.74, step_c62=0.497, before_mv=3.474, residual_mv=9.617, cpu_min=2.82
 - **delay** (ok, 616 CPU s, 901 s):
   - tpr=2.0929e-09..3.7209e-07, tpf=2.9262e-09..3.7126e-07, tc0=3.5682e-09..3.7545e-07, tc1=4.3986e-09..3.7461e-07, tmr=8.1755e-09..3.7495e-07, tmf=7.3414e-09..3.7411e-07, range_ps=1879.2, step_ps=16, step_code=75, min_step_ps=9.14, phase_err_ps=4.2, phase_err_code=80, phase_err_mean_ps=-2.9253, delay0_ps=1475.3
