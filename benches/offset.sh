@@ -35,7 +35,12 @@ cd "$SIGNOFF_DIR"
 python3 "$root/benches/blocks/gen_offset.py" "$root" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" \
     "$SIGNOFF_VDD" "$SIGNOFF_VDDQ"
 spice offset_op offset_op.txt
-nodesets offset_op.txt '^(xbgr\.|xdacref\.|vbg$|ibias_dac$|vref$|vhi$|vlo$)' ic > offset_ic.inc
+# held: the references' nets and their amplifiers' nodes; not the nodes inside their resistors
+# (names with an .xr*. level), which Newton solves in one step from their ends, since each held node
+# costs every operating-point iteration a pass over the circuit's nodes
+# (docs/notes/offset-bench-minute.md)
+nodesets offset_op.txt '^(xbgr\.|xdacref\.|vbg$|ibias_dac$|vref$|vhi$|vlo$)' ic \
+    | grep -Ev '^\.ic v\([^)]*\.xr[^.)]*\.' > offset_ic.inc
 spice offset_run
 
 # Both decks must have drawn the same mismatch sample: each slicer's threshold (not held) at the
@@ -53,13 +58,13 @@ awk '
 # The figures: every one of them must be there, once, and numeric.
 awk '
     BEGIN { split("1 31 62", cs, " ") }
-    $2 == "=" && NF == 3 && $1 ~ /^(cal_s[0-7]|before_s[0-7]|res_c[0-9]+(_s[0-7])?|step_c[0-9]+|vref_c(al|[0-9]+)|before_mv|residual_mv)$/ {
+    $2 == "=" && NF == 3 && $1 ~ /^(cal_s[0-7]|before_s[0-7]|res_c[0-9]+(_s[0-7])?|step_c[0-9]+|vref_c(al|[0-9]+)|before_mv|residual_mv|step_mv)$/ {
         if ($3 !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) { print "error: offset: " $0 " is not a number" > "/dev/stderr"; bad = 1 }
         if ($1 in f) { print "error: offset: " $1 " printed twice" > "/dev/stderr"; bad = 1 }
         f[$1] = $3; print
     }
     END {
-        need["before_mv"]; need["residual_mv"]; need["vref_cal"]
+        need["before_mv"]; need["residual_mv"]; need["step_mv"]; need["vref_cal"]
         for (s = 0; s < 8; s++) { need["cal_s" s]; need["before_s" s] }
         for (i = 1; i <= 3; i++) {
             need["res_c" cs[i]]; need["step_c" cs[i]]; need["vref_c" cs[i]]

@@ -11,9 +11,10 @@ neighbours' kickback on din, in calibration and in operation (M5).
 Two decks (benches/offset.sh runs them), the same circuit in the same order, so that under
 --samples both draw the same mismatch sample:
 - offset_op.sp: the circuit at the calibration's start (cal = 1, codes 32, driver parked at
-  VDDQ), one op from a cold start (gmin stepping), `print all` into offset_op.txt.
-- offset_run.sp: the same circuit with the nodes of bgr and dacref and the nets vbg, ibias_dac,
-  vref, vhi and vlo held by .ic lines at that solution (offset_ic.inc, benches/nodeset.sh): each
+  VDDQ), one op from a cold start (source stepping), `print all` into offset_op.txt.
+- offset_run.sp: the same circuit with the nodes of bgr and dacref (but those inside their
+  resistors) and the nets vbg, ibias_dac, vref, vhi and vlo held by .ic lines at that solution
+  (offset_ic.inc, benches/nodeset.sh): each
   transient's operating point holds them there and releases them at time 0, so that no operating
   point goes through gmin stepping (docs/notes/dacref-dc-sweep.md). The codes and cal move vhi,
   vlo and vref by microvolts only, by the dac bench (the ladders' current) and the frontend bench
@@ -26,13 +27,14 @@ The run (offset_run.sp's control script):
    the shunt, the driver parked at VDDQ (off); every slicer's code found by a 6-step successive
    approximation from code 32, all eight together. A trial is one transient from the operating
    point at the trial codes (the ladders and references settled): two clock cycles, the second
-   decision of each slicer read from q 0.4 T after its edge; a '1' (din above the threshold)
+   decision of each slicer read from q 0.4 T after its edge, the transient ending 10 ps after
+   the last reading; a '1' (din above the threshold)
    keeps the trial bit. The first decision after an operating point is not used
    (docs/notes/offset-first-decision.md).
 2. Operation (cal = 0), at threshold codes 1, 31 and 62 (three common modes, M5): slicer s is
    set to code a_s = c + (cal_s - 32), clipped to 0..63, and the host's rule predicts its trip at
    p_s = vref + dac(a_s) - dac(cal_s) = vref + (a_s - cal_s) x 5.86 mV (the DAC's ideal step),
-   vref read at the operating point. The trips are searched on the shared din within one
+   vref read at the search's own operating point. The trips are searched on the shared din within one
    transient from the operating point, din moved twice a clock period: a level for phase 0's
    edge and one for phase 1's, each set 0.35 T after the other phase's edge (that phase has
    decided; din then settles for 250 ps before the edge that samples it). The control script
@@ -46,15 +48,22 @@ The run (offset_run.sp's control script):
    the largest nearest of the eight cannot be the code's worst (at code 31 the same for the
    offset before trim, about vref + dac(a_s)). A phase's next level is the middle of the widest
    bracket (wider than 0.5 mV) among its slicers that can still be the worst, aimed through the
-   front end's map from drive to din (an operating point at the code) and corrected by the last
-   reading. A phase with none left is done; the run stops when both are, or after NMAX levels a
+   front end's map from drive to din (din = VDDQ - kmap (VDDQ - drive), kmap from the search's
+   operating point, the warm-up level of phase 0 aimed through the ODT's nominal 48 ohm) and
+   corrected by the last reading. A phase with none left is done; the run stops when both are, or after NMAX levels a
    phase. The first decision of each phase (the warm-up level) is not used. The driver's new
    level reaches it through 1 kohm and 20 fF (20 ps).
-   The trip is the middle of its bracket: to 0.25 mV for the slicers that can be a code's worst
-   (step_cC prints their widest bracket), a bound for the others (their brackets are in the log).
-   A slicer never decided 1 (or 0) within the search reports the search's end (16 mV from p_s,
-   above the 12 mV limit) with a line naming it; decisions not monotonic in din (a 1 below a 0)
-   report the end farther from p_s, with a line. The trips follow the decisions before them by up
+   The codes are searched in the order 1, 31, 62, and a slicer whose farthest point does not
+   exceed the largest nearest point of the codes already searched cannot be the run's worst
+   either: it is left as it is (at code 31 while it can still be the worst offset before trim,
+   it is searched on). So codes 31 and 62, whose residuals are the smaller, end after a few levels.
+   The trip is the middle of its bracket: to 0.25 mV for the slicers that can be the run's worst
+   (step_mv prints their widest bracket, the resolution of residual_mv), a bound for the others,
+   each named in the log with its bracket ("left at its bracket"); step_cC is the widest bracket of
+   a slicer that can be the code's own worst, the resolution of res_cC (several mV at code 62 when
+   that code cannot hold the run's worst). A slicer searched to its end without a 1 (or a 0)
+   reports the search's end (16 mV from p_s, above the 12 mV limit) with a line naming it;
+   decisions not monotonic in din (a 1 below a 0) report the end farther from p_s, with a line. The trips follow the decisions before them by up
    to about 1 mV at code 1 (docs/notes/offset-bench-search.md).
    The residual is |trip - p_s| in mV, worst of eight slicers and three codes.
 3. before_mv: the offset before trim, |trip - (vref + dac(a_s))|, dac(a) = (a - 31.5) x 5.86 mV,
@@ -83,7 +92,14 @@ RES = 0.5e-3             # a bracket this wide is done
 NMAX = 20                # levels a phase at most, after its warm-up (a count, not a time)
 CODES = (1, 31, 62)
 NS = 8
-TMAX_DEFAULT = 50e-12    # largest time step (20 ps gave the same codes and trips: docs/notes/offset-bench-search.md)
+# the cold operating point of offset_op.sp: source stepping from the start (gminsteps=0). The
+# default, Newton then dynamic and true gmin stepping, took about 1,950 iterations at ss; source
+# stepping about 500, to the same solution within 2 nV (docs/notes/offset-bench-minute.md)
+OP_OPTIONS = "klu noinit gminsteps=0"
+# the run's transients: a charge tolerance of 0.1 fC in place of ngspice's 0.01 fC, about 20% fewer
+# time points (docs/notes/offset-bench-minute.md)
+RUN_OPTIONS = "klu noinit chgtol=1e-13"
+TMAX_DEFAULT = 50e-12    # largest time step (20 ps gave the same codes and trips: docs/notes/offset-bench-search.md; 100 ps did not: offset-bench-minute.md)
 
 
 def phase(s):
@@ -134,10 +150,13 @@ def circuit(root):
          "Cw_din din 0 30f",
          "",
          "* ---- clocks: ideal, complementary, both low at the operating point (every slicer",
-         "* precharged); each falls 5 ps before the other rises, so that no two breakpoints coincide",
-         "* (docs/notes/coincident-breakpoints.md)",
-         f"Vclk0 clk0 0 pulse(0 {{vdd}} {T0:.6e} {TEDGE:.0e} {TEDGE:.0e} {T / 2 - TEDGE - 5e-12:.6e} {T:.6e})",
-         f"Vclk1 clk1 0 pulse(0 {{vdd}} {T0 + T / 2:.6e} {TEDGE:.0e} {TEDGE:.0e} {T / 2 - TEDGE - 5e-12:.6e} {T:.6e})",
+         "* precharged). clk1 is VDD - clk0 from the middle of clk0's first high phase on (0 before),",
+         "* so that only clk0's corners are breakpoints: two pulse sources put theirs within a",
+         "* rounding of each other, where ngspice takes steps of 1e-15 s or stops",
+         "* (docs/notes/coincident-breakpoints.md); 5 ps apart they cost about 20 time points an edge",
+         "* (docs/notes/offset-bench-minute.md)",
+         f"Vclk0 clk0 0 pulse(0 {{vdd}} {T0:.6e} {TEDGE:.0e} {TEDGE:.0e} {T / 2 - TEDGE:.6e} {T:.6e})",
+         f"Bclk1 clk1 0 V = time < {T0 + T / 4:.6e} ? 0 : {{vdd}} - v(clk0)",
          "",
          "* ---- eight slicers on din: 0..3 on clk0, 4..7 on clk1; codes from their own sources",
          "* (code 32 at the start); q carries the crossbar's inputs and wire, 25 fF"]
@@ -169,7 +188,7 @@ def calibration(vdd, vddq, tmax):
            f"alter vcal = {vdd}", "alter vcalb = 0", f"alter vdrv = {vddq}"]
     for s in range(NS):
         out.append(f"set cal{s} = 0")
-    tstop = tedge(1, 1) + TREAD + 0.05 * T
+    tstop = tedge(1, 1) + TREAD + 10e-12   # just past the last reading
     for m in (32, 16, 8, 4, 2, 1):
         out.append(f"* trial bit {m}")
         for s in range(NS):
@@ -210,7 +229,7 @@ def next_level(p, c, vddq):
     still be the worst residual, or at code 31 the worst offset before trim (the same with
     vref + dac(a_s) in place of p_s). None left: the phase is done, and keeps its level."""
     ss = [s for s in range(NS) if phase(s) == p]
-    out = metrics(c)
+    out = metrics(c, glob=True)
     out += ["let wmax = -1", f"let tgt = tgt{p}"]
     for s in ss:
         cand = f"(rmx{s} > lr)" + (f" | (bmx{s} > lb)" if c == 31 else "")
@@ -231,10 +250,11 @@ def next_level(p, c, vddq):
     return out
 
 
-def metrics(c):
+def metrics(c, glob=False):
     """Lines that set, for every slicer, rmn and rmx (and at code 31 bmn and bmx), and lr and lb,
-    the largest rmn and bmn of the eight."""
-    out = ["let lr = 0", "let lb = 0"]
+    the largest rmn and bmn of the eight; with glob, lr is at least resmin, the largest rmn of the
+    codes searched before (a slicer within it cannot be the run's worst residual)."""
+    out = ["let lr = resmin" if glob else "let lr = 0", "let lb = 0"]
     for s in range(NS):
         out += [f"let rmx{s} = max(abs(lo{s} - pc{s}), abs(hi{s} - pc{s}))",
                 f"let rmn{s} = max(0, max(lo{s} - pc{s}, pc{s} - hi{s}))",
@@ -284,7 +304,10 @@ def operation(vdd, vddq, tmax):
     tstop = tedge(1, NMAX + 1) + TREAD + 0.05 * T
     out = ["* ==== 2. operation: cal = 0, din through the pad, ODT and series gate",
            "alter vcal = 0", f"alter vcalb = {vdd}",
-           "set before_all = 0", "set residual_all = 0"]
+           "set before_all = 0", "set residual_all = 0",
+           # the largest nearest residual of every code searched so far: no slicer whose farthest
+           # lies within it can be the worst of the run
+           "set resmin = 0"]
     for c in CODES:
         out.append(f"* ---- threshold code {c}")
         for s in range(NS):
@@ -293,26 +316,24 @@ def operation(vdd, vddq, tmax):
                     "if x > 63", "  let x = 63", "end",
                     f"set a{s} = \"$&x\""]
         out += set_codes("a", vdd)
-        # the front end's map from drive to din at this common mode: an operating point (a short
-        # transient, so that the references are held) with the driver where the ODT's nominal
-        # 48 ohm would put din at vref + dac(c)
-        out += [f"let x = (($vref_cal + {(c - 31.5) * LSB:.6e})*82 - 34*{vddq})/48",
-                "set vd1 = \"$&x\"", "alter vdrv = $vd1",
-                "tran 5p 50p 0 20p",
-                "let x = v(vref)[0]", "set vref_op = \"$&x\"", f"echo \"vref_c{c} = $vref_op\"",
-                f"let x = ({vddq} - v(din)[0])/({vddq} - $vd1)", "set kmap = \"$&x\""]
-        for s in range(NS):
-            out += [f"let x = $vref_op + ($a{s} - $cal{s})*{LSB}", f"set p{s} = \"$&x\""]
-        out += ["destroy all"]
-        # the warm-up level of phase 0: the middle of its brackets, before the transient
+        # phase 0's warm-up level, before the transient: the middle of its predictions with the
+        # calibration's vref, aimed through the ODT's nominal 48 ohm against the driver's 34 ohm
         ss0 = [s for s in range(NS) if phase(s) == 0]
-        out += ["let x = (" + " + ".join(f"$p{s}" for s in ss0) + f")/{len(ss0)}",
-                f"let x = {vddq} - ({vddq} - x)/$kmap", "alter vdrv = $&x",
+        out += ["let x = (" + " + ".join(f"$a{s} - $cal{s}" for s in ss0) + f")/{len(ss0)}",
+                f"let x = $vref_cal + x*{LSB}",
+                f"let x = {vddq} - ({vddq} - x)*82/48",
+                "set vd0 = \"$&x\"", "alter vdrv = $vd0",
                 f"stop when time > {tedge(0, 0) + TSET:.9e}",
                 f"tran 5p {tstop:.6e} 0 {tmax:.0e}",
-                # the search's state, in the transient's plot
-                "let kmap = $kmap", "let corr0 = 0", "let corr1 = 0",
-                "let done0 = 0", "let done1 = 0", "let stopped = 0"]
+                # the transient's operating point (its first point): vref at this code, and the
+                # front end's map from drive to din (din = VDDQ - kmap (VDDQ - drive))
+                "let x = v(vref)[0]", "set vref_op = \"$&x\"", f"echo \"vref_c{c} = $vref_op\"",
+                f"let kmap = ({vddq} - v(din)[0])/({vddq} - $vd0)"]
+        for s in range(NS):
+            out += [f"let x = $vref_op + ($a{s} - $cal{s})*{LSB}", f"set p{s} = \"$&x\""]
+        # the search's state, in the transient's plot
+        out += ["let corr0 = 0", "let corr1 = 0",
+                "let done0 = 0", "let done1 = 0", "let stopped = 0", "let resmin = $resmin"]
         out += ["let tgt0 = 0", "let tgt1 = 0"]
         for s in range(NS):
             out += [f"let lo{s} = $p{s} - {SPAN}", f"let hi{s} = $p{s} + {SPAN}",
@@ -350,43 +371,54 @@ def operation(vdd, vddq, tmax):
                              "end"]
                 out += ["  " + b for b in body]
                 out.append("end")
-        # the trips
+        # the trips: a slicer left unresolved because it cannot be the worst reports the middle
+        # of its bracket (a bound, named in the log); one searched to its end without a 1 (or a 0)
+        # reports that end
+        out += metrics(c, glob=True)
         for s in range(NS):
+            cand = f"(rmx{s} > lr)" + (f" | (bmx{s} > lb)" if c == 31 else "")
             out += [f"* slicer {s}", f"let pp = $p{s}",
-                    f"if h1{s} = 0",
-                    f"  echo \"offset: slicer {s} code $a{s} (threshold code {c}): never decided 1, up to $&hi{s} V; reported there\"",
-                    f"  let trip = hi{s}",
-                    "else",
-                    f"  if l0{s} = 0",
-                    f"    echo \"offset: slicer {s} code $a{s} (threshold code {c}): never decided 0, down to $&lo{s} V; reported there\"",
-                    f"    let trip = lo{s}",
+                    f"let trip = (lo{s} + hi{s})/2",
+                    f"if ({cand}) | (hi{s} - lo{s} <= {RES + 1e-6:.6e})",
+                    f"  if h1{s} = 0",
+                    f"    echo \"offset: slicer {s} code $a{s} (threshold code {c}): never decided 1, up to $&hi{s} V; reported there\"",
+                    f"    let trip = hi{s}",
                     "  else",
-                    f"    if hi{s} < lo{s}",
-                    f"      echo \"offset: slicer {s} code $a{s} (threshold code {c}): decisions not monotonic in din (1 at $&hi{s} V, 0 at $&lo{s} V); reported at the one farther from the prediction\"",
-                    f"      if abs(lo{s} - pp) > abs(hi{s} - pp)",
-                    f"        let trip = lo{s}",
-                    "      else",
-                    f"        let trip = hi{s}",
-                    "      end",
+                    f"    if l0{s} = 0",
+                    f"      echo \"offset: slicer {s} code $a{s} (threshold code {c}): never decided 0, down to $&lo{s} V; reported there\"",
+                    f"      let trip = lo{s}",
                     "    else",
-                    f"      let trip = (lo{s} + hi{s})/2",
+                    f"      if hi{s} < lo{s}",
+                    f"        echo \"offset: slicer {s} code $a{s} (threshold code {c}): decisions not monotonic in din (1 at $&hi{s} V, 0 at $&lo{s} V); reported at the one farther from the prediction\"",
+                    f"        if abs(lo{s} - pp) > abs(hi{s} - pp)",
+                    f"          let trip = lo{s}",
+                    "        else",
+                    f"          let trip = hi{s}",
+                    "        end",
+                    "      end",
                     "    end",
                     "  end",
+                    "else",
+                    f"  echo \"offset: slicer {s} code $a{s} (threshold code {c}): left at its bracket (cannot be the worst), reported at its middle\"",
                     "end",
                     f"set trip{s} = \"$&trip\"",
                     f"echo \"offset: code {c} slicer {s} bracket $&lo{s} $&hi{s} V\""]
-        # the resolution of the code's worst figures: the widest bracket of a slicer that can
-        # still be the worst (the others' figures are bounds, their brackets in the log)
+        # the resolution of the code's own worst figures: the widest bracket of a slicer that can
+        # still be the code's worst (the others' figures are bounds, their brackets in the log)
         out += metrics(c)
         out += ["let sc = 0"]
         for s in range(NS):
             cand = f"(rmx{s} > lr + 1e-6)" + (f" | (bmx{s} > lb + 1e-6)" if c == 31 else "")
             out += [f"if {cand}", f"  let sc = max(sc, 1e3*abs(hi{s} - lo{s}))", "end"]
-        out += ["set sc = \"$&sc\""]
+        out += ["set sc = \"$&sc\"", "let x = max($resmin, lr)", "set resmin = \"$&x\""]
+        # the brackets, kept for the run's own resolution (step_mv)
+        for s in range(NS):
+            out += [f"set lo_c{c}_s{s} = \"$&lo{s}\"", f"set hi_c{c}_s{s} = \"$&hi{s}\""]
         out += ["let x = time[length(time) - 1]", f"echo \"offset: code {c}: search ended at $&x s\"",
                 "delete all", "destroy all", "let rc = 0"]
         for s in range(NS):
-            out += [f"let x = 1e3*abs($trip{s} - $p{s})",
+            out += [f"set p_c{c}_s{s} = $p{s}",
+                    f"let x = 1e3*abs($trip{s} - $p{s})",
                     f"echo \"res_c{c}_s{s} = $&x\"",
                     "let rc = max(rc, x)"]
             if c == 31:
@@ -396,7 +428,17 @@ def operation(vdd, vddq, tmax):
         out += [f"echo \"res_c{c} = $&rc\"",
                 f"echo \"step_c{c} = $sc\"",
                 "let x = max($residual_all, rc)", "set residual_all = \"$&x\""]
-    out += ["echo \"before_mv = $before_all\"",
+    # the resolution of residual_mv: the widest bracket of a slicer, at any code, that can still be
+    # the run's worst (its farthest point beyond the largest nearest of all)
+    out += ["let sm = 0"]
+    for c in CODES:
+        for s in range(NS):
+            out += [f"let lo = $lo_c{c}_s{s}", f"let hi = $hi_c{c}_s{s}", f"let pp = $p_c{c}_s{s}",
+                    "if max(abs(lo - pp), abs(hi - pp)) > $resmin + 1e-6",
+                    "  let sm = max(sm, 1e3*abs(hi - lo))",
+                    "end"]
+    out += ["echo \"step_mv = $&sm\"",
+            "echo \"before_mv = $before_all\"",
             "echo \"residual_mv = $residual_all\""]
     return out
 
@@ -406,7 +448,7 @@ def op_deck(header, netlist, root):
             f"* Generated by benches/blocks/gen_offset.py (edit that, not this deck)\n"
             f".include \"{header}\"\n.include \"{netlist}\"\n"
             + circuit(root)
-            + ".option klu noinit\n.control\nset noaskquit\nop\nprint all > offset_op.txt\n"
+            + f".option {OP_OPTIONS}\n.control\nset noaskquit\nop\nprint all > offset_op.txt\n"
             + "rusage all\n.endc\n.end\n")
 
 
@@ -422,7 +464,7 @@ def run_deck(header, netlist, root, vdd, vddq, tmax):
             f".include \"{header}\"\n.include \"{netlist}\"\n"
             + circuit(root)
             + "* the references held at their solution through every operating point (offset_op.sp)\n"
-            + ".include offset_ic.inc\n.option klu noinit\n"
+            + f".include offset_ic.inc\n.option {RUN_OPTIONS}\n"
             + "\n".join(ctl) + "\n")
 
 
