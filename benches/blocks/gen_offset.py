@@ -173,6 +173,12 @@ def circuit(root):
     return "\n".join(o) + "\n"
 
 
+# what a transient keeps. ngspice's `delete all`, which each search's pauses use to drop the last
+# `stop`, drops the `save` lines too, after which a transient keeps every node (some 6,000 vectors:
+# twice the CPU a time point, docs/notes/offset-bench-minute.md): each search sets it again
+SAVE = "save v(vref) v(din) " + " ".join(f"v(q{s}) v(xs{s}.th)" for s in range(NS))
+
+
 def set_codes(var, vdd):
     """Lines that set every slicer's code sources from the variables var0..var7."""
     out = []
@@ -323,6 +329,7 @@ def operation(vdd, vddq, tmax):
                 f"let x = $vref_cal + x*{LSB}",
                 f"let x = {vddq} - ({vddq} - x)*82/48",
                 "set vd0 = \"$&x\"", "alter vdrv = $vd0",
+                "delete all", SAVE,
                 f"stop when time > {tedge(0, 0) + TSET:.9e}",
                 f"tran 5p {tstop:.6e} 0 {tmax:.0e}",
                 # the transient's operating point (its first point): vref at this code, and the
@@ -453,8 +460,7 @@ def op_deck(header, netlist, root):
 
 
 def run_deck(header, netlist, root, vdd, vddq, tmax):
-    ctl = [".control", "set noaskquit",
-           "save v(vref) v(din) " + " ".join(f"v(q{s}) v(xs{s}.th)" for s in range(NS))]
+    ctl = [".control", "set noaskquit", SAVE]
     ctl += calibration(vdd, vddq, tmax)
     ctl += operation(vdd, vddq, tmax)
     ctl += ["rusage all", ".endc", ".end"]
