@@ -94,10 +94,11 @@ CODES = (1, 31, 62)
 NS = 8
 # the cold operating point of offset_op.sp: source stepping from the start (gminsteps=0). The
 # default, Newton then dynamic and true gmin stepping, took about 1,950 iterations at ss; source
-# stepping about 500, to the same solution within 2 nV (docs/notes/offset-bench-minute.md)
+# stepping about 500, to the same solution within 8 nV (docs/notes/offset-bench-minute.md)
 OP_OPTIONS = "klu noinit gminsteps=0"
-# the run's transients: a charge tolerance of 0.1 fC in place of ngspice's 0.01 fC, about 20% fewer
-# time points (docs/notes/offset-bench-minute.md)
+# the run's transients: a charge tolerance of 0.1 fC in place of ngspice's 0.01 fC: a calibration
+# trial took 16 to 28% fewer transient iterations at ss and tt, but a third more at ff, where each
+# time point then takes about ten (docs/notes/offset-bench-minute.md)
 RUN_OPTIONS = "klu noinit chgtol=1e-13"
 TMAX_DEFAULT = 50e-12    # largest time step (20 ps gave the same codes and trips: docs/notes/offset-bench-search.md; 100 ps did not: offset-bench-minute.md)
 
