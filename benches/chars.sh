@@ -14,7 +14,8 @@
 #   pulse   -- the DQ front end with the slicers' comparators, one DQ bit, then one bit on
 #              each aggressor: the pulse and crosstalk responses at din: pulse.txt
 # It leaves the functions say, spice and at_bit, the files common.inc and drive.inc, and the
-# variables vdd, ui_ps, t0_ps, tp_ps, ta_ps, tb_ps, trst_s, sim_opts and lane_opts for the bench,
+# variables vdd, ui_ps, t0_ps, tp_ps, ta_ps, tb_ps, trst_s, sim_opts, lane_opts, lane_retry_opts and
+# lane_tmax_ps for the bench,
 # and write_model, which writes the link model's model.txt at the corner (model/src/link).
 # Any failed simulation, missing file or missing measure ends the bench non-zero.
 set -euo pipefail
@@ -43,19 +44,26 @@ ui_ps=$(awk -v r="$rate" 'BEGIN { printf "%.6f", 1000 / r }')
 t0_ps=$(awk -v u="$ui_ps" 'BEGIN { printf "%.3f", 24 * u }')   # first DQ bit; DQS runs 16 UI before
 say "rate $rate Gb/s, UI $ui_ps ps, corner $SIGNOFF_CORNER, vdd $vdd, vddq $SIGNOFF_VDDQ"
 
-# Transient options of the pulse and lane runs: the KLU solver for their large sparse matrices,
-# and, for every run, steps of at most 20 ps between the edges that set them (tran below). (The
-# delay table's run, smaller, keeps the default solver. It stopped at a code step with KLU and
-# again with the default solver; each such step lay on a stimulus edge point, and the steps have
-# since moved off them: docs/notes/coincident-breakpoints.md.
-# Bypass, which skips devices whose terminals did not move, took more time points, and with KLU
-# its operating point failed at ff: docs/notes/lane-run-time.md.)
+# Transient options of the characterisation's runs: the KLU solver for their sparse matrices, and
+# steps of at most 20 ps between the edges that set them (tran below). The delay table's run once
+# stopped at a code step with KLU and with the default solver alike, each such step on a stimulus
+# edge point; the steps have since moved off them (docs/notes/coincident-breakpoints.md), and with
+# KLU the run at tt gave the same 48 edge times as the default solver within 0.01 ps, in
+# 15% less CPU (docs/notes/lane-solver-options.md). Bypass, which skips devices whose terminals did not
+# move, took more time points, and with KLU its operating point failed at ff
+# (docs/notes/lane-run-time.md).
 sim_opts=".option klu"
-# The lane's windows integrate with Gear (second order) in place of the trapezoidal rule: with the
-# trapezoidal rule window a at ss stopped at a breakpoint, "Timestep too small", and Gear ran it
-# through (docs/notes/coincident-breakpoints.md). A window that stops so runs once more with the
-# trapezoidal rule (below).
-lane_opts=".option klu method=gear"
+# The lane's windows (benches/lane.sh), chosen by runs that compare them with the three windows of
+# Gear and 20 ps before on the same trained codes (docs/notes/lane-solver-options.md): the trapezoidal
+# rule, which took a quarter fewer Newton iterations than Gear; a step limit of 50 ps, since the
+# truncation error, not the limit, sets nearly every step; and up to 300 Newton iterations for the
+# operating point before gmin stepping (at tt it converged in 113, where gmin stepping took about
+# 5 CPU-minutes; at ff it still steps). A window that stops with "Timestep too small" runs once
+# more with Gear (window a at ss once stopped so with the trapezoidal rule, and Gear ran it
+# through: docs/notes/coincident-breakpoints.md).
+lane_opts=".option klu method=trap itl1=300"
+lane_retry_opts=".option klu method=gear itl1=300"
+lane_tmax_ps=50
 
 # The models, the corner, the leaf cells, the levels above and the bench's channel and driver.
 cat > common.inc <<EOF
@@ -265,6 +273,7 @@ Vrst rst_b 0 PWL(0 0 {trst} 0 {trst+50p} {vdd})
 .include dl_steps.spice
 * only the clocks are read (L7)
 .save v(clk0) v(clk1)
+$sim_opts
 .tran 5p ${tdel_end_ps}p 0 20p
 .control
 set noaskquit

@@ -10,7 +10,7 @@
 #                 codes become the lane's code sources, and bench.log names them
 #   3. lane    -- the whole transistor lane with those codes, a PRBS7 through pads and channel,
 #                 aggressors with their own PRBS15 on the same clock, DQS edge-aligned; the
-#                 stream is simulated as three windows side by side
+#                 stream is simulated as two windows side by side
 #   4. figures -- eye (C++), bits (C++), energy (ngspice measures, per bit in C++)
 # Prints only figures: eye_height_mv, eye_width_ui, bit_errors, bits_compared, energy_pj,
 # height_error_pct, width_error_pct (and the model's eye), and cpu_min (the bench's CPU minutes:
@@ -76,10 +76,10 @@ tsw2_s=$(awk -v u="$ui_ps" 'BEGIN { printf "%.6e", (2.5 * u + 100) * 1e-12 }')
 sed -i -E "s/^(Vdl[0-6] dl[0-6] 0) \{vdd\}$/\1 PWL(0 0 $tsw_s 0 $tsw2_s {vdd})/" codes.spice
 grep -q '^Vdl6 dl6 0 ' codes.spice || { echo "error: codes.spice has no delay code source" >&2; exit 1; }
 
-# The windows' operating point starts from the references' own: a small deck of bgr, vref, dacref
+# The lane's operating point starts from the references' own: a small deck of bgr, vref, dacref
 # and the eight ladders at the trained codes (as in rx_lane, under an instance named xlane, so
-# that its node names are the lane's) solves it, and its node voltages become .ic lines in both
-# windows (benches/nodeset.sh): ngspice holds those nodes at their values through the windows'
+# that its node names are the lane's) solves it, and its node voltages become .ic lines in the
+# windows (benches/nodeset.sh): ngspice holds those nodes at their values through each window's
 # operating point and releases them at time 0. From a cold start dacref's amplifiers make
 # Newton's method cycle, and at ff every fallback of ngspice failed on the whole lane (the CI run
 # of commit d8b51ca). With the references held, the rest of the lane converges by dynamic gmin
@@ -120,23 +120,22 @@ nodesets lane_refs.txt '^xlane[.](xbgr|xdacref)[.]|^xlane[.](vbg|ibias_dac|vref|
 # ---------------------------------------------------------------------------------------------
 # 3. the lane. The stream: two PRBS7 periods after the 16 bits that the words' alignment skips,
 # 10 bits more, and last 32 alternating bits (the decision latch's case, R5): 312 bits. It is
-# simulated as three windows of that stream side by side, each from its own operating point with
-# the DQS preamble: window a carries bits 0 to 119 and compares 16 to 119, window b bits 96 to 215
-# and compares 120 to 215, window c bits 192 to 311 and compares 216 to 311; the first 24 bits of
-# b and c (three words) only warm the channel and the DFE history up. Each record runs 24 UI past
-# its last bit, so that the words holding the last bits are read. Together the windows compare
-# bits 16 to 311 without a gap or an overlap: two whole PRBS7 periods and the alternating bits
-# (bits_compared). Three windows in place of two: each window's transient is about two thirds as
-# long, so the bench's wall time is shorter for about 10% more CPU (each window pays its own
-# parse and operating point; docs/notes/lane-three-windows.md).
+# simulated as two windows of that stream side by side, each from its own operating point with
+# the DQS preamble: window a carries bits 0 to 163 and compares 16 to 163, window b bits 140 to
+# 311 and compares 164 to 311; b's first 24 bits (three words) only warm the channel and the DFE
+# history up. Each record runs 24 UI past its last bit, so that the words holding the last bits
+# are read. Together the windows compare bits 16 to 311 without a gap or an overlap: two whole
+# PRBS7 periods and the alternating bits. Two windows in place of one transient: each is about
+# 60% as long, for CI's wall time, at the cost of one more subcircuit expansion, parse and
+# operating point and 72 UI more (docs/notes/lane-solver-options.md).
 nbits=$((127 * 2 + 16 + 32 + 10))
 warm=24
-wins=(a b c)
-bounds=(16 120 216 "$nbits")   # window i compares bits bounds[i] to bounds[i+1] - 1
+wins=(a b)
+bounds=(16 164 "$nbits")   # window i compares bits bounds[i] to bounds[i+1] - 1
 win_skip() { local i=$1; if [ "$i" = 0 ]; then echo 0; else echo $((bounds[i] - warm)); fi; }
 win_bits() { local i=$1; echo $((bounds[i + 1] - $(win_skip "$i"))); }
 win_e0() { local i=$1; if [ "$i" = 0 ]; then echo "${bounds[0]}"; else echo "$warm"; fi; }
-lane_deck() {   # window bits
+lane_deck() {   # window bits first-energy-bit
     local w=$1 n=$2 e0=$3
     local tend_ps te0_ps te1_ps
     tend_ps=$(at_bit $((n + 24)).5); te0_ps=$(at_bit "$e0"); te1_ps=$(at_bit "$n")
@@ -154,7 +153,7 @@ $lane_opts
 .save v(xlane.xs0.th) v(xlane.xs1.th) v(xlane.xs2.th) v(xlane.xs3.th)
 .save v(xlane.xs4.th) v(xlane.xs5.th) v(xlane.xs6.th) v(xlane.xs7.th)
 .save v(q0_3) v(q0_2) v(q0_1) v(q0_0) v(q1_3) v(q1_2) v(q1_1) v(q1_0) i(vvdd) i(vvddq)
-.tran 5p ${tend_ps}p 0 20p
+.tran 5p ${tend_ps}p 0 ${lane_tmax_ps}p
 .control
 set noaskquit
 run
@@ -179,31 +178,31 @@ for i in "${!wins[@]}"; do
         --out stim_$w.spice --sent sent_$w.txt --sent-aga sent_aga_$w.txt --sent-agb sent_agb_$w.txt
     lane_deck "$w" "$n" "$e0"
 done
-# A window that stops with "Timestep too small" runs once more with the trapezoidal rule in place
-# of Gear, and the log says so; any other failure, or a second one, ends the bench. (With the
-# trapezoidal rule, window a at ss stopped so at 155.7 ns, a breakpoint where all five sources
-# start an edge, with no control step near: docs/notes/coincident-breakpoints.md.)
+# A window that stops with "Timestep too small" runs once more with the other integration method
+# ($lane_retry_opts), and bench.log says so; any other failure, or a second one, ends the bench.
+# (Window a at ss once stopped so with the trapezoidal rule, at a breakpoint where all five sources
+# start an edge: docs/notes/coincident-breakpoints.md.)
 lane_window() {   # window
     local w=$1
     rm -f lane_$w.res
     # the bench's own messages about the run into lane_$w.why; ngspice's into lane_$w.log and .err
     if ( spice lane_$w lane_$w.txt words_$w.txt lane_$w.res ) 2> lane_$w.why; then return 0; fi
     if ! grep -qi 'timestep too small' lane_$w.log lane_$w.err; then cat lane_$w.why >&2; return 1; fi
-    say "window $w: $(grep -ahi -m1 'timestep too small' lane_$w.log lane_$w.err | head -1); run again with the trapezoidal rule"
-    mv lane_$w.log lane_$w.gear.log
-    mv lane_$w.err lane_$w.gear.err
-    sed -i 's/^\.option klu method=gear$/.option klu/' lane_$w.sp
-    grep -q '^\.option klu$' lane_$w.sp || { echo "error: lane_$w.sp has no solver line to change" >&2; return 1; }
+    say "window $w: $(grep -ahi -m1 'timestep too small' lane_$w.log lane_$w.err | head -1); run again with '$lane_retry_opts'"
+    mv lane_$w.log lane_$w.first.log
+    mv lane_$w.err lane_$w.first.err
+    grep -qxF "$lane_opts" lane_$w.sp || { echo "error: lane_$w.sp has no solver line to change" >&2; return 1; }
+    sed -i "s/^$lane_opts\$/$lane_retry_opts/" lane_$w.sp
     rm -f lane_$w.res
     spice lane_$w lane_$w.txt words_$w.txt lane_$w.res
 }
 pids=()
 for w in "${wins[@]}"; do lane_window "$w" & pids+=($!); done
 for pid in "${pids[@]}"; do wait "$pid"; done
-# each window's peak memory and its simulation's time (one thread: CPU time), from ngspice's
-# rusage (L7)
+# each window's peak memory, its simulation's time (wall time, ngspice's rusage), time points and
+# iterations (L7)
 for w in "${wins[@]}"; do
-    say "window $w: $(grep -m1 'Maximum ngspice program size' lane_$w.log | sed 's/ *=  */ /'); $(grep -m1 'Total analysis time' lane_$w.log)"
+    say "window $w: $(grep -m1 'Maximum ngspice program size' lane_$w.log | sed 's/ *=  */ /'); $(grep -m1 'Total analysis time' lane_$w.log); $(grep -m1 'Transient timepoints' lane_$w.log); $(grep -m1 'Transient iterations =' lane_$w.log)"
 done
 
 # ---------------------------------------------------------------------------------------------

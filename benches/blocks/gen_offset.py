@@ -96,7 +96,7 @@ NS = 8
 # default, Newton then dynamic and true gmin stepping, took about 1,950 iterations at ss; source
 # stepping about 500, to the same solution within 8 nV (docs/notes/offset-bench-minute.md)
 OP_OPTIONS = "klu noinit gminsteps=0"
-# the run's transients: a charge tolerance of 0.1 fC in place of ngspice's 0.01 fC: a calibration
+# the run's transients: a charge tolerance of 0.1 pC (1e-13 C) in place of ngspice's 0.01 pC: a calibration
 # trial took 16 to 28% fewer transient iterations at ss and tt, but a third more at ff, where each
 # time point then takes about ten (docs/notes/offset-bench-minute.md)
 RUN_OPTIONS = "klu noinit chgtol=1e-13"

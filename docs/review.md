@@ -106,3 +106,25 @@ constants of the settle bench at tt in the logic bench's channel.
 | M3 | CI does not fit | the offset bench: the references held at their own operating point (.ic) and a steered search of the trips on the shared din, 3 to 4 CPU-minutes a run at tt and ss (benches/offset.sh, docs/notes/offset-bench-search.md; the first version about 22), still about 220 CPU-minutes for the row's 60 runs, so it runs by hand as `offset_design` (signoff/pending); the lane's three windows side by side; the margin fault aims at `timing_margin_tt`, a row of the link bench at tt alone; the README's CPU table | see README.md (the last CI run's time and CPU table) |
 | M4 | The timing budget under-counts its new terms | `link.margin_ui` counts RJ, DJ, the skew spread, the phase error with 3 sigma of its spread and the trained point's smaller side, the worst of three arrival phases; the window and both sides are printed (benches/link.sh) | `timing_margin`: see README.md |
 | M5 | Calibration sees another din than operation | calsw's shunt is 80/0.7 um, 67 to 92 ohm at ss (frontend bench); the offset bench measures the residual as in operation, through the pad, ODT and series gate with cal off, the eight slicers on one din (a front end for each slicer read 3 mV less at code 1 at tt without mismatch: docs/notes/offset-bench-own-front-ends.md) | residual over 20 samples, by hand (`offset_design`): 8.84 to 16 mV at tt (12 of 20 over 12 mV), 8.54 to 16 mV at ss (10 of 20 over); signoff/pending |
+
+## Review of the trained lane (T1 to T9) and of its changed plan (U1 to U5)
+
+Each finding with what covers it so far; the rows not covered yet name the pending row that
+holds the miss, or say that nothing covers them yet.
+
+| | fault | what covers it here | latest result |
+|---|---|---|---|
+| T1 | The comparator stops deciding inside the specified range | not covered yet: no loop row at ss -40 C or ff 105 C; `make sweep-pvt` runs the loop bench at the twelve crossed points | pending row `loop-crossings` (sweep/results.md) |
+| T2 | The crossbar took the comparator's time | the loop bench prints `xbar_ps`; the crossbar is not resized yet | pending row `xbar-delay` |
+| T3 | The trim does not hold where the slicer decides | the offset bench at codes 1, 31 and 62 (by hand, `offset_design`: not in CI) | pending row `lane:spec:offset_residual` |
+| T4 | The termination collapses cold | not covered yet: no frontend row at ss -40 C; the sweep's link run at ss_cold | pending row `link-ss-cold` |
+| T5 | Training fails on an open eye with a smaller swing | not covered yet: no smaller-swing case in the logic bench, and the coarse sweep has no retry | none yet |
+| T6 | CI has no room for the offset bench | the lane as two windows with the trapezoidal rule, 50 ps and `itl1=300`, the delay table's deck on KLU (docs/notes/lane-solver-options.md); the offset bench at about half its cost (docs/notes/offset-bench-minute.md), still by hand; `.ci/run` timed under `/usr/bin/time -v` on a fresh clone; the README's CPU table | CI_T6 |
+| T7 | References out of their time and range at the crossings | `make sweep-pvt` records | pending rows `settle-cold`, `bgr-ibias-crossings`, `bgr-vbg-sf-hot` |
+| T8 | Figures in netlists and headers go stale | not covered yet | none yet |
+| T9 | The README's results come late | not covered yet | none yet |
+| U1 | The comparator is tested about the reset vref, the lane decides about the trained one | not covered yet: the loop, strongarm and offset benches place codes 1 and 62 about the reset code | none yet |
+| U2 | A trim taken at the slicer's common mode cannot reach the outer slicers | not covered yet: the strongarm bench does not print the trip's move over 0.60 to 1.10 V | none yet |
+| U3 | A nearer-code rule by counting cannot decide without noise | not covered yet: the host's mapping and the offset bench take the code found, not the middle of its interval | pending row `lane:spec:offset_residual` (the 0 to 1 LSB bias) |
+| U4 | The CI limits could not both hold | as T6 | CI_U4 |
+| U5 | The coarse sweep's retry drives slicers out of their tested range | not covered yet (no retry built, T5) | none yet |

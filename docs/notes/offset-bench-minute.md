@@ -56,7 +56,7 @@ What the counts show:
 3. **About 90 time points a clock period, 3.9 iterations each.** After a breakpoint ngspice
    restarts the step at a tenth of the distance to the next one: the two clocks' edges were 5 ps
    apart, so each edge began with 0.5 ps steps, some 22 time points an edge pair. Between edges
-   the charge tolerance (ngspice's chgtol, 0.01 fC) kept steps at 10 to 40 ps.
+   the charge tolerance (ngspice's chgtol, 0.01 pC) kept steps at 10 to 40 ps.
 4. **A transient iteration costs about 10 ms**, nearly all of it loading the devices: in a perf
    profile of a transient, MOSFET evaluation about half of the samples, the capacitors' and
    resistors' loading (the poly resistors' heads and parasitic capacitors) about 18%, the loops
@@ -75,7 +75,7 @@ copy of the decks), and its codes and trips compared with it.
 | change | time points or iterations | check on ss sample 1 |
 |---|---|---|
 | the cold op by source stepping (`.option gminsteps=0`) in offset_op.sp | 497 iterations against 1,946; the deck 9.9 CPU-s against 18.9 | vbg, vhi, vlo, vref within 7.4 nV of gmin stepping's |
-| `chgtol=1e-13` (0.1 fC) in offset_run.sp | a calibration trial 146 time points against 178, 562 transient iterations against 672 | the same codes; code-1 brackets within 0.3 mV, the residual 11.702 mV (11.953); before_mv 15.524 (16.059): at code 31 slicer 0's decisions within 0.3 mV of its trip left q at 0.17 to 0.23 V at the reading (not resolved: read as 0) in one run and resolved in the other, and the searches then took other levels (the dependence on the decisions before, docs/notes/offset-bench-search.md) |
+| `chgtol=1e-13` (0.1 pC) in offset_run.sp | a calibration trial 146 time points against 178, 562 transient iterations against 672 | the same codes; code-1 brackets within 0.3 mV, the residual 11.702 mV (11.953); before_mv 15.524 (16.059): at code 31 slicer 0's decisions within 0.3 mV of its trip left q at 0.17 to 0.23 V at the reading (not resolved: read as 0) in one run and resolved in the other, and the searches then took other levels (the dependence on the decisions before, docs/notes/offset-bench-search.md) |
 | clk1 = VDD - clk0 (a B source from the middle of clk0's first high phase) in place of a second pulse 5 ps later, so that only clk0's corners are breakpoints | a trial 102 time points against 146 (with chgtol) | sample 1: the same codes, residual 11.906, before 16.044 mV. On samples 2 to 4 a phase-1 slicer calibrates one code lower (below); the lane's clocks are complementary with zero nominal skew (cells/clkgen.spice, 10 ps budget), so the 5 ps offset was the simulator's, not the product's |
 | the map ops dropped: the front end's map from drive to din from the search's own operating point (phase 0's warm-up level, aimed through the ODT's nominal 48 ohm), vref_cC from the same point | three analyses fewer | part of the runs below |
 | codes 31 and 62 searched only while a slicer there can still be the run's worst residual (or at code 31 the worst offset before trim) | code 62 ended after 4.4 periods against 11, code 31 after 7.9 against 10 | res_c62 and part of res_c31 become bounds (step_cC gives their brackets; step_mv the resolution of residual_mv) |
