@@ -32,6 +32,86 @@ code, and (in a later part) a drawn slicer.
 The blocks, their ports and budgets are those of the architecture ("Blocks"); each is one file
 in `cells/`. The lane's top, `cells/rx_lane.spice`, and `cells/slicer.spice` are the levels above.
 
+## Results
+
+Figures of the CI run of commit 71b3e8a (`/usr/bin/time -v bash .ci/run` on a fresh clone with an
+empty HOME, 2026-12-21: exit 0, SIGNOFF OPEN, 43.6 minutes, 263.5 CPU-minutes of user time), from
+each bench's log in
+`build/signoff/lane/spec/BENCH/CORNER/` (`benches/results.py` prints them as tables; the report,
+`build/signoff/lane/report.json`, keeps the worst corner's). All blocks are transistors of the
+kit, from their schematics (nothing is drawn yet), bgr and dacref included, in the lane too. The
+lane runs on the codes that the logic trained on the model of its own corner (L1); each lane run
+carries 312 bits (two PRBS7 periods after alignment, then 32 alternating bits) through the
+channel, with both aggressors running, as two windows side by side (the trapezoidal rule, a
+50 ps step limit; docs/notes/lane-solver-options.md). Its windows hold the references' nodes at
+their own operating point through the lane's (benches/lane.sh, docs/notes/dacref-dc-sweep.md).
+Figures by hand name their run.
+
+| row (limit) | tt | ss | ff | bench |
+|---|---|---|---|---|
+| `prbs_typical`, `bit_errors` (0) | 0 of 329 bits | 0 of 330 bits | 0 of 329 bits | `lane` |
+| `eye_height` (at least 90 mV at ss) | 295.1 mV | 308.4 mV | 284.4 mV | `lane` |
+| `eye_width` (at least 0.5 UI at ss) | 0.849 UI | 0.794 UI | 0.857 UI | `lane` |
+| `energy` (at most 12 pJ/bit, tt) | 6.49 pJ | 6.15 pJ | 6.82 pJ | `lane` |
+| `model_height_error` (at most 20%) | 8.4% | 3.2% | 7.7% | `lane` |
+| `model_width_error` (at most 20%) | 1.5% | 1.1% | 2.0% | `lane` |
+| `timing_margin` (at least 0.22 UI at 1e-12; `timing_margin_tt` the same at tt) | 0.383 UI | 0.366 UI | 0.383 UI | `link` |
+| window, left and right of that margin | 0.406, 0.191, 0.215 UI | 0.397, 0.183, 0.214 UI | 0.392, 0.201, 0.192 UI | `link` |
+| `timing_margin_1e15` (at least 0.22 UI, stretch) | 0.358 UI | 0.342 UI | 0.359 UI | `link` |
+| `dac_range` (at least 180 mV), `dac_step` (at most 6 mV) | 184.37, 5.894 mV | 183.10, 5.853 mV | 184.29, 5.893 mV | `dac` |
+| `dac_range_mismatch`, `dac_step_mismatch` (20 samples, tt; project rows, S2) | 182.15 to 186.39 mV, 5.874 to 5.981 mV: both met | | | `dac` |
+| `dqs_delay_range` (at least 520 ps, ff), `dqs_delay_step` (at most 35 ps, ss) | | 25.0 ps | 1607.0 ps | `delay` |
+| `dqs_phase_error` (at most 37 ps; project row) | | 2.5 ps | 4.0 ps | `delay` |
+| `critical_loop` (at most 750 ps at ss), `loop_failures` (0; project row) | | 650 ps, 0 failed | | `loop` |
+| `phase_error_sigma` (at most 50 ps; project row, 20 samples, code 127) | 19.5 to 36.5 ps over the three corners, 36.5 at ss (report.json) | | | `phase_mm` |
+| `bgr_vbg` (within +-1.0%), `bgr_ibias_min`/`max` (9 to 11 uA) | +0.00%, 10.01 uA | -0.67%, 10.76 uA | -0.06%, 9.21 uA | `bgr` |
+| `bgr_startup` (at most 50 us), `bgr_startup_slow` (at most 1050 us), at -40 / 105 C | | 22.4 / 19.5 us; 820 / 826 us | 16.9 / 14.8 us; 706 / 783 us | `bgr_ramp` |
+| `settle_dac`, `settle_vref_dac`, `settle_cal` (at most 16 us; project rows) | | worst over the corners 9.75, 11.59, 1.85 us | | `settle` |
+| `logic_failures` (0) | 0 (no corners) | | | `logic` |
+| `channel_loss`, `channel_fext`, `channel_reflection` | 8.04 dB, -26.03 dB, 2.49 UI (no corners) | | | `channel` |
+| `offset_residual` (at most 12 mV, 20 samples) | not in CI: a run takes 1.7 to 4.2 CPU-minutes (about 155 for the 60 runs). By hand (`offset_design`, 20 samples, commit 473e65e): 8.31 to 13.80 mV, 9 of 20 over 12 mV | 8.85 to 16 mV, 11 of 20 over | 9.80 to 15.89 mV, 16 of 20 over | `offset_design` |
+| `fast_rate_errors` at 1.333 Gb/s (stretch) | not in CI. By hand (`lane133_design`, commit 4e17e78, three windows and Gear): 0 errors in 346 bits, eye 283.87 mV / 0.8157 UI | | | `lane133_design` |
+
+The planted faults (4 of 4 caught, 203 s): the ODT's half legs (`timing_margin_tt`), the logic's
+lock without ones (`logic_failures`), the bandgap without start-up (`bgr_startup`) and the DAC's
+ladder slip (`dac_step`). The crossed corners (`make sweep-pvt`, outside CI: bgr, bgr_ramp, settle, dac, offset_design,
+delay, loop and link at the twelve crossed points, each run's record in sweep/runs/ and the table in
+sweep/results.md, which names the commit of each run) give the misses listed on `signoff/pending`:
+the bias currents at the cold and hot crossings, vbg at sf_hot, settle_vref_dac at ss_cold, the
+offset residual at the four points with VDDQ 1.26 V, the critical loop at eight points (code-62
+decisions when hot or at 1.07 V), the link's training at ss_cold (scan_fail; as read from its files, the ODT's enable
+switch at ss, -40 C, VDDQ 1.14 V) and its characterisation's delay table at ss_hot_vqhi.
+
+CPU time of each bench in that run (the `cpu_min` that the command benches print, their shell
+and every process they waited for):
+
+| bench | tt | ss | ff | what takes it |
+|---|---|---|---|---|
+| `lane` | 38.8 min | 36.7 min | 49.0 min | two transistor windows side by side, the characterisation, one training |
+| `link` | 8.7 min | 8.1 min | 10.5 min | the characterisation; six trainings and their margins |
+| `dac` | 1.2 min, 20 samples 0.9 to 1.3 min each | 1.0 min | 1.3 min | three vref codes, each one operating point and a sweep from its node sets |
+| `delay` | | | | one transient stepping all 128 codes; a deck prints no cpu_min (by hand: 10.2 min at ss, 11.4 at ff) |
+| `loop`, `phase_mm`, `channel`, `settle`, `bgr`, `bgr_ramp` | decks, which print no cpu_min: not timed in this run (by hand: loop at ss 11.6 min, phase_mm 0.6 min a sample, settle 1.1 min) | | | |
+| `logic` | 1.1 min (no corners) | | | the training cases, the reset test |
+
+By hand, outside CI: `offset_design` 1.7, 1.8 and 4.2 CPU-minutes a mismatch run at tt, ss and ff
+(means of 20 runs each, docs/notes/offset-bench-minute.md); `lane133_design` 73.9 at tt with three
+windows and Gear (commit 4e17e78), not run on two windows yet.
+
+**Time.** The run took 43.6 minutes of wall time and 263.5 CPU-minutes of user time (15,809 s,
+and 172 s of system time; 610% of a core on average; `/usr/bin/time -v`): the sign-off's rows took
+2290 s and the faults 203 s after them; building and the unit tests took the rest. The CI run of
+commit 3e799e2 took 59.7 minutes and 364 CPU-minutes: the lanes took 124.5 CPU-minutes against
+204.0 there, and the link benches 27.3 against 35.4 (the delay table's deck on KLU, and less load
+on the machine). The architecture's CI budget is 330 CPU-minutes and 50 minutes with every row in
+it; the offset bench (about 155 CPU-minutes for its 60 runs by hand) and lane133 (not run on two
+windows yet; the lane at tt took 38.8) are not in it yet (`ci-time`, `lane:spec:offset_residual`,
+`lane133` and `lane-cpu` on signoff/pending).
+
+![composite eye at tt](docs/eye_tt.png)
+
+![channel loss](docs/channel.png)
+
 ## The logic and its training
 
 `rx_byte` (`rtl/`, SystemVerilog, one module a file) covers 8 DQ bits and the byte's DQS delay
@@ -53,79 +133,6 @@ from the paper's BER expression (Section II-B). The Verilated `rx_byte` trains a
 (`make plots`, the logic bench's clean case on tests/cases/logic/tt):
 
 ![training trace](docs/training_tt.png)
-
-## Results
-
-Figures of the CI run of commit 3e799e2 (`bash .ci/run` on a fresh clone, 2026-12-21: exit 0,
-SIGNOFF OPEN, 59.7 minutes), from each bench's log in
-`build/signoff/lane/spec/BENCH/CORNER/` (`benches/results.py` prints them as tables; the report,
-`build/signoff/lane/report.json`, keeps the worst corner's). All blocks are transistors of the
-kit, from their schematics (nothing is drawn yet), bgr and dacref included, in the lane too. The
-lane runs on the codes that the logic trained on the model of its own corner (L1); each lane run
-carries 312 bits (two PRBS7 periods after alignment, then 32 alternating bits) through the
-channel, with both aggressors running, as three windows side by side. Its windows hold the
-references' nodes at their own operating point through the lane's (benches/lane.sh,
-docs/notes/dacref-dc-sweep.md). Figures by hand name their run.
-
-| row (limit) | tt | ss | ff | bench |
-|---|---|---|---|---|
-| `prbs_typical`, `bit_errors` (0) | 0 of 346 bits | 0 of 348 bits | 0 of 346 bits | `lane` |
-| `eye_height` (at least 90 mV at ss) | 297.8 mV | 310.2 mV | 288.7 mV | `lane` |
-| `eye_width` (at least 0.5 UI at ss) | 0.844 UI | 0.790 UI | 0.852 UI | `lane` |
-| `energy` (at most 12 pJ/bit, tt) | 6.49 pJ | 6.15 pJ | 6.80 pJ | `lane` |
-| `model_height_error` (at most 20%) | 7.8% | 3.1% | 6.9% | `lane` |
-| `model_width_error` (at most 20%) | 1.3% | 0.9% | 1.4% | `lane` |
-| `timing_margin` (at least 0.22 UI at 1e-12; `timing_margin_tt` the same at tt) | 0.383 UI | 0.366 UI | 0.383 UI | `link` |
-| window, left and right of that margin | 0.406, 0.191, 0.215 UI | 0.397, 0.183, 0.214 UI | 0.392, 0.201, 0.192 UI | `link` |
-| `timing_margin_1e15` (at least 0.22 UI, stretch) | 0.358 UI | 0.342 UI | 0.359 UI | `link` |
-| `dac_range` (at least 180 mV), `dac_step` (at most 6 mV) | 184.37, 5.894 mV | 183.10, 5.853 mV | 184.29, 5.893 mV | `dac` |
-| `dac_range_mismatch`, `dac_step_mismatch` (20 samples, tt; project rows, S2) | 182.15 to 186.39 mV, 5.874 to 5.981 mV: both met | | | `dac` |
-| `dqs_delay_range` (at least 520 ps, ff), `dqs_delay_step` (at most 35 ps, ss) | | 25.0 ps | 1607.0 ps | `delay` |
-| `dqs_phase_error` (at most 37 ps; project row) | | 2.5 ps | 4.0 ps | `delay` |
-| `critical_loop` (at most 750 ps at ss), `loop_failures` (0; project row) | | 650 ps, 0 failed | | `loop` |
-| `phase_error_sigma` (at most 50 ps; project row, 20 samples, code 127) | 19.5 to 36.5 ps over the three corners, 36.5 at ss (report.json) | | | `phase_mm` |
-| `bgr_vbg` (within +-1.0%), `bgr_ibias_min`/`max` (9 to 11 uA) | +0.00%, 10.01 uA | -0.67%, 10.76 uA | -0.06%, 9.21 uA | `bgr` |
-| `bgr_startup` (at most 50 us), `bgr_startup_slow` (at most 1050 us), at -40 / 105 C | | 22.4 / 19.5 us; 820 / 826 us | 16.9 / 14.8 us; 706 / 783 us | `bgr_ramp` |
-| `settle_dac`, `settle_vref_dac`, `settle_cal` (at most 16 us; project rows) | | worst over the corners 9.75, 11.59, 1.85 us | | `settle` |
-| `logic_failures` (0) | 0 (no corners) | | | `logic` |
-| `channel_loss`, `channel_fext`, `channel_reflection` | 8.04 dB, -26.03 dB, 2.49 UI (no corners) | | | `channel` |
-| `offset_residual` (at most 12 mV, 20 samples) | not in CI: a run takes 3 to 4 CPU-minutes (about 220 for the 60 runs). By hand (`offset_design`, 20 samples): 8.84 to 16 mV, 12 of 20 over 12 mV | 8.54 to 16 mV, 10 of 20 over | 2 samples: 14.14, 9.49 mV | `offset_design` |
-| `fast_rate_errors` at 1.333 Gb/s (stretch) | not in CI. By hand (`lane133_design`, commit 4e17e78): 0 errors in 346 bits, eye 283.87 mV / 0.8157 UI | | | `lane133_design` |
-
-The planted faults (4 of 4 caught, 362 s): the ODT's half legs (`timing_margin_tt`), the logic's
-lock without ones (`logic_failures`), the bandgap without start-up (`bgr_startup`) and the DAC's
-ladder slip (`dac_step`). The crossed corners (`make sweep-pvt`, outside CI: bgr, bgr_ramp, settle, dac, offset_design,
-delay, loop and link at the twelve crossed points, each run's record in sweep/runs/ and the table in
-sweep/results.md, which names the commit of each run) give the misses listed on `signoff/pending`:
-the bias currents at the cold and hot crossings, vbg at sf_hot, settle_vref_dac at ss_cold, the
-offset residual at the four points with VDDQ 1.26 V, the critical loop at eight points (code-62
-decisions when hot or at 1.07 V), the link's training at ss_cold (scan_fail; as read from its files, the ODT's enable
-switch at ss, -40 C, VDDQ 1.14 V) and its characterisation's delay table at ss_hot_vqhi.
-
-CPU time of each bench in that run (the `cpu_min` that the command benches print, their shell
-and every process they waited for):
-
-| bench | tt | ss | ff | what takes it |
-|---|---|---|---|---|
-| `lane` | 69.6 min | 56.6 min | 77.8 min | three transistor windows side by side (about 18 CPU-minutes each at tt), the characterisation, one training |
-| `link` | 11.6 min | 11.0 min | 12.8 min | the characterisation; six trainings and their margins |
-| `dac` | 1.2 min, 20 samples 1.0 to 1.4 min each | 1.0 min | 1.5 min | three vref codes, each one operating point and a sweep from its node sets |
-| `delay` | | | | one transient stepping all 128 codes; a deck prints no cpu_min (by hand: 10.2 min at ss, 11.4 at ff) |
-| `loop`, `phase_mm`, `channel`, `settle`, `bgr`, `bgr_ramp` | decks, which print no cpu_min: not timed in this run (by hand: loop at ss 11.6 min, phase_mm 0.6 min a sample, settle 1.1 min) | | | |
-| `logic` | 1.4 min (no corners) | | | the training cases, the reset test |
-
-By hand, outside CI: `offset_design` 3 to 4 CPU-minutes a mismatch run at tt and ss, about 6 at ff
-(docs/notes/offset-bench-search.md); `lane133_design` 73.9 at tt.
-
-**Time.** The run took 59.7 minutes (3581 s, 21,849 CPU-seconds of user time over the whole run):
-the sign-off's rows took 3015 s and the faults 362 s after them; building and the unit tests took
-the rest. signoff starts the runs in the order of the rows that need them, eight at a time, so the
-lane at ff began its characterisation about 13 minutes in, and its three windows ran alone for the
-last ten minutes of the rows. The margin is 19 seconds (`ci-time` on signoff/pending).
-
-![composite eye at tt](docs/eye_tt.png)
-
-![channel loss](docs/channel.png)
 
 ## Commands
 

@@ -94,18 +94,18 @@ constants of the settle bench at tt in the logic bench's channel.
 | | fault | what covers it here | latest result |
 |---|---|---|---|
 | L1 | Codes from an oracle | the lane bench trains on the model of its own corner's characterisation (the Verilated rx_byte and the host, `chosel_link codes`) and runs the transistor lane on DQ bit 0's trained codes; bench.log names them (benches/lane.sh); the link bench trains the same way (benches/link.sh) | `lane` at tt, ss, ff on trained codes: see README.md |
-| L2 | Ideal sources inside the IP | `cells/bgr.spice` (a bandgap on the kit's pnp_05v5, current-sensing start-up, two 10 uA outputs) and `cells/dacref.spice` (buffers of vbg and vref, two difference amplifiers) in transistors, in every bench and the lane; the bgr ramp bench | in every bench and the lane: the lane on them 0 bit errors at tt, ss and ff, eye 310.2 mV and 0.790 UI at ss, 6.49 pJ at tt (CI run of commit 3e799e2), the windows holding the references at their own operating point (docs/notes/dacref-dc-sweep.md) |
+| L2 | Ideal sources inside the IP | `cells/bgr.spice` (a bandgap on the kit's pnp_05v5, current-sensing start-up, two 10 uA outputs) and `cells/dacref.spice` (buffers of vbg and vref, two difference amplifiers) in transistors, in every bench and the lane; the bgr ramp bench | in every bench and the lane: the lane on them 0 bit errors at tt, ss and ff, eye 308.4 mV and 0.794 UI at ss, 6.49 pJ at tt (CI run of commit 71b3e8a), the windows holding the references at their own operating point (docs/notes/dacref-dc-sweep.md) |
 | L3 | The comparator is not a StrongARM | two more StrongARM attempts at the 30 fF limit (`benches/blocks/strongarm_attempts/`, their benches `strongarm_nwide`, `strongarm_pmos`; docs/notes/strongarm-attempts.md): 408.8 and 386.8 ps at ss against 270; the double-tail stays | pending row `strongarm-topology` with the three attempts |
 | L4 | The selection tree is not the one named | a third attempt at the tree as named (docs/notes/muxtree-named-tree.md): 784 ps in loop_design at ss against the merged level's 701; the merged level stays | pending row `muxtree-structure` with the three attempts |
 | L5 | Phase error under mismatch | the `phase_mm` bench, 20 samples at tt, ss and ff, row `phase_error_sigma` (50 ps); `link.margin_ui` is the worse of phase 1 displaced by +150 and -150 ps beyond its table's nominal | phase_mm sigma 24.6, 36.5, 19.5 ps at tt, ss, ff (CI run of commit d8b51ca); `timing_margin` 0.385, 0.355, 0.381 UI |
 | L6 | Figures computed in awk | the tables, the delay table's composition, the pulse difference and the energy per bit are `chosel tables`, `deltab`, `pulsediff` and `energy` (model/src/measure.cpp), each with a known answer, a swapped edge or sign and garbled inputs in model/tests/test_measure.cpp; their output equals the awk's on a tt run's files | model tests pass (`make test`) |
-| L7 | Lane windows save every node | the lane, pulse and delay decks `.save` only the vectors that are read; bench.log gives each lane window's peak memory and analysis time (ngspice's rusage) | three windows at tt, 1,647 MB each at its peak and 1,820 to 1,852 s of analysis (wall time, load 9 to 11 on 8 cores; signoff sim lane at tt of commit 4e17e78's lane.sh, docs/notes/lane-three-windows.md) |
-| L8 | CI time | the README's table of each bench's CPU time from the last CI run; `.ci/run` timed on a fresh clone; the lane's three windows side by side; the offset bench and lane133 by hand | README.md's CPU table from the CI run of commit 3e799e2: 59.7 minutes, 19 s under 60 (pending row `ci-time`) |
+| L7 | Lane windows save every node | the lane, pulse and delay decks `.save` only the vectors that are read; bench.log gives each lane window's peak memory, analysis time (ngspice's rusage, wall time), time points and Newton iterations | two windows at tt, 1,646 MB each at its peak (CI run of commit 71b3e8a; docs/notes/lane-solver-options.md) |
+| L8 | CI time | the README's table of each bench's CPU time from the last CI run; `.ci/run` timed on a fresh clone under `/usr/bin/time -v`; the lane as two windows with the trapezoidal rule and 50 ps; the offset bench and lane133 by hand | README.md's CPU table from the CI run of commit 71b3e8a: 43.6 minutes, 263.5 CPU-minutes (pending rows `ci-time`, `lane-cpu`) |
 | M1 | The phase error eats the half-rate deadline | each demux4 re-times clk150 on the falling edge of its own phase's clock and shifts on that clock (phase 1 on clk1), held by `demux4_design` at both clk150 positions with the phase error displaced +-81 ps; `deser16`'s order 0 reads phase 1's word a DQS cycle older (its unit bench builds words as the demux4 do); the `loop` bench with clk1 displaced +-81 ps | demux4_design: 0 failures at tt, ss and ff (by hand); lane: 0 bit errors at tt (CI run of commit d8b51ca); the lane at ff did not run (its operating point failed) and at ss did not finish: `lane:spec:bit_errors` on signoff/pending; 0 at tt, ss and ff in the CI run of commit 8c009fc |
 | M2 | A 30 fF StrongARM may still miss the loop | the strongarm bench at ss judges each attempt first (L3); the double-tail takes 279.9 ps to q at 0.61 V at ss, against 270 | pending rows `strongarm-topology`, `slicer-tq` |
-| M3 | CI does not fit | the offset bench: the references held at their own operating point (.ic) and a steered search of the trips on the shared din, 3 to 4 CPU-minutes a run at tt and ss (benches/offset.sh, docs/notes/offset-bench-search.md; the first version about 22), still about 220 CPU-minutes for the row's 60 runs, so it runs by hand as `offset_design` (signoff/pending); the lane's three windows side by side; the margin fault aims at `timing_margin_tt`, a row of the link bench at tt alone; the README's CPU table | see README.md (the last CI run's time and CPU table) |
+| M3 | CI does not fit | the offset bench: the references held at their own operating point (.ic) and a steered search of the trips on the shared din, now 1.7, 1.8 and 4.2 CPU-minutes a run at tt, ss and ff (benches/offset.sh, docs/notes/offset-bench-minute.md), still about 155 CPU-minutes for the row's 60 runs, so it runs by hand as `offset_design` (signoff/pending); the lane's two windows; the margin fault aims at `timing_margin_tt`, a row of the link bench at tt alone; the README's CPU table | see README.md (the last CI run's time and CPU table) |
 | M4 | The timing budget under-counts its new terms | `link.margin_ui` counts RJ, DJ, the skew spread, the phase error with 3 sigma of its spread and the trained point's smaller side, the worst of three arrival phases; the window and both sides are printed (benches/link.sh) | `timing_margin`: see README.md |
-| M5 | Calibration sees another din than operation | calsw's shunt is 80/0.7 um, 67 to 92 ohm at ss (frontend bench); the offset bench measures the residual as in operation, through the pad, ODT and series gate with cal off, the eight slicers on one din (a front end for each slicer read 3 mV less at code 1 at tt without mismatch: docs/notes/offset-bench-own-front-ends.md) | residual over 20 samples, by hand (`offset_design`): 8.84 to 16 mV at tt (12 of 20 over 12 mV), 8.54 to 16 mV at ss (10 of 20 over); signoff/pending |
+| M5 | Calibration sees another din than operation | calsw's shunt is 80/0.7 um, 67 to 92 ohm at ss (frontend bench); the offset bench measures the residual as in operation, through the pad, ODT and series gate with cal off, the eight slicers on one din (a front end for each slicer read 3 mV less at code 1 at tt without mismatch: docs/notes/offset-bench-own-front-ends.md) | residual over 20 samples, by hand (`offset_design`, commit 473e65e): 8.31 to 13.80 mV at tt (9 of 20 over 12 mV), 8.85 to 16 mV at ss (11 of 20 over), 9.80 to 15.89 mV at ff (16 of 20 over); signoff/pending |
 
 ## Review of the trained lane (T1 to T9) and of its changed plan (U1 to U5)
 
@@ -119,12 +119,12 @@ holds the miss, or say that nothing covers them yet.
 | T3 | The trim does not hold where the slicer decides | the offset bench at codes 1, 31 and 62 (by hand, `offset_design`: not in CI) | pending row `lane:spec:offset_residual` |
 | T4 | The termination collapses cold | not covered yet: no frontend row at ss -40 C; the sweep's link run at ss_cold | pending row `link-ss-cold` |
 | T5 | Training fails on an open eye with a smaller swing | not covered yet: no smaller-swing case in the logic bench, and the coarse sweep has no retry | none yet |
-| T6 | CI has no room for the offset bench | the lane as two windows with the trapezoidal rule, 50 ps and `itl1=300`, the delay table's deck on KLU (docs/notes/lane-solver-options.md); the offset bench at about half its cost (docs/notes/offset-bench-minute.md), still by hand; `.ci/run` timed under `/usr/bin/time -v` on a fresh clone; the README's CPU table | CI_T6 |
+| T6 | CI has no room for the offset bench | the lane as two windows with the trapezoidal rule, 50 ps and `itl1=300`, the delay table's deck on KLU (docs/notes/lane-solver-options.md); the offset bench at about half its cost (docs/notes/offset-bench-minute.md), still by hand; `.ci/run` timed under `/usr/bin/time -v` on a fresh clone; the README's CPU table | `.ci/run` on a fresh clone (commit 71b3e8a, `/usr/bin/time -v`): 43.6 minutes, 263.5 CPU-minutes of user time, the lanes 38.8, 36.7 and 49.0 CPU-minutes at tt, ss and ff; the offset bench (about 155 CPU-minutes) and lane133 not in it yet (pending rows `ci-time`, `lane-cpu`, `lane:spec:offset_residual`, `lane133`) |
 | T7 | References out of their time and range at the crossings | `make sweep-pvt` records | pending rows `settle-cold`, `bgr-ibias-crossings`, `bgr-vbg-sf-hot` |
 | T8 | Figures in netlists and headers go stale | not covered yet | none yet |
-| T9 | The README's results come late | not covered yet | none yet |
+| T9 | The README's results come late | the README gives what the IP is, its block diagram and its results table in that order | reading |
 | U1 | The comparator is tested about the reset vref, the lane decides about the trained one | not covered yet: the loop, strongarm and offset benches place codes 1 and 62 about the reset code | none yet |
 | U2 | A trim taken at the slicer's common mode cannot reach the outer slicers | not covered yet: the strongarm bench does not print the trip's move over 0.60 to 1.10 V | none yet |
 | U3 | A nearer-code rule by counting cannot decide without noise | not covered yet: the host's mapping and the offset bench take the code found, not the middle of its interval | pending row `lane:spec:offset_residual` (the 0 to 1 LSB bias) |
-| U4 | The CI limits could not both hold | as T6 | CI_U4 |
+| U4 | The CI limits could not both hold | as T6 | as T6 |
 | U5 | The coarse sweep's retry drives slicers out of their tested range | not covered yet (no retry built, T5) | none yet |

@@ -81,6 +81,10 @@ the bench (`signoff sim`, one transient); run 4 is the bench as committed.
 | | ss | 308.41 | 0.7937 | 3.24, 1.12 | 6.147 | 0 | 33.76 min |
 | | ff | 284.37 | 0.8565 | 7.73, 2.03 | 6.818 | 0 | 48.58 min |
 
+In the CI run of commit 71b3e8a (run 4's bench, `/usr/bin/time -v bash .ci/run` on a fresh clone)
+the lane gave run 4's figures to the last digit at every corner, in 38.83, 36.65 and 49.04
+CPU-minutes; the whole CI run took 43.6 minutes and 263.5 CPU-minutes (README.md).
+
 Run 2's folder is build/lane1w and run 4's build/lane2w (`signoff sim signoff/lane.toml lane
 --corner tt,ss,ff -j 3`); runs 1 and 3 are scratch folders outside the project. Run 1 shared
 the machine with nine windows of the base run and the offset bench's runs (load 10 to 13), runs
