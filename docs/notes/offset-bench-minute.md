@@ -141,7 +141,8 @@ The bench's cpu_min for that sample: 1.89 (build/n5_ss1), against 3.77.
 ## CPU a run at each corner
 
 Each run is `signoff sim signoff/lane.toml offset --corner C --samples 20 -j N` on commit 473e65e
-(build/new_C20); cpu_min is the bench's own (its shell's and ngspice's user and system time), the
+(build/new_C20; the bench under the name `offset` in that worktree's lane.toml, `offset_design` on
+main, where it stays out of CI); cpu_min is the bench's own (its shell's and ngspice's user and system time), the
 total is `/usr/bin/time` around the whole command (signoff's own work included).
 
 | corner | run | cpu_min a run | 20 runs | wall |

@@ -185,7 +185,7 @@ CPU-minutes a run.
 **Not done.** The other 18 samples at ff (the rows ask for 20 at each corner); a run on a quiet
 machine; a search that gives each measured decision the same history.
 
-**Since.** The bench runs as `offset` in signoff/lane.toml, at 1.7 to 1.8 CPU-minutes a run at tt
+**Since.** The bench (still run by hand as `offset_design`) costs 1.7 to 1.8 CPU-minutes a run at tt
 and ss and about 4.2 at ff (the cold op by source stepping, the map ops dropped, a larger
 charge tolerance, clk1 as the complement of clk0, codes 31 and 62 searched only as far as the run's
 worst needs, and the save list kept through the searches): docs/notes/offset-bench-minute.md, with
