@@ -118,6 +118,47 @@ deck's CPU varied by 15 to 20% with the load.
   waits for another's, and with `itl1=300` the operating point at tt and ss costs less than that.
   At ff, where gmin stepping stays, it would save about 2 CPU-minutes a corner.
 
+## Further trials on the first 60 ns of window a (after the CI run of commit 71b3e8a)
+
+Copies of window a's deck of run 4 at tt (build/lane2w; at ff the same for ff) ending at 60 ns
+(the reset, the preamble and bits 0 to about 46), each one ngspice process with the start-up
+lines that signoff gives its runs (one thread, `ngbehavior=hsa`), in scratch folders outside the
+project; a change's iterations and time points are ngspice's, and its waveforms are compared
+with the committed options' by the rising 0.9 V crossings of clk0 and clk1 from 15 ns on (30 and
+29 edges, interpolated between the points that `wrdata` writes) and by din.
+
+| deck (tt) | transient iterations | time points (rejected) | clk0 edges against the committed deck: mean, largest shift | clk1 | din: largest difference |
+|---|---|---|---|---|---|
+| committed: trapezoidal, 50 ps | 18,051 | 3,815 (865) | | | |
+| Gear, 20 ps (the decks before) | 24,195 | 5,655 (1,115) | 2.2, 5.8 ps | 4.0, 9.2 ps | 5.6 mV |
+| 5: the five stimulus sources as B sources with `pwl(time, ...)`, which set no breakpoints | 16,936 | 3,565 (968) | 1.5, 7.0 ps | 1.9, 8.1 ps | 4.9 mV |
+| 6: `chgtol=1e-13` | 15,699 | 3,177 (703) | 15.7, 36.0 ps | 17.2, 38.7 ps | 15.4 mV |
+| 7: `itl4=20` (20 Newton iterations a time point before the step is cut, not 10) | 18,051 | 3,815 (865) | the same run | | |
+
+- **5, the stimulus without breakpoints:** 7% fewer time points, but 560 CPU-s against 318 for
+  the committed deck (both started together on the same machine): ngspice evaluates each B
+  source's piecewise-linear table of some 350 points at every iteration. The breakpoints of the
+  PWL sources (about seven a UI: DQ, the two aggressors, both DQS pins) set few of the steps. Not
+  kept.
+- **6, the charge tolerance:** 13% fewer iterations, but the strobe's clock edges moved by 16 ps
+  on average and up to 39 ps (the delay line's step is 25 ps), where Gear against the
+  trapezoidal rule moves them by 2 to 4 ps on average: the tolerance is too loose for the strobe
+  path's small capacitors. Not kept.
+- **7:** no time point was cut for want of convergence: every rejected point was rejected by the
+  truncation error.
+- **At ff** (the committed deck, 60 ns): the operating point took 1,832 iterations (dynamic gmin
+  stepping), the transient 22,879 iterations for 3,974 points (866 rejected), 5.8 a point
+  against 4.7 at tt.
+
+So the lane's steps are set by the truncation error at its own edges (the eight comparators, the
+latches, the trees, the clock generator), not by the stimulus's breakpoints or by Newton's
+failures, and the tolerances that would take longer steps move the eye or the clocks beyond what
+is asked. Solver options do not bring the lane to 30 CPU-minutes a corner. What is left is the
+bench's structure: one window (one parse and operating point and 72 UI fewer, about 9 to 12
+CPU-minutes a corner, but its wall time puts the lanes that start 10 to 15 minutes into CI past
+the 50 minutes, above), and the characterisation, about 8.7 CPU-minutes of each lane run at tt,
+which the link bench at the same corner also runs (benches share no results).
+
 ## The characterisation
 
 - The delay table's deck with KLU: 190 against 224 CPU-s at tt (both at once, on the base run's
