@@ -98,8 +98,11 @@ NS = 8
 OP_OPTIONS = "klu noinit gminsteps=0"
 # the run's transients: a charge tolerance of 0.1 pC (1e-13 C) in place of ngspice's 0.01 pC: a calibration
 # trial took 16 to 28% fewer transient iterations at ss and tt, but a third more at ff, where each
-# time point then takes about ten (docs/notes/offset-bench-minute.md)
-RUN_OPTIONS = "klu noinit chgtol=1e-13"
+# time point then takes about ten (docs/notes/offset-bench-minute.md). Device bypass (a device whose
+# terminal voltages moved less than the Newton tolerance keeps its last evaluation): 2% more
+# iterations, 17% fewer instructions a calibration trial (cachegrind), the same codes and trips
+# within 0.01 mV at ss sample 1 (docs/notes/offset-bench-cut3.md)
+RUN_OPTIONS = "klu noinit chgtol=1e-13 bypass=1"
 TMAX_DEFAULT = 50e-12    # largest time step (20 ps gave the same codes and trips: docs/notes/offset-bench-search.md; 100 ps did not: offset-bench-minute.md)
 
 
