@@ -46,8 +46,11 @@ The run (offset_run.sp's control script):
    the phase. Only what the figures need is searched: a slicer's residual lies between its
    bracket's nearest and farthest points from p_s, and a slicer whose farthest does not exceed
    the largest nearest of the eight cannot be the code's worst (at code 31 the same for the
-   offset before trim, about vref + dac(a_s)). A phase's next level is the middle of the widest
-   bracket (wider than 0.5 mV) among its slicers that can still be the worst, aimed through the
+   offset before trim, about vref + dac(a_s)). A phase's next level lies in the widest bracket
+   (wider than 0.5 mV) among its slicers that can still be the worst: its middle, or, for a
+   slicer that is a candidate by its residual alone, at p_s -+ (lr - 0.5 mV) (lr the largest
+   nearest point) where its bracket reaches beyond that bound (next_level), so that a slicer
+   within lr is left after one level each side; aimed through the
    front end's map from drive to din (din = VDDQ - kmap (VDDQ - drive), kmap from the search's
    operating point, the warm-up level of phase 0 aimed through the ODT's nominal 48 ohm) and
    corrected by the last reading. A phase with none left is done; the run stops when both are, or after NMAX levels a
@@ -89,6 +92,8 @@ TDIN = 5e-12             # din read this long before a clock edge starts
 LSB = 5.86e-3            # the DAC's ideal step (dacref: 5.86 mV x vbg / 1.2 V, vbg 1.2 V)
 SPAN = 16e-3             # search reach about each prediction (above the 12 mV limit)
 RES = 0.5e-3             # a bracket this wide is done
+MARGIN = 0.5e-3          # a level aimed at a bound p_s -+ lr lies this far inside it (din lands
+                         # within about 0.1 mV of its aim)
 NMAX = 20                # levels a phase at most, after its warm-up (a count, not a time)
 CODES = (1, 31, 62)
 NS = 8
@@ -235,9 +240,13 @@ def next_level(p, c, vddq):
     Only the figures' worst cases are resolved: a slicer's residual |trip - p_s| lies between
     rmn (its bracket's nearest point to p_s) and rmx (its farthest); a slicer whose rmx does not
     exceed the largest rmn of all eight cannot be the code's worst, and is left as it is. The next
-    level is the middle of the widest bracket (wider than RES) among phase p's slicers that can
-    still be the worst residual, or at code 31 the worst offset before trim (the same with
-    vref + dac(a_s) in place of p_s). None left: the phase is done, and keeps its level."""
+    level lies in the widest bracket (wider than RES) among phase p's slicers that can still be the
+    worst residual, or at code 31 the worst offset before trim (the same with vref + dac(a_s) in
+    place of p_s): its middle, or, for a slicer that is a candidate by its residual alone, where
+    the bracket reaches beyond p_s -+ lr (lr the largest nearest point), at p_s -+ (lr - MARGIN)
+    on its side farther beyond, when that lies inside the bracket: a slicer whose trip lies within
+    lr is then left after one level each side, where halving took one more level for each half
+    of the bracket. None left: the phase is done, and keeps its level."""
     ss = [s for s in range(NS) if phase(s) == p]
     out = metrics(c, glob=True)
     out += ["let wmax = -1", f"let tgt = tgt{p}"]
@@ -246,9 +255,21 @@ def next_level(p, c, vddq):
         out += [f"if ({cand}) & (hi{s} - lo{s} > {RES + 1e-6:.6e})",
                 f"  if hi{s} - lo{s} > wmax",
                 f"    let wmax = hi{s} - lo{s}",
-                f"    let tgt = (hi{s} + lo{s})/2",
-                "  end",
-                "end"]
+                f"    let tgt = (hi{s} + lo{s})/2"]
+        # the bound that would leave it: p_s -+ (lr - MARGIN), on the side farther beyond lr
+        bnd = ["      let bup = pc{s} + lr - {m}".format(s=s, m=f"{MARGIN:.6e}"),
+               "      let bdn = pc{s} - lr + {m}".format(s=s, m=f"{MARGIN:.6e}"),
+               f"      if hi{s} - bup >= bdn - lo{s}",
+               f"        if (bup > lo{s} + {RES / 2:.6e}) & (bup < hi{s} - {RES / 2:.6e})",
+               "          let tgt = bup",
+               "        end",
+               "      else",
+               f"        if (bdn > lo{s} + {RES / 2:.6e}) & (bdn < hi{s} - {RES / 2:.6e})",
+               "          let tgt = bdn",
+               "        end",
+               "      end"]
+        resonly = f"lr > {2 * MARGIN:.6e}" + (f") & (bmx{s} <= lb" if c == 31 else "")
+        out += [f"    if ({resonly})"] + bnd + ["    end", "  end", "end"]
     out += ["if wmax < 0",
             f"  let done{p} = 1",
             "else",
