@@ -5,7 +5,7 @@
 # The decks and the method are benches/blocks/gen_offset.py's (its docstring). Two passes:
 #   1. offset_op.sp: the whole circuit at the calibration's start, one op from a cold start
 #      (gmin stepping), `print all` into offset_op.txt;
-#   2. offset_run.sp: the same circuit with bgr's and dacref's nodes and the nets vbg, ibias_dac,
+#   2. offset_run.sp (its charge tolerance by the corner's process, gen_offset.py): the same circuit with bgr's and dacref's nodes and the nets vbg, ibias_dac,
 #      vref, vhi and vlo held by .ic at that solution (benches/nodeset.sh), so that each of its
 #      transients' operating points converges in a few Newton iterations; the calibration and the
 #      three searches.
@@ -21,7 +21,7 @@ set -euo pipefail
 
 root=$PWD
 : "${SIGNOFF_DIR:?run through signoff}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
-: "${SIGNOFF_VDD:?}" "${SIGNOFF_VDDQ:?}"
+: "${SIGNOFF_VDD:?}" "${SIGNOFF_VDDQ:?}" "${SIGNOFF_PROCESS:?}"
 for f in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/benches/nodeset.sh" "$root/benches/lib.sh" "$root/benches/blocks/gen_offset.py"; do
     [ -s "$f" ] || { echo "error: $f is missing" >&2; exit 1; }
 done
@@ -33,7 +33,7 @@ source "$root/benches/lib.sh"
 cd "$SIGNOFF_DIR"
 
 python3 "$root/benches/blocks/gen_offset.py" "$root" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" \
-    "$SIGNOFF_VDD" "$SIGNOFF_VDDQ"
+    "$SIGNOFF_VDD" "$SIGNOFF_VDDQ" "$SIGNOFF_PROCESS"
 spice offset_op offset_op.txt
 # held: the references' nets and their amplifiers' nodes; not the nodes inside their resistors
 # (names with an .xr*. level), which Newton solves in one step from their ends, since each held node

@@ -78,7 +78,8 @@ the run with an error naming the slicer, code and step (an unknown vector and a 
 benches/offset.sh fails on), so that no figure is printed (review R12).
 
 Usage (benches/offset.sh calls it in the run folder):
-    python3 benches/blocks/gen_offset.py ROOT HEADER NETLIST VDD VDDQ [TMAX_PS]
+    python3 benches/blocks/gen_offset.py ROOT HEADER NETLIST VDD VDDQ PROCESS [TMAX_PS]
+PROCESS is the corner's process (tt, ss, ff, sf, fs): it sets the charge tolerance.
 The decks are generated: edit this file, not the decks.
 """
 import sys
@@ -103,11 +104,15 @@ NS = 8
 OP_OPTIONS = "klu noinit gminsteps=0"
 # the run's transients: a charge tolerance of 0.1 pC (1e-13 C) in place of ngspice's 0.01 pC: a calibration
 # trial took 16 to 28% fewer transient iterations at ss and tt, but a third more at ff, where each
-# time point then takes about ten (docs/notes/offset-bench-minute.md). Device bypass (a device whose
-# terminal voltages moved less than the Newton tolerance keeps its last evaluation): 2% more
-# iterations, 17% fewer instructions a calibration trial (cachegrind), the same codes and trips
-# within 0.01 mV at ss sample 1 (docs/notes/offset-bench-cut3.md)
-RUN_OPTIONS = "klu noinit chgtol=1e-13 bypass=1"
+# time point then takes about ten (docs/notes/offset-bench-minute.md). At the ff process ngspice's own
+# 0.01 pC (CHGTOL_FF): at ff sample 1, 0.1 pC put slicers 0 and 1 a code lower and the residual
+# 3.4 mV higher than 0.01 pC, in more iterations (docs/notes/offset-bench-cut3.md). Device bypass
+# (a device whose terminal voltages moved less than the Newton tolerance keeps its last
+# evaluation): 2% more iterations, 17% fewer instructions a calibration trial (cachegrind), the
+# same codes and trips within 0.01 mV at ss sample 1 (docs/notes/offset-bench-cut3.md)
+RUN_OPTIONS = "klu noinit bypass=1"
+CHGTOL = 1e-13
+CHGTOL_FF = 1e-14
 TMAX_DEFAULT = 50e-12    # largest time step (20 ps gave the same codes and trips: docs/notes/offset-bench-search.md; 100 ps did not: offset-bench-minute.md)
 
 
@@ -484,7 +489,7 @@ def op_deck(header, netlist, root):
             + "rusage all\n.endc\n.end\n")
 
 
-def run_deck(header, netlist, root, vdd, vddq, tmax):
+def run_deck(header, netlist, root, vdd, vddq, tmax, chgtol):
     ctl = [".control", "set noaskquit", SAVE]
     ctl += calibration(vdd, vddq, tmax)
     ctl += operation(vdd, vddq, tmax)
@@ -495,20 +500,23 @@ def run_deck(header, netlist, root, vdd, vddq, tmax):
             f".include \"{header}\"\n.include \"{netlist}\"\n"
             + circuit(root)
             + "* the references held at their solution through every operating point (offset_op.sp)\n"
-            + f".include offset_ic.inc\n.option {RUN_OPTIONS}\n"
+            + f".include offset_ic.inc\n.option {RUN_OPTIONS} chgtol={chgtol:.0e}\n"
             + "\n".join(ctl) + "\n")
 
 
 def main():
-    if len(sys.argv) not in (6, 7):
+    if len(sys.argv) not in (7, 8):
         sys.exit(__doc__)
-    root, header, netlist, vdd, vddq = sys.argv[1:6]
-    tmax = float(sys.argv[6]) * 1e-12 if len(sys.argv) == 7 else TMAX_DEFAULT
+    root, header, netlist, vdd, vddq, process = sys.argv[1:7]
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        sys.exit(f"gen_offset.py: unknown process {process!r}")
+    tmax = float(sys.argv[7]) * 1e-12 if len(sys.argv) == 8 else TMAX_DEFAULT
+    chgtol = CHGTOL_FF if process == "ff" else CHGTOL
     vdd, vddq = float(vdd), float(vddq)
     with open("offset_op.sp", "w") as f:
         f.write(op_deck(header, netlist, root))
     with open("offset_run.sp", "w") as f:
-        f.write(run_deck(header, netlist, root, vdd, vddq, tmax))
+        f.write(run_deck(header, netlist, root, vdd, vddq, tmax, chgtol))
 
 
 if __name__ == "__main__":
