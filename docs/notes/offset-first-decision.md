@@ -27,3 +27,10 @@ in calibration vref (12.7 pF on about 50 kohm) fell 3.5 mV and th (0.5 pF on the
 long run both relax back towards their DC levels (time constants of about 0.6 and 0.5 us), so
 the bench's trips (like those of the slicer_decision bench and the lane's windows, which are also
 short against 0.5 us) are taken before that relaxation. The bench does not correct for it.
+
+**Checked again** (docs/notes/offset-bench-cut3.md). With the bench of commit 56a66c9 reading both
+decisions of every calibration trial (edges 0 and 1 of each phase, at the same din) over the six
+trials of ss samples 1 to 4, ff samples 1 to 3 and tt samples 1 and 2: phase 0's first decision
+was 0 where its second was 1 in 38 of 216 trial decisions, phase 1's in 4 of 216, never the other
+way. A calibration that read the first decisions (one cycle a trial) gave other codes in tt
+sample 2 and ff sample 3. The second decision stays the one read.
