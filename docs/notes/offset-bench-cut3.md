@@ -215,8 +215,9 @@ the middle of a bracket of several mV); res_c31 is resolved only as far as befor
 | 20 | 32 31 32 31 30 32 33 31 | 32 31 32 31 30 32 33 31 (the same) | 13.802 / 10.003 / 4.1 | 13.556 / 10.003 / 0.04 | 13.112 / 13.111 | 1.09 / 1.01 |
 
 The same codes in 17 of 20 samples; samples 13, 14 and 18 each have one slicer a code apart
-(slicer 2 and slicer 6 one higher, slicer 5 one lower), the same kind of difference as at ss (not
-followed trial by trial at tt). With the same codes the residual is within 0.65 mV of the bench
+(slicer 2 and slicer 6 one higher, slicer 5 one lower), the same kind of difference as at ss: the
+trial that differs read q at 0.42, 0.89 and 1.65 V in the bench before against 1.25, 0.92 and
+0.006 V now (against VDD/2 = 0.9 V), at trial codes 33, 33 and 32 (m_old_ttN, m_new_ttN). With the same codes the residual is within 0.65 mV of the bench
 before (sample 1: 11.852 against 12.498 mV); sample 13's is 10.407 against 12.804 mV with slicer 2
 a code higher. residual_mv: 8.31 to 13.56 mV, mean 11.08, 7 of 20 over 12 mV (before: 8.31 to
 13.80, mean 11.27, 9 over); before_mv 7.00 to 17.95 mV (the same range); the worst at code 1 in
