@@ -161,9 +161,11 @@ docs/notes/dacref-buffer-headroom.md, docs/notes/dacref-dc-sweep.md.
 | loop | loop at code 1, late / early displacement (row 750 ps at ss) | 475 / 472 ps | 651 / 645 ps | 348 / 344 ps |
 | loop | loop at code 62, late / early displacement (row 750 ps at ss) | 709 / 787 ps | 633 / 638 ps | 630 / 655 ps |
 | loop | parts of the critical decisions, largest of each, 50% to 50%: clock to slicer q / crossbar / tree and latch | 507 / 123 / 139 ps | 289 / 170 / 201 ps | 451 / 93 / 103 ps |
+| loop | the crossbar's part as resized (commit 4ba9e6d; budget 70 ps at ss) | 117 ps | 152 ps | 92 ps |
 | loop | smallest overdrive of a critical decision 20 ps before its edge, on din (with the slicers' kicks) and at the source, late / early | 7.9 / 8.1 mV; 19.92 / 19.91 mV | 10.1 / 10.4 mV; not logged (deck of 15bbaf1) | 6.2 / 6.2 mV; 19.87 / 19.88 mV |
 | loop | nominal phase error of the two clkgen paths (clk1 less clk0 less T/2, less the shift), late / early | 2.7, 4.3 ps | 8.3, 7.2 ps | 6.0, 7.2 ps |
-| xbar_design | s to y at 50% (budget 70 ps at ss) | 125 ps | 158 ps | 91 ps |
+| xbar_design | s to y at 50% (budget 70 ps at ss) | 110 ps | 153 ps | 89 ps |
+| xbar_design | input load on each s | 22.8 fF | 23.3 fF | 23.1 fF |
 | demux4_design | decision failures, both phases: clk150 149 or 481 ps after clk falls (phase 0, with the phase error) or 230 or 400 ps after it rises (phase 1); d 40 ps after or 100 ps before the shift | 0 | 0 | 0 |
 | demux4_design | load edge (clk falling) to q | 294 ps | 388 ps | 256 ps |
 
@@ -190,8 +192,13 @@ bench (two transient runs, `/usr/bin/time -v`, on a shared machine): 645 s at ss
 The tree as named
 (third attempt, not committed) is 731 ps on the code-1 half at ss (docs/notes/muxtree-named-tree.md).
 
-The crossbar's budget is missed at ss (158 ps against 70); the loop as a whole, 701 ps, is within
-the row's 750. The muxtree merges the 8:4, 4:2 and 2:1 stages and the decision latch into one
+The crossbar's budget is missed at ss, and widths alone do not meet it: 152 ps in the loop bench
+and 153 ps in xbar_design, against 70. The loop as a whole is within the row's 750. The crossbar
+figures come from `signoff sim signoff/lane.toml BENCH --corner C` on the cell of commit 4ba9e6d:
+runs build/xb_a2_tt, build/xb_a2 and build/xb_a2_ff for the loop, and build/xb_xd_C for
+xbar_design. Its input inverters are now 5/12.5, which puts 31 fF on each SR-latch output with
+the wire, against the 25 fF that the latch was sized for (note "xbar: widths on the data path").
+The muxtree merges the 8:4, 4:2 and 2:1 stages and the decision latch into one
 level of transmission gates, one a history, each opened while clk is high by a NAND4 of the
 three selects set up ahead of the data; a keeper holds the node while clk is low (the decision
 latch, R5). Without the latch (a local copy of the cell, not committed) the loop bench failed 8
