@@ -86,7 +86,7 @@ of wire, and the crossbar with the loop bench's phase-0 assignment. Each y carri
 load as a copy: its gate on into an xo that has seven gates' diffusion, the keeper, xo's two
 inverters and 35 fF. The other three s are held at 0 (the code-1 case, slicer 0 moving) or at 1
 (the code-62 case, slicer 1 moving). On the sizes run on both the proxy and the loop bench, it
-agreed within 1 to 5 ps with the loop's per-decision crossbar parts:
+agreed within 1 to 3 ps with the loop's per-decision crossbar parts:
 
 | sizes | proxy c1 rise / c62 fall | loop bit 10 / bit 23 |
 |---|---|---|
@@ -154,5 +154,17 @@ a slower edge. This is the same effect as the tree's larger part in the loop ben
 
 ## Lane
 
-The lane at ss on the committed cell (`signoff sim signoff/lane.toml lane --corner ss --out
-build/xb_lane`) was started and had not finished when this note was written.
+The lane at ss on the committed cell: `signoff sim signoff/lane.toml lane --corner ss --out
+build/xb_lane`, run after `make model`, 30.7 CPU-minutes. The figures before are those of the
+two-window lane in the CI run of commit 71b3e8a (the README's results and "lane: solver
+options", run 4).
+
+| figure at ss | before | after (xb_lane) |
+|---|---|---|
+| bit errors | 0 of 330 | 0 of 330 |
+| eye height | 308.41 mV | 307.68 mV |
+| eye width | 0.7937 UI | 0.7997 UI |
+| model height / width error | 3.24 / 1.12 % | 3.52 / 1.00 % |
+| energy | 6.147 pJ | 6.114 pJ |
+
+The lane was not run at tt or ff on the new cell.
