@@ -69,7 +69,7 @@ Figures by hand name their run.
 | `settle_dac`, `settle_vref_dac`, `settle_cal` (at most 16 us; project rows) | | worst over the corners 9.75, 11.59, 1.85 us | | `settle` |
 | `logic_failures` (0) | 0 (no corners) | | | `logic` |
 | `channel_loss`, `channel_fext`, `channel_reflection` | 8.04 dB, -26.03 dB, 2.49 UI (no corners) | | | `channel` |
-| `offset_residual` (at most 12 mV, 20 samples) | not in CI: a run takes 1.7 to 4.2 CPU-minutes (about 155 for the 60 runs). By hand (`offset_design`, 20 samples, commit 473e65e): 8.31 to 13.80 mV, 9 of 20 over 12 mV | 8.85 to 16 mV, 11 of 20 over | 9.80 to 15.89 mV, 16 of 20 over | `offset_design` |
+| `offset_residual` (at most 12 mV, 20 samples) | not in CI: a run takes 1.2 to 2.6 CPU-minutes (about 100 for the 60 runs). By hand (`offset_design`, 20 samples, commit c5132d6, runs cut3_tt20, cut3_ss20, cut3_ff20): 8.31 to 13.56 mV, 7 of 20 over 12 mV | 8.68 to 16 mV, 11 of 20 over | 9.79 to 14.03 mV, 12 of 20 over | `offset_design` |
 | `fast_rate_errors` at 1.333 Gb/s (stretch) | not in CI. By hand (`lane133_design`, commit 4e17e78, three windows and Gear): 0 errors in 346 bits, eye 283.87 mV / 0.8157 UI | | | `lane133_design` |
 
 The planted faults (4 of 4 caught, 203 s): the ODT's half legs (`timing_margin_tt`), the logic's
@@ -94,8 +94,8 @@ and every process they waited for):
 | `loop`, `phase_mm`, `channel`, `settle`, `bgr`, `bgr_ramp` | decks, which print no cpu_min: not timed in this run (by hand: loop at ss 11.6 min, phase_mm 0.6 min a sample, settle 1.1 min) | | | |
 | `logic` | 1.1 min (no corners) | | | the training cases, the reset test |
 
-By hand, outside CI: `offset_design` 1.7, 1.8 and 4.2 CPU-minutes a mismatch run at tt, ss and ff
-(means of 20 runs each, docs/notes/offset-bench-minute.md); `lane133_design` 73.9 at tt with three
+By hand, outside CI: `offset_design` 1.17, 1.24 and 2.60 CPU-minutes a mismatch run at tt, ss and ff
+(means of 20 runs each at a load average of 4 to 9, commit c5132d6, docs/notes/offset-bench-cut3.md); `lane133_design` 73.9 at tt with three
 windows and Gear (commit 4e17e78), not run on two windows yet.
 
 **Time.** The run took 43.6 minutes of wall time and 263.5 CPU-minutes of user time (15,809 s,
