@@ -1,0 +1,180 @@
+# loop: code-62 decisions that never rise (din's kickback outweighs the threshold's)
+
+## What fails
+
+The loop bench (`benches/blocks/loop_slicers.sp`) at ff, 1.89 V, VDDQ 1.26 V, 105 C (the crossed
+point ff_hot of sweep/pvt.toml), run on commit 56a66c9 as sweep/run.sh runs it:
+`signoff sim sweep/pvt.toml loop --corner ff_hot --samples 0 -j 1 --out build/loop_ffhot`
+(587 CPU-s): failures = 12, loop_ps = 891, the figures of the sweep's record. In the late run
+(clk1 81 ps late) bit 22, phase 0's rising decision at code 62, is taken as a 0 (worst
+-0.006 mV in its hold window); in the early run bit 21, phase 1's. The wrong history then fails
+the five code-62 decisions after each. The same bench at tt,
+`signoff sim signoff/lane.toml loop --corner tt --out build/loop_tt` (671 CPU-s), passes:
+failures = 0, loop_ps = 660 (c1 475 / 472, c62 490 / 660, late / early), the worst decision
+being bit 21 of the early run, 406 ps from clock to q (the other critical decisions 155 to
+215 ps).
+
+The decisions that fail or run slow are the rising ones at code 62 (din 20 mV above a threshold
+near 1.07 V) of the phase whose edge does not follow the other phase's precharge: in the late run
+phase 0, in the early run phase 1.
+
+## Where it was looked at
+
+A probe copy of the ff_hot deck (`build/probe/`, made by `build/probe/mkprobe.py` from the deck
+that signoff wrote: the same circuit, one run, stopped at 24.4 ns, the inner nodes of both
+code-62 comparators written out; not kept) was read every 10 ps around each edge. The probes
+ran with ngspice's own start-up, not signoff's (no `ngbehavior=hsa`); their baseline repeats
+the bench's outcome decision for decision (bit 22 never rises, bit 21 slow, bit 23 right), but
+the times of the slow decisions differ from the bench's by tens of ps. The figures below are the
+probes'; the loop figures of the tests are the full bench's.
+
+Bit 22 at ff_hot, late run (clk0 50 % at 22.364 ns; din - th is din less the code-62 DAC node
+of phase 0; fn, fp the first stage's outputs, cs its tail node, la, lb the latch, q the slicer's
+output):
+
+| t from the edge | din | th | din - th | fn - fp | cs | other |
+|---|---|---|---|---|---|---|
+| -20 ps | 1.0913 V | 1.0702 V | +21.2 mV | -1.4 mV | 0.801 V | the bench logged 21.09 mV |
+| +20 ps | 1.0676 | 1.0663 | +1.3 | -3.3 | 0.535 | fn, fp at 1.80 V |
+| +30 ps | 1.0582 | 1.0643 | -6.2 | +1.2 | 0.432 | |
+| +50 ps | 1.0568 | 1.0610 | -4.3 | +24.1 | 0.366 | fn 1.087, fp 1.063 V: fp falls first |
+| +70 ps | 1.0566 | 1.0574 | -0.9 | +18.2 | 0.304 | la 0.68, lb 0.70 V |
+| +100 ps | 1.0727 | 1.0520 | +20.7 | -0.1 | 0.130 | fn, fp at 0.15 V: the pair no longer steers |
+| +130 ps | 1.0939 | 1.0497 | +44.2 | | | la 1.12, lb 1.24 V: lb wins |
+| +190 ps | | | | | | outp 0.04 V (reset); outn dips to 0.37 V; q peaks at 0.20 V (160 ps), then 0 |
+
+From the edge to +60 ps din falls by 36 mV and th by 11 mV: the 21 mV before the edge become
+-6.1 mV at worst and -3.9 mV on average over +20 to +70 ps, the first stage's integration
+(fn and fp fall from 1.80 to 0.34 V between +20 and +80 ps), and fn - fp ends +24 mV, the sign of
+a 0. The other phase's precharge (clk1 falls 81 ps after clk0 rises) then lifts din by about
+40 mV, too late: the pair's drains are at 0.15 V.
+
+The same edge with din driven by an ideal copy of the source (the probe with `Edin din 0 dsrc 0
+1` and calsw's output on 150 fF of its own; diagnostic only): din does not move, th falls
+10.5 mV, din - th averages +28.0 mV over the integration, fn - fp ends -151 mV and q rises
+151 ps after the clock (bit 21, phase 1: 160 ps). Nothing else was changed, so the first stage,
+its tail, the latch and the srlatch decide this input in time at ff and 105 C; what they are
+given is the fault.
+
+Every critical decision of that probe, the same measures (window +20 to +70 ps):
+
+| bit | phase, sent | din - th at -20 ps | din fall / th fall to +60 ps | din - th in the window, worst / mean | q at 50 % |
+|---|---|---|---|---|---|
+| 10, 14 (code 1) | 0, rising | +20.9 mV | 17.3 / 6.5 mV | +7.9 / +11.5 mV | 163 ps |
+| 11, 15 (code 1) | 1, rising | +37.9 | 22.2 / 6.5 | +21.5 / +22.6 | 154 ps |
+| 8, 12 (code 1) | 0, falling | -19.3 | 16.3 / 6.8 | -31.1 / -27.2 | 157 ps |
+| 9, 13 (code 1) | 1, falling | -2.5 | 19.9 / 6.7 | -17.8 / -16.4 | 165 ps |
+| 21 (code 62) | 1, rising | +40.0 | 40.4 / 10.7 | +9.3 / +11.8 | 368 ps |
+| 22 (code 62) | 0, rising | +21.2 | 36.2 / 11.0 | -6.1 / -3.9 | never |
+| 23 (code 62) | 1, falling | -0.5 | 37.6 / 11.2 | -28.3 / -26.2 | 163 ps |
+
+(The bench itself read clock to q 343 ps for bit 21 and 140 ps for bit 23.)
+
+Phase 1's decisions follow phase 0's precharge by 81 ps, which lifts din by 19 mV at the edge
+(the clue of `od_min_late_mv`, 0.96 mV on bit 23: 20 mV less 19). That lift is not what fails:
+phase 1's falling decisions keep -26 mV through the integration, since din then falls by 38 mV
+of its own; and phase 1's rising decisions start from 40 mV and keep +12 mV. The rising decisions
+of phase 0 get no lift and lose everything.
+
+At tt the same happens short of a failure: bit 21 of the early run (probe of the tt deck,
+`build/probe/tt_early.sp`): din - th +21.2 mV at -20 ps, din falls 27.5 mV and th 6.9 mV, din - th
+averages +1.0 mV over the integration (worst -0.5 mV), fn - fp ends only -9.3 mV; the latch sits
+with la and lb near 0.9 to 1.0 V for about 150 ps, outp (the losing output) falls to 0.59 V,
+under the 0.96 V at which the srlatch's reset assist trips, while outn falls to 0: q rises to
+1.09 V at +260 ps, is pulled back to 0.15 V, and settles only when outp recovers (q at 50 % at
+495 ps in the probe, clock to q 406 ps in the bench).
+
+The first stage's tail node shows why the kick grows hot and at the high common mode: cs stands
+at din less the pair's threshold when the edge comes (0.80 V with din at 1.09 V at ff, 105 C;
+0.60 V with din at 1.06 V at tt) and the tail pulls it to about 0.40 V (0.31 V at tt) within
+40 ps. The pair's gate charge follows: the four comparators of a phase draw it from din at once
+through the pin, the pad and calsw's series gate, while each DAC node takes only its own
+comparator's share on 0.5 pF. The lvt pair's lower threshold at 105 C raises cs before the edge,
+and the high common mode of code 62 raises it further: din's fall at code 62 is 33 to 40 mV at
+ff_hot against 16 to 22 mV at code 1, and 24 to 28 mV at tt.
+
+## Cause
+
+din's own kickback. When a phase's clock rises, its four comparators draw their input pair's
+channel charge (the tail node falling by about 0.4 V, then the drains falling by 1.9 V) from the
+shared din, through 25 ohm, the pad and calsw's series gate; each comparator draws the same
+charge from its own DAC node, which holds 0.5 pF. din falls three to four times as far as th (at
+code 62: 36 against 11 mV at ff, 105 C; 27.5 against 6.9 mV at tt), so during the first stage's
+integration the comparator sees the 20 mV less some 25 mV at ff, 105 C, and less some 20 mV at
+tt. Falling decisions gain by it; rising decisions at code 62 lose all of it. Hot, the pair's
+lower threshold lets the tail node sit higher before the edge, so it swings further; at the high
+common mode of code 62 (1.07 V, VDDQ 1.26 V) more again.
+
+Weighed and found not to be the cause:
+- the other phase's precharge, which lifts din by 19 mV before the edge at ff, 105 C (9 to
+  10 mV at ss): it sets `od_min` (0.96 mV on phase 1's falling decisions, which then decide
+  right in 140 ps) and rescues phase 1's rising ones; the failing decisions are the ones
+  without it;
+- the first stage's headroom and tail at the high common mode: with the same comparator and an
+  ideal din, the same decision ends fn - fp = -151 mV and q at 151 ps;
+- the latch's start: its supply (ts) rises from 0.48 V at the edge to 1.78 V at +80 ps while fn
+  and fp fall through 0.5 VDD at +54 ps, after fn - fp has formed; with the ideal din the latch
+  resolves in time;
+- the DAC node's own kick: 11 mV at code 62, it works for the rising decisions; it is the small
+  side of the mismatch;
+- the srlatch's set/reset race: a consequence, not the cause. When fn - fp is small the latch
+  lingers with la and lb near 1 V, both outputs fall, and the losing output crosses the reset
+  assist's 0.96 V trip (outp 0.59 V at tt, 0.63 V on bit 21 at ff, 105 C), pulling q back after
+  it had risen. That is what makes the surviving rising decisions take 343 to 406 ps from clock
+  to q instead of 150 to 215 ps. It acts on set decisions only: for a reset the losing outn
+  drives the set PMOS (7 um) against the 8 um reset NMOS, which wins.
+
+## Tests
+
+Each change on a scratch copy of the cells file that signoff wrote for the ff_hot run
+(`build/probe/mkcells.py`; cells/ untouched).
+
+Screening, the probe at ff_hot (late run, ngspice's own start-up; window +20 to +70 ps; din
+and th falls at code 62, bit 22):
+
+| change | din / th fall | bit 22 (0, rising) mean, q | bit 21 (1, rising) | bit 23 (1, falling) | code 1, weakest mean |
+|---|---|---|---|---|---|
+| none | 36.2 / 11.0 mV | -3.9 mV, never | +11.8 mV, 368 ps | -26.2 mV, 163 ps | +11.5 mV (bit 10) |
+| din ideal (diagnostic) | 0 / 10.5 | +28.0, 151 ps | +28.0, 160 ps | -11.8, 169 ps | -14.8 (bit 8) |
+| 2 fF from clk to inp and to inn in strongarm (neutralisation) | 45.8 / 6.4 | -2.7, 477 ps | +16.0, 156 ps | -22.2, 158 ps | +11.4 |
+| lvt dummy channels, 5 um, on inp and inn, source and drain on ts | 29.8 / 5.8 | +7.8, 428 ps | +24.4, 255 ps | -14.2, 169 ps | -8.4 (bit 9) |
+| rdac6 decap 8.7 um square (0.15 pF, from 15.8 um, 0.5 pF) | 36.7 / 24.7 | +5.9, 417 ps | +21.3, 151 ps | -16.2, 157 ps | -9.9 (bit 9) |
+| rdac6 decap 6 um square (0.072 pF) | 37.4 / 34.7 | +13.0, 289 ps | +28.4, 161 ps | -8.7, 171 ps | -5.2 (bit 9) |
+
+The neutralising capacitors push din up as clk rises (0 to 20 ps) but the pair's charge is drawn
+over 0 to 80 ps, so din's fall grows; the dummy channels on ts cut it by a fifth. A smaller DAC
+decap lets th fall with din: at 6 um the two falls match at code 62 (37.4 against 34.7 mV) and
+at code 1 (17 to 23 against 20.5 to 22.2 mV), since both grow with the same charge. The early
+run, probed with signoff's start-up file (`build/probe/ffhot_early*.sp`): bit 21 (phase 1,
+rising, code 62) never rises as it stands (mean -3.6 mV, fn - fp +19.8 mV); with the 6 um decap
+it averages +11.9 mV and fn - fp -55.7 mV, but q comes at 378 ps (the srlatch race above); with
+the 6 um decap and the latch's cross-coupled NMOS (Mc, Md) at 2 um instead of 0.5 um, the same
+first stage and q at 152 ps. The 2 um pair pulls the losing latch node down while la and lb
+linger near 1 V, so the losing output recovers above the reset assist's trip before it can pull
+q back.
+
+Full loop bench, the deck that signoff wrote (the whole bench: both runs, every figure),
+rebuilt at each point by `build/fix/mkrun.py` on the scratch cells and run with signoff's
+ngspice start-up file (`SPICE_USERINIT_DIR=build/loop_tt/spice`), each in `build/fix/NAME/`
+(`ngspice -b run.sp`, one thread):
+
+| point | as committed | decap 6 um (`dec6_POINT`) | decap 6 um, Mc/Md 2 um (`dec6mc2_POINT`) |
+|---|---|---|---|
+| ff_hot | 12 failures, loop_ps 891 (`build/loop_ffhot`) | 0, 611 (c62 512 / 611) | 0, 390 (c62 383 / 384) |
+| tt | 0, 660 (`build/loop_tt`) | 0, 473 (c62 460 / 472) | 0, 474 (c62 460 / 471) |
+| ss_hot_vqhi | 8, 889 (sweep record, commit 3eb106e) | 0, 621 | SSHV |
+| ss | SSBASE | | 0, 652 (c1 652 / 649, c62 618 / 622) |
+
+Clock to q of the critical decisions (sq_ps, worst): ff_hot 381 ps with the decap alone, 173 ps
+with both changes; tt 214 and 217 ps (406 as committed); ss 301 ps with both. Each run took 578 to
+690 CPU-s. The bench's source overdrive (od_src_min) reads 19.65 to 19.89 mV with the smaller
+decap against 19.96 to 20.02 mV as committed: th moves a little more between the
+track-and-hold's 15 % and the edge.
+
+## Proposed fix and its costs
+
+FIX
+
+## Left open
+
+OPEN
