@@ -162,19 +162,89 @@ ngspice start-up file (`SPICE_USERINIT_DIR=build/loop_tt/spice`), each in `build
 |---|---|---|---|
 | ff_hot | 12 failures, loop_ps 891 (`build/loop_ffhot`) | 0, 611 (c62 512 / 611) | 0, 390 (c62 383 / 384) |
 | tt | 0, 660 (`build/loop_tt`) | 0, 473 (c62 460 / 472) | 0, 474 (c62 460 / 471) |
-| ss_hot_vqhi | 8, 889 (sweep record, commit 3eb106e) | 0, 621 | SSHV |
-| ss | SSBASE | | 0, 652 (c1 652 / 649, c62 618 / 622) |
+| ss_hot_vqhi | 8, 889 (sweep record, commit 3eb106e) | 0, 621 (c62 615 / 621) | 0, 621 (c62 615 / 621) |
+| ss | 0, 650 (c1 650 / 645, c62 628 / 631; `build/loop_ss`) | | 0, 652 (c1 652 / 649, c62 618 / 622) |
 
 Clock to q of the critical decisions (sq_ps, worst): ff_hot 381 ps with the decap alone, 173 ps
-with both changes; tt 214 and 217 ps (406 as committed); ss 301 ps with both. Each run took 578 to
+with both changes; tt 214 and 217 ps (406 as committed); ss 301 ps with both against 289 ps as committed; ss_hot_vqhi 253 ps with both. Each run took 578 to
 690 CPU-s. The bench's source overdrive (od_src_min) reads 19.65 to 19.89 mV with the smaller
 decap against 19.96 to 20.02 mV as committed: th moves a little more between the
 track-and-hold's 15 % and the edge.
 
 ## Proposed fix and its costs
 
-FIX
+Proposed (for the project to apply, with the benches named below rerun): in rdac6, the decap at
+out from 15.8 um to 6 um square (0.5 to about 0.072 pF of MIM), so that each DAC node falls with
+din when its comparator evaluates; in strongarm, the latch's cross-coupled NMOS Mc and Md from
+0.5 to 2 um, so that a latch that starts from a small fn - fp leaves its common mode near 1 V
+before the losing output reaches the srlatch's reset assist. The decap is the fix of the
+failures; the latch pair is the fix of the slow rising decisions that remain with it (ff_hot
+loop_ps 611 with the decap alone, 390 with both).
+
+Costs, as measured:
+- Kickback and input capacitance: the comparator's are unchanged (strongarm bench, Mc/Md 2 um
+  copy against the committed cell: kick_fc 10.11 / 10.42 / 10.84 fC at ss / tt / ff, cin_ff
+  14.17 / 14.47 / 14.78 fF, both within 0.01 of the committed figures). The DAC node's own kick
+  grows: its dip within a cycle reached 53 to 67 mV in the ff_hot probe (17 to 21 mV as
+  committed).
+- Threshold before the edge: the DAC node's time average is held at its DC value by the ladder,
+  so a deeper dip during the evaluation raises its level through the precharge, and it settles
+  three to seven times faster. Over the 19 ns of the ff_hot probe (early run) the code-1 and
+  code-62 nodes stood, 20 ps before their edges, within +4.0 / -1.1 mV of their first value as
+  committed, and moved by up to +19.0 mV (phase 0) and -9.7 mV (phase 1) with the 6 um decap.
+  The loop bench's track-and-hold follows the node, so this is not judged there; the loop
+  bench's end-of-run drift lines read +9.4 to +14.6 mV (phase 0) and -13.0 to -15.9 mV
+  (phase 1) at ff_hot, +3.7 to +8.0 and -8.1 to -9.6 mV at tt, against 0.05 to -2.1 mV and
+  -0.45 to -1.35 mV as committed. Whether calibration sees the same shift (din is then on vref
+  through the shunt gate) is for the offset bench.
+- Offset: the comparator's nominal trip is unchanged (offset_cm* 0 to -0.05 mV, hysteresis
+  within 0.3 mV, strongarm bench). With mismatch, the strongarm bench's 20 samples at ff
+  (the decks of `build/sa_ff_mc`, rerun on the changed cell with the same seeds): offset sigma
+  6.06 / 6.04 / 7.61 mV at 0.61 / 0.84 / 1.07 V against 6.08 / 6.10 / 7.92 mV as committed; each
+  sample's trip moved by at most 1.5 mV (sigma of the change 0.56 mV at 1.07 V). tt and ss were
+  not run with mismatch.
+- Energy: 825 -> 834 fJ a decision at ss, 909 -> 918 at tt, 951 -> 960 at ff (e_dec_fj, the
+  la/lb load of the wider pair); the decap adds none.
+- Speed at ss: the comparator alone, 20 mV at 0.61 V, clock to q 279.9 -> 284.7 ps (tq_ps, ss;
+  the pending row slicer-tq, 270 ps, is missed by 14.7 ps instead of 9.9), decision 224.6 ->
+  229.4 ps; tt 225.7 -> 229.4, ff 173.4 -> 176.3 ps. The loop bench at ss with both changes:
+  loop_ps 652 against 650 as committed (`build/loop_ss`), the code-1 section's.
+- Area: the decap shrinks from 250 to 36 um2 of MIM a slicer.
 
 ## Left open
 
-OPEN
+- The other phase's precharge lift is still there: with the 6 um decap the falling decisions of
+  the phase it precedes are the weakest (probe at ff_hot, late run: -8.7 mV on average over the
+  integration at code 62, -5.2 mV at code 1, against -26.2 and -16.4 mV as committed); they all
+  decide right in the loop bench (0 failures at ff_hot, tt, ss and ss_hot_vqhi). A slower
+  precharge edge or a din buffer (docs/notes/loop-threshold-per-phase.md) would take it off.
+- The match of the two falls depends on din's source impedance. The loop bench has no ODT, which
+  in the lane lowers the impedance at the pad, and the lane's din sees the channel: the lane bench
+  and the offset bench (calibration with din on vref through the shunt gate) have to be rerun
+  with the change, and the dac bench for the node's settling and step.
+- The crossed points not rerun with the change: ff_hot_lowv, ff_hot_lowv_vqhi, tt_lowv_vqhi,
+  sf_hot, ss_cold_vqhi, ss_rclow, ff_rchigh, ff_cold_vqlo, fs_cold; nor the slicer_decision
+  bench, whose one slicer on 100 ohm is not the lane's din.
+- The decap alone on a mismatch sample, and the whole fix at the ss corner with mismatch, were
+  not run.
+
+## Runs
+
+From the worktree's root, on commit 56a66c9 (cells as committed unless named):
+- `signoff sim sweep/pvt.toml loop --corner ff_hot --samples 0 -j 1 --out build/loop_ffhot`
+- `signoff sim signoff/lane.toml loop --corner tt --out build/loop_tt`
+- `signoff sim signoff/lane.toml loop --corner ss -j 1 --out build/loop_ss`
+- `signoff sim signoff/lane.toml strongarm --corner C -j 1 --out build/sa_C` (C = tt, ss, ff)
+- `signoff sim signoff/lane.toml strongarm --corner ff --samples 20 -j 1 --out build/sa_ff_mc`
+- probes: `ngspice -b build/probe/NAME.sp` (ffhot_late*, ffhot_early*, tt_early), written by
+  `build/probe/mkprobe.py` from those decks; cells variants by `build/probe/mkcells.py`
+  (dec6, dec8.7, cn2, dts5, mc2, rs..._6 and their combinations)
+- loop with the changes: `build/fix/mkrun.py POINT CELLS build/fix/NAME/run.sp`, then
+  `SPICE_USERINIT_DIR=build/loop_tt/spice ngspice -b run.sp` in build/fix/NAME (dec6_ff_hot,
+  dec6_tt, dec6_ss_hot_vqhi, dec6mc2_ff_hot, dec6mc2_tt, dec6mc2_ss, dec6mc2_ss_hot_vqhi,
+  dec6mc2_ss_cold); build/fix/noinit/ holds the first dec6 runs, made without signoff's start-up
+  file (ff_hot 0 failures, loop_ps 636; tt 0, 485), not used for the figures above
+- strongarm with Mc/Md 2 um: the decks of build/sa_C on the changed cells, in build/sa_var/mc2_C
+  and build/sa_var/mc2_ff_mc/sN (20 samples at ff)
+
+The run folders are not committed.
