@@ -22,10 +22,12 @@ phase 0, in the early run phase 1.
 
 A probe copy of the ff_hot deck (`build/probe/`, made by `build/probe/mkprobe.py` from the deck
 that signoff wrote: the same circuit, one run, stopped at 24.4 ns, the inner nodes of both
-code-62 comparators written out; not kept) was read every 10 ps around each edge. The probes
-ran with ngspice's own start-up, not signoff's (no `ngbehavior=hsa`); their baseline repeats
-the bench's outcome decision for decision (bit 22 never rises, bit 21 slow, bit 23 right), but
-the times of the slow decisions differ from the bench's by tens of ps. The figures below are the
+code-62 comparators written out; not kept) was read every 10 ps around each edge. The late-run
+probes (`ffhot_late*.sp`) and the tt probe ran with ngspice's own start-up, not signoff's (no
+`ngbehavior=hsa`, model checks on); their baseline repeats the bench's outcome decision for
+decision (bit 22 never rises, bit 21 slow, bit 23 right), but the times of the slow decisions
+differ from the bench's by tens of ps. The early-run probes (`ffhot_early*.sp`) ran with
+signoff's start-up file, as did every full run below. The figures below are the
 probes'; the loop figures of the tests are the full bench's.
 
 Bit 22 at ff_hot, late run (clk0 50 % at 22.364 ns; din - th is din less the code-62 DAC node
@@ -153,80 +155,108 @@ first stage and q at 152 ps. The 2 um pair pulls the losing latch node down whil
 linger near 1 V, so the losing output recovers above the reset assist's trip before it can pull
 q back.
 
+The 6 um decap alone moves each DAC node's level before the edge (below, costs), since its
+deeper dip during the evaluation has to be paid back while the ladder holds the node's time
+average. The last screened variant keeps the dip short: a 6 um square MIM (about 72 fF) at out,
+and the 15.8 um decap behind 1.5 kohm (an ideal resistor in the test), so th falls with din
+through the integration and the charge then passes into the 0.5 pF with a time constant of about
+150 ps. In the early-run probe with Mc/Md at 2 um (`ffhot_early_rs1500_6_mc2.sp`): bit 21 mean
++10.9 mV, fn - fp -61.3 mV, q at 153 ps; code-1 weakest mean -6.4 mV (bit 8); each DAC node 20 ps
+before its edges within +3.1 / -0.9 mV of its first value over the 19 ns (+4.0 / -1.1 mV as
+committed, +19.0 / -9.7 mV with the 6 um decap alone), its dip within a cycle 36 to 50 mV.
+
 Full loop bench, the deck that signoff wrote (the whole bench: both runs, every figure),
 rebuilt at each point by `build/fix/mkrun.py` on the scratch cells and run with signoff's
 ngspice start-up file (`SPICE_USERINIT_DIR=build/loop_tt/spice`), each in `build/fix/NAME/`
-(`ngspice -b run.sp`, one thread):
+(`ngspice -b run.sp`, one thread). Failures and loop_ps (c62 late / early where it sets the
+figure):
 
-| point | as committed | decap 6 um (`dec6_POINT`) | decap 6 um, Mc/Md 2 um (`dec6mc2_POINT`) |
-|---|---|---|---|
-| ff_hot | 12 failures, loop_ps 891 (`build/loop_ffhot`) | 0, 611 (c62 512 / 611) | 0, 390 (c62 383 / 384) |
-| tt | 0, 660 (`build/loop_tt`) | 0, 473 (c62 460 / 472) | 0, 474 (c62 460 / 471) |
-| ss_hot_vqhi | 8, 889 (sweep record, commit 3eb106e) | 0, 621 (c62 615 / 621) | 0, 621 (c62 615 / 621) |
-| ss | 0, 650 (c1 650 / 645, c62 628 / 631; `build/loop_ss`) | | 0, 652 (c1 652 / 649, c62 618 / 622) |
+| point | as committed | decap 6 um (`dec6_POINT`) | decap 6 um, Mc/Md 2 um (`dec6mc2_POINT`) | 6 um at out, 0.5 pF behind 1.5 kohm, Mc/Md 2 um (`rsmc2_POINT`) |
+|---|---|---|---|---|
+| ff_hot | 12, 891 (`build/loop_ffhot`) | 0, 611 (512 / 611) | 0, 390 (383 / 384) | 0, 386 (380 / 384) |
+| tt | 0, 660 (`build/loop_tt`) | 0, 473 (460 / 472) | 0, 474 (460 / 471) | 0, 475 (460 / 466) |
+| ss | 0, 650 (c1 650 / 645; `build/loop_ss`) | | 0, 652 (c1 652 / 649) | 0, 650 (c1 650 / 646) |
+| ss_hot_vqhi | 8, 889 (sweep record, commit 3eb106e*) | 0, 621 (615 / 621) | 0, 621 (615 / 621) | |
+| ss_cold | 0, 798 (c1 798 / 759; sweep record, commit 3eb106e*) | | 2, 826 (c1 826 / 738) | 0, 809 (c1 809 / 775) |
 
-Clock to q of the critical decisions (sq_ps, worst): ff_hot 381 ps with the decap alone, 173 ps
-with both changes; tt 214 and 217 ps (406 as committed); ss 301 ps with both against 289 ps as committed; ss_hot_vqhi 253 ps with both. Each run took 578 to
-690 CPU-s. The bench's source overdrive (od_src_min) reads 19.65 to 19.89 mV with the smaller
-decap against 19.96 to 20.02 mV as committed: th moves a little more between the
-track-and-hold's 15 % and the edge.
+\* Commit 3eb106e's bgr and dacref differ from today's; not rerun as committed here (ff_hot read
+the same figures on both commits).
+
+Clock to q of the critical decisions (sq_ps, worst): ff_hot 381 ps with the decap alone, 173
+and 171 ps with the two full changes; tt 214, 217 and 216 ps (406 as committed); ss 301 and
+299 ps against 289 ps as committed; ss_hot_vqhi 253 ps. Each run took 480 to 690 CPU-s. The
+bench's source overdrive (od_src_min) reads 19.65 to 19.98 mV with the changes against 19.96
+to 20.03 mV as committed: th moves a little more between the track-and-hold's 15 % and the
+edge, past the deck's 0.1 mV guard.
+
+At ss_cold (ss, 1.71 V, VDDQ 1.14 V, -40 C) the 6 um decap with Mc/Md 2 um fails twice: bits 8
+and 12 of the early run, phase 0's falling decisions at code 1 (din 16.4 mV under th 20 ps
+before the edge), take 503 to 504 ps from clock to q and are still moving in the hold window
+(worst 878 and 917 mV against 855 mV); the committed cells' slowest critical decision there
+takes 476 ps. At the low common mode and cold the first stage integrates for longer, din
+recovers through its source during it while a node on 72 fF does not, and th's fall overtakes
+din's: the falling decisions lose what the rising ones gained.
 
 ## Proposed fix and its costs
 
-Proposed (for the project to apply, with the benches named below rerun): in rdac6, the decap at
-out from 15.8 um to 6 um square (0.5 to about 0.072 pF of MIM), so that each DAC node falls with
-din when its comparator evaluates; in strongarm, the latch's cross-coupled NMOS Mc and Md from
-0.5 to 2 um, so that a latch that starts from a small fn - fp leaves its common mode near 1 V
-before the losing output reaches the srlatch's reset assist. The decap is the fix of the
-failures; the latch pair is the fix of the slow rising decisions that remain with it (ff_hot
-loop_ps 611 with the decap alone, 390 with both).
+For the project to apply (cells are not changed here), with the benches named below rerun:
+- rdac6: at out, a 6 um square MIM (about 72 fF) in place of the decap, and the 15.8 um decap
+  (0.5 pF) moved behind a 1.5 kohm resistor from out. Each DAC node then falls with din while its
+  comparator integrates (34.5 / 28.8 mV at code 62 in the ff_hot probe, 12.6 to 19.3 / 15.0 to
+  15.7 mV at code 1), and the 0.5 pF still holds its level between decisions.
+- strongarm: the latch's cross-coupled NMOS Mc and Md from 0.5 to 2 um, so that a latch that
+  starts from a small fn - fp leaves its common mode near 1 V before the losing output reaches
+  the srlatch's reset assist (the slow rising decisions: ff_hot loop_ps 611 with the 6 um decap
+  alone, 390 with the pair).
+
+The 6 um decap alone (no resistor) also removes every failure at ff_hot, tt, ss_hot_vqhi and
+ss, but moves the DAC node's level before the edge by up to 19 mV within 19 ns and fails twice
+at ss_cold; it is not proposed.
 
 Costs, as measured:
-- Kickback and input capacitance: the comparator's are unchanged (strongarm bench, Mc/Md 2 um
-  copy against the committed cell: kick_fc 10.11 / 10.42 / 10.84 fC at ss / tt / ff, cin_ff
-  14.17 / 14.47 / 14.78 fF, both within 0.01 of the committed figures). The DAC node's own kick
-  grows: its dip within a cycle reached 53 to 67 mV in the ff_hot probe (17 to 21 mV as
-  committed).
-- Threshold before the edge: the DAC node's time average is held at its DC value by the ladder,
-  so a deeper dip during the evaluation raises its level through the precharge, and it settles
-  three to seven times faster. Over the 19 ns of the ff_hot probe (early run) the code-1 and
-  code-62 nodes stood, 20 ps before their edges, within +4.0 / -1.1 mV of their first value as
-  committed, and moved by up to +19.0 mV (phase 0) and -9.7 mV (phase 1) with the 6 um decap.
-  The loop bench's track-and-hold follows the node, so this is not judged there; the loop
-  bench's end-of-run drift lines read +9.4 to +14.6 mV (phase 0) and -13.0 to -15.9 mV
-  (phase 1) at ff_hot, +3.7 to +8.0 and -8.1 to -9.6 mV at tt, against 0.05 to -2.1 mV and
-  -0.45 to -1.35 mV as committed. Whether calibration sees the same shift (din is then on vref
-  through the shunt gate) is for the offset bench.
-- Offset: the comparator's nominal trip is unchanged (offset_cm* 0 to -0.05 mV, hysteresis
-  within 0.3 mV, strongarm bench). With mismatch, the strongarm bench's 20 samples at ff
-  (the decks of `build/sa_ff_mc`, rerun on the changed cell with the same seeds): offset sigma
-  6.06 / 6.04 / 7.61 mV at 0.61 / 0.84 / 1.07 V against 6.08 / 6.10 / 7.92 mV as committed; each
-  sample's trip moved by at most 1.5 mV (sigma of the change 0.56 mV at 1.07 V). tt and ss were
-  not run with mismatch.
-- Energy: 825 -> 834 fJ a decision at ss, 909 -> 918 at tt, 951 -> 960 at ff (e_dec_fj, the
-  la/lb load of the wider pair); the decap adds none.
-- Speed at ss: the comparator alone, 20 mV at 0.61 V, clock to q 279.9 -> 284.7 ps (tq_ps, ss;
-  the pending row slicer-tq, 270 ps, is missed by 14.7 ps instead of 9.9), decision 224.6 ->
-  229.4 ps; tt 225.7 -> 229.4, ff 173.4 -> 176.3 ps. The loop bench at ss with both changes:
-  loop_ps 652 against 650 as committed (`build/loop_ss`), the code-1 section's.
-- Area: the decap shrinks from 250 to 36 um2 of MIM a slicer.
+- Loop: ff_hot 891 -> 386 ps, 12 -> 0 failures; tt 660 -> 475 ps; ss 650 -> 650 ps; ss_cold
+  798 -> 809 ps (the code-1 section, clock to q 476 -> 488 ps; the point already misses the
+  750 ps); ss_hot_vqhi, sf_hot, ff_hot_lowv_vqhi: RSMORE.
+- Kickback and input capacitance: the comparator's are unchanged (strongarm bench on the Mc/Md
+  2 um copy against the committed cell: kick_fc 10.11 / 10.42 / 10.84 fC at ss / tt / ff, cin_ff
+  14.17 / 14.47 / 14.78 fF, within 0.01 of the committed figures). The DAC node's own kick
+  grows: its dip within a cycle 36 to 50 mV at ff_hot (17 to 21 mV as committed).
+- Threshold before the edge: within +3.1 / -0.9 mV of its first value over the 19 ns of the
+  ff_hot probe (+4.0 / -1.1 mV as committed). The loop bench's end-of-run drift lines, which
+  read the nodes at the last time step whatever the phase of the cycle, give +1.6 to +5.0 mV
+  (phase 0) and -2.3 to -5.5 mV (phase 1) at ff_hot, tt and ss, against -1.3 to +1.1 mV as
+  committed.
+- Offset: the comparator's nominal trip is unchanged (offset_cm* 0 to -0.05 mV, hysteresis within
+  0.3 mV, strongarm bench). With mismatch, the strongarm bench's 20 samples at ff (the decks of
+  `build/sa_ff_mc`, rerun on the changed cell with the same seeds): sigma 6.06 / 6.04 / 7.61 mV at
+  0.61 / 0.84 / 1.07 V against 6.08 / 6.10 / 7.92 mV as committed; each sample's trip moved by at
+  most 1.5 mV (sigma of the change 0.56 mV at 1.07 V). tt and ss were not run with mismatch. The
+  trip in the lane, where the two kicks now nearly cancel, is for the offset bench.
+- Energy: 825 -> 834 fJ a decision at ss, 909 -> 918 at tt, 951 -> 960 at ff (e_dec_fj; the wider
+  pair loads la and lb); the DAC change adds none from vdd.
+- Speed at ss: the comparator alone, 20 mV at 0.61 V, clock to q 279.9 -> 284.7 ps (tq_ps at ss:
+  the pending row slicer-tq, 270 ps, missed by 14.7 ps instead of 9.9), decision 224.6 ->
+  229.4 ps; tt 225.7 -> 229.4 ps, ff 173.4 -> 176.3 ps. The loop bench at ss: 650 ps both ways.
+- DAC: about 72 fF more on the node (the ladder's settling some 14 % longer, not run) and a
+  1.5 kohm resistor per slicer; 36 um2 more MIM a slicer.
 
 ## Left open
 
-- The other phase's precharge lift is still there: with the 6 um decap the falling decisions of
-  the phase it precedes are the weakest (probe at ff_hot, late run: -8.7 mV on average over the
-  integration at code 62, -5.2 mV at code 1, against -26.2 and -16.4 mV as committed); they all
-  decide right in the loop bench (0 failures at ff_hot, tt, ss and ss_hot_vqhi). A slower
+- The other phase's precharge lift is still there: with th falling with din, the falling
+  decisions of the phase it precedes are the weakest (ff_hot probes: -8.7 mV on average over the
+  integration at code 62 and -5.2 mV at code 1 with the 6 um decap, code 1 -6.4 mV with the
+  resistor variant, against -26.2 and -16.4 mV as committed); in the loop bench they decide
+  right at every point run with the resistor variant. A slower
   precharge edge or a din buffer (docs/notes/loop-threshold-per-phase.md) would take it off.
 - The match of the two falls depends on din's source impedance. The loop bench has no ODT, which
   in the lane lowers the impedance at the pad, and the lane's din sees the channel: the lane bench
   and the offset bench (calibration with din on vref through the shunt gate) have to be rerun
   with the change, and the dac bench for the node's settling and step.
-- The crossed points not rerun with the change: ff_hot_lowv, ff_hot_lowv_vqhi, tt_lowv_vqhi,
-  sf_hot, ss_cold_vqhi, ss_rclow, ff_rchigh, ff_cold_vqlo, fs_cold; nor the slicer_decision
-  bench, whose one slicer on 100 ohm is not the lane's din.
-- The decap alone on a mismatch sample, and the whole fix at the ss corner with mismatch, were
-  not run.
+- The crossed points not rerun with the change: ff_hot_lowv, tt_lowv_vqhi, ss_cold_vqhi,
+  ss_rclow, ff_rchigh, ff_cold_vqlo, fs_cold; nor the slicer_decision bench, whose one slicer on
+  100 ohm is not the lane's din (rdac6's comment cites it for the 0.5 pF).
+- The resistor was ideal in the tests; the drawn one (a poly resistor of the kit) and its
+  parasitics, and the loop bench with mismatch, were not run.
 
 ## Runs
 
@@ -242,7 +272,8 @@ From the worktree's root, on commit 56a66c9 (cells as committed unless named):
 - loop with the changes: `build/fix/mkrun.py POINT CELLS build/fix/NAME/run.sp`, then
   `SPICE_USERINIT_DIR=build/loop_tt/spice ngspice -b run.sp` in build/fix/NAME (dec6_ff_hot,
   dec6_tt, dec6_ss_hot_vqhi, dec6mc2_ff_hot, dec6mc2_tt, dec6mc2_ss, dec6mc2_ss_hot_vqhi,
-  dec6mc2_ss_cold); build/fix/noinit/ holds the first dec6 runs, made without signoff's start-up
+  dec6mc2_ss_cold, rsmc2_ff_hot, rsmc2_tt, rsmc2_ss, rsmc2_ss_cold, rsmc2_ss_hot_vqhi,
+  rsmc2_sf_hot, rsmc2_ff_hot_lowv_vqhi); build/fix/noinit/ holds the first dec6 runs, made without signoff's start-up
   file (ff_hot 0 failures, loop_ps 636; tt 0, 485), not used for the figures above
 - strongarm with Mc/Md 2 um: the decks of build/sa_C on the changed cells, in build/sa_var/mc2_C
   and build/sa_var/mc2_ff_mc/sN (20 samples at ff)
