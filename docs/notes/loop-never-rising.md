@@ -91,9 +91,10 @@ at din less the pair's threshold when the edge comes (0.80 V with din at 1.09 V 
 0.60 V with din at 1.06 V at tt) and the tail pulls it to about 0.40 V (0.31 V at tt) within
 40 ps. The pair's gate charge follows: the four comparators of a phase draw it from din at once
 through the pin, the pad and calsw's series gate, while each DAC node takes only its own
-comparator's share on 0.5 pF. The lvt pair's lower threshold at 105 C raises cs before the edge,
-and the high common mode of code 62 raises it further: din's fall at code 62 is 33 to 40 mV at
-ff_hot against 16 to 22 mV at code 1, and 24 to 28 mV at tt.
+comparator's share on 0.5 pF. cs stood 0.29 V under din at ff_hot against 0.46 V at tt: the
+pair's lower threshold there (fast and hot; the two were not separated) and the high common mode
+of code 62 both raise cs before the edge, so the tail swings it further. din's fall at code 62
+is 33 to 40 mV at ff_hot against 16 to 22 mV at code 1, and 24 to 28 mV at tt.
 
 ## Cause
 
@@ -103,9 +104,9 @@ shared din, through 25 ohm, the pad and calsw's series gate; each comparator dra
 charge from its own DAC node, which holds 0.5 pF. din falls three to four times as far as th (at
 code 62: 36 against 11 mV at ff, 105 C; 27.5 against 6.9 mV at tt), so during the first stage's
 integration the comparator sees the 20 mV less some 25 mV at ff, 105 C, and less some 20 mV at
-tt. Falling decisions gain by it; rising decisions at code 62 lose all of it. Hot, the pair's
-lower threshold lets the tail node sit higher before the edge, so it swings further; at the high
-common mode of code 62 (1.07 V, VDDQ 1.26 V) more again.
+tt. Falling decisions gain by it; rising decisions at code 62 lose all of it. Where the pair's
+threshold is low (hot, fast) the tail node sits higher before the edge and swings further, and
+more so at the high common mode of code 62 (1.07 V, VDDQ 1.26 V).
 
 Weighed and found not to be the cause:
 - the other phase's precharge, which lifts din by 19 mV before the edge at ff, 105 C (9 to
@@ -123,8 +124,9 @@ Weighed and found not to be the cause:
   lingers with la and lb near 1 V, both outputs fall, and the losing output crosses the reset
   assist's 0.96 V trip (outp 0.59 V at tt, 0.63 V on bit 21 at ff, 105 C), pulling q back after
   it had risen. That is what makes the surviving rising decisions take 343 to 406 ps from clock
-  to q instead of 150 to 215 ps. It acts on set decisions only: for a reset the losing outn
-  drives the set PMOS (7 um) against the 8 um reset NMOS, which wins.
+  to q instead of 150 to 215 ps. It was seen on set decisions only (on the falling bit 23 at
+  ff, 105 C the losing outn stayed above 1.23 V); for a reset the losing side drives the weaker
+  devices (the set PMOS, 7 um, against the 8 um reset NMOS).
 
 ## Tests
 
@@ -152,8 +154,9 @@ rising, code 62) never rises as it stands (mean -3.6 mV, fn - fp +19.8 mV); with
 it averages +11.9 mV and fn - fp -55.7 mV, but q comes at 378 ps (the srlatch race above); with
 the 6 um decap and the latch's cross-coupled NMOS (Mc, Md) at 2 um instead of 0.5 um, the same
 first stage and q at 152 ps. The 2 um pair pulls the losing latch node down while la and lb
-linger near 1 V, so the losing output recovers above the reset assist's trip before it can pull
-q back.
+linger near 1 V (lb from 0.94 V at +100 ps to 0.17 V at +180 ps, against 1.04 and 0.90 V with
+0.5 um), so the losing output outp stays above the reset assist's trip (lowest 1.34 V, against
+0.38 V with 0.5 um) and q is not pulled back.
 
 The 6 um decap alone moves each DAC node's level before the edge (below, costs), since its
 deeper dip during the evaluation has to be paid back while the ladder holds the node's time
@@ -176,7 +179,9 @@ figure):
 | ff_hot | 12, 891 (`build/loop_ffhot`) | 0, 611 (512 / 611) | 0, 390 (383 / 384) | 0, 386 (380 / 384) |
 | tt | 0, 660 (`build/loop_tt`) | 0, 473 (460 / 472) | 0, 474 (460 / 471) | 0, 475 (460 / 466) |
 | ss | 0, 650 (c1 650 / 645; `build/loop_ss`) | | 0, 652 (c1 652 / 649) | 0, 650 (c1 650 / 646) |
-| ss_hot_vqhi | 8, 889 (sweep record, commit 3eb106e*) | 0, 621 (615 / 621) | 0, 621 (615 / 621) | |
+| ss_hot_vqhi | 8, 889 (sweep record, commit 3eb106e*) | 0, 621 (615 / 621) | 0, 621 (615 / 621) | 0, 617 (615 / 617) |
+| sf_hot | 6, 887 (sweep record*) | | | 0, 512 (c1 512 / 509, c62 508 / 507) |
+| ff_hot_lowv_vqhi | 12, 887 (sweep record*) | | | 0, 443 (438 / 443) |
 | ss_cold | 0, 798 (c1 798 / 759; sweep record, commit 3eb106e*) | | 2, 826 (c1 826 / 738) | 0, 809 (c1 809 / 775) |
 
 \* Commit 3eb106e's bgr and dacref differ from today's; not rerun as committed here (ff_hot read
@@ -184,7 +189,7 @@ the same figures on both commits).
 
 Clock to q of the critical decisions (sq_ps, worst): ff_hot 381 ps with the decap alone, 173
 and 171 ps with the two full changes; tt 214, 217 and 216 ps (406 as committed); ss 301 and
-299 ps against 289 ps as committed; ss_hot_vqhi 253 ps. Each run took 480 to 690 CPU-s. The
+299 ps against 289 ps as committed; ss_hot_vqhi 253 and 252 ps. Each run took 480 to 690 CPU-s. The
 bench's source overdrive (od_src_min) reads 19.65 to 19.98 mV with the changes against 19.96
 to 20.03 mV as committed: th moves a little more between the track-and-hold's 15 % and the
 edge, past the deck's 0.1 mV guard.
@@ -216,7 +221,8 @@ at ss_cold; it is not proposed.
 Costs, as measured:
 - Loop: ff_hot 891 -> 386 ps, 12 -> 0 failures; tt 660 -> 475 ps; ss 650 -> 650 ps; ss_cold
   798 -> 809 ps (the code-1 section, clock to q 476 -> 488 ps; the point already misses the
-  750 ps); ss_hot_vqhi, sf_hot, ff_hot_lowv_vqhi: RSMORE.
+  750 ps); ss_hot_vqhi 889 -> 617 ps, 8 -> 0; sf_hot 887 -> 512 ps, 6 -> 0; ff_hot_lowv_vqhi
+  887 -> 443 ps, 12 -> 0 (the last three against the sweep's records).
 - Kickback and input capacitance: the comparator's are unchanged (strongarm bench on the Mc/Md
   2 um copy against the committed cell: kick_fc 10.11 / 10.42 / 10.84 fC at ss / tt / ff, cin_ff
   14.17 / 14.47 / 14.78 fF, within 0.01 of the committed figures). The DAC node's own kick
