@@ -182,6 +182,8 @@ figure):
 | ss_hot_vqhi | 8, 889 (sweep record, commit 3eb106e*) | 0, 621 (615 / 621) | 0, 621 (615 / 621) | 0, 617 (615 / 617) |
 | sf_hot | 6, 887 (sweep record*) | | | 0, 512 (c1 512 / 509, c62 508 / 507) |
 | ff_hot_lowv_vqhi | 12, 887 (sweep record*) | | | 0, 443 (438 / 443) |
+| ff_hot_lowv | 0, 867 (c62; sweep record*) | | | 0, 454 (c1 454, c62 436) |
+| tt_lowv_vqhi | 1, 881 (c62; sweep record*) | | | 0, 516 (c62 516, c1 501) |
 | ss_cold | 0, 798 (c1 798 / 759; sweep record, commit 3eb106e*) | | 2, 826 (c1 826 / 738) | 0, 809 (c1 809 / 775) |
 
 \* Commit 3eb106e's bgr and dacref differ from today's; not rerun as committed here (ff_hot read
@@ -189,7 +191,7 @@ the same figures on both commits).
 
 Clock to q of the critical decisions (sq_ps, worst): ff_hot 381 ps with the decap alone, 173
 and 171 ps with the two full changes; tt 214, 217 and 216 ps (406 as committed); ss 301 and
-299 ps against 289 ps as committed; ss_hot_vqhi 253 and 252 ps. Each run took 480 to 690 CPU-s. The
+299 ps against 289 ps as committed; ss_hot_vqhi 253 and 252 ps. Each run took 480 to 700 CPU-s. The
 bench's source overdrive (od_src_min) reads 19.65 to 19.98 mV with the changes against 19.96
 to 20.03 mV as committed: th moves a little more between the track-and-hold's 15 % and the
 edge, past the deck's 0.1 mV guard.
@@ -222,7 +224,8 @@ Costs, as measured:
 - Loop: ff_hot 891 -> 386 ps, 12 -> 0 failures; tt 660 -> 475 ps; ss 650 -> 650 ps; ss_cold
   798 -> 809 ps (the code-1 section, clock to q 476 -> 488 ps; the point already misses the
   750 ps); ss_hot_vqhi 889 -> 617 ps, 8 -> 0; sf_hot 887 -> 512 ps, 6 -> 0; ff_hot_lowv_vqhi
-  887 -> 443 ps, 12 -> 0 (the last three against the sweep's records).
+  887 -> 443 ps, 12 -> 0; ff_hot_lowv 867 -> 454 ps; tt_lowv_vqhi 881 -> 516 ps, 1 -> 0 (the
+  last five against the sweep's records).
 - Kickback and input capacitance: the comparator's are unchanged (strongarm bench on the Mc/Md
   2 um copy against the committed cell: kick_fc 10.11 / 10.42 / 10.84 fC at ss / tt / ff, cin_ff
   14.17 / 14.47 / 14.78 fF, within 0.01 of the committed figures). The DAC node's own kick
@@ -258,8 +261,8 @@ Costs, as measured:
   in the lane lowers the impedance at the pad, and the lane's din sees the channel: the lane bench
   and the offset bench (calibration with din on vref through the shunt gate) have to be rerun
   with the change, and the dac bench for the node's settling and step.
-- The crossed points not rerun with the change: ff_hot_lowv, tt_lowv_vqhi, ss_cold_vqhi,
-  ss_rclow, ff_rchigh, ff_cold_vqlo, fs_cold; nor the slicer_decision bench, whose one slicer on
+- The crossed points not rerun with the change: ss_rclow, ff_rchigh, ff_cold_vqlo, fs_cold
+  (all four pass as committed); nor the slicer_decision bench, whose one slicer on
   100 ohm is not the lane's din (rdac6's comment cites it for the 0.5 pF).
 - The resistor was ideal in the tests; the drawn one (a poly resistor of the kit) and its
   parasitics, and the loop bench with mismatch, were not run.
@@ -279,7 +282,8 @@ From the worktree's root, on commit 56a66c9 (cells as committed unless named):
   `SPICE_USERINIT_DIR=build/loop_tt/spice ngspice -b run.sp` in build/fix/NAME (dec6_ff_hot,
   dec6_tt, dec6_ss_hot_vqhi, dec6mc2_ff_hot, dec6mc2_tt, dec6mc2_ss, dec6mc2_ss_hot_vqhi,
   dec6mc2_ss_cold, rsmc2_ff_hot, rsmc2_tt, rsmc2_ss, rsmc2_ss_cold, rsmc2_ss_hot_vqhi,
-  rsmc2_sf_hot, rsmc2_ff_hot_lowv_vqhi); build/fix/noinit/ holds the first dec6 runs, made without signoff's start-up
+  rsmc2_sf_hot, rsmc2_ff_hot_lowv_vqhi, rsmc2_ff_hot_lowv, rsmc2_tt_lowv_vqhi,
+  rsmc2_ss_cold_vqhi); build/fix/noinit/ holds the first dec6 runs, made without signoff's start-up
   file (ff_hot 0 failures, loop_ps 636; tt 0, 485), not used for the figures above
 - strongarm with Mc/Md 2 um: the decks of build/sa_C on the changed cells, in build/sa_var/mc2_C
   and build/sa_var/mc2_ff_mc/sN (20 samples at ff)
