@@ -184,6 +184,7 @@ figure):
 | ff_hot_lowv_vqhi | 12, 887 (sweep record*) | | | 0, 443 (438 / 443) |
 | ff_hot_lowv | 0, 867 (c62; sweep record*) | | | 0, 454 (c1 454, c62 436) |
 | tt_lowv_vqhi | 1, 881 (c62; sweep record*) | | | 0, 516 (c62 516, c1 501) |
+| ss_cold_vqhi | 0, 785 (c62, c1 620; sweep record*) | | | 0, 679 (c62 679, c1 619) |
 | ss_cold | 0, 798 (c1 798 / 759; sweep record, commit 3eb106e*) | | 2, 826 (c1 826 / 738) | 0, 809 (c1 809 / 775) |
 
 \* Commit 3eb106e's bgr and dacref differ from today's; not rerun as committed here (ff_hot read
@@ -224,8 +225,8 @@ Costs, as measured:
 - Loop: ff_hot 891 -> 386 ps, 12 -> 0 failures; tt 660 -> 475 ps; ss 650 -> 650 ps; ss_cold
   798 -> 809 ps (the code-1 section, clock to q 476 -> 488 ps; the point already misses the
   750 ps); ss_hot_vqhi 889 -> 617 ps, 8 -> 0; sf_hot 887 -> 512 ps, 6 -> 0; ff_hot_lowv_vqhi
-  887 -> 443 ps, 12 -> 0; ff_hot_lowv 867 -> 454 ps; tt_lowv_vqhi 881 -> 516 ps, 1 -> 0 (the
-  last five against the sweep's records).
+  887 -> 443 ps, 12 -> 0; ff_hot_lowv 867 -> 454 ps; tt_lowv_vqhi 881 -> 516 ps, 1 -> 0;
+  ss_cold_vqhi 785 -> 679 ps (the last six against the sweep's records).
 - Kickback and input capacitance: the comparator's are unchanged (strongarm bench on the Mc/Md
   2 um copy against the committed cell: kick_fc 10.11 / 10.42 / 10.84 fC at ss / tt / ff, cin_ff
   14.17 / 14.47 / 14.78 fF, within 0.01 of the committed figures). The DAC node's own kick
