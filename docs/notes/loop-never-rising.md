@@ -201,9 +201,10 @@ At ss_cold (ss, 1.71 V, VDDQ 1.14 V, -40 C) the 6 um decap with Mc/Md 2 um fails
 and 12 of the early run, phase 0's falling decisions at code 1 (din 16.4 mV under th 20 ps
 before the edge), take 503 to 504 ps from clock to q and are still moving in the hold window
 (worst 878 and 917 mV against 855 mV); the committed cells' slowest critical decision there
-takes 476 ps. At the low common mode and cold the first stage integrates for longer, din
-recovers through its source during it while a node on 72 fF does not, and th's fall overtakes
-din's: the falling decisions lose what the rising ones gained.
+takes 476 ps. Not probed; the likely reading: at the low common mode and cold the first stage
+integrates for longer, din recovers through its source during it while a node on 72 fF alone
+does not, and th's fall overtakes din's, so the falling decisions lose what the rising ones
+gained. The resistor variant, whose node passes its charge on into the 0.5 pF, passes there.
 
 ## Proposed fix and its costs
 
