@@ -114,7 +114,7 @@ holds the miss, or say that nothing covers them yet.
 
 | | fault | what covers it here | latest result |
 |---|---|---|---|
-| T1 | The comparator stops deciding inside the specified range | not covered yet: no loop row at ss -40 C or ff 105 C; `make sweep-pvt` runs the loop bench at the twelve crossed points | pending row `loop-crossings` (sweep/results.md) |
+| T1 | The comparator stops deciding inside the specified range | not covered yet: no loop row at ss -40 C or ff 105 C; `make sweep-pvt` runs the loop bench at the twelve crossed points; the never-rising decisions root-caused on the loop bench at ff 105 C and tt (din's kick by four comparators against each threshold node's by one; docs/notes/loop-never-rising.md), the proposed change not applied yet | pending row `loop-crossings` (sweep/results.md) |
 | T2 | The crossbar took the comparator's time | the loop bench prints `xbar_ps`; the crossbar's data path resized by four sizings on the loop bench at ss (docs/notes/xbar-widths.md): 152 ps at ss against 170, the loop 649 ps, no failed decision; widths alone stop short of 70 ps (the data path had been sized by loop runs, not cut to minimum widths: only its device count was cut) | pending row `xbar-delay` |
 | T3 | The trim does not hold where the slicer decides | the offset bench at codes 1, 31 and 62 (by hand, `offset_design`: not in CI) | pending row `lane:spec:offset_residual` |
 | T4 | The termination collapses cold | not covered yet: no frontend row at ss -40 C; the sweep's link run at ss_cold | pending row `link-ss-cold` |
