@@ -34,8 +34,8 @@ in `cells/`. The lane's top, `cells/rx_lane.spice`, and `cells/slicer.spice` are
 
 ## Results
 
-Figures of the CI run of commit 71b3e8a (`/usr/bin/time -v bash .ci/run` on a fresh clone with an
-empty HOME, 2026-12-21: exit 0, SIGNOFF OPEN, 43.6 minutes, 263.5 CPU-minutes of user time), from
+Figures of the CI run of commit 8236f9e (`/usr/bin/time -v bash .ci/run` on a fresh clone with an
+empty HOME, 2026-12-22: exit 0, SIGNOFF OPEN, 46.9 minutes, 267.1 CPU-minutes of user time), from
 each bench's log in
 `build/signoff/lane/spec/BENCH/CORNER/` (`benches/results.py` prints them as tables; the report,
 `build/signoff/lane/report.json`, keeps the worst corner's). All blocks are transistors of the
@@ -50,11 +50,11 @@ Figures by hand name their run.
 | row (limit) | tt | ss | ff | bench |
 |---|---|---|---|---|
 | `prbs_typical`, `bit_errors` (0) | 0 of 329 bits | 0 of 330 bits | 0 of 329 bits | `lane` |
-| `eye_height` (at least 90 mV at ss) | 295.1 mV | 308.4 mV | 284.4 mV | `lane` |
-| `eye_width` (at least 0.5 UI at ss) | 0.849 UI | 0.794 UI | 0.857 UI | `lane` |
-| `energy` (at most 12 pJ/bit, tt) | 6.49 pJ | 6.15 pJ | 6.82 pJ | `lane` |
-| `model_height_error` (at most 20%) | 8.4% | 3.2% | 7.7% | `lane` |
-| `model_width_error` (at most 20%) | 1.5% | 1.1% | 2.0% | `lane` |
+| `eye_height` (at least 90 mV at ss) | 294.9 mV | 307.7 mV | 284.6 mV | `lane` |
+| `eye_width` (at least 0.5 UI at ss) | 0.846 UI | 0.800 UI | 0.856 UI | `lane` |
+| `energy` (at most 12 pJ/bit, tt) | 6.46 pJ | 6.11 pJ | 6.78 pJ | `lane` |
+| `model_height_error` (at most 20%) | 8.5% | 3.5% | 8.0% | `lane` |
+| `model_width_error` (at most 20%) | 1.1% | 1.0% | 1.9% | `lane` |
 | `timing_margin` (at least 0.22 UI at 1e-12; `timing_margin_tt` the same at tt) | 0.383 UI | 0.366 UI | 0.383 UI | `link` |
 | window, left and right of that margin | 0.406, 0.191, 0.215 UI | 0.397, 0.183, 0.214 UI | 0.392, 0.201, 0.192 UI | `link` |
 | `timing_margin_1e15` (at least 0.22 UI, stretch) | 0.358 UI | 0.342 UI | 0.359 UI | `link` |
@@ -62,7 +62,7 @@ Figures by hand name their run.
 | `dac_range_mismatch`, `dac_step_mismatch` (20 samples, tt; project rows, S2) | 182.15 to 186.39 mV, 5.874 to 5.981 mV: both met | | | `dac` |
 | `dqs_delay_range` (at least 520 ps, ff), `dqs_delay_step` (at most 35 ps, ss) | | 25.0 ps | 1607.0 ps | `delay` |
 | `dqs_phase_error` (at most 37 ps; project row) | | 2.5 ps | 4.0 ps | `delay` |
-| `critical_loop` (at most 750 ps at ss), `loop_failures` (0; project row) | | 650 ps, 0 failed | | `loop` |
+| `critical_loop` (at most 750 ps at ss), `loop_failures` (0; project row) | | 649 ps, 0 failed (comparator 290, crossbar 152, tree 208 ps) | | `loop` |
 | `phase_error_sigma` (at most 50 ps; project row, 20 samples, code 127) | 19.5 to 36.5 ps over the three corners, 36.5 at ss (report.json) | | | `phase_mm` |
 | `bgr_vbg` (within +-1.0%), `bgr_ibias_min`/`max` (9 to 11 uA) | +0.00%, 10.01 uA | -0.67%, 10.76 uA | -0.06%, 9.21 uA | `bgr` |
 | `bgr_startup` (at most 50 us), `bgr_startup_slow` (at most 1050 us), at -40 / 105 C | | 22.4 / 19.5 us; 820 / 826 us | 16.9 / 14.8 us; 706 / 783 us | `bgr_ramp` |
@@ -70,7 +70,7 @@ Figures by hand name their run.
 | `logic_failures` (0) | 0 (no corners) | | | `logic` |
 | `channel_loss`, `channel_fext`, `channel_reflection` | 8.04 dB, -26.03 dB, 2.49 UI (no corners) | | | `channel` |
 | `offset_residual` (at most 12 mV, 20 samples) | not in CI: a run takes 1.2 to 2.6 CPU-minutes (about 100 for the 60 runs). By hand (`offset_design`, 20 samples, commit c5132d6, runs cut3_tt20, cut3_ss20, cut3_ff20): 8.31 to 13.56 mV, 7 of 20 over 12 mV | 8.68 to 16 mV, 11 of 20 over | 9.79 to 14.03 mV, 12 of 20 over | `offset_design` |
-| `fast_rate_errors` at 1.333 Gb/s (stretch) | not in CI. By hand (`lane133_design`, commit 4e17e78, three windows and Gear): 0 errors in 346 bits, eye 283.87 mV / 0.8157 UI | | | `lane133_design` |
+| `fast_rate_errors` at 1.333 Gb/s (stretch) | not in CI (it took CI to 55.0 minutes, signoff/pending `lane133`). In the CI run of commit 075e99b, which had it: 0 errors in 329 bits, eye 271.72 mV / 0.8165 UI, 6.33 pJ, 42.2 CPU-minutes. By hand (`lane133_design`, two windows, commit 516acdc, run build/lane133): 0 errors in 329 bits, eye 271.79 mV / 0.8142 UI, 28.5 CPU-minutes | | | `lane133_design` |
 
 The planted faults (4 of 4 caught, 203 s): the ODT's half legs (`timing_margin_tt`), the logic's
 lock without ones (`logic_failures`), the bandgap without start-up (`bgr_startup`) and the DAC's
@@ -87,26 +87,26 @@ and every process they waited for):
 
 | bench | tt | ss | ff | what takes it |
 |---|---|---|---|---|
-| `lane` | 38.8 min | 36.7 min | 49.0 min | two transistor windows side by side, the characterisation, one training |
-| `link` | 8.7 min | 8.1 min | 10.5 min | the characterisation; six trainings and their margins |
-| `dac` | 1.2 min, 20 samples 0.9 to 1.3 min each | 1.0 min | 1.3 min | three vref codes, each one operating point and a sweep from its node sets |
+| `lane` | 38.5 min | 35.9 min | 50.6 min | two transistor windows side by side, the characterisation, one training |
+| `link` | 8.8 min | 8.6 min | 11.2 min | the characterisation; six trainings and their margins |
+| `dac` | 0.9 min, 20 samples 0.85 to 1.17 min each | 0.9 min | 1.2 min | three vref codes, each one operating point and a sweep from its node sets |
 | `delay` | | | | one transient stepping all 128 codes; a deck prints no cpu_min (by hand: 10.2 min at ss, 11.4 at ff) |
 | `loop`, `phase_mm`, `channel`, `settle`, `bgr`, `bgr_ramp` | decks, which print no cpu_min: not timed in this run (by hand: loop at ss 11.6 min, phase_mm 0.6 min a sample, settle 1.1 min) | | | |
 | `logic` | 1.1 min (no corners) | | | the training cases, the reset test |
 
 By hand, outside CI: `offset_design` 1.17, 1.24 and 2.60 CPU-minutes a mismatch run at tt, ss and ff
-(means of 20 runs each at a load average of 4 to 9, commit c5132d6, docs/notes/offset-bench-cut3.md); `lane133_design` 73.9 at tt with three
-windows and Gear (commit 4e17e78), not run on two windows yet.
+(means of 20 runs each at a load average of 4 to 9, commit c5132d6, docs/notes/offset-bench-cut3.md); `lane133_design` 28.5 at tt by hand on two
+windows (commit 516acdc), 42.2 in the CI run of commit 075e99b, which had it as `lane133`.
 
-**Time.** The run took 43.6 minutes of wall time and 263.5 CPU-minutes of user time (15,809 s,
-and 172 s of system time; 610% of a core on average; `/usr/bin/time -v`): the sign-off's rows took
-2290 s and the faults 203 s after them; building and the unit tests took the rest. The CI run of
-commit 3e799e2 took 59.7 minutes and 364 CPU-minutes: the lanes took 124.5 CPU-minutes against
-204.0 there, and the link benches 27.3 against 35.4 (the delay table's deck on KLU, and less load
-on the machine). The architecture's CI budget is 330 CPU-minutes and 50 minutes with every row in
-it; the offset bench (about 155 CPU-minutes for its 60 runs by hand) and lane133 (not run on two
-windows yet; the lane at tt took 38.8) are not in it yet (`ci-time`, `lane:spec:offset_residual`,
-`lane133` and `lane-cpu` on signoff/pending).
+**Time.** The run took 46.9 minutes of wall time and 267.1 CPU-minutes of user time (16,029 s,
+and 166 s of system time; 576% of a core on average; `/usr/bin/time -v`): the sign-off's rows took
+2399 s and the faults 283 s after them; building and the unit tests took the rest. The CI run of
+commit 71b3e8a took 43.6 minutes and 263.5 CPU-minutes; the CI run of commit 075e99b, with lane133
+in it, took 55.0 minutes and 323.7 CPU-minutes (the sign-off's rows 2902 s), over the 50 minutes,
+so lane133 runs by hand again. The architecture's CI budget is 330 CPU-minutes and 50 minutes with
+every row in it; the offset bench (about 100 CPU-minutes for its 60 runs by hand) and lane133 are
+not in it yet (`ci-time`, `lane:spec:offset_residual`, `lane133` and `lane-cpu` on
+signoff/pending).
 
 ![composite eye at tt](docs/eye_tt.png)
 
