@@ -1,32 +1,6 @@
-* bgr: the bandgap reference, vbg = 1.2 V for dacref's amplifier input (a gate, no load), and two
-* 10 uA bias currents sourced from vdd into each consumer's diode-connected NMOS: ibias_dac into
-* dacref, ibias_dqs into dqs_rx (design review, R11: one output a consumer).
-*
-* Structure: a PTAT core (an amplifier holds the emitter of Q1 and the top of R1 over Q2, 24
-* times Q1's area, at one voltage, so R1 carries dVbe = (kT/q) ln 24 and every branch of the PMOS
-* mirror carries I = dVbe / R1, 5 uA at tt); an output branch Q3 + R3 fed by a copy of I, so
-* vbg = Vbe3 + (R3/R1) dVbe, a Vbe plus its PTAT complement (no divider: vbg is the node itself);
-* two outputs of two mirror units each (10 uA at tt); a start-up circuit.
-* What sets the figures:
-*   vbg: the ratio R3/R1 (one resistor type, so the sheet resistance and its temperature
-*     coefficient cancel) and the kit's pnp_05v5 model, whose Vbe plus PTAT sum is flat at about
-*     1.20 V. The kit's combined library moves the device's saturation current with the
-*     p-diffusion sheet (x0.86 at ss, x1.19 at ff), less than its per-corner files (x0.76,
-*     x1.28): those would add about +4 mV (ss) and -1.5 mV (ff) to vbg, estimated from the
-*     model's equations, not simulated (docs/notes/bgr-pnp-corners.md).
-*   ibias_dac, ibias_dqs: PTAT over a poly resistor, 2 dVbe / R1. The resistor's corner spread
-*     (high at ss, low at ff) runs the same way as the corners' temperatures (105 C at ss, -40 C
-*     at ff), which move the PTAT term the same way: at tt 10.0 uA, ss 10.8, ff 9.2 (bgr bench).
-*     At fixed process the currents follow temperature (PTAT over R): about 7 uA at ss, -40 C
-*     and 14 uA at ff, 105 C, which the consumers see.
-* Supply current 44.2 uA at tt (20 uA of it the two outputs), 80 uW.
-* Mismatch: the amplifier's input offset reaches vbg times 1 + R3/R1 = 6, the mirror's current
-* ratios through the PTAT drop on R3; with the kit's mismatch models vbg spreads 6.8 mV sigma
-* (0.57%), -1.29 to +1.05%, at tt over 20 fixed-seed samples (bgr bench, --samples 20; 10.8 mV,
-* 0.9%, before the mirror and pair were enlarged for the second review's S2): untrimmed, it does
-* not hold +-1% in every sample (docs/notes/bgr-mismatch.md, docs/notes/dac-mismatch-attempts.md).
-* Benches: benches/blocks/bgr.sp (levels, currents, supply), benches/blocks/bgr_ramp.sp (start-up
-* on a supply ramp from 0 V, 10 us and 1 ms, design review R6).
+* bgr: bandgap reference: vbg 1.2 V and two 10 uA bias outputs.
+* Description, budgets and figures: docs/blocks.md ("Design notes of the cells").
+
 .subckt bgr vdd vss vbg ibias_dac ibias_dqs
 
 * ---- PMOS mirror on g, unit 5 uA. w=32 (4 fingers of 8), l=8: W/L 4 keeps the overdrive near

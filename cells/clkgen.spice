@@ -1,23 +1,6 @@
-* clkgen: the slicer clocks and the demultiplexers' word clock from the delayed strobe.
-*
-* clk0 follows in, clk1 is its complement; each drives about 120 fF (four slicers' clock inputs,
-* the tree's latches, 40 fF of wire). Two matched paths of equal length: clk0's through four
-* inverters, clk1's through a transmission gate (always on, standing in for the first inverter)
-* and three inverters of the same sizes; cross-coupled inverter pairs tie the two paths together
-* at each level, so that a residual difference between the gate and the inverter is pulled out
-* before the drivers. The input is one small inverter and one gate (about 10 fF with the next
-* gates behind it). clk150 = in / 4: a two-flip-flop Johnson counter clocked on the
-* rising edge of clk1 (the falling edge of clk0), so it changes a divider delay after a clk0
-* falling edge. Each demux4 re-times clk150 on the falling edge of its own phase's clock and
-* loads its word there, half a cycle after its shift (M1; cells/demux4.spice).
-* rst_b low holds both flip-flops reset (clk150 low); on release the count starts from 00, and
-* clk150 rises at the first rising edge of clk1 that comes 0.45 ns or more after the release
-* (design review, R6; the bench's margin at ss); a release closer to an edge may be taken by
-* the next one instead.
-* Budget (architecture, "Blocks" and "Budgets"): skew between clk0's rising and clk1's falling
-* edge (and the other pair) at most 10 ps at every corner; 20-80% edges at most 60 ps at ss;
-* duty-cycle error of clk0 and clk1 within 1% of the period; phase error (clk1's rising edge less
-* clk0's, less half a period) within 10 ps; power with the delay line about 3 mW.
+* clkgen: slicer clocks clk0 and clk1 and the word clock clk150 from the delayed strobe.
+* Description, budgets and figures: docs/blocks.md ("Design notes of the cells").
+
 .subckt clkgen in rst_b clk0 clk1 clk150 vdd vss
 
 * ---- leaf cells used only here (sizes set at each instance, in um)

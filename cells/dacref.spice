@@ -1,38 +1,6 @@
-* dacref: the rails of the eight threshold DACs, riding on vref (design review, L2 and R10).
-*   vhi = vref + 32.5 LSB, vlo = vref - 31.5 LSB, LSB = 5.86 mV x vbg / 1.2 V
-* so the full scale (64 LSB, 375 mV at vbg = 1.2 V) comes from the bandgap and a resistor ratio,
-* not from a supply. Budget (architecture, "Threshold DAC"): full scale within +-1.0% over the
-* corners (bandgap and ratio), centred on vref within 1 mV; buffered for the eight rdac6 ladders.
-*
-* Structure: four two-stage Miller amplifiers on one bias.
-*   B1  unity buffer of vbg       (vbg_b): vbg is only a gate here, no current leaves the bandgap
-*   B2  unity buffer of vref      (vref_b): vref is a high-impedance string tap, only a gate here
-*   AH  difference amplifier: vhi = vref_b + (R2h / R1) (vbg_b - 0)
-*   AL  difference amplifier: vlo = vref_b + (R2l / R1) (0 - vbg_b)
-* A difference amplifier: vin_pos -R1- inp -R2- REF (vref_b) and vin_neg -R1- inn -R2- out gives
-* out = REF + (R2 / R1) (vin_pos - vin_neg). R2h / R1 = 32.5 x 5.86 / 1200 = 0.158708 and
-* R2l / R1 = 31.5 x 5.86 / 1200 = 0.153825, both ratios of one resistor type, width and
-* orientation, so they hold over res corners and temperature. An offset of B2 moves vhi and vlo
-* together (centring, not full scale); the offsets of AH and AL (gain 1.16) enter the full scale,
-* so their input pairs are the largest devices here.
-* Why two stages: one ladder's current from vhi changes by up to 0.35 uA over its codes (2.8 uA
-* for eight swept together). A one-stage amplifier's closed-loop output resistance is
-* 1 / (gm beta), estimated at tens of kohm here, which would bend the DAC by several mV; two
-* stages give 1 / (A1 gm2 beta), estimated well under 1 kohm (the dac bench measures the result:
-* DNL with the eight ladders swept together).
-* Input common modes: vref spans 0.66 to 1.03 V over the corners. B1 sits at 1.2 V, B2 at vref,
-* AH at vref + 0.137 (vbg - vref) (0.73 to 1.05 V): NMOS pairs, lvt for B2 and standard-Vt for
-* B1 and AH (dacref_otans, for headroom under the higher inputs). AL's input sits at
-* 0.867 vref (0.57 to 0.89 V), too low for an NMOS pair with its tail at ss: an lvt PMOS pair.
-* Bias: ibias_dac (10 uA from the bandgap, sourced from vdd into this port, design review R11)
-* into a diode-connected NMOS, mirrored: 4 uA for each first stage, 10 uA for each output stage,
-* 10 uA through a PMOS diode for AL's PMOS devices. Measured (dac bench): 73.3 / 76.8 / 69.8 uA
-* from vdd at tt / ss / ff (132 uW at tt), besides the bandgap's 10 uA into ibias_dac.
-* Measured (dac bench, no mismatch, eight ladders swept together, the bandgap in transistors):
-* full scale -0.03 / -0.71 / -0.09 % of 375.04 mV (vbg +0.00 / -0.67 / -0.06 % of it), centring
-* +0.18 / +0.19 / +0.14 mV, DNL 0.60 / 0.58 / 0.65 % at tt / ss / ff. With the kit's mismatch (20
-* samples at tt): dacref's part of the full scale 0.19% sigma, centring -1.64 to +1.04 mV
-* (docs/notes/dac-mismatch-attempts.md).
+* dacref: the threshold DACs' rails vhi and vlo, riding on vref.
+* Description, budgets and figures: docs/blocks.md ("Design notes of the cells").
+
 .subckt dacref vbg ibias_dac vref vhi vlo vdd vss
 
 * ---- amplifier cells (used only here). inp is the non-inverting input.

@@ -34,18 +34,8 @@ in `cells/`. The lane's top, `cells/rx_lane.spice`, and `cells/slicer.spice` are
 
 ## Results
 
-Figures of the CI run of commit 8236f9e (`/usr/bin/time -v bash .ci/run` on a fresh clone with an
-empty HOME, 2026-12-22: exit 0, SIGNOFF OPEN, 46.9 minutes, 267.1 CPU-minutes of user time), from
-each bench's log in
-`build/signoff/lane/spec/BENCH/CORNER/` (`benches/results.py` prints them as tables; the report,
-`build/signoff/lane/report.json`, keeps the worst corner's). All blocks are transistors of the
-kit, from their schematics (nothing is drawn yet), bgr and dacref included, in the lane too. The
-lane runs on the codes that the logic trained on the model of its own corner (L1); each lane run
-carries 312 bits (two PRBS7 periods after alignment, then 32 alternating bits) through the
-channel, with both aggressors running, as two windows side by side (the trapezoidal rule, a
-50 ps step limit; docs/notes/lane-solver-options.md). Its windows hold the references' nodes at
-their own operating point through the lane's (benches/lane.sh, docs/notes/dacref-dc-sweep.md).
-Figures by hand name their run.
+From the CI run of commit 8236f9e (2026-12-22: exit 0, SIGNOFF OPEN, 46.9 minutes, 267.1
+CPU-minutes of user time); how the figures were made follows the table.
 
 | row (limit) | tt | ss | ff | bench |
 |---|---|---|---|---|
@@ -72,7 +62,19 @@ Figures by hand name their run.
 | `offset_residual` (at most 12 mV, 20 samples) | not in CI: a run takes 1.2 to 2.6 CPU-minutes (about 100 for the 60 runs). By hand (`offset_design`, 20 samples, commit c5132d6, runs cut3_tt20, cut3_ss20, cut3_ff20): 8.31 to 13.56 mV, 7 of 20 over 12 mV | 8.68 to 16 mV, 11 of 20 over | 9.79 to 14.03 mV, 12 of 20 over | `offset_design` |
 | `fast_rate_errors` at 1.333 Gb/s (stretch) | not in CI (it took CI to 55.0 minutes, signoff/pending `lane133`). In the CI run of commit 075e99b, which had it: 0 errors in 329 bits, eye 271.72 mV / 0.8165 UI, 6.33 pJ, 42.2 CPU-minutes. By hand (`lane133_design`, two windows, commit 516acdc, run build/lane133): 0 errors in 329 bits, eye 271.79 mV / 0.8142 UI, 28.5 CPU-minutes | | | `lane133_design` |
 
-The planted faults (4 of 4 caught, 203 s): the ODT's half legs (`timing_margin_tt`), the logic's
+The run was `/usr/bin/time -v bash .ci/run` on a fresh clone with an empty HOME; the figures come from
+each bench's log in
+`build/signoff/lane/spec/BENCH/CORNER/` (`benches/results.py` prints them as tables; the report,
+`build/signoff/lane/report.json`, keeps the worst corner's). All blocks are transistors of the
+kit, from their schematics (nothing is drawn yet), bgr and dacref included, in the lane too. The
+lane runs on the codes that the logic trained on the model of its own corner (L1); each lane run
+carries 312 bits (two PRBS7 periods after alignment, then 32 alternating bits) through the
+channel, with both aggressors running, as two windows side by side (the trapezoidal rule, a
+50 ps step limit; docs/notes/lane-solver-options.md). Its windows hold the references' nodes at
+their own operating point through the lane's (benches/lane.sh, docs/notes/dacref-dc-sweep.md).
+Figures by hand name their run.
+
+The planted faults (4 of 4 caught, 283 s): the ODT's half legs (`timing_margin_tt`), the logic's
 lock without ones (`logic_failures`), the bandgap without start-up (`bgr_startup`) and the DAC's
 ladder slip (`dac_step`). The crossed corners (`make sweep-pvt`, outside CI: bgr, bgr_ramp, settle, dac, offset_design,
 delay, loop and link at the twelve crossed points, each run's record in sweep/runs/ and the table in

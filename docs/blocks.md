@@ -325,3 +325,184 @@ runs' logs (`PHASETAB` lines); the row's is signoff's. At tt and ss the spread i
 27 ps sigma that the link model's 81 ps assumes (3 x 27 ps, from the block benches at tt), most
 of all at code 127, the longest path. At ff the 20 runs were not made (time); the row's
 corners name ff.
+
+## Design notes of the cells bgr, calsw, clkgen, dacref and demux4
+
+Moved here from the heads of the netlists, as they stood at commit a8c1531, so that each cell opens with its
+title; the reasons for sizes stay beside the devices. Figures below name the runs that they named there.
+
+### bgr
+
+    bgr: the bandgap reference, vbg = 1.2 V for dacref's amplifier input (a gate, no load), and two
+    10 uA bias currents sourced from vdd into each consumer's diode-connected NMOS: ibias_dac into
+    dacref, ibias_dqs into dqs_rx (design review, R11: one output a consumer).
+
+    Structure: a PTAT core (an amplifier holds the emitter of Q1 and the top of R1 over Q2, 24
+    times Q1's area, at one voltage, so R1 carries dVbe = (kT/q) ln 24 and every branch of the PMOS
+    mirror carries I = dVbe / R1, 5 uA at tt); an output branch Q3 + R3 fed by a copy of I, so
+    vbg = Vbe3 + (R3/R1) dVbe, a Vbe plus its PTAT complement (no divider: vbg is the node itself);
+    two outputs of two mirror units each (10 uA at tt); a start-up circuit.
+    What sets the figures:
+    vbg: the ratio R3/R1 (one resistor type, so the sheet resistance and its temperature
+    coefficient cancel) and the kit's pnp_05v5 model, whose Vbe plus PTAT sum is flat at about
+    1.20 V. The kit's combined library moves the device's saturation current with the
+    p-diffusion sheet (x0.86 at ss, x1.19 at ff), less than its per-corner files (x0.76,
+    x1.28): those would add about +4 mV (ss) and -1.5 mV (ff) to vbg, estimated from the
+    model's equations, not simulated (docs/notes/bgr-pnp-corners.md).
+    ibias_dac, ibias_dqs: PTAT over a poly resistor, 2 dVbe / R1. The resistor's corner spread
+    (high at ss, low at ff) runs the same way as the corners' temperatures (105 C at ss, -40 C
+    at ff), which move the PTAT term the same way: at tt 10.0 uA, ss 10.8, ff 9.2 (bgr bench).
+    At fixed process the currents follow temperature (PTAT over R): about 7 uA at ss, -40 C
+    and 14 uA at ff, 105 C, which the consumers see.
+    Supply current 44.2 uA at tt (20 uA of it the two outputs), 80 uW.
+    Mismatch: the amplifier's input offset reaches vbg times 1 + R3/R1 = 6, the mirror's current
+    ratios through the PTAT drop on R3; with the kit's mismatch models vbg spreads 6.8 mV sigma
+    (0.57%), -1.29 to +1.05%, at tt over 20 fixed-seed samples (bgr bench, --samples 20; 10.8 mV,
+    0.9%, before the mirror and pair were enlarged for the second review's S2): untrimmed, it does
+    not hold +-1% in every sample (docs/notes/bgr-mismatch.md, docs/notes/dac-mismatch-attempts.md).
+    Benches: benches/blocks/bgr.sp (levels, currents, supply), benches/blocks/bgr_ramp.sp (start-up
+    on a supply ramp from 0 V, 10 us and 1 ms, design review R6).
+
+### calsw
+
+    calsw: the slicers' input switch. Series gate pad -> din, on while cal is low (cal_b high);
+    shunt gate vref -> din, on while cal is high (slicer offset calibration, inputs on VREF).
+    Budget: series gate at most 100 ohm at ss over pad levels 0.45 to 1.26 V; din carries eight
+    slicer inputs (about 8 x 15 fF) and 30 fF of wire: bandwidth well above 600 MHz and little
+    capacitance of its own at the pad. cal and cal_b are core logic levels (0 / vdd).
+    Both gates are native NMOS (nfet_03v3_nvt, threshold near 0 V): with its gate at vdd a native
+    device conducts evenly over the whole pad swing, where a 1.8 V NMOS dies above about 1 V and
+    a PMOS (well on vdd, as the cell has no vddq) below about 0.8 V at ss. By the conductances of
+    the switches bench, a transmission gate of lvt devices would need about 300 fF of gate for the
+    same worst-case resistance, against 85 fF here (docs/notes/calsw-series-gate.md).
+    Off, each gate sits at 0 V with both terminals at 0.45 V or more.
+    Measured (benches/blocks/frontend.sp, signoff sim signoff/lane.toml frontend --corner C; tt and
+    ss with the 80 um shunt, ff from the 10 um shunt's run, which the series figures do not depend on):
+    series gate, worst over pad levels 0.45 to 1.26 V (at 1.26 V): ss 84, tt 55, ff 34 ohm;
+    bandwidth into 150 fF, worst level: ss 8.4, tt 13.0 GHz (9.6, 14.7 with the 10 um shunt, whose
+    off capacitance on din was 27 fF less); its own capacitance at the pad at 600 MHz, 0.85 V, din
+    held: 53 fF on, 26 fF off (ss); 299 fF with din's 150 fF load (272 with the 10 um shunt);
+    the whole DQ front end at 600 MHz, 0.85 V: 647 fF at ss, 612 fF at tt (619, 586 before).
+    shunt gate at 0.58 / 0.70 / 0.82 VDDQ: ss 67 / 77 / 92 ohm, tt 46 / 54 / 65 ohm (M5; 536 / 620 /
+    745 ohm at ss with the 10 um shunt); off, 0.27 nA out of vref at ss (15 uV on its 56 kohm).
+    series gate off with the pad at 0.45 V and din at 0.82 VDDQ: 340 nA at ss (0.03 mV across
+    the shunt in calibration).
+    Settling after cal rises (benches/blocks/settle.sp, cal_us: din and vref within 1/4 LSB):
+    1.50 us at tt, 1.84 us at ss (0.47, 0.51 us with the 10 um shunt; the row's limit is 16 us):
+    the wider shunt's channel charge lands on vref's decap.
+
+### clkgen
+
+    clkgen: the slicer clocks and the demultiplexers' word clock from the delayed strobe.
+
+    clk0 follows in, clk1 is its complement; each drives about 120 fF (four slicers' clock inputs,
+    the tree's latches, 40 fF of wire). Two matched paths of equal length: clk0's through four
+    inverters, clk1's through a transmission gate (always on, standing in for the first inverter)
+    and three inverters of the same sizes; cross-coupled inverter pairs tie the two paths together
+    at each level, so that a residual difference between the gate and the inverter is pulled out
+    before the drivers. The input is one small inverter and one gate (about 10 fF with the next
+    gates behind it). clk150 = in / 4: a two-flip-flop Johnson counter clocked on the
+    rising edge of clk1 (the falling edge of clk0), so it changes a divider delay after a clk0
+    falling edge. Each demux4 re-times clk150 on the falling edge of its own phase's clock and
+    loads its word there, half a cycle after its shift (M1; cells/demux4.spice).
+    rst_b low holds both flip-flops reset (clk150 low); on release the count starts from 00, and
+    clk150 rises at the first rising edge of clk1 that comes 0.45 ns or more after the release
+    (design review, R6; the bench's margin at ss); a release closer to an edge may be taken by
+    the next one instead.
+    Budget (architecture, "Blocks" and "Budgets"): skew between clk0's rising and clk1's falling
+    edge (and the other pair) at most 10 ps at every corner; 20-80% edges at most 60 ps at ss;
+    duty-cycle error of clk0 and clk1 within 1% of the period; phase error (clk1's rising edge less
+    clk0's, less half a period) within 10 ps; power with the delay line about 3 mW.
+
+### dacref
+
+    dacref: the rails of the eight threshold DACs, riding on vref (design review, L2 and R10).
+    vhi = vref + 32.5 LSB, vlo = vref - 31.5 LSB, LSB = 5.86 mV x vbg / 1.2 V
+    so the full scale (64 LSB, 375 mV at vbg = 1.2 V) comes from the bandgap and a resistor ratio,
+    not from a supply. Budget (architecture, "Threshold DAC"): full scale within +-1.0% over the
+    corners (bandgap and ratio), centred on vref within 1 mV; buffered for the eight rdac6 ladders.
+
+    Structure: four two-stage Miller amplifiers on one bias.
+    B1  unity buffer of vbg       (vbg_b): vbg is only a gate here, no current leaves the bandgap
+    B2  unity buffer of vref      (vref_b): vref is a high-impedance string tap, only a gate here
+    AH  difference amplifier: vhi = vref_b + (R2h / R1) (vbg_b - 0)
+    AL  difference amplifier: vlo = vref_b + (R2l / R1) (0 - vbg_b)
+    A difference amplifier: vin_pos -R1- inp -R2- REF (vref_b) and vin_neg -R1- inn -R2- out gives
+    out = REF + (R2 / R1) (vin_pos - vin_neg). R2h / R1 = 32.5 x 5.86 / 1200 = 0.158708 and
+    R2l / R1 = 31.5 x 5.86 / 1200 = 0.153825, both ratios of one resistor type, width and
+    orientation, so they hold over res corners and temperature. An offset of B2 moves vhi and vlo
+    together (centring, not full scale); the offsets of AH and AL (gain 1.16) enter the full scale,
+    so their input pairs are the largest devices here.
+    Why two stages: one ladder's current from vhi changes by up to 0.35 uA over its codes (2.8 uA
+    for eight swept together). A one-stage amplifier's closed-loop output resistance is
+    1 / (gm beta), estimated at tens of kohm here, which would bend the DAC by several mV; two
+    stages give 1 / (A1 gm2 beta), estimated well under 1 kohm (the dac bench measures the result:
+    DNL with the eight ladders swept together).
+    Input common modes: vref spans 0.66 to 1.03 V over the corners. B1 sits at 1.2 V, B2 at vref,
+    AH at vref + 0.137 (vbg - vref) (0.73 to 1.05 V): NMOS pairs, lvt for B2 and standard-Vt for
+    B1 and AH (dacref_otans, for headroom under the higher inputs). AL's input sits at
+    0.867 vref (0.57 to 0.89 V), too low for an NMOS pair with its tail at ss: an lvt PMOS pair.
+    Bias: ibias_dac (10 uA from the bandgap, sourced from vdd into this port, design review R11)
+    into a diode-connected NMOS, mirrored: 4 uA for each first stage, 10 uA for each output stage,
+    10 uA through a PMOS diode for AL's PMOS devices. Measured (dac bench): 73.3 / 76.8 / 69.8 uA
+    from vdd at tt / ss / ff (132 uW at tt), besides the bandgap's 10 uA into ibias_dac.
+    Measured (dac bench, no mismatch, eight ladders swept together, the bandgap in transistors):
+    full scale -0.03 / -0.71 / -0.09 % of 375.04 mV (vbg +0.00 / -0.67 / -0.06 % of it), centring
+    +0.18 / +0.19 / +0.14 mV, DNL 0.60 / 0.58 / 0.65 % at tt / ss / ff. With the kit's mismatch (20
+    samples at tt): dacref's part of the full scale 0.19% sigma, centring -1.64 to +1.04 mV
+    (docs/notes/dac-mismatch-attempts.md).
+
+### demux4
+
+    demux4: one phase's 1:4 demultiplexer of the latched decisions, to 150 MHz words.
+
+    A 4-bit shift register on the rising edge of clk (q0 newest): f0 takes d, f1 f0, f2 f1,
+    f3 f2. The output register takes f3..f0 (q3 oldest .. q0 newest) on the rising edge of ld:
+    clk150 retimed on the falling edge of clk, so the words are loaded half a cycle of clk away
+    from the shift, whatever the divider delay and the phase error.
+    In the lane each demux4 runs on its own phase's clock (phase 0 on clk0, phase 1 on clk1) and
+    takes its decision of the cycle before on its rising edge: the decision latch opens on that
+    edge and d moves some 150 ps or more after it (loop_design); d settled before the latch
+    closed, a whole low half (one UI) before the edge (design review, M1). clk150 rises a divider
+    delay (230 to 400 ps over corners) after a rising edge of clk1; for phase 0 that is after a
+    falling edge of clk0 moved by the phase error (3 sigma 81 ps), 149 to 481 ps; for phase 1
+    after a rising edge of its own clock, 230 to 400 ps, half a cycle or more ahead of clk1's next
+    falling edge. Either way the retiming flip-flop takes clk150 one UI or more before its edge
+    and 149 ps or more after the edge before. With clk150 rising after clk1's rising edge of
+    DQS cycle m: phase 1's ld rises at clk1's next falling edge, its shift register's last move
+    was on cycle m's edge, and q1 holds phase 1's decisions of cycles m-4 .. m-1; phase 0's ld
+    rises at the falling edge of clk0 after cycle m+1's rising edge, which shifted in cycle m's
+    decision, and q0 holds phase 0's decisions of cycles m-3 .. m. Phase 1's word is one DQS
+    cycle older; in time order q1[3] q0[3] q1[2] q0[2] q1[1] q0[1] q1[0] q0[0] (deser16, the
+    logic's design).
+    In the lane at tt q1 moved 0.83 ns and q0 1.66 ns after clk150 rose (lane, commit a20f8ac),
+    holding until as long after the next rising edge (6.67 ns later): the logic on clk150's
+    rising edge has 0.8 ns or more of hold and some 5 ns of setup. clk150 stays low for the first few ns (rst_b): no register needs a
+    reset, the first word is right after the first ld.
+    Outputs drive the logic (about 10 fF each).
+    What demux4_design holds it to, at ss (105 C), tt and ff: d moving 40 ps after the rising
+    edge of clk (hold) and 100 ps before it (setup); clk150 rising 149 or 481 ps after a falling
+    edge of clk (phase 0: the divider delay's ends with the phase error's 3 sigma each way) or
+    230 or 400 ps after a rising edge (phase 1); each word right 2 UI after its ld edge and held
+    on its side of vdd/2 until 50 ps before the next (6.7 ns).
+
+    Circuit. The device count is kept low for the lane's simulation, 94 devices (the static
+    design before had 180; note "xbar and demux4: fewer devices for the lane's simulation"; the
+    retiming of clk150 added 10, note "demux4: each phase on its own clock").
+    Nine dynamic master-slave flip-flops of clocked inverters (C2MOS: master open while its
+    clock is low, slave while it is high), eight devices each. A C2MOS pair cannot race through
+    while a clock and its complement overlap: in the overlap after a rising edge both stages
+    have only their n sides on, so the master's node can only fall, and a falling node cannot
+    make the slave's output fall; after a falling edge the same holds with the p sides. The
+    output register's slaves drive q, and each q has a keeper (an inverter and a weak inverter
+    back), so that q is static through ld's low half and through the reset, however long.
+    The dynamic nodes left hold at most 833 ps (the shift register's and the retiming
+    flip-flop's) or 3.3 ns (the output register's masters, while ld is high); the clocked devices
+    sit next to the held node, so that a changing input does not share charge with it.
+    demux4_design reports how far the outputs move in their hold (hold_mv). One inverter makes the
+    complement of clk for its five flip-flops; two make ldb and ld from the retiming flip-flop.
+    Load on d: one clocked inverter, 0.65/1.5 (about 3.3 fF in demux4_design). Load on clk: five
+    flip-flops' clocked devices and the inverter; on clk150 one clocked inverter, 0.42/0.84.
+    Diffusions: end diffusions contacted, 0.29 um long; the inner node of a stack 0.21 um long,
+    shared by its two devices (half counted on each).
+
