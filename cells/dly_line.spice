@@ -1,24 +1,6 @@
-* dly_line: the DQS delay line, a buffer chain with 16 coarse taps and a switched-load fine stage.
-*
-* in -> clean gate (en latched while in is low, then AND) -> lead-in stage -> 15 coarse stages
-*    -> 16:1 mux tree on c6..c3 -> fine stage (two inverters, each output loaded by 1, 2 and 4
-*    MOS-capacitor units switched in by c0, c1, c2) -> output buffer -> out.
-* Non-inverting; delay rises monotonically with the code c6..c0 (c6 MSB); 8 fine steps span one
-* coarse step. Budget (architecture, "Blocks" and "Budgets"): range (last code minus first) at
-* least 1.40 ns at ff, largest adjacent step at most 30 ps at ss, duty-cycle error at most 10 ps
-* at any code, about 3 mW with the clock generator at 600 MHz.
-* en low gates the input while the code changes (design review, R6): en is taken by a latch that
-* is transparent only while in is low, so the gate opens and closes between input pulses and
-* never cuts one short. With en low the chain drains (the last pulse leaves the far tap 3 ns
-* after the gate closes at ss) and every tap rests low, so a code change then switches the tree
-* between quiet nodes and out stays low. A change made while pulses run may glitch when it moves
-* two or more tree levels (the levels switch at different instants, and a passing selection can
-* pick a tap that is high).
-* Duty cycle: every inverter that a pulse passes has a partner one inversion away with the same
-* drive, load and input edge, so their rise-fall differences cancel: the chain's two inverters
-* a stage (equal loads on both nodes), the tree's levels in pairs, the two fine inverters (equal
-* switched loads) and the two output inverters (equal fan-out); the gate's NAND is followed by an
-* equal NAND.
+* dly_line: the DQS delay line: 16 coarse taps and a switched-load fine stage.
+* Description, budgets and figures: docs/blocks.md ("Design notes of the cells").
+
 .subckt dly_line in en out c6 c5 c4 c3 c2 c1 c0 vdd vss
 
 * ---- leaf cells used only here (sizes set at each instance, in um)

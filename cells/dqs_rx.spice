@@ -1,22 +1,6 @@
-* dqs_rx: the strobe receiver, differential (dqs_t, dqs_c pad nodes) to CMOS, with hysteresis.
-*
-* out is high while v(inp) > v(inn) and en is high; en low holds out low. The pins swing between
-* about 0.41 VDDQ and VDDQ at DC around a common mode of 0.80 to 0.89 V; at 600 MHz the channel
-* leaves a differential amplitude down to +-0.15 V. A parked pair (both pins at VDDQ) must read
-* steady (design review, R6): the receiver has about +-20 mV of hysteresis at the pins.
-* Structure: a preamplifier (low-threshold NMOS pair on poly resistors, gain about 8), whose
-* outputs a cross-coupled pair with its own small current makes bistable (the hysteresis, kept
-* out of the later stages: a latch there timed the two edges by its own imbalance); a comparator
-* (NMOS pair on PMOS diodes); two mirror output stages, o+ (pulled up by the inp side's mirror,
-* down by the inn side's through an NMOS mirror) and its twin o- with the sides swapped, so that
-* every input edge moves one output through the direct mirror and the other through the NMOS
-* mirror; an inverter on each, the two tied by a cross-coupled pair, so both edges of out take
-* the mean of the two paths; en gates out through a NAND followed by an equal NAND. Bias: the
-* bandgap's 10 uA (ibias_dqs, sourced from vdd into this port, design review R11) into a
-* diode-connected NMOS, mirrored into the three tails (400, 150 and 200 uA).
-* Budget (architecture, "Blocks" and "Budgets"): duty-cycle error at most 1% of the period
-* (16.7 ps), power about 2.5 mW. The duty-cycle error under mismatch is larger than the nominal
-* one (see the datasheet figures and docs/notes/dqs_rx-mismatch.md).
+* dqs_rx: the strobe receiver, differential to CMOS, with hysteresis.
+* Description, budgets and figures: docs/blocks.md ("Design notes of the cells").
+
 .subckt dqs_rx inp inn en out vdd vss ibias_dqs
 
 * ---- leaf cells used only here (sizes set at each instance, in um)

@@ -1,44 +1,6 @@
 * muxtree: one phase's 8:1 selection tree, its decision latch and the retiming of its selects.
-*
-*   y7..y0  the crossbar's outputs, y_h the verdict of the slicer assigned to history
-*           h = 4 d[n-1] + 2 d[n-2] + d[n-3]
-*   8:4 by dm3:  w_j = dm3 ? y[2j+1] : y[2j]
-*   4:2 by dm2:  u_i = dm2 ? w[2i+1] : w[2i]
-*   2:1 by dm1:  o   = dm1 ? u1 : u0          dm1 is the other phase's q (its port)
-*   decision latch (R5): q follows o while clk is high (this phase's slicers evaluate) and
-*           holds while clk is low (the other phase's slicers evaluate), so the two phases'
-*           2:1 stages never form a clockless latch.
-*   dm2 = q through a latch open while clk is low: this phase's previous decision, d[n-2],
-*           held through the evaluation.
-*   dm3 = dm1 through a falling-edge flip-flop (master open while clk is high, slave while clk
-*           is low): the other phase's earlier decision, d[n-3], held through the evaluation.
-*
-* Budget at ss: 8:4 60 ps, 4:2 60 ps, 2:1 70 ps, decision latch 60 ps, wire 30 ps, 280 ps from y
-* to q (with the slicer's 310 ps and the crossbar's 70 ps, 660 ps to 50 %, against 750).
-* q drives the other phase's dm1 (its select gates and its dm3 flip-flop), this phase's dm2
-* latch, a demux4 d input and about 20 fF of wire: about 35 fF.
-* Load on dm1: four NAND4 inputs and an inverter, about 6 fF (estimated). Load on each y: one
-* transmission gate (diffusion, and its channel while selected).
-*
-* Circuit. All three selects are still long before the data come: dm2 and dm3 are held from
-* before the clock edge, and dm1 (the other phase's decision, settled some 160 ps before this
-* phase's edge at ss) is held by the other phase's decision latch while this phase's clock is
-* high; the data come about 400 ps after the edge. So the three levels of the tree and the
-* decision latch are one level of transmission gates: for each history h, g_h = clk and
-* (4 dm1 + 2 dm2 + dm3 = h), made by a NAND4 and an inverter ahead of the data, joins y_h to xo
-* while clk is high. While clk is low every gate is off and a clocked keeper holds xo: that is
-* the decision latch, transparent while clk is high and opaque while it is low (R5). Two
-* inverters make q from xo. On the data path (s -> q, with the crossbar: its shared input
-* inverter, a transmission gate on a[2h] and a tristate inverter onto y) there are then four
-* inverting stages and two levels of transmission gates: the crossbar must give y = s and
-* isolate the slicer, the tree must drive q.
-* The data-path n devices are low-threshold (nfet_01v8_lvt), for the drive at ss.
-* Closing: every g_h takes clk, so once clk is low no select can open a gate, whatever dm1,
-* dm2 and dm3 do next; the gate that is still closing (for about 90 ps after the falling clock
-* at ff, read from loop_design's waveforms) passes no change, since the selected y moves only
-* after this phase's next rising edge.
-* Diffusions: end diffusions contacted, 0.29 um long; the inner node of a stack 0.21 um long,
-* shared by its two devices (half counted on each).
+* Description, budgets and figures: docs/blocks.md ("Design notes of the cells").
+
 .subckt muxtree y7 y6 y5 y4 y3 y2 y1 y0 dm1 clk q vdd vss
 
 * ---- helpers (used only here)

@@ -1,14 +1,6 @@
-* odt: on-die termination of one receiver pin to vddq, 48 ohm at tt (legs, their poly heads
-* and the switch together), on while en_b is low. Untrimmed: it follows the res_high_po corners
-* (325 ohm/sq, -15% to +14%) and temperature (the plan expects about 57 ohm at ss, 40 at ff).
-* The enable switch sits on the vddq side, so its source stays at vddq (|vgs| = vddq with en_b
-* at 0 V) and its drain capacitance is bypassed by its own channel while on. en_b is a core
-* logic level (0 / vdd): at vdd the switch is off, its gate about 0.6 V above vddq.
-* In the lane the vddq port is the ODT's own supply, so that its DC current can be left out.
-* Measured (benches/blocks/frontend.sp, signoff sim signoff/lane.toml frontend --corner C),
-* incremental resistance at 0.85 V (range over pad levels 0.45 to 1.26 V):
-*   tt 48.0 (46.7 to 50.1), ss 55.6 (54.4 to 57.3), ff 41.0 (39.5 to 43.6) ohm;
-*   capacitance at the pad, 600 MHz, 0.85 V: 46 fF on, 387 fF off (tt).
+* odt: on-die termination of one receiver pin to vddq, on while en_b is low.
+* Description, budgets and figures: docs/blocks.md ("Design notes of the cells").
+
 .subckt odt pad en_b vddq vss
 * Enable switch: 1000 um, about 7 ohm at |vgs| = 1.2 V (15% of the 48 ohm): the legs keep the
 * termination linear over the pad's swing. 80 fingers of 12.5 um; drains are the 40 shared

@@ -1,33 +1,6 @@
 * rdac6: the slicer's 6-bit threshold DAC, a voltage-mode R-2R ladder between vhi and vlo.
-* out = vlo + (vhi - vlo) x code / 64, code = c5..c0 (c5 MSB), code bits at logic levels 0 / vdd.
-* vhi and vlo come from dacref: vref + 32.5 LSB and vref - 31.5 LSB (LSB 5.86 mV), vref about
-* 0.70 to 0.98 V, so vlo is at least 0.49 V and vhi at most 1.17 V.
-* Budget (architecture, R10): DNL at most 1% of an LSB without mismatch at every corner; switch
-* resistance matched between legs; decap at out against the comparator's kickback.
-*
-* Ladder: nodes n0 (LSB end) to n5 = out. Leg k is 2R from nk to a switch node sk that a pair of
-* equal transmission gates connects to vhi (ck = 1) or to vlo (ck = 0); the terminating leg (2R
-* from n0) goes to vlo through an always-on copy of the same pair. R between nk and nk+1.
-* Unit R, about 1 Mohm: a leg's gate resistance (0.12 to 1.0 kohm over levels and corners) must be
-* about 1e-4 of the 2 Mohm leg, both its mean (it unbalances 2R against R) and its difference
-* between the vhi and vlo ends (it changes with the code); at 100 kohm the ladder missed the
-* DNL budget by 20x (docs/notes/rdac6-switch-resistance.md).
-* Every unit is built from one base cell, res_high_po w = 0.35 l = 1000 (about 0.72 kohm head and
-* 997 kohm body, 350 um2, 0.11% mismatch sigma), so all units have the same head-to-body ratio and
-* the ratios hold over temperature. The units that set the large steps are n x n arrays of the base
-* cell (n strings of n in series: still R, sigma / n); the sensitivity of the largest step to a
-* resistor halves from the MSB leg down, and the array sizes follow it:
-*   MSB leg (c5) 4 x 4 per unit, c4 leg and the R from n4 to out 3 x 3, c3 leg and the R from n3
-*   to n4 2 x 2, the rest single cells: 82 base cells, 28,700 um2 of resistor. With it the largest
-*   step stays at or below 6.0 mV over 20 mismatch samples at tt (docs/notes/rdac6-mismatch-step.md).
-* The ladder draws at most 0.35 uA from vhi (2.8 uA for eight ladders on one dacref).
-* Decap at out: 0.5 pF MIM. The comparator's kickback reaches both of its inputs: din through a
-* low impedance, th through this node; a larger decap holds th still while din moves and shifts
-* the trip point further (2 pF: up to 7.2 mV at code 62, tt; 0.5 pF: -2.3 to +3.1 mV; no decap:
-* beyond 10 mV; docs/notes/strongarm-kickback.md). With R = 1 Mohm and the ladder's own poly
-* capacitance the output settles to 0.1 LSB in 4.0 us (tt; 5.6 us ss, 2.8 us ff) after the
-* code 31 to 32 change (rdac6 bench), and to 1/4 LSB in 7.2 / 9.9 / 5.0 us (tt / ss / ff) after a
-* full-scale change (settle bench); the training logic waits 16 us after a code change.
+* Description, budgets and figures: docs/blocks.md ("Design notes of the cells").
+
 .subckt rdac6 c5 c4 c3 c2 c1 c0 vhi vlo out vdd vss
 
 * ---- resistor cells (used only here)

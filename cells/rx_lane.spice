@@ -1,19 +1,6 @@
-* rx_lane: the Chosel read receiver of one DQ bit and its DQS strobe, the level above the leaf
-* blocks (included by the decks). Static codes come in on ports, from the logic in the product and
-* from the bench's sources here:
-*   vr5..vr0    vref code                       dl6..dl0  DQS delay code (dl6..dl3 coarse)
-*   pPsK_c5..0  DAC code of slicer K of phase P  pPa15..0  phase P's assignment: history h takes
-*                                                          slicer 2 a[2h+1] + a[2h]
-*   history h = 4 d[n-1] + 2 d[n-2] + d[n-3]
-* Phase 0 decides on the rising DQS edge as delayed (clk0), phase 1 on the falling one (clk1).
-* Each demultiplexer shifts on its own phase's clock and takes its phase's decision of the cycle
-* before (design review, M1), and loads its word on the falling edge of that clock after clk150
-* rises, half a cycle from its shift. Phase 1's word is one DQS cycle older than phase 0's: in
-* time order q1_3 q0_3 q1_2 q0_2 q1_1 q0_1 q1_0 q0_0 (demux4's header; deser16 in the logic's design).
-* Supplies come first: ngspice-45 rewrites a port past the 99th whose name is also a parameter's
-* (vdd, vddq) as {vdd}, so they must stay among the first ports.
-* The ODTs have their own supply, vddq_odt, so that the bench can leave their DC current out.
-* Wire loads until drawn: 0.2 fF/um on the estimated lengths given beside each capacitor.
+* rx_lane: the read receiver of one DQ bit and its DQS strobe, the level above the leaf blocks.
+* Description, budgets and figures: docs/blocks.md ("Design notes of the cells").
+
 .subckt rx_lane vdd vddq vddq_odt vss dq dqs_t dqs_c
 + vr5 vr4 vr3 vr2 vr1 vr0 dl6 dl5 dl4 dl3 dl2 dl1 dl0
 + p0s0_c5 p0s0_c4 p0s0_c3 p0s0_c2 p0s0_c1 p0s0_c0 p0s1_c5 p0s1_c4 p0s1_c3 p0s1_c2 p0s1_c1 p0s1_c0

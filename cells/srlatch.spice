@@ -1,19 +1,6 @@
 * srlatch: the slicer's set-reset latch, holding the comparator's verdict through precharge.
-* NAND latch, q = !(s_b & qb), qb = !(r_b & q). In the slicer s_b = outn and r_b = outp of the
-* strongarm (both precharged high): outn falling (din > th) sets q high, outp falling resets it,
-* both high holds. q drives about 25 fF (eight crossbar inputs and wire); qb is unloaded.
-* Budget (architecture): 70 ps at ss from the strongarm output at 50% to q at 50%; equal loads on
-* s_b and r_b (the comparator's offset).
-*
-* The NAND pair is the latch: each NAND has its input device at the bottom of the NMOS stack, so
-* the input's gate sees a channel with both ends at 0 in either stored state (with the input device
-* on top, the gate capacitance followed the stored state and fed the comparator a history-dependent
-* offset: docs/notes/srlatch-state-dependent-load.md). A plain NAND latch resets q through two
-* stages (qb rises, then the stack pulls q down); here each input also drives a skewed inverter
-* whose NMOS pulls the opposite output down directly (r_b low pulls q low, s_b low pulls qb low), so
-* set and reset both reach q in about one stage. In every allowed input state the function is the
-* NAND latch's; the assists are off while both inputs are high (hold), as the NAND pull-downs are.
-* Each input sees the same devices (P, NAND NMOS, skewed inverter): equal loads on outp and outn.
+* Description, budgets and figures: docs/blocks.md ("Design notes of the cells").
+
 .subckt srlatch s_b r_b q qb vdd vss
 * ---- q side
 * set: 7 um pulls q (25 fF plus about 9 fF of its own) up: 45.7 ps at ss from s_b at 50% (bench srlatch)

@@ -1,31 +1,6 @@
 * strongarm: the slicer's clocked comparator.
-* clk low: both outputs precharged to vdd. clk high: for v(inp) > v(inn) outn falls to 0 and outp
-* stays at vdd, and the other way round; the outputs hold until clk falls. In the slicer inp = din
-* (the DQ input, shared by eight slicers) and inn = th (the threshold DAC's output).
-* Budget (architecture, R8, L3, M2): over an input common mode of 0.61 to 1.07 V, a 20 mV input
-* resolves through the srlatch in at most 270 ps at ss (clk 50% rising to q at 50%); offset sigma at
-* most 8 mV; input capacitance at most 30 fF. Measured (strongarm bench at ss): 279.9 ps at 0.61 V,
-* 10 ps over (signoff/pending, slicer-tq); 14.2 fF of input. Two StrongARM attempts at 30 fF took
-* 408.8 and 386.8 ps there (docs/notes/strongarm-attempts.md).
-*
-* Topology: a two-stage (double-tail) dynamic comparator with an nfet_01v8_lvt input pair, the
-* block keeping the StrongARM's name, ports and behaviour. At a 0.61 V common mode at ss the lvt
-* pair carries about 3.5 uA/um; a single-stage StrongARM, whose input pair must also discharge its
-* latch and load, needed 410 to 530 ps there with a pair that keeps to 15 fF
-* (docs/notes/strongarm-low-common-mode.md). Here the pair only discharges its own drain nodes fn
-* and fp (stage 1, an integrator), and a latch with its own supply (stage 2, la and lb) regenerates.
-* - Stage 2: la and lb are held at 0 by Mra/Mrb while fn/fp are high; once clkb switches the latch's
-*   supply on, the side whose fn falls first is released first and rises, and the cross-coupled
-*   pair regenerates. For inp > inn: fn falls first, la rises, outn = not(la) falls.
-* - The latch's PMOS pull against the hold devices from the start of the evaluation; their mismatch
-*   biases the latch before the input is sensed (most at 1.07 V, where fn and fp fall within
-*   30 ps, and at 0.61 V at ss). The hold devices are strong (3.5 um) and the latch wide (16 um)
-*   so that this bias stays small against the input's effect: the price is the current while la
-*   and lb are held (909 fJ per decision at 0.61 V at tt, against 383 fJ with the first sizing:
-*   0.9 um hold devices, 5.2 um latch; docs/notes/strongarm-high-cm-offset.md).
-* - Output inverters give the precharged-high outputs and drive the srlatch.
-* Every device has its drain/source area and perimeter for a contacted diffusion 0.29 um wide
-* (nf = 2 or 4: shared drain stripes inside).
+* Description, budgets and figures: docs/blocks.md ("Design notes of the cells").
+
 .subckt strongarm clk inp inn outp outn vdd vss
 * ---- clkb switches the latch's supply on: skewed (NMOS 4.2 um against PMOS 2 um) so that it falls
 * ---- about 15 ps after clk rises; the PMOS recharges it within the precharge

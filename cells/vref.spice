@@ -1,32 +1,6 @@
-* vref: the receiver's trainable reference. A tapped res_high_po string from vddq to vss and a
-* 6-bit tap mux: vref = (0.58 + 0.00375 code) VDDQ, code = v5..v0 (v5 the MSB), 0.58 VDDQ at
-* code 0 to 0.81625 VDDQ at code 63, steps of 4.5 mV at VDDQ 1.2 V. Reset code 34: 0.7075 VDDQ,
-* the nearest to 0.707 VDDQ (code 33 is 0.70375). Budget: DACs, vref and references share 1.5 mW;
-* the string draws about 9 uA (11 uW at tt).
-* Load: dacref's buffer inputs (gates) and calsw's shunt gate, which ties din to vref in
-* calibration; no DC current leaves vref, so the string's ratio alone sets the level.
-* Code inputs are core logic levels (0 / vdd), used as they come: each 2:1 of the tap mux is a
-* PMOS (on at 0 V) beside a native NMOS (on at vdd), so no complement is made.
-*
-* String: 267 identical units (res_high_po 1.41 x 1.0 um, about 509 ohm with its head), so that
-* every ratio holds over the res corners and temperature, where the head (no temperature
-* coefficient, its own corner spread) and the body move apart:
-*   vss -> t0: 154 units and 2/3 unit (a unit beside two in series) = 154.667 units = 0.58 of
-*   266.667; t0 .. t63: 63 units, one a step; t63 -> vddq: 49 units (0.18375 of the string).
-* Tap mux: a binary tree of 2:1 stages, v0 at the taps and v5 at the output: 63 PMOS and 63
-* native NMOS, 126 MOS in all, static while the code holds (the fewest for a 64:1 pass tree).
-* Decap: 7 MIM capacitors of 30 x 30 um, 12.7 pF on vref (R7), against the slicers' kickback
-* through calsw's shunt in calibration (an estimated 30 fC an edge from one phase's four
-* slicers, uncancelled: about 2.4 mV peak to peak) and the DAC buffers' input coupling
-* (estimated under 1 fC an edge); larger would slow the settling after a code change.
-* Measured, signoff sim signoff/lane.toml BENCH --corner C (tt / ss / ff):
-*   vref: code 0 at 0.58000 / 0.58000 / 0.58000 VDDQ, code 63 at 0.81625, code 34 at 0.70750;
-*         steps 4.500 / 4.275 / 4.725 mV, largest step error 0.0007 / 0.018 / 0.009 % of a step;
-*         string 8.9 / 7.3 / 10.9 uA (10.6 / 8.3 / 13.7 uW); output 46 / 56 / 36 kohm at code 34.
-*         With mismatch (--samples 3, tt): step error up to 8.3 %, level error up to 0.24 step.
-*   vref_settle, to 1/4 step: 33 -> 34 in 1.27 / 1.70 / 0.95 us, 63 -> 0 in 4.9 / 6.7 / 3.4 us.
-*   vref_kick: ripple 2.4 / 2.1 / 2.7 mV peak to peak; din back within 0.22 mV of vref when
-*         the slicers sample.
+* vref: the receiver's trainable reference: a tapped string and a 6-bit tap mux.
+* Description, budgets and figures: docs/blocks.md ("Design notes of the cells").
+
 .subckt vref vddq v5 v4 v3 v2 v1 v0 vss vref
 
 * ---- sub-subcircuits, used only here

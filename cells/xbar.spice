@@ -1,29 +1,6 @@
 * xbar: the static tap-assignment crossbar of one phase.
-*
-*   y_h = s_k with k = 2 a[2h+1] + a[2h], for each history h = 4 d[n-1] + 2 d[n-2] + d[n-3].
-*   s3..s0 are the phase's four slicers' q (SR-latch outputs, each changing at most once a cycle);
-*   a15..a0 is the assignment, which changes only in training.
-* Budget: the architecture's (Budgets, "Critical loop"); figures and the runs that made them:
-* note "xbar: widths on the data path".
-*
-* Load on each s: one inverter (the only load that the SR latch sees besides its wire; the latch
-* is sized for about 25 fF with the wire). Each y drives one muxtree transmission gate and,
-* through it while that history is selected, the muxtree's xo node (about 20 fF).
-*
-* Circuit. The device count is kept low for the lane's simulation: 20 devices a history, 168 in
-* all. Each slicer's q enters one inverter, shared by the eight histories. Each history selects
-* in two levels, both straight from its own assignment bits, so that no decode is needed, only
-* their complements: a[2h] picks within each pair of inverted slicer outputs by transmission
-* gates (m0 from sb1, sb0; m1 from sb3, sb2), and a[2h+1] enables one of two tristate inverters
-* from m0 and m1 onto y. On the data path: two gain stages from s to y with one gate between, the
-* second stage with a static select device in series. A gate that is on carries sb onto its m
-* node whether or not a[2h+1] takes it, so each sb drives, besides eight diffusions, the m nodes
-* of the histories whose a[2h] matches its slicer (four in the loop bench's assignment, eight at
-* worst). The rising y (through the p stack) and, with the other slicers' outputs at 1, the
-* falling y are the slow edges; a disabled tristate whose data device is on hangs its inner node
-* on y. The data-path n devices are low-threshold (nfet_01v8_lvt), for the drive at ss.
-* Diffusions: end diffusions contacted, 0.29 um long; the inner node of a stack 0.21 um long,
-* shared by its two devices (half counted on each).
+* Description, budgets and figures: docs/blocks.md ("Design notes of the cells").
+
 .subckt xbar s3 s2 s1 s0 a15 a14 a13 a12 a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 y7 y6 y5 y4 y3 y2 y1 y0 vdd vss
 
 * ---- helpers (used only here)

@@ -326,9 +326,9 @@ runs' logs (`PHASETAB` lines); the row's is signoff's. At tt and ss the spread i
 of all at code 127, the longest path. At ff the 20 runs were not made (time); the row's
 corners name ff.
 
-## Design notes of the cells bgr, calsw, clkgen, dacref and demux4
+## Design notes of the cells
 
-Moved here from the heads of the netlists, as they stood at commit a8c1531, so that each cell opens with its
+Moved here from the heads of the netlists (bgr, calsw, clkgen, dacref and demux4 as they stood at commit a8c1531, the others at e0e433a), so that each cell opens with its
 title; the reasons for sizes stay beside the devices. Figures below name the runs that they named there.
 
 ### bgr
@@ -503,6 +503,294 @@ title; the reasons for sizes stay beside the devices. Figures below name the run
     complement of clk for its five flip-flops; two make ldb and ld from the retiming flip-flop.
     Load on d: one clocked inverter, 0.65/1.5 (about 3.3 fF in demux4_design). Load on clk: five
     flip-flops' clocked devices and the inverter; on clk150 one clocked inverter, 0.42/0.84.
+    Diffusions: end diffusions contacted, 0.29 um long; the inner node of a stack 0.21 um long,
+    shared by its two devices (half counted on each).
+
+### odt
+
+    odt: on-die termination of one receiver pin to vddq, 48 ohm at tt (legs, their poly heads
+    and the switch together), on while en_b is low. Untrimmed: it follows the res_high_po corners
+    (325 ohm/sq, -15% to +14%) and temperature (the plan expects about 57 ohm at ss, 40 at ff).
+    The enable switch sits on the vddq side, so its source stays at vddq (|vgs| = vddq with en_b
+    at 0 V) and its drain capacitance is bypassed by its own channel while on. en_b is a core
+    logic level (0 / vdd): at vdd the switch is off, its gate about 0.6 V above vddq.
+    In the lane the vddq port is the ODT's own supply, so that its DC current can be left out.
+    Measured (benches/blocks/frontend.sp, signoff sim signoff/lane.toml frontend --corner C),
+    incremental resistance at 0.85 V (range over pad levels 0.45 to 1.26 V):
+    tt 48.0 (46.7 to 50.1), ss 55.6 (54.4 to 57.3), ff 41.0 (39.5 to 43.6) ohm;
+    capacitance at the pad, 600 MHz, 0.85 V: 46 fF on, 387 fF off (tt).
+
+### rx_lane
+
+    rx_lane: the Chosel read receiver of one DQ bit and its DQS strobe, the level above the leaf
+    blocks (included by the decks). Static codes come in on ports, from the logic in the product and
+    from the bench's sources here:
+    vr5..vr0    vref code                       dl6..dl0  DQS delay code (dl6..dl3 coarse)
+    pPsK_c5..0  DAC code of slicer K of phase P  pPa15..0  phase P's assignment: history h takes
+    slicer 2 a[2h+1] + a[2h]
+    history h = 4 d[n-1] + 2 d[n-2] + d[n-3]
+    Phase 0 decides on the rising DQS edge as delayed (clk0), phase 1 on the falling one (clk1).
+    Each demultiplexer shifts on its own phase's clock and takes its phase's decision of the cycle
+    before (design review, M1), and loads its word on the falling edge of that clock after clk150
+    rises, half a cycle from its shift. Phase 1's word is one DQS cycle older than phase 0's: in
+    time order q1_3 q0_3 q1_2 q0_2 q1_1 q0_1 q1_0 q0_0 (demux4's header; deser16 in the logic's design).
+    Supplies come first: ngspice-45 rewrites a port past the 99th whose name is also a parameter's
+    (vdd, vddq) as {vdd}, so they must stay among the first ports.
+    The ODTs have their own supply, vddq_odt, so that the bench can leave their DC current out.
+    Wire loads until drawn: 0.2 fF/um on the estimated lengths given beside each capacitor.
+
+### srlatch
+
+    srlatch: the slicer's set-reset latch, holding the comparator's verdict through precharge.
+    NAND latch, q = !(s_b & qb), qb = !(r_b & q). In the slicer s_b = outn and r_b = outp of the
+    strongarm (both precharged high): outn falling (din > th) sets q high, outp falling resets it,
+    both high holds. q drives about 25 fF (eight crossbar inputs and wire); qb is unloaded.
+    Budget (architecture): 70 ps at ss from the strongarm output at 50% to q at 50%; equal loads on
+    s_b and r_b (the comparator's offset).
+
+    The NAND pair is the latch: each NAND has its input device at the bottom of the NMOS stack, so
+    the input's gate sees a channel with both ends at 0 in either stored state (with the input device
+    on top, the gate capacitance followed the stored state and fed the comparator a history-dependent
+    offset: docs/notes/srlatch-state-dependent-load.md). A plain NAND latch resets q through two
+    stages (qb rises, then the stack pulls q down); here each input also drives a skewed inverter
+    whose NMOS pulls the opposite output down directly (r_b low pulls q low, s_b low pulls qb low), so
+    set and reset both reach q in about one stage. In every allowed input state the function is the
+    NAND latch's; the assists are off while both inputs are high (hold), as the NAND pull-downs are.
+    Each input sees the same devices (P, NAND NMOS, skewed inverter): equal loads on outp and outn.
+
+### pad_esd
+
+    pad_esd: the bond pad of one receiver pin (DQ, DQS_t or DQS_c) with its dual ESD diodes.
+    Budget: 250 fF at the pad in all (pad metal and diodes), at tt and the pad's mid level
+    (0.85 V); no series resistor on DQ: core is the pad, joined through the pad's metal strap.
+    Protection: sized for HBM 2 kV, 1.33 A peak: each diode has about 265 um of junction edge
+    (about 5 mA/um at the HBM peak). The positive zap runs pad -> DUP -> vddq and on through
+    the I/O ring's vddq-vss rail clamp, which is not part of this cell.
+    DDN: N+ in p-substrate, pad to vss (conducts when the pad falls below vss).
+    DUP: P+ in the n-well on vddq, pad to vddq (conducts when the pad rises above vddq).
+    The diodes are the kit's ESD diodes (diode_pw2nd_05v5_esd, diode_pd2nw_05v5_esd): the junction
+    models of the plain diodes with area x 1.54, and 1.11 ohm of series resistance in place of the
+    plain diodes' rs, which at these sizes is a few picoohm and stalls every transient in which
+    the pad moves (docs/notes/pad_esd-diode-rs.md). Each takes area (um^2) and perim (um); the
+    capacitance moves with the pad level (both junctions are reverse biased between vss and vddq)
+    and with the corner.
+    Measured (benches/blocks/frontend.sp, signoff sim signoff/lane.toml frontend --corner C):
+    capacitance at 0.85 V: tt 251 fF, ss 284 fF, ff 218 fF; over 0.45 to 1.26 V: tt 251 to
+    258, ss 283 to 299, ff 218 to 222 fF (pad metal held at its estimate at every corner).
+    Drop at 1.33 A, as the kit's ESD diode models give it: tt +2.53 / -2.45 V.
+
+### dqs_rx
+
+    dqs_rx: the strobe receiver, differential (dqs_t, dqs_c pad nodes) to CMOS, with hysteresis.
+
+    out is high while v(inp) > v(inn) and en is high; en low holds out low. The pins swing between
+    about 0.41 VDDQ and VDDQ at DC around a common mode of 0.80 to 0.89 V; at 600 MHz the channel
+    leaves a differential amplitude down to +-0.15 V. A parked pair (both pins at VDDQ) must read
+    steady (design review, R6): the receiver has about +-20 mV of hysteresis at the pins.
+    Structure: a preamplifier (low-threshold NMOS pair on poly resistors, gain about 8), whose
+    outputs a cross-coupled pair with its own small current makes bistable (the hysteresis, kept
+    out of the later stages: a latch there timed the two edges by its own imbalance); a comparator
+    (NMOS pair on PMOS diodes); two mirror output stages, o+ (pulled up by the inp side's mirror,
+    down by the inn side's through an NMOS mirror) and its twin o- with the sides swapped, so that
+    every input edge moves one output through the direct mirror and the other through the NMOS
+    mirror; an inverter on each, the two tied by a cross-coupled pair, so both edges of out take
+    the mean of the two paths; en gates out through a NAND followed by an equal NAND. Bias: the
+    bandgap's 10 uA (ibias_dqs, sourced from vdd into this port, design review R11) into a
+    diode-connected NMOS, mirrored into the three tails (400, 150 and 200 uA).
+    Budget (architecture, "Blocks" and "Budgets"): duty-cycle error at most 1% of the period
+    (16.7 ps), power about 2.5 mW. The duty-cycle error under mismatch is larger than the nominal
+    one (see the datasheet figures and docs/notes/dqs_rx-mismatch.md).
+
+### dly_line
+
+    dly_line: the DQS delay line, a buffer chain with 16 coarse taps and a switched-load fine stage.
+
+    in -> clean gate (en latched while in is low, then AND) -> lead-in stage -> 15 coarse stages
+    -> 16:1 mux tree on c6..c3 -> fine stage (two inverters, each output loaded by 1, 2 and 4
+    MOS-capacitor units switched in by c0, c1, c2) -> output buffer -> out.
+    Non-inverting; delay rises monotonically with the code c6..c0 (c6 MSB); 8 fine steps span one
+    coarse step. Budget (architecture, "Blocks" and "Budgets"): range (last code minus first) at
+    least 1.40 ns at ff, largest adjacent step at most 30 ps at ss, duty-cycle error at most 10 ps
+    at any code, about 3 mW with the clock generator at 600 MHz.
+    en low gates the input while the code changes (design review, R6): en is taken by a latch that
+    is transparent only while in is low, so the gate opens and closes between input pulses and
+    never cuts one short. With en low the chain drains (the last pulse leaves the far tap 3 ns
+    after the gate closes at ss) and every tap rests low, so a code change then switches the tree
+    between quiet nodes and out stays low. A change made while pulses run may glitch when it moves
+    two or more tree levels (the levels switch at different instants, and a passing selection can
+    pick a tap that is high).
+    Duty cycle: every inverter that a pulse passes has a partner one inversion away with the same
+    drive, load and input edge, so their rise-fall differences cancel: the chain's two inverters
+    a stage (equal loads on both nodes), the tree's levels in pairs, the two fine inverters (equal
+    switched loads) and the two output inverters (equal fan-out); the gate's NAND is followed by an
+    equal NAND.
+
+### xbar
+
+    xbar: the static tap-assignment crossbar of one phase.
+
+    y_h = s_k with k = 2 a[2h+1] + a[2h], for each history h = 4 d[n-1] + 2 d[n-2] + d[n-3].
+    s3..s0 are the phase's four slicers' q (SR-latch outputs, each changing at most once a cycle);
+    a15..a0 is the assignment, which changes only in training.
+    Budget: the architecture's (Budgets, "Critical loop"); figures and the runs that made them:
+    note "xbar: widths on the data path".
+
+    Load on each s: one inverter (the only load that the SR latch sees besides its wire; the latch
+    is sized for about 25 fF with the wire). Each y drives one muxtree transmission gate and,
+    through it while that history is selected, the muxtree's xo node (about 20 fF).
+
+    Circuit. The device count is kept low for the lane's simulation: 20 devices a history, 168 in
+    all. Each slicer's q enters one inverter, shared by the eight histories. Each history selects
+    in two levels, both straight from its own assignment bits, so that no decode is needed, only
+    their complements: a[2h] picks within each pair of inverted slicer outputs by transmission
+    gates (m0 from sb1, sb0; m1 from sb3, sb2), and a[2h+1] enables one of two tristate inverters
+    from m0 and m1 onto y. On the data path: two gain stages from s to y with one gate between, the
+    second stage with a static select device in series. A gate that is on carries sb onto its m
+    node whether or not a[2h+1] takes it, so each sb drives, besides eight diffusions, the m nodes
+    of the histories whose a[2h] matches its slicer (four in the loop bench's assignment, eight at
+    worst). The rising y (through the p stack) and, with the other slicers' outputs at 1, the
+    falling y are the slow edges; a disabled tristate whose data device is on hangs its inner node
+    on y. The data-path n devices are low-threshold (nfet_01v8_lvt), for the drive at ss.
+    Diffusions: end diffusions contacted, 0.29 um long; the inner node of a stack 0.21 um long,
+    shared by its two devices (half counted on each).
+
+### strongarm
+
+    strongarm: the slicer's clocked comparator.
+    clk low: both outputs precharged to vdd. clk high: for v(inp) > v(inn) outn falls to 0 and outp
+    stays at vdd, and the other way round; the outputs hold until clk falls. In the slicer inp = din
+    (the DQ input, shared by eight slicers) and inn = th (the threshold DAC's output).
+    Budget (architecture, R8, L3, M2): over an input common mode of 0.61 to 1.07 V, a 20 mV input
+    resolves through the srlatch in at most 270 ps at ss (clk 50% rising to q at 50%); offset sigma at
+    most 8 mV; input capacitance at most 30 fF. Measured (strongarm bench at ss): 279.9 ps at 0.61 V,
+    10 ps over (signoff/pending, slicer-tq); 14.2 fF of input. Two StrongARM attempts at 30 fF took
+    408.8 and 386.8 ps there (docs/notes/strongarm-attempts.md).
+
+    Topology: a two-stage (double-tail) dynamic comparator with an nfet_01v8_lvt input pair, the
+    block keeping the StrongARM's name, ports and behaviour. At a 0.61 V common mode at ss the lvt
+    pair carries about 3.5 uA/um; a single-stage StrongARM, whose input pair must also discharge its
+    latch and load, needed 410 to 530 ps there with a pair that keeps to 15 fF
+    (docs/notes/strongarm-low-common-mode.md). Here the pair only discharges its own drain nodes fn
+    and fp (stage 1, an integrator), and a latch with its own supply (stage 2, la and lb) regenerates.
+    - Stage 2: la and lb are held at 0 by Mra/Mrb while fn/fp are high; once clkb switches the latch's
+    supply on, the side whose fn falls first is released first and rises, and the cross-coupled
+    pair regenerates. For inp > inn: fn falls first, la rises, outn = not(la) falls.
+    - The latch's PMOS pull against the hold devices from the start of the evaluation; their mismatch
+    biases the latch before the input is sensed (most at 1.07 V, where fn and fp fall within
+    30 ps, and at 0.61 V at ss). The hold devices are strong (3.5 um) and the latch wide (16 um)
+    so that this bias stays small against the input's effect: the price is the current while la
+    and lb are held (909 fJ per decision at 0.61 V at tt, against 383 fJ with the first sizing:
+    0.9 um hold devices, 5.2 um latch; docs/notes/strongarm-high-cm-offset.md).
+    - Output inverters give the precharged-high outputs and drive the srlatch.
+    Every device has its drain/source area and perimeter for a contacted diffusion 0.29 um wide
+    (nf = 2 or 4: shared drain stripes inside).
+
+### vref
+
+    vref: the receiver's trainable reference. A tapped res_high_po string from vddq to vss and a
+    6-bit tap mux: vref = (0.58 + 0.00375 code) VDDQ, code = v5..v0 (v5 the MSB), 0.58 VDDQ at
+    code 0 to 0.81625 VDDQ at code 63, steps of 4.5 mV at VDDQ 1.2 V. Reset code 34: 0.7075 VDDQ,
+    the nearest to 0.707 VDDQ (code 33 is 0.70375). Budget: DACs, vref and references share 1.5 mW;
+    the string draws about 9 uA (11 uW at tt).
+    Load: dacref's buffer inputs (gates) and calsw's shunt gate, which ties din to vref in
+    calibration; no DC current leaves vref, so the string's ratio alone sets the level.
+    Code inputs are core logic levels (0 / vdd), used as they come: each 2:1 of the tap mux is a
+    PMOS (on at 0 V) beside a native NMOS (on at vdd), so no complement is made.
+
+    String: 267 identical units (res_high_po 1.41 x 1.0 um, about 509 ohm with its head), so that
+    every ratio holds over the res corners and temperature, where the head (no temperature
+    coefficient, its own corner spread) and the body move apart:
+    vss -> t0: 154 units and 2/3 unit (a unit beside two in series) = 154.667 units = 0.58 of
+    266.667; t0 .. t63: 63 units, one a step; t63 -> vddq: 49 units (0.18375 of the string).
+    Tap mux: a binary tree of 2:1 stages, v0 at the taps and v5 at the output: 63 PMOS and 63
+    native NMOS, 126 MOS in all, static while the code holds (the fewest for a 64:1 pass tree).
+    Decap: 7 MIM capacitors of 30 x 30 um, 12.7 pF on vref (R7), against the slicers' kickback
+    through calsw's shunt in calibration (an estimated 30 fC an edge from one phase's four
+    slicers, uncancelled: about 2.4 mV peak to peak) and the DAC buffers' input coupling
+    (estimated under 1 fC an edge); larger would slow the settling after a code change.
+    Measured, signoff sim signoff/lane.toml BENCH --corner C (tt / ss / ff):
+    vref: code 0 at 0.58000 / 0.58000 / 0.58000 VDDQ, code 63 at 0.81625, code 34 at 0.70750;
+    steps 4.500 / 4.275 / 4.725 mV, largest step error 0.0007 / 0.018 / 0.009 % of a step;
+    string 8.9 / 7.3 / 10.9 uA (10.6 / 8.3 / 13.7 uW); output 46 / 56 / 36 kohm at code 34.
+    With mismatch (--samples 3, tt): step error up to 8.3 %, level error up to 0.24 step.
+    vref_settle, to 1/4 step: 33 -> 34 in 1.27 / 1.70 / 0.95 us, 63 -> 0 in 4.9 / 6.7 / 3.4 us.
+    vref_kick: ripple 2.4 / 2.1 / 2.7 mV peak to peak; din back within 0.22 mV of vref when
+    the slicers sample.
+
+### rdac6
+
+    rdac6: the slicer's 6-bit threshold DAC, a voltage-mode R-2R ladder between vhi and vlo.
+    out = vlo + (vhi - vlo) x code / 64, code = c5..c0 (c5 MSB), code bits at logic levels 0 / vdd.
+    vhi and vlo come from dacref: vref + 32.5 LSB and vref - 31.5 LSB (LSB 5.86 mV), vref about
+    0.70 to 0.98 V, so vlo is at least 0.49 V and vhi at most 1.17 V.
+    Budget (architecture, R10): DNL at most 1% of an LSB without mismatch at every corner; switch
+    resistance matched between legs; decap at out against the comparator's kickback.
+
+    Ladder: nodes n0 (LSB end) to n5 = out. Leg k is 2R from nk to a switch node sk that a pair of
+    equal transmission gates connects to vhi (ck = 1) or to vlo (ck = 0); the terminating leg (2R
+    from n0) goes to vlo through an always-on copy of the same pair. R between nk and nk+1.
+    Unit R, about 1 Mohm: a leg's gate resistance (0.12 to 1.0 kohm over levels and corners) must be
+    about 1e-4 of the 2 Mohm leg, both its mean (it unbalances 2R against R) and its difference
+    between the vhi and vlo ends (it changes with the code); at 100 kohm the ladder missed the
+    DNL budget by 20x (docs/notes/rdac6-switch-resistance.md).
+    Every unit is built from one base cell, res_high_po w = 0.35 l = 1000 (about 0.72 kohm head and
+    997 kohm body, 350 um2, 0.11% mismatch sigma), so all units have the same head-to-body ratio and
+    the ratios hold over temperature. The units that set the large steps are n x n arrays of the base
+    cell (n strings of n in series: still R, sigma / n); the sensitivity of the largest step to a
+    resistor halves from the MSB leg down, and the array sizes follow it:
+    MSB leg (c5) 4 x 4 per unit, c4 leg and the R from n4 to out 3 x 3, c3 leg and the R from n3
+    to n4 2 x 2, the rest single cells: 82 base cells, 28,700 um2 of resistor. With it the largest
+    step stays at or below 6.0 mV over 20 mismatch samples at tt (docs/notes/rdac6-mismatch-step.md).
+    The ladder draws at most 0.35 uA from vhi (2.8 uA for eight ladders on one dacref).
+    Decap at out: 0.5 pF MIM. The comparator's kickback reaches both of its inputs: din through a
+    low impedance, th through this node; a larger decap holds th still while din moves and shifts
+    the trip point further (2 pF: up to 7.2 mV at code 62, tt; 0.5 pF: -2.3 to +3.1 mV; no decap:
+    beyond 10 mV; docs/notes/strongarm-kickback.md). With R = 1 Mohm and the ladder's own poly
+    capacitance the output settles to 0.1 LSB in 4.0 us (tt; 5.6 us ss, 2.8 us ff) after the
+    code 31 to 32 change (rdac6 bench), and to 1/4 LSB in 7.2 / 9.9 / 5.0 us (tt / ss / ff) after a
+    full-scale change (settle bench); the training logic waits 16 us after a code change.
+
+### muxtree
+
+    muxtree: one phase's 8:1 selection tree, its decision latch and the retiming of its selects.
+
+    y7..y0  the crossbar's outputs, y_h the verdict of the slicer assigned to history
+    h = 4 d[n-1] + 2 d[n-2] + d[n-3]
+    8:4 by dm3:  w_j = dm3 ? y[2j+1] : y[2j]
+    4:2 by dm2:  u_i = dm2 ? w[2i+1] : w[2i]
+    2:1 by dm1:  o   = dm1 ? u1 : u0          dm1 is the other phase's q (its port)
+    decision latch (R5): q follows o while clk is high (this phase's slicers evaluate) and
+    holds while clk is low (the other phase's slicers evaluate), so the two phases'
+    2:1 stages never form a clockless latch.
+    dm2 = q through a latch open while clk is low: this phase's previous decision, d[n-2],
+    held through the evaluation.
+    dm3 = dm1 through a falling-edge flip-flop (master open while clk is high, slave while clk
+    is low): the other phase's earlier decision, d[n-3], held through the evaluation.
+
+    Budget at ss: 8:4 60 ps, 4:2 60 ps, 2:1 70 ps, decision latch 60 ps, wire 30 ps, 280 ps from y
+    to q (with the slicer's 310 ps and the crossbar's 70 ps, 660 ps to 50 %, against 750).
+    q drives the other phase's dm1 (its select gates and its dm3 flip-flop), this phase's dm2
+    latch, a demux4 d input and about 20 fF of wire: about 35 fF.
+    Load on dm1: four NAND4 inputs and an inverter, about 6 fF (estimated). Load on each y: one
+    transmission gate (diffusion, and its channel while selected).
+
+    Circuit. All three selects are still long before the data come: dm2 and dm3 are held from
+    before the clock edge, and dm1 (the other phase's decision, settled some 160 ps before this
+    phase's edge at ss) is held by the other phase's decision latch while this phase's clock is
+    high; the data come about 400 ps after the edge. So the three levels of the tree and the
+    decision latch are one level of transmission gates: for each history h, g_h = clk and
+    (4 dm1 + 2 dm2 + dm3 = h), made by a NAND4 and an inverter ahead of the data, joins y_h to xo
+    while clk is high. While clk is low every gate is off and a clocked keeper holds xo: that is
+    the decision latch, transparent while clk is high and opaque while it is low (R5). Two
+    inverters make q from xo. On the data path (s -> q, with the crossbar: its shared input
+    inverter, a transmission gate on a[2h] and a tristate inverter onto y) there are then four
+    inverting stages and two levels of transmission gates: the crossbar must give y = s and
+    isolate the slicer, the tree must drive q.
+    The data-path n devices are low-threshold (nfet_01v8_lvt), for the drive at ss.
+    Closing: every g_h takes clk, so once clk is low no select can open a gate, whatever dm1,
+    dm2 and dm3 do next; the gate that is still closing (for about 90 ps after the falling clock
+    at ff, read from loop_design's waveforms) passes no change, since the selected y moves only
+    after this phase's next rising edge.
     Diffusions: end diffusions contacted, 0.29 um long; the inner node of a stack 0.21 um long,
     shared by its two devices (half counted on each).
 
