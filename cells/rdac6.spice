@@ -97,7 +97,12 @@ XR2 n2 n3 vss rdac6_u
 XR1 n1 n2 vss rdac6_u
 XR0 n0 n1 vss rdac6_u
 
-* ---- decap at out: 0.5 pF MIM (15.8 um square, drawn over the ladder); the ladder's own poly adds
-* ---- about 3 pF to substrate, spread along it
-XCd out vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* ---- out's own cap, 72 fF MIM (6 um square): small, so that out falls with din while its comparator
+* ---- integrates (both take the input pair's charge: docs/notes/loop-never-rising.md)
+XCo out vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* ---- hold decap: 0.5 pF MIM (15.8 um square, drawn over the ladder) behind 1.5 kohm (high-po,
+* ---- 1.41/5.2 um, 1.48 kohm at tt): it takes the kick back in about 150 ps and holds out's level
+* ---- between decisions; the ladder's own poly adds about 3 pF to substrate, spread along it
+XRd out od vss sky130_fd_pr__res_high_po w=1.41 l=5.2
+XCd od vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .ends rdac6

@@ -26,9 +26,11 @@ XMt2 ts clkb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd
 * imbalance is set against the hold devices' conductance)
 XMa la lb ts vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMb lb la ts vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-* cross-coupled NMOS: small, so la/lb carry little capacitance; completes the losing side's fall
-XMc la lb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMd lb la vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cross-coupled NMOS: 2 um pulls the losing side down while la/lb linger near 1 V after a small
+* fn - fp, before the losing output reaches the srlatch's reset assist (0.5 um let it: slow and
+* never-rising code-62 decisions, docs/notes/loop-never-rising.md); +9 fJ a decision
+XMc la lb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd lb la vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * hold/release devices, gates on fn/fp: 3.5 um holds la/lb low against the latch while fn/fp are
 * high; weaker ones release earlier (faster at 0.61 V) but let the latch's mismatch through
 XMra la fn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
