@@ -52,12 +52,8 @@
 # i_dacref_vrNN_ua, vref_vrNN_v; at vref code 34 also step_vr34_mv, step_min_vr34_mv,
 # lsb_vr34_mv, dnl_vr34_pct, vbg_vr34_v and vref_var_vr34_uv (vref's spread over the 64 codes).
 #
-# Cost (user + system CPU on this 8-core machine, `/usr/bin/time` around `signoff sim
-# signoff/lane.toml dac --corner C`, the bench of commit 3a80b24): 60 s at tt, 52 s at ss, 84 s at
-# ff, against about 7 CPU-minutes at tt for the same sweeps solved from a cold start. Of a run at
-# tt, each first op takes about 10 s (gmin stepping), the 64-code sweep about 22 s and each short
-# sweep about 4 s. A mismatch sample at tt: 20 samples took 1269 CPU-seconds with the nominal
-# run (-j 1), about 1 CPU-minute a sample, so the S2 rows run at tt alone.
+# Its CPU time, against the same sweeps solved from a cold start, and a mismatch sample's: docs/notes/
+# dac-bench-nodesets.md and the README's table of CPU minutes.
 set -euo pipefail
 
 root=$PWD
