@@ -44,7 +44,9 @@ unchanged since): `signoff sim signoff/lane.toml dac --corner C` with the bench 
 Full scale +0.24 / -0.40 / +0.12%, centring -0.16 / -0.13 / -0.21 mV and DNL 0.86 / 0.90 /
 0.87% at tt / ss / ff, as the old deck's run gave them (to its printed digits). Of a run's time,
 the three first ops take about 10 s each (gmin stepping), the 64-code sweep about 22 s and the
-two short cases about 4 s each (tt, from the files' times).
+two short cases about 4 s each (tt, from the files' times). A mismatch sample at tt: 20 samples took 1269
+CPU-seconds with the nominal run (`--samples 20 -j 1`), about 1 CPU-minute a sample, so the S2 rows
+run at tt alone.
 
 **Back in CI with it.** The rows dac_range and dac_step at every corner; the second review's
 S2 rows at tt (20 samples, about 20 CPU-minutes: both rows missed, docs/blocks.md); the planted
