@@ -121,7 +121,7 @@ holds the miss, or say that nothing covers them yet.
 | T5 | Training fails on an open eye with a smaller swing | not covered yet: no smaller-swing case in the logic bench, and the coarse sweep has no retry | none yet |
 | T6 | CI has no room for the offset bench | the lane as two windows with the trapezoidal rule, 50 ps and `itl1=300`, the delay table's deck on KLU (docs/notes/lane-solver-options.md); three more solver attempts on the lane, none kept (the stimulus without breakpoints, chgtol, itl4); the offset bench at 1.17, 1.24 and 2.60 CPU-minutes a run at tt, ss and ff (docs/notes/offset-bench-minute.md, offset-bench-cut3.md), still by hand; `.ci/run` timed under `/usr/bin/time -v` on a fresh clone; the README's CPU table | `.ci/run` on a fresh clone (commit 8236f9e, `/usr/bin/time -v`): 46.9 minutes, 267.1 CPU-minutes of user time, the lanes 38.5, 35.9 and 50.6 CPU-minutes at tt, ss and ff; lane133 in CI took it to 55.0 minutes (commit 075e99b); the offset bench (about 100 CPU-minutes) and lane133 not in it (pending rows `ci-time`, `lane-cpu`, `lane:spec:offset_residual`, `lane133`) |
 | T7 | References out of their time and range at the crossings | `make sweep-pvt` records | pending rows `settle-cold`, `bgr-ibias-crossings`, `bgr-vbg-sf-hot` |
-| T8 | Figures in netlists and headers go stale | not covered yet | none yet |
+| T8 | Figures in netlists and headers go stale | reading: every cell opens with a title line and a pointer to docs/blocks.md ("Design notes of the cells"), where the descriptions, budgets and figures moved from the cells' heads (commits e0e433a and 3b0204f); the reasons for sizes stay beside the devices; the heads of the rtl modules, read one by one, describe behaviour with no figures; the dac bench's CPU figures moved from its head to its note; the other benches' heads describe their method, with the measured reasons for its choices (time steps, windows) beside them | the design notes in docs/blocks.md partly repeat the blocks' sections (pending `blocks-md-repeats`) |
 | T9 | The README's results come late | the README gives what the IP is, its block diagram and its results table in that order | reading |
 | U1 | The comparator is tested about the reset vref, the lane decides about the trained one | not covered yet: the loop, strongarm and offset benches place codes 1 and 62 about the reset code | none yet |
 | U2 | A trim taken at the slicer's common mode cannot reach the outer slicers | not covered yet: the strongarm bench does not print the trip's move over 0.60 to 1.10 V | none yet |
