@@ -14,7 +14,7 @@ its clock's rising edge (the strongarm and SR latch budget at ss).
 
 Usage, from the project's root:
     python3 benches/blocks/gen_loop.py [OUT [NPRBS [SKEW_PS]]]
-    python3 benches/blocks/gen_loop.py slicers [OUT [VREF_CODE]]
+    python3 benches/blocks/gen_loop.py slicers [OUT]
 OUT defaults to benches/blocks/loop.sp (the committed deck), NPRBS (bits of PRBS7) to 19,
 SKEW_PS (clk1 late by this much against the complement of clk0; negative: early) to 0.
 The deck is generated: edit this file, not the deck.
@@ -281,6 +281,7 @@ def main():
 
 # ---- the loop bench with real slicers and clocks (bench loop, row critical_loop) -----------
 LSB = 5.86e-3                # the DAC's nominal step (dacref: 5.86 mV x vbg / 1.2 V)
+VRESET = 34                  # vref's reset code: the first operating point's, before the middle is set
 SCODE = [1, 62, 21, 42]      # threshold codes of slicers 0..3, the same in both phases
 # history h -> slicer, per phase (why: the deck's header, written by slicers_deck)
 ASG = {0: [2, 0, 3, 1, 1, 3, 0, 2],
@@ -360,7 +361,6 @@ def plan():
 def slicers_deck():
     root = os.path.dirname(os.path.abspath(__file__))
     out = sys.argv[2] if len(sys.argv) > 2 else os.path.join(root, "loop_slicers.sp")
-    vcode = int(sys.argv[3]) if len(sys.argv) > 3 else 34
     rows = plan()
     N = len(rows)
     NC = N // 2 + 2
@@ -380,7 +380,16 @@ def slicers_deck():
     w("* with their decision latches and retiming, each decision into a demux4 (phase 1's on clk1, as the")
     w("* architecture's half-rate deadline places it), and rx_lane's wire loads. din comes from an ideal")
     w("* source through 25 ohm (the pin), the pad's cell and calsw's series gate (cal off); no ODT, whose")
-    w(f"* DC current would move din. vref code {vcode}.")
+    w("* DC current would move din.")
+    w("*")
+    w("* vref (U1): codes 1 and 62 sit about the vref that training chooses at the corner, the eye's")
+    w("* middle. A first operating point solves din's two static levels, DQ driven high and driven low")
+    w("* by the DRAM driver (benches/channel/driver.spice, 34 ohm) through the front end as rx_lane wires")
+    w("* it (pad_esd, odt on, calsw with cal off), two copies of their own beside the bench (the channel")
+    w("* between driver and pad is left out), and the levels of vref's 64 taps; the control script")
+    w(f"* then sets vref's code to the tap nearest the middle of the two levels (code {VRESET}, the reset")
+    w("* code, until then) and prints the code, both levels and vref (vref_code, din_high_v, din_low_v,")
+    w("* eye_mid_v, vref_v; vref_v again at each run's operating point, as the code set it).")
     w("*")
     w("* Clocks: an ideal 600 MHz strobe (40 ps edges) through a bench buffer (the delay line's last two")
     w("* stages) into clkgen A, which gives clk0 and clk150. clk1 comes from a second clkgen, B, fed the")
@@ -427,8 +436,10 @@ def slicers_deck():
     w("xbgr vdd 0 vbg ibias_dac ibias_dqs bgr")
     w("* ibias_dqs feeds dqs_rx in the lane, absent here")
     w("Rbq ibias_dqs 0 60k")
-    vb = ["one" if (vcode >> i) & 1 else "0" for i in range(5, -1, -1)]
-    w(f"xvref vddq {' '.join(vb)} 0 vref vref")
+    w(f"* vref's code: six sources, {VRESET} until the control script sets the eye's middle")
+    for i in range(5, -1, -1):
+        w(f"Vvc{i} vc{i} 0 {'{vdd}' if (VRESET >> i) & 1 else '0'}")
+    w(f"xvref vddq {' '.join(f'vc{i}' for i in range(5, -1, -1))} 0 vref vref")
     w("xdacref vbg ibias_dac vref vhi vlo vdd 0 dacref")
     w("Cw_vref vref 0 20f")
     w("Cw_vhi vhi 0 40f")
@@ -479,6 +490,17 @@ def slicers_deck():
     w("xcal dq_c vref 0 one din vdd 0 calsw")
     w("Cw_dqc dq_c 0 20f")
     w("Cw_din din 0 30f")
+    w("")
+    w("* ---- the eye's middle at DC (U1): DQ driven high and low by the DRAM driver (34 ohm) through")
+    w("* the front end as rx_lane wires it (pad_esd, odt on, calsw with cal off, its shunt on vref);")
+    w("* static copies of their own, read at the first operating point only")
+    w(".include $ROOT/benches/channel/driver.spice")
+    for lv, ctl in (("h", 1), ("l", 0)):
+        w(f"Vctl{lv} ctl{lv} 0 {ctl}")
+        w(f"Xdrv{lv} ctl{lv} pin{lv} dram_drv")
+        w(f"xpad{lv} pin{lv} pin{lv}_c vddq 0 pad_esd")
+        w(f"xodt{lv} pin{lv}_c 0 vddq 0 odt")
+        w(f"xcal{lv} pin{lv}_c vref 0 one din{lv} vdd 0 calsw")
     w("")
     w("* ---- clocks: strobe A (clk0, clk150) and strobe B, shifted by dsh (clk1)")
     td = (TS0 % T) - TR / 2
@@ -531,6 +553,52 @@ def slicers_deck():
     vecs = ("v(vdd) v(clk0) v(clk1) v(d0) v(d1) v(din) v(dsrc) "
             "v(xs00.th) v(xs10.th) v(xs01.th) v(xs11.th) ") + " ".join(svec + yvec)
     w(".control")
+    w("* operating points: Newton's method and its gmin and source stepping fail on this deck at some")
+    w("* points (ss, -40 C, vref code 14); the transient op that follows them holds the sources at")
+    w("* their time-0 values for 200 us, since vref's decap settles through the string and the tap mux")
+    w("* with a time constant of about 8 us there (ngspice's default, 10 us, left vref 0.2 V low).")
+    w("* Where Newton's method or the stepping converges, it is not used.")
+    w("optran 1 1 1 200n 200u 0")
+    w(f"* ======== vref at the eye's middle (U1): din's static levels and vref's taps, at code {VRESET}")
+    w("op")
+    w("let vdh = v(dinh)")
+    w("let vdl = v(dinl)")
+    w("let vmid = (vdh + vdl)/2")
+    w("let taps = vector(64)")
+    for c in range(64):
+        w(f"let taps[{c}] = v(xvref.t{c})")
+    w("let dev = abs(taps - vmid)")
+    w("let vcode = 0")
+    w("let kc = 63")
+    w("while kc ge 0")
+    w("  if dev[kc] le dev[vcode]")
+    w("    let vcode = kc")
+    w("  end")
+    w("  let kc = kc - 1")
+    w("end")
+    w("let vtap = taps[vcode]")
+    w("* the thresholds of codes 1 and 62 at the new code: vhi and vlo follow vref (dacref's buffer),")
+    w("* so they move by the new tap less vref here; din starts from them (rl0, rh0) until the")
+    w("* track-and-hold takes over, and the drift lines below read from the transient's first point")
+    w("let dvr = vtap - v(vref)")
+    w("let thl = v(xs00.th) + dvr")
+    w("let thh = v(xs01.th) + dvr")
+    w("set thl0 = \"$&thl\"")
+    w("set thh0 = \"$&thh\"")
+    w("set vtap0 = \"$&vtap\"")
+    w("let vtapmv = (vtap - vmid)*1000")
+    w("echo loop: din driven high $&vdh V, low $&vdl V, middle $&vmid V, vref code $&vcode,"
+      " its tap $&vtapmv mV from the middle")
+    w("echo din_high_v = $&vdh")
+    w("echo din_low_v = $&vdl")
+    w("echo eye_mid_v = $&vmid")
+    w("echo vref_code = $&vcode")
+    w("echo vref_v = $&vtap")
+    w("* the code's bits, set again after each reset")
+    for i in range(5, -1, -1):
+        w(f"let vb{i} = floor(vcode/{2 ** i}) - 2*floor(vcode/{2 ** (i + 1)})")
+        w(f"let vb{i} = vb{i}*v(vdd)")
+        w(f"set vb{i} = \"$&vb{i}\"")
     w("set lmiss = 0")
     w("set lfail = 0")
     w("set pmiss = 0")
@@ -538,24 +606,25 @@ def slicers_deck():
         w(f"* ======== run {run}: dsh = {dsh * 1e12:+.0f} ps")
         w(f"alterparam dsh = {dsh:.3e}")
         w("reset")
-        w("op")
-        w("let thl = v(xs00.th)")
-        w("let thh = v(xs01.th)")
-        w("alter @vrl0[dc] = $&thl")
-        w("alter @vrh0[dc] = $&thh")
-        w("let thlmv = thl*1000")
-        w("let thhmv = thh*1000")
-        w("set thl0 = \"$&thl\"")
-        w("set thh0 = \"$&thh\"")
-        w(f"echo loop: run {run}: thresholds of code 1 $&thlmv mV, code 62 $&thhmv mV at the operating point")
-        w(f"save {vecs}")
+        for i in range(5, -1, -1):
+            w(f"alter @vvc{i}[dc] = $vb{i}")
+        w("alter @vrl0[dc] = $thl0")
+        w("alter @vrh0[dc] = $thh0")
+        w(f"save {vecs} v(vref)")
         w(f"tran 1p {tstop:.6e} 0 20p")
+        w("* the transient's operating point: vref against its tap, the thresholds")
+        w("let vrop = v(vref)[0]")
+        w("let vrerr = (vrop - $vtap0)*1000")
+        w("let thlmv = v(xs00.th)[0]*1000")
+        w("let thhmv = v(xs01.th)[0]*1000")
+        w(f"echo loop: run {run}: vref $&vrop V at the operating point, its tap $vtap0 V")
+        w(f"echo vref_op_err_{run}_mv = $&vrerr")
+        w(f"echo loop: run {run}: thresholds of code 1 $&thlmv mV, code 62 $&thhmv mV at the operating point")
         w(f"linearize {vecs}")
         w("let vd = v(vdd)[0]")
         w("let nl = length(v(xs00.th)) - 1")
         for nd in ("xs00", "xs10", "xs01", "xs11"):
-            t0v = "$thl0" if nd[3] == "0" else "$thh0"
-            w(f"let dr{nd} = (v({nd}.th)[nl] - {t0v})*1000")
+            w(f"let dr{nd} = (v({nd}.th)[nl] - v({nd}.th)[0])*1000")
         w(f"echo loop: run {run}: threshold drift at the end from the operating point, code 1 $&drxs00 mV"
           " (phase 0), $&drxs10 mV (phase 1), code 62 $&drxs01 mV (phase 0), $&drxs11 mV (phase 1)")
         w("let dt = 1e-12")
