@@ -88,6 +88,20 @@ side on a loaded machine):
 | ff, 105 C | 0 | 385 (383 / 382, 377 / 385) | 168 | 98 | 117 | 0.42 / 0.73 mV | 607 s |
 | ss, -40 C, vref code 34 (the bench before this change) | 0 | 798 (798 / 763, 782 / 721) | 493 | 154 | 210 | 13.66 / 13.83 mV | 829 s |
 
+At tt the slow rising code-62 decision of docs/notes/loop-never-rising.md (406 ps from clock to q
+on the cells before commit 45ebacd) is gone: the code-62 decisions take 188 to 193 ps, every
+critical decision at most 219 ps (run `build/loopcm_tt`).
+
+The rows critical_loop_cold and loop_failures_cold (ss, `at = {temp = [-40]}`) and
+critical_loop_hot and loop_failures_hot (ff, `at = {temp = [105]}`) bring the loop bench to three
+runs in a whole `signoff run` (ss, ss -40 C, ff 105 C), about 20 CPU-minutes more at the 10 a run
+above. One run serves both rows of a point: a scratch configuration with one small deck and two
+rows at the same `at` point ran the deck once (one run folder, one ngspice run). `signoff run
+--only` takes groups, not rows, so the rows were run through `signoff sim` at the same points.
+`signoff sim CONFIG loop --corner C` runs the bench at every `at` point of the rows as well, at a
+corner that no loop row names (the sweep's ff_hot went on to ff_hot at -40 C and 105 C and was
+stopped); `--at temp=T` gives one run.
+
 ## ss, -40 C: the rows critical_loop_cold and loop_failures_cold miss
 
 At code 14 (code 1 at 0.543 V, code 62 at 0.900 V) 13 decisions of each run leave the bit sent.
@@ -119,7 +133,9 @@ decisions are the slow ones: clock to q 617 to 676 ps on the falling ones (bits 
 463 to 536 ps on the rising ones, against 491 to 493 ps at code 34 (code 1 at about 0.628 V);
 the code-62 decisions (0.959 V) take 210 to 252 ps. So 25 mV less common mode costs about 180 ps
 of the comparator's time at ss, -40 C, and at 0.60 V the comparator alone takes most of the
-cycle: the 0.60 V end of the range that the architecture gives it is not held cold. CODE20_TEXT
+cycle: the 0.60 V end of the range that the architecture gives it is not held cold. At code 20, the code that the rule would give with the
+channel's 8.7 ohm (code 1 at 568.3 mV; run `build/loopcm_sscold20n`, 595 CPU-s), the same 26
+decisions fail as at code 14.
 
 Read from these runs, not probed further (no waveforms were kept): two faults meet at this point.
 The termination cold (T4) puts the eye's middle at 0.72 V and code 1 at 0.54 V, under the
