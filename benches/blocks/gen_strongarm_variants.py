@@ -8,7 +8,7 @@ Each attempt's subcircuit has a name of its own, so signoff does not drop it as 
 
 Usage, from the project's root:
     python3 benches/blocks/gen_strongarm_variants.py
-writes benches/blocks/strongarm_nwide.sp and benches/blocks/strongarm_pmos.sp.
+writes benches/blocks/strongarm_nwide.sp, strongarm_pmos.sp and strongarm_boost.sp.
 The decks are generated: edit this file or strongarm.sp, not the decks.
 """
 import sys
@@ -16,6 +16,7 @@ import sys
 ATTEMPTS = {
     "strongarm_nwide": "StrongARM attempt 2, lvt NMOS pair at the 30 fF input limit",
     "strongarm_pmos": "StrongARM attempt 3, lvt PMOS pair",
+    "strongarm_boost": "StrongARM attempt 4, lvt NMOS pair on a tail boosted below vss",
 }
 
 
