@@ -14,9 +14,9 @@
 * Cost: while nb is below vss, Mt's gate to source and the pair's drain to source reach
 * vdd + |nb| (up to about 2.3 V) for part of each period, over the 1.8 V devices' operating range;
 * not weighed by any bench here.
-* Outcome: in the loop bench it passes at ss -40 C (686 ps, no failed decision) but its code-62
-* rising decisions never rise at ss 105 C (12 failures): the shared din's kickback, larger and
-* earlier than the double-tail's. Not the library's comparator.
+* Outcome: in the loop bench it passes at ss -40 C (686 ps, no failed decision) and, narrowly, at
+* ff 105 C (703 ps), but its code-62 rising decisions never rise at ss 105 C (12 failures): the
+* shared din's kickback, larger and earlier than the double-tail's. Not the library's comparator.
 * Bench: benches/blocks/strongarm_boost.sp (bench strongarm_boost). Figures in the comments marked
 * 'screen' are from the screening deck (the strongarm bench's timing part, 20 mV, clk 50% to q 50%
 * through the srlatch, at ss -40 C unless said; docs/notes/strongarm-attempts.md names the runs).
@@ -36,10 +36,11 @@ XCb nb bst sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * ss -40 C and at ff 105 C; screen)
 XMh nb bst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bleed foot, minimum: a path from nb to vss once the boost's charge is spent, so that the decided
-* state is held statically to the end of the period
+* state is held statically to the end of the period; it also trims the boost where it is least
+* needed (with a 5 um long one the kick rose from 11.2 to 12.9 fC at 1.07 V at ss -40 C; screen)
 XMf nb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * tail switch, 4 um: isolates the pair's sources while clk is low (no current through the
-* precharge); on, it carries nb's drop to cs
+* precharge); on, it carries nb's drop to cs (1.5 um: 7 ps slower at 0.50 V at ss -40 C; screen)
 XMt cs clk nb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input pair, lvt, 10 um in 5 um fingers, as the double-tail's: its input capacitance and its
 * 6.3 mV of pair Vt sigma (4.5 mV each at 1.5 um2)
