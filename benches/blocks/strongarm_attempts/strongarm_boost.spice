@@ -14,9 +14,10 @@
 * Cost: while nb is below vss, Mt's gate to source and the pair's drain to source reach
 * vdd + |nb| (up to about 2.3 V) for part of each period, over the 1.8 V devices' operating range;
 * not weighed by any bench here.
-* Outcome: in the loop bench it passes at ss -40 C (686 ps, no failed decision) and, narrowly, at
-* ff 105 C (703 ps), but its code-62 rising decisions never rise at ss 105 C (12 failures): the
-* shared din's kickback, larger and earlier than the double-tail's. Not the library's comparator.
+* Outcome: in the loop bench it passes at ss -40 C (686 ps, no failed decision), but its code-62
+* rising decisions never rise at ss 105 C and at ff 105 C (12 failures each): the shared din's
+* kickback, larger and earlier than the double-tail's. Offset sigma 8.14 mV at 1.07 V at tt, over
+* 8 mV. Not the library's comparator.
 * Bench: benches/blocks/strongarm_boost.sp (bench strongarm_boost). Figures in the comments marked
 * 'screen' are from the screening deck (the strongarm bench's timing part, 20 mV, clk 50% to q 50%
 * through the srlatch, at ss -40 C unless said; docs/notes/strongarm-attempts.md names the runs).
