@@ -179,12 +179,12 @@ Two changes were screened on that probe; neither passed:
   350 mV of input at ss, 30 ps after the edge the winning input had drawn 6.6 fC and the other
   2.2 fC without it, 5.2 and 4.8 fC with 3 fF (the double-tail 2.4 and 1.2 fC; scratch deck
   `kick_ss.sp`); but by +60 ps the cell with the MIMs had drawn 10.5 and 9.8 fC (the double-tail
-  5.7 and 1.6 fC; `kickreal_ss.sp`), and in the loop at ss the late run still failed 6 times (bit 22 never rose; `build/sa4_boostcn_ss_late`, stopped before the
-  early run). Its probe (`probe_cn_ss.sp`, 330 CPU-s): din falls 63.6 mV and th 37.2 mV by
+  5.7 and 1.6 fC; `kickreal_ss.sp`), and in the loop at ss the late run still failed 6 times
+  (bit 22 never rose; `build/sa4_boostcn_ss_late`, stopped before the early run). Its probe (`probe_cn_ss.sp`, 330 CPU-s): din falls 63.6 mV and th 37.2 mV by
   +60 ps, din - th averages 0.0 mV over +20 to +70 ps, and x and y linger near 0.8 V for 150 ps.
 - Dummy lvt channels of 5 um on each input with source and drain on clk, to give charge back as
-  clk rises (`build/sa4_scr/strongarm_boost_dum.spice`): with ideal sources the charge drawn by
-  +60 ps fell from 10.5 to 4.5 fC, but in the loop probe (`probe_dum_ss.sp`, 291 CPU-s) the heavier
+  clk rises, on the cell with the MIMs (`build/sa4_scr/strongarm_boost_dum.spice`): with ideal
+  sources and 20 mV the charge drawn by +60 ps fell from 11.2 to 4.5 fC, but in the loop probe (`probe_dum_ss.sp`, 291 CPU-s) the heavier
   clock delayed the edge by 20 ps, din fell 77.8 mV against th's 25.5 mV by +60 ps, and bit 22
   still never rose.
 
