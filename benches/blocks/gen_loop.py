@@ -86,6 +86,25 @@ def pattern(nprbs):
     return bits
 
 
+def channel_rdc(path):
+    """The DQ line's DC resistance in ohm, from the header of the generated channel
+    (benches/channel/channel.spice): each piece's length times its line's Rdc per metre."""
+    rdc, pieces = {}, []
+    with open(path) as f:
+        for ln in f:
+            t = ln[1:].split() if ln.startswith("*") else []
+            if len(t) >= 7 and t[0].endswith(":") and "Rdc" in t:
+                rdc[t[0][:-1]] = float(t[t.index("Rdc") + 1])
+            elif len(t) == 6 and t[5] in ("yes", "no"):
+                pieces.append((t[1], float(t[2])))
+    if not pieces or any(line not in rdc for line, _ in pieces):
+        sys.exit(f"gen_loop: no DC resistance read from {path}")
+    return sum(rdc[line] * length for line, length in pieces)
+
+
+# the DQ line's DC resistance, for the eye's middle at DC (U1)
+RCH = channel_rdc(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "channel", "channel.spice"))
+
 def main():
     root = os.path.dirname(os.path.abspath(__file__))
     out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "loop.sp")
@@ -384,9 +403,10 @@ def slicers_deck():
     w("*")
     w("* vref (U1): codes 1 and 62 sit about the vref that training chooses at the corner, the eye's")
     w("* middle. A first operating point solves din's two static levels, DQ driven high and driven low")
-    w("* by the DRAM driver (benches/channel/driver.spice, 34 ohm) through the front end as rx_lane wires")
-    w("* it (pad_esd, odt on, calsw with cal off), two copies of their own beside the bench (the channel")
-    w("* between driver and pad is left out), and the levels of vref's 64 taps; the control script")
+    w("* by the DRAM driver (benches/channel/driver.spice, 34 ohm) through the channel's DC resistance")
+    w(f"* ({RCH:.2f} ohm, read from benches/channel/channel.spice's pieces) and the front end as rx_lane")
+    w("* wires it (pad_esd, odt on, calsw with cal off), two copies of their own beside the bench, and")
+    w("* the levels of vref's 64 taps; the control script")
     w(f"* then sets vref's code to the tap nearest the middle of the two levels (code {VRESET}, the reset")
     w("* code, until then) and prints the code, both levels and the tap (vref_code, din_high_v,")
     w("* din_low_v, eye_mid_v, vref_v), and at each transient's operating point vref less its tap")
@@ -493,12 +513,14 @@ def slicers_deck():
     w("Cw_din din 0 30f")
     w("")
     w("* ---- the eye's middle at DC (U1): DQ driven high and low by the DRAM driver (34 ohm) through")
-    w("* the front end as rx_lane wires it (pad_esd, odt on, calsw with cal off, its shunt on vref);")
+    w("* the channel's DC resistance and the front end as rx_lane wires it (pad_esd, odt on, calsw")
+    w("* with cal off, its shunt on vref);")
     w("* static copies of their own, read at the first operating point only")
     w(".include $ROOT/benches/channel/driver.spice")
     for lv, ctl in (("h", 1), ("l", 0)):
         w(f"Vctl{lv} ctl{lv} 0 {ctl}")
-        w(f"Xdrv{lv} ctl{lv} pin{lv} dram_drv")
+        w(f"Xdrv{lv} ctl{lv} tx{lv} dram_drv")
+        w(f"Rch{lv} tx{lv} pin{lv} {RCH:.4f}")
         w(f"xpad{lv} pin{lv} pin{lv}_c vddq 0 pad_esd")
         w(f"xodt{lv} pin{lv}_c 0 vddq 0 odt")
         w(f"xcal{lv} pin{lv}_c vref 0 one din{lv} vdd 0 calsw")
