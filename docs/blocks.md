@@ -47,8 +47,8 @@ main cursor against a bound of 0.2%. Plot: `docs/channel.png`.
 | rdac6, behavioural dacref | settling to 1/4 LSB, worst of full scale and bisection steps (row max 16) | 7.2 us | 9.9 us | 5.0 us | settle (CI run of commit 4c9b6db) |
 | vref, behavioural dacref, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 7.6 us | 10.3 us | 5.3 us | settle (CI run of commit 4c9b6db) |
 | calsw, vref | din and vref after cal rises, to 1/4 LSB (row max 16) | 1.50 us | 1.84 us | 1.19 us | settle (signoff sim, 80 um shunt) |
-| rdac6, dacref in transistors | settling to 1/4 LSB, worst of full scale and bisection steps (row max 16) | 7.11 us | 9.75 us | 4.96 us | settle `--corner C --samples 0`, dacref and bgr of the S2 sizing (runs a2_settle_C, docs/notes/dac-mismatch-attempts.md); 9.73 us at ss before it |
-| vref, dacref in transistors, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 8.51 us | 11.59 us | 5.95 us | the same runs; 12.50 us at ss before the S2 sizing |
+| rdac6, dacref in transistors | settling to 1/4 LSB, worst of full scale and bisection steps (row max 16) | 7.51 us | 10.28 us | 5.24 us | settle `--corner C --samples 0` on the cells of commit 45ebacd (rdac6's out on 72 fF, its 0.5 pF behind 1.5 kohm; runs fix_settle_C, docs/notes/loop-never-rising.md); 7.11 / 9.75 / 4.96 us with the 0.5 pF at out (runs a2_settle_C, docs/notes/dac-mismatch-attempts.md); 9.73 us at ss before the S2 sizing |
+| vref, dacref in transistors, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 8.94 us | 11.95 us | 6.05 us | the same runs fix_settle_C; 8.51 / 11.59 / 5.95 us in runs a2_settle_C; 12.50 us at ss before the S2 sizing |
 | calsw, vref, S2 sizing | din and vref after cal rises, to 1/4 LSB (row max 16) | 1.53 us | 1.85 us | 1.21 us | the same runs |
 
 pad_esd: the kit's ESD diodes (area 70 um^2, perimeter 261.6 um each), sized for HBM 2 kV by
@@ -65,17 +65,22 @@ steps within 8.3% of a step.
 
 | block | figure | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| strongarm | decision time at 20 mV, clk 50% to output 50%, common mode 0.61 / 0.84 / 1.07 V (budget 240 ps at ss) | 181.9 / 114.0 / 120.7 ps | 224.6 / 145.0 / 146.6 ps | 138.4 / 90.8 / 98.1 ps | strongarm |
-| strongarm | offset sigma, 20 fixed-seed samples, bisected, at the three common modes (budget 8 mV) | 6.63 / 6.17 / 7.45 mV | 7.83 / 6.33 / 7.19 mV | 6.08 / 6.10 / 7.92 mV | strongarm `--samples 20` |
-| strongarm | clk 50% to q 50% through the srlatch, 20 mV, common mode 0.61 / 0.84 / 1.07 V (critical-loop budget 270 ps at ss at 0.61 V; missed) | 225.7 / 156.0 / 166.6 ps | 279.9 / 197.9 / 202.7 ps | 173.4 / 125.1 / 136.5 ps | strongarm |
-| strongarm | input capacitance, worst state (budget 30 fF) | 14.47 fF | 14.17 fF | 14.78 fF | strongarm |
-| strongarm | clock load per slicer | 13.0 fF | 12.7 fF | 13.2 fF | strongarm |
-| strongarm | energy per decision, alternating, at the three common modes | 909 / 552 / 535 fJ | 825 / 526 / 504 fJ | 951 / 583 / 575 fJ | strongarm |
+| strongarm | decision time at 20 mV, clk 50% to output 50%, common mode 0.61 / 0.84 / 1.07 V (budget 240 ps at ss) | 186.7 / 118.0 / 124.9 ps | 230.9 / 149.9 / 152.0 ps | 141.9 / 93.8 / 101.3 ps | strongarm, runs fix_sa_C (cells of commit 45ebacd, latch NMOS Mc/Md 2 um); with Mc/Md 0.5 um 181.9 / 114.0 / 120.7, 224.6 / 145.0 / 146.6, 138.4 / 90.8 / 98.1 ps (runs pre_sa_C) |
+| strongarm | offset sigma, 20 fixed-seed samples, bisected, at the three common modes (budget 8 mV) | 6.63 / 6.17 / 7.45 mV (Mc/Md 0.5 um) | 7.83 / 6.33 / 7.19 mV (Mc/Md 0.5 um) | 6.05 / 6.04 / 7.69 mV (run fix_sa_ff_mc, Mc/Md 2 um; 6.08 / 6.10 / 7.92 mV with 0.5 um) | strongarm `--samples 20`; tt and ss not rerun with Mc/Md 2 um |
+| strongarm | clk 50% to q 50% through the srlatch, 20 mV, common mode 0.61 / 0.84 / 1.07 V (critical-loop budget 270 ps at ss at 0.61 V; missed) | 230.4 / 160.2 / 169.6 ps | 286.2 / 203.2 / 207.3 ps | 176.9 / 128.0 / 138.2 ps | strongarm, runs fix_sa_C; with Mc/Md 0.5 um 225.7 / 156.0 / 166.6, 279.9 / 197.9 / 202.7, 173.4 / 125.1 / 136.5 ps (runs pre_sa_C) |
+| strongarm | input capacitance, worst state (budget 30 fF) | 14.47 fF | 14.17 fF | 14.78 fF | strongarm, runs fix_sa_C (the same with Mc/Md 0.5 um) |
+| strongarm | clock load per slicer | 13.0 fF | 12.8 fF | 13.2 fF | strongarm, runs fix_sa_C |
+| strongarm | energy per decision, alternating, at the three common modes | 920 / 565 / 546 fJ | 837 / 538 / 515 fJ | 962 / 596 / 584 fJ | strongarm, runs fix_sa_C; with Mc/Md 0.5 um 909 / 552 / 535, 825 / 526 / 504, 951 / 583 / 575 fJ (runs pre_sa_C) |
+| strongarm | kickback, worst charge from the inn source in a period (0.61 / 0.84 / 1.07 V) | 6.01 / 8.26 / 10.42 fC | 5.45 / 8.02 / 10.11 fC | 6.55 / 8.61 / 10.84 fC | strongarm, runs fix_sa_C (within 0.001 fC of runs pre_sa_C) |
+| strongarm | trip without mismatch over common modes 0.60 / 0.61 / 0.72 / 0.84 / 0.97 / 1.07 / 1.10 V, largest less smallest (row slicer_trip_cm, max 4 mV; design review U2) | 0.05 mV (trips 0 and -0.05 mV) | 0 mV (all 0) | 0.05 mV (0 and -0.05 mV) | strongarm, runs fix_sa2_tt, fix_sa_ss, fix_sa2_ff; the same with Mc/Md 0.5 um (runs pre_sa_C: 0 / 0 / 0.05 mV); a bisection step is 0.1 mV |
+| strongarm | the same trip move, 20 fixed-seed samples (mismatch; the row is without) | not run | not run | 0.29 to 6.74 mV, mean 2.42, 5 of 20 over 4 mV; over 0.60 to 0.97 V at most 2.93 mV; offset sigma 8.04 mV at 1.10 V | strongarm `--corner ff --samples 20`, run fix_sa_ff_mc |
 | srlatch | set / reset, output 50% to q 50%, q into 25 fF (budget 70 ps at ss) | 38.8 / 39.7 ps | 45.7 / 49.0 ps | 32.8 / 31.5 ps | srlatch |
-| rdac6 | range about vref / largest step, ideal rails | 184.59 / 5.867 mV | 184.59 / 5.868 mV | 184.59 / 5.866 mV | rdac6 |
-| rdac6 | DNL (budget 1% of an LSB) | 0.44% | 0.57% | 0.34% | rdac6 |
+| rdac6 | range about vref / largest step, ideal rails | 184.59 / 5.867 mV | 184.59 / 5.868 mV | 184.59 / 5.866 mV | rdac6, runs fix_rdac6_C (cells of commit 45ebacd; the same before) |
+| rdac6 | DNL (budget 1% of an LSB) | 0.44% | 0.57% | 0.34% | rdac6, runs fix_rdac6_C |
+| rdac6 | settling to 0.1 LSB after the code 31 to 32 change | 4.10 us | 5.73 us | 2.82 us | rdac6, runs fix_rdac6_C (4.0 / 5.6 / 2.8 us with the 0.5 pF at out) |
 | rdac6 | largest step, 20 fixed-seed samples (second review S2) | 5.946 mV worst | not run | not run | rdac6 `--samples 20` |
-| slicer | clk to q at 20 mV, worst of codes 1, 32, 62 | 202.7 ps | 255.8 ps | 154.5 ps | slicer_decision |
+| slicer | clk to q at 20 mV, worst of codes 1, 32, 62 | 211.4 ps | 263.6 ps | 163.8 ps | slicer_decision, runs fix_sd_C (cells of commit 45ebacd); 202.7 / 255.8 / 154.5 ps before (runs pre_sd_C) |
+| slicer | trip shift from kickback (din - th at the trip, din on 100 ohm), codes 1 / 32 / 62 | -5.54 / -5.77 / -4.02 mV | -3.74 / -3.96 / -2.66 mV | -7.26 / -7.28 / -4.81 mV | slicer_decision, runs fix_sd_C; before (runs pre_sd_C): -2.57 / -0.14 / +3.36, -2.51 / -0.82 / +2.09, -2.04 / +1.27 / +5.19 mV |
 
 The comparator in `cells/strongarm.spice` is a two-stage (double-tail) latch on an nfet_01v8_lvt
 pair (10/0.15 um): a classic StrongARM with at most 15 fF of input took 528 ps at a 0.61 V
@@ -84,12 +89,15 @@ names StrongARM slicers; this departure stands on `signoff/pending` (`strongarm-
 Two more StrongARM attempts at the 30 fF input limit (docs/notes/strongarm-attempts.md; benches
 strongarm_nwide and strongarm_pmos at ss) took 408.8 ps (lvt NMOS pair, 20 um) and 480.3 ps (lvt
 PMOS pair, 10/0.35 um) to q at their worst common mode, against 270 ps; the double-tail itself
-takes 279.9 ps there (strongarm at ss, tq_cm061_ps), 10 ps over.
-Its energy, 0.5 to 0.9 pJ a decision at tt, is about three times the architecture's slicer share
+takes 286.2 ps there (strongarm at ss, tq_cm061_ps, run fix_sa_ss), 16.2 ps over (279.9 ps, 9.9 over,
+before its latch NMOS went from 0.5 to 2 um against the never-rising code-62 decisions of the
+loop bench: docs/notes/loop-never-rising.md).
+Its energy, 0.55 to 0.92 pJ a decision at tt (run fix_sa_tt), is about three times the architecture's slicer share
 (the current that holds the latch is what keeps the offset within 8 mV). rdac6 is an R-2R ladder
 of about 1 Mohm units from one res_high_po cell (0.35 x 1000 um), the units that set the large
 steps as 4x4, 3x3 and 2x2 arrays of it: 82 cells, 28,700 um2 a ladder, at most 0.34 uA from vhi,
-4.0 / 5.6 / 2.8 us to settle within 0.1 LSB after the code 31 to 32 change (tt / ss / ff);
+4.10 / 5.73 / 2.82 us to settle within 0.1 LSB after the code 31 to 32 change (tt / ss / ff, runs
+fix_rdac6_C; out on its own 72 fF MIM, the 0.5 pF decap behind 1.5 kohm);
 uniform unit cells (6,650 um2) gave 6.34 mV over the same 20 samples
 (docs/notes/rdac6-mismatch-step.md).
 
@@ -662,9 +670,16 @@ title; the reasons for sizes stay beside the devices. Figures below name the run
     (the DQ input, shared by eight slicers) and inn = th (the threshold DAC's output).
     Budget (architecture, R8, L3, M2): over an input common mode of 0.61 to 1.07 V, a 20 mV input
     resolves through the srlatch in at most 270 ps at ss (clk 50% rising to q at 50%); offset sigma at
-    most 8 mV; input capacitance at most 30 fF. Measured (strongarm bench at ss): 279.9 ps at 0.61 V,
-    10 ps over (signoff/pending, slicer-tq); 14.2 fF of input. Two StrongARM attempts at 30 fF took
-    408.8 and 386.8 ps there (docs/notes/strongarm-attempts.md).
+    most 8 mV; input capacitance at most 30 fF. Design review U2: the trip may move by at most 4 mV
+    over 0.60 to 1.10 V without mismatch (row slicer_trip_cm), since the trim is taken at vref.
+    Measured (strongarm bench at ss, run fix_sa_ss, Mc/Md 2 um): 286.2 ps at 0.61 V, 16.2 ps over
+    (signoff/pending, slicer-tq; 279.9 ps with Mc/Md 0.5 um); 14.2 fF of input; the trip without
+    mismatch within one bisection step (0.1 mV) over 0.60 to 1.10 V at tt, ss and ff (runs fix_sa2_tt,
+    fix_sa_ss, fix_sa2_ff); with mismatch the trip moves by 0.29 to 6.74 mV over 0.60 to 1.10 V
+    at ff (20 samples, 5 over 4 mV, the move above 0.97 V: run fix_sa_ff_mc; an earlier
+    sensitivity study put the offset's growth at 1.07 V on the latch PMOS's mismatch,
+    docs/notes/strongarm-high-cm-offset.md; not probed for these samples). Two StrongARM attempts at 30 fF took 408.8
+    and 386.8 ps there (docs/notes/strongarm-attempts.md).
 
     Topology: a two-stage (double-tail) dynamic comparator with an nfet_01v8_lvt input pair, the
     block keeping the StrongARM's name, ports and behaviour. At a 0.61 V common mode at ss the lvt
@@ -675,6 +690,11 @@ title; the reasons for sizes stay beside the devices. Figures below name the run
     - Stage 2: la and lb are held at 0 by Mra/Mrb while fn/fp are high; once clkb switches the latch's
     supply on, the side whose fn falls first is released first and rises, and the cross-coupled
     pair regenerates. For inp > inn: fn falls first, la rises, outn = not(la) falls.
+    - The latch's cross-coupled NMOS Mc/Md, 2 um: after a small fn - fp la and lb linger near 1 V,
+    and with 0.5 um both outputs fell until the losing one crossed the srlatch's reset assist,
+    pulling q back (rising code-62 decisions of the loop bench 343 to 406 ps from clock to q, or
+    never; docs/notes/loop-never-rising.md). 2 um pulls the losing side down first; it costs 3.5 to
+    6.3 ps to q at 0.61 V and 11 to 12 fJ a decision (runs fix_sa_C against pre_sa_C).
     - The latch's PMOS pull against the hold devices from the start of the evaluation; their mismatch
     biases the latch before the input is sensed (most at 1.07 V, where fn and fp fall within
     30 ps, and at 0.61 V at ss). The hold devices are strong (3.5 um) and the latch wide (16 um)
@@ -742,13 +762,25 @@ title; the reasons for sizes stay beside the devices. Figures below name the run
     to n4 2 x 2, the rest single cells: 82 base cells, 28,700 um2 of resistor. With it the largest
     step stays at or below 6.0 mV over 20 mismatch samples at tt (docs/notes/rdac6-mismatch-step.md).
     The ladder draws at most 0.35 uA from vhi (2.8 uA for eight ladders on one dacref).
-    Decap at out: 0.5 pF MIM. The comparator's kickback reaches both of its inputs: din through a
-    low impedance, th through this node; a larger decap holds th still while din moves and shifts
-    the trip point further (2 pF: up to 7.2 mV at code 62, tt; 0.5 pF: -2.3 to +3.1 mV; no decap:
-    beyond 10 mV; docs/notes/strongarm-kickback.md). With R = 1 Mohm and the ladder's own poly
-    capacitance the output settles to 0.1 LSB in 4.0 us (tt; 5.6 us ss, 2.8 us ff) after the
-    code 31 to 32 change (rdac6 bench), and to 1/4 LSB in 7.2 / 9.9 / 5.0 us (tt / ss / ff) after a
-    full-scale change (settle bench); the training logic waits 16 us after a code change.
+    Caps at out: a 72 fF MIM (6 um square) on out itself, and the 0.5 pF MIM decap (15.8 um
+    square) behind 1.5 kohm of res_high_po (1.41 x 5.2 um, 1.48 kohm at tt). The comparator's
+    kickback reaches both of its inputs: din through a low impedance, th through this node; a large
+    cap on out holds th still while din moves and shifts the trip point (2 pF: up to 7.2 mV at code
+    62, tt; 0.5 pF: -2.3 to +3.1 mV; no decap: beyond 10 mV; docs/notes/strongarm-kickback.md). With
+    the 0.5 pF on out itself, din fell three to four times as far as th while the comparator
+    integrated, and rising code-62 decisions of the loop bench came late or never at ff, 105 C
+    (docs/notes/loop-never-rising.md). On 72 fF th falls with din through the integration, and the
+    resistor passes the charge on into the 0.5 pF within about 150 ps, which holds the level
+    between decisions. With din on a stiff source th now falls further than din: one slicer with
+    din on 100 ohm trips 4.0 to 5.8 mV low at tt over codes 1 to 62 (2.7 to 4.0 at ss, 4.8 to 7.3 at
+    ff; slicer_decision, runs fix_sd_C), against -2.6 to +3.4 mV with the 0.5 pF on out (runs
+    pre_sd_C); the trim takes the common part out. Loop bench at ss: 650 ps, 0 failures (run fix_loop_ss; 649 ps in the CI
+    run of commit 8236f9e). With R = 1 Mohm and the ladder's own poly capacitance the output
+    settles to 0.1 LSB in 4.10 us (tt; 5.73 us ss, 2.82 us ff; runs fix_rdac6_C; 4.0 / 5.6 / 2.8 us
+    with the 0.5 pF on out) after the code 31 to 32 change (rdac6 bench), and to 1/4 LSB in
+    7.51 / 10.28 / 5.24 us (tt / ss / ff; runs fix_settle_C; 7.11 / 9.75 / 4.96 us before) after
+    a full-scale or bisection change (settle bench); the training logic waits 16 us after a code
+    change.
 
 ### muxtree
 
