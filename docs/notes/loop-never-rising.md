@@ -291,3 +291,136 @@ From the worktree's root, on commit 56a66c9 (cells as committed unless named):
   and build/sa_var/mc2_ff_mc/sN (20 samples at ff)
 
 The run folders are not committed.
+
+## Applied
+
+Commit 45ebacd applied the proposed fix with drawn devices: in rdac6 a 6 um square MIM (about
+72 fF) on out, and the 15.8 um decap (0.5 pF) behind a res_high_po resistor of 1.41 x 5.2 um
+(1.48 kohm at tt) in place of the ideal 1.5 kohm; in strongarm Mc/Md at 2 um (w = 2, its diffusion
+areas and perimeters for 2 um). The project's benches were run on those cells, each against the
+same bench on the cells before (commit 3b0204f) where no figure of it was recorded. No row failed.
+
+Strongarm bench (the bench of commit 98e096d, which adds trip-only points and prints the same
+figures at 0.61, 0.84 and 1.07 V as before; runs fix_sa_C on the fixed cells, pre_sa_C on those of
+3b0204f, which repeat the figures recorded in docs/blocks.md):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| tq_cm061 / 084 / 107, clock to q (ps) | 230.4 / 160.2 / 169.6 (225.7 / 156.0 / 166.6) | 286.2 / 203.2 / 207.3 (279.9 / 197.9 / 202.7) | 176.9 / 128.0 / 138.2 (173.4 / 125.1 / 136.5) |
+| tdec_cm061 / 084 / 107 (ps) | 186.7 / 118.0 / 124.9 (181.9 / 114.0 / 120.7) | 230.9 / 149.9 / 152.0 (224.6 / 145.0 / 146.6) | 141.9 / 93.8 / 101.3 (138.4 / 90.8 / 98.1) |
+| kick_fc, kick_din_fc | 10.42, 10.08 (the same) | 10.11, 9.77 (10.11, 9.77) | 10.84, 10.53 (the same) |
+| cin_ff, clk_ff | 14.47, 13.00 (14.47, 12.99) | 14.17, 12.75 (14.17, 12.75) | 14.78, 13.21 (14.78, 13.22) |
+| e_dec_cm061 / 084 / 107 (fJ) | 920 / 565 / 546 (909 / 552 / 535) | 837 / 538 / 515 (825 / 526 / 504) | 962 / 596 / 584 (951 / 583 / 575) |
+| offset_cm061 / 084 / 107 (mV), hyst | 0 / 0 / 0, within 0.1 (the same) | 0 / 0 / 0, within 0.3 (the same) | -0.05 / 0 / 0, within 0.1 (the same) |
+
+(before the fix in brackets.) tq_ps at ss, the pending row slicer-tq: 286.2 ps against 270, missed
+by 16.2 ps (9.9 before); the screening's copy had given 284.7 ps and 834 fJ at ss. The cost is the
+latch NMOS: 3.5 to 6.3 ps and 11 to 12 fJ a decision.
+
+The threshold DAC:
+- dac at tt (`signoff sim signoff/lane.toml dac --corner tt --samples 0 -j 1`, run fix_dac_tt):
+  dac_range 184.369 mV, dac_step 5.8939 mV, the figures of the CI run of commit 8236f9e
+  (184.37, 5.894); step_min 5.8263, DNL 0.604%: the resistor is in series with the decap, not in
+  the ladder, and moves no level.
+- settle (runs fix_settle_C; before: runs a2_settle_C of docs/notes/dac-mismatch-attempts.md,
+  whose worst figures are the CI run's): settle_dac 7.51 / 10.28 / 5.24 us at tt / ss / ff
+  (7.11 / 9.75 / 4.96), settle_vref_dac 8.94 / 11.95 / 6.05 us (8.51 / 11.59 / 5.95), settle_cal
+  1.53 / 1.85 / 1.21 us (the same); each within 16 us. The 72 fF on out lengthens the ladder's
+  settling by 5 to 6%.
+- rdac6 (runs fix_rdac6_C): settle_us 4.10 / 5.73 / 2.82 us (4.0 / 5.6 / 2.8 in docs/blocks.md);
+  range, step and DNL the same.
+
+Offset bench without mismatch (`signoff sim signoff/lane.toml offset_design --corner C --samples 0
+-j 1`, runs fix_off_tt, fix_off_ss; before: pre_off_tt, pre_off_ss):
+
+| | calibration codes | residual_mv (code 1 / 31 / 62) | before_mv |
+|---|---|---|---|
+| tt, fixed | 32 for all eight | 5.639 (5.639 / 4.330 / 0.05) | 7.26 |
+| tt, before | 31 | 8.293 (8.293 / 4.579 / 0.04) | 1.649 |
+| ss, fixed | 31 | 8.749 (8.749 / 8.042 / 0.105) | 5.112 |
+| ss, before | 31 | 8.001 (8.001 / 5.224 / 0.113) | 2.294 |
+
+The slicer bench, one slicer with din on 100 ohm (the calibration switch's series gate) and 30 fF
+(`slicer_decision`, runs fix_sd_C; before: pre_sd_C): trip_codeNN_mv, din - th at the trip, the
+shift that kickback on th and din makes, at codes 1 / 32 / 62 (th about 0.665 / 0.843 / 1.019 V):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| fixed | -5.54 / -5.77 / -4.02 mV | -3.74 / -3.96 / -2.66 mV | -7.26 / -7.28 / -4.81 mV |
+| before | -2.57 / -0.14 / +3.36 mV | -2.51 / -0.82 / +2.09 mV | -2.04 / +1.27 / +5.19 mV |
+| th_kick, code 1 / 32 / 62 | 16.1 / 27.0 / 34.1 mV (12.1 / 14.4 / 16.8) | 14.1 / 21.7 / 27.1 (10.5 / 12.4 / 14.5) | 18.5 / 33.7 / 43.1 (13.8 / 16.5 / 19.3) |
+| tq_ps (worst code) | 211.4 (202.7) | 263.6 (255.8) | 163.8 (154.5) |
+
+With din on a stiff source, th on 72 fF now falls further than din while the comparator
+integrates, so the slicer trips 4 to 7 mV low; the shift moves little with the code (1.3 to 2.5 mV
+from code 1 to 62, against 4.6 to 7.2 mV before). In calibration din sits on vref through the
+shunt, so the trim takes the constant part out: without mismatch the calibration codes moved to 32
+at tt, and the offset before trim (before_mv, the trip at code 31 against vref + dac(31)) grew to
+7.26 mV at tt and 5.11 mV at ss. The residual after trim, where din comes through the front end
+from the driver, fell at tt (8.29 to 5.64 mV) and grew at ss (8.00 to 8.75 mV; code 31 5.22 to
+8.04 mV). The row offset_residual (20 samples, max 12 mV; pending, not in CI) was not rerun with
+mismatch: its figures on signoff/pending are from commit c5132d6, before the fix.
+
+The loop and the lane:
+- loop at ss (`signoff sim signoff/lane.toml loop --corner ss -j 1`, run fix_loop_ss, 622 CPU-s):
+  critical_loop 650 ps (c1 650 / 646, c62 613 / 615, late / early), loop_failures 0; sq_ps 302,
+  xbar_ps 153, tree_ps 209; od_min 10.48 / 10.84 mV, od_src_min 19.98 / 19.97 mV. The CI run of
+  commit 8236f9e: 649 ps, 0 failed (comparator 290, crossbar 152, tree 208 ps); the screening
+  with the ideal resistor: 650 ps. The end-of-run drift lines: +2.9 to +5.9 mV (phase 0) and -4.0
+  to -6.4 mV (phase 1).
+- loop at tt (`signoff sim signoff/lane.toml loop --corner tt -j 1`, run fix_loop_tt, 708
+  CPU-s): 0 failures, loop_ps 477 (c1 477 / 473, c62 458 / 465), sq_ps 219 (the slowest
+  critical decision's clock to q; 406 ps as committed before, build/loop_tt, 660 ps loop), xbar_ps
+  118, tree_ps 142; drift lines +1.6 to +3.4 mV (phase 0), -2.4 to -4.9 mV (phase 1).
+- loop at ff_hot, the point of the failure (`signoff sim sweep/pvt.toml loop --corner ff_hot
+  --samples 0 -j 1`, run fix_loop_ffhot, 604 CPU-s): 0 failures, loop_ps 386 (c1 386 / 385, c62
+  377 / 383), sq_ps 173, xbar_ps 98, tree_ps 116; od_min 0.80 / 1.08 mV. As committed before: 12
+  failures, 891 ps (build/loop_ffhot above); the screening with the ideal resistor: 0, 386 ps.
+- loop at ss_cold, where the 6 um decap alone had failed (`signoff sim sweep/pvt.toml loop --corner
+  ss_cold --samples 0 -j 1`, run fix_loop_sscold, 878 CPU-s): 0 failures, loop_ps 798 (c1 798 /
+  763, c62 782 / 721), sq_ps 493, still over the 750 ps as before the fix (798 ps, c1 798 / 759,
+  c62 780 / 721, sq_ps 476: the sweep record of commit 3eb106e; signoff/pending, loop-crossings).
+  Its drift lines read +125 to +191 mV: at -40 C the deck's own `op` fails gmin and source
+  stepping and ends on ngspice's transient op, with the thresholds at 503.7 / 799.1 mV, while
+  the transient's operating point converges (628.2 / 985.1 mV); against that point the drift at
+  the end is about +0.7 and +5.3 mV. din's source only starts from those levels before it tracks
+  the thresholds (from 2 ns), and both runs decide every bit right; the bench's drift line and
+  its first levels are wrong there (a find for benches/blocks/gen_loop.py, which this work does
+  not touch; whether the commit before the fix does the same was not run).
+- lane at tt (`signoff sim signoff/lane.toml lane --corner tt -j 1`, run fix_lane_tt, cpu_min
+  36.16): 0 bit errors in 329 bits, eye_height 295.71 mV, eye_width 0.8411 UI, energy 6.510 pJ,
+  model errors 8.13% (height) and 1.25% (width), every row met; trained codes dly 26, vref 40, p0
+  dac 44 37 25 19, p1 dac 44 38 25 19. The CI run of commit 8236f9e: 0 of 329, 294.9 mV,
+  0.846 UI, 6.46 pJ, 8.5% and 1.1%, 38.5 CPU-minutes.
+
+Read: the fix holds on every bench run, at every corner run, with the drawn resistor; no row
+failed. ff_hot decides every bit (12 failures before), tt's slowest critical decision takes
+219 ps (406 before), and ss and ss_cold keep their loop figures. Its costs, as measured: the
+comparator 3.5 to 6.3 ps slower to q at 0.61 V (slicer-tq at ss now 286.2 ps against 270) and
+11 to 12 fJ a decision (the lane's energy 6.46 to 6.51 pJ a bit, tt), the DAC's settling 5 to 6%
+longer, and the slicer's trip with din on a stiff source shifted 3 to 7 mV low, nearly the same at
+every code, which the trim takes out where calibration and operation see the same shift: the
+offset bench without mismatch shows a better residual at tt and a worse one at ss (above).
+
+Left open after these runs:
+- the crossed points other than ff_hot and ss_cold (ss_hot_vqhi, sf_hot, ff_hot_lowv_vqhi,
+  ff_hot_lowv, tt_lowv_vqhi, ss_cold_vqhi, and the four not run at all in the screening) were
+  not rerun with the drawn resistor, nor the lane at ss and ff (CI runs them);
+- the comparator's offset sigma with Mc/Md 2 um at tt and ss (ff: 6.05 / 6.04 / 7.69 mV at
+  0.61 / 0.84 / 1.07 V, run fix_sa_ff_mc, against 6.08 / 6.10 / 7.92 mV);
+- the other phase's precharge lift (above), which sets od_min (0.80 mV at ff_hot).
+
+Runs of this section, from the worktree's root on commit 98e096d or later (the benches; cells of
+commit 45ebacd), each `--out build/NAME`; the runs before the fix ran the same commands in
+an export of commit 3b0204f with the strongarm bench of 98e096d (build/pre/, `--out
+build/NAME` there):
+- strongarm: fix_sa_C (C = tt, ss, ff), fix_sa2_tt and fix_sa2_ff (the same with the row's
+  as_printed), fix_sa_ff_mc (`--samples 20 -j 1`); before: pre_sa_C
+- dac: fix_dac_tt; settle: fix_settle_C (`--samples 0 -j 1`); rdac6: fix_rdac6_C
+- offset_design: fix_off_tt, fix_off_ss (`--samples 0 -j 1`); before: pre_off_tt, pre_off_ss
+- slicer_decision: fix_sd_C; before: pre_sd_C
+- loop: fix_loop_ss, fix_loop_tt (signoff/lane.toml), fix_loop_ffhot, fix_loop_sscold
+  (sweep/pvt.toml, `--samples 0 -j 1`)
+- lane: fix_lane_tt (`-j 1`)
+
+The run folders are not committed.
