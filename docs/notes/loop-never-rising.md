@@ -404,8 +404,9 @@ offset bench without mismatch shows a better residual at tt and a worse one at s
 
 Left open after these runs:
 - the crossed points other than ff_hot and ss_cold (ss_hot_vqhi, sf_hot, ff_hot_lowv_vqhi,
-  ff_hot_lowv, tt_lowv_vqhi, ss_cold_vqhi, and the four not run at all in the screening) were
-  not rerun with the drawn resistor, nor the lane at ss and ff (CI runs them);
+  ff_hot_lowv, tt_lowv_vqhi, ss_cold_vqhi, screened with the ideal resistor; ss_rclow, ff_rchigh,
+  ff_cold_vqlo, fs_cold, not run with the change at all) were not rerun with the drawn resistor,
+  nor the lane at ss and ff (CI runs them);
 - the comparator's offset sigma with Mc/Md 2 um at tt and ss (ff: 6.05 / 6.04 / 7.69 mV at
   0.61 / 0.84 / 1.07 V, run fix_sa_ff_mc, against 6.08 / 6.10 / 7.92 mV);
 - the other phase's precharge lift (above), which sets od_min (0.80 mV at ff_hot).
