@@ -412,7 +412,9 @@ comparator 3.5 to 6.3 ps slower to q at 0.61 V (slicer-tq at ss now 286.2 ps aga
 11 to 12 fJ a decision (the lane's energy 6.46 to 6.51 pJ a bit, tt), the DAC's settling 5 to 6%
 longer, and the slicer's trip with din on a stiff source shifted 3 to 7 mV low, nearly the same at
 every code, which the trim takes out where calibration and operation see the same shift: the
-offset bench without mismatch shows a better residual at tt and a worse one at ss (above).
+offset bench without mismatch shows a better residual at tt and a worse one at ss, and with
+mismatch a better spread at both: offset_residual now holds at tt in all 20 samples, and misses
+at ss in 5 of 20 (11 before).
 
 Left open after these runs:
 - the crossed points other than ff_hot and ss_cold (ss_hot_vqhi, sf_hot, ff_hot_lowv_vqhi,
