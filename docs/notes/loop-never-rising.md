@@ -352,7 +352,7 @@ shift that kickback on th and din makes, at codes 1 / 32 / 62 (th about 0.665 / 
 | tq_ps (worst code) | 211.4 (202.7) | 263.6 (255.8) | 163.8 (154.5) |
 
 With din on a stiff source, th on 72 fF now falls further than din while the comparator
-integrates, so the slicer trips 4 to 7 mV low; the shift moves little with the code (1.3 to 2.5 mV
+integrates, so the slicer trips 2.7 to 7.3 mV low; the shift moves little with the code (1.3 to 2.5 mV
 from code 1 to 62, against 4.6 to 7.2 mV before). In calibration din sits on vref through the
 shunt, so the trim takes the constant part out: without mismatch the calibration codes moved to 32
 at tt, and the offset before trim (before_mv, the trip at code 31 against vref + dac(31)) grew to
