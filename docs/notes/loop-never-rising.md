@@ -360,17 +360,18 @@ at tt, and the offset before trim (before_mv, the trip at code 31 against vref +
 from the driver, fell at tt (8.29 to 5.64 mV) and grew at ss (8.00 to 8.75 mV; code 31 5.22 to
 8.04 mV). With mismatch, the row offset_residual's 20 fixed-seed samples (max 12 mV; pending,
 not in CI; `signoff sim signoff/lane.toml offset_design --corner C --samples 20 -j 1`, runs
-fix_off_tt20 and fix_off_ss20, 1350 and 1242 CPU-s):
+fix_off_tt20 and fix_off_ss20, 1350 and 1242 CPU-s; at ff `-j 2`, run fix_off_ff20, 2967 CPU-s):
 
 | corner | residual_mv | over 12 mV | before_mv | before the fix (runs cut3_C20, commit c5132d6, docs/notes/offset-bench-cut3.md) |
 |---|---|---|---|---|
 | tt | 7.53 to 10.83, mean 9.22 | 0 of 20 | 10.19 to 24.39 | 8.31 to 13.56, mean 11.08, 7 over; before_mv 7.00 to 17.95 |
 | ss | 7.48 to 13.07, mean 10.12 | 5 of 20 | 7.89 to 23.00 | 8.68 to 16, mean 11.95, 11 over; before_mv 7.88 to 17.45 |
+| ff | 8.60 to 13.43, mean 10.57 | 4 of 20 | 11.16 to 25.21 | 9.79 to 14.03, mean 12.24, 12 over; before_mv 6.20 to 18.95 |
 
 The samples do not draw the same mismatch as before (every sample's calibration codes differ from
 cut3's; likely because the cells now hold more devices, XCo and XRd, though the draws were not
 read), so only the spreads compare. The worst code is code 1 in 19 of 20 samples at tt (code 62
-in one) and 18 of 20 at ss (code 31 in two). The offset before trim, a printed figure with no
+in one), 18 of 20 at ss (code 31 in two) and 20 of 20 at ff. The offset before trim, a printed figure with no
 limit, grows by the constant shift above; the trim removes it (codes 28 to 35).
 
 The loop and the lane:
@@ -413,8 +414,8 @@ comparator 3.5 to 6.3 ps slower to q at 0.61 V (slicer-tq at ss now 286.2 ps aga
 longer, and the slicer's trip with din on a stiff source shifted 3 to 7 mV low, nearly the same at
 every code, which the trim takes out where calibration and operation see the same shift: the
 offset bench without mismatch shows a better residual at tt and a worse one at ss, and with
-mismatch a better spread at both: offset_residual now holds at tt in all 20 samples, and misses
-at ss in 5 of 20 (11 before).
+mismatch a better spread at every corner: offset_residual now holds at tt in all 20 samples,
+and misses at ss in 5 of 20 (11 before) and at ff in 4 of 20 (12 before).
 
 Left open after these runs:
 - the crossed points other than ff_hot and ss_cold (ss_hot_vqhi, sf_hot, ff_hot_lowv_vqhi,
@@ -433,7 +434,7 @@ build/NAME` there):
   as_printed), fix_sa_ff_mc (`--samples 20 -j 1`); before: pre_sa_C
 - dac: fix_dac_tt; settle: fix_settle_C (`--samples 0 -j 1`); rdac6: fix_rdac6_C
 - offset_design: fix_off_tt, fix_off_ss (`--samples 0 -j 1`); before: pre_off_tt, pre_off_ss;
-  fix_off_tt20, fix_off_ss20 (`--samples 20 -j 1`)
+  fix_off_tt20, fix_off_ss20 (`--samples 20 -j 1`), fix_off_ff20 (`--samples 20 -j 2`)
 - slicer_decision: fix_sd_C; before: pre_sd_C
 - loop: fix_loop_ss, fix_loop_tt (signoff/lane.toml), fix_loop_ffhot, fix_loop_sscold
   (sweep/pvt.toml, `--samples 0 -j 1`)
