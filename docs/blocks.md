@@ -66,14 +66,14 @@ steps within 8.3% of a step.
 | block | figure | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | strongarm | decision time at 20 mV, clk 50% to output 50%, common mode 0.61 / 0.84 / 1.07 V (budget 240 ps at ss) | 186.7 / 118.0 / 124.9 ps | 230.9 / 149.9 / 152.0 ps | 141.9 / 93.8 / 101.3 ps | strongarm, runs fix_sa_C (cells of commit 45ebacd, latch NMOS Mc/Md 2 um); with Mc/Md 0.5 um 181.9 / 114.0 / 120.7, 224.6 / 145.0 / 146.6, 138.4 / 90.8 / 98.1 ps (runs pre_sa_C) |
-| strongarm | offset sigma, 20 fixed-seed samples, bisected, at the three common modes (budget 8 mV) | 6.63 / 6.17 / 7.45 mV (Mc/Md 0.5 um) | 7.83 / 6.33 / 7.19 mV (Mc/Md 0.5 um) | 6.05 / 6.04 / 7.69 mV (run fix_sa_ff_mc, Mc/Md 2 um; 6.08 / 6.10 / 7.92 mV with 0.5 um) | strongarm `--samples 20`; tt and ss not rerun with Mc/Md 2 um |
+| strongarm | offset sigma, 20 fixed-seed samples, bisected, at the three common modes (budget 8 mV) | 6.63 / 6.17 / 7.45 mV (Mc/Md 0.5 um) | 7.67 / 6.31 / 7.19 mV (run fix_sa_ss_mc, Mc/Md 2 um; 7.83 / 6.33 / 7.19 mV with 0.5 um) | 6.05 / 6.04 / 7.69 mV (run fix_sa_ff_mc, Mc/Md 2 um; 6.08 / 6.10 / 7.92 mV with 0.5 um) | strongarm `--samples 20`; tt not rerun with Mc/Md 2 um |
 | strongarm | clk 50% to q 50% through the srlatch, 20 mV, common mode 0.61 / 0.84 / 1.07 V (critical-loop budget 270 ps at ss at 0.61 V; missed) | 230.4 / 160.2 / 169.6 ps | 286.2 / 203.2 / 207.3 ps | 176.9 / 128.0 / 138.2 ps | strongarm, runs fix_sa_C; with Mc/Md 0.5 um 225.7 / 156.0 / 166.6, 279.9 / 197.9 / 202.7, 173.4 / 125.1 / 136.5 ps (runs pre_sa_C) |
 | strongarm | input capacitance, worst state (budget 30 fF) | 14.47 fF | 14.17 fF | 14.78 fF | strongarm, runs fix_sa_C (the same with Mc/Md 0.5 um) |
 | strongarm | clock load per slicer | 13.0 fF | 12.8 fF | 13.2 fF | strongarm, runs fix_sa_C |
 | strongarm | energy per decision, alternating, at the three common modes | 920 / 565 / 546 fJ | 837 / 538 / 515 fJ | 962 / 596 / 584 fJ | strongarm, runs fix_sa_C; with Mc/Md 0.5 um 909 / 552 / 535, 825 / 526 / 504, 951 / 583 / 575 fJ (runs pre_sa_C) |
 | strongarm | kickback, worst charge from the inn source in a period (0.61 / 0.84 / 1.07 V) | 6.01 / 8.26 / 10.42 fC | 5.45 / 8.02 / 10.11 fC | 6.55 / 8.61 / 10.84 fC | strongarm, runs fix_sa_C (within 0.001 fC of runs pre_sa_C) |
 | strongarm | trip without mismatch over common modes 0.60 / 0.61 / 0.72 / 0.84 / 0.97 / 1.07 / 1.10 V, largest less smallest (row slicer_trip_cm, max 4 mV; design review U2) | 0.05 mV (trips 0 and -0.05 mV) | 0 mV (all 0) | 0.05 mV (0 and -0.05 mV) | strongarm, runs fix_sa2_tt, fix_sa_ss, fix_sa2_ff; the same with Mc/Md 0.5 um (runs pre_sa_C: 0 / 0 / 0.05 mV); a bisection step is 0.1 mV |
-| strongarm | the same trip move, 20 fixed-seed samples (mismatch; the row is without) | not run | not run | 0.29 to 6.74 mV, mean 2.42, 5 of 20 over 4 mV; over 0.60 to 0.97 V at most 2.93 mV; offset sigma 8.04 mV at 1.10 V | strongarm `--corner ff --samples 20`, run fix_sa_ff_mc |
+| strongarm | the same trip move, 20 fixed-seed samples (mismatch; the row is without) | not run | 0.59 to 4.44 mV, mean 2.45, 2 of 20 over 4 mV; offset sigma 7.89 mV at 0.60 V | 0.29 to 6.74 mV, mean 2.42, 5 of 20 over 4 mV; over 0.60 to 0.97 V at most 2.93 mV; offset sigma 8.04 mV at 1.10 V | strongarm `--corner C --samples 20`, runs fix_sa_ss_mc, fix_sa_ff_mc |
 | srlatch | set / reset, output 50% to q 50%, q into 25 fF (budget 70 ps at ss) | 38.8 / 39.7 ps | 45.7 / 49.0 ps | 32.8 / 31.5 ps | srlatch |
 | rdac6 | range about vref / largest step, ideal rails | 184.59 / 5.867 mV | 184.59 / 5.868 mV | 184.59 / 5.866 mV | rdac6, runs fix_rdac6_C (cells of commit 45ebacd; the same before) |
 | rdac6 | DNL (budget 1% of an LSB) | 0.44% | 0.57% | 0.34% | rdac6, runs fix_rdac6_C |

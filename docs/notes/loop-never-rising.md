@@ -422,8 +422,9 @@ Left open after these runs:
   ff_hot_lowv, tt_lowv_vqhi, ss_cold_vqhi, screened with the ideal resistor; ss_rclow, ff_rchigh,
   ff_cold_vqlo, fs_cold, not run with the change at all) were not rerun with the drawn resistor,
   nor the lane at ss and ff (CI runs them);
-- the comparator's offset sigma with Mc/Md 2 um at tt and ss (ff: 6.05 / 6.04 / 7.69 mV at
-  0.61 / 0.84 / 1.07 V, run fix_sa_ff_mc, against 6.08 / 6.10 / 7.92 mV);
+- the comparator's offset sigma with Mc/Md 2 um at tt (20 samples at ss: 7.67 / 6.31 / 7.19 mV
+  at 0.61 / 0.84 / 1.07 V, run fix_sa_ss_mc, against 7.83 / 6.33 / 7.19 mV; at ff 6.05 / 6.04 /
+  7.69 mV, run fix_sa_ff_mc, against 6.08 / 6.10 / 7.92 mV);
 - the other phase's precharge lift (above), which sets od_min (0.80 mV at ff_hot).
 
 Runs of this section, from the worktree's root on commit 98e096d or later (the benches; cells of
@@ -431,7 +432,8 @@ commit 45ebacd), each `--out build/NAME`; the runs before the fix ran the same c
 an export of commit 3b0204f with the strongarm bench of 98e096d (build/pre/, `--out
 build/NAME` there):
 - strongarm: fix_sa_C (C = tt, ss, ff), fix_sa2_tt and fix_sa2_ff (the same with the row's
-  as_printed), fix_sa_ff_mc (`--samples 20 -j 1`); before: pre_sa_C
+  as_printed), fix_sa_ff_mc (`--samples 20 -j 1`), fix_sa_ss_mc (`--samples 20 -j 2`); before:
+  pre_sa_C
 - dac: fix_dac_tt; settle: fix_settle_C (`--samples 0 -j 1`); rdac6: fix_rdac6_C
 - offset_design: fix_off_tt, fix_off_ss (`--samples 0 -j 1`); before: pre_off_tt, pre_off_ss;
   fix_off_tt20, fix_off_ss20 (`--samples 20 -j 1`), fix_off_ff20 (`--samples 20 -j 2`)
