@@ -391,9 +391,9 @@ cat tables_vref.res tables_dac.res > tables.res
 # ---------------------------------------------------------------------------------------------
 # The link model's parameters at the corner (model/src/link/params.h): the launches of the pulse
 # run above, the specification's jitter, and
-#   offset_sigma_mv  the slicer's offset budget, 8 mV (architecture, "Blocks": strongarm), which
-#                    the strongarm bench's 20 fixed-seed samples meet at tt, ss and ff (6.1 to
-#                    7.9 mV, docs/blocks.md); not simulated in this bench
+#   offset_sigma_mv  the slicer's offset budget, 8 mV (architecture, "Blocks": strongarm); the
+#                    strongarm bench's 20 fixed-seed samples are in docs/blocks.md (at ff, 8.04 mV
+#                    at 1.10 V: signoff/pending, link-slicer-params); not simulated in this bench
 #   noise_mv         1 mV rms, assumed: no bench measures the comparator's input noise yet
 #   tau_*_us         the references' settling, first order, at the longest that the settle rows
 #                    allow at every corner: 1/4 LSB of a full-scale step in 16 us, 16 / ln(256)
