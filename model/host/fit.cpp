@@ -43,9 +43,11 @@ Fit fit_taps(int phase, const PhaseScan& scan, const CalCodes& cal, int vref_tra
     const std::string ph = "phase " + std::to_string(phase);
 
     // each cloud in reach becomes a level relative to the trained vref (mV):
-    //   L = (vref(m) - vref(t)) + dac(centre) - dac(cal of the slicer that measured it)
-    // The calibration code and the centre are both the largest code whose threshold lies below
-    // the input (more than half of the decisions 1), so their half-step offsets cancel in L.
+    //   L = (vref(m) - vref(t)) + mid(centre) - mid(cal of the slicer that measured it)
+    // mid(k) = (dac(k) + dac(k + 1)) / 2. The calibration code and the centre are both the largest
+    // code whose threshold lies below the input (more than half of the decisions 1), so each
+    // input lies in the interval above its code, taken at its middle (offset_mv); on an even
+    // table the half steps cancel, and L = (vref(m) - vref(t)) + dac(centre) - dac(cal).
     Fit f;
     for (int c = 0; c < kClouds; ++c) {
         const ScanWord& w = scan[static_cast<size_t>(c)];
@@ -65,7 +67,7 @@ Fit fit_taps(int phase, const PhaseScan& scan, const CalCodes& cal, int vref_tra
         k.vref_code = w.vref_code;
         k.slicer = w.slicer;
         k.level_mv = (t.vref_v[static_cast<size_t>(w.vref_code)] - t.vref_v[static_cast<size_t>(vref_trained)]) * 1e3 +
-                     t.dac_mv[static_cast<size_t>(w.centre)] - t.dac_mv[static_cast<size_t>(cal[static_cast<size_t>(w.slicer)])];
+                     offset_mv(w.centre, t) - offset_mv(cal[static_cast<size_t>(w.slicer)], t);
         f.clouds.push_back(k);
     }
     const int n = static_cast<int>(f.clouds.size());

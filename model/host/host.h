@@ -4,15 +4,19 @@
 // assignment (the logic design, "The host"; the design review, R1, R7; the second review, S1).
 //
 //   level of a cloud (mV, relative to the trained vref):
-//       L = (vref(m) - vref(t)) + dac(centre) - dac(cal)
+//       L = (vref(m) - vref(t)) + offset_mv(centre) - offset_mv(cal)
 //         m the vref code of the measurement, t the trained code, cal the calibration code of
-//         the slicer that measured the cloud
+//         the slicer that measured the cloud, offset_mv(k) = (dac(k) + dac(k + 1)) / 2 (below)
 //   the fit (least squares over the clouds in reach, d1 = bit 2 of h, d2 bit 1, d3 bit 0):
 //       L(h, b) = dc + (2b - 1) h0 + (2 d1 - 1) h1 + (2 d2 - 1) h2 + (2 d3 - 1) h3
 //   the ISI level (threshold) of history h:
 //       T(h) = dc + (2 d1 - 1) h1 + (2 d2 - 1) h2 + (2 d3 - 1) h3
-//   the mapping: slicer s corrects by dac(cal_s); the top group goes to the most negative
-//   correction; a threshold T becomes the code c with dac(c) - dac(cal_s) nearest T.
+//   the mapping: slicer s corrects by the middle of the interval that its calibration ends in,
+//   offset_mv(cal_s) = (dac(cal_s) + dac(cal_s + 1)) / 2, half a step above dac(cal_s) (the
+//   design review, U3); the top group goes to the most negative correction; a threshold T
+//   becomes the code c with dac(c) - offset_mv(cal_s) nearest T.
+//   (The fit's level takes the centre and the calibration code at their middles alike; on an
+//   even table L = (vref(m) - vref(t)) + dac(centre) - dac(cal), as before.)
 #pragma once
 #include <array>
 #include <cstdint>
@@ -130,9 +134,15 @@ Fit fit_taps(int phase, const PhaseScan& scan, const CalCodes& cal, int vref_tra
 std::array<double, kHist> isi_levels_mv(const Fit& f);
 
 // ---------------------------------------------------------------- placement and mapping
+// The DAC value (mV) at which a slicer whose calibration (or a cloud whose centre) ended at code
+// k trips on its input: the calibration keeps a trial bit when the slicer decides 1, so it ends
+// at the largest code whose threshold lies below the input, and the input lies between dac(k)
+// and dac(k + 1); the middle, (dac(k) + dac(k + 1)) / 2. Error for k outside 1..62.
+double offset_mv(int k, const Tables& t);
+
 struct Mapping {
     std::array<int, kSlicers> dac_code{};            // by slicer
-    std::array<double, kSlicers> placed_mv{};        // dac(code) - dac(cal), by slicer
+    std::array<double, kSlicers> placed_mv{};        // dac(code) - offset_mv(cal), by slicer
     std::array<int, kSlicers> slicer_of_group{};     // groups ascending by threshold
     std::array<double, kSlicers> threshold_mv{};     // by group
     std::array<int, kHist> slicer_of_h{};

@@ -9,6 +9,16 @@
 namespace chosel {
 namespace host {
 
+// The calibration keeps a trial bit when the slicer decides 1 with din on vref, that is when the
+// trial code's threshold lies below vref: it ends at the largest such code, cal. The DAC value
+// that puts the trip on vref lies between dac(cal) and dac(cal + 1); the host takes the middle,
+// half a step above dac(cal), so the error is within half a step either way (the design
+// review, U3). cal is in 1..62 (check_cal), so cal + 1 is a code.
+double offset_mv(int cal, const Tables& t) {
+    if (cal < 1 || cal > 62) throw Error("offset_mv: code " + std::to_string(cal) + " outside 1..62");
+    return (t.dac_mv[static_cast<size_t>(cal)] + t.dac_mv[static_cast<size_t>(cal + 1)]) / 2;
+}
+
 Mapping map_groups(int phase, const Placement& pl, const CalCodes& cal, const Tables& t) {
     if (phase < 0 || phase > 1) throw Error("phase " + std::to_string(phase) + " is not 0 or 1");
     check_tables(t);
@@ -21,14 +31,15 @@ Mapping map_groups(int phase, const Placement& pl, const CalCodes& cal, const Ta
         if (pl.group_of[static_cast<size_t>(h)] < 0 || pl.group_of[static_cast<size_t>(h)] >= kSlicers)
             throw Error(ph + ": history " + std::to_string(h) + " has no group");
 
-    // The correction of slicer s is dac(cal_s): its threshold at code c is dac(c) - dac(cal_s).
+    // The correction of slicer s is its zero-offset DAC value, the middle of the interval that
+    // the calibration ends in (offset_mv): its threshold at code c is dac(c) - that.
     // Slicers in ascending correction (equal corrections by slicer number); group g (ascending
     // thresholds) takes the (3 - g)-th, so the top group gets the most negative correction.
     // Pairing ascending thresholds with descending corrections gives the least largest and the
     // greatest smallest T + dac(cal_s) of any pairing, so no other pairing stays in reach when
     // this one does not.
     std::array<double, kSlicers> corr{};
-    for (int s = 0; s < kSlicers; ++s) corr[static_cast<size_t>(s)] = t.dac_mv[static_cast<size_t>(cal[static_cast<size_t>(s)])];
+    for (int s = 0; s < kSlicers; ++s) corr[static_cast<size_t>(s)] = offset_mv(cal[static_cast<size_t>(s)], t);
     std::array<int, kSlicers> by_corr{};
     std::iota(by_corr.begin(), by_corr.end(), 0);
     std::stable_sort(by_corr.begin(), by_corr.end(),

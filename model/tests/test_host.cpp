@@ -36,7 +36,7 @@ static HostCase read_host_case(const std::string& path) {
     static const std::set<std::string> keys = {
         "kind", "phase", "dac_mv", "vref_v", "cal", "vref_trained", "levels_mv", "cm_lo", "cm_hi",
         "expect_taps_mv", "expect_clouds", "expect_rms_mv", "expect_codes", "expect_asgn",
-        "expect_lo", "expect_hi", "expect_error"};
+        "expect_lo", "expect_hi", "expect_error", "zero_code", "expect_cal", "expect_trip_error_mv"};
     HostCase c;
     c.path = path;
     c.name = std::filesystem::path(path).stem().string();
@@ -249,6 +249,64 @@ TEST(host_map_cases) {
     });
 }
 
+// The calibration's search as the logic runs it without noise (cal = 1, din on vref): from code 32,
+// a trial bit is kept when the slicer decides 1, that is when din - vref = 0 lies above its
+// threshold dac(code) + o.
+static int calibrate(const Tables& t, double o) {
+    int code = 0;
+    for (int m = 32; m >= 1; m >>= 1)
+        if (0 > t.dac_mv[static_cast<size_t>(code | m)] + o) code |= m;
+    return code;
+}
+
+// trim: slicers whose trip on vref lies at a fractional code z (offset o = -dac(z), the table
+// interpolated between floor(z) and floor(z) + 1): the search's code, then the mapping's codes and
+// each slicer's trip against the host's placed threshold, the error within half a step.
+TEST(host_trim_cases) {
+    run_cases("trim", 1, [](const HostCase& c) {
+        Tables tb = case_tables(c);
+        int phase = num_int(c.get("phase"), c.path);
+        std::vector<double> z = nums(c.get("zero_code"), c.path), wcal = nums(c.get("expect_cal"), c.path);
+        std::vector<double> L = nums(c.get("levels_mv"), c.path), werr = nums(c.get("expect_trip_error_mv"), c.path);
+        std::vector<double> wcodes = nums(c.get("expect_codes"), c.path);
+        if (z.size() != 4 || wcal.size() != 4 || werr.size() != 4 || wcodes.size() != 4 || L.size() != 8)
+            throw t::Failure(c.path + ": zero_code, expect_cal, expect_codes, expect_trip_error_mv need 4, levels_mv 8");
+        std::array<double, kSlicers> off{};
+        CalCodes cal{};
+        for (int s = 0; s < kSlicers; ++s) {
+            double zs = z[static_cast<size_t>(s)];
+            int k = static_cast<int>(std::floor(zs));
+            if (k < 0 || k >= kCodes - 1) throw t::Failure(c.path + ": zero_code outside the table");
+            double d = tb.dac_mv[static_cast<size_t>(k)] +
+                       (zs - k) * (tb.dac_mv[static_cast<size_t>(k + 1)] - tb.dac_mv[static_cast<size_t>(k)]);
+            off[static_cast<size_t>(s)] = -d;
+            cal[static_cast<size_t>(s)] = calibrate(tb, -d);
+            if (cal[static_cast<size_t>(s)] != static_cast<int>(wcal[static_cast<size_t>(s)]))
+                throw t::Failure(c.path + ": slicer " + std::to_string(s) + " calibrates to code " +
+                                 std::to_string(cal[static_cast<size_t>(s)]) + ", hand-worked " + fmt("%.0f", wcal[static_cast<size_t>(s)]));
+        }
+        Placement pl = place_thresholds(std::vector<double>{L[0] / 1e3, L[1] / 1e3, L[2] / 1e3, L[3] / 1e3,
+                                                            L[4] / 1e3, L[5] / 1e3, L[6] / 1e3, L[7] / 1e3}, 4);
+        Mapping m = map_groups(phase, pl, cal, tb);
+        long asgn = parse_long(c.get("expect_asgn"), c.path);
+        if (m.asgn != asgn) throw t::Failure(c.path + ": assignment " + hex(m.asgn, 4) + ", hand-worked " + c.get("expect_asgn"));
+        for (int s = 0; s < kSlicers; ++s) {
+            const size_t u = static_cast<size_t>(s);
+            const int code = m.dac_code[u];
+            if (code != static_cast<int>(wcodes[u]))
+                throw t::Failure(c.path + ": slicer " + std::to_string(s) + " code " + std::to_string(code) + ", hand-worked " + fmt("%.0f", wcodes[u]));
+            const double trip = tb.dac_mv[static_cast<size_t>(code)] + off[u];
+            const double err = trip - m.placed_mv[u];   // the slicer's trip less the host's threshold
+            const double half = (tb.dac_mv[static_cast<size_t>(cal[u] + 1)] - tb.dac_mv[static_cast<size_t>(cal[u])]) / 2;
+            if (std::fabs(err - werr[u]) > 1e-9)
+                throw t::Failure(c.path + ": slicer " + std::to_string(s) + " trip - threshold " + fmt("%.6f", err) +
+                                 " mV, hand-worked " + fmt("%.6f", werr[u]));
+            if (std::fabs(err) > half + 1e-9)
+                throw t::Failure(c.path + ": slicer " + std::to_string(s) + " trip " + fmt("%.3f", err) + " mV from its threshold, over half a step");
+        }
+    });
+}
+
 TEST(host_scanlim_cases) {
     run_cases("scanlim", 3, [](const HostCase& c) {
         Tables tb = case_tables(c);
@@ -400,7 +458,7 @@ TEST(host_preset_file_read) {
     // phase 0's preset is map_correction_order's mapping
     HostCase c = read_host_case(t::cases_dir + "/host/map_correction_order.txt");
     Mapping m = preset(0, lv[0], CalCodes{33, 30, 32, 31}, case_tables(c));
-    CHECK(m.dac_code == (std::array<int, 4>{22, 45, 27, 40}));
+    CHECK(m.dac_code == (std::array<int, 4>{22, 46, 28, 40}));
     CHECK_EQ(m.asgn, 0xF50A);
 }
 
@@ -471,8 +529,9 @@ TEST(host_place_phase_on_exact_levels) {
 // input; this test makes both that way on an uneven DAC table (steps 5.87 mV +- about 1 mV), fits,
 // places and maps, and checks what the equations promise:
 //   each level read is off by less than a step: L_read - L = e_cal - e_centre, both in (0, step]
-//   each slicer's trip dac(code) + o lies within 1.5 steps of the threshold the host meant
-//     (half a step from the nearest code, under one step from the calibration code)
+//   each slicer's trip dac(code) + o lies within one step of the threshold the host meant
+//     (half a step from the nearest code, half a step from the middle of the calibration's
+//     interval)
 //   every noiseless cloud is decided right by its history's slicer.
 static int largest_below(const Tables& t, double x) {
     int c = -1;
@@ -518,15 +577,15 @@ TEST(host_fit_and_place_through_offsets_on_an_uneven_table) {
     for (int g = 0; g < kSlicers; ++g) {
         int s = r.map.slicer_of_group[static_cast<size_t>(g)];
         double trip = tb.dac_mv[static_cast<size_t>(r.map.dac_code[static_cast<size_t>(s)])] + off[s];
-        CHECK_NEAR(trip, r.map.threshold_mv[static_cast<size_t>(g)], 1.5 * step);
+        CHECK_NEAR(trip, r.map.threshold_mv[static_cast<size_t>(g)], step);
     }
     for (int h = 0; h < kHist; ++h) {
         int s = r.map.slicer_of_h[static_cast<size_t>(h)];
         double trip = tb.dac_mv[static_cast<size_t>(r.map.dac_code[static_cast<size_t>(s)])] + off[s];
         CHECK(truth[2 * h] < trip && trip < truth[2 * h + 1]);
     }
-    // The top group sits on the slicer with the most negative correction dac(cal), which is
-    // about minus the offset: slicer 0 (offset +12 mV).
+    // The top group sits on the slicer with the most negative correction (the middle above
+    // dac(cal)), which is about minus the offset: slicer 0 (offset +12 mV).
     int most_negative = 0;
     for (int s = 1; s < 4; ++s)
         if (tb.dac_mv[static_cast<size_t>(cal[static_cast<size_t>(s)])] < tb.dac_mv[static_cast<size_t>(cal[static_cast<size_t>(most_negative)])])

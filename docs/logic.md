@@ -140,9 +140,13 @@ h = 4 d[n-1] + 2 d[n-2] + d[n-3] twice: from the bits sent (true) and from the b
 both phases at once: the phase's assignment sends every history to slicer s (0x0000, 0x5555,
 0xAAAA, 0xFFFF); a 6-step successive approximation from code 32: at each trial code, after the
 settling wait, the phase's next 256 decisions are counted; more than 128 ones keep the trial bit
-(the trip is above). The code found is written to CALRES and to the slicer's DAC register; a
-code outside 1..62 is a `cal_fail` of that slicer. Afterwards the assignments are put back and
-`cal` = 0 (with its settling wait).
+(the trip is above). The search so ends at the largest code whose threshold lies below vref
+(more than half of the decisions 1), and the slicer's zero-offset point lies between that code
+and the next: the host takes its offset at the middle, half a step above the code found (below,
+"The host"; the design review, U3: without noise every count is 0 or 256, so counting cannot
+round to the nearer code). The logic itself applies no correction. The code found is written to
+CALRES and to the slicer's DAC register; a code outside 1..62 is a `cal_fail` of that slicer.
+Afterwards the assignments are put back and `cal` = 0 (with its settling wait).
 
 ### Delay sweeps (centre)
 
@@ -192,7 +196,12 @@ the model's typical levels, `model/host/preset.txt`) through the offsets (below)
 ASGN, acknowledges. On kind 2 (place): reads SCAN, CALRES and VREF, converts each cloud in reach
 to a level in mV relative to the trained vref,
 
-    level = (vref(vref code of the measurement) - vref(trained code)) + dac(centre) - dac(cal code)
+    level = (vref(vref code of the measurement) - vref(trained code)) + mid(centre) - mid(cal code)
+    mid(k) = (dac(k) + dac(k + 1)) / 2
+
+(the centre and the calibration code are both the largest code whose threshold lies below the
+input, so each is taken at the middle of the interval above it; on an even DAC table the half
+steps cancel and the level is dac(centre) - dac(cal code) plus the vref move),
 
 fits dc, h0, h1, h2, h3 per phase by least squares,
 
@@ -205,9 +214,12 @@ bit's vref to the code nearest vref(trained) + dc (dc the mean of the two phases
 move off the levels. The eight
 thresholds of the histories are their ISI levels, dc + sum over k of (2 dk - 1) hk, less that move; the
 min-max-span dynamic program groups them into four; the groups are mapped to slicers through
-their offsets: the correction of slicer s is dac(cal code of s) (mV), and the top group goes to
-the most negative correction; each threshold T becomes the code c nearest to T + dac(cal code);
-a T beyond half a step past code 0 or 63 is a place_fail (R7).
+their offsets: the correction of slicer s is mid(cal code of s) = (dac(cal) + dac(cal + 1)) / 2
+(mV), the middle of the interval that its calibration ended in, half a step above dac(cal), so a
+slicer's threshold lies within half a step of the host's figure either way (with dac(cal), the
+rule before, it lay 0 to 1 step below it); the top group goes to the most negative correction;
+each threshold T becomes the code c nearest to T + mid(cal code); a T beyond half a step past
+code 0 or 63 is a place_fail (R7).
 
 ## The model (model/)
 

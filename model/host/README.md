@@ -21,24 +21,30 @@ library only.
 - Registers, bit for bit as the logic design's register map: `decode_`/`encode_` `scan`,
   `calres`, `vref`, `dac`, `asgn`, `scanlim`, and `addr_*` for the word addresses (CALRES at
   0x080 + 8i + 4p + s, where the corrected map puts it).
+- `offset_mv(k, tables)`: the DAC value at which a slicer whose calibration (or a cloud whose
+  centre) ended at code k trips on its input, (dac(k) + dac(k + 1)) / 2: both searches end at
+  the largest code whose threshold lies below the input, so the input lies in the interval
+  above k, taken at its middle, half a step above dac(k) (the design review, U3).
 - `fit_taps(phase, scan, cal, vref_trained, tables)`: each cloud c = 2h + b in reach becomes a
   level in mV relative to the trained vref,
 
-      L = (vref(m) - vref(t)) + dac(centre) - dac(cal of the slicer that measured it)
+      L = (vref(m) - vref(t)) + offset_mv(centre) - offset_mv(cal of the slicer that measured it)
 
-  (m the vref code of the measurement); least squares for dc, h0..h3 with
+  (m the vref code of the measurement; on an even table dac(centre) - dac(cal) plus the vref
+  move); least squares for dc, h0..h3 with
 
       L(h, b) = dc + (2b - 1) h0 + (2 d1 - 1) h1 + (2 d2 - 1) h2 + (2 d3 - 1) h3
 
   (d1 = bit 2 of h, d2 bit 1, d3 bit 0), solved by Gauss-Jordan with diagonal pivoting on the
   normal matrix. Returns the taps, the clouds used and the rms residual.
 - `isi_levels_mv(fit)`: T(h) = dc + sum over k of (2 dk - 1) hk, the eight thresholds.
-- `map_groups(phase, placement, cal, tables)`: slicer s corrects by dac(cal_s) (mV); the groups,
-  ascending, go to the slicers in descending correction (the top group to the most negative;
-  equal corrections by slicer number): of all pairings it gives the least largest and the
-  greatest smallest T + dac(cal_s), so when it leaves the reach every pairing does. Each
-  threshold T becomes the code c with dac(c) - dac(cal_s) nearest T (the lower of two as
-  near). Returns the 4 codes by slicer and the assignment, a[2h+1:2h] = slicer of history h.
+- `map_groups(phase, placement, cal, tables)`: slicer s corrects by offset_mv(cal_s) (mV); the
+  groups, ascending, go to the slicers in descending correction (the top group to the most
+  negative; equal corrections by slicer number): of all pairings it gives the least largest and
+  the greatest smallest T + offset_mv(cal_s), so when it leaves the reach every pairing does.
+  Each threshold T becomes the code c with dac(c) - offset_mv(cal_s) nearest T (the lower of
+  two as near). A slicer's trip then lies within half a step of `placed_mv` either way (with
+  dac(cal_s), the rule before, 0 to 1 step below it). Returns the 4 codes by slicer and the assignment, a[2h+1:2h] = slicer of history h.
 - `preset(phase, levels, cal, tables)`: `place_thresholds(levels, 4)` (the min-max-span
   dynamic program of "Equalizer Design and Performance Trade-Offs in ADC-Based Serial Links",
   Section III, equations 4 and 5) on a phase's typical levels, then `map_groups`.
@@ -77,9 +83,11 @@ library only.
 Hand-worked cases (`tests/cases/host/`, the working in each file's comments): exact levels from
 known taps give them back; S1's clipped clouds (rank 4) refused; the same with one cloud
 rescanned at a moved vref, full rank; four clouds refused; the mapping by correction order; a
-threshold within half a step past code 63 kept; overflow past 63 and below 0 refused; SCANLIM
+threshold within half a step past code 63 kept; overflow past 63 and below 0 refused; the
+calibration's search and the half step (slicers 0.2 and 0.8 of a step above a code: the search's
+code, the mapped codes, each trip within half a step of its threshold); SCANLIM
 on a table, at its ends and with no code fitting; the typical levels file and eight garbled
 forms. In code: the registers bit for bit against hand-computed words and addresses (and no
 address shared), garbled tables and scan words, the place request on exact levels, and a fit,
 placement and mapping through slicer offsets on an uneven DAC table (each level within a step,
-each trip within 1.5 steps of its threshold, every noiseless cloud decided right).
+each trip within one step of its threshold, every noiseless cloud decided right).
