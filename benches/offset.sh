@@ -2,20 +2,23 @@
 # benches/offset.sh -- the command bench `offset`: the eight slicers' offsets before and after trim
 # (rows offset_residual, offset_before_trim), one mismatch sample a run.
 #
-# The decks and the method are benches/blocks/gen_offset.py's (its docstring). Two passes:
-#   1. offset_op.sp: the whole circuit at the calibration's start, one op from a cold start
-#      (gmin stepping), `print all` into offset_op.txt;
-#   2. offset_run.sp (its charge tolerance by the corner's process, gen_offset.py): the same circuit with bgr's and dacref's nodes and the nets vbg, ibias_dac,
+# The decks and the method are benches/blocks/gen_offset.py's (its docstring). Three passes:
+#   1. offset_dc.sp: the whole circuit with cal = 0 and the driver at 0 and at VDDQ (a DC sweep):
+#      vref's code for the run by the eye's middle at DC (gen_offset.py's eye_middle_vref_code),
+#      printed with din's two levels (vref_code, din_lo_v, din_hi_v, din_mid_v);
+#   2. offset_op.sp: the whole circuit at the calibration's start, vref at that code, one op from
+#      a cold start (source stepping), `print all` into offset_op.txt, and vref_v;
+#   3. offset_run.sp (its charge tolerance by the corner's process, gen_offset.py): the same circuit with bgr's and dacref's nodes and the nets vbg, ibias_dac,
 #      vref, vhi and vlo held by .ic at that solution (benches/nodeset.sh), so that each of its
 #      transients' operating points converges in a few Newton iterations; the calibration and the
 #      three searches.
-# Both decks include the same header and the same circuit in the same order, so under --samples
+# The decks include the same header and the same circuit in the same order, so under --samples
 # they draw the same mismatch sample, and the held values are that sample's own solution.
 #
 # Any ngspice error, a missing file or a missing figure ends the bench non-zero.
 # Figures (mV unless named): before_mv, residual_mv; cal_sS (codes), before_sS, res_cC_sS, res_cC,
 # step_cC (the search's resolution: the largest distance between the two din levels around a
-# trip), vref_cal and vref_cC (V), cpu_min. Each slicer's threshold at the first operating point
+# trip), vref_cal and vref_cC (V), vref_code, din_lo_v, din_hi_v, din_mid_v and vref_v (V), cpu_min. Each slicer's threshold at the first operating point
 # of both decks is compared (the decks' mismatch draws; th_sS in offset_run.log).
 set -euo pipefail
 
@@ -32,9 +35,29 @@ source "$root/benches/nodeset.sh"
 source "$root/benches/lib.sh"
 cd "$SIGNOFF_DIR"
 
-python3 "$root/benches/blocks/gen_offset.py" "$root" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" \
-    "$SIGNOFF_VDD" "$SIGNOFF_VDDQ" "$SIGNOFF_PROCESS"
+gen() { python3 "$root/benches/blocks/gen_offset.py" "$@" "$root" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" \
+    "$SIGNOFF_VDD" "$SIGNOFF_VDDQ" "$SIGNOFF_PROCESS"; }
+gen
+spice offset_dc
+# vref's code for the run, chosen by offset_dc.sp (the eye's middle at DC, gen_offset.py's
+# eye_middle_vref_code), and the levels it was chosen from: each printed once, and numeric
+awk '
+    $2 == "=" && NF == 3 && $1 ~ /^(vref_code|din_lo_v|din_hi_v|din_mid_v)$/ {
+        if ($3 !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) { print "error: offset: " $0 " is not a number" > "/dev/stderr"; bad = 1 }
+        if ($1 in f) { print "error: offset: " $1 " printed twice" > "/dev/stderr"; bad = 1 }
+        f[$1] = $3; print
+    }
+    END {
+        split("vref_code din_lo_v din_hi_v din_mid_v", need, " ")
+        for (i in need) if (!(need[i] in f)) { print "error: offset: no figure " need[i] " in offset_dc.log" > "/dev/stderr"; bad = 1 }
+        if (!bad && (f["vref_code"] !~ /^[0-9]+$/ || f["vref_code"] > 63)) { print "error: offset: vref code " f["vref_code"] " is not one of 0..63" > "/dev/stderr"; bad = 1 }
+        exit bad
+    }' offset_dc.log > offset_vref.txt
+cat offset_vref.txt
+gen --vref "$(awk '$1 == "vref_code" { print $3 }' offset_vref.txt)"
 spice offset_op offset_op.txt
+# vref at the chosen code, in the solution that the run holds
+awk '$1 == "vref_v" && $2 == "=" && NF == 3 { print; n++ } END { if (n != 1) { print "error: offset: no vref_v in offset_op.log" > "/dev/stderr"; exit 1 } }' offset_op.log
 # held: the references' nets and their amplifiers' nodes; not the nodes inside their resistors
 # (names with an .xr*. level), which Newton solves in one step from their ends, since each held node
 # costs every operating-point iteration a pass over the circuit's nodes

@@ -1,17 +1,23 @@
-#!/usr/bin/env python3
 """Writes the decks of the offset bench (rows offset_residual, offset_before_trim); benches/offset.sh
 runs them, one mismatch sample a run.
 
-The circuit, as cells/rx_lane.spice wires it: the references (bgr, vref at its reset code 34,
+The circuit, as cells/rx_lane.spice wires it: the references (bgr, vref at the code chosen below,
 dacref), the DQ front end (pad_esd, odt on, calsw, the wires of dq_c and din) driven through the
 DRAM driver's 34 ohm from a DC source, ideal complementary 600 MHz clocks, and the eight slicers
 (cells/slicer.spice) on the one din, 0..3 on clk0 and 4..7 on clk1: each slicer decides with its
 neighbours' kickback on din, in calibration and in operation (M5).
 
-Two decks (benches/offset.sh runs them), the same circuit in the same order, so that under
---samples both draw the same mismatch sample:
+Three decks (benches/offset.sh runs them), the same circuit in the same order, so that under
+--samples all three draw the same mismatch sample; only the values of vref's code sources differ:
+- offset_dc.sp: vref's code for the run, by the eye's middle at DC (eye_middle_vref_code: the code
+  whose vref level lies nearest the middle of din's two static levels, DQ driven low and high;
+  the architecture asks for the codes about the vref that training chooses at the corner, U1, and
+  a bench may not read another's results). A DC sweep of the driver, 0 and VDDQ, with cal = 0;
+  it prints vref_code, din_lo_v, din_hi_v and din_mid_v. Its solution is not used further: an op
+  solved after another analysis lands tens of microvolts from a cold op's (the check below).
 - offset_op.sp: the circuit at the calibration's start (cal = 1, codes 32, driver parked at
-  VDDQ), one op from a cold start (source stepping), `print all` into offset_op.txt.
+  VDDQ, vref at the chosen code), one op from a cold start (source stepping), `print all` into
+  offset_op.txt; vref_v, and a check that vref is its code's tap (within 1 mV).
 - offset_run.sp: the same circuit with the nodes of bgr and dacref (but those inside their
   resistors) and the nets vbg, ibias_dac, vref, vhi and vlo held by .ic lines at that solution
   (offset_ic.inc, benches/nodeset.sh): each
@@ -31,10 +37,14 @@ The run (offset_run.sp's control script):
    the last reading; a '1' (din above the threshold)
    keeps the trial bit. The first decision after an operating point is not used
    (docs/notes/offset-first-decision.md).
-2. Operation (cal = 0), at threshold codes 1, 31 and 62 (three common modes, M5): slicer s is
-   set to code a_s = c + (cal_s - 32), clipped to 0..63, and the host's rule predicts its trip at
-   p_s = vref + dac(a_s) - dac(cal_s) = vref + (a_s - cal_s) x 5.86 mV (the DAC's ideal step),
-   vref read at the search's own operating point. The trips are searched on the shared din within one
+2. Operation (cal = 0), at threshold codes 1, 31 and 62 (three common modes, M5) about the chosen
+   vref. The calibration keeps a trial bit when the slicer decides 1, so it ends at the largest
+   code whose threshold lies below vref: the zero-offset code lies between cal_s and cal_s + 1,
+   and the offset is taken at the middle, half an LSB above cal_s (the host's rule, U3). Slicer s
+   is set to the code nearest threshold code c by that rule, a_s = c + (cal_s - 31) (c - 31.5 +
+   cal_s + 0.5), clipped to 0..63, and the host's rule predicts its trip at
+   p_s = vref + dac(a_s) - (dac(cal_s) + dac(cal_s + 1))/2 = vref + (a_s - cal_s - 0.5) x 5.86 mV
+   (the DAC's ideal step), vref read at the search's own operating point. The trips are searched on the shared din within one
    transient from the operating point, din moved twice a clock period: a level for phase 0's
    edge and one for phase 1's, each set 0.35 T after the other phase's edge (that phase has
    decided; din then settles for 250 ps before the edge that samples it). The control script
@@ -70,7 +80,7 @@ The run (offset_run.sp's control script):
    to about 1 mV at code 1 (docs/notes/offset-bench-search.md).
    The residual is |trip - p_s| in mV, worst of eight slicers and three codes.
 3. before_mv: the offset before trim, |trip - (vref + dac(a_s))|, dac(a) = (a - 31.5) x 5.86 mV,
-   each slicer at its code of threshold code 31 (a_s = cal_s - 1): the trip there lies within
+   each slicer at its code of threshold code 31 (a_s = cal_s): the trip there lies within
    about one LSB of vref, the calibration's common mode. Worst of eight.
 
 Every reading starts from a sentinel; a decision or level that the transient does not give stops
@@ -79,6 +89,9 @@ benches/offset.sh fails on), so that no figure is printed (review R12).
 
 Usage (benches/offset.sh calls it in the run folder):
     python3 benches/blocks/gen_offset.py ROOT HEADER NETLIST VDD VDDQ PROCESS [TMAX_PS]
+        writes offset_dc.sp
+    python3 benches/blocks/gen_offset.py --vref CODE ROOT HEADER NETLIST VDD VDDQ PROCESS [TMAX_PS]
+        writes offset_op.sp and offset_run.sp with vref at CODE (offset_dc.sp's vref_code)
 PROCESS is the corner's process (tt, ss, ff, sf, fs): it sets the charge tolerance.
 The decks are generated: edit this file, not the decks.
 """
@@ -125,7 +138,7 @@ def tedge(p, k):
     return T0 + p * T / 2 + k * T
 
 
-def circuit(root):
+def circuit(root, vref_code):
     o = [f".include {root}/cells/slicer.spice",
          "Vvdd vdd 0 {vdd}",
          "Vvddq vddq 0 {vddq}",
@@ -136,44 +149,44 @@ def circuit(root):
          "Vcal cal 0 {vdd}",
          "Vcalb cal_b 0 0",
          "",
-         "* ---- references as in cells/rx_lane.spice; vref at its reset code 34 (100010)",
+         f"* ---- references as in cells/rx_lane.spice; vref's code from its own sources (code {vref_code})",
          "xbgr vdd 0 vbg ibias_dac ibias_dqs bgr",
          "* ibias_dqs feeds dqs_rx in the lane: its diode load, as a resistor, so the output is not open",
-         "Rbd ibias_dqs 0 60k",
-         "Vr1 vr_one 0 {vdd}",
-         "Vr0 vr_zero 0 0",
-         "xvref vddq vr_one vr_zero vr_zero vr_zero vr_one vr_zero 0 vref vref",
-         "xdacref vbg ibias_dac vref vhi vlo vdd 0 dacref",
-         "Cw_vref vref 0 20f",
-         "Cw_vhi vhi 0 40f",
-         "Cw_vlo vlo 0 40f",
-         "",
-         "* ---- DRAM driver: 34 ohm from a DC level that the control script sets; each new level",
-         "* reaches the driver through 1 kohm and 20 fF (20 ps), so that ngspice steps through it",
-         "* smoothly in place of meeting a jump at the next time point",
-         "Vdrv drs 0 {vddq}",
-         "Rdf drs drf 1k",
-         "Cdf drf 0 20f",
-         "Edrv drv 0 drf 0 1",
-         "Rdrv drv dq 34",
-         "* ---- DQ front end as in cells/rx_lane.spice",
-         "xpad_dq dq dq_c vddq 0 pad_esd",
-         "xodt_dq dq_c odt_en_b vddq_odt 0 odt",
-         "xcal dq_c vref cal cal_b din vdd 0 calsw",
-         "Cw_dqc dq_c 0 20f",
-         "Cw_din din 0 30f",
-         "",
-         "* ---- clocks: ideal, complementary, both low at the operating point (every slicer",
-         "* precharged). clk1 is VDD - clk0 from the middle of clk0's first high phase on (0 before),",
-         "* so that only clk0's corners are breakpoints: two pulse sources put theirs within a",
-         "* rounding of each other, where ngspice takes steps of 1e-15 s or stops",
-         "* (docs/notes/coincident-breakpoints.md); 5 ps apart they cost about 20 time points an edge",
-         "* (docs/notes/offset-bench-minute.md)",
-         f"Vclk0 clk0 0 pulse(0 {{vdd}} {T0:.6e} {TEDGE:.0e} {TEDGE:.0e} {T / 2 - TEDGE:.6e} {T:.6e})",
-         f"Bclk1 clk1 0 V = time < {T0 + T / 4:.6e} ? 0 : {{vdd}} - v(clk0)",
-         "",
-         "* ---- eight slicers on din: 0..3 on clk0, 4..7 on clk1; codes from their own sources",
-         "* (code 32 at the start); q carries the crossbar's inputs and wire, 25 fF"]
+         "Rbd ibias_dqs 0 60k"]
+    for b in range(5, -1, -1):
+        o.append(f"Vvr{b} vr{b} 0 " + ("{vdd}" if vref_code >> b & 1 else "0"))
+    o += ["xvref vddq vr5 vr4 vr3 vr2 vr1 vr0 0 vref vref",
+          "xdacref vbg ibias_dac vref vhi vlo vdd 0 dacref",
+          "Cw_vref vref 0 20f",
+          "Cw_vhi vhi 0 40f",
+          "Cw_vlo vlo 0 40f",
+          "",
+          "* ---- DRAM driver: 34 ohm from a DC level that the control script sets; each new level",
+          "* reaches the driver through 1 kohm and 20 fF (20 ps), so that ngspice steps through it",
+          "* smoothly in place of meeting a jump at the next time point",
+          "Vdrv drs 0 {vddq}",
+          "Rdf drs drf 1k",
+          "Cdf drf 0 20f",
+          "Edrv drv 0 drf 0 1",
+          "Rdrv drv dq 34",
+          "* ---- DQ front end as in cells/rx_lane.spice",
+          "xpad_dq dq dq_c vddq 0 pad_esd",
+          "xodt_dq dq_c odt_en_b vddq_odt 0 odt",
+          "xcal dq_c vref cal cal_b din vdd 0 calsw",
+          "Cw_dqc dq_c 0 20f",
+          "Cw_din din 0 30f",
+          "",
+          "* ---- clocks: ideal, complementary, both low at the operating point (every slicer",
+          "* precharged). clk1 is VDD - clk0 from the middle of clk0's first high phase on (0 before),",
+          "* so that only clk0's corners are breakpoints: two pulse sources put theirs within a",
+          "* rounding of each other, where ngspice takes steps of 1e-15 s or stops",
+          "* (docs/notes/coincident-breakpoints.md); 5 ps apart they cost about 20 time points an edge",
+          "* (docs/notes/offset-bench-minute.md)",
+          f"Vclk0 clk0 0 pulse(0 {{vdd}} {T0:.6e} {TEDGE:.0e} {TEDGE:.0e} {T / 2 - TEDGE:.6e} {T:.6e})",
+          f"Bclk1 clk1 0 V = time < {T0 + T / 4:.6e} ? 0 : {{vdd}} - v(clk0)",
+          "",
+          "* ---- eight slicers on din: 0..3 on clk0, 4..7 on clk1; codes from their own sources",
+          "* (code 32 at the start); q carries the crossbar's inputs and wire, 25 fF"]
     for s in range(NS):
         clk = "clk0" if phase(s) == 0 else "clk1"
         bits = " ".join(f"k{s}_{b}" for b in range(5, -1, -1))
@@ -347,7 +360,7 @@ def operation(vdd, vddq, tmax):
     for c in CODES:
         out.append(f"* ---- threshold code {c}")
         for s in range(NS):
-            out += [f"let x = $cal{s} + {c - 32}",
+            out += [f"let x = $cal{s} + {c - 31}",
                     "if x < 0", "  let x = 0", "end",
                     "if x > 63", "  let x = 63", "end",
                     f"set a{s} = \"$&x\""]
@@ -355,7 +368,7 @@ def operation(vdd, vddq, tmax):
         # phase 0's warm-up level, before the transient: the middle of its predictions with the
         # calibration's vref, aimed through the ODT's nominal 48 ohm against the driver's 34 ohm
         ss0 = [s for s in range(NS) if phase(s) == 0]
-        out += ["let x = (" + " + ".join(f"$a{s} - $cal{s}" for s in ss0) + f")/{len(ss0)}",
+        out += ["let x = (" + " + ".join(f"$a{s} - $cal{s} - 0.5" for s in ss0) + f")/{len(ss0)}",
                 f"let x = $vref_cal + x*{LSB}",
                 f"let x = {vddq} - ({vddq} - x)*82/48",
                 "set vd0 = \"$&x\"", "alter vdrv = $vd0",
@@ -367,7 +380,7 @@ def operation(vdd, vddq, tmax):
                 "let x = v(vref)[0]", "set vref_op = \"$&x\"", f"echo \"vref_c{c} = $vref_op\"",
                 f"let kmap = ({vddq} - v(din)[0])/({vddq} - $vd0)"]
         for s in range(NS):
-            out += [f"let x = $vref_op + ($a{s} - $cal{s})*{LSB}", f"set p{s} = \"$&x\""]
+            out += [f"let x = $vref_op + ($a{s} - $cal{s} - 0.5)*{LSB}", f"set p{s} = \"$&x\""]
         # the search's state, in the transient's plot
         out += ["let corr0 = 0", "let corr1 = 0",
                 "let done0 = 0", "let done1 = 0", "let stopped = 0", "let resmin = $resmin"]
@@ -480,16 +493,71 @@ def operation(vdd, vddq, tmax):
     return out
 
 
-def op_deck(header, netlist, root):
+VREF_RESET = 34           # vref's reset code: offset_dc.sp's DC levels are solved there
+VREF_CHECK = 1e-3        # vref at the chosen code against its tap (V): the taps are the cell's levels
+
+
+def eye_middle_vref_code():
+    """Control lines (after a DC sweep of the driver from 0 to VDDQ, cal = 0) that choose the
+    bench's vref code by the eye's middle at DC.
+
+    Rule: din's two static levels are its DC solution with DQ driven low and driven high by the
+    DRAM driver (0 or VDDQ behind its 34 ohm, as benches/channel/driver.spice models it) through
+    the front end at the corner (pad, ODT on, calsw's series gate with cal = 0); their middle is
+    the eye's at DC. The code chosen is the one whose vref level lies nearest that middle, the
+    levels being the vref cell's taps t0..t63 in the same solution (the code selects tap t_k;
+    offset_op.sp, at the chosen code, checks vref against its tap). Of two codes as near, the
+    lower.
+    Prints vref_code, din_lo_v, din_hi_v and din_mid_v."""
+    out = ["let din_lo = v(din)[0]", "let din_hi = v(din)[1]",
+           "if din_hi <= din_lo",
+           "  echo \"offset: din driven high ($&din_hi V) is not above din driven low ($&din_lo V)\"",
+           "  let fail = offset_din_levels_not_ordered",
+           "end",
+           "let din_mid = (din_lo + din_hi)/2",
+           "let best = 0", "let dbest = abs(v(xvref.t0)[0] - din_mid)"]
+    for k in range(1, 64):
+        out += [f"let d = abs(v(xvref.t{k})[0] - din_mid)",
+                "if d < dbest", f"  let best = {k}", "  let dbest = d", "end"]
+    out += ["set vref_code = \"$&best\"",
+            "echo \"vref_code = $vref_code\"",
+            "echo \"din_lo_v = $&din_lo\"", "echo \"din_hi_v = $&din_hi\"",
+            "echo \"din_mid_v = $&din_mid\""]
+    return out
+
+
+def dc_deck(header, netlist, root, vdd, vddq):
+    ctl = [".control", "set noaskquit",
+           "* din's two static levels: cal = 0, the driver at 0 and at VDDQ",
+           "alter vcal = 0", f"alter vcalb = {vdd}",
+           f"dc vdrv 0 {vddq} {vddq}"]
+    ctl += eye_middle_vref_code()
+    ctl += ["rusage all", ".endc", ".end"]
+    return (f"offset: the eye's middle at DC, vref's code for the run\n"
+            f"* Generated by benches/blocks/gen_offset.py (edit that, not this deck)\n"
+            f".include \"{header}\"\n.include \"{netlist}\"\n"
+            + circuit(root, VREF_RESET)
+            + f".option {OP_OPTIONS}\n" + "\n".join(ctl) + "\n")
+
+
+def op_deck(header, netlist, root, vref_code):
+    ctl = [".control", "set noaskquit", "op", "print all > offset_op.txt",
+           # the chosen code's tap in the same solution: vref must be its tap
+           "let vr = v(vref)", f"let tap = v(xvref.t{vref_code})",
+           "echo \"vref_v = $&vr\"",
+           f"if abs(vr - tap) > {VREF_CHECK:.0e}",
+           f"  echo \"offset: vref $&vr V at code {vref_code} is not its tap's $&tap V\"",
+           "  let fail = offset_vref_not_its_tap",
+           "end",
+           "rusage all", ".endc", ".end"]
     return (f"offset: operating point at the calibration's start, printed whole\n"
             f"* Generated by benches/blocks/gen_offset.py (edit that, not this deck)\n"
             f".include \"{header}\"\n.include \"{netlist}\"\n"
-            + circuit(root)
-            + f".option {OP_OPTIONS}\n.control\nset noaskquit\nop\nprint all > offset_op.txt\n"
-            + "rusage all\n.endc\n.end\n")
+            + circuit(root, vref_code)
+            + f".option {OP_OPTIONS}\n" + "\n".join(ctl) + "\n")
 
 
-def run_deck(header, netlist, root, vdd, vddq, tmax, chgtol):
+def run_deck(header, netlist, root, vdd, vddq, tmax, chgtol, vref_code):
     ctl = [".control", "set noaskquit", SAVE]
     ctl += calibration(vdd, vddq, tmax)
     ctl += operation(vdd, vddq, tmax)
@@ -498,25 +566,36 @@ def run_deck(header, netlist, root, vdd, vddq, tmax, chgtol):
             f"* Generated by benches/blocks/gen_offset.py (edit that, not this deck); the method and\n"
             f"* the figures are described there.\n"
             f".include \"{header}\"\n.include \"{netlist}\"\n"
-            + circuit(root)
+            + circuit(root, vref_code)
             + "* the references held at their solution through every operating point (offset_op.sp)\n"
             + f".include offset_ic.inc\n.option {RUN_OPTIONS} chgtol={chgtol:.0e}\n"
             + "\n".join(ctl) + "\n")
 
 
 def main():
-    if len(sys.argv) not in (7, 8):
+    args = sys.argv[1:]
+    vref_code = None
+    if args[:1] == ["--vref"]:
+        if len(args) < 2 or not args[1].isdigit() or not 0 <= int(args[1]) <= 63:
+            sys.exit("gen_offset.py: --vref needs vref's code, 0..63")
+        vref_code = int(args[1])
+        args = args[2:]
+    if len(args) not in (6, 7):
         sys.exit(__doc__)
-    root, header, netlist, vdd, vddq, process = sys.argv[1:7]
+    root, header, netlist, vdd, vddq, process = args[:6]
     if process not in ("tt", "ss", "ff", "sf", "fs"):
         sys.exit(f"gen_offset.py: unknown process {process!r}")
-    tmax = float(sys.argv[7]) * 1e-12 if len(sys.argv) == 8 else TMAX_DEFAULT
+    tmax = float(args[6]) * 1e-12 if len(args) == 7 else TMAX_DEFAULT
     chgtol = CHGTOL_FF if process == "ff" else CHGTOL
     vdd, vddq = float(vdd), float(vddq)
+    if vref_code is None:
+        with open("offset_dc.sp", "w") as f:
+            f.write(dc_deck(header, netlist, root, vdd, vddq))
+        return
     with open("offset_op.sp", "w") as f:
-        f.write(op_deck(header, netlist, root))
+        f.write(op_deck(header, netlist, root, vref_code))
     with open("offset_run.sp", "w") as f:
-        f.write(run_deck(header, netlist, root, vdd, vddq, tmax, chgtol))
+        f.write(run_deck(header, netlist, root, vdd, vddq, tmax, chgtol, vref_code))
 
 
 if __name__ == "__main__":
