@@ -1,3 +1,4 @@
+#!/usr/bin/env python3
 """Writes the decks of the offset bench (rows offset_residual, offset_before_trim); benches/offset.sh
 runs them, one mismatch sample a run.
 
