@@ -56,6 +56,21 @@ awk '
 cat offset_vref.txt
 gen --vref "$(awk '$1 == "vref_code" { print $3 }' offset_vref.txt)"
 spice offset_op offset_op.txt
+# offset_dc.sp must have drawn the same mismatch sample as offset_op.sp: vref's 64 taps (the
+# string's, which neither cal, the driver nor the code moves by more than microvolts) within
+# 10 uV of each other in both (0.5 uV apart in tt samples 1 and 2, run trim_off_tt2chk; another
+# sample's draw moves vref by about 1 mV, its sigma at tt)
+awk '
+    FNR == NR { if ($2 == "=" && $1 ~ /^xvref\.t[0-9]+$/) { sub(/^xvref\.t/, "", $1); op[$1] = $3 } next }
+    $1 ~ /^tap_[0-9]+$/ && $2 == "=" {
+        k = substr($1, 5); n++
+        if (!(k in op)) { print "error: offset: no tap " k " of vref in offset_op.txt" > "/dev/stderr"; bad = 1; next }
+        d = $3 - op[k]; if (d < 0) d = -d
+        if (d > dmax) dmax = d
+        if (d > 1e-5) { printf "error: offset: vref tap %s %s V in offset_dc.sp, %s V in offset_op.sp: the decks drew different samples\n", k, $3, op[k] > "/dev/stderr"; bad = 1 }
+    }
+    END { if (n != 64) { print "error: offset: " n " taps of 64 to check" > "/dev/stderr"; bad = 1 }
+          printf "offset: vref taps of offset_dc.sp and offset_op.sp within %.1f uV\n", dmax * 1e6; exit bad }' offset_op.txt offset_dc.log
 # vref at the chosen code, in the solution that the run holds
 awk '$1 == "vref_v" && $2 == "=" && NF == 3 { print; n++ } END { if (n != 1) { print "error: offset: no vref_v in offset_op.log" > "/dev/stderr"; exit 1 } }' offset_op.log
 # held: the references' nets and their amplifiers' nodes; not the nodes inside their resistors

@@ -509,7 +509,9 @@ def eye_middle_vref_code():
     levels being the vref cell's taps t0..t63 in the same solution (the code selects tap t_k;
     offset_op.sp, at the chosen code, checks vref against its tap). Of two codes as near, the
     lower.
-    Prints vref_code, din_lo_v, din_hi_v and din_mid_v."""
+    Prints vref_code, din_lo_v, din_hi_v and din_mid_v, and tap_0..tap_63 (V), which
+    benches/offset.sh compares with offset_op.sp's taps: the check that both drew the same
+    mismatch sample."""
     out = ["let din_lo = v(din)[0]", "let din_hi = v(din)[1]",
            "if din_hi <= din_lo",
            "  echo \"offset: din driven high ($&din_hi V) is not above din driven low ($&din_lo V)\"",
@@ -520,6 +522,9 @@ def eye_middle_vref_code():
     for k in range(1, 64):
         out += [f"let d = abs(v(xvref.t{k})[0] - din_mid)",
                 "if d < dbest", f"  let best = {k}", "  let dbest = d", "end"]
+    # every tap of this solution, for the check that offset_op.sp drew the same sample
+    for k in range(64):
+        out += [f"let x = v(xvref.t{k})[0]", f"echo \"tap_{k} = $&x\""]
     out += ["set vref_code = \"$&best\"",
             "echo \"vref_code = $vref_code\"",
             "echo \"din_lo_v = $&din_lo\"", "echo \"din_hi_v = $&din_hi\"",
