@@ -53,13 +53,13 @@ Without mismatch (`--samples 0`, runs below):
 With mismatch the code was 34 in 19 of the 20 tt samples (35 in sample 17), 29 in 18 of the 20
 ss samples (30 in 17 and 19), 39 in 10 and 40 in 10 of the ff samples.
 
-The trained codes lie 6 to 7 codes (27 to 33 mV) higher. Read from the figures, not simulated: the
+The trained codes lie 6 to 7 codes (26 to 33 mV) higher. Read from the figures, not simulated: the
 lane's din sees the channel, whose DC resistance the bench has not (the channel's pieces: board
 0.300 m at 24 ohm/m, 7.2 ohm, and the two packages 0.025 m at 60 ohm/m, 1.5 ohm: about 8.7 ohm).
 With the ODT's resistance from the low level above (34 (VDDQ / din_low - 1): 47.8, 55.6 and
 40.5 ohm at tt, ss and ff) and 8.7 ohm more in series with the driver, the low level rises to
 0.566, 0.495 and 0.646 V and the middle by 34, 31 and 36 mV, 7 to 8 vref steps (4.5, 4.275,
-4.725 mV): codes 41 or 42, 36 and 46 or 47, within 1 to 2 codes of the trained ones. The rule as
+4.725 mV): codes 42, 37 and 47 (41.6, 36.6 and 47.1), one to two codes above the trained ones. The rule as
 given (driver and front end only) leaves that difference; with the channel's DC resistance in
 series it would follow training.
 
@@ -87,7 +87,7 @@ Without mismatch, residual at codes 1 / 31 / 62 and before_mv (mV):
 
 | corner | this bench | the bench before, the same cells | before_mv (this / before) | cpu_min |
 |---|---|---|---|---|
-| tt | 2.58 / 1.30 / 6.20 (step_mv 0.44) | 5.64 / 4.33 / 0.05 (code 62 a bound: its bracket 1.0198 to 1.0299 V) | 7.16 / 7.26 | 1.40 / 0.94 |
+| tt | 2.58 / 1.30 / 6.20 (step_mv 0.44) | 5.64 / 4.33 / 0.05 (code 62 a bound: its bracket 1.0198 to 1.0299 V) | 7.16 / 7.26 | 1.40 / 0.94 (not side by side) |
 | ss | 0.06 / 0.47 / 4.06 | not run | 5.75 | 1.53 |
 | ff | 5.47 / 2.37 / 0.01 (code 62 a bound, bracket 9.7 mV) | not run | 8.23 | 1.95 |
 
@@ -97,8 +97,8 @@ under vref: the zero-offset code is 32.72, 0.22 LSB (1.3 mV) above the middle an
 DAC's threshold is -8.4 mV at code 2, -7.2 mV at code 32 and +0.3 mV at code 63 (1.034 V): the
 offset moves with the common mode by 8.7 mV over the DAC's range, and a trim at one common mode
 leaves at least half of that. Taking the middle moves the whole prediction down by half an LSB,
-which halves the residual at codes 1 and 31 and shifts it to code 62 (code 63 here, the top of
-the range, now the worst at tt).
+which lowers the residual at codes 1 and 31 (5.64 and 4.33 mV to 2.58 and 1.30) and raises it at
+the top (code 63 here, 1.034 V, now the worst at tt).
 
 With mismatch, 20 samples (residual_mv and before_mv, min to max, and how many of the 20 over the
 specification's 12 mV; the figures before from the pending list, runs cut3_tt20, cut3_ss20 and
@@ -131,7 +131,7 @@ specification only prints it; the residual after trim is what the row judges.
 
 offset_dc.sp is a third deck of the whole circuit (parse and two cold operating points of the
 sweep): 12.5, 11.9 and 22.4 s of its run's elapsed time at tt, ss and ff without mismatch (1,307,
-972 and 2,064 iterations), about 10 to 15% of a run. The runs above cost 1.65 CPU-minutes a run at
+972 and 2,064 iterations), 15 to 19% of those runs' elapsed time. The runs above cost 1.65 CPU-minutes a run at
 tt and 1.37 at ss on average and 3.18 at ff, against 1.17, 1.24 and 2.60 for the bench before
 (cut3 runs, another machine load; not run side by side).
 
