@@ -75,6 +75,7 @@ From the worktree's root on commit a2e0b8e (cells of commit 45ebacd: rdac6 with 
 - the bench before (commit 45ebacd's gen_offset.py and offset.sh, the same cells), from a copy of
   that commit (`git archive 45ebacd` into build/trim_head):
   `signoff sim signoff/lane.toml offset_design --corner tt --samples 0 --out build/head_off_tt0`
+  and `--corner C --samples 20 -j 2 --out build/head_off_C20` (tt, ss, ff)
 - tt samples 1 and 2 again after the taps' check was added (commit e0e9607): the same codes
   and figures as trim_off_tt20's samples 1 and 2, the taps of offset_dc.sp and offset_op.sp within
   0.5 uV (`--samples 2 -j 2 --out build/trim_off_tt2chk`)
@@ -111,9 +112,22 @@ cut3_ff20 on commit c5132d6, whose rdac6 and strongarm were those before commit 
 | ff | 6.60 to 13.34 (mean 9.43) | 2 (samples 14, 13.34, and 19, 12.34, both at code 62) | 1 in 14, 62 in 6 | 9.79 to 14.03 (mean 12.24) | 12 | 10.72 to 24.32 (19 over) | 6.20 to 18.95 | 2.78 to 3.91 (3.18) |
 
 The figures before were made on the cells before commit 45ebacd, so the two columns differ in the
-cells as well as in the rule and vref's code; the bench before on today's cells without mismatch
-(tt, above) reads 5.64 mV, against 6.20 mV with the middle and the eye's-middle vref (34 at tt in
-both).
+cells as well as in the rule and vref's code. The bench before (the end of the interval, vref at
+code 34) on today's cells, the same seeds, side by side with nothing but the rule and vref's code
+apart (runs head_off_C20 from build/trim_head, after the runs above):
+
+| corner | residual_mv, the bench before on today's cells | over 12 | worst code | before_mv | cpu_min a run (mean) | residual_mv now (above) |
+|---|---|---|---|---|---|---|
+| tt | 7.53 to 10.83 (mean 9.22) | 0 | 1 in 19, 62 in 1 | 10.19 to 24.39 | 0.85 to 1.31 (1.11) | 6.15 to 11.50 (mean 8.51), 0 over |
+| ss | 7.48 to 13.07 (mean 10.12) | 5 | 1 in 18, 31 in 2 | 7.89 to 23.00 | 0.96 to 1.46 (1.15) | 4.64 to 10.42 (mean 6.92), 0 over |
+| ff | HEAD_FF | | | | | 6.60 to 13.34 (mean 9.43), 2 over |
+
+So the cells of commit 45ebacd took the tt residual from 8.31 to 13.56 mV to 7.53 to 10.83 on
+the bench before; the middle and the eye's-middle vref then lower the mean (9.22 to 8.51 mV at tt,
+10.12 to 6.92 at ss) and move the worst to code 62 at tt, where the largest sample rises (10.83 to
+11.50 mV). The bench before searched code 62 only as far as it could be the worst, so its runs are
+cheaper (1.11 against 1.65 CPU-minutes at tt, 1.15 against 1.37 at ss; not run side by side: the
+runs followed each other on the same machine, at a load average of about 7).
 
 No slicer was reported at a search's end. Decisions not monotonic in din, each named in its log:
 two slicers within 7 uV at tt (sample 6, code 31), one within 0.11 mV at ss (sample 15, code 1:
