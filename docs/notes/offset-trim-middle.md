@@ -120,14 +120,16 @@ apart (runs head_off_C20 from build/trim_head, after the runs above):
 |---|---|---|---|---|---|---|
 | tt | 7.53 to 10.83 (mean 9.22) | 0 | 1 in 19, 62 in 1 | 10.19 to 24.39 | 0.85 to 1.31 (1.11) | 6.15 to 11.50 (mean 8.51), 0 over |
 | ss | 7.48 to 13.07 (mean 10.12) | 5 | 1 in 18, 31 in 2 | 7.89 to 23.00 | 0.96 to 1.46 (1.15) | 4.64 to 10.42 (mean 6.92), 0 over |
-| ff | HEAD_FF | | | | | 6.60 to 13.34 (mean 9.43), 2 over |
+| ff | 8.60 to 13.43 (mean 10.57) | 4 | 1 in 20 | 11.16 to 25.22 | 2.14 to 2.97 (2.48) | 6.60 to 13.34 (mean 9.43), 2 over |
 
 So the cells of commit 45ebacd took the tt residual from 8.31 to 13.56 mV to 7.53 to 10.83 on
 the bench before; the middle and the eye's-middle vref then lower the mean (9.22 to 8.51 mV at tt,
-10.12 to 6.92 at ss) and move the worst to code 62 at tt, where the largest sample rises (10.83 to
+10.12 to 6.92 at ss, 10.57 to 9.43 at ff) and the samples over 12 mV (ss 5 to 0, ff 4 to 2), and
+move the worst to code 62 at tt and in 6 ff samples, where the largest tt sample rises (10.83 to
 11.50 mV). The bench before searched code 62 only as far as it could be the worst, so its runs are
-cheaper (1.11 against 1.65 CPU-minutes at tt, 1.15 against 1.37 at ss; not run side by side: the
-runs followed each other on the same machine, at a load average of about 7).
+cheaper (1.11 against 1.65 CPU-minutes at tt, 1.15 against 1.37 at ss, 2.48 against 3.18 at ff;
+not run side by side: the runs followed each other on the same machine, at a load average of
+about 7).
 
 No slicer was reported at a search's end. Decisions not monotonic in din, each named in its log:
 two slicers within 7 uV at tt (sample 6, code 31), one within 0.11 mV at ss (sample 15, code 1:
