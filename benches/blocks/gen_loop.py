@@ -22,6 +22,8 @@ The deck is generated: edit this file, not the deck.
 import os
 import sys
 
+from channel_dc import channel_rdc
+
 UI = 833.333e-12            # 1.2 Gb/s
 T = 2 * UI                  # 600 MHz slicer clock
 T0 = 2.0e-9                 # bit 0's clock edge (phase 0)
@@ -86,24 +88,8 @@ def pattern(nprbs):
     return bits
 
 
-def channel_rdc(path):
-    """The DQ line's DC resistance in ohm, from the header of the generated channel
-    (benches/channel/channel.spice): each piece's length times its line's Rdc per metre."""
-    rdc, pieces = {}, []
-    with open(path) as f:
-        for ln in f:
-            t = ln[1:].split() if ln.startswith("*") else []
-            if len(t) >= 7 and t[0].endswith(":") and "Rdc" in t:
-                rdc[t[0][:-1]] = float(t[t.index("Rdc") + 1])
-            elif len(t) == 6 and t[5] in ("yes", "no"):
-                pieces.append((t[1], float(t[2])))
-    if not pieces or any(line not in rdc for line, _ in pieces):
-        sys.exit(f"gen_loop: no DC resistance read from {path}")
-    return sum(rdc[line] * length for line, length in pieces)
-
-
 # the DQ line's DC resistance, for the eye's middle at DC (U1)
-RCH = channel_rdc(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "channel", "channel.spice"))
+RCH = channel_rdc()
 
 def main():
     root = os.path.dirname(os.path.abspath(__file__))

@@ -98,6 +98,10 @@ The decks are generated: edit this file, not the decks.
 """
 import sys
 
+from channel_dc import channel_rdc
+
+RCH = channel_rdc()      # the DQ line's DC resistance (ohm), in series with the driver (U1)
+
 T = 1.0 / 600e6          # slicer clock period (600 MHz, half rate of 1.2 Gb/s)
 T0 = 0.1e-9              # first rising edge of clk0 (start of its 50 ps edge); clk1 at T0 + T/2
 TEDGE = 50e-12           # clock edges, 0 to 100 %
@@ -162,14 +166,16 @@ def circuit(root, vref_code):
           "Cw_vhi vhi 0 40f",
           "Cw_vlo vlo 0 40f",
           "",
-          "* ---- DRAM driver: 34 ohm from a DC level that the control script sets; each new level",
+          f"* ---- DRAM driver: 34 ohm and the channel's DC resistance ({RCH:.2f} ohm, read from the",
+          "* ---- channel's pieces in benches/channel/channel.spice) from a DC level that the control",
+          "* script sets; each new level",
           "* reaches the driver through 1 kohm and 20 fF (20 ps), so that ngspice steps through it",
           "* smoothly in place of meeting a jump at the next time point",
           "Vdrv drs 0 {vddq}",
           "Rdf drs drf 1k",
           "Cdf drf 0 20f",
           "Edrv drv 0 drf 0 1",
-          "Rdrv drv dq 34",
+          f"Rdrv drv dq {34 + RCH:.4f}",
           "* ---- DQ front end as in cells/rx_lane.spice",
           "xpad_dq dq dq_c vddq 0 pad_esd",
           "xodt_dq dq_c odt_en_b vddq_odt 0 odt",
@@ -368,10 +374,11 @@ def operation(vdd, vddq, tmax):
         out += set_codes("a", vdd)
         # phase 0's warm-up level, before the transient: the middle of its predictions with the
         # calibration's vref, aimed through the ODT's nominal 48 ohm against the driver's 34 ohm
+        # and the channel's DC resistance
         ss0 = [s for s in range(NS) if phase(s) == 0]
         out += ["let x = (" + " + ".join(f"$a{s} - $cal{s} - 0.5" for s in ss0) + f")/{len(ss0)}",
                 f"let x = $vref_cal + x*{LSB}",
-                f"let x = {vddq} - ({vddq} - x)*82/48",
+                f"let x = {vddq} - ({vddq} - x)*{48 + 34 + RCH:.4f}/48",
                 "set vd0 = \"$&x\"", "alter vdrv = $vd0",
                 "delete all", SAVE,
                 f"stop when time > {tedge(0, 0) + TSET:.9e}",
@@ -503,8 +510,9 @@ def eye_middle_vref_code():
     bench's vref code by the eye's middle at DC.
 
     Rule: din's two static levels are its DC solution with DQ driven low and driven high by the
-    DRAM driver (0 or VDDQ behind its 34 ohm, as benches/channel/driver.spice models it) through
-    the front end at the corner (pad, ODT on, calsw's series gate with cal = 0); their middle is
+    DRAM driver (0 or VDDQ behind its 34 ohm, as benches/channel/driver.spice models it) and the
+    channel's DC resistance (RCH, from the channel's pieces) through the front end at the corner
+    (pad, ODT on, calsw's series gate with cal = 0); their middle is
     the eye's at DC. The code chosen is the one whose vref level lies nearest that middle, the
     levels being the vref cell's taps t0..t63 in the same solution (the code selects tap t_k;
     offset_op.sp, at the chosen code, checks vref against its tap). Of two codes as near, the
