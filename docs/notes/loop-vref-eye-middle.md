@@ -147,6 +147,30 @@ and code-34 runs, which fail or miss by 48 ps. The comparator's time at 0.60 to 
 -40 C is the part that the row needs in any case; the cells are not changed here (other work
 changes the comparator and the crossbar).
 
+## The channel's DC resistance in the rule (commit 2b313d6)
+
+The rule as first built (above) sat six codes under the trained lane at tt and ss. The channel
+between the driver and the pad carries about 8.7 ohm at DC, which lifts din's low level; the
+bench now puts that resistance in series with each static copy's driver, read from the channel
+model's own pieces (benches/blocks/channel_dc.py: each piece's length times its line's Rdc per
+metre in benches/channel/channel.spice's header, 8.70 ohm), and the offset bench uses the same
+function. Runs on the cells of commit 45ebacd (`signoff sim signoff/lane.toml loop --corner C`,
+`--at temp=105` for ff, each its own out folder; `--corner tt` and `--corner ss` also ran the
+rows' temperatures, of which the extra tt points and ss at 105 C repeated or were stopped):
+
+| point | din high / low | code (trained) | code 1 / 62 thresholds | failures | loop_ps (c1 late / early, c62 late / early) | sq / xbar / tree ps | od_min late / early | run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.200 / 0.5666 V | 42 (40) | 706.5 / 1063.8 mV | 0 | 474 (465 / 464, 467 / 474) | 206 / 117 / 143 | 7.83 / 8.08 mV | `build/m_loop_tt` |
+| ss | 1.140 / 0.4956 V | 37 (35) | 642.1 / 997.0 mV | 0 | 642 (642 / 638, 601 / 609) | 293 / 153 / 210 | 10.34 / 10.71 mV | `build/m_loop_ss` |
+| ss, -40 C | 1.140 / 0.3647 V | 21 (training fails) | 572.6 / 929.5 mV | **26** | **886** (886 / 880, 886 / 881) | not printed | 14.14 / 14.32 mV | `build/m_loop_ss` (ss_temp_-40) |
+| ff, 105 C | 1.260 / 0.6458 V | 47 (46 at ff, -40 C) | 774.7 / 1131.4 mV | 0 | 386 (381 / 380, 379 / 386) | 165 / 98 / 116 | -0.16 / 0.19 mV | `build/m_loop_ffhot` |
+
+The rule now sits two codes over the trained lane at tt and ss (one over the ff corner's code,
+which is trained at -40 C). At ff, 105 C code 62 decides at 1.131 V, over the 1.10 V end of the
+range that the architecture gives the comparator, with no failed decision and 386 ps. At ss,
+-40 C code 1 sits at 0.573 V, under that range, and the same 26 decisions fail as at codes 14 and
+20: the termination cold (T4) and the comparator's time at the low common mode cold, as above.
+
 ## Runs
 
 From the worktree's root, on commit 45ebacd's cells:
