@@ -17,7 +17,9 @@ one committed takes the crossbar from 170 to 152 ps at ss, with the loop at 649 
 before (the row binds 750 ps) and no failed decision. It does this by a larger input inverter,
 5/12.5 against 3.5/8.75, which puts 23.3 fF on each SR-latch output at ss (15.3 before), 31 fF with the
 wire, against the 25 fF that the latch was sized for. At the latch's own load the best found was 163 ps. The
-pending row `xbar-delay` keeps the miss with this figure.
+pending row `xbar-delay` keeps the miss with this figure. The structure left untried below was
+tried next: one level of gates, each on only for its history's assigned slicer, took the crossbar
+to 110 ps at ss (note "xbar: one level of gates, on only for the assigned slicer").
 
 ## Runs
 
