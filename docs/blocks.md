@@ -161,11 +161,11 @@ docs/notes/dacref-buffer-headroom.md, docs/notes/dacref-dc-sweep.md.
 | loop | loop at code 1, late / early displacement (row 750 ps at ss) | 475 / 472 ps | 651 / 645 ps | 348 / 344 ps |
 | loop | loop at code 62, late / early displacement (row 750 ps at ss) | 709 / 787 ps | 633 / 638 ps | 630 / 655 ps |
 | loop | parts of the critical decisions, largest of each, 50% to 50%: clock to slicer q / crossbar / tree and latch | 507 / 123 / 139 ps | 289 / 170 / 201 ps | 451 / 93 / 103 ps |
-| loop | the crossbar's part, one level of gates on only for the assigned slicer (commit e11a145's devices, on commit 45ebacd's other cells; budget 70 ps at ss) | 84 ps | 110 ps | 61 ps |
+| loop | the crossbar's part as resized (commit 4ba9e6d; budget 70 ps at ss) | 117 ps | 152 ps | 92 ps |
 | loop | smallest overdrive of a critical decision 20 ps before its edge, on din (with the slicers' kicks) and at the source, late / early | 7.9 / 8.1 mV; 19.92 / 19.91 mV | 10.1 / 10.4 mV; not logged (deck of 15bbaf1) | 6.2 / 6.2 mV; 19.87 / 19.88 mV |
 | loop | nominal phase error of the two clkgen paths (clk1 less clk0 less T/2, less the shift), late / early | 2.7, 4.3 ps | 8.3, 7.2 ps | 6.0, 7.2 ps |
-| xbar_design | s to y at 50% (budget 70 ps at ss) | 79 ps | 104 ps | 60 ps |
-| xbar_design | input load on each s | 22.7 fF | 22.5 fF | 23.5 fF |
+| xbar_design | s to y at 50% (budget 70 ps at ss) | 110 ps | 153 ps | 89 ps |
+| xbar_design | input load on each s | 22.8 fF | 23.3 fF | 23.1 fF |
 | demux4_design | decision failures, both phases: clk150 149 or 481 ps after clk falls (phase 0, with the phase error) or 230 or 400 ps after it rises (phase 1); d 40 ps after or 100 ps before the shift | 0 | 0 | 0 |
 | demux4_design | load edge (clk falling) to q | 294 ps | 388 ps | 256 ps |
 
@@ -192,21 +192,22 @@ bench (two transient runs, `/usr/bin/time -v`, on a shared machine): 645 s at ss
 The tree as named
 (third attempt, not committed) is 731 ps on the code-1 half at ss (docs/notes/muxtree-named-tree.md).
 
-The crossbar's budget is missed at ss: 110 ps in the loop bench and 104 ps in xbar_design,
-against 70. Widths alone stopped at 152 ps (note "xbar: widths on the data path"); one level of
-gates, each on only for its history's assigned slicer, took it to 110 ps and the loop at ss from
-650 to 614 ps with 0 failures (note "xbar: one level of gates, on only for the assigned slicer").
-The crossbar figures come from `signoff sim signoff/lane.toml BENCH --corner C` on the device
-lines of commit e11a145: runs build/xb2_a1_tt, build/xb2_a1 and build/xb2_a1_ff for the loop, and
-build/xb2_a1_xd_tt, build/xb2_a1_xd and build/xb2_a1_xd_ff for xbar_design. Each SR-latch output
-carries 22.5 to 23.5 fF of crossbar, 30.5 to 31.5 fF with the wire, against the 25 fF that the
-latch was sized for.
+The crossbar's budget is missed at ss, and widths alone do not meet it: 152 ps in the loop bench
+and 153 ps in xbar_design, against 70. The loop as a whole is within the row's 750. The crossbar
+figures come from `signoff sim signoff/lane.toml BENCH --corner C` on the cell of commit 4ba9e6d:
+runs build/xb_a2_tt, build/xb_a2 and build/xb_a2_ff for the loop, and build/xb_xd_C for
+xbar_design. Its input inverters are now 5/12.5, which puts 31 fF on each SR-latch output with
+the wire, against the 25 fF that the latch was sized for (note "xbar: widths on the data path").
+One level of gates, each on only for its history's assigned slicer (commit e11a145, not kept),
+took the crossbar to 110 ps and the loop at ss from 650 to 614 ps with 0 failures, but with 312
+MOS against 168 a window of the lane at ss took 28% more CPU time (note "xbar: one level of
+gates, on only for the assigned slicer").
 The muxtree merges the 8:4, 4:2 and 2:1 stages and the decision latch into one
 level of transmission gates, one a history, each opened while clk is high by a NAND4 of the
 three selects set up ahead of the data; a keeper holds the node while clk is low (the decision
 latch, R5). Without the latch (a local copy of the cell, not committed) the loop bench failed 8
-decisions at ff and 3 at tt (docs/notes/muxtree-decision-latch.md). The crossbar (then 168 MOS,
-312 since its one-level selection) and the demultiplexer (then 84 MOS, C2MOS flip-flops with static outputs) were rebuilt at about half
+decisions at ff and 3 at tt (docs/notes/muxtree-decision-latch.md). The crossbar (168 MOS) and
+the demultiplexer (then 84 MOS, C2MOS flip-flops with static outputs) were rebuilt at about half
 their first devices for the lane's simulation time, at 36 ps of the loop at ss
 (docs/notes/xbar-demux4-device-count.md). Each demux4 now shifts on its own phase's clock and
 loads its word on clk150 retimed on that clock's falling edge, half a cycle from its shift,
@@ -636,24 +637,25 @@ title; the reasons for sizes stay beside the devices. Figures below name the run
     s3..s0 are the phase's four slicers' q (SR-latch outputs, each changing at most once a cycle);
     a15..a0 is the assignment, which changes only in training.
     Budget: the architecture's (Budgets, "Critical loop"); figures and the runs that made them:
-    notes "xbar: widths on the data path" and "xbar: one level of gates, on only for the
-    assigned slicer".
+    note "xbar: widths on the data path"; a faster one-level selection, not kept for the lane's
+    CPU time: note "xbar: one level of gates, on only for the assigned slicer".
 
     Load on each s: one inverter (the only load that the SR latch sees besides its wire; the latch
     is sized for about 25 fF with the wire). Each y drives one muxtree transmission gate and,
     through it while that history is selected, the muxtree's xo node (about 20 fF).
 
-    Circuit. Each slicer's q enters one inverter, shared by the eight histories. Each history
-    decodes its two assignment bits into four one-hot enables and their complements (two
-    inverters, four NAND2 and four inverters, minimum, static), and one transmission gate per
-    slicer, on only for the assigned one, carries that slicer's inverted output onto m; one
-    inverter drives y from m. On the data path: two inverters from s to y with one gate between,
-    no stacked device. Each sb drives eight gate diffusions and the m nodes of the histories that
-    use its slicer only (two in the loop bench's assignment, eight at worst), each m node four
-    diffusions and the output inverter's gate. 38 devices a history, 28 of them static, and the
-    four shared inverters: 312 in all (168 with the two-level selection before, which needed no
-    decode but hung the m nodes of histories that did not use a slicer on its output). The
-    data-path n devices are low-threshold (nfet_01v8_lvt), for the drive at ss.
+    Circuit. The device count is kept low for the lane's simulation: 20 devices a history, 168 in
+    all. Each slicer's q enters one inverter, shared by the eight histories. Each history selects
+    in two levels, both straight from its own assignment bits, so that no decode is needed, only
+    their complements: a[2h] picks within each pair of inverted slicer outputs by transmission
+    gates (m0 from sb1, sb0; m1 from sb3, sb2), and a[2h+1] enables one of two tristate inverters
+    from m0 and m1 onto y. On the data path: two gain stages from s to y with one gate between, the
+    second stage with a static select device in series. A gate that is on carries sb onto its m
+    node whether or not a[2h+1] takes it, so each sb drives, besides eight diffusions, the m nodes
+    of the histories whose a[2h] matches its slicer (four in the loop bench's assignment, eight at
+    worst). The rising y (through the p stack) and, with the other slicers' outputs at 1, the
+    falling y are the slow edges; a disabled tristate whose data device is on hangs its inner node
+    on y. The data-path n devices are low-threshold (nfet_01v8_lvt), for the drive at ss.
     Diffusions: end diffusions contacted, 0.29 um long; the inner node of a stack 0.21 um long,
     shared by its two devices (half counted on each).
 
