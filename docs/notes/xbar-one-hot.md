@@ -16,10 +16,20 @@ each history whose a[2h] matched its slicer, and each m node carried the 1.5/3.4
 tristate inverter that a[2h+1] might leave disabled. In the loop bench's assignment that is four m
 nodes on each sb where two are used; with all eight histories on one slicer it is eight.
 
-## Fix
+## Result
+
+The one-level selection below took the crossbar from 153 to 110 ps at ss in the loop bench and the
+loop from 650 to 614 ps, 0 failures at ss, tt and ff, and the lane at ss passed on it (0 bit
+errors). It was not kept: with 312 MOS against 168, a window of the lane at ss took 28% more CPU
+time than the same window with the two-level cell, both started together (below, "Lane"), where
+a few more devices were acceptable only if the lane's CPU time did not grow noticeably. The cell is
+in commit e11a145; the two-level selection is back in cells/xbar.spice (commit bae5e33), and the
+pending row `xbar-delay` keeps 153 ps at ss.
+
+## The one-level selection (commit e11a145)
 
 One level of transmission gates per history, each on only while the history's assignment names
-its slicer, into one output inverter (cells/xbar.spice):
+its slicer, into one output inverter:
 
 - decode: a1, a0 inverted, four NAND2 and four inverters give the four one-hot enables and their
   complements, all minimum; static, since the assignment changes only in training;
@@ -27,7 +37,7 @@ its slicer, into one output inverter (cells/xbar.spice):
 - output: one inverter, 1.6 n (low threshold) / 4.5 p, from m onto y;
 - input: the four shared inverters, 6.2 n (low threshold) / 10 p.
 
-Each sb now carries eight gate diffusions and the m nodes of the histories that use its slicer
+Each sb then carries eight gate diffusions and the m nodes of the histories that use its slicer
 (two in the loop bench), each m node four diffusions and the output inverter's gate. The data
 path is two inverters with one gate between, and no stacked device. The device count goes from
 168 to 312 MOS: 38 a history (4 inverting the assignment bits, 24 in the decode, 8 in the gates,
@@ -134,17 +144,36 @@ scratch deck whatever the sizes in the ranges above. A third gain stage would ta
 inversion. If each history had its own first gain stage, with the selection after it, the
 latch's share of about 23 fF would leave each of the eight histories about 3 fF of gate. The slicer's qb as a
 second input (no inversion needed at the input) changes the ports of xbar and rx_lane and the
-loop and lane benches, which this change was not to touch. The pending row `xbar-delay` keeps the
-miss with 110 ps at ss.
+loop and lane benches, which this change was not to touch.
 
 ## Not covered
 
 - With all eight histories on one slicer (scratch deck, ss): rising y 145 ps, falling y 182 ps;
   the cell before 174 and 140 ps. The loop bench puts two histories on each slicer.
-- The loop at the other crossed points of the sweep was not rerun on the new cell; ss -40 C is
-  above.
+- The loop at the other crossed points of the sweep was not run on the one-level cell; ss -40 C
+  is above.
 
 ## Lane
 
-The lane at ss on this cell (`signoff sim signoff/lane.toml lane --corner ss --out
-build/xb2_lane`, after `make -j2 model`) was started and had not ended when this was written.
+The lane at ss on the one-level cell, `signoff sim signoff/lane.toml lane --corner ss --out
+build/xb2_lane` after `make -j2 model` (trained assignments 0x05af and 0x11bb, two histories on
+each slicer): 0 bit errors of 330, eye 308.49 mV and 0.7958 UI, model errors 3.255% in height and
+0.8% in width, energy 6.1295 pJ, cpu_min 40.07 (40.0 CPU-minutes by `/usr/bin/time` on signoff,
+21.5 minutes of wall time). No lane was run on commit 45ebacd with the two-level cell.
+
+CPU time, the cell before against the one-level cell, started together: window a of that run
+(its deck, build/xb2_lane/spec/lane/ss/lane_a.sp, copied with the same codes and stimulus into
+build/cpu_lane/old and build/cpu_lane/new, the old one with the two-level xbar in its cells
+file; `ngspice -b` with signoff's start-up file, one thread each):
+
+| figure | two-level (168 MOS) | one-level (312 MOS) |
+|---|---|---|
+| user time | 761 s | 973 s |
+| transient load time | 500 s | 625 s |
+| transient iterations / time points | 52888 / 11409 | 53202 / 11449 |
+| circuit equations | 14382 | 15934 |
+
+The iterations and time points are the same within 1%: the 28% comes from loading the 288 added
+devices, 224 of each crossbar's 312 being the static decode. xbar_design alone at tt, both decks
+started together (build/cpu): 52.4 s against 64.6 s. The lane already costs more than the
+architecture's 30 CPU-minutes a corner (pending row `lane-cpu`).

@@ -19,7 +19,8 @@ before (the row binds 750 ps) and no failed decision. It does this by a larger i
 wire, against the 25 fF that the latch was sized for. At the latch's own load the best found was 163 ps. The
 pending row `xbar-delay` keeps the miss with this figure. The structure left untried below was
 tried next: one level of gates, each on only for its history's assigned slicer, took the crossbar
-to 110 ps at ss (note "xbar: one level of gates, on only for the assigned slicer").
+to 110 ps at ss, but was not kept for the lane's CPU time (note "xbar: one level of gates, on
+only for the assigned slicer").
 
 ## Runs
 
