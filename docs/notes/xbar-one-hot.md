@@ -142,8 +142,8 @@ the gate, once for each history that uses the slicer, and sb's inverter is bound
 latch can drive. At these loads two gain stages and a gate take about 105 ps at ss on the
 scratch deck whatever the sizes in the ranges above. A third gain stage would take a fourth
 inversion. If each history had its own first gain stage, with the selection after it, the
-latch's share of about 23 fF would leave each of the eight histories about 3 fF of gate. The slicer's qb as a
-second input (no inversion needed at the input) changes the ports of xbar and rx_lane and the
+latch's share of about 23 fF would leave each of the eight histories about 3 fF of gate. The
+slicer's qb as a second input (no inversion needed at the input) changes the ports of xbar and rx_lane and the
 loop and lane benches, which this change was not to touch.
 
 ## Not covered
@@ -171,9 +171,11 @@ file; `ngspice -b` with signoff's start-up file, one thread each):
 | user time | 761 s | 973 s |
 | transient load time | 500 s | 625 s |
 | transient iterations / time points | 52888 / 11409 | 53202 / 11449 |
+| transient factor / truncation time | 77 / 23 s | 87 / 34 s |
 | circuit equations | 14382 | 15934 |
 
-The iterations and time points are the same within 1%: the 28% comes from loading the 288 added
-devices, 224 of each crossbar's 312 being the static decode. xbar_design alone at tt, both decks
+The iterations and time points are the same within 1%: most of the 28% is in loading the 288
+added devices (224 of each crossbar's 312 are the static decode), the rest in the larger matrix
+and the truncation-error checks. xbar_design alone at tt, both decks
 started together (build/cpu): 52.4 s against 64.6 s. The lane already costs more than the
 architecture's 30 CPU-minutes a corner (pending row `lane-cpu`).
