@@ -81,8 +81,8 @@ its operating point in the same way and was stopped. How the offset nodes turn i
 decisions was not analysed. The loop at ss -40 C on this cell is therefore not known. The
 crossbar alone there, `signoff sim sweep/pvt.toml xbar_design --corner ss_cold --samples 0 -j 1
 --out build/xb2_a1_xd_cold`: 0 failures, tpd_ps 100, tset_ps 193, cin_s_ff 20.3; on the scratch
-deck at ss -40 C, rising y 106 ps and falling y 99 ps. The two-level cell at ss -40 C (commit
-3d02da2, whose cells are those of 45ebacd; run build/xb2_cold_base): 0 failures, loop_ps 798
+deck at ss -40 C, rising y 106 ps and falling y 99 ps. The two-level cell at ss -40 C (the
+cells of commit 45ebacd; run build/xb2_cold_base): 0 failures, loop_ps 798
 (c1 798 / 763, c62 782 / 721), sq_ps 493, xbar_ps 154, tree_ps 210. There too an operating point
 failed gmin and source stepping, but it was the bench's first, which sets the starting
 references only: it printed thresholds of 504 and 799 mV, and the run ended 125 and 182 to 191 mV
