@@ -206,6 +206,10 @@ figures come from `signoff sim signoff/lane.toml BENCH --corner C` on the cell o
 runs build/xb_a2_tt, build/xb_a2 and build/xb_a2_ff for the loop, and build/xb_xd_C for
 xbar_design. Its input inverters are now 5/12.5, which puts 31 fF on each SR-latch output with
 the wire, against the 25 fF that the latch was sized for (note "xbar: widths on the data path").
+One level of gates, each on only for its history's assigned slicer (commit e11a145, not kept),
+took the crossbar to 110 ps and the loop at ss from 650 to 614 ps with 0 failures, but with 312
+MOS against 168 a window of the lane at ss took 28% more CPU time (note "xbar: one level of
+gates, on only for the assigned slicer").
 The muxtree merges the 8:4, 4:2 and 2:1 stages and the decision latch into one
 level of transmission gates, one a history, each opened while clk is high by a NAND4 of the
 three selects set up ahead of the data; a keeper holds the node while clk is low (the decision
@@ -641,7 +645,8 @@ title; the reasons for sizes stay beside the devices. Figures below name the run
     s3..s0 are the phase's four slicers' q (SR-latch outputs, each changing at most once a cycle);
     a15..a0 is the assignment, which changes only in training.
     Budget: the architecture's (Budgets, "Critical loop"); figures and the runs that made them:
-    note "xbar: widths on the data path".
+    note "xbar: widths on the data path"; a faster one-level selection, not kept for the lane's
+    CPU time: note "xbar: one level of gates, on only for the assigned slicer".
 
     Load on each s: one inverter (the only load that the SR latch sees besides its wire; the latch
     is sized for about 25 fF with the wire). Each y drives one muxtree transmission gate and,
