@@ -87,7 +87,13 @@ export -f figures_of
 run_one() {
     local p=$1 b=$2
     local f="sweep/runs/$p.$b.log" tmp="build/sweep/$p.$b.out" tf="build/sweep/$p.$b.time"
-    local cmd=(signoff sim sweep/pvt.toml "$b" --corner "$p" --samples 0 -j 1 --out "build/sweep/$p.$b")
+    # the point's own temperature, given with --at: without it, a bench that rows of
+    # signoff/lane.toml run at other temperatures (`at`, e.g. the loop bench's -40 and 105 C)
+    # would also run at those
+    local temp
+    temp=$(python3 -c 'import sys, tomllib; c = tomllib.load(open("sweep/pvt.toml", "rb"))["corner"]; print(next(x["temp"] for x in c if x["name"] == sys.argv[1]))' "$p") \
+        || { echo "sweep: no temperature for point $p in sweep/pvt.toml" >&2; return 1; }
+    local cmd=(signoff sim sweep/pvt.toml "$b" --corner "$p" --at "temp=$temp" --samples 0 -j 1 --out "build/sweep/$p.$b")
     local load0 t0 rc
     load0=$(cut -d' ' -f1-3 /proc/loadavg)
     t0=$SECONDS
