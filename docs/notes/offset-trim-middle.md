@@ -183,3 +183,28 @@ against 9); the clean case ends 6 us later (16.042 ms against 16.036).
 - The bench costs more than the architecture's 1 CPU-minute a run, and more than before by
   offset_dc.sp: still by hand (offset_design).
 - The crossed points of the sweep were not rerun.
+
+## With the channel's DC resistance in the rule (commit e166fbd)
+
+The loop bench's copy of the eye's-middle rule took the channel's DC resistance (8.70 ohm, from the
+channel model's pieces: benches/blocks/channel_dc.py) in series with the driver, which put it two
+codes over the trained lane at tt and ss instead of six under (docs/notes/loop-vref-eye-middle.md);
+the offset bench now has the same resistance in series with its driver, in every deck. Runs:
+`signoff sim signoff/lane.toml offset_design --corner C --samples 20 -j 2 --out build/m_off_C20`
+on commit e166fbd (cells of commit 45ebacd), the three corners side by side:
+
+| corner | vref code (samples) | residual_mv | over 12 mV | before_mv | CPU a run (mean) |
+|---|---|---|---|---|---|
+| tt | 41 to 42 | 5.49 to 11.18 | 0 of 20 | 8.93 to 22.67 | 1.46 min |
+| ss | 36 to 37 | 4.83 to 10.96 (19 samples) | 0 of 19 | 7.77 to 22.47 | 1.37 min |
+| ff | 47 to 48 | 8.57 to 16 | 9 of 20, each at code 62 | 10.22 to 22.41 | 2.89 min |
+
+- ss sample 5 stopped at the bench's check that its decks drew the same sample: vref's tap 0 read
+  0.661418 V in offset_dc.sp and 0.661482 V in offset_op.sp, 64 uV apart against the check's
+  10 uV. The two decks solve the string with different loads (cal = 0 with vref at its reset code
+  against cal = 1 at the chosen code); that this moved tap 0 by 64 uV in this sample alone was not
+  probed, so the sample stands as not measured.
+- At ff every miss is at code 62, whose threshold now sits near 1.13 V (vref at code 47, 0.953 V):
+  the comparator's trip in the lane moves at the high common mode (what is left, above), and
+  16 mV marks a trip beyond the search's reach. The rule without the channel's resistance put
+  code 62 near 1.10 V there and missed in 2 of 20 samples.
