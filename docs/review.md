@@ -100,7 +100,7 @@ constants of the settle bench at tt in the logic bench's channel.
 | L5 | Phase error under mismatch | the `phase_mm` bench, 20 samples at tt, ss and ff, row `phase_error_sigma` (50 ps); `link.margin_ui` is the worse of phase 1 displaced by +150 and -150 ps beyond its table's nominal | phase_mm sigma 24.6, 36.5, 19.5 ps at tt, ss, ff (CI run of commit d8b51ca); `timing_margin` 0.385, 0.355, 0.381 UI |
 | L6 | Figures computed in awk | the tables, the delay table's composition, the pulse difference and the energy per bit are `chosel tables`, `deltab`, `pulsediff` and `energy` (model/src/measure.cpp), each with a known answer, a swapped edge or sign and garbled inputs in model/tests/test_measure.cpp; their output equals the awk's on a tt run's files | model tests pass (`make test`) |
 | L7 | Lane windows save every node | the lane, pulse and delay decks `.save` only the vectors that are read; bench.log gives each lane window's peak memory, analysis time (ngspice's rusage, wall time), time points and Newton iterations | two windows at tt, 1,646 MB each at its peak (CI run of commit 71b3e8a; docs/notes/lane-solver-options.md) |
-| L8 | CI time | the README's table of each bench's CPU time from the last CI run; `.ci/run` timed on a fresh clone under `/usr/bin/time -v`; the lane as two windows with the trapezoidal rule and 50 ps; the offset bench and lane133 by hand | README.md's CPU table from the CI run of commit 8236f9e: 46.9 minutes, 267.1 CPU-minutes; with lane133 in it (commit 075e99b) 55.0 minutes, so lane133 runs by hand again (pending rows `ci-time`, `lane-cpu`, `lane133`) |
+| L8 | CI time | the README's table of each bench's CPU time from the last CI run; `.ci/run` timed on a fresh clone under `/usr/bin/time -v`; the lane as two windows with the trapezoidal rule and 50 ps; the offset bench and lane133 by hand | README.md's CPU table from the CI run of commit 2245d6e: 47.0 minutes, 300.3 CPU-minutes (8236f9e: 46.9, 267.1); with lane133 in it (commit 075e99b) 55.0 minutes, so lane133 runs by hand again (pending rows `ci-time`, `lane-cpu`, `lane133`) |
 | M1 | The phase error eats the half-rate deadline | each demux4 re-times clk150 on the falling edge of its own phase's clock and shifts on that clock (phase 1 on clk1), held by `demux4_design` at both clk150 positions with the phase error displaced +-81 ps; `deser16`'s order 0 reads phase 1's word a DQS cycle older (its unit bench builds words as the demux4 do); the `loop` bench with clk1 displaced +-81 ps | demux4_design: 0 failures at tt, ss and ff (by hand); lane: 0 bit errors at tt (CI run of commit d8b51ca); the lane at ff did not run (its operating point failed) and at ss did not finish: `lane:spec:bit_errors` on signoff/pending; 0 at tt, ss and ff in the CI run of commit 8c009fc |
 | M2 | A 30 fF StrongARM may still miss the loop | the strongarm bench at ss judges each attempt first (L3); the double-tail takes 279.9 ps to q at 0.61 V at ss, against 270 | pending rows `strongarm-topology`, `slicer-tq` |
 | M3 | CI does not fit | the offset bench: the references held at their own operating point (.ic) and a steered search of the trips on the shared din, now 1.7, 1.8 and 4.2 CPU-minutes a run at tt, ss and ff (benches/offset.sh, docs/notes/offset-bench-minute.md), still about 155 CPU-minutes for the row's 60 runs, so it runs by hand as `offset_design` (signoff/pending); the lane's two windows; the margin fault aims at `timing_margin_tt`, a row of the link bench at tt alone; the README's CPU table | see README.md (the last CI run's time and CPU table) |
@@ -119,7 +119,7 @@ holds the miss, or say that nothing covers them yet.
 | T3 | The trim does not hold where the slicer decides | the offset bench at codes 1, 31 and 62 about the eye's middle, the trim at the middle of its interval (U3), by hand (`offset_design`: not in CI); 20 samples a corner on the comparator's fix and the middle rule, without the channel's resistance in the rule: tt 6.15 to 11.50 mV and ss 4.64 to 10.42 mV, none over 12 mV; ff 6.60 to 13.34 mV, 2 of 20 over, both at code 62 near 1.10 V (runs trim_off_*20, docs/notes/offset-trim-middle.md) | pending row `lane:spec:offset_residual` |
 | T4 | The termination collapses cold | not covered yet: no frontend row at ss -40 C; the sweep's link run at ss_cold | pending row `link-ss-cold` |
 | T5 | Training fails on an open eye with a smaller swing | not covered yet: no smaller-swing case in the logic bench, and the coarse sweep has no retry | none yet |
-| T6 | CI has no room for the offset bench | the lane as two windows with the trapezoidal rule, 50 ps and `itl1=300`, the delay table's deck on KLU (docs/notes/lane-solver-options.md); three more solver attempts on the lane, none kept (the stimulus without breakpoints, chgtol, itl4); the offset bench at 1.17, 1.24 and 2.60 CPU-minutes a run at tt, ss and ff (docs/notes/offset-bench-minute.md, offset-bench-cut3.md), still by hand; `.ci/run` timed under `/usr/bin/time -v` on a fresh clone; the README's CPU table | `.ci/run` on a fresh clone (commit 8236f9e, `/usr/bin/time -v`): 46.9 minutes, 267.1 CPU-minutes of user time, the lanes 38.5, 35.9 and 50.6 CPU-minutes at tt, ss and ff; lane133 in CI took it to 55.0 minutes (commit 075e99b); the offset bench (about 100 CPU-minutes) and lane133 not in it (pending rows `ci-time`, `lane-cpu`, `lane:spec:offset_residual`, `lane133`) |
+| T6 | CI has no room for the offset bench | the lane as two windows with the trapezoidal rule, 50 ps and `itl1=300`, the delay table's deck on KLU (docs/notes/lane-solver-options.md); three more solver attempts on the lane, none kept (the stimulus without breakpoints, chgtol, itl4); the offset bench at 1.17, 1.24 and 2.60 CPU-minutes a run at tt, ss and ff (docs/notes/offset-bench-minute.md, offset-bench-cut3.md), still by hand; `.ci/run` timed under `/usr/bin/time -v` on a fresh clone; the README's CPU table | `.ci/run` on a fresh clone (commit 2245d6e, `/usr/bin/time -v`): 47.0 minutes, 300.3 CPU-minutes of user time, the lanes 47.7, 36.8 and 53.4 CPU-minutes at tt, ss and ff (commit 8236f9e: 46.9 minutes, 267.1 CPU-minutes, the lanes 38.5, 35.9 and 50.6); lane133 in CI took it to 55.0 minutes (commit 075e99b); the offset bench (about 100 CPU-minutes) and lane133 not in it (pending rows `ci-time`, `lane-cpu`, `lane:spec:offset_residual`, `lane133`) |
 | T7 | References out of their time and range at the crossings | `make sweep-pvt` records | pending rows `settle-cold`, `bgr-ibias-crossings`, `bgr-vbg-sf-hot` |
 | T8 | Figures in netlists and headers go stale | reading: every cell opens with a title line and a pointer to docs/blocks.md ("Design notes of the cells"), where the descriptions, budgets and figures moved from the cells' heads (commits e0e433a and 3b0204f); the reasons for sizes stay beside the devices; the heads of the rtl modules, read one by one, describe behaviour with no figures; the dac bench's CPU figures moved from its head to its note; the other benches' heads describe their method, with the measured reasons for its choices (time steps, windows) beside them | the design notes in docs/blocks.md partly repeat the blocks' sections (pending `blocks-md-repeats`) |
 | T9 | The README's results come late | the README gives what the IP is, its block diagram and its results table in that order | reading |
