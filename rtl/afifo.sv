@@ -1,12 +1,5 @@
 // afifo: asynchronous FIFO, depth 8, from the strobe domain (clk150) to the control domain
-// (ctl_clk). Gray-coded pointers, each crossing by two flops; first-word fall-through read.
-//
-// The write side gets a word every other clk150 cycle (75 MHz) and the read side pops one a
-// ctl_clk cycle whenever one is there, so with ctl_clk above 75 MHz the FIFO does not fill. Depth
-// 8 covers the two-flop pointer crossings both ways (about four words of latency). A write while
-// full is dropped and sets a sticky overflow bit, shown in the control domain (STATUS[11])
-// through a two-flop synchroniser; it clears only by reset. Each side resets asynchronously by
-// its own domain's reset.
+// Its description: docs/logic.md ("Notes of the modules", afifo).
 module afifo #(
   parameter int W = 17                  // word width: NB * 17 in rx_byte
 ) (

@@ -1,17 +1,5 @@
 // cal: offset calibration of every slicer (docs/logic.md, "Calibration").
-//
-// CALSW = 1 puts din on vref through the shunt. Then for each slicer s = 0..3 in turn, every bit
-// and both phases at once: the phase's assignment sends every history to s (ASGN = {8{s}}), and
-// a 6-step successive approximation from code 32 finds the trip. At each trial code, written to
-// DAC[i][p][s], the module waits for `settled` and counts the phase's next CAL_N decisions; more
-// than CAL_N/2 ones keep the trial bit (the trip is above). The code found goes to CALRES (bit 8:
-// outside 1..62, a cal_fail of that slicer) and to DAC. At the end the assignments saved at
-// start are put back and CALSW = 0, with its settling wait.
-//
-// Sizes: one datapath per bit and phase (a 6-bit code and a 9-bit ones count) serves all four
-// slicers; the decisions are counted in whole words, CAL_N / PH_BITS of them (every word holds
-// PH_BITS decisions of each phase), so a single 5-bit word counter serves all datapaths. The
-// saved assignments (16 x 16 bits) are the only wide store.
+// Its description: docs/logic.md ("Notes of the modules", cal).
 module cal
   import chosel_pkg::*;
 (

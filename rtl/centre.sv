@@ -1,20 +1,5 @@
 // centre: the DQS delay sweeps (docs/logic.md, "Delay sweeps" and "A delay-code change").
-//
-// mode 0 (lock, step 3): a code passes if every bit locks within LOCK_TRIES attempts after the
-// change. mode 1 (error, steps 9 and 12): a code passes if every bit locks and then shows no
-// error over CENTRE_BITS bits. Codes 0..127 in turn; the longest run of passing codes wins (the
-// first of equal runs); the chosen code is floor((first + last) / 2) = first + (length - 1) / 2.
-// CENTRE[slot] gets {last, first, chosen}; the chosen code is then set, with its re-seed, and
-// lock is awaited (no lock within the attempts: fail). No passing code: CENTRE[slot] = 0, fail.
-//
-// A delay-code change, on the write port: LANECTL dly_en = 0; DLY_GAP_CYC cycles later DLY;
-// the next cycle LANECTL clk_rst_b = 0, held DLY_GAP_CYC cycles; then clk_rst_b = 1 (the
-// divider released while its clock is still gated) and the next cycle dly_en = 1. Then
-// DISCARD_WORDS words are dropped and `reseed` pulses; this is the only re-seed. dqs_en is
-// written 1 (its reset value) in every LANECTL write: the frame has no view of LANECTL.
-//
-// At start it clears the CENTRE registers of later slots (a run that stops before them leaves
-// 0, "not run"), then waits for `settled`: the placement just before steps 9 and 12 writes DAC.
+// Its description: docs/logic.md ("Notes of the modules", centre).
 module centre
   import chosel_pkg::*;
 (

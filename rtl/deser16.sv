@@ -1,22 +1,5 @@
 // deser16: one DQ bit's deserialiser, strobe domain (clk150, 8 UI a cycle at 1.2 Gb/s).
-//
-// Each rising clk150 takes the bit's two 4-bit words, q0 from phase 0 and q1 from phase 1 (bit 3
-// oldest), as 8 bits in time order:
-//   order 0: q1[3] q0[3] q1[2] q0[2] q1[1] q0[1] q1[0] q0[0]
-//   order 1: q0[3] q1[3] q0[2] q1[2] q0[1] q1[1] q0[0] q1[0]
-// Order 0 (the reset value) is the lane's: each demux4 runs on its own phase's clock, and phase
-// 1's word holds the decisions of the DQS cycles one before phase 0's (rx_lane), so its bit 3 is
-// the oldest of the 8 and phase 0's bit 0 the newest. Order 1 is for two words of the same four
-// DQS cycles, phase 0 first in each.
-// Every other cycle it writes a 16-bit word (bit 15 oldest) and ph_first, the phase of bit 15.
-// With slip = k the word's window is taken k bits further back in the stream (bit-slip), so
-// the 23 bits before this cycle's 8 are kept beside them (16 + 15 bits in all).
-//
-// order and slip are CFG fields of the control domain. They are quasi-static: the register port
-// takes a CFG write only while the training is idle, done or failed, and the training's steps
-// (the logic design) write no CFG field, so they never change while the training uses words.
-// Each bit is synchronised here by two flops; the fields may be seen mixed for a cycle or two
-// after a write, and the words of those cycles are meaningless.
+// Its description: docs/logic.md ("Notes of the modules", deser16).
 module deser16 (
   input  logic        clk,        // clk150
   input  logic        rst_n,      // clk150's reset (asynchronous assertion, synchronous release)

@@ -1,20 +1,5 @@
 // prbs_chk: one DQ bit's PRBS7 flywheel (R1), control domain (ctl_clk), a 16-bit word a cycle.
-//
-// After a re-seed (and after reset) the 7 newest bits of the next word become the state of a
-// PRBS7 register, d[n] = d[n-6] xor d[n-7]. From then on the flywheel predicts every bit and
-// moves on its own predictions only (it free-runs; nothing received enters it). It counts the
-// errors over the next LOCK_BITS bits (LOCK_BITS / 16 words) and whether ones and zeros were
-// received: at most LOCK_MAX_ERR errors and both levels seen lock it, else it seeds again from
-// the next word. Once locked it stays locked until the next re-seed. A threshold or vref change
-// leaves it running: a scan at a cloud's centre errs on purpose.
-//
-// A re-seed pulse acts at once: a word popped in the same cycle is the seed.
-//
-// For each word, one cycle later: cv, the bits received (crx), the bits sent (cex, the
-// prediction; for a seed word, the bits received), each bit's phase (cph) and each bit's
-// history h = 4 d[n-1] + 2 d[n-2] + d[n-3], from the bits sent (htrue) and from the bits received
-// (hdec, the one that steered the selection tree). A word's first three bits take their history
-// from the previous word's last bits. locked rises with the word that completed the count.
+// Its description: docs/logic.md ("Notes of the modules", prbs_chk).
 module prbs_chk (
   input  logic             clk,         // ctl_clk
   input  logic             rst_n,       // control domain reset

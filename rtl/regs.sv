@@ -1,29 +1,5 @@
 // regs: the register map of rx_byte (the logic's design, "Register map"), control domain.
-//
-// Two write ports share the registers:
-// - the register port (addr, wdata, we): a CTRL write is taken at any time; a write to an RW
-//   register (and the clear of ERR and NBITS) is taken while seq is not busy, and also while
-//   seq waits for the host (STATUS host_req): the host answers a request by writing DAC and
-//   ASGN while the training is busy. A write to an R register is never taken;
-// - the internal port (iwe, iaddr, idata) of the training modules (cal, centre, vtrain, scan,
-//   ORed in rx_byte): it may write every stored register, the read-only ones included. If both
-//   ports write in one cycle the internal write is taken and the port's is lost; that needs a
-//   module writing during a host request.
-// CTRL, STATUS, FAILMASK, ERR and NBITS are not stored from either port: CTRL is decoded into
-// pulses from the register port alone, STATUS and FAILMASK are assembled from their sources, and
-// a write to ERR[0]'s address clears every ERR and NBITS.
-//
-// rdata is the register at the addr of the previous cycle; an address that holds nothing reads 0.
-// Where two ranges of the map overlap (CALRES and SCAN do, with NB = 8), the one listed first in
-// the map is decoded, for reads and writes alike.
-//
-// Settling (S4): any write to a VREF, DAC or CALSW register, from either port, reloads a counter
-// of SETTLE_CYC cycles; settled is high when it is 0. It also starts full at reset, since the
-// references start from their reset codes then.
-//
-// ERR[i] counts the errors of bit i (bits received against the flywheel's bits sent) of every
-// word presented while every bit's flywheel is locked, and NBITS the bits compared per DQ bit
-// over those same words, so that ERR[i] / NBITS is bit i's error ratio. Both saturate.
+// Its description: docs/logic.md ("Notes of the modules", regs).
 module regs #(
   parameter int NB = chosel_pkg::NB     // DQ bits: at most 8 (the map's layout)
 ) (

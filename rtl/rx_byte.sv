@@ -1,16 +1,5 @@
 // rx_byte: Chosel's logic for one byte: NB DQ bits and the byte's DQS delay code (the logic's
-// design, "rx_byte's ports" and "Internal interfaces").
-//
-// Strobe domain (clk150): per bit a deser16, whose words (16 bits and the phase of the oldest)
-// cross into the control domain through one asynchronous FIFO, NB * 17 bits wide. Control domain
-// (ctl_clk, free-running): the FIFO is popped whenever it holds a word; per bit a prbs_chk
-// (the flywheel); regs (the register map); seq (the training order) and its modules cal,
-// centre, vtrain and scan, whose write ports are ORed into regs' internal port.
-//
-// Reset: rst_n asserts asynchronously in both domains and is released synchronously in each,
-// through a two-flop reset synchroniser per clock. Every output is a register of the control
-// domain with a reset value: rdata and status in regs; the codes, cal and the lane's enables are
-// regs' stored registers themselves.
+// Its description: docs/logic.md ("Notes of the modules", rx_byte).
 module rx_byte #(
   parameter int NB = chosel_pkg::NB      // DQ bits of the byte (at most 8: the register map)
 ) (

@@ -1,30 +1,5 @@
 // scan: the pattern-conditioned scan with the S1 rescan (docs/logic.md, "The scan").
-//
-// Cloud by cloud (c = 2h + b, h the history, b the bit), every bit and both phases at once:
-// in each phase the slicer k that the assignment gives history h is moved, the others keep
-// their codes. A qualifying bit of phase p is one whose true and decided histories are both h
-// and whose bit sent is b (its flywheel locked); its decisions are counted, a step at a time,
-// until SCAN_N of them are in (whole words: the count may end a few above SCAN_N, and the
-// fractions below are taken over all that were counted).
-//
-//   centre      the largest code at which more than half decide 1 (6-step successive
-//               approximation); a centre of 0 is tried once more at code 0 itself, and if
-//               that fails too the cloud is clipped low; a centre of 63 (code 63 passing) is
-//               clipped high
-//   inner edge  b = 1: the largest code at which all decide 1; b = 0: the smallest code at
-//               which none decides 1 (the same approximation on the complemented code)
-//
-// A step whose counts are not reached within SCAN_STEP_CYC cycles leaves that bit's cloud
-// unmeasured (it drops out of the cloud's later steps). After each cloud, SCAN[i][p][c] is
-// written and the scanned slicer's code put back. After all 16 clouds, the clouds clipped high
-// are scanned again with their bit's vref at SCANLIM's highest code, then those clipped low
-// with it at the lowest; SCAN keeps the vref code of each measurement, and vref is put back
-// (with its settling wait) at the end. A cloud is in reach if it was measured and its centre is
-// in 1..62; a bit with fewer than MIN_CLOUDS in reach in a phase is a scan_fail (failmask).
-//
-// Sizes: one successive-approximation datapath per bit and phase (16): its code, the centre
-// found, the code to put back, two 8-bit counts, three flags and a 3-bit count of clouds in
-// reach; 32 clip flags a datapath for the rescan; one step timer and one sequencer for all.
+// Its description: docs/logic.md ("Notes of the modules", scan).
 module scan
   import chosel_pkg::*;
 (

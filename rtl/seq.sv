@@ -1,20 +1,5 @@
 // seq: the training order (docs/logic.md, "Training order and flags").
-//
-// Steps 1..12 in order, one module or host request at a time:
-//    1 cal, 2 host preset, 3 centre (lock, CENTRE0), 4 vtrain, 5 cal, 6 host preset,
-//    7 scan, 8 host place, 9 centre (error, CENTRE1), 10 scan, 11 host place,
-//   12 centre (error, CENTRE2) only if step 9's code is more than RECENTRE_MOVE codes from
-//      step 3's; then done (step 13).
-// Each step has its own time-out, counted from its start: a step that ends by it aborts its
-// module and sets its flag and timed_out. A module that ends with fail sets its step's flag. A
-// host request (host_req with its kind) ends with host_ack: HOST_RESULT 0 goes on, 1 sets
-// scan_fail, 2 (or 3) place_fail, whatever the step; a host step that times out sets
-// place_fail. In every step, no word (wv) for ALIVE_CYC cycles ends the training with
-// dqs_fail. Any end but the last sets no `done`: busy falls and `step` keeps the failing step.
-// START clears the flags, aborts every module, waits for them to be idle and begins at step 1;
-// ABORT aborts every module and goes back to idle (step 0), flags kept. ABORT wins over START.
-//
-// status is STATUS's layout with bit 11 (ovf) left 0 for rx_byte to OR in.
+// Its description: docs/logic.md ("Notes of the modules", seq).
 module seq
   import chosel_pkg::*;
 (

@@ -1,14 +1,5 @@
 // vtrain: vref centring of every bit at once (docs/logic.md, "vref centring").
-//
-// vref codes 0..63 in turn, written to every bit's VREF; after the settling wait each bit
-// counts its errors against the flywheel over VREF_BITS bits. A bit passes a code with no error
-// (and its flywheel locked). Each bit keeps the longest run of passing codes (the first of
-// equal runs) and takes its middle, floor((first + last) / 2) = first + (length - 1) / 2, as
-// its VREF; VWIN gets {last, first}. A bit with no passing code is a vref_fail: its VREF is put
-// back to the code it had at start and its VWIN is 0.
-//
-// Sizes: per bit an error flag and a run tracker (current start and length, best start and
-// length: 26 bits); one word counter for all bits.
+// Its description: docs/logic.md ("Notes of the modules", vtrain).
 module vtrain
   import chosel_pkg::*;
 (

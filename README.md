@@ -11,9 +11,7 @@ thresholds are placed by the min-max-span dynamic program of "Equalizer Design a
 Trade-Offs in ADC-Based Serial Links" (IEEE Transactions on Circuits and Systems I, September
 2011), Section III. It is product IP: hand-written ngspice subcircuits on the kit's devices, a
 C++ model and measurement program, SystemVerilog logic that trains the receiver with C++ host
-code, and (in a later part) a drawn slicer.
-
-## Block diagram
+code, and (in a later part) a drawn slicer. Its blocks:
 
 ```
  bench: DRAM driver 34 ohm, 250 fF -- pkg 40 ohm -- board 18.6 cm -- connector -- board 11.4 cm -- pkg 40 ohm --+

@@ -281,3 +281,210 @@ and the flywheel's words for ERR and NBITS; it gives the code views, CFG, LANECT
 - `lane`, `lane133` (benches/lane.sh): the same characterisation, one training with the lane's
   own conditions (no skew, no mismatch; `chosel_link codes`), and the transistor lane on DQ bit
   0's trained codes (L1); bench.log names them.
+
+## Notes of the modules
+
+The descriptions that opened each module's file, moved here so that the files open with a title
+(each file's first line, repeated as the heading below); the modules themselves are the reference.
+
+### afifo
+
+afifo: asynchronous FIFO, depth 8, from the strobe domain (clk150) to the control domain
+
+(ctl_clk). Gray-coded pointers, each crossing by two flops; first-word fall-through read.
+
+The write side gets a word every other clk150 cycle (75 MHz) and the read side pops one a
+ctl_clk cycle whenever one is there, so with ctl_clk above 75 MHz the FIFO does not fill. Depth
+8 covers the two-flop pointer crossings both ways (about four words of latency). A write while
+full is dropped and sets a sticky overflow bit, shown in the control domain (STATUS[11])
+through a two-flop synchroniser; it clears only by reset. Each side resets asynchronously by
+its own domain's reset.
+
+### cal
+
+cal: offset calibration of every slicer (docs/logic.md, "Calibration").
+
+CALSW = 1 puts din on vref through the shunt. Then for each slicer s = 0..3 in turn, every bit
+and both phases at once: the phase's assignment sends every history to s (ASGN = {8{s}}), and
+a 6-step successive approximation from code 32 finds the trip. At each trial code, written to
+DAC[i][p][s], the module waits for `settled` and counts the phase's next CAL_N decisions; more
+than CAL_N/2 ones keep the trial bit (the trip is above). The code found goes to CALRES (bit 8:
+outside 1..62, a cal_fail of that slicer) and to DAC. At the end the assignments saved at
+start are put back and CALSW = 0, with its settling wait.
+
+Sizes: one datapath per bit and phase (a 6-bit code and a 9-bit ones count) serves all four
+slicers; the decisions are counted in whole words, CAL_N / PH_BITS of them (every word holds
+PH_BITS decisions of each phase), so a single 5-bit word counter serves all datapaths. The
+saved assignments (16 x 16 bits) are the only wide store.
+
+### centre
+
+centre: the DQS delay sweeps (docs/logic.md, "Delay sweeps" and "A delay-code change").
+
+mode 0 (lock, step 3): a code passes if every bit locks within LOCK_TRIES attempts after the
+change. mode 1 (error, steps 9 and 12): a code passes if every bit locks and then shows no
+error over CENTRE_BITS bits. Codes 0..127 in turn; the longest run of passing codes wins (the
+first of equal runs); the chosen code is floor((first + last) / 2) = first + (length - 1) / 2.
+CENTRE[slot] gets {last, first, chosen}; the chosen code is then set, with its re-seed, and
+lock is awaited (no lock within the attempts: fail). No passing code: CENTRE[slot] = 0, fail.
+
+A delay-code change, on the write port: LANECTL dly_en = 0; DLY_GAP_CYC cycles later DLY;
+the next cycle LANECTL clk_rst_b = 0, held DLY_GAP_CYC cycles; then clk_rst_b = 1 (the
+divider released while its clock is still gated) and the next cycle dly_en = 1. Then
+DISCARD_WORDS words are dropped and `reseed` pulses; this is the only re-seed. dqs_en is
+written 1 (its reset value) in every LANECTL write: the frame has no view of LANECTL.
+
+At start it clears the CENTRE registers of later slots (a run that stops before them leaves
+0, "not run"), then waits for `settled`: the placement just before steps 9 and 12 writes DAC.
+
+### deser16
+
+deser16: one DQ bit's deserialiser, strobe domain (clk150, 8 UI a cycle at 1.2 Gb/s).
+
+Each rising clk150 takes the bit's two 4-bit words, q0 from phase 0 and q1 from phase 1 (bit 3
+oldest), as 8 bits in time order:
+  order 0: q1[3] q0[3] q1[2] q0[2] q1[1] q0[1] q1[0] q0[0]
+  order 1: q0[3] q1[3] q0[2] q1[2] q0[1] q1[1] q0[0] q1[0]
+Order 0 (the reset value) is the lane's: each demux4 runs on its own phase's clock, and phase
+1's word holds the decisions of the DQS cycles one before phase 0's (rx_lane), so its bit 3 is
+the oldest of the 8 and phase 0's bit 0 the newest. Order 1 is for two words of the same four
+DQS cycles, phase 0 first in each.
+Every other cycle it writes a 16-bit word (bit 15 oldest) and ph_first, the phase of bit 15.
+With slip = k the word's window is taken k bits further back in the stream (bit-slip), so
+the 23 bits before this cycle's 8 are kept beside them (16 + 15 bits in all).
+
+order and slip are CFG fields of the control domain. They are quasi-static: the register port
+takes a CFG write only while the training is idle, done or failed, and the training's steps
+(the logic design) write no CFG field, so they never change while the training uses words.
+Each bit is synchronised here by two flops; the fields may be seen mixed for a cycle or two
+after a write, and the words of those cycles are meaningless.
+
+### prbs_chk
+
+prbs_chk: one DQ bit's PRBS7 flywheel (R1), control domain (ctl_clk), a 16-bit word a cycle.
+
+After a re-seed (and after reset) the 7 newest bits of the next word become the state of a
+PRBS7 register, d[n] = d[n-6] xor d[n-7]. From then on the flywheel predicts every bit and
+moves on its own predictions only (it free-runs; nothing received enters it). It counts the
+errors over the next LOCK_BITS bits (LOCK_BITS / 16 words) and whether ones and zeros were
+received: at most LOCK_MAX_ERR errors and both levels seen lock it, else it seeds again from
+the next word. Once locked it stays locked until the next re-seed. A threshold or vref change
+leaves it running: a scan at a cloud's centre errs on purpose.
+
+A re-seed pulse acts at once: a word popped in the same cycle is the seed.
+
+For each word, one cycle later: cv, the bits received (crx), the bits sent (cex, the
+prediction; for a seed word, the bits received), each bit's phase (cph) and each bit's
+history h = 4 d[n-1] + 2 d[n-2] + d[n-3], from the bits sent (htrue) and from the bits received
+(hdec, the one that steered the selection tree). A word's first three bits take their history
+from the previous word's last bits. locked rises with the word that completed the count.
+
+### regs
+
+regs: the register map of rx_byte (the logic's design, "Register map"), control domain.
+
+Two write ports share the registers:
+- the register port (addr, wdata, we): a CTRL write is taken at any time; a write to an RW
+  register (and the clear of ERR and NBITS) is taken while seq is not busy, and also while
+  seq waits for the host (STATUS host_req): the host answers a request by writing DAC and
+  ASGN while the training is busy. A write to an R register is never taken;
+- the internal port (iwe, iaddr, idata) of the training modules (cal, centre, vtrain, scan,
+  ORed in rx_byte): it may write every stored register, the read-only ones included. If both
+  ports write in one cycle the internal write is taken and the port's is lost; that needs a
+  module writing during a host request.
+CTRL, STATUS, FAILMASK, ERR and NBITS are not stored from either port: CTRL is decoded into
+pulses from the register port alone, STATUS and FAILMASK are assembled from their sources, and
+a write to ERR[0]'s address clears every ERR and NBITS.
+
+rdata is the register at the addr of the previous cycle; an address that holds nothing reads 0.
+Where two ranges of the map overlap (CALRES and SCAN do, with NB = 8), the one listed first in
+the map is decoded, for reads and writes alike.
+
+Settling (S4): any write to a VREF, DAC or CALSW register, from either port, reloads a counter
+of SETTLE_CYC cycles; settled is high when it is 0. It also starts full at reset, since the
+references start from their reset codes then.
+
+ERR[i] counts the errors of bit i (bits received against the flywheel's bits sent) of every
+word presented while every bit's flywheel is locked, and NBITS the bits compared per DQ bit
+over those same words, so that ERR[i] / NBITS is bit i's error ratio. Both saturate.
+
+### rx_byte
+
+rx_byte: Chosel's logic for one byte: NB DQ bits and the byte's DQS delay code (the logic's
+
+design, "rx_byte's ports" and "Internal interfaces").
+
+Strobe domain (clk150): per bit a deser16, whose words (16 bits and the phase of the oldest)
+cross into the control domain through one asynchronous FIFO, NB * 17 bits wide. Control domain
+(ctl_clk, free-running): the FIFO is popped whenever it holds a word; per bit a prbs_chk
+(the flywheel); regs (the register map); seq (the training order) and its modules cal,
+centre, vtrain and scan, whose write ports are ORed into regs' internal port.
+
+Reset: rst_n asserts asynchronously in both domains and is released synchronously in each,
+through a two-flop reset synchroniser per clock. Every output is a register of the control
+domain with a reset value: rdata and status in regs; the codes, cal and the lane's enables are
+regs' stored registers themselves.
+
+### scan
+
+scan: the pattern-conditioned scan with the S1 rescan (docs/logic.md, "The scan").
+
+Cloud by cloud (c = 2h + b, h the history, b the bit), every bit and both phases at once:
+in each phase the slicer k that the assignment gives history h is moved, the others keep
+their codes. A qualifying bit of phase p is one whose true and decided histories are both h
+and whose bit sent is b (its flywheel locked); its decisions are counted, a step at a time,
+until SCAN_N of them are in (whole words: the count may end a few above SCAN_N, and the
+fractions below are taken over all that were counted).
+
+  centre      the largest code at which more than half decide 1 (6-step successive
+              approximation); a centre of 0 is tried once more at code 0 itself, and if
+              that fails too the cloud is clipped low; a centre of 63 (code 63 passing) is
+              clipped high
+  inner edge  b = 1: the largest code at which all decide 1; b = 0: the smallest code at
+              which none decides 1 (the same approximation on the complemented code)
+
+A step whose counts are not reached within SCAN_STEP_CYC cycles leaves that bit's cloud
+unmeasured (it drops out of the cloud's later steps). After each cloud, SCAN[i][p][c] is
+written and the scanned slicer's code put back. After all 16 clouds, the clouds clipped high
+are scanned again with their bit's vref at SCANLIM's highest code, then those clipped low
+with it at the lowest; SCAN keeps the vref code of each measurement, and vref is put back
+(with its settling wait) at the end. A cloud is in reach if it was measured and its centre is
+in 1..62; a bit with fewer than MIN_CLOUDS in reach in a phase is a scan_fail (failmask).
+
+Sizes: one successive-approximation datapath per bit and phase (16): its code, the centre
+found, the code to put back, two 8-bit counts, three flags and a 3-bit count of clouds in
+reach; 32 clip flags a datapath for the rescan; one step timer and one sequencer for all.
+
+### seq
+
+seq: the training order (docs/logic.md, "Training order and flags").
+
+Steps 1..12 in order, one module or host request at a time:
+   1 cal, 2 host preset, 3 centre (lock, CENTRE0), 4 vtrain, 5 cal, 6 host preset,
+   7 scan, 8 host place, 9 centre (error, CENTRE1), 10 scan, 11 host place,
+  12 centre (error, CENTRE2) only if step 9's code is more than RECENTRE_MOVE codes from
+     step 3's; then done (step 13).
+Each step has its own time-out, counted from its start: a step that ends by it aborts its
+module and sets its flag and timed_out. A module that ends with fail sets its step's flag. A
+host request (host_req with its kind) ends with host_ack: HOST_RESULT 0 goes on, 1 sets
+scan_fail, 2 (or 3) place_fail, whatever the step; a host step that times out sets
+place_fail. In every step, no word (wv) for ALIVE_CYC cycles ends the training with
+dqs_fail. Any end but the last sets no `done`: busy falls and `step` keeps the failing step.
+START clears the flags, aborts every module, waits for them to be idle and begins at step 1;
+ABORT aborts every module and goes back to idle (step 0), flags kept. ABORT wins over START.
+
+status is STATUS's layout with bit 11 (ovf) left 0 for rx_byte to OR in.
+
+### vtrain
+
+vtrain: vref centring of every bit at once (docs/logic.md, "vref centring").
+
+vref codes 0..63 in turn, written to every bit's VREF; after the settling wait each bit
+counts its errors against the flywheel over VREF_BITS bits. A bit passes a code with no error
+(and its flywheel locked). Each bit keeps the longest run of passing codes (the first of
+equal runs) and takes its middle, floor((first + last) / 2) = first + (length - 1) / 2, as
+its VREF; VWIN gets {last, first}. A bit with no passing code is a vref_fail: its VREF is put
+back to the code it had at start and its VWIN is 0.
+
+Sizes: per bit an error flag and a run tracker (current start and length, best start and
+length: 26 bits); one word counter for all bits.
