@@ -23,7 +23,7 @@ OWN = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")   # name = number, the r
 ROW = re.compile(r"^row (\S+), (met|missed)[^:]*: (.*)$")
 HEAD = re.compile(r"^# (commit|started|command|load before|load after|not run|exit|seconds|cpu_seconds)(?::)? (.*)$")
 # the order of the benches in the tables (others follow, sorted)
-ORDER = ["bgr", "bgr_ramp", "settle", "dac", "offset_design", "delay", "loop", "link"]
+ORDER = ["frontend", "bgr", "bgr_ramp", "settle", "dac", "offset", "offset_design", "delay", "loop", "link"]
 
 
 def config(cfg: Path):

@@ -22,7 +22,7 @@ export OMP_NUM_THREADS=1
 crossed="ss_cold ss_cold_vqhi ss_hot_vqhi ff_hot ff_hot_lowv ff_hot_lowv_vqhi ff_cold_vqlo tt_lowv_vqhi ss_rclow ff_rchigh sf_hot fs_cold"
 points=${POINTS:-$crossed}
 # the short benches first, so that a sweep cut short still holds them at every point
-benches=${BENCHES:-"bgr bgr_ramp settle dac delay loop offset_design link"}
+benches=${BENCHES:-"frontend bgr bgr_ramp settle dac delay loop offset link"}
 # bench|reason: benches of the sweep left out of this run, with the reason (none by default)
 not_run=${NOT_RUN:-""}
 jobs=${JOBS:-3}
