@@ -12,43 +12,48 @@ records were collected.
 Runs made on:
 - commit 23263e29b61c0b9ef54416c1f0cb41c5511c3f95 (clean), sweep started 2026-12-21T12:42:13Z: 48 records
 - commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 36 records
+- commit e7065ba87bad4dfd50c9ad9823044fad1d6b5ea1 (clean), sweep started 2026-12-22T16:46:01Z: 12 records
 - commit 51d6145888ca5068848ee104cb7525feb0d888ef (clean), sweep started 2026-12-21T14:00:44Z: 12 records
 
-| point | PVT | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | missed: bgr_ibias_min | ok | missed: settle_vref_dac | ok | ok | ok | missed: critical_loop | missed: timing_margin, timing_margin_1e15, timing_margin_tt |
-| ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | missed: bgr_ibias_min | ok | ok | ok | missed: offset_residual | ok | missed: critical_loop | ok |
-| ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | missed: offset_residual | ok | missed: critical_loop, loop_failures | run failed (status 1) |
-| ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | ok | ok | missed: critical_loop, loop_failures | ok |
-| ff_hot_lowv | ff, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | ok | ok | missed: critical_loop | ok |
-| ff_hot_lowv_vqhi | ff, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | missed: offset_residual | ok | missed: critical_loop, loop_failures | ok |
-| ff_cold_vqlo | ff, VDD 1.89 V, VDDQ 1.14 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok |
-| tt_lowv_vqhi | tt, VDD 1.71 V, VDDQ 1.26 V, 27 C | ok | ok | ok | ok | missed: offset_residual | ok | missed: critical_loop, loop_failures | ok |
-| ss_rclow | ss, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok |
-| ff_rchigh | ff, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap high | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok |
-| sf_hot | sf, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap high | missed: bgr_vbg | ok | ok | ok | ok | ok | missed: critical_loop, loop_failures | ok |
-| fs_cold | fs, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok |
+| point | PVT | frontend | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | missed: settle_vref_dac | ok | ok | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot | missed: timing_margin, timing_margin_1e15, timing_margin_tt |
+| ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | missed: offset_residual | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot | ok |
+| ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | ok | missed: offset_residual | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot | run failed (status 1) |
+| ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot | ok |
+| ff_hot_lowv | ff, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot | ok |
+| ff_hot_lowv_vqhi | ff, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | missed: offset_residual | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot | ok |
+| ff_cold_vqlo | ff, VDD 1.89 V, VDDQ 1.14 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok | ok |
+| tt_lowv_vqhi | tt, VDD 1.71 V, VDDQ 1.26 V, 27 C | ok | ok | ok | ok | ok | missed: offset_residual | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot | ok |
+| ss_rclow | ss, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok |
+| ff_rchigh | ff, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok |
+| sf_hot | sf, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap high | ok | missed: bgr_vbg | ok | ok | ok | ok | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot | ok |
+| fs_cold | fs, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok | ok |
 
 CPU seconds of each run (user and system, ngspice and the model included, from
 /usr/bin/time), with the wall seconds in brackets; the runs shared the machine with other work:
 
-| point | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
-|---|---|---|---|---|---|---|---|---|
-| ss_cold | 3 (3) | 17 (17) | 61 (61) | 73 (74) | 163 (164) | 667 (845) | 839 (1180) | 416 (413) |
-| ss_cold_vqhi | 2 (3) | 18 (17) | 61 (61) | 97 (97) | 162 (162) | 634 (796) | 784 (1193) | 590 (744) |
-| ss_hot_vqhi | 2 (3) | 15 (14) | 57 (57) | 68 (69) | 156 (157) | 619 (792) | 758 (1142) | 304 (290) |
-| ff_hot | 2 (3) | 14 (14) | 49 (49) | 46 (46) | 176 (177) | 616 (801) | 650 (659) | 658 (750) |
-| ff_hot_lowv | 2 (3) | 18 (19) | 42 (42) | 56 (56) | 163 (163) | 600 (786) | 655 (657) | 697 (718) |
-| ff_hot_lowv_vqhi | 2 (3) | 16 (16) | 64 (65) | 62 (62) | 157 (158) | 612 (797) | 595 (596) | 700 (639) |
-| ff_cold_vqlo | 2 (2) | 16 (16) | 66 (66) | 68 (68) | 237 (238) | 710 (788) | 835 (874) | 790 (556) |
-| tt_lowv_vqhi | 2 (2) | 18 (19) | 70 (70) | 54 (54) | 159 (160) | 629 (683) | 634 (639) | 588 (440) |
-| ss_rclow | 2 (2) | 16 (17) | 71 (71) | 54 (54) | 165 (165) | 622 (677) | 599 (599) | 549 (417) |
-| ff_rchigh | 2 (2) | 18 (18) | 55 (55) | 59 (59) | 254 (255) | 635 (852) | 663 (793) | 600 (439) |
-| sf_hot | 2 (2) | 21 (21) | 60 (60) | 61 (61) | 165 (166) | 582 (788) | 557 (609) | 546 (427) |
-| fs_cold | 2 (2) | 15 (14) | 64 (64) | 46 (46) | 171 (172) | 616 (901) | 730 (943) | 546 (418) |
+| point | frontend | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 1 (1) | 3 (3) | 17 (17) | 61 (61) | 73 (74) | 163 (164) | 667 (845) | 839 (1180) | 416 (413) |
+| ss_cold_vqhi | 1 (1) | 2 (3) | 18 (17) | 61 (61) | 97 (97) | 162 (162) | 634 (796) | 784 (1193) | 590 (744) |
+| ss_hot_vqhi | 1 (1) | 2 (3) | 15 (14) | 57 (57) | 68 (69) | 156 (157) | 619 (792) | 758 (1142) | 304 (290) |
+| ff_hot | 1 (1) | 2 (3) | 14 (14) | 49 (49) | 46 (46) | 176 (177) | 616 (801) | 650 (659) | 658 (750) |
+| ff_hot_lowv | 1 (1) | 2 (3) | 18 (19) | 42 (42) | 56 (56) | 163 (163) | 600 (786) | 655 (657) | 697 (718) |
+| ff_hot_lowv_vqhi | 1 (1) | 2 (3) | 16 (16) | 64 (65) | 62 (62) | 157 (158) | 612 (797) | 595 (596) | 700 (639) |
+| ff_cold_vqlo | 1 (1) | 2 (2) | 16 (16) | 66 (66) | 68 (68) | 237 (238) | 710 (788) | 835 (874) | 790 (556) |
+| tt_lowv_vqhi | 1 (1) | 2 (2) | 18 (19) | 70 (70) | 54 (54) | 159 (160) | 629 (683) | 634 (639) | 588 (440) |
+| ss_rclow | 1 (1) | 2 (2) | 16 (17) | 71 (71) | 54 (54) | 165 (165) | 622 (677) | 599 (599) | 549 (417) |
+| ff_rchigh | 1 (1) | 2 (2) | 18 (18) | 55 (55) | 59 (59) | 254 (255) | 635 (852) | 663 (793) | 600 (439) |
+| sf_hot | 1 (1) | 2 (2) | 21 (21) | 60 (60) | 61 (61) | 165 (166) | 582 (788) | 557 (609) | 546 (427) |
+| fs_cold | 1 (1) | 2 (2) | 15 (14) | 64 (64) | 46 (46) | 171 (172) | 616 (901) | 730 (943) | 546 (418) |
 
 ## ss_cold
 
+- **frontend** (ok, 1 CPU s, 1 s):
+  - esd_up_v=2.6425, esd_dn_v=-2.4854, cal_series_off_leak_na=0.014248, cal_shunt_off_leak_na=0.00093525, odt_chord_045=55.991, odt_chord_085=55.527, ec_0p45=272.19, ec_0p55=269.88, ec_0p65=268.2, ec_0p75=267.12, ec_0p85=266.64, ec_0p95=266.79, ec_1p05=267.61, ec_1p15=269.2, ec_1p26=272.03, esd_c_ff_085=266.64, esd_c_min_ff=266.64, esd_c_max_ff=272.19, or_0p45=56.952, or_0p55=56.609, or_0p65=56.31, or_0p75=56.047, or_0p85=55.814, or_0p95=55.607, or_1p05=55.42, or_1p15=55.242, or_1p26=54.988, odt_r_085=55.814, odt_r_min=54.988, odt_r_max=56.952 and 31 more
+  - row odt_termination met: 55.81449 ohm (at least 40, at most 57) at ss_cold temp=-40.0
+  - row odt_termination_cold met: 55.81449 ohm (at least 40, at most 57) at ss_cold temp=-40.0
 - **bgr** (missed: bgr_ibias_min, 3 CPU s, 3 s):
   - vbg_v=1.199, vbg_err_pct=-0.080338, ibias_dac_ua=7.025, ibias_dqs_ua=7.025, ibias_min_ua=7.025, ibias_max_ua=7.025, idd_ua=30.886, power_uw=52.815, vbg_line_mv=0.85203, ibias_line_pct=0.18922
   - row bgr_vbg met: -0.08033822 % (at least -1, at most 1) at ss_cold
@@ -75,10 +80,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 2667.25 ps (at least 520) at ss_cold
   - row dqs_delay_step met: 26.6 ps (at most 35) at ss_cold
   - row dqs_phase_error met: 20.1 ps (at most 37) at ss_cold
-- **loop** (missed: critical_loop, 839 CPU s, 1180 s):
+- **loop** (missed: critical_loop, critical_loop_cold, critical_loop_hot, 839 CPU s, 1180 s):
   - pe_nom_late_ps=1.5956, od_min_late_mv=13.765, od_src_min_late_mv=20.014, pe_nom_early_ps=2.0956, od_min_early_mv=13.99, od_src_min_early_mv=20.005, failures=0, loop_missed=0, loop_c1_late_ps=798, loop_c1_early_ps=759, loop_c62_late_ps=780, loop_c62_early_ps=721, loop_c1_ps=798, loop_c62_ps=780, loop_late_ps=798, loop_early_ps=759, loop_ps=798, sq_ps=476, xbar_ps=167, tree_ps=208
   - row critical_loop missed: 798 ps (at most 750) at ss_cold
   - row loop_failures met: 0 (at most 0) at ss_cold
+  - row critical_loop_cold missed: 798 ps (max 750) at ss_cold, judged by collect.py
+  - row critical_loop_hot missed: 798 ps (max 750) at ss_cold, judged by collect.py
 - **link** (missed: timing_margin, timing_margin_1e15, timing_margin_tt, 416 CPU s, 413 s):
   - margin_ui=0, margin_1e15_ui=0, window_ui=0, left_ui=0, right_ui=0, trainings_done=0, trainings=6, cpu_min=6.9
   - row timing_margin missed: 0 UI (at least 0.22) at ss_cold
@@ -87,6 +94,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## ss_cold_vqhi
 
+- **frontend** (ok, 1 CPU s, 1 s):
+  - esd_up_v=2.6425, esd_dn_v=-2.4854, cal_series_off_leak_na=0.017603, cal_shunt_off_leak_na=0.0010341, odt_chord_045=53.899, odt_chord_085=53.768, ec_0p45=270.02, ec_0p55=267.51, ec_0p65=265.59, ec_0p75=264.23, ec_0p85=263.42, ec_0p95=263.14, ec_1p05=263.44, ec_1p15=264.36, ec_1p26=266.21, esd_c_ff_085=263.42, esd_c_min_ff=263.14, esd_c_max_ff=270.02, or_0p45=54.187, or_0p55=54.107, or_0p65=54.032, or_0p75=53.961, or_0p85=53.893, or_0p95=53.829, or_1p05=53.769, or_1p15=53.711, or_1p26=53.651, odt_r_085=53.893, odt_r_min=53.651, odt_r_max=54.187 and 31 more
+  - row odt_termination met: 53.89315 ohm (at least 40, at most 57) at ss_cold_vqhi temp=-40.0
+  - row odt_termination_cold met: 53.89315 ohm (at least 40, at most 57) at ss_cold_vqhi temp=-40.0
 - **bgr** (missed: bgr_ibias_min, 2 CPU s, 3 s):
   - vbg_v=1.199, vbg_err_pct=-0.080338, ibias_dac_ua=7.025, ibias_dqs_ua=7.025, ibias_min_ua=7.025, ibias_max_ua=7.025, idd_ua=30.886, power_uw=52.815, vbg_line_mv=0.85203, ibias_line_pct=0.18922
   - row bgr_vbg met: -0.08033822 % (at least -1, at most 1) at ss_cold_vqhi
@@ -114,10 +125,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 2669.52 ps (at least 520) at ss_cold_vqhi
   - row dqs_delay_step met: 26.6 ps (at most 35) at ss_cold_vqhi
   - row dqs_phase_error met: 19.9 ps (at most 37) at ss_cold_vqhi
-- **loop** (missed: critical_loop, 784 CPU s, 1193 s):
+- **loop** (missed: critical_loop, critical_loop_cold, critical_loop_hot, 784 CPU s, 1193 s):
   - pe_nom_late_ps=1.8813, od_min_late_mv=13.05, od_src_min_late_mv=20.013, pe_nom_early_ps=1.9527, od_min_early_mv=13.282, od_src_min_early_mv=20.004, failures=0, loop_missed=0, loop_c1_late_ps=620, loop_c1_early_ps=616, loop_c62_late_ps=743, loop_c62_early_ps=785, loop_c1_ps=620, loop_c62_ps=785, loop_late_ps=743, loop_early_ps=785, loop_ps=785, sq_ps=408, xbar_ps=166, tree_ps=203
   - row critical_loop missed: 785 ps (at most 750) at ss_cold_vqhi
   - row loop_failures met: 0 (at most 0) at ss_cold_vqhi
+  - row critical_loop_cold missed: 785 ps (max 750) at ss_cold_vqhi, judged by collect.py
+  - row critical_loop_hot missed: 785 ps (max 750) at ss_cold_vqhi, judged by collect.py
 - **link** (ok, 590 CPU s, 744 s):
   - margin_ui=0.3673, margin_1e15_ui=0.3433, window_ui=0.4161, left_ui=0.1836, right_ui=0.2324, trainings_done=6, trainings=6, cpu_min=9.79
   - row timing_margin met: 0.3673 UI (at least 0.22) at ss_cold_vqhi
@@ -126,6 +139,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## ss_hot_vqhi
 
+- **frontend** (ok, 1 CPU s, 1 s):
+  - esd_up_v=2.3806, esd_dn_v=-2.3657, cal_series_off_leak_na=411.66, cal_shunt_off_leak_na=0.31105, odt_chord_045=55.325, odt_chord_085=55.274, ec_0p45=285.81, ec_0p55=282.81, ec_0p65=280.69, ec_0p75=279.39, ec_0p85=278.92, ec_0p95=279.32, ec_1p05=280.69, ec_1p15=283.23, ec_1p26=287.8, esd_c_ff_085=278.92, esd_c_min_ff=278.92, esd_c_max_ff=287.8, or_0p45=55.432, or_0p55=55.404, or_0p65=55.377, or_0p75=55.351, or_0p85=55.325, or_0p95=55.3, or_1p05=55.275, or_1p15=55.251, or_1p26=55.225, odt_r_085=55.325, odt_r_min=55.225, odt_r_max=55.432 and 31 more
+  - row odt_termination met: 55.32507 ohm (at least 40, at most 57) at ss_hot_vqhi temp=105.0
+  - row odt_termination_cold met: 55.32507 ohm (at least 40, at most 57) at ss_hot_vqhi temp=105.0
 - **bgr** (ok, 2 CPU s, 3 s):
   - vbg_v=1.1919, vbg_err_pct=-0.67303, ibias_dac_ua=10.757, ibias_dqs_ua=10.757, ibias_min_ua=10.757, ibias_max_ua=10.757, idd_ua=47.371, power_uw=81.004, vbg_line_mv=0.64568, ibias_line_pct=0.019638
   - row bgr_vbg met: -0.6730305 % (at least -1, at most 1) at ss_hot_vqhi
@@ -153,10 +170,14 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 2885.15 ps (at least 520) at ss_hot_vqhi
   - row dqs_delay_step met: 25.871 ps (at most 35) at ss_hot_vqhi
   - row dqs_phase_error met: 1.4 ps (at most 37) at ss_hot_vqhi
-- **loop** (missed: critical_loop, loop_failures, 758 CPU s, 1142 s):
+- **loop** (missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot, 758 CPU s, 1142 s):
   - pe_nom_late_ps=8.3099, od_min_late_mv=9.7949, od_src_min_late_mv=20.025, pe_nom_early_ps=7.167, od_min_early_mv=10.209, od_src_min_early_mv=20.018, failures=8, loop_missed=0, loop_c1_late_ps=613, loop_c1_early_ps=610, loop_c62_late_ps=889, loop_c62_early_ps=874, loop_c1_ps=613, loop_c62_ps=889, loop_late_ps=889, loop_early_ps=874, loop_ps=889
   - row critical_loop missed: 889 ps (at most 750) at ss_hot_vqhi
   - row loop_failures missed: 8 (at most 0) at ss_hot_vqhi
+  - row loop_failures_cold missed: 8  (max 0) at ss_hot_vqhi, judged by collect.py
+  - row loop_failures_hot missed: 8  (max 0) at ss_hot_vqhi, judged by collect.py
+  - row critical_loop_cold missed: 889 ps (max 750) at ss_hot_vqhi, judged by collect.py
+  - row critical_loop_hot missed: 889 ps (max 750) at ss_hot_vqhi, judged by collect.py
 - **link** (run failed (status 1), 304 CPU s, 290 s):
   - log: `link ss_hot_vqhi: the command of bench link exited with 1: chosel deltab: delays.res: the coarse and fine parts do not add within 20 ps: code 127 measured less coarse 15 + fine 7 is -0.7 ps (clk0), 20.0 ps (clk1); see build/sweep/ss_hot_vqhi.link/spec/link/ss_hot_vqhi/command.log`
   - log: `row timing_margin, not measured: 1 of 1 runs gave no value: at ss_hot_vqhi, the command of bench link exited with 1: chosel deltab: delays.res: the coarse and fine parts do not add within 20 ps: code 127 measured less coarse 15 + fine 7 is -0.7 ps (clk0), 20.0 ps (clk1); see build/sweep/ss_hot_vqhi.link/spec/link/ss_hot_vqhi/command.log`
@@ -166,6 +187,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## ff_hot
 
+- **frontend** (ok, 1 CPU s, 1 s):
+  - esd_up_v=2.3806, esd_dn_v=-2.3657, cal_series_off_leak_na=4340.9, cal_shunt_off_leak_na=1.528, odt_chord_045=42.423, odt_chord_085=42.382, ec_0p45=233.83, ec_0p55=231.98, ec_0p65=230.82, ec_0p75=230.3, ec_0p85=230.45, ec_0p95=231.3, ec_1p05=232.96, ec_1p15=235.6, ec_1p26=240.03, esd_c_ff_085=230.45, esd_c_min_ff=230.3, esd_c_max_ff=240.03, or_0p45=42.509, or_0p55=42.487, or_0p65=42.465, or_0p75=42.444, or_0p85=42.423, or_0p95=42.403, or_1p05=42.383, or_1p15=42.364, or_1p26=42.343, odt_r_085=42.423, odt_r_min=42.343, odt_r_max=42.509 and 31 more
+  - row odt_termination met: 42.42333 ohm (at least 40, at most 57) at ff_hot temp=105.0
+  - row odt_termination_cold met: 42.42333 ohm (at least 40, at most 57) at ff_hot temp=105.0
 - **bgr** (missed: bgr_ibias_max, 2 CPU s, 3 s):
   - vbg_v=1.1976, vbg_err_pct=-0.204, ibias_dac_ua=14.189, ibias_dqs_ua=14.189, ibias_min_ua=14.189, ibias_max_ua=14.189, idd_ua=62.754, power_uw=118.6, vbg_line_mv=0.4368, ibias_line_pct=0.043701
   - row bgr_vbg met: -0.2040018 % (at least -1, at most 1) at ff_hot
@@ -192,10 +217,14 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 1795.03 ps (at least 520) at ff_hot
   - row dqs_delay_step met: 16.449 ps (at most 35) at ff_hot
   - row dqs_phase_error met: 1.8 ps (at most 37) at ff_hot
-- **loop** (missed: critical_loop, loop_failures, 650 CPU s, 659 s):
+- **loop** (missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot, 650 CPU s, 659 s):
   - pe_nom_late_ps=3.667, od_min_late_mv=0.96435, od_src_min_late_mv=20.011, pe_nom_early_ps=5.5956, od_min_early_mv=1.0706, od_src_min_early_mv=19.957, failures=12, loop_missed=0, loop_c1_late_ps=386, loop_c1_early_ps=383, loop_c62_late_ps=891, loop_c62_early_ps=881, loop_c1_ps=386, loop_c62_ps=891, loop_late_ps=891, loop_early_ps=881, loop_ps=891
   - row critical_loop missed: 891 ps (at most 750) at ff_hot
   - row loop_failures missed: 12 (at most 0) at ff_hot
+  - row loop_failures_cold missed: 12  (max 0) at ff_hot, judged by collect.py
+  - row loop_failures_hot missed: 12  (max 0) at ff_hot, judged by collect.py
+  - row critical_loop_cold missed: 891 ps (max 750) at ff_hot, judged by collect.py
+  - row critical_loop_hot missed: 891 ps (max 750) at ff_hot, judged by collect.py
 - **link** (ok, 658 CPU s, 750 s):
   - margin_ui=0.3652, margin_1e15_ui=0.341, window_ui=0.3966, left_ui=0.1826, right_ui=0.214, trainings_done=6, trainings=6, cpu_min=10.92
   - row timing_margin met: 0.3652 UI (at least 0.22) at ff_hot
@@ -204,6 +233,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## ff_hot_lowv
 
+- **frontend** (ok, 1 CPU s, 1 s):
+  - esd_up_v=2.3806, esd_dn_v=-2.3657, cal_series_off_leak_na=3565.9, cal_shunt_off_leak_na=1.322, odt_chord_045=42.881, odt_chord_085=42.816, ec_0p45=236.31, ec_0p55=234.75, ec_0p65=233.93, ec_0p75=233.85, ec_0p85=234.55, ec_0p95=236.14, ec_1p05=238.79, ec_1p15=242.85, ec_1p26=249.73, esd_c_ff_085=234.55, esd_c_min_ff=233.85, esd_c_max_ff=249.73, or_0p45=42.997, or_0p55=42.962, or_0p65=42.927, or_0p75=42.894, or_0p85=42.861, or_0p95=42.83, or_1p05=42.799, or_1p15=42.769, or_1p26=42.736, odt_r_085=42.861, odt_r_min=42.736, odt_r_max=42.997 and 31 more
+  - row odt_termination met: 42.86119 ohm (at least 40, at most 57) at ff_hot_lowv temp=105.0
+  - row odt_termination_cold met: 42.86119 ohm (at least 40, at most 57) at ff_hot_lowv temp=105.0
 - **bgr** (missed: bgr_ibias_max, 2 CPU s, 3 s):
   - vbg_v=1.1968, vbg_err_pct=-0.26448, ibias_dac_ua=14.179, ibias_dqs_ua=14.179, ibias_min_ua=14.179, ibias_max_ua=14.179, idd_ua=62.513, power_uw=106.9, vbg_line_mv=1.4469, ibias_line_pct=0.12418
   - row bgr_vbg met: -0.2644786 % (at least -1, at most 1) at ff_hot_lowv
@@ -230,10 +263,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 2056.27 ps (at least 520) at ff_hot_lowv
   - row dqs_delay_step met: 17.874 ps (at most 35) at ff_hot_lowv
   - row dqs_phase_error met: 5.2 ps (at most 37) at ff_hot_lowv
-- **loop** (missed: critical_loop, 655 CPU s, 657 s):
+- **loop** (missed: critical_loop, critical_loop_cold, critical_loop_hot, 655 CPU s, 657 s):
   - pe_nom_late_ps=3.8813, od_min_late_mv=4.7706, od_src_min_late_mv=19.968, pe_nom_early_ps=4.5956, od_min_early_mv=5.0857, od_src_min_early_mv=19.985, failures=0, loop_missed=0, loop_c1_late_ps=450, loop_c1_early_ps=447, loop_c62_late_ps=837, loop_c62_early_ps=867, loop_c1_ps=450, loop_c62_ps=867, loop_late_ps=837, loop_early_ps=867, loop_ps=867, sq_ps=604, xbar_ps=116, tree_ps=127
   - row critical_loop missed: 867 ps (at most 750) at ff_hot_lowv
   - row loop_failures met: 0 (at most 0) at ff_hot_lowv
+  - row critical_loop_cold missed: 867 ps (max 750) at ff_hot_lowv, judged by collect.py
+  - row critical_loop_hot missed: 867 ps (max 750) at ff_hot_lowv, judged by collect.py
 - **link** (ok, 697 CPU s, 718 s):
   - margin_ui=0.3779, margin_1e15_ui=0.3513, window_ui=0.4007, left_ui=0.2117, right_ui=0.189, trainings_done=6, trainings=6, cpu_min=11.58
   - row timing_margin met: 0.3779 UI (at least 0.22) at ff_hot_lowv
@@ -242,6 +277,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## ff_hot_lowv_vqhi
 
+- **frontend** (ok, 1 CPU s, 1 s):
+  - esd_up_v=2.3806, esd_dn_v=-2.3657, cal_series_off_leak_na=4340.9, cal_shunt_off_leak_na=1.528, odt_chord_045=42.423, odt_chord_085=42.382, ec_0p45=233.83, ec_0p55=231.98, ec_0p65=230.82, ec_0p75=230.3, ec_0p85=230.45, ec_0p95=231.3, ec_1p05=232.96, ec_1p15=235.6, ec_1p26=240.03, esd_c_ff_085=230.45, esd_c_min_ff=230.3, esd_c_max_ff=240.03, or_0p45=42.509, or_0p55=42.487, or_0p65=42.465, or_0p75=42.444, or_0p85=42.423, or_0p95=42.403, or_1p05=42.383, or_1p15=42.364, or_1p26=42.343, odt_r_085=42.423, odt_r_min=42.343, odt_r_max=42.509 and 31 more
+  - row odt_termination met: 42.42333 ohm (at least 40, at most 57) at ff_hot_lowv_vqhi temp=105.0
+  - row odt_termination_cold met: 42.42333 ohm (at least 40, at most 57) at ff_hot_lowv_vqhi temp=105.0
 - **bgr** (missed: bgr_ibias_max, 2 CPU s, 3 s):
   - vbg_v=1.1968, vbg_err_pct=-0.26448, ibias_dac_ua=14.179, ibias_dqs_ua=14.179, ibias_min_ua=14.179, ibias_max_ua=14.179, idd_ua=62.513, power_uw=106.9, vbg_line_mv=1.4469, ibias_line_pct=0.12418
   - row bgr_vbg met: -0.2644786 % (at least -1, at most 1) at ff_hot_lowv_vqhi
@@ -269,10 +308,14 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 2058.28 ps (at least 520) at ff_hot_lowv_vqhi
   - row dqs_delay_step met: 18.245 ps (at most 35) at ff_hot_lowv_vqhi
   - row dqs_phase_error met: 5.6 ps (at most 37) at ff_hot_lowv_vqhi
-- **loop** (missed: critical_loop, loop_failures, 595 CPU s, 596 s):
+- **loop** (missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot, 595 CPU s, 596 s):
   - pe_nom_late_ps=3.9527, od_min_late_mv=3.6314, od_src_min_late_mv=19.976, pe_nom_early_ps=4.667, od_min_early_mv=3.9995, od_src_min_early_mv=19.984, failures=12, loop_missed=0, loop_c1_late_ps=438, loop_c1_early_ps=433, loop_c62_late_ps=887, loop_c62_early_ps=879, loop_c1_ps=438, loop_c62_ps=887, loop_late_ps=887, loop_early_ps=879, loop_ps=887
   - row critical_loop missed: 887 ps (at most 750) at ff_hot_lowv_vqhi
   - row loop_failures missed: 12 (at most 0) at ff_hot_lowv_vqhi
+  - row loop_failures_cold missed: 12  (max 0) at ff_hot_lowv_vqhi, judged by collect.py
+  - row loop_failures_hot missed: 12  (max 0) at ff_hot_lowv_vqhi, judged by collect.py
+  - row critical_loop_cold missed: 887 ps (max 750) at ff_hot_lowv_vqhi, judged by collect.py
+  - row critical_loop_hot missed: 887 ps (max 750) at ff_hot_lowv_vqhi, judged by collect.py
 - **link** (ok, 700 CPU s, 639 s):
   - margin_ui=0.351, margin_1e15_ui=0.3268, window_ui=0.3923, left_ui=0.1755, right_ui=0.2168, trainings_done=6, trainings=6, cpu_min=11.63
   - row timing_margin met: 0.351 UI (at least 0.22) at ff_hot_lowv_vqhi
@@ -281,6 +324,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## ff_cold_vqlo
 
+- **frontend** (ok, 1 CPU s, 1 s):
+  - esd_up_v=2.6425, esd_dn_v=-2.4854, cal_series_off_leak_na=0.47581, cal_shunt_off_leak_na=0.00094103, odt_chord_045=42.177, odt_chord_085=41.999, ec_0p45=223.34, ec_0p55=221.94, ec_0p65=221.04, ec_0p75=220.61, ec_0p85=220.66, ec_0p95=221.22, ec_1p05=222.33, ec_1p15=224.09, ec_1p26=226.94, esd_c_ff_085=220.66, esd_c_min_ff=220.61, esd_c_max_ff=226.94, or_0p45=42.514, or_0p55=42.404, or_0p65=42.302, or_0p75=42.207, or_0p85=42.117, or_0p95=42.034, or_1p05=41.955, or_1p15=41.877, or_1p26=41.758, odt_r_085=42.117, odt_r_min=41.758, odt_r_max=42.514 and 31 more
+  - row odt_termination met: 42.11744 ohm (at least 40, at most 57) at ff_cold_vqlo temp=-40.0
+  - row odt_termination_cold met: 42.11744 ohm (at least 40, at most 57) at ff_cold_vqlo temp=-40.0
 - **bgr** (ok, 2 CPU s, 2 s):
   - vbg_v=1.1993, vbg_err_pct=-0.056111, ibias_dac_ua=9.2066, ibias_dqs_ua=9.2066, ibias_min_ua=9.2066, ibias_max_ua=9.2066, idd_ua=40.909, power_uw=77.318, vbg_line_mv=0.10839, ibias_line_pct=0.0092945
   - row bgr_vbg met: -0.05611117 % (at least -1, at most 1) at ff_cold_vqlo
@@ -319,6 +366,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## tt_lowv_vqhi
 
+- **frontend** (ok, 1 CPU s, 1 s):
+  - esd_up_v=2.5313, esd_dn_v=-2.4484, cal_series_off_leak_na=25.241, cal_shunt_off_leak_na=0.0043445, odt_chord_045=48.003, odt_chord_085=47.943, ec_0p45=254.51, ec_0p55=252.28, ec_0p65=250.68, ec_0p75=249.68, ec_0p85=249.28, ec_0p95=249.47, ec_1p05=250.33, ec_1p15=251.94, ec_1p26=254.78, esd_c_ff_085=249.28, esd_c_min_ff=249.28, esd_c_max_ff=254.78, or_0p45=48.13, or_0p55=48.096, or_0p65=48.064, or_0p75=48.033, or_0p85=48.002, or_0p95=47.973, or_1p05=47.944, or_1p15=47.916, or_1p26=47.886, odt_r_085=48.002, odt_r_min=47.886, odt_r_max=48.13 and 31 more
+  - row odt_termination met: 48.00212 ohm (at least 40, at most 57) at tt_lowv_vqhi temp=27.0
+  - row odt_termination_cold met: 48.00212 ohm (at least 40, at most 57) at tt_lowv_vqhi temp=27.0
 - **bgr** (ok, 2 CPU s, 2 s):
   - vbg_v=1.1999, vbg_err_pct=-0.008716, ibias_dac_ua=10.011, ibias_dqs_ua=10.011, ibias_min_ua=10.011, ibias_max_ua=10.011, idd_ua=44.13, power_uw=75.463, vbg_line_mv=0.44677, ibias_line_pct=0.013776
   - row bgr_vbg met: -0.008715971 % (at least -1, at most 1) at tt_lowv_vqhi
@@ -346,10 +397,14 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 2347.57 ps (at least 520) at tt_lowv_vqhi
   - row dqs_delay_step met: 19.21 ps (at most 35) at tt_lowv_vqhi
   - row dqs_phase_error met: 9.7 ps (at most 37) at tt_lowv_vqhi
-- **loop** (missed: critical_loop, loop_failures, 634 CPU s, 639 s):
+- **loop** (missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot, 634 CPU s, 639 s):
   - pe_nom_late_ps=2.8099, od_min_late_mv=8.8192, od_src_min_late_mv=20, pe_nom_early_ps=3.167, od_min_early_mv=9.1342, od_src_min_early_mv=19.985, failures=1, loop_missed=0, loop_c1_late_ps=502, loop_c1_early_ps=499, loop_c62_late_ps=792, loop_c62_early_ps=881, loop_c1_ps=502, loop_c62_ps=881, loop_late_ps=792, loop_early_ps=881, loop_ps=881
   - row critical_loop missed: 881 ps (at most 750) at tt_lowv_vqhi
   - row loop_failures missed: 1 (at most 0) at tt_lowv_vqhi
+  - row loop_failures_cold missed: 1  (max 0) at tt_lowv_vqhi, judged by collect.py
+  - row loop_failures_hot missed: 1  (max 0) at tt_lowv_vqhi, judged by collect.py
+  - row critical_loop_cold missed: 881 ps (max 750) at tt_lowv_vqhi, judged by collect.py
+  - row critical_loop_hot missed: 881 ps (max 750) at tt_lowv_vqhi, judged by collect.py
 - **link** (ok, 588 CPU s, 440 s):
   - margin_ui=0.3943, margin_1e15_ui=0.37, window_ui=0.4372, left_ui=0.1971, right_ui=0.2401, trainings_done=6, trainings=6, cpu_min=9.77
   - row timing_margin met: 0.3943 UI (at least 0.22) at tt_lowv_vqhi
@@ -358,6 +413,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## ss_rclow
 
+- **frontend** (ok, 1 CPU s, 1 s):
+  - esd_up_v=2.3806, esd_dn_v=-2.3657, cal_series_off_leak_na=339.98, cal_shunt_off_leak_na=0.27127, odt_chord_045=43.596, odt_chord_085=43.474, ec_0p45=288.65, ec_0p55=285.97, ec_0p65=284.25, ec_0p75=283.45, ec_0p85=283.61, ec_0p95=284.84, ec_1p05=287.35, ec_1p15=291.51, ec_1p26=298.88, esd_c_ff_085=283.61, esd_c_min_ff=283.45, esd_c_max_ff=298.88, or_0p45=43.82, or_0p55=43.75, or_0p65=43.682, or_0p75=43.618, or_0p85=43.557, or_0p95=43.499, or_1p05=43.443, or_1p15=43.387, or_1p26=43.312, odt_r_085=43.557, odt_r_min=43.312, odt_r_max=43.82 and 31 more
+  - row odt_termination met: 43.55714 ohm (at least 40, at most 57) at ss_rclow temp=105.0
+  - row odt_termination_cold met: 43.55714 ohm (at least 40, at most 57) at ss_rclow temp=105.0
 - **bgr** (missed: bgr_ibias_max, 2 CPU s, 2 s):
   - vbg_v=1.2001, vbg_err_pct=0.0064824, ibias_dac_ua=14.531, ibias_dqs_ua=14.531, ibias_min_ua=14.531, ibias_max_ua=14.531, idd_ua=63.895, power_uw=109.26, vbg_line_mv=1.0567, ibias_line_pct=0.048422
   - row bgr_vbg met: 0.00648244 % (at least -1, at most 1) at ss_rclow
@@ -396,6 +455,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## ff_rchigh
 
+- **frontend** (ok, 1 CPU s, 1 s):
+  - esd_up_v=2.6425, esd_dn_v=-2.4854, cal_series_off_leak_na=0.58699, cal_shunt_off_leak_na=0.0010405, odt_chord_045=53.103, odt_chord_085=53.049, ec_0p45=221.44, ec_0p55=219.87, ec_0p65=218.76, ec_0p75=218.09, ec_0p85=217.84, ec_0p95=218.03, ec_1p05=218.68, ec_1p15=219.85, ec_1p26=221.84, esd_c_ff_085=217.84, esd_c_min_ff=217.84, esd_c_max_ff=221.84, or_0p45=53.217, or_0p55=53.187, or_0p65=53.158, or_0p75=53.13, or_0p85=53.102, or_0p95=53.076, or_1p05=53.05, or_1p15=53.025, or_1p26=52.998, odt_r_085=53.102, odt_r_min=52.998, odt_r_max=53.217 and 31 more
+  - row odt_termination met: 53.10229 ohm (at least 40, at most 57) at ff_rchigh temp=-40.0
+  - row odt_termination_cold met: 53.10229 ohm (at least 40, at most 57) at ff_rchigh temp=-40.0
 - **bgr** (missed: bgr_ibias_min, 2 CPU s, 2 s):
   - vbg_v=1.1975, vbg_err_pct=-0.21235, ibias_dac_ua=6.8708, ibias_dqs_ua=6.8708, ibias_min_ua=6.8708, ibias_max_ua=6.8708, idd_ua=30.704, power_uw=58.031, vbg_line_mv=42.231, ibias_line_pct=12.071
   - row bgr_vbg met: -0.2123454 % (at least -1, at most 1) at ff_rchigh
@@ -434,6 +497,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## sf_hot
 
+- **frontend** (ok, 1 CPU s, 1 s):
+  - esd_up_v=2.3806, esd_dn_v=-2.3657, cal_series_off_leak_na=4110.8, cal_shunt_off_leak_na=2.978, odt_chord_045=56.112, odt_chord_085=56.015, ec_0p45=241.45, ec_0p55=240.6, ec_0p65=240.51, ec_0p75=241.2, ec_0p85=242.72, ec_0p95=245.21, ec_1p05=248.9, ec_1p15=254.2, ec_1p26=262.81, esd_c_ff_085=242.72, esd_c_min_ff=240.51, esd_c_max_ff=262.81, or_0p45=56.287, or_0p55=56.233, or_0p65=56.181, or_0p75=56.13, or_0p85=56.082, or_0p95=56.035, or_1p05=55.99, or_1p15=55.945, or_1p26=55.884, odt_r_085=56.082, odt_r_min=55.884, odt_r_max=56.287 and 31 more
+  - row odt_termination met: 56.08191 ohm (at least 40, at most 57) at sf_hot temp=105.0
+  - row odt_termination_cold met: 56.08191 ohm (at least 40, at most 57) at sf_hot temp=105.0
 - **bgr** (missed: bgr_vbg, 2 CPU s, 2 s):
   - vbg_v=1.1879, vbg_err_pct=-1.0056, ibias_dac_ua=10.625, ibias_dqs_ua=10.625, ibias_min_ua=10.625, ibias_max_ua=10.625, idd_ua=46.753, power_uw=79.948, vbg_line_mv=0.5974, ibias_line_pct=0.014432
   - row bgr_vbg missed: -1.00562 % (at least -1, at most 1) at sf_hot
@@ -460,10 +527,14 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 2402.33 ps (at least 520) at sf_hot
   - row dqs_delay_step met: 20.741 ps (at most 35) at sf_hot
   - row dqs_phase_error met: 8.3 ps (at most 37) at sf_hot
-- **loop** (missed: critical_loop, loop_failures, 557 CPU s, 609 s):
+- **loop** (missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot, 557 CPU s, 609 s):
   - pe_nom_late_ps=5.5956, od_min_late_mv=8.3509, od_src_min_late_mv=20.005, pe_nom_early_ps=5.4527, od_min_early_mv=8.6776, od_src_min_early_mv=20.008, failures=6, loop_missed=0, loop_c1_late_ps=513, loop_c1_early_ps=511, loop_c62_late_ps=887, loop_c62_early_ps=877, loop_c1_ps=513, loop_c62_ps=887, loop_late_ps=887, loop_early_ps=877, loop_ps=887
   - row critical_loop missed: 887 ps (at most 750) at sf_hot
   - row loop_failures missed: 6 (at most 0) at sf_hot
+  - row loop_failures_cold missed: 6  (max 0) at sf_hot, judged by collect.py
+  - row loop_failures_hot missed: 6  (max 0) at sf_hot, judged by collect.py
+  - row critical_loop_cold missed: 887 ps (max 750) at sf_hot, judged by collect.py
+  - row critical_loop_hot missed: 887 ps (max 750) at sf_hot, judged by collect.py
 - **link** (ok, 546 CPU s, 427 s):
   - margin_ui=0.3782, margin_1e15_ui=0.3538, window_ui=0.4186, left_ui=0.2295, right_ui=0.1891, trainings_done=6, trainings=6, cpu_min=9.07
   - row timing_margin met: 0.3782 UI (at least 0.22) at sf_hot
@@ -472,6 +543,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## fs_cold
 
+- **frontend** (ok, 1 CPU s, 1 s):
+  - esd_up_v=2.6425, esd_dn_v=-2.4854, cal_series_off_leak_na=0.012302, cal_shunt_off_leak_na=0.0010334, odt_chord_045=41.002, odt_chord_085=40.938, ec_0p45=265.65, ec_0p55=262.62, ec_0p65=260.18, ec_0p75=258.3, ec_0p85=256.93, ec_0p95=256.09, ec_1p05=255.77, ec_1p15=256.03, ec_1p26=257.07, esd_c_ff_085=256.93, esd_c_min_ff=255.77, esd_c_max_ff=265.65, or_0p45=41.138, or_0p55=41.101, or_0p65=41.066, or_0p75=41.033, or_0p85=41, or_0p95=40.969, or_1p05=40.939, or_1p15=40.909, or_1p26=40.878, odt_r_085=41, odt_r_min=40.878, odt_r_max=41.138 and 31 more
+  - row odt_termination met: 41.0002 ohm (at least 40, at most 57) at fs_cold temp=-40.0
+  - row odt_termination_cold met: 41.0002 ohm (at least 40, at most 57) at fs_cold temp=-40.0
 - **bgr** (ok, 2 CPU s, 2 s):
   - vbg_v=1.2017, vbg_err_pct=0.14257, ibias_dac_ua=9.3046, ibias_dqs_ua=9.3046, ibias_min_ua=9.3046, ibias_max_ua=9.3046, idd_ua=41.41, power_uw=78.264, vbg_line_mv=0.10849, ibias_line_pct=0.010123
   - row bgr_vbg met: 0.1425688 % (at least -1, at most 1) at fs_cold
