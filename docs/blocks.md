@@ -32,14 +32,14 @@ main cursor against a bound of 0.2%. Plot: `docs/channel.png`.
 |---|---|---|---|---|---|
 | pad_esd | capacitance at the pad, 0.85 V | 251 fF | 284 fF | 218 fF | frontend |
 | pad_esd | over 0.45 to 1.26 V | 251-258 fF | 283-299 fF | 218-222 fF | frontend |
-| odt | resistance at 0.85 V (limit 48 at tt) | 48.0 ohm | 55.6 ohm | 41.0 ohm | frontend |
-| odt | over 0.45 to 1.26 V | 46.7-50.1 | 54.4-57.3 | 39.5-43.6 | frontend |
+| odt | resistance at 0.85 V (48 at tt; 40 to 57 everywhere, rows odt_termination and, at ss -40 C, odt_termination_cold) | 48.3 ohm | 56.0 ohm (55.8 at -40 C) | 41.1 ohm | frontend, cells of commit e7065ba (docs/notes/odt-switch-cold.md); 41.0 to 56.1 ohm at the twelve crossed points (sweep/results.md) |
+| odt | over 0.45 to 1.26 V | 48.2-48.5 | 55.8-56.2 | 41.0-41.3 | frontend, the same runs |
 | calsw | series resistance, worst pad level (limit 100 at ss) | 55 ohm | 84 ohm | 34 ohm | frontend |
 | calsw | bandwidth into 150 fF, worst level | 13.0 GHz | 8.4 GHz | 21 GHz | frontend |
 | calsw | shunt resistance at 0.58 / 0.70 / 0.82 VDDQ (about 100 at ss, M5) | 46 / 54 / 65 ohm | 67 / 77 / 92 ohm | 31 / 36 / 44 ohm | frontend |
 | calsw | shunt off: leakage out of vref at 0.82 VDDQ, din at 0.45 V | 0.004 nA | 0.27 nA | 0.001 nA | frontend |
 | front end | pad to din delay | 8.3 ps | 12.1 ps | 5.4 ps | frontend_tran |
-| front end | capacitance at the pin, 600 MHz | 612 fF | 647 fF | 576 fF | frontend |
+| front end | capacitance at the pin, 600 MHz | 595 fF | 633 fF | 555 fF | frontend, cells of commit e7065ba (612, 647 and 576 fF with the ODT before it) |
 | vref | step (0.00375 VDDQ) | 4.500 mV | 4.275 mV | 4.725 mV | vref |
 | vref | largest step error | 0.0007% | 0.018% | 0.009% | vref |
 | vref | string current | 8.9 uA | 7.3 uA | 10.9 uA | vref |
@@ -53,8 +53,10 @@ main cursor against a bound of 0.2%. Plot: `docs/channel.png`.
 
 pad_esd: the kit's ESD diodes (area 70 um^2, perimeter 261.6 um each), sized for HBM 2 kV by
 the edge-current rule (the kit's models do not model failure), and 46 fF of estimated pad metal.
-odt: eight res_high_po legs of 5.73 x 4.35 um (325 ohm each, 59 of it the heads) behind a
-1000 um PMOS enable. calsw: native NMOS gates (nfet_03v3_nvt), the series one 56/0.5 um, the shunt
+odt: eight branches of three res_high_po legs of 5.73 x 0.85 um in series (each about 59 ohm of
+head and 62 of body) behind a 1600 um standard-vt and an 800 um low-vt PMOS enable in parallel
+(docs/notes/odt-switch-cold.md; until commit e7065ba eight legs of 5.73 x 4.35 um behind a
+1000 um standard-vt PMOS, 73.7 ohm at ss -40 C). calsw: native NMOS gates (nfet_03v3_nvt), the series one 56/0.5 um, the shunt
 80/0.7 um (10/0.7 um until M5: 536 to 745 ohm at ss). The calsw rows, the pin's capacitance and
 cal_us are from `signoff sim signoff/lane.toml frontend` and `settle` at each corner with the
 80 um shunt (not a CI run); the pad to din delay (frontend_tran) was not re-run with it. vref: 267 res_high_po units and a tap tree of 63 PMOS and 63 native NMOS, reset code 34
@@ -522,15 +524,20 @@ title; the reasons for sizes stay beside the devices. Figures below name the run
 
     odt: on-die termination of one receiver pin to vddq, 48 ohm at tt (legs, their poly heads
     and the switch together), on while en_b is low. Untrimmed: it follows the res_high_po corners
-    (325 ohm/sq, -15% to +14%) and temperature (the plan expects about 57 ohm at ss, 40 at ff).
-    The enable switch sits on the vddq side, so its source stays at vddq (|vgs| = vddq with en_b
-    at 0 V) and its drain capacitance is bypassed by its own channel while on. en_b is a core
-    logic level (0 / vdd): at vdd the switch is off, its gate about 0.6 V above vddq.
+    (body -15% to +14%, heads +-12.5%) and temperature (body +514 ppm/K), held within the 40 to
+    57 ohm that training was budgeted for at every corner and crossed point (design review T4).
+    Each branch is three short legs in series, so that the heads, which do not move with
+    temperature, are a larger share. The enable switch sits on the vddq side, so its source stays
+    at vddq (|vgs| = vddq with en_b at 0 V) and its drain capacitance is bypassed by its own
+    channel while on; a standard-vt PMOS, whose resistance falls with temperature against the
+    legs', and a low-vt PMOS, which carries ss at -40 C with vddq at 1.14 V, in parallel.
+    en_b is a core logic level (0 / vdd): at vdd the switch is off, its gate about 0.6 V above vddq.
     In the lane the vddq port is the ODT's own supply, so that its DC current can be left out.
-    Measured (benches/blocks/frontend.sp, signoff sim signoff/lane.toml frontend --corner C),
-    incremental resistance at 0.85 V (range over pad levels 0.45 to 1.26 V):
-    tt 48.0 (46.7 to 50.1), ss 55.6 (54.4 to 57.3), ff 41.0 (39.5 to 43.6) ohm;
-    capacitance at the pad, 600 MHz, 0.85 V: 46 fF on, 387 fF off (tt).
+    Measured (benches/blocks/frontend.sp, signoff sim signoff/lane.toml frontend --corner C, cells
+    of commit e7065ba), incremental resistance at 0.85 V (range over pad levels 0.45 to 1.26 V):
+    tt 48.3 (48.2 to 48.5), ss 56.0 (55.8 to 56.2), ff 41.1 (41.0 to 41.3) ohm, ss at -40 C 55.8;
+    capacitance at the pad, 600 MHz, 0.85 V: 28 fF on, 840 fF off (tt). Before (commit 1b4aeb8):
+    tt 48.0, ss 55.6, ff 41.0, ss at -40 C 73.7 ohm; 46 fF on, 387 fF off (docs/notes/odt-switch-cold.md).
 
 ### rx_lane
 

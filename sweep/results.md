@@ -11,13 +11,14 @@ records were collected.
 
 Runs made on:
 - commit 23263e29b61c0b9ef54416c1f0cb41c5511c3f95 (clean), sweep started 2026-12-21T12:42:13Z: 48 records
-- commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 36 records
+- commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 35 records
 - commit e7065ba87bad4dfd50c9ad9823044fad1d6b5ea1 (clean), sweep started 2026-12-22T16:46:01Z: 12 records
 - commit 51d6145888ca5068848ee104cb7525feb0d888ef (clean), sweep started 2026-12-21T14:00:44Z: 12 records
+- commit e7d016842638ebf8c97053ee26c364df3c359b5f (clean), sweep started 2026-12-22T16:47:53Z: 1 records
 
 | point | PVT | frontend | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | missed: settle_vref_dac | ok | ok | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot | missed: timing_margin, timing_margin_1e15, timing_margin_tt |
+| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | missed: settle_vref_dac | ok | ok | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot | ok |
 | ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | missed: offset_residual | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot | ok |
 | ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | ok | missed: offset_residual | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot | run failed (status 1) |
 | ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot | ok |
@@ -35,7 +36,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 | point | frontend | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 1 (1) | 3 (3) | 17 (17) | 61 (61) | 73 (74) | 163 (164) | 667 (845) | 839 (1180) | 416 (413) |
+| ss_cold | 1 (1) | 3 (3) | 17 (17) | 61 (61) | 73 (74) | 163 (164) | 667 (845) | 839 (1180) | 233 (174) |
 | ss_cold_vqhi | 1 (1) | 2 (3) | 18 (17) | 61 (61) | 97 (97) | 162 (162) | 634 (796) | 784 (1193) | 590 (744) |
 | ss_hot_vqhi | 1 (1) | 2 (3) | 15 (14) | 57 (57) | 68 (69) | 156 (157) | 619 (792) | 758 (1142) | 304 (290) |
 | ff_hot | 1 (1) | 2 (3) | 14 (14) | 49 (49) | 46 (46) | 176 (177) | 616 (801) | 650 (659) | 658 (750) |
@@ -86,11 +87,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row loop_failures met: 0 (at most 0) at ss_cold
   - row critical_loop_cold missed: 798 ps (max 750) at ss_cold, judged by collect.py
   - row critical_loop_hot missed: 798 ps (max 750) at ss_cold, judged by collect.py
-- **link** (missed: timing_margin, timing_margin_1e15, timing_margin_tt, 416 CPU s, 413 s):
-  - margin_ui=0, margin_1e15_ui=0, window_ui=0, left_ui=0, right_ui=0, trainings_done=0, trainings=6, cpu_min=6.9
-  - row timing_margin missed: 0 UI (at least 0.22) at ss_cold
-  - row timing_margin_1e15 missed: 0 UI (at least 0.22) at ss_cold
-  - row timing_margin_tt missed: 0 UI (at least 0.22) at ss_cold
+- **link** (ok, 233 CPU s, 174 s):
+  - margin_ui=0.3845, margin_1e15_ui=0.3605, window_ui=0.4072, left_ui=0.1922, right_ui=0.215, trainings_done=6, trainings=6, cpu_min=3.86
+  - row timing_margin met: 0.3845 UI (at least 0.22) at ss_cold temp=-40.0
+  - row timing_margin_1e15 met: 0.3605 UI (at least 0.22) at ss_cold temp=-40.0
+  - row timing_margin_tt met: 0.3845 UI (at least 0.22) at ss_cold temp=-40.0
 
 ## ss_cold_vqhi
 
