@@ -37,7 +37,7 @@ strongarm: decision time, trip in the lane's impedances, input and clock load, k
 *                   point, found by bisection on th to 0.1 mV with din at the common mode; each
 *                   trial decides in the second clock period, after a decision at din 100 mV higher
 *                   (a '1') or lower (a '0'); the mean of the two trips; hyst_cmNNN_mv is the trip
-*                   after a '1' less the trip after a '0'. A trip beyond -+25.6 mV is printed as 1e6
+*                   after a '1' less the trip after a '0'. A trip beyond -+51.2 mV is printed as 1e6
 *   din_dip_cmNNN_mv, th_dip_cmNNN_mv  the lane's impedances, the last trial after a '1': how far
 *                   din and th fall within 100 ps of the deciding edge, from their levels at the
 *                   edge; din_pre_cmNNN_mv, th_pre_cmNNN_mv their levels at the edge less those of
@@ -329,18 +329,19 @@ foreach lab 060 061 072 084 097 107 114
     destroy all
     * bisection on vd = din - th less (din0 - th0): the threshold's rails and the other phase's
     * threshold move by -vd; the first decision at din 100 mV higher or lower (the driver's step
-    * through the map). After a '1': 9 steps from -+25.6 mV; after a '0': 5 steps within -+1.6 mV
-    * of the first trip (the hysteresis is a few tenths of a mV), or 9 from -+25.6 mV again where that
-    * bracket does not hold it; both to 0.1 mV. A trip beyond -+25.6 mV is reported as 1e6.
+    * through the map). After a '1': 10 steps from -+51.2 mV; after a '0': 5 steps within
+    * -+1.6 mV of the first trip (the hysteresis is a few tenths of a mV), or 10 from -+51.2 mV
+    * again where that bracket does not hold it; both to 0.1 mV. A trip beyond -+51.2 mV is
+    * reported as 1e6.
     set trip1 = $big
     set trip0 = $big
     set pass = 1
     while $pass < 4
       if $pass = 1
         set prev = 0.1
-        set lo0 = -0.0256
-        set hi0 = 0.0256
-        set nmax = 9
+        set lo0 = -0.0512
+        set hi0 = 0.0512
+        set nmax = 10
       end
       if $pass = 2
         set prev = -0.1
@@ -352,9 +353,9 @@ foreach lab 060 061 072 084 097 107 114
       end
       if $pass = 3
         set prev = -0.1
-        set lo0 = -0.0256
-        set hi0 = 0.0256
-        set nmax = 9
+        set lo0 = -0.0512
+        set hi0 = 0.0512
+        set nmax = 10
       end
       let x = $prev/$kfes
       alter vprl dc = $&x
@@ -438,7 +439,7 @@ foreach lab 060 061 072 084 097 107 114
           set trip1 = $&tr1
           set pass = 2
         else
-          echo "strongarm: trip after a 1 not held within -+25.6 mV at cm $cm (bracket $lo to $hi)"
+          echo "strongarm: trip after a 1 not held within -+51.2 mV at cm $cm (bracket $lo to $hi)"
           set pass = 4
         end
       else
@@ -451,7 +452,7 @@ foreach lab 060 061 072 084 097 107 114
             echo "strongarm: trip after a 0 not within 1.6 mV of the trip after a 1 at cm $cm: searched again"
             set pass = 3
           else
-            echo "strongarm: trip after a 0 not held within -+25.6 mV at cm $cm (bracket $lo to $hi)"
+            echo "strongarm: trip after a 0 not held within -+51.2 mV at cm $cm (bracket $lo to $hi)"
             set pass = 4
           end
         end
