@@ -1,4 +1,4 @@
-strongarm: decision time, trip in the lane's impedances, input and clock load, kickback and energy of the slicer's comparator
+strongarm: the slicer's comparator: timing, trip in the lane, input and clock load, kickback, energy
 * The comparator drives its own srlatch (the load it has in the slicer) with the slicer's wire loads
 * on outp and outn and 25 fF on q (eight crossbar inputs and wire). The clock runs at 600 MHz
 * (half rate of 1.2 Gb/s), 50 ps edges (0 to 100%).
