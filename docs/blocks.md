@@ -72,8 +72,8 @@ steps within 8.3% of a step.
 | strongarm | clock load per slicer | 13.0 fF | 12.8 fF | 13.2 fF | strongarm, runs fix_sa_C |
 | strongarm | energy per decision, alternating, at the three common modes | 920 / 565 / 546 fJ | 837 / 538 / 515 fJ | 962 / 596 / 584 fJ | strongarm, runs fix_sa_C; with Mc/Md 0.5 um 909 / 552 / 535, 825 / 526 / 504, 951 / 583 / 575 fJ (runs pre_sa_C) |
 | strongarm | kickback, worst charge from the inn source in a period (0.61 / 0.84 / 1.07 V) | 6.01 / 8.26 / 10.42 fC | 5.45 / 8.02 / 10.11 fC | 6.55 / 8.61 / 10.84 fC | strongarm, runs fix_sa_C (within 0.001 fC of runs pre_sa_C) |
-| strongarm | trip without mismatch over common modes 0.60 / 0.61 / 0.72 / 0.84 / 0.97 / 1.07 / 1.10 V, largest less smallest (row slicer_trip_cm, max 4 mV; design review U2) | 0.05 mV (trips 0 and -0.05 mV) | 0 mV (all 0) | 0.05 mV (0 and -0.05 mV) | strongarm, runs fix_sa2_tt, fix_sa_ss, fix_sa2_ff; the same with Mc/Md 0.5 um (runs pre_sa_C: 0 / 0 / 0.05 mV); a bisection step is 0.1 mV |
-| strongarm | the same trip move, 20 fixed-seed samples (mismatch; the row is without) | not run | 0.59 to 4.44 mV, mean 2.45, 2 of 20 over 4 mV; offset sigma 7.89 mV at 0.60 V | 0.29 to 6.74 mV, mean 2.42, 5 of 20 over 4 mV; over 0.60 to 0.97 V at most 2.93 mV; offset sigma 8.04 mV at 1.10 V | strongarm `--corner C --samples 20`, runs fix_sa_ss_mc, fix_sa_ff_mc |
+| strongarm | trip without mismatch, din and the threshold behind their lane impedances (design review V6), over common modes 0.60 / 0.72 / 0.84 / 0.97 / 1.07 / 1.14 V, largest less smallest (row slicer_trip_cm, max 4 mV; design review U2; missed) | **12.50 mV** (-8.76 / -9.31 / -7.00 / -2.70 / +0.80 / +3.20) | **13.03 mV** (-6.31 / -6.80 / -4.34 / 0.00 / +3.65 / +6.24) | **11.01 mV** (-11.17 / -11.97 / -9.91 / -5.85 / -2.81 / -0.96) | strongarm, runs sa_C on commit 8409dbd (docs/notes/strongarm-trip-lane.md); on ideal inputs, the bench before: 0.05 / 0 / 0.05 mV over 0.60 to 1.10 V (runs fix_sa2_tt, fix_sa_ss, fix_sa2_ff) |
+| strongarm | the trip move on ideal inputs over 0.60 to 1.10 V, 20 fixed-seed samples (mismatch; the bench before, commit 98e096d's) | not run | 0.59 to 4.44 mV, mean 2.45, 2 of 20 over 4 mV; offset sigma 7.89 mV at 0.60 V | 0.29 to 6.74 mV, mean 2.42, 5 of 20 over 4 mV; over 0.60 to 0.97 V at most 2.93 mV; offset sigma 8.04 mV at 1.10 V | strongarm `--corner C --samples 20`, runs fix_sa_ss_mc, fix_sa_ff_mc |
 | srlatch | set / reset, output 50% to q 50%, q into 25 fF (budget 70 ps at ss) | 38.8 / 39.7 ps | 45.7 / 49.0 ps | 32.8 / 31.5 ps | srlatch |
 | rdac6 | range about vref / largest step, ideal rails | 184.59 / 5.867 mV | 184.59 / 5.868 mV | 184.59 / 5.866 mV | rdac6, runs fix_rdac6_C (cells of commit 45ebacd; the same before) |
 | rdac6 | DNL (budget 1% of an LSB) | 0.44% | 0.57% | 0.34% | rdac6, runs fix_rdac6_C |
@@ -675,12 +675,16 @@ title; the reasons for sizes stay beside the devices. Figures below name the run
     (the DQ input, shared by eight slicers) and inn = th (the threshold DAC's output).
     Budget (architecture, R8, L3, M2): over an input common mode of 0.61 to 1.07 V, a 20 mV input
     resolves through the srlatch in at most 270 ps at ss (clk 50% rising to q at 50%); offset sigma at
-    most 8 mV; input capacitance at most 30 fF. Design review U2: the trip may move by at most 4 mV
-    over 0.60 to 1.10 V without mismatch (row slicer_trip_cm), since the trim is taken at vref.
+    most 8 mV; input capacitance at most 30 fF. Design review U2 and V6: the trip may move by at most
+    4 mV over 0.60 to 1.14 V without mismatch, with din and the threshold behind their lane
+    impedances (row slicer_trip_cm), since the trim is taken at vref.
     Measured (strongarm bench at ss, run fix_sa_ss, Mc/Md 2 um): 286.2 ps at 0.61 V, 16.2 ps over
     (signoff/pending, slicer-tq; 279.9 ps with Mc/Md 0.5 um); 14.2 fF of input; the trip without
-    mismatch within one bisection step (0.1 mV) over 0.60 to 1.10 V at tt, ss and ff (runs fix_sa2_tt,
-    fix_sa_ss, fix_sa2_ff); with mismatch the trip moves by 0.29 to 6.74 mV over 0.60 to 1.10 V
+    mismatch in the lane's impedances moves 12.50, 13.03 and 11.01 mV at tt, ss and ff (runs sa_C,
+    commit 8409dbd; kickback into unequal impedances, docs/notes/strongarm-trip-lane.md; pending);
+    on ideal inputs it stayed within one bisection step (0.1 mV) over 0.60 to 1.10 V (runs
+    fix_sa2_tt, fix_sa_ss, fix_sa2_ff); with mismatch, on ideal inputs, the trip moves by 0.29 to
+    6.74 mV over 0.60 to 1.10 V
     at ff (20 samples, 5 over 4 mV, the move above 0.97 V: run fix_sa_ff_mc; an earlier
     sensitivity study put the offset's growth at 1.07 V on the latch PMOS's mismatch,
     docs/notes/strongarm-high-cm-offset.md; not probed for these samples). Two StrongARM attempts at 30 fF took 408.8
