@@ -21,8 +21,8 @@ strongarm: the slicer's comparator: timing, trip in the lane, input and clock lo
 *   The real rdac6, not a Thevenin equivalent: at the kick's time scale its out holds 197 fF at tt
 *   (the 72 fF MIM and the ladder's poly, which the kit's resistor model puts at each unit's ends),
 *   237 fF at ss and 161 fF at ff, behind which 1.46, 1.71 and 1.23 kohm lead to the 0.5 pF; a
-*   fixed equivalent would miss that spread of about 20%, and its trips at tt already lay 0.1 to
-*   0.3 mV off. The cell doubles the time of the trips (docs/notes/strongarm-trip-lane.md).
+*   fixed equivalent would miss that spread of about 20% (trips up to 3.5 mV off at ss and ff; at
+*   tt 0.2 mV). The cell doubles the time of the trips (docs/notes/strongarm-trip-lane.md).
 *
 * Figures (ps, mV, fF, fC, fJ) at input common modes (cmNNN): timing, kickback, energy and input
 * capacitance at 0.61, 0.84 and 1.07 V; the trip (trip_cmNNN_mv, hyst_cmNNN_mv and the levels below)

@@ -63,10 +63,10 @@ The node holds 197 fF at tt, not the 72 fF of its MIM: the kit's res_high_po mod
 each unit's poly capacitance (about 37 fF for a 0.35 x 1000 um unit) at each of its ends, and seven
 units (the four strings of the MSB leg's array and the three of the last series array) end on out,
 about 125 fF. A Thevenin equivalent measured at tt (197.5 fF, 1460 ohm to 0.5 pF, 996 kohm to the
-rails' middle) gave at tt trips 0.2 to 0.3 mV under the cell's (trip_move 12.40 against 12.50 mV,
-run f_tt_thev), but at ss and ff, where the cell's values move by about 20%, trips up to 3.4 mV
-off (ss 11.80 against 13.03 mV, trip at 0.97 V -2.98 against 0.00; ff 12.20 against 11.01 mV, at
-1.14 V +2.53 against -0.96 mV; runs f_ss_thev, f_ff_thev). The bench has no corner in hand to
+rails' middle) gave at tt trips 0.17 to 0.27 mV under the cell's (trip_move 12.40 against
+12.50 mV, run f_tt_thev), but at ss and ff, where the cell's values move by about 20%, trips up to
+3.5 mV off (ss 11.80 against 13.03 mV, at 1.14 V +2.88 against +6.24 mV; ff 12.20 against
+11.01 mV, at 1.14 V +2.53 against -0.96 mV; runs f_ss_thev, f_ff_thev). The bench has no corner in hand to
 choose an equivalent by, so it carries the cell; the cell doubles the trip's time (below).
 
 **Cost.** Side by side at a load average of about 7 on 8 cores, at tt: 59.6 CPU-s against 28.8 s
