@@ -24,7 +24,7 @@ set -euo pipefail
 
 root=$PWD
 : "${SIGNOFF_DIR:?run through signoff}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
-: "${SIGNOFF_VDD:?}" "${SIGNOFF_VDDQ:?}" "${SIGNOFF_PROCESS:?}"
+: "${SIGNOFF_VDD:?}" "${SIGNOFF_VDDQ:?}"
 for f in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/benches/nodeset.sh" "$root/benches/lib.sh" "$root/benches/blocks/gen_offset.py"; do
     [ -s "$f" ] || { echo "error: $f is missing" >&2; exit 1; }
 done
@@ -36,9 +36,26 @@ source "$root/benches/lib.sh"
 cd "$SIGNOFF_DIR"
 
 gen() { python3 "$root/benches/blocks/gen_offset.py" "$@" "$root" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" \
-    "$SIGNOFF_VDD" "$SIGNOFF_VDDQ" "$SIGNOFF_PROCESS"; }
+    "$SIGNOFF_VDD" "$SIGNOFF_VDDQ"; }
+# solve NAME [OUT...]: runs NAME.sp (its operating points by Newton, then source stepping); where
+# ngspice finds no operating point that way, runs NAME_gmin.sp (the same deck, gmin stepping before
+# the source stepping) in its place: its log and notes become NAME.log and NAME.err, the first
+# attempt's are kept as NAME_src.log and NAME_src.err. Neither falls back to ngspice's transient
+# operating point, whose state is not a DC solution (gen_offset.py, HOMOTOPY;
+# docs/notes/offset-bench-op-fallback.md). Any other failure ends the bench.
+solve() {
+    local name=$1; shift
+    if (spice "$name" "$@") 2> "$name.try"; then rm -f "$name.try"; return; fi
+    if ! grep -q 'operating point could not be simulated' "$name.err"; then cat "$name.try" >&2; exit 1; fi
+    rm -f "$name.try"
+    echo "offset: $name.sp found no operating point by source stepping; ${name}_gmin.sp in its place"
+    mv "$name.log" "${name}_src.log"; mv "$name.err" "${name}_src.err"
+    spice "${name}_gmin" "$@"
+    cp "${name}_gmin.log" "$name.log"; cp "${name}_gmin.err" "$name.err"
+}
+
 gen
-spice offset_dc
+solve offset_dc
 # vref's code for the run, chosen by offset_dc.sp (the eye's middle at DC, gen_offset.py's
 # eye_middle_vref_code), and the levels it was chosen from: each printed once, and numeric
 awk '
@@ -55,7 +72,7 @@ awk '
     }' offset_dc.log > offset_vref.txt
 cat offset_vref.txt
 gen --vref "$(awk '$1 == "vref_code" { print $3 }' offset_vref.txt)"
-spice offset_op offset_op.txt
+solve offset_op offset_op.txt
 # offset_dc.sp must have drawn the same mismatch sample as offset_op.sp: vref's 64 taps (the
 # string's, which neither cal, the driver nor the code moves by more than microvolts) within
 # 10 uV of each other in both (0.5 uV apart in tt samples 1 and 2, run trim_off_tt2chk; another

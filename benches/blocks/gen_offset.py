@@ -28,6 +28,12 @@ Three decks (benches/offset.sh runs them), the same circuit in the same order, s
   (calsw's leakage out of vref, 15 uV at ss). Each slicer's threshold at the run's first
   operating point (th_sS, the state of offset_op.sp's op) must lie within 10 uV of
   offset_op.sp's (benches/offset.sh): the check that both decks drew the same sample.
+offset_dc.sp and offset_op.sp each solve from a cold start, by Newton and then source stepping;
+where that finds no operating point, benches/offset.sh runs the deck's copy offset_dc_gmin.sp or
+offset_op_gmin.sp (gmin stepping first) in its place. No deck falls back to ngspice's transient
+operating point, whose state after a fixed time is not a DC solution (HOMOTOPY, RUN_HOMOTOPY;
+docs/notes/offset-bench-op-fallback.md). vref's 64 taps in offset_dc.sp and offset_op.sp must
+agree within 10 uV (benches/offset.sh), the same check between those two decks.
 
 The run (offset_run.sp's control script):
 1. Calibration as the logic does it (docs/logic.md, "Calibration"): cal = 1, din on vref through
@@ -89,11 +95,11 @@ the run with an error naming the slicer, code and step (an unknown vector and a 
 benches/offset.sh fails on), so that no figure is printed (review R12).
 
 Usage (benches/offset.sh calls it in the run folder):
-    python3 benches/blocks/gen_offset.py ROOT HEADER NETLIST VDD VDDQ PROCESS [TMAX_PS]
-        writes offset_dc.sp
-    python3 benches/blocks/gen_offset.py --vref CODE ROOT HEADER NETLIST VDD VDDQ PROCESS [TMAX_PS]
-        writes offset_op.sp and offset_run.sp with vref at CODE (offset_dc.sp's vref_code)
-PROCESS is the corner's process (tt, ss, ff, sf, fs): it sets the charge tolerance.
+    python3 benches/blocks/gen_offset.py ROOT HEADER NETLIST VDD VDDQ [TMAX_PS]
+        writes offset_dc.sp and offset_dc_gmin.sp
+    python3 benches/blocks/gen_offset.py --vref CODE ROOT HEADER NETLIST VDD VDDQ [TMAX_PS]
+        writes offset_op.sp, offset_op_gmin.sp and offset_run.sp with vref at CODE (offset_dc.sp's
+        vref_code)
 The decks are generated: edit this file, not the decks.
 """
 import sys
@@ -116,21 +122,32 @@ MARGIN = 0.5e-3          # a level aimed at a bound p_s -+ lr lies this far insi
 NMAX = 20                # levels a phase at most, after its warm-up (a count, not a time)
 CODES = (1, 31, 62)
 NS = 8
-# the cold operating point of offset_op.sp: source stepping from the start (gminsteps=0). The
-# default, Newton then dynamic and true gmin stepping, took about 1,950 iterations at ss; source
-# stepping about 500, to the same solution within 8 nV (docs/notes/offset-bench-minute.md)
-OP_OPTIONS = "klu noinit gminsteps=0"
-# the run's transients: a charge tolerance of 0.1 pC (1e-13 C) in place of ngspice's 0.01 pC: a calibration
-# trial took 16 to 28% fewer transient iterations at ss and tt, but a third more at ff, where each
-# time point then takes about ten (docs/notes/offset-bench-minute.md). At the ff process ngspice's own
-# 0.01 pC (CHGTOL_FF): at ff sample 1, 0.1 pC put slicers 0 and 1 a code lower and the residual
-# 3.4 mV higher than 0.01 pC, in more iterations (docs/notes/offset-bench-cut3.md). Device bypass
-# (a device whose terminal voltages moved less than the Newton tolerance keeps its last
-# evaluation): 2% more iterations, 17% fewer instructions a calibration trial (cachegrind), the
-# same codes and trips within 0.01 mV at ss sample 1 (docs/notes/offset-bench-cut3.md)
+# the cold operating points of offset_dc.sp and offset_op.sp. The homotopy is set by ngspice's
+# `optran` command (its first three entries: Newton first, gmin stepping, source stepping; a step
+# of 0 turns off ngspice's transient operating point, on by default, which after 10 us of a
+# transient takes the state it reached for the operating point: at ss sample 5 that left vbg 50 mV
+# and vref's taps 15 to 122 uV from the DC solution, and the decks' check stopped the run;
+# docs/notes/offset-bench-op-fallback.md). First attempt: Newton, then source stepping (the default,
+# Newton then dynamic and true gmin stepping, took about 1,950 iterations at ss; source stepping
+# about 500, to the same solution within 8 nV: docs/notes/offset-bench-minute.md). Where that finds
+# no operating point, benches/offset.sh runs the deck's _gmin copy: Newton, gmin stepping, then
+# source stepping. Either gives a DC solution, or none and an error.
+OP_OPTIONS = "klu noinit"
+HOMOTOPY = {"": "optran 1 0 1 0 1u 0", "_gmin": "optran 1 1 1 0 1u 0"}
+# the run's transients: ngspice's own homotopy for their operating points (Newton, gmin stepping,
+# source stepping), without the transient operating point, whose state would not hold the
+# references' .ic nodes: an operating point not found is an error, not a start elsewhere
+RUN_HOMOTOPY = "optran 1 1 1 0 1u 0"
+# the run's transients. Device bypass (a device whose terminal voltages moved less than the
+# Newton tolerance keeps its last evaluation): 2% more iterations, 17% fewer instructions a
+# calibration trial (cachegrind), the same codes and trips within 0.01 mV at ss sample 1
+# (docs/notes/offset-bench-cut3.md). One charge tolerance at every corner, 3 fC (3e-15 C), chosen
+# by runs of samples 1 to 4 at tt, ss and ff with 1, 3, 10, 30 and 100 fC (docs/notes/
+# offset-bench-cut3.md, "One charge tolerance"): with the same calibration codes 3 fC gave the
+# trips of 1 fC within 0.02 mV at ff, where ngspice's own 10 fC moved the residual at code 62 by
+# 2.3 and 4.9 mV and 30 and 100 fC by more; at tt and ss 10 fC and 3 fC agreed within 0.12 mV
 RUN_OPTIONS = "klu noinit bypass=1"
-CHGTOL = 1e-13
-CHGTOL_FF = 1e-14
+CHGTOL = 3e-15
 TMAX_DEFAULT = 50e-12    # largest time step (20 ps gave the same codes and trips: docs/notes/offset-bench-search.md; 100 ps did not: offset-bench-minute.md)
 
 
@@ -260,6 +277,12 @@ def calibration(vdd, vddq, tmax):
     return out
 
 
+def all_of(terms):
+    """A control-language condition that holds when every one of terms does: each term in its
+    own parentheses, joined by &."""
+    return " & ".join(f"({t})" for t in terms)
+
+
 def next_level(p, c, vddq):
     """Lines (inside the search's transient) that set $lv{p} to the drive of phase p's next level.
     Only the figures' worst cases are resolved: a slicer's residual |trip - p_s| lies between
@@ -293,8 +316,10 @@ def next_level(p, c, vddq):
                "          let tgt = bdn",
                "        end",
                "      end"]
-        resonly = f"lr > {2 * MARGIN:.6e}" + (f") & (bmx{s} <= lb" if c == 31 else "")
-        out += [f"    if ({resonly})"] + bnd + ["    end", "  end", "end"]
+        # a candidate by its residual alone (at code 31: not by its offset before trim), with a
+        # largest nearest point far enough from p_s to aim inside it
+        resonly = all_of([f"lr > {2 * MARGIN:.6e}"] + ([f"bmx{s} <= lb"] if c == 31 else []))
+        out += [f"    if {resonly}"] + bnd + ["    end", "  end", "end"]
     out += ["if wmax < 0",
             f"  let done{p} = 1",
             "else",
@@ -540,8 +565,8 @@ def eye_middle_vref_code():
     return out
 
 
-def dc_deck(header, netlist, root, vdd, vddq):
-    ctl = [".control", "set noaskquit",
+def dc_deck(header, netlist, root, vdd, vddq, homotopy):
+    ctl = [".control", "set noaskquit", homotopy,
            "* din's two static levels: cal = 0, the driver at 0 and at VDDQ",
            "alter vcal = 0", f"alter vcalb = {vdd}",
            f"dc vdrv 0 {vddq} {vddq}"]
@@ -554,8 +579,8 @@ def dc_deck(header, netlist, root, vdd, vddq):
             + f".option {OP_OPTIONS}\n" + "\n".join(ctl) + "\n")
 
 
-def op_deck(header, netlist, root, vref_code):
-    ctl = [".control", "set noaskquit", "op", "print all > offset_op.txt",
+def op_deck(header, netlist, root, vref_code, homotopy):
+    ctl = [".control", "set noaskquit", homotopy, "op", "print all > offset_op.txt",
            # the chosen code's tap in the same solution: vref must be its tap
            "let vr = v(vref)", f"let tap = v(xvref.t{vref_code})",
            "echo \"vref_v = $&vr\"",
@@ -571,8 +596,8 @@ def op_deck(header, netlist, root, vref_code):
             + f".option {OP_OPTIONS}\n" + "\n".join(ctl) + "\n")
 
 
-def run_deck(header, netlist, root, vdd, vddq, tmax, chgtol, vref_code):
-    ctl = [".control", "set noaskquit", SAVE]
+def run_deck(header, netlist, root, vdd, vddq, tmax, vref_code):
+    ctl = [".control", "set noaskquit", RUN_HOMOTOPY, SAVE]
     ctl += calibration(vdd, vddq, tmax)
     ctl += operation(vdd, vddq, tmax)
     ctl += ["rusage all", ".endc", ".end"]
@@ -582,7 +607,7 @@ def run_deck(header, netlist, root, vdd, vddq, tmax, chgtol, vref_code):
             f".include \"{header}\"\n.include \"{netlist}\"\n"
             + circuit(root, vref_code)
             + "* the references held at their solution through every operating point (offset_op.sp)\n"
-            + f".include offset_ic.inc\n.option {RUN_OPTIONS} chgtol={chgtol:.0e}\n"
+            + f".include offset_ic.inc\n.option {RUN_OPTIONS} chgtol={CHGTOL:.0e}\n"
             + "\n".join(ctl) + "\n")
 
 
@@ -594,22 +619,21 @@ def main():
             sys.exit("gen_offset.py: --vref needs vref's code, 0..63")
         vref_code = int(args[1])
         args = args[2:]
-    if len(args) not in (6, 7):
+    if len(args) not in (5, 6):
         sys.exit(__doc__)
-    root, header, netlist, vdd, vddq, process = args[:6]
-    if process not in ("tt", "ss", "ff", "sf", "fs"):
-        sys.exit(f"gen_offset.py: unknown process {process!r}")
-    tmax = float(args[6]) * 1e-12 if len(args) == 7 else TMAX_DEFAULT
-    chgtol = CHGTOL_FF if process == "ff" else CHGTOL
+    root, header, netlist, vdd, vddq = args[:5]
+    tmax = float(args[5]) * 1e-12 if len(args) == 6 else TMAX_DEFAULT
     vdd, vddq = float(vdd), float(vddq)
     if vref_code is None:
-        with open("offset_dc.sp", "w") as f:
-            f.write(dc_deck(header, netlist, root, vdd, vddq))
+        for suffix, homotopy in HOMOTOPY.items():
+            with open(f"offset_dc{suffix}.sp", "w") as f:
+                f.write(dc_deck(header, netlist, root, vdd, vddq, homotopy))
         return
-    with open("offset_op.sp", "w") as f:
-        f.write(op_deck(header, netlist, root, vref_code))
+    for suffix, homotopy in HOMOTOPY.items():
+        with open(f"offset_op{suffix}.sp", "w") as f:
+            f.write(op_deck(header, netlist, root, vref_code, homotopy))
     with open("offset_run.sp", "w") as f:
-        f.write(run_deck(header, netlist, root, vdd, vddq, tmax, chgtol, vref_code))
+        f.write(run_deck(header, netlist, root, vdd, vddq, tmax, vref_code))
 
 
 if __name__ == "__main__":
