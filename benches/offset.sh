@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # benches/offset.sh -- the command bench `offset`: the eight slicers' offsets before and after trim
-# (rows offset_residual, offset_before_trim), one mismatch sample a run.
+# (rows offset_residual, offset_before_trim), one mismatch sample a run; in CI at tt, ss and ff,
+# 20 samples each (signoff/lane.toml).
 #
 # The decks and the method are benches/blocks/gen_offset.py's (its docstring). Three passes:
 #   1. offset_dc.sp: the whole circuit with cal = 0 and the driver at 0 and at VDDQ (a DC sweep):
@@ -8,7 +9,10 @@
 #      printed with din's two levels (vref_code, din_lo_v, din_hi_v, din_mid_v);
 #   2. offset_op.sp: the whole circuit at the calibration's start, vref at that code, one op from
 #      a cold start (source stepping), `print all` into offset_op.txt, and vref_v;
-#   3. offset_run.sp (its charge tolerance by the corner's process, gen_offset.py): the same circuit with bgr's and dacref's nodes and the nets vbg, ibias_dac,
+#      where source stepping finds no operating point in 1 or 2, the deck's _gmin copy runs in its
+#      place (solve, below); no deck takes ngspice's transient operating point;
+#   3. offset_run.sp (one charge tolerance at every corner, gen_offset.py's CHGTOL): the same
+#      circuit with bgr's and dacref's nodes and the nets vbg, ibias_dac,
 #      vref, vhi and vlo held by .ic at that solution (benches/nodeset.sh), so that each of its
 #      transients' operating points converges in a few Newton iterations; the calibration and the
 #      three searches.
@@ -19,7 +23,8 @@
 # Figures (mV unless named): before_mv, residual_mv; cal_sS (codes), before_sS, res_cC_sS, res_cC,
 # step_cC (the search's resolution: the largest distance between the two din levels around a
 # trip), vref_cal and vref_cC (V), vref_code, din_lo_v, din_hi_v, din_mid_v and vref_v (V), cpu_min. Each slicer's threshold at the first operating point
-# of both decks is compared (the decks' mismatch draws; th_sS in offset_run.log).
+# of both decks is compared (the decks' mismatch draws; th_sS in offset_run.log), and vref's 64 taps
+# of offset_dc.sp and offset_op.sp.
 set -euo pipefail
 
 root=$PWD

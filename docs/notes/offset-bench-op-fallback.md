@@ -55,5 +55,7 @@ ss sample 5 on the copy of commit e166fbd with the fix: offset_dc.sp's source st
 iterations, 10.6 s, against 2,756 and 9.3 s for the stepping and the transient op before), vref
 code 36, the taps within 2.2 uV, cal codes 30 32 32 30 32 32 31 32, residual 7.064 mV (code 1;
 4.97 and 0.11 at codes 31 and 62), before_mv 10.83 mV, cpu_min 0.78. On this branch the same
-sample gives residual 5.322 mV and before_mv 12.889 mV with the taps within 2.3 uV; the 20 ss
-samples of the final bench are in signoff/pending (lane:spec:offset_residual).
+sample gave residual 5.322 mV and before_mv 12.889 mV with the taps within 2.3 uV before the
+charge tolerance went to 3 fC, and 5.678 mV in the 20 ss samples of the bench of commit 90f95d8
+(run build/off_ss20, every sample measured, no deck needing its gmin copy; docs/notes/
+offset-trim-middle.md, "On the bench of commit 90f95d8").

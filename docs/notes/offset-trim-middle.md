@@ -208,3 +208,36 @@ on commit e166fbd (cells of commit 45ebacd), the three corners side by side:
   the comparator's trip in the lane moves at the high common mode (what is left, above), and
   16 mV marks a trip beyond the search's reach. The rule without the channel's resistance put
   code 62 near 1.10 V there and missed in 2 of 20 samples.
+
+## On the bench of commit 90f95d8 (the termination of commit e7065ba, one charge tolerance)
+
+Since the runs above: the termination cold (commit e7065ba, docs/notes/odt-switch-cold.md), which
+moves din's levels and so vref's code; no deck of the bench takes ngspice's transient operating
+point (docs/notes/offset-bench-op-fallback.md: ss sample 5 had stopped on it); one charge tolerance
+of 3 fC at every corner (docs/notes/offset-bench-cut3.md, "One charge tolerance": the 10 fC carried
+at ff had not converged at code 62). Runs: `signoff sim signoff/lane.toml offset --corner C
+--samples 20 -j 4 --out build/off_C20` on commit 90f95d8, tt, then ss, then ff, at a load average
+of 4 to 7 on 8 cores (other workers' runs):
+
+| corner | vref code (samples) | residual_mv | over 12 mV | worst code | before_mv | cpu_min a run | run's wall time |
+|---|---|---|---|---|---|---|---|
+| tt | 41 to 42 (vref 0.880 to 0.885 V) | 6.475 to 11.108 (mean 8.18) | 0 of 20 | 1 in 18, 62 in 2 (samples 4, 17) | 7.908 to 21.881 | 1.00 to 1.50 (mean 1.26) | 382 s |
+| ss | 36 to 37 (0.815 to 0.819 V) | 5.197 to 8.857 (mean 6.66) | 0 of 20 | 1 in 12, 62 in 7, 31 in 1 | 6.312 to 21.588 | 0.77 to 1.30 (mean 1.02) | 318 s |
+| ff | 46 to 47 (0.950 to 0.954 V) | 7.15 to 11.382 (mean 8.94) | 0 of 20 | 1 in 17, 62 in 3 (samples 2, 4, 8) | 8.957 to 23.529 | 1.32 to 2.09 (mean 1.64) | 514 s |
+
+Every sample measured: ss sample 5 gives 5.678 mV; no deck needed its gmin-stepping copy; vref's
+taps in offset_dc.sp and offset_op.sp agree within 0.6 uV at tt, 2.4 uV at ss and 5.0 uV at ff
+(the check's bound 10 uV). step_mv at most 0.501 mV at tt and ff and 0.71 mV at ss (sample 19).
+The 60 runs took 78.2 CPU-minutes by the bench's own cpu_min (25.1, 20.3 and 32.8 at tt, ss and
+ff; signoff's own work included, `/usr/bin/time`: 1,510, 1,223 and 1,972 CPU-s).
+
+At ff code 62 now decides near 1.13 V (vref 0.950 to 0.954 V plus 30.5 steps), above the 1.10 V
+that the comparator is tested to (the design review, V3); its residual there is at most 8.75 mV
+(sample 2) over these samples, and the row is met at every corner. Against the runs of commit
+e166fbd (m_off_ff20: 9 of 20 over, all at code 62): the same bench at ff with the 10 fC carried
+there before (build/cand_1e-14, `--out build/ch_ff20`, otherwise commit 90f95d8) gives 8.256 to
+12.47 mV, 2 of 20 over (sample 19, 12.47 mV at code 62; sample 20, 12.259 mV at code 1), so the
+termination (its cells the one difference between those two runs: vref's code 47 to 48 before, 46
+to 47 now) took seven of the nine misses and the tolerance the other two. Those two samples at 1 fC (the bench by hand on their header and
+cells, build/hand/ff19_1fC and ff20_1fC, CHGTOL 1e-15): 10.381 and 11.383 mV with the codes of the
+3 fC runs, against 10.255 and 11.382 mV at 3 fC.
