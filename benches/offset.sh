@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # benches/offset.sh -- the command bench `offset`: the eight slicers' offsets before and after trim
-# (rows offset_residual, offset_before_trim), one mismatch sample a run.
+# (rows offset_residual, offset_before_trim), one mismatch sample a run; in CI at tt, ss and ff,
+# 20 samples each (signoff/lane.toml).
 #
 # The decks and the method are benches/blocks/gen_offset.py's (its docstring). Three passes:
 #   1. offset_dc.sp: the whole circuit with cal = 0 and the driver at 0 and at VDDQ (a DC sweep):
@@ -8,7 +9,10 @@
 #      printed with din's two levels (vref_code, din_lo_v, din_hi_v, din_mid_v);
 #   2. offset_op.sp: the whole circuit at the calibration's start, vref at that code, one op from
 #      a cold start (source stepping), `print all` into offset_op.txt, and vref_v;
-#   3. offset_run.sp (its charge tolerance by the corner's process, gen_offset.py): the same circuit with bgr's and dacref's nodes and the nets vbg, ibias_dac,
+#      where source stepping finds no operating point in 1 or 2, the deck's _gmin copy runs in its
+#      place (solve, below); no deck takes ngspice's transient operating point;
+#   3. offset_run.sp (one charge tolerance at every corner, gen_offset.py's CHGTOL): the same
+#      circuit with bgr's and dacref's nodes and the nets vbg, ibias_dac,
 #      vref, vhi and vlo held by .ic at that solution (benches/nodeset.sh), so that each of its
 #      transients' operating points converges in a few Newton iterations; the calibration and the
 #      three searches.
@@ -19,12 +23,13 @@
 # Figures (mV unless named): before_mv, residual_mv; cal_sS (codes), before_sS, res_cC_sS, res_cC,
 # step_cC (the search's resolution: the largest distance between the two din levels around a
 # trip), vref_cal and vref_cC (V), vref_code, din_lo_v, din_hi_v, din_mid_v and vref_v (V), cpu_min. Each slicer's threshold at the first operating point
-# of both decks is compared (the decks' mismatch draws; th_sS in offset_run.log).
+# of both decks is compared (the decks' mismatch draws; th_sS in offset_run.log), and vref's 64 taps
+# of offset_dc.sp and offset_op.sp.
 set -euo pipefail
 
 root=$PWD
 : "${SIGNOFF_DIR:?run through signoff}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
-: "${SIGNOFF_VDD:?}" "${SIGNOFF_VDDQ:?}" "${SIGNOFF_PROCESS:?}"
+: "${SIGNOFF_VDD:?}" "${SIGNOFF_VDDQ:?}"
 for f in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/benches/nodeset.sh" "$root/benches/lib.sh" "$root/benches/blocks/gen_offset.py"; do
     [ -s "$f" ] || { echo "error: $f is missing" >&2; exit 1; }
 done
@@ -36,9 +41,26 @@ source "$root/benches/lib.sh"
 cd "$SIGNOFF_DIR"
 
 gen() { python3 "$root/benches/blocks/gen_offset.py" "$@" "$root" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" \
-    "$SIGNOFF_VDD" "$SIGNOFF_VDDQ" "$SIGNOFF_PROCESS"; }
+    "$SIGNOFF_VDD" "$SIGNOFF_VDDQ"; }
+# solve NAME [OUT...]: runs NAME.sp (its operating points by Newton, then source stepping); where
+# ngspice finds no operating point that way, runs NAME_gmin.sp (the same deck, gmin stepping before
+# the source stepping) in its place: its log and notes become NAME.log and NAME.err, the first
+# attempt's are kept as NAME_src.log and NAME_src.err. Neither falls back to ngspice's transient
+# operating point, whose state is not a DC solution (gen_offset.py, HOMOTOPY;
+# docs/notes/offset-bench-op-fallback.md). Any other failure ends the bench.
+solve() {
+    local name=$1; shift
+    if (spice "$name" "$@") 2> "$name.try"; then rm -f "$name.try"; return; fi
+    if ! grep -q 'operating point could not be simulated' "$name.err"; then cat "$name.try" >&2; exit 1; fi
+    rm -f "$name.try"
+    echo "offset: $name.sp found no operating point by source stepping; ${name}_gmin.sp in its place"
+    mv "$name.log" "${name}_src.log"; mv "$name.err" "${name}_src.err"
+    spice "${name}_gmin" "$@"
+    cp "${name}_gmin.log" "$name.log"; cp "${name}_gmin.err" "$name.err"
+}
+
 gen
-spice offset_dc
+solve offset_dc
 # vref's code for the run, chosen by offset_dc.sp (the eye's middle at DC, gen_offset.py's
 # eye_middle_vref_code), and the levels it was chosen from: each printed once, and numeric
 awk '
@@ -55,7 +77,7 @@ awk '
     }' offset_dc.log > offset_vref.txt
 cat offset_vref.txt
 gen --vref "$(awk '$1 == "vref_code" { print $3 }' offset_vref.txt)"
-spice offset_op offset_op.txt
+solve offset_op offset_op.txt
 # offset_dc.sp must have drawn the same mismatch sample as offset_op.sp: vref's 64 taps (the
 # string's, which neither cal, the driver nor the code moves by more than microvolts) within
 # 10 uV of each other in both (0.5 uV apart in tt samples 1 and 2, run trim_off_tt2chk; another
