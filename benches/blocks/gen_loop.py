@@ -288,6 +288,7 @@ def main():
 LSB = 5.86e-3                # the DAC's nominal step (dacref: 5.86 mV x vbg / 1.2 V)
 VRESET = 34                  # vref's reset code: the first operating point's, before the middle is set
 SCODE = [1, 62, 21, 42]      # threshold codes of slicers 0..3, the same in both phases
+SLICERS = [(p, k) for p in (0, 1) for k in range(4)]   # xs<p><k>: phase p's slicer k
 # history h -> slicer, per phase (why: the deck's header, written by slicers_deck)
 ASG = {0: [2, 0, 3, 1, 1, 3, 0, 2],
        1: [3, 1, 2, 0, 0, 2, 1, 3]}
@@ -297,8 +298,12 @@ P4 = [0, 0, 1, 1]            # the alternating pattern through the decision latc
 NPRE = 4                     # preamble: din below every threshold, all decisions 0
 NSEC = 12                    # bits a section (8 in the steady pattern: 4 a phase)
 NTAIL = 3
-VOD = 0.0201                 # the critical slicer's overdrive: 20 mV and a 0.1 mV guard, since the
-                             # source read 19.87 to 19.94 mV against the node at the edge (tt, ff)
+VOD = 0.0205                 # the critical slicer's overdrive: 20 mV and a 0.5 mV guard. The held
+                             # reference lags the node: with a 0.1 mV guard the source read 19.75 to
+                             # 19.98 mV against th 20 ps before the edge (od_src_min, cells of commit
+                             # e7d0168: ss 19.98, ss -40 C 19.90, ff 105 C 19.75, ff -40 C 19.75;
+                             # runs build/v5_ss, v5_ffhot, v5_ff), up to 0.35 mV short; the guard
+                             # covers that with 0.15 mV to spare (docs/notes/loop-op-thresholds.md)
 DPRE = -0.150                # preamble din, against code 1's threshold
 TS0 = 2.25 * T               # strobe edge (50 %) of bit 0: rising for even bits, falling for odd
 DCG = 300e-12                # strobe source to slicer clock, estimated (bench buffer and clkgen:
@@ -395,8 +400,11 @@ def slicers_deck():
     w("* the levels of vref's 64 taps; the control script")
     w(f"* then sets vref's code to the tap nearest the middle of the two levels (code {VRESET}, the reset")
     w("* code, until then) and prints the code, both levels and the tap (vref_code, din_high_v,")
-    w("* din_low_v, eye_mid_v, vref_v), and at each transient's operating point vref less its tap")
-    w("* (vref_op_err_<run>_mv; over 1 mV the loop figures are not printed).")
+    w("* din_low_v, eye_mid_v, vref_v). At each transient's operating point it reads vref less its tap")
+    w("* (vref_op_err_<run>_mv, at most 1 mV) and each of the eight thresholds less its code's tap, the")
+    w(f"* ideal DAC's value vref + (code - 31.5) x {LSB * 1e3:.2f} mV about the vref there (the worst,")
+    w(f"* th_op_err_<run>_mv, at most half a step, {LSB * 1e3 / 2:.2f} mV; design review V5); a run off")
+    w("* either prints no failure count and no loop figures, and names the slicer and code.")
     w("*")
     w("* Clocks: an ideal 600 MHz strobe (40 ps edges) through a bench buffer (the delay line's last two")
     w("* stages) into clkgen A, which gives clk0 and clk150. clk1 comes from a second clkgen, B, fed the")
@@ -424,8 +432,14 @@ def slicers_deck():
     w("*   loop_c1_ps, loop_c62_ps, loop_late_ps, loop_early_ps  the worse of two; loop_ps the worst")
     w("*   failures        decisions that leave the bit sent (vdd/2) in their hold window (the other")
     w("*                   phase's clock at 90 % to this phase's next clock at 10 %), both runs")
-    w("*   loop_missed     bits or clock edges whose measure found nothing (each is named); the loop")
-    w("*                   figures are printed only when none is missed (R12)")
+    w("*   loop_missed     bits or clock edges whose measure found nothing (each is named)")
+    w("*   loop_op_void    checks of the operating point that failed (vref, thresholds), both runs; the")
+    w("*                   failure count and the loop figures are printed only when both of these are 0")
+    w("*                   (R12, V5)")
+    w("*   th_c1_op_<run>_mv, th_c62_op_<run>_mv  the thresholds of codes 1 and 62 (phase 0) at the")
+    w("*                   operating point")
+    w("*   th_drift_<run>_mv  the largest drift of a threshold over the run, each read 20 ps before its")
+    w("*                   own clock's 50 % crossing at the first and the last edge (each is logged)")
     w("*   sq_ps, xbar_ps, tree_ps  the parts of the critical decisions, 50 % to 50 %: clock to the")
     w("*                   selected slicer's q, q to the crossbar's y, y to d (tree and latch); each the")
     w("*                   largest over the critical decisions of both runs (not one decision's split)")
@@ -559,8 +573,9 @@ def slicers_deck():
 
     svec = [f"v(s{p}{k})" for p in (0, 1) for k in range(4)]
     yvec = [f"v(y{p}{h})" for p, h in ysave]
-    vecs = ("v(vdd) v(clk0) v(clk1) v(d0) v(d1) v(din) v(dsrc) "
-            "v(xs00.th) v(xs10.th) v(xs01.th) v(xs11.th) ") + " ".join(svec + yvec)
+    thvec = [f"v(xs{p}{k}.th)" for p, k in SLICERS]
+    vecs = ("v(vdd) v(clk0) v(clk1) v(d0) v(d1) v(din) v(dsrc) v(vhi) v(vlo) "
+            + " ".join(thvec + svec + yvec))
     w(".control")
     w("* operating points: Newton's method and its gmin and source stepping fail on this deck at some")
     w("* points (ss, -40 C, vref code 14); the transient op that follows them holds the sources at")
@@ -588,7 +603,7 @@ def slicers_deck():
     w("let vtap = taps[vcode]")
     w("* the thresholds of codes 1 and 62 at the new code: vhi and vlo follow vref (dacref's buffer),")
     w("* so they move by the new tap less vref here; din starts from them (rl0, rh0) until the")
-    w("* track-and-hold takes over, and the drift lines below read from the transient's first point")
+    w("* track-and-hold takes over")
     w("let dvr = vtap - v(vref)")
     w("let thl = v(xs00.th) + dvr")
     w("let thh = v(xs01.th) + dvr")
@@ -609,6 +624,7 @@ def slicers_deck():
         w(f"let vb{i} = vb{i}*v(vdd)")
         w(f"set vb{i} = \"$&vb{i}\"")
     w("set lmiss = 0")
+    w("set lvoid = 0")
     w("set lfail = 0")
     w("set pmiss = 0")
     for run, dsh in (("late", DSH), ("early", -DSH)):
@@ -621,26 +637,49 @@ def slicers_deck():
         w("alter @vrh0[dc] = $thh0")
         w(f"save {vecs} v(vref)")
         w(f"tran 1p {tstop:.6e} 0 20p")
-        w("* the transient's operating point: vref against its tap, the thresholds")
+        w("* the transient's operating point: vref against its tap, the thresholds against their codes'")
+        w("* taps; an operating point that did not reach them voids the run's figures (R12, V5)")
+        w("let nvoid = 0")
         w("let vrop = v(vref)[0]")
         w("let vrerr = (vrop - $vtap0)*1000")
         w("let thlmv = v(xs00.th)[0]*1000")
         w("let thhmv = v(xs01.th)[0]*1000")
         w(f"echo loop: run {run}: vref $&vrop V at the operating point, its tap $vtap0 V")
         w(f"echo vref_op_err_{run}_mv = $&vrerr")
-        w("* an operating point that did not reach the tap voids the run's loop figures (R12)")
         w("if abs(vrerr) gt 1")
         w(f"  echo loop: run {run}: vref at the operating point is $&vrerr mV from its tap, over 1 mV: figures void")
-        w("  set lmiss = \"999\"")
+        w("  let nvoid = nvoid + 1")
         w("end")
         w(f"echo loop: run {run}: thresholds of code 1 $&thlmv mV, code 62 $&thhmv mV at the operating point")
+        w(f"echo th_c1_op_{run}_mv = $&thlmv")
+        w(f"echo th_c62_op_{run}_mv = $&thhmv")
+        w("* each slicer's threshold against its code's tap: the ideal DAC's value of the code about the")
+        w(f"* vref there, vref + (code - 31.5) x {LSB * 1e3:.2f} mV (dacref's rails at vref + 32.5 and")
+        w("* vref - 31.5 LSB, th = vlo + (vhi - vlo) code / 64, at the nominal LSB), within half a step;")
+        w("* the ladder's own tap from vhi and vlo there is logged beside it")
+        w("let thmax = 0")
+        for p, k in SLICERS:
+            c = SCODE[k]
+            w(f"let thop = v(xs{p}{k}.th)[0]")
+            w(f"let therr = (thop - vrop - ({(c - 31.5) * LSB:.6e}))*1000")
+            w(f"let thlerr = (thop - v(vlo)[0] - (v(vhi)[0] - v(vlo)[0])*{c}/64)*1000")
+            w("let thopmv = thop*1000")
+            w(f"echo loop: run {run}: slicer xs{p}{k} (phase {p} code {c}) threshold $&thopmv mV at the"
+              " operating point: $&therr mV off the tap of its code ($&thlerr mV off the ladder tap from vhi"
+              " and vlo)")
+            w("if abs(therr) gt abs(thmax)")
+            w("  let thmax = therr")
+            w("end")
+            w(f"if abs(therr) gt {LSB * 1e3 / 2:.3f}")
+            w(f"  echo loop: run {run}: slicer xs{p}{k} (phase {p} code {c}): its threshold at the operating"
+              f" point is $&therr mV off the tap of its code: over half a step ({LSB * 1e3 / 2:.3f} mV): figures void")
+            w("  let nvoid = nvoid + 1")
+            w("end")
+        w(f"echo th_op_err_{run}_mv = $&thmax")
+        w("let lv = $lvoid + nvoid")
+        w("set lvoid = \"$&lv\"")
         w(f"linearize {vecs}")
         w("let vd = v(vdd)[0]")
-        w("let nl = length(v(xs00.th)) - 1")
-        for nd in ("xs00", "xs10", "xs01", "xs11"):
-            w(f"let dr{nd} = (v({nd}.th)[nl] - v({nd}.th)[0])*1000")
-        w(f"echo loop: run {run}: threshold drift at the end from the operating point, code 1 $&drxs00 mV"
-          " (phase 0), $&drxs10 mV (phase 1), code 62 $&drxs01 mV (phase 0), $&drxs11 mV (phase 1)")
         w("let dt = 1e-12")
         w(f"let ui = {UI:.9e}")
         w(f"let dsh = {dsh:.6e}")
@@ -669,6 +708,48 @@ def slicers_deck():
         w(f"let pe = mean(c1_50[2,{NC - 2}] - c0_50[2,{NC - 2}])*dt - ui - dsh")
         w("let pe_ps = pe*1e12")
         w(f"echo pe_nom_{run}_ps = $&pe_ps")
+        w("* threshold drift at one phase of the clock: each threshold 20 ps before its own clock's 50 %")
+        w("* crossing at that clock's first and last edges of the run (the instant at which the")
+        w("* overdrive is read), so that the kickback's dip within a cycle is not read as drift")
+        w("let thdmax = 0")
+        for c in (0, 1):
+            w(f"let kf{c} = -1")
+            w(f"let kl{c} = -1")
+        w("let k = 0")
+        w(f"while k < {NC}")
+        for c in (0, 1):
+            w(f"  if c{c}_50[k] gt 20")
+            w(f"    if kf{c} lt 0")
+            w(f"      let kf{c} = k")
+            w("    end")
+            w(f"    let kl{c} = k")
+            w("  end")
+        w("  let k = k + 1")
+        w("end")
+        for c in (0, 1):
+            w(f"if kl{c} gt kf{c}")
+            w(f"  let jf = c{c}_50[kf{c}] - 20")
+            w(f"  let jl = c{c}_50[kl{c}] - 20")
+            w("  let tfns = jf*dt*1e9")
+            w("  let tlns = jl*dt*1e9")
+            for k in range(4):
+                nd = f"xs{c}{k}"
+                w(f"  let thf = v({nd}.th)[jf]")
+                w(f"  let thl = v({nd}.th)[jl]")
+                w(f"  let dop = (thf - v({nd}.th)[0])*1000")
+                w("  let dr = (thl - thf)*1000")
+                w("  let thfmv = thf*1000")
+                w(f"  echo loop: run {run}: slicer {nd} (phase {c} code {SCODE[k]}) threshold $&thfmv mV before"
+                  f" the first edge of clk{c} at $&tfns ns ($&dop mV from the operating point): drift $&dr mV"
+                  " to the last at $&tlns ns")
+                w("  if abs(dr) gt abs(thdmax)")
+                w("    let thdmax = dr")
+                w("  end")
+            w("else")
+            w(f"  echo loop: run {run}: clk{c} has fewer than two edges, threshold drift not read")
+            w("  let nmiss = nmiss + 1")
+            w("end")
+        w(f"echo th_drift_{run}_mv = $&thdmax")
         w("compose bits values " + " ".join(str(r["d"]) for r in rows))
         w("compose sect values " + " ".join(str(r["sec"]) for r in rows))
         w("compose crit values " + " ".join("1" if r["crit"] else "0" for r in rows))
@@ -830,10 +911,21 @@ def slicers_deck():
         w(f"echo od_min_{run}_mv = $&odmin")
         w(f"echo od_src_min_{run}_mv = $&odsmin")
         w("")
-    w("* ======== figures")
-    w("echo failures = $lfail")
+    w("* ======== figures: none of the decisions' figures (failures, loop, parts) from a run with a")
+    w("* missed measure or an operating point off its taps")
     w("echo loop_missed = $lmiss")
+    w("echo loop_op_void = $lvoid")
+    w("let lok = 0")
     w("if $lmiss eq 0")
+    w("  if $lvoid eq 0")
+    w("    let lok = 1")
+    w("  end")
+    w("end")
+    w("if lok eq 0")
+    w("  echo loop: a measure missed or an operating point off its taps: no failure count and no loop figures")
+    w("end")
+    w("if lok eq 1")
+    w("  echo failures = $lfail")
     w("  echo loop_c1_late_ps = $l_c1_late")
     w("  echo loop_c1_early_ps = $l_c1_early")
     w("  echo loop_c62_late_ps = $l_c62_late")
@@ -855,6 +947,7 @@ def slicers_deck():
     w("  echo loop_ps = $&a6")
     w("end")
     w("if $pmiss eq 0")
+    w("if lok eq 1")
     w("  compose vsq values $sq_late $sq_early")
     w("  compose vxb values $xb_late $xb_early")
     w("  compose vtr values $tr_late $tr_early")
@@ -864,6 +957,7 @@ def slicers_deck():
     w("  echo sq_ps = $&b1")
     w("  echo xbar_ps = $&b2")
     w("  echo tree_ps = $&b3")
+    w("end")
     w("end")
     w(".endc")
     w(".end")

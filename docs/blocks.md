@@ -197,6 +197,11 @@ other critical decisions (at ss 250 to 256 against 196 to 215 ps; at ff 425 to 4
 148 ps), and the loop reaches 787 ps at tt (the row binds at ss, where it is 651 ps). CPU time of the
 bench (two transient runs, `/usr/bin/time -v`, on a shared machine): 645 s at ss, 641 s at tt,
 1040 s at ff; before the change 443, 455 and 744 s (not separated from the machine's load).
+Since then the bench places codes 1 and 62 about vref at the eye's middle
+(docs/notes/loop-vref-eye-middle.md), and at each transient's operating point checks vref and the
+eight thresholds against their taps (over 1 mV and over half a step: no failure count and no loop
+figures); its drift lines read each threshold just before its own clock's edges, and the 20 mV
+carries a 0.5 mV guard (docs/notes/loop-op-thresholds.md, with the runs).
 The tree as named
 (third attempt, not committed) is 731 ps on the code-1 half at ss (docs/notes/muxtree-named-tree.md).
 
