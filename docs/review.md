@@ -114,7 +114,7 @@ holds the miss, or say that nothing covers them yet.
 
 | | fault | what covers it here | latest result |
 |---|---|---|---|
-| T1 | The comparator stops deciding inside the specified range | the never-rising decisions root-caused (din's kick by four comparators against each threshold node's by one; docs/notes/loop-never-rising.md) and mended (commit 45ebacd: rdac6's out on its own 72 fF with the 0.5 pF behind 1.5 kohm, the latch NMOS 2 um); loop rows at ss -40 C (`critical_loop_cold`, `loop_failures_cold`) and ff 105 C (`critical_loop_hot`, `loop_failures_hot`) in CI beside the locked ss rows, with codes 1 and 62 about the eye's middle (U1): ss 642 ps, ff 105 C 386 ps, tt 474 ps, each with 0 failed decisions; ss -40 C 886 ps with 26 failed decisions (runs build/m_loop_ss, m_loop_ffhot, m_loop_tt; docs/notes/loop-vref-eye-middle.md); `make sweep-pvt` runs the loop bench at the twelve crossed points (not rerun since the fix) | pending rows `lane:spec:critical_loop_cold`, `lane:spec:loop_failures_cold` (three attempts recorded), `loop-crossings` |
+| T1 | The comparator stops deciding inside the specified range | the never-rising decisions root-caused (din's kick by four comparators against each threshold node's by one; docs/notes/loop-never-rising.md) and mended (commit 45ebacd: rdac6's out on its own 72 fF with the 0.5 pF behind 1.5 kohm, the latch NMOS 2 um); loop rows at ss -40 C (`critical_loop_cold`, `loop_failures_cold`) and ff 105 C (`critical_loop_hot`, `loop_failures_hot`) in CI beside the locked ss rows, with codes 1 and 62 about the eye's middle (U1): ss 642 ps, ff 105 C 386 ps, tt 474 ps, each with 0 failed decisions; ss -40 C 886 ps with 26 failed decisions (runs build/m_loop_ss, m_loop_ffhot, m_loop_tt; docs/notes/loop-vref-eye-middle.md), then, with the termination cold mended (commit e7065ba) and the bench's thresholds checked at its operating point (design review V5, commit 6dd3551): ss 641 ps, ss -40 C 740 ps, ff 105 C 385 ps, ff -40 C 352 ps, each with 0 failed decisions (runs build/loop_ss, build/loop_ff; docs/notes/loop-op-thresholds.md); `make sweep-pvt` runs the loop bench at the twelve crossed points (sweep/results.md) | rows met at ss -40 C (10 ps to spare) and ff 105 C; pending row `loop-crossings` |
 | T2 | The crossbar took the comparator's time | the loop bench prints `xbar_ps`; the crossbar's data path resized by four sizings on the loop bench at ss (docs/notes/xbar-widths.md): 152 ps at ss against 170, no failed decision; a one-level crossbar, each gate on only for its history's slicer, 110 ps at ss (312 MOS against 168), not kept since a lane window took 28% more CPU (docs/notes/xbar-one-hot.md); on today's cells 153 ps at ss (run build/m_loop_ss) | pending row `xbar-delay` |
 | T3 | The trim does not hold where the slicer decides | the offset bench at codes 1, 31 and 62 about the eye's middle, the trim at the middle of its interval (U3), by hand (`offset_design`: not in CI); 20 samples a corner on the comparator's fix and the middle rule, without the channel's resistance in the rule: tt 6.15 to 11.50 mV and ss 4.64 to 10.42 mV, none over 12 mV; ff 6.60 to 13.34 mV, 2 of 20 over, both at code 62 near 1.10 V (runs trim_off_*20, docs/notes/offset-trim-middle.md) | pending row `lane:spec:offset_residual` |
 | T4 | The termination collapses cold | not covered yet: no frontend row at ss -40 C; the sweep's link run at ss_cold | pending row `link-ss-cold` |
@@ -123,7 +123,7 @@ holds the miss, or say that nothing covers them yet.
 | T7 | References out of their time and range at the crossings | `make sweep-pvt` records | pending rows `settle-cold`, `bgr-ibias-crossings`, `bgr-vbg-sf-hot` |
 | T8 | Figures in netlists and headers go stale | reading: every cell opens with a title line and a pointer to docs/blocks.md ("Design notes of the cells"), where the descriptions, budgets and figures moved from the cells' heads (commits e0e433a and 3b0204f); the reasons for sizes stay beside the devices; the heads of the rtl modules, read one by one, describe behaviour with no figures; the dac bench's CPU figures moved from its head to its note; the other benches' heads describe their method, with the measured reasons for its choices (time steps, windows) beside them | the design notes in docs/blocks.md partly repeat the blocks' sections (pending `blocks-md-repeats`) |
 | T9 | The README's results come late | the README gives what the IP is, its block diagram and its results table in that order | reading |
-| U1 | The comparator is tested about the reset vref, the lane decides about the trained one | the loop and offset benches set vref's code at run time by the eye's middle at DC (din's two static levels, the DRAM driver's 34 ohm and the channel's DC resistance through the front end at the corner; benches/blocks/channel_dc.py), two codes over the trained lane at tt and ss (42 and 37 against 40 and 35; docs/notes/loop-vref-eye-middle.md); the strongarm bench finds the trip from 0.60 to 1.10 V; the comparator decides at 1.131 V at ff 105 C (code 62, 0 failures) but not at 0.573 V at ss -40 C | pending rows `lane:spec:critical_loop_cold`, `lane:spec:loop_failures_cold` |
+| U1 | The comparator is tested about the reset vref, the lane decides about the trained one | the loop and offset benches set vref's code at run time by the eye's middle at DC (din's two static levels, the DRAM driver's 34 ohm and the channel's DC resistance through the front end at the corner; benches/blocks/channel_dc.py), two codes over the trained lane at tt and ss (42 and 37 against 40 and 35; docs/notes/loop-vref-eye-middle.md); the strongarm bench finds the trip from 0.60 to 1.10 V; the comparator decides at 1.131 V at ff 105 C (code 62, 0 failures) but not at 0.573 V at ss -40 C (vref code 21, the termination cold); with the termination mended (commit e7065ba) the rule gives code 37 at ss -40 C, code 1 at 0.641 V: 740 ps and 0 failures, and at ff 105 C code 46, code 62 at 1.127 V: 385 ps and 0 failures (runs build/loop_ss, build/loop_ff on commit 6dd3551, docs/notes/loop-op-thresholds.md) | met: `critical_loop_cold`, `loop_failures_cold`, `critical_loop_hot`, `loop_failures_hot` (by hand; CI not rerun) |
 | U2 | A trim taken at the slicer's common mode cannot reach the outer slicers | the strongarm bench finds the trip at 0.60, 0.61, 0.72, 0.84, 0.97, 1.07 and 1.10 V and prints `trip_move_mv`; row `slicer_trip_cm` (at most 4 mV, tt, ss and ff, in CI): 0.05, 0 and 0.05 mV (runs fix_sa2_tt, fix_sa_ss, fix_sa2_ff; the cell is symmetric, so without mismatch its trip stays within the bisection's step); with mismatch the move reaches 4.44 mV at ss and 6.74 mV at ff (20 samples, runs fix_sa_ss_mc, fix_sa_ff_mc; docs/blocks.md), and in the lane the trip moves with the threshold node's kick (slicer_decision bench: 2.7 to 7.3 mV low, docs/notes/loop-never-rising.md), which the offset rows judge | the offset rows (T3) |
 | U3 | A nearer-code rule by counting cannot decide without noise | the offset is taken at the middle of the interval that the calibration's search ends in, half an LSB above the code found, in the host's mapping (model/host/map.cpp) and the offset bench alike; host test case tests/cases/host/trim_half_step.txt (trips 0.2 and 0.8 LSB above a code: each within 0.3 LSB of its mapped threshold, against 0.2 and 0.8 LSB below before); the offset bench without mismatch: 2.58, 1.30 and 6.20 mV at codes 1, 31 and 62 at tt (run trim_off_tt0; docs/notes/offset-trim-middle.md) | `make test` (host tests), the offset rows (T3) |
 | U4 | The CI limits could not both hold | as T6 | as T6 |

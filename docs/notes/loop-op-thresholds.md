@@ -74,11 +74,45 @@ bench of this change before the guard, cells of commit e7d0168:
 
 The track-and-hold holds the reference from 15 % of its clock's rise, and the node moves on by
 up to 0.35 mV by the time the overdrive is read. The guard is now 0.5 mV (VOD 20.5 mV): the
-largest shortfall and 0.15 mV to spare. The figures of the runs with it are below.
+largest shortfall and 0.15 mV to spare. With it the source's overdrive reads 20.15 to 20.38 mV
+at the four points (below).
+
+## The loop with these checks, on today's cells
+
+The bench of commit 6dd3551 (this change with the guard) on the cells of commit e7065ba, whose
+termination holds 55.8 ohm at ss -40 C (docs/notes/odt-switch-cold.md):
+`signoff sim signoff/lane.toml loop --corner ss -j 2 --out build/loop_ss` (ss at 105 C, and the
+rows' points ss at -40 C and ss at 105 C again) and `signoff sim signoff/lane.toml loop --corner
+ff -j 1 --out build/loop_ff` (ff at -40 C, the corner's own, twice, and ff at 105 C). Every
+operating point passed both checks (loop_op_void 0) and no measure missed.
+
+| point | din high / low | vref code | code 1 / 62 at the operating point | worst threshold off its tap | failures | loop_ps (c1 late / early, c62 late / early) | sq / xbar / tree ps | od_src_min late / early | drift (largest) | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 105 C | 1.140 / 0.4945 V | 37 | 642.1 / 997.0 mV | +1.45 mV | 0 | 641 (641 / 637, 601 / 609) | 292 / 153 / 210 | 20.38 / 20.38 mV | +0.96 mV | `build/loop_ss` (ss) |
+| ss, -40 C | 1.140 / 0.4948 V | 37 | 640.9 / 997.8 mV | +0.32 mV | 0 | 740 (740 / 721, 721 / 719) | 432 / 154 / 210 | 20.31 / 20.30 mV | +0.90 mV | `build/loop_ss` (ss_temp_-40) |
+| ff, -40 C | 1.260 / 0.6436 V | 47 | 774.4 / 1131.4 mV | +0.25 mV | 0 | 352 (342 / 342, 352 / 351) | 153 / 92 / 107 | 20.15 / 20.17 mV | +2.01 mV | `build/loop_ff` (ff) |
+| ff, 105 C | 1.260 / 0.6337 V | 46 | 770.0 / 1126.7 mV | +0.60 mV | 0 | 385 (381 / 380, 379 / 385) | 165 / 98 / 116 | 20.29 / 20.15 mV | +2.10 mV | `build/loop_ff` (ff_temp_105) |
+
+(The repeats, ss_temp_105 in build/loop_ss and ff_temp_-40 in build/loop_ff, read the same
+figures.) The rows critical_loop_cold and loop_failures_cold are met at ss -40 C: 740 ps against
+750, 0 failed decisions, where the cells before the termination's redesign read 886 ps and 26
+failures at vref code 21 (run build/m_loop_ss, docs/notes/loop-vref-eye-middle.md). With din's
+low level at 0.495 V cold as hot, the rule gives code 37 at both temperatures, and code 1 decides
+at 0.641 V, inside the comparator's 0.60 to 1.10 V. The slow part cold is the comparator: 432 ps
+from clock to q on the critical decisions against 292 ps at ss, 105 C; the crossbar and the tree
+do not move with temperature (154 against 153, 210 against 210 ps). 10 ps are left at ss -40 C.
+At ff 105 C code 62 decides at 1.127 V, over the comparator's 1.10 V, with no failed decision;
+od_min there, din less th on the pin side, reads 0.32 and 0.66 mV (the other phase's precharge
+lift, docs/notes/loop-never-rising.md).
+
+CPU (user, `/usr/bin/time`, the three runs of each command): 1446 s for build/loop_ss (two runs
+side by side, 791 s of wall time), 1288 s for build/loop_ff (one at a time).
 
 ## Runs
 
-From the worktree's root, on commit e7d0168 with this change before the guard (VOD 20.1 mV):
+From the worktree's root, on commit 6dd3551: `build/loop_ss` and `build/loop_ff` above.
+
+On commit e7d0168 with this change before the guard (VOD 20.1 mV):
 - `signoff sim signoff/lane.toml loop --corner ss -j 2 --out build/v5_ss` (ss, ss_temp_-40 and
   ss_temp_105, a repeat of ss)
 - `signoff sim signoff/lane.toml loop --corner ff -j 1 --out build/v5_ff` (ff at -40 C; stopped

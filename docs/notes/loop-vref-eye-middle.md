@@ -187,3 +187,12 @@ From the worktree's root, on commit 45ebacd's cells:
 - probes of the operating point at ss, -40 C: `build/loopcm_dbg/` (not kept)
 
 The run folders are not committed.
+
+## Since: the termination mended
+
+With the termination cold redesigned (commit e7065ba, docs/notes/odt-switch-cold.md: 55.8 ohm at
+ss, -40 C) din's low level at ss, -40 C is 0.495 V, the rule gives vref code 37 and code 1 decides
+at 0.641 V: 740 ps and 0 failed decisions (comparator 432, crossbar 154, tree 210 ps), on the
+bench of commit 6dd3551, which also checks the thresholds at its operating point (run
+build/loop_ss, docs/notes/loop-op-thresholds.md). The rows critical_loop_cold and
+loop_failures_cold are met there, with 10 ps to spare.
