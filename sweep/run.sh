@@ -112,7 +112,12 @@ run_one() {
       # signoff sim prints a bench's first figures on one line and cuts it ('and 23 more'): every
       # figure that the run itself printed, 'name = number', from its own log
       echo "# ---- the run printed:"
-      figures_of "build/sweep/$p.$b/spec/$b/$p"
+      # the run's folder is named after the point, and after the point and temperature when --at
+      # is given (ss_cold_temp_-40.0)
+      local d
+      for d in "build/sweep/$p.$b/spec/$b/$p" "build/sweep/$p.$b/spec/$b/$p"_temp_*; do
+          if [ -d "$d" ]; then figures_of "$d"; fi
+      done
       echo "# ----"
       echo "# exit $rc"
       echo "# seconds $secs"
