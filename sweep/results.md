@@ -11,23 +11,24 @@ records were collected.
 
 Runs made on:
 - commit 23263e29b61c0b9ef54416c1f0cb41c5511c3f95 (clean), sweep started 2026-12-21T12:42:13Z: 48 records
-- commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 36 records
+- commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 24 records
 - commit e7065ba87bad4dfd50c9ad9823044fad1d6b5ea1 (clean), sweep started 2026-12-22T16:46:01Z: 12 records
+- commit 65e7931362f051f700252198cb94f5e1a4474597 (clean), sweep started 2026-12-22T18:14:29Z: 12 records
 - commit 51d6145888ca5068848ee104cb7525feb0d888ef (clean), sweep started 2026-12-21T14:00:44Z: 12 records
 
 | point | PVT | frontend | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | missed: settle_vref_dac | ok | ok | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot | missed: timing_margin, timing_margin_1e15, timing_margin_tt |
-| ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | missed: offset_residual | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot | ok |
-| ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | ok | missed: offset_residual | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot | run failed (status 1) |
-| ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot | ok |
-| ff_hot_lowv | ff, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot | ok |
-| ff_hot_lowv_vqhi | ff, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | missed: offset_residual | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot | ok |
+| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | missed: settle_vref_dac | ok | ok | ok | ok | missed: timing_margin, timing_margin_1e15, timing_margin_tt |
+| ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | missed: offset_residual | ok | ok | ok |
+| ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | ok | missed: offset_residual | ok | ok | run failed (status 1) |
+| ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok |
+| ff_hot_lowv | ff, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok |
+| ff_hot_lowv_vqhi | ff, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | missed: offset_residual | ok | ok | ok |
 | ff_cold_vqlo | ff, VDD 1.89 V, VDDQ 1.14 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok | ok |
-| tt_lowv_vqhi | tt, VDD 1.71 V, VDDQ 1.26 V, 27 C | ok | ok | ok | ok | ok | missed: offset_residual | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot | ok |
+| tt_lowv_vqhi | tt, VDD 1.71 V, VDDQ 1.26 V, 27 C | ok | ok | ok | ok | ok | missed: offset_residual | ok | ok | ok |
 | ss_rclow | ss, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok |
 | ff_rchigh | ff, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok |
-| sf_hot | sf, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap high | ok | missed: bgr_vbg | ok | ok | ok | ok | ok | missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot | ok |
+| sf_hot | sf, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap high | ok | missed: bgr_vbg | ok | ok | ok | ok | ok | ok | ok |
 | fs_cold | fs, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok | ok |
 
 CPU seconds of each run (user and system, ngspice and the model included, from
@@ -35,18 +36,18 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 | point | frontend | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 1 (1) | 3 (3) | 17 (17) | 61 (61) | 73 (74) | 163 (164) | 667 (845) | 839 (1180) | 416 (413) |
-| ss_cold_vqhi | 1 (1) | 2 (3) | 18 (17) | 61 (61) | 97 (97) | 162 (162) | 634 (796) | 784 (1193) | 590 (744) |
-| ss_hot_vqhi | 1 (1) | 2 (3) | 15 (14) | 57 (57) | 68 (69) | 156 (157) | 619 (792) | 758 (1142) | 304 (290) |
-| ff_hot | 1 (1) | 2 (3) | 14 (14) | 49 (49) | 46 (46) | 176 (177) | 616 (801) | 650 (659) | 658 (750) |
-| ff_hot_lowv | 1 (1) | 2 (3) | 18 (19) | 42 (42) | 56 (56) | 163 (163) | 600 (786) | 655 (657) | 697 (718) |
-| ff_hot_lowv_vqhi | 1 (1) | 2 (3) | 16 (16) | 64 (65) | 62 (62) | 157 (158) | 612 (797) | 595 (596) | 700 (639) |
-| ff_cold_vqlo | 1 (1) | 2 (2) | 16 (16) | 66 (66) | 68 (68) | 237 (238) | 710 (788) | 835 (874) | 790 (556) |
-| tt_lowv_vqhi | 1 (1) | 2 (2) | 18 (19) | 70 (70) | 54 (54) | 159 (160) | 629 (683) | 634 (639) | 588 (440) |
-| ss_rclow | 1 (1) | 2 (2) | 16 (17) | 71 (71) | 54 (54) | 165 (165) | 622 (677) | 599 (599) | 549 (417) |
-| ff_rchigh | 1 (1) | 2 (2) | 18 (18) | 55 (55) | 59 (59) | 254 (255) | 635 (852) | 663 (793) | 600 (439) |
-| sf_hot | 1 (1) | 2 (2) | 21 (21) | 60 (60) | 61 (61) | 165 (166) | 582 (788) | 557 (609) | 546 (427) |
-| fs_cold | 1 (1) | 2 (2) | 15 (14) | 64 (64) | 46 (46) | 171 (172) | 616 (901) | 730 (943) | 546 (418) |
+| ss_cold | 1 (1) | 3 (3) | 17 (17) | 61 (61) | 73 (74) | 163 (164) | 667 (845) | 440 (439) | 416 (413) |
+| ss_cold_vqhi | 1 (1) | 2 (3) | 18 (17) | 61 (61) | 97 (97) | 162 (162) | 634 (796) | 315 (314) | 590 (744) |
+| ss_hot_vqhi | 1 (1) | 2 (3) | 15 (14) | 57 (57) | 68 (69) | 156 (157) | 619 (792) | 277 (277) | 304 (290) |
+| ff_hot | 1 (1) | 2 (3) | 14 (14) | 49 (49) | 46 (46) | 176 (177) | 616 (801) | 240 (240) | 658 (750) |
+| ff_hot_lowv | 1 (1) | 2 (3) | 18 (19) | 42 (42) | 56 (56) | 163 (163) | 600 (786) | 253 (253) | 697 (718) |
+| ff_hot_lowv_vqhi | 1 (1) | 2 (3) | 16 (16) | 64 (65) | 62 (62) | 157 (158) | 612 (797) | 260 (260) | 700 (639) |
+| ff_cold_vqlo | 1 (1) | 2 (2) | 16 (16) | 66 (66) | 68 (68) | 237 (238) | 710 (788) | 343 (343) | 790 (556) |
+| tt_lowv_vqhi | 1 (1) | 2 (2) | 18 (19) | 70 (70) | 54 (54) | 159 (160) | 629 (683) | 254 (254) | 588 (440) |
+| ss_rclow | 1 (1) | 2 (2) | 16 (17) | 71 (71) | 54 (54) | 165 (165) | 622 (677) | 298 (298) | 549 (417) |
+| ff_rchigh | 1 (1) | 2 (2) | 18 (18) | 55 (55) | 59 (59) | 254 (255) | 635 (852) | 367 (366) | 600 (439) |
+| sf_hot | 1 (1) | 2 (2) | 21 (21) | 60 (60) | 61 (61) | 165 (166) | 582 (788) | 304 (303) | 546 (427) |
+| fs_cold | 1 (1) | 2 (2) | 15 (14) | 64 (64) | 46 (46) | 171 (172) | 616 (901) | 316 (316) | 546 (418) |
 
 ## ss_cold
 
@@ -80,12 +81,14 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 2667.25 ps (at least 520) at ss_cold
   - row dqs_delay_step met: 26.6 ps (at most 35) at ss_cold
   - row dqs_phase_error met: 20.1 ps (at most 37) at ss_cold
-- **loop** (missed: critical_loop, critical_loop_cold, critical_loop_hot, 839 CPU s, 1180 s):
-  - pe_nom_late_ps=1.5956, od_min_late_mv=13.765, od_src_min_late_mv=20.014, pe_nom_early_ps=2.0956, od_min_early_mv=13.99, od_src_min_early_mv=20.005, failures=0, loop_missed=0, loop_c1_late_ps=798, loop_c1_early_ps=759, loop_c62_late_ps=780, loop_c62_early_ps=721, loop_c1_ps=798, loop_c62_ps=780, loop_late_ps=798, loop_early_ps=759, loop_ps=798, sq_ps=476, xbar_ps=167, tree_ps=208
-  - row critical_loop missed: 798 ps (at most 750) at ss_cold
-  - row loop_failures met: 0 (at most 0) at ss_cold
-  - row critical_loop_cold missed: 798 ps (max 750) at ss_cold, judged by collect.py
-  - row critical_loop_hot missed: 798 ps (max 750) at ss_cold, judged by collect.py
+- **loop** (ok, 440 CPU s, 439 s):
+  - din_high_v=1.14, din_low_v=0.494846, eye_mid_v=0.817423, vref_code=37, vref_v=0.819361, vref_op_err_late_mv=-2.72704E-05, th_c1_op_late_mv=640.949, th_c62_op_late_mv=997.841, th_op_err_late_mv=0.317605, pe_nom_late_ps=2.02414, th_drift_late_mv=0.885469, od_min_late_mv=13.947, od_src_min_late_mv=20.311, vref_op_err_early_mv=-2.72704E-05, th_c1_op_early_mv=640.949, th_c62_op_early_mv=997.841, th_op_err_early_mv=0.317605, pe_nom_early_ps=2.02414, th_drift_early_mv=0.89703, od_min_early_mv=14.1754, od_src_min_early_mv=20.2989, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=740, loop_c1_early_ps=721, loop_c62_late_ps=721, loop_c62_early_ps=719, loop_c1_ps=740, loop_c62_ps=721, loop_late_ps=740, loop_early_ps=721, loop_ps=740, sq_ps=432, xbar_ps=154, tree_ps=210
+  - row critical_loop met: 740 ps (at most 750) at ss_cold temp=-40.0
+  - row loop_failures met: 0 (at most 0) at ss_cold temp=-40.0
+  - row critical_loop_cold met: 740 ps (at most 750) at ss_cold temp=-40.0
+  - row loop_failures_cold met: 0 (at most 0) at ss_cold temp=-40.0
+  - row critical_loop_hot met: 740 ps (at most 750) at ss_cold temp=-40.0
+  - row loop_failures_hot met: 0 (at most 0) at ss_cold temp=-40.0
 - **link** (missed: timing_margin, timing_margin_1e15, timing_margin_tt, 416 CPU s, 413 s):
   - margin_ui=0, margin_1e15_ui=0, window_ui=0, left_ui=0, right_ui=0, trainings_done=0, trainings=6, cpu_min=6.9
   - row timing_margin missed: 0 UI (at least 0.22) at ss_cold
@@ -125,12 +128,14 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 2669.52 ps (at least 520) at ss_cold_vqhi
   - row dqs_delay_step met: 26.6 ps (at most 35) at ss_cold_vqhi
   - row dqs_phase_error met: 19.9 ps (at most 37) at ss_cold_vqhi
-- **loop** (missed: critical_loop, critical_loop_cold, critical_loop_hot, 784 CPU s, 1193 s):
-  - pe_nom_late_ps=1.8813, od_min_late_mv=13.05, od_src_min_late_mv=20.013, pe_nom_early_ps=1.9527, od_min_early_mv=13.282, od_src_min_early_mv=20.004, failures=0, loop_missed=0, loop_c1_late_ps=620, loop_c1_early_ps=616, loop_c62_late_ps=743, loop_c62_early_ps=785, loop_c1_ps=620, loop_c62_ps=785, loop_late_ps=743, loop_early_ps=785, loop_ps=785, sq_ps=408, xbar_ps=166, tree_ps=203
-  - row critical_loop missed: 785 ps (at most 750) at ss_cold_vqhi
-  - row loop_failures met: 0 (at most 0) at ss_cold_vqhi
-  - row critical_loop_cold missed: 785 ps (max 750) at ss_cold_vqhi, judged by collect.py
-  - row critical_loop_hot missed: 785 ps (max 750) at ss_cold_vqhi, judged by collect.py
+- **loop** (ok, 315 CPU s, 314 s):
+  - din_high_v=1.26, din_low_v=0.558631, eye_mid_v=0.909316, vref_code=38, vref_v=0.910348, vref_op_err_late_mv=0.000188179, th_c1_op_late_mv=731.955, th_c62_op_late_mv=1088.86, th_op_err_late_mv=0.336364, pe_nom_late_ps=2.167, th_drift_late_mv=0.925352, od_min_late_mv=13.1041, od_src_min_late_mv=20.3861, vref_op_err_early_mv=0.000188179, th_c1_op_early_mv=731.955, th_c62_op_early_mv=1088.86, th_op_err_early_mv=0.336364, pe_nom_early_ps=1.95271, th_drift_early_mv=0.939444, od_min_early_mv=13.3583, od_src_min_early_mv=20.3593, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=612, loop_c1_early_ps=608, loop_c62_late_ps=681, loop_c62_early_ps=697, loop_c1_ps=612, loop_c62_ps=697, loop_late_ps=681, loop_early_ps=697, loop_ps=697, sq_ps=318, xbar_ps=154, tree_ps=217
+  - row critical_loop met: 697 ps (at most 750) at ss_cold_vqhi temp=-40.0
+  - row loop_failures met: 0 (at most 0) at ss_cold_vqhi temp=-40.0
+  - row critical_loop_cold met: 697 ps (at most 750) at ss_cold_vqhi temp=-40.0
+  - row loop_failures_cold met: 0 (at most 0) at ss_cold_vqhi temp=-40.0
+  - row critical_loop_hot met: 697 ps (at most 750) at ss_cold_vqhi temp=-40.0
+  - row loop_failures_hot met: 0 (at most 0) at ss_cold_vqhi temp=-40.0
 - **link** (ok, 590 CPU s, 744 s):
   - margin_ui=0.3673, margin_1e15_ui=0.3433, window_ui=0.4161, left_ui=0.1836, right_ui=0.2324, trainings_done=6, trainings=6, cpu_min=9.79
   - row timing_margin met: 0.3673 UI (at least 0.22) at ss_cold_vqhi
@@ -170,14 +175,14 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 2885.15 ps (at least 520) at ss_hot_vqhi
   - row dqs_delay_step met: 25.871 ps (at most 35) at ss_hot_vqhi
   - row dqs_phase_error met: 1.4 ps (at most 37) at ss_hot_vqhi
-- **loop** (missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot, 758 CPU s, 1142 s):
-  - pe_nom_late_ps=8.3099, od_min_late_mv=9.7949, od_src_min_late_mv=20.025, pe_nom_early_ps=7.167, od_min_early_mv=10.209, od_src_min_early_mv=20.018, failures=8, loop_missed=0, loop_c1_late_ps=613, loop_c1_early_ps=610, loop_c62_late_ps=889, loop_c62_early_ps=874, loop_c1_ps=613, loop_c62_ps=889, loop_late_ps=889, loop_early_ps=874, loop_ps=889
-  - row critical_loop missed: 889 ps (at most 750) at ss_hot_vqhi
-  - row loop_failures missed: 8 (at most 0) at ss_hot_vqhi
-  - row loop_failures_cold missed: 8  (max 0) at ss_hot_vqhi, judged by collect.py
-  - row loop_failures_hot missed: 8  (max 0) at ss_hot_vqhi, judged by collect.py
-  - row critical_loop_cold missed: 889 ps (max 750) at ss_hot_vqhi, judged by collect.py
-  - row critical_loop_hot missed: 889 ps (max 750) at ss_hot_vqhi, judged by collect.py
+- **loop** (ok, 277 CPU s, 277 s):
+  - din_high_v=1.26, din_low_v=0.550379, eye_mid_v=0.90519, vref_code=37, vref_v=0.905616, vref_op_err_late_mv=0.00728953, th_c1_op_late_mv=728.314, th_c62_op_late_mv=1083.22, th_op_err_late_mv=1.42108, pe_nom_late_ps=8.30986, th_drift_late_mv=1.10065, od_min_late_mv=9.80327, od_src_min_late_mv=20.3892, vref_op_err_early_mv=0.00728953, th_c1_op_early_mv=728.314, th_c62_op_early_mv=1083.22, th_op_err_early_mv=1.42108, pe_nom_early_ps=7.09557, th_drift_early_mv=1.10008, od_min_early_mv=10.2515, od_src_min_early_mv=20.3874, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=607, loop_c1_early_ps=606, loop_c62_late_ps=613, loop_c62_early_ps=613, loop_c1_ps=607, loop_c62_ps=613, loop_late_ps=613, loop_early_ps=613, loop_ps=613, sq_ps=250, xbar_ps=153, tree_ps=208
+  - row critical_loop met: 613 ps (at most 750) at ss_hot_vqhi temp=105.0
+  - row loop_failures met: 0 (at most 0) at ss_hot_vqhi temp=105.0
+  - row critical_loop_cold met: 613 ps (at most 750) at ss_hot_vqhi temp=105.0
+  - row loop_failures_cold met: 0 (at most 0) at ss_hot_vqhi temp=105.0
+  - row critical_loop_hot met: 613 ps (at most 750) at ss_hot_vqhi temp=105.0
+  - row loop_failures_hot met: 0 (at most 0) at ss_hot_vqhi temp=105.0
 - **link** (run failed (status 1), 304 CPU s, 290 s):
   - log: `link ss_hot_vqhi: the command of bench link exited with 1: chosel deltab: delays.res: the coarse and fine parts do not add within 20 ps: code 127 measured less coarse 15 + fine 7 is -0.7 ps (clk0), 20.0 ps (clk1); see build/sweep/ss_hot_vqhi.link/spec/link/ss_hot_vqhi/command.log`
   - log: `row timing_margin, not measured: 1 of 1 runs gave no value: at ss_hot_vqhi, the command of bench link exited with 1: chosel deltab: delays.res: the coarse and fine parts do not add within 20 ps: code 127 measured less coarse 15 + fine 7 is -0.7 ps (clk0), 20.0 ps (clk1); see build/sweep/ss_hot_vqhi.link/spec/link/ss_hot_vqhi/command.log`
@@ -217,14 +222,14 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 1795.03 ps (at least 520) at ff_hot
   - row dqs_delay_step met: 16.449 ps (at most 35) at ff_hot
   - row dqs_phase_error met: 1.8 ps (at most 37) at ff_hot
-- **loop** (missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot, 650 CPU s, 659 s):
-  - pe_nom_late_ps=3.667, od_min_late_mv=0.96435, od_src_min_late_mv=20.011, pe_nom_early_ps=5.5956, od_min_early_mv=1.0706, od_src_min_early_mv=19.957, failures=12, loop_missed=0, loop_c1_late_ps=386, loop_c1_early_ps=383, loop_c62_late_ps=891, loop_c62_early_ps=881, loop_c1_ps=386, loop_c62_ps=891, loop_late_ps=891, loop_early_ps=881, loop_ps=891
-  - row critical_loop missed: 891 ps (at most 750) at ff_hot
-  - row loop_failures missed: 12 (at most 0) at ff_hot
-  - row loop_failures_cold missed: 12  (max 0) at ff_hot, judged by collect.py
-  - row loop_failures_hot missed: 12  (max 0) at ff_hot, judged by collect.py
-  - row critical_loop_cold missed: 891 ps (max 750) at ff_hot, judged by collect.py
-  - row critical_loop_hot missed: 891 ps (max 750) at ff_hot, judged by collect.py
+- **loop** (ok, 240 CPU s, 240 s):
+  - din_high_v=1.26, din_low_v=0.633661, eye_mid_v=0.94683, vref_code=46, vref_v=0.948124, vref_op_err_late_mv=0.0249032, th_c1_op_late_mv=770.015, th_c62_op_late_mv=1126.65, th_op_err_late_mv=0.59618, pe_nom_late_ps=3.80986, th_drift_late_mv=2.0768, od_min_late_mv=0.316223, od_src_min_late_mv=20.2878, vref_op_err_early_mv=0.0249032, th_c1_op_early_mv=770.015, th_c62_op_early_mv=1126.65, th_op_err_early_mv=0.59618, pe_nom_early_ps=5.52414, th_drift_early_mv=2.09857, od_min_early_mv=0.657985, od_src_min_early_mv=20.1501, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=381, loop_c1_early_ps=380, loop_c62_late_ps=379, loop_c62_early_ps=385, loop_c1_ps=381, loop_c62_ps=385, loop_late_ps=381, loop_early_ps=385, loop_ps=385, sq_ps=165, xbar_ps=98, tree_ps=116
+  - row critical_loop met: 385 ps (at most 750) at ff_hot temp=105.0
+  - row loop_failures met: 0 (at most 0) at ff_hot temp=105.0
+  - row critical_loop_cold met: 385 ps (at most 750) at ff_hot temp=105.0
+  - row loop_failures_cold met: 0 (at most 0) at ff_hot temp=105.0
+  - row critical_loop_hot met: 385 ps (at most 750) at ff_hot temp=105.0
+  - row loop_failures_hot met: 0 (at most 0) at ff_hot temp=105.0
 - **link** (ok, 658 CPU s, 750 s):
   - margin_ui=0.3652, margin_1e15_ui=0.341, window_ui=0.3966, left_ui=0.1826, right_ui=0.214, trainings_done=6, trainings=6, cpu_min=10.92
   - row timing_margin met: 0.3652 UI (at least 0.22) at ff_hot
@@ -263,12 +268,14 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 2056.27 ps (at least 520) at ff_hot_lowv
   - row dqs_delay_step met: 17.874 ps (at most 35) at ff_hot_lowv
   - row dqs_phase_error met: 5.2 ps (at most 37) at ff_hot_lowv
-- **loop** (missed: critical_loop, critical_loop_cold, critical_loop_hot, 655 CPU s, 657 s):
-  - pe_nom_late_ps=3.8813, od_min_late_mv=4.7706, od_src_min_late_mv=19.968, pe_nom_early_ps=4.5956, od_min_early_mv=5.0857, od_src_min_early_mv=19.985, failures=0, loop_missed=0, loop_c1_late_ps=450, loop_c1_early_ps=447, loop_c62_late_ps=837, loop_c62_early_ps=867, loop_c1_ps=450, loop_c62_ps=867, loop_late_ps=837, loop_early_ps=867, loop_ps=867, sq_ps=604, xbar_ps=116, tree_ps=127
-  - row critical_loop missed: 867 ps (at most 750) at ff_hot_lowv
-  - row loop_failures met: 0 (at most 0) at ff_hot_lowv
-  - row critical_loop_cold missed: 867 ps (max 750) at ff_hot_lowv, judged by collect.py
-  - row critical_loop_hot missed: 867 ps (max 750) at ff_hot_lowv, judged by collect.py
+- **loop** (ok, 253 CPU s, 253 s):
+  - din_high_v=1.14, din_low_v=0.570261, eye_mid_v=0.855131, vref_code=45, vref_v=0.853551, vref_op_err_late_mv=0.019564, th_c1_op_late_mv=675.596, th_c62_op_late_mv=1031.99, th_op_err_late_mv=0.755732, pe_nom_late_ps=3.95271, th_drift_late_mv=1.86527, od_min_late_mv=4.50199, od_src_min_late_mv=20.2097, vref_op_err_early_mv=0.019564, th_c1_op_early_mv=675.596, th_c62_op_early_mv=1031.99, th_op_err_early_mv=0.755732, pe_nom_early_ps=4.59557, th_drift_early_mv=1.88409, od_min_early_mv=4.6932, od_src_min_early_mv=20.2111, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=441, loop_c1_early_ps=439, loop_c62_late_ps=437, loop_c62_early_ps=438, loop_c1_ps=441, loop_c62_ps=438, loop_late_ps=441, loop_early_ps=439, loop_ps=441, sq_ps=201, xbar_ps=110, tree_ps=132
+  - row critical_loop met: 441 ps (at most 750) at ff_hot_lowv temp=105.0
+  - row loop_failures met: 0 (at most 0) at ff_hot_lowv temp=105.0
+  - row critical_loop_cold met: 441 ps (at most 750) at ff_hot_lowv temp=105.0
+  - row loop_failures_cold met: 0 (at most 0) at ff_hot_lowv temp=105.0
+  - row critical_loop_hot met: 441 ps (at most 750) at ff_hot_lowv temp=105.0
+  - row loop_failures_hot met: 0 (at most 0) at ff_hot_lowv temp=105.0
 - **link** (ok, 697 CPU s, 718 s):
   - margin_ui=0.3779, margin_1e15_ui=0.3513, window_ui=0.4007, left_ui=0.2117, right_ui=0.189, trainings_done=6, trainings=6, cpu_min=11.58
   - row timing_margin met: 0.3779 UI (at least 0.22) at ff_hot_lowv
@@ -308,14 +315,14 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 2058.28 ps (at least 520) at ff_hot_lowv_vqhi
   - row dqs_delay_step met: 18.245 ps (at most 35) at ff_hot_lowv_vqhi
   - row dqs_phase_error met: 5.6 ps (at most 37) at ff_hot_lowv_vqhi
-- **loop** (missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot, 595 CPU s, 596 s):
-  - pe_nom_late_ps=3.9527, od_min_late_mv=3.6314, od_src_min_late_mv=19.976, pe_nom_early_ps=4.667, od_min_early_mv=3.9995, od_src_min_early_mv=19.984, failures=12, loop_missed=0, loop_c1_late_ps=438, loop_c1_early_ps=433, loop_c62_late_ps=887, loop_c62_early_ps=879, loop_c1_ps=438, loop_c62_ps=887, loop_late_ps=887, loop_early_ps=879, loop_ps=887
-  - row critical_loop missed: 887 ps (at most 750) at ff_hot_lowv_vqhi
-  - row loop_failures missed: 12 (at most 0) at ff_hot_lowv_vqhi
-  - row loop_failures_cold missed: 12  (max 0) at ff_hot_lowv_vqhi, judged by collect.py
-  - row loop_failures_hot missed: 12  (max 0) at ff_hot_lowv_vqhi, judged by collect.py
-  - row critical_loop_cold missed: 887 ps (max 750) at ff_hot_lowv_vqhi, judged by collect.py
-  - row critical_loop_hot missed: 887 ps (max 750) at ff_hot_lowv_vqhi, judged by collect.py
+- **loop** (ok, 260 CPU s, 260 s):
+  - din_high_v=1.26, din_low_v=0.633661, eye_mid_v=0.94683, vref_code=46, vref_v=0.948124, vref_op_err_late_mv=0.0248837, th_c1_op_late_mv=770.129, th_c62_op_late_mv=1126.53, th_op_err_late_mv=0.710381, pe_nom_late_ps=3.95271, th_drift_late_mv=2.00364, od_min_late_mv=3.20647, od_src_min_late_mv=20.2215, vref_op_err_early_mv=0.0248837, th_c1_op_early_mv=770.129, th_c62_op_early_mv=1126.53, th_op_err_early_mv=0.710381, pe_nom_early_ps=4.52414, th_drift_early_mv=2.00945, od_min_early_mv=3.48539, od_src_min_early_mv=20.2114, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=433, loop_c1_early_ps=428, loop_c62_late_ps=439, loop_c62_early_ps=451, loop_c1_ps=433, loop_c62_ps=451, loop_late_ps=439, loop_early_ps=451, loop_ps=451, sq_ps=193, xbar_ps=110, tree_ps=131
+  - row critical_loop met: 451 ps (at most 750) at ff_hot_lowv_vqhi temp=105.0
+  - row loop_failures met: 0 (at most 0) at ff_hot_lowv_vqhi temp=105.0
+  - row critical_loop_cold met: 451 ps (at most 750) at ff_hot_lowv_vqhi temp=105.0
+  - row loop_failures_cold met: 0 (at most 0) at ff_hot_lowv_vqhi temp=105.0
+  - row critical_loop_hot met: 451 ps (at most 750) at ff_hot_lowv_vqhi temp=105.0
+  - row loop_failures_hot met: 0 (at most 0) at ff_hot_lowv_vqhi temp=105.0
 - **link** (ok, 700 CPU s, 639 s):
   - margin_ui=0.351, margin_1e15_ui=0.3268, window_ui=0.3923, left_ui=0.1755, right_ui=0.2168, trainings_done=6, trainings=6, cpu_min=11.63
   - row timing_margin met: 0.351 UI (at least 0.22) at ff_hot_lowv_vqhi
@@ -354,10 +361,14 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 1605.28 ps (at least 520) at ff_cold_vqlo
   - row dqs_delay_step met: 14 ps (at most 35) at ff_cold_vqlo
   - row dqs_phase_error met: 3.5 ps (at most 37) at ff_cold_vqlo
-- **loop** (ok, 835 CPU s, 874 s):
-  - pe_nom_late_ps=6.0241, od_min_late_mv=7.6202, od_src_min_late_mv=19.975, pe_nom_early_ps=7.0956, od_min_early_mv=7.5968, od_src_min_early_mv=19.984, failures=0, loop_missed=0, loop_c1_late_ps=372, loop_c1_early_ps=371, loop_c62_late_ps=362, loop_c62_early_ps=363, loop_c1_ps=372, loop_c62_ps=363, loop_late_ps=372, loop_early_ps=371, loop_ps=372, sq_ps=179, xbar_ps=93, tree_ps=103
-  - row critical_loop met: 372 ps (at most 750) at ff_cold_vqlo
-  - row loop_failures met: 0 (at most 0) at ff_cold_vqlo
+- **loop** (ok, 343 CPU s, 343 s):
+  - din_high_v=1.14, din_low_v=0.575244, eye_mid_v=0.857622, vref_code=46, vref_v=0.857849, vref_op_err_late_mv=-0.0002153, th_c1_op_late_mv=679.411, th_c62_op_late_mv=1036.46, th_op_err_late_mv=0.292038, pe_nom_late_ps=5.95271, th_drift_late_mv=1.87381, od_min_late_mv=7.39237, od_src_min_late_mv=20.1554, vref_op_err_early_mv=-0.0002153, th_c1_op_early_mv=679.411, th_c62_op_early_mv=1036.46, th_op_err_early_mv=0.292038, pe_nom_early_ps=7.167, th_drift_early_mv=1.88831, od_min_early_mv=7.37105, od_src_min_early_mv=20.1759, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=357, loop_c1_early_ps=357, loop_c62_late_ps=343, loop_c62_early_ps=342, loop_c1_ps=357, loop_c62_ps=343, loop_late_ps=357, loop_early_ps=357, loop_ps=357, sq_ps=166, xbar_ps=93, tree_ps=107
+  - row critical_loop met: 357 ps (at most 750) at ff_cold_vqlo temp=-40.0
+  - row loop_failures met: 0 (at most 0) at ff_cold_vqlo temp=-40.0
+  - row critical_loop_cold met: 357 ps (at most 750) at ff_cold_vqlo temp=-40.0
+  - row loop_failures_cold met: 0 (at most 0) at ff_cold_vqlo temp=-40.0
+  - row critical_loop_hot met: 357 ps (at most 750) at ff_cold_vqlo temp=-40.0
+  - row loop_failures_hot met: 0 (at most 0) at ff_cold_vqlo temp=-40.0
 - **link** (ok, 790 CPU s, 556 s):
   - margin_ui=0.3899, margin_1e15_ui=0.3656, window_ui=0.3932, left_ui=0.1982, right_ui=0.195, trainings_done=6, trainings=6, cpu_min=13.13
   - row timing_margin met: 0.3899 UI (at least 0.22) at ff_cold_vqlo
@@ -397,14 +408,14 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 2347.57 ps (at least 520) at tt_lowv_vqhi
   - row dqs_delay_step met: 19.21 ps (at most 35) at tt_lowv_vqhi
   - row dqs_phase_error met: 9.7 ps (at most 37) at tt_lowv_vqhi
-- **loop** (missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot, 634 CPU s, 639 s):
-  - pe_nom_late_ps=2.8099, od_min_late_mv=8.8192, od_src_min_late_mv=20, pe_nom_early_ps=3.167, od_min_early_mv=9.1342, od_src_min_early_mv=19.985, failures=1, loop_missed=0, loop_c1_late_ps=502, loop_c1_early_ps=499, loop_c62_late_ps=792, loop_c62_early_ps=881, loop_c1_ps=502, loop_c62_ps=881, loop_late_ps=792, loop_early_ps=881, loop_ps=881
-  - row critical_loop missed: 881 ps (at most 750) at tt_lowv_vqhi
-  - row loop_failures missed: 1 (at most 0) at tt_lowv_vqhi
-  - row loop_failures_cold missed: 1  (max 0) at tt_lowv_vqhi, judged by collect.py
-  - row loop_failures_hot missed: 1  (max 0) at tt_lowv_vqhi, judged by collect.py
-  - row critical_loop_cold missed: 881 ps (max 750) at tt_lowv_vqhi, judged by collect.py
-  - row critical_loop_hot missed: 881 ps (max 750) at tt_lowv_vqhi, judged by collect.py
+- **loop** (ok, 254 CPU s, 254 s):
+  - din_high_v=1.26, din_low_v=0.59478, eye_mid_v=0.92739, vref_code=42, vref_v=0.929248, vref_op_err_late_mv=0.000391675, th_c1_op_late_mv=750.726, th_c62_op_late_mv=1107.97, th_op_err_late_mv=0.207846, pe_nom_late_ps=2.80986, th_drift_late_mv=1.36632, od_min_late_mv=8.64095, od_src_min_late_mv=20.3007, vref_op_err_early_mv=0.000391675, th_c1_op_early_mv=750.726, th_c62_op_early_mv=1107.97, th_op_err_early_mv=0.207846, pe_nom_early_ps=3.02414, th_drift_early_mv=1.38519, od_min_early_mv=8.99184, od_src_min_early_mv=20.3017, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=495, loop_c1_early_ps=494, loop_c62_late_ps=523, loop_c62_early_ps=523, loop_c1_ps=495, loop_c62_ps=523, loop_late_ps=523, loop_early_ps=523, loop_ps=523, sq_ps=225, xbar_ps=127, tree_ps=159
+  - row critical_loop met: 523 ps (at most 750) at tt_lowv_vqhi temp=27.0
+  - row loop_failures met: 0 (at most 0) at tt_lowv_vqhi temp=27.0
+  - row critical_loop_cold met: 523 ps (at most 750) at tt_lowv_vqhi temp=27.0
+  - row loop_failures_cold met: 0 (at most 0) at tt_lowv_vqhi temp=27.0
+  - row critical_loop_hot met: 523 ps (at most 750) at tt_lowv_vqhi temp=27.0
+  - row loop_failures_hot met: 0 (at most 0) at tt_lowv_vqhi temp=27.0
 - **link** (ok, 588 CPU s, 440 s):
   - margin_ui=0.3943, margin_1e15_ui=0.37, window_ui=0.4372, left_ui=0.1971, right_ui=0.2401, trainings_done=6, trainings=6, cpu_min=9.77
   - row timing_margin met: 0.3943 UI (at least 0.22) at tt_lowv_vqhi
@@ -443,10 +454,14 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 2875.6 ps (at least 520) at ss_rclow
   - row dqs_delay_step met: 24.378 ps (at most 35) at ss_rclow
   - row dqs_phase_error met: 2 ps (at most 37) at ss_rclow
-- **loop** (ok, 599 CPU s, 599 s):
-  - pe_nom_late_ps=8.3099, od_min_late_mv=10.682, od_src_min_late_mv=20.008, pe_nom_early_ps=7.2384, od_min_early_mv=11.053, od_src_min_early_mv=19.986, failures=0, loop_missed=0, loop_c1_late_ps=651, loop_c1_early_ps=644, loop_c62_late_ps=620, loop_c62_early_ps=628, loop_c1_ps=651, loop_c62_ps=628, loop_late_ps=651, loop_early_ps=644, loop_ps=651, sq_ps=291, xbar_ps=170, tree_ps=201
-  - row critical_loop met: 651 ps (at most 750) at ss_rclow
-  - row loop_failures met: 0 (at most 0) at ss_rclow
+- **loop** (ok, 298 CPU s, 298 s):
+  - din_high_v=1.14, din_low_v=0.565656, eye_mid_v=0.852828, vref_code=45, vref_v=0.85357, vref_op_err_late_mv=0.00328839, th_c1_op_late_mv=675.074, th_c62_op_late_mv=1032.4, th_op_err_late_mv=0.230215, pe_nom_late_ps=8.30986, th_drift_late_mv=1.85986, od_min_late_mv=10.5569, od_src_min_late_mv=20.3106, vref_op_err_early_mv=0.00328839, th_c1_op_early_mv=675.074, th_c62_op_early_mv=1032.4, th_op_err_early_mv=0.230215, pe_nom_early_ps=7.167, th_drift_early_mv=1.86712, od_min_early_mv=10.9525, od_src_min_early_mv=20.2886, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=625, loop_c1_early_ps=622, loop_c62_late_ps=598, loop_c62_early_ps=602, loop_c1_ps=625, loop_c62_ps=602, loop_late_ps=625, loop_early_ps=622, loop_ps=625, sq_ps=275, xbar_ps=153, tree_ps=209
+  - row critical_loop met: 625 ps (at most 750) at ss_rclow temp=105.0
+  - row loop_failures met: 0 (at most 0) at ss_rclow temp=105.0
+  - row critical_loop_cold met: 625 ps (at most 750) at ss_rclow temp=105.0
+  - row loop_failures_cold met: 0 (at most 0) at ss_rclow temp=105.0
+  - row critical_loop_hot met: 625 ps (at most 750) at ss_rclow temp=105.0
+  - row loop_failures_hot met: 0 (at most 0) at ss_rclow temp=105.0
 - **link** (ok, 549 CPU s, 417 s):
   - margin_ui=0.3598, margin_1e15_ui=0.3345, window_ui=0.3899, left_ui=0.1799, right_ui=0.21, trainings_done=6, trainings=6, cpu_min=9.12
   - row timing_margin met: 0.3598 UI (at least 0.22) at ss_rclow
@@ -485,10 +500,14 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 1604.83 ps (at least 520) at ff_rchigh
   - row dqs_delay_step met: 14.5 ps (at most 35) at ff_rchigh
   - row dqs_phase_error met: 3.4 ps (at most 37) at ff_rchigh
-- **loop** (ok, 663 CPU s, 793 s):
-  - pe_nom_late_ps=5.8813, od_min_late_mv=6.4853, od_src_min_late_mv=20.003, pe_nom_early_ps=7.167, od_min_early_mv=6.4558, od_src_min_early_mv=20.01, failures=0, loop_missed=0, loop_c1_late_ps=349, loop_c1_early_ps=346, loop_c62_late_ps=651, loop_c62_early_ps=671, loop_c1_ps=349, loop_c62_ps=671, loop_late_ps=651, loop_early_ps=671, loop_ps=671, sq_ps=471, xbar_ps=94, tree_ps=104
-  - row critical_loop met: 671 ps (at most 750) at ff_rchigh
-  - row loop_failures met: 0 (at most 0) at ff_rchigh
+- **loop** (ok, 367 CPU s, 366 s):
+  - din_high_v=1.26, din_low_v=0.563137, eye_mid_v=0.911569, vref_code=38, vref_v=0.910348, vref_op_err_late_mv=0.000206452, th_c1_op_late_mv=732.175, th_c62_op_late_mv=1088.67, th_op_err_late_mv=0.556907, pe_nom_late_ps=5.95271, th_drift_late_mv=1.03189, od_min_late_mv=6.46111, od_src_min_late_mv=20.2767, vref_op_err_early_mv=0.000206452, th_c1_op_early_mv=732.175, th_c62_op_early_mv=1088.67, th_op_err_early_mv=0.556907, pe_nom_early_ps=7.167, th_drift_early_mv=1.04556, od_min_early_mv=6.4495, od_src_min_early_mv=20.2858, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=345, loop_c1_early_ps=348, loop_c62_late_ps=354, loop_c62_early_ps=352, loop_c1_ps=348, loop_c62_ps=354, loop_late_ps=354, loop_early_ps=352, loop_ps=354, sq_ps=156, xbar_ps=92, tree_ps=106
+  - row critical_loop met: 354 ps (at most 750) at ff_rchigh temp=-40.0
+  - row loop_failures met: 0 (at most 0) at ff_rchigh temp=-40.0
+  - row critical_loop_cold met: 354 ps (at most 750) at ff_rchigh temp=-40.0
+  - row loop_failures_cold met: 0 (at most 0) at ff_rchigh temp=-40.0
+  - row critical_loop_hot met: 354 ps (at most 750) at ff_rchigh temp=-40.0
+  - row loop_failures_hot met: 0 (at most 0) at ff_rchigh temp=-40.0
 - **link** (ok, 600 CPU s, 439 s):
   - margin_ui=0.3876, margin_1e15_ui=0.3639, window_ui=0.4139, left_ui=0.2201, right_ui=0.1938, trainings_done=6, trainings=6, cpu_min=9.96
   - row timing_margin met: 0.3876 UI (at least 0.22) at ff_rchigh
@@ -527,14 +546,14 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 2402.33 ps (at least 520) at sf_hot
   - row dqs_delay_step met: 20.741 ps (at most 35) at sf_hot
   - row dqs_phase_error met: 8.3 ps (at most 37) at sf_hot
-- **loop** (missed: critical_loop, critical_loop_cold, critical_loop_hot, loop_failures, loop_failures_cold, loop_failures_hot, 557 CPU s, 609 s):
-  - pe_nom_late_ps=5.5956, od_min_late_mv=8.3509, od_src_min_late_mv=20.005, pe_nom_early_ps=5.4527, od_min_early_mv=8.6776, od_src_min_early_mv=20.008, failures=6, loop_missed=0, loop_c1_late_ps=513, loop_c1_early_ps=511, loop_c62_late_ps=887, loop_c62_early_ps=877, loop_c1_ps=513, loop_c62_ps=887, loop_late_ps=887, loop_early_ps=877, loop_ps=887
-  - row critical_loop missed: 887 ps (at most 750) at sf_hot
-  - row loop_failures missed: 6 (at most 0) at sf_hot
-  - row loop_failures_cold missed: 6  (max 0) at sf_hot, judged by collect.py
-  - row loop_failures_hot missed: 6  (max 0) at sf_hot, judged by collect.py
-  - row critical_loop_cold missed: 887 ps (max 750) at sf_hot, judged by collect.py
-  - row critical_loop_hot missed: 887 ps (max 750) at sf_hot, judged by collect.py
+- **loop** (ok, 304 CPU s, 303 s):
+  - din_high_v=1.14, din_low_v=0.493997, eye_mid_v=0.816998, vref_code=36, vref_v=0.815006, vref_op_err_late_mv=0.0262031, th_c1_op_late_mv=638.354, th_c62_op_late_mv=992.091, th_op_err_late_mv=2.05217, pe_nom_late_ps=5.59557, th_drift_late_mv=1.07417, od_min_late_mv=8.48825, od_src_min_late_mv=20.3332, vref_op_err_early_mv=0.0262031, th_c1_op_early_mv=638.354, th_c62_op_early_mv=992.091, th_op_err_early_mv=2.05217, pe_nom_early_ps=5.38129, th_drift_early_mv=1.06879, od_min_early_mv=8.70569, od_src_min_early_mv=20.3214, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=510, loop_c1_early_ps=509, loop_c62_late_ps=505, loop_c62_early_ps=502, loop_c1_ps=510, loop_c62_ps=505, loop_late_ps=510, loop_early_ps=509, loop_ps=510, sq_ps=225, xbar_ps=130, tree_ps=156
+  - row critical_loop met: 510 ps (at most 750) at sf_hot temp=105.0
+  - row loop_failures met: 0 (at most 0) at sf_hot temp=105.0
+  - row critical_loop_cold met: 510 ps (at most 750) at sf_hot temp=105.0
+  - row loop_failures_cold met: 0 (at most 0) at sf_hot temp=105.0
+  - row critical_loop_hot met: 510 ps (at most 750) at sf_hot temp=105.0
+  - row loop_failures_hot met: 0 (at most 0) at sf_hot temp=105.0
 - **link** (ok, 546 CPU s, 427 s):
   - margin_ui=0.3782, margin_1e15_ui=0.3538, window_ui=0.4186, left_ui=0.2295, right_ui=0.1891, trainings_done=6, trainings=6, cpu_min=9.07
   - row timing_margin met: 0.3782 UI (at least 0.22) at sf_hot
@@ -573,10 +592,14 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row dqs_delay_range met: 1879.22 ps (at least 520) at fs_cold
   - row dqs_delay_step met: 16 ps (at most 35) at fs_cold
   - row dqs_phase_error met: 4.2 ps (at most 37) at fs_cold
-- **loop** (ok, 730 CPU s, 943 s):
-  - pe_nom_late_ps=1.0241, od_min_late_mv=8.4616, od_src_min_late_mv=19.993, pe_nom_early_ps=2.5956, od_min_early_mv=8.5397, od_src_min_early_mv=19.988, failures=0, loop_missed=0, loop_c1_late_ps=442, loop_c1_early_ps=438, loop_c62_late_ps=436, loop_c62_early_ps=439, loop_c1_ps=442, loop_c62_ps=439, loop_late_ps=442, loop_early_ps=439, loop_ps=442, sq_ps=203, xbar_ps=113, tree_ps=132
-  - row critical_loop met: 442 ps (at most 750) at fs_cold
-  - row loop_failures met: 0 (at most 0) at fs_cold
+- **loop** (ok, 316 CPU s, 316 s):
+  - din_high_v=1.26, din_low_v=0.644499, eye_mid_v=0.952249, vref_code=47, vref_v=0.952874, vref_op_err_late_mv=-0.00031923, th_c1_op_late_mv=774.023, th_c62_op_late_mv=1131.75, th_op_err_late_mv=0.147059, pe_nom_late_ps=1.02414, th_drift_late_mv=1.85986, od_min_late_mv=7.9062, od_src_min_late_mv=20.2211, vref_op_err_early_mv=-0.00031923, th_c1_op_early_mv=774.023, th_c62_op_early_mv=1131.75, th_op_err_early_mv=0.147059, pe_nom_early_ps=2.59557, th_drift_early_mv=1.88305, od_min_early_mv=8.0269, od_src_min_early_mv=20.2109, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=419, loop_c1_early_ps=415, loop_c62_late_ps=422, loop_c62_early_ps=428, loop_c1_ps=419, loop_c62_ps=428, loop_late_ps=422, loop_early_ps=428, loop_ps=428, sq_ps=183, xbar_ps=104, tree_ps=136
+  - row critical_loop met: 428 ps (at most 750) at fs_cold temp=-40.0
+  - row loop_failures met: 0 (at most 0) at fs_cold temp=-40.0
+  - row critical_loop_cold met: 428 ps (at most 750) at fs_cold temp=-40.0
+  - row loop_failures_cold met: 0 (at most 0) at fs_cold temp=-40.0
+  - row critical_loop_hot met: 428 ps (at most 750) at fs_cold temp=-40.0
+  - row loop_failures_hot met: 0 (at most 0) at fs_cold temp=-40.0
 - **link** (ok, 546 CPU s, 418 s):
   - margin_ui=0.3808, margin_1e15_ui=0.3557, window_ui=0.398, left_ui=0.1904, right_ui=0.2076, trainings_done=6, trainings=6, cpu_min=9.05
   - row timing_margin met: 0.3808 UI (at least 0.22) at fs_cold
