@@ -114,7 +114,7 @@ holds the miss, or say that nothing covers them yet.
 
 | | fault | what covers it here | latest result |
 |---|---|---|---|
-| T1 | The comparator stops deciding inside the specified range | the never-rising decisions root-caused (din's kick by four comparators against each threshold node's by one; docs/notes/loop-never-rising.md) and mended (commit 45ebacd: rdac6's out on its own 72 fF with the 0.5 pF behind 1.5 kohm, the latch NMOS 2 um); loop rows at ss -40 C (`critical_loop_cold`, `loop_failures_cold`) and ff 105 C (`critical_loop_hot`, `loop_failures_hot`) in CI beside the locked ss rows, with codes 1 and 62 about the eye's middle (U1): ss 642 ps, ff 105 C 386 ps, tt 474 ps, each with 0 failed decisions; ss -40 C 886 ps with 26 failed decisions (runs build/m_loop_ss, m_loop_ffhot, m_loop_tt; docs/notes/loop-vref-eye-middle.md), then, with the termination cold mended (commit e7065ba) and the bench's thresholds checked at its operating point (design review V5, commit 6dd3551): ss 641 ps, ss -40 C 740 ps, ff 105 C 385 ps, ff -40 C 352 ps, each with 0 failed decisions (runs build/loop_ss, build/loop_ff; docs/notes/loop-op-thresholds.md); `make sweep-pvt` runs the loop bench at the twelve crossed points (sweep/results.md) | rows met at ss -40 C (10 ps to spare) and ff 105 C; pending row `loop-crossings` |
+| T1 | The comparator stops deciding inside the specified range | the never-rising decisions root-caused (din's kick by four comparators against each threshold node's by one; docs/notes/loop-never-rising.md) and mended (commit 45ebacd: rdac6's out on its own 72 fF with the 0.5 pF behind 1.5 kohm, the latch NMOS 2 um); loop rows at ss -40 C (`critical_loop_cold`, `loop_failures_cold`) and ff 105 C (`critical_loop_hot`, `loop_failures_hot`) in CI beside the locked ss rows, with codes 1 and 62 about the eye's middle (U1): ss 642 ps, ff 105 C 386 ps, tt 474 ps, each with 0 failed decisions; ss -40 C 886 ps with 26 failed decisions (runs build/m_loop_ss, m_loop_ffhot, m_loop_tt; docs/notes/loop-vref-eye-middle.md), then, with the termination cold mended (commit e7065ba) and the bench's thresholds checked at its operating point (design review V5, commit 6dd3551): ss 641 ps, ss -40 C 740 ps, ff 105 C 385 ps, ff -40 C 352 ps, each with 0 failed decisions (runs build/loop_ss, build/loop_ff; docs/notes/loop-op-thresholds.md); `make sweep-pvt` ran the loop bench at the twelve crossed points on commit 65e7931: 0 failed decisions at each, 354 to 740 ps (sweep/results.md) | rows met at ss -40 C (10 ps to spare) and ff 105 C, and at the twelve crossed points |
 | T2 | The crossbar took the comparator's time | the loop bench prints `xbar_ps`; the crossbar's data path resized by four sizings on the loop bench at ss (docs/notes/xbar-widths.md): 152 ps at ss against 170, no failed decision; a one-level crossbar, each gate on only for its history's slicer, 110 ps at ss (312 MOS against 168), not kept since a lane window took 28% more CPU (docs/notes/xbar-one-hot.md); on today's cells 153 ps at ss (run build/m_loop_ss) | pending row `xbar-delay` |
 | T3 | The trim does not hold where the slicer decides | the offset bench at codes 1, 31 and 62 about the eye's middle, the trim at the middle of its interval (U3), by hand (`offset_design`: not in CI); 20 samples a corner on the comparator's fix and the middle rule, without the channel's resistance in the rule: tt 6.15 to 11.50 mV and ss 4.64 to 10.42 mV, none over 12 mV; ff 6.60 to 13.34 mV, 2 of 20 over, both at code 62 near 1.10 V (runs trim_off_*20, docs/notes/offset-trim-middle.md) | pending row `lane:spec:offset_residual` |
 | T4 | The termination collapses cold | not covered yet: no frontend row at ss -40 C; the sweep's link run at ss_cold | pending row `link-ss-cold` |
