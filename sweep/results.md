@@ -12,10 +12,10 @@ records were collected.
 Runs made on:
 - commit 23263e29b61c0b9ef54416c1f0cb41c5511c3f95 (clean), sweep started 2026-12-21T12:42:13Z: 48 records
 - commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 23 records
-- commit e7065ba87bad4dfd50c9ad9823044fad1d6b5ea1 (clean), sweep started 2026-12-22T16:46:01Z: 12 records
+- commit 74c8b509c16815580dfd0b7df050737a442c5e3f (clean), sweep started 2026-12-22T18:43:07Z: 11 records
 - commit 65e7931362f051f700252198cb94f5e1a4474597 (clean), sweep started 2026-12-22T18:14:29Z: 12 records
 - commit 51d6145888ca5068848ee104cb7525feb0d888ef (clean), sweep started 2026-12-21T14:00:44Z: 12 records
-- commit e7d016842638ebf8c97053ee26c364df3c359b5f (clean), sweep started 2026-12-22T16:47:53Z: 1 records
+- commit 74c8b509c16815580dfd0b7df050737a442c5e3f (uncommitted changes), sweep started 2026-12-22T18:45:57Z: 2 records
 
 | point | PVT | frontend | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -37,23 +37,23 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 | point | frontend | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 1 (1) | 3 (3) | 17 (17) | 61 (61) | 73 (74) | 163 (164) | 667 (845) | 440 (439) | 233 (174) |
+| ss_cold | 1 (1) | 3 (3) | 17 (17) | 61 (61) | 73 (74) | 163 (164) | 667 (845) | 440 (439) | 0 (162) |
 | ss_cold_vqhi | 1 (1) | 2 (3) | 18 (17) | 61 (61) | 97 (97) | 162 (162) | 634 (796) | 315 (314) | 590 (744) |
 | ss_hot_vqhi | 1 (1) | 2 (3) | 15 (14) | 57 (57) | 68 (69) | 156 (157) | 619 (792) | 277 (277) | 304 (290) |
-| ff_hot | 1 (1) | 2 (3) | 14 (14) | 49 (49) | 46 (46) | 176 (177) | 616 (801) | 240 (240) | 658 (750) |
+| ff_hot | 1 (2) | 2 (3) | 14 (14) | 49 (49) | 46 (46) | 176 (177) | 616 (801) | 240 (240) | 658 (750) |
 | ff_hot_lowv | 1 (1) | 2 (3) | 18 (19) | 42 (42) | 56 (56) | 163 (163) | 600 (786) | 253 (253) | 697 (718) |
 | ff_hot_lowv_vqhi | 1 (1) | 2 (3) | 16 (16) | 64 (65) | 62 (62) | 157 (158) | 612 (797) | 260 (260) | 700 (639) |
 | ff_cold_vqlo | 1 (1) | 2 (2) | 16 (16) | 66 (66) | 68 (68) | 237 (238) | 710 (788) | 343 (343) | 790 (556) |
 | tt_lowv_vqhi | 1 (1) | 2 (2) | 18 (19) | 70 (70) | 54 (54) | 159 (160) | 629 (683) | 254 (254) | 588 (440) |
 | ss_rclow | 1 (1) | 2 (2) | 16 (17) | 71 (71) | 54 (54) | 165 (165) | 622 (677) | 298 (298) | 549 (417) |
-| ff_rchigh | 1 (1) | 2 (2) | 18 (18) | 55 (55) | 59 (59) | 254 (255) | 635 (852) | 367 (366) | 600 (439) |
+| ff_rchigh | 1 (2) | 2 (2) | 18 (18) | 55 (55) | 59 (59) | 254 (255) | 635 (852) | 367 (366) | 600 (439) |
 | sf_hot | 1 (1) | 2 (2) | 21 (21) | 60 (60) | 61 (61) | 165 (166) | 582 (788) | 304 (303) | 546 (427) |
 | fs_cold | 1 (1) | 2 (2) | 15 (14) | 64 (64) | 46 (46) | 171 (172) | 616 (901) | 316 (316) | 546 (418) |
 
 ## ss_cold
 
 - **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.6425, esd_dn_v=-2.4854, cal_series_off_leak_na=0.014248, cal_shunt_off_leak_na=0.00093525, odt_chord_045=55.991, odt_chord_085=55.527, ec_0p45=272.19, ec_0p55=269.88, ec_0p65=268.2, ec_0p75=267.12, ec_0p85=266.64, ec_0p95=266.79, ec_1p05=267.61, ec_1p15=269.2, ec_1p26=272.03, esd_c_ff_085=266.64, esd_c_min_ff=266.64, esd_c_max_ff=272.19, or_0p45=56.952, or_0p55=56.609, or_0p65=56.31, or_0p75=56.047, or_0p85=55.814, or_0p95=55.607, or_1p05=55.42, or_1p15=55.242, or_1p26=54.988, odt_r_085=55.814, odt_r_min=54.988, odt_r_max=56.952 and 31 more
+  - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=1.4248380253e-02, cal_shunt_off_leak_na=9.3525187594e-04, odt_chord_045=5.5990845247e+01, odt_chord_085=5.5526792644e+01, ec_0p45=2.7218666791e+02, ec_0p55=2.6987514084e+02, ec_0p65=2.6819700179e+02, ec_0p75=2.6712167850e+02, ec_0p85=2.6664451545e+02, ec_0p95=2.6678787969e+02, ec_1p05=2.6760617351e+02, ec_1p15=2.6919654693e+02, ec_1p26=2.7203194563e+02, esd_c_ff_085=2.6664451545e+02, esd_c_min_ff=2.6664451545e+02, esd_c_max_ff=2.7218666791e+02, or_0p45=5.6951778843e+01, or_0p55=5.6608598154e+01, or_0p65=5.6309753665e+01, or_0p75=5.6047159015e+01, or_0p85=5.5814489093e+01, or_0p95=5.5606780922e+01, or_1p05=5.5420118171e+01, or_1p15=5.5242145872e+01, or_1p26=5.4987587372e+01, odt_r_085=5.5814489093e+01, odt_r_min=5.4987587372e+01, odt_r_max=5.6951778843e+01, odt_c_on_ff=4.7698584435e+01, odt_c_off_ff=8.8212329790e+02, sr_0p45=2.4942844217e+01, sr_0p55=2.6340130778e+01, sr_0p65=2.8024305067e+01, sr_0p75=3.0094403545e+01, sr_0p85=3.2700446042e+01, sr_0p95=3.6081243417e+01, sr_1p05=4.0641943432e+01, sr_1p15=4.7132474886e+01, sr_1p26=5.8452767366e+01, cal_ron_085=3.2700446042e+01, cal_ron_max=5.8452767366e+01, shunt_r_lo=3.7586599017e+01, shunt_r_mid=4.4614708485e+01, shunt_r_hi=5.5984714598e+01, cal_c_pad_ff=3.9300565616e+01, cal_c_off_ff=2.1991986713e+01, cal_c_loaded_ff=3.0076962897e+02, fe_c_total_ff=6.3245405803e+02, fe_r_total=5.5893723710e+01, cal_bw_min_ghz=1.2089260000e+01
   - row odt_termination met: 55.81449 ohm (at least 40, at most 57) at ss_cold temp=-40.0
   - row odt_termination_cold met: 55.81449 ohm (at least 40, at most 57) at ss_cold temp=-40.0
 - **bgr** (missed: bgr_ibias_min, 3 CPU s, 3 s):
@@ -90,8 +90,8 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row loop_failures_cold met: 0 (at most 0) at ss_cold temp=-40.0
   - row critical_loop_hot met: 740 ps (at most 750) at ss_cold temp=-40.0
   - row loop_failures_hot met: 0 (at most 0) at ss_cold temp=-40.0
-- **link** (ok, 233 CPU s, 174 s):
-  - margin_ui=0.3845, margin_1e15_ui=0.3605, window_ui=0.4072, left_ui=0.1922, right_ui=0.215, trainings_done=6, trainings=6, cpu_min=3.86
+- **link** (ok, 0 CPU s, 162 s):
+  - margin_ui=0.3845, margin_1e15_ui=0.3605, window_ui=0.4072, left_ui=0.1922, right_ui=0.2150, trainings_done=6, trainings=6, cpu_min=3.46
   - row timing_margin met: 0.3845 UI (at least 0.22) at ss_cold temp=-40.0
   - row timing_margin_1e15 met: 0.3605 UI (at least 0.22) at ss_cold temp=-40.0
   - row timing_margin_tt met: 0.3845 UI (at least 0.22) at ss_cold temp=-40.0
@@ -99,7 +99,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## ss_cold_vqhi
 
 - **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.6425, esd_dn_v=-2.4854, cal_series_off_leak_na=0.017603, cal_shunt_off_leak_na=0.0010341, odt_chord_045=53.899, odt_chord_085=53.768, ec_0p45=270.02, ec_0p55=267.51, ec_0p65=265.59, ec_0p75=264.23, ec_0p85=263.42, ec_0p95=263.14, ec_1p05=263.44, ec_1p15=264.36, ec_1p26=266.21, esd_c_ff_085=263.42, esd_c_min_ff=263.14, esd_c_max_ff=270.02, or_0p45=54.187, or_0p55=54.107, or_0p65=54.032, or_0p75=53.961, or_0p85=53.893, or_0p95=53.829, or_1p05=53.769, or_1p15=53.711, or_1p26=53.651, odt_r_085=53.893, odt_r_min=53.651, odt_r_max=54.187 and 31 more
+  - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=1.7603030145e-02, cal_shunt_off_leak_na=1.0340617251e-03, odt_chord_045=5.3899136447e+01, odt_chord_085=5.3767723264e+01, ec_0p45=2.7001991363e+02, ec_0p55=2.6750662785e+02, ec_0p65=2.6559137479e+02, ec_0p75=2.6423400773e+02, ec_0p85=2.6341662523e+02, ec_0p95=2.6314277437e+02, ec_1p05=2.6343926227e+02, ec_1p15=2.6436121735e+02, ec_1p26=2.6621082769e+02, esd_c_ff_085=2.6341662523e+02, esd_c_min_ff=2.6314277437e+02, esd_c_max_ff=2.7001991363e+02, or_0p45=5.4187427193e+01, or_0p55=5.4107304520e+01, or_0p65=5.4031817925e+01, or_0p75=5.3960553385e+01, or_0p85=5.3893147129e+01, or_0p95=5.3829278643e+01, or_1p05=5.3768664949e+01, or_1p15=5.3711055990e+01, or_1p26=5.3650893959e+01, odt_r_085=5.3893147129e+01, odt_r_min=5.3650893959e+01, odt_r_max=5.4187427193e+01, odt_c_on_ff=3.1748756671e+01, odt_c_off_ff=8.4778068947e+02, sr_0p45=2.4942844217e+01, sr_0p55=2.6340130778e+01, sr_0p65=2.8024305067e+01, sr_0p75=3.0094403545e+01, sr_0p85=3.2700446042e+01, sr_0p95=3.6081243417e+01, sr_1p05=4.0641943432e+01, sr_1p15=4.7132474886e+01, sr_1p26=5.8452767366e+01, cal_ron_085=3.2700446042e+01, cal_ron_max=5.8452767366e+01, shunt_r_lo=4.0790135015e+01, shunt_r_mid=5.0853980842e+01, shunt_r_hi=6.9718587629e+01, cal_c_pad_ff=3.9300565616e+01, cal_c_off_ff=2.1991986713e+01, cal_c_loaded_ff=3.0076962897e+02, fe_c_total_ff=6.1330848618e+02, fe_r_total=5.4001081649e+01, cal_bw_min_ghz=1.2089260000e+01
   - row odt_termination met: 53.89315 ohm (at least 40, at most 57) at ss_cold_vqhi temp=-40.0
   - row odt_termination_cold met: 53.89315 ohm (at least 40, at most 57) at ss_cold_vqhi temp=-40.0
 - **bgr** (missed: bgr_ibias_min, 2 CPU s, 3 s):
@@ -146,7 +146,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## ss_hot_vqhi
 
 - **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.3806, esd_dn_v=-2.3657, cal_series_off_leak_na=411.66, cal_shunt_off_leak_na=0.31105, odt_chord_045=55.325, odt_chord_085=55.274, ec_0p45=285.81, ec_0p55=282.81, ec_0p65=280.69, ec_0p75=279.39, ec_0p85=278.92, ec_0p95=279.32, ec_1p05=280.69, ec_1p15=283.23, ec_1p26=287.8, esd_c_ff_085=278.92, esd_c_min_ff=278.92, esd_c_max_ff=287.8, or_0p45=55.432, or_0p55=55.404, or_0p65=55.377, or_0p75=55.351, or_0p85=55.325, or_0p95=55.3, or_1p05=55.275, or_1p15=55.251, or_1p26=55.225, odt_r_085=55.325, odt_r_min=55.225, odt_r_max=55.432 and 31 more
+  - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.1166470266e+02, cal_shunt_off_leak_na=3.1104518960e-01, odt_chord_045=5.5325416427e+01, odt_chord_085=5.5274456132e+01, ec_0p45=2.8581347833e+02, ec_0p55=2.8280971396e+02, ec_0p65=2.8068639100e+02, ec_0p75=2.7939172812e+02, ec_0p85=2.7892050988e+02, ec_0p95=2.7931694323e+02, ec_1p05=2.8068729850e+02, ec_1p15=2.8322857216e+02, ec_1p26=2.8779978626e+02, esd_c_ff_085=2.7892050988e+02, esd_c_min_ff=2.7892050988e+02, esd_c_max_ff=2.8779978626e+02, or_0p45=5.5432249714e+01, or_0p55=5.5404436270e+01, or_0p65=5.5377319554e+01, or_0p75=5.5350871713e+01, or_0p85=5.5325066446e+01, or_0p95=5.5299878897e+01, or_1p05=5.5275285561e+01, or_1p15=5.5251264194e+01, or_1p26=5.5225476222e+01, odt_r_085=5.5325066446e+01, odt_r_min=5.5225476222e+01, odt_r_max=5.5432249714e+01, odt_c_on_ff=2.7544118139e+01, odt_c_off_ff=8.7052049999e+02, sr_0p45=4.6661882117e+01, sr_0p55=4.8859583989e+01, sr_0p65=5.1385237040e+01, sr_0p75=5.4330667705e+01, sr_0p85=5.7825237513e+01, sr_0p95=6.2057724795e+01, sr_1p05=6.7316404921e+01, sr_1p15=7.4069801717e+01, sr_1p26=8.4241251779e+01, cal_ron_085=5.7825237513e+01, cal_ron_max=8.4241251779e+01, shunt_r_lo=7.1347100672e+01, shunt_r_mid=8.5622152132e+01, shunt_r_hi=1.0919295736e+02, cal_c_pad_ff=5.2844661277e+01, cal_c_off_ff=2.5997547404e+01, cal_c_loaded_ff=2.9937274097e+02, fe_c_total_ff=6.2427318625e+02, fe_r_total=5.5371272497e+01, cal_bw_min_ghz=8.4159290000e+00
   - row odt_termination met: 55.32507 ohm (at least 40, at most 57) at ss_hot_vqhi temp=105.0
   - row odt_termination_cold met: 55.32507 ohm (at least 40, at most 57) at ss_hot_vqhi temp=105.0
 - **bgr** (ok, 2 CPU s, 3 s):
@@ -193,8 +193,8 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## ff_hot
 
-- **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.3806, esd_dn_v=-2.3657, cal_series_off_leak_na=4340.9, cal_shunt_off_leak_na=1.528, odt_chord_045=42.423, odt_chord_085=42.382, ec_0p45=233.83, ec_0p55=231.98, ec_0p65=230.82, ec_0p75=230.3, ec_0p85=230.45, ec_0p95=231.3, ec_1p05=232.96, ec_1p15=235.6, ec_1p26=240.03, esd_c_ff_085=230.45, esd_c_min_ff=230.3, esd_c_max_ff=240.03, or_0p45=42.509, or_0p55=42.487, or_0p65=42.465, or_0p75=42.444, or_0p85=42.423, or_0p95=42.403, or_1p05=42.383, or_1p15=42.364, or_1p26=42.343, odt_r_085=42.423, odt_r_min=42.343, odt_r_max=42.509 and 31 more
+- **frontend** (ok, 1 CPU s, 2 s):
+  - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.3409349598e+03, cal_shunt_off_leak_na=1.5279828514e+00, odt_chord_045=4.2423431843e+01, odt_chord_085=4.2382404473e+01, ec_0p45=2.3383249113e+02, ec_0p55=2.3198420322e+02, ec_0p65=2.3081687096e+02, ec_0p75=2.3030132999e+02, ec_0p85=2.3044534812e+02, ec_0p95=2.3129721873e+02, ec_1p05=2.3295755805e+02, ec_1p15=2.3560489765e+02, ec_1p26=2.4003344903e+02, esd_c_ff_085=2.3044534812e+02, esd_c_min_ff=2.3030132999e+02, esd_c_max_ff=2.4003344903e+02, or_0p45=4.2509067977e+01, or_0p55=4.2486931018e+01, or_0p65=4.2465273213e+01, or_0p75=4.2444078231e+01, or_0p85=4.2423330512e+01, or_0p95=4.2403015231e+01, or_1p05=4.2383118246e+01, or_1p15=4.2363626070e+01, or_1p26=4.2342636882e+01, odt_r_085=4.2423330512e+01, odt_r_min=4.2342636882e+01, odt_r_max=4.2509067977e+01, odt_c_on_ff=2.1678879850e+01, odt_c_off_ff=7.8976925337e+02, sr_0p45=3.8750352871e+01, sr_0p55=4.0053848593e+01, sr_0p65=4.1494674567e+01, sr_0p75=4.3103208170e+01, sr_0p85=4.4919304900e+01, sr_0p95=4.6996381176e+01, sr_1p05=4.9407825621e+01, sr_1p15=5.2257533015e+01, sr_1p26=5.6082955430e+01, cal_ron_085=4.4919304900e+01, cal_ron_max=5.6082955430e+01, shunt_r_lo=5.5858404011e+01, shunt_r_mid=6.3739590991e+01, shunt_r_hi=7.5151462682e+01, cal_c_pad_ff=5.2114206335e+01, cal_c_off_ff=2.7189336398e+01, cal_c_loaded_ff=2.9510812956e+02, fe_c_total_ff=5.6535869087e+02, fe_r_total=4.2554543752e+01, cal_bw_min_ghz=1.2838200000e+01
   - row odt_termination met: 42.42333 ohm (at least 40, at most 57) at ff_hot temp=105.0
   - row odt_termination_cold met: 42.42333 ohm (at least 40, at most 57) at ff_hot temp=105.0
 - **bgr** (missed: bgr_ibias_max, 2 CPU s, 3 s):
@@ -240,7 +240,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## ff_hot_lowv
 
 - **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.3806, esd_dn_v=-2.3657, cal_series_off_leak_na=3565.9, cal_shunt_off_leak_na=1.322, odt_chord_045=42.881, odt_chord_085=42.816, ec_0p45=236.31, ec_0p55=234.75, ec_0p65=233.93, ec_0p75=233.85, ec_0p85=234.55, ec_0p95=236.14, ec_1p05=238.79, ec_1p15=242.85, ec_1p26=249.73, esd_c_ff_085=234.55, esd_c_min_ff=233.85, esd_c_max_ff=249.73, or_0p45=42.997, or_0p55=42.962, or_0p65=42.927, or_0p75=42.894, or_0p85=42.861, or_0p95=42.83, or_1p05=42.799, or_1p15=42.769, or_1p26=42.736, odt_r_085=42.861, odt_r_min=42.736, odt_r_max=42.997 and 31 more
+  - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=3.5658970952e+03, cal_shunt_off_leak_na=1.3220013972e+00, odt_chord_045=4.2880694601e+01, odt_chord_085=4.2815841858e+01, ec_0p45=2.3631271260e+02, ec_0p55=2.3475089181e+02, ec_0p65=2.3393362150e+02, ec_0p75=2.3385410989e+02, ec_0p85=2.3455398607e+02, ec_0p95=2.3613517247e+02, ec_1p05=2.3878820135e+02, ec_1p15=2.4285391556e+02, ec_1p26=2.4973056545e+02, esd_c_ff_085=2.3455398607e+02, esd_c_min_ff=2.3385410989e+02, esd_c_max_ff=2.4973056545e+02, or_0p45=4.2997153227e+01, or_0p55=4.2961677132e+01, or_0p65=4.2927221823e+01, or_0p75=4.2893740950e+01, or_0p85=4.2861191060e+01, or_0p95=4.2829531378e+01, or_1p05=4.2798723602e+01, or_1p15=4.2768620886e+01, or_1p26=4.2735709724e+01, odt_r_085=4.2861191060e+01, odt_r_min=4.2735709724e+01, odt_r_max=4.2997153227e+01, odt_c_on_ff=2.5348558855e+01, odt_c_off_ff=8.2528657552e+02, sr_0p45=4.0839056799e+01, sr_0p55=4.2390279917e+01, sr_0p65=4.4135134666e+01, sr_0p75=4.6122589524e+01, sr_0p85=4.8419443683e+01, sr_0p95=5.1119481683e+01, sr_1p05=5.4359197881e+01, sr_1p15=5.8346974564e+01, sr_1p26=6.4010784915e+01, cal_ron_085=4.8419443683e+01, cal_ron_max=6.4010784915e+01, shunt_r_lo=5.9429821214e+01, shunt_r_mid=6.7983203757e+01, shunt_r_hi=8.0359405727e+01, cal_c_pad_ff=5.2138062970e+01, cal_c_off_ff=2.7189336398e+01, cal_c_loaded_ff=2.9459525778e+02, fe_c_total_ff=5.7268823539e+02, fe_r_total=4.2984042868e+01, cal_bw_min_ghz=1.1265110000e+01
   - row odt_termination met: 42.86119 ohm (at least 40, at most 57) at ff_hot_lowv temp=105.0
   - row odt_termination_cold met: 42.86119 ohm (at least 40, at most 57) at ff_hot_lowv temp=105.0
 - **bgr** (missed: bgr_ibias_max, 2 CPU s, 3 s):
@@ -286,7 +286,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## ff_hot_lowv_vqhi
 
 - **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.3806, esd_dn_v=-2.3657, cal_series_off_leak_na=4340.9, cal_shunt_off_leak_na=1.528, odt_chord_045=42.423, odt_chord_085=42.382, ec_0p45=233.83, ec_0p55=231.98, ec_0p65=230.82, ec_0p75=230.3, ec_0p85=230.45, ec_0p95=231.3, ec_1p05=232.96, ec_1p15=235.6, ec_1p26=240.03, esd_c_ff_085=230.45, esd_c_min_ff=230.3, esd_c_max_ff=240.03, or_0p45=42.509, or_0p55=42.487, or_0p65=42.465, or_0p75=42.444, or_0p85=42.423, or_0p95=42.403, or_1p05=42.383, or_1p15=42.364, or_1p26=42.343, odt_r_085=42.423, odt_r_min=42.343, odt_r_max=42.509 and 31 more
+  - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.3409349598e+03, cal_shunt_off_leak_na=1.5279824073e+00, odt_chord_045=4.2423431843e+01, odt_chord_085=4.2382404473e+01, ec_0p45=2.3383249113e+02, ec_0p55=2.3198420322e+02, ec_0p65=2.3081687096e+02, ec_0p75=2.3030132999e+02, ec_0p85=2.3044534812e+02, ec_0p95=2.3129721873e+02, ec_1p05=2.3295755805e+02, ec_1p15=2.3560489765e+02, ec_1p26=2.4003344903e+02, esd_c_ff_085=2.3044534812e+02, esd_c_min_ff=2.3030132999e+02, esd_c_max_ff=2.4003344903e+02, or_0p45=4.2509067977e+01, or_0p55=4.2486931018e+01, or_0p65=4.2465273213e+01, or_0p75=4.2444078231e+01, or_0p85=4.2423330512e+01, or_0p95=4.2403015231e+01, or_1p05=4.2383118246e+01, or_1p15=4.2363626070e+01, or_1p26=4.2342636882e+01, odt_r_085=4.2423330512e+01, odt_r_min=4.2342636882e+01, odt_r_max=4.2509067977e+01, odt_c_on_ff=2.1678879850e+01, odt_c_off_ff=7.8968970297e+02, sr_0p45=4.0839056799e+01, sr_0p55=4.2390279917e+01, sr_0p65=4.4135134666e+01, sr_0p75=4.6122589524e+01, sr_0p85=4.8419443683e+01, sr_0p95=5.1119481683e+01, sr_1p05=5.4359197881e+01, sr_1p15=5.8346974564e+01, sr_1p26=6.4010784915e+01, cal_ron_085=4.8419443683e+01, cal_ron_max=6.4010784915e+01, shunt_r_lo=6.3423885702e+01, shunt_r_mid=7.4978303966e+01, shunt_r_hi=9.3349396476e+01, cal_c_pad_ff=5.2138062970e+01, cal_c_off_ff=2.7189336398e+01, cal_c_loaded_ff=2.9459525778e+02, fe_c_total_ff=5.6484779539e+02, fe_r_total=4.2549816259e+01, cal_bw_min_ghz=1.1265110000e+01
   - row odt_termination met: 42.42333 ohm (at least 40, at most 57) at ff_hot_lowv_vqhi temp=105.0
   - row odt_termination_cold met: 42.42333 ohm (at least 40, at most 57) at ff_hot_lowv_vqhi temp=105.0
 - **bgr** (missed: bgr_ibias_max, 2 CPU s, 3 s):
@@ -333,7 +333,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## ff_cold_vqlo
 
 - **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.6425, esd_dn_v=-2.4854, cal_series_off_leak_na=0.47581, cal_shunt_off_leak_na=0.00094103, odt_chord_045=42.177, odt_chord_085=41.999, ec_0p45=223.34, ec_0p55=221.94, ec_0p65=221.04, ec_0p75=220.61, ec_0p85=220.66, ec_0p95=221.22, ec_1p05=222.33, ec_1p15=224.09, ec_1p26=226.94, esd_c_ff_085=220.66, esd_c_min_ff=220.61, esd_c_max_ff=226.94, or_0p45=42.514, or_0p55=42.404, or_0p65=42.302, or_0p75=42.207, or_0p85=42.117, or_0p95=42.034, or_1p05=41.955, or_1p15=41.877, or_1p26=41.758, odt_r_085=42.117, odt_r_min=41.758, odt_r_max=42.514 and 31 more
+  - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=4.7580989149e-01, cal_shunt_off_leak_na=9.4102503567e-04, odt_chord_045=4.2176804146e+01, odt_chord_085=4.1999312802e+01, ec_0p45=2.2333800840e+02, ec_0p55=2.2194400458e+02, ec_0p65=2.2104111775e+02, ec_0p75=2.2061266384e+02, ec_0p85=2.2066251802e+02, ec_0p95=2.2121662739e+02, ec_1p05=2.2232778116e+02, ec_1p15=2.2408526163e+02, ec_1p26=2.2693919912e+02, esd_c_ff_085=2.2066251802e+02, esd_c_min_ff=2.2061266384e+02, esd_c_max_ff=2.2693919912e+02, or_0p45=4.2514385347e+01, or_0p55=4.2404454346e+01, or_0p65=4.2302162633e+01, or_0p75=4.2206718261e+01, or_0p85=4.2117435127e+01, or_0p95=4.2033717943e+01, or_1p05=4.1955049699e+01, or_1p15=4.1876648152e+01, or_1p26=4.1758375486e+01, odt_r_085=4.2117435127e+01, odt_r_min=4.1758375486e+01, odt_r_max=4.2514385347e+01, odt_c_on_ff=3.3371122502e+01, odt_c_off_ff=7.9980665147e+02, sr_0p45=2.0354326445e+01, sr_0p55=2.1138402816e+01, sr_0p65=2.2048266357e+01, sr_0p75=2.3117345115e+01, sr_0p85=2.4391819579e+01, sr_0p95=2.5937399484e+01, sr_1p05=2.7850920651e+01, sr_1p15=3.0281319946e+01, sr_1p26=3.3844855667e+01, cal_ron_085=2.4391819579e+01, cal_ron_max=3.3844855667e+01, shunt_r_lo=2.9221753811e+01, shunt_r_mid=3.2957260655e+01, shunt_r_hi=3.8270978344e+01, cal_c_pad_ff=5.0038785723e+01, cal_c_off_ff=2.1440170791e+01, cal_c_loaded_ff=2.9690441750e+02, fe_c_total_ff=5.6760740727e+02, fe_r_total=4.2267351640e+01, cal_bw_min_ghz=2.1215470000e+01
   - row odt_termination met: 42.11744 ohm (at least 40, at most 57) at ff_cold_vqlo temp=-40.0
   - row odt_termination_cold met: 42.11744 ohm (at least 40, at most 57) at ff_cold_vqlo temp=-40.0
 - **bgr** (ok, 2 CPU s, 2 s):
@@ -379,7 +379,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## tt_lowv_vqhi
 
 - **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.5313, esd_dn_v=-2.4484, cal_series_off_leak_na=25.241, cal_shunt_off_leak_na=0.0043445, odt_chord_045=48.003, odt_chord_085=47.943, ec_0p45=254.51, ec_0p55=252.28, ec_0p65=250.68, ec_0p75=249.68, ec_0p85=249.28, ec_0p95=249.47, ec_1p05=250.33, ec_1p15=251.94, ec_1p26=254.78, esd_c_ff_085=249.28, esd_c_min_ff=249.28, esd_c_max_ff=254.78, or_0p45=48.13, or_0p55=48.096, or_0p65=48.064, or_0p75=48.033, or_0p85=48.002, or_0p95=47.973, or_1p05=47.944, or_1p15=47.916, or_1p26=47.886, odt_r_085=48.002, odt_r_min=47.886, odt_r_max=48.13 and 31 more
+  - esd_up_v=2.5312749236e+00, esd_dn_v=-2.448427290e+00, cal_series_off_leak_na=2.5240597890e+01, cal_shunt_off_leak_na=4.3445247400e-03, odt_chord_045=4.8002988421e+01, odt_chord_085=4.7942988897e+01, ec_0p45=2.5451186511e+02, ec_0p55=2.5227881643e+02, ec_0p65=2.5068184718e+02, ec_0p75=2.4968378051e+02, ec_0p85=2.4927512229e+02, ec_0p95=2.4947438916e+02, ec_1p05=2.5033262116e+02, ec_1p15=2.5194378986e+02, ec_1p26=2.5477630392e+02, esd_c_ff_085=2.4927512229e+02, esd_c_min_ff=2.4927512229e+02, esd_c_max_ff=2.5477630392e+02, or_0p45=4.8129885323e+01, or_0p55=4.8096422243e+01, or_0p65=4.8064007533e+01, or_0p75=4.8032589480e+01, or_0p85=4.8002119956e+01, or_0p95=4.7972554127e+01, or_1p05=4.7943850201e+01, or_1p15=4.7915969193e+01, or_1p26=4.7886207217e+01, odt_r_085=4.8002119956e+01, odt_r_min=4.7886207217e+01, odt_r_max=4.8129885323e+01, odt_c_on_ff=2.5555993259e+01, odt_c_off_ff=8.2350457087e+02, sr_0p45=3.2421262630e+01, sr_0p55=3.3959647534e+01, sr_0p65=3.5758044820e+01, sr_0p75=3.7893497126e+01, sr_0p85=4.0476423854e+01, sr_0p95=4.3671103210e+01, sr_1p05=4.7733711486e+01, sr_1p15=5.3089862296e+01, sr_1p26=6.1423432822e+01, cal_ron_085=4.0476423854e+01, cal_ron_max=6.1423432822e+01, shunt_r_lo=5.1670536723e+01, shunt_r_mid=6.2624304276e+01, shunt_r_hi=8.1390317696e+01, cal_c_pad_ff=5.1778305499e+01, cal_c_off_ff=2.2999221225e+01, cal_c_loaded_ff=2.9824268426e+02, fe_c_total_ff=5.9031405715e+02, fe_r_total=4.8119624335e+01, cal_bw_min_ghz=1.1608200000e+01
   - row odt_termination met: 48.00212 ohm (at least 40, at most 57) at tt_lowv_vqhi temp=27.0
   - row odt_termination_cold met: 48.00212 ohm (at least 40, at most 57) at tt_lowv_vqhi temp=27.0
 - **bgr** (ok, 2 CPU s, 2 s):
@@ -426,7 +426,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## ss_rclow
 
 - **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.3806, esd_dn_v=-2.3657, cal_series_off_leak_na=339.98, cal_shunt_off_leak_na=0.27127, odt_chord_045=43.596, odt_chord_085=43.474, ec_0p45=288.65, ec_0p55=285.97, ec_0p65=284.25, ec_0p75=283.45, ec_0p85=283.61, ec_0p95=284.84, ec_1p05=287.35, ec_1p15=291.51, ec_1p26=298.88, esd_c_ff_085=283.61, esd_c_min_ff=283.45, esd_c_max_ff=298.88, or_0p45=43.82, or_0p55=43.75, or_0p65=43.682, or_0p75=43.618, or_0p85=43.557, or_0p95=43.499, or_1p05=43.443, or_1p15=43.387, or_1p26=43.312, odt_r_085=43.557, odt_r_min=43.312, odt_r_max=43.82 and 31 more
+  - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=3.3997597632e+02, cal_shunt_off_leak_na=2.7126900726e-01, odt_chord_045=4.3595722692e+01, odt_chord_085=4.3474011520e+01, ec_0p45=2.8864724566e+02, ec_0p55=2.8597078318e+02, ec_0p65=2.8424742213e+02, ec_0p75=2.8345094288e+02, ec_0p85=2.8361481808e+02, ec_0p95=2.8484452832e+02, ec_1p05=2.8734907717e+02, ec_1p15=2.9151090917e+02, ec_1p26=2.9887918863e+02, esd_c_ff_085=2.8361481808e+02, esd_c_min_ff=2.8345094288e+02, esd_c_max_ff=2.9887918863e+02, or_0p45=4.3820340065e+01, or_0p55=4.3749670384e+01, or_0p65=4.3682416305e+01, or_0p75=4.3618317956e+01, or_0p85=4.3557142254e+01, or_0p95=4.3498679542e+01, or_1p05=4.3442740722e+01, or_1p15=4.3387293340e+01, or_1p26=4.3312250755e+01, odt_r_085=4.3557142254e+01, odt_r_min=4.3312250755e+01, odt_r_max=4.3820340065e+01, odt_c_on_ff=3.5068707286e+01, odt_c_off_ff=9.0718629997e+02, sr_0p45=4.6661882117e+01, sr_0p55=4.8859583989e+01, sr_0p65=5.1385237040e+01, sr_0p75=5.4330667705e+01, sr_0p85=5.7825237513e+01, sr_0p95=6.2057724795e+01, sr_1p05=6.7316404921e+01, sr_1p15=7.4069801717e+01, sr_1p26=8.4241251779e+01, cal_ron_085=5.7825237513e+01, cal_ron_max=8.4241251779e+01, shunt_r_lo=6.6507228445e+01, shunt_r_mid=7.6930870103e+01, shunt_r_hi=9.2412765577e+01, cal_c_pad_ff=5.2844661277e+01, cal_c_off_ff=2.5997547404e+01, cal_c_loaded_ff=2.9937274097e+02, fe_c_total_ff=6.3575820981e+02, fe_r_total=4.3652749243e+01, cal_bw_min_ghz=8.4159290000e+00
   - row odt_termination met: 43.55714 ohm (at least 40, at most 57) at ss_rclow temp=105.0
   - row odt_termination_cold met: 43.55714 ohm (at least 40, at most 57) at ss_rclow temp=105.0
 - **bgr** (missed: bgr_ibias_max, 2 CPU s, 2 s):
@@ -471,8 +471,8 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## ff_rchigh
 
-- **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.6425, esd_dn_v=-2.4854, cal_series_off_leak_na=0.58699, cal_shunt_off_leak_na=0.0010405, odt_chord_045=53.103, odt_chord_085=53.049, ec_0p45=221.44, ec_0p55=219.87, ec_0p65=218.76, ec_0p75=218.09, ec_0p85=217.84, ec_0p95=218.03, ec_1p05=218.68, ec_1p15=219.85, ec_1p26=221.84, esd_c_ff_085=217.84, esd_c_min_ff=217.84, esd_c_max_ff=221.84, or_0p45=53.217, or_0p55=53.187, or_0p65=53.158, or_0p75=53.13, or_0p85=53.102, or_0p95=53.076, or_1p05=53.05, or_1p15=53.025, or_1p26=52.998, odt_r_085=53.102, odt_r_min=52.998, odt_r_max=53.217 and 31 more
+- **frontend** (ok, 1 CPU s, 2 s):
+  - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=5.8699195504e-01, cal_shunt_off_leak_na=1.0405010187e-03, odt_chord_045=5.3102973711e+01, odt_chord_085=5.3049057186e+01, ec_0p45=2.2144158224e+02, ec_0p55=2.1987099149e+02, ec_0p65=2.1876057342e+02, ec_0p75=2.1808526402e+02, ec_0p85=2.1783734513e+02, ec_0p95=2.1802629191e+02, ec_1p05=2.1868074119e+02, ec_1p15=2.1985319638e+02, ec_1p26=2.2184433421e+02, esd_c_ff_085=2.1783734513e+02, esd_c_min_ff=2.1783734513e+02, esd_c_max_ff=2.2184433421e+02, or_0p45=5.3216699163e+01, or_0p55=5.3186814174e+01, or_0p65=5.3157811111e+01, or_0p75=5.3129649816e+01, or_0p85=5.3102292815e+01, or_0p95=5.3075705140e+01, or_1p05=5.3049854178e+01, or_1p15=5.3024709547e+01, or_1p26=5.2997832602e+01, odt_r_085=5.3102292815e+01, odt_r_min=5.2997832602e+01, odt_r_max=5.3216699163e+01, odt_c_on_ff=2.4970134574e+01, odt_c_off_ff=7.7530647314e+02, sr_0p45=2.0354326445e+01, sr_0p55=2.1138402816e+01, sr_0p65=2.2048266357e+01, sr_0p75=2.3117345115e+01, sr_0p85=2.4391819579e+01, sr_0p95=2.5937399484e+01, sr_1p05=2.7850920651e+01, sr_1p15=3.0281319946e+01, sr_1p26=3.3844855667e+01, cal_ron_085=2.4391819579e+01, cal_ron_max=3.3844855667e+01, shunt_r_lo=3.0971986107e+01, shunt_r_mid=3.5974634396e+01, shunt_r_hi=4.3721605973e+01, cal_c_pad_ff=5.0038785723e+01, cal_c_off_ff=2.1440170791e+01, cal_c_loaded_ff=2.9690441750e+02, fe_c_total_ff=5.5713233359e+02, fe_r_total=5.3235618363e+01, cal_bw_min_ghz=2.1215470000e+01
   - row odt_termination met: 53.10229 ohm (at least 40, at most 57) at ff_rchigh temp=-40.0
   - row odt_termination_cold met: 53.10229 ohm (at least 40, at most 57) at ff_rchigh temp=-40.0
 - **bgr** (missed: bgr_ibias_min, 2 CPU s, 2 s):
@@ -518,7 +518,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## sf_hot
 
 - **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.3806, esd_dn_v=-2.3657, cal_series_off_leak_na=4110.8, cal_shunt_off_leak_na=2.978, odt_chord_045=56.112, odt_chord_085=56.015, ec_0p45=241.45, ec_0p55=240.6, ec_0p65=240.51, ec_0p75=241.2, ec_0p85=242.72, ec_0p95=245.21, ec_1p05=248.9, ec_1p15=254.2, ec_1p26=262.81, esd_c_ff_085=242.72, esd_c_min_ff=240.51, esd_c_max_ff=262.81, or_0p45=56.287, or_0p55=56.233, or_0p65=56.181, or_0p75=56.13, or_0p85=56.082, or_0p95=56.035, or_1p05=55.99, or_1p15=55.945, or_1p26=55.884, odt_r_085=56.082, odt_r_min=55.884, odt_r_max=56.287 and 31 more
+  - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.1107953152e+03, cal_shunt_off_leak_na=2.9779685384e+00, odt_chord_045=5.6111730305e+01, odt_chord_085=5.6014992692e+01, ec_0p45=2.4144666621e+02, ec_0p55=2.4059825514e+02, ec_0p65=2.4051028361e+02, ec_0p75=2.4119514082e+02, ec_0p85=2.4271719703e+02, ec_0p95=2.4520810774e+02, ec_1p05=2.4890095387e+02, ec_1p15=2.5420325570e+02, ec_1p26=2.6280857574e+02, esd_c_ff_085=2.4271719703e+02, esd_c_min_ff=2.4051028361e+02, esd_c_max_ff=2.6280857574e+02, or_0p45=5.6287476680e+01, or_0p55=5.6233151835e+01, or_0p65=5.6180860585e+01, or_0p75=5.6130482590e+01, or_0p85=5.6081907286e+01, or_0p95=5.6035032918e+01, or_1p05=5.5989765695e+01, or_1p15=5.5944648381e+01, or_1p26=5.5884340888e+01, odt_r_085=5.6081907286e+01, odt_r_min=5.5884340888e+01, odt_r_max=5.6287476680e+01, odt_c_on_ff=3.1811996106e+01, odt_c_off_ff=9.2848465895e+02, sr_0p45=4.1440075151e+01, sr_0p55=4.3043363601e+01, sr_0p65=4.4851583785e+01, sr_0p75=4.6916808672e+01, sr_0p85=4.9310116754e+01, sr_0p95=5.2131332027e+01, sr_1p05=5.5525652061e+01, sr_1p15=5.9714138359e+01, sr_1p26=6.5673805957e+01, cal_ron_085=4.9310116754e+01, cal_ron_max=6.5673805957e+01, shunt_r_lo=5.8542079382e+01, shunt_r_mid=6.6593133212e+01, shunt_r_hi=7.8088536328e+01, cal_c_pad_ff=5.0930963225e+01, cal_c_off_ff=2.6291177403e+01, cal_c_loaded_ff=2.9070279001e+02, fe_c_total_ff=5.8447660486e+02, fe_r_total=5.6147227683e+01, cal_bw_min_ghz=1.1116160000e+01
   - row odt_termination met: 56.08191 ohm (at least 40, at most 57) at sf_hot temp=105.0
   - row odt_termination_cold met: 56.08191 ohm (at least 40, at most 57) at sf_hot temp=105.0
 - **bgr** (missed: bgr_vbg, 2 CPU s, 2 s):
@@ -564,7 +564,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## fs_cold
 
 - **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.6425, esd_dn_v=-2.4854, cal_series_off_leak_na=0.012302, cal_shunt_off_leak_na=0.0010334, odt_chord_045=41.002, odt_chord_085=40.938, ec_0p45=265.65, ec_0p55=262.62, ec_0p65=260.18, ec_0p75=258.3, ec_0p85=256.93, ec_0p95=256.09, ec_1p05=255.77, ec_1p15=256.03, ec_1p26=257.07, esd_c_ff_085=256.93, esd_c_min_ff=255.77, esd_c_max_ff=265.65, or_0p45=41.138, or_0p55=41.101, or_0p65=41.066, or_0p75=41.033, or_0p85=41, or_0p95=40.969, or_1p05=40.939, or_1p15=40.909, or_1p26=40.878, odt_r_085=41, odt_r_min=40.878, odt_r_max=41.138 and 31 more
+  - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=1.2302436847e-02, cal_shunt_off_leak_na=1.0333955913e-03, odt_chord_045=4.1001575417e+01, odt_chord_085=4.0937806272e+01, ec_0p45=2.6565461015e+02, ec_0p55=2.6262042224e+02, ec_0p65=2.6018433191e+02, ec_0p75=2.5829783681e+02, ec_0p85=2.5693435476e+02, ec_0p95=2.5608776687e+02, ec_1p05=2.5577340608e+02, ec_1p15=2.5603195787e+02, ec_1p26=2.5706798743e+02, esd_c_ff_085=2.5693435476e+02, esd_c_min_ff=2.5577340608e+02, esd_c_max_ff=2.6565461015e+02, or_0p45=4.1137558791e+01, or_0p55=4.1101272391e+01, or_0p65=4.1066335505e+01, or_0p75=4.1032669919e+01, or_0p85=4.1000203822e+01, or_0p95=4.0968871223e+01, or_1p05=4.0938611445e+01, or_1p15=4.0909368704e+01, or_1p26=4.0878315334e+01, odt_r_085=4.1000203822e+01, odt_r_min=4.0878315334e+01, odt_r_max=4.1137558791e+01, odt_c_on_ff=2.3491396791e+01, odt_c_off_ff=7.4644522729e+02, sr_0p45=2.2874568485e+01, sr_0p55=2.3922471253e+01, sr_0p65=2.5154312408e+01, sr_0p75=2.6623735667e+01, sr_0p85=2.8407152485e+01, sr_0p95=3.0617331246e+01, sr_1p05=3.3428025488e+01, sr_1p15=3.7121842160e+01, sr_1p26=4.2805614501e+01, cal_ron_085=2.8407152485e+01, cal_ron_max=4.2805614501e+01, shunt_r_lo=3.5304924010e+01, shunt_r_mid=4.1885216425e+01, shunt_r_hi=5.2628576232e+01, cal_c_pad_ff=3.9924230178e+01, cal_c_off_ff=2.3050134197e+01, cal_c_loaded_ff=3.0495521597e+02, fe_c_total_ff=6.0197554376e+02, fe_r_total=4.1150075441e+01, cal_bw_min_ghz=1.6290340000e+01
   - row odt_termination met: 41.0002 ohm (at least 40, at most 57) at fs_cold temp=-40.0
   - row odt_termination_cold met: 41.0002 ohm (at least 40, at most 57) at fs_cold temp=-40.0
 - **bgr** (ok, 2 CPU s, 2 s):
