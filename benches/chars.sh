@@ -239,10 +239,8 @@ meas_lines=$(i=0; for c in $mcodes; do
     i=$((i + 1))
 done)
 trst_s=$(awk -v t="$t0_ps" -v u="$ui_ps" 'BEGIN { printf "%.6e", (t - 7.5 * u) * 1e-12 }')
-{
-cat <<EOF
-* lane: DQS delay table at the corner
-.include common.inc
+# The DQS path's circuit, shared by the delay table's two decks below.
+cat > delays_ckt.spice <<EOF
 .param trst = $trst_s
 Vvdd vdd 0 {vdd}
 Vvddq vddq 0 {vddq}
@@ -271,6 +269,29 @@ Vdlyen dly_en 0 {vdd}
 Vrst rst_b 0 PWL(0 0 {trst} 0 {trst+50p} {vdd})
 .include stim_delays.spice
 .include dl_steps.spice
+EOF
+# Its operating point first, in a deck of its own on the default sparse solver: with KLU, every
+# fallback of ngspice failed on this circuit at ff once the ODT's switch became two PMOS in
+# parallel (the CI run of commit 72d9dd5: gmin, source stepping and the transient operating point
+# all failed), where the default solver converges by source stepping. The transient then starts
+# from that solution as node sets (benches/nodeset.sh), on KLU, and converges in a few iterations
+# (docs/notes/delays-op-klu.md). No .save line, so that `print all` prints every node.
+cat > delays_op.sp <<EOF
+* lane: DQS delay table at the corner, the operating point
+.include common.inc
+.include delays_ckt.spice
+.control
+op
+print all > delays_op.txt
+.endc
+.end
+EOF
+{
+cat <<EOF
+* lane: DQS delay table at the corner
+.include common.inc
+.include delays_ckt.spice
+.include delays_op.inc
 * only the clocks are read (L7)
 .save v(clk0) v(clk1)
 $sim_opts
@@ -283,6 +304,18 @@ $meas_lines
 .end
 EOF
 } > delays.sp
+# the delay table's chain: its operating point, its node sets, the transient. A node that an ideal
+# voltage source drives gets no node set: under KLU such a .nodeset has no element of the matrix to
+# sit on ("KLU mode cannot create a new element"), and the run then ends out of memory.
+delay_table() {
+    spice delays_op delays_op.txt
+    local driven
+    driven=$(awk 'toupper(substr($1, 1, 1)) == "V" { print $2 }' delays_ckt.spice stim_delays.spice dl_steps.spice \
+        | sort -u | paste -sd '|')
+    [ -n "$driven" ] || { echo "error: no source nodes read from the delay table's decks" >&2; return 1; }
+    nodesets delays_op.txt '.' | grep -Ev "^\.nodeset v\(($driven)\)=" > delays_op.inc
+    spice delays delays.res
+}
 
 # ---------------------------------------------------------------------------------------------
 # 1c. pulse: DQ sends one 1 bit at bit 8, aggressor A one 24 ns later, B one 48 ns later (each
@@ -362,7 +395,7 @@ pulse_deck pulse0 stim_pulse0.spice
 rm -f tables_vref.res tables_dac.res delays.res
 spice tables_vref tables_vref.res & pid_v=$!
 dac_table & pid_t=$!
-spice delays delays.res & pid_d=$!
+delay_table & pid_d=$!
 spice pulse1 pulse1.txt & pid_p=$!
 spice pulse0 pulse0.txt & pid_z=$!
 wait $pid_v
