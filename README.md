@@ -32,36 +32,42 @@ in `cells/`. The lane's top, `cells/rx_lane.spice`, and `cells/slicer.spice` are
 
 ## Results
 
-From the CI run of commit 2245d6e (2026-12-22: exit 0, SIGNOFF OPEN, 47.0 minutes, 300.3
-CPU-minutes of user time); how the figures were made follows the table.
+From the CI run of commit b57367a (2026-12-22: exit 0, SIGNOFF OPEN, 38 of 41 items of the rows
+met, the planted faults 4 of 4; 49.9 minutes of wall time, 342.4 CPU-minutes of user time, on an
+8-core AMD EPYC, family 23 model 49); how the figures were made follows the table.
 
 | row (limit) | tt | ss | ff | bench |
 |---|---|---|---|---|
-| `prbs_typical`, `bit_errors` (0) | 0 of 329 bits | 0 of 330 bits | 0 of 329 bits | `lane` |
-| `eye_height` (at least 90 mV at ss) | 296.1 mV | 300.3 mV | 286.1 mV | `lane` |
-| `eye_width` (at least 0.5 UI at ss) | 0.841 UI | 0.819 UI | 0.844 UI | `lane` |
-| `energy` (at most 12 pJ/bit, tt) | 6.51 pJ | 6.16 pJ | 6.84 pJ | `lane` |
-| `model_height_error` (at most 20%) | 8.1% | 6.6% | 7.0% | `lane` |
-| `model_width_error` (at most 20%) | 1.5% | 1.6% | 1.9% | `lane` |
-| `timing_margin` (at least 0.22 UI at 1e-12; `timing_margin_tt` the same at tt) | 0.409 UI | 0.369 UI | 0.370 UI | `link` |
-| window, left and right of that margin | 0.416, 0.211, 0.205 UI | 0.397, 0.184, 0.213 UI | 0.395, 0.210, 0.185 UI | `link` |
-| `timing_margin_1e15` (at least 0.22 UI, stretch) | 0.384 UI | 0.344 UI | 0.346 UI | `link` |
+| `prbs_typical`, `bit_errors` (0) | 0 of 330 bits | 0 of 330 bits | 0 of 329 bits | `lane` |
+| `eye_height` (at least 90 mV at ss) | 301.1 mV | 297.0 mV | 281.2 mV | `lane` |
+| `eye_width` (at least 0.5 UI at ss) | 0.821 UI | 0.813 UI | 0.846 UI | `lane` |
+| `energy` (at most 12 pJ/bit, tt) | 6.52 pJ | 6.16 pJ | 6.83 pJ | `lane` |
+| `model_height_error` (at most 20%) | 5.6% | 6.1% | 7.7% | `lane` |
+| `model_width_error` (at most 20%) | 2.1% | 1.0% | 0.4% | `lane` |
+| `timing_margin` (at least 0.22 UI at 1e-12; `timing_margin_tt` the same at tt) | 0.405 UI | 0.378 UI | 0.393 UI | `link` |
+| window, left and right of that margin | 0.425, 0.222, 0.202 UI | 0.396, 0.189, 0.207 UI | 0.408, 0.197, 0.211 UI | `link` |
+| `timing_margin_1e15` (at least 0.22 UI, stretch) | 0.380 UI | 0.354 UI | 0.368 UI | `link` |
+| `fast_rate_errors` at 1.333 Gb/s (stretch) | 0 of 329 bits (eye 267.6 mV, 0.771 UI, 6.35 pJ) | | | `lane133` |
+| `offset_residual` (at most 12 mV, 20 samples a corner) | 6.48 to 11.11 mV, 0 over | 5.20 to 8.86 mV, 0 over | 7.15 to 11.38 mV, 0 over | `offset` |
+| `offset_before_trim` (printed, 20 samples a corner) | 7.91 to 21.88 mV | 6.31 to 21.59 mV | 8.96 to 23.53 mV | `offset` |
 | `dac_range` (at least 180 mV), `dac_step` (at most 6 mV) | 184.37, 5.894 mV | 183.10, 5.853 mV | 184.29, 5.893 mV | `dac` |
 | `dac_range_mismatch`, `dac_step_mismatch` (20 samples, tt; project rows, S2) | 182.15 to 186.39 mV, 5.874 to 5.981 mV: both met | | | `dac` |
-| `dqs_delay_range` (at least 520 ps, ff), `dqs_delay_step` (at most 35 ps, ss) | | 25.0 ps | 1607.0 ps | `delay` |
-| `dqs_phase_error` (at most 37 ps; project row) | | 2.5 ps | 4.0 ps | `delay` |
-| `critical_loop` (at most 750 ps at ss), `loop_failures` (0; project row); codes 1 and 62 about the eye's middle at DC (U1) | | 642 ps, 0 failed, vref code 37 (comparator 293, crossbar 153, tree 210 ps) | | `loop` |
-| `critical_loop_cold`, `loop_failures_cold` (ss at -40 C; project rows, T1) | | **886 ps, 26 failed** (vref code 21, code 1 at 0.573 V: signoff/pending) | | `loop` |
-| `critical_loop_hot`, `loop_failures_hot` (ff at 105 C; project rows, T1) | | | 386 ps, 0 failed, vref code 47, code 62 at 1.131 V (comparator 165, crossbar 98, tree 116 ps) | `loop` |
-| `slicer_trip_cm` (the comparator's trip over 0.60 to 1.10 V without mismatch, at most 4 mV; project row, U2) | 0.05 mV | 0 mV | 0.05 mV | `strongarm` |
-| `phase_error_sigma` (at most 50 ps; project row, 20 samples, code 127) | 19.5 to 36.5 ps over the three corners, 36.5 at ss (report.json) | | | `phase_mm` |
+| `dqs_delay_range` (at least 520 ps, ff), `dqs_delay_step` (at most 35 ps, ss) | | 25.0 ps | 1608.1 ps | `delay` |
+| `dqs_phase_error` (at most 37 ps; project row) | | 2.4 ps | 4.2 ps | `delay` |
+| `critical_loop` (at most 750 ps at ss), `loop_failures` (0; project row); codes 1 and 62 about the eye's middle at DC (U1) | | 641 ps, 0 failed, vref code 37 (comparator 292, crossbar 153, tree 210 ps) | | `loop` |
+| `critical_loop_cold`, `loop_failures_cold` (ss at -40 C; project rows, T1) | | 740 ps, 0 failed, vref code 37, code 1 at 0.641 V (comparator 432, crossbar 154, tree 210 ps) | | `loop` |
+| `critical_loop_hot`, `loop_failures_hot` (ff at 105 C; project rows, T1) | | | 385 ps, 0 failed, vref code 46, code 62 at 1.127 V (comparator 165, crossbar 98, tree 116 ps) | `loop` |
+| `odt_termination` (40 to 57 ohm at 0.85 V; project row, T4), `odt_termination_cold` (the same at ss, -40 C) | 48.3 ohm | 56.0 ohm; 55.8 ohm at -40 C | 41.1 ohm | `frontend` |
+| `slicer_trip_cm` (the comparator's trip over 0.60 to 1.14 V in the lane's impedances, at most 4 mV; project row, U2, V6) | **12.50 mV** | **13.03 mV** | **11.01 mV** | `strongarm` (signoff/pending) |
+| `phase_error_sigma` (at most 50 ps; project row, 20 samples, code 127) | 21.7 ps | 29.9 ps | 19.3 ps | `phase_mm` |
 | `bgr_vbg` (within +-1.0%), `bgr_ibias_min`/`max` (9 to 11 uA) | +0.00%, 10.01 uA | -0.67%, 10.76 uA | -0.06%, 9.21 uA | `bgr` |
 | `bgr_startup` (at most 50 us), `bgr_startup_slow` (at most 1050 us), at -40 / 105 C | | 22.4 / 19.5 us; 820 / 826 us | 16.9 / 14.8 us; 706 / 783 us | `bgr_ramp` |
-| `settle_dac`, `settle_vref_dac`, `settle_cal` (at most 16 us; project rows) | | worst over the corners 10.28, 11.95, 1.85 us | | `settle` |
+| `settle_dac`, `settle_vref_dac`, `settle_cal` (at most 16 us; project rows) | 7.51, 8.94, 1.53 us | 10.28, 11.95, 1.85 us | 5.24, 6.05, 1.21 us | `settle` |
 | `logic_failures` (0) | 0 (no corners) | | | `logic` |
 | `channel_loss`, `channel_fext`, `channel_reflection` | 8.04 dB, -26.03 dB, 2.49 UI (no corners) | | | `channel` |
-| `offset_residual` (at most 12 mV, 20 samples) | not in CI: a run takes 1.4 to 2.9 CPU-minutes (about 115 for the 60 runs). By hand (`offset_design`, 20 samples, the trim at the middle of its interval, vref at the eye's middle at DC, commit e166fbd, runs m_off_tt20, m_off_ss20, m_off_ff20): 5.49 to 11.18 mV, 0 of 20 over 12 mV | 4.83 to 10.96 mV over 19 samples (one stopped at the bench's same-sample check), 0 over | **8.57 to 16 mV, 9 of 20 over**, each at code 62 near 1.13 V | `offset_design` |
-| `fast_rate_errors` at 1.333 Gb/s (stretch) | not in CI (it took CI to 55.0 minutes, signoff/pending `lane133`). In the CI run of commit 075e99b, which had it: 0 errors in 329 bits, eye 271.72 mV / 0.8165 UI, 6.33 pJ, 42.2 CPU-minutes. By hand (`lane133_design`, two windows, commit 516acdc, run build/lane133): 0 errors in 329 bits, eye 271.79 mV / 0.8142 UI, 28.5 CPU-minutes | | | `lane133_design` |
+
+The rows not met are `slicer_trip_cm` (above) and the logic's flow rows (`flow_violations`,
+`flow_slack`: the flow script is not built yet); both stand on `signoff/pending`.
 
 The run was `/usr/bin/time -v bash .ci/run` on a fresh clone with an empty HOME; the figures come from
 each bench's log in
@@ -75,42 +81,42 @@ channel, with both aggressors running, as two windows side by side (the trapezoi
 their own operating point through the lane's (benches/lane.sh, docs/notes/dacref-dc-sweep.md).
 Figures by hand name their run.
 
-The planted faults (4 of 4 caught, 222 s): the ODT's half legs (`timing_margin_tt`), the logic's
+The planted faults (4 of 4 caught, 197 s): the ODT's half legs (`timing_margin_tt`), the logic's
 lock without ones (`logic_failures`), the bandgap without start-up (`bgr_startup`) and the DAC's
-ladder slip (`dac_step`). The crossed corners (`make sweep-pvt`, outside CI: bgr, bgr_ramp, settle, dac, offset_design,
-delay, loop and link at the twelve crossed points, each run's record in sweep/runs/ and the table in
-sweep/results.md, which names the commit of each run) give the misses listed on `signoff/pending`:
-the bias currents at the cold and hot crossings, vbg at sf_hot, settle_vref_dac at ss_cold, the
-offset residual at the four points with VDDQ 1.26 V, the critical loop at eight points before the comparator's fix of commit 45ebacd (the sweep is not rerun since; code-62
-decisions when hot or at 1.07 V), the link's training at ss_cold (scan_fail; as read from its files, the ODT's enable
-switch at ss, -40 C, VDDQ 1.14 V) and its characterisation's delay table at ss_hot_vqhi.
+ladder slip (`dac_step`). The crossed corners (`make sweep-pvt`, outside CI: frontend, bgr,
+bgr_ramp, settle, dac, offset, delay, loop and link at the twelve crossed points, each run's
+record in sweep/runs/ and the table in sweep/results.md, which names the commit of each run):
+the termination holds 41.0 to 56.1 ohm at every point (commit 74c8b50); the loop bench meets
+750 ps with no failed decision at every point, 354 to 740 ps (commit 65e7931); the link at
+ss_cold trains six of six to done, 0.3845 UI (commit 74c8b50). The misses listed on
+`signoff/pending` from older runs: the bias currents at the cold and hot crossings, vbg at sf_hot,
+settle_vref_dac at ss_cold and the link's delay table at ss_hot_vqhi; the offset bench is not
+rerun at the crossings on today's bench (`offset-crossings`).
 
 CPU time of each bench in that run (the `cpu_min` that the command benches print, their shell
 and every process they waited for):
 
 | bench | tt | ss | ff | what takes it |
 |---|---|---|---|---|
-| `lane` | 47.7 min | 36.8 min | 53.4 min | two transistor windows side by side, the characterisation, one training |
-| `link` | 8.6 min | 8.5 min | 10.1 min | the characterisation; six trainings and their margins |
-| `dac` | 1.0 min | 0.8 min | 1.2 min | three vref codes, each one operating point and a sweep from its node sets |
-| `delay` | | | | one transient stepping all 128 codes; a deck prints no cpu_min (by hand: 10.2 min at ss, 11.4 at ff) |
-| `loop`, `strongarm`, `phase_mm`, `channel`, `settle`, `bgr`, `bgr_ramp` | decks, which print no cpu_min: not timed in this run (by hand: loop 9 to 11 min a run, three runs in CI (ss, ss at -40 C, ff at 105 C); strongarm 0.8 min, phase_mm 0.6 min a sample, settle 1.1 min) | | | |
-| `logic` | 1.1 min (no corners) | | | the training cases, the reset test |
+| `lane` | 31.6 min | 29.5 min | 40.8 min | two transistor windows side by side, the characterisation, one training |
+| `lane133` | 32.0 min | | | the same at 1.333 Gb/s |
+| `offset` | 27.0 min (20 runs) | 28.4 min (20 runs) | 45.3 min (20 runs) | one mismatch sample a run: the references' operating point, the calibration, three searches |
+| `link` | 5.9 min | 6.0 min | 7.4 min | the characterisation; six trainings and their margins |
+| `dac` | 0.7 min; 10.2 min for the 20 samples | 0.5 min | 0.7 min | three vref codes, each one operating point and a sweep from its node sets |
+| `logic` | 0.6 min (no corners) | | | the training cases, the reset test |
+| `delay`, `loop`, `strongarm`, `phase_mm`, `frontend`, `channel`, `settle`, `bgr`, `bgr_ramp` | decks, which print no cpu_min: not timed in this run (by hand: delay about 10 min a corner, loop 9 to 11 min a run, three runs in CI (ss, ss at -40 C, ff at 105 C), strongarm about 1 min, phase_mm 0.6 min a sample, settle 1.1 min, frontend a few seconds) | | | |
 
-By hand, outside CI: `offset_design` 1.46, 1.37 and 2.89 CPU-minutes a mismatch run at tt, ss and ff
-(means of 20 runs each at a load average of 5 to 8, commit e166fbd, docs/notes/offset-trim-middle.md); `lane133_design` 28.5 at tt by hand on two
-windows (commit 516acdc), 42.2 in the CI run of commit 075e99b, which had it as `lane133`.
-
-**Time.** The run took 47.0 minutes of wall time and 300.3 CPU-minutes of user time (18,015 s,
-and 178 s of system time; 644% of a core on average; `/usr/bin/time -v`): the sign-off's rows took
-2444 s and the faults 222 s after them; building and the unit tests took the rest. Against the CI
-run of commit 8236f9e (46.9 minutes, 267.1 CPU-minutes) it adds the loop bench at ss -40 C and ff
-105 C and the strongarm bench at three corners; the lane at tt took 47.7 CPU-minutes against 38.5
-there, on the same deck structure. The CI run of commit 075e99b, with lane133 in it, took 55.0
-minutes and 323.7 CPU-minutes (the sign-off's rows 2902 s), over the 50 minutes, so lane133 runs
-by hand. The architecture's CI budget is 330 CPU-minutes and 50 minutes with every row in it; the
-offset bench (about 115 CPU-minutes for its 60 runs by hand) and lane133 are not in it yet
-(`ci-time`, `lane:spec:offset_residual`, `lane133` and `lane-cpu` on signoff/pending).
+**Time.** The run took 49.9 minutes of wall time and 342.4 CPU-minutes of user time (20,545 s,
+and 217 s of system time; 693% of a core on average; `/usr/bin/time -v`) on this machine, an
+8-core AMD EPYC (family 23, model 49, KVM): the sign-off's rows took 2664 s and the faults 197 s
+after them; building and the unit tests took the rest. Every row of the specification is in it:
+the offset bench's 60 mismatch runs (100.7 CPU-minutes) and lane133 (32.0) joined it in this
+change, within the architecture's CI budget of 75 minutes of wall time on the machine that lands
+the work ("CI time"). A first CI run of the change (commit 72d9dd5) took 32.8 minutes and
+210.0 CPU-minutes and failed: the link and lane at ff stopped in the delay table's operating
+point (docs/notes/delays-op-klu.md), so the lane at ff, the most costly run, was missing from it.
+The specification's aim of 30 minutes is not met (`ci-time`); the lane's cost is on
+`signoff/pending` (`lane-cpu`).
 
 ![composite eye at tt](docs/eye_tt.png)
 
@@ -171,4 +177,4 @@ prints it on every run.
 | `tb/` | `logic_bench.cpp` (the logic bench's cases), `reset_tb.sv` (Icarus reset test), `unit/` (the modules' unit benches) |
 | `signoff/` | `lane.toml` (cells, benches, the project's own rows), the locked `lane.limits.toml`, `pending` |
 | `tests/` | `cases/` (test inputs written for the project: placement, host and the logic bench's channel), `channel/` (the channel's FFT test), `faults/` (planted faults, each a patch) |
-| `docs/` | `logic.md` (the logic's design), `review.md` (R1 to R12, the second review's cases, L1 to L8, M1 to M5), `blocks.md` (block figures), `notes/` (design failures, each with cause and fix), plots |
+| `docs/` | `logic.md` (the logic's design), `review.md` (R1 to R12, the second review's cases, L1 to L8, M1 to M5, T1 to T9, U1 to U5, V1 to V6), `blocks.md` (block figures), `notes/` (design failures, each with cause and fix), plots |

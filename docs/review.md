@@ -100,10 +100,10 @@ constants of the settle bench at tt in the logic bench's channel.
 | L5 | Phase error under mismatch | the `phase_mm` bench, 20 samples at tt, ss and ff, row `phase_error_sigma` (50 ps); `link.margin_ui` is the worse of phase 1 displaced by +150 and -150 ps beyond its table's nominal | phase_mm sigma 24.6, 36.5, 19.5 ps at tt, ss, ff (CI run of commit d8b51ca); `timing_margin` 0.385, 0.355, 0.381 UI |
 | L6 | Figures computed in awk | the tables, the delay table's composition, the pulse difference and the energy per bit are `chosel tables`, `deltab`, `pulsediff` and `energy` (model/src/measure.cpp), each with a known answer, a swapped edge or sign and garbled inputs in model/tests/test_measure.cpp; their output equals the awk's on a tt run's files | model tests pass (`make test`) |
 | L7 | Lane windows save every node | the lane, pulse and delay decks `.save` only the vectors that are read; bench.log gives each lane window's peak memory, analysis time (ngspice's rusage, wall time), time points and Newton iterations | two windows at tt, 1,646 MB each at its peak (CI run of commit 71b3e8a; docs/notes/lane-solver-options.md) |
-| L8 | CI time | the README's table of each bench's CPU time from the last CI run; `.ci/run` timed on a fresh clone under `/usr/bin/time -v`; the lane as two windows with the trapezoidal rule and 50 ps; the offset bench and lane133 by hand | README.md's CPU table from the CI run of commit 2245d6e: 47.0 minutes, 300.3 CPU-minutes (8236f9e: 46.9, 267.1); with lane133 in it (commit 075e99b) 55.0 minutes, so lane133 runs by hand again (pending rows `ci-time`, `lane-cpu`, `lane133`) |
+| L8 | CI time | the README's table of each bench's CPU time from the last CI run; `.ci/run` timed on a fresh clone under `/usr/bin/time -v`; the lane as two windows with the trapezoidal rule and 50 ps; every row in CI since V1 (the offset bench and lane133 included) | CI run of commit b57367a: 49.9 minutes of wall time, 342.4 CPU-minutes of user time on an 8-core AMD EPYC, within the 75 minutes of the architecture's CI time; the aim of 30 minutes not met (pending rows `ci-time`, `lane-cpu`) |
 | M1 | The phase error eats the half-rate deadline | each demux4 re-times clk150 on the falling edge of its own phase's clock and shifts on that clock (phase 1 on clk1), held by `demux4_design` at both clk150 positions with the phase error displaced +-81 ps; `deser16`'s order 0 reads phase 1's word a DQS cycle older (its unit bench builds words as the demux4 do); the `loop` bench with clk1 displaced +-81 ps | demux4_design: 0 failures at tt, ss and ff (by hand); lane: 0 bit errors at tt (CI run of commit d8b51ca); the lane at ff did not run (its operating point failed) and at ss did not finish: `lane:spec:bit_errors` on signoff/pending; 0 at tt, ss and ff in the CI run of commit 8c009fc |
 | M2 | A 30 fF StrongARM may still miss the loop | the strongarm bench at ss judges each attempt first (L3); the double-tail takes 279.9 ps to q at 0.61 V at ss, against 270 | pending rows `strongarm-topology`, `slicer-tq` |
-| M3 | CI does not fit | the offset bench: the references held at their own operating point (.ic) and a steered search of the trips on the shared din, now 1.7, 1.8 and 4.2 CPU-minutes a run at tt, ss and ff (benches/offset.sh, docs/notes/offset-bench-minute.md), still about 155 CPU-minutes for the row's 60 runs, so it runs by hand as `offset_design` (signoff/pending); the lane's two windows; the margin fault aims at `timing_margin_tt`, a row of the link bench at tt alone; the README's CPU table | see README.md (the last CI run's time and CPU table) |
+| M3 | CI does not fit | the offset bench: the references held at their own operating point (.ic), a steered search of the trips on the shared din, one charge tolerance at every corner (docs/notes/offset-bench-cut3.md); in CI as it stands since V1, 60 runs; the lane's two windows; the margin fault aims at `timing_margin_tt`; the README's CPU table | CI run of commit b57367a: the offset bench 27.0, 28.4 and 45.3 CPU-minutes for its 20 runs at tt, ss and ff; the whole run 49.9 minutes |
 | M4 | The timing budget under-counts its new terms | `link.margin_ui` counts RJ, DJ, the skew spread, the phase error with 3 sigma of its spread and the trained point's smaller side, the worst of three arrival phases; the window and both sides are printed (benches/link.sh) | `timing_margin`: see README.md |
 | M5 | Calibration sees another din than operation | calsw's shunt is 80/0.7 um, 67 to 92 ohm at ss (frontend bench); the offset bench measures the residual as in operation, through the pad, ODT and series gate with cal off, the eight slicers on one din (a front end for each slicer read 3 mV less at code 1 at tt without mismatch: docs/notes/offset-bench-own-front-ends.md) | residual over 20 samples, by hand (`offset_design`, commit 473e65e): 8.31 to 13.80 mV at tt (9 of 20 over 12 mV), 8.85 to 16 mV at ss (11 of 20 over), 9.80 to 15.89 mV at ff (16 of 20 over); signoff/pending |
 
@@ -116,15 +116,26 @@ holds the miss, or say that nothing covers them yet.
 |---|---|---|---|
 | T1 | The comparator stops deciding inside the specified range | the never-rising decisions root-caused (din's kick by four comparators against each threshold node's by one; docs/notes/loop-never-rising.md) and mended (commit 45ebacd: rdac6's out on its own 72 fF with the 0.5 pF behind 1.5 kohm, the latch NMOS 2 um); loop rows at ss -40 C (`critical_loop_cold`, `loop_failures_cold`) and ff 105 C (`critical_loop_hot`, `loop_failures_hot`) in CI beside the locked ss rows, with codes 1 and 62 about the eye's middle (U1): ss 642 ps, ff 105 C 386 ps, tt 474 ps, each with 0 failed decisions; ss -40 C 886 ps with 26 failed decisions (runs build/m_loop_ss, m_loop_ffhot, m_loop_tt; docs/notes/loop-vref-eye-middle.md), then, with the termination cold mended (commit e7065ba) and the bench's thresholds checked at its operating point (design review V5, commit 6dd3551): ss 641 ps, ss -40 C 740 ps, ff 105 C 385 ps, ff -40 C 352 ps, each with 0 failed decisions (runs build/loop_ss, build/loop_ff; docs/notes/loop-op-thresholds.md); `make sweep-pvt` ran the loop bench at the twelve crossed points on commit 65e7931: 0 failed decisions at each, 354 to 740 ps (sweep/results.md) | rows met at ss -40 C (10 ps to spare) and ff 105 C, and at the twelve crossed points |
 | T2 | The crossbar took the comparator's time | the loop bench prints `xbar_ps`; the crossbar's data path resized by four sizings on the loop bench at ss (docs/notes/xbar-widths.md): 152 ps at ss against 170, no failed decision; a one-level crossbar, each gate on only for its history's slicer, 110 ps at ss (312 MOS against 168), not kept since a lane window took 28% more CPU (docs/notes/xbar-one-hot.md); on today's cells 153 ps at ss (run build/m_loop_ss) | pending row `xbar-delay` |
-| T3 | The trim does not hold where the slicer decides | the offset bench at codes 1, 31 and 62 about the eye's middle, the trim at the middle of its interval (U3), by hand (`offset_design`: not in CI); 20 samples a corner on the comparator's fix and the middle rule, without the channel's resistance in the rule: tt 6.15 to 11.50 mV and ss 4.64 to 10.42 mV, none over 12 mV; ff 6.60 to 13.34 mV, 2 of 20 over, both at code 62 near 1.10 V (runs trim_off_*20, docs/notes/offset-trim-middle.md) | pending row `lane:spec:offset_residual` |
-| T4 | The termination collapses cold | not covered yet: no frontend row at ss -40 C; the sweep's link run at ss_cold | pending row `link-ss-cold` |
+| T3 | The trim does not hold where the slicer decides | the offset bench in CI at codes 1, 31 and 62 about the eye's middle, the trim at the middle of its interval (U3), 20 samples at tt, ss and ff (rows `offset_residual`, `offset_before_trim`) | CI run of commit b57367a: residual 6.48 to 11.11 mV at tt, 5.20 to 8.86 mV at ss, 7.15 to 11.38 mV at ff, none over 12 mV; before trim 6.31 to 23.53 mV |
+| T4 | The termination collapses cold | the ODT's legs as three short res_high_po in series a branch and a standard-vt and a low-vt enable PMOS in parallel (docs/notes/odt-switch-cold.md); rows `odt_termination` (40 to 57 ohm at 0.85 V, tt, ss, ff) and `odt_termination_cold` (ss at -40 C); the frontend and link benches in `make sweep-pvt` | CI run of commit b57367a: 48.3, 56.0 and 41.1 ohm at tt, ss and ff, 55.8 ohm at ss -40 C (was 73.7); the sweep: 41.0 to 56.1 ohm at the twelve crossed points, the link at ss_cold six trainings of six done, 0.3845 UI (was scan_fail; sweep/results.md, commit 74c8b50) |
 | T5 | Training fails on an open eye with a smaller swing | not covered yet: no smaller-swing case in the logic bench, and the coarse sweep has no retry | none yet |
-| T6 | CI has no room for the offset bench | the lane as two windows with the trapezoidal rule, 50 ps and `itl1=300`, the delay table's deck on KLU (docs/notes/lane-solver-options.md); three more solver attempts on the lane, none kept (the stimulus without breakpoints, chgtol, itl4); the offset bench at 1.17, 1.24 and 2.60 CPU-minutes a run at tt, ss and ff (docs/notes/offset-bench-minute.md, offset-bench-cut3.md), still by hand; `.ci/run` timed under `/usr/bin/time -v` on a fresh clone; the README's CPU table | `.ci/run` on a fresh clone (commit 2245d6e, `/usr/bin/time -v`): 47.0 minutes, 300.3 CPU-minutes of user time, the lanes 47.7, 36.8 and 53.4 CPU-minutes at tt, ss and ff (commit 8236f9e: 46.9 minutes, 267.1 CPU-minutes, the lanes 38.5, 35.9 and 50.6); lane133 in CI took it to 55.0 minutes (commit 075e99b); the offset bench (about 100 CPU-minutes) and lane133 not in it (pending rows `ci-time`, `lane-cpu`, `lane:spec:offset_residual`, `lane133`) |
+| T6 | CI has no room for the offset bench | the offset bench in CI as it stands (V1); the lane as two windows with the trapezoidal rule, 50 ps and `itl1=300` (docs/notes/lane-solver-options.md); `.ci/run` timed under `/usr/bin/time -v` on a fresh clone; the README's CPU table | CI run of commit b57367a: 49.9 minutes, 342.4 CPU-minutes, every row in it; lanes 31.6, 29.5 and 40.8 CPU-minutes at tt, ss and ff (pending `lane-cpu`, `ci-time`) |
 | T7 | References out of their time and range at the crossings | `make sweep-pvt` records | pending rows `settle-cold`, `bgr-ibias-crossings`, `bgr-vbg-sf-hot` |
 | T8 | Figures in netlists and headers go stale | reading: every cell opens with a title line and a pointer to docs/blocks.md ("Design notes of the cells"), where the descriptions, budgets and figures moved from the cells' heads (commits e0e433a and 3b0204f); the reasons for sizes stay beside the devices; the heads of the rtl modules, read one by one, describe behaviour with no figures; the dac bench's CPU figures moved from its head to its note; the other benches' heads describe their method, with the measured reasons for its choices (time steps, windows) beside them | the design notes in docs/blocks.md partly repeat the blocks' sections (pending `blocks-md-repeats`) |
 | T9 | The README's results come late | the README gives what the IP is, its block diagram and its results table in that order | reading |
 | U1 | The comparator is tested about the reset vref, the lane decides about the trained one | the loop and offset benches set vref's code at run time by the eye's middle at DC (din's two static levels, the DRAM driver's 34 ohm and the channel's DC resistance through the front end at the corner; benches/blocks/channel_dc.py), two codes over the trained lane at tt and ss (42 and 37 against 40 and 35; docs/notes/loop-vref-eye-middle.md); the strongarm bench finds the trip from 0.60 to 1.10 V; the comparator decides at 1.131 V at ff 105 C (code 62, 0 failures) but not at 0.573 V at ss -40 C (vref code 21, the termination cold); with the termination mended (commit e7065ba) the rule gives code 37 at ss -40 C, code 1 at 0.641 V: 740 ps and 0 failures, and at ff 105 C code 46, code 62 at 1.127 V: 385 ps and 0 failures (runs build/loop_ss, build/loop_ff on commit 6dd3551, docs/notes/loop-op-thresholds.md) | met: `critical_loop_cold`, `loop_failures_cold`, `critical_loop_hot`, `loop_failures_hot` (by hand; CI not rerun) |
-| U2 | A trim taken at the slicer's common mode cannot reach the outer slicers | the strongarm bench finds the trip at 0.60, 0.61, 0.72, 0.84, 0.97, 1.07 and 1.10 V and prints `trip_move_mv`; row `slicer_trip_cm` (at most 4 mV, tt, ss and ff, in CI): 0.05, 0 and 0.05 mV (runs fix_sa2_tt, fix_sa_ss, fix_sa2_ff; the cell is symmetric, so without mismatch its trip stays within the bisection's step); with mismatch the move reaches 4.44 mV at ss and 6.74 mV at ff (20 samples, runs fix_sa_ss_mc, fix_sa_ff_mc; docs/blocks.md), and in the lane the trip moves with the threshold node's kick (slicer_decision bench: 2.7 to 7.3 mV low, docs/notes/loop-never-rising.md), which the offset rows judge | the offset rows (T3) |
+| U2 | A trim taken at the slicer's common mode cannot reach the outer slicers | the strongarm bench finds the trip at 0.60 to 1.14 V with din and the threshold behind their lane impedances (V6) and prints `trip_move_mv`; row `slicer_trip_cm` (at most 4 mV, tt, ss and ff); the offset rows judge the trim where the slicers decide | CI run of commit b57367a: 12.50, 13.03 and 11.01 mV at tt, ss and ff, missed (pending `lane:spec:slicer_trip_cm`; docs/notes/strongarm-trip-lane.md: the neighbours' kick on the shared din grows with the common mode); the offset rows met (T3) |
 | U3 | A nearer-code rule by counting cannot decide without noise | the offset is taken at the middle of the interval that the calibration's search ends in, half an LSB above the code found, in the host's mapping (model/host/map.cpp) and the offset bench alike; host test case tests/cases/host/trim_half_step.txt (trips 0.2 and 0.8 LSB above a code: each within 0.3 LSB of its mapped threshold, against 0.2 and 0.8 LSB below before); the offset bench without mismatch: 2.58, 1.30 and 6.20 mV at codes 1, 31 and 62 at tt (run trim_off_tt0; docs/notes/offset-trim-middle.md) | `make test` (host tests), the offset rows (T3) |
-| U4 | The CI limits could not both hold | as T6 | as T6 |
+| U4 | The CI limits could not both hold | the CPU-minute budget replaced by the wall time on the landing machine (V1); as T6 | as T6 |
 | U5 | The coarse sweep's retry drives slicers out of their tested range | not covered yet (no retry built, T5) | none yet |
+
+## Review of the comparator's work (V1 to V6)
+
+| | fault | what covers it here | latest result |
+|---|---|---|---|
+| V1 | A CPU-minute budget kept binding rows out of CI | every row in CI as it stands: the offset bench as `offset` (20 samples at tt, ss and ff) and `lane133`; `.ci/run` timed on a fresh clone with an empty HOME under `/usr/bin/time -v`; the README's wall time, user time, CPU model and CPU table | CI run of commit b57367a: exit 0, SIGNOFF OPEN, 49.9 minutes of wall time and 342.4 CPU-minutes of user time on an 8-core AMD EPYC (family 23, model 49), against 75 minutes; `fast_rate_errors` 0 of 329 bits |
+| V2 | The cold loop rows fail for the termination, not the comparator | the termination mended first (T4), rows `odt_termination_cold`; then the loop bench at ss -40 C on it (`critical_loop_cold`, `loop_failures_cold`) | CI run of commit b57367a: 55.8 ohm at ss -40 C; the loop there 740 ps, 0 failed decisions, vref code 37, code 1 at 0.641 V (was 886 ps, 26 failed at code 21) |
+| V3 | The residual misses where the DAC reaches past the comparator's range | `offset_residual` in CI at 20 samples a corner; `slicer_trip_cm` over 0.60 to 1.14 V (V6); pending `offset-comparator-range` (code 62 decides near 1.13 V at ff, above the 1.10 V that the comparator was tested to) | CI run of commit b57367a: 0 of 60 samples over 12 mV, ff 7.15 to 11.38 mV (the redesigned termination and one charge tolerance took out the misses: docs/notes/offset-trim-middle.md); the comparator's range stays open |
+| V4 | By-hand figures at the crossings may carry the wrong supplies | figures at a crossed point come from `signoff sim sweep/pvt.toml BENCH --corner P` (sweep/run.sh), never from an edited deck; the loop bench's runs at the twelve points repeated on today's cells and committed; sweep/run.sh keeps each run's own figures (commit 65e7931) | sweep/results.md (commit 65e7931): the loop at every point 354 to 740 ps, 0 failed decisions; the by-hand figures replaced (docs/notes/loop-op-thresholds.md) |
+| V5 | A check that stops a run is not held everywhere | the loop bench checks each of its eight thresholds at the transient's operating point against its code's tap about the vref there (more than half a step off: no failure count and no loop figures, the slicer named); drift read 20 ps before each slicer's own clock edge; the 20 mV overdrive's guard from the measured od_src_min (docs/notes/loop-op-thresholds.md); the offset bench no longer takes ngspice's transient operating point, whose state stopped a sample at its same-sample check (docs/notes/offset-bench-op-fallback.md) | CI run of commit b57367a: every loop run's thresholds within half a step (the worst 1.45 mV off at ss); the offset bench's 60 samples all measured |
+| V6 | The trip-over-common-mode row cannot fail | the strongarm bench drives din through the driver, pad_esd, odt and calsw with the other seven slicers' inputs, and the threshold from the real rdac6 (docs/notes/strongarm-trip-lane.md), and bisects the trip at 0.60 to 1.14 V | CI run of commit b57367a: `slicer_trip_cm` 12.50, 13.03 and 11.01 mV at tt, ss and ff, missed (pending); the offset bench's -8.4 to +0.3 mV over codes 2 to 63 explained there as kickback into unequal impedances |
