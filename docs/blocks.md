@@ -559,7 +559,9 @@ title; the reasons for sizes stay beside the devices. Figures below name the run
     rises, half a cycle from its shift. Phase 1's word is one DQS cycle older than phase 0's: in
     time order q1_3 q0_3 q1_2 q0_2 q1_1 q0_1 q1_0 q0_0 (demux4's header; deser16 in the logic's design).
     Supplies come first: ngspice-45 rewrites a port past the 99th whose name is also a parameter's
-    (vdd, vddq) as {vdd}, so they must stay among the first ports.
+    (vdd, vddq) as {vdd}, so they must stay among the first ports. The same holds for every later
+    port: a code or enable past the 99th (p1a0, cal_b, dqs_en, dly_en) tied to the net vdd floats,
+    so drive it from a net of another name.
     The ODTs have their own supply, vddq_odt, so that the bench can leave their DC current out.
     Wire loads until drawn: 0.2 fF/um on the estimated lengths given beside each capacitor.
 

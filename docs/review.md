@@ -139,3 +139,9 @@ holds the miss, or say that nothing covers them yet.
 | V4 | By-hand figures at the crossings may carry the wrong supplies | figures at a crossed point come from `signoff sim sweep/pvt.toml BENCH --corner P` (sweep/run.sh), never from an edited deck; the loop bench's runs at the twelve points repeated on today's cells and committed; sweep/run.sh keeps each run's own figures (commit 65e7931) | sweep/results.md (commit 65e7931): the loop at every point 354 to 740 ps, 0 failed decisions; the by-hand figures replaced (docs/notes/loop-op-thresholds.md) |
 | V5 | A check that stops a run is not held everywhere | the loop bench checks each of its eight thresholds at the transient's operating point against its code's tap about the vref there (more than half a step off: no failure count and no loop figures, the slicer named); drift read 20 ps before each slicer's own clock edge; the 20 mV overdrive's guard from the measured od_src_min (docs/notes/loop-op-thresholds.md); the offset bench no longer takes ngspice's transient operating point, whose state stopped a sample at its same-sample check (docs/notes/offset-bench-op-fallback.md) | CI run of commit b57367a: every loop run's thresholds within half a step (the worst 1.45 mV off at ss); the offset bench's 60 samples all measured |
 | V6 | The trip-over-common-mode row cannot fail | the strongarm bench drives din through the driver, pad_esd, odt and calsw with the other seven slicers' inputs, and the threshold from the real rdac6 (docs/notes/strongarm-trip-lane.md), and bisects the trip at 0.60 to 1.14 V | CI run of commit b57367a: `slicer_trip_cm` 12.50, 13.03 and 11.01 mV at tt, ss and ff, missed (pending); the offset bench's -8.4 to +0.3 mV over codes 2 to 63 explained there as kickback into unequal impedances |
+
+## Findings outside the reviews
+
+| | finding | what covers it here | latest result |
+|---|---|---|---|
+| N1 | rx_lane's ports past the 99th (p1a0, cal_b, dqs_en, dly_en) tied to the net vdd float in ngspice-45 | the rx_lane note in docs/blocks.md; the lane bench drives each from its own source | reading |
