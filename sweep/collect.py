@@ -22,8 +22,11 @@ FIG = re.compile(r"^(\S+) (\S+)(?: [^:]*)?: (.*)$")   # BENCH POINT [AT]: figure
 OWN = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")   # name = number, the run's own line
 ROW = re.compile(r"^row (\S+), (met|missed)[^:]*: (.*)$")
 HEAD = re.compile(r"^# (commit|started|command|load before|load after|not run|exit|seconds|cpu_seconds)(?::)? (.*)$")
-# the order of the benches in the tables (others follow, sorted)
-ORDER = ["frontend", "bgr", "bgr_ramp", "settle", "dac", "offset", "offset_design", "delay", "loop", "link"]
+# the order of the benches in the tables: the blocks' design benches short first, as sweep/run.sh
+# runs them, among the benches swept before in their order (others follow, sorted)
+ORDER = ["frontend", "bgr", "vref", "dqs_rx", "clkgen", "srlatch", "xbar_design", "bgr_ramp", "rdac6",
+         "loop_design", "demux4_design", "settle", "dac", "strongarm", "dly_line", "offset",
+         "offset_design", "delay", "loop", "link"]
 
 
 def config(cfg: Path):

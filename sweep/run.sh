@@ -1,7 +1,10 @@
 #!/usr/bin/env bash
-# sweep/run.sh -- make sweep-pvt: the link bench and the key block benches at the PVT points of
-# sweep/pvt.toml (design review R8; the issue "crossed corners"). Outside CI: a whole sweep takes
-# hours of CPU. Each bench at each point is one `signoff sim sweep/pvt.toml BENCH --corner P` in
+# sweep/run.sh -- make sweep-pvt: the link bench and the block benches at the PVT points of
+# sweep/pvt.toml (design review R8; the issue "crossed corners"): for every leaf block of
+# signoff/lane.toml its shortest design bench (vref, dqs_rx, clkgen, srlatch, xbar_design, rdac6,
+# loop_design for muxtree, demux4_design, strongarm, dly_line; frontend for pad_esd, odt and
+# calsw; bgr; dac and settle for dacref), and the benches of the rows. Outside CI: a whole sweep
+# takes hours of CPU. Each bench at each point is one `signoff sim sweep/pvt.toml BENCH --corner P` in
 # its own folder under build/sweep/ (one ngspice thread a run, JOBS runs at once; the folders,
 # with their decks and waveforms, stay out of git). For each run a small text record is kept in
 # sweep/runs/POINT.BENCH.log (committed): the commit that the run was made on and whether the
@@ -21,8 +24,12 @@ export OMP_NUM_THREADS=1
 
 crossed="ss_cold ss_cold_vqhi ss_hot_vqhi ff_hot ff_hot_lowv ff_hot_lowv_vqhi ff_cold_vqlo tt_lowv_vqhi ss_rclow ff_rchigh sf_hot fs_cold"
 points=${POINTS:-$crossed}
-# the short benches first, so that a sweep cut short still holds them at every point
-benches=${BENCHES:-"frontend bgr bgr_ramp settle dac delay loop offset link"}
+# the short benches first, so that a sweep cut short still holds them at every point (CPU seconds
+# of a run at tt, or at the crossed points for the benches swept before: frontend 1, bgr 2, vref 4,
+# dqs_rx 5, clkgen 6, srlatch 7, xbar_design 16, bgr_ramp 17, rdac6 17, loop_design 21,
+# demux4_design 22, settle 60, dac 60, strongarm 69, dly_line 120, offset 165, loop 300, delay
+# 620, link 600 with the model's training; docs/blocks.md, "The blocks at the crossed points")
+benches=${BENCHES:-"frontend bgr vref dqs_rx clkgen srlatch xbar_design bgr_ramp rdac6 loop_design demux4_design settle dac strongarm dly_line offset loop delay link"}
 # bench|reason: benches of the sweep left out of this run, with the reason (none by default)
 not_run=${NOT_RUN:-""}
 jobs=${JOBS:-3}
@@ -73,14 +80,21 @@ for b in $benches; do
 done > "$out/runs_now.txt"
 
 # figures_of DIR: the lines 'name = number' of the run's own output in DIR (command.log of a
-# command bench, run.log of a deck), each once, in order
+# command bench; run.log of a deck, then post.log of its post script), each name once, in order,
+# written as 'name = number'. ngspice's print pads the name and the '=' with spaces
+# ('skew_rise_ps        =  -2.93362e+00', the clkgen bench), and a measure may follow its value
+# with where it was found ('en_low_max_v = 2.48e-05 at= 1.43e-07'): both are the figure.
 figures_of() {
-    local d=$1 f
-    for f in "$d/command.log" "$d/run.log"; do
+    local d=$1 f num='[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?'
+    if [ -f "$d/command.log" ]; then
+        set -- "$d/command.log"
+    else
+        set -- "$d/run.log" "$d/post.log"
+    fi
+    for f in "$@"; do
         [ -f "$f" ] || continue
-        grep -E '^[A-Za-z_][A-Za-z0-9_]* = [-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$' "$f" | awk '!seen[$1]++'
-        return 0
-    done
+        grep -E "^[A-Za-z_][A-Za-z0-9_]* *= *$num( +(at|from|to|targ|trig)= *$num)* *\$" "$f" || true
+    done | sed -E 's/^([A-Za-z_][A-Za-z0-9_]*) *= *([^ ]+).*$/\1 = \2/' | awk '!seen[$1]++'
 }
 export -f figures_of
 
