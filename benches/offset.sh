@@ -6,7 +6,8 @@
 # The decks and the method are benches/blocks/gen_offset.py's (its docstring). Three passes:
 #   1. offset_dc.sp: the whole circuit with cal = 0 and the driver at 0 and at VDDQ (a DC sweep):
 #      vref's code for the run by the eye's middle at DC (gen_offset.py's eye_middle_vref_code),
-#      printed with din's two levels (vref_code, din_lo_v, din_hi_v, din_mid_v);
+#      printed with din's two levels (vref_code, din_lo_v, din_hi_v, din_mid_v); then, reset to
+#      the calibration's start at that code, one cold op for vref's taps (the check below);
 #   2. offset_op.sp: the whole circuit at the calibration's start, vref at that code, one op from
 #      a cold start (source stepping), `print all` into offset_op.txt, and vref_v;
 #      where source stepping finds no operating point in 1 or 2, the deck's _gmin copy runs in its
@@ -78,10 +79,12 @@ awk '
 cat offset_vref.txt
 gen --vref "$(awk '$1 == "vref_code" { print $3 }' offset_vref.txt)"
 solve offset_op offset_op.txt
-# offset_dc.sp must have drawn the same mismatch sample as offset_op.sp: vref's 64 taps (the
-# string's, which neither cal, the driver nor the code moves by more than microvolts) within
-# 10 uV of each other in both (0.5 uV apart in tt samples 1 and 2, run trim_off_tt2chk; another
-# sample's draw moves vref by about 1 mV, its sigma at tt)
+# offset_dc.sp must have drawn the same mismatch sample as offset_op.sp: vref's 64 taps within
+# 10 uV of each other in both, each read in the same state (cal = 1, the driver parked at VDDQ,
+# vref at the chosen code) from a cold op (offset_dc.sp's last op, after its reset: gen_offset.py's
+# taps_for_check; another sample's draw moves vref by about 1 mV, its sigma at tt). Read at the DC
+# sweep's first point (cal = 0, din low) they stood 31.4 uV apart at sf, 105 C: the shunt's off
+# leakage out of vref (docs/notes/offset-taps-check-state.md)
 awk '
     FNR == NR { if ($2 == "=" && $1 ~ /^xvref\.t[0-9]+$/) { sub(/^xvref\.t/, "", $1); op[$1] = $3 } next }
     $1 ~ /^tap_[0-9]+$/ && $2 == "=" {

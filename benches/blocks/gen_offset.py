@@ -9,13 +9,17 @@ DRAM driver's 34 ohm from a DC source, ideal complementary 600 MHz clocks, and t
 neighbours' kickback on din, in calibration and in operation (M5).
 
 Three decks (benches/offset.sh runs them), the same circuit in the same order, so that under
---samples all three draw the same mismatch sample; only the values of vref's code sources differ:
+--samples all three draw the same mismatch sample; only the values of vref's code parameters
+(vrbit0..vrbit5, which its code sources take) differ:
 - offset_dc.sp: vref's code for the run, by the eye's middle at DC (eye_middle_vref_code: the code
   whose vref level lies nearest the middle of din's two static levels, DQ driven low and high;
   the architecture asks for the codes about the vref that training chooses at the corner, U1, and
   a bench may not read another's results). A DC sweep of the driver, 0 and VDDQ, with cal = 0;
   it prints vref_code, din_lo_v, din_hi_v and din_mid_v. Its solution is not used further: an op
   solved after another analysis lands tens of microvolts from a cold op's (the check below).
+  Then, for the check, the circuit reset to its sources' values (cal = 1, the driver parked at
+  VDDQ) with vref's code parameters at the chosen code, and one op from a cold start, as
+  offset_op.sp's: vref's 64 taps there (taps_for_check).
 - offset_op.sp: the circuit at the calibration's start (cal = 1, codes 32, driver parked at
   VDDQ, vref at the chosen code), one op from a cold start (source stepping), `print all` into
   offset_op.txt; vref_v, and a check that vref is its code's tap (within 1 mV).
@@ -32,8 +36,9 @@ offset_dc.sp and offset_op.sp each solve from a cold start, by Newton and then s
 where that finds no operating point, benches/offset.sh runs the deck's copy offset_dc_gmin.sp or
 offset_op_gmin.sp (gmin stepping first) in its place. No deck falls back to ngspice's transient
 operating point, whose state after a fixed time is not a DC solution (HOMOTOPY, RUN_HOMOTOPY;
-docs/notes/offset-bench-op-fallback.md). vref's 64 taps in offset_dc.sp and offset_op.sp must
-agree within 10 uV (benches/offset.sh), the same check between those two decks.
+docs/notes/offset-bench-op-fallback.md). vref's 64 taps in offset_dc.sp's last op and
+offset_op.sp's op, the same circuit in the same state, each from a cold start, must agree within
+10 uV (benches/offset.sh), the same check between those two decks (docs/notes/offset-taps-check-state.md).
 
 The run (offset_run.sp's control script):
 1. Calibration as the logic does it (docs/logic.md, "Calibration"): cal = 1, din on vref through
@@ -175,8 +180,11 @@ def circuit(root, vref_code):
          "xbgr vdd 0 vbg ibias_dac ibias_dqs bgr",
          "* ibias_dqs feeds dqs_rx in the lane: its diode load, as a resistor, so the output is not open",
          "Rbd ibias_dqs 0 60k"]
+    # the code as parameters, which offset_dc.sp sets by alterparam before its reset
+    o.append(".param " + " ".join(f"vrbit{b}=" + ("{vdd}" if vref_code >> b & 1 else "0")
+                                  for b in range(5, -1, -1)))
     for b in range(5, -1, -1):
-        o.append(f"Vvr{b} vr{b} 0 " + ("{vdd}" if vref_code >> b & 1 else "0"))
+        o.append(f"Vvr{b} vr{b} 0 {{vrbit{b}}}")
     o += ["xvref vddq vr5 vr4 vr3 vr2 vr1 vr0 0 vref vref",
           "xdacref vbg ibias_dac vref vhi vlo vdd 0 dacref",
           "Cw_vref vref 0 20f",
@@ -542,9 +550,7 @@ def eye_middle_vref_code():
     levels being the vref cell's taps t0..t63 in the same solution (the code selects tap t_k;
     offset_op.sp, at the chosen code, checks vref against its tap). Of two codes as near, the
     lower.
-    Prints vref_code, din_lo_v, din_hi_v and din_mid_v, and tap_0..tap_63 (V), which
-    benches/offset.sh compares with offset_op.sp's taps: the check that both drew the same
-    mismatch sample."""
+    Prints vref_code, din_lo_v, din_hi_v and din_mid_v; leaves the code in the vector best."""
     out = ["let din_lo = v(din)[0]", "let din_hi = v(din)[1]",
            "if din_hi <= din_lo",
            "  echo \"offset: din driven high ($&din_hi V) is not above din driven low ($&din_lo V)\"",
@@ -555,13 +561,31 @@ def eye_middle_vref_code():
     for k in range(1, 64):
         out += [f"let d = abs(v(xvref.t{k})[0] - din_mid)",
                 "if d < dbest", f"  let best = {k}", "  let dbest = d", "end"]
-    # every tap of this solution, for the check that offset_op.sp drew the same sample
-    for k in range(64):
-        out += [f"let x = v(xvref.t{k})[0]", f"echo \"tap_{k} = $&x\""]
     out += ["set vref_code = \"$&best\"",
             "echo \"vref_code = $vref_code\"",
             "echo \"din_lo_v = $&din_lo\"", "echo \"din_hi_v = $&din_hi\"",
             "echo \"din_mid_v = $&din_mid\""]
+    return out
+
+
+def taps_for_check(vdd, homotopy):
+    """Control lines (after eye_middle_vref_code) that print tap_0..tap_63 (V), vref's taps in
+    offset_op.sp's state, which benches/offset.sh compares with that deck's: the check that both
+    drew the same mismatch sample. `reset` puts every source back to the circuit's values (cal = 1,
+    the driver parked at VDDQ, as offset_op.sp has them) and keeps the parameters that alterparam
+    set (vref's code, from best) and the run's mismatch sample; the op then starts cold, as
+    offset_op.sp's does, with the deck's homotopy again (reset drops it). Read at the sweep's first
+    point (cal = 0, din low) as before, the taps stood 31.4 uV from offset_op.sp's at sf, 105 C
+    (the shunt's off leakage out of vref's tap into din), and an op solved after the sweep lands
+    up to 14 uV from a cold one: both beyond the check's 10 uV, which a different sample's draw
+    passes by about 1 mV (docs/notes/offset-taps-check-state.md)."""
+    out = ["* ---- vref's taps for the check, in offset_op.sp's state, from a cold start"]
+    for b in range(6):
+        out += [f"let x = {vdd}*(floor(best/{2**b}) - 2*floor(best/{2**(b + 1)}))",
+                f"alterparam vrbit{b} = $&x"]
+    out += ["reset", homotopy, "op"]
+    for k in range(64):
+        out += [f"let x = v(xvref.t{k})", f"echo \"tap_{k} = $&x\""]
     return out
 
 
@@ -571,6 +595,7 @@ def dc_deck(header, netlist, root, vdd, vddq, homotopy):
            "alter vcal = 0", f"alter vcalb = {vdd}",
            f"dc vdrv 0 {vddq} {vddq}"]
     ctl += eye_middle_vref_code()
+    ctl += taps_for_check(vdd, homotopy)
     ctl += ["rusage all", ".endc", ".end"]
     return (f"offset: the eye's middle at DC, vref's code for the run\n"
             f"* Generated by benches/blocks/gen_offset.py (edit that, not this deck)\n"

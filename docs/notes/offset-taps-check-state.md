@@ -1,0 +1,48 @@
+# offset bench: the taps check at sf, 105 C (the decks' states)
+
+**What stopped.** In the sweep's run of the offset bench at the crossed point sf_hot (sf, VDD
+1.71 V, VDDQ 1.14 V, 105 C, res/cap high; record sweep/runs/sf_hot.offset.log on commit 37d18eb,
+`signoff sim sweep/pvt.toml offset --corner sf_hot --at temp=105 --samples 0`) the bench stopped
+at its check that offset_dc.sp and offset_op.sp drew the same mismatch sample: vref's tap 0 read
+0.661188 V in offset_dc.sp against 0.661213 V in offset_op.sp, and every tap lay 19.6 to 31.4 uV
+apart, against the check's 10 uV. It was the nominal run: there was no sample to differ. At the
+other eleven points of that sweep the taps agreed within 0.1 to 4.9 uV.
+
+**Cause.** The check compared the taps in two states. offset_dc.sp read them at its DC sweep's
+first point (cal = 0, the driver at 0, din at 0.494 V, vref at code 34); offset_op.sp at the
+calibration's start (cal = 1, the driver parked at VDDQ, vref at the chosen code, 36). With
+cal = 0 calsw's shunt is off, with vref's tap on one side and din, 0.31 V lower, on the other; its
+off leakage, 2.98 nA at sf_hot in the frontend bench (cal_shunt_off_leak_na, against 0.31 nA at
+ss_hot_vqhi and 1.53 nA at ff_hot), is drawn out of the selected tap through vref's string, about
+57 kohm there (the vref bench's rout_kohm at sf_hot, res high). The differences peak at tap 34,
+the tap that offset_dc.sp selects, by 31.4 uV, and fall off along the string both ways, as a
+current drawn at that tap does. The bench's earlier note (docs/notes/offset-bench-op-fallback.md)
+found the two states about 2 uV apart at ss; hot on the fast PMOS and slow NMOS corner they are
+not.
+
+Probes on a copy of the sf_hot run's folder (its header and cells; ngspice by hand with
+SPICE_USERINIT_DIR set to the run's spice/ folder; scratch decks in build/, not kept):
+
+| offset_dc.sp's taps read at | largest distance from offset_op.sp's taps |
+|---|---|
+| the DC sweep's first point (the bench of commit 37d18eb) | 31.4 uV |
+| an op after the sweep, cal = 1, the driver at VDDQ, code 34 | 9.9 uV |
+| an op after the sweep, cal = 1, the driver at VDDQ, code 36 (offset_op.sp's state) | 13.8 uV |
+| offset_op.sp's own op run a second time, from its first solution | 13.1 uV |
+| `reset`, then a cold op at the chosen code (code parameters set by `alterparam`) | 0.49 uV (the echo's six digits) |
+
+An op solved from another analysis's solution lands on another DC solution of the circuit
+(the earlier note: the SR latches, bistable at the operating point, and the comparators'
+precharged nodes set by leakage), about 13 uV from the cold one on vref's taps: a warm op in the
+same state is no fair comparison either. Only the same state from a cold start is.
+
+**Fix (benches/blocks/gen_offset.py, benches/offset.sh; the check's 10 uV is kept).** vref's code
+sources take parameters (vrbit5..vrbit0) in all three decks, with each deck's code as before.
+offset_dc.sp chooses the code as before, from its DC sweep; then it sets the code parameters to
+that code by `alterparam`, `reset`s the circuit (every source back to the circuit's values: cal = 1,
+the driver parked at VDDQ, as offset_op.sp has them; the run keeps its mismatch sample across
+alterparam and reset, `signoff help spec`), sets its homotopy again (reset drops it), solves one
+cold op and prints the 64 taps from it. The check then compares the same circuit in the same
+state, each from a cold start. It costs offset_dc.sp one op: 8.78 against 5.67 CPU-seconds on the
+sf_hot copy, about 3 CPU-seconds a run, some 3 CPU-minutes for CI's 60 offset runs. The code
+choice, the other decks and the figures are unchanged.
