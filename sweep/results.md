@@ -11,44 +11,45 @@ records were collected.
 
 Runs made on:
 - commit 23263e29b61c0b9ef54416c1f0cb41c5511c3f95 (clean), sweep started 2026-12-21T12:42:13Z: 48 records
+- commit 37d18eb4761671358809bbf944901ed4987afc64 (clean), sweep started 2026-12-23T06:19:55Z: 120 records
 - commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 23 records
 - commit 74c8b509c16815580dfd0b7df050737a442c5e3f (clean), sweep started 2026-12-22T18:43:07Z: 11 records
 - commit 65e7931362f051f700252198cb94f5e1a4474597 (clean), sweep started 2026-12-22T18:14:29Z: 12 records
 - commit 51d6145888ca5068848ee104cb7525feb0d888ef (clean), sweep started 2026-12-21T14:00:44Z: 12 records
 - commit 74c8b509c16815580dfd0b7df050737a442c5e3f (uncommitted changes), sweep started 2026-12-22T18:45:57Z: 2 records
 
-| point | PVT | frontend | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | missed: settle_vref_dac | ok | ok | ok | ok | ok |
-| ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | missed: offset_residual | ok | ok | ok |
-| ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | ok | missed: offset_residual | ok | ok | run failed (status 1) |
-| ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok |
-| ff_hot_lowv | ff, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok |
-| ff_hot_lowv_vqhi | ff, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | missed: offset_residual | ok | ok | ok |
-| ff_cold_vqlo | ff, VDD 1.89 V, VDDQ 1.14 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok | ok |
-| tt_lowv_vqhi | tt, VDD 1.71 V, VDDQ 1.26 V, 27 C | ok | ok | ok | ok | ok | missed: offset_residual | ok | ok | ok |
-| ss_rclow | ss, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok |
-| ff_rchigh | ff, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok |
-| sf_hot | sf, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap high | ok | missed: bgr_vbg | ok | ok | ok | ok | ok | ok | ok |
-| fs_cold | fs, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok | ok |
+| point | PVT | frontend | bgr | vref | dqs_rx | clkgen | srlatch | xbar_design | bgr_ramp | rdac6 | loop_design | demux4_design | settle | dac | strongarm | dly_line | offset_design | delay | loop | link |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: settle_vref_dac | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | missed: offset_residual | ok | ok | ok |
+| ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | missed: offset_residual | ok | ok | run failed (status 1) |
+| ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| ff_hot_lowv | ff, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| ff_hot_lowv_vqhi | ff, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | missed: offset_residual | ok | ok | ok |
+| ff_cold_vqlo | ff, VDD 1.89 V, VDDQ 1.14 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| tt_lowv_vqhi | tt, VDD 1.71 V, VDDQ 1.26 V, 27 C | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | missed: offset_residual | ok | ok | ok |
+| ss_rclow | ss, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| ff_rchigh | ff, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| sf_hot | sf, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap high | ok | missed: bgr_vbg | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| fs_cold | fs, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
 
 CPU seconds of each run (user and system, ngspice and the model included, from
 /usr/bin/time), with the wall seconds in brackets; the runs shared the machine with other work:
 
-| point | frontend | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 1 (1) | 3 (3) | 17 (17) | 61 (61) | 73 (74) | 163 (164) | 667 (845) | 440 (439) | 0 (162) |
-| ss_cold_vqhi | 1 (1) | 2 (3) | 18 (17) | 61 (61) | 97 (97) | 162 (162) | 634 (796) | 315 (314) | 590 (744) |
-| ss_hot_vqhi | 1 (1) | 2 (3) | 15 (14) | 57 (57) | 68 (69) | 156 (157) | 619 (792) | 277 (277) | 304 (290) |
-| ff_hot | 1 (2) | 2 (3) | 14 (14) | 49 (49) | 46 (46) | 176 (177) | 616 (801) | 240 (240) | 658 (750) |
-| ff_hot_lowv | 1 (1) | 2 (3) | 18 (19) | 42 (42) | 56 (56) | 163 (163) | 600 (786) | 253 (253) | 697 (718) |
-| ff_hot_lowv_vqhi | 1 (1) | 2 (3) | 16 (16) | 64 (65) | 62 (62) | 157 (158) | 612 (797) | 260 (260) | 700 (639) |
-| ff_cold_vqlo | 1 (1) | 2 (2) | 16 (16) | 66 (66) | 68 (68) | 237 (238) | 710 (788) | 343 (343) | 790 (556) |
-| tt_lowv_vqhi | 1 (1) | 2 (2) | 18 (19) | 70 (70) | 54 (54) | 159 (160) | 629 (683) | 254 (254) | 588 (440) |
-| ss_rclow | 1 (1) | 2 (2) | 16 (17) | 71 (71) | 54 (54) | 165 (165) | 622 (677) | 298 (298) | 549 (417) |
-| ff_rchigh | 1 (2) | 2 (2) | 18 (18) | 55 (55) | 59 (59) | 254 (255) | 635 (852) | 367 (366) | 600 (439) |
-| sf_hot | 1 (1) | 2 (2) | 21 (21) | 60 (60) | 61 (61) | 165 (166) | 582 (788) | 304 (303) | 546 (427) |
-| fs_cold | 1 (1) | 2 (2) | 15 (14) | 64 (64) | 46 (46) | 171 (172) | 616 (901) | 316 (316) | 546 (418) |
+| point | frontend | bgr | vref | dqs_rx | clkgen | srlatch | xbar_design | bgr_ramp | rdac6 | loop_design | demux4_design | settle | dac | strongarm | dly_line | offset_design | delay | loop | link |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 1 (1) | 3 (3) | 4 (4) | 6 (6) | 9 (8) | 6 (6) | 20 (20) | 17 (17) | 18 (17) | 28 (28) | 13 (13) | 61 (61) | 73 (74) | 71 (71) | 120 (120) | 163 (164) | 667 (845) | 440 (439) | 0 (162) |
+| ss_cold_vqhi | 1 (1) | 2 (3) | 3 (3) | 6 (6) | 8 (9) | 6 (6) | 17 (16) | 18 (17) | 18 (18) | 23 (23) | 13 (13) | 61 (61) | 97 (97) | 68 (68) | 121 (121) | 162 (162) | 634 (796) | 315 (314) | 590 (744) |
+| ss_hot_vqhi | 1 (1) | 2 (3) | 4 (4) | 4 (4) | 8 (9) | 9 (9) | 14 (14) | 15 (14) | 19 (19) | 21 (21) | 15 (15) | 57 (57) | 68 (69) | 74 (74) | 111 (111) | 156 (157) | 619 (792) | 277 (277) | 304 (290) |
+| ff_hot | 1 (2) | 2 (3) | 4 (4) | 4 (4) | 8 (8) | 8 (8) | 14 (13) | 14 (14) | 15 (15) | 19 (19) | 14 (14) | 49 (49) | 46 (46) | 60 (60) | 112 (112) | 176 (177) | 616 (801) | 240 (240) | 658 (750) |
+| ff_hot_lowv | 1 (1) | 2 (3) | 2 (2) | 4 (4) | 8 (8) | 6 (6) | 13 (12) | 18 (19) | 17 (17) | 21 (21) | 22 (22) | 42 (42) | 56 (56) | 53 (53) | 99 (99) | 163 (163) | 600 (786) | 253 (253) | 697 (718) |
+| ff_hot_lowv_vqhi | 1 (1) | 2 (3) | 3 (3) | 6 (6) | 9 (9) | 9 (9) | 16 (17) | 16 (16) | 18 (19) | 20 (21) | 18 (18) | 64 (65) | 62 (62) | 50 (50) | 117 (117) | 157 (158) | 612 (797) | 260 (260) | 700 (639) |
+| ff_cold_vqlo | 1 (1) | 2 (2) | 4 (4) | 4 (4) | 8 (8) | 7 (7) | 15 (15) | 16 (16) | 19 (19) | 22 (22) | 21 (22) | 66 (66) | 68 (68) | 60 (60) | 105 (104) | 237 (238) | 710 (788) | 343 (343) | 790 (556) |
+| tt_lowv_vqhi | 1 (1) | 2 (2) | 3 (3) | 5 (5) | 9 (9) | 8 (8) | 21 (21) | 18 (19) | 17 (17) | 21 (21) | 18 (19) | 70 (70) | 54 (54) | 59 (59) | 97 (97) | 159 (160) | 629 (683) | 254 (254) | 588 (440) |
+| ss_rclow | 1 (1) | 2 (2) | 3 (2) | 5 (5) | 7 (7) | 8 (9) | 21 (21) | 16 (17) | 21 (21) | 18 (18) | 19 (19) | 71 (71) | 54 (54) | 60 (60) | 99 (98) | 165 (165) | 622 (677) | 298 (298) | 549 (417) |
+| ff_rchigh | 1 (2) | 2 (2) | 3 (3) | 7 (6) | 8 (8) | 8 (8) | 21 (21) | 18 (18) | 22 (22) | 18 (18) | 23 (23) | 55 (55) | 59 (59) | 66 (66) | 119 (118) | 254 (255) | 635 (852) | 367 (366) | 600 (439) |
+| sf_hot | 1 (1) | 2 (2) | 4 (4) | 7 (7) | 8 (9) | 8 (8) | 15 (15) | 21 (21) | 15 (15) | 15 (15) | 16 (17) | 60 (60) | 61 (61) | 53 (53) | 109 (108) | 165 (166) | 582 (788) | 304 (303) | 546 (427) |
+| fs_cold | 1 (1) | 2 (2) | 4 (4) | 4 (5) | 8 (8) | 7 (7) | 23 (23) | 15 (14) | 19 (19) | 20 (20) | 16 (16) | 64 (64) | 46 (46) | 54 (54) | 122 (121) | 171 (172) | 616 (901) | 316 (316) | 546 (418) |
 
 ## ss_cold
 
@@ -61,11 +62,27 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row bgr_vbg met: -0.08033822 % (at least -1, at most 1) at ss_cold
   - row bgr_ibias_min missed: 7.024983 uA (at least 9) at ss_cold
   - row bgr_ibias_max met: 7.024983 uA (at most 11) at ss_cold
+- **vref** (ok, 4 CPU s, 4 s):
+  - vref_frac_00=0.579999, vref_mv_00=661.199, vref_frac_01=0.583749, vref_mv_01=665.474, vref_frac_02=0.587499, vref_mv_02=669.749, vref_frac_03=0.591249, vref_mv_03=674.024, vref_frac_04=0.594999, vref_mv_04=678.299, vref_frac_05=0.598749, vref_mv_05=682.574, vref_frac_06=0.602499, vref_mv_06=686.849, vref_frac_07=0.606249, vref_mv_07=691.124, vref_frac_08=0.610001, vref_mv_08=695.401, vref_frac_09=0.613749, vref_mv_09=699.674, vref_frac_10=0.617499, vref_mv_10=703.949, vref_frac_11=0.621249, vref_mv_11=708.224, vref_frac_12=0.624999, vref_mv_12=712.498, vref_frac_13=0.628749, vref_mv_13=716.773, vref_frac_14=0.632499, vref_mv_14=721.048, vref_frac_15=0.636249, vref_mv_15=725.324, vref_frac_16=0.639999, vref_mv_16=729.598, vref_frac_17=0.643749, vref_mv_17=733.873, vref_frac_18=0.647499, vref_mv_18=738.148, vref_frac_19=0.651249, vref_mv_19=742.423, vref_frac_20=0.654999, vref_mv_20=746.699, vref_frac_21=0.658749, vref_mv_21=750.973, vref_frac_22=0.662499, vref_mv_22=755.249, vref_frac_23=0.666249, vref_mv_23=759.524, vref_frac_24=0.669999, vref_mv_24=763.798, vref_frac_25=0.673749, vref_mv_25=768.073, vref_frac_26=0.677499, vref_mv_26=772.348, vref_frac_27=0.681249, vref_mv_27=776.623, vref_frac_28=0.684999, vref_mv_28=780.898, vref_frac_29=0.688749, vref_mv_29=785.173, vref_frac_30=0.692499, vref_mv_30=789.448, vref_frac_31=0.696249, vref_mv_31=793.723, vref_frac_32=0.699999, vref_mv_32=797.998, vref_frac_33=0.703749, vref_mv_33=802.273, vref_frac_34=0.707499, vref_mv_34=806.548, vref_frac_35=0.711249, vref_mv_35=810.823, vref_frac_36=0.714999, vref_mv_36=815.098, vref_frac_37=0.718749, vref_mv_37=819.373, vref_frac_38=0.722499, vref_mv_38=823.648, vref_frac_39=0.726249, vref_mv_39=827.923, vref_frac_40=0.729999, vref_mv_40=832.198, vref_frac_41=0.733749, vref_mv_41=836.473, vref_frac_42=0.737499, vref_mv_42=840.748, vref_frac_43=0.741249, vref_mv_43=845.023, vref_frac_44=0.744999, vref_mv_44=849.298, vref_frac_45=0.748749, vref_mv_45=853.574, vref_frac_46=0.752499, vref_mv_46=857.849, vref_frac_47=0.756249, vref_mv_47=862.124, vref_frac_48=0.759999, vref_mv_48=866.399, vref_frac_49=0.763749, vref_mv_49=870.674, vref_frac_50=0.767499, vref_mv_50=874.949, vref_frac_51=0.771249, vref_mv_51=879.224, vref_frac_52=0.774999, vref_mv_52=883.499, vref_frac_53=0.778749, vref_mv_53=887.774, vref_frac_54=0.782499, vref_mv_54=892.049, vref_frac_55=0.786249, vref_mv_55=896.324, vref_frac_56=0.789999, vref_mv_56=900.599, vref_frac_57=0.793749, vref_mv_57=904.874, vref_frac_58=0.797499, vref_mv_58=909.149, vref_frac_59=0.801249, vref_mv_59=913.424, vref_frac_60=0.804999, vref_mv_60=917.699, vref_frac_61=0.808749, vref_mv_61=921.974, vref_frac_62=0.812499, vref_mv_62=926.249, vref_frac_63=0.816249, vref_mv_63=930.524, frac_code0=5.7999903214e-01, frac_code63=8.1624892613e-01, frac_reset=7.0749863383e-01, step_lsb_min=9.9948150870e-01, step_lsb_max=1.0004555890e+00, step_err_max_pct=5.1849130345e-02, step_mv_min=4.2727834497e+00, step_mv_max=4.2769476430e+00, level_err_max_lsb=3.7251424381e-04, string_ua=7.6058841445e+00, string_uw=8.6707079247e+00, rout_kohm=6.7636780819e+01
+- **dqs_rx** (ok, 6 CPU s, 6 s):
+  - r1=1.74893e-08, f1a=1.83106e-08, f1b=1.99773e-08, duty_small_ps=-1.20856e+01, delay_ps=8.22657e+02, r2=3.41223e-08, f2a=3.49427e-08, f2b=3.66094e-08, duty_large_ps=-1.29056e+01, duty_err_ps=1.29056e+01, parked_max_v=1.540586e-09, parked_min_v=1.496336e-09, tu=7.61046e-08, td=9.61291e-08, trip_up_mv=2.44185e+01, trip_dn_mv=-2.45166e+01, hyst_mv=4.89351e+01, tu2=1.14591e-07, td2=1.34709e-07, hyst_parked_mv=3.72003e+01, en_low_max_v=1.655672e-05, iavg=-1.033471e-03, power_mw=1.76724e+00
+- **clkgen** (ok, 9 CPU s, 8 s):
+  - tin_r=3.21727e-08, tin_f=3.30078e-08, t0r=3.24790e-08, t0f=3.33125e-08, t1f=3.24802e-08, t1r=3.33150e-08, skew_rise_ps=-1.14985e+00, skew_fall_ps=-2.49597e+00, duty0_err_ps=-1.61355e+00, duty1_err_ps=-2.67432e-01, phase_err_ps=8.82418e-01, delay_ps=3.06321e+02, e0r=5.656470e-11, e0f=4.107036e-11, e1r=5.666795e-11, e1f=4.113153e-11, edge_ps=5.66680e+01, c150a=3.20656e-08, c150b=3.87323e-08, c150f1=3.53711e-08, c150f2=4.20378e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.30548e+03, k1x=3.16483e-08, c150_delay_ps=4.17336e+02, rst_max_v=1.899421e-05, k1a=1.83150e-08, c1a=1.87316e-08, k1b=5.66483e-08, c1b=5.70656e-08, realign_ps=4.17308e+02, iavg=-5.415368e-04, power_mw=9.26028e-01
+- **srlatch** (ok, 6 CPU s, 6 s):
+  - x_tr=5.287572e-11, x_ts=5.471417e-11, x_h1=1.641060e+00, x_h3=6.221023e-02, x_e1=4.093402e-14, x_e4=3.519078e-13, tset_cm061_ps=54.7142, treset_cm061_ps=52.8757, hold_cm061_mv=68.94, tset_cm084_ps=48.7493, treset_cm084_ps=47.2853, hold_cm084_mv=66.592, tset_cm107_ps=56.7808, treset_cm107_ps=54.9484, hold_cm107_mv=60.8622, cin_sb_q0_ff=9.91601, cin_rb_q0_ff=9.9509, cin_sb_q1_ff=9.95062, cin_rb_q1_ff=9.91604, tset_ps=56.7808, treset_ps=54.9484, hold_mv=68.94, load_diff_ff=0.0348898, e_sr_fj=78.4125
+- **xbar_design** (ok, 20 CPU s, 20 s):
+  - failures=0, missed=0, tpd_ps=143, tset_ps=258, cin_s_ff=23.9508
 - **bgr_ramp** (ok, 17 CPU s, 17 s):
   - vbg_us=22.374, ibias_dac_us=20.824, ibias_dqs_us=20.824, start_us=22.374, started=1, vbg_end_v=1.199, ibias_end_ua=7.025, start_slow_us=820.47, started_slow=1
   - vbg_us=19.475, ibias_dac_us=16.825, ibias_dqs_us=16.825, start_us=19.475, started=1, vbg_end_v=1.1919, ibias_end_ua=10.757, start_slow_us=825.92, started_slow=1
   - row bgr_startup met: 22.37395 us (at most 50) at ss_cold temp=-40; 2 values from 19.475 to 22.374
   - row bgr_startup_slow met: 825.925 us (at most 1050) at ss_cold temp=105; 2 values from 820.47 to 825.92
+- **rdac6** (ok, 18 CPU s, 17 s):
+  - vo=5.154100e-01, ih=-4.965334e-13, il=1.426260e-11, range_vref070_mv=184.582, step_vref070_mv=5.8658, dnl_vref070_pct=0.697507, range_vref084_mv=184.58, step_vref084_mv=5.866, dnl_vref084_pct=0.601403, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.633106, x_ts=5.417070e-06, range_mv=184.58, step_mv=5.867, step_min_mv=5.819, dnl_pct=0.697507, fs_err_pct=0.00270871, i_vhi_ua=0.273272, i_vlo_ua=0.273272, settle_us=5.31707
+- **loop_design** (ok, 28 CPU s, 28 s):
+  - failures=0, loop_missed=0, loop_ps=679, loop50_ps=632, path_ps=369, p_xbar_uw=86.1847, p_muxtree_uw=60.2713
+- **demux4_design** (ok, 13 CPU s, 13 s):
+  - failures=0, missed=0, tcq_ps=422, hold_mv=4.63768, p_demux4_uw=61.9164, cin_d_ff=2.83823
 - **settle** (missed: settle_vref_dac, 61 CPU s, 61 s):
   - ta=1.0045e-05, tb=1.0018e-05, tc=7.534e-06, td=7.1277e-06, te=2.6976e-05, tf=1.0394e-05, tg=3.2024e-06, tgv=3.1256e-06, dac_fs_up_us=9.0448, dac_fs_dn_us=9.018, dac_32_16_us=6.534, dac_16_24_us=6.1277, dac_us=9.0448, vref_dac_us=25.976, cal_us=2.2024
   - row settle_dac met: 9.04478 us (at most 16) at ss_cold
@@ -75,6 +92,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.80655, vref_var_vr34_uv=4.2954e-07, range_vr34_mv=184.27, step_vr34_mv=5.8894, step_min_vr34_mv=5.8204, lsb_vr34_mv=5.8525, full_scale_vr34_mv=374.56, fs_err_vr34_pct=-0.1282, centring_vr34_mv=0.06734, dnl_vr34_pct=0.63123, i_dacref_vr34_ua=52.535, vbg_vr34_v=1.199, vref_vr00_v=0.6612, range_vr00_mv=184.22, full_scale_vr00_mv=374.54, fs_err_vr00_pct=-0.13327, centring_vr00_mv=0.1085, i_dacref_vr00_ua=51.484, vref_vr63_v=0.93052, range_vr63_mv=184.3, full_scale_vr63_mv=374.54, fs_err_vr63_pct=-0.133, centring_vr63_mv=0.0495, i_dacref_vr63_ua=52.088, range_mv=184.22, step_mv=5.8894, step_min_mv=5.8204, lsb_mv=5.8525, full_scale_mv=374.54, fs_err_pct=-0.13327 and 5 more
   - row dac_range met: 184.225 mV (at least 180) at ss_cold
   - row dac_step met: 5.88943 mV (at most 6) at ss_cold
+- **strongarm** (missed: slicer_trip_cm, 71 CPU s, 71 s):
+  - x_dn=1.721820e+00, x_dp=1.705853e+00, x_din0=5.997914e-01, x_th0=5.988893e-01, x_dinmin=5.971682e-01, x_thmin=5.971814e-01, trip_cm060_mv=21.973, hyst_cm060_mv=-3.2, din_dip_cm060_mv=2.5228, th_dip_cm060_mv=1.4282, din_pre_cm060_mv=-0.2013, th_pre_cm060_mv=-1.17817, x_tdn=4.358075e-10, x_tdp=4.357774e-10, x_tqr=5.036403e-10, x_tqf=5.016217e-10, x_lp=1.674262e+00, x_ln=1.677829e+00, x_pp=1.709999e+00, x_pn=1.709946e+00, lose_min_cm061_v=1.67426, prech_cm061_v=1.70995, tdec_cm061_ps=435.808, tq_cm061_ps=503.64, x_qn0=1.202518e-15, x_qp0=1.256500e-15, x_qnmax=3.430673e-15, x_qnmin=1.001601e-15, x_qpmax=3.482193e-15, x_qpmin=1.049959e-15, kick_cm061_fc=2.22816, x_qc0=1.907297e-16, x_qc1=2.084490e-14, x_e0=3.259418e-12, x_e1=4.866544e-12, x_s0=1.777975e-13, x_s1=3.286562e-13, e_dec_cm061_fj=1607.13, cin_cm061_clk0_ff=6.98038, cin_cm061_clk1_ff=11.5904, trip_cm072_mv=-5.063, hyst_cm072_mv=-0.25, din_dip_cm072_mv=5.7592, th_dip_cm072_mv=5.7542, din_pre_cm072_mv=0.0902, th_pre_cm072_mv=0.394159, lose_min_cm084_v=1.66555, prech_cm084_v=1.70986, tdec_cm084_ps=136.617, tq_cm084_ps=192.385, kick_cm084_fc=7.00662, e_dec_cm084_fj=461.568, trip_cm084_mv=-2.68, hyst_cm084_mv=-0.45, din_dip_cm084_mv=9.2712, th_dip_cm084_mv=10.182, din_pre_cm084_mv=0.1132, th_pre_cm084_mv=0.893758, cin_cm084_clk0_ff=6.81754, cin_cm084_clk1_ff=13.7119, trip_cm097_mv=1.95, hyst_cm097_mv=-0.55, din_dip_cm097_mv=13.2496, th_dip_cm097_mv=15.1165, din_pre_cm097_mv=0.1475, th_pre_cm097_mv=1.42686, lose_min_cm107_v=1.6506, prech_cm107_v=1.70953, tdec_cm107_ps=187.218, tq_cm107_ps=249.928, kick_cm107_fc=9.11621, e_dec_cm107_fj=445.772, trip_cm107_mv=5.985, hyst_cm107_mv=-0.65, din_dip_cm107_mv=16.444, th_dip_cm107_mv=18.979, din_pre_cm107_mv=0.19, th_pre_cm107_mv=1.88109, cin_cm107_clk0_ff=6.68989, cin_cm107_clk1_ff=14.3354, trip_cm114_mv=8.875, hyst_cm114_mv=-0.85, din_dip_cm114_mv=18.708, th_dip_cm114_mv=22.094, din_pre_cm114_mv=0.233, th_pre_cm114_mv=2.23445, tdec_ps=435.808, tq_ps=503.64, trip_move_mv=27.036, cin_ff=14.3354, kick_fc=9.11621, kick_din_fc=8.71113, clk_ff=12.257, e_dec_fj=1607.13, e_sr_fj=151.885
+  - row slicer_trip_cm missed: 27.036 mV (at most 4) at ss_cold temp=-40.0
+- **dly_line** (ok, 120 CPU s, 120 s):
+  - range_ps=2668.0, step_ps=26.8, min_step_ps=19.0, duty_err_ps=6.7, gate_width_err_ps=6.7, quiet_max_v=0.001, power_mw=0.961, delay0_ps=914.3
 - **offset_design** (ok, 163 CPU s, 164 s):
   - vref_cal=0.806548, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806548, res_c1_s0=5.975, res_c1_s1=5.975, res_c1_s2=5.975, res_c1_s3=5.975, res_c1_s4=6.029, res_c1_s5=6.029, res_c1_s6=6.029, res_c1_s7=6.029, res_c1=6.029, step_c1=0.4567, vref_c31=0.806548, res_c31_s0=4.585, before_s0=1.655, res_c31_s1=4.585, before_s1=1.655, res_c31_s2=4.585, before_s2=1.655, res_c31_s3=4.585, before_s3=1.655, res_c31_s4=4.593, before_s4=1.663, res_c31_s5=4.593, before_s5=1.663, res_c31_s6=4.593, before_s6=1.663, res_c31_s7=4.593, before_s7=1.663, res_c31=4.593, step_c31=0.3011, vref_c62=0.806548, res_c62_s0=1.026, res_c62_s1=1.026, res_c62_s2=1.026, res_c62_s3=1.026, res_c62_s4=1.026, res_c62_s5=1.026, res_c62_s6=1.026, res_c62_s7=1.026, res_c62=1.026, step_c62=0.4874, before_mv=1.663, residual_mv=6.029, cpu_min=2.69
 - **delay** (ok, 667 CPU s, 845 s):
@@ -107,11 +129,27 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row bgr_vbg met: -0.08033822 % (at least -1, at most 1) at ss_cold_vqhi
   - row bgr_ibias_min missed: 7.024983 uA (at least 9) at ss_cold_vqhi
   - row bgr_ibias_max met: 7.024983 uA (at most 11) at ss_cold_vqhi
+- **vref** (ok, 3 CPU s, 3 s):
+  - vref_frac_00=0.579999, vref_mv_00=730.799, vref_frac_01=0.583749, vref_mv_01=735.524, vref_frac_02=0.587499, vref_mv_02=740.249, vref_frac_03=0.591249, vref_mv_03=744.974, vref_frac_04=0.594999, vref_mv_04=749.698, vref_frac_05=0.598749, vref_mv_05=754.424, vref_frac_06=0.602499, vref_mv_06=759.148, vref_frac_07=0.606249, vref_mv_07=763.873, vref_frac_08=0.609999, vref_mv_08=768.598, vref_frac_09=0.613749, vref_mv_09=773.323, vref_frac_10=0.617499, vref_mv_10=778.048, vref_frac_11=0.621249, vref_mv_11=782.773, vref_frac_12=0.624999, vref_mv_12=787.498, vref_frac_13=0.628749, vref_mv_13=792.224, vref_frac_14=0.632499, vref_mv_14=796.948, vref_frac_15=0.636249, vref_mv_15=801.673, vref_frac_16=0.639999, vref_mv_16=806.398, vref_frac_17=0.643749, vref_mv_17=811.123, vref_frac_18=0.647499, vref_mv_18=815.848, vref_frac_19=0.651249, vref_mv_19=820.573, vref_frac_20=0.654999, vref_mv_20=825.298, vref_frac_21=0.658749, vref_mv_21=830.023, vref_frac_22=0.662499, vref_mv_22=834.748, vref_frac_23=0.66625, vref_mv_23=839.475, vref_frac_24=0.669999, vref_mv_24=844.198, vref_frac_25=0.673749, vref_mv_25=848.923, vref_frac_26=0.677499, vref_mv_26=853.648, vref_frac_27=0.681249, vref_mv_27=858.373, vref_frac_28=0.684999, vref_mv_28=863.098, vref_frac_29=0.688749, vref_mv_29=867.823, vref_frac_30=0.692499, vref_mv_30=872.548, vref_frac_31=0.696249, vref_mv_31=877.273, vref_frac_32=0.699999, vref_mv_32=881.998, vref_frac_33=0.703749, vref_mv_33=886.723, vref_frac_34=0.707499, vref_mv_34=891.448, vref_frac_35=0.711249, vref_mv_35=896.173, vref_frac_36=0.714999, vref_mv_36=900.898, vref_frac_37=0.718749, vref_mv_37=905.623, vref_frac_38=0.722499, vref_mv_38=910.348, vref_frac_39=0.726249, vref_mv_39=915.073, vref_frac_40=0.729999, vref_mv_40=919.798, vref_frac_41=0.733749, vref_mv_41=924.523, vref_frac_42=0.737499, vref_mv_42=929.248, vref_frac_43=0.741249, vref_mv_43=933.973, vref_frac_44=0.744999, vref_mv_44=938.698, vref_frac_45=0.748749, vref_mv_45=943.423, vref_frac_46=0.752499, vref_mv_46=948.148, vref_frac_47=0.756249, vref_mv_47=952.873, vref_frac_48=0.759999, vref_mv_48=957.598, vref_frac_49=0.763749, vref_mv_49=962.323, vref_frac_50=0.767499, vref_mv_50=967.048, vref_frac_51=0.771249, vref_mv_51=971.773, vref_frac_52=0.774999, vref_mv_52=976.498, vref_frac_53=0.778749, vref_mv_53=981.223, vref_frac_54=0.782499, vref_mv_54=985.948, vref_frac_55=0.786249, vref_mv_55=990.673, vref_frac_56=0.789999, vref_mv_56=995.399, vref_frac_57=0.793749, vref_mv_57=1000.12, vref_frac_58=0.797499, vref_mv_58=1004.85, vref_frac_59=0.801249, vref_mv_59=1009.57, vref_frac_60=0.804999, vref_mv_60=1014.3, vref_frac_61=0.808749, vref_mv_61=1019.02, vref_frac_62=0.812499, vref_mv_62=1023.75, vref_frac_63=0.816249, vref_mv_63=1028.47, frac_code0=5.7999891752e-01, frac_code63=8.1624892282e-01, frac_reset=7.0749866059e-01, step_lsb_min=9.9971098533e-01, step_lsb_max=1.0002869439e+00, step_err_max_pct=2.8901466887e-02, step_mv_min=4.7236344057e+00, step_mv_max=4.7263558099e+00, level_err_max_lsb=3.6322997135e-04, string_ua=8.4065035331e+00, string_uw=1.0592194452e+01, rout_kohm=5.4333739186e+01
+- **dqs_rx** (ok, 6 CPU s, 6 s):
+  - r1=1.74889e-08, f1a=1.83095e-08, f1b=1.99762e-08, duty_small_ps=-1.27986e+01, delay_ps=8.22270e+02, r2=3.41299e-08, f2a=3.49500e-08, f2b=3.66168e-08, duty_large_ps=-1.31451e+01, duty_err_ps=1.31451e+01, parked_max_v=1.540874e-09, parked_min_v=1.491884e-09, tu=7.53453e-08, td=9.52777e-08, trip_up_mv=2.13812e+01, trip_dn_mv=-2.11107e+01, hyst_mv=4.24919e+01, tu2=1.14481e-07, td2=1.34565e-07, hyst_parked_mv=3.61836e+01, en_low_max_v=1.617618e-05, iavg=-1.062224e-03, power_mw=1.81640e+00
+- **clkgen** (ok, 8 CPU s, 9 s):
+  - tin_r=3.21727e-08, tin_f=3.30078e-08, t0r=3.24790e-08, t0f=3.33125e-08, t1f=3.24802e-08, t1r=3.33150e-08, skew_rise_ps=-1.14985e+00, skew_fall_ps=-2.49597e+00, duty0_err_ps=-1.61355e+00, duty1_err_ps=-2.67432e-01, phase_err_ps=8.82418e-01, delay_ps=3.06321e+02, e0r=5.656470e-11, e0f=4.107036e-11, e1r=5.666795e-11, e1f=4.113153e-11, edge_ps=5.66680e+01, c150a=3.20656e-08, c150b=3.87323e-08, c150f1=3.53711e-08, c150f2=4.20378e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.30548e+03, k1x=3.16483e-08, c150_delay_ps=4.17336e+02, rst_max_v=1.899421e-05, k1a=1.83150e-08, c1a=1.87316e-08, k1b=5.66483e-08, c1b=5.70656e-08, realign_ps=4.17308e+02, iavg=-5.415368e-04, power_mw=9.26028e-01
+- **srlatch** (ok, 6 CPU s, 6 s):
+  - x_tr=5.287572e-11, x_ts=5.471417e-11, x_h1=1.641060e+00, x_h3=6.221023e-02, x_e1=4.093402e-14, x_e4=3.519078e-13, tset_cm061_ps=54.7142, treset_cm061_ps=52.8757, hold_cm061_mv=68.94, tset_cm084_ps=48.7493, treset_cm084_ps=47.2853, hold_cm084_mv=66.592, tset_cm107_ps=56.7808, treset_cm107_ps=54.9484, hold_cm107_mv=60.8622, cin_sb_q0_ff=9.91601, cin_rb_q0_ff=9.9509, cin_sb_q1_ff=9.95062, cin_rb_q1_ff=9.91604, tset_ps=56.7808, treset_ps=54.9484, hold_mv=68.94, load_diff_ff=0.0348898, e_sr_fj=78.4125
+- **xbar_design** (ok, 17 CPU s, 16 s):
+  - failures=0, missed=0, tpd_ps=143, tset_ps=258, cin_s_ff=23.9508
 - **bgr_ramp** (ok, 18 CPU s, 17 s):
   - vbg_us=22.374, ibias_dac_us=20.824, ibias_dqs_us=20.824, start_us=22.374, started=1, vbg_end_v=1.199, ibias_end_ua=7.025, start_slow_us=820.47, started_slow=1
   - vbg_us=19.475, ibias_dac_us=16.825, ibias_dqs_us=16.825, start_us=19.475, started=1, vbg_end_v=1.1919, ibias_end_ua=10.757, start_slow_us=825.92, started_slow=1
   - row bgr_startup met: 22.37395 us (at most 50) at ss_cold_vqhi temp=-40; 2 values from 19.475 to 22.374
   - row bgr_startup_slow met: 825.925 us (at most 1050) at ss_cold_vqhi temp=105; 2 values from 820.47 to 825.92
+- **rdac6** (ok, 18 CPU s, 18 s):
+  - vo=5.154100e-01, ih=-4.965334e-13, il=1.426260e-11, range_vref070_mv=184.582, step_vref070_mv=5.8658, dnl_vref070_pct=0.697507, range_vref084_mv=184.58, step_vref084_mv=5.866, dnl_vref084_pct=0.601403, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.633106, x_ts=5.417070e-06, range_mv=184.58, step_mv=5.867, step_min_mv=5.819, dnl_pct=0.697507, fs_err_pct=0.00270871, i_vhi_ua=0.273272, i_vlo_ua=0.273272, settle_us=5.31707
+- **loop_design** (ok, 23 CPU s, 23 s):
+  - failures=0, loop_missed=0, loop_ps=679, loop50_ps=632, path_ps=369, p_xbar_uw=86.1847, p_muxtree_uw=60.2713
+- **demux4_design** (ok, 13 CPU s, 13 s):
+  - failures=0, missed=0, tcq_ps=422, hold_mv=4.63768, p_demux4_uw=61.9164, cin_d_ff=2.83823
 - **settle** (ok, 61 CPU s, 61 s):
   - ta=1.0046e-05, tb=1.001e-05, tc=7.5134e-06, td=7.1488e-06, te=1.5778e-05, tf=1.0608e-05, tg=2.6872e-06, tgv=2.6888e-06, dac_fs_up_us=9.0464, dac_fs_dn_us=9.0104, dac_32_16_us=6.5134, dac_16_24_us=6.1488, dac_us=9.0464, vref_dac_us=14.778, cal_us=1.6888
   - row settle_dac met: 9.04637 us (at most 16) at ss_cold_vqhi
@@ -121,6 +159,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.89145, vref_var_vr34_uv=8.7719e-07, range_vr34_mv=184.3, step_vr34_mv=5.8879, step_min_vr34_mv=5.8209, lsb_vr34_mv=5.8524, full_scale_vr34_mv=374.55, fs_err_vr34_pct=-0.12968, centring_vr34_mv=0.053738, dnl_vr34_pct=0.60705, i_dacref_vr34_ua=52.664, vbg_vr34_v=1.199, vref_vr00_v=0.7308, range_vr00_mv=184.25, full_scale_vr00_mv=374.55, fs_err_vr00_pct=-0.12948, centring_vr00_mv=0.082, i_dacref_vr00_ua=51.755, vref_vr63_v=1.0285, range_vr63_mv=184.28, full_scale_vr63_mv=374.49, fs_err_vr63_pct=-0.14654, centring_vr63_mv=0.065, i_dacref_vr63_ua=51.903, range_mv=184.25, step_mv=5.8879, step_min_mv=5.8209, lsb_mv=5.8524, full_scale_mv=374.49, fs_err_pct=-0.14654 and 5 more
   - row dac_range met: 184.247 mV (at least 180) at ss_cold_vqhi
   - row dac_step met: 5.88793 mV (at most 6) at ss_cold_vqhi
+- **strongarm** (missed: slicer_trip_cm, 68 CPU s, 68 s):
+  - x_dn=1.721817e+00, x_dp=1.705854e+00, x_din0=5.997947e-01, x_th0=5.988899e-01, x_dinmin=5.971699e-01, x_thmin=5.971820e-01, trip_cm060_mv=21.975, hyst_cm060_mv=-3.2, din_dip_cm060_mv=2.5242, th_dip_cm060_mv=1.4282, din_pre_cm060_mv=-0.2, th_pre_cm060_mv=-1.17757, x_tdn=4.358075e-10, x_tdp=4.357774e-10, x_tqr=5.036403e-10, x_tqf=5.016217e-10, x_lp=1.674262e+00, x_ln=1.677829e+00, x_pp=1.709999e+00, x_pn=1.709946e+00, lose_min_cm061_v=1.67426, prech_cm061_v=1.70995, tdec_cm061_ps=435.808, tq_cm061_ps=503.64, x_qn0=1.202519e-15, x_qp0=1.256500e-15, x_qnmax=3.430674e-15, x_qnmin=1.001602e-15, x_qpmax=3.482193e-15, x_qpmin=1.049960e-15, kick_cm061_fc=2.22815, x_qc0=1.907298e-16, x_qc1=2.084490e-14, x_e0=3.259418e-12, x_e1=4.866544e-12, x_s0=1.777975e-13, x_s1=3.286562e-13, e_dec_cm061_fj=1607.13, cin_cm061_clk0_ff=6.98038, cin_cm061_clk1_ff=11.5904, trip_cm072_mv=-5.062, hyst_cm072_mv=-0.25, din_dip_cm072_mv=5.7674, th_dip_cm072_mv=5.7545, din_pre_cm072_mv=0.0901, th_pre_cm072_mv=0.395059, lose_min_cm084_v=1.66555, prech_cm084_v=1.70986, tdec_cm084_ps=136.617, tq_cm084_ps=192.385, kick_cm084_fc=7.00662, e_dec_cm084_fj=461.569, trip_cm084_mv=-2.681, hyst_cm084_mv=-0.45, din_dip_cm084_mv=9.2753, th_dip_cm084_mv=10.1816, din_pre_cm084_mv=0.1122, th_pre_cm084_mv=0.893858, cin_cm084_clk0_ff=6.81754, cin_cm084_clk1_ff=13.7119, trip_cm097_mv=1.948, hyst_cm097_mv=-0.55, din_dip_cm097_mv=13.2566, th_dip_cm097_mv=15.1156, din_pre_cm097_mv=0.147, th_pre_cm097_mv=1.42656, lose_min_cm107_v=1.6506, prech_cm107_v=1.70953, tdec_cm107_ps=187.218, tq_cm107_ps=249.928, kick_cm107_fc=9.11621, e_dec_cm107_fj=445.772, trip_cm107_mv=5.985, hyst_cm107_mv=-0.65, din_dip_cm107_mv=16.453, th_dip_cm107_mv=18.978, din_pre_cm107_mv=0.189, th_pre_cm107_mv=1.88109, cin_cm107_clk0_ff=6.68989, cin_cm107_clk1_ff=14.3354, trip_cm114_mv=8.875, hyst_cm114_mv=-0.85, din_dip_cm114_mv=18.718, th_dip_cm114_mv=22.093, din_pre_cm114_mv=0.229, th_pre_cm114_mv=2.23345, tdec_ps=435.808, tq_ps=503.64, trip_move_mv=27.037, cin_ff=14.3354, kick_fc=9.11621, kick_din_fc=8.71113, clk_ff=12.257, e_dec_fj=1607.13, e_sr_fj=151.885
+  - row slicer_trip_cm missed: 27.037 mV (at most 4) at ss_cold_vqhi temp=-40.0
+- **dly_line** (ok, 121 CPU s, 121 s):
+  - range_ps=2668.0, step_ps=26.8, min_step_ps=19.0, duty_err_ps=6.7, gate_width_err_ps=6.7, quiet_max_v=0.001, power_mw=0.961, delay0_ps=914.3
 - **offset_design** (missed: offset_residual, 162 CPU s, 162 s):
   - vref_cal=0.891448, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891448, res_c1_s0=12.645, res_c1_s1=12.645, res_c1_s2=12.645, res_c1_s3=12.645, res_c1_s4=12.789, res_c1_s5=12.789, res_c1_s6=12.789, res_c1_s7=12.789, res_c1=12.789, step_c1=0.4805, vref_c31=0.891448, res_c31_s0=8.189, before_s0=0.601, res_c31_s1=8.189, before_s1=0.601, res_c31_s2=8.189, before_s2=0.601, res_c31_s3=8.189, before_s3=0.601, res_c31_s4=8.182, before_s4=0.608, res_c31_s5=8.182, before_s5=0.608, res_c31_s6=8.182, before_s6=0.608, res_c31_s7=8.182, before_s7=0.608, res_c31=8.189, step_c31=0.4911, vref_c62=0.891448, res_c62_s0=0.68, res_c62_s1=0.68, res_c62_s2=0.68, res_c62_s3=0.68, res_c62_s4=0.71, res_c62_s5=0.71, res_c62_s6=0.71, res_c62_s7=0.71, res_c62=0.71, step_c62=0.265, before_mv=0.608, residual_mv=12.789, cpu_min=2.68
   - row offset_residual missed: 12.789 mV (max 12) at ss_cold_vqhi, judged by collect.py
@@ -154,11 +197,27 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row bgr_vbg met: -0.6730305 % (at least -1, at most 1) at ss_hot_vqhi
   - row bgr_ibias_min met: 10.75662 uA (at least 9) at ss_hot_vqhi
   - row bgr_ibias_max met: 10.75662 uA (at most 11) at ss_hot_vqhi
+- **vref** (ok, 4 CPU s, 4 s):
+  - vref_frac_00=0.580001, vref_mv_00=730.801, vref_frac_01=0.583751, vref_mv_01=735.526, vref_frac_02=0.587501, vref_mv_02=740.251, vref_frac_03=0.591251, vref_mv_03=744.976, vref_frac_04=0.595001, vref_mv_04=749.701, vref_frac_05=0.59875, vref_mv_05=754.426, vref_frac_06=0.6025, vref_mv_06=759.151, vref_frac_07=0.60625, vref_mv_07=763.875, vref_frac_08=0.61, vref_mv_08=768.601, vref_frac_09=0.61375, vref_mv_09=773.326, vref_frac_10=0.6175, vref_mv_10=778.05, vref_frac_11=0.62125, vref_mv_11=782.775, vref_frac_12=0.625, vref_mv_12=787.5, vref_frac_13=0.62875, vref_mv_13=792.225, vref_frac_14=0.6325, vref_mv_14=796.95, vref_frac_15=0.63625, vref_mv_15=801.675, vref_frac_16=0.64, vref_mv_16=806.4, vref_frac_17=0.64375, vref_mv_17=811.125, vref_frac_18=0.6475, vref_mv_18=815.85, vref_frac_19=0.65125, vref_mv_19=820.575, vref_frac_20=0.655, vref_mv_20=825.3, vref_frac_21=0.65875, vref_mv_21=830.026, vref_frac_22=0.6625, vref_mv_22=834.75, vref_frac_23=0.66625, vref_mv_23=839.475, vref_frac_24=0.67, vref_mv_24=844.2, vref_frac_25=0.67375, vref_mv_25=848.925, vref_frac_26=0.6775, vref_mv_26=853.65, vref_frac_27=0.68125, vref_mv_27=858.375, vref_frac_28=0.685, vref_mv_28=863.1, vref_frac_29=0.68875, vref_mv_29=867.825, vref_frac_30=0.6925, vref_mv_30=872.55, vref_frac_31=0.69625, vref_mv_31=877.275, vref_frac_32=0.7, vref_mv_32=882, vref_frac_33=0.70375, vref_mv_33=886.725, vref_frac_34=0.7075, vref_mv_34=891.45, vref_frac_35=0.71125, vref_mv_35=896.175, vref_frac_36=0.715, vref_mv_36=900.9, vref_frac_37=0.71875, vref_mv_37=905.625, vref_frac_38=0.7225, vref_mv_38=910.35, vref_frac_39=0.72625, vref_mv_39=915.075, vref_frac_40=0.73, vref_mv_40=919.8, vref_frac_41=0.73375, vref_mv_41=924.525, vref_frac_42=0.7375, vref_mv_42=929.25, vref_frac_43=0.74125, vref_mv_43=933.975, vref_frac_44=0.745, vref_mv_44=938.7, vref_frac_45=0.74875, vref_mv_45=943.425, vref_frac_46=0.7525, vref_mv_46=948.15, vref_frac_47=0.75625, vref_mv_47=952.875, vref_frac_48=0.76, vref_mv_48=957.6, vref_frac_49=0.76375, vref_mv_49=962.325, vref_frac_50=0.7675, vref_mv_50=967.05, vref_frac_51=0.77125, vref_mv_51=971.775, vref_frac_52=0.775, vref_mv_52=976.5, vref_frac_53=0.77875, vref_mv_53=981.225, vref_frac_54=0.7825, vref_mv_54=985.95, vref_frac_55=0.78625, vref_mv_55=990.675, vref_frac_56=0.79, vref_mv_56=995.4, vref_frac_57=0.79375, vref_mv_57=1000.12, vref_frac_58=0.7975, vref_mv_58=1004.85, vref_frac_59=0.80125, vref_mv_59=1009.57, vref_frac_60=0.805, vref_mv_60=1014.3, vref_frac_61=0.80875, vref_mv_61=1019.02, vref_frac_62=0.8125, vref_mv_62=1023.75, vref_frac_63=0.81625, vref_mv_63=1028.47, frac_code0=5.8000074529e-01, frac_code63=8.1624991560e-01, frac_reset=7.0750016438e-01, step_lsb_min=9.9994175080e-01, step_lsb_max=1.0000463300e+00, step_err_max_pct=5.8249195059e-03, step_mv_min=4.7247247726e+00, step_mv_max=4.7252189091e+00, level_err_max_lsb=1.9874427073e-04, string_ua=8.0554479151e+00, string_uw=1.0149864373e+01, rout_kohm=5.2236920438e+01
+- **dqs_rx** (ok, 4 CPU s, 4 s):
+  - r1=1.75719e-08, f1a=1.67413e-08, f1b=1.84081e-08, duty_small_ps=2.91008e+00, delay_ps=9.05236e+02, r2=3.41771e-08, f2a=3.33455e-08, f2b=3.50124e-08, duty_large_ps=1.98089e+00, duty_err_ps=2.91008e+00, parked_max_v=3.622982e-06, parked_min_v=3.622905e-06, tu=7.52401e-08, td=9.51707e-08, trip_up_mv=2.09605e+01, trip_dn_mv=-2.06826e+01, hyst_mv=4.16432e+01, tu2=1.14057e-07, td2=1.34173e-07, hyst_parked_mv=3.29197e+01, en_low_max_v=2.388262e-05, iavg=-1.093539e-03, power_mw=1.86995e+00
+- **clkgen** (ok, 8 CPU s, 9 s):
+  - tin_r=3.21755e-08, tin_f=3.30150e-08, t0r=3.24909e-08, t0f=3.33343e-08, t1f=3.24968e-08, t1r=3.33317e-08, skew_rise_ps=-5.95641e+00, skew_fall_ps=2.55243e+00, duty0_err_ps=3.94623e+00, duty1_err_ps=-4.56261e+00, phase_err_ps=1.39381e+00, delay_ps=3.15370e+02, e0r=5.390205e-11, e0f=4.880878e-11, e1r=5.374910e-11, e1f=4.881508e-11, edge_ps=5.39020e+01, c150a=3.20639e-08, c150b=3.87305e-08, c150f1=3.53970e-08, c150f2=4.20636e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.33312e+03, k1x=3.16651e-08, c150_delay_ps=3.98799e+02, rst_max_v=2.447497e-05, k1a=1.83317e-08, c1a=1.87297e-08, k1b=5.66651e-08, c1b=5.70638e-08, realign_ps=3.98728e+02, iavg=-5.700902e-04, power_mw=9.74854e-01
+- **srlatch** (ok, 9 CPU s, 9 s):
+  - x_tr=4.734233e-11, x_ts=4.396854e-11, x_h1=1.627367e+00, x_h3=6.955417e-02, x_e1=4.305208e-14, x_e4=3.631437e-13, tset_cm061_ps=43.9685, treset_cm061_ps=47.3423, hold_cm061_mv=82.633, tset_cm084_ps=43.3063, treset_cm084_ps=46.7651, hold_cm084_mv=80.078, tset_cm107_ps=46.0762, treset_cm107_ps=49.3309, hold_cm107_mv=71.285, cin_sb_q0_ff=9.77525, cin_rb_q0_ff=9.70614, cin_sb_q1_ff=9.70531, cin_rb_q1_ff=9.77534, tset_ps=46.0762, treset_ps=49.3309, hold_mv=82.633, load_diff_ff=0.0700332, e_sr_fj=80.2927
+- **xbar_design** (ok, 14 CPU s, 14 s):
+  - failures=0, missed=0, tpd_ps=153, tset_ps=292, cin_s_ff=23.3369
 - **bgr_ramp** (ok, 15 CPU s, 14 s):
   - vbg_us=22.374, ibias_dac_us=20.824, ibias_dqs_us=20.824, start_us=22.374, started=1, vbg_end_v=1.199, ibias_end_ua=7.025, start_slow_us=820.47, started_slow=1
   - vbg_us=19.475, ibias_dac_us=16.825, ibias_dqs_us=16.825, start_us=19.475, started=1, vbg_end_v=1.1919, ibias_end_ua=10.757, start_slow_us=825.92, started_slow=1
   - row bgr_startup met: 22.37395 us (at most 50) at ss_hot_vqhi temp=-40; 2 values from 19.475 to 22.374
   - row bgr_startup_slow met: 825.925 us (at most 1050) at ss_hot_vqhi temp=105; 2 values from 820.47 to 825.92
+- **rdac6** (ok, 19 CPU s, 19 s):
+  - vo=5.154100e-01, ih=-7.955413e-11, il=-1.260572e-10, range_vref070_mv=184.586, step_vref070_mv=5.8631, dnl_vref070_pct=0.432368, range_vref084_mv=184.59, step_vref084_mv=5.865, dnl_vref084_pct=0.537543, range_vref098_mv=184.59, step_vref098_mv=5.868, dnl_vref098_pct=0.568259, x_ts=5.833928e-06, range_mv=184.586, step_mv=5.868, step_min_mv=5.8267, dnl_pct=0.568259, fs_err_pct=0.00108348, i_vhi_ua=0.253702, i_vlo_ua=0.25349, settle_us=5.73393
+- **loop_design** (ok, 21 CPU s, 21 s):
+  - failures=0, loop_missed=0, loop_ps=682, loop50_ps=631, path_ps=372, p_xbar_uw=95.3885, p_muxtree_uw=64.8162
+- **demux4_design** (ok, 15 CPU s, 15 s):
+  - failures=0, missed=0, tcq_ps=388, hold_mv=5.43369, p_demux4_uw=65.8863, cin_d_ff=3.1414
 - **settle** (ok, 57 CPU s, 57 s):
   - ta=1.0751e-05, tb=1.075e-05, tc=8.1213e-06, td=7.5067e-06, te=1.2367e-05, tf=1.0942e-05, tg=2.7033e-06, tgv=2.6933e-06, dac_fs_up_us=9.7513, dac_fs_dn_us=9.75, dac_32_16_us=7.1213, dac_16_24_us=6.5067, dac_us=9.7513, vref_dac_us=11.367, cal_us=1.7033
   - row settle_dac met: 9.75125 us (at most 16) at ss_hot_vqhi
@@ -168,6 +227,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.89145, vref_var_vr34_uv=4.1023e-07, range_vr34_mv=183.17, step_vr34_mv=5.8528, step_min_vr34_mv=5.7892, lsb_vr34_mv=5.8194, full_scale_vr34_mv=372.44, fs_err_vr34_pct=-0.69371, centring_vr34_mv=0.13956, dnl_vr34_pct=0.57459, i_dacref_vr34_ua=77.019, vbg_vr34_v=1.1919, vref_vr00_v=0.7308, range_vr00_mv=183.12, full_scale_vr00_mv=372.42, fs_err_vr00_pct=-0.69776, centring_vr00_mv=0.183, i_dacref_vr00_ua=76.049, vref_vr63_v=1.0285, range_vr63_mv=183.2, full_scale_vr63_mv=372.43, fs_err_vr63_pct=-0.69695, centring_vr63_mv=0.115, i_dacref_vr63_ua=76.628, range_mv=183.12, step_mv=5.8528, step_min_mv=5.7892, lsb_mv=5.8194, full_scale_mv=372.42, fs_err_pct=-0.69776 and 5 more
   - row dac_range met: 183.12 mV (at least 180) at ss_hot_vqhi
   - row dac_step met: 5.85279 mV (at most 6) at ss_hot_vqhi
+- **strongarm** (missed: slicer_trip_cm, 74 CPU s, 74 s):
+  - x_dn=2.851812e-04, x_dp=1.709782e+00, x_din0=5.990385e-01, x_th0=5.995002e-01, x_dinmin=5.953490e-01, x_thmin=5.951486e-01, trip_cm060_mv=-6.307, hyst_cm060_mv=-0.45, din_dip_cm060_mv=3.9069, th_dip_cm060_mv=4.5195, din_pre_cm060_mv=-0.9745, th_pre_cm060_mv=-0.400514, x_tdn=2.309137e-10, x_tdp=2.308828e-10, x_tqr=2.835508e-10, x_tqf=2.862098e-10, x_lp=1.673423e+00, x_ln=1.678941e+00, x_pp=1.710041e+00, x_pn=1.709860e+00, lose_min_cm061_v=1.67342, prech_cm061_v=1.70986, tdec_cm061_ps=230.914, tq_cm061_ps=286.21, x_qn0=1.588783e-15, x_qp0=1.640020e-15, x_qnmax=7.042740e-15, x_qnmin=1.395478e-15, x_qpmax=7.281505e-15, x_qpmin=1.439384e-15, kick_cm061_fc=5.45396, x_qc0=2.343211e-16, x_qc1=2.183420e-14, x_e0=1.725978e-12, x_e1=2.562487e-12, x_s0=1.208844e-13, x_s1=2.749986e-13, e_dec_cm061_fj=836.509, cin_cm061_clk0_ff=6.99228, cin_cm061_clk1_ff=12.3632, trip_cm072_mv=-6.797, hyst_cm072_mv=-0.45, din_dip_cm072_mv=7.6054, th_dip_cm072_mv=7.7191, din_pre_cm072_mv=0.1613, th_pre_cm072_mv=0.409565, lose_min_cm084_v=1.65917, prech_cm084_v=1.70978, tdec_cm084_ps=149.917, tq_cm084_ps=203.243, kick_cm084_fc=8.01747, e_dec_cm084_fj=538.028, trip_cm084_mv=-4.342, hyst_cm084_mv=-0.35, din_dip_cm084_mv=11.3949, th_dip_cm084_mv=10.9057, din_pre_cm084_mv=0.184, th_pre_cm084_mv=0.857736, cin_cm084_clk0_ff=6.84372, cin_cm084_clk1_ff=13.5899, trip_cm097_mv=0.001, hyst_cm097_mv=-0.45, din_dip_cm097_mv=15.4034, th_dip_cm097_mv=14.2929, din_pre_cm097_mv=0.2177, th_pre_cm097_mv=1.37251, lose_min_cm107_v=1.64218, prech_cm107_v=1.70954, tdec_cm107_ps=151.987, tq_cm107_ps=207.27, kick_cm107_fc=10.1125, e_dec_cm107_fj=515.228, trip_cm107_mv=3.695, hyst_cm107_mv=-0.45, din_dip_cm107_mv=18.423, th_dip_cm107_mv=16.755, din_pre_cm107_mv=0.255, th_pre_cm107_mv=1.80241, cin_cm107_clk0_ff=6.72638, cin_cm107_clk1_ff=14.166, trip_cm114_mv=6.235, hyst_cm114_mv=-0.55, din_dip_cm114_mv=20.453, th_dip_cm114_mv=18.396, din_pre_cm114_mv=0.292, th_pre_cm114_mv=2.12527, tdec_ps=230.914, tq_ps=286.21, trip_move_mv=13.032, cin_ff=14.166, kick_fc=10.1125, kick_din_fc=9.77359, clk_ff=12.7513, e_dec_fj=836.509, e_sr_fj=154.765
+  - row slicer_trip_cm missed: 13.032 mV (at most 4) at ss_hot_vqhi temp=105.0
+- **dly_line** (ok, 111 CPU s, 111 s):
+  - range_ps=2872.9, step_ps=24.1, min_step_ps=20.8, duty_err_ps=2.9, gate_width_err_ps=2.6, quiet_max_v=0.002, power_mw=1.031, delay0_ps=955.9
 - **offset_design** (missed: offset_residual, 156 CPU s, 157 s):
   - vref_cal=0.891449, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891449, res_c1_s0=12.092, res_c1_s1=12.092, res_c1_s2=12.092, res_c1_s3=12.092, res_c1_s4=12.217, res_c1_s5=12.217, res_c1_s6=12.217, res_c1_s7=12.217, res_c1=12.217, step_c1=0.4999, vref_c31=0.891449, res_c31_s0=8.782, before_s0=0.008, res_c31_s1=8.782, before_s1=0.008, res_c31_s2=8.782, before_s2=0.008, res_c31_s3=8.782, before_s3=0.008, res_c31_s4=8.796, before_s4=0.006, res_c31_s5=8.796, before_s5=0.006, res_c31_s6=8.796, before_s6=0.006, res_c31_s7=8.796, before_s7=0.006, res_c31=8.796, step_c31=0.258, vref_c62=0.891449, res_c62_s0=2.68, res_c62_s1=2.68, res_c62_s2=2.68, res_c62_s3=2.68, res_c62_s4=2.67, res_c62_s5=2.67, res_c62_s6=2.67, res_c62_s7=2.67, res_c62=2.68, step_c62=0.258, before_mv=0.008, residual_mv=12.217, cpu_min=2.57
   - row offset_residual missed: 12.217 mV (max 12) at ss_hot_vqhi, judged by collect.py
@@ -202,11 +266,27 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row bgr_vbg met: -0.2040018 % (at least -1, at most 1) at ff_hot
   - row bgr_ibias_min met: 14.18868 uA (at least 9) at ff_hot
   - row bgr_ibias_max missed: 14.18868 uA (at most 11) at ff_hot
+- **vref** (ok, 4 CPU s, 4 s):
+  - vref_frac_00=0.580003, vref_mv_00=730.803, vref_frac_01=0.583752, vref_mv_01=735.528, vref_frac_02=0.587502, vref_mv_02=740.253, vref_frac_03=0.591251, vref_mv_03=744.977, vref_frac_04=0.595001, vref_mv_04=749.702, vref_frac_05=0.598751, vref_mv_05=754.427, vref_frac_06=0.602501, vref_mv_06=759.151, vref_frac_07=0.606251, vref_mv_07=763.876, vref_frac_08=0.610001, vref_mv_08=768.601, vref_frac_09=0.613751, vref_mv_09=773.326, vref_frac_10=0.617501, vref_mv_10=778.051, vref_frac_11=0.621251, vref_mv_11=782.776, vref_frac_12=0.625001, vref_mv_12=787.501, vref_frac_13=0.62875, vref_mv_13=792.226, vref_frac_14=0.6325, vref_mv_14=796.951, vref_frac_15=0.63625, vref_mv_15=801.675, vref_frac_16=0.64, vref_mv_16=806.401, vref_frac_17=0.64375, vref_mv_17=811.125, vref_frac_18=0.6475, vref_mv_18=815.85, vref_frac_19=0.65125, vref_mv_19=820.575, vref_frac_20=0.655, vref_mv_20=825.3, vref_frac_21=0.65875, vref_mv_21=830.025, vref_frac_22=0.6625, vref_mv_22=834.75, vref_frac_23=0.66625, vref_mv_23=839.475, vref_frac_24=0.67, vref_mv_24=844.2, vref_frac_25=0.67375, vref_mv_25=848.925, vref_frac_26=0.6775, vref_mv_26=853.65, vref_frac_27=0.68125, vref_mv_27=858.375, vref_frac_28=0.685, vref_mv_28=863.1, vref_frac_29=0.68875, vref_mv_29=867.825, vref_frac_30=0.6925, vref_mv_30=872.55, vref_frac_31=0.69625, vref_mv_31=877.275, vref_frac_32=0.7, vref_mv_32=882, vref_frac_33=0.70375, vref_mv_33=886.725, vref_frac_34=0.7075, vref_mv_34=891.451, vref_frac_35=0.71125, vref_mv_35=896.175, vref_frac_36=0.715, vref_mv_36=900.9, vref_frac_37=0.71875, vref_mv_37=905.625, vref_frac_38=0.7225, vref_mv_38=910.35, vref_frac_39=0.72625, vref_mv_39=915.075, vref_frac_40=0.73, vref_mv_40=919.8, vref_frac_41=0.73375, vref_mv_41=924.525, vref_frac_42=0.7375, vref_mv_42=929.25, vref_frac_43=0.74125, vref_mv_43=933.975, vref_frac_44=0.745, vref_mv_44=938.7, vref_frac_45=0.74875, vref_mv_45=943.425, vref_frac_46=0.7525, vref_mv_46=948.15, vref_frac_47=0.75625, vref_mv_47=952.875, vref_frac_48=0.76, vref_mv_48=957.6, vref_frac_49=0.76375, vref_mv_49=962.325, vref_frac_50=0.7675, vref_mv_50=967.05, vref_frac_51=0.77125, vref_mv_51=971.775, vref_frac_52=0.775, vref_mv_52=976.5, vref_frac_53=0.77875, vref_mv_53=981.225, vref_frac_54=0.7825, vref_mv_54=985.95, vref_frac_55=0.78625, vref_mv_55=990.675, vref_frac_56=0.79, vref_mv_56=995.4, vref_frac_57=0.79375, vref_mv_57=1000.12, vref_frac_58=0.7975, vref_mv_58=1004.85, vref_frac_59=0.80125, vref_mv_59=1009.57, vref_frac_60=0.805, vref_mv_60=1014.3, vref_frac_61=0.80875, vref_mv_61=1019.02, vref_frac_62=0.8125, vref_mv_62=1023.75, vref_frac_63=0.81625, vref_mv_63=1028.47, frac_code0=5.8000263934e-01, frac_code63=8.1624993816e-01, frac_reset=7.0750047212e-01, step_lsb_min=9.9985681974e-01, step_lsb_max=1.0000963022e+00, step_err_max_pct=1.4318025807e-02, step_mv_min=4.7243234733e+00, step_mv_max=4.7254550279e+00, level_err_max_lsb=7.0382508251e-04, string_ua=1.0429503459e+01, string_uw=1.3141174359e+01, rout_kohm=3.9210552232e+01
+- **dqs_rx** (ok, 4 CPU s, 4 s):
+  - r1=1.73916e-08, f1a=1.82269e-08, f1b=1.98936e-08, duty_small_ps=1.91276e+00, delay_ps=7.24945e+02, r2=3.40119e-08, f2a=3.48474e-08, f2b=3.65140e-08, duty_large_ps=2.08318e+00, duty_err_ps=2.08318e+00, parked_max_v=1.654104e-04, parked_min_v=1.654103e-04, tu=7.41937e-08, td=9.42397e-08, trip_up_mv=1.67748e+01, trip_dn_mv=-1.69587e+01, hyst_mv=3.37334e+01, tu2=1.14141e-07, td2=1.34073e-07, hyst_parked_mv=3.28561e+01, en_low_max_v=2.036023e-04, iavg=-1.129330e-03, power_mw=2.13443e+00
+- **clkgen** (ok, 8 CPU s, 8 s):
+  - tin_r=3.21472e-08, tin_f=3.29876e-08, t0r=3.23639e-08, t0f=3.32050e-08, t1f=3.23679e-08, t1r=3.32021e-08, skew_rise_ps=-4.03142e+00, skew_fall_ps=2.90117e+00, duty0_err_ps=7.05932e-01, duty1_err_ps=-6.22665e+00, phase_err_ps=-2.19524e+00, delay_ps=2.16691e+02, e0r=4.139984e-11, e0f=3.955310e-11, e1r=4.121669e-11, e1f=3.901453e-11, edge_ps=4.13998e+01, c150a=3.17682e-08, c150b=3.84349e-08, c150f1=3.50955e-08, c150f2=4.17621e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.32724e+03, k1x=3.15354e-08, c150_delay_ps=2.32832e+02, rst_max_v=1.881240e-04, k1a=1.82021e-08, c1a=1.84347e-08, k1b=5.65354e-08, c1b=5.67681e-08, realign_ps=2.32688e+02, iavg=-6.697158e-04, power_mw=1.26576e+00
+- **srlatch** (ok, 8 CPU s, 8 s):
+  - x_tr=3.168803e-11, x_ts=2.994955e-11, x_h1=1.776780e+00, x_h3=7.910412e-02, x_e1=5.593723e-14, x_e4=4.568724e-13, tset_cm061_ps=29.9495, treset_cm061_ps=31.688, hold_cm061_mv=113.22, tset_cm084_ps=29.9519, treset_cm084_ps=31.7368, hold_cm084_mv=113.471, tset_cm107_ps=30.7042, treset_cm107_ps=32.6833, hold_cm107_mv=107.948, cin_sb_q0_ff=11.915, cin_rb_q0_ff=11.0386, cin_sb_q1_ff=11.0379, cin_rb_q1_ff=11.9151, tset_ps=30.7042, treset_ps=32.6833, hold_mv=113.471, load_diff_ff=0.877159, e_sr_fj=105.047
+- **xbar_design** (ok, 14 CPU s, 13 s):
+  - failures=0, missed=0, tpd_ps=96, tset_ps=197, cin_s_ff=25.0403
 - **bgr_ramp** (ok, 14 CPU s, 14 s):
   - vbg_us=16.867, ibias_dac_us=15.617, ibias_dqs_us=15.617, start_us=16.867, started=1, vbg_end_v=1.1993, ibias_end_ua=9.2066, start_slow_us=705.72, started_slow=1
   - vbg_us=14.805, ibias_dac_us=12.605, ibias_dqs_us=12.605, start_us=14.805, started=1, vbg_end_v=1.1976, ibias_end_ua=14.189, start_slow_us=782.8, started_slow=1
   - row bgr_startup met: 16.86694 us (at most 50) at ff_hot temp=-40; 2 values from 14.805 to 16.867
   - row bgr_startup_slow met: 782.8046 us (at most 1050) at ff_hot temp=105; 2 values from 705.72 to 782.8
+- **rdac6** (ok, 15 CPU s, 15 s):
+  - vo=5.154100e-01, ih=-7.836574e-11, il=-1.222055e-10, range_vref070_mv=184.588, step_vref070_mv=5.8616, dnl_vref070_pct=0.224715, range_vref084_mv=184.59, step_vref084_mv=5.866, dnl_vref084_pct=0.279863, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.351536, x_ts=3.129157e-06, range_mv=184.588, step_mv=5.867, step_min_mv=5.8394, dnl_pct=0.351536, fs_err_pct=0.000541741, i_vhi_ua=0.316761, i_vlo_ua=0.316554, settle_us=3.02916
+- **loop_design** (ok, 19 CPU s, 19 s):
+  - failures=0, loop_missed=0, loop_ps=538, loop50_ps=504, path_ps=228, p_xbar_uw=127.424, p_muxtree_uw=89.3334
+- **demux4_design** (ok, 14 CPU s, 14 s):
+  - failures=0, missed=0, tcq_ps=243, hold_mv=12.5966, p_demux4_uw=79.7056, cin_d_ff=3.4399
 - **settle** (ok, 49 CPU s, 49 s):
   - ta=6.1553e-06, tb=6.3374e-06, tc=4.7539e-06, td=4.8227e-06, te=6.7361e-06, tf=7.1797e-06, tg=2.2285e-06, tgv=2.2062e-06, dac_fs_up_us=5.1553, dac_fs_dn_us=5.3374, dac_32_16_us=3.7539, dac_16_24_us=3.8227, dac_us=5.3374, vref_dac_us=6.1797, cal_us=1.2285
   - row settle_dac met: 5.33743 us (at most 16) at ff_hot
@@ -216,6 +296,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.89145, vref_var_vr34_uv=6.9145e-07, range_vr34_mv=184.01, step_vr34_mv=5.8855, step_min_vr34_mv=5.8122, lsb_vr34_mv=5.8478, full_scale_vr34_mv=374.26, fs_err_vr34_pct=-0.20812, centring_vr34_mv=0.20836, dnl_vr34_pct=0.64411, i_dacref_vr34_ua=102.22, vbg_vr34_v=1.1975, vref_vr00_v=0.7308, range_vr00_mv=183.92, full_scale_vr00_mv=374.21, fs_err_vr00_pct=-0.22103, centring_vr00_mv=0.2865, i_dacref_vr00_ua=100.89, vref_vr63_v=1.0285, range_vr63_mv=184.06, full_scale_vr63_mv=374.27, fs_err_vr63_pct=-0.20559, centring_vr63_mv=0.15, i_dacref_vr63_ua=101.96, range_mv=183.92, step_mv=5.8855, step_min_mv=5.8122, lsb_mv=5.8478, full_scale_mv=374.21, fs_err_pct=-0.22103 and 5 more
   - row dac_range met: 183.919 mV (at least 180) at ff_hot
   - row dac_step met: 5.88547 mV (at most 6) at ff_hot
+- **strongarm** (missed: slicer_trip_cm, 60 CPU s, 60 s):
+  - x_dn=4.065313e-05, x_dp=1.890010e+00, x_din0=6.000993e-01, x_th0=5.981885e-01, x_dinmin=5.928110e-01, x_thmin=5.872473e-01, trip_cm060_mv=-14.766, hyst_cm060_mv=-0.35, din_dip_cm060_mv=7.2791, th_dip_cm060_mv=11.8142, din_pre_cm060_mv=0.0971, th_pre_cm060_mv=-1.78497, x_tdn=1.378400e-10, x_tdp=1.378401e-10, x_tqr=1.711935e-10, x_tqf=1.725230e-10, x_lp=1.849576e+00, x_ln=1.856639e+00, x_pp=1.889999e+00, x_pn=1.889950e+00, lose_min_cm061_v=1.84958, prech_cm061_v=1.88995, tdec_cm061_ps=137.84, tq_cm061_ps=172.523, x_qn0=1.510508e-15, x_qp0=1.554982e-15, x_qnmax=9.007701e-15, x_qnmin=1.296647e-15, x_qpmax=8.894887e-15, x_qpmin=1.336839e-15, kick_cm061_fc=7.49719, x_qc0=2.334776e-16, x_qc1=2.572943e-14, x_e0=1.926000e-12, x_e1=2.868653e-12, x_s0=2.581595e-13, x_s1=4.478506e-13, e_dec_cm061_fj=942.653, cin_cm061_clk0_ff=7.10805, cin_cm061_clk1_ff=13.036, trip_cm072_mv=-15.065, hyst_cm072_mv=-0.35, din_dip_cm072_mv=10.806, th_dip_cm072_mv=17.9646, din_pre_cm072_mv=0.1014, th_pre_cm072_mv=-1.67576, lose_min_cm084_v=1.81625, prech_cm084_v=1.88994, tdec_cm084_ps=103.893, tq_cm084_ps=138.472, kick_cm084_fc=9.52391, e_dec_cm084_fj=722.525, trip_cm084_mv=-12.862, hyst_cm084_mv=-0.35, din_dip_cm084_mv=14.0071, th_dip_cm084_mv=24.1071, din_pre_cm084_mv=0.1071, th_pre_cm084_mv=-1.56818, cin_cm084_clk0_ff=6.96813, cin_cm084_clk1_ff=14.1052, trip_cm097_mv=-8.857, hyst_cm097_mv=-0.35, din_dip_cm097_mv=16.994, th_dip_cm097_mv=30.911, din_pre_cm097_mv=0.1146, th_pre_cm097_mv=-1.4447, lose_min_cm107_v=1.67026, prech_cm107_v=1.88994, tdec_cm107_ps=101.238, tq_cm107_ps=136.661, kick_cm107_fc=11.7233, e_dec_cm107_fj=698.358, trip_cm107_mv=-5.655, hyst_cm107_mv=-0.35, din_dip_cm107_mv=19.406, th_dip_cm107_mv=37.753, din_pre_cm107_mv=0.122, th_pre_cm107_mv=-1.3426, cin_cm107_clk0_ff=6.8569, cin_cm107_clk1_ff=14.6023, trip_cm114_mv=-3.505, hyst_cm114_mv=-0.25, din_dip_cm114_mv=20.892, th_dip_cm114_mv=42.447, din_pre_cm114_mv=0.126, th_pre_cm114_mv=-1.26619, tdec_ps=137.84, tq_ps=172.523, trip_move_mv=11.56, cin_ff=14.6023, kick_fc=11.7233, kick_din_fc=11.54, clk_ff=13.6873, e_dec_fj=942.653, e_sr_fj=190.491
+  - row slicer_trip_cm missed: 11.56 mV (at most 4) at ff_hot temp=105.0
+- **dly_line** (ok, 112 CPU s, 112 s):
+  - range_ps=1790.1, step_ps=15.7, min_step_ps=6.5, duty_err_ps=4.0, gate_width_err_ps=3.8, quiet_max_v=0.000, power_mw=1.315, delay0_ps=568.5
 - **offset_design** (ok, 176 CPU s, 177 s):
   - vref_cal=0.891452, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.891452, res_c1_s0=9.81, res_c1_s1=9.81, res_c1_s2=9.81, res_c1_s3=9.81, res_c1_s4=9.808, res_c1_s5=9.808, res_c1_s6=9.808, res_c1_s7=9.808, res_c1=9.81, step_c1=0.5008, vref_c31=0.891452, res_c31_s0=5.241, before_s0=2.311, res_c31_s1=5.241, before_s1=2.311, res_c31_s2=5.241, before_s2=2.311, res_c31_s3=5.241, before_s3=2.311, res_c31_s4=5.113, before_s4=2.183, res_c31_s5=5.113, before_s5=2.183, res_c31_s6=5.113, before_s6=2.183, res_c31_s7=5.113, before_s7=2.183, res_c31=5.241, step_c31=0.5003, vref_c62=0.891452, res_c62_s0=0.15, res_c62_s1=0.15, res_c62_s2=0.15, res_c62_s3=0.15, res_c62_s4=0.15, res_c62_s5=0.15, res_c62_s6=0.15, res_c62_s7=0.15, res_c62=0.15, step_c62=0.5, before_mv=2.311, residual_mv=9.81, cpu_min=2.91
 - **delay** (ok, 616 CPU s, 801 s):
@@ -248,11 +333,27 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row bgr_vbg met: -0.2644786 % (at least -1, at most 1) at ff_hot_lowv
   - row bgr_ibias_min met: 14.17915 uA (at least 9) at ff_hot_lowv
   - row bgr_ibias_max missed: 14.17915 uA (at most 11) at ff_hot_lowv
+- **vref** (ok, 2 CPU s, 2 s):
+  - vref_frac_00=0.580015, vref_mv_00=661.217, vref_frac_01=0.583762, vref_mv_01=665.489, vref_frac_02=0.587511, vref_mv_02=669.762, vref_frac_03=0.591258, vref_mv_03=674.034, vref_frac_04=0.595008, vref_mv_04=678.309, vref_frac_05=0.598757, vref_mv_05=682.582, vref_frac_06=0.602506, vref_mv_06=686.857, vref_frac_07=0.606255, vref_mv_07=691.13, vref_frac_08=0.610005, vref_mv_08=695.406, vref_frac_09=0.613755, vref_mv_09=699.68, vref_frac_10=0.617504, vref_mv_10=703.954, vref_frac_11=0.621253, vref_mv_11=708.228, vref_frac_12=0.625003, vref_mv_12=712.504, vref_frac_13=0.628752, vref_mv_13=716.778, vref_frac_14=0.632502, vref_mv_14=721.052, vref_frac_15=0.636252, vref_mv_15=725.327, vref_frac_16=0.640002, vref_mv_16=729.602, vref_frac_17=0.643752, vref_mv_17=733.877, vref_frac_18=0.647501, vref_mv_18=738.152, vref_frac_19=0.651251, vref_mv_19=742.426, vref_frac_20=0.655001, vref_mv_20=746.701, vref_frac_21=0.658751, vref_mv_21=750.976, vref_frac_22=0.662501, vref_mv_22=755.251, vref_frac_23=0.666251, vref_mv_23=759.526, vref_frac_24=0.670001, vref_mv_24=763.801, vref_frac_25=0.673751, vref_mv_25=768.076, vref_frac_26=0.677501, vref_mv_26=772.351, vref_frac_27=0.681251, vref_mv_27=776.626, vref_frac_28=0.685001, vref_mv_28=780.901, vref_frac_29=0.68875, vref_mv_29=785.176, vref_frac_30=0.6925, vref_mv_30=789.45, vref_frac_31=0.69625, vref_mv_31=793.725, vref_frac_32=0.7, vref_mv_32=798, vref_frac_33=0.70375, vref_mv_33=802.275, vref_frac_34=0.7075, vref_mv_34=806.55, vref_frac_35=0.71125, vref_mv_35=810.825, vref_frac_36=0.715, vref_mv_36=815.1, vref_frac_37=0.71875, vref_mv_37=819.375, vref_frac_38=0.7225, vref_mv_38=823.65, vref_frac_39=0.72625, vref_mv_39=827.925, vref_frac_40=0.73, vref_mv_40=832.2, vref_frac_41=0.73375, vref_mv_41=836.475, vref_frac_42=0.7375, vref_mv_42=840.75, vref_frac_43=0.74125, vref_mv_43=845.025, vref_frac_44=0.745, vref_mv_44=849.3, vref_frac_45=0.74875, vref_mv_45=853.575, vref_frac_46=0.7525, vref_mv_46=857.85, vref_frac_47=0.75625, vref_mv_47=862.125, vref_frac_48=0.76, vref_mv_48=866.4, vref_frac_49=0.76375, vref_mv_49=870.675, vref_frac_50=0.7675, vref_mv_50=874.95, vref_frac_51=0.77125, vref_mv_51=879.225, vref_frac_52=0.775, vref_mv_52=883.5, vref_frac_53=0.77875, vref_mv_53=887.775, vref_frac_54=0.7825, vref_mv_54=892.05, vref_frac_55=0.78625, vref_mv_55=896.325, vref_frac_56=0.79, vref_mv_56=900.6, vref_frac_57=0.79375, vref_mv_57=904.875, vref_frac_58=0.7975, vref_mv_58=909.15, vref_frac_59=0.80125, vref_mv_59=913.425, vref_frac_60=0.805, vref_mv_60=917.7, vref_frac_61=0.80875, vref_mv_61=921.975, vref_frac_62=0.8125, vref_mv_62=926.25, vref_frac_63=0.81625, vref_mv_63=930.525, frac_code0=5.8001502585e-01, frac_code63=8.1625002071e-01, frac_reset=7.0750010143e-01, step_lsb_min=9.9915537508e-01, step_lsb_max=1.0001393795e+00, step_err_max_pct=8.4462491569e-02, step_mv_min=4.2713892285e+00, step_mv_max=4.2755958472e+00, level_err_max_lsb=4.0068942559e-03, string_ua=9.4362642767e+00, string_uw=1.0757341275e+01, rout_kohm=4.1270446875e+01
+- **dqs_rx** (ok, 4 CPU s, 4 s):
+  - r1=1.74149e-08, f1a=1.82502e-08, f1b=1.99170e-08, duty_small_ps=2.01360e+00, delay_ps=7.48185e+02, r2=3.40364e-08, f2a=3.48716e-08, f2b=3.65382e-08, duty_large_ps=1.81158e+00, duty_err_ps=2.01360e+00, parked_max_v=1.265073e-04, parked_min_v=1.265072e-04, tu=7.41510e-08, td=9.42129e-08, trip_up_mv=1.66041e+01, trip_dn_mv=-1.68516e+01, hyst_mv=3.34557e+01, tu2=1.13999e-07, td2=1.33929e-07, hyst_parked_mv=3.17120e+01, en_low_max_v=1.586629e-04, iavg=-1.085297e-03, power_mw=1.85586e+00
+- **clkgen** (ok, 8 CPU s, 8 s):
+  - tin_r=3.21544e-08, tin_f=3.29951e-08, t0r=3.23983e-08, t0f=3.32396e-08, t1f=3.24032e-08, t1r=3.32362e-08, skew_rise_ps=-4.97101e+00, skew_fall_ps=3.36015e+00, duty0_err_ps=6.29359e-01, duty1_err_ps=-7.70180e+00, phase_err_ps=-2.73079e+00, delay_ps=2.43837e+02, e0r=4.553804e-11, e0f=4.248808e-11, e1r=4.543125e-11, e1f=4.271936e-11, edge_ps=4.55380e+01, c150a=3.18366e-08, c150b=3.85033e-08, c150f1=3.51629e-08, c150f2=4.18295e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.32622e+03, k1x=3.15695e-08, c150_delay_ps=2.67103e+02, rst_max_v=1.456758e-04, k1a=1.82362e-08, c1a=1.85030e-08, k1b=5.65695e-08, c1b=5.68365e-08, realign_ps=2.66905e+02, iavg=-5.920520e-04, power_mw=1.01241e+00
+- **srlatch** (ok, 6 CPU s, 6 s):
+  - x_tr=3.595271e-11, x_ts=3.346904e-11, x_h1=1.608969e+00, x_h3=7.410547e-02, x_e1=4.487040e-14, x_e4=3.694208e-13, tset_cm061_ps=33.469, treset_cm061_ps=35.9527, hold_cm061_mv=101.031, tset_cm084_ps=34.0764, treset_cm084_ps=36.5563, hold_cm084_mv=96.833, tset_cm107_ps=35.4746, treset_cm107_ps=38.0647, hold_cm107_mv=89.684, cin_sb_q0_ff=11.6628, cin_rb_q0_ff=10.9307, cin_sb_q1_ff=10.9299, cin_rb_q1_ff=11.6629, tset_ps=35.4746, treset_ps=38.0647, hold_mv=101.031, load_diff_ff=0.732981, e_sr_fj=83.1487
+- **xbar_design** (ok, 13 CPU s, 12 s):
+  - failures=0, missed=0, tpd_ps=107, tset_ps=221, cin_s_ff=23.358
 - **bgr_ramp** (ok, 18 CPU s, 19 s):
   - vbg_us=17.222, ibias_dac_us=15.972, ibias_dqs_us=15.972, start_us=17.222, started=1, vbg_end_v=1.1992, ibias_end_ua=9.2056, start_slow_us=780.17, started_slow=1
   - vbg_us=15.725, ibias_dac_us=13.625, ibias_dqs_us=13.625, start_us=15.725, started=1, vbg_end_v=1.1968, ibias_end_ua=14.179, start_slow_us=863.23, started_slow=1
   - row bgr_startup met: 17.22188 us (at most 50) at ff_hot_lowv temp=-40; 2 values from 15.725 to 17.222
   - row bgr_startup_slow met: 863.225 us (at most 1050) at ff_hot_lowv temp=105; 2 values from 780.17 to 863.23
+- **rdac6** (ok, 17 CPU s, 17 s):
+  - vo=5.154099e-01, ih=-7.962812e-11, il=-1.259830e-10, range_vref070_mv=184.588, step_vref070_mv=5.862, dnl_vref070_pct=0.320279, range_vref084_mv=184.59, step_vref084_mv=5.867, dnl_vref084_pct=0.428328, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.482935, x_ts=3.118870e-06, range_mv=184.588, step_mv=5.867, step_min_mv=5.8317, dnl_pct=0.482935, fs_err_pct=0.000541741, i_vhi_ua=0.31675, i_vlo_ua=0.316539, settle_us=3.01887
+- **loop_design** (ok, 21 CPU s, 21 s):
+  - failures=0, loop_missed=0, loop_ps=569, loop50_ps=530, path_ps=259, p_xbar_uw=100.783, p_muxtree_uw=70.9608
+- **demux4_design** (ok, 22 CPU s, 22 s):
+  - failures=0, missed=0, tcq_ps=275, hold_mv=10.3649, p_demux4_uw=69.1745, cin_d_ff=3.37651
 - **settle** (ok, 42 CPU s, 42 s):
   - ta=6.1155e-06, tb=6.3396e-06, tc=4.7325e-06, td=4.842e-06, te=8.4773e-06, tf=7.2369e-06, tg=2.223e-06, tgv=2.2216e-06, dac_fs_up_us=5.1155, dac_fs_dn_us=5.3396, dac_32_16_us=3.7325, dac_16_24_us=3.842, dac_us=5.3396, vref_dac_us=7.4773, cal_us=1.2229
   - row settle_dac met: 5.339625 us (at most 16) at ff_hot_lowv
@@ -262,6 +363,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.80655, vref_var_vr34_uv=1.194e-06, range_vr34_mv=183.85, step_vr34_mv=5.8836, step_min_vr34_mv=5.8083, lsb_vr34_mv=5.8439, full_scale_vr34_mv=374.01, fs_err_vr34_pct=-0.27508, centring_vr34_mv=0.23991, dnl_vr34_pct=0.67965, i_dacref_vr34_ua=101.61, vbg_vr34_v=1.1968, vref_vr00_v=0.66122, range_vr00_mv=183.73, full_scale_vr00_mv=373.88, fs_err_vr00_pct=-0.30933, centring_vr00_mv=0.3325, i_dacref_vr00_ua=100.1, vref_vr63_v=0.93053, range_vr63_mv=183.91, full_scale_vr63_mv=374.02, fs_err_vr63_pct=-0.27277, centring_vr63_mv=0.185, i_dacref_vr63_ua=101.32, range_mv=183.73, step_mv=5.8836, step_min_mv=5.8083, lsb_mv=5.8439, full_scale_mv=373.88, fs_err_pct=-0.30933 and 5 more
   - row dac_range met: 183.731 mV (at least 180) at ff_hot_lowv
   - row dac_step met: 5.8836 mV (at most 6) at ff_hot_lowv
+- **strongarm** (missed: slicer_trip_cm, 53 CPU s, 53 s):
+  - x_dn=3.255634e-05, x_dp=1.710011e+00, x_din0=6.001065e-01, x_th0=5.981892e-01, x_dinmin=5.929932e-01, x_thmin=5.880182e-01, trip_cm060_mv=-13.562, hyst_cm060_mv=-0.35, din_dip_cm060_mv=7.1191, th_dip_cm060_mv=10.9077, din_pre_cm060_mv=0.1043, th_pre_cm060_mv=-1.78082, x_tdn=1.484451e-10, x_tdp=1.484423e-10, x_tqr=1.860603e-10, x_tqf=1.881829e-10, x_lp=1.672385e+00, x_ln=1.678585e+00, x_pp=1.709999e+00, x_pn=1.709933e+00, lose_min_cm061_v=1.67239, prech_cm061_v=1.70993, tdec_cm061_ps=148.445, tq_cm061_ps=188.183, x_qn0=1.514398e-15, x_qp0=1.559431e-15, x_qnmax=8.567409e-15, x_qnmin=1.302479e-15, x_qpmax=8.398782e-15, x_qpmin=1.343349e-15, kick_cm061_fc=7.05301, x_qc0=2.329031e-16, x_qc1=2.296787e-14, x_e0=1.438511e-12, x_e1=2.141143e-12, x_s0=2.002990e-13, x_s1=3.543592e-13, e_dec_cm061_fj=702.632, cin_cm061_clk0_ff=7.11665, cin_cm061_clk1_ff=13.0355, trip_cm072_mv=-13.357, hyst_cm072_mv=-0.35, din_dip_cm072_mv=10.6851, th_dip_cm072_mv=16.4582, din_pre_cm072_mv=0.1102, th_pre_cm072_mv=-1.66239, lose_min_cm084_v=1.64428, prech_cm084_v=1.70993, tdec_cm084_ps=116.959, tq_cm084_ps=157.12, kick_cm084_fc=9.07173, e_dec_cm084_fj=558.208, trip_cm084_mv=-10.551, hyst_cm084_mv=-0.35, din_dip_cm084_mv=14.0892, th_dip_cm084_mv=21.9864, din_pre_cm084_mv=0.1183, th_pre_cm084_mv=-1.5414, cin_cm084_clk0_ff=6.97909, cin_cm084_clk1_ff=14.1051, trip_cm097_mv=-6.35, hyst_cm097_mv=-0.35, din_dip_cm097_mv=17.2792, th_dip_cm097_mv=27.9951, din_pre_cm097_mv=0.1295, th_pre_cm097_mv=-1.39631, lose_min_cm107_v=1.53961, prech_cm107_v=1.70992, tdec_cm107_ps=120.15, tq_cm107_ps=161.708, kick_cm107_fc=11.2634, e_dec_cm107_fj=553.598, trip_cm107_mv=-3.205, hyst_cm107_mv=-0.45, din_dip_cm107_mv=19.627, th_dip_cm107_mv=33.732, din_pre_cm107_mv=0.14, th_pre_cm107_mv=-1.27745, cin_cm107_clk0_ff=6.872, cin_cm107_clk1_ff=14.6021, trip_cm114_mv=-1.155, hyst_cm114_mv=-0.35, din_dip_cm114_mv=21.293, th_dip_cm114_mv=37.85, din_pre_cm114_mv=0.149, th_pre_cm114_mv=-1.18677, tdec_ps=148.445, tq_ps=188.183, trip_move_mv=12.407, cin_ff=14.6021, kick_fc=11.2634, kick_din_fc=11.0226, clk_ff=13.5061, e_dec_fj=702.632, e_sr_fj=154.482
+  - row slicer_trip_cm missed: 12.407 mV (at most 4) at ff_hot_lowv temp=105.0
+- **dly_line** (ok, 99 CPU s, 99 s):
+  - range_ps=2051.0, step_ps=17.3, min_step_ps=10.8, duty_err_ps=3.5, gate_width_err_ps=3.1, quiet_max_v=0.000, power_mw=1.051, delay0_ps=654.9
 - **offset_design** (ok, 163 CPU s, 163 s):
   - vref_cal=0.806573, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806573, res_c1_s0=9.836, res_c1_s1=9.836, res_c1_s2=9.836, res_c1_s3=9.836, res_c1_s4=9.834, res_c1_s5=9.834, res_c1_s6=9.834, res_c1_s7=9.834, res_c1=9.836, step_c1=0.4989, vref_c31=0.806573, res_c31_s0=6.126, before_s0=3.196, res_c31_s1=6.126, before_s1=3.196, res_c31_s2=6.126, before_s2=3.196, res_c31_s3=6.126, before_s3=3.196, res_c31_s4=6.26, before_s4=3.33, res_c31_s5=6.26, before_s5=3.33, res_c31_s6=6.26, before_s6=3.33, res_c31_s7=6.26, before_s7=3.33, res_c31=6.26, step_c31=0.4998, vref_c62=0.806573, res_c62_s0=0.138, res_c62_s1=0.138, res_c62_s2=0.138, res_c62_s3=0.138, res_c62_s4=0.137, res_c62_s5=0.137, res_c62_s6=0.137, res_c62_s7=0.137, res_c62=0.138, step_c62=0.4957, before_mv=3.33, residual_mv=9.836, cpu_min=2.69
 - **delay** (ok, 600 CPU s, 786 s):
@@ -294,11 +400,27 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row bgr_vbg met: -0.2644786 % (at least -1, at most 1) at ff_hot_lowv_vqhi
   - row bgr_ibias_min met: 14.17915 uA (at least 9) at ff_hot_lowv_vqhi
   - row bgr_ibias_max missed: 14.17915 uA (at most 11) at ff_hot_lowv_vqhi
+- **vref** (ok, 3 CPU s, 3 s):
+  - vref_frac_00=0.580003, vref_mv_00=730.803, vref_frac_01=0.583752, vref_mv_01=735.528, vref_frac_02=0.587502, vref_mv_02=740.252, vref_frac_03=0.591252, vref_mv_03=744.977, vref_frac_04=0.595001, vref_mv_04=749.702, vref_frac_05=0.598751, vref_mv_05=754.427, vref_frac_06=0.602501, vref_mv_06=759.151, vref_frac_07=0.606251, vref_mv_07=763.876, vref_frac_08=0.610001, vref_mv_08=768.601, vref_frac_09=0.613751, vref_mv_09=773.326, vref_frac_10=0.617501, vref_mv_10=778.051, vref_frac_11=0.621251, vref_mv_11=782.776, vref_frac_12=0.625001, vref_mv_12=787.501, vref_frac_13=0.628751, vref_mv_13=792.226, vref_frac_14=0.6325, vref_mv_14=796.951, vref_frac_15=0.63625, vref_mv_15=801.675, vref_frac_16=0.64, vref_mv_16=806.401, vref_frac_17=0.64375, vref_mv_17=811.125, vref_frac_18=0.647501, vref_mv_18=815.851, vref_frac_19=0.65125, vref_mv_19=820.576, vref_frac_20=0.655, vref_mv_20=825.3, vref_frac_21=0.65875, vref_mv_21=830.025, vref_frac_22=0.6625, vref_mv_22=834.75, vref_frac_23=0.66625, vref_mv_23=839.475, vref_frac_24=0.67, vref_mv_24=844.2, vref_frac_25=0.67375, vref_mv_25=848.925, vref_frac_26=0.6775, vref_mv_26=853.65, vref_frac_27=0.68125, vref_mv_27=858.375, vref_frac_28=0.685, vref_mv_28=863.101, vref_frac_29=0.68875, vref_mv_29=867.825, vref_frac_30=0.6925, vref_mv_30=872.55, vref_frac_31=0.69625, vref_mv_31=877.275, vref_frac_32=0.7, vref_mv_32=882, vref_frac_33=0.70375, vref_mv_33=886.725, vref_frac_34=0.7075, vref_mv_34=891.45, vref_frac_35=0.71125, vref_mv_35=896.175, vref_frac_36=0.715, vref_mv_36=900.9, vref_frac_37=0.71875, vref_mv_37=905.625, vref_frac_38=0.7225, vref_mv_38=910.35, vref_frac_39=0.72625, vref_mv_39=915.075, vref_frac_40=0.73, vref_mv_40=919.8, vref_frac_41=0.73375, vref_mv_41=924.525, vref_frac_42=0.7375, vref_mv_42=929.25, vref_frac_43=0.74125, vref_mv_43=933.975, vref_frac_44=0.745, vref_mv_44=938.701, vref_frac_45=0.74875, vref_mv_45=943.425, vref_frac_46=0.7525, vref_mv_46=948.15, vref_frac_47=0.75625, vref_mv_47=952.875, vref_frac_48=0.76, vref_mv_48=957.6, vref_frac_49=0.76375, vref_mv_49=962.325, vref_frac_50=0.7675, vref_mv_50=967.05, vref_frac_51=0.77125, vref_mv_51=971.775, vref_frac_52=0.775, vref_mv_52=976.5, vref_frac_53=0.77875, vref_mv_53=981.225, vref_frac_54=0.7825, vref_mv_54=985.95, vref_frac_55=0.78625, vref_mv_55=990.675, vref_frac_56=0.79, vref_mv_56=995.4, vref_frac_57=0.79375, vref_mv_57=1000.12, vref_frac_58=0.7975, vref_mv_58=1004.85, vref_frac_59=0.80125, vref_mv_59=1009.58, vref_frac_60=0.805, vref_mv_60=1014.3, vref_frac_61=0.80875, vref_mv_61=1019.02, vref_frac_62=0.8125, vref_mv_62=1023.75, vref_frac_63=0.81625, vref_mv_63=1028.47, frac_code0=5.8000263934e-01, frac_code63=8.1624993108e-01, frac_reset=7.0750008106e-01, step_lsb_min=9.9985920180e-01, step_lsb_max=1.0001210341e+00, step_err_max_pct=1.4079819606e-02, step_mv_min=4.7243347285e+00, step_mv_max=4.7255718861e+00, level_err_max_lsb=7.0382508251e-04, string_ua=1.0429503459e+01, string_uw=1.3141174359e+01, rout_kohm=3.9468449151e+01
+- **dqs_rx** (ok, 6 CPU s, 6 s):
+  - r1=1.74145e-08, f1a=1.82497e-08, f1b=1.99165e-08, duty_small_ps=1.86076e+00, delay_ps=7.47835e+02, r2=3.40459e-08, f2a=3.48810e-08, f2b=3.65476e-08, duty_large_ps=1.78478e+00, duty_err_ps=1.86076e+00, parked_max_v=1.265074e-04, parked_min_v=1.265071e-04, tu=7.40290e-08, td=9.40626e-08, trip_up_mv=1.61158e+01, trip_dn_mv=-1.62505e+01, hyst_mv=3.23663e+01, tu2=1.13895e-07, td2=1.33843e-07, hyst_parked_mv=3.09509e+01, en_low_max_v=1.587174e-04, iavg=-1.096744e-03, power_mw=1.87543e+00
+- **clkgen** (ok, 9 CPU s, 9 s):
+  - tin_r=3.21544e-08, tin_f=3.29951e-08, t0r=3.23983e-08, t0f=3.32396e-08, t1f=3.24032e-08, t1r=3.32362e-08, skew_rise_ps=-4.97101e+00, skew_fall_ps=3.36015e+00, duty0_err_ps=6.29359e-01, duty1_err_ps=-7.70180e+00, phase_err_ps=-2.73079e+00, delay_ps=2.43837e+02, e0r=4.553804e-11, e0f=4.248808e-11, e1r=4.543125e-11, e1f=4.271936e-11, edge_ps=4.55380e+01, c150a=3.18366e-08, c150b=3.85033e-08, c150f1=3.51629e-08, c150f2=4.18295e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.32622e+03, k1x=3.15695e-08, c150_delay_ps=2.67103e+02, rst_max_v=1.456758e-04, k1a=1.82362e-08, c1a=1.85030e-08, k1b=5.65695e-08, c1b=5.68365e-08, realign_ps=2.66905e+02, iavg=-5.920520e-04, power_mw=1.01241e+00
+- **srlatch** (ok, 9 CPU s, 9 s):
+  - x_tr=3.595271e-11, x_ts=3.346904e-11, x_h1=1.608969e+00, x_h3=7.410547e-02, x_e1=4.487040e-14, x_e4=3.694208e-13, tset_cm061_ps=33.469, treset_cm061_ps=35.9527, hold_cm061_mv=101.031, tset_cm084_ps=34.0764, treset_cm084_ps=36.5563, hold_cm084_mv=96.833, tset_cm107_ps=35.4746, treset_cm107_ps=38.0647, hold_cm107_mv=89.684, cin_sb_q0_ff=11.6628, cin_rb_q0_ff=10.9307, cin_sb_q1_ff=10.9299, cin_rb_q1_ff=11.6629, tset_ps=35.4746, treset_ps=38.0647, hold_mv=101.031, load_diff_ff=0.732981, e_sr_fj=83.1487
+- **xbar_design** (ok, 16 CPU s, 17 s):
+  - failures=0, missed=0, tpd_ps=107, tset_ps=221, cin_s_ff=23.358
 - **bgr_ramp** (ok, 16 CPU s, 16 s):
   - vbg_us=17.222, ibias_dac_us=15.972, ibias_dqs_us=15.972, start_us=17.222, started=1, vbg_end_v=1.1992, ibias_end_ua=9.2056, start_slow_us=780.17, started_slow=1
   - vbg_us=15.725, ibias_dac_us=13.625, ibias_dqs_us=13.625, start_us=15.725, started=1, vbg_end_v=1.1968, ibias_end_ua=14.179, start_slow_us=863.23, started_slow=1
   - row bgr_startup met: 17.22188 us (at most 50) at ff_hot_lowv_vqhi temp=-40; 2 values from 15.725 to 17.222
   - row bgr_startup_slow met: 863.225 us (at most 1050) at ff_hot_lowv_vqhi temp=105; 2 values from 780.17 to 863.23
+- **rdac6** (ok, 18 CPU s, 19 s):
+  - vo=5.154099e-01, ih=-7.962812e-11, il=-1.259830e-10, range_vref070_mv=184.588, step_vref070_mv=5.862, dnl_vref070_pct=0.320279, range_vref084_mv=184.59, step_vref084_mv=5.867, dnl_vref084_pct=0.428328, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.482935, x_ts=3.118870e-06, range_mv=184.588, step_mv=5.867, step_min_mv=5.8317, dnl_pct=0.482935, fs_err_pct=0.000541741, i_vhi_ua=0.31675, i_vlo_ua=0.316539, settle_us=3.01887
+- **loop_design** (ok, 20 CPU s, 21 s):
+  - failures=0, loop_missed=0, loop_ps=569, loop50_ps=530, path_ps=259, p_xbar_uw=100.783, p_muxtree_uw=70.9608
+- **demux4_design** (ok, 18 CPU s, 18 s):
+  - failures=0, missed=0, tcq_ps=275, hold_mv=10.3649, p_demux4_uw=69.1745, cin_d_ff=3.37651
 - **settle** (ok, 64 CPU s, 65 s):
   - ta=6.1452e-06, tb=6.3364e-06, tc=4.7444e-06, td=4.8284e-06, te=8.5092e-06, tf=7.2065e-06, tg=2.1497e-06, tgv=2.1494e-06, dac_fs_up_us=5.1452, dac_fs_dn_us=5.3364, dac_32_16_us=3.7444, dac_16_24_us=3.8284, dac_us=5.3364, vref_dac_us=7.5092, cal_us=1.1497
   - row settle_dac met: 5.336404 us (at most 16) at ff_hot_lowv_vqhi
@@ -308,6 +430,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.89145, vref_var_vr34_uv=6.9589e-07, range_vr34_mv=183.89, step_vr34_mv=5.8826, step_min_vr34_mv=5.8085, lsb_vr34_mv=5.8441, full_scale_vr34_mv=374.02, fs_err_vr34_pct=-0.27205, centring_vr34_mv=0.20098, dnl_vr34_pct=0.65987, i_dacref_vr34_ua=101.89, vbg_vr34_v=1.1968, vref_vr00_v=0.7308, range_vr00_mv=183.81, full_scale_vr00_mv=373.98, fs_err_vr00_pct=-0.28387, centring_vr00_mv=0.2805, i_dacref_vr00_ua=100.59, vref_vr63_v=1.0285, range_vr63_mv=183.94, full_scale_vr63_mv=374.01, fs_err_vr63_pct=-0.27385, centring_vr63_mv=0.155, i_dacref_vr63_ua=101.53, range_mv=183.81, step_mv=5.8826, step_min_mv=5.8085, lsb_mv=5.8441, full_scale_mv=373.98, fs_err_pct=-0.28387 and 5 more
   - row dac_range met: 183.805 mV (at least 180) at ff_hot_lowv_vqhi
   - row dac_step met: 5.88262 mV (at most 6) at ff_hot_lowv_vqhi
+- **strongarm** (missed: slicer_trip_cm, 50 CPU s, 50 s):
+  - x_dn=3.255997e-05, x_dp=1.710011e+00, x_din0=6.001063e-01, x_th0=5.981893e-01, x_dinmin=5.929901e-01, x_thmin=5.880184e-01, trip_cm060_mv=-13.562, hyst_cm060_mv=-0.35, din_dip_cm060_mv=7.122, th_dip_cm060_mv=10.9077, din_pre_cm060_mv=0.1041, th_pre_cm060_mv=-1.78072, x_tdn=1.484451e-10, x_tdp=1.484423e-10, x_tqr=1.860603e-10, x_tqf=1.881829e-10, x_lp=1.672385e+00, x_ln=1.678585e+00, x_pp=1.709999e+00, x_pn=1.709933e+00, lose_min_cm061_v=1.67239, prech_cm061_v=1.70993, tdec_cm061_ps=148.445, tq_cm061_ps=188.183, x_qn0=1.514398e-15, x_qp0=1.559431e-15, x_qnmax=8.567409e-15, x_qnmin=1.302479e-15, x_qpmax=8.398782e-15, x_qpmin=1.343349e-15, kick_cm061_fc=7.05301, x_qc0=2.329031e-16, x_qc1=2.296787e-14, x_e0=1.438511e-12, x_e1=2.141143e-12, x_s0=2.002990e-13, x_s1=3.543592e-13, e_dec_cm061_fj=702.632, cin_cm061_clk0_ff=7.11665, cin_cm061_clk1_ff=13.0355, trip_cm072_mv=-13.357, hyst_cm072_mv=-0.35, din_dip_cm072_mv=10.6904, th_dip_cm072_mv=16.458, din_pre_cm072_mv=0.1102, th_pre_cm072_mv=-1.66239, lose_min_cm084_v=1.64428, prech_cm084_v=1.70993, tdec_cm084_ps=116.959, tq_cm084_ps=157.12, kick_cm084_fc=9.07173, e_dec_cm084_fj=558.208, trip_cm084_mv=-10.551, hyst_cm084_mv=-0.35, din_dip_cm084_mv=14.0967, th_dip_cm084_mv=21.986, din_pre_cm084_mv=0.1183, th_pre_cm084_mv=-1.5415, cin_cm084_clk0_ff=6.97909, cin_cm084_clk1_ff=14.1051, trip_cm097_mv=-6.35, hyst_cm097_mv=-0.35, din_dip_cm097_mv=17.2894, th_dip_cm097_mv=27.9946, din_pre_cm097_mv=0.1292, th_pre_cm097_mv=-1.39641, lose_min_cm107_v=1.53961, prech_cm107_v=1.70992, tdec_cm107_ps=120.15, tq_cm107_ps=161.708, kick_cm107_fc=11.2634, e_dec_cm107_fj=553.598, trip_cm107_mv=-3.155, hyst_cm107_mv=-0.35, din_dip_cm107_mv=19.647, th_dip_cm107_mv=33.717, din_pre_cm107_mv=0.14, th_pre_cm107_mv=-1.27746, cin_cm107_clk0_ff=6.872, cin_cm107_clk1_ff=14.6021, trip_cm114_mv=-1.155, hyst_cm114_mv=-0.35, din_dip_cm114_mv=21.31, th_dip_cm114_mv=37.85, din_pre_cm114_mv=0.147, th_pre_cm114_mv=-1.18677, tdec_ps=148.445, tq_ps=188.183, trip_move_mv=12.407, cin_ff=14.6021, kick_fc=11.2634, kick_din_fc=11.0226, clk_ff=13.5061, e_dec_fj=702.632, e_sr_fj=154.482
+  - row slicer_trip_cm missed: 12.407 mV (at most 4) at ff_hot_lowv_vqhi temp=105.0
+- **dly_line** (ok, 117 CPU s, 117 s):
+  - range_ps=2051.0, step_ps=17.3, min_step_ps=10.8, duty_err_ps=3.5, gate_width_err_ps=3.1, quiet_max_v=0.000, power_mw=1.051, delay0_ps=654.9
 - **offset_design** (missed: offset_residual, 157 CPU s, 158 s):
   - vref_cal=0.891452, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891452, res_c1_s0=14.283, res_c1_s1=14.283, res_c1_s2=14.283, res_c1_s3=14.283, res_c1_s4=14.278, res_c1_s5=14.278, res_c1_s6=14.278, res_c1_s7=14.278, res_c1=14.283, step_c1=0.4923, vref_c31=0.891452, res_c31_s0=9.63, before_s0=0.84, res_c31_s1=9.63, before_s1=0.84, res_c31_s2=9.63, before_s2=0.84, res_c31_s3=9.63, before_s3=0.84, res_c31_s4=9.748, before_s4=0.958, res_c31_s5=9.748, before_s5=0.958, res_c31_s6=9.748, before_s6=0.958, res_c31_s7=9.748, before_s7=0.958, res_c31=9.748, step_c31=0.4968, vref_c62=0.891452, res_c62_s0=3.03, res_c62_s1=3.03, res_c62_s2=3.03, res_c62_s3=3.03, res_c62_s4=3.15, res_c62_s5=3.15, res_c62_s6=3.15, res_c62_s7=3.15, res_c62=3.15, step_c62=0.49, before_mv=0.958, residual_mv=14.283, cpu_min=2.60
   - row offset_residual missed: 14.283 mV (max 12) at ff_hot_lowv_vqhi, judged by collect.py
@@ -341,11 +468,27 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row bgr_vbg met: -0.05611117 % (at least -1, at most 1) at ff_cold_vqlo
   - row bgr_ibias_min met: 9.206555 uA (at least 9) at ff_cold_vqlo
   - row bgr_ibias_max met: 9.206555 uA (at most 11) at ff_cold_vqlo
+- **vref** (ok, 4 CPU s, 4 s):
+  - vref_frac_00=0.579999, vref_mv_00=661.199, vref_frac_01=0.583749, vref_mv_01=665.474, vref_frac_02=0.587499, vref_mv_02=669.749, vref_frac_03=0.591249, vref_mv_03=674.024, vref_frac_04=0.594999, vref_mv_04=678.299, vref_frac_05=0.598749, vref_mv_05=682.574, vref_frac_06=0.602499, vref_mv_06=686.849, vref_frac_07=0.606249, vref_mv_07=691.124, vref_frac_08=0.609999, vref_mv_08=695.399, vref_frac_09=0.613749, vref_mv_09=699.674, vref_frac_10=0.617499, vref_mv_10=703.949, vref_frac_11=0.621249, vref_mv_11=708.224, vref_frac_12=0.624999, vref_mv_12=712.499, vref_frac_13=0.628749, vref_mv_13=716.774, vref_frac_14=0.632499, vref_mv_14=721.049, vref_frac_15=0.636249, vref_mv_15=725.324, vref_frac_16=0.639999, vref_mv_16=729.599, vref_frac_17=0.643749, vref_mv_17=733.874, vref_frac_18=0.647499, vref_mv_18=738.149, vref_frac_19=0.651249, vref_mv_19=742.424, vref_frac_20=0.654999, vref_mv_20=746.699, vref_frac_21=0.658749, vref_mv_21=750.974, vref_frac_22=0.662499, vref_mv_22=755.249, vref_frac_23=0.666249, vref_mv_23=759.524, vref_frac_24=0.669999, vref_mv_24=763.799, vref_frac_25=0.673749, vref_mv_25=768.074, vref_frac_26=0.677499, vref_mv_26=772.349, vref_frac_27=0.681249, vref_mv_27=776.624, vref_frac_28=0.684999, vref_mv_28=780.899, vref_frac_29=0.688749, vref_mv_29=785.174, vref_frac_30=0.692499, vref_mv_30=789.449, vref_frac_31=0.696249, vref_mv_31=793.724, vref_frac_32=0.699999, vref_mv_32=797.999, vref_frac_33=0.703749, vref_mv_33=802.274, vref_frac_34=0.707499, vref_mv_34=806.549, vref_frac_35=0.711249, vref_mv_35=810.824, vref_frac_36=0.714999, vref_mv_36=815.099, vref_frac_37=0.718749, vref_mv_37=819.374, vref_frac_38=0.722499, vref_mv_38=823.649, vref_frac_39=0.726249, vref_mv_39=827.924, vref_frac_40=0.729999, vref_mv_40=832.199, vref_frac_41=0.733749, vref_mv_41=836.474, vref_frac_42=0.737499, vref_mv_42=840.749, vref_frac_43=0.741249, vref_mv_43=845.024, vref_frac_44=0.744999, vref_mv_44=849.299, vref_frac_45=0.748749, vref_mv_45=853.574, vref_frac_46=0.752499, vref_mv_46=857.849, vref_frac_47=0.756249, vref_mv_47=862.124, vref_frac_48=0.759999, vref_mv_48=866.399, vref_frac_49=0.763749, vref_mv_49=870.674, vref_frac_50=0.767499, vref_mv_50=874.949, vref_frac_51=0.771249, vref_mv_51=879.224, vref_frac_52=0.774999, vref_mv_52=883.499, vref_frac_53=0.778749, vref_mv_53=887.774, vref_frac_54=0.782499, vref_mv_54=892.049, vref_frac_55=0.786249, vref_mv_55=896.324, vref_frac_56=0.789999, vref_mv_56=900.599, vref_frac_57=0.793749, vref_mv_57=904.874, vref_frac_58=0.797499, vref_mv_58=909.149, vref_frac_59=0.801249, vref_mv_59=913.424, vref_frac_60=0.804999, vref_mv_60=917.699, vref_frac_61=0.808749, vref_mv_61=921.974, vref_frac_62=0.812499, vref_mv_62=926.249, vref_frac_63=0.816249, vref_mv_63=930.524, frac_code0=5.7999912856e-01, frac_code63=8.1624917204e-01, frac_reset=7.0749896962e-01, step_lsb_min=9.9994892810e-01, step_lsb_max=1.0000543365e+00, step_err_max_pct=5.4336542000e-03, step_mv_min=4.2747816676e+00, step_mv_max=4.2752322887e+00, level_err_max_lsb=2.7861158125e-04, string_ua=9.8408426250e+00, string_uw=1.1218560592e+01, rout_kohm=3.9495454250e+01
+- **dqs_rx** (ok, 4 CPU s, 4 s):
+  - r1=1.73184e-08, f1a=1.81486e-08, f1b=1.98153e-08, duty_small_ps=-3.13200e+00, delay_ps=6.51774e+02, r2=3.39120e-08, f2a=3.47416e-08, f2b=3.64082e-08, duty_large_ps=-3.68161e+00, duty_err_ps=3.68161e+00, parked_max_v=5.368822e-08, parked_min_v=5.355719e-08, tu=7.49536e-08, td=9.49963e-08, trip_up_mv=1.98146e+01, trip_dn_mv=-1.99851e+01, hyst_mv=3.97997e+01, tu2=1.14727e-07, td2=1.34661e-07, hyst_parked_mv=3.75519e+01, en_low_max_v=2.591144e-05, iavg=-1.095492e-03, power_mw=2.07048e+00
+- **clkgen** (ok, 8 CPU s, 8 s):
+  - tin_r=3.21427e-08, tin_f=3.29809e-08, t0r=3.23401e-08, t0f=3.31754e-08, t1f=3.23375e-08, t1r=3.31793e-08, skew_rise_ps=2.62592e+00, skew_fall_ps=-3.91241e+00, duty0_err_ps=-2.89697e+00, duty1_err_ps=3.64137e+00, phase_err_ps=1.01544e+00, delay_ps=1.97397e+02, e0r=3.778048e-11, e0f=2.936028e-11, e1r=3.747417e-11, e1f=2.976721e-11, edge_ps=3.77805e+01, c150a=3.17430e-08, c150b=3.84097e-08, c150f1=3.50565e-08, c150f2=4.17232e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.31351e+03, k1x=3.15126e-08, c150_delay_ps=2.30378e+02, rst_max_v=2.666833e-05, k1a=1.81793e-08, c1a=1.84093e-08, k1b=5.65126e-08, c1b=5.67430e-08, realign_ps=2.30367e+02, iavg=-6.204528e-04, power_mw=1.17266e+00
+- **srlatch** (ok, 7 CPU s, 7 s):
+  - x_tr=2.937601e-11, x_ts=3.067425e-11, x_h1=1.789805e+00, x_h3=6.991451e-02, x_e1=5.068355e-14, x_e4=4.317997e-13, tset_cm061_ps=30.6743, treset_cm061_ps=29.376, hold_cm061_mv=100.195, tset_cm084_ps=30.9035, treset_cm084_ps=29.6061, hold_cm084_mv=98.16, tset_cm107_ps=33.1509, treset_cm107_ps=31.7658, hold_cm107_mv=86.597, cin_sb_q0_ff=10.3324, cin_rb_q0_ff=10.3323, cin_sb_q1_ff=10.3324, cin_rb_q1_ff=10.3323, tset_ps=33.1509, treset_ps=31.7658, hold_mv=100.195, load_diff_ff=0.000100832, e_sr_fj=95.3586
+- **xbar_design** (ok, 15 CPU s, 15 s):
+  - failures=0, missed=0, tpd_ps=89, tset_ps=178, cin_s_ff=23.1425
 - **bgr_ramp** (ok, 16 CPU s, 16 s):
   - vbg_us=16.867, ibias_dac_us=15.617, ibias_dqs_us=15.617, start_us=16.867, started=1, vbg_end_v=1.1993, ibias_end_ua=9.2066, start_slow_us=705.72, started_slow=1
   - vbg_us=14.805, ibias_dac_us=12.605, ibias_dqs_us=12.605, start_us=14.805, started=1, vbg_end_v=1.1976, ibias_end_ua=14.189, start_slow_us=782.8, started_slow=1
   - row bgr_startup met: 16.86694 us (at most 50) at ff_cold_vqlo temp=-40; 2 values from 14.805 to 16.867
   - row bgr_startup_slow met: 782.8046 us (at most 1050) at ff_cold_vqlo temp=105; 2 values from 705.72 to 782.8
+- **rdac6** (ok, 19 CPU s, 19 s):
+  - vo=5.154100e-01, ih=7.635004e-13, il=1.804262e-11, range_vref070_mv=184.589, step_vref070_mv=5.8613, dnl_vref070_pct=0.180617, range_vref084_mv=184.59, step_vref084_mv=5.866, dnl_vref084_pct=0.235495, range_vref098_mv=184.59, step_vref098_mv=5.866, dnl_vref098_pct=0.337884, x_ts=2.923331e-06, range_mv=184.589, step_mv=5.866, step_min_mv=5.8402, dnl_pct=0.337884, fs_err_pct=0.000270871, i_vhi_ua=0.341255, i_vlo_ua=0.341268, settle_us=2.82333
+- **loop_design** (ok, 22 CPU s, 22 s):
+  - failures=0, loop_missed=0, loop_ps=512, loop50_ps=483, path_ps=202, p_xbar_uw=104.925, p_muxtree_uw=76.4023
+- **demux4_design** (ok, 21 CPU s, 22 s):
+  - failures=0, missed=0, tcq_ps=256, hold_mv=4.31813, p_demux4_uw=76.8748, cin_d_ff=3.27797
 - **settle** (ok, 66 CPU s, 66 s):
   - ta=5.8056e-06, tb=5.9637e-06, tc=4.4499e-06, td=4.578e-06, te=7.0295e-06, tf=6.4897e-06, tg=2.1997e-06, tgv=2.2016e-06, dac_fs_up_us=4.8056, dac_fs_dn_us=4.9637, dac_32_16_us=3.4499, dac_16_24_us=3.578, dac_us=4.9637, vref_dac_us=6.0295, cal_us=1.2016
   - row settle_dac met: 4.963745 us (at most 16) at ff_cold_vqlo
@@ -355,6 +498,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.80655, vref_var_vr34_uv=1.0466e-06, range_vr34_mv=184.32, step_vr34_mv=5.8929, step_min_vr34_mv=5.8182, lsb_vr34_mv=5.8546, full_scale_vr34_mv=374.7, fs_err_vr34_pct=-0.091775, centring_vr34_mv=0.11026, dnl_vr34_pct=0.65344, i_dacref_vr34_ua=69.499, vbg_vr34_v=1.1993, vref_vr00_v=0.6612, range_vr00_mv=184.26, full_scale_vr00_mv=374.67, fs_err_vr00_pct=-0.098597, centring_vr00_mv=0.164, i_dacref_vr00_ua=68.125, vref_vr63_v=0.93052, range_vr63_mv=184.38, full_scale_vr63_mv=374.7, fs_err_vr63_pct=-0.090742, centring_vr63_mv=0.0495, i_dacref_vr63_ua=69.184, range_mv=184.26, step_mv=5.8929, step_min_mv=5.8182, lsb_mv=5.8546, full_scale_mv=374.67, fs_err_pct=-0.098597 and 5 more
   - row dac_range met: 184.256 mV (at least 180) at ff_cold_vqlo
   - row dac_step met: 5.89288 mV (at most 6) at ff_cold_vqlo
+- **strongarm** (missed: slicer_trip_cm, 60 CPU s, 60 s):
+  - x_dn=-6.841024e-07, x_dp=1.890010e+00, x_din0=5.998091e-01, x_th0=5.982866e-01, x_dinmin=5.943549e-01, x_thmin=5.906099e-01, trip_cm060_mv=-11.168, hyst_cm060_mv=-0.35, din_dip_cm060_mv=5.5242, th_dip_cm060_mv=8.4176, din_pre_cm060_mv=-0.119, th_pre_cm060_mv=-1.67399, x_tdn=1.418517e-10, x_tdp=1.418452e-10, x_tqr=1.768968e-10, x_tqf=1.754511e-10, x_lp=1.845847e+00, x_ln=1.849374e+00, x_pp=1.890000e+00, x_pn=1.889969e+00, lose_min_cm061_v=1.84585, prech_cm061_v=1.88997, tdec_cm061_ps=141.852, tq_cm061_ps=176.897, x_qn0=1.246976e-15, x_qp0=1.296233e-15, x_qnmax=7.795754e-15, x_qnmin=1.025545e-15, x_qpmax=7.585651e-15, x_qpmin=1.068107e-15, kick_cm061_fc=6.54878, x_qc0=2.070397e-16, x_qc1=2.480658e-14, x_e0=1.956868e-12, x_e1=2.919210e-12, x_s0=1.418351e-13, x_s1=3.247090e-13, e_dec_cm061_fj=962.342, cin_cm061_clk0_ff=7.06504, cin_cm061_clk1_ff=12.7415, trip_cm072_mv=-11.916, hyst_cm072_mv=-0.25, din_dip_cm072_mv=8.6015, th_dip_cm072_mv=16.3175, din_pre_cm072_mv=0.046, th_pre_cm072_mv=-1.55706, lose_min_cm084_v=1.82581, prech_cm084_v=1.88997, tdec_cm084_ps=93.7536, tq_cm084_ps=128.045, kick_cm084_fc=8.61058, e_dec_cm084_fj=596.438, trip_cm084_mv=-9.861, hyst_cm084_mv=-0.35, din_dip_cm084_mv=11.7342, th_dip_cm084_mv=24.7787, din_pre_cm084_mv=0.049, th_pre_cm084_mv=-1.46247, cin_cm084_clk0_ff=6.90427, cin_cm084_clk1_ff=14.3225, trip_cm097_mv=-5.853, hyst_cm097_mv=-0.35, din_dip_cm097_mv=14.5605, th_dip_cm097_mv=36.4246, din_pre_cm097_mv=0.0534, th_pre_cm097_mv=-1.35617, lose_min_cm107_v=1.78915, prech_cm107_v=1.88996, tdec_cm107_ps=101.257, tq_cm107_ps=138.155, kick_cm107_fc=10.8426, e_dec_cm107_fj=584.093, trip_cm107_mv=-2.805, hyst_cm107_mv=-0.25, din_dip_cm107_mv=16.296, th_dip_cm107_mv=43.922, din_pre_cm107_mv=0.057, th_pre_cm107_mv=-1.2699, cin_cm107_clk0_ff=6.77566, cin_cm107_clk1_ff=14.7825, trip_cm114_mv=-0.955, hyst_cm114_mv=-0.35, din_dip_cm114_mv=18.237, th_dip_cm114_mv=47.79, din_pre_cm114_mv=0.06, th_pre_cm114_mv=-1.20456, tdec_ps=141.852, tq_ps=176.897, trip_move_mv=10.961, cin_ff=14.7825, kick_fc=10.8426, kick_din_fc=10.5291, clk_ff=13.2102, e_dec_fj=962.342, e_sr_fj=182.941
+  - row slicer_trip_cm missed: 10.961 mV (at most 4) at ff_cold_vqlo temp=-40.0
+- **dly_line** (ok, 105 CPU s, 104 s):
+  - range_ps=1607.0, step_ps=14.0, min_step_ps=8.8, duty_err_ps=4.3, gate_width_err_ps=4.2, quiet_max_v=0.000, power_mw=1.178, delay0_ps=521.4
 - **offset_design** (ok, 237 CPU s, 238 s):
   - vref_cal=0.806549, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806549, res_c1_s0=8.939, res_c1_s1=8.939, res_c1_s2=8.939, res_c1_s3=8.939, res_c1_s4=8.948, res_c1_s5=8.948, res_c1_s6=8.948, res_c1_s7=8.948, res_c1=8.948, step_c1=0.4018, vref_c31=0.806549, res_c31_s0=5.66, before_s0=2.73, res_c31_s1=5.66, before_s1=2.73, res_c31_s2=5.66, before_s2=2.73, res_c31_s3=5.66, before_s3=2.73, res_c31_s4=5.661, before_s4=2.731, res_c31_s5=5.661, before_s5=2.731, res_c31_s6=5.661, before_s6=2.731, res_c31_s7=5.661, before_s7=2.731, res_c31=5.661, step_c31=0.2856, vref_c62=0.806549, res_c62_s0=0.268, res_c62_s1=0.268, res_c62_s2=0.268, res_c62_s3=0.268, res_c62_s4=0.268, res_c62_s5=0.268, res_c62_s6=0.268, res_c62_s7=0.268, res_c62=0.268, step_c62=0.4855, before_mv=2.731, residual_mv=8.948, cpu_min=3.92
 - **delay** (ok, 710 CPU s, 788 s):
@@ -387,11 +535,27 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row bgr_vbg met: -0.008715971 % (at least -1, at most 1) at tt_lowv_vqhi
   - row bgr_ibias_min met: 10.01135 uA (at least 9) at tt_lowv_vqhi
   - row bgr_ibias_max met: 10.01135 uA (at most 11) at tt_lowv_vqhi
+- **vref** (ok, 3 CPU s, 3 s):
+  - vref_frac_00=0.579999, vref_mv_00=730.799, vref_frac_01=0.583749, vref_mv_01=735.524, vref_frac_02=0.587499, vref_mv_02=740.249, vref_frac_03=0.591249, vref_mv_03=744.974, vref_frac_04=0.594999, vref_mv_04=749.699, vref_frac_05=0.598749, vref_mv_05=754.424, vref_frac_06=0.602499, vref_mv_06=759.149, vref_frac_07=0.606249, vref_mv_07=763.874, vref_frac_08=0.609999, vref_mv_08=768.599, vref_frac_09=0.613749, vref_mv_09=773.324, vref_frac_10=0.617499, vref_mv_10=778.049, vref_frac_11=0.621249, vref_mv_11=782.774, vref_frac_12=0.624999, vref_mv_12=787.499, vref_frac_13=0.628749, vref_mv_13=792.224, vref_frac_14=0.632499, vref_mv_14=796.949, vref_frac_15=0.636249, vref_mv_15=801.674, vref_frac_16=0.639999, vref_mv_16=806.399, vref_frac_17=0.643749, vref_mv_17=811.124, vref_frac_18=0.647499, vref_mv_18=815.849, vref_frac_19=0.651249, vref_mv_19=820.574, vref_frac_20=0.654999, vref_mv_20=825.298, vref_frac_21=0.658749, vref_mv_21=830.023, vref_frac_22=0.662499, vref_mv_22=834.748, vref_frac_23=0.666249, vref_mv_23=839.473, vref_frac_24=0.669999, vref_mv_24=844.198, vref_frac_25=0.673749, vref_mv_25=848.923, vref_frac_26=0.677499, vref_mv_26=853.648, vref_frac_27=0.681249, vref_mv_27=858.373, vref_frac_28=0.684999, vref_mv_28=863.098, vref_frac_29=0.688749, vref_mv_29=867.823, vref_frac_30=0.692499, vref_mv_30=872.548, vref_frac_31=0.696249, vref_mv_31=877.273, vref_frac_32=0.699999, vref_mv_32=881.998, vref_frac_33=0.703749, vref_mv_33=886.723, vref_frac_34=0.707499, vref_mv_34=891.448, vref_frac_35=0.711249, vref_mv_35=896.173, vref_frac_36=0.714999, vref_mv_36=900.898, vref_frac_37=0.718749, vref_mv_37=905.623, vref_frac_38=0.722499, vref_mv_38=910.348, vref_frac_39=0.726249, vref_mv_39=915.073, vref_frac_40=0.729999, vref_mv_40=919.799, vref_frac_41=0.733749, vref_mv_41=924.524, vref_frac_42=0.737499, vref_mv_42=929.249, vref_frac_43=0.741249, vref_mv_43=933.974, vref_frac_44=0.744999, vref_mv_44=938.699, vref_frac_45=0.748749, vref_mv_45=943.424, vref_frac_46=0.752499, vref_mv_46=948.149, vref_frac_47=0.756249, vref_mv_47=952.874, vref_frac_48=0.759999, vref_mv_48=957.599, vref_frac_49=0.763749, vref_mv_49=962.324, vref_frac_50=0.767499, vref_mv_50=967.049, vref_frac_51=0.771249, vref_mv_51=971.774, vref_frac_52=0.774999, vref_mv_52=976.499, vref_frac_53=0.778749, vref_mv_53=981.224, vref_frac_54=0.782499, vref_mv_54=985.949, vref_frac_55=0.786249, vref_mv_55=990.674, vref_frac_56=0.789999, vref_mv_56=995.399, vref_frac_57=0.793749, vref_mv_57=1000.12, vref_frac_58=0.797499, vref_mv_58=1004.85, vref_frac_59=0.801249, vref_mv_59=1009.57, vref_frac_60=0.804999, vref_mv_60=1014.3, vref_frac_61=0.808749, vref_mv_61=1019.02, vref_frac_62=0.812499, vref_mv_62=1023.75, vref_frac_63=0.816249, vref_mv_63=1028.47, frac_code0=5.7999897311e-01, frac_code63=8.1624901492e-01, frac_reset=7.0749879632e-01, step_lsb_min=9.9999152138e-01, step_lsb_max=1.0000080259e+00, step_err_max_pct=8.4786164674e-04, step_mv_min=4.7249599385e+00, step_mv_max=4.7250379225e+00, level_err_max_lsb=3.2651046408e-04, string_ua=9.2976262637e+00, string_uw=1.1715009092e+01, rout_kohm=4.4142559445e+01
+- **dqs_rx** (ok, 5 CPU s, 5 s):
+  - r1=1.74463e-08, f1a=1.82766e-08, f1b=1.99432e-08, duty_small_ps=-3.08245e+00, delay_ps=7.79636e+02, r2=3.40838e-08, f2a=3.49139e-08, f2b=3.65807e-08, duty_large_ps=-3.24511e+00, duty_err_ps=3.24511e+00, parked_max_v=3.074081e-07, parked_min_v=3.073255e-07, tu=7.51273e-08, td=9.51419e-08, trip_up_mv=2.05091e+01, trip_dn_mv=-2.05676e+01, hyst_mv=4.10767e+01, tu2=1.14808e-07, td2=1.34789e-07, hyst_parked_mv=3.83904e+01, en_low_max_v=2.259730e-05, iavg=-1.079806e-03, power_mw=1.84647e+00
+- **clkgen** (ok, 9 CPU s, 9 s):
+  - tin_r=3.21624e-08, tin_f=3.29999e-08, t0r=3.24315e-08, t0f=3.32686e-08, t1f=3.24345e-08, t1r=3.32681e-08, skew_rise_ps=-2.92326e+00, skew_fall_ps=5.12585e-01, duty0_err_ps=-3.79873e-01, duty1_err_ps=-3.81572e+00, phase_err_ps=-8.92458e-01, delay_ps=2.69110e+02, e0r=4.816833e-11, e0f=4.095047e-11, e1r=4.855101e-11, e1f=4.092639e-11, edge_ps=4.85510e+01, c150a=3.19279e-08, c150b=3.85945e-08, c150f1=3.52468e-08, c150f2=4.19134e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.31888e+03, k1x=3.16014e-08, c150_delay_ps=3.26464e+02, rst_max_v=1.832107e-05, k1a=1.82681e-08, c1a=1.85940e-08, k1b=5.66014e-08, c1b=5.69279e-08, realign_ps=3.26443e+02, iavg=-5.599372e-04, power_mw=9.57493e-01
+- **srlatch** (ok, 8 CPU s, 8 s):
+  - x_tr=4.097607e-11, x_ts=3.993523e-11, x_h1=1.625011e+00, x_h3=6.809459e-02, x_e1=4.204958e-14, x_e4=3.571951e-13, tset_cm061_ps=39.9352, treset_cm061_ps=40.9761, hold_cm061_mv=84.989, tset_cm084_ps=40.1333, treset_cm084_ps=41.219, hold_cm084_mv=81.562, tset_cm107_ps=44.0214, treset_cm107_ps=44.8962, hold_cm107_mv=70.605, cin_sb_q0_ff=9.96883, cin_rb_q0_ff=9.92911, cin_sb_q1_ff=9.92882, cin_rb_q1_ff=9.96887, tset_ps=44.0214, treset_ps=44.8962, hold_mv=84.989, load_diff_ff=0.040053, e_sr_fj=78.9073
+- **xbar_design** (ok, 21 CPU s, 21 s):
+  - failures=0, missed=0, tpd_ps=120, tset_ps=243, cin_s_ff=21.9945
 - **bgr_ramp** (ok, 18 CPU s, 19 s):
   - vbg_us=19.557, ibias_dac_us=18.207, ibias_dqs_us=18.207, start_us=19.557, started=1, vbg_end_v=1.1989, ibias_end_ua=7.9205, start_slow_us=811.16, started_slow=1
   - vbg_us=17.475, ibias_dac_us=15.025, ibias_dqs_us=15.025, start_us=17.475, started=1, vbg_end_v=1.1938, ibias_end_ua=12.16, start_slow_us=836.08, started_slow=1
   - row bgr_startup met: 19.55748 us (at most 50) at tt_lowv_vqhi temp=-40; 2 values from 17.475 to 19.557
   - row bgr_startup_slow met: 836.075 us (at most 1050) at tt_lowv_vqhi temp=105; 2 values from 811.16 to 836.08
+- **rdac6** (ok, 17 CPU s, 17 s):
+  - vo=5.154100e-01, ih=-5.313250e-13, il=1.420166e-11, range_vref070_mv=184.587, step_vref070_mv=5.8626, dnl_vref070_pct=0.367791, range_vref084_mv=184.59, step_vref084_mv=5.866, dnl_vref084_pct=0.493174, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.498294, x_ts=4.191263e-06, range_mv=184.587, step_mv=5.867, step_min_mv=5.8308, dnl_pct=0.498294, fs_err_pct=0.000812612, i_vhi_ua=0.292409, i_vlo_ua=0.292417, settle_us=4.09126
+- **loop_design** (ok, 21 CPU s, 21 s):
+  - failures=0, loop_missed=0, loop_ps=609, loop50_ps=568, path_ps=299, p_xbar_uw=90.0803, p_muxtree_uw=62.9648
+- **demux4_design** (ok, 18 CPU s, 19 s):
+  - failures=0, missed=0, tcq_ps=320, hold_mv=5.07187, p_demux4_uw=62.6213, cin_d_ff=3.05123
 - **settle** (ok, 70 CPU s, 70 s):
   - ta=8.1112e-06, tb=8.065e-06, tc=6.146e-06, td=5.8385e-06, te=9.3554e-06, tf=8.0549e-06, tg=2.3925e-06, tgv=2.3392e-06, dac_fs_up_us=7.1112, dac_fs_dn_us=7.065, dac_32_16_us=5.146, dac_16_24_us=4.8385, dac_us=7.1112, vref_dac_us=8.3554, cal_us=1.3925
   - row settle_dac met: 7.111165 us (at most 16) at tt_lowv_vqhi
@@ -401,6 +565,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.89145, vref_var_vr34_uv=1.8611e-06, range_vr34_mv=184.42, step_vr34_mv=5.8933, step_min_vr34_mv=5.8256, lsb_vr34_mv=5.8578, full_scale_vr34_mv=374.9, fs_err_vr34_pct=-0.037948, centring_vr34_mv=0.10383, dnl_vr34_pct=0.60586, i_dacref_vr34_ua=73.316, vbg_vr34_v=1.1999, vref_vr00_v=0.7308, range_vr00_mv=184.36, full_scale_vr00_mv=374.89, fs_err_vr00_pct=-0.040631, centring_vr00_mv=0.1585, i_dacref_vr00_ua=72.224, vref_vr63_v=1.0285, range_vr63_mv=184.45, full_scale_vr63_mv=374.88, fs_err_vr63_pct=-0.043068, centring_vr63_mv=0.07, i_dacref_vr63_ua=72.869, range_mv=184.36, step_mv=5.8933, step_min_mv=5.8256, lsb_mv=5.8578, full_scale_mv=374.88, fs_err_pct=-0.043068 and 5 more
   - row dac_range met: 184.358 mV (at least 180) at tt_lowv_vqhi
   - row dac_step met: 5.89327 mV (at most 6) at tt_lowv_vqhi
+- **strongarm** (missed: slicer_trip_cm, 59 CPU s, 59 s):
+  - x_dn=1.955414e-05, x_dp=1.709932e+00, x_din0=5.992962e-01, x_th0=5.987165e-01, x_dinmin=5.950492e-01, x_thmin=5.935280e-01, trip_cm060_mv=-8.36, hyst_cm060_mv=-0.35, din_dip_cm060_mv=4.334, th_dip_cm060_mv=5.5217, din_pre_cm060_mv=-0.7335, th_pre_cm060_mv=-1.19921, x_tdn=1.956108e-10, x_tdp=1.955885e-10, x_tqr=2.426152e-10, x_tqf=2.433800e-10, x_lp=1.671994e+00, x_ln=1.676285e+00, x_pp=1.710000e+00, x_pn=1.709934e+00, lose_min_cm061_v=1.67199, prech_cm061_v=1.70993, tdec_cm061_ps=195.611, tq_cm061_ps=243.38, x_qn0=1.557638e-15, x_qp0=1.610056e-15, x_qnmax=7.358727e-15, x_qnmin=1.352616e-15, x_qpmax=7.313813e-15, x_qpmin=1.400321e-15, kick_cm061_fc=5.80109, x_qc0=2.498573e-16, x_qc1=2.190859e-14, x_e0=1.598716e-12, x_e1=2.377898e-12, x_s0=1.850184e-13, x_s1=3.366392e-13, e_dec_cm061_fj=779.182, cin_cm061_clk0_ff=6.96929, cin_cm061_clk1_ff=12.4921, trip_cm072_mv=-8.7, hyst_cm072_mv=-0.25, din_dip_cm072_mv=8.2498, th_dip_cm072_mv=10.2581, din_pre_cm072_mv=0.0882, th_pre_cm072_mv=-0.822395, lose_min_cm084_v=1.65599, prech_cm084_v=1.70992, tdec_cm084_ps=127.618, tq_cm084_ps=174.156, kick_cm084_fc=8.02616, e_dec_cm084_fj=495.358, trip_cm084_mv=-6.043, hyst_cm084_mv=-0.35, din_dip_cm084_mv=11.7191, th_dip_cm084_mv=15.2005, din_pre_cm084_mv=0.0977, th_pre_cm084_mv=-0.569177, cin_cm084_clk0_ff=6.81801, cin_cm084_clk1_ff=13.9271, trip_cm097_mv=-1.601, hyst_cm097_mv=-0.25, din_dip_cm097_mv=15.2862, th_dip_cm097_mv=20.502, din_pre_cm097_mv=0.1118, th_pre_cm097_mv=-0.269019, lose_min_cm107_v=1.63645, prech_cm107_v=1.70991, tdec_cm107_ps=144.286, tq_cm107_ps=194.343, kick_cm107_fc=10.1849, e_dec_cm107_fj=487.597, trip_cm107_mv=1.995, hyst_cm107_mv=-0.25, din_dip_cm107_mv=18.17, th_dip_cm107_mv=24.845, din_pre_cm107_mv=0.127, th_pre_cm107_mv=-0.0153381, cin_cm107_clk0_ff=6.69884, cin_cm107_clk1_ff=14.4739, trip_cm114_mv=4.435, hyst_cm114_mv=-0.35, din_dip_cm114_mv=20.143, th_dip_cm114_mv=28.613, din_pre_cm114_mv=0.139, th_pre_cm114_mv=0.18096, tdec_ps=195.611, tq_ps=243.38, trip_move_mv=13.135, cin_ff=14.4739, kick_fc=10.1849, kick_din_fc=9.82916, clk_ff=12.8675, e_dec_fj=779.182, e_sr_fj=151.814
+  - row slicer_trip_cm missed: 13.135 mV (at most 4) at tt_lowv_vqhi temp=27.0
+- **dly_line** (ok, 97 CPU s, 97 s):
+  - range_ps=2346.8, step_ps=20.1, min_step_ps=17.7, duty_err_ps=3.1, gate_width_err_ps=3.0, quiet_max_v=0.000, power_mw=0.985, delay0_ps=767.0
 - **offset_design** (missed: offset_residual, 159 CPU s, 160 s):
   - vref_cal=0.891448, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891448, res_c1_s0=13.411, res_c1_s1=13.411, res_c1_s2=13.411, res_c1_s3=13.411, res_c1_s4=13.281, res_c1_s5=13.281, res_c1_s6=13.281, res_c1_s7=13.281, res_c1=13.411, step_c1=0.4995, vref_c31=0.891448, res_c31_s0=8.237, before_s0=0.553, res_c31_s1=8.237, before_s1=0.553, res_c31_s2=8.237, before_s2=0.553, res_c31_s3=8.237, before_s3=0.553, res_c31_s4=8.248, before_s4=0.542, res_c31_s5=8.248, before_s5=0.542, res_c31_s6=8.248, before_s6=0.542, res_c31_s7=8.248, before_s7=0.542, res_c31=8.248, step_c31=0.4927, vref_c62=0.891448, res_c62_s0=1.01, res_c62_s1=1.01, res_c62_s2=1.01, res_c62_s3=1.01, res_c62_s4=1.14, res_c62_s5=1.14, res_c62_s6=1.14, res_c62_s7=1.14, res_c62=1.14, step_c62=0.499, before_mv=0.553, residual_mv=13.411, cpu_min=2.62
   - row offset_residual missed: 13.411 mV (max 12) at tt_lowv_vqhi, judged by collect.py
@@ -434,11 +603,27 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row bgr_vbg met: 0.00648244 % (at least -1, at most 1) at ss_rclow
   - row bgr_ibias_min met: 14.53104 uA (at least 9) at ss_rclow
   - row bgr_ibias_max missed: 14.53104 uA (at most 11) at ss_rclow
+- **vref** (ok, 3 CPU s, 2 s):
+  - vref_frac_00=0.580002, vref_mv_00=661.203, vref_frac_01=0.583752, vref_mv_01=665.477, vref_frac_02=0.587502, vref_mv_02=669.752, vref_frac_03=0.591251, vref_mv_03=674.026, vref_frac_04=0.595001, vref_mv_04=678.301, vref_frac_05=0.598751, vref_mv_05=682.576, vref_frac_06=0.602501, vref_mv_06=686.851, vref_frac_07=0.606251, vref_mv_07=691.126, vref_frac_08=0.610001, vref_mv_08=695.401, vref_frac_09=0.613751, vref_mv_09=699.676, vref_frac_10=0.617501, vref_mv_10=703.951, vref_frac_11=0.621251, vref_mv_11=708.226, vref_frac_12=0.625001, vref_mv_12=712.501, vref_frac_13=0.628751, vref_mv_13=716.776, vref_frac_14=0.6325, vref_mv_14=721.051, vref_frac_15=0.63625, vref_mv_15=725.325, vref_frac_16=0.640001, vref_mv_16=729.601, vref_frac_17=0.64375, vref_mv_17=733.876, vref_frac_18=0.6475, vref_mv_18=738.151, vref_frac_19=0.65125, vref_mv_19=742.425, vref_frac_20=0.655, vref_mv_20=746.7, vref_frac_21=0.65875, vref_mv_21=750.975, vref_frac_22=0.6625, vref_mv_22=755.25, vref_frac_23=0.66625, vref_mv_23=759.525, vref_frac_24=0.670001, vref_mv_24=763.801, vref_frac_25=0.67375, vref_mv_25=768.075, vref_frac_26=0.6775, vref_mv_26=772.35, vref_frac_27=0.68125, vref_mv_27=776.625, vref_frac_28=0.685, vref_mv_28=780.9, vref_frac_29=0.68875, vref_mv_29=785.175, vref_frac_30=0.6925, vref_mv_30=789.45, vref_frac_31=0.69625, vref_mv_31=793.725, vref_frac_32=0.7, vref_mv_32=798, vref_frac_33=0.70375, vref_mv_33=802.275, vref_frac_34=0.7075, vref_mv_34=806.55, vref_frac_35=0.71125, vref_mv_35=810.825, vref_frac_36=0.715, vref_mv_36=815.1, vref_frac_37=0.71875, vref_mv_37=819.375, vref_frac_38=0.7225, vref_mv_38=823.65, vref_frac_39=0.72625, vref_mv_39=827.925, vref_frac_40=0.73, vref_mv_40=832.2, vref_frac_41=0.73375, vref_mv_41=836.475, vref_frac_42=0.7375, vref_mv_42=840.75, vref_frac_43=0.74125, vref_mv_43=845.025, vref_frac_44=0.745, vref_mv_44=849.3, vref_frac_45=0.74875, vref_mv_45=853.575, vref_frac_46=0.7525, vref_mv_46=857.85, vref_frac_47=0.75625, vref_mv_47=862.125, vref_frac_48=0.76, vref_mv_48=866.4, vref_frac_49=0.76375, vref_mv_49=870.675, vref_frac_50=0.7675, vref_mv_50=874.95, vref_frac_51=0.77125, vref_mv_51=879.225, vref_frac_52=0.775, vref_mv_52=883.5, vref_frac_53=0.77875, vref_mv_53=887.775, vref_frac_54=0.7825, vref_mv_54=892.05, vref_frac_55=0.78625, vref_mv_55=896.325, vref_frac_56=0.79, vref_mv_56=900.6, vref_frac_57=0.79375, vref_mv_57=904.875, vref_frac_58=0.7975, vref_mv_58=909.15, vref_frac_59=0.80125, vref_mv_59=913.425, vref_frac_60=0.805, vref_mv_60=917.7, vref_frac_61=0.80875, vref_mv_61=921.975, vref_frac_62=0.8125, vref_mv_62=926.25, vref_frac_63=0.81625, vref_mv_63=930.525, frac_code0=5.8000226414e-01, frac_code63=8.1625001027e-01, frac_reset=7.0750024276e-01, step_lsb_min=9.9979067823e-01, step_lsb_max=1.0002082775e+00, step_err_max_pct=2.0932176889e-02, step_mv_min=4.2741051494e+00, step_mv_max=4.2758903864e+00, level_err_max_lsb=6.0377044946e-04, string_ua=9.5783102327e+00, string_uw=1.0919273665e+01, rout_kohm=4.8010888591e+01
+- **dqs_rx** (ok, 5 CPU s, 5 s):
+  - r1=1.75119e-08, f1a=1.66843e-08, f1b=1.83509e-08, duty_small_ps=5.68707e+00, delay_ps=8.45232e+02, r2=3.41251e-08, f2a=3.49631e-08, f2b=3.66298e-08, duty_large_ps=4.69686e+00, duty_err_ps=5.68707e+00, parked_max_v=3.623007e-06, parked_min_v=3.622900e-06, tu=7.46886e-08, td=9.47829e-08, trip_up_mv=1.87545e+01, trip_dn_mv=-1.91316e+01, hyst_mv=3.78861e+01, tu2=1.14209e-07, td2=1.34171e-07, hyst_parked_mv=3.35237e+01, en_low_max_v=2.421245e-05, iavg=-1.098422e-03, power_mw=1.87830e+00
+- **clkgen** (ok, 7 CPU s, 7 s):
+  - tin_r=3.21755e-08, tin_f=3.30150e-08, t0r=3.24909e-08, t0f=3.33343e-08, t1f=3.24968e-08, t1r=3.33317e-08, skew_rise_ps=-5.95641e+00, skew_fall_ps=2.55243e+00, duty0_err_ps=3.94623e+00, duty1_err_ps=-4.56261e+00, phase_err_ps=1.39381e+00, delay_ps=3.15370e+02, e0r=5.390205e-11, e0f=4.880878e-11, e1r=5.374910e-11, e1f=4.881508e-11, edge_ps=5.39020e+01, c150a=3.20639e-08, c150b=3.87305e-08, c150f1=3.53970e-08, c150f2=4.20636e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.33312e+03, k1x=3.16651e-08, c150_delay_ps=3.98799e+02, rst_max_v=2.447497e-05, k1a=1.83317e-08, c1a=1.87297e-08, k1b=5.66651e-08, c1b=5.70638e-08, realign_ps=3.98728e+02, iavg=-5.700902e-04, power_mw=9.74854e-01
+- **srlatch** (ok, 8 CPU s, 9 s):
+  - x_tr=4.734233e-11, x_ts=4.396854e-11, x_h1=1.627367e+00, x_h3=6.955417e-02, x_e1=4.305208e-14, x_e4=3.631437e-13, tset_cm061_ps=43.9685, treset_cm061_ps=47.3423, hold_cm061_mv=82.633, tset_cm084_ps=43.3063, treset_cm084_ps=46.7651, hold_cm084_mv=80.078, tset_cm107_ps=46.0762, treset_cm107_ps=49.3309, hold_cm107_mv=71.285, cin_sb_q0_ff=9.77525, cin_rb_q0_ff=9.70614, cin_sb_q1_ff=9.70531, cin_rb_q1_ff=9.77534, tset_ps=46.0762, treset_ps=49.3309, hold_mv=82.633, load_diff_ff=0.0700332, e_sr_fj=80.2927
+- **xbar_design** (ok, 21 CPU s, 21 s):
+  - failures=0, missed=0, tpd_ps=153, tset_ps=292, cin_s_ff=23.3369
 - **bgr_ramp** (ok, 16 CPU s, 17 s):
   - vbg_us=18.572, ibias_dac_us=17.272, ibias_dqs_us=17.272, start_us=18.572, started=1, vbg_end_v=1.2009, ibias_end_ua=9.4136, start_slow_us=820.47, started_slow=1
   - vbg_us=17.225, ibias_dac_us=14.925, ibias_dqs_us=14.925, start_us=17.225, started=1, vbg_end_v=1.2001, ibias_end_ua=14.531, start_slow_us=852.42, started_slow=1
   - row bgr_startup met: 18.57186 us (at most 50) at ss_rclow temp=-40; 2 values from 17.225 to 18.572
   - row bgr_startup_slow met: 852.425 us (at most 1050) at ss_rclow temp=105; 2 values from 820.47 to 852.42
+- **rdac6** (ok, 21 CPU s, 21 s):
+  - vo=5.154100e-01, ih=-7.955413e-11, il=-1.260569e-10, range_vref070_mv=184.585, step_vref070_mv=5.8638, dnl_vref070_pct=0.582271, range_vref084_mv=184.58, step_vref084_mv=5.866, dnl_vref084_pct=0.72086, range_vref098_mv=184.58, step_vref098_mv=5.869, dnl_vref098_pct=0.756697, x_ts=3.080371e-06, range_mv=184.58, step_mv=5.869, step_min_mv=5.8155, dnl_pct=0.756697, fs_err_pct=0.00270871, i_vhi_ua=0.338809, i_vlo_ua=0.338598, settle_us=2.98037
+- **loop_design** (ok, 18 CPU s, 18 s):
+  - failures=0, loop_missed=0, loop_ps=682, loop50_ps=631, path_ps=372, p_xbar_uw=95.3885, p_muxtree_uw=64.8162
+- **demux4_design** (ok, 19 CPU s, 19 s):
+  - failures=0, missed=0, tcq_ps=388, hold_mv=5.43369, p_demux4_uw=65.8863, cin_d_ff=3.1414
 - **settle** (ok, 71 CPU s, 71 s):
   - ta=6.0688e-06, tb=6.2066e-06, tc=4.6704e-06, td=4.7102e-06, te=8.3077e-06, tf=6.3024e-06, tg=2.382e-06, tgv=2.3843e-06, dac_fs_up_us=5.0688, dac_fs_dn_us=5.2066, dac_32_16_us=3.6704, dac_16_24_us=3.7102, dac_us=5.2066, vref_dac_us=7.3077, cal_us=1.3843
   - row settle_dac met: 5.206609 us (at most 16) at ss_rclow
@@ -448,6 +633,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.80655, vref_var_vr34_uv=4.2189e-08, range_vr34_mv=184.4, step_vr34_mv=5.8954, step_min_vr34_mv=5.8269, lsb_vr34_mv=5.8591, full_scale_vr34_mv=374.98, fs_err_vr34_pct=-0.015285, centring_vr34_mv=0.15941, dnl_vr34_pct=0.62019, i_dacref_vr34_ua=103.42, vbg_vr34_v=1.2001, vref_vr00_v=0.6612, range_vr00_mv=184.38, full_scale_vr00_mv=374.91, fs_err_vr00_pct=-0.035755, centring_vr00_mv=0.149, i_dacref_vr00_ua=101.61, vref_vr63_v=0.93053, range_vr63_mv=184.43, full_scale_vr63_mv=374.98, fs_err_vr63_pct=-0.01544, centring_vr63_mv=0.135, i_dacref_vr63_ua=102.99, range_mv=184.38, step_mv=5.8954, step_min_mv=5.8269, lsb_mv=5.8591, full_scale_mv=374.91, fs_err_pct=-0.035755 and 5 more
   - row dac_range met: 184.38 mV (at least 180) at ss_rclow
   - row dac_step met: 5.89544 mV (at most 6) at ss_rclow
+- **strongarm** (missed: slicer_trip_cm, 60 CPU s, 60 s):
+  - x_dn=2.765614e-04, x_dp=1.709796e+00, x_din0=5.990707e-01, x_th0=5.980428e-01, x_dinmin=5.953999e-01, x_thmin=5.927559e-01, trip_cm060_mv=-8.651, hyst_cm060_mv=-0.55, din_dip_cm060_mv=3.9898, th_dip_cm060_mv=5.5611, din_pre_cm060_mv=-0.9647, th_pre_cm060_mv=-1.88705, x_tdn=2.309137e-10, x_tdp=2.308828e-10, x_tqr=2.835508e-10, x_tqf=2.862098e-10, x_lp=1.673423e+00, x_ln=1.678941e+00, x_pp=1.710041e+00, x_pn=1.709860e+00, lose_min_cm061_v=1.67342, prech_cm061_v=1.70986, tdec_cm061_ps=230.914, tq_cm061_ps=286.21, x_qn0=1.588783e-15, x_qp0=1.640020e-15, x_qnmax=7.042740e-15, x_qnmin=1.395478e-15, x_qpmax=7.281505e-15, x_qpmin=1.439383e-15, kick_cm061_fc=5.45396, x_qc0=2.343211e-16, x_qc1=2.183420e-14, x_e0=1.725978e-12, x_e1=2.562487e-12, x_s0=1.208844e-13, x_s1=2.749986e-13, e_dec_cm061_fj=836.509, cin_cm061_clk0_ff=6.99228, cin_cm061_clk1_ff=12.3632, trip_cm072_mv=-10.488, hyst_cm072_mv=-0.45, din_dip_cm072_mv=7.559, th_dip_cm072_mv=9.5208, din_pre_cm072_mv=0.1548, th_pre_cm072_mv=-1.58541, lose_min_cm084_v=1.65917, prech_cm084_v=1.70978, tdec_cm084_ps=149.917, tq_cm084_ps=203.243, kick_cm084_fc=8.01747, e_dec_cm084_fj=538.028, trip_cm084_mv=-8.982, hyst_cm084_mv=-0.45, din_dip_cm084_mv=11.3456, th_dip_cm084_mv=13.5816, din_pre_cm084_mv=0.1771, th_pre_cm084_mv=-1.40253, cin_cm084_clk0_ff=6.84372, cin_cm084_clk1_ff=13.5899, trip_cm097_mv=-5.442, hyst_cm097_mv=-0.55, din_dip_cm097_mv=15.3402, th_dip_cm097_mv=17.8799, din_pre_cm097_mv=0.2103, th_pre_cm097_mv=-1.17947, lose_min_cm107_v=1.64218, prech_cm107_v=1.70954, tdec_cm107_ps=151.987, tq_cm107_ps=207.27, kick_cm107_fc=10.1125, e_dec_cm107_fj=515.228, trip_cm107_mv=-2.255, hyst_cm107_mv=-0.55, din_dip_cm107_mv=18.357, th_dip_cm107_mv=21.014, din_pre_cm107_mv=0.247, th_pre_cm107_mv=-0.985394, cin_cm107_clk0_ff=6.72638, cin_cm107_clk1_ff=14.166, trip_cm114_mv=0.045, hyst_cm114_mv=-0.75, din_dip_cm114_mv=20.391, th_dip_cm114_mv=23.091, din_pre_cm114_mv=0.28, th_pre_cm114_mv=-0.837255, tdec_ps=230.914, tq_ps=286.21, trip_move_mv=10.533, cin_ff=14.166, kick_fc=10.1125, kick_din_fc=9.77359, clk_ff=12.7513, e_dec_fj=836.509, e_sr_fj=154.765
+  - row slicer_trip_cm missed: 10.533 mV (at most 4) at ss_rclow temp=105.0
+- **dly_line** (ok, 99 CPU s, 98 s):
+  - range_ps=2872.9, step_ps=24.1, min_step_ps=20.8, duty_err_ps=2.9, gate_width_err_ps=2.6, quiet_max_v=0.002, power_mw=1.031, delay0_ps=955.9
 - **offset_design** (ok, 165 CPU s, 165 s):
   - vref_cal=0.806551, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806551, res_c1_s0=9.632, res_c1_s1=9.632, res_c1_s2=9.632, res_c1_s3=9.632, res_c1_s4=10.052, res_c1_s5=10.052, res_c1_s6=10.052, res_c1_s7=10.052, res_c1=10.052, step_c1=0, vref_c31=0.806551, res_c31_s0=6.64, before_s0=3.71, res_c31_s1=6.64, before_s1=3.71, res_c31_s2=6.64, before_s2=3.71, res_c31_s3=6.64, before_s3=3.71, res_c31_s4=6.64, before_s4=3.71, res_c31_s5=6.64, before_s5=3.71, res_c31_s6=6.64, before_s6=3.71, res_c31_s7=6.64, before_s7=3.71, res_c31=6.64, step_c31=0.2619, vref_c62=0.806551, res_c62_s0=0.07, res_c62_s1=0.07, res_c62_s2=0.07, res_c62_s3=0.07, res_c62_s4=0.073, res_c62_s5=0.073, res_c62_s6=0.073, res_c62_s7=0.073, res_c62=0.073, step_c62=0.4891, before_mv=3.71, residual_mv=10.052, cpu_min=2.72
 - **delay** (ok, 622 CPU s, 677 s):
@@ -480,11 +670,27 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row bgr_vbg met: -0.2123454 % (at least -1, at most 1) at ff_rchigh
   - row bgr_ibias_min missed: 6.870827 uA (at least 9) at ff_rchigh
   - row bgr_ibias_max met: 6.870827 uA (at most 11) at ff_rchigh
+- **vref** (ok, 3 CPU s, 3 s):
+  - vref_frac_00=0.579999, vref_mv_00=730.799, vref_frac_01=0.583749, vref_mv_01=735.524, vref_frac_02=0.587499, vref_mv_02=740.248, vref_frac_03=0.591249, vref_mv_03=744.973, vref_frac_04=0.594999, vref_mv_04=749.698, vref_frac_05=0.598749, vref_mv_05=754.423, vref_frac_06=0.602499, vref_mv_06=759.149, vref_frac_07=0.606249, vref_mv_07=763.873, vref_frac_08=0.609999, vref_mv_08=768.598, vref_frac_09=0.613749, vref_mv_09=773.323, vref_frac_10=0.617499, vref_mv_10=778.049, vref_frac_11=0.621249, vref_mv_11=782.773, vref_frac_12=0.624999, vref_mv_12=787.498, vref_frac_13=0.628749, vref_mv_13=792.223, vref_frac_14=0.632499, vref_mv_14=796.948, vref_frac_15=0.636249, vref_mv_15=801.673, vref_frac_16=0.639999, vref_mv_16=806.398, vref_frac_17=0.643749, vref_mv_17=811.123, vref_frac_18=0.647499, vref_mv_18=815.848, vref_frac_19=0.651249, vref_mv_19=820.573, vref_frac_20=0.654999, vref_mv_20=825.298, vref_frac_21=0.658749, vref_mv_21=830.023, vref_frac_22=0.662499, vref_mv_22=834.748, vref_frac_23=0.666249, vref_mv_23=839.473, vref_frac_24=0.669999, vref_mv_24=844.198, vref_frac_25=0.673749, vref_mv_25=848.923, vref_frac_26=0.677499, vref_mv_26=853.648, vref_frac_27=0.681249, vref_mv_27=858.373, vref_frac_28=0.684999, vref_mv_28=863.098, vref_frac_29=0.688749, vref_mv_29=867.823, vref_frac_30=0.692499, vref_mv_30=872.548, vref_frac_31=0.696249, vref_mv_31=877.273, vref_frac_32=0.699999, vref_mv_32=881.998, vref_frac_33=0.703749, vref_mv_33=886.723, vref_frac_34=0.707499, vref_mv_34=891.448, vref_frac_35=0.711249, vref_mv_35=896.173, vref_frac_36=0.714999, vref_mv_36=900.898, vref_frac_37=0.718749, vref_mv_37=905.623, vref_frac_38=0.722499, vref_mv_38=910.348, vref_frac_39=0.726249, vref_mv_39=915.073, vref_frac_40=0.729999, vref_mv_40=919.798, vref_frac_41=0.733749, vref_mv_41=924.523, vref_frac_42=0.737499, vref_mv_42=929.248, vref_frac_43=0.741249, vref_mv_43=933.973, vref_frac_44=0.744999, vref_mv_44=938.698, vref_frac_45=0.748749, vref_mv_45=943.423, vref_frac_46=0.752499, vref_mv_46=948.148, vref_frac_47=0.756249, vref_mv_47=952.873, vref_frac_48=0.759999, vref_mv_48=957.598, vref_frac_49=0.763749, vref_mv_49=962.323, vref_frac_50=0.767499, vref_mv_50=967.048, vref_frac_51=0.771249, vref_mv_51=971.773, vref_frac_52=0.774999, vref_mv_52=976.498, vref_frac_53=0.778749, vref_mv_53=981.223, vref_frac_54=0.782499, vref_mv_54=985.948, vref_frac_55=0.786249, vref_mv_55=990.673, vref_frac_56=0.789999, vref_mv_56=995.399, vref_frac_57=0.793749, vref_mv_57=1000.12, vref_frac_58=0.797499, vref_mv_58=1004.85, vref_frac_59=0.801249, vref_mv_59=1009.57, vref_frac_60=0.804999, vref_mv_60=1014.3, vref_frac_61=0.808749, vref_mv_61=1019.02, vref_frac_62=0.812499, vref_mv_62=1023.75, vref_frac_63=0.816249, vref_mv_63=1028.47, frac_code0=5.7999884266e-01, frac_code63=8.1624891740e-01, frac_reset=7.0749866244e-01, step_lsb_min=9.9996485344e-01, step_lsb_max=1.0000299724e+00, step_err_max_pct=3.5146564436e-03, step_mv_min=4.7248339325e+00, step_mv_max=4.7251416198e+00, level_err_max_lsb=3.6254990715e-04, string_ua=8.2819146650e+00, string_uw=1.0435212478e+01, rout_kohm=4.3896593189e+01
+- **dqs_rx** (ok, 7 CPU s, 6 s):
+  - r1=1.73625e-08, f1a=1.81912e-08, f1b=1.98583e-08, duty_small_ps=-4.68933e+00, delay_ps=6.95874e+02, r2=3.39973e-08, f2a=3.48262e-08, f2b=3.64932e-08, duty_large_ps=-4.45114e+00, duty_err_ps=4.68933e+00, parked_max_v=5.369563e-08, parked_min_v=5.354908e-08, tu=7.59468e-08, td=9.59669e-08, trip_up_mv=2.37873e+01, trip_dn_mv=-2.38678e+01, hyst_mv=4.76550e+01, tu2=1.15702e-07, td2=1.35656e-07, hyst_parked_mv=4.54310e+01, en_low_max_v=2.524757e-05, iavg=-1.075780e-03, power_mw=2.03322e+00
+- **clkgen** (ok, 8 CPU s, 8 s):
+  - tin_r=3.21427e-08, tin_f=3.29809e-08, t0r=3.23401e-08, t0f=3.31754e-08, t1f=3.23375e-08, t1r=3.31793e-08, skew_rise_ps=2.62592e+00, skew_fall_ps=-3.91241e+00, duty0_err_ps=-2.89697e+00, duty1_err_ps=3.64137e+00, phase_err_ps=1.01544e+00, delay_ps=1.97397e+02, e0r=3.778048e-11, e0f=2.936028e-11, e1r=3.747417e-11, e1f=2.976721e-11, edge_ps=3.77805e+01, c150a=3.17430e-08, c150b=3.84097e-08, c150f1=3.50565e-08, c150f2=4.17232e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.31351e+03, k1x=3.15126e-08, c150_delay_ps=2.30378e+02, rst_max_v=2.666833e-05, k1a=1.81793e-08, c1a=1.84093e-08, k1b=5.65126e-08, c1b=5.67430e-08, realign_ps=2.30367e+02, iavg=-6.204528e-04, power_mw=1.17266e+00
+- **srlatch** (ok, 8 CPU s, 8 s):
+  - x_tr=2.937601e-11, x_ts=3.067425e-11, x_h1=1.789805e+00, x_h3=6.991451e-02, x_e1=5.068355e-14, x_e4=4.317997e-13, tset_cm061_ps=30.6743, treset_cm061_ps=29.376, hold_cm061_mv=100.195, tset_cm084_ps=30.9035, treset_cm084_ps=29.6061, hold_cm084_mv=98.16, tset_cm107_ps=33.1509, treset_cm107_ps=31.7658, hold_cm107_mv=86.597, cin_sb_q0_ff=10.3324, cin_rb_q0_ff=10.3323, cin_sb_q1_ff=10.3324, cin_rb_q1_ff=10.3323, tset_ps=33.1509, treset_ps=31.7658, hold_mv=100.195, load_diff_ff=0.000100832, e_sr_fj=95.3586
+- **xbar_design** (ok, 21 CPU s, 21 s):
+  - failures=0, missed=0, tpd_ps=89, tset_ps=178, cin_s_ff=23.1425
 - **bgr_ramp** (ok, 18 CPU s, 18 s):
   - vbg_us=37.727, ibias_dac_us=35.977, ibias_dqs_us=35.977, start_us=37.727, started=1, vbg_end_v=1.1975, ibias_end_ua=6.8708, start_slow_us=711.68, started_slow=1
   - vbg_us=16.012, ibias_dac_us=14.312, ibias_dqs_us=14.312, start_us=16.012, started=1, vbg_end_v=1.1897, ibias_end_ua=10.509, start_slow_us=748.11, started_slow=1
   - row bgr_startup met: 37.72721 us (at most 50) at ff_rchigh temp=-40; 2 values from 16.012 to 37.727
   - row bgr_startup_slow met: 748.1121 us (at most 1050) at ff_rchigh temp=105; 2 values from 711.68 to 748.11
+- **rdac6** (ok, 22 CPU s, 22 s):
+  - vo=5.154100e-01, ih=7.635004e-13, il=1.804276e-11, range_vref070_mv=184.589, step_vref070_mv=5.8612, dnl_vref070_pct=0.127716, range_vref084_mv=184.59, step_vref084_mv=5.8615, dnl_vref084_pct=0.175768, range_vref098_mv=184.59, step_vref098_mv=5.865, dnl_vref098_pct=0.261092, x_ts=5.499987e-06, range_mv=184.589, step_mv=5.865, step_min_mv=5.8447, dnl_pct=0.261092, fs_err_pct=0.000270871, i_vhi_ua=0.255492, i_vlo_ua=0.255505, settle_us=5.39999
+- **loop_design** (ok, 18 CPU s, 18 s):
+  - failures=0, loop_missed=0, loop_ps=512, loop50_ps=483, path_ps=202, p_xbar_uw=104.925, p_muxtree_uw=76.4023
+- **demux4_design** (ok, 23 CPU s, 23 s):
+  - failures=0, missed=0, tcq_ps=256, hold_mv=4.31813, p_demux4_uw=76.8748, cin_d_ff=3.27797
 - **settle** (ok, 55 CPU s, 55 s):
   - ta=1.0253e-05, tb=1.025e-05, tc=7.7343e-06, td=7.2382e-06, te=1.1761e-05, tf=1.063e-05, tg=2.6995e-06, tgv=2.5198e-06, dac_fs_up_us=9.2527, dac_fs_dn_us=9.2496, dac_32_16_us=6.7343, dac_16_24_us=6.2382, dac_us=9.2527, vref_dac_us=10.761, cal_us=1.6995
   - row settle_dac met: 9.25266 us (at most 16) at ff_rchigh
@@ -494,6 +700,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.89145, vref_var_vr34_uv=5.651e-07, range_vr34_mv=184.06, step_vr34_mv=5.881, step_min_vr34_mv=5.8118, lsb_vr34_mv=5.8455, full_scale_vr34_mv=374.11, fs_err_vr34_pct=-0.2478, centring_vr34_mv=0.081114, dnl_vr34_pct=0.60732, i_dacref_vr34_ua=52.251, vbg_vr34_v=1.1974, vref_vr00_v=0.7308, range_vr00_mv=183.99, full_scale_vr00_mv=374.1, fs_err_vr00_pct=-0.25028, centring_vr00_mv=0.1515, i_dacref_vr00_ua=51.27, vref_vr63_v=1.0285, range_vr63_mv=184.12, full_scale_vr63_mv=374.11, fs_err_vr63_pct=-0.2473, centring_vr63_mv=0.02, i_dacref_vr63_ua=52.039, range_mv=183.99, step_mv=5.881, step_min_mv=5.8118, lsb_mv=5.8455, full_scale_mv=374.1, fs_err_pct=-0.25028 and 5 more
   - row dac_range met: 183.988 mV (at least 180) at ff_rchigh
   - row dac_step met: 5.88098 mV (at most 6) at ff_rchigh
+- **strongarm** (missed: slicer_trip_cm, 66 CPU s, 66 s):
+  - x_dn=1.405206e-06, x_dp=1.890010e+00, x_din0=5.997958e-01, x_th0=5.997470e-01, x_dinmin=5.942990e-01, x_thmin=5.933129e-01, trip_cm060_mv=-8.37, hyst_cm060_mv=-0.35, din_dip_cm060_mv=5.5208, th_dip_cm060_mv=6.8923, din_pre_cm060_mv=-0.2045, th_pre_cm060_mv=-0.170639, x_tdn=1.418517e-10, x_tdp=1.418452e-10, x_tqr=1.768968e-10, x_tqf=1.754511e-10, x_lp=1.845847e+00, x_ln=1.849374e+00, x_pp=1.890000e+00, x_pn=1.889969e+00, lose_min_cm061_v=1.84585, prech_cm061_v=1.88997, tdec_cm061_ps=141.852, tq_cm061_ps=176.897, x_qn0=1.246975e-15, x_qp0=1.296232e-15, x_qnmax=7.795753e-15, x_qnmin=1.025544e-15, x_qpmax=7.585650e-15, x_qpmin=1.068106e-15, kick_cm061_fc=6.54878, x_qc0=2.070395e-16, x_qc1=2.480658e-14, x_e0=1.956868e-12, x_e1=2.919210e-12, x_s0=1.418351e-13, x_s1=3.247090e-13, e_dec_cm061_fj=962.342, cin_cm061_clk0_ff=7.06504, cin_cm061_clk1_ff=12.7415, trip_cm072_mv=-7.568, hyst_cm072_mv=-0.35, din_dip_cm072_mv=8.662, th_dip_cm072_mv=13.1352, din_pre_cm072_mv=0.0483, th_pre_cm072_mv=0.224266, lose_min_cm084_v=1.82581, prech_cm084_v=1.88997, tdec_cm084_ps=93.7536, tq_cm084_ps=128.045, kick_cm084_fc=8.61058, e_dec_cm084_fj=596.438, trip_cm084_mv=-4.415, hyst_cm084_mv=-0.25, din_dip_cm084_mv=11.883, th_dip_cm084_mv=19.7914, din_pre_cm084_mv=0.051, th_pre_cm084_mv=0.521195, cin_cm084_clk0_ff=6.90427, cin_cm084_clk1_ff=14.3225, trip_cm097_mv=0.291, hyst_cm097_mv=-0.25, din_dip_cm097_mv=14.7329, th_dip_cm097_mv=28.8294, din_pre_cm097_mv=0.0549, th_pre_cm097_mv=0.861855, lose_min_cm107_v=1.78915, prech_cm107_v=1.88996, tdec_cm107_ps=101.257, tq_cm107_ps=138.155, kick_cm107_fc=10.8426, e_dec_cm107_fj=584.093, trip_cm107_mv=3.735, hyst_cm107_mv=-0.15, din_dip_cm107_mv=16.488, th_dip_cm107_mv=34.669, din_pre_cm107_mv=0.059, th_pre_cm107_mv=1.13925, cin_cm107_clk0_ff=6.77566, cin_cm107_clk1_ff=14.7825, trip_cm114_mv=5.785, hyst_cm114_mv=-0.25, din_dip_cm114_mv=19.007, th_dip_cm114_mv=37.749, din_pre_cm114_mv=0.062, th_pre_cm114_mv=1.34616, tdec_ps=141.852, tq_ps=176.897, trip_move_mv=14.155, cin_ff=14.7825, kick_fc=10.8426, kick_din_fc=10.5291, clk_ff=13.2102, e_dec_fj=962.342, e_sr_fj=182.941
+  - row slicer_trip_cm missed: 14.155 mV (at most 4) at ff_rchigh temp=-40.0
+- **dly_line** (ok, 119 CPU s, 118 s):
+  - range_ps=1607.0, step_ps=14.0, min_step_ps=8.8, duty_err_ps=4.3, gate_width_err_ps=4.2, quiet_max_v=0.000, power_mw=1.178, delay0_ps=521.4
 - **offset_design** (ok, 254 CPU s, 255 s):
   - vref_cal=0.891448, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.891448, res_c1_s0=6.599, res_c1_s1=6.599, res_c1_s2=6.599, res_c1_s3=6.599, res_c1_s4=6.605, res_c1_s5=6.605, res_c1_s6=6.605, res_c1_s7=6.605, res_c1=6.605, step_c1=0.259, vref_c31=0.891448, res_c31_s0=2.057, before_s0=0.873, res_c31_s1=2.057, before_s1=0.873, res_c31_s2=2.057, before_s2=0.873, res_c31_s3=2.057, before_s3=0.873, res_c31_s4=2.052, before_s4=0.878, res_c31_s5=2.052, before_s5=0.878, res_c31_s6=2.052, before_s6=0.878, res_c31_s7=2.052, before_s7=0.878, res_c31=2.057, step_c31=0.2515, vref_c62=0.891448, res_c62_s0=3.8, res_c62_s1=3.8, res_c62_s2=3.8, res_c62_s3=3.8, res_c62_s4=3.8, res_c62_s5=3.8, res_c62_s6=3.8, res_c62_s7=3.8, res_c62=3.8, step_c62=0.5, before_mv=0.878, residual_mv=6.605, cpu_min=4.21
 - **delay** (ok, 635 CPU s, 852 s):
@@ -526,11 +737,27 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row bgr_vbg missed: -1.00562 % (at least -1, at most 1) at sf_hot
   - row bgr_ibias_min met: 10.62455 uA (at least 9) at sf_hot
   - row bgr_ibias_max met: 10.62455 uA (at most 11) at sf_hot
+- **vref** (ok, 4 CPU s, 4 s):
+  - vref_frac_00=0.580036, vref_mv_00=661.241, vref_frac_01=0.583776, vref_mv_01=665.505, vref_frac_02=0.587523, vref_mv_02=669.776, vref_frac_03=0.591267, vref_mv_03=674.044, vref_frac_04=0.595018, vref_mv_04=678.32, vref_frac_05=0.598763, vref_mv_05=682.59, vref_frac_06=0.602511, vref_mv_06=686.863, vref_frac_07=0.606258, vref_mv_07=691.134, vref_frac_08=0.61001, vref_mv_08=695.412, vref_frac_09=0.613758, vref_mv_09=699.684, vref_frac_10=0.617507, vref_mv_10=703.958, vref_frac_11=0.621255, vref_mv_11=708.231, vref_frac_12=0.625005, vref_mv_12=712.506, vref_frac_13=0.628754, vref_mv_13=716.78, vref_frac_14=0.632504, vref_mv_14=721.054, vref_frac_15=0.636253, vref_mv_15=725.328, vref_frac_16=0.640003, vref_mv_16=729.604, vref_frac_17=0.643753, vref_mv_17=733.878, vref_frac_18=0.647502, vref_mv_18=738.153, vref_frac_19=0.651252, vref_mv_19=742.427, vref_frac_20=0.655002, vref_mv_20=746.702, vref_frac_21=0.658751, vref_mv_21=750.977, vref_frac_22=0.662501, vref_mv_22=755.252, vref_frac_23=0.666251, vref_mv_23=759.526, vref_frac_24=0.670001, vref_mv_24=763.801, vref_frac_25=0.673751, vref_mv_25=768.076, vref_frac_26=0.677501, vref_mv_26=772.351, vref_frac_27=0.681251, vref_mv_27=776.626, vref_frac_28=0.685001, vref_mv_28=780.901, vref_frac_29=0.688751, vref_mv_29=785.176, vref_frac_30=0.692501, vref_mv_30=789.451, vref_frac_31=0.696251, vref_mv_31=793.726, vref_frac_32=0.7, vref_mv_32=798, vref_frac_33=0.70375, vref_mv_33=802.275, vref_frac_34=0.7075, vref_mv_34=806.55, vref_frac_35=0.71125, vref_mv_35=810.825, vref_frac_36=0.715, vref_mv_36=815.1, vref_frac_37=0.71875, vref_mv_37=819.375, vref_frac_38=0.722501, vref_mv_38=823.651, vref_frac_39=0.72625, vref_mv_39=827.925, vref_frac_40=0.73, vref_mv_40=832.2, vref_frac_41=0.73375, vref_mv_41=836.475, vref_frac_42=0.7375, vref_mv_42=840.75, vref_frac_43=0.74125, vref_mv_43=845.025, vref_frac_44=0.745, vref_mv_44=849.3, vref_frac_45=0.74875, vref_mv_45=853.575, vref_frac_46=0.7525, vref_mv_46=857.85, vref_frac_47=0.75625, vref_mv_47=862.125, vref_frac_48=0.76, vref_mv_48=866.4, vref_frac_49=0.76375, vref_mv_49=870.675, vref_frac_50=0.7675, vref_mv_50=874.95, vref_frac_51=0.77125, vref_mv_51=879.225, vref_frac_52=0.775, vref_mv_52=883.5, vref_frac_53=0.77875, vref_mv_53=887.775, vref_frac_54=0.7825, vref_mv_54=892.05, vref_frac_55=0.78625, vref_mv_55=896.325, vref_frac_56=0.79, vref_mv_56=900.6, vref_frac_57=0.79375, vref_mv_57=904.875, vref_frac_58=0.7975, vref_mv_58=909.15, vref_frac_59=0.80125, vref_mv_59=913.425, vref_frac_60=0.805, vref_mv_60=917.7, vref_frac_61=0.80875, vref_mv_61=921.975, vref_frac_62=0.8125, vref_mv_62=926.25, vref_frac_63=0.81625, vref_mv_63=930.525, frac_code0=5.8003557377e-01, frac_code63=8.1625003894e-01, frac_reset=7.0749997991e-01, step_lsb_min=9.9754397339e-01, step_lsb_max=1.0005302073e+00, step_err_max_pct=2.4560266058e-01, step_mv_min=4.2645004863e+00, step_mv_max=4.2772666362e+00, level_err_max_lsb=9.4863387464e-03, string_ua=7.2342159366e+00, string_uw=8.2470061677e+00, rout_kohm=5.6944398571e+01
+- **dqs_rx** (ok, 7 CPU s, 7 s):
+  - r1=1.75146e-08, f1a=1.66760e-08, f1b=1.83428e-08, duty_small_ps=-5.09134e+00, delay_ps=8.47906e+02, r2=3.41451e-08, f2a=3.49731e-08, f2b=3.66400e-08, duty_large_ps=-5.31117e+00, duty_err_ps=5.31117e+00, parked_max_v=6.607108e-06, parked_min_v=6.607074e-06, tu=7.58438e-08, td=9.58457e-08, trip_up_mv=2.33753e+01, trip_dn_mv=-2.33828e+01, hyst_mv=4.67581e+01, tu2=1.15077e-07, td2=1.35117e-07, hyst_parked_mv=4.07767e+01, en_low_max_v=3.149196e-05, iavg=-1.050226e-03, power_mw=1.79589e+00
+- **clkgen** (ok, 8 CPU s, 9 s):
+  - tin_r=3.21641e-08, tin_f=3.30025e-08, t0r=3.24402e-08, t0f=3.32802e-08, t1f=3.24427e-08, t1r=3.32796e-08, skew_rise_ps=-2.49507e+00, skew_fall_ps=5.77204e-01, duty0_err_ps=1.54946e+00, duty1_err_ps=-1.52282e+00, phase_err_ps=9.72254e-01, delay_ps=2.76122e+02, e0r=5.132735e-11, e0f=4.339589e-11, e1r=5.178016e-11, e1f=4.365338e-11, edge_ps=5.17802e+01, c150a=3.19304e-08, c150b=3.85971e-08, c150f1=3.52460e-08, c150f2=4.19127e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.31564e+03, k1x=3.16129e-08, c150_delay_ps=3.17463e+02, rst_max_v=2.570311e-05, k1a=1.82796e-08, c1a=1.85964e-08, k1b=5.66129e-08, c1b=5.69303e-08, realign_ps=3.17416e+02, iavg=-5.744217e-04, power_mw=9.82261e-01
+- **srlatch** (ok, 8 CPU s, 8 s):
+  - x_tr=4.136843e-11, x_ts=4.040728e-11, x_h1=1.623087e+00, x_h3=6.972795e-02, x_e1=4.367087e-14, x_e4=3.618645e-13, tset_cm061_ps=40.4073, treset_cm061_ps=41.3684, hold_cm061_mv=86.913, tset_cm084_ps=41.8973, treset_cm084_ps=42.7971, hold_cm084_mv=79.778, tset_cm107_ps=44.4796, treset_cm107_ps=45.3287, hold_cm107_mv=71.472, cin_sb_q0_ff=10.247, cin_rb_q0_ff=10.0845, cin_sb_q1_ff=10.0837, cin_rb_q1_ff=10.2471, tset_ps=44.4796, treset_ps=45.3287, hold_mv=86.913, load_diff_ff=0.16336, e_sr_fj=79.5619
+- **xbar_design** (ok, 15 CPU s, 15 s):
+  - failures=0, missed=0, tpd_ps=123, tset_ps=266, cin_s_ff=23.0858
 - **bgr_ramp** (ok, 21 CPU s, 21 s):
   - vbg_us=22.275, ibias_dac_us=20.725, ibias_dqs_us=20.725, start_us=22.275, started=1, vbg_end_v=1.1951, ibias_end_ua=6.9452, start_slow_us=847.02, started_slow=1
   - vbg_us=18.766, ibias_dac_us=16.116, ibias_dqs_us=16.116, start_us=18.766, started=1, vbg_end_v=1.1879, ibias_end_ua=10.625, start_slow_us=822.27, started_slow=1
   - row bgr_startup met: 22.275 us (at most 50) at sf_hot temp=-40; 2 values from 18.766 to 22.275
   - row bgr_startup_slow met: 847.025 us (at most 1050) at sf_hot temp=-40; 2 values from 822.27 to 847.02
+- **rdac6** (ok, 15 CPU s, 15 s):
+  - vo=5.154100e-01, ih=-7.958832e-11, il=-1.260231e-10, range_vref070_mv=184.588, step_vref070_mv=5.862, dnl_vref070_pct=0.292975, range_vref084_mv=184.59, step_vref084_mv=5.867, dnl_vref084_pct=0.404437, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.464164, x_ts=5.880647e-06, range_mv=184.588, step_mv=5.867, step_min_mv=5.8328, dnl_pct=0.464164, fs_err_pct=0.000541741, i_vhi_ua=0.245445, i_vlo_ua=0.245233, settle_us=5.78065
+- **loop_design** (ok, 15 CPU s, 15 s):
+  - failures=0, loop_missed=0, loop_ps=604, loop50_ps=564, path_ps=294, p_xbar_uw=93.4671, p_muxtree_uw=65.8327
+- **demux4_design** (ok, 16 CPU s, 17 s):
+  - failures=0, missed=0, tcq_ps=322, hold_mv=4.768, p_demux4_uw=63.5843, cin_d_ff=3.18551
 - **settle** (ok, 60 CPU s, 60 s):
   - ta=1.0861e-05, tb=1.0864e-05, tc=8.207e-06, td=7.5605e-06, te=1.2952e-05, tf=1.0814e-05, tg=2.971e-06, tgv=2.9364e-06, dac_fs_up_us=9.8614, dac_fs_dn_us=9.8641, dac_32_16_us=7.207, dac_16_24_us=6.5605, dac_us=9.8641, vref_dac_us=11.952, cal_us=1.971
   - row settle_dac met: 9.86407 us (at most 16) at sf_hot
@@ -540,6 +767,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.80655, vref_var_vr34_uv=1.0014e-07, range_vr34_mv=182.52, step_vr34_mv=5.8322, step_min_vr34_mv=5.7709, lsb_vr34_mv=5.8002, full_scale_vr34_mv=371.21, fs_err_vr34_pct=-1.0208, centring_vr34_mv=0.18849, dnl_vr34_pct=0.55147, i_dacref_vr34_ua=76.142, vbg_vr34_v=1.1879, vref_vr00_v=0.66124, range_vr00_mv=182.48, full_scale_vr00_mv=371.19, fs_err_vr00_pct=-1.0258, centring_vr00_mv=0.2265, i_dacref_vr00_ua=75.173, vref_vr63_v=0.93053, range_vr63_mv=182.55, full_scale_vr63_mv=371.21, fs_err_vr63_pct=-1.022, centring_vr63_mv=0.1525, i_dacref_vr63_ua=75.828, range_mv=182.48, step_mv=5.8322, step_min_mv=5.7709, lsb_mv=5.8002, full_scale_mv=371.19, fs_err_pct=-1.0258 and 5 more
   - row dac_range met: 182.478 mV (at least 180) at sf_hot
   - row dac_step met: 5.83217 mV (at most 6) at sf_hot
+- **strongarm** (missed: slicer_trip_cm, 53 CPU s, 53 s):
+  - x_dn=2.433025e-06, x_dp=1.710003e+00, x_din0=6.001265e-01, x_th0=6.003748e-01, x_dinmin=5.907874e-01, x_thmin=5.921247e-01, trip_cm060_mv=-7.813, hyst_cm060_mv=-0.25, din_dip_cm060_mv=9.3581, th_dip_cm060_mv=8.5702, din_pre_cm060_mv=0.125, th_pre_cm060_mv=0.417241, x_tdn=1.601509e-10, x_tdp=1.601316e-10, x_tqr=2.062995e-10, x_tqf=2.069535e-10, x_lp=1.667648e+00, x_ln=1.672655e+00, x_pp=1.709999e+00, x_pn=1.709892e+00, lose_min_cm061_v=1.66765, prech_cm061_v=1.70989, tdec_cm061_ps=160.151, tq_cm061_ps=206.954, x_qn0=1.500337e-15, x_qp0=1.548061e-15, x_qnmax=8.582609e-15, x_qnmin=1.291795e-15, x_qpmax=8.310407e-15, x_qpmin=1.335354e-15, kick_cm061_fc=7.08227, x_qc0=2.250112e-16, x_qc1=2.236039e-14, x_e0=1.272823e-12, x_e1=1.896137e-12, x_s0=1.200460e-13, x_s1=2.723792e-13, e_dec_cm061_fj=623.314, cin_cm061_clk0_ff=6.95812, cin_cm061_clk1_ff=13.0574, trip_cm072_mv=-5.408, hyst_cm072_mv=-0.25, din_dip_cm072_mv=13.1956, th_dip_cm072_mv=12.5988, din_pre_cm072_mv=0.1361, th_pre_cm072_mv=0.834667, lose_min_cm084_v=1.64693, prech_cm084_v=1.70987, tdec_cm084_ps=130.32, tq_cm084_ps=178.262, kick_cm084_fc=9.10259, e_dec_cm084_fj=511.574, trip_cm084_mv=-1.101, hyst_cm084_mv=-0.25, din_dip_cm084_mv=16.7725, th_dip_cm084_mv=16.6867, din_pre_cm084_mv=0.1507, th_pre_cm084_mv=1.26843, cin_cm084_clk0_ff=6.8243, cin_cm084_clk1_ff=14.0217, trip_cm097_mv=4, hyst_cm097_mv=-0.25, din_dip_cm097_mv=20.194, th_dip_cm097_mv=21.1079, din_pre_cm097_mv=0.1714, th_pre_cm097_mv=1.77971, lose_min_cm107_v=1.58776, prech_cm107_v=1.70984, tdec_cm107_ps=139.933, tq_cm107_ps=190.622, kick_cm107_fc=11.2736, e_dec_cm107_fj=516.303, trip_cm107_mv=7.795, hyst_cm107_mv=-0.25, din_dip_cm107_mv=22.887, th_dip_cm107_mv=25.275, din_pre_cm107_mv=0.192, th_pre_cm107_mv=2.21532, cin_cm107_clk0_ff=6.71968, cin_cm107_clk1_ff=14.4614, trip_cm114_mv=10.245, hyst_cm114_mv=-0.35, din_dip_cm114_mv=24.72, th_dip_cm114_mv=28.34, din_pre_cm114_mv=0.213, th_pre_cm114_mv=2.54661, tdec_ps=160.151, tq_ps=206.954, trip_move_mv=18.058, cin_ff=14.4614, kick_fc=11.2736, kick_din_fc=10.9204, clk_ff=13.1488, e_dec_fj=623.314, e_sr_fj=152.475
+  - row slicer_trip_cm missed: 18.058 mV (at most 4) at sf_hot temp=105.0
+- **dly_line** (ok, 109 CPU s, 108 s):
+  - range_ps=2392.4, step_ps=19.7, min_step_ps=18.2, duty_err_ps=2.3, gate_width_err_ps=1.6, quiet_max_v=0.000, power_mw=1.016, delay0_ps=758.2
 - **offset_design** (ok, 165 CPU s, 166 s):
   - vref_cal=0.806581, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.806581, res_c1_s0=11.329, res_c1_s1=11.329, res_c1_s2=11.329, res_c1_s3=11.329, res_c1_s4=11.329, res_c1_s5=11.329, res_c1_s6=11.329, res_c1_s7=11.329, res_c1=11.329, step_c1=0.2634, vref_c31=0.806581, res_c31_s0=8.043, before_s0=0.747, res_c31_s1=8.043, before_s1=0.747, res_c31_s2=8.043, before_s2=0.747, res_c31_s3=8.043, before_s3=0.747, res_c31_s4=8.179, before_s4=0.611, res_c31_s5=8.179, before_s5=0.611, res_c31_s6=8.179, before_s6=0.611, res_c31_s7=8.179, before_s7=0.611, res_c31=8.179, step_c31=0.4989, vref_c62=0.806581, res_c62_s0=2.476, res_c62_s1=2.476, res_c62_s2=2.476, res_c62_s3=2.476, res_c62_s4=2.6, res_c62_s5=2.6, res_c62_s6=2.6, res_c62_s7=2.6, res_c62=2.6, step_c62=0.4968, before_mv=0.747, residual_mv=11.329, cpu_min=2.73
 - **delay** (ok, 582 CPU s, 788 s):
@@ -572,11 +804,27 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row bgr_vbg met: 0.1425688 % (at least -1, at most 1) at fs_cold
   - row bgr_ibias_min met: 9.304579 uA (at least 9) at fs_cold
   - row bgr_ibias_max met: 9.304579 uA (at most 11) at fs_cold
+- **vref** (ok, 4 CPU s, 4 s):
+  - vref_frac_00=0.579999, vref_mv_00=730.799, vref_frac_01=0.583749, vref_mv_01=735.524, vref_frac_02=0.587499, vref_mv_02=740.249, vref_frac_03=0.591249, vref_mv_03=744.974, vref_frac_04=0.594999, vref_mv_04=749.699, vref_frac_05=0.598749, vref_mv_05=754.424, vref_frac_06=0.602499, vref_mv_06=759.149, vref_frac_07=0.606249, vref_mv_07=763.874, vref_frac_08=0.609999, vref_mv_08=768.599, vref_frac_09=0.613749, vref_mv_09=773.324, vref_frac_10=0.617499, vref_mv_10=778.049, vref_frac_11=0.621249, vref_mv_11=782.774, vref_frac_12=0.624999, vref_mv_12=787.499, vref_frac_13=0.628749, vref_mv_13=792.224, vref_frac_14=0.632499, vref_mv_14=796.949, vref_frac_15=0.636249, vref_mv_15=801.674, vref_frac_16=0.639999, vref_mv_16=806.399, vref_frac_17=0.643749, vref_mv_17=811.124, vref_frac_18=0.647499, vref_mv_18=815.849, vref_frac_19=0.651249, vref_mv_19=820.574, vref_frac_20=0.654999, vref_mv_20=825.299, vref_frac_21=0.658749, vref_mv_21=830.024, vref_frac_22=0.662499, vref_mv_22=834.749, vref_frac_23=0.666249, vref_mv_23=839.474, vref_frac_24=0.669999, vref_mv_24=844.199, vref_frac_25=0.673749, vref_mv_25=848.924, vref_frac_26=0.677499, vref_mv_26=853.649, vref_frac_27=0.681249, vref_mv_27=858.374, vref_frac_28=0.684999, vref_mv_28=863.099, vref_frac_29=0.688749, vref_mv_29=867.824, vref_frac_30=0.692499, vref_mv_30=872.549, vref_frac_31=0.696249, vref_mv_31=877.274, vref_frac_32=0.699999, vref_mv_32=881.999, vref_frac_33=0.703749, vref_mv_33=886.724, vref_frac_34=0.707499, vref_mv_34=891.449, vref_frac_35=0.711249, vref_mv_35=896.174, vref_frac_36=0.714999, vref_mv_36=900.899, vref_frac_37=0.718749, vref_mv_37=905.624, vref_frac_38=0.722498, vref_mv_38=910.348, vref_frac_39=0.726249, vref_mv_39=915.074, vref_frac_40=0.729999, vref_mv_40=919.799, vref_frac_41=0.733749, vref_mv_41=924.524, vref_frac_42=0.737499, vref_mv_42=929.249, vref_frac_43=0.741249, vref_mv_43=933.974, vref_frac_44=0.744999, vref_mv_44=938.699, vref_frac_45=0.748749, vref_mv_45=943.424, vref_frac_46=0.752499, vref_mv_46=948.149, vref_frac_47=0.756248, vref_mv_47=952.873, vref_frac_48=0.759999, vref_mv_48=957.599, vref_frac_49=0.763749, vref_mv_49=962.324, vref_frac_50=0.767499, vref_mv_50=967.049, vref_frac_51=0.771249, vref_mv_51=971.774, vref_frac_52=0.774999, vref_mv_52=976.499, vref_frac_53=0.778749, vref_mv_53=981.224, vref_frac_54=0.782499, vref_mv_54=985.949, vref_frac_55=0.786249, vref_mv_55=990.674, vref_frac_56=0.789999, vref_mv_56=995.399, vref_frac_57=0.793749, vref_mv_57=1000.12, vref_frac_58=0.797499, vref_mv_58=1004.85, vref_frac_59=0.801249, vref_mv_59=1009.57, vref_frac_60=0.804999, vref_mv_60=1014.3, vref_frac_61=0.808749, vref_mv_61=1019.02, vref_frac_62=0.812499, vref_mv_62=1023.75, vref_frac_63=0.816249, vref_mv_63=1028.47, frac_code0=5.7999912719e-01, frac_code63=8.1624917199e-01, frac_reset=7.0749898399e-01, step_lsb_min=9.9976771894e-01, step_lsb_max=1.0002399808e+00, step_err_max_pct=2.3998083503e-02, step_mv_min=4.7239024720e+00, step_mv_max=4.7261339094e+00, level_err_max_lsb=4.9548764579e-04, string_ua=1.0958453700e+01, string_uw=1.3807651662e+01, rout_kohm=3.6020632366e+01
+- **dqs_rx** (ok, 4 CPU s, 5 s):
+  - r1=1.73360e-08, f1a=1.81706e-08, f1b=1.98374e-08, duty_small_ps=1.33131e+00, delay_ps=6.69289e+02, r2=3.39456e-08, f2a=3.47799e-08, f2b=3.64467e-08, duty_large_ps=9.96492e-01, duty_err_ps=1.33131e+00, parked_max_v=1.239645e-08, parked_min_v=1.228196e-08, tu=7.46576e-08, td=9.47071e-08, trip_up_mv=1.86303e+01, trip_dn_mv=-1.88282e+01, hyst_mv=3.74585e+01, tu2=1.14490e-07, td2=1.34424e-07, hyst_parked_mv=3.56542e+01, en_low_max_v=2.470340e-05, iavg=-1.160503e-03, power_mw=2.19335e+00
+- **clkgen** (ok, 8 CPU s, 8 s):
+  - tin_r=3.21499e-08, tin_f=3.29870e-08, t0r=3.23697e-08, t0f=3.32060e-08, t1f=3.23724e-08, t1r=3.32054e-08, skew_rise_ps=-2.66350e+00, skew_fall_ps=5.44125e-01, duty0_err_ps=-8.75908e-01, duty1_err_ps=-4.08353e+00, phase_err_ps=-1.42003e+00, delay_ps=2.19781e+02, e0r=3.870714e-11, e0f=3.432218e-11, e1r=3.888179e-11, e1f=3.419671e-11, edge_ps=3.88818e+01, c150a=3.18090e-08, c150b=3.84756e-08, c150f1=3.51351e-08, c150f2=4.18017e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.32610e+03, k1x=3.15387e-08, c150_delay_ps=2.70240e+02, rst_max_v=2.426982e-05, k1a=1.82054e-08, c1a=1.84753e-08, k1b=5.65387e-08, c1b=5.68090e-08, realign_ps=2.70229e+02, iavg=-6.175041e-04, power_mw=1.16708e+00
+- **srlatch** (ok, 7 CPU s, 7 s):
+  - x_tr=3.517799e-11, x_ts=3.419649e-11, x_h1=1.799382e+00, x_h3=7.142283e-02, x_e1=4.980547e-14, x_e4=4.328429e-13, tset_cm061_ps=34.1965, treset_cm061_ps=35.178, hold_cm061_mv=90.618, tset_cm084_ps=31.0167, treset_cm084_ps=32.1507, hold_cm084_mv=102.338, tset_cm107_ps=33.2515, treset_cm107_ps=34.268, hold_cm107_mv=91.609, cin_sb_q0_ff=9.95369, cin_rb_q0_ff=9.96816, cin_sb_q1_ff=9.96801, cin_rb_q1_ff=9.95372, tset_ps=34.1965, treset_ps=35.178, hold_mv=102.338, load_diff_ff=0.0144694, e_sr_fj=96.245
+- **xbar_design** (ok, 23 CPU s, 23 s):
+  - failures=0, missed=0, tpd_ps=103, tset_ps=192, cin_s_ff=22.0025
 - **bgr_ramp** (ok, 15 CPU s, 14 s):
   - vbg_us=16.995, ibias_dac_us=15.745, ibias_dqs_us=15.745, start_us=16.995, started=1, vbg_end_v=1.2017, ibias_end_ua=9.3046, start_slow_us=704.99, started_slow=1
   - vbg_us=13.474, ibias_dac_us=12.174, ibias_dqs_us=12.174, start_us=13.474, started=1, vbg_end_v=1.1993, ibias_end_ua=14.332, start_slow_us=840.57, started_slow=1
   - row bgr_startup met: 16.99462 us (at most 50) at fs_cold temp=-40; 2 values from 13.474 to 16.995
   - row bgr_startup_slow met: 840.5735 us (at most 1050) at fs_cold temp=105; 2 values from 704.99 to 840.57
+- **rdac6** (ok, 19 CPU s, 19 s):
+  - vo=5.154100e-01, ih=7.635004e-13, il=1.804270e-11, range_vref070_mv=184.588, step_vref070_mv=5.8621, dnl_vref070_pct=0.248606, range_vref084_mv=184.59, step_vref084_mv=5.866, dnl_vref084_pct=0.375427, range_vref098_mv=184.59, step_vref098_mv=5.868, dnl_vref098_pct=0.411263, x_ts=2.885949e-06, range_mv=184.588, step_mv=5.868, step_min_mv=5.8359, dnl_pct=0.411263, fs_err_pct=0.000541741, i_vhi_ua=0.353152, i_vlo_ua=0.353164, settle_us=2.78595
+- **loop_design** (ok, 20 CPU s, 20 s):
+  - failures=0, loop_missed=0, loop_ps=559, loop50_ps=527, path_ps=249, p_xbar_uw=108.328, p_muxtree_uw=76.41
+- **demux4_design** (ok, 16 CPU s, 16 s):
+  - failures=0, missed=0, tcq_ps=264, hold_mv=5.60554, p_demux4_uw=77.0307, cin_d_ff=3.15517
 - **settle** (ok, 64 CPU s, 64 s):
   - ta=5.7244e-06, tb=5.9062e-06, tc=4.3722e-06, td=4.5996e-06, te=7.0621e-06, tf=6.7038e-06, tg=2.1347e-06, tgv=2.0638e-06, dac_fs_up_us=4.7244, dac_fs_dn_us=4.9062, dac_32_16_us=3.3722, dac_16_24_us=3.5996, dac_us=4.9062, vref_dac_us=6.0621, cal_us=1.1347
   - row settle_dac met: 4.906225 us (at most 16) at fs_cold
@@ -586,6 +834,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.89145, vref_var_vr34_uv=6.1828e-07, range_vr34_mv=184.74, step_vr34_mv=5.9071, step_min_vr34_mv=5.8279, lsb_vr34_mv=5.8659, full_scale_vr34_mv=375.41, fs_err_vr34_pct=0.099811, centring_vr34_mv=0.035389, dnl_vr34_pct=0.70328, i_dacref_vr34_ua=70.248, vbg_vr34_v=1.2017, vref_vr00_v=0.7308, range_vr00_mv=184.66, full_scale_vr00_mv=375.39, fs_err_vr00_pct=0.093992, centring_vr00_mv=0.1105, i_dacref_vr00_ua=68.849, vref_vr63_v=1.0285, range_vr63_mv=184.75, full_scale_vr63_mv=375.42, fs_err_vr63_pct=0.10131, centring_vr63_mv=-0.02, i_dacref_vr63_ua=69.934, range_mv=184.66, step_mv=5.9071, step_min_mv=5.8279, lsb_mv=5.8659, full_scale_mv=375.42, fs_err_pct=0.10131 and 5 more
   - row dac_range met: 184.663 mV (at least 180) at fs_cold
   - row dac_step met: 5.9071 mV (at most 6) at fs_cold
+- **strongarm** (missed: slicer_trip_cm, 54 CPU s, 54 s):
+  - x_dn=1.082910e-03, x_dp=1.889683e+00, x_din0=5.997785e-01, x_th0=5.980486e-01, x_dinmin=5.975675e-01, x_thmin=5.958579e-01, trip_cm060_mv=-4.765, hyst_cm060_mv=0.05, din_dip_cm060_mv=2.2465, th_dip_cm060_mv=2.2775, din_pre_cm060_mv=-0.2233, th_pre_cm060_mv=-1.93471, x_tdn=2.922374e-10, x_tdp=2.922192e-10, x_tqr=3.351108e-10, x_tqf=3.354581e-10, x_lp=1.850341e+00, x_ln=1.854520e+00, x_pp=1.890000e+00, x_pn=1.889971e+00, lose_min_cm061_v=1.85034, prech_cm061_v=1.88997, tdec_cm061_ps=292.237, tq_cm061_ps=335.458, x_qn0=1.225984e-15, x_qp0=1.276451e-15, x_qnmax=3.633931e-15, x_qnmin=1.017392e-15, x_qpmax=3.737604e-15, x_qpmin=1.061976e-15, kick_cm061_fc=2.40795, x_qc0=1.987583e-16, x_qc1=2.419544e-14, x_e0=5.302195e-12, x_e1=7.921281e-12, x_s0=2.312049e-13, x_s1=4.158141e-13, e_dec_cm061_fj=2619.09, cin_cm061_clk0_ff=7.13304, cin_cm061_clk1_ff=11.3521, trip_cm072_mv=-10.01, hyst_cm072_mv=-0.25, din_dip_cm072_mv=4.2432, th_dip_cm072_mv=7.6216, din_pre_cm072_mv=0.0335, th_pre_cm072_mv=-1.60575, lose_min_cm084_v=1.84049, prech_cm084_v=1.88996, tdec_cm084_ps=110.069, tq_cm084_ps=146.588, kick_cm084_fc=7.47959, e_dec_cm084_fj=654.165, trip_cm084_mv=-10.55, hyst_cm084_mv=-0.35, din_dip_cm084_mv=7.3036, th_dip_cm084_mv=14.3056, din_pre_cm084_mv=0.0537, th_pre_cm084_mv=-1.48688, cin_cm084_clk0_ff=6.96215, cin_cm084_clk1_ff=13.7461, trip_cm097_mv=-8.251, hyst_cm097_mv=-0.35, din_dip_cm097_mv=10.7188, th_dip_cm097_mv=21.7322, din_pre_cm097_mv=0.0589, th_pre_cm097_mv=-1.37261, lose_min_cm107_v=1.82154, prech_cm107_v=1.88996, tdec_cm107_ps=107.615, tq_cm107_ps=145.791, kick_cm107_fc=9.62552, e_dec_cm107_fj=587.894, trip_cm107_mv=-5.255, hyst_cm107_mv=-0.35, din_dip_cm107_mv=13.229, th_dip_cm107_mv=27.709, din_pre_cm107_mv=0.065, th_pre_cm107_mv=-1.28038, cin_cm107_clk0_ff=6.82655, cin_cm107_clk1_ff=14.4745, trip_cm114_mv=-3.155, hyst_cm114_mv=-0.35, din_dip_cm114_mv=14.818, th_dip_cm114_mv=32.962, din_pre_cm114_mv=0.071, th_pre_cm114_mv=-1.21314, tdec_ps=292.237, tq_ps=335.458, trip_move_mv=7.395, cin_ff=14.4745, kick_fc=9.62552, kick_din_fc=9.30482, clk_ff=12.882, e_dec_fj=2619.09, e_sr_fj=185.308
+  - row slicer_trip_cm missed: 7.395 mV (at most 4) at fs_cold temp=-40.0
+- **dly_line** (ok, 122 CPU s, 121 s):
+  - range_ps=1878.4, step_ps=16.2, min_step_ps=9.9, duty_err_ps=2.1, gate_width_err_ps=2.1, quiet_max_v=0.000, power_mw=1.198, delay0_ps=627.9
 - **offset_design** (ok, 171 CPU s, 172 s):
   - vref_cal=0.891449, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.891449, res_c1_s0=9.617, res_c1_s1=9.617, res_c1_s2=9.617, res_c1_s3=9.617, res_c1_s4=9.447, res_c1_s5=9.447, res_c1_s6=9.447, res_c1_s7=9.447, res_c1=9.617, step_c1=0.4813, vref_c31=0.891449, res_c31_s0=6.396, before_s0=3.466, res_c31_s1=6.396, before_s1=3.466, res_c31_s2=6.396, before_s2=3.466, res_c31_s3=6.396, before_s3=3.466, res_c31_s4=6.404, before_s4=3.474, res_c31_s5=6.404, before_s5=3.474, res_c31_s6=6.404, before_s6=3.474, res_c31_s7=6.404, before_s7=3.474, res_c31=6.404, step_c31=0.5006, vref_c62=0.891449, res_c62_s0=0.61, res_c62_s1=0.61, res_c62_s2=0.61, res_c62_s3=0.61, res_c62_s4=0.74, res_c62_s5=0.74, res_c62_s6=0.74, res_c62_s7=0.74, res_c62=0.74, step_c62=0.497, before_mv=3.474, residual_mv=9.617, cpu_min=2.82
 - **delay** (ok, 616 CPU s, 901 s):
