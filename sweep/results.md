@@ -15,41 +15,42 @@ Runs made on:
 - commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 23 records
 - commit 74c8b509c16815580dfd0b7df050737a442c5e3f (clean), sweep started 2026-12-22T18:43:07Z: 11 records
 - commit 65e7931362f051f700252198cb94f5e1a4474597 (clean), sweep started 2026-12-22T18:14:29Z: 12 records
+- commit f2c50b22099ccd492bb6ef9580f82c483ea4dd8e (clean), sweep started 2026-12-23T07:10:16Z: 12 records
 - commit 51d6145888ca5068848ee104cb7525feb0d888ef (clean), sweep started 2026-12-21T14:00:44Z: 12 records
 - commit 74c8b509c16815580dfd0b7df050737a442c5e3f (uncommitted changes), sweep started 2026-12-22T18:45:57Z: 2 records
 
-| point | PVT | frontend | bgr | vref | dqs_rx | clkgen | srlatch | xbar_design | bgr_ramp | rdac6 | loop_design | demux4_design | settle | dac | strongarm | dly_line | offset_design | delay | loop | link |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: settle_vref_dac | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
-| ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | missed: offset_residual | ok | ok | ok |
-| ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | missed: offset_residual | ok | ok | run failed (status 1) |
-| ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
-| ff_hot_lowv | ff, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
-| ff_hot_lowv_vqhi | ff, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | missed: offset_residual | ok | ok | ok |
-| ff_cold_vqlo | ff, VDD 1.89 V, VDDQ 1.14 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
-| tt_lowv_vqhi | tt, VDD 1.71 V, VDDQ 1.26 V, 27 C | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | missed: offset_residual | ok | ok | ok |
-| ss_rclow | ss, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
-| ff_rchigh | ff, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
-| sf_hot | sf, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap high | ok | missed: bgr_vbg | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
-| fs_cold | fs, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| point | PVT | frontend | bgr | vref | dqs_rx | clkgen | srlatch | xbar_design | bgr_ramp | rdac6 | loop_design | demux4_design | settle | dac | strongarm | dly_line | offset | offset_design | delay | loop | link |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: settle_vref_dac | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
+| ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | missed: offset_residual | ok | ok | ok |
+| ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | missed: offset_residual | ok | ok | run failed (status 1) |
+| ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
+| ff_hot_lowv | ff, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
+| ff_hot_lowv_vqhi | ff, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | missed: offset_residual | ok | ok | ok |
+| ff_cold_vqlo | ff, VDD 1.89 V, VDDQ 1.14 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
+| tt_lowv_vqhi | tt, VDD 1.71 V, VDDQ 1.26 V, 27 C | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | missed: offset_residual | ok | ok | ok |
+| ss_rclow | ss, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
+| ff_rchigh | ff, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
+| sf_hot | sf, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap high | ok | missed: bgr_vbg | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
+| fs_cold | fs, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
 
 CPU seconds of each run (user and system, ngspice and the model included, from
 /usr/bin/time), with the wall seconds in brackets; the runs shared the machine with other work:
 
-| point | frontend | bgr | vref | dqs_rx | clkgen | srlatch | xbar_design | bgr_ramp | rdac6 | loop_design | demux4_design | settle | dac | strongarm | dly_line | offset_design | delay | loop | link |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 1 (1) | 3 (3) | 4 (4) | 6 (6) | 9 (8) | 6 (6) | 20 (20) | 17 (17) | 18 (17) | 28 (28) | 13 (13) | 61 (61) | 73 (74) | 71 (71) | 120 (120) | 163 (164) | 667 (845) | 440 (439) | 0 (162) |
-| ss_cold_vqhi | 1 (1) | 2 (3) | 3 (3) | 6 (6) | 8 (9) | 6 (6) | 17 (16) | 18 (17) | 18 (18) | 23 (23) | 13 (13) | 61 (61) | 97 (97) | 68 (68) | 121 (121) | 162 (162) | 634 (796) | 315 (314) | 590 (744) |
-| ss_hot_vqhi | 1 (1) | 2 (3) | 4 (4) | 4 (4) | 8 (9) | 9 (9) | 14 (14) | 15 (14) | 19 (19) | 21 (21) | 15 (15) | 57 (57) | 68 (69) | 74 (74) | 111 (111) | 156 (157) | 619 (792) | 277 (277) | 304 (290) |
-| ff_hot | 1 (2) | 2 (3) | 4 (4) | 4 (4) | 8 (8) | 8 (8) | 14 (13) | 14 (14) | 15 (15) | 19 (19) | 14 (14) | 49 (49) | 46 (46) | 60 (60) | 112 (112) | 176 (177) | 616 (801) | 240 (240) | 658 (750) |
-| ff_hot_lowv | 1 (1) | 2 (3) | 2 (2) | 4 (4) | 8 (8) | 6 (6) | 13 (12) | 18 (19) | 17 (17) | 21 (21) | 22 (22) | 42 (42) | 56 (56) | 53 (53) | 99 (99) | 163 (163) | 600 (786) | 253 (253) | 697 (718) |
-| ff_hot_lowv_vqhi | 1 (1) | 2 (3) | 3 (3) | 6 (6) | 9 (9) | 9 (9) | 16 (17) | 16 (16) | 18 (19) | 20 (21) | 18 (18) | 64 (65) | 62 (62) | 50 (50) | 117 (117) | 157 (158) | 612 (797) | 260 (260) | 700 (639) |
-| ff_cold_vqlo | 1 (1) | 2 (2) | 4 (4) | 4 (4) | 8 (8) | 7 (7) | 15 (15) | 16 (16) | 19 (19) | 22 (22) | 21 (22) | 66 (66) | 68 (68) | 60 (60) | 105 (104) | 237 (238) | 710 (788) | 343 (343) | 790 (556) |
-| tt_lowv_vqhi | 1 (1) | 2 (2) | 3 (3) | 5 (5) | 9 (9) | 8 (8) | 21 (21) | 18 (19) | 17 (17) | 21 (21) | 18 (19) | 70 (70) | 54 (54) | 59 (59) | 97 (97) | 159 (160) | 629 (683) | 254 (254) | 588 (440) |
-| ss_rclow | 1 (1) | 2 (2) | 3 (2) | 5 (5) | 7 (7) | 8 (9) | 21 (21) | 16 (17) | 21 (21) | 18 (18) | 19 (19) | 71 (71) | 54 (54) | 60 (60) | 99 (98) | 165 (165) | 622 (677) | 298 (298) | 549 (417) |
-| ff_rchigh | 1 (2) | 2 (2) | 3 (3) | 7 (6) | 8 (8) | 8 (8) | 21 (21) | 18 (18) | 22 (22) | 18 (18) | 23 (23) | 55 (55) | 59 (59) | 66 (66) | 119 (118) | 254 (255) | 635 (852) | 367 (366) | 600 (439) |
-| sf_hot | 1 (1) | 2 (2) | 4 (4) | 7 (7) | 8 (9) | 8 (8) | 15 (15) | 21 (21) | 15 (15) | 15 (15) | 16 (17) | 60 (60) | 61 (61) | 53 (53) | 109 (108) | 165 (166) | 582 (788) | 304 (303) | 546 (427) |
-| fs_cold | 1 (1) | 2 (2) | 4 (4) | 4 (5) | 8 (8) | 7 (7) | 23 (23) | 15 (14) | 19 (19) | 20 (20) | 16 (16) | 64 (64) | 46 (46) | 54 (54) | 122 (121) | 171 (172) | 616 (901) | 316 (316) | 546 (418) |
+| point | frontend | bgr | vref | dqs_rx | clkgen | srlatch | xbar_design | bgr_ramp | rdac6 | loop_design | demux4_design | settle | dac | strongarm | dly_line | offset | offset_design | delay | loop | link |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 1 (1) | 3 (3) | 4 (4) | 6 (6) | 9 (8) | 6 (6) | 20 (20) | 17 (17) | 18 (17) | 28 (28) | 13 (13) | 61 (61) | 73 (74) | 71 (71) | 120 (120) | 58 (58) | 163 (164) | 667 (845) | 440 (439) | 0 (162) |
+| ss_cold_vqhi | 1 (1) | 2 (3) | 3 (3) | 6 (6) | 8 (9) | 6 (6) | 17 (16) | 18 (17) | 18 (18) | 23 (23) | 13 (13) | 61 (61) | 97 (97) | 68 (68) | 121 (121) | 50 (49) | 162 (162) | 634 (796) | 315 (314) | 590 (744) |
+| ss_hot_vqhi | 1 (1) | 2 (3) | 4 (4) | 4 (4) | 8 (9) | 9 (9) | 14 (14) | 15 (14) | 19 (19) | 21 (21) | 15 (15) | 57 (57) | 68 (69) | 74 (74) | 111 (111) | 56 (55) | 156 (157) | 619 (792) | 277 (277) | 304 (290) |
+| ff_hot | 1 (2) | 2 (3) | 4 (4) | 4 (4) | 8 (8) | 8 (8) | 14 (13) | 14 (14) | 15 (15) | 19 (19) | 14 (14) | 49 (49) | 46 (46) | 60 (60) | 112 (112) | 61 (60) | 176 (177) | 616 (801) | 240 (240) | 658 (750) |
+| ff_hot_lowv | 1 (1) | 2 (3) | 2 (2) | 4 (4) | 8 (8) | 6 (6) | 13 (12) | 18 (19) | 17 (17) | 21 (21) | 22 (22) | 42 (42) | 56 (56) | 53 (53) | 99 (99) | 64 (64) | 163 (163) | 600 (786) | 253 (253) | 697 (718) |
+| ff_hot_lowv_vqhi | 1 (1) | 2 (3) | 3 (3) | 6 (6) | 9 (9) | 9 (9) | 16 (17) | 16 (16) | 18 (19) | 20 (21) | 18 (18) | 64 (65) | 62 (62) | 50 (50) | 117 (117) | 66 (66) | 157 (158) | 612 (797) | 260 (260) | 700 (639) |
+| ff_cold_vqlo | 1 (1) | 2 (2) | 4 (4) | 4 (4) | 8 (8) | 7 (7) | 15 (15) | 16 (16) | 19 (19) | 22 (22) | 21 (22) | 66 (66) | 68 (68) | 60 (60) | 105 (104) | 76 (76) | 237 (238) | 710 (788) | 343 (343) | 790 (556) |
+| tt_lowv_vqhi | 1 (1) | 2 (2) | 3 (3) | 5 (5) | 9 (9) | 8 (8) | 21 (21) | 18 (19) | 17 (17) | 21 (21) | 18 (19) | 70 (70) | 54 (54) | 59 (59) | 97 (97) | 60 (60) | 159 (160) | 629 (683) | 254 (254) | 588 (440) |
+| ss_rclow | 1 (1) | 2 (2) | 3 (2) | 5 (5) | 7 (7) | 8 (9) | 21 (21) | 16 (17) | 21 (21) | 18 (18) | 19 (19) | 71 (71) | 54 (54) | 60 (60) | 99 (98) | 52 (52) | 165 (165) | 622 (677) | 298 (298) | 549 (417) |
+| ff_rchigh | 1 (2) | 2 (2) | 3 (3) | 7 (6) | 8 (8) | 8 (8) | 21 (21) | 18 (18) | 22 (22) | 18 (18) | 23 (23) | 55 (55) | 59 (59) | 66 (66) | 119 (118) | 75 (75) | 254 (255) | 635 (852) | 367 (366) | 600 (439) |
+| sf_hot | 1 (1) | 2 (2) | 4 (4) | 7 (7) | 8 (9) | 8 (8) | 15 (15) | 21 (21) | 15 (15) | 15 (15) | 16 (17) | 60 (60) | 61 (61) | 53 (53) | 109 (108) | 55 (55) | 165 (166) | 582 (788) | 304 (303) | 546 (427) |
+| fs_cold | 1 (1) | 2 (2) | 4 (4) | 4 (5) | 8 (8) | 7 (7) | 23 (23) | 15 (14) | 19 (19) | 20 (20) | 16 (16) | 64 (64) | 46 (46) | 54 (54) | 122 (121) | 73 (73) | 171 (172) | 616 (901) | 316 (316) | 546 (418) |
 
 ## ss_cold
 
@@ -97,6 +98,8 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row slicer_trip_cm missed: 27.036 mV (at most 4) at ss_cold temp=-40.0
 - **dly_line** (ok, 120 CPU s, 120 s):
   - range_ps=2668.0, step_ps=26.8, min_step_ps=19.0, duty_err_ps=6.7, gate_width_err_ps=6.7, quiet_max_v=0.001, power_mw=0.961, delay0_ps=914.3
+- **offset** (ok, 58 CPU s, 58 s):
+  - vref_code=37, din_lo_v=0.494892, din_hi_v=1.14, din_mid_v=0.817446, vref_v=0.819373, vref_cal=0.819373, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.819373, res_c1_s0=4.426, res_c1_s1=4.426, res_c1_s2=4.426, res_c1_s3=4.426, res_c1_s4=4.44, res_c1_s5=4.44, res_c1_s6=4.44, res_c1_s7=4.44, res_c1=4.44, step_c1=0.4744, vref_c31=0.819373, res_c31_s0=3.003, before_s0=3.003, res_c31_s1=3.003, before_s1=3.003, res_c31_s2=3.003, before_s2=3.003, res_c31_s3=3.003, before_s3=3.003, res_c31_s4=3.001, before_s4=3.001, res_c31_s5=3.001, before_s5=3.001, res_c31_s6=3.001, before_s6=3.001, res_c31_s7=3.001, before_s7=3.001, res_c31=3.003, step_c31=0.2641, vref_c62=0.819373, res_c62_s0=0.077, res_c62_s1=0.077, res_c62_s2=0.077, res_c62_s3=0.077, res_c62_s4=0.076, res_c62_s5=0.076, res_c62_s6=0.076, res_c62_s7=0.076, res_c62=0.077, step_c62=7.581, step_mv=0.475, before_mv=3.003, residual_mv=4.44, cpu_min=0.96
 - **offset_design** (ok, 163 CPU s, 164 s):
   - vref_cal=0.806548, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806548, res_c1_s0=5.975, res_c1_s1=5.975, res_c1_s2=5.975, res_c1_s3=5.975, res_c1_s4=6.029, res_c1_s5=6.029, res_c1_s6=6.029, res_c1_s7=6.029, res_c1=6.029, step_c1=0.4567, vref_c31=0.806548, res_c31_s0=4.585, before_s0=1.655, res_c31_s1=4.585, before_s1=1.655, res_c31_s2=4.585, before_s2=1.655, res_c31_s3=4.585, before_s3=1.655, res_c31_s4=4.593, before_s4=1.663, res_c31_s5=4.593, before_s5=1.663, res_c31_s6=4.593, before_s6=1.663, res_c31_s7=4.593, before_s7=1.663, res_c31=4.593, step_c31=0.3011, vref_c62=0.806548, res_c62_s0=1.026, res_c62_s1=1.026, res_c62_s2=1.026, res_c62_s3=1.026, res_c62_s4=1.026, res_c62_s5=1.026, res_c62_s6=1.026, res_c62_s7=1.026, res_c62=1.026, step_c62=0.4874, before_mv=1.663, residual_mv=6.029, cpu_min=2.69
 - **delay** (ok, 667 CPU s, 845 s):
@@ -164,6 +167,8 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row slicer_trip_cm missed: 27.037 mV (at most 4) at ss_cold_vqhi temp=-40.0
 - **dly_line** (ok, 121 CPU s, 121 s):
   - range_ps=2668.0, step_ps=26.8, min_step_ps=19.0, duty_err_ps=6.7, gate_width_err_ps=6.7, quiet_max_v=0.001, power_mw=0.961, delay0_ps=914.3
+- **offset** (ok, 50 CPU s, 49 s):
+  - vref_code=38, din_lo_v=0.558631, din_hi_v=1.26, din_mid_v=0.909316, vref_v=0.910348, vref_cal=0.910348, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.910348, res_c1_s0=4.041, res_c1_s1=4.041, res_c1_s2=4.041, res_c1_s3=4.041, res_c1_s4=4.035, res_c1_s5=4.035, res_c1_s6=4.035, res_c1_s7=4.035, res_c1=4.041, step_c1=0.2529, vref_c31=0.910348, res_c31_s0=0.003, before_s0=0.003, res_c31_s1=0.003, before_s1=0.003, res_c31_s2=0.003, before_s2=0.003, res_c31_s3=0.003, before_s3=0.003, res_c31_s4=0.01, before_s4=0.01, res_c31_s5=0.01, before_s5=0.01, res_c31_s6=0.01, before_s6=0.01, res_c31_s7=0.01, before_s7=0.01, res_c31=0.01, step_c31=0.2513, vref_c62=0.910348, res_c62_s0=6.51, res_c62_s1=6.51, res_c62_s2=6.51, res_c62_s3=6.51, res_c62_s4=6.51, res_c62_s5=6.51, res_c62_s6=6.51, res_c62_s7=6.51, res_c62=6.51, step_c62=0.404, step_mv=0.4, before_mv=0.01, residual_mv=6.51, cpu_min=0.81
 - **offset_design** (missed: offset_residual, 162 CPU s, 162 s):
   - vref_cal=0.891448, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891448, res_c1_s0=12.645, res_c1_s1=12.645, res_c1_s2=12.645, res_c1_s3=12.645, res_c1_s4=12.789, res_c1_s5=12.789, res_c1_s6=12.789, res_c1_s7=12.789, res_c1=12.789, step_c1=0.4805, vref_c31=0.891448, res_c31_s0=8.189, before_s0=0.601, res_c31_s1=8.189, before_s1=0.601, res_c31_s2=8.189, before_s2=0.601, res_c31_s3=8.189, before_s3=0.601, res_c31_s4=8.182, before_s4=0.608, res_c31_s5=8.182, before_s5=0.608, res_c31_s6=8.182, before_s6=0.608, res_c31_s7=8.182, before_s7=0.608, res_c31=8.189, step_c31=0.4911, vref_c62=0.891448, res_c62_s0=0.68, res_c62_s1=0.68, res_c62_s2=0.68, res_c62_s3=0.68, res_c62_s4=0.71, res_c62_s5=0.71, res_c62_s6=0.71, res_c62_s7=0.71, res_c62=0.71, step_c62=0.265, before_mv=0.608, residual_mv=12.789, cpu_min=2.68
   - row offset_residual missed: 12.789 mV (max 12) at ss_cold_vqhi, judged by collect.py
@@ -232,6 +237,8 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row slicer_trip_cm missed: 13.032 mV (at most 4) at ss_hot_vqhi temp=105.0
 - **dly_line** (ok, 111 CPU s, 111 s):
   - range_ps=2872.9, step_ps=24.1, min_step_ps=20.8, duty_err_ps=2.9, gate_width_err_ps=2.6, quiet_max_v=0.002, power_mw=1.031, delay0_ps=955.9
+- **offset** (ok, 56 CPU s, 55 s):
+  - vref_code=37, din_lo_v=0.550379, din_hi_v=1.26, din_mid_v=0.90519, vref_v=0.905624, vref_cal=0.905624, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.905624, res_c1_s0=4.766, res_c1_s1=4.766, res_c1_s2=4.766, res_c1_s3=4.766, res_c1_s4=4.758, res_c1_s5=4.758, res_c1_s6=4.758, res_c1_s7=4.758, res_c1=4.766, step_c1=0.2674, vref_c31=0.905624, res_c31_s0=1.709, before_s0=1.709, res_c31_s1=1.709, before_s1=1.709, res_c31_s2=1.709, before_s2=1.709, res_c31_s3=1.709, before_s3=1.709, res_c31_s4=1.7, before_s4=1.7, res_c31_s5=1.7, before_s5=1.7, res_c31_s6=1.7, before_s6=1.7, res_c31_s7=1.7, before_s7=1.7, res_c31=1.709, step_c31=0.2597, vref_c62=0.905624, res_c62_s0=0.14, res_c62_s1=0.14, res_c62_s2=0.14, res_c62_s3=0.14, res_c62_s4=0.13, res_c62_s5=0.13, res_c62_s6=0.13, res_c62_s7=0.13, res_c62=0.14, step_c62=8.54, step_mv=0.267, before_mv=1.709, residual_mv=4.766, cpu_min=0.91
 - **offset_design** (missed: offset_residual, 156 CPU s, 157 s):
   - vref_cal=0.891449, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891449, res_c1_s0=12.092, res_c1_s1=12.092, res_c1_s2=12.092, res_c1_s3=12.092, res_c1_s4=12.217, res_c1_s5=12.217, res_c1_s6=12.217, res_c1_s7=12.217, res_c1=12.217, step_c1=0.4999, vref_c31=0.891449, res_c31_s0=8.782, before_s0=0.008, res_c31_s1=8.782, before_s1=0.008, res_c31_s2=8.782, before_s2=0.008, res_c31_s3=8.782, before_s3=0.008, res_c31_s4=8.796, before_s4=0.006, res_c31_s5=8.796, before_s5=0.006, res_c31_s6=8.796, before_s6=0.006, res_c31_s7=8.796, before_s7=0.006, res_c31=8.796, step_c31=0.258, vref_c62=0.891449, res_c62_s0=2.68, res_c62_s1=2.68, res_c62_s2=2.68, res_c62_s3=2.68, res_c62_s4=2.67, res_c62_s5=2.67, res_c62_s6=2.67, res_c62_s7=2.67, res_c62=2.68, step_c62=0.258, before_mv=0.008, residual_mv=12.217, cpu_min=2.57
   - row offset_residual missed: 12.217 mV (max 12) at ss_hot_vqhi, judged by collect.py
@@ -301,6 +308,8 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row slicer_trip_cm missed: 11.56 mV (at most 4) at ff_hot temp=105.0
 - **dly_line** (ok, 112 CPU s, 112 s):
   - range_ps=1790.1, step_ps=15.7, min_step_ps=6.5, duty_err_ps=4.0, gate_width_err_ps=3.8, quiet_max_v=0.000, power_mw=1.315, delay0_ps=568.5
+- **offset** (ok, 61 CPU s, 60 s):
+  - vref_code=46, din_lo_v=0.633661, din_hi_v=1.26, din_mid_v=0.946831, vref_v=0.94815, vref_cal=0.94815, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.94815, res_c1_s0=7.073, res_c1_s1=7.073, res_c1_s2=7.073, res_c1_s3=7.073, res_c1_s4=7.083, res_c1_s5=7.083, res_c1_s6=7.083, res_c1_s7=7.083, res_c1=7.083, step_c1=0.2527, vref_c31=0.94815, res_c31_s0=2.537, before_s0=8.397, res_c31_s1=2.537, before_s1=8.397, res_c31_s2=2.537, before_s2=8.397, res_c31_s3=2.537, before_s3=8.397, res_c31_s4=2.536, before_s4=8.396, res_c31_s5=2.536, before_s5=8.396, res_c31_s6=2.536, before_s6=8.396, res_c31_s7=2.536, before_s7=8.396, res_c31=2.537, step_c31=0.2534, vref_c62=0.94815, res_c62_s0=0.06, res_c62_s1=0.06, res_c62_s2=0.06, res_c62_s3=0.06, res_c62_s4=0.06, res_c62_s5=0.06, res_c62_s6=0.06, res_c62_s7=0.06, res_c62=0.06, step_c62=13.046, step_mv=0.253, before_mv=8.397, residual_mv=7.083, cpu_min=1.00
 - **offset_design** (ok, 176 CPU s, 177 s):
   - vref_cal=0.891452, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.891452, res_c1_s0=9.81, res_c1_s1=9.81, res_c1_s2=9.81, res_c1_s3=9.81, res_c1_s4=9.808, res_c1_s5=9.808, res_c1_s6=9.808, res_c1_s7=9.808, res_c1=9.81, step_c1=0.5008, vref_c31=0.891452, res_c31_s0=5.241, before_s0=2.311, res_c31_s1=5.241, before_s1=2.311, res_c31_s2=5.241, before_s2=2.311, res_c31_s3=5.241, before_s3=2.311, res_c31_s4=5.113, before_s4=2.183, res_c31_s5=5.113, before_s5=2.183, res_c31_s6=5.113, before_s6=2.183, res_c31_s7=5.113, before_s7=2.183, res_c31=5.241, step_c31=0.5003, vref_c62=0.891452, res_c62_s0=0.15, res_c62_s1=0.15, res_c62_s2=0.15, res_c62_s3=0.15, res_c62_s4=0.15, res_c62_s5=0.15, res_c62_s6=0.15, res_c62_s7=0.15, res_c62=0.15, step_c62=0.5, before_mv=2.311, residual_mv=9.81, cpu_min=2.91
 - **delay** (ok, 616 CPU s, 801 s):
@@ -368,6 +377,8 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row slicer_trip_cm missed: 12.407 mV (at most 4) at ff_hot_lowv temp=105.0
 - **dly_line** (ok, 99 CPU s, 99 s):
   - range_ps=2051.0, step_ps=17.3, min_step_ps=10.8, duty_err_ps=3.5, gate_width_err_ps=3.1, quiet_max_v=0.000, power_mw=1.051, delay0_ps=654.9
+- **offset** (ok, 64 CPU s, 64 s):
+  - vref_code=45, din_lo_v=0.570261, din_hi_v=1.14, din_mid_v=0.855131, vref_v=0.85358, vref_cal=0.85358, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.85358, res_c1_s0=6.7, res_c1_s1=6.7, res_c1_s2=6.7, res_c1_s3=6.7, res_c1_s4=6.583, res_c1_s5=6.583, res_c1_s6=6.583, res_c1_s7=6.583, res_c1=6.7, step_c1=0.4972, vref_c31=0.85358, res_c31_s0=3.548, before_s0=9.408, res_c31_s1=3.548, before_s1=9.408, res_c31_s2=3.548, before_s2=9.408, res_c31_s3=3.548, before_s3=9.408, res_c31_s4=4.044, before_s4=9.904, res_c31_s5=4.044, before_s5=9.904, res_c31_s6=4.044, before_s6=9.904, res_c31_s7=4.044, before_s7=9.904, res_c31=4.044, step_c31=0.2523, vref_c62=0.85358, res_c62_s0=0.08, res_c62_s1=0.08, res_c62_s2=0.08, res_c62_s3=0.08, res_c62_s4=0.07, res_c62_s5=0.07, res_c62_s6=0.07, res_c62_s7=0.07, res_c62=0.08, step_c62=12.057, step_mv=0.497, before_mv=9.904, residual_mv=6.7, cpu_min=1.05
 - **offset_design** (ok, 163 CPU s, 163 s):
   - vref_cal=0.806573, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806573, res_c1_s0=9.836, res_c1_s1=9.836, res_c1_s2=9.836, res_c1_s3=9.836, res_c1_s4=9.834, res_c1_s5=9.834, res_c1_s6=9.834, res_c1_s7=9.834, res_c1=9.836, step_c1=0.4989, vref_c31=0.806573, res_c31_s0=6.126, before_s0=3.196, res_c31_s1=6.126, before_s1=3.196, res_c31_s2=6.126, before_s2=3.196, res_c31_s3=6.126, before_s3=3.196, res_c31_s4=6.26, before_s4=3.33, res_c31_s5=6.26, before_s5=3.33, res_c31_s6=6.26, before_s6=3.33, res_c31_s7=6.26, before_s7=3.33, res_c31=6.26, step_c31=0.4998, vref_c62=0.806573, res_c62_s0=0.138, res_c62_s1=0.138, res_c62_s2=0.138, res_c62_s3=0.138, res_c62_s4=0.137, res_c62_s5=0.137, res_c62_s6=0.137, res_c62_s7=0.137, res_c62=0.138, step_c62=0.4957, before_mv=3.33, residual_mv=9.836, cpu_min=2.69
 - **delay** (ok, 600 CPU s, 786 s):
@@ -435,6 +446,8 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row slicer_trip_cm missed: 12.407 mV (at most 4) at ff_hot_lowv_vqhi temp=105.0
 - **dly_line** (ok, 117 CPU s, 117 s):
   - range_ps=2051.0, step_ps=17.3, min_step_ps=10.8, duty_err_ps=3.5, gate_width_err_ps=3.1, quiet_max_v=0.000, power_mw=1.051, delay0_ps=654.9
+- **offset** (ok, 66 CPU s, 66 s):
+  - vref_code=46, din_lo_v=0.633661, din_hi_v=1.26, din_mid_v=0.94683, vref_v=0.94815, vref_cal=0.94815, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.94815, res_c1_s0=11.351, res_c1_s1=11.351, res_c1_s2=11.351, res_c1_s3=11.351, res_c1_s4=11.102, res_c1_s5=11.102, res_c1_s6=11.102, res_c1_s7=11.102, res_c1=11.351, step_c1=0.2519, vref_c31=0.94815, res_c31_s0=6.301, before_s0=6.301, res_c31_s1=6.301, before_s1=6.301, res_c31_s2=6.301, before_s2=6.301, res_c31_s3=6.301, before_s3=6.301, res_c31_s4=6.308, before_s4=6.308, res_c31_s5=6.308, before_s5=6.308, res_c31_s6=6.308, before_s6=6.308, res_c31_s7=6.308, before_s7=6.308, res_c31=6.308, step_c31=0.2522, vref_c62=0.94815, res_c62_s0=0.09, res_c62_s1=0.09, res_c62_s2=0.09, res_c62_s3=0.09, res_c62_s4=0.07, res_c62_s5=0.07, res_c62_s6=0.07, res_c62_s7=0.07, res_c62=0.09, step_c62=21.608, step_mv=0.252, before_mv=6.308, residual_mv=11.351, cpu_min=1.09
 - **offset_design** (missed: offset_residual, 157 CPU s, 158 s):
   - vref_cal=0.891452, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891452, res_c1_s0=14.283, res_c1_s1=14.283, res_c1_s2=14.283, res_c1_s3=14.283, res_c1_s4=14.278, res_c1_s5=14.278, res_c1_s6=14.278, res_c1_s7=14.278, res_c1=14.283, step_c1=0.4923, vref_c31=0.891452, res_c31_s0=9.63, before_s0=0.84, res_c31_s1=9.63, before_s1=0.84, res_c31_s2=9.63, before_s2=0.84, res_c31_s3=9.63, before_s3=0.84, res_c31_s4=9.748, before_s4=0.958, res_c31_s5=9.748, before_s5=0.958, res_c31_s6=9.748, before_s6=0.958, res_c31_s7=9.748, before_s7=0.958, res_c31=9.748, step_c31=0.4968, vref_c62=0.891452, res_c62_s0=3.03, res_c62_s1=3.03, res_c62_s2=3.03, res_c62_s3=3.03, res_c62_s4=3.15, res_c62_s5=3.15, res_c62_s6=3.15, res_c62_s7=3.15, res_c62=3.15, step_c62=0.49, before_mv=0.958, residual_mv=14.283, cpu_min=2.60
   - row offset_residual missed: 14.283 mV (max 12) at ff_hot_lowv_vqhi, judged by collect.py
@@ -503,6 +516,8 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row slicer_trip_cm missed: 10.961 mV (at most 4) at ff_cold_vqlo temp=-40.0
 - **dly_line** (ok, 105 CPU s, 104 s):
   - range_ps=1607.0, step_ps=14.0, min_step_ps=8.8, duty_err_ps=4.3, gate_width_err_ps=4.2, quiet_max_v=0.000, power_mw=1.178, delay0_ps=521.4
+- **offset** (ok, 76 CPU s, 76 s):
+  - vref_code=46, din_lo_v=0.575244, din_hi_v=1.14, din_mid_v=0.857622, vref_v=0.857849, vref_cal=0.857849, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.857849, res_c1_s0=5.276, res_c1_s1=5.276, res_c1_s2=5.276, res_c1_s3=5.276, res_c1_s4=5.148, res_c1_s5=5.148, res_c1_s6=5.148, res_c1_s7=5.148, res_c1=5.276, step_c1=0.4977, vref_c31=0.857849, res_c31_s0=3.107, before_s0=8.967, res_c31_s1=3.107, before_s1=8.967, res_c31_s2=3.107, before_s2=8.967, res_c31_s3=3.107, before_s3=8.967, res_c31_s4=3.106, before_s4=8.966, res_c31_s5=3.106, before_s5=8.966, res_c31_s6=3.106, before_s6=8.966, res_c31_s7=3.106, before_s7=8.966, res_c31=3.107, step_c31=0.2524, vref_c62=0.857849, res_c62_s0=0.03, res_c62_s1=0.03, res_c62_s2=0.03, res_c62_s3=0.03, res_c62_s4=0.02, res_c62_s5=0.02, res_c62_s6=0.02, res_c62_s7=0.02, res_c62=0.03, step_c62=9.117, step_mv=0.498, before_mv=8.967, residual_mv=5.276, cpu_min=1.25
 - **offset_design** (ok, 237 CPU s, 238 s):
   - vref_cal=0.806549, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806549, res_c1_s0=8.939, res_c1_s1=8.939, res_c1_s2=8.939, res_c1_s3=8.939, res_c1_s4=8.948, res_c1_s5=8.948, res_c1_s6=8.948, res_c1_s7=8.948, res_c1=8.948, step_c1=0.4018, vref_c31=0.806549, res_c31_s0=5.66, before_s0=2.73, res_c31_s1=5.66, before_s1=2.73, res_c31_s2=5.66, before_s2=2.73, res_c31_s3=5.66, before_s3=2.73, res_c31_s4=5.661, before_s4=2.731, res_c31_s5=5.661, before_s5=2.731, res_c31_s6=5.661, before_s6=2.731, res_c31_s7=5.661, before_s7=2.731, res_c31=5.661, step_c31=0.2856, vref_c62=0.806549, res_c62_s0=0.268, res_c62_s1=0.268, res_c62_s2=0.268, res_c62_s3=0.268, res_c62_s4=0.268, res_c62_s5=0.268, res_c62_s6=0.268, res_c62_s7=0.268, res_c62=0.268, step_c62=0.4855, before_mv=2.731, residual_mv=8.948, cpu_min=3.92
 - **delay** (ok, 710 CPU s, 788 s):
@@ -570,6 +585,8 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row slicer_trip_cm missed: 13.135 mV (at most 4) at tt_lowv_vqhi temp=27.0
 - **dly_line** (ok, 97 CPU s, 97 s):
   - range_ps=2346.8, step_ps=20.1, min_step_ps=17.7, duty_err_ps=3.1, gate_width_err_ps=3.0, quiet_max_v=0.000, power_mw=0.985, delay0_ps=767.0
+- **offset** (ok, 60 CPU s, 60 s):
+  - vref_code=42, din_lo_v=0.59478, din_hi_v=1.26, din_mid_v=0.92739, vref_v=0.929248, vref_cal=0.929248, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.929248, res_c1_s0=8.071, res_c1_s1=8.071, res_c1_s2=8.071, res_c1_s3=8.071, res_c1_s4=8.089, res_c1_s5=8.089, res_c1_s6=8.089, res_c1_s7=8.089, res_c1=8.089, step_c1=0.2501, vref_c31=0.929248, res_c31_s0=2.293, before_s0=2.293, res_c31_s1=2.293, before_s1=2.293, res_c31_s2=2.293, before_s2=2.293, res_c31_s3=2.293, before_s3=2.293, res_c31_s4=2.538, before_s4=2.538, res_c31_s5=2.538, before_s5=2.538, res_c31_s6=2.538, before_s6=2.538, res_c31_s7=2.538, before_s7=2.538, res_c31=2.538, step_c31=0.2513, vref_c62=0.929248, res_c62_s0=0.08, res_c62_s1=0.08, res_c62_s2=0.08, res_c62_s3=0.08, res_c62_s4=0.06, res_c62_s5=0.06, res_c62_s6=0.06, res_c62_s7=0.06, res_c62=0.08, step_c62=15.07, step_mv=0.25, before_mv=2.538, residual_mv=8.089, cpu_min=0.98
 - **offset_design** (missed: offset_residual, 159 CPU s, 160 s):
   - vref_cal=0.891448, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891448, res_c1_s0=13.411, res_c1_s1=13.411, res_c1_s2=13.411, res_c1_s3=13.411, res_c1_s4=13.281, res_c1_s5=13.281, res_c1_s6=13.281, res_c1_s7=13.281, res_c1=13.411, step_c1=0.4995, vref_c31=0.891448, res_c31_s0=8.237, before_s0=0.553, res_c31_s1=8.237, before_s1=0.553, res_c31_s2=8.237, before_s2=0.553, res_c31_s3=8.237, before_s3=0.553, res_c31_s4=8.248, before_s4=0.542, res_c31_s5=8.248, before_s5=0.542, res_c31_s6=8.248, before_s6=0.542, res_c31_s7=8.248, before_s7=0.542, res_c31=8.248, step_c31=0.4927, vref_c62=0.891448, res_c62_s0=1.01, res_c62_s1=1.01, res_c62_s2=1.01, res_c62_s3=1.01, res_c62_s4=1.14, res_c62_s5=1.14, res_c62_s6=1.14, res_c62_s7=1.14, res_c62=1.14, step_c62=0.499, before_mv=0.553, residual_mv=13.411, cpu_min=2.62
   - row offset_residual missed: 13.411 mV (max 12) at tt_lowv_vqhi, judged by collect.py
@@ -638,6 +655,8 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row slicer_trip_cm missed: 10.533 mV (at most 4) at ss_rclow temp=105.0
 - **dly_line** (ok, 99 CPU s, 98 s):
   - range_ps=2872.9, step_ps=24.1, min_step_ps=20.8, duty_err_ps=2.9, gate_width_err_ps=2.6, quiet_max_v=0.002, power_mw=1.031, delay0_ps=955.9
+- **offset** (ok, 52 CPU s, 52 s):
+  - vref_code=45, din_lo_v=0.565656, din_hi_v=1.14, din_mid_v=0.852828, vref_v=0.853575, vref_cal=0.853575, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.853575, res_c1_s0=3.569, res_c1_s1=3.569, res_c1_s2=3.569, res_c1_s3=3.569, res_c1_s4=3.547, res_c1_s5=3.547, res_c1_s6=3.547, res_c1_s7=3.547, res_c1=3.569, step_c1=0.2552, vref_c31=0.853575, res_c31_s0=1.992, before_s0=7.852, res_c31_s1=1.992, before_s1=7.852, res_c31_s2=1.992, before_s2=7.852, res_c31_s3=1.992, before_s3=7.852, res_c31_s4=1.989, before_s4=7.849, res_c31_s5=1.989, before_s5=7.849, res_c31_s6=1.989, before_s6=7.849, res_c31_s7=1.989, before_s7=7.849, res_c31=1.992, step_c31=0.2564, vref_c62=0.853575, res_c62_s0=0.12, res_c62_s1=0.12, res_c62_s2=0.12, res_c62_s3=0.12, res_c62_s4=0.11, res_c62_s5=0.11, res_c62_s6=0.11, res_c62_s7=0.11, res_c62=0.12, step_c62=6.12, step_mv=0.256, before_mv=7.852, residual_mv=3.569, cpu_min=0.86
 - **offset_design** (ok, 165 CPU s, 165 s):
   - vref_cal=0.806551, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806551, res_c1_s0=9.632, res_c1_s1=9.632, res_c1_s2=9.632, res_c1_s3=9.632, res_c1_s4=10.052, res_c1_s5=10.052, res_c1_s6=10.052, res_c1_s7=10.052, res_c1=10.052, step_c1=0, vref_c31=0.806551, res_c31_s0=6.64, before_s0=3.71, res_c31_s1=6.64, before_s1=3.71, res_c31_s2=6.64, before_s2=3.71, res_c31_s3=6.64, before_s3=3.71, res_c31_s4=6.64, before_s4=3.71, res_c31_s5=6.64, before_s5=3.71, res_c31_s6=6.64, before_s6=3.71, res_c31_s7=6.64, before_s7=3.71, res_c31=6.64, step_c31=0.2619, vref_c62=0.806551, res_c62_s0=0.07, res_c62_s1=0.07, res_c62_s2=0.07, res_c62_s3=0.07, res_c62_s4=0.073, res_c62_s5=0.073, res_c62_s6=0.073, res_c62_s7=0.073, res_c62=0.073, step_c62=0.4891, before_mv=3.71, residual_mv=10.052, cpu_min=2.72
 - **delay** (ok, 622 CPU s, 677 s):
@@ -705,6 +724,8 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row slicer_trip_cm missed: 14.155 mV (at most 4) at ff_rchigh temp=-40.0
 - **dly_line** (ok, 119 CPU s, 118 s):
   - range_ps=1607.0, step_ps=14.0, min_step_ps=8.8, duty_err_ps=4.3, gate_width_err_ps=4.2, quiet_max_v=0.000, power_mw=1.178, delay0_ps=521.4
+- **offset** (ok, 75 CPU s, 75 s):
+  - vref_code=38, din_lo_v=0.563137, din_hi_v=1.26, din_mid_v=0.911569, vref_v=0.910348, vref_cal=0.910348, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.910348, res_c1_s0=6.338, res_c1_s1=6.338, res_c1_s2=6.338, res_c1_s3=6.338, res_c1_s4=6.341, res_c1_s5=6.341, res_c1_s6=6.341, res_c1_s7=6.341, res_c1=6.341, step_c1=0.2548, vref_c31=0.910348, res_c31_s0=1.571, before_s0=1.571, res_c31_s1=1.571, before_s1=1.571, res_c31_s2=1.571, before_s2=1.571, res_c31_s3=1.571, before_s3=1.571, res_c31_s4=1.572, before_s4=1.572, res_c31_s5=1.572, before_s5=1.572, res_c31_s6=1.572, before_s6=1.572, res_c31_s7=1.572, before_s7=1.572, res_c31=1.572, step_c31=0.2512, vref_c62=0.910348, res_c62_s0=0.04, res_c62_s1=0.04, res_c62_s2=0.04, res_c62_s3=0.04, res_c62_s4=0.03, res_c62_s5=0.03, res_c62_s6=0.03, res_c62_s7=0.03, res_c62=0.04, step_c62=11.498, step_mv=0.255, before_mv=1.572, residual_mv=6.341, cpu_min=1.24
 - **offset_design** (ok, 254 CPU s, 255 s):
   - vref_cal=0.891448, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.891448, res_c1_s0=6.599, res_c1_s1=6.599, res_c1_s2=6.599, res_c1_s3=6.599, res_c1_s4=6.605, res_c1_s5=6.605, res_c1_s6=6.605, res_c1_s7=6.605, res_c1=6.605, step_c1=0.259, vref_c31=0.891448, res_c31_s0=2.057, before_s0=0.873, res_c31_s1=2.057, before_s1=0.873, res_c31_s2=2.057, before_s2=0.873, res_c31_s3=2.057, before_s3=0.873, res_c31_s4=2.052, before_s4=0.878, res_c31_s5=2.052, before_s5=0.878, res_c31_s6=2.052, before_s6=0.878, res_c31_s7=2.052, before_s7=0.878, res_c31=2.057, step_c31=0.2515, vref_c62=0.891448, res_c62_s0=3.8, res_c62_s1=3.8, res_c62_s2=3.8, res_c62_s3=3.8, res_c62_s4=3.8, res_c62_s5=3.8, res_c62_s6=3.8, res_c62_s7=3.8, res_c62=3.8, step_c62=0.5, before_mv=0.878, residual_mv=6.605, cpu_min=4.21
 - **delay** (ok, 635 CPU s, 852 s):
@@ -772,6 +793,8 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row slicer_trip_cm missed: 18.058 mV (at most 4) at sf_hot temp=105.0
 - **dly_line** (ok, 109 CPU s, 108 s):
   - range_ps=2392.4, step_ps=19.7, min_step_ps=18.2, duty_err_ps=2.3, gate_width_err_ps=1.6, quiet_max_v=0.000, power_mw=1.016, delay0_ps=758.2
+- **offset** (ok, 55 CPU s, 55 s):
+  - vref_code=36, din_lo_v=0.494, din_hi_v=1.14, din_mid_v=0.817, vref_v=0.815124, vref_cal=0.815124, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.815124, res_c1_s0=5.146, res_c1_s1=5.146, res_c1_s2=5.146, res_c1_s3=5.146, res_c1_s4=5.02, res_c1_s5=5.02, res_c1_s6=5.02, res_c1_s7=5.02, res_c1=5.146, step_c1=0.4884, vref_c31=0.815124, res_c31_s0=1.485, before_s0=1.485, res_c31_s1=1.485, before_s1=1.485, res_c31_s2=1.485, before_s2=1.485, res_c31_s3=1.485, before_s3=1.485, res_c31_s4=1.482, before_s4=1.482, res_c31_s5=1.482, before_s5=1.482, res_c31_s6=1.482, before_s6=1.482, res_c31_s7=1.482, before_s7=1.482, res_c31=1.485, step_c31=0.256, vref_c62=0.815124, res_c62_s0=0.076, res_c62_s1=0.076, res_c62_s2=0.076, res_c62_s3=0.076, res_c62_s4=0.085, res_c62_s5=0.085, res_c62_s6=0.085, res_c62_s7=0.085, res_c62=0.085, step_c62=8.644, step_mv=0.489, before_mv=1.485, residual_mv=5.146, cpu_min=0.91
 - **offset_design** (ok, 165 CPU s, 166 s):
   - vref_cal=0.806581, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.806581, res_c1_s0=11.329, res_c1_s1=11.329, res_c1_s2=11.329, res_c1_s3=11.329, res_c1_s4=11.329, res_c1_s5=11.329, res_c1_s6=11.329, res_c1_s7=11.329, res_c1=11.329, step_c1=0.2634, vref_c31=0.806581, res_c31_s0=8.043, before_s0=0.747, res_c31_s1=8.043, before_s1=0.747, res_c31_s2=8.043, before_s2=0.747, res_c31_s3=8.043, before_s3=0.747, res_c31_s4=8.179, before_s4=0.611, res_c31_s5=8.179, before_s5=0.611, res_c31_s6=8.179, before_s6=0.611, res_c31_s7=8.179, before_s7=0.611, res_c31=8.179, step_c31=0.4989, vref_c62=0.806581, res_c62_s0=2.476, res_c62_s1=2.476, res_c62_s2=2.476, res_c62_s3=2.476, res_c62_s4=2.6, res_c62_s5=2.6, res_c62_s6=2.6, res_c62_s7=2.6, res_c62=2.6, step_c62=0.4968, before_mv=0.747, residual_mv=11.329, cpu_min=2.73
 - **delay** (ok, 582 CPU s, 788 s):
@@ -839,6 +862,8 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row slicer_trip_cm missed: 7.395 mV (at most 4) at fs_cold temp=-40.0
 - **dly_line** (ok, 122 CPU s, 121 s):
   - range_ps=1878.4, step_ps=16.2, min_step_ps=9.9, duty_err_ps=2.1, gate_width_err_ps=2.1, quiet_max_v=0.000, power_mw=1.198, delay0_ps=627.9
+- **offset** (ok, 73 CPU s, 73 s):
+  - vref_code=47, din_lo_v=0.644499, din_hi_v=1.26, din_mid_v=0.952249, vref_v=0.952874, vref_cal=0.952874, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.952874, res_c1_s0=4.245, res_c1_s1=4.245, res_c1_s2=4.245, res_c1_s3=4.245, res_c1_s4=4.112, res_c1_s5=4.112, res_c1_s6=4.112, res_c1_s7=4.112, res_c1=4.245, step_c1=0.4977, vref_c31=0.952874, res_c31_s0=2.087, before_s0=7.947, res_c31_s1=2.087, before_s1=7.947, res_c31_s2=2.087, before_s2=7.947, res_c31_s3=2.087, before_s3=7.947, res_c31_s4=2.085, before_s4=7.945, res_c31_s5=2.085, before_s5=7.945, res_c31_s6=2.085, before_s6=7.945, res_c31_s7=2.085, before_s7=7.945, res_c31=2.087, step_c31=0.2509, vref_c62=0.952874, res_c62_s0=0.04, res_c62_s1=0.04, res_c62_s2=0.04, res_c62_s3=0.04, res_c62_s4=0.03, res_c62_s5=0.03, res_c62_s6=0.03, res_c62_s7=0.03, res_c62=0.04, step_c62=7.064, step_mv=0.498, before_mv=7.947, residual_mv=4.245, cpu_min=1.20
 - **offset_design** (ok, 171 CPU s, 172 s):
   - vref_cal=0.891449, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.891449, res_c1_s0=9.617, res_c1_s1=9.617, res_c1_s2=9.617, res_c1_s3=9.617, res_c1_s4=9.447, res_c1_s5=9.447, res_c1_s6=9.447, res_c1_s7=9.447, res_c1=9.617, step_c1=0.4813, vref_c31=0.891449, res_c31_s0=6.396, before_s0=3.466, res_c31_s1=6.396, before_s1=3.466, res_c31_s2=6.396, before_s2=3.466, res_c31_s3=6.396, before_s3=3.466, res_c31_s4=6.404, before_s4=3.474, res_c31_s5=6.404, before_s5=3.474, res_c31_s6=6.404, before_s6=3.474, res_c31_s7=6.404, before_s7=3.474, res_c31=6.404, step_c31=0.5006, vref_c62=0.891449, res_c62_s0=0.61, res_c62_s1=0.61, res_c62_s2=0.61, res_c62_s3=0.61, res_c62_s4=0.74, res_c62_s5=0.74, res_c62_s6=0.74, res_c62_s7=0.74, res_c62=0.74, step_c62=0.497, before_mv=3.474, residual_mv=9.617, cpu_min=2.82
 - **delay** (ok, 616 CPU s, 901 s):

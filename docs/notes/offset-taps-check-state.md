@@ -46,3 +46,14 @@ cold op and prints the 64 taps from it. The check then compares the same circuit
 state, each from a cold start. It costs offset_dc.sp one op: 8.78 against 5.67 CPU-seconds on the
 sf_hot copy, about 3 CPU-seconds a run, some 3 CPU-minutes for CI's 60 offset runs. The code
 choice, the other decks and the figures are unchanged.
+
+**Runs with the fix.** The sweep's offset runs at the twelve crossed points on commit f2c50b2 (the bench of commit f106554)
+(records sweep/runs/POINT.offset.log; `KEEP=1 JOBS=2 BENCHES=offset bash sweep/run.sh`): every run
+ended with status 0, the taps within 0.1 to 0.5 uV at the six points with VDDQ 1.14 V (sf_hot
+0.5 uV) and within 3.7 to 4.9 uV at the six with VDDQ 1.26 V. The latter is the echo's six
+significant digits on taps above 1 V (up to 5 uV): on a copy of the ff_hot run, offset_dc.sp's
+last op and offset_op.sp's op are the same solution to the last digit of `print all` on every node.
+At the eleven points that had run before (commit 37d18eb) all 58 figures of each record are the
+same. Under mismatch, `signoff sim signoff/lane.toml offset --corner tt --samples 2 -j 2` (run
+build/off_tt_s2 on commit f2c50b2): both samples' taps within 0.5 uV, so the reset kept each
+run's sample; residual 8.204 and 9.096 mV, 133.5 CPU-seconds for the two.
