@@ -1,8 +1,9 @@
 # offset bench: the taps check at sf, 105 C (the decks' states)
 
 **What stopped.** In the sweep's run of the offset bench at the crossed point sf_hot (sf, VDD
-1.71 V, VDDQ 1.14 V, 105 C, res/cap high; record sweep/runs/sf_hot.offset.log on commit 37d18eb,
-`signoff sim sweep/pvt.toml offset --corner sf_hot --at temp=105 --samples 0`) the bench stopped
+1.71 V, VDDQ 1.14 V, 105 C, res/cap high; `signoff sim sweep/pvt.toml offset --corner sf_hot --at
+temp=105 --samples 0` by sweep/run.sh on commit 37d18eb; its record was not committed, the run
+with the fix below replaced it in sweep/runs/) the bench stopped
 at its check that offset_dc.sp and offset_op.sp drew the same mismatch sample: vref's tap 0 read
 0.661188 V in offset_dc.sp against 0.661213 V in offset_op.sp, and every tap lay 19.6 to 31.4 uV
 apart, against the check's 10 uV. It was the nominal run: there was no sample to differ. At the
