@@ -11,7 +11,7 @@
 #   make plots      the committed PNGs: channel, eye, training trace (needs matplotlib; not CI)
 #   make block B=strongarm CORNER=ss    one design bench at one corner
 #   make sweep-pvt  the link bench and every leaf block's bench at the twelve crossed PVT points
-#                   (sweep/run.sh, 3 runs at once, about 9 CPU-hours; not CI): a record of each
+#                   (sweep/run.sh, 3 runs at once, about 7 CPU-hours; not CI): a record of each
 #                   run in sweep/runs/, and sweep/results.md written from the records
 #
 # signoff is the project's sign-off command (see its `signoff help`); only SIGNOFF PASS is
