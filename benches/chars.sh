@@ -45,7 +45,8 @@ t0_ps=$(awk -v u="$ui_ps" 'BEGIN { printf "%.3f", 24 * u }')   # first DQ bit; D
 say "rate $rate Gb/s, UI $ui_ps ps, corner $SIGNOFF_CORNER, vdd $vdd, vddq $SIGNOFF_VDDQ"
 
 # Transient options of the characterisation's runs: the KLU solver for their sparse matrices, and
-# steps of at most 20 ps between the edges that set them (tran below). The delay table's run once
+# steps of at most 20 ps between the edges that set them (tran below; the delay table's deck 10 ps,
+# at 1b). The delay table's run once
 # stopped at a code step with KLU and with the default solver alike, each such step on a stimulus
 # edge point; the steps have since moved off them (docs/notes/coincident-breakpoints.md), and with
 # KLU the run at tt gave the same 48 edge times as the default solver within 0.01 ps, in
@@ -201,22 +202,39 @@ dac_table() {
 # 6 UI, code 112's clk1 edges at tt fell on the search's two ends, 0.83 UI either side of clk0's,
 # once the stimulus's edges became straight ramps, and the run failed), before the next code's
 # step at 6.5 UI (DQS edges leave the
-# driver at T0 + m UI, rising for even m). Each edge starts as a sentinel (R12). Every step of a
+# driver at td + m UI, rising for even m; td below). Each edge starts as a sentinel (R12). Every step of a
 # control source (code, reset) lies half a UI from the stimulus's edge points: a step that met an
 # edge point within rounding stopped the run, "Timestep too small"; so does every run's end time
 # (docs/notes/coincident-breakpoints.md). The line is a coarse chain
 # and mux followed by a separate fine stage, so its delay is the sum of a coarse part and a fine
 # part: the 16 coarse codes (fine 0) and the 7 fine codes (coarse 0) are measured, and code 127
 # (coarse 15, fine 7) checks the sum; the table of all 128 codes is composed from them below.
+# Settling: the strobe runs from 2 UI, and the first window (code 0) starts at the deck's own T0,
+# td, 28 UI after the lane's T0, so the strobe path has run 50 UI (42 ns) when code 0's edges are
+# read. From the operating point, with DQS parked low, the first edges come off: the channel's
+# crossings drift as the strobe's mean leaves the parked level, and dqs_rx's delays drift for tens
+# of ns. Read at 17 ns of strobe, as before, code 0's clk1 edge came 16 ps early and its clk0 edge
+# 2 ps late at ss_hot_vqhi (a run of this deck with code 0 held), and code 0 enters every code of
+# the table: code 127 missed its sum by up to 20 ps. At 45 ns each is within 2 ps of its value at
+# 70 ns (docs/notes/delay-table-settling.md). td is T0 plus an even number of UI, so the phases
+# against the launches are the lane's.
+# Time step: at most 10 ps. At ff, against 5 ps, 20 ps read the codes 10 to 28 ps late, up to
+# 6 ps apart from code to code, and code 127 missed its sum by 8.8 ps; 10 ps read them 2 to 6 ps
+# late, in a smooth run (-0.8 ps at code 127); a tighter truncation error (trtol 1) with 20 ps did
+# as well as 10 ps for more CPU (docs/notes/delay-table-settling.md).
 win_ui=6
+del_settle_ui=28
+del_tmax_ps=10
+td_ps=$(awk -v t="$t0_ps" -v u="$ui_ps" -v s="$del_settle_ui" 'BEGIN { printf "%.3f", t + s * u }')
+del_lead=$((24 + del_settle_ui - 2))
 mcodes="0 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 1 2 3 4 5 6 7 127"
 nwin=$(echo $mcodes | wc -w)
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
-tdel_end_ps=$(awk -v u="$ui_ps" -v t="$t0_ps" -v w="$win_ui" -v n="$nwin" 'BEGIN { printf "%.3f", t + (n * w + 2.5) * u }')
+tdel_end_ps=$(awk -v u="$ui_ps" -v t="$td_ps" -v w="$win_ui" -v n="$nwin" 'BEGIN { printf "%.3f", t + (n * w + 2.5) * u }')
 nbits_del=$((nwin * win_ui + 4))
-"$chosel" stim --ui-ps "$ui_ps" --t0-ps "$t0_ps" --bits "$nbits_del" --edge-ps 100 \
-    --dq zero --aga zero --agb zero --dqs clock --out stim_delays.spice --sent sent_delays.txt
-awk -v u="$ui_ps" -v t="$t0_ps" -v w="$win_ui" -v vdd="$vdd" -v list="$mcodes" 'BEGIN {
+"$chosel" stim --ui-ps "$ui_ps" --t0-ps "$td_ps" --bits "$nbits_del" --edge-ps 100 \
+    --dq zero --aga zero --agb zero --dqs clock --dqs-lead-bits "$del_lead" --out stim_delays.spice --sent sent_delays.txt
+awk -v u="$ui_ps" -v t="$td_ps" -v w="$win_ui" -v vdd="$vdd" -v list="$mcodes" 'BEGIN {
     n = split(list, code, " ")
     for (b = 6; b >= 0; b--) {
         printf "Vdl%d dl%d 0 PWL(0 %g", b, b, (int(code[1] / 2^b) % 2) * vdd
@@ -229,8 +247,8 @@ awk -v u="$ui_ps" -v t="$t0_ps" -v w="$win_ui" -v vdd="$vdd" -v list="$mcodes" '
         printf ")\n"
     } }' > dl_steps.spice
 meas_lines=$(i=0; for c in $mcodes; do
-    ts=$(awk -v t="$t0_ps" -v u="$ui_ps" -v i="$i" -v w="$win_ui" 'BEGIN { printf "%.6e", (t + (i * w + 4) * u) * 1e-12 }')
-    te=$(awk -v t="$t0_ps" -v u="$ui_ps" -v i="$i" -v w="$win_ui" 'BEGIN { printf "%.6e", (t + (i * w + 6.3) * u) * 1e-12 }')
+    ts=$(awk -v t="$td_ps" -v u="$ui_ps" -v i="$i" -v w="$win_ui" 'BEGIN { printf "%.6e", (t + (i * w + 4) * u) * 1e-12 }')
+    te=$(awk -v t="$td_ps" -v u="$ui_ps" -v i="$i" -v w="$win_ui" 'BEGIN { printf "%.6e", (t + (i * w + 6.3) * u) * 1e-12 }')
     echo "let t_c0 = -1"
     echo "let t_c1 = -1"
     echo "meas tran t_c0 when v(clk0)=$half rise=1 from=$ts to=$te"
@@ -239,9 +257,11 @@ meas_lines=$(i=0; for c in $mcodes; do
     i=$((i + 1))
 done)
 trst_s=$(awk -v t="$t0_ps" -v u="$ui_ps" 'BEGIN { printf "%.6e", (t - 7.5 * u) * 1e-12 }')
+# clkgen's reset (its divider only) ends 7.5 UI before the deck's T0, as the lane's before its T0
+trst_del_s=$(awk -v t="$td_ps" -v u="$ui_ps" 'BEGIN { printf "%.6e", (t - 7.5 * u) * 1e-12 }')
 # The DQS path's circuit, shared by the delay table's two decks below.
 cat > delays_ckt.spice <<EOF
-.param trst = $trst_s
+.param trst = $trst_del_s
 Vvdd vdd 0 {vdd}
 Vvddq vddq 0 {vddq}
 Vodt vddq_odt 0 {vddq}
@@ -295,7 +315,7 @@ cat <<EOF
 * only the clocks are read (L7)
 .save v(clk0) v(clk1)
 $sim_opts
-.tran 5p ${tdel_end_ps}p 0 20p
+.tran 5p ${tdel_end_ps}p 0 ${del_tmax_ps}p
 .control
 set noaskquit
 run
@@ -418,7 +438,7 @@ cat tables_vref.res tables_dac.res > tables.res
 # differences (chosel deltab). The sum only chooses the code: the lane run then samples on its own
 # clock edges, which the eye measures. (At tt the sum lay within 8.5 ps of all 128 codes measured
 # one by one.)
-"$chosel" deltab --log delays.res --ui-ps "$ui_ps" --t0-ps "$t0_ps" --codes "$mcodes" --out delays.txt \
+"$chosel" deltab --log delays.res --ui-ps "$ui_ps" --t0-ps "$td_ps" --codes "$mcodes" --out delays.txt \
     --report-log "$log"
 
 # ---------------------------------------------------------------------------------------------
