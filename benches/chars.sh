@@ -437,7 +437,9 @@ cat tables_vref.res tables_dac.res > tables.res
 # its sum within 20 ps (less than a step at ss), or the table is not made; bench.log gets the two
 # differences (chosel deltab). The sum only chooses the code: the lane run then samples on its own
 # clock edges, which the eye measures. (At tt the sum lay within 8.5 ps of all 128 codes measured
-# one by one.)
+# one by one.) Since the settling and the 10 ps step, code 127 lies within 2.5 ps of its sum at
+# tt, ss, ff and ss_hot_vqhi, and the table's mean phase error within 0.5 ps of the delay
+# bench's (runs of commit 4d8bfa9, docs/notes/delay-table-settling.md).
 "$chosel" deltab --log delays.res --ui-ps "$ui_ps" --t0-ps "$td_ps" --codes "$mcodes" --out delays.txt \
     --report-log "$log"
 
