@@ -11,17 +11,18 @@ records were collected.
 
 Runs made on:
 - commit 23263e29b61c0b9ef54416c1f0cb41c5511c3f95 (clean), sweep started 2026-12-21T12:42:13Z: 48 records
-- commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 23 records
+- commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 22 records
 - commit 74c8b509c16815580dfd0b7df050737a442c5e3f (clean), sweep started 2026-12-22T18:43:07Z: 11 records
 - commit 65e7931362f051f700252198cb94f5e1a4474597 (clean), sweep started 2026-12-22T18:14:29Z: 12 records
 - commit 51d6145888ca5068848ee104cb7525feb0d888ef (clean), sweep started 2026-12-21T14:00:44Z: 12 records
 - commit 74c8b509c16815580dfd0b7df050737a442c5e3f (uncommitted changes), sweep started 2026-12-22T18:45:57Z: 2 records
+- commit 3d447babd1c3b95d3284206693ef94eb03d444be (clean), sweep started 2026-12-23T07:22:01Z: 1 records
 
 | point | PVT | frontend | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | missed: settle_vref_dac | ok | ok | ok | ok | ok |
 | ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | missed: offset_residual | ok | ok | ok |
-| ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | ok | missed: offset_residual | ok | ok | run failed (status 1) |
+| ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | ok | missed: offset_residual | ok | ok | ok |
 | ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok |
 | ff_hot_lowv | ff, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok |
 | ff_hot_lowv_vqhi | ff, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | missed: offset_residual | ok | ok | ok |
@@ -39,7 +40,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 |---|---|---|---|---|---|---|---|---|---|
 | ss_cold | 1 (1) | 3 (3) | 17 (17) | 61 (61) | 73 (74) | 163 (164) | 667 (845) | 440 (439) | 0 (162) |
 | ss_cold_vqhi | 1 (1) | 2 (3) | 18 (17) | 61 (61) | 97 (97) | 162 (162) | 634 (796) | 315 (314) | 590 (744) |
-| ss_hot_vqhi | 1 (1) | 2 (3) | 15 (14) | 57 (57) | 68 (69) | 156 (157) | 619 (792) | 277 (277) | 304 (290) |
+| ss_hot_vqhi | 1 (1) | 2 (3) | 15 (14) | 57 (57) | 68 (69) | 156 (157) | 619 (792) | 277 (277) | 299 (247) |
 | ff_hot | 1 (2) | 2 (3) | 14 (14) | 49 (49) | 46 (46) | 176 (177) | 616 (801) | 240 (240) | 658 (750) |
 | ff_hot_lowv | 1 (1) | 2 (3) | 18 (19) | 42 (42) | 56 (56) | 163 (163) | 600 (786) | 253 (253) | 697 (718) |
 | ff_hot_lowv_vqhi | 1 (1) | 2 (3) | 16 (16) | 64 (65) | 62 (62) | 157 (158) | 612 (797) | 260 (260) | 700 (639) |
@@ -184,12 +185,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row loop_failures_cold met: 0 (at most 0) at ss_hot_vqhi temp=105.0
   - row critical_loop_hot met: 613 ps (at most 750) at ss_hot_vqhi temp=105.0
   - row loop_failures_hot met: 0 (at most 0) at ss_hot_vqhi temp=105.0
-- **link** (run failed (status 1), 304 CPU s, 290 s):
-  - log: `link ss_hot_vqhi: the command of bench link exited with 1: chosel deltab: delays.res: the coarse and fine parts do not add within 20 ps: code 127 measured less coarse 15 + fine 7 is -0.7 ps (clk0), 20.0 ps (clk1); see build/sweep/ss_hot_vqhi.link/spec/link/ss_hot_vqhi/command.log`
-  - log: `row timing_margin, not measured: 1 of 1 runs gave no value: at ss_hot_vqhi, the command of bench link exited with 1: chosel deltab: delays.res: the coarse and fine parts do not add within 20 ps: code 127 measured less coarse 15 + fine 7 is -0.7 ps (clk0), 20.0 ps (clk1); see build/sweep/ss_hot_vqhi.link/spec/link/ss_hot_vqhi/command.log`
-  - log: `row timing_margin_1e15, not measured: 1 of 1 runs gave no value: at ss_hot_vqhi, the command of bench link exited with 1: chosel deltab: delays.res: the coarse and fine parts do not add within 20 ps: code 127 measured less coarse 15 + fine 7 is -0.7 ps (clk0), 20.0 ps (clk1); see build/sweep/ss_hot_vqhi.link/spec/link/ss_hot_vqhi/command.log`
-  - log: `row timing_margin_tt, not measured: 1 of 1 runs gave no value: at ss_hot_vqhi, the command of bench link exited with 1: chosel deltab: delays.res: the coarse and fine parts do not add within 20 ps: code 127 measured less coarse 15 + fine 7 is -0.7 ps (clk0), 20.0 ps (clk1); see build/sweep/ss_hot_vqhi.link/spec/link/ss_hot_vqhi/command.log`
-  - log: `Not a sign-off. Schematic of pad_esd, odt, calsw, vref, bgr and 10 more; runs in build/sweep/ss_hot_vqhi.link/spec`
+- **link** (ok, 299 CPU s, 247 s):
+  - margin_ui=0.3756, margin_1e15_ui=0.3520, window_ui=0.4067, left_ui=0.1878, right_ui=0.2189, trainings_done=6, trainings=6, cpu_min=4.96
+  - row timing_margin met: 0.3756 UI (at least 0.22) at ss_hot_vqhi temp=105.0
+  - row timing_margin_1e15 met: 0.352 UI (at least 0.22) at ss_hot_vqhi temp=105.0
+  - row timing_margin_tt met: 0.3756 UI (at least 0.22) at ss_hot_vqhi temp=105.0
 
 ## ff_hot
 
