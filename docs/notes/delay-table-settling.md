@@ -94,23 +94,31 @@ centring moved was not looked into.
 
 ## Cost
 
-The delay table's chain (the operating point on the default solver, then the transient), before
-(the deck of commit 258dbfb) and after (4d8bfa9). Each deck was written by that commit's
+The delay table's chain is the operating point on the default solver, then the transient. Before
+is the deck of commit 258dbfb and after the deck of 4d8bfa9. Each was written by that commit's
 benches/chars.sh, cut before its runs start, from the header and cells of build/l_tt0 and
-build/l_ff0. Each ngspice ran under `/usr/bin/time` with the run's spice/ folder as
+build/l_ff0. Each ngspice ran under `/usr/bin/time`, with the run's spice/ folder as
 SPICE_USERINIT_DIR. Before and after ran side by side, one thread each, on the machine shared
-with other helpers' runs (load 4.6 to 7.5 on 8 cores). They gave the same code 127 figures as
-the signoff runs. User CPU:
+with other helpers' runs (load 2.5 to 7.5 on 8 cores). They gave the same code 127 figures as the
+signoff runs. In the last pair at each corner, the transient decks of the pair before ran
+alone again with `rusage all`, for ngspice's counts, which do not depend on the load. User CPU:
 
-| corner | operating point | transient before | transient after | chain before, after |
-|---|---|---|---|---|
-| tt | 3.0 s | 45.6 s | 89.2 s | 48.6 s, 92.2 s (+43.6 s) |
-| ff | 6.4 s | 54.5 s | 87.1 s | 61.0 s, 93.5 s (+32.5 s) |
+| corner, pair | before | after | added |
+|---|---|---|---|
+| tt 1: chain | 48.6 s (op 3.0, transient 45.6) | 92.2 s (op 3.0, transient 89.2) | 43.6 s |
+| tt 2: chain | 61.7 s | 87.5 s | 25.8 s |
+| tt 3: transient | 54.7 s, 41,431 iterations, 8,901 time points | 86.7 s, 74,277 iterations, 17,995 time points | 32.0 s |
+| ff 1: chain | 61.0 s (op 6.5, transient 54.5) | 93.5 s (op 6.4, transient 87.1) | 32.5 s |
+| ff 2: transient | 58.9 s, 48,821 iterations, 9,451 time points | 87.7 s, 82,009 iterations, 18,355 time points | 28.9 s |
 
-The 28 UI of settling add 16% to the simulated time (165 against 142 ns). The 10 ps step costs
-the rest: at ss_hot_vqhi, with the settling, 20 ps took 65 s for the chain and 10 ps 100 s (the
-two side by side). CI runs the characterisation seven times (link and lane at tt, ss and ff, and
-lane133), so it adds about 4 to 5 CPU-minutes. The chain is the last of the characterisation's
-five runs to end: in build/l_tt0 it wrote delays.res 77 s after the bench started and the pulse
-runs ended at 27 s. So each link and lane run also ends about 35 to 45 s later, the lane at ff
-in CI included. That was not measured in a CI run.
+The same deck's CPU varied by a quarter between pairs. The counts are steadier: 1.79 times the
+iterations at tt and 1.68 at ff. The 28 UI of settling add 16% to the simulated time (165 against
+142 ns), and the 10 ps step the rest. At ss_hot_vqhi, with the settling, the chain took 65 s
+with 20 ps and 100 s with 10 ps (the two side by side). CI runs the characterisation seven times
+(link and lane at tt, ss and ff, and lane133), so it adds about 3 to 5 CPU-minutes. The chain is
+the last of the characterisation's five runs to end: in build/l_tt0 it wrote delays.res 77 s
+after the bench started, and the pulse runs had ended at 27 s. So each link and lane run ends
+about 25 to 45 s later, the lane at ff in CI included. That was not measured in a CI run.
+
+At 1.333 Gb/s (lane133's rate, tt, the same scratch chain one deck after the other and not side
+by side): code 127 missed its sum by 1.1 and -0.9 ps, against -9.6 and 11.7 ps before.
