@@ -15,17 +15,20 @@ settle: how long a threshold stays wrong after the logic changes a code (second 
 * The final level of each case is its value at the end of the run (60 us, more than four times
 * the longest settling seen); each measure starts as a sentinel (R12) and a case that finds
 * nothing stops the run with an ngspice error naming it.
+* Each dacref has a bandgap of its own, as in rx_lane (one bgr, one dacref on its ibias_dac): the
+* dacref's bias diode takes the whole of one bandgap output (until commit 258dbfb three dacrefs
+* shared one output, so each ran on a third of its bias: 2.35 uA at ss -40 C against 7.06).
 Vvdd vdd 0 {vdd}
 Vvddq vddq 0 {vddq}
-xbgr vdd 0 vbg ibias_dac ibias_dqs bgr
-Rbd ibias_dqs 0 60k
 
 * ---- vref at code 34 (100010), static, for the DAC cases
 V05 v05 0 {vdd}
 V0x v0x 0 0
 V01 v01 0 {vdd}
 xvr0 vddq v05 v0x v0x v0x v01 v0x 0 vr0 vref
-xdr0 vbg ibias_dac vr0 hi0 lo0 vdd 0 dacref
+xbgr0 vdd 0 vbg0 ib0 ibq0 bgr
+Rbd0 ibq0 0 60k
+xdr0 vbg0 ib0 vr0 hi0 lo0 vdd 0 dacref
 
 * case a: 0 -> 63
 Va vaup 0 pwl(0 0 1u 0 1.001u {vdd})
@@ -46,14 +49,18 @@ xdd v0x v05 d3 v0x v0x v0x hi0 lo0 od vdd 0 rdac6
 Ve5 e5 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Ve1 e1 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 xvre vddq e5 v0x v0x v0x e1 v0x 0 vre vref
-xdre vbg ibias_dac vre hie loe vdd 0 dacref
+xbgre vdd 0 vbge ibe ibqe bgr
+Rbde ibqe 0 60k
+xdre vbge ibe vre hie loe vdd 0 dacref
 xde v05 v05 v05 v05 v05 v0x hie loe oe vdd 0 rdac6
 Vf4 f4 0 pwl(0 0 1u 0 1.001u {vdd})
 Vf3 f3 0 pwl(0 0 1u 0 1.001u {vdd})
 Vf2 f2 0 pwl(0 0 1u 0 1.001u {vdd})
 Vf0 f0 0 pwl(0 0 1u 0 1.001u {vdd})
 xvrf vddq v05 f4 f3 f2 v01 f0 0 vrf vref
-xdrf vbg ibias_dac vrf hif lof vdd 0 dacref
+xbgrf vdd 0 vbgf ibf ibqf bgr
+Rbdf ibqf 0 60k
+xdrf vbgf ibf vrf hif lof vdd 0 dacref
 xdf v05 v05 v05 v05 v05 v0x hif lof of vdd 0 rdac6
 
 * ---- case g: calibration entry. The pad sits at VDDQ through the ODT (no DRAM drive).
