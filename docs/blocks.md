@@ -43,13 +43,16 @@ main cursor against a bound of 0.2%. Plot: `docs/channel.png`.
 | vref | step (0.00375 VDDQ) | 4.500 mV | 4.275 mV | 4.725 mV | vref |
 | vref | largest step error | 0.0007% | 0.018% | 0.009% | vref |
 | vref | string current | 8.9 uA | 7.3 uA | 10.9 uA | vref |
-| vref | settling to 1/4 step, one step / full scale | 1.27 / 4.9 us | 1.70 / 6.7 us | 0.95 / 3.4 us | vref_settle |
+| vref | settling to 1/4 step, one step / full scale | 1.27 / 4.9 us | 1.70 / 6.7 us | 0.95 / 3.4 us | vref_settle; at ss, -40 C (ss_cold) no settling time within the bench's 11 us for 63 -> 0 and 34 -> 0 (run vs_cold on commit 258dbfb; output resistance 419 kohm at code 0 there, docs/notes/settle-vref-cold.md) |
 | rdac6, behavioural dacref | settling to 1/4 LSB, worst of full scale and bisection steps (row max 16) | 7.2 us | 9.9 us | 5.0 us | settle (CI run of commit 4c9b6db) |
 | vref, behavioural dacref, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 7.6 us | 10.3 us | 5.3 us | settle (CI run of commit 4c9b6db) |
 | calsw, vref | din and vref after cal rises, to 1/4 LSB (row max 16) | 1.50 us | 1.84 us | 1.19 us | settle (signoff sim, 80 um shunt) |
 | rdac6, dacref in transistors | settling to 1/4 LSB, worst of full scale and bisection steps (row max 16) | 7.51 us | 10.28 us | 5.24 us | settle `--corner C --samples 0` on the cells of commit 45ebacd (rdac6's out on 72 fF, its 0.5 pF behind 1.5 kohm; runs fix_settle_C, docs/notes/loop-never-rising.md); 7.11 / 9.75 / 4.96 us with the 0.5 pF at out (runs a2_settle_C, docs/notes/dac-mismatch-attempts.md); 9.73 us at ss before the S2 sizing |
 | vref, dacref in transistors, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 8.94 us | 11.95 us | 6.05 us | the same runs fix_settle_C; 8.51 / 11.59 / 5.95 us in runs a2_settle_C; 12.50 us at ss before the S2 sizing |
 | calsw, vref, S2 sizing | din and vref after cal rises, to 1/4 LSB (row max 16) | 1.53 us | 1.85 us | 1.21 us | the same runs |
+| rdac6, dacref on a bandgap of its own | settling to 1/4 LSB, worst of full scale and bisection steps (row max 16) | 7.58 us | 10.38 us | 5.32 us | settle `--corner C` with each dacref on its own bandgap, as in rx_lane (bench of commit d9dab39; until then three dacrefs shared one ibias_dac, a third of the bias each); runs own_C, docs/notes/settle-vref-cold.md |
+| vref, dacref on a bandgap of its own, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 8.33 us | 11.24 us | 5.81 us | the same runs; at ss, -40 C (row settle_vref_dac_cold; the crossed point ss_cold) 25.34 us, missed: vref's tap mux at code 0 (docs/notes/settle-vref-cold.md, with the twelve crossed points) |
+| calsw, vref, dacref on a bandgap of its own | din and vref after cal rises, to 1/4 LSB (row max 16) | 1.48 us | 1.84 us | 1.23 us | the same runs |
 
 pad_esd: the kit's ESD diodes (area 70 um^2, perimeter 261.6 um each), sized for HBM 2 kV by
 the edge-current rule (the kit's models do not model failure), and 46 fF of estimated pad metal.
@@ -470,6 +473,10 @@ title; the reasons for sizes stay beside the devices. Figures below name the run
     +0.18 / +0.19 / +0.14 mV, DNL 0.60 / 0.58 / 0.65 % at tt / ss / ff. With the kit's mismatch (20
     samples at tt): dacref's part of the full scale 0.19% sigma, centring -1.64 to +1.04 mV
     (docs/notes/dac-mismatch-attempts.md).
+    Settling at ss, -40 C (scratch copies of the settle bench's case e, docs/notes/settle-vref-cold.md):
+    under an ideal 1 ns step of vref from code 34 to code 0, dacref and an rdac6 at code 62 bring
+    the threshold within 1/4 LSB in 8.8 us; the row's 25.34 us there is vref's own settling at
+    code 0. At code 0 there AH's tail has 0.130 V across it against 0.111 V of saturation voltage.
 
 ### demux4
 
