@@ -82,6 +82,10 @@ commit 258dbfb. After: runs build/own_P, made on the tree that commits d9dab39 a
 | sf_hot | 12.32 / 11.65 | 10.41 / 10.50 | 1.97 / 1.98 |
 | fs_cold | 6.14 / 5.88 | 5.18 / 5.25 | 1.13 / 1.13 |
 
+The crossed points were run again through `KEEP=1 BENCHES=settle JOBS=2 sweep/run.sh` on commit
+beea8c2 (records sweep/runs/POINT.settle.log, sweep/results.md), with the same figures as the
+runs own_P. ss_cold_vqhi, the next slowest, keeps 1.74 us of the 16.
+
 settle_dac rises by 0.04 to 0.11 us with dacref on its full bias (the full-scale steps of rdac6 on
 dacref's rails at code 34); it stays within 16 us everywhere. The row settle_vref_dac_cold
 (`at = {temp = [-40]}` at ss, the point ss_cold exactly) reads 25.34 us in run build/own_ss.
