@@ -41,9 +41,9 @@ main cursor against a bound of 0.2%. Plot: `docs/channel.png`.
 | front end | pad to din delay | 8.3 ps | 12.1 ps | 5.4 ps | frontend_tran |
 | front end | capacitance at the pin, 600 MHz | 595 fF | 633 fF | 555 fF | frontend, cells of commit e7065ba (612, 647 and 576 fF with the ODT before it) |
 | vref | step (0.00375 VDDQ) | 4.500 mV | 4.275 mV | 4.725 mV | vref |
-| vref | largest step error | 0.0007% | 0.018% | 0.009% | vref |
+| vref | largest step error | 0.029% | 0.015% | 0.0018% | vref, runs tg_vref_C on commit d25efeb (the cell before it 0.0007 / 0.018 / 0.009%) |
 | vref | string current | 8.9 uA | 7.3 uA | 10.9 uA | vref |
-| vref | settling to 1/4 step, one step / full scale | 1.27 / 4.9 us | 1.70 / 6.7 us | 0.95 / 3.4 us | vref_settle; at ss, -40 C (ss_cold) no settling time within the bench's 11 us for 63 -> 0 and 34 -> 0 (run vs_cold on commit 258dbfb; output resistance 419 kohm at code 0 there, docs/notes/settle-vref-cold.md) |
+| vref | settling to 1/4 step, one step / full scale | 1.22 / 2.96 us | 1.61 / 4.00 us | 0.92 / 2.09 us | vref_settle, runs tg_vs_C on commit d25efeb (transmission gates in the tap mux); at ss, -40 C (ss_cold) 1.65 / 3.70 us, run tg_vs_cold (before: 1.27 / 4.9, 1.70 / 6.7, 0.95 / 3.4 us, and no settling time within 11 us at ss_cold, run vs_cold on commit 258dbfb; docs/notes/settle-vref-cold.md) |
 | rdac6, behavioural dacref | settling to 1/4 LSB, worst of full scale and bisection steps (row max 16) | 7.2 us | 9.9 us | 5.0 us | settle (CI run of commit 4c9b6db) |
 | vref, behavioural dacref, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 7.6 us | 10.3 us | 5.3 us | settle (CI run of commit 4c9b6db) |
 | calsw, vref | din and vref after cal rises, to 1/4 LSB (row max 16) | 1.50 us | 1.84 us | 1.19 us | settle (signoff sim, 80 um shunt) |
@@ -51,8 +51,11 @@ main cursor against a bound of 0.2%. Plot: `docs/channel.png`.
 | vref, dacref in transistors, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 8.94 us | 11.95 us | 6.05 us | the same runs fix_settle_C; 8.51 / 11.59 / 5.95 us in runs a2_settle_C; 12.50 us at ss before the S2 sizing |
 | calsw, vref, S2 sizing | din and vref after cal rises, to 1/4 LSB (row max 16) | 1.53 us | 1.85 us | 1.21 us | the same runs |
 | rdac6, dacref on a bandgap of its own | settling to 1/4 LSB, worst of full scale and bisection steps (row max 16) | 7.58 us | 10.38 us | 5.32 us | settle `--corner C` with each dacref on its own bandgap, as in rx_lane (bench of commit d9dab39; until then three dacrefs shared one ibias_dac, a third of the bias each); runs own_C, docs/notes/settle-vref-cold.md |
-| vref, dacref on a bandgap of its own, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 8.33 us | 11.24 us | 5.81 us | the same runs; at ss, -40 C (row settle_vref_dac_cold; the crossed point ss_cold) 25.34 us, missed: vref's tap mux at code 0 (docs/notes/settle-vref-cold.md, with the twelve crossed points) |
+| vref, dacref on a bandgap of its own, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 8.33 us | 11.24 us | 5.81 us | the same runs; at ss, -40 C (row settle_vref_dac_cold; the crossed point ss_cold) 25.34 us, missed: vref's tap mux at code 0 (docs/notes/settle-vref-cold.md) |
 | calsw, vref, dacref on a bandgap of its own | din and vref after cal rises, to 1/4 LSB (row max 16) | 1.48 us | 1.84 us | 1.23 us | the same runs |
+| rdac6, dacref, vref with transmission gates | settling to 1/4 LSB, worst of full scale and bisection steps (row max 16) | 7.58 us | 10.38 us | 5.32 us | settle `--corner C` on commit d25efeb, runs tg_settle_C |
+| vref with transmission gates, dacref, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 7.37 us | 10.13 us | 5.65 us | the same runs; at ss, -40 C (row settle_vref_dac_cold) 9.48 us, met (run tg_settle_ss); the twelve crossed points in sweep/results.md |
+| calsw, vref with transmission gates, dacref | din and vref after cal rises, to 1/4 LSB (row max 16) | 1.53 us | 1.86 us | 1.19 us | the same runs |
 
 pad_esd: the kit's ESD diodes (area 70 um^2, perimeter 261.6 um each), sized for HBM 2 kV by
 the edge-current rule (the kit's models do not model failure), and 46 fF of estimated pad metal.
@@ -62,7 +65,7 @@ head and 62 of body) behind a 1600 um standard-vt and an 800 um low-vt PMOS enab
 1000 um standard-vt PMOS, 73.7 ohm at ss -40 C). calsw: native NMOS gates (nfet_03v3_nvt), the series one 56/0.5 um, the shunt
 80/0.7 um (10/0.7 um until M5: 536 to 745 ohm at ss). The calsw rows, the pin's capacitance and
 cal_us are from `signoff sim signoff/lane.toml frontend` and `settle` at each corner with the
-80 um shunt (not a CI run); the pad to din delay (frontend_tran) was not re-run with it. vref: 267 res_high_po units and a tap tree of 63 PMOS and 63 native NMOS, reset code 34
+80 um shunt (not a CI run); the pad to din delay (frontend_tran) was not re-run with it. vref: 267 res_high_po units and a tap tree of 63 PMOS, 95 native NMOS (32 of them in transmission gates, since commit d25efeb) and six inverters, reset code 34
 (0.7075 VDDQ), 12.7 pF of MIM decap; with 3 fixed-seed mismatch samples at tt (`--samples 3`),
 steps within 8.3% of a step.
 
@@ -118,7 +121,9 @@ docs/notes/dac-bench-nodesets.md). dacref's amplifiers and the bandgap's mirror 
 for the second review's S2 (docs/notes/dac-mismatch-attempts.md). Runs, on those cells: `signoff
 sim signoff/lane.toml dac --corner C --samples 0 -j 1` at ss and ff, and the nominal run of
 `signoff sim signoff/lane.toml dac --corner tt --samples 20 -j 2` at tt (out folders a2_dac_ss,
-a2_dac_ff and a2_dac of that note).
+a2_dac_ff and a2_dac of that note). With vref's transmission gates (commit d25efeb) the range, steps,
+LSB, DNL, centring, dacref's current and vbg below are the same to the digits printed, the full
+scale within 0.001% (`signoff sim signoff/lane.toml dac --corner C --samples 0 -j 1`, runs tg_dac_C).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -475,8 +480,9 @@ title; the reasons for sizes stay beside the devices. Figures below name the run
     (docs/notes/dac-mismatch-attempts.md).
     Settling at ss, -40 C (scratch copies of the settle bench's case e, docs/notes/settle-vref-cold.md):
     under an ideal 1 ns step of vref from code 34 to code 0, dacref and an rdac6 at code 62 bring
-    the threshold within 1/4 LSB in 8.8 us; the row's 25.34 us there is vref's own settling at
-    code 0. At code 0 there AH's tail has 0.130 V across it against 0.111 V of saturation voltage.
+    the threshold within 1/4 LSB in 8.8 us; the row's 25.34 us there was vref's own settling at
+    code 0, 9.48 us since vref's transmission gates (commit d25efeb, run tg_settle_ss). At code 0
+    there AH's tail has 0.130 V across it against 0.111 V of saturation voltage.
 
 ### demux4
 
@@ -742,28 +748,40 @@ title; the reasons for sizes stay beside the devices. Figures below name the run
     the string draws about 9 uA (11 uW at tt).
     Load: dacref's buffer inputs (gates) and calsw's shunt gate, which ties din to vref in
     calibration; no DC current leaves vref, so the string's ratio alone sets the level.
-    Code inputs are core logic levels (0 / vdd), used as they come: each 2:1 of the tap mux is a
-    PMOS (on at 0 V) beside a native NMOS (on at vdd), so no complement is made.
+    Code inputs are core logic levels (0 / vdd): each 2:1 of the tap mux is a PMOS (on at 0 V)
+    beside a native NMOS (on at vdd); where its PMOS side can sit below 0.70 VDDQ a second native
+    NMOS on the bit's complement makes it a transmission gate. Six inverters on vddq make the
+    complements (0 / vdd in, vddq / 0 out), so the cell has no vdd pin.
 
     String: 267 identical units (res_high_po 1.41 x 1.0 um, about 509 ohm with its head), so that
     every ratio holds over the res corners and temperature, where the head (no temperature
     coefficient, its own corner spread) and the body move apart:
     vss -> t0: 154 units and 2/3 unit (a unit beside two in series) = 154.667 units = 0.58 of
     266.667; t0 .. t63: 63 units, one a step; t63 -> vddq: 49 units (0.18375 of the string).
-    Tap mux: a binary tree of 2:1 stages, v0 at the taps and v5 at the output: 63 PMOS and 63
-    native NMOS, 126 MOS in all, static while the code holds (the fewest for a 64:1 pass tree).
+    Tap mux: a binary tree of 2:1 stages, v0 at the taps and v5 at the output, static while the
+    code holds: 63 PMOS (lvt 4/0.35 um) and 63 native NMOS (2/0.5 um), and 32 more native NMOS
+    beside the PMOS in the groups t0..t31 and at the 2:1s that take g0, g2, h0 and k0, with the
+    inverters 170 MOS (126 until commit d25efeb). Alone, a PMOS at 0.58 VDDQ is at its threshold at
+    ss -40 C with VDDQ at 1.14 V: code 0 was 419 kohm there and its step from code 34 took 25.34 us
+    through dacref (docs/notes/settle-vref-cold.md); with the transmission gates code 0 is 46 kohm
+    and the worst code, 32 (PMOS only), 79 kohm there.
     Decap: 7 MIM capacitors of 30 x 30 um, 12.7 pF on vref (R7), against the slicers' kickback
     through calsw's shunt in calibration (an estimated 30 fC an edge from one phase's four
     slicers, uncancelled: about 2.4 mV peak to peak) and the DAC buffers' input coupling
     (estimated under 1 fC an edge); larger would slow the settling after a code change.
     Measured, signoff sim signoff/lane.toml BENCH --corner C (tt / ss / ff):
     vref: code 0 at 0.58000 / 0.58000 / 0.58000 VDDQ, code 63 at 0.81625, code 34 at 0.70750;
-    steps 4.500 / 4.275 / 4.725 mV, largest step error 0.0007 / 0.018 / 0.009 % of a step;
-    string 8.9 / 7.3 / 10.9 uA (10.6 / 8.3 / 13.7 uW); output 46 / 56 / 36 kohm at code 34.
-    With mismatch (--samples 3, tt): step error up to 8.3 %, level error up to 0.24 step.
-    vref_settle, to 1/4 step: 33 -> 34 in 1.27 / 1.70 / 0.95 us, 63 -> 0 in 4.9 / 6.7 / 3.4 us.
-    vref_kick: ripple 2.4 / 2.1 / 2.7 mV peak to peak; din back within 0.22 mV of vref when
-    the slicers sample.
+    steps 4.500 / 4.275 / 4.725 mV, largest step error 0.029 / 0.015 / 0.0018 % of a step, level
+    error at most 0.0007 step (at ff 105 C, the crossed point ff_hot, 0.016 % and 0.0007 step);
+    string 8.9 / 7.3 / 10.9 uA (10.6 / 8.3 / 13.7 uW); output 46 / 56 / 36 kohm at code 34
+    (runs tg_vref_C and tg_vref_ff_hot on commit d25efeb).
+    With mismatch (--samples 3, tt, on the cell before commit d25efeb): step error up to 8.3 %,
+    level error up to 0.24 step.
+    vref_settle, to 1/4 step: 33 -> 34 in 1.22 / 1.61 / 0.92 us, 63 -> 0 in 2.96 / 4.00 / 2.09 us,
+    34 -> 0 in 2.64 / 3.56 / 1.90 us; at ss -40 C 1.65, 3.70 and 3.28 us (runs tg_vs_C, tg_vs_cold;
+    before commit d25efeb 63 -> 0 took 4.9 / 6.7 / 3.4 us and found no time within 11 us there).
+    vref_kick: ripple 2.36 / 2.10 / 2.67 mV peak to peak, din within 0.1 uV of vref when the
+    slicers sample (runs tg_vk_C; the cell before it 2.36 / 2.10 / 2.67 mV on the same decks).
 
 ### rdac6
 

@@ -4,106 +4,111 @@
 
 At the crossed point ss_cold (ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high) the settle bench's
 case e, vref from code 34 to code 0 (0.661 V there) under an rdac6 at code 62 riding on dacref,
-settled to 1/4 LSB in 26.10 us (`signoff sim sweep/pvt.toml settle --corner ss_cold --at temp=-40
---samples 0 -j 1`, run build/s_cold0 on commit 258dbfb; 25.98 us in sweep/results.md on commit
-23263e2), against the 16 us that the training logic waits after a code change (row
-settle_vref_dac, design review S4 and T7).
+settled to 1/4 LSB in 25.34 us (`signoff sim sweep/pvt.toml settle --corner ss_cold --at temp=-40
+--samples 0 -j 1`, run build/own_ss_cold; the sweep's record on commit beea8c2 the same), against
+the 16 us that the training logic waits after a code change (row settle_vref_dac, design review
+S4 and T7; the project row settle_vref_dac_cold binds it at ss, -40 C). vref's own bench there
+(`signoff sim sweep/pvt.toml vref_settle --corner ss_cold --at temp=-40`, run build/vs_cold)
+found no settling time for 63 -> 0 and 34 -> 0 within its 11 us window and stopped.
 
-## Cause: vref's output resistance at code 0, not dacref
+## Cause: vref's tap mux at code 0, not dacref
 
-Read from the waveforms of case e at ss_cold (the bench's deck with `.save` lines added, scratch):
-vref_b, dacref's buffer of vref, stays within 0.7 mV of vref all through the step (within 0.2 mV
-from 20 us on), and vhi, vlo and the threshold follow vref_b. No amplifier of dacref slews: the
-first-stage outputs of B2, AH and AL move by 11, 10 and 4 mV over the step. The slow part is vref
-itself, whose error decays with a time constant of about 5.8 us: 19.8 mV at 8 us, 4.8 mV at
-16 us, 1.1 mV at 25 us after the change.
+Read on scratch copies of the settle deck at ss_cold (case e alone, `.save` lines added): vref_b,
+dacref's buffer of vref, stays within 0.7 mV of vref all through the step, and no amplifier of
+dacref slews; the slow part is vref itself, whose error decays with a time constant of about
+5.8 us. Under an ideal 1 ns step of vref, dacref and rdac6 bring the threshold within 1/4 LSB in
+8.8 us; vref with nothing on it took 21.1 us.
 
-Headroom at code 0 cold, read on the way (an operating point of dacref on its own bandgap with
-vref at code 0 at ss_cold, scratch deck): AH's tail (standard NMOS 4/4 um) has 0.130 V across it
-against a saturation voltage of 0.111 V, 19 mV from triode, and its output conductance is 3.1 uS
-against B1's 0.16 uS (2.47 uA against B1's 2.65); B2's tail has 0.164 V, AL's PMOS tail 0.44 V
-against 0.23. The settling does not depend on it (the ideal-step row below), but it is the
-thinnest headroom in dacref at the low end.
+vref's output resistance (an AC current into vref at 1 Hz, vref alone at ss_cold): 419 kohm at
+code 0, 67.6 kohm at code 34, 29.0 kohm at code 63. At code 0 every 2:1 of the tap mux passed t0
+through its PMOS (pfet_01v8_lvt 4/0.35 um, gate at 0 V, body on VDDQ): with its source at 0.661 V,
+|Vgs| = 0.661 V against |Vth| = 0.667 V (body effect included), 63.6 kohm each, six in series,
+into the 12.7 pF of vref's decap. The low codes alone are slow: the higher a code's taps sit, the
+more drive its PMOS switches get (46 kohm at code 31, 79 at code 32, where a new group starts).
 
-Split on scratch copies of the deck at ss_cold (case e alone, dacref on its own bandgap):
-
-| variant | to 1/4 LSB after the change |
-|---|---|
-| as in the bench | threshold 25.3 us; vref itself 22.4 us |
-| vref an ideal 1 ns step from 0.8065 to 0.6612 V (dacref and rdac6 alone) | threshold 8.8 us |
-| vref with nothing on it (dacref's input on an ideal source) | vref itself 21.1 us |
-
-So no change of dacref can meet the row here: the threshold cannot settle before vref does, and
-vref alone, with no dacref input on it, takes 21.1 us. dacref's input (B2's 80/8 um pair) adds
-about 1.3 us to vref's settling and dacref with rdac6 about 3 us of lag behind vref; both are small
-beside vref's own time.
-
-vref's output resistance (an AC current into vref at 1 Hz, vref alone at ss_cold, scratch deck):
-419 kohm at code 0, 67.6 kohm at code 34, 29.0 kohm at code 63. At code 0 every level of the tap
-mux passes through its PMOS switch (pfet_01v8_lvt 4/0.35 um, gate at 0 V, body on VDDQ): with
-its source at 0.661 V it has |Vgs| = 0.661 V against |Vth| = 0.667 V (body effect included), so
-each of the six switches in series is at its threshold, 63.6 kohm each (gds 15.7 uS). Into the
-12.7 pF of vref's decap that is the 5.3 us time constant seen. With VDDQ at 1.26 V (ss_cold_vqhi)
-code 0 sits at 0.731 V and the same step takes 15.0 us; at ss and 105 C 11.2 us. vref's own
-bench at ss_cold (`signoff sim sweep/pvt.toml vref_settle --corner ss_cold --at temp=-40`, run
-build/vs_cold) finds no settling time for its cases 63 -> 0 and 34 -> 0 within its 11 us window
-and stops (at ss, 105 C: 6.67 and 6.10 us, run build/vs_ss).
+Found on the way: AH's tail in dacref (standard NMOS 4/4 um) has 0.130 V across it at code 0 cold
+against a saturation voltage of 0.111 V (an operating point of dacref on its own bandgap, scratch);
+the settling does not depend on it (the ideal-step figure above).
 
 ## The bench's bias, found on the way
 
 The settle bench hung three dacrefs on one bandgap output, so each one's bias diode took a third
-of it: 2.35 uA each at ss_cold (an operating point of the bench's deck with an ammeter in each
-ibias_dac) against the 7.06 uA that rx_lane's one dacref gets there. Since commit d9dab39 each
-dacref has a bandgap of its own. That is not the cause of the miss (26.10 us before, 25.34 us
-after at ss_cold); the figures at every point are below.
+of it (2.35 uA at ss_cold against the 7.06 uA that rx_lane's one dacref gets). Since commit d9dab39
+each dacref has a bandgap of its own. That was not the cause (26.10 us before, 25.34 us after at
+ss_cold; runs build/base_P and build/own_P).
 
-## Figures: settle at tt, ss, ff and the twelve crossed points
+## Options weighed
 
-`signoff sim signoff/lane.toml settle --corner C` at tt, ss and ff, and `signoff sim sweep/pvt.toml
-settle --corner P --at temp=T --samples 0 -j 1` at the crossed points. Before: runs build/base_P on
-commit 258dbfb. After: runs build/own_P, made on the tree that commits d9dab39 and 856a30e record
-(run before those commits, with the same files). dacref and every cell unchanged.
+Scratch decks at ss_cold (the header of run build/vs_cold, vref alone, one instance per case: the
+output resistance by AC at 1 Hz, the step 34 -> 0 to 1/4 LSB of its level at 41 us), and the vref
+bench's own deck on each variant at ff_hot (ff, 105 C, VDDQ 1.26 V) and ss (105 C) for the levels,
+where the off switches leak most. Level error: the largest over the 64 codes against 0.58 + 0.00375
+code, in LSB. Run by hand with ngspice (SPICE_USERINIT_DIR on run build/vs_cold's spice folder).
 
-| point | settle_vref_dac before / after (max 16 us) | settle_dac before / after | settle_cal before / after |
-|---|---|---|---|
-| tt | 8.94 / 8.33 | 7.51 / 7.58 | 1.53 / 1.48 |
-| ss | 11.95 / 11.24 | 10.28 / 10.38 | 1.85 / 1.84 |
-| ff | 6.05 / 5.81 | 5.24 / 5.32 | 1.21 / 1.23 |
-| ss_cold | **26.10 / 25.34** | 9.53 / 9.64 | 2.20 / 2.21 |
-| ss_cold_vqhi | 15.00 / 14.26 | 9.53 / 9.63 | 1.69 / 1.69 |
-| ss_hot_vqhi | 11.76 / 11.01 | 10.28 / 10.38 | 1.70 / 1.71 |
-| ff_hot | 7.55 / 5.85 | 5.69 / 5.73 | 1.23 / 1.23 |
-| ff_hot_lowv | 7.60 / 5.93 | 5.66 / 5.73 | 1.22 / 1.22 |
-| ff_hot_lowv_vqhi | 7.60 / 5.86 | 5.69 / 5.73 | 1.15 / 1.15 |
-| ff_cold_vqlo | 6.14 / 5.98 | 5.24 / 5.32 | 1.20 / 1.21 |
-| tt_lowv_vqhi | 8.85 / 8.25 | 7.51 / 7.58 | 1.39 / 1.40 |
-| ss_rclow | 7.45 / 6.88 | 5.50 / 5.57 | 1.38 / 1.38 |
-| ff_rchigh | 11.24 / 10.31 | 9.78 / 9.89 | 1.70 / 1.71 |
-| sf_hot | 12.32 / 11.65 | 10.41 / 10.50 | 1.97 / 1.98 |
-| fs_cold | 6.14 / 5.88 | 5.18 / 5.25 | 1.13 / 1.13 |
+| tap mux | code 0, kohm | vref 34 -> 0, us | level error ff_hot / ss, LSB | cost |
+|---|---|---|---|---|
+| as built: PMOS 4/0.35 um, well on VDDQ | 419 | 22.76 | 0.0007 / 0.0006 | |
+| PMOS 16/0.35 um | 149 | 8.34 | 0.0023 / 0.0034 | 4 x the PMOS width (1008 um against 252); the threshold 12.05 us at ss_cold (settle deck by hand) |
+| PMOS 32/0.35 um | 92 | 5.53 | not run | 8 x the width |
+| PMOS 4/0.35 um, well on t63 | 255 | 14.68 | not run | one well hung on a string tap |
+| PMOS 8/0.35 um, well on t63 | 163 | 9.36 | not run | |
+| PMOS 4/0.35 um, body on its y side (a well each) | 153 | 9.47 | 0.0010 / 0.0014; 0.049 at ff_hot with a well diode | 63 wells; the kit has no n-well-to-substrate diode, so its leakage is only estimated (ps2dn, deep n-well to substrate, as a stand-in) |
+| PMOS 8/0.35 um, body on its y side | 100 | 6.19 | 0.0010 / 0.0013; 0.066 with the well diode | 63 wider wells |
+| transmission gate at every 2:1, ideal complements | 41.7 | 3.01 | 0.0010 / 0.0013 | a vdd pin for the complements |
+| native NMOS on both sides, ideal complements | 41.7 | 2.98 | 0.0021 / 0.0027 | a vdd pin; no PMOS |
+| transmission gate at every 2:1, complements from inverters on VDDQ | 45.5 (46 at most over the codes) | 3.29 | 0.0011 / 0.0013 | 63 native NMOS and 12 MOS of inverters |
+| transmission gate where a 2:1's i0 can sit below t32 (committed) | 45.5 (79 at most, code 32) | 3.28 | the vref bench, below | 32 native NMOS and 12 MOS of inverters |
 
-The crossed points were run again through `KEEP=1 BENCHES=settle JOBS=2 sweep/run.sh` on commit
-beea8c2 (records sweep/runs/POINT.settle.log, sweep/results.md), with the same figures as the
-runs own_P. ss_cold_vqhi, the next slowest, keeps 1.74 us of the 16.
+A transmission gate takes the code 0 path down to the string's own resistance; wider PMOS or a
+body on the source only lessen the body effect or widen a device at its threshold. Complements
+made inside the cell from VDDQ need no new pin: a code bit at 0 / vdd into an inverter on VDDQ gives
+VDDQ / 0 V (an input at vdd, above VDDQ, holds its PMOS off), and the native NMOS beside the PMOS
+then has 0.42 VDDQ of gate drive at the lowest tap (0.48 V at VDDQ 1.14 V). Above t32 (0.70 VDDQ)
+the PMOS alone has |Vgs| of at least 0.80 V at VDDQ 1.14 V, so the groups t32..t63 and the 2:1s of
+the last three levels that take g4, g6 and h2 keep the PMOS and native NMOS pair as built: 32
+native NMOS are added, not 63, and the worst code, 32, is 79 kohm (an ideal complement of vdd would
+give 41.7 at code 0; the gates' drive from VDDQ is the 3.8 kohm between).
 
-settle_dac rises by 0.04 to 0.11 us with dacref on its full bias (the full-scale steps of rdac6 on
-dacref's rails at code 34); it stays within 16 us everywhere. The row settle_vref_dac_cold
-(`at = {temp = [-40]}` at ss, the point ss_cold exactly) reads 25.34 us in run build/own_ss.
+## The mend (commit d25efeb, cells/vref.spice)
 
-## The mend, which is vref's: wider PMOS switches in the tap mux
+vref_m2t, a 2:1 with a native NMOS 2/0.5 um (as the i1 side's) beside the i0 PMOS on the select
+bit's complement, in the four groups t0..t31 (vref_m8t) and at the 2:1s that take g0, g2, h0 and k0;
+six inverters of 1/0.15 um from VDDQ make the complements. The tree is 63 PMOS, 95 native NMOS and
+12 MOS of inverters, 170 MOS against 126. Off, the added NMOS has its gate at 0 V, at least 0.58
+VDDQ under its source, as the i1 side's.
 
-Not made here (vref's cell is not this work's); measured on scratch copies of the runs' decks
-with the PMOS of vref_m2 (every PMOS of the tap mux) widened, the rest as committed:
+Figures on the tree that commit d25efeb records (`signoff sim`, run folders build/tg_*):
 
-| mux PMOS | settle_vref_dac at ss_cold | ss_cold_vqhi | tt / ss / ff | ff_cold_vqlo | settle_cal at ss_cold; tt / ss / ff |
-|---|---|---|---|---|---|
-| 4/0.35 um (as built) | 25.34 | 14.26 | 8.33 / 11.24 / 5.81 | 5.98 | 2.21; 1.48 / 1.84 / 1.23 |
-| 8/0.35 um | 17.3 (case e alone) | not run | not run | not run | not run |
-| 16/0.35 um | 12.05 | 10.10 | 7.32 / 10.07 / 5.60 | 5.66 | 1.41; 1.16 / 1.43 / 0.99 |
+| bench | tt | ss | ff | before (tt / ss / ff) |
+|---|---|---|---|---|
+| vref_settle: 33 -> 34 / 63 -> 0 / 34 -> 0, us | 1.22 / 2.96 / 2.64 | 1.61 / 4.00 / 3.56 | 0.92 / 2.09 / 1.90 | 1.27 / 4.9 / -, 1.70 / 6.7 / -, 0.95 / 3.4 / - |
+| vref: largest step error, % of a step | 0.029 | 0.015 | 0.0018 | 0.00065 / 0.0175 / 0.0091 |
+| vref: largest level error, LSB | 0.00064 | 0.00067 | 0.00054 | 0.00033 / 0.00065 / 0.00028 |
+| vref: string current, uA; output at code 34, kohm | 8.85; 45.5 | 7.29; 55.8 | 10.88; 36.4 | the same |
+| vref_kick: vref ripple / shift / din at the sample, mV | 2.36 / -0.98 / 0.00 | 2.10 / -0.92 / 0.00 | 2.67 / -1.04 / 0.00 | 2.4 / 2.1 / 2.7 mV of ripple |
+| settle: settle_vref_dac, us | 7.37 | 10.13 | 5.65 | 8.33 / 11.24 / 5.81 |
+| settle: settle_dac, us | 7.58 | 10.38 | 5.32 | 7.58 / 10.38 / 5.32 |
+| settle: settle_cal, us | 1.53 | 1.86 | 1.19 | 1.48 / 1.84 / 1.23 |
+| dac: range / step, mV | 184.369 / 5.8939 | 183.104 / 5.8532 | 184.285 / 5.8929 | the same to every digit printed |
 
-The 16/0.35 um rows are the bench's full decks of runs build/own_P rerun by hand with ngspice
-(SPICE_USERINIT_DIR on each run's spice folder) on the edited cells; settle_dac is unchanged by it
-(9.64 us at ss_cold). Not measured with the wider switches: vref's kickback bench, vref's own
-levels and settling benches, the off switches' leakage at 105 C, the loop, offset and lane benches.
-A transmission gate at each level would also do it but needs the select bits' complements in the
-cell. dacref is left as it was; the row stays missed until vref's tap mux is mended.
+Runs: vref_settle build/tg_vs_C, vref build/tg_vref_C, vref_kick build/tg_vk_C, settle
+build/tg_settle_C, dac build/tg_dac_C (`--samples 0 -j 1`). The vref bench's figures before are the
+old cell on the same decks (build/old_vref/C, by hand); at ff_hot the new cell gives 0.0157% and
+0.00066 LSB against 0.0143% and 0.00070 (run build/tg_vref_ff_hot). The step errors before and after
+are 1.3 uV or less. settle_cal moves by -0.04 to +0.05 us; vref's part of that case (tgv) is within
+4 ns of before, and the move is in din's tail; it was not traced further.
+
+At ss, -40 C: vref_settle 33 -> 34 in 1.65 us, 63 -> 0 in 3.70 us, 34 -> 0 in 3.28 us (run
+build/tg_vs_cold); settle_vref_dac_cold 9.48 us, met (run build/tg_settle_ss).
+
+Rows that hang slicers on vref: the loop bench at ss (`--samples 0 -j 1`, run build/tg_loop_ss: 0 failed decisions
+and loop 641 ps at 105 C (641 / 637 ps at code 1, 601 / 609 at code 62), 0 and 740 ps at -40 C
+(740 / 721, 721 / 720), vref code 37; on commit 6dd3551 the same but 719 ps for 720, run
+build/loop_ss of docs/notes/loop-op-thresholds.md) and the
+offset bench at tt without mismatch (residual_mv 8.582 mV, before_mv 5.564 mV, vref code 41; the old
+cell on the same bench 8.598 and 5.442 mV, slicers 4 to 7 trimmed to code 32 against 31; runs
+build/tg_off_tt and build/old_off_tt, the latter by hand with the old cell in place).
+
+Not run with the mend: the lane, lane133 and link benches, the offset bench's mismatch samples, the
+dac bench's mismatch rows, the loop at ff 105 C. The lane's deck gains 44 MOS (vref's), about 2% of
+its MOSFETs; its CPU time with them was not measured.
