@@ -15,12 +15,12 @@ Runs made on:
 - commit 74c8b509c16815580dfd0b7df050737a442c5e3f (clean), sweep started 2026-12-22T18:43:07Z: 11 records
 - commit 65e7931362f051f700252198cb94f5e1a4474597 (clean), sweep started 2026-12-22T18:14:29Z: 12 records
 - commit 51d6145888ca5068848ee104cb7525feb0d888ef (clean), sweep started 2026-12-21T14:00:44Z: 12 records
-- commit beea8c2259c1467786f07f21245770dbf64d7995 (clean), sweep started 2026-12-23T06:35:28Z: 12 records
+- commit c3416d515678d368085602f3da6762d3045ee1b6 (clean), sweep started 2026-12-23T07:27:23Z: 12 records
 - commit 74c8b509c16815580dfd0b7df050737a442c5e3f (uncommitted changes), sweep started 2026-12-22T18:45:57Z: 2 records
 
 | point | PVT | frontend | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | missed: settle_vref_dac, settle_vref_dac_cold | ok | ok | ok | ok | ok |
+| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok |
 | ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | missed: offset_residual | ok | ok | ok |
 | ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | ok | missed: offset_residual | ok | ok | run failed (status 1) |
 | ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok |
@@ -38,18 +38,18 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 | point | frontend | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 1 (1) | 3 (3) | 17 (17) | 38 (38) | 73 (74) | 163 (164) | 667 (845) | 440 (439) | 0 (162) |
-| ss_cold_vqhi | 1 (1) | 2 (3) | 18 (17) | 41 (41) | 97 (97) | 162 (162) | 634 (796) | 315 (314) | 590 (744) |
-| ss_hot_vqhi | 1 (1) | 2 (3) | 15 (14) | 29 (29) | 68 (69) | 156 (157) | 619 (792) | 277 (277) | 304 (290) |
-| ff_hot | 1 (2) | 2 (3) | 14 (14) | 24 (24) | 46 (46) | 176 (177) | 616 (801) | 240 (240) | 658 (750) |
-| ff_hot_lowv | 1 (1) | 2 (3) | 18 (19) | 29 (30) | 56 (56) | 163 (163) | 600 (786) | 253 (253) | 697 (718) |
-| ff_hot_lowv_vqhi | 1 (1) | 2 (3) | 16 (16) | 26 (26) | 62 (62) | 157 (158) | 612 (797) | 260 (260) | 700 (639) |
-| ff_cold_vqlo | 1 (1) | 2 (2) | 16 (16) | 31 (31) | 68 (68) | 237 (238) | 710 (788) | 343 (343) | 790 (556) |
-| tt_lowv_vqhi | 1 (1) | 2 (2) | 18 (19) | 37 (37) | 54 (54) | 159 (160) | 629 (683) | 254 (254) | 588 (440) |
-| ss_rclow | 1 (1) | 2 (2) | 16 (17) | 39 (39) | 54 (54) | 165 (165) | 622 (677) | 298 (298) | 549 (417) |
-| ff_rchigh | 1 (2) | 2 (2) | 18 (18) | 31 (31) | 59 (59) | 254 (255) | 635 (852) | 367 (366) | 600 (439) |
-| sf_hot | 1 (1) | 2 (2) | 21 (21) | 30 (31) | 61 (61) | 165 (166) | 582 (788) | 304 (303) | 546 (427) |
-| fs_cold | 1 (1) | 2 (2) | 15 (14) | 29 (29) | 46 (46) | 171 (172) | 616 (901) | 316 (316) | 546 (418) |
+| ss_cold | 1 (1) | 3 (3) | 17 (17) | 26 (27) | 73 (74) | 163 (164) | 667 (845) | 440 (439) | 0 (162) |
+| ss_cold_vqhi | 1 (1) | 2 (3) | 18 (17) | 32 (32) | 97 (97) | 162 (162) | 634 (796) | 315 (314) | 590 (744) |
+| ss_hot_vqhi | 1 (1) | 2 (3) | 15 (14) | 31 (31) | 68 (69) | 156 (157) | 619 (792) | 277 (277) | 304 (290) |
+| ff_hot | 1 (2) | 2 (3) | 14 (14) | 31 (31) | 46 (46) | 176 (177) | 616 (801) | 240 (240) | 658 (750) |
+| ff_hot_lowv | 1 (1) | 2 (3) | 18 (19) | 43 (43) | 56 (56) | 163 (163) | 600 (786) | 253 (253) | 697 (718) |
+| ff_hot_lowv_vqhi | 1 (1) | 2 (3) | 16 (16) | 43 (44) | 62 (62) | 157 (158) | 612 (797) | 260 (260) | 700 (639) |
+| ff_cold_vqlo | 1 (1) | 2 (2) | 16 (16) | 54 (54) | 68 (68) | 237 (238) | 710 (788) | 343 (343) | 790 (556) |
+| tt_lowv_vqhi | 1 (1) | 2 (2) | 18 (19) | 49 (49) | 54 (54) | 159 (160) | 629 (683) | 254 (254) | 588 (440) |
+| ss_rclow | 1 (1) | 2 (2) | 16 (17) | 56 (56) | 54 (54) | 165 (165) | 622 (677) | 298 (298) | 549 (417) |
+| ff_rchigh | 1 (2) | 2 (2) | 18 (18) | 46 (46) | 59 (59) | 254 (255) | 635 (852) | 367 (366) | 600 (439) |
+| sf_hot | 1 (1) | 2 (2) | 21 (21) | 43 (43) | 61 (61) | 165 (166) | 582 (788) | 304 (303) | 546 (427) |
+| fs_cold | 1 (1) | 2 (2) | 15 (14) | 38 (38) | 46 (46) | 171 (172) | 616 (901) | 316 (316) | 546 (418) |
 
 ## ss_cold
 
@@ -67,12 +67,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=19.475, ibias_dac_us=16.825, ibias_dqs_us=16.825, start_us=19.475, started=1, vbg_end_v=1.1919, ibias_end_ua=10.757, start_slow_us=825.92, started_slow=1
   - row bgr_startup met: 22.37395 us (at most 50) at ss_cold temp=-40; 2 values from 19.475 to 22.374
   - row bgr_startup_slow met: 825.925 us (at most 1050) at ss_cold temp=105; 2 values from 820.47 to 825.92
-- **settle** (missed: settle_vref_dac, settle_vref_dac_cold, 38 CPU s, 38 s):
-  - dac_fs_up_us=9.6353300000e+00, dac_fs_dn_us=9.6332400000e+00, dac_32_16_us=7.0863800000e+00, dac_16_24_us=6.3039380000e+00, dac_us=9.6353300000e+00, vref_dac_us=2.5343920000e+01, cal_us=2.2139280000e+00
-  - row settle_dac met: 9.63533 us (at most 16) at ss_cold temp=-40.0
-  - row settle_vref_dac missed: 25.34392 us (at most 16) at ss_cold temp=-40.0
-  - row settle_cal met: 2.213928 us (at most 16) at ss_cold temp=-40.0
-  - row settle_vref_dac_cold missed: 25.34392 us (at most 16) at ss_cold temp=-40.0
+- **settle** (ok, 26 CPU s, 27 s):
+  - dac_fs_up_us=9.6352900000e+00, dac_fs_dn_us=9.6333900000e+00, dac_32_16_us=7.0862180000e+00, dac_16_24_us=6.3039520000e+00, dac_us=9.6352900000e+00, vref_dac_us=9.4784900000e+00, cal_us=2.2113470000e+00
+  - row settle_dac met: 9.63529 us (at most 16) at ss_cold temp=-40.0
+  - row settle_vref_dac met: 9.47849 us (at most 16) at ss_cold temp=-40.0
+  - row settle_cal met: 2.211347 us (at most 16) at ss_cold temp=-40.0
+  - row settle_vref_dac_cold met: 9.47849 us (at most 16) at ss_cold temp=-40.0
 - **dac** (ok, 73 CPU s, 74 s):
   - vref_vr34_v=0.80655, vref_var_vr34_uv=4.2954e-07, range_vr34_mv=184.27, step_vr34_mv=5.8894, step_min_vr34_mv=5.8204, lsb_vr34_mv=5.8525, full_scale_vr34_mv=374.56, fs_err_vr34_pct=-0.1282, centring_vr34_mv=0.06734, dnl_vr34_pct=0.63123, i_dacref_vr34_ua=52.535, vbg_vr34_v=1.199, vref_vr00_v=0.6612, range_vr00_mv=184.22, full_scale_vr00_mv=374.54, fs_err_vr00_pct=-0.13327, centring_vr00_mv=0.1085, i_dacref_vr00_ua=51.484, vref_vr63_v=0.93052, range_vr63_mv=184.3, full_scale_vr63_mv=374.54, fs_err_vr63_pct=-0.133, centring_vr63_mv=0.0495, i_dacref_vr63_ua=52.088, range_mv=184.22, step_mv=5.8894, step_min_mv=5.8204, lsb_mv=5.8525, full_scale_mv=374.54, fs_err_pct=-0.13327 and 5 more
   - row dac_range met: 184.225 mV (at least 180) at ss_cold
@@ -114,12 +114,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=19.475, ibias_dac_us=16.825, ibias_dqs_us=16.825, start_us=19.475, started=1, vbg_end_v=1.1919, ibias_end_ua=10.757, start_slow_us=825.92, started_slow=1
   - row bgr_startup met: 22.37395 us (at most 50) at ss_cold_vqhi temp=-40; 2 values from 19.475 to 22.374
   - row bgr_startup_slow met: 825.925 us (at most 1050) at ss_cold_vqhi temp=105; 2 values from 820.47 to 825.92
-- **settle** (ok, 41 CPU s, 41 s):
-  - dac_fs_up_us=9.6340300000e+00, dac_fs_dn_us=9.6329300000e+00, dac_32_16_us=7.0836670000e+00, dac_16_24_us=6.3094560000e+00, dac_us=9.6340300000e+00, vref_dac_us=1.4262540000e+01, cal_us=1.6885570000e+00
-  - row settle_dac met: 9.63403 us (at most 16) at ss_cold_vqhi temp=-40.0
-  - row settle_vref_dac met: 14.26254 us (at most 16) at ss_cold_vqhi temp=-40.0
-  - row settle_cal met: 1.688557 us (at most 16) at ss_cold_vqhi temp=-40.0
-  - row settle_vref_dac_cold met: 14.26254 us (at most 16) at ss_cold_vqhi temp=-40.0
+- **settle** (ok, 32 CPU s, 32 s):
+  - dac_fs_up_us=9.6338400000e+00, dac_fs_dn_us=9.6327700000e+00, dac_32_16_us=7.0834960000e+00, dac_16_24_us=6.3095740000e+00, dac_us=9.6338400000e+00, vref_dac_us=9.6218200000e+00, cal_us=1.6907690000e+00
+  - row settle_dac met: 9.63384 us (at most 16) at ss_cold_vqhi temp=-40.0
+  - row settle_vref_dac met: 9.62182 us (at most 16) at ss_cold_vqhi temp=-40.0
+  - row settle_cal met: 1.690769 us (at most 16) at ss_cold_vqhi temp=-40.0
+  - row settle_vref_dac_cold met: 9.62182 us (at most 16) at ss_cold_vqhi temp=-40.0
 - **dac** (ok, 97 CPU s, 97 s):
   - vref_vr34_v=0.89145, vref_var_vr34_uv=8.7719e-07, range_vr34_mv=184.3, step_vr34_mv=5.8879, step_min_vr34_mv=5.8209, lsb_vr34_mv=5.8524, full_scale_vr34_mv=374.55, fs_err_vr34_pct=-0.12968, centring_vr34_mv=0.053738, dnl_vr34_pct=0.60705, i_dacref_vr34_ua=52.664, vbg_vr34_v=1.199, vref_vr00_v=0.7308, range_vr00_mv=184.25, full_scale_vr00_mv=374.55, fs_err_vr00_pct=-0.12948, centring_vr00_mv=0.082, i_dacref_vr00_ua=51.755, vref_vr63_v=1.0285, range_vr63_mv=184.28, full_scale_vr63_mv=374.49, fs_err_vr63_pct=-0.14654, centring_vr63_mv=0.065, i_dacref_vr63_ua=51.903, range_mv=184.25, step_mv=5.8879, step_min_mv=5.8209, lsb_mv=5.8524, full_scale_mv=374.49, fs_err_pct=-0.14654 and 5 more
   - row dac_range met: 184.247 mV (at least 180) at ss_cold_vqhi
@@ -162,12 +162,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=19.475, ibias_dac_us=16.825, ibias_dqs_us=16.825, start_us=19.475, started=1, vbg_end_v=1.1919, ibias_end_ua=10.757, start_slow_us=825.92, started_slow=1
   - row bgr_startup met: 22.37395 us (at most 50) at ss_hot_vqhi temp=-40; 2 values from 19.475 to 22.374
   - row bgr_startup_slow met: 825.925 us (at most 1050) at ss_hot_vqhi temp=105; 2 values from 820.47 to 825.92
-- **settle** (ok, 29 CPU s, 29 s):
-  - dac_fs_up_us=1.0375980000e+01, dac_fs_dn_us=1.0376230000e+01, dac_32_16_us=7.6412570000e+00, dac_16_24_us=6.7956020000e+00, dac_us=1.0376230000e+01, vref_dac_us=1.1008780000e+01, cal_us=1.7115670000e+00
-  - row settle_dac met: 10.37623 us (at most 16) at ss_hot_vqhi temp=105.0
-  - row settle_vref_dac met: 11.00878 us (at most 16) at ss_hot_vqhi temp=105.0
-  - row settle_cal met: 1.711567 us (at most 16) at ss_hot_vqhi temp=105.0
-  - row settle_vref_dac_cold met: 11.00878 us (at most 16) at ss_hot_vqhi temp=105.0
+- **settle** (ok, 31 CPU s, 31 s):
+  - dac_fs_up_us=1.0376120000e+01, dac_fs_dn_us=1.0376120000e+01, dac_32_16_us=7.6414490000e+00, dac_16_24_us=6.7952520000e+00, dac_us=1.0376120000e+01, vref_dac_us=1.0263090000e+01, cal_us=1.7105410000e+00
+  - row settle_dac met: 10.37612 us (at most 16) at ss_hot_vqhi temp=105.0
+  - row settle_vref_dac met: 10.26309 us (at most 16) at ss_hot_vqhi temp=105.0
+  - row settle_cal met: 1.710541 us (at most 16) at ss_hot_vqhi temp=105.0
+  - row settle_vref_dac_cold met: 10.26309 us (at most 16) at ss_hot_vqhi temp=105.0
 - **dac** (ok, 68 CPU s, 69 s):
   - vref_vr34_v=0.89145, vref_var_vr34_uv=4.1023e-07, range_vr34_mv=183.17, step_vr34_mv=5.8528, step_min_vr34_mv=5.7892, lsb_vr34_mv=5.8194, full_scale_vr34_mv=372.44, fs_err_vr34_pct=-0.69371, centring_vr34_mv=0.13956, dnl_vr34_pct=0.57459, i_dacref_vr34_ua=77.019, vbg_vr34_v=1.1919, vref_vr00_v=0.7308, range_vr00_mv=183.12, full_scale_vr00_mv=372.42, fs_err_vr00_pct=-0.69776, centring_vr00_mv=0.183, i_dacref_vr00_ua=76.049, vref_vr63_v=1.0285, range_vr63_mv=183.2, full_scale_vr63_mv=372.43, fs_err_vr63_pct=-0.69695, centring_vr63_mv=0.115, i_dacref_vr63_ua=76.628, range_mv=183.12, step_mv=5.8528, step_min_mv=5.7892, lsb_mv=5.8194, full_scale_mv=372.42, fs_err_pct=-0.69776 and 5 more
   - row dac_range met: 183.12 mV (at least 180) at ss_hot_vqhi
@@ -211,12 +211,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=14.805, ibias_dac_us=12.605, ibias_dqs_us=12.605, start_us=14.805, started=1, vbg_end_v=1.1976, ibias_end_ua=14.189, start_slow_us=782.8, started_slow=1
   - row bgr_startup met: 16.86694 us (at most 50) at ff_hot temp=-40; 2 values from 14.805 to 16.867
   - row bgr_startup_slow met: 782.8046 us (at most 1050) at ff_hot temp=105; 2 values from 705.72 to 782.8
-- **settle** (ok, 24 CPU s, 24 s):
-  - dac_fs_up_us=5.6222650000e+00, dac_fs_dn_us=5.7262500000e+00, dac_32_16_us=4.2724520000e+00, dac_16_24_us=3.7119950000e+00, dac_us=5.7262500000e+00, vref_dac_us=5.8454100000e+00, cal_us=1.2328230000e+00
-  - row settle_dac met: 5.72625 us (at most 16) at ff_hot temp=105.0
-  - row settle_vref_dac met: 5.84541 us (at most 16) at ff_hot temp=105.0
-  - row settle_cal met: 1.232823 us (at most 16) at ff_hot temp=105.0
-  - row settle_vref_dac_cold met: 5.84541 us (at most 16) at ff_hot temp=105.0
+- **settle** (ok, 31 CPU s, 31 s):
+  - dac_fs_up_us=5.6232390000e+00, dac_fs_dn_us=5.7265280000e+00, dac_32_16_us=4.2726410000e+00, dac_16_24_us=3.7117960000e+00, dac_us=5.7265280000e+00, vref_dac_us=5.7259560000e+00, cal_us=1.2120820000e+00
+  - row settle_dac met: 5.726528 us (at most 16) at ff_hot temp=105.0
+  - row settle_vref_dac met: 5.725956 us (at most 16) at ff_hot temp=105.0
+  - row settle_cal met: 1.212082 us (at most 16) at ff_hot temp=105.0
+  - row settle_vref_dac_cold met: 5.725956 us (at most 16) at ff_hot temp=105.0
 - **dac** (ok, 46 CPU s, 46 s):
   - vref_vr34_v=0.89145, vref_var_vr34_uv=6.9145e-07, range_vr34_mv=184.01, step_vr34_mv=5.8855, step_min_vr34_mv=5.8122, lsb_vr34_mv=5.8478, full_scale_vr34_mv=374.26, fs_err_vr34_pct=-0.20812, centring_vr34_mv=0.20836, dnl_vr34_pct=0.64411, i_dacref_vr34_ua=102.22, vbg_vr34_v=1.1975, vref_vr00_v=0.7308, range_vr00_mv=183.92, full_scale_vr00_mv=374.21, fs_err_vr00_pct=-0.22103, centring_vr00_mv=0.2865, i_dacref_vr00_ua=100.89, vref_vr63_v=1.0285, range_vr63_mv=184.06, full_scale_vr63_mv=374.27, fs_err_vr63_pct=-0.20559, centring_vr63_mv=0.15, i_dacref_vr63_ua=101.96, range_mv=183.92, step_mv=5.8855, step_min_mv=5.8122, lsb_mv=5.8478, full_scale_mv=374.21, fs_err_pct=-0.22103 and 5 more
   - row dac_range met: 183.919 mV (at least 180) at ff_hot
@@ -258,12 +258,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=15.725, ibias_dac_us=13.625, ibias_dqs_us=13.625, start_us=15.725, started=1, vbg_end_v=1.1968, ibias_end_ua=14.179, start_slow_us=863.23, started_slow=1
   - row bgr_startup met: 17.22188 us (at most 50) at ff_hot_lowv temp=-40; 2 values from 15.725 to 17.222
   - row bgr_startup_slow met: 863.225 us (at most 1050) at ff_hot_lowv temp=105; 2 values from 780.17 to 863.23
-- **settle** (ok, 29 CPU s, 30 s):
-  - dac_fs_up_us=5.5729050000e+00, dac_fs_dn_us=5.7290250000e+00, dac_32_16_us=4.2853650000e+00, dac_16_24_us=3.7273590000e+00, dac_us=5.7290250000e+00, vref_dac_us=5.9340120000e+00, cal_us=1.2210000000e+00
-  - row settle_dac met: 5.729025 us (at most 16) at ff_hot_lowv temp=105.0
-  - row settle_vref_dac met: 5.934012 us (at most 16) at ff_hot_lowv temp=105.0
-  - row settle_cal met: 1.221 us (at most 16) at ff_hot_lowv temp=105.0
-  - row settle_vref_dac_cold met: 5.934012 us (at most 16) at ff_hot_lowv temp=105.0
+- **settle** (ok, 43 CPU s, 43 s):
+  - dac_fs_up_us=5.5712650000e+00, dac_fs_dn_us=5.7288320000e+00, dac_32_16_us=4.2856740000e+00, dac_16_24_us=3.7266150000e+00, dac_us=5.7288320000e+00, vref_dac_us=5.7914950000e+00, cal_us=1.2234300000e+00
+  - row settle_dac met: 5.728832 us (at most 16) at ff_hot_lowv temp=105.0
+  - row settle_vref_dac met: 5.791495 us (at most 16) at ff_hot_lowv temp=105.0
+  - row settle_cal met: 1.22343 us (at most 16) at ff_hot_lowv temp=105.0
+  - row settle_vref_dac_cold met: 5.791495 us (at most 16) at ff_hot_lowv temp=105.0
 - **dac** (ok, 56 CPU s, 56 s):
   - vref_vr34_v=0.80655, vref_var_vr34_uv=1.194e-06, range_vr34_mv=183.85, step_vr34_mv=5.8836, step_min_vr34_mv=5.8083, lsb_vr34_mv=5.8439, full_scale_vr34_mv=374.01, fs_err_vr34_pct=-0.27508, centring_vr34_mv=0.23991, dnl_vr34_pct=0.67965, i_dacref_vr34_ua=101.61, vbg_vr34_v=1.1968, vref_vr00_v=0.66122, range_vr00_mv=183.73, full_scale_vr00_mv=373.88, fs_err_vr00_pct=-0.30933, centring_vr00_mv=0.3325, i_dacref_vr00_ua=100.1, vref_vr63_v=0.93053, range_vr63_mv=183.91, full_scale_vr63_mv=374.02, fs_err_vr63_pct=-0.27277, centring_vr63_mv=0.185, i_dacref_vr63_ua=101.32, range_mv=183.73, step_mv=5.8836, step_min_mv=5.8083, lsb_mv=5.8439, full_scale_mv=373.88, fs_err_pct=-0.30933 and 5 more
   - row dac_range met: 183.731 mV (at least 180) at ff_hot_lowv
@@ -305,12 +305,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=15.725, ibias_dac_us=13.625, ibias_dqs_us=13.625, start_us=15.725, started=1, vbg_end_v=1.1968, ibias_end_ua=14.179, start_slow_us=863.23, started_slow=1
   - row bgr_startup met: 17.22188 us (at most 50) at ff_hot_lowv_vqhi temp=-40; 2 values from 15.725 to 17.222
   - row bgr_startup_slow met: 863.225 us (at most 1050) at ff_hot_lowv_vqhi temp=105; 2 values from 780.17 to 863.23
-- **settle** (ok, 26 CPU s, 26 s):
-  - dac_fs_up_us=5.6033330000e+00, dac_fs_dn_us=5.7268110000e+00, dac_32_16_us=4.2754360000e+00, dac_16_24_us=3.7146170000e+00, dac_us=5.7268110000e+00, vref_dac_us=5.8551650000e+00, cal_us=1.1487630000e+00
-  - row settle_dac met: 5.726811 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
-  - row settle_vref_dac met: 5.855165 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
-  - row settle_cal met: 1.148763 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
-  - row settle_vref_dac_cold met: 5.855165 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
+- **settle** (ok, 43 CPU s, 44 s):
+  - dac_fs_up_us=5.6021990000e+00, dac_fs_dn_us=5.7265880000e+00, dac_32_16_us=4.2752080000e+00, dac_16_24_us=3.7134520000e+00, dac_us=5.7265880000e+00, vref_dac_us=5.7319710000e+00, cal_us=1.1515200000e+00
+  - row settle_dac met: 5.726588 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
+  - row settle_vref_dac met: 5.731971 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
+  - row settle_cal met: 1.15152 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
+  - row settle_vref_dac_cold met: 5.731971 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
 - **dac** (ok, 62 CPU s, 62 s):
   - vref_vr34_v=0.89145, vref_var_vr34_uv=6.9589e-07, range_vr34_mv=183.89, step_vr34_mv=5.8826, step_min_vr34_mv=5.8085, lsb_vr34_mv=5.8441, full_scale_vr34_mv=374.02, fs_err_vr34_pct=-0.27205, centring_vr34_mv=0.20098, dnl_vr34_pct=0.65987, i_dacref_vr34_ua=101.89, vbg_vr34_v=1.1968, vref_vr00_v=0.7308, range_vr00_mv=183.81, full_scale_vr00_mv=373.98, fs_err_vr00_pct=-0.28387, centring_vr00_mv=0.2805, i_dacref_vr00_ua=100.59, vref_vr63_v=1.0285, range_vr63_mv=183.94, full_scale_vr63_mv=374.01, fs_err_vr63_pct=-0.27385, centring_vr63_mv=0.155, i_dacref_vr63_ua=101.53, range_mv=183.81, step_mv=5.8826, step_min_mv=5.8085, lsb_mv=5.8441, full_scale_mv=373.98, fs_err_pct=-0.28387 and 5 more
   - row dac_range met: 183.805 mV (at least 180) at ff_hot_lowv_vqhi
@@ -353,12 +353,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=14.805, ibias_dac_us=12.605, ibias_dqs_us=12.605, start_us=14.805, started=1, vbg_end_v=1.1976, ibias_end_ua=14.189, start_slow_us=782.8, started_slow=1
   - row bgr_startup met: 16.86694 us (at most 50) at ff_cold_vqlo temp=-40; 2 values from 14.805 to 16.867
   - row bgr_startup_slow met: 782.8046 us (at most 1050) at ff_cold_vqlo temp=105; 2 values from 705.72 to 782.8
-- **settle** (ok, 31 CPU s, 31 s):
-  - dac_fs_up_us=5.2445140000e+00, dac_fs_dn_us=5.3234860000e+00, dac_32_16_us=3.9990680000e+00, dac_16_24_us=3.5565200000e+00, dac_us=5.3234860000e+00, vref_dac_us=5.9842370000e+00, cal_us=1.2057750000e+00
-  - row settle_dac met: 5.323486 us (at most 16) at ff_cold_vqlo temp=-40.0
-  - row settle_vref_dac met: 5.984237 us (at most 16) at ff_cold_vqlo temp=-40.0
-  - row settle_cal met: 1.205775 us (at most 16) at ff_cold_vqlo temp=-40.0
-  - row settle_vref_dac_cold met: 5.984237 us (at most 16) at ff_cold_vqlo temp=-40.0
+- **settle** (ok, 54 CPU s, 54 s):
+  - dac_fs_up_us=5.2443720000e+00, dac_fs_dn_us=5.3236190000e+00, dac_32_16_us=3.9993980000e+00, dac_16_24_us=3.5562490000e+00, dac_us=5.3236190000e+00, vref_dac_us=5.6702830000e+00, cal_us=1.2078290000e+00
+  - row settle_dac met: 5.323619 us (at most 16) at ff_cold_vqlo temp=-40.0
+  - row settle_vref_dac met: 5.670283 us (at most 16) at ff_cold_vqlo temp=-40.0
+  - row settle_cal met: 1.207829 us (at most 16) at ff_cold_vqlo temp=-40.0
+  - row settle_vref_dac_cold met: 5.670283 us (at most 16) at ff_cold_vqlo temp=-40.0
 - **dac** (ok, 68 CPU s, 68 s):
   - vref_vr34_v=0.80655, vref_var_vr34_uv=1.0466e-06, range_vr34_mv=184.32, step_vr34_mv=5.8929, step_min_vr34_mv=5.8182, lsb_vr34_mv=5.8546, full_scale_vr34_mv=374.7, fs_err_vr34_pct=-0.091775, centring_vr34_mv=0.11026, dnl_vr34_pct=0.65344, i_dacref_vr34_ua=69.499, vbg_vr34_v=1.1993, vref_vr00_v=0.6612, range_vr00_mv=184.26, full_scale_vr00_mv=374.67, fs_err_vr00_pct=-0.098597, centring_vr00_mv=0.164, i_dacref_vr00_ua=68.125, vref_vr63_v=0.93052, range_vr63_mv=184.38, full_scale_vr63_mv=374.7, fs_err_vr63_pct=-0.090742, centring_vr63_mv=0.0495, i_dacref_vr63_ua=69.184, range_mv=184.26, step_mv=5.8929, step_min_mv=5.8182, lsb_mv=5.8546, full_scale_mv=374.67, fs_err_pct=-0.098597 and 5 more
   - row dac_range met: 184.256 mV (at least 180) at ff_cold_vqlo
@@ -400,12 +400,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=17.475, ibias_dac_us=15.025, ibias_dqs_us=15.025, start_us=17.475, started=1, vbg_end_v=1.1938, ibias_end_ua=12.16, start_slow_us=836.08, started_slow=1
   - row bgr_startup met: 19.55748 us (at most 50) at tt_lowv_vqhi temp=-40; 2 values from 17.475 to 19.557
   - row bgr_startup_slow met: 836.075 us (at most 1050) at tt_lowv_vqhi temp=105; 2 values from 811.16 to 836.08
-- **settle** (ok, 37 CPU s, 37 s):
-  - dac_fs_up_us=7.5756660000e+00, dac_fs_dn_us=7.5615260000e+00, dac_32_16_us=5.5439230000e+00, dac_16_24_us=4.8840770000e+00, dac_us=7.5756660000e+00, vref_dac_us=8.2464580000e+00, cal_us=1.4025950000e+00
-  - row settle_dac met: 7.575666 us (at most 16) at tt_lowv_vqhi temp=27.0
-  - row settle_vref_dac met: 8.246458 us (at most 16) at tt_lowv_vqhi temp=27.0
-  - row settle_cal met: 1.402595 us (at most 16) at tt_lowv_vqhi temp=27.0
-  - row settle_vref_dac_cold met: 8.246458 us (at most 16) at tt_lowv_vqhi temp=27.0
+- **settle** (ok, 49 CPU s, 49 s):
+  - dac_fs_up_us=7.5757070000e+00, dac_fs_dn_us=7.5615960000e+00, dac_32_16_us=5.5438630000e+00, dac_16_24_us=4.8838300000e+00, dac_us=7.5757070000e+00, vref_dac_us=7.4603450000e+00, cal_us=1.3934230000e+00
+  - row settle_dac met: 7.575707 us (at most 16) at tt_lowv_vqhi temp=27.0
+  - row settle_vref_dac met: 7.460345 us (at most 16) at tt_lowv_vqhi temp=27.0
+  - row settle_cal met: 1.393423 us (at most 16) at tt_lowv_vqhi temp=27.0
+  - row settle_vref_dac_cold met: 7.460345 us (at most 16) at tt_lowv_vqhi temp=27.0
 - **dac** (ok, 54 CPU s, 54 s):
   - vref_vr34_v=0.89145, vref_var_vr34_uv=1.8611e-06, range_vr34_mv=184.42, step_vr34_mv=5.8933, step_min_vr34_mv=5.8256, lsb_vr34_mv=5.8578, full_scale_vr34_mv=374.9, fs_err_vr34_pct=-0.037948, centring_vr34_mv=0.10383, dnl_vr34_pct=0.60586, i_dacref_vr34_ua=73.316, vbg_vr34_v=1.1999, vref_vr00_v=0.7308, range_vr00_mv=184.36, full_scale_vr00_mv=374.89, fs_err_vr00_pct=-0.040631, centring_vr00_mv=0.1585, i_dacref_vr00_ua=72.224, vref_vr63_v=1.0285, range_vr63_mv=184.45, full_scale_vr63_mv=374.88, fs_err_vr63_pct=-0.043068, centring_vr63_mv=0.07, i_dacref_vr63_ua=72.869, range_mv=184.36, step_mv=5.8933, step_min_mv=5.8256, lsb_mv=5.8578, full_scale_mv=374.88, fs_err_pct=-0.043068 and 5 more
   - row dac_range met: 184.358 mV (at least 180) at tt_lowv_vqhi
@@ -448,12 +448,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=17.225, ibias_dac_us=14.925, ibias_dqs_us=14.925, start_us=17.225, started=1, vbg_end_v=1.2001, ibias_end_ua=14.531, start_slow_us=852.42, started_slow=1
   - row bgr_startup met: 18.57186 us (at most 50) at ss_rclow temp=-40; 2 values from 17.225 to 18.572
   - row bgr_startup_slow met: 852.425 us (at most 1050) at ss_rclow temp=105; 2 values from 820.47 to 852.42
-- **settle** (ok, 39 CPU s, 39 s):
-  - dac_fs_up_us=5.4666450000e+00, dac_fs_dn_us=5.5719930000e+00, dac_32_16_us=4.1600570000e+00, dac_16_24_us=3.6394160000e+00, dac_us=5.5719930000e+00, vref_dac_us=6.8810170000e+00, cal_us=1.3843850000e+00
-  - row settle_dac met: 5.571993 us (at most 16) at ss_rclow temp=105.0
-  - row settle_vref_dac met: 6.881017 us (at most 16) at ss_rclow temp=105.0
-  - row settle_cal met: 1.384385 us (at most 16) at ss_rclow temp=105.0
-  - row settle_vref_dac_cold met: 6.881017 us (at most 16) at ss_rclow temp=105.0
+- **settle** (ok, 56 CPU s, 56 s):
+  - dac_fs_up_us=5.4671750000e+00, dac_fs_dn_us=5.5720620000e+00, dac_32_16_us=4.1600950000e+00, dac_16_24_us=3.6393090000e+00, dac_us=5.5720620000e+00, vref_dac_us=5.7156300000e+00, cal_us=1.3866260000e+00
+  - row settle_dac met: 5.572062 us (at most 16) at ss_rclow temp=105.0
+  - row settle_vref_dac met: 5.71563 us (at most 16) at ss_rclow temp=105.0
+  - row settle_cal met: 1.386626 us (at most 16) at ss_rclow temp=105.0
+  - row settle_vref_dac_cold met: 5.71563 us (at most 16) at ss_rclow temp=105.0
 - **dac** (ok, 54 CPU s, 54 s):
   - vref_vr34_v=0.80655, vref_var_vr34_uv=4.2189e-08, range_vr34_mv=184.4, step_vr34_mv=5.8954, step_min_vr34_mv=5.8269, lsb_vr34_mv=5.8591, full_scale_vr34_mv=374.98, fs_err_vr34_pct=-0.015285, centring_vr34_mv=0.15941, dnl_vr34_pct=0.62019, i_dacref_vr34_ua=103.42, vbg_vr34_v=1.2001, vref_vr00_v=0.6612, range_vr00_mv=184.38, full_scale_vr00_mv=374.91, fs_err_vr00_pct=-0.035755, centring_vr00_mv=0.149, i_dacref_vr00_ua=101.61, vref_vr63_v=0.93053, range_vr63_mv=184.43, full_scale_vr63_mv=374.98, fs_err_vr63_pct=-0.01544, centring_vr63_mv=0.135, i_dacref_vr63_ua=102.99, range_mv=184.38, step_mv=5.8954, step_min_mv=5.8269, lsb_mv=5.8591, full_scale_mv=374.91, fs_err_pct=-0.035755 and 5 more
   - row dac_range met: 184.38 mV (at least 180) at ss_rclow
@@ -495,12 +495,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=16.012, ibias_dac_us=14.312, ibias_dqs_us=14.312, start_us=16.012, started=1, vbg_end_v=1.1897, ibias_end_ua=10.509, start_slow_us=748.11, started_slow=1
   - row bgr_startup met: 37.72721 us (at most 50) at ff_rchigh temp=-40; 2 values from 16.012 to 37.727
   - row bgr_startup_slow met: 748.1121 us (at most 1050) at ff_rchigh temp=105; 2 values from 711.68 to 748.11
-- **settle** (ok, 31 CPU s, 31 s):
-  - dac_fs_up_us=9.8809800000e+00, dac_fs_dn_us=9.8855600000e+00, dac_32_16_us=7.2805450000e+00, dac_16_24_us=6.4557640000e+00, dac_us=9.8855600000e+00, vref_dac_us=1.0309270000e+01, cal_us=1.7142720000e+00
-  - row settle_dac met: 9.88556 us (at most 16) at ff_rchigh temp=-40.0
-  - row settle_vref_dac met: 10.30927 us (at most 16) at ff_rchigh temp=-40.0
-  - row settle_cal met: 1.714272 us (at most 16) at ff_rchigh temp=-40.0
-  - row settle_vref_dac_cold met: 10.30927 us (at most 16) at ff_rchigh temp=-40.0
+- **settle** (ok, 46 CPU s, 46 s):
+  - dac_fs_up_us=9.8788200000e+00, dac_fs_dn_us=9.8860200000e+00, dac_32_16_us=7.2789190000e+00, dac_16_24_us=6.4569230000e+00, dac_us=9.8860200000e+00, vref_dac_us=9.7827500000e+00, cal_us=1.6756400000e+00
+  - row settle_dac met: 9.88602 us (at most 16) at ff_rchigh temp=-40.0
+  - row settle_vref_dac met: 9.78275 us (at most 16) at ff_rchigh temp=-40.0
+  - row settle_cal met: 1.67564 us (at most 16) at ff_rchigh temp=-40.0
+  - row settle_vref_dac_cold met: 9.78275 us (at most 16) at ff_rchigh temp=-40.0
 - **dac** (ok, 59 CPU s, 59 s):
   - vref_vr34_v=0.89145, vref_var_vr34_uv=5.651e-07, range_vr34_mv=184.06, step_vr34_mv=5.881, step_min_vr34_mv=5.8118, lsb_vr34_mv=5.8455, full_scale_vr34_mv=374.11, fs_err_vr34_pct=-0.2478, centring_vr34_mv=0.081114, dnl_vr34_pct=0.60732, i_dacref_vr34_ua=52.251, vbg_vr34_v=1.1974, vref_vr00_v=0.7308, range_vr00_mv=183.99, full_scale_vr00_mv=374.1, fs_err_vr00_pct=-0.25028, centring_vr00_mv=0.1515, i_dacref_vr00_ua=51.27, vref_vr63_v=1.0285, range_vr63_mv=184.12, full_scale_vr63_mv=374.11, fs_err_vr63_pct=-0.2473, centring_vr63_mv=0.02, i_dacref_vr63_ua=52.039, range_mv=183.99, step_mv=5.881, step_min_mv=5.8118, lsb_mv=5.8455, full_scale_mv=374.1, fs_err_pct=-0.25028 and 5 more
   - row dac_range met: 183.988 mV (at least 180) at ff_rchigh
@@ -542,12 +542,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=18.766, ibias_dac_us=16.116, ibias_dqs_us=16.116, start_us=18.766, started=1, vbg_end_v=1.1879, ibias_end_ua=10.625, start_slow_us=822.27, started_slow=1
   - row bgr_startup met: 22.275 us (at most 50) at sf_hot temp=-40; 2 values from 18.766 to 22.275
   - row bgr_startup_slow met: 847.025 us (at most 1050) at sf_hot temp=-40; 2 values from 822.27 to 847.02
-- **settle** (ok, 30 CPU s, 31 s):
-  - dac_fs_up_us=1.0502540000e+01, dac_fs_dn_us=1.0502210000e+01, dac_32_16_us=7.7362680000e+00, dac_16_24_us=6.8667820000e+00, dac_us=1.0502540000e+01, vref_dac_us=1.1645250000e+01, cal_us=1.9764410000e+00
-  - row settle_dac met: 10.50254 us (at most 16) at sf_hot temp=105.0
-  - row settle_vref_dac met: 11.64525 us (at most 16) at sf_hot temp=105.0
-  - row settle_cal met: 1.976441 us (at most 16) at sf_hot temp=105.0
-  - row settle_vref_dac_cold met: 11.64525 us (at most 16) at sf_hot temp=105.0
+- **settle** (ok, 43 CPU s, 43 s):
+  - dac_fs_up_us=1.0502460000e+01, dac_fs_dn_us=1.0502260000e+01, dac_32_16_us=7.7363530000e+00, dac_16_24_us=6.8666860000e+00, dac_us=1.0502460000e+01, vref_dac_us=1.0178980000e+01, cal_us=1.9623220000e+00
+  - row settle_dac met: 10.50246 us (at most 16) at sf_hot temp=105.0
+  - row settle_vref_dac met: 10.17898 us (at most 16) at sf_hot temp=105.0
+  - row settle_cal met: 1.962322 us (at most 16) at sf_hot temp=105.0
+  - row settle_vref_dac_cold met: 10.17898 us (at most 16) at sf_hot temp=105.0
 - **dac** (ok, 61 CPU s, 61 s):
   - vref_vr34_v=0.80655, vref_var_vr34_uv=1.0014e-07, range_vr34_mv=182.52, step_vr34_mv=5.8322, step_min_vr34_mv=5.7709, lsb_vr34_mv=5.8002, full_scale_vr34_mv=371.21, fs_err_vr34_pct=-1.0208, centring_vr34_mv=0.18849, dnl_vr34_pct=0.55147, i_dacref_vr34_ua=76.142, vbg_vr34_v=1.1879, vref_vr00_v=0.66124, range_vr00_mv=182.48, full_scale_vr00_mv=371.19, fs_err_vr00_pct=-1.0258, centring_vr00_mv=0.2265, i_dacref_vr00_ua=75.173, vref_vr63_v=0.93053, range_vr63_mv=182.55, full_scale_vr63_mv=371.21, fs_err_vr63_pct=-1.022, centring_vr63_mv=0.1525, i_dacref_vr63_ua=75.828, range_mv=182.48, step_mv=5.8322, step_min_mv=5.7709, lsb_mv=5.8002, full_scale_mv=371.19, fs_err_pct=-1.0258 and 5 more
   - row dac_range met: 182.478 mV (at least 180) at sf_hot
@@ -589,12 +589,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=13.474, ibias_dac_us=12.174, ibias_dqs_us=12.174, start_us=13.474, started=1, vbg_end_v=1.1993, ibias_end_ua=14.332, start_slow_us=840.57, started_slow=1
   - row bgr_startup met: 16.99462 us (at most 50) at fs_cold temp=-40; 2 values from 13.474 to 16.995
   - row bgr_startup_slow met: 840.5735 us (at most 1050) at fs_cold temp=105; 2 values from 704.99 to 840.57
-- **settle** (ok, 29 CPU s, 29 s):
-  - dac_fs_up_us=5.2236580000e+00, dac_fs_dn_us=5.2488950000e+00, dac_32_16_us=3.9447810000e+00, dac_16_24_us=3.5705220000e+00, dac_us=5.2488950000e+00, vref_dac_us=5.8830950000e+00, cal_us=1.1270210000e+00
-  - row settle_dac met: 5.248895 us (at most 16) at fs_cold temp=-40.0
-  - row settle_vref_dac met: 5.883095 us (at most 16) at fs_cold temp=-40.0
-  - row settle_cal met: 1.127021 us (at most 16) at fs_cold temp=-40.0
-  - row settle_vref_dac_cold met: 5.883095 us (at most 16) at fs_cold temp=-40.0
+- **settle** (ok, 38 CPU s, 38 s):
+  - dac_fs_up_us=5.2238260000e+00, dac_fs_dn_us=5.2486220000e+00, dac_32_16_us=3.9451780000e+00, dac_16_24_us=3.5700570000e+00, dac_us=5.2486220000e+00, vref_dac_us=5.8000370000e+00, cal_us=1.1106110000e+00
+  - row settle_dac met: 5.248622 us (at most 16) at fs_cold temp=-40.0
+  - row settle_vref_dac met: 5.800037 us (at most 16) at fs_cold temp=-40.0
+  - row settle_cal met: 1.110611 us (at most 16) at fs_cold temp=-40.0
+  - row settle_vref_dac_cold met: 5.800037 us (at most 16) at fs_cold temp=-40.0
 - **dac** (ok, 46 CPU s, 46 s):
   - vref_vr34_v=0.89145, vref_var_vr34_uv=6.1828e-07, range_vr34_mv=184.74, step_vr34_mv=5.9071, step_min_vr34_mv=5.8279, lsb_vr34_mv=5.8659, full_scale_vr34_mv=375.41, fs_err_vr34_pct=0.099811, centring_vr34_mv=0.035389, dnl_vr34_pct=0.70328, i_dacref_vr34_ua=70.248, vbg_vr34_v=1.2017, vref_vr00_v=0.7308, range_vr00_mv=184.66, full_scale_vr00_mv=375.39, fs_err_vr00_pct=0.093992, centring_vr00_mv=0.1105, i_dacref_vr00_ua=68.849, vref_vr63_v=1.0285, range_vr63_mv=184.75, full_scale_vr63_mv=375.42, fs_err_vr63_pct=0.10131, centring_vr63_mv=-0.02, i_dacref_vr63_ua=69.934, range_mv=184.66, step_mv=5.9071, step_min_mv=5.8279, lsb_mv=5.8659, full_scale_mv=375.42, fs_err_pct=0.10131 and 5 more
   - row dac_range met: 184.663 mV (at least 180) at fs_cold

@@ -81,33 +81,59 @@ Figures on the tree that commit d25efeb records (`signoff sim`, run folders buil
 
 | bench | tt | ss | ff | before (tt / ss / ff) |
 |---|---|---|---|---|
-| vref_settle: 33 -> 34 / 63 -> 0 / 34 -> 0, us | 1.22 / 2.96 / 2.64 | 1.61 / 4.00 / 3.56 | 0.92 / 2.09 / 1.90 | 1.27 / 4.9 / -, 1.70 / 6.7 / -, 0.95 / 3.4 / - |
+| vref_settle: 33 -> 34 / 63 -> 0 / 34 -> 0, us | 1.22 / 2.96 / 2.64 | 1.61 / 4.00 / 3.56 | 0.92 / 2.09 / 1.90 | 1.27 / 4.91 / 4.49, 1.70 / 6.68 / 6.10, 0.95 / 3.42 / 3.12 |
 | vref: largest step error, % of a step | 0.029 | 0.015 | 0.0018 | 0.00065 / 0.0175 / 0.0091 |
 | vref: largest level error, LSB | 0.00064 | 0.00067 | 0.00054 | 0.00033 / 0.00065 / 0.00028 |
 | vref: string current, uA; output at code 34, kohm | 8.85; 45.5 | 7.29; 55.8 | 10.88; 36.4 | the same |
-| vref_kick: vref ripple / shift / din at the sample, mV | 2.36 / -0.98 / 0.00 | 2.10 / -0.92 / 0.00 | 2.67 / -1.04 / 0.00 | 2.4 / 2.1 / 2.7 mV of ripple |
+| vref_kick: vref ripple / shift / din at the sample, mV | 2.36 / -0.98 / 0.00 | 2.10 / -0.92 / 0.00 | 2.67 / -1.04 / 0.00 | the same to 0.01 mV |
 | settle: settle_vref_dac, us | 7.37 | 10.13 | 5.65 | 8.33 / 11.24 / 5.81 |
 | settle: settle_dac, us | 7.58 | 10.38 | 5.32 | 7.58 / 10.38 / 5.32 |
 | settle: settle_cal, us | 1.53 | 1.86 | 1.19 | 1.48 / 1.84 / 1.23 |
 | dac: range / step, mV | 184.369 / 5.8939 | 183.104 / 5.8532 | 184.285 / 5.8929 | the same to every digit printed |
 
 Runs: vref_settle build/tg_vs_C, vref build/tg_vref_C, vref_kick build/tg_vk_C, settle
-build/tg_settle_C, dac build/tg_dac_C (`--samples 0 -j 1`). The vref bench's figures before are the
-old cell on the same decks (build/old_vref/C, by hand); at ff_hot the new cell gives 0.0157% and
-0.00066 LSB against 0.0143% and 0.00070 (run build/tg_vref_ff_hot). The step errors before and after
-are 1.3 uV or less. settle_cal moves by -0.04 to +0.05 us; vref's part of that case (tgv) is within
-4 ns of before, and the move is in din's tail; it was not traced further.
+build/tg_settle_C, dac build/tg_dac_C (the dac with `--samples 0 -j 1`). Before: the cell of
+commit f00d9de on the same decks of vref, vref_settle and vref_kick, run by hand (build/old_vref/),
+settle runs build/own_C, the dac table of docs/blocks.md. At ff_hot the vref bench gives 0.0157%
+and 0.00066 LSB against 0.0143% and 0.00070 before (run build/tg_vref_ff_hot). The step errors,
+before and after, are 1.3 uV or less. settle_cal moves by -0.04 to +0.05 us: vref's part of that
+case (tgv) is within 4 ns of before, and the move is din's (tg 2.479 -> 2.527 us at tt); it was not
+traced further.
 
 At ss, -40 C: vref_settle 33 -> 34 in 1.65 us, 63 -> 0 in 3.70 us, 34 -> 0 in 3.28 us (run
 build/tg_vs_cold); settle_vref_dac_cold 9.48 us, met (run build/tg_settle_ss).
 
-Rows that hang slicers on vref: the loop bench at ss (`--samples 0 -j 1`, run build/tg_loop_ss: 0 failed decisions
-and loop 641 ps at 105 C (641 / 637 ps at code 1, 601 / 609 at code 62), 0 and 740 ps at -40 C
-(740 / 721, 721 / 720), vref code 37; on commit 6dd3551 the same but 719 ps for 720, run
-build/loop_ss of docs/notes/loop-op-thresholds.md) and the
-offset bench at tt without mismatch (residual_mv 8.582 mV, before_mv 5.564 mV, vref code 41; the old
-cell on the same bench 8.598 and 5.442 mV, slicers 4 to 7 trimmed to code 32 against 31; runs
-build/tg_off_tt and build/old_off_tt, the latter by hand with the old cell in place).
+The twelve crossed points, `KEEP=1 BENCHES=settle JOBS=2 sweep/run.sh` on commit c3416d5 (the
+cell of commit d25efeb; records sweep/runs/POINT.settle.log, sweep/results.md), against the
+sweep's records on commit beea8c2 (the cell before): every row met at every point.
+
+| point | settle_vref_dac before / after (max 16 us) | settle_dac | settle_cal before / after |
+|---|---|---|---|
+| ss_cold | **25.34** / 9.48 | 9.64 | 2.21 / 2.21 |
+| ss_cold_vqhi | 14.26 / 9.62 | 9.63 | 1.69 / 1.69 |
+| ss_hot_vqhi | 11.01 / 10.26 | 10.38 | 1.71 / 1.71 |
+| ff_hot | 5.85 / 5.73 | 5.73 | 1.23 / 1.21 |
+| ff_hot_lowv | 5.93 / 5.79 | 5.73 | 1.22 / 1.22 |
+| ff_hot_lowv_vqhi | 5.86 / 5.73 | 5.73 | 1.15 / 1.15 |
+| ff_cold_vqlo | 5.98 / 5.67 | 5.32 | 1.21 / 1.21 |
+| tt_lowv_vqhi | 8.25 / 7.46 | 7.58 | 1.40 / 1.39 |
+| ss_rclow | 6.88 / 5.72 | 5.57 | 1.38 / 1.39 |
+| ff_rchigh | 10.31 / 9.78 | 9.89 | 1.71 / 1.68 |
+| sf_hot | 11.65 / 10.18 | 10.50 | 1.98 / 1.96 |
+| fs_cold | 5.88 / 5.80 | 5.25 | 1.13 / 1.11 |
+
+settle_dac is the same before and after at every point. The slowest threshold after a vref step
+is now 10.26 us (ss_hot_vqhi), 5.74 us inside the 16. At ss_cold it is 9.48 us against the 8.8 us
+of the scratch deck with an ideal step of vref: dacref and rdac6 now take most of it.
+
+Rows that hang slicers on vref, on commit d25efeb:
+- the loop bench at ss (`--samples 0 -j 1`, run build/tg_loop_ss): 0 failed decisions and 641 ps
+  at 105 C (641 / 637 ps at code 1, 601 / 609 at code 62), 0 and 740 ps at -40 C (740 / 721,
+  721 / 720), vref code 37; the run build/loop_ss on commit 6dd3551
+  (docs/notes/loop-op-thresholds.md) read the same but 719 ps for that 720;
+- the offset bench at tt without mismatch (run build/tg_off_tt): residual_mv 8.582 mV, before_mv
+  5.564 mV, vref code 41, slicers 4 to 7 trimmed to code 32; the cell of commit f00d9de, put back in
+  the worktree for one run (build/old_off_tt), gave 8.598 and 5.442 mV with all eight at code 31.
 
 Not run with the mend: the lane, lane133 and link benches, the offset bench's mismatch samples, the
 dac bench's mismatch rows, the loop at ff 105 C. The lane's deck gains 44 MOS (vref's), about 2% of
