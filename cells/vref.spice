@@ -162,7 +162,8 @@ XT7 nt6 vddq vss vref_r7
 
 * ---- complements of the code bits for the transmission gates, on vddq: a bit at 0 gives vddq,
 * at vdd 0 V (vdd above vddq holds the PMOS off). 1/0.15 um: v0b, the most loaded, drives 16
-* native gates (an estimated 0.1 pF); static while the code holds: no DC current from vddq.
+* native gates (an estimated 0.1 pF); static while the code holds: no DC current from vddq but
+* leakage.
 XIP0 v0b v0 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN0 v0b v0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIP1 v1b v1 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -178,7 +179,8 @@ XIN5 v5b v5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * ---- tap mux: v2..v0 pick a tap in each group of eight, v5..v3 pick the group. A transmission
 * gate wherever the i0 side can sit below t32 (0.70 VDDQ): the groups t0..t31 and, in the last
-* three levels, the 2:1s that take g0, g2, h0 and k0; 32 native NMOS in all beside 63 PMOS.
+* three levels, the 2:1s that take g0, g2, h0 and k0: 32 native NMOS beside PMOS, besides the 63
+* native NMOS of the i1 sides.
 XG0 t0 t1 t2 t3 t4 t5 t6 t7 g0 v0 v1 v2 v0b v1b v2b vddq vss vref_m8t
 XG1 t8 t9 t10 t11 t12 t13 t14 t15 g1 v0 v1 v2 v0b v1b v2b vddq vss vref_m8t
 XG2 t16 t17 t18 t19 t20 t21 t22 t23 g2 v0 v1 v2 v0b v1b v2b vddq vss vref_m8t
