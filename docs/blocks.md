@@ -54,7 +54,7 @@ main cursor against a bound of 0.2%. Plot: `docs/channel.png`.
 | vref, dacref on a bandgap of its own, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 8.33 us | 11.24 us | 5.81 us | the same runs; at ss, -40 C (row settle_vref_dac_cold; the crossed point ss_cold) 25.34 us, missed: vref's tap mux at code 0 (docs/notes/settle-vref-cold.md) |
 | calsw, vref, dacref on a bandgap of its own | din and vref after cal rises, to 1/4 LSB (row max 16) | 1.48 us | 1.84 us | 1.23 us | the same runs |
 | rdac6, dacref, vref with transmission gates | settling to 1/4 LSB, worst of full scale and bisection steps (row max 16) | 7.58 us | 10.38 us | 5.32 us | settle `--corner C` on commit d25efeb, runs tg_settle_C |
-| vref with transmission gates, dacref, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 7.37 us | 10.13 us | 5.65 us | the same runs; at ss, -40 C (row settle_vref_dac_cold) 9.48 us, met (run tg_settle_ss); at the twelve crossed points 5.67 to 10.26 us (ss_hot_vqhi), every row met (sweep on commit c3416d5, sweep/results.md) |
+| vref with transmission gates, dacref, rdac6 | a threshold after a full vref step, to 1/4 LSB (row max 16) | 7.37 us | 10.13 us | 5.65 us | the same runs; at ss, -40 C (row settle_vref_dac_cold) 9.48 us, met (run tg_settle_ss); at the twelve crossed points 5.67 to 10.26 us (ss_hot_vqhi), every row met (sweep on commit d72c67b, sweep/results.md) |
 | calsw, vref with transmission gates, dacref | din and vref after cal rises, to 1/4 LSB (row max 16) | 1.53 us | 1.86 us | 1.19 us | the same runs |
 
 pad_esd: the kit's ESD diodes (area 70 um^2, perimeter 261.6 um each), sized for HBM 2 kV by

@@ -15,7 +15,7 @@ Runs made on:
 - commit 74c8b509c16815580dfd0b7df050737a442c5e3f (clean), sweep started 2026-12-22T18:43:07Z: 11 records
 - commit 65e7931362f051f700252198cb94f5e1a4474597 (clean), sweep started 2026-12-22T18:14:29Z: 12 records
 - commit 51d6145888ca5068848ee104cb7525feb0d888ef (clean), sweep started 2026-12-21T14:00:44Z: 12 records
-- commit c3416d515678d368085602f3da6762d3045ee1b6 (clean), sweep started 2026-12-23T07:27:23Z: 12 records
+- commit d72c67b2ec14823555be0e68278be9a809c2d410 (clean), sweep started 2026-12-23T07:33:20Z: 12 records
 - commit 74c8b509c16815580dfd0b7df050737a442c5e3f (uncommitted changes), sweep started 2026-12-22T18:45:57Z: 2 records
 
 | point | PVT | frontend | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
@@ -38,18 +38,18 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 | point | frontend | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 1 (1) | 3 (3) | 17 (17) | 26 (27) | 73 (74) | 163 (164) | 667 (845) | 440 (439) | 0 (162) |
-| ss_cold_vqhi | 1 (1) | 2 (3) | 18 (17) | 32 (32) | 97 (97) | 162 (162) | 634 (796) | 315 (314) | 590 (744) |
-| ss_hot_vqhi | 1 (1) | 2 (3) | 15 (14) | 31 (31) | 68 (69) | 156 (157) | 619 (792) | 277 (277) | 304 (290) |
-| ff_hot | 1 (2) | 2 (3) | 14 (14) | 31 (31) | 46 (46) | 176 (177) | 616 (801) | 240 (240) | 658 (750) |
-| ff_hot_lowv | 1 (1) | 2 (3) | 18 (19) | 43 (43) | 56 (56) | 163 (163) | 600 (786) | 253 (253) | 697 (718) |
-| ff_hot_lowv_vqhi | 1 (1) | 2 (3) | 16 (16) | 43 (44) | 62 (62) | 157 (158) | 612 (797) | 260 (260) | 700 (639) |
-| ff_cold_vqlo | 1 (1) | 2 (2) | 16 (16) | 54 (54) | 68 (68) | 237 (238) | 710 (788) | 343 (343) | 790 (556) |
-| tt_lowv_vqhi | 1 (1) | 2 (2) | 18 (19) | 49 (49) | 54 (54) | 159 (160) | 629 (683) | 254 (254) | 588 (440) |
-| ss_rclow | 1 (1) | 2 (2) | 16 (17) | 56 (56) | 54 (54) | 165 (165) | 622 (677) | 298 (298) | 549 (417) |
-| ff_rchigh | 1 (2) | 2 (2) | 18 (18) | 46 (46) | 59 (59) | 254 (255) | 635 (852) | 367 (366) | 600 (439) |
-| sf_hot | 1 (1) | 2 (2) | 21 (21) | 43 (43) | 61 (61) | 165 (166) | 582 (788) | 304 (303) | 546 (427) |
-| fs_cold | 1 (1) | 2 (2) | 15 (14) | 38 (38) | 46 (46) | 171 (172) | 616 (901) | 316 (316) | 546 (418) |
+| ss_cold | 1 (1) | 3 (3) | 17 (17) | 40 (40) | 73 (74) | 163 (164) | 667 (845) | 440 (439) | 0 (162) |
+| ss_cold_vqhi | 1 (1) | 2 (3) | 18 (17) | 39 (39) | 97 (97) | 162 (162) | 634 (796) | 315 (314) | 590 (744) |
+| ss_hot_vqhi | 1 (1) | 2 (3) | 15 (14) | 44 (45) | 68 (69) | 156 (157) | 619 (792) | 277 (277) | 304 (290) |
+| ff_hot | 1 (2) | 2 (3) | 14 (14) | 30 (30) | 46 (46) | 176 (177) | 616 (801) | 240 (240) | 658 (750) |
+| ff_hot_lowv | 1 (1) | 2 (3) | 18 (19) | 41 (41) | 56 (56) | 163 (163) | 600 (786) | 253 (253) | 697 (718) |
+| ff_hot_lowv_vqhi | 1 (1) | 2 (3) | 16 (16) | 56 (56) | 62 (62) | 157 (158) | 612 (797) | 260 (260) | 700 (639) |
+| ff_cold_vqlo | 1 (1) | 2 (2) | 16 (16) | 46 (46) | 68 (68) | 237 (238) | 710 (788) | 343 (343) | 790 (556) |
+| tt_lowv_vqhi | 1 (1) | 2 (2) | 18 (19) | 34 (34) | 54 (54) | 159 (160) | 629 (683) | 254 (254) | 588 (440) |
+| ss_rclow | 1 (1) | 2 (2) | 16 (17) | 46 (46) | 54 (54) | 165 (165) | 622 (677) | 298 (298) | 549 (417) |
+| ff_rchigh | 1 (2) | 2 (2) | 18 (18) | 35 (35) | 59 (59) | 254 (255) | 635 (852) | 367 (366) | 600 (439) |
+| sf_hot | 1 (1) | 2 (2) | 21 (21) | 47 (48) | 61 (61) | 165 (166) | 582 (788) | 304 (303) | 546 (427) |
+| fs_cold | 1 (1) | 2 (2) | 15 (14) | 53 (53) | 46 (46) | 171 (172) | 616 (901) | 316 (316) | 546 (418) |
 
 ## ss_cold
 
@@ -67,7 +67,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=19.475, ibias_dac_us=16.825, ibias_dqs_us=16.825, start_us=19.475, started=1, vbg_end_v=1.1919, ibias_end_ua=10.757, start_slow_us=825.92, started_slow=1
   - row bgr_startup met: 22.37395 us (at most 50) at ss_cold temp=-40; 2 values from 19.475 to 22.374
   - row bgr_startup_slow met: 825.925 us (at most 1050) at ss_cold temp=105; 2 values from 820.47 to 825.92
-- **settle** (ok, 26 CPU s, 27 s):
+- **settle** (ok, 40 CPU s, 40 s):
   - dac_fs_up_us=9.6352900000e+00, dac_fs_dn_us=9.6333900000e+00, dac_32_16_us=7.0862180000e+00, dac_16_24_us=6.3039520000e+00, dac_us=9.6352900000e+00, vref_dac_us=9.4784900000e+00, cal_us=2.2113470000e+00
   - row settle_dac met: 9.63529 us (at most 16) at ss_cold temp=-40.0
   - row settle_vref_dac met: 9.47849 us (at most 16) at ss_cold temp=-40.0
@@ -114,7 +114,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=19.475, ibias_dac_us=16.825, ibias_dqs_us=16.825, start_us=19.475, started=1, vbg_end_v=1.1919, ibias_end_ua=10.757, start_slow_us=825.92, started_slow=1
   - row bgr_startup met: 22.37395 us (at most 50) at ss_cold_vqhi temp=-40; 2 values from 19.475 to 22.374
   - row bgr_startup_slow met: 825.925 us (at most 1050) at ss_cold_vqhi temp=105; 2 values from 820.47 to 825.92
-- **settle** (ok, 32 CPU s, 32 s):
+- **settle** (ok, 39 CPU s, 39 s):
   - dac_fs_up_us=9.6338400000e+00, dac_fs_dn_us=9.6327700000e+00, dac_32_16_us=7.0834960000e+00, dac_16_24_us=6.3095740000e+00, dac_us=9.6338400000e+00, vref_dac_us=9.6218200000e+00, cal_us=1.6907690000e+00
   - row settle_dac met: 9.63384 us (at most 16) at ss_cold_vqhi temp=-40.0
   - row settle_vref_dac met: 9.62182 us (at most 16) at ss_cold_vqhi temp=-40.0
@@ -162,7 +162,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=19.475, ibias_dac_us=16.825, ibias_dqs_us=16.825, start_us=19.475, started=1, vbg_end_v=1.1919, ibias_end_ua=10.757, start_slow_us=825.92, started_slow=1
   - row bgr_startup met: 22.37395 us (at most 50) at ss_hot_vqhi temp=-40; 2 values from 19.475 to 22.374
   - row bgr_startup_slow met: 825.925 us (at most 1050) at ss_hot_vqhi temp=105; 2 values from 820.47 to 825.92
-- **settle** (ok, 31 CPU s, 31 s):
+- **settle** (ok, 44 CPU s, 45 s):
   - dac_fs_up_us=1.0376120000e+01, dac_fs_dn_us=1.0376120000e+01, dac_32_16_us=7.6414490000e+00, dac_16_24_us=6.7952520000e+00, dac_us=1.0376120000e+01, vref_dac_us=1.0263090000e+01, cal_us=1.7105410000e+00
   - row settle_dac met: 10.37612 us (at most 16) at ss_hot_vqhi temp=105.0
   - row settle_vref_dac met: 10.26309 us (at most 16) at ss_hot_vqhi temp=105.0
@@ -211,7 +211,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=14.805, ibias_dac_us=12.605, ibias_dqs_us=12.605, start_us=14.805, started=1, vbg_end_v=1.1976, ibias_end_ua=14.189, start_slow_us=782.8, started_slow=1
   - row bgr_startup met: 16.86694 us (at most 50) at ff_hot temp=-40; 2 values from 14.805 to 16.867
   - row bgr_startup_slow met: 782.8046 us (at most 1050) at ff_hot temp=105; 2 values from 705.72 to 782.8
-- **settle** (ok, 31 CPU s, 31 s):
+- **settle** (ok, 30 CPU s, 30 s):
   - dac_fs_up_us=5.6232390000e+00, dac_fs_dn_us=5.7265280000e+00, dac_32_16_us=4.2726410000e+00, dac_16_24_us=3.7117960000e+00, dac_us=5.7265280000e+00, vref_dac_us=5.7259560000e+00, cal_us=1.2120820000e+00
   - row settle_dac met: 5.726528 us (at most 16) at ff_hot temp=105.0
   - row settle_vref_dac met: 5.725956 us (at most 16) at ff_hot temp=105.0
@@ -258,7 +258,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=15.725, ibias_dac_us=13.625, ibias_dqs_us=13.625, start_us=15.725, started=1, vbg_end_v=1.1968, ibias_end_ua=14.179, start_slow_us=863.23, started_slow=1
   - row bgr_startup met: 17.22188 us (at most 50) at ff_hot_lowv temp=-40; 2 values from 15.725 to 17.222
   - row bgr_startup_slow met: 863.225 us (at most 1050) at ff_hot_lowv temp=105; 2 values from 780.17 to 863.23
-- **settle** (ok, 43 CPU s, 43 s):
+- **settle** (ok, 41 CPU s, 41 s):
   - dac_fs_up_us=5.5712650000e+00, dac_fs_dn_us=5.7288320000e+00, dac_32_16_us=4.2856740000e+00, dac_16_24_us=3.7266150000e+00, dac_us=5.7288320000e+00, vref_dac_us=5.7914950000e+00, cal_us=1.2234300000e+00
   - row settle_dac met: 5.728832 us (at most 16) at ff_hot_lowv temp=105.0
   - row settle_vref_dac met: 5.791495 us (at most 16) at ff_hot_lowv temp=105.0
@@ -305,7 +305,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=15.725, ibias_dac_us=13.625, ibias_dqs_us=13.625, start_us=15.725, started=1, vbg_end_v=1.1968, ibias_end_ua=14.179, start_slow_us=863.23, started_slow=1
   - row bgr_startup met: 17.22188 us (at most 50) at ff_hot_lowv_vqhi temp=-40; 2 values from 15.725 to 17.222
   - row bgr_startup_slow met: 863.225 us (at most 1050) at ff_hot_lowv_vqhi temp=105; 2 values from 780.17 to 863.23
-- **settle** (ok, 43 CPU s, 44 s):
+- **settle** (ok, 56 CPU s, 56 s):
   - dac_fs_up_us=5.6021990000e+00, dac_fs_dn_us=5.7265880000e+00, dac_32_16_us=4.2752080000e+00, dac_16_24_us=3.7134520000e+00, dac_us=5.7265880000e+00, vref_dac_us=5.7319710000e+00, cal_us=1.1515200000e+00
   - row settle_dac met: 5.726588 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
   - row settle_vref_dac met: 5.731971 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
@@ -353,7 +353,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=14.805, ibias_dac_us=12.605, ibias_dqs_us=12.605, start_us=14.805, started=1, vbg_end_v=1.1976, ibias_end_ua=14.189, start_slow_us=782.8, started_slow=1
   - row bgr_startup met: 16.86694 us (at most 50) at ff_cold_vqlo temp=-40; 2 values from 14.805 to 16.867
   - row bgr_startup_slow met: 782.8046 us (at most 1050) at ff_cold_vqlo temp=105; 2 values from 705.72 to 782.8
-- **settle** (ok, 54 CPU s, 54 s):
+- **settle** (ok, 46 CPU s, 46 s):
   - dac_fs_up_us=5.2443720000e+00, dac_fs_dn_us=5.3236190000e+00, dac_32_16_us=3.9993980000e+00, dac_16_24_us=3.5562490000e+00, dac_us=5.3236190000e+00, vref_dac_us=5.6702830000e+00, cal_us=1.2078290000e+00
   - row settle_dac met: 5.323619 us (at most 16) at ff_cold_vqlo temp=-40.0
   - row settle_vref_dac met: 5.670283 us (at most 16) at ff_cold_vqlo temp=-40.0
@@ -400,7 +400,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=17.475, ibias_dac_us=15.025, ibias_dqs_us=15.025, start_us=17.475, started=1, vbg_end_v=1.1938, ibias_end_ua=12.16, start_slow_us=836.08, started_slow=1
   - row bgr_startup met: 19.55748 us (at most 50) at tt_lowv_vqhi temp=-40; 2 values from 17.475 to 19.557
   - row bgr_startup_slow met: 836.075 us (at most 1050) at tt_lowv_vqhi temp=105; 2 values from 811.16 to 836.08
-- **settle** (ok, 49 CPU s, 49 s):
+- **settle** (ok, 34 CPU s, 34 s):
   - dac_fs_up_us=7.5757070000e+00, dac_fs_dn_us=7.5615960000e+00, dac_32_16_us=5.5438630000e+00, dac_16_24_us=4.8838300000e+00, dac_us=7.5757070000e+00, vref_dac_us=7.4603450000e+00, cal_us=1.3934230000e+00
   - row settle_dac met: 7.575707 us (at most 16) at tt_lowv_vqhi temp=27.0
   - row settle_vref_dac met: 7.460345 us (at most 16) at tt_lowv_vqhi temp=27.0
@@ -448,7 +448,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=17.225, ibias_dac_us=14.925, ibias_dqs_us=14.925, start_us=17.225, started=1, vbg_end_v=1.2001, ibias_end_ua=14.531, start_slow_us=852.42, started_slow=1
   - row bgr_startup met: 18.57186 us (at most 50) at ss_rclow temp=-40; 2 values from 17.225 to 18.572
   - row bgr_startup_slow met: 852.425 us (at most 1050) at ss_rclow temp=105; 2 values from 820.47 to 852.42
-- **settle** (ok, 56 CPU s, 56 s):
+- **settle** (ok, 46 CPU s, 46 s):
   - dac_fs_up_us=5.4671750000e+00, dac_fs_dn_us=5.5720620000e+00, dac_32_16_us=4.1600950000e+00, dac_16_24_us=3.6393090000e+00, dac_us=5.5720620000e+00, vref_dac_us=5.7156300000e+00, cal_us=1.3866260000e+00
   - row settle_dac met: 5.572062 us (at most 16) at ss_rclow temp=105.0
   - row settle_vref_dac met: 5.71563 us (at most 16) at ss_rclow temp=105.0
@@ -495,7 +495,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=16.012, ibias_dac_us=14.312, ibias_dqs_us=14.312, start_us=16.012, started=1, vbg_end_v=1.1897, ibias_end_ua=10.509, start_slow_us=748.11, started_slow=1
   - row bgr_startup met: 37.72721 us (at most 50) at ff_rchigh temp=-40; 2 values from 16.012 to 37.727
   - row bgr_startup_slow met: 748.1121 us (at most 1050) at ff_rchigh temp=105; 2 values from 711.68 to 748.11
-- **settle** (ok, 46 CPU s, 46 s):
+- **settle** (ok, 35 CPU s, 35 s):
   - dac_fs_up_us=9.8788200000e+00, dac_fs_dn_us=9.8860200000e+00, dac_32_16_us=7.2789190000e+00, dac_16_24_us=6.4569230000e+00, dac_us=9.8860200000e+00, vref_dac_us=9.7827500000e+00, cal_us=1.6756400000e+00
   - row settle_dac met: 9.88602 us (at most 16) at ff_rchigh temp=-40.0
   - row settle_vref_dac met: 9.78275 us (at most 16) at ff_rchigh temp=-40.0
@@ -542,7 +542,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=18.766, ibias_dac_us=16.116, ibias_dqs_us=16.116, start_us=18.766, started=1, vbg_end_v=1.1879, ibias_end_ua=10.625, start_slow_us=822.27, started_slow=1
   - row bgr_startup met: 22.275 us (at most 50) at sf_hot temp=-40; 2 values from 18.766 to 22.275
   - row bgr_startup_slow met: 847.025 us (at most 1050) at sf_hot temp=-40; 2 values from 822.27 to 847.02
-- **settle** (ok, 43 CPU s, 43 s):
+- **settle** (ok, 47 CPU s, 48 s):
   - dac_fs_up_us=1.0502460000e+01, dac_fs_dn_us=1.0502260000e+01, dac_32_16_us=7.7363530000e+00, dac_16_24_us=6.8666860000e+00, dac_us=1.0502460000e+01, vref_dac_us=1.0178980000e+01, cal_us=1.9623220000e+00
   - row settle_dac met: 10.50246 us (at most 16) at sf_hot temp=105.0
   - row settle_vref_dac met: 10.17898 us (at most 16) at sf_hot temp=105.0
@@ -589,7 +589,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vbg_us=13.474, ibias_dac_us=12.174, ibias_dqs_us=12.174, start_us=13.474, started=1, vbg_end_v=1.1993, ibias_end_ua=14.332, start_slow_us=840.57, started_slow=1
   - row bgr_startup met: 16.99462 us (at most 50) at fs_cold temp=-40; 2 values from 13.474 to 16.995
   - row bgr_startup_slow met: 840.5735 us (at most 1050) at fs_cold temp=105; 2 values from 704.99 to 840.57
-- **settle** (ok, 38 CPU s, 38 s):
+- **settle** (ok, 53 CPU s, 53 s):
   - dac_fs_up_us=5.2238260000e+00, dac_fs_dn_us=5.2486220000e+00, dac_32_16_us=3.9451780000e+00, dac_16_24_us=3.5700570000e+00, dac_us=5.2486220000e+00, vref_dac_us=5.8000370000e+00, cal_us=1.1106110000e+00
   - row settle_dac met: 5.248622 us (at most 16) at fs_cold temp=-40.0
   - row settle_vref_dac met: 5.800037 us (at most 16) at fs_cold temp=-40.0

@@ -103,9 +103,10 @@ traced further.
 At ss, -40 C: vref_settle 33 -> 34 in 1.65 us, 63 -> 0 in 3.70 us, 34 -> 0 in 3.28 us (run
 build/tg_vs_cold); settle_vref_dac_cold 9.48 us, met (run build/tg_settle_ss).
 
-The twelve crossed points, `KEEP=1 BENCHES=settle JOBS=2 sweep/run.sh` on commit c3416d5 (the
-cell of commit d25efeb; records sweep/runs/POINT.settle.log, sweep/results.md), against the
-sweep's records on commit beea8c2 (the cell before): every row met at every point.
+The twelve crossed points, `KEEP=1 BENCHES=settle JOBS=2 sweep/run.sh` on commit d72c67b (the
+cell of commit d25efeb with its comments reworded; the same figures on commit c3416d5; records
+sweep/runs/POINT.settle.log, sweep/results.md), against the sweep's records on commit beea8c2 (the
+cell before): every row met at every point.
 
 | point | settle_vref_dac before / after (max 16 us) | settle_dac | settle_cal before / after |
 |---|---|---|---|
