@@ -10,19 +10,20 @@ bench left out, with its reason, and 'no record' a run that had not started or e
 records were collected.
 
 Runs made on:
-- commit 23263e29b61c0b9ef54416c1f0cb41c5511c3f95 (clean), sweep started 2026-12-21T12:42:13Z: 48 records
+- commit 23263e29b61c0b9ef54416c1f0cb41c5511c3f95 (clean), sweep started 2026-12-21T12:42:13Z: 36 records
 - commit 37d18eb4761671358809bbf944901ed4987afc64 (clean), sweep started 2026-12-23T06:19:55Z: 120 records
 - commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 22 records
 - commit 74c8b509c16815580dfd0b7df050737a442c5e3f (clean), sweep started 2026-12-22T18:43:07Z: 11 records
 - commit 65e7931362f051f700252198cb94f5e1a4474597 (clean), sweep started 2026-12-22T18:14:29Z: 12 records
 - commit f2c50b22099ccd492bb6ef9580f82c483ea4dd8e (clean), sweep started 2026-12-23T07:10:16Z: 12 records
 - commit 51d6145888ca5068848ee104cb7525feb0d888ef (clean), sweep started 2026-12-21T14:00:44Z: 12 records
+- commit d72c67b2ec14823555be0e68278be9a809c2d410 (clean), sweep started 2026-12-23T07:33:20Z: 12 records
 - commit 74c8b509c16815580dfd0b7df050737a442c5e3f (uncommitted changes), sweep started 2026-12-22T18:45:57Z: 2 records
 - commit 3d447babd1c3b95d3284206693ef94eb03d444be (clean), sweep started 2026-12-23T07:22:01Z: 1 records
 
 | point | PVT | frontend | bgr | vref | dqs_rx | clkgen | srlatch | xbar_design | bgr_ramp | rdac6 | loop_design | demux4_design | settle | dac | strongarm | dly_line | offset | offset_design | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: settle_vref_dac | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
+| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
 | ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | missed: offset_residual | ok | ok | ok |
 | ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | missed: offset_residual | ok | ok | ok |
 | ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
@@ -40,18 +41,18 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 | point | frontend | bgr | vref | dqs_rx | clkgen | srlatch | xbar_design | bgr_ramp | rdac6 | loop_design | demux4_design | settle | dac | strongarm | dly_line | offset | offset_design | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 1 (1) | 3 (3) | 4 (4) | 6 (6) | 9 (8) | 6 (6) | 20 (20) | 17 (17) | 18 (17) | 28 (28) | 13 (13) | 61 (61) | 73 (74) | 71 (71) | 120 (120) | 58 (58) | 163 (164) | 667 (845) | 440 (439) | 0 (162) |
-| ss_cold_vqhi | 1 (1) | 2 (3) | 3 (3) | 6 (6) | 8 (9) | 6 (6) | 17 (16) | 18 (17) | 18 (18) | 23 (23) | 13 (13) | 61 (61) | 97 (97) | 68 (68) | 121 (121) | 50 (49) | 162 (162) | 634 (796) | 315 (314) | 590 (744) |
-| ss_hot_vqhi | 1 (1) | 2 (3) | 4 (4) | 4 (4) | 8 (9) | 9 (9) | 14 (14) | 15 (14) | 19 (19) | 21 (21) | 15 (15) | 57 (57) | 68 (69) | 74 (74) | 111 (111) | 56 (55) | 156 (157) | 619 (792) | 277 (277) | 299 (247) |
-| ff_hot | 1 (2) | 2 (3) | 4 (4) | 4 (4) | 8 (8) | 8 (8) | 14 (13) | 14 (14) | 15 (15) | 19 (19) | 14 (14) | 49 (49) | 46 (46) | 60 (60) | 112 (112) | 61 (60) | 176 (177) | 616 (801) | 240 (240) | 658 (750) |
-| ff_hot_lowv | 1 (1) | 2 (3) | 2 (2) | 4 (4) | 8 (8) | 6 (6) | 13 (12) | 18 (19) | 17 (17) | 21 (21) | 22 (22) | 42 (42) | 56 (56) | 53 (53) | 99 (99) | 64 (64) | 163 (163) | 600 (786) | 253 (253) | 697 (718) |
-| ff_hot_lowv_vqhi | 1 (1) | 2 (3) | 3 (3) | 6 (6) | 9 (9) | 9 (9) | 16 (17) | 16 (16) | 18 (19) | 20 (21) | 18 (18) | 64 (65) | 62 (62) | 50 (50) | 117 (117) | 66 (66) | 157 (158) | 612 (797) | 260 (260) | 700 (639) |
-| ff_cold_vqlo | 1 (1) | 2 (2) | 4 (4) | 4 (4) | 8 (8) | 7 (7) | 15 (15) | 16 (16) | 19 (19) | 22 (22) | 21 (22) | 66 (66) | 68 (68) | 60 (60) | 105 (104) | 76 (76) | 237 (238) | 710 (788) | 343 (343) | 790 (556) |
-| tt_lowv_vqhi | 1 (1) | 2 (2) | 3 (3) | 5 (5) | 9 (9) | 8 (8) | 21 (21) | 18 (19) | 17 (17) | 21 (21) | 18 (19) | 70 (70) | 54 (54) | 59 (59) | 97 (97) | 60 (60) | 159 (160) | 629 (683) | 254 (254) | 588 (440) |
-| ss_rclow | 1 (1) | 2 (2) | 3 (2) | 5 (5) | 7 (7) | 8 (9) | 21 (21) | 16 (17) | 21 (21) | 18 (18) | 19 (19) | 71 (71) | 54 (54) | 60 (60) | 99 (98) | 52 (52) | 165 (165) | 622 (677) | 298 (298) | 549 (417) |
-| ff_rchigh | 1 (2) | 2 (2) | 3 (3) | 7 (6) | 8 (8) | 8 (8) | 21 (21) | 18 (18) | 22 (22) | 18 (18) | 23 (23) | 55 (55) | 59 (59) | 66 (66) | 119 (118) | 75 (75) | 254 (255) | 635 (852) | 367 (366) | 600 (439) |
-| sf_hot | 1 (1) | 2 (2) | 4 (4) | 7 (7) | 8 (9) | 8 (8) | 15 (15) | 21 (21) | 15 (15) | 15 (15) | 16 (17) | 60 (60) | 61 (61) | 53 (53) | 109 (108) | 55 (55) | 165 (166) | 582 (788) | 304 (303) | 546 (427) |
-| fs_cold | 1 (1) | 2 (2) | 4 (4) | 4 (5) | 8 (8) | 7 (7) | 23 (23) | 15 (14) | 19 (19) | 20 (20) | 16 (16) | 64 (64) | 46 (46) | 54 (54) | 122 (121) | 73 (73) | 171 (172) | 616 (901) | 316 (316) | 546 (418) |
+| ss_cold | 1 (1) | 3 (3) | 4 (4) | 6 (6) | 9 (8) | 6 (6) | 20 (20) | 17 (17) | 18 (17) | 28 (28) | 13 (13) | 40 (40) | 73 (74) | 71 (71) | 120 (120) | 58 (58) | 163 (164) | 667 (845) | 440 (439) | 0 (162) |
+| ss_cold_vqhi | 1 (1) | 2 (3) | 3 (3) | 6 (6) | 8 (9) | 6 (6) | 17 (16) | 18 (17) | 18 (18) | 23 (23) | 13 (13) | 39 (39) | 97 (97) | 68 (68) | 121 (121) | 50 (49) | 162 (162) | 634 (796) | 315 (314) | 590 (744) |
+| ss_hot_vqhi | 1 (1) | 2 (3) | 4 (4) | 4 (4) | 8 (9) | 9 (9) | 14 (14) | 15 (14) | 19 (19) | 21 (21) | 15 (15) | 44 (45) | 68 (69) | 74 (74) | 111 (111) | 56 (55) | 156 (157) | 619 (792) | 277 (277) | 299 (247) |
+| ff_hot | 1 (2) | 2 (3) | 4 (4) | 4 (4) | 8 (8) | 8 (8) | 14 (13) | 14 (14) | 15 (15) | 19 (19) | 14 (14) | 30 (30) | 46 (46) | 60 (60) | 112 (112) | 61 (60) | 176 (177) | 616 (801) | 240 (240) | 658 (750) |
+| ff_hot_lowv | 1 (1) | 2 (3) | 2 (2) | 4 (4) | 8 (8) | 6 (6) | 13 (12) | 18 (19) | 17 (17) | 21 (21) | 22 (22) | 41 (41) | 56 (56) | 53 (53) | 99 (99) | 64 (64) | 163 (163) | 600 (786) | 253 (253) | 697 (718) |
+| ff_hot_lowv_vqhi | 1 (1) | 2 (3) | 3 (3) | 6 (6) | 9 (9) | 9 (9) | 16 (17) | 16 (16) | 18 (19) | 20 (21) | 18 (18) | 56 (56) | 62 (62) | 50 (50) | 117 (117) | 66 (66) | 157 (158) | 612 (797) | 260 (260) | 700 (639) |
+| ff_cold_vqlo | 1 (1) | 2 (2) | 4 (4) | 4 (4) | 8 (8) | 7 (7) | 15 (15) | 16 (16) | 19 (19) | 22 (22) | 21 (22) | 46 (46) | 68 (68) | 60 (60) | 105 (104) | 76 (76) | 237 (238) | 710 (788) | 343 (343) | 790 (556) |
+| tt_lowv_vqhi | 1 (1) | 2 (2) | 3 (3) | 5 (5) | 9 (9) | 8 (8) | 21 (21) | 18 (19) | 17 (17) | 21 (21) | 18 (19) | 34 (34) | 54 (54) | 59 (59) | 97 (97) | 60 (60) | 159 (160) | 629 (683) | 254 (254) | 588 (440) |
+| ss_rclow | 1 (1) | 2 (2) | 3 (2) | 5 (5) | 7 (7) | 8 (9) | 21 (21) | 16 (17) | 21 (21) | 18 (18) | 19 (19) | 46 (46) | 54 (54) | 60 (60) | 99 (98) | 52 (52) | 165 (165) | 622 (677) | 298 (298) | 549 (417) |
+| ff_rchigh | 1 (2) | 2 (2) | 3 (3) | 7 (6) | 8 (8) | 8 (8) | 21 (21) | 18 (18) | 22 (22) | 18 (18) | 23 (23) | 35 (35) | 59 (59) | 66 (66) | 119 (118) | 75 (75) | 254 (255) | 635 (852) | 367 (366) | 600 (439) |
+| sf_hot | 1 (1) | 2 (2) | 4 (4) | 7 (7) | 8 (9) | 8 (8) | 15 (15) | 21 (21) | 15 (15) | 15 (15) | 16 (17) | 47 (48) | 61 (61) | 53 (53) | 109 (108) | 55 (55) | 165 (166) | 582 (788) | 304 (303) | 546 (427) |
+| fs_cold | 1 (1) | 2 (2) | 4 (4) | 4 (5) | 8 (8) | 7 (7) | 23 (23) | 15 (14) | 19 (19) | 20 (20) | 16 (16) | 53 (53) | 46 (46) | 54 (54) | 122 (121) | 73 (73) | 171 (172) | 616 (901) | 316 (316) | 546 (418) |
 
 ## ss_cold
 
@@ -85,11 +86,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - failures=0, loop_missed=0, loop_ps=679, loop50_ps=632, path_ps=369, p_xbar_uw=86.1847, p_muxtree_uw=60.2713
 - **demux4_design** (ok, 13 CPU s, 13 s):
   - failures=0, missed=0, tcq_ps=422, hold_mv=4.63768, p_demux4_uw=61.9164, cin_d_ff=2.83823
-- **settle** (missed: settle_vref_dac, 61 CPU s, 61 s):
-  - ta=1.0045e-05, tb=1.0018e-05, tc=7.534e-06, td=7.1277e-06, te=2.6976e-05, tf=1.0394e-05, tg=3.2024e-06, tgv=3.1256e-06, dac_fs_up_us=9.0448, dac_fs_dn_us=9.018, dac_32_16_us=6.534, dac_16_24_us=6.1277, dac_us=9.0448, vref_dac_us=25.976, cal_us=2.2024
-  - row settle_dac met: 9.04478 us (at most 16) at ss_cold
-  - row settle_vref_dac missed: 25.97612 us (at most 16) at ss_cold
-  - row settle_cal met: 2.202447 us (at most 16) at ss_cold
+- **settle** (ok, 40 CPU s, 40 s):
+  - dac_fs_up_us=9.6352900000e+00, dac_fs_dn_us=9.6333900000e+00, dac_32_16_us=7.0862180000e+00, dac_16_24_us=6.3039520000e+00, dac_us=9.6352900000e+00, vref_dac_us=9.4784900000e+00, cal_us=2.2113470000e+00
+  - row settle_dac met: 9.63529 us (at most 16) at ss_cold temp=-40.0
+  - row settle_vref_dac met: 9.47849 us (at most 16) at ss_cold temp=-40.0
+  - row settle_cal met: 2.211347 us (at most 16) at ss_cold temp=-40.0
+  - row settle_vref_dac_cold met: 9.47849 us (at most 16) at ss_cold temp=-40.0
 - **dac** (ok, 73 CPU s, 74 s):
   - vref_vr34_v=0.80655, vref_var_vr34_uv=4.2954e-07, range_vr34_mv=184.27, step_vr34_mv=5.8894, step_min_vr34_mv=5.8204, lsb_vr34_mv=5.8525, full_scale_vr34_mv=374.56, fs_err_vr34_pct=-0.1282, centring_vr34_mv=0.06734, dnl_vr34_pct=0.63123, i_dacref_vr34_ua=52.535, vbg_vr34_v=1.199, vref_vr00_v=0.6612, range_vr00_mv=184.22, full_scale_vr00_mv=374.54, fs_err_vr00_pct=-0.13327, centring_vr00_mv=0.1085, i_dacref_vr00_ua=51.484, vref_vr63_v=0.93052, range_vr63_mv=184.3, full_scale_vr63_mv=374.54, fs_err_vr63_pct=-0.133, centring_vr63_mv=0.0495, i_dacref_vr63_ua=52.088, range_mv=184.22, step_mv=5.8894, step_min_mv=5.8204, lsb_mv=5.8525, full_scale_mv=374.54, fs_err_pct=-0.13327 and 5 more
   - row dac_range met: 184.225 mV (at least 180) at ss_cold
@@ -154,11 +156,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - failures=0, loop_missed=0, loop_ps=679, loop50_ps=632, path_ps=369, p_xbar_uw=86.1847, p_muxtree_uw=60.2713
 - **demux4_design** (ok, 13 CPU s, 13 s):
   - failures=0, missed=0, tcq_ps=422, hold_mv=4.63768, p_demux4_uw=61.9164, cin_d_ff=2.83823
-- **settle** (ok, 61 CPU s, 61 s):
-  - ta=1.0046e-05, tb=1.001e-05, tc=7.5134e-06, td=7.1488e-06, te=1.5778e-05, tf=1.0608e-05, tg=2.6872e-06, tgv=2.6888e-06, dac_fs_up_us=9.0464, dac_fs_dn_us=9.0104, dac_32_16_us=6.5134, dac_16_24_us=6.1488, dac_us=9.0464, vref_dac_us=14.778, cal_us=1.6888
-  - row settle_dac met: 9.04637 us (at most 16) at ss_cold_vqhi
-  - row settle_vref_dac met: 14.77779 us (at most 16) at ss_cold_vqhi
-  - row settle_cal met: 1.688786 us (at most 16) at ss_cold_vqhi
+- **settle** (ok, 39 CPU s, 39 s):
+  - dac_fs_up_us=9.6338400000e+00, dac_fs_dn_us=9.6327700000e+00, dac_32_16_us=7.0834960000e+00, dac_16_24_us=6.3095740000e+00, dac_us=9.6338400000e+00, vref_dac_us=9.6218200000e+00, cal_us=1.6907690000e+00
+  - row settle_dac met: 9.63384 us (at most 16) at ss_cold_vqhi temp=-40.0
+  - row settle_vref_dac met: 9.62182 us (at most 16) at ss_cold_vqhi temp=-40.0
+  - row settle_cal met: 1.690769 us (at most 16) at ss_cold_vqhi temp=-40.0
+  - row settle_vref_dac_cold met: 9.62182 us (at most 16) at ss_cold_vqhi temp=-40.0
 - **dac** (ok, 97 CPU s, 97 s):
   - vref_vr34_v=0.89145, vref_var_vr34_uv=8.7719e-07, range_vr34_mv=184.3, step_vr34_mv=5.8879, step_min_vr34_mv=5.8209, lsb_vr34_mv=5.8524, full_scale_vr34_mv=374.55, fs_err_vr34_pct=-0.12968, centring_vr34_mv=0.053738, dnl_vr34_pct=0.60705, i_dacref_vr34_ua=52.664, vbg_vr34_v=1.199, vref_vr00_v=0.7308, range_vr00_mv=184.25, full_scale_vr00_mv=374.55, fs_err_vr00_pct=-0.12948, centring_vr00_mv=0.082, i_dacref_vr00_ua=51.755, vref_vr63_v=1.0285, range_vr63_mv=184.28, full_scale_vr63_mv=374.49, fs_err_vr63_pct=-0.14654, centring_vr63_mv=0.065, i_dacref_vr63_ua=51.903, range_mv=184.25, step_mv=5.8879, step_min_mv=5.8209, lsb_mv=5.8524, full_scale_mv=374.49, fs_err_pct=-0.14654 and 5 more
   - row dac_range met: 184.247 mV (at least 180) at ss_cold_vqhi
@@ -224,11 +227,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - failures=0, loop_missed=0, loop_ps=682, loop50_ps=631, path_ps=372, p_xbar_uw=95.3885, p_muxtree_uw=64.8162
 - **demux4_design** (ok, 15 CPU s, 15 s):
   - failures=0, missed=0, tcq_ps=388, hold_mv=5.43369, p_demux4_uw=65.8863, cin_d_ff=3.1414
-- **settle** (ok, 57 CPU s, 57 s):
-  - ta=1.0751e-05, tb=1.075e-05, tc=8.1213e-06, td=7.5067e-06, te=1.2367e-05, tf=1.0942e-05, tg=2.7033e-06, tgv=2.6933e-06, dac_fs_up_us=9.7513, dac_fs_dn_us=9.75, dac_32_16_us=7.1213, dac_16_24_us=6.5067, dac_us=9.7513, vref_dac_us=11.367, cal_us=1.7033
-  - row settle_dac met: 9.75125 us (at most 16) at ss_hot_vqhi
-  - row settle_vref_dac met: 11.36666 us (at most 16) at ss_hot_vqhi
-  - row settle_cal met: 1.703345 us (at most 16) at ss_hot_vqhi
+- **settle** (ok, 44 CPU s, 45 s):
+  - dac_fs_up_us=1.0376120000e+01, dac_fs_dn_us=1.0376120000e+01, dac_32_16_us=7.6414490000e+00, dac_16_24_us=6.7952520000e+00, dac_us=1.0376120000e+01, vref_dac_us=1.0263090000e+01, cal_us=1.7105410000e+00
+  - row settle_dac met: 10.37612 us (at most 16) at ss_hot_vqhi temp=105.0
+  - row settle_vref_dac met: 10.26309 us (at most 16) at ss_hot_vqhi temp=105.0
+  - row settle_cal met: 1.710541 us (at most 16) at ss_hot_vqhi temp=105.0
+  - row settle_vref_dac_cold met: 10.26309 us (at most 16) at ss_hot_vqhi temp=105.0
 - **dac** (ok, 68 CPU s, 69 s):
   - vref_vr34_v=0.89145, vref_var_vr34_uv=4.1023e-07, range_vr34_mv=183.17, step_vr34_mv=5.8528, step_min_vr34_mv=5.7892, lsb_vr34_mv=5.8194, full_scale_vr34_mv=372.44, fs_err_vr34_pct=-0.69371, centring_vr34_mv=0.13956, dnl_vr34_pct=0.57459, i_dacref_vr34_ua=77.019, vbg_vr34_v=1.1919, vref_vr00_v=0.7308, range_vr00_mv=183.12, full_scale_vr00_mv=372.42, fs_err_vr00_pct=-0.69776, centring_vr00_mv=0.183, i_dacref_vr00_ua=76.049, vref_vr63_v=1.0285, range_vr63_mv=183.2, full_scale_vr63_mv=372.43, fs_err_vr63_pct=-0.69695, centring_vr63_mv=0.115, i_dacref_vr63_ua=76.628, range_mv=183.12, step_mv=5.8528, step_min_mv=5.7892, lsb_mv=5.8194, full_scale_mv=372.42, fs_err_pct=-0.69776 and 5 more
   - row dac_range met: 183.12 mV (at least 180) at ss_hot_vqhi
@@ -294,11 +298,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - failures=0, loop_missed=0, loop_ps=538, loop50_ps=504, path_ps=228, p_xbar_uw=127.424, p_muxtree_uw=89.3334
 - **demux4_design** (ok, 14 CPU s, 14 s):
   - failures=0, missed=0, tcq_ps=243, hold_mv=12.5966, p_demux4_uw=79.7056, cin_d_ff=3.4399
-- **settle** (ok, 49 CPU s, 49 s):
-  - ta=6.1553e-06, tb=6.3374e-06, tc=4.7539e-06, td=4.8227e-06, te=6.7361e-06, tf=7.1797e-06, tg=2.2285e-06, tgv=2.2062e-06, dac_fs_up_us=5.1553, dac_fs_dn_us=5.3374, dac_32_16_us=3.7539, dac_16_24_us=3.8227, dac_us=5.3374, vref_dac_us=6.1797, cal_us=1.2285
-  - row settle_dac met: 5.33743 us (at most 16) at ff_hot
-  - row settle_vref_dac met: 6.179749 us (at most 16) at ff_hot
-  - row settle_cal met: 1.228547 us (at most 16) at ff_hot
+- **settle** (ok, 30 CPU s, 30 s):
+  - dac_fs_up_us=5.6232390000e+00, dac_fs_dn_us=5.7265280000e+00, dac_32_16_us=4.2726410000e+00, dac_16_24_us=3.7117960000e+00, dac_us=5.7265280000e+00, vref_dac_us=5.7259560000e+00, cal_us=1.2120820000e+00
+  - row settle_dac met: 5.726528 us (at most 16) at ff_hot temp=105.0
+  - row settle_vref_dac met: 5.725956 us (at most 16) at ff_hot temp=105.0
+  - row settle_cal met: 1.212082 us (at most 16) at ff_hot temp=105.0
+  - row settle_vref_dac_cold met: 5.725956 us (at most 16) at ff_hot temp=105.0
 - **dac** (ok, 46 CPU s, 46 s):
   - vref_vr34_v=0.89145, vref_var_vr34_uv=6.9145e-07, range_vr34_mv=184.01, step_vr34_mv=5.8855, step_min_vr34_mv=5.8122, lsb_vr34_mv=5.8478, full_scale_vr34_mv=374.26, fs_err_vr34_pct=-0.20812, centring_vr34_mv=0.20836, dnl_vr34_pct=0.64411, i_dacref_vr34_ua=102.22, vbg_vr34_v=1.1975, vref_vr00_v=0.7308, range_vr00_mv=183.92, full_scale_vr00_mv=374.21, fs_err_vr00_pct=-0.22103, centring_vr00_mv=0.2865, i_dacref_vr00_ua=100.89, vref_vr63_v=1.0285, range_vr63_mv=184.06, full_scale_vr63_mv=374.27, fs_err_vr63_pct=-0.20559, centring_vr63_mv=0.15, i_dacref_vr63_ua=101.96, range_mv=183.92, step_mv=5.8855, step_min_mv=5.8122, lsb_mv=5.8478, full_scale_mv=374.21, fs_err_pct=-0.22103 and 5 more
   - row dac_range met: 183.919 mV (at least 180) at ff_hot
@@ -363,11 +368,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - failures=0, loop_missed=0, loop_ps=569, loop50_ps=530, path_ps=259, p_xbar_uw=100.783, p_muxtree_uw=70.9608
 - **demux4_design** (ok, 22 CPU s, 22 s):
   - failures=0, missed=0, tcq_ps=275, hold_mv=10.3649, p_demux4_uw=69.1745, cin_d_ff=3.37651
-- **settle** (ok, 42 CPU s, 42 s):
-  - ta=6.1155e-06, tb=6.3396e-06, tc=4.7325e-06, td=4.842e-06, te=8.4773e-06, tf=7.2369e-06, tg=2.223e-06, tgv=2.2216e-06, dac_fs_up_us=5.1155, dac_fs_dn_us=5.3396, dac_32_16_us=3.7325, dac_16_24_us=3.842, dac_us=5.3396, vref_dac_us=7.4773, cal_us=1.2229
-  - row settle_dac met: 5.339625 us (at most 16) at ff_hot_lowv
-  - row settle_vref_dac met: 7.477275 us (at most 16) at ff_hot_lowv
-  - row settle_cal met: 1.22295 us (at most 16) at ff_hot_lowv
+- **settle** (ok, 41 CPU s, 41 s):
+  - dac_fs_up_us=5.5712650000e+00, dac_fs_dn_us=5.7288320000e+00, dac_32_16_us=4.2856740000e+00, dac_16_24_us=3.7266150000e+00, dac_us=5.7288320000e+00, vref_dac_us=5.7914950000e+00, cal_us=1.2234300000e+00
+  - row settle_dac met: 5.728832 us (at most 16) at ff_hot_lowv temp=105.0
+  - row settle_vref_dac met: 5.791495 us (at most 16) at ff_hot_lowv temp=105.0
+  - row settle_cal met: 1.22343 us (at most 16) at ff_hot_lowv temp=105.0
+  - row settle_vref_dac_cold met: 5.791495 us (at most 16) at ff_hot_lowv temp=105.0
 - **dac** (ok, 56 CPU s, 56 s):
   - vref_vr34_v=0.80655, vref_var_vr34_uv=1.194e-06, range_vr34_mv=183.85, step_vr34_mv=5.8836, step_min_vr34_mv=5.8083, lsb_vr34_mv=5.8439, full_scale_vr34_mv=374.01, fs_err_vr34_pct=-0.27508, centring_vr34_mv=0.23991, dnl_vr34_pct=0.67965, i_dacref_vr34_ua=101.61, vbg_vr34_v=1.1968, vref_vr00_v=0.66122, range_vr00_mv=183.73, full_scale_vr00_mv=373.88, fs_err_vr00_pct=-0.30933, centring_vr00_mv=0.3325, i_dacref_vr00_ua=100.1, vref_vr63_v=0.93053, range_vr63_mv=183.91, full_scale_vr63_mv=374.02, fs_err_vr63_pct=-0.27277, centring_vr63_mv=0.185, i_dacref_vr63_ua=101.32, range_mv=183.73, step_mv=5.8836, step_min_mv=5.8083, lsb_mv=5.8439, full_scale_mv=373.88, fs_err_pct=-0.30933 and 5 more
   - row dac_range met: 183.731 mV (at least 180) at ff_hot_lowv
@@ -432,11 +438,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - failures=0, loop_missed=0, loop_ps=569, loop50_ps=530, path_ps=259, p_xbar_uw=100.783, p_muxtree_uw=70.9608
 - **demux4_design** (ok, 18 CPU s, 18 s):
   - failures=0, missed=0, tcq_ps=275, hold_mv=10.3649, p_demux4_uw=69.1745, cin_d_ff=3.37651
-- **settle** (ok, 64 CPU s, 65 s):
-  - ta=6.1452e-06, tb=6.3364e-06, tc=4.7444e-06, td=4.8284e-06, te=8.5092e-06, tf=7.2065e-06, tg=2.1497e-06, tgv=2.1494e-06, dac_fs_up_us=5.1452, dac_fs_dn_us=5.3364, dac_32_16_us=3.7444, dac_16_24_us=3.8284, dac_us=5.3364, vref_dac_us=7.5092, cal_us=1.1497
-  - row settle_dac met: 5.336404 us (at most 16) at ff_hot_lowv_vqhi
-  - row settle_vref_dac met: 7.50921 us (at most 16) at ff_hot_lowv_vqhi
-  - row settle_cal met: 1.149699 us (at most 16) at ff_hot_lowv_vqhi
+- **settle** (ok, 56 CPU s, 56 s):
+  - dac_fs_up_us=5.6021990000e+00, dac_fs_dn_us=5.7265880000e+00, dac_32_16_us=4.2752080000e+00, dac_16_24_us=3.7134520000e+00, dac_us=5.7265880000e+00, vref_dac_us=5.7319710000e+00, cal_us=1.1515200000e+00
+  - row settle_dac met: 5.726588 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
+  - row settle_vref_dac met: 5.731971 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
+  - row settle_cal met: 1.15152 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
+  - row settle_vref_dac_cold met: 5.731971 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
 - **dac** (ok, 62 CPU s, 62 s):
   - vref_vr34_v=0.89145, vref_var_vr34_uv=6.9589e-07, range_vr34_mv=183.89, step_vr34_mv=5.8826, step_min_vr34_mv=5.8085, lsb_vr34_mv=5.8441, full_scale_vr34_mv=374.02, fs_err_vr34_pct=-0.27205, centring_vr34_mv=0.20098, dnl_vr34_pct=0.65987, i_dacref_vr34_ua=101.89, vbg_vr34_v=1.1968, vref_vr00_v=0.7308, range_vr00_mv=183.81, full_scale_vr00_mv=373.98, fs_err_vr00_pct=-0.28387, centring_vr00_mv=0.2805, i_dacref_vr00_ua=100.59, vref_vr63_v=1.0285, range_vr63_mv=183.94, full_scale_vr63_mv=374.01, fs_err_vr63_pct=-0.27385, centring_vr63_mv=0.155, i_dacref_vr63_ua=101.53, range_mv=183.81, step_mv=5.8826, step_min_mv=5.8085, lsb_mv=5.8441, full_scale_mv=373.98, fs_err_pct=-0.28387 and 5 more
   - row dac_range met: 183.805 mV (at least 180) at ff_hot_lowv_vqhi
@@ -502,11 +509,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - failures=0, loop_missed=0, loop_ps=512, loop50_ps=483, path_ps=202, p_xbar_uw=104.925, p_muxtree_uw=76.4023
 - **demux4_design** (ok, 21 CPU s, 22 s):
   - failures=0, missed=0, tcq_ps=256, hold_mv=4.31813, p_demux4_uw=76.8748, cin_d_ff=3.27797
-- **settle** (ok, 66 CPU s, 66 s):
-  - ta=5.8056e-06, tb=5.9637e-06, tc=4.4499e-06, td=4.578e-06, te=7.0295e-06, tf=6.4897e-06, tg=2.1997e-06, tgv=2.2016e-06, dac_fs_up_us=4.8056, dac_fs_dn_us=4.9637, dac_32_16_us=3.4499, dac_16_24_us=3.578, dac_us=4.9637, vref_dac_us=6.0295, cal_us=1.2016
-  - row settle_dac met: 4.963745 us (at most 16) at ff_cold_vqlo
-  - row settle_vref_dac met: 6.029489 us (at most 16) at ff_cold_vqlo
-  - row settle_cal met: 1.201595 us (at most 16) at ff_cold_vqlo
+- **settle** (ok, 46 CPU s, 46 s):
+  - dac_fs_up_us=5.2443720000e+00, dac_fs_dn_us=5.3236190000e+00, dac_32_16_us=3.9993980000e+00, dac_16_24_us=3.5562490000e+00, dac_us=5.3236190000e+00, vref_dac_us=5.6702830000e+00, cal_us=1.2078290000e+00
+  - row settle_dac met: 5.323619 us (at most 16) at ff_cold_vqlo temp=-40.0
+  - row settle_vref_dac met: 5.670283 us (at most 16) at ff_cold_vqlo temp=-40.0
+  - row settle_cal met: 1.207829 us (at most 16) at ff_cold_vqlo temp=-40.0
+  - row settle_vref_dac_cold met: 5.670283 us (at most 16) at ff_cold_vqlo temp=-40.0
 - **dac** (ok, 68 CPU s, 68 s):
   - vref_vr34_v=0.80655, vref_var_vr34_uv=1.0466e-06, range_vr34_mv=184.32, step_vr34_mv=5.8929, step_min_vr34_mv=5.8182, lsb_vr34_mv=5.8546, full_scale_vr34_mv=374.7, fs_err_vr34_pct=-0.091775, centring_vr34_mv=0.11026, dnl_vr34_pct=0.65344, i_dacref_vr34_ua=69.499, vbg_vr34_v=1.1993, vref_vr00_v=0.6612, range_vr00_mv=184.26, full_scale_vr00_mv=374.67, fs_err_vr00_pct=-0.098597, centring_vr00_mv=0.164, i_dacref_vr00_ua=68.125, vref_vr63_v=0.93052, range_vr63_mv=184.38, full_scale_vr63_mv=374.7, fs_err_vr63_pct=-0.090742, centring_vr63_mv=0.0495, i_dacref_vr63_ua=69.184, range_mv=184.26, step_mv=5.8929, step_min_mv=5.8182, lsb_mv=5.8546, full_scale_mv=374.67, fs_err_pct=-0.098597 and 5 more
   - row dac_range met: 184.256 mV (at least 180) at ff_cold_vqlo
@@ -571,11 +579,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - failures=0, loop_missed=0, loop_ps=609, loop50_ps=568, path_ps=299, p_xbar_uw=90.0803, p_muxtree_uw=62.9648
 - **demux4_design** (ok, 18 CPU s, 19 s):
   - failures=0, missed=0, tcq_ps=320, hold_mv=5.07187, p_demux4_uw=62.6213, cin_d_ff=3.05123
-- **settle** (ok, 70 CPU s, 70 s):
-  - ta=8.1112e-06, tb=8.065e-06, tc=6.146e-06, td=5.8385e-06, te=9.3554e-06, tf=8.0549e-06, tg=2.3925e-06, tgv=2.3392e-06, dac_fs_up_us=7.1112, dac_fs_dn_us=7.065, dac_32_16_us=5.146, dac_16_24_us=4.8385, dac_us=7.1112, vref_dac_us=8.3554, cal_us=1.3925
-  - row settle_dac met: 7.111165 us (at most 16) at tt_lowv_vqhi
-  - row settle_vref_dac met: 8.355384 us (at most 16) at tt_lowv_vqhi
-  - row settle_cal met: 1.392485 us (at most 16) at tt_lowv_vqhi
+- **settle** (ok, 34 CPU s, 34 s):
+  - dac_fs_up_us=7.5757070000e+00, dac_fs_dn_us=7.5615960000e+00, dac_32_16_us=5.5438630000e+00, dac_16_24_us=4.8838300000e+00, dac_us=7.5757070000e+00, vref_dac_us=7.4603450000e+00, cal_us=1.3934230000e+00
+  - row settle_dac met: 7.575707 us (at most 16) at tt_lowv_vqhi temp=27.0
+  - row settle_vref_dac met: 7.460345 us (at most 16) at tt_lowv_vqhi temp=27.0
+  - row settle_cal met: 1.393423 us (at most 16) at tt_lowv_vqhi temp=27.0
+  - row settle_vref_dac_cold met: 7.460345 us (at most 16) at tt_lowv_vqhi temp=27.0
 - **dac** (ok, 54 CPU s, 54 s):
   - vref_vr34_v=0.89145, vref_var_vr34_uv=1.8611e-06, range_vr34_mv=184.42, step_vr34_mv=5.8933, step_min_vr34_mv=5.8256, lsb_vr34_mv=5.8578, full_scale_vr34_mv=374.9, fs_err_vr34_pct=-0.037948, centring_vr34_mv=0.10383, dnl_vr34_pct=0.60586, i_dacref_vr34_ua=73.316, vbg_vr34_v=1.1999, vref_vr00_v=0.7308, range_vr00_mv=184.36, full_scale_vr00_mv=374.89, fs_err_vr00_pct=-0.040631, centring_vr00_mv=0.1585, i_dacref_vr00_ua=72.224, vref_vr63_v=1.0285, range_vr63_mv=184.45, full_scale_vr63_mv=374.88, fs_err_vr63_pct=-0.043068, centring_vr63_mv=0.07, i_dacref_vr63_ua=72.869, range_mv=184.36, step_mv=5.8933, step_min_mv=5.8256, lsb_mv=5.8578, full_scale_mv=374.88, fs_err_pct=-0.043068 and 5 more
   - row dac_range met: 184.358 mV (at least 180) at tt_lowv_vqhi
@@ -641,11 +650,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - failures=0, loop_missed=0, loop_ps=682, loop50_ps=631, path_ps=372, p_xbar_uw=95.3885, p_muxtree_uw=64.8162
 - **demux4_design** (ok, 19 CPU s, 19 s):
   - failures=0, missed=0, tcq_ps=388, hold_mv=5.43369, p_demux4_uw=65.8863, cin_d_ff=3.1414
-- **settle** (ok, 71 CPU s, 71 s):
-  - ta=6.0688e-06, tb=6.2066e-06, tc=4.6704e-06, td=4.7102e-06, te=8.3077e-06, tf=6.3024e-06, tg=2.382e-06, tgv=2.3843e-06, dac_fs_up_us=5.0688, dac_fs_dn_us=5.2066, dac_32_16_us=3.6704, dac_16_24_us=3.7102, dac_us=5.2066, vref_dac_us=7.3077, cal_us=1.3843
-  - row settle_dac met: 5.206609 us (at most 16) at ss_rclow
-  - row settle_vref_dac met: 7.307729 us (at most 16) at ss_rclow
-  - row settle_cal met: 1.384275 us (at most 16) at ss_rclow
+- **settle** (ok, 46 CPU s, 46 s):
+  - dac_fs_up_us=5.4671750000e+00, dac_fs_dn_us=5.5720620000e+00, dac_32_16_us=4.1600950000e+00, dac_16_24_us=3.6393090000e+00, dac_us=5.5720620000e+00, vref_dac_us=5.7156300000e+00, cal_us=1.3866260000e+00
+  - row settle_dac met: 5.572062 us (at most 16) at ss_rclow temp=105.0
+  - row settle_vref_dac met: 5.71563 us (at most 16) at ss_rclow temp=105.0
+  - row settle_cal met: 1.386626 us (at most 16) at ss_rclow temp=105.0
+  - row settle_vref_dac_cold met: 5.71563 us (at most 16) at ss_rclow temp=105.0
 - **dac** (ok, 54 CPU s, 54 s):
   - vref_vr34_v=0.80655, vref_var_vr34_uv=4.2189e-08, range_vr34_mv=184.4, step_vr34_mv=5.8954, step_min_vr34_mv=5.8269, lsb_vr34_mv=5.8591, full_scale_vr34_mv=374.98, fs_err_vr34_pct=-0.015285, centring_vr34_mv=0.15941, dnl_vr34_pct=0.62019, i_dacref_vr34_ua=103.42, vbg_vr34_v=1.2001, vref_vr00_v=0.6612, range_vr00_mv=184.38, full_scale_vr00_mv=374.91, fs_err_vr00_pct=-0.035755, centring_vr00_mv=0.149, i_dacref_vr00_ua=101.61, vref_vr63_v=0.93053, range_vr63_mv=184.43, full_scale_vr63_mv=374.98, fs_err_vr63_pct=-0.01544, centring_vr63_mv=0.135, i_dacref_vr63_ua=102.99, range_mv=184.38, step_mv=5.8954, step_min_mv=5.8269, lsb_mv=5.8591, full_scale_mv=374.91, fs_err_pct=-0.035755 and 5 more
   - row dac_range met: 184.38 mV (at least 180) at ss_rclow
@@ -710,11 +720,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - failures=0, loop_missed=0, loop_ps=512, loop50_ps=483, path_ps=202, p_xbar_uw=104.925, p_muxtree_uw=76.4023
 - **demux4_design** (ok, 23 CPU s, 23 s):
   - failures=0, missed=0, tcq_ps=256, hold_mv=4.31813, p_demux4_uw=76.8748, cin_d_ff=3.27797
-- **settle** (ok, 55 CPU s, 55 s):
-  - ta=1.0253e-05, tb=1.025e-05, tc=7.7343e-06, td=7.2382e-06, te=1.1761e-05, tf=1.063e-05, tg=2.6995e-06, tgv=2.5198e-06, dac_fs_up_us=9.2527, dac_fs_dn_us=9.2496, dac_32_16_us=6.7343, dac_16_24_us=6.2382, dac_us=9.2527, vref_dac_us=10.761, cal_us=1.6995
-  - row settle_dac met: 9.25266 us (at most 16) at ff_rchigh
-  - row settle_vref_dac met: 10.76058 us (at most 16) at ff_rchigh
-  - row settle_cal met: 1.699523 us (at most 16) at ff_rchigh
+- **settle** (ok, 35 CPU s, 35 s):
+  - dac_fs_up_us=9.8788200000e+00, dac_fs_dn_us=9.8860200000e+00, dac_32_16_us=7.2789190000e+00, dac_16_24_us=6.4569230000e+00, dac_us=9.8860200000e+00, vref_dac_us=9.7827500000e+00, cal_us=1.6756400000e+00
+  - row settle_dac met: 9.88602 us (at most 16) at ff_rchigh temp=-40.0
+  - row settle_vref_dac met: 9.78275 us (at most 16) at ff_rchigh temp=-40.0
+  - row settle_cal met: 1.67564 us (at most 16) at ff_rchigh temp=-40.0
+  - row settle_vref_dac_cold met: 9.78275 us (at most 16) at ff_rchigh temp=-40.0
 - **dac** (ok, 59 CPU s, 59 s):
   - vref_vr34_v=0.89145, vref_var_vr34_uv=5.651e-07, range_vr34_mv=184.06, step_vr34_mv=5.881, step_min_vr34_mv=5.8118, lsb_vr34_mv=5.8455, full_scale_vr34_mv=374.11, fs_err_vr34_pct=-0.2478, centring_vr34_mv=0.081114, dnl_vr34_pct=0.60732, i_dacref_vr34_ua=52.251, vbg_vr34_v=1.1974, vref_vr00_v=0.7308, range_vr00_mv=183.99, full_scale_vr00_mv=374.1, fs_err_vr00_pct=-0.25028, centring_vr00_mv=0.1515, i_dacref_vr00_ua=51.27, vref_vr63_v=1.0285, range_vr63_mv=184.12, full_scale_vr63_mv=374.11, fs_err_vr63_pct=-0.2473, centring_vr63_mv=0.02, i_dacref_vr63_ua=52.039, range_mv=183.99, step_mv=5.881, step_min_mv=5.8118, lsb_mv=5.8455, full_scale_mv=374.1, fs_err_pct=-0.25028 and 5 more
   - row dac_range met: 183.988 mV (at least 180) at ff_rchigh
@@ -779,11 +790,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - failures=0, loop_missed=0, loop_ps=604, loop50_ps=564, path_ps=294, p_xbar_uw=93.4671, p_muxtree_uw=65.8327
 - **demux4_design** (ok, 16 CPU s, 17 s):
   - failures=0, missed=0, tcq_ps=322, hold_mv=4.768, p_demux4_uw=63.5843, cin_d_ff=3.18551
-- **settle** (ok, 60 CPU s, 60 s):
-  - ta=1.0861e-05, tb=1.0864e-05, tc=8.207e-06, td=7.5605e-06, te=1.2952e-05, tf=1.0814e-05, tg=2.971e-06, tgv=2.9364e-06, dac_fs_up_us=9.8614, dac_fs_dn_us=9.8641, dac_32_16_us=7.207, dac_16_24_us=6.5605, dac_us=9.8641, vref_dac_us=11.952, cal_us=1.971
-  - row settle_dac met: 9.86407 us (at most 16) at sf_hot
-  - row settle_vref_dac met: 11.95165 us (at most 16) at sf_hot
-  - row settle_cal met: 1.971027 us (at most 16) at sf_hot
+- **settle** (ok, 47 CPU s, 48 s):
+  - dac_fs_up_us=1.0502460000e+01, dac_fs_dn_us=1.0502260000e+01, dac_32_16_us=7.7363530000e+00, dac_16_24_us=6.8666860000e+00, dac_us=1.0502460000e+01, vref_dac_us=1.0178980000e+01, cal_us=1.9623220000e+00
+  - row settle_dac met: 10.50246 us (at most 16) at sf_hot temp=105.0
+  - row settle_vref_dac met: 10.17898 us (at most 16) at sf_hot temp=105.0
+  - row settle_cal met: 1.962322 us (at most 16) at sf_hot temp=105.0
+  - row settle_vref_dac_cold met: 10.17898 us (at most 16) at sf_hot temp=105.0
 - **dac** (ok, 61 CPU s, 61 s):
   - vref_vr34_v=0.80655, vref_var_vr34_uv=1.0014e-07, range_vr34_mv=182.52, step_vr34_mv=5.8322, step_min_vr34_mv=5.7709, lsb_vr34_mv=5.8002, full_scale_vr34_mv=371.21, fs_err_vr34_pct=-1.0208, centring_vr34_mv=0.18849, dnl_vr34_pct=0.55147, i_dacref_vr34_ua=76.142, vbg_vr34_v=1.1879, vref_vr00_v=0.66124, range_vr00_mv=182.48, full_scale_vr00_mv=371.19, fs_err_vr00_pct=-1.0258, centring_vr00_mv=0.2265, i_dacref_vr00_ua=75.173, vref_vr63_v=0.93053, range_vr63_mv=182.55, full_scale_vr63_mv=371.21, fs_err_vr63_pct=-1.022, centring_vr63_mv=0.1525, i_dacref_vr63_ua=75.828, range_mv=182.48, step_mv=5.8322, step_min_mv=5.7709, lsb_mv=5.8002, full_scale_mv=371.19, fs_err_pct=-1.0258 and 5 more
   - row dac_range met: 182.478 mV (at least 180) at sf_hot
@@ -848,11 +860,12 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - failures=0, loop_missed=0, loop_ps=559, loop50_ps=527, path_ps=249, p_xbar_uw=108.328, p_muxtree_uw=76.41
 - **demux4_design** (ok, 16 CPU s, 16 s):
   - failures=0, missed=0, tcq_ps=264, hold_mv=5.60554, p_demux4_uw=77.0307, cin_d_ff=3.15517
-- **settle** (ok, 64 CPU s, 64 s):
-  - ta=5.7244e-06, tb=5.9062e-06, tc=4.3722e-06, td=4.5996e-06, te=7.0621e-06, tf=6.7038e-06, tg=2.1347e-06, tgv=2.0638e-06, dac_fs_up_us=4.7244, dac_fs_dn_us=4.9062, dac_32_16_us=3.3722, dac_16_24_us=3.5996, dac_us=4.9062, vref_dac_us=6.0621, cal_us=1.1347
-  - row settle_dac met: 4.906225 us (at most 16) at fs_cold
-  - row settle_vref_dac met: 6.062147 us (at most 16) at fs_cold
-  - row settle_cal met: 1.134679 us (at most 16) at fs_cold
+- **settle** (ok, 53 CPU s, 53 s):
+  - dac_fs_up_us=5.2238260000e+00, dac_fs_dn_us=5.2486220000e+00, dac_32_16_us=3.9451780000e+00, dac_16_24_us=3.5700570000e+00, dac_us=5.2486220000e+00, vref_dac_us=5.8000370000e+00, cal_us=1.1106110000e+00
+  - row settle_dac met: 5.248622 us (at most 16) at fs_cold temp=-40.0
+  - row settle_vref_dac met: 5.800037 us (at most 16) at fs_cold temp=-40.0
+  - row settle_cal met: 1.110611 us (at most 16) at fs_cold temp=-40.0
+  - row settle_vref_dac_cold met: 5.800037 us (at most 16) at fs_cold temp=-40.0
 - **dac** (ok, 46 CPU s, 46 s):
   - vref_vr34_v=0.89145, vref_var_vr34_uv=6.1828e-07, range_vr34_mv=184.74, step_vr34_mv=5.9071, step_min_vr34_mv=5.8279, lsb_vr34_mv=5.8659, full_scale_vr34_mv=375.41, fs_err_vr34_pct=0.099811, centring_vr34_mv=0.035389, dnl_vr34_pct=0.70328, i_dacref_vr34_ua=70.248, vbg_vr34_v=1.2017, vref_vr00_v=0.7308, range_vr00_mv=184.66, full_scale_vr00_mv=375.39, fs_err_vr00_pct=0.093992, centring_vr00_mv=0.1105, i_dacref_vr00_ua=68.849, vref_vr63_v=1.0285, range_vr63_mv=184.75, full_scale_vr63_mv=375.42, fs_err_vr63_pct=0.10131, centring_vr63_mv=-0.02, i_dacref_vr63_ua=69.934, range_mv=184.66, step_mv=5.9071, step_min_mv=5.8279, lsb_mv=5.8659, full_scale_mv=375.42, fs_err_pct=0.10131 and 5 more
   - row dac_range met: 184.663 mV (at least 180) at fs_cold
