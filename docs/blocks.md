@@ -265,39 +265,51 @@ rst_b. With the kit's mismatch at tt, the duty cycle spreads more than the phase
 ## Bandgap: bgr (benches `bgr`, `bgr_ramp`)
 
 Measured with `signoff sim signoff/lane.toml bgr --corner C --samples 0` and `... bgr_ramp --corner C
---samples 0` on the cell of the S2 sizing (mirror 32/8, lvt pair 128/4; runs a2_bgr_C, a2_ramp_C of
-docs/notes/dac-mismatch-attempts.md); "ss, -40 C" and "ff, 105 C" are `--at temp=` runs of the bgr
-bench and the bgr_ramp rows' own `at`; bgr_startup binds ss and ff, and the tt column is the same
-bench at tt.
+--samples 0` on the cell of commit b82f8ff (M1 two units, R1 l=65.73, Cc 72 x 72 um, start-up copy
+a half unit; runs build/b2_C, build/r2_C, docs/notes/bgr-vbg-hot.md); "ss, -40 C" and "ff, 105 C"
+are `--at temp=` runs of the bgr bench (build/b2_ss_m40, build/b2_ff_105) and the bgr_ramp rows'
+own `at`; bgr_startup binds ss and ff, and the tt column is the same bench at tt.
 
 | figure | tt | ss | ff | ss, -40 C | ff, 105 C | bench |
 |---|---|---|---|---|---|---|
-| vbg | 1.2000 V | 1.1919 V | 1.1993 V | 1.1990 V | 1.1976 V | bgr |
-| vbg error against 1.2 V (row bgr_vbg, +-1.0%) | +0.00% | -0.67% | -0.06% | -0.08% | -0.20% | bgr |
-| ibias_dac = ibias_dqs (rows 9 to 11 uA at the corners) | 10.01 uA | 10.76 uA | 9.21 uA | 7.03 uA | 14.19 uA | bgr |
-| supply current (outputs included) | 44.2 uA | 47.4 uA | 40.9 uA | 30.9 uA | 62.8 uA | bgr |
-| power | 80 uW | 81 uW | 77 uW | 53 uW | 119 uW | bgr |
-| vbg over vdd +-5% (largest less smallest) | 0.23 mV | 0.65 mV | 0.11 mV | 0.85 mV | 0.44 mV | bgr |
-| start-up, 10 us ramp from 0 V (row max 50 us) | 19.1 / 16.8 us at -40 / 105 C | 19.5 us (105 C) | 16.9 us (-40 C) | 22.4 us | 14.8 us | bgr_ramp |
-| start-up, 1 ms ramp (row max 1050 us) | 771 / 795 us at -40 / 105 C | 826 us | 706 us | 820 us | 783 us | bgr_ramp |
+| vbg | 1.2000 V | 1.1953 V | 1.1982 V | 1.1969 V | 1.2040 V | bgr |
+| vbg error against 1.2 V (row bgr_vbg, +-1.0%) | +0.00% | -0.39% | -0.15% | -0.26% | +0.33% | bgr |
+| ibias_dac = ibias_dqs (rows 9 to 11 uA at the corners) | 10.01 uA | 10.82 uA | 9.18 uA | 6.98 uA | 14.34 uA | bgr |
+| supply current (outputs included) | 50.5 uA | 54.4 uA | 46.5 uA | 35.0 uA | 72.4 uA | bgr |
+| power | 91 uW | 93 uW | 88 uW | 60 uW | 137 uW | bgr |
+| vbg over vdd +-5% (largest less smallest) | 0.22 mV | 0.64 mV | 0.13 mV | 0.88 mV | 0.35 mV | bgr |
+| start-up, 10 us ramp from 0 V (row max 50 us) | 24.0 / 22.0 us at -40 / 105 C | 26.3 us (105 C) | 19.6 us (-40 C) | 30.6 us | 18.5 us | bgr_ramp |
+| start-up, 1 ms ramp (row max 1050 us) | 776 / 795 us at -40 / 105 C | 827 us | 725 us | 830 us | 777 us | bgr_ramp |
 
-Before the S2 sizing (the cell of commit 8d287df, mirror 16/4, pair 64/4): vbg 1.2037 / 1.1962 /
-1.2022 V at tt / ss / ff, 10.02 / 10.79 / 9.18 uA, start-up 16.3 us (ss) and 14.6 us (ff), vbg
-spread 10.8 mV sigma under mismatch; a 5% supply step in 10 ns moved vbg 6.4 / 6.3 / 7.0 mV at tt
-/ ss / ff, 10.4 / 11.0 / 10.9 mV with the S2 sizing (scratch transients, cells/bgr.spice).
+At the twelve crossed points (`signoff sim sweep/pvt.toml bgr --corner P --at temp=T --samples 0`,
+runs build/x2_P.bgr) vbg is -0.81% (sf_hot) to +0.61% (ss_rclow), and with tt, ss and ff -0.81 to
++0.61% (was -1.01 to +0.14% on commit 258dbfb); the outputs 6.82 to 14.71 uA (the rows hold at
+tt, ss and ff only: docs/notes/bgr-ibias-spread.md); bgr_ramp there 18.5 to 30.6 us and 698 to
+857 us (runs build/x2_P.bgr_ramp). The vbg line figure is the dc sweep's largest less smallest, and
+one point of a sweep can sit 0.5 mV off its neighbours (sf_hot: 1.03 mV, of which 0.6 mV is the
+slope), so it overstates the line's own move by up to that.
+
+Before (the S2 sizing, commit 258dbfb: M1 one unit; runs build/b0_C, build/r0_C): vbg 1.2000 /
+1.1919 / 1.1993 V at tt / ss / ff, 10.01 / 10.76 / 9.21 uA, 44.2 uA of supply at tt, start-up 22.4
+us (ss, -40 C) and 16.9 us (ff, -40 C), vbg 6.8 mV sigma under mismatch; before the S2 sizing (commit
+8d287df, mirror 16/4, pair 64/4): vbg 1.2037 / 1.1962 / 1.2022 V, 10.8 mV sigma. A 5% supply step in
+10 ns moves vbg 9.5 / 11.1 / 9.8 mV at tt / ss / ff (10.4 / 11.0 / 10.9 mV on commit 258dbfb,
+6.4 / 6.3 / 7.0 mV before the S2 sizing; scratch transients, docs/notes/bgr-vbg-hot.md).
 
 The start-up times run from the start of the ramp to the last exit of vbg from 1% and of each
 current from 10% of its end value. A PTAT core on the kit's PNP (pnp_05v5, 0.68 um emitter, area
-ratio 24), vbg = Vbe + (R3/R1) dVbe on high-resistance poly, two outputs of 2 dVbe / R1; the
-outputs follow temperature at fixed process (7.0 uA at ss -40 C, 14.2 uA at ff 105 C: the
-ibias rows, which hold at the three corners, miss there), and their corner values hold +-10%
-because the resistor's spread and the corners' temperatures move them the same way
-(cells/bgr.spice). With the kit's mismatch at tt (`--samples 20`, run a2_bgr_tt20), vbg spreads
-6.8 mV sigma (0.57%), 1.1845 to 1.2126 V over the 20 samples, and each current about 0.15 uA sigma:
-docs/notes/bgr-mismatch.md, docs/notes/dac-mismatch-attempts.md. How the kit's combined library moves the PNP over the corners:
-docs/notes/bgr-pnp-corners.md. CPU time (user, the S2 runs): bgr 1.8 to 2.0 s a corner, 20 mismatch
-samples 18.5 s; bgr_ramp 16 to 17 s a corner for its two temperatures (one 1.1 ms transient of two
-copies each).
+ratio 24, M1 feeding Q1 two units, so a current-density ratio of 48), vbg = Vbe + (R3/R1) dVbe on
+high-resistance poly, two outputs of 2 dVbe / R1; the outputs follow temperature at fixed process
+(7.0 uA at ss -40 C, 14.3 uA at ff 105 C: the ibias rows, which hold at the three corners, miss
+there), and their corner values hold +-10% because the resistor's spread and the corners'
+temperatures move them the same way (cells/bgr.spice). With the kit's mismatch at tt (`--samples
+20`, run build/b2_tt20), vbg spreads 5.9 mV sigma (0.50%), 1.1864 to 1.2108 V over the 20 samples,
+and each current about 0.12 to 0.13 uA sigma: docs/notes/bgr-mismatch.md,
+docs/notes/dac-mismatch-attempts.md, docs/notes/bgr-vbg-hot.md. How the kit's combined library
+moves the PNP over the corners: docs/notes/bgr-pnp-corners.md; what sets vbg's hot end (the
+model's emission coefficient, Q1's knee, the PNP's gain at sf): docs/notes/bgr-vbg-hot.md. CPU
+time (user, the S2 runs): bgr 1.8 to 2.0 s a corner, 20 mismatch samples 18.5 s; bgr_ramp 16 to 17
+s a corner for its two temperatures (one 1.1 ms transient of two copies each).
 
 ## DQS path from the pins: delay and phase error (benches `delay` and `phase_mm`)
 
@@ -357,8 +369,9 @@ title; the reasons for sizes stay beside the devices. Figures below name the run
     dacref, ibias_dqs into dqs_rx (design review, R11: one output a consumer).
 
     Structure: a PTAT core (an amplifier holds the emitter of Q1 and the top of R1 over Q2, 24
-    times Q1's area, at one voltage, so R1 carries dVbe = (kT/q) ln 24 and every branch of the PMOS
-    mirror carries I = dVbe / R1, 5 uA at tt); an output branch Q3 + R3 fed by a copy of I, so
+    times Q1's area, at one voltage; M1 feeds Q1 two mirror units, so R1 carries dVbe = (kT/q)
+    ln 48 plus Q1's high-injection term, and the unit branches of the PMOS mirror carry
+    I = dVbe / R1, 5 uA at tt: cell of commit b82f8ff); an output branch Q3 + R3 fed by a copy of I, so
     vbg = Vbe3 + (R3/R1) dVbe, a Vbe plus its PTAT complement (no divider: vbg is the node itself);
     two outputs of two mirror units each (10 uA at tt); a start-up circuit.
     What sets the figures:
@@ -367,18 +380,25 @@ title; the reasons for sizes stay beside the devices. Figures below name the run
     1.20 V. The kit's combined library moves the device's saturation current with the
     p-diffusion sheet (x0.86 at ss, x1.19 at ff), less than its per-corner files (x0.76,
     x1.28): those would add about +4 mV (ss) and -1.5 mV (ff) to vbg, estimated from the
-    model's equations, not simulated (docs/notes/bgr-pnp-corners.md).
+    model's equations, not simulated (docs/notes/bgr-pnp-corners.md). The model's emission
+    coefficient falls about 0.45% at -40 and 105 C against 30 C (tnf2), which bends vbg down at
+    both ends; Q1's high-injection term, larger with M1 two units, lifts the hot end, and makes
+    vbg follow the res corner at 105 C (docs/notes/bgr-vbg-hot.md).
     ibias_dac, ibias_dqs: PTAT over a poly resistor, 2 dVbe / R1. The resistor's corner spread
     (high at ss, low at ff) runs the same way as the corners' temperatures (105 C at ss, -40 C
     at ff), which move the PTAT term the same way: at tt 10.0 uA, ss 10.8, ff 9.2 (bgr bench).
     At fixed process the currents follow temperature (PTAT over R): about 7 uA at ss, -40 C
-    and 14 uA at ff, 105 C, which the consumers see.
-    Supply current 44.2 uA at tt (20 uA of it the two outputs), 80 uW.
-    Mismatch: the amplifier's input offset reaches vbg times 1 + R3/R1 = 6, the mirror's current
-    ratios through the PTAT drop on R3; with the kit's mismatch models vbg spreads 6.8 mV sigma
-    (0.57%), -1.29 to +1.05%, at tt over 20 fixed-seed samples (bgr bench, --samples 20; 10.8 mV,
-    0.9%, before the mirror and pair were enlarged for the second review's S2): untrimmed, it does
-    not hold +-1% in every sample (docs/notes/bgr-mismatch.md, docs/notes/dac-mismatch-attempts.md).
+    and 14 uA at ff, 105 C, which the consumers see; no untrimmed current of the kit holds
+    9 to 11 uA at every crossed point (docs/notes/bgr-ibias-spread.md).
+    Supply current 50.5 uA at tt (20 uA of it the two outputs), 91 uW (44.2 uA, 80 uW with M1
+    one unit and a quarter-unit start-up copy).
+    Mismatch: the amplifier's input offset reaches vbg 4.4 times (5.4 with M1 one unit), the
+    mirror's current ratios through the PTAT drop on R3; with the kit's mismatch models vbg spreads
+    5.9 mV sigma (0.50%), -1.13 to +0.90%, at tt over 20 fixed-seed samples (bgr bench, --samples
+    20, run build/b2_tt20; 6.8 mV, 0.57%, with M1 one unit; 10.8 mV, 0.9%, before the mirror and
+    pair were enlarged for the second review's S2): untrimmed, it does not hold +-1% in every
+    sample (docs/notes/bgr-mismatch.md, docs/notes/dac-mismatch-attempts.md,
+    docs/notes/bgr-vbg-hot.md).
     Benches: benches/blocks/bgr.sp (levels, currents, supply), benches/blocks/bgr_ramp.sp (start-up
     on a supply ramp from 0 V, 10 us and 1 ms, design review R6).
 
