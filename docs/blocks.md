@@ -161,6 +161,14 @@ beyond 1% in 18; no trim is built. About 1 CPU-minute a sample (1323 CPU-seconds
 the 20 samples and the nominal run). Notes: docs/notes/dac-mismatch-attempts.md,
 docs/notes/dacref-buffer-headroom.md, docs/notes/dacref-dc-sweep.md.
 
+On the bandgap of commit b82f8ff (M1 two units; docs/notes/bgr-vbg-hot.md), the same commands
+(runs build/d2_ss, build/d2_ff and build/d2_tt20): range 184.368 / 183.617 / 184.114 mV and step
+5.8939 / 5.8695 / 5.8875 mV at tt / ss / ff, full scale -0.030 / -0.427 / -0.187%, centring
++0.176 / +0.190 / +0.143 mV, DNL 0.604 / 0.580 / 0.654%, dacref 73.3 / 77.2 / 69.6 uA, vbg 1.2000 /
+1.1953 / 1.1982 V; over the 20 samples, step 5.882 to 5.980 mV (sample 12), range 182.22 to 186.19
+mV (sample 17), full scale -1.05 to +0.94% (beyond +-1.0% in 1 of 20, sample 4), centring -1.64 to
++1.04 mV, DNL 0.89 to 2.11%, vbg 1.1864 to 1.2108 V (584 CPU-seconds of user time).
+
 ## Decision path: xbar, muxtree, demux4
 
 | bench | figure | tt | ss | ff |
