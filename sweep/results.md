@@ -10,7 +10,8 @@ bench left out, with its reason, and 'no record' a run that had not started or e
 records were collected.
 
 Runs made on:
-- commit 23263e29b61c0b9ef54416c1f0cb41c5511c3f95 (clean), sweep started 2026-12-21T12:42:13Z: 48 records
+- commit 2c81963b27bb1235e5a88a08289b849e6e04698b (clean), sweep started 2026-12-23T07:33:16Z: 24 records
+- commit 23263e29b61c0b9ef54416c1f0cb41c5511c3f95 (clean), sweep started 2026-12-21T12:42:13Z: 24 records
 - commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 23 records
 - commit 74c8b509c16815580dfd0b7df050737a442c5e3f (clean), sweep started 2026-12-22T18:43:07Z: 11 records
 - commit 65e7931362f051f700252198cb94f5e1a4474597 (clean), sweep started 2026-12-22T18:14:29Z: 12 records
@@ -29,7 +30,7 @@ Runs made on:
 | tt_lowv_vqhi | tt, VDD 1.71 V, VDDQ 1.26 V, 27 C | ok | ok | ok | ok | ok | missed: offset_residual | ok | ok | ok |
 | ss_rclow | ss, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok |
 | ff_rchigh | ff, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok |
-| sf_hot | sf, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap high | ok | missed: bgr_vbg | ok | ok | ok | ok | ok | ok | ok |
+| sf_hot | sf, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap high | ok | ok | ok | ok | ok | ok | ok | ok | ok |
 | fs_cold | fs, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok | ok |
 
 CPU seconds of each run (user and system, ngspice and the model included, from
@@ -37,18 +38,18 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 | point | frontend | bgr | bgr_ramp | settle | dac | offset_design | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 1 (1) | 3 (3) | 17 (17) | 61 (61) | 73 (74) | 163 (164) | 667 (845) | 440 (439) | 0 (162) |
-| ss_cold_vqhi | 1 (1) | 2 (3) | 18 (17) | 61 (61) | 97 (97) | 162 (162) | 634 (796) | 315 (314) | 590 (744) |
-| ss_hot_vqhi | 1 (1) | 2 (3) | 15 (14) | 57 (57) | 68 (69) | 156 (157) | 619 (792) | 277 (277) | 304 (290) |
-| ff_hot | 1 (2) | 2 (3) | 14 (14) | 49 (49) | 46 (46) | 176 (177) | 616 (801) | 240 (240) | 658 (750) |
-| ff_hot_lowv | 1 (1) | 2 (3) | 18 (19) | 42 (42) | 56 (56) | 163 (163) | 600 (786) | 253 (253) | 697 (718) |
-| ff_hot_lowv_vqhi | 1 (1) | 2 (3) | 16 (16) | 64 (65) | 62 (62) | 157 (158) | 612 (797) | 260 (260) | 700 (639) |
-| ff_cold_vqlo | 1 (1) | 2 (2) | 16 (16) | 66 (66) | 68 (68) | 237 (238) | 710 (788) | 343 (343) | 790 (556) |
-| tt_lowv_vqhi | 1 (1) | 2 (2) | 18 (19) | 70 (70) | 54 (54) | 159 (160) | 629 (683) | 254 (254) | 588 (440) |
-| ss_rclow | 1 (1) | 2 (2) | 16 (17) | 71 (71) | 54 (54) | 165 (165) | 622 (677) | 298 (298) | 549 (417) |
-| ff_rchigh | 1 (2) | 2 (2) | 18 (18) | 55 (55) | 59 (59) | 254 (255) | 635 (852) | 367 (366) | 600 (439) |
-| sf_hot | 1 (1) | 2 (2) | 21 (21) | 60 (60) | 61 (61) | 165 (166) | 582 (788) | 304 (303) | 546 (427) |
-| fs_cold | 1 (1) | 2 (2) | 15 (14) | 64 (64) | 46 (46) | 171 (172) | 616 (901) | 316 (316) | 546 (418) |
+| ss_cold | 1 (1) | 2 (2) | 5 (5) | 61 (61) | 73 (74) | 163 (164) | 667 (845) | 440 (439) | 0 (162) |
+| ss_cold_vqhi | 1 (1) | 1 (2) | 5 (6) | 61 (61) | 97 (97) | 162 (162) | 634 (796) | 315 (314) | 590 (744) |
+| ss_hot_vqhi | 1 (1) | 1 (1) | 5 (5) | 57 (57) | 68 (69) | 156 (157) | 619 (792) | 277 (277) | 304 (290) |
+| ff_hot | 1 (2) | 1 (1) | 6 (6) | 49 (49) | 46 (46) | 176 (177) | 616 (801) | 240 (240) | 658 (750) |
+| ff_hot_lowv | 1 (1) | 1 (1) | 6 (6) | 42 (42) | 56 (56) | 163 (163) | 600 (786) | 253 (253) | 697 (718) |
+| ff_hot_lowv_vqhi | 1 (1) | 1 (2) | 5 (5) | 64 (65) | 62 (62) | 157 (158) | 612 (797) | 260 (260) | 700 (639) |
+| ff_cold_vqlo | 1 (1) | 1 (1) | 6 (7) | 66 (66) | 68 (68) | 237 (238) | 710 (788) | 343 (343) | 790 (556) |
+| tt_lowv_vqhi | 1 (1) | 1 (1) | 6 (6) | 70 (70) | 54 (54) | 159 (160) | 629 (683) | 254 (254) | 588 (440) |
+| ss_rclow | 1 (1) | 1 (1) | 4 (4) | 71 (71) | 54 (54) | 165 (165) | 622 (677) | 298 (298) | 549 (417) |
+| ff_rchigh | 1 (2) | 1 (1) | 5 (6) | 55 (55) | 59 (59) | 254 (255) | 635 (852) | 367 (366) | 600 (439) |
+| sf_hot | 1 (1) | 1 (2) | 6 (6) | 60 (60) | 61 (61) | 165 (166) | 582 (788) | 304 (303) | 546 (427) |
+| fs_cold | 1 (1) | 2 (2) | 5 (4) | 64 (64) | 46 (46) | 171 (172) | 616 (901) | 316 (316) | 546 (418) |
 
 ## ss_cold
 
@@ -56,16 +57,15 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=1.4248380253e-02, cal_shunt_off_leak_na=9.3525187594e-04, odt_chord_045=5.5990845247e+01, odt_chord_085=5.5526792644e+01, ec_0p45=2.7218666791e+02, ec_0p55=2.6987514084e+02, ec_0p65=2.6819700179e+02, ec_0p75=2.6712167850e+02, ec_0p85=2.6664451545e+02, ec_0p95=2.6678787969e+02, ec_1p05=2.6760617351e+02, ec_1p15=2.6919654693e+02, ec_1p26=2.7203194563e+02, esd_c_ff_085=2.6664451545e+02, esd_c_min_ff=2.6664451545e+02, esd_c_max_ff=2.7218666791e+02, or_0p45=5.6951778843e+01, or_0p55=5.6608598154e+01, or_0p65=5.6309753665e+01, or_0p75=5.6047159015e+01, or_0p85=5.5814489093e+01, or_0p95=5.5606780922e+01, or_1p05=5.5420118171e+01, or_1p15=5.5242145872e+01, or_1p26=5.4987587372e+01, odt_r_085=5.5814489093e+01, odt_r_min=5.4987587372e+01, odt_r_max=5.6951778843e+01, odt_c_on_ff=4.7698584435e+01, odt_c_off_ff=8.8212329790e+02, sr_0p45=2.4942844217e+01, sr_0p55=2.6340130778e+01, sr_0p65=2.8024305067e+01, sr_0p75=3.0094403545e+01, sr_0p85=3.2700446042e+01, sr_0p95=3.6081243417e+01, sr_1p05=4.0641943432e+01, sr_1p15=4.7132474886e+01, sr_1p26=5.8452767366e+01, cal_ron_085=3.2700446042e+01, cal_ron_max=5.8452767366e+01, shunt_r_lo=3.7586599017e+01, shunt_r_mid=4.4614708485e+01, shunt_r_hi=5.5984714598e+01, cal_c_pad_ff=3.9300565616e+01, cal_c_off_ff=2.1991986713e+01, cal_c_loaded_ff=3.0076962897e+02, fe_c_total_ff=6.3245405803e+02, fe_r_total=5.5893723710e+01, cal_bw_min_ghz=1.2089260000e+01
   - row odt_termination met: 55.81449 ohm (at least 40, at most 57) at ss_cold temp=-40.0
   - row odt_termination_cold met: 55.81449 ohm (at least 40, at most 57) at ss_cold temp=-40.0
-- **bgr** (missed: bgr_ibias_min, 3 CPU s, 3 s):
-  - vbg_v=1.199, vbg_err_pct=-0.080338, ibias_dac_ua=7.025, ibias_dqs_ua=7.025, ibias_min_ua=7.025, ibias_max_ua=7.025, idd_ua=30.886, power_uw=52.815, vbg_line_mv=0.85203, ibias_line_pct=0.18922
-  - row bgr_vbg met: -0.08033822 % (at least -1, at most 1) at ss_cold
-  - row bgr_ibias_min missed: 7.024983 uA (at least 9) at ss_cold
-  - row bgr_ibias_max met: 7.024983 uA (at most 11) at ss_cold
-- **bgr_ramp** (ok, 17 CPU s, 17 s):
-  - vbg_us=22.374, ibias_dac_us=20.824, ibias_dqs_us=20.824, start_us=22.374, started=1, vbg_end_v=1.199, ibias_end_ua=7.025, start_slow_us=820.47, started_slow=1
-  - vbg_us=19.475, ibias_dac_us=16.825, ibias_dqs_us=16.825, start_us=19.475, started=1, vbg_end_v=1.1919, ibias_end_ua=10.757, start_slow_us=825.92, started_slow=1
-  - row bgr_startup met: 22.37395 us (at most 50) at ss_cold temp=-40; 2 values from 19.475 to 22.374
-  - row bgr_startup_slow met: 825.925 us (at most 1050) at ss_cold temp=105; 2 values from 820.47 to 825.92
+- **bgr** (missed: bgr_ibias_min, 2 CPU s, 2 s):
+  - vbg_v=1.1969300256e+00, vbg_err_pct=-2.558311987e-01, ibias_dac_ua=6.9827827024e+00, ibias_dqs_ua=6.9827827024e+00, ibias_min_ua=6.9827827024e+00, ibias_max_ua=6.9827827024e+00, idd_ua=3.5010367361e+01, power_uw=5.9867728187e+01, vbg_line_mv=8.8152093295e-01, ibias_line_pct=2.0009649413e-01
+  - row bgr_vbg met: -0.2558312 % (at least -1, at most 1) at ss_cold temp=-40.0
+  - row bgr_ibias_min missed: 6.982783 uA (at least 9) at ss_cold temp=-40.0
+  - row bgr_ibias_max met: 6.982783 uA (at most 11) at ss_cold temp=-40.0
+- **bgr_ramp** (ok, 5 CPU s, 5 s):
+  - vbg_us=3.0621195444e+01, ibias_dac_us=2.8871195444e+01, ibias_dqs_us=2.8871195444e+01, start_us=3.0621195444e+01, started=1.0000000000e+00, vbg_end_v=1.1969300256e+00, ibias_end_ua=6.9827826979e+00, start_slow_us=8.2997119544e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 30.6212 us (at most 50) at ss_cold temp=-40.0
+  - row bgr_startup_slow met: 829.9712 us (at most 1050) at ss_cold temp=-40.0
 - **settle** (missed: settle_vref_dac, 61 CPU s, 61 s):
   - ta=1.0045e-05, tb=1.0018e-05, tc=7.534e-06, td=7.1277e-06, te=2.6976e-05, tf=1.0394e-05, tg=3.2024e-06, tgv=3.1256e-06, dac_fs_up_us=9.0448, dac_fs_dn_us=9.018, dac_32_16_us=6.534, dac_16_24_us=6.1277, dac_us=9.0448, vref_dac_us=25.976, cal_us=2.2024
   - row settle_dac met: 9.04478 us (at most 16) at ss_cold
@@ -102,16 +102,15 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=1.7603030145e-02, cal_shunt_off_leak_na=1.0340617251e-03, odt_chord_045=5.3899136447e+01, odt_chord_085=5.3767723264e+01, ec_0p45=2.7001991363e+02, ec_0p55=2.6750662785e+02, ec_0p65=2.6559137479e+02, ec_0p75=2.6423400773e+02, ec_0p85=2.6341662523e+02, ec_0p95=2.6314277437e+02, ec_1p05=2.6343926227e+02, ec_1p15=2.6436121735e+02, ec_1p26=2.6621082769e+02, esd_c_ff_085=2.6341662523e+02, esd_c_min_ff=2.6314277437e+02, esd_c_max_ff=2.7001991363e+02, or_0p45=5.4187427193e+01, or_0p55=5.4107304520e+01, or_0p65=5.4031817925e+01, or_0p75=5.3960553385e+01, or_0p85=5.3893147129e+01, or_0p95=5.3829278643e+01, or_1p05=5.3768664949e+01, or_1p15=5.3711055990e+01, or_1p26=5.3650893959e+01, odt_r_085=5.3893147129e+01, odt_r_min=5.3650893959e+01, odt_r_max=5.4187427193e+01, odt_c_on_ff=3.1748756671e+01, odt_c_off_ff=8.4778068947e+02, sr_0p45=2.4942844217e+01, sr_0p55=2.6340130778e+01, sr_0p65=2.8024305067e+01, sr_0p75=3.0094403545e+01, sr_0p85=3.2700446042e+01, sr_0p95=3.6081243417e+01, sr_1p05=4.0641943432e+01, sr_1p15=4.7132474886e+01, sr_1p26=5.8452767366e+01, cal_ron_085=3.2700446042e+01, cal_ron_max=5.8452767366e+01, shunt_r_lo=4.0790135015e+01, shunt_r_mid=5.0853980842e+01, shunt_r_hi=6.9718587629e+01, cal_c_pad_ff=3.9300565616e+01, cal_c_off_ff=2.1991986713e+01, cal_c_loaded_ff=3.0076962897e+02, fe_c_total_ff=6.1330848618e+02, fe_r_total=5.4001081649e+01, cal_bw_min_ghz=1.2089260000e+01
   - row odt_termination met: 53.89315 ohm (at least 40, at most 57) at ss_cold_vqhi temp=-40.0
   - row odt_termination_cold met: 53.89315 ohm (at least 40, at most 57) at ss_cold_vqhi temp=-40.0
-- **bgr** (missed: bgr_ibias_min, 2 CPU s, 3 s):
-  - vbg_v=1.199, vbg_err_pct=-0.080338, ibias_dac_ua=7.025, ibias_dqs_ua=7.025, ibias_min_ua=7.025, ibias_max_ua=7.025, idd_ua=30.886, power_uw=52.815, vbg_line_mv=0.85203, ibias_line_pct=0.18922
-  - row bgr_vbg met: -0.08033822 % (at least -1, at most 1) at ss_cold_vqhi
-  - row bgr_ibias_min missed: 7.024983 uA (at least 9) at ss_cold_vqhi
-  - row bgr_ibias_max met: 7.024983 uA (at most 11) at ss_cold_vqhi
-- **bgr_ramp** (ok, 18 CPU s, 17 s):
-  - vbg_us=22.374, ibias_dac_us=20.824, ibias_dqs_us=20.824, start_us=22.374, started=1, vbg_end_v=1.199, ibias_end_ua=7.025, start_slow_us=820.47, started_slow=1
-  - vbg_us=19.475, ibias_dac_us=16.825, ibias_dqs_us=16.825, start_us=19.475, started=1, vbg_end_v=1.1919, ibias_end_ua=10.757, start_slow_us=825.92, started_slow=1
-  - row bgr_startup met: 22.37395 us (at most 50) at ss_cold_vqhi temp=-40; 2 values from 19.475 to 22.374
-  - row bgr_startup_slow met: 825.925 us (at most 1050) at ss_cold_vqhi temp=105; 2 values from 820.47 to 825.92
+- **bgr** (missed: bgr_ibias_min, 1 CPU s, 2 s):
+  - vbg_v=1.1969300256e+00, vbg_err_pct=-2.558311987e-01, ibias_dac_ua=6.9827827024e+00, ibias_dqs_ua=6.9827827024e+00, ibias_min_ua=6.9827827024e+00, ibias_max_ua=6.9827827024e+00, idd_ua=3.5010367361e+01, power_uw=5.9867728187e+01, vbg_line_mv=8.8152093295e-01, ibias_line_pct=2.0009649413e-01
+  - row bgr_vbg met: -0.2558312 % (at least -1, at most 1) at ss_cold_vqhi temp=-40.0
+  - row bgr_ibias_min missed: 6.982783 uA (at least 9) at ss_cold_vqhi temp=-40.0
+  - row bgr_ibias_max met: 6.982783 uA (at most 11) at ss_cold_vqhi temp=-40.0
+- **bgr_ramp** (ok, 5 CPU s, 6 s):
+  - vbg_us=3.0621195444e+01, ibias_dac_us=2.8871195444e+01, ibias_dqs_us=2.8871195444e+01, start_us=3.0621195444e+01, started=1.0000000000e+00, vbg_end_v=1.1969300256e+00, ibias_end_ua=6.9827826979e+00, start_slow_us=8.2997119544e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 30.6212 us (at most 50) at ss_cold_vqhi temp=-40.0
+  - row bgr_startup_slow met: 829.9712 us (at most 1050) at ss_cold_vqhi temp=-40.0
 - **settle** (ok, 61 CPU s, 61 s):
   - ta=1.0046e-05, tb=1.001e-05, tc=7.5134e-06, td=7.1488e-06, te=1.5778e-05, tf=1.0608e-05, tg=2.6872e-06, tgv=2.6888e-06, dac_fs_up_us=9.0464, dac_fs_dn_us=9.0104, dac_32_16_us=6.5134, dac_16_24_us=6.1488, dac_us=9.0464, vref_dac_us=14.778, cal_us=1.6888
   - row settle_dac met: 9.04637 us (at most 16) at ss_cold_vqhi
@@ -149,16 +148,15 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.1166470266e+02, cal_shunt_off_leak_na=3.1104518960e-01, odt_chord_045=5.5325416427e+01, odt_chord_085=5.5274456132e+01, ec_0p45=2.8581347833e+02, ec_0p55=2.8280971396e+02, ec_0p65=2.8068639100e+02, ec_0p75=2.7939172812e+02, ec_0p85=2.7892050988e+02, ec_0p95=2.7931694323e+02, ec_1p05=2.8068729850e+02, ec_1p15=2.8322857216e+02, ec_1p26=2.8779978626e+02, esd_c_ff_085=2.7892050988e+02, esd_c_min_ff=2.7892050988e+02, esd_c_max_ff=2.8779978626e+02, or_0p45=5.5432249714e+01, or_0p55=5.5404436270e+01, or_0p65=5.5377319554e+01, or_0p75=5.5350871713e+01, or_0p85=5.5325066446e+01, or_0p95=5.5299878897e+01, or_1p05=5.5275285561e+01, or_1p15=5.5251264194e+01, or_1p26=5.5225476222e+01, odt_r_085=5.5325066446e+01, odt_r_min=5.5225476222e+01, odt_r_max=5.5432249714e+01, odt_c_on_ff=2.7544118139e+01, odt_c_off_ff=8.7052049999e+02, sr_0p45=4.6661882117e+01, sr_0p55=4.8859583989e+01, sr_0p65=5.1385237040e+01, sr_0p75=5.4330667705e+01, sr_0p85=5.7825237513e+01, sr_0p95=6.2057724795e+01, sr_1p05=6.7316404921e+01, sr_1p15=7.4069801717e+01, sr_1p26=8.4241251779e+01, cal_ron_085=5.7825237513e+01, cal_ron_max=8.4241251779e+01, shunt_r_lo=7.1347100672e+01, shunt_r_mid=8.5622152132e+01, shunt_r_hi=1.0919295736e+02, cal_c_pad_ff=5.2844661277e+01, cal_c_off_ff=2.5997547404e+01, cal_c_loaded_ff=2.9937274097e+02, fe_c_total_ff=6.2427318625e+02, fe_r_total=5.5371272497e+01, cal_bw_min_ghz=8.4159290000e+00
   - row odt_termination met: 55.32507 ohm (at least 40, at most 57) at ss_hot_vqhi temp=105.0
   - row odt_termination_cold met: 55.32507 ohm (at least 40, at most 57) at ss_hot_vqhi temp=105.0
-- **bgr** (ok, 2 CPU s, 3 s):
-  - vbg_v=1.1919, vbg_err_pct=-0.67303, ibias_dac_ua=10.757, ibias_dqs_ua=10.757, ibias_min_ua=10.757, ibias_max_ua=10.757, idd_ua=47.371, power_uw=81.004, vbg_line_mv=0.64568, ibias_line_pct=0.019638
-  - row bgr_vbg met: -0.6730305 % (at least -1, at most 1) at ss_hot_vqhi
-  - row bgr_ibias_min met: 10.75662 uA (at least 9) at ss_hot_vqhi
-  - row bgr_ibias_max met: 10.75662 uA (at most 11) at ss_hot_vqhi
-- **bgr_ramp** (ok, 15 CPU s, 14 s):
-  - vbg_us=22.374, ibias_dac_us=20.824, ibias_dqs_us=20.824, start_us=22.374, started=1, vbg_end_v=1.199, ibias_end_ua=7.025, start_slow_us=820.47, started_slow=1
-  - vbg_us=19.475, ibias_dac_us=16.825, ibias_dqs_us=16.825, start_us=19.475, started=1, vbg_end_v=1.1919, ibias_end_ua=10.757, start_slow_us=825.92, started_slow=1
-  - row bgr_startup met: 22.37395 us (at most 50) at ss_hot_vqhi temp=-40; 2 values from 19.475 to 22.374
-  - row bgr_startup_slow met: 825.925 us (at most 1050) at ss_hot_vqhi temp=105; 2 values from 820.47 to 825.92
+- **bgr** (ok, 1 CPU s, 1 s):
+  - vbg_v=1.1952608559e+00, vbg_err_pct=-3.949286772e-01, ibias_dac_ua=1.0818544540e+01, ibias_dqs_ua=1.0818544540e+01, ibias_min_ua=1.0818544540e+01, ibias_max_ua=1.0818544540e+01, idd_ua=5.4403152046e+01, power_uw=9.3029389998e+01, vbg_line_mv=6.4489736055e-01, ibias_line_pct=1.5268338005e-02
+  - row bgr_vbg met: -0.3949287 % (at least -1, at most 1) at ss_hot_vqhi temp=105.0
+  - row bgr_ibias_min met: 10.81854 uA (at least 9) at ss_hot_vqhi temp=105.0
+  - row bgr_ibias_max met: 10.81854 uA (at most 11) at ss_hot_vqhi temp=105.0
+- **bgr_ramp** (ok, 5 CPU s, 5 s):
+  - vbg_us=2.6275000000e+01, ibias_dac_us=2.4375000000e+01, ibias_dqs_us=2.4375000000e+01, start_us=2.6275000000e+01, started=1.0000000000e+00, vbg_end_v=1.1952608559e+00, ibias_end_ua=1.0818544567e+01, start_slow_us=8.2712500000e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 26.275 us (at most 50) at ss_hot_vqhi temp=105.0
+  - row bgr_startup_slow met: 827.125 us (at most 1050) at ss_hot_vqhi temp=105.0
 - **settle** (ok, 57 CPU s, 57 s):
   - ta=1.0751e-05, tb=1.075e-05, tc=8.1213e-06, td=7.5067e-06, te=1.2367e-05, tf=1.0942e-05, tg=2.7033e-06, tgv=2.6933e-06, dac_fs_up_us=9.7513, dac_fs_dn_us=9.75, dac_32_16_us=7.1213, dac_16_24_us=6.5067, dac_us=9.7513, vref_dac_us=11.367, cal_us=1.7033
   - row settle_dac met: 9.75125 us (at most 16) at ss_hot_vqhi
@@ -197,16 +195,15 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.3409349598e+03, cal_shunt_off_leak_na=1.5279828514e+00, odt_chord_045=4.2423431843e+01, odt_chord_085=4.2382404473e+01, ec_0p45=2.3383249113e+02, ec_0p55=2.3198420322e+02, ec_0p65=2.3081687096e+02, ec_0p75=2.3030132999e+02, ec_0p85=2.3044534812e+02, ec_0p95=2.3129721873e+02, ec_1p05=2.3295755805e+02, ec_1p15=2.3560489765e+02, ec_1p26=2.4003344903e+02, esd_c_ff_085=2.3044534812e+02, esd_c_min_ff=2.3030132999e+02, esd_c_max_ff=2.4003344903e+02, or_0p45=4.2509067977e+01, or_0p55=4.2486931018e+01, or_0p65=4.2465273213e+01, or_0p75=4.2444078231e+01, or_0p85=4.2423330512e+01, or_0p95=4.2403015231e+01, or_1p05=4.2383118246e+01, or_1p15=4.2363626070e+01, or_1p26=4.2342636882e+01, odt_r_085=4.2423330512e+01, odt_r_min=4.2342636882e+01, odt_r_max=4.2509067977e+01, odt_c_on_ff=2.1678879850e+01, odt_c_off_ff=7.8976925337e+02, sr_0p45=3.8750352871e+01, sr_0p55=4.0053848593e+01, sr_0p65=4.1494674567e+01, sr_0p75=4.3103208170e+01, sr_0p85=4.4919304900e+01, sr_0p95=4.6996381176e+01, sr_1p05=4.9407825621e+01, sr_1p15=5.2257533015e+01, sr_1p26=5.6082955430e+01, cal_ron_085=4.4919304900e+01, cal_ron_max=5.6082955430e+01, shunt_r_lo=5.5858404011e+01, shunt_r_mid=6.3739590991e+01, shunt_r_hi=7.5151462682e+01, cal_c_pad_ff=5.2114206335e+01, cal_c_off_ff=2.7189336398e+01, cal_c_loaded_ff=2.9510812956e+02, fe_c_total_ff=5.6535869087e+02, fe_r_total=4.2554543752e+01, cal_bw_min_ghz=1.2838200000e+01
   - row odt_termination met: 42.42333 ohm (at least 40, at most 57) at ff_hot temp=105.0
   - row odt_termination_cold met: 42.42333 ohm (at least 40, at most 57) at ff_hot temp=105.0
-- **bgr** (missed: bgr_ibias_max, 2 CPU s, 3 s):
-  - vbg_v=1.1976, vbg_err_pct=-0.204, ibias_dac_ua=14.189, ibias_dqs_ua=14.189, ibias_min_ua=14.189, ibias_max_ua=14.189, idd_ua=62.754, power_uw=118.6, vbg_line_mv=0.4368, ibias_line_pct=0.043701
-  - row bgr_vbg met: -0.2040018 % (at least -1, at most 1) at ff_hot
-  - row bgr_ibias_min met: 14.18868 uA (at least 9) at ff_hot
-  - row bgr_ibias_max missed: 14.18868 uA (at most 11) at ff_hot
-- **bgr_ramp** (ok, 14 CPU s, 14 s):
-  - vbg_us=16.867, ibias_dac_us=15.617, ibias_dqs_us=15.617, start_us=16.867, started=1, vbg_end_v=1.1993, ibias_end_ua=9.2066, start_slow_us=705.72, started_slow=1
-  - vbg_us=14.805, ibias_dac_us=12.605, ibias_dqs_us=12.605, start_us=14.805, started=1, vbg_end_v=1.1976, ibias_end_ua=14.189, start_slow_us=782.8, started_slow=1
-  - row bgr_startup met: 16.86694 us (at most 50) at ff_hot temp=-40; 2 values from 14.805 to 16.867
-  - row bgr_startup_slow met: 782.8046 us (at most 1050) at ff_hot temp=105; 2 values from 705.72 to 782.8
+- **bgr** (missed: bgr_ibias_max, 1 CPU s, 1 s):
+  - vbg_v=1.2039958179e+00, vbg_err_pct=3.3298482118e-01, ibias_dac_ua=1.4344031643e+01, ibias_dqs_ua=1.4344031643e+01, ibias_min_ua=1.4344031643e+01, ibias_max_ua=1.4344031643e+01, idd_ua=7.2393191523e+01, power_uw=1.3682313198e+02, vbg_line_mv=3.5339450615e-01, ibias_line_pct=2.7242217299e-02
+  - row bgr_vbg met: 0.3329848 % (at least -1, at most 1) at ff_hot temp=105.0
+  - row bgr_ibias_min met: 14.34403 uA (at least 9) at ff_hot temp=105.0
+  - row bgr_ibias_max missed: 14.34403 uA (at most 11) at ff_hot temp=105.0
+- **bgr_ramp** (ok, 6 CPU s, 6 s):
+  - vbg_us=1.8525822761e+01, ibias_dac_us=1.6075822761e+01, ibias_dqs_us=1.6075822761e+01, start_us=1.8525822761e+01, started=1.0000000000e+00, vbg_end_v=1.2039958240e+00, ibias_end_ua=1.4344031805e+01, start_slow_us=7.7722582276e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 18.52582 us (at most 50) at ff_hot temp=105.0
+  - row bgr_startup_slow met: 777.2258 us (at most 1050) at ff_hot temp=105.0
 - **settle** (ok, 49 CPU s, 49 s):
   - ta=6.1553e-06, tb=6.3374e-06, tc=4.7539e-06, td=4.8227e-06, te=6.7361e-06, tf=7.1797e-06, tg=2.2285e-06, tgv=2.2062e-06, dac_fs_up_us=5.1553, dac_fs_dn_us=5.3374, dac_32_16_us=3.7539, dac_16_24_us=3.8227, dac_us=5.3374, vref_dac_us=6.1797, cal_us=1.2285
   - row settle_dac met: 5.33743 us (at most 16) at ff_hot
@@ -243,16 +240,15 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=3.5658970952e+03, cal_shunt_off_leak_na=1.3220013972e+00, odt_chord_045=4.2880694601e+01, odt_chord_085=4.2815841858e+01, ec_0p45=2.3631271260e+02, ec_0p55=2.3475089181e+02, ec_0p65=2.3393362150e+02, ec_0p75=2.3385410989e+02, ec_0p85=2.3455398607e+02, ec_0p95=2.3613517247e+02, ec_1p05=2.3878820135e+02, ec_1p15=2.4285391556e+02, ec_1p26=2.4973056545e+02, esd_c_ff_085=2.3455398607e+02, esd_c_min_ff=2.3385410989e+02, esd_c_max_ff=2.4973056545e+02, or_0p45=4.2997153227e+01, or_0p55=4.2961677132e+01, or_0p65=4.2927221823e+01, or_0p75=4.2893740950e+01, or_0p85=4.2861191060e+01, or_0p95=4.2829531378e+01, or_1p05=4.2798723602e+01, or_1p15=4.2768620886e+01, or_1p26=4.2735709724e+01, odt_r_085=4.2861191060e+01, odt_r_min=4.2735709724e+01, odt_r_max=4.2997153227e+01, odt_c_on_ff=2.5348558855e+01, odt_c_off_ff=8.2528657552e+02, sr_0p45=4.0839056799e+01, sr_0p55=4.2390279917e+01, sr_0p65=4.4135134666e+01, sr_0p75=4.6122589524e+01, sr_0p85=4.8419443683e+01, sr_0p95=5.1119481683e+01, sr_1p05=5.4359197881e+01, sr_1p15=5.8346974564e+01, sr_1p26=6.4010784915e+01, cal_ron_085=4.8419443683e+01, cal_ron_max=6.4010784915e+01, shunt_r_lo=5.9429821214e+01, shunt_r_mid=6.7983203757e+01, shunt_r_hi=8.0359405727e+01, cal_c_pad_ff=5.2138062970e+01, cal_c_off_ff=2.7189336398e+01, cal_c_loaded_ff=2.9459525778e+02, fe_c_total_ff=5.7268823539e+02, fe_r_total=4.2984042868e+01, cal_bw_min_ghz=1.1265110000e+01
   - row odt_termination met: 42.86119 ohm (at least 40, at most 57) at ff_hot_lowv temp=105.0
   - row odt_termination_cold met: 42.86119 ohm (at least 40, at most 57) at ff_hot_lowv temp=105.0
-- **bgr** (missed: bgr_ibias_max, 2 CPU s, 3 s):
-  - vbg_v=1.1968, vbg_err_pct=-0.26448, ibias_dac_ua=14.179, ibias_dqs_ua=14.179, ibias_min_ua=14.179, ibias_max_ua=14.179, idd_ua=62.513, power_uw=106.9, vbg_line_mv=1.4469, ibias_line_pct=0.12418
-  - row bgr_vbg met: -0.2644786 % (at least -1, at most 1) at ff_hot_lowv
-  - row bgr_ibias_min met: 14.17915 uA (at least 9) at ff_hot_lowv
-  - row bgr_ibias_max missed: 14.17915 uA (at most 11) at ff_hot_lowv
-- **bgr_ramp** (ok, 18 CPU s, 19 s):
-  - vbg_us=17.222, ibias_dac_us=15.972, ibias_dqs_us=15.972, start_us=17.222, started=1, vbg_end_v=1.1992, ibias_end_ua=9.2056, start_slow_us=780.17, started_slow=1
-  - vbg_us=15.725, ibias_dac_us=13.625, ibias_dqs_us=13.625, start_us=15.725, started=1, vbg_end_v=1.1968, ibias_end_ua=14.179, start_slow_us=863.23, started_slow=1
-  - row bgr_startup met: 17.22188 us (at most 50) at ff_hot_lowv temp=-40; 2 values from 15.725 to 17.222
-  - row bgr_startup_slow met: 863.225 us (at most 1050) at ff_hot_lowv temp=105; 2 values from 780.17 to 863.23
+- **bgr** (missed: bgr_ibias_max, 1 CPU s, 1 s):
+  - vbg_v=1.2033989732e+00, vbg_err_pct=2.8324776430e-01, ibias_dac_ua=1.4338239531e+01, ibias_dqs_ua=1.4338239531e+01, ibias_min_ua=1.4338239531e+01, ibias_max_ua=1.4338239531e+01, idd_ua=7.2164353370e+01, power_uw=1.2340104426e+02, vbg_line_mv=1.2210789876e+00, ibias_line_pct=7.2475584657e-02
+  - row bgr_vbg met: 0.2832478 % (at least -1, at most 1) at ff_hot_lowv temp=105.0
+  - row bgr_ibias_min met: 14.33824 uA (at least 9) at ff_hot_lowv temp=105.0
+  - row bgr_ibias_max missed: 14.33824 uA (at most 11) at ff_hot_lowv temp=105.0
+- **bgr_ramp** (ok, 6 CPU s, 6 s):
+  - vbg_us=2.0575000000e+01, ibias_dac_us=1.8175000000e+01, ibias_dqs_us=1.8175000000e+01, start_us=2.0575000000e+01, started=1.0000000000e+00, vbg_end_v=1.2033989733e+00, ibias_end_ua=1.4338239552e+01, start_slow_us=8.5747500000e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 20.575 us (at most 50) at ff_hot_lowv temp=105.0
+  - row bgr_startup_slow met: 857.475 us (at most 1050) at ff_hot_lowv temp=105.0
 - **settle** (ok, 42 CPU s, 42 s):
   - ta=6.1155e-06, tb=6.3396e-06, tc=4.7325e-06, td=4.842e-06, te=8.4773e-06, tf=7.2369e-06, tg=2.223e-06, tgv=2.2216e-06, dac_fs_up_us=5.1155, dac_fs_dn_us=5.3396, dac_32_16_us=3.7325, dac_16_24_us=3.842, dac_us=5.3396, vref_dac_us=7.4773, cal_us=1.2229
   - row settle_dac met: 5.339625 us (at most 16) at ff_hot_lowv
@@ -289,16 +285,15 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.3409349598e+03, cal_shunt_off_leak_na=1.5279824073e+00, odt_chord_045=4.2423431843e+01, odt_chord_085=4.2382404473e+01, ec_0p45=2.3383249113e+02, ec_0p55=2.3198420322e+02, ec_0p65=2.3081687096e+02, ec_0p75=2.3030132999e+02, ec_0p85=2.3044534812e+02, ec_0p95=2.3129721873e+02, ec_1p05=2.3295755805e+02, ec_1p15=2.3560489765e+02, ec_1p26=2.4003344903e+02, esd_c_ff_085=2.3044534812e+02, esd_c_min_ff=2.3030132999e+02, esd_c_max_ff=2.4003344903e+02, or_0p45=4.2509067977e+01, or_0p55=4.2486931018e+01, or_0p65=4.2465273213e+01, or_0p75=4.2444078231e+01, or_0p85=4.2423330512e+01, or_0p95=4.2403015231e+01, or_1p05=4.2383118246e+01, or_1p15=4.2363626070e+01, or_1p26=4.2342636882e+01, odt_r_085=4.2423330512e+01, odt_r_min=4.2342636882e+01, odt_r_max=4.2509067977e+01, odt_c_on_ff=2.1678879850e+01, odt_c_off_ff=7.8968970297e+02, sr_0p45=4.0839056799e+01, sr_0p55=4.2390279917e+01, sr_0p65=4.4135134666e+01, sr_0p75=4.6122589524e+01, sr_0p85=4.8419443683e+01, sr_0p95=5.1119481683e+01, sr_1p05=5.4359197881e+01, sr_1p15=5.8346974564e+01, sr_1p26=6.4010784915e+01, cal_ron_085=4.8419443683e+01, cal_ron_max=6.4010784915e+01, shunt_r_lo=6.3423885702e+01, shunt_r_mid=7.4978303966e+01, shunt_r_hi=9.3349396476e+01, cal_c_pad_ff=5.2138062970e+01, cal_c_off_ff=2.7189336398e+01, cal_c_loaded_ff=2.9459525778e+02, fe_c_total_ff=5.6484779539e+02, fe_r_total=4.2549816259e+01, cal_bw_min_ghz=1.1265110000e+01
   - row odt_termination met: 42.42333 ohm (at least 40, at most 57) at ff_hot_lowv_vqhi temp=105.0
   - row odt_termination_cold met: 42.42333 ohm (at least 40, at most 57) at ff_hot_lowv_vqhi temp=105.0
-- **bgr** (missed: bgr_ibias_max, 2 CPU s, 3 s):
-  - vbg_v=1.1968, vbg_err_pct=-0.26448, ibias_dac_ua=14.179, ibias_dqs_ua=14.179, ibias_min_ua=14.179, ibias_max_ua=14.179, idd_ua=62.513, power_uw=106.9, vbg_line_mv=1.4469, ibias_line_pct=0.12418
-  - row bgr_vbg met: -0.2644786 % (at least -1, at most 1) at ff_hot_lowv_vqhi
-  - row bgr_ibias_min met: 14.17915 uA (at least 9) at ff_hot_lowv_vqhi
-  - row bgr_ibias_max missed: 14.17915 uA (at most 11) at ff_hot_lowv_vqhi
-- **bgr_ramp** (ok, 16 CPU s, 16 s):
-  - vbg_us=17.222, ibias_dac_us=15.972, ibias_dqs_us=15.972, start_us=17.222, started=1, vbg_end_v=1.1992, ibias_end_ua=9.2056, start_slow_us=780.17, started_slow=1
-  - vbg_us=15.725, ibias_dac_us=13.625, ibias_dqs_us=13.625, start_us=15.725, started=1, vbg_end_v=1.1968, ibias_end_ua=14.179, start_slow_us=863.23, started_slow=1
-  - row bgr_startup met: 17.22188 us (at most 50) at ff_hot_lowv_vqhi temp=-40; 2 values from 15.725 to 17.222
-  - row bgr_startup_slow met: 863.225 us (at most 1050) at ff_hot_lowv_vqhi temp=105; 2 values from 780.17 to 863.23
+- **bgr** (missed: bgr_ibias_max, 1 CPU s, 2 s):
+  - vbg_v=1.2033989732e+00, vbg_err_pct=2.8324776430e-01, ibias_dac_ua=1.4338239531e+01, ibias_dqs_ua=1.4338239531e+01, ibias_min_ua=1.4338239531e+01, ibias_max_ua=1.4338239531e+01, idd_ua=7.2164353370e+01, power_uw=1.2340104426e+02, vbg_line_mv=1.2210789876e+00, ibias_line_pct=7.2475584657e-02
+  - row bgr_vbg met: 0.2832478 % (at least -1, at most 1) at ff_hot_lowv_vqhi temp=105.0
+  - row bgr_ibias_min met: 14.33824 uA (at least 9) at ff_hot_lowv_vqhi temp=105.0
+  - row bgr_ibias_max missed: 14.33824 uA (at most 11) at ff_hot_lowv_vqhi temp=105.0
+- **bgr_ramp** (ok, 5 CPU s, 5 s):
+  - vbg_us=2.0575000000e+01, ibias_dac_us=1.8175000000e+01, ibias_dqs_us=1.8175000000e+01, start_us=2.0575000000e+01, started=1.0000000000e+00, vbg_end_v=1.2033989733e+00, ibias_end_ua=1.4338239552e+01, start_slow_us=8.5747500000e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 20.575 us (at most 50) at ff_hot_lowv_vqhi temp=105.0
+  - row bgr_startup_slow met: 857.475 us (at most 1050) at ff_hot_lowv_vqhi temp=105.0
 - **settle** (ok, 64 CPU s, 65 s):
   - ta=6.1452e-06, tb=6.3364e-06, tc=4.7444e-06, td=4.8284e-06, te=8.5092e-06, tf=7.2065e-06, tg=2.1497e-06, tgv=2.1494e-06, dac_fs_up_us=5.1452, dac_fs_dn_us=5.3364, dac_32_16_us=3.7444, dac_16_24_us=3.8284, dac_us=5.3364, vref_dac_us=7.5092, cal_us=1.1497
   - row settle_dac met: 5.336404 us (at most 16) at ff_hot_lowv_vqhi
@@ -336,16 +331,15 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=4.7580989149e-01, cal_shunt_off_leak_na=9.4102503567e-04, odt_chord_045=4.2176804146e+01, odt_chord_085=4.1999312802e+01, ec_0p45=2.2333800840e+02, ec_0p55=2.2194400458e+02, ec_0p65=2.2104111775e+02, ec_0p75=2.2061266384e+02, ec_0p85=2.2066251802e+02, ec_0p95=2.2121662739e+02, ec_1p05=2.2232778116e+02, ec_1p15=2.2408526163e+02, ec_1p26=2.2693919912e+02, esd_c_ff_085=2.2066251802e+02, esd_c_min_ff=2.2061266384e+02, esd_c_max_ff=2.2693919912e+02, or_0p45=4.2514385347e+01, or_0p55=4.2404454346e+01, or_0p65=4.2302162633e+01, or_0p75=4.2206718261e+01, or_0p85=4.2117435127e+01, or_0p95=4.2033717943e+01, or_1p05=4.1955049699e+01, or_1p15=4.1876648152e+01, or_1p26=4.1758375486e+01, odt_r_085=4.2117435127e+01, odt_r_min=4.1758375486e+01, odt_r_max=4.2514385347e+01, odt_c_on_ff=3.3371122502e+01, odt_c_off_ff=7.9980665147e+02, sr_0p45=2.0354326445e+01, sr_0p55=2.1138402816e+01, sr_0p65=2.2048266357e+01, sr_0p75=2.3117345115e+01, sr_0p85=2.4391819579e+01, sr_0p95=2.5937399484e+01, sr_1p05=2.7850920651e+01, sr_1p15=3.0281319946e+01, sr_1p26=3.3844855667e+01, cal_ron_085=2.4391819579e+01, cal_ron_max=3.3844855667e+01, shunt_r_lo=2.9221753811e+01, shunt_r_mid=3.2957260655e+01, shunt_r_hi=3.8270978344e+01, cal_c_pad_ff=5.0038785723e+01, cal_c_off_ff=2.1440170791e+01, cal_c_loaded_ff=2.9690441750e+02, fe_c_total_ff=5.6760740727e+02, fe_r_total=4.2267351640e+01, cal_bw_min_ghz=2.1215470000e+01
   - row odt_termination met: 42.11744 ohm (at least 40, at most 57) at ff_cold_vqlo temp=-40.0
   - row odt_termination_cold met: 42.11744 ohm (at least 40, at most 57) at ff_cold_vqlo temp=-40.0
-- **bgr** (ok, 2 CPU s, 2 s):
-  - vbg_v=1.1993, vbg_err_pct=-0.056111, ibias_dac_ua=9.2066, ibias_dqs_ua=9.2066, ibias_min_ua=9.2066, ibias_max_ua=9.2066, idd_ua=40.909, power_uw=77.318, vbg_line_mv=0.10839, ibias_line_pct=0.0092945
-  - row bgr_vbg met: -0.05611117 % (at least -1, at most 1) at ff_cold_vqlo
-  - row bgr_ibias_min met: 9.206555 uA (at least 9) at ff_cold_vqlo
-  - row bgr_ibias_max met: 9.206555 uA (at most 11) at ff_cold_vqlo
-- **bgr_ramp** (ok, 16 CPU s, 16 s):
-  - vbg_us=16.867, ibias_dac_us=15.617, ibias_dqs_us=15.617, start_us=16.867, started=1, vbg_end_v=1.1993, ibias_end_ua=9.2066, start_slow_us=705.72, started_slow=1
-  - vbg_us=14.805, ibias_dac_us=12.605, ibias_dqs_us=12.605, start_us=14.805, started=1, vbg_end_v=1.1976, ibias_end_ua=14.189, start_slow_us=782.8, started_slow=1
-  - row bgr_startup met: 16.86694 us (at most 50) at ff_cold_vqlo temp=-40; 2 values from 14.805 to 16.867
-  - row bgr_startup_slow met: 782.8046 us (at most 1050) at ff_cold_vqlo temp=105; 2 values from 705.72 to 782.8
+- **bgr** (ok, 1 CPU s, 1 s):
+  - vbg_v=1.1982116069e+00, vbg_err_pct=-1.490327612e-01, ibias_dac_ua=9.1774701769e+00, ibias_dqs_ua=9.1774701769e+00, ibias_min_ua=9.1774701769e+00, ibias_max_ua=9.1774701769e+00, idd_ua=4.6489221394e+01, power_uw=8.7864628434e+01, vbg_line_mv=1.3137952289e-01, ibias_line_pct=2.2095800300e-02
+  - row bgr_vbg met: -0.1490328 % (at least -1, at most 1) at ff_cold_vqlo temp=-40.0
+  - row bgr_ibias_min met: 9.17747 uA (at least 9) at ff_cold_vqlo temp=-40.0
+  - row bgr_ibias_max met: 9.17747 uA (at most 11) at ff_cold_vqlo temp=-40.0
+- **bgr_ramp** (ok, 6 CPU s, 7 s):
+  - vbg_us=1.9573716060e+01, ibias_dac_us=1.8173716060e+01, ibias_dqs_us=1.8173716060e+01, start_us=1.9573716060e+01, started=1.0000000000e+00, vbg_end_v=1.1982116069e+00, ibias_end_ua=9.1774701475e+00, start_slow_us=7.2452371606e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 19.57372 us (at most 50) at ff_cold_vqlo temp=-40.0
+  - row bgr_startup_slow met: 724.5237 us (at most 1050) at ff_cold_vqlo temp=-40.0
 - **settle** (ok, 66 CPU s, 66 s):
   - ta=5.8056e-06, tb=5.9637e-06, tc=4.4499e-06, td=4.578e-06, te=7.0295e-06, tf=6.4897e-06, tg=2.1997e-06, tgv=2.2016e-06, dac_fs_up_us=4.8056, dac_fs_dn_us=4.9637, dac_32_16_us=3.4499, dac_16_24_us=3.578, dac_us=4.9637, vref_dac_us=6.0295, cal_us=1.2016
   - row settle_dac met: 4.963745 us (at most 16) at ff_cold_vqlo
@@ -382,16 +376,15 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.5312749236e+00, esd_dn_v=-2.448427290e+00, cal_series_off_leak_na=2.5240597890e+01, cal_shunt_off_leak_na=4.3445247400e-03, odt_chord_045=4.8002988421e+01, odt_chord_085=4.7942988897e+01, ec_0p45=2.5451186511e+02, ec_0p55=2.5227881643e+02, ec_0p65=2.5068184718e+02, ec_0p75=2.4968378051e+02, ec_0p85=2.4927512229e+02, ec_0p95=2.4947438916e+02, ec_1p05=2.5033262116e+02, ec_1p15=2.5194378986e+02, ec_1p26=2.5477630392e+02, esd_c_ff_085=2.4927512229e+02, esd_c_min_ff=2.4927512229e+02, esd_c_max_ff=2.5477630392e+02, or_0p45=4.8129885323e+01, or_0p55=4.8096422243e+01, or_0p65=4.8064007533e+01, or_0p75=4.8032589480e+01, or_0p85=4.8002119956e+01, or_0p95=4.7972554127e+01, or_1p05=4.7943850201e+01, or_1p15=4.7915969193e+01, or_1p26=4.7886207217e+01, odt_r_085=4.8002119956e+01, odt_r_min=4.7886207217e+01, odt_r_max=4.8129885323e+01, odt_c_on_ff=2.5555993259e+01, odt_c_off_ff=8.2350457087e+02, sr_0p45=3.2421262630e+01, sr_0p55=3.3959647534e+01, sr_0p65=3.5758044820e+01, sr_0p75=3.7893497126e+01, sr_0p85=4.0476423854e+01, sr_0p95=4.3671103210e+01, sr_1p05=4.7733711486e+01, sr_1p15=5.3089862296e+01, sr_1p26=6.1423432822e+01, cal_ron_085=4.0476423854e+01, cal_ron_max=6.1423432822e+01, shunt_r_lo=5.1670536723e+01, shunt_r_mid=6.2624304276e+01, shunt_r_hi=8.1390317696e+01, cal_c_pad_ff=5.1778305499e+01, cal_c_off_ff=2.2999221225e+01, cal_c_loaded_ff=2.9824268426e+02, fe_c_total_ff=5.9031405715e+02, fe_r_total=4.8119624335e+01, cal_bw_min_ghz=1.1608200000e+01
   - row odt_termination met: 48.00212 ohm (at least 40, at most 57) at tt_lowv_vqhi temp=27.0
   - row odt_termination_cold met: 48.00212 ohm (at least 40, at most 57) at tt_lowv_vqhi temp=27.0
-- **bgr** (ok, 2 CPU s, 2 s):
-  - vbg_v=1.1999, vbg_err_pct=-0.008716, ibias_dac_ua=10.011, ibias_dqs_ua=10.011, ibias_min_ua=10.011, ibias_max_ua=10.011, idd_ua=44.13, power_uw=75.463, vbg_line_mv=0.44677, ibias_line_pct=0.013776
-  - row bgr_vbg met: -0.008715971 % (at least -1, at most 1) at tt_lowv_vqhi
-  - row bgr_ibias_min met: 10.01135 uA (at least 9) at tt_lowv_vqhi
-  - row bgr_ibias_max met: 10.01135 uA (at most 11) at tt_lowv_vqhi
-- **bgr_ramp** (ok, 18 CPU s, 19 s):
-  - vbg_us=19.557, ibias_dac_us=18.207, ibias_dqs_us=18.207, start_us=19.557, started=1, vbg_end_v=1.1989, ibias_end_ua=7.9205, start_slow_us=811.16, started_slow=1
-  - vbg_us=17.475, ibias_dac_us=15.025, ibias_dqs_us=15.025, start_us=17.475, started=1, vbg_end_v=1.1938, ibias_end_ua=12.16, start_slow_us=836.08, started_slow=1
-  - row bgr_startup met: 19.55748 us (at most 50) at tt_lowv_vqhi temp=-40; 2 values from 17.475 to 19.557
-  - row bgr_startup_slow met: 836.075 us (at most 1050) at tt_lowv_vqhi temp=105; 2 values from 811.16 to 836.08
+- **bgr** (ok, 1 CPU s, 1 s):
+  - vbg_v=1.1998942785e+00, vbg_err_pct=-8.810122583e-03, ibias_dac_ua=1.0011327244e+01, ibias_dqs_ua=1.0011327244e+01, ibias_min_ua=1.0011327244e+01, ibias_max_ua=1.0011327244e+01, idd_ua=5.0371990105e+01, power_uw=8.6136103079e+01, vbg_line_mv=3.9867166754e-01, ibias_line_pct=1.2989107165e-02
+  - row bgr_vbg met: -0.008810123 % (at least -1, at most 1) at tt_lowv_vqhi temp=27.0
+  - row bgr_ibias_min met: 10.01133 uA (at least 9) at tt_lowv_vqhi temp=27.0
+  - row bgr_ibias_max met: 10.01133 uA (at most 11) at tt_lowv_vqhi temp=27.0
+- **bgr_ramp** (ok, 6 CPU s, 6 s):
+  - vbg_us=2.3925000000e+01, ibias_dac_us=2.2275000000e+01, ibias_dqs_us=2.2275000000e+01, start_us=2.3925000000e+01, started=1.0000000000e+00, vbg_end_v=1.1998942785e+00, ibias_end_ua=1.0011327243e+01, start_slow_us=8.0702500000e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 23.925 us (at most 50) at tt_lowv_vqhi temp=27.0
+  - row bgr_startup_slow met: 807.025 us (at most 1050) at tt_lowv_vqhi temp=27.0
 - **settle** (ok, 70 CPU s, 70 s):
   - ta=8.1112e-06, tb=8.065e-06, tc=6.146e-06, td=5.8385e-06, te=9.3554e-06, tf=8.0549e-06, tg=2.3925e-06, tgv=2.3392e-06, dac_fs_up_us=7.1112, dac_fs_dn_us=7.065, dac_32_16_us=5.146, dac_16_24_us=4.8385, dac_us=7.1112, vref_dac_us=8.3554, cal_us=1.3925
   - row settle_dac met: 7.111165 us (at most 16) at tt_lowv_vqhi
@@ -429,16 +422,15 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=3.3997597632e+02, cal_shunt_off_leak_na=2.7126900726e-01, odt_chord_045=4.3595722692e+01, odt_chord_085=4.3474011520e+01, ec_0p45=2.8864724566e+02, ec_0p55=2.8597078318e+02, ec_0p65=2.8424742213e+02, ec_0p75=2.8345094288e+02, ec_0p85=2.8361481808e+02, ec_0p95=2.8484452832e+02, ec_1p05=2.8734907717e+02, ec_1p15=2.9151090917e+02, ec_1p26=2.9887918863e+02, esd_c_ff_085=2.8361481808e+02, esd_c_min_ff=2.8345094288e+02, esd_c_max_ff=2.9887918863e+02, or_0p45=4.3820340065e+01, or_0p55=4.3749670384e+01, or_0p65=4.3682416305e+01, or_0p75=4.3618317956e+01, or_0p85=4.3557142254e+01, or_0p95=4.3498679542e+01, or_1p05=4.3442740722e+01, or_1p15=4.3387293340e+01, or_1p26=4.3312250755e+01, odt_r_085=4.3557142254e+01, odt_r_min=4.3312250755e+01, odt_r_max=4.3820340065e+01, odt_c_on_ff=3.5068707286e+01, odt_c_off_ff=9.0718629997e+02, sr_0p45=4.6661882117e+01, sr_0p55=4.8859583989e+01, sr_0p65=5.1385237040e+01, sr_0p75=5.4330667705e+01, sr_0p85=5.7825237513e+01, sr_0p95=6.2057724795e+01, sr_1p05=6.7316404921e+01, sr_1p15=7.4069801717e+01, sr_1p26=8.4241251779e+01, cal_ron_085=5.7825237513e+01, cal_ron_max=8.4241251779e+01, shunt_r_lo=6.6507228445e+01, shunt_r_mid=7.6930870103e+01, shunt_r_hi=9.2412765577e+01, cal_c_pad_ff=5.2844661277e+01, cal_c_off_ff=2.5997547404e+01, cal_c_loaded_ff=2.9937274097e+02, fe_c_total_ff=6.3575820981e+02, fe_r_total=4.3652749243e+01, cal_bw_min_ghz=8.4159290000e+00
   - row odt_termination met: 43.55714 ohm (at least 40, at most 57) at ss_rclow temp=105.0
   - row odt_termination_cold met: 43.55714 ohm (at least 40, at most 57) at ss_rclow temp=105.0
-- **bgr** (missed: bgr_ibias_max, 2 CPU s, 2 s):
-  - vbg_v=1.2001, vbg_err_pct=0.0064824, ibias_dac_ua=14.531, ibias_dqs_ua=14.531, ibias_min_ua=14.531, ibias_max_ua=14.531, idd_ua=63.895, power_uw=109.26, vbg_line_mv=1.0567, ibias_line_pct=0.048422
-  - row bgr_vbg met: 0.00648244 % (at least -1, at most 1) at ss_rclow
-  - row bgr_ibias_min met: 14.53104 uA (at least 9) at ss_rclow
-  - row bgr_ibias_max missed: 14.53104 uA (at most 11) at ss_rclow
-- **bgr_ramp** (ok, 16 CPU s, 17 s):
-  - vbg_us=18.572, ibias_dac_us=17.272, ibias_dqs_us=17.272, start_us=18.572, started=1, vbg_end_v=1.2009, ibias_end_ua=9.4136, start_slow_us=820.47, started_slow=1
-  - vbg_us=17.225, ibias_dac_us=14.925, ibias_dqs_us=14.925, start_us=17.225, started=1, vbg_end_v=1.2001, ibias_end_ua=14.531, start_slow_us=852.42, started_slow=1
-  - row bgr_startup met: 18.57186 us (at most 50) at ss_rclow temp=-40; 2 values from 17.225 to 18.572
-  - row bgr_startup_slow met: 852.425 us (at most 1050) at ss_rclow temp=105; 2 values from 820.47 to 852.42
+- **bgr** (missed: bgr_ibias_max, 1 CPU s, 1 s):
+  - vbg_v=1.2073729289e+00, vbg_err_pct=6.1441074496e-01, ibias_dac_ua=1.4711479234e+01, ibias_dqs_ua=1.4711479235e+01, ibias_min_ua=1.4711479234e+01, ibias_max_ua=1.4711479235e+01, idd_ua=7.3881663571e+01, power_uw=1.2633764471e+02, vbg_line_mv=1.0783178053e+00, ibias_line_pct=3.6519848548e-02
+  - row bgr_vbg met: 0.6144107 % (at least -1, at most 1) at ss_rclow temp=105.0
+  - row bgr_ibias_min met: 14.71148 uA (at least 9) at ss_rclow temp=105.0
+  - row bgr_ibias_max missed: 14.71148 uA (at most 11) at ss_rclow temp=105.0
+- **bgr_ramp** (ok, 4 CPU s, 4 s):
+  - vbg_us=2.3675000000e+01, ibias_dac_us=2.1125000000e+01, ibias_dqs_us=2.1125000000e+01, start_us=2.3675000000e+01, started=1.0000000000e+00, vbg_end_v=1.2073729286e+00, ibias_end_ua=1.4711479252e+01, start_slow_us=8.5332500000e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 23.675 us (at most 50) at ss_rclow temp=105.0
+  - row bgr_startup_slow met: 853.325 us (at most 1050) at ss_rclow temp=105.0
 - **settle** (ok, 71 CPU s, 71 s):
   - ta=6.0688e-06, tb=6.2066e-06, tc=4.6704e-06, td=4.7102e-06, te=8.3077e-06, tf=6.3024e-06, tg=2.382e-06, tgv=2.3843e-06, dac_fs_up_us=5.0688, dac_fs_dn_us=5.2066, dac_32_16_us=3.6704, dac_16_24_us=3.7102, dac_us=5.2066, vref_dac_us=7.3077, cal_us=1.3843
   - row settle_dac met: 5.206609 us (at most 16) at ss_rclow
@@ -475,16 +467,15 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=5.8699195504e-01, cal_shunt_off_leak_na=1.0405010187e-03, odt_chord_045=5.3102973711e+01, odt_chord_085=5.3049057186e+01, ec_0p45=2.2144158224e+02, ec_0p55=2.1987099149e+02, ec_0p65=2.1876057342e+02, ec_0p75=2.1808526402e+02, ec_0p85=2.1783734513e+02, ec_0p95=2.1802629191e+02, ec_1p05=2.1868074119e+02, ec_1p15=2.1985319638e+02, ec_1p26=2.2184433421e+02, esd_c_ff_085=2.1783734513e+02, esd_c_min_ff=2.1783734513e+02, esd_c_max_ff=2.2184433421e+02, or_0p45=5.3216699163e+01, or_0p55=5.3186814174e+01, or_0p65=5.3157811111e+01, or_0p75=5.3129649816e+01, or_0p85=5.3102292815e+01, or_0p95=5.3075705140e+01, or_1p05=5.3049854178e+01, or_1p15=5.3024709547e+01, or_1p26=5.2997832602e+01, odt_r_085=5.3102292815e+01, odt_r_min=5.2997832602e+01, odt_r_max=5.3216699163e+01, odt_c_on_ff=2.4970134574e+01, odt_c_off_ff=7.7530647314e+02, sr_0p45=2.0354326445e+01, sr_0p55=2.1138402816e+01, sr_0p65=2.2048266357e+01, sr_0p75=2.3117345115e+01, sr_0p85=2.4391819579e+01, sr_0p95=2.5937399484e+01, sr_1p05=2.7850920651e+01, sr_1p15=3.0281319946e+01, sr_1p26=3.3844855667e+01, cal_ron_085=2.4391819579e+01, cal_ron_max=3.3844855667e+01, shunt_r_lo=3.0971986107e+01, shunt_r_mid=3.5974634396e+01, shunt_r_hi=4.3721605973e+01, cal_c_pad_ff=5.0038785723e+01, cal_c_off_ff=2.1440170791e+01, cal_c_loaded_ff=2.9690441750e+02, fe_c_total_ff=5.5713233359e+02, fe_r_total=5.3235618363e+01, cal_bw_min_ghz=2.1215470000e+01
   - row odt_termination met: 53.10229 ohm (at least 40, at most 57) at ff_rchigh temp=-40.0
   - row odt_termination_cold met: 53.10229 ohm (at least 40, at most 57) at ff_rchigh temp=-40.0
-- **bgr** (missed: bgr_ibias_min, 2 CPU s, 2 s):
-  - vbg_v=1.1975, vbg_err_pct=-0.21235, ibias_dac_ua=6.8708, ibias_dqs_ua=6.8708, ibias_min_ua=6.8708, ibias_max_ua=6.8708, idd_ua=30.704, power_uw=58.031, vbg_line_mv=42.231, ibias_line_pct=12.071
-  - row bgr_vbg met: -0.2123454 % (at least -1, at most 1) at ff_rchigh
-  - row bgr_ibias_min missed: 6.870827 uA (at least 9) at ff_rchigh
-  - row bgr_ibias_max met: 6.870827 uA (at most 11) at ff_rchigh
-- **bgr_ramp** (ok, 18 CPU s, 18 s):
-  - vbg_us=37.727, ibias_dac_us=35.977, ibias_dqs_us=35.977, start_us=37.727, started=1, vbg_end_v=1.1975, ibias_end_ua=6.8708, start_slow_us=711.68, started_slow=1
-  - vbg_us=16.012, ibias_dac_us=14.312, ibias_dqs_us=14.312, start_us=16.012, started=1, vbg_end_v=1.1897, ibias_end_ua=10.509, start_slow_us=748.11, started_slow=1
-  - row bgr_startup met: 37.72721 us (at most 50) at ff_rchigh temp=-40; 2 values from 16.012 to 37.727
-  - row bgr_startup_slow met: 748.1121 us (at most 1050) at ff_rchigh temp=105; 2 values from 711.68 to 748.11
+- **bgr** (missed: bgr_ibias_min, 1 CPU s, 1 s):
+  - vbg_v=1.1950346398e+00, vbg_err_pct=-4.137800200e-01, ibias_dac_ua=6.8234524310e+00, ibias_dqs_ua=6.8234524309e+00, ibias_min_ua=6.8234524309e+00, ibias_max_ua=6.8234524310e+00, idd_ua=3.4736407445e+01, power_uw=6.5651810070e+01, vbg_line_mv=1.0552334655e-01, ibias_line_pct=1.2038474836e-02
+  - row bgr_vbg met: -0.41378 % (at least -1, at most 1) at ff_rchigh temp=-40.0
+  - row bgr_ibias_min missed: 6.823452 uA (at least 9) at ff_rchigh temp=-40.0
+  - row bgr_ibias_max met: 6.823452 uA (at most 11) at ff_rchigh temp=-40.0
+- **bgr_ramp** (ok, 5 CPU s, 6 s):
+  - vbg_us=2.3916685844e+01, ibias_dac_us=2.2216685844e+01, ibias_dqs_us=2.2216685844e+01, start_us=2.3916685844e+01, started=1.0000000000e+00, vbg_end_v=1.1950346398e+00, ibias_end_ua=6.8234524903e+00, start_slow_us=6.9766668584e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 23.91669 us (at most 50) at ff_rchigh temp=-40.0
+  - row bgr_startup_slow met: 697.6667 us (at most 1050) at ff_rchigh temp=-40.0
 - **settle** (ok, 55 CPU s, 55 s):
   - ta=1.0253e-05, tb=1.025e-05, tc=7.7343e-06, td=7.2382e-06, te=1.1761e-05, tf=1.063e-05, tg=2.6995e-06, tgv=2.5198e-06, dac_fs_up_us=9.2527, dac_fs_dn_us=9.2496, dac_32_16_us=6.7343, dac_16_24_us=6.2382, dac_us=9.2527, vref_dac_us=10.761, cal_us=1.6995
   - row settle_dac met: 9.25266 us (at most 16) at ff_rchigh
@@ -521,16 +512,15 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.1107953152e+03, cal_shunt_off_leak_na=2.9779685384e+00, odt_chord_045=5.6111730305e+01, odt_chord_085=5.6014992692e+01, ec_0p45=2.4144666621e+02, ec_0p55=2.4059825514e+02, ec_0p65=2.4051028361e+02, ec_0p75=2.4119514082e+02, ec_0p85=2.4271719703e+02, ec_0p95=2.4520810774e+02, ec_1p05=2.4890095387e+02, ec_1p15=2.5420325570e+02, ec_1p26=2.6280857574e+02, esd_c_ff_085=2.4271719703e+02, esd_c_min_ff=2.4051028361e+02, esd_c_max_ff=2.6280857574e+02, or_0p45=5.6287476680e+01, or_0p55=5.6233151835e+01, or_0p65=5.6180860585e+01, or_0p75=5.6130482590e+01, or_0p85=5.6081907286e+01, or_0p95=5.6035032918e+01, or_1p05=5.5989765695e+01, or_1p15=5.5944648381e+01, or_1p26=5.5884340888e+01, odt_r_085=5.6081907286e+01, odt_r_min=5.5884340888e+01, odt_r_max=5.6287476680e+01, odt_c_on_ff=3.1811996106e+01, odt_c_off_ff=9.2848465895e+02, sr_0p45=4.1440075151e+01, sr_0p55=4.3043363601e+01, sr_0p65=4.4851583785e+01, sr_0p75=4.6916808672e+01, sr_0p85=4.9310116754e+01, sr_0p95=5.2131332027e+01, sr_1p05=5.5525652061e+01, sr_1p15=5.9714138359e+01, sr_1p26=6.5673805957e+01, cal_ron_085=4.9310116754e+01, cal_ron_max=6.5673805957e+01, shunt_r_lo=5.8542079382e+01, shunt_r_mid=6.6593133212e+01, shunt_r_hi=7.8088536328e+01, cal_c_pad_ff=5.0930963225e+01, cal_c_off_ff=2.6291177403e+01, cal_c_loaded_ff=2.9070279001e+02, fe_c_total_ff=5.8447660486e+02, fe_r_total=5.6147227683e+01, cal_bw_min_ghz=1.1116160000e+01
   - row odt_termination met: 56.08191 ohm (at least 40, at most 57) at sf_hot temp=105.0
   - row odt_termination_cold met: 56.08191 ohm (at least 40, at most 57) at sf_hot temp=105.0
-- **bgr** (missed: bgr_vbg, 2 CPU s, 2 s):
-  - vbg_v=1.1879, vbg_err_pct=-1.0056, ibias_dac_ua=10.625, ibias_dqs_ua=10.625, ibias_min_ua=10.625, ibias_max_ua=10.625, idd_ua=46.753, power_uw=79.948, vbg_line_mv=0.5974, ibias_line_pct=0.014432
-  - row bgr_vbg missed: -1.00562 % (at least -1, at most 1) at sf_hot
-  - row bgr_ibias_min met: 10.62455 uA (at least 9) at sf_hot
-  - row bgr_ibias_max met: 10.62455 uA (at most 11) at sf_hot
-- **bgr_ramp** (ok, 21 CPU s, 21 s):
-  - vbg_us=22.275, ibias_dac_us=20.725, ibias_dqs_us=20.725, start_us=22.275, started=1, vbg_end_v=1.1951, ibias_end_ua=6.9452, start_slow_us=847.02, started_slow=1
-  - vbg_us=18.766, ibias_dac_us=16.116, ibias_dqs_us=16.116, start_us=18.766, started=1, vbg_end_v=1.1879, ibias_end_ua=10.625, start_slow_us=822.27, started_slow=1
-  - row bgr_startup met: 22.275 us (at most 50) at sf_hot temp=-40; 2 values from 18.766 to 22.275
-  - row bgr_startup_slow met: 847.025 us (at most 1050) at sf_hot temp=-40; 2 values from 822.27 to 847.02
+- **bgr** (ok, 1 CPU s, 2 s):
+  - vbg_v=1.1902779304e+00, vbg_err_pct=-8.101724662e-01, ibias_dac_ua=1.0667653613e+01, ibias_dqs_ua=1.0667653613e+01, ibias_min_ua=1.0667653613e+01, ibias_max_ua=1.0667653613e+01, idd_ua=5.3607973127e+01, power_uw=9.1669634048e+01, vbg_line_mv=1.0276176219e+00, ibias_line_pct=1.0093336982e-01
+  - row bgr_vbg met: -0.8101725 % (at least -1, at most 1) at sf_hot temp=105.0
+  - row bgr_ibias_min met: 10.66765 uA (at least 9) at sf_hot temp=105.0
+  - row bgr_ibias_max met: 10.66765 uA (at most 11) at sf_hot temp=105.0
+- **bgr_ramp** (ok, 6 CPU s, 6 s):
+  - vbg_us=2.5775000000e+01, ibias_dac_us=2.2875000000e+01, ibias_dqs_us=2.2875000000e+01, start_us=2.5775000000e+01, started=1.0000000000e+00, vbg_end_v=1.1902779305e+00, ibias_end_ua=1.0667653611e+01, start_slow_us=8.2287500000e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 25.775 us (at most 50) at sf_hot temp=105.0
+  - row bgr_startup_slow met: 822.875 us (at most 1050) at sf_hot temp=105.0
 - **settle** (ok, 60 CPU s, 60 s):
   - ta=1.0861e-05, tb=1.0864e-05, tc=8.207e-06, td=7.5605e-06, te=1.2952e-05, tf=1.0814e-05, tg=2.971e-06, tgv=2.9364e-06, dac_fs_up_us=9.8614, dac_fs_dn_us=9.8641, dac_32_16_us=7.207, dac_16_24_us=6.5605, dac_us=9.8641, vref_dac_us=11.952, cal_us=1.971
   - row settle_dac met: 9.86407 us (at most 16) at sf_hot
@@ -568,15 +558,14 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row odt_termination met: 41.0002 ohm (at least 40, at most 57) at fs_cold temp=-40.0
   - row odt_termination_cold met: 41.0002 ohm (at least 40, at most 57) at fs_cold temp=-40.0
 - **bgr** (ok, 2 CPU s, 2 s):
-  - vbg_v=1.2017, vbg_err_pct=0.14257, ibias_dac_ua=9.3046, ibias_dqs_ua=9.3046, ibias_min_ua=9.3046, ibias_max_ua=9.3046, idd_ua=41.41, power_uw=78.264, vbg_line_mv=0.10849, ibias_line_pct=0.010123
-  - row bgr_vbg met: 0.1425688 % (at least -1, at most 1) at fs_cold
-  - row bgr_ibias_min met: 9.304579 uA (at least 9) at fs_cold
-  - row bgr_ibias_max met: 9.304579 uA (at most 11) at fs_cold
-- **bgr_ramp** (ok, 15 CPU s, 14 s):
-  - vbg_us=16.995, ibias_dac_us=15.745, ibias_dqs_us=15.745, start_us=16.995, started=1, vbg_end_v=1.2017, ibias_end_ua=9.3046, start_slow_us=704.99, started_slow=1
-  - vbg_us=13.474, ibias_dac_us=12.174, ibias_dqs_us=12.174, start_us=13.474, started=1, vbg_end_v=1.1993, ibias_end_ua=14.332, start_slow_us=840.57, started_slow=1
-  - row bgr_startup met: 16.99462 us (at most 50) at fs_cold temp=-40; 2 values from 13.474 to 16.995
-  - row bgr_startup_slow met: 840.5735 us (at most 1050) at fs_cold temp=105; 2 values from 704.99 to 840.57
+  - vbg_v=1.2008610410e+00, vbg_err_pct=7.1753416057e-02, ibias_dac_ua=9.2822068751e+00, ibias_dqs_ua=9.2822068751e+00, ibias_min_ua=9.2822068751e+00, ibias_max_ua=9.2822068751e+00, idd_ua=4.7085984548e+01, power_uw=8.8992510796e+01, vbg_line_mv=9.9365191220e-02, ibias_line_pct=7.7147545244e-03
+  - row bgr_vbg met: 0.07175342 % (at least -1, at most 1) at fs_cold temp=-40.0
+  - row bgr_ibias_min met: 9.282207 uA (at least 9) at fs_cold temp=-40.0
+  - row bgr_ibias_max met: 9.282207 uA (at most 11) at fs_cold temp=-40.0
+- **bgr_ramp** (ok, 5 CPU s, 4 s):
+  - vbg_us=1.9975000000e+01, ibias_dac_us=1.8575000000e+01, ibias_dqs_us=1.8575000000e+01, start_us=1.9975000000e+01, started=1.0000000000e+00, vbg_end_v=1.2008610410e+00, ibias_end_ua=9.2822068857e+00, start_slow_us=6.9982500000e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 19.975 us (at most 50) at fs_cold temp=-40.0
+  - row bgr_startup_slow met: 699.825 us (at most 1050) at fs_cold temp=-40.0
 - **settle** (ok, 64 CPU s, 64 s):
   - ta=5.7244e-06, tb=5.9062e-06, tc=4.3722e-06, td=4.5996e-06, te=7.0621e-06, tf=6.7038e-06, tg=2.1347e-06, tgv=2.0638e-06, dac_fs_up_us=4.7244, dac_fs_dn_us=4.9062, dac_32_16_us=3.3722, dac_16_24_us=3.5996, dac_us=4.9062, vref_dac_us=6.0621, cal_us=1.1347
   - row settle_dac met: 4.906225 us (at most 16) at fs_cold
