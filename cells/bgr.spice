@@ -4,8 +4,8 @@
 .subckt bgr vdd vss vbg ibias_dac ibias_dqs
 
 * ---- PMOS mirror on g, unit 5 uA. w=32 (4 fingers of 8), l=8: W/L 4 keeps the overdrive near
-* 0.3 V, so the amplifier's tail (a unit) keeps saturation with its inputs at 0.87 V (ss, -40 C,
-* vdd 1.71 V); the length gives output resistance (vbg's branch sits at 1.2 V, the core's at
+* 0.3 V, so the amplifier's tail (a unit) keeps saturation with its inputs at 0.88 V (ss, -40 C,
+* vdd 1.71 V: Vsd 0.138 V against a Vdsat of 0.127 V, 0.150 V with M1 one unit); the length gives output resistance (vbg's branch sits at 1.2 V, the core's at
 * 0.8 V) and the area matching: M3's current against M2's carries the PTAT drop on R3 (about
 * 0.44 V) into vbg, M1's against M2's moves dVbe. At w=16 l=4 vbg spread 10.8 mV sigma over the
 * bgr bench's 20 samples at tt, at w=32 l=8 (every device on g) 8.1 mV (second review, S2;
