@@ -10,8 +10,9 @@ bench left out, with its reason, and 'no record' a run that had not started or e
 records were collected.
 
 Runs made on:
-- commit 23263e29b61c0b9ef54416c1f0cb41c5511c3f95 (clean), sweep started 2026-12-21T12:42:13Z: 36 records
+- commit 2c81963b27bb1235e5a88a08289b849e6e04698b (clean), sweep started 2026-12-23T07:33:16Z: 24 records
 - commit 37d18eb4761671358809bbf944901ed4987afc64 (clean), sweep started 2026-12-23T06:19:55Z: 120 records
+- commit 23263e29b61c0b9ef54416c1f0cb41c5511c3f95 (clean), sweep started 2026-12-21T12:42:13Z: 12 records
 - commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 22 records
 - commit 74c8b509c16815580dfd0b7df050737a442c5e3f (clean), sweep started 2026-12-22T18:43:07Z: 11 records
 - commit 65e7931362f051f700252198cb94f5e1a4474597 (clean), sweep started 2026-12-22T18:14:29Z: 12 records
@@ -33,7 +34,7 @@ Runs made on:
 | tt_lowv_vqhi | tt, VDD 1.71 V, VDDQ 1.26 V, 27 C | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | missed: offset_residual | ok | ok | ok |
 | ss_rclow | ss, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
 | ff_rchigh | ff, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
-| sf_hot | sf, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap high | ok | missed: bgr_vbg | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
+| sf_hot | sf, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap high | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
 | fs_cold | fs, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
 
 CPU seconds of each run (user and system, ngspice and the model included, from
@@ -41,18 +42,18 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 | point | frontend | bgr | vref | dqs_rx | clkgen | srlatch | xbar_design | bgr_ramp | rdac6 | loop_design | demux4_design | settle | dac | strongarm | dly_line | offset | offset_design | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 1 (1) | 3 (3) | 4 (4) | 6 (6) | 9 (8) | 6 (6) | 20 (20) | 17 (17) | 18 (17) | 28 (28) | 13 (13) | 40 (40) | 73 (74) | 71 (71) | 120 (120) | 58 (58) | 163 (164) | 667 (845) | 440 (439) | 0 (162) |
-| ss_cold_vqhi | 1 (1) | 2 (3) | 3 (3) | 6 (6) | 8 (9) | 6 (6) | 17 (16) | 18 (17) | 18 (18) | 23 (23) | 13 (13) | 39 (39) | 97 (97) | 68 (68) | 121 (121) | 50 (49) | 162 (162) | 634 (796) | 315 (314) | 590 (744) |
-| ss_hot_vqhi | 1 (1) | 2 (3) | 4 (4) | 4 (4) | 8 (9) | 9 (9) | 14 (14) | 15 (14) | 19 (19) | 21 (21) | 15 (15) | 44 (45) | 68 (69) | 74 (74) | 111 (111) | 56 (55) | 156 (157) | 619 (792) | 277 (277) | 299 (247) |
-| ff_hot | 1 (2) | 2 (3) | 4 (4) | 4 (4) | 8 (8) | 8 (8) | 14 (13) | 14 (14) | 15 (15) | 19 (19) | 14 (14) | 30 (30) | 46 (46) | 60 (60) | 112 (112) | 61 (60) | 176 (177) | 616 (801) | 240 (240) | 658 (750) |
-| ff_hot_lowv | 1 (1) | 2 (3) | 2 (2) | 4 (4) | 8 (8) | 6 (6) | 13 (12) | 18 (19) | 17 (17) | 21 (21) | 22 (22) | 41 (41) | 56 (56) | 53 (53) | 99 (99) | 64 (64) | 163 (163) | 600 (786) | 253 (253) | 697 (718) |
-| ff_hot_lowv_vqhi | 1 (1) | 2 (3) | 3 (3) | 6 (6) | 9 (9) | 9 (9) | 16 (17) | 16 (16) | 18 (19) | 20 (21) | 18 (18) | 56 (56) | 62 (62) | 50 (50) | 117 (117) | 66 (66) | 157 (158) | 612 (797) | 260 (260) | 700 (639) |
-| ff_cold_vqlo | 1 (1) | 2 (2) | 4 (4) | 4 (4) | 8 (8) | 7 (7) | 15 (15) | 16 (16) | 19 (19) | 22 (22) | 21 (22) | 46 (46) | 68 (68) | 60 (60) | 105 (104) | 76 (76) | 237 (238) | 710 (788) | 343 (343) | 790 (556) |
-| tt_lowv_vqhi | 1 (1) | 2 (2) | 3 (3) | 5 (5) | 9 (9) | 8 (8) | 21 (21) | 18 (19) | 17 (17) | 21 (21) | 18 (19) | 34 (34) | 54 (54) | 59 (59) | 97 (97) | 60 (60) | 159 (160) | 629 (683) | 254 (254) | 588 (440) |
-| ss_rclow | 1 (1) | 2 (2) | 3 (2) | 5 (5) | 7 (7) | 8 (9) | 21 (21) | 16 (17) | 21 (21) | 18 (18) | 19 (19) | 46 (46) | 54 (54) | 60 (60) | 99 (98) | 52 (52) | 165 (165) | 622 (677) | 298 (298) | 549 (417) |
-| ff_rchigh | 1 (2) | 2 (2) | 3 (3) | 7 (6) | 8 (8) | 8 (8) | 21 (21) | 18 (18) | 22 (22) | 18 (18) | 23 (23) | 35 (35) | 59 (59) | 66 (66) | 119 (118) | 75 (75) | 254 (255) | 635 (852) | 367 (366) | 600 (439) |
-| sf_hot | 1 (1) | 2 (2) | 4 (4) | 7 (7) | 8 (9) | 8 (8) | 15 (15) | 21 (21) | 15 (15) | 15 (15) | 16 (17) | 47 (48) | 61 (61) | 53 (53) | 109 (108) | 55 (55) | 165 (166) | 582 (788) | 304 (303) | 546 (427) |
-| fs_cold | 1 (1) | 2 (2) | 4 (4) | 4 (5) | 8 (8) | 7 (7) | 23 (23) | 15 (14) | 19 (19) | 20 (20) | 16 (16) | 53 (53) | 46 (46) | 54 (54) | 122 (121) | 73 (73) | 171 (172) | 616 (901) | 316 (316) | 546 (418) |
+| ss_cold | 1 (1) | 2 (2) | 4 (4) | 6 (6) | 9 (8) | 6 (6) | 20 (20) | 5 (5) | 18 (17) | 28 (28) | 13 (13) | 40 (40) | 73 (74) | 71 (71) | 120 (120) | 58 (58) | 163 (164) | 667 (845) | 440 (439) | 0 (162) |
+| ss_cold_vqhi | 1 (1) | 1 (2) | 3 (3) | 6 (6) | 8 (9) | 6 (6) | 17 (16) | 5 (6) | 18 (18) | 23 (23) | 13 (13) | 39 (39) | 97 (97) | 68 (68) | 121 (121) | 50 (49) | 162 (162) | 634 (796) | 315 (314) | 590 (744) |
+| ss_hot_vqhi | 1 (1) | 1 (1) | 4 (4) | 4 (4) | 8 (9) | 9 (9) | 14 (14) | 5 (5) | 19 (19) | 21 (21) | 15 (15) | 44 (45) | 68 (69) | 74 (74) | 111 (111) | 56 (55) | 156 (157) | 619 (792) | 277 (277) | 299 (247) |
+| ff_hot | 1 (2) | 1 (1) | 4 (4) | 4 (4) | 8 (8) | 8 (8) | 14 (13) | 6 (6) | 15 (15) | 19 (19) | 14 (14) | 30 (30) | 46 (46) | 60 (60) | 112 (112) | 61 (60) | 176 (177) | 616 (801) | 240 (240) | 658 (750) |
+| ff_hot_lowv | 1 (1) | 1 (1) | 2 (2) | 4 (4) | 8 (8) | 6 (6) | 13 (12) | 6 (6) | 17 (17) | 21 (21) | 22 (22) | 41 (41) | 56 (56) | 53 (53) | 99 (99) | 64 (64) | 163 (163) | 600 (786) | 253 (253) | 697 (718) |
+| ff_hot_lowv_vqhi | 1 (1) | 1 (2) | 3 (3) | 6 (6) | 9 (9) | 9 (9) | 16 (17) | 5 (5) | 18 (19) | 20 (21) | 18 (18) | 56 (56) | 62 (62) | 50 (50) | 117 (117) | 66 (66) | 157 (158) | 612 (797) | 260 (260) | 700 (639) |
+| ff_cold_vqlo | 1 (1) | 1 (1) | 4 (4) | 4 (4) | 8 (8) | 7 (7) | 15 (15) | 6 (7) | 19 (19) | 22 (22) | 21 (22) | 46 (46) | 68 (68) | 60 (60) | 105 (104) | 76 (76) | 237 (238) | 710 (788) | 343 (343) | 790 (556) |
+| tt_lowv_vqhi | 1 (1) | 1 (1) | 3 (3) | 5 (5) | 9 (9) | 8 (8) | 21 (21) | 6 (6) | 17 (17) | 21 (21) | 18 (19) | 34 (34) | 54 (54) | 59 (59) | 97 (97) | 60 (60) | 159 (160) | 629 (683) | 254 (254) | 588 (440) |
+| ss_rclow | 1 (1) | 1 (1) | 3 (2) | 5 (5) | 7 (7) | 8 (9) | 21 (21) | 4 (4) | 21 (21) | 18 (18) | 19 (19) | 46 (46) | 54 (54) | 60 (60) | 99 (98) | 52 (52) | 165 (165) | 622 (677) | 298 (298) | 549 (417) |
+| ff_rchigh | 1 (2) | 1 (1) | 3 (3) | 7 (6) | 8 (8) | 8 (8) | 21 (21) | 5 (6) | 22 (22) | 18 (18) | 23 (23) | 35 (35) | 59 (59) | 66 (66) | 119 (118) | 75 (75) | 254 (255) | 635 (852) | 367 (366) | 600 (439) |
+| sf_hot | 1 (1) | 1 (2) | 4 (4) | 7 (7) | 8 (9) | 8 (8) | 15 (15) | 6 (6) | 15 (15) | 15 (15) | 16 (17) | 47 (48) | 61 (61) | 53 (53) | 109 (108) | 55 (55) | 165 (166) | 582 (788) | 304 (303) | 546 (427) |
+| fs_cold | 1 (1) | 2 (2) | 4 (4) | 4 (5) | 8 (8) | 7 (7) | 23 (23) | 5 (4) | 19 (19) | 20 (20) | 16 (16) | 53 (53) | 46 (46) | 54 (54) | 122 (121) | 73 (73) | 171 (172) | 616 (901) | 316 (316) | 546 (418) |
 
 ## ss_cold
 
@@ -60,11 +61,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=1.4248380253e-02, cal_shunt_off_leak_na=9.3525187594e-04, odt_chord_045=5.5990845247e+01, odt_chord_085=5.5526792644e+01, ec_0p45=2.7218666791e+02, ec_0p55=2.6987514084e+02, ec_0p65=2.6819700179e+02, ec_0p75=2.6712167850e+02, ec_0p85=2.6664451545e+02, ec_0p95=2.6678787969e+02, ec_1p05=2.6760617351e+02, ec_1p15=2.6919654693e+02, ec_1p26=2.7203194563e+02, esd_c_ff_085=2.6664451545e+02, esd_c_min_ff=2.6664451545e+02, esd_c_max_ff=2.7218666791e+02, or_0p45=5.6951778843e+01, or_0p55=5.6608598154e+01, or_0p65=5.6309753665e+01, or_0p75=5.6047159015e+01, or_0p85=5.5814489093e+01, or_0p95=5.5606780922e+01, or_1p05=5.5420118171e+01, or_1p15=5.5242145872e+01, or_1p26=5.4987587372e+01, odt_r_085=5.5814489093e+01, odt_r_min=5.4987587372e+01, odt_r_max=5.6951778843e+01, odt_c_on_ff=4.7698584435e+01, odt_c_off_ff=8.8212329790e+02, sr_0p45=2.4942844217e+01, sr_0p55=2.6340130778e+01, sr_0p65=2.8024305067e+01, sr_0p75=3.0094403545e+01, sr_0p85=3.2700446042e+01, sr_0p95=3.6081243417e+01, sr_1p05=4.0641943432e+01, sr_1p15=4.7132474886e+01, sr_1p26=5.8452767366e+01, cal_ron_085=3.2700446042e+01, cal_ron_max=5.8452767366e+01, shunt_r_lo=3.7586599017e+01, shunt_r_mid=4.4614708485e+01, shunt_r_hi=5.5984714598e+01, cal_c_pad_ff=3.9300565616e+01, cal_c_off_ff=2.1991986713e+01, cal_c_loaded_ff=3.0076962897e+02, fe_c_total_ff=6.3245405803e+02, fe_r_total=5.5893723710e+01, cal_bw_min_ghz=1.2089260000e+01
   - row odt_termination met: 55.81449 ohm (at least 40, at most 57) at ss_cold temp=-40.0
   - row odt_termination_cold met: 55.81449 ohm (at least 40, at most 57) at ss_cold temp=-40.0
-- **bgr** (missed: bgr_ibias_min, 3 CPU s, 3 s):
-  - vbg_v=1.199, vbg_err_pct=-0.080338, ibias_dac_ua=7.025, ibias_dqs_ua=7.025, ibias_min_ua=7.025, ibias_max_ua=7.025, idd_ua=30.886, power_uw=52.815, vbg_line_mv=0.85203, ibias_line_pct=0.18922
-  - row bgr_vbg met: -0.08033822 % (at least -1, at most 1) at ss_cold
-  - row bgr_ibias_min missed: 7.024983 uA (at least 9) at ss_cold
-  - row bgr_ibias_max met: 7.024983 uA (at most 11) at ss_cold
+- **bgr** (missed: bgr_ibias_min, 2 CPU s, 2 s):
+  - vbg_v=1.1969300256e+00, vbg_err_pct=-2.558311987e-01, ibias_dac_ua=6.9827827024e+00, ibias_dqs_ua=6.9827827024e+00, ibias_min_ua=6.9827827024e+00, ibias_max_ua=6.9827827024e+00, idd_ua=3.5010367361e+01, power_uw=5.9867728187e+01, vbg_line_mv=8.8152093295e-01, ibias_line_pct=2.0009649413e-01
+  - row bgr_vbg met: -0.2558312 % (at least -1, at most 1) at ss_cold temp=-40.0
+  - row bgr_ibias_min missed: 6.982783 uA (at least 9) at ss_cold temp=-40.0
+  - row bgr_ibias_max met: 6.982783 uA (at most 11) at ss_cold temp=-40.0
 - **vref** (ok, 4 CPU s, 4 s):
   - vref_frac_00=0.579999, vref_mv_00=661.199, vref_frac_01=0.583749, vref_mv_01=665.474, vref_frac_02=0.587499, vref_mv_02=669.749, vref_frac_03=0.591249, vref_mv_03=674.024, vref_frac_04=0.594999, vref_mv_04=678.299, vref_frac_05=0.598749, vref_mv_05=682.574, vref_frac_06=0.602499, vref_mv_06=686.849, vref_frac_07=0.606249, vref_mv_07=691.124, vref_frac_08=0.610001, vref_mv_08=695.401, vref_frac_09=0.613749, vref_mv_09=699.674, vref_frac_10=0.617499, vref_mv_10=703.949, vref_frac_11=0.621249, vref_mv_11=708.224, vref_frac_12=0.624999, vref_mv_12=712.498, vref_frac_13=0.628749, vref_mv_13=716.773, vref_frac_14=0.632499, vref_mv_14=721.048, vref_frac_15=0.636249, vref_mv_15=725.324, vref_frac_16=0.639999, vref_mv_16=729.598, vref_frac_17=0.643749, vref_mv_17=733.873, vref_frac_18=0.647499, vref_mv_18=738.148, vref_frac_19=0.651249, vref_mv_19=742.423, vref_frac_20=0.654999, vref_mv_20=746.699, vref_frac_21=0.658749, vref_mv_21=750.973, vref_frac_22=0.662499, vref_mv_22=755.249, vref_frac_23=0.666249, vref_mv_23=759.524, vref_frac_24=0.669999, vref_mv_24=763.798, vref_frac_25=0.673749, vref_mv_25=768.073, vref_frac_26=0.677499, vref_mv_26=772.348, vref_frac_27=0.681249, vref_mv_27=776.623, vref_frac_28=0.684999, vref_mv_28=780.898, vref_frac_29=0.688749, vref_mv_29=785.173, vref_frac_30=0.692499, vref_mv_30=789.448, vref_frac_31=0.696249, vref_mv_31=793.723, vref_frac_32=0.699999, vref_mv_32=797.998, vref_frac_33=0.703749, vref_mv_33=802.273, vref_frac_34=0.707499, vref_mv_34=806.548, vref_frac_35=0.711249, vref_mv_35=810.823, vref_frac_36=0.714999, vref_mv_36=815.098, vref_frac_37=0.718749, vref_mv_37=819.373, vref_frac_38=0.722499, vref_mv_38=823.648, vref_frac_39=0.726249, vref_mv_39=827.923, vref_frac_40=0.729999, vref_mv_40=832.198, vref_frac_41=0.733749, vref_mv_41=836.473, vref_frac_42=0.737499, vref_mv_42=840.748, vref_frac_43=0.741249, vref_mv_43=845.023, vref_frac_44=0.744999, vref_mv_44=849.298, vref_frac_45=0.748749, vref_mv_45=853.574, vref_frac_46=0.752499, vref_mv_46=857.849, vref_frac_47=0.756249, vref_mv_47=862.124, vref_frac_48=0.759999, vref_mv_48=866.399, vref_frac_49=0.763749, vref_mv_49=870.674, vref_frac_50=0.767499, vref_mv_50=874.949, vref_frac_51=0.771249, vref_mv_51=879.224, vref_frac_52=0.774999, vref_mv_52=883.499, vref_frac_53=0.778749, vref_mv_53=887.774, vref_frac_54=0.782499, vref_mv_54=892.049, vref_frac_55=0.786249, vref_mv_55=896.324, vref_frac_56=0.789999, vref_mv_56=900.599, vref_frac_57=0.793749, vref_mv_57=904.874, vref_frac_58=0.797499, vref_mv_58=909.149, vref_frac_59=0.801249, vref_mv_59=913.424, vref_frac_60=0.804999, vref_mv_60=917.699, vref_frac_61=0.808749, vref_mv_61=921.974, vref_frac_62=0.812499, vref_mv_62=926.249, vref_frac_63=0.816249, vref_mv_63=930.524, frac_code0=5.7999903214e-01, frac_code63=8.1624892613e-01, frac_reset=7.0749863383e-01, step_lsb_min=9.9948150870e-01, step_lsb_max=1.0004555890e+00, step_err_max_pct=5.1849130345e-02, step_mv_min=4.2727834497e+00, step_mv_max=4.2769476430e+00, level_err_max_lsb=3.7251424381e-04, string_ua=7.6058841445e+00, string_uw=8.6707079247e+00, rout_kohm=6.7636780819e+01
 - **dqs_rx** (ok, 6 CPU s, 6 s):
@@ -75,11 +76,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - x_tr=5.287572e-11, x_ts=5.471417e-11, x_h1=1.641060e+00, x_h3=6.221023e-02, x_e1=4.093402e-14, x_e4=3.519078e-13, tset_cm061_ps=54.7142, treset_cm061_ps=52.8757, hold_cm061_mv=68.94, tset_cm084_ps=48.7493, treset_cm084_ps=47.2853, hold_cm084_mv=66.592, tset_cm107_ps=56.7808, treset_cm107_ps=54.9484, hold_cm107_mv=60.8622, cin_sb_q0_ff=9.91601, cin_rb_q0_ff=9.9509, cin_sb_q1_ff=9.95062, cin_rb_q1_ff=9.91604, tset_ps=56.7808, treset_ps=54.9484, hold_mv=68.94, load_diff_ff=0.0348898, e_sr_fj=78.4125
 - **xbar_design** (ok, 20 CPU s, 20 s):
   - failures=0, missed=0, tpd_ps=143, tset_ps=258, cin_s_ff=23.9508
-- **bgr_ramp** (ok, 17 CPU s, 17 s):
-  - vbg_us=22.374, ibias_dac_us=20.824, ibias_dqs_us=20.824, start_us=22.374, started=1, vbg_end_v=1.199, ibias_end_ua=7.025, start_slow_us=820.47, started_slow=1
-  - vbg_us=19.475, ibias_dac_us=16.825, ibias_dqs_us=16.825, start_us=19.475, started=1, vbg_end_v=1.1919, ibias_end_ua=10.757, start_slow_us=825.92, started_slow=1
-  - row bgr_startup met: 22.37395 us (at most 50) at ss_cold temp=-40; 2 values from 19.475 to 22.374
-  - row bgr_startup_slow met: 825.925 us (at most 1050) at ss_cold temp=105; 2 values from 820.47 to 825.92
+- **bgr_ramp** (ok, 5 CPU s, 5 s):
+  - vbg_us=3.0621195444e+01, ibias_dac_us=2.8871195444e+01, ibias_dqs_us=2.8871195444e+01, start_us=3.0621195444e+01, started=1.0000000000e+00, vbg_end_v=1.1969300256e+00, ibias_end_ua=6.9827826979e+00, start_slow_us=8.2997119544e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 30.6212 us (at most 50) at ss_cold temp=-40.0
+  - row bgr_startup_slow met: 829.9712 us (at most 1050) at ss_cold temp=-40.0
 - **rdac6** (ok, 18 CPU s, 17 s):
   - vo=5.154100e-01, ih=-4.965334e-13, il=1.426260e-11, range_vref070_mv=184.582, step_vref070_mv=5.8658, dnl_vref070_pct=0.697507, range_vref084_mv=184.58, step_vref084_mv=5.866, dnl_vref084_pct=0.601403, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.633106, x_ts=5.417070e-06, range_mv=184.58, step_mv=5.867, step_min_mv=5.819, dnl_pct=0.697507, fs_err_pct=0.00270871, i_vhi_ua=0.273272, i_vlo_ua=0.273272, settle_us=5.31707
 - **loop_design** (ok, 28 CPU s, 28 s):
@@ -130,11 +130,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=1.7603030145e-02, cal_shunt_off_leak_na=1.0340617251e-03, odt_chord_045=5.3899136447e+01, odt_chord_085=5.3767723264e+01, ec_0p45=2.7001991363e+02, ec_0p55=2.6750662785e+02, ec_0p65=2.6559137479e+02, ec_0p75=2.6423400773e+02, ec_0p85=2.6341662523e+02, ec_0p95=2.6314277437e+02, ec_1p05=2.6343926227e+02, ec_1p15=2.6436121735e+02, ec_1p26=2.6621082769e+02, esd_c_ff_085=2.6341662523e+02, esd_c_min_ff=2.6314277437e+02, esd_c_max_ff=2.7001991363e+02, or_0p45=5.4187427193e+01, or_0p55=5.4107304520e+01, or_0p65=5.4031817925e+01, or_0p75=5.3960553385e+01, or_0p85=5.3893147129e+01, or_0p95=5.3829278643e+01, or_1p05=5.3768664949e+01, or_1p15=5.3711055990e+01, or_1p26=5.3650893959e+01, odt_r_085=5.3893147129e+01, odt_r_min=5.3650893959e+01, odt_r_max=5.4187427193e+01, odt_c_on_ff=3.1748756671e+01, odt_c_off_ff=8.4778068947e+02, sr_0p45=2.4942844217e+01, sr_0p55=2.6340130778e+01, sr_0p65=2.8024305067e+01, sr_0p75=3.0094403545e+01, sr_0p85=3.2700446042e+01, sr_0p95=3.6081243417e+01, sr_1p05=4.0641943432e+01, sr_1p15=4.7132474886e+01, sr_1p26=5.8452767366e+01, cal_ron_085=3.2700446042e+01, cal_ron_max=5.8452767366e+01, shunt_r_lo=4.0790135015e+01, shunt_r_mid=5.0853980842e+01, shunt_r_hi=6.9718587629e+01, cal_c_pad_ff=3.9300565616e+01, cal_c_off_ff=2.1991986713e+01, cal_c_loaded_ff=3.0076962897e+02, fe_c_total_ff=6.1330848618e+02, fe_r_total=5.4001081649e+01, cal_bw_min_ghz=1.2089260000e+01
   - row odt_termination met: 53.89315 ohm (at least 40, at most 57) at ss_cold_vqhi temp=-40.0
   - row odt_termination_cold met: 53.89315 ohm (at least 40, at most 57) at ss_cold_vqhi temp=-40.0
-- **bgr** (missed: bgr_ibias_min, 2 CPU s, 3 s):
-  - vbg_v=1.199, vbg_err_pct=-0.080338, ibias_dac_ua=7.025, ibias_dqs_ua=7.025, ibias_min_ua=7.025, ibias_max_ua=7.025, idd_ua=30.886, power_uw=52.815, vbg_line_mv=0.85203, ibias_line_pct=0.18922
-  - row bgr_vbg met: -0.08033822 % (at least -1, at most 1) at ss_cold_vqhi
-  - row bgr_ibias_min missed: 7.024983 uA (at least 9) at ss_cold_vqhi
-  - row bgr_ibias_max met: 7.024983 uA (at most 11) at ss_cold_vqhi
+- **bgr** (missed: bgr_ibias_min, 1 CPU s, 2 s):
+  - vbg_v=1.1969300256e+00, vbg_err_pct=-2.558311987e-01, ibias_dac_ua=6.9827827024e+00, ibias_dqs_ua=6.9827827024e+00, ibias_min_ua=6.9827827024e+00, ibias_max_ua=6.9827827024e+00, idd_ua=3.5010367361e+01, power_uw=5.9867728187e+01, vbg_line_mv=8.8152093295e-01, ibias_line_pct=2.0009649413e-01
+  - row bgr_vbg met: -0.2558312 % (at least -1, at most 1) at ss_cold_vqhi temp=-40.0
+  - row bgr_ibias_min missed: 6.982783 uA (at least 9) at ss_cold_vqhi temp=-40.0
+  - row bgr_ibias_max met: 6.982783 uA (at most 11) at ss_cold_vqhi temp=-40.0
 - **vref** (ok, 3 CPU s, 3 s):
   - vref_frac_00=0.579999, vref_mv_00=730.799, vref_frac_01=0.583749, vref_mv_01=735.524, vref_frac_02=0.587499, vref_mv_02=740.249, vref_frac_03=0.591249, vref_mv_03=744.974, vref_frac_04=0.594999, vref_mv_04=749.698, vref_frac_05=0.598749, vref_mv_05=754.424, vref_frac_06=0.602499, vref_mv_06=759.148, vref_frac_07=0.606249, vref_mv_07=763.873, vref_frac_08=0.609999, vref_mv_08=768.598, vref_frac_09=0.613749, vref_mv_09=773.323, vref_frac_10=0.617499, vref_mv_10=778.048, vref_frac_11=0.621249, vref_mv_11=782.773, vref_frac_12=0.624999, vref_mv_12=787.498, vref_frac_13=0.628749, vref_mv_13=792.224, vref_frac_14=0.632499, vref_mv_14=796.948, vref_frac_15=0.636249, vref_mv_15=801.673, vref_frac_16=0.639999, vref_mv_16=806.398, vref_frac_17=0.643749, vref_mv_17=811.123, vref_frac_18=0.647499, vref_mv_18=815.848, vref_frac_19=0.651249, vref_mv_19=820.573, vref_frac_20=0.654999, vref_mv_20=825.298, vref_frac_21=0.658749, vref_mv_21=830.023, vref_frac_22=0.662499, vref_mv_22=834.748, vref_frac_23=0.66625, vref_mv_23=839.475, vref_frac_24=0.669999, vref_mv_24=844.198, vref_frac_25=0.673749, vref_mv_25=848.923, vref_frac_26=0.677499, vref_mv_26=853.648, vref_frac_27=0.681249, vref_mv_27=858.373, vref_frac_28=0.684999, vref_mv_28=863.098, vref_frac_29=0.688749, vref_mv_29=867.823, vref_frac_30=0.692499, vref_mv_30=872.548, vref_frac_31=0.696249, vref_mv_31=877.273, vref_frac_32=0.699999, vref_mv_32=881.998, vref_frac_33=0.703749, vref_mv_33=886.723, vref_frac_34=0.707499, vref_mv_34=891.448, vref_frac_35=0.711249, vref_mv_35=896.173, vref_frac_36=0.714999, vref_mv_36=900.898, vref_frac_37=0.718749, vref_mv_37=905.623, vref_frac_38=0.722499, vref_mv_38=910.348, vref_frac_39=0.726249, vref_mv_39=915.073, vref_frac_40=0.729999, vref_mv_40=919.798, vref_frac_41=0.733749, vref_mv_41=924.523, vref_frac_42=0.737499, vref_mv_42=929.248, vref_frac_43=0.741249, vref_mv_43=933.973, vref_frac_44=0.744999, vref_mv_44=938.698, vref_frac_45=0.748749, vref_mv_45=943.423, vref_frac_46=0.752499, vref_mv_46=948.148, vref_frac_47=0.756249, vref_mv_47=952.873, vref_frac_48=0.759999, vref_mv_48=957.598, vref_frac_49=0.763749, vref_mv_49=962.323, vref_frac_50=0.767499, vref_mv_50=967.048, vref_frac_51=0.771249, vref_mv_51=971.773, vref_frac_52=0.774999, vref_mv_52=976.498, vref_frac_53=0.778749, vref_mv_53=981.223, vref_frac_54=0.782499, vref_mv_54=985.948, vref_frac_55=0.786249, vref_mv_55=990.673, vref_frac_56=0.789999, vref_mv_56=995.399, vref_frac_57=0.793749, vref_mv_57=1000.12, vref_frac_58=0.797499, vref_mv_58=1004.85, vref_frac_59=0.801249, vref_mv_59=1009.57, vref_frac_60=0.804999, vref_mv_60=1014.3, vref_frac_61=0.808749, vref_mv_61=1019.02, vref_frac_62=0.812499, vref_mv_62=1023.75, vref_frac_63=0.816249, vref_mv_63=1028.47, frac_code0=5.7999891752e-01, frac_code63=8.1624892282e-01, frac_reset=7.0749866059e-01, step_lsb_min=9.9971098533e-01, step_lsb_max=1.0002869439e+00, step_err_max_pct=2.8901466887e-02, step_mv_min=4.7236344057e+00, step_mv_max=4.7263558099e+00, level_err_max_lsb=3.6322997135e-04, string_ua=8.4065035331e+00, string_uw=1.0592194452e+01, rout_kohm=5.4333739186e+01
 - **dqs_rx** (ok, 6 CPU s, 6 s):
@@ -145,11 +145,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - x_tr=5.287572e-11, x_ts=5.471417e-11, x_h1=1.641060e+00, x_h3=6.221023e-02, x_e1=4.093402e-14, x_e4=3.519078e-13, tset_cm061_ps=54.7142, treset_cm061_ps=52.8757, hold_cm061_mv=68.94, tset_cm084_ps=48.7493, treset_cm084_ps=47.2853, hold_cm084_mv=66.592, tset_cm107_ps=56.7808, treset_cm107_ps=54.9484, hold_cm107_mv=60.8622, cin_sb_q0_ff=9.91601, cin_rb_q0_ff=9.9509, cin_sb_q1_ff=9.95062, cin_rb_q1_ff=9.91604, tset_ps=56.7808, treset_ps=54.9484, hold_mv=68.94, load_diff_ff=0.0348898, e_sr_fj=78.4125
 - **xbar_design** (ok, 17 CPU s, 16 s):
   - failures=0, missed=0, tpd_ps=143, tset_ps=258, cin_s_ff=23.9508
-- **bgr_ramp** (ok, 18 CPU s, 17 s):
-  - vbg_us=22.374, ibias_dac_us=20.824, ibias_dqs_us=20.824, start_us=22.374, started=1, vbg_end_v=1.199, ibias_end_ua=7.025, start_slow_us=820.47, started_slow=1
-  - vbg_us=19.475, ibias_dac_us=16.825, ibias_dqs_us=16.825, start_us=19.475, started=1, vbg_end_v=1.1919, ibias_end_ua=10.757, start_slow_us=825.92, started_slow=1
-  - row bgr_startup met: 22.37395 us (at most 50) at ss_cold_vqhi temp=-40; 2 values from 19.475 to 22.374
-  - row bgr_startup_slow met: 825.925 us (at most 1050) at ss_cold_vqhi temp=105; 2 values from 820.47 to 825.92
+- **bgr_ramp** (ok, 5 CPU s, 6 s):
+  - vbg_us=3.0621195444e+01, ibias_dac_us=2.8871195444e+01, ibias_dqs_us=2.8871195444e+01, start_us=3.0621195444e+01, started=1.0000000000e+00, vbg_end_v=1.1969300256e+00, ibias_end_ua=6.9827826979e+00, start_slow_us=8.2997119544e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 30.6212 us (at most 50) at ss_cold_vqhi temp=-40.0
+  - row bgr_startup_slow met: 829.9712 us (at most 1050) at ss_cold_vqhi temp=-40.0
 - **rdac6** (ok, 18 CPU s, 18 s):
   - vo=5.154100e-01, ih=-4.965334e-13, il=1.426260e-11, range_vref070_mv=184.582, step_vref070_mv=5.8658, dnl_vref070_pct=0.697507, range_vref084_mv=184.58, step_vref084_mv=5.866, dnl_vref084_pct=0.601403, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.633106, x_ts=5.417070e-06, range_mv=184.58, step_mv=5.867, step_min_mv=5.819, dnl_pct=0.697507, fs_err_pct=0.00270871, i_vhi_ua=0.273272, i_vlo_ua=0.273272, settle_us=5.31707
 - **loop_design** (ok, 23 CPU s, 23 s):
@@ -201,11 +200,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.1166470266e+02, cal_shunt_off_leak_na=3.1104518960e-01, odt_chord_045=5.5325416427e+01, odt_chord_085=5.5274456132e+01, ec_0p45=2.8581347833e+02, ec_0p55=2.8280971396e+02, ec_0p65=2.8068639100e+02, ec_0p75=2.7939172812e+02, ec_0p85=2.7892050988e+02, ec_0p95=2.7931694323e+02, ec_1p05=2.8068729850e+02, ec_1p15=2.8322857216e+02, ec_1p26=2.8779978626e+02, esd_c_ff_085=2.7892050988e+02, esd_c_min_ff=2.7892050988e+02, esd_c_max_ff=2.8779978626e+02, or_0p45=5.5432249714e+01, or_0p55=5.5404436270e+01, or_0p65=5.5377319554e+01, or_0p75=5.5350871713e+01, or_0p85=5.5325066446e+01, or_0p95=5.5299878897e+01, or_1p05=5.5275285561e+01, or_1p15=5.5251264194e+01, or_1p26=5.5225476222e+01, odt_r_085=5.5325066446e+01, odt_r_min=5.5225476222e+01, odt_r_max=5.5432249714e+01, odt_c_on_ff=2.7544118139e+01, odt_c_off_ff=8.7052049999e+02, sr_0p45=4.6661882117e+01, sr_0p55=4.8859583989e+01, sr_0p65=5.1385237040e+01, sr_0p75=5.4330667705e+01, sr_0p85=5.7825237513e+01, sr_0p95=6.2057724795e+01, sr_1p05=6.7316404921e+01, sr_1p15=7.4069801717e+01, sr_1p26=8.4241251779e+01, cal_ron_085=5.7825237513e+01, cal_ron_max=8.4241251779e+01, shunt_r_lo=7.1347100672e+01, shunt_r_mid=8.5622152132e+01, shunt_r_hi=1.0919295736e+02, cal_c_pad_ff=5.2844661277e+01, cal_c_off_ff=2.5997547404e+01, cal_c_loaded_ff=2.9937274097e+02, fe_c_total_ff=6.2427318625e+02, fe_r_total=5.5371272497e+01, cal_bw_min_ghz=8.4159290000e+00
   - row odt_termination met: 55.32507 ohm (at least 40, at most 57) at ss_hot_vqhi temp=105.0
   - row odt_termination_cold met: 55.32507 ohm (at least 40, at most 57) at ss_hot_vqhi temp=105.0
-- **bgr** (ok, 2 CPU s, 3 s):
-  - vbg_v=1.1919, vbg_err_pct=-0.67303, ibias_dac_ua=10.757, ibias_dqs_ua=10.757, ibias_min_ua=10.757, ibias_max_ua=10.757, idd_ua=47.371, power_uw=81.004, vbg_line_mv=0.64568, ibias_line_pct=0.019638
-  - row bgr_vbg met: -0.6730305 % (at least -1, at most 1) at ss_hot_vqhi
-  - row bgr_ibias_min met: 10.75662 uA (at least 9) at ss_hot_vqhi
-  - row bgr_ibias_max met: 10.75662 uA (at most 11) at ss_hot_vqhi
+- **bgr** (ok, 1 CPU s, 1 s):
+  - vbg_v=1.1952608559e+00, vbg_err_pct=-3.949286772e-01, ibias_dac_ua=1.0818544540e+01, ibias_dqs_ua=1.0818544540e+01, ibias_min_ua=1.0818544540e+01, ibias_max_ua=1.0818544540e+01, idd_ua=5.4403152046e+01, power_uw=9.3029389998e+01, vbg_line_mv=6.4489736055e-01, ibias_line_pct=1.5268338005e-02
+  - row bgr_vbg met: -0.3949287 % (at least -1, at most 1) at ss_hot_vqhi temp=105.0
+  - row bgr_ibias_min met: 10.81854 uA (at least 9) at ss_hot_vqhi temp=105.0
+  - row bgr_ibias_max met: 10.81854 uA (at most 11) at ss_hot_vqhi temp=105.0
 - **vref** (ok, 4 CPU s, 4 s):
   - vref_frac_00=0.580001, vref_mv_00=730.801, vref_frac_01=0.583751, vref_mv_01=735.526, vref_frac_02=0.587501, vref_mv_02=740.251, vref_frac_03=0.591251, vref_mv_03=744.976, vref_frac_04=0.595001, vref_mv_04=749.701, vref_frac_05=0.59875, vref_mv_05=754.426, vref_frac_06=0.6025, vref_mv_06=759.151, vref_frac_07=0.60625, vref_mv_07=763.875, vref_frac_08=0.61, vref_mv_08=768.601, vref_frac_09=0.61375, vref_mv_09=773.326, vref_frac_10=0.6175, vref_mv_10=778.05, vref_frac_11=0.62125, vref_mv_11=782.775, vref_frac_12=0.625, vref_mv_12=787.5, vref_frac_13=0.62875, vref_mv_13=792.225, vref_frac_14=0.6325, vref_mv_14=796.95, vref_frac_15=0.63625, vref_mv_15=801.675, vref_frac_16=0.64, vref_mv_16=806.4, vref_frac_17=0.64375, vref_mv_17=811.125, vref_frac_18=0.6475, vref_mv_18=815.85, vref_frac_19=0.65125, vref_mv_19=820.575, vref_frac_20=0.655, vref_mv_20=825.3, vref_frac_21=0.65875, vref_mv_21=830.026, vref_frac_22=0.6625, vref_mv_22=834.75, vref_frac_23=0.66625, vref_mv_23=839.475, vref_frac_24=0.67, vref_mv_24=844.2, vref_frac_25=0.67375, vref_mv_25=848.925, vref_frac_26=0.6775, vref_mv_26=853.65, vref_frac_27=0.68125, vref_mv_27=858.375, vref_frac_28=0.685, vref_mv_28=863.1, vref_frac_29=0.68875, vref_mv_29=867.825, vref_frac_30=0.6925, vref_mv_30=872.55, vref_frac_31=0.69625, vref_mv_31=877.275, vref_frac_32=0.7, vref_mv_32=882, vref_frac_33=0.70375, vref_mv_33=886.725, vref_frac_34=0.7075, vref_mv_34=891.45, vref_frac_35=0.71125, vref_mv_35=896.175, vref_frac_36=0.715, vref_mv_36=900.9, vref_frac_37=0.71875, vref_mv_37=905.625, vref_frac_38=0.7225, vref_mv_38=910.35, vref_frac_39=0.72625, vref_mv_39=915.075, vref_frac_40=0.73, vref_mv_40=919.8, vref_frac_41=0.73375, vref_mv_41=924.525, vref_frac_42=0.7375, vref_mv_42=929.25, vref_frac_43=0.74125, vref_mv_43=933.975, vref_frac_44=0.745, vref_mv_44=938.7, vref_frac_45=0.74875, vref_mv_45=943.425, vref_frac_46=0.7525, vref_mv_46=948.15, vref_frac_47=0.75625, vref_mv_47=952.875, vref_frac_48=0.76, vref_mv_48=957.6, vref_frac_49=0.76375, vref_mv_49=962.325, vref_frac_50=0.7675, vref_mv_50=967.05, vref_frac_51=0.77125, vref_mv_51=971.775, vref_frac_52=0.775, vref_mv_52=976.5, vref_frac_53=0.77875, vref_mv_53=981.225, vref_frac_54=0.7825, vref_mv_54=985.95, vref_frac_55=0.78625, vref_mv_55=990.675, vref_frac_56=0.79, vref_mv_56=995.4, vref_frac_57=0.79375, vref_mv_57=1000.12, vref_frac_58=0.7975, vref_mv_58=1004.85, vref_frac_59=0.80125, vref_mv_59=1009.57, vref_frac_60=0.805, vref_mv_60=1014.3, vref_frac_61=0.80875, vref_mv_61=1019.02, vref_frac_62=0.8125, vref_mv_62=1023.75, vref_frac_63=0.81625, vref_mv_63=1028.47, frac_code0=5.8000074529e-01, frac_code63=8.1624991560e-01, frac_reset=7.0750016438e-01, step_lsb_min=9.9994175080e-01, step_lsb_max=1.0000463300e+00, step_err_max_pct=5.8249195059e-03, step_mv_min=4.7247247726e+00, step_mv_max=4.7252189091e+00, level_err_max_lsb=1.9874427073e-04, string_ua=8.0554479151e+00, string_uw=1.0149864373e+01, rout_kohm=5.2236920438e+01
 - **dqs_rx** (ok, 4 CPU s, 4 s):
@@ -216,11 +215,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - x_tr=4.734233e-11, x_ts=4.396854e-11, x_h1=1.627367e+00, x_h3=6.955417e-02, x_e1=4.305208e-14, x_e4=3.631437e-13, tset_cm061_ps=43.9685, treset_cm061_ps=47.3423, hold_cm061_mv=82.633, tset_cm084_ps=43.3063, treset_cm084_ps=46.7651, hold_cm084_mv=80.078, tset_cm107_ps=46.0762, treset_cm107_ps=49.3309, hold_cm107_mv=71.285, cin_sb_q0_ff=9.77525, cin_rb_q0_ff=9.70614, cin_sb_q1_ff=9.70531, cin_rb_q1_ff=9.77534, tset_ps=46.0762, treset_ps=49.3309, hold_mv=82.633, load_diff_ff=0.0700332, e_sr_fj=80.2927
 - **xbar_design** (ok, 14 CPU s, 14 s):
   - failures=0, missed=0, tpd_ps=153, tset_ps=292, cin_s_ff=23.3369
-- **bgr_ramp** (ok, 15 CPU s, 14 s):
-  - vbg_us=22.374, ibias_dac_us=20.824, ibias_dqs_us=20.824, start_us=22.374, started=1, vbg_end_v=1.199, ibias_end_ua=7.025, start_slow_us=820.47, started_slow=1
-  - vbg_us=19.475, ibias_dac_us=16.825, ibias_dqs_us=16.825, start_us=19.475, started=1, vbg_end_v=1.1919, ibias_end_ua=10.757, start_slow_us=825.92, started_slow=1
-  - row bgr_startup met: 22.37395 us (at most 50) at ss_hot_vqhi temp=-40; 2 values from 19.475 to 22.374
-  - row bgr_startup_slow met: 825.925 us (at most 1050) at ss_hot_vqhi temp=105; 2 values from 820.47 to 825.92
+- **bgr_ramp** (ok, 5 CPU s, 5 s):
+  - vbg_us=2.6275000000e+01, ibias_dac_us=2.4375000000e+01, ibias_dqs_us=2.4375000000e+01, start_us=2.6275000000e+01, started=1.0000000000e+00, vbg_end_v=1.1952608559e+00, ibias_end_ua=1.0818544567e+01, start_slow_us=8.2712500000e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 26.275 us (at most 50) at ss_hot_vqhi temp=105.0
+  - row bgr_startup_slow met: 827.125 us (at most 1050) at ss_hot_vqhi temp=105.0
 - **rdac6** (ok, 19 CPU s, 19 s):
   - vo=5.154100e-01, ih=-7.955413e-11, il=-1.260572e-10, range_vref070_mv=184.586, step_vref070_mv=5.8631, dnl_vref070_pct=0.432368, range_vref084_mv=184.59, step_vref084_mv=5.865, dnl_vref084_pct=0.537543, range_vref098_mv=184.59, step_vref098_mv=5.868, dnl_vref098_pct=0.568259, x_ts=5.833928e-06, range_mv=184.586, step_mv=5.868, step_min_mv=5.8267, dnl_pct=0.568259, fs_err_pct=0.00108348, i_vhi_ua=0.253702, i_vlo_ua=0.25349, settle_us=5.73393
 - **loop_design** (ok, 21 CPU s, 21 s):
@@ -272,11 +270,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.3409349598e+03, cal_shunt_off_leak_na=1.5279828514e+00, odt_chord_045=4.2423431843e+01, odt_chord_085=4.2382404473e+01, ec_0p45=2.3383249113e+02, ec_0p55=2.3198420322e+02, ec_0p65=2.3081687096e+02, ec_0p75=2.3030132999e+02, ec_0p85=2.3044534812e+02, ec_0p95=2.3129721873e+02, ec_1p05=2.3295755805e+02, ec_1p15=2.3560489765e+02, ec_1p26=2.4003344903e+02, esd_c_ff_085=2.3044534812e+02, esd_c_min_ff=2.3030132999e+02, esd_c_max_ff=2.4003344903e+02, or_0p45=4.2509067977e+01, or_0p55=4.2486931018e+01, or_0p65=4.2465273213e+01, or_0p75=4.2444078231e+01, or_0p85=4.2423330512e+01, or_0p95=4.2403015231e+01, or_1p05=4.2383118246e+01, or_1p15=4.2363626070e+01, or_1p26=4.2342636882e+01, odt_r_085=4.2423330512e+01, odt_r_min=4.2342636882e+01, odt_r_max=4.2509067977e+01, odt_c_on_ff=2.1678879850e+01, odt_c_off_ff=7.8976925337e+02, sr_0p45=3.8750352871e+01, sr_0p55=4.0053848593e+01, sr_0p65=4.1494674567e+01, sr_0p75=4.3103208170e+01, sr_0p85=4.4919304900e+01, sr_0p95=4.6996381176e+01, sr_1p05=4.9407825621e+01, sr_1p15=5.2257533015e+01, sr_1p26=5.6082955430e+01, cal_ron_085=4.4919304900e+01, cal_ron_max=5.6082955430e+01, shunt_r_lo=5.5858404011e+01, shunt_r_mid=6.3739590991e+01, shunt_r_hi=7.5151462682e+01, cal_c_pad_ff=5.2114206335e+01, cal_c_off_ff=2.7189336398e+01, cal_c_loaded_ff=2.9510812956e+02, fe_c_total_ff=5.6535869087e+02, fe_r_total=4.2554543752e+01, cal_bw_min_ghz=1.2838200000e+01
   - row odt_termination met: 42.42333 ohm (at least 40, at most 57) at ff_hot temp=105.0
   - row odt_termination_cold met: 42.42333 ohm (at least 40, at most 57) at ff_hot temp=105.0
-- **bgr** (missed: bgr_ibias_max, 2 CPU s, 3 s):
-  - vbg_v=1.1976, vbg_err_pct=-0.204, ibias_dac_ua=14.189, ibias_dqs_ua=14.189, ibias_min_ua=14.189, ibias_max_ua=14.189, idd_ua=62.754, power_uw=118.6, vbg_line_mv=0.4368, ibias_line_pct=0.043701
-  - row bgr_vbg met: -0.2040018 % (at least -1, at most 1) at ff_hot
-  - row bgr_ibias_min met: 14.18868 uA (at least 9) at ff_hot
-  - row bgr_ibias_max missed: 14.18868 uA (at most 11) at ff_hot
+- **bgr** (missed: bgr_ibias_max, 1 CPU s, 1 s):
+  - vbg_v=1.2039958179e+00, vbg_err_pct=3.3298482118e-01, ibias_dac_ua=1.4344031643e+01, ibias_dqs_ua=1.4344031643e+01, ibias_min_ua=1.4344031643e+01, ibias_max_ua=1.4344031643e+01, idd_ua=7.2393191523e+01, power_uw=1.3682313198e+02, vbg_line_mv=3.5339450615e-01, ibias_line_pct=2.7242217299e-02
+  - row bgr_vbg met: 0.3329848 % (at least -1, at most 1) at ff_hot temp=105.0
+  - row bgr_ibias_min met: 14.34403 uA (at least 9) at ff_hot temp=105.0
+  - row bgr_ibias_max missed: 14.34403 uA (at most 11) at ff_hot temp=105.0
 - **vref** (ok, 4 CPU s, 4 s):
   - vref_frac_00=0.580003, vref_mv_00=730.803, vref_frac_01=0.583752, vref_mv_01=735.528, vref_frac_02=0.587502, vref_mv_02=740.253, vref_frac_03=0.591251, vref_mv_03=744.977, vref_frac_04=0.595001, vref_mv_04=749.702, vref_frac_05=0.598751, vref_mv_05=754.427, vref_frac_06=0.602501, vref_mv_06=759.151, vref_frac_07=0.606251, vref_mv_07=763.876, vref_frac_08=0.610001, vref_mv_08=768.601, vref_frac_09=0.613751, vref_mv_09=773.326, vref_frac_10=0.617501, vref_mv_10=778.051, vref_frac_11=0.621251, vref_mv_11=782.776, vref_frac_12=0.625001, vref_mv_12=787.501, vref_frac_13=0.62875, vref_mv_13=792.226, vref_frac_14=0.6325, vref_mv_14=796.951, vref_frac_15=0.63625, vref_mv_15=801.675, vref_frac_16=0.64, vref_mv_16=806.401, vref_frac_17=0.64375, vref_mv_17=811.125, vref_frac_18=0.6475, vref_mv_18=815.85, vref_frac_19=0.65125, vref_mv_19=820.575, vref_frac_20=0.655, vref_mv_20=825.3, vref_frac_21=0.65875, vref_mv_21=830.025, vref_frac_22=0.6625, vref_mv_22=834.75, vref_frac_23=0.66625, vref_mv_23=839.475, vref_frac_24=0.67, vref_mv_24=844.2, vref_frac_25=0.67375, vref_mv_25=848.925, vref_frac_26=0.6775, vref_mv_26=853.65, vref_frac_27=0.68125, vref_mv_27=858.375, vref_frac_28=0.685, vref_mv_28=863.1, vref_frac_29=0.68875, vref_mv_29=867.825, vref_frac_30=0.6925, vref_mv_30=872.55, vref_frac_31=0.69625, vref_mv_31=877.275, vref_frac_32=0.7, vref_mv_32=882, vref_frac_33=0.70375, vref_mv_33=886.725, vref_frac_34=0.7075, vref_mv_34=891.451, vref_frac_35=0.71125, vref_mv_35=896.175, vref_frac_36=0.715, vref_mv_36=900.9, vref_frac_37=0.71875, vref_mv_37=905.625, vref_frac_38=0.7225, vref_mv_38=910.35, vref_frac_39=0.72625, vref_mv_39=915.075, vref_frac_40=0.73, vref_mv_40=919.8, vref_frac_41=0.73375, vref_mv_41=924.525, vref_frac_42=0.7375, vref_mv_42=929.25, vref_frac_43=0.74125, vref_mv_43=933.975, vref_frac_44=0.745, vref_mv_44=938.7, vref_frac_45=0.74875, vref_mv_45=943.425, vref_frac_46=0.7525, vref_mv_46=948.15, vref_frac_47=0.75625, vref_mv_47=952.875, vref_frac_48=0.76, vref_mv_48=957.6, vref_frac_49=0.76375, vref_mv_49=962.325, vref_frac_50=0.7675, vref_mv_50=967.05, vref_frac_51=0.77125, vref_mv_51=971.775, vref_frac_52=0.775, vref_mv_52=976.5, vref_frac_53=0.77875, vref_mv_53=981.225, vref_frac_54=0.7825, vref_mv_54=985.95, vref_frac_55=0.78625, vref_mv_55=990.675, vref_frac_56=0.79, vref_mv_56=995.4, vref_frac_57=0.79375, vref_mv_57=1000.12, vref_frac_58=0.7975, vref_mv_58=1004.85, vref_frac_59=0.80125, vref_mv_59=1009.57, vref_frac_60=0.805, vref_mv_60=1014.3, vref_frac_61=0.80875, vref_mv_61=1019.02, vref_frac_62=0.8125, vref_mv_62=1023.75, vref_frac_63=0.81625, vref_mv_63=1028.47, frac_code0=5.8000263934e-01, frac_code63=8.1624993816e-01, frac_reset=7.0750047212e-01, step_lsb_min=9.9985681974e-01, step_lsb_max=1.0000963022e+00, step_err_max_pct=1.4318025807e-02, step_mv_min=4.7243234733e+00, step_mv_max=4.7254550279e+00, level_err_max_lsb=7.0382508251e-04, string_ua=1.0429503459e+01, string_uw=1.3141174359e+01, rout_kohm=3.9210552232e+01
 - **dqs_rx** (ok, 4 CPU s, 4 s):
@@ -287,11 +285,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - x_tr=3.168803e-11, x_ts=2.994955e-11, x_h1=1.776780e+00, x_h3=7.910412e-02, x_e1=5.593723e-14, x_e4=4.568724e-13, tset_cm061_ps=29.9495, treset_cm061_ps=31.688, hold_cm061_mv=113.22, tset_cm084_ps=29.9519, treset_cm084_ps=31.7368, hold_cm084_mv=113.471, tset_cm107_ps=30.7042, treset_cm107_ps=32.6833, hold_cm107_mv=107.948, cin_sb_q0_ff=11.915, cin_rb_q0_ff=11.0386, cin_sb_q1_ff=11.0379, cin_rb_q1_ff=11.9151, tset_ps=30.7042, treset_ps=32.6833, hold_mv=113.471, load_diff_ff=0.877159, e_sr_fj=105.047
 - **xbar_design** (ok, 14 CPU s, 13 s):
   - failures=0, missed=0, tpd_ps=96, tset_ps=197, cin_s_ff=25.0403
-- **bgr_ramp** (ok, 14 CPU s, 14 s):
-  - vbg_us=16.867, ibias_dac_us=15.617, ibias_dqs_us=15.617, start_us=16.867, started=1, vbg_end_v=1.1993, ibias_end_ua=9.2066, start_slow_us=705.72, started_slow=1
-  - vbg_us=14.805, ibias_dac_us=12.605, ibias_dqs_us=12.605, start_us=14.805, started=1, vbg_end_v=1.1976, ibias_end_ua=14.189, start_slow_us=782.8, started_slow=1
-  - row bgr_startup met: 16.86694 us (at most 50) at ff_hot temp=-40; 2 values from 14.805 to 16.867
-  - row bgr_startup_slow met: 782.8046 us (at most 1050) at ff_hot temp=105; 2 values from 705.72 to 782.8
+- **bgr_ramp** (ok, 6 CPU s, 6 s):
+  - vbg_us=1.8525822761e+01, ibias_dac_us=1.6075822761e+01, ibias_dqs_us=1.6075822761e+01, start_us=1.8525822761e+01, started=1.0000000000e+00, vbg_end_v=1.2039958240e+00, ibias_end_ua=1.4344031805e+01, start_slow_us=7.7722582276e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 18.52582 us (at most 50) at ff_hot temp=105.0
+  - row bgr_startup_slow met: 777.2258 us (at most 1050) at ff_hot temp=105.0
 - **rdac6** (ok, 15 CPU s, 15 s):
   - vo=5.154100e-01, ih=-7.836574e-11, il=-1.222055e-10, range_vref070_mv=184.588, step_vref070_mv=5.8616, dnl_vref070_pct=0.224715, range_vref084_mv=184.59, step_vref084_mv=5.866, dnl_vref084_pct=0.279863, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.351536, x_ts=3.129157e-06, range_mv=184.588, step_mv=5.867, step_min_mv=5.8394, dnl_pct=0.351536, fs_err_pct=0.000541741, i_vhi_ua=0.316761, i_vlo_ua=0.316554, settle_us=3.02916
 - **loop_design** (ok, 19 CPU s, 19 s):
@@ -342,11 +339,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=3.5658970952e+03, cal_shunt_off_leak_na=1.3220013972e+00, odt_chord_045=4.2880694601e+01, odt_chord_085=4.2815841858e+01, ec_0p45=2.3631271260e+02, ec_0p55=2.3475089181e+02, ec_0p65=2.3393362150e+02, ec_0p75=2.3385410989e+02, ec_0p85=2.3455398607e+02, ec_0p95=2.3613517247e+02, ec_1p05=2.3878820135e+02, ec_1p15=2.4285391556e+02, ec_1p26=2.4973056545e+02, esd_c_ff_085=2.3455398607e+02, esd_c_min_ff=2.3385410989e+02, esd_c_max_ff=2.4973056545e+02, or_0p45=4.2997153227e+01, or_0p55=4.2961677132e+01, or_0p65=4.2927221823e+01, or_0p75=4.2893740950e+01, or_0p85=4.2861191060e+01, or_0p95=4.2829531378e+01, or_1p05=4.2798723602e+01, or_1p15=4.2768620886e+01, or_1p26=4.2735709724e+01, odt_r_085=4.2861191060e+01, odt_r_min=4.2735709724e+01, odt_r_max=4.2997153227e+01, odt_c_on_ff=2.5348558855e+01, odt_c_off_ff=8.2528657552e+02, sr_0p45=4.0839056799e+01, sr_0p55=4.2390279917e+01, sr_0p65=4.4135134666e+01, sr_0p75=4.6122589524e+01, sr_0p85=4.8419443683e+01, sr_0p95=5.1119481683e+01, sr_1p05=5.4359197881e+01, sr_1p15=5.8346974564e+01, sr_1p26=6.4010784915e+01, cal_ron_085=4.8419443683e+01, cal_ron_max=6.4010784915e+01, shunt_r_lo=5.9429821214e+01, shunt_r_mid=6.7983203757e+01, shunt_r_hi=8.0359405727e+01, cal_c_pad_ff=5.2138062970e+01, cal_c_off_ff=2.7189336398e+01, cal_c_loaded_ff=2.9459525778e+02, fe_c_total_ff=5.7268823539e+02, fe_r_total=4.2984042868e+01, cal_bw_min_ghz=1.1265110000e+01
   - row odt_termination met: 42.86119 ohm (at least 40, at most 57) at ff_hot_lowv temp=105.0
   - row odt_termination_cold met: 42.86119 ohm (at least 40, at most 57) at ff_hot_lowv temp=105.0
-- **bgr** (missed: bgr_ibias_max, 2 CPU s, 3 s):
-  - vbg_v=1.1968, vbg_err_pct=-0.26448, ibias_dac_ua=14.179, ibias_dqs_ua=14.179, ibias_min_ua=14.179, ibias_max_ua=14.179, idd_ua=62.513, power_uw=106.9, vbg_line_mv=1.4469, ibias_line_pct=0.12418
-  - row bgr_vbg met: -0.2644786 % (at least -1, at most 1) at ff_hot_lowv
-  - row bgr_ibias_min met: 14.17915 uA (at least 9) at ff_hot_lowv
-  - row bgr_ibias_max missed: 14.17915 uA (at most 11) at ff_hot_lowv
+- **bgr** (missed: bgr_ibias_max, 1 CPU s, 1 s):
+  - vbg_v=1.2033989732e+00, vbg_err_pct=2.8324776430e-01, ibias_dac_ua=1.4338239531e+01, ibias_dqs_ua=1.4338239531e+01, ibias_min_ua=1.4338239531e+01, ibias_max_ua=1.4338239531e+01, idd_ua=7.2164353370e+01, power_uw=1.2340104426e+02, vbg_line_mv=1.2210789876e+00, ibias_line_pct=7.2475584657e-02
+  - row bgr_vbg met: 0.2832478 % (at least -1, at most 1) at ff_hot_lowv temp=105.0
+  - row bgr_ibias_min met: 14.33824 uA (at least 9) at ff_hot_lowv temp=105.0
+  - row bgr_ibias_max missed: 14.33824 uA (at most 11) at ff_hot_lowv temp=105.0
 - **vref** (ok, 2 CPU s, 2 s):
   - vref_frac_00=0.580015, vref_mv_00=661.217, vref_frac_01=0.583762, vref_mv_01=665.489, vref_frac_02=0.587511, vref_mv_02=669.762, vref_frac_03=0.591258, vref_mv_03=674.034, vref_frac_04=0.595008, vref_mv_04=678.309, vref_frac_05=0.598757, vref_mv_05=682.582, vref_frac_06=0.602506, vref_mv_06=686.857, vref_frac_07=0.606255, vref_mv_07=691.13, vref_frac_08=0.610005, vref_mv_08=695.406, vref_frac_09=0.613755, vref_mv_09=699.68, vref_frac_10=0.617504, vref_mv_10=703.954, vref_frac_11=0.621253, vref_mv_11=708.228, vref_frac_12=0.625003, vref_mv_12=712.504, vref_frac_13=0.628752, vref_mv_13=716.778, vref_frac_14=0.632502, vref_mv_14=721.052, vref_frac_15=0.636252, vref_mv_15=725.327, vref_frac_16=0.640002, vref_mv_16=729.602, vref_frac_17=0.643752, vref_mv_17=733.877, vref_frac_18=0.647501, vref_mv_18=738.152, vref_frac_19=0.651251, vref_mv_19=742.426, vref_frac_20=0.655001, vref_mv_20=746.701, vref_frac_21=0.658751, vref_mv_21=750.976, vref_frac_22=0.662501, vref_mv_22=755.251, vref_frac_23=0.666251, vref_mv_23=759.526, vref_frac_24=0.670001, vref_mv_24=763.801, vref_frac_25=0.673751, vref_mv_25=768.076, vref_frac_26=0.677501, vref_mv_26=772.351, vref_frac_27=0.681251, vref_mv_27=776.626, vref_frac_28=0.685001, vref_mv_28=780.901, vref_frac_29=0.68875, vref_mv_29=785.176, vref_frac_30=0.6925, vref_mv_30=789.45, vref_frac_31=0.69625, vref_mv_31=793.725, vref_frac_32=0.7, vref_mv_32=798, vref_frac_33=0.70375, vref_mv_33=802.275, vref_frac_34=0.7075, vref_mv_34=806.55, vref_frac_35=0.71125, vref_mv_35=810.825, vref_frac_36=0.715, vref_mv_36=815.1, vref_frac_37=0.71875, vref_mv_37=819.375, vref_frac_38=0.7225, vref_mv_38=823.65, vref_frac_39=0.72625, vref_mv_39=827.925, vref_frac_40=0.73, vref_mv_40=832.2, vref_frac_41=0.73375, vref_mv_41=836.475, vref_frac_42=0.7375, vref_mv_42=840.75, vref_frac_43=0.74125, vref_mv_43=845.025, vref_frac_44=0.745, vref_mv_44=849.3, vref_frac_45=0.74875, vref_mv_45=853.575, vref_frac_46=0.7525, vref_mv_46=857.85, vref_frac_47=0.75625, vref_mv_47=862.125, vref_frac_48=0.76, vref_mv_48=866.4, vref_frac_49=0.76375, vref_mv_49=870.675, vref_frac_50=0.7675, vref_mv_50=874.95, vref_frac_51=0.77125, vref_mv_51=879.225, vref_frac_52=0.775, vref_mv_52=883.5, vref_frac_53=0.77875, vref_mv_53=887.775, vref_frac_54=0.7825, vref_mv_54=892.05, vref_frac_55=0.78625, vref_mv_55=896.325, vref_frac_56=0.79, vref_mv_56=900.6, vref_frac_57=0.79375, vref_mv_57=904.875, vref_frac_58=0.7975, vref_mv_58=909.15, vref_frac_59=0.80125, vref_mv_59=913.425, vref_frac_60=0.805, vref_mv_60=917.7, vref_frac_61=0.80875, vref_mv_61=921.975, vref_frac_62=0.8125, vref_mv_62=926.25, vref_frac_63=0.81625, vref_mv_63=930.525, frac_code0=5.8001502585e-01, frac_code63=8.1625002071e-01, frac_reset=7.0750010143e-01, step_lsb_min=9.9915537508e-01, step_lsb_max=1.0001393795e+00, step_err_max_pct=8.4462491569e-02, step_mv_min=4.2713892285e+00, step_mv_max=4.2755958472e+00, level_err_max_lsb=4.0068942559e-03, string_ua=9.4362642767e+00, string_uw=1.0757341275e+01, rout_kohm=4.1270446875e+01
 - **dqs_rx** (ok, 4 CPU s, 4 s):
@@ -357,11 +354,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - x_tr=3.595271e-11, x_ts=3.346904e-11, x_h1=1.608969e+00, x_h3=7.410547e-02, x_e1=4.487040e-14, x_e4=3.694208e-13, tset_cm061_ps=33.469, treset_cm061_ps=35.9527, hold_cm061_mv=101.031, tset_cm084_ps=34.0764, treset_cm084_ps=36.5563, hold_cm084_mv=96.833, tset_cm107_ps=35.4746, treset_cm107_ps=38.0647, hold_cm107_mv=89.684, cin_sb_q0_ff=11.6628, cin_rb_q0_ff=10.9307, cin_sb_q1_ff=10.9299, cin_rb_q1_ff=11.6629, tset_ps=35.4746, treset_ps=38.0647, hold_mv=101.031, load_diff_ff=0.732981, e_sr_fj=83.1487
 - **xbar_design** (ok, 13 CPU s, 12 s):
   - failures=0, missed=0, tpd_ps=107, tset_ps=221, cin_s_ff=23.358
-- **bgr_ramp** (ok, 18 CPU s, 19 s):
-  - vbg_us=17.222, ibias_dac_us=15.972, ibias_dqs_us=15.972, start_us=17.222, started=1, vbg_end_v=1.1992, ibias_end_ua=9.2056, start_slow_us=780.17, started_slow=1
-  - vbg_us=15.725, ibias_dac_us=13.625, ibias_dqs_us=13.625, start_us=15.725, started=1, vbg_end_v=1.1968, ibias_end_ua=14.179, start_slow_us=863.23, started_slow=1
-  - row bgr_startup met: 17.22188 us (at most 50) at ff_hot_lowv temp=-40; 2 values from 15.725 to 17.222
-  - row bgr_startup_slow met: 863.225 us (at most 1050) at ff_hot_lowv temp=105; 2 values from 780.17 to 863.23
+- **bgr_ramp** (ok, 6 CPU s, 6 s):
+  - vbg_us=2.0575000000e+01, ibias_dac_us=1.8175000000e+01, ibias_dqs_us=1.8175000000e+01, start_us=2.0575000000e+01, started=1.0000000000e+00, vbg_end_v=1.2033989733e+00, ibias_end_ua=1.4338239552e+01, start_slow_us=8.5747500000e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 20.575 us (at most 50) at ff_hot_lowv temp=105.0
+  - row bgr_startup_slow met: 857.475 us (at most 1050) at ff_hot_lowv temp=105.0
 - **rdac6** (ok, 17 CPU s, 17 s):
   - vo=5.154099e-01, ih=-7.962812e-11, il=-1.259830e-10, range_vref070_mv=184.588, step_vref070_mv=5.862, dnl_vref070_pct=0.320279, range_vref084_mv=184.59, step_vref084_mv=5.867, dnl_vref084_pct=0.428328, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.482935, x_ts=3.118870e-06, range_mv=184.588, step_mv=5.867, step_min_mv=5.8317, dnl_pct=0.482935, fs_err_pct=0.000541741, i_vhi_ua=0.31675, i_vlo_ua=0.316539, settle_us=3.01887
 - **loop_design** (ok, 21 CPU s, 21 s):
@@ -412,11 +408,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.3409349598e+03, cal_shunt_off_leak_na=1.5279824073e+00, odt_chord_045=4.2423431843e+01, odt_chord_085=4.2382404473e+01, ec_0p45=2.3383249113e+02, ec_0p55=2.3198420322e+02, ec_0p65=2.3081687096e+02, ec_0p75=2.3030132999e+02, ec_0p85=2.3044534812e+02, ec_0p95=2.3129721873e+02, ec_1p05=2.3295755805e+02, ec_1p15=2.3560489765e+02, ec_1p26=2.4003344903e+02, esd_c_ff_085=2.3044534812e+02, esd_c_min_ff=2.3030132999e+02, esd_c_max_ff=2.4003344903e+02, or_0p45=4.2509067977e+01, or_0p55=4.2486931018e+01, or_0p65=4.2465273213e+01, or_0p75=4.2444078231e+01, or_0p85=4.2423330512e+01, or_0p95=4.2403015231e+01, or_1p05=4.2383118246e+01, or_1p15=4.2363626070e+01, or_1p26=4.2342636882e+01, odt_r_085=4.2423330512e+01, odt_r_min=4.2342636882e+01, odt_r_max=4.2509067977e+01, odt_c_on_ff=2.1678879850e+01, odt_c_off_ff=7.8968970297e+02, sr_0p45=4.0839056799e+01, sr_0p55=4.2390279917e+01, sr_0p65=4.4135134666e+01, sr_0p75=4.6122589524e+01, sr_0p85=4.8419443683e+01, sr_0p95=5.1119481683e+01, sr_1p05=5.4359197881e+01, sr_1p15=5.8346974564e+01, sr_1p26=6.4010784915e+01, cal_ron_085=4.8419443683e+01, cal_ron_max=6.4010784915e+01, shunt_r_lo=6.3423885702e+01, shunt_r_mid=7.4978303966e+01, shunt_r_hi=9.3349396476e+01, cal_c_pad_ff=5.2138062970e+01, cal_c_off_ff=2.7189336398e+01, cal_c_loaded_ff=2.9459525778e+02, fe_c_total_ff=5.6484779539e+02, fe_r_total=4.2549816259e+01, cal_bw_min_ghz=1.1265110000e+01
   - row odt_termination met: 42.42333 ohm (at least 40, at most 57) at ff_hot_lowv_vqhi temp=105.0
   - row odt_termination_cold met: 42.42333 ohm (at least 40, at most 57) at ff_hot_lowv_vqhi temp=105.0
-- **bgr** (missed: bgr_ibias_max, 2 CPU s, 3 s):
-  - vbg_v=1.1968, vbg_err_pct=-0.26448, ibias_dac_ua=14.179, ibias_dqs_ua=14.179, ibias_min_ua=14.179, ibias_max_ua=14.179, idd_ua=62.513, power_uw=106.9, vbg_line_mv=1.4469, ibias_line_pct=0.12418
-  - row bgr_vbg met: -0.2644786 % (at least -1, at most 1) at ff_hot_lowv_vqhi
-  - row bgr_ibias_min met: 14.17915 uA (at least 9) at ff_hot_lowv_vqhi
-  - row bgr_ibias_max missed: 14.17915 uA (at most 11) at ff_hot_lowv_vqhi
+- **bgr** (missed: bgr_ibias_max, 1 CPU s, 2 s):
+  - vbg_v=1.2033989732e+00, vbg_err_pct=2.8324776430e-01, ibias_dac_ua=1.4338239531e+01, ibias_dqs_ua=1.4338239531e+01, ibias_min_ua=1.4338239531e+01, ibias_max_ua=1.4338239531e+01, idd_ua=7.2164353370e+01, power_uw=1.2340104426e+02, vbg_line_mv=1.2210789876e+00, ibias_line_pct=7.2475584657e-02
+  - row bgr_vbg met: 0.2832478 % (at least -1, at most 1) at ff_hot_lowv_vqhi temp=105.0
+  - row bgr_ibias_min met: 14.33824 uA (at least 9) at ff_hot_lowv_vqhi temp=105.0
+  - row bgr_ibias_max missed: 14.33824 uA (at most 11) at ff_hot_lowv_vqhi temp=105.0
 - **vref** (ok, 3 CPU s, 3 s):
   - vref_frac_00=0.580003, vref_mv_00=730.803, vref_frac_01=0.583752, vref_mv_01=735.528, vref_frac_02=0.587502, vref_mv_02=740.252, vref_frac_03=0.591252, vref_mv_03=744.977, vref_frac_04=0.595001, vref_mv_04=749.702, vref_frac_05=0.598751, vref_mv_05=754.427, vref_frac_06=0.602501, vref_mv_06=759.151, vref_frac_07=0.606251, vref_mv_07=763.876, vref_frac_08=0.610001, vref_mv_08=768.601, vref_frac_09=0.613751, vref_mv_09=773.326, vref_frac_10=0.617501, vref_mv_10=778.051, vref_frac_11=0.621251, vref_mv_11=782.776, vref_frac_12=0.625001, vref_mv_12=787.501, vref_frac_13=0.628751, vref_mv_13=792.226, vref_frac_14=0.6325, vref_mv_14=796.951, vref_frac_15=0.63625, vref_mv_15=801.675, vref_frac_16=0.64, vref_mv_16=806.401, vref_frac_17=0.64375, vref_mv_17=811.125, vref_frac_18=0.647501, vref_mv_18=815.851, vref_frac_19=0.65125, vref_mv_19=820.576, vref_frac_20=0.655, vref_mv_20=825.3, vref_frac_21=0.65875, vref_mv_21=830.025, vref_frac_22=0.6625, vref_mv_22=834.75, vref_frac_23=0.66625, vref_mv_23=839.475, vref_frac_24=0.67, vref_mv_24=844.2, vref_frac_25=0.67375, vref_mv_25=848.925, vref_frac_26=0.6775, vref_mv_26=853.65, vref_frac_27=0.68125, vref_mv_27=858.375, vref_frac_28=0.685, vref_mv_28=863.101, vref_frac_29=0.68875, vref_mv_29=867.825, vref_frac_30=0.6925, vref_mv_30=872.55, vref_frac_31=0.69625, vref_mv_31=877.275, vref_frac_32=0.7, vref_mv_32=882, vref_frac_33=0.70375, vref_mv_33=886.725, vref_frac_34=0.7075, vref_mv_34=891.45, vref_frac_35=0.71125, vref_mv_35=896.175, vref_frac_36=0.715, vref_mv_36=900.9, vref_frac_37=0.71875, vref_mv_37=905.625, vref_frac_38=0.7225, vref_mv_38=910.35, vref_frac_39=0.72625, vref_mv_39=915.075, vref_frac_40=0.73, vref_mv_40=919.8, vref_frac_41=0.73375, vref_mv_41=924.525, vref_frac_42=0.7375, vref_mv_42=929.25, vref_frac_43=0.74125, vref_mv_43=933.975, vref_frac_44=0.745, vref_mv_44=938.701, vref_frac_45=0.74875, vref_mv_45=943.425, vref_frac_46=0.7525, vref_mv_46=948.15, vref_frac_47=0.75625, vref_mv_47=952.875, vref_frac_48=0.76, vref_mv_48=957.6, vref_frac_49=0.76375, vref_mv_49=962.325, vref_frac_50=0.7675, vref_mv_50=967.05, vref_frac_51=0.77125, vref_mv_51=971.775, vref_frac_52=0.775, vref_mv_52=976.5, vref_frac_53=0.77875, vref_mv_53=981.225, vref_frac_54=0.7825, vref_mv_54=985.95, vref_frac_55=0.78625, vref_mv_55=990.675, vref_frac_56=0.79, vref_mv_56=995.4, vref_frac_57=0.79375, vref_mv_57=1000.12, vref_frac_58=0.7975, vref_mv_58=1004.85, vref_frac_59=0.80125, vref_mv_59=1009.58, vref_frac_60=0.805, vref_mv_60=1014.3, vref_frac_61=0.80875, vref_mv_61=1019.02, vref_frac_62=0.8125, vref_mv_62=1023.75, vref_frac_63=0.81625, vref_mv_63=1028.47, frac_code0=5.8000263934e-01, frac_code63=8.1624993108e-01, frac_reset=7.0750008106e-01, step_lsb_min=9.9985920180e-01, step_lsb_max=1.0001210341e+00, step_err_max_pct=1.4079819606e-02, step_mv_min=4.7243347285e+00, step_mv_max=4.7255718861e+00, level_err_max_lsb=7.0382508251e-04, string_ua=1.0429503459e+01, string_uw=1.3141174359e+01, rout_kohm=3.9468449151e+01
 - **dqs_rx** (ok, 6 CPU s, 6 s):
@@ -427,11 +423,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - x_tr=3.595271e-11, x_ts=3.346904e-11, x_h1=1.608969e+00, x_h3=7.410547e-02, x_e1=4.487040e-14, x_e4=3.694208e-13, tset_cm061_ps=33.469, treset_cm061_ps=35.9527, hold_cm061_mv=101.031, tset_cm084_ps=34.0764, treset_cm084_ps=36.5563, hold_cm084_mv=96.833, tset_cm107_ps=35.4746, treset_cm107_ps=38.0647, hold_cm107_mv=89.684, cin_sb_q0_ff=11.6628, cin_rb_q0_ff=10.9307, cin_sb_q1_ff=10.9299, cin_rb_q1_ff=11.6629, tset_ps=35.4746, treset_ps=38.0647, hold_mv=101.031, load_diff_ff=0.732981, e_sr_fj=83.1487
 - **xbar_design** (ok, 16 CPU s, 17 s):
   - failures=0, missed=0, tpd_ps=107, tset_ps=221, cin_s_ff=23.358
-- **bgr_ramp** (ok, 16 CPU s, 16 s):
-  - vbg_us=17.222, ibias_dac_us=15.972, ibias_dqs_us=15.972, start_us=17.222, started=1, vbg_end_v=1.1992, ibias_end_ua=9.2056, start_slow_us=780.17, started_slow=1
-  - vbg_us=15.725, ibias_dac_us=13.625, ibias_dqs_us=13.625, start_us=15.725, started=1, vbg_end_v=1.1968, ibias_end_ua=14.179, start_slow_us=863.23, started_slow=1
-  - row bgr_startup met: 17.22188 us (at most 50) at ff_hot_lowv_vqhi temp=-40; 2 values from 15.725 to 17.222
-  - row bgr_startup_slow met: 863.225 us (at most 1050) at ff_hot_lowv_vqhi temp=105; 2 values from 780.17 to 863.23
+- **bgr_ramp** (ok, 5 CPU s, 5 s):
+  - vbg_us=2.0575000000e+01, ibias_dac_us=1.8175000000e+01, ibias_dqs_us=1.8175000000e+01, start_us=2.0575000000e+01, started=1.0000000000e+00, vbg_end_v=1.2033989733e+00, ibias_end_ua=1.4338239552e+01, start_slow_us=8.5747500000e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 20.575 us (at most 50) at ff_hot_lowv_vqhi temp=105.0
+  - row bgr_startup_slow met: 857.475 us (at most 1050) at ff_hot_lowv_vqhi temp=105.0
 - **rdac6** (ok, 18 CPU s, 19 s):
   - vo=5.154099e-01, ih=-7.962812e-11, il=-1.259830e-10, range_vref070_mv=184.588, step_vref070_mv=5.862, dnl_vref070_pct=0.320279, range_vref084_mv=184.59, step_vref084_mv=5.867, dnl_vref084_pct=0.428328, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.482935, x_ts=3.118870e-06, range_mv=184.588, step_mv=5.867, step_min_mv=5.8317, dnl_pct=0.482935, fs_err_pct=0.000541741, i_vhi_ua=0.31675, i_vlo_ua=0.316539, settle_us=3.01887
 - **loop_design** (ok, 20 CPU s, 21 s):
@@ -483,11 +478,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=4.7580989149e-01, cal_shunt_off_leak_na=9.4102503567e-04, odt_chord_045=4.2176804146e+01, odt_chord_085=4.1999312802e+01, ec_0p45=2.2333800840e+02, ec_0p55=2.2194400458e+02, ec_0p65=2.2104111775e+02, ec_0p75=2.2061266384e+02, ec_0p85=2.2066251802e+02, ec_0p95=2.2121662739e+02, ec_1p05=2.2232778116e+02, ec_1p15=2.2408526163e+02, ec_1p26=2.2693919912e+02, esd_c_ff_085=2.2066251802e+02, esd_c_min_ff=2.2061266384e+02, esd_c_max_ff=2.2693919912e+02, or_0p45=4.2514385347e+01, or_0p55=4.2404454346e+01, or_0p65=4.2302162633e+01, or_0p75=4.2206718261e+01, or_0p85=4.2117435127e+01, or_0p95=4.2033717943e+01, or_1p05=4.1955049699e+01, or_1p15=4.1876648152e+01, or_1p26=4.1758375486e+01, odt_r_085=4.2117435127e+01, odt_r_min=4.1758375486e+01, odt_r_max=4.2514385347e+01, odt_c_on_ff=3.3371122502e+01, odt_c_off_ff=7.9980665147e+02, sr_0p45=2.0354326445e+01, sr_0p55=2.1138402816e+01, sr_0p65=2.2048266357e+01, sr_0p75=2.3117345115e+01, sr_0p85=2.4391819579e+01, sr_0p95=2.5937399484e+01, sr_1p05=2.7850920651e+01, sr_1p15=3.0281319946e+01, sr_1p26=3.3844855667e+01, cal_ron_085=2.4391819579e+01, cal_ron_max=3.3844855667e+01, shunt_r_lo=2.9221753811e+01, shunt_r_mid=3.2957260655e+01, shunt_r_hi=3.8270978344e+01, cal_c_pad_ff=5.0038785723e+01, cal_c_off_ff=2.1440170791e+01, cal_c_loaded_ff=2.9690441750e+02, fe_c_total_ff=5.6760740727e+02, fe_r_total=4.2267351640e+01, cal_bw_min_ghz=2.1215470000e+01
   - row odt_termination met: 42.11744 ohm (at least 40, at most 57) at ff_cold_vqlo temp=-40.0
   - row odt_termination_cold met: 42.11744 ohm (at least 40, at most 57) at ff_cold_vqlo temp=-40.0
-- **bgr** (ok, 2 CPU s, 2 s):
-  - vbg_v=1.1993, vbg_err_pct=-0.056111, ibias_dac_ua=9.2066, ibias_dqs_ua=9.2066, ibias_min_ua=9.2066, ibias_max_ua=9.2066, idd_ua=40.909, power_uw=77.318, vbg_line_mv=0.10839, ibias_line_pct=0.0092945
-  - row bgr_vbg met: -0.05611117 % (at least -1, at most 1) at ff_cold_vqlo
-  - row bgr_ibias_min met: 9.206555 uA (at least 9) at ff_cold_vqlo
-  - row bgr_ibias_max met: 9.206555 uA (at most 11) at ff_cold_vqlo
+- **bgr** (ok, 1 CPU s, 1 s):
+  - vbg_v=1.1982116069e+00, vbg_err_pct=-1.490327612e-01, ibias_dac_ua=9.1774701769e+00, ibias_dqs_ua=9.1774701769e+00, ibias_min_ua=9.1774701769e+00, ibias_max_ua=9.1774701769e+00, idd_ua=4.6489221394e+01, power_uw=8.7864628434e+01, vbg_line_mv=1.3137952289e-01, ibias_line_pct=2.2095800300e-02
+  - row bgr_vbg met: -0.1490328 % (at least -1, at most 1) at ff_cold_vqlo temp=-40.0
+  - row bgr_ibias_min met: 9.17747 uA (at least 9) at ff_cold_vqlo temp=-40.0
+  - row bgr_ibias_max met: 9.17747 uA (at most 11) at ff_cold_vqlo temp=-40.0
 - **vref** (ok, 4 CPU s, 4 s):
   - vref_frac_00=0.579999, vref_mv_00=661.199, vref_frac_01=0.583749, vref_mv_01=665.474, vref_frac_02=0.587499, vref_mv_02=669.749, vref_frac_03=0.591249, vref_mv_03=674.024, vref_frac_04=0.594999, vref_mv_04=678.299, vref_frac_05=0.598749, vref_mv_05=682.574, vref_frac_06=0.602499, vref_mv_06=686.849, vref_frac_07=0.606249, vref_mv_07=691.124, vref_frac_08=0.609999, vref_mv_08=695.399, vref_frac_09=0.613749, vref_mv_09=699.674, vref_frac_10=0.617499, vref_mv_10=703.949, vref_frac_11=0.621249, vref_mv_11=708.224, vref_frac_12=0.624999, vref_mv_12=712.499, vref_frac_13=0.628749, vref_mv_13=716.774, vref_frac_14=0.632499, vref_mv_14=721.049, vref_frac_15=0.636249, vref_mv_15=725.324, vref_frac_16=0.639999, vref_mv_16=729.599, vref_frac_17=0.643749, vref_mv_17=733.874, vref_frac_18=0.647499, vref_mv_18=738.149, vref_frac_19=0.651249, vref_mv_19=742.424, vref_frac_20=0.654999, vref_mv_20=746.699, vref_frac_21=0.658749, vref_mv_21=750.974, vref_frac_22=0.662499, vref_mv_22=755.249, vref_frac_23=0.666249, vref_mv_23=759.524, vref_frac_24=0.669999, vref_mv_24=763.799, vref_frac_25=0.673749, vref_mv_25=768.074, vref_frac_26=0.677499, vref_mv_26=772.349, vref_frac_27=0.681249, vref_mv_27=776.624, vref_frac_28=0.684999, vref_mv_28=780.899, vref_frac_29=0.688749, vref_mv_29=785.174, vref_frac_30=0.692499, vref_mv_30=789.449, vref_frac_31=0.696249, vref_mv_31=793.724, vref_frac_32=0.699999, vref_mv_32=797.999, vref_frac_33=0.703749, vref_mv_33=802.274, vref_frac_34=0.707499, vref_mv_34=806.549, vref_frac_35=0.711249, vref_mv_35=810.824, vref_frac_36=0.714999, vref_mv_36=815.099, vref_frac_37=0.718749, vref_mv_37=819.374, vref_frac_38=0.722499, vref_mv_38=823.649, vref_frac_39=0.726249, vref_mv_39=827.924, vref_frac_40=0.729999, vref_mv_40=832.199, vref_frac_41=0.733749, vref_mv_41=836.474, vref_frac_42=0.737499, vref_mv_42=840.749, vref_frac_43=0.741249, vref_mv_43=845.024, vref_frac_44=0.744999, vref_mv_44=849.299, vref_frac_45=0.748749, vref_mv_45=853.574, vref_frac_46=0.752499, vref_mv_46=857.849, vref_frac_47=0.756249, vref_mv_47=862.124, vref_frac_48=0.759999, vref_mv_48=866.399, vref_frac_49=0.763749, vref_mv_49=870.674, vref_frac_50=0.767499, vref_mv_50=874.949, vref_frac_51=0.771249, vref_mv_51=879.224, vref_frac_52=0.774999, vref_mv_52=883.499, vref_frac_53=0.778749, vref_mv_53=887.774, vref_frac_54=0.782499, vref_mv_54=892.049, vref_frac_55=0.786249, vref_mv_55=896.324, vref_frac_56=0.789999, vref_mv_56=900.599, vref_frac_57=0.793749, vref_mv_57=904.874, vref_frac_58=0.797499, vref_mv_58=909.149, vref_frac_59=0.801249, vref_mv_59=913.424, vref_frac_60=0.804999, vref_mv_60=917.699, vref_frac_61=0.808749, vref_mv_61=921.974, vref_frac_62=0.812499, vref_mv_62=926.249, vref_frac_63=0.816249, vref_mv_63=930.524, frac_code0=5.7999912856e-01, frac_code63=8.1624917204e-01, frac_reset=7.0749896962e-01, step_lsb_min=9.9994892810e-01, step_lsb_max=1.0000543365e+00, step_err_max_pct=5.4336542000e-03, step_mv_min=4.2747816676e+00, step_mv_max=4.2752322887e+00, level_err_max_lsb=2.7861158125e-04, string_ua=9.8408426250e+00, string_uw=1.1218560592e+01, rout_kohm=3.9495454250e+01
 - **dqs_rx** (ok, 4 CPU s, 4 s):
@@ -498,11 +493,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - x_tr=2.937601e-11, x_ts=3.067425e-11, x_h1=1.789805e+00, x_h3=6.991451e-02, x_e1=5.068355e-14, x_e4=4.317997e-13, tset_cm061_ps=30.6743, treset_cm061_ps=29.376, hold_cm061_mv=100.195, tset_cm084_ps=30.9035, treset_cm084_ps=29.6061, hold_cm084_mv=98.16, tset_cm107_ps=33.1509, treset_cm107_ps=31.7658, hold_cm107_mv=86.597, cin_sb_q0_ff=10.3324, cin_rb_q0_ff=10.3323, cin_sb_q1_ff=10.3324, cin_rb_q1_ff=10.3323, tset_ps=33.1509, treset_ps=31.7658, hold_mv=100.195, load_diff_ff=0.000100832, e_sr_fj=95.3586
 - **xbar_design** (ok, 15 CPU s, 15 s):
   - failures=0, missed=0, tpd_ps=89, tset_ps=178, cin_s_ff=23.1425
-- **bgr_ramp** (ok, 16 CPU s, 16 s):
-  - vbg_us=16.867, ibias_dac_us=15.617, ibias_dqs_us=15.617, start_us=16.867, started=1, vbg_end_v=1.1993, ibias_end_ua=9.2066, start_slow_us=705.72, started_slow=1
-  - vbg_us=14.805, ibias_dac_us=12.605, ibias_dqs_us=12.605, start_us=14.805, started=1, vbg_end_v=1.1976, ibias_end_ua=14.189, start_slow_us=782.8, started_slow=1
-  - row bgr_startup met: 16.86694 us (at most 50) at ff_cold_vqlo temp=-40; 2 values from 14.805 to 16.867
-  - row bgr_startup_slow met: 782.8046 us (at most 1050) at ff_cold_vqlo temp=105; 2 values from 705.72 to 782.8
+- **bgr_ramp** (ok, 6 CPU s, 7 s):
+  - vbg_us=1.9573716060e+01, ibias_dac_us=1.8173716060e+01, ibias_dqs_us=1.8173716060e+01, start_us=1.9573716060e+01, started=1.0000000000e+00, vbg_end_v=1.1982116069e+00, ibias_end_ua=9.1774701475e+00, start_slow_us=7.2452371606e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 19.57372 us (at most 50) at ff_cold_vqlo temp=-40.0
+  - row bgr_startup_slow met: 724.5237 us (at most 1050) at ff_cold_vqlo temp=-40.0
 - **rdac6** (ok, 19 CPU s, 19 s):
   - vo=5.154100e-01, ih=7.635004e-13, il=1.804262e-11, range_vref070_mv=184.589, step_vref070_mv=5.8613, dnl_vref070_pct=0.180617, range_vref084_mv=184.59, step_vref084_mv=5.866, dnl_vref084_pct=0.235495, range_vref098_mv=184.59, step_vref098_mv=5.866, dnl_vref098_pct=0.337884, x_ts=2.923331e-06, range_mv=184.589, step_mv=5.866, step_min_mv=5.8402, dnl_pct=0.337884, fs_err_pct=0.000270871, i_vhi_ua=0.341255, i_vlo_ua=0.341268, settle_us=2.82333
 - **loop_design** (ok, 22 CPU s, 22 s):
@@ -553,11 +547,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.5312749236e+00, esd_dn_v=-2.448427290e+00, cal_series_off_leak_na=2.5240597890e+01, cal_shunt_off_leak_na=4.3445247400e-03, odt_chord_045=4.8002988421e+01, odt_chord_085=4.7942988897e+01, ec_0p45=2.5451186511e+02, ec_0p55=2.5227881643e+02, ec_0p65=2.5068184718e+02, ec_0p75=2.4968378051e+02, ec_0p85=2.4927512229e+02, ec_0p95=2.4947438916e+02, ec_1p05=2.5033262116e+02, ec_1p15=2.5194378986e+02, ec_1p26=2.5477630392e+02, esd_c_ff_085=2.4927512229e+02, esd_c_min_ff=2.4927512229e+02, esd_c_max_ff=2.5477630392e+02, or_0p45=4.8129885323e+01, or_0p55=4.8096422243e+01, or_0p65=4.8064007533e+01, or_0p75=4.8032589480e+01, or_0p85=4.8002119956e+01, or_0p95=4.7972554127e+01, or_1p05=4.7943850201e+01, or_1p15=4.7915969193e+01, or_1p26=4.7886207217e+01, odt_r_085=4.8002119956e+01, odt_r_min=4.7886207217e+01, odt_r_max=4.8129885323e+01, odt_c_on_ff=2.5555993259e+01, odt_c_off_ff=8.2350457087e+02, sr_0p45=3.2421262630e+01, sr_0p55=3.3959647534e+01, sr_0p65=3.5758044820e+01, sr_0p75=3.7893497126e+01, sr_0p85=4.0476423854e+01, sr_0p95=4.3671103210e+01, sr_1p05=4.7733711486e+01, sr_1p15=5.3089862296e+01, sr_1p26=6.1423432822e+01, cal_ron_085=4.0476423854e+01, cal_ron_max=6.1423432822e+01, shunt_r_lo=5.1670536723e+01, shunt_r_mid=6.2624304276e+01, shunt_r_hi=8.1390317696e+01, cal_c_pad_ff=5.1778305499e+01, cal_c_off_ff=2.2999221225e+01, cal_c_loaded_ff=2.9824268426e+02, fe_c_total_ff=5.9031405715e+02, fe_r_total=4.8119624335e+01, cal_bw_min_ghz=1.1608200000e+01
   - row odt_termination met: 48.00212 ohm (at least 40, at most 57) at tt_lowv_vqhi temp=27.0
   - row odt_termination_cold met: 48.00212 ohm (at least 40, at most 57) at tt_lowv_vqhi temp=27.0
-- **bgr** (ok, 2 CPU s, 2 s):
-  - vbg_v=1.1999, vbg_err_pct=-0.008716, ibias_dac_ua=10.011, ibias_dqs_ua=10.011, ibias_min_ua=10.011, ibias_max_ua=10.011, idd_ua=44.13, power_uw=75.463, vbg_line_mv=0.44677, ibias_line_pct=0.013776
-  - row bgr_vbg met: -0.008715971 % (at least -1, at most 1) at tt_lowv_vqhi
-  - row bgr_ibias_min met: 10.01135 uA (at least 9) at tt_lowv_vqhi
-  - row bgr_ibias_max met: 10.01135 uA (at most 11) at tt_lowv_vqhi
+- **bgr** (ok, 1 CPU s, 1 s):
+  - vbg_v=1.1998942785e+00, vbg_err_pct=-8.810122583e-03, ibias_dac_ua=1.0011327244e+01, ibias_dqs_ua=1.0011327244e+01, ibias_min_ua=1.0011327244e+01, ibias_max_ua=1.0011327244e+01, idd_ua=5.0371990105e+01, power_uw=8.6136103079e+01, vbg_line_mv=3.9867166754e-01, ibias_line_pct=1.2989107165e-02
+  - row bgr_vbg met: -0.008810123 % (at least -1, at most 1) at tt_lowv_vqhi temp=27.0
+  - row bgr_ibias_min met: 10.01133 uA (at least 9) at tt_lowv_vqhi temp=27.0
+  - row bgr_ibias_max met: 10.01133 uA (at most 11) at tt_lowv_vqhi temp=27.0
 - **vref** (ok, 3 CPU s, 3 s):
   - vref_frac_00=0.579999, vref_mv_00=730.799, vref_frac_01=0.583749, vref_mv_01=735.524, vref_frac_02=0.587499, vref_mv_02=740.249, vref_frac_03=0.591249, vref_mv_03=744.974, vref_frac_04=0.594999, vref_mv_04=749.699, vref_frac_05=0.598749, vref_mv_05=754.424, vref_frac_06=0.602499, vref_mv_06=759.149, vref_frac_07=0.606249, vref_mv_07=763.874, vref_frac_08=0.609999, vref_mv_08=768.599, vref_frac_09=0.613749, vref_mv_09=773.324, vref_frac_10=0.617499, vref_mv_10=778.049, vref_frac_11=0.621249, vref_mv_11=782.774, vref_frac_12=0.624999, vref_mv_12=787.499, vref_frac_13=0.628749, vref_mv_13=792.224, vref_frac_14=0.632499, vref_mv_14=796.949, vref_frac_15=0.636249, vref_mv_15=801.674, vref_frac_16=0.639999, vref_mv_16=806.399, vref_frac_17=0.643749, vref_mv_17=811.124, vref_frac_18=0.647499, vref_mv_18=815.849, vref_frac_19=0.651249, vref_mv_19=820.574, vref_frac_20=0.654999, vref_mv_20=825.298, vref_frac_21=0.658749, vref_mv_21=830.023, vref_frac_22=0.662499, vref_mv_22=834.748, vref_frac_23=0.666249, vref_mv_23=839.473, vref_frac_24=0.669999, vref_mv_24=844.198, vref_frac_25=0.673749, vref_mv_25=848.923, vref_frac_26=0.677499, vref_mv_26=853.648, vref_frac_27=0.681249, vref_mv_27=858.373, vref_frac_28=0.684999, vref_mv_28=863.098, vref_frac_29=0.688749, vref_mv_29=867.823, vref_frac_30=0.692499, vref_mv_30=872.548, vref_frac_31=0.696249, vref_mv_31=877.273, vref_frac_32=0.699999, vref_mv_32=881.998, vref_frac_33=0.703749, vref_mv_33=886.723, vref_frac_34=0.707499, vref_mv_34=891.448, vref_frac_35=0.711249, vref_mv_35=896.173, vref_frac_36=0.714999, vref_mv_36=900.898, vref_frac_37=0.718749, vref_mv_37=905.623, vref_frac_38=0.722499, vref_mv_38=910.348, vref_frac_39=0.726249, vref_mv_39=915.073, vref_frac_40=0.729999, vref_mv_40=919.799, vref_frac_41=0.733749, vref_mv_41=924.524, vref_frac_42=0.737499, vref_mv_42=929.249, vref_frac_43=0.741249, vref_mv_43=933.974, vref_frac_44=0.744999, vref_mv_44=938.699, vref_frac_45=0.748749, vref_mv_45=943.424, vref_frac_46=0.752499, vref_mv_46=948.149, vref_frac_47=0.756249, vref_mv_47=952.874, vref_frac_48=0.759999, vref_mv_48=957.599, vref_frac_49=0.763749, vref_mv_49=962.324, vref_frac_50=0.767499, vref_mv_50=967.049, vref_frac_51=0.771249, vref_mv_51=971.774, vref_frac_52=0.774999, vref_mv_52=976.499, vref_frac_53=0.778749, vref_mv_53=981.224, vref_frac_54=0.782499, vref_mv_54=985.949, vref_frac_55=0.786249, vref_mv_55=990.674, vref_frac_56=0.789999, vref_mv_56=995.399, vref_frac_57=0.793749, vref_mv_57=1000.12, vref_frac_58=0.797499, vref_mv_58=1004.85, vref_frac_59=0.801249, vref_mv_59=1009.57, vref_frac_60=0.804999, vref_mv_60=1014.3, vref_frac_61=0.808749, vref_mv_61=1019.02, vref_frac_62=0.812499, vref_mv_62=1023.75, vref_frac_63=0.816249, vref_mv_63=1028.47, frac_code0=5.7999897311e-01, frac_code63=8.1624901492e-01, frac_reset=7.0749879632e-01, step_lsb_min=9.9999152138e-01, step_lsb_max=1.0000080259e+00, step_err_max_pct=8.4786164674e-04, step_mv_min=4.7249599385e+00, step_mv_max=4.7250379225e+00, level_err_max_lsb=3.2651046408e-04, string_ua=9.2976262637e+00, string_uw=1.1715009092e+01, rout_kohm=4.4142559445e+01
 - **dqs_rx** (ok, 5 CPU s, 5 s):
@@ -568,11 +562,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - x_tr=4.097607e-11, x_ts=3.993523e-11, x_h1=1.625011e+00, x_h3=6.809459e-02, x_e1=4.204958e-14, x_e4=3.571951e-13, tset_cm061_ps=39.9352, treset_cm061_ps=40.9761, hold_cm061_mv=84.989, tset_cm084_ps=40.1333, treset_cm084_ps=41.219, hold_cm084_mv=81.562, tset_cm107_ps=44.0214, treset_cm107_ps=44.8962, hold_cm107_mv=70.605, cin_sb_q0_ff=9.96883, cin_rb_q0_ff=9.92911, cin_sb_q1_ff=9.92882, cin_rb_q1_ff=9.96887, tset_ps=44.0214, treset_ps=44.8962, hold_mv=84.989, load_diff_ff=0.040053, e_sr_fj=78.9073
 - **xbar_design** (ok, 21 CPU s, 21 s):
   - failures=0, missed=0, tpd_ps=120, tset_ps=243, cin_s_ff=21.9945
-- **bgr_ramp** (ok, 18 CPU s, 19 s):
-  - vbg_us=19.557, ibias_dac_us=18.207, ibias_dqs_us=18.207, start_us=19.557, started=1, vbg_end_v=1.1989, ibias_end_ua=7.9205, start_slow_us=811.16, started_slow=1
-  - vbg_us=17.475, ibias_dac_us=15.025, ibias_dqs_us=15.025, start_us=17.475, started=1, vbg_end_v=1.1938, ibias_end_ua=12.16, start_slow_us=836.08, started_slow=1
-  - row bgr_startup met: 19.55748 us (at most 50) at tt_lowv_vqhi temp=-40; 2 values from 17.475 to 19.557
-  - row bgr_startup_slow met: 836.075 us (at most 1050) at tt_lowv_vqhi temp=105; 2 values from 811.16 to 836.08
+- **bgr_ramp** (ok, 6 CPU s, 6 s):
+  - vbg_us=2.3925000000e+01, ibias_dac_us=2.2275000000e+01, ibias_dqs_us=2.2275000000e+01, start_us=2.3925000000e+01, started=1.0000000000e+00, vbg_end_v=1.1998942785e+00, ibias_end_ua=1.0011327243e+01, start_slow_us=8.0702500000e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 23.925 us (at most 50) at tt_lowv_vqhi temp=27.0
+  - row bgr_startup_slow met: 807.025 us (at most 1050) at tt_lowv_vqhi temp=27.0
 - **rdac6** (ok, 17 CPU s, 17 s):
   - vo=5.154100e-01, ih=-5.313250e-13, il=1.420166e-11, range_vref070_mv=184.587, step_vref070_mv=5.8626, dnl_vref070_pct=0.367791, range_vref084_mv=184.59, step_vref084_mv=5.866, dnl_vref084_pct=0.493174, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.498294, x_ts=4.191263e-06, range_mv=184.587, step_mv=5.867, step_min_mv=5.8308, dnl_pct=0.498294, fs_err_pct=0.000812612, i_vhi_ua=0.292409, i_vlo_ua=0.292417, settle_us=4.09126
 - **loop_design** (ok, 21 CPU s, 21 s):
@@ -624,11 +617,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=3.3997597632e+02, cal_shunt_off_leak_na=2.7126900726e-01, odt_chord_045=4.3595722692e+01, odt_chord_085=4.3474011520e+01, ec_0p45=2.8864724566e+02, ec_0p55=2.8597078318e+02, ec_0p65=2.8424742213e+02, ec_0p75=2.8345094288e+02, ec_0p85=2.8361481808e+02, ec_0p95=2.8484452832e+02, ec_1p05=2.8734907717e+02, ec_1p15=2.9151090917e+02, ec_1p26=2.9887918863e+02, esd_c_ff_085=2.8361481808e+02, esd_c_min_ff=2.8345094288e+02, esd_c_max_ff=2.9887918863e+02, or_0p45=4.3820340065e+01, or_0p55=4.3749670384e+01, or_0p65=4.3682416305e+01, or_0p75=4.3618317956e+01, or_0p85=4.3557142254e+01, or_0p95=4.3498679542e+01, or_1p05=4.3442740722e+01, or_1p15=4.3387293340e+01, or_1p26=4.3312250755e+01, odt_r_085=4.3557142254e+01, odt_r_min=4.3312250755e+01, odt_r_max=4.3820340065e+01, odt_c_on_ff=3.5068707286e+01, odt_c_off_ff=9.0718629997e+02, sr_0p45=4.6661882117e+01, sr_0p55=4.8859583989e+01, sr_0p65=5.1385237040e+01, sr_0p75=5.4330667705e+01, sr_0p85=5.7825237513e+01, sr_0p95=6.2057724795e+01, sr_1p05=6.7316404921e+01, sr_1p15=7.4069801717e+01, sr_1p26=8.4241251779e+01, cal_ron_085=5.7825237513e+01, cal_ron_max=8.4241251779e+01, shunt_r_lo=6.6507228445e+01, shunt_r_mid=7.6930870103e+01, shunt_r_hi=9.2412765577e+01, cal_c_pad_ff=5.2844661277e+01, cal_c_off_ff=2.5997547404e+01, cal_c_loaded_ff=2.9937274097e+02, fe_c_total_ff=6.3575820981e+02, fe_r_total=4.3652749243e+01, cal_bw_min_ghz=8.4159290000e+00
   - row odt_termination met: 43.55714 ohm (at least 40, at most 57) at ss_rclow temp=105.0
   - row odt_termination_cold met: 43.55714 ohm (at least 40, at most 57) at ss_rclow temp=105.0
-- **bgr** (missed: bgr_ibias_max, 2 CPU s, 2 s):
-  - vbg_v=1.2001, vbg_err_pct=0.0064824, ibias_dac_ua=14.531, ibias_dqs_ua=14.531, ibias_min_ua=14.531, ibias_max_ua=14.531, idd_ua=63.895, power_uw=109.26, vbg_line_mv=1.0567, ibias_line_pct=0.048422
-  - row bgr_vbg met: 0.00648244 % (at least -1, at most 1) at ss_rclow
-  - row bgr_ibias_min met: 14.53104 uA (at least 9) at ss_rclow
-  - row bgr_ibias_max missed: 14.53104 uA (at most 11) at ss_rclow
+- **bgr** (missed: bgr_ibias_max, 1 CPU s, 1 s):
+  - vbg_v=1.2073729289e+00, vbg_err_pct=6.1441074496e-01, ibias_dac_ua=1.4711479234e+01, ibias_dqs_ua=1.4711479235e+01, ibias_min_ua=1.4711479234e+01, ibias_max_ua=1.4711479235e+01, idd_ua=7.3881663571e+01, power_uw=1.2633764471e+02, vbg_line_mv=1.0783178053e+00, ibias_line_pct=3.6519848548e-02
+  - row bgr_vbg met: 0.6144107 % (at least -1, at most 1) at ss_rclow temp=105.0
+  - row bgr_ibias_min met: 14.71148 uA (at least 9) at ss_rclow temp=105.0
+  - row bgr_ibias_max missed: 14.71148 uA (at most 11) at ss_rclow temp=105.0
 - **vref** (ok, 3 CPU s, 2 s):
   - vref_frac_00=0.580002, vref_mv_00=661.203, vref_frac_01=0.583752, vref_mv_01=665.477, vref_frac_02=0.587502, vref_mv_02=669.752, vref_frac_03=0.591251, vref_mv_03=674.026, vref_frac_04=0.595001, vref_mv_04=678.301, vref_frac_05=0.598751, vref_mv_05=682.576, vref_frac_06=0.602501, vref_mv_06=686.851, vref_frac_07=0.606251, vref_mv_07=691.126, vref_frac_08=0.610001, vref_mv_08=695.401, vref_frac_09=0.613751, vref_mv_09=699.676, vref_frac_10=0.617501, vref_mv_10=703.951, vref_frac_11=0.621251, vref_mv_11=708.226, vref_frac_12=0.625001, vref_mv_12=712.501, vref_frac_13=0.628751, vref_mv_13=716.776, vref_frac_14=0.6325, vref_mv_14=721.051, vref_frac_15=0.63625, vref_mv_15=725.325, vref_frac_16=0.640001, vref_mv_16=729.601, vref_frac_17=0.64375, vref_mv_17=733.876, vref_frac_18=0.6475, vref_mv_18=738.151, vref_frac_19=0.65125, vref_mv_19=742.425, vref_frac_20=0.655, vref_mv_20=746.7, vref_frac_21=0.65875, vref_mv_21=750.975, vref_frac_22=0.6625, vref_mv_22=755.25, vref_frac_23=0.66625, vref_mv_23=759.525, vref_frac_24=0.670001, vref_mv_24=763.801, vref_frac_25=0.67375, vref_mv_25=768.075, vref_frac_26=0.6775, vref_mv_26=772.35, vref_frac_27=0.68125, vref_mv_27=776.625, vref_frac_28=0.685, vref_mv_28=780.9, vref_frac_29=0.68875, vref_mv_29=785.175, vref_frac_30=0.6925, vref_mv_30=789.45, vref_frac_31=0.69625, vref_mv_31=793.725, vref_frac_32=0.7, vref_mv_32=798, vref_frac_33=0.70375, vref_mv_33=802.275, vref_frac_34=0.7075, vref_mv_34=806.55, vref_frac_35=0.71125, vref_mv_35=810.825, vref_frac_36=0.715, vref_mv_36=815.1, vref_frac_37=0.71875, vref_mv_37=819.375, vref_frac_38=0.7225, vref_mv_38=823.65, vref_frac_39=0.72625, vref_mv_39=827.925, vref_frac_40=0.73, vref_mv_40=832.2, vref_frac_41=0.73375, vref_mv_41=836.475, vref_frac_42=0.7375, vref_mv_42=840.75, vref_frac_43=0.74125, vref_mv_43=845.025, vref_frac_44=0.745, vref_mv_44=849.3, vref_frac_45=0.74875, vref_mv_45=853.575, vref_frac_46=0.7525, vref_mv_46=857.85, vref_frac_47=0.75625, vref_mv_47=862.125, vref_frac_48=0.76, vref_mv_48=866.4, vref_frac_49=0.76375, vref_mv_49=870.675, vref_frac_50=0.7675, vref_mv_50=874.95, vref_frac_51=0.77125, vref_mv_51=879.225, vref_frac_52=0.775, vref_mv_52=883.5, vref_frac_53=0.77875, vref_mv_53=887.775, vref_frac_54=0.7825, vref_mv_54=892.05, vref_frac_55=0.78625, vref_mv_55=896.325, vref_frac_56=0.79, vref_mv_56=900.6, vref_frac_57=0.79375, vref_mv_57=904.875, vref_frac_58=0.7975, vref_mv_58=909.15, vref_frac_59=0.80125, vref_mv_59=913.425, vref_frac_60=0.805, vref_mv_60=917.7, vref_frac_61=0.80875, vref_mv_61=921.975, vref_frac_62=0.8125, vref_mv_62=926.25, vref_frac_63=0.81625, vref_mv_63=930.525, frac_code0=5.8000226414e-01, frac_code63=8.1625001027e-01, frac_reset=7.0750024276e-01, step_lsb_min=9.9979067823e-01, step_lsb_max=1.0002082775e+00, step_err_max_pct=2.0932176889e-02, step_mv_min=4.2741051494e+00, step_mv_max=4.2758903864e+00, level_err_max_lsb=6.0377044946e-04, string_ua=9.5783102327e+00, string_uw=1.0919273665e+01, rout_kohm=4.8010888591e+01
 - **dqs_rx** (ok, 5 CPU s, 5 s):
@@ -639,11 +632,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - x_tr=4.734233e-11, x_ts=4.396854e-11, x_h1=1.627367e+00, x_h3=6.955417e-02, x_e1=4.305208e-14, x_e4=3.631437e-13, tset_cm061_ps=43.9685, treset_cm061_ps=47.3423, hold_cm061_mv=82.633, tset_cm084_ps=43.3063, treset_cm084_ps=46.7651, hold_cm084_mv=80.078, tset_cm107_ps=46.0762, treset_cm107_ps=49.3309, hold_cm107_mv=71.285, cin_sb_q0_ff=9.77525, cin_rb_q0_ff=9.70614, cin_sb_q1_ff=9.70531, cin_rb_q1_ff=9.77534, tset_ps=46.0762, treset_ps=49.3309, hold_mv=82.633, load_diff_ff=0.0700332, e_sr_fj=80.2927
 - **xbar_design** (ok, 21 CPU s, 21 s):
   - failures=0, missed=0, tpd_ps=153, tset_ps=292, cin_s_ff=23.3369
-- **bgr_ramp** (ok, 16 CPU s, 17 s):
-  - vbg_us=18.572, ibias_dac_us=17.272, ibias_dqs_us=17.272, start_us=18.572, started=1, vbg_end_v=1.2009, ibias_end_ua=9.4136, start_slow_us=820.47, started_slow=1
-  - vbg_us=17.225, ibias_dac_us=14.925, ibias_dqs_us=14.925, start_us=17.225, started=1, vbg_end_v=1.2001, ibias_end_ua=14.531, start_slow_us=852.42, started_slow=1
-  - row bgr_startup met: 18.57186 us (at most 50) at ss_rclow temp=-40; 2 values from 17.225 to 18.572
-  - row bgr_startup_slow met: 852.425 us (at most 1050) at ss_rclow temp=105; 2 values from 820.47 to 852.42
+- **bgr_ramp** (ok, 4 CPU s, 4 s):
+  - vbg_us=2.3675000000e+01, ibias_dac_us=2.1125000000e+01, ibias_dqs_us=2.1125000000e+01, start_us=2.3675000000e+01, started=1.0000000000e+00, vbg_end_v=1.2073729286e+00, ibias_end_ua=1.4711479252e+01, start_slow_us=8.5332500000e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 23.675 us (at most 50) at ss_rclow temp=105.0
+  - row bgr_startup_slow met: 853.325 us (at most 1050) at ss_rclow temp=105.0
 - **rdac6** (ok, 21 CPU s, 21 s):
   - vo=5.154100e-01, ih=-7.955413e-11, il=-1.260569e-10, range_vref070_mv=184.585, step_vref070_mv=5.8638, dnl_vref070_pct=0.582271, range_vref084_mv=184.58, step_vref084_mv=5.866, dnl_vref084_pct=0.72086, range_vref098_mv=184.58, step_vref098_mv=5.869, dnl_vref098_pct=0.756697, x_ts=3.080371e-06, range_mv=184.58, step_mv=5.869, step_min_mv=5.8155, dnl_pct=0.756697, fs_err_pct=0.00270871, i_vhi_ua=0.338809, i_vlo_ua=0.338598, settle_us=2.98037
 - **loop_design** (ok, 18 CPU s, 18 s):
@@ -694,11 +686,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=5.8699195504e-01, cal_shunt_off_leak_na=1.0405010187e-03, odt_chord_045=5.3102973711e+01, odt_chord_085=5.3049057186e+01, ec_0p45=2.2144158224e+02, ec_0p55=2.1987099149e+02, ec_0p65=2.1876057342e+02, ec_0p75=2.1808526402e+02, ec_0p85=2.1783734513e+02, ec_0p95=2.1802629191e+02, ec_1p05=2.1868074119e+02, ec_1p15=2.1985319638e+02, ec_1p26=2.2184433421e+02, esd_c_ff_085=2.1783734513e+02, esd_c_min_ff=2.1783734513e+02, esd_c_max_ff=2.2184433421e+02, or_0p45=5.3216699163e+01, or_0p55=5.3186814174e+01, or_0p65=5.3157811111e+01, or_0p75=5.3129649816e+01, or_0p85=5.3102292815e+01, or_0p95=5.3075705140e+01, or_1p05=5.3049854178e+01, or_1p15=5.3024709547e+01, or_1p26=5.2997832602e+01, odt_r_085=5.3102292815e+01, odt_r_min=5.2997832602e+01, odt_r_max=5.3216699163e+01, odt_c_on_ff=2.4970134574e+01, odt_c_off_ff=7.7530647314e+02, sr_0p45=2.0354326445e+01, sr_0p55=2.1138402816e+01, sr_0p65=2.2048266357e+01, sr_0p75=2.3117345115e+01, sr_0p85=2.4391819579e+01, sr_0p95=2.5937399484e+01, sr_1p05=2.7850920651e+01, sr_1p15=3.0281319946e+01, sr_1p26=3.3844855667e+01, cal_ron_085=2.4391819579e+01, cal_ron_max=3.3844855667e+01, shunt_r_lo=3.0971986107e+01, shunt_r_mid=3.5974634396e+01, shunt_r_hi=4.3721605973e+01, cal_c_pad_ff=5.0038785723e+01, cal_c_off_ff=2.1440170791e+01, cal_c_loaded_ff=2.9690441750e+02, fe_c_total_ff=5.5713233359e+02, fe_r_total=5.3235618363e+01, cal_bw_min_ghz=2.1215470000e+01
   - row odt_termination met: 53.10229 ohm (at least 40, at most 57) at ff_rchigh temp=-40.0
   - row odt_termination_cold met: 53.10229 ohm (at least 40, at most 57) at ff_rchigh temp=-40.0
-- **bgr** (missed: bgr_ibias_min, 2 CPU s, 2 s):
-  - vbg_v=1.1975, vbg_err_pct=-0.21235, ibias_dac_ua=6.8708, ibias_dqs_ua=6.8708, ibias_min_ua=6.8708, ibias_max_ua=6.8708, idd_ua=30.704, power_uw=58.031, vbg_line_mv=42.231, ibias_line_pct=12.071
-  - row bgr_vbg met: -0.2123454 % (at least -1, at most 1) at ff_rchigh
-  - row bgr_ibias_min missed: 6.870827 uA (at least 9) at ff_rchigh
-  - row bgr_ibias_max met: 6.870827 uA (at most 11) at ff_rchigh
+- **bgr** (missed: bgr_ibias_min, 1 CPU s, 1 s):
+  - vbg_v=1.1950346398e+00, vbg_err_pct=-4.137800200e-01, ibias_dac_ua=6.8234524310e+00, ibias_dqs_ua=6.8234524309e+00, ibias_min_ua=6.8234524309e+00, ibias_max_ua=6.8234524310e+00, idd_ua=3.4736407445e+01, power_uw=6.5651810070e+01, vbg_line_mv=1.0552334655e-01, ibias_line_pct=1.2038474836e-02
+  - row bgr_vbg met: -0.41378 % (at least -1, at most 1) at ff_rchigh temp=-40.0
+  - row bgr_ibias_min missed: 6.823452 uA (at least 9) at ff_rchigh temp=-40.0
+  - row bgr_ibias_max met: 6.823452 uA (at most 11) at ff_rchigh temp=-40.0
 - **vref** (ok, 3 CPU s, 3 s):
   - vref_frac_00=0.579999, vref_mv_00=730.799, vref_frac_01=0.583749, vref_mv_01=735.524, vref_frac_02=0.587499, vref_mv_02=740.248, vref_frac_03=0.591249, vref_mv_03=744.973, vref_frac_04=0.594999, vref_mv_04=749.698, vref_frac_05=0.598749, vref_mv_05=754.423, vref_frac_06=0.602499, vref_mv_06=759.149, vref_frac_07=0.606249, vref_mv_07=763.873, vref_frac_08=0.609999, vref_mv_08=768.598, vref_frac_09=0.613749, vref_mv_09=773.323, vref_frac_10=0.617499, vref_mv_10=778.049, vref_frac_11=0.621249, vref_mv_11=782.773, vref_frac_12=0.624999, vref_mv_12=787.498, vref_frac_13=0.628749, vref_mv_13=792.223, vref_frac_14=0.632499, vref_mv_14=796.948, vref_frac_15=0.636249, vref_mv_15=801.673, vref_frac_16=0.639999, vref_mv_16=806.398, vref_frac_17=0.643749, vref_mv_17=811.123, vref_frac_18=0.647499, vref_mv_18=815.848, vref_frac_19=0.651249, vref_mv_19=820.573, vref_frac_20=0.654999, vref_mv_20=825.298, vref_frac_21=0.658749, vref_mv_21=830.023, vref_frac_22=0.662499, vref_mv_22=834.748, vref_frac_23=0.666249, vref_mv_23=839.473, vref_frac_24=0.669999, vref_mv_24=844.198, vref_frac_25=0.673749, vref_mv_25=848.923, vref_frac_26=0.677499, vref_mv_26=853.648, vref_frac_27=0.681249, vref_mv_27=858.373, vref_frac_28=0.684999, vref_mv_28=863.098, vref_frac_29=0.688749, vref_mv_29=867.823, vref_frac_30=0.692499, vref_mv_30=872.548, vref_frac_31=0.696249, vref_mv_31=877.273, vref_frac_32=0.699999, vref_mv_32=881.998, vref_frac_33=0.703749, vref_mv_33=886.723, vref_frac_34=0.707499, vref_mv_34=891.448, vref_frac_35=0.711249, vref_mv_35=896.173, vref_frac_36=0.714999, vref_mv_36=900.898, vref_frac_37=0.718749, vref_mv_37=905.623, vref_frac_38=0.722499, vref_mv_38=910.348, vref_frac_39=0.726249, vref_mv_39=915.073, vref_frac_40=0.729999, vref_mv_40=919.798, vref_frac_41=0.733749, vref_mv_41=924.523, vref_frac_42=0.737499, vref_mv_42=929.248, vref_frac_43=0.741249, vref_mv_43=933.973, vref_frac_44=0.744999, vref_mv_44=938.698, vref_frac_45=0.748749, vref_mv_45=943.423, vref_frac_46=0.752499, vref_mv_46=948.148, vref_frac_47=0.756249, vref_mv_47=952.873, vref_frac_48=0.759999, vref_mv_48=957.598, vref_frac_49=0.763749, vref_mv_49=962.323, vref_frac_50=0.767499, vref_mv_50=967.048, vref_frac_51=0.771249, vref_mv_51=971.773, vref_frac_52=0.774999, vref_mv_52=976.498, vref_frac_53=0.778749, vref_mv_53=981.223, vref_frac_54=0.782499, vref_mv_54=985.948, vref_frac_55=0.786249, vref_mv_55=990.673, vref_frac_56=0.789999, vref_mv_56=995.399, vref_frac_57=0.793749, vref_mv_57=1000.12, vref_frac_58=0.797499, vref_mv_58=1004.85, vref_frac_59=0.801249, vref_mv_59=1009.57, vref_frac_60=0.804999, vref_mv_60=1014.3, vref_frac_61=0.808749, vref_mv_61=1019.02, vref_frac_62=0.812499, vref_mv_62=1023.75, vref_frac_63=0.816249, vref_mv_63=1028.47, frac_code0=5.7999884266e-01, frac_code63=8.1624891740e-01, frac_reset=7.0749866244e-01, step_lsb_min=9.9996485344e-01, step_lsb_max=1.0000299724e+00, step_err_max_pct=3.5146564436e-03, step_mv_min=4.7248339325e+00, step_mv_max=4.7251416198e+00, level_err_max_lsb=3.6254990715e-04, string_ua=8.2819146650e+00, string_uw=1.0435212478e+01, rout_kohm=4.3896593189e+01
 - **dqs_rx** (ok, 7 CPU s, 6 s):
@@ -709,11 +701,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - x_tr=2.937601e-11, x_ts=3.067425e-11, x_h1=1.789805e+00, x_h3=6.991451e-02, x_e1=5.068355e-14, x_e4=4.317997e-13, tset_cm061_ps=30.6743, treset_cm061_ps=29.376, hold_cm061_mv=100.195, tset_cm084_ps=30.9035, treset_cm084_ps=29.6061, hold_cm084_mv=98.16, tset_cm107_ps=33.1509, treset_cm107_ps=31.7658, hold_cm107_mv=86.597, cin_sb_q0_ff=10.3324, cin_rb_q0_ff=10.3323, cin_sb_q1_ff=10.3324, cin_rb_q1_ff=10.3323, tset_ps=33.1509, treset_ps=31.7658, hold_mv=100.195, load_diff_ff=0.000100832, e_sr_fj=95.3586
 - **xbar_design** (ok, 21 CPU s, 21 s):
   - failures=0, missed=0, tpd_ps=89, tset_ps=178, cin_s_ff=23.1425
-- **bgr_ramp** (ok, 18 CPU s, 18 s):
-  - vbg_us=37.727, ibias_dac_us=35.977, ibias_dqs_us=35.977, start_us=37.727, started=1, vbg_end_v=1.1975, ibias_end_ua=6.8708, start_slow_us=711.68, started_slow=1
-  - vbg_us=16.012, ibias_dac_us=14.312, ibias_dqs_us=14.312, start_us=16.012, started=1, vbg_end_v=1.1897, ibias_end_ua=10.509, start_slow_us=748.11, started_slow=1
-  - row bgr_startup met: 37.72721 us (at most 50) at ff_rchigh temp=-40; 2 values from 16.012 to 37.727
-  - row bgr_startup_slow met: 748.1121 us (at most 1050) at ff_rchigh temp=105; 2 values from 711.68 to 748.11
+- **bgr_ramp** (ok, 5 CPU s, 6 s):
+  - vbg_us=2.3916685844e+01, ibias_dac_us=2.2216685844e+01, ibias_dqs_us=2.2216685844e+01, start_us=2.3916685844e+01, started=1.0000000000e+00, vbg_end_v=1.1950346398e+00, ibias_end_ua=6.8234524903e+00, start_slow_us=6.9766668584e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 23.91669 us (at most 50) at ff_rchigh temp=-40.0
+  - row bgr_startup_slow met: 697.6667 us (at most 1050) at ff_rchigh temp=-40.0
 - **rdac6** (ok, 22 CPU s, 22 s):
   - vo=5.154100e-01, ih=7.635004e-13, il=1.804276e-11, range_vref070_mv=184.589, step_vref070_mv=5.8612, dnl_vref070_pct=0.127716, range_vref084_mv=184.59, step_vref084_mv=5.8615, dnl_vref084_pct=0.175768, range_vref098_mv=184.59, step_vref098_mv=5.865, dnl_vref098_pct=0.261092, x_ts=5.499987e-06, range_mv=184.589, step_mv=5.865, step_min_mv=5.8447, dnl_pct=0.261092, fs_err_pct=0.000270871, i_vhi_ua=0.255492, i_vlo_ua=0.255505, settle_us=5.39999
 - **loop_design** (ok, 18 CPU s, 18 s):
@@ -764,11 +755,11 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.1107953152e+03, cal_shunt_off_leak_na=2.9779685384e+00, odt_chord_045=5.6111730305e+01, odt_chord_085=5.6014992692e+01, ec_0p45=2.4144666621e+02, ec_0p55=2.4059825514e+02, ec_0p65=2.4051028361e+02, ec_0p75=2.4119514082e+02, ec_0p85=2.4271719703e+02, ec_0p95=2.4520810774e+02, ec_1p05=2.4890095387e+02, ec_1p15=2.5420325570e+02, ec_1p26=2.6280857574e+02, esd_c_ff_085=2.4271719703e+02, esd_c_min_ff=2.4051028361e+02, esd_c_max_ff=2.6280857574e+02, or_0p45=5.6287476680e+01, or_0p55=5.6233151835e+01, or_0p65=5.6180860585e+01, or_0p75=5.6130482590e+01, or_0p85=5.6081907286e+01, or_0p95=5.6035032918e+01, or_1p05=5.5989765695e+01, or_1p15=5.5944648381e+01, or_1p26=5.5884340888e+01, odt_r_085=5.6081907286e+01, odt_r_min=5.5884340888e+01, odt_r_max=5.6287476680e+01, odt_c_on_ff=3.1811996106e+01, odt_c_off_ff=9.2848465895e+02, sr_0p45=4.1440075151e+01, sr_0p55=4.3043363601e+01, sr_0p65=4.4851583785e+01, sr_0p75=4.6916808672e+01, sr_0p85=4.9310116754e+01, sr_0p95=5.2131332027e+01, sr_1p05=5.5525652061e+01, sr_1p15=5.9714138359e+01, sr_1p26=6.5673805957e+01, cal_ron_085=4.9310116754e+01, cal_ron_max=6.5673805957e+01, shunt_r_lo=5.8542079382e+01, shunt_r_mid=6.6593133212e+01, shunt_r_hi=7.8088536328e+01, cal_c_pad_ff=5.0930963225e+01, cal_c_off_ff=2.6291177403e+01, cal_c_loaded_ff=2.9070279001e+02, fe_c_total_ff=5.8447660486e+02, fe_r_total=5.6147227683e+01, cal_bw_min_ghz=1.1116160000e+01
   - row odt_termination met: 56.08191 ohm (at least 40, at most 57) at sf_hot temp=105.0
   - row odt_termination_cold met: 56.08191 ohm (at least 40, at most 57) at sf_hot temp=105.0
-- **bgr** (missed: bgr_vbg, 2 CPU s, 2 s):
-  - vbg_v=1.1879, vbg_err_pct=-1.0056, ibias_dac_ua=10.625, ibias_dqs_ua=10.625, ibias_min_ua=10.625, ibias_max_ua=10.625, idd_ua=46.753, power_uw=79.948, vbg_line_mv=0.5974, ibias_line_pct=0.014432
-  - row bgr_vbg missed: -1.00562 % (at least -1, at most 1) at sf_hot
-  - row bgr_ibias_min met: 10.62455 uA (at least 9) at sf_hot
-  - row bgr_ibias_max met: 10.62455 uA (at most 11) at sf_hot
+- **bgr** (ok, 1 CPU s, 2 s):
+  - vbg_v=1.1902779304e+00, vbg_err_pct=-8.101724662e-01, ibias_dac_ua=1.0667653613e+01, ibias_dqs_ua=1.0667653613e+01, ibias_min_ua=1.0667653613e+01, ibias_max_ua=1.0667653613e+01, idd_ua=5.3607973127e+01, power_uw=9.1669634048e+01, vbg_line_mv=1.0276176219e+00, ibias_line_pct=1.0093336982e-01
+  - row bgr_vbg met: -0.8101725 % (at least -1, at most 1) at sf_hot temp=105.0
+  - row bgr_ibias_min met: 10.66765 uA (at least 9) at sf_hot temp=105.0
+  - row bgr_ibias_max met: 10.66765 uA (at most 11) at sf_hot temp=105.0
 - **vref** (ok, 4 CPU s, 4 s):
   - vref_frac_00=0.580036, vref_mv_00=661.241, vref_frac_01=0.583776, vref_mv_01=665.505, vref_frac_02=0.587523, vref_mv_02=669.776, vref_frac_03=0.591267, vref_mv_03=674.044, vref_frac_04=0.595018, vref_mv_04=678.32, vref_frac_05=0.598763, vref_mv_05=682.59, vref_frac_06=0.602511, vref_mv_06=686.863, vref_frac_07=0.606258, vref_mv_07=691.134, vref_frac_08=0.61001, vref_mv_08=695.412, vref_frac_09=0.613758, vref_mv_09=699.684, vref_frac_10=0.617507, vref_mv_10=703.958, vref_frac_11=0.621255, vref_mv_11=708.231, vref_frac_12=0.625005, vref_mv_12=712.506, vref_frac_13=0.628754, vref_mv_13=716.78, vref_frac_14=0.632504, vref_mv_14=721.054, vref_frac_15=0.636253, vref_mv_15=725.328, vref_frac_16=0.640003, vref_mv_16=729.604, vref_frac_17=0.643753, vref_mv_17=733.878, vref_frac_18=0.647502, vref_mv_18=738.153, vref_frac_19=0.651252, vref_mv_19=742.427, vref_frac_20=0.655002, vref_mv_20=746.702, vref_frac_21=0.658751, vref_mv_21=750.977, vref_frac_22=0.662501, vref_mv_22=755.252, vref_frac_23=0.666251, vref_mv_23=759.526, vref_frac_24=0.670001, vref_mv_24=763.801, vref_frac_25=0.673751, vref_mv_25=768.076, vref_frac_26=0.677501, vref_mv_26=772.351, vref_frac_27=0.681251, vref_mv_27=776.626, vref_frac_28=0.685001, vref_mv_28=780.901, vref_frac_29=0.688751, vref_mv_29=785.176, vref_frac_30=0.692501, vref_mv_30=789.451, vref_frac_31=0.696251, vref_mv_31=793.726, vref_frac_32=0.7, vref_mv_32=798, vref_frac_33=0.70375, vref_mv_33=802.275, vref_frac_34=0.7075, vref_mv_34=806.55, vref_frac_35=0.71125, vref_mv_35=810.825, vref_frac_36=0.715, vref_mv_36=815.1, vref_frac_37=0.71875, vref_mv_37=819.375, vref_frac_38=0.722501, vref_mv_38=823.651, vref_frac_39=0.72625, vref_mv_39=827.925, vref_frac_40=0.73, vref_mv_40=832.2, vref_frac_41=0.73375, vref_mv_41=836.475, vref_frac_42=0.7375, vref_mv_42=840.75, vref_frac_43=0.74125, vref_mv_43=845.025, vref_frac_44=0.745, vref_mv_44=849.3, vref_frac_45=0.74875, vref_mv_45=853.575, vref_frac_46=0.7525, vref_mv_46=857.85, vref_frac_47=0.75625, vref_mv_47=862.125, vref_frac_48=0.76, vref_mv_48=866.4, vref_frac_49=0.76375, vref_mv_49=870.675, vref_frac_50=0.7675, vref_mv_50=874.95, vref_frac_51=0.77125, vref_mv_51=879.225, vref_frac_52=0.775, vref_mv_52=883.5, vref_frac_53=0.77875, vref_mv_53=887.775, vref_frac_54=0.7825, vref_mv_54=892.05, vref_frac_55=0.78625, vref_mv_55=896.325, vref_frac_56=0.79, vref_mv_56=900.6, vref_frac_57=0.79375, vref_mv_57=904.875, vref_frac_58=0.7975, vref_mv_58=909.15, vref_frac_59=0.80125, vref_mv_59=913.425, vref_frac_60=0.805, vref_mv_60=917.7, vref_frac_61=0.80875, vref_mv_61=921.975, vref_frac_62=0.8125, vref_mv_62=926.25, vref_frac_63=0.81625, vref_mv_63=930.525, frac_code0=5.8003557377e-01, frac_code63=8.1625003894e-01, frac_reset=7.0749997991e-01, step_lsb_min=9.9754397339e-01, step_lsb_max=1.0005302073e+00, step_err_max_pct=2.4560266058e-01, step_mv_min=4.2645004863e+00, step_mv_max=4.2772666362e+00, level_err_max_lsb=9.4863387464e-03, string_ua=7.2342159366e+00, string_uw=8.2470061677e+00, rout_kohm=5.6944398571e+01
 - **dqs_rx** (ok, 7 CPU s, 7 s):
@@ -779,11 +770,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - x_tr=4.136843e-11, x_ts=4.040728e-11, x_h1=1.623087e+00, x_h3=6.972795e-02, x_e1=4.367087e-14, x_e4=3.618645e-13, tset_cm061_ps=40.4073, treset_cm061_ps=41.3684, hold_cm061_mv=86.913, tset_cm084_ps=41.8973, treset_cm084_ps=42.7971, hold_cm084_mv=79.778, tset_cm107_ps=44.4796, treset_cm107_ps=45.3287, hold_cm107_mv=71.472, cin_sb_q0_ff=10.247, cin_rb_q0_ff=10.0845, cin_sb_q1_ff=10.0837, cin_rb_q1_ff=10.2471, tset_ps=44.4796, treset_ps=45.3287, hold_mv=86.913, load_diff_ff=0.16336, e_sr_fj=79.5619
 - **xbar_design** (ok, 15 CPU s, 15 s):
   - failures=0, missed=0, tpd_ps=123, tset_ps=266, cin_s_ff=23.0858
-- **bgr_ramp** (ok, 21 CPU s, 21 s):
-  - vbg_us=22.275, ibias_dac_us=20.725, ibias_dqs_us=20.725, start_us=22.275, started=1, vbg_end_v=1.1951, ibias_end_ua=6.9452, start_slow_us=847.02, started_slow=1
-  - vbg_us=18.766, ibias_dac_us=16.116, ibias_dqs_us=16.116, start_us=18.766, started=1, vbg_end_v=1.1879, ibias_end_ua=10.625, start_slow_us=822.27, started_slow=1
-  - row bgr_startup met: 22.275 us (at most 50) at sf_hot temp=-40; 2 values from 18.766 to 22.275
-  - row bgr_startup_slow met: 847.025 us (at most 1050) at sf_hot temp=-40; 2 values from 822.27 to 847.02
+- **bgr_ramp** (ok, 6 CPU s, 6 s):
+  - vbg_us=2.5775000000e+01, ibias_dac_us=2.2875000000e+01, ibias_dqs_us=2.2875000000e+01, start_us=2.5775000000e+01, started=1.0000000000e+00, vbg_end_v=1.1902779305e+00, ibias_end_ua=1.0667653611e+01, start_slow_us=8.2287500000e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 25.775 us (at most 50) at sf_hot temp=105.0
+  - row bgr_startup_slow met: 822.875 us (at most 1050) at sf_hot temp=105.0
 - **rdac6** (ok, 15 CPU s, 15 s):
   - vo=5.154100e-01, ih=-7.958832e-11, il=-1.260231e-10, range_vref070_mv=184.588, step_vref070_mv=5.862, dnl_vref070_pct=0.292975, range_vref084_mv=184.59, step_vref084_mv=5.867, dnl_vref084_pct=0.404437, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.464164, x_ts=5.880647e-06, range_mv=184.588, step_mv=5.867, step_min_mv=5.8328, dnl_pct=0.464164, fs_err_pct=0.000541741, i_vhi_ua=0.245445, i_vlo_ua=0.245233, settle_us=5.78065
 - **loop_design** (ok, 15 CPU s, 15 s):
@@ -835,10 +825,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row odt_termination met: 41.0002 ohm (at least 40, at most 57) at fs_cold temp=-40.0
   - row odt_termination_cold met: 41.0002 ohm (at least 40, at most 57) at fs_cold temp=-40.0
 - **bgr** (ok, 2 CPU s, 2 s):
-  - vbg_v=1.2017, vbg_err_pct=0.14257, ibias_dac_ua=9.3046, ibias_dqs_ua=9.3046, ibias_min_ua=9.3046, ibias_max_ua=9.3046, idd_ua=41.41, power_uw=78.264, vbg_line_mv=0.10849, ibias_line_pct=0.010123
-  - row bgr_vbg met: 0.1425688 % (at least -1, at most 1) at fs_cold
-  - row bgr_ibias_min met: 9.304579 uA (at least 9) at fs_cold
-  - row bgr_ibias_max met: 9.304579 uA (at most 11) at fs_cold
+  - vbg_v=1.2008610410e+00, vbg_err_pct=7.1753416057e-02, ibias_dac_ua=9.2822068751e+00, ibias_dqs_ua=9.2822068751e+00, ibias_min_ua=9.2822068751e+00, ibias_max_ua=9.2822068751e+00, idd_ua=4.7085984548e+01, power_uw=8.8992510796e+01, vbg_line_mv=9.9365191220e-02, ibias_line_pct=7.7147545244e-03
+  - row bgr_vbg met: 0.07175342 % (at least -1, at most 1) at fs_cold temp=-40.0
+  - row bgr_ibias_min met: 9.282207 uA (at least 9) at fs_cold temp=-40.0
+  - row bgr_ibias_max met: 9.282207 uA (at most 11) at fs_cold temp=-40.0
 - **vref** (ok, 4 CPU s, 4 s):
   - vref_frac_00=0.579999, vref_mv_00=730.799, vref_frac_01=0.583749, vref_mv_01=735.524, vref_frac_02=0.587499, vref_mv_02=740.249, vref_frac_03=0.591249, vref_mv_03=744.974, vref_frac_04=0.594999, vref_mv_04=749.699, vref_frac_05=0.598749, vref_mv_05=754.424, vref_frac_06=0.602499, vref_mv_06=759.149, vref_frac_07=0.606249, vref_mv_07=763.874, vref_frac_08=0.609999, vref_mv_08=768.599, vref_frac_09=0.613749, vref_mv_09=773.324, vref_frac_10=0.617499, vref_mv_10=778.049, vref_frac_11=0.621249, vref_mv_11=782.774, vref_frac_12=0.624999, vref_mv_12=787.499, vref_frac_13=0.628749, vref_mv_13=792.224, vref_frac_14=0.632499, vref_mv_14=796.949, vref_frac_15=0.636249, vref_mv_15=801.674, vref_frac_16=0.639999, vref_mv_16=806.399, vref_frac_17=0.643749, vref_mv_17=811.124, vref_frac_18=0.647499, vref_mv_18=815.849, vref_frac_19=0.651249, vref_mv_19=820.574, vref_frac_20=0.654999, vref_mv_20=825.299, vref_frac_21=0.658749, vref_mv_21=830.024, vref_frac_22=0.662499, vref_mv_22=834.749, vref_frac_23=0.666249, vref_mv_23=839.474, vref_frac_24=0.669999, vref_mv_24=844.199, vref_frac_25=0.673749, vref_mv_25=848.924, vref_frac_26=0.677499, vref_mv_26=853.649, vref_frac_27=0.681249, vref_mv_27=858.374, vref_frac_28=0.684999, vref_mv_28=863.099, vref_frac_29=0.688749, vref_mv_29=867.824, vref_frac_30=0.692499, vref_mv_30=872.549, vref_frac_31=0.696249, vref_mv_31=877.274, vref_frac_32=0.699999, vref_mv_32=881.999, vref_frac_33=0.703749, vref_mv_33=886.724, vref_frac_34=0.707499, vref_mv_34=891.449, vref_frac_35=0.711249, vref_mv_35=896.174, vref_frac_36=0.714999, vref_mv_36=900.899, vref_frac_37=0.718749, vref_mv_37=905.624, vref_frac_38=0.722498, vref_mv_38=910.348, vref_frac_39=0.726249, vref_mv_39=915.074, vref_frac_40=0.729999, vref_mv_40=919.799, vref_frac_41=0.733749, vref_mv_41=924.524, vref_frac_42=0.737499, vref_mv_42=929.249, vref_frac_43=0.741249, vref_mv_43=933.974, vref_frac_44=0.744999, vref_mv_44=938.699, vref_frac_45=0.748749, vref_mv_45=943.424, vref_frac_46=0.752499, vref_mv_46=948.149, vref_frac_47=0.756248, vref_mv_47=952.873, vref_frac_48=0.759999, vref_mv_48=957.599, vref_frac_49=0.763749, vref_mv_49=962.324, vref_frac_50=0.767499, vref_mv_50=967.049, vref_frac_51=0.771249, vref_mv_51=971.774, vref_frac_52=0.774999, vref_mv_52=976.499, vref_frac_53=0.778749, vref_mv_53=981.224, vref_frac_54=0.782499, vref_mv_54=985.949, vref_frac_55=0.786249, vref_mv_55=990.674, vref_frac_56=0.789999, vref_mv_56=995.399, vref_frac_57=0.793749, vref_mv_57=1000.12, vref_frac_58=0.797499, vref_mv_58=1004.85, vref_frac_59=0.801249, vref_mv_59=1009.57, vref_frac_60=0.804999, vref_mv_60=1014.3, vref_frac_61=0.808749, vref_mv_61=1019.02, vref_frac_62=0.812499, vref_mv_62=1023.75, vref_frac_63=0.816249, vref_mv_63=1028.47, frac_code0=5.7999912719e-01, frac_code63=8.1624917199e-01, frac_reset=7.0749898399e-01, step_lsb_min=9.9976771894e-01, step_lsb_max=1.0002399808e+00, step_err_max_pct=2.3998083503e-02, step_mv_min=4.7239024720e+00, step_mv_max=4.7261339094e+00, level_err_max_lsb=4.9548764579e-04, string_ua=1.0958453700e+01, string_uw=1.3807651662e+01, rout_kohm=3.6020632366e+01
 - **dqs_rx** (ok, 4 CPU s, 5 s):
@@ -849,11 +839,10 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - x_tr=3.517799e-11, x_ts=3.419649e-11, x_h1=1.799382e+00, x_h3=7.142283e-02, x_e1=4.980547e-14, x_e4=4.328429e-13, tset_cm061_ps=34.1965, treset_cm061_ps=35.178, hold_cm061_mv=90.618, tset_cm084_ps=31.0167, treset_cm084_ps=32.1507, hold_cm084_mv=102.338, tset_cm107_ps=33.2515, treset_cm107_ps=34.268, hold_cm107_mv=91.609, cin_sb_q0_ff=9.95369, cin_rb_q0_ff=9.96816, cin_sb_q1_ff=9.96801, cin_rb_q1_ff=9.95372, tset_ps=34.1965, treset_ps=35.178, hold_mv=102.338, load_diff_ff=0.0144694, e_sr_fj=96.245
 - **xbar_design** (ok, 23 CPU s, 23 s):
   - failures=0, missed=0, tpd_ps=103, tset_ps=192, cin_s_ff=22.0025
-- **bgr_ramp** (ok, 15 CPU s, 14 s):
-  - vbg_us=16.995, ibias_dac_us=15.745, ibias_dqs_us=15.745, start_us=16.995, started=1, vbg_end_v=1.2017, ibias_end_ua=9.3046, start_slow_us=704.99, started_slow=1
-  - vbg_us=13.474, ibias_dac_us=12.174, ibias_dqs_us=12.174, start_us=13.474, started=1, vbg_end_v=1.1993, ibias_end_ua=14.332, start_slow_us=840.57, started_slow=1
-  - row bgr_startup met: 16.99462 us (at most 50) at fs_cold temp=-40; 2 values from 13.474 to 16.995
-  - row bgr_startup_slow met: 840.5735 us (at most 1050) at fs_cold temp=105; 2 values from 704.99 to 840.57
+- **bgr_ramp** (ok, 5 CPU s, 4 s):
+  - vbg_us=1.9975000000e+01, ibias_dac_us=1.8575000000e+01, ibias_dqs_us=1.8575000000e+01, start_us=1.9975000000e+01, started=1.0000000000e+00, vbg_end_v=1.2008610410e+00, ibias_end_ua=9.2822068857e+00, start_slow_us=6.9982500000e+02, started_slow=1.0000000000e+00
+  - row bgr_startup met: 19.975 us (at most 50) at fs_cold temp=-40.0
+  - row bgr_startup_slow met: 699.825 us (at most 1050) at fs_cold temp=-40.0
 - **rdac6** (ok, 19 CPU s, 19 s):
   - vo=5.154100e-01, ih=7.635004e-13, il=1.804270e-11, range_vref070_mv=184.588, step_vref070_mv=5.8621, dnl_vref070_pct=0.248606, range_vref084_mv=184.59, step_vref084_mv=5.866, dnl_vref084_pct=0.375427, range_vref098_mv=184.59, step_vref098_mv=5.868, dnl_vref098_pct=0.411263, x_ts=2.885949e-06, range_mv=184.588, step_mv=5.868, step_min_mv=5.8359, dnl_pct=0.411263, fs_err_pct=0.000541741, i_vhi_ua=0.353152, i_vlo_ua=0.353164, settle_us=2.78595
 - **loop_design** (ok, 20 CPU s, 20 s):
