@@ -363,8 +363,8 @@ point; collect.py judges the rows, the budgets are the architecture's "Blocks" t
 | calsw | frontend | series gate at most 100 ohm at ss; shunt about 100 ohm at ss (M5) | series 84.2 ohm (ss_hot_vqhi, ss_rclow); shunt 109.2 ohm at 0.82 VDDQ (ss_hot_vqhi; 92 at ss) | met; the shunt 9% above its "about 100" |
 | vref | vref | 0.58 to 0.82 VDDQ in 64 steps of 0.00375 VDDQ, reset code at 0.707 VDDQ | 0.58 to 0.81625 VDDQ at every point (0.58004 at sf_hot), steps within 0.25% of a step (sf_hot), code 34 at 0.7075 VDDQ; string 7.2 to 11.0 uA | met |
 | rdac6 | rdac6 | DNL at most 1% of an LSB | 0.26 (ff_rchigh) to 0.76% (ss_rclow); range 184.58 mV and steps 5.815 to 5.869 mV on ideal rails; settling to 0.1 LSB 5.78 us (sf_hot) | met |
-| strongarm | strongarm | 20 mV decides over 0.60 to 1.14 V at every crossed corner (T1) | trip in the lane's impedances **+21.97 mV at 0.60 V at ss_cold and ss_cold_vqhi** (-5.06 mV at 0.72 V): a 20 mV input at 0.60 V decides wrong there; elsewhere at most 15.07 mV (ff_hot, 0.72 V) | **missed** at ss_cold, ss_cold_vqhi (pending strongarm-trip-cold; docs/notes/strongarm-trip-cold.md) |
-| strongarm | strongarm | trip moves at most 4 mV over 0.60 to 1.14 V (row slicer_trip_cm) | 7.40 (fs_cold) to 27.04 mV (ss_cold) | missed at every point (pending) |
+| strongarm | strongarm | 20 mV decides over 0.60 to 1.14 V at every crossed corner (T1) | trip in the lane's impedances **+21.97 mV at 0.60 V at ss_cold and ss_cold_vqhi** (-5.06 mV at 0.72 V), elsewhere at most 15.07 mV (ff_hot, 0.72 V). At 0.60 V at ss_cold a +20 mV '1' decides right but late: outn falls 568 ps after the clock's 50 % point, after the bench's read (2.4 ns, 508 ps), which takes the sign of two outputs still at VDD; read at 2.65 ns the decision trips at -3.63 mV (scratch decks on run build/sa_cold0, commit 5d75ac0) | **missed** at ss_cold, ss_cold_vqhi: late, not wrong (pending strongarm-trip-cold; docs/notes/strongarm-trip-cold.md) |
+| strongarm | strongarm | trip moves at most 4 mV over 0.60 to 1.14 V (row slicer_trip_cm) | 7.40 (fs_cold) to 27.04 mV (ss_cold; 13.94 mV with the decision read at 2.65 ns, scratch deck late6 on run build/sa_cold0) | missed at every point (pending) |
 | strongarm | strongarm | clk to q through the srlatch 270 ps at ss at 0.61 V (what the loop left; the comparator is judged by the loop bench) | 503.6 ps at ss_cold (decision 435.8 ps), 335.5 ps at fs_cold, 286.2 ps at ss_hot_vqhi and ss_rclow | over (pending slicer-tq); the loop bench meets 750 ps at every point |
 | strongarm | strongarm | input capacitance at most 30 fF; kickback on din within 5 mV again by the next edge | 14.17 to 14.78 fF; din at the deciding edge within 0.97 mV of its level at the operating point (th within 2.55 mV, sf_hot) | met |
 | strongarm | strongarm | energy (the architecture's slicer share at tt) | 623 fJ (sf_hot) to 2619 fJ (fs_cold) a decision at the worst common mode, 1607 fJ at ss_cold | over (pending slicer-energy, at tt) |
@@ -740,6 +740,13 @@ title; the reasons for sizes stay beside the devices. Figures below name the run
     sensitivity study put the offset's growth at 1.07 V on the latch PMOS's mismatch,
     docs/notes/strongarm-high-cm-offset.md; not probed for these samples). Two StrongARM attempts at 30 fF took 408.8
     and 386.8 ps there (docs/notes/strongarm-attempts.md).
+    At ss, -40 C the pair is deep in weak inversion at the low common mode: a 20 mV '1' (din at the
+    common mode, th 20 mV below) brings outn to 50 % 568 / 425 / 334 / 274 / 185 ps after the clock
+    at 0.60 / 0.62 / 0.64 / 0.66 / 0.72 V in the lane's impedances, a '0' in 464 to 181 ps (scratch
+    decks on run build/sa_cold0, commit 5d75ac0; docs/notes/strongarm-trip-cold.md): fn and fp fall
+    0.3 V in 400 ps and the hold devices keep the latch until then. Resizing the latch against its
+    hold speeds it and raises the offset sigma at 0.60 V at ss past 8 mV (same note; pending
+    strongarm-trip-cold).
 
     Topology: a two-stage (double-tail) dynamic comparator with an nfet_01v8_lvt input pair, the
     block keeping the StrongARM's name, ports and behaviour. At a 0.61 V common mode at ss the lvt
