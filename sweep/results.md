@@ -10,16 +10,13 @@ bench left out, with its reason, and 'no record' a run that had not started or e
 records were collected.
 
 Runs made on:
-- commit 2c81963b27bb1235e5a88a08289b849e6e04698b (clean), sweep started 2026-12-23T07:33:16Z: 24 records
-- commit 37d18eb4761671358809bbf944901ed4987afc64 (clean), sweep started 2026-12-23T06:19:55Z: 120 records
-- commit 23263e29b61c0b9ef54416c1f0cb41c5511c3f95 (clean), sweep started 2026-12-21T12:42:13Z: 12 records
-- commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 22 records
-- commit 74c8b509c16815580dfd0b7df050737a442c5e3f (clean), sweep started 2026-12-22T18:43:07Z: 11 records
+- commit 376a8a55becb1f3eb4444f8160ecbab989a24fe8 (clean), sweep started 2026-12-23T07:57:00Z: 168 records
+- commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 10 records
 - commit 65e7931362f051f700252198cb94f5e1a4474597 (clean), sweep started 2026-12-22T18:14:29Z: 12 records
 - commit f2c50b22099ccd492bb6ef9580f82c483ea4dd8e (clean), sweep started 2026-12-23T07:10:16Z: 12 records
 - commit 51d6145888ca5068848ee104cb7525feb0d888ef (clean), sweep started 2026-12-21T14:00:44Z: 12 records
-- commit d72c67b2ec14823555be0e68278be9a809c2d410 (clean), sweep started 2026-12-23T07:33:20Z: 12 records
-- commit 74c8b509c16815580dfd0b7df050737a442c5e3f (uncommitted changes), sweep started 2026-12-22T18:45:57Z: 2 records
+- commit 37d18eb4761671358809bbf944901ed4987afc64 (clean), sweep started 2026-12-23T06:19:55Z: 24 records
+- commit 74c8b509c16815580dfd0b7df050737a442c5e3f (clean), sweep started 2026-12-22T18:43:07Z: 1 records
 - commit 3d447babd1c3b95d3284206693ef94eb03d444be (clean), sweep started 2026-12-23T07:22:01Z: 1 records
 
 | point | PVT | frontend | bgr | vref | dqs_rx | clkgen | srlatch | xbar_design | bgr_ramp | rdac6 | loop_design | demux4_design | settle | dac | strongarm | dly_line | offset | offset_design | delay | loop | link |
@@ -42,74 +39,74 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 | point | frontend | bgr | vref | dqs_rx | clkgen | srlatch | xbar_design | bgr_ramp | rdac6 | loop_design | demux4_design | settle | dac | strongarm | dly_line | offset | offset_design | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 1 (1) | 2 (2) | 4 (4) | 6 (6) | 9 (8) | 6 (6) | 20 (20) | 5 (5) | 18 (17) | 28 (28) | 13 (13) | 40 (40) | 73 (74) | 71 (71) | 120 (120) | 58 (58) | 163 (164) | 667 (845) | 440 (439) | 0 (162) |
-| ss_cold_vqhi | 1 (1) | 1 (2) | 3 (3) | 6 (6) | 8 (9) | 6 (6) | 17 (16) | 5 (6) | 18 (18) | 23 (23) | 13 (13) | 39 (39) | 97 (97) | 68 (68) | 121 (121) | 50 (49) | 162 (162) | 634 (796) | 315 (314) | 590 (744) |
-| ss_hot_vqhi | 1 (1) | 1 (1) | 4 (4) | 4 (4) | 8 (9) | 9 (9) | 14 (14) | 5 (5) | 19 (19) | 21 (21) | 15 (15) | 44 (45) | 68 (69) | 74 (74) | 111 (111) | 56 (55) | 156 (157) | 619 (792) | 277 (277) | 299 (247) |
-| ff_hot | 1 (2) | 1 (1) | 4 (4) | 4 (4) | 8 (8) | 8 (8) | 14 (13) | 6 (6) | 15 (15) | 19 (19) | 14 (14) | 30 (30) | 46 (46) | 60 (60) | 112 (112) | 61 (60) | 176 (177) | 616 (801) | 240 (240) | 658 (750) |
-| ff_hot_lowv | 1 (1) | 1 (1) | 2 (2) | 4 (4) | 8 (8) | 6 (6) | 13 (12) | 6 (6) | 17 (17) | 21 (21) | 22 (22) | 41 (41) | 56 (56) | 53 (53) | 99 (99) | 64 (64) | 163 (163) | 600 (786) | 253 (253) | 697 (718) |
-| ff_hot_lowv_vqhi | 1 (1) | 1 (2) | 3 (3) | 6 (6) | 9 (9) | 9 (9) | 16 (17) | 5 (5) | 18 (19) | 20 (21) | 18 (18) | 56 (56) | 62 (62) | 50 (50) | 117 (117) | 66 (66) | 157 (158) | 612 (797) | 260 (260) | 700 (639) |
-| ff_cold_vqlo | 1 (1) | 1 (1) | 4 (4) | 4 (4) | 8 (8) | 7 (7) | 15 (15) | 6 (7) | 19 (19) | 22 (22) | 21 (22) | 46 (46) | 68 (68) | 60 (60) | 105 (104) | 76 (76) | 237 (238) | 710 (788) | 343 (343) | 790 (556) |
-| tt_lowv_vqhi | 1 (1) | 1 (1) | 3 (3) | 5 (5) | 9 (9) | 8 (8) | 21 (21) | 6 (6) | 17 (17) | 21 (21) | 18 (19) | 34 (34) | 54 (54) | 59 (59) | 97 (97) | 60 (60) | 159 (160) | 629 (683) | 254 (254) | 588 (440) |
-| ss_rclow | 1 (1) | 1 (1) | 3 (2) | 5 (5) | 7 (7) | 8 (9) | 21 (21) | 4 (4) | 21 (21) | 18 (18) | 19 (19) | 46 (46) | 54 (54) | 60 (60) | 99 (98) | 52 (52) | 165 (165) | 622 (677) | 298 (298) | 549 (417) |
-| ff_rchigh | 1 (2) | 1 (1) | 3 (3) | 7 (6) | 8 (8) | 8 (8) | 21 (21) | 5 (6) | 22 (22) | 18 (18) | 23 (23) | 35 (35) | 59 (59) | 66 (66) | 119 (118) | 75 (75) | 254 (255) | 635 (852) | 367 (366) | 600 (439) |
-| sf_hot | 1 (1) | 1 (2) | 4 (4) | 7 (7) | 8 (9) | 8 (8) | 15 (15) | 6 (6) | 15 (15) | 15 (15) | 16 (17) | 47 (48) | 61 (61) | 53 (53) | 109 (108) | 55 (55) | 165 (166) | 582 (788) | 304 (303) | 546 (427) |
-| fs_cold | 1 (1) | 2 (2) | 4 (4) | 4 (5) | 8 (8) | 7 (7) | 23 (23) | 5 (4) | 19 (19) | 20 (20) | 16 (16) | 53 (53) | 46 (46) | 54 (54) | 122 (121) | 73 (73) | 171 (172) | 616 (901) | 316 (316) | 546 (418) |
+| ss_cold | 1 (2) | 1 (1) | 3 (3) | 3 (3) | 6 (6) | 6 (6) | 12 (12) | 5 (5) | 16 (17) | 20 (21) | 16 (16) | 53 (53) | 38 (38) | 71 (71) | 90 (89) | 58 (58) | 163 (164) | 178 (178) | 440 (439) | 0 (162) |
+| ss_cold_vqhi | 2 (2) | 1 (1) | 3 (3) | 3 (4) | 5 (5) | 6 (6) | 13 (14) | 6 (7) | 16 (16) | 25 (25) | 21 (21) | 38 (37) | 42 (42) | 68 (68) | 100 (100) | 50 (49) | 162 (162) | 181 (181) | 315 (314) | 590 (744) |
+| ss_hot_vqhi | 1 (2) | 1 (2) | 3 (3) | 3 (4) | 5 (5) | 9 (9) | 12 (12) | 8 (8) | 14 (15) | 35 (35) | 21 (21) | 44 (43) | 30 (30) | 74 (74) | 82 (82) | 56 (55) | 156 (157) | 179 (178) | 277 (277) | 299 (247) |
+| ff_hot | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (4) | 8 (8) | 12 (13) | 6 (6) | 21 (20) | 22 (23) | 18 (18) | 44 (44) | 28 (28) | 60 (60) | 90 (91) | 61 (60) | 176 (177) | 175 (175) | 240 (240) | 658 (750) |
+| ff_hot_lowv | 1 (1) | 1 (1) | 3 (2) | 3 (3) | 5 (6) | 6 (6) | 15 (15) | 8 (7) | 16 (16) | 19 (19) | 13 (13) | 53 (53) | 29 (29) | 53 (53) | 87 (87) | 64 (64) | 163 (163) | 159 (159) | 253 (253) | 697 (718) |
+| ff_hot_lowv_vqhi | 1 (1) | 1 (0) | 3 (3) | 3 (4) | 5 (5) | 9 (9) | 14 (15) | 7 (7) | 22 (22) | 30 (30) | 20 (21) | 53 (53) | 33 (33) | 50 (50) | 84 (84) | 66 (66) | 157 (158) | 160 (160) | 260 (260) | 700 (639) |
+| ff_cold_vqlo | 1 (1) | 1 (1) | 10 (10) | 3 (3) | 5 (5) | 7 (7) | 24 (24) | 5 (5) | 17 (17) | 42 (41) | 24 (24) | 43 (44) | 284 (283) | 60 (60) | 95 (95) | 76 (76) | 237 (238) | 182 (182) | 343 (343) | 790 (556) |
+| tt_lowv_vqhi | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (5) | 8 (8) | 23 (23) | 5 (5) | 17 (18) | 23 (22) | 15 (16) | 59 (59) | 35 (35) | 59 (59) | 91 (91) | 60 (60) | 159 (160) | 165 (165) | 254 (254) | 588 (440) |
+| ss_rclow | 1 (1) | 1 (0) | 3 (2) | 3 (3) | 5 (4) | 8 (9) | 21 (21) | 5 (5) | 22 (22) | 16 (16) | 13 (13) | 57 (57) | 23 (23) | 60 (60) | 83 (83) | 52 (52) | 165 (165) | 158 (158) | 298 (298) | 549 (417) |
+| ff_rchigh | 1 (1) | 1 (1) | 9 (9) | 3 (3) | 5 (5) | 8 (8) | 16 (16) | 8 (7) | 18 (17) | 30 (29) | 19 (19) | 42 (42) | 256 (256) | 66 (66) | 94 (94) | 75 (75) | 254 (255) | 184 (184) | 367 (366) | 600 (439) |
+| sf_hot | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (5) | 8 (8) | 23 (24) | 4 (4) | 25 (25) | 22 (22) | 17 (17) | 54 (54) | 27 (27) | 53 (53) | 84 (84) | 55 (55) | 165 (166) | 159 (159) | 304 (303) | 546 (427) |
+| fs_cold | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (5) | 7 (7) | 18 (18) | 7 (7) | 22 (22) | 24 (25) | 16 (16) | 49 (49) | 37 (37) | 54 (54) | 93 (93) | 73 (73) | 171 (172) | 174 (174) | 316 (316) | 546 (418) |
 
 ## ss_cold
 
-- **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=1.4248380253e-02, cal_shunt_off_leak_na=9.3525187594e-04, odt_chord_045=5.5990845247e+01, odt_chord_085=5.5526792644e+01, ec_0p45=2.7218666791e+02, ec_0p55=2.6987514084e+02, ec_0p65=2.6819700179e+02, ec_0p75=2.6712167850e+02, ec_0p85=2.6664451545e+02, ec_0p95=2.6678787969e+02, ec_1p05=2.6760617351e+02, ec_1p15=2.6919654693e+02, ec_1p26=2.7203194563e+02, esd_c_ff_085=2.6664451545e+02, esd_c_min_ff=2.6664451545e+02, esd_c_max_ff=2.7218666791e+02, or_0p45=5.6951778843e+01, or_0p55=5.6608598154e+01, or_0p65=5.6309753665e+01, or_0p75=5.6047159015e+01, or_0p85=5.5814489093e+01, or_0p95=5.5606780922e+01, or_1p05=5.5420118171e+01, or_1p15=5.5242145872e+01, or_1p26=5.4987587372e+01, odt_r_085=5.5814489093e+01, odt_r_min=5.4987587372e+01, odt_r_max=5.6951778843e+01, odt_c_on_ff=4.7698584435e+01, odt_c_off_ff=8.8212329790e+02, sr_0p45=2.4942844217e+01, sr_0p55=2.6340130778e+01, sr_0p65=2.8024305067e+01, sr_0p75=3.0094403545e+01, sr_0p85=3.2700446042e+01, sr_0p95=3.6081243417e+01, sr_1p05=4.0641943432e+01, sr_1p15=4.7132474886e+01, sr_1p26=5.8452767366e+01, cal_ron_085=3.2700446042e+01, cal_ron_max=5.8452767366e+01, shunt_r_lo=3.7586599017e+01, shunt_r_mid=4.4614708485e+01, shunt_r_hi=5.5984714598e+01, cal_c_pad_ff=3.9300565616e+01, cal_c_off_ff=2.1991986713e+01, cal_c_loaded_ff=3.0076962897e+02, fe_c_total_ff=6.3245405803e+02, fe_r_total=5.5893723710e+01, cal_bw_min_ghz=1.2089260000e+01
+- **frontend** (ok, 1 CPU s, 2 s):
+  - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=1.4248380253e-02, cal_shunt_off_leak_na=9.3525187594e-04, odt_chord_045=5.5990845247e+01, odt_chord_085=5.5526792644e+01, ec_0p45=2.7218666791e+02, ec_0p55=2.6987514084e+02, ec_0p65=2.6819700179e+02, ec_0p75=2.6712167850e+02, ec_0p85=2.6664451545e+02, ec_0p95=2.6678787969e+02, ec_1p05=2.6760617351e+02, ec_1p15=2.6919654693e+02, ec_1p26=2.7203194563e+02, esd_c_ff_085=2.6664451545e+02, esd_c_min_ff=2.6664451545e+02, esd_c_max_ff=2.7218666791e+02, or_0p45=5.6951778843e+01, or_0p55=5.6608598154e+01, or_0p65=5.6309753665e+01, or_0p75=5.6047159015e+01, or_0p85=5.5814489093e+01, or_0p95=5.5606780922e+01, or_1p05=5.5420118171e+01, or_1p15=5.5242145872e+01, or_1p26=5.4987587372e+01, odt_r_085=5.5814489093e+01, odt_r_min=5.4987587372e+01, odt_r_max=5.6951778843e+01, odt_c_on_ff=4.7698584435e+01, odt_c_off_ff=8.8212329790e+02, sr_0p45=2.4942844217e+01, sr_0p55=2.6340130778e+01, sr_0p65=2.8024305067e+01, sr_0p75=3.0094403545e+01, sr_0p85=3.2700446042e+01, sr_0p95=3.6081243417e+01, sr_1p05=4.0641943432e+01, sr_1p15=4.7132474886e+01, sr_1p26=5.8452767366e+01, cal_ron_085=3.2700446042e+01, cal_ron_max=5.8452767366e+01, shunt_r_lo=3.7586599017e+01, shunt_r_mid=4.4614708485e+01, shunt_r_hi=5.5984714598e+01, cal_c_pad_ff=3.9300565616e+01, cal_c_off_ff=2.1991986713e+01, cal_c_loaded_ff=3.0076962897e+02, fe_c_total_ff=6.3245405803e+02, fe_r_total=5.5893723710e+01, bw_0p45=2.630750e+10, bw_0p55=2.499555e+10, bw_0p65=2.355325e+10, bw_0p75=2.197909e+10, bw_0p85=2.133637e+10, bw_0p95=1.939851e+10, bw_1p05=1.727397e+10, bw_1p15=1.493994e+10, bw_1p26=1.208926e+10, cal_bw_min_ghz=1.2089260000e+01
   - row odt_termination met: 55.81449 ohm (at least 40, at most 57) at ss_cold temp=-40.0
   - row odt_termination_cold met: 55.81449 ohm (at least 40, at most 57) at ss_cold temp=-40.0
-- **bgr** (missed: bgr_ibias_min, 2 CPU s, 2 s):
+- **bgr** (missed: bgr_ibias_min, 1 CPU s, 1 s):
   - vbg_v=1.1969300256e+00, vbg_err_pct=-2.558311987e-01, ibias_dac_ua=6.9827827024e+00, ibias_dqs_ua=6.9827827024e+00, ibias_min_ua=6.9827827024e+00, ibias_max_ua=6.9827827024e+00, idd_ua=3.5010367361e+01, power_uw=5.9867728187e+01, vbg_line_mv=8.8152093295e-01, ibias_line_pct=2.0009649413e-01
   - row bgr_vbg met: -0.2558312 % (at least -1, at most 1) at ss_cold temp=-40.0
   - row bgr_ibias_min missed: 6.982783 uA (at least 9) at ss_cold temp=-40.0
   - row bgr_ibias_max met: 6.982783 uA (at most 11) at ss_cold temp=-40.0
-- **vref** (ok, 4 CPU s, 4 s):
-  - vref_frac_00=0.579999, vref_mv_00=661.199, vref_frac_01=0.583749, vref_mv_01=665.474, vref_frac_02=0.587499, vref_mv_02=669.749, vref_frac_03=0.591249, vref_mv_03=674.024, vref_frac_04=0.594999, vref_mv_04=678.299, vref_frac_05=0.598749, vref_mv_05=682.574, vref_frac_06=0.602499, vref_mv_06=686.849, vref_frac_07=0.606249, vref_mv_07=691.124, vref_frac_08=0.610001, vref_mv_08=695.401, vref_frac_09=0.613749, vref_mv_09=699.674, vref_frac_10=0.617499, vref_mv_10=703.949, vref_frac_11=0.621249, vref_mv_11=708.224, vref_frac_12=0.624999, vref_mv_12=712.498, vref_frac_13=0.628749, vref_mv_13=716.773, vref_frac_14=0.632499, vref_mv_14=721.048, vref_frac_15=0.636249, vref_mv_15=725.324, vref_frac_16=0.639999, vref_mv_16=729.598, vref_frac_17=0.643749, vref_mv_17=733.873, vref_frac_18=0.647499, vref_mv_18=738.148, vref_frac_19=0.651249, vref_mv_19=742.423, vref_frac_20=0.654999, vref_mv_20=746.699, vref_frac_21=0.658749, vref_mv_21=750.973, vref_frac_22=0.662499, vref_mv_22=755.249, vref_frac_23=0.666249, vref_mv_23=759.524, vref_frac_24=0.669999, vref_mv_24=763.798, vref_frac_25=0.673749, vref_mv_25=768.073, vref_frac_26=0.677499, vref_mv_26=772.348, vref_frac_27=0.681249, vref_mv_27=776.623, vref_frac_28=0.684999, vref_mv_28=780.898, vref_frac_29=0.688749, vref_mv_29=785.173, vref_frac_30=0.692499, vref_mv_30=789.448, vref_frac_31=0.696249, vref_mv_31=793.723, vref_frac_32=0.699999, vref_mv_32=797.998, vref_frac_33=0.703749, vref_mv_33=802.273, vref_frac_34=0.707499, vref_mv_34=806.548, vref_frac_35=0.711249, vref_mv_35=810.823, vref_frac_36=0.714999, vref_mv_36=815.098, vref_frac_37=0.718749, vref_mv_37=819.373, vref_frac_38=0.722499, vref_mv_38=823.648, vref_frac_39=0.726249, vref_mv_39=827.923, vref_frac_40=0.729999, vref_mv_40=832.198, vref_frac_41=0.733749, vref_mv_41=836.473, vref_frac_42=0.737499, vref_mv_42=840.748, vref_frac_43=0.741249, vref_mv_43=845.023, vref_frac_44=0.744999, vref_mv_44=849.298, vref_frac_45=0.748749, vref_mv_45=853.574, vref_frac_46=0.752499, vref_mv_46=857.849, vref_frac_47=0.756249, vref_mv_47=862.124, vref_frac_48=0.759999, vref_mv_48=866.399, vref_frac_49=0.763749, vref_mv_49=870.674, vref_frac_50=0.767499, vref_mv_50=874.949, vref_frac_51=0.771249, vref_mv_51=879.224, vref_frac_52=0.774999, vref_mv_52=883.499, vref_frac_53=0.778749, vref_mv_53=887.774, vref_frac_54=0.782499, vref_mv_54=892.049, vref_frac_55=0.786249, vref_mv_55=896.324, vref_frac_56=0.789999, vref_mv_56=900.599, vref_frac_57=0.793749, vref_mv_57=904.874, vref_frac_58=0.797499, vref_mv_58=909.149, vref_frac_59=0.801249, vref_mv_59=913.424, vref_frac_60=0.804999, vref_mv_60=917.699, vref_frac_61=0.808749, vref_mv_61=921.974, vref_frac_62=0.812499, vref_mv_62=926.249, vref_frac_63=0.816249, vref_mv_63=930.524, frac_code0=5.7999903214e-01, frac_code63=8.1624892613e-01, frac_reset=7.0749863383e-01, step_lsb_min=9.9948150870e-01, step_lsb_max=1.0004555890e+00, step_err_max_pct=5.1849130345e-02, step_mv_min=4.2727834497e+00, step_mv_max=4.2769476430e+00, level_err_max_lsb=3.7251424381e-04, string_ua=7.6058841445e+00, string_uw=8.6707079247e+00, rout_kohm=6.7636780819e+01
-- **dqs_rx** (ok, 6 CPU s, 6 s):
+- **vref** (ok, 3 CPU s, 3 s):
+  - vref_frac_00=0.579998, vref_mv_00=661.197, vref_frac_01=0.583748, vref_mv_01=665.472, vref_frac_02=0.587497, vref_mv_02=669.747, vref_frac_03=0.591247, vref_mv_03=674.022, vref_frac_04=0.594997, vref_mv_04=678.297, vref_frac_05=0.598747, vref_mv_05=682.572, vref_frac_06=0.602497, vref_mv_06=686.847, vref_frac_07=0.606247, vref_mv_07=691.122, vref_frac_08=0.609997, vref_mv_08=695.397, vref_frac_09=0.613747, vref_mv_09=699.672, vref_frac_10=0.617497, vref_mv_10=703.947, vref_frac_11=0.621247, vref_mv_11=708.222, vref_frac_12=0.624997, vref_mv_12=712.497, vref_frac_13=0.628747, vref_mv_13=716.772, vref_frac_14=0.632497, vref_mv_14=721.047, vref_frac_15=0.636247, vref_mv_15=725.322, vref_frac_16=0.639997, vref_mv_16=729.597, vref_frac_17=0.643747, vref_mv_17=733.872, vref_frac_18=0.647497, vref_mv_18=738.147, vref_frac_19=0.651247, vref_mv_19=742.422, vref_frac_20=0.654997, vref_mv_20=746.697, vref_frac_21=0.658747, vref_mv_21=750.972, vref_frac_22=0.662497, vref_mv_22=755.247, vref_frac_23=0.666247, vref_mv_23=759.522, vref_frac_24=0.669997, vref_mv_24=763.797, vref_frac_25=0.673747, vref_mv_25=768.072, vref_frac_26=0.677497, vref_mv_26=772.347, vref_frac_27=0.681247, vref_mv_27=776.622, vref_frac_28=0.684997, vref_mv_28=780.897, vref_frac_29=0.688747, vref_mv_29=785.172, vref_frac_30=0.692497, vref_mv_30=789.447, vref_frac_31=0.696247, vref_mv_31=793.722, vref_frac_32=0.699997, vref_mv_32=797.997, vref_frac_33=0.703747, vref_mv_33=802.272, vref_frac_34=0.707497, vref_mv_34=806.547, vref_frac_35=0.711248, vref_mv_35=810.822, vref_frac_36=0.714998, vref_mv_36=815.097, vref_frac_37=0.718748, vref_mv_37=819.372, vref_frac_38=0.722498, vref_mv_38=823.647, vref_frac_39=0.726248, vref_mv_39=827.922, vref_frac_40=0.729998, vref_mv_40=832.197, vref_frac_41=0.733748, vref_mv_41=836.472, vref_frac_42=0.737498, vref_mv_42=840.747, vref_frac_43=0.741247, vref_mv_43=845.022, vref_frac_44=0.744998, vref_mv_44=849.297, vref_frac_45=0.748748, vref_mv_45=853.573, vref_frac_46=0.752498, vref_mv_46=857.848, vref_frac_47=0.756248, vref_mv_47=862.122, vref_frac_48=0.759998, vref_mv_48=866.397, vref_frac_49=0.763748, vref_mv_49=870.672, vref_frac_50=0.767498, vref_mv_50=874.948, vref_frac_51=0.771248, vref_mv_51=879.223, vref_frac_52=0.774998, vref_mv_52=883.498, vref_frac_53=0.778748, vref_mv_53=887.773, vref_frac_54=0.782498, vref_mv_54=892.048, vref_frac_55=0.786248, vref_mv_55=896.323, vref_frac_56=0.789998, vref_mv_56=900.598, vref_frac_57=0.793748, vref_mv_57=904.873, vref_frac_58=0.797498, vref_mv_58=909.148, vref_frac_59=0.801248, vref_mv_59=913.423, vref_frac_60=0.804998, vref_mv_60=917.698, vref_frac_61=0.808748, vref_mv_61=921.973, vref_frac_62=0.812498, vref_mv_62=926.248, vref_frac_63=0.816248, vref_mv_63=930.523, frac_code0=5.7999752649e-01, frac_code63=8.1624818521e-01, frac_reset=7.0749747864e-01, step_lsb_min=9.9980585044e-01, step_lsb_max=1.0001848589e+00, step_err_max_pct=1.9414956184e-02, step_mv_min=4.2741700106e+00, step_mv_max=4.2757902718e+00, level_err_max_lsb=8.0855867690e-04, string_ua=7.6059199196e+00, string_uw=8.6707487084e+00, rout_kohm=6.7637054988e+01
+- **dqs_rx** (ok, 3 CPU s, 3 s):
   - r1=1.74893e-08, f1a=1.83106e-08, f1b=1.99773e-08, duty_small_ps=-1.20856e+01, delay_ps=8.22657e+02, r2=3.41223e-08, f2a=3.49427e-08, f2b=3.66094e-08, duty_large_ps=-1.29056e+01, duty_err_ps=1.29056e+01, parked_max_v=1.540586e-09, parked_min_v=1.496336e-09, tu=7.61046e-08, td=9.61291e-08, trip_up_mv=2.44185e+01, trip_dn_mv=-2.45166e+01, hyst_mv=4.89351e+01, tu2=1.14591e-07, td2=1.34709e-07, hyst_parked_mv=3.72003e+01, en_low_max_v=1.655672e-05, iavg=-1.033471e-03, power_mw=1.76724e+00
-- **clkgen** (ok, 9 CPU s, 8 s):
+- **clkgen** (ok, 6 CPU s, 6 s):
   - tin_r=3.21727e-08, tin_f=3.30078e-08, t0r=3.24790e-08, t0f=3.33125e-08, t1f=3.24802e-08, t1r=3.33150e-08, skew_rise_ps=-1.14985e+00, skew_fall_ps=-2.49597e+00, duty0_err_ps=-1.61355e+00, duty1_err_ps=-2.67432e-01, phase_err_ps=8.82418e-01, delay_ps=3.06321e+02, e0r=5.656470e-11, e0f=4.107036e-11, e1r=5.666795e-11, e1f=4.113153e-11, edge_ps=5.66680e+01, c150a=3.20656e-08, c150b=3.87323e-08, c150f1=3.53711e-08, c150f2=4.20378e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.30548e+03, k1x=3.16483e-08, c150_delay_ps=4.17336e+02, rst_max_v=1.899421e-05, k1a=1.83150e-08, c1a=1.87316e-08, k1b=5.66483e-08, c1b=5.70656e-08, realign_ps=4.17308e+02, iavg=-5.415368e-04, power_mw=9.26028e-01
 - **srlatch** (ok, 6 CPU s, 6 s):
   - x_tr=5.287572e-11, x_ts=5.471417e-11, x_h1=1.641060e+00, x_h3=6.221023e-02, x_e1=4.093402e-14, x_e4=3.519078e-13, tset_cm061_ps=54.7142, treset_cm061_ps=52.8757, hold_cm061_mv=68.94, tset_cm084_ps=48.7493, treset_cm084_ps=47.2853, hold_cm084_mv=66.592, tset_cm107_ps=56.7808, treset_cm107_ps=54.9484, hold_cm107_mv=60.8622, cin_sb_q0_ff=9.91601, cin_rb_q0_ff=9.9509, cin_sb_q1_ff=9.95062, cin_rb_q1_ff=9.91604, tset_ps=56.7808, treset_ps=54.9484, hold_mv=68.94, load_diff_ff=0.0348898, e_sr_fj=78.4125
-- **xbar_design** (ok, 20 CPU s, 20 s):
+- **xbar_design** (ok, 12 CPU s, 12 s):
   - failures=0, missed=0, tpd_ps=143, tset_ps=258, cin_s_ff=23.9508
 - **bgr_ramp** (ok, 5 CPU s, 5 s):
   - vbg_us=3.0621195444e+01, ibias_dac_us=2.8871195444e+01, ibias_dqs_us=2.8871195444e+01, start_us=3.0621195444e+01, started=1.0000000000e+00, vbg_end_v=1.1969300256e+00, ibias_end_ua=6.9827826979e+00, start_slow_us=8.2997119544e+02, started_slow=1.0000000000e+00
   - row bgr_startup met: 30.6212 us (at most 50) at ss_cold temp=-40.0
   - row bgr_startup_slow met: 829.9712 us (at most 1050) at ss_cold temp=-40.0
-- **rdac6** (ok, 18 CPU s, 17 s):
+- **rdac6** (ok, 16 CPU s, 17 s):
   - vo=5.154100e-01, ih=-4.965334e-13, il=1.426260e-11, range_vref070_mv=184.582, step_vref070_mv=5.8658, dnl_vref070_pct=0.697507, range_vref084_mv=184.58, step_vref084_mv=5.866, dnl_vref084_pct=0.601403, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.633106, x_ts=5.417070e-06, range_mv=184.58, step_mv=5.867, step_min_mv=5.819, dnl_pct=0.697507, fs_err_pct=0.00270871, i_vhi_ua=0.273272, i_vlo_ua=0.273272, settle_us=5.31707
-- **loop_design** (ok, 28 CPU s, 28 s):
+- **loop_design** (ok, 20 CPU s, 21 s):
   - failures=0, loop_missed=0, loop_ps=679, loop50_ps=632, path_ps=369, p_xbar_uw=86.1847, p_muxtree_uw=60.2713
-- **demux4_design** (ok, 13 CPU s, 13 s):
+- **demux4_design** (ok, 16 CPU s, 16 s):
   - failures=0, missed=0, tcq_ps=422, hold_mv=4.63768, p_demux4_uw=61.9164, cin_d_ff=2.83823
-- **settle** (ok, 40 CPU s, 40 s):
-  - dac_fs_up_us=9.6352900000e+00, dac_fs_dn_us=9.6333900000e+00, dac_32_16_us=7.0862180000e+00, dac_16_24_us=6.3039520000e+00, dac_us=9.6352900000e+00, vref_dac_us=9.4784900000e+00, cal_us=2.2113470000e+00
-  - row settle_dac met: 9.63529 us (at most 16) at ss_cold temp=-40.0
-  - row settle_vref_dac met: 9.47849 us (at most 16) at ss_cold temp=-40.0
-  - row settle_cal met: 2.211347 us (at most 16) at ss_cold temp=-40.0
-  - row settle_vref_dac_cold met: 9.47849 us (at most 16) at ss_cold temp=-40.0
-- **dac** (ok, 73 CPU s, 74 s):
-  - vref_vr34_v=0.80655, vref_var_vr34_uv=4.2954e-07, range_vr34_mv=184.27, step_vr34_mv=5.8894, step_min_vr34_mv=5.8204, lsb_vr34_mv=5.8525, full_scale_vr34_mv=374.56, fs_err_vr34_pct=-0.1282, centring_vr34_mv=0.06734, dnl_vr34_pct=0.63123, i_dacref_vr34_ua=52.535, vbg_vr34_v=1.199, vref_vr00_v=0.6612, range_vr00_mv=184.22, full_scale_vr00_mv=374.54, fs_err_vr00_pct=-0.13327, centring_vr00_mv=0.1085, i_dacref_vr00_ua=51.484, vref_vr63_v=0.93052, range_vr63_mv=184.3, full_scale_vr63_mv=374.54, fs_err_vr63_pct=-0.133, centring_vr63_mv=0.0495, i_dacref_vr63_ua=52.088, range_mv=184.22, step_mv=5.8894, step_min_mv=5.8204, lsb_mv=5.8525, full_scale_mv=374.54, fs_err_pct=-0.13327 and 5 more
-  - row dac_range met: 184.225 mV (at least 180) at ss_cold
-  - row dac_step met: 5.88943 mV (at most 6) at ss_cold
+- **settle** (ok, 53 CPU s, 53 s):
+  - ta=1.063221e-05, tb=1.063024e-05, tc=8.082747e-06, td=7.300472e-06, te=1.048065e-05, tf=9.791328e-06, tg=3.211402e-06, tgv=3.124824e-06, dac_fs_up_us=9.6322100000e+00, dac_fs_dn_us=9.6302400000e+00, dac_32_16_us=7.0827470000e+00, dac_16_24_us=6.3004720000e+00, dac_us=9.6322100000e+00, vref_dac_us=9.4806500000e+00, cal_us=2.2114020000e+00
+  - row settle_dac met: 9.63221 us (at most 16) at ss_cold temp=-40.0
+  - row settle_vref_dac met: 9.48065 us (at most 16) at ss_cold temp=-40.0
+  - row settle_cal met: 2.211402 us (at most 16) at ss_cold temp=-40.0
+  - row settle_vref_dac_cold met: 9.48065 us (at most 16) at ss_cold temp=-40.0
+- **dac** (ok, 38 CPU s, 38 s):
+  - vref_vr34_v=0.806547, vref_var_vr34_uv=1.53588E-06, range_vr34_mv=183.95, step_vr34_mv=5.87919, step_min_vr34_mv=5.81009, lsb_vr34_mv=5.84219, full_scale_vr34_mv=373.9, fs_err_vr34_pct=-0.303881, centring_vr34_mv=0.0664462, dnl_vr34_pct=0.633328, i_dacref_vr34_ua=52.2505, vbg_vr34_v=1.19693, vref_vr00_v=0.661197, range_vr00_mv=183.901, full_scale_vr00_mv=373.881, fs_err_vr00_pct=-0.309063, centring_vr00_mv=0.1085, i_dacref_vr00_ua=51.2025, vref_vr63_v=0.930523, range_vr63_mv=183.98, full_scale_vr63_mv=373.889, fs_err_vr63_pct=-0.306896, centring_vr63_mv=0.0485, i_dacref_vr63_ua=51.8071, range_mv=183.901, step_mv=5.87919, step_min_mv=5.81009, lsb_mv=5.84219, full_scale_mv=373.881, fs_err_pct=-0.309063, centring_mv=0.1085, dnl_pct=0.633328, i_dacref_ua=52.2505, vbg_v=1.19693, cpu_min=0.61
+  - row dac_range met: 183.901 mV (at least 180) at ss_cold temp=-40.0
+  - row dac_step met: 5.87919 mV (at most 6) at ss_cold temp=-40.0
 - **strongarm** (missed: slicer_trip_cm, 71 CPU s, 71 s):
   - x_dn=1.721820e+00, x_dp=1.705853e+00, x_din0=5.997914e-01, x_th0=5.988893e-01, x_dinmin=5.971682e-01, x_thmin=5.971814e-01, trip_cm060_mv=21.973, hyst_cm060_mv=-3.2, din_dip_cm060_mv=2.5228, th_dip_cm060_mv=1.4282, din_pre_cm060_mv=-0.2013, th_pre_cm060_mv=-1.17817, x_tdn=4.358075e-10, x_tdp=4.357774e-10, x_tqr=5.036403e-10, x_tqf=5.016217e-10, x_lp=1.674262e+00, x_ln=1.677829e+00, x_pp=1.709999e+00, x_pn=1.709946e+00, lose_min_cm061_v=1.67426, prech_cm061_v=1.70995, tdec_cm061_ps=435.808, tq_cm061_ps=503.64, x_qn0=1.202518e-15, x_qp0=1.256500e-15, x_qnmax=3.430673e-15, x_qnmin=1.001601e-15, x_qpmax=3.482193e-15, x_qpmin=1.049959e-15, kick_cm061_fc=2.22816, x_qc0=1.907297e-16, x_qc1=2.084490e-14, x_e0=3.259418e-12, x_e1=4.866544e-12, x_s0=1.777975e-13, x_s1=3.286562e-13, e_dec_cm061_fj=1607.13, cin_cm061_clk0_ff=6.98038, cin_cm061_clk1_ff=11.5904, trip_cm072_mv=-5.063, hyst_cm072_mv=-0.25, din_dip_cm072_mv=5.7592, th_dip_cm072_mv=5.7542, din_pre_cm072_mv=0.0902, th_pre_cm072_mv=0.394159, lose_min_cm084_v=1.66555, prech_cm084_v=1.70986, tdec_cm084_ps=136.617, tq_cm084_ps=192.385, kick_cm084_fc=7.00662, e_dec_cm084_fj=461.568, trip_cm084_mv=-2.68, hyst_cm084_mv=-0.45, din_dip_cm084_mv=9.2712, th_dip_cm084_mv=10.182, din_pre_cm084_mv=0.1132, th_pre_cm084_mv=0.893758, cin_cm084_clk0_ff=6.81754, cin_cm084_clk1_ff=13.7119, trip_cm097_mv=1.95, hyst_cm097_mv=-0.55, din_dip_cm097_mv=13.2496, th_dip_cm097_mv=15.1165, din_pre_cm097_mv=0.1475, th_pre_cm097_mv=1.42686, lose_min_cm107_v=1.6506, prech_cm107_v=1.70953, tdec_cm107_ps=187.218, tq_cm107_ps=249.928, kick_cm107_fc=9.11621, e_dec_cm107_fj=445.772, trip_cm107_mv=5.985, hyst_cm107_mv=-0.65, din_dip_cm107_mv=16.444, th_dip_cm107_mv=18.979, din_pre_cm107_mv=0.19, th_pre_cm107_mv=1.88109, cin_cm107_clk0_ff=6.68989, cin_cm107_clk1_ff=14.3354, trip_cm114_mv=8.875, hyst_cm114_mv=-0.85, din_dip_cm114_mv=18.708, th_dip_cm114_mv=22.094, din_pre_cm114_mv=0.233, th_pre_cm114_mv=2.23445, tdec_ps=435.808, tq_ps=503.64, trip_move_mv=27.036, cin_ff=14.3354, kick_fc=9.11621, kick_din_fc=8.71113, clk_ff=12.257, e_dec_fj=1607.13, e_sr_fj=151.885
   - row slicer_trip_cm missed: 27.036 mV (at most 4) at ss_cold temp=-40.0
-- **dly_line** (ok, 120 CPU s, 120 s):
+- **dly_line** (ok, 90 CPU s, 89 s):
   - range_ps=2668.0, step_ps=26.8, min_step_ps=19.0, duty_err_ps=6.7, gate_width_err_ps=6.7, quiet_max_v=0.001, power_mw=0.961, delay0_ps=914.3
 - **offset** (ok, 58 CPU s, 58 s):
   - vref_code=37, din_lo_v=0.494892, din_hi_v=1.14, din_mid_v=0.817446, vref_v=0.819373, vref_cal=0.819373, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.819373, res_c1_s0=4.426, res_c1_s1=4.426, res_c1_s2=4.426, res_c1_s3=4.426, res_c1_s4=4.44, res_c1_s5=4.44, res_c1_s6=4.44, res_c1_s7=4.44, res_c1=4.44, step_c1=0.4744, vref_c31=0.819373, res_c31_s0=3.003, before_s0=3.003, res_c31_s1=3.003, before_s1=3.003, res_c31_s2=3.003, before_s2=3.003, res_c31_s3=3.003, before_s3=3.003, res_c31_s4=3.001, before_s4=3.001, res_c31_s5=3.001, before_s5=3.001, res_c31_s6=3.001, before_s6=3.001, res_c31_s7=3.001, before_s7=3.001, res_c31=3.003, step_c31=0.2641, vref_c62=0.819373, res_c62_s0=0.077, res_c62_s1=0.077, res_c62_s2=0.077, res_c62_s3=0.077, res_c62_s4=0.076, res_c62_s5=0.076, res_c62_s6=0.076, res_c62_s7=0.076, res_c62=0.077, step_c62=7.581, step_mv=0.475, before_mv=3.003, residual_mv=4.44, cpu_min=0.96
 - **offset_design** (ok, 163 CPU s, 164 s):
   - vref_cal=0.806548, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806548, res_c1_s0=5.975, res_c1_s1=5.975, res_c1_s2=5.975, res_c1_s3=5.975, res_c1_s4=6.029, res_c1_s5=6.029, res_c1_s6=6.029, res_c1_s7=6.029, res_c1=6.029, step_c1=0.4567, vref_c31=0.806548, res_c31_s0=4.585, before_s0=1.655, res_c31_s1=4.585, before_s1=1.655, res_c31_s2=4.585, before_s2=1.655, res_c31_s3=4.585, before_s3=1.655, res_c31_s4=4.593, before_s4=1.663, res_c31_s5=4.593, before_s5=1.663, res_c31_s6=4.593, before_s6=1.663, res_c31_s7=4.593, before_s7=1.663, res_c31=4.593, step_c31=0.3011, vref_c62=0.806548, res_c62_s0=1.026, res_c62_s1=1.026, res_c62_s2=1.026, res_c62_s3=1.026, res_c62_s4=1.026, res_c62_s5=1.026, res_c62_s6=1.026, res_c62_s7=1.026, res_c62=1.026, step_c62=0.4874, before_mv=1.663, residual_mv=6.029, cpu_min=2.69
-- **delay** (ok, 667 CPU s, 845 s):
-  - tpr=2.0995e-09..3.7043e-07, tpf=2.9328e-09..3.7127e-07, tc0=4.1185e-09..3.7512e-07, tc1=4.935e-09..3.7594e-07, tmr=6.8972e-09..3.7442e-07, tmf=7.7173e-09..3.7524e-07, range_ps=2667.2, step_ps=26.6, step_code=120, min_step_ps=18.8, phase_err_ps=20.1, phase_err_code=112, phase_err_mean_ps=-15.471, delay0_ps=2019
-  - row dqs_delay_range met: 2667.25 ps (at least 520) at ss_cold
-  - row dqs_delay_step met: 26.6 ps (at most 35) at ss_cold
-  - row dqs_phase_error met: 20.1 ps (at most 37) at ss_cold
+- **delay** (ok, 178 CPU s, 178 s):
+  - tpr=2.094469e-09, tpf=2.927802e-09, tc0=4.119255e-09, tc1=4.935739e-09, tmr=6.898107e-09, tmf=7.718324e-09, range_ps=2668.01, step_ps=26.66, step_code=24, min_step_ps=18.9, phase_err_ps=20.1, phase_err_code=112, phase_err_mean_ps=-15.3967, delay0_ps=2024.79
+  - row dqs_delay_range met: 2668.01 ps (at least 520) at ss_cold temp=-40.0
+  - row dqs_delay_step met: 26.66 ps (at most 35) at ss_cold temp=-40.0
+  - row dqs_phase_error met: 20.1 ps (at most 37) at ss_cold temp=-40.0
 - **loop** (ok, 440 CPU s, 439 s):
   - din_high_v=1.14, din_low_v=0.494846, eye_mid_v=0.817423, vref_code=37, vref_v=0.819361, vref_op_err_late_mv=-2.72704E-05, th_c1_op_late_mv=640.949, th_c62_op_late_mv=997.841, th_op_err_late_mv=0.317605, pe_nom_late_ps=2.02414, th_drift_late_mv=0.885469, od_min_late_mv=13.947, od_src_min_late_mv=20.311, vref_op_err_early_mv=-2.72704E-05, th_c1_op_early_mv=640.949, th_c62_op_early_mv=997.841, th_op_err_early_mv=0.317605, pe_nom_early_ps=2.02414, th_drift_early_mv=0.89703, od_min_early_mv=14.1754, od_src_min_early_mv=20.2989, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=740, loop_c1_early_ps=721, loop_c62_late_ps=721, loop_c62_early_ps=719, loop_c1_ps=740, loop_c62_ps=721, loop_late_ps=740, loop_early_ps=721, loop_ps=740, sq_ps=432, xbar_ps=154, tree_ps=210
   - row critical_loop met: 740 ps (at most 750) at ss_cold temp=-40.0
@@ -126,60 +123,60 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## ss_cold_vqhi
 
-- **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=1.7603030145e-02, cal_shunt_off_leak_na=1.0340617251e-03, odt_chord_045=5.3899136447e+01, odt_chord_085=5.3767723264e+01, ec_0p45=2.7001991363e+02, ec_0p55=2.6750662785e+02, ec_0p65=2.6559137479e+02, ec_0p75=2.6423400773e+02, ec_0p85=2.6341662523e+02, ec_0p95=2.6314277437e+02, ec_1p05=2.6343926227e+02, ec_1p15=2.6436121735e+02, ec_1p26=2.6621082769e+02, esd_c_ff_085=2.6341662523e+02, esd_c_min_ff=2.6314277437e+02, esd_c_max_ff=2.7001991363e+02, or_0p45=5.4187427193e+01, or_0p55=5.4107304520e+01, or_0p65=5.4031817925e+01, or_0p75=5.3960553385e+01, or_0p85=5.3893147129e+01, or_0p95=5.3829278643e+01, or_1p05=5.3768664949e+01, or_1p15=5.3711055990e+01, or_1p26=5.3650893959e+01, odt_r_085=5.3893147129e+01, odt_r_min=5.3650893959e+01, odt_r_max=5.4187427193e+01, odt_c_on_ff=3.1748756671e+01, odt_c_off_ff=8.4778068947e+02, sr_0p45=2.4942844217e+01, sr_0p55=2.6340130778e+01, sr_0p65=2.8024305067e+01, sr_0p75=3.0094403545e+01, sr_0p85=3.2700446042e+01, sr_0p95=3.6081243417e+01, sr_1p05=4.0641943432e+01, sr_1p15=4.7132474886e+01, sr_1p26=5.8452767366e+01, cal_ron_085=3.2700446042e+01, cal_ron_max=5.8452767366e+01, shunt_r_lo=4.0790135015e+01, shunt_r_mid=5.0853980842e+01, shunt_r_hi=6.9718587629e+01, cal_c_pad_ff=3.9300565616e+01, cal_c_off_ff=2.1991986713e+01, cal_c_loaded_ff=3.0076962897e+02, fe_c_total_ff=6.1330848618e+02, fe_r_total=5.4001081649e+01, cal_bw_min_ghz=1.2089260000e+01
+- **frontend** (ok, 2 CPU s, 2 s):
+  - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=1.7603030145e-02, cal_shunt_off_leak_na=1.0340617251e-03, odt_chord_045=5.3899136447e+01, odt_chord_085=5.3767723264e+01, ec_0p45=2.7001991363e+02, ec_0p55=2.6750662785e+02, ec_0p65=2.6559137479e+02, ec_0p75=2.6423400773e+02, ec_0p85=2.6341662523e+02, ec_0p95=2.6314277437e+02, ec_1p05=2.6343926227e+02, ec_1p15=2.6436121735e+02, ec_1p26=2.6621082769e+02, esd_c_ff_085=2.6341662523e+02, esd_c_min_ff=2.6314277437e+02, esd_c_max_ff=2.7001991363e+02, or_0p45=5.4187427193e+01, or_0p55=5.4107304520e+01, or_0p65=5.4031817925e+01, or_0p75=5.3960553385e+01, or_0p85=5.3893147129e+01, or_0p95=5.3829278643e+01, or_1p05=5.3768664949e+01, or_1p15=5.3711055990e+01, or_1p26=5.3650893959e+01, odt_r_085=5.3893147129e+01, odt_r_min=5.3650893959e+01, odt_r_max=5.4187427193e+01, odt_c_on_ff=3.1748756671e+01, odt_c_off_ff=8.4778068947e+02, sr_0p45=2.4942844217e+01, sr_0p55=2.6340130778e+01, sr_0p65=2.8024305067e+01, sr_0p75=3.0094403545e+01, sr_0p85=3.2700446042e+01, sr_0p95=3.6081243417e+01, sr_1p05=4.0641943432e+01, sr_1p15=4.7132474886e+01, sr_1p26=5.8452767366e+01, cal_ron_085=3.2700446042e+01, cal_ron_max=5.8452767366e+01, shunt_r_lo=4.0790135015e+01, shunt_r_mid=5.0853980842e+01, shunt_r_hi=6.9718587629e+01, cal_c_pad_ff=3.9300565616e+01, cal_c_off_ff=2.1991986713e+01, cal_c_loaded_ff=3.0076962897e+02, fe_c_total_ff=6.1330848618e+02, fe_r_total=5.4001081649e+01, bw_0p45=2.630750e+10, bw_0p55=2.499555e+10, bw_0p65=2.355325e+10, bw_0p75=2.197909e+10, bw_0p85=2.133637e+10, bw_0p95=1.939851e+10, bw_1p05=1.727397e+10, bw_1p15=1.493994e+10, bw_1p26=1.208926e+10, cal_bw_min_ghz=1.2089260000e+01
   - row odt_termination met: 53.89315 ohm (at least 40, at most 57) at ss_cold_vqhi temp=-40.0
   - row odt_termination_cold met: 53.89315 ohm (at least 40, at most 57) at ss_cold_vqhi temp=-40.0
-- **bgr** (missed: bgr_ibias_min, 1 CPU s, 2 s):
+- **bgr** (missed: bgr_ibias_min, 1 CPU s, 1 s):
   - vbg_v=1.1969300256e+00, vbg_err_pct=-2.558311987e-01, ibias_dac_ua=6.9827827024e+00, ibias_dqs_ua=6.9827827024e+00, ibias_min_ua=6.9827827024e+00, ibias_max_ua=6.9827827024e+00, idd_ua=3.5010367361e+01, power_uw=5.9867728187e+01, vbg_line_mv=8.8152093295e-01, ibias_line_pct=2.0009649413e-01
   - row bgr_vbg met: -0.2558312 % (at least -1, at most 1) at ss_cold_vqhi temp=-40.0
   - row bgr_ibias_min missed: 6.982783 uA (at least 9) at ss_cold_vqhi temp=-40.0
   - row bgr_ibias_max met: 6.982783 uA (at most 11) at ss_cold_vqhi temp=-40.0
 - **vref** (ok, 3 CPU s, 3 s):
-  - vref_frac_00=0.579999, vref_mv_00=730.799, vref_frac_01=0.583749, vref_mv_01=735.524, vref_frac_02=0.587499, vref_mv_02=740.249, vref_frac_03=0.591249, vref_mv_03=744.974, vref_frac_04=0.594999, vref_mv_04=749.698, vref_frac_05=0.598749, vref_mv_05=754.424, vref_frac_06=0.602499, vref_mv_06=759.148, vref_frac_07=0.606249, vref_mv_07=763.873, vref_frac_08=0.609999, vref_mv_08=768.598, vref_frac_09=0.613749, vref_mv_09=773.323, vref_frac_10=0.617499, vref_mv_10=778.048, vref_frac_11=0.621249, vref_mv_11=782.773, vref_frac_12=0.624999, vref_mv_12=787.498, vref_frac_13=0.628749, vref_mv_13=792.224, vref_frac_14=0.632499, vref_mv_14=796.948, vref_frac_15=0.636249, vref_mv_15=801.673, vref_frac_16=0.639999, vref_mv_16=806.398, vref_frac_17=0.643749, vref_mv_17=811.123, vref_frac_18=0.647499, vref_mv_18=815.848, vref_frac_19=0.651249, vref_mv_19=820.573, vref_frac_20=0.654999, vref_mv_20=825.298, vref_frac_21=0.658749, vref_mv_21=830.023, vref_frac_22=0.662499, vref_mv_22=834.748, vref_frac_23=0.66625, vref_mv_23=839.475, vref_frac_24=0.669999, vref_mv_24=844.198, vref_frac_25=0.673749, vref_mv_25=848.923, vref_frac_26=0.677499, vref_mv_26=853.648, vref_frac_27=0.681249, vref_mv_27=858.373, vref_frac_28=0.684999, vref_mv_28=863.098, vref_frac_29=0.688749, vref_mv_29=867.823, vref_frac_30=0.692499, vref_mv_30=872.548, vref_frac_31=0.696249, vref_mv_31=877.273, vref_frac_32=0.699999, vref_mv_32=881.998, vref_frac_33=0.703749, vref_mv_33=886.723, vref_frac_34=0.707499, vref_mv_34=891.448, vref_frac_35=0.711249, vref_mv_35=896.173, vref_frac_36=0.714999, vref_mv_36=900.898, vref_frac_37=0.718749, vref_mv_37=905.623, vref_frac_38=0.722499, vref_mv_38=910.348, vref_frac_39=0.726249, vref_mv_39=915.073, vref_frac_40=0.729999, vref_mv_40=919.798, vref_frac_41=0.733749, vref_mv_41=924.523, vref_frac_42=0.737499, vref_mv_42=929.248, vref_frac_43=0.741249, vref_mv_43=933.973, vref_frac_44=0.744999, vref_mv_44=938.698, vref_frac_45=0.748749, vref_mv_45=943.423, vref_frac_46=0.752499, vref_mv_46=948.148, vref_frac_47=0.756249, vref_mv_47=952.873, vref_frac_48=0.759999, vref_mv_48=957.598, vref_frac_49=0.763749, vref_mv_49=962.323, vref_frac_50=0.767499, vref_mv_50=967.048, vref_frac_51=0.771249, vref_mv_51=971.773, vref_frac_52=0.774999, vref_mv_52=976.498, vref_frac_53=0.778749, vref_mv_53=981.223, vref_frac_54=0.782499, vref_mv_54=985.948, vref_frac_55=0.786249, vref_mv_55=990.673, vref_frac_56=0.789999, vref_mv_56=995.399, vref_frac_57=0.793749, vref_mv_57=1000.12, vref_frac_58=0.797499, vref_mv_58=1004.85, vref_frac_59=0.801249, vref_mv_59=1009.57, vref_frac_60=0.804999, vref_mv_60=1014.3, vref_frac_61=0.808749, vref_mv_61=1019.02, vref_frac_62=0.812499, vref_mv_62=1023.75, vref_frac_63=0.816249, vref_mv_63=1028.47, frac_code0=5.7999891752e-01, frac_code63=8.1624892282e-01, frac_reset=7.0749866059e-01, step_lsb_min=9.9971098533e-01, step_lsb_max=1.0002869439e+00, step_err_max_pct=2.8901466887e-02, step_mv_min=4.7236344057e+00, step_mv_max=4.7263558099e+00, level_err_max_lsb=3.6322997135e-04, string_ua=8.4065035331e+00, string_uw=1.0592194452e+01, rout_kohm=5.4333739186e+01
-- **dqs_rx** (ok, 6 CPU s, 6 s):
+  - vref_frac_00=0.579998, vref_mv_00=730.797, vref_frac_01=0.583748, vref_mv_01=735.522, vref_frac_02=0.587497, vref_mv_02=740.247, vref_frac_03=0.591247, vref_mv_03=744.972, vref_frac_04=0.594997, vref_mv_04=749.697, vref_frac_05=0.598747, vref_mv_05=754.422, vref_frac_06=0.602497, vref_mv_06=759.147, vref_frac_07=0.606247, vref_mv_07=763.872, vref_frac_08=0.609997, vref_mv_08=768.597, vref_frac_09=0.613747, vref_mv_09=773.322, vref_frac_10=0.617497, vref_mv_10=778.047, vref_frac_11=0.621247, vref_mv_11=782.772, vref_frac_12=0.624997, vref_mv_12=787.497, vref_frac_13=0.628747, vref_mv_13=792.222, vref_frac_14=0.632497, vref_mv_14=796.947, vref_frac_15=0.636247, vref_mv_15=801.672, vref_frac_16=0.639997, vref_mv_16=806.397, vref_frac_17=0.643747, vref_mv_17=811.122, vref_frac_18=0.647497, vref_mv_18=815.847, vref_frac_19=0.651247, vref_mv_19=820.572, vref_frac_20=0.654997, vref_mv_20=825.297, vref_frac_21=0.658747, vref_mv_21=830.022, vref_frac_22=0.662497, vref_mv_22=834.747, vref_frac_23=0.666247, vref_mv_23=839.472, vref_frac_24=0.669997, vref_mv_24=844.197, vref_frac_25=0.673747, vref_mv_25=848.922, vref_frac_26=0.677497, vref_mv_26=853.647, vref_frac_27=0.681247, vref_mv_27=858.372, vref_frac_28=0.684997, vref_mv_28=863.097, vref_frac_29=0.688747, vref_mv_29=867.822, vref_frac_30=0.692497, vref_mv_30=872.547, vref_frac_31=0.696247, vref_mv_31=877.272, vref_frac_32=0.699997, vref_mv_32=881.997, vref_frac_33=0.703748, vref_mv_33=886.722, vref_frac_34=0.707498, vref_mv_34=891.447, vref_frac_35=0.711248, vref_mv_35=896.172, vref_frac_36=0.714998, vref_mv_36=900.897, vref_frac_37=0.718748, vref_mv_37=905.622, vref_frac_38=0.722499, vref_mv_38=910.349, vref_frac_39=0.726248, vref_mv_39=915.072, vref_frac_40=0.729998, vref_mv_40=919.797, vref_frac_41=0.733748, vref_mv_41=924.522, vref_frac_42=0.737498, vref_mv_42=929.247, vref_frac_43=0.741248, vref_mv_43=933.972, vref_frac_44=0.744997, vref_mv_44=938.697, vref_frac_45=0.748748, vref_mv_45=943.422, vref_frac_46=0.752498, vref_mv_46=948.147, vref_frac_47=0.756248, vref_mv_47=952.872, vref_frac_48=0.759998, vref_mv_48=957.597, vref_frac_49=0.763748, vref_mv_49=962.322, vref_frac_50=0.767498, vref_mv_50=967.047, vref_frac_51=0.771247, vref_mv_51=971.772, vref_frac_52=0.774998, vref_mv_52=976.497, vref_frac_53=0.778748, vref_mv_53=981.222, vref_frac_54=0.782498, vref_mv_54=985.947, vref_frac_55=0.786248, vref_mv_55=990.672, vref_frac_56=0.789999, vref_mv_56=995.399, vref_frac_57=0.793748, vref_mv_57=1000.12, vref_frac_58=0.797498, vref_mv_58=1004.85, vref_frac_59=0.801248, vref_mv_59=1009.57, vref_frac_60=0.804998, vref_mv_60=1014.3, vref_frac_61=0.808748, vref_mv_61=1019.02, vref_frac_62=0.812498, vref_mv_62=1023.75, vref_frac_63=0.816248, vref_mv_63=1028.47, frac_code0=5.7999752909e-01, frac_code63=8.1624818126e-01, frac_reset=7.0749751455e-01, step_lsb_min=9.9963431784e-01, step_lsb_max=1.0003834037e+00, step_err_max_pct=3.8340366056e-02, step_mv_min=4.7232721518e+00, step_mv_max=4.7268115823e+00, level_err_max_lsb=7.1081905555e-04, string_ua=8.4065430773e+00, string_uw=1.0592244277e+01, rout_kohm=5.4333352099e+01
+- **dqs_rx** (ok, 3 CPU s, 4 s):
   - r1=1.74889e-08, f1a=1.83095e-08, f1b=1.99762e-08, duty_small_ps=-1.27986e+01, delay_ps=8.22270e+02, r2=3.41299e-08, f2a=3.49500e-08, f2b=3.66168e-08, duty_large_ps=-1.31451e+01, duty_err_ps=1.31451e+01, parked_max_v=1.540874e-09, parked_min_v=1.491884e-09, tu=7.53453e-08, td=9.52777e-08, trip_up_mv=2.13812e+01, trip_dn_mv=-2.11107e+01, hyst_mv=4.24919e+01, tu2=1.14481e-07, td2=1.34565e-07, hyst_parked_mv=3.61836e+01, en_low_max_v=1.617618e-05, iavg=-1.062224e-03, power_mw=1.81640e+00
-- **clkgen** (ok, 8 CPU s, 9 s):
+- **clkgen** (ok, 5 CPU s, 5 s):
   - tin_r=3.21727e-08, tin_f=3.30078e-08, t0r=3.24790e-08, t0f=3.33125e-08, t1f=3.24802e-08, t1r=3.33150e-08, skew_rise_ps=-1.14985e+00, skew_fall_ps=-2.49597e+00, duty0_err_ps=-1.61355e+00, duty1_err_ps=-2.67432e-01, phase_err_ps=8.82418e-01, delay_ps=3.06321e+02, e0r=5.656470e-11, e0f=4.107036e-11, e1r=5.666795e-11, e1f=4.113153e-11, edge_ps=5.66680e+01, c150a=3.20656e-08, c150b=3.87323e-08, c150f1=3.53711e-08, c150f2=4.20378e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.30548e+03, k1x=3.16483e-08, c150_delay_ps=4.17336e+02, rst_max_v=1.899421e-05, k1a=1.83150e-08, c1a=1.87316e-08, k1b=5.66483e-08, c1b=5.70656e-08, realign_ps=4.17308e+02, iavg=-5.415368e-04, power_mw=9.26028e-01
 - **srlatch** (ok, 6 CPU s, 6 s):
   - x_tr=5.287572e-11, x_ts=5.471417e-11, x_h1=1.641060e+00, x_h3=6.221023e-02, x_e1=4.093402e-14, x_e4=3.519078e-13, tset_cm061_ps=54.7142, treset_cm061_ps=52.8757, hold_cm061_mv=68.94, tset_cm084_ps=48.7493, treset_cm084_ps=47.2853, hold_cm084_mv=66.592, tset_cm107_ps=56.7808, treset_cm107_ps=54.9484, hold_cm107_mv=60.8622, cin_sb_q0_ff=9.91601, cin_rb_q0_ff=9.9509, cin_sb_q1_ff=9.95062, cin_rb_q1_ff=9.91604, tset_ps=56.7808, treset_ps=54.9484, hold_mv=68.94, load_diff_ff=0.0348898, e_sr_fj=78.4125
-- **xbar_design** (ok, 17 CPU s, 16 s):
+- **xbar_design** (ok, 13 CPU s, 14 s):
   - failures=0, missed=0, tpd_ps=143, tset_ps=258, cin_s_ff=23.9508
-- **bgr_ramp** (ok, 5 CPU s, 6 s):
+- **bgr_ramp** (ok, 6 CPU s, 7 s):
   - vbg_us=3.0621195444e+01, ibias_dac_us=2.8871195444e+01, ibias_dqs_us=2.8871195444e+01, start_us=3.0621195444e+01, started=1.0000000000e+00, vbg_end_v=1.1969300256e+00, ibias_end_ua=6.9827826979e+00, start_slow_us=8.2997119544e+02, started_slow=1.0000000000e+00
   - row bgr_startup met: 30.6212 us (at most 50) at ss_cold_vqhi temp=-40.0
   - row bgr_startup_slow met: 829.9712 us (at most 1050) at ss_cold_vqhi temp=-40.0
-- **rdac6** (ok, 18 CPU s, 18 s):
+- **rdac6** (ok, 16 CPU s, 16 s):
   - vo=5.154100e-01, ih=-4.965334e-13, il=1.426260e-11, range_vref070_mv=184.582, step_vref070_mv=5.8658, dnl_vref070_pct=0.697507, range_vref084_mv=184.58, step_vref084_mv=5.866, dnl_vref084_pct=0.601403, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.633106, x_ts=5.417070e-06, range_mv=184.58, step_mv=5.867, step_min_mv=5.819, dnl_pct=0.697507, fs_err_pct=0.00270871, i_vhi_ua=0.273272, i_vlo_ua=0.273272, settle_us=5.31707
-- **loop_design** (ok, 23 CPU s, 23 s):
+- **loop_design** (ok, 25 CPU s, 25 s):
   - failures=0, loop_missed=0, loop_ps=679, loop50_ps=632, path_ps=369, p_xbar_uw=86.1847, p_muxtree_uw=60.2713
-- **demux4_design** (ok, 13 CPU s, 13 s):
+- **demux4_design** (ok, 21 CPU s, 21 s):
   - failures=0, missed=0, tcq_ps=422, hold_mv=4.63768, p_demux4_uw=61.9164, cin_d_ff=2.83823
-- **settle** (ok, 39 CPU s, 39 s):
-  - dac_fs_up_us=9.6338400000e+00, dac_fs_dn_us=9.6327700000e+00, dac_32_16_us=7.0834960000e+00, dac_16_24_us=6.3095740000e+00, dac_us=9.6338400000e+00, vref_dac_us=9.6218200000e+00, cal_us=1.6907690000e+00
-  - row settle_dac met: 9.63384 us (at most 16) at ss_cold_vqhi temp=-40.0
-  - row settle_vref_dac met: 9.62182 us (at most 16) at ss_cold_vqhi temp=-40.0
-  - row settle_cal met: 1.690769 us (at most 16) at ss_cold_vqhi temp=-40.0
-  - row settle_vref_dac_cold met: 9.62182 us (at most 16) at ss_cold_vqhi temp=-40.0
-- **dac** (ok, 97 CPU s, 97 s):
-  - vref_vr34_v=0.89145, vref_var_vr34_uv=8.7719e-07, range_vr34_mv=184.3, step_vr34_mv=5.8879, step_min_vr34_mv=5.8209, lsb_vr34_mv=5.8524, full_scale_vr34_mv=374.55, fs_err_vr34_pct=-0.12968, centring_vr34_mv=0.053738, dnl_vr34_pct=0.60705, i_dacref_vr34_ua=52.664, vbg_vr34_v=1.199, vref_vr00_v=0.7308, range_vr00_mv=184.25, full_scale_vr00_mv=374.55, fs_err_vr00_pct=-0.12948, centring_vr00_mv=0.082, i_dacref_vr00_ua=51.755, vref_vr63_v=1.0285, range_vr63_mv=184.28, full_scale_vr63_mv=374.49, fs_err_vr63_pct=-0.14654, centring_vr63_mv=0.065, i_dacref_vr63_ua=51.903, range_mv=184.25, step_mv=5.8879, step_min_mv=5.8209, lsb_mv=5.8524, full_scale_mv=374.49, fs_err_pct=-0.14654 and 5 more
-  - row dac_range met: 184.247 mV (at least 180) at ss_cold_vqhi
-  - row dac_step met: 5.88793 mV (at most 6) at ss_cold_vqhi
+- **settle** (ok, 38 CPU s, 37 s):
+  - ta=1.063077e-05, tb=1.062966e-05, tc=8.080045e-06, td=7.306119e-06, te=1.062442e-05, tf=9.980827e-06, tg=2.687880e-06, tgv=2.690768e-06, dac_fs_up_us=9.6307700000e+00, dac_fs_dn_us=9.6296600000e+00, dac_32_16_us=7.0800450000e+00, dac_16_24_us=6.3061190000e+00, dac_us=9.6307700000e+00, vref_dac_us=9.6244200000e+00, cal_us=1.6907680000e+00
+  - row settle_dac met: 9.63077 us (at most 16) at ss_cold_vqhi temp=-40.0
+  - row settle_vref_dac met: 9.62442 us (at most 16) at ss_cold_vqhi temp=-40.0
+  - row settle_cal met: 1.690768 us (at most 16) at ss_cold_vqhi temp=-40.0
+  - row settle_vref_dac_cold met: 9.62442 us (at most 16) at ss_cold_vqhi temp=-40.0
+- **dac** (ok, 42 CPU s, 42 s):
+  - vref_vr34_v=0.891447, vref_var_vr34_uv=9.72666E-07, range_vr34_mv=183.975, step_vr34_mv=5.87775, step_min_vr34_mv=5.81056, lsb_vr34_mv=5.84211, full_scale_vr34_mv=373.895, fs_err_vr34_pct=-0.305321, centring_vr34_mv=0.0526318, dnl_vr34_pct=0.610151, i_dacref_vr34_ua=52.3809, vbg_vr34_v=1.19693, vref_vr00_v=0.730797, range_vr00_mv=183.923, full_scale_vr00_mv=373.895, fs_err_vr00_pct=-0.305271, centring_vr00_mv=0.081, i_dacref_vr00_ua=51.4723, vref_vr63_v=1.02847, range_vr63_mv=183.957, full_scale_vr63_mv=373.828, fs_err_vr63_pct=-0.323149, centring_vr63_mv=0.065, i_dacref_vr63_ua=51.6262, range_mv=183.923, step_mv=5.87775, step_min_mv=5.81056, lsb_mv=5.84211, full_scale_mv=373.828, fs_err_pct=-0.323149, centring_mv=0.081, dnl_pct=0.610151, i_dacref_ua=52.3809, vbg_v=1.19693, cpu_min=0.69
+  - row dac_range met: 183.923 mV (at least 180) at ss_cold_vqhi temp=-40.0
+  - row dac_step met: 5.87775 mV (at most 6) at ss_cold_vqhi temp=-40.0
 - **strongarm** (missed: slicer_trip_cm, 68 CPU s, 68 s):
   - x_dn=1.721817e+00, x_dp=1.705854e+00, x_din0=5.997947e-01, x_th0=5.988899e-01, x_dinmin=5.971699e-01, x_thmin=5.971820e-01, trip_cm060_mv=21.975, hyst_cm060_mv=-3.2, din_dip_cm060_mv=2.5242, th_dip_cm060_mv=1.4282, din_pre_cm060_mv=-0.2, th_pre_cm060_mv=-1.17757, x_tdn=4.358075e-10, x_tdp=4.357774e-10, x_tqr=5.036403e-10, x_tqf=5.016217e-10, x_lp=1.674262e+00, x_ln=1.677829e+00, x_pp=1.709999e+00, x_pn=1.709946e+00, lose_min_cm061_v=1.67426, prech_cm061_v=1.70995, tdec_cm061_ps=435.808, tq_cm061_ps=503.64, x_qn0=1.202519e-15, x_qp0=1.256500e-15, x_qnmax=3.430674e-15, x_qnmin=1.001602e-15, x_qpmax=3.482193e-15, x_qpmin=1.049960e-15, kick_cm061_fc=2.22815, x_qc0=1.907298e-16, x_qc1=2.084490e-14, x_e0=3.259418e-12, x_e1=4.866544e-12, x_s0=1.777975e-13, x_s1=3.286562e-13, e_dec_cm061_fj=1607.13, cin_cm061_clk0_ff=6.98038, cin_cm061_clk1_ff=11.5904, trip_cm072_mv=-5.062, hyst_cm072_mv=-0.25, din_dip_cm072_mv=5.7674, th_dip_cm072_mv=5.7545, din_pre_cm072_mv=0.0901, th_pre_cm072_mv=0.395059, lose_min_cm084_v=1.66555, prech_cm084_v=1.70986, tdec_cm084_ps=136.617, tq_cm084_ps=192.385, kick_cm084_fc=7.00662, e_dec_cm084_fj=461.569, trip_cm084_mv=-2.681, hyst_cm084_mv=-0.45, din_dip_cm084_mv=9.2753, th_dip_cm084_mv=10.1816, din_pre_cm084_mv=0.1122, th_pre_cm084_mv=0.893858, cin_cm084_clk0_ff=6.81754, cin_cm084_clk1_ff=13.7119, trip_cm097_mv=1.948, hyst_cm097_mv=-0.55, din_dip_cm097_mv=13.2566, th_dip_cm097_mv=15.1156, din_pre_cm097_mv=0.147, th_pre_cm097_mv=1.42656, lose_min_cm107_v=1.6506, prech_cm107_v=1.70953, tdec_cm107_ps=187.218, tq_cm107_ps=249.928, kick_cm107_fc=9.11621, e_dec_cm107_fj=445.772, trip_cm107_mv=5.985, hyst_cm107_mv=-0.65, din_dip_cm107_mv=16.453, th_dip_cm107_mv=18.978, din_pre_cm107_mv=0.189, th_pre_cm107_mv=1.88109, cin_cm107_clk0_ff=6.68989, cin_cm107_clk1_ff=14.3354, trip_cm114_mv=8.875, hyst_cm114_mv=-0.85, din_dip_cm114_mv=18.718, th_dip_cm114_mv=22.093, din_pre_cm114_mv=0.229, th_pre_cm114_mv=2.23345, tdec_ps=435.808, tq_ps=503.64, trip_move_mv=27.037, cin_ff=14.3354, kick_fc=9.11621, kick_din_fc=8.71113, clk_ff=12.257, e_dec_fj=1607.13, e_sr_fj=151.885
   - row slicer_trip_cm missed: 27.037 mV (at most 4) at ss_cold_vqhi temp=-40.0
-- **dly_line** (ok, 121 CPU s, 121 s):
+- **dly_line** (ok, 100 CPU s, 100 s):
   - range_ps=2668.0, step_ps=26.8, min_step_ps=19.0, duty_err_ps=6.7, gate_width_err_ps=6.7, quiet_max_v=0.001, power_mw=0.961, delay0_ps=914.3
 - **offset** (ok, 50 CPU s, 49 s):
   - vref_code=38, din_lo_v=0.558631, din_hi_v=1.26, din_mid_v=0.909316, vref_v=0.910348, vref_cal=0.910348, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.910348, res_c1_s0=4.041, res_c1_s1=4.041, res_c1_s2=4.041, res_c1_s3=4.041, res_c1_s4=4.035, res_c1_s5=4.035, res_c1_s6=4.035, res_c1_s7=4.035, res_c1=4.041, step_c1=0.2529, vref_c31=0.910348, res_c31_s0=0.003, before_s0=0.003, res_c31_s1=0.003, before_s1=0.003, res_c31_s2=0.003, before_s2=0.003, res_c31_s3=0.003, before_s3=0.003, res_c31_s4=0.01, before_s4=0.01, res_c31_s5=0.01, before_s5=0.01, res_c31_s6=0.01, before_s6=0.01, res_c31_s7=0.01, before_s7=0.01, res_c31=0.01, step_c31=0.2513, vref_c62=0.910348, res_c62_s0=6.51, res_c62_s1=6.51, res_c62_s2=6.51, res_c62_s3=6.51, res_c62_s4=6.51, res_c62_s5=6.51, res_c62_s6=6.51, res_c62_s7=6.51, res_c62=6.51, step_c62=0.404, step_mv=0.4, before_mv=0.01, residual_mv=6.51, cpu_min=0.81
 - **offset_design** (missed: offset_residual, 162 CPU s, 162 s):
   - vref_cal=0.891448, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891448, res_c1_s0=12.645, res_c1_s1=12.645, res_c1_s2=12.645, res_c1_s3=12.645, res_c1_s4=12.789, res_c1_s5=12.789, res_c1_s6=12.789, res_c1_s7=12.789, res_c1=12.789, step_c1=0.4805, vref_c31=0.891448, res_c31_s0=8.189, before_s0=0.601, res_c31_s1=8.189, before_s1=0.601, res_c31_s2=8.189, before_s2=0.601, res_c31_s3=8.189, before_s3=0.601, res_c31_s4=8.182, before_s4=0.608, res_c31_s5=8.182, before_s5=0.608, res_c31_s6=8.182, before_s6=0.608, res_c31_s7=8.182, before_s7=0.608, res_c31=8.189, step_c31=0.4911, vref_c62=0.891448, res_c62_s0=0.68, res_c62_s1=0.68, res_c62_s2=0.68, res_c62_s3=0.68, res_c62_s4=0.71, res_c62_s5=0.71, res_c62_s6=0.71, res_c62_s7=0.71, res_c62=0.71, step_c62=0.265, before_mv=0.608, residual_mv=12.789, cpu_min=2.68
   - row offset_residual missed: 12.789 mV (max 12) at ss_cold_vqhi, judged by collect.py
-- **delay** (ok, 634 CPU s, 796 s):
-  - tpr=2.0946e-09..3.7043e-07, tpf=2.9279e-09..3.7126e-07, tc0=4.1162e-09..3.7512e-07, tc1=4.9327e-09..3.7594e-07, tmr=6.8953e-09..3.7442e-07, tmf=7.7157e-09..3.7524e-07, range_ps=2669.5, step_ps=26.6, step_code=120, min_step_ps=18.9, phase_err_ps=19.9, phase_err_code=112, phase_err_mean_ps=-15.316, delay0_ps=2021.7
-  - row dqs_delay_range met: 2669.52 ps (at least 520) at ss_cold_vqhi
-  - row dqs_delay_step met: 26.6 ps (at most 35) at ss_cold_vqhi
-  - row dqs_phase_error met: 19.9 ps (at most 37) at ss_cold_vqhi
+- **delay** (ok, 181 CPU s, 181 s):
+  - tpr=2.093814e-09, tpf=2.927147e-09, tc0=4.116549e-09, tc1=4.933193e-09, tmr=6.895643e-09, tmf=7.716064e-09, range_ps=2669.36, step_ps=26.61, step_code=24, min_step_ps=18.7, phase_err_ps=20, phase_err_code=112, phase_err_mean_ps=-15.3011, delay0_ps=2022.73
+  - row dqs_delay_range met: 2669.36 ps (at least 520) at ss_cold_vqhi temp=-40.0
+  - row dqs_delay_step met: 26.61 ps (at most 35) at ss_cold_vqhi temp=-40.0
+  - row dqs_phase_error met: 20 ps (at most 37) at ss_cold_vqhi temp=-40.0
 - **loop** (ok, 315 CPU s, 314 s):
   - din_high_v=1.26, din_low_v=0.558631, eye_mid_v=0.909316, vref_code=38, vref_v=0.910348, vref_op_err_late_mv=0.000188179, th_c1_op_late_mv=731.955, th_c62_op_late_mv=1088.86, th_op_err_late_mv=0.336364, pe_nom_late_ps=2.167, th_drift_late_mv=0.925352, od_min_late_mv=13.1041, od_src_min_late_mv=20.3861, vref_op_err_early_mv=0.000188179, th_c1_op_early_mv=731.955, th_c62_op_early_mv=1088.86, th_op_err_early_mv=0.336364, pe_nom_early_ps=1.95271, th_drift_early_mv=0.939444, od_min_early_mv=13.3583, od_src_min_early_mv=20.3593, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=612, loop_c1_early_ps=608, loop_c62_late_ps=681, loop_c62_early_ps=697, loop_c1_ps=612, loop_c62_ps=697, loop_late_ps=681, loop_early_ps=697, loop_ps=697, sq_ps=318, xbar_ps=154, tree_ps=217
   - row critical_loop met: 697 ps (at most 750) at ss_cold_vqhi temp=-40.0
@@ -196,60 +193,60 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## ss_hot_vqhi
 
-- **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.1166470266e+02, cal_shunt_off_leak_na=3.1104518960e-01, odt_chord_045=5.5325416427e+01, odt_chord_085=5.5274456132e+01, ec_0p45=2.8581347833e+02, ec_0p55=2.8280971396e+02, ec_0p65=2.8068639100e+02, ec_0p75=2.7939172812e+02, ec_0p85=2.7892050988e+02, ec_0p95=2.7931694323e+02, ec_1p05=2.8068729850e+02, ec_1p15=2.8322857216e+02, ec_1p26=2.8779978626e+02, esd_c_ff_085=2.7892050988e+02, esd_c_min_ff=2.7892050988e+02, esd_c_max_ff=2.8779978626e+02, or_0p45=5.5432249714e+01, or_0p55=5.5404436270e+01, or_0p65=5.5377319554e+01, or_0p75=5.5350871713e+01, or_0p85=5.5325066446e+01, or_0p95=5.5299878897e+01, or_1p05=5.5275285561e+01, or_1p15=5.5251264194e+01, or_1p26=5.5225476222e+01, odt_r_085=5.5325066446e+01, odt_r_min=5.5225476222e+01, odt_r_max=5.5432249714e+01, odt_c_on_ff=2.7544118139e+01, odt_c_off_ff=8.7052049999e+02, sr_0p45=4.6661882117e+01, sr_0p55=4.8859583989e+01, sr_0p65=5.1385237040e+01, sr_0p75=5.4330667705e+01, sr_0p85=5.7825237513e+01, sr_0p95=6.2057724795e+01, sr_1p05=6.7316404921e+01, sr_1p15=7.4069801717e+01, sr_1p26=8.4241251779e+01, cal_ron_085=5.7825237513e+01, cal_ron_max=8.4241251779e+01, shunt_r_lo=7.1347100672e+01, shunt_r_mid=8.5622152132e+01, shunt_r_hi=1.0919295736e+02, cal_c_pad_ff=5.2844661277e+01, cal_c_off_ff=2.5997547404e+01, cal_c_loaded_ff=2.9937274097e+02, fe_c_total_ff=6.2427318625e+02, fe_r_total=5.5371272497e+01, cal_bw_min_ghz=8.4159290000e+00
+- **frontend** (ok, 1 CPU s, 2 s):
+  - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.1166470266e+02, cal_shunt_off_leak_na=3.1104518960e-01, odt_chord_045=5.5325416427e+01, odt_chord_085=5.5274456132e+01, ec_0p45=2.8581347833e+02, ec_0p55=2.8280971396e+02, ec_0p65=2.8068639100e+02, ec_0p75=2.7939172812e+02, ec_0p85=2.7892050988e+02, ec_0p95=2.7931694323e+02, ec_1p05=2.8068729850e+02, ec_1p15=2.8322857216e+02, ec_1p26=2.8779978626e+02, esd_c_ff_085=2.7892050988e+02, esd_c_min_ff=2.7892050988e+02, esd_c_max_ff=2.8779978626e+02, or_0p45=5.5432249714e+01, or_0p55=5.5404436270e+01, or_0p65=5.5377319554e+01, or_0p75=5.5350871713e+01, or_0p85=5.5325066446e+01, or_0p95=5.5299878897e+01, or_1p05=5.5275285561e+01, or_1p15=5.5251264194e+01, or_1p26=5.5225476222e+01, odt_r_085=5.5325066446e+01, odt_r_min=5.5225476222e+01, odt_r_max=5.5432249714e+01, odt_c_on_ff=2.7544118139e+01, odt_c_off_ff=8.7052049999e+02, sr_0p45=4.6661882117e+01, sr_0p55=4.8859583989e+01, sr_0p65=5.1385237040e+01, sr_0p75=5.4330667705e+01, sr_0p85=5.7825237513e+01, sr_0p95=6.2057724795e+01, sr_1p05=6.7316404921e+01, sr_1p15=7.4069801717e+01, sr_1p26=8.4241251779e+01, cal_ron_085=5.7825237513e+01, cal_ron_max=8.4241251779e+01, shunt_r_lo=7.1347100672e+01, shunt_r_mid=8.5622152132e+01, shunt_r_hi=1.0919295736e+02, cal_c_pad_ff=5.2844661277e+01, cal_c_off_ff=2.5997547404e+01, cal_c_loaded_ff=2.9937274097e+02, fe_c_total_ff=6.2427318625e+02, fe_r_total=5.5371272497e+01, bw_0p45=1.376551e+10, bw_0p55=1.402567e+10, bw_0p65=1.344170e+10, bw_0p75=1.278571e+10, bw_0p85=1.208931e+10, bw_0p95=1.129393e+10, bw_1p05=1.044927e+10, bw_1p15=9.531027e+09, bw_1p26=8.415929e+09, cal_bw_min_ghz=8.4159290000e+00
   - row odt_termination met: 55.32507 ohm (at least 40, at most 57) at ss_hot_vqhi temp=105.0
   - row odt_termination_cold met: 55.32507 ohm (at least 40, at most 57) at ss_hot_vqhi temp=105.0
-- **bgr** (ok, 1 CPU s, 1 s):
+- **bgr** (ok, 1 CPU s, 2 s):
   - vbg_v=1.1952608559e+00, vbg_err_pct=-3.949286772e-01, ibias_dac_ua=1.0818544540e+01, ibias_dqs_ua=1.0818544540e+01, ibias_min_ua=1.0818544540e+01, ibias_max_ua=1.0818544540e+01, idd_ua=5.4403152046e+01, power_uw=9.3029389998e+01, vbg_line_mv=6.4489736055e-01, ibias_line_pct=1.5268338005e-02
   - row bgr_vbg met: -0.3949287 % (at least -1, at most 1) at ss_hot_vqhi temp=105.0
   - row bgr_ibias_min met: 10.81854 uA (at least 9) at ss_hot_vqhi temp=105.0
   - row bgr_ibias_max met: 10.81854 uA (at most 11) at ss_hot_vqhi temp=105.0
-- **vref** (ok, 4 CPU s, 4 s):
-  - vref_frac_00=0.580001, vref_mv_00=730.801, vref_frac_01=0.583751, vref_mv_01=735.526, vref_frac_02=0.587501, vref_mv_02=740.251, vref_frac_03=0.591251, vref_mv_03=744.976, vref_frac_04=0.595001, vref_mv_04=749.701, vref_frac_05=0.59875, vref_mv_05=754.426, vref_frac_06=0.6025, vref_mv_06=759.151, vref_frac_07=0.60625, vref_mv_07=763.875, vref_frac_08=0.61, vref_mv_08=768.601, vref_frac_09=0.61375, vref_mv_09=773.326, vref_frac_10=0.6175, vref_mv_10=778.05, vref_frac_11=0.62125, vref_mv_11=782.775, vref_frac_12=0.625, vref_mv_12=787.5, vref_frac_13=0.62875, vref_mv_13=792.225, vref_frac_14=0.6325, vref_mv_14=796.95, vref_frac_15=0.63625, vref_mv_15=801.675, vref_frac_16=0.64, vref_mv_16=806.4, vref_frac_17=0.64375, vref_mv_17=811.125, vref_frac_18=0.6475, vref_mv_18=815.85, vref_frac_19=0.65125, vref_mv_19=820.575, vref_frac_20=0.655, vref_mv_20=825.3, vref_frac_21=0.65875, vref_mv_21=830.026, vref_frac_22=0.6625, vref_mv_22=834.75, vref_frac_23=0.66625, vref_mv_23=839.475, vref_frac_24=0.67, vref_mv_24=844.2, vref_frac_25=0.67375, vref_mv_25=848.925, vref_frac_26=0.6775, vref_mv_26=853.65, vref_frac_27=0.68125, vref_mv_27=858.375, vref_frac_28=0.685, vref_mv_28=863.1, vref_frac_29=0.68875, vref_mv_29=867.825, vref_frac_30=0.6925, vref_mv_30=872.55, vref_frac_31=0.69625, vref_mv_31=877.275, vref_frac_32=0.7, vref_mv_32=882, vref_frac_33=0.70375, vref_mv_33=886.725, vref_frac_34=0.7075, vref_mv_34=891.45, vref_frac_35=0.71125, vref_mv_35=896.175, vref_frac_36=0.715, vref_mv_36=900.9, vref_frac_37=0.71875, vref_mv_37=905.625, vref_frac_38=0.7225, vref_mv_38=910.35, vref_frac_39=0.72625, vref_mv_39=915.075, vref_frac_40=0.73, vref_mv_40=919.8, vref_frac_41=0.73375, vref_mv_41=924.525, vref_frac_42=0.7375, vref_mv_42=929.25, vref_frac_43=0.74125, vref_mv_43=933.975, vref_frac_44=0.745, vref_mv_44=938.7, vref_frac_45=0.74875, vref_mv_45=943.425, vref_frac_46=0.7525, vref_mv_46=948.15, vref_frac_47=0.75625, vref_mv_47=952.875, vref_frac_48=0.76, vref_mv_48=957.6, vref_frac_49=0.76375, vref_mv_49=962.325, vref_frac_50=0.7675, vref_mv_50=967.05, vref_frac_51=0.77125, vref_mv_51=971.775, vref_frac_52=0.775, vref_mv_52=976.5, vref_frac_53=0.77875, vref_mv_53=981.225, vref_frac_54=0.7825, vref_mv_54=985.95, vref_frac_55=0.78625, vref_mv_55=990.675, vref_frac_56=0.79, vref_mv_56=995.4, vref_frac_57=0.79375, vref_mv_57=1000.12, vref_frac_58=0.7975, vref_mv_58=1004.85, vref_frac_59=0.80125, vref_mv_59=1009.57, vref_frac_60=0.805, vref_mv_60=1014.3, vref_frac_61=0.80875, vref_mv_61=1019.02, vref_frac_62=0.8125, vref_mv_62=1023.75, vref_frac_63=0.81625, vref_mv_63=1028.47, frac_code0=5.8000074529e-01, frac_code63=8.1624991560e-01, frac_reset=7.0750016438e-01, step_lsb_min=9.9994175080e-01, step_lsb_max=1.0000463300e+00, step_err_max_pct=5.8249195059e-03, step_mv_min=4.7247247726e+00, step_mv_max=4.7252189091e+00, level_err_max_lsb=1.9874427073e-04, string_ua=8.0554479151e+00, string_uw=1.0149864373e+01, rout_kohm=5.2236920438e+01
-- **dqs_rx** (ok, 4 CPU s, 4 s):
+- **vref** (ok, 3 CPU s, 3 s):
+  - vref_frac_00=0.579998, vref_mv_00=730.797, vref_frac_01=0.583748, vref_mv_01=735.522, vref_frac_02=0.587498, vref_mv_02=740.247, vref_frac_03=0.591248, vref_mv_03=744.972, vref_frac_04=0.594998, vref_mv_04=749.697, vref_frac_05=0.598748, vref_mv_05=754.422, vref_frac_06=0.602498, vref_mv_06=759.147, vref_frac_07=0.606248, vref_mv_07=763.872, vref_frac_08=0.609998, vref_mv_08=768.597, vref_frac_09=0.613748, vref_mv_09=773.322, vref_frac_10=0.617498, vref_mv_10=778.047, vref_frac_11=0.621248, vref_mv_11=782.772, vref_frac_12=0.624998, vref_mv_12=787.497, vref_frac_13=0.628748, vref_mv_13=792.222, vref_frac_14=0.632498, vref_mv_14=796.947, vref_frac_15=0.636247, vref_mv_15=801.672, vref_frac_16=0.639998, vref_mv_16=806.397, vref_frac_17=0.643748, vref_mv_17=811.122, vref_frac_18=0.647498, vref_mv_18=815.847, vref_frac_19=0.651248, vref_mv_19=820.572, vref_frac_20=0.654998, vref_mv_20=825.297, vref_frac_21=0.658748, vref_mv_21=830.022, vref_frac_22=0.662498, vref_mv_22=834.747, vref_frac_23=0.666248, vref_mv_23=839.472, vref_frac_24=0.669998, vref_mv_24=844.197, vref_frac_25=0.673748, vref_mv_25=848.922, vref_frac_26=0.677498, vref_mv_26=853.647, vref_frac_27=0.681248, vref_mv_27=858.372, vref_frac_28=0.684998, vref_mv_28=863.097, vref_frac_29=0.688748, vref_mv_29=867.822, vref_frac_30=0.692498, vref_mv_30=872.547, vref_frac_31=0.696247, vref_mv_31=877.272, vref_frac_32=0.699998, vref_mv_32=881.997, vref_frac_33=0.703748, vref_mv_33=886.722, vref_frac_34=0.707498, vref_mv_34=891.447, vref_frac_35=0.711248, vref_mv_35=896.172, vref_frac_36=0.714998, vref_mv_36=900.897, vref_frac_37=0.718748, vref_mv_37=905.622, vref_frac_38=0.722498, vref_mv_38=910.347, vref_frac_39=0.726248, vref_mv_39=915.072, vref_frac_40=0.729998, vref_mv_40=919.797, vref_frac_41=0.733748, vref_mv_41=924.522, vref_frac_42=0.737498, vref_mv_42=929.247, vref_frac_43=0.741248, vref_mv_43=933.972, vref_frac_44=0.744998, vref_mv_44=938.697, vref_frac_45=0.748748, vref_mv_45=943.422, vref_frac_46=0.752498, vref_mv_46=948.148, vref_frac_47=0.756248, vref_mv_47=952.873, vref_frac_48=0.759998, vref_mv_48=957.598, vref_frac_49=0.763748, vref_mv_49=962.323, vref_frac_50=0.767498, vref_mv_50=967.048, vref_frac_51=0.771248, vref_mv_51=971.773, vref_frac_52=0.774998, vref_mv_52=976.498, vref_frac_53=0.778748, vref_mv_53=981.223, vref_frac_54=0.782498, vref_mv_54=985.948, vref_frac_55=0.786248, vref_mv_55=990.673, vref_frac_56=0.789998, vref_mv_56=995.398, vref_frac_57=0.793748, vref_mv_57=1000.12, vref_frac_58=0.797498, vref_mv_58=1004.85, vref_frac_59=0.801248, vref_mv_59=1009.57, vref_frac_60=0.804998, vref_mv_60=1014.3, vref_frac_61=0.808748, vref_mv_61=1019.02, vref_frac_62=0.812498, vref_mv_62=1023.75, vref_frac_63=0.816248, vref_mv_63=1028.47, frac_code0=5.7999774697e-01, frac_code63=8.1624841137e-01, frac_reset=7.0749779637e-01, step_lsb_min=9.9993828490e-01, step_lsb_max=1.0001010431e+00, step_err_max_pct=1.0104310586e-02, step_mv_min=4.7247083962e+00, step_mv_max=4.7254774287e+00, level_err_max_lsb=6.9276925975e-04, string_ua=8.0555468073e+00, string_uw=1.0149988977e+01, rout_kohm=5.2237019605e+01
+- **dqs_rx** (ok, 3 CPU s, 4 s):
   - r1=1.75719e-08, f1a=1.67413e-08, f1b=1.84081e-08, duty_small_ps=2.91008e+00, delay_ps=9.05236e+02, r2=3.41771e-08, f2a=3.33455e-08, f2b=3.50124e-08, duty_large_ps=1.98089e+00, duty_err_ps=2.91008e+00, parked_max_v=3.622982e-06, parked_min_v=3.622905e-06, tu=7.52401e-08, td=9.51707e-08, trip_up_mv=2.09605e+01, trip_dn_mv=-2.06826e+01, hyst_mv=4.16432e+01, tu2=1.14057e-07, td2=1.34173e-07, hyst_parked_mv=3.29197e+01, en_low_max_v=2.388262e-05, iavg=-1.093539e-03, power_mw=1.86995e+00
-- **clkgen** (ok, 8 CPU s, 9 s):
+- **clkgen** (ok, 5 CPU s, 5 s):
   - tin_r=3.21755e-08, tin_f=3.30150e-08, t0r=3.24909e-08, t0f=3.33343e-08, t1f=3.24968e-08, t1r=3.33317e-08, skew_rise_ps=-5.95641e+00, skew_fall_ps=2.55243e+00, duty0_err_ps=3.94623e+00, duty1_err_ps=-4.56261e+00, phase_err_ps=1.39381e+00, delay_ps=3.15370e+02, e0r=5.390205e-11, e0f=4.880878e-11, e1r=5.374910e-11, e1f=4.881508e-11, edge_ps=5.39020e+01, c150a=3.20639e-08, c150b=3.87305e-08, c150f1=3.53970e-08, c150f2=4.20636e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.33312e+03, k1x=3.16651e-08, c150_delay_ps=3.98799e+02, rst_max_v=2.447497e-05, k1a=1.83317e-08, c1a=1.87297e-08, k1b=5.66651e-08, c1b=5.70638e-08, realign_ps=3.98728e+02, iavg=-5.700902e-04, power_mw=9.74854e-01
 - **srlatch** (ok, 9 CPU s, 9 s):
   - x_tr=4.734233e-11, x_ts=4.396854e-11, x_h1=1.627367e+00, x_h3=6.955417e-02, x_e1=4.305208e-14, x_e4=3.631437e-13, tset_cm061_ps=43.9685, treset_cm061_ps=47.3423, hold_cm061_mv=82.633, tset_cm084_ps=43.3063, treset_cm084_ps=46.7651, hold_cm084_mv=80.078, tset_cm107_ps=46.0762, treset_cm107_ps=49.3309, hold_cm107_mv=71.285, cin_sb_q0_ff=9.77525, cin_rb_q0_ff=9.70614, cin_sb_q1_ff=9.70531, cin_rb_q1_ff=9.77534, tset_ps=46.0762, treset_ps=49.3309, hold_mv=82.633, load_diff_ff=0.0700332, e_sr_fj=80.2927
-- **xbar_design** (ok, 14 CPU s, 14 s):
+- **xbar_design** (ok, 12 CPU s, 12 s):
   - failures=0, missed=0, tpd_ps=153, tset_ps=292, cin_s_ff=23.3369
-- **bgr_ramp** (ok, 5 CPU s, 5 s):
+- **bgr_ramp** (ok, 8 CPU s, 8 s):
   - vbg_us=2.6275000000e+01, ibias_dac_us=2.4375000000e+01, ibias_dqs_us=2.4375000000e+01, start_us=2.6275000000e+01, started=1.0000000000e+00, vbg_end_v=1.1952608559e+00, ibias_end_ua=1.0818544567e+01, start_slow_us=8.2712500000e+02, started_slow=1.0000000000e+00
   - row bgr_startup met: 26.275 us (at most 50) at ss_hot_vqhi temp=105.0
   - row bgr_startup_slow met: 827.125 us (at most 1050) at ss_hot_vqhi temp=105.0
-- **rdac6** (ok, 19 CPU s, 19 s):
+- **rdac6** (ok, 14 CPU s, 15 s):
   - vo=5.154100e-01, ih=-7.955413e-11, il=-1.260572e-10, range_vref070_mv=184.586, step_vref070_mv=5.8631, dnl_vref070_pct=0.432368, range_vref084_mv=184.59, step_vref084_mv=5.865, dnl_vref084_pct=0.537543, range_vref098_mv=184.59, step_vref098_mv=5.868, dnl_vref098_pct=0.568259, x_ts=5.833928e-06, range_mv=184.586, step_mv=5.868, step_min_mv=5.8267, dnl_pct=0.568259, fs_err_pct=0.00108348, i_vhi_ua=0.253702, i_vlo_ua=0.25349, settle_us=5.73393
-- **loop_design** (ok, 21 CPU s, 21 s):
+- **loop_design** (ok, 35 CPU s, 35 s):
   - failures=0, loop_missed=0, loop_ps=682, loop50_ps=631, path_ps=372, p_xbar_uw=95.3885, p_muxtree_uw=64.8162
-- **demux4_design** (ok, 15 CPU s, 15 s):
+- **demux4_design** (ok, 21 CPU s, 21 s):
   - failures=0, missed=0, tcq_ps=388, hold_mv=5.43369, p_demux4_uw=65.8863, cin_d_ff=3.1414
-- **settle** (ok, 44 CPU s, 45 s):
-  - dac_fs_up_us=1.0376120000e+01, dac_fs_dn_us=1.0376120000e+01, dac_32_16_us=7.6414490000e+00, dac_16_24_us=6.7952520000e+00, dac_us=1.0376120000e+01, vref_dac_us=1.0263090000e+01, cal_us=1.7105410000e+00
-  - row settle_dac met: 10.37612 us (at most 16) at ss_hot_vqhi temp=105.0
-  - row settle_vref_dac met: 10.26309 us (at most 16) at ss_hot_vqhi temp=105.0
-  - row settle_cal met: 1.710541 us (at most 16) at ss_hot_vqhi temp=105.0
-  - row settle_vref_dac_cold met: 10.26309 us (at most 16) at ss_hot_vqhi temp=105.0
-- **dac** (ok, 68 CPU s, 69 s):
-  - vref_vr34_v=0.89145, vref_var_vr34_uv=4.1023e-07, range_vr34_mv=183.17, step_vr34_mv=5.8528, step_min_vr34_mv=5.7892, lsb_vr34_mv=5.8194, full_scale_vr34_mv=372.44, fs_err_vr34_pct=-0.69371, centring_vr34_mv=0.13956, dnl_vr34_pct=0.57459, i_dacref_vr34_ua=77.019, vbg_vr34_v=1.1919, vref_vr00_v=0.7308, range_vr00_mv=183.12, full_scale_vr00_mv=372.42, fs_err_vr00_pct=-0.69776, centring_vr00_mv=0.183, i_dacref_vr00_ua=76.049, vref_vr63_v=1.0285, range_vr63_mv=183.2, full_scale_vr63_mv=372.43, fs_err_vr63_pct=-0.69695, centring_vr63_mv=0.115, i_dacref_vr63_ua=76.628, range_mv=183.12, step_mv=5.8528, step_min_mv=5.7892, lsb_mv=5.8194, full_scale_mv=372.42, fs_err_pct=-0.69776 and 5 more
-  - row dac_range met: 183.12 mV (at least 180) at ss_hot_vqhi
-  - row dac_step met: 5.85279 mV (at most 6) at ss_hot_vqhi
+- **settle** (ok, 44 CPU s, 43 s):
+  - ta=1.138169e-05, tb=1.138139e-05, tc=8.646641e-06, td=7.800136e-06, te=1.125749e-05, tf=1.064720e-05, tg=2.710481e-06, tgv=2.694636e-06, dac_fs_up_us=1.0381690000e+01, dac_fs_dn_us=1.0381390000e+01, dac_32_16_us=7.6466410000e+00, dac_16_24_us=6.8001360000e+00, dac_us=1.0381690000e+01, vref_dac_us=1.0257490000e+01, cal_us=1.7104810000e+00
+  - row settle_dac met: 10.38169 us (at most 16) at ss_hot_vqhi temp=105.0
+  - row settle_vref_dac met: 10.25749 us (at most 16) at ss_hot_vqhi temp=105.0
+  - row settle_cal met: 1.710481 us (at most 16) at ss_hot_vqhi temp=105.0
+  - row settle_vref_dac_cold met: 10.25749 us (at most 16) at ss_hot_vqhi temp=105.0
+- **dac** (ok, 30 CPU s, 30 s):
+  - vref_vr34_v=0.891447, vref_var_vr34_uv=2.13829E-07, range_vr34_mv=183.683, step_vr34_mv=5.86906, step_min_vr34_mv=5.80557, lsb_vr34_mv=5.83565, full_scale_vr34_mv=373.482, fs_err_vr34_pct=-0.415519, centring_vr34_mv=0.140833, dnl_vr34_pct=0.572489, i_dacref_vr34_ua=77.4381, vbg_vr34_v=1.19526, vref_vr00_v=0.730797, range_vr00_mv=183.633, full_scale_vr00_mv=373.467, fs_err_vr00_pct=-0.419308, centring_vr00_mv=0.184, i_dacref_vr00_ua=76.4656, vref_vr63_v=1.02847, range_vr63_mv=183.711, full_scale_vr63_mv=373.466, fs_err_vr63_pct=-0.419579, centring_vr63_mv=0.115, i_dacref_vr63_ua=77.0431, range_mv=183.633, step_mv=5.86906, step_min_mv=5.80557, lsb_mv=5.83565, full_scale_mv=373.466, fs_err_pct=-0.419579, centring_mv=0.184, dnl_pct=0.572489, i_dacref_ua=77.4381, vbg_v=1.19526, cpu_min=0.48
+  - row dac_range met: 183.633 mV (at least 180) at ss_hot_vqhi temp=105.0
+  - row dac_step met: 5.86906 mV (at most 6) at ss_hot_vqhi temp=105.0
 - **strongarm** (missed: slicer_trip_cm, 74 CPU s, 74 s):
   - x_dn=2.851812e-04, x_dp=1.709782e+00, x_din0=5.990385e-01, x_th0=5.995002e-01, x_dinmin=5.953490e-01, x_thmin=5.951486e-01, trip_cm060_mv=-6.307, hyst_cm060_mv=-0.45, din_dip_cm060_mv=3.9069, th_dip_cm060_mv=4.5195, din_pre_cm060_mv=-0.9745, th_pre_cm060_mv=-0.400514, x_tdn=2.309137e-10, x_tdp=2.308828e-10, x_tqr=2.835508e-10, x_tqf=2.862098e-10, x_lp=1.673423e+00, x_ln=1.678941e+00, x_pp=1.710041e+00, x_pn=1.709860e+00, lose_min_cm061_v=1.67342, prech_cm061_v=1.70986, tdec_cm061_ps=230.914, tq_cm061_ps=286.21, x_qn0=1.588783e-15, x_qp0=1.640020e-15, x_qnmax=7.042740e-15, x_qnmin=1.395478e-15, x_qpmax=7.281505e-15, x_qpmin=1.439384e-15, kick_cm061_fc=5.45396, x_qc0=2.343211e-16, x_qc1=2.183420e-14, x_e0=1.725978e-12, x_e1=2.562487e-12, x_s0=1.208844e-13, x_s1=2.749986e-13, e_dec_cm061_fj=836.509, cin_cm061_clk0_ff=6.99228, cin_cm061_clk1_ff=12.3632, trip_cm072_mv=-6.797, hyst_cm072_mv=-0.45, din_dip_cm072_mv=7.6054, th_dip_cm072_mv=7.7191, din_pre_cm072_mv=0.1613, th_pre_cm072_mv=0.409565, lose_min_cm084_v=1.65917, prech_cm084_v=1.70978, tdec_cm084_ps=149.917, tq_cm084_ps=203.243, kick_cm084_fc=8.01747, e_dec_cm084_fj=538.028, trip_cm084_mv=-4.342, hyst_cm084_mv=-0.35, din_dip_cm084_mv=11.3949, th_dip_cm084_mv=10.9057, din_pre_cm084_mv=0.184, th_pre_cm084_mv=0.857736, cin_cm084_clk0_ff=6.84372, cin_cm084_clk1_ff=13.5899, trip_cm097_mv=0.001, hyst_cm097_mv=-0.45, din_dip_cm097_mv=15.4034, th_dip_cm097_mv=14.2929, din_pre_cm097_mv=0.2177, th_pre_cm097_mv=1.37251, lose_min_cm107_v=1.64218, prech_cm107_v=1.70954, tdec_cm107_ps=151.987, tq_cm107_ps=207.27, kick_cm107_fc=10.1125, e_dec_cm107_fj=515.228, trip_cm107_mv=3.695, hyst_cm107_mv=-0.45, din_dip_cm107_mv=18.423, th_dip_cm107_mv=16.755, din_pre_cm107_mv=0.255, th_pre_cm107_mv=1.80241, cin_cm107_clk0_ff=6.72638, cin_cm107_clk1_ff=14.166, trip_cm114_mv=6.235, hyst_cm114_mv=-0.55, din_dip_cm114_mv=20.453, th_dip_cm114_mv=18.396, din_pre_cm114_mv=0.292, th_pre_cm114_mv=2.12527, tdec_ps=230.914, tq_ps=286.21, trip_move_mv=13.032, cin_ff=14.166, kick_fc=10.1125, kick_din_fc=9.77359, clk_ff=12.7513, e_dec_fj=836.509, e_sr_fj=154.765
   - row slicer_trip_cm missed: 13.032 mV (at most 4) at ss_hot_vqhi temp=105.0
-- **dly_line** (ok, 111 CPU s, 111 s):
+- **dly_line** (ok, 82 CPU s, 82 s):
   - range_ps=2872.9, step_ps=24.1, min_step_ps=20.8, duty_err_ps=2.9, gate_width_err_ps=2.6, quiet_max_v=0.002, power_mw=1.031, delay0_ps=955.9
 - **offset** (ok, 56 CPU s, 55 s):
   - vref_code=37, din_lo_v=0.550379, din_hi_v=1.26, din_mid_v=0.90519, vref_v=0.905624, vref_cal=0.905624, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.905624, res_c1_s0=4.766, res_c1_s1=4.766, res_c1_s2=4.766, res_c1_s3=4.766, res_c1_s4=4.758, res_c1_s5=4.758, res_c1_s6=4.758, res_c1_s7=4.758, res_c1=4.766, step_c1=0.2674, vref_c31=0.905624, res_c31_s0=1.709, before_s0=1.709, res_c31_s1=1.709, before_s1=1.709, res_c31_s2=1.709, before_s2=1.709, res_c31_s3=1.709, before_s3=1.709, res_c31_s4=1.7, before_s4=1.7, res_c31_s5=1.7, before_s5=1.7, res_c31_s6=1.7, before_s6=1.7, res_c31_s7=1.7, before_s7=1.7, res_c31=1.709, step_c31=0.2597, vref_c62=0.905624, res_c62_s0=0.14, res_c62_s1=0.14, res_c62_s2=0.14, res_c62_s3=0.14, res_c62_s4=0.13, res_c62_s5=0.13, res_c62_s6=0.13, res_c62_s7=0.13, res_c62=0.14, step_c62=8.54, step_mv=0.267, before_mv=1.709, residual_mv=4.766, cpu_min=0.91
 - **offset_design** (missed: offset_residual, 156 CPU s, 157 s):
   - vref_cal=0.891449, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891449, res_c1_s0=12.092, res_c1_s1=12.092, res_c1_s2=12.092, res_c1_s3=12.092, res_c1_s4=12.217, res_c1_s5=12.217, res_c1_s6=12.217, res_c1_s7=12.217, res_c1=12.217, step_c1=0.4999, vref_c31=0.891449, res_c31_s0=8.782, before_s0=0.008, res_c31_s1=8.782, before_s1=0.008, res_c31_s2=8.782, before_s2=0.008, res_c31_s3=8.782, before_s3=0.008, res_c31_s4=8.796, before_s4=0.006, res_c31_s5=8.796, before_s5=0.006, res_c31_s6=8.796, before_s6=0.006, res_c31_s7=8.796, before_s7=0.006, res_c31=8.796, step_c31=0.258, vref_c62=0.891449, res_c62_s0=2.68, res_c62_s1=2.68, res_c62_s2=2.68, res_c62_s3=2.68, res_c62_s4=2.67, res_c62_s5=2.67, res_c62_s6=2.67, res_c62_s7=2.67, res_c62=2.68, step_c62=0.258, before_mv=0.008, residual_mv=12.217, cpu_min=2.57
   - row offset_residual missed: 12.217 mV (max 12) at ss_hot_vqhi, judged by collect.py
-- **delay** (ok, 619 CPU s, 792 s):
-  - tpr=2.0951e-09..3.7043e-07, tpf=2.9284e-09..3.7126e-07, tc0=4.1794e-09..3.754e-07, tc1=5.0129e-09..3.7623e-07, tmr=6.9405e-09..3.7466e-07, tmf=7.77e-09..3.7549e-07, range_ps=2885.2, step_ps=25.871, step_code=2, min_step_ps=19.1, phase_err_ps=1.4, phase_err_code=115, phase_err_mean_ps=-0.22273, delay0_ps=2084.2
-  - row dqs_delay_range met: 2885.15 ps (at least 520) at ss_hot_vqhi
-  - row dqs_delay_step met: 25.871 ps (at most 35) at ss_hot_vqhi
-  - row dqs_phase_error met: 1.4 ps (at most 37) at ss_hot_vqhi
+- **delay** (ok, 179 CPU s, 178 s):
+  - tpr=2.095036e-09, tpf=2.928366e-09, tc0=4.178976e-09, tc1=5.012544e-09, tmr=6.940078e-09, tmf=7.769536e-09, range_ps=2885.16, step_ps=25.85, step_code=2, min_step_ps=19.1, phase_err_ps=1.5, phase_err_code=48, phase_err_mean_ps=-0.229797, delay0_ps=2083.94
+  - row dqs_delay_range met: 2885.16 ps (at least 520) at ss_hot_vqhi temp=105.0
+  - row dqs_delay_step met: 25.85 ps (at most 35) at ss_hot_vqhi temp=105.0
+  - row dqs_phase_error met: 1.5 ps (at most 37) at ss_hot_vqhi temp=105.0
 - **loop** (ok, 277 CPU s, 277 s):
   - din_high_v=1.26, din_low_v=0.550379, eye_mid_v=0.90519, vref_code=37, vref_v=0.905616, vref_op_err_late_mv=0.00728953, th_c1_op_late_mv=728.314, th_c62_op_late_mv=1083.22, th_op_err_late_mv=1.42108, pe_nom_late_ps=8.30986, th_drift_late_mv=1.10065, od_min_late_mv=9.80327, od_src_min_late_mv=20.3892, vref_op_err_early_mv=0.00728953, th_c1_op_early_mv=728.314, th_c62_op_early_mv=1083.22, th_op_err_early_mv=1.42108, pe_nom_early_ps=7.09557, th_drift_early_mv=1.10008, od_min_early_mv=10.2515, od_src_min_early_mv=20.3874, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=607, loop_c1_early_ps=606, loop_c62_late_ps=613, loop_c62_early_ps=613, loop_c1_ps=607, loop_c62_ps=613, loop_late_ps=613, loop_early_ps=613, loop_ps=613, sq_ps=250, xbar_ps=153, tree_ps=208
   - row critical_loop met: 613 ps (at most 750) at ss_hot_vqhi temp=105.0
@@ -266,8 +263,8 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## ff_hot
 
-- **frontend** (ok, 1 CPU s, 2 s):
-  - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.3409349598e+03, cal_shunt_off_leak_na=1.5279828514e+00, odt_chord_045=4.2423431843e+01, odt_chord_085=4.2382404473e+01, ec_0p45=2.3383249113e+02, ec_0p55=2.3198420322e+02, ec_0p65=2.3081687096e+02, ec_0p75=2.3030132999e+02, ec_0p85=2.3044534812e+02, ec_0p95=2.3129721873e+02, ec_1p05=2.3295755805e+02, ec_1p15=2.3560489765e+02, ec_1p26=2.4003344903e+02, esd_c_ff_085=2.3044534812e+02, esd_c_min_ff=2.3030132999e+02, esd_c_max_ff=2.4003344903e+02, or_0p45=4.2509067977e+01, or_0p55=4.2486931018e+01, or_0p65=4.2465273213e+01, or_0p75=4.2444078231e+01, or_0p85=4.2423330512e+01, or_0p95=4.2403015231e+01, or_1p05=4.2383118246e+01, or_1p15=4.2363626070e+01, or_1p26=4.2342636882e+01, odt_r_085=4.2423330512e+01, odt_r_min=4.2342636882e+01, odt_r_max=4.2509067977e+01, odt_c_on_ff=2.1678879850e+01, odt_c_off_ff=7.8976925337e+02, sr_0p45=3.8750352871e+01, sr_0p55=4.0053848593e+01, sr_0p65=4.1494674567e+01, sr_0p75=4.3103208170e+01, sr_0p85=4.4919304900e+01, sr_0p95=4.6996381176e+01, sr_1p05=4.9407825621e+01, sr_1p15=5.2257533015e+01, sr_1p26=5.6082955430e+01, cal_ron_085=4.4919304900e+01, cal_ron_max=5.6082955430e+01, shunt_r_lo=5.5858404011e+01, shunt_r_mid=6.3739590991e+01, shunt_r_hi=7.5151462682e+01, cal_c_pad_ff=5.2114206335e+01, cal_c_off_ff=2.7189336398e+01, cal_c_loaded_ff=2.9510812956e+02, fe_c_total_ff=5.6535869087e+02, fe_r_total=4.2554543752e+01, cal_bw_min_ghz=1.2838200000e+01
+- **frontend** (ok, 1 CPU s, 1 s):
+  - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.3409349598e+03, cal_shunt_off_leak_na=1.5279828514e+00, odt_chord_045=4.2423431843e+01, odt_chord_085=4.2382404473e+01, ec_0p45=2.3383249113e+02, ec_0p55=2.3198420322e+02, ec_0p65=2.3081687096e+02, ec_0p75=2.3030132999e+02, ec_0p85=2.3044534812e+02, ec_0p95=2.3129721873e+02, ec_1p05=2.3295755805e+02, ec_1p15=2.3560489765e+02, ec_1p26=2.4003344903e+02, esd_c_ff_085=2.3044534812e+02, esd_c_min_ff=2.3030132999e+02, esd_c_max_ff=2.4003344903e+02, or_0p45=4.2509067977e+01, or_0p55=4.2486931018e+01, or_0p65=4.2465273213e+01, or_0p75=4.2444078231e+01, or_0p85=4.2423330512e+01, or_0p95=4.2403015231e+01, or_1p05=4.2383118246e+01, or_1p15=4.2363626070e+01, or_1p26=4.2342636882e+01, odt_r_085=4.2423330512e+01, odt_r_min=4.2342636882e+01, odt_r_max=4.2509067977e+01, odt_c_on_ff=2.1678879850e+01, odt_c_off_ff=7.8976925337e+02, sr_0p45=3.8750352871e+01, sr_0p55=4.0053848593e+01, sr_0p65=4.1494674567e+01, sr_0p75=4.3103208170e+01, sr_0p85=4.4919304900e+01, sr_0p95=4.6996381176e+01, sr_1p05=4.9407825621e+01, sr_1p15=5.2257533015e+01, sr_1p26=5.6082955430e+01, cal_ron_085=4.4919304900e+01, cal_ron_max=5.6082955430e+01, shunt_r_lo=5.5858404011e+01, shunt_r_mid=6.3739590991e+01, shunt_r_hi=7.5151462682e+01, cal_c_pad_ff=5.2114206335e+01, cal_c_off_ff=2.7189336398e+01, cal_c_loaded_ff=2.9510812956e+02, fe_c_total_ff=5.6535869087e+02, fe_r_total=4.2554543752e+01, bw_0p45=1.680366e+10, bw_0p55=1.645598e+10, bw_0p65=1.697975e+10, bw_0p75=1.643715e+10, bw_0p85=1.587681e+10, bw_0p95=1.519478e+10, bw_1p05=1.449313e+10, bw_1p15=1.373879e+10, bw_1p26=1.283820e+10, cal_bw_min_ghz=1.2838200000e+01
   - row odt_termination met: 42.42333 ohm (at least 40, at most 57) at ff_hot temp=105.0
   - row odt_termination_cold met: 42.42333 ohm (at least 40, at most 57) at ff_hot temp=105.0
 - **bgr** (missed: bgr_ibias_max, 1 CPU s, 1 s):
@@ -275,50 +272,50 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row bgr_vbg met: 0.3329848 % (at least -1, at most 1) at ff_hot temp=105.0
   - row bgr_ibias_min met: 14.34403 uA (at least 9) at ff_hot temp=105.0
   - row bgr_ibias_max missed: 14.34403 uA (at most 11) at ff_hot temp=105.0
-- **vref** (ok, 4 CPU s, 4 s):
-  - vref_frac_00=0.580003, vref_mv_00=730.803, vref_frac_01=0.583752, vref_mv_01=735.528, vref_frac_02=0.587502, vref_mv_02=740.253, vref_frac_03=0.591251, vref_mv_03=744.977, vref_frac_04=0.595001, vref_mv_04=749.702, vref_frac_05=0.598751, vref_mv_05=754.427, vref_frac_06=0.602501, vref_mv_06=759.151, vref_frac_07=0.606251, vref_mv_07=763.876, vref_frac_08=0.610001, vref_mv_08=768.601, vref_frac_09=0.613751, vref_mv_09=773.326, vref_frac_10=0.617501, vref_mv_10=778.051, vref_frac_11=0.621251, vref_mv_11=782.776, vref_frac_12=0.625001, vref_mv_12=787.501, vref_frac_13=0.62875, vref_mv_13=792.226, vref_frac_14=0.6325, vref_mv_14=796.951, vref_frac_15=0.63625, vref_mv_15=801.675, vref_frac_16=0.64, vref_mv_16=806.401, vref_frac_17=0.64375, vref_mv_17=811.125, vref_frac_18=0.6475, vref_mv_18=815.85, vref_frac_19=0.65125, vref_mv_19=820.575, vref_frac_20=0.655, vref_mv_20=825.3, vref_frac_21=0.65875, vref_mv_21=830.025, vref_frac_22=0.6625, vref_mv_22=834.75, vref_frac_23=0.66625, vref_mv_23=839.475, vref_frac_24=0.67, vref_mv_24=844.2, vref_frac_25=0.67375, vref_mv_25=848.925, vref_frac_26=0.6775, vref_mv_26=853.65, vref_frac_27=0.68125, vref_mv_27=858.375, vref_frac_28=0.685, vref_mv_28=863.1, vref_frac_29=0.68875, vref_mv_29=867.825, vref_frac_30=0.6925, vref_mv_30=872.55, vref_frac_31=0.69625, vref_mv_31=877.275, vref_frac_32=0.7, vref_mv_32=882, vref_frac_33=0.70375, vref_mv_33=886.725, vref_frac_34=0.7075, vref_mv_34=891.451, vref_frac_35=0.71125, vref_mv_35=896.175, vref_frac_36=0.715, vref_mv_36=900.9, vref_frac_37=0.71875, vref_mv_37=905.625, vref_frac_38=0.7225, vref_mv_38=910.35, vref_frac_39=0.72625, vref_mv_39=915.075, vref_frac_40=0.73, vref_mv_40=919.8, vref_frac_41=0.73375, vref_mv_41=924.525, vref_frac_42=0.7375, vref_mv_42=929.25, vref_frac_43=0.74125, vref_mv_43=933.975, vref_frac_44=0.745, vref_mv_44=938.7, vref_frac_45=0.74875, vref_mv_45=943.425, vref_frac_46=0.7525, vref_mv_46=948.15, vref_frac_47=0.75625, vref_mv_47=952.875, vref_frac_48=0.76, vref_mv_48=957.6, vref_frac_49=0.76375, vref_mv_49=962.325, vref_frac_50=0.7675, vref_mv_50=967.05, vref_frac_51=0.77125, vref_mv_51=971.775, vref_frac_52=0.775, vref_mv_52=976.5, vref_frac_53=0.77875, vref_mv_53=981.225, vref_frac_54=0.7825, vref_mv_54=985.95, vref_frac_55=0.78625, vref_mv_55=990.675, vref_frac_56=0.79, vref_mv_56=995.4, vref_frac_57=0.79375, vref_mv_57=1000.12, vref_frac_58=0.7975, vref_mv_58=1004.85, vref_frac_59=0.80125, vref_mv_59=1009.57, vref_frac_60=0.805, vref_mv_60=1014.3, vref_frac_61=0.80875, vref_mv_61=1019.02, vref_frac_62=0.8125, vref_mv_62=1023.75, vref_frac_63=0.81625, vref_mv_63=1028.47, frac_code0=5.8000263934e-01, frac_code63=8.1624993816e-01, frac_reset=7.0750047212e-01, step_lsb_min=9.9985681974e-01, step_lsb_max=1.0000963022e+00, step_err_max_pct=1.4318025807e-02, step_mv_min=4.7243234733e+00, step_mv_max=4.7254550279e+00, level_err_max_lsb=7.0382508251e-04, string_ua=1.0429503459e+01, string_uw=1.3141174359e+01, rout_kohm=3.9210552232e+01
-- **dqs_rx** (ok, 4 CPU s, 4 s):
+- **vref** (ok, 3 CPU s, 3 s):
+  - vref_frac_00=0.579999, vref_mv_00=730.799, vref_frac_01=0.583749, vref_mv_01=735.524, vref_frac_02=0.587499, vref_mv_02=740.249, vref_frac_03=0.591249, vref_mv_03=744.974, vref_frac_04=0.594999, vref_mv_04=749.698, vref_frac_05=0.598749, vref_mv_05=754.423, vref_frac_06=0.602499, vref_mv_06=759.148, vref_frac_07=0.606249, vref_mv_07=763.873, vref_frac_08=0.609998, vref_mv_08=768.598, vref_frac_09=0.613748, vref_mv_09=773.323, vref_frac_10=0.617498, vref_mv_10=778.048, vref_frac_11=0.621248, vref_mv_11=782.773, vref_frac_12=0.624998, vref_mv_12=787.498, vref_frac_13=0.628748, vref_mv_13=792.223, vref_frac_14=0.632498, vref_mv_14=796.948, vref_frac_15=0.636248, vref_mv_15=801.673, vref_frac_16=0.639998, vref_mv_16=806.397, vref_frac_17=0.643748, vref_mv_17=811.122, vref_frac_18=0.647498, vref_mv_18=815.847, vref_frac_19=0.651248, vref_mv_19=820.572, vref_frac_20=0.654998, vref_mv_20=825.297, vref_frac_21=0.658748, vref_mv_21=830.023, vref_frac_22=0.662498, vref_mv_22=834.748, vref_frac_23=0.666248, vref_mv_23=839.473, vref_frac_24=0.669998, vref_mv_24=844.198, vref_frac_25=0.673748, vref_mv_25=848.923, vref_frac_26=0.677498, vref_mv_26=853.648, vref_frac_27=0.681248, vref_mv_27=858.373, vref_frac_28=0.684998, vref_mv_28=863.098, vref_frac_29=0.688748, vref_mv_29=867.823, vref_frac_30=0.692498, vref_mv_30=872.548, vref_frac_31=0.696248, vref_mv_31=877.273, vref_frac_32=0.699998, vref_mv_32=881.997, vref_frac_33=0.703748, vref_mv_33=886.722, vref_frac_34=0.707498, vref_mv_34=891.447, vref_frac_35=0.711248, vref_mv_35=896.172, vref_frac_36=0.714998, vref_mv_36=900.897, vref_frac_37=0.718748, vref_mv_37=905.623, vref_frac_38=0.722498, vref_mv_38=910.348, vref_frac_39=0.726248, vref_mv_39=915.073, vref_frac_40=0.729998, vref_mv_40=919.798, vref_frac_41=0.733748, vref_mv_41=924.523, vref_frac_42=0.737498, vref_mv_42=929.248, vref_frac_43=0.741248, vref_mv_43=933.973, vref_frac_44=0.744998, vref_mv_44=938.698, vref_frac_45=0.748749, vref_mv_45=943.423, vref_frac_46=0.752498, vref_mv_46=948.148, vref_frac_47=0.756248, vref_mv_47=952.873, vref_frac_48=0.759998, vref_mv_48=957.598, vref_frac_49=0.763749, vref_mv_49=962.323, vref_frac_50=0.767498, vref_mv_50=967.048, vref_frac_51=0.771248, vref_mv_51=971.773, vref_frac_52=0.774999, vref_mv_52=976.498, vref_frac_53=0.778749, vref_mv_53=981.223, vref_frac_54=0.782499, vref_mv_54=985.948, vref_frac_55=0.786249, vref_mv_55=990.673, vref_frac_56=0.789999, vref_mv_56=995.398, vref_frac_57=0.793749, vref_mv_57=1000.12, vref_frac_58=0.797499, vref_mv_58=1004.85, vref_frac_59=0.801249, vref_mv_59=1009.57, vref_frac_60=0.804999, vref_mv_60=1014.3, vref_frac_61=0.808749, vref_mv_61=1019.02, vref_frac_62=0.812499, vref_mv_62=1023.75, vref_frac_63=0.816249, vref_mv_63=1028.47, frac_code0=5.7999921958e-01, frac_code63=8.1624875028e-01, frac_reset=7.0749775005e-01, step_lsb_min=9.9984261770e-01, step_lsb_max=1.0000808681e+00, step_err_max_pct=1.5738229827e-02, step_mv_min=4.7242563686e+00, step_mv_max=4.7253821018e+00, level_err_max_lsb=6.5807279582e-04, string_ua=1.0429916240e+01, string_uw=1.3141694462e+01, rout_kohm=3.9210881381e+01
+- **dqs_rx** (ok, 3 CPU s, 3 s):
   - r1=1.73916e-08, f1a=1.82269e-08, f1b=1.98936e-08, duty_small_ps=1.91276e+00, delay_ps=7.24945e+02, r2=3.40119e-08, f2a=3.48474e-08, f2b=3.65140e-08, duty_large_ps=2.08318e+00, duty_err_ps=2.08318e+00, parked_max_v=1.654104e-04, parked_min_v=1.654103e-04, tu=7.41937e-08, td=9.42397e-08, trip_up_mv=1.67748e+01, trip_dn_mv=-1.69587e+01, hyst_mv=3.37334e+01, tu2=1.14141e-07, td2=1.34073e-07, hyst_parked_mv=3.28561e+01, en_low_max_v=2.036023e-04, iavg=-1.129330e-03, power_mw=2.13443e+00
-- **clkgen** (ok, 8 CPU s, 8 s):
+- **clkgen** (ok, 5 CPU s, 4 s):
   - tin_r=3.21472e-08, tin_f=3.29876e-08, t0r=3.23639e-08, t0f=3.32050e-08, t1f=3.23679e-08, t1r=3.32021e-08, skew_rise_ps=-4.03142e+00, skew_fall_ps=2.90117e+00, duty0_err_ps=7.05932e-01, duty1_err_ps=-6.22665e+00, phase_err_ps=-2.19524e+00, delay_ps=2.16691e+02, e0r=4.139984e-11, e0f=3.955310e-11, e1r=4.121669e-11, e1f=3.901453e-11, edge_ps=4.13998e+01, c150a=3.17682e-08, c150b=3.84349e-08, c150f1=3.50955e-08, c150f2=4.17621e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.32724e+03, k1x=3.15354e-08, c150_delay_ps=2.32832e+02, rst_max_v=1.881240e-04, k1a=1.82021e-08, c1a=1.84347e-08, k1b=5.65354e-08, c1b=5.67681e-08, realign_ps=2.32688e+02, iavg=-6.697158e-04, power_mw=1.26576e+00
 - **srlatch** (ok, 8 CPU s, 8 s):
   - x_tr=3.168803e-11, x_ts=2.994955e-11, x_h1=1.776780e+00, x_h3=7.910412e-02, x_e1=5.593723e-14, x_e4=4.568724e-13, tset_cm061_ps=29.9495, treset_cm061_ps=31.688, hold_cm061_mv=113.22, tset_cm084_ps=29.9519, treset_cm084_ps=31.7368, hold_cm084_mv=113.471, tset_cm107_ps=30.7042, treset_cm107_ps=32.6833, hold_cm107_mv=107.948, cin_sb_q0_ff=11.915, cin_rb_q0_ff=11.0386, cin_sb_q1_ff=11.0379, cin_rb_q1_ff=11.9151, tset_ps=30.7042, treset_ps=32.6833, hold_mv=113.471, load_diff_ff=0.877159, e_sr_fj=105.047
-- **xbar_design** (ok, 14 CPU s, 13 s):
+- **xbar_design** (ok, 12 CPU s, 13 s):
   - failures=0, missed=0, tpd_ps=96, tset_ps=197, cin_s_ff=25.0403
 - **bgr_ramp** (ok, 6 CPU s, 6 s):
   - vbg_us=1.8525822761e+01, ibias_dac_us=1.6075822761e+01, ibias_dqs_us=1.6075822761e+01, start_us=1.8525822761e+01, started=1.0000000000e+00, vbg_end_v=1.2039958240e+00, ibias_end_ua=1.4344031805e+01, start_slow_us=7.7722582276e+02, started_slow=1.0000000000e+00
   - row bgr_startup met: 18.52582 us (at most 50) at ff_hot temp=105.0
   - row bgr_startup_slow met: 777.2258 us (at most 1050) at ff_hot temp=105.0
-- **rdac6** (ok, 15 CPU s, 15 s):
+- **rdac6** (ok, 21 CPU s, 20 s):
   - vo=5.154100e-01, ih=-7.836574e-11, il=-1.222055e-10, range_vref070_mv=184.588, step_vref070_mv=5.8616, dnl_vref070_pct=0.224715, range_vref084_mv=184.59, step_vref084_mv=5.866, dnl_vref084_pct=0.279863, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.351536, x_ts=3.129157e-06, range_mv=184.588, step_mv=5.867, step_min_mv=5.8394, dnl_pct=0.351536, fs_err_pct=0.000541741, i_vhi_ua=0.316761, i_vlo_ua=0.316554, settle_us=3.02916
-- **loop_design** (ok, 19 CPU s, 19 s):
+- **loop_design** (ok, 22 CPU s, 23 s):
   - failures=0, loop_missed=0, loop_ps=538, loop50_ps=504, path_ps=228, p_xbar_uw=127.424, p_muxtree_uw=89.3334
-- **demux4_design** (ok, 14 CPU s, 14 s):
+- **demux4_design** (ok, 18 CPU s, 18 s):
   - failures=0, missed=0, tcq_ps=243, hold_mv=12.5966, p_demux4_uw=79.7056, cin_d_ff=3.4399
-- **settle** (ok, 30 CPU s, 30 s):
-  - dac_fs_up_us=5.6232390000e+00, dac_fs_dn_us=5.7265280000e+00, dac_32_16_us=4.2726410000e+00, dac_16_24_us=3.7117960000e+00, dac_us=5.7265280000e+00, vref_dac_us=5.7259560000e+00, cal_us=1.2120820000e+00
-  - row settle_dac met: 5.726528 us (at most 16) at ff_hot temp=105.0
-  - row settle_vref_dac met: 5.725956 us (at most 16) at ff_hot temp=105.0
-  - row settle_cal met: 1.212082 us (at most 16) at ff_hot temp=105.0
-  - row settle_vref_dac_cold met: 5.725956 us (at most 16) at ff_hot temp=105.0
-- **dac** (ok, 46 CPU s, 46 s):
-  - vref_vr34_v=0.89145, vref_var_vr34_uv=6.9145e-07, range_vr34_mv=184.01, step_vr34_mv=5.8855, step_min_vr34_mv=5.8122, lsb_vr34_mv=5.8478, full_scale_vr34_mv=374.26, fs_err_vr34_pct=-0.20812, centring_vr34_mv=0.20836, dnl_vr34_pct=0.64411, i_dacref_vr34_ua=102.22, vbg_vr34_v=1.1975, vref_vr00_v=0.7308, range_vr00_mv=183.92, full_scale_vr00_mv=374.21, fs_err_vr00_pct=-0.22103, centring_vr00_mv=0.2865, i_dacref_vr00_ua=100.89, vref_vr63_v=1.0285, range_vr63_mv=184.06, full_scale_vr63_mv=374.27, fs_err_vr63_pct=-0.20559, centring_vr63_mv=0.15, i_dacref_vr63_ua=101.96, range_mv=183.92, step_mv=5.8855, step_min_mv=5.8122, lsb_mv=5.8478, full_scale_mv=374.21, fs_err_pct=-0.22103 and 5 more
-  - row dac_range met: 183.919 mV (at least 180) at ff_hot
-  - row dac_step met: 5.88547 mV (at most 6) at ff_hot
+- **settle** (ok, 44 CPU s, 44 s):
+  - ta=6.688858e-06, tb=6.729830e-06, tc=5.269167e-06, td=4.705176e-06, te=6.699976e-06, tf=6.485212e-06, tg=2.211967e-06, tgv=2.207860e-06, dac_fs_up_us=5.6888580000e+00, dac_fs_dn_us=5.7298300000e+00, dac_32_16_us=4.2691670000e+00, dac_16_24_us=3.7051760000e+00, dac_us=5.7298300000e+00, vref_dac_us=5.6999760000e+00, cal_us=1.2119670000e+00
+  - row settle_dac met: 5.72983 us (at most 16) at ff_hot temp=105.0
+  - row settle_vref_dac met: 5.699976 us (at most 16) at ff_hot temp=105.0
+  - row settle_cal met: 1.211967 us (at most 16) at ff_hot temp=105.0
+  - row settle_vref_dac_cold met: 5.699976 us (at most 16) at ff_hot temp=105.0
+- **dac** (ok, 28 CPU s, 28 s):
+  - vref_vr34_v=0.891447, vref_var_vr34_uv=7.68496E-07, range_vr34_mv=184.996, step_vr34_mv=5.91687, step_min_vr34_mv=5.84377, lsb_vr34_mv=5.87929, full_scale_vr34_mv=376.274, fs_err_vr34_pct=0.329115, centring_vr34_mv=0.211106, dnl_vr34_pct=0.639261, i_dacref_vr34_ua=103.28, vbg_vr34_v=1.204, vref_vr00_v=0.730799, range_vr00_mv=184.908, full_scale_vr00_mv=376.225, fs_err_vr00_pct=0.315835, centring_vr00_mv=0.288, i_dacref_vr00_ua=101.937, vref_vr63_v=1.02847, range_vr63_mv=185.051, full_scale_vr63_mv=376.28, fs_err_vr63_pct=0.330733, centring_vr63_mv=0.155, i_dacref_vr63_ua=103.019, range_mv=184.908, step_mv=5.91687, step_min_mv=5.84377, lsb_mv=5.87929, full_scale_mv=376.28, fs_err_pct=0.330733, centring_mv=0.288, dnl_pct=0.639261, i_dacref_ua=103.28, vbg_v=1.204, cpu_min=0.46
+  - row dac_range met: 184.908 mV (at least 180) at ff_hot temp=105.0
+  - row dac_step met: 5.91687 mV (at most 6) at ff_hot temp=105.0
 - **strongarm** (missed: slicer_trip_cm, 60 CPU s, 60 s):
   - x_dn=4.065313e-05, x_dp=1.890010e+00, x_din0=6.000993e-01, x_th0=5.981885e-01, x_dinmin=5.928110e-01, x_thmin=5.872473e-01, trip_cm060_mv=-14.766, hyst_cm060_mv=-0.35, din_dip_cm060_mv=7.2791, th_dip_cm060_mv=11.8142, din_pre_cm060_mv=0.0971, th_pre_cm060_mv=-1.78497, x_tdn=1.378400e-10, x_tdp=1.378401e-10, x_tqr=1.711935e-10, x_tqf=1.725230e-10, x_lp=1.849576e+00, x_ln=1.856639e+00, x_pp=1.889999e+00, x_pn=1.889950e+00, lose_min_cm061_v=1.84958, prech_cm061_v=1.88995, tdec_cm061_ps=137.84, tq_cm061_ps=172.523, x_qn0=1.510508e-15, x_qp0=1.554982e-15, x_qnmax=9.007701e-15, x_qnmin=1.296647e-15, x_qpmax=8.894887e-15, x_qpmin=1.336839e-15, kick_cm061_fc=7.49719, x_qc0=2.334776e-16, x_qc1=2.572943e-14, x_e0=1.926000e-12, x_e1=2.868653e-12, x_s0=2.581595e-13, x_s1=4.478506e-13, e_dec_cm061_fj=942.653, cin_cm061_clk0_ff=7.10805, cin_cm061_clk1_ff=13.036, trip_cm072_mv=-15.065, hyst_cm072_mv=-0.35, din_dip_cm072_mv=10.806, th_dip_cm072_mv=17.9646, din_pre_cm072_mv=0.1014, th_pre_cm072_mv=-1.67576, lose_min_cm084_v=1.81625, prech_cm084_v=1.88994, tdec_cm084_ps=103.893, tq_cm084_ps=138.472, kick_cm084_fc=9.52391, e_dec_cm084_fj=722.525, trip_cm084_mv=-12.862, hyst_cm084_mv=-0.35, din_dip_cm084_mv=14.0071, th_dip_cm084_mv=24.1071, din_pre_cm084_mv=0.1071, th_pre_cm084_mv=-1.56818, cin_cm084_clk0_ff=6.96813, cin_cm084_clk1_ff=14.1052, trip_cm097_mv=-8.857, hyst_cm097_mv=-0.35, din_dip_cm097_mv=16.994, th_dip_cm097_mv=30.911, din_pre_cm097_mv=0.1146, th_pre_cm097_mv=-1.4447, lose_min_cm107_v=1.67026, prech_cm107_v=1.88994, tdec_cm107_ps=101.238, tq_cm107_ps=136.661, kick_cm107_fc=11.7233, e_dec_cm107_fj=698.358, trip_cm107_mv=-5.655, hyst_cm107_mv=-0.35, din_dip_cm107_mv=19.406, th_dip_cm107_mv=37.753, din_pre_cm107_mv=0.122, th_pre_cm107_mv=-1.3426, cin_cm107_clk0_ff=6.8569, cin_cm107_clk1_ff=14.6023, trip_cm114_mv=-3.505, hyst_cm114_mv=-0.25, din_dip_cm114_mv=20.892, th_dip_cm114_mv=42.447, din_pre_cm114_mv=0.126, th_pre_cm114_mv=-1.26619, tdec_ps=137.84, tq_ps=172.523, trip_move_mv=11.56, cin_ff=14.6023, kick_fc=11.7233, kick_din_fc=11.54, clk_ff=13.6873, e_dec_fj=942.653, e_sr_fj=190.491
   - row slicer_trip_cm missed: 11.56 mV (at most 4) at ff_hot temp=105.0
-- **dly_line** (ok, 112 CPU s, 112 s):
+- **dly_line** (ok, 90 CPU s, 91 s):
   - range_ps=1790.1, step_ps=15.7, min_step_ps=6.5, duty_err_ps=4.0, gate_width_err_ps=3.8, quiet_max_v=0.000, power_mw=1.315, delay0_ps=568.5
 - **offset** (ok, 61 CPU s, 60 s):
   - vref_code=46, din_lo_v=0.633661, din_hi_v=1.26, din_mid_v=0.946831, vref_v=0.94815, vref_cal=0.94815, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.94815, res_c1_s0=7.073, res_c1_s1=7.073, res_c1_s2=7.073, res_c1_s3=7.073, res_c1_s4=7.083, res_c1_s5=7.083, res_c1_s6=7.083, res_c1_s7=7.083, res_c1=7.083, step_c1=0.2527, vref_c31=0.94815, res_c31_s0=2.537, before_s0=8.397, res_c31_s1=2.537, before_s1=8.397, res_c31_s2=2.537, before_s2=8.397, res_c31_s3=2.537, before_s3=8.397, res_c31_s4=2.536, before_s4=8.396, res_c31_s5=2.536, before_s5=8.396, res_c31_s6=2.536, before_s6=8.396, res_c31_s7=2.536, before_s7=8.396, res_c31=2.537, step_c31=0.2534, vref_c62=0.94815, res_c62_s0=0.06, res_c62_s1=0.06, res_c62_s2=0.06, res_c62_s3=0.06, res_c62_s4=0.06, res_c62_s5=0.06, res_c62_s6=0.06, res_c62_s7=0.06, res_c62=0.06, step_c62=13.046, step_mv=0.253, before_mv=8.397, residual_mv=7.083, cpu_min=1.00
 - **offset_design** (ok, 176 CPU s, 177 s):
   - vref_cal=0.891452, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.891452, res_c1_s0=9.81, res_c1_s1=9.81, res_c1_s2=9.81, res_c1_s3=9.81, res_c1_s4=9.808, res_c1_s5=9.808, res_c1_s6=9.808, res_c1_s7=9.808, res_c1=9.81, step_c1=0.5008, vref_c31=0.891452, res_c31_s0=5.241, before_s0=2.311, res_c31_s1=5.241, before_s1=2.311, res_c31_s2=5.241, before_s2=2.311, res_c31_s3=5.241, before_s3=2.311, res_c31_s4=5.113, before_s4=2.183, res_c31_s5=5.113, before_s5=2.183, res_c31_s6=5.113, before_s6=2.183, res_c31_s7=5.113, before_s7=2.183, res_c31=5.241, step_c31=0.5003, vref_c62=0.891452, res_c62_s0=0.15, res_c62_s1=0.15, res_c62_s2=0.15, res_c62_s3=0.15, res_c62_s4=0.15, res_c62_s5=0.15, res_c62_s6=0.15, res_c62_s7=0.15, res_c62=0.15, step_c62=0.5, before_mv=2.311, residual_mv=9.81, cpu_min=2.91
-- **delay** (ok, 616 CPU s, 801 s):
-  - tpr=2.0928e-09..3.7209e-07, tpf=2.9261e-09..3.7293e-07, tc0=3.5244e-09..3.7532e-07, tc1=4.358e-09..3.7615e-07, tmr=8.1512e-09..3.7484e-07, tmf=7.317e-09..3.7567e-07, range_ps=1795, step_ps=16.449, step_code=1, min_step_ps=5.58, phase_err_ps=1.8, phase_err_code=108, phase_err_mean_ps=-0.7236, delay0_ps=1431.6
-  - row dqs_delay_range met: 1795.03 ps (at least 520) at ff_hot
-  - row dqs_delay_step met: 16.449 ps (at most 35) at ff_hot
-  - row dqs_phase_error met: 1.8 ps (at most 37) at ff_hot
+- **delay** (ok, 175 CPU s, 175 s):
+  - tpr=2.092814e-09, tpf=2.926142e-09, tc0=3.522152e-09, tc1=4.356004e-09, tmr=8.149302e-09, tmf=7.314816e-09, range_ps=1795.26, step_ps=16.706, step_code=1, min_step_ps=5.33, phase_err_ps=1.9, phase_err_code=109, phase_err_mean_ps=-0.737984, delay0_ps=1429.34
+  - row dqs_delay_range met: 1795.26 ps (at least 520) at ff_hot temp=105.0
+  - row dqs_delay_step met: 16.706 ps (at most 35) at ff_hot temp=105.0
+  - row dqs_phase_error met: 1.9 ps (at most 37) at ff_hot temp=105.0
 - **loop** (ok, 240 CPU s, 240 s):
   - din_high_v=1.26, din_low_v=0.633661, eye_mid_v=0.94683, vref_code=46, vref_v=0.948124, vref_op_err_late_mv=0.0249032, th_c1_op_late_mv=770.015, th_c62_op_late_mv=1126.65, th_op_err_late_mv=0.59618, pe_nom_late_ps=3.80986, th_drift_late_mv=2.0768, od_min_late_mv=0.316223, od_src_min_late_mv=20.2878, vref_op_err_early_mv=0.0249032, th_c1_op_early_mv=770.015, th_c62_op_early_mv=1126.65, th_op_err_early_mv=0.59618, pe_nom_early_ps=5.52414, th_drift_early_mv=2.09857, od_min_early_mv=0.657985, od_src_min_early_mv=20.1501, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=381, loop_c1_early_ps=380, loop_c62_late_ps=379, loop_c62_early_ps=385, loop_c1_ps=381, loop_c62_ps=385, loop_late_ps=381, loop_early_ps=385, loop_ps=385, sq_ps=165, xbar_ps=98, tree_ps=116
   - row critical_loop met: 385 ps (at most 750) at ff_hot temp=105.0
@@ -336,7 +333,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## ff_hot_lowv
 
 - **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=3.5658970952e+03, cal_shunt_off_leak_na=1.3220013972e+00, odt_chord_045=4.2880694601e+01, odt_chord_085=4.2815841858e+01, ec_0p45=2.3631271260e+02, ec_0p55=2.3475089181e+02, ec_0p65=2.3393362150e+02, ec_0p75=2.3385410989e+02, ec_0p85=2.3455398607e+02, ec_0p95=2.3613517247e+02, ec_1p05=2.3878820135e+02, ec_1p15=2.4285391556e+02, ec_1p26=2.4973056545e+02, esd_c_ff_085=2.3455398607e+02, esd_c_min_ff=2.3385410989e+02, esd_c_max_ff=2.4973056545e+02, or_0p45=4.2997153227e+01, or_0p55=4.2961677132e+01, or_0p65=4.2927221823e+01, or_0p75=4.2893740950e+01, or_0p85=4.2861191060e+01, or_0p95=4.2829531378e+01, or_1p05=4.2798723602e+01, or_1p15=4.2768620886e+01, or_1p26=4.2735709724e+01, odt_r_085=4.2861191060e+01, odt_r_min=4.2735709724e+01, odt_r_max=4.2997153227e+01, odt_c_on_ff=2.5348558855e+01, odt_c_off_ff=8.2528657552e+02, sr_0p45=4.0839056799e+01, sr_0p55=4.2390279917e+01, sr_0p65=4.4135134666e+01, sr_0p75=4.6122589524e+01, sr_0p85=4.8419443683e+01, sr_0p95=5.1119481683e+01, sr_1p05=5.4359197881e+01, sr_1p15=5.8346974564e+01, sr_1p26=6.4010784915e+01, cal_ron_085=4.8419443683e+01, cal_ron_max=6.4010784915e+01, shunt_r_lo=5.9429821214e+01, shunt_r_mid=6.7983203757e+01, shunt_r_hi=8.0359405727e+01, cal_c_pad_ff=5.2138062970e+01, cal_c_off_ff=2.7189336398e+01, cal_c_loaded_ff=2.9459525778e+02, fe_c_total_ff=5.7268823539e+02, fe_r_total=4.2984042868e+01, cal_bw_min_ghz=1.1265110000e+01
+  - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=3.5658970952e+03, cal_shunt_off_leak_na=1.3220013972e+00, odt_chord_045=4.2880694601e+01, odt_chord_085=4.2815841858e+01, ec_0p45=2.3631271260e+02, ec_0p55=2.3475089181e+02, ec_0p65=2.3393362150e+02, ec_0p75=2.3385410989e+02, ec_0p85=2.3455398607e+02, ec_0p95=2.3613517247e+02, ec_1p05=2.3878820135e+02, ec_1p15=2.4285391556e+02, ec_1p26=2.4973056545e+02, esd_c_ff_085=2.3455398607e+02, esd_c_min_ff=2.3385410989e+02, esd_c_max_ff=2.4973056545e+02, or_0p45=4.2997153227e+01, or_0p55=4.2961677132e+01, or_0p65=4.2927221823e+01, or_0p75=4.2893740950e+01, or_0p85=4.2861191060e+01, or_0p95=4.2829531378e+01, or_1p05=4.2798723602e+01, or_1p15=4.2768620886e+01, or_1p26=4.2735709724e+01, odt_r_085=4.2861191060e+01, odt_r_min=4.2735709724e+01, odt_r_max=4.2997153227e+01, odt_c_on_ff=2.5348558855e+01, odt_c_off_ff=8.2528657552e+02, sr_0p45=4.0839056799e+01, sr_0p55=4.2390279917e+01, sr_0p65=4.4135134666e+01, sr_0p75=4.6122589524e+01, sr_0p85=4.8419443683e+01, sr_0p95=5.1119481683e+01, sr_1p05=5.4359197881e+01, sr_1p15=5.8346974564e+01, sr_1p26=6.4010784915e+01, cal_ron_085=4.8419443683e+01, cal_ron_max=6.4010784915e+01, shunt_r_lo=5.9429821214e+01, shunt_r_mid=6.7983203757e+01, shunt_r_hi=8.0359405727e+01, cal_c_pad_ff=5.2138062970e+01, cal_c_off_ff=2.7189336398e+01, cal_c_loaded_ff=2.9459525778e+02, fe_c_total_ff=5.7268823539e+02, fe_r_total=4.2984042868e+01, bw_0p45=1.594421e+10, bw_0p55=1.554910e+10, bw_0p65=1.597061e+10, bw_0p75=1.536850e+10, bw_0p85=1.473729e+10, bw_0p95=1.397848e+10, bw_1p05=1.318387e+10, bw_1p15=1.231812e+10, bw_1p26=1.126511e+10, cal_bw_min_ghz=1.1265110000e+01
   - row odt_termination met: 42.86119 ohm (at least 40, at most 57) at ff_hot_lowv temp=105.0
   - row odt_termination_cold met: 42.86119 ohm (at least 40, at most 57) at ff_hot_lowv temp=105.0
 - **bgr** (missed: bgr_ibias_max, 1 CPU s, 1 s):
@@ -344,50 +341,50 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row bgr_vbg met: 0.2832478 % (at least -1, at most 1) at ff_hot_lowv temp=105.0
   - row bgr_ibias_min met: 14.33824 uA (at least 9) at ff_hot_lowv temp=105.0
   - row bgr_ibias_max missed: 14.33824 uA (at most 11) at ff_hot_lowv temp=105.0
-- **vref** (ok, 2 CPU s, 2 s):
-  - vref_frac_00=0.580015, vref_mv_00=661.217, vref_frac_01=0.583762, vref_mv_01=665.489, vref_frac_02=0.587511, vref_mv_02=669.762, vref_frac_03=0.591258, vref_mv_03=674.034, vref_frac_04=0.595008, vref_mv_04=678.309, vref_frac_05=0.598757, vref_mv_05=682.582, vref_frac_06=0.602506, vref_mv_06=686.857, vref_frac_07=0.606255, vref_mv_07=691.13, vref_frac_08=0.610005, vref_mv_08=695.406, vref_frac_09=0.613755, vref_mv_09=699.68, vref_frac_10=0.617504, vref_mv_10=703.954, vref_frac_11=0.621253, vref_mv_11=708.228, vref_frac_12=0.625003, vref_mv_12=712.504, vref_frac_13=0.628752, vref_mv_13=716.778, vref_frac_14=0.632502, vref_mv_14=721.052, vref_frac_15=0.636252, vref_mv_15=725.327, vref_frac_16=0.640002, vref_mv_16=729.602, vref_frac_17=0.643752, vref_mv_17=733.877, vref_frac_18=0.647501, vref_mv_18=738.152, vref_frac_19=0.651251, vref_mv_19=742.426, vref_frac_20=0.655001, vref_mv_20=746.701, vref_frac_21=0.658751, vref_mv_21=750.976, vref_frac_22=0.662501, vref_mv_22=755.251, vref_frac_23=0.666251, vref_mv_23=759.526, vref_frac_24=0.670001, vref_mv_24=763.801, vref_frac_25=0.673751, vref_mv_25=768.076, vref_frac_26=0.677501, vref_mv_26=772.351, vref_frac_27=0.681251, vref_mv_27=776.626, vref_frac_28=0.685001, vref_mv_28=780.901, vref_frac_29=0.68875, vref_mv_29=785.176, vref_frac_30=0.6925, vref_mv_30=789.45, vref_frac_31=0.69625, vref_mv_31=793.725, vref_frac_32=0.7, vref_mv_32=798, vref_frac_33=0.70375, vref_mv_33=802.275, vref_frac_34=0.7075, vref_mv_34=806.55, vref_frac_35=0.71125, vref_mv_35=810.825, vref_frac_36=0.715, vref_mv_36=815.1, vref_frac_37=0.71875, vref_mv_37=819.375, vref_frac_38=0.7225, vref_mv_38=823.65, vref_frac_39=0.72625, vref_mv_39=827.925, vref_frac_40=0.73, vref_mv_40=832.2, vref_frac_41=0.73375, vref_mv_41=836.475, vref_frac_42=0.7375, vref_mv_42=840.75, vref_frac_43=0.74125, vref_mv_43=845.025, vref_frac_44=0.745, vref_mv_44=849.3, vref_frac_45=0.74875, vref_mv_45=853.575, vref_frac_46=0.7525, vref_mv_46=857.85, vref_frac_47=0.75625, vref_mv_47=862.125, vref_frac_48=0.76, vref_mv_48=866.4, vref_frac_49=0.76375, vref_mv_49=870.675, vref_frac_50=0.7675, vref_mv_50=874.95, vref_frac_51=0.77125, vref_mv_51=879.225, vref_frac_52=0.775, vref_mv_52=883.5, vref_frac_53=0.77875, vref_mv_53=887.775, vref_frac_54=0.7825, vref_mv_54=892.05, vref_frac_55=0.78625, vref_mv_55=896.325, vref_frac_56=0.79, vref_mv_56=900.6, vref_frac_57=0.79375, vref_mv_57=904.875, vref_frac_58=0.7975, vref_mv_58=909.15, vref_frac_59=0.80125, vref_mv_59=913.425, vref_frac_60=0.805, vref_mv_60=917.7, vref_frac_61=0.80875, vref_mv_61=921.975, vref_frac_62=0.8125, vref_mv_62=926.25, vref_frac_63=0.81625, vref_mv_63=930.525, frac_code0=5.8001502585e-01, frac_code63=8.1625002071e-01, frac_reset=7.0750010143e-01, step_lsb_min=9.9915537508e-01, step_lsb_max=1.0001393795e+00, step_err_max_pct=8.4462491569e-02, step_mv_min=4.2713892285e+00, step_mv_max=4.2755958472e+00, level_err_max_lsb=4.0068942559e-03, string_ua=9.4362642767e+00, string_uw=1.0757341275e+01, rout_kohm=4.1270446875e+01
-- **dqs_rx** (ok, 4 CPU s, 4 s):
+- **vref** (ok, 3 CPU s, 2 s):
+  - vref_frac_00=0.580004, vref_mv_00=661.205, vref_frac_01=0.583754, vref_mv_01=665.479, vref_frac_02=0.587503, vref_mv_02=669.753, vref_frac_03=0.591252, vref_mv_03=674.028, vref_frac_04=0.595002, vref_mv_04=678.302, vref_frac_05=0.598751, vref_mv_05=682.577, vref_frac_06=0.602501, vref_mv_06=686.851, vref_frac_07=0.606251, vref_mv_07=691.126, vref_frac_08=0.61, vref_mv_08=695.4, vref_frac_09=0.61375, vref_mv_09=699.675, vref_frac_10=0.617499, vref_mv_10=703.949, vref_frac_11=0.621249, vref_mv_11=708.224, vref_frac_12=0.624999, vref_mv_12=712.499, vref_frac_13=0.628749, vref_mv_13=716.774, vref_frac_14=0.632499, vref_mv_14=721.049, vref_frac_15=0.636249, vref_mv_15=725.324, vref_frac_16=0.639998, vref_mv_16=729.597, vref_frac_17=0.643748, vref_mv_17=733.872, vref_frac_18=0.647498, vref_mv_18=738.147, vref_frac_19=0.651248, vref_mv_19=742.422, vref_frac_20=0.654998, vref_mv_20=746.697, vref_frac_21=0.658748, vref_mv_21=750.972, vref_frac_22=0.662498, vref_mv_22=755.247, vref_frac_23=0.666248, vref_mv_23=759.522, vref_frac_24=0.669998, vref_mv_24=763.797, vref_frac_25=0.673748, vref_mv_25=768.072, vref_frac_26=0.677498, vref_mv_26=772.347, vref_frac_27=0.681248, vref_mv_27=776.622, vref_frac_28=0.684998, vref_mv_28=780.898, vref_frac_29=0.688748, vref_mv_29=785.173, vref_frac_30=0.692498, vref_mv_30=789.448, vref_frac_31=0.696248, vref_mv_31=793.723, vref_frac_32=0.699993, vref_mv_32=797.993, vref_frac_33=0.703744, vref_mv_33=802.269, vref_frac_34=0.707495, vref_mv_34=806.544, vref_frac_35=0.711245, vref_mv_35=810.82, vref_frac_36=0.714995, vref_mv_36=815.095, vref_frac_37=0.718746, vref_mv_37=819.37, vref_frac_38=0.722496, vref_mv_38=823.646, vref_frac_39=0.726247, vref_mv_39=827.921, vref_frac_40=0.729997, vref_mv_40=832.197, vref_frac_41=0.733747, vref_mv_41=836.471, vref_frac_42=0.737498, vref_mv_42=840.747, vref_frac_43=0.741247, vref_mv_43=845.022, vref_frac_44=0.744997, vref_mv_44=849.297, vref_frac_45=0.748748, vref_mv_45=853.572, vref_frac_46=0.752498, vref_mv_46=857.847, vref_frac_47=0.756248, vref_mv_47=862.122, vref_frac_48=0.759998, vref_mv_48=866.397, vref_frac_49=0.763748, vref_mv_49=870.672, vref_frac_50=0.767498, vref_mv_50=874.947, vref_frac_51=0.771248, vref_mv_51=879.223, vref_frac_52=0.774999, vref_mv_52=883.499, vref_frac_53=0.778748, vref_mv_53=887.773, vref_frac_54=0.782498, vref_mv_54=892.048, vref_frac_55=0.786248, vref_mv_55=896.323, vref_frac_56=0.789998, vref_mv_56=900.598, vref_frac_57=0.793748, vref_mv_57=904.873, vref_frac_58=0.797498, vref_mv_58=909.148, vref_frac_59=0.801248, vref_mv_59=913.423, vref_frac_60=0.804998, vref_mv_60=917.698, vref_frac_61=0.808749, vref_mv_61=921.973, vref_frac_62=0.812499, vref_mv_62=926.248, vref_frac_63=0.816249, vref_mv_63=930.523, frac_code0=5.8000419036e-01, frac_code63=8.1624859609e-01, frac_reset=7.0749473654e-01, step_lsb_min=9.9881386180e-01, step_lsb_max=1.0002678207e+00, step_err_max_pct=1.1861382016e-01, step_mv_min=4.2699292592e+00, step_mv_max=4.2761449334e+00, level_err_max_lsb=1.7480855497e-03, string_ua=9.4366372380e+00, string_uw=1.0757766451e+01, rout_kohm=4.1272242208e+01
+- **dqs_rx** (ok, 3 CPU s, 3 s):
   - r1=1.74149e-08, f1a=1.82502e-08, f1b=1.99170e-08, duty_small_ps=2.01360e+00, delay_ps=7.48185e+02, r2=3.40364e-08, f2a=3.48716e-08, f2b=3.65382e-08, duty_large_ps=1.81158e+00, duty_err_ps=2.01360e+00, parked_max_v=1.265073e-04, parked_min_v=1.265072e-04, tu=7.41510e-08, td=9.42129e-08, trip_up_mv=1.66041e+01, trip_dn_mv=-1.68516e+01, hyst_mv=3.34557e+01, tu2=1.13999e-07, td2=1.33929e-07, hyst_parked_mv=3.17120e+01, en_low_max_v=1.586629e-04, iavg=-1.085297e-03, power_mw=1.85586e+00
-- **clkgen** (ok, 8 CPU s, 8 s):
+- **clkgen** (ok, 5 CPU s, 6 s):
   - tin_r=3.21544e-08, tin_f=3.29951e-08, t0r=3.23983e-08, t0f=3.32396e-08, t1f=3.24032e-08, t1r=3.32362e-08, skew_rise_ps=-4.97101e+00, skew_fall_ps=3.36015e+00, duty0_err_ps=6.29359e-01, duty1_err_ps=-7.70180e+00, phase_err_ps=-2.73079e+00, delay_ps=2.43837e+02, e0r=4.553804e-11, e0f=4.248808e-11, e1r=4.543125e-11, e1f=4.271936e-11, edge_ps=4.55380e+01, c150a=3.18366e-08, c150b=3.85033e-08, c150f1=3.51629e-08, c150f2=4.18295e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.32622e+03, k1x=3.15695e-08, c150_delay_ps=2.67103e+02, rst_max_v=1.456758e-04, k1a=1.82362e-08, c1a=1.85030e-08, k1b=5.65695e-08, c1b=5.68365e-08, realign_ps=2.66905e+02, iavg=-5.920520e-04, power_mw=1.01241e+00
 - **srlatch** (ok, 6 CPU s, 6 s):
   - x_tr=3.595271e-11, x_ts=3.346904e-11, x_h1=1.608969e+00, x_h3=7.410547e-02, x_e1=4.487040e-14, x_e4=3.694208e-13, tset_cm061_ps=33.469, treset_cm061_ps=35.9527, hold_cm061_mv=101.031, tset_cm084_ps=34.0764, treset_cm084_ps=36.5563, hold_cm084_mv=96.833, tset_cm107_ps=35.4746, treset_cm107_ps=38.0647, hold_cm107_mv=89.684, cin_sb_q0_ff=11.6628, cin_rb_q0_ff=10.9307, cin_sb_q1_ff=10.9299, cin_rb_q1_ff=11.6629, tset_ps=35.4746, treset_ps=38.0647, hold_mv=101.031, load_diff_ff=0.732981, e_sr_fj=83.1487
-- **xbar_design** (ok, 13 CPU s, 12 s):
+- **xbar_design** (ok, 15 CPU s, 15 s):
   - failures=0, missed=0, tpd_ps=107, tset_ps=221, cin_s_ff=23.358
-- **bgr_ramp** (ok, 6 CPU s, 6 s):
+- **bgr_ramp** (ok, 8 CPU s, 7 s):
   - vbg_us=2.0575000000e+01, ibias_dac_us=1.8175000000e+01, ibias_dqs_us=1.8175000000e+01, start_us=2.0575000000e+01, started=1.0000000000e+00, vbg_end_v=1.2033989733e+00, ibias_end_ua=1.4338239552e+01, start_slow_us=8.5747500000e+02, started_slow=1.0000000000e+00
   - row bgr_startup met: 20.575 us (at most 50) at ff_hot_lowv temp=105.0
   - row bgr_startup_slow met: 857.475 us (at most 1050) at ff_hot_lowv temp=105.0
-- **rdac6** (ok, 17 CPU s, 17 s):
+- **rdac6** (ok, 16 CPU s, 16 s):
   - vo=5.154099e-01, ih=-7.962812e-11, il=-1.259830e-10, range_vref070_mv=184.588, step_vref070_mv=5.862, dnl_vref070_pct=0.320279, range_vref084_mv=184.59, step_vref084_mv=5.867, dnl_vref084_pct=0.428328, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.482935, x_ts=3.118870e-06, range_mv=184.588, step_mv=5.867, step_min_mv=5.8317, dnl_pct=0.482935, fs_err_pct=0.000541741, i_vhi_ua=0.31675, i_vlo_ua=0.316539, settle_us=3.01887
-- **loop_design** (ok, 21 CPU s, 21 s):
+- **loop_design** (ok, 19 CPU s, 19 s):
   - failures=0, loop_missed=0, loop_ps=569, loop50_ps=530, path_ps=259, p_xbar_uw=100.783, p_muxtree_uw=70.9608
-- **demux4_design** (ok, 22 CPU s, 22 s):
+- **demux4_design** (ok, 13 CPU s, 13 s):
   - failures=0, missed=0, tcq_ps=275, hold_mv=10.3649, p_demux4_uw=69.1745, cin_d_ff=3.37651
-- **settle** (ok, 41 CPU s, 41 s):
-  - dac_fs_up_us=5.5712650000e+00, dac_fs_dn_us=5.7288320000e+00, dac_32_16_us=4.2856740000e+00, dac_16_24_us=3.7266150000e+00, dac_us=5.7288320000e+00, vref_dac_us=5.7914950000e+00, cal_us=1.2234300000e+00
-  - row settle_dac met: 5.728832 us (at most 16) at ff_hot_lowv temp=105.0
-  - row settle_vref_dac met: 5.791495 us (at most 16) at ff_hot_lowv temp=105.0
-  - row settle_cal met: 1.22343 us (at most 16) at ff_hot_lowv temp=105.0
-  - row settle_vref_dac_cold met: 5.791495 us (at most 16) at ff_hot_lowv temp=105.0
-- **dac** (ok, 56 CPU s, 56 s):
-  - vref_vr34_v=0.80655, vref_var_vr34_uv=1.194e-06, range_vr34_mv=183.85, step_vr34_mv=5.8836, step_min_vr34_mv=5.8083, lsb_vr34_mv=5.8439, full_scale_vr34_mv=374.01, fs_err_vr34_pct=-0.27508, centring_vr34_mv=0.23991, dnl_vr34_pct=0.67965, i_dacref_vr34_ua=101.61, vbg_vr34_v=1.1968, vref_vr00_v=0.66122, range_vr00_mv=183.73, full_scale_vr00_mv=373.88, fs_err_vr00_pct=-0.30933, centring_vr00_mv=0.3325, i_dacref_vr00_ua=100.1, vref_vr63_v=0.93053, range_vr63_mv=183.91, full_scale_vr63_mv=374.02, fs_err_vr63_pct=-0.27277, centring_vr63_mv=0.185, i_dacref_vr63_ua=101.32, range_mv=183.73, step_mv=5.8836, step_min_mv=5.8083, lsb_mv=5.8439, full_scale_mv=373.88, fs_err_pct=-0.30933 and 5 more
-  - row dac_range met: 183.731 mV (at least 180) at ff_hot_lowv
-  - row dac_step met: 5.8836 mV (at most 6) at ff_hot_lowv
+- **settle** (ok, 53 CPU s, 53 s):
+  - ta=6.601202e-06, tb=6.732061e-06, tc=5.282154e-06, td=4.719794e-06, te=6.764945e-06, tf=6.494325e-06, tg=2.216852e-06, tgv=2.223569e-06, dac_fs_up_us=5.6012020000e+00, dac_fs_dn_us=5.7320610000e+00, dac_32_16_us=4.2821540000e+00, dac_16_24_us=3.7197940000e+00, dac_us=5.7320610000e+00, vref_dac_us=5.7649450000e+00, cal_us=1.2235690000e+00
+  - row settle_dac met: 5.732061 us (at most 16) at ff_hot_lowv temp=105.0
+  - row settle_vref_dac met: 5.764945 us (at most 16) at ff_hot_lowv temp=105.0
+  - row settle_cal met: 1.223569 us (at most 16) at ff_hot_lowv temp=105.0
+  - row settle_vref_dac_cold met: 5.764945 us (at most 16) at ff_hot_lowv temp=105.0
+- **dac** (ok, 29 CPU s, 29 s):
+  - vref_vr34_v=0.806544, vref_var_vr34_uv=2.42983E-06, range_vr34_mv=184.86, step_vr34_mv=5.91571, step_min_vr34_mv=5.84053, lsb_vr34_mv=5.87599, full_scale_vr34_mv=376.063, fs_err_vr34_pct=0.272813, centring_vr34_mv=0.242436, dnl_vr34_pct=0.676093, i_dacref_vr34_ua=102.687, vbg_vr34_v=1.2034, vref_vr00_v=0.661205, range_vr00_mv=184.74, full_scale_vr00_mv=375.932, fs_err_vr00_pct=0.237824, centring_vr00_mv=0.334, i_dacref_vr00_ua=101.159, vref_vr63_v=0.930523, range_vr63_mv=184.916, full_scale_vr63_mv=376.079, fs_err_vr63_pct=0.277101, centring_vr63_mv=0.188, i_dacref_vr63_ua=102.394, range_mv=184.74, step_mv=5.91571, step_min_mv=5.84053, lsb_mv=5.87599, full_scale_mv=376.079, fs_err_pct=0.277101, centring_mv=0.334, dnl_pct=0.676093, i_dacref_ua=102.687, vbg_v=1.2034, cpu_min=0.47
+  - row dac_range met: 184.74 mV (at least 180) at ff_hot_lowv temp=105.0
+  - row dac_step met: 5.91571 mV (at most 6) at ff_hot_lowv temp=105.0
 - **strongarm** (missed: slicer_trip_cm, 53 CPU s, 53 s):
   - x_dn=3.255634e-05, x_dp=1.710011e+00, x_din0=6.001065e-01, x_th0=5.981892e-01, x_dinmin=5.929932e-01, x_thmin=5.880182e-01, trip_cm060_mv=-13.562, hyst_cm060_mv=-0.35, din_dip_cm060_mv=7.1191, th_dip_cm060_mv=10.9077, din_pre_cm060_mv=0.1043, th_pre_cm060_mv=-1.78082, x_tdn=1.484451e-10, x_tdp=1.484423e-10, x_tqr=1.860603e-10, x_tqf=1.881829e-10, x_lp=1.672385e+00, x_ln=1.678585e+00, x_pp=1.709999e+00, x_pn=1.709933e+00, lose_min_cm061_v=1.67239, prech_cm061_v=1.70993, tdec_cm061_ps=148.445, tq_cm061_ps=188.183, x_qn0=1.514398e-15, x_qp0=1.559431e-15, x_qnmax=8.567409e-15, x_qnmin=1.302479e-15, x_qpmax=8.398782e-15, x_qpmin=1.343349e-15, kick_cm061_fc=7.05301, x_qc0=2.329031e-16, x_qc1=2.296787e-14, x_e0=1.438511e-12, x_e1=2.141143e-12, x_s0=2.002990e-13, x_s1=3.543592e-13, e_dec_cm061_fj=702.632, cin_cm061_clk0_ff=7.11665, cin_cm061_clk1_ff=13.0355, trip_cm072_mv=-13.357, hyst_cm072_mv=-0.35, din_dip_cm072_mv=10.6851, th_dip_cm072_mv=16.4582, din_pre_cm072_mv=0.1102, th_pre_cm072_mv=-1.66239, lose_min_cm084_v=1.64428, prech_cm084_v=1.70993, tdec_cm084_ps=116.959, tq_cm084_ps=157.12, kick_cm084_fc=9.07173, e_dec_cm084_fj=558.208, trip_cm084_mv=-10.551, hyst_cm084_mv=-0.35, din_dip_cm084_mv=14.0892, th_dip_cm084_mv=21.9864, din_pre_cm084_mv=0.1183, th_pre_cm084_mv=-1.5414, cin_cm084_clk0_ff=6.97909, cin_cm084_clk1_ff=14.1051, trip_cm097_mv=-6.35, hyst_cm097_mv=-0.35, din_dip_cm097_mv=17.2792, th_dip_cm097_mv=27.9951, din_pre_cm097_mv=0.1295, th_pre_cm097_mv=-1.39631, lose_min_cm107_v=1.53961, prech_cm107_v=1.70992, tdec_cm107_ps=120.15, tq_cm107_ps=161.708, kick_cm107_fc=11.2634, e_dec_cm107_fj=553.598, trip_cm107_mv=-3.205, hyst_cm107_mv=-0.45, din_dip_cm107_mv=19.627, th_dip_cm107_mv=33.732, din_pre_cm107_mv=0.14, th_pre_cm107_mv=-1.27745, cin_cm107_clk0_ff=6.872, cin_cm107_clk1_ff=14.6021, trip_cm114_mv=-1.155, hyst_cm114_mv=-0.35, din_dip_cm114_mv=21.293, th_dip_cm114_mv=37.85, din_pre_cm114_mv=0.149, th_pre_cm114_mv=-1.18677, tdec_ps=148.445, tq_ps=188.183, trip_move_mv=12.407, cin_ff=14.6021, kick_fc=11.2634, kick_din_fc=11.0226, clk_ff=13.5061, e_dec_fj=702.632, e_sr_fj=154.482
   - row slicer_trip_cm missed: 12.407 mV (at most 4) at ff_hot_lowv temp=105.0
-- **dly_line** (ok, 99 CPU s, 99 s):
+- **dly_line** (ok, 87 CPU s, 87 s):
   - range_ps=2051.0, step_ps=17.3, min_step_ps=10.8, duty_err_ps=3.5, gate_width_err_ps=3.1, quiet_max_v=0.000, power_mw=1.051, delay0_ps=654.9
 - **offset** (ok, 64 CPU s, 64 s):
   - vref_code=45, din_lo_v=0.570261, din_hi_v=1.14, din_mid_v=0.855131, vref_v=0.85358, vref_cal=0.85358, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.85358, res_c1_s0=6.7, res_c1_s1=6.7, res_c1_s2=6.7, res_c1_s3=6.7, res_c1_s4=6.583, res_c1_s5=6.583, res_c1_s6=6.583, res_c1_s7=6.583, res_c1=6.7, step_c1=0.4972, vref_c31=0.85358, res_c31_s0=3.548, before_s0=9.408, res_c31_s1=3.548, before_s1=9.408, res_c31_s2=3.548, before_s2=9.408, res_c31_s3=3.548, before_s3=9.408, res_c31_s4=4.044, before_s4=9.904, res_c31_s5=4.044, before_s5=9.904, res_c31_s6=4.044, before_s6=9.904, res_c31_s7=4.044, before_s7=9.904, res_c31=4.044, step_c31=0.2523, vref_c62=0.85358, res_c62_s0=0.08, res_c62_s1=0.08, res_c62_s2=0.08, res_c62_s3=0.08, res_c62_s4=0.07, res_c62_s5=0.07, res_c62_s6=0.07, res_c62_s7=0.07, res_c62=0.08, step_c62=12.057, step_mv=0.497, before_mv=9.904, residual_mv=6.7, cpu_min=1.05
 - **offset_design** (ok, 163 CPU s, 163 s):
   - vref_cal=0.806573, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806573, res_c1_s0=9.836, res_c1_s1=9.836, res_c1_s2=9.836, res_c1_s3=9.836, res_c1_s4=9.834, res_c1_s5=9.834, res_c1_s6=9.834, res_c1_s7=9.834, res_c1=9.836, step_c1=0.4989, vref_c31=0.806573, res_c31_s0=6.126, before_s0=3.196, res_c31_s1=6.126, before_s1=3.196, res_c31_s2=6.126, before_s2=3.196, res_c31_s3=6.126, before_s3=3.196, res_c31_s4=6.26, before_s4=3.33, res_c31_s5=6.26, before_s5=3.33, res_c31_s6=6.26, before_s6=3.33, res_c31_s7=6.26, before_s7=3.33, res_c31=6.26, step_c31=0.4998, vref_c62=0.806573, res_c62_s0=0.138, res_c62_s1=0.138, res_c62_s2=0.138, res_c62_s3=0.138, res_c62_s4=0.137, res_c62_s5=0.137, res_c62_s6=0.137, res_c62_s7=0.137, res_c62=0.138, step_c62=0.4957, before_mv=3.33, residual_mv=9.836, cpu_min=2.69
-- **delay** (ok, 600 CPU s, 786 s):
-  - tpr=2.0932e-09..3.7209e-07, tpf=2.9265e-09..3.7126e-07, tc0=3.6637e-09..3.7572e-07, tc1=4.4944e-09..3.7488e-07, tmr=6.5728e-09..3.7518e-07, tmf=7.4046e-09..3.7434e-07, range_ps=2056.3, step_ps=17.874, step_code=1, min_step_ps=10.05, phase_err_ps=5.2, phase_err_code=108, phase_err_mean_ps=-3.733, delay0_ps=1570.5
-  - row dqs_delay_range met: 2056.27 ps (at least 520) at ff_hot_lowv
-  - row dqs_delay_step met: 17.874 ps (at most 35) at ff_hot_lowv
-  - row dqs_phase_error met: 5.2 ps (at most 37) at ff_hot_lowv
+- **delay** (ok, 159 CPU s, 159 s):
+  - tpr=2.093006e-09, tpf=2.926336e-09, tc0=3.662030e-09, tc1=4.492831e-09, tmr=6.571285e-09, tmf=7.402871e-09, range_ps=2056.38, step_ps=17.906, step_code=1, min_step_ps=10.05, phase_err_ps=5.1, phase_err_code=107, phase_err_mean_ps=-3.80454, delay0_ps=1569.02
+  - row dqs_delay_range met: 2056.38 ps (at least 520) at ff_hot_lowv temp=105.0
+  - row dqs_delay_step met: 17.906 ps (at most 35) at ff_hot_lowv temp=105.0
+  - row dqs_phase_error met: 5.1 ps (at most 37) at ff_hot_lowv temp=105.0
 - **loop** (ok, 253 CPU s, 253 s):
   - din_high_v=1.14, din_low_v=0.570261, eye_mid_v=0.855131, vref_code=45, vref_v=0.853551, vref_op_err_late_mv=0.019564, th_c1_op_late_mv=675.596, th_c62_op_late_mv=1031.99, th_op_err_late_mv=0.755732, pe_nom_late_ps=3.95271, th_drift_late_mv=1.86527, od_min_late_mv=4.50199, od_src_min_late_mv=20.2097, vref_op_err_early_mv=0.019564, th_c1_op_early_mv=675.596, th_c62_op_early_mv=1031.99, th_op_err_early_mv=0.755732, pe_nom_early_ps=4.59557, th_drift_early_mv=1.88409, od_min_early_mv=4.6932, od_src_min_early_mv=20.2111, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=441, loop_c1_early_ps=439, loop_c62_late_ps=437, loop_c62_early_ps=438, loop_c1_ps=441, loop_c62_ps=438, loop_late_ps=441, loop_early_ps=439, loop_ps=441, sq_ps=201, xbar_ps=110, tree_ps=132
   - row critical_loop met: 441 ps (at most 750) at ff_hot_lowv temp=105.0
@@ -405,59 +402,59 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## ff_hot_lowv_vqhi
 
 - **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.3409349598e+03, cal_shunt_off_leak_na=1.5279824073e+00, odt_chord_045=4.2423431843e+01, odt_chord_085=4.2382404473e+01, ec_0p45=2.3383249113e+02, ec_0p55=2.3198420322e+02, ec_0p65=2.3081687096e+02, ec_0p75=2.3030132999e+02, ec_0p85=2.3044534812e+02, ec_0p95=2.3129721873e+02, ec_1p05=2.3295755805e+02, ec_1p15=2.3560489765e+02, ec_1p26=2.4003344903e+02, esd_c_ff_085=2.3044534812e+02, esd_c_min_ff=2.3030132999e+02, esd_c_max_ff=2.4003344903e+02, or_0p45=4.2509067977e+01, or_0p55=4.2486931018e+01, or_0p65=4.2465273213e+01, or_0p75=4.2444078231e+01, or_0p85=4.2423330512e+01, or_0p95=4.2403015231e+01, or_1p05=4.2383118246e+01, or_1p15=4.2363626070e+01, or_1p26=4.2342636882e+01, odt_r_085=4.2423330512e+01, odt_r_min=4.2342636882e+01, odt_r_max=4.2509067977e+01, odt_c_on_ff=2.1678879850e+01, odt_c_off_ff=7.8968970297e+02, sr_0p45=4.0839056799e+01, sr_0p55=4.2390279917e+01, sr_0p65=4.4135134666e+01, sr_0p75=4.6122589524e+01, sr_0p85=4.8419443683e+01, sr_0p95=5.1119481683e+01, sr_1p05=5.4359197881e+01, sr_1p15=5.8346974564e+01, sr_1p26=6.4010784915e+01, cal_ron_085=4.8419443683e+01, cal_ron_max=6.4010784915e+01, shunt_r_lo=6.3423885702e+01, shunt_r_mid=7.4978303966e+01, shunt_r_hi=9.3349396476e+01, cal_c_pad_ff=5.2138062970e+01, cal_c_off_ff=2.7189336398e+01, cal_c_loaded_ff=2.9459525778e+02, fe_c_total_ff=5.6484779539e+02, fe_r_total=4.2549816259e+01, cal_bw_min_ghz=1.1265110000e+01
+  - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.3409349598e+03, cal_shunt_off_leak_na=1.5279824073e+00, odt_chord_045=4.2423431843e+01, odt_chord_085=4.2382404473e+01, ec_0p45=2.3383249113e+02, ec_0p55=2.3198420322e+02, ec_0p65=2.3081687096e+02, ec_0p75=2.3030132999e+02, ec_0p85=2.3044534812e+02, ec_0p95=2.3129721873e+02, ec_1p05=2.3295755805e+02, ec_1p15=2.3560489765e+02, ec_1p26=2.4003344903e+02, esd_c_ff_085=2.3044534812e+02, esd_c_min_ff=2.3030132999e+02, esd_c_max_ff=2.4003344903e+02, or_0p45=4.2509067977e+01, or_0p55=4.2486931018e+01, or_0p65=4.2465273213e+01, or_0p75=4.2444078231e+01, or_0p85=4.2423330512e+01, or_0p95=4.2403015231e+01, or_1p05=4.2383118246e+01, or_1p15=4.2363626070e+01, or_1p26=4.2342636882e+01, odt_r_085=4.2423330512e+01, odt_r_min=4.2342636882e+01, odt_r_max=4.2509067977e+01, odt_c_on_ff=2.1678879850e+01, odt_c_off_ff=7.8968970297e+02, sr_0p45=4.0839056799e+01, sr_0p55=4.2390279917e+01, sr_0p65=4.4135134666e+01, sr_0p75=4.6122589524e+01, sr_0p85=4.8419443683e+01, sr_0p95=5.1119481683e+01, sr_1p05=5.4359197881e+01, sr_1p15=5.8346974564e+01, sr_1p26=6.4010784915e+01, cal_ron_085=4.8419443683e+01, cal_ron_max=6.4010784915e+01, shunt_r_lo=6.3423885702e+01, shunt_r_mid=7.4978303966e+01, shunt_r_hi=9.3349396476e+01, cal_c_pad_ff=5.2138062970e+01, cal_c_off_ff=2.7189336398e+01, cal_c_loaded_ff=2.9459525778e+02, fe_c_total_ff=5.6484779539e+02, fe_r_total=4.2549816259e+01, bw_0p45=1.594421e+10, bw_0p55=1.554910e+10, bw_0p65=1.597061e+10, bw_0p75=1.536850e+10, bw_0p85=1.473729e+10, bw_0p95=1.397848e+10, bw_1p05=1.318387e+10, bw_1p15=1.231812e+10, bw_1p26=1.126511e+10, cal_bw_min_ghz=1.1265110000e+01
   - row odt_termination met: 42.42333 ohm (at least 40, at most 57) at ff_hot_lowv_vqhi temp=105.0
   - row odt_termination_cold met: 42.42333 ohm (at least 40, at most 57) at ff_hot_lowv_vqhi temp=105.0
-- **bgr** (missed: bgr_ibias_max, 1 CPU s, 2 s):
+- **bgr** (missed: bgr_ibias_max, 1 CPU s, 0 s):
   - vbg_v=1.2033989732e+00, vbg_err_pct=2.8324776430e-01, ibias_dac_ua=1.4338239531e+01, ibias_dqs_ua=1.4338239531e+01, ibias_min_ua=1.4338239531e+01, ibias_max_ua=1.4338239531e+01, idd_ua=7.2164353370e+01, power_uw=1.2340104426e+02, vbg_line_mv=1.2210789876e+00, ibias_line_pct=7.2475584657e-02
   - row bgr_vbg met: 0.2832478 % (at least -1, at most 1) at ff_hot_lowv_vqhi temp=105.0
   - row bgr_ibias_min met: 14.33824 uA (at least 9) at ff_hot_lowv_vqhi temp=105.0
   - row bgr_ibias_max missed: 14.33824 uA (at most 11) at ff_hot_lowv_vqhi temp=105.0
 - **vref** (ok, 3 CPU s, 3 s):
-  - vref_frac_00=0.580003, vref_mv_00=730.803, vref_frac_01=0.583752, vref_mv_01=735.528, vref_frac_02=0.587502, vref_mv_02=740.252, vref_frac_03=0.591252, vref_mv_03=744.977, vref_frac_04=0.595001, vref_mv_04=749.702, vref_frac_05=0.598751, vref_mv_05=754.427, vref_frac_06=0.602501, vref_mv_06=759.151, vref_frac_07=0.606251, vref_mv_07=763.876, vref_frac_08=0.610001, vref_mv_08=768.601, vref_frac_09=0.613751, vref_mv_09=773.326, vref_frac_10=0.617501, vref_mv_10=778.051, vref_frac_11=0.621251, vref_mv_11=782.776, vref_frac_12=0.625001, vref_mv_12=787.501, vref_frac_13=0.628751, vref_mv_13=792.226, vref_frac_14=0.6325, vref_mv_14=796.951, vref_frac_15=0.63625, vref_mv_15=801.675, vref_frac_16=0.64, vref_mv_16=806.401, vref_frac_17=0.64375, vref_mv_17=811.125, vref_frac_18=0.647501, vref_mv_18=815.851, vref_frac_19=0.65125, vref_mv_19=820.576, vref_frac_20=0.655, vref_mv_20=825.3, vref_frac_21=0.65875, vref_mv_21=830.025, vref_frac_22=0.6625, vref_mv_22=834.75, vref_frac_23=0.66625, vref_mv_23=839.475, vref_frac_24=0.67, vref_mv_24=844.2, vref_frac_25=0.67375, vref_mv_25=848.925, vref_frac_26=0.6775, vref_mv_26=853.65, vref_frac_27=0.68125, vref_mv_27=858.375, vref_frac_28=0.685, vref_mv_28=863.101, vref_frac_29=0.68875, vref_mv_29=867.825, vref_frac_30=0.6925, vref_mv_30=872.55, vref_frac_31=0.69625, vref_mv_31=877.275, vref_frac_32=0.7, vref_mv_32=882, vref_frac_33=0.70375, vref_mv_33=886.725, vref_frac_34=0.7075, vref_mv_34=891.45, vref_frac_35=0.71125, vref_mv_35=896.175, vref_frac_36=0.715, vref_mv_36=900.9, vref_frac_37=0.71875, vref_mv_37=905.625, vref_frac_38=0.7225, vref_mv_38=910.35, vref_frac_39=0.72625, vref_mv_39=915.075, vref_frac_40=0.73, vref_mv_40=919.8, vref_frac_41=0.73375, vref_mv_41=924.525, vref_frac_42=0.7375, vref_mv_42=929.25, vref_frac_43=0.74125, vref_mv_43=933.975, vref_frac_44=0.745, vref_mv_44=938.701, vref_frac_45=0.74875, vref_mv_45=943.425, vref_frac_46=0.7525, vref_mv_46=948.15, vref_frac_47=0.75625, vref_mv_47=952.875, vref_frac_48=0.76, vref_mv_48=957.6, vref_frac_49=0.76375, vref_mv_49=962.325, vref_frac_50=0.7675, vref_mv_50=967.05, vref_frac_51=0.77125, vref_mv_51=971.775, vref_frac_52=0.775, vref_mv_52=976.5, vref_frac_53=0.77875, vref_mv_53=981.225, vref_frac_54=0.7825, vref_mv_54=985.95, vref_frac_55=0.78625, vref_mv_55=990.675, vref_frac_56=0.79, vref_mv_56=995.4, vref_frac_57=0.79375, vref_mv_57=1000.12, vref_frac_58=0.7975, vref_mv_58=1004.85, vref_frac_59=0.80125, vref_mv_59=1009.58, vref_frac_60=0.805, vref_mv_60=1014.3, vref_frac_61=0.80875, vref_mv_61=1019.02, vref_frac_62=0.8125, vref_mv_62=1023.75, vref_frac_63=0.81625, vref_mv_63=1028.47, frac_code0=5.8000263934e-01, frac_code63=8.1624993108e-01, frac_reset=7.0750008106e-01, step_lsb_min=9.9985920180e-01, step_lsb_max=1.0001210341e+00, step_err_max_pct=1.4079819606e-02, step_mv_min=4.7243347285e+00, step_mv_max=4.7255718861e+00, level_err_max_lsb=7.0382508251e-04, string_ua=1.0429503459e+01, string_uw=1.3141174359e+01, rout_kohm=3.9468449151e+01
-- **dqs_rx** (ok, 6 CPU s, 6 s):
+  - vref_frac_00=0.579999, vref_mv_00=730.799, vref_frac_01=0.583749, vref_mv_01=735.524, vref_frac_02=0.587499, vref_mv_02=740.249, vref_frac_03=0.591249, vref_mv_03=744.974, vref_frac_04=0.594999, vref_mv_04=749.698, vref_frac_05=0.598749, vref_mv_05=754.423, vref_frac_06=0.602499, vref_mv_06=759.148, vref_frac_07=0.606249, vref_mv_07=763.873, vref_frac_08=0.609998, vref_mv_08=768.598, vref_frac_09=0.613748, vref_mv_09=773.323, vref_frac_10=0.617498, vref_mv_10=778.048, vref_frac_11=0.621248, vref_mv_11=782.773, vref_frac_12=0.624998, vref_mv_12=787.498, vref_frac_13=0.628748, vref_mv_13=792.223, vref_frac_14=0.632498, vref_mv_14=796.948, vref_frac_15=0.636248, vref_mv_15=801.673, vref_frac_16=0.639998, vref_mv_16=806.397, vref_frac_17=0.643748, vref_mv_17=811.122, vref_frac_18=0.647498, vref_mv_18=815.847, vref_frac_19=0.651248, vref_mv_19=820.572, vref_frac_20=0.654998, vref_mv_20=825.297, vref_frac_21=0.658748, vref_mv_21=830.022, vref_frac_22=0.662498, vref_mv_22=834.748, vref_frac_23=0.666248, vref_mv_23=839.473, vref_frac_24=0.669998, vref_mv_24=844.198, vref_frac_25=0.673748, vref_mv_25=848.923, vref_frac_26=0.677498, vref_mv_26=853.648, vref_frac_27=0.681248, vref_mv_27=858.373, vref_frac_28=0.684998, vref_mv_28=863.098, vref_frac_29=0.688748, vref_mv_29=867.823, vref_frac_30=0.692498, vref_mv_30=872.548, vref_frac_31=0.696248, vref_mv_31=877.273, vref_frac_32=0.699998, vref_mv_32=881.997, vref_frac_33=0.703748, vref_mv_33=886.722, vref_frac_34=0.707498, vref_mv_34=891.447, vref_frac_35=0.711248, vref_mv_35=896.172, vref_frac_36=0.714998, vref_mv_36=900.897, vref_frac_37=0.718748, vref_mv_37=905.622, vref_frac_38=0.722498, vref_mv_38=910.348, vref_frac_39=0.726248, vref_mv_39=915.073, vref_frac_40=0.729998, vref_mv_40=919.798, vref_frac_41=0.733748, vref_mv_41=924.523, vref_frac_42=0.737498, vref_mv_42=929.248, vref_frac_43=0.741248, vref_mv_43=933.973, vref_frac_44=0.744998, vref_mv_44=938.698, vref_frac_45=0.748748, vref_mv_45=943.423, vref_frac_46=0.752498, vref_mv_46=948.148, vref_frac_47=0.756248, vref_mv_47=952.873, vref_frac_48=0.759998, vref_mv_48=957.598, vref_frac_49=0.763748, vref_mv_49=962.323, vref_frac_50=0.767498, vref_mv_50=967.048, vref_frac_51=0.771248, vref_mv_51=971.773, vref_frac_52=0.774999, vref_mv_52=976.498, vref_frac_53=0.778749, vref_mv_53=981.223, vref_frac_54=0.782499, vref_mv_54=985.948, vref_frac_55=0.786249, vref_mv_55=990.673, vref_frac_56=0.789999, vref_mv_56=995.398, vref_frac_57=0.793749, vref_mv_57=1000.12, vref_frac_58=0.797499, vref_mv_58=1004.85, vref_frac_59=0.801249, vref_mv_59=1009.57, vref_frac_60=0.804999, vref_mv_60=1014.3, vref_frac_61=0.808749, vref_mv_61=1019.02, vref_frac_62=0.812499, vref_mv_62=1023.75, vref_frac_63=0.816249, vref_mv_63=1028.47, frac_code0=5.7999921958e-01, frac_code63=8.1624874081e-01, frac_reset=7.0749774270e-01, step_lsb_min=9.9984525991e-01, step_lsb_max=1.0000998492e+00, step_err_max_pct=1.5474009371e-02, step_mv_min=4.7242688531e+00, step_mv_max=4.7254717874e+00, level_err_max_lsb=6.5003114992e-04, string_ua=1.0429916240e+01, string_uw=1.3141694462e+01, rout_kohm=3.9468779746e+01
+- **dqs_rx** (ok, 3 CPU s, 4 s):
   - r1=1.74145e-08, f1a=1.82497e-08, f1b=1.99165e-08, duty_small_ps=1.86076e+00, delay_ps=7.47835e+02, r2=3.40459e-08, f2a=3.48810e-08, f2b=3.65476e-08, duty_large_ps=1.78478e+00, duty_err_ps=1.86076e+00, parked_max_v=1.265074e-04, parked_min_v=1.265071e-04, tu=7.40290e-08, td=9.40626e-08, trip_up_mv=1.61158e+01, trip_dn_mv=-1.62505e+01, hyst_mv=3.23663e+01, tu2=1.13895e-07, td2=1.33843e-07, hyst_parked_mv=3.09509e+01, en_low_max_v=1.587174e-04, iavg=-1.096744e-03, power_mw=1.87543e+00
-- **clkgen** (ok, 9 CPU s, 9 s):
+- **clkgen** (ok, 5 CPU s, 5 s):
   - tin_r=3.21544e-08, tin_f=3.29951e-08, t0r=3.23983e-08, t0f=3.32396e-08, t1f=3.24032e-08, t1r=3.32362e-08, skew_rise_ps=-4.97101e+00, skew_fall_ps=3.36015e+00, duty0_err_ps=6.29359e-01, duty1_err_ps=-7.70180e+00, phase_err_ps=-2.73079e+00, delay_ps=2.43837e+02, e0r=4.553804e-11, e0f=4.248808e-11, e1r=4.543125e-11, e1f=4.271936e-11, edge_ps=4.55380e+01, c150a=3.18366e-08, c150b=3.85033e-08, c150f1=3.51629e-08, c150f2=4.18295e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.32622e+03, k1x=3.15695e-08, c150_delay_ps=2.67103e+02, rst_max_v=1.456758e-04, k1a=1.82362e-08, c1a=1.85030e-08, k1b=5.65695e-08, c1b=5.68365e-08, realign_ps=2.66905e+02, iavg=-5.920520e-04, power_mw=1.01241e+00
 - **srlatch** (ok, 9 CPU s, 9 s):
   - x_tr=3.595271e-11, x_ts=3.346904e-11, x_h1=1.608969e+00, x_h3=7.410547e-02, x_e1=4.487040e-14, x_e4=3.694208e-13, tset_cm061_ps=33.469, treset_cm061_ps=35.9527, hold_cm061_mv=101.031, tset_cm084_ps=34.0764, treset_cm084_ps=36.5563, hold_cm084_mv=96.833, tset_cm107_ps=35.4746, treset_cm107_ps=38.0647, hold_cm107_mv=89.684, cin_sb_q0_ff=11.6628, cin_rb_q0_ff=10.9307, cin_sb_q1_ff=10.9299, cin_rb_q1_ff=11.6629, tset_ps=35.4746, treset_ps=38.0647, hold_mv=101.031, load_diff_ff=0.732981, e_sr_fj=83.1487
-- **xbar_design** (ok, 16 CPU s, 17 s):
+- **xbar_design** (ok, 14 CPU s, 15 s):
   - failures=0, missed=0, tpd_ps=107, tset_ps=221, cin_s_ff=23.358
-- **bgr_ramp** (ok, 5 CPU s, 5 s):
+- **bgr_ramp** (ok, 7 CPU s, 7 s):
   - vbg_us=2.0575000000e+01, ibias_dac_us=1.8175000000e+01, ibias_dqs_us=1.8175000000e+01, start_us=2.0575000000e+01, started=1.0000000000e+00, vbg_end_v=1.2033989733e+00, ibias_end_ua=1.4338239552e+01, start_slow_us=8.5747500000e+02, started_slow=1.0000000000e+00
   - row bgr_startup met: 20.575 us (at most 50) at ff_hot_lowv_vqhi temp=105.0
   - row bgr_startup_slow met: 857.475 us (at most 1050) at ff_hot_lowv_vqhi temp=105.0
-- **rdac6** (ok, 18 CPU s, 19 s):
+- **rdac6** (ok, 22 CPU s, 22 s):
   - vo=5.154099e-01, ih=-7.962812e-11, il=-1.259830e-10, range_vref070_mv=184.588, step_vref070_mv=5.862, dnl_vref070_pct=0.320279, range_vref084_mv=184.59, step_vref084_mv=5.867, dnl_vref084_pct=0.428328, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.482935, x_ts=3.118870e-06, range_mv=184.588, step_mv=5.867, step_min_mv=5.8317, dnl_pct=0.482935, fs_err_pct=0.000541741, i_vhi_ua=0.31675, i_vlo_ua=0.316539, settle_us=3.01887
-- **loop_design** (ok, 20 CPU s, 21 s):
+- **loop_design** (ok, 30 CPU s, 30 s):
   - failures=0, loop_missed=0, loop_ps=569, loop50_ps=530, path_ps=259, p_xbar_uw=100.783, p_muxtree_uw=70.9608
-- **demux4_design** (ok, 18 CPU s, 18 s):
+- **demux4_design** (ok, 20 CPU s, 21 s):
   - failures=0, missed=0, tcq_ps=275, hold_mv=10.3649, p_demux4_uw=69.1745, cin_d_ff=3.37651
-- **settle** (ok, 56 CPU s, 56 s):
-  - dac_fs_up_us=5.6021990000e+00, dac_fs_dn_us=5.7265880000e+00, dac_32_16_us=4.2752080000e+00, dac_16_24_us=3.7134520000e+00, dac_us=5.7265880000e+00, vref_dac_us=5.7319710000e+00, cal_us=1.1515200000e+00
-  - row settle_dac met: 5.726588 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
-  - row settle_vref_dac met: 5.731971 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
-  - row settle_cal met: 1.15152 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
-  - row settle_vref_dac_cold met: 5.731971 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
-- **dac** (ok, 62 CPU s, 62 s):
-  - vref_vr34_v=0.89145, vref_var_vr34_uv=6.9589e-07, range_vr34_mv=183.89, step_vr34_mv=5.8826, step_min_vr34_mv=5.8085, lsb_vr34_mv=5.8441, full_scale_vr34_mv=374.02, fs_err_vr34_pct=-0.27205, centring_vr34_mv=0.20098, dnl_vr34_pct=0.65987, i_dacref_vr34_ua=101.89, vbg_vr34_v=1.1968, vref_vr00_v=0.7308, range_vr00_mv=183.81, full_scale_vr00_mv=373.98, fs_err_vr00_pct=-0.28387, centring_vr00_mv=0.2805, i_dacref_vr00_ua=100.59, vref_vr63_v=1.0285, range_vr63_mv=183.94, full_scale_vr63_mv=374.01, fs_err_vr63_pct=-0.27385, centring_vr63_mv=0.155, i_dacref_vr63_ua=101.53, range_mv=183.81, step_mv=5.8826, step_min_mv=5.8085, lsb_mv=5.8441, full_scale_mv=373.98, fs_err_pct=-0.28387 and 5 more
-  - row dac_range met: 183.805 mV (at least 180) at ff_hot_lowv_vqhi
-  - row dac_step met: 5.88262 mV (at most 6) at ff_hot_lowv_vqhi
+- **settle** (ok, 53 CPU s, 53 s):
+  - ta=6.663172e-06, tb=6.729958e-06, tc=5.271483e-06, td=4.706274e-06, te=6.705280e-06, tf=6.531454e-06, tg=2.136384e-06, tgv=2.151759e-06, dac_fs_up_us=5.6631720000e+00, dac_fs_dn_us=5.7299580000e+00, dac_32_16_us=4.2714830000e+00, dac_16_24_us=3.7062740000e+00, dac_us=5.7299580000e+00, vref_dac_us=5.7052800000e+00, cal_us=1.1517590000e+00
+  - row settle_dac met: 5.729958 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
+  - row settle_vref_dac met: 5.70528 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
+  - row settle_cal met: 1.151759 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
+  - row settle_vref_dac_cold met: 5.70528 us (at most 16) at ff_hot_lowv_vqhi temp=105.0
+- **dac** (ok, 33 CPU s, 33 s):
+  - vref_vr34_v=0.891447, vref_var_vr34_uv=2.73026E-06, range_vr34_mv=184.9, step_vr34_mv=5.91465, step_min_vr34_mv=5.84073, lsb_vr34_mv=5.87617, full_scale_vr34_mv=376.075, fs_err_vr34_pct=0.275857, centring_vr34_mv=0.203859, dnl_vr34_pct=0.654953, i_dacref_vr34_ua=102.969, vbg_vr34_v=1.2034, vref_vr00_v=0.730799, range_vr00_mv=184.814, full_scale_vr00_mv=376.029, fs_err_vr00_pct=0.263828, centring_vr00_mv=0.2825, i_dacref_vr00_ua=101.664, vref_vr63_v=1.02847, range_vr63_mv=184.948, full_scale_vr63_mv=376.064, fs_err_vr63_pct=0.273038, centring_vr63_mv=0.15, i_dacref_vr63_ua=102.597, range_mv=184.814, step_mv=5.91465, step_min_mv=5.84073, lsb_mv=5.87617, full_scale_mv=376.075, fs_err_pct=0.275857, centring_mv=0.2825, dnl_pct=0.654953, i_dacref_ua=102.969, vbg_v=1.2034, cpu_min=0.53
+  - row dac_range met: 184.814 mV (at least 180) at ff_hot_lowv_vqhi temp=105.0
+  - row dac_step met: 5.91465 mV (at most 6) at ff_hot_lowv_vqhi temp=105.0
 - **strongarm** (missed: slicer_trip_cm, 50 CPU s, 50 s):
   - x_dn=3.255997e-05, x_dp=1.710011e+00, x_din0=6.001063e-01, x_th0=5.981893e-01, x_dinmin=5.929901e-01, x_thmin=5.880184e-01, trip_cm060_mv=-13.562, hyst_cm060_mv=-0.35, din_dip_cm060_mv=7.122, th_dip_cm060_mv=10.9077, din_pre_cm060_mv=0.1041, th_pre_cm060_mv=-1.78072, x_tdn=1.484451e-10, x_tdp=1.484423e-10, x_tqr=1.860603e-10, x_tqf=1.881829e-10, x_lp=1.672385e+00, x_ln=1.678585e+00, x_pp=1.709999e+00, x_pn=1.709933e+00, lose_min_cm061_v=1.67239, prech_cm061_v=1.70993, tdec_cm061_ps=148.445, tq_cm061_ps=188.183, x_qn0=1.514398e-15, x_qp0=1.559431e-15, x_qnmax=8.567409e-15, x_qnmin=1.302479e-15, x_qpmax=8.398782e-15, x_qpmin=1.343349e-15, kick_cm061_fc=7.05301, x_qc0=2.329031e-16, x_qc1=2.296787e-14, x_e0=1.438511e-12, x_e1=2.141143e-12, x_s0=2.002990e-13, x_s1=3.543592e-13, e_dec_cm061_fj=702.632, cin_cm061_clk0_ff=7.11665, cin_cm061_clk1_ff=13.0355, trip_cm072_mv=-13.357, hyst_cm072_mv=-0.35, din_dip_cm072_mv=10.6904, th_dip_cm072_mv=16.458, din_pre_cm072_mv=0.1102, th_pre_cm072_mv=-1.66239, lose_min_cm084_v=1.64428, prech_cm084_v=1.70993, tdec_cm084_ps=116.959, tq_cm084_ps=157.12, kick_cm084_fc=9.07173, e_dec_cm084_fj=558.208, trip_cm084_mv=-10.551, hyst_cm084_mv=-0.35, din_dip_cm084_mv=14.0967, th_dip_cm084_mv=21.986, din_pre_cm084_mv=0.1183, th_pre_cm084_mv=-1.5415, cin_cm084_clk0_ff=6.97909, cin_cm084_clk1_ff=14.1051, trip_cm097_mv=-6.35, hyst_cm097_mv=-0.35, din_dip_cm097_mv=17.2894, th_dip_cm097_mv=27.9946, din_pre_cm097_mv=0.1292, th_pre_cm097_mv=-1.39641, lose_min_cm107_v=1.53961, prech_cm107_v=1.70992, tdec_cm107_ps=120.15, tq_cm107_ps=161.708, kick_cm107_fc=11.2634, e_dec_cm107_fj=553.598, trip_cm107_mv=-3.155, hyst_cm107_mv=-0.35, din_dip_cm107_mv=19.647, th_dip_cm107_mv=33.717, din_pre_cm107_mv=0.14, th_pre_cm107_mv=-1.27746, cin_cm107_clk0_ff=6.872, cin_cm107_clk1_ff=14.6021, trip_cm114_mv=-1.155, hyst_cm114_mv=-0.35, din_dip_cm114_mv=21.31, th_dip_cm114_mv=37.85, din_pre_cm114_mv=0.147, th_pre_cm114_mv=-1.18677, tdec_ps=148.445, tq_ps=188.183, trip_move_mv=12.407, cin_ff=14.6021, kick_fc=11.2634, kick_din_fc=11.0226, clk_ff=13.5061, e_dec_fj=702.632, e_sr_fj=154.482
   - row slicer_trip_cm missed: 12.407 mV (at most 4) at ff_hot_lowv_vqhi temp=105.0
-- **dly_line** (ok, 117 CPU s, 117 s):
+- **dly_line** (ok, 84 CPU s, 84 s):
   - range_ps=2051.0, step_ps=17.3, min_step_ps=10.8, duty_err_ps=3.5, gate_width_err_ps=3.1, quiet_max_v=0.000, power_mw=1.051, delay0_ps=654.9
 - **offset** (ok, 66 CPU s, 66 s):
   - vref_code=46, din_lo_v=0.633661, din_hi_v=1.26, din_mid_v=0.94683, vref_v=0.94815, vref_cal=0.94815, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.94815, res_c1_s0=11.351, res_c1_s1=11.351, res_c1_s2=11.351, res_c1_s3=11.351, res_c1_s4=11.102, res_c1_s5=11.102, res_c1_s6=11.102, res_c1_s7=11.102, res_c1=11.351, step_c1=0.2519, vref_c31=0.94815, res_c31_s0=6.301, before_s0=6.301, res_c31_s1=6.301, before_s1=6.301, res_c31_s2=6.301, before_s2=6.301, res_c31_s3=6.301, before_s3=6.301, res_c31_s4=6.308, before_s4=6.308, res_c31_s5=6.308, before_s5=6.308, res_c31_s6=6.308, before_s6=6.308, res_c31_s7=6.308, before_s7=6.308, res_c31=6.308, step_c31=0.2522, vref_c62=0.94815, res_c62_s0=0.09, res_c62_s1=0.09, res_c62_s2=0.09, res_c62_s3=0.09, res_c62_s4=0.07, res_c62_s5=0.07, res_c62_s6=0.07, res_c62_s7=0.07, res_c62=0.09, step_c62=21.608, step_mv=0.252, before_mv=6.308, residual_mv=11.351, cpu_min=1.09
 - **offset_design** (missed: offset_residual, 157 CPU s, 158 s):
   - vref_cal=0.891452, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891452, res_c1_s0=14.283, res_c1_s1=14.283, res_c1_s2=14.283, res_c1_s3=14.283, res_c1_s4=14.278, res_c1_s5=14.278, res_c1_s6=14.278, res_c1_s7=14.278, res_c1=14.283, step_c1=0.4923, vref_c31=0.891452, res_c31_s0=9.63, before_s0=0.84, res_c31_s1=9.63, before_s1=0.84, res_c31_s2=9.63, before_s2=0.84, res_c31_s3=9.63, before_s3=0.84, res_c31_s4=9.748, before_s4=0.958, res_c31_s5=9.748, before_s5=0.958, res_c31_s6=9.748, before_s6=0.958, res_c31_s7=9.748, before_s7=0.958, res_c31=9.748, step_c31=0.4968, vref_c62=0.891452, res_c62_s0=3.03, res_c62_s1=3.03, res_c62_s2=3.03, res_c62_s3=3.03, res_c62_s4=3.15, res_c62_s5=3.15, res_c62_s6=3.15, res_c62_s7=3.15, res_c62=3.15, step_c62=0.49, before_mv=0.958, residual_mv=14.283, cpu_min=2.60
   - row offset_residual missed: 14.283 mV (max 12) at ff_hot_lowv_vqhi, judged by collect.py
-- **delay** (ok, 612 CPU s, 797 s):
-  - tpr=2.093e-09..3.7209e-07, tpf=2.9263e-09..3.7126e-07, tc0=3.6472e-09..3.7571e-07, tc1=4.4776e-09..3.7487e-07, tmr=6.5568e-09..3.7516e-07, tmf=7.3881e-09..3.7433e-07, range_ps=2058.3, step_ps=18.245, step_code=1, min_step_ps=9.96, phase_err_ps=5.6, phase_err_code=110, phase_err_mean_ps=-4.2296, delay0_ps=1554.2
-  - row dqs_delay_range met: 2058.28 ps (at least 520) at ff_hot_lowv_vqhi
-  - row dqs_delay_step met: 18.245 ps (at most 35) at ff_hot_lowv_vqhi
-  - row dqs_phase_error met: 5.6 ps (at most 37) at ff_hot_lowv_vqhi
+- **delay** (ok, 160 CPU s, 160 s):
+  - tpr=2.093021e-09, tpf=2.926352e-09, tc0=3.644832e-09, tc1=4.475092e-09, tmr=6.554367e-09, tmf=7.385755e-09, range_ps=2058.39, step_ps=18.323, step_code=1, min_step_ps=9.95, phase_err_ps=5.6, phase_err_code=109, phase_err_mean_ps=-4.25509, delay0_ps=1551.81
+  - row dqs_delay_range met: 2058.39 ps (at least 520) at ff_hot_lowv_vqhi temp=105.0
+  - row dqs_delay_step met: 18.323 ps (at most 35) at ff_hot_lowv_vqhi temp=105.0
+  - row dqs_phase_error met: 5.6 ps (at most 37) at ff_hot_lowv_vqhi temp=105.0
 - **loop** (ok, 260 CPU s, 260 s):
   - din_high_v=1.26, din_low_v=0.633661, eye_mid_v=0.94683, vref_code=46, vref_v=0.948124, vref_op_err_late_mv=0.0248837, th_c1_op_late_mv=770.129, th_c62_op_late_mv=1126.53, th_op_err_late_mv=0.710381, pe_nom_late_ps=3.95271, th_drift_late_mv=2.00364, od_min_late_mv=3.20647, od_src_min_late_mv=20.2215, vref_op_err_early_mv=0.0248837, th_c1_op_early_mv=770.129, th_c62_op_early_mv=1126.53, th_op_err_early_mv=0.710381, pe_nom_early_ps=4.52414, th_drift_early_mv=2.00945, od_min_early_mv=3.48539, od_src_min_early_mv=20.2114, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=433, loop_c1_early_ps=428, loop_c62_late_ps=439, loop_c62_early_ps=451, loop_c1_ps=433, loop_c62_ps=451, loop_late_ps=439, loop_early_ps=451, loop_ps=451, sq_ps=193, xbar_ps=110, tree_ps=131
   - row critical_loop met: 451 ps (at most 750) at ff_hot_lowv_vqhi temp=105.0
@@ -475,7 +472,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## ff_cold_vqlo
 
 - **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=4.7580989149e-01, cal_shunt_off_leak_na=9.4102503567e-04, odt_chord_045=4.2176804146e+01, odt_chord_085=4.1999312802e+01, ec_0p45=2.2333800840e+02, ec_0p55=2.2194400458e+02, ec_0p65=2.2104111775e+02, ec_0p75=2.2061266384e+02, ec_0p85=2.2066251802e+02, ec_0p95=2.2121662739e+02, ec_1p05=2.2232778116e+02, ec_1p15=2.2408526163e+02, ec_1p26=2.2693919912e+02, esd_c_ff_085=2.2066251802e+02, esd_c_min_ff=2.2061266384e+02, esd_c_max_ff=2.2693919912e+02, or_0p45=4.2514385347e+01, or_0p55=4.2404454346e+01, or_0p65=4.2302162633e+01, or_0p75=4.2206718261e+01, or_0p85=4.2117435127e+01, or_0p95=4.2033717943e+01, or_1p05=4.1955049699e+01, or_1p15=4.1876648152e+01, or_1p26=4.1758375486e+01, odt_r_085=4.2117435127e+01, odt_r_min=4.1758375486e+01, odt_r_max=4.2514385347e+01, odt_c_on_ff=3.3371122502e+01, odt_c_off_ff=7.9980665147e+02, sr_0p45=2.0354326445e+01, sr_0p55=2.1138402816e+01, sr_0p65=2.2048266357e+01, sr_0p75=2.3117345115e+01, sr_0p85=2.4391819579e+01, sr_0p95=2.5937399484e+01, sr_1p05=2.7850920651e+01, sr_1p15=3.0281319946e+01, sr_1p26=3.3844855667e+01, cal_ron_085=2.4391819579e+01, cal_ron_max=3.3844855667e+01, shunt_r_lo=2.9221753811e+01, shunt_r_mid=3.2957260655e+01, shunt_r_hi=3.8270978344e+01, cal_c_pad_ff=5.0038785723e+01, cal_c_off_ff=2.1440170791e+01, cal_c_loaded_ff=2.9690441750e+02, fe_c_total_ff=5.6760740727e+02, fe_r_total=4.2267351640e+01, cal_bw_min_ghz=2.1215470000e+01
+  - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=4.7580989149e-01, cal_shunt_off_leak_na=9.4102503567e-04, odt_chord_045=4.2176804146e+01, odt_chord_085=4.1999312802e+01, ec_0p45=2.2333800840e+02, ec_0p55=2.2194400458e+02, ec_0p65=2.2104111775e+02, ec_0p75=2.2061266384e+02, ec_0p85=2.2066251802e+02, ec_0p95=2.2121662739e+02, ec_1p05=2.2232778116e+02, ec_1p15=2.2408526163e+02, ec_1p26=2.2693919912e+02, esd_c_ff_085=2.2066251802e+02, esd_c_min_ff=2.2061266384e+02, esd_c_max_ff=2.2693919912e+02, or_0p45=4.2514385347e+01, or_0p55=4.2404454346e+01, or_0p65=4.2302162633e+01, or_0p75=4.2206718261e+01, or_0p85=4.2117435127e+01, or_0p95=4.2033717943e+01, or_1p05=4.1955049699e+01, or_1p15=4.1876648152e+01, or_1p26=4.1758375486e+01, odt_r_085=4.2117435127e+01, odt_r_min=4.1758375486e+01, odt_r_max=4.2514385347e+01, odt_c_on_ff=3.3371122502e+01, odt_c_off_ff=7.9980665147e+02, sr_0p45=2.0354326445e+01, sr_0p55=2.1138402816e+01, sr_0p65=2.2048266357e+01, sr_0p75=2.3117345115e+01, sr_0p85=2.4391819579e+01, sr_0p95=2.5937399484e+01, sr_1p05=2.7850920651e+01, sr_1p15=3.0281319946e+01, sr_1p26=3.3844855667e+01, cal_ron_085=2.4391819579e+01, cal_ron_max=3.3844855667e+01, shunt_r_lo=2.9221753811e+01, shunt_r_mid=3.2957260655e+01, shunt_r_hi=3.8270978344e+01, cal_c_pad_ff=5.0038785723e+01, cal_c_off_ff=2.1440170791e+01, cal_c_loaded_ff=2.9690441750e+02, fe_c_total_ff=5.6760740727e+02, fe_r_total=4.2267351640e+01, bw_0p45=3.447976e+10, bw_0p55=3.335296e+10, bw_0p65=3.208917e+10, bw_0p75=2.911969e+10, bw_0p85=2.762453e+10, bw_0p95=2.599875e+10, bw_1p05=2.566816e+10, bw_1p15=2.229323e+10, bw_1p26=2.121547e+10, cal_bw_min_ghz=2.1215470000e+01
   - row odt_termination met: 42.11744 ohm (at least 40, at most 57) at ff_cold_vqlo temp=-40.0
   - row odt_termination_cold met: 42.11744 ohm (at least 40, at most 57) at ff_cold_vqlo temp=-40.0
 - **bgr** (ok, 1 CPU s, 1 s):
@@ -483,50 +480,50 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row bgr_vbg met: -0.1490328 % (at least -1, at most 1) at ff_cold_vqlo temp=-40.0
   - row bgr_ibias_min met: 9.17747 uA (at least 9) at ff_cold_vqlo temp=-40.0
   - row bgr_ibias_max met: 9.17747 uA (at most 11) at ff_cold_vqlo temp=-40.0
-- **vref** (ok, 4 CPU s, 4 s):
-  - vref_frac_00=0.579999, vref_mv_00=661.199, vref_frac_01=0.583749, vref_mv_01=665.474, vref_frac_02=0.587499, vref_mv_02=669.749, vref_frac_03=0.591249, vref_mv_03=674.024, vref_frac_04=0.594999, vref_mv_04=678.299, vref_frac_05=0.598749, vref_mv_05=682.574, vref_frac_06=0.602499, vref_mv_06=686.849, vref_frac_07=0.606249, vref_mv_07=691.124, vref_frac_08=0.609999, vref_mv_08=695.399, vref_frac_09=0.613749, vref_mv_09=699.674, vref_frac_10=0.617499, vref_mv_10=703.949, vref_frac_11=0.621249, vref_mv_11=708.224, vref_frac_12=0.624999, vref_mv_12=712.499, vref_frac_13=0.628749, vref_mv_13=716.774, vref_frac_14=0.632499, vref_mv_14=721.049, vref_frac_15=0.636249, vref_mv_15=725.324, vref_frac_16=0.639999, vref_mv_16=729.599, vref_frac_17=0.643749, vref_mv_17=733.874, vref_frac_18=0.647499, vref_mv_18=738.149, vref_frac_19=0.651249, vref_mv_19=742.424, vref_frac_20=0.654999, vref_mv_20=746.699, vref_frac_21=0.658749, vref_mv_21=750.974, vref_frac_22=0.662499, vref_mv_22=755.249, vref_frac_23=0.666249, vref_mv_23=759.524, vref_frac_24=0.669999, vref_mv_24=763.799, vref_frac_25=0.673749, vref_mv_25=768.074, vref_frac_26=0.677499, vref_mv_26=772.349, vref_frac_27=0.681249, vref_mv_27=776.624, vref_frac_28=0.684999, vref_mv_28=780.899, vref_frac_29=0.688749, vref_mv_29=785.174, vref_frac_30=0.692499, vref_mv_30=789.449, vref_frac_31=0.696249, vref_mv_31=793.724, vref_frac_32=0.699999, vref_mv_32=797.999, vref_frac_33=0.703749, vref_mv_33=802.274, vref_frac_34=0.707499, vref_mv_34=806.549, vref_frac_35=0.711249, vref_mv_35=810.824, vref_frac_36=0.714999, vref_mv_36=815.099, vref_frac_37=0.718749, vref_mv_37=819.374, vref_frac_38=0.722499, vref_mv_38=823.649, vref_frac_39=0.726249, vref_mv_39=827.924, vref_frac_40=0.729999, vref_mv_40=832.199, vref_frac_41=0.733749, vref_mv_41=836.474, vref_frac_42=0.737499, vref_mv_42=840.749, vref_frac_43=0.741249, vref_mv_43=845.024, vref_frac_44=0.744999, vref_mv_44=849.299, vref_frac_45=0.748749, vref_mv_45=853.574, vref_frac_46=0.752499, vref_mv_46=857.849, vref_frac_47=0.756249, vref_mv_47=862.124, vref_frac_48=0.759999, vref_mv_48=866.399, vref_frac_49=0.763749, vref_mv_49=870.674, vref_frac_50=0.767499, vref_mv_50=874.949, vref_frac_51=0.771249, vref_mv_51=879.224, vref_frac_52=0.774999, vref_mv_52=883.499, vref_frac_53=0.778749, vref_mv_53=887.774, vref_frac_54=0.782499, vref_mv_54=892.049, vref_frac_55=0.786249, vref_mv_55=896.324, vref_frac_56=0.789999, vref_mv_56=900.599, vref_frac_57=0.793749, vref_mv_57=904.874, vref_frac_58=0.797499, vref_mv_58=909.149, vref_frac_59=0.801249, vref_mv_59=913.424, vref_frac_60=0.804999, vref_mv_60=917.699, vref_frac_61=0.808749, vref_mv_61=921.974, vref_frac_62=0.812499, vref_mv_62=926.249, vref_frac_63=0.816249, vref_mv_63=930.524, frac_code0=5.7999912856e-01, frac_code63=8.1624917204e-01, frac_reset=7.0749896962e-01, step_lsb_min=9.9994892810e-01, step_lsb_max=1.0000543365e+00, step_err_max_pct=5.4336542000e-03, step_mv_min=4.2747816676e+00, step_mv_max=4.2752322887e+00, level_err_max_lsb=2.7861158125e-04, string_ua=9.8408426250e+00, string_uw=1.1218560592e+01, rout_kohm=3.9495454250e+01
-- **dqs_rx** (ok, 4 CPU s, 4 s):
+- **vref** (ok, 10 CPU s, 10 s):
+  - vref_frac_00=0.579998, vref_mv_00=661.198, vref_frac_01=0.583748, vref_mv_01=665.473, vref_frac_02=0.587498, vref_mv_02=669.748, vref_frac_03=0.591248, vref_mv_03=674.023, vref_frac_04=0.594998, vref_mv_04=678.298, vref_frac_05=0.598748, vref_mv_05=682.573, vref_frac_06=0.602498, vref_mv_06=686.848, vref_frac_07=0.606248, vref_mv_07=691.123, vref_frac_08=0.609998, vref_mv_08=695.398, vref_frac_09=0.613748, vref_mv_09=699.673, vref_frac_10=0.617498, vref_mv_10=703.948, vref_frac_11=0.621248, vref_mv_11=708.223, vref_frac_12=0.624998, vref_mv_12=712.498, vref_frac_13=0.628748, vref_mv_13=716.773, vref_frac_14=0.632498, vref_mv_14=721.048, vref_frac_15=0.636248, vref_mv_15=725.323, vref_frac_16=0.639998, vref_mv_16=729.598, vref_frac_17=0.643748, vref_mv_17=733.873, vref_frac_18=0.647498, vref_mv_18=738.148, vref_frac_19=0.651248, vref_mv_19=742.423, vref_frac_20=0.654998, vref_mv_20=746.698, vref_frac_21=0.658748, vref_mv_21=750.973, vref_frac_22=0.662498, vref_mv_22=755.248, vref_frac_23=0.666248, vref_mv_23=759.523, vref_frac_24=0.669998, vref_mv_24=763.798, vref_frac_25=0.673748, vref_mv_25=768.073, vref_frac_26=0.677498, vref_mv_26=772.348, vref_frac_27=0.681248, vref_mv_27=776.623, vref_frac_28=0.684998, vref_mv_28=780.898, vref_frac_29=0.688748, vref_mv_29=785.173, vref_frac_30=0.692498, vref_mv_30=789.448, vref_frac_31=0.696248, vref_mv_31=793.723, vref_frac_32=0.699998, vref_mv_32=797.998, vref_frac_33=0.703748, vref_mv_33=802.273, vref_frac_34=0.707498, vref_mv_34=806.548, vref_frac_35=0.711248, vref_mv_35=810.823, vref_frac_36=0.714998, vref_mv_36=815.098, vref_frac_37=0.718748, vref_mv_37=819.373, vref_frac_38=0.722498, vref_mv_38=823.648, vref_frac_39=0.726248, vref_mv_39=827.923, vref_frac_40=0.729998, vref_mv_40=832.198, vref_frac_41=0.733748, vref_mv_41=836.473, vref_frac_42=0.737498, vref_mv_42=840.748, vref_frac_43=0.741248, vref_mv_43=845.023, vref_frac_44=0.744998, vref_mv_44=849.298, vref_frac_45=0.748748, vref_mv_45=853.573, vref_frac_46=0.752498, vref_mv_46=857.848, vref_frac_47=0.756248, vref_mv_47=862.123, vref_frac_48=0.759998, vref_mv_48=866.398, vref_frac_49=0.763748, vref_mv_49=870.673, vref_frac_50=0.767498, vref_mv_50=874.948, vref_frac_51=0.771248, vref_mv_51=879.223, vref_frac_52=0.774998, vref_mv_52=883.498, vref_frac_53=0.778748, vref_mv_53=887.773, vref_frac_54=0.782498, vref_mv_54=892.048, vref_frac_55=0.786248, vref_mv_55=896.323, vref_frac_56=0.789998, vref_mv_56=900.598, vref_frac_57=0.793748, vref_mv_57=904.873, vref_frac_58=0.797498, vref_mv_58=909.148, vref_frac_59=0.801249, vref_mv_59=913.423, vref_frac_60=0.804999, vref_mv_60=917.698, vref_frac_61=0.808749, vref_mv_61=921.973, vref_frac_62=0.812499, vref_mv_62=926.248, vref_frac_63=0.816249, vref_mv_63=930.523, frac_code0=5.7999809166e-01, frac_code63=8.1624859977e-01, frac_reset=7.0749808567e-01, step_lsb_min=9.9999643267e-01, step_lsb_max=1.0000150258e+00, step_err_max_pct=1.5025822550e-03, step_mv_min=4.2749847497e+00, step_mv_max=4.2750642354e+00, level_err_max_lsb=5.4364757768e-04, string_ua=9.8408784293e+00, string_uw=1.1218601409e+01, rout_kohm=3.9495477050e+01
+- **dqs_rx** (ok, 3 CPU s, 3 s):
   - r1=1.73184e-08, f1a=1.81486e-08, f1b=1.98153e-08, duty_small_ps=-3.13200e+00, delay_ps=6.51774e+02, r2=3.39120e-08, f2a=3.47416e-08, f2b=3.64082e-08, duty_large_ps=-3.68161e+00, duty_err_ps=3.68161e+00, parked_max_v=5.368822e-08, parked_min_v=5.355719e-08, tu=7.49536e-08, td=9.49963e-08, trip_up_mv=1.98146e+01, trip_dn_mv=-1.99851e+01, hyst_mv=3.97997e+01, tu2=1.14727e-07, td2=1.34661e-07, hyst_parked_mv=3.75519e+01, en_low_max_v=2.591144e-05, iavg=-1.095492e-03, power_mw=2.07048e+00
-- **clkgen** (ok, 8 CPU s, 8 s):
+- **clkgen** (ok, 5 CPU s, 5 s):
   - tin_r=3.21427e-08, tin_f=3.29809e-08, t0r=3.23401e-08, t0f=3.31754e-08, t1f=3.23375e-08, t1r=3.31793e-08, skew_rise_ps=2.62592e+00, skew_fall_ps=-3.91241e+00, duty0_err_ps=-2.89697e+00, duty1_err_ps=3.64137e+00, phase_err_ps=1.01544e+00, delay_ps=1.97397e+02, e0r=3.778048e-11, e0f=2.936028e-11, e1r=3.747417e-11, e1f=2.976721e-11, edge_ps=3.77805e+01, c150a=3.17430e-08, c150b=3.84097e-08, c150f1=3.50565e-08, c150f2=4.17232e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.31351e+03, k1x=3.15126e-08, c150_delay_ps=2.30378e+02, rst_max_v=2.666833e-05, k1a=1.81793e-08, c1a=1.84093e-08, k1b=5.65126e-08, c1b=5.67430e-08, realign_ps=2.30367e+02, iavg=-6.204528e-04, power_mw=1.17266e+00
 - **srlatch** (ok, 7 CPU s, 7 s):
   - x_tr=2.937601e-11, x_ts=3.067425e-11, x_h1=1.789805e+00, x_h3=6.991451e-02, x_e1=5.068355e-14, x_e4=4.317997e-13, tset_cm061_ps=30.6743, treset_cm061_ps=29.376, hold_cm061_mv=100.195, tset_cm084_ps=30.9035, treset_cm084_ps=29.6061, hold_cm084_mv=98.16, tset_cm107_ps=33.1509, treset_cm107_ps=31.7658, hold_cm107_mv=86.597, cin_sb_q0_ff=10.3324, cin_rb_q0_ff=10.3323, cin_sb_q1_ff=10.3324, cin_rb_q1_ff=10.3323, tset_ps=33.1509, treset_ps=31.7658, hold_mv=100.195, load_diff_ff=0.000100832, e_sr_fj=95.3586
-- **xbar_design** (ok, 15 CPU s, 15 s):
+- **xbar_design** (ok, 24 CPU s, 24 s):
   - failures=0, missed=0, tpd_ps=89, tset_ps=178, cin_s_ff=23.1425
-- **bgr_ramp** (ok, 6 CPU s, 7 s):
+- **bgr_ramp** (ok, 5 CPU s, 5 s):
   - vbg_us=1.9573716060e+01, ibias_dac_us=1.8173716060e+01, ibias_dqs_us=1.8173716060e+01, start_us=1.9573716060e+01, started=1.0000000000e+00, vbg_end_v=1.1982116069e+00, ibias_end_ua=9.1774701475e+00, start_slow_us=7.2452371606e+02, started_slow=1.0000000000e+00
   - row bgr_startup met: 19.57372 us (at most 50) at ff_cold_vqlo temp=-40.0
   - row bgr_startup_slow met: 724.5237 us (at most 1050) at ff_cold_vqlo temp=-40.0
-- **rdac6** (ok, 19 CPU s, 19 s):
+- **rdac6** (ok, 17 CPU s, 17 s):
   - vo=5.154100e-01, ih=7.635004e-13, il=1.804262e-11, range_vref070_mv=184.589, step_vref070_mv=5.8613, dnl_vref070_pct=0.180617, range_vref084_mv=184.59, step_vref084_mv=5.866, dnl_vref084_pct=0.235495, range_vref098_mv=184.59, step_vref098_mv=5.866, dnl_vref098_pct=0.337884, x_ts=2.923331e-06, range_mv=184.589, step_mv=5.866, step_min_mv=5.8402, dnl_pct=0.337884, fs_err_pct=0.000270871, i_vhi_ua=0.341255, i_vlo_ua=0.341268, settle_us=2.82333
-- **loop_design** (ok, 22 CPU s, 22 s):
+- **loop_design** (ok, 42 CPU s, 41 s):
   - failures=0, loop_missed=0, loop_ps=512, loop50_ps=483, path_ps=202, p_xbar_uw=104.925, p_muxtree_uw=76.4023
-- **demux4_design** (ok, 21 CPU s, 22 s):
+- **demux4_design** (ok, 24 CPU s, 24 s):
   - failures=0, missed=0, tcq_ps=256, hold_mv=4.31813, p_demux4_uw=76.8748, cin_d_ff=3.27797
-- **settle** (ok, 46 CPU s, 46 s):
-  - dac_fs_up_us=5.2443720000e+00, dac_fs_dn_us=5.3236190000e+00, dac_32_16_us=3.9993980000e+00, dac_16_24_us=3.5562490000e+00, dac_us=5.3236190000e+00, vref_dac_us=5.6702830000e+00, cal_us=1.2078290000e+00
-  - row settle_dac met: 5.323619 us (at most 16) at ff_cold_vqlo temp=-40.0
-  - row settle_vref_dac met: 5.670283 us (at most 16) at ff_cold_vqlo temp=-40.0
-  - row settle_cal met: 1.207829 us (at most 16) at ff_cold_vqlo temp=-40.0
-  - row settle_vref_dac_cold met: 5.670283 us (at most 16) at ff_cold_vqlo temp=-40.0
-- **dac** (ok, 68 CPU s, 68 s):
-  - vref_vr34_v=0.80655, vref_var_vr34_uv=1.0466e-06, range_vr34_mv=184.32, step_vr34_mv=5.8929, step_min_vr34_mv=5.8182, lsb_vr34_mv=5.8546, full_scale_vr34_mv=374.7, fs_err_vr34_pct=-0.091775, centring_vr34_mv=0.11026, dnl_vr34_pct=0.65344, i_dacref_vr34_ua=69.499, vbg_vr34_v=1.1993, vref_vr00_v=0.6612, range_vr00_mv=184.26, full_scale_vr00_mv=374.67, fs_err_vr00_pct=-0.098597, centring_vr00_mv=0.164, i_dacref_vr00_ua=68.125, vref_vr63_v=0.93052, range_vr63_mv=184.38, full_scale_vr63_mv=374.7, fs_err_vr63_pct=-0.090742, centring_vr63_mv=0.0495, i_dacref_vr63_ua=69.184, range_mv=184.26, step_mv=5.8929, step_min_mv=5.8182, lsb_mv=5.8546, full_scale_mv=374.67, fs_err_pct=-0.098597 and 5 more
-  - row dac_range met: 184.256 mV (at least 180) at ff_cold_vqlo
-  - row dac_step met: 5.89288 mV (at most 6) at ff_cold_vqlo
+- **settle** (ok, 43 CPU s, 44 s):
+  - ta=6.246515e-06, tb=6.322718e-06, tc=4.998001e-06, td=4.557814e-06, te=6.677280e-06, tf=6.422295e-06, tg=2.207847e-06, tgv=2.202587e-06, dac_fs_up_us=5.2465150000e+00, dac_fs_dn_us=5.3227180000e+00, dac_32_16_us=3.9980010000e+00, dac_16_24_us=3.5578140000e+00, dac_us=5.3227180000e+00, vref_dac_us=5.6772800000e+00, cal_us=1.2078470000e+00
+  - row settle_dac met: 5.322718 us (at most 16) at ff_cold_vqlo temp=-40.0
+  - row settle_vref_dac met: 5.67728 us (at most 16) at ff_cold_vqlo temp=-40.0
+  - row settle_cal met: 1.207847 us (at most 16) at ff_cold_vqlo temp=-40.0
+  - row settle_vref_dac_cold met: 5.67728 us (at most 16) at ff_cold_vqlo temp=-40.0
+- **dac** (ok, 284 CPU s, 283 s):
+  - vref_vr34_v=0.806548, vref_var_vr34_uv=3.50608E-06, range_vr34_mv=184.149, step_vr34_mv=5.88746, step_min_vr34_mv=5.81269, lsb_vr34_mv=5.84917, full_scale_vr34_mv=374.347, fs_err_vr34_pct=-0.184814, centring_vr34_mv=0.109736, dnl_vr34_pct=0.654632, i_dacref_vr34_ua=69.3011, vbg_vr34_v=1.19821, vref_vr00_v=0.661198, range_vr00_mv=184.085, full_scale_vr00_mv=374.321, fs_err_vr00_pct=-0.191776, centring_vr00_mv=0.164, i_dacref_vr00_ua=67.9293, vref_vr63_v=0.930523, range_vr63_mv=184.207, full_scale_vr63_mv=374.353, fs_err_vr63_pct=-0.183109, centring_vr63_mv=0.049, i_dacref_vr63_ua=68.9864, range_mv=184.085, step_mv=5.88746, step_min_mv=5.81269, lsb_mv=5.84917, full_scale_mv=374.321, fs_err_pct=-0.191776, centring_mv=0.164, dnl_pct=0.654632, i_dacref_ua=69.3011, vbg_v=1.19821, cpu_min=4.71
+  - row dac_range met: 184.085 mV (at least 180) at ff_cold_vqlo temp=-40.0
+  - row dac_step met: 5.88746 mV (at most 6) at ff_cold_vqlo temp=-40.0
 - **strongarm** (missed: slicer_trip_cm, 60 CPU s, 60 s):
   - x_dn=-6.841024e-07, x_dp=1.890010e+00, x_din0=5.998091e-01, x_th0=5.982866e-01, x_dinmin=5.943549e-01, x_thmin=5.906099e-01, trip_cm060_mv=-11.168, hyst_cm060_mv=-0.35, din_dip_cm060_mv=5.5242, th_dip_cm060_mv=8.4176, din_pre_cm060_mv=-0.119, th_pre_cm060_mv=-1.67399, x_tdn=1.418517e-10, x_tdp=1.418452e-10, x_tqr=1.768968e-10, x_tqf=1.754511e-10, x_lp=1.845847e+00, x_ln=1.849374e+00, x_pp=1.890000e+00, x_pn=1.889969e+00, lose_min_cm061_v=1.84585, prech_cm061_v=1.88997, tdec_cm061_ps=141.852, tq_cm061_ps=176.897, x_qn0=1.246976e-15, x_qp0=1.296233e-15, x_qnmax=7.795754e-15, x_qnmin=1.025545e-15, x_qpmax=7.585651e-15, x_qpmin=1.068107e-15, kick_cm061_fc=6.54878, x_qc0=2.070397e-16, x_qc1=2.480658e-14, x_e0=1.956868e-12, x_e1=2.919210e-12, x_s0=1.418351e-13, x_s1=3.247090e-13, e_dec_cm061_fj=962.342, cin_cm061_clk0_ff=7.06504, cin_cm061_clk1_ff=12.7415, trip_cm072_mv=-11.916, hyst_cm072_mv=-0.25, din_dip_cm072_mv=8.6015, th_dip_cm072_mv=16.3175, din_pre_cm072_mv=0.046, th_pre_cm072_mv=-1.55706, lose_min_cm084_v=1.82581, prech_cm084_v=1.88997, tdec_cm084_ps=93.7536, tq_cm084_ps=128.045, kick_cm084_fc=8.61058, e_dec_cm084_fj=596.438, trip_cm084_mv=-9.861, hyst_cm084_mv=-0.35, din_dip_cm084_mv=11.7342, th_dip_cm084_mv=24.7787, din_pre_cm084_mv=0.049, th_pre_cm084_mv=-1.46247, cin_cm084_clk0_ff=6.90427, cin_cm084_clk1_ff=14.3225, trip_cm097_mv=-5.853, hyst_cm097_mv=-0.35, din_dip_cm097_mv=14.5605, th_dip_cm097_mv=36.4246, din_pre_cm097_mv=0.0534, th_pre_cm097_mv=-1.35617, lose_min_cm107_v=1.78915, prech_cm107_v=1.88996, tdec_cm107_ps=101.257, tq_cm107_ps=138.155, kick_cm107_fc=10.8426, e_dec_cm107_fj=584.093, trip_cm107_mv=-2.805, hyst_cm107_mv=-0.25, din_dip_cm107_mv=16.296, th_dip_cm107_mv=43.922, din_pre_cm107_mv=0.057, th_pre_cm107_mv=-1.2699, cin_cm107_clk0_ff=6.77566, cin_cm107_clk1_ff=14.7825, trip_cm114_mv=-0.955, hyst_cm114_mv=-0.35, din_dip_cm114_mv=18.237, th_dip_cm114_mv=47.79, din_pre_cm114_mv=0.06, th_pre_cm114_mv=-1.20456, tdec_ps=141.852, tq_ps=176.897, trip_move_mv=10.961, cin_ff=14.7825, kick_fc=10.8426, kick_din_fc=10.5291, clk_ff=13.2102, e_dec_fj=962.342, e_sr_fj=182.941
   - row slicer_trip_cm missed: 10.961 mV (at most 4) at ff_cold_vqlo temp=-40.0
-- **dly_line** (ok, 105 CPU s, 104 s):
+- **dly_line** (ok, 95 CPU s, 95 s):
   - range_ps=1607.0, step_ps=14.0, min_step_ps=8.8, duty_err_ps=4.3, gate_width_err_ps=4.2, quiet_max_v=0.000, power_mw=1.178, delay0_ps=521.4
 - **offset** (ok, 76 CPU s, 76 s):
   - vref_code=46, din_lo_v=0.575244, din_hi_v=1.14, din_mid_v=0.857622, vref_v=0.857849, vref_cal=0.857849, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.857849, res_c1_s0=5.276, res_c1_s1=5.276, res_c1_s2=5.276, res_c1_s3=5.276, res_c1_s4=5.148, res_c1_s5=5.148, res_c1_s6=5.148, res_c1_s7=5.148, res_c1=5.276, step_c1=0.4977, vref_c31=0.857849, res_c31_s0=3.107, before_s0=8.967, res_c31_s1=3.107, before_s1=8.967, res_c31_s2=3.107, before_s2=8.967, res_c31_s3=3.107, before_s3=8.967, res_c31_s4=3.106, before_s4=8.966, res_c31_s5=3.106, before_s5=8.966, res_c31_s6=3.106, before_s6=8.966, res_c31_s7=3.106, before_s7=8.966, res_c31=3.107, step_c31=0.2524, vref_c62=0.857849, res_c62_s0=0.03, res_c62_s1=0.03, res_c62_s2=0.03, res_c62_s3=0.03, res_c62_s4=0.02, res_c62_s5=0.02, res_c62_s6=0.02, res_c62_s7=0.02, res_c62=0.03, step_c62=9.117, step_mv=0.498, before_mv=8.967, residual_mv=5.276, cpu_min=1.25
 - **offset_design** (ok, 237 CPU s, 238 s):
   - vref_cal=0.806549, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806549, res_c1_s0=8.939, res_c1_s1=8.939, res_c1_s2=8.939, res_c1_s3=8.939, res_c1_s4=8.948, res_c1_s5=8.948, res_c1_s6=8.948, res_c1_s7=8.948, res_c1=8.948, step_c1=0.4018, vref_c31=0.806549, res_c31_s0=5.66, before_s0=2.73, res_c31_s1=5.66, before_s1=2.73, res_c31_s2=5.66, before_s2=2.73, res_c31_s3=5.66, before_s3=2.73, res_c31_s4=5.661, before_s4=2.731, res_c31_s5=5.661, before_s5=2.731, res_c31_s6=5.661, before_s6=2.731, res_c31_s7=5.661, before_s7=2.731, res_c31=5.661, step_c31=0.2856, vref_c62=0.806549, res_c62_s0=0.268, res_c62_s1=0.268, res_c62_s2=0.268, res_c62_s3=0.268, res_c62_s4=0.268, res_c62_s5=0.268, res_c62_s6=0.268, res_c62_s7=0.268, res_c62=0.268, step_c62=0.4855, before_mv=2.731, residual_mv=8.948, cpu_min=3.92
-- **delay** (ok, 710 CPU s, 788 s):
-  - tpr=2.0935e-09..3.7209e-07, tpf=2.9269e-09..3.7293e-07, tc0=3.4166e-09..3.7502e-07, tc1=4.2477e-09..3.7585e-07, tmr=8.0744e-09..3.7459e-07, tmf=7.2377e-09..3.7542e-07, range_ps=1605.3, step_ps=14, step_code=123, min_step_ps=8.5, phase_err_ps=3.5, phase_err_code=106, phase_err_mean_ps=-2.0613, delay0_ps=1323
-  - row dqs_delay_range met: 1605.28 ps (at least 520) at ff_cold_vqlo
-  - row dqs_delay_step met: 14 ps (at most 35) at ff_cold_vqlo
-  - row dqs_phase_error met: 3.5 ps (at most 37) at ff_cold_vqlo
+- **delay** (ok, 182 CPU s, 182 s):
+  - tpr=2.092174e-09, tpf=2.925507e-09, tc0=3.417446e-09, tc1=4.248733e-09, tmr=8.075260e-09, tmf=7.238740e-09, range_ps=1605.33, step_ps=13.9, step_code=107, min_step_ps=8.68, phase_err_ps=3.7, phase_err_code=120, phase_err_mean_ps=-2.04441, delay0_ps=1325.27
+  - row dqs_delay_range met: 1605.33 ps (at least 520) at ff_cold_vqlo temp=-40.0
+  - row dqs_delay_step met: 13.9 ps (at most 35) at ff_cold_vqlo temp=-40.0
+  - row dqs_phase_error met: 3.7 ps (at most 37) at ff_cold_vqlo temp=-40.0
 - **loop** (ok, 343 CPU s, 343 s):
   - din_high_v=1.14, din_low_v=0.575244, eye_mid_v=0.857622, vref_code=46, vref_v=0.857849, vref_op_err_late_mv=-0.0002153, th_c1_op_late_mv=679.411, th_c62_op_late_mv=1036.46, th_op_err_late_mv=0.292038, pe_nom_late_ps=5.95271, th_drift_late_mv=1.87381, od_min_late_mv=7.39237, od_src_min_late_mv=20.1554, vref_op_err_early_mv=-0.0002153, th_c1_op_early_mv=679.411, th_c62_op_early_mv=1036.46, th_op_err_early_mv=0.292038, pe_nom_early_ps=7.167, th_drift_early_mv=1.88831, od_min_early_mv=7.37105, od_src_min_early_mv=20.1759, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=357, loop_c1_early_ps=357, loop_c62_late_ps=343, loop_c62_early_ps=342, loop_c1_ps=357, loop_c62_ps=343, loop_late_ps=357, loop_early_ps=357, loop_ps=357, sq_ps=166, xbar_ps=93, tree_ps=107
   - row critical_loop met: 357 ps (at most 750) at ff_cold_vqlo temp=-40.0
@@ -544,7 +541,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## tt_lowv_vqhi
 
 - **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.5312749236e+00, esd_dn_v=-2.448427290e+00, cal_series_off_leak_na=2.5240597890e+01, cal_shunt_off_leak_na=4.3445247400e-03, odt_chord_045=4.8002988421e+01, odt_chord_085=4.7942988897e+01, ec_0p45=2.5451186511e+02, ec_0p55=2.5227881643e+02, ec_0p65=2.5068184718e+02, ec_0p75=2.4968378051e+02, ec_0p85=2.4927512229e+02, ec_0p95=2.4947438916e+02, ec_1p05=2.5033262116e+02, ec_1p15=2.5194378986e+02, ec_1p26=2.5477630392e+02, esd_c_ff_085=2.4927512229e+02, esd_c_min_ff=2.4927512229e+02, esd_c_max_ff=2.5477630392e+02, or_0p45=4.8129885323e+01, or_0p55=4.8096422243e+01, or_0p65=4.8064007533e+01, or_0p75=4.8032589480e+01, or_0p85=4.8002119956e+01, or_0p95=4.7972554127e+01, or_1p05=4.7943850201e+01, or_1p15=4.7915969193e+01, or_1p26=4.7886207217e+01, odt_r_085=4.8002119956e+01, odt_r_min=4.7886207217e+01, odt_r_max=4.8129885323e+01, odt_c_on_ff=2.5555993259e+01, odt_c_off_ff=8.2350457087e+02, sr_0p45=3.2421262630e+01, sr_0p55=3.3959647534e+01, sr_0p65=3.5758044820e+01, sr_0p75=3.7893497126e+01, sr_0p85=4.0476423854e+01, sr_0p95=4.3671103210e+01, sr_1p05=4.7733711486e+01, sr_1p15=5.3089862296e+01, sr_1p26=6.1423432822e+01, cal_ron_085=4.0476423854e+01, cal_ron_max=6.1423432822e+01, shunt_r_lo=5.1670536723e+01, shunt_r_mid=6.2624304276e+01, shunt_r_hi=8.1390317696e+01, cal_c_pad_ff=5.1778305499e+01, cal_c_off_ff=2.2999221225e+01, cal_c_loaded_ff=2.9824268426e+02, fe_c_total_ff=5.9031405715e+02, fe_r_total=4.8119624335e+01, cal_bw_min_ghz=1.1608200000e+01
+  - esd_up_v=2.5312749236e+00, esd_dn_v=-2.448427290e+00, cal_series_off_leak_na=2.5240597890e+01, cal_shunt_off_leak_na=4.3445247400e-03, odt_chord_045=4.8002988421e+01, odt_chord_085=4.7942988897e+01, ec_0p45=2.5451186511e+02, ec_0p55=2.5227881643e+02, ec_0p65=2.5068184718e+02, ec_0p75=2.4968378051e+02, ec_0p85=2.4927512229e+02, ec_0p95=2.4947438916e+02, ec_1p05=2.5033262116e+02, ec_1p15=2.5194378986e+02, ec_1p26=2.5477630392e+02, esd_c_ff_085=2.4927512229e+02, esd_c_min_ff=2.4927512229e+02, esd_c_max_ff=2.5477630392e+02, or_0p45=4.8129885323e+01, or_0p55=4.8096422243e+01, or_0p65=4.8064007533e+01, or_0p75=4.8032589480e+01, or_0p85=4.8002119956e+01, or_0p95=4.7972554127e+01, or_1p05=4.7943850201e+01, or_1p15=4.7915969193e+01, or_1p26=4.7886207217e+01, odt_r_085=4.8002119956e+01, odt_r_min=4.7886207217e+01, odt_r_max=4.8129885323e+01, odt_c_on_ff=2.5555993259e+01, odt_c_off_ff=8.2350457087e+02, sr_0p45=3.2421262630e+01, sr_0p55=3.3959647534e+01, sr_0p65=3.5758044820e+01, sr_0p75=3.7893497126e+01, sr_0p85=4.0476423854e+01, sr_0p95=4.3671103210e+01, sr_1p05=4.7733711486e+01, sr_1p15=5.3089862296e+01, sr_1p26=6.1423432822e+01, cal_ron_085=4.0476423854e+01, cal_ron_max=6.1423432822e+01, shunt_r_lo=5.1670536723e+01, shunt_r_mid=6.2624304276e+01, shunt_r_hi=8.1390317696e+01, cal_c_pad_ff=5.1778305499e+01, cal_c_off_ff=2.2999221225e+01, cal_c_loaded_ff=2.9824268426e+02, fe_c_total_ff=5.9031405715e+02, fe_r_total=4.8119624335e+01, bw_0p45=2.129309e+10, bw_0p55=2.047708e+10, bw_0p65=1.954547e+10, bw_0p75=1.851811e+10, bw_0p85=1.740023e+10, bw_0p95=1.617524e+10, bw_1p05=1.484236e+10, bw_1p15=1.338437e+10, bw_1p26=1.160820e+10, cal_bw_min_ghz=1.1608200000e+01
   - row odt_termination met: 48.00212 ohm (at least 40, at most 57) at tt_lowv_vqhi temp=27.0
   - row odt_termination_cold met: 48.00212 ohm (at least 40, at most 57) at tt_lowv_vqhi temp=27.0
 - **bgr** (ok, 1 CPU s, 1 s):
@@ -553,50 +550,50 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row bgr_ibias_min met: 10.01133 uA (at least 9) at tt_lowv_vqhi temp=27.0
   - row bgr_ibias_max met: 10.01133 uA (at most 11) at tt_lowv_vqhi temp=27.0
 - **vref** (ok, 3 CPU s, 3 s):
-  - vref_frac_00=0.579999, vref_mv_00=730.799, vref_frac_01=0.583749, vref_mv_01=735.524, vref_frac_02=0.587499, vref_mv_02=740.249, vref_frac_03=0.591249, vref_mv_03=744.974, vref_frac_04=0.594999, vref_mv_04=749.699, vref_frac_05=0.598749, vref_mv_05=754.424, vref_frac_06=0.602499, vref_mv_06=759.149, vref_frac_07=0.606249, vref_mv_07=763.874, vref_frac_08=0.609999, vref_mv_08=768.599, vref_frac_09=0.613749, vref_mv_09=773.324, vref_frac_10=0.617499, vref_mv_10=778.049, vref_frac_11=0.621249, vref_mv_11=782.774, vref_frac_12=0.624999, vref_mv_12=787.499, vref_frac_13=0.628749, vref_mv_13=792.224, vref_frac_14=0.632499, vref_mv_14=796.949, vref_frac_15=0.636249, vref_mv_15=801.674, vref_frac_16=0.639999, vref_mv_16=806.399, vref_frac_17=0.643749, vref_mv_17=811.124, vref_frac_18=0.647499, vref_mv_18=815.849, vref_frac_19=0.651249, vref_mv_19=820.574, vref_frac_20=0.654999, vref_mv_20=825.298, vref_frac_21=0.658749, vref_mv_21=830.023, vref_frac_22=0.662499, vref_mv_22=834.748, vref_frac_23=0.666249, vref_mv_23=839.473, vref_frac_24=0.669999, vref_mv_24=844.198, vref_frac_25=0.673749, vref_mv_25=848.923, vref_frac_26=0.677499, vref_mv_26=853.648, vref_frac_27=0.681249, vref_mv_27=858.373, vref_frac_28=0.684999, vref_mv_28=863.098, vref_frac_29=0.688749, vref_mv_29=867.823, vref_frac_30=0.692499, vref_mv_30=872.548, vref_frac_31=0.696249, vref_mv_31=877.273, vref_frac_32=0.699999, vref_mv_32=881.998, vref_frac_33=0.703749, vref_mv_33=886.723, vref_frac_34=0.707499, vref_mv_34=891.448, vref_frac_35=0.711249, vref_mv_35=896.173, vref_frac_36=0.714999, vref_mv_36=900.898, vref_frac_37=0.718749, vref_mv_37=905.623, vref_frac_38=0.722499, vref_mv_38=910.348, vref_frac_39=0.726249, vref_mv_39=915.073, vref_frac_40=0.729999, vref_mv_40=919.799, vref_frac_41=0.733749, vref_mv_41=924.524, vref_frac_42=0.737499, vref_mv_42=929.249, vref_frac_43=0.741249, vref_mv_43=933.974, vref_frac_44=0.744999, vref_mv_44=938.699, vref_frac_45=0.748749, vref_mv_45=943.424, vref_frac_46=0.752499, vref_mv_46=948.149, vref_frac_47=0.756249, vref_mv_47=952.874, vref_frac_48=0.759999, vref_mv_48=957.599, vref_frac_49=0.763749, vref_mv_49=962.324, vref_frac_50=0.767499, vref_mv_50=967.049, vref_frac_51=0.771249, vref_mv_51=971.774, vref_frac_52=0.774999, vref_mv_52=976.499, vref_frac_53=0.778749, vref_mv_53=981.224, vref_frac_54=0.782499, vref_mv_54=985.949, vref_frac_55=0.786249, vref_mv_55=990.674, vref_frac_56=0.789999, vref_mv_56=995.399, vref_frac_57=0.793749, vref_mv_57=1000.12, vref_frac_58=0.797499, vref_mv_58=1004.85, vref_frac_59=0.801249, vref_mv_59=1009.57, vref_frac_60=0.804999, vref_mv_60=1014.3, vref_frac_61=0.808749, vref_mv_61=1019.02, vref_frac_62=0.812499, vref_mv_62=1023.75, vref_frac_63=0.816249, vref_mv_63=1028.47, frac_code0=5.7999897311e-01, frac_code63=8.1624901492e-01, frac_reset=7.0749879632e-01, step_lsb_min=9.9999152138e-01, step_lsb_max=1.0000080259e+00, step_err_max_pct=8.4786164674e-04, step_mv_min=4.7249599385e+00, step_mv_max=4.7250379225e+00, level_err_max_lsb=3.2651046408e-04, string_ua=9.2976262637e+00, string_uw=1.1715009092e+01, rout_kohm=4.4142559445e+01
-- **dqs_rx** (ok, 5 CPU s, 5 s):
+  - vref_frac_00=0.579998, vref_mv_00=730.797, vref_frac_01=0.583748, vref_mv_01=735.522, vref_frac_02=0.587498, vref_mv_02=740.247, vref_frac_03=0.591248, vref_mv_03=744.972, vref_frac_04=0.594998, vref_mv_04=749.697, vref_frac_05=0.598748, vref_mv_05=754.422, vref_frac_06=0.602498, vref_mv_06=759.147, vref_frac_07=0.606248, vref_mv_07=763.872, vref_frac_08=0.609998, vref_mv_08=768.597, vref_frac_09=0.613748, vref_mv_09=773.322, vref_frac_10=0.617498, vref_mv_10=778.047, vref_frac_11=0.621248, vref_mv_11=782.772, vref_frac_12=0.624998, vref_mv_12=787.497, vref_frac_13=0.628748, vref_mv_13=792.222, vref_frac_14=0.632498, vref_mv_14=796.947, vref_frac_15=0.636248, vref_mv_15=801.672, vref_frac_16=0.639998, vref_mv_16=806.397, vref_frac_17=0.643748, vref_mv_17=811.122, vref_frac_18=0.647498, vref_mv_18=815.847, vref_frac_19=0.651248, vref_mv_19=820.572, vref_frac_20=0.654998, vref_mv_20=825.297, vref_frac_21=0.658748, vref_mv_21=830.022, vref_frac_22=0.662498, vref_mv_22=834.747, vref_frac_23=0.666248, vref_mv_23=839.472, vref_frac_24=0.669998, vref_mv_24=844.197, vref_frac_25=0.673748, vref_mv_25=848.922, vref_frac_26=0.677498, vref_mv_26=853.647, vref_frac_27=0.681248, vref_mv_27=858.372, vref_frac_28=0.684998, vref_mv_28=863.097, vref_frac_29=0.688748, vref_mv_29=867.822, vref_frac_30=0.692498, vref_mv_30=872.547, vref_frac_31=0.696248, vref_mv_31=877.272, vref_frac_32=0.699998, vref_mv_32=881.997, vref_frac_33=0.703748, vref_mv_33=886.722, vref_frac_34=0.707498, vref_mv_34=891.447, vref_frac_35=0.711248, vref_mv_35=896.172, vref_frac_36=0.714998, vref_mv_36=900.897, vref_frac_37=0.718747, vref_mv_37=905.621, vref_frac_38=0.722498, vref_mv_38=910.347, vref_frac_39=0.726249, vref_mv_39=915.074, vref_frac_40=0.729998, vref_mv_40=919.797, vref_frac_41=0.733748, vref_mv_41=924.522, vref_frac_42=0.737498, vref_mv_42=929.247, vref_frac_43=0.741248, vref_mv_43=933.972, vref_frac_44=0.744998, vref_mv_44=938.697, vref_frac_45=0.748748, vref_mv_45=943.422, vref_frac_46=0.752498, vref_mv_46=948.147, vref_frac_47=0.756248, vref_mv_47=952.872, vref_frac_48=0.759999, vref_mv_48=957.599, vref_frac_49=0.763748, vref_mv_49=962.323, vref_frac_50=0.767498, vref_mv_50=967.048, vref_frac_51=0.771248, vref_mv_51=971.773, vref_frac_52=0.774998, vref_mv_52=976.498, vref_frac_53=0.778748, vref_mv_53=981.223, vref_frac_54=0.782498, vref_mv_54=985.948, vref_frac_55=0.786248, vref_mv_55=990.673, vref_frac_56=0.789998, vref_mv_56=995.398, vref_frac_57=0.793748, vref_mv_57=1000.12, vref_frac_58=0.797498, vref_mv_58=1004.85, vref_frac_59=0.801248, vref_mv_59=1009.57, vref_frac_60=0.804998, vref_mv_60=1014.3, vref_frac_61=0.808748, vref_mv_61=1019.02, vref_frac_62=0.812498, vref_mv_62=1023.75, vref_frac_63=0.816248, vref_mv_63=1028.47, frac_code0=5.7999776002e-01, frac_code63=8.1624834130e-01, frac_reset=7.0749776103e-01, step_lsb_min=9.9972451702e-01, step_lsb_max=1.0002887326e+00, step_err_max_pct=2.8873263763e-02, step_mv_min=4.7236983429e+00, step_mv_max=4.7263642617e+00, level_err_max_lsb=7.5727132425e-04, string_ua=9.2976667298e+00, string_uw=1.1715060080e+01, rout_kohm=4.4142567835e+01
+- **dqs_rx** (ok, 3 CPU s, 3 s):
   - r1=1.74463e-08, f1a=1.82766e-08, f1b=1.99432e-08, duty_small_ps=-3.08245e+00, delay_ps=7.79636e+02, r2=3.40838e-08, f2a=3.49139e-08, f2b=3.65807e-08, duty_large_ps=-3.24511e+00, duty_err_ps=3.24511e+00, parked_max_v=3.074081e-07, parked_min_v=3.073255e-07, tu=7.51273e-08, td=9.51419e-08, trip_up_mv=2.05091e+01, trip_dn_mv=-2.05676e+01, hyst_mv=4.10767e+01, tu2=1.14808e-07, td2=1.34789e-07, hyst_parked_mv=3.83904e+01, en_low_max_v=2.259730e-05, iavg=-1.079806e-03, power_mw=1.84647e+00
-- **clkgen** (ok, 9 CPU s, 9 s):
+- **clkgen** (ok, 5 CPU s, 5 s):
   - tin_r=3.21624e-08, tin_f=3.29999e-08, t0r=3.24315e-08, t0f=3.32686e-08, t1f=3.24345e-08, t1r=3.32681e-08, skew_rise_ps=-2.92326e+00, skew_fall_ps=5.12585e-01, duty0_err_ps=-3.79873e-01, duty1_err_ps=-3.81572e+00, phase_err_ps=-8.92458e-01, delay_ps=2.69110e+02, e0r=4.816833e-11, e0f=4.095047e-11, e1r=4.855101e-11, e1f=4.092639e-11, edge_ps=4.85510e+01, c150a=3.19279e-08, c150b=3.85945e-08, c150f1=3.52468e-08, c150f2=4.19134e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.31888e+03, k1x=3.16014e-08, c150_delay_ps=3.26464e+02, rst_max_v=1.832107e-05, k1a=1.82681e-08, c1a=1.85940e-08, k1b=5.66014e-08, c1b=5.69279e-08, realign_ps=3.26443e+02, iavg=-5.599372e-04, power_mw=9.57493e-01
 - **srlatch** (ok, 8 CPU s, 8 s):
   - x_tr=4.097607e-11, x_ts=3.993523e-11, x_h1=1.625011e+00, x_h3=6.809459e-02, x_e1=4.204958e-14, x_e4=3.571951e-13, tset_cm061_ps=39.9352, treset_cm061_ps=40.9761, hold_cm061_mv=84.989, tset_cm084_ps=40.1333, treset_cm084_ps=41.219, hold_cm084_mv=81.562, tset_cm107_ps=44.0214, treset_cm107_ps=44.8962, hold_cm107_mv=70.605, cin_sb_q0_ff=9.96883, cin_rb_q0_ff=9.92911, cin_sb_q1_ff=9.92882, cin_rb_q1_ff=9.96887, tset_ps=44.0214, treset_ps=44.8962, hold_mv=84.989, load_diff_ff=0.040053, e_sr_fj=78.9073
-- **xbar_design** (ok, 21 CPU s, 21 s):
+- **xbar_design** (ok, 23 CPU s, 23 s):
   - failures=0, missed=0, tpd_ps=120, tset_ps=243, cin_s_ff=21.9945
-- **bgr_ramp** (ok, 6 CPU s, 6 s):
+- **bgr_ramp** (ok, 5 CPU s, 5 s):
   - vbg_us=2.3925000000e+01, ibias_dac_us=2.2275000000e+01, ibias_dqs_us=2.2275000000e+01, start_us=2.3925000000e+01, started=1.0000000000e+00, vbg_end_v=1.1998942785e+00, ibias_end_ua=1.0011327243e+01, start_slow_us=8.0702500000e+02, started_slow=1.0000000000e+00
   - row bgr_startup met: 23.925 us (at most 50) at tt_lowv_vqhi temp=27.0
   - row bgr_startup_slow met: 807.025 us (at most 1050) at tt_lowv_vqhi temp=27.0
-- **rdac6** (ok, 17 CPU s, 17 s):
+- **rdac6** (ok, 17 CPU s, 18 s):
   - vo=5.154100e-01, ih=-5.313250e-13, il=1.420166e-11, range_vref070_mv=184.587, step_vref070_mv=5.8626, dnl_vref070_pct=0.367791, range_vref084_mv=184.59, step_vref084_mv=5.866, dnl_vref084_pct=0.493174, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.498294, x_ts=4.191263e-06, range_mv=184.587, step_mv=5.867, step_min_mv=5.8308, dnl_pct=0.498294, fs_err_pct=0.000812612, i_vhi_ua=0.292409, i_vlo_ua=0.292417, settle_us=4.09126
-- **loop_design** (ok, 21 CPU s, 21 s):
+- **loop_design** (ok, 23 CPU s, 22 s):
   - failures=0, loop_missed=0, loop_ps=609, loop50_ps=568, path_ps=299, p_xbar_uw=90.0803, p_muxtree_uw=62.9648
-- **demux4_design** (ok, 18 CPU s, 19 s):
+- **demux4_design** (ok, 15 CPU s, 16 s):
   - failures=0, missed=0, tcq_ps=320, hold_mv=5.07187, p_demux4_uw=62.6213, cin_d_ff=3.05123
-- **settle** (ok, 34 CPU s, 34 s):
-  - dac_fs_up_us=7.5757070000e+00, dac_fs_dn_us=7.5615960000e+00, dac_32_16_us=5.5438630000e+00, dac_16_24_us=4.8838300000e+00, dac_us=7.5757070000e+00, vref_dac_us=7.4603450000e+00, cal_us=1.3934230000e+00
+- **settle** (ok, 59 CPU s, 59 s):
+  - ta=8.575707e-06, tb=8.561595e-06, tc=6.543862e-06, td=5.883828e-06, te=8.460344e-06, tf=7.932079e-06, tg=2.393423e-06, tgv=2.341587e-06, dac_fs_up_us=7.5757070000e+00, dac_fs_dn_us=7.5615950000e+00, dac_32_16_us=5.5438620000e+00, dac_16_24_us=4.8838280000e+00, dac_us=7.5757070000e+00, vref_dac_us=7.4603440000e+00, cal_us=1.3934230000e+00
   - row settle_dac met: 7.575707 us (at most 16) at tt_lowv_vqhi temp=27.0
-  - row settle_vref_dac met: 7.460345 us (at most 16) at tt_lowv_vqhi temp=27.0
+  - row settle_vref_dac met: 7.460344 us (at most 16) at tt_lowv_vqhi temp=27.0
   - row settle_cal met: 1.393423 us (at most 16) at tt_lowv_vqhi temp=27.0
-  - row settle_vref_dac_cold met: 7.460345 us (at most 16) at tt_lowv_vqhi temp=27.0
-- **dac** (ok, 54 CPU s, 54 s):
-  - vref_vr34_v=0.89145, vref_var_vr34_uv=1.8611e-06, range_vr34_mv=184.42, step_vr34_mv=5.8933, step_min_vr34_mv=5.8256, lsb_vr34_mv=5.8578, full_scale_vr34_mv=374.9, fs_err_vr34_pct=-0.037948, centring_vr34_mv=0.10383, dnl_vr34_pct=0.60586, i_dacref_vr34_ua=73.316, vbg_vr34_v=1.1999, vref_vr00_v=0.7308, range_vr00_mv=184.36, full_scale_vr00_mv=374.89, fs_err_vr00_pct=-0.040631, centring_vr00_mv=0.1585, i_dacref_vr00_ua=72.224, vref_vr63_v=1.0285, range_vr63_mv=184.45, full_scale_vr63_mv=374.88, fs_err_vr63_pct=-0.043068, centring_vr63_mv=0.07, i_dacref_vr63_ua=72.869, range_mv=184.36, step_mv=5.8933, step_min_mv=5.8256, lsb_mv=5.8578, full_scale_mv=374.88, fs_err_pct=-0.043068 and 5 more
-  - row dac_range met: 184.358 mV (at least 180) at tt_lowv_vqhi
-  - row dac_step met: 5.89327 mV (at most 6) at tt_lowv_vqhi
+  - row settle_vref_dac_cold met: 7.460344 us (at most 16) at tt_lowv_vqhi temp=27.0
+- **dac** (ok, 35 CPU s, 35 s):
+  - vref_vr34_v=0.891447, vref_var_vr34_uv=1.26299E-06, range_vr34_mv=184.417, step_vr34_mv=5.89326, step_min_vr34_mv=5.82563, lsb_vr34_mv=5.85777, full_scale_vr34_mv=374.897, fs_err_vr34_pct=-0.0380424, centring_vr34_mv=0.103831, dnl_vr34_pct=0.605857, i_dacref_vr34_ua=73.316, vbg_vr34_v=1.19989, vref_vr00_v=0.730797, range_vr00_mv=184.357, full_scale_vr00_mv=374.888, fs_err_vr00_pct=-0.0406306, centring_vr00_mv=0.1595, i_dacref_vr00_ua=72.2242, vref_vr63_v=1.02847, range_vr63_mv=184.452, full_scale_vr63_mv=374.879, fs_err_vr63_pct=-0.0427976, centring_vr63_mv=0.07, i_dacref_vr63_ua=72.8691, range_mv=184.357, step_mv=5.89326, step_min_mv=5.82563, lsb_mv=5.85777, full_scale_mv=374.879, fs_err_pct=-0.0427976, centring_mv=0.1595, dnl_pct=0.605857, i_dacref_ua=73.316, vbg_v=1.19989, cpu_min=0.57
+  - row dac_range met: 184.357 mV (at least 180) at tt_lowv_vqhi temp=27.0
+  - row dac_step met: 5.89326 mV (at most 6) at tt_lowv_vqhi temp=27.0
 - **strongarm** (missed: slicer_trip_cm, 59 CPU s, 59 s):
   - x_dn=1.955414e-05, x_dp=1.709932e+00, x_din0=5.992962e-01, x_th0=5.987165e-01, x_dinmin=5.950492e-01, x_thmin=5.935280e-01, trip_cm060_mv=-8.36, hyst_cm060_mv=-0.35, din_dip_cm060_mv=4.334, th_dip_cm060_mv=5.5217, din_pre_cm060_mv=-0.7335, th_pre_cm060_mv=-1.19921, x_tdn=1.956108e-10, x_tdp=1.955885e-10, x_tqr=2.426152e-10, x_tqf=2.433800e-10, x_lp=1.671994e+00, x_ln=1.676285e+00, x_pp=1.710000e+00, x_pn=1.709934e+00, lose_min_cm061_v=1.67199, prech_cm061_v=1.70993, tdec_cm061_ps=195.611, tq_cm061_ps=243.38, x_qn0=1.557638e-15, x_qp0=1.610056e-15, x_qnmax=7.358727e-15, x_qnmin=1.352616e-15, x_qpmax=7.313813e-15, x_qpmin=1.400321e-15, kick_cm061_fc=5.80109, x_qc0=2.498573e-16, x_qc1=2.190859e-14, x_e0=1.598716e-12, x_e1=2.377898e-12, x_s0=1.850184e-13, x_s1=3.366392e-13, e_dec_cm061_fj=779.182, cin_cm061_clk0_ff=6.96929, cin_cm061_clk1_ff=12.4921, trip_cm072_mv=-8.7, hyst_cm072_mv=-0.25, din_dip_cm072_mv=8.2498, th_dip_cm072_mv=10.2581, din_pre_cm072_mv=0.0882, th_pre_cm072_mv=-0.822395, lose_min_cm084_v=1.65599, prech_cm084_v=1.70992, tdec_cm084_ps=127.618, tq_cm084_ps=174.156, kick_cm084_fc=8.02616, e_dec_cm084_fj=495.358, trip_cm084_mv=-6.043, hyst_cm084_mv=-0.35, din_dip_cm084_mv=11.7191, th_dip_cm084_mv=15.2005, din_pre_cm084_mv=0.0977, th_pre_cm084_mv=-0.569177, cin_cm084_clk0_ff=6.81801, cin_cm084_clk1_ff=13.9271, trip_cm097_mv=-1.601, hyst_cm097_mv=-0.25, din_dip_cm097_mv=15.2862, th_dip_cm097_mv=20.502, din_pre_cm097_mv=0.1118, th_pre_cm097_mv=-0.269019, lose_min_cm107_v=1.63645, prech_cm107_v=1.70991, tdec_cm107_ps=144.286, tq_cm107_ps=194.343, kick_cm107_fc=10.1849, e_dec_cm107_fj=487.597, trip_cm107_mv=1.995, hyst_cm107_mv=-0.25, din_dip_cm107_mv=18.17, th_dip_cm107_mv=24.845, din_pre_cm107_mv=0.127, th_pre_cm107_mv=-0.0153381, cin_cm107_clk0_ff=6.69884, cin_cm107_clk1_ff=14.4739, trip_cm114_mv=4.435, hyst_cm114_mv=-0.35, din_dip_cm114_mv=20.143, th_dip_cm114_mv=28.613, din_pre_cm114_mv=0.139, th_pre_cm114_mv=0.18096, tdec_ps=195.611, tq_ps=243.38, trip_move_mv=13.135, cin_ff=14.4739, kick_fc=10.1849, kick_din_fc=9.82916, clk_ff=12.8675, e_dec_fj=779.182, e_sr_fj=151.814
   - row slicer_trip_cm missed: 13.135 mV (at most 4) at tt_lowv_vqhi temp=27.0
-- **dly_line** (ok, 97 CPU s, 97 s):
+- **dly_line** (ok, 91 CPU s, 91 s):
   - range_ps=2346.8, step_ps=20.1, min_step_ps=17.7, duty_err_ps=3.1, gate_width_err_ps=3.0, quiet_max_v=0.000, power_mw=0.985, delay0_ps=767.0
 - **offset** (ok, 60 CPU s, 60 s):
   - vref_code=42, din_lo_v=0.59478, din_hi_v=1.26, din_mid_v=0.92739, vref_v=0.929248, vref_cal=0.929248, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.929248, res_c1_s0=8.071, res_c1_s1=8.071, res_c1_s2=8.071, res_c1_s3=8.071, res_c1_s4=8.089, res_c1_s5=8.089, res_c1_s6=8.089, res_c1_s7=8.089, res_c1=8.089, step_c1=0.2501, vref_c31=0.929248, res_c31_s0=2.293, before_s0=2.293, res_c31_s1=2.293, before_s1=2.293, res_c31_s2=2.293, before_s2=2.293, res_c31_s3=2.293, before_s3=2.293, res_c31_s4=2.538, before_s4=2.538, res_c31_s5=2.538, before_s5=2.538, res_c31_s6=2.538, before_s6=2.538, res_c31_s7=2.538, before_s7=2.538, res_c31=2.538, step_c31=0.2513, vref_c62=0.929248, res_c62_s0=0.08, res_c62_s1=0.08, res_c62_s2=0.08, res_c62_s3=0.08, res_c62_s4=0.06, res_c62_s5=0.06, res_c62_s6=0.06, res_c62_s7=0.06, res_c62=0.08, step_c62=15.07, step_mv=0.25, before_mv=2.538, residual_mv=8.089, cpu_min=0.98
 - **offset_design** (missed: offset_residual, 159 CPU s, 160 s):
   - vref_cal=0.891448, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891448, res_c1_s0=13.411, res_c1_s1=13.411, res_c1_s2=13.411, res_c1_s3=13.411, res_c1_s4=13.281, res_c1_s5=13.281, res_c1_s6=13.281, res_c1_s7=13.281, res_c1=13.411, step_c1=0.4995, vref_c31=0.891448, res_c31_s0=8.237, before_s0=0.553, res_c31_s1=8.237, before_s1=0.553, res_c31_s2=8.237, before_s2=0.553, res_c31_s3=8.237, before_s3=0.553, res_c31_s4=8.248, before_s4=0.542, res_c31_s5=8.248, before_s5=0.542, res_c31_s6=8.248, before_s6=0.542, res_c31_s7=8.248, before_s7=0.542, res_c31=8.248, step_c31=0.4927, vref_c62=0.891448, res_c62_s0=1.01, res_c62_s1=1.01, res_c62_s2=1.01, res_c62_s3=1.01, res_c62_s4=1.14, res_c62_s5=1.14, res_c62_s6=1.14, res_c62_s7=1.14, res_c62=1.14, step_c62=0.499, before_mv=0.553, residual_mv=13.411, cpu_min=2.62
   - row offset_residual missed: 13.411 mV (max 12) at tt_lowv_vqhi, judged by collect.py
-- **delay** (ok, 629 CPU s, 683 s):
-  - tpr=2.0934e-09..3.7209e-07, tpf=2.9267e-09..3.7126e-07, tc0=3.8676e-09..3.7622e-07, tc1=4.6934e-09..3.7538e-07, tmr=6.7212e-09..3.7561e-07, tmf=7.5492e-09..3.7477e-07, range_ps=2347.6, step_ps=19.21, step_code=8, min_step_ps=17.5, phase_err_ps=9.7, phase_err_code=121, phase_err_mean_ps=-7.471, delay0_ps=1774.2
-  - row dqs_delay_range met: 2347.57 ps (at least 520) at tt_lowv_vqhi
-  - row dqs_delay_step met: 19.21 ps (at most 35) at tt_lowv_vqhi
-  - row dqs_phase_error met: 9.7 ps (at most 37) at tt_lowv_vqhi
+- **delay** (ok, 165 CPU s, 165 s):
+  - tpr=2.093196e-09, tpf=2.926525e-09, tc0=3.866862e-09, tc1=4.692671e-09, tmr=6.720510e-09, tmf=7.548504e-09, range_ps=2347.53, step_ps=19.13, step_code=8, min_step_ps=17.7, phase_err_ps=9.7, phase_err_code=121, phase_err_mean_ps=-7.46366, delay0_ps=1773.67
+  - row dqs_delay_range met: 2347.53 ps (at least 520) at tt_lowv_vqhi temp=27.0
+  - row dqs_delay_step met: 19.13 ps (at most 35) at tt_lowv_vqhi temp=27.0
+  - row dqs_phase_error met: 9.7 ps (at most 37) at tt_lowv_vqhi temp=27.0
 - **loop** (ok, 254 CPU s, 254 s):
   - din_high_v=1.26, din_low_v=0.59478, eye_mid_v=0.92739, vref_code=42, vref_v=0.929248, vref_op_err_late_mv=0.000391675, th_c1_op_late_mv=750.726, th_c62_op_late_mv=1107.97, th_op_err_late_mv=0.207846, pe_nom_late_ps=2.80986, th_drift_late_mv=1.36632, od_min_late_mv=8.64095, od_src_min_late_mv=20.3007, vref_op_err_early_mv=0.000391675, th_c1_op_early_mv=750.726, th_c62_op_early_mv=1107.97, th_op_err_early_mv=0.207846, pe_nom_early_ps=3.02414, th_drift_early_mv=1.38519, od_min_early_mv=8.99184, od_src_min_early_mv=20.3017, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=495, loop_c1_early_ps=494, loop_c62_late_ps=523, loop_c62_early_ps=523, loop_c1_ps=495, loop_c62_ps=523, loop_late_ps=523, loop_early_ps=523, loop_ps=523, sq_ps=225, xbar_ps=127, tree_ps=159
   - row critical_loop met: 523 ps (at most 750) at tt_lowv_vqhi temp=27.0
@@ -614,58 +611,58 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## ss_rclow
 
 - **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=3.3997597632e+02, cal_shunt_off_leak_na=2.7126900726e-01, odt_chord_045=4.3595722692e+01, odt_chord_085=4.3474011520e+01, ec_0p45=2.8864724566e+02, ec_0p55=2.8597078318e+02, ec_0p65=2.8424742213e+02, ec_0p75=2.8345094288e+02, ec_0p85=2.8361481808e+02, ec_0p95=2.8484452832e+02, ec_1p05=2.8734907717e+02, ec_1p15=2.9151090917e+02, ec_1p26=2.9887918863e+02, esd_c_ff_085=2.8361481808e+02, esd_c_min_ff=2.8345094288e+02, esd_c_max_ff=2.9887918863e+02, or_0p45=4.3820340065e+01, or_0p55=4.3749670384e+01, or_0p65=4.3682416305e+01, or_0p75=4.3618317956e+01, or_0p85=4.3557142254e+01, or_0p95=4.3498679542e+01, or_1p05=4.3442740722e+01, or_1p15=4.3387293340e+01, or_1p26=4.3312250755e+01, odt_r_085=4.3557142254e+01, odt_r_min=4.3312250755e+01, odt_r_max=4.3820340065e+01, odt_c_on_ff=3.5068707286e+01, odt_c_off_ff=9.0718629997e+02, sr_0p45=4.6661882117e+01, sr_0p55=4.8859583989e+01, sr_0p65=5.1385237040e+01, sr_0p75=5.4330667705e+01, sr_0p85=5.7825237513e+01, sr_0p95=6.2057724795e+01, sr_1p05=6.7316404921e+01, sr_1p15=7.4069801717e+01, sr_1p26=8.4241251779e+01, cal_ron_085=5.7825237513e+01, cal_ron_max=8.4241251779e+01, shunt_r_lo=6.6507228445e+01, shunt_r_mid=7.6930870103e+01, shunt_r_hi=9.2412765577e+01, cal_c_pad_ff=5.2844661277e+01, cal_c_off_ff=2.5997547404e+01, cal_c_loaded_ff=2.9937274097e+02, fe_c_total_ff=6.3575820981e+02, fe_r_total=4.3652749243e+01, cal_bw_min_ghz=8.4159290000e+00
+  - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=3.3997597632e+02, cal_shunt_off_leak_na=2.7126900726e-01, odt_chord_045=4.3595722692e+01, odt_chord_085=4.3474011520e+01, ec_0p45=2.8864724566e+02, ec_0p55=2.8597078318e+02, ec_0p65=2.8424742213e+02, ec_0p75=2.8345094288e+02, ec_0p85=2.8361481808e+02, ec_0p95=2.8484452832e+02, ec_1p05=2.8734907717e+02, ec_1p15=2.9151090917e+02, ec_1p26=2.9887918863e+02, esd_c_ff_085=2.8361481808e+02, esd_c_min_ff=2.8345094288e+02, esd_c_max_ff=2.9887918863e+02, or_0p45=4.3820340065e+01, or_0p55=4.3749670384e+01, or_0p65=4.3682416305e+01, or_0p75=4.3618317956e+01, or_0p85=4.3557142254e+01, or_0p95=4.3498679542e+01, or_1p05=4.3442740722e+01, or_1p15=4.3387293340e+01, or_1p26=4.3312250755e+01, odt_r_085=4.3557142254e+01, odt_r_min=4.3312250755e+01, odt_r_max=4.3820340065e+01, odt_c_on_ff=3.5068707286e+01, odt_c_off_ff=9.0718629997e+02, sr_0p45=4.6661882117e+01, sr_0p55=4.8859583989e+01, sr_0p65=5.1385237040e+01, sr_0p75=5.4330667705e+01, sr_0p85=5.7825237513e+01, sr_0p95=6.2057724795e+01, sr_1p05=6.7316404921e+01, sr_1p15=7.4069801717e+01, sr_1p26=8.4241251779e+01, cal_ron_085=5.7825237513e+01, cal_ron_max=8.4241251779e+01, shunt_r_lo=6.6507228445e+01, shunt_r_mid=7.6930870103e+01, shunt_r_hi=9.2412765577e+01, cal_c_pad_ff=5.2844661277e+01, cal_c_off_ff=2.5997547404e+01, cal_c_loaded_ff=2.9937274097e+02, fe_c_total_ff=6.3575820981e+02, fe_r_total=4.3652749243e+01, bw_0p45=1.376551e+10, bw_0p55=1.402567e+10, bw_0p65=1.344170e+10, bw_0p75=1.278571e+10, bw_0p85=1.208931e+10, bw_0p95=1.129393e+10, bw_1p05=1.044927e+10, bw_1p15=9.531027e+09, bw_1p26=8.415929e+09, cal_bw_min_ghz=8.4159290000e+00
   - row odt_termination met: 43.55714 ohm (at least 40, at most 57) at ss_rclow temp=105.0
   - row odt_termination_cold met: 43.55714 ohm (at least 40, at most 57) at ss_rclow temp=105.0
-- **bgr** (missed: bgr_ibias_max, 1 CPU s, 1 s):
+- **bgr** (missed: bgr_ibias_max, 1 CPU s, 0 s):
   - vbg_v=1.2073729289e+00, vbg_err_pct=6.1441074496e-01, ibias_dac_ua=1.4711479234e+01, ibias_dqs_ua=1.4711479235e+01, ibias_min_ua=1.4711479234e+01, ibias_max_ua=1.4711479235e+01, idd_ua=7.3881663571e+01, power_uw=1.2633764471e+02, vbg_line_mv=1.0783178053e+00, ibias_line_pct=3.6519848548e-02
   - row bgr_vbg met: 0.6144107 % (at least -1, at most 1) at ss_rclow temp=105.0
   - row bgr_ibias_min met: 14.71148 uA (at least 9) at ss_rclow temp=105.0
   - row bgr_ibias_max missed: 14.71148 uA (at most 11) at ss_rclow temp=105.0
 - **vref** (ok, 3 CPU s, 2 s):
-  - vref_frac_00=0.580002, vref_mv_00=661.203, vref_frac_01=0.583752, vref_mv_01=665.477, vref_frac_02=0.587502, vref_mv_02=669.752, vref_frac_03=0.591251, vref_mv_03=674.026, vref_frac_04=0.595001, vref_mv_04=678.301, vref_frac_05=0.598751, vref_mv_05=682.576, vref_frac_06=0.602501, vref_mv_06=686.851, vref_frac_07=0.606251, vref_mv_07=691.126, vref_frac_08=0.610001, vref_mv_08=695.401, vref_frac_09=0.613751, vref_mv_09=699.676, vref_frac_10=0.617501, vref_mv_10=703.951, vref_frac_11=0.621251, vref_mv_11=708.226, vref_frac_12=0.625001, vref_mv_12=712.501, vref_frac_13=0.628751, vref_mv_13=716.776, vref_frac_14=0.6325, vref_mv_14=721.051, vref_frac_15=0.63625, vref_mv_15=725.325, vref_frac_16=0.640001, vref_mv_16=729.601, vref_frac_17=0.64375, vref_mv_17=733.876, vref_frac_18=0.6475, vref_mv_18=738.151, vref_frac_19=0.65125, vref_mv_19=742.425, vref_frac_20=0.655, vref_mv_20=746.7, vref_frac_21=0.65875, vref_mv_21=750.975, vref_frac_22=0.6625, vref_mv_22=755.25, vref_frac_23=0.66625, vref_mv_23=759.525, vref_frac_24=0.670001, vref_mv_24=763.801, vref_frac_25=0.67375, vref_mv_25=768.075, vref_frac_26=0.6775, vref_mv_26=772.35, vref_frac_27=0.68125, vref_mv_27=776.625, vref_frac_28=0.685, vref_mv_28=780.9, vref_frac_29=0.68875, vref_mv_29=785.175, vref_frac_30=0.6925, vref_mv_30=789.45, vref_frac_31=0.69625, vref_mv_31=793.725, vref_frac_32=0.7, vref_mv_32=798, vref_frac_33=0.70375, vref_mv_33=802.275, vref_frac_34=0.7075, vref_mv_34=806.55, vref_frac_35=0.71125, vref_mv_35=810.825, vref_frac_36=0.715, vref_mv_36=815.1, vref_frac_37=0.71875, vref_mv_37=819.375, vref_frac_38=0.7225, vref_mv_38=823.65, vref_frac_39=0.72625, vref_mv_39=827.925, vref_frac_40=0.73, vref_mv_40=832.2, vref_frac_41=0.73375, vref_mv_41=836.475, vref_frac_42=0.7375, vref_mv_42=840.75, vref_frac_43=0.74125, vref_mv_43=845.025, vref_frac_44=0.745, vref_mv_44=849.3, vref_frac_45=0.74875, vref_mv_45=853.575, vref_frac_46=0.7525, vref_mv_46=857.85, vref_frac_47=0.75625, vref_mv_47=862.125, vref_frac_48=0.76, vref_mv_48=866.4, vref_frac_49=0.76375, vref_mv_49=870.675, vref_frac_50=0.7675, vref_mv_50=874.95, vref_frac_51=0.77125, vref_mv_51=879.225, vref_frac_52=0.775, vref_mv_52=883.5, vref_frac_53=0.77875, vref_mv_53=887.775, vref_frac_54=0.7825, vref_mv_54=892.05, vref_frac_55=0.78625, vref_mv_55=896.325, vref_frac_56=0.79, vref_mv_56=900.6, vref_frac_57=0.79375, vref_mv_57=904.875, vref_frac_58=0.7975, vref_mv_58=909.15, vref_frac_59=0.80125, vref_mv_59=913.425, vref_frac_60=0.805, vref_mv_60=917.7, vref_frac_61=0.80875, vref_mv_61=921.975, vref_frac_62=0.8125, vref_mv_62=926.25, vref_frac_63=0.81625, vref_mv_63=930.525, frac_code0=5.8000226414e-01, frac_code63=8.1625001027e-01, frac_reset=7.0750024276e-01, step_lsb_min=9.9979067823e-01, step_lsb_max=1.0002082775e+00, step_err_max_pct=2.0932176889e-02, step_mv_min=4.2741051494e+00, step_mv_max=4.2758903864e+00, level_err_max_lsb=6.0377044946e-04, string_ua=9.5783102327e+00, string_uw=1.0919273665e+01, rout_kohm=4.8010888591e+01
-- **dqs_rx** (ok, 5 CPU s, 5 s):
+  - vref_frac_00=0.579999, vref_mv_00=661.199, vref_frac_01=0.583749, vref_mv_01=665.473, vref_frac_02=0.587499, vref_mv_02=669.748, vref_frac_03=0.591249, vref_mv_03=674.023, vref_frac_04=0.594998, vref_mv_04=678.298, vref_frac_05=0.598748, vref_mv_05=682.573, vref_frac_06=0.602498, vref_mv_06=686.848, vref_frac_07=0.606248, vref_mv_07=691.123, vref_frac_08=0.609998, vref_mv_08=695.398, vref_frac_09=0.613748, vref_mv_09=699.673, vref_frac_10=0.617498, vref_mv_10=703.948, vref_frac_11=0.621248, vref_mv_11=708.223, vref_frac_12=0.624998, vref_mv_12=712.498, vref_frac_13=0.628748, vref_mv_13=716.773, vref_frac_14=0.632498, vref_mv_14=721.048, vref_frac_15=0.636248, vref_mv_15=725.323, vref_frac_16=0.639998, vref_mv_16=729.598, vref_frac_17=0.643748, vref_mv_17=733.873, vref_frac_18=0.647498, vref_mv_18=738.148, vref_frac_19=0.651248, vref_mv_19=742.423, vref_frac_20=0.654998, vref_mv_20=746.698, vref_frac_21=0.658748, vref_mv_21=750.973, vref_frac_22=0.662498, vref_mv_22=755.248, vref_frac_23=0.666248, vref_mv_23=759.523, vref_frac_24=0.669998, vref_mv_24=763.798, vref_frac_25=0.673748, vref_mv_25=768.073, vref_frac_26=0.677498, vref_mv_26=772.348, vref_frac_27=0.681248, vref_mv_27=776.623, vref_frac_28=0.684998, vref_mv_28=780.898, vref_frac_29=0.688748, vref_mv_29=785.173, vref_frac_30=0.692498, vref_mv_30=789.448, vref_frac_31=0.696248, vref_mv_31=793.723, vref_frac_32=0.699998, vref_mv_32=797.998, vref_frac_33=0.703748, vref_mv_33=802.273, vref_frac_34=0.707498, vref_mv_34=806.548, vref_frac_35=0.711248, vref_mv_35=810.823, vref_frac_36=0.714998, vref_mv_36=815.098, vref_frac_37=0.718748, vref_mv_37=819.373, vref_frac_38=0.722498, vref_mv_38=823.648, vref_frac_39=0.726248, vref_mv_39=827.923, vref_frac_40=0.729998, vref_mv_40=832.198, vref_frac_41=0.733748, vref_mv_41=836.473, vref_frac_42=0.737498, vref_mv_42=840.748, vref_frac_43=0.741248, vref_mv_43=845.023, vref_frac_44=0.744998, vref_mv_44=849.298, vref_frac_45=0.748748, vref_mv_45=853.573, vref_frac_46=0.752498, vref_mv_46=857.848, vref_frac_47=0.756248, vref_mv_47=862.123, vref_frac_48=0.759999, vref_mv_48=866.398, vref_frac_49=0.763749, vref_mv_49=870.674, vref_frac_50=0.767499, vref_mv_50=874.948, vref_frac_51=0.771249, vref_mv_51=879.223, vref_frac_52=0.774999, vref_mv_52=883.498, vref_frac_53=0.778749, vref_mv_53=887.773, vref_frac_54=0.782499, vref_mv_54=892.048, vref_frac_55=0.786249, vref_mv_55=896.323, vref_frac_56=0.789999, vref_mv_56=900.598, vref_frac_57=0.793749, vref_mv_57=904.874, vref_frac_58=0.797499, vref_mv_58=909.149, vref_frac_59=0.801249, vref_mv_59=913.424, vref_frac_60=0.804999, vref_mv_60=917.699, vref_frac_61=0.808749, vref_mv_61=921.974, vref_frac_62=0.812499, vref_mv_62=926.249, vref_frac_63=0.816249, vref_mv_63=930.524, frac_code0=5.7999871584e-01, frac_code63=8.1624879313e-01, frac_reset=7.0749807949e-01, step_lsb_min=9.9982680773e-01, step_lsb_max=1.0001811154e+00, step_err_max_pct=1.8111540638e-02, step_mv_min=4.2742596030e+00, step_mv_max=4.2757742684e+00, level_err_max_lsb=5.2963606088e-04, string_ua=9.5784041997e+00, string_uw=1.0919380788e+01, rout_kohm=4.8011152966e+01
+- **dqs_rx** (ok, 3 CPU s, 3 s):
   - r1=1.75119e-08, f1a=1.66843e-08, f1b=1.83509e-08, duty_small_ps=5.68707e+00, delay_ps=8.45232e+02, r2=3.41251e-08, f2a=3.49631e-08, f2b=3.66298e-08, duty_large_ps=4.69686e+00, duty_err_ps=5.68707e+00, parked_max_v=3.623007e-06, parked_min_v=3.622900e-06, tu=7.46886e-08, td=9.47829e-08, trip_up_mv=1.87545e+01, trip_dn_mv=-1.91316e+01, hyst_mv=3.78861e+01, tu2=1.14209e-07, td2=1.34171e-07, hyst_parked_mv=3.35237e+01, en_low_max_v=2.421245e-05, iavg=-1.098422e-03, power_mw=1.87830e+00
-- **clkgen** (ok, 7 CPU s, 7 s):
+- **clkgen** (ok, 5 CPU s, 4 s):
   - tin_r=3.21755e-08, tin_f=3.30150e-08, t0r=3.24909e-08, t0f=3.33343e-08, t1f=3.24968e-08, t1r=3.33317e-08, skew_rise_ps=-5.95641e+00, skew_fall_ps=2.55243e+00, duty0_err_ps=3.94623e+00, duty1_err_ps=-4.56261e+00, phase_err_ps=1.39381e+00, delay_ps=3.15370e+02, e0r=5.390205e-11, e0f=4.880878e-11, e1r=5.374910e-11, e1f=4.881508e-11, edge_ps=5.39020e+01, c150a=3.20639e-08, c150b=3.87305e-08, c150f1=3.53970e-08, c150f2=4.20636e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.33312e+03, k1x=3.16651e-08, c150_delay_ps=3.98799e+02, rst_max_v=2.447497e-05, k1a=1.83317e-08, c1a=1.87297e-08, k1b=5.66651e-08, c1b=5.70638e-08, realign_ps=3.98728e+02, iavg=-5.700902e-04, power_mw=9.74854e-01
 - **srlatch** (ok, 8 CPU s, 9 s):
   - x_tr=4.734233e-11, x_ts=4.396854e-11, x_h1=1.627367e+00, x_h3=6.955417e-02, x_e1=4.305208e-14, x_e4=3.631437e-13, tset_cm061_ps=43.9685, treset_cm061_ps=47.3423, hold_cm061_mv=82.633, tset_cm084_ps=43.3063, treset_cm084_ps=46.7651, hold_cm084_mv=80.078, tset_cm107_ps=46.0762, treset_cm107_ps=49.3309, hold_cm107_mv=71.285, cin_sb_q0_ff=9.77525, cin_rb_q0_ff=9.70614, cin_sb_q1_ff=9.70531, cin_rb_q1_ff=9.77534, tset_ps=46.0762, treset_ps=49.3309, hold_mv=82.633, load_diff_ff=0.0700332, e_sr_fj=80.2927
 - **xbar_design** (ok, 21 CPU s, 21 s):
   - failures=0, missed=0, tpd_ps=153, tset_ps=292, cin_s_ff=23.3369
-- **bgr_ramp** (ok, 4 CPU s, 4 s):
+- **bgr_ramp** (ok, 5 CPU s, 5 s):
   - vbg_us=2.3675000000e+01, ibias_dac_us=2.1125000000e+01, ibias_dqs_us=2.1125000000e+01, start_us=2.3675000000e+01, started=1.0000000000e+00, vbg_end_v=1.2073729286e+00, ibias_end_ua=1.4711479252e+01, start_slow_us=8.5332500000e+02, started_slow=1.0000000000e+00
   - row bgr_startup met: 23.675 us (at most 50) at ss_rclow temp=105.0
   - row bgr_startup_slow met: 853.325 us (at most 1050) at ss_rclow temp=105.0
-- **rdac6** (ok, 21 CPU s, 21 s):
+- **rdac6** (ok, 22 CPU s, 22 s):
   - vo=5.154100e-01, ih=-7.955413e-11, il=-1.260569e-10, range_vref070_mv=184.585, step_vref070_mv=5.8638, dnl_vref070_pct=0.582271, range_vref084_mv=184.58, step_vref084_mv=5.866, dnl_vref084_pct=0.72086, range_vref098_mv=184.58, step_vref098_mv=5.869, dnl_vref098_pct=0.756697, x_ts=3.080371e-06, range_mv=184.58, step_mv=5.869, step_min_mv=5.8155, dnl_pct=0.756697, fs_err_pct=0.00270871, i_vhi_ua=0.338809, i_vlo_ua=0.338598, settle_us=2.98037
-- **loop_design** (ok, 18 CPU s, 18 s):
+- **loop_design** (ok, 16 CPU s, 16 s):
   - failures=0, loop_missed=0, loop_ps=682, loop50_ps=631, path_ps=372, p_xbar_uw=95.3885, p_muxtree_uw=64.8162
-- **demux4_design** (ok, 19 CPU s, 19 s):
+- **demux4_design** (ok, 13 CPU s, 13 s):
   - failures=0, missed=0, tcq_ps=388, hold_mv=5.43369, p_demux4_uw=65.8863, cin_d_ff=3.1414
-- **settle** (ok, 46 CPU s, 46 s):
-  - dac_fs_up_us=5.4671750000e+00, dac_fs_dn_us=5.5720620000e+00, dac_32_16_us=4.1600950000e+00, dac_16_24_us=3.6393090000e+00, dac_us=5.5720620000e+00, vref_dac_us=5.7156300000e+00, cal_us=1.3866260000e+00
-  - row settle_dac met: 5.572062 us (at most 16) at ss_rclow temp=105.0
-  - row settle_vref_dac met: 5.71563 us (at most 16) at ss_rclow temp=105.0
-  - row settle_cal met: 1.386626 us (at most 16) at ss_rclow temp=105.0
-  - row settle_vref_dac_cold met: 5.71563 us (at most 16) at ss_rclow temp=105.0
-- **dac** (ok, 54 CPU s, 54 s):
-  - vref_vr34_v=0.80655, vref_var_vr34_uv=4.2189e-08, range_vr34_mv=184.4, step_vr34_mv=5.8954, step_min_vr34_mv=5.8269, lsb_vr34_mv=5.8591, full_scale_vr34_mv=374.98, fs_err_vr34_pct=-0.015285, centring_vr34_mv=0.15941, dnl_vr34_pct=0.62019, i_dacref_vr34_ua=103.42, vbg_vr34_v=1.2001, vref_vr00_v=0.6612, range_vr00_mv=184.38, full_scale_vr00_mv=374.91, fs_err_vr00_pct=-0.035755, centring_vr00_mv=0.149, i_dacref_vr00_ua=101.61, vref_vr63_v=0.93053, range_vr63_mv=184.43, full_scale_vr63_mv=374.98, fs_err_vr63_pct=-0.01544, centring_vr63_mv=0.135, i_dacref_vr63_ua=102.99, range_mv=184.38, step_mv=5.8954, step_min_mv=5.8269, lsb_mv=5.8591, full_scale_mv=374.91, fs_err_pct=-0.035755 and 5 more
-  - row dac_range met: 184.38 mV (at least 180) at ss_rclow
-  - row dac_step met: 5.89544 mV (at most 6) at ss_rclow
+- **settle** (ok, 57 CPU s, 57 s):
+  - ta=6.490550e-06, tb=6.576384e-06, tc=5.158940e-06, td=4.633650e-06, te=6.691584e-06, tf=6.354341e-06, tg=2.380915e-06, tgv=2.386696e-06, dac_fs_up_us=5.4905500000e+00, dac_fs_dn_us=5.5763840000e+00, dac_32_16_us=4.1589400000e+00, dac_16_24_us=3.6336500000e+00, dac_us=5.5763840000e+00, vref_dac_us=5.6915840000e+00, cal_us=1.3866960000e+00
+  - row settle_dac met: 5.576384 us (at most 16) at ss_rclow temp=105.0
+  - row settle_vref_dac met: 5.691584 us (at most 16) at ss_rclow temp=105.0
+  - row settle_cal met: 1.386696 us (at most 16) at ss_rclow temp=105.0
+  - row settle_vref_dac_cold met: 5.691584 us (at most 16) at ss_rclow temp=105.0
+- **dac** (ok, 23 CPU s, 23 s):
+  - vref_vr34_v=0.806548, vref_var_vr34_uv=3.18745E-07, range_vr34_mv=185.517, step_vr34_mv=5.93101, step_min_vr34_mv=5.86235, lsb_vr34_mv=5.89474, full_scale_vr34_mv=377.263, fs_err_vr34_pct=0.592802, centring_vr34_mv=0.161739, dnl_vr34_pct=0.61539, i_dacref_vr34_ua=104.638, vbg_vr34_v=1.20737, vref_vr00_v=0.661199, range_vr00_mv=185.502, full_scale_vr00_mv=377.186, fs_err_vr00_pct=0.572079, centring_vr00_mv=0.149, i_dacref_vr00_ua=102.802, vref_vr63_v=0.930524, range_vr63_mv=185.547, full_scale_vr63_mv=377.268, fs_err_vr63_pct=0.594019, centring_vr63_mv=0.138, i_dacref_vr63_ua=104.199, range_mv=185.502, step_mv=5.93101, step_min_mv=5.86235, lsb_mv=5.89474, full_scale_mv=377.268, fs_err_pct=0.594019, centring_mv=0.161739, dnl_pct=0.61539, i_dacref_ua=104.638, vbg_v=1.20737, cpu_min=0.38
+  - row dac_range met: 185.502 mV (at least 180) at ss_rclow temp=105.0
+  - row dac_step met: 5.93101 mV (at most 6) at ss_rclow temp=105.0
 - **strongarm** (missed: slicer_trip_cm, 60 CPU s, 60 s):
   - x_dn=2.765614e-04, x_dp=1.709796e+00, x_din0=5.990707e-01, x_th0=5.980428e-01, x_dinmin=5.953999e-01, x_thmin=5.927559e-01, trip_cm060_mv=-8.651, hyst_cm060_mv=-0.55, din_dip_cm060_mv=3.9898, th_dip_cm060_mv=5.5611, din_pre_cm060_mv=-0.9647, th_pre_cm060_mv=-1.88705, x_tdn=2.309137e-10, x_tdp=2.308828e-10, x_tqr=2.835508e-10, x_tqf=2.862098e-10, x_lp=1.673423e+00, x_ln=1.678941e+00, x_pp=1.710041e+00, x_pn=1.709860e+00, lose_min_cm061_v=1.67342, prech_cm061_v=1.70986, tdec_cm061_ps=230.914, tq_cm061_ps=286.21, x_qn0=1.588783e-15, x_qp0=1.640020e-15, x_qnmax=7.042740e-15, x_qnmin=1.395478e-15, x_qpmax=7.281505e-15, x_qpmin=1.439383e-15, kick_cm061_fc=5.45396, x_qc0=2.343211e-16, x_qc1=2.183420e-14, x_e0=1.725978e-12, x_e1=2.562487e-12, x_s0=1.208844e-13, x_s1=2.749986e-13, e_dec_cm061_fj=836.509, cin_cm061_clk0_ff=6.99228, cin_cm061_clk1_ff=12.3632, trip_cm072_mv=-10.488, hyst_cm072_mv=-0.45, din_dip_cm072_mv=7.559, th_dip_cm072_mv=9.5208, din_pre_cm072_mv=0.1548, th_pre_cm072_mv=-1.58541, lose_min_cm084_v=1.65917, prech_cm084_v=1.70978, tdec_cm084_ps=149.917, tq_cm084_ps=203.243, kick_cm084_fc=8.01747, e_dec_cm084_fj=538.028, trip_cm084_mv=-8.982, hyst_cm084_mv=-0.45, din_dip_cm084_mv=11.3456, th_dip_cm084_mv=13.5816, din_pre_cm084_mv=0.1771, th_pre_cm084_mv=-1.40253, cin_cm084_clk0_ff=6.84372, cin_cm084_clk1_ff=13.5899, trip_cm097_mv=-5.442, hyst_cm097_mv=-0.55, din_dip_cm097_mv=15.3402, th_dip_cm097_mv=17.8799, din_pre_cm097_mv=0.2103, th_pre_cm097_mv=-1.17947, lose_min_cm107_v=1.64218, prech_cm107_v=1.70954, tdec_cm107_ps=151.987, tq_cm107_ps=207.27, kick_cm107_fc=10.1125, e_dec_cm107_fj=515.228, trip_cm107_mv=-2.255, hyst_cm107_mv=-0.55, din_dip_cm107_mv=18.357, th_dip_cm107_mv=21.014, din_pre_cm107_mv=0.247, th_pre_cm107_mv=-0.985394, cin_cm107_clk0_ff=6.72638, cin_cm107_clk1_ff=14.166, trip_cm114_mv=0.045, hyst_cm114_mv=-0.75, din_dip_cm114_mv=20.391, th_dip_cm114_mv=23.091, din_pre_cm114_mv=0.28, th_pre_cm114_mv=-0.837255, tdec_ps=230.914, tq_ps=286.21, trip_move_mv=10.533, cin_ff=14.166, kick_fc=10.1125, kick_din_fc=9.77359, clk_ff=12.7513, e_dec_fj=836.509, e_sr_fj=154.765
   - row slicer_trip_cm missed: 10.533 mV (at most 4) at ss_rclow temp=105.0
-- **dly_line** (ok, 99 CPU s, 98 s):
+- **dly_line** (ok, 83 CPU s, 83 s):
   - range_ps=2872.9, step_ps=24.1, min_step_ps=20.8, duty_err_ps=2.9, gate_width_err_ps=2.6, quiet_max_v=0.002, power_mw=1.031, delay0_ps=955.9
 - **offset** (ok, 52 CPU s, 52 s):
   - vref_code=45, din_lo_v=0.565656, din_hi_v=1.14, din_mid_v=0.852828, vref_v=0.853575, vref_cal=0.853575, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.853575, res_c1_s0=3.569, res_c1_s1=3.569, res_c1_s2=3.569, res_c1_s3=3.569, res_c1_s4=3.547, res_c1_s5=3.547, res_c1_s6=3.547, res_c1_s7=3.547, res_c1=3.569, step_c1=0.2552, vref_c31=0.853575, res_c31_s0=1.992, before_s0=7.852, res_c31_s1=1.992, before_s1=7.852, res_c31_s2=1.992, before_s2=7.852, res_c31_s3=1.992, before_s3=7.852, res_c31_s4=1.989, before_s4=7.849, res_c31_s5=1.989, before_s5=7.849, res_c31_s6=1.989, before_s6=7.849, res_c31_s7=1.989, before_s7=7.849, res_c31=1.992, step_c31=0.2564, vref_c62=0.853575, res_c62_s0=0.12, res_c62_s1=0.12, res_c62_s2=0.12, res_c62_s3=0.12, res_c62_s4=0.11, res_c62_s5=0.11, res_c62_s6=0.11, res_c62_s7=0.11, res_c62=0.12, step_c62=6.12, step_mv=0.256, before_mv=7.852, residual_mv=3.569, cpu_min=0.86
 - **offset_design** (ok, 165 CPU s, 165 s):
   - vref_cal=0.806551, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806551, res_c1_s0=9.632, res_c1_s1=9.632, res_c1_s2=9.632, res_c1_s3=9.632, res_c1_s4=10.052, res_c1_s5=10.052, res_c1_s6=10.052, res_c1_s7=10.052, res_c1=10.052, step_c1=0, vref_c31=0.806551, res_c31_s0=6.64, before_s0=3.71, res_c31_s1=6.64, before_s1=3.71, res_c31_s2=6.64, before_s2=3.71, res_c31_s3=6.64, before_s3=3.71, res_c31_s4=6.64, before_s4=3.71, res_c31_s5=6.64, before_s5=3.71, res_c31_s6=6.64, before_s6=3.71, res_c31_s7=6.64, before_s7=3.71, res_c31=6.64, step_c31=0.2619, vref_c62=0.806551, res_c62_s0=0.07, res_c62_s1=0.07, res_c62_s2=0.07, res_c62_s3=0.07, res_c62_s4=0.073, res_c62_s5=0.073, res_c62_s6=0.073, res_c62_s7=0.073, res_c62=0.073, step_c62=0.4891, before_mv=3.71, residual_mv=10.052, cpu_min=2.72
-- **delay** (ok, 622 CPU s, 677 s):
-  - tpr=2.0945e-09..3.7043e-07, tpf=2.9278e-09..3.7126e-07, tc0=4.1406e-09..3.7535e-07, tc1=4.9756e-09..3.7618e-07, tmr=6.9004e-09..3.7462e-07, tmf=7.7307e-09..3.7544e-07, range_ps=2875.6, step_ps=24.378, step_code=2, min_step_ps=19, phase_err_ps=2, phase_err_code=48, phase_err_mean_ps=0.69592, delay0_ps=2046.1
-  - row dqs_delay_range met: 2875.6 ps (at least 520) at ss_rclow
-  - row dqs_delay_step met: 24.378 ps (at most 35) at ss_rclow
-  - row dqs_phase_error met: 2 ps (at most 37) at ss_rclow
+- **delay** (ok, 158 CPU s, 158 s):
+  - tpr=2.093963e-09, tpf=2.927294e-09, tc0=4.139478e-09, tc1=4.974241e-09, tmr=6.899206e-09, tmf=7.729466e-09, range_ps=2875.58, step_ps=24.435, step_code=2, min_step_ps=19.1, phase_err_ps=1.7, phase_err_code=48, phase_err_mean_ps=0.631242, delay0_ps=2045.52
+  - row dqs_delay_range met: 2875.58 ps (at least 520) at ss_rclow temp=105.0
+  - row dqs_delay_step met: 24.435 ps (at most 35) at ss_rclow temp=105.0
+  - row dqs_phase_error met: 1.7 ps (at most 37) at ss_rclow temp=105.0
 - **loop** (ok, 298 CPU s, 298 s):
   - din_high_v=1.14, din_low_v=0.565656, eye_mid_v=0.852828, vref_code=45, vref_v=0.85357, vref_op_err_late_mv=0.00328839, th_c1_op_late_mv=675.074, th_c62_op_late_mv=1032.4, th_op_err_late_mv=0.230215, pe_nom_late_ps=8.30986, th_drift_late_mv=1.85986, od_min_late_mv=10.5569, od_src_min_late_mv=20.3106, vref_op_err_early_mv=0.00328839, th_c1_op_early_mv=675.074, th_c62_op_early_mv=1032.4, th_op_err_early_mv=0.230215, pe_nom_early_ps=7.167, th_drift_early_mv=1.86712, od_min_early_mv=10.9525, od_src_min_early_mv=20.2886, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=625, loop_c1_early_ps=622, loop_c62_late_ps=598, loop_c62_early_ps=602, loop_c1_ps=625, loop_c62_ps=602, loop_late_ps=625, loop_early_ps=622, loop_ps=625, sq_ps=275, xbar_ps=153, tree_ps=209
   - row critical_loop met: 625 ps (at most 750) at ss_rclow temp=105.0
@@ -682,8 +679,8 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 ## ff_rchigh
 
-- **frontend** (ok, 1 CPU s, 2 s):
-  - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=5.8699195504e-01, cal_shunt_off_leak_na=1.0405010187e-03, odt_chord_045=5.3102973711e+01, odt_chord_085=5.3049057186e+01, ec_0p45=2.2144158224e+02, ec_0p55=2.1987099149e+02, ec_0p65=2.1876057342e+02, ec_0p75=2.1808526402e+02, ec_0p85=2.1783734513e+02, ec_0p95=2.1802629191e+02, ec_1p05=2.1868074119e+02, ec_1p15=2.1985319638e+02, ec_1p26=2.2184433421e+02, esd_c_ff_085=2.1783734513e+02, esd_c_min_ff=2.1783734513e+02, esd_c_max_ff=2.2184433421e+02, or_0p45=5.3216699163e+01, or_0p55=5.3186814174e+01, or_0p65=5.3157811111e+01, or_0p75=5.3129649816e+01, or_0p85=5.3102292815e+01, or_0p95=5.3075705140e+01, or_1p05=5.3049854178e+01, or_1p15=5.3024709547e+01, or_1p26=5.2997832602e+01, odt_r_085=5.3102292815e+01, odt_r_min=5.2997832602e+01, odt_r_max=5.3216699163e+01, odt_c_on_ff=2.4970134574e+01, odt_c_off_ff=7.7530647314e+02, sr_0p45=2.0354326445e+01, sr_0p55=2.1138402816e+01, sr_0p65=2.2048266357e+01, sr_0p75=2.3117345115e+01, sr_0p85=2.4391819579e+01, sr_0p95=2.5937399484e+01, sr_1p05=2.7850920651e+01, sr_1p15=3.0281319946e+01, sr_1p26=3.3844855667e+01, cal_ron_085=2.4391819579e+01, cal_ron_max=3.3844855667e+01, shunt_r_lo=3.0971986107e+01, shunt_r_mid=3.5974634396e+01, shunt_r_hi=4.3721605973e+01, cal_c_pad_ff=5.0038785723e+01, cal_c_off_ff=2.1440170791e+01, cal_c_loaded_ff=2.9690441750e+02, fe_c_total_ff=5.5713233359e+02, fe_r_total=5.3235618363e+01, cal_bw_min_ghz=2.1215470000e+01
+- **frontend** (ok, 1 CPU s, 1 s):
+  - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=5.8699195504e-01, cal_shunt_off_leak_na=1.0405010187e-03, odt_chord_045=5.3102973711e+01, odt_chord_085=5.3049057186e+01, ec_0p45=2.2144158224e+02, ec_0p55=2.1987099149e+02, ec_0p65=2.1876057342e+02, ec_0p75=2.1808526402e+02, ec_0p85=2.1783734513e+02, ec_0p95=2.1802629191e+02, ec_1p05=2.1868074119e+02, ec_1p15=2.1985319638e+02, ec_1p26=2.2184433421e+02, esd_c_ff_085=2.1783734513e+02, esd_c_min_ff=2.1783734513e+02, esd_c_max_ff=2.2184433421e+02, or_0p45=5.3216699163e+01, or_0p55=5.3186814174e+01, or_0p65=5.3157811111e+01, or_0p75=5.3129649816e+01, or_0p85=5.3102292815e+01, or_0p95=5.3075705140e+01, or_1p05=5.3049854178e+01, or_1p15=5.3024709547e+01, or_1p26=5.2997832602e+01, odt_r_085=5.3102292815e+01, odt_r_min=5.2997832602e+01, odt_r_max=5.3216699163e+01, odt_c_on_ff=2.4970134574e+01, odt_c_off_ff=7.7530647314e+02, sr_0p45=2.0354326445e+01, sr_0p55=2.1138402816e+01, sr_0p65=2.2048266357e+01, sr_0p75=2.3117345115e+01, sr_0p85=2.4391819579e+01, sr_0p95=2.5937399484e+01, sr_1p05=2.7850920651e+01, sr_1p15=3.0281319946e+01, sr_1p26=3.3844855667e+01, cal_ron_085=2.4391819579e+01, cal_ron_max=3.3844855667e+01, shunt_r_lo=3.0971986107e+01, shunt_r_mid=3.5974634396e+01, shunt_r_hi=4.3721605973e+01, cal_c_pad_ff=5.0038785723e+01, cal_c_off_ff=2.1440170791e+01, cal_c_loaded_ff=2.9690441750e+02, fe_c_total_ff=5.5713233359e+02, fe_r_total=5.3235618363e+01, bw_0p45=3.447976e+10, bw_0p55=3.335296e+10, bw_0p65=3.208917e+10, bw_0p75=2.911969e+10, bw_0p85=2.762453e+10, bw_0p95=2.599875e+10, bw_1p05=2.566816e+10, bw_1p15=2.229323e+10, bw_1p26=2.121547e+10, cal_bw_min_ghz=2.1215470000e+01
   - row odt_termination met: 53.10229 ohm (at least 40, at most 57) at ff_rchigh temp=-40.0
   - row odt_termination_cold met: 53.10229 ohm (at least 40, at most 57) at ff_rchigh temp=-40.0
 - **bgr** (missed: bgr_ibias_min, 1 CPU s, 1 s):
@@ -691,50 +688,50 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row bgr_vbg met: -0.41378 % (at least -1, at most 1) at ff_rchigh temp=-40.0
   - row bgr_ibias_min missed: 6.823452 uA (at least 9) at ff_rchigh temp=-40.0
   - row bgr_ibias_max met: 6.823452 uA (at most 11) at ff_rchigh temp=-40.0
-- **vref** (ok, 3 CPU s, 3 s):
-  - vref_frac_00=0.579999, vref_mv_00=730.799, vref_frac_01=0.583749, vref_mv_01=735.524, vref_frac_02=0.587499, vref_mv_02=740.248, vref_frac_03=0.591249, vref_mv_03=744.973, vref_frac_04=0.594999, vref_mv_04=749.698, vref_frac_05=0.598749, vref_mv_05=754.423, vref_frac_06=0.602499, vref_mv_06=759.149, vref_frac_07=0.606249, vref_mv_07=763.873, vref_frac_08=0.609999, vref_mv_08=768.598, vref_frac_09=0.613749, vref_mv_09=773.323, vref_frac_10=0.617499, vref_mv_10=778.049, vref_frac_11=0.621249, vref_mv_11=782.773, vref_frac_12=0.624999, vref_mv_12=787.498, vref_frac_13=0.628749, vref_mv_13=792.223, vref_frac_14=0.632499, vref_mv_14=796.948, vref_frac_15=0.636249, vref_mv_15=801.673, vref_frac_16=0.639999, vref_mv_16=806.398, vref_frac_17=0.643749, vref_mv_17=811.123, vref_frac_18=0.647499, vref_mv_18=815.848, vref_frac_19=0.651249, vref_mv_19=820.573, vref_frac_20=0.654999, vref_mv_20=825.298, vref_frac_21=0.658749, vref_mv_21=830.023, vref_frac_22=0.662499, vref_mv_22=834.748, vref_frac_23=0.666249, vref_mv_23=839.473, vref_frac_24=0.669999, vref_mv_24=844.198, vref_frac_25=0.673749, vref_mv_25=848.923, vref_frac_26=0.677499, vref_mv_26=853.648, vref_frac_27=0.681249, vref_mv_27=858.373, vref_frac_28=0.684999, vref_mv_28=863.098, vref_frac_29=0.688749, vref_mv_29=867.823, vref_frac_30=0.692499, vref_mv_30=872.548, vref_frac_31=0.696249, vref_mv_31=877.273, vref_frac_32=0.699999, vref_mv_32=881.998, vref_frac_33=0.703749, vref_mv_33=886.723, vref_frac_34=0.707499, vref_mv_34=891.448, vref_frac_35=0.711249, vref_mv_35=896.173, vref_frac_36=0.714999, vref_mv_36=900.898, vref_frac_37=0.718749, vref_mv_37=905.623, vref_frac_38=0.722499, vref_mv_38=910.348, vref_frac_39=0.726249, vref_mv_39=915.073, vref_frac_40=0.729999, vref_mv_40=919.798, vref_frac_41=0.733749, vref_mv_41=924.523, vref_frac_42=0.737499, vref_mv_42=929.248, vref_frac_43=0.741249, vref_mv_43=933.973, vref_frac_44=0.744999, vref_mv_44=938.698, vref_frac_45=0.748749, vref_mv_45=943.423, vref_frac_46=0.752499, vref_mv_46=948.148, vref_frac_47=0.756249, vref_mv_47=952.873, vref_frac_48=0.759999, vref_mv_48=957.598, vref_frac_49=0.763749, vref_mv_49=962.323, vref_frac_50=0.767499, vref_mv_50=967.048, vref_frac_51=0.771249, vref_mv_51=971.773, vref_frac_52=0.774999, vref_mv_52=976.498, vref_frac_53=0.778749, vref_mv_53=981.223, vref_frac_54=0.782499, vref_mv_54=985.948, vref_frac_55=0.786249, vref_mv_55=990.673, vref_frac_56=0.789999, vref_mv_56=995.399, vref_frac_57=0.793749, vref_mv_57=1000.12, vref_frac_58=0.797499, vref_mv_58=1004.85, vref_frac_59=0.801249, vref_mv_59=1009.57, vref_frac_60=0.804999, vref_mv_60=1014.3, vref_frac_61=0.808749, vref_mv_61=1019.02, vref_frac_62=0.812499, vref_mv_62=1023.75, vref_frac_63=0.816249, vref_mv_63=1028.47, frac_code0=5.7999884266e-01, frac_code63=8.1624891740e-01, frac_reset=7.0749866244e-01, step_lsb_min=9.9996485344e-01, step_lsb_max=1.0000299724e+00, step_err_max_pct=3.5146564436e-03, step_mv_min=4.7248339325e+00, step_mv_max=4.7251416198e+00, level_err_max_lsb=3.6254990715e-04, string_ua=8.2819146650e+00, string_uw=1.0435212478e+01, rout_kohm=4.3896593189e+01
-- **dqs_rx** (ok, 7 CPU s, 6 s):
+- **vref** (ok, 9 CPU s, 9 s):
+  - vref_frac_00=0.579998, vref_mv_00=730.797, vref_frac_01=0.583747, vref_mv_01=735.522, vref_frac_02=0.587497, vref_mv_02=740.247, vref_frac_03=0.591247, vref_mv_03=744.972, vref_frac_04=0.594997, vref_mv_04=749.697, vref_frac_05=0.598747, vref_mv_05=754.422, vref_frac_06=0.602497, vref_mv_06=759.147, vref_frac_07=0.606247, vref_mv_07=763.872, vref_frac_08=0.609997, vref_mv_08=768.597, vref_frac_09=0.613747, vref_mv_09=773.322, vref_frac_10=0.617497, vref_mv_10=778.047, vref_frac_11=0.621247, vref_mv_11=782.772, vref_frac_12=0.624997, vref_mv_12=787.497, vref_frac_13=0.628747, vref_mv_13=792.222, vref_frac_14=0.632497, vref_mv_14=796.947, vref_frac_15=0.636247, vref_mv_15=801.672, vref_frac_16=0.639997, vref_mv_16=806.397, vref_frac_17=0.643747, vref_mv_17=811.122, vref_frac_18=0.647497, vref_mv_18=815.847, vref_frac_19=0.651247, vref_mv_19=820.572, vref_frac_20=0.654997, vref_mv_20=825.297, vref_frac_21=0.658747, vref_mv_21=830.022, vref_frac_22=0.662497, vref_mv_22=834.747, vref_frac_23=0.666247, vref_mv_23=839.472, vref_frac_24=0.669997, vref_mv_24=844.197, vref_frac_25=0.673747, vref_mv_25=848.922, vref_frac_26=0.677497, vref_mv_26=853.647, vref_frac_27=0.681247, vref_mv_27=858.372, vref_frac_28=0.684997, vref_mv_28=863.097, vref_frac_29=0.688747, vref_mv_29=867.822, vref_frac_30=0.692497, vref_mv_30=872.547, vref_frac_31=0.696247, vref_mv_31=877.272, vref_frac_32=0.699997, vref_mv_32=881.997, vref_frac_33=0.703747, vref_mv_33=886.722, vref_frac_34=0.707498, vref_mv_34=891.447, vref_frac_35=0.711248, vref_mv_35=896.172, vref_frac_36=0.714998, vref_mv_36=900.897, vref_frac_37=0.718748, vref_mv_37=905.622, vref_frac_38=0.722498, vref_mv_38=910.347, vref_frac_39=0.726248, vref_mv_39=915.072, vref_frac_40=0.729998, vref_mv_40=919.797, vref_frac_41=0.733748, vref_mv_41=924.522, vref_frac_42=0.737498, vref_mv_42=929.247, vref_frac_43=0.741248, vref_mv_43=933.972, vref_frac_44=0.744998, vref_mv_44=938.697, vref_frac_45=0.748748, vref_mv_45=943.422, vref_frac_46=0.752498, vref_mv_46=948.147, vref_frac_47=0.756248, vref_mv_47=952.872, vref_frac_48=0.759998, vref_mv_48=957.597, vref_frac_49=0.763748, vref_mv_49=962.322, vref_frac_50=0.767498, vref_mv_50=967.047, vref_frac_51=0.771248, vref_mv_51=971.772, vref_frac_52=0.774998, vref_mv_52=976.497, vref_frac_53=0.778748, vref_mv_53=981.222, vref_frac_54=0.782498, vref_mv_54=985.947, vref_frac_55=0.786248, vref_mv_55=990.672, vref_frac_56=0.789998, vref_mv_56=995.397, vref_frac_57=0.793748, vref_mv_57=1000.12, vref_frac_58=0.797498, vref_mv_58=1004.85, vref_frac_59=0.801248, vref_mv_59=1009.57, vref_frac_60=0.804998, vref_mv_60=1014.3, vref_frac_61=0.808748, vref_mv_61=1019.02, vref_frac_62=0.812498, vref_mv_62=1023.75, vref_frac_63=0.816248, vref_mv_63=1028.47, frac_code0=5.7999750077e-01, frac_code63=8.1624816675e-01, frac_reset=7.0749750721e-01, step_lsb_min=9.9999506099e-01, step_lsb_max=1.0000244464e+00, step_err_max_pct=2.4446405057e-03, step_mv_min=4.7249766632e+00, step_mv_max=4.7251155093e+00, level_err_max_lsb=7.1253623585e-04, string_ua=8.2819542424e+00, string_uw=1.0435262345e+01, rout_kohm=4.3896589462e+01
+- **dqs_rx** (ok, 3 CPU s, 3 s):
   - r1=1.73625e-08, f1a=1.81912e-08, f1b=1.98583e-08, duty_small_ps=-4.68933e+00, delay_ps=6.95874e+02, r2=3.39973e-08, f2a=3.48262e-08, f2b=3.64932e-08, duty_large_ps=-4.45114e+00, duty_err_ps=4.68933e+00, parked_max_v=5.369563e-08, parked_min_v=5.354908e-08, tu=7.59468e-08, td=9.59669e-08, trip_up_mv=2.37873e+01, trip_dn_mv=-2.38678e+01, hyst_mv=4.76550e+01, tu2=1.15702e-07, td2=1.35656e-07, hyst_parked_mv=4.54310e+01, en_low_max_v=2.524757e-05, iavg=-1.075780e-03, power_mw=2.03322e+00
-- **clkgen** (ok, 8 CPU s, 8 s):
+- **clkgen** (ok, 5 CPU s, 5 s):
   - tin_r=3.21427e-08, tin_f=3.29809e-08, t0r=3.23401e-08, t0f=3.31754e-08, t1f=3.23375e-08, t1r=3.31793e-08, skew_rise_ps=2.62592e+00, skew_fall_ps=-3.91241e+00, duty0_err_ps=-2.89697e+00, duty1_err_ps=3.64137e+00, phase_err_ps=1.01544e+00, delay_ps=1.97397e+02, e0r=3.778048e-11, e0f=2.936028e-11, e1r=3.747417e-11, e1f=2.976721e-11, edge_ps=3.77805e+01, c150a=3.17430e-08, c150b=3.84097e-08, c150f1=3.50565e-08, c150f2=4.17232e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.31351e+03, k1x=3.15126e-08, c150_delay_ps=2.30378e+02, rst_max_v=2.666833e-05, k1a=1.81793e-08, c1a=1.84093e-08, k1b=5.65126e-08, c1b=5.67430e-08, realign_ps=2.30367e+02, iavg=-6.204528e-04, power_mw=1.17266e+00
 - **srlatch** (ok, 8 CPU s, 8 s):
   - x_tr=2.937601e-11, x_ts=3.067425e-11, x_h1=1.789805e+00, x_h3=6.991451e-02, x_e1=5.068355e-14, x_e4=4.317997e-13, tset_cm061_ps=30.6743, treset_cm061_ps=29.376, hold_cm061_mv=100.195, tset_cm084_ps=30.9035, treset_cm084_ps=29.6061, hold_cm084_mv=98.16, tset_cm107_ps=33.1509, treset_cm107_ps=31.7658, hold_cm107_mv=86.597, cin_sb_q0_ff=10.3324, cin_rb_q0_ff=10.3323, cin_sb_q1_ff=10.3324, cin_rb_q1_ff=10.3323, tset_ps=33.1509, treset_ps=31.7658, hold_mv=100.195, load_diff_ff=0.000100832, e_sr_fj=95.3586
-- **xbar_design** (ok, 21 CPU s, 21 s):
+- **xbar_design** (ok, 16 CPU s, 16 s):
   - failures=0, missed=0, tpd_ps=89, tset_ps=178, cin_s_ff=23.1425
-- **bgr_ramp** (ok, 5 CPU s, 6 s):
+- **bgr_ramp** (ok, 8 CPU s, 7 s):
   - vbg_us=2.3916685844e+01, ibias_dac_us=2.2216685844e+01, ibias_dqs_us=2.2216685844e+01, start_us=2.3916685844e+01, started=1.0000000000e+00, vbg_end_v=1.1950346398e+00, ibias_end_ua=6.8234524903e+00, start_slow_us=6.9766668584e+02, started_slow=1.0000000000e+00
   - row bgr_startup met: 23.91669 us (at most 50) at ff_rchigh temp=-40.0
   - row bgr_startup_slow met: 697.6667 us (at most 1050) at ff_rchigh temp=-40.0
-- **rdac6** (ok, 22 CPU s, 22 s):
+- **rdac6** (ok, 18 CPU s, 17 s):
   - vo=5.154100e-01, ih=7.635004e-13, il=1.804276e-11, range_vref070_mv=184.589, step_vref070_mv=5.8612, dnl_vref070_pct=0.127716, range_vref084_mv=184.59, step_vref084_mv=5.8615, dnl_vref084_pct=0.175768, range_vref098_mv=184.59, step_vref098_mv=5.865, dnl_vref098_pct=0.261092, x_ts=5.499987e-06, range_mv=184.589, step_mv=5.865, step_min_mv=5.8447, dnl_pct=0.261092, fs_err_pct=0.000270871, i_vhi_ua=0.255492, i_vlo_ua=0.255505, settle_us=5.39999
-- **loop_design** (ok, 18 CPU s, 18 s):
+- **loop_design** (ok, 30 CPU s, 29 s):
   - failures=0, loop_missed=0, loop_ps=512, loop50_ps=483, path_ps=202, p_xbar_uw=104.925, p_muxtree_uw=76.4023
-- **demux4_design** (ok, 23 CPU s, 23 s):
+- **demux4_design** (ok, 19 CPU s, 19 s):
   - failures=0, missed=0, tcq_ps=256, hold_mv=4.31813, p_demux4_uw=76.8748, cin_d_ff=3.27797
-- **settle** (ok, 35 CPU s, 35 s):
-  - dac_fs_up_us=9.8788200000e+00, dac_fs_dn_us=9.8860200000e+00, dac_32_16_us=7.2789190000e+00, dac_16_24_us=6.4569230000e+00, dac_us=9.8860200000e+00, vref_dac_us=9.7827500000e+00, cal_us=1.6756400000e+00
-  - row settle_dac met: 9.88602 us (at most 16) at ff_rchigh temp=-40.0
-  - row settle_vref_dac met: 9.78275 us (at most 16) at ff_rchigh temp=-40.0
-  - row settle_cal met: 1.67564 us (at most 16) at ff_rchigh temp=-40.0
-  - row settle_vref_dac_cold met: 9.78275 us (at most 16) at ff_rchigh temp=-40.0
-- **dac** (ok, 59 CPU s, 59 s):
-  - vref_vr34_v=0.89145, vref_var_vr34_uv=5.651e-07, range_vr34_mv=184.06, step_vr34_mv=5.881, step_min_vr34_mv=5.8118, lsb_vr34_mv=5.8455, full_scale_vr34_mv=374.11, fs_err_vr34_pct=-0.2478, centring_vr34_mv=0.081114, dnl_vr34_pct=0.60732, i_dacref_vr34_ua=52.251, vbg_vr34_v=1.1974, vref_vr00_v=0.7308, range_vr00_mv=183.99, full_scale_vr00_mv=374.1, fs_err_vr00_pct=-0.25028, centring_vr00_mv=0.1515, i_dacref_vr00_ua=51.27, vref_vr63_v=1.0285, range_vr63_mv=184.12, full_scale_vr63_mv=374.11, fs_err_vr63_pct=-0.2473, centring_vr63_mv=0.02, i_dacref_vr63_ua=52.039, range_mv=183.99, step_mv=5.881, step_min_mv=5.8118, lsb_mv=5.8455, full_scale_mv=374.1, fs_err_pct=-0.25028 and 5 more
-  - row dac_range met: 183.988 mV (at least 180) at ff_rchigh
-  - row dac_step met: 5.88098 mV (at most 6) at ff_rchigh
+- **settle** (ok, 42 CPU s, 42 s):
+  - ta=1.087518e-05, tb=1.088228e-05, tc=8.274378e-06, td=7.452098e-06, te=1.077003e-05, tf=1.011467e-05, tg=2.506858e-06, tgv=2.520713e-06, dac_fs_up_us=9.8751800000e+00, dac_fs_dn_us=9.8822800000e+00, dac_32_16_us=7.2743780000e+00, dac_16_24_us=6.4520980000e+00, dac_us=9.8822800000e+00, vref_dac_us=9.7700300000e+00, cal_us=1.5207130000e+00
+  - row settle_dac met: 9.88228 us (at most 16) at ff_rchigh temp=-40.0
+  - row settle_vref_dac met: 9.77003 us (at most 16) at ff_rchigh temp=-40.0
+  - row settle_cal met: 1.520713 us (at most 16) at ff_rchigh temp=-40.0
+  - row settle_vref_dac_cold met: 9.77003 us (at most 16) at ff_rchigh temp=-40.0
+- **dac** (ok, 256 CPU s, 256 s):
+  - vref_vr34_v=0.891447, vref_var_vr34_uv=4.65616E-06, range_vr34_mv=183.689, step_vr34_mv=5.86922, step_min_vr34_mv=5.79997, lsb_vr34_mv=5.83366, full_scale_vr34_mv=373.354, fs_err_vr34_pct=-0.449475, centring_vr34_mv=0.0798953, dnl_vr34_pct=0.609629, i_dacref_vr34_ua=51.9277, vbg_vr34_v=1.19503, vref_vr00_v=0.730797, range_vr00_mv=183.617, full_scale_vr00_mv=373.346, fs_err_vr00_pct=-0.451812, centring_vr00_mv=0.151, i_dacref_vr00_ua=50.9492, vref_vr63_v=1.02847, range_vr63_mv=183.747, full_scale_vr63_mv=373.361, fs_err_vr63_pct=-0.447749, centring_vr63_mv=0.025, i_dacref_vr63_ua=51.7171, range_mv=183.617, step_mv=5.86922, step_min_mv=5.79997, lsb_mv=5.83366, full_scale_mv=373.346, fs_err_pct=-0.451812, centring_mv=0.151, dnl_pct=0.609629, i_dacref_ua=51.9277, vbg_v=1.19503, cpu_min=4.26
+  - row dac_range met: 183.617 mV (at least 180) at ff_rchigh temp=-40.0
+  - row dac_step met: 5.86922 mV (at most 6) at ff_rchigh temp=-40.0
 - **strongarm** (missed: slicer_trip_cm, 66 CPU s, 66 s):
   - x_dn=1.405206e-06, x_dp=1.890010e+00, x_din0=5.997958e-01, x_th0=5.997470e-01, x_dinmin=5.942990e-01, x_thmin=5.933129e-01, trip_cm060_mv=-8.37, hyst_cm060_mv=-0.35, din_dip_cm060_mv=5.5208, th_dip_cm060_mv=6.8923, din_pre_cm060_mv=-0.2045, th_pre_cm060_mv=-0.170639, x_tdn=1.418517e-10, x_tdp=1.418452e-10, x_tqr=1.768968e-10, x_tqf=1.754511e-10, x_lp=1.845847e+00, x_ln=1.849374e+00, x_pp=1.890000e+00, x_pn=1.889969e+00, lose_min_cm061_v=1.84585, prech_cm061_v=1.88997, tdec_cm061_ps=141.852, tq_cm061_ps=176.897, x_qn0=1.246975e-15, x_qp0=1.296232e-15, x_qnmax=7.795753e-15, x_qnmin=1.025544e-15, x_qpmax=7.585650e-15, x_qpmin=1.068106e-15, kick_cm061_fc=6.54878, x_qc0=2.070395e-16, x_qc1=2.480658e-14, x_e0=1.956868e-12, x_e1=2.919210e-12, x_s0=1.418351e-13, x_s1=3.247090e-13, e_dec_cm061_fj=962.342, cin_cm061_clk0_ff=7.06504, cin_cm061_clk1_ff=12.7415, trip_cm072_mv=-7.568, hyst_cm072_mv=-0.35, din_dip_cm072_mv=8.662, th_dip_cm072_mv=13.1352, din_pre_cm072_mv=0.0483, th_pre_cm072_mv=0.224266, lose_min_cm084_v=1.82581, prech_cm084_v=1.88997, tdec_cm084_ps=93.7536, tq_cm084_ps=128.045, kick_cm084_fc=8.61058, e_dec_cm084_fj=596.438, trip_cm084_mv=-4.415, hyst_cm084_mv=-0.25, din_dip_cm084_mv=11.883, th_dip_cm084_mv=19.7914, din_pre_cm084_mv=0.051, th_pre_cm084_mv=0.521195, cin_cm084_clk0_ff=6.90427, cin_cm084_clk1_ff=14.3225, trip_cm097_mv=0.291, hyst_cm097_mv=-0.25, din_dip_cm097_mv=14.7329, th_dip_cm097_mv=28.8294, din_pre_cm097_mv=0.0549, th_pre_cm097_mv=0.861855, lose_min_cm107_v=1.78915, prech_cm107_v=1.88996, tdec_cm107_ps=101.257, tq_cm107_ps=138.155, kick_cm107_fc=10.8426, e_dec_cm107_fj=584.093, trip_cm107_mv=3.735, hyst_cm107_mv=-0.15, din_dip_cm107_mv=16.488, th_dip_cm107_mv=34.669, din_pre_cm107_mv=0.059, th_pre_cm107_mv=1.13925, cin_cm107_clk0_ff=6.77566, cin_cm107_clk1_ff=14.7825, trip_cm114_mv=5.785, hyst_cm114_mv=-0.25, din_dip_cm114_mv=19.007, th_dip_cm114_mv=37.749, din_pre_cm114_mv=0.062, th_pre_cm114_mv=1.34616, tdec_ps=141.852, tq_ps=176.897, trip_move_mv=14.155, cin_ff=14.7825, kick_fc=10.8426, kick_din_fc=10.5291, clk_ff=13.2102, e_dec_fj=962.342, e_sr_fj=182.941
   - row slicer_trip_cm missed: 14.155 mV (at most 4) at ff_rchigh temp=-40.0
-- **dly_line** (ok, 119 CPU s, 118 s):
+- **dly_line** (ok, 94 CPU s, 94 s):
   - range_ps=1607.0, step_ps=14.0, min_step_ps=8.8, duty_err_ps=4.3, gate_width_err_ps=4.2, quiet_max_v=0.000, power_mw=1.178, delay0_ps=521.4
 - **offset** (ok, 75 CPU s, 75 s):
   - vref_code=38, din_lo_v=0.563137, din_hi_v=1.26, din_mid_v=0.911569, vref_v=0.910348, vref_cal=0.910348, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.910348, res_c1_s0=6.338, res_c1_s1=6.338, res_c1_s2=6.338, res_c1_s3=6.338, res_c1_s4=6.341, res_c1_s5=6.341, res_c1_s6=6.341, res_c1_s7=6.341, res_c1=6.341, step_c1=0.2548, vref_c31=0.910348, res_c31_s0=1.571, before_s0=1.571, res_c31_s1=1.571, before_s1=1.571, res_c31_s2=1.571, before_s2=1.571, res_c31_s3=1.571, before_s3=1.571, res_c31_s4=1.572, before_s4=1.572, res_c31_s5=1.572, before_s5=1.572, res_c31_s6=1.572, before_s6=1.572, res_c31_s7=1.572, before_s7=1.572, res_c31=1.572, step_c31=0.2512, vref_c62=0.910348, res_c62_s0=0.04, res_c62_s1=0.04, res_c62_s2=0.04, res_c62_s3=0.04, res_c62_s4=0.03, res_c62_s5=0.03, res_c62_s6=0.03, res_c62_s7=0.03, res_c62=0.04, step_c62=11.498, step_mv=0.255, before_mv=1.572, residual_mv=6.341, cpu_min=1.24
 - **offset_design** (ok, 254 CPU s, 255 s):
   - vref_cal=0.891448, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.891448, res_c1_s0=6.599, res_c1_s1=6.599, res_c1_s2=6.599, res_c1_s3=6.599, res_c1_s4=6.605, res_c1_s5=6.605, res_c1_s6=6.605, res_c1_s7=6.605, res_c1=6.605, step_c1=0.259, vref_c31=0.891448, res_c31_s0=2.057, before_s0=0.873, res_c31_s1=2.057, before_s1=0.873, res_c31_s2=2.057, before_s2=0.873, res_c31_s3=2.057, before_s3=0.873, res_c31_s4=2.052, before_s4=0.878, res_c31_s5=2.052, before_s5=0.878, res_c31_s6=2.052, before_s6=0.878, res_c31_s7=2.052, before_s7=0.878, res_c31=2.057, step_c31=0.2515, vref_c62=0.891448, res_c62_s0=3.8, res_c62_s1=3.8, res_c62_s2=3.8, res_c62_s3=3.8, res_c62_s4=3.8, res_c62_s5=3.8, res_c62_s6=3.8, res_c62_s7=3.8, res_c62=3.8, step_c62=0.5, before_mv=0.878, residual_mv=6.605, cpu_min=4.21
-- **delay** (ok, 635 CPU s, 852 s):
-  - tpr=2.0927e-09..3.7209e-07, tpf=2.926e-09..3.7293e-07, tc0=3.5074e-09..3.7511e-07, tc1=4.3389e-09..3.7595e-07, tmr=8.165e-09..3.7468e-07, tmf=7.3289e-09..3.7551e-07, range_ps=1604.8, step_ps=14.5, step_code=57, min_step_ps=8.49, phase_err_ps=3.4, phase_err_code=89, phase_err_mean_ps=-1.6403, delay0_ps=1414.7
-  - row dqs_delay_range met: 1604.83 ps (at least 520) at ff_rchigh
-  - row dqs_delay_step met: 14.5 ps (at most 35) at ff_rchigh
-  - row dqs_phase_error met: 3.4 ps (at most 37) at ff_rchigh
+- **delay** (ok, 184 CPU s, 184 s):
+  - tpr=2.092540e-09, tpf=2.925873e-09, tc0=3.507243e-09, tc1=4.338835e-09, tmr=8.164913e-09, tmf=7.328814e-09, range_ps=1604.8, step_ps=14.6, step_code=57, min_step_ps=8.49, phase_err_ps=3.4, phase_err_code=89, phase_err_mean_ps=-1.62452, delay0_ps=1414.7
+  - row dqs_delay_range met: 1604.8 ps (at least 520) at ff_rchigh temp=-40.0
+  - row dqs_delay_step met: 14.6 ps (at most 35) at ff_rchigh temp=-40.0
+  - row dqs_phase_error met: 3.4 ps (at most 37) at ff_rchigh temp=-40.0
 - **loop** (ok, 367 CPU s, 366 s):
   - din_high_v=1.26, din_low_v=0.563137, eye_mid_v=0.911569, vref_code=38, vref_v=0.910348, vref_op_err_late_mv=0.000206452, th_c1_op_late_mv=732.175, th_c62_op_late_mv=1088.67, th_op_err_late_mv=0.556907, pe_nom_late_ps=5.95271, th_drift_late_mv=1.03189, od_min_late_mv=6.46111, od_src_min_late_mv=20.2767, vref_op_err_early_mv=0.000206452, th_c1_op_early_mv=732.175, th_c62_op_early_mv=1088.67, th_op_err_early_mv=0.556907, pe_nom_early_ps=7.167, th_drift_early_mv=1.04556, od_min_early_mv=6.4495, od_src_min_early_mv=20.2858, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=345, loop_c1_early_ps=348, loop_c62_late_ps=354, loop_c62_early_ps=352, loop_c1_ps=348, loop_c62_ps=354, loop_late_ps=354, loop_early_ps=352, loop_ps=354, sq_ps=156, xbar_ps=92, tree_ps=106
   - row critical_loop met: 354 ps (at most 750) at ff_rchigh temp=-40.0
@@ -752,58 +749,58 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## sf_hot
 
 - **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.1107953152e+03, cal_shunt_off_leak_na=2.9779685384e+00, odt_chord_045=5.6111730305e+01, odt_chord_085=5.6014992692e+01, ec_0p45=2.4144666621e+02, ec_0p55=2.4059825514e+02, ec_0p65=2.4051028361e+02, ec_0p75=2.4119514082e+02, ec_0p85=2.4271719703e+02, ec_0p95=2.4520810774e+02, ec_1p05=2.4890095387e+02, ec_1p15=2.5420325570e+02, ec_1p26=2.6280857574e+02, esd_c_ff_085=2.4271719703e+02, esd_c_min_ff=2.4051028361e+02, esd_c_max_ff=2.6280857574e+02, or_0p45=5.6287476680e+01, or_0p55=5.6233151835e+01, or_0p65=5.6180860585e+01, or_0p75=5.6130482590e+01, or_0p85=5.6081907286e+01, or_0p95=5.6035032918e+01, or_1p05=5.5989765695e+01, or_1p15=5.5944648381e+01, or_1p26=5.5884340888e+01, odt_r_085=5.6081907286e+01, odt_r_min=5.5884340888e+01, odt_r_max=5.6287476680e+01, odt_c_on_ff=3.1811996106e+01, odt_c_off_ff=9.2848465895e+02, sr_0p45=4.1440075151e+01, sr_0p55=4.3043363601e+01, sr_0p65=4.4851583785e+01, sr_0p75=4.6916808672e+01, sr_0p85=4.9310116754e+01, sr_0p95=5.2131332027e+01, sr_1p05=5.5525652061e+01, sr_1p15=5.9714138359e+01, sr_1p26=6.5673805957e+01, cal_ron_085=4.9310116754e+01, cal_ron_max=6.5673805957e+01, shunt_r_lo=5.8542079382e+01, shunt_r_mid=6.6593133212e+01, shunt_r_hi=7.8088536328e+01, cal_c_pad_ff=5.0930963225e+01, cal_c_off_ff=2.6291177403e+01, cal_c_loaded_ff=2.9070279001e+02, fe_c_total_ff=5.8447660486e+02, fe_r_total=5.6147227683e+01, cal_bw_min_ghz=1.1116160000e+01
+  - esd_up_v=2.3805731616e+00, esd_dn_v=-2.365730975e+00, cal_series_off_leak_na=4.1107953152e+03, cal_shunt_off_leak_na=2.9779685384e+00, odt_chord_045=5.6111730305e+01, odt_chord_085=5.6014992692e+01, ec_0p45=2.4144666621e+02, ec_0p55=2.4059825514e+02, ec_0p65=2.4051028361e+02, ec_0p75=2.4119514082e+02, ec_0p85=2.4271719703e+02, ec_0p95=2.4520810774e+02, ec_1p05=2.4890095387e+02, ec_1p15=2.5420325570e+02, ec_1p26=2.6280857574e+02, esd_c_ff_085=2.4271719703e+02, esd_c_min_ff=2.4051028361e+02, esd_c_max_ff=2.6280857574e+02, or_0p45=5.6287476680e+01, or_0p55=5.6233151835e+01, or_0p65=5.6180860585e+01, or_0p75=5.6130482590e+01, or_0p85=5.6081907286e+01, or_0p95=5.6035032918e+01, or_1p05=5.5989765695e+01, or_1p15=5.5944648381e+01, or_1p26=5.5884340888e+01, odt_r_085=5.6081907286e+01, odt_r_min=5.5884340888e+01, odt_r_max=5.6287476680e+01, odt_c_on_ff=3.1811996106e+01, odt_c_off_ff=9.2848465895e+02, sr_0p45=4.1440075151e+01, sr_0p55=4.3043363601e+01, sr_0p65=4.4851583785e+01, sr_0p75=4.6916808672e+01, sr_0p85=4.9310116754e+01, sr_0p95=5.2131332027e+01, sr_1p05=5.5525652061e+01, sr_1p15=5.9714138359e+01, sr_1p26=6.5673805957e+01, cal_ron_085=4.9310116754e+01, cal_ron_max=6.5673805957e+01, shunt_r_lo=5.8542079382e+01, shunt_r_mid=6.6593133212e+01, shunt_r_hi=7.8088536328e+01, cal_c_pad_ff=5.0930963225e+01, cal_c_off_ff=2.6291177403e+01, cal_c_loaded_ff=2.9070279001e+02, fe_c_total_ff=5.8447660486e+02, fe_r_total=5.6147227683e+01, bw_0p45=1.586959e+10, bw_0p55=1.549776e+10, bw_0p65=1.590884e+10, bw_0p75=1.529986e+10, bw_0p85=1.466387e+10, bw_0p95=1.388287e+10, bw_1p05=1.307075e+10, bw_1p15=1.218732e+10, bw_1p26=1.111616e+10, cal_bw_min_ghz=1.1116160000e+01
   - row odt_termination met: 56.08191 ohm (at least 40, at most 57) at sf_hot temp=105.0
   - row odt_termination_cold met: 56.08191 ohm (at least 40, at most 57) at sf_hot temp=105.0
-- **bgr** (ok, 1 CPU s, 2 s):
+- **bgr** (ok, 1 CPU s, 1 s):
   - vbg_v=1.1902779304e+00, vbg_err_pct=-8.101724662e-01, ibias_dac_ua=1.0667653613e+01, ibias_dqs_ua=1.0667653613e+01, ibias_min_ua=1.0667653613e+01, ibias_max_ua=1.0667653613e+01, idd_ua=5.3607973127e+01, power_uw=9.1669634048e+01, vbg_line_mv=1.0276176219e+00, ibias_line_pct=1.0093336982e-01
   - row bgr_vbg met: -0.8101725 % (at least -1, at most 1) at sf_hot temp=105.0
   - row bgr_ibias_min met: 10.66765 uA (at least 9) at sf_hot temp=105.0
   - row bgr_ibias_max met: 10.66765 uA (at most 11) at sf_hot temp=105.0
-- **vref** (ok, 4 CPU s, 4 s):
-  - vref_frac_00=0.580036, vref_mv_00=661.241, vref_frac_01=0.583776, vref_mv_01=665.505, vref_frac_02=0.587523, vref_mv_02=669.776, vref_frac_03=0.591267, vref_mv_03=674.044, vref_frac_04=0.595018, vref_mv_04=678.32, vref_frac_05=0.598763, vref_mv_05=682.59, vref_frac_06=0.602511, vref_mv_06=686.863, vref_frac_07=0.606258, vref_mv_07=691.134, vref_frac_08=0.61001, vref_mv_08=695.412, vref_frac_09=0.613758, vref_mv_09=699.684, vref_frac_10=0.617507, vref_mv_10=703.958, vref_frac_11=0.621255, vref_mv_11=708.231, vref_frac_12=0.625005, vref_mv_12=712.506, vref_frac_13=0.628754, vref_mv_13=716.78, vref_frac_14=0.632504, vref_mv_14=721.054, vref_frac_15=0.636253, vref_mv_15=725.328, vref_frac_16=0.640003, vref_mv_16=729.604, vref_frac_17=0.643753, vref_mv_17=733.878, vref_frac_18=0.647502, vref_mv_18=738.153, vref_frac_19=0.651252, vref_mv_19=742.427, vref_frac_20=0.655002, vref_mv_20=746.702, vref_frac_21=0.658751, vref_mv_21=750.977, vref_frac_22=0.662501, vref_mv_22=755.252, vref_frac_23=0.666251, vref_mv_23=759.526, vref_frac_24=0.670001, vref_mv_24=763.801, vref_frac_25=0.673751, vref_mv_25=768.076, vref_frac_26=0.677501, vref_mv_26=772.351, vref_frac_27=0.681251, vref_mv_27=776.626, vref_frac_28=0.685001, vref_mv_28=780.901, vref_frac_29=0.688751, vref_mv_29=785.176, vref_frac_30=0.692501, vref_mv_30=789.451, vref_frac_31=0.696251, vref_mv_31=793.726, vref_frac_32=0.7, vref_mv_32=798, vref_frac_33=0.70375, vref_mv_33=802.275, vref_frac_34=0.7075, vref_mv_34=806.55, vref_frac_35=0.71125, vref_mv_35=810.825, vref_frac_36=0.715, vref_mv_36=815.1, vref_frac_37=0.71875, vref_mv_37=819.375, vref_frac_38=0.722501, vref_mv_38=823.651, vref_frac_39=0.72625, vref_mv_39=827.925, vref_frac_40=0.73, vref_mv_40=832.2, vref_frac_41=0.73375, vref_mv_41=836.475, vref_frac_42=0.7375, vref_mv_42=840.75, vref_frac_43=0.74125, vref_mv_43=845.025, vref_frac_44=0.745, vref_mv_44=849.3, vref_frac_45=0.74875, vref_mv_45=853.575, vref_frac_46=0.7525, vref_mv_46=857.85, vref_frac_47=0.75625, vref_mv_47=862.125, vref_frac_48=0.76, vref_mv_48=866.4, vref_frac_49=0.76375, vref_mv_49=870.675, vref_frac_50=0.7675, vref_mv_50=874.95, vref_frac_51=0.77125, vref_mv_51=879.225, vref_frac_52=0.775, vref_mv_52=883.5, vref_frac_53=0.77875, vref_mv_53=887.775, vref_frac_54=0.7825, vref_mv_54=892.05, vref_frac_55=0.78625, vref_mv_55=896.325, vref_frac_56=0.79, vref_mv_56=900.6, vref_frac_57=0.79375, vref_mv_57=904.875, vref_frac_58=0.7975, vref_mv_58=909.15, vref_frac_59=0.80125, vref_mv_59=913.425, vref_frac_60=0.805, vref_mv_60=917.7, vref_frac_61=0.80875, vref_mv_61=921.975, vref_frac_62=0.8125, vref_mv_62=926.25, vref_frac_63=0.81625, vref_mv_63=930.525, frac_code0=5.8003557377e-01, frac_code63=8.1625003894e-01, frac_reset=7.0749997991e-01, step_lsb_min=9.9754397339e-01, step_lsb_max=1.0005302073e+00, step_err_max_pct=2.4560266058e-01, step_mv_min=4.2645004863e+00, step_mv_max=4.2772666362e+00, level_err_max_lsb=9.4863387464e-03, string_ua=7.2342159366e+00, string_uw=8.2470061677e+00, rout_kohm=5.6944398571e+01
-- **dqs_rx** (ok, 7 CPU s, 7 s):
+- **vref** (ok, 3 CPU s, 3 s):
+  - vref_frac_00=0.580007, vref_mv_00=661.207, vref_frac_01=0.583755, vref_mv_01=665.481, vref_frac_02=0.587505, vref_mv_02=669.755, vref_frac_03=0.591254, vref_mv_03=674.029, vref_frac_04=0.595003, vref_mv_04=678.303, vref_frac_05=0.598752, vref_mv_05=682.577, vref_frac_06=0.602502, vref_mv_06=686.852, vref_frac_07=0.606251, vref_mv_07=691.126, vref_frac_08=0.61, vref_mv_08=695.4, vref_frac_09=0.61375, vref_mv_09=699.675, vref_frac_10=0.617499, vref_mv_10=703.949, vref_frac_11=0.621249, vref_mv_11=708.224, vref_frac_12=0.624999, vref_mv_12=712.499, vref_frac_13=0.628749, vref_mv_13=716.774, vref_frac_14=0.632499, vref_mv_14=721.048, vref_frac_15=0.636248, vref_mv_15=725.323, vref_frac_16=0.639997, vref_mv_16=729.596, vref_frac_17=0.643747, vref_mv_17=733.871, vref_frac_18=0.647497, vref_mv_18=738.146, vref_frac_19=0.651247, vref_mv_19=742.421, vref_frac_20=0.654997, vref_mv_20=746.696, vref_frac_21=0.658747, vref_mv_21=750.972, vref_frac_22=0.662497, vref_mv_22=755.247, vref_frac_23=0.666247, vref_mv_23=759.522, vref_frac_24=0.669997, vref_mv_24=763.796, vref_frac_25=0.673747, vref_mv_25=768.072, vref_frac_26=0.677497, vref_mv_26=772.347, vref_frac_27=0.681247, vref_mv_27=776.622, vref_frac_28=0.684997, vref_mv_28=780.897, vref_frac_29=0.688747, vref_mv_29=785.172, vref_frac_30=0.692497, vref_mv_30=789.447, vref_frac_31=0.696247, vref_mv_31=793.722, vref_frac_32=0.699989, vref_mv_32=797.988, vref_frac_33=0.703741, vref_mv_33=802.265, vref_frac_34=0.707492, vref_mv_34=806.541, vref_frac_35=0.711243, vref_mv_35=810.817, vref_frac_36=0.714993, vref_mv_36=815.092, vref_frac_37=0.718744, vref_mv_37=819.368, vref_frac_38=0.722494, vref_mv_38=823.644, vref_frac_39=0.726245, vref_mv_39=827.92, vref_frac_40=0.729995, vref_mv_40=832.195, vref_frac_41=0.733745, vref_mv_41=836.47, vref_frac_42=0.737496, vref_mv_42=840.745, vref_frac_43=0.741246, vref_mv_43=845.021, vref_frac_44=0.744996, vref_mv_44=849.296, vref_frac_45=0.748747, vref_mv_45=853.571, vref_frac_46=0.752497, vref_mv_46=857.846, vref_frac_47=0.756247, vref_mv_47=862.122, vref_frac_48=0.759997, vref_mv_48=866.396, vref_frac_49=0.763747, vref_mv_49=870.671, vref_frac_50=0.767497, vref_mv_50=874.947, vref_frac_51=0.771247, vref_mv_51=879.222, vref_frac_52=0.774997, vref_mv_52=883.497, vref_frac_53=0.778747, vref_mv_53=887.772, vref_frac_54=0.782498, vref_mv_54=892.047, vref_frac_55=0.786248, vref_mv_55=896.322, vref_frac_56=0.789998, vref_mv_56=900.597, vref_frac_57=0.793748, vref_mv_57=904.872, vref_frac_58=0.797498, vref_mv_58=909.147, vref_frac_59=0.801248, vref_mv_59=913.423, vref_frac_60=0.804998, vref_mv_60=917.698, vref_frac_61=0.808748, vref_mv_61=921.973, vref_frac_62=0.812498, vref_mv_62=926.248, vref_frac_63=0.816248, vref_mv_63=930.523, frac_code0=5.8000650905e-01, frac_code63=8.1624816972e-01, frac_reset=7.0749179349e-01, step_lsb_min=9.9783953655e-01, step_lsb_max=1.0004921643e+00, step_err_max_pct=2.1604634539e-01, step_mv_min=4.2657640187e+00, step_mv_max=4.2771040025e+00, level_err_max_lsb=2.8907699916e-03, string_ua=7.2345160247e+00, string_uw=8.2473482682e+00, rout_kohm=5.6949000628e+01
+- **dqs_rx** (ok, 3 CPU s, 3 s):
   - r1=1.75146e-08, f1a=1.66760e-08, f1b=1.83428e-08, duty_small_ps=-5.09134e+00, delay_ps=8.47906e+02, r2=3.41451e-08, f2a=3.49731e-08, f2b=3.66400e-08, duty_large_ps=-5.31117e+00, duty_err_ps=5.31117e+00, parked_max_v=6.607108e-06, parked_min_v=6.607074e-06, tu=7.58438e-08, td=9.58457e-08, trip_up_mv=2.33753e+01, trip_dn_mv=-2.33828e+01, hyst_mv=4.67581e+01, tu2=1.15077e-07, td2=1.35117e-07, hyst_parked_mv=4.07767e+01, en_low_max_v=3.149196e-05, iavg=-1.050226e-03, power_mw=1.79589e+00
-- **clkgen** (ok, 8 CPU s, 9 s):
+- **clkgen** (ok, 5 CPU s, 5 s):
   - tin_r=3.21641e-08, tin_f=3.30025e-08, t0r=3.24402e-08, t0f=3.32802e-08, t1f=3.24427e-08, t1r=3.32796e-08, skew_rise_ps=-2.49507e+00, skew_fall_ps=5.77204e-01, duty0_err_ps=1.54946e+00, duty1_err_ps=-1.52282e+00, phase_err_ps=9.72254e-01, delay_ps=2.76122e+02, e0r=5.132735e-11, e0f=4.339589e-11, e1r=5.178016e-11, e1f=4.365338e-11, edge_ps=5.17802e+01, c150a=3.19304e-08, c150b=3.85971e-08, c150f1=3.52460e-08, c150f2=4.19127e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.31564e+03, k1x=3.16129e-08, c150_delay_ps=3.17463e+02, rst_max_v=2.570311e-05, k1a=1.82796e-08, c1a=1.85964e-08, k1b=5.66129e-08, c1b=5.69303e-08, realign_ps=3.17416e+02, iavg=-5.744217e-04, power_mw=9.82261e-01
 - **srlatch** (ok, 8 CPU s, 8 s):
   - x_tr=4.136843e-11, x_ts=4.040728e-11, x_h1=1.623087e+00, x_h3=6.972795e-02, x_e1=4.367087e-14, x_e4=3.618645e-13, tset_cm061_ps=40.4073, treset_cm061_ps=41.3684, hold_cm061_mv=86.913, tset_cm084_ps=41.8973, treset_cm084_ps=42.7971, hold_cm084_mv=79.778, tset_cm107_ps=44.4796, treset_cm107_ps=45.3287, hold_cm107_mv=71.472, cin_sb_q0_ff=10.247, cin_rb_q0_ff=10.0845, cin_sb_q1_ff=10.0837, cin_rb_q1_ff=10.2471, tset_ps=44.4796, treset_ps=45.3287, hold_mv=86.913, load_diff_ff=0.16336, e_sr_fj=79.5619
-- **xbar_design** (ok, 15 CPU s, 15 s):
+- **xbar_design** (ok, 23 CPU s, 24 s):
   - failures=0, missed=0, tpd_ps=123, tset_ps=266, cin_s_ff=23.0858
-- **bgr_ramp** (ok, 6 CPU s, 6 s):
+- **bgr_ramp** (ok, 4 CPU s, 4 s):
   - vbg_us=2.5775000000e+01, ibias_dac_us=2.2875000000e+01, ibias_dqs_us=2.2875000000e+01, start_us=2.5775000000e+01, started=1.0000000000e+00, vbg_end_v=1.1902779305e+00, ibias_end_ua=1.0667653611e+01, start_slow_us=8.2287500000e+02, started_slow=1.0000000000e+00
   - row bgr_startup met: 25.775 us (at most 50) at sf_hot temp=105.0
   - row bgr_startup_slow met: 822.875 us (at most 1050) at sf_hot temp=105.0
-- **rdac6** (ok, 15 CPU s, 15 s):
+- **rdac6** (ok, 25 CPU s, 25 s):
   - vo=5.154100e-01, ih=-7.958832e-11, il=-1.260231e-10, range_vref070_mv=184.588, step_vref070_mv=5.862, dnl_vref070_pct=0.292975, range_vref084_mv=184.59, step_vref084_mv=5.867, dnl_vref084_pct=0.404437, range_vref098_mv=184.59, step_vref098_mv=5.867, dnl_vref098_pct=0.464164, x_ts=5.880647e-06, range_mv=184.588, step_mv=5.867, step_min_mv=5.8328, dnl_pct=0.464164, fs_err_pct=0.000541741, i_vhi_ua=0.245445, i_vlo_ua=0.245233, settle_us=5.78065
-- **loop_design** (ok, 15 CPU s, 15 s):
+- **loop_design** (ok, 22 CPU s, 22 s):
   - failures=0, loop_missed=0, loop_ps=604, loop50_ps=564, path_ps=294, p_xbar_uw=93.4671, p_muxtree_uw=65.8327
-- **demux4_design** (ok, 16 CPU s, 17 s):
+- **demux4_design** (ok, 17 CPU s, 17 s):
   - failures=0, missed=0, tcq_ps=322, hold_mv=4.768, p_demux4_uw=63.5843, cin_d_ff=3.18551
-- **settle** (ok, 47 CPU s, 48 s):
-  - dac_fs_up_us=1.0502460000e+01, dac_fs_dn_us=1.0502260000e+01, dac_32_16_us=7.7363530000e+00, dac_16_24_us=6.8666860000e+00, dac_us=1.0502460000e+01, vref_dac_us=1.0178980000e+01, cal_us=1.9623220000e+00
-  - row settle_dac met: 10.50246 us (at most 16) at sf_hot temp=105.0
-  - row settle_vref_dac met: 10.17898 us (at most 16) at sf_hot temp=105.0
-  - row settle_cal met: 1.962322 us (at most 16) at sf_hot temp=105.0
-  - row settle_vref_dac_cold met: 10.17898 us (at most 16) at sf_hot temp=105.0
-- **dac** (ok, 61 CPU s, 61 s):
-  - vref_vr34_v=0.80655, vref_var_vr34_uv=1.0014e-07, range_vr34_mv=182.52, step_vr34_mv=5.8322, step_min_vr34_mv=5.7709, lsb_vr34_mv=5.8002, full_scale_vr34_mv=371.21, fs_err_vr34_pct=-1.0208, centring_vr34_mv=0.18849, dnl_vr34_pct=0.55147, i_dacref_vr34_ua=76.142, vbg_vr34_v=1.1879, vref_vr00_v=0.66124, range_vr00_mv=182.48, full_scale_vr00_mv=371.19, fs_err_vr00_pct=-1.0258, centring_vr00_mv=0.2265, i_dacref_vr00_ua=75.173, vref_vr63_v=0.93053, range_vr63_mv=182.55, full_scale_vr63_mv=371.21, fs_err_vr63_pct=-1.022, centring_vr63_mv=0.1525, i_dacref_vr63_ua=75.828, range_mv=182.48, step_mv=5.8322, step_min_mv=5.7709, lsb_mv=5.8002, full_scale_mv=371.19, fs_err_pct=-1.0258 and 5 more
-  - row dac_range met: 182.478 mV (at least 180) at sf_hot
-  - row dac_step met: 5.83217 mV (at most 6) at sf_hot
+- **settle** (ok, 54 CPU s, 54 s):
+  - ta=1.150633e-05, tb=1.150600e-05, tc=8.740056e-06, td=7.869991e-06, te=1.117693e-05, tf=1.051524e-05, tg=2.962063e-06, tgv=2.935850e-06, dac_fs_up_us=1.0506330000e+01, dac_fs_dn_us=1.0506000000e+01, dac_32_16_us=7.7400560000e+00, dac_16_24_us=6.8699910000e+00, dac_us=1.0506330000e+01, vref_dac_us=1.0176930000e+01, cal_us=1.9620630000e+00
+  - row settle_dac met: 10.50633 us (at most 16) at sf_hot temp=105.0
+  - row settle_vref_dac met: 10.17693 us (at most 16) at sf_hot temp=105.0
+  - row settle_cal met: 1.962063 us (at most 16) at sf_hot temp=105.0
+  - row settle_vref_dac_cold met: 10.17693 us (at most 16) at sf_hot temp=105.0
+- **dac** (ok, 27 CPU s, 27 s):
+  - vref_vr34_v=0.806541, vref_var_vr34_uv=2.93454E-06, range_vr34_mv=182.88, step_vr34_mv=5.84361, step_min_vr34_mv=5.78234, lsb_vr34_mv=5.81164, full_scale_vr34_mv=371.945, fs_err_vr34_pct=-0.825274, centring_vr34_mv=0.189248, dnl_vr34_pct=0.550083, i_dacref_vr34_ua=76.4343, vbg_vr34_v=1.19028, vref_vr00_v=0.661207, range_vr00_mv=182.838, full_scale_vr00_mv=371.926, fs_err_vr00_pct=-0.830218, centring_vr00_mv=0.228, i_dacref_vr00_ua=75.4627, vref_vr63_v=0.930523, range_vr63_mv=182.912, full_scale_vr63_mv=371.941, fs_err_vr63_pct=-0.826426, centring_vr63_mv=0.153, i_dacref_vr63_ua=76.1183, range_mv=182.838, step_mv=5.84361, step_min_mv=5.78234, lsb_mv=5.81164, full_scale_mv=371.926, fs_err_pct=-0.830218, centring_mv=0.228, dnl_pct=0.550083, i_dacref_ua=76.4343, vbg_v=1.19028, cpu_min=0.43
+  - row dac_range met: 182.838 mV (at least 180) at sf_hot temp=105.0
+  - row dac_step met: 5.84361 mV (at most 6) at sf_hot temp=105.0
 - **strongarm** (missed: slicer_trip_cm, 53 CPU s, 53 s):
   - x_dn=2.433025e-06, x_dp=1.710003e+00, x_din0=6.001265e-01, x_th0=6.003748e-01, x_dinmin=5.907874e-01, x_thmin=5.921247e-01, trip_cm060_mv=-7.813, hyst_cm060_mv=-0.25, din_dip_cm060_mv=9.3581, th_dip_cm060_mv=8.5702, din_pre_cm060_mv=0.125, th_pre_cm060_mv=0.417241, x_tdn=1.601509e-10, x_tdp=1.601316e-10, x_tqr=2.062995e-10, x_tqf=2.069535e-10, x_lp=1.667648e+00, x_ln=1.672655e+00, x_pp=1.709999e+00, x_pn=1.709892e+00, lose_min_cm061_v=1.66765, prech_cm061_v=1.70989, tdec_cm061_ps=160.151, tq_cm061_ps=206.954, x_qn0=1.500337e-15, x_qp0=1.548061e-15, x_qnmax=8.582609e-15, x_qnmin=1.291795e-15, x_qpmax=8.310407e-15, x_qpmin=1.335354e-15, kick_cm061_fc=7.08227, x_qc0=2.250112e-16, x_qc1=2.236039e-14, x_e0=1.272823e-12, x_e1=1.896137e-12, x_s0=1.200460e-13, x_s1=2.723792e-13, e_dec_cm061_fj=623.314, cin_cm061_clk0_ff=6.95812, cin_cm061_clk1_ff=13.0574, trip_cm072_mv=-5.408, hyst_cm072_mv=-0.25, din_dip_cm072_mv=13.1956, th_dip_cm072_mv=12.5988, din_pre_cm072_mv=0.1361, th_pre_cm072_mv=0.834667, lose_min_cm084_v=1.64693, prech_cm084_v=1.70987, tdec_cm084_ps=130.32, tq_cm084_ps=178.262, kick_cm084_fc=9.10259, e_dec_cm084_fj=511.574, trip_cm084_mv=-1.101, hyst_cm084_mv=-0.25, din_dip_cm084_mv=16.7725, th_dip_cm084_mv=16.6867, din_pre_cm084_mv=0.1507, th_pre_cm084_mv=1.26843, cin_cm084_clk0_ff=6.8243, cin_cm084_clk1_ff=14.0217, trip_cm097_mv=4, hyst_cm097_mv=-0.25, din_dip_cm097_mv=20.194, th_dip_cm097_mv=21.1079, din_pre_cm097_mv=0.1714, th_pre_cm097_mv=1.77971, lose_min_cm107_v=1.58776, prech_cm107_v=1.70984, tdec_cm107_ps=139.933, tq_cm107_ps=190.622, kick_cm107_fc=11.2736, e_dec_cm107_fj=516.303, trip_cm107_mv=7.795, hyst_cm107_mv=-0.25, din_dip_cm107_mv=22.887, th_dip_cm107_mv=25.275, din_pre_cm107_mv=0.192, th_pre_cm107_mv=2.21532, cin_cm107_clk0_ff=6.71968, cin_cm107_clk1_ff=14.4614, trip_cm114_mv=10.245, hyst_cm114_mv=-0.35, din_dip_cm114_mv=24.72, th_dip_cm114_mv=28.34, din_pre_cm114_mv=0.213, th_pre_cm114_mv=2.54661, tdec_ps=160.151, tq_ps=206.954, trip_move_mv=18.058, cin_ff=14.4614, kick_fc=11.2736, kick_din_fc=10.9204, clk_ff=13.1488, e_dec_fj=623.314, e_sr_fj=152.475
   - row slicer_trip_cm missed: 18.058 mV (at most 4) at sf_hot temp=105.0
-- **dly_line** (ok, 109 CPU s, 108 s):
+- **dly_line** (ok, 84 CPU s, 84 s):
   - range_ps=2392.4, step_ps=19.7, min_step_ps=18.2, duty_err_ps=2.3, gate_width_err_ps=1.6, quiet_max_v=0.000, power_mw=1.016, delay0_ps=758.2
 - **offset** (ok, 55 CPU s, 55 s):
   - vref_code=36, din_lo_v=0.494, din_hi_v=1.14, din_mid_v=0.817, vref_v=0.815124, vref_cal=0.815124, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.815124, res_c1_s0=5.146, res_c1_s1=5.146, res_c1_s2=5.146, res_c1_s3=5.146, res_c1_s4=5.02, res_c1_s5=5.02, res_c1_s6=5.02, res_c1_s7=5.02, res_c1=5.146, step_c1=0.4884, vref_c31=0.815124, res_c31_s0=1.485, before_s0=1.485, res_c31_s1=1.485, before_s1=1.485, res_c31_s2=1.485, before_s2=1.485, res_c31_s3=1.485, before_s3=1.485, res_c31_s4=1.482, before_s4=1.482, res_c31_s5=1.482, before_s5=1.482, res_c31_s6=1.482, before_s6=1.482, res_c31_s7=1.482, before_s7=1.482, res_c31=1.485, step_c31=0.256, vref_c62=0.815124, res_c62_s0=0.076, res_c62_s1=0.076, res_c62_s2=0.076, res_c62_s3=0.076, res_c62_s4=0.085, res_c62_s5=0.085, res_c62_s6=0.085, res_c62_s7=0.085, res_c62=0.085, step_c62=8.644, step_mv=0.489, before_mv=1.485, residual_mv=5.146, cpu_min=0.91
 - **offset_design** (ok, 165 CPU s, 166 s):
   - vref_cal=0.806581, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.806581, res_c1_s0=11.329, res_c1_s1=11.329, res_c1_s2=11.329, res_c1_s3=11.329, res_c1_s4=11.329, res_c1_s5=11.329, res_c1_s6=11.329, res_c1_s7=11.329, res_c1=11.329, step_c1=0.2634, vref_c31=0.806581, res_c31_s0=8.043, before_s0=0.747, res_c31_s1=8.043, before_s1=0.747, res_c31_s2=8.043, before_s2=0.747, res_c31_s3=8.043, before_s3=0.747, res_c31_s4=8.179, before_s4=0.611, res_c31_s5=8.179, before_s5=0.611, res_c31_s6=8.179, before_s6=0.611, res_c31_s7=8.179, before_s7=0.611, res_c31=8.179, step_c31=0.4989, vref_c62=0.806581, res_c62_s0=2.476, res_c62_s1=2.476, res_c62_s2=2.476, res_c62_s3=2.476, res_c62_s4=2.6, res_c62_s5=2.6, res_c62_s6=2.6, res_c62_s7=2.6, res_c62=2.6, step_c62=0.4968, before_mv=0.747, residual_mv=11.329, cpu_min=2.73
-- **delay** (ok, 582 CPU s, 788 s):
-  - tpr=2.0946e-09..3.7043e-07, tpf=2.9279e-09..3.7126e-07, tc0=3.917e-09..3.7465e-07, tc1=4.7447e-09..3.7548e-07, tmr=6.7665e-09..3.7403e-07, tmf=7.5921e-09..3.7486e-07, range_ps=2402.3, step_ps=20.741, step_code=1, min_step_ps=17.3, phase_err_ps=8.3, phase_err_code=122, phase_err_mean_ps=-6.4988, delay0_ps=1822.4
-  - row dqs_delay_range met: 2402.33 ps (at least 520) at sf_hot
-  - row dqs_delay_step met: 20.741 ps (at most 35) at sf_hot
-  - row dqs_phase_error met: 8.3 ps (at most 37) at sf_hot
+- **delay** (ok, 159 CPU s, 159 s):
+  - tpr=2.094285e-09, tpf=2.927614e-09, tc0=3.916527e-09, tc1=4.744149e-09, tmr=6.765968e-09, tmf=7.591571e-09, range_ps=2402.16, step_ps=20.657, step_code=1, min_step_ps=17.4, phase_err_ps=8.4, phase_err_code=122, phase_err_mean_ps=-6.50745, delay0_ps=1822.24
+  - row dqs_delay_range met: 2402.16 ps (at least 520) at sf_hot temp=105.0
+  - row dqs_delay_step met: 20.657 ps (at most 35) at sf_hot temp=105.0
+  - row dqs_phase_error met: 8.4 ps (at most 37) at sf_hot temp=105.0
 - **loop** (ok, 304 CPU s, 303 s):
   - din_high_v=1.14, din_low_v=0.493997, eye_mid_v=0.816998, vref_code=36, vref_v=0.815006, vref_op_err_late_mv=0.0262031, th_c1_op_late_mv=638.354, th_c62_op_late_mv=992.091, th_op_err_late_mv=2.05217, pe_nom_late_ps=5.59557, th_drift_late_mv=1.07417, od_min_late_mv=8.48825, od_src_min_late_mv=20.3332, vref_op_err_early_mv=0.0262031, th_c1_op_early_mv=638.354, th_c62_op_early_mv=992.091, th_op_err_early_mv=2.05217, pe_nom_early_ps=5.38129, th_drift_early_mv=1.06879, od_min_early_mv=8.70569, od_src_min_early_mv=20.3214, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=510, loop_c1_early_ps=509, loop_c62_late_ps=505, loop_c62_early_ps=502, loop_c1_ps=510, loop_c62_ps=505, loop_late_ps=510, loop_early_ps=509, loop_ps=510, sq_ps=225, xbar_ps=130, tree_ps=156
   - row critical_loop met: 510 ps (at most 750) at sf_hot temp=105.0
@@ -821,58 +818,58 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 ## fs_cold
 
 - **frontend** (ok, 1 CPU s, 1 s):
-  - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=1.2302436847e-02, cal_shunt_off_leak_na=1.0333955913e-03, odt_chord_045=4.1001575417e+01, odt_chord_085=4.0937806272e+01, ec_0p45=2.6565461015e+02, ec_0p55=2.6262042224e+02, ec_0p65=2.6018433191e+02, ec_0p75=2.5829783681e+02, ec_0p85=2.5693435476e+02, ec_0p95=2.5608776687e+02, ec_1p05=2.5577340608e+02, ec_1p15=2.5603195787e+02, ec_1p26=2.5706798743e+02, esd_c_ff_085=2.5693435476e+02, esd_c_min_ff=2.5577340608e+02, esd_c_max_ff=2.6565461015e+02, or_0p45=4.1137558791e+01, or_0p55=4.1101272391e+01, or_0p65=4.1066335505e+01, or_0p75=4.1032669919e+01, or_0p85=4.1000203822e+01, or_0p95=4.0968871223e+01, or_1p05=4.0938611445e+01, or_1p15=4.0909368704e+01, or_1p26=4.0878315334e+01, odt_r_085=4.1000203822e+01, odt_r_min=4.0878315334e+01, odt_r_max=4.1137558791e+01, odt_c_on_ff=2.3491396791e+01, odt_c_off_ff=7.4644522729e+02, sr_0p45=2.2874568485e+01, sr_0p55=2.3922471253e+01, sr_0p65=2.5154312408e+01, sr_0p75=2.6623735667e+01, sr_0p85=2.8407152485e+01, sr_0p95=3.0617331246e+01, sr_1p05=3.3428025488e+01, sr_1p15=3.7121842160e+01, sr_1p26=4.2805614501e+01, cal_ron_085=2.8407152485e+01, cal_ron_max=4.2805614501e+01, shunt_r_lo=3.5304924010e+01, shunt_r_mid=4.1885216425e+01, shunt_r_hi=5.2628576232e+01, cal_c_pad_ff=3.9924230178e+01, cal_c_off_ff=2.3050134197e+01, cal_c_loaded_ff=3.0495521597e+02, fe_c_total_ff=6.0197554376e+02, fe_r_total=4.1150075441e+01, cal_bw_min_ghz=1.6290340000e+01
+  - esd_up_v=2.6425262698e+00, esd_dn_v=-2.485412780e+00, cal_series_off_leak_na=1.2302436847e-02, cal_shunt_off_leak_na=1.0333955913e-03, odt_chord_045=4.1001575417e+01, odt_chord_085=4.0937806272e+01, ec_0p45=2.6565461015e+02, ec_0p55=2.6262042224e+02, ec_0p65=2.6018433191e+02, ec_0p75=2.5829783681e+02, ec_0p85=2.5693435476e+02, ec_0p95=2.5608776687e+02, ec_1p05=2.5577340608e+02, ec_1p15=2.5603195787e+02, ec_1p26=2.5706798743e+02, esd_c_ff_085=2.5693435476e+02, esd_c_min_ff=2.5577340608e+02, esd_c_max_ff=2.6565461015e+02, or_0p45=4.1137558791e+01, or_0p55=4.1101272391e+01, or_0p65=4.1066335505e+01, or_0p75=4.1032669919e+01, or_0p85=4.1000203822e+01, or_0p95=4.0968871223e+01, or_1p05=4.0938611445e+01, or_1p15=4.0909368704e+01, or_1p26=4.0878315334e+01, odt_r_085=4.1000203822e+01, odt_r_min=4.0878315334e+01, odt_r_max=4.1137558791e+01, odt_c_on_ff=2.3491396791e+01, odt_c_off_ff=7.4644522729e+02, sr_0p45=2.2874568485e+01, sr_0p55=2.3922471253e+01, sr_0p65=2.5154312408e+01, sr_0p75=2.6623735667e+01, sr_0p85=2.8407152485e+01, sr_0p95=3.0617331246e+01, sr_1p05=3.3428025488e+01, sr_1p15=3.7121842160e+01, sr_1p26=4.2805614501e+01, cal_ron_085=2.8407152485e+01, cal_ron_max=4.2805614501e+01, shunt_r_lo=3.5304924010e+01, shunt_r_mid=4.1885216425e+01, shunt_r_hi=5.2628576232e+01, cal_c_pad_ff=3.9924230178e+01, cal_c_off_ff=2.3050134197e+01, cal_c_loaded_ff=3.0495521597e+02, fe_c_total_ff=6.0197554376e+02, fe_r_total=4.1150075441e+01, bw_0p45=2.832460e+10, bw_0p55=2.717409e+10, bw_0p65=2.591021e+10, bw_0p75=2.453258e+10, bw_0p85=2.303430e+10, bw_0p95=2.140578e+10, bw_1p05=2.073468e+10, bw_1p15=1.872586e+10, bw_1p26=1.629034e+10, cal_bw_min_ghz=1.6290340000e+01
   - row odt_termination met: 41.0002 ohm (at least 40, at most 57) at fs_cold temp=-40.0
   - row odt_termination_cold met: 41.0002 ohm (at least 40, at most 57) at fs_cold temp=-40.0
-- **bgr** (ok, 2 CPU s, 2 s):
+- **bgr** (ok, 1 CPU s, 1 s):
   - vbg_v=1.2008610410e+00, vbg_err_pct=7.1753416057e-02, ibias_dac_ua=9.2822068751e+00, ibias_dqs_ua=9.2822068751e+00, ibias_min_ua=9.2822068751e+00, ibias_max_ua=9.2822068751e+00, idd_ua=4.7085984548e+01, power_uw=8.8992510796e+01, vbg_line_mv=9.9365191220e-02, ibias_line_pct=7.7147545244e-03
   - row bgr_vbg met: 0.07175342 % (at least -1, at most 1) at fs_cold temp=-40.0
   - row bgr_ibias_min met: 9.282207 uA (at least 9) at fs_cold temp=-40.0
   - row bgr_ibias_max met: 9.282207 uA (at most 11) at fs_cold temp=-40.0
-- **vref** (ok, 4 CPU s, 4 s):
-  - vref_frac_00=0.579999, vref_mv_00=730.799, vref_frac_01=0.583749, vref_mv_01=735.524, vref_frac_02=0.587499, vref_mv_02=740.249, vref_frac_03=0.591249, vref_mv_03=744.974, vref_frac_04=0.594999, vref_mv_04=749.699, vref_frac_05=0.598749, vref_mv_05=754.424, vref_frac_06=0.602499, vref_mv_06=759.149, vref_frac_07=0.606249, vref_mv_07=763.874, vref_frac_08=0.609999, vref_mv_08=768.599, vref_frac_09=0.613749, vref_mv_09=773.324, vref_frac_10=0.617499, vref_mv_10=778.049, vref_frac_11=0.621249, vref_mv_11=782.774, vref_frac_12=0.624999, vref_mv_12=787.499, vref_frac_13=0.628749, vref_mv_13=792.224, vref_frac_14=0.632499, vref_mv_14=796.949, vref_frac_15=0.636249, vref_mv_15=801.674, vref_frac_16=0.639999, vref_mv_16=806.399, vref_frac_17=0.643749, vref_mv_17=811.124, vref_frac_18=0.647499, vref_mv_18=815.849, vref_frac_19=0.651249, vref_mv_19=820.574, vref_frac_20=0.654999, vref_mv_20=825.299, vref_frac_21=0.658749, vref_mv_21=830.024, vref_frac_22=0.662499, vref_mv_22=834.749, vref_frac_23=0.666249, vref_mv_23=839.474, vref_frac_24=0.669999, vref_mv_24=844.199, vref_frac_25=0.673749, vref_mv_25=848.924, vref_frac_26=0.677499, vref_mv_26=853.649, vref_frac_27=0.681249, vref_mv_27=858.374, vref_frac_28=0.684999, vref_mv_28=863.099, vref_frac_29=0.688749, vref_mv_29=867.824, vref_frac_30=0.692499, vref_mv_30=872.549, vref_frac_31=0.696249, vref_mv_31=877.274, vref_frac_32=0.699999, vref_mv_32=881.999, vref_frac_33=0.703749, vref_mv_33=886.724, vref_frac_34=0.707499, vref_mv_34=891.449, vref_frac_35=0.711249, vref_mv_35=896.174, vref_frac_36=0.714999, vref_mv_36=900.899, vref_frac_37=0.718749, vref_mv_37=905.624, vref_frac_38=0.722498, vref_mv_38=910.348, vref_frac_39=0.726249, vref_mv_39=915.074, vref_frac_40=0.729999, vref_mv_40=919.799, vref_frac_41=0.733749, vref_mv_41=924.524, vref_frac_42=0.737499, vref_mv_42=929.249, vref_frac_43=0.741249, vref_mv_43=933.974, vref_frac_44=0.744999, vref_mv_44=938.699, vref_frac_45=0.748749, vref_mv_45=943.424, vref_frac_46=0.752499, vref_mv_46=948.149, vref_frac_47=0.756248, vref_mv_47=952.873, vref_frac_48=0.759999, vref_mv_48=957.599, vref_frac_49=0.763749, vref_mv_49=962.324, vref_frac_50=0.767499, vref_mv_50=967.049, vref_frac_51=0.771249, vref_mv_51=971.774, vref_frac_52=0.774999, vref_mv_52=976.499, vref_frac_53=0.778749, vref_mv_53=981.224, vref_frac_54=0.782499, vref_mv_54=985.949, vref_frac_55=0.786249, vref_mv_55=990.674, vref_frac_56=0.789999, vref_mv_56=995.399, vref_frac_57=0.793749, vref_mv_57=1000.12, vref_frac_58=0.797499, vref_mv_58=1004.85, vref_frac_59=0.801249, vref_mv_59=1009.57, vref_frac_60=0.804999, vref_mv_60=1014.3, vref_frac_61=0.808749, vref_mv_61=1019.02, vref_frac_62=0.812499, vref_mv_62=1023.75, vref_frac_63=0.816249, vref_mv_63=1028.47, frac_code0=5.7999912719e-01, frac_code63=8.1624917199e-01, frac_reset=7.0749898399e-01, step_lsb_min=9.9976771894e-01, step_lsb_max=1.0002399808e+00, step_err_max_pct=2.3998083503e-02, step_mv_min=4.7239024720e+00, step_mv_max=4.7261339094e+00, level_err_max_lsb=4.9548764579e-04, string_ua=1.0958453700e+01, string_uw=1.3807651662e+01, rout_kohm=3.6020632366e+01
-- **dqs_rx** (ok, 4 CPU s, 5 s):
+- **vref** (ok, 3 CPU s, 3 s):
+  - vref_frac_00=0.579998, vref_mv_00=730.798, vref_frac_01=0.583748, vref_mv_01=735.523, vref_frac_02=0.587498, vref_mv_02=740.248, vref_frac_03=0.591248, vref_mv_03=744.973, vref_frac_04=0.594998, vref_mv_04=749.698, vref_frac_05=0.598748, vref_mv_05=754.423, vref_frac_06=0.602498, vref_mv_06=759.148, vref_frac_07=0.606248, vref_mv_07=763.873, vref_frac_08=0.609998, vref_mv_08=768.598, vref_frac_09=0.613748, vref_mv_09=773.322, vref_frac_10=0.617498, vref_mv_10=778.047, vref_frac_11=0.621248, vref_mv_11=782.772, vref_frac_12=0.624998, vref_mv_12=787.497, vref_frac_13=0.628748, vref_mv_13=792.222, vref_frac_14=0.632498, vref_mv_14=796.947, vref_frac_15=0.636248, vref_mv_15=801.672, vref_frac_16=0.639998, vref_mv_16=806.397, vref_frac_17=0.643748, vref_mv_17=811.122, vref_frac_18=0.647498, vref_mv_18=815.847, vref_frac_19=0.651248, vref_mv_19=820.572, vref_frac_20=0.654998, vref_mv_20=825.297, vref_frac_21=0.658748, vref_mv_21=830.022, vref_frac_22=0.662498, vref_mv_22=834.747, vref_frac_23=0.666248, vref_mv_23=839.472, vref_frac_24=0.669998, vref_mv_24=844.197, vref_frac_25=0.673748, vref_mv_25=848.922, vref_frac_26=0.677498, vref_mv_26=853.647, vref_frac_27=0.681248, vref_mv_27=858.372, vref_frac_28=0.684998, vref_mv_28=863.098, vref_frac_29=0.688748, vref_mv_29=867.823, vref_frac_30=0.692498, vref_mv_30=872.548, vref_frac_31=0.696248, vref_mv_31=877.273, vref_frac_32=0.699998, vref_mv_32=881.998, vref_frac_33=0.703747, vref_mv_33=886.722, vref_frac_34=0.707498, vref_mv_34=891.448, vref_frac_35=0.711248, vref_mv_35=896.173, vref_frac_36=0.714998, vref_mv_36=900.898, vref_frac_37=0.718748, vref_mv_37=905.623, vref_frac_38=0.722498, vref_mv_38=910.348, vref_frac_39=0.726248, vref_mv_39=915.073, vref_frac_40=0.729998, vref_mv_40=919.798, vref_frac_41=0.733748, vref_mv_41=924.523, vref_frac_42=0.737498, vref_mv_42=929.248, vref_frac_43=0.741248, vref_mv_43=933.972, vref_frac_44=0.744998, vref_mv_44=938.698, vref_frac_45=0.748748, vref_mv_45=943.423, vref_frac_46=0.752498, vref_mv_46=948.148, vref_frac_47=0.756248, vref_mv_47=952.873, vref_frac_48=0.759998, vref_mv_48=957.598, vref_frac_49=0.763748, vref_mv_49=962.323, vref_frac_50=0.767498, vref_mv_50=967.048, vref_frac_51=0.771248, vref_mv_51=971.773, vref_frac_52=0.774998, vref_mv_52=976.498, vref_frac_53=0.778748, vref_mv_53=981.223, vref_frac_54=0.782499, vref_mv_54=985.949, vref_frac_55=0.786248, vref_mv_55=990.673, vref_frac_56=0.789999, vref_mv_56=995.399, vref_frac_57=0.793748, vref_mv_57=1000.12, vref_frac_58=0.797499, vref_mv_58=1004.85, vref_frac_59=0.801249, vref_mv_59=1009.57, vref_frac_60=0.804999, vref_mv_60=1014.3, vref_frac_61=0.808749, vref_mv_61=1019.02, vref_frac_62=0.812499, vref_mv_62=1023.75, vref_frac_63=0.816249, vref_mv_63=1028.47, frac_code0=5.7999810379e-01, frac_code63=8.1624860279e-01, frac_reset=7.0749810890e-01, step_lsb_min=9.9976990061e-01, step_lsb_max=1.0002327715e+00, step_err_max_pct=2.3277151463e-02, step_mv_min=4.7239127804e+00, step_mv_max=4.7260998454e+00, level_err_max_lsb=7.3706516354e-04, string_ua=1.0958493244e+01, string_uw=1.3807701488e+01, rout_kohm=3.6020633360e+01
+- **dqs_rx** (ok, 3 CPU s, 3 s):
   - r1=1.73360e-08, f1a=1.81706e-08, f1b=1.98374e-08, duty_small_ps=1.33131e+00, delay_ps=6.69289e+02, r2=3.39456e-08, f2a=3.47799e-08, f2b=3.64467e-08, duty_large_ps=9.96492e-01, duty_err_ps=1.33131e+00, parked_max_v=1.239645e-08, parked_min_v=1.228196e-08, tu=7.46576e-08, td=9.47071e-08, trip_up_mv=1.86303e+01, trip_dn_mv=-1.88282e+01, hyst_mv=3.74585e+01, tu2=1.14490e-07, td2=1.34424e-07, hyst_parked_mv=3.56542e+01, en_low_max_v=2.470340e-05, iavg=-1.160503e-03, power_mw=2.19335e+00
-- **clkgen** (ok, 8 CPU s, 8 s):
+- **clkgen** (ok, 5 CPU s, 5 s):
   - tin_r=3.21499e-08, tin_f=3.29870e-08, t0r=3.23697e-08, t0f=3.32060e-08, t1f=3.23724e-08, t1r=3.32054e-08, skew_rise_ps=-2.66350e+00, skew_fall_ps=5.44125e-01, duty0_err_ps=-8.75908e-01, duty1_err_ps=-4.08353e+00, phase_err_ps=-1.42003e+00, delay_ps=2.19781e+02, e0r=3.870714e-11, e0f=3.432218e-11, e1r=3.888179e-11, e1f=3.419671e-11, edge_ps=3.88818e+01, c150a=3.18090e-08, c150b=3.84756e-08, c150f1=3.51351e-08, c150f2=4.18017e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.32610e+03, k1x=3.15387e-08, c150_delay_ps=2.70240e+02, rst_max_v=2.426982e-05, k1a=1.82054e-08, c1a=1.84753e-08, k1b=5.65387e-08, c1b=5.68090e-08, realign_ps=2.70229e+02, iavg=-6.175041e-04, power_mw=1.16708e+00
 - **srlatch** (ok, 7 CPU s, 7 s):
   - x_tr=3.517799e-11, x_ts=3.419649e-11, x_h1=1.799382e+00, x_h3=7.142283e-02, x_e1=4.980547e-14, x_e4=4.328429e-13, tset_cm061_ps=34.1965, treset_cm061_ps=35.178, hold_cm061_mv=90.618, tset_cm084_ps=31.0167, treset_cm084_ps=32.1507, hold_cm084_mv=102.338, tset_cm107_ps=33.2515, treset_cm107_ps=34.268, hold_cm107_mv=91.609, cin_sb_q0_ff=9.95369, cin_rb_q0_ff=9.96816, cin_sb_q1_ff=9.96801, cin_rb_q1_ff=9.95372, tset_ps=34.1965, treset_ps=35.178, hold_mv=102.338, load_diff_ff=0.0144694, e_sr_fj=96.245
-- **xbar_design** (ok, 23 CPU s, 23 s):
+- **xbar_design** (ok, 18 CPU s, 18 s):
   - failures=0, missed=0, tpd_ps=103, tset_ps=192, cin_s_ff=22.0025
-- **bgr_ramp** (ok, 5 CPU s, 4 s):
+- **bgr_ramp** (ok, 7 CPU s, 7 s):
   - vbg_us=1.9975000000e+01, ibias_dac_us=1.8575000000e+01, ibias_dqs_us=1.8575000000e+01, start_us=1.9975000000e+01, started=1.0000000000e+00, vbg_end_v=1.2008610410e+00, ibias_end_ua=9.2822068857e+00, start_slow_us=6.9982500000e+02, started_slow=1.0000000000e+00
   - row bgr_startup met: 19.975 us (at most 50) at fs_cold temp=-40.0
   - row bgr_startup_slow met: 699.825 us (at most 1050) at fs_cold temp=-40.0
-- **rdac6** (ok, 19 CPU s, 19 s):
+- **rdac6** (ok, 22 CPU s, 22 s):
   - vo=5.154100e-01, ih=7.635004e-13, il=1.804270e-11, range_vref070_mv=184.588, step_vref070_mv=5.8621, dnl_vref070_pct=0.248606, range_vref084_mv=184.59, step_vref084_mv=5.866, dnl_vref084_pct=0.375427, range_vref098_mv=184.59, step_vref098_mv=5.868, dnl_vref098_pct=0.411263, x_ts=2.885949e-06, range_mv=184.588, step_mv=5.868, step_min_mv=5.8359, dnl_pct=0.411263, fs_err_pct=0.000541741, i_vhi_ua=0.353152, i_vlo_ua=0.353164, settle_us=2.78595
-- **loop_design** (ok, 20 CPU s, 20 s):
+- **loop_design** (ok, 24 CPU s, 25 s):
   - failures=0, loop_missed=0, loop_ps=559, loop50_ps=527, path_ps=249, p_xbar_uw=108.328, p_muxtree_uw=76.41
 - **demux4_design** (ok, 16 CPU s, 16 s):
   - failures=0, missed=0, tcq_ps=264, hold_mv=5.60554, p_demux4_uw=77.0307, cin_d_ff=3.15517
-- **settle** (ok, 53 CPU s, 53 s):
-  - dac_fs_up_us=5.2238260000e+00, dac_fs_dn_us=5.2486220000e+00, dac_32_16_us=3.9451780000e+00, dac_16_24_us=3.5700570000e+00, dac_us=5.2486220000e+00, vref_dac_us=5.8000370000e+00, cal_us=1.1106110000e+00
-  - row settle_dac met: 5.248622 us (at most 16) at fs_cold temp=-40.0
-  - row settle_vref_dac met: 5.800037 us (at most 16) at fs_cold temp=-40.0
-  - row settle_cal met: 1.110611 us (at most 16) at fs_cold temp=-40.0
-  - row settle_vref_dac_cold met: 5.800037 us (at most 16) at fs_cold temp=-40.0
-- **dac** (ok, 46 CPU s, 46 s):
-  - vref_vr34_v=0.89145, vref_var_vr34_uv=6.1828e-07, range_vr34_mv=184.74, step_vr34_mv=5.9071, step_min_vr34_mv=5.8279, lsb_vr34_mv=5.8659, full_scale_vr34_mv=375.41, fs_err_vr34_pct=0.099811, centring_vr34_mv=0.035389, dnl_vr34_pct=0.70328, i_dacref_vr34_ua=70.248, vbg_vr34_v=1.2017, vref_vr00_v=0.7308, range_vr00_mv=184.66, full_scale_vr00_mv=375.39, fs_err_vr00_pct=0.093992, centring_vr00_mv=0.1105, i_dacref_vr00_ua=68.849, vref_vr63_v=1.0285, range_vr63_mv=184.75, full_scale_vr63_mv=375.42, fs_err_vr63_pct=0.10131, centring_vr63_mv=-0.02, i_dacref_vr63_ua=69.934, range_mv=184.66, step_mv=5.9071, step_min_mv=5.8279, lsb_mv=5.8659, full_scale_mv=375.42, fs_err_pct=0.10131 and 5 more
-  - row dac_range met: 184.663 mV (at least 180) at fs_cold
-  - row dac_step met: 5.9071 mV (at most 6) at fs_cold
+- **settle** (ok, 49 CPU s, 49 s):
+  - ta=6.226369e-06, tb=6.247596e-06, tc=4.941716e-06, td=4.571402e-06, te=6.805866e-06, tf=6.579232e-06, tg=2.109550e-06, tgv=2.062913e-06, dac_fs_up_us=5.2263690000e+00, dac_fs_dn_us=5.2475960000e+00, dac_32_16_us=3.9417160000e+00, dac_16_24_us=3.5714020000e+00, dac_us=5.2475960000e+00, vref_dac_us=5.8058660000e+00, cal_us=1.1095500000e+00
+  - row settle_dac met: 5.247596 us (at most 16) at fs_cold temp=-40.0
+  - row settle_vref_dac met: 5.805866 us (at most 16) at fs_cold temp=-40.0
+  - row settle_cal met: 1.10955 us (at most 16) at fs_cold temp=-40.0
+  - row settle_vref_dac_cold met: 5.805866 us (at most 16) at fs_cold temp=-40.0
+- **dac** (ok, 37 CPU s, 37 s):
+  - vref_vr34_v=0.891448, vref_var_vr34_uv=1.90625E-07, range_vr34_mv=184.611, step_vr34_mv=5.90298, step_min_vr34_mv=5.82371, lsb_vr34_mv=5.86169, full_scale_vr34_mv=375.148, fs_err_vr34_pct=0.0289017, centring_vr34_mv=0.0348931, dnl_vr34_pct=0.704258, i_dacref_vr34_ua=70.0959, vbg_vr34_v=1.20086, vref_vr00_v=0.730798, range_vr00_mv=184.533, full_scale_vr00_mv=375.127, fs_err_vr00_pct=0.0232949, centring_vr00_mv=0.1095, i_dacref_vr00_ua=68.699, vref_vr63_v=1.02847, range_vr63_mv=184.62, full_scale_vr63_mv=375.157, fs_err_vr63_pct=0.0311501, centring_vr63_mv=-0.025, i_dacref_vr63_ua=69.7828, range_mv=184.533, step_mv=5.90298, step_min_mv=5.82371, lsb_mv=5.86169, full_scale_mv=375.157, fs_err_pct=0.0311501, centring_mv=0.1095, dnl_pct=0.704258, i_dacref_ua=70.0959, vbg_v=1.20086, cpu_min=0.61
+  - row dac_range met: 184.533 mV (at least 180) at fs_cold temp=-40.0
+  - row dac_step met: 5.90298 mV (at most 6) at fs_cold temp=-40.0
 - **strongarm** (missed: slicer_trip_cm, 54 CPU s, 54 s):
   - x_dn=1.082910e-03, x_dp=1.889683e+00, x_din0=5.997785e-01, x_th0=5.980486e-01, x_dinmin=5.975675e-01, x_thmin=5.958579e-01, trip_cm060_mv=-4.765, hyst_cm060_mv=0.05, din_dip_cm060_mv=2.2465, th_dip_cm060_mv=2.2775, din_pre_cm060_mv=-0.2233, th_pre_cm060_mv=-1.93471, x_tdn=2.922374e-10, x_tdp=2.922192e-10, x_tqr=3.351108e-10, x_tqf=3.354581e-10, x_lp=1.850341e+00, x_ln=1.854520e+00, x_pp=1.890000e+00, x_pn=1.889971e+00, lose_min_cm061_v=1.85034, prech_cm061_v=1.88997, tdec_cm061_ps=292.237, tq_cm061_ps=335.458, x_qn0=1.225984e-15, x_qp0=1.276451e-15, x_qnmax=3.633931e-15, x_qnmin=1.017392e-15, x_qpmax=3.737604e-15, x_qpmin=1.061976e-15, kick_cm061_fc=2.40795, x_qc0=1.987583e-16, x_qc1=2.419544e-14, x_e0=5.302195e-12, x_e1=7.921281e-12, x_s0=2.312049e-13, x_s1=4.158141e-13, e_dec_cm061_fj=2619.09, cin_cm061_clk0_ff=7.13304, cin_cm061_clk1_ff=11.3521, trip_cm072_mv=-10.01, hyst_cm072_mv=-0.25, din_dip_cm072_mv=4.2432, th_dip_cm072_mv=7.6216, din_pre_cm072_mv=0.0335, th_pre_cm072_mv=-1.60575, lose_min_cm084_v=1.84049, prech_cm084_v=1.88996, tdec_cm084_ps=110.069, tq_cm084_ps=146.588, kick_cm084_fc=7.47959, e_dec_cm084_fj=654.165, trip_cm084_mv=-10.55, hyst_cm084_mv=-0.35, din_dip_cm084_mv=7.3036, th_dip_cm084_mv=14.3056, din_pre_cm084_mv=0.0537, th_pre_cm084_mv=-1.48688, cin_cm084_clk0_ff=6.96215, cin_cm084_clk1_ff=13.7461, trip_cm097_mv=-8.251, hyst_cm097_mv=-0.35, din_dip_cm097_mv=10.7188, th_dip_cm097_mv=21.7322, din_pre_cm097_mv=0.0589, th_pre_cm097_mv=-1.37261, lose_min_cm107_v=1.82154, prech_cm107_v=1.88996, tdec_cm107_ps=107.615, tq_cm107_ps=145.791, kick_cm107_fc=9.62552, e_dec_cm107_fj=587.894, trip_cm107_mv=-5.255, hyst_cm107_mv=-0.35, din_dip_cm107_mv=13.229, th_dip_cm107_mv=27.709, din_pre_cm107_mv=0.065, th_pre_cm107_mv=-1.28038, cin_cm107_clk0_ff=6.82655, cin_cm107_clk1_ff=14.4745, trip_cm114_mv=-3.155, hyst_cm114_mv=-0.35, din_dip_cm114_mv=14.818, th_dip_cm114_mv=32.962, din_pre_cm114_mv=0.071, th_pre_cm114_mv=-1.21314, tdec_ps=292.237, tq_ps=335.458, trip_move_mv=7.395, cin_ff=14.4745, kick_fc=9.62552, kick_din_fc=9.30482, clk_ff=12.882, e_dec_fj=2619.09, e_sr_fj=185.308
   - row slicer_trip_cm missed: 7.395 mV (at most 4) at fs_cold temp=-40.0
-- **dly_line** (ok, 122 CPU s, 121 s):
+- **dly_line** (ok, 93 CPU s, 93 s):
   - range_ps=1878.4, step_ps=16.2, min_step_ps=9.9, duty_err_ps=2.1, gate_width_err_ps=2.1, quiet_max_v=0.000, power_mw=1.198, delay0_ps=627.9
 - **offset** (ok, 73 CPU s, 73 s):
   - vref_code=47, din_lo_v=0.644499, din_hi_v=1.26, din_mid_v=0.952249, vref_v=0.952874, vref_cal=0.952874, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.952874, res_c1_s0=4.245, res_c1_s1=4.245, res_c1_s2=4.245, res_c1_s3=4.245, res_c1_s4=4.112, res_c1_s5=4.112, res_c1_s6=4.112, res_c1_s7=4.112, res_c1=4.245, step_c1=0.4977, vref_c31=0.952874, res_c31_s0=2.087, before_s0=7.947, res_c31_s1=2.087, before_s1=7.947, res_c31_s2=2.087, before_s2=7.947, res_c31_s3=2.087, before_s3=7.947, res_c31_s4=2.085, before_s4=7.945, res_c31_s5=2.085, before_s5=7.945, res_c31_s6=2.085, before_s6=7.945, res_c31_s7=2.085, before_s7=7.945, res_c31=2.087, step_c31=0.2509, vref_c62=0.952874, res_c62_s0=0.04, res_c62_s1=0.04, res_c62_s2=0.04, res_c62_s3=0.04, res_c62_s4=0.03, res_c62_s5=0.03, res_c62_s6=0.03, res_c62_s7=0.03, res_c62=0.04, step_c62=7.064, step_mv=0.498, before_mv=7.947, residual_mv=4.245, cpu_min=1.20
 - **offset_design** (ok, 171 CPU s, 172 s):
   - vref_cal=0.891449, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.891449, res_c1_s0=9.617, res_c1_s1=9.617, res_c1_s2=9.617, res_c1_s3=9.617, res_c1_s4=9.447, res_c1_s5=9.447, res_c1_s6=9.447, res_c1_s7=9.447, res_c1=9.617, step_c1=0.4813, vref_c31=0.891449, res_c31_s0=6.396, before_s0=3.466, res_c31_s1=6.396, before_s1=3.466, res_c31_s2=6.396, before_s2=3.466, res_c31_s3=6.396, before_s3=3.466, res_c31_s4=6.404, before_s4=3.474, res_c31_s5=6.404, before_s5=3.474, res_c31_s6=6.404, before_s6=3.474, res_c31_s7=6.404, before_s7=3.474, res_c31=6.404, step_c31=0.5006, vref_c62=0.891449, res_c62_s0=0.61, res_c62_s1=0.61, res_c62_s2=0.61, res_c62_s3=0.61, res_c62_s4=0.74, res_c62_s5=0.74, res_c62_s6=0.74, res_c62_s7=0.74, res_c62=0.74, step_c62=0.497, before_mv=3.474, residual_mv=9.617, cpu_min=2.82
-- **delay** (ok, 616 CPU s, 901 s):
-  - tpr=2.0929e-09..3.7209e-07, tpf=2.9262e-09..3.7126e-07, tc0=3.5682e-09..3.7545e-07, tc1=4.3986e-09..3.7461e-07, tmr=8.1755e-09..3.7495e-07, tmf=7.3414e-09..3.7411e-07, range_ps=1879.2, step_ps=16, step_code=75, min_step_ps=9.14, phase_err_ps=4.2, phase_err_code=80, phase_err_mean_ps=-2.9253, delay0_ps=1475.3
-  - row dqs_delay_range met: 1879.22 ps (at least 520) at fs_cold
-  - row dqs_delay_step met: 16 ps (at most 35) at fs_cold
-  - row dqs_phase_error met: 4.2 ps (at most 37) at fs_cold
+- **delay** (ok, 174 CPU s, 174 s):
+  - tpr=2.092587e-09, tpf=2.925921e-09, tc0=3.567530e-09, tc1=4.397935e-09, tmr=8.174891e-09, tmf=7.340668e-09, range_ps=1879.06, step_ps=16, step_code=102, min_step_ps=9.11, phase_err_ps=4.1, phase_err_code=80, phase_err_mean_ps=-2.91016, delay0_ps=1474.94
+  - row dqs_delay_range met: 1879.06 ps (at least 520) at fs_cold temp=-40.0
+  - row dqs_delay_step met: 16 ps (at most 35) at fs_cold temp=-40.0
+  - row dqs_phase_error met: 4.1 ps (at most 37) at fs_cold temp=-40.0
 - **loop** (ok, 316 CPU s, 316 s):
   - din_high_v=1.26, din_low_v=0.644499, eye_mid_v=0.952249, vref_code=47, vref_v=0.952874, vref_op_err_late_mv=-0.00031923, th_c1_op_late_mv=774.023, th_c62_op_late_mv=1131.75, th_op_err_late_mv=0.147059, pe_nom_late_ps=1.02414, th_drift_late_mv=1.85986, od_min_late_mv=7.9062, od_src_min_late_mv=20.2211, vref_op_err_early_mv=-0.00031923, th_c1_op_early_mv=774.023, th_c62_op_early_mv=1131.75, th_op_err_early_mv=0.147059, pe_nom_early_ps=2.59557, th_drift_early_mv=1.88305, od_min_early_mv=8.0269, od_src_min_early_mv=20.2109, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=419, loop_c1_early_ps=415, loop_c62_late_ps=422, loop_c62_early_ps=428, loop_c1_ps=419, loop_c62_ps=428, loop_late_ps=422, loop_early_ps=428, loop_ps=428, sq_ps=183, xbar_ps=104, tree_ps=136
   - row critical_loop met: 428 ps (at most 750) at fs_cold temp=-40.0
