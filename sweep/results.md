@@ -14,43 +14,42 @@ Runs made on:
 - commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 10 records
 - commit 65e7931362f051f700252198cb94f5e1a4474597 (clean), sweep started 2026-12-22T18:14:29Z: 12 records
 - commit f2c50b22099ccd492bb6ef9580f82c483ea4dd8e (clean), sweep started 2026-12-23T07:10:16Z: 12 records
-- commit 51d6145888ca5068848ee104cb7525feb0d888ef (clean), sweep started 2026-12-21T14:00:44Z: 12 records
 - commit 37d18eb4761671358809bbf944901ed4987afc64 (clean), sweep started 2026-12-23T06:19:55Z: 24 records
 - commit 74c8b509c16815580dfd0b7df050737a442c5e3f (clean), sweep started 2026-12-22T18:43:07Z: 1 records
 - commit 3d447babd1c3b95d3284206693ef94eb03d444be (clean), sweep started 2026-12-23T07:22:01Z: 1 records
 
-| point | PVT | frontend | bgr | vref | dqs_rx | clkgen | srlatch | xbar_design | bgr_ramp | rdac6 | loop_design | demux4_design | settle | dac | strongarm | dly_line | offset | offset_design | delay | loop | link |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
-| ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | missed: offset_residual | ok | ok | ok |
-| ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | missed: offset_residual | ok | ok | ok |
-| ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
-| ff_hot_lowv | ff, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
-| ff_hot_lowv_vqhi | ff, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | missed: offset_residual | ok | ok | ok |
-| ff_cold_vqlo | ff, VDD 1.89 V, VDDQ 1.14 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
-| tt_lowv_vqhi | tt, VDD 1.71 V, VDDQ 1.26 V, 27 C | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | missed: offset_residual | ok | ok | ok |
-| ss_rclow | ss, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
-| ff_rchigh | ff, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
-| sf_hot | sf, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap high | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
-| fs_cold | fs, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok | ok |
+| point | PVT | frontend | bgr | vref | dqs_rx | clkgen | srlatch | xbar_design | bgr_ramp | rdac6 | loop_design | demux4_design | settle | dac | strongarm | dly_line | offset | delay | loop | link |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, VDD 1.71 V, VDDQ 1.14 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| ss_cold_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| ff_hot_lowv | ff, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| ff_hot_lowv_vqhi | ff, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| ff_cold_vqlo | ff, VDD 1.89 V, VDDQ 1.14 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| tt_lowv_vqhi | tt, VDD 1.71 V, VDDQ 1.26 V, 27 C | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| ss_rclow | ss, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| ff_rchigh | ff, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap high | ok | missed: bgr_ibias_min | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| sf_hot | sf, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap high | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| fs_cold | fs, VDD 1.89 V, VDDQ 1.26 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
 
 CPU seconds of each run (user and system, ngspice and the model included, from
 /usr/bin/time), with the wall seconds in brackets; the runs shared the machine with other work:
 
-| point | frontend | bgr | vref | dqs_rx | clkgen | srlatch | xbar_design | bgr_ramp | rdac6 | loop_design | demux4_design | settle | dac | strongarm | dly_line | offset | offset_design | delay | loop | link |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 1 (2) | 1 (1) | 3 (3) | 3 (3) | 6 (6) | 6 (6) | 12 (12) | 5 (5) | 16 (17) | 20 (21) | 16 (16) | 53 (53) | 38 (38) | 71 (71) | 90 (89) | 58 (58) | 163 (164) | 178 (178) | 440 (439) | 0 (162) |
-| ss_cold_vqhi | 2 (2) | 1 (1) | 3 (3) | 3 (4) | 5 (5) | 6 (6) | 13 (14) | 6 (7) | 16 (16) | 25 (25) | 21 (21) | 38 (37) | 42 (42) | 68 (68) | 100 (100) | 50 (49) | 162 (162) | 181 (181) | 315 (314) | 590 (744) |
-| ss_hot_vqhi | 1 (2) | 1 (2) | 3 (3) | 3 (4) | 5 (5) | 9 (9) | 12 (12) | 8 (8) | 14 (15) | 35 (35) | 21 (21) | 44 (43) | 30 (30) | 74 (74) | 82 (82) | 56 (55) | 156 (157) | 179 (178) | 277 (277) | 299 (247) |
-| ff_hot | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (4) | 8 (8) | 12 (13) | 6 (6) | 21 (20) | 22 (23) | 18 (18) | 44 (44) | 28 (28) | 60 (60) | 90 (91) | 61 (60) | 176 (177) | 175 (175) | 240 (240) | 658 (750) |
-| ff_hot_lowv | 1 (1) | 1 (1) | 3 (2) | 3 (3) | 5 (6) | 6 (6) | 15 (15) | 8 (7) | 16 (16) | 19 (19) | 13 (13) | 53 (53) | 29 (29) | 53 (53) | 87 (87) | 64 (64) | 163 (163) | 159 (159) | 253 (253) | 697 (718) |
-| ff_hot_lowv_vqhi | 1 (1) | 1 (0) | 3 (3) | 3 (4) | 5 (5) | 9 (9) | 14 (15) | 7 (7) | 22 (22) | 30 (30) | 20 (21) | 53 (53) | 33 (33) | 50 (50) | 84 (84) | 66 (66) | 157 (158) | 160 (160) | 260 (260) | 700 (639) |
-| ff_cold_vqlo | 1 (1) | 1 (1) | 10 (10) | 3 (3) | 5 (5) | 7 (7) | 24 (24) | 5 (5) | 17 (17) | 42 (41) | 24 (24) | 43 (44) | 284 (283) | 60 (60) | 95 (95) | 76 (76) | 237 (238) | 182 (182) | 343 (343) | 790 (556) |
-| tt_lowv_vqhi | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (5) | 8 (8) | 23 (23) | 5 (5) | 17 (18) | 23 (22) | 15 (16) | 59 (59) | 35 (35) | 59 (59) | 91 (91) | 60 (60) | 159 (160) | 165 (165) | 254 (254) | 588 (440) |
-| ss_rclow | 1 (1) | 1 (0) | 3 (2) | 3 (3) | 5 (4) | 8 (9) | 21 (21) | 5 (5) | 22 (22) | 16 (16) | 13 (13) | 57 (57) | 23 (23) | 60 (60) | 83 (83) | 52 (52) | 165 (165) | 158 (158) | 298 (298) | 549 (417) |
-| ff_rchigh | 1 (1) | 1 (1) | 9 (9) | 3 (3) | 5 (5) | 8 (8) | 16 (16) | 8 (7) | 18 (17) | 30 (29) | 19 (19) | 42 (42) | 256 (256) | 66 (66) | 94 (94) | 75 (75) | 254 (255) | 184 (184) | 367 (366) | 600 (439) |
-| sf_hot | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (5) | 8 (8) | 23 (24) | 4 (4) | 25 (25) | 22 (22) | 17 (17) | 54 (54) | 27 (27) | 53 (53) | 84 (84) | 55 (55) | 165 (166) | 159 (159) | 304 (303) | 546 (427) |
-| fs_cold | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (5) | 7 (7) | 18 (18) | 7 (7) | 22 (22) | 24 (25) | 16 (16) | 49 (49) | 37 (37) | 54 (54) | 93 (93) | 73 (73) | 171 (172) | 174 (174) | 316 (316) | 546 (418) |
+| point | frontend | bgr | vref | dqs_rx | clkgen | srlatch | xbar_design | bgr_ramp | rdac6 | loop_design | demux4_design | settle | dac | strongarm | dly_line | offset | delay | loop | link |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 1 (2) | 1 (1) | 3 (3) | 3 (3) | 6 (6) | 6 (6) | 12 (12) | 5 (5) | 16 (17) | 20 (21) | 16 (16) | 53 (53) | 38 (38) | 71 (71) | 90 (89) | 58 (58) | 178 (178) | 440 (439) | 0 (162) |
+| ss_cold_vqhi | 2 (2) | 1 (1) | 3 (3) | 3 (4) | 5 (5) | 6 (6) | 13 (14) | 6 (7) | 16 (16) | 25 (25) | 21 (21) | 38 (37) | 42 (42) | 68 (68) | 100 (100) | 50 (49) | 181 (181) | 315 (314) | 590 (744) |
+| ss_hot_vqhi | 1 (2) | 1 (2) | 3 (3) | 3 (4) | 5 (5) | 9 (9) | 12 (12) | 8 (8) | 14 (15) | 35 (35) | 21 (21) | 44 (43) | 30 (30) | 74 (74) | 82 (82) | 56 (55) | 179 (178) | 277 (277) | 299 (247) |
+| ff_hot | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (4) | 8 (8) | 12 (13) | 6 (6) | 21 (20) | 22 (23) | 18 (18) | 44 (44) | 28 (28) | 60 (60) | 90 (91) | 61 (60) | 175 (175) | 240 (240) | 658 (750) |
+| ff_hot_lowv | 1 (1) | 1 (1) | 3 (2) | 3 (3) | 5 (6) | 6 (6) | 15 (15) | 8 (7) | 16 (16) | 19 (19) | 13 (13) | 53 (53) | 29 (29) | 53 (53) | 87 (87) | 64 (64) | 159 (159) | 253 (253) | 697 (718) |
+| ff_hot_lowv_vqhi | 1 (1) | 1 (0) | 3 (3) | 3 (4) | 5 (5) | 9 (9) | 14 (15) | 7 (7) | 22 (22) | 30 (30) | 20 (21) | 53 (53) | 33 (33) | 50 (50) | 84 (84) | 66 (66) | 160 (160) | 260 (260) | 700 (639) |
+| ff_cold_vqlo | 1 (1) | 1 (1) | 10 (10) | 3 (3) | 5 (5) | 7 (7) | 24 (24) | 5 (5) | 17 (17) | 42 (41) | 24 (24) | 43 (44) | 284 (283) | 60 (60) | 95 (95) | 76 (76) | 182 (182) | 343 (343) | 790 (556) |
+| tt_lowv_vqhi | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (5) | 8 (8) | 23 (23) | 5 (5) | 17 (18) | 23 (22) | 15 (16) | 59 (59) | 35 (35) | 59 (59) | 91 (91) | 60 (60) | 165 (165) | 254 (254) | 588 (440) |
+| ss_rclow | 1 (1) | 1 (0) | 3 (2) | 3 (3) | 5 (4) | 8 (9) | 21 (21) | 5 (5) | 22 (22) | 16 (16) | 13 (13) | 57 (57) | 23 (23) | 60 (60) | 83 (83) | 52 (52) | 158 (158) | 298 (298) | 549 (417) |
+| ff_rchigh | 1 (1) | 1 (1) | 9 (9) | 3 (3) | 5 (5) | 8 (8) | 16 (16) | 8 (7) | 18 (17) | 30 (29) | 19 (19) | 42 (42) | 256 (256) | 66 (66) | 94 (94) | 75 (75) | 184 (184) | 367 (366) | 600 (439) |
+| sf_hot | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (5) | 8 (8) | 23 (24) | 4 (4) | 25 (25) | 22 (22) | 17 (17) | 54 (54) | 27 (27) | 53 (53) | 84 (84) | 55 (55) | 159 (159) | 304 (303) | 546 (427) |
+| fs_cold | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (5) | 7 (7) | 18 (18) | 7 (7) | 22 (22) | 24 (25) | 16 (16) | 49 (49) | 37 (37) | 54 (54) | 93 (93) | 73 (73) | 174 (174) | 316 (316) | 546 (418) |
 
 ## ss_cold
 
@@ -100,8 +99,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - range_ps=2668.0, step_ps=26.8, min_step_ps=19.0, duty_err_ps=6.7, gate_width_err_ps=6.7, quiet_max_v=0.001, power_mw=0.961, delay0_ps=914.3
 - **offset** (ok, 58 CPU s, 58 s):
   - vref_code=37, din_lo_v=0.494892, din_hi_v=1.14, din_mid_v=0.817446, vref_v=0.819373, vref_cal=0.819373, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.819373, res_c1_s0=4.426, res_c1_s1=4.426, res_c1_s2=4.426, res_c1_s3=4.426, res_c1_s4=4.44, res_c1_s5=4.44, res_c1_s6=4.44, res_c1_s7=4.44, res_c1=4.44, step_c1=0.4744, vref_c31=0.819373, res_c31_s0=3.003, before_s0=3.003, res_c31_s1=3.003, before_s1=3.003, res_c31_s2=3.003, before_s2=3.003, res_c31_s3=3.003, before_s3=3.003, res_c31_s4=3.001, before_s4=3.001, res_c31_s5=3.001, before_s5=3.001, res_c31_s6=3.001, before_s6=3.001, res_c31_s7=3.001, before_s7=3.001, res_c31=3.003, step_c31=0.2641, vref_c62=0.819373, res_c62_s0=0.077, res_c62_s1=0.077, res_c62_s2=0.077, res_c62_s3=0.077, res_c62_s4=0.076, res_c62_s5=0.076, res_c62_s6=0.076, res_c62_s7=0.076, res_c62=0.077, step_c62=7.581, step_mv=0.475, before_mv=3.003, residual_mv=4.44, cpu_min=0.96
-- **offset_design** (ok, 163 CPU s, 164 s):
-  - vref_cal=0.806548, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806548, res_c1_s0=5.975, res_c1_s1=5.975, res_c1_s2=5.975, res_c1_s3=5.975, res_c1_s4=6.029, res_c1_s5=6.029, res_c1_s6=6.029, res_c1_s7=6.029, res_c1=6.029, step_c1=0.4567, vref_c31=0.806548, res_c31_s0=4.585, before_s0=1.655, res_c31_s1=4.585, before_s1=1.655, res_c31_s2=4.585, before_s2=1.655, res_c31_s3=4.585, before_s3=1.655, res_c31_s4=4.593, before_s4=1.663, res_c31_s5=4.593, before_s5=1.663, res_c31_s6=4.593, before_s6=1.663, res_c31_s7=4.593, before_s7=1.663, res_c31=4.593, step_c31=0.3011, vref_c62=0.806548, res_c62_s0=1.026, res_c62_s1=1.026, res_c62_s2=1.026, res_c62_s3=1.026, res_c62_s4=1.026, res_c62_s5=1.026, res_c62_s6=1.026, res_c62_s7=1.026, res_c62=1.026, step_c62=0.4874, before_mv=1.663, residual_mv=6.029, cpu_min=2.69
 - **delay** (ok, 178 CPU s, 178 s):
   - tpr=2.094469e-09, tpf=2.927802e-09, tc0=4.119255e-09, tc1=4.935739e-09, tmr=6.898107e-09, tmf=7.718324e-09, range_ps=2668.01, step_ps=26.66, step_code=24, min_step_ps=18.9, phase_err_ps=20.1, phase_err_code=112, phase_err_mean_ps=-15.3967, delay0_ps=2024.79
   - row dqs_delay_range met: 2668.01 ps (at least 520) at ss_cold temp=-40.0
@@ -169,9 +166,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - range_ps=2668.0, step_ps=26.8, min_step_ps=19.0, duty_err_ps=6.7, gate_width_err_ps=6.7, quiet_max_v=0.001, power_mw=0.961, delay0_ps=914.3
 - **offset** (ok, 50 CPU s, 49 s):
   - vref_code=38, din_lo_v=0.558631, din_hi_v=1.26, din_mid_v=0.909316, vref_v=0.910348, vref_cal=0.910348, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.910348, res_c1_s0=4.041, res_c1_s1=4.041, res_c1_s2=4.041, res_c1_s3=4.041, res_c1_s4=4.035, res_c1_s5=4.035, res_c1_s6=4.035, res_c1_s7=4.035, res_c1=4.041, step_c1=0.2529, vref_c31=0.910348, res_c31_s0=0.003, before_s0=0.003, res_c31_s1=0.003, before_s1=0.003, res_c31_s2=0.003, before_s2=0.003, res_c31_s3=0.003, before_s3=0.003, res_c31_s4=0.01, before_s4=0.01, res_c31_s5=0.01, before_s5=0.01, res_c31_s6=0.01, before_s6=0.01, res_c31_s7=0.01, before_s7=0.01, res_c31=0.01, step_c31=0.2513, vref_c62=0.910348, res_c62_s0=6.51, res_c62_s1=6.51, res_c62_s2=6.51, res_c62_s3=6.51, res_c62_s4=6.51, res_c62_s5=6.51, res_c62_s6=6.51, res_c62_s7=6.51, res_c62=6.51, step_c62=0.404, step_mv=0.4, before_mv=0.01, residual_mv=6.51, cpu_min=0.81
-- **offset_design** (missed: offset_residual, 162 CPU s, 162 s):
-  - vref_cal=0.891448, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891448, res_c1_s0=12.645, res_c1_s1=12.645, res_c1_s2=12.645, res_c1_s3=12.645, res_c1_s4=12.789, res_c1_s5=12.789, res_c1_s6=12.789, res_c1_s7=12.789, res_c1=12.789, step_c1=0.4805, vref_c31=0.891448, res_c31_s0=8.189, before_s0=0.601, res_c31_s1=8.189, before_s1=0.601, res_c31_s2=8.189, before_s2=0.601, res_c31_s3=8.189, before_s3=0.601, res_c31_s4=8.182, before_s4=0.608, res_c31_s5=8.182, before_s5=0.608, res_c31_s6=8.182, before_s6=0.608, res_c31_s7=8.182, before_s7=0.608, res_c31=8.189, step_c31=0.4911, vref_c62=0.891448, res_c62_s0=0.68, res_c62_s1=0.68, res_c62_s2=0.68, res_c62_s3=0.68, res_c62_s4=0.71, res_c62_s5=0.71, res_c62_s6=0.71, res_c62_s7=0.71, res_c62=0.71, step_c62=0.265, before_mv=0.608, residual_mv=12.789, cpu_min=2.68
-  - row offset_residual missed: 12.789 mV (max 12) at ss_cold_vqhi, judged by collect.py
 - **delay** (ok, 181 CPU s, 181 s):
   - tpr=2.093814e-09, tpf=2.927147e-09, tc0=4.116549e-09, tc1=4.933193e-09, tmr=6.895643e-09, tmf=7.716064e-09, range_ps=2669.36, step_ps=26.61, step_code=24, min_step_ps=18.7, phase_err_ps=20, phase_err_code=112, phase_err_mean_ps=-15.3011, delay0_ps=2022.73
   - row dqs_delay_range met: 2669.36 ps (at least 520) at ss_cold_vqhi temp=-40.0
@@ -239,9 +233,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - range_ps=2872.9, step_ps=24.1, min_step_ps=20.8, duty_err_ps=2.9, gate_width_err_ps=2.6, quiet_max_v=0.002, power_mw=1.031, delay0_ps=955.9
 - **offset** (ok, 56 CPU s, 55 s):
   - vref_code=37, din_lo_v=0.550379, din_hi_v=1.26, din_mid_v=0.90519, vref_v=0.905624, vref_cal=0.905624, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.905624, res_c1_s0=4.766, res_c1_s1=4.766, res_c1_s2=4.766, res_c1_s3=4.766, res_c1_s4=4.758, res_c1_s5=4.758, res_c1_s6=4.758, res_c1_s7=4.758, res_c1=4.766, step_c1=0.2674, vref_c31=0.905624, res_c31_s0=1.709, before_s0=1.709, res_c31_s1=1.709, before_s1=1.709, res_c31_s2=1.709, before_s2=1.709, res_c31_s3=1.709, before_s3=1.709, res_c31_s4=1.7, before_s4=1.7, res_c31_s5=1.7, before_s5=1.7, res_c31_s6=1.7, before_s6=1.7, res_c31_s7=1.7, before_s7=1.7, res_c31=1.709, step_c31=0.2597, vref_c62=0.905624, res_c62_s0=0.14, res_c62_s1=0.14, res_c62_s2=0.14, res_c62_s3=0.14, res_c62_s4=0.13, res_c62_s5=0.13, res_c62_s6=0.13, res_c62_s7=0.13, res_c62=0.14, step_c62=8.54, step_mv=0.267, before_mv=1.709, residual_mv=4.766, cpu_min=0.91
-- **offset_design** (missed: offset_residual, 156 CPU s, 157 s):
-  - vref_cal=0.891449, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891449, res_c1_s0=12.092, res_c1_s1=12.092, res_c1_s2=12.092, res_c1_s3=12.092, res_c1_s4=12.217, res_c1_s5=12.217, res_c1_s6=12.217, res_c1_s7=12.217, res_c1=12.217, step_c1=0.4999, vref_c31=0.891449, res_c31_s0=8.782, before_s0=0.008, res_c31_s1=8.782, before_s1=0.008, res_c31_s2=8.782, before_s2=0.008, res_c31_s3=8.782, before_s3=0.008, res_c31_s4=8.796, before_s4=0.006, res_c31_s5=8.796, before_s5=0.006, res_c31_s6=8.796, before_s6=0.006, res_c31_s7=8.796, before_s7=0.006, res_c31=8.796, step_c31=0.258, vref_c62=0.891449, res_c62_s0=2.68, res_c62_s1=2.68, res_c62_s2=2.68, res_c62_s3=2.68, res_c62_s4=2.67, res_c62_s5=2.67, res_c62_s6=2.67, res_c62_s7=2.67, res_c62=2.68, step_c62=0.258, before_mv=0.008, residual_mv=12.217, cpu_min=2.57
-  - row offset_residual missed: 12.217 mV (max 12) at ss_hot_vqhi, judged by collect.py
 - **delay** (ok, 179 CPU s, 178 s):
   - tpr=2.095036e-09, tpf=2.928366e-09, tc0=4.178976e-09, tc1=5.012544e-09, tmr=6.940078e-09, tmf=7.769536e-09, range_ps=2885.16, step_ps=25.85, step_code=2, min_step_ps=19.1, phase_err_ps=1.5, phase_err_code=48, phase_err_mean_ps=-0.229797, delay0_ps=2083.94
   - row dqs_delay_range met: 2885.16 ps (at least 520) at ss_hot_vqhi temp=105.0
@@ -309,8 +300,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - range_ps=1790.1, step_ps=15.7, min_step_ps=6.5, duty_err_ps=4.0, gate_width_err_ps=3.8, quiet_max_v=0.000, power_mw=1.315, delay0_ps=568.5
 - **offset** (ok, 61 CPU s, 60 s):
   - vref_code=46, din_lo_v=0.633661, din_hi_v=1.26, din_mid_v=0.946831, vref_v=0.94815, vref_cal=0.94815, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.94815, res_c1_s0=7.073, res_c1_s1=7.073, res_c1_s2=7.073, res_c1_s3=7.073, res_c1_s4=7.083, res_c1_s5=7.083, res_c1_s6=7.083, res_c1_s7=7.083, res_c1=7.083, step_c1=0.2527, vref_c31=0.94815, res_c31_s0=2.537, before_s0=8.397, res_c31_s1=2.537, before_s1=8.397, res_c31_s2=2.537, before_s2=8.397, res_c31_s3=2.537, before_s3=8.397, res_c31_s4=2.536, before_s4=8.396, res_c31_s5=2.536, before_s5=8.396, res_c31_s6=2.536, before_s6=8.396, res_c31_s7=2.536, before_s7=8.396, res_c31=2.537, step_c31=0.2534, vref_c62=0.94815, res_c62_s0=0.06, res_c62_s1=0.06, res_c62_s2=0.06, res_c62_s3=0.06, res_c62_s4=0.06, res_c62_s5=0.06, res_c62_s6=0.06, res_c62_s7=0.06, res_c62=0.06, step_c62=13.046, step_mv=0.253, before_mv=8.397, residual_mv=7.083, cpu_min=1.00
-- **offset_design** (ok, 176 CPU s, 177 s):
-  - vref_cal=0.891452, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.891452, res_c1_s0=9.81, res_c1_s1=9.81, res_c1_s2=9.81, res_c1_s3=9.81, res_c1_s4=9.808, res_c1_s5=9.808, res_c1_s6=9.808, res_c1_s7=9.808, res_c1=9.81, step_c1=0.5008, vref_c31=0.891452, res_c31_s0=5.241, before_s0=2.311, res_c31_s1=5.241, before_s1=2.311, res_c31_s2=5.241, before_s2=2.311, res_c31_s3=5.241, before_s3=2.311, res_c31_s4=5.113, before_s4=2.183, res_c31_s5=5.113, before_s5=2.183, res_c31_s6=5.113, before_s6=2.183, res_c31_s7=5.113, before_s7=2.183, res_c31=5.241, step_c31=0.5003, vref_c62=0.891452, res_c62_s0=0.15, res_c62_s1=0.15, res_c62_s2=0.15, res_c62_s3=0.15, res_c62_s4=0.15, res_c62_s5=0.15, res_c62_s6=0.15, res_c62_s7=0.15, res_c62=0.15, step_c62=0.5, before_mv=2.311, residual_mv=9.81, cpu_min=2.91
 - **delay** (ok, 175 CPU s, 175 s):
   - tpr=2.092814e-09, tpf=2.926142e-09, tc0=3.522152e-09, tc1=4.356004e-09, tmr=8.149302e-09, tmf=7.314816e-09, range_ps=1795.26, step_ps=16.706, step_code=1, min_step_ps=5.33, phase_err_ps=1.9, phase_err_code=109, phase_err_mean_ps=-0.737984, delay0_ps=1429.34
   - row dqs_delay_range met: 1795.26 ps (at least 520) at ff_hot temp=105.0
@@ -378,8 +367,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - range_ps=2051.0, step_ps=17.3, min_step_ps=10.8, duty_err_ps=3.5, gate_width_err_ps=3.1, quiet_max_v=0.000, power_mw=1.051, delay0_ps=654.9
 - **offset** (ok, 64 CPU s, 64 s):
   - vref_code=45, din_lo_v=0.570261, din_hi_v=1.14, din_mid_v=0.855131, vref_v=0.85358, vref_cal=0.85358, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.85358, res_c1_s0=6.7, res_c1_s1=6.7, res_c1_s2=6.7, res_c1_s3=6.7, res_c1_s4=6.583, res_c1_s5=6.583, res_c1_s6=6.583, res_c1_s7=6.583, res_c1=6.7, step_c1=0.4972, vref_c31=0.85358, res_c31_s0=3.548, before_s0=9.408, res_c31_s1=3.548, before_s1=9.408, res_c31_s2=3.548, before_s2=9.408, res_c31_s3=3.548, before_s3=9.408, res_c31_s4=4.044, before_s4=9.904, res_c31_s5=4.044, before_s5=9.904, res_c31_s6=4.044, before_s6=9.904, res_c31_s7=4.044, before_s7=9.904, res_c31=4.044, step_c31=0.2523, vref_c62=0.85358, res_c62_s0=0.08, res_c62_s1=0.08, res_c62_s2=0.08, res_c62_s3=0.08, res_c62_s4=0.07, res_c62_s5=0.07, res_c62_s6=0.07, res_c62_s7=0.07, res_c62=0.08, step_c62=12.057, step_mv=0.497, before_mv=9.904, residual_mv=6.7, cpu_min=1.05
-- **offset_design** (ok, 163 CPU s, 163 s):
-  - vref_cal=0.806573, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806573, res_c1_s0=9.836, res_c1_s1=9.836, res_c1_s2=9.836, res_c1_s3=9.836, res_c1_s4=9.834, res_c1_s5=9.834, res_c1_s6=9.834, res_c1_s7=9.834, res_c1=9.836, step_c1=0.4989, vref_c31=0.806573, res_c31_s0=6.126, before_s0=3.196, res_c31_s1=6.126, before_s1=3.196, res_c31_s2=6.126, before_s2=3.196, res_c31_s3=6.126, before_s3=3.196, res_c31_s4=6.26, before_s4=3.33, res_c31_s5=6.26, before_s5=3.33, res_c31_s6=6.26, before_s6=3.33, res_c31_s7=6.26, before_s7=3.33, res_c31=6.26, step_c31=0.4998, vref_c62=0.806573, res_c62_s0=0.138, res_c62_s1=0.138, res_c62_s2=0.138, res_c62_s3=0.138, res_c62_s4=0.137, res_c62_s5=0.137, res_c62_s6=0.137, res_c62_s7=0.137, res_c62=0.138, step_c62=0.4957, before_mv=3.33, residual_mv=9.836, cpu_min=2.69
 - **delay** (ok, 159 CPU s, 159 s):
   - tpr=2.093006e-09, tpf=2.926336e-09, tc0=3.662030e-09, tc1=4.492831e-09, tmr=6.571285e-09, tmf=7.402871e-09, range_ps=2056.38, step_ps=17.906, step_code=1, min_step_ps=10.05, phase_err_ps=5.1, phase_err_code=107, phase_err_mean_ps=-3.80454, delay0_ps=1569.02
   - row dqs_delay_range met: 2056.38 ps (at least 520) at ff_hot_lowv temp=105.0
@@ -447,9 +434,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - range_ps=2051.0, step_ps=17.3, min_step_ps=10.8, duty_err_ps=3.5, gate_width_err_ps=3.1, quiet_max_v=0.000, power_mw=1.051, delay0_ps=654.9
 - **offset** (ok, 66 CPU s, 66 s):
   - vref_code=46, din_lo_v=0.633661, din_hi_v=1.26, din_mid_v=0.94683, vref_v=0.94815, vref_cal=0.94815, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.94815, res_c1_s0=11.351, res_c1_s1=11.351, res_c1_s2=11.351, res_c1_s3=11.351, res_c1_s4=11.102, res_c1_s5=11.102, res_c1_s6=11.102, res_c1_s7=11.102, res_c1=11.351, step_c1=0.2519, vref_c31=0.94815, res_c31_s0=6.301, before_s0=6.301, res_c31_s1=6.301, before_s1=6.301, res_c31_s2=6.301, before_s2=6.301, res_c31_s3=6.301, before_s3=6.301, res_c31_s4=6.308, before_s4=6.308, res_c31_s5=6.308, before_s5=6.308, res_c31_s6=6.308, before_s6=6.308, res_c31_s7=6.308, before_s7=6.308, res_c31=6.308, step_c31=0.2522, vref_c62=0.94815, res_c62_s0=0.09, res_c62_s1=0.09, res_c62_s2=0.09, res_c62_s3=0.09, res_c62_s4=0.07, res_c62_s5=0.07, res_c62_s6=0.07, res_c62_s7=0.07, res_c62=0.09, step_c62=21.608, step_mv=0.252, before_mv=6.308, residual_mv=11.351, cpu_min=1.09
-- **offset_design** (missed: offset_residual, 157 CPU s, 158 s):
-  - vref_cal=0.891452, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891452, res_c1_s0=14.283, res_c1_s1=14.283, res_c1_s2=14.283, res_c1_s3=14.283, res_c1_s4=14.278, res_c1_s5=14.278, res_c1_s6=14.278, res_c1_s7=14.278, res_c1=14.283, step_c1=0.4923, vref_c31=0.891452, res_c31_s0=9.63, before_s0=0.84, res_c31_s1=9.63, before_s1=0.84, res_c31_s2=9.63, before_s2=0.84, res_c31_s3=9.63, before_s3=0.84, res_c31_s4=9.748, before_s4=0.958, res_c31_s5=9.748, before_s5=0.958, res_c31_s6=9.748, before_s6=0.958, res_c31_s7=9.748, before_s7=0.958, res_c31=9.748, step_c31=0.4968, vref_c62=0.891452, res_c62_s0=3.03, res_c62_s1=3.03, res_c62_s2=3.03, res_c62_s3=3.03, res_c62_s4=3.15, res_c62_s5=3.15, res_c62_s6=3.15, res_c62_s7=3.15, res_c62=3.15, step_c62=0.49, before_mv=0.958, residual_mv=14.283, cpu_min=2.60
-  - row offset_residual missed: 14.283 mV (max 12) at ff_hot_lowv_vqhi, judged by collect.py
 - **delay** (ok, 160 CPU s, 160 s):
   - tpr=2.093021e-09, tpf=2.926352e-09, tc0=3.644832e-09, tc1=4.475092e-09, tmr=6.554367e-09, tmf=7.385755e-09, range_ps=2058.39, step_ps=18.323, step_code=1, min_step_ps=9.95, phase_err_ps=5.6, phase_err_code=109, phase_err_mean_ps=-4.25509, delay0_ps=1551.81
   - row dqs_delay_range met: 2058.39 ps (at least 520) at ff_hot_lowv_vqhi temp=105.0
@@ -517,8 +501,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - range_ps=1607.0, step_ps=14.0, min_step_ps=8.8, duty_err_ps=4.3, gate_width_err_ps=4.2, quiet_max_v=0.000, power_mw=1.178, delay0_ps=521.4
 - **offset** (ok, 76 CPU s, 76 s):
   - vref_code=46, din_lo_v=0.575244, din_hi_v=1.14, din_mid_v=0.857622, vref_v=0.857849, vref_cal=0.857849, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.857849, res_c1_s0=5.276, res_c1_s1=5.276, res_c1_s2=5.276, res_c1_s3=5.276, res_c1_s4=5.148, res_c1_s5=5.148, res_c1_s6=5.148, res_c1_s7=5.148, res_c1=5.276, step_c1=0.4977, vref_c31=0.857849, res_c31_s0=3.107, before_s0=8.967, res_c31_s1=3.107, before_s1=8.967, res_c31_s2=3.107, before_s2=8.967, res_c31_s3=3.107, before_s3=8.967, res_c31_s4=3.106, before_s4=8.966, res_c31_s5=3.106, before_s5=8.966, res_c31_s6=3.106, before_s6=8.966, res_c31_s7=3.106, before_s7=8.966, res_c31=3.107, step_c31=0.2524, vref_c62=0.857849, res_c62_s0=0.03, res_c62_s1=0.03, res_c62_s2=0.03, res_c62_s3=0.03, res_c62_s4=0.02, res_c62_s5=0.02, res_c62_s6=0.02, res_c62_s7=0.02, res_c62=0.03, step_c62=9.117, step_mv=0.498, before_mv=8.967, residual_mv=5.276, cpu_min=1.25
-- **offset_design** (ok, 237 CPU s, 238 s):
-  - vref_cal=0.806549, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806549, res_c1_s0=8.939, res_c1_s1=8.939, res_c1_s2=8.939, res_c1_s3=8.939, res_c1_s4=8.948, res_c1_s5=8.948, res_c1_s6=8.948, res_c1_s7=8.948, res_c1=8.948, step_c1=0.4018, vref_c31=0.806549, res_c31_s0=5.66, before_s0=2.73, res_c31_s1=5.66, before_s1=2.73, res_c31_s2=5.66, before_s2=2.73, res_c31_s3=5.66, before_s3=2.73, res_c31_s4=5.661, before_s4=2.731, res_c31_s5=5.661, before_s5=2.731, res_c31_s6=5.661, before_s6=2.731, res_c31_s7=5.661, before_s7=2.731, res_c31=5.661, step_c31=0.2856, vref_c62=0.806549, res_c62_s0=0.268, res_c62_s1=0.268, res_c62_s2=0.268, res_c62_s3=0.268, res_c62_s4=0.268, res_c62_s5=0.268, res_c62_s6=0.268, res_c62_s7=0.268, res_c62=0.268, step_c62=0.4855, before_mv=2.731, residual_mv=8.948, cpu_min=3.92
 - **delay** (ok, 182 CPU s, 182 s):
   - tpr=2.092174e-09, tpf=2.925507e-09, tc0=3.417446e-09, tc1=4.248733e-09, tmr=8.075260e-09, tmf=7.238740e-09, range_ps=1605.33, step_ps=13.9, step_code=107, min_step_ps=8.68, phase_err_ps=3.7, phase_err_code=120, phase_err_mean_ps=-2.04441, delay0_ps=1325.27
   - row dqs_delay_range met: 1605.33 ps (at least 520) at ff_cold_vqlo temp=-40.0
@@ -586,9 +568,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - range_ps=2346.8, step_ps=20.1, min_step_ps=17.7, duty_err_ps=3.1, gate_width_err_ps=3.0, quiet_max_v=0.000, power_mw=0.985, delay0_ps=767.0
 - **offset** (ok, 60 CPU s, 60 s):
   - vref_code=42, din_lo_v=0.59478, din_hi_v=1.26, din_mid_v=0.92739, vref_v=0.929248, vref_cal=0.929248, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.929248, res_c1_s0=8.071, res_c1_s1=8.071, res_c1_s2=8.071, res_c1_s3=8.071, res_c1_s4=8.089, res_c1_s5=8.089, res_c1_s6=8.089, res_c1_s7=8.089, res_c1=8.089, step_c1=0.2501, vref_c31=0.929248, res_c31_s0=2.293, before_s0=2.293, res_c31_s1=2.293, before_s1=2.293, res_c31_s2=2.293, before_s2=2.293, res_c31_s3=2.293, before_s3=2.293, res_c31_s4=2.538, before_s4=2.538, res_c31_s5=2.538, before_s5=2.538, res_c31_s6=2.538, before_s6=2.538, res_c31_s7=2.538, before_s7=2.538, res_c31=2.538, step_c31=0.2513, vref_c62=0.929248, res_c62_s0=0.08, res_c62_s1=0.08, res_c62_s2=0.08, res_c62_s3=0.08, res_c62_s4=0.06, res_c62_s5=0.06, res_c62_s6=0.06, res_c62_s7=0.06, res_c62=0.08, step_c62=15.07, step_mv=0.25, before_mv=2.538, residual_mv=8.089, cpu_min=0.98
-- **offset_design** (missed: offset_residual, 159 CPU s, 160 s):
-  - vref_cal=0.891448, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.891448, res_c1_s0=13.411, res_c1_s1=13.411, res_c1_s2=13.411, res_c1_s3=13.411, res_c1_s4=13.281, res_c1_s5=13.281, res_c1_s6=13.281, res_c1_s7=13.281, res_c1=13.411, step_c1=0.4995, vref_c31=0.891448, res_c31_s0=8.237, before_s0=0.553, res_c31_s1=8.237, before_s1=0.553, res_c31_s2=8.237, before_s2=0.553, res_c31_s3=8.237, before_s3=0.553, res_c31_s4=8.248, before_s4=0.542, res_c31_s5=8.248, before_s5=0.542, res_c31_s6=8.248, before_s6=0.542, res_c31_s7=8.248, before_s7=0.542, res_c31=8.248, step_c31=0.4927, vref_c62=0.891448, res_c62_s0=1.01, res_c62_s1=1.01, res_c62_s2=1.01, res_c62_s3=1.01, res_c62_s4=1.14, res_c62_s5=1.14, res_c62_s6=1.14, res_c62_s7=1.14, res_c62=1.14, step_c62=0.499, before_mv=0.553, residual_mv=13.411, cpu_min=2.62
-  - row offset_residual missed: 13.411 mV (max 12) at tt_lowv_vqhi, judged by collect.py
 - **delay** (ok, 165 CPU s, 165 s):
   - tpr=2.093196e-09, tpf=2.926525e-09, tc0=3.866862e-09, tc1=4.692671e-09, tmr=6.720510e-09, tmf=7.548504e-09, range_ps=2347.53, step_ps=19.13, step_code=8, min_step_ps=17.7, phase_err_ps=9.7, phase_err_code=121, phase_err_mean_ps=-7.46366, delay0_ps=1773.67
   - row dqs_delay_range met: 2347.53 ps (at least 520) at tt_lowv_vqhi temp=27.0
@@ -656,8 +635,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - range_ps=2872.9, step_ps=24.1, min_step_ps=20.8, duty_err_ps=2.9, gate_width_err_ps=2.6, quiet_max_v=0.002, power_mw=1.031, delay0_ps=955.9
 - **offset** (ok, 52 CPU s, 52 s):
   - vref_code=45, din_lo_v=0.565656, din_hi_v=1.14, din_mid_v=0.852828, vref_v=0.853575, vref_cal=0.853575, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.853575, res_c1_s0=3.569, res_c1_s1=3.569, res_c1_s2=3.569, res_c1_s3=3.569, res_c1_s4=3.547, res_c1_s5=3.547, res_c1_s6=3.547, res_c1_s7=3.547, res_c1=3.569, step_c1=0.2552, vref_c31=0.853575, res_c31_s0=1.992, before_s0=7.852, res_c31_s1=1.992, before_s1=7.852, res_c31_s2=1.992, before_s2=7.852, res_c31_s3=1.992, before_s3=7.852, res_c31_s4=1.989, before_s4=7.849, res_c31_s5=1.989, before_s5=7.849, res_c31_s6=1.989, before_s6=7.849, res_c31_s7=1.989, before_s7=7.849, res_c31=1.992, step_c31=0.2564, vref_c62=0.853575, res_c62_s0=0.12, res_c62_s1=0.12, res_c62_s2=0.12, res_c62_s3=0.12, res_c62_s4=0.11, res_c62_s5=0.11, res_c62_s6=0.11, res_c62_s7=0.11, res_c62=0.12, step_c62=6.12, step_mv=0.256, before_mv=7.852, residual_mv=3.569, cpu_min=0.86
-- **offset_design** (ok, 165 CPU s, 165 s):
-  - vref_cal=0.806551, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.806551, res_c1_s0=9.632, res_c1_s1=9.632, res_c1_s2=9.632, res_c1_s3=9.632, res_c1_s4=10.052, res_c1_s5=10.052, res_c1_s6=10.052, res_c1_s7=10.052, res_c1=10.052, step_c1=0, vref_c31=0.806551, res_c31_s0=6.64, before_s0=3.71, res_c31_s1=6.64, before_s1=3.71, res_c31_s2=6.64, before_s2=3.71, res_c31_s3=6.64, before_s3=3.71, res_c31_s4=6.64, before_s4=3.71, res_c31_s5=6.64, before_s5=3.71, res_c31_s6=6.64, before_s6=3.71, res_c31_s7=6.64, before_s7=3.71, res_c31=6.64, step_c31=0.2619, vref_c62=0.806551, res_c62_s0=0.07, res_c62_s1=0.07, res_c62_s2=0.07, res_c62_s3=0.07, res_c62_s4=0.073, res_c62_s5=0.073, res_c62_s6=0.073, res_c62_s7=0.073, res_c62=0.073, step_c62=0.4891, before_mv=3.71, residual_mv=10.052, cpu_min=2.72
 - **delay** (ok, 158 CPU s, 158 s):
   - tpr=2.093963e-09, tpf=2.927294e-09, tc0=4.139478e-09, tc1=4.974241e-09, tmr=6.899206e-09, tmf=7.729466e-09, range_ps=2875.58, step_ps=24.435, step_code=2, min_step_ps=19.1, phase_err_ps=1.7, phase_err_code=48, phase_err_mean_ps=0.631242, delay0_ps=2045.52
   - row dqs_delay_range met: 2875.58 ps (at least 520) at ss_rclow temp=105.0
@@ -725,8 +702,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - range_ps=1607.0, step_ps=14.0, min_step_ps=8.8, duty_err_ps=4.3, gate_width_err_ps=4.2, quiet_max_v=0.000, power_mw=1.178, delay0_ps=521.4
 - **offset** (ok, 75 CPU s, 75 s):
   - vref_code=38, din_lo_v=0.563137, din_hi_v=1.26, din_mid_v=0.911569, vref_v=0.910348, vref_cal=0.910348, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.910348, res_c1_s0=6.338, res_c1_s1=6.338, res_c1_s2=6.338, res_c1_s3=6.338, res_c1_s4=6.341, res_c1_s5=6.341, res_c1_s6=6.341, res_c1_s7=6.341, res_c1=6.341, step_c1=0.2548, vref_c31=0.910348, res_c31_s0=1.571, before_s0=1.571, res_c31_s1=1.571, before_s1=1.571, res_c31_s2=1.571, before_s2=1.571, res_c31_s3=1.571, before_s3=1.571, res_c31_s4=1.572, before_s4=1.572, res_c31_s5=1.572, before_s5=1.572, res_c31_s6=1.572, before_s6=1.572, res_c31_s7=1.572, before_s7=1.572, res_c31=1.572, step_c31=0.2512, vref_c62=0.910348, res_c62_s0=0.04, res_c62_s1=0.04, res_c62_s2=0.04, res_c62_s3=0.04, res_c62_s4=0.03, res_c62_s5=0.03, res_c62_s6=0.03, res_c62_s7=0.03, res_c62=0.04, step_c62=11.498, step_mv=0.255, before_mv=1.572, residual_mv=6.341, cpu_min=1.24
-- **offset_design** (ok, 254 CPU s, 255 s):
-  - vref_cal=0.891448, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.891448, res_c1_s0=6.599, res_c1_s1=6.599, res_c1_s2=6.599, res_c1_s3=6.599, res_c1_s4=6.605, res_c1_s5=6.605, res_c1_s6=6.605, res_c1_s7=6.605, res_c1=6.605, step_c1=0.259, vref_c31=0.891448, res_c31_s0=2.057, before_s0=0.873, res_c31_s1=2.057, before_s1=0.873, res_c31_s2=2.057, before_s2=0.873, res_c31_s3=2.057, before_s3=0.873, res_c31_s4=2.052, before_s4=0.878, res_c31_s5=2.052, before_s5=0.878, res_c31_s6=2.052, before_s6=0.878, res_c31_s7=2.052, before_s7=0.878, res_c31=2.057, step_c31=0.2515, vref_c62=0.891448, res_c62_s0=3.8, res_c62_s1=3.8, res_c62_s2=3.8, res_c62_s3=3.8, res_c62_s4=3.8, res_c62_s5=3.8, res_c62_s6=3.8, res_c62_s7=3.8, res_c62=3.8, step_c62=0.5, before_mv=0.878, residual_mv=6.605, cpu_min=4.21
 - **delay** (ok, 184 CPU s, 184 s):
   - tpr=2.092540e-09, tpf=2.925873e-09, tc0=3.507243e-09, tc1=4.338835e-09, tmr=8.164913e-09, tmf=7.328814e-09, range_ps=1604.8, step_ps=14.6, step_code=57, min_step_ps=8.49, phase_err_ps=3.4, phase_err_code=89, phase_err_mean_ps=-1.62452, delay0_ps=1414.7
   - row dqs_delay_range met: 1604.8 ps (at least 520) at ff_rchigh temp=-40.0
@@ -794,8 +769,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - range_ps=2392.4, step_ps=19.7, min_step_ps=18.2, duty_err_ps=2.3, gate_width_err_ps=1.6, quiet_max_v=0.000, power_mw=1.016, delay0_ps=758.2
 - **offset** (ok, 55 CPU s, 55 s):
   - vref_code=36, din_lo_v=0.494, din_hi_v=1.14, din_mid_v=0.817, vref_v=0.815124, vref_cal=0.815124, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.815124, res_c1_s0=5.146, res_c1_s1=5.146, res_c1_s2=5.146, res_c1_s3=5.146, res_c1_s4=5.02, res_c1_s5=5.02, res_c1_s6=5.02, res_c1_s7=5.02, res_c1=5.146, step_c1=0.4884, vref_c31=0.815124, res_c31_s0=1.485, before_s0=1.485, res_c31_s1=1.485, before_s1=1.485, res_c31_s2=1.485, before_s2=1.485, res_c31_s3=1.485, before_s3=1.485, res_c31_s4=1.482, before_s4=1.482, res_c31_s5=1.482, before_s5=1.482, res_c31_s6=1.482, before_s6=1.482, res_c31_s7=1.482, before_s7=1.482, res_c31=1.485, step_c31=0.256, vref_c62=0.815124, res_c62_s0=0.076, res_c62_s1=0.076, res_c62_s2=0.076, res_c62_s3=0.076, res_c62_s4=0.085, res_c62_s5=0.085, res_c62_s6=0.085, res_c62_s7=0.085, res_c62=0.085, step_c62=8.644, step_mv=0.489, before_mv=1.485, residual_mv=5.146, cpu_min=0.91
-- **offset_design** (ok, 165 CPU s, 166 s):
-  - vref_cal=0.806581, cal_s0=30, cal_s1=30, cal_s2=30, cal_s3=30, cal_s4=30, cal_s5=30, cal_s6=30, cal_s7=30, vref_c1=0.806581, res_c1_s0=11.329, res_c1_s1=11.329, res_c1_s2=11.329, res_c1_s3=11.329, res_c1_s4=11.329, res_c1_s5=11.329, res_c1_s6=11.329, res_c1_s7=11.329, res_c1=11.329, step_c1=0.2634, vref_c31=0.806581, res_c31_s0=8.043, before_s0=0.747, res_c31_s1=8.043, before_s1=0.747, res_c31_s2=8.043, before_s2=0.747, res_c31_s3=8.043, before_s3=0.747, res_c31_s4=8.179, before_s4=0.611, res_c31_s5=8.179, before_s5=0.611, res_c31_s6=8.179, before_s6=0.611, res_c31_s7=8.179, before_s7=0.611, res_c31=8.179, step_c31=0.4989, vref_c62=0.806581, res_c62_s0=2.476, res_c62_s1=2.476, res_c62_s2=2.476, res_c62_s3=2.476, res_c62_s4=2.6, res_c62_s5=2.6, res_c62_s6=2.6, res_c62_s7=2.6, res_c62=2.6, step_c62=0.4968, before_mv=0.747, residual_mv=11.329, cpu_min=2.73
 - **delay** (ok, 159 CPU s, 159 s):
   - tpr=2.094285e-09, tpf=2.927614e-09, tc0=3.916527e-09, tc1=4.744149e-09, tmr=6.765968e-09, tmf=7.591571e-09, range_ps=2402.16, step_ps=20.657, step_code=1, min_step_ps=17.4, phase_err_ps=8.4, phase_err_code=122, phase_err_mean_ps=-6.50745, delay0_ps=1822.24
   - row dqs_delay_range met: 2402.16 ps (at least 520) at sf_hot temp=105.0
@@ -863,8 +836,6 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - range_ps=1878.4, step_ps=16.2, min_step_ps=9.9, duty_err_ps=2.1, gate_width_err_ps=2.1, quiet_max_v=0.000, power_mw=1.198, delay0_ps=627.9
 - **offset** (ok, 73 CPU s, 73 s):
   - vref_code=47, din_lo_v=0.644499, din_hi_v=1.26, din_mid_v=0.952249, vref_v=0.952874, vref_cal=0.952874, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.952874, res_c1_s0=4.245, res_c1_s1=4.245, res_c1_s2=4.245, res_c1_s3=4.245, res_c1_s4=4.112, res_c1_s5=4.112, res_c1_s6=4.112, res_c1_s7=4.112, res_c1=4.245, step_c1=0.4977, vref_c31=0.952874, res_c31_s0=2.087, before_s0=7.947, res_c31_s1=2.087, before_s1=7.947, res_c31_s2=2.087, before_s2=7.947, res_c31_s3=2.087, before_s3=7.947, res_c31_s4=2.085, before_s4=7.945, res_c31_s5=2.085, before_s5=7.945, res_c31_s6=2.085, before_s6=7.945, res_c31_s7=2.085, before_s7=7.945, res_c31=2.087, step_c31=0.2509, vref_c62=0.952874, res_c62_s0=0.04, res_c62_s1=0.04, res_c62_s2=0.04, res_c62_s3=0.04, res_c62_s4=0.03, res_c62_s5=0.03, res_c62_s6=0.03, res_c62_s7=0.03, res_c62=0.04, step_c62=7.064, step_mv=0.498, before_mv=7.947, residual_mv=4.245, cpu_min=1.20
-- **offset_design** (ok, 171 CPU s, 172 s):
-  - vref_cal=0.891449, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.891449, res_c1_s0=9.617, res_c1_s1=9.617, res_c1_s2=9.617, res_c1_s3=9.617, res_c1_s4=9.447, res_c1_s5=9.447, res_c1_s6=9.447, res_c1_s7=9.447, res_c1=9.617, step_c1=0.4813, vref_c31=0.891449, res_c31_s0=6.396, before_s0=3.466, res_c31_s1=6.396, before_s1=3.466, res_c31_s2=6.396, before_s2=3.466, res_c31_s3=6.396, before_s3=3.466, res_c31_s4=6.404, before_s4=3.474, res_c31_s5=6.404, before_s5=3.474, res_c31_s6=6.404, before_s6=3.474, res_c31_s7=6.404, before_s7=3.474, res_c31=6.404, step_c31=0.5006, vref_c62=0.891449, res_c62_s0=0.61, res_c62_s1=0.61, res_c62_s2=0.61, res_c62_s3=0.61, res_c62_s4=0.74, res_c62_s5=0.74, res_c62_s6=0.74, res_c62_s7=0.74, res_c62=0.74, step_c62=0.497, before_mv=3.474, residual_mv=9.617, cpu_min=2.82
 - **delay** (ok, 174 CPU s, 174 s):
   - tpr=2.092587e-09, tpf=2.925921e-09, tc0=3.567530e-09, tc1=4.397935e-09, tmr=8.174891e-09, tmf=7.340668e-09, range_ps=1879.06, step_ps=16, step_code=102, min_step_ps=9.11, phase_err_ps=4.1, phase_err_code=80, phase_err_mean_ps=-2.91016, delay0_ps=1474.94
   - row dqs_delay_range met: 1879.06 ps (at least 520) at fs_cold temp=-40.0
