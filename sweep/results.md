@@ -11,12 +11,7 @@ records were collected.
 
 Runs made on:
 - commit 376a8a55becb1f3eb4444f8160ecbab989a24fe8 (clean), sweep started 2026-12-23T07:57:00Z: 168 records
-- commit 3eb106ed37912900c5a2f09d2f5c79ee26b6c9b9 (clean), sweep started 2026-12-21T10:03:54Z: 10 records
-- commit 65e7931362f051f700252198cb94f5e1a4474597 (clean), sweep started 2026-12-22T18:14:29Z: 12 records
-- commit f2c50b22099ccd492bb6ef9580f82c483ea4dd8e (clean), sweep started 2026-12-23T07:10:16Z: 12 records
-- commit 37d18eb4761671358809bbf944901ed4987afc64 (clean), sweep started 2026-12-23T06:19:55Z: 24 records
-- commit 74c8b509c16815580dfd0b7df050737a442c5e3f (clean), sweep started 2026-12-22T18:43:07Z: 1 records
-- commit 3d447babd1c3b95d3284206693ef94eb03d444be (clean), sweep started 2026-12-23T07:22:01Z: 1 records
+- commit 79cabab18acbfc5f28147498eb347e0e500a0648 (clean), sweep started 2026-12-23T08:30:14Z: 60 records
 
 | point | PVT | frontend | bgr | vref | dqs_rx | clkgen | srlatch | xbar_design | bgr_ramp | rdac6 | loop_design | demux4_design | settle | dac | strongarm | dly_line | offset | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -25,7 +20,7 @@ Runs made on:
 | ss_hot_vqhi | ss, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap high | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
 | ff_hot | ff, VDD 1.89 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
 | ff_hot_lowv | ff, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
-| ff_hot_lowv_vqhi | ff, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
+| ff_hot_lowv_vqhi | ff, VDD 1.71 V, VDDQ 1.26 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | missed: offset_residual | ok | ok | ok |
 | ff_cold_vqlo | ff, VDD 1.89 V, VDDQ 1.14 V, -40 C, res/cap low | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
 | tt_lowv_vqhi | tt, VDD 1.71 V, VDDQ 1.26 V, 27 C | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
 | ss_rclow | ss, VDD 1.71 V, VDDQ 1.14 V, 105 C, res/cap low | ok | missed: bgr_ibias_max | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok | missed: slicer_trip_cm | ok | ok | ok | ok | ok |
@@ -38,18 +33,18 @@ CPU seconds of each run (user and system, ngspice and the model included, from
 
 | point | frontend | bgr | vref | dqs_rx | clkgen | srlatch | xbar_design | bgr_ramp | rdac6 | loop_design | demux4_design | settle | dac | strongarm | dly_line | offset | delay | loop | link |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 1 (2) | 1 (1) | 3 (3) | 3 (3) | 6 (6) | 6 (6) | 12 (12) | 5 (5) | 16 (17) | 20 (21) | 16 (16) | 53 (53) | 38 (38) | 71 (71) | 90 (89) | 58 (58) | 178 (178) | 440 (439) | 0 (162) |
-| ss_cold_vqhi | 2 (2) | 1 (1) | 3 (3) | 3 (4) | 5 (5) | 6 (6) | 13 (14) | 6 (7) | 16 (16) | 25 (25) | 21 (21) | 38 (37) | 42 (42) | 68 (68) | 100 (100) | 50 (49) | 181 (181) | 315 (314) | 590 (744) |
-| ss_hot_vqhi | 1 (2) | 1 (2) | 3 (3) | 3 (4) | 5 (5) | 9 (9) | 12 (12) | 8 (8) | 14 (15) | 35 (35) | 21 (21) | 44 (43) | 30 (30) | 74 (74) | 82 (82) | 56 (55) | 179 (178) | 277 (277) | 299 (247) |
-| ff_hot | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (4) | 8 (8) | 12 (13) | 6 (6) | 21 (20) | 22 (23) | 18 (18) | 44 (44) | 28 (28) | 60 (60) | 90 (91) | 61 (60) | 175 (175) | 240 (240) | 658 (750) |
-| ff_hot_lowv | 1 (1) | 1 (1) | 3 (2) | 3 (3) | 5 (6) | 6 (6) | 15 (15) | 8 (7) | 16 (16) | 19 (19) | 13 (13) | 53 (53) | 29 (29) | 53 (53) | 87 (87) | 64 (64) | 159 (159) | 253 (253) | 697 (718) |
-| ff_hot_lowv_vqhi | 1 (1) | 1 (0) | 3 (3) | 3 (4) | 5 (5) | 9 (9) | 14 (15) | 7 (7) | 22 (22) | 30 (30) | 20 (21) | 53 (53) | 33 (33) | 50 (50) | 84 (84) | 66 (66) | 160 (160) | 260 (260) | 700 (639) |
-| ff_cold_vqlo | 1 (1) | 1 (1) | 10 (10) | 3 (3) | 5 (5) | 7 (7) | 24 (24) | 5 (5) | 17 (17) | 42 (41) | 24 (24) | 43 (44) | 284 (283) | 60 (60) | 95 (95) | 76 (76) | 182 (182) | 343 (343) | 790 (556) |
-| tt_lowv_vqhi | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (5) | 8 (8) | 23 (23) | 5 (5) | 17 (18) | 23 (22) | 15 (16) | 59 (59) | 35 (35) | 59 (59) | 91 (91) | 60 (60) | 165 (165) | 254 (254) | 588 (440) |
-| ss_rclow | 1 (1) | 1 (0) | 3 (2) | 3 (3) | 5 (4) | 8 (9) | 21 (21) | 5 (5) | 22 (22) | 16 (16) | 13 (13) | 57 (57) | 23 (23) | 60 (60) | 83 (83) | 52 (52) | 158 (158) | 298 (298) | 549 (417) |
-| ff_rchigh | 1 (1) | 1 (1) | 9 (9) | 3 (3) | 5 (5) | 8 (8) | 16 (16) | 8 (7) | 18 (17) | 30 (29) | 19 (19) | 42 (42) | 256 (256) | 66 (66) | 94 (94) | 75 (75) | 184 (184) | 367 (366) | 600 (439) |
-| sf_hot | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (5) | 8 (8) | 23 (24) | 4 (4) | 25 (25) | 22 (22) | 17 (17) | 54 (54) | 27 (27) | 53 (53) | 84 (84) | 55 (55) | 159 (159) | 304 (303) | 546 (427) |
-| fs_cold | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (5) | 7 (7) | 18 (18) | 7 (7) | 22 (22) | 24 (25) | 16 (16) | 49 (49) | 37 (37) | 54 (54) | 93 (93) | 73 (73) | 174 (174) | 316 (316) | 546 (418) |
+| ss_cold | 1 (2) | 1 (1) | 3 (3) | 3 (3) | 6 (6) | 7 (7) | 12 (12) | 5 (5) | 16 (17) | 20 (21) | 16 (16) | 53 (53) | 38 (38) | 55 (56) | 90 (89) | 57 (57) | 178 (178) | 471 (484) | 236 (224) |
+| ss_cold_vqhi | 2 (2) | 1 (1) | 3 (3) | 3 (4) | 5 (5) | 8 (8) | 13 (14) | 6 (7) | 16 (16) | 25 (25) | 21 (21) | 38 (37) | 42 (42) | 56 (57) | 100 (100) | 56 (56) | 181 (181) | 380 (380) | 240 (233) |
+| ss_hot_vqhi | 1 (2) | 1 (2) | 3 (3) | 3 (4) | 5 (5) | 7 (7) | 12 (12) | 8 (8) | 14 (15) | 35 (35) | 21 (21) | 44 (43) | 30 (30) | 51 (51) | 82 (82) | 60 (61) | 179 (178) | 314 (315) | 245 (258) |
+| ff_hot | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (4) | 6 (7) | 12 (13) | 6 (6) | 21 (20) | 22 (23) | 18 (18) | 44 (44) | 28 (28) | 50 (51) | 90 (91) | 69 (70) | 175 (175) | 318 (318) | 241 (250) |
+| ff_hot_lowv | 1 (1) | 1 (1) | 3 (2) | 3 (3) | 5 (6) | 9 (9) | 15 (15) | 8 (7) | 16 (16) | 19 (19) | 13 (13) | 53 (53) | 29 (29) | 46 (46) | 87 (87) | 78 (78) | 159 (159) | 331 (332) | 254 (278) |
+| ff_hot_lowv_vqhi | 1 (1) | 1 (0) | 3 (3) | 3 (4) | 5 (5) | 7 (7) | 14 (15) | 7 (7) | 22 (22) | 30 (30) | 20 (21) | 53 (53) | 33 (33) | 50 (50) | 84 (84) | 53 (53) | 160 (160) | 348 (348) | 254 (284) |
+| ff_cold_vqlo | 1 (1) | 1 (1) | 10 (10) | 3 (3) | 5 (5) | 9 (9) | 24 (24) | 5 (5) | 17 (17) | 42 (41) | 24 (24) | 43 (44) | 284 (283) | 57 (57) | 95 (95) | 87 (87) | 182 (182) | 442 (465) | 390 (295) |
+| tt_lowv_vqhi | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (5) | 5 (5) | 23 (23) | 5 (5) | 17 (18) | 23 (22) | 15 (16) | 59 (59) | 35 (35) | 52 (52) | 91 (91) | 55 (56) | 165 (165) | 333 (336) | 251 (246) |
+| ss_rclow | 1 (1) | 1 (0) | 3 (2) | 3 (3) | 5 (4) | 8 (7) | 21 (21) | 5 (5) | 22 (22) | 16 (16) | 13 (13) | 57 (57) | 23 (23) | 55 (55) | 83 (83) | 55 (54) | 158 (158) | 248 (289) | 234 (222) |
+| ff_rchigh | 1 (1) | 1 (1) | 9 (9) | 3 (3) | 5 (5) | 6 (6) | 16 (16) | 8 (7) | 18 (17) | 30 (29) | 19 (19) | 42 (42) | 256 (256) | 62 (63) | 94 (94) | 94 (95) | 184 (184) | 372 (477) | 355 (231) |
+| sf_hot | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (5) | 5 (5) | 23 (24) | 4 (4) | 25 (25) | 22 (22) | 17 (17) | 54 (54) | 27 (27) | 54 (54) | 84 (84) | 58 (58) | 159 (159) | 299 (366) | 225 (196) |
+| fs_cold | 1 (1) | 1 (1) | 3 (3) | 3 (3) | 5 (5) | 5 (5) | 18 (18) | 7 (7) | 22 (22) | 24 (25) | 16 (16) | 49 (49) | 37 (37) | 58 (58) | 93 (93) | 78 (78) | 174 (174) | 339 (447) | 231 (187) |
 
 ## ss_cold
 
@@ -68,7 +63,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - r1=1.74893e-08, f1a=1.83106e-08, f1b=1.99773e-08, duty_small_ps=-1.20856e+01, delay_ps=8.22657e+02, r2=3.41223e-08, f2a=3.49427e-08, f2b=3.66094e-08, duty_large_ps=-1.29056e+01, duty_err_ps=1.29056e+01, parked_max_v=1.540586e-09, parked_min_v=1.496336e-09, tu=7.61046e-08, td=9.61291e-08, trip_up_mv=2.44185e+01, trip_dn_mv=-2.45166e+01, hyst_mv=4.89351e+01, tu2=1.14591e-07, td2=1.34709e-07, hyst_parked_mv=3.72003e+01, en_low_max_v=1.655672e-05, iavg=-1.033471e-03, power_mw=1.76724e+00
 - **clkgen** (ok, 6 CPU s, 6 s):
   - tin_r=3.21727e-08, tin_f=3.30078e-08, t0r=3.24790e-08, t0f=3.33125e-08, t1f=3.24802e-08, t1r=3.33150e-08, skew_rise_ps=-1.14985e+00, skew_fall_ps=-2.49597e+00, duty0_err_ps=-1.61355e+00, duty1_err_ps=-2.67432e-01, phase_err_ps=8.82418e-01, delay_ps=3.06321e+02, e0r=5.656470e-11, e0f=4.107036e-11, e1r=5.666795e-11, e1f=4.113153e-11, edge_ps=5.66680e+01, c150a=3.20656e-08, c150b=3.87323e-08, c150f1=3.53711e-08, c150f2=4.20378e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.30548e+03, k1x=3.16483e-08, c150_delay_ps=4.17336e+02, rst_max_v=1.899421e-05, k1a=1.83150e-08, c1a=1.87316e-08, k1b=5.66483e-08, c1b=5.70656e-08, realign_ps=4.17308e+02, iavg=-5.415368e-04, power_mw=9.26028e-01
-- **srlatch** (ok, 6 CPU s, 6 s):
+- **srlatch** (ok, 7 CPU s, 7 s):
   - x_tr=5.287572e-11, x_ts=5.471417e-11, x_h1=1.641060e+00, x_h3=6.221023e-02, x_e1=4.093402e-14, x_e4=3.519078e-13, tset_cm061_ps=54.7142, treset_cm061_ps=52.8757, hold_cm061_mv=68.94, tset_cm084_ps=48.7493, treset_cm084_ps=47.2853, hold_cm084_mv=66.592, tset_cm107_ps=56.7808, treset_cm107_ps=54.9484, hold_cm107_mv=60.8622, cin_sb_q0_ff=9.91601, cin_rb_q0_ff=9.9509, cin_sb_q1_ff=9.95062, cin_rb_q1_ff=9.91604, tset_ps=56.7808, treset_ps=54.9484, hold_mv=68.94, load_diff_ff=0.0348898, e_sr_fj=78.4125
 - **xbar_design** (ok, 12 CPU s, 12 s):
   - failures=0, missed=0, tpd_ps=143, tset_ps=258, cin_s_ff=23.9508
@@ -92,31 +87,31 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.806547, vref_var_vr34_uv=1.53588E-06, range_vr34_mv=183.95, step_vr34_mv=5.87919, step_min_vr34_mv=5.81009, lsb_vr34_mv=5.84219, full_scale_vr34_mv=373.9, fs_err_vr34_pct=-0.303881, centring_vr34_mv=0.0664462, dnl_vr34_pct=0.633328, i_dacref_vr34_ua=52.2505, vbg_vr34_v=1.19693, vref_vr00_v=0.661197, range_vr00_mv=183.901, full_scale_vr00_mv=373.881, fs_err_vr00_pct=-0.309063, centring_vr00_mv=0.1085, i_dacref_vr00_ua=51.2025, vref_vr63_v=0.930523, range_vr63_mv=183.98, full_scale_vr63_mv=373.889, fs_err_vr63_pct=-0.306896, centring_vr63_mv=0.0485, i_dacref_vr63_ua=51.8071, range_mv=183.901, step_mv=5.87919, step_min_mv=5.81009, lsb_mv=5.84219, full_scale_mv=373.881, fs_err_pct=-0.309063, centring_mv=0.1085, dnl_pct=0.633328, i_dacref_ua=52.2505, vbg_v=1.19693, cpu_min=0.61
   - row dac_range met: 183.901 mV (at least 180) at ss_cold temp=-40.0
   - row dac_step met: 5.87919 mV (at most 6) at ss_cold temp=-40.0
-- **strongarm** (missed: slicer_trip_cm, 71 CPU s, 71 s):
+- **strongarm** (missed: slicer_trip_cm, 55 CPU s, 56 s):
   - x_dn=1.721820e+00, x_dp=1.705853e+00, x_din0=5.997914e-01, x_th0=5.988893e-01, x_dinmin=5.971682e-01, x_thmin=5.971814e-01, trip_cm060_mv=21.973, hyst_cm060_mv=-3.2, din_dip_cm060_mv=2.5228, th_dip_cm060_mv=1.4282, din_pre_cm060_mv=-0.2013, th_pre_cm060_mv=-1.17817, x_tdn=4.358075e-10, x_tdp=4.357774e-10, x_tqr=5.036403e-10, x_tqf=5.016217e-10, x_lp=1.674262e+00, x_ln=1.677829e+00, x_pp=1.709999e+00, x_pn=1.709946e+00, lose_min_cm061_v=1.67426, prech_cm061_v=1.70995, tdec_cm061_ps=435.808, tq_cm061_ps=503.64, x_qn0=1.202518e-15, x_qp0=1.256500e-15, x_qnmax=3.430673e-15, x_qnmin=1.001601e-15, x_qpmax=3.482193e-15, x_qpmin=1.049959e-15, kick_cm061_fc=2.22816, x_qc0=1.907297e-16, x_qc1=2.084490e-14, x_e0=3.259418e-12, x_e1=4.866544e-12, x_s0=1.777975e-13, x_s1=3.286562e-13, e_dec_cm061_fj=1607.13, cin_cm061_clk0_ff=6.98038, cin_cm061_clk1_ff=11.5904, trip_cm072_mv=-5.063, hyst_cm072_mv=-0.25, din_dip_cm072_mv=5.7592, th_dip_cm072_mv=5.7542, din_pre_cm072_mv=0.0902, th_pre_cm072_mv=0.394159, lose_min_cm084_v=1.66555, prech_cm084_v=1.70986, tdec_cm084_ps=136.617, tq_cm084_ps=192.385, kick_cm084_fc=7.00662, e_dec_cm084_fj=461.568, trip_cm084_mv=-2.68, hyst_cm084_mv=-0.45, din_dip_cm084_mv=9.2712, th_dip_cm084_mv=10.182, din_pre_cm084_mv=0.1132, th_pre_cm084_mv=0.893758, cin_cm084_clk0_ff=6.81754, cin_cm084_clk1_ff=13.7119, trip_cm097_mv=1.95, hyst_cm097_mv=-0.55, din_dip_cm097_mv=13.2496, th_dip_cm097_mv=15.1165, din_pre_cm097_mv=0.1475, th_pre_cm097_mv=1.42686, lose_min_cm107_v=1.6506, prech_cm107_v=1.70953, tdec_cm107_ps=187.218, tq_cm107_ps=249.928, kick_cm107_fc=9.11621, e_dec_cm107_fj=445.772, trip_cm107_mv=5.985, hyst_cm107_mv=-0.65, din_dip_cm107_mv=16.444, th_dip_cm107_mv=18.979, din_pre_cm107_mv=0.19, th_pre_cm107_mv=1.88109, cin_cm107_clk0_ff=6.68989, cin_cm107_clk1_ff=14.3354, trip_cm114_mv=8.875, hyst_cm114_mv=-0.85, din_dip_cm114_mv=18.708, th_dip_cm114_mv=22.094, din_pre_cm114_mv=0.233, th_pre_cm114_mv=2.23445, tdec_ps=435.808, tq_ps=503.64, trip_move_mv=27.036, cin_ff=14.3354, kick_fc=9.11621, kick_din_fc=8.71113, clk_ff=12.257, e_dec_fj=1607.13, e_sr_fj=151.885
   - row slicer_trip_cm missed: 27.036 mV (at most 4) at ss_cold temp=-40.0
 - **dly_line** (ok, 90 CPU s, 89 s):
   - range_ps=2668.0, step_ps=26.8, min_step_ps=19.0, duty_err_ps=6.7, gate_width_err_ps=6.7, quiet_max_v=0.001, power_mw=0.961, delay0_ps=914.3
-- **offset** (ok, 58 CPU s, 58 s):
-  - vref_code=37, din_lo_v=0.494892, din_hi_v=1.14, din_mid_v=0.817446, vref_v=0.819373, vref_cal=0.819373, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.819373, res_c1_s0=4.426, res_c1_s1=4.426, res_c1_s2=4.426, res_c1_s3=4.426, res_c1_s4=4.44, res_c1_s5=4.44, res_c1_s6=4.44, res_c1_s7=4.44, res_c1=4.44, step_c1=0.4744, vref_c31=0.819373, res_c31_s0=3.003, before_s0=3.003, res_c31_s1=3.003, before_s1=3.003, res_c31_s2=3.003, before_s2=3.003, res_c31_s3=3.003, before_s3=3.003, res_c31_s4=3.001, before_s4=3.001, res_c31_s5=3.001, before_s5=3.001, res_c31_s6=3.001, before_s6=3.001, res_c31_s7=3.001, before_s7=3.001, res_c31=3.003, step_c31=0.2641, vref_c62=0.819373, res_c62_s0=0.077, res_c62_s1=0.077, res_c62_s2=0.077, res_c62_s3=0.077, res_c62_s4=0.076, res_c62_s5=0.076, res_c62_s6=0.076, res_c62_s7=0.076, res_c62=0.077, step_c62=7.581, step_mv=0.475, before_mv=3.003, residual_mv=4.44, cpu_min=0.96
+- **offset** (ok, 57 CPU s, 57 s):
+  - vref_code=37, din_lo_v=0.49486, din_hi_v=1.14, din_mid_v=0.81743, vref_v=0.819372, vref_cal=0.819372, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.819372, res_c1_s0=4.041, res_c1_s1=4.041, res_c1_s2=4.041, res_c1_s3=4.041, res_c1_s4=4.288, res_c1_s5=4.288, res_c1_s6=4.288, res_c1_s7=4.288, res_c1=4.288, step_c1=0.283, vref_c31=0.819372, res_c31_s0=3.003, before_s0=3.003, res_c31_s1=3.003, before_s1=3.003, res_c31_s2=3.003, before_s2=3.003, res_c31_s3=3.003, before_s3=3.003, res_c31_s4=3.001, before_s4=3.001, res_c31_s5=3.001, before_s5=3.001, res_c31_s6=3.001, before_s6=3.001, res_c31_s7=3.001, before_s7=3.001, res_c31=3.003, step_c31=0.264, vref_c62=0.819372, res_c62_s0=0.075, res_c62_s1=0.075, res_c62_s2=0.075, res_c62_s3=0.075, res_c62_s4=0.072, res_c62_s5=0.072, res_c62_s6=0.072, res_c62_s7=0.072, res_c62=0.075, step_c62=7.1938, step_mv=0.283, before_mv=3.003, residual_mv=4.288, cpu_min=0.93
 - **delay** (ok, 178 CPU s, 178 s):
   - tpr=2.094469e-09, tpf=2.927802e-09, tc0=4.119255e-09, tc1=4.935739e-09, tmr=6.898107e-09, tmf=7.718324e-09, range_ps=2668.01, step_ps=26.66, step_code=24, min_step_ps=18.9, phase_err_ps=20.1, phase_err_code=112, phase_err_mean_ps=-15.3967, delay0_ps=2024.79
   - row dqs_delay_range met: 2668.01 ps (at least 520) at ss_cold temp=-40.0
   - row dqs_delay_step met: 26.66 ps (at most 35) at ss_cold temp=-40.0
   - row dqs_phase_error met: 20.1 ps (at most 37) at ss_cold temp=-40.0
-- **loop** (ok, 440 CPU s, 439 s):
-  - din_high_v=1.14, din_low_v=0.494846, eye_mid_v=0.817423, vref_code=37, vref_v=0.819361, vref_op_err_late_mv=-2.72704E-05, th_c1_op_late_mv=640.949, th_c62_op_late_mv=997.841, th_op_err_late_mv=0.317605, pe_nom_late_ps=2.02414, th_drift_late_mv=0.885469, od_min_late_mv=13.947, od_src_min_late_mv=20.311, vref_op_err_early_mv=-2.72704E-05, th_c1_op_early_mv=640.949, th_c62_op_early_mv=997.841, th_op_err_early_mv=0.317605, pe_nom_early_ps=2.02414, th_drift_early_mv=0.89703, od_min_early_mv=14.1754, od_src_min_early_mv=20.2989, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=740, loop_c1_early_ps=721, loop_c62_late_ps=721, loop_c62_early_ps=719, loop_c1_ps=740, loop_c62_ps=721, loop_late_ps=740, loop_early_ps=721, loop_ps=740, sq_ps=432, xbar_ps=154, tree_ps=210
-  - row critical_loop met: 740 ps (at most 750) at ss_cold temp=-40.0
+- **loop** (ok, 471 CPU s, 484 s):
+  - din_high_v=1.14, din_low_v=0.494846, eye_mid_v=0.817423, vref_code=37, vref_v=0.819372, vref_op_err_late_mv=-0.0124931, th_c1_op_late_mv=641.259, th_c62_op_late_mv=997.523, th_op_err_late_mv=0.629693, pe_nom_late_ps=2.09557, th_drift_late_mv=0.889437, od_min_late_mv=13.9484, od_src_min_late_mv=20.3135, vref_op_err_early_mv=-0.0124931, th_c1_op_early_mv=641.259, th_c62_op_early_mv=997.523, th_op_err_early_mv=0.629693, pe_nom_early_ps=2.02414, th_drift_early_mv=0.907896, od_min_early_mv=14.1754, od_src_min_early_mv=20.299, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=739, loop_c1_early_ps=721, loop_c62_late_ps=719, loop_c62_early_ps=717, loop_c1_ps=739, loop_c62_ps=719, loop_late_ps=739, loop_early_ps=721, loop_ps=739, sq_ps=430, xbar_ps=153, tree_ps=210
+  - row critical_loop met: 739 ps (at most 750) at ss_cold temp=-40.0
   - row loop_failures met: 0 (at most 0) at ss_cold temp=-40.0
-  - row critical_loop_cold met: 740 ps (at most 750) at ss_cold temp=-40.0
+  - row critical_loop_cold met: 739 ps (at most 750) at ss_cold temp=-40.0
   - row loop_failures_cold met: 0 (at most 0) at ss_cold temp=-40.0
-  - row critical_loop_hot met: 740 ps (at most 750) at ss_cold temp=-40.0
+  - row critical_loop_hot met: 739 ps (at most 750) at ss_cold temp=-40.0
   - row loop_failures_hot met: 0 (at most 0) at ss_cold temp=-40.0
-- **link** (ok, 0 CPU s, 162 s):
-  - margin_ui=0.3845, margin_1e15_ui=0.3605, window_ui=0.4072, left_ui=0.1922, right_ui=0.2150, trainings_done=6, trainings=6, cpu_min=3.46
-  - row timing_margin met: 0.3845 UI (at least 0.22) at ss_cold temp=-40.0
-  - row timing_margin_1e15 met: 0.3605 UI (at least 0.22) at ss_cold temp=-40.0
-  - row timing_margin_tt met: 0.3845 UI (at least 0.22) at ss_cold temp=-40.0
+- **link** (ok, 236 CPU s, 224 s):
+  - margin_ui=0.3865, margin_1e15_ui=0.3633, window_ui=0.4048, left_ui=0.2116, right_ui=0.1933, trainings_done=6, trainings=6, cpu_min=3.92
+  - row timing_margin met: 0.3865 UI (at least 0.22) at ss_cold temp=-40.0
+  - row timing_margin_1e15 met: 0.3633 UI (at least 0.22) at ss_cold temp=-40.0
+  - row timing_margin_tt met: 0.3865 UI (at least 0.22) at ss_cold temp=-40.0
 
 ## ss_cold_vqhi
 
@@ -135,7 +130,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - r1=1.74889e-08, f1a=1.83095e-08, f1b=1.99762e-08, duty_small_ps=-1.27986e+01, delay_ps=8.22270e+02, r2=3.41299e-08, f2a=3.49500e-08, f2b=3.66168e-08, duty_large_ps=-1.31451e+01, duty_err_ps=1.31451e+01, parked_max_v=1.540874e-09, parked_min_v=1.491884e-09, tu=7.53453e-08, td=9.52777e-08, trip_up_mv=2.13812e+01, trip_dn_mv=-2.11107e+01, hyst_mv=4.24919e+01, tu2=1.14481e-07, td2=1.34565e-07, hyst_parked_mv=3.61836e+01, en_low_max_v=1.617618e-05, iavg=-1.062224e-03, power_mw=1.81640e+00
 - **clkgen** (ok, 5 CPU s, 5 s):
   - tin_r=3.21727e-08, tin_f=3.30078e-08, t0r=3.24790e-08, t0f=3.33125e-08, t1f=3.24802e-08, t1r=3.33150e-08, skew_rise_ps=-1.14985e+00, skew_fall_ps=-2.49597e+00, duty0_err_ps=-1.61355e+00, duty1_err_ps=-2.67432e-01, phase_err_ps=8.82418e-01, delay_ps=3.06321e+02, e0r=5.656470e-11, e0f=4.107036e-11, e1r=5.666795e-11, e1f=4.113153e-11, edge_ps=5.66680e+01, c150a=3.20656e-08, c150b=3.87323e-08, c150f1=3.53711e-08, c150f2=4.20378e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.30548e+03, k1x=3.16483e-08, c150_delay_ps=4.17336e+02, rst_max_v=1.899421e-05, k1a=1.83150e-08, c1a=1.87316e-08, k1b=5.66483e-08, c1b=5.70656e-08, realign_ps=4.17308e+02, iavg=-5.415368e-04, power_mw=9.26028e-01
-- **srlatch** (ok, 6 CPU s, 6 s):
+- **srlatch** (ok, 8 CPU s, 8 s):
   - x_tr=5.287572e-11, x_ts=5.471417e-11, x_h1=1.641060e+00, x_h3=6.221023e-02, x_e1=4.093402e-14, x_e4=3.519078e-13, tset_cm061_ps=54.7142, treset_cm061_ps=52.8757, hold_cm061_mv=68.94, tset_cm084_ps=48.7493, treset_cm084_ps=47.2853, hold_cm084_mv=66.592, tset_cm107_ps=56.7808, treset_cm107_ps=54.9484, hold_cm107_mv=60.8622, cin_sb_q0_ff=9.91601, cin_rb_q0_ff=9.9509, cin_sb_q1_ff=9.95062, cin_rb_q1_ff=9.91604, tset_ps=56.7808, treset_ps=54.9484, hold_mv=68.94, load_diff_ff=0.0348898, e_sr_fj=78.4125
 - **xbar_design** (ok, 13 CPU s, 14 s):
   - failures=0, missed=0, tpd_ps=143, tset_ps=258, cin_s_ff=23.9508
@@ -159,31 +154,31 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.891447, vref_var_vr34_uv=9.72666E-07, range_vr34_mv=183.975, step_vr34_mv=5.87775, step_min_vr34_mv=5.81056, lsb_vr34_mv=5.84211, full_scale_vr34_mv=373.895, fs_err_vr34_pct=-0.305321, centring_vr34_mv=0.0526318, dnl_vr34_pct=0.610151, i_dacref_vr34_ua=52.3809, vbg_vr34_v=1.19693, vref_vr00_v=0.730797, range_vr00_mv=183.923, full_scale_vr00_mv=373.895, fs_err_vr00_pct=-0.305271, centring_vr00_mv=0.081, i_dacref_vr00_ua=51.4723, vref_vr63_v=1.02847, range_vr63_mv=183.957, full_scale_vr63_mv=373.828, fs_err_vr63_pct=-0.323149, centring_vr63_mv=0.065, i_dacref_vr63_ua=51.6262, range_mv=183.923, step_mv=5.87775, step_min_mv=5.81056, lsb_mv=5.84211, full_scale_mv=373.828, fs_err_pct=-0.323149, centring_mv=0.081, dnl_pct=0.610151, i_dacref_ua=52.3809, vbg_v=1.19693, cpu_min=0.69
   - row dac_range met: 183.923 mV (at least 180) at ss_cold_vqhi temp=-40.0
   - row dac_step met: 5.87775 mV (at most 6) at ss_cold_vqhi temp=-40.0
-- **strongarm** (missed: slicer_trip_cm, 68 CPU s, 68 s):
+- **strongarm** (missed: slicer_trip_cm, 56 CPU s, 57 s):
   - x_dn=1.721817e+00, x_dp=1.705854e+00, x_din0=5.997947e-01, x_th0=5.988899e-01, x_dinmin=5.971699e-01, x_thmin=5.971820e-01, trip_cm060_mv=21.975, hyst_cm060_mv=-3.2, din_dip_cm060_mv=2.5242, th_dip_cm060_mv=1.4282, din_pre_cm060_mv=-0.2, th_pre_cm060_mv=-1.17757, x_tdn=4.358075e-10, x_tdp=4.357774e-10, x_tqr=5.036403e-10, x_tqf=5.016217e-10, x_lp=1.674262e+00, x_ln=1.677829e+00, x_pp=1.709999e+00, x_pn=1.709946e+00, lose_min_cm061_v=1.67426, prech_cm061_v=1.70995, tdec_cm061_ps=435.808, tq_cm061_ps=503.64, x_qn0=1.202519e-15, x_qp0=1.256500e-15, x_qnmax=3.430674e-15, x_qnmin=1.001602e-15, x_qpmax=3.482193e-15, x_qpmin=1.049960e-15, kick_cm061_fc=2.22815, x_qc0=1.907298e-16, x_qc1=2.084490e-14, x_e0=3.259418e-12, x_e1=4.866544e-12, x_s0=1.777975e-13, x_s1=3.286562e-13, e_dec_cm061_fj=1607.13, cin_cm061_clk0_ff=6.98038, cin_cm061_clk1_ff=11.5904, trip_cm072_mv=-5.062, hyst_cm072_mv=-0.25, din_dip_cm072_mv=5.7674, th_dip_cm072_mv=5.7545, din_pre_cm072_mv=0.0901, th_pre_cm072_mv=0.395059, lose_min_cm084_v=1.66555, prech_cm084_v=1.70986, tdec_cm084_ps=136.617, tq_cm084_ps=192.385, kick_cm084_fc=7.00662, e_dec_cm084_fj=461.569, trip_cm084_mv=-2.681, hyst_cm084_mv=-0.45, din_dip_cm084_mv=9.2753, th_dip_cm084_mv=10.1816, din_pre_cm084_mv=0.1122, th_pre_cm084_mv=0.893858, cin_cm084_clk0_ff=6.81754, cin_cm084_clk1_ff=13.7119, trip_cm097_mv=1.948, hyst_cm097_mv=-0.55, din_dip_cm097_mv=13.2566, th_dip_cm097_mv=15.1156, din_pre_cm097_mv=0.147, th_pre_cm097_mv=1.42656, lose_min_cm107_v=1.6506, prech_cm107_v=1.70953, tdec_cm107_ps=187.218, tq_cm107_ps=249.928, kick_cm107_fc=9.11621, e_dec_cm107_fj=445.772, trip_cm107_mv=5.985, hyst_cm107_mv=-0.65, din_dip_cm107_mv=16.453, th_dip_cm107_mv=18.978, din_pre_cm107_mv=0.189, th_pre_cm107_mv=1.88109, cin_cm107_clk0_ff=6.68989, cin_cm107_clk1_ff=14.3354, trip_cm114_mv=8.875, hyst_cm114_mv=-0.85, din_dip_cm114_mv=18.718, th_dip_cm114_mv=22.093, din_pre_cm114_mv=0.229, th_pre_cm114_mv=2.23345, tdec_ps=435.808, tq_ps=503.64, trip_move_mv=27.037, cin_ff=14.3354, kick_fc=9.11621, kick_din_fc=8.71113, clk_ff=12.257, e_dec_fj=1607.13, e_sr_fj=151.885
   - row slicer_trip_cm missed: 27.037 mV (at most 4) at ss_cold_vqhi temp=-40.0
 - **dly_line** (ok, 100 CPU s, 100 s):
   - range_ps=2668.0, step_ps=26.8, min_step_ps=19.0, duty_err_ps=6.7, gate_width_err_ps=6.7, quiet_max_v=0.001, power_mw=0.961, delay0_ps=914.3
-- **offset** (ok, 50 CPU s, 49 s):
-  - vref_code=38, din_lo_v=0.558631, din_hi_v=1.26, din_mid_v=0.909316, vref_v=0.910348, vref_cal=0.910348, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.910348, res_c1_s0=4.041, res_c1_s1=4.041, res_c1_s2=4.041, res_c1_s3=4.041, res_c1_s4=4.035, res_c1_s5=4.035, res_c1_s6=4.035, res_c1_s7=4.035, res_c1=4.041, step_c1=0.2529, vref_c31=0.910348, res_c31_s0=0.003, before_s0=0.003, res_c31_s1=0.003, before_s1=0.003, res_c31_s2=0.003, before_s2=0.003, res_c31_s3=0.003, before_s3=0.003, res_c31_s4=0.01, before_s4=0.01, res_c31_s5=0.01, before_s5=0.01, res_c31_s6=0.01, before_s6=0.01, res_c31_s7=0.01, before_s7=0.01, res_c31=0.01, step_c31=0.2513, vref_c62=0.910348, res_c62_s0=6.51, res_c62_s1=6.51, res_c62_s2=6.51, res_c62_s3=6.51, res_c62_s4=6.51, res_c62_s5=6.51, res_c62_s6=6.51, res_c62_s7=6.51, res_c62=6.51, step_c62=0.404, step_mv=0.4, before_mv=0.01, residual_mv=6.51, cpu_min=0.81
+- **offset** (ok, 56 CPU s, 56 s):
+  - vref_code=38, din_lo_v=0.558632, din_hi_v=1.26, din_mid_v=0.909316, vref_v=0.910347, vref_cal=0.910347, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.910347, res_c1_s0=3.787, res_c1_s1=3.787, res_c1_s2=3.787, res_c1_s3=3.787, res_c1_s4=3.783, res_c1_s5=3.783, res_c1_s6=3.783, res_c1_s7=3.783, res_c1=3.787, step_c1=0.2534, vref_c31=0.910347, res_c31_s0=0.003, before_s0=0.003, res_c31_s1=0.003, before_s1=0.003, res_c31_s2=0.003, before_s2=0.003, res_c31_s3=0.003, before_s3=0.003, res_c31_s4=0.01, before_s4=0.01, res_c31_s5=0.01, before_s5=0.01, res_c31_s6=0.01, before_s6=0.01, res_c31_s7=0.01, before_s7=0.01, res_c31=0.01, step_c31=0.2519, vref_c62=0.910347, res_c62_s0=6.32, res_c62_s1=6.32, res_c62_s2=6.32, res_c62_s3=6.32, res_c62_s4=6.29, res_c62_s5=6.29, res_c62_s6=6.29, res_c62_s7=6.29, res_c62=6.32, step_c62=0.412, step_mv=0.41, before_mv=0.01, residual_mv=6.32, cpu_min=0.92
 - **delay** (ok, 181 CPU s, 181 s):
   - tpr=2.093814e-09, tpf=2.927147e-09, tc0=4.116549e-09, tc1=4.933193e-09, tmr=6.895643e-09, tmf=7.716064e-09, range_ps=2669.36, step_ps=26.61, step_code=24, min_step_ps=18.7, phase_err_ps=20, phase_err_code=112, phase_err_mean_ps=-15.3011, delay0_ps=2022.73
   - row dqs_delay_range met: 2669.36 ps (at least 520) at ss_cold_vqhi temp=-40.0
   - row dqs_delay_step met: 26.61 ps (at most 35) at ss_cold_vqhi temp=-40.0
   - row dqs_phase_error met: 20 ps (at most 37) at ss_cold_vqhi temp=-40.0
-- **loop** (ok, 315 CPU s, 314 s):
-  - din_high_v=1.26, din_low_v=0.558631, eye_mid_v=0.909316, vref_code=38, vref_v=0.910348, vref_op_err_late_mv=0.000188179, th_c1_op_late_mv=731.955, th_c62_op_late_mv=1088.86, th_op_err_late_mv=0.336364, pe_nom_late_ps=2.167, th_drift_late_mv=0.925352, od_min_late_mv=13.1041, od_src_min_late_mv=20.3861, vref_op_err_early_mv=0.000188179, th_c1_op_early_mv=731.955, th_c62_op_early_mv=1088.86, th_op_err_early_mv=0.336364, pe_nom_early_ps=1.95271, th_drift_early_mv=0.939444, od_min_early_mv=13.3583, od_src_min_early_mv=20.3593, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=612, loop_c1_early_ps=608, loop_c62_late_ps=681, loop_c62_early_ps=697, loop_c1_ps=612, loop_c62_ps=697, loop_late_ps=681, loop_early_ps=697, loop_ps=697, sq_ps=318, xbar_ps=154, tree_ps=217
-  - row critical_loop met: 697 ps (at most 750) at ss_cold_vqhi temp=-40.0
+- **loop** (ok, 380 CPU s, 380 s):
+  - din_high_v=1.26, din_low_v=0.558631, eye_mid_v=0.909316, vref_code=38, vref_v=0.910347, vref_op_err_late_mv=-0.000189825, th_c1_op_late_mv=732.266, th_c62_op_late_mv=1088.54, th_op_err_late_mv=0.649207, pe_nom_late_ps=2.23843, th_drift_late_mv=0.926684, od_min_late_mv=13.1056, od_src_min_late_mv=20.387, vref_op_err_early_mv=-0.000189825, th_c1_op_early_mv=732.266, th_c62_op_early_mv=1088.54, th_op_err_early_mv=0.649207, pe_nom_early_ps=1.95271, th_drift_early_mv=0.939737, od_min_early_mv=13.3594, od_src_min_early_mv=20.3491, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=612, loop_c1_early_ps=608, loop_c62_late_ps=672, loop_c62_early_ps=688, loop_c1_ps=612, loop_c62_ps=688, loop_late_ps=672, loop_early_ps=688, loop_ps=688, sq_ps=317, xbar_ps=154, tree_ps=210
+  - row critical_loop met: 688 ps (at most 750) at ss_cold_vqhi temp=-40.0
   - row loop_failures met: 0 (at most 0) at ss_cold_vqhi temp=-40.0
-  - row critical_loop_cold met: 697 ps (at most 750) at ss_cold_vqhi temp=-40.0
+  - row critical_loop_cold met: 688 ps (at most 750) at ss_cold_vqhi temp=-40.0
   - row loop_failures_cold met: 0 (at most 0) at ss_cold_vqhi temp=-40.0
-  - row critical_loop_hot met: 697 ps (at most 750) at ss_cold_vqhi temp=-40.0
+  - row critical_loop_hot met: 688 ps (at most 750) at ss_cold_vqhi temp=-40.0
   - row loop_failures_hot met: 0 (at most 0) at ss_cold_vqhi temp=-40.0
-- **link** (ok, 590 CPU s, 744 s):
-  - margin_ui=0.3673, margin_1e15_ui=0.3433, window_ui=0.4161, left_ui=0.1836, right_ui=0.2324, trainings_done=6, trainings=6, cpu_min=9.79
-  - row timing_margin met: 0.3673 UI (at least 0.22) at ss_cold_vqhi
-  - row timing_margin_1e15 met: 0.3433 UI (at least 0.22) at ss_cold_vqhi
-  - row timing_margin_tt met: 0.3673 UI (at least 0.22) at ss_cold_vqhi
+- **link** (ok, 240 CPU s, 233 s):
+  - margin_ui=0.3736, margin_1e15_ui=0.3501, window_ui=0.3992, left_ui=0.1868, right_ui=0.2124, trainings_done=6, trainings=6, cpu_min=3.99
+  - row timing_margin met: 0.3736 UI (at least 0.22) at ss_cold_vqhi temp=-40.0
+  - row timing_margin_1e15 met: 0.3501 UI (at least 0.22) at ss_cold_vqhi temp=-40.0
+  - row timing_margin_tt met: 0.3736 UI (at least 0.22) at ss_cold_vqhi temp=-40.0
 
 ## ss_hot_vqhi
 
@@ -202,7 +197,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - r1=1.75719e-08, f1a=1.67413e-08, f1b=1.84081e-08, duty_small_ps=2.91008e+00, delay_ps=9.05236e+02, r2=3.41771e-08, f2a=3.33455e-08, f2b=3.50124e-08, duty_large_ps=1.98089e+00, duty_err_ps=2.91008e+00, parked_max_v=3.622982e-06, parked_min_v=3.622905e-06, tu=7.52401e-08, td=9.51707e-08, trip_up_mv=2.09605e+01, trip_dn_mv=-2.06826e+01, hyst_mv=4.16432e+01, tu2=1.14057e-07, td2=1.34173e-07, hyst_parked_mv=3.29197e+01, en_low_max_v=2.388262e-05, iavg=-1.093539e-03, power_mw=1.86995e+00
 - **clkgen** (ok, 5 CPU s, 5 s):
   - tin_r=3.21755e-08, tin_f=3.30150e-08, t0r=3.24909e-08, t0f=3.33343e-08, t1f=3.24968e-08, t1r=3.33317e-08, skew_rise_ps=-5.95641e+00, skew_fall_ps=2.55243e+00, duty0_err_ps=3.94623e+00, duty1_err_ps=-4.56261e+00, phase_err_ps=1.39381e+00, delay_ps=3.15370e+02, e0r=5.390205e-11, e0f=4.880878e-11, e1r=5.374910e-11, e1f=4.881508e-11, edge_ps=5.39020e+01, c150a=3.20639e-08, c150b=3.87305e-08, c150f1=3.53970e-08, c150f2=4.20636e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.33312e+03, k1x=3.16651e-08, c150_delay_ps=3.98799e+02, rst_max_v=2.447497e-05, k1a=1.83317e-08, c1a=1.87297e-08, k1b=5.66651e-08, c1b=5.70638e-08, realign_ps=3.98728e+02, iavg=-5.700902e-04, power_mw=9.74854e-01
-- **srlatch** (ok, 9 CPU s, 9 s):
+- **srlatch** (ok, 7 CPU s, 7 s):
   - x_tr=4.734233e-11, x_ts=4.396854e-11, x_h1=1.627367e+00, x_h3=6.955417e-02, x_e1=4.305208e-14, x_e4=3.631437e-13, tset_cm061_ps=43.9685, treset_cm061_ps=47.3423, hold_cm061_mv=82.633, tset_cm084_ps=43.3063, treset_cm084_ps=46.7651, hold_cm084_mv=80.078, tset_cm107_ps=46.0762, treset_cm107_ps=49.3309, hold_cm107_mv=71.285, cin_sb_q0_ff=9.77525, cin_rb_q0_ff=9.70614, cin_sb_q1_ff=9.70531, cin_rb_q1_ff=9.77534, tset_ps=46.0762, treset_ps=49.3309, hold_mv=82.633, load_diff_ff=0.0700332, e_sr_fj=80.2927
 - **xbar_design** (ok, 12 CPU s, 12 s):
   - failures=0, missed=0, tpd_ps=153, tset_ps=292, cin_s_ff=23.3369
@@ -226,31 +221,31 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.891447, vref_var_vr34_uv=2.13829E-07, range_vr34_mv=183.683, step_vr34_mv=5.86906, step_min_vr34_mv=5.80557, lsb_vr34_mv=5.83565, full_scale_vr34_mv=373.482, fs_err_vr34_pct=-0.415519, centring_vr34_mv=0.140833, dnl_vr34_pct=0.572489, i_dacref_vr34_ua=77.4381, vbg_vr34_v=1.19526, vref_vr00_v=0.730797, range_vr00_mv=183.633, full_scale_vr00_mv=373.467, fs_err_vr00_pct=-0.419308, centring_vr00_mv=0.184, i_dacref_vr00_ua=76.4656, vref_vr63_v=1.02847, range_vr63_mv=183.711, full_scale_vr63_mv=373.466, fs_err_vr63_pct=-0.419579, centring_vr63_mv=0.115, i_dacref_vr63_ua=77.0431, range_mv=183.633, step_mv=5.86906, step_min_mv=5.80557, lsb_mv=5.83565, full_scale_mv=373.466, fs_err_pct=-0.419579, centring_mv=0.184, dnl_pct=0.572489, i_dacref_ua=77.4381, vbg_v=1.19526, cpu_min=0.48
   - row dac_range met: 183.633 mV (at least 180) at ss_hot_vqhi temp=105.0
   - row dac_step met: 5.86906 mV (at most 6) at ss_hot_vqhi temp=105.0
-- **strongarm** (missed: slicer_trip_cm, 74 CPU s, 74 s):
+- **strongarm** (missed: slicer_trip_cm, 51 CPU s, 51 s):
   - x_dn=2.851812e-04, x_dp=1.709782e+00, x_din0=5.990385e-01, x_th0=5.995002e-01, x_dinmin=5.953490e-01, x_thmin=5.951486e-01, trip_cm060_mv=-6.307, hyst_cm060_mv=-0.45, din_dip_cm060_mv=3.9069, th_dip_cm060_mv=4.5195, din_pre_cm060_mv=-0.9745, th_pre_cm060_mv=-0.400514, x_tdn=2.309137e-10, x_tdp=2.308828e-10, x_tqr=2.835508e-10, x_tqf=2.862098e-10, x_lp=1.673423e+00, x_ln=1.678941e+00, x_pp=1.710041e+00, x_pn=1.709860e+00, lose_min_cm061_v=1.67342, prech_cm061_v=1.70986, tdec_cm061_ps=230.914, tq_cm061_ps=286.21, x_qn0=1.588783e-15, x_qp0=1.640020e-15, x_qnmax=7.042740e-15, x_qnmin=1.395478e-15, x_qpmax=7.281505e-15, x_qpmin=1.439384e-15, kick_cm061_fc=5.45396, x_qc0=2.343211e-16, x_qc1=2.183420e-14, x_e0=1.725978e-12, x_e1=2.562487e-12, x_s0=1.208844e-13, x_s1=2.749986e-13, e_dec_cm061_fj=836.509, cin_cm061_clk0_ff=6.99228, cin_cm061_clk1_ff=12.3632, trip_cm072_mv=-6.797, hyst_cm072_mv=-0.45, din_dip_cm072_mv=7.6054, th_dip_cm072_mv=7.7191, din_pre_cm072_mv=0.1613, th_pre_cm072_mv=0.409565, lose_min_cm084_v=1.65917, prech_cm084_v=1.70978, tdec_cm084_ps=149.917, tq_cm084_ps=203.243, kick_cm084_fc=8.01747, e_dec_cm084_fj=538.028, trip_cm084_mv=-4.342, hyst_cm084_mv=-0.35, din_dip_cm084_mv=11.3949, th_dip_cm084_mv=10.9057, din_pre_cm084_mv=0.184, th_pre_cm084_mv=0.857736, cin_cm084_clk0_ff=6.84372, cin_cm084_clk1_ff=13.5899, trip_cm097_mv=0.001, hyst_cm097_mv=-0.45, din_dip_cm097_mv=15.4034, th_dip_cm097_mv=14.2929, din_pre_cm097_mv=0.2177, th_pre_cm097_mv=1.37251, lose_min_cm107_v=1.64218, prech_cm107_v=1.70954, tdec_cm107_ps=151.987, tq_cm107_ps=207.27, kick_cm107_fc=10.1125, e_dec_cm107_fj=515.228, trip_cm107_mv=3.695, hyst_cm107_mv=-0.45, din_dip_cm107_mv=18.423, th_dip_cm107_mv=16.755, din_pre_cm107_mv=0.255, th_pre_cm107_mv=1.80241, cin_cm107_clk0_ff=6.72638, cin_cm107_clk1_ff=14.166, trip_cm114_mv=6.235, hyst_cm114_mv=-0.55, din_dip_cm114_mv=20.453, th_dip_cm114_mv=18.396, din_pre_cm114_mv=0.292, th_pre_cm114_mv=2.12527, tdec_ps=230.914, tq_ps=286.21, trip_move_mv=13.032, cin_ff=14.166, kick_fc=10.1125, kick_din_fc=9.77359, clk_ff=12.7513, e_dec_fj=836.509, e_sr_fj=154.765
   - row slicer_trip_cm missed: 13.032 mV (at most 4) at ss_hot_vqhi temp=105.0
 - **dly_line** (ok, 82 CPU s, 82 s):
   - range_ps=2872.9, step_ps=24.1, min_step_ps=20.8, duty_err_ps=2.9, gate_width_err_ps=2.6, quiet_max_v=0.002, power_mw=1.031, delay0_ps=955.9
-- **offset** (ok, 56 CPU s, 55 s):
-  - vref_code=37, din_lo_v=0.550379, din_hi_v=1.26, din_mid_v=0.90519, vref_v=0.905624, vref_cal=0.905624, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.905624, res_c1_s0=4.766, res_c1_s1=4.766, res_c1_s2=4.766, res_c1_s3=4.766, res_c1_s4=4.758, res_c1_s5=4.758, res_c1_s6=4.758, res_c1_s7=4.758, res_c1=4.766, step_c1=0.2674, vref_c31=0.905624, res_c31_s0=1.709, before_s0=1.709, res_c31_s1=1.709, before_s1=1.709, res_c31_s2=1.709, before_s2=1.709, res_c31_s3=1.709, before_s3=1.709, res_c31_s4=1.7, before_s4=1.7, res_c31_s5=1.7, before_s5=1.7, res_c31_s6=1.7, before_s6=1.7, res_c31_s7=1.7, before_s7=1.7, res_c31=1.709, step_c31=0.2597, vref_c62=0.905624, res_c62_s0=0.14, res_c62_s1=0.14, res_c62_s2=0.14, res_c62_s3=0.14, res_c62_s4=0.13, res_c62_s5=0.13, res_c62_s6=0.13, res_c62_s7=0.13, res_c62=0.14, step_c62=8.54, step_mv=0.267, before_mv=1.709, residual_mv=4.766, cpu_min=0.91
+- **offset** (ok, 60 CPU s, 61 s):
+  - vref_code=37, din_lo_v=0.550379, din_hi_v=1.26, din_mid_v=0.90519, vref_v=0.905621, vref_cal=0.905621, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.905621, res_c1_s0=5.501, res_c1_s1=5.501, res_c1_s2=5.501, res_c1_s3=5.501, res_c1_s4=5.508, res_c1_s5=5.508, res_c1_s6=5.508, res_c1_s7=5.508, res_c1=5.508, step_c1=0.2544, vref_c31=0.905621, res_c31_s0=1.709, before_s0=1.709, res_c31_s1=1.709, before_s1=1.709, res_c31_s2=1.709, before_s2=1.709, res_c31_s3=1.709, before_s3=1.709, res_c31_s4=1.7, before_s4=1.7, res_c31_s5=1.7, before_s5=1.7, res_c31_s6=1.7, before_s6=1.7, res_c31_s7=1.7, before_s7=1.7, res_c31=1.709, step_c31=0.2597, vref_c62=0.905621, res_c62_s0=0.14, res_c62_s1=0.14, res_c62_s2=0.14, res_c62_s3=0.14, res_c62_s4=0.13, res_c62_s5=0.13, res_c62_s6=0.13, res_c62_s7=0.13, res_c62=0.14, step_c62=10.039, step_mv=0.254, before_mv=1.709, residual_mv=5.508, cpu_min=0.99
 - **delay** (ok, 179 CPU s, 178 s):
   - tpr=2.095036e-09, tpf=2.928366e-09, tc0=4.178976e-09, tc1=5.012544e-09, tmr=6.940078e-09, tmf=7.769536e-09, range_ps=2885.16, step_ps=25.85, step_code=2, min_step_ps=19.1, phase_err_ps=1.5, phase_err_code=48, phase_err_mean_ps=-0.229797, delay0_ps=2083.94
   - row dqs_delay_range met: 2885.16 ps (at least 520) at ss_hot_vqhi temp=105.0
   - row dqs_delay_step met: 25.85 ps (at most 35) at ss_hot_vqhi temp=105.0
   - row dqs_phase_error met: 1.5 ps (at most 37) at ss_hot_vqhi temp=105.0
-- **loop** (ok, 277 CPU s, 277 s):
-  - din_high_v=1.26, din_low_v=0.550379, eye_mid_v=0.90519, vref_code=37, vref_v=0.905616, vref_op_err_late_mv=0.00728953, th_c1_op_late_mv=728.314, th_c62_op_late_mv=1083.22, th_op_err_late_mv=1.42108, pe_nom_late_ps=8.30986, th_drift_late_mv=1.10065, od_min_late_mv=9.80327, od_src_min_late_mv=20.3892, vref_op_err_early_mv=0.00728953, th_c1_op_early_mv=728.314, th_c62_op_early_mv=1083.22, th_op_err_early_mv=1.42108, pe_nom_early_ps=7.09557, th_drift_early_mv=1.10008, od_min_early_mv=10.2515, od_src_min_early_mv=20.3874, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=607, loop_c1_early_ps=606, loop_c62_late_ps=613, loop_c62_early_ps=613, loop_c1_ps=607, loop_c62_ps=613, loop_late_ps=613, loop_early_ps=613, loop_ps=613, sq_ps=250, xbar_ps=153, tree_ps=208
+- **loop** (ok, 314 CPU s, 315 s):
+  - din_high_v=1.26, din_low_v=0.550379, eye_mid_v=0.90519, vref_code=37, vref_v=0.905614, vref_op_err_late_mv=0.00641984, th_c1_op_late_mv=727.816, th_c62_op_late_mv=1083.71, th_op_err_late_mv=0.925154, pe_nom_late_ps=8.30986, th_drift_late_mv=1.10457, od_min_late_mv=9.80113, od_src_min_late_mv=20.3892, vref_op_err_early_mv=0.00641984, th_c1_op_early_mv=727.816, th_c62_op_early_mv=1083.71, th_op_err_early_mv=0.925154, pe_nom_early_ps=7.09557, th_drift_early_mv=1.10311, od_min_early_mv=10.2493, od_src_min_early_mv=20.3874, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=607, loop_c1_early_ps=606, loop_c62_late_ps=613, loop_c62_early_ps=613, loop_c1_ps=607, loop_c62_ps=613, loop_late_ps=613, loop_early_ps=613, loop_ps=613, sq_ps=250, xbar_ps=153, tree_ps=208
   - row critical_loop met: 613 ps (at most 750) at ss_hot_vqhi temp=105.0
   - row loop_failures met: 0 (at most 0) at ss_hot_vqhi temp=105.0
   - row critical_loop_cold met: 613 ps (at most 750) at ss_hot_vqhi temp=105.0
   - row loop_failures_cold met: 0 (at most 0) at ss_hot_vqhi temp=105.0
   - row critical_loop_hot met: 613 ps (at most 750) at ss_hot_vqhi temp=105.0
   - row loop_failures_hot met: 0 (at most 0) at ss_hot_vqhi temp=105.0
-- **link** (ok, 299 CPU s, 247 s):
-  - margin_ui=0.3756, margin_1e15_ui=0.3520, window_ui=0.4067, left_ui=0.1878, right_ui=0.2189, trainings_done=6, trainings=6, cpu_min=4.96
-  - row timing_margin met: 0.3756 UI (at least 0.22) at ss_hot_vqhi temp=105.0
-  - row timing_margin_1e15 met: 0.352 UI (at least 0.22) at ss_hot_vqhi temp=105.0
-  - row timing_margin_tt met: 0.3756 UI (at least 0.22) at ss_hot_vqhi temp=105.0
+- **link** (ok, 245 CPU s, 258 s):
+  - margin_ui=0.3721, margin_1e15_ui=0.3486, window_ui=0.4239, left_ui=0.1861, right_ui=0.2378, trainings_done=6, trainings=6, cpu_min=4.07
+  - row timing_margin met: 0.3721 UI (at least 0.22) at ss_hot_vqhi temp=105.0
+  - row timing_margin_1e15 met: 0.3486 UI (at least 0.22) at ss_hot_vqhi temp=105.0
+  - row timing_margin_tt met: 0.3721 UI (at least 0.22) at ss_hot_vqhi temp=105.0
 
 ## ff_hot
 
@@ -269,7 +264,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - r1=1.73916e-08, f1a=1.82269e-08, f1b=1.98936e-08, duty_small_ps=1.91276e+00, delay_ps=7.24945e+02, r2=3.40119e-08, f2a=3.48474e-08, f2b=3.65140e-08, duty_large_ps=2.08318e+00, duty_err_ps=2.08318e+00, parked_max_v=1.654104e-04, parked_min_v=1.654103e-04, tu=7.41937e-08, td=9.42397e-08, trip_up_mv=1.67748e+01, trip_dn_mv=-1.69587e+01, hyst_mv=3.37334e+01, tu2=1.14141e-07, td2=1.34073e-07, hyst_parked_mv=3.28561e+01, en_low_max_v=2.036023e-04, iavg=-1.129330e-03, power_mw=2.13443e+00
 - **clkgen** (ok, 5 CPU s, 4 s):
   - tin_r=3.21472e-08, tin_f=3.29876e-08, t0r=3.23639e-08, t0f=3.32050e-08, t1f=3.23679e-08, t1r=3.32021e-08, skew_rise_ps=-4.03142e+00, skew_fall_ps=2.90117e+00, duty0_err_ps=7.05932e-01, duty1_err_ps=-6.22665e+00, phase_err_ps=-2.19524e+00, delay_ps=2.16691e+02, e0r=4.139984e-11, e0f=3.955310e-11, e1r=4.121669e-11, e1f=3.901453e-11, edge_ps=4.13998e+01, c150a=3.17682e-08, c150b=3.84349e-08, c150f1=3.50955e-08, c150f2=4.17621e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.32724e+03, k1x=3.15354e-08, c150_delay_ps=2.32832e+02, rst_max_v=1.881240e-04, k1a=1.82021e-08, c1a=1.84347e-08, k1b=5.65354e-08, c1b=5.67681e-08, realign_ps=2.32688e+02, iavg=-6.697158e-04, power_mw=1.26576e+00
-- **srlatch** (ok, 8 CPU s, 8 s):
+- **srlatch** (ok, 6 CPU s, 7 s):
   - x_tr=3.168803e-11, x_ts=2.994955e-11, x_h1=1.776780e+00, x_h3=7.910412e-02, x_e1=5.593723e-14, x_e4=4.568724e-13, tset_cm061_ps=29.9495, treset_cm061_ps=31.688, hold_cm061_mv=113.22, tset_cm084_ps=29.9519, treset_cm084_ps=31.7368, hold_cm084_mv=113.471, tset_cm107_ps=30.7042, treset_cm107_ps=32.6833, hold_cm107_mv=107.948, cin_sb_q0_ff=11.915, cin_rb_q0_ff=11.0386, cin_sb_q1_ff=11.0379, cin_rb_q1_ff=11.9151, tset_ps=30.7042, treset_ps=32.6833, hold_mv=113.471, load_diff_ff=0.877159, e_sr_fj=105.047
 - **xbar_design** (ok, 12 CPU s, 13 s):
   - failures=0, missed=0, tpd_ps=96, tset_ps=197, cin_s_ff=25.0403
@@ -293,31 +288,31 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.891447, vref_var_vr34_uv=7.68496E-07, range_vr34_mv=184.996, step_vr34_mv=5.91687, step_min_vr34_mv=5.84377, lsb_vr34_mv=5.87929, full_scale_vr34_mv=376.274, fs_err_vr34_pct=0.329115, centring_vr34_mv=0.211106, dnl_vr34_pct=0.639261, i_dacref_vr34_ua=103.28, vbg_vr34_v=1.204, vref_vr00_v=0.730799, range_vr00_mv=184.908, full_scale_vr00_mv=376.225, fs_err_vr00_pct=0.315835, centring_vr00_mv=0.288, i_dacref_vr00_ua=101.937, vref_vr63_v=1.02847, range_vr63_mv=185.051, full_scale_vr63_mv=376.28, fs_err_vr63_pct=0.330733, centring_vr63_mv=0.155, i_dacref_vr63_ua=103.019, range_mv=184.908, step_mv=5.91687, step_min_mv=5.84377, lsb_mv=5.87929, full_scale_mv=376.28, fs_err_pct=0.330733, centring_mv=0.288, dnl_pct=0.639261, i_dacref_ua=103.28, vbg_v=1.204, cpu_min=0.46
   - row dac_range met: 184.908 mV (at least 180) at ff_hot temp=105.0
   - row dac_step met: 5.91687 mV (at most 6) at ff_hot temp=105.0
-- **strongarm** (missed: slicer_trip_cm, 60 CPU s, 60 s):
+- **strongarm** (missed: slicer_trip_cm, 50 CPU s, 51 s):
   - x_dn=4.065313e-05, x_dp=1.890010e+00, x_din0=6.000993e-01, x_th0=5.981885e-01, x_dinmin=5.928110e-01, x_thmin=5.872473e-01, trip_cm060_mv=-14.766, hyst_cm060_mv=-0.35, din_dip_cm060_mv=7.2791, th_dip_cm060_mv=11.8142, din_pre_cm060_mv=0.0971, th_pre_cm060_mv=-1.78497, x_tdn=1.378400e-10, x_tdp=1.378401e-10, x_tqr=1.711935e-10, x_tqf=1.725230e-10, x_lp=1.849576e+00, x_ln=1.856639e+00, x_pp=1.889999e+00, x_pn=1.889950e+00, lose_min_cm061_v=1.84958, prech_cm061_v=1.88995, tdec_cm061_ps=137.84, tq_cm061_ps=172.523, x_qn0=1.510508e-15, x_qp0=1.554982e-15, x_qnmax=9.007701e-15, x_qnmin=1.296647e-15, x_qpmax=8.894887e-15, x_qpmin=1.336839e-15, kick_cm061_fc=7.49719, x_qc0=2.334776e-16, x_qc1=2.572943e-14, x_e0=1.926000e-12, x_e1=2.868653e-12, x_s0=2.581595e-13, x_s1=4.478506e-13, e_dec_cm061_fj=942.653, cin_cm061_clk0_ff=7.10805, cin_cm061_clk1_ff=13.036, trip_cm072_mv=-15.065, hyst_cm072_mv=-0.35, din_dip_cm072_mv=10.806, th_dip_cm072_mv=17.9646, din_pre_cm072_mv=0.1014, th_pre_cm072_mv=-1.67576, lose_min_cm084_v=1.81625, prech_cm084_v=1.88994, tdec_cm084_ps=103.893, tq_cm084_ps=138.472, kick_cm084_fc=9.52391, e_dec_cm084_fj=722.525, trip_cm084_mv=-12.862, hyst_cm084_mv=-0.35, din_dip_cm084_mv=14.0071, th_dip_cm084_mv=24.1071, din_pre_cm084_mv=0.1071, th_pre_cm084_mv=-1.56818, cin_cm084_clk0_ff=6.96813, cin_cm084_clk1_ff=14.1052, trip_cm097_mv=-8.857, hyst_cm097_mv=-0.35, din_dip_cm097_mv=16.994, th_dip_cm097_mv=30.911, din_pre_cm097_mv=0.1146, th_pre_cm097_mv=-1.4447, lose_min_cm107_v=1.67026, prech_cm107_v=1.88994, tdec_cm107_ps=101.238, tq_cm107_ps=136.661, kick_cm107_fc=11.7233, e_dec_cm107_fj=698.358, trip_cm107_mv=-5.655, hyst_cm107_mv=-0.35, din_dip_cm107_mv=19.406, th_dip_cm107_mv=37.753, din_pre_cm107_mv=0.122, th_pre_cm107_mv=-1.3426, cin_cm107_clk0_ff=6.8569, cin_cm107_clk1_ff=14.6023, trip_cm114_mv=-3.505, hyst_cm114_mv=-0.25, din_dip_cm114_mv=20.892, th_dip_cm114_mv=42.447, din_pre_cm114_mv=0.126, th_pre_cm114_mv=-1.26619, tdec_ps=137.84, tq_ps=172.523, trip_move_mv=11.56, cin_ff=14.6023, kick_fc=11.7233, kick_din_fc=11.54, clk_ff=13.6873, e_dec_fj=942.653, e_sr_fj=190.491
   - row slicer_trip_cm missed: 11.56 mV (at most 4) at ff_hot temp=105.0
 - **dly_line** (ok, 90 CPU s, 91 s):
   - range_ps=1790.1, step_ps=15.7, min_step_ps=6.5, duty_err_ps=4.0, gate_width_err_ps=3.8, quiet_max_v=0.000, power_mw=1.315, delay0_ps=568.5
-- **offset** (ok, 61 CPU s, 60 s):
-  - vref_code=46, din_lo_v=0.633661, din_hi_v=1.26, din_mid_v=0.946831, vref_v=0.94815, vref_cal=0.94815, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.94815, res_c1_s0=7.073, res_c1_s1=7.073, res_c1_s2=7.073, res_c1_s3=7.073, res_c1_s4=7.083, res_c1_s5=7.083, res_c1_s6=7.083, res_c1_s7=7.083, res_c1=7.083, step_c1=0.2527, vref_c31=0.94815, res_c31_s0=2.537, before_s0=8.397, res_c31_s1=2.537, before_s1=8.397, res_c31_s2=2.537, before_s2=8.397, res_c31_s3=2.537, before_s3=8.397, res_c31_s4=2.536, before_s4=8.396, res_c31_s5=2.536, before_s5=8.396, res_c31_s6=2.536, before_s6=8.396, res_c31_s7=2.536, before_s7=8.396, res_c31=2.537, step_c31=0.2534, vref_c62=0.94815, res_c62_s0=0.06, res_c62_s1=0.06, res_c62_s2=0.06, res_c62_s3=0.06, res_c62_s4=0.06, res_c62_s5=0.06, res_c62_s6=0.06, res_c62_s7=0.06, res_c62=0.06, step_c62=13.046, step_mv=0.253, before_mv=8.397, residual_mv=7.083, cpu_min=1.00
+- **offset** (ok, 69 CPU s, 70 s):
+  - vref_code=46, din_lo_v=0.633661, din_hi_v=1.26, din_mid_v=0.94683, vref_v=0.948148, vref_cal=0.948148, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.948148, res_c1_s0=8.074, res_c1_s1=8.074, res_c1_s2=8.074, res_c1_s3=8.074, res_c1_s4=8.088, res_c1_s5=8.088, res_c1_s6=8.088, res_c1_s7=8.088, res_c1=8.088, step_c1=0.2505, vref_c31=0.948148, res_c31_s0=2.537, before_s0=8.397, res_c31_s1=2.537, before_s1=8.397, res_c31_s2=2.537, before_s2=8.397, res_c31_s3=2.537, before_s3=8.397, res_c31_s4=2.536, before_s4=8.396, res_c31_s5=2.536, before_s5=8.396, res_c31_s6=2.536, before_s6=8.396, res_c31_s7=2.536, before_s7=8.396, res_c31=2.537, step_c31=0.2529, vref_c62=0.948148, res_c62_s0=0.06, res_c62_s1=0.06, res_c62_s2=0.06, res_c62_s3=0.06, res_c62_s4=0.06, res_c62_s5=0.06, res_c62_s6=0.06, res_c62_s7=0.06, res_c62=0.06, step_c62=15.064, step_mv=0.251, before_mv=8.397, residual_mv=8.088, cpu_min=1.14
 - **delay** (ok, 175 CPU s, 175 s):
   - tpr=2.092814e-09, tpf=2.926142e-09, tc0=3.522152e-09, tc1=4.356004e-09, tmr=8.149302e-09, tmf=7.314816e-09, range_ps=1795.26, step_ps=16.706, step_code=1, min_step_ps=5.33, phase_err_ps=1.9, phase_err_code=109, phase_err_mean_ps=-0.737984, delay0_ps=1429.34
   - row dqs_delay_range met: 1795.26 ps (at least 520) at ff_hot temp=105.0
   - row dqs_delay_step met: 16.706 ps (at most 35) at ff_hot temp=105.0
   - row dqs_phase_error met: 1.9 ps (at most 37) at ff_hot temp=105.0
-- **loop** (ok, 240 CPU s, 240 s):
-  - din_high_v=1.26, din_low_v=0.633661, eye_mid_v=0.94683, vref_code=46, vref_v=0.948124, vref_op_err_late_mv=0.0249032, th_c1_op_late_mv=770.015, th_c62_op_late_mv=1126.65, th_op_err_late_mv=0.59618, pe_nom_late_ps=3.80986, th_drift_late_mv=2.0768, od_min_late_mv=0.316223, od_src_min_late_mv=20.2878, vref_op_err_early_mv=0.0249032, th_c1_op_early_mv=770.015, th_c62_op_early_mv=1126.65, th_op_err_early_mv=0.59618, pe_nom_early_ps=5.52414, th_drift_early_mv=2.09857, od_min_early_mv=0.657985, od_src_min_early_mv=20.1501, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=381, loop_c1_early_ps=380, loop_c62_late_ps=379, loop_c62_early_ps=385, loop_c1_ps=381, loop_c62_ps=385, loop_late_ps=381, loop_early_ps=385, loop_ps=385, sq_ps=165, xbar_ps=98, tree_ps=116
+- **loop** (ok, 318 CPU s, 318 s):
+  - din_high_v=1.26, din_low_v=0.633661, eye_mid_v=0.94683, vref_code=46, vref_v=0.948121, vref_op_err_late_mv=0.0258099, th_c1_op_late_mv=769.056, th_c62_op_late_mv=1127.61, th_op_err_late_mv=0.734657, pe_nom_late_ps=3.80986, th_drift_late_mv=2.07757, od_min_late_mv=0.311965, od_src_min_late_mv=20.2877, vref_op_err_early_mv=0.0258099, th_c1_op_early_mv=769.056, th_c62_op_early_mv=1127.61, th_op_err_early_mv=0.734657, pe_nom_early_ps=5.52414, th_drift_early_mv=2.09923, od_min_early_mv=0.6538, od_src_min_early_mv=20.1501, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=381, loop_c1_early_ps=380, loop_c62_late_ps=379, loop_c62_early_ps=385, loop_c1_ps=381, loop_c62_ps=385, loop_late_ps=381, loop_early_ps=385, loop_ps=385, sq_ps=165, xbar_ps=98, tree_ps=116
   - row critical_loop met: 385 ps (at most 750) at ff_hot temp=105.0
   - row loop_failures met: 0 (at most 0) at ff_hot temp=105.0
   - row critical_loop_cold met: 385 ps (at most 750) at ff_hot temp=105.0
   - row loop_failures_cold met: 0 (at most 0) at ff_hot temp=105.0
   - row critical_loop_hot met: 385 ps (at most 750) at ff_hot temp=105.0
   - row loop_failures_hot met: 0 (at most 0) at ff_hot temp=105.0
-- **link** (ok, 658 CPU s, 750 s):
-  - margin_ui=0.3652, margin_1e15_ui=0.341, window_ui=0.3966, left_ui=0.1826, right_ui=0.214, trainings_done=6, trainings=6, cpu_min=10.92
-  - row timing_margin met: 0.3652 UI (at least 0.22) at ff_hot
-  - row timing_margin_1e15 met: 0.341 UI (at least 0.22) at ff_hot
-  - row timing_margin_tt met: 0.3652 UI (at least 0.22) at ff_hot
+- **link** (ok, 241 CPU s, 250 s):
+  - margin_ui=0.3896, margin_1e15_ui=0.3650, window_ui=0.4019, left_ui=0.2071, right_ui=0.1948, trainings_done=6, trainings=6, cpu_min=4.00
+  - row timing_margin met: 0.3896 UI (at least 0.22) at ff_hot temp=105.0
+  - row timing_margin_1e15 met: 0.365 UI (at least 0.22) at ff_hot temp=105.0
+  - row timing_margin_tt met: 0.3896 UI (at least 0.22) at ff_hot temp=105.0
 
 ## ff_hot_lowv
 
@@ -336,7 +331,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - r1=1.74149e-08, f1a=1.82502e-08, f1b=1.99170e-08, duty_small_ps=2.01360e+00, delay_ps=7.48185e+02, r2=3.40364e-08, f2a=3.48716e-08, f2b=3.65382e-08, duty_large_ps=1.81158e+00, duty_err_ps=2.01360e+00, parked_max_v=1.265073e-04, parked_min_v=1.265072e-04, tu=7.41510e-08, td=9.42129e-08, trip_up_mv=1.66041e+01, trip_dn_mv=-1.68516e+01, hyst_mv=3.34557e+01, tu2=1.13999e-07, td2=1.33929e-07, hyst_parked_mv=3.17120e+01, en_low_max_v=1.586629e-04, iavg=-1.085297e-03, power_mw=1.85586e+00
 - **clkgen** (ok, 5 CPU s, 6 s):
   - tin_r=3.21544e-08, tin_f=3.29951e-08, t0r=3.23983e-08, t0f=3.32396e-08, t1f=3.24032e-08, t1r=3.32362e-08, skew_rise_ps=-4.97101e+00, skew_fall_ps=3.36015e+00, duty0_err_ps=6.29359e-01, duty1_err_ps=-7.70180e+00, phase_err_ps=-2.73079e+00, delay_ps=2.43837e+02, e0r=4.553804e-11, e0f=4.248808e-11, e1r=4.543125e-11, e1f=4.271936e-11, edge_ps=4.55380e+01, c150a=3.18366e-08, c150b=3.85033e-08, c150f1=3.51629e-08, c150f2=4.18295e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.32622e+03, k1x=3.15695e-08, c150_delay_ps=2.67103e+02, rst_max_v=1.456758e-04, k1a=1.82362e-08, c1a=1.85030e-08, k1b=5.65695e-08, c1b=5.68365e-08, realign_ps=2.66905e+02, iavg=-5.920520e-04, power_mw=1.01241e+00
-- **srlatch** (ok, 6 CPU s, 6 s):
+- **srlatch** (ok, 9 CPU s, 9 s):
   - x_tr=3.595271e-11, x_ts=3.346904e-11, x_h1=1.608969e+00, x_h3=7.410547e-02, x_e1=4.487040e-14, x_e4=3.694208e-13, tset_cm061_ps=33.469, treset_cm061_ps=35.9527, hold_cm061_mv=101.031, tset_cm084_ps=34.0764, treset_cm084_ps=36.5563, hold_cm084_mv=96.833, tset_cm107_ps=35.4746, treset_cm107_ps=38.0647, hold_cm107_mv=89.684, cin_sb_q0_ff=11.6628, cin_rb_q0_ff=10.9307, cin_sb_q1_ff=10.9299, cin_rb_q1_ff=11.6629, tset_ps=35.4746, treset_ps=38.0647, hold_mv=101.031, load_diff_ff=0.732981, e_sr_fj=83.1487
 - **xbar_design** (ok, 15 CPU s, 15 s):
   - failures=0, missed=0, tpd_ps=107, tset_ps=221, cin_s_ff=23.358
@@ -360,31 +355,31 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.806544, vref_var_vr34_uv=2.42983E-06, range_vr34_mv=184.86, step_vr34_mv=5.91571, step_min_vr34_mv=5.84053, lsb_vr34_mv=5.87599, full_scale_vr34_mv=376.063, fs_err_vr34_pct=0.272813, centring_vr34_mv=0.242436, dnl_vr34_pct=0.676093, i_dacref_vr34_ua=102.687, vbg_vr34_v=1.2034, vref_vr00_v=0.661205, range_vr00_mv=184.74, full_scale_vr00_mv=375.932, fs_err_vr00_pct=0.237824, centring_vr00_mv=0.334, i_dacref_vr00_ua=101.159, vref_vr63_v=0.930523, range_vr63_mv=184.916, full_scale_vr63_mv=376.079, fs_err_vr63_pct=0.277101, centring_vr63_mv=0.188, i_dacref_vr63_ua=102.394, range_mv=184.74, step_mv=5.91571, step_min_mv=5.84053, lsb_mv=5.87599, full_scale_mv=376.079, fs_err_pct=0.277101, centring_mv=0.334, dnl_pct=0.676093, i_dacref_ua=102.687, vbg_v=1.2034, cpu_min=0.47
   - row dac_range met: 184.74 mV (at least 180) at ff_hot_lowv temp=105.0
   - row dac_step met: 5.91571 mV (at most 6) at ff_hot_lowv temp=105.0
-- **strongarm** (missed: slicer_trip_cm, 53 CPU s, 53 s):
+- **strongarm** (missed: slicer_trip_cm, 46 CPU s, 46 s):
   - x_dn=3.255634e-05, x_dp=1.710011e+00, x_din0=6.001065e-01, x_th0=5.981892e-01, x_dinmin=5.929932e-01, x_thmin=5.880182e-01, trip_cm060_mv=-13.562, hyst_cm060_mv=-0.35, din_dip_cm060_mv=7.1191, th_dip_cm060_mv=10.9077, din_pre_cm060_mv=0.1043, th_pre_cm060_mv=-1.78082, x_tdn=1.484451e-10, x_tdp=1.484423e-10, x_tqr=1.860603e-10, x_tqf=1.881829e-10, x_lp=1.672385e+00, x_ln=1.678585e+00, x_pp=1.709999e+00, x_pn=1.709933e+00, lose_min_cm061_v=1.67239, prech_cm061_v=1.70993, tdec_cm061_ps=148.445, tq_cm061_ps=188.183, x_qn0=1.514398e-15, x_qp0=1.559431e-15, x_qnmax=8.567409e-15, x_qnmin=1.302479e-15, x_qpmax=8.398782e-15, x_qpmin=1.343349e-15, kick_cm061_fc=7.05301, x_qc0=2.329031e-16, x_qc1=2.296787e-14, x_e0=1.438511e-12, x_e1=2.141143e-12, x_s0=2.002990e-13, x_s1=3.543592e-13, e_dec_cm061_fj=702.632, cin_cm061_clk0_ff=7.11665, cin_cm061_clk1_ff=13.0355, trip_cm072_mv=-13.357, hyst_cm072_mv=-0.35, din_dip_cm072_mv=10.6851, th_dip_cm072_mv=16.4582, din_pre_cm072_mv=0.1102, th_pre_cm072_mv=-1.66239, lose_min_cm084_v=1.64428, prech_cm084_v=1.70993, tdec_cm084_ps=116.959, tq_cm084_ps=157.12, kick_cm084_fc=9.07173, e_dec_cm084_fj=558.208, trip_cm084_mv=-10.551, hyst_cm084_mv=-0.35, din_dip_cm084_mv=14.0892, th_dip_cm084_mv=21.9864, din_pre_cm084_mv=0.1183, th_pre_cm084_mv=-1.5414, cin_cm084_clk0_ff=6.97909, cin_cm084_clk1_ff=14.1051, trip_cm097_mv=-6.35, hyst_cm097_mv=-0.35, din_dip_cm097_mv=17.2792, th_dip_cm097_mv=27.9951, din_pre_cm097_mv=0.1295, th_pre_cm097_mv=-1.39631, lose_min_cm107_v=1.53961, prech_cm107_v=1.70992, tdec_cm107_ps=120.15, tq_cm107_ps=161.708, kick_cm107_fc=11.2634, e_dec_cm107_fj=553.598, trip_cm107_mv=-3.205, hyst_cm107_mv=-0.45, din_dip_cm107_mv=19.627, th_dip_cm107_mv=33.732, din_pre_cm107_mv=0.14, th_pre_cm107_mv=-1.27745, cin_cm107_clk0_ff=6.872, cin_cm107_clk1_ff=14.6021, trip_cm114_mv=-1.155, hyst_cm114_mv=-0.35, din_dip_cm114_mv=21.293, th_dip_cm114_mv=37.85, din_pre_cm114_mv=0.149, th_pre_cm114_mv=-1.18677, tdec_ps=148.445, tq_ps=188.183, trip_move_mv=12.407, cin_ff=14.6021, kick_fc=11.2634, kick_din_fc=11.0226, clk_ff=13.5061, e_dec_fj=702.632, e_sr_fj=154.482
   - row slicer_trip_cm missed: 12.407 mV (at most 4) at ff_hot_lowv temp=105.0
 - **dly_line** (ok, 87 CPU s, 87 s):
   - range_ps=2051.0, step_ps=17.3, min_step_ps=10.8, duty_err_ps=3.5, gate_width_err_ps=3.1, quiet_max_v=0.000, power_mw=1.051, delay0_ps=654.9
-- **offset** (ok, 64 CPU s, 64 s):
-  - vref_code=45, din_lo_v=0.570261, din_hi_v=1.14, din_mid_v=0.855131, vref_v=0.85358, vref_cal=0.85358, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.85358, res_c1_s0=6.7, res_c1_s1=6.7, res_c1_s2=6.7, res_c1_s3=6.7, res_c1_s4=6.583, res_c1_s5=6.583, res_c1_s6=6.583, res_c1_s7=6.583, res_c1=6.7, step_c1=0.4972, vref_c31=0.85358, res_c31_s0=3.548, before_s0=9.408, res_c31_s1=3.548, before_s1=9.408, res_c31_s2=3.548, before_s2=9.408, res_c31_s3=3.548, before_s3=9.408, res_c31_s4=4.044, before_s4=9.904, res_c31_s5=4.044, before_s5=9.904, res_c31_s6=4.044, before_s6=9.904, res_c31_s7=4.044, before_s7=9.904, res_c31=4.044, step_c31=0.2523, vref_c62=0.85358, res_c62_s0=0.08, res_c62_s1=0.08, res_c62_s2=0.08, res_c62_s3=0.08, res_c62_s4=0.07, res_c62_s5=0.07, res_c62_s6=0.07, res_c62_s7=0.07, res_c62=0.08, step_c62=12.057, step_mv=0.497, before_mv=9.904, residual_mv=6.7, cpu_min=1.05
+- **offset** (ok, 78 CPU s, 78 s):
+  - vref_code=45, din_lo_v=0.570261, din_hi_v=1.14, din_mid_v=0.855131, vref_v=0.853577, vref_cal=0.853577, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.853577, res_c1_s0=7.194, res_c1_s1=7.194, res_c1_s2=7.194, res_c1_s3=7.194, res_c1_s4=7.338, res_c1_s5=7.338, res_c1_s6=7.338, res_c1_s7=7.338, res_c1=7.338, step_c1=0.4979, vref_c31=0.853577, res_c31_s0=3.549, before_s0=9.409, res_c31_s1=3.549, before_s1=9.409, res_c31_s2=3.549, before_s2=9.409, res_c31_s3=3.549, before_s3=9.409, res_c31_s4=4.044, before_s4=9.904, res_c31_s5=4.044, before_s5=9.904, res_c31_s6=4.044, before_s6=9.904, res_c31_s7=4.044, before_s7=9.904, res_c31=4.044, step_c31=0.2524, vref_c62=0.853577, res_c62_s0=0.08, res_c62_s1=0.08, res_c62_s2=0.08, res_c62_s3=0.08, res_c62_s4=0.07, res_c62_s5=0.07, res_c62_s6=0.07, res_c62_s7=0.07, res_c62=0.08, step_c62=13.566, step_mv=0.498, before_mv=9.904, residual_mv=7.338, cpu_min=1.28
 - **delay** (ok, 159 CPU s, 159 s):
   - tpr=2.093006e-09, tpf=2.926336e-09, tc0=3.662030e-09, tc1=4.492831e-09, tmr=6.571285e-09, tmf=7.402871e-09, range_ps=2056.38, step_ps=17.906, step_code=1, min_step_ps=10.05, phase_err_ps=5.1, phase_err_code=107, phase_err_mean_ps=-3.80454, delay0_ps=1569.02
   - row dqs_delay_range met: 2056.38 ps (at least 520) at ff_hot_lowv temp=105.0
   - row dqs_delay_step met: 17.906 ps (at most 35) at ff_hot_lowv temp=105.0
   - row dqs_phase_error met: 5.1 ps (at most 37) at ff_hot_lowv temp=105.0
-- **loop** (ok, 253 CPU s, 253 s):
-  - din_high_v=1.14, din_low_v=0.570261, eye_mid_v=0.855131, vref_code=45, vref_v=0.853551, vref_op_err_late_mv=0.019564, th_c1_op_late_mv=675.596, th_c62_op_late_mv=1031.99, th_op_err_late_mv=0.755732, pe_nom_late_ps=3.95271, th_drift_late_mv=1.86527, od_min_late_mv=4.50199, od_src_min_late_mv=20.2097, vref_op_err_early_mv=0.019564, th_c1_op_early_mv=675.596, th_c62_op_early_mv=1031.99, th_op_err_early_mv=0.755732, pe_nom_early_ps=4.59557, th_drift_early_mv=1.88409, od_min_early_mv=4.6932, od_src_min_early_mv=20.2111, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=441, loop_c1_early_ps=439, loop_c62_late_ps=437, loop_c62_early_ps=438, loop_c1_ps=441, loop_c62_ps=438, loop_late_ps=441, loop_early_ps=439, loop_ps=441, sq_ps=201, xbar_ps=110, tree_ps=132
+- **loop** (ok, 331 CPU s, 332 s):
+  - din_high_v=1.14, din_low_v=0.570261, eye_mid_v=0.855131, vref_code=45, vref_v=0.853549, vref_op_err_late_mv=0.0185343, th_c1_op_late_mv=674.617, th_c62_op_late_mv=1032.97, th_op_err_late_mv=0.670885, pe_nom_late_ps=3.95271, th_drift_late_mv=1.86653, od_min_late_mv=4.49838, od_src_min_late_mv=20.2096, vref_op_err_early_mv=0.0185343, th_c1_op_early_mv=674.617, th_c62_op_early_mv=1032.97, th_op_err_early_mv=0.670885, pe_nom_early_ps=4.59557, th_drift_early_mv=1.88619, od_min_early_mv=4.68994, od_src_min_early_mv=20.2111, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=441, loop_c1_early_ps=439, loop_c62_late_ps=437, loop_c62_early_ps=438, loop_c1_ps=441, loop_c62_ps=438, loop_late_ps=441, loop_early_ps=439, loop_ps=441, sq_ps=201, xbar_ps=110, tree_ps=132
   - row critical_loop met: 441 ps (at most 750) at ff_hot_lowv temp=105.0
   - row loop_failures met: 0 (at most 0) at ff_hot_lowv temp=105.0
   - row critical_loop_cold met: 441 ps (at most 750) at ff_hot_lowv temp=105.0
   - row loop_failures_cold met: 0 (at most 0) at ff_hot_lowv temp=105.0
   - row critical_loop_hot met: 441 ps (at most 750) at ff_hot_lowv temp=105.0
   - row loop_failures_hot met: 0 (at most 0) at ff_hot_lowv temp=105.0
-- **link** (ok, 697 CPU s, 718 s):
-  - margin_ui=0.3779, margin_1e15_ui=0.3513, window_ui=0.4007, left_ui=0.2117, right_ui=0.189, trainings_done=6, trainings=6, cpu_min=11.58
-  - row timing_margin met: 0.3779 UI (at least 0.22) at ff_hot_lowv
-  - row timing_margin_1e15 met: 0.3513 UI (at least 0.22) at ff_hot_lowv
-  - row timing_margin_tt met: 0.3779 UI (at least 0.22) at ff_hot_lowv
+- **link** (ok, 254 CPU s, 278 s):
+  - margin_ui=0.4018, margin_1e15_ui=0.3754, window_ui=0.4140, left_ui=0.2131, right_ui=0.2009, trainings_done=6, trainings=6, cpu_min=4.22
+  - row timing_margin met: 0.4018 UI (at least 0.22) at ff_hot_lowv temp=105.0
+  - row timing_margin_1e15 met: 0.3754 UI (at least 0.22) at ff_hot_lowv temp=105.0
+  - row timing_margin_tt met: 0.4018 UI (at least 0.22) at ff_hot_lowv temp=105.0
 
 ## ff_hot_lowv_vqhi
 
@@ -403,7 +398,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - r1=1.74145e-08, f1a=1.82497e-08, f1b=1.99165e-08, duty_small_ps=1.86076e+00, delay_ps=7.47835e+02, r2=3.40459e-08, f2a=3.48810e-08, f2b=3.65476e-08, duty_large_ps=1.78478e+00, duty_err_ps=1.86076e+00, parked_max_v=1.265074e-04, parked_min_v=1.265071e-04, tu=7.40290e-08, td=9.40626e-08, trip_up_mv=1.61158e+01, trip_dn_mv=-1.62505e+01, hyst_mv=3.23663e+01, tu2=1.13895e-07, td2=1.33843e-07, hyst_parked_mv=3.09509e+01, en_low_max_v=1.587174e-04, iavg=-1.096744e-03, power_mw=1.87543e+00
 - **clkgen** (ok, 5 CPU s, 5 s):
   - tin_r=3.21544e-08, tin_f=3.29951e-08, t0r=3.23983e-08, t0f=3.32396e-08, t1f=3.24032e-08, t1r=3.32362e-08, skew_rise_ps=-4.97101e+00, skew_fall_ps=3.36015e+00, duty0_err_ps=6.29359e-01, duty1_err_ps=-7.70180e+00, phase_err_ps=-2.73079e+00, delay_ps=2.43837e+02, e0r=4.553804e-11, e0f=4.248808e-11, e1r=4.543125e-11, e1f=4.271936e-11, edge_ps=4.55380e+01, c150a=3.18366e-08, c150b=3.85033e-08, c150f1=3.51629e-08, c150f2=4.18295e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.32622e+03, k1x=3.15695e-08, c150_delay_ps=2.67103e+02, rst_max_v=1.456758e-04, k1a=1.82362e-08, c1a=1.85030e-08, k1b=5.65695e-08, c1b=5.68365e-08, realign_ps=2.66905e+02, iavg=-5.920520e-04, power_mw=1.01241e+00
-- **srlatch** (ok, 9 CPU s, 9 s):
+- **srlatch** (ok, 7 CPU s, 7 s):
   - x_tr=3.595271e-11, x_ts=3.346904e-11, x_h1=1.608969e+00, x_h3=7.410547e-02, x_e1=4.487040e-14, x_e4=3.694208e-13, tset_cm061_ps=33.469, treset_cm061_ps=35.9527, hold_cm061_mv=101.031, tset_cm084_ps=34.0764, treset_cm084_ps=36.5563, hold_cm084_mv=96.833, tset_cm107_ps=35.4746, treset_cm107_ps=38.0647, hold_cm107_mv=89.684, cin_sb_q0_ff=11.6628, cin_rb_q0_ff=10.9307, cin_sb_q1_ff=10.9299, cin_rb_q1_ff=11.6629, tset_ps=35.4746, treset_ps=38.0647, hold_mv=101.031, load_diff_ff=0.732981, e_sr_fj=83.1487
 - **xbar_design** (ok, 14 CPU s, 15 s):
   - failures=0, missed=0, tpd_ps=107, tset_ps=221, cin_s_ff=23.358
@@ -432,26 +427,27 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - row slicer_trip_cm missed: 12.407 mV (at most 4) at ff_hot_lowv_vqhi temp=105.0
 - **dly_line** (ok, 84 CPU s, 84 s):
   - range_ps=2051.0, step_ps=17.3, min_step_ps=10.8, duty_err_ps=3.5, gate_width_err_ps=3.1, quiet_max_v=0.000, power_mw=1.051, delay0_ps=654.9
-- **offset** (ok, 66 CPU s, 66 s):
-  - vref_code=46, din_lo_v=0.633661, din_hi_v=1.26, din_mid_v=0.94683, vref_v=0.94815, vref_cal=0.94815, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.94815, res_c1_s0=11.351, res_c1_s1=11.351, res_c1_s2=11.351, res_c1_s3=11.351, res_c1_s4=11.102, res_c1_s5=11.102, res_c1_s6=11.102, res_c1_s7=11.102, res_c1=11.351, step_c1=0.2519, vref_c31=0.94815, res_c31_s0=6.301, before_s0=6.301, res_c31_s1=6.301, before_s1=6.301, res_c31_s2=6.301, before_s2=6.301, res_c31_s3=6.301, before_s3=6.301, res_c31_s4=6.308, before_s4=6.308, res_c31_s5=6.308, before_s5=6.308, res_c31_s6=6.308, before_s6=6.308, res_c31_s7=6.308, before_s7=6.308, res_c31=6.308, step_c31=0.2522, vref_c62=0.94815, res_c62_s0=0.09, res_c62_s1=0.09, res_c62_s2=0.09, res_c62_s3=0.09, res_c62_s4=0.07, res_c62_s5=0.07, res_c62_s6=0.07, res_c62_s7=0.07, res_c62=0.09, step_c62=21.608, step_mv=0.252, before_mv=6.308, residual_mv=11.351, cpu_min=1.09
+- **offset** (missed: offset_residual, 53 CPU s, 53 s):
+  - vref_code=46, din_lo_v=0.633661, din_hi_v=1.26, din_mid_v=0.94683, vref_v=0.948148, vref_cal=0.948148, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.948148, res_c1_s0=12.361, res_c1_s1=12.361, res_c1_s2=12.361, res_c1_s3=12.361, res_c1_s4=12.357, res_c1_s5=12.357, res_c1_s6=12.357, res_c1_s7=12.357, res_c1=12.361, step_c1=0.2539, vref_c31=0.948148, res_c31_s0=6.301, before_s0=6.301, res_c31_s1=6.301, before_s1=6.301, res_c31_s2=6.301, before_s2=6.301, res_c31_s3=6.301, before_s3=6.301, res_c31_s4=6.056, before_s4=6.056, res_c31_s5=6.056, before_s5=6.056, res_c31_s6=6.056, before_s6=6.056, res_c31_s7=6.056, before_s7=6.056, res_c31=6.301, step_c31=0.2523, vref_c62=0.948148, res_c62_s0=0.09, res_c62_s1=0.09, res_c62_s2=0.09, res_c62_s3=0.09, res_c62_s4=0.07, res_c62_s5=0.07, res_c62_s6=0.07, res_c62_s7=0.07, res_c62=0.09, step_c62=23.626, step_mv=0.254, before_mv=6.301, residual_mv=12.361, cpu_min=0.88
+  - row offset_residual missed: 12.361 mV (max 12) at ff_hot_lowv_vqhi, judged by collect.py
 - **delay** (ok, 160 CPU s, 160 s):
   - tpr=2.093021e-09, tpf=2.926352e-09, tc0=3.644832e-09, tc1=4.475092e-09, tmr=6.554367e-09, tmf=7.385755e-09, range_ps=2058.39, step_ps=18.323, step_code=1, min_step_ps=9.95, phase_err_ps=5.6, phase_err_code=109, phase_err_mean_ps=-4.25509, delay0_ps=1551.81
   - row dqs_delay_range met: 2058.39 ps (at least 520) at ff_hot_lowv_vqhi temp=105.0
   - row dqs_delay_step met: 18.323 ps (at most 35) at ff_hot_lowv_vqhi temp=105.0
   - row dqs_phase_error met: 5.6 ps (at most 37) at ff_hot_lowv_vqhi temp=105.0
-- **loop** (ok, 260 CPU s, 260 s):
-  - din_high_v=1.26, din_low_v=0.633661, eye_mid_v=0.94683, vref_code=46, vref_v=0.948124, vref_op_err_late_mv=0.0248837, th_c1_op_late_mv=770.129, th_c62_op_late_mv=1126.53, th_op_err_late_mv=0.710381, pe_nom_late_ps=3.95271, th_drift_late_mv=2.00364, od_min_late_mv=3.20647, od_src_min_late_mv=20.2215, vref_op_err_early_mv=0.0248837, th_c1_op_early_mv=770.129, th_c62_op_early_mv=1126.53, th_op_err_early_mv=0.710381, pe_nom_early_ps=4.52414, th_drift_early_mv=2.00945, od_min_early_mv=3.48539, od_src_min_early_mv=20.2114, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=433, loop_c1_early_ps=428, loop_c62_late_ps=439, loop_c62_early_ps=451, loop_c1_ps=433, loop_c62_ps=451, loop_late_ps=439, loop_early_ps=451, loop_ps=451, sq_ps=193, xbar_ps=110, tree_ps=131
+- **loop** (ok, 348 CPU s, 348 s):
+  - din_high_v=1.26, din_low_v=0.633661, eye_mid_v=0.94683, vref_code=46, vref_v=0.948121, vref_op_err_late_mv=0.025784, th_c1_op_late_mv=769.151, th_c62_op_late_mv=1127.51, th_op_err_late_mv=0.634399, pe_nom_late_ps=3.95271, th_drift_late_mv=2.00426, od_min_late_mv=3.20075, od_src_min_late_mv=20.2214, vref_op_err_early_mv=0.025784, th_c1_op_early_mv=769.151, th_c62_op_early_mv=1127.51, th_op_err_early_mv=0.634399, pe_nom_early_ps=4.59557, th_drift_early_mv=2.01006, od_min_early_mv=3.47971, od_src_min_early_mv=20.2114, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=433, loop_c1_early_ps=428, loop_c62_late_ps=439, loop_c62_early_ps=451, loop_c1_ps=433, loop_c62_ps=451, loop_late_ps=439, loop_early_ps=451, loop_ps=451, sq_ps=193, xbar_ps=110, tree_ps=131
   - row critical_loop met: 451 ps (at most 750) at ff_hot_lowv_vqhi temp=105.0
   - row loop_failures met: 0 (at most 0) at ff_hot_lowv_vqhi temp=105.0
   - row critical_loop_cold met: 451 ps (at most 750) at ff_hot_lowv_vqhi temp=105.0
   - row loop_failures_cold met: 0 (at most 0) at ff_hot_lowv_vqhi temp=105.0
   - row critical_loop_hot met: 451 ps (at most 750) at ff_hot_lowv_vqhi temp=105.0
   - row loop_failures_hot met: 0 (at most 0) at ff_hot_lowv_vqhi temp=105.0
-- **link** (ok, 700 CPU s, 639 s):
-  - margin_ui=0.351, margin_1e15_ui=0.3268, window_ui=0.3923, left_ui=0.1755, right_ui=0.2168, trainings_done=6, trainings=6, cpu_min=11.63
-  - row timing_margin met: 0.351 UI (at least 0.22) at ff_hot_lowv_vqhi
-  - row timing_margin_1e15 met: 0.3268 UI (at least 0.22) at ff_hot_lowv_vqhi
-  - row timing_margin_tt met: 0.351 UI (at least 0.22) at ff_hot_lowv_vqhi
+- **link** (ok, 254 CPU s, 284 s):
+  - margin_ui=0.3796, margin_1e15_ui=0.3555, window_ui=0.4028, left_ui=0.1898, right_ui=0.2130, trainings_done=6, trainings=6, cpu_min=4.21
+  - row timing_margin met: 0.3796 UI (at least 0.22) at ff_hot_lowv_vqhi temp=105.0
+  - row timing_margin_1e15 met: 0.3555 UI (at least 0.22) at ff_hot_lowv_vqhi temp=105.0
+  - row timing_margin_tt met: 0.3796 UI (at least 0.22) at ff_hot_lowv_vqhi temp=105.0
 
 ## ff_cold_vqlo
 
@@ -470,7 +466,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - r1=1.73184e-08, f1a=1.81486e-08, f1b=1.98153e-08, duty_small_ps=-3.13200e+00, delay_ps=6.51774e+02, r2=3.39120e-08, f2a=3.47416e-08, f2b=3.64082e-08, duty_large_ps=-3.68161e+00, duty_err_ps=3.68161e+00, parked_max_v=5.368822e-08, parked_min_v=5.355719e-08, tu=7.49536e-08, td=9.49963e-08, trip_up_mv=1.98146e+01, trip_dn_mv=-1.99851e+01, hyst_mv=3.97997e+01, tu2=1.14727e-07, td2=1.34661e-07, hyst_parked_mv=3.75519e+01, en_low_max_v=2.591144e-05, iavg=-1.095492e-03, power_mw=2.07048e+00
 - **clkgen** (ok, 5 CPU s, 5 s):
   - tin_r=3.21427e-08, tin_f=3.29809e-08, t0r=3.23401e-08, t0f=3.31754e-08, t1f=3.23375e-08, t1r=3.31793e-08, skew_rise_ps=2.62592e+00, skew_fall_ps=-3.91241e+00, duty0_err_ps=-2.89697e+00, duty1_err_ps=3.64137e+00, phase_err_ps=1.01544e+00, delay_ps=1.97397e+02, e0r=3.778048e-11, e0f=2.936028e-11, e1r=3.747417e-11, e1f=2.976721e-11, edge_ps=3.77805e+01, c150a=3.17430e-08, c150b=3.84097e-08, c150f1=3.50565e-08, c150f2=4.17232e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.31351e+03, k1x=3.15126e-08, c150_delay_ps=2.30378e+02, rst_max_v=2.666833e-05, k1a=1.81793e-08, c1a=1.84093e-08, k1b=5.65126e-08, c1b=5.67430e-08, realign_ps=2.30367e+02, iavg=-6.204528e-04, power_mw=1.17266e+00
-- **srlatch** (ok, 7 CPU s, 7 s):
+- **srlatch** (ok, 9 CPU s, 9 s):
   - x_tr=2.937601e-11, x_ts=3.067425e-11, x_h1=1.789805e+00, x_h3=6.991451e-02, x_e1=5.068355e-14, x_e4=4.317997e-13, tset_cm061_ps=30.6743, treset_cm061_ps=29.376, hold_cm061_mv=100.195, tset_cm084_ps=30.9035, treset_cm084_ps=29.6061, hold_cm084_mv=98.16, tset_cm107_ps=33.1509, treset_cm107_ps=31.7658, hold_cm107_mv=86.597, cin_sb_q0_ff=10.3324, cin_rb_q0_ff=10.3323, cin_sb_q1_ff=10.3324, cin_rb_q1_ff=10.3323, tset_ps=33.1509, treset_ps=31.7658, hold_mv=100.195, load_diff_ff=0.000100832, e_sr_fj=95.3586
 - **xbar_design** (ok, 24 CPU s, 24 s):
   - failures=0, missed=0, tpd_ps=89, tset_ps=178, cin_s_ff=23.1425
@@ -494,31 +490,31 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.806548, vref_var_vr34_uv=3.50608E-06, range_vr34_mv=184.149, step_vr34_mv=5.88746, step_min_vr34_mv=5.81269, lsb_vr34_mv=5.84917, full_scale_vr34_mv=374.347, fs_err_vr34_pct=-0.184814, centring_vr34_mv=0.109736, dnl_vr34_pct=0.654632, i_dacref_vr34_ua=69.3011, vbg_vr34_v=1.19821, vref_vr00_v=0.661198, range_vr00_mv=184.085, full_scale_vr00_mv=374.321, fs_err_vr00_pct=-0.191776, centring_vr00_mv=0.164, i_dacref_vr00_ua=67.9293, vref_vr63_v=0.930523, range_vr63_mv=184.207, full_scale_vr63_mv=374.353, fs_err_vr63_pct=-0.183109, centring_vr63_mv=0.049, i_dacref_vr63_ua=68.9864, range_mv=184.085, step_mv=5.88746, step_min_mv=5.81269, lsb_mv=5.84917, full_scale_mv=374.321, fs_err_pct=-0.191776, centring_mv=0.164, dnl_pct=0.654632, i_dacref_ua=69.3011, vbg_v=1.19821, cpu_min=4.71
   - row dac_range met: 184.085 mV (at least 180) at ff_cold_vqlo temp=-40.0
   - row dac_step met: 5.88746 mV (at most 6) at ff_cold_vqlo temp=-40.0
-- **strongarm** (missed: slicer_trip_cm, 60 CPU s, 60 s):
+- **strongarm** (missed: slicer_trip_cm, 57 CPU s, 57 s):
   - x_dn=-6.841024e-07, x_dp=1.890010e+00, x_din0=5.998091e-01, x_th0=5.982866e-01, x_dinmin=5.943549e-01, x_thmin=5.906099e-01, trip_cm060_mv=-11.168, hyst_cm060_mv=-0.35, din_dip_cm060_mv=5.5242, th_dip_cm060_mv=8.4176, din_pre_cm060_mv=-0.119, th_pre_cm060_mv=-1.67399, x_tdn=1.418517e-10, x_tdp=1.418452e-10, x_tqr=1.768968e-10, x_tqf=1.754511e-10, x_lp=1.845847e+00, x_ln=1.849374e+00, x_pp=1.890000e+00, x_pn=1.889969e+00, lose_min_cm061_v=1.84585, prech_cm061_v=1.88997, tdec_cm061_ps=141.852, tq_cm061_ps=176.897, x_qn0=1.246976e-15, x_qp0=1.296233e-15, x_qnmax=7.795754e-15, x_qnmin=1.025545e-15, x_qpmax=7.585651e-15, x_qpmin=1.068107e-15, kick_cm061_fc=6.54878, x_qc0=2.070397e-16, x_qc1=2.480658e-14, x_e0=1.956868e-12, x_e1=2.919210e-12, x_s0=1.418351e-13, x_s1=3.247090e-13, e_dec_cm061_fj=962.342, cin_cm061_clk0_ff=7.06504, cin_cm061_clk1_ff=12.7415, trip_cm072_mv=-11.916, hyst_cm072_mv=-0.25, din_dip_cm072_mv=8.6015, th_dip_cm072_mv=16.3175, din_pre_cm072_mv=0.046, th_pre_cm072_mv=-1.55706, lose_min_cm084_v=1.82581, prech_cm084_v=1.88997, tdec_cm084_ps=93.7536, tq_cm084_ps=128.045, kick_cm084_fc=8.61058, e_dec_cm084_fj=596.438, trip_cm084_mv=-9.861, hyst_cm084_mv=-0.35, din_dip_cm084_mv=11.7342, th_dip_cm084_mv=24.7787, din_pre_cm084_mv=0.049, th_pre_cm084_mv=-1.46247, cin_cm084_clk0_ff=6.90427, cin_cm084_clk1_ff=14.3225, trip_cm097_mv=-5.853, hyst_cm097_mv=-0.35, din_dip_cm097_mv=14.5605, th_dip_cm097_mv=36.4246, din_pre_cm097_mv=0.0534, th_pre_cm097_mv=-1.35617, lose_min_cm107_v=1.78915, prech_cm107_v=1.88996, tdec_cm107_ps=101.257, tq_cm107_ps=138.155, kick_cm107_fc=10.8426, e_dec_cm107_fj=584.093, trip_cm107_mv=-2.805, hyst_cm107_mv=-0.25, din_dip_cm107_mv=16.296, th_dip_cm107_mv=43.922, din_pre_cm107_mv=0.057, th_pre_cm107_mv=-1.2699, cin_cm107_clk0_ff=6.77566, cin_cm107_clk1_ff=14.7825, trip_cm114_mv=-0.955, hyst_cm114_mv=-0.35, din_dip_cm114_mv=18.237, th_dip_cm114_mv=47.79, din_pre_cm114_mv=0.06, th_pre_cm114_mv=-1.20456, tdec_ps=141.852, tq_ps=176.897, trip_move_mv=10.961, cin_ff=14.7825, kick_fc=10.8426, kick_din_fc=10.5291, clk_ff=13.2102, e_dec_fj=962.342, e_sr_fj=182.941
   - row slicer_trip_cm missed: 10.961 mV (at most 4) at ff_cold_vqlo temp=-40.0
 - **dly_line** (ok, 95 CPU s, 95 s):
   - range_ps=1607.0, step_ps=14.0, min_step_ps=8.8, duty_err_ps=4.3, gate_width_err_ps=4.2, quiet_max_v=0.000, power_mw=1.178, delay0_ps=521.4
-- **offset** (ok, 76 CPU s, 76 s):
-  - vref_code=46, din_lo_v=0.575244, din_hi_v=1.14, din_mid_v=0.857622, vref_v=0.857849, vref_cal=0.857849, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.857849, res_c1_s0=5.276, res_c1_s1=5.276, res_c1_s2=5.276, res_c1_s3=5.276, res_c1_s4=5.148, res_c1_s5=5.148, res_c1_s6=5.148, res_c1_s7=5.148, res_c1=5.276, step_c1=0.4977, vref_c31=0.857849, res_c31_s0=3.107, before_s0=8.967, res_c31_s1=3.107, before_s1=8.967, res_c31_s2=3.107, before_s2=8.967, res_c31_s3=3.107, before_s3=8.967, res_c31_s4=3.106, before_s4=8.966, res_c31_s5=3.106, before_s5=8.966, res_c31_s6=3.106, before_s6=8.966, res_c31_s7=3.106, before_s7=8.966, res_c31=3.107, step_c31=0.2524, vref_c62=0.857849, res_c62_s0=0.03, res_c62_s1=0.03, res_c62_s2=0.03, res_c62_s3=0.03, res_c62_s4=0.02, res_c62_s5=0.02, res_c62_s6=0.02, res_c62_s7=0.02, res_c62=0.03, step_c62=9.117, step_mv=0.498, before_mv=8.967, residual_mv=5.276, cpu_min=1.25
+- **offset** (ok, 87 CPU s, 87 s):
+  - vref_code=46, din_lo_v=0.57527, din_hi_v=1.14, din_mid_v=0.857635, vref_v=0.857848, vref_cal=0.857848, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.857848, res_c1_s0=4.776, res_c1_s1=4.776, res_c1_s2=4.776, res_c1_s3=4.776, res_c1_s4=4.897, res_c1_s5=4.897, res_c1_s6=4.897, res_c1_s7=4.897, res_c1=4.897, step_c1=0.5009, vref_c31=0.857848, res_c31_s0=3.107, before_s0=8.967, res_c31_s1=3.107, before_s1=8.967, res_c31_s2=3.107, before_s2=8.967, res_c31_s3=3.107, before_s3=8.967, res_c31_s4=3.231, before_s4=9.091, res_c31_s5=3.231, before_s5=9.091, res_c31_s6=3.231, before_s6=9.091, res_c31_s7=3.231, before_s7=9.091, res_c31=3.231, step_c31=0.5009, vref_c62=0.857848, res_c62_s0=0.03, res_c62_s1=0.03, res_c62_s2=0.03, res_c62_s3=0.03, res_c62_s4=0.02, res_c62_s5=0.02, res_c62_s6=0.02, res_c62_s7=0.02, res_c62=0.03, step_c62=8.603, step_mv=0.501, before_mv=9.091, residual_mv=4.897, cpu_min=1.44
 - **delay** (ok, 182 CPU s, 182 s):
   - tpr=2.092174e-09, tpf=2.925507e-09, tc0=3.417446e-09, tc1=4.248733e-09, tmr=8.075260e-09, tmf=7.238740e-09, range_ps=1605.33, step_ps=13.9, step_code=107, min_step_ps=8.68, phase_err_ps=3.7, phase_err_code=120, phase_err_mean_ps=-2.04441, delay0_ps=1325.27
   - row dqs_delay_range met: 1605.33 ps (at least 520) at ff_cold_vqlo temp=-40.0
   - row dqs_delay_step met: 13.9 ps (at most 35) at ff_cold_vqlo temp=-40.0
   - row dqs_phase_error met: 3.7 ps (at most 37) at ff_cold_vqlo temp=-40.0
-- **loop** (ok, 343 CPU s, 343 s):
-  - din_high_v=1.14, din_low_v=0.575244, eye_mid_v=0.857622, vref_code=46, vref_v=0.857849, vref_op_err_late_mv=-0.0002153, th_c1_op_late_mv=679.411, th_c62_op_late_mv=1036.46, th_op_err_late_mv=0.292038, pe_nom_late_ps=5.95271, th_drift_late_mv=1.87381, od_min_late_mv=7.39237, od_src_min_late_mv=20.1554, vref_op_err_early_mv=-0.0002153, th_c1_op_early_mv=679.411, th_c62_op_early_mv=1036.46, th_op_err_early_mv=0.292038, pe_nom_early_ps=7.167, th_drift_early_mv=1.88831, od_min_early_mv=7.37105, od_src_min_early_mv=20.1759, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=357, loop_c1_early_ps=357, loop_c62_late_ps=343, loop_c62_early_ps=342, loop_c1_ps=357, loop_c62_ps=343, loop_late_ps=357, loop_early_ps=357, loop_ps=357, sq_ps=166, xbar_ps=93, tree_ps=107
+- **loop** (ok, 442 CPU s, 465 s):
+  - din_high_v=1.14, din_low_v=0.575244, eye_mid_v=0.857622, vref_code=46, vref_v=0.857848, vref_op_err_late_mv=-7.9977E-05, th_c1_op_late_mv=679.576, th_c62_op_late_mv=1036.29, th_op_err_late_mv=0.457788, pe_nom_late_ps=5.95271, th_drift_late_mv=1.87118, od_min_late_mv=7.39344, od_src_min_late_mv=20.1554, vref_op_err_early_mv=-7.9977E-05, th_c1_op_early_mv=679.576, th_c62_op_early_mv=1036.29, th_op_err_early_mv=0.457788, pe_nom_early_ps=7.167, th_drift_early_mv=1.88737, od_min_early_mv=7.37197, od_src_min_early_mv=20.1758, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=357, loop_c1_early_ps=357, loop_c62_late_ps=343, loop_c62_early_ps=342, loop_c1_ps=357, loop_c62_ps=343, loop_late_ps=357, loop_early_ps=357, loop_ps=357, sq_ps=165, xbar_ps=93, tree_ps=107
   - row critical_loop met: 357 ps (at most 750) at ff_cold_vqlo temp=-40.0
   - row loop_failures met: 0 (at most 0) at ff_cold_vqlo temp=-40.0
   - row critical_loop_cold met: 357 ps (at most 750) at ff_cold_vqlo temp=-40.0
   - row loop_failures_cold met: 0 (at most 0) at ff_cold_vqlo temp=-40.0
   - row critical_loop_hot met: 357 ps (at most 750) at ff_cold_vqlo temp=-40.0
   - row loop_failures_hot met: 0 (at most 0) at ff_cold_vqlo temp=-40.0
-- **link** (ok, 790 CPU s, 556 s):
-  - margin_ui=0.3899, margin_1e15_ui=0.3656, window_ui=0.3932, left_ui=0.1982, right_ui=0.195, trainings_done=6, trainings=6, cpu_min=13.13
-  - row timing_margin met: 0.3899 UI (at least 0.22) at ff_cold_vqlo
-  - row timing_margin_1e15 met: 0.3656 UI (at least 0.22) at ff_cold_vqlo
-  - row timing_margin_tt met: 0.3899 UI (at least 0.22) at ff_cold_vqlo
+- **link** (ok, 390 CPU s, 295 s):
+  - margin_ui=0.4005, margin_1e15_ui=0.3737, window_ui=0.4211, left_ui=0.2002, right_ui=0.2209, trainings_done=6, trainings=6, cpu_min=6.49
+  - row timing_margin met: 0.4005 UI (at least 0.22) at ff_cold_vqlo temp=-40.0
+  - row timing_margin_1e15 met: 0.3737 UI (at least 0.22) at ff_cold_vqlo temp=-40.0
+  - row timing_margin_tt met: 0.4005 UI (at least 0.22) at ff_cold_vqlo temp=-40.0
 
 ## tt_lowv_vqhi
 
@@ -537,7 +533,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - r1=1.74463e-08, f1a=1.82766e-08, f1b=1.99432e-08, duty_small_ps=-3.08245e+00, delay_ps=7.79636e+02, r2=3.40838e-08, f2a=3.49139e-08, f2b=3.65807e-08, duty_large_ps=-3.24511e+00, duty_err_ps=3.24511e+00, parked_max_v=3.074081e-07, parked_min_v=3.073255e-07, tu=7.51273e-08, td=9.51419e-08, trip_up_mv=2.05091e+01, trip_dn_mv=-2.05676e+01, hyst_mv=4.10767e+01, tu2=1.14808e-07, td2=1.34789e-07, hyst_parked_mv=3.83904e+01, en_low_max_v=2.259730e-05, iavg=-1.079806e-03, power_mw=1.84647e+00
 - **clkgen** (ok, 5 CPU s, 5 s):
   - tin_r=3.21624e-08, tin_f=3.29999e-08, t0r=3.24315e-08, t0f=3.32686e-08, t1f=3.24345e-08, t1r=3.32681e-08, skew_rise_ps=-2.92326e+00, skew_fall_ps=5.12585e-01, duty0_err_ps=-3.79873e-01, duty1_err_ps=-3.81572e+00, phase_err_ps=-8.92458e-01, delay_ps=2.69110e+02, e0r=4.816833e-11, e0f=4.095047e-11, e1r=4.855101e-11, e1f=4.092639e-11, edge_ps=4.85510e+01, c150a=3.19279e-08, c150b=3.85945e-08, c150f1=3.52468e-08, c150f2=4.19134e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.31888e+03, k1x=3.16014e-08, c150_delay_ps=3.26464e+02, rst_max_v=1.832107e-05, k1a=1.82681e-08, c1a=1.85940e-08, k1b=5.66014e-08, c1b=5.69279e-08, realign_ps=3.26443e+02, iavg=-5.599372e-04, power_mw=9.57493e-01
-- **srlatch** (ok, 8 CPU s, 8 s):
+- **srlatch** (ok, 5 CPU s, 5 s):
   - x_tr=4.097607e-11, x_ts=3.993523e-11, x_h1=1.625011e+00, x_h3=6.809459e-02, x_e1=4.204958e-14, x_e4=3.571951e-13, tset_cm061_ps=39.9352, treset_cm061_ps=40.9761, hold_cm061_mv=84.989, tset_cm084_ps=40.1333, treset_cm084_ps=41.219, hold_cm084_mv=81.562, tset_cm107_ps=44.0214, treset_cm107_ps=44.8962, hold_cm107_mv=70.605, cin_sb_q0_ff=9.96883, cin_rb_q0_ff=9.92911, cin_sb_q1_ff=9.92882, cin_rb_q1_ff=9.96887, tset_ps=44.0214, treset_ps=44.8962, hold_mv=84.989, load_diff_ff=0.040053, e_sr_fj=78.9073
 - **xbar_design** (ok, 23 CPU s, 23 s):
   - failures=0, missed=0, tpd_ps=120, tset_ps=243, cin_s_ff=21.9945
@@ -561,31 +557,31 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.891447, vref_var_vr34_uv=1.26299E-06, range_vr34_mv=184.417, step_vr34_mv=5.89326, step_min_vr34_mv=5.82563, lsb_vr34_mv=5.85777, full_scale_vr34_mv=374.897, fs_err_vr34_pct=-0.0380424, centring_vr34_mv=0.103831, dnl_vr34_pct=0.605857, i_dacref_vr34_ua=73.316, vbg_vr34_v=1.19989, vref_vr00_v=0.730797, range_vr00_mv=184.357, full_scale_vr00_mv=374.888, fs_err_vr00_pct=-0.0406306, centring_vr00_mv=0.1595, i_dacref_vr00_ua=72.2242, vref_vr63_v=1.02847, range_vr63_mv=184.452, full_scale_vr63_mv=374.879, fs_err_vr63_pct=-0.0427976, centring_vr63_mv=0.07, i_dacref_vr63_ua=72.8691, range_mv=184.357, step_mv=5.89326, step_min_mv=5.82563, lsb_mv=5.85777, full_scale_mv=374.879, fs_err_pct=-0.0427976, centring_mv=0.1595, dnl_pct=0.605857, i_dacref_ua=73.316, vbg_v=1.19989, cpu_min=0.57
   - row dac_range met: 184.357 mV (at least 180) at tt_lowv_vqhi temp=27.0
   - row dac_step met: 5.89326 mV (at most 6) at tt_lowv_vqhi temp=27.0
-- **strongarm** (missed: slicer_trip_cm, 59 CPU s, 59 s):
+- **strongarm** (missed: slicer_trip_cm, 52 CPU s, 52 s):
   - x_dn=1.955414e-05, x_dp=1.709932e+00, x_din0=5.992962e-01, x_th0=5.987165e-01, x_dinmin=5.950492e-01, x_thmin=5.935280e-01, trip_cm060_mv=-8.36, hyst_cm060_mv=-0.35, din_dip_cm060_mv=4.334, th_dip_cm060_mv=5.5217, din_pre_cm060_mv=-0.7335, th_pre_cm060_mv=-1.19921, x_tdn=1.956108e-10, x_tdp=1.955885e-10, x_tqr=2.426152e-10, x_tqf=2.433800e-10, x_lp=1.671994e+00, x_ln=1.676285e+00, x_pp=1.710000e+00, x_pn=1.709934e+00, lose_min_cm061_v=1.67199, prech_cm061_v=1.70993, tdec_cm061_ps=195.611, tq_cm061_ps=243.38, x_qn0=1.557638e-15, x_qp0=1.610056e-15, x_qnmax=7.358727e-15, x_qnmin=1.352616e-15, x_qpmax=7.313813e-15, x_qpmin=1.400321e-15, kick_cm061_fc=5.80109, x_qc0=2.498573e-16, x_qc1=2.190859e-14, x_e0=1.598716e-12, x_e1=2.377898e-12, x_s0=1.850184e-13, x_s1=3.366392e-13, e_dec_cm061_fj=779.182, cin_cm061_clk0_ff=6.96929, cin_cm061_clk1_ff=12.4921, trip_cm072_mv=-8.7, hyst_cm072_mv=-0.25, din_dip_cm072_mv=8.2498, th_dip_cm072_mv=10.2581, din_pre_cm072_mv=0.0882, th_pre_cm072_mv=-0.822395, lose_min_cm084_v=1.65599, prech_cm084_v=1.70992, tdec_cm084_ps=127.618, tq_cm084_ps=174.156, kick_cm084_fc=8.02616, e_dec_cm084_fj=495.358, trip_cm084_mv=-6.043, hyst_cm084_mv=-0.35, din_dip_cm084_mv=11.7191, th_dip_cm084_mv=15.2005, din_pre_cm084_mv=0.0977, th_pre_cm084_mv=-0.569177, cin_cm084_clk0_ff=6.81801, cin_cm084_clk1_ff=13.9271, trip_cm097_mv=-1.601, hyst_cm097_mv=-0.25, din_dip_cm097_mv=15.2862, th_dip_cm097_mv=20.502, din_pre_cm097_mv=0.1118, th_pre_cm097_mv=-0.269019, lose_min_cm107_v=1.63645, prech_cm107_v=1.70991, tdec_cm107_ps=144.286, tq_cm107_ps=194.343, kick_cm107_fc=10.1849, e_dec_cm107_fj=487.597, trip_cm107_mv=1.995, hyst_cm107_mv=-0.25, din_dip_cm107_mv=18.17, th_dip_cm107_mv=24.845, din_pre_cm107_mv=0.127, th_pre_cm107_mv=-0.0153381, cin_cm107_clk0_ff=6.69884, cin_cm107_clk1_ff=14.4739, trip_cm114_mv=4.435, hyst_cm114_mv=-0.35, din_dip_cm114_mv=20.143, th_dip_cm114_mv=28.613, din_pre_cm114_mv=0.139, th_pre_cm114_mv=0.18096, tdec_ps=195.611, tq_ps=243.38, trip_move_mv=13.135, cin_ff=14.4739, kick_fc=10.1849, kick_din_fc=9.82916, clk_ff=12.8675, e_dec_fj=779.182, e_sr_fj=151.814
   - row slicer_trip_cm missed: 13.135 mV (at most 4) at tt_lowv_vqhi temp=27.0
 - **dly_line** (ok, 91 CPU s, 91 s):
   - range_ps=2346.8, step_ps=20.1, min_step_ps=17.7, duty_err_ps=3.1, gate_width_err_ps=3.0, quiet_max_v=0.000, power_mw=0.985, delay0_ps=767.0
-- **offset** (ok, 60 CPU s, 60 s):
-  - vref_code=42, din_lo_v=0.59478, din_hi_v=1.26, din_mid_v=0.92739, vref_v=0.929248, vref_cal=0.929248, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.929248, res_c1_s0=8.071, res_c1_s1=8.071, res_c1_s2=8.071, res_c1_s3=8.071, res_c1_s4=8.089, res_c1_s5=8.089, res_c1_s6=8.089, res_c1_s7=8.089, res_c1=8.089, step_c1=0.2501, vref_c31=0.929248, res_c31_s0=2.293, before_s0=2.293, res_c31_s1=2.293, before_s1=2.293, res_c31_s2=2.293, before_s2=2.293, res_c31_s3=2.293, before_s3=2.293, res_c31_s4=2.538, before_s4=2.538, res_c31_s5=2.538, before_s5=2.538, res_c31_s6=2.538, before_s6=2.538, res_c31_s7=2.538, before_s7=2.538, res_c31=2.538, step_c31=0.2513, vref_c62=0.929248, res_c62_s0=0.08, res_c62_s1=0.08, res_c62_s2=0.08, res_c62_s3=0.08, res_c62_s4=0.06, res_c62_s5=0.06, res_c62_s6=0.06, res_c62_s7=0.06, res_c62=0.08, step_c62=15.07, step_mv=0.25, before_mv=2.538, residual_mv=8.089, cpu_min=0.98
+- **offset** (ok, 55 CPU s, 56 s):
+  - vref_code=42, din_lo_v=0.59478, din_hi_v=1.26, din_mid_v=0.92739, vref_v=0.929247, vref_cal=0.929247, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.929247, res_c1_s0=8.071, res_c1_s1=8.071, res_c1_s2=8.071, res_c1_s3=8.071, res_c1_s4=8.089, res_c1_s5=8.089, res_c1_s6=8.089, res_c1_s7=8.089, res_c1=8.089, step_c1=0.2499, vref_c31=0.929247, res_c31_s0=2.293, before_s0=2.293, res_c31_s1=2.293, before_s1=2.293, res_c31_s2=2.293, before_s2=2.293, res_c31_s3=2.293, before_s3=2.293, res_c31_s4=2.287, before_s4=2.287, res_c31_s5=2.287, before_s5=2.287, res_c31_s6=2.287, before_s6=2.287, res_c31_s7=2.287, before_s7=2.287, res_c31=2.293, step_c31=0.2529, vref_c62=0.929247, res_c62_s0=0.08, res_c62_s1=0.08, res_c62_s2=0.08, res_c62_s3=0.08, res_c62_s4=0.06, res_c62_s5=0.06, res_c62_s6=0.06, res_c62_s7=0.06, res_c62=0.08, step_c62=15.071, step_mv=0.25, before_mv=2.293, residual_mv=8.089, cpu_min=0.91
 - **delay** (ok, 165 CPU s, 165 s):
   - tpr=2.093196e-09, tpf=2.926525e-09, tc0=3.866862e-09, tc1=4.692671e-09, tmr=6.720510e-09, tmf=7.548504e-09, range_ps=2347.53, step_ps=19.13, step_code=8, min_step_ps=17.7, phase_err_ps=9.7, phase_err_code=121, phase_err_mean_ps=-7.46366, delay0_ps=1773.67
   - row dqs_delay_range met: 2347.53 ps (at least 520) at tt_lowv_vqhi temp=27.0
   - row dqs_delay_step met: 19.13 ps (at most 35) at tt_lowv_vqhi temp=27.0
   - row dqs_phase_error met: 9.7 ps (at most 37) at tt_lowv_vqhi temp=27.0
-- **loop** (ok, 254 CPU s, 254 s):
-  - din_high_v=1.26, din_low_v=0.59478, eye_mid_v=0.92739, vref_code=42, vref_v=0.929248, vref_op_err_late_mv=0.000391675, th_c1_op_late_mv=750.726, th_c62_op_late_mv=1107.97, th_op_err_late_mv=0.207846, pe_nom_late_ps=2.80986, th_drift_late_mv=1.36632, od_min_late_mv=8.64095, od_src_min_late_mv=20.3007, vref_op_err_early_mv=0.000391675, th_c1_op_early_mv=750.726, th_c62_op_early_mv=1107.97, th_op_err_early_mv=0.207846, pe_nom_early_ps=3.02414, th_drift_early_mv=1.38519, od_min_early_mv=8.99184, od_src_min_early_mv=20.3017, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=495, loop_c1_early_ps=494, loop_c62_late_ps=523, loop_c62_early_ps=523, loop_c1_ps=495, loop_c62_ps=523, loop_late_ps=523, loop_early_ps=523, loop_ps=523, sq_ps=225, xbar_ps=127, tree_ps=159
+- **loop** (ok, 333 CPU s, 336 s):
+  - din_high_v=1.26, din_low_v=0.59478, eye_mid_v=0.92739, vref_code=42, vref_v=0.929247, vref_op_err_late_mv=0.000211832, th_c1_op_late_mv=750.725, th_c62_op_late_mv=1107.97, th_op_err_late_mv=0.208014, pe_nom_late_ps=2.80986, th_drift_late_mv=1.36632, od_min_late_mv=8.64097, od_src_min_late_mv=20.3007, vref_op_err_early_mv=0.000211832, th_c1_op_early_mv=750.725, th_c62_op_early_mv=1107.97, th_op_err_early_mv=0.208014, pe_nom_early_ps=3.02414, th_drift_early_mv=1.38519, od_min_early_mv=8.99185, od_src_min_early_mv=20.3017, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=495, loop_c1_early_ps=494, loop_c62_late_ps=523, loop_c62_early_ps=523, loop_c1_ps=495, loop_c62_ps=523, loop_late_ps=523, loop_early_ps=523, loop_ps=523, sq_ps=225, xbar_ps=127, tree_ps=159
   - row critical_loop met: 523 ps (at most 750) at tt_lowv_vqhi temp=27.0
   - row loop_failures met: 0 (at most 0) at tt_lowv_vqhi temp=27.0
   - row critical_loop_cold met: 523 ps (at most 750) at tt_lowv_vqhi temp=27.0
   - row loop_failures_cold met: 0 (at most 0) at tt_lowv_vqhi temp=27.0
   - row critical_loop_hot met: 523 ps (at most 750) at tt_lowv_vqhi temp=27.0
   - row loop_failures_hot met: 0 (at most 0) at tt_lowv_vqhi temp=27.0
-- **link** (ok, 588 CPU s, 440 s):
-  - margin_ui=0.3943, margin_1e15_ui=0.37, window_ui=0.4372, left_ui=0.1971, right_ui=0.2401, trainings_done=6, trainings=6, cpu_min=9.77
-  - row timing_margin met: 0.3943 UI (at least 0.22) at tt_lowv_vqhi
-  - row timing_margin_1e15 met: 0.37 UI (at least 0.22) at tt_lowv_vqhi
-  - row timing_margin_tt met: 0.3943 UI (at least 0.22) at tt_lowv_vqhi
+- **link** (ok, 251 CPU s, 246 s):
+  - margin_ui=0.3974, margin_1e15_ui=0.3730, window_ui=0.4200, left_ui=0.1987, right_ui=0.2213, trainings_done=6, trainings=6, cpu_min=4.17
+  - row timing_margin met: 0.3974 UI (at least 0.22) at tt_lowv_vqhi temp=27.0
+  - row timing_margin_1e15 met: 0.373 UI (at least 0.22) at tt_lowv_vqhi temp=27.0
+  - row timing_margin_tt met: 0.3974 UI (at least 0.22) at tt_lowv_vqhi temp=27.0
 
 ## ss_rclow
 
@@ -604,7 +600,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - r1=1.75119e-08, f1a=1.66843e-08, f1b=1.83509e-08, duty_small_ps=5.68707e+00, delay_ps=8.45232e+02, r2=3.41251e-08, f2a=3.49631e-08, f2b=3.66298e-08, duty_large_ps=4.69686e+00, duty_err_ps=5.68707e+00, parked_max_v=3.623007e-06, parked_min_v=3.622900e-06, tu=7.46886e-08, td=9.47829e-08, trip_up_mv=1.87545e+01, trip_dn_mv=-1.91316e+01, hyst_mv=3.78861e+01, tu2=1.14209e-07, td2=1.34171e-07, hyst_parked_mv=3.35237e+01, en_low_max_v=2.421245e-05, iavg=-1.098422e-03, power_mw=1.87830e+00
 - **clkgen** (ok, 5 CPU s, 4 s):
   - tin_r=3.21755e-08, tin_f=3.30150e-08, t0r=3.24909e-08, t0f=3.33343e-08, t1f=3.24968e-08, t1r=3.33317e-08, skew_rise_ps=-5.95641e+00, skew_fall_ps=2.55243e+00, duty0_err_ps=3.94623e+00, duty1_err_ps=-4.56261e+00, phase_err_ps=1.39381e+00, delay_ps=3.15370e+02, e0r=5.390205e-11, e0f=4.880878e-11, e1r=5.374910e-11, e1f=4.881508e-11, edge_ps=5.39020e+01, c150a=3.20639e-08, c150b=3.87305e-08, c150f1=3.53970e-08, c150f2=4.20636e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.33312e+03, k1x=3.16651e-08, c150_delay_ps=3.98799e+02, rst_max_v=2.447497e-05, k1a=1.83317e-08, c1a=1.87297e-08, k1b=5.66651e-08, c1b=5.70638e-08, realign_ps=3.98728e+02, iavg=-5.700902e-04, power_mw=9.74854e-01
-- **srlatch** (ok, 8 CPU s, 9 s):
+- **srlatch** (ok, 8 CPU s, 7 s):
   - x_tr=4.734233e-11, x_ts=4.396854e-11, x_h1=1.627367e+00, x_h3=6.955417e-02, x_e1=4.305208e-14, x_e4=3.631437e-13, tset_cm061_ps=43.9685, treset_cm061_ps=47.3423, hold_cm061_mv=82.633, tset_cm084_ps=43.3063, treset_cm084_ps=46.7651, hold_cm084_mv=80.078, tset_cm107_ps=46.0762, treset_cm107_ps=49.3309, hold_cm107_mv=71.285, cin_sb_q0_ff=9.77525, cin_rb_q0_ff=9.70614, cin_sb_q1_ff=9.70531, cin_rb_q1_ff=9.77534, tset_ps=46.0762, treset_ps=49.3309, hold_mv=82.633, load_diff_ff=0.0700332, e_sr_fj=80.2927
 - **xbar_design** (ok, 21 CPU s, 21 s):
   - failures=0, missed=0, tpd_ps=153, tset_ps=292, cin_s_ff=23.3369
@@ -628,31 +624,31 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.806548, vref_var_vr34_uv=3.18745E-07, range_vr34_mv=185.517, step_vr34_mv=5.93101, step_min_vr34_mv=5.86235, lsb_vr34_mv=5.89474, full_scale_vr34_mv=377.263, fs_err_vr34_pct=0.592802, centring_vr34_mv=0.161739, dnl_vr34_pct=0.61539, i_dacref_vr34_ua=104.638, vbg_vr34_v=1.20737, vref_vr00_v=0.661199, range_vr00_mv=185.502, full_scale_vr00_mv=377.186, fs_err_vr00_pct=0.572079, centring_vr00_mv=0.149, i_dacref_vr00_ua=102.802, vref_vr63_v=0.930524, range_vr63_mv=185.547, full_scale_vr63_mv=377.268, fs_err_vr63_pct=0.594019, centring_vr63_mv=0.138, i_dacref_vr63_ua=104.199, range_mv=185.502, step_mv=5.93101, step_min_mv=5.86235, lsb_mv=5.89474, full_scale_mv=377.268, fs_err_pct=0.594019, centring_mv=0.161739, dnl_pct=0.61539, i_dacref_ua=104.638, vbg_v=1.20737, cpu_min=0.38
   - row dac_range met: 185.502 mV (at least 180) at ss_rclow temp=105.0
   - row dac_step met: 5.93101 mV (at most 6) at ss_rclow temp=105.0
-- **strongarm** (missed: slicer_trip_cm, 60 CPU s, 60 s):
+- **strongarm** (missed: slicer_trip_cm, 55 CPU s, 55 s):
   - x_dn=2.765614e-04, x_dp=1.709796e+00, x_din0=5.990707e-01, x_th0=5.980428e-01, x_dinmin=5.953999e-01, x_thmin=5.927559e-01, trip_cm060_mv=-8.651, hyst_cm060_mv=-0.55, din_dip_cm060_mv=3.9898, th_dip_cm060_mv=5.5611, din_pre_cm060_mv=-0.9647, th_pre_cm060_mv=-1.88705, x_tdn=2.309137e-10, x_tdp=2.308828e-10, x_tqr=2.835508e-10, x_tqf=2.862098e-10, x_lp=1.673423e+00, x_ln=1.678941e+00, x_pp=1.710041e+00, x_pn=1.709860e+00, lose_min_cm061_v=1.67342, prech_cm061_v=1.70986, tdec_cm061_ps=230.914, tq_cm061_ps=286.21, x_qn0=1.588783e-15, x_qp0=1.640020e-15, x_qnmax=7.042740e-15, x_qnmin=1.395478e-15, x_qpmax=7.281505e-15, x_qpmin=1.439383e-15, kick_cm061_fc=5.45396, x_qc0=2.343211e-16, x_qc1=2.183420e-14, x_e0=1.725978e-12, x_e1=2.562487e-12, x_s0=1.208844e-13, x_s1=2.749986e-13, e_dec_cm061_fj=836.509, cin_cm061_clk0_ff=6.99228, cin_cm061_clk1_ff=12.3632, trip_cm072_mv=-10.488, hyst_cm072_mv=-0.45, din_dip_cm072_mv=7.559, th_dip_cm072_mv=9.5208, din_pre_cm072_mv=0.1548, th_pre_cm072_mv=-1.58541, lose_min_cm084_v=1.65917, prech_cm084_v=1.70978, tdec_cm084_ps=149.917, tq_cm084_ps=203.243, kick_cm084_fc=8.01747, e_dec_cm084_fj=538.028, trip_cm084_mv=-8.982, hyst_cm084_mv=-0.45, din_dip_cm084_mv=11.3456, th_dip_cm084_mv=13.5816, din_pre_cm084_mv=0.1771, th_pre_cm084_mv=-1.40253, cin_cm084_clk0_ff=6.84372, cin_cm084_clk1_ff=13.5899, trip_cm097_mv=-5.442, hyst_cm097_mv=-0.55, din_dip_cm097_mv=15.3402, th_dip_cm097_mv=17.8799, din_pre_cm097_mv=0.2103, th_pre_cm097_mv=-1.17947, lose_min_cm107_v=1.64218, prech_cm107_v=1.70954, tdec_cm107_ps=151.987, tq_cm107_ps=207.27, kick_cm107_fc=10.1125, e_dec_cm107_fj=515.228, trip_cm107_mv=-2.255, hyst_cm107_mv=-0.55, din_dip_cm107_mv=18.357, th_dip_cm107_mv=21.014, din_pre_cm107_mv=0.247, th_pre_cm107_mv=-0.985394, cin_cm107_clk0_ff=6.72638, cin_cm107_clk1_ff=14.166, trip_cm114_mv=0.045, hyst_cm114_mv=-0.75, din_dip_cm114_mv=20.391, th_dip_cm114_mv=23.091, din_pre_cm114_mv=0.28, th_pre_cm114_mv=-0.837255, tdec_ps=230.914, tq_ps=286.21, trip_move_mv=10.533, cin_ff=14.166, kick_fc=10.1125, kick_din_fc=9.77359, clk_ff=12.7513, e_dec_fj=836.509, e_sr_fj=154.765
   - row slicer_trip_cm missed: 10.533 mV (at most 4) at ss_rclow temp=105.0
 - **dly_line** (ok, 83 CPU s, 83 s):
   - range_ps=2872.9, step_ps=24.1, min_step_ps=20.8, duty_err_ps=2.9, gate_width_err_ps=2.6, quiet_max_v=0.002, power_mw=1.031, delay0_ps=955.9
-- **offset** (ok, 52 CPU s, 52 s):
-  - vref_code=45, din_lo_v=0.565656, din_hi_v=1.14, din_mid_v=0.852828, vref_v=0.853575, vref_cal=0.853575, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.853575, res_c1_s0=3.569, res_c1_s1=3.569, res_c1_s2=3.569, res_c1_s3=3.569, res_c1_s4=3.547, res_c1_s5=3.547, res_c1_s6=3.547, res_c1_s7=3.547, res_c1=3.569, step_c1=0.2552, vref_c31=0.853575, res_c31_s0=1.992, before_s0=7.852, res_c31_s1=1.992, before_s1=7.852, res_c31_s2=1.992, before_s2=7.852, res_c31_s3=1.992, before_s3=7.852, res_c31_s4=1.989, before_s4=7.849, res_c31_s5=1.989, before_s5=7.849, res_c31_s6=1.989, before_s6=7.849, res_c31_s7=1.989, before_s7=7.849, res_c31=1.992, step_c31=0.2564, vref_c62=0.853575, res_c62_s0=0.12, res_c62_s1=0.12, res_c62_s2=0.12, res_c62_s3=0.12, res_c62_s4=0.11, res_c62_s5=0.11, res_c62_s6=0.11, res_c62_s7=0.11, res_c62=0.12, step_c62=6.12, step_mv=0.256, before_mv=7.852, residual_mv=3.569, cpu_min=0.86
+- **offset** (ok, 55 CPU s, 54 s):
+  - vref_code=45, din_lo_v=0.565656, din_hi_v=1.14, din_mid_v=0.852828, vref_v=0.853573, vref_cal=0.853573, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.853573, res_c1_s0=4.702, res_c1_s1=4.702, res_c1_s2=4.702, res_c1_s3=4.702, res_c1_s4=4.557, res_c1_s5=4.557, res_c1_s6=4.557, res_c1_s7=4.557, res_c1=4.702, step_c1=0.5002, vref_c31=0.853573, res_c31_s0=1.992, before_s0=7.852, res_c31_s1=1.992, before_s1=7.852, res_c31_s2=1.992, before_s2=7.852, res_c31_s3=1.992, before_s3=7.852, res_c31_s4=1.99, before_s4=7.85, res_c31_s5=1.99, before_s5=7.85, res_c31_s6=1.99, before_s6=7.85, res_c31_s7=1.99, before_s7=7.85, res_c31=1.992, step_c31=0.2565, vref_c62=0.853573, res_c62_s0=0.12, res_c62_s1=0.12, res_c62_s2=0.12, res_c62_s3=0.12, res_c62_s4=0.11, res_c62_s5=0.11, res_c62_s6=0.11, res_c62_s7=0.11, res_c62=0.12, step_c62=8.135, step_mv=0.5, before_mv=7.852, residual_mv=4.702, cpu_min=0.90
 - **delay** (ok, 158 CPU s, 158 s):
   - tpr=2.093963e-09, tpf=2.927294e-09, tc0=4.139478e-09, tc1=4.974241e-09, tmr=6.899206e-09, tmf=7.729466e-09, range_ps=2875.58, step_ps=24.435, step_code=2, min_step_ps=19.1, phase_err_ps=1.7, phase_err_code=48, phase_err_mean_ps=0.631242, delay0_ps=2045.52
   - row dqs_delay_range met: 2875.58 ps (at least 520) at ss_rclow temp=105.0
   - row dqs_delay_step met: 24.435 ps (at most 35) at ss_rclow temp=105.0
   - row dqs_phase_error met: 1.7 ps (at most 37) at ss_rclow temp=105.0
-- **loop** (ok, 298 CPU s, 298 s):
-  - din_high_v=1.14, din_low_v=0.565656, eye_mid_v=0.852828, vref_code=45, vref_v=0.85357, vref_op_err_late_mv=0.00328839, th_c1_op_late_mv=675.074, th_c62_op_late_mv=1032.4, th_op_err_late_mv=0.230215, pe_nom_late_ps=8.30986, th_drift_late_mv=1.85986, od_min_late_mv=10.5569, od_src_min_late_mv=20.3106, vref_op_err_early_mv=0.00328839, th_c1_op_early_mv=675.074, th_c62_op_early_mv=1032.4, th_op_err_early_mv=0.230215, pe_nom_early_ps=7.167, th_drift_early_mv=1.86712, od_min_early_mv=10.9525, od_src_min_early_mv=20.2886, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=625, loop_c1_early_ps=622, loop_c62_late_ps=598, loop_c62_early_ps=602, loop_c1_ps=625, loop_c62_ps=602, loop_late_ps=625, loop_early_ps=622, loop_ps=625, sq_ps=275, xbar_ps=153, tree_ps=209
-  - row critical_loop met: 625 ps (at most 750) at ss_rclow temp=105.0
+- **loop** (ok, 248 CPU s, 289 s):
+  - din_high_v=1.14, din_low_v=0.565656, eye_mid_v=0.852828, vref_code=45, vref_v=0.853568, vref_op_err_late_mv=0.00333417, th_c1_op_late_mv=673.987, th_c62_op_late_mv=1033.48, th_op_err_late_mv=1.18301, pe_nom_late_ps=8.30986, th_drift_late_mv=1.85983, od_min_late_mv=10.5537, od_src_min_late_mv=20.3108, vref_op_err_early_mv=0.00333417, th_c1_op_early_mv=673.987, th_c62_op_early_mv=1033.48, th_op_err_early_mv=1.18301, pe_nom_early_ps=7.23843, th_drift_early_mv=1.8675, od_min_early_mv=10.9498, od_src_min_early_mv=20.2885, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=626, loop_c1_early_ps=623, loop_c62_late_ps=598, loop_c62_early_ps=602, loop_c1_ps=626, loop_c62_ps=602, loop_late_ps=626, loop_early_ps=623, loop_ps=626, sq_ps=276, xbar_ps=153, tree_ps=209
+  - row critical_loop met: 626 ps (at most 750) at ss_rclow temp=105.0
   - row loop_failures met: 0 (at most 0) at ss_rclow temp=105.0
-  - row critical_loop_cold met: 625 ps (at most 750) at ss_rclow temp=105.0
+  - row critical_loop_cold met: 626 ps (at most 750) at ss_rclow temp=105.0
   - row loop_failures_cold met: 0 (at most 0) at ss_rclow temp=105.0
-  - row critical_loop_hot met: 625 ps (at most 750) at ss_rclow temp=105.0
+  - row critical_loop_hot met: 626 ps (at most 750) at ss_rclow temp=105.0
   - row loop_failures_hot met: 0 (at most 0) at ss_rclow temp=105.0
-- **link** (ok, 549 CPU s, 417 s):
-  - margin_ui=0.3598, margin_1e15_ui=0.3345, window_ui=0.3899, left_ui=0.1799, right_ui=0.21, trainings_done=6, trainings=6, cpu_min=9.12
-  - row timing_margin met: 0.3598 UI (at least 0.22) at ss_rclow
-  - row timing_margin_1e15 met: 0.3345 UI (at least 0.22) at ss_rclow
-  - row timing_margin_tt met: 0.3598 UI (at least 0.22) at ss_rclow
+- **link** (ok, 234 CPU s, 222 s):
+  - margin_ui=0.3773, margin_1e15_ui=0.3521, window_ui=0.4184, left_ui=0.1887, right_ui=0.2298, trainings_done=6, trainings=6, cpu_min=3.89
+  - row timing_margin met: 0.3773 UI (at least 0.22) at ss_rclow temp=105.0
+  - row timing_margin_1e15 met: 0.3521 UI (at least 0.22) at ss_rclow temp=105.0
+  - row timing_margin_tt met: 0.3773 UI (at least 0.22) at ss_rclow temp=105.0
 
 ## ff_rchigh
 
@@ -671,7 +667,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - r1=1.73625e-08, f1a=1.81912e-08, f1b=1.98583e-08, duty_small_ps=-4.68933e+00, delay_ps=6.95874e+02, r2=3.39973e-08, f2a=3.48262e-08, f2b=3.64932e-08, duty_large_ps=-4.45114e+00, duty_err_ps=4.68933e+00, parked_max_v=5.369563e-08, parked_min_v=5.354908e-08, tu=7.59468e-08, td=9.59669e-08, trip_up_mv=2.37873e+01, trip_dn_mv=-2.38678e+01, hyst_mv=4.76550e+01, tu2=1.15702e-07, td2=1.35656e-07, hyst_parked_mv=4.54310e+01, en_low_max_v=2.524757e-05, iavg=-1.075780e-03, power_mw=2.03322e+00
 - **clkgen** (ok, 5 CPU s, 5 s):
   - tin_r=3.21427e-08, tin_f=3.29809e-08, t0r=3.23401e-08, t0f=3.31754e-08, t1f=3.23375e-08, t1r=3.31793e-08, skew_rise_ps=2.62592e+00, skew_fall_ps=-3.91241e+00, duty0_err_ps=-2.89697e+00, duty1_err_ps=3.64137e+00, phase_err_ps=1.01544e+00, delay_ps=1.97397e+02, e0r=3.778048e-11, e0f=2.936028e-11, e1r=3.747417e-11, e1f=2.976721e-11, edge_ps=3.77805e+01, c150a=3.17430e-08, c150b=3.84097e-08, c150f1=3.50565e-08, c150f2=4.17232e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.31351e+03, k1x=3.15126e-08, c150_delay_ps=2.30378e+02, rst_max_v=2.666833e-05, k1a=1.81793e-08, c1a=1.84093e-08, k1b=5.65126e-08, c1b=5.67430e-08, realign_ps=2.30367e+02, iavg=-6.204528e-04, power_mw=1.17266e+00
-- **srlatch** (ok, 8 CPU s, 8 s):
+- **srlatch** (ok, 6 CPU s, 6 s):
   - x_tr=2.937601e-11, x_ts=3.067425e-11, x_h1=1.789805e+00, x_h3=6.991451e-02, x_e1=5.068355e-14, x_e4=4.317997e-13, tset_cm061_ps=30.6743, treset_cm061_ps=29.376, hold_cm061_mv=100.195, tset_cm084_ps=30.9035, treset_cm084_ps=29.6061, hold_cm084_mv=98.16, tset_cm107_ps=33.1509, treset_cm107_ps=31.7658, hold_cm107_mv=86.597, cin_sb_q0_ff=10.3324, cin_rb_q0_ff=10.3323, cin_sb_q1_ff=10.3324, cin_rb_q1_ff=10.3323, tset_ps=33.1509, treset_ps=31.7658, hold_mv=100.195, load_diff_ff=0.000100832, e_sr_fj=95.3586
 - **xbar_design** (ok, 16 CPU s, 16 s):
   - failures=0, missed=0, tpd_ps=89, tset_ps=178, cin_s_ff=23.1425
@@ -695,31 +691,31 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.891447, vref_var_vr34_uv=4.65616E-06, range_vr34_mv=183.689, step_vr34_mv=5.86922, step_min_vr34_mv=5.79997, lsb_vr34_mv=5.83366, full_scale_vr34_mv=373.354, fs_err_vr34_pct=-0.449475, centring_vr34_mv=0.0798953, dnl_vr34_pct=0.609629, i_dacref_vr34_ua=51.9277, vbg_vr34_v=1.19503, vref_vr00_v=0.730797, range_vr00_mv=183.617, full_scale_vr00_mv=373.346, fs_err_vr00_pct=-0.451812, centring_vr00_mv=0.151, i_dacref_vr00_ua=50.9492, vref_vr63_v=1.02847, range_vr63_mv=183.747, full_scale_vr63_mv=373.361, fs_err_vr63_pct=-0.447749, centring_vr63_mv=0.025, i_dacref_vr63_ua=51.7171, range_mv=183.617, step_mv=5.86922, step_min_mv=5.79997, lsb_mv=5.83366, full_scale_mv=373.346, fs_err_pct=-0.451812, centring_mv=0.151, dnl_pct=0.609629, i_dacref_ua=51.9277, vbg_v=1.19503, cpu_min=4.26
   - row dac_range met: 183.617 mV (at least 180) at ff_rchigh temp=-40.0
   - row dac_step met: 5.86922 mV (at most 6) at ff_rchigh temp=-40.0
-- **strongarm** (missed: slicer_trip_cm, 66 CPU s, 66 s):
+- **strongarm** (missed: slicer_trip_cm, 62 CPU s, 63 s):
   - x_dn=1.405206e-06, x_dp=1.890010e+00, x_din0=5.997958e-01, x_th0=5.997470e-01, x_dinmin=5.942990e-01, x_thmin=5.933129e-01, trip_cm060_mv=-8.37, hyst_cm060_mv=-0.35, din_dip_cm060_mv=5.5208, th_dip_cm060_mv=6.8923, din_pre_cm060_mv=-0.2045, th_pre_cm060_mv=-0.170639, x_tdn=1.418517e-10, x_tdp=1.418452e-10, x_tqr=1.768968e-10, x_tqf=1.754511e-10, x_lp=1.845847e+00, x_ln=1.849374e+00, x_pp=1.890000e+00, x_pn=1.889969e+00, lose_min_cm061_v=1.84585, prech_cm061_v=1.88997, tdec_cm061_ps=141.852, tq_cm061_ps=176.897, x_qn0=1.246975e-15, x_qp0=1.296232e-15, x_qnmax=7.795753e-15, x_qnmin=1.025544e-15, x_qpmax=7.585650e-15, x_qpmin=1.068106e-15, kick_cm061_fc=6.54878, x_qc0=2.070395e-16, x_qc1=2.480658e-14, x_e0=1.956868e-12, x_e1=2.919210e-12, x_s0=1.418351e-13, x_s1=3.247090e-13, e_dec_cm061_fj=962.342, cin_cm061_clk0_ff=7.06504, cin_cm061_clk1_ff=12.7415, trip_cm072_mv=-7.568, hyst_cm072_mv=-0.35, din_dip_cm072_mv=8.662, th_dip_cm072_mv=13.1352, din_pre_cm072_mv=0.0483, th_pre_cm072_mv=0.224266, lose_min_cm084_v=1.82581, prech_cm084_v=1.88997, tdec_cm084_ps=93.7536, tq_cm084_ps=128.045, kick_cm084_fc=8.61058, e_dec_cm084_fj=596.438, trip_cm084_mv=-4.415, hyst_cm084_mv=-0.25, din_dip_cm084_mv=11.883, th_dip_cm084_mv=19.7914, din_pre_cm084_mv=0.051, th_pre_cm084_mv=0.521195, cin_cm084_clk0_ff=6.90427, cin_cm084_clk1_ff=14.3225, trip_cm097_mv=0.291, hyst_cm097_mv=-0.25, din_dip_cm097_mv=14.7329, th_dip_cm097_mv=28.8294, din_pre_cm097_mv=0.0549, th_pre_cm097_mv=0.861855, lose_min_cm107_v=1.78915, prech_cm107_v=1.88996, tdec_cm107_ps=101.257, tq_cm107_ps=138.155, kick_cm107_fc=10.8426, e_dec_cm107_fj=584.093, trip_cm107_mv=3.735, hyst_cm107_mv=-0.15, din_dip_cm107_mv=16.488, th_dip_cm107_mv=34.669, din_pre_cm107_mv=0.059, th_pre_cm107_mv=1.13925, cin_cm107_clk0_ff=6.77566, cin_cm107_clk1_ff=14.7825, trip_cm114_mv=5.785, hyst_cm114_mv=-0.25, din_dip_cm114_mv=19.007, th_dip_cm114_mv=37.749, din_pre_cm114_mv=0.062, th_pre_cm114_mv=1.34616, tdec_ps=141.852, tq_ps=176.897, trip_move_mv=14.155, cin_ff=14.7825, kick_fc=10.8426, kick_din_fc=10.5291, clk_ff=13.2102, e_dec_fj=962.342, e_sr_fj=182.941
   - row slicer_trip_cm missed: 14.155 mV (at most 4) at ff_rchigh temp=-40.0
 - **dly_line** (ok, 94 CPU s, 94 s):
   - range_ps=1607.0, step_ps=14.0, min_step_ps=8.8, duty_err_ps=4.3, gate_width_err_ps=4.2, quiet_max_v=0.000, power_mw=1.178, delay0_ps=521.4
-- **offset** (ok, 75 CPU s, 75 s):
-  - vref_code=38, din_lo_v=0.563137, din_hi_v=1.26, din_mid_v=0.911569, vref_v=0.910348, vref_cal=0.910348, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.910348, res_c1_s0=6.338, res_c1_s1=6.338, res_c1_s2=6.338, res_c1_s3=6.338, res_c1_s4=6.341, res_c1_s5=6.341, res_c1_s6=6.341, res_c1_s7=6.341, res_c1=6.341, step_c1=0.2548, vref_c31=0.910348, res_c31_s0=1.571, before_s0=1.571, res_c31_s1=1.571, before_s1=1.571, res_c31_s2=1.571, before_s2=1.571, res_c31_s3=1.571, before_s3=1.571, res_c31_s4=1.572, before_s4=1.572, res_c31_s5=1.572, before_s5=1.572, res_c31_s6=1.572, before_s6=1.572, res_c31_s7=1.572, before_s7=1.572, res_c31=1.572, step_c31=0.2512, vref_c62=0.910348, res_c62_s0=0.04, res_c62_s1=0.04, res_c62_s2=0.04, res_c62_s3=0.04, res_c62_s4=0.03, res_c62_s5=0.03, res_c62_s6=0.03, res_c62_s7=0.03, res_c62=0.04, step_c62=11.498, step_mv=0.255, before_mv=1.572, residual_mv=6.341, cpu_min=1.24
+- **offset** (ok, 94 CPU s, 95 s):
+  - vref_code=38, din_lo_v=0.563137, din_hi_v=1.26, din_mid_v=0.911569, vref_v=0.910347, vref_cal=0.910347, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.910347, res_c1_s0=6.087, res_c1_s1=6.087, res_c1_s2=6.087, res_c1_s3=6.087, res_c1_s4=6.09, res_c1_s5=6.09, res_c1_s6=6.09, res_c1_s7=6.09, res_c1=6.09, step_c1=0.2509, vref_c31=0.910347, res_c31_s0=1.571, before_s0=1.571, res_c31_s1=1.571, before_s1=1.571, res_c31_s2=1.571, before_s2=1.571, res_c31_s3=1.571, before_s3=1.571, res_c31_s4=1.571, before_s4=1.571, res_c31_s5=1.571, before_s5=1.571, res_c31_s6=1.571, before_s6=1.571, res_c31_s7=1.571, before_s7=1.571, res_c31=1.571, step_c31=0.2505, vref_c62=0.910347, res_c62_s0=0.04, res_c62_s1=0.04, res_c62_s2=0.04, res_c62_s3=0.04, res_c62_s4=0.03, res_c62_s5=0.03, res_c62_s6=0.03, res_c62_s7=0.03, res_c62=0.04, step_c62=10.998, step_mv=0.251, before_mv=1.571, residual_mv=6.09, cpu_min=1.56
 - **delay** (ok, 184 CPU s, 184 s):
   - tpr=2.092540e-09, tpf=2.925873e-09, tc0=3.507243e-09, tc1=4.338835e-09, tmr=8.164913e-09, tmf=7.328814e-09, range_ps=1604.8, step_ps=14.6, step_code=57, min_step_ps=8.49, phase_err_ps=3.4, phase_err_code=89, phase_err_mean_ps=-1.62452, delay0_ps=1414.7
   - row dqs_delay_range met: 1604.8 ps (at least 520) at ff_rchigh temp=-40.0
   - row dqs_delay_step met: 14.6 ps (at most 35) at ff_rchigh temp=-40.0
   - row dqs_phase_error met: 3.4 ps (at most 37) at ff_rchigh temp=-40.0
-- **loop** (ok, 367 CPU s, 366 s):
-  - din_high_v=1.26, din_low_v=0.563137, eye_mid_v=0.911569, vref_code=38, vref_v=0.910348, vref_op_err_late_mv=0.000206452, th_c1_op_late_mv=732.175, th_c62_op_late_mv=1088.67, th_op_err_late_mv=0.556907, pe_nom_late_ps=5.95271, th_drift_late_mv=1.03189, od_min_late_mv=6.46111, od_src_min_late_mv=20.2767, vref_op_err_early_mv=0.000206452, th_c1_op_early_mv=732.175, th_c62_op_early_mv=1088.67, th_op_err_early_mv=0.556907, pe_nom_early_ps=7.167, th_drift_early_mv=1.04556, od_min_early_mv=6.4495, od_src_min_early_mv=20.2858, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=345, loop_c1_early_ps=348, loop_c62_late_ps=354, loop_c62_early_ps=352, loop_c1_ps=348, loop_c62_ps=354, loop_late_ps=354, loop_early_ps=352, loop_ps=354, sq_ps=156, xbar_ps=92, tree_ps=106
+- **loop** (ok, 372 CPU s, 477 s):
+  - din_high_v=1.26, din_low_v=0.563137, eye_mid_v=0.911569, vref_code=38, vref_v=0.910347, vref_op_err_late_mv=-0.000185164, th_c1_op_late_mv=732.533, th_c62_op_late_mv=1088.31, th_op_err_late_mv=0.916187, pe_nom_late_ps=5.95271, th_drift_late_mv=1.03069, od_min_late_mv=6.4632, od_src_min_late_mv=20.2767, vref_op_err_early_mv=-0.000185164, th_c1_op_early_mv=732.533, th_c62_op_early_mv=1088.31, th_op_err_early_mv=0.916187, pe_nom_early_ps=7.167, th_drift_early_mv=1.04247, od_min_early_mv=6.45133, od_src_min_early_mv=20.2858, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=345, loop_c1_early_ps=348, loop_c62_late_ps=354, loop_c62_early_ps=352, loop_c1_ps=348, loop_c62_ps=354, loop_late_ps=354, loop_early_ps=352, loop_ps=354, sq_ps=156, xbar_ps=92, tree_ps=106
   - row critical_loop met: 354 ps (at most 750) at ff_rchigh temp=-40.0
   - row loop_failures met: 0 (at most 0) at ff_rchigh temp=-40.0
   - row critical_loop_cold met: 354 ps (at most 750) at ff_rchigh temp=-40.0
   - row loop_failures_cold met: 0 (at most 0) at ff_rchigh temp=-40.0
   - row critical_loop_hot met: 354 ps (at most 750) at ff_rchigh temp=-40.0
   - row loop_failures_hot met: 0 (at most 0) at ff_rchigh temp=-40.0
-- **link** (ok, 600 CPU s, 439 s):
-  - margin_ui=0.3876, margin_1e15_ui=0.3639, window_ui=0.4139, left_ui=0.2201, right_ui=0.1938, trainings_done=6, trainings=6, cpu_min=9.96
-  - row timing_margin met: 0.3876 UI (at least 0.22) at ff_rchigh
-  - row timing_margin_1e15 met: 0.3639 UI (at least 0.22) at ff_rchigh
-  - row timing_margin_tt met: 0.3876 UI (at least 0.22) at ff_rchigh
+- **link** (ok, 355 CPU s, 231 s):
+  - margin_ui=0.3881, margin_1e15_ui=0.3639, window_ui=0.4229, left_ui=0.1940, right_ui=0.2289, trainings_done=6, trainings=6, cpu_min=5.90
+  - row timing_margin met: 0.3881 UI (at least 0.22) at ff_rchigh temp=-40.0
+  - row timing_margin_1e15 met: 0.3639 UI (at least 0.22) at ff_rchigh temp=-40.0
+  - row timing_margin_tt met: 0.3881 UI (at least 0.22) at ff_rchigh temp=-40.0
 
 ## sf_hot
 
@@ -738,7 +734,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - r1=1.75146e-08, f1a=1.66760e-08, f1b=1.83428e-08, duty_small_ps=-5.09134e+00, delay_ps=8.47906e+02, r2=3.41451e-08, f2a=3.49731e-08, f2b=3.66400e-08, duty_large_ps=-5.31117e+00, duty_err_ps=5.31117e+00, parked_max_v=6.607108e-06, parked_min_v=6.607074e-06, tu=7.58438e-08, td=9.58457e-08, trip_up_mv=2.33753e+01, trip_dn_mv=-2.33828e+01, hyst_mv=4.67581e+01, tu2=1.15077e-07, td2=1.35117e-07, hyst_parked_mv=4.07767e+01, en_low_max_v=3.149196e-05, iavg=-1.050226e-03, power_mw=1.79589e+00
 - **clkgen** (ok, 5 CPU s, 5 s):
   - tin_r=3.21641e-08, tin_f=3.30025e-08, t0r=3.24402e-08, t0f=3.32802e-08, t1f=3.24427e-08, t1r=3.32796e-08, skew_rise_ps=-2.49507e+00, skew_fall_ps=5.77204e-01, duty0_err_ps=1.54946e+00, duty1_err_ps=-1.52282e+00, phase_err_ps=9.72254e-01, delay_ps=2.76122e+02, e0r=5.132735e-11, e0f=4.339589e-11, e1r=5.178016e-11, e1f=4.365338e-11, edge_ps=5.17802e+01, c150a=3.19304e-08, c150b=3.85971e-08, c150f1=3.52460e-08, c150f2=4.19127e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.31564e+03, k1x=3.16129e-08, c150_delay_ps=3.17463e+02, rst_max_v=2.570311e-05, k1a=1.82796e-08, c1a=1.85964e-08, k1b=5.66129e-08, c1b=5.69303e-08, realign_ps=3.17416e+02, iavg=-5.744217e-04, power_mw=9.82261e-01
-- **srlatch** (ok, 8 CPU s, 8 s):
+- **srlatch** (ok, 5 CPU s, 5 s):
   - x_tr=4.136843e-11, x_ts=4.040728e-11, x_h1=1.623087e+00, x_h3=6.972795e-02, x_e1=4.367087e-14, x_e4=3.618645e-13, tset_cm061_ps=40.4073, treset_cm061_ps=41.3684, hold_cm061_mv=86.913, tset_cm084_ps=41.8973, treset_cm084_ps=42.7971, hold_cm084_mv=79.778, tset_cm107_ps=44.4796, treset_cm107_ps=45.3287, hold_cm107_mv=71.472, cin_sb_q0_ff=10.247, cin_rb_q0_ff=10.0845, cin_sb_q1_ff=10.0837, cin_rb_q1_ff=10.2471, tset_ps=44.4796, treset_ps=45.3287, hold_mv=86.913, load_diff_ff=0.16336, e_sr_fj=79.5619
 - **xbar_design** (ok, 23 CPU s, 24 s):
   - failures=0, missed=0, tpd_ps=123, tset_ps=266, cin_s_ff=23.0858
@@ -762,31 +758,31 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.806541, vref_var_vr34_uv=2.93454E-06, range_vr34_mv=182.88, step_vr34_mv=5.84361, step_min_vr34_mv=5.78234, lsb_vr34_mv=5.81164, full_scale_vr34_mv=371.945, fs_err_vr34_pct=-0.825274, centring_vr34_mv=0.189248, dnl_vr34_pct=0.550083, i_dacref_vr34_ua=76.4343, vbg_vr34_v=1.19028, vref_vr00_v=0.661207, range_vr00_mv=182.838, full_scale_vr00_mv=371.926, fs_err_vr00_pct=-0.830218, centring_vr00_mv=0.228, i_dacref_vr00_ua=75.4627, vref_vr63_v=0.930523, range_vr63_mv=182.912, full_scale_vr63_mv=371.941, fs_err_vr63_pct=-0.826426, centring_vr63_mv=0.153, i_dacref_vr63_ua=76.1183, range_mv=182.838, step_mv=5.84361, step_min_mv=5.78234, lsb_mv=5.81164, full_scale_mv=371.926, fs_err_pct=-0.830218, centring_mv=0.228, dnl_pct=0.550083, i_dacref_ua=76.4343, vbg_v=1.19028, cpu_min=0.43
   - row dac_range met: 182.838 mV (at least 180) at sf_hot temp=105.0
   - row dac_step met: 5.84361 mV (at most 6) at sf_hot temp=105.0
-- **strongarm** (missed: slicer_trip_cm, 53 CPU s, 53 s):
+- **strongarm** (missed: slicer_trip_cm, 54 CPU s, 54 s):
   - x_dn=2.433025e-06, x_dp=1.710003e+00, x_din0=6.001265e-01, x_th0=6.003748e-01, x_dinmin=5.907874e-01, x_thmin=5.921247e-01, trip_cm060_mv=-7.813, hyst_cm060_mv=-0.25, din_dip_cm060_mv=9.3581, th_dip_cm060_mv=8.5702, din_pre_cm060_mv=0.125, th_pre_cm060_mv=0.417241, x_tdn=1.601509e-10, x_tdp=1.601316e-10, x_tqr=2.062995e-10, x_tqf=2.069535e-10, x_lp=1.667648e+00, x_ln=1.672655e+00, x_pp=1.709999e+00, x_pn=1.709892e+00, lose_min_cm061_v=1.66765, prech_cm061_v=1.70989, tdec_cm061_ps=160.151, tq_cm061_ps=206.954, x_qn0=1.500337e-15, x_qp0=1.548061e-15, x_qnmax=8.582609e-15, x_qnmin=1.291795e-15, x_qpmax=8.310407e-15, x_qpmin=1.335354e-15, kick_cm061_fc=7.08227, x_qc0=2.250112e-16, x_qc1=2.236039e-14, x_e0=1.272823e-12, x_e1=1.896137e-12, x_s0=1.200460e-13, x_s1=2.723792e-13, e_dec_cm061_fj=623.314, cin_cm061_clk0_ff=6.95812, cin_cm061_clk1_ff=13.0574, trip_cm072_mv=-5.408, hyst_cm072_mv=-0.25, din_dip_cm072_mv=13.1956, th_dip_cm072_mv=12.5988, din_pre_cm072_mv=0.1361, th_pre_cm072_mv=0.834667, lose_min_cm084_v=1.64693, prech_cm084_v=1.70987, tdec_cm084_ps=130.32, tq_cm084_ps=178.262, kick_cm084_fc=9.10259, e_dec_cm084_fj=511.574, trip_cm084_mv=-1.101, hyst_cm084_mv=-0.25, din_dip_cm084_mv=16.7725, th_dip_cm084_mv=16.6867, din_pre_cm084_mv=0.1507, th_pre_cm084_mv=1.26843, cin_cm084_clk0_ff=6.8243, cin_cm084_clk1_ff=14.0217, trip_cm097_mv=4, hyst_cm097_mv=-0.25, din_dip_cm097_mv=20.194, th_dip_cm097_mv=21.1079, din_pre_cm097_mv=0.1714, th_pre_cm097_mv=1.77971, lose_min_cm107_v=1.58776, prech_cm107_v=1.70984, tdec_cm107_ps=139.933, tq_cm107_ps=190.622, kick_cm107_fc=11.2736, e_dec_cm107_fj=516.303, trip_cm107_mv=7.795, hyst_cm107_mv=-0.25, din_dip_cm107_mv=22.887, th_dip_cm107_mv=25.275, din_pre_cm107_mv=0.192, th_pre_cm107_mv=2.21532, cin_cm107_clk0_ff=6.71968, cin_cm107_clk1_ff=14.4614, trip_cm114_mv=10.245, hyst_cm114_mv=-0.35, din_dip_cm114_mv=24.72, th_dip_cm114_mv=28.34, din_pre_cm114_mv=0.213, th_pre_cm114_mv=2.54661, tdec_ps=160.151, tq_ps=206.954, trip_move_mv=18.058, cin_ff=14.4614, kick_fc=11.2736, kick_din_fc=10.9204, clk_ff=13.1488, e_dec_fj=623.314, e_sr_fj=152.475
   - row slicer_trip_cm missed: 18.058 mV (at most 4) at sf_hot temp=105.0
 - **dly_line** (ok, 84 CPU s, 84 s):
   - range_ps=2392.4, step_ps=19.7, min_step_ps=18.2, duty_err_ps=2.3, gate_width_err_ps=1.6, quiet_max_v=0.000, power_mw=1.016, delay0_ps=758.2
-- **offset** (ok, 55 CPU s, 55 s):
-  - vref_code=36, din_lo_v=0.494, din_hi_v=1.14, din_mid_v=0.817, vref_v=0.815124, vref_cal=0.815124, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.815124, res_c1_s0=5.146, res_c1_s1=5.146, res_c1_s2=5.146, res_c1_s3=5.146, res_c1_s4=5.02, res_c1_s5=5.02, res_c1_s6=5.02, res_c1_s7=5.02, res_c1=5.146, step_c1=0.4884, vref_c31=0.815124, res_c31_s0=1.485, before_s0=1.485, res_c31_s1=1.485, before_s1=1.485, res_c31_s2=1.485, before_s2=1.485, res_c31_s3=1.485, before_s3=1.485, res_c31_s4=1.482, before_s4=1.482, res_c31_s5=1.482, before_s5=1.482, res_c31_s6=1.482, before_s6=1.482, res_c31_s7=1.482, before_s7=1.482, res_c31=1.485, step_c31=0.256, vref_c62=0.815124, res_c62_s0=0.076, res_c62_s1=0.076, res_c62_s2=0.076, res_c62_s3=0.076, res_c62_s4=0.085, res_c62_s5=0.085, res_c62_s6=0.085, res_c62_s7=0.085, res_c62=0.085, step_c62=8.644, step_mv=0.489, before_mv=1.485, residual_mv=5.146, cpu_min=0.91
+- **offset** (ok, 58 CPU s, 58 s):
+  - vref_code=36, din_lo_v=0.493997, din_hi_v=1.14, din_mid_v=0.816998, vref_v=0.815116, vref_cal=0.815116, cal_s0=31, cal_s1=31, cal_s2=31, cal_s3=31, cal_s4=31, cal_s5=31, cal_s6=31, cal_s7=31, vref_c1=0.815116, res_c1_s0=5.147, res_c1_s1=5.147, res_c1_s2=5.147, res_c1_s3=5.147, res_c1_s4=5.277, res_c1_s5=5.277, res_c1_s6=5.277, res_c1_s7=5.277, res_c1=5.277, step_c1=0.4917, vref_c31=0.815116, res_c31_s0=1.486, before_s0=1.486, res_c31_s1=1.486, before_s1=1.486, res_c31_s2=1.486, before_s2=1.486, res_c31_s3=1.486, before_s3=1.486, res_c31_s4=1.483, before_s4=1.483, res_c31_s5=1.483, before_s5=1.483, res_c31_s6=1.483, before_s6=1.483, res_c31_s7=1.483, before_s7=1.483, res_c31=1.486, step_c31=0.2559, vref_c62=0.815116, res_c62_s0=0.096, res_c62_s1=0.096, res_c62_s2=0.096, res_c62_s3=0.096, res_c62_s4=0.085, res_c62_s5=0.085, res_c62_s6=0.085, res_c62_s7=0.085, res_c62=0.096, step_c62=9.4723, step_mv=0.492, before_mv=1.486, residual_mv=5.277, cpu_min=0.95
 - **delay** (ok, 159 CPU s, 159 s):
   - tpr=2.094285e-09, tpf=2.927614e-09, tc0=3.916527e-09, tc1=4.744149e-09, tmr=6.765968e-09, tmf=7.591571e-09, range_ps=2402.16, step_ps=20.657, step_code=1, min_step_ps=17.4, phase_err_ps=8.4, phase_err_code=122, phase_err_mean_ps=-6.50745, delay0_ps=1822.24
   - row dqs_delay_range met: 2402.16 ps (at least 520) at sf_hot temp=105.0
   - row dqs_delay_step met: 20.657 ps (at most 35) at sf_hot temp=105.0
   - row dqs_phase_error met: 8.4 ps (at most 37) at sf_hot temp=105.0
-- **loop** (ok, 304 CPU s, 303 s):
-  - din_high_v=1.14, din_low_v=0.493997, eye_mid_v=0.816998, vref_code=36, vref_v=0.815006, vref_op_err_late_mv=0.0262031, th_c1_op_late_mv=638.354, th_c62_op_late_mv=992.091, th_op_err_late_mv=2.05217, pe_nom_late_ps=5.59557, th_drift_late_mv=1.07417, od_min_late_mv=8.48825, od_src_min_late_mv=20.3332, vref_op_err_early_mv=0.0262031, th_c1_op_early_mv=638.354, th_c62_op_early_mv=992.091, th_op_err_early_mv=2.05217, pe_nom_early_ps=5.38129, th_drift_early_mv=1.06879, od_min_early_mv=8.70569, od_src_min_early_mv=20.3214, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=510, loop_c1_early_ps=509, loop_c62_late_ps=505, loop_c62_early_ps=502, loop_c1_ps=510, loop_c62_ps=505, loop_late_ps=510, loop_early_ps=509, loop_ps=510, sq_ps=225, xbar_ps=130, tree_ps=156
-  - row critical_loop met: 510 ps (at most 750) at sf_hot temp=105.0
+- **loop** (ok, 299 CPU s, 366 s):
+  - din_high_v=1.14, din_low_v=0.493997, eye_mid_v=0.816998, vref_code=36, vref_v=0.815002, vref_op_err_late_mv=0.0217229, th_c1_op_late_mv=637.997, th_c62_op_late_mv=992.433, th_op_err_late_mv=1.70347, pe_nom_late_ps=5.59557, th_drift_late_mv=1.07456, od_min_late_mv=8.4874, od_src_min_late_mv=20.3322, vref_op_err_early_mv=0.0217229, th_c1_op_early_mv=637.997, th_c62_op_early_mv=992.433, th_op_err_early_mv=1.70347, pe_nom_early_ps=5.38129, th_drift_early_mv=1.07232, od_min_early_mv=8.70494, od_src_min_early_mv=20.3214, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=511, loop_c1_early_ps=509, loop_c62_late_ps=505, loop_c62_early_ps=502, loop_c1_ps=511, loop_c62_ps=505, loop_late_ps=511, loop_early_ps=509, loop_ps=511, sq_ps=225, xbar_ps=130, tree_ps=156
+  - row critical_loop met: 511 ps (at most 750) at sf_hot temp=105.0
   - row loop_failures met: 0 (at most 0) at sf_hot temp=105.0
-  - row critical_loop_cold met: 510 ps (at most 750) at sf_hot temp=105.0
+  - row critical_loop_cold met: 511 ps (at most 750) at sf_hot temp=105.0
   - row loop_failures_cold met: 0 (at most 0) at sf_hot temp=105.0
-  - row critical_loop_hot met: 510 ps (at most 750) at sf_hot temp=105.0
+  - row critical_loop_hot met: 511 ps (at most 750) at sf_hot temp=105.0
   - row loop_failures_hot met: 0 (at most 0) at sf_hot temp=105.0
-- **link** (ok, 546 CPU s, 427 s):
-  - margin_ui=0.3782, margin_1e15_ui=0.3538, window_ui=0.4186, left_ui=0.2295, right_ui=0.1891, trainings_done=6, trainings=6, cpu_min=9.07
-  - row timing_margin met: 0.3782 UI (at least 0.22) at sf_hot
-  - row timing_margin_1e15 met: 0.3538 UI (at least 0.22) at sf_hot
-  - row timing_margin_tt met: 0.3782 UI (at least 0.22) at sf_hot
+- **link** (ok, 225 CPU s, 196 s):
+  - margin_ui=0.3835, margin_1e15_ui=0.3602, window_ui=0.4142, left_ui=0.1917, right_ui=0.2224, trainings_done=6, trainings=6, cpu_min=3.74
+  - row timing_margin met: 0.3835 UI (at least 0.22) at sf_hot temp=105.0
+  - row timing_margin_1e15 met: 0.3602 UI (at least 0.22) at sf_hot temp=105.0
+  - row timing_margin_tt met: 0.3835 UI (at least 0.22) at sf_hot temp=105.0
 
 ## fs_cold
 
@@ -805,7 +801,7 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - r1=1.73360e-08, f1a=1.81706e-08, f1b=1.98374e-08, duty_small_ps=1.33131e+00, delay_ps=6.69289e+02, r2=3.39456e-08, f2a=3.47799e-08, f2b=3.64467e-08, duty_large_ps=9.96492e-01, duty_err_ps=1.33131e+00, parked_max_v=1.239645e-08, parked_min_v=1.228196e-08, tu=7.46576e-08, td=9.47071e-08, trip_up_mv=1.86303e+01, trip_dn_mv=-1.88282e+01, hyst_mv=3.74585e+01, tu2=1.14490e-07, td2=1.34424e-07, hyst_parked_mv=3.56542e+01, en_low_max_v=2.470340e-05, iavg=-1.160503e-03, power_mw=2.19335e+00
 - **clkgen** (ok, 5 CPU s, 5 s):
   - tin_r=3.21499e-08, tin_f=3.29870e-08, t0r=3.23697e-08, t0f=3.32060e-08, t1f=3.23724e-08, t1r=3.32054e-08, skew_rise_ps=-2.66350e+00, skew_fall_ps=5.44125e-01, duty0_err_ps=-8.75908e-01, duty1_err_ps=-4.08353e+00, phase_err_ps=-1.42003e+00, delay_ps=2.19781e+02, e0r=3.870714e-11, e0f=3.432218e-11, e1r=3.888179e-11, e1f=3.419671e-11, edge_ps=3.88818e+01, c150a=3.18090e-08, c150b=3.84756e-08, c150f1=3.51351e-08, c150f2=4.18017e-08, c150_period_ps=6.66667e+03, c150_high_ps=3.32610e+03, k1x=3.15387e-08, c150_delay_ps=2.70240e+02, rst_max_v=2.426982e-05, k1a=1.82054e-08, c1a=1.84753e-08, k1b=5.65387e-08, c1b=5.68090e-08, realign_ps=2.70229e+02, iavg=-6.175041e-04, power_mw=1.16708e+00
-- **srlatch** (ok, 7 CPU s, 7 s):
+- **srlatch** (ok, 5 CPU s, 5 s):
   - x_tr=3.517799e-11, x_ts=3.419649e-11, x_h1=1.799382e+00, x_h3=7.142283e-02, x_e1=4.980547e-14, x_e4=4.328429e-13, tset_cm061_ps=34.1965, treset_cm061_ps=35.178, hold_cm061_mv=90.618, tset_cm084_ps=31.0167, treset_cm084_ps=32.1507, hold_cm084_mv=102.338, tset_cm107_ps=33.2515, treset_cm107_ps=34.268, hold_cm107_mv=91.609, cin_sb_q0_ff=9.95369, cin_rb_q0_ff=9.96816, cin_sb_q1_ff=9.96801, cin_rb_q1_ff=9.95372, tset_ps=34.1965, treset_ps=35.178, hold_mv=102.338, load_diff_ff=0.0144694, e_sr_fj=96.245
 - **xbar_design** (ok, 18 CPU s, 18 s):
   - failures=0, missed=0, tpd_ps=103, tset_ps=192, cin_s_ff=22.0025
@@ -829,29 +825,29 @@ CPU seconds of each run (user and system, ngspice and the model included, from
   - vref_vr34_v=0.891448, vref_var_vr34_uv=1.90625E-07, range_vr34_mv=184.611, step_vr34_mv=5.90298, step_min_vr34_mv=5.82371, lsb_vr34_mv=5.86169, full_scale_vr34_mv=375.148, fs_err_vr34_pct=0.0289017, centring_vr34_mv=0.0348931, dnl_vr34_pct=0.704258, i_dacref_vr34_ua=70.0959, vbg_vr34_v=1.20086, vref_vr00_v=0.730798, range_vr00_mv=184.533, full_scale_vr00_mv=375.127, fs_err_vr00_pct=0.0232949, centring_vr00_mv=0.1095, i_dacref_vr00_ua=68.699, vref_vr63_v=1.02847, range_vr63_mv=184.62, full_scale_vr63_mv=375.157, fs_err_vr63_pct=0.0311501, centring_vr63_mv=-0.025, i_dacref_vr63_ua=69.7828, range_mv=184.533, step_mv=5.90298, step_min_mv=5.82371, lsb_mv=5.86169, full_scale_mv=375.157, fs_err_pct=0.0311501, centring_mv=0.1095, dnl_pct=0.704258, i_dacref_ua=70.0959, vbg_v=1.20086, cpu_min=0.61
   - row dac_range met: 184.533 mV (at least 180) at fs_cold temp=-40.0
   - row dac_step met: 5.90298 mV (at most 6) at fs_cold temp=-40.0
-- **strongarm** (missed: slicer_trip_cm, 54 CPU s, 54 s):
+- **strongarm** (missed: slicer_trip_cm, 58 CPU s, 58 s):
   - x_dn=1.082910e-03, x_dp=1.889683e+00, x_din0=5.997785e-01, x_th0=5.980486e-01, x_dinmin=5.975675e-01, x_thmin=5.958579e-01, trip_cm060_mv=-4.765, hyst_cm060_mv=0.05, din_dip_cm060_mv=2.2465, th_dip_cm060_mv=2.2775, din_pre_cm060_mv=-0.2233, th_pre_cm060_mv=-1.93471, x_tdn=2.922374e-10, x_tdp=2.922192e-10, x_tqr=3.351108e-10, x_tqf=3.354581e-10, x_lp=1.850341e+00, x_ln=1.854520e+00, x_pp=1.890000e+00, x_pn=1.889971e+00, lose_min_cm061_v=1.85034, prech_cm061_v=1.88997, tdec_cm061_ps=292.237, tq_cm061_ps=335.458, x_qn0=1.225984e-15, x_qp0=1.276451e-15, x_qnmax=3.633931e-15, x_qnmin=1.017392e-15, x_qpmax=3.737604e-15, x_qpmin=1.061976e-15, kick_cm061_fc=2.40795, x_qc0=1.987583e-16, x_qc1=2.419544e-14, x_e0=5.302195e-12, x_e1=7.921281e-12, x_s0=2.312049e-13, x_s1=4.158141e-13, e_dec_cm061_fj=2619.09, cin_cm061_clk0_ff=7.13304, cin_cm061_clk1_ff=11.3521, trip_cm072_mv=-10.01, hyst_cm072_mv=-0.25, din_dip_cm072_mv=4.2432, th_dip_cm072_mv=7.6216, din_pre_cm072_mv=0.0335, th_pre_cm072_mv=-1.60575, lose_min_cm084_v=1.84049, prech_cm084_v=1.88996, tdec_cm084_ps=110.069, tq_cm084_ps=146.588, kick_cm084_fc=7.47959, e_dec_cm084_fj=654.165, trip_cm084_mv=-10.55, hyst_cm084_mv=-0.35, din_dip_cm084_mv=7.3036, th_dip_cm084_mv=14.3056, din_pre_cm084_mv=0.0537, th_pre_cm084_mv=-1.48688, cin_cm084_clk0_ff=6.96215, cin_cm084_clk1_ff=13.7461, trip_cm097_mv=-8.251, hyst_cm097_mv=-0.35, din_dip_cm097_mv=10.7188, th_dip_cm097_mv=21.7322, din_pre_cm097_mv=0.0589, th_pre_cm097_mv=-1.37261, lose_min_cm107_v=1.82154, prech_cm107_v=1.88996, tdec_cm107_ps=107.615, tq_cm107_ps=145.791, kick_cm107_fc=9.62552, e_dec_cm107_fj=587.894, trip_cm107_mv=-5.255, hyst_cm107_mv=-0.35, din_dip_cm107_mv=13.229, th_dip_cm107_mv=27.709, din_pre_cm107_mv=0.065, th_pre_cm107_mv=-1.28038, cin_cm107_clk0_ff=6.82655, cin_cm107_clk1_ff=14.4745, trip_cm114_mv=-3.155, hyst_cm114_mv=-0.35, din_dip_cm114_mv=14.818, th_dip_cm114_mv=32.962, din_pre_cm114_mv=0.071, th_pre_cm114_mv=-1.21314, tdec_ps=292.237, tq_ps=335.458, trip_move_mv=7.395, cin_ff=14.4745, kick_fc=9.62552, kick_din_fc=9.30482, clk_ff=12.882, e_dec_fj=2619.09, e_sr_fj=185.308
   - row slicer_trip_cm missed: 7.395 mV (at most 4) at fs_cold temp=-40.0
 - **dly_line** (ok, 93 CPU s, 93 s):
   - range_ps=1878.4, step_ps=16.2, min_step_ps=9.9, duty_err_ps=2.1, gate_width_err_ps=2.1, quiet_max_v=0.000, power_mw=1.198, delay0_ps=627.9
-- **offset** (ok, 73 CPU s, 73 s):
-  - vref_code=47, din_lo_v=0.644499, din_hi_v=1.26, din_mid_v=0.952249, vref_v=0.952874, vref_cal=0.952874, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.952874, res_c1_s0=4.245, res_c1_s1=4.245, res_c1_s2=4.245, res_c1_s3=4.245, res_c1_s4=4.112, res_c1_s5=4.112, res_c1_s6=4.112, res_c1_s7=4.112, res_c1=4.245, step_c1=0.4977, vref_c31=0.952874, res_c31_s0=2.087, before_s0=7.947, res_c31_s1=2.087, before_s1=7.947, res_c31_s2=2.087, before_s2=7.947, res_c31_s3=2.087, before_s3=7.947, res_c31_s4=2.085, before_s4=7.945, res_c31_s5=2.085, before_s5=7.945, res_c31_s6=2.085, before_s6=7.945, res_c31_s7=2.085, before_s7=7.945, res_c31=2.087, step_c31=0.2509, vref_c62=0.952874, res_c62_s0=0.04, res_c62_s1=0.04, res_c62_s2=0.04, res_c62_s3=0.04, res_c62_s4=0.03, res_c62_s5=0.03, res_c62_s6=0.03, res_c62_s7=0.03, res_c62=0.04, step_c62=7.064, step_mv=0.498, before_mv=7.947, residual_mv=4.245, cpu_min=1.20
+- **offset** (ok, 78 CPU s, 78 s):
+  - vref_code=47, din_lo_v=0.644499, din_hi_v=1.26, din_mid_v=0.952249, vref_v=0.952873, vref_cal=0.952873, cal_s0=32, cal_s1=32, cal_s2=32, cal_s3=32, cal_s4=32, cal_s5=32, cal_s6=32, cal_s7=32, vref_c1=0.952873, res_c1_s0=4.245, res_c1_s1=4.245, res_c1_s2=4.245, res_c1_s3=4.245, res_c1_s4=4.112, res_c1_s5=4.112, res_c1_s6=4.112, res_c1_s7=4.112, res_c1=4.245, step_c1=0.4974, vref_c31=0.952873, res_c31_s0=2.087, before_s0=7.947, res_c31_s1=2.087, before_s1=7.947, res_c31_s2=2.087, before_s2=7.947, res_c31_s3=2.087, before_s3=7.947, res_c31_s4=2.085, before_s4=7.945, res_c31_s5=2.085, before_s5=7.945, res_c31_s6=2.085, before_s6=7.945, res_c31_s7=2.085, before_s7=7.945, res_c31=2.087, step_c31=0.2509, vref_c62=0.952873, res_c62_s0=0.04, res_c62_s1=0.04, res_c62_s2=0.04, res_c62_s3=0.04, res_c62_s4=0.03, res_c62_s5=0.03, res_c62_s6=0.03, res_c62_s7=0.03, res_c62=0.04, step_c62=7.065, step_mv=0.497, before_mv=7.947, residual_mv=4.245, cpu_min=1.29
 - **delay** (ok, 174 CPU s, 174 s):
   - tpr=2.092587e-09, tpf=2.925921e-09, tc0=3.567530e-09, tc1=4.397935e-09, tmr=8.174891e-09, tmf=7.340668e-09, range_ps=1879.06, step_ps=16, step_code=102, min_step_ps=9.11, phase_err_ps=4.1, phase_err_code=80, phase_err_mean_ps=-2.91016, delay0_ps=1474.94
   - row dqs_delay_range met: 1879.06 ps (at least 520) at fs_cold temp=-40.0
   - row dqs_delay_step met: 16 ps (at most 35) at fs_cold temp=-40.0
   - row dqs_phase_error met: 4.1 ps (at most 37) at fs_cold temp=-40.0
-- **loop** (ok, 316 CPU s, 316 s):
-  - din_high_v=1.26, din_low_v=0.644499, eye_mid_v=0.952249, vref_code=47, vref_v=0.952874, vref_op_err_late_mv=-0.00031923, th_c1_op_late_mv=774.023, th_c62_op_late_mv=1131.75, th_op_err_late_mv=0.147059, pe_nom_late_ps=1.02414, th_drift_late_mv=1.85986, od_min_late_mv=7.9062, od_src_min_late_mv=20.2211, vref_op_err_early_mv=-0.00031923, th_c1_op_early_mv=774.023, th_c62_op_early_mv=1131.75, th_op_err_early_mv=0.147059, pe_nom_early_ps=2.59557, th_drift_early_mv=1.88305, od_min_early_mv=8.0269, od_src_min_early_mv=20.2109, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=419, loop_c1_early_ps=415, loop_c62_late_ps=422, loop_c62_early_ps=428, loop_c1_ps=419, loop_c62_ps=428, loop_late_ps=422, loop_early_ps=428, loop_ps=428, sq_ps=183, xbar_ps=104, tree_ps=136
+- **loop** (ok, 339 CPU s, 447 s):
+  - din_high_v=1.26, din_low_v=0.644499, eye_mid_v=0.952249, vref_code=47, vref_v=0.952873, vref_op_err_late_mv=-0.000260009, th_c1_op_late_mv=774.148, th_c62_op_late_mv=1131.62, th_op_err_late_mv=0.0197274, pe_nom_late_ps=1.02414, th_drift_late_mv=1.85975, od_min_late_mv=7.90699, od_src_min_late_mv=20.2211, vref_op_err_early_mv=-0.000260009, th_c1_op_early_mv=774.148, th_c62_op_early_mv=1131.62, th_op_err_early_mv=0.0197274, pe_nom_early_ps=2.59557, th_drift_early_mv=1.88285, od_min_early_mv=8.02759, od_src_min_early_mv=20.2109, loop_missed=0, loop_op_void=0, failures=0, loop_c1_late_ps=419, loop_c1_early_ps=415, loop_c62_late_ps=422, loop_c62_early_ps=428, loop_c1_ps=419, loop_c62_ps=428, loop_late_ps=422, loop_early_ps=428, loop_ps=428, sq_ps=183, xbar_ps=104, tree_ps=136
   - row critical_loop met: 428 ps (at most 750) at fs_cold temp=-40.0
   - row loop_failures met: 0 (at most 0) at fs_cold temp=-40.0
   - row critical_loop_cold met: 428 ps (at most 750) at fs_cold temp=-40.0
   - row loop_failures_cold met: 0 (at most 0) at fs_cold temp=-40.0
   - row critical_loop_hot met: 428 ps (at most 750) at fs_cold temp=-40.0
   - row loop_failures_hot met: 0 (at most 0) at fs_cold temp=-40.0
-- **link** (ok, 546 CPU s, 418 s):
-  - margin_ui=0.3808, margin_1e15_ui=0.3557, window_ui=0.398, left_ui=0.1904, right_ui=0.2076, trainings_done=6, trainings=6, cpu_min=9.05
-  - row timing_margin met: 0.3808 UI (at least 0.22) at fs_cold
-  - row timing_margin_1e15 met: 0.3557 UI (at least 0.22) at fs_cold
-  - row timing_margin_tt met: 0.3808 UI (at least 0.22) at fs_cold
+- **link** (ok, 231 CPU s, 187 s):
+  - margin_ui=0.4015, margin_1e15_ui=0.3768, window_ui=0.4194, left_ui=0.2008, right_ui=0.2187, trainings_done=6, trainings=6, cpu_min=3.83
+  - row timing_margin met: 0.4015 UI (at least 0.22) at fs_cold temp=-40.0
+  - row timing_margin_1e15 met: 0.3768 UI (at least 0.22) at fs_cold temp=-40.0
+  - row timing_margin_tt met: 0.4015 UI (at least 0.22) at fs_cold temp=-40.0
 
