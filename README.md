@@ -83,15 +83,19 @@ Figures by hand name their run.
 
 The planted faults (4 of 4 caught, 197 s): the ODT's half legs (`timing_margin_tt`), the logic's
 lock without ones (`logic_failures`), the bandgap without start-up (`bgr_startup`) and the DAC's
-ladder slip (`dac_step`). The crossed corners (`make sweep-pvt`, outside CI: frontend, bgr,
-bgr_ramp, settle, dac, offset, delay, loop and link at the twelve crossed points, each run's
-record in sweep/runs/ and the table in sweep/results.md, which names the commit of each run):
-the termination holds 41.0 to 56.1 ohm at every point (commit 74c8b50); the loop bench meets
-750 ps with no failed decision at every point, 354 to 740 ps (commit 65e7931); the link at
-ss_cold trains six of six to done, 0.3845 UI (commit 74c8b50). The misses listed on
-`signoff/pending` from older runs: the bias currents at the cold and hot crossings, vbg at sf_hot,
-settle_vref_dac at ss_cold and the link's delay table at ss_hot_vqhi; the offset bench is not
-rerun at the crossings on today's bench (`offset-crossings`).
+ladder slip (`dac_step`). The crossed corners (`make sweep-pvt`, outside CI: every leaf block's design bench (vref,
+dqs_rx, clkgen, srlatch, xbar_design, rdac6, loop_design, demux4_design, strongarm, dly_line) and
+frontend, bgr, bgr_ramp, settle, dac, offset, delay, loop and link at the twelve crossed points,
+each run's record in sweep/runs/ and the table in sweep/results.md; all on the cells of commit
+376a8a5, runs on commits 376a8a5 and 79cabab): the loop 354 to 739 ps with no failed decision,
+the link 0.3721 to 0.4018 UI with six trainings of six, settle_vref_dac 5.68 to 10.26 us (9.48 at
+ss_cold, a CI row since vref's tap mux was mended), vbg -0.81 to +0.61%, the termination 41.0 to
+56.1 ohm at every point. Missed there, each on `signoff/pending` with its figure: the bias outputs
+at the cold and hot points, 6.82 to 14.71 uA (out of reach without a trim,
+`bgr-ibias-crossings`), the offset residual at ff_hot_lowv_vqhi, 12.361 mV without mismatch
+(`offset-crossing-hot`), the comparator's trip over common mode at every point
+(`slicer_trip_cm`), and at ss -40 C its 20 mV decision at 0.60 V, right but late
+(`strongarm-trip-cold`).
 
 CPU time of each bench in that run (the `cpu_min` that the command benches print, their shell
 and every process they waited for):

@@ -15,10 +15,10 @@ below the table). Results name the run that made them; a result not yet run says
 | R5 | Clockless latch between the two 2:1 stages | the decision latch in `cells/muxtree.spice`; the lane's stimulus ends in 32 alternating bits after two PRBS7 periods (`benches/lane.sh`), counted by `lane.bit_errors` at every corner; the `loop` bench (`benches/blocks/loop_slicers.sp`): real slicers, an alternating pattern with split candidates through the decision latch, rows `critical_loop` and `loop_failures`; `loop_design` with ideal slicer outputs and its run without the latch (`docs/notes/muxtree-decision-latch.md`) | loop at ss: 0 failed decisions, 651 ps (critical_loop, at most 750; CI run of commit d8b51ca); lane: 0 bit errors at tt (CI run of commit d8b51ca); the lane at ff did not run (its operating point failed) and at ss did not finish: `lane:spec:bit_errors` on signoff/pending; 0 at tt, ss and ff in the CI run of commit 8c009fc |
 | R6 | The logic ran on the strobe it trains | `dly_line`'s en gates its input and `clkgen`'s rst_b re-aligns the divider (their design benches); `dqs_rx` hysteresis; the free-running `ctl_clk`, the async FIFO, the strobe-alive counter and `dqs_fail`; the logic bench's cases with no strobe and with the strobe stopping in the coarse sweep; the bandgap's start-up on a supply ramp from 0 V in 10 us and in 1 ms at ss and ff, each at -40 and 105 C (`benches/blocks/bgr_ramp.sp`, rows `bgr_startup`, `bgr_startup_slow`), with the planted fault `bgr_no_startup` | both strobe cases end in dqs_fail (logic bench); bandgap start-up start on a 10 us ramp in 12.4 to 20.6 us and on a 1 ms ramp in 720 to 838 us, at ss and ff, each at -40 and 105 C (CI run of commit d8b51ca) |
 | R7 | Thresholds beyond the DAC's reach | vref trainable (`cells/vref.spice`) and centred first, and moved to the fitted eye's middle at the placement (docs/notes/vref-window-clipped.md); the scan marks clouds at code 0 or 63 out of reach (rtl/scan.sv); the host fits to the clouds in reach, maps by offset, checks 0..63 and refuses with place_fail (model/host, its cases in tests/cases/host: clipped clouds, overflowing mapped codes). Not built yet: the lane at ff on trained codes (next landing of part 2) | host tests pass (`make test`) |
-| R8 | Slicer timed at one common mode | the strongarm bench times a 20 mV input at the common modes 0.61, 0.84 and 1.07 V; the `loop` bench at threshold codes 1 and 62; the offset bench's residual at codes 1, 31 and 62 (by hand, `offset_design`: too long for CI, signoff/pending); `make sweep-pvt` (sweep/run.sh: bgr, bgr_ramp, settle, dac, offset_design, delay, loop and link at the twelve crossed points; CI runs tt, ss and ff) | loop at ss: code 1 651 ps, code 62 631 ps (CI run of commit d8b51ca); at tt 787 ps at code 62 by hand (pending row `loop-code62-tt`); the sweep (sweep/results.md, runs on commits 3eb106e and 23263e2): the loop misses 750 ps at eight crossed points with code-62 decisions failing when hot or at 1.07 V (`loop-crossings`), the offset residual 12.22 to 14.28 mV without mismatch at the four points with VDDQ 1.26 V, the link's training at ss_cold (`link-ss-cold`) |
+| R8 | Slicer timed at one common mode | the strongarm bench finds the trip at the common modes 0.60 to 1.14 V in the lane's impedances (V6) and times a 20 mV input; the `loop` bench at threshold codes 1 and 62 about the eye's middle; the offset bench's residual at codes 1, 31 and 62 in CI, 20 samples at tt, ss and ff; `make sweep-pvt` (sweep/run.sh): every leaf block's design bench (vref, dqs_rx, clkgen, srlatch, xbar_design, rdac6, loop_design, demux4_design, strongarm, dly_line) and frontend, bgr, bgr_ramp, settle, dac, offset, delay, loop and link at the twelve crossed points, recorded in sweep/runs/ with sweep/results.md; CI runs tt, ss and ff | the sweep on the merged cells (records of commits 376a8a5 and 79cabab, sweep/results.md): loop 354 to 739 ps with 0 failed decisions and the link 0.3721 to 0.4018 UI with six trainings of six at every point; the offset residual 4.25 to 8.09 mV but 12.361 mV at ff_hot_lowv_vqhi (`offset-crossing-hot`); the comparator's trip moves 7.40 to 27.04 mV (`lane:spec:slicer_trip_cm`), and at ss -40 C its 20 mV decision at 0.60 V comes after the bench's read (`strongarm-trip-cold`); the bias outputs at the cold and hot points (`bgr-ibias-crossings`); every other row and block budget met |
 | R9 | Phase error missing from the margin | the `delay` bench measures every one of the 128 codes from the DQS pins to clk0 and clk1 and prints the phase error at each (row `dqs_phase_error` at ss and ff, 37 ps); the link model samples phase 1 on its own measured clock and displaces it by 3 sigma of the measured spread in `link.margin_ui` | `delay` in CI (one transient stepping all 128 codes, each measured): step 25.0 ps at ss, range 1607.0 ps at ff, phase error at most 2.5 ps (ss) and 4.0 ps (ff); `timing_margin` 0.383, 0.366, 0.383 UI at tt, ss, ff (CI run of commit 3e799e2) |
 | R10 | DAC window spent by the bandgap | the `dac` bench (`benches/dac.sh`): bgr, vref, dacref in transistors and the eight ladders, all 64 codes, printing range, step, full scale, centring and DNL at each corner; rows `dac_range`, `dac_step` and S2's two mismatch rows; the planted ladder slip `dac_msb_array_string`; `benches/dac_split.py` splits each sample's miss into the bandgap's, dacref's and the ladder's parts | see README.md for the CI run; by hand, 20 samples at tt after dacref's amplifiers and the bandgap's mirror and pair were resized: step 5.874 to 5.981 mV, range 182.15 to 186.39 mV, both S2 rows met (docs/notes/dac-mismatch-attempts.md); full scale -1.21 to +1.05% and DNL up to 2.11% still outside the split (pending rows `dacref-mismatch`, `dac-dnl-mismatch`) |
-| R11 | One bias counted by two blocks | `bgr` in transistors with two outputs, `ibias_dac` and `ibias_dqs`, each into its consumer's diode; the bgr bench prints both (rows `bgr_ibias_min`, `bgr_ibias_max`) | 10.01, 10.76 and 9.21 uA at tt, ss and ff, vbg within -0.67 to +0.00% (CI run of commit 3e799e2); 6.87 to 7.02 uA and 14.18 to 14.53 uA at the cold and hot crossed points (sweep/results.md, pending row `bgr-ibias-crossings`) |
+| R11 | One bias counted by two blocks | `bgr` in transistors with two outputs, `ibias_dac` and `ibias_dqs`, each into its consumer's diode; the bgr bench prints both (rows `bgr_ibias_min`, `bgr_ibias_max`) | 10.01, 10.82 and 9.18 uA at tt, ss and ff, vbg -0.395 to +0.003% (runs build/b2_C on the cell of commit b82f8ff); 6.82 to 6.98 uA and 14.34 to 14.71 uA at the cold and hot crossed points (sweep records of commit 376a8a5; out of reach without a trim, pending row `bgr-ibias-crossings`, docs/notes/bgr-ibias-spread.md) |
 | R12 | Stale measures hide the worst case | every code loop starts each result at a sentinel and fails naming the code: the characterisation's tables (`chosel tables`, `deltab`), the dac bench (each of the 64 codes), the delay bench (each of the 128 codes, `DELAY MISS`), phase_mm, the loop bench (named misses), the offset bench (a slicer whose trip lies beyond the search is reported at the search's end with a line naming it; an unread decision or a missing figure fails the run; benches/offset.sh); results go to their own files, apart from ngspice's notes, which every command bench keeps in NAME.err (benches/lib.sh: a gmin-stepping note split a DACTAB line at ss, and a pause's note landed in an offset figure's line) | every characterisation table filled in the link runs at tt, ss and ff of the CI run of commit d8b51ca (the lane at ff failed at its operating point before any measure); model tests pass (`make test`) |
 
 ## Second review (cases S1 to S4)
@@ -114,13 +114,13 @@ holds the miss, or say that nothing covers them yet.
 
 | | fault | what covers it here | latest result |
 |---|---|---|---|
-| T1 | The comparator stops deciding inside the specified range | the never-rising decisions root-caused (din's kick by four comparators against each threshold node's by one; docs/notes/loop-never-rising.md) and mended (commit 45ebacd: rdac6's out on its own 72 fF with the 0.5 pF behind 1.5 kohm, the latch NMOS 2 um); loop rows at ss -40 C (`critical_loop_cold`, `loop_failures_cold`) and ff 105 C (`critical_loop_hot`, `loop_failures_hot`) in CI beside the locked ss rows, with codes 1 and 62 about the eye's middle (U1): ss 642 ps, ff 105 C 386 ps, tt 474 ps, each with 0 failed decisions; ss -40 C 886 ps with 26 failed decisions (runs build/m_loop_ss, m_loop_ffhot, m_loop_tt; docs/notes/loop-vref-eye-middle.md), then, with the termination cold mended (commit e7065ba) and the bench's thresholds checked at its operating point (design review V5, commit 6dd3551): ss 641 ps, ss -40 C 740 ps, ff 105 C 385 ps, ff -40 C 352 ps, each with 0 failed decisions (runs build/loop_ss, build/loop_ff; docs/notes/loop-op-thresholds.md); `make sweep-pvt` ran the loop bench at the twelve crossed points on commit 65e7931: 0 failed decisions at each, 354 to 740 ps (sweep/results.md) | rows met at ss -40 C (10 ps to spare) and ff 105 C, and at the twelve crossed points |
+| T1 | The comparator stops deciding inside the specified range | the never-rising decisions root-caused (din's kick by four comparators against each threshold node's by one; docs/notes/loop-never-rising.md) and mended (commit 45ebacd: rdac6's out on its own 72 fF with the 0.5 pF behind 1.5 kohm, the latch NMOS 2 um); loop rows at ss -40 C (`critical_loop_cold`, `loop_failures_cold`) and ff 105 C (`critical_loop_hot`, `loop_failures_hot`) in CI beside the locked ss rows, with codes 1 and 62 about the eye's middle (U1): ss 642 ps, ff 105 C 386 ps, tt 474 ps, each with 0 failed decisions; ss -40 C 886 ps with 26 failed decisions (runs build/m_loop_ss, m_loop_ffhot, m_loop_tt; docs/notes/loop-vref-eye-middle.md), then, with the termination cold mended (commit e7065ba) and the bench's thresholds checked at its operating point (design review V5, commit 6dd3551): ss 641 ps, ss -40 C 740 ps, ff 105 C 385 ps, ff -40 C 352 ps, each with 0 failed decisions (runs build/loop_ss, build/loop_ff; docs/notes/loop-op-thresholds.md); `make sweep-pvt` runs the loop bench and the strongarm bench at the twelve crossed points (sweep/results.md) | rows met at ss -40 C and ff 105 C; the loop at the twelve points 354 to 739 ps with 0 failed decisions (sweep records of commit 79cabab); the strongarm bench at ss -40 C decides 20 mV at 0.60 V right but after its read, 568 ps to half VDD (pending `strongarm-trip-cold`, docs/notes/strongarm-trip-cold.md, four recorded attempts) |
 | T2 | The crossbar took the comparator's time | the loop bench prints `xbar_ps`; the crossbar's data path resized by four sizings on the loop bench at ss (docs/notes/xbar-widths.md): 152 ps at ss against 170, no failed decision; a one-level crossbar, each gate on only for its history's slicer, 110 ps at ss (312 MOS against 168), not kept since a lane window took 28% more CPU (docs/notes/xbar-one-hot.md); on today's cells 153 ps at ss (run build/m_loop_ss) | pending row `xbar-delay` |
 | T3 | The trim does not hold where the slicer decides | the offset bench in CI at codes 1, 31 and 62 about the eye's middle, the trim at the middle of its interval (U3), 20 samples at tt, ss and ff (rows `offset_residual`, `offset_before_trim`) | CI run of commit b57367a: residual 6.48 to 11.11 mV at tt, 5.20 to 8.86 mV at ss, 7.15 to 11.38 mV at ff, none over 12 mV; before trim 6.31 to 23.53 mV |
 | T4 | The termination collapses cold | the ODT's legs as three short res_high_po in series a branch and a standard-vt and a low-vt enable PMOS in parallel (docs/notes/odt-switch-cold.md); rows `odt_termination` (40 to 57 ohm at 0.85 V, tt, ss, ff) and `odt_termination_cold` (ss at -40 C); the frontend and link benches in `make sweep-pvt` | CI run of commit b57367a: 48.3, 56.0 and 41.1 ohm at tt, ss and ff, 55.8 ohm at ss -40 C (was 73.7); the sweep: 41.0 to 56.1 ohm at the twelve crossed points, the link at ss_cold six trainings of six done, 0.3845 UI (was scan_fail; sweep/results.md, commit 74c8b50) |
 | T5 | Training fails on an open eye with a smaller swing | not covered yet: no smaller-swing case in the logic bench, and the coarse sweep has no retry | none yet |
 | T6 | CI has no room for the offset bench | the offset bench in CI as it stands (V1); the lane as two windows with the trapezoidal rule, 50 ps and `itl1=300` (docs/notes/lane-solver-options.md); `.ci/run` timed under `/usr/bin/time -v` on a fresh clone; the README's CPU table | CI run of commit b57367a: 49.9 minutes, 342.4 CPU-minutes, every row in it; lanes 31.6, 29.5 and 40.8 CPU-minutes at tt, ss and ff (pending `lane-cpu`, `ci-time`) |
-| T7 | References out of their time and range at the crossings | `make sweep-pvt` records | pending rows `settle-cold`, `bgr-ibias-crossings`, `bgr-vbg-sf-hot` |
+| T7 | References out of their time and range at the crossings | `make sweep-pvt` records; the settle bench with each dacref on a bandgap of its own, as rx_lane wires it; vref's tap mux with transmission gates at the low taps (docs/notes/settle-vref-cold.md) and the project row `settle_vref_dac_cold` (ss at -40 C) in CI; the bandgap's Q1 branch at two units (docs/notes/bgr-vbg-hot.md); the bias outputs' spread analysed (docs/notes/bgr-ibias-spread.md) | settle_vref_dac 9.48 us at ss -40 C (was 25.98) and 5.68 to 10.26 us at the twelve points; vbg -0.810% at sf_hot (was -1.006%) and -0.81 to +0.61% at the twelve points (sweep records of commit 376a8a5); the bias outputs 6.82 to 14.71 uA at the crossings, out of reach without a trim (pending row `bgr-ibias-crossings`) |
 | T8 | Figures in netlists and headers go stale | reading: every cell opens with a title line and a pointer to docs/blocks.md ("Design notes of the cells"), where the descriptions, budgets and figures moved from the cells' heads (commits e0e433a and 3b0204f); the reasons for sizes stay beside the devices; the heads of the rtl modules, read one by one, describe behaviour with no figures; the dac bench's CPU figures moved from its head to its note; the other benches' heads describe their method, with the measured reasons for its choices (time steps, windows) beside them | the design notes in docs/blocks.md partly repeat the blocks' sections (pending `blocks-md-repeats`) |
 | T9 | The README's results come late | the README gives what the IP is, its block diagram and its results table in that order | reading |
 | U1 | The comparator is tested about the reset vref, the lane decides about the trained one | the loop and offset benches set vref's code at run time by the eye's middle at DC (din's two static levels, the DRAM driver's 34 ohm and the channel's DC resistance through the front end at the corner; benches/blocks/channel_dc.py), two codes over the trained lane at tt and ss (42 and 37 against 40 and 35; docs/notes/loop-vref-eye-middle.md); the strongarm bench finds the trip from 0.60 to 1.10 V; the comparator decides at 1.131 V at ff 105 C (code 62, 0 failures) but not at 0.573 V at ss -40 C (vref code 21, the termination cold); with the termination mended (commit e7065ba) the rule gives code 37 at ss -40 C, code 1 at 0.641 V: 740 ps and 0 failures, and at ff 105 C code 46, code 62 at 1.127 V: 385 ps and 0 failures (runs build/loop_ss, build/loop_ff on commit 6dd3551, docs/notes/loop-op-thresholds.md) | met: `critical_loop_cold`, `loop_failures_cold`, `critical_loop_hot`, `loop_failures_hot` (by hand; CI not rerun) |
