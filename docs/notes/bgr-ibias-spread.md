@@ -5,8 +5,9 @@ The two outputs are 2 dVbe / R1, a PTAT current over high-resistance poly. The p
 bgr_ibias_min and bgr_ibias_max (9 to 11 uA) hold at tt, ss and ff (10.01, 10.82, 9.18 uA on the
 cell of commit b82f8ff, runs build/b2_C) but not at the crossed points: 6.98 uA at ss_cold and
 ss_cold_vqhi, 6.82 at ff_rchigh, 14.34 at ff_hot, ff_hot_lowv and ff_hot_lowv_vqhi, 14.71 at
-ss_rclow (runs build/x2_P.bgr; 7.02, 6.87, 14.18 to 14.19 and 14.53 uA on commit 23263e2, before
-M1 took two units and more of dVbe became Q1's knee term).
+ss_rclow (runs build/x2_P.bgr; the final sweep's records sweep/runs/POINT.bgr.log on commit 376a8a5
+the same; 7.02, 6.87, 14.18 to 14.19 and 14.53 uA on commit 23263e2, before M1 took two units and
+more of dVbe became Q1's knee term).
 
 ## The resistor alone
 A scratch deck held R1 (res_high_po, w=1, l=65.73) on 1 V at each run's own kit head and
@@ -65,11 +66,13 @@ table, not a simulated cell.
 The consumers today see 6.82 to 14.71 uA (-32 / +47%): dqs_rx mirrors ibias_dqs 15 to 40 times
 (its preamplifier tail, 400 uA at tt, runs 273 to 588 uA) into poly loads, whose I R drop then
 follows temperature only (the poly's corner cancels); dacref mirrors ibias_dac 4/10 into its
-amplifiers' tails and 1:1 into their output stages. The sweep on commit 23263e2 (sweep/results.md)
-met every row of the benches that use them at the crossed points except settle_vref_dac at
-ss_cold, 25.98 us against 16 (26.11 us on the cell of commit b82f8ff, run
-build/x2_ss_cold.settle), where the bias is 7.0 uA; at ss_cold_vqhi, with the same bias and vref's
-code 0 higher, it settles in 15.27 us, so the low vref at -40 C is the larger part (pending row
-settle-cold). A consumer that had to meet its rows at 9 to 11 uA only would need the trim above;
-as they stand, the consumers are the ones that hold their rows over -32 / +47%, and the
-crossings' row for the outputs themselves stays printed as unmet.
+amplifiers' tails and 1:1 into their output stages. In the final sweep (records
+sweep/runs/POINT.BENCH.log on commits 376a8a5 and 79cabab, sweep/results.md) the benches that
+carry the outputs meet every row at every crossed point: delay (dqs_rx on ibias_dqs; phase error
+at most 20.1 ps, ss_cold), dac, settle, loop and link. settle_vref_dac at ss_cold, where the bias
+is 6.98 uA, takes 9.48 us against 16: the 25.98 us there before was vref's tap mux at code 0, not
+the bias, mended by its transmission gates (docs/notes/settle-vref-cold.md). The offset bench's
+miss at ff_hot_lowv_vqhi came with vbg's rise there (docs/notes/offset-crossing-hot.md). A consumer
+that had to meet its rows at 9 to 11 uA only would need the trim above; as they stand, the
+consumers hold their rows over -32 / +47%, and the outputs' own rows at the crossings stay printed
+as unmet (sweep/results.md; pending bgr-ibias-crossings).

@@ -64,7 +64,10 @@ Runs (the cell of commit b82f8ff, `signoff sim`, one thread, --samples 0 unless 
 
 The crossed points ran as `signoff sim sweep/pvt.toml bgr --corner P --at temp=T --samples 0 -j 1`
 with T the point's own; "before" is the same command on the cell of commit 258dbfb (runs
-build/b0_*, build/b_sf0), equal to sweep/results.md (commit 23263e2).
+build/b0_*, build/b_sf0), equal to the sweep's records on commit 23263e2. The final sweep's records
+(sweep/runs/POINT.bgr.log on commit 376a8a5, the merged cells) give the "after" figures to the
+digits above at every point: vbg -0.81% (sf_hot) to +0.61% (ss_rclow), every point within the
+row.
 
 Held (the rows' own runs):
 
@@ -95,8 +98,12 @@ At the crossed points where vbg moved most, the dac bench (`signoff sim sweep/pv
 --corner P --at temp=T --samples 0`, runs build/x2_P.dac): step 5.931 / 5.917 / 5.869 / 5.879 mV
 and range 185.50 / 184.91 / 183.62 / 183.90 mV at ss_rclow / ff_hot / ff_rchigh / ss_cold (the
 sweep on commit 23263e2: 5.895 / 5.885 / 5.881 / 5.889 and 184.38 / 183.92 / 183.99 / 184.23).
-settle at ss_cold: settle_vref_dac 26.11 us, 26.10 on the cell before (run build/x2_ss_cold.settle,
-build/x0_ss_cold.settle; pending row settle-cold).
+In the final sweep's records (sweep/runs/POINT.dac.log, commit 376a8a5) the same four figures to
+the digits above; over the twelve points step 5.844 (sf_hot) to 5.931 mV and range 182.84 (sf_hot)
+to 185.50 mV. settle at ss_cold on this cell alone: settle_vref_dac 26.11 us, 26.10 on the cell
+before (run build/x2_ss_cold.settle, build/x0_ss_cold.settle): vref's tap mux at code 0, mended
+since by its transmission gates, 9.48 us in the final sweep (record sweep/runs/ss_cold.settle.log;
+docs/notes/settle-vref-cold.md).
 
 Mismatch (the bgr bench at tt, 20 samples: `signoff sim signoff/lane.toml bgr --corner tt
 --samples 20 -j 2`): vbg 1.1864 to 1.2108 V, 5.94 mV sigma (0.495%), -1.13 to +0.90%, 1 of 20

@@ -109,8 +109,9 @@ at tt from the nominal run of a2_dac; the bgr bench's 20 samples at tt in a2_bgr
 bgr_startup binds ss and ff; the tt column is the same bench at tt. At ss the bandgap's vbg moved
 from -0.31% to -0.67% and the DAC's full scale with it (-0.71%, was -0.40%). Not among the locked
 rows but read on the way: at ss, -40 C (the sweep's ss_cold) settle_vref_dac takes 25.98 us with
-the kept cells (25.75 us in sweep/results.md with the old ones), so that pending case is neither
-mended nor made worse by dacref's new amplifiers; the bgr bench there gives vbg 1.1990 V and
+the kept cells (25.75 us in the sweep's record then, with the old ones), so that case is neither
+mended nor made worse by dacref's new amplifiers (vref's tap mux at code 0, mended since: 9.48 us,
+docs/notes/settle-vref-cold.md); the bgr bench there gives vbg 1.1990 V and
 7.03 uA, at ff, 105 C 1.1976 V and 14.19 uA (the currents as before).
 
 The loop bench, whose eight slicers' DACs ride on bgr and dacref, at ss on the kept cells

@@ -11,7 +11,8 @@ on the same commit at the locked corners (`signoff sim signoff/lane.toml link --
 build/l_C0`) missed by -7.6 and 8.9 ps at tt, -6.9 and 15.1 ps at ss and -15.9 and 12.9 ps at ff
 (clk0, clk1). The delay bench measures all 128 codes. At ss_hot_vqhi its codes composed from
 coarse and fine parts missed its measured ones by at most 8.2 ps on clk0 and 9.9 ps on clk1
-(signoff/pending, row delay-sum-ss-hot-vqhi; that run was not repeated here).
+(the delay bench's run of commit 3eb106e at that point, read from its files; that reading was
+not repeated here).
 
 ## Cause
 
@@ -78,7 +79,8 @@ above with `--out build/l_shv1`. Before: the runs on 258dbfb named above (build/
 | ss_hot_vqhi, after | 2.5 / 1.6 ps | -0.3 ps | 0.3756 | 0.4067 | 0.1878 / 0.2189 |
 
 The delay bench's figures in brackets are from docs/blocks.md (tt, ss, ff, commit 2aec235) and
-sweep/results.md (ss_hot_vqhi). Each trained at every arrival and phase (6 of 6). How the table
+the sweep's record at ss_hot_vqhi on commit 3eb106e (-0.23 ps, range 2885.2 ps, in the final
+sweep's record, commit 376a8a5). Each trained at every arrival and phase (6 of 6). How the table
 moved, new less old over the 128 codes: d0 by -5.6, -2.1, -4.4 and -5.5 ps on average, and code
 0's by -18.0, -12.8, -23.5 and -8.2 ps. d1 by -18.1, -17.7, -19.9 and -21.1 ps on average (tt,
 ss, ff, ss_hot_vqhi), most at the high codes (down to -31.0 ps). Before, the composed phase
@@ -91,6 +93,13 @@ trainer chose other delay codes from the new table (worst training at tt: code 7
 That training's point now sits 14 ps (tt) and 23 ps (ss) off the middle of its window, against
 8 and 7.5 ps before, about one delay step (the table's median step is 17 and 23 ps). Why the
 centring moved was not looked into.
+
+In the final sweep (records sweep/runs/POINT.link.log on commit 79cabab: this deck on the merged
+cells, with the bandgap's mend and vref's transmission gates) the link trains six of six at every
+one of the twelve crossed points: margin 0.3721 (ss_hot_vqhi) to 0.4018 UI (ff_hot_lowv), at 1e-15
+0.3486 to 0.3768 UI, window 0.3992 to 0.4239 UI. At ss_hot_vqhi, 0.3721 UI against the 0.3756 of
+build/l_shv1 above. Each run ended with status 0, so the table's check (code 127 within 20 ps of
+its sum) held at each point; the records keep the margins, not the check's figures.
 
 ## Cost
 

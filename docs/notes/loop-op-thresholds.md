@@ -110,48 +110,52 @@ side by side, 791 s of wall time), 1288 s for build/loop_ff (one at a time).
 
 ## The twelve crossed points
 
-The sweep's loop runs, `KEEP=1 BENCHES=loop JOBS=3 bash sweep/run.sh` on commit 65e7931 (the bench
-of commit 6dd3551 and today's cells; commit 65e7931 mends sweep/run.sh, whose records had left out
-the run's own figures since it passes `--at`): one `signoff sim sweep/pvt.toml loop --corner P --at
-temp=T` a point, records in sweep/runs/P.loop.log, table in sweep/results.md. Every operating
-point passed both checks and no measure missed; every point meets the loop rows:
+The sweep's loop runs: one `signoff sim sweep/pvt.toml loop --corner P --at temp=T` a point by
+sweep/run.sh, records in sweep/runs/P.loop.log, table in sweep/results.md. The records now are the
+final sweep's, on commit 79cabab (the merged cells: the bandgap of commit b82f8ff, vref's
+transmission gates; `KEEP=1 JOBS=8 bash sweep/run.sh`). Every operating point passed both checks
+and no measure missed; every point meets the loop rows:
 
 | point | vref code | code 1 / 62 (mV) | worst off its tap | failures | loop_ps (c1 late / early, c62 late / early) | sq / xbar / tree ps | od_src_min | by hand before (docs/notes/loop-never-rising.md) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 37 | 640.9 / 997.8 | 0.32 mV | 0 | 740 (740 / 721, 721 / 719) | 432 / 154 / 210 | 20.30 mV | 809 (code 34) |
-| ss_cold_vqhi | 38 | 732.0 / 1088.9 | 0.34 | 0 | 697 (612 / 608, 681 / 697) | 318 / 154 / 217 | 20.36 | 679 |
-| ss_hot_vqhi | 37 | 728.3 / 1083.2 | 1.42 | 0 | 613 (607 / 606, 613 / 613) | 250 / 153 / 208 | 20.39 | 617 |
-| ff_hot | 46 | 770.0 / 1126.7 | 0.60 | 0 | 385 (381 / 380, 379 / 385) | 165 / 98 / 116 | 20.15 | 386 |
-| ff_hot_lowv | 45 | 675.6 / 1032.0 | 0.76 | 0 | 441 (441 / 439, 437 / 438) | 201 / 110 / 132 | 20.21 | 454 |
-| ff_hot_lowv_vqhi | 46 | 770.1 / 1126.5 | 0.71 | 0 | 451 (433 / 428, 439 / 451) | 193 / 110 / 131 | 20.21 | 443 |
-| ff_cold_vqlo | 46 | 679.4 / 1036.5 | 0.29 | 0 | 357 (357 / 357, 343 / 342) | 166 / 93 / 107 | 20.16 | not run |
+| ss_cold | 37 | 641.3 / 997.5 | 0.63 mV | 0 | 739 (739 / 721, 719 / 717) | 430 / 153 / 210 | 20.30 mV | 809 (code 34) |
+| ss_cold_vqhi | 38 | 732.3 / 1088.5 | 0.65 | 0 | 688 (612 / 608, 672 / 688) | 317 / 154 / 210 | 20.35 | 679 |
+| ss_hot_vqhi | 37 | 727.8 / 1083.7 | 0.93 | 0 | 613 (607 / 606, 613 / 613) | 250 / 153 / 208 | 20.39 | 617 |
+| ff_hot | 46 | 769.1 / 1127.6 | 0.73 | 0 | 385 (381 / 380, 379 / 385) | 165 / 98 / 116 | 20.15 | 386 |
+| ff_hot_lowv | 45 | 674.6 / 1033.0 | 0.67 | 0 | 441 (441 / 439, 437 / 438) | 201 / 110 / 132 | 20.21 | 454 |
+| ff_hot_lowv_vqhi | 46 | 769.2 / 1127.5 | 0.63 | 0 | 451 (433 / 428, 439 / 451) | 193 / 110 / 131 | 20.21 | 443 |
+| ff_cold_vqlo | 46 | 679.6 / 1036.3 | 0.46 | 0 | 357 (357 / 357, 343 / 342) | 165 / 93 / 107 | 20.16 | not run |
 | tt_lowv_vqhi | 42 | 750.7 / 1108.0 | 0.21 | 0 | 523 (495 / 494, 523 / 523) | 225 / 127 / 159 | 20.30 | 516 |
-| ss_rclow | 45 | 675.1 / 1032.4 | 0.23 | 0 | 625 (625 / 622, 598 / 602) | 275 / 153 / 209 | 20.29 | not run |
-| ff_rchigh | 38 | 732.2 / 1088.7 | 0.56 | 0 | 354 (345 / 348, 354 / 352) | 156 / 92 / 106 | 20.28 | not run |
-| sf_hot | 36 | 638.4 / 992.1 | 2.05 | 0 | 510 (510 / 509, 505 / 502) | 225 / 130 / 156 | 20.32 | 512 |
-| fs_cold | 47 | 774.0 / 1131.8 | 0.15 | 0 | 428 (419 / 415, 422 / 428) | 183 / 104 / 136 | 20.21 | not run |
+| ss_rclow | 45 | 674.0 / 1033.5 | 1.18 | 0 | 626 (626 / 623, 598 / 602) | 276 / 153 / 209 | 20.29 | not run |
+| ff_rchigh | 38 | 732.5 / 1088.3 | 0.92 | 0 | 354 (345 / 348, 354 / 352) | 156 / 92 / 106 | 20.28 | not run |
+| sf_hot | 36 | 638.0 / 992.4 | 1.70 | 0 | 511 (511 / 509, 505 / 502) | 225 / 130 / 156 | 20.32 | 512 |
+| fs_cold | 47 | 774.1 / 1131.6 | 0.02 | 0 | 428 (419 / 415, 422 / 428) | 183 / 104 / 136 | 20.21 | not run |
 
-(od_src_min the smaller of the two runs.) ss_cold and ff_hot repeat the locked configuration's
-runs above figure for figure. The largest threshold off its tap is sf_hot's 2.05 mV, 0.88 mV
-inside the half step: the bandgap misses its row there (bgr_vbg, sweep/results.md), and the full
-scale follows it. Code 62 decides over the comparator's 1.10 V at ff_hot, ff_hot_lowv_vqhi,
-fs_cold (1.127 to 1.132 V) and tt_lowv_vqhi (1.108 V), with no failed decision.
+(od_src_min the smaller of the two runs.) The sweep before, on commit 65e7931 (the cells before
+the bandgap's mend and vref's transmission gates), gave the same vref codes and failures and
+loop_ps within 1 ps but ss_cold_vqhi's 697 ps; its ss_cold and ff_hot repeated the locked
+configuration's runs above figure for figure. The largest threshold off its tap is sf_hot's
+1.70 mV, 1.2 mV inside the half step (2.05 mV on commit 65e7931, where the bandgap missed its row
+bgr_vbg there, -1.006%; -0.81% since its mend, docs/notes/bgr-vbg-hot.md). Code 62 decides over the
+comparator's 1.10 V at ff_hot, ff_hot_lowv_vqhi, fs_cold (1.128 to 1.132 V) and tt_lowv_vqhi
+(1.108 V), with no failed decision.
 
 The figures by hand in the last column were decks that signoff wrote, moved to each point by a
 scratch script, with vref at the reset code 34 and an ideal 1.5 kohm (the pending row
 loop-byhand-supplies doubted their supplies); they are replaced, not confirmed, by these runs,
-which differ from them in vref's code, the drawn resistor and the termination: within 18 ps of
-them where both exist, except ss_cold (740 against 809 ps at code 34).
+which differ from them in vref's code, the drawn resistor and the termination: within 13 ps of
+them where both exist, except ss_cold (739 against 809 ps at code 34).
 
 A first sweep on commit 6dd3551 was discarded, unread beyond its first records, for its records'
 empty sections of the run's own figures (the sweep/run.sh fault mended in commit 65e7931).
 
-CPU: 240 to 440 s a point (sweep/results.md), 3 runs at once.
+CPU: 248 to 471 s a point in the final sweep (sweep/results.md), on a machine shared with the
+sweep's other runs.
 
 ## Runs
 
 From the worktree's root, on commit 6dd3551: `build/loop_ss` and `build/loop_ff` above; on commit
-65e7931 the sweep above (run folders build/sweep/P.loop).
+79cabab the final sweep above (run folders build/sweep/P.loop, records sweep/runs/P.loop.log).
 
 On commit e7d0168 with this change before the guard (VOD 20.1 mV):
 - `signoff sim signoff/lane.toml loop --corner ss -j 2 --out build/v5_ss` (ss, ss_temp_-40 and

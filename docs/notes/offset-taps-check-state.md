@@ -2,8 +2,8 @@
 
 **What stopped.** In the sweep's run of the offset bench at the crossed point sf_hot (sf, VDD
 1.71 V, VDDQ 1.14 V, 105 C, res/cap high; `signoff sim sweep/pvt.toml offset --corner sf_hot --at
-temp=105 --samples 0` by sweep/run.sh on commit 37d18eb; its record was not committed, the run
-with the fix below replaced it in sweep/runs/) the bench stopped
+temp=105 --samples 0` by sweep/run.sh on commit 37d18eb; its record was not committed) the bench
+stopped
 at its check that offset_dc.sp and offset_op.sp drew the same mismatch sample: vref's tap 0 read
 0.661188 V in offset_dc.sp against 0.661213 V in offset_op.sp, and every tap lay 19.6 to 31.4 uV
 apart, against the check's 10 uV. It was the nominal run: there was no sample to differ. At the
@@ -48,8 +48,9 @@ state, each from a cold start. It costs offset_dc.sp one op: 8.78 against 5.67 C
 sf_hot copy, about 3 CPU-seconds a run, some 3 CPU-minutes for CI's 60 offset runs. The code
 choice, the other decks and the figures are unchanged.
 
-**Runs with the fix.** The sweep's offset runs at the twelve crossed points on commit f2c50b2 (the bench of commit f106554)
-(records sweep/runs/POINT.offset.log; `KEEP=1 JOBS=2 BENCHES=offset bash sweep/run.sh`): every run
+**Runs with the fix.** The sweep's offset runs at the twelve crossed points on commit f2c50b2 (the
+bench of commit f106554; `KEEP=1 JOBS=2 BENCHES=offset bash sweep/run.sh`, run folders
+build/sweep/POINT.offset; their records have since given way to the final sweep's): every run
 ended with status 0, the taps within 0.1 to 0.5 uV at the six points with VDDQ 1.14 V (sf_hot
 0.5 uV) and within 3.7 to 4.9 uV at the six with VDDQ 1.26 V. The latter is the echo's six
 significant digits on taps above 1 V (up to 5 uV): on a copy of the ff_hot run, offset_dc.sp's
@@ -58,3 +59,9 @@ At the eleven points that had run before (commit 37d18eb) all 58 figures of each
 same. Under mismatch, `signoff sim signoff/lane.toml offset --corner tt --samples 2 -j 2` (run
 build/off_tt_s2 on commit f2c50b2): both samples' taps within 0.5 uV, so the reset kept each
 run's sample; residual 8.204 and 9.096 mV, 133.5 CPU-seconds for the two.
+
+In the final sweep (records sweep/runs/POINT.offset.log on commit 79cabab: the same bench, the
+merged cells with the bandgap's mend and vref's transmission gates) every one of the twelve runs
+ended with status 0, so the check held at each point; the records keep the figures, not the
+check's distances, which were not read there. Their residuals: docs/blocks.md, "The blocks at the
+crossed points".

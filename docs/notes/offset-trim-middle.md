@@ -182,7 +182,9 @@ against 9); the clean case ends 6 us later (16.042 ms against 16.036).
 - vref's code follows the DC levels without the channel: 6 to 7 codes under the trained codes.
 - The bench costs more than the architecture's 1 CPU-minute a run, and more than before by
   offset_dc.sp: still by hand (offset_design).
-- The crossed points of the sweep were not rerun.
+- The crossed points of the sweep were not rerun here; the final sweep ran them since, on this
+  bench with the taps check of commit f106554 and the merged cells (docs/blocks.md, "The blocks at
+  the crossed points").
 
 ## With the channel's DC resistance in the rule (commit e166fbd)
 

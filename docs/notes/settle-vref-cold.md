@@ -103,29 +103,30 @@ traced further.
 At ss, -40 C: vref_settle 33 -> 34 in 1.65 us, 63 -> 0 in 3.70 us, 34 -> 0 in 3.28 us (run
 build/tg_vs_cold); settle_vref_dac_cold 9.48 us, met (run build/tg_settle_ss).
 
-The twelve crossed points, `KEEP=1 BENCHES=settle JOBS=2 sweep/run.sh` on commit d72c67b (the
-cell of commit d25efeb with its comments reworded; the same figures on commit c3416d5; records
-sweep/runs/POINT.settle.log, sweep/results.md), against the sweep's records on commit beea8c2 (the
-cell before): every row met at every point.
+The twelve crossed points in the final sweep (records sweep/runs/POINT.settle.log on commit 376a8a5:
+this cell with the bandgap of commit b82f8ff; sweep/results.md), against the sweep's records on
+commit beea8c2 (the cell before, and the bandgap before): every row met at every point.
 
-| point | settle_vref_dac before / after (max 16 us) | settle_dac | settle_cal before / after |
+| point | settle_vref_dac before / now (max 16 us) | settle_dac now | settle_cal before / now |
 |---|---|---|---|
-| ss_cold | **25.34** / 9.48 | 9.64 | 2.21 / 2.21 |
+| ss_cold | **25.34** / 9.48 | 9.63 | 2.21 / 2.21 |
 | ss_cold_vqhi | 14.26 / 9.62 | 9.63 | 1.69 / 1.69 |
 | ss_hot_vqhi | 11.01 / 10.26 | 10.38 | 1.71 / 1.71 |
-| ff_hot | 5.85 / 5.73 | 5.73 | 1.23 / 1.21 |
-| ff_hot_lowv | 5.93 / 5.79 | 5.73 | 1.22 / 1.22 |
-| ff_hot_lowv_vqhi | 5.86 / 5.73 | 5.73 | 1.15 / 1.15 |
-| ff_cold_vqlo | 5.98 / 5.67 | 5.32 | 1.21 / 1.21 |
+| ff_hot | 5.85 / 5.70 | 5.73 | 1.23 / 1.21 |
+| ff_hot_lowv | 5.93 / 5.76 | 5.73 | 1.22 / 1.22 |
+| ff_hot_lowv_vqhi | 5.86 / 5.71 | 5.73 | 1.15 / 1.15 |
+| ff_cold_vqlo | 5.98 / 5.68 | 5.32 | 1.21 / 1.21 |
 | tt_lowv_vqhi | 8.25 / 7.46 | 7.58 | 1.40 / 1.39 |
-| ss_rclow | 6.88 / 5.72 | 5.57 | 1.38 / 1.39 |
-| ff_rchigh | 10.31 / 9.78 | 9.89 | 1.71 / 1.68 |
-| sf_hot | 11.65 / 10.18 | 10.50 | 1.98 / 1.96 |
-| fs_cold | 5.88 / 5.80 | 5.25 | 1.13 / 1.11 |
+| ss_rclow | 6.88 / 5.69 | 5.58 | 1.38 / 1.39 |
+| ff_rchigh | 10.31 / 9.77 | 9.88 | 1.71 / 1.52 |
+| sf_hot | 11.65 / 10.18 | 10.51 | 1.98 / 1.96 |
+| fs_cold | 5.88 / 5.81 | 5.25 | 1.13 / 1.11 |
 
-settle_dac is the same before and after at every point. The slowest threshold after a vref step
-is now 10.26 us (ss_hot_vqhi), 5.74 us inside the 16. At ss_cold it is 9.48 us against the 8.8 us
-of the scratch deck with an ideal step of vref: dacref and rdac6 now take most of it.
+The sweep of this cell on the bandgap before (commit d72c67b) read settle_vref_dac within 0.03 us
+of these and settle_dac within 0.01 us, which is also settle_dac before; settle_cal at ff_rchigh
+was 1.68 us there, 1.52 now (not traced). The slowest threshold after a vref step is now 10.26 us
+(ss_hot_vqhi), 5.74 us inside the 16. At ss_cold it is 9.48 us against the 8.8 us of the scratch
+deck with an ideal step of vref: dacref and rdac6 now take most of it.
 
 Rows that hang slicers on vref, on commit d25efeb:
 - the loop bench at ss (`--samples 0 -j 1`, run build/tg_loop_ss): 0 failed decisions and 641 ps
@@ -136,6 +137,10 @@ Rows that hang slicers on vref, on commit d25efeb:
   5.564 mV, vref code 41, slicers 4 to 7 trimmed to code 32; the cell of commit f00d9de, put back in
   the worktree for one run (build/old_off_tt), gave 8.598 and 5.442 mV with all eight at code 31.
 
-Not run with the mend: the lane, lane133 and link benches, the offset bench's mismatch samples, the
-dac bench's mismatch rows, the loop at ff 105 C. The lane's deck gains 44 MOS (vref's), about 2% of
-its MOSFETs; its CPU time with them was not measured.
+The final sweep (commit 79cabab, records sweep/runs/POINT.BENCH.log) ran the link, loop and offset
+benches with the mend at the twelve crossed points: the link trains six of six at every point
+(margin 0.3721 to 0.4018 UI), the loop meets its rows at every point (354 to 739 ps, 0 failed
+decisions; ff_hot, ff at 105 C, 385 ps), and the offset bench's residual is 4.245 to 12.361 mV
+(missed at ff_hot_lowv_vqhi, docs/notes/offset-crossing-hot.md). Not run with the mend here: the
+lane and lane133, the offset bench's mismatch samples, the dac bench's mismatch rows. The lane's
+deck gains 44 MOS (vref's), about 2% of its MOSFETs; its CPU time with them was not measured.

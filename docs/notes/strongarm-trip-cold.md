@@ -1,8 +1,9 @@
 # strongarm: 20 mV at 0.60 V at ss, -40 C is decided after the bench reads it
 
 **What missed.** The architecture's strongarm budget: 20 mV decides correctly over a common mode
-of 0.60 to 1.14 V at every crossed corner (T1). The strongarm bench in the sweep (records
-sweep/runs/ss_cold.strongarm.log and ss_cold_vqhi.strongarm.log on commit 37d18eb) prints the trip
+of 0.60 to 1.14 V at every crossed corner (T1). The strongarm bench in the final sweep (records
+sweep/runs/ss_cold.strongarm.log and ss_cold_vqhi.strongarm.log on commit 79cabab, the merged
+cells; the same figures on commit 37d18eb) prints the trip
 in the lane's impedances at **+21.97 mV at 0.60 V** at ss_cold and ss_cold_vqhi (ss, VDD 1.71 V,
 -40 C), so by its reading a +20 mV input there decides 0. Repeated on commit 5d75ac0 with the
 same figures (`signoff sim sweep/pvt.toml strongarm --corner ss_cold --at temp=-40 --samples 0
@@ -68,8 +69,8 @@ bench's from 0.72 V up; the move is 13.94 mV, not the 27.04 mV the bench prints.
 
 So a +20 mV input at 0.60 V at ss, -40 C decides correctly, but its output falls 568 ps after the
 clock (about 630 ps to q), 60 ps after the bench's read. The loop bench at ss, -40 C puts code 1
-at 0.641 V (vref code 37), where a '1' takes 334 ps here and the loop meets 750 ps (740 ps,
-comparator 432 ps to q: sweep/runs/ss_cold.loop.log, commit 65e7931). At 0.60 V the same loop would
+at 0.641 V (vref code 37), where a '1' takes 334 ps here and the loop meets 750 ps (739 ps,
+comparator 430 ps to q: sweep/runs/ss_cold.loop.log, commit 79cabab). At 0.60 V the same loop would
 need about 230 ps more from the comparator (568 against 334 ps). Training's scan may take vref as far as keeps the
 slicers in the comparator's tested range, down to 0.60 V.
 
@@ -105,7 +106,7 @@ ss, ff, runs sa1_C, on the uncommitted change: the same trips to one bisection s
 12.50 / 13.08 / 11.06 mV against 12.50 / 13.03 / 11.01), 7 to 13 ps faster to q (tq_cm061 at ss
 276.3 ps against 286.2), and at ss_cold trip_cm060 +14.12 mV, tq_cm061 484.0 ps (run sa1_cold). But
 the losing output dips further: at ff_hot lose_min_cm107 1.169 V against 1.670 V (run sa1_ffhot;
-record sweep/runs/ff_hot.strongarm.log), 0.21 V above the srlatch's reset assist (0.96 V), and the
+record sweep/runs/ff_hot.strongarm.log, commit 79cabab), 0.21 V above the srlatch's reset assist (0.96 V), and the
 loop at ff, 105 C slows from 385 to 499 ps, sq_ps 165 to 272 ps (run loop1_ff; README, commit
 85bd656): the slow code-62 decisions of the note "loop: code-62 decisions that never rise" (not
 probed). ss 634 ps and ss -40 C 722 ps, 0 failures (run loop1_ss). Not kept.
