@@ -136,7 +136,7 @@ holds the miss, or say that nothing covers them yet.
 | V1 | A CPU-minute budget kept binding rows out of CI | every row in CI as it stands: the offset bench as `offset` (20 samples at tt, ss and ff) and `lane133`; `.ci/run` timed on a fresh clone with an empty HOME under `/usr/bin/time -v`; the README's wall time, user time, CPU model and CPU table | CI run of commit b57367a: exit 0, SIGNOFF OPEN, 49.9 minutes of wall time and 342.4 CPU-minutes of user time on an 8-core AMD EPYC (family 23, model 49), against 75 minutes; `fast_rate_errors` 0 of 329 bits |
 | V2 | The cold loop rows fail for the termination, not the comparator | the termination mended first (T4), rows `odt_termination_cold`; then the loop bench at ss -40 C on it (`critical_loop_cold`, `loop_failures_cold`) | CI run of commit b57367a: 55.8 ohm at ss -40 C; the loop there 740 ps, 0 failed decisions, vref code 37, code 1 at 0.641 V (was 886 ps, 26 failed at code 21) |
 | V3 | The residual misses where the DAC reaches past the comparator's range | `offset_residual` in CI at 20 samples a corner; `slicer_trip_cm` over 0.60 to 1.14 V (V6); pending `offset-comparator-range` (code 62 decides near 1.13 V at ff, above the 1.10 V that the comparator was tested to) | CI run of commit b57367a: 0 of 60 samples over 12 mV, ff 7.15 to 11.38 mV (the redesigned termination and one charge tolerance took out the misses: docs/notes/offset-trim-middle.md); the comparator's range stays open |
-| V4 | By-hand figures at the crossings may carry the wrong supplies | figures at a crossed point come from `signoff sim sweep/pvt.toml BENCH --corner P` (sweep/run.sh), never from an edited deck; the loop bench's runs at the twelve points repeated on today's cells and committed; sweep/run.sh keeps each run's own figures (commit 65e7931) | sweep/results.md (commit 65e7931): the loop at every point 354 to 740 ps, 0 failed decisions; the by-hand figures replaced (docs/notes/loop-op-thresholds.md) |
+| V4 | By-hand figures at the crossings may carry the wrong supplies | figures at a crossed point come from `signoff sim sweep/pvt.toml BENCH --corner P` (sweep/run.sh), never from an edited deck; the loop bench's runs at the twelve points repeated on today's cells and committed; sweep/run.sh keeps each run's own figures (commit 65e7931) | sweep/results.md, every bench at the twelve points from `signoff sim` (records of commits 376a8a5 and 79cabab): the loop at every point 354 to 739 ps, 0 failed decisions; the by-hand figures replaced (docs/notes/loop-op-thresholds.md) |
 | V5 | A check that stops a run is not held everywhere | the loop bench checks each of its eight thresholds at the transient's operating point against its code's tap about the vref there (more than half a step off: no failure count and no loop figures, the slicer named); drift read 20 ps before each slicer's own clock edge; the 20 mV overdrive's guard from the measured od_src_min (docs/notes/loop-op-thresholds.md); the offset bench no longer takes ngspice's transient operating point, whose state stopped a sample at its same-sample check (docs/notes/offset-bench-op-fallback.md) | CI run of commit b57367a: every loop run's thresholds within half a step (the worst 1.45 mV off at ss); the offset bench's 60 samples all measured |
 | V6 | The trip-over-common-mode row cannot fail | the strongarm bench drives din through the driver, pad_esd, odt and calsw with the other seven slicers' inputs, and the threshold from the real rdac6 (docs/notes/strongarm-trip-lane.md), and bisects the trip at 0.60 to 1.14 V | CI run of commit b57367a: `slicer_trip_cm` 12.50, 13.03 and 11.01 mV at tt, ss and ff, missed (pending); the offset bench's -8.4 to +0.3 mV over codes 2 to 63 explained there as kickback into unequal impedances |
 
