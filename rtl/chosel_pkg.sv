@@ -31,6 +31,9 @@ package chosel_pkg;
   localparam logic [15:0] ASGN_RESET    = 16'hE4E4;   // histories 0..3 to slicers 0..3, 4..7 again
   localparam logic [5:0]  SCANLIM_LO    = 6'd22;
   localparam logic [5:0]  SCANLIM_HI    = 6'd42;
+  localparam logic [5:0]  VREF_QUARTER  = 6'd16;      // a quarter of vref's 64 codes
+  localparam logic [5:0]  VREF_RETRY_LO = VREF_RESET - VREF_QUARTER;   // the retries' vref codes
+  localparam logic [5:0]  VREF_RETRY_HI = VREF_RESET + VREF_QUARTER;
 
   // ---- steps (STATUS[15:12])
   localparam logic [3:0] ST_IDLE    = 4'd0;
@@ -51,6 +54,7 @@ package chosel_pkg;
   // ---- host request kinds (STATUS[17:16]) and results (CTRL[5:4])
   localparam logic [1:0] HK_PRESET = 2'd1;
   localparam logic [1:0] HK_PLACE  = 2'd2;
+  localparam logic [1:0] HK_RETRY  = 2'd3;       // the coarse sweep's retry preset (T5, U5)
   localparam logic [1:0] HR_OK         = 2'd0;
   localparam logic [1:0] HR_SCAN_FAIL  = 2'd1;
   localparam logic [1:0] HR_PLACE_FAIL = 2'd2;
@@ -60,7 +64,12 @@ package chosel_pkg;
   localparam int ALIVE_CYC     = 2000;       // 20 us without a word: dqs_fail
   localparam int TO_CAL        = 200_000;    // 2 ms
   localparam int TO_HOST       = 100_000;    // 1 ms
-  localparam int TO_LOCK       = 400_000;    // 4 ms
+  localparam int LOCK_SWEEPS   = 3;          // the coarse sweep at the reset vref, then a quarter of
+                                             // vref's range below and above it (T5, U5)
+  localparam int TO_SWEEP      = 100_000;    // 1 ms a sweep: a sweep that never locks takes about
+                                             // half of it (docs/logic.md, "Delay sweeps")
+  localparam int TO_LOCK       = LOCK_SWEEPS * TO_SWEEP + (LOCK_SWEEPS - 1) * TO_HOST;
+                                             // 5 ms: three sweeps and the two retries' host requests
   localparam int TO_VREF       = 400_000;    // 4 ms
   localparam int TO_SCAN       = 2_400_000;  // 24 ms
   localparam int TO_CENTRE     = 400_000;    // 4 ms
@@ -94,7 +103,8 @@ package chosel_pkg;
   localparam int unused_pkg = $bits({
     NB, A_CTRL, A_STATUS, A_DLY, A_CFG, A_SCANLIM, A_CALSW, A_LANECTL, A_CENTRE0, A_CENTRE1,
     A_CENTRE2, A_FAILMASK, A_VREF, A_VWIN, A_DAC, A_ASGN, A_CALRES, A_SCAN, A_ERR, A_NBITS,
-    VREF_RESET, DAC_RESET, ASGN_RESET, SCANLIM_LO, SCANLIM_HI, ST_IDLE, ST_CAL, ST_PRESET,
+    VREF_RESET, DAC_RESET, ASGN_RESET, SCANLIM_LO, SCANLIM_HI, VREF_QUARTER, VREF_RETRY_LO,
+    VREF_RETRY_HI, HK_RETRY, LOCK_SWEEPS, TO_SWEEP, ST_IDLE, ST_CAL, ST_PRESET,
     ST_LOCK, ST_VREF, ST_CAL2, ST_PRESET2, ST_SCAN, ST_PLACE, ST_CENTRE, ST_SCAN2, ST_PLACE2,
     ST_CENTRE2, ST_DONE, HK_PRESET, HK_PLACE, HR_OK, HR_SCAN_FAIL, HR_PLACE_FAIL, SETTLE_CYC,
     ALIVE_CYC, TO_CAL, TO_HOST, TO_LOCK, TO_VREF, TO_SCAN, TO_CENTRE, SCAN_STEP_CYC,

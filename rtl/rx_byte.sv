@@ -128,9 +128,9 @@ module rx_byte #(
   logic [1:0]  centre_slot;
   logic [6:0]  centre_chosen;
   logic [NB-1:0] cal_fm, vref_fm, scan_fm;
-  logic [3:0]        m_we;                       // cal, centre, vtrain, scan
-  logic [3:0][11:0]  m_wa;
-  logic [3:0][31:0]  m_wd;
+  logic [4:0]        m_we;                       // cal, centre, vtrain, scan, seq
+  logic [4:0][11:0]  m_wa;
+  logic [4:0][31:0]  m_wd;
 
   seq u_seq (
     .clk           (ctl_clk),
@@ -164,7 +164,10 @@ module rx_byte #(
     .centre_mode   (centre_mode),
     .centre_slot   (centre_slot),
     .status        (seq_status),
-    .busy          (seq_busy)
+    .busy          (seq_busy),
+    .wr_en         (m_we[4]),
+    .wr_addr       (m_wa[4]),
+    .wr_data       (m_wd[4])
   );
 
   cal u_cal (
@@ -211,7 +214,7 @@ module rx_byte #(
     .failmask (scan_fm)
   );
 
-  // the four write ports ORed; each address and datum gated by its own enable, so that a module
+  // the five write ports ORed; each address and datum gated by its own enable, so that a module
   // that leaves them non-zero while not writing does not corrupt another's write
   logic        iwe;
   logic [11:0] iaddr;
@@ -220,7 +223,7 @@ module rx_byte #(
     iwe   = |m_we;
     iaddr = '0;
     idata = '0;
-    for (int m = 0; m < 4; m++) begin
+    for (int m = 0; m < 5; m++) begin
       iaddr = iaddr | (m_wa[m] & {12{m_we[m]}});
       idata = idata | (m_wd[m] & {32{m_we[m]}});
     end

@@ -36,13 +36,19 @@ module seq
   output logic        scan_start,
   output logic        scan_abort,
   output logic [31:0] status,
-  output logic        busy
+  output logic        busy,
+  // the coarse sweep's retries: every bit's VREF, one a cycle (rx_byte ORs it with the modules')
+  output logic        wr_en,
+  output logic [11:0] wr_addr,
+  output logic [31:0] wr_data
 );
 
   localparam int TW = $clog2(TO_SCAN);          // the longest time-out: 22 bits
   localparam int AW = $clog2(ALIVE_CYC);
+  localparam int IW = $clog2(NB);
 
-  typedef enum logic [1:0] {S_IDLE, S_CLEAR, S_LAUNCH, S_RUN} state_t;
+  // S_VREF: the retry's VREF writes, one bit a cycle
+  typedef enum logic [2:0] {S_IDLE, S_CLEAR, S_LAUNCH, S_RUN, S_VREF} state_t;
 
   state_t          state;
   logic [3:0]      step;
@@ -53,6 +59,14 @@ module seq
   logic [1:0]      f_kind;
   logic            f_cal, f_lock, f_vref, f_scan, f_place, f_centre, f_dqs, f_tout;
   logic            mabort;           // abort pulse to every module
+  // the coarse sweep's retries (step 3): 0 the sweep at the vref held, 1 at VREF_RETRY_LO, 2 at
+  // VREF_RETRY_HI; after step 3, the sweep that locked
+  logic [1:0]      lretry;
+  logic            rq;               // step 3 waits for the host's retry preset
+  logic            rend;             // S_VREF puts the reset code back, then lock_fail
+  logic            rtout;            // ... and timed_out
+  logic [IW-1:0]   widx;             // the bit whose VREF is written
+  logic [5:0]      rcode;            // the code written
 
   assign cal_abort    = mabort;
   assign centre_abort = mabort;
@@ -71,6 +85,11 @@ module seq
     is_scan   = (step == ST_SCAN) || (step == ST_SCAN2);
     kind      = ((step == ST_PRESET) || (step == ST_PRESET2)) ? HK_PRESET : HK_PLACE;
   end
+
+  // the VREF writes of S_VREF
+  assign wr_en   = (state == S_VREF);
+  assign wr_addr = wr_en ? (A_VREF + 12'(widx)) : 12'd0;
+  assign wr_data = wr_en ? {26'd0, rcode} : 32'd0;
 
   assign centre_mode = (step != ST_LOCK);
   assign centre_slot = (step == ST_LOCK) ? 2'd0 : (step == ST_CENTRE) ? 2'd1 : 2'd2;
@@ -100,8 +119,8 @@ module seq
   assign move = (c9 > c3) ? (c9 - c3) : (c3 - c9);
 
   assign busy   = (state != S_IDLE);
-  assign status = {14'd0, f_req ? f_kind : 2'd0, step, 1'b0, f_tout, f_dqs, f_centre, f_place,
-                   f_scan, f_vref, f_lock, f_cal, f_req, busy, f_done};
+  assign status = {12'd0, lretry, f_req ? f_kind : 2'd0, step, 1'b0, f_tout, f_dqs, f_centre,
+                   f_place, f_scan, f_vref, f_lock, f_cal, f_req, busy, f_done};
 
   // sets the step's flag (by a module's fail or a time-out)
   task automatic flag_step();
@@ -137,6 +156,12 @@ module seq
       centre_start <= 1'b0;
       vtrain_start <= 1'b0;
       scan_start   <= 1'b0;
+      lretry       <= '0;
+      rq           <= 1'b0;
+      rend         <= 1'b0;
+      rtout        <= 1'b0;
+      widx         <= '0;
+      rcode        <= '0;
     end else begin
       mabort       <= 1'b0;
       cal_start    <= 1'b0;
@@ -147,11 +172,14 @@ module seq
         state  <= S_IDLE;
         step   <= ST_IDLE;
         f_req  <= 1'b0;
+        rq     <= 1'b0;
         mabort <= 1'b1;
       end else if (start) begin
         state    <= S_CLEAR;
         step     <= ST_CAL;
         alive    <= '0;
+        lretry   <= '0;
+        rq       <= 1'b0;
         f_done   <= 1'b0;
         f_req    <= 1'b0;
         f_cal    <= 1'b0;
@@ -171,6 +199,7 @@ module seq
           state  <= S_IDLE;
           f_dqs  <= 1'b1;
           f_req  <= 1'b0;
+          rq     <= 1'b0;
           mabort <= 1'b1;
         end else begin
           case (state)
@@ -191,7 +220,44 @@ module seq
             end
             S_RUN: begin
               tmr <= tmr + 1'b1;
-              if ((!is_host && m_done && m_fail) ||
+              if (rq) begin
+                // step 3 waits for the retry preset: then the sweep again, on the same time-out
+                if (host_ack && host_result != HR_OK) begin
+                  state <= S_IDLE;
+                  f_req <= 1'b0;
+                  rq    <= 1'b0;
+                  if (host_result == HR_SCAN_FAIL) f_scan <= 1'b1;
+                  else f_place <= 1'b1;
+                end else if (host_ack) begin
+                  f_req        <= 1'b0;
+                  rq           <= 1'b0;
+                  centre_start <= 1'b1;
+                end else if (tmr >= tlim) begin
+                  f_req  <= 1'b0;
+                  rq     <= 1'b0;
+                  mabort <= 1'b1;
+                  state  <= S_VREF;
+                  widx   <= '0;
+                  rcode  <= VREF_RESET;
+                  rend   <= 1'b1;
+                  rtout  <= 1'b1;
+                end
+              end else if (step == ST_LOCK && m_done && m_fail && lretry != 2'd2) begin
+                // no lock: every bit's vref a quarter of its range below the reset code, then
+                // above it; the host then writes the preset scaled toward it (HK_RETRY)
+                lretry <= lretry + 2'd1;
+                state  <= S_VREF;
+                widx   <= '0;
+                rcode  <= (lretry == 2'd0) ? VREF_RETRY_LO : VREF_RETRY_HI;
+                rend   <= 1'b0;
+              end else if (step == ST_LOCK && m_done && m_fail) begin
+                // no lock after the retries: the reset code put back, then lock_fail
+                state <= S_VREF;
+                widx  <= '0;
+                rcode <= VREF_RESET;
+                rend  <= 1'b1;
+                rtout <= 1'b0;
+              end else if ((!is_host && m_done && m_fail) ||
                   (is_host && host_ack && host_result != HR_OK)) begin
                 // the step failed: its flag (a host names it by its result)
                 state <= S_IDLE;
@@ -216,12 +282,37 @@ module seq
                   step  <= step + 4'd1;
                   state <= S_LAUNCH;
                 end
-              end else if (tmr == tlim) begin
+              end else if (tmr >= tlim && step == ST_LOCK && lretry != 2'd0) begin
+                // step 3's time-out in a retry's sweep: the reset code put back, then lock_fail
+                mabort <= 1'b1;
+                state  <= S_VREF;
+                widx   <= '0;
+                rcode  <= VREF_RESET;
+                rend   <= 1'b1;
+                rtout  <= 1'b1;
+              end else if (tmr >= tlim) begin
                 state  <= S_IDLE;
                 f_req  <= 1'b0;
                 f_tout <= 1'b1;
                 mabort <= 1'b1;
                 flag_step();
+              end
+            end
+            S_VREF: begin
+              tmr  <= tmr + 1'b1;
+              widx <= widx + 1'b1;
+              if (widx == IW'(NB - 1)) begin
+                if (rend) begin
+                  state  <= S_IDLE;
+                  f_lock <= 1'b1;
+                  f_tout <= rtout;
+                end else begin
+                  // the retry's preset from the host; the sweep starts when it answers
+                  state  <= S_RUN;
+                  rq     <= 1'b1;
+                  f_req  <= 1'b1;
+                  f_kind <= HK_RETRY;
+                end
               end
             end
             default: ;

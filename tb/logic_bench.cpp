@@ -11,14 +11,22 @@
 //   stuck0     bit 5 stuck at 0: lock_fail (lock needs ones and zeros)
 //   nostrobe   no DQS at all: dqs_fail
 //   stopstrobe the strobe stops 100 us into the coarse delay sweep: dqs_fail
+//   halfswing  PRBS7 on every bit of the smaller-swing channel (--small-swing DIR: the same
+//              channel at half its swing, design review T5, U5): `done`, with the checks of clean,
+//              the coarse sweep locked at the retry a quarter of vref's range below the reset
+//              code, and every slicer's common mode inside the comparator's tested 0.60 to
+//              1.14 V while the retry sweeps
 //
 // Every failing case must also leave done low and no other step's flag, and end before the
-// time-outs of the steps up to its own have run out (docs/logic.md, the table of steps).
+// time-outs of the steps up to its own have run out (docs/logic.md, the table of steps); the two
+// that end in lock_fail must have swept three times (two retry presets asked of the host) and
+// left every bit's vref at the reset code.
 //
-// usage: logic_bench [--trace CSV] PARAMS_DIR PRESET_FILE [CASE ...]
+// usage: logic_bench [--trace CSV] [--small-swing DIR] PARAMS_DIR PRESET_FILE [CASE ...]
 //        prints one line a check, then "failures = N" (the figure of the logic bench) and
 //        "checks = N"; exit 0 when it ran. --trace writes the clean case's training trace (DQ
-//        bit 0) for benches/plot_training.py.
+//        bit 0) for benches/plot_training.py. The case halfswing needs --small-swing: without
+//        it, asked for (or all cases asked for), the bench stops with an error.
 #include <cstdio>
 #include <algorithm>
 #include <cstring>
@@ -53,8 +61,8 @@ std::string hex(uint32_t v) {
 // Cumulative time-outs of the steps up to and including `step` (ps), with 1 ms for the host's
 // part of each request and the strobe-alive time: the latest a failure of that step may come.
 double deadline_ps(int step) {
-    // time-outs by step (rtl/chosel_pkg.sv), in ms
-    const double to_ms[] = {0, 2, 1, 4, 4, 2, 1, 24, 1, 4, 24, 1, 4};
+    // time-outs by step (rtl/chosel_pkg.sv), in ms; step 3's covers its three sweeps
+    const double to_ms[] = {0, 2, 1, 5, 4, 2, 1, 24, 1, 4, 24, 1, 4};
     double t = 0;
     for (int s = 1; s <= step && s <= 12; ++s) t += to_ms[s];
     return (t + 0.02) * 1e9;
@@ -64,19 +72,24 @@ struct Case {
     std::string name;
     uint32_t expect_flag = 0;         // 0: done expected
     int expect_step = 0;              // the step in which the flag must come
+    bool small = false;               // on the smaller-swing channel
 };
+
+// the comparator's tested common mode (the architecture, strongarm), V
+constexpr double kCmLo = 0.60, kCmHi = 1.14;
+constexpr int kVrefReset = 34;
 
 }  // namespace
 
 int main(int argc, char** argv) {
-    std::string trace_csv;
+    std::string trace_csv, small_dir;
     int a0 = 1;
-    if (argc > 2 && std::strcmp(argv[1], "--trace") == 0) {
-        trace_csv = argv[2];
-        a0 = 3;
+    while (argc > a0 + 1 && (std::strcmp(argv[a0], "--trace") == 0 || std::strcmp(argv[a0], "--small-swing") == 0)) {
+        (std::strcmp(argv[a0], "--trace") == 0 ? trace_csv : small_dir) = argv[a0 + 1];
+        a0 += 2;
     }
     if (argc < a0 + 2) {
-        std::fprintf(stderr, "usage: logic_bench [--trace CSV] PARAMS_DIR PRESET_FILE [CASE ...]\n");
+        std::fprintf(stderr, "usage: logic_bench [--trace CSV] [--small-swing DIR] PARAMS_DIR PRESET_FILE [CASE ...]\n");
         return 2;
     }
     const std::string dir = argv[a0];
@@ -85,7 +98,7 @@ int main(int argc, char** argv) {
     for (int i = a0 + 2; i < argc; ++i) want.push_back(argv[i]);
     try {
         const link::Params base = link::Params::read(dir);
-        const host::Tables tables = host::read_tables(dir + "/dac.txt", dir + "/vref.txt");
+        const host::Tables base_tables = host::read_tables(dir + "/dac.txt", dir + "/vref.txt");
         const auto preset = host::read_preset(preset_file);
 
         const std::vector<Case> cases = {
@@ -95,10 +108,15 @@ int main(int argc, char** argv) {
             {"stuck0", st::lock_fail, 3},
             {"nostrobe", st::dqs_fail, 1},
             {"stopstrobe", st::dqs_fail, 3},
+            {"halfswing", 0, 0, true},
         };
         for (const Case& c : cases) {
             if (!want.empty() && std::find(want.begin(), want.end(), c.name) == want.end()) continue;
-            link::Params p = base;
+            if (c.small && small_dir.empty())
+                throw Error("case " + c.name + " needs the smaller-swing channel (--small-swing DIR)");
+            link::Params p = c.small ? link::Params::read(small_dir) : base;
+            const host::Tables tables =
+                c.small ? host::read_tables(small_dir + "/dac.txt", small_dir + "/vref.txt") : base_tables;
             link::Stimulus s = link::Stimulus::typical();
             if (c.name == "cal") p.offset_v[3][0][2] = 0.300;
             if (c.name == "inverted") s.dq[2].kind = link::LinePattern::Kind::Prbs7Inverted;
@@ -124,7 +142,39 @@ int main(int argc, char** argv) {
             }
             Trainer tr(p, s, tables, preset);
             tr.reset();
+            // every slicer's common mode, vref + its DAC value, while a retry's sweep runs: from
+            // the host's answer to the retry preset to the end of step 3 (the VREF writes come
+            // before the host's DAC writes, and no decision is read in between)
+            double cm_lo = 1e9, cm_hi = -1e9;
+            bool armed = false;   // a retry preset was asked: its sweep follows the host's answer
+            int seen_retry = 0;
+            tr.on_cycle = [&](Trainer& t) {
+                const uint32_t so = t.status();
+                const int r = st::lock_retry(so);
+                if (st::step(so) != 3 || !(so & st::busy) || r == 0 || r != seen_retry) {
+                    armed = false;
+                    seen_retry = st::step(so) == 3 ? r : 0;
+                    return;
+                }
+                if (so & st::host_req) {
+                    armed = true;
+                    return;
+                }
+                if (!armed) return;
+                const Outputs& o = t.outputs();
+                for (int i = 0; i < kBits; ++i)
+                    for (int ph = 0; ph < 2; ++ph)
+                        for (int k = 0; k < 4; ++k) {
+                            const double cm = p.vref_v[static_cast<size_t>(o.vref[static_cast<size_t>(i)])] +
+                                              p.dac_mv[static_cast<size_t>(o.dac[static_cast<size_t>(i)][static_cast<size_t>(ph)][static_cast<size_t>(k)])] / 1e3;
+                            cm_lo = std::min(cm_lo, cm);
+                            cm_hi = std::max(cm_hi, cm);
+                        }
+            };
             const uint32_t s_end = tr.train(deadline_ps(12) + 5e9);
+            tr.on_cycle = nullptr;
+            int retries = 0;
+            for (const HostLog& h : tr.host_log()) retries += h.kind == 3;
             const double t_used = tr.now() - tr.t_start_ps;
             char took[64];
             std::snprintf(took, sizeof took, "%.3f ms", t_used * 1e-9);
@@ -134,10 +184,22 @@ int main(int argc, char** argv) {
                 std::printf("  host at %.3f ms: kind %d result %d: %s\n", h.t_ps * 1e-9, h.kind, h.result, h.note.c_str());
             check(c.name, !(s_end & st::busy), "training ended (busy low)");
             if (c.expect_flag == 0) {
-                if (!trace_csv.empty()) tr.write_trace(trace_csv, 0);
+                if (!trace_csv.empty() && c.name == "clean") tr.write_trace(trace_csv, 0);
                 check(c.name, (s_end & st::done) != 0, "done");
                 check(c.name, (s_end & st::any_fail) == 0, "no failure flag");
                 check(c.name, t_used <= deadline_ps(12), std::string("within the sum of the time-outs (") + took + ")");
+                if (c.small) {
+                    check(c.name, st::lock_retry(s_end) == 1 && retries == 1,
+                          "the coarse sweep locked at the retry below the reset vref (retry field " +
+                              std::to_string(st::lock_retry(s_end)) + ", " + std::to_string(retries) + " retry preset)");
+                    char b[160];
+                    std::snprintf(b, sizeof b, "slicers' common mode in the retry's sweep %.4f to %.4f V, inside %.2f to %.2f V",
+                                  cm_lo, cm_hi, kCmLo, kCmHi);
+                    check(c.name, cm_lo <= cm_hi && cm_lo >= kCmLo && cm_hi <= kCmHi, b);
+                } else {
+                    check(c.name, st::lock_retry(s_end) == 0 && retries == 0,
+                          "the coarse sweep locked at the reset vref (retry field " + std::to_string(st::lock_retry(s_end)) + ")");
+                }
                 if (s_end & st::done) {
                     // the trained link carries traffic with no error
                     tr.write(0x300, 0);
@@ -174,6 +236,13 @@ int main(int argc, char** argv) {
                 check(c.name, t_used <= deadline_ps(c.expect_step),
                       std::string("within the time-outs of its steps (") + took + ")");
                 if (c.name == "cal") check(c.name, (tr.read(0x00B) & 0xFFu) == (1u << 3), "FAILMASK names bit 3 alone");
+                if (c.expect_flag == st::lock_fail) {
+                    check(c.name, retries == 2 && st::lock_retry(s_end) == 2,
+                          "three sweeps: " + std::to_string(retries) + " retry presets, retry field " + std::to_string(st::lock_retry(s_end)));
+                    bool back = true;
+                    for (int i = 0; i < kBits; ++i) back = back && tr.outputs().vref[static_cast<size_t>(i)] == kVrefReset;
+                    check(c.name, back, "every bit's vref back at the reset code");
+                }
             }
         }
     } catch (const std::exception& e) {

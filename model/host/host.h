@@ -157,6 +157,27 @@ Mapping map_groups(int phase, const Placement& pl, const CalCodes& cal, const Ta
 // relative to vref, index h), then map_groups.
 Mapping preset(int phase, const std::array<double, kHist>& levels_mv, const CalCodes& cal, const Tables& t);
 
+// The coarse sweep's retry (the design review, T5 and U5): with no lock at the reset vref the
+// logic moves every bit's vref a quarter of its range below, then above, the reset code and asks
+// for this preset (host_req kind 3). A far end with a smaller swing has proportionally less ISI,
+// so the preset's thresholds are taken toward vref by `scale` (a half), and further, in steps of
+// an eighth of `scale`, until every slicer's common mode, vref(vref_code) + dac(its code) with
+// its trim, lies inside the comparator's tested range cm_lo..cm_hi (V; the architecture's
+// strongarm row). The grouping and the slicers are the full preset's. PlaceFail when even the
+// thresholds on vref (scale 0) leave a slicer outside; Error on a vref code outside 0..63, a
+// scale outside 0..1 or a range that is not one.
+constexpr double kCmLo = 0.60;       // the comparator's tested common mode (V)
+constexpr double kCmHi = 1.14;
+constexpr double kRetryScale = 0.5;
+struct RetryPreset {
+    Mapping map;
+    double scale = 0;                              // the scale taken
+    std::array<double, kSlicers> cm_v{};           // each slicer's common mode (V), by slicer
+};
+RetryPreset retry_preset(int phase, const std::array<double, kHist>& levels_mv, const CalCodes& cal,
+                         int vref_code, const Tables& t, double scale = kRetryScale,
+                         double cm_lo = kCmLo, double cm_hi = kCmHi);
+
 // The whole answer to a place request for one phase: the fit, the placement of its ISI levels,
 // the mapping. A fitted level that place_thresholds refuses (beyond +-600 mV) is a ScanFail.
 struct PhasePlace {

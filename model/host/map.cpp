@@ -89,6 +89,41 @@ Mapping preset(int phase, const std::array<double, kHist>& levels_mv, const CalC
     return map_groups(phase, place_thresholds(volts(levels_mv), kSlicers), cal, t);
 }
 
+RetryPreset retry_preset(int phase, const std::array<double, kHist>& levels_mv, const CalCodes& cal,
+                         int vref_code, const Tables& t, double scale, double cm_lo, double cm_hi) {
+    if (vref_code < 0 || vref_code >= kCodes)
+        throw Error("retry preset: vref code " + std::to_string(vref_code) + " outside 0..63");
+    if (!finite(scale) || scale < 0 || scale > 1)
+        throw Error("retry preset: scale " + fmt("%.4f", scale) + " outside 0..1");
+    if (!finite(cm_lo) || !finite(cm_hi) || !(cm_lo < cm_hi))
+        throw Error("retry preset: the common-mode range " + fmt("%.4f", cm_lo) + " to " + fmt("%.4f", cm_hi) +
+                    " V is not a range");
+    const Placement full = place_thresholds(volts(levels_mv), kSlicers);
+    const double v = t.vref_v[static_cast<size_t>(vref_code)];
+    std::string worst;
+    for (int n = 8; n >= 0; --n) {
+        RetryPreset r;
+        r.scale = scale * n / 8;
+        Placement pl = full;
+        for (double& x : pl.threshold) x *= r.scale;
+        r.map = map_groups(phase, pl, cal, t);
+        bool inside = true;
+        for (int s = 0; s < kSlicers; ++s) {
+            const double cm = v + t.dac_mv[static_cast<size_t>(r.map.dac_code[static_cast<size_t>(s)])] / 1e3;
+            r.cm_v[static_cast<size_t>(s)] = cm;
+            if (cm < cm_lo || cm > cm_hi) {
+                inside = false;
+                worst = "slicer " + std::to_string(s) + " at code " + std::to_string(r.map.dac_code[static_cast<size_t>(s)]) +
+                        " sits at " + fmt("%.4f", cm) + " V";
+            }
+        }
+        if (inside) return r;
+    }
+    throw PlaceFail("phase " + std::to_string(phase) + ": retry at vref code " + std::to_string(vref_code) + " (" +
+                    fmt("%.4f", v) + " V): with every threshold on vref, " + worst + ", outside the tested " +
+                    fmt("%.2f", cm_lo) + " to " + fmt("%.2f", cm_hi) + " V");
+}
+
 PhasePlace place_phase(int phase, const PhaseScan& scan, const CalCodes& cal, int vref_trained, const Tables& t) {
     return place_phase(phase, scan, cal, vref_trained, t, 0.0);
 }

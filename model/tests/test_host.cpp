@@ -36,7 +36,8 @@ static HostCase read_host_case(const std::string& path) {
     static const std::set<std::string> keys = {
         "kind", "phase", "dac_mv", "vref_v", "cal", "vref_trained", "levels_mv", "cm_lo", "cm_hi",
         "expect_taps_mv", "expect_clouds", "expect_rms_mv", "expect_codes", "expect_asgn",
-        "expect_lo", "expect_hi", "expect_error", "zero_code", "expect_cal", "expect_trip_error_mv"};
+        "expect_lo", "expect_hi", "expect_error", "zero_code", "expect_cal", "expect_trip_error_mv",
+        "vref_code", "expect_scale"};
     HostCase c;
     c.path = path;
     c.name = std::filesystem::path(path).stem().string();
@@ -305,6 +306,61 @@ TEST(host_trim_cases) {
                 throw t::Failure(c.path + ": slicer " + std::to_string(s) + " trip " + fmt("%.3f", err) + " mV from its threshold, over half a step");
         }
     });
+}
+
+// retry: the coarse sweep's retry preset (T5, U5) at a vref code, the comparator's tested range
+// unless the case gives cm_lo and cm_hi: the scale taken, the codes, the assignment, and every
+// slicer's common mode inside the range; or the refusal.
+TEST(host_retry_cases) {
+    run_cases("retry", 4, [](const HostCase& c) {
+        Tables tb = case_tables(c);
+        CalCodes cal = case_cal(c);
+        int phase = num_int(c.get("phase"), c.path), vc = num_int(c.get("vref_code"), c.path);
+        std::vector<double> L = nums(c.get("levels_mv"), c.path);
+        if (L.size() != 8) throw t::Failure(c.path + ": levels_mv needs 8");
+        std::array<double, kHist> lv{};
+        std::copy(L.begin(), L.end(), lv.begin());
+        const double lo = c.has("cm_lo") ? nums(c.get("cm_lo"), c.path).at(0) : kCmLo;
+        const double hi = c.has("cm_hi") ? nums(c.get("cm_hi"), c.path).at(0) : kCmHi;
+        if (c.has("expect_error")) {
+            expect_refusal<PlaceFail>([&] { retry_preset(phase, lv, cal, vc, tb, kRetryScale, lo, hi); },
+                                      c.get("expect_error"), c.path);
+            return;
+        }
+        RetryPreset r = retry_preset(phase, lv, cal, vc, tb, kRetryScale, lo, hi);
+        const double want_k = nums(c.get("expect_scale"), c.path).at(0);
+        if (std::fabs(r.scale - want_k) > 1e-12)
+            throw t::Failure(c.path + ": scale " + fmt("%.4f", r.scale) + ", hand-worked " + fmt("%.4f", want_k));
+        std::vector<double> want = nums(c.get("expect_codes"), c.path);
+        for (int s = 0; s < kSlicers; ++s) {
+            const size_t u = static_cast<size_t>(s);
+            if (r.map.dac_code[u] != static_cast<int>(want.at(u)))
+                throw t::Failure(c.path + ": slicer " + std::to_string(s) + " code " + std::to_string(r.map.dac_code[u]) +
+                                 ", hand-worked " + fmt("%.0f", want[u]));
+            const double cm = tb.vref_v[static_cast<size_t>(vc)] + tb.dac_mv[static_cast<size_t>(r.map.dac_code[u])] / 1e3;
+            if (std::fabs(cm - r.cm_v[u]) > 1e-12 || cm < lo || cm > hi)
+                throw t::Failure(c.path + ": slicer " + std::to_string(s) + " common mode " + fmt("%.4f", r.cm_v[u]) + " V");
+        }
+        long asgn = parse_long(c.get("expect_asgn"), c.path);
+        if (r.map.asgn != asgn) throw t::Failure(c.path + ": assignment " + hex(r.map.asgn, 4) + ", hand-worked " + c.get("expect_asgn"));
+    });
+}
+
+// The retry at scale 1 within the range is the preset itself; arguments out of range are refused.
+TEST(host_retry_full_scale_is_the_preset_and_refusals) {
+    HostCase c = read_host_case(t::cases_dir + "/host/map_correction_order.txt");
+    Tables tb = case_tables(c);
+    CalCodes cal = case_cal(c);
+    std::array<double, kHist> lv{-35.5, -20.5, -75.5, -60.5, 84.5, 99.5, 44.5, 59.5};
+    Mapping p = preset(0, lv, cal, tb);
+    RetryPreset r = retry_preset(0, lv, cal, 30, tb, 1.0, 0.0, 2.0);
+    CHECK_EQ(r.scale, 1.0);
+    CHECK(r.map.dac_code == p.dac_code);
+    CHECK_EQ(r.map.asgn, p.asgn);
+    expect_refusal<Error>([&] { retry_preset(0, lv, cal, 64, tb); }, "vref code 64 outside 0..63", "vref code 64");
+    expect_refusal<Error>([&] { retry_preset(0, lv, cal, -1, tb); }, "vref code -1 outside 0..63", "vref code -1");
+    expect_refusal<Error>([&] { retry_preset(0, lv, cal, 30, tb, 1.5); }, "scale 1.5000 outside 0..1", "scale 1.5");
+    expect_refusal<Error>([&] { retry_preset(0, lv, cal, 30, tb, 0.5, 1.0, 0.9); }, "is not a range", "range");
 }
 
 TEST(host_scanlim_cases) {

@@ -1,5 +1,6 @@
 #include "trainer.h"
 
+#include <algorithm>
 #include <cstdio>
 
 #include "util.h"
@@ -106,6 +107,34 @@ void Trainer::serve_host() {
                     write(static_cast<uint16_t>(host::addr_asgn(i, p)), host::encode_asgn(m.asgn));
                 }
             log.note = "preset written";
+        } else if (kind == 3) {
+            // the coarse sweep's retry: the preset at the vref that the logic moved each bit to,
+            // its thresholds scaled toward vref (host::retry_preset)
+            double cm_lo = 1e9, cm_hi = -1e9, k_lo = 1e9, k_hi = -1e9;
+            std::string codes;
+            for (int i = 0; i < kBits; ++i) {
+                const int vc = host::decode_vref(read(static_cast<uint16_t>(host::addr_vref(i))));
+                if (codes.find(" " + std::to_string(vc) + ",") == std::string::npos) codes += " " + std::to_string(vc) + ",";
+                for (int p = 0; p < 2; ++p) {
+                    host::CalCodes cal{};
+                    for (int k = 0; k < 4; ++k)
+                        cal[static_cast<size_t>(k)] = host::decode_calres(read(static_cast<uint16_t>(host::addr_calres(i, p, k)))).code;
+                    const host::RetryPreset r = host::retry_preset(p, preset_[static_cast<size_t>(p)], cal, vc, tables_);
+                    for (int k = 0; k < 4; ++k) {
+                        write(static_cast<uint16_t>(host::addr_dac(i, p, k)), host::encode_dac(r.map.dac_code[static_cast<size_t>(k)]));
+                        cm_lo = std::min(cm_lo, r.cm_v[static_cast<size_t>(k)]);
+                        cm_hi = std::max(cm_hi, r.cm_v[static_cast<size_t>(k)]);
+                    }
+                    k_lo = std::min(k_lo, r.scale);
+                    k_hi = std::max(k_hi, r.scale);
+                    write(static_cast<uint16_t>(host::addr_asgn(i, p)), host::encode_asgn(r.map.asgn));
+                }
+            }
+            if (!codes.empty()) codes.pop_back();
+            char buf[200];
+            std::snprintf(buf, sizeof buf, "retry preset written at vref code%s, scale %.4f to %.4f, slicers' common mode %.4f to %.4f V",
+                          codes.c_str(), k_lo, k_hi, cm_lo, cm_hi);
+            log.note = buf;
         } else if (kind == 2) {
             // per bit: both phases fitted, vref moved to the eye's middle (the mean of the two
             // phases' dc, host::recentre_vref), then each phase placed and mapped about it

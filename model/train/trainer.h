@@ -6,7 +6,9 @@
 // model from that instant (its references settle from there, S4). The host answers rx_byte's
 // requests through the register port, a read or write a cycle, as a controller would: kind 1
 // (preset) maps the typical levels through the calibration codes, kind 2 (place) fits, places
-// and maps; a ScanFail or PlaceFail is acknowledged as HOST_RESULT scan_fail or place_fail.
+// and maps, kind 3 (the coarse sweep's retry) maps the typical levels scaled toward the vref that
+// the logic set (host::retry_preset); a ScanFail or PlaceFail is acknowledged as HOST_RESULT
+// scan_fail or place_fail.
 #pragma once
 #include <array>
 #include <cstdint>
@@ -30,6 +32,7 @@ constexpr uint32_t any_fail = cal_fail | lock_fail | vref_fail | scan_fail | pla
                               centre_fail | dqs_fail;
 inline int step(uint32_t s) { return static_cast<int>((s >> 12) & 15u); }
 inline int host_kind(uint32_t s) { return static_cast<int>((s >> 16) & 3u); }
+inline int lock_retry(uint32_t s) { return static_cast<int>((s >> 18) & 3u); }
 }  // namespace st
 
 // One line of the training trace: written at every change of the outputs.

@@ -49,6 +49,9 @@ module tb_reset;
   logic s_vtrain_start, s_vtrain_abort, s_scan_start, s_scan_abort, s_busy;
   logic [1:0] s_centre_slot;
   logic [31:0] status;
+  logic s_we;
+  logic [11:0] s_wa;
+  logic [31:0] s_wd;
   seq u_seq (.clk, .rst_n, .start, .abort(1'b0), .host_ack(1'b0), .host_result(2'd0), .wv(1'b0),
     .cal_busy(m_busy[0]), .cal_done(m_done[0]), .cal_fail(m_fail[0]), .centre_busy(m_busy[1]),
     .centre_done(m_done[1]), .centre_fail(m_fail[1]), .vtrain_busy(m_busy[2]),
@@ -57,7 +60,7 @@ module tb_reset;
     .cal_start(s_cal_start), .cal_abort(s_cal_abort), .centre_start(s_centre_start),
     .centre_abort(s_centre_abort), .centre_mode(s_centre_mode), .centre_slot(s_centre_slot),
     .vtrain_start(s_vtrain_start), .vtrain_abort(s_vtrain_abort), .scan_start(s_scan_start),
-    .scan_abort(s_scan_abort), .status, .busy(s_busy));
+    .scan_abort(s_scan_abort), .status, .busy(s_busy), .wr_en(s_we), .wr_addr(s_wa), .wr_data(s_wd));
 
   int fails = 0;
   task automatic known(input string when);
@@ -68,7 +71,7 @@ module tb_reset;
     end
     if ($isunknown({s_cal_start, s_cal_abort, s_centre_start, s_centre_abort, s_centre_mode,
                     s_centre_slot, s_vtrain_start, s_vtrain_abort, s_scan_start, s_scan_abort,
-                    status, s_busy})) begin
+                    status, s_busy, s_we, s_wa, s_wd})) begin
       fails++;
       $display("TB_FAIL tb_reset: an output of seq unknown %s", when);
     end

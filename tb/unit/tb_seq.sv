@@ -9,7 +9,11 @@
 //
 // Cases: the order of a clean run without and with step 12 (code moved by 2 and by 3), each
 // step's failure and its flag (and the host's two results), a module's and a host's time-out,
-// no strobe from the start and mid-run, ABORT, and START during a run.
+// no strobe from the start and mid-run, ABORT, and START during a run. The coarse sweep's retries
+// (T5, U5): a lock at the first and at the second retry, the VREF writes of each (a quarter of
+// vref's range below, then above, the reset code) and its host request (kind 3), lock_fail after
+// three sweeps with the reset code put back, the host refusing a retry, and step 3's time-out in
+// the third sweep (three sweeps under one time-out).
 `timescale 1ns / 1ps
 module tb_seq;
   import chosel_pkg::*;
@@ -35,6 +39,9 @@ module tb_seq;
   logic [1:0] centre_slot;
   logic vtrain_start, vtrain_abort, scan_start, scan_abort;
   logic [31:0] status;
+  logic wr_en;
+  logic [11:0] wr_addr;
+  logic [31:0] wr_data;
 
   seq dut (.*, .abort(abort_p));
 
@@ -42,20 +49,33 @@ module tb_seq;
   int fail_step = 0;          // this step fails (0: none)
   int hang_step = 0;          // this step never ends (0: none)
   logic [1:0] host_fail_res = HR_PLACE_FAIL;
+  logic host_fail_retry = 1'b0;   // the failing step's host refuses a retry preset too
+  int lock_fails = 0;             // this many of step 3's sweeps fail (fail_step 3: every one)
+  int hang_sweep = 0;             // step 3's sweep that never ends (0: none)
   int ch3 = 60, ch9 = 61, ch12 = 62;
   logic words_on = 1'b1;
 
   int cur_step;
   assign cur_step = int'(status[15:12]);
 
+  // step 3's sweeps started in this training
+  int nsweep = 0;
+  always @(posedge clk) begin
+    if (start) nsweep <= 0;
+    else if (centre_start && cur_step == 3) nsweep <= nsweep + 1;
+  end
+
   // ---- behavioural modules
-  logic hang_now, fail_now;
+  logic hang_now, fail_now, c_hang, c_fail;
   assign hang_now = (hang_step == cur_step);
   assign fail_now = (fail_step == cur_step);
+  // centre's sweep n of step 3 starts while nsweep is n - 1 and ends with nsweep at n
+  assign c_hang = hang_now || (cur_step == 3 && nsweep + 1 == hang_sweep);
+  assign c_fail = fail_now || (cur_step == 3 && nsweep <= lock_fails);
   tb_stub #(.DUR(300)) u_cal (.clk, .rst_n, .start(cal_start), .abort(cal_abort), .hang(hang_now),
     .fail_now, .busy(cal_busy), .done(cal_done), .fail(cal_fail));
   tb_stub #(.DUR(400)) u_centre (.clk, .rst_n, .start(centre_start), .abort(centre_abort),
-    .hang(hang_now), .fail_now, .busy(centre_busy), .done(centre_done), .fail(centre_fail));
+    .hang(c_hang), .fail_now(c_fail), .busy(centre_busy), .done(centre_done), .fail(centre_fail));
   tb_stub #(.DUR(350)) u_vtrain (.clk, .rst_n, .start(vtrain_start), .abort(vtrain_abort),
     .hang(hang_now), .fail_now, .busy(vtrain_busy), .done(vtrain_done), .fail(vtrain_fail));
   tb_stub #(.DUR(500)) u_scan (.clk, .rst_n, .start(scan_start), .abort(scan_abort),
@@ -80,7 +100,8 @@ module tb_seq;
       hcnt <= -1;
       if (status[2]) begin
         host_ack    <= 1'b1;
-        host_result <= (fail_step == cur_step) ? host_fail_res : HR_OK;
+        host_result <= (fail_step == cur_step && (status[17:16] != HK_RETRY || host_fail_retry))
+                       ? host_fail_res : HR_OK;
       end
     end
   end
@@ -89,15 +110,23 @@ module tb_seq;
   always @(posedge clk) wv <= words_on && !wv;
 
   // ---- the order seen: module starts and host requests, as codes
-  //  1 cal, 2 host preset, 3 host place, 4 vtrain, 5 scan, 100 + 10 mode + slot centre
+  //  1 cal, 2 host preset, 3 host place, 6 host retry preset, 4 vtrain, 5 scan,
+  //  100 + 10 mode + slot centre
   int ev [$];
   int naborts = 0;
+  int wlog [$];                   // seq's writes: 1000 x (address - VREF) + code
+  int wbad = 0;                   // writes elsewhere, or a port not at 0 while not writing
   always @(posedge clk) begin
     if (cal_start) ev.push_back(1);
     if (vtrain_start) ev.push_back(4);
     if (scan_start) ev.push_back(5);
     if (centre_start) ev.push_back(100 + 10 * int'(centre_mode) + int'(centre_slot));
-    if (status[2] && !req_d) ev.push_back(status[17:16] == HK_PRESET ? 2 : 3);
+    if (status[2] && !req_d)
+      ev.push_back(status[17:16] == HK_PRESET ? 2 : status[17:16] == HK_RETRY ? 6 : 3);
+    if (wr_en) begin
+      if (wr_addr < A_VREF || wr_addr >= A_VREF + 12'(NB) || wr_data[31:6] != '0) wbad++;
+      else wlog.push_back(1000 * int'(wr_addr - A_VREF) + int'(wr_data[5:0]));
+    end else if (wr_addr != '0 || wr_data != '0) wbad++;
     if (cal_abort && cal_busy) naborts++;
     if (centre_abort && centre_busy) naborts++;
     if (vtrain_abort && vtrain_busy) naborts++;
@@ -114,6 +143,7 @@ module tb_seq;
   int cycles;
   task automatic train(input int limit);
     ev.delete();
+    wlog.delete();
     naborts = 0;
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
@@ -146,10 +176,28 @@ module tb_seq;
           $sformatf("%s: done %b busy %b host_req %b", tag, status[0], status[1], status[2]));
     check(cur_step == want_step, $sformatf("%s: step %0d, want %0d", tag, cur_step, want_step));
     check(flags() == want_f, $sformatf("%s: flags %b, want %b", tag, flags(), want_f));
-    check(status[11] == 1'b0 && status[31:18] == 0, $sformatf("%s: unused bits 0", tag));
+    check(status[11] == 1'b0 && status[31:20] == 0, $sformatf("%s: unused bits 0", tag));
   endtask
 
+  // every bit's VREF written with one code, in bit order
+  function automatic logic vref_writes(input int codes [$]);
+    if (wlog.size() != NB * codes.size()) return 1'b0;
+    foreach (codes[k])
+      for (int i = 0; i < NB; i++)
+        if (wlog[NB * k + i] != 1000 * i + codes[k]) return 1'b0;
+    return 1'b1;
+  endfunction
+  function automatic string ws();
+    string s;
+    s = "";
+    foreach (wlog[k]) s = {s, $sformatf("%0d ", wlog[k])};
+    return s;
+  endfunction
+
   int clean [$] = '{1, 2, 100, 4, 1, 2, 5, 3, 111, 5, 3};
+  int retry1 [$] = '{1, 2, 100, 6, 100, 4, 1, 2, 5, 3, 111, 5, 3};
+  int retry2 [$] = '{1, 2, 100, 6, 100, 6, 100, 4, 1, 2, 5, 3, 111, 5, 3};
+  int nolock [$] = '{1, 2, 100, 6, 100, 6, 100};
   int clean12 [$] = '{1, 2, 100, 4, 1, 2, 5, 3, 111, 5, 3, 112};
   logic [7:0] step_flag [13] = '{8'h00, F_CAL, F_PLACE, F_LOCK, F_VREF, F_CAL, F_PLACE, F_SCAN,
                                  F_PLACE, F_CENTRE, F_SCAN, F_PLACE, F_CENTRE};
@@ -167,6 +215,8 @@ module tb_seq;
     train(100000);
     check_order(clean, "clean, moved 1");
     check_end(1'b1, 13, 8'h00, "clean, moved 1");
+    check(wlog.size() == 0 && status[19:18] == 2'd0,
+          $sformatf("clean: no VREF write, retry field %0d (%s)", status[19:18], ws()));
     ch9 = 62;
     train(100000);
     check_order(clean, "clean, moved 2");
@@ -186,7 +236,15 @@ module tb_seq;
       host_fail_res = HR_PLACE_FAIL;
       train(100000);
       check_end(1'b0, s, step_flag[s], $sformatf("step %0d fails", s));
-      check(ev.size() == (s == 12 ? 12 : s), $sformatf("step %0d fails: nothing after it (%s)", s, evs()));
+      if (s == 3) begin
+        // no lock in three sweeps: below, then above the reset code, then the reset code back
+        check_order(nolock, "step 3 fails in every sweep");
+        check(vref_writes('{int'(VREF_RETRY_LO), int'(VREF_RETRY_HI), int'(VREF_RESET)}),
+              $sformatf("step 3 fails: VREF writes %s", ws()));
+        check(status[19:18] == 2'd2, $sformatf("step 3 fails: retry field %0d", status[19:18]));
+      end else begin
+        check(ev.size() == (s == 12 ? 12 : s), $sformatf("step %0d fails: nothing after it (%s)", s, evs()));
+      end
     end
     foreach (clean[k]) begin
       if (clean[k] == 2 || clean[k] == 3) begin
@@ -198,6 +256,37 @@ module tb_seq;
     end
     fail_step = 0;
 
+    // (2b) the coarse sweep's retries (T5, U5): a lock at the first retry, at the second; the
+    // host refusing the first retry's preset
+    ch9 = 61;
+    lock_fails = 1;
+    train(100000);
+    check_order(retry1, "lock at the first retry");
+    check_end(1'b1, 13, 8'h00, "lock at the first retry");
+    check(vref_writes('{int'(VREF_RETRY_LO)}), $sformatf("lock at the first retry: VREF writes %s", ws()));
+    check(status[19:18] == 2'd1, $sformatf("lock at the first retry: retry field %0d", status[19:18]));
+    lock_fails = 2;
+    train(100000);
+    check_order(retry2, "lock at the second retry");
+    check_end(1'b1, 13, 8'h00, "lock at the second retry");
+    check(vref_writes('{int'(VREF_RETRY_LO), int'(VREF_RETRY_HI)}),
+          $sformatf("lock at the second retry: VREF writes %s", ws()));
+    check(status[19:18] == 2'd2, $sformatf("lock at the second retry: retry field %0d", status[19:18]));
+    lock_fails = 0;
+    fail_step = 3;
+    host_fail_retry = 1'b1;
+    host_fail_res = HR_PLACE_FAIL;
+    train(100000);
+    check_order('{1, 2, 100, 6}, "the host refuses the retry");
+    check_end(1'b0, 3, F_PLACE, "the host refuses the retry");
+    host_fail_res = HR_SCAN_FAIL;
+    train(100000);
+    check_end(1'b0, 3, F_SCAN, "the host refuses the retry with scan_fail");
+    host_fail_retry = 1'b0;
+    host_fail_res = HR_PLACE_FAIL;
+    fail_step = 0;
+    check(wbad == 0, $sformatf("seq's write port: %0d writes outside VREF or not at 0 while idle", wbad));
+
     // (3) time-outs: cal never ends (step 1); the host never answers (step 8)
     hang_step = 1;
     train(TO_CAL + 1000);
@@ -208,6 +297,23 @@ module tb_seq;
     hang_step = 8;
     train(200000);
     check_end(1'b0, 8, F_PLACE | F_TOUT, "host hangs at step 8");
+    // step 3's one time-out covers its three sweeps: the third never ends
+    lock_fails = 2;
+    hang_sweep = 3;
+    train(TO_LOCK + 10000);
+    check_end(1'b0, 3, F_LOCK | F_TOUT, "the third sweep hangs");
+    check(cycles >= TO_LOCK && cycles <= TO_LOCK + 3000,
+          $sformatf("the third sweep hangs: ends after %0d cycles (time-out %0d)", cycles, TO_LOCK));
+    check(naborts == 1, $sformatf("the third sweep hangs: centre aborted (%0d)", naborts));
+    check(vref_writes('{int'(VREF_RETRY_LO), int'(VREF_RETRY_HI), int'(VREF_RESET)}),
+          $sformatf("the third sweep hangs: VREF writes %s", ws()));
+    // the first sweep hangs: the time-out without a retry, no VREF write
+    lock_fails = 0;
+    hang_sweep = 1;
+    train(TO_LOCK + 10000);
+    check_end(1'b0, 3, F_LOCK | F_TOUT, "the first sweep hangs");
+    check(wlog.size() == 0, $sformatf("the first sweep hangs: VREF writes %s", ws()));
+    hang_sweep = 0;
     hang_step = 9;
     train(TO_CENTRE + 10000);
     check_end(1'b0, 9, F_CENTRE | F_TOUT, "centre hangs at step 9");

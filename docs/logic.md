@@ -64,7 +64,7 @@ for the host (`host_req`), except CTRL, which is always taken.
 | address | name | bits |
 |---|---|---|
 | 0x000 | CTRL (W) | [0] START (pulse: train from the start), [1] ABORT (back to idle), [2] HOST_ACK (pulse), [5:4] HOST_RESULT: 0 ok, 1 scan_fail, 2 place_fail |
-| 0x001 | STATUS (R) | [0] done, [1] busy, [2] host_req, [3] cal_fail, [4] lock_fail, [5] vref_fail, [6] scan_fail, [7] place_fail, [8] centre_fail, [9] dqs_fail, [10] timed_out (the failing step ended by its time-out), [11] ovf, [15:12] step, [17:16] host_req kind: 1 preset, 2 place |
+| 0x001 | STATUS (R) | [0] done, [1] busy, [2] host_req, [3] cal_fail, [4] lock_fail, [5] vref_fail, [6] scan_fail, [7] place_fail, [8] centre_fail, [9] dqs_fail, [10] timed_out (the failing step ended by its time-out), [11] ovf, [15:12] step, [17:16] host_req kind: 1 preset, 2 place, 3 retry preset, [19:18] the coarse sweep's vref: 0 the vref held (the reset code), 1 the retry below, 2 the retry above; after step 3 the sweep that locked (kept until the next START) |
 | 0x002 | DLY (RW) | [6:0] dly_code |
 | 0x003 | CFG (RW) | [0] odt_en_b (reset 0), [1] order (deser16's interleave, reset 0), [5:2] slip (deser16's bit-slip, reset 0) |
 | 0x004 | SCANLIM (RW) | [5:0] lowest, [13:8] highest vref code the scan may move to (S1); reset 22 and 42 |
@@ -95,7 +95,7 @@ that fails or times out sets its flag, `timed_out` if by time-out, and stops (`b
 |---|---|---|---|---|
 | 1 | offset calibration at the reset vref | cal | cal_fail | 2 ms |
 | 2 | preset DFE: the host maps the typical thresholds through the offsets | host (host_req kind 1) | place_fail | 1 ms |
-| 3 | coarse sweep of all 128 delay codes; middle of the longest run of codes at which every bit locks | centre (lock mode) | lock_fail | 4 ms |
+| 3 | coarse sweep of all 128 delay codes; middle of the longest run of codes at which every bit locks; with no lock, again with every bit's vref a quarter of its range below the reset code, then above it, each after the host's retry preset (below) | centre (lock mode); seq and host (kind 3) for the retries | lock_fail (a refused retry preset: the host's result) | 5 ms, for the three sweeps and two host requests |
 | 4 | vref centring of each bit: middle of its longest run of vref codes with no error | vtrain | vref_fail | 4 ms |
 | 5 | offset calibration again at the trained vref | cal | cal_fail | 2 ms |
 | 6 | preset again through the new offsets | host (kind 1) | place_fail | 1 ms |
@@ -156,6 +156,46 @@ no error over 2048 bits. The longest run of passing codes wins (the first, if tw
 the code chosen is floor((first + last) / 2). No passing code: `lock_fail` or `centre_fail`.
 The chosen code is then set (with its re-seed) and lock is awaited.
 
+### The coarse sweep's retry (design review T5, U5)
+
+A far end with a markedly smaller swing leaves the reset vref above its ones (or, the swing taken
+off the low level, below its zeros): the sweep finds no code at which every bit locks, although
+the eye is open. So when the sweep at the vref held (the reset code, 34) ends with no passing
+code, `seq` writes every bit's VREF to code 18 (VREF_RETRY_LO, a quarter of vref's 64 codes below
+the reset code) and asks the host for the retry preset (host_req kind 3); on its answer the
+sweep runs again (centre's own settling wait comes first). With no lock there either, the same
+at code 50 (VREF_RETRY_HI, a quarter above). With no lock in the third sweep, `seq` writes the
+reset code back to every bit's VREF and ends with `lock_fail`; it does the same on step 3's
+time-out in a retry's sweep (with `timed_out`). A refused retry preset ends the training with the
+host's result (scan_fail or place_fail) and VREF at the retry's code. STATUS[19:18] names the
+sweep that is running or, after step 3, the one that locked. One time-out covers the step: three
+sweeps of at most 1 ms each (a sweep that never locks takes about 0.5 ms: 0.50 ms from the first
+retry preset to the second in the logic bench's inverted case) and the two host requests at the
+1 ms that any host request is given.
+
+The retry preset is the host's (`host::retry_preset`): the typical levels' placement, grouped and
+mapped to the slicers as the preset's, with every threshold taken toward vref by a half (a far
+end with a smaller swing carries proportionally less ISI), and further, in steps of a sixteenth,
+until every slicer's common mode, vref(code) + dac(its code) with its trim, lies inside the
+comparator's tested 0.60 to 1.14 V (the architecture's strongarm row; the second review's S1
+rule for the scan's own vref moves, applied to the slicers as set). If even thresholds on vref
+leave a slicer outside, the host refuses with place_fail. The scaling is the host's and not the
+logic's because the range is in volts: the logic holds codes only, while the host holds the
+part's vref and DAC tables (the DAC's step and vref's move with VDDQ and the corner), so it can
+check each slicer with its trim and refuse, where scaling in the logic (each code halved toward
+its calibration code) could only be argued from the preset's size. It is also the preset's own
+mapping on scaled levels, one code path with the preset, at the cost of a host request a retry.
+
+The retry does not keep vref within SCANLIM: SCANLIM (22 to 42 at tt) is the vref range in which
+every DAC code 0 to 63 stays inside the tested range, which the scan needs; the retry's slicers
+sit at the scaled preset, a few tens of mV about vref, and the S1 rule is applied to them. On the
+logic bench's channel at 0.45 of its swing the retry at code 18 trains to `done`, while one at
+SCANLIM's code 22 does not (docs/notes/lock-retry-smaller-swing.md).
+
+Between `seq`'s VREF writes and the host's DAC writes the slicers sit at the new vref with the
+previous preset's codes; no decision is read then (the host's last write restarts the settling
+wait, and the sweep begins after it).
+
 ### vref centring (vtrain)
 
 At every vref code 0..63, written to every bit at once: after the settling wait, each bit counts
@@ -193,7 +233,9 @@ every tap).
 
 On `host_req` kind 1 (preset): reads CALRES, maps the typical thresholds (per phase, four, from
 the model's typical levels, `model/host/preset.txt`) through the offsets (below), writes DAC and
-ASGN, acknowledges. On kind 2 (place): reads SCAN, CALRES and VREF, converts each cloud in reach
+ASGN, acknowledges. On kind 3 (the coarse sweep's retry preset): reads VREF and CALRES and
+writes DAC and ASGN as kind 1, with the thresholds scaled toward vref ("The coarse sweep's
+retry", above). On kind 2 (place): reads SCAN, CALRES and VREF, converts each cloud in reach
 to a level in mV relative to the trained vref,
 
     level = (vref(vref code of the measurement) - vref(trained code)) + mid(centre) - mid(cal code)
@@ -241,7 +283,7 @@ input  abort                       pulse from seq (time-out or ABORT): back to i
 output busy                        high from start to done
 output done, fail                  done pulses once at the end; fail is valid with it
 output wr_en, wr_addr[12], wr_data[32]   writes into regs' registers (one a cycle), only while busy;
-                                   rx_byte ORs the four modules' ports
+                                   rx_byte ORs the four modules' ports and seq's
 input  cv                          a word of every bit is presented this cycle (from prbs_chk)
 input  [NB][16] crx, cex, cph      bits received, bits sent (flywheel), phase of each bit
 input  [NB][16][3] htrue, hdec     history from the bits sent / from the bits received
@@ -258,8 +300,9 @@ Packed arrays are indexed [bit][phase][slicer][code bit]; word bit 15 is the old
 `seq` takes `start`, `abort`, `host_ack`, `host_result[2]` (decoded by `regs` from CTRL), `wv`
 (a word popped from the FIFO, for the strobe-alive counter), each module's `busy`, `done`,
 `fail`, and `centre`'s `chosen`; it gives each module its `start` and `abort`, `centre` its
-`mode` and `slot`, and `status[32]` (STATUS without bit 11, which `rx_byte` ORs in) with
-`busy`. `regs` takes the port, the ORed internal write port, `status`, the three fail masks,
+`mode` and `slot`, `status[32]` (STATUS without bit 11, which `rx_byte` ORs in) with
+`busy`, and a write port of the frame's kind (`wr_en`, `wr_addr`, `wr_data`, at 0 while not
+writing) for the coarse sweep's retry: every bit's VREF, one a cycle. `regs` takes the port, the ORed internal write port, `status`, the three fail masks,
 and the flywheel's words for ERR and NBITS; it gives the code views, CFG, LANECTL, CALSW,
 `settled`, and the CTRL pulses.
 
@@ -269,9 +312,13 @@ and the flywheel's words for ERR and NBITS; it gives the code views, CFG, LANECT
   tb/logic_bench.cpp on the channel of tests/cases/logic/tt (a lane run's responses and tables
   at tt): a clean channel trains to `done` and then carries 100 us of traffic with no error on
   any bit; an offset beyond the DAC ends in `cal_fail`; an inverted PRBS and a stuck-at-0 bit in
-  `lock_fail`; no strobe, and a strobe that stops in the coarse sweep, in `dqs_fail`; each
-  within its steps' time-outs and with no other flag. With the Icarus reset test its figure is
-  `failures`.
+  `lock_fail` (after three sweeps, with every bit's vref back at the reset code); no strobe, and
+  a strobe that stops in the coarse sweep, in `dqs_fail`; each within its steps' time-outs and
+  with no other flag. On tests/cases/logic/tt_half, the same channel at half its swing (every
+  response halved about the all-0 level, written by tests/cases/logic/make_half.sh; design
+  review T5, U5), the case `halfswing` trains to `done` with the clean case's checks, its
+  coarse sweep locked at the retry below the reset vref and every slicer's common mode inside
+  0.60 to 1.14 V while the retry sweeps. With the Icarus reset test its figure is `failures`.
 - `link` (benches/link.sh, every corner): the blocks at the corner (benches/chars.sh), the link
   model of 8 bits on them with the specification's jitter and +-20 ps of DQ-DQS skew, and
   `chosel_link margin`: six trainings, at three DQ-DQS arrival phases over one delay step (S3)
@@ -464,6 +511,12 @@ Steps 1..12 in order, one module or host request at a time:
    7 scan, 8 host place, 9 centre (error, CENTRE1), 10 scan, 11 host place,
   12 centre (error, CENTRE2) only if step 9's code is more than RECENTRE_MOVE codes from
      step 3's; then done (step 13).
+Step 3 with no lock: every bit's VREF to VREF_RETRY_LO (S_VREF, one bit a cycle on its write
+port), host_req kind 3, the sweep again on the host's answer; then the same at VREF_RETRY_HI;
+with no lock in the third sweep (or at step 3's time-out in a retry's sweep) VREF_RESET back to
+every bit, then lock_fail. lretry (STATUS[19:18]) counts the retries; step 3 keeps one timer
+over its three sweeps and two requests, and its time-out sets lock_fail (with timed_out) in a
+retry's request as in a sweep.
 Each step has its own time-out, counted from its start: a step that ends by it aborts its
 module and sets its flag and timed_out. A module that ends with fail sets its step's flag. A
 host request (host_req with its kind) ends with host_ack: HOST_RESULT 0 goes on, 1 sets
