@@ -67,7 +67,7 @@ package chosel_pkg;
   localparam int LOCK_SWEEPS   = 3;          // the coarse sweep at the reset vref, then a quarter of
                                              // vref's range below and above it (T5, U5)
   localparam int TO_SWEEP      = 100_000;    // 1 ms a sweep: a sweep that never locks takes about
-                                             // half of it (docs/logic.md, "Delay sweeps")
+                                             // half of it (docs/logic.md, "The coarse sweep's retry")
   localparam int TO_LOCK       = LOCK_SWEEPS * TO_SWEEP + (LOCK_SWEEPS - 1) * TO_HOST;
                                              // 5 ms: three sweeps and the two retries' host requests
   localparam int TO_VREF       = 400_000;    // 4 ms

@@ -153,8 +153,9 @@ Afterwards the assignments are put back and `cal` = 0 (with its settling wait).
 Lock mode (step 3): at each code 0..127, after the change, the code passes if every bit locks
 within 4 attempts. Error mode (steps 9, 12): the code passes if every bit locks and then counts
 no error over 2048 bits. The longest run of passing codes wins (the first, if two are as long);
-the code chosen is floor((first + last) / 2). No passing code: `lock_fail` or `centre_fail`.
-The chosen code is then set (with its re-seed) and lock is awaited.
+the code chosen is floor((first + last) / 2). No passing code: the module fails, which is
+`centre_fail` in steps 9 and 12 and, in step 3, a retry at another vref (below) until the third
+sweep, then `lock_fail`. The chosen code is then set (with its re-seed) and lock is awaited.
 
 ### The coarse sweep's retry (design review T5, U5)
 
@@ -169,9 +170,9 @@ reset code back to every bit's VREF and ends with `lock_fail`; it does the same 
 time-out in a retry's sweep (with `timed_out`). A refused retry preset ends the training with the
 host's result (scan_fail or place_fail) and VREF at the retry's code. STATUS[19:18] names the
 sweep that is running or, after step 3, the one that locked. One time-out covers the step: three
-sweeps of at most 1 ms each (a sweep that never locks takes about 0.5 ms: 0.50 ms from the first
-retry preset to the second in the logic bench's inverted case) and the two host requests at the
-1 ms that any host request is given.
+sweeps of at most 1 ms each (a sweep that never locks takes about 0.5 ms in the logic bench,
+docs/notes/lock-retry-smaller-swing.md) and the two host requests at the 1 ms that any host
+request is given.
 
 The retry preset is the host's (`host::retry_preset`): the typical levels' placement, grouped and
 mapped to the slicers as the preset's, with every threshold taken toward vref by a half (a far
