@@ -132,7 +132,8 @@ The specification's aim of 30 minutes is not met (`ci-time`); the lane's cost is
 code: `deser16` and an asynchronous FIFO carry the words from the strobe's clk150 into a
 free-running 100 MHz `ctl_clk`, where `prbs_chk` (a PRBS7 flywheel), `seq`, `cal`, `centre`,
 `vtrain`, `scan` and `regs` train the receiver: slicer offset calibration, a preset DFE from the
-host, a coarse DQS sweep, vref centring, calibration again, a pattern-conditioned scan of every
+host, a coarse DQS sweep (run again at vref a quarter of its range below and above, with the
+host's preset scaled toward vref, before `lock_fail`: a far end with a smaller swing), vref centring, calibration again, a pattern-conditioned scan of every
 ISI cloud (with vref moved for the clouds beyond the DAC's reach), the host's fit of h0..h3 and
 placement, DQS centring with the DFE on, then the scan and placement again. Every step has its
 own flag and time-out, and `done` comes only on success. The host code (`model/host/`, C++) fits
@@ -143,7 +144,8 @@ The link model (`model/src/link/`) simulates the 8 bits' analog side bit by bit 
 pulse and crosstalk responses, DAC, vref and delay tables, with slicer offsets and noise, RJ,
 DJ, per-bit skew, the phase error and the references' settling, and gives the timing margin
 from the paper's BER expression (Section II-B). The Verilated `rx_byte` trains around it
-(`model/train/`); the logic bench runs that loop in its cases. A training on the model, DQ bit 0
+(`model/train/`); the logic bench runs that loop in its cases (a clean channel, the same at half its
+swing, and the failure cases, each ending in its own flag). A training on the model, DQ bit 0
 (`make plots`, the logic bench's clean case on tests/cases/logic/tt):
 
 ![training trace](docs/training_tt.png)
