@@ -132,6 +132,16 @@ module seq
     else f_centre <= 1'b1;
   endtask
 
+  // no lock after the retries (tout: or step 3's time-out in a retry's sweep): every bit's vref
+  // back to the reset code, then lock_fail
+  task automatic vref_back(input logic tout);
+    state <= S_VREF;
+    widx  <= '0;
+    rcode <= VREF_RESET;
+    rend  <= 1'b1;
+    rtout <= tout;
+  endtask
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= S_IDLE;
@@ -236,11 +246,7 @@ module seq
                   f_req  <= 1'b0;
                   rq     <= 1'b0;
                   mabort <= 1'b1;
-                  state  <= S_VREF;
-                  widx   <= '0;
-                  rcode  <= VREF_RESET;
-                  rend   <= 1'b1;
-                  rtout  <= 1'b1;
+                  vref_back(1'b1);
                 end
               end else if (step == ST_LOCK && m_done && m_fail && lretry != 2'd2) begin
                 // no lock: every bit's vref a quarter of its range below the reset code, then
@@ -252,11 +258,7 @@ module seq
                 rend   <= 1'b0;
               end else if (step == ST_LOCK && m_done && m_fail) begin
                 // no lock after the retries: the reset code put back, then lock_fail
-                state <= S_VREF;
-                widx  <= '0;
-                rcode <= VREF_RESET;
-                rend  <= 1'b1;
-                rtout <= 1'b0;
+                vref_back(1'b0);
               end else if ((!is_host && m_done && m_fail) ||
                   (is_host && host_ack && host_result != HR_OK)) begin
                 // the step failed: its flag (a host names it by its result)
@@ -285,11 +287,7 @@ module seq
               end else if (tmr >= tlim && step == ST_LOCK && lretry != 2'd0) begin
                 // step 3's time-out in a retry's sweep: the reset code put back, then lock_fail
                 mabort <= 1'b1;
-                state  <= S_VREF;
-                widx   <= '0;
-                rcode  <= VREF_RESET;
-                rend   <= 1'b1;
-                rtout  <= 1'b1;
+                vref_back(1'b1);
               end else if (tmr >= tlim) begin
                 state  <= S_IDLE;
                 f_req  <= 1'b0;
