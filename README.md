@@ -32,38 +32,38 @@ in `cells/`. The lane's top, `cells/rx_lane.spice`, and `cells/slicer.spice` are
 
 ## Results
 
-From the CI run of commit b57367a (2026-12-22: exit 0, SIGNOFF OPEN, 38 of 41 items of the rows
-met, the planted faults 4 of 4; 49.9 minutes of wall time, 342.4 CPU-minutes of user time, on an
-8-core AMD EPYC, family 23 model 49); how the figures were made follows the table.
+From the CI run of commit 8b9f657 (2026-12-23: exit 0, SIGNOFF OPEN, 39 of 42 items of the rows
+met, the planted faults 4 of 4; 33.5 minutes of wall time, 204.9 CPU-minutes of user time, on an
+8-core AMD EPYC, family 25 model 1); how the figures were made follows the table.
 
 | row (limit) | tt | ss | ff | bench |
 |---|---|---|---|---|
-| `prbs_typical`, `bit_errors` (0) | 0 of 330 bits | 0 of 330 bits | 0 of 329 bits | `lane` |
-| `eye_height` (at least 90 mV at ss) | 301.1 mV | 297.0 mV | 281.2 mV | `lane` |
-| `eye_width` (at least 0.5 UI at ss) | 0.821 UI | 0.813 UI | 0.846 UI | `lane` |
-| `energy` (at most 12 pJ/bit, tt) | 6.52 pJ | 6.16 pJ | 6.83 pJ | `lane` |
-| `model_height_error` (at most 20%) | 5.6% | 6.1% | 7.7% | `lane` |
-| `model_width_error` (at most 20%) | 2.1% | 1.0% | 0.4% | `lane` |
-| `timing_margin` (at least 0.22 UI at 1e-12; `timing_margin_tt` the same at tt) | 0.405 UI | 0.378 UI | 0.393 UI | `link` |
-| window, left and right of that margin | 0.425, 0.222, 0.202 UI | 0.396, 0.189, 0.207 UI | 0.408, 0.197, 0.211 UI | `link` |
-| `timing_margin_1e15` (at least 0.22 UI, stretch) | 0.380 UI | 0.354 UI | 0.368 UI | `link` |
-| `fast_rate_errors` at 1.333 Gb/s (stretch) | 0 of 329 bits (eye 267.6 mV, 0.771 UI, 6.35 pJ) | | | `lane133` |
-| `offset_residual` (at most 12 mV, 20 samples a corner) | 6.48 to 11.11 mV, 0 over | 5.20 to 8.86 mV, 0 over | 7.15 to 11.38 mV, 0 over | `offset` |
-| `offset_before_trim` (printed, 20 samples a corner) | 7.91 to 21.88 mV | 6.31 to 21.59 mV | 8.96 to 23.53 mV | `offset` |
-| `dac_range` (at least 180 mV), `dac_step` (at most 6 mV) | 184.37, 5.894 mV | 183.10, 5.853 mV | 184.29, 5.893 mV | `dac` |
-| `dac_range_mismatch`, `dac_step_mismatch` (20 samples, tt; project rows, S2) | 182.15 to 186.39 mV, 5.874 to 5.981 mV: both met | | | `dac` |
-| `dqs_delay_range` (at least 520 ps, ff), `dqs_delay_step` (at most 35 ps, ss) | | 25.0 ps | 1608.1 ps | `delay` |
-| `dqs_phase_error` (at most 37 ps; project row) | | 2.4 ps | 4.2 ps | `delay` |
-| `critical_loop` (at most 750 ps at ss), `loop_failures` (0; project row); codes 1 and 62 about the eye's middle at DC (U1) | | 641 ps, 0 failed, vref code 37 (comparator 292, crossbar 153, tree 210 ps) | | `loop` |
-| `critical_loop_cold`, `loop_failures_cold` (ss at -40 C; project rows, T1) | | 740 ps, 0 failed, vref code 37, code 1 at 0.641 V (comparator 432, crossbar 154, tree 210 ps) | | `loop` |
-| `critical_loop_hot`, `loop_failures_hot` (ff at 105 C; project rows, T1) | | | 385 ps, 0 failed, vref code 46, code 62 at 1.127 V (comparator 165, crossbar 98, tree 116 ps) | `loop` |
+| `prbs_typical`, `bit_errors` (0) | 0 of 329 bits | 0 of 330 bits | 0 of 329 bits | `lane` |
+| `eye_height` (at least 90 mV at ss) | 298.8 mV | 301.7 mV | 292.7 mV | `lane` |
+| `eye_width` (at least 0.5 UI at ss) | 0.841 UI | 0.818 UI | 0.845 UI | `lane` |
+| `energy` (at most 12 pJ/bit, tt) | 6.52 pJ | 6.17 pJ | 6.84 pJ | `lane` |
+| `model_height_error` (at most 20%) | 6.4% | 5.9% | 5.2% | `lane` |
+| `model_width_error` (at most 20%) | 1.1% | 0.8% | 1.7% | `lane` |
+| `timing_margin` (at least 0.22 UI at 1e-12; `timing_margin_tt` the same at tt) | 0.398 UI | 0.386 UI | 0.392 UI | `link` |
+| window, left and right of that margin | 0.433, 0.199, 0.234 UI | 0.424, 0.193, 0.230 UI | 0.423, 0.196, 0.228 UI | `link` |
+| `timing_margin_1e15` (at least 0.22 UI, stretch) | 0.374 UI | 0.362 UI | 0.366 UI | `link` |
+| `fast_rate_errors` at 1.333 Gb/s (stretch) | 0 of 329 bits (eye 278.7 mV, 0.817 UI, 6.40 pJ) | | | `lane133` |
+| `offset_residual` (at most 12 mV, 20 samples a corner) | 6.58 to 10.22 mV, 0 over | 4.83 to 10.00 mV, 0 over | 7.25 to 10.76 mV, 0 over | `offset` |
+| `offset_before_trim` (printed, 20 samples a corner) | 9.92 to 25.48 mV | 9.46 to 25.64 mV | 9.95 to 26.53 mV | `offset` |
+| `dac_range` (at least 180 mV), `dac_step` (at most 6 mV) | 184.37, 5.894 mV | 183.62, 5.869 mV | 184.11, 5.887 mV | `dac` |
+| `dac_range_mismatch`, `dac_step_mismatch` (20 samples, tt; project rows, S2) | 181.74 to 185.80 mV, 5.876 to 5.999 mV: both met | | | `dac` |
+| `dqs_delay_range` (at least 520 ps, ff), `dqs_delay_step` (at most 35 ps, ss) | | 25.0 ps | 1606.9 ps | `delay` |
+| `dqs_phase_error` (at most 37 ps; project row) | | 2.5 ps | 4.1 ps | `delay` |
+| `critical_loop` (at most 750 ps at ss), `loop_failures` (0; project row); codes 1 and 62 about the eye's middle at DC (U1) | | 642 ps, 0 failed, vref code 37 (comparator 292, crossbar 153, tree 209 ps) | | `loop` |
+| `critical_loop_cold`, `loop_failures_cold` (ss at -40 C; project rows, T1) | | 739 ps, 0 failed, vref code 37, code 1 at 0.641 V (comparator 430, crossbar 153, tree 210 ps) | | `loop` |
+| `critical_loop_hot`, `loop_failures_hot` (ff at 105 C; project rows, T1) | | | 385 ps, 0 failed, vref code 46, code 62 at 1.128 V (comparator 165, crossbar 98, tree 116 ps) | `loop` |
 | `odt_termination` (40 to 57 ohm at 0.85 V; project row, T4), `odt_termination_cold` (the same at ss, -40 C) | 48.3 ohm | 56.0 ohm; 55.8 ohm at -40 C | 41.1 ohm | `frontend` |
 | `slicer_trip_cm` (the comparator's trip over 0.60 to 1.14 V in the lane's impedances, at most 4 mV; project row, U2, V6) | **12.50 mV** | **13.03 mV** | **11.01 mV** | `strongarm` (signoff/pending) |
-| `phase_error_sigma` (at most 50 ps; project row, 20 samples, code 127) | 21.7 ps | 29.9 ps | 19.3 ps | `phase_mm` |
-| `bgr_vbg` (within +-1.0%), `bgr_ibias_min`/`max` (9 to 11 uA) | +0.00%, 10.01 uA | -0.67%, 10.76 uA | -0.06%, 9.21 uA | `bgr` |
-| `bgr_startup` (at most 50 us), `bgr_startup_slow` (at most 1050 us), at -40 / 105 C | | 22.4 / 19.5 us; 820 / 826 us | 16.9 / 14.8 us; 706 / 783 us | `bgr_ramp` |
-| `settle_dac`, `settle_vref_dac`, `settle_cal` (at most 16 us; project rows) | 7.51, 8.94, 1.53 us | 10.28, 11.95, 1.85 us | 5.24, 6.05, 1.21 us | `settle` |
-| `logic_failures` (0) | 0 (no corners) | | | `logic` |
+| `phase_error_sigma` (at most 50 ps; project row, 20 samples, code 127) | 21.7 ps | 29.9 ps | 19.7 ps | `phase_mm` |
+| `bgr_vbg` (within +-1.0%), `bgr_ibias_min`/`max` (9 to 11 uA) | +0.00%, 10.01 uA | -0.39%, 10.82 uA | -0.15%, 9.18 uA | `bgr` |
+| `bgr_startup` (at most 50 us), `bgr_startup_slow` (at most 1050 us), at -40 / 105 C | | 30.6 / 26.3 us; 830 / 827 us | 19.6 / 18.5 us; 725 / 777 us | `bgr_ramp` |
+| `settle_dac`, `settle_vref_dac`, `settle_cal` (at most 16 us; project rows); `settle_vref_dac_cold` (ss at -40 C; project row, T7) | 7.58, 7.37, 1.53 us | 10.38, 10.12, 1.86 us; 9.48 us at -40 C | 5.32, 5.66, 1.19 us | `settle` |
+| `logic_failures` (0) | 0 of 85 checks (no corners) | | | `logic` |
 | `channel_loss`, `channel_fext`, `channel_reflection` | 8.04 dB, -26.03 dB, 2.49 UI (no corners) | | | `channel` |
 
 The rows not met are `slicer_trip_cm` (above) and the logic's flow rows (`flow_violations`,
@@ -81,45 +81,42 @@ channel, with both aggressors running, as two windows side by side (the trapezoi
 their own operating point through the lane's (benches/lane.sh, docs/notes/dacref-dc-sweep.md).
 Figures by hand name their run.
 
-The planted faults (4 of 4 caught, 197 s): the ODT's half legs (`timing_margin_tt`), the logic's
+The planted faults (4 of 4 caught, 278 s): the ODT's half legs (`timing_margin_tt`), the logic's
 lock without ones (`logic_failures`), the bandgap without start-up (`bgr_startup`) and the DAC's
-ladder slip (`dac_step`). The crossed corners (`make sweep-pvt`, outside CI: every leaf block's design bench (vref,
-dqs_rx, clkgen, srlatch, xbar_design, rdac6, loop_design, demux4_design, strongarm, dly_line) and
-frontend, bgr, bgr_ramp, settle, dac, offset, delay, loop and link at the twelve crossed points,
-each run's record in sweep/runs/ and the table in sweep/results.md; all on the cells of commit
-376a8a5, runs on commits 376a8a5 and 79cabab): the loop 354 to 739 ps with no failed decision,
-the link 0.3721 to 0.4018 UI with six trainings of six, settle_vref_dac 5.68 to 10.26 us (9.48 at
-ss_cold, a CI row since vref's tap mux was mended), vbg -0.81 to +0.61%, the termination 41.0 to
-56.1 ohm at every point. Missed there, each on `signoff/pending` with its figure: the bias outputs
-at the cold and hot points, 6.82 to 14.71 uA (out of reach without a trim,
+ladder slip (`dac_step`). The crossed corners (`make sweep-pvt`, outside CI: every leaf block's
+design bench (vref, dqs_rx, clkgen, srlatch, xbar_design, rdac6, loop_design, demux4_design,
+strongarm, dly_line) and frontend, bgr, bgr_ramp, settle, dac, offset, delay, loop and link at the
+twelve crossed points, each run's record in sweep/runs/ and the table in sweep/results.md; all on
+the cells of commit 376a8a5, runs on commits 376a8a5 and 79cabab): the loop 354 to 739 ps with no
+failed decision, the link 0.3721 to 0.4018 UI with six trainings of six, settle_vref_dac 5.68 to
+10.26 us (9.48 at ss_cold, a CI row since vref's tap mux was mended), vbg -0.81 to +0.61%, the
+termination 41.0 to 56.1 ohm at every point. Missed there, each on `signoff/pending` with its
+figure: the bias outputs at the cold and hot points, 6.82 to 14.71 uA (out of reach without a trim,
 `bgr-ibias-crossings`), the offset residual at ff_hot_lowv_vqhi, 12.361 mV without mismatch
-(`offset-crossing-hot`), the comparator's trip over common mode at every point
-(`slicer_trip_cm`), and at ss -40 C its 20 mV decision at 0.60 V, right but late
-(`strongarm-trip-cold`).
+(`offset-crossing-hot`), the comparator's trip over common mode at every point (`slicer_trip_cm`),
+and at ss -40 C its 20 mV decision at 0.60 V, right but late (`strongarm-trip-cold`).
 
 CPU time of each bench in that run (the `cpu_min` that the command benches print, their shell
 and every process they waited for):
 
 | bench | tt | ss | ff | what takes it |
 |---|---|---|---|---|
-| `lane` | 31.6 min | 29.5 min | 40.8 min | two transistor windows side by side, the characterisation, one training |
-| `lane133` | 32.0 min | | | the same at 1.333 Gb/s |
-| `offset` | 27.0 min (20 runs) | 28.4 min (20 runs) | 45.3 min (20 runs) | one mismatch sample a run: the references' operating point, the calibration, three searches |
-| `link` | 5.9 min | 6.0 min | 7.4 min | the characterisation; six trainings and their margins |
-| `dac` | 0.7 min; 10.2 min for the 20 samples | 0.5 min | 0.7 min | three vref codes, each one operating point and a sweep from its node sets |
-| `logic` | 0.6 min (no corners) | | | the training cases, the reset test |
+| `lane` | 16.8 min | 13.3 min | 28.7 min | two transistor windows side by side, the characterisation, one training |
+| `lane133` | 21.7 min | | | the same at 1.333 Gb/s |
+| `offset` | 12.8 min (20 runs) | 12.0 min (20 runs) | 22.6 min (20 runs) | one mismatch sample a run: the references' operating point, the calibration, three searches |
+| `link` | 3.6 min | 3.6 min | 5.3 min | the characterisation; six trainings and their margins |
+| `dac` | 0.4 min; 7.7 min for the 20 samples | 0.3 min | 4.0 min | three vref codes, each one operating point and a sweep from its node sets |
+| `logic` | 0.7 min (no corners) | | | the training cases, the reset test |
 | `delay`, `loop`, `strongarm`, `phase_mm`, `frontend`, `channel`, `settle`, `bgr`, `bgr_ramp` | decks, which print no cpu_min: not timed in this run (by hand: delay about 10 min a corner, loop 9 to 11 min a run, three runs in CI (ss, ss at -40 C, ff at 105 C), strongarm about 1 min, phase_mm 0.6 min a sample, settle 1.1 min, frontend a few seconds) | | | |
 
-**Time.** The run took 49.9 minutes of wall time and 342.4 CPU-minutes of user time (20,545 s,
-and 217 s of system time; 693% of a core on average; `/usr/bin/time -v`) on this machine, an
-8-core AMD EPYC (family 23, model 49, KVM): the sign-off's rows took 2664 s and the faults 197 s
-after them; building and the unit tests took the rest. Every row of the specification is in it:
-the offset bench's 60 mismatch runs (100.7 CPU-minutes) and lane133 (32.0) joined it in this
-change, within the architecture's CI budget of 75 minutes of wall time on the machine that lands
-the work ("CI time"). A first CI run of the change (commit 72d9dd5) took 32.8 minutes and
-210.0 CPU-minutes and failed: the link and lane at ff stopped in the delay table's operating
-point (docs/notes/delays-op-klu.md), so the lane at ff, the most costly run, was missing from it.
-The specification's aim of 30 minutes is not met (`ci-time`); the lane's cost is on
+**Time.** The run took 33.5 minutes of wall time and 204.9 CPU-minutes of user time (12,295 s,
+and 211 s of system time; 621% of a core on average; `/usr/bin/time -v`) on this machine, an
+8-core AMD EPYC (family 25, model 1, KVM): the sign-off's rows took 1660 s and the faults 278 s
+after them; building and the unit tests took the rest. Every row of the specification is in it,
+within the architecture's CI budget of 75 minutes of wall time on the machine that lands the work
+("CI time"). The CI run before (commit b57367a, 49.9 minutes, 342.4 CPU-minutes) ran on an 8-core
+AMD EPYC of family 23, model 49: the lane at ff took 40.8 CPU-minutes there against 28.7 here.
+The specification's aim of 30 minutes is not met (`ci-time`); the lane's cost stays on
 `signoff/pending` (`lane-cpu`).
 
 ![composite eye at tt](docs/eye_tt.png)

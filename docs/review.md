@@ -18,7 +18,7 @@ below the table). Results name the run that made them; a result not yet run says
 | R8 | Slicer timed at one common mode | the strongarm bench finds the trip at the common modes 0.60 to 1.14 V in the lane's impedances (V6) and times a 20 mV input; the `loop` bench at threshold codes 1 and 62 about the eye's middle; the offset bench's residual at codes 1, 31 and 62 in CI, 20 samples at tt, ss and ff; `make sweep-pvt` (sweep/run.sh): every leaf block's design bench (vref, dqs_rx, clkgen, srlatch, xbar_design, rdac6, loop_design, demux4_design, strongarm, dly_line) and frontend, bgr, bgr_ramp, settle, dac, offset, delay, loop and link at the twelve crossed points, recorded in sweep/runs/ with sweep/results.md; CI runs tt, ss and ff | the sweep on the merged cells (records of commits 376a8a5 and 79cabab, sweep/results.md): loop 354 to 739 ps with 0 failed decisions and the link 0.3721 to 0.4018 UI with six trainings of six at every point; the offset residual 4.25 to 8.09 mV but 12.361 mV at ff_hot_lowv_vqhi (`offset-crossing-hot`); the comparator's trip moves 7.40 to 27.04 mV (`lane:spec:slicer_trip_cm`), and at ss -40 C its 20 mV decision at 0.60 V comes after the bench's read (`strongarm-trip-cold`); the bias outputs at the cold and hot points (`bgr-ibias-crossings`); every other row and block budget met |
 | R9 | Phase error missing from the margin | the `delay` bench measures every one of the 128 codes from the DQS pins to clk0 and clk1 and prints the phase error at each (row `dqs_phase_error` at ss and ff, 37 ps); the link model samples phase 1 on its own measured clock and displaces it by 3 sigma of the measured spread in `link.margin_ui` | `delay` in CI (one transient stepping all 128 codes, each measured): step 25.0 ps at ss, range 1607.0 ps at ff, phase error at most 2.5 ps (ss) and 4.0 ps (ff); `timing_margin` 0.383, 0.366, 0.383 UI at tt, ss, ff (CI run of commit 3e799e2) |
 | R10 | DAC window spent by the bandgap | the `dac` bench (`benches/dac.sh`): bgr, vref, dacref in transistors and the eight ladders, all 64 codes, printing range, step, full scale, centring and DNL at each corner; rows `dac_range`, `dac_step` and S2's two mismatch rows; the planted ladder slip `dac_msb_array_string`; `benches/dac_split.py` splits each sample's miss into the bandgap's, dacref's and the ladder's parts | see README.md for the CI run; by hand, 20 samples at tt after dacref's amplifiers and the bandgap's mirror and pair were resized: step 5.874 to 5.981 mV, range 182.15 to 186.39 mV, both S2 rows met (docs/notes/dac-mismatch-attempts.md); full scale -1.21 to +1.05% and DNL up to 2.11% still outside the split (pending rows `dacref-mismatch`, `dac-dnl-mismatch`) |
-| R11 | One bias counted by two blocks | `bgr` in transistors with two outputs, `ibias_dac` and `ibias_dqs`, each into its consumer's diode; the bgr bench prints both (rows `bgr_ibias_min`, `bgr_ibias_max`) | 10.01, 10.82 and 9.18 uA at tt, ss and ff, vbg -0.395 to +0.003% (runs build/b2_C on the cell of commit b82f8ff); 6.82 to 6.98 uA and 14.34 to 14.71 uA at the cold and hot crossed points (sweep records of commit 376a8a5; out of reach without a trim, pending row `bgr-ibias-crossings`, docs/notes/bgr-ibias-spread.md) |
+| R11 | One bias counted by two blocks | `bgr` in transistors with two outputs, `ibias_dac` and `ibias_dqs`, each into its consumer's diode; the bgr bench prints both (rows `bgr_ibias_min`, `bgr_ibias_max`) | 10.01, 10.82 and 9.18 uA at tt, ss and ff, vbg -0.39 to +0.00% (CI run of commit 8b9f657); 6.82 to 6.98 uA and 14.34 to 14.71 uA at the cold and hot crossed points (sweep records of commit 376a8a5; out of reach without a trim, pending row `bgr-ibias-crossings`, docs/notes/bgr-ibias-spread.md) |
 | R12 | Stale measures hide the worst case | every code loop starts each result at a sentinel and fails naming the code: the characterisation's tables (`chosel tables`, `deltab`), the dac bench (each of the 64 codes), the delay bench (each of the 128 codes, `DELAY MISS`), phase_mm, the loop bench (named misses), the offset bench (a slicer whose trip lies beyond the search is reported at the search's end with a line naming it; an unread decision or a missing figure fails the run; benches/offset.sh); results go to their own files, apart from ngspice's notes, which every command bench keeps in NAME.err (benches/lib.sh: a gmin-stepping note split a DACTAB line at ss, and a pause's note landed in an offset figure's line) | every characterisation table filled in the link runs at tt, ss and ff of the CI run of commit d8b51ca (the lane at ff failed at its operating point before any measure); model tests pass (`make test`) |
 
 ## Second review (cases S1 to S4)
